@@ -1,0 +1,40 @@
+# Jiroa: one bit of a ground-referenced die-to-die slice on SKY130.
+# make netlists  leaf schematics (cells/*.sch) to SPICE subcircuits in build/cells/
+# make lane      the lane at typical: PRBS7 through pads and channel, with its eye and figures
+# make test      the project's tests (measurements, netlist rules)
+# make signoff   signoff run on every configuration in signoff/
+
+SHELL    := /bin/bash
+PYTHON   ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS    := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
+LEAVES   := $(patsubst %,build/cells/%.spice,$(CELLS))
+
+.PHONY: all netlists lane test signoff clean
+all: netlists
+
+netlists: $(LEAVES)
+
+# xschem writes each leaf as a .subckt whose ports are its pins in the order they stand in the file.
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/cells -N $*.spice $< >build/cells/$*.log 2>&1 || { cat build/cells/$*.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
+
+clean:
+	rm -rf build
+
+# ---- the lane at typical, with its eye and figures (runs through signoff, which supplies the
+# corner's models and the leaf netlists)
+lane: netlists
+	signoff sim signoff/jiroa.toml lane --corner tt
+
+# ---- tests: the measurements, the channel's post-processing, the IP's netlist rules
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+# ---- sign-off: every configuration in signoff/ (the pending list says what is still open)
+signoff: netlists
+	@for c in signoff/*.toml; do case $$c in *.limits.toml) ;; *) signoff run $$c || exit 1;; esac; done
+	@cat signoff/pending

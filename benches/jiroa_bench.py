@@ -1,0 +1,374 @@
+#!/usr/bin/env python3
+"""Jiroa's bench script: the command benches `blocks` and `lane` of signoff/jiroa.toml.
+
+    python3 benches/jiroa_bench.py blocks   each block's figures (driver current, return loss, delay cell)
+    python3 benches/jiroa_bench.py lane     the whole one-bit lane in transistors: PRBS7 through pads and
+                                            channel, aggressors switching, shared package supply
+
+signoff runs it from the project's root once for each corner with SIGNOFF_HEADER (models, corner,
+temperature, `.param vdd`), SIGNOFF_NETLIST (the leaf cells, as netlisted from cells/), SIGNOFF_DIR (the
+run folder), SIGNOFF_CORNER and SIGNOFF_VDD set. Every deck it writes includes both files, then the
+hand-written SPICE levels of netlists/ and the bench-only package models of channel/. It prints figures
+as `name = number` lines on stdout (ngspice's own output goes to a log in the run folder), and exits
+non-zero when a simulation fails or a figure can't be measured: a figure it can't make is never printed
+as a zero.
+"""
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import meas  # noqa: E402  (the project's measurements, tested in tests/test_meas.py)
+
+UI = 500e-12            # one bit at 2 Gb/s
+TCK = 2 * UI            # the 1 GHz clock
+TBYTE = 4 * TCK         # one byte at 250 MHz
+
+
+class BenchError(RuntimeError):
+    """A simulation or a measurement of this bench failed; the bench exits non-zero."""
+
+
+# ---------------------------------------------------------------------------------------------
+# Running ngspice
+# ---------------------------------------------------------------------------------------------
+
+def environment():
+    """The files and values that signoff gives a command bench; each must be there."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} not set "
+                         "(run `signoff sim signoff/jiroa.toml BENCH --corner tt`)")
+    env = {name: os.environ[name] for name in names}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(env[name]).is_file():
+            raise BenchError(f"{name} names {env[name]}, which is not a file")
+    return env
+
+
+def includes(env):
+    """The lines that put models, leaf cells, SPICE levels and package models in front of a deck."""
+    lines = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+    lines += [f".include {path}" for path in sorted((ROOT / "netlists").glob("*.spice"))]
+    lines += [f".include {path}" for path in sorted((ROOT / "channel").glob("*.spice"))]
+    return lines
+
+
+def run_deck(env, name, title, body):
+    """Write the deck NAME in its own folder of the run, run ngspice on one thread, return (folder, log)."""
+    folder = Path(env["SIGNOFF_DIR"]) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join([f"* {title} (corner {env['SIGNOFF_CORNER']})", *includes(env), body, ".end", ""]))
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
+                        r"Unable to open|could not find a valid modelname|no such vector", line)]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed on {deck}: {bad[0] if bad else 'exit ' + str(done.returncode)}; see {log}")
+    return folder, text
+
+
+def echoed(text, name):
+    """A value that a deck echoed as `name = number`; it must be there once."""
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
+    if len(found) != 1:
+        raise BenchError(f"the deck printed {len(found)} values of {name}, not one")
+    value = float(found[0])
+    if not np.isfinite(value):
+        raise BenchError(f"the deck printed {name} = {found[0]}")
+    return value
+
+
+def figure(name, value, fmt="{:.4g}"):
+    print(f"{name} = {fmt.format(value)}", flush=True)
+
+
+# ---------------------------------------------------------------------------------------------
+# PRBS7 and the bench's sources
+# ---------------------------------------------------------------------------------------------
+
+def prbs7(n, state=0x7F):
+    """n bits of PRBS7 (x^7 + x^6 + 1), from a non-zero 7-bit state."""
+    if not 0 < state < 128:
+        raise BenchError("a PRBS7 state is 1..127")
+    bits = []
+    for _ in range(n):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | new) & 0x7F
+        bits.append(new)
+    return bits
+
+
+def pwl_bits(bits, t0, period, v0, v1, edge):
+    """A PWL list for a level that holds bit k over [t0 + k*period, t0 + (k+1)*period) with real edges."""
+    points = [(0.0, v1 if bits[0] else v0)]
+    level = bits[0]
+    for k, bit in enumerate(bits[1:], start=1):
+        if bit != level:
+            t = t0 + k * period
+            points += [(t - edge / 2, v1 if level else v0), (t + edge / 2, v1 if bit else v0)]
+            level = bit
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+
+
+def byte_sources(prefix, bytes_bits, t_change, node, vdd_expr):
+    """Eight bench sources D0..D7 of a serialiser's bytes, each behind 200 ohm (a logic driver's output
+    resistance) with 50 ps edges; byte n is held from t_change + n*TBYTE to the next change."""
+    lines = []
+    for bit in range(8):
+        levels = [b[bit] for b in bytes_bits]
+        points = pwl_bits(levels, t_change, TBYTE, 0, 1, 50e-12)
+        lines.append(f"V{prefix}D{bit} {prefix}d{bit}_s 0 PWL({scale_pwl(points, vdd_expr)})")
+        lines.append(f"R{prefix}D{bit} {prefix}d{bit}_s {node}{bit} 200")
+    return lines
+
+
+def scale_pwl(points, vdd_expr):
+    """Turn a 0/1 PWL into 0/vdd levels (ngspice takes an expression for each value)."""
+    words = points.split()
+    out = []
+    for t, v in zip(words[0::2], words[1::2]):
+        out += [t, "0" if float(v) == 0 else f"{{{vdd_expr}}}"]
+    return " ".join(out)
+
+
+def clock_sources(name, node_p, node_n, delay, vdd_expr="vdd"):
+    """A 1 GHz bench clock pair with 40 ps edges, each phase behind 50 ohm (a clock driver's impedance);
+    node_p rises at `delay`, node_n is its complement."""
+    half = TCK / 2
+    edge = 40e-12
+    width = half - edge
+    return [
+        f"V{name}P {node_p}_s 0 PULSE(0 {{{vdd_expr}}} {delay:.4e} {edge:.3e} {edge:.3e} {width:.4e} {TCK:.4e})",
+        f"R{name}P {node_p}_s {node_p} 50",
+        f"V{name}N {node_n}_s 0 PULSE({{{vdd_expr}}} 0 {delay:.4e} {edge:.3e} {edge:.3e} {width:.4e} {TCK:.4e})",
+        f"R{name}N {node_n}_s {node_n} 50",
+    ]
+
+
+# ---------------------------------------------------------------------------------------------
+# Bench `blocks`: each block's figures, from the fragments in benches/blocks/
+# ---------------------------------------------------------------------------------------------
+
+def run_fragment(env, name):
+    """Run benches/blocks/NAME.cir (sources, DUT, loads, analysis and control; no models or cells)."""
+    path = ROOT / "benches" / "blocks" / f"{name}.cir"
+    if not path.is_file():
+        raise BenchError(f"the block bench {path.relative_to(ROOT)} is missing")
+    return run_deck(env, name, f"Jiroa block bench {name}", path.read_text())
+
+
+def driver_current(env):
+    """driver_current_dev_pct: the predrivers' and pumps' supply current (ammeter VIDRV), averaged over
+    each UI of PRBS7, largest deviation from its mean, in %."""
+    folder, text = run_fragment(env, "driver_current")
+    data = meas.read_wrdata(folder / "drv_current.txt", ncols=2)
+    start, count = echoed(text, "ui_start"), int(round(echoed(text, "ui_count")))
+    worst, _ = meas.per_ui_deviation_pct(data[:, 0], data[:, 1], UI, start, count)
+    figure("driver_current_dev_pct", worst)
+
+
+def return_loss(env):
+    """return_loss_db: worst return loss against 50 ohm at the receiver pad, DC to 1 GHz."""
+    folder, _ = run_fragment(env, "return_loss")
+    data = meas.read_wrdata(folder / "rx_zin.txt")
+    freq, re_z, im_z = data[:, 0], data[:, 1], data[:, -1]
+    worst, _ = meas.return_loss_db(freq, re_z, im_z, z0=50.0, f_max=1e9)
+    figure("return_loss_db", worst)
+
+
+def delay_cell(env):
+    """delay_range_ps, delay_step_ps, delay_nonmonotonic_steps over the 16 codes of dly_cell."""
+    _, text = run_fragment(env, "dly_cell")
+    delays = [echoed(text, f"delay_code{code}_ps") for code in range(16)]
+    steps = meas.delay_steps(delays)
+    figure("delay_range_ps", steps["range_ps"])
+    figure("delay_step_ps", steps["step_ps"])
+    figure("delay_nonmonotonic_steps", steps["nonmonotonic_steps"], "{:d}")
+    return delays
+
+
+def blocks(env):
+    driver_current(env)
+    return_loss(env)
+    delay_cell(env)
+
+
+# ---------------------------------------------------------------------------------------------
+# Bench `lane`: the one-bit lane in transistors
+# ---------------------------------------------------------------------------------------------
+
+# Codes that the logic will set once it exists (the offset and deskew loops are not built yet, so
+# these are fixed here; signoff/pending lists the logic and the trained codes).
+TRIM_EVEN = 0       # trim DAC at its zero code: no offset calibration has run
+TRIM_ODD = 0
+DLY_CODE = int(os.environ.get("JIROA_DLY_CODE", "8"))   # see LANE_NOTES in the README: chosen by a code
+                                                        # sweep of the lane at tt, mid-range otherwise
+N_BYTES = 40        # 320 PRBS7 bits; the first bytes fill the pipeline, at least 254 bits are compared
+SEEDS = {"victim": 0x7F, "agg1": 0x35, "agg2": 0x5A}    # other PRBS7 starting states for the aggressors
+
+# Transmitter timing (netlists/ser8to2.spice): RSTN rises at T_RST; the serialiser captures byte n at
+# T_CAPTURE0 + n*TBYTE and sends its D0 on E in the CK-high window that starts T_FIRST_BIT after that.
+T_RST = 2.25e-9
+T_CAPTURE0 = float(os.environ.get("JIROA_T_CAPTURE0", "5e-9"))
+T_SETTLE_RX = 12e-9  # bytes received before this time after the first capture are not compared
+
+
+def lane_deck(vdd, code):
+    """The lane deck's body for one corner: every block of the data path is a transistor subcircuit."""
+    streams = {name: prbs7(8 * N_BYTES, seed) for name, seed in SEEDS.items()}
+    as_bytes = {name: [bits[8 * n:8 * n + 8] for n in range(N_BYTES)] for name, bits in streams.items()}
+    t_change = T_CAPTURE0 - TBYTE / 2          # bytes change half a byte before each capture edge
+    t_stop = T_CAPTURE0 + (N_BYTES + 4) * TBYTE
+    L = []
+    L += ["", "* ---- supplies: board source, shared package supply and ground (pkg_pdn)",
+          "VSUP vin 0 {vdd}",
+          "XPDN vin vdd_tx vss_tx vdd_rx vss_rx gret pkg_pdn",
+          "* 0 V ammeters from the die rails to each group of blocks (bench only)",
+          "VITX vdd_tx tx_vdd 0     $ victim transmitter",
+          "VIAG vdd_tx agg_vdd 0    $ the two aggressor transmitters",
+          "VICT vdd_tx ctx_vdd 0    $ clock-lane transmitter",
+          "VIRX vdd_rx rx_vdd 0     $ this bit's receiver",
+          "VICR vdd_rx crx_vdd 0    $ receiver clock path",
+          "VIOB vdd_rx ob_vdd 0     $ the other bits' loads on the clock and the aggressors' front ends"]
+    L += ["", "* ---- bench clock phases: CKI/CKIB for the data, CKQ/CKQB a quarter period late"]
+    L += clock_sources("CKI", "cki", "ckib", 0.5e-9)
+    L += clock_sources("CKQ", "ckq", "ckqb", 0.5e-9 + TCK / 4)
+    L += ["", "* ---- reset, released between clock edges, behind 200 ohm",
+          f"VRST rst_s 0 PWL(0 0 {T_RST:.4e} 0 {T_RST + 100e-12:.4e} {{vdd}})", "RRST rst_s rstn 200"]
+    L += ["", "* ---- PRBS7 bytes at 250 MHz for the victim and the aggressors"]
+    for name, prefix in (("victim", "v"), ("agg1", "a"), ("agg2", "b")):
+        L += byte_sources(prefix, as_bytes[name], t_change, f"{prefix}d", "vdd")
+    L += ["* clock lane: the byte 0x55 (D0 D2 D4 D6 high), so the line carries 0101... at 2 Gb/s = 1 GHz"]
+    for bit in range(8):
+        L += [f"RCD{bit} cd{bit} {'ctx_vdd' if bit % 2 == 0 else 'vss_tx'} 200"]
+    L += ["", "* ---- transmitters on the shared supply: victim, aggressors, clock lane"]
+    ports = lambda p: " ".join(f"{p}d{b}" for b in range(8))
+    L += [f"XTXV {ports('v')} cki ckib rstn tv vck250 tx_vdd vss_tx grs_tx",
+          f"XTXA {ports('a')} cki ckib rstn ta1 ack250 agg_vdd vss_tx grs_tx",
+          f"XTXB {ports('b')} cki ckib rstn ta2 bck250 agg_vdd vss_tx grs_tx",
+          f"XTXC {ports('c')} ckq ckqb rstn tck cck250 ctx_vdd vss_tx grs_tx"]
+    L += ["", "* ---- package channel: 25 mm stripline, victim between two aggressors, clock line, pads",
+          "XCH ta1 tv ta2 tck ra1 rv ra2 rck pkg_channel"]
+    L += ["", "* ---- receiver clock path and this bit's receiver",
+          "XRXC rck gret rxck rxck250 rxck125 crx_vdd vss_rx grs_rx_clk",
+          f"XRX rv gret rxck {trim_nodes('te', TRIM_EVEN)} {trim_nodes('to', TRIM_ODD)} {dly_nodes(code)} "
+          + " ".join(f"q{b}" for b in range(8)) + " qck250 rx_vdd vss_rx grs_rx"]
+    L += code_sources(code, "rx_vdd", "vss_rx")
+    L += ["", "* ---- the clock tree's other load: the delay cells of the other 15 bits, each loaded as its",
+          "* own bit's is (even slicer clock, odd-clock inverter, deserialiser clock), at the same code"]
+    for k in range(15):
+        L += [f"XOB{k} rxck {dly_nodes(code)} obck{k} ob_vdd vss_rx dly_cell",
+              f"XOBI{k} obck{k} obckb{k} ob_vdd vss_rx inv",
+              f"COB{k} obck{k} vss_rx {{ob_load}}", f"COBB{k} obckb{k} vss_rx {{ob_loadb}}"]
+    L += ["", "* ---- the aggressors' receivers: front ends of the same design terminate their lines",
+          "XFA ra1 gret fa1p fa1n ob_vdd vss_rx grs_rx_fe", "XFB ra2 gret fa2p fa2n ob_vdd vss_rx grs_rx_fe"]
+    for node in ("fa1p", "fa1n", "fa2p", "fa2n"):
+        L += [f"C{node} {node} vss_rx {{fe_load}}"]
+    L += ["", "* ---- analysis",
+          f".tran 2p {t_stop:.4e}",
+          ".control",
+          "set num_threads=1",
+          "run",
+          "rusage totcputime",
+          "wrdata lane_pads.txt v(tv) v(rv) v(gret) v(ta1) v(ta2) v(tck) v(rck)",
+          "wrdata lane_q.txt " + " ".join(f"v(q{b})" for b in range(8)) + " v(qck250)",
+          "wrdata lane_supply.txt i(vitx) i(virx) i(vict) i(vicr)",
+          ".endc"]
+    return "\n".join(L), streams, t_stop
+
+
+def trim_nodes(prefix, code):
+    return " ".join(f"{prefix}{b}" for b in (4, 3, 2, 1, 0))
+
+
+def dly_nodes(code):
+    return " ".join(f"dly{b}" for b in (3, 2, 1, 0))
+
+
+def code_sources(code, vdd_node, vss_node):
+    """Static codes as the logic's outputs would give them: each bit tied to the rail behind 1 kohm."""
+    lines = ["* trim codes (sign TRIM4, magnitude TRIM3..0) and the delay code, tied to the receiver's rails"]
+    for prefix, value in (("te", TRIM_EVEN), ("to", TRIM_ODD)):
+        for b in range(5):
+            lines.append(f"R{prefix}{b} {prefix}{b} {vdd_node if value >> b & 1 else vss_node} 1k")
+    for b in range(4):
+        lines.append(f"Rdly{b} dly{b} {vdd_node if code >> b & 1 else vss_node} 1k")
+    return lines
+
+
+def lane(env):
+    vdd = float(env["SIGNOFF_VDD"])
+    body, streams, t_stop = lane_deck(vdd, DLY_CODE)
+    params = [".param ob_load=20f ob_loadb=10f fe_load=20f"]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    folder, text = run_deck(env, "lane", "Jiroa one-bit lane, PRBS7 through pads and channel",
+                            "\n".join(params) + "\n" + body)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+
+    pads = meas.read_wrdata(folder / "lane_pads.txt", ncols=14)
+    t = pads[:, 0]
+    v_tv, v_rv, v_gret, v_ta1, v_ta2 = pads[:, 1], pads[:, 3], pads[:, 5], pads[:, 7], pads[:, 9]
+
+    # The eye at the receiver pad, against the transmitter's ground return, with the bits sent.
+    sent = streams["victim"]
+    t_first = T_CAPTURE0                       # no bit of byte 0 leaves before its capture edge
+    eye = meas.eye(t, v_rv - v_gret, UI, sent, t_first, max_delay=16 * UI)
+    figure("eye_height_mv", eye["height_v"] * 1e3)
+    figure("eye_width_ui", eye["width_ui"])
+
+    # The deserialised bytes, read at each rising edge of the receiver's byte clock (plus a quarter
+    # byte, inside des2to8's valid window), against the bytes sent.
+    q = meas.read_wrdata(folder / "lane_q.txt", ncols=18)
+    tq = q[:, 0]
+    edges = meas.edge_times(tq, q[:, 17], vdd / 2, "rising")
+    reads = [e + TBYTE / 4 for e in edges if e > T_CAPTURE0 + T_SETTLE_RX and e + TBYTE / 4 < tq[-1]]
+    if len(reads) < 33:
+        raise BenchError(f"only {len(reads)} bytes were received after settling")
+    levels = meas.sample_bits(tq, [q[:, 1 + 2 * b] for b in range(8)], reads, vdd / 2)
+    received = [levels[b][m] for m in range(len(reads)) for b in range(8)]
+    first_possible = int((reads[0] - TBYTE - t_first) / UI)
+    compared = meas.compare_bits(sent[max(first_possible - 40, 0):], received, max_shift=80)
+    figure("errors", compared["errors"], "{:d}")
+    figure("bits", compared["bits"], "{:d}")
+
+    figure("aggressor_edges", meas.count_edges(t, v_ta1, 0.0, 0.02) + meas.count_edges(t, v_ta2, 0.0, 0.02), "{:d}")
+
+    # Energy: transmitter, receiver and one sixteenth of the clock path (its transmitter and
+    # receiver), from the ammeters, over whole bytes after settling.
+    sup = meas.read_wrdata(folder / "lane_supply.txt", ncols=8)
+    ts = sup[:, 0]
+    w0 = T_CAPTURE0 + T_SETTLE_RX
+    w1 = w0 + 24 * TBYTE
+    tx_rx = meas.energy_pj_per_bit(ts, [sup[:, 1], sup[:, 3]], vdd, w0, w1, 24 * 8)
+    clock = meas.energy_pj_per_bit(ts, [sup[:, 5], sup[:, 7]], vdd, w0, w1, 24 * 8)
+    figure("energy_pj_per_bit", tx_rx + clock / 16)
+    figure("cpu_s_per_bit", cpu / (t_stop / UI))
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("blocks", "lane"):
+        print("usage: jiroa_bench.py blocks|lane", file=sys.stderr)
+        return 2
+    try:
+        env = environment()
+        {"blocks": blocks, "lane": lane}[argv[1]](env)
+    except (BenchError, meas.MeasureError) as error:
+        print(f"jiroa_bench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
