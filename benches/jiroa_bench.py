@@ -175,17 +175,16 @@ def driver_current(env):
     folder, text = run_fragment(env, "driver_current")
     data = meas.read_wrdata(folder / "drv_current.txt", ncols=2)
     start, count = echoed(text, "ui_start"), int(round(echoed(text, "ui_count")))
-    worst, _ = meas.per_ui_deviation_pct(data[:, 0], data[:, 1], UI, start, count)
-    figure("driver_current_dev_pct", worst)
+    flat = meas.per_ui_deviation_pct(data[:, 0], data[:, 1], UI, start, count)
+    figure("driver_current_dev_pct", flat.deviation_pct)
 
 
 def return_loss(env):
     """return_loss_db: worst return loss against 50 ohm at the receiver pad, DC to 1 GHz."""
     folder, _ = run_fragment(env, "return_loss")
-    data = meas.read_wrdata(folder / "rx_zin.txt")
-    freq, re_z, im_z = data[:, 0], data[:, 1], data[:, -1]
-    worst, _ = meas.return_loss_db(freq, re_z, im_z, z0=50.0, f_max=1e9)
-    figure("return_loss_db", worst)
+    freq, (z,) = meas.split_wrdata(meas.read_wrdata(folder / "rx_zin.txt"), complex_values=True)
+    worst = meas.return_loss_db(freq, z.real, z.imag, z0=50.0, f_max=1e9)
+    figure("return_loss_db", worst.worst_db)
 
 
 def delay_cell(env):
@@ -193,9 +192,9 @@ def delay_cell(env):
     _, text = run_fragment(env, "dly_cell")
     delays = [echoed(text, f"delay_code{code}_ps") for code in range(16)]
     steps = meas.delay_steps(delays)
-    figure("delay_range_ps", steps["range_ps"])
-    figure("delay_step_ps", steps["step_ps"])
-    figure("delay_nonmonotonic_steps", steps["nonmonotonic_steps"], "{:d}")
+    figure("delay_range_ps", steps.range_ps)
+    figure("delay_step_ps", steps.step_ps)
+    figure("delay_nonmonotonic_steps", steps.nonmonotonic_steps, "{:d}")
     return delays
 
 
@@ -325,8 +324,8 @@ def lane(env):
     sent = streams["victim"]
     t_first = T_CAPTURE0                       # no bit of byte 0 leaves before its capture edge
     eye = meas.eye(t, v_rv - v_gret, UI, sent, t_first, max_delay=16 * UI)
-    figure("eye_height_mv", eye["height_v"] * 1e3)
-    figure("eye_width_ui", eye["width_ui"])
+    figure("eye_height_mv", eye.height_v * 1e3)
+    figure("eye_width_ui", eye.width_ui)
 
     # The deserialised bytes, read at each rising edge of the receiver's byte clock (plus a quarter
     # byte, inside des2to8's valid window), against the bytes sent.
@@ -340,8 +339,8 @@ def lane(env):
     received = [levels[b][m] for m in range(len(reads)) for b in range(8)]
     first_possible = int((reads[0] - TBYTE - t_first) / UI)
     compared = meas.compare_bits(sent[max(first_possible - 40, 0):], received, max_shift=80)
-    figure("errors", compared["errors"], "{:d}")
-    figure("bits", compared["bits"], "{:d}")
+    figure("errors", compared.errors, "{:d}")
+    figure("bits", compared.bits, "{:d}")
 
     figure("aggressor_edges", meas.count_edges(t, v_ta1, 0.0, 0.02) + meas.count_edges(t, v_ta2, 0.0, 0.02), "{:d}")
 

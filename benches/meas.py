@@ -1,0 +1,604 @@
+"""Jiroa measurements: the figures the benches report, computed from ngspice waveforms.
+
+Every figure of the lane and of the block benches that is not an ngspice `meas` comes from this module,
+and from no other.  Each function states its definition in its docstring.  A measurement that cannot run
+(missing, empty, truncated, non-numeric or NaN input, an empty window, too few samples) raises
+MeasureError with a plain message: no function returns 0 or a default in its place.
+
+Units are SI (seconds, volts, amperes, hertz, ohms) unless a name says otherwise (_ps, _pj, _db, _pct).
+Waveforms are sampled at ngspice's uneven time steps; values between samples are linear interpolations.
+Only numpy is used.
+"""
+
+import math
+import os
+from typing import NamedTuple, Optional
+
+import numpy as np
+
+# Eye search: the candidate sampling delays lie on this grid.
+EYE_GRID_S = 1e-12
+# The eye search spans at most this many UI (bounds the work and keeps the search near one alignment).
+EYE_MAX_DELAY_UI = 8.0
+# The eye needs at least this many bits of each value sampled inside the waveform at every delay.
+EYE_MIN_BITS_EACH = 20
+# Delays evaluated at once (memory only; no effect on the figures).
+EYE_CHUNK = 256
+# compare_bits needs at least this many bits compared at every shift searched.
+COMPARE_MIN_BITS = 16
+# sample_bits calls a level undecided when it lies within this fraction of vdd of the threshold.
+UNDECIDED_FRACTION = 0.10
+# per_ui_deviation_pct needs at least this many samples inside each UI window.
+MIN_SAMPLES_PER_WINDOW = 2
+# return_loss_db needs at least this many frequency points in [f_max/100, f_max].
+RETURN_LOSS_MIN_POINTS = 20
+# Relative tolerance on f_max (ngspice's log sweep can land a hair above or below its end point).
+FREQ_REL_TOL = 1e-9
+
+
+class MeasureError(ValueError):
+    """A measurement that cannot run: its input is missing, empty, garbled, or too short."""
+
+
+# ----------------------------------------------------------------------------------------------------
+# Input checks shared by the measurements
+
+
+def _vector(x, name, min_len=1):
+    """x as a 1-D float array of finite numbers, at least min_len long."""
+    try:
+        a = np.asarray(x, dtype=float)
+    except (TypeError, ValueError) as exc:
+        raise MeasureError(f"{name}: not numeric ({exc})") from None
+    if a.ndim != 1:
+        raise MeasureError(f"{name}: expected a 1-D sequence, got shape {a.shape}")
+    if a.size < min_len:
+        raise MeasureError(f"{name}: {a.size} values, need at least {min_len}")
+    bad = ~np.isfinite(a)
+    if bad.any():
+        i = int(np.argmax(bad))
+        raise MeasureError(f"{name}: value {a[i]} at index {i} is not a finite number")
+    return a
+
+
+def _scalar(x, name, positive=False, nonnegative=False):
+    """x as a finite float (positive or non-negative when asked)."""
+    try:
+        v = float(x)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name}: {x!r} is not a number") from None
+    if not math.isfinite(v):
+        raise MeasureError(f"{name}: {v} is not a finite number")
+    if positive and not v > 0:
+        raise MeasureError(f"{name}: {v} must be positive")
+    if nonnegative and v < 0:
+        raise MeasureError(f"{name}: {v} must not be negative")
+    return v
+
+
+def _count(x, name, minimum):
+    """x as an int >= minimum (bools and fractional values refused)."""
+    if isinstance(x, (bool, np.bool_)) or not isinstance(x, (int, np.integer)):
+        raise MeasureError(f"{name}: {x!r} is not an integer")
+    if x < minimum:
+        raise MeasureError(f"{name}: {x} is less than {minimum}")
+    return int(x)
+
+
+def _waveform(t, v, name="v"):
+    """(t, v) as float arrays: same length, at least 2 points, finite, t non-decreasing and spanning time."""
+    t = _vector(t, "t", min_len=2)
+    v = _vector(v, name, min_len=2)
+    if t.size != v.size:
+        raise MeasureError(f"{name}: {v.size} values against {t.size} time points")
+    if np.any(np.diff(t) < 0):
+        i = int(np.argmax(np.diff(t) < 0))
+        raise MeasureError(f"t: time goes backwards after index {i} ({t[i]} s to {t[i + 1]} s)")
+    if not t[-1] > t[0]:
+        raise MeasureError("t: the waveform spans no time")
+    return t, v
+
+
+def _bits(x, name, min_len=1):
+    """x as a list of 0/1 ints."""
+    try:
+        seq = list(x)
+    except TypeError:
+        raise MeasureError(f"{name}: not a sequence of bits") from None
+    out = []
+    for i, b in enumerate(seq):
+        if isinstance(b, (bool, np.bool_)):
+            out.append(int(b))
+        elif isinstance(b, (int, np.integer)) and b in (0, 1):
+            out.append(int(b))
+        else:
+            raise MeasureError(f"{name}: element {i} is {b!r}, not a bit (0 or 1)")
+    if len(out) < min_len:
+        raise MeasureError(f"{name}: {len(out)} bits, need at least {min_len}")
+    return out
+
+
+def _check_window(t, t_start, t_stop, what):
+    if not t_stop > t_start:
+        raise MeasureError(f"{what}: empty window [{t_start}, {t_stop}] s")
+    if t_start < t[0] or t_stop > t[-1]:
+        raise MeasureError(
+            f"{what}: window [{t_start}, {t_stop}] s goes past the data [{t[0]}, {t[-1]}] s")
+
+
+def _integral(t, y, a, b):
+    """Trapezoidal integral of the piecewise-linear y(t) from a to b (arrays of equal shape), within t."""
+    seg = np.diff(t) * (y[1:] + y[:-1]) / 2.0
+    cum = np.concatenate(([0.0], np.cumsum(seg)))
+
+    def upto(x):
+        j = np.clip(np.searchsorted(t, x, side="right") - 1, 0, t.size - 2)
+        return cum[j] + (x - t[j]) * (y[j] + np.interp(x, t, y)) / 2.0
+
+    return upto(np.asarray(b, dtype=float)) - upto(np.asarray(a, dtype=float))
+
+
+# ----------------------------------------------------------------------------------------------------
+# 1. ngspice wrdata files
+
+
+def read_wrdata(path, ncols=None):
+    """Read a file written by ngspice's `wrdata` into a 2-D float array, one row per point.
+
+    Format: whitespace-separated numbers, one row per point, every row ending with a line end.  With
+    several vectors ngspice repeats the scale before each one (`t v1 t v2 ...`); a complex vector is
+    written as scale, real, imaginary.  The array holds the columns exactly as written (split_wrdata
+    takes them apart).  `set wr_vecnames` must be off: a header is a non-numeric token.
+
+    ncols: the number of columns every row must have (None: the first row's count).
+    Raises MeasureError on a missing or empty file, a non-numeric, NaN or infinite token, a row with
+    another number of columns, or a last row without its line end (a truncated file).
+    """
+    path = os.fspath(path)
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path, "r", encoding="ascii", errors="replace") as f:
+        text = f.read()
+    if not text.strip():
+        raise MeasureError(f"{path}: empty file")
+    if not text.endswith("\n"):
+        raise MeasureError(f"{path}: the last row has no line end (truncated file)")
+    if ncols is not None:
+        ncols = _count(ncols, "ncols", 1)
+    rows = []
+    for lineno, line in enumerate(text.splitlines(), start=1):
+        tokens = line.split()
+        if not tokens:
+            continue
+        if ncols is None:
+            ncols = len(tokens)
+        if len(tokens) != ncols:
+            raise MeasureError(f"{path}:{lineno}: {len(tokens)} columns, expected {ncols}")
+        try:
+            row = [float(tok) for tok in tokens]
+        except ValueError:
+            bad = next(tok for tok in tokens if not _is_float(tok))
+            raise MeasureError(f"{path}:{lineno}: {bad!r} is not a number") from None
+        for tok, val in zip(tokens, row):
+            if not math.isfinite(val):
+                raise MeasureError(f"{path}:{lineno}: {tok!r} is not a finite number")
+        rows.append(row)
+    return np.array(rows, dtype=float)
+
+
+def _is_float(tok):
+    try:
+        float(tok)
+        return True
+    except ValueError:
+        return False
+
+
+def split_wrdata(data, complex_values=False):
+    """Take a read_wrdata array of the default layout apart: returns (scale, [vector, ...]).
+
+    Real vectors: columns `s v1 s v2 ...` (pairs); complex vectors (complex_values=True): columns
+    `s re1 im1 s re2 im2 ...` (triples), returned as complex arrays.  Every repeated scale column must
+    equal the first one exactly (else the vectors come from different plots: MeasureError).
+    """
+    data = np.asarray(data, dtype=float)
+    if data.ndim != 2 or data.shape[0] < 1:
+        raise MeasureError("wrdata: expected a 2-D array with at least one row")
+    group = 3 if complex_values else 2
+    if data.shape[1] < group or data.shape[1] % group:
+        raise MeasureError(
+            f"wrdata: {data.shape[1]} columns do not split into groups of {group} (scale, vector)")
+    scale = data[:, 0]
+    vectors = []
+    for g in range(data.shape[1] // group):
+        c = g * group
+        if not np.array_equal(data[:, c], scale):
+            raise MeasureError(f"wrdata: scale column {c} differs from column 0")
+        if complex_values:
+            vectors.append(data[:, c + 1] + 1j * data[:, c + 2])
+        else:
+            vectors.append(data[:, c + 1].copy())
+    return scale.copy(), vectors
+
+
+# ----------------------------------------------------------------------------------------------------
+# 2. Eye of an NRZ waveform with a known bit sequence
+
+
+class Eye(NamedTuple):
+    height_v: float  # max over tau of height(tau), V (negative when the eye is closed everywhere)
+    width_ui: float  # length of the open interval of tau around the best delay, in UI (0..1)
+    best_delay_s: float  # the tau of the largest height, s (the first on the grid if several tie)
+    open_from_s: Optional[float]  # start of that open interval (tau, s); None when closed
+    open_to_s: Optional[float]  # end of that open interval (tau, s); None when closed
+
+
+def eye(t, v, ui, bits, t_first, max_delay):
+    """Eye height and width of an NRZ waveform v(t) carrying the known bits.
+
+    Bit k (bits[k], 0 or 1) is nominally launched at t_first + k*ui.  For each candidate delay tau on a
+    1 ps grid in [0, max_delay] (tau = 0, 1 ps, 2 ps, ... <= max_delay; max_delay at most 8 UI), v is
+    sampled, by linear interpolation between the waveform's points, at t_first + tau + k*ui for every k
+    whose sample time lies inside the waveform [t[0], t[-1]];
+        top(tau)    = min of those samples over the bits that are 1,
+        bottom(tau) = max of those samples over the bits that are 0,
+        height(tau) = top(tau) - bottom(tau)   (V).
+    Eye height = max over tau of height(tau), V; best_delay_s = that tau (the smallest one on a tie).
+    Eye width = length of the contiguous interval of tau containing best_delay_s where height(tau) > 0,
+    its two ends placed where height crosses 0 by linear interpolation between grid points, divided by
+    ui and capped at 1 UI.  An eye closed at every tau has a negative (or zero) height and width 0.
+
+    Raises MeasureError when fewer than 20 bits of either value lie inside the waveform at some tau,
+    or when the open interval reaches an end of the search and is shorter than 1 UI (the search does
+    not contain the whole eye: move t_first or max_delay).
+    """
+    t, v = _waveform(t, v)
+    ui = _scalar(ui, "ui", positive=True)
+    t_first = _scalar(t_first, "t_first")
+    max_delay = _scalar(max_delay, "max_delay", nonnegative=True)
+    if max_delay > EYE_MAX_DELAY_UI * ui:
+        raise MeasureError(f"max_delay {max_delay} s exceeds {EYE_MAX_DELAY_UI:g} UI")
+    b = np.array(_bits(bits, "bits", min_len=1), dtype=bool)
+
+    n_tau = int(math.floor(max_delay / EYE_GRID_S * (1 + 1e-12))) + 1
+    taus = np.arange(n_tau) * EYE_GRID_S
+    k = np.arange(b.size)
+    height = np.empty(n_tau)
+    for c in range(0, n_tau, EYE_CHUNK):  # a block of delays at a time, to bound memory
+        tau = taus[c:c + EYE_CHUNK]
+        ts = t_first + tau[:, None] + k[None, :] * ui  # sample times, one row per tau
+        inside = (ts >= t[0]) & (ts <= t[-1])
+        ones = inside & b[None, :]
+        zeros = inside & ~b[None, :]
+        n_ones, n_zeros = ones.sum(axis=1), zeros.sum(axis=1)
+        if n_ones.min() < EYE_MIN_BITS_EACH or n_zeros.min() < EYE_MIN_BITS_EACH:
+            i = int(np.argmin(np.minimum(n_ones, n_zeros)))
+            raise MeasureError(
+                f"eye: at delay {tau[i] * 1e12:.0f} ps only {n_ones[i]} ones and {n_zeros[i]} zeros "
+                f"lie inside the waveform, need {EYE_MIN_BITS_EACH} of each")
+        vs = np.interp(ts, t, v)
+        top = np.where(ones, vs, np.inf).min(axis=1)
+        bottom = np.where(zeros, vs, -np.inf).max(axis=1)
+        height[c:c + EYE_CHUNK] = top - bottom
+
+    best = int(np.argmax(height))
+    h_best = float(height[best])
+    if not h_best > 0:
+        return Eye(h_best, 0.0, float(taus[best]), None, None)
+
+    lo = best
+    while lo > 0 and height[lo - 1] > 0:
+        lo -= 1
+    hi = best
+    while hi < n_tau - 1 and height[hi + 1] > 0:
+        hi += 1
+    # Ends of the open interval: the zero crossings of height next to the open run.
+    if lo > 0:
+        h0, h1 = height[lo - 1], height[lo]
+        open_from = taus[lo - 1] + (0.0 - h0) / (h1 - h0) * EYE_GRID_S
+    else:
+        open_from = taus[0]
+    if hi < n_tau - 1:
+        h0, h1 = height[hi], height[hi + 1]
+        open_to = taus[hi] + (h0 - 0.0) / (h0 - h1) * EYE_GRID_S
+    else:
+        open_to = taus[-1]
+    width_ui = (open_to - open_from) / ui
+    if (lo == 0 or hi == n_tau - 1) and width_ui < 1.0:
+        raise MeasureError(
+            f"eye: the open interval [{open_from * 1e12:.1f}, {open_to * 1e12:.1f}] ps reaches an end "
+            f"of the search [0, {max_delay * 1e12:.1f}] ps; move t_first or max_delay")
+    return Eye(h_best, float(min(width_ui, 1.0)), float(taus[best]), float(open_from), float(open_to))
+
+
+# ----------------------------------------------------------------------------------------------------
+# 3. Received bits against sent bits
+
+
+class BitCompare(NamedTuple):
+    errors: int  # bits that differ at the chosen shift
+    bits: int  # bits compared at the chosen shift
+    shift: int  # the chosen shift s: received[i] is compared with sent[i + s]
+
+
+def compare_bits(sent, received, max_shift):
+    """Compare the received bit stream with the sent one, at the best alignment.
+
+    For each shift s = 0 .. max_shift, received[i] is compared with sent[i + s] for every i where both
+    exist (i = 0 .. min(len(received), len(sent) - s) - 1); errors(s) = the number that differ.  The
+    chosen shift has the fewest errors (the smallest shift on a tie).  No polarity is searched: an
+    inverted stream is all errors at its true shift.
+    Raises MeasureError when fewer than 16 bits can be compared at some shift in 0 .. max_shift.
+    """
+    sent = np.array(_bits(sent, "sent"), dtype=np.int8)
+    received = np.array(_bits(received, "received"), dtype=np.int8)
+    max_shift = _count(max_shift, "max_shift", 0)
+    best = None
+    for s in range(max_shift + 1):
+        n = min(received.size, sent.size - s)
+        if n < COMPARE_MIN_BITS:
+            raise MeasureError(
+                f"compare_bits: only {max(n, 0)} bits can be compared at shift {s}, "
+                f"need {COMPARE_MIN_BITS}")
+        errors = int(np.count_nonzero(received[:n] != sent[s:s + n]))
+        if best is None or errors < best.errors:
+            best = BitCompare(errors, n, s)
+    return best
+
+
+# ----------------------------------------------------------------------------------------------------
+# 4. Logic levels at sample times
+
+
+def sample_bits(t, v_list, t_samples, threshold, vdd=None):
+    """Logic levels of several node waveforms at given sample times.
+
+    Each waveform v_list[n] (V, on the time points t) is read by linear interpolation at every
+    t_samples[j]; bit = 1 when the level is above threshold (V), 0 when below.  A level within
+    10% of vdd of the threshold (|v - threshold| <= 0.1*vdd) is undecided.  vdd defaults to
+    2*threshold (the threshold is vdd/2).
+    Returns a list with one entry per sample time, each a list of the nodes' bits in v_list order:
+    result[j][n] = bit of node n at t_samples[j].
+    Raises MeasureError on a sample time outside the waveform or an undecided level, naming the time
+    and the node index.
+    """
+    threshold = _scalar(threshold, "threshold")
+    vdd = 2.0 * threshold if vdd is None else _scalar(vdd, "vdd")
+    if not vdd > 0:
+        raise MeasureError(f"sample_bits: vdd {vdd} V must be positive")
+    band = UNDECIDED_FRACTION * vdd
+    if isinstance(v_list, np.ndarray) and v_list.ndim == 1:
+        raise MeasureError("sample_bits: v_list must be a list of waveforms")
+    try:
+        v_list = list(v_list)
+    except TypeError:
+        raise MeasureError("sample_bits: v_list must be a list of waveforms") from None
+    if not v_list:
+        raise MeasureError("sample_bits: no waveforms")
+    waves = [_waveform(t, v, name=f"node {n}") for n, v in enumerate(v_list)]
+    ts = _vector(t_samples, "t_samples", min_len=1)
+    t0, t1 = waves[0][0][0], waves[0][0][-1]
+    words = []
+    for tj in ts:
+        if tj < t0 or tj > t1:
+            raise MeasureError(f"sample_bits: sample time {tj} s is outside the waveform [{t0}, {t1}] s")
+        word = []
+        for n, (tn, vn) in enumerate(waves):
+            level = float(np.interp(tj, tn, vn))
+            if abs(level - threshold) <= band:
+                raise MeasureError(
+                    f"sample_bits: node {n} at {tj} s is {level:.4f} V, undecided "
+                    f"(within {band:.4f} V of the {threshold:.4f} V threshold)")
+            word.append(1 if level > threshold else 0)
+        words.append(word)
+    return words
+
+
+# ----------------------------------------------------------------------------------------------------
+# 5. Threshold crossings
+
+
+def edge_times(t, v, threshold, direction, hysteresis=0.0):
+    """Times of the threshold crossings of v(t), with hysteresis.
+
+    The waveform is high once v > threshold + hysteresis/2 and low once v < threshold - hysteresis/2;
+    inside that band it keeps its state (its first state is taken where it first leaves the band, and
+    that is no edge).  An edge is a change of state: rising (low to high) or falling (high to low).
+    Its time is the last crossing of the threshold itself before the band's far side was reached,
+    linearly interpolated between the two samples around it.  So ringing that stays inside the band
+    counts once.
+    direction: "rising", "falling" or "both".  hysteresis: the band's full width, V (>= 0).
+    Returns a sorted numpy array of edge times, s (empty when v never changes state).
+    """
+    t, v = _waveform(t, v)
+    threshold = _scalar(threshold, "threshold")
+    hysteresis = _scalar(hysteresis, "hysteresis", nonnegative=True)
+    if direction not in ("rising", "falling", "both"):
+        raise MeasureError(f"edge_times: direction {direction!r} is not rising, falling or both")
+
+    # State at every sample: +1 high, -1 low, 0 inside the band; then carried through the band.
+    raw = np.where(v > threshold + hysteresis / 2, 1, np.where(v < threshold - hysteresis / 2, -1, 0))
+    idx = np.where(raw != 0, np.arange(v.size), 0)
+    np.maximum.accumulate(idx, out=idx)
+    if not (raw != 0).any():
+        return np.array([])
+    state = raw[idx]
+    state[: int(np.argmax(raw != 0))] = 0  # no state before the waveform first leaves the band
+    change = np.nonzero((state[1:] != state[:-1]) & (state[:-1] != 0))[0] + 1  # index where confirmed
+
+    ups = np.nonzero((v[:-1] <= threshold) & (v[1:] > threshold))[0]    # crossing between i and i+1
+    downs = np.nonzero((v[:-1] >= threshold) & (v[1:] < threshold))[0]
+    times = []
+    for j in change:
+        rising = state[j] > 0
+        if (direction == "rising" and not rising) or (direction == "falling" and rising):
+            continue
+        cands = ups if rising else downs
+        i = cands[np.searchsorted(cands, j, side="left") - 1]  # last crossing before sample j
+        times.append(t[i] + (threshold - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i]))
+    return np.array(times)
+
+
+def count_edges(t, v, threshold, hysteresis):
+    """Number of transitions (rising and falling) of v(t) through threshold, counted as edge_times does
+    with the hysteresis band's full width `hysteresis` (V).  For aggressor activity."""
+    return int(edge_times(t, v, threshold, "both", hysteresis).size)
+
+
+# ----------------------------------------------------------------------------------------------------
+# 6. Supply current averaged per UI
+
+
+class UiDeviation(NamedTuple):
+    deviation_pct: float  # max over k of |mean_k - mean| / |mean| * 100
+    ui_means: np.ndarray  # mean_k for k = 0 .. n_ui-1, A
+    mean: float  # mean over all n_ui windows, A
+    worst_ui: int  # the k of the largest deviation (the first on a tie)
+
+
+def per_ui_deviation_pct(t, i, ui, t_start, n_ui):
+    """Largest deviation of the per-UI mean of i(t) from its mean over n_ui UIs, in percent.
+
+    mean_k = (trapezoidal integral of i over [t_start + k*ui, t_start + (k+1)*ui]) / ui, for
+    k = 0 .. n_ui-1 (A); mean = the average of the mean_k (the mean over all n_ui windows);
+    deviation_pct = max over k of |mean_k - mean| / |mean| * 100.  The sign convention of i does not
+    change the figure.
+    Raises MeasureError when the windows go past the data, n_ui < 2, a window holds fewer than 2
+    samples, or mean is 0.
+    """
+    t, i = _waveform(t, i, name="i")
+    ui = _scalar(ui, "ui", positive=True)
+    t_start = _scalar(t_start, "t_start")
+    n_ui = _count(n_ui, "n_ui", 2)
+    t_stop = t_start + n_ui * ui
+    _check_window(t, t_start, t_stop, "per_ui_deviation_pct")
+    edges = t_start + np.arange(n_ui + 1) * ui
+    in_window = np.searchsorted(t, edges[1:], side="left") - np.searchsorted(t, edges[:-1], side="left")
+    if in_window.min() < MIN_SAMPLES_PER_WINDOW:
+        k = int(np.argmin(in_window))
+        raise MeasureError(
+            f"per_ui_deviation_pct: UI {k} holds {in_window[k]} samples, need {MIN_SAMPLES_PER_WINDOW}")
+    means = _integral(t, i, edges[:-1], edges[1:]) / ui
+    mean = float(means.mean())
+    if mean == 0:
+        raise MeasureError("per_ui_deviation_pct: the mean current is 0")
+    dev = np.abs(means - mean) / abs(mean) * 100.0
+    k = int(np.argmax(dev))
+    return UiDeviation(float(dev[k]), means, mean, k)
+
+
+# ----------------------------------------------------------------------------------------------------
+# 7. Return loss
+
+
+class ReturnLoss(NamedTuple):
+    worst_db: float  # smallest return loss over freq <= f_max, dB
+    freq_hz: float  # the frequency where it occurs (the lowest on a tie)
+
+
+def return_loss_db(freq, re_z, im_z, z0=50.0, f_max=1e9):
+    """Worst return loss of an impedance Z = re_z + j*im_z (ohm) against z0 (ohm), up to f_max (Hz).
+
+    gamma = (Z - z0) / (Z + z0); return loss = -20*log10|gamma| dB at each frequency.  Returns the
+    smallest return loss over all points with freq <= f_max (1e-9 relative tolerance) and its
+    frequency (the lowest on a tie); +inf dB only where gamma is exactly 0 at every point.
+    Raises MeasureError unless the points reach from f_max/100 or below up to f_max, with at least 20
+    points in that span.
+    """
+    f = _vector(freq, "freq", min_len=1)
+    re = _vector(re_z, "re_z", min_len=1)
+    im = _vector(im_z, "im_z", min_len=1)
+    if not (f.size == re.size == im.size):
+        raise MeasureError(f"return_loss_db: lengths differ (freq {f.size}, re {re.size}, im {im.size})")
+    if np.any(f < 0):
+        raise MeasureError("return_loss_db: negative frequency")
+    z0 = _scalar(z0, "z0", positive=True)
+    f_max = _scalar(f_max, "f_max", positive=True)
+    keep = f <= f_max * (1 + FREQ_REL_TOL)
+    f, z = f[keep], re[keep] + 1j * im[keep]
+    if f.size == 0 or f.max() < f_max * (1 - FREQ_REL_TOL) or f.min() > f_max / 100 * (1 + FREQ_REL_TOL):
+        span = f"[{f.min()}, {f.max()}] Hz" if f.size else "none"
+        raise MeasureError(
+            f"return_loss_db: points up to f_max cover {span}; need {f_max / 100} Hz to {f_max} Hz")
+    n_span = int(np.count_nonzero(f >= f_max / 100 * (1 - FREQ_REL_TOL)))
+    if n_span < RETURN_LOSS_MIN_POINTS:
+        raise MeasureError(
+            f"return_loss_db: {n_span} points in [f_max/100, f_max], need {RETURN_LOSS_MIN_POINTS}")
+    if np.any(z + z0 == 0):
+        raise MeasureError("return_loss_db: Z = -z0 at some point (gamma is infinite)")
+    mag = np.abs((z - z0) / (z + z0))
+    with np.errstate(divide="ignore"):
+        rl = -20.0 * np.log10(mag)
+    order = np.lexsort((f, rl))  # smallest return loss first, then lowest frequency
+    k = int(order[0])
+    return ReturnLoss(float(rl[k]), float(f[k]))
+
+
+# ----------------------------------------------------------------------------------------------------
+# 8. Delay cell steps
+
+
+class DelaySteps(NamedTuple):
+    range_ps: float  # delay[15] - delay[0]
+    step_ps: float  # largest delay[k+1] - delay[k], k = 0..14
+    nonmonotonic_steps: int  # number of k with delay[k+1] - delay[k] <= 0
+
+
+def delay_steps(delays_ps):
+    """Range, largest step and non-monotonic steps of the 16 delays of codes 0..15 (ps, code order).
+
+    range_ps = delay[15] - delay[0]; step_ps = max over k of delay[k+1] - delay[k];
+    nonmonotonic_steps = the number of k (0..14) where delay[k+1] - delay[k] <= 0.
+    Raises MeasureError unless exactly 16 finite delays are given.
+    """
+    d = _vector(delays_ps, "delays_ps", min_len=1)
+    if d.size != 16:
+        raise MeasureError(f"delay_steps: {d.size} delays, need 16 (codes 0..15)")
+    steps = np.diff(d)
+    return DelaySteps(float(d[15] - d[0]), float(steps.max()), int(np.count_nonzero(steps <= 0)))
+
+
+# ----------------------------------------------------------------------------------------------------
+# 9. Energy per bit
+
+
+def energy_pj_per_bit(t, currents, vdd, t_start, t_stop, bits):
+    """Supply energy per bit, pJ.
+
+    Each waveform in currents is a supply current in A on the time points t, positive when drawn from
+    the supply into the circuit (ngspice's i(Vsupply) is the opposite sign: pass -i(Vsupply)).
+    energy = sum over the waveforms of vdd * (trapezoidal integral of i over [t_start, t_stop]), J;
+    returns energy / bits * 1e12 (pJ per bit).
+    Raises MeasureError on an empty window or one past the data, bits < 1, vdd <= 0, no waveform, or a
+    waveform whose net charge over the window is not positive (the sign convention was not met).
+    """
+    vdd = _scalar(vdd, "vdd", positive=True)
+    t_start = _scalar(t_start, "t_start")
+    t_stop = _scalar(t_stop, "t_stop")
+    bits = _count(bits, "bits", 1)
+    if isinstance(currents, np.ndarray) and currents.ndim == 1:
+        raise MeasureError("energy_pj_per_bit: currents must be a list of waveforms")
+    try:
+        currents = list(currents)
+    except TypeError:
+        raise MeasureError("energy_pj_per_bit: currents must be a list of waveforms") from None
+    if not currents:
+        raise MeasureError("energy_pj_per_bit: no current waveforms")
+    energy_j = 0.0
+    for n, i in enumerate(currents):
+        tn, i = _waveform(t, i, name=f"current {n}")
+        _check_window(tn, t_start, t_stop, "energy_pj_per_bit")
+        charge = float(_integral(tn, i, t_start, t_stop))
+        if not charge > 0:
+            raise MeasureError(
+                f"energy_pj_per_bit: current {n} carries {charge} C over the window; it must be "
+                f"positive when drawn from the supply (pass -i(Vsupply))")
+        energy_j += vdd * charge
+    return energy_j / bits * 1e12
+
+
+__all__ = [
+    "MeasureError", "read_wrdata", "split_wrdata", "eye", "Eye", "compare_bits", "BitCompare",
+    "sample_bits", "edge_times", "count_edges", "per_ui_deviation_pct", "UiDeviation",
+    "return_loss_db", "ReturnLoss", "delay_steps", "DelaySteps", "energy_pj_per_bit",
+]

@@ -1,0 +1,497 @@
+"""Tests of benches/meas.py: signals with answers worked out by hand, worst/best picked in both orders,
+and missing or garbled inputs that must fail.  Run: python3 -m pytest tests/test_meas.py"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import meas  # noqa: E402
+from meas import MeasureError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+PS = 1e-12
+UI = 500 * PS
+
+
+def prbs7(n, seed=0x7F):
+    """PRBS7 (x^7 + x^6 + 1), n bits."""
+    r, out = seed, []
+    for _ in range(n):
+        b = ((r >> 6) ^ (r >> 5)) & 1
+        r = ((r << 1) | b) & 0x7F
+        out.append(b)
+    return out
+
+
+def resample(tp, vp, t_end, seed=1, step=20 * PS):
+    """The piecewise-linear waveform (tp, vp) at uneven time points, as ngspice would write it: its own
+    breakpoints plus a jittered grid, so linear interpolation between samples is exact."""
+    rng = np.random.default_rng(seed)
+    grid = np.arange(tp[0], t_end, step) + rng.uniform(0, step, size=np.arange(tp[0], t_end, step).size)
+    t = np.unique(np.concatenate((tp, grid[grid < tp[-1]])))
+    return t, np.interp(t, tp, vp)
+
+
+# ----------------------------------------------------------------------------------------------------
+# read_wrdata / split_wrdata
+
+
+def test_read_wrdata_tran_two_vectors():
+    data = meas.read_wrdata(CASES / "meas_wrdata_tran.txt")
+    assert data.shape == (5, 4)
+    assert data[2].tolist() == [2.5e-11, 0.45, 2.5e-11, 1.35]
+    assert meas.read_wrdata(CASES / "meas_wrdata_tran.txt", ncols=4).shape == (5, 4)
+    t, (v1, v2) = meas.split_wrdata(data)
+    assert t.tolist() == [0.0, 1e-11, 2.5e-11, 6e-11, 1e-10]
+    assert v1[-1] == 1.8 and v2[-1] == 0.0
+
+
+def test_read_wrdata_complex_ac():
+    data = meas.read_wrdata(CASES / "meas_wrdata_ac.txt", ncols=3)
+    f, (z,) = meas.split_wrdata(data, complex_values=True)
+    assert f.tolist() == [1e7, 1e8, 1e9]
+    assert z[2] == complex(50.0, -1.0)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("meas_wrdata_missing.txt", "no such file"),
+    ("meas_wrdata_empty.txt", "empty"),
+    ("meas_wrdata_token.txt", "not a number"),
+    ("meas_wrdata_nan.txt", "not a finite number"),
+    ("meas_wrdata_short_row.txt", "3 columns, expected 4"),
+    ("meas_wrdata_truncated.txt", "truncated"),
+])
+def test_read_wrdata_bad_files_fail(name, message):
+    assert name == "meas_wrdata_missing.txt" or (CASES / name).is_file()
+    with pytest.raises(MeasureError, match=message):
+        meas.read_wrdata(CASES / name)
+
+
+def test_read_wrdata_wrong_ncols_fails():
+    with pytest.raises(MeasureError, match="4 columns, expected 3"):
+        meas.read_wrdata(CASES / "meas_wrdata_tran.txt", ncols=3)
+
+
+def test_split_wrdata_scale_mismatch_fails():
+    data = meas.read_wrdata(CASES / "meas_wrdata_scale_mismatch.txt")
+    with pytest.raises(MeasureError, match="differs"):
+        meas.split_wrdata(data)
+    with pytest.raises(MeasureError, match="groups of 3"):
+        meas.split_wrdata(meas.read_wrdata(CASES / "meas_wrdata_tran.txt"), complex_values=True)
+
+
+# ----------------------------------------------------------------------------------------------------
+# eye
+#
+# Synthetic NRZ with one ISI step: with s_k = +1/-1 for bit k, the level of bit k is
+#     L_k = a*s_k + c*s_(k-1),
+# reached by a linear ramp of duration tr centred on the bit boundary B_k = B_0 + k*ui.
+# Sampling bit k at phase p after B_k (by hand, every 3-bit pattern occurs in PRBS7):
+#   entering ramp, p in [0, tr/2]: worst 1 comes from -a-c, worst 0 from a+c, so
+#       height(p) = 2*(2*a*x - a - c) with x = 1/2 + p/tr: zero at p = tr*c/(2a);
+#   flat part, p in [tr/2, ui - tr/2]: height = 2*(a - c);
+#   leaving ramp, p in [ui - tr/2, ui]: worst 1 goes a-c -> -(a-c), so height = 2*(a - c)*(1 - 2x),
+#       x = (p - ui + tr/2)/tr: zero at p = ui.
+# With a = 100 mV, c = 50 mV, tr = 400 ps, ui = 500 ps: height 100 mV, open for p in (100, 500) ps,
+# width 0.8 UI, best delay in the flat part p in [200, 300] ps.  Reversing the waveform in time mirrors
+# the eye: open for p in (0, 400) ps.
+
+A, C, TR = 0.100, 0.050, 400 * PS
+
+
+def isi_waveform(bits, a=A, c=C, tr=TR, b0=2 * UI):
+    s = [-1, -1] + [2 * b - 1 for b in bits] + [-1]  # s_(-2), s_(-1), bits, one bit after
+    level = [a * s[j] + c * s[j - 1] for j in range(1, len(s))]  # L_(-1) .. L_N
+    tp, vp = [b0 - 2 * UI], [level[0]]
+    for k in range(len(bits) + 1):
+        bk = b0 + k * UI
+        tp += [bk - tr / 2, bk + tr / 2]
+        vp += [level[k], level[k + 1]]
+    tp.append(b0 + (len(bits) + 2) * UI)
+    vp.append(level[-1])
+    tp, vp = np.array(tp), np.array(vp)
+    return resample(tp, vp, tp[-1])
+
+
+def reversed_waveform(t, v):
+    t_end = t[-1]
+    return (t_end - t)[::-1], v[::-1].copy()
+
+
+BITS = prbs7(254)
+
+
+@pytest.mark.parametrize("d", [137.3 * PS, 1213.7 * PS])  # the eye early and late in the search
+def test_eye_isi_step(d):
+    t, v = isi_waveform(BITS)
+    b0 = 2 * UI
+    e = meas.eye(t, v, UI, BITS, t_first=b0 - d, max_delay=4 * UI)
+    assert e.height_v == pytest.approx(2 * (A - C), abs=1e-9)
+    assert e.width_ui == pytest.approx(0.8, abs=1e-6)
+    assert e.open_from_s == pytest.approx(d + 100 * PS, abs=1e-15)
+    assert e.open_to_s == pytest.approx(d + 500 * PS, abs=1e-15)
+    assert d + 199 * PS <= e.best_delay_s <= d + 301 * PS
+
+
+def test_eye_mirrored_in_time():
+    t, v = reversed_waveform(*isi_waveform(BITS))
+    bits = BITS[::-1]
+    # Original bit k spans [B_k, B_k + ui); reversed, bit j = N-1-k starts at t_end - B_0 - N*ui + j*ui.
+    b0 = t[-1] - 2 * UI - len(bits) * UI
+    d = 213.7 * PS
+    e = meas.eye(t, v, UI, bits, t_first=b0 - d, max_delay=3 * UI)
+    assert e.height_v == pytest.approx(2 * (A - C), abs=1e-9)
+    assert e.width_ui == pytest.approx(0.8, abs=1e-6)
+    assert e.open_from_s == pytest.approx(d + 0 * PS, abs=1e-15)
+    assert e.open_to_s == pytest.approx(d + 400 * PS, abs=1e-15)
+
+
+def test_eye_closed_everywhere_is_a_figure():
+    # c = 120 mV > a: in the flat part (p in [200, 300] ps, the whole search here) height = 2*(a - c).
+    t, v = isi_waveform(BITS, c=0.120)
+    e = meas.eye(t, v, UI, BITS, t_first=2 * UI + 200 * PS, max_delay=100 * PS)
+    assert e.height_v == pytest.approx(2 * (0.100 - 0.120), abs=1e-9)  # -40 mV
+    assert e.width_ui == 0.0 and e.open_from_s is None and e.open_to_s is None
+    # Searched over two UI, the same waveform opens one UI late: there the previous bit's term c
+    # dominates, height 2*(c - a) = +40 mV in bit k+1's flat part, p in [700, 800] ps.
+    e = meas.eye(t, v, UI, BITS, t_first=2 * UI - 100 * PS, max_delay=2 * UI)
+    assert e.height_v == pytest.approx(2 * (0.120 - 0.100), abs=1e-9)
+    assert 100 * PS + 699 * PS <= e.best_delay_s <= 100 * PS + 801 * PS
+
+
+def test_eye_cut_by_the_search_fails():
+    t, v = isi_waveform(BITS)
+    with pytest.raises(MeasureError, match="reaches an end"):
+        meas.eye(t, v, UI, BITS, t_first=2 * UI + 150 * PS, max_delay=2 * UI)
+
+
+def test_eye_bad_inputs_fail():
+    t, v = isi_waveform(BITS)
+    with pytest.raises(MeasureError, match="need 20 of each"):
+        meas.eye(t, v, UI, BITS[:30], t_first=2 * UI - 100 * PS, max_delay=UI)
+    vn = v.copy()
+    vn[100] = np.nan
+    with pytest.raises(MeasureError, match="not a finite number"):
+        meas.eye(t, vn, UI, BITS, t_first=2 * UI - 100 * PS, max_delay=UI)
+    with pytest.raises(MeasureError, match="not a bit"):
+        meas.eye(t, v, UI, BITS[:-1] + [2], t_first=2 * UI - 100 * PS, max_delay=UI)
+    with pytest.raises(MeasureError, match="exceeds"):
+        meas.eye(t, v, UI, BITS, t_first=2 * UI - 100 * PS, max_delay=9 * UI)
+    with pytest.raises(MeasureError, match="values against"):
+        meas.eye(t, v[:-1], UI, BITS, t_first=2 * UI - 100 * PS, max_delay=UI)
+
+
+# ----------------------------------------------------------------------------------------------------
+# compare_bits
+
+
+def test_compare_bits_known_shift_and_errors():
+    sent = prbs7(254)
+    rx = sent[3:203]
+    rx[10] ^= 1
+    rx[150] ^= 1
+    r = meas.compare_bits(sent, rx, max_shift=8)
+    assert (r.errors, r.bits, r.shift) == (2, 200, 3)
+
+
+@pytest.mark.parametrize("shift", [0, 8])  # the best shift first and last in the search
+def test_compare_bits_best_shift_both_ends(shift):
+    sent = prbs7(254)
+    r = meas.compare_bits(sent, sent[shift:shift + 100], max_shift=8)
+    assert (r.errors, r.bits, r.shift) == (0, 100, shift)
+
+
+def test_compare_bits_tie_takes_smallest_shift():
+    sent = [0, 1] * 40
+    r = meas.compare_bits(sent, [1, 0] * 20, max_shift=4)  # matches at shifts 1 and 3
+    assert (r.errors, r.shift, r.bits) == (0, 1, 40)
+
+
+def test_compare_bits_inverted_is_errors_not_a_match():
+    sent = prbs7(254)
+    inv = [1 - b for b in sent[:200]]
+    assert meas.compare_bits(sent, inv, max_shift=0) == (200, 200, 0)
+    assert meas.compare_bits(sent, inv, max_shift=8).errors > 60
+
+
+def test_compare_bits_too_few_or_garbled_fails():
+    with pytest.raises(MeasureError, match="only 15 bits"):
+        meas.compare_bits(prbs7(30), prbs7(15), max_shift=0)
+    with pytest.raises(MeasureError, match="only 15 bits"):
+        meas.compare_bits(prbs7(20), prbs7(20), max_shift=5)
+    with pytest.raises(MeasureError, match="not a bit"):
+        meas.compare_bits(prbs7(40), prbs7(39) + [float("nan")], max_shift=0)
+
+
+# ----------------------------------------------------------------------------------------------------
+# sample_bits
+
+
+def digital(pattern, period=1e-9, edge=50 * PS, vdd=1.8):
+    tp, vp = [0.0], [vdd * pattern[0]]
+    for k in range(1, len(pattern)):
+        tp += [k * period - edge / 2, k * period + edge / 2]
+        vp += [vdd * pattern[k - 1], vdd * pattern[k]]
+    tp.append(len(pattern) * period)
+    vp.append(vdd * pattern[-1])
+    return np.array(tp), np.array(vp)
+
+
+def test_sample_bits_words_in_node_order():
+    t, q0 = digital([1, 0, 1, 1])
+    _, q1 = digital([0, 0, 1, 0])
+    words = meas.sample_bits(t, [q0, q1], [0.5e-9, 1.5e-9, 2.5e-9, 3.5e-9], threshold=0.9)
+    assert words == [[1, 0], [0, 0], [1, 1], [1, 0]]
+
+
+def test_sample_bits_undecided_and_outside_fail():
+    t, q0 = digital([1, 0, 1, 1])
+    _, q1 = digital([0, 1, 1, 0])
+    with pytest.raises(MeasureError, match=r"node 1 at 1e-09 s .* undecided"):
+        meas.sample_bits(t, [q0.copy() * 0 + 1.8, q1], [0.5e-9, 1.0e-9], threshold=0.9)
+    with pytest.raises(MeasureError, match="outside the waveform"):
+        meas.sample_bits(t, [q0, q1], [0.5e-9, 4.5e-9], threshold=0.9)
+    # 1.0 V is 0.1 V from a 0.9 V threshold: inside 10% of 1.8 V, undecided.
+    with pytest.raises(MeasureError, match="undecided"):
+        meas.sample_bits(t, [np.full(t.size, 1.0)], [0.5e-9], threshold=0.9)
+    assert meas.sample_bits(t, [np.full(t.size, 1.1)], [0.5e-9], threshold=0.9) == [[1]]
+    with pytest.raises(MeasureError, match="not a finite number"):
+        meas.sample_bits(t, [q0], [float("nan")], threshold=0.9)
+
+
+# ----------------------------------------------------------------------------------------------------
+# edge_times / count_edges
+
+
+def ringing_waveform():
+    # rise 1.0 -> 1.1 ns (crosses 0.9 V at 1.05 ns); ringing dips to 0.8 V at 1.25 ns (crossings at
+    # 1.245 and 1.255 ns); fall 3.0 -> 3.2 ns (crosses at 3.1 ns); rise 5.0 -> 5.1 ns (5.05 ns).
+    tp = np.array([0, 1.0, 1.1, 1.2, 1.25, 1.3, 3.0, 3.2, 5.0, 5.1, 6.0]) * 1e-9
+    vp = np.array([0, 0, 1.8, 1.8, 0.8, 1.8, 1.8, 0, 0, 1.8, 1.8])
+    return resample(tp, vp, tp[-1], step=7 * PS)
+
+
+def test_edge_times_hysteresis_counts_ringing_once():
+    t, v = ringing_waveform()
+    rise = meas.edge_times(t, v, 0.9, "rising", hysteresis=0.4)
+    fall = meas.edge_times(t, v, 0.9, "falling", hysteresis=0.4)
+    assert rise == pytest.approx([1.05e-9, 5.05e-9], abs=1e-15)
+    assert fall == pytest.approx([3.1e-9], abs=1e-15)
+    assert meas.edge_times(t, v, 0.9, "both", 0.4) == pytest.approx([1.05e-9, 3.1e-9, 5.05e-9], abs=1e-15)
+    assert meas.count_edges(t, v, 0.9, 0.4) == 3
+
+
+def test_edge_times_without_hysteresis_sees_the_ringing():
+    t, v = ringing_waveform()
+    assert meas.edge_times(t, v, 0.9, "falling") == pytest.approx([1.245e-9, 3.1e-9], abs=1e-15)
+    assert meas.edge_times(t, v, 0.9, "rising") == pytest.approx([1.05e-9, 1.255e-9, 5.05e-9], abs=1e-15)
+    assert meas.count_edges(t, v, 0.9, 0.0) == 5
+
+
+def test_edge_time_is_last_threshold_crossing_before_the_band_edge():
+    # Slow rise wobbling inside the 0.7..1.1 V band: up through 0.9 V at 1.5 ns, back down at 2.5 ns,
+    # up again at 3.5 ns, then out of the band: one rising edge, at 3.5 ns.
+    tp = np.array([0, 1, 2, 3, 4, 5]) * 1e-9
+    vp = np.array([0.0, 0.8, 1.0, 0.8, 1.0, 1.8])
+    t, v = resample(tp, vp, tp[-1], step=11 * PS)
+    assert meas.edge_times(t, v, 0.9, "both", 0.4) == pytest.approx([3.5e-9], abs=1e-15)
+    # A waveform that never changes state has no edges (a measured 0, not a failure).
+    assert meas.count_edges(t, np.zeros(t.size), 0.9, 0.2) == 0
+
+
+def test_edge_times_bad_inputs_fail():
+    t, v = ringing_waveform()
+    with pytest.raises(MeasureError, match="direction"):
+        meas.edge_times(t, v, 0.9, "up")
+    with pytest.raises(MeasureError, match="backwards"):
+        meas.edge_times(t[::-1], v, 0.9, "both")
+    with pytest.raises(MeasureError, match="not numeric"):
+        meas.count_edges(t, ["x"] * t.size, 0.9, 0.1)
+
+
+# ----------------------------------------------------------------------------------------------------
+# per_ui_deviation_pct
+#
+# 1 mA everywhere, UI k carries a trapezoid of height h: ramps 100..150 ps and 350..400 ps into the UI,
+# flat between, so it adds h * 250 ps of charge and mean_k = 1 mA + h/2.
+
+T0 = 0.3e-9  # first window start, off the sampling grid
+
+
+def bumped_current(bumps, t_end=6e-9):
+    tp, vp = [0.0], [1e-3]
+    for k, h in sorted(bumps.items()):
+        s = T0 + k * UI
+        tp += [s + 100 * PS, s + 150 * PS, s + 350 * PS, s + 400 * PS]
+        vp += [1e-3, 1e-3 + h, 1e-3 + h, 1e-3]
+    tp.append(t_end)
+    vp.append(1e-3)
+    return resample(np.array(tp), np.array(vp), t_end, step=13 * PS)
+
+
+@pytest.mark.parametrize("k", [0, 9])  # the worst UI first and last
+def test_per_ui_one_bump(k):
+    t, i = bumped_current({k: 0.3e-3})
+    r = meas.per_ui_deviation_pct(t, i, UI, T0, 10)
+    mean = (9 * 1e-3 + 1.15e-3) / 10
+    assert r.deviation_pct == pytest.approx((1.15e-3 - mean) / mean * 100, rel=1e-9)  # 13.30 %
+    assert r.worst_ui == k and r.mean == pytest.approx(mean, rel=1e-12)
+    assert r.ui_means[k] == pytest.approx(1.15e-3, rel=1e-12)
+    assert np.delete(r.ui_means, k) == pytest.approx(np.full(9, 1e-3), rel=1e-12)
+    # The supply's sign convention does not change the figure.
+    assert meas.per_ui_deviation_pct(t, -i, UI, T0, 10).deviation_pct == pytest.approx(r.deviation_pct)
+
+
+@pytest.mark.parametrize("dip, worst, pct", [
+    (-0.2e-3, 2, 0.145 / 1.005 * 100),  # bump 1.15 mA in UI 2 beats dip 0.90 mA in UI 7 (mean 1.005)
+    (-0.4e-3, 7, 0.195 / 0.995 * 100),  # dip 0.80 mA in UI 7 beats bump 1.15 mA in UI 2 (mean 0.995)
+])
+def test_per_ui_bump_against_dip(dip, worst, pct):
+    t, i = bumped_current({2: 0.3e-3, 7: dip})
+    r = meas.per_ui_deviation_pct(t, i, UI, T0, 10)
+    assert r.worst_ui == worst
+    assert r.deviation_pct == pytest.approx(pct, rel=1e-9)
+
+
+def test_per_ui_bad_inputs_fail():
+    t, i = bumped_current({3: 0.3e-3})
+    with pytest.raises(MeasureError, match="past the data"):
+        meas.per_ui_deviation_pct(t, i, UI, T0, 12)
+    with pytest.raises(MeasureError, match="mean current is 0"):
+        meas.per_ui_deviation_pct(t, np.zeros(t.size), UI, T0, 10)
+    with pytest.raises(MeasureError, match="samples"):
+        tc = np.linspace(0, 6e-9, 7)
+        meas.per_ui_deviation_pct(tc, np.full(7, 1e-3), UI, T0, 10)
+    with pytest.raises(MeasureError, match="less than 2"):
+        meas.per_ui_deviation_pct(t, i, UI, T0, 1)
+    i_nan = i.copy()
+    i_nan[-1] = np.nan
+    with pytest.raises(MeasureError, match="not a finite number"):
+        meas.per_ui_deviation_pct(t, i_nan, UI, T0, 10)
+
+
+# ----------------------------------------------------------------------------------------------------
+# return_loss_db
+
+F = np.logspace(7, 9, 41)  # 20 points a decade, 10 MHz to 1 GHz
+
+
+def rl_by_hand(mag):
+    return -20 * math.log10(mag)
+
+
+def test_return_loss_parallel_rc_worst_at_top():
+    # 50 ohm || 200 fF: gamma = -j*w*R*C / (2 + j*w*R*C), |gamma| = x / sqrt(4 + x^2), x = w*R*C.
+    z = 50.0 / (1 + 2j * np.pi * F * 50.0 * 200e-15)
+    r = meas.return_loss_db(F, z.real, z.imag)
+    x = 2 * math.pi * 1e9 * 50.0 * 200e-15
+    assert r.worst_db == pytest.approx(rl_by_hand(x / math.sqrt(4 + x * x)), abs=1e-9)  # 30.06 dB
+    assert r.freq_hz == pytest.approx(1e9)
+
+
+def test_return_loss_series_c_worst_at_bottom():
+    # 50 ohm + 1 nF in series: gamma = -jX / (100 - jX), X = 1/(w*C); worst at the lowest frequency.
+    z = 50.0 + 1 / (2j * np.pi * F * 1e-9)
+    r = meas.return_loss_db(F, z.real, z.imag)
+    xc = 1 / (2 * math.pi * 1e7 * 1e-9)
+    assert r.worst_db == pytest.approx(rl_by_hand(xc / math.sqrt(100 ** 2 + xc ** 2)), abs=1e-9)  # 16.08
+    assert r.freq_hz == pytest.approx(1e7)
+
+
+def test_return_loss_flat_tie_and_points_above_f_max():
+    f = np.append(F, 2e9)  # a bad point above f_max must be ignored
+    re = np.append(np.full(F.size, 60.0), 5.0)
+    r = meas.return_loss_db(f, re, np.zeros(f.size))
+    assert r.worst_db == pytest.approx(rl_by_hand(10 / 110), abs=1e-9)  # 20.83 dB
+    assert r.freq_hz == pytest.approx(1e7)
+    # ngspice's sweep end a hair above 1 GHz still counts as reaching f_max.
+    f2 = F.copy()
+    f2[-1] *= 1 + 1e-15
+    assert meas.return_loss_db(f2, np.full(F.size, 60.0), np.zeros(F.size)).worst_db == pytest.approx(
+        r.worst_db)
+
+
+def test_return_loss_coverage_and_garbage_fail():
+    z = np.full(F.size, 50.0 + 5j)
+    with pytest.raises(MeasureError, match="cover"):
+        meas.return_loss_db(F * 2, z.real, z.imag)  # starts at 20 MHz
+    with pytest.raises(MeasureError, match="cover"):
+        meas.return_loss_db(F * 0.9, z.real, z.imag)  # stops at 900 MHz
+    with pytest.raises(MeasureError, match="points in"):
+        meas.return_loss_db(F[::4], z.real[::4], z.imag[::4])
+    bad = z.real.copy()
+    bad[5] = np.nan
+    with pytest.raises(MeasureError, match="not a finite number"):
+        meas.return_loss_db(F, bad, z.imag)
+    with pytest.raises(MeasureError, match="lengths differ"):
+        meas.return_loss_db(F, z.real[:-1], z.imag)
+
+
+# ----------------------------------------------------------------------------------------------------
+# delay_steps
+
+
+@pytest.mark.parametrize("big", [2, 13])  # the largest step early and late
+def test_delay_steps(big):
+    steps = [18.0] * 15
+    steps[big] = 30.0
+    steps[6] = 0.0    # flat: counts as non-monotonic
+    steps[9] = -4.0   # backwards
+    delays = np.concatenate(([100.0], 100.0 + np.cumsum(steps)))
+    r = meas.delay_steps(delays)
+    assert r.range_ps == pytest.approx(18 * 12 + 30 + 0 - 4)  # 242 ps
+    assert r.step_ps == pytest.approx(30.0)
+    assert r.nonmonotonic_steps == 2
+
+
+def test_delay_steps_range_is_last_minus_first():
+    # Code 15 below code 14 and code 1 below code 0: the range is delay[15] - delay[0], not max - min.
+    steps = [-5.0] + [20.0] * 13 + [-7.0]
+    delays = np.concatenate(([100.0], 100.0 + np.cumsum(steps)))
+    assert meas.delay_steps(delays) == (-5 + 20 * 13 - 7, 20.0, 2)
+
+
+def test_delay_steps_monotonic_and_bad_inputs():
+    r = meas.delay_steps([10.0 + 20 * k for k in range(16)])
+    assert r == (300.0, 20.0, 0)
+    with pytest.raises(MeasureError, match="need 16"):
+        meas.delay_steps([10.0 + 20 * k for k in range(15)])
+    with pytest.raises(MeasureError, match="not a finite number"):
+        meas.delay_steps([10.0] * 15 + [float("nan")])
+
+
+# ----------------------------------------------------------------------------------------------------
+# energy_pj_per_bit
+
+
+def test_energy_two_supplies():
+    # Window 5..105 ns, 200 bits, 1.8 V.  i1 = 1 mA: 100 pC.  i2 = 0.5 mA (50 pC) plus a trapezoid of
+    # 2 mA, 100 ps ramps and 800 ps flat at 50 ns (1.8 pC).  (100 + 50 + 1.8) pC * 1.8 V / 200 bits.
+    tp = np.array([0, 50.0, 50.1, 50.9, 51.0, 110.0]) * 1e-9
+    t, i2 = resample(tp, np.array([0.5, 0.5, 2.5, 2.5, 0.5, 0.5]) * 1e-3, tp[-1], step=97 * PS)
+    i1 = np.full(t.size, 1e-3)
+    e = meas.energy_pj_per_bit(t, [i1, i2], 1.8, 5e-9, 105e-9, 200)
+    assert e == pytest.approx((100 + 50 + 1.8) * 1.8 / 200, rel=1e-9)  # 1.3662 pJ/b
+    assert meas.energy_pj_per_bit(t, [i1], 1.8, 5e-9, 105e-9, 200) == pytest.approx(0.9, rel=1e-12)
+
+
+def test_energy_sign_window_and_garbage_fail():
+    t = np.linspace(0, 110e-9, 1101)
+    i = np.full(t.size, 1e-3)
+    with pytest.raises(MeasureError, match="drawn from the supply"):
+        meas.energy_pj_per_bit(t, [i, -i * 0.1], 1.8, 5e-9, 105e-9, 200)  # raw ngspice i(V) sign
+    with pytest.raises(MeasureError, match="past the data"):
+        meas.energy_pj_per_bit(t, [i], 1.8, 5e-9, 115e-9, 200)
+    with pytest.raises(MeasureError, match="empty window"):
+        meas.energy_pj_per_bit(t, [i], 1.8, 50e-9, 50e-9, 200)
+    with pytest.raises(MeasureError, match="less than 1"):
+        meas.energy_pj_per_bit(t, [i], 1.8, 5e-9, 105e-9, 0)
+    with pytest.raises(MeasureError, match="no current"):
+        meas.energy_pj_per_bit(t, [], 1.8, 5e-9, 105e-9, 200)
+    with pytest.raises(MeasureError, match="not a finite number"):
+        meas.energy_pj_per_bit(t, [i], float("nan"), 5e-9, 105e-9, 200)
