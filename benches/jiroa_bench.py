@@ -13,6 +13,7 @@ as `name = number` lines on stdout (ngspice's own output goes to a log in the ru
 non-zero when a simulation fails or a figure can't be measured: a figure it can't make is never printed
 as a zero.
 """
+import json
 import os
 import re
 import resource
@@ -326,6 +327,9 @@ def lane(env):
     eye = meas.eye(t, v_rv - v_gret, UI, sent, t_first, max_delay=16 * UI)
     figure("eye_height_mv", eye.height_v * 1e3)
     figure("eye_width_ui", eye.width_ui)
+    (folder / "lane_eye.json").write_text(json.dumps({
+        "corner": env["SIGNOFF_CORNER"], "ui_s": UI, "t_first_s": t_first, "best_delay_s": eye.best_delay_s,
+        "t_settled_s": T_CAPTURE0 + T_SETTLE_RX, "height_mv": eye.height_v * 1e3, "width_ui": eye.width_ui}))
 
     # The deserialised bytes, read at each rising edge of the receiver's byte clock (plus a quarter
     # byte, inside des2to8's valid window), against the bytes sent.

@@ -1,0 +1,112 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {grs_rx_fe: GRS receiver front end. Ports LINE GRET OUTP OUTN VDD VSS.
+Single-ended common-gate amplifier after Turner et al., Ground-Referenced Signaling for
+Intra-Chip and Short-Reach Chip-to-Chip Interconnects, Section VII.A: resistive loads,
+gain set by gm and RL, output pole above Nyquist, the CG stage shifts the near-ground line
+up to the slicers' input range. OUTP - OUTN > 0 when LINE > GRET: a rise of LINE lowers the
+LINE-side device's Vgs, its current falls and its drain rises, so OUTP is the LINE-side drain
+(M1) and OUTN the GRET-side drain (M2).
+RT: termination LINE to VSS, res_high_po 4 x (W 5.73, L 3.18) in parallel, about 63 ohm at tt
+(each unit about 253 ohm, of which about 59 ohm is the poly head). In parallel with the
+source input resistance of M1, about 1/(gm+gmbs) = 240 ohm, the pad sees about 50 ohm.
+M1, M2: common-gate pair, nfet_01v8 W 16 (4 fingers of 4 um) L 0.25: Vov about 0.23 V so that
++-100 mV at LINE keeps the device on and saturated; about 0.49 mA each; L 0.25 for output
+resistance (ro about 15 kohm against RL).
+RL1, RL2: loads, res_high_po W 1.41 L 4, about 1.2 kohm: a drop of about 0.6 V gives a gain of
+about 5 from LINE to OUTP; RL times the output capacitance (about 30 fF with the slicers) puts
+the pole near 4.5 GHz, far above the 1 GHz Nyquist frequency.
+RM: balance resistor SG to GRET, a copy of RT: M2's bias current lifts its source by the same
+drop that M1's current gives LINE across RT, so the branches match when the line's DC source
+impedance is high (the charge pump's is about 1/(f Cs)).
+Replica bias: M3 (one 4 um finger, 1/4 of M1) with RS (one RT unit, 4 x RT) in its source and
+RB1..RB6 (six RL units in series, 6 x RL) from VDD, gate tied to drain: VB = Vgs + I RS.
+M1, M2 carry 4 x the replica current, so the output common mode is VDD - (2/3)(VDD - VB),
+about 1.21 V at tt; all ratios are ratios of identical units, so they hold over process.
+CB: cap_mim_m3_1 22 x 22 um, about 1 pF, holds VB (the CG gates) at AC ground.
+Estimated wire loads: Cw_OUTP, Cw_OUTN 4 fF (about 20 um to the slicers each),
+Cw_LINE 10 fF (about 50 um from the pad to the pair), Cw_GRET 10 fF (about 50 um to the return bump).} -400 -820 0 0 0.25 0.25 {}
+C {ipin.sym} -300 -300 0 0 {name=p1 lab=LINE}
+C {ipin.sym} -300 -260 0 0 {name=p2 lab=GRET}
+C {opin.sym} -300 -220 0 0 {name=p3 lab=OUTP}
+C {opin.sym} -300 -180 0 0 {name=p4 lab=OUTN}
+C {iopin.sym} -300 -140 0 0 {name=p5 lab=VDD}
+C {iopin.sym} -300 -100 0 0 {name=p6 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.25 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=OUTP}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VB}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=LINE}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 L=0.25 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=OUTN}
+C {lab_pin.sym} 280 0 0 0 {name=l6 lab=VB}
+C {lab_pin.sym} 320 30 0 0 {name=l7 lab=SG}
+C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 L=0.25 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=VB}
+C {lab_pin.sym} 580 0 0 0 {name=l10 lab=VB}
+C {lab_pin.sym} 620 30 0 0 {name=l11 lab=SR}
+C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=RL1 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 -230 0 0 {name=l13 lab=VDD}
+C {lab_pin.sym} 0 -170 0 0 {name=l14 lab=OUTP}
+C {lab_pin.sym} -20 -200 0 0 {name=l15 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 300 -200 0 0 {name=RL2 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 -230 0 0 {name=l16 lab=VDD}
+C {lab_pin.sym} 300 -170 0 0 {name=l17 lab=OUTN}
+C {lab_pin.sym} 280 -200 0 0 {name=l18 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 -200 0 0 {name=RB1 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 -230 0 0 {name=l19 lab=VDD}
+C {lab_pin.sym} 600 -170 0 0 {name=l20 lab=RB1}
+C {lab_pin.sym} 580 -200 0 0 {name=l21 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 -200 0 0 {name=RB2 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 700 -230 0 0 {name=l22 lab=RB1}
+C {lab_pin.sym} 700 -170 0 0 {name=l23 lab=RB2}
+C {lab_pin.sym} 680 -200 0 0 {name=l24 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 800 -200 0 0 {name=RB3 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 -230 0 0 {name=l25 lab=RB2}
+C {lab_pin.sym} 800 -170 0 0 {name=l26 lab=RB3}
+C {lab_pin.sym} 780 -200 0 0 {name=l27 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 900 -200 0 0 {name=RB4 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 900 -230 0 0 {name=l28 lab=RB3}
+C {lab_pin.sym} 900 -170 0 0 {name=l29 lab=RB4}
+C {lab_pin.sym} 880 -200 0 0 {name=l30 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1000 -200 0 0 {name=RB5 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 -230 0 0 {name=l31 lab=RB4}
+C {lab_pin.sym} 1000 -170 0 0 {name=l32 lab=RB5}
+C {lab_pin.sym} 980 -200 0 0 {name=l33 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1100 -200 0 0 {name=RB6 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1100 -230 0 0 {name=l53 lab=RB5}
+C {lab_pin.sym} 1100 -170 0 0 {name=l54 lab=VB}
+C {lab_pin.sym} 1080 -200 0 0 {name=l55 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RT W=5.73 L=3.18 model=res_high_po spiceprefix=X mult=4}
+C {lab_pin.sym} 0 170 0 0 {name=l34 lab=LINE}
+C {lab_pin.sym} 0 230 0 0 {name=l35 lab=VSS}
+C {lab_pin.sym} -20 200 0 0 {name=l36 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 300 200 0 0 {name=RM W=5.73 L=3.18 model=res_high_po spiceprefix=X mult=4}
+C {lab_pin.sym} 300 170 0 0 {name=l37 lab=SG}
+C {lab_pin.sym} 300 230 0 0 {name=l38 lab=GRET}
+C {lab_pin.sym} 280 200 0 0 {name=l39 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=RS W=5.73 L=3.18 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 170 0 0 {name=l40 lab=SR}
+C {lab_pin.sym} 600 230 0 0 {name=l41 lab=VSS}
+C {lab_pin.sym} 580 200 0 0 {name=l42 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 200 0 0 {name=CB model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 170 0 0 {name=l43 lab=VB}
+C {lab_pin.sym} 800 230 0 0 {name=l44 lab=VSS}
+C {capa.sym} 1100 0 0 0 {name=Cw_OUTP m=1 value=4f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1100 -30 0 0 {name=l45 lab=OUTP}
+C {lab_pin.sym} 1100 30 0 0 {name=l46 lab=VSS}
+C {capa.sym} 1200 0 0 0 {name=Cw_OUTN m=1 value=4f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1200 -30 0 0 {name=l47 lab=OUTN}
+C {lab_pin.sym} 1200 30 0 0 {name=l48 lab=VSS}
+C {capa.sym} 1300 0 0 0 {name=Cw_LINE m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1300 -30 0 0 {name=l49 lab=LINE}
+C {lab_pin.sym} 1300 30 0 0 {name=l50 lab=VSS}
+C {capa.sym} 1400 0 0 0 {name=Cw_GRET m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1400 -30 0 0 {name=l51 lab=GRET}
+C {lab_pin.sym} 1400 30 0 0 {name=l52 lab=VSS}

@@ -1,0 +1,128 @@
+# grs_rx_fe — GRS receiver front end
+
+Ports (netlist order): `LINE GRET OUTP OUTN VDD VSS`.
+`LINE`: the receiver pad (the channel's 200 fF of pad and ESD sit outside, in the channel model).
+`GRET`: the transmitter's ground return. `OUTP`/`OUTN`: to the two sa_slicer inputs (INP/INN) of the
+bit, or to clk_amp in the clock path. OUTP - OUTN > 0 when LINE > GRET.
+
+## Topology
+
+A single-ended common-gate amplifier with resistive loads, after Turner et al., "Ground-Referenced
+Signaling for Intra-Chip and Short-Reach Chip-to-Chip Interconnects", Section VII.A: the gain is set by
+the device's transconductance and the load, the load is chosen so that the output pole sits far above
+Nyquist (1 GHz here), and the stage shifts the near-ground line up to the next stage's input range.
+Here the next stage is an NMOS-input StrongARM, so the output common mode sits at 1.1..1.3 V instead of
+an inverter threshold. The pair makes the single-ended line pseudo-differential against GRET.
+
+```
+ VDD ──RL1──┬─ OUTP          VDD ──RL2──┬─ OUTN           VDD ──RB1..RB6──┬─ VB ──┬─ CB ── VSS
+            M1 (G = VB)                 M2 (G = VB)                      M3 (G = D = VB)
+ LINE ──────┘                SG ────────┘                     SR ────────┘
+ LINE ──RT── VSS             SG ──RM── GRET                   SR ──RS── VSS
+```
+
+- **Sign.** A rise of LINE lowers M1's Vgs, its current falls and its drain rises, so OUTP is M1's drain
+  (the LINE-side device) and OUTN is M2's (the GRET side). See docs/notes/rxfe-output-sign.md.
+- **Termination.** RT (LINE to VSS) in parallel with M1's source input resistance, about
+  1/(gm + gmbs) = 240 ohm, gives the pad its 50 ohm.
+- **Balance.** M1's bias current flows into LINE and lifts it by I x RT (31 mV at tt with the line
+  open at DC). RM, a copy of RT between M2's source and GRET, lifts M2's source by the same amount, so
+  the branches match. What is left depends on the line's DC source resistance
+  (docs/notes/rxfe-offset-source.md).
+- **Replica bias.** M3 is one quarter of M1 (one of its four 4 um fingers) with one RT unit (RS = 4 RT)
+  in its source and six load units in series (RB = 6 RL) to VDD, diode-connected. M1 and M2 run at 4x
+  the replica current at the same Vgs, so the outputs sit at VDD - (4 RL / 6 RL)(VDD - VB); all ratios
+  are ratios of identical resistor units and device fingers, so process shifts of the poly sheet
+  resistance and of the devices cancel to first order. The replica has no loop to stabilise.
+- **CB** (cap_mim_m3_1, 22 x 22 um, about 1 pF) keeps the common gates at AC ground; without it LINE
+  would move VB through M1's Cgs (about 19 fF) against the replica's roughly 1 kohm.
+
+## Sizes and why
+
+| device | size | reason |
+|---|---|---|
+| M1, M2 | nfet_01v8, W 16 um (nf 4 x 4 um), L 0.25 | Vov about 0.23 V (vdsat 0.18 V): +-100 mV at LINE keeps the device on; gm + gmbs about 4.2 mS for the 240 ohm that shares the 50 ohm; L 0.25 gives ro about 15 kohm against RL, and standard Vt is fast enough (pole near 4.5 GHz) |
+| M3 | nfet_01v8, W 4 (nf 1), L 0.25 | one finger of M1: replica at 1/4 current |
+| RT, RM | res_high_po, 4 in parallel of W 5.73 L 3.18 | 63.2 ohm at tt (74.4 ss res high 110 C, 53.8 ff res low 0 C). Each unit is about 253 ohm, of which the poly head is about 59 ohm (KNOWN.md: the head adds a resistor), so L was set from the model, not from the sheet resistance alone. W 5.73 for the line current and matching |
+| RS | res_high_po, 1 of W 5.73 L 3.18 | one RT unit = 4 RT for the 1/4 replica |
+| RL1, RL2 | res_high_po W 1.41 L 4 | 1.20 kohm at tt: drop about 0.59 V at 0.49 mA, gain 2 x drop / Vov about 5; pole RL x 30 fF |
+| RB1..RB6 | 6 in series of the RL unit | sets the output common mode at VDD - (2/3)(VDD - VB) (five units put the slow corner too low, docs/notes/rxfe-replica-ratio.md) |
+| CB | cap_mim_m3_1 22 x 22 um | about 1 pF, 160 ohm at 1 GHz on VB |
+| Cw_OUTP, Cw_OUTN | 4 fF | estimated wire, about 20 um to the slicers |
+| Cw_LINE, Cw_GRET | 10 fF | estimated wire, about 50 um from the pad / the return bump |
+
+All resistors use the generic `res_high_po.sym` with W (docs/notes/rxfe-res-mult.md: the fixed-width
+wrappers ignore mult in ngspice).
+
+## Measured (schematic netlist build/cells/grs_rx_fe.spice, decks in build/work/rxfe/)
+
+Models: the combined sky130 library's files in the order of its `.lib` sections; ss with res and
+cap high, ff with res and cap low (what sign-off applies); tt 1.8 V 25 C, ss 1.71 V 110 C,
+ff 1.89 V 0 C. Loads: the even and odd sa_slicer (netlist of cells/sa_slicer.sch as it stood on this
+date, a version still being sized by its designer) on OUTP/OUTN unless said otherwise.
+
+| figure | deck | tt | ss | ff |
+|---|---|---|---|---|
+| supply current, DC, LINE open | dc.tpl | 1.10 mA | 0.87 mA | 1.39 mA |
+| supply current, mean over PRBS7 | mk_tran.py | 1.19 mA | 0.95 mA | 1.48 mA |
+| output common mode, DC, LINE open | dc.tpl | 1.213 V | 1.161 V | 1.257 V |
+| mean (OUTP+OUTN)/2 over PRBS7 (50 ohm source) | mk_tran.py | 1.159 V | 1.106 V | 1.210 V |
+| LINE DC level, line open / with the 50 ohm source | dc.tpl, op_ac.tpl | 31 / 15 mV | 29 / 13 mV | 33 / 18 mV |
+| VB | dc.tpl | 0.945 V | 0.917 V | 0.964 V |
+| gain (OUTP-OUTN)/V(LINE), 1 MHz | op_ac.tpl | 5.09 | 4.68 | 5.10 |
+| gain at 1 GHz | op_ac.tpl | 4.92 | 4.48 | 4.96 |
+| -3 dB bandwidth, two slicers per output | op_ac.tpl | 4.26 GHz | 3.55 GHz | 5.07 GHz |
+| -3 dB bandwidth, 2 x 10 fF per output | op_ac.tpl | 4.40 GHz | 3.65 GHz | 5.28 GHz |
+| gain from GRET to (OUTP-OUTN), magnitude (inverting) | op_ac.tpl | 3.89 | 3.63 | 3.92 |
+| pad impedance at 1 MHz / 1 GHz (with 200 fF pad) | return_loss.cir | 50.2 / 50.2-j4.0 | 60.1 / 59.8-j5.7 | 42.7 / 42.8-j2.9 ohm |
+| worst return loss, 1 MHz..1 GHz | return_loss.cir | 28.0 dB | 19.7 dB | 21.6 dB |
+| PRBS7 +-100 mV at the pad: OUTP-OUTN at the sampling point, ones / zeros | mk_tran.py, an_tran.py | +363..370 / -627..-624 mV | +354..362 / -623..-621 mV | +346..348 / -585..-579 mV |
+| eye of OUTP-OUTN (height, width) | an_tran.py | 987 mV, 1.0 UI | 976 mV, 1.0 UI | 925 mV, 1.0 UI |
+| OUTP range / OUTN range over PRBS7 | an_tran.py | 0.57..1.60 / 1.13..1.26 V | 0.52..1.54 / 1.09..1.20 V | 0.65..1.64 / 1.16..1.30 V |
+| slicer decisions against bits sent | an_tran.py | 0 errors in 242 bits | 0 in 242 | 0 in 242 |
+| forwarded clock 1 GHz +-100 mV: OUTP-OUTN max / min, time above 0 | clk.tpl (20 fF per output) | +0.36 / -0.61 V, 48.2 % | +0.35 / -0.61 V, 47.8 % | +0.34 / -0.56 V, 48.4 % |
+
+PRBS7 bench: 254 bits at 2 Gb/s, a PWL of +-200 mV EMF with 60 ps edges behind 50 ohm (so the pad
+sees about +-100 mV against the front end's 50 ohm), 200 fF pad, GRET to ground through 5 mOhm and
+30 pH, slicer clocks at 1 GHz with 40 ps edges behind 100 ohm; the first 10 bits are left out of the
+eye. The OUTN movement (about 0.1 V peak to peak) is the slicers' clock kickback; it is the same at
+every sampling instant.
+
+### Offset at OUTP - OUTN (no signal, GRET = 0)
+
+The front end's own offset depends on what holds LINE at DC (docs/notes/rxfe-offset-source.md):
+
+| LINE's DC path (besides RT) | tt out / in | ss out / in | ff out / in |
+|---|---|---|---|
+| open (high-impedance transmitter) | 0 / 0 mV | 0 / 0 mV | 0 / 0 mV |
+| 1 kohm to ground (about 1/(f Cs) of a charge pump) | -7.3 / -1.4 mV | -7.4 / -1.6 mV | -6.7 / -1.3 mV |
+| 50 ohm to ground (the PRBS bench's source) | -77 / -15 mV | -73 / -16 mV | -77 / -15 mV |
+| LINE forced to 0 V | -157 / -31 mV | -135 / -29 mV | -170 / -33 mV |
+
+"in" is the output offset divided by the small-signal gain of the corner. With device and resistor
+mismatch on (MC_MM_SWITCH=1, 10 fixed seeds 1..10, tt, line open, no slicers; deck build/work/rxfe/mm/)
+the output offset spread is -20..+13 mV, -3.9..+2.6 mV at the input (sigma about 2 mV at the input).
+
+## For the other blocks
+
+- Slicer input: common mode 1.16..1.26 V (DC), swing about +0.35 / -0.6 V differential for +-100 mV at the
+  pad; OUTN carries only the GRET path and the slicers' kickback. The swing is larger for LINE
+  negative (the square law): in the PRBS bench the mean common mode fell about 55 mV below the DC
+  value, of which about 40 mV comes from that bench's 50 ohm DC path (an estimate from the offset table).
+- Each front end sinks its GRET-side bias current, about 0.49 mA, into GRET: the lane's four front ends
+  (bit, clock, two aggressors) put about 2 mA into the return, and any DC resistance of GRET against VSS
+  becomes an offset (GRET gain about 3.9).
+- LINE sits about 31 mV above ground with the line open at DC (less with a low-resistance transmitter);
+  the transmitter sees this bias and the 0.49 mA.
+- The offset calibration should see the transmitter's mission DC output resistance (see the table above).
+
+## Not run
+
+- No layout yet: all figures are from the schematic with estimated wire loads; the extracted netlist
+  will replace them once the block is drawn in Magic.
+- No run with the real channel and transmitter (the lane); the transmitter's DC output resistance,
+  which sets the residual offset, was estimated, not simulated.
+- Mismatch only at tt, front end alone, 10 seeds; no mismatch at ss/ff.
+- No supply-noise (PSRR) or GRET-noise transient; no supply or temperature sweep beyond the three corners.
+- The forwarded-clock case was run into 20 fF per output, not into clk_amp (not built yet).
+- The slicer loads are a snapshot of cells/sa_slicer.sch taken while its sizes were still changing.
