@@ -1,0 +1,213 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {grs_predrv: gates one grs_pump from its bit D and the clock phases CK, CKB. Ports D CK CKB PRE PREB DPOS DNEG VDD VSS.
+Drive while CK is high (DPOS = D, DNEG = not D), pre-charge while CK is low; D is stable through the CK-high window.
+Logic (non-overlap by logic: each step waits for the final node of the step before it):
+  PREB = NAND3(CKB, DPS, DNS), DPS = not DPOS, DNS = not DNEG: M5 turns on only when both drive gates are low.
+  PRE  = not PREB: M0 turns on after M5 and off before M5 does, so PRE low implies PREB high.
+  DPOS = NOR2(XP, PRE), XP = NAND2(CK, DD); DNEG = NOR2(XN, PRE), XN = NAND2(CK, DBD):
+  a drive gate rises only after PRE has fallen, hence after PREB has risen.
+  Drive starts three stages after CK rises (CKB -> PREB -> PRE -> DPOS/DNEG) and ends two stages after CK
+  falls (CK -> XP/XN -> DPOS/DNEG). The start waits for pre-charge to end (in the paper a slightly delayed
+  clock does this for pre-charge and positive drive); the end is not delayed, which leaves the slow corner
+  its longest pre-charge window. DBD = not D, DD = D after two inverters: a new D (launched after CK falls)
+  reaches the NAND2 at least one inverter after CK, so it cannot flip the drive before the drive has ended.
+Sizes (cells/grs_predrv.md has the loads and the measured timing):
+  NOR2 drivers (DPOS, DNEG): two series pfet 16/0.15 (4 fingers each) for a fast rise into the pump's gates
+  (M4+M1 or M3+M2, 16..17 um, about 25 fF, plus Miller); nfet_01v8_lvt 4 on XP/XN for a fast fall (end of
+  drive); lvt 0.5 on PRE (PRE only rises after the drive gate is already low).
+  PREB: pfet 20 (4 fingers) on CKB, a fast rise ends pre-charge; three lvt 14 (4 fingers) in series for the
+  fall into M5 (80 um, about 85 fF); small pfets 1.0 on DPS and DNS. DNS, DPS drive the top of the stack so
+  that the stack's inner nodes cannot share charge with PREB while a drive is on.
+  PRE inverter: lvt 12 (4 fingers) for a fast fall into M0 (40 um, about 50 fF) and the NOR2 gates; pfet 16.
+  NAND2: pfet 4 on CK for a fast XP/XN rise (end of drive); nfet 3 + 3; pfet 1 on the data.
+  Data inverters 1 / 2. Sense inverters DPS, DNS: 2 / 4 (they are in the pre-charge start path).
+  nfet_01v8_lvt only in the critical pull-downs: the PREB stack, PRE, and the NOR2s (the slow corner's
+  pre-charge window depends on them). All device geometries were checked for a valid model bin at ss, tt, ff.
+Wire loads (estimated, 0.2 fF/um): Cw_PRE, Cw_PREB, Cw_DPOS, Cw_DNEG 8 fF each = 40 um from the predriver
+  to the pump's gates; the internal nets are local (under 10 um) and carry none.} -600 -900 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MID1p L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 0 {name=l9 lab=VDD}
+C {lab_pin.sym} 180 0 0 0 {name=l10 lab=D}
+C {lab_pin.sym} 220 30 0 0 {name=l11 lab=DBD}
+C {lab_pin.sym} 220 0 0 0 {name=l12 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MID1n L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 170 0 0 {name=l13 lab=DBD}
+C {lab_pin.sym} 180 200 0 0 {name=l14 lab=D}
+C {lab_pin.sym} 220 230 0 0 {name=l15 lab=VSS}
+C {lab_pin.sym} 220 200 0 0 {name=l16 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MID2p L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 0 {name=l17 lab=VDD}
+C {lab_pin.sym} 380 0 0 0 {name=l18 lab=DBD}
+C {lab_pin.sym} 420 30 0 0 {name=l19 lab=DD}
+C {lab_pin.sym} 420 0 0 0 {name=l20 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MID2n L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 170 0 0 {name=l21 lab=DD}
+C {lab_pin.sym} 380 200 0 0 {name=l22 lab=DBD}
+C {lab_pin.sym} 420 230 0 0 {name=l23 lab=VSS}
+C {lab_pin.sym} 420 200 0 0 {name=l24 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MISPp L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l25 lab=VDD}
+C {lab_pin.sym} 580 0 0 0 {name=l26 lab=DPOS}
+C {lab_pin.sym} 620 30 0 0 {name=l27 lab=DPS}
+C {lab_pin.sym} 620 0 0 0 {name=l28 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MISPn L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 170 0 0 {name=l29 lab=DPS}
+C {lab_pin.sym} 580 200 0 0 {name=l30 lab=DPOS}
+C {lab_pin.sym} 620 230 0 0 {name=l31 lab=VSS}
+C {lab_pin.sym} 620 200 0 0 {name=l32 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MISNp L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 0 {name=l33 lab=VDD}
+C {lab_pin.sym} 780 0 0 0 {name=l34 lab=DNEG}
+C {lab_pin.sym} 820 30 0 0 {name=l35 lab=DNS}
+C {lab_pin.sym} 820 0 0 0 {name=l36 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MISNn L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 170 0 0 {name=l37 lab=DNS}
+C {lab_pin.sym} 780 200 0 0 {name=l38 lab=DNEG}
+C {lab_pin.sym} 820 230 0 0 {name=l39 lab=VSS}
+C {lab_pin.sym} 820 200 0 0 {name=l40 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MPB0p L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 0 {name=l41 lab=VDD}
+C {lab_pin.sym} 980 0 0 0 {name=l42 lab=DNS}
+C {lab_pin.sym} 1020 30 0 0 {name=l43 lab=PREB}
+C {lab_pin.sym} 1020 0 0 0 {name=l44 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MPB1p L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l45 lab=VDD}
+C {lab_pin.sym} 1180 0 0 0 {name=l46 lab=DPS}
+C {lab_pin.sym} 1220 30 0 0 {name=l47 lab=PREB}
+C {lab_pin.sym} 1220 0 0 0 {name=l48 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MPB2p L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 -30 0 0 {name=l49 lab=VDD}
+C {lab_pin.sym} 1380 0 0 0 {name=l50 lab=CKB}
+C {lab_pin.sym} 1420 30 0 0 {name=l51 lab=PREB}
+C {lab_pin.sym} 1420 0 0 0 {name=l52 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 200 0 0 {name=MPB0n L=0.15 W=14 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 170 0 0 {name=l53 lab=PREB}
+C {lab_pin.sym} 980 200 0 0 {name=l54 lab=DNS}
+C {lab_pin.sym} 1020 230 0 0 {name=l55 lab=PB1}
+C {lab_pin.sym} 1020 200 0 0 {name=l56 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 300 0 0 {name=MPB1n L=0.15 W=14 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 270 0 0 {name=l57 lab=PB1}
+C {lab_pin.sym} 980 300 0 0 {name=l58 lab=DPS}
+C {lab_pin.sym} 1020 330 0 0 {name=l59 lab=PB2}
+C {lab_pin.sym} 1020 300 0 0 {name=l60 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 400 0 0 {name=MPB2n L=0.15 W=14 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 370 0 0 {name=l61 lab=PB2}
+C {lab_pin.sym} 980 400 0 0 {name=l62 lab=CKB}
+C {lab_pin.sym} 1020 430 0 0 {name=l63 lab=VSS}
+C {lab_pin.sym} 1020 400 0 0 {name=l64 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MIPp L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 0 {name=l65 lab=VDD}
+C {lab_pin.sym} 1580 0 0 0 {name=l66 lab=PREB}
+C {lab_pin.sym} 1620 30 0 0 {name=l67 lab=PRE}
+C {lab_pin.sym} 1620 0 0 0 {name=l68 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 200 0 0 {name=MIPn L=0.15 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 170 0 0 {name=l69 lab=PRE}
+C {lab_pin.sym} 1580 200 0 0 {name=l70 lab=PREB}
+C {lab_pin.sym} 1620 230 0 0 {name=l71 lab=VSS}
+C {lab_pin.sym} 1620 200 0 0 {name=l72 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MXP0p L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 0 {name=l73 lab=VDD}
+C {lab_pin.sym} 1780 0 0 0 {name=l74 lab=CK}
+C {lab_pin.sym} 1820 30 0 0 {name=l75 lab=XP}
+C {lab_pin.sym} 1820 0 0 0 {name=l76 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MXP1p L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 0 {name=l77 lab=VDD}
+C {lab_pin.sym} 1980 0 0 0 {name=l78 lab=DD}
+C {lab_pin.sym} 2020 30 0 0 {name=l79 lab=XP}
+C {lab_pin.sym} 2020 0 0 0 {name=l80 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=MXP0n L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 170 0 0 {name=l81 lab=XP}
+C {lab_pin.sym} 1780 200 0 0 {name=l82 lab=CK}
+C {lab_pin.sym} 1820 230 0 0 {name=l83 lab=XP1}
+C {lab_pin.sym} 1820 200 0 0 {name=l84 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=MXP1n L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 270 0 0 {name=l85 lab=XP1}
+C {lab_pin.sym} 1780 300 0 0 {name=l86 lab=DD}
+C {lab_pin.sym} 1820 330 0 0 {name=l87 lab=VSS}
+C {lab_pin.sym} 1820 300 0 0 {name=l88 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=MXN0p L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 -30 0 0 {name=l89 lab=VDD}
+C {lab_pin.sym} 2180 0 0 0 {name=l90 lab=CK}
+C {lab_pin.sym} 2220 30 0 0 {name=l91 lab=XN}
+C {lab_pin.sym} 2220 0 0 0 {name=l92 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MXN1p L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 0 {name=l93 lab=VDD}
+C {lab_pin.sym} 2380 0 0 0 {name=l94 lab=DBD}
+C {lab_pin.sym} 2420 30 0 0 {name=l95 lab=XN}
+C {lab_pin.sym} 2420 0 0 0 {name=l96 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 200 0 0 {name=MXN0n L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 170 0 0 {name=l97 lab=XN}
+C {lab_pin.sym} 2180 200 0 0 {name=l98 lab=CK}
+C {lab_pin.sym} 2220 230 0 0 {name=l99 lab=XN1}
+C {lab_pin.sym} 2220 200 0 0 {name=l100 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 300 0 0 {name=MXN1n L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 270 0 0 {name=l101 lab=XN1}
+C {lab_pin.sym} 2180 300 0 0 {name=l102 lab=DBD}
+C {lab_pin.sym} 2220 330 0 0 {name=l103 lab=VSS}
+C {lab_pin.sym} 2220 300 0 0 {name=l104 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -100 0 0 {name=MDP1p L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 -130 0 0 {name=l105 lab=VDD}
+C {lab_pin.sym} 2580 -100 0 0 {name=l106 lab=PRE}
+C {lab_pin.sym} 2620 -70 0 0 {name=l107 lab=DP1}
+C {lab_pin.sym} 2620 -100 0 0 {name=l108 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=MDP0p L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 -30 0 0 {name=l109 lab=DP1}
+C {lab_pin.sym} 2580 0 0 0 {name=l110 lab=XP}
+C {lab_pin.sym} 2620 30 0 0 {name=l111 lab=DPOS}
+C {lab_pin.sym} 2620 0 0 0 {name=l112 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 200 0 0 {name=MDP0n L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2620 170 0 0 {name=l113 lab=DPOS}
+C {lab_pin.sym} 2580 200 0 0 {name=l114 lab=XP}
+C {lab_pin.sym} 2620 230 0 0 {name=l115 lab=VSS}
+C {lab_pin.sym} 2620 200 0 0 {name=l116 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 200 0 0 {name=MDP1n L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2820 170 0 0 {name=l117 lab=DPOS}
+C {lab_pin.sym} 2780 200 0 0 {name=l118 lab=PRE}
+C {lab_pin.sym} 2820 230 0 0 {name=l119 lab=VSS}
+C {lab_pin.sym} 2820 200 0 0 {name=l120 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -100 0 0 {name=MDN1p L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 -130 0 0 {name=l121 lab=VDD}
+C {lab_pin.sym} 2980 -100 0 0 {name=l122 lab=PRE}
+C {lab_pin.sym} 3020 -70 0 0 {name=l123 lab=DN1}
+C {lab_pin.sym} 3020 -100 0 0 {name=l124 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MDN0p L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 -30 0 0 {name=l125 lab=DN1}
+C {lab_pin.sym} 2980 0 0 0 {name=l126 lab=XN}
+C {lab_pin.sym} 3020 30 0 0 {name=l127 lab=DNEG}
+C {lab_pin.sym} 3020 0 0 0 {name=l128 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 200 0 0 {name=MDN0n L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3020 170 0 0 {name=l129 lab=DNEG}
+C {lab_pin.sym} 2980 200 0 0 {name=l130 lab=XN}
+C {lab_pin.sym} 3020 230 0 0 {name=l131 lab=VSS}
+C {lab_pin.sym} 3020 200 0 0 {name=l132 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 200 0 0 {name=MDN1n L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3220 170 0 0 {name=l133 lab=DNEG}
+C {lab_pin.sym} 3180 200 0 0 {name=l134 lab=PRE}
+C {lab_pin.sym} 3220 230 0 0 {name=l135 lab=VSS}
+C {lab_pin.sym} 3220 200 0 0 {name=l136 lab=VSS}
+C {capa.sym} 3400 0 0 0 {name=Cw_PRE m=1 value=8f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3400 -30 0 0 {name=l137 lab=PRE}
+C {lab_pin.sym} 3400 30 0 0 {name=l138 lab=VSS}
+C {capa.sym} 3500 0 0 0 {name=Cw_PREB m=1 value=8f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3500 -30 0 0 {name=l139 lab=PREB}
+C {lab_pin.sym} 3500 30 0 0 {name=l140 lab=VSS}
+C {capa.sym} 3600 0 0 0 {name=Cw_DPOS m=1 value=8f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3600 -30 0 0 {name=l141 lab=DPOS}
+C {lab_pin.sym} 3600 30 0 0 {name=l142 lab=VSS}
+C {capa.sym} 3700 0 0 0 {name=Cw_DNEG m=1 value=8f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3700 -30 0 0 {name=l143 lab=DNEG}
+C {lab_pin.sym} 3700 30 0 0 {name=l144 lab=VSS}
+C {ipin.sym} -400 -300 0 0 {name=p1 lab=D}
+C {ipin.sym} -400 -270 0 0 {name=p2 lab=CK}
+C {ipin.sym} -400 -240 0 0 {name=p3 lab=CKB}
+C {opin.sym} -300 -300 0 0 {name=p4 lab=PRE}
+C {opin.sym} -300 -270 0 0 {name=p5 lab=PREB}
+C {opin.sym} -300 -240 0 0 {name=p6 lab=DPOS}
+C {opin.sym} -300 -210 0 0 {name=p7 lab=DNEG}
+C {iopin.sym} -300 -180 0 0 {name=p8 lab=VDD}
+C {iopin.sym} -300 -150 0 0 {name=p9 lab=VSS}

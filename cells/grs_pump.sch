@@ -1,0 +1,84 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {grs_pump: one charge pump of the GRS transmitter (Turner et al., "Ground-Referenced Signaling for
+Intra-Chip and Short-Reach Chip-to-Chip Interconnects", Section VI.A, Fig. 5). Ports PRE PREB DPOS DNEG LINE VDD VSS.
+Pre-charge (PRE high, PREB low): M5 ties CTOP to VDD, M0 ties CBOT to VSS, so CS charges to about VDD.
+Positive drive (DPOS high): M1 ties CBOT to VSS and M4 puts CTOP on LINE: LINE goes positive.
+Negative drive (DNEG high): M3 ties CTOP to VSS and M2 puts CBOT on LINE: CBOT and LINE go below ground.
+grs_predrv keeps pre-charge and drive apart by logic (its note gives the margins per corner). LINE sees a
+high-impedance source: the receiver terminates the line to ground; the transmitter pad has no back-termination.
+Sizes (cells/grs_pump.md has the numbers behind them):
+CS: cap_mim_m3_1 38.6 x 38.6 um = 3.0 pF. First estimate from the source model 1/(f CS) + RS (f = 1 GHz per
+  pump, RS about 90 ohm): 2 pF for +-100 mV at the far end of a 3 dB, 50 ohm line. In simulation the line
+  current is set by M3/M4 (below), so the swing hardly depends on CS (2, 3, 4 pF give the same eye); CS only
+  has to hold one drive's charge (0.6..1.1 pC) with a small droop. 3 pF droops 0.2..0.4 V per drive against
+  0.3..0.6 V for 2 pF, which keeps M3/M4 saturated with 0.15 V more margin at the fast corner and leaves
+  room for the kit's low-capacitance corner (-11 %).
+M3 5.0/0.15 (one finger), M4 5.8/0.15 (one finger): the current-setting switches; in saturation they fix the
+  line current (about 2 mA at typical, +-100 mV into 50 ohm). M4's source rides on LINE (less gate drive,
+  body effect), so it is wider than M3 to balance the two polarities; both are single fingers so that
+  they use the same model bin and track over the corners (a 5.0/2-finger M3 against a 5.8/1 M4 drifted
+  by 12 % at the slow corner).
+M2 12/0.15 (4 fingers), M1 10/0.15 (4 fingers): the low-side switches, in triode; wide enough that CBOT
+  stays within about 0.4 V of ground (below ground in both drives), so the n+ junctions on CBOT stay off.
+  The negative path's M2 is the wider one (the paper sizes the negative drive larger).
+M5 pfet 80/0.15 (16 fingers), M0 40/0.15 (8 fingers): pre-charge; about 50 + 25 ohm at typical. M0 is the
+  standard-Vt nfet_01v8, not lvt: it is the device that leaks charge from the negative drive when CBOT
+  is below ground (the paper's higher-threshold choice). No lvt device in this cell.
+Wire loads (estimated, 0.2 fF/um): Cw_LINE 10 fF = 50 um from the pump to the pad; Cw_CTOP 15 fF = 75 um
+  of metal from CS to M3, M4, M5; Cw_CBOT 35 fF = 65 um of metal plus the bottom plate's area capacitance to
+  substrate (1490 um2 of met3 at about 0.015 fF/um2, 22 fF), which the kit's MIM model leaves out.
+  c1 (CBOT) is meant as the bottom plate: CBOT swings least, so its substrate capacitance costs least.} -400 -700 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CS model=cap_mim_m3_1 W=38.6 L=38.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=CTOP}
+C {lab_pin.sym} 0 30 0 0 {name=l2 lab=CBOT}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M5 L=0.15 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 30 0 0 {name=l3 lab=CTOP}
+C {lab_pin.sym} 180 0 0 0 {name=l4 lab=PREB}
+C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=VDD}
+C {lab_pin.sym} 220 0 0 0 {name=l6 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M0 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 0 {name=l7 lab=CBOT}
+C {lab_pin.sym} 380 0 0 0 {name=l8 lab=PRE}
+C {lab_pin.sym} 420 30 0 0 {name=l9 lab=VSS}
+C {lab_pin.sym} 420 0 0 0 {name=l10 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M1 L=0.15 W=10 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l11 lab=CBOT}
+C {lab_pin.sym} 580 0 0 0 {name=l12 lab=DPOS}
+C {lab_pin.sym} 620 30 0 0 {name=l13 lab=VSS}
+C {lab_pin.sym} 620 0 0 0 {name=l14 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M4 L=0.15 W=5.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 0 {name=l15 lab=CTOP}
+C {lab_pin.sym} 780 0 0 0 {name=l16 lab=DPOS}
+C {lab_pin.sym} 820 30 0 0 {name=l17 lab=LINE}
+C {lab_pin.sym} 820 0 0 0 {name=l18 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=M3 L=0.15 W=5.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 0 {name=l19 lab=CTOP}
+C {lab_pin.sym} 980 0 0 0 {name=l20 lab=DNEG}
+C {lab_pin.sym} 1020 30 0 0 {name=l21 lab=VSS}
+C {lab_pin.sym} 1020 0 0 0 {name=l22 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M2 L=0.15 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l23 lab=CBOT}
+C {lab_pin.sym} 1180 0 0 0 {name=l24 lab=DNEG}
+C {lab_pin.sym} 1220 30 0 0 {name=l25 lab=LINE}
+C {lab_pin.sym} 1220 0 0 0 {name=l26 lab=VSS}
+C {capa.sym} 1400 0 0 0 {name=Cw_LINE m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1400 -30 0 0 {name=l27 lab=LINE}
+C {lab_pin.sym} 1400 30 0 0 {name=l28 lab=VSS}
+C {capa.sym} 1500 0 0 0 {name=Cw_CTOP m=1 value=15f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1500 -30 0 0 {name=l29 lab=CTOP}
+C {lab_pin.sym} 1500 30 0 0 {name=l30 lab=VSS}
+C {capa.sym} 1600 0 0 0 {name=Cw_CBOT m=1 value=35f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1600 -30 0 0 {name=l31 lab=CBOT}
+C {lab_pin.sym} 1600 30 0 0 {name=l32 lab=VSS}
+C {ipin.sym} -300 -200 0 0 {name=p1 lab=PRE}
+C {ipin.sym} -300 -170 0 0 {name=p2 lab=PREB}
+C {ipin.sym} -300 -140 0 0 {name=p3 lab=DPOS}
+C {ipin.sym} -300 -110 0 0 {name=p4 lab=DNEG}
+C {opin.sym} -200 -200 0 0 {name=p5 lab=LINE}
+C {iopin.sym} -200 -170 0 0 {name=p6 lab=VDD}
+C {iopin.sym} -200 -140 0 0 {name=p7 lab=VSS}
