@@ -213,15 +213,19 @@ def blocks(env):
 # these are fixed here; signoff/pending lists the logic and the trained codes).
 TRIM_EVEN = 0       # trim DAC at its zero code: no offset calibration has run
 TRIM_ODD = 0
-DLY_CODE = int(os.environ.get("JIROA_DLY_CODE", "8"))   # see LANE_NOTES in the README: chosen by a code
-                                                        # sweep of the lane at tt, mid-range otherwise
-N_BYTES = 40        # 320 PRBS7 bits; the first bytes fill the pipeline, at least 254 bits are compared
+DLY_CODE = 8       # delay code: mid-range until the deskew loop exists (docs/notes/lane-delay-code.md)
+N_BYTES = 36        # 288 PRBS7 bits; the first bytes fill the pipeline, at least 254 bits are compared
 SEEDS = {"victim": 0x7F, "agg1": 0x35, "agg2": 0x5A}    # other PRBS7 starting states for the aggressors
 
-# Transmitter timing (netlists/ser8to2.spice): RSTN rises at T_RST; the serialiser captures byte n at
-# T_CAPTURE0 + n*TBYTE and sends its D0 on E in the CK-high window that starts T_FIRST_BIT after that.
-T_RST = 2.25e-9
-T_CAPTURE0 = float(os.environ.get("JIROA_T_CAPTURE0", "5e-9"))
+# Transmitter timing (netlists/ser8to2.spice): the bench clock CKI first rises (50 %) at T_CK0; RSTN
+# rises between clock edges, T_RST; the serialiser's CK250 first rises on the next CKI rising edge,
+# T_CAPTURE0, and captures byte n at T_CAPTURE0 + n*TBYTE (D0 D2 D4 D6 half a period later, D1 D3 D5 D7
+# a period later); D0 of byte 0 leaves on E in the CK-high half starting T_CAPTURE0 + TCK. The bench
+# changes the bytes half a byte away from each capture, so a whole period of slip either way is safe.
+T_CK0 = 0.5e-9 + 20e-12
+T_RST = 2.0e-9
+T_CAPTURE0 = T_CK0 + 2 * TCK
+T_FIRST_BIT = T_CAPTURE0 + TCK
 T_SETTLE_RX = 12e-9  # bytes received before this time after the first capture are not compared
 
 
@@ -230,7 +234,7 @@ def lane_deck(vdd, code):
     streams = {name: prbs7(8 * N_BYTES, seed) for name, seed in SEEDS.items()}
     as_bytes = {name: [bits[8 * n:8 * n + 8] for n in range(N_BYTES)] for name, bits in streams.items()}
     t_change = T_CAPTURE0 - TBYTE / 2          # bytes change half a byte before each capture edge
-    t_stop = T_CAPTURE0 + (N_BYTES + 4) * TBYTE
+    t_stop = T_CAPTURE0 + (N_BYTES + 3) * TBYTE
     L = []
     L += ["", "* ---- supplies: board source, shared package supply and ground (pkg_pdn)",
           "VSUP vin 0 {vdd}",
@@ -241,24 +245,28 @@ def lane_deck(vdd, code):
           "VICT vdd_tx ctx_vdd 0    $ clock-lane transmitter",
           "VIRX vdd_rx rx_vdd 0     $ this bit's receiver",
           "VICR vdd_rx crx_vdd 0    $ receiver clock path",
-          "VIOB vdd_rx ob_vdd 0     $ the other bits' loads on the clock and the aggressors' front ends"]
+          "VIOB vdd_rx ob_vdd 0     $ the aggressors' front ends (other bits' receivers)"]
     L += ["", "* ---- bench clock phases: CKI/CKIB for the data, CKQ/CKQB a quarter period late"]
-    L += clock_sources("CKI", "cki", "ckib", 0.5e-9)
-    L += clock_sources("CKQ", "ckq", "ckqb", 0.5e-9 + TCK / 4)
+    L += clock_sources("CKI", "cki", "ckib", T_CK0 - 20e-12)
+    L += clock_sources("CKQ", "ckq", "ckqb", T_CK0 - 20e-12 + TCK / 4)
     L += ["", "* ---- reset, released between clock edges, behind 200 ohm",
           f"VRST rst_s 0 PWL(0 0 {T_RST:.4e} 0 {T_RST + 100e-12:.4e} {{vdd}})", "RRST rst_s rstn 200"]
-    L += ["", "* ---- PRBS7 bytes at 250 MHz for the victim and the aggressors"]
-    for name, prefix in (("victim", "v"), ("agg1", "a"), ("agg2", "b")):
-        L += byte_sources(prefix, as_bytes[name], t_change, f"{prefix}d", "vdd")
-    L += ["* clock lane: the byte 0x55 (D0 D2 D4 D6 high), so the line carries 0101... at 2 Gb/s = 1 GHz"]
-    for bit in range(8):
-        L += [f"RCD{bit} cd{bit} {'ctx_vdd' if bit % 2 == 0 else 'vss_tx'} 200"]
-    L += ["", "* ---- transmitters on the shared supply: victim, aggressors, clock lane"]
+    L += ["", "* ---- PRBS7 bytes at 250 MHz for the victim's serialiser"]
+    L += byte_sources("v", as_bytes["victim"], t_change, "vd", "vdd")
+    L += ["", "* ---- the aggressors' bits (other PRBS7 seeds) as a serialiser would give them: E changes",
+          "* 150 ps after CKI falls, O 150 ps after CKI rises; into the same predrivers and pumps"]
+    for name, prefix in (("agg1", "a"), ("agg2", "b")):
+        L += stream_sources(prefix, streams[name], "vdd")
+    L += ["* clock lane: its serialiser would hold E high and O low (the byte 0x55: D0 D2 D4 D6 high), so",
+          "* the line carries 0101... at 2 Gb/s = 1 GHz; the bench ties E and O to the rails behind 200 ohm"]
+    L += ["RCE ce ctx_vdd 200", "RCO co vss_tx 200"]
+    L += ["", "* ---- transmitters on the shared supply: the victim's whole grs_tx; the aggressors' and the",
+          "* clock lane's drivers (grs_tx_drv: the same predrivers and pumps, the part that meets the line)"]
     ports = lambda p: " ".join(f"{p}d{b}" for b in range(8))
     L += [f"XTXV {ports('v')} cki ckib rstn tv vck250 tx_vdd vss_tx grs_tx",
-          f"XTXA {ports('a')} cki ckib rstn ta1 ack250 agg_vdd vss_tx grs_tx",
-          f"XTXB {ports('b')} cki ckib rstn ta2 bck250 agg_vdd vss_tx grs_tx",
-          f"XTXC {ports('c')} ckq ckqb rstn tck cck250 ctx_vdd vss_tx grs_tx"]
+          "XTXA ae ao cki ckib ta1 agg_vdd vss_tx grs_tx_drv",
+          "XTXB be bo cki ckib ta2 agg_vdd vss_tx grs_tx_drv",
+          "XTXC ce co ckq ckqb tck ctx_vdd vss_tx grs_tx_drv"]
     L += ["", "* ---- package channel: 25 mm stripline, victim between two aggressors, clock line, pads",
           "XCH ta1 tv ta2 tck ra1 rv ra2 rck pkg_channel"]
     L += ["", "* ---- receiver clock path and this bit's receiver",
@@ -266,18 +274,18 @@ def lane_deck(vdd, code):
           f"XRX rv gret rxck {trim_nodes('te', TRIM_EVEN)} {trim_nodes('to', TRIM_ODD)} {dly_nodes(code)} "
           + " ".join(f"q{b}" for b in range(8)) + " qck250 rx_vdd vss_rx grs_rx"]
     L += code_sources(code, "rx_vdd", "vss_rx")
-    L += ["", "* ---- the clock tree's other load: the delay cells of the other 15 bits, each loaded as its",
-          "* own bit's is (even slicer clock, odd-clock inverter, deserialiser clock), at the same code"]
-    for k in range(15):
-        L += [f"XOB{k} rxck {dly_nodes(code)} obck{k} ob_vdd vss_rx dly_cell",
-              f"XOBI{k} obck{k} obckb{k} ob_vdd vss_rx inv",
-              f"COB{k} obck{k} vss_rx {{ob_load}}", f"COBB{k} obckb{k} vss_rx {{ob_loadb}}"]
+    L += ["", "* ---- the clock trunk's other load: the delay-cell inputs of the other 15 bits (their first",
+          "* inverter's gate, cells/dly_cell.md), as one capacitor; this bit's own delay cell is in XRX",
+          "COB rxck vss_rx {15*dly_cin}"]
     L += ["", "* ---- the aggressors' receivers: front ends of the same design terminate their lines",
           "XFA ra1 gret fa1p fa1n ob_vdd vss_rx grs_rx_fe", "XFB ra2 gret fa2p fa2n ob_vdd vss_rx grs_rx_fe"]
     for node in ("fa1p", "fa1n", "fa2p", "fa2n"):
         L += [f"C{node} {node} vss_rx {{fe_load}}"]
     L += ["", "* ---- analysis",
-          f".tran 2p {t_stop:.4e}",
+          "* KLU: the lane's matrix (some 2,000 devices) factors ten times faster than with Sparse;",
+          "* an 8 ps largest step keeps the channel's pulse within about 2 % of its FFT (channel/README.md)",
+          ".options klu",
+          f".tran 8p {t_stop:.4e}",
           ".control",
           "set num_threads=1",
           "run",
@@ -287,6 +295,18 @@ def lane_deck(vdd, code):
           "wrdata lane_supply.txt i(vitx) i(virx) i(vict) i(vicr)",
           ".endc"]
     return "\n".join(L), streams, t_stop
+
+
+def stream_sources(prefix, bits, vdd_expr):
+    """A driver's E and O inputs from a bit stream (bits 0, 2, 4.. on E; 1, 3, 5.. on O), each behind
+    200 ohm with 50 ps edges, timed as ser8to2 launches them: E 150 ps after CKI falls, so it holds
+    through the CK-high half that follows; O 150 ps after CKI rises."""
+    lines = []
+    for lane, levels, t0 in (("e", bits[0::2], T_CK0 - TCK / 2 + 150e-12), ("o", bits[1::2], T_CK0 + 150e-12)):
+        points = pwl_bits(levels, t0, TCK, 0, 1, 50e-12)
+        lines.append(f"V{prefix}{lane} {prefix}{lane}_s 0 PWL({scale_pwl(points, vdd_expr)})")
+        lines.append(f"R{prefix}{lane} {prefix}{lane}_s {prefix}{lane} 200")
+    return lines
 
 
 def trim_nodes(prefix, code):
@@ -311,7 +331,8 @@ def code_sources(code, vdd_node, vss_node):
 def lane(env):
     vdd = float(env["SIGNOFF_VDD"])
     body, streams, t_stop = lane_deck(vdd, DLY_CODE)
-    params = [".param ob_load=20f ob_loadb=10f fe_load=20f"]
+    params = [".param dly_cin=8f    $ dly_cell's input capacitance (cells/dly_cell.md)",
+              ".param fe_load=20f    $ two slicer inputs on each front-end output of an aggressor's receiver"]
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     folder, text = run_deck(env, "lane", "Jiroa one-bit lane, PRBS7 through pads and channel",
                             "\n".join(params) + "\n" + body)
@@ -323,24 +344,24 @@ def lane(env):
 
     # The eye at the receiver pad, against the transmitter's ground return, with the bits sent.
     sent = streams["victim"]
-    t_first = T_CAPTURE0                       # no bit of byte 0 leaves before its capture edge
-    eye = meas.eye(t, v_rv - v_gret, UI, sent, t_first, max_delay=16 * UI)
+    t_first = T_FIRST_BIT          # bit k leaves the serialiser at t_first + k*UI; the search covers the
+    eye = meas.eye(t, v_rv - v_gret, UI, sent, t_first, max_delay=6 * UI)   # driver and channel delay
     figure("eye_height_mv", eye.height_v * 1e3)
     figure("eye_width_ui", eye.width_ui)
     (folder / "lane_eye.json").write_text(json.dumps({
         "corner": env["SIGNOFF_CORNER"], "ui_s": UI, "t_first_s": t_first, "best_delay_s": eye.best_delay_s,
         "t_settled_s": T_CAPTURE0 + T_SETTLE_RX, "height_mv": eye.height_v * 1e3, "width_ui": eye.width_ui}))
 
-    # The deserialised bytes, read at each rising edge of the receiver's byte clock (plus a quarter
-    # byte, inside des2to8's valid window), against the bytes sent.
+    # The deserialised bytes, read at each rising edge of the receiver's byte clock (des2to8 raises
+    # CK250 in the middle of the 4 ns in which Q holds), against the bytes sent.
     q = meas.read_wrdata(folder / "lane_q.txt", ncols=18)
     tq = q[:, 0]
     edges = meas.edge_times(tq, q[:, 17], vdd / 2, "rising")
-    reads = [e + TBYTE / 4 for e in edges if e > T_CAPTURE0 + T_SETTLE_RX and e + TBYTE / 4 < tq[-1]]
+    reads = [e for e in edges if e > T_CAPTURE0 + T_SETTLE_RX]
     if len(reads) < 33:
         raise BenchError(f"only {len(reads)} bytes were received after settling")
     levels = meas.sample_bits(tq, [q[:, 1 + 2 * b] for b in range(8)], reads, vdd / 2)
-    received = [levels[b][m] for m in range(len(reads)) for b in range(8)]
+    received = [bit for word in levels for bit in word]      # Q0 first, byte after byte
     first_possible = int((reads[0] - TBYTE - t_first) / UI)
     compared = meas.compare_bits(sent[max(first_possible - 40, 0):], received, max_shift=80)
     figure("errors", compared.errors, "{:d}")
