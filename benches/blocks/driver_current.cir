@@ -54,16 +54,23 @@ XSER d0 d1 d2 d3 d4 d5 d6 d7 ck ckb rstn e o ck250 vdds 0 ser8to2
 CCK250 ck250 0 5f
 XDRV e o ck ckb tv vdrv 0 grs_tx_drv
 *
-* ---- load: the package channel (pads included); victim far end terminated by 50 ohm to ground
-* (the receiver's termination); the quiet neighbours and the clock line terminated alike
+* ---- load: the package channel (pads included); the victim's far end goes into a receiver front end
+* (grs_rx_fe: its res_high_po termination and common-gate pair); the quiet neighbours and the clock
+* line are terminated by 50 ohm to ground
 XCH ta1 tv ta2 tck ra1 rv ra2 rck pkg_channel
-RTV rv 0 50
+* the victim's next stage is the receiver front end (its termination is the line's load)
+VDDR vddr 0 {vdd}
+XFE rv 0 fep fen vddr 0 grs_rx_fe
+CFEP fep 0 20f
+CFEN fen 0 20f
 RTA1 ra1 0 50
 RTA2 ra2 0 50
 RTCK rck 0 50
 *
 * ---- analysis
 .option method=trap
+* KLU factors the transmitter's and channel's matrix several times faster than Sparse
+.options klu
 .tran 2p 76n
 .control
 set num_threads=1
