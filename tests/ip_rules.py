@@ -59,7 +59,8 @@ def violations(path, own_subckts):
             continue
         kind = low[0]
         if kind == "x":
-            parts = [p for p in line.split() if "=" not in p]
+            bare = re.sub(r"'[^']*'|\{[^}]*\}|\"[^\"]*\"", "v", line)     # quoted values hold spaces
+            parts = [p for p in bare.split() if "=" not in p]
             target = parts[-1]
             if not (KIT.match(target) or target.lower() in own_subckts):
                 found.append(f"{path}:{inside}: an instance of an unknown subcircuit {target}: {line}")
