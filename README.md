@@ -26,7 +26,35 @@ here; the logic, the C++/IBIS-AMI model and the front end's layout are not built
 
 ## Results
 
-RESULTS_TABLE
+Figures of the CI sign-off run (`signoff run signoff/jiroa.toml`, run by `.ci/run` on a clean clone,
+2026-12-19), all from **schematics** (ngspice on the xschem netlists with junction areas and estimated
+wire loads) except the channel rows, which come from the **model of the package**. No figure comes
+from an extracted layout: no block is drawn yet. Met rows are marked; a row that is not met stands in
+signoff/pending with its figure.
+
+| row | limit | tt | ss | ff | state |
+|---|---|---|---|---|---|
+| PRBS7 errors (prbs_tt_errors at tt, prbs_errors at each corner) | 0 | 0 | 0 | 67 | tt met; ff not met (pending) |
+| PRBS7 bits compared (prbs_tt_bits, prbs_bits) | at least 254 | 280 | 278 | 277 | met |
+| aggressor edges in the run | at least 100 | 319 | 319 | 319 | met |
+| eye height at the receiver pad | at least 50 mV | 170.8 | 129.5 | 219.7 | met |
+| eye width at the receiver pad | at least 0.55 UI | 0.952 | 0.932 | 0.966 | met |
+| energy: TX, RX and 1/16 of the clock path | at most 20 pJ/b | 5.87 | 4.78 | 7.46 | met |
+| driver supply current per UI, deviation from its mean | at most 10 % | 3.38 | 3.04 | 4.40 | met |
+| return loss at the receiver pad, DC to 1 GHz | at least 15 dB | 27.9 | 19.7 | 21.5 | met |
+| delay cell range | at least 250 ps | 313.3 | 323.3 | 278.6 | met |
+| delay cell largest step | at most 25 ps | 22.3 | 23.3 | 19.9 | met |
+| delay cell non-monotonic steps | 0 | 0 | 0 | 0 | met |
+| channel loss at 1 GHz, line alone (model of the package) | 3.0 .. 3.3 dB | 3.150 | | | met |
+| channel impedance at 1 GHz (model of the package) | 47.5 .. 52.5 ohm | 50.00 | | | met |
+| channel pulse against the IFFT of S21 (model of the package) | at most 5 % | 0.13 | | | met |
+| offset after trim; model eye agreement; logic; flow | | | | | not built (pending) |
+
+The lane runs with trim code 0 and delay code 8 written in the bench (the logic that trains them is
+not built: docs/notes/lane-delay-code.md); the errors at ff are the sampling point's drift without the
+deskew loop (docs/notes/lane-ff-errors.md). A few hundred bits in a noiseless transient prove no low
+error rate. The lane costs about 5 CPU seconds a simulated bit in CI (printed by the bench as cpu_s_per_bit).
+docs/plots/eye_tt.png is the eye at the receiver pad at tt; docs/plots/channel_loss.png the channel.
 
 ## Set-up and the two commands
 
@@ -69,7 +97,24 @@ bench sources of benches/jiroa_bench.py, each behind a real source impedance wit
 
 ## Status of each block
 
-STATUS_TABLE
+| block | file | schematic | simulated (schematic) | layout | extracted |
+|---|---|---|---|---|---|
+| grs_pump | cells/grs_pump.sch | yes | yes: lane, blocks (driver current) | no | no |
+| grs_predrv | cells/grs_predrv.sch | yes | yes: lane, blocks | no | no |
+| ser8to2 | netlists/ser8to2.spice | SPICE over leaves | yes: lane, blocks | no | no |
+| grs_tx, grs_tx_drv | netlists/grs_tx.spice | SPICE over leaves | yes: lane, blocks | no | no |
+| grs_rx_fe | cells/grs_rx_fe.sch | yes | yes: lane, blocks (return loss) | no (to be drawn in Magic) | no |
+| sa_slicer (with trim DAC) | cells/sa_slicer.sch | yes | yes: lane (trim at code 0) | no | no |
+| dly_cell | cells/dly_cell.sch | yes | yes: lane, blocks (16 codes) | no | no |
+| clk_amp | cells/clk_amp.sch | yes | yes: lane | no | no |
+| clk_buf | cells/clk_buf.sch | yes | yes: lane | no | no |
+| des2to8 | netlists/des2to8.spice | SPICE over leaves | yes: lane | no | no |
+| clkdiv | netlists/clkdiv.spice | SPICE over leaves | yes: lane | no | no |
+| grs_rx, grs_rx_clk | netlists/grs_rx.spice, grs_rx_clk.spice | SPICE over leaves | yes: lane | no | no |
+| inv, inv_x4, nor2, mux2, dff_r | cells/*.sch | yes | yes: lane | no | no |
+| pkg_channel, pkg_line_nopad, pkg_pdn | channel/ (bench only) | generated / SPICE | yes: channel, lane | n/a | n/a |
+| logic (SystemVerilog) | rtl/ | not built | | | |
+| C++ model, DPI, IBIS-AMI | model/ | not built | | | |
 
 ## Repository
 

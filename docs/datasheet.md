@@ -26,19 +26,47 @@ quarter period late over the identical clock line; every driver on the shared pa
 ground (pkg_pdn); the receiver clock path into this bit's delay cell and the other 15 bits' delay-cell
 inputs. Trim codes 0 (no offset calibration yet), delay code 8 (mid-range; no deskew loop yet).
 
-LANE_TABLE
+Run: the CI sign-off run (`signoff run signoff/jiroa.toml`, bench `lane`), schematic.
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| bit errors / bits compared | 0 / at least 254 | 0 / 280 | 0 / 278 | 67 / 277 |
+| aggressor edges | at least 100 | 319 | 319 | 319 |
+| eye height at the receiver pad (v(pad) - v(GRET)) | at least 50 mV | 170.8 mV | 129.5 mV | 219.7 mV |
+| eye width at the receiver pad | at least 0.55 UI | 0.952 UI | 0.932 UI | 0.966 UI |
+| energy: TX, RX, 1/16 of the clock path | at most 20 pJ/b | 5.87 | 4.78 | 7.46 |
+| CPU seconds per simulated bit | | 5.1 | 4.8 | 5.0 |
+
+The eye is measured with the bits sent (benches/meas.py `eye`): the best sampling delay on a 1 ps grid,
+its vertical opening, and the open interval around it. The bit comparison searches a bounded shift of
+the received bytes against those sent (80 bits at most), with no polarity search.
 
 ## Blocks (bench `blocks`, schematic)
 
-BLOCKS_TABLE
+Run: the CI sign-off run (bench `blocks`), schematic.
+
+| figure | row | limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| driver supply current per UI, largest deviation from its mean (PRBS7, 127 UI) | driver_current_flat | at most 10 % | 3.38 % | 3.04 % | 4.40 % |
+| return loss at the receiver pad, worst from 1 MHz to 1 GHz | return_loss | at least 15 dB | 27.9 dB | 19.7 dB | 21.5 dB |
+| delay cell range, code 15 minus code 0 | delay_range | at least 250 ps | 313.3 ps | 323.3 ps | 278.6 ps |
+| delay cell largest step | delay_step | at most 25 ps | 22.3 ps | 23.3 ps | 19.9 ps |
+| delay cell steps that do not increase the delay | delay_monotonic | 0 | 0 | 0 | 0 |
+
+Other block figures (each leaf's note in cells/ names its own decks): transmitter far-end swing
++-99 mV at tt (+-74 mV ss, +-133 mV ff), storage capacitor 3.0 pF (cells/grs_pump.md); front end gain
+about 5, output common mode 1.16..1.26 V (cells/grs_rx_fe.md); slicer CLK-to-Q at +-5 mV 223 ps tt,
+283 ps ss, trim range at least +-32 mV, offset after trim 1.7 mV worst of 10 mismatch seeds at the
+slicer alone (cells/sa_slicer.md; the specification's offset bench, front end and slicer together, is
+not built).
 
 ## Channel (bench `channel`, model of the package)
 
 | figure | row | limit | tt |
 |---|---|---|---|
-| insertion loss at 1 GHz, line alone | channel_loss | 3.0 .. 3.3 dB | CHANNEL_LOSS dB |
-| characteristic impedance at 1 GHz | channel_impedance | 47.5 .. 52.5 ohm | CHANNEL_Z0 ohm |
-| transient pulse against the IFFT of S21, of the peak | channel_pulse_fft | at most 5 % | CHANNEL_FFT % |
+| insertion loss at 1 GHz, line alone | channel_loss | 3.0 .. 3.3 dB | 3.150 dB |
+| characteristic impedance at 1 GHz | channel_impedance | 47.5 .. 52.5 ohm | 50.00 ohm |
+| transient pulse against the IFFT of S21, of the peak | channel_pulse_fft | at most 5 % | 0.13 % |
 
 docs/plots/channel_loss.png: insertion loss and crosstalk (channel/README.md). docs/plots/eye_tt.png:
 the eye at the receiver pad at tt, drawn by benches/plot_eye.py from the lane run.
