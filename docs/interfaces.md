@@ -1,0 +1,99 @@
+# Interfaces between the circuits' benches, the model and the logic
+
+One page that the characterisation benches, the C++ model, the DPI layer and the logic all keep to.
+A change here is a change of all four.
+
+## Codes
+
+| code | width | meaning |
+|---|---|---|
+| trim (per slicer: `trim_e`, `trim_o`; pins TRIM4..TRIM0) | 5 | sign-magnitude: TRIM4 is the sign, TRIM3..0 the magnitude (weights 8 4 2 1). **TRIM4 = 1 moves the slicer's trip point positive** (more INP needed for Q = 1). The *signed trim index* is `s = TRIM4 ? +mag : -mag`, -15..+15; the trip point rises monotonically with `s`; `s = 0` is magnitude 0 with either sign. |
+| delay (per bit: `dly`; pins DLY4..DLY0) | 5 | unsigned, DLY4 the MSB, 0 = least delay; each step delays both sampling edges (CKD and CKDB) of the bit by about 16..25 ps; the range of 31 steps is at least one UI at every corner, so a centring code exists modulo one UI. |
+
+Bit order on the line: ser8to2 sends D0 first; des2to8 gives the first received bit on Q0. Within a
+byte, even positions (0, 2, 4, 6) are the even slicer's decisions (CKD rising), odd positions the odd
+slicer's (CKDB rising) when the receiver's byte boundary falls on an even bit; a shift of one UI of the
+sampling point swaps the slicers' roles and the logic's word alignment takes it up.
+
+## Timing reference of the lane and of the model
+
+- The bench clock CKI rises (50 %) at `T_CK0` = 0.52 ns and then every 1 ns; CKQ, the forwarded clock's
+  phase, is CKI a quarter period late (250 ps). Bit k of the victim's PRBS7 leaves on the line in the
+  half period that starts at `T_FIRST_BIT + k*UI` (benches/jiroa_bench.py), one predriver delay later.
+- The clock lane sends 0101... launched by CKQ/CKQB through the same predrivers and pumps, so its line
+  toggles at every CKQ edge plus the same predriver delay.
+- Receiver times are measured from the **pad**: the clock pad's crossing is where `v(rck) - v(gret)`
+  crosses the mean of its levels (rising or falling); a data pad crossing likewise on `v(rv) - v(gret)`.
+  CMOS clock edges are VDD/2 crossings.
+
+## The model's parameter file
+
+Written by the characterisation and fit (benches/characterise.py) into the bench's own run folder,
+`$SIGNOFF_DIR/model/params.txt`, at that corner, never cached or committed; read by the C++ model
+(`model/`). Plain text, one `name = value` a line, SI units, `#` starts a comment, a list is values
+separated by spaces. An unknown, missing, repeated, non-finite or unparsable key is an error of the
+reader (it says which and fails). The tests keep hand-written files of this format in `tests/cases/`.
+
+| key | unit | what | made by |
+|---|---|---|---|
+| `corner` | text | tt, ss or ff | bench |
+| `vdd_v` | V | supply | bench |
+| `ui_s` | s | 5e-10 | bench |
+| `drv_cs_f` | F | one pump's storage capacitance Cs (from its MIM area and the kit's density at the corner) | driver bench |
+| `drv_f_hz` | Hz | rate at which one pump delivers its charge (1e9) | bench |
+| `drv_vs_v` | V | Thevenin source level: the line sees `+drv_vs_v` for a one, `-drv_vs_v` for a zero, behind `1/(drv_f_hz*drv_cs_f) + drv_rsw_ohm` | fit of the levels into two loads |
+| `drv_rsw_ohm` | ohm | switch resistance (the fit's output resistance less 1/(f Cs)) | fit |
+| `drv_asym_v` | V | level shift common to ones and zeros at the source (asymmetry of the two drives) | fit |
+| `drv_edge_s` | s | 10-90 % edge of the source | fit of the driver's step |
+| `drv_delay_s` | s | bench clock edge (50 %) to the source's 50 % change | fit |
+| `fe_rin_ohm` | ohm | pad input resistance of grs_rx_fe at DC | return-loss / input bench |
+| `fe_cin_f` | F | pad input capacitance of grs_rx_fe (beyond the channel's 200 fF pad) | same |
+| `fe_lift_v` | V | pad level with the line idle (transmitter not driving): the front end's bias current in its termination | idle bench |
+| `fe_gain` | V/V | (OUTP-OUTN)/(LINE-GRET) at low frequency | front-end bench |
+| `fe_pole_hz` | Hz | dominant pole of that gain | fit of the step |
+| `fe_delay_s` | s | pure delay beyond the pole | fit of the step |
+| `fe_offset_v` | V | OUTP-OUTN with the line idle (no mismatch) | idle bench |
+| `slc_offset_v` | V | trip point of a slicer at trim index 0, at its input, no mismatch | slicer bench |
+| `slc_trim_v` | V | 31 values: trip-point shift at trim index -15..+15 (so value 16 is 0) | slicer bench |
+| `slc_aperture_s` | s | effective sampling instant after CLK's rising VDD/2 crossing | slicer aperture bench |
+| `slc_aperture_width_s` | s | 10-90 % width of that window | same |
+| `slc_sens_v` | V | smallest input that the slicer resolves in time at that corner | same |
+| `dly_delay_s` | s | 32 values: CKD's delay at code k minus code 0 | clock-path bench |
+| `dlyb_delay_s` | s | 32 values: CKDB's delay at code k minus code 0 | clock-path bench |
+| `clk_ckd_delay_s` | s | clock pad's rising crossing to CKD rising, code 0, with the trunk loaded by 16 delay cells | clock-path bench |
+| `clk_ckdb_delay_s` | s | clock pad's falling crossing to CKDB rising, code 0 | clock-path bench |
+
+The channel is not in this file: the model reads the same RLGC description that writes
+`channel/pkg_channel.spice` (see model/README.md).
+
+## DPI between the logic bench and the model (C linkage, model/dpi/)
+
+All 16 bits move together, one byte period (8 UI, 4 ns, one clk_byte cycle) per call of `jm_step_byte`.
+
+```
+int  jm_open(string params_file, string case_file, int seed);  // 0 on success; else jm_error() says why
+string jm_error();
+void jm_close();
+void jm_set_codes(int bit, int trim_e, int trim_o, int dly);    // 5-bit codes as on the pins
+void jm_set_idle(int idle);                                      // 1: every transmitter idle (line at its idle level)
+void jm_put_tx(int bit, int tx_byte);                            // the byte to send next, D0 first
+void jm_step_byte();                                             // one byte period on all bits and the clock
+int  jm_get_rx(int bit);                                         // the 8 decisions of that period, Q0 first
+int  jm_get_slicer_q(int bit);                                   // {odd, even}: each slicer's latest decision
+int  jm_best_dly(int bit);                                       // the model's own eye-centre delay code
+int  jm_best_trim(int bit, int slicer);                          // the model's own best trim code (0 even, 1 odd)
+```
+
+A case file holds overrides of one bench case (a bit's offset beyond the trim range, a dead line, no
+forwarded clock, a skew beyond the delay range, noise and jitter); its keys are listed in model/README.md.
+
+## The logic's loops (rtl/), as the offset bench repeats them
+
+- **Offset calibration**, per bit and per slicer, with every transmitter idle: the signed trim index
+  `s` runs from -15 upwards; at each code the loop lets the code settle, then counts the slicer's ones
+  over N decisions; the chosen code is the first `s` whose count is at most N/2 (the trip point has
+  just passed the idle level). If no code reaches it, the loop keeps +15 and raises the bit's range
+  flag; if the count is at most N/2 already at -15, it keeps -15 and raises the flag too.
+- **Deskew**, per bit, on a training pattern: every delay code 0..31 in turn, a fixed number of words
+  each, pass when no bit error is seen; the chosen code is the middle of the longest run of passing
+  codes; a flag when no code passes.
