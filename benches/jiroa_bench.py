@@ -293,6 +293,8 @@ def lane_deck(vdd, code):
           "wrdata lane_pads.txt v(tv) v(rv) v(gret) v(ta1) v(ta2) v(tck) v(rck)",
           "wrdata lane_q.txt " + " ".join(f"v(q{b})" for b in range(8)) + " v(qck250)",
           "wrdata lane_supply.txt i(vitx) i(virx) i(vict) i(vicr)",
+          "* the timing of each slicer: its clock, the front end's output it samples, its decision",
+          "wrdata lane_rx.txt v(xrx.ckd) v(xrx.ckdb) v(xrx.outp) v(xrx.outn) v(xrx.qe) v(xrx.qo)",
           ".endc"]
     return "\n".join(L), streams, t_stop
 
@@ -366,6 +368,22 @@ def lane(env):
     compared = meas.compare_bits(sent[max(first_possible - 40, 0):], received, max_shift=80)
     figure("errors", compared.errors, "{:d}")
     figure("bits", compared.bits, "{:d}")
+
+    # Sampling margin of each slicer: how far its clock edge can move, early and late, before the front
+    # end's output that it samples loses the sign of the bit sent (meas.slicer_margin), over the
+    # settled window; the figure is the smaller of the two slicers'.
+    rx = meas.read_wrdata(folder / "lane_rx.txt", ncols=12)
+    trx, fe = rx[:, 0], rx[:, 5] - rx[:, 7]
+    margins = {}
+    for name, col in (("even", 1), ("odd", 3)):
+        edges = meas.edge_times(trx, rx[:, col], vdd / 2, "rising")
+        edges = edges[(edges > T_CAPTURE0 + T_SETTLE_RX) & (edges < trx[-1] - 2 * UI)]
+        margins[name] = meas.slicer_margin(trx, fe, edges, sent, UI)
+        m = margins[name]
+        figure(f"margin_{name}_early_ps", m.early_s * 1e12)
+        figure(f"margin_{name}_late_ps", m.late_s * 1e12)
+    worst_name, worst = meas.worst_margin(margins)
+    figure("sampling_margin_ui", worst.margin_s / UI)
 
     figure("aggressor_edges", meas.count_edges(t, v_ta1, 0.0, 0.02) + meas.count_edges(t, v_ta2, 0.0, 0.02), "{:d}")
 

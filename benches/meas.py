@@ -597,8 +597,96 @@ def energy_pj_per_bit(t, currents, vdd, t_start, t_stop, bits):
     return energy_j / bits * 1e12
 
 
+
+# ----------------------------------------------------------------------------------------------------
+# 10. Sampling margin of a slicer
+
+# The shifts of a slicer's clock edges are searched on this grid, out to this many UI either way.
+MARGIN_GRID_S = 1e-12
+MARGIN_MAX_SHIFT_UI = 1.0
+# A slicer's margin needs at least this many clock edges in the judged window.
+MARGIN_MIN_EDGES = 50
+
+
+class SlicerMargin(NamedTuple):
+    early_s: float  # the largest e >= 0 such that every shift in [-e, 0] passes, s
+    late_s: float  # the largest l >= 0 such that every shift in [0, l] passes, s
+    margin_s: float  # min(early_s, late_s), s
+    first_bit: int  # the index in bits of the bit that the first edge samples
+    edges: int  # clock edges judged
+    errors_at_edge: int  # edges at which the sign of d(t) is not that of the bit sampled (0 when both margins exist)
+
+
+def slicer_margin(t, d, edges, bits, ui, bits_per_edge=2):
+    """Timing margin of one slicer: how far its clock edges can move before the signal it samples no
+    longer has the sign of the bit sent.
+
+    d(t) (V, on the time points t) is the signal at the slicer's input, positive for a one (the front
+    end's OUTP - OUTN); edges (s) are the slicer's sampling instants in the judged window, in order;
+    the slicer samples every bits_per_edge-th bit (2 for each of the two half-rate slicers).  Edge i
+    samples bit first_bit + bits_per_edge*i of bits; first_bit is the offset n (0 <= n, with every edge's
+    bit inside bits) at which the most edges see d with the sign of their bit (2*bit - 1), the smallest
+    n on a tie.  A shift s passes when, for every edge i, d(edges[i] + s) has the sign of its bit
+    (d = 0 fails), d read by linear interpolation.  Shifts are searched on a 1 ps grid out to
+    1 UI either way:
+        early_s = the largest grid shift e >= 0 with every shift in [-e, 0] passing,
+        late_s  = the largest grid shift l >= 0 with every shift in [0, l] passing,
+        margin_s = min(early_s, late_s);
+    when the shift 0 itself fails, early_s = late_s = margin_s = 0 and errors_at_edge counts the edges
+    that see the wrong sign.
+    Raises MeasureError on fewer than 50 edges, edges not increasing, a shifted edge outside the
+    waveform, too few bits for the edges, or a window that passes out to the end of the search (it is
+    wider than the search: the input is not a data signal).
+    """
+    t, d = _waveform(t, d, name="d")
+    ui = _scalar(ui, "ui", positive=True)
+    e = _vector(edges, "edges", min_len=MARGIN_MIN_EDGES)
+    if np.any(np.diff(e) <= 0):
+        raise MeasureError("slicer_margin: the edges must increase")
+    step = _count(bits_per_edge, "bits_per_edge", 1)
+    b = np.array(_bits(bits, "bits"), dtype=np.int8)
+    span = step * (e.size - 1) + 1
+    if b.size < span:
+        raise MeasureError(f"slicer_margin: {e.size} edges need at least {span} bits, got {b.size}")
+    n_grid = int(round(MARGIN_MAX_SHIFT_UI * ui / MARGIN_GRID_S))
+    if e[0] - n_grid * MARGIN_GRID_S < t[0] or e[-1] + n_grid * MARGIN_GRID_S > t[-1]:
+        raise MeasureError("slicer_margin: the edges shifted by 1 UI go past the waveform")
+
+    want = 2 * b.astype(float) - 1  # +1 for a one, -1 for a zero
+    at_edge = np.sign(np.interp(e, t, d))
+    offsets = np.arange(b.size - span + 1)
+    picks = offsets[:, None] + step * np.arange(e.size)[None, :]
+    agree = (at_edge[None, :] == want[picks]).sum(axis=1)
+    n0 = int(np.argmax(agree))
+    sign = want[n0 + step * np.arange(e.size)]
+
+    def passes(shifts):
+        v = np.interp(e[None, :] + shifts[:, None], t, d)
+        return np.all(np.sign(v) == sign[None, :], axis=1)
+
+    if not passes(np.array([0.0]))[0]:
+        return SlicerMargin(0.0, 0.0, 0.0, n0, int(e.size), int(e.size - agree[n0]))
+    grid = np.arange(1, n_grid + 1) * MARGIN_GRID_S
+    early_ok, late_ok = passes(-grid), passes(grid)
+    if early_ok.all() or late_ok.all():
+        raise MeasureError("slicer_margin: the passing window reaches the end of the 1 UI search")
+    early = float(grid[np.argmin(early_ok)] - MARGIN_GRID_S)  # the last passing shift before the first failure
+    late = float(grid[np.argmin(late_ok)] - MARGIN_GRID_S)
+    return SlicerMargin(early, late, min(early, late), n0, int(e.size), 0)
+
+
+def worst_margin(margins):
+    """The slicer with the smallest margin_s among margins, a dict {name: SlicerMargin}: (name, margin);
+    the first name in order on a tie.  Raises MeasureError on an empty dict."""
+    if not margins:
+        raise MeasureError("worst_margin: no slicers")
+    name = min(margins, key=lambda k: margins[k].margin_s)
+    return name, margins[name]
+
+
 __all__ = [
     "MeasureError", "read_wrdata", "split_wrdata", "eye", "Eye", "compare_bits", "BitCompare",
     "sample_bits", "edge_times", "count_edges", "per_ui_deviation_pct", "UiDeviation",
     "return_loss_db", "ReturnLoss", "delay_steps", "DelaySteps", "energy_pj_per_bit",
+    "slicer_margin", "SlicerMargin", "worst_margin",
 ]

@@ -495,3 +495,96 @@ def test_energy_sign_window_and_garbage_fail():
         meas.energy_pj_per_bit(t, [], 1.8, 5e-9, 105e-9, 200)
     with pytest.raises(MeasureError, match="not a finite number"):
         meas.energy_pj_per_bit(t, [i], float("nan"), 5e-9, 105e-9, 200)
+
+
+# ----------------------------------------------------------------------------------------------------
+# slicer_margin / worst_margin
+
+T0 = 1000.3 * PS      # bit k occupies [T0 + k*UI, T0 + (k+1)*UI); off the 1 ps grid on purpose
+EDGE_W = 40 * PS      # each transition is a linear ramp of this width centred on the bit boundary
+
+
+def nrz(bits, amplitude=0.1):
+    """d(t) of the bits: +-amplitude, linear ramps of EDGE_W centred on the boundaries, so d crosses 0
+    exactly at the boundary between two unequal bits."""
+    tp, vp = [0.0], [amplitude * (2 * bits[0] - 1)]
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            tb = T0 + k * UI
+            tp += [tb - EDGE_W / 2, tb + EDGE_W / 2]
+            vp += [amplitude * (2 * bits[k - 1] - 1), amplitude * (2 * bits[k] - 1)]
+    end = T0 + (len(bits) + 2) * UI
+    tp.append(end)
+    vp.append(vp[-1])
+    return resample(np.array(tp), np.array(vp), end)
+
+
+def slicer_edges(first_bit, count, offset):
+    """Edges of a half-rate slicer sampling bits first_bit, first_bit + 2, ... at the bit centre + offset."""
+    return T0 + (first_bit + 2 * np.arange(count)) * UI + UI / 2 + offset
+
+
+def test_slicer_margin_late_edge_known_answer():
+    bits = prbs7(300)
+    t, d = nrz(bits)
+    m = meas.slicer_margin(t, d, slicer_edges(11, 120, 100 * PS), bits, UI)
+    # The edge sits 350 ps after its bit's start and 150 ps before its end; d = 0 at the boundary fails,
+    # so the last passing 1 ps grid shift lies under 1 ps inside each.
+    assert m.first_bit == 11 and m.edges == 120 and m.errors_at_edge == 0
+    assert 349 * PS <= m.early_s <= 350 * PS
+    assert 149 * PS <= m.late_s <= 150 * PS
+    assert m.margin_s == m.late_s
+
+
+def test_slicer_margin_early_edge_is_not_swapped():
+    bits = prbs7(300)
+    t, d = nrz(bits)
+    m = meas.slicer_margin(t, d, slicer_edges(10, 120, -100 * PS), bits, UI)
+    assert 149 * PS <= m.early_s <= 150 * PS
+    assert 349 * PS <= m.late_s <= 350 * PS
+    assert m.margin_s == m.early_s and m.first_bit == 10
+
+
+def test_slicer_margin_inverted_signal_has_no_margin():
+    bits = prbs7(300)
+    t, d = nrz(bits)
+    m = meas.slicer_margin(t, -d, slicer_edges(10, 120, 0.0), bits, UI)
+    # PRBS7 inverted still agrees with some other offset of itself on many but not all edges
+    assert m.margin_s == 0.0 and m.errors_at_edge > 0
+
+
+def test_worst_margin_in_both_orders():
+    bits = prbs7(300)
+    t, d = nrz(bits)
+    even = meas.slicer_margin(t, d, slicer_edges(10, 120, 100 * PS), bits, UI)    # 150 ps
+    odd = meas.slicer_margin(t, d, slicer_edges(11, 120, -40 * PS), bits, UI)     # 210 ps
+    assert meas.worst_margin({"even": even, "odd": odd})[0] == "even"
+    assert meas.worst_margin({"odd": odd, "even": even})[0] == "even"
+    odd2 = meas.slicer_margin(t, d, slicer_edges(11, 120, 180 * PS), bits, UI)    # 70 ps
+    assert meas.worst_margin({"even": even, "odd": odd2}) == ("odd", odd2)
+    assert meas.worst_margin({"odd": odd2, "even": even}) == ("odd", odd2)
+    with pytest.raises(MeasureError):
+        meas.worst_margin({})
+
+
+def test_slicer_margin_bad_inputs_fail():
+    bits = prbs7(300)
+    t, d = nrz(bits)
+    edges = slicer_edges(10, 120, 0.0)
+    bad = d.copy()
+    bad[40] = np.nan
+    with pytest.raises(MeasureError):
+        meas.slicer_margin(t, bad, edges, bits, UI)                      # NaN in the signal
+    with pytest.raises(MeasureError):
+        meas.slicer_margin(t, d, edges[:30], bits, UI)                   # too few edges
+    with pytest.raises(MeasureError):
+        meas.slicer_margin(t, d, edges[::-1], bits, UI)                  # edges not increasing
+    with pytest.raises(MeasureError):
+        meas.slicer_margin(t, d, edges + 400 * UI, bits, UI)             # past the waveform
+    with pytest.raises(MeasureError):
+        meas.slicer_margin(t, d, edges, bits[:150], UI)                  # too few bits
+    with pytest.raises(MeasureError):
+        meas.slicer_margin(t, d[:-3], edges, bits, UI)                   # lengths differ
+    flat_t = np.linspace(0, 200e-9, 2001)
+    with pytest.raises(MeasureError):                                     # never closes: not a data signal
+        meas.slicer_margin(flat_t, np.full(flat_t.size, 0.1), edges, [1] * 300, UI)
