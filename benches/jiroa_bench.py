@@ -372,12 +372,15 @@ def lane(env):
     # Sampling margin of each slicer: how far its clock edge can move, early and late, before the front
     # end's output that it samples loses the sign of the bit sent (meas.slicer_margin), over the
     # settled window; the figure is the smaller of the two slicers'.
+    # The window ends before the pad carries the last bits sent (the front end only adds delay, so an
+    # edge before that time samples a bit of the stream).
     rx = meas.read_wrdata(folder / "lane_rx.txt", ncols=12)
     trx, fe = rx[:, 0], rx[:, 5] - rx[:, 7]
+    t_last = min(trx[-1] - 2 * UI, t_first + eye.best_delay_s + (len(sent) - 2) * UI)
     margins = {}
     for name, col in (("even", 1), ("odd", 3)):
         edges = meas.edge_times(trx, rx[:, col], vdd / 2, "rising")
-        edges = edges[(edges > T_CAPTURE0 + T_SETTLE_RX) & (edges < trx[-1] - 2 * UI)]
+        edges = edges[(edges > T_CAPTURE0 + T_SETTLE_RX) & (edges < t_last)]
         margins[name] = meas.slicer_margin(trx, fe, edges, sent, UI)
         m = margins[name]
         figure(f"margin_{name}_early_ps", m.early_s * 1e12)
