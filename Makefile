@@ -2,6 +2,7 @@
 # make netlists  leaf schematics (cells/*.sch) to SPICE subcircuits in build/cells/
 # make lane      the lane at typical: PRBS7 through pads and channel, with its eye and figures
 # make test      the project's tests (measurements, netlist rules)
+# make model     the C++ model: build/model/jiroa_model, libjiroa_model.a (with the DPI layer), test_model
 # make signoff   signoff run on every configuration in signoff/
 
 SHELL    := /bin/bash
@@ -38,3 +39,7 @@ test: netlists
 signoff: netlists
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) ;; *) signoff run $$c || exit 1;; esac; done
 	@cat signoff/pending
+
+# ---- the C++ model, its DPI layer and its unit tests (model/model.mk); `make test` builds them first
+include model/model.mk
+test: model

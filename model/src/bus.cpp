@@ -1,0 +1,289 @@
+// bus.cpp: see bus.hpp.
+#include "bus.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <limits>
+
+namespace jiroa {
+
+namespace {
+const cplx J(0, 1);
+constexpr double kFmax = 50e9;   // the ladder is below -140 dB from 40 GHz on (channel.hpp)
+}  // namespace
+
+LinkResponses LinkResponses::make(const Params& p, const Channel& ch, int n, double dt, double t0) {
+    const Driver drv(p);
+    const RxFrontEnd fe(p);
+    const Slicer sl(p);
+    const Channel::Terminations term{drv.source_ohm(), fe.rin_ohm(), fe.cin_f()};
+    const Channel::Spectra sp = ch.sweep(term, n, dt, kFmax);
+    const int nf = n / 2 + 1;
+    std::array<std::vector<cplx>, kLines> pad, fo, sa;
+    for (auto* v : {&pad, &fo, &sa})
+        for (auto& x : *v) x.assign(nf, cplx(0, 0));
+    std::vector<cplx> nx(nf), ck(nf);
+    const int src[kLines] = {Channel::SV, Channel::SA1, Channel::SA2};
+    for (int k = 0; k < nf; ++k) {
+        const double f = k * sp.df();
+        const cplx base = drv.pulse_spectrum(f, p.ui_s) * std::exp(-J * (2 * M_PI * f * t0));
+        const cplx fet = fe.transfer(f), ap = sl.aperture_transfer(f);
+        for (int l = 0; l < kLines; ++l) {
+            const cplx h = sp.h[k][src[l]][Channel::RV] * base;
+            pad[l][k] = h;
+            fo[l][k] = h * fet;
+            sa[l][k] = h * fet * ap;
+        }
+        nx[k] = sp.h[k][Channel::SA1][Channel::TV] * base;
+        ck[k] = sp.h[k][Channel::SCK][Channel::RCK] * base;
+    }
+    LinkResponses r;
+    for (int l = 0; l < kLines; ++l) {
+        r.pad[l] = Sampled{inverse_real(pad[l], n, dt), dt, t0};
+        r.fe[l] = Sampled{inverse_real(fo[l], n, dt), dt, t0};
+        r.slc[l] = Sampled{inverse_real(sa[l], n, dt), dt, t0};
+    }
+    r.next_a1 = Sampled{inverse_real(nx, n, dt), dt, t0};
+    r.clk_pad = Sampled{inverse_real(ck, n, dt), dt, t0};
+    r.dc_through = sp.h[0][Channel::SV][Channel::RV].real();
+    return r;
+}
+
+Bus::Table Bus::make_table(const Sampled& s) const {
+    Table tb;
+    const double pr = p_.ui_s / s.dt;
+    tb.P = static_cast<int>(std::lround(pr));
+    if (std::fabs(pr - tb.P) > 1e-6) throw ModelError("bus: one UI is not a whole number of response samples");
+    tb.J = static_cast<int>((s.v.size() + tb.P - 1) / tb.P);
+    tb.t.assign(static_cast<size_t>(tb.P + 1) * tb.J, 0.0);
+    for (int ph = 0; ph <= tb.P; ++ph)
+        for (int j = 0; j < tb.J; ++j) {
+            const size_t i = static_cast<size_t>(ph) + static_cast<size_t>(j) * tb.P;
+            tb.t[static_cast<size_t>(ph) * tb.J + j] = i < s.v.size() ? s.v[i] : 0.0;
+        }
+    return tb;
+}
+
+Bus::Bus(const Params& p, const CaseFile& c, const Channel& ch, std::uint64_t seed)
+    : p_(p), c_(c), drv_(p), fe_(p), slicer_(p), dly_cell_(p), r_(LinkResponses::make(p, ch)),
+      clock_(p, drv_, r_.clk_pad.v, r_.clk_pad.dt, r_.clk_pad.t0), rng_(seed) {
+    for (int l = 0; l < LinkResponses::kLines; ++l) tab_[l] = make_table(r_.slc[l]);
+    noise_out_v_ = fe_.gain() * c.noise_rms_v;
+    jitter_s_ = c.jitter_rms_s;
+    bit_ = c.bit;
+    std::mt19937_64 spread(c.spread_seed);
+    std::normal_distribution<double> g(0.0, 1.0);
+    for (int b = 0; b < kBits; ++b) {   // always three draws a bit, so a bit's values do not depend on overrides
+        const double oe = g(spread) * c.offset_sigma_v, oo = g(spread) * c.offset_sigma_v, sk = g(spread) * c.skew_sigma_s;
+        off_[b][0] = bit_[b].has_offset_e ? bit_[b].slicer_offset_e_v : oe;
+        off_[b][1] = bit_[b].has_offset_o ? bit_[b].slicer_offset_o_v : oo;
+        skew_[b] = bit_[b].has_skew ? bit_[b].skew_s : sk;
+    }
+    for (auto& s : sent_) s.fill(-1);
+    {
+        const Sampled& own = r_.slc[0];
+        size_t ip = 0;
+        for (size_t i = 0; i < own.v.size(); ++i)
+            if (std::fabs(own.v[i]) > std::fabs(own.v[ip])) ip = i;
+        t_peak_ = static_cast<double>(ip) * own.dt - own.t0;
+    }
+    // latency: every sample of receive byte r = n - latency lies before the bits of byte n + 1 leave
+    double dmax = 0;
+    for (int k = 0; k < kDlyCodes; ++k) dmax = std::max({dmax, dly_cell_.ckd(k), dly_cell_.ckdb(k)});
+    double smin = 0;
+    for (int b = 0; b < kBits; ++b) smin = std::min(smin, skew_[b]);
+    const double ts_max = std::max(clock_.ckd(3, dmax), clock_.ckdb(3, dmax)) + slicer_.aperture_s() +
+                          c.clock_skew_s + 8 * jitter_s_ + 4 * slicer_.aperture_sigma_s();
+    const double h0 = kTFirstBit + 8 * p.ui_s + drv_.delay_s() + smin - drv_.ramp_s() / 2;
+    latency_ = std::max(0, static_cast<int>(std::ceil((ts_max - h0) / (8 * p.ui_s))));
+}
+
+void Bus::set_codes(int bit, int trim_e, int trim_o, int dly) {
+    if (bit < 0 || bit >= kBits) throw ModelError("bit " + std::to_string(bit) + " is not 0..15");
+    Slicer::signed_index(trim_e);
+    Slicer::signed_index(trim_o);
+    if (dly < 0 || dly >= kDlyCodes) throw ModelError("delay code " + std::to_string(dly) + " is not 0..31");
+    trim_e_[bit] = trim_e, trim_o_[bit] = trim_o, dly_[bit] = dly;
+}
+
+void Bus::put_tx(int bit, int byte) {
+    if (bit < 0 || bit >= kBits) throw ModelError("bit " + std::to_string(bit) + " is not 0..15");
+    if (byte < 0 || byte > 255) throw ModelError("tx byte " + std::to_string(byte) + " is not 0..255");
+    tx_byte_[bit] = byte;
+}
+
+double Bus::sample_time(int bit, int slicer, int m, int code) const {
+    (void)bit;
+    const double base = slicer == 0 ? clock_.ckd(m, dly_cell_.ckd(code)) : clock_.ckdb(m, dly_cell_.ckdb(code));
+    return base + slicer_.aperture_s() + c_.clock_skew_s;
+}
+
+double Bus::line_value(int lb, const Table& tb, double t) const {
+    const Sampled& s = r_.slc[0];
+    const double trel = t - (kTFirstBit + drv_.delay_s() + skew_[lb]);
+    const double x = (trel + s.t0) / s.dt;
+    if (!(x >= 0)) return 0.0;
+    const long ktop = static_cast<long>(std::floor(x / tb.P));
+    const double idx = x - static_cast<double>(ktop) * tb.P;
+    int i0 = static_cast<int>(idx);
+    if (i0 >= tb.P) i0 = tb.P - 1;
+    const double fr = idx - i0;
+    const double* a = &tb.t[static_cast<size_t>(i0) * tb.J];
+    const double* b = a + tb.J;
+    const auto& lv = level_[lb];
+    double sum = 0;
+    for (int j = 0; j < tb.J; ++j) {
+        const double c = a[j] + fr * (b[j] - a[j]);
+        sum += lv[static_cast<size_t>(ktop - j) & (kRing - 1)] * c;
+    }
+    return sum;
+}
+
+void Bus::decide_byte(long r) {
+    const double ui = p_.ui_s;
+    for (int b = 0; b < kBits; ++b) {
+        if (c_.clock_dead) {   // no forwarded clock: the slicers hold their last decisions
+            int byte = 0;
+            for (int q = 0; q < 4; ++q) byte |= (q_[b] & 1) << (2 * q) | ((q_[b] >> 1) & 1) << (2 * q + 1);
+            rx_[b] = byte;
+            continue;
+        }
+        const int code = dly_code(b);
+        const int trims[2] = {trim_e_[b], trim_o_[b]};
+        int byte = 0;
+        for (int q = 0; q < 4; ++q) {
+            const long m = 4 * r + q;
+            for (int sl = 0; sl < 2; ++sl) {
+                const double t0 = sample_time(b, sl, static_cast<int>(m), code);
+                const double t = t0 + jitter_s_ * gauss_(rng_);
+                double y = fe_.offset_v() + line_value(b, tab_[0], t);
+                if (b > 0) y += line_value(b - 1, tab_[1], t);
+                if (b < kBits - 1) y += line_value(b + 1, tab_[2], t);
+                const double trip = slicer_.trip(Slicer::signed_index(trims[sl]), off_[b][sl]);
+                const double margin = y + noise_out_v_ * gauss_(rng_) - trip;
+                const int d = slicer_.decide(margin, rng_);
+                byte |= d << (2 * q + sl);
+                q_[b] = (q_[b] & ~(1 << sl)) | (d << sl);
+                if (counting_) {
+                    // the bit sampled: the own line's bit whose peak-centred UI holds the sample
+                    const double trel = t0 - (kTFirstBit + drv_.delay_s() + skew_[b]);
+                    const long k = static_cast<long>(std::floor((trel - t_peak_ + ui / 2) / ui));
+                    if (k >= 0 && k > n_ * 8 + 7 - kRing + 64) {
+                        const int s = sent_[b][static_cast<size_t>(k) & (kRing - 1)];
+                        if (s >= 0) {
+                            ++compared_[b];
+                            if (s != d) ++errors_[b];
+                        }
+                    }
+                }
+            }
+        }
+        rx_[b] = byte;
+    }
+}
+
+void Bus::step_byte() {
+    for (int b = 0; b < kBits; ++b) {
+        const bool quiet = idle_ || bit_[b].line_dead;
+        for (int j = 0; j < 8; ++j) {
+            const long k = 8 * n_ + j;
+            const int bitval = (tx_byte_[b] >> j) & 1;
+            const size_t slot = static_cast<size_t>(k) & (kRing - 1);
+            level_[b][slot] = quiet ? 0.0 : drv_.level(bitval ? +1 : -1);
+            sent_[b][slot] = quiet ? -1 : bitval;
+        }
+        for (int j = 8; j < 72; ++j) {   // bits not launched yet are zero
+            const size_t slot = static_cast<size_t>(8 * n_ + j) & (kRing - 1);
+            level_[b][slot] = 0.0;
+            sent_[b][slot] = -1;
+        }
+    }
+    decide_byte(n_ - latency_);
+    ++n_;
+}
+
+int Bus::rx(int bit) const {
+    if (bit < 0 || bit >= kBits) throw ModelError("bit " + std::to_string(bit) + " is not 0..15");
+    return rx_[bit];
+}
+
+int Bus::slicer_q(int bit) const {
+    if (bit < 0 || bit >= kBits) throw ModelError("bit " + std::to_string(bit) + " is not 0..15");
+    return q_[bit];
+}
+
+Bus::Taps Bus::taps(int bit, double t) const {
+    Taps tp;
+    const int lines[3] = {bit, bit - 1, bit + 1};
+    for (int l = 0; l < LinkResponses::kLines; ++l) {
+        const int lb = lines[l];
+        tp.present[l] = lb >= 0 && lb < kBits && !bit_[lb].line_dead;
+        if (lb < 0 || lb >= kBits) continue;
+        const Sampled& s = r_.slc[l];
+        const double trel = t - (kTFirstBit + drv_.delay_s() + skew_[lb]);
+        const long ktop = static_cast<long>(std::floor((trel + s.t0) / p_.ui_s));
+        tp.k0[l] = ktop;
+        const int nt = tab_[l].J;
+        tp.c[l].resize(nt);
+        for (int j = 0; j < nt; ++j) tp.c[l][j] = s.at(trel - (ktop - j) * p_.ui_s);
+    }
+    int best = 0;
+    for (size_t j = 0; j < tp.c[0].size(); ++j)
+        if (std::fabs(tp.c[0][j]) > std::fabs(tp.c[0][best])) best = static_cast<int>(j);
+    tp.main = best;
+    return tp;
+}
+
+double Bus::worst_margin(int bit, int slicer, int code, int s) const {
+    if (!tp_ok_bit(bit)) throw ModelError("bit " + std::to_string(bit) + " is not 0..15");
+    if (bit_[bit].line_dead || c_.clock_dead) return -std::numeric_limits<double>::infinity();
+    const double t = sample_time(bit, slicer, 1000, code);
+    const Taps tp = taps(bit, t);
+    const double hi = drv_.level(+1), lo = drv_.level(-1);
+    double one = fe_.offset_v(), zero = fe_.offset_v();
+    for (int l = 0; l < LinkResponses::kLines; ++l) {
+        if (!tp.present[l]) continue;
+        for (size_t j = 0; j < tp.c[l].size(); ++j) {
+            const double c = tp.c[l][j];
+            if (l == 0 && static_cast<int>(j) == tp.main) {
+                one += hi * c, zero += lo * c;
+            } else {
+                one += std::min(hi * c, lo * c);
+                zero += std::max(hi * c, lo * c);
+            }
+        }
+    }
+    const double trip = slicer_.trip(s, off_[bit][slicer]);
+    return std::min(one - trip, trip - zero);
+}
+
+int Bus::best_trim(int bit, int slicer) const {
+    if (!tp_ok_bit(bit)) throw ModelError("bit " + std::to_string(bit) + " is not 0..15");
+    if (slicer != 0 && slicer != 1) throw ModelError("slicer " + std::to_string(slicer) + " is not 0 (even) or 1 (odd)");
+    int best = -15;
+    double bd = std::numeric_limits<double>::infinity();
+    for (int s = -15; s <= 15; ++s) {
+        const double d = std::fabs(slicer_.trip(s, off_[bit][slicer]) - fe_.offset_v());
+        if (d < bd) bd = d, best = s;
+    }
+    return Slicer::code_of(best);
+}
+
+int Bus::best_dly(int bit) const {
+    if (!tp_ok_bit(bit)) throw ModelError("bit " + std::to_string(bit) + " is not 0..15");
+    const int se = Slicer::signed_index(best_trim(bit, 0)), so = Slicer::signed_index(best_trim(bit, 1));
+    int run = 0, best_len = 0, best_mid = -1;
+    for (int c = 0; c <= kDlyCodes; ++c) {
+        const bool pass = c < kDlyCodes &&
+                          std::min(worst_margin(bit, 0, c, se), worst_margin(bit, 1, c, so)) > slicer_.sens_v();
+        if (pass) {
+            ++run;
+        } else {
+            if (run > best_len) best_len = run, best_mid = (c - run + c - 1) / 2;
+            run = 0;
+        }
+    }
+    return best_mid;
+}
+
+}  // namespace jiroa

@@ -1,0 +1,322 @@
+// cli.cpp: build/model/jiroa_model, the model's command-line tool (model/README.md).
+//
+//   jiroa_model pad     --params P --victim F --agg1 F --agg2 F --t-first T --t-stop T --dt DT --out FILE
+//   jiroa_model bathtub --params P [--case F] --dly CODE [--bit B] [--jitter-rms S] [--noise-rms V]
+//                       [--ber 1e-12] [--step 1e-12] --out FILE
+//   jiroa_model channel --params P --out FILE
+//   jiroa_model bus     --params P [--case F] --bits N [--seed S] [--jitter-rms S] [--noise-rms V]
+// Every command also takes --channel FILE (default: the build's channel/pkg_channel.spice, or
+// $JIROA_CHANNEL). Figures are printed as `name = number` lines; any error exits 1 with a message.
+#include <cmath>
+#include <cstdio>
+#include <ctime>
+#include <fstream>
+#include <map>
+#include <set>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "bathtub.hpp"
+#include "bus.hpp"
+
+using namespace jiroa;
+
+namespace {
+
+struct Args {
+    std::string cmd;
+    std::map<std::string, std::string> opt;
+    const std::string& need(const std::string& k) const {
+        auto it = opt.find(k);
+        if (it == opt.end()) throw ModelError(cmd + ": option --" + k + " is required");
+        return it->second;
+    }
+    bool has(const std::string& k) const { return opt.count(k) > 0; }
+    double num(const std::string& k) const { return number(k, need(k)); }
+    double num_or(const std::string& k, double dflt) const { return has(k) ? num(k) : dflt; }
+    static double number(const std::string& k, const std::string& s) {
+        char* end = nullptr;
+        double v = std::strtod(s.c_str(), &end);
+        if (end == s.c_str() || *end != '\0' || !std::isfinite(v))
+            throw ModelError("option --" + k + ": '" + s + "' is not a finite number");
+        return v;
+    }
+    int integer(const std::string& k) const {
+        double v = num(k);
+        if (v != std::floor(v) || std::fabs(v) > 2e9) throw ModelError("option --" + k + " must be a whole number");
+        return static_cast<int>(v);
+    }
+};
+
+Args parse(int argc, char** argv, const std::map<std::string, std::set<std::string>>& allowed) {
+    if (argc < 2) throw ModelError("usage: jiroa_model pad|bathtub|channel|bus --option value ...");
+    Args a;
+    a.cmd = argv[1];
+    auto it = allowed.find(a.cmd);
+    if (it == allowed.end()) throw ModelError("unknown command '" + a.cmd + "' (pad, bathtub, channel, bus)");
+    for (int i = 2; i < argc; i += 2) {
+        std::string k = argv[i];
+        if (k.rfind("--", 0) != 0) throw ModelError(a.cmd + ": expected an option, got '" + k + "'");
+        k = k.substr(2);
+        if (!it->second.count(k) && k != "channel") throw ModelError(a.cmd + ": unknown option --" + k);
+        if (i + 1 >= argc) throw ModelError(a.cmd + ": option --" + k + " has no value");
+        if (a.opt.count(k)) throw ModelError(a.cmd + ": option --" + k + " is repeated");
+        a.opt[k] = argv[i + 1];
+    }
+    return a;
+}
+
+std::vector<int> read_bits(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw ModelError(path + ": cannot open the bit file");
+    std::vector<int> bits;
+    std::string tok;
+    while (in >> tok) {
+        if (tok != "0" && tok != "1") throw ModelError(path + ": '" + tok + "' is not a bit (0 or 1)");
+        bits.push_back(tok == "1");
+    }
+    if (bits.empty()) throw ModelError(path + ": no bits");
+    return bits;
+}
+
+void figure(const char* name, double v) { std::printf("%s = %.6g\n", name, v); }
+
+Channel load_channel(const Args& a) { return Channel::load(a.has("channel") ? a.opt.at("channel") : Channel::default_path()); }
+
+CaseFile load_case(const Args& a) {
+    CaseFile c = a.has("case") ? CaseFile::read(a.opt.at("case")) : CaseFile::none();
+    if (a.has("noise-rms")) {
+        c.noise_rms_v = a.num("noise-rms");
+        if (c.noise_rms_v < 0) throw ModelError("option --noise-rms must not be negative");
+    }
+    if (a.has("jitter-rms")) {
+        c.jitter_rms_s = a.num("jitter-rms");
+        if (c.jitter_rms_s < 0) throw ModelError("option --jitter-rms must not be negative");
+    }
+    return c;
+}
+
+std::FILE* open_out(const std::string& path) {
+    std::FILE* f = std::fopen(path.c_str(), "w");
+    if (!f) throw ModelError(path + ": cannot write the output file");
+    return f;
+}
+
+void close_out(std::FILE* f, const std::string& path) {
+    if (std::fflush(f) != 0 || std::ferror(f) || std::fclose(f) != 0) throw ModelError(path + ": write error");
+}
+
+// ---- pad: the receiver pad and the front-end output of one lane (victim between two aggressors)
+int cmd_pad(const Args& a) {
+    const Params p = Params::read(a.need("params"));
+    const Channel ch = load_channel(a);
+    const std::vector<int> v = read_bits(a.need("victim")), a1 = read_bits(a.need("agg1")), a2 = read_bits(a.need("agg2"));
+    const double t_first = a.num("t-first"), t_stop = a.num("t-stop"), dt = a.num("dt");
+    if (!(dt > 0) || !(t_stop > 0) || t_stop / dt > 5e7) throw ModelError("pad: --dt and --t-stop must be positive, at most 5e7 points");
+    const LinkResponses r = LinkResponses::make(p, ch);
+    const Driver drv(p);
+    const RxFrontEnd fe(p);
+    const std::vector<int>* bits[3] = {&v, &a1, &a2};
+    const double span = r.pad[0].v.size() * r.pad[0].dt;
+    const double t0 = r.pad[0].t0;
+    const std::string out = a.need("out");
+    std::FILE* f = open_out(out);
+    const long npts = static_cast<long>(std::floor(t_stop / dt + 1e-9)) + 1;
+    for (long i = 0; i < npts; ++i) {
+        const double t = i * dt;
+        double pad = fe.lift_v(), y = fe.offset_v();
+        for (int l = 0; l < 3; ++l) {
+            const auto& b = *bits[l];
+            const double trel = t - t_first - drv.delay_s();
+            const long khi = static_cast<long>(std::floor((trel + t0) / p.ui_s));
+            const long klo = static_cast<long>(std::ceil((trel + t0 - span) / p.ui_s));
+            for (long k = std::max(0L, klo); k <= khi && k < static_cast<long>(b.size()); ++k) {
+                const double lv = drv.level(b[k] ? +1 : -1);
+                pad += lv * r.pad[l].at(trel - k * p.ui_s);
+                y += lv * r.fe[l].at(trel - k * p.ui_s);
+            }
+        }
+        std::fprintf(f, "%.6e %.6e %.6e\n", t, pad, y);
+    }
+    close_out(f, out);
+    figure("pad_points", static_cast<double>(npts));
+    figure("source_ohm", drv.source_ohm());
+    figure("dc_through", r.dc_through);
+    return 0;
+}
+
+// ---- channel: the pulse responses of Channel with the driver's edge and the front end's input
+int cmd_channel(const Args& a) {
+    const Params p = Params::read(a.need("params"));
+    const Channel ch = load_channel(a);
+    const LinkResponses r = LinkResponses::make(p, ch);
+    const std::string out = a.need("out");
+    std::FILE* f = open_out(out);
+    double pk[4] = {0, 0, 0, 0};
+    const Sampled* s[4] = {&r.pad[0], &r.pad[1], &r.next_a1, &r.clk_pad};
+    const double dt = r.pad[0].dt, t0 = r.pad[0].t0;
+    for (size_t i = 0; i < r.pad[0].v.size(); ++i) {
+        const double t = i * dt - t0;
+        std::fprintf(f, "%.6e", t);
+        for (int k = 0; k < 4; ++k) {
+            std::fprintf(f, " %.8e", s[k]->v[i]);
+            if (std::fabs(s[k]->v[i]) > std::fabs(pk[k])) pk[k] = s[k]->v[i];
+        }
+        std::fprintf(f, "\n");
+    }
+    close_out(f, out);
+    figure("source_ohm", Driver(p).source_ohm());
+    figure("dc_through", r.dc_through);
+    figure("through_peak", pk[0]);
+    figure("fext_peak", pk[1]);
+    figure("next_peak", pk[2]);
+    figure("clock_peak", pk[3]);
+    figure("unknowns", ch.unknowns());
+    figure("bandwidth", ch.bandwidth());
+    return 0;
+}
+
+// ---- bathtub: BER against sampling phase for one bit of the bus with its crosstalk (Bathtub)
+int cmd_bathtub(const Args& a) {
+    const Params p = Params::read(a.need("params"));
+    const CaseFile c = load_case(a);
+    const Channel ch = load_channel(a);
+    const int code = a.integer("dly");
+    if (code < 0 || code >= kDlyCodes) throw ModelError("bathtub: --dly must be 0..31");
+    const int bit = a.has("bit") ? a.integer("bit") : 7;
+    if (bit < 0 || bit >= kBits) throw ModelError("bathtub: --bit must be 0..15");
+    const double target = a.num_or("ber", 1e-12);
+    if (!(target > 0 && target < 0.5)) throw ModelError("bathtub: --ber must be in (0, 0.5)");
+    const double step = a.num_or("step", 1e-12);
+    if (!(step >= 1e-13 && step <= 2e-11)) throw ModelError("bathtub: --step must be 0.1..20 ps");
+    const Bus bus(p, c, ch, 1);
+    if (c.clock_dead) throw ModelError("bathtub: the case has no forwarded clock");
+    const Slicer& sl = bus.slicer();
+    const double noise = RxFrontEnd(p).gain() * c.noise_rms_v;
+    const Bathtub bt(noise, sl.sens_v(), c.jitter_rms_s, step);
+    const Driver& drv = bus.driver();
+    Bathtub::Curve curve[2];
+    int trims[2];
+    for (int s = 0; s < 2; ++s) {
+        trims[s] = bus.best_trim(bit, s);
+        const double trip = sl.trip(Slicer::signed_index(trims[s]), bus.bit_offset(bit, s));
+        const double t_nom = bus.sample_time(bit, s, 1000, code);
+        const Bus::Taps at0 = bus.taps(bit, t_nom);
+        const long k_target = at0.k0[0] - at0.main;
+        auto point = [&](double ph) {
+            const Bus::Taps tp = bus.taps(bit, t_nom + ph);
+            BathtubPoint pt;
+            const long jm = tp.k0[0] - k_target;
+            double cm = 0;
+            for (int l = 0; l < LinkResponses::kLines; ++l) {
+                if (!tp.present[l]) continue;
+                for (size_t j = 0; j < tp.c[l].size(); ++j) {
+                    const double cj = tp.c[l][j];
+                    if (l == 0 && static_cast<long>(j) == jm) { cm = cj; continue; }
+                    pt.half_swing.push_back(p.drv_vs_v * cj);
+                    pt.shift += p.drv_asym_v * cj;
+                }
+            }
+            if (!tp.present[0]) cm = 0;
+            const double off = RxFrontEnd(p).offset_v();
+            pt.mu_one = off + drv.level(+1) * cm - trip;
+            pt.mu_zero = off + drv.level(-1) * cm - trip;
+            return pt;
+        };
+        curve[s] = bt.sweep(point, p.ui_s);
+    }
+    const std::string out = a.need("out");
+    std::FILE* f = open_out(out);
+    std::fprintf(f, "# phase_s phase_ui log10_ber_even log10_ber_odd (bit %d, delay code %d)\n", bit, code);
+    for (size_t i = 0; i < curve[0].ber.size(); ++i)
+        std::fprintf(f, "%.6e %.6f %.4f %.4f\n", curve[0].phase_s[i], curve[0].phase_s[i] / p.ui_s,
+                     std::log10(std::max(curve[0].ber[i], 1e-300)), std::log10(std::max(curve[1].ber[i], 1e-300)));
+    close_out(f, out);
+    const double we = Bathtub::width_below(curve[0], target) / p.ui_s;
+    const double wo = Bathtub::width_below(curve[1], target) / p.ui_s;
+    const size_t mid = curve[0].ber.size() / 2;
+    figure("timing_margin_ui", std::min(we, wo));
+    figure("timing_margin_even_ui", we);
+    figure("timing_margin_odd_ui", wo);
+    figure("log10_ber_at_code_even", std::log10(std::max(curve[0].ber[mid], 1e-300)));
+    figure("log10_ber_at_code_odd", std::log10(std::max(curve[1].ber[mid], 1e-300)));
+    figure("trim_even", trims[0]);
+    figure("trim_odd", trims[1]);
+    figure("noise_rms_v", c.noise_rms_v);
+    figure("jitter_rms_s", c.jitter_rms_s);
+    return 0;
+}
+
+// ---- bus: the whole bus with the model's own codes, PRBS31 on every bit, errors counted
+int cmd_bus(const Args& a) {
+    const Params p = Params::read(a.need("params"));
+    const CaseFile c = load_case(a);
+    const Channel ch = load_channel(a);
+    const double nb = a.num("bits");
+    if (!(nb >= 64 && nb <= 1e9) || nb != std::floor(nb)) throw ModelError("bus: --bits must be a whole number 64..1e9");
+    const long bytes = static_cast<long>(std::ceil(nb / 8));
+    const int seed = a.has("seed") ? a.integer("seed") : 1;
+    const std::clock_t c0 = std::clock();
+    Bus bus(p, c, ch, static_cast<std::uint64_t>(static_cast<unsigned>(seed)));
+    for (int b = 0; b < kBits; ++b) {
+        const int d = bus.best_dly(b);
+        bus.set_codes(b, bus.best_trim(b, 0), bus.best_trim(b, 1), d < 0 ? 0 : d);
+        figure(("bit" + std::to_string(b) + "_dly").c_str(), d);
+    }
+    std::array<std::uint32_t, kBits> lfsr;
+    for (int b = 0; b < kBits; ++b) lfsr[b] = 0x2A5F3C1Du + 0x9E3779B1u * static_cast<std::uint32_t>(b + 1), lfsr[b] &= 0x7FFFFFFF;
+    const long warm = bus.latency_bytes() + 8;
+    for (long n = 0; n < bytes + warm; ++n) {
+        if (n == warm) bus.count_errors(true);
+        for (int b = 0; b < kBits; ++b) {
+            int byte = 0;
+            for (int j = 0; j < 8; ++j) {   // PRBS31: x^31 + x^28 + 1
+                const std::uint32_t s = lfsr[b];
+                const std::uint32_t nbit = ((s >> 30) ^ (s >> 27)) & 1u;
+                lfsr[b] = ((s << 1) | nbit) & 0x7FFFFFFFu;
+                byte |= static_cast<int>(nbit) << j;
+            }
+            bus.put_tx(b, byte);
+        }
+        bus.step_byte();
+    }
+    const double cpu = static_cast<double>(std::clock() - c0) / CLOCKS_PER_SEC;
+    long errors = 0, compared_min = -1, compared_all = 0;
+    for (int b = 0; b < kBits; ++b) {
+        errors += bus.errors(b);
+        compared_all += bus.compared(b);
+        compared_min = compared_min < 0 ? bus.compared(b) : std::min(compared_min, bus.compared(b));
+        figure(("bit" + std::to_string(b) + "_errors").c_str(), static_cast<double>(bus.errors(b)));
+    }
+    figure("bus_bits", static_cast<double>(compared_min));
+    figure("bus_bits_all", static_cast<double>(compared_all));
+    figure("bus_errors", static_cast<double>(errors));
+    figure("latency_bytes", bus.latency_bytes());
+    figure("noise_rms_v", c.noise_rms_v);
+    figure("jitter_rms_s", c.jitter_rms_s);
+    figure("cpu_s", cpu);
+    figure("bits_per_cpu_s", cpu > 0 ? compared_all / cpu : 0.0);
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    const std::map<std::string, std::set<std::string>> allowed = {
+        {"pad", {"params", "victim", "agg1", "agg2", "t-first", "t-stop", "dt", "out"}},
+        {"bathtub", {"params", "case", "dly", "bit", "jitter-rms", "noise-rms", "ber", "step", "out"}},
+        {"channel", {"params", "out"}},
+        {"bus", {"params", "case", "bits", "seed", "jitter-rms", "noise-rms"}},
+    };
+    try {
+        const Args a = parse(argc, argv, allowed);
+        if (a.cmd == "pad") return cmd_pad(a);
+        if (a.cmd == "bathtub") return cmd_bathtub(a);
+        if (a.cmd == "channel") return cmd_channel(a);
+        return cmd_bus(a);
+    } catch (const std::exception& e) {
+        std::fprintf(stderr, "jiroa_model: %s\n", e.what());
+        return 1;
+    }
+}

@@ -1,0 +1,506 @@
+// test_model.cpp: unit tests of the C++ model (model/src) and its DPI layer, with known answers tight
+// enough to catch a factor of 2 or a swapped sign. Built by `make model` as build/model/test_model and
+// run by tests/test_model.py (so `make test` runs it). Run from the project's root:
+//     build/model/test_model
+// Its last line is `N passed, N failed`; it exits 1 if any check failed.
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <functional>
+#include <sstream>
+#include <string>
+#include <sys/stat.h>
+#include <vector>
+
+#include "bathtub.hpp"
+#include "bus.hpp"
+#include "jiroa_dpi.h"
+
+using namespace jiroa;
+
+namespace {
+
+int g_pass = 0, g_fail = 0;
+std::string g_test;
+
+void check(bool ok, const std::string& what) {
+    if (ok) ++g_pass;
+    else {
+        ++g_fail;
+        std::printf("FAIL [%s] %s\n", g_test.c_str(), what.c_str());
+    }
+}
+
+void near(double got, double want, double tol, const std::string& what) {
+    std::ostringstream s;
+    s << what << ": got " << got << ", want " << want << " +- " << tol;
+    check(std::fabs(got - want) <= tol, s.str());
+}
+
+// the error message of f(), or "" if it did not throw ModelError
+std::string throws(const std::function<void()>& f) {
+    try {
+        f();
+    } catch (const ModelError& e) {
+        return e.what();
+    }
+    return "";
+}
+
+void expect_error(const std::function<void()>& f, const std::string& needle, const std::string& what) {
+    const std::string m = throws(f);
+    check(!m.empty() && m.find(needle) != std::string::npos, what + " (message: '" + m + "', expected '" + needle + "')");
+}
+
+const std::string kParams = "tests/cases/model_params_tt.txt";
+const std::string kTmp = "build/model/test_tmp";
+
+std::string slurp(const std::string& p) {
+    std::ifstream in(p);
+    std::stringstream s;
+    s << in.rdbuf();
+    return s.str();
+}
+
+std::string write_tmp(const std::string& name, const std::string& text) {
+    mkdir("build", 0755);
+    mkdir("build/model", 0755);
+    mkdir(kTmp.c_str(), 0755);
+    const std::string p = kTmp + "/" + name;
+    std::ofstream(p) << text;
+    return p;
+}
+
+// the parameter file with the line of `key` replaced by `line` ("" deletes it)
+std::string params_with(const std::string& key, const std::string& line) {
+    std::istringstream in(slurp(kParams));
+    std::string out, l;
+    while (std::getline(in, l)) {
+        if (l.rfind(key + " ", 0) == 0 || l.rfind(key + "=", 0) == 0) {
+            if (!line.empty()) out += line + "\n";
+        } else out += l + "\n";
+    }
+    return out;
+}
+
+bool i_le_half(int ones, int n);
+
+double q_func(double x) { return 0.5 * std::erfc(x / std::sqrt(2.0)); }
+
+// ------------------------------------------------------------------------------------------------
+void test_params() {
+    g_test = "Params";
+    Params p = Params::read(kParams);
+    near(p.drv_cs_f, 3e-12, 1e-18, "drv_cs_f read");
+    near(p.slc_trim_v[0], -15 * 3.147e-3, 1e-9, "slc_trim_v first value (index -15)");
+    near(p.dly_delay_s[31], 31 * 19.5e-12, 1e-16, "dly_delay_s last value");
+    check(p.corner == "tt", "corner read");
+    expect_error([] { Params::read("tests/cases/no_such_params_file.txt"); }, "cannot open", "missing file fails");
+    expect_error([] { Params::read(write_tmp("p_missing.txt", params_with("fe_gain", ""))); }, "fe_gain is missing",
+                 "missing key fails");
+    expect_error([] { Params::read(write_tmp("p_unknown.txt", slurp(kParams) + "fe_gian = 5\n")); }, "fe_gian",
+                 "unknown key fails");
+    expect_error([] { Params::read(write_tmp("p_repeat.txt", slurp(kParams) + "fe_gain = 5\n")); }, "repeated",
+                 "repeated key fails");
+    expect_error([] { Params::read(write_tmp("p_nan.txt", params_with("fe_gain", "fe_gain = nan"))); }, "finite",
+                 "NaN fails");
+    expect_error([] { Params::read(write_tmp("p_inf.txt", params_with("fe_pole_hz", "fe_pole_hz = inf"))); }, "finite",
+                 "inf fails");
+    expect_error([] { Params::read(write_tmp("p_garbled.txt", params_with("fe_gain", "fe_gain = 5.0x"))); },
+                 "not a number", "garbled number fails");
+    expect_error([] { Params::read(write_tmp("p_noeq.txt", params_with("fe_gain", "fe_gain 5.09"))); }, "name = value",
+                 "a line without = fails");
+    expect_error([] { Params::read(write_tmp("p_count.txt", params_with("slc_trim_v", "slc_trim_v = 0 1 2"))); },
+                 "expected 31", "a list of the wrong length fails");
+    expect_error([] { Params::read(write_tmp("p_two.txt", params_with("fe_gain", "fe_gain = 5 6"))); }, "expected 1",
+                 "two values for one fail");
+    expect_error([] { Params::read(write_tmp("p_neg.txt", params_with("drv_cs_f", "drv_cs_f = -3e-12"))); }, "positive",
+                 "a negative capacitance fails");
+    expect_error([] { Params::read(write_tmp("p_empty.txt", params_with("fe_gain", "fe_gain ="))); }, "no value",
+                 "a key without a value fails");
+    expect_error([] { Params::read(write_tmp("p_corner.txt", params_with("corner", "corner = xx"))); }, "tt, ss or ff",
+                 "an unknown corner fails");
+}
+
+void test_case_file() {
+    g_test = "CaseFile";
+    CaseFile c = CaseFile::read(write_tmp("c_good.txt",
+                                          "# a case\nnoise_rms_v = 2e-3\nbit3.slicer_offset_e_v = 0.06\nbit5.line_dead = 1\n"
+                                          "clock_dead = 0\nbit7.skew_s = 3e-10\nbit9.dly_stuck = 4\noffset_sigma_v = 0.01\n"));
+    near(c.noise_rms_v, 2e-3, 1e-12, "noise_rms_v");
+    near(c.jitter_rms_s, 2e-12, 1e-20, "jitter default 2 ps");
+    near(c.bit[3].slicer_offset_e_v, 0.06, 1e-12, "bit3 even offset");
+    check(c.bit[5].line_dead && !c.bit[4].line_dead, "bit5 dead, bit4 alive");
+    check(c.bit[9].dly_stuck == 4 && c.bit[8].dly_stuck == -1, "bit9 stuck at 4");
+    expect_error([] { CaseFile::read(write_tmp("c_unknown.txt", "noise_rms = 1e-3\n")); }, "noise_rms", "unknown key fails");
+    expect_error([] { CaseFile::read(write_tmp("c_bit16.txt", "bit16.line_dead = 1\n")); }, "0..15", "bit 16 fails");
+    expect_error([] { CaseFile::read(write_tmp("c_bitname.txt", "bit2.line_ded = 1\n")); }, "line_ded", "unknown bit key fails");
+    expect_error([] { CaseFile::read(write_tmp("c_flag.txt", "clock_dead = 2\n")); }, "0 or 1", "a flag of 2 fails");
+    expect_error([] { CaseFile::read(write_tmp("c_rep.txt", "clock_dead = 1\nclock_dead = 1\n")); }, "repeated",
+                 "repeated case key fails");
+    expect_error([] { CaseFile::read(write_tmp("c_dly.txt", "bit1.dly_stuck = 32\n")); }, "0..31", "stuck code 32 fails");
+    expect_error([] { CaseFile::read("tests/cases/no_such_case.txt"); }, "cannot open", "missing case file fails");
+}
+
+void test_driver() {
+    g_test = "Driver";
+    const Params p = Params::read(kParams);
+    const Driver d(p);
+    const double zs = 1 / (1e9 * 3e-12) + 390;   // 723.3 ohm
+    near(d.source_ohm(), zs, 1e-6, "source impedance 1/(f Cs) + Rsw");
+    near(d.dc_into(50), (1.75 + 0.005) * 50 / (zs + 50), 1e-9, "a one into 50 ohm");
+    near(d.level(-1), -1.75 + 0.005, 1e-12, "a zero's level (asymmetry added, not subtracted)");
+    near(d.level(0), 0, 0, "idle level");
+    near(d.pulse(0, 5e-10), 0.5, 1e-12, "trapezoid at its leading 50 % point");
+    near(d.pulse(2.5e-10, 5e-10), 1.0, 1e-12, "trapezoid in the middle of the bit");
+    const double ramp = 1.5e-10 / 0.8;
+    near(d.pulse(0.4 * ramp, 5e-10) - d.pulse(-0.4 * ramp, 5e-10), 0.8, 1e-9, "10-90 % of the edge is drv_edge_s");
+    near(std::abs(d.pulse_spectrum(0, 5e-10)), 5e-10, 1e-22, "pulse area is one UI");
+    // the spectrum against a direct numerical Fourier integral at 1.3 GHz
+    const double f = 1.3e9;
+    cplx s(0, 0);
+    for (double t = -2e-10; t < 8e-10; t += 1e-13) s += d.pulse(t, 5e-10) * std::exp(cplx(0, -2 * M_PI * f * t)) * 1e-13;
+    near(std::abs(d.pulse_spectrum(f, 5e-10) - s), 0, 1e-3 * std::abs(s), "pulse spectrum equals its Fourier integral");
+}
+
+void test_channel() {
+    g_test = "Channel";
+    const std::string path = Channel::default_path();
+    const Channel ch = Channel::load(path);
+    // DC: the resistive divider of the victim's series resistance (its RDC elements in the file)
+    double rser = 0;
+    for (const auto& e : read_flat_subckt(path, "pkg_channel").elements)
+        if (e.kind == 'R' && e.name.find("rdcv_") != std::string::npos) rser += e.value;
+    near(rser, 3.75, 1e-9, "the victim's DC resistance in the file");
+    const Channel::Terminations t{723.333, 50.2, 5e-14};
+    const auto h0 = ch.transfer(0, t);
+    near(h0[Channel::SV][Channel::RV].real(), 50.2 / (723.333 + rser + 50.2), 2e-6, "DC gain = resistive divider");
+    near(std::abs(h0[Channel::SA1][Channel::RV]), 0, 1e-6, "no crosstalk at DC");
+    // 1 GHz with 50 ohm ports: the generator's own table (channel/pkg_channel.spice header)
+    const auto h = ch.transfer(1e9, {50, 50, 0});
+    const double thru = 20 * std::log10(std::abs(2.0 * h[Channel::SV][Channel::RV]));
+    near(thru, -3.27, 0.01, "victim through at 1 GHz, dB");
+    near(20 * std::log10(std::abs(h[Channel::SA1][Channel::TV] / h[Channel::SV][Channel::RV])), -30.00, 0.02,
+         "NEXT - through at 1 GHz, dB");
+    near(20 * std::log10(std::abs(h[Channel::SA1][Channel::RV] / h[Channel::SV][Channel::RV])), -33.27, 0.02,
+         "FEXT - through at 1 GHz, dB");
+    near(20 * std::log10(std::abs(2.0 * h[Channel::SCK][Channel::RCK])), -3.26, 0.02, "clock line through at 1 GHz, dB");
+    near(std::abs(h[Channel::SCK][Channel::RV]), 0, 1e-12, "the clock line is not coupled");
+    // reciprocity between two equally terminated ports
+    near(std::abs(h[Channel::SA1][Channel::TV] - h[Channel::SV][Channel::TA1]), 0, 1e-9 * std::abs(h[Channel::SA1][Channel::TV]),
+         "NEXT is reciprocal");
+    // the banded solver against a dense solution on a small random banded system
+    const int n = 9, bw = 2;
+    std::vector<cplx> a(n * n, 0.0), b(n), x(n);
+    for (int i = 0; i < n; ++i)
+        for (int j = std::max(0, i - bw); j <= std::min(n - 1, i + bw); ++j)
+            a[i * n + j] = cplx(std::sin(1.0 + i * 3 + j), std::cos(2.0 + i - j * 5));
+    for (int i = 0; i < n; ++i) x[i] = cplx(i + 1, -i);
+    for (int i = 0; i < n; ++i) {
+        b[i] = 0;
+        for (int j = 0; j < n; ++j) b[i] += a[i * n + j] * x[j];
+    }
+    auto a2 = a;
+    banded_solve(a2, n, bw, b, 1);
+    double err = 0;
+    for (int i = 0; i < n; ++i) err = std::max(err, std::abs(b[i] - x[i]));
+    near(err, 0, 1e-10, "banded LU with pivoting solves a random banded system");
+    expect_error([] { Channel::load("tests/cases/no_such_channel.spice"); }, "cannot open", "missing channel file fails");
+    expect_error([] { Channel::load(write_tmp("ch_bad.spice", ".subckt pkg_channel TA1 TV TA2 TCK RA1 RV RA2 RCK\n"
+                                                             "Q1 TA1 TV 0 npn\n.ends\n")); },
+                 "not R, L, C, K or X", "an unknown element fails");
+}
+
+void test_frontend() {
+    g_test = "RxFrontEnd";
+    const Params p = Params::read(kParams);
+    const RxFrontEnd fe(p);
+    const double tau = 1 / (2 * M_PI * p.fe_pole_hz);
+    near(fe.step(p.fe_delay_s + tau), p.fe_gain * (1 - std::exp(-1.0)), 1e-9, "step reaches 1-1/e at tau after the delay");
+    near(fe.step(0.5 * p.fe_delay_s), 0, 0, "nothing before the delay");
+    near(std::abs(fe.transfer(0)), p.fe_gain, 1e-12, "DC gain");
+    near(std::abs(fe.transfer(p.fe_pole_hz)), p.fe_gain / std::sqrt(2.0), 1e-9, "-3 dB at the pole");
+    // the frequency response, through the same inverse FFT the model uses: a 4 ns pulse with 1 ps edges
+    const int n = 16384;
+    const double dt = 1e-12, t0 = 1e-9, w = 4e-9, e = 1e-12;
+    std::vector<cplx> y(n / 2 + 1);
+    for (int k = 0; k <= n / 2; ++k) {
+        const double f = k / (n * dt);
+        cplx r = (k == 0) ? cplx(w, 0)
+                          : (std::sin(M_PI * f * e) / (M_PI * f * e)) * (1.0 - std::exp(cplx(0, -2 * M_PI * f * w))) /
+                                cplx(0, 2 * M_PI * f);
+        y[k] = r * fe.transfer(f) * std::exp(cplx(0, -2 * M_PI * f * t0));
+    }
+    const auto v = inverse_real(y, n, dt);
+    const Sampled s{v, dt, t0};
+    near(s.at(p.fe_delay_s + tau), p.fe_gain * (1 - std::exp(-1.0)), 0.01 * p.fe_gain,
+         "time response of the transfer: 1-1/e at delay + tau");
+    near(s.at(p.fe_delay_s - 5e-12), 0, 0.01 * p.fe_gain, "time response: nothing before the delay (its sign)");
+}
+
+void test_slicer() {
+    g_test = "Slicer";
+    const Params p = Params::read(kParams);
+    const Slicer sl(p);
+    check(Slicer::signed_index(16 + 5) == 5 && Slicer::signed_index(5) == -5, "TRIM4 = 1 is the positive sign");
+    check(Slicer::signed_index(16) == 0 && Slicer::signed_index(0) == 0, "both zeros are index 0");
+    check(Slicer::code_of(7) == 23 && Slicer::code_of(-7) == 7 && Slicer::code_of(0) == 0, "code_of inverts signed_index");
+    bool up = true;
+    for (int s = -15; s < 15; ++s) up = up && sl.trip(s + 1, 0) > sl.trip(s, 0);
+    check(up, "a larger signed index moves the trip point up");
+    near(sl.trip(15, 0) - sl.trip(-15, 0), 30 * 3.147e-3, 1e-9, "trim range from the table");
+    near(sl.trip(0, 0.01) - sl.trip(0, 0), 0.01, 1e-12, "a bit's offset adds to the trip point");
+    std::mt19937_64 rng(1);
+    check(sl.decide(2e-3, rng) == 1 && sl.decide(-2e-3, rng) == 0, "decision is the sign of the margin");
+    int ones = 0;
+    for (int i = 0; i < 2000; ++i) ones += sl.decide(0.0, rng);
+    check(ones > 900 && ones < 1100, "inside the sensitivity a decision is a coin toss");
+    // the aperture window's 10-90 % width, from its transfer's Gaussian
+    const double sg = sl.aperture_sigma_s();
+    near(2 * 1.2815516 * sg, p.slc_aperture_width_s, 1e-14, "aperture sigma from its 10-90 % width");
+    near(std::abs(sl.aperture_transfer(1 / (2 * M_PI * sg))), std::exp(-0.5), 1e-12, "aperture transfer is Gaussian");
+    expect_error([] { Slicer::signed_index(32); }, "0..31", "trim code 32 fails");
+}
+
+void test_delaycell_clockpath() {
+    g_test = "DelayCell/ClockPath";
+    const Params p = Params::read(kParams);
+    const DelayCell dc(p);
+    bool mono = true;
+    for (int c = 0; c < 31; ++c) mono = mono && dc.ckd(c + 1) > dc.ckd(c) && dc.ckdb(c + 1) > dc.ckdb(c);
+    check(mono, "a monotonic table gives monotonic lookups");
+    near(dc.ckd(8), 8 * 19.5e-12, 1e-18, "code 8 of CKD");
+    near(dc.ckdb(31), 31 * 19.8e-12, 1e-18, "code 31 of CKDB");
+    expect_error([&] { dc.ckd(32); }, "0..31", "delay code 32 fails");
+    expect_error([&] { dc.ckd(-1); }, "0..31", "delay code -1 fails");
+    const Channel ch = Channel::load(Channel::default_path());
+    const Bus bus(p, CaseFile::none(), ch, 1);
+    const ClockPath& cp = bus.clock();
+    const double lag = cp.rise0() - cp.clock_launch0();
+    check(lag > 1.6e-10 && lag < 6e-10, "the clock pad crosses 160..600 ps after its launch: " + std::to_string(lag));
+    near(cp.fall0() - cp.rise0(), 5e-10, 2e-11, "falling crossing half a period after the rising one");
+    near(cp.clock_launch0(), 0.52e-9 + 3e-9 + 0.25e-9 + p.drv_delay_s, 1e-15, "clock lane launched a quarter period late");
+    near(cp.ckd(2, dc.ckd(8)) - cp.rise0(), 2e-9 + p.clk_ckd_delay_s + 8 * 19.5e-12, 1e-15, "CKD edge of edge 2 at code 8");
+    near(cp.ckdb(0, dc.ckdb(0)) - cp.fall0(), p.clk_ckdb_delay_s, 1e-15, "CKDB from the falling crossing");
+    // the clock pad swings about twice a one's DC level through the divider
+    check(cp.swing() > 0.1 && cp.swing() < 0.25, "clock pad swing 100..250 mV: " + std::to_string(cp.swing()));
+}
+
+void test_bathtub() {
+    g_test = "Bathtub";
+    const double sigma = 1e-3, a = 7e-3;
+    const Bathtub bt(sigma, 0.0, 0.0, 1e-12);
+    BathtubPoint p0;
+    p0.mu_one = a, p0.mu_zero = -a;
+    near(std::log10(bt.ber_noise_only(p0)), std::log10(q_func(7.0)), 0.005, "no ISI: BER = Q(A/sigma) at 7 sigma");
+    BathtubPoint p1 = p0;
+    p1.half_swing = {2e-3};
+    const double want1 = 0.5 * (q_func(5.0) + q_func(9.0));
+    near(std::log10(bt.ber_noise_only(p1)), std::log10(want1), 0.005, "one ISI tap: the mean of Q(5) and Q(9)");
+    BathtubPoint p2 = p0;
+    p2.half_swing = {1e-3, 1e-3};   // taps sum to 0, +-2 mV
+    const double want2 = 0.25 * q_func(5.0) + 0.5 * q_func(7.0) + 0.25 * q_func(9.0);
+    near(std::log10(bt.ber_noise_only(p2)), std::log10(want2), 0.005, "two equal taps");
+    BathtubPoint p3 = p0;
+    p3.shift = 1e-3;   // the one gains, the zero loses
+    near(std::log10(bt.ber_noise_only(p3)), std::log10(0.5 * (q_func(8.0) + q_func(6.0))), 0.005, "a common shift");
+    const Bathtub bs(sigma, 1e-3, 0.0, 1e-12);   // sensitivity 1 mV: errors from 1 mV inside, half within +-1 mV
+    near(std::log10(bs.ber_noise_only(p0)), std::log10(0.5 * (q_func(6.0) + q_func(8.0))), 0.005, "sensitivity dead band");
+    // jitter: a rectangular eye of width W (outside: a coin toss), no noise
+    const double w = 300e-12, sj = 2e-12;
+    const Bathtub bj(0.0, 0.0, sj, 0.1e-12);
+    auto rect = [&](double ph) {
+        BathtubPoint p;
+        const bool in = std::fabs(ph) < w / 2;
+        p.mu_one = in ? 0.05 : 0.0, p.mu_zero = in ? -0.05 : 0.0;
+        return p;
+    };
+    const auto c = bj.sweep(rect, 250e-12);
+    // inside the eye BER(ph) = (Q((W/2-ph)/sj) + Q((W/2+ph)/sj)) / 2; at 1e-12 the width is W - 2 sj x,
+    // Q(x) = 2e-12, x = 6.9336
+    near(Bathtub::width_below(c, 1e-12), w - 2 * sj * 6.9336, 0.3e-12, "jitter narrows the eye by 2 x 6.93 sigma");
+    Bathtub::Curve two;
+    two.phase_s = {0, 1, 2, 3, 4, 5, 6, 7};
+    two.ber = {1, 0, 0, 1, 0, 0, 0, 1};
+    near(Bathtub::width_below(two, 0.5), 3, 0, "longest run, second of two");
+    two.ber = {1, 0, 0, 0, 1, 0, 0, 1};
+    near(Bathtub::width_below(two, 0.5), 3, 0, "longest run, first of two");
+}
+
+void test_bus() {
+    g_test = "Bus";
+    const Params p = Params::read(kParams);
+    const Channel ch = Channel::load(Channel::default_path());
+    // trim sign at the bus level: idle lines, the slicer's decisions against the idle front-end output
+    {
+        CaseFile c = CaseFile::none();
+        c.noise_rms_v = 0;
+        c.jitter_rms_s = 0;
+        Bus bus(p, c, ch, 3);
+        bus.set_idle(true);
+        bus.set_codes(4, Slicer::code_of(-15), Slicer::code_of(+15), 10);
+        for (int i = 0; i < 10; ++i) bus.step_byte();
+        check(bus.slicer_q(4) == 1, "idle line: trim -15 trips low (even gives 1), +15 high (odd gives 0)");
+        bus.set_codes(4, Slicer::code_of(+15), Slicer::code_of(-15), 10);
+        for (int i = 0; i < 10; ++i) bus.step_byte();
+        check(bus.slicer_q(4) == 2, "and swapped");
+        // the offset loop of docs/interfaces.md, run noise-free on the model: first s with ones <= N/2
+        for (int sl = 0; sl < 2; ++sl) {
+            int chosen = 15;
+            for (int s = -15; s <= 15; ++s) {
+                const int code = Slicer::code_of(s);
+                bus.set_codes(4, sl == 0 ? code : 0, sl == 1 ? code : 0, 10);
+                int ones = 0;
+                for (int i = 0; i < 4; ++i) {
+                    bus.step_byte();
+                    const int rx = bus.rx(4);
+                    for (int q = 0; q < 4; ++q) ones += (rx >> (2 * q + sl)) & 1;
+                }
+                if (i_le_half(ones, 16)) { chosen = s; break; }
+            }
+            const int best = Slicer::signed_index(bus.best_trim(4, sl));
+            check(std::abs(chosen - best) <= 1, "the loop's code is within one of best_trim (" + std::to_string(chosen) +
+                                                    " vs " + std::to_string(best) + ")");
+        }
+    }
+    // the eye: with the model's own codes, PRBS data, default noise and jitter: no errors, and rx = tx delayed
+    {
+        Bus bus(p, CaseFile::none(), ch, 5);
+        for (int b = 0; b < kBits; ++b) {
+            check(bus.best_dly(b) >= 0, "bit " + std::to_string(b) + " has an eye-centre code");
+            bus.set_codes(b, bus.best_trim(b, 0), bus.best_trim(b, 1), bus.best_dly(b));
+        }
+        std::vector<int> sent, got;
+        std::uint32_t s = 0x1F;
+        for (int n = 0; n < 400; ++n) {
+            int bytes[kBits];
+            for (int b = 0; b < kBits; ++b) {
+                int byte = 0;
+                for (int j = 0; j < 8; ++j) {
+                    const std::uint32_t nb = ((s >> 6) ^ (s >> 5)) & 1u;
+                    s = ((s << 1) | nb) & 0x7F;
+                    byte |= static_cast<int>(nb) << j;
+                }
+                bytes[b] = byte;
+                bus.put_tx(b, byte);
+            }
+            bus.step_byte();
+            for (int j = 0; j < 8; ++j) sent.push_back((bytes[7] >> j) & 1), got.push_back((bus.rx(7) >> j) & 1);
+        }
+        int best_err = 1 << 30, best_shift = -1;
+        for (int sh = 0; sh < 64; ++sh) {
+            int e = 0;
+            for (size_t i = 200; i + sh < got.size(); ++i) e += got[i + sh] != sent[i];
+            if (e < best_err) best_err = e, best_shift = sh;
+        }
+        check(best_err == 0, "bit 7 receives its PRBS7 without error (shift " + std::to_string(best_shift) + ", errors " +
+                                 std::to_string(best_err) + ")");
+    }
+    // determinism: same seed, same decisions; another seed, other decisions (noise at an idle line)
+    {
+        auto run = [&](std::uint64_t seed) {
+            CaseFile c = CaseFile::none();
+            c.noise_rms_v = 5e-3;
+            Bus bus(p, c, ch, seed);
+            bus.set_idle(true);
+            for (int b = 0; b < kBits; ++b) bus.set_codes(b, bus.best_trim(b, 0), bus.best_trim(b, 1), 12);
+            std::vector<int> v;
+            for (int n = 0; n < 200; ++n) {
+                bus.step_byte();
+                for (int b = 0; b < kBits; ++b) v.push_back(bus.rx(b));
+            }
+            return v;
+        };
+        check(run(11) == run(11), "same seed, same decisions");
+        check(run(11) != run(12), "another seed, other decisions");
+    }
+    // a dead clock: the slicers hold; a dead line: no eye-centre code
+    {
+        CaseFile c = CaseFile::read(write_tmp("c_dead.txt", "clock_dead = 1\n"));
+        Bus bus(p, c, ch, 1);
+        for (int n = 0; n < 20; ++n) {
+            for (int b = 0; b < kBits; ++b) bus.put_tx(b, n * 37 & 255);
+            bus.step_byte();
+        }
+        check(bus.rx(3) == 0 && bus.best_dly(3) == -1, "no forwarded clock: nothing received, no delay code");
+        CaseFile d = CaseFile::read(write_tmp("c_line.txt", "bit5.line_dead = 1\n"));
+        Bus bus2(p, d, ch, 1);
+        check(bus2.best_dly(5) == -1 && bus2.best_dly(4) >= 0, "a dead line has no eye, its neighbour has");
+    }
+    // errors counted: a slicer offset beyond the eye makes errors on that slicer only
+    {
+        CaseFile c = CaseFile::read(write_tmp("c_off.txt", "bit2.slicer_offset_o_v = 0.6\nbit9.dly_stuck = 0\n"));
+        Bus bus(p, c, ch, 1);
+        for (int b = 0; b < kBits; ++b) bus.set_codes(b, 0, 0, bus.best_dly(b) < 0 ? 0 : bus.best_dly(b));
+        check(bus.dly_code(9) == 0, "a stuck delay code stays");
+        bus.count_errors(true);
+        std::uint32_t s = 0x55;
+        for (int n = 0; n < 300; ++n) {
+            for (int b = 0; b < kBits; ++b) {
+                s = s * 1103515245u + 12345u;
+                bus.put_tx(b, static_cast<int>((s >> 16) & 255));
+            }
+            bus.step_byte();
+        }
+        check(bus.errors(2) > 500 && bus.errors(2) < 1300, "bit 2's odd slicer (offset 0.6 V) errs on its ones: " +
+                                                               std::to_string(bus.errors(2)));
+        check(bus.errors(3) == 0 && bus.compared(3) > 2000, "bit 3 has no error");
+    }
+}
+
+bool i_le_half(int ones, int n) { return 2 * ones <= n; }
+
+void test_dpi() {
+    g_test = "DPI";
+    check(jm_open("tests/cases/no_such_params.txt", "", 1) != 0, "jm_open of a missing file fails");
+    check(std::string(jm_error()).find("no_such_params") != std::string::npos, "jm_error names the file");
+    check(jm_get_rx(0) == -1, "a call with no model open returns -1");
+    check(jm_open(kParams.c_str(), "", 7) == 0, std::string("jm_open of the hand-written case: ") + jm_error());
+    check(std::string(jm_error()).empty(), "no error after a good jm_open");
+    const int d = jm_best_dly(0), te = jm_best_trim(0, 0), to = jm_best_trim(0, 1);
+    check(d >= 0 && d < 32 && te >= 0 && te < 32 && to >= 0 && to < 32, "best codes in range");
+    for (int b = 0; b < 16; ++b) jm_set_codes(b, jm_best_trim(b, 0), jm_best_trim(b, 1), jm_best_dly(b));
+    std::vector<int> sent, got;
+    for (int n = 0; n < 100; ++n) {
+        const int byte = (n * 73 + 11) & 255;
+        for (int b = 0; b < 16; ++b) jm_put_tx(b, byte);
+        jm_step_byte();
+        sent.push_back(byte);
+        got.push_back(jm_get_rx(0));
+    }
+    // the received bytes are the sent ones delayed by a whole number of bits
+    std::vector<int> sb, gb;
+    for (int x : sent) for (int j = 0; j < 8; ++j) sb.push_back((x >> j) & 1);
+    for (int x : got) for (int j = 0; j < 8; ++j) gb.push_back((x >> j) & 1);
+    int best = 1 << 30;
+    for (int sh = 0; sh < 64; ++sh) {
+        int e = 0;
+        for (size_t i = 100; i + sh < gb.size(); ++i) e += gb[i + sh] != sb[i];
+        best = std::min(best, e);
+    }
+    check(best == 0, "DPI loop-back of bit 0 without error: " + std::to_string(best));
+    check(jm_get_slicer_q(0) >= 0 && jm_get_slicer_q(0) <= 3, "slicer_q holds two bits");
+    jm_put_tx(16, 0);
+    check(std::string(jm_error()).find("0..15") != std::string::npos, "a bit out of range leaves its error");
+    check(jm_get_rx(16) == -1, "and an int call returns -1");
+    jm_close();
+    check(jm_get_rx(0) == -1, "after jm_close nothing is open");
+}
+
+}  // namespace
+
+int main() {
+    const std::vector<std::function<void()>> tests = {test_params, test_case_file, test_driver, test_channel,
+                                                       test_frontend, test_slicer, test_delaycell_clockpath,
+                                                       test_bathtub, test_bus, test_dpi};
+    for (const auto& t : tests) {
+        try {
+            t();
+        } catch (const std::exception& e) {
+            ++g_fail;
+            std::printf("FAIL [%s] threw: %s\n", g_test.c_str(), e.what());
+        }
+    }
+    std::printf("%d passed, %d failed\n", g_pass, g_fail);
+    return g_fail ? 1 : 0;
+}

@@ -1,0 +1,133 @@
+"""Tests of the C++ model (model/): its unit-test binary and its command-line tool.
+
+`make test` builds the model first (`make model`); a binary that is not there fails these tests (never
+a skip). Known answers: the unit binary's (tests/model/test_model.cpp); here the tool's errors, the
+bathtub's choice of the worse slicer in both orders, and the bus's determinism.
+Run: make model && python3 -m pytest tests/test_model.py"""
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL = ROOT / "build" / "model" / "jiroa_model"
+UNIT = ROOT / "build" / "model" / "test_model"
+PARAMS = ROOT / "tests" / "cases" / "model_params_tt.txt"
+
+
+def run(*args, cwd=ROOT):
+    if not MODEL.is_file():
+        pytest.fail(f"{MODEL} is not built: run `make model`")
+    return subprocess.run([str(MODEL), *map(str, args)], cwd=cwd, capture_output=True, text=True, timeout=600)
+
+
+def figures(text):
+    """The `name = number` lines of a run, as {name: float}; each name once."""
+    out = {}
+    for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text):
+        assert name not in out, f"{name} printed twice"
+        out[name] = float(value)
+    return out
+
+
+def test_unit_binary_passes():
+    if not UNIT.is_file():
+        pytest.fail(f"{UNIT} is not built: run `make model`")
+    done = subprocess.run([str(UNIT)], cwd=ROOT, capture_output=True, text=True, timeout=600)
+    last = done.stdout.strip().splitlines()[-1]
+    assert done.returncode == 0, done.stdout
+    assert re.fullmatch(r"\d+ passed, 0 failed", last), last
+    assert int(last.split()[0]) >= 100
+
+
+@pytest.mark.parametrize("args, needle", [
+    (["bathtub", "--params", "tests/cases/no_such_file.txt", "--dly", "10", "--out", "x"], "cannot open"),
+    (["pad", "--params", PARAMS], "--victim is required"),
+    (["bathtub", "--params", PARAMS, "--dly", "40", "--out", "x"], "0..31"),
+    (["bathtub", "--params", PARAMS, "--dly", "ten", "--out", "x"], "not a finite number"),
+    (["bus", "--params", PARAMS, "--bits", "1000", "--colour", "red"], "unknown option"),
+    (["eye", "--params", PARAMS], "unknown command"),
+    (["bus", "--params", PARAMS, "--bits", "1000", "--case", "tests/cases/no_such_case.txt"], "cannot open"),
+    (["channel", "--params", PARAMS, "--out", "x", "--channel", "tests/cases/no_such.spice"], "cannot open"),
+])
+def test_tool_fails_with_a_message(args, needle, tmp_path):
+    done = run(*args, cwd=ROOT)
+    assert done.returncode == 1
+    assert needle in done.stderr
+    assert "=" not in done.stdout     # no figure printed by a failed run
+
+
+def test_pad_refuses_a_garbled_bit_file(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("0 1\n1\n0\n")
+    bad = tmp_path / "bad.txt"
+    bad.write_text("0 1 2\n")
+    done = run("pad", "--params", PARAMS, "--victim", bad, "--agg1", good, "--agg2", good, "--t-first", "3.52e-9",
+               "--t-stop", "5e-9", "--dt", "1e-12", "--out", tmp_path / "o.txt")
+    assert done.returncode == 1 and "is not a bit" in done.stderr
+
+
+def test_pad_writes_three_columns(tmp_path):
+    bits = tmp_path / "b.txt"
+    bits.write_text("1\n" * 40)     # a long run of ones: the pad settles at the DC level of a one
+    quiet = tmp_path / "q.txt"
+    quiet.write_text("0\n" * 40)    # aggressors holding zeros: no crosstalk once settled
+    out = tmp_path / "pad.txt"
+    done = run("pad", "--params", PARAMS, "--victim", bits, "--agg1", quiet, "--agg2", quiet, "--t-first", "3.52e-9",
+               "--t-stop", "20e-9", "--dt", "1e-12", "--out", out)
+    assert done.returncode == 0, done.stderr
+    rows = [list(map(float, line.split())) for line in out.read_text().splitlines()]
+    assert len(rows) == 20001 and all(len(r) == 3 for r in rows)
+    # at 15 ns (23 bits of ones in): lift + DC divider of a one (1.755 V x 0.06458), within the
+    # aggressors' small crosstalk and the channel's slow tail
+    t, pad, fe = rows[15000]
+    assert abs(t - 15e-9) < 1e-15
+    assert pad == pytest.approx(0.029 + 1.755 * 0.064584, abs=0.004)
+    assert fe == pytest.approx(-0.008 + 5.09 * 1.755 * 0.064584, abs=0.03)
+    # before the first bit: the idle pad (the lift) and the front end's offset
+    assert rows[1000][1] == pytest.approx(0.029, abs=1e-4) and rows[1000][2] == pytest.approx(-0.008, abs=1e-4)
+
+
+def bathtub(tmp_path, case_text):
+    case = tmp_path / "case.txt"
+    case.write_text(case_text)
+    done = run("bathtub", "--params", PARAMS, "--case", case, "--dly", "14", "--jitter-rms", "2e-12",
+               "--noise-rms", "1e-3", "--ber", "1e-12", "--out", tmp_path / "bt.txt")
+    assert done.returncode == 0, done.stderr
+    return figures(done.stdout)
+
+
+def test_bathtub_takes_the_worse_slicer_in_both_orders(tmp_path):
+    # an offset that the trim can't take out (beyond its +-47 mV) narrows that slicer's bathtub
+    even = bathtub(tmp_path, "bit7.slicer_offset_e_v = 0.2\n")
+    odd = bathtub(tmp_path, "bit7.slicer_offset_o_v = 0.2\n")
+    assert even["timing_margin_even_ui"] < odd["timing_margin_even_ui"] - 0.05
+    assert odd["timing_margin_odd_ui"] < even["timing_margin_odd_ui"] - 0.05
+    assert even["timing_margin_ui"] == even["timing_margin_even_ui"]
+    assert odd["timing_margin_ui"] == odd["timing_margin_odd_ui"]
+
+
+def test_bathtub_narrows_with_noise(tmp_path):
+    quiet = bathtub(tmp_path, "")
+    done = run("bathtub", "--params", PARAMS, "--dly", "14", "--jitter-rms", "2e-12", "--noise-rms", "30e-3",
+               "--ber", "1e-12", "--out", tmp_path / "bt2.txt")
+    loud = figures(done.stdout)
+    assert 0.3 < quiet["timing_margin_ui"] <= 1.0
+    assert loud["timing_margin_ui"] < quiet["timing_margin_ui"] - 0.1
+
+
+def bus(seed, noise):
+    done = run("bus", "--params", PARAMS, "--bits", "20000", "--seed", seed, "--noise-rms", noise)
+    assert done.returncode == 0, done.stderr
+    f = figures(done.stdout)
+    return f
+
+
+def test_bus_is_deterministic_and_counts_errors():
+    a, b, c = bus(3, "0.04"), bus(3, "0.04"), bus(4, "0.04")
+    assert a["bus_errors"] > 0          # 40 mV rms at the pad against a 170 mV eye: errors
+    assert a["bus_errors"] == b["bus_errors"]
+    assert c["bus_errors"] != a["bus_errors"]
+    quiet = bus(3, "1e-3")
+    assert quiet["bus_errors"] == 0 and quiet["bus_bits"] >= 20000

@@ -1,0 +1,172 @@
+# model: the C++ model of one lane and of the 16-bit bus
+
+One class a block (`model/src/`), a command-line tool for the bench script, and a DPI layer
+(`model/dpi/`) that the logic's Verilator bench links. C++17, g++ `-O2`, no `-march=native`, no
+library beyond the C++ standard library.
+
+    make model                   # build/model/jiroa_model, build/model/libjiroa_model.a, build/model/test_model
+    make test                    # builds the model first; tests/test_model*.py run the unit binary and the tool
+
+## Classes and their equations
+
+Each class's comment in the source gives its equation and the bench that fits its parameters; in short:
+
+| class | file | equation |
+|---|---|---|
+| `Params` | params.hpp | reads the parameter file of docs/interfaces.md; an unknown, missing, repeated, non-finite or unparsable key, a list of the wrong length or a non-positive capacitance, resistance, rate, gain or pole fails with the file, line and key |
+| `CaseFile` | params.hpp | reads a case file of overrides (keys below), with the same strictness |
+| `Driver` | blocks.hpp | EMF `L_k r(t - t_k)`, `L_k = a_k drv_vs_v + abs(a_k) drv_asym_v` (a = +1 one, -1 zero, 0 idle), behind `Zs = 1/(drv_f_hz drv_cs_f) + drv_rsw_ohm`; `r` one UI with linear edges of 10-90 % `drv_edge_s`; `t_k` = bench clock edge of bit k + `drv_delay_s` |
+| `Channel` | channel.hpp | the flattened R, L, C, K elements of `pkg_channel` in `channel/pkg_channel.spice`; nodal solution `Y(f) = G + jwC + Gamma/(jw)` per frequency (Gamma: inverse inductance matrix of each coupled group), `Zs` at every T pad, `1/fe_rin_ohm + jw fe_cin_f` at every R pad; banded LU with pivoting; DC at 1 kHz |
+| `RxFrontEnd` | blocks.hpp | `OUTP-OUTN = fe_offset_v + fe_gain P (v_pad - fe_lift_v)(t - fe_delay_s)`, `P = 1/(1 + jf/fe_pole_hz)`; the idle pad sits at `fe_lift_v` |
+| `Slicer` | blocks.hpp | decision `y_a(t_s) + n > slc_offset_v + slc_trim_v[s+15] + offset of the bit`; `y_a` the front-end output through a Gaussian aperture of 10-90 % width `slc_aperture_width_s`, `t_s` = CLK rising + `slc_aperture_s`; within `+-slc_sens_v` a coin toss |
+| `DelayCell` | blocks.hpp | CKD delayed by `dly_delay_s[code]`, CKDB by `dlyb_delay_s[code]`, code 0..31 |
+| `ClockPath` | blocks.hpp | CKD rising at `t_rise(m) + clk_ckd_delay_s + dly_delay_s[code]`, CKDB rising at `t_fall(m) + clk_ckdb_delay_s + dlyb_delay_s[code]`; `t_rise`, `t_fall` the clock pad's crossings of the mean of its levels, from the clock lane (1010..., launched a quarter period after the data) through Driver and Channel |
+| `Bus` | bus.hpp | 16 bits and the clock: pulse responses `IFFT[H R FE Ap]` of the own line and of the neighbours i-1 (TA1 -> RV) and i+1 (TA2 -> RV); decisions per byte period; the model's own codes |
+| `Bathtub` | bathtub.hpp | statistical BER against sampling phase: exact distribution of ISI and crosstalk over independent data on a voltage grid, Gaussian noise, Gaussian jitter averaged over phase |
+
+The timing reference is that of docs/interfaces.md: bit k of each data line leaves in the half period
+from `T_FIRST_BIT + k UI` (T_CK0 = 0.52 ns, T_FIRST_BIT = T_CK0 + 3 ns, benches/jiroa_bench.py), its
+source's 50 % point `drv_delay_s` later; the clock lane is launched 250 ps later.
+
+Responses are sampled every 1 ps over 16.384 ns (2 ns before the launch, 14.4 ns after) and read by
+linear interpolation; the channel is solved up to 50 GHz (the ladder is below -140 dB from 40 GHz on).
+The pulse has fallen to 2e-4 of its peak 14 ns after its launch; its slower tail (the skin and
+dielectric branches' low corners) is left out, about 0.3 % of the peak summed over all later bits.
+
+## The parameter file
+
+Exactly the keys and units of docs/interfaces.md (written by the characterisation into
+`$SIGNOFF_DIR/model/params.txt`). `tests/cases/model_params_tt.txt` is a **hand-written test case**
+of that format with typical tt values taken from the cells' notes (each value says where from); it is
+not a fit and its figures are not a corner's.
+
+The channel is not in that file: the model reads `channel/pkg_channel.spice` itself. The path is the
+build's (`make model` compiles in the project's root); `JIROA_CHANNEL=FILE` in the environment or
+`--channel FILE` on the tool's command line overrides it.
+
+## Case-file keys
+
+A case file holds the overrides of one bench case: `name = value` lines like the parameter file, every
+key optional, an unknown, repeated or garbled key an error. `N` is a bit index 0..15.
+
+| key | unit | default | meaning |
+|---|---|---|---|
+| `noise_rms_v` | V | 1e-3 | input-referred Gaussian noise at the receiver pad (front end and slicer together, referred through `fe_gain`), drawn for every decision |
+| `jitter_rms_s` | s | 2e-12 | Gaussian jitter of every sampling instant, independent from sample to sample |
+| `offset_sigma_v` | V | 0 | spread of each slicer's offset at its input: one draw per slicer from `N(0, sigma^2)` |
+| `skew_sigma_s` | s | 0 | spread of each bit's data skew: one draw per bit |
+| `spread_seed` | integer | 1 | seed of those draws (std::mt19937_64), independent of the run's seed |
+| `clock_dead` | 0/1 | 0 | no forwarded clock: the slicers never fire and hold their last decisions |
+| `clock_skew_s` | s | 0 | the forwarded clock arrives this much later at every slicer |
+| `bitN.slicer_offset_e_v` | V | drawn | offset of bit N's even slicer at its input (adds to its trip point); replaces the drawn value |
+| `bitN.slicer_offset_o_v` | V | drawn | the same for the odd slicer |
+| `bitN.skew_s` | s | drawn | bit N's data launched this much later (its crosstalk onto its neighbours moves with it); replaces the drawn value |
+| `bitN.line_dead` | 0/1 | 0 | bit N's line carries nothing: its pad stays at the idle level, its neighbours get no crosstalk from it |
+| `bitN.dly_stuck` | code | none | bit N's delay code stays at this code whatever `jm_set_codes` writes |
+
+On the command line `--noise-rms` and `--jitter-rms` override the case file's values.
+
+## The command-line tool `build/model/jiroa_model`
+
+Every command prints `name = number` lines and exits 1 with a message on stderr on any error (a
+missing or garbled file, a bad key or option); a failed run prints no figure.
+
+```
+jiroa_model pad --params P --victim F --agg1 F --agg2 F --t-first T --t-stop T --dt 1e-12 --out FILE
+```
+One lane: the victim between two aggressors (bit files: `0`/`1` tokens, one a line or separated by
+spaces), bit k launched at `T + k UI` (`--t-first`: the bench's T_FIRST_BIT, 3.52e-9), every line
+idle before its first bit and after its last. Writes `t v_pad v_fe` a line: the receiver pad
+`v(rv) - v(gret)` (the lift included) and the front-end output `OUTP - OUTN`. Noiseless, like the
+transistor lane; the eye is for benches/meas.py `eye` to measure. Prints `pad_points`, `source_ohm`,
+`dc_through`.
+
+```
+jiroa_model bathtub --params P [--case F] --dly CODE [--bit 7] --jitter-rms 2e-12 --noise-rms 1e-3 --ber 1e-12 [--step 1e-12] --out FILE
+```
+BER against sampling phase (-1..+1 UI about the code's sampling instant, both slicers at the model's
+best trim codes) for bit `--bit` (7 by default: two neighbours) with its crosstalk, by the statistical
+method of bathtub.hpp. Writes `phase_s phase_ui log10_ber_even log10_ber_odd`; prints
+`timing_margin_ui` (the smaller of the two slicers' widths of phase with BER below `--ber`: a model
+estimate that assumes the Gaussian noise and jitter given), `timing_margin_even_ui`,
+`timing_margin_odd_ui`, `log10_ber_at_code_even/odd`, `trim_even/odd`, `noise_rms_v`, `jitter_rms_s`.
+
+```
+jiroa_model bus --params P [--case F] --bits N [--seed S] [--jitter-rms S] [--noise-rms V]
+```
+The whole bus with the model's own codes (`best_dly`, `best_trim`; code 0 where a bit has none),
+PRBS31 on every bit, N bits a bit after the pipeline has filled; each decision is compared with the
+bit it samples. Prints `bitN_dly`, `bitN_errors`, `bus_bits` (bits compared on the bit with the
+fewest), `bus_bits_all`, `bus_errors`, `latency_bytes`, `cpu_s`, `bits_per_cpu_s`.
+
+```
+jiroa_model channel --params P --out FILE
+```
+The pulse responses (one UI of 1 V EMF with the driver's edge, the front end's input at the far
+end): `t through fext_a1 next_a1 clock` (RV from TV, RV from TA1, TV from TA1, RCK from TCK);
+prints `dc_through`, the peaks, `unknowns`, `bandwidth`. tests/test_model_channel.py compares it with
+ngspice.
+
+## DPI layer (model/dpi/)
+
+Header `model/dpi/jiroa_dpi.h` (extern "C", plain `int` and `const char*`, equal to what Verilator
+writes for the imports), the SystemVerilog imports in `model/dpi/jiroa_dpi.svh` (`include` it in the
+bench module or a package; the argument named `bit` in docs/interfaces.md is `bit_i` there, since
+`bit` is a SystemVerilog keyword). The functions are exactly those of docs/interfaces.md. Link line
+(tried with Verilator 5.046 on a small bench):
+
+    make model
+    verilator --binary -Imodel/dpi TB.sv build/model/libjiroa_model.a ...
+
+(`build/model/libjiroa_model.a` holds the whole model and the DPI layer; it needs only libstdc++ and
+libm, which Verilator's g++ link adds.) Run the simulation from anywhere: the channel file's path is
+compiled in (or `JIROA_CHANNEL`).
+
+Behaviour the logic should know:
+
+- `jm_open(params, case, seed)`: `case` may be `""`. Returns 0, or 1 with the reason in `jm_error()`.
+  Any later failed call (no model open, a bit, code or byte out of range) leaves its reason in
+  `jm_error()` (the first one is kept until the next `jm_open`), prints it once on stderr, and the
+  int-valued calls return -1. Check `jm_error()` at the end of a bench.
+- Codes start at 0 for every bit; `jm_set_codes` takes effect from the next `jm_step_byte`.
+- `jm_put_tx(bit, byte)`: the byte sent in the next byte period; it is kept (sent again) until another
+  is put. D0 (bit 0 of the byte) leaves first.
+- `jm_set_idle(1)`: from the next byte on every **data** transmitter is idle (its line at the idle
+  level, fe_lift_v); the forwarded clock keeps running, so the slicers keep deciding (offset
+  calibration). Bits already on the line arrive as they would.
+- `jm_step_byte()`: one byte period (8 UI) on every bit: bits 8n..8n+7 leave, then the decisions of
+  receive byte `n - latency` are made, with the same latency for every code (1 byte with the
+  hand-written case; it follows from the clock path and the delay range). Before the first bits the
+  lines are idle, so the first receive bytes hold idle decisions.
+- `jm_get_rx(bit)`: the 8 decisions of that byte, bit q of the value = Qq: Q0 even slicer at rising
+  edge 4r, Q1 odd slicer at the falling edge after it, ..., Q7 odd at edge 4r+3. Which sent bit a
+  decision holds follows from the sampling point (the word alignment is the logic's).
+- `jm_get_slicer_q(bit)`: bit 0 the even slicer's latest decision, bit 1 the odd one's.
+- `jm_best_trim(bit, slicer)`: the trim pin code whose trip point lies nearest the idle front-end
+  output (noise-free); the offset loop of docs/interfaces.md picks the first code at or above it, so
+  the two can differ by one code. Beyond the trim range it gives the end of the range (+-15).
+- `jm_best_dly(bit)`: the deskew rule of docs/interfaces.md applied to the model itself, noise-free:
+  a code passes when the worst-case (peak-distortion) margin of both slicers, over every pattern of
+  the bit and both neighbours, exceeds `slc_sens_v` at the best trim codes; the result is the middle
+  (rounded down) of the longest run of passing codes (the first such run on a tie). -1 when no code
+  passes (a dead line, no clock).
+
+## Assumed, and not modelled
+
+Assumed (model assumptions passed in, not measured: ngspice's transient is noiseless): Gaussian noise
+`noise_rms_v` at the pad and Gaussian jitter `jitter_rms_s` of each sampling instant, both white
+(independent from decision to decision); the specification's stretch row assumes 1 mV and 2 ps.
+Figures that rest on them (bathtub, bus errors) are **estimates**.
+
+Not modelled:
+- the front end's nonlinearity: the transistor front end swings +0.35 / -0.6 V for +-100 mV at the
+  pad (cells/grs_rx_fe.md); the model has one gain, so its output eye is symmetric;
+- the driver as anything but a linear Thevenin source: its pumps behave more like current sources
+  (cells/grs_pump.md), its impedance is the same driving and idle, and its edge is linear;
+- the shared package supply and ground (pkg_pdn): GRET is ground; simultaneous switching noise and
+  supply-induced jitter are left out;
+- the front end's idle lift as a function of the transmitter's DC resistance (a constant here);
+- the slicers' kickback, memory and clock-to-Q; the clock path's duty-cycle drift with the data and
+  any jitter of the forwarded clock beyond `jitter_rms_s`;
+- crosstalk from bits further than one away, and from the clock line (uncoupled in the package model);
+- corners: the model has none of its own; each parameter file is one corner's fit.
