@@ -131,3 +131,34 @@ def test_bus_is_deterministic_and_counts_errors():
     assert c["bus_errors"] != a["bus_errors"]
     quiet = bus(3, "1e-3")
     assert quiet["bus_errors"] == 0 and quiet["bus_bits"] >= 20000
+
+
+def codes_file(tmp_path, dly_of, extra=""):
+    lines = []
+    for b in range(16):
+        lines += [f"bit{b}_trim_e = 19", f"bit{b}_trim_o = 19", f"bit{b}_dly = {dly_of(b)}"]
+    path = tmp_path / "codes.txt"
+    path.write_text("\n".join(lines) + "\n" + extra)
+    return path
+
+
+def test_bus_runs_given_codes(tmp_path):
+    """Codes given (as the logic's training would): an eye-centre code gives no error, a code at the
+    eye's edge (23, where the hand-written case's worst-case margin is negative) gives errors on that bit."""
+    good = run("bus", "--params", PARAMS, "--codes", codes_file(tmp_path, lambda b: 12), "--bits", "8000")
+    assert good.returncode == 0, good.stderr
+    assert figures(good.stdout)["bus_errors"] == 0
+    edge = run("bus", "--params", PARAMS, "--codes", codes_file(tmp_path, lambda b: 23 if b == 5 else 12), "--bits", "8000")
+    f = figures(edge.stdout)
+    assert f["bit5_errors"] > 100 and f["bus_errors"] == f["bit5_errors"]
+
+
+@pytest.mark.parametrize("extra, needle", [("bit3_dly = 4\n", "repeated"), ("bit3_dyl = 4\n", "not a code key"),
+                                           ("", None)])
+def test_bus_codes_file_is_strict(tmp_path, extra, needle):
+    path = codes_file(tmp_path, lambda b: 12, extra)
+    if needle is None:      # a missing key
+        path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("bit9_dly")) + "\n")
+        needle = "bit9_dly is missing"
+    done = run("bus", "--params", PARAMS, "--codes", path, "--bits", "1000")
+    assert done.returncode == 1 and needle in done.stderr

@@ -4,7 +4,7 @@
 //   jiroa_model bathtub --params P [--case F] --dly CODE [--bit B] [--jitter-rms S] [--noise-rms V]
 //                       [--ber 1e-12] [--step 1e-12] --out FILE
 //   jiroa_model channel --params P --out FILE
-//   jiroa_model bus     --params P [--case F] --bits N [--seed S] [--jitter-rms S] [--noise-rms V]
+//   jiroa_model bus     --params P [--case F] [--codes F] --bits N [--seed S] [--jitter-rms S] [--noise-rms V]
 // Every command also takes --channel FILE (default: the build's channel/pkg_channel.spice, or
 // $JIROA_CHANNEL). Figures are printed as `name = number` lines; any error exits 1 with a message.
 #include <cmath>
@@ -259,10 +259,32 @@ int cmd_bus(const Args& a) {
     const int seed = a.has("seed") ? a.integer("seed") : 1;
     const std::clock_t c0 = std::clock();
     Bus bus(p, c, ch, static_cast<std::uint64_t>(static_cast<unsigned>(seed)));
-    for (int b = 0; b < kBits; ++b) {
-        const int d = bus.best_dly(b);
-        bus.set_codes(b, bus.best_trim(b, 0), bus.best_trim(b, 1), d < 0 ? 0 : d);
-        figure(("bit" + std::to_string(b) + "_dly").c_str(), d);
+    if (a.has("codes")) {   // trained codes: bitN_trim_e, bitN_trim_o, bitN_dly for every bit, pin codes
+        const KeyValueFile f = KeyValueFile::read(a.opt.at("codes"));
+        for (const auto& e : f.entries) {
+            bool known = false;
+            for (int b = 0; b < kBits; ++b)
+                for (const char* k : {"_trim_e", "_trim_o", "_dly"}) known = known || e.first == "bit" + std::to_string(b) + k;
+            if (!known) throw ModelError(f.where(e.first) + " is not a code key (bitN_trim_e, bitN_trim_o, bitN_dly)");
+        }
+        for (int b = 0; b < kBits; ++b) {
+            int v[3];
+            const char* keys[3] = {"_trim_e", "_trim_o", "_dly"};
+            for (int i = 0; i < 3; ++i) {
+                const std::string key = "bit" + std::to_string(b) + keys[i];
+                const double x = f.numbers(key, 1)[0];
+                if (x != std::floor(x) || x < 0 || x > 31) throw ModelError(f.where(key) + " must be a code 0..31");
+                v[i] = static_cast<int>(x);
+            }
+            bus.set_codes(b, v[0], v[1], v[2]);
+            figure(("bit" + std::to_string(b) + "_dly").c_str(), v[2]);
+        }
+    } else {                // the model's own codes
+        for (int b = 0; b < kBits; ++b) {
+            const int d = bus.best_dly(b);
+            bus.set_codes(b, bus.best_trim(b, 0), bus.best_trim(b, 1), d < 0 ? 0 : d);
+            figure(("bit" + std::to_string(b) + "_dly").c_str(), d);
+        }
     }
     std::array<std::uint32_t, kBits> lfsr;
     for (int b = 0; b < kBits; ++b) lfsr[b] = 0x2A5F3C1Du + 0x9E3779B1u * static_cast<std::uint32_t>(b + 1), lfsr[b] &= 0x7FFFFFFF;
@@ -307,7 +329,7 @@ int main(int argc, char** argv) {
         {"pad", {"params", "victim", "agg1", "agg2", "t-first", "t-stop", "dt", "out"}},
         {"bathtub", {"params", "case", "dly", "bit", "jitter-rms", "noise-rms", "ber", "step", "out"}},
         {"channel", {"params", "out"}},
-        {"bus", {"params", "case", "bits", "seed", "jitter-rms", "noise-rms"}},
+        {"bus", {"params", "case", "codes", "bits", "seed", "jitter-rms", "noise-rms"}},
     };
     try {
         const Args a = parse(argc, argv, allowed);

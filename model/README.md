@@ -92,9 +92,11 @@ estimate that assumes the Gaussian noise and jitter given), `timing_margin_even_
 `timing_margin_odd_ui`, `log10_ber_at_code_even/odd`, `trim_even/odd`, `noise_rms_v`, `jitter_rms_s`.
 
 ```
-jiroa_model bus --params P [--case F] --bits N [--seed S] [--jitter-rms S] [--noise-rms V]
+jiroa_model bus --params P [--case F] [--codes F] --bits N [--seed S] [--jitter-rms S] [--noise-rms V]
 ```
-The whole bus with the model's own codes (`best_dly`, `best_trim`; code 0 where a bit has none),
+The whole bus with the codes of `--codes` (a file of `bitN_trim_e`, `bitN_trim_o`, `bitN_dly` pin
+codes for every bit, nothing else: the lines of that name in the logic bench's report) or else the
+model's own codes (`best_dly`, `best_trim`; code 0 where a bit has none),
 PRBS31 on every bit, N bits a bit after the pipeline has filled; each decision is compared with the
 bit it samples. Prints `bitN_dly`, `bitN_errors`, `bus_bits` (bits compared on the bit with the
 fewest), `bus_bits_all`, `bus_errors`, `latency_bytes`, `cpu_s`, `bits_per_cpu_s`.
