@@ -1,0 +1,142 @@
+// jiroa_gearbox: 16-bit words at 125 MHz to and from 8-bit bytes at 250 MHz, for NB bits, with
+// the word alignment (bit slip) of each received bit, found on the training marker.
+//
+// Ports:
+//   clk_word, rst_w_n   in   word clock (125 MHz) and its reset (asynchronous, active low)
+//   clk_byte, rst_b_n   in   byte clock (250 MHz, rising edges aligned with clk_word's) and reset
+//   tx_word[NB*16-1:0]  in   (clk_word) word of each bit, held for the whole word clock; bit 0 first
+//   tx_byte[NB*8-1:0]   out  (clk_byte, registered) bytes to the serialisers, D0 first: the low
+//                            byte of a word, then its high byte
+//   rx_byte[NB*8-1:0]   in   (clk_byte) bytes from the deserialisers, Q0 the first bit received
+//   rx_win[NB*32-1:0]   out  (clk_word, registered) each bit's last 32 received bits in time order
+//                            (bit 0 oldest), advancing 16 bits a word clock; raw, not aligned
+//   rx_word[NB*16-1:0]  out  (clk_word) each bit's aligned word: rx_win[slip +: 16]
+//   slip[NB*4-1:0]      out  each bit's slip, 0..15 (bits)
+//   slip_we[NB-1:0]     in   write that bit's slip (override) from slip_wdata
+//   slip_wdata[15:0]    in   bit k takes slip_wdata[4*(k%4)+3 : 4*(k%4)] (four lanes a register)
+//   align_start         in   (pulse) clear the alignment of every bit
+//   align_en            in   search: a bit not aligned moves its slip by one each word clock while
+//                            its aligned word is not all-equal; it is aligned after ALIGN_RUN words
+//                            in a row that are all-equal and alternate (16'hFFFF, 16'h0000, ...)
+//   aligned[NB-1:0]     out  that bit's search has ended
+//
+// Protocol. The training marker is a square wave of 16 ones and 16 zeros, sent as words 16'hFFFF
+// and 16'h0000 in turn: its edges fall on the transmitter's word boundaries, so the slip at which
+// the aligned word is all-equal is the one that puts the receiver's word boundary on the
+// transmitter's. The alternation makes the search a test that the link is alive as well: a dead
+// line or a stopped receiver repeats one word, and random decisions pass with a chance of 2^-15
+// a word. Any whole-UI shift of the sampling point (the byte boundary of the deserialiser
+// is arbitrary, and deskew may move the sampling point across a bit) is taken up here.
+// Byte phase: a word-clock toggle sampled in the byte domain tells the byte edge in the middle of
+// a word clock (the low byte is taken there) from the one aligned with the word clock (high byte).
+// The word domain samples the byte-domain flops and rx_byte on its own edges, which are byte edges.
+module jiroa_gearbox #(
+  parameter int NB = 16,
+  parameter int ALIGN_RUN = 4
+) (
+  input  logic              clk_word,
+  input  logic              rst_w_n,
+  input  logic              clk_byte,
+  input  logic              rst_b_n,
+  input  logic [NB*16-1:0]  tx_word,
+  output logic [NB*8-1:0]   tx_byte,
+  input  logic [NB*8-1:0]   rx_byte,
+  output logic [NB*32-1:0]  rx_win,
+  output logic [NB*16-1:0]  rx_word,
+  output logic [NB*4-1:0]   slip,
+  input  logic [NB-1:0]     slip_we,
+  input  logic [15:0]       slip_wdata,
+  input  logic              align_start,
+  input  logic              align_en,
+  output logic [NB-1:0]     aligned
+);
+
+  // ---- byte phase
+  logic wt, wt_b, mid;
+
+  always_ff @(posedge clk_word or negedge rst_w_n)
+    if (!rst_w_n) wt <= 1'b0;
+    else          wt <= ~wt;
+
+  always_ff @(posedge clk_byte or negedge rst_b_n)
+    if (!rst_b_n) wt_b <= 1'b0;
+    else          wt_b <= wt;
+
+  assign mid = wt ^ wt_b;   // this byte edge is in the middle of a word clock
+
+  localparam int RUNW = $clog2(ALIGN_RUN);
+
+  for (genvar k = 0; k < NB; k++) begin : g_bit
+    // ---- transmit: low byte at the middle edge, high byte at the word edge
+    always_ff @(posedge clk_byte or negedge rst_b_n)
+      if (!rst_b_n) tx_byte[k*8 +: 8] <= '0;
+      else          tx_byte[k*8 +: 8] <= mid ? tx_word[k*16 +: 8] : tx_word[k*16+8 +: 8];
+
+    // ---- receive: the byte of the middle edge is kept; at the word edge the new byte joins it
+    logic [7:0]  r0;
+    logic [15:0] cur, prev;
+
+    always_ff @(posedge clk_byte or negedge rst_b_n)
+      if (!rst_b_n) r0 <= '0;
+      else          r0 <= rx_byte[k*8 +: 8];
+
+    always_ff @(posedge clk_word or negedge rst_w_n)
+      if (!rst_w_n) begin
+        cur  <= '0;
+        prev <= '0;
+      end else begin
+        cur  <= {rx_byte[k*8 +: 8], r0};
+        prev <= cur;
+      end
+
+    logic [31:0] win;
+    assign win = {cur, prev};
+    assign rx_win[k*32 +: 32] = win;
+
+    // ---- word alignment: win[s +: 16] by a four-stage shifter
+    logic [3:0]      s;
+    logic [RUNW-1:0] run;
+    logic            last;      // bit 0 of the previous aligned word
+    logic [22:0]     sh8;
+    logic [18:0]     sh4;
+    logic [16:0]     sh2;
+    logic [15:0]     w;
+    logic            eq;
+
+    assign sh8 = s[3] ? win[30:8]  : win[22:0];
+    assign sh4 = s[2] ? sh8[22:4]  : sh8[18:0];
+    assign sh2 = s[1] ? sh4[18:2]  : sh4[16:0];
+    assign w   = s[0] ? sh2[16:1]  : sh2[15:0];
+    assign eq  = (w == 16'h0000) || (w == 16'hFFFF);
+    assign rx_word[k*16 +: 16] = w;
+    assign slip[k*4 +: 4] = s;
+
+    always_ff @(posedge clk_word or negedge rst_w_n)
+      if (!rst_w_n) begin
+        s          <= '0;
+        run        <= '0;
+        last       <= 1'b0;
+        aligned[k] <= 1'b0;
+      end else begin
+        last <= w[0];
+        if (slip_we[k]) begin
+          s <= slip_wdata[(k % 4) * 4 +: 4];
+        end else if (align_start) begin
+          run        <= '0;
+          aligned[k] <= 1'b0;
+        end else if (align_en && !aligned[k]) begin
+          if (!eq) begin                 // a marker edge inside the word: try the next slip
+            run <= '0;
+            s   <= s + 1'b1;
+          end else if (w[0] == last) begin  // all-equal but not alternating: wait
+            run <= '0;
+          end else if (run == RUNW'(ALIGN_RUN - 1)) begin
+            aligned[k] <= 1'b1;
+          end else begin
+            run <= run + 1'b1;
+          end
+        end
+      end
+  end
+
+endmodule

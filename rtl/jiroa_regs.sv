@@ -1,0 +1,251 @@
+// jiroa_regs: APB3 register block of the slice (16-bit registers, byte addresses, even; the map
+// is in rtl/README.md). It holds the control and set-up registers and every bit's trim and delay
+// codes (the pins' registers: the loops load them, a write overrides them).
+//
+// Ports (clk the word clock, which is also the APB clock; rst_n asynchronous, active low):
+//   APB3 slave: psel penable pwrite paddr[7:0] pwdata[15:0] -> prdata[15:0] pready. pready is
+//     always 1 (no wait state); a write takes effect at the end of its access phase; prdata is
+//     registered at the end of the setup phase and held through the access phase. pslverr is not
+//     provided: an unmapped address reads 0 and ignores writes.
+//   control out: start, clr_err (one-clock pulses), mis_prbs31, mis_prbs, skip_offset,
+//     skip_deskew (levels), inject[NB-1:0] (one-clock mask), and the set-up values cal_n,
+//     cal_settle, dsk_words, dsk_settle, prbs_words, to_alive, to_offset, to_deskew, to_align,
+//     to_lock
+//   codes out: trim_e, trim_o, dly [NB*5-1:0] (registered; bit k at [5k+4:5k])
+//   code loads in (the loops; a load wins over a write in the same clock):
+//     cal_load[2*NB-1:0] with cal_code (bit 2k: bit k's trim_e, 2k+1 its trim_o),
+//     dsk_load with dsk_lane and dsk_code (that bit's dly)
+//   slip: slip_we[NB-1:0], slip_wdata[15:0] out (a write of SLIPn: lane 4n+i takes bits 4i+3:4i),
+//     slip[NB*4-1:0] in (read back)
+//   status in: state[3:0], busy, ev[7:0] (one-clock events, set EVENTS), range_e, range_o,
+//     dsk_flag, alive, aligned, locked, prbs_fail [NB-1:0], err_cnt[NB*16-1:0], train_words
+//   irq out: registered OR of EVENTS & IRQ_EN
+module jiroa_regs #(
+  parameter int NB = 16
+) (
+  input  logic             clk,
+  input  logic             rst_n,
+  input  logic             psel,
+  input  logic             penable,
+  input  logic             pwrite,
+  /* verilator lint_off UNUSEDSIGNAL */
+  input  logic [7:0]       paddr,      // bit 0 unused: 16-bit registers at even addresses
+  /* verilator lint_on UNUSEDSIGNAL */
+  input  logic [15:0]      pwdata,
+  output logic [15:0]      prdata,
+  output logic             pready,
+  output logic             start,
+  output logic             clr_err,
+  output logic             mis_prbs31,
+  output logic             mis_prbs,
+  output logic             skip_offset,
+  output logic             skip_deskew,
+  output logic [NB-1:0]    inject,
+  output logic [7:0]       cal_n,
+  output logic [7:0]       cal_settle,
+  output logic [7:0]       dsk_words,
+  output logic [7:0]       dsk_settle,
+  output logic [15:0]      prbs_words,
+  output logic [15:0]      to_alive,
+  output logic [15:0]      to_offset,
+  output logic [15:0]      to_deskew,
+  output logic [15:0]      to_align,
+  output logic [15:0]      to_lock,
+  output logic [NB*5-1:0]  trim_e,
+  output logic [NB*5-1:0]  trim_o,
+  output logic [NB*5-1:0]  dly,
+  input  logic [2*NB-1:0]  cal_load,
+  input  logic [4:0]       cal_code,
+  input  logic             dsk_load,
+  input  logic [3:0]       dsk_lane,
+  input  logic [4:0]       dsk_code,
+  output logic [NB-1:0]    slip_we,
+  output logic [15:0]      slip_wdata,
+  input  logic [NB*4-1:0]  slip,
+  input  logic [3:0]       state,
+  input  logic             busy,
+  input  logic [7:0]       ev,
+  input  logic [NB-1:0]    range_e,
+  input  logic [NB-1:0]    range_o,
+  input  logic [NB-1:0]    dsk_flag,
+  input  logic [NB-1:0]    alive,
+  input  logic [NB-1:0]    aligned,
+  input  logic [NB-1:0]    locked,
+  input  logic [NB-1:0]    prbs_fail,
+  input  logic [NB*16-1:0] err_cnt,
+  input  logic [15:0]      train_words,
+  output logic             irq
+);
+
+  // ---- register addresses (byte addresses; bit 0 of paddr is ignored)
+  localparam logic [6:0] A_CTRL = 7'h00, A_STATUS = 7'h01, A_EVENTS = 7'h02, A_IRQ_EN = 7'h03,
+                         A_RANGE_E = 7'h04, A_RANGE_O = 7'h05, A_DSK_FLAG = 7'h06,
+                         A_ALIVE = 7'h07, A_ALIGNED = 7'h08, A_LOCKED = 7'h09,
+                         A_PRBS_FAIL = 7'h0A, A_INJECT = 7'h0B, A_CAL_N = 7'h0C,
+                         A_CAL_SETTLE = 7'h0D, A_DSK_WORDS = 7'h0E, A_DSK_SETTLE = 7'h0F,
+                         A_PRBS_WORDS = 7'h10, A_TO_ALIVE = 7'h11, A_TO_OFFSET = 7'h12,
+                         A_TO_DESKEW = 7'h13, A_TO_ALIGN = 7'h14, A_TO_LOCK = 7'h15,
+                         A_TRAIN_WORDS = 7'h16, A_ID = 7'h17,
+                         A_SLIP = 7'h18;   // 0x30..0x36: four bits a lane, lane 4j+i at [4i+3:4i]
+  // 0x40 + 2k: CODE of bit k, {dly, trim_o, trim_e}; 0x60 + 2k: ERR of bit k (error counter)
+  localparam logic [15:0] ID_VALUE = 16'h4A52;
+
+  logic [6:0] wa;
+  logic [2:0] wa_bank;   // 0, 1: control and status; 2: codes; 3: error counters
+  logic [4:0] wa_reg;
+  logic [1:0] wa_slip;
+  logic [2:0] wa_grp;    // groups of four registers within the control bank
+  logic [3:0] bi;        // bit of the code and error banks
+  logic       wr;
+  assign wa      = paddr[7:1];
+  assign wa_bank = paddr[7:5];
+  assign wa_reg  = paddr[5:1];
+  assign wa_slip = paddr[2:1];
+  assign wa_grp  = paddr[5:3];
+  assign bi      = paddr[4:1];
+  assign wr     = psel && penable && pwrite;
+  assign pready = 1'b1;
+
+  logic [7:0] events, irq_en;
+
+  // ---- control, set-up and event registers
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      start       <= 1'b0;
+      clr_err     <= 1'b0;
+      mis_prbs31  <= 1'b0;
+      mis_prbs    <= 1'b0;
+      skip_offset <= 1'b0;
+      skip_deskew <= 1'b0;
+      inject      <= '0;
+      events      <= '0;
+      irq_en      <= '0;
+      cal_n       <= 8'd64;
+      cal_settle  <= 8'd8;
+      dsk_words   <= 8'd32;
+      dsk_settle  <= 8'd4;
+      prbs_words  <= 16'd256;
+      to_alive    <= 16'd256;
+      to_offset   <= 16'd4096;
+      to_deskew   <= 16'd24576;
+      to_align    <= 16'd256;
+      to_lock     <= 16'd64;
+      irq         <= 1'b0;
+    end else begin
+      start   <= wr && wa == A_CTRL && pwdata[0];
+      clr_err <= wr && wa == A_CTRL && pwdata[5];
+      inject  <= (wr && wa == A_INJECT) ? pwdata[NB-1:0] : '0;
+      if (wr) begin
+        case (wa)
+          A_CTRL: begin
+            mis_prbs31  <= pwdata[1];
+            mis_prbs    <= pwdata[2];
+            skip_offset <= pwdata[3];
+            skip_deskew <= pwdata[4];
+          end
+          A_IRQ_EN:     irq_en     <= pwdata[7:0];
+          A_CAL_N:      cal_n      <= pwdata[7:0];
+          A_CAL_SETTLE: cal_settle <= pwdata[7:0];
+          A_DSK_WORDS:  dsk_words  <= pwdata[7:0];
+          A_DSK_SETTLE: dsk_settle <= pwdata[7:0];
+          A_PRBS_WORDS: prbs_words <= pwdata;
+          A_TO_ALIVE:   to_alive   <= pwdata;
+          A_TO_OFFSET:  to_offset  <= pwdata;
+          A_TO_DESKEW:  to_deskew  <= pwdata;
+          A_TO_ALIGN:   to_align   <= pwdata;
+          A_TO_LOCK:    to_lock    <= pwdata;
+          default: ;
+        endcase
+      end
+      // events: write 1 to clear; a new event wins
+      events <= (events & ~((wr && wa == A_EVENTS) ? pwdata[7:0] : 8'h00)) | ev;
+      irq    <= |(events & irq_en);
+    end
+  end
+
+  // ---- slip writes go to the gearbox
+  assign slip_wdata = pwdata;
+  always_comb
+    for (int k = 0; k < NB; k++) slip_we[k] = wr && wa == A_SLIP + 7'(k / 4);
+
+  // ---- the codes of every bit
+  logic [NB-1:0] code_we;
+  always_comb
+    for (int k = 0; k < NB; k++) code_we[k] = wr && wa_bank == 3'b010 && bi == 4'(k);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      trim_e <= '0;
+      trim_o <= '0;
+      for (int k = 0; k < NB; k++) dly[k*5 +: 5] <= 5'd16;
+    end else begin
+      for (int k = 0; k < NB; k++) begin
+        if (cal_load[2*k])         trim_e[k*5 +: 5] <= cal_code;
+        else if (code_we[k])       trim_e[k*5 +: 5] <= pwdata[4:0];
+        if (cal_load[2*k+1])       trim_o[k*5 +: 5] <= cal_code;
+        else if (code_we[k])       trim_o[k*5 +: 5] <= pwdata[9:5];
+        if (dsk_load && dsk_lane == 4'(k)) dly[k*5 +: 5] <= dsk_code;
+        else if (code_we[k])       dly[k*5 +: 5] <= pwdata[14:10];
+      end
+    end
+  end
+
+  // ---- read-back: the per-bit banks by index, the rest by address
+  logic [15:0] rd, rd_misc, rd_code, rd_err, rd_slip;
+
+  always_comb begin
+    rd_code = '0;
+    rd_err  = '0;
+    for (int k = 0; k < NB; k++)
+      if (bi == 4'(k)) begin
+        rd_code = {1'b0, dly[k*5 +: 5], trim_o[k*5 +: 5], trim_e[k*5 +: 5]};
+        rd_err  = err_cnt[k*16 +: 16];
+      end
+    rd_slip = '0;
+    for (int i = 0; i < 4; i++)
+      if (4 * wa_slip + i < NB) rd_slip[i*4 +: 4] = slip[(4*wa_slip+i)*4 +: 4];
+  end
+
+  always_comb begin
+    rd_misc = '0;
+    case (wa_reg)
+      A_CTRL[4:0]:        rd_misc = {11'b0, skip_deskew, skip_offset, mis_prbs, mis_prbs31, 1'b0};
+      A_STATUS[4:0]:      rd_misc = {9'b0, busy, state == 4'd10, state == 4'd9, state};
+      A_EVENTS[4:0]:      rd_misc = {8'b0, events};
+      A_IRQ_EN[4:0]:      rd_misc = {8'b0, irq_en};
+      A_RANGE_E[4:0]:     rd_misc = 16'(range_e);
+      A_RANGE_O[4:0]:     rd_misc = 16'(range_o);
+      A_DSK_FLAG[4:0]:    rd_misc = 16'(dsk_flag);
+      A_ALIVE[4:0]:       rd_misc = 16'(alive);
+      A_ALIGNED[4:0]:     rd_misc = 16'(aligned);
+      A_LOCKED[4:0]:      rd_misc = 16'(locked);
+      A_PRBS_FAIL[4:0]:   rd_misc = 16'(prbs_fail);
+      A_CAL_N[4:0]:       rd_misc = {8'b0, cal_n};
+      A_CAL_SETTLE[4:0]:  rd_misc = {8'b0, cal_settle};
+      A_DSK_WORDS[4:0]:   rd_misc = {8'b0, dsk_words};
+      A_DSK_SETTLE[4:0]:  rd_misc = {8'b0, dsk_settle};
+      A_PRBS_WORDS[4:0]:  rd_misc = prbs_words;
+      A_TO_ALIVE[4:0]:    rd_misc = to_alive;
+      A_TO_OFFSET[4:0]:   rd_misc = to_offset;
+      A_TO_DESKEW[4:0]:   rd_misc = to_deskew;
+      A_TO_ALIGN[4:0]:    rd_misc = to_align;
+      A_TO_LOCK[4:0]:     rd_misc = to_lock;
+      A_TRAIN_WORDS[4:0]: rd_misc = train_words;
+      A_ID[4:0]:          rd_misc = ID_VALUE;
+      default:            rd_misc = (wa_grp == A_SLIP[4:2]) ? rd_slip : 16'h0000;
+    endcase
+  end
+
+  always_comb
+    case (wa_bank)
+      3'b000, 3'b001: rd = rd_misc;                 // 0x00..0x3E
+      3'b010:         rd = rd_code;                 // 0x40..0x5E
+      3'b011:         rd = rd_err;                  // 0x60..0x7E
+      default:        rd = '0;
+    endcase
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)                          prdata <= '0;
+    else if (psel && !penable && !pwrite) prdata <= rd;
+
+endmodule
