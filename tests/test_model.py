@@ -162,3 +162,22 @@ def test_bus_codes_file_is_strict(tmp_path, extra, needle):
         needle = "bit9_dly is missing"
     done = run("bus", "--params", PARAMS, "--codes", path, "--bits", "1000")
     assert done.returncode == 1 and needle in done.stderr
+
+
+def test_pad_aggressor_start_moves_only_the_crosstalk(tmp_path):
+    ones = tmp_path / "v.txt"
+    ones.write_text("1\n" * 30)
+    agg = tmp_path / "a.txt"
+    agg.write_text("1 0 0 1 1 0 1 0 " * 4)
+    outs = []
+    for t_agg in ("3.52e-9", "0.52e-9"):
+        out = tmp_path / f"pad{t_agg}.txt"
+        done = run("pad", "--params", PARAMS, "--victim", ones, "--agg1", agg, "--agg2", agg, "--t-first", "3.52e-9",
+                   "--t-first-agg", t_agg, "--t-stop", "12e-9", "--dt", "1e-12", "--out", out)
+        assert done.returncode == 0, done.stderr
+        outs.append([list(map(float, line.split())) for line in out.read_text().splitlines()])
+    # at 2 ns only the early aggressors have started: the victim's pad shows their crosstalk alone
+    assert abs(outs[0][2000][1] - 0.029) < 1e-5
+    assert 1e-4 < abs(outs[1][2000][1] - 0.029) < 0.01
+    diff = max(abs(a[1] - b[1]) for a, b in zip(outs[0], outs[1]))
+    assert 1e-3 < diff < 0.02      # the through signal is the same; only crosstalk (a few mV) moves

@@ -37,14 +37,22 @@ LinkResponses LinkResponses::make(const Params& p, const Channel& ch, int n, dou
         nx[k] = sp.h[k][Channel::SA1][Channel::TV] * base;
         ck[k] = sp.h[k][Channel::SCK][Channel::RCK] * base;
     }
+    // The channel is causal: nothing moves before the source's edge starts (t = -ramp/2). What the
+    // periodic inverse transform puts there is the tail beyond the window, wrapped round; it is cut.
+    const int causal = std::max(0, static_cast<int>(std::floor((t0 - drv.ramp_s() / 2) / dt)));
+    auto to_time = [&](const std::vector<cplx>& y) {
+        Sampled s{inverse_real(y, n, dt), dt, t0};
+        std::fill(s.v.begin(), s.v.begin() + std::min<size_t>(causal, s.v.size()), 0.0);
+        return s;
+    };
     LinkResponses r;
     for (int l = 0; l < kLines; ++l) {
-        r.pad[l] = Sampled{inverse_real(pad[l], n, dt), dt, t0};
-        r.fe[l] = Sampled{inverse_real(fo[l], n, dt), dt, t0};
-        r.slc[l] = Sampled{inverse_real(sa[l], n, dt), dt, t0};
+        r.pad[l] = to_time(pad[l]);
+        r.fe[l] = to_time(fo[l]);
+        r.slc[l] = to_time(sa[l]);
     }
-    r.next_a1 = Sampled{inverse_real(nx, n, dt), dt, t0};
-    r.clk_pad = Sampled{inverse_real(ck, n, dt), dt, t0};
+    r.next_a1 = to_time(nx);
+    r.clk_pad = to_time(ck);
     r.dc_through = sp.h[0][Channel::SV][Channel::RV].real();
     return r;
 }

@@ -1,6 +1,6 @@
 // cli.cpp: build/model/jiroa_model, the model's command-line tool (model/README.md).
 //
-//   jiroa_model pad     --params P --victim F --agg1 F --agg2 F --t-first T --t-stop T --dt DT --out FILE
+//   jiroa_model pad     --params P --victim F --agg1 F --agg2 F --t-first T [--t-first-agg T] --t-stop T --dt DT --out FILE
 //   jiroa_model bathtub --params P [--case F] --dly CODE [--bit B] [--jitter-rms S] [--noise-rms V]
 //                       [--ber 1e-12] [--step 1e-12] --out FILE
 //   jiroa_model channel --params P --out FILE
@@ -113,6 +113,7 @@ int cmd_pad(const Args& a) {
     const Channel ch = load_channel(a);
     const std::vector<int> v = read_bits(a.need("victim")), a1 = read_bits(a.need("agg1")), a2 = read_bits(a.need("agg2"));
     const double t_first = a.num("t-first"), t_stop = a.num("t-stop"), dt = a.num("dt");
+    const double t_first_agg = a.num_or("t-first-agg", t_first);   // the aggressors' bit 0, if they start elsewhere
     if (!(dt > 0) || !(t_stop > 0) || t_stop / dt > 5e7) throw ModelError("pad: --dt and --t-stop must be positive, at most 5e7 points");
     const LinkResponses r = LinkResponses::make(p, ch);
     const Driver drv(p);
@@ -128,7 +129,7 @@ int cmd_pad(const Args& a) {
         double pad = fe.lift_v(), y = fe.offset_v();
         for (int l = 0; l < 3; ++l) {
             const auto& b = *bits[l];
-            const double trel = t - t_first - drv.delay_s();
+            const double trel = t - (l == 0 ? t_first : t_first_agg) - drv.delay_s();
             const long khi = static_cast<long>(std::floor((trel + t0) / p.ui_s));
             const long klo = static_cast<long>(std::ceil((trel + t0 - span) / p.ui_s));
             for (long k = std::max(0L, klo); k <= khi && k < static_cast<long>(b.size()); ++k) {
@@ -326,7 +327,7 @@ int cmd_bus(const Args& a) {
 
 int main(int argc, char** argv) {
     const std::map<std::string, std::set<std::string>> allowed = {
-        {"pad", {"params", "victim", "agg1", "agg2", "t-first", "t-stop", "dt", "out"}},
+        {"pad", {"params", "victim", "agg1", "agg2", "t-first", "t-first-agg", "t-stop", "dt", "out"}},
         {"bathtub", {"params", "case", "dly", "bit", "jitter-rms", "noise-rms", "ber", "step", "out"}},
         {"channel", {"params", "out"}},
         {"bus", {"params", "case", "codes", "bits", "seed", "jitter-rms", "noise-rms"}},

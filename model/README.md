@@ -31,7 +31,9 @@ source's 50 % point `drv_delay_s` later; the clock lane is launched 250 ps later
 Responses are sampled every 1 ps over 16.384 ns (2 ns before the launch, 14.4 ns after) and read by
 linear interpolation; the channel is solved up to 50 GHz (the ladder is below -140 dB from 40 GHz on).
 The pulse has fallen to 2e-4 of its peak 14 ns after its launch; its slower tail (the skin and
-dielectric branches' low corners) is left out, about 0.3 % of the peak summed over all later bits.
+dielectric branches' low corners) is left out, about 0.3 % of the peak summed over all later bits;
+what the periodic inverse transform wraps round to before the source's edge starts is cut (the channel
+is causal).
 
 ## The parameter file
 
@@ -72,11 +74,12 @@ Every command prints `name = number` lines and exits 1 with a message on stderr 
 missing or garbled file, a bad key or option); a failed run prints no figure.
 
 ```
-jiroa_model pad --params P --victim F --agg1 F --agg2 F --t-first T --t-stop T --dt 1e-12 --out FILE
+jiroa_model pad --params P --victim F --agg1 F --agg2 F --t-first T [--t-first-agg T] --t-stop T --dt 1e-12 --out FILE
 ```
 One lane: the victim between two aggressors (bit files: `0`/`1` tokens, one a line or separated by
-spaces), bit k launched at `T + k UI` (`--t-first`: the bench's T_FIRST_BIT, 3.52e-9), every line
-idle before its first bit and after its last. Writes `t v_pad v_fe` a line: the receiver pad
+spaces), bit k launched at `T + k UI` (`--t-first`: the bench's T_FIRST_BIT, 3.52e-9; the aggressors'
+bit k at `--t-first-agg + k UI`, by default the same: benches/jiroa_bench.py's aggressor streams start
+at T_CK0, 6 UI earlier), every line idle before its first bit and after its last. Writes `t v_pad v_fe` a line: the receiver pad
 `v(rv) - v(gret)` (the lift included) and the front-end output `OUTP - OUTN`. Noiseless, like the
 transistor lane; the eye is for benches/meas.py `eye` to measure. Prints `pad_points`, `source_ohm`,
 `dc_through`.
