@@ -156,6 +156,24 @@ Behaviour the logic should know:
   (rounded down) of the longest run of passing codes (the first such run on a tie). -1 when no code
   passes (a dead line, no clock).
 
+## Figures of the model (on the hand-written case, so not a corner's figures)
+
+All from `tests/cases/model_params_tt.txt`, a hand-written test case (see above): they show what the
+model does, not what the lane does at any corner. No fitted parameter file exists yet (the
+characterisation that writes it is not built), so the model has not been run on a fit.
+
+| figure | value | command |
+|---|---|---|
+| Channel against ngspice: largest difference of the through pulse (RV), of the through peak | 0.016 % (9 uV of 57.7 mV) | `python3 -m pytest -s tests/test_model_channel.py` |
+| the same for FEXT at RV from A1, NEXT at TV from A1, the clock line | 0.02 %, 0.05 %, 0.02 % of each one's own peak (1.15 mV, 1.74 mV, 57.7 mV) | same |
+| Channel at 1 GHz, 50 ohm ports: through, NEXT and FEXT relative to the through | -3.27 dB, -30.00 dB, -33.27 dB (the generator's table: -3.27, -30.00, -33.27) | build/model/test_model |
+| pad eye of one lane (PRBS7 victim, two PRBS7 aggressors, 288 bits), benches/meas.py `eye` | 172 mV, 0.950 UI (the transistor lane at tt: 170.8 mV, 0.952 UI) | `jiroa_model pad ... --t-first 3.52e-9 --t-stop 150e-9 --dt 1e-12` |
+| bus: 16 bits x 1,000,000 bits, the model's own codes, 1 mV and 2 ps rms | 0 errors (an estimate); 6.8 CPU s, 2.4e6 bits per CPU second | `jiroa_model bus --params P --bits 1000000 --seed 1` |
+| bathtub of bit 7 at 1e-12 with 1 mV and 2 ps rms | timing margin 0.866 UI (an estimate) | `jiroa_model bathtub --params P --dly 11 --jitter-rms 2e-12 --noise-rms 1e-3 --ber 1e-12 --out F` |
+| model's own codes | delay code 11 on every bit (the passing codes are 0..22: the eye's early edge lies below code 0), trim code 3 | `jiroa_model bus` |
+
+Opening the model (`jm_open`: parsing, 820 channel solutions, the responses) takes about 0.3 CPU s.
+
 ## Assumed, and not modelled
 
 Assumed (model assumptions passed in, not measured: ngspice's transient is noiseless): Gaussian noise
