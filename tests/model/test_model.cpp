@@ -427,6 +427,25 @@ void test_bus() {
         Bus bus2(p, d, ch, 1);
         check(bus2.best_dly(5) == -1 && bus2.best_dly(4) >= 0, "a dead line has no eye, its neighbour has");
     }
+    // skews: data 100 ps late moves the eye centre about 5 codes (19.5 ps each) later; the clock 100 ps
+    // late moves it 5 codes earlier
+    {
+        auto centre = [&](const std::string& text) {
+            Bus bus(p, CaseFile::read(write_tmp("c_skew.txt", text)), ch, 1);
+            int best = 0;
+            double bm = -1e9;
+            for (int code = 0; code < kDlyCodes; ++code) {
+                const double m = std::min(bus.worst_margin(6, 0, code, 0), bus.worst_margin(6, 1, code, 0));
+                if (m > bm) bm = m, best = code;
+            }
+            return best;
+        };
+        const int c0 = centre("# none\n"), cd = centre("bit6.skew_s = 1e-10\n"), cc = centre("clock_skew_s = 1e-10\n");
+        check(std::abs(cd - c0 - 5) <= 1, "a late bit moves its eye centre later: " + std::to_string(c0) + " -> " +
+                                              std::to_string(cd));
+        check(std::abs(cc - c0 + 5) <= 1, "a late clock moves it earlier: " + std::to_string(c0) + " -> " +
+                                              std::to_string(cc));
+    }
     // errors counted: a slicer offset beyond the eye makes errors on that slicer only
     {
         CaseFile c = CaseFile::read(write_tmp("c_off.txt", "bit2.slicer_offset_o_v = 0.6\nbit9.dly_stuck = 0\n"));
