@@ -6,7 +6,8 @@ to come (tests/test_model.py, the aggressor-start test; the pad column was read 
 
 **Cause (measured).** The model's responses are the inverse FFT of H(f) R(f) over a 16.384 ns window,
 which is periodic: the pulse's slow tail beyond the window (the skin and dielectric branches' low
-corners; 2.6e-5 of the peak per volt still at 14 ns, on a run with a 65.5 ns window) wraps round to the
+corners: at the slicer input still 2.6e-5 V per volt of EMF at 14 ns against a 0.29 V peak, on a run
+with a 65.5 ns window) wraps round to the
 window's start, which stands for times before the launch. Each of the later bits then "arrives" before
 it is sent. The same run with a 65.5 ns window showed the pre-launch samples 8 times smaller.
 
