@@ -126,7 +126,7 @@ module jiroa_regs #(
       dsk_settle  <= 8'd4;
       prbs_words  <= 16'd256;
       to_alive    <= 16'd256;
-      to_offset   <= 16'd4096;
+      to_offset   <= 16'd8192;
       to_deskew   <= 16'd24576;
       to_align    <= 16'd256;
       to_lock     <= 16'd64;

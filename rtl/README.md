@@ -1,0 +1,164 @@
+# The logic of the slice (rtl/)
+
+Synthesisable SystemVerilog, one module a file; each file's header gives its ports and protocol.
+Names and ports follow `../shared/spec/blocks.md` (with the 5-bit delay code), codes and loops
+`docs/interfaces.md`. The bench and the reset test are in `tb/` (tb/README.md).
+
+    make rtl-lint   Verilator --lint-only -Wall, Icarus iverilog -g2012, Yosys read_slang + synth -top
+                    jiroa_ctrl with no latch; any warning fails. `make test` runs it.
+
+## Modules
+
+| module | file | what it is |
+|---|---|---|
+| `jiroa_ctrl` | jiroa_ctrl.sv | top: reset synchronisers, slicer read-back synchroniser, the blocks below, the transmit pattern multiplexer |
+| `jiroa_seq` | jiroa_seq.sv | bring-up sequencer with a time-out on every wait |
+| `jiroa_prbs` | jiroa_prbs.sv | one PRBS7/PRBS31 generator (16 phases, one a bit), 16 self-synchronising checkers, saturating error counters, lock detectors |
+| `jiroa_offset_cal` | jiroa_offset_cal.sv | offset loop: trim search of the 16 even slicers together, then the 16 odd ones |
+| `jiroa_deskew` | jiroa_deskew.sv | delay loop: one sweep engine, bit after bit, 32 codes each, middle of the longest passing run |
+| `jiroa_regs` | jiroa_regs.sv | APB3 register block; holds every bit's trim and delay codes |
+| `jiroa_gearbox` | jiroa_gearbox.sv | 16 bits at 125 MHz to and from 8 bits at 250 MHz, per-bit word alignment (slip) on the training marker |
+
+## Top ports (`jiroa_ctrl`)
+
+Bit k of a flattened vector sits at `[W*k+W-1 : W*k]`.
+
+| port | dir | width | clock | meaning |
+|---|---|---|---|---|
+| `clk_word` | in | 1 | | 125 MHz word clock; also the APB clock |
+| `clk_byte` | in | 1 | | 250 MHz byte clock, rising edges aligned with clk_word's |
+| `rst_n` | in | 1 | async | reset, active low; asserted at once, released through two flops in each domain |
+| `psel penable pwrite paddr[7:0] pwdata[15:0]` | in | | clk_word | APB3 |
+| `prdata[15:0] pready` | out | | clk_word | APB3; pready is always 1 |
+| `tx_byte` | out | 16×8 | clk_byte | to each serialiser, D0 first; registered |
+| `rx_byte` | in | 16×8 | clk_byte | from each deserialiser, Q0 the first bit received |
+| `slicer_q` | in | 16×2 | async | `{odd, even}` latest decision of each bit's slicers; two flops on clk_word |
+| `trim_e`, `trim_o` | out | 16×5 | clk_word | slicer trim codes (TRIM4 sign: 1 = trip point up; TRIM3..0 magnitude); registered |
+| `dly` | out | 16×5 | clk_word | delay codes, 0 = least delay; registered |
+| `tx_idle` | out | 1 | clk_word | every transmitter idle (offset calibration running) |
+| `status[7:0]` | out | 8 | clk_word | `{busy, failed, trained, irq, state[3:0]}` |
+| `irq` | out | 1 | clk_word | registered OR of `EVENTS & IRQ_EN` |
+| `tx_word` | in | 16×16 | clk_word | the user's word of each bit, bit 0 first on the line, taken every word clock while tx_ready; held for the whole word clock (its low byte is taken at the byte edge in the middle, its high byte at the next word edge) |
+| `tx_ready` | out | 1 | clk_word | trained and in mission with user data |
+| `rx_word` | out | 16×16 | clk_word | each bit's received word, aligned to the transmitter's words (flops through the slip multiplexer) |
+| `rx_valid` | out | 16 | clk_word | that bit is trained (alive, deskewed, aligned) and the state is MISSION |
+
+The user interface is a stream: the line carries one word per word clock per bit and there is no
+framing on it, so there is no tx_valid (an idle word would have nothing to mark it) and no rx_ready
+(the receiver cannot be stalled). tx_ready and rx_valid say when the stream is the user's.
+
+## Clocks
+
+Two clocks from one source: clk_byte = 2 × clk_word, rising edges together. The only paths between
+them are in `jiroa_gearbox`: word-domain flops into byte-domain flops (tx pattern → tx_byte; the
+word-clock toggle → byte phase) and byte-domain flops and `rx_byte` into word-domain flops. A
+word-clock toggle `wt` sampled at every byte edge marks the byte edge in the middle of a word clock
+(`mid = wt ^ wt_b`), where the low byte of the word is sent and the received byte is kept; the next
+byte edge is a word edge. The flow must time the two clocks as related (same source, 8 ns and
+4 ns): the tightest crossing is 4 ns. `slicer_q` is the only asynchronous input (two-flop
+synchroniser; the loop waits `CAL_SETTLE` word clocks after each code change, which covers it).
+
+## Register map
+
+16-bit registers at even byte addresses (`paddr[0]` is ignored). An unmapped address reads 0 and
+ignores writes. Writes take effect at the end of the access phase; reads are registered at the end
+of the setup phase.
+
+| addr | name | access | reset | fields |
+|---|---|---|---|---|
+| 0x00 | CTRL | rw | 0 | [0] start (write 1: begin the bring-up; taken in IDLE, MISSION or FAIL; reads 0), [1] prbs31 (mission PRBS: 1 PRBS31, 0 PRBS7), [2] mis_prbs (mission sends and checks PRBS instead of tx_word), [3] skip_offset (keep the trim codes of CODEn), [4] skip_deskew (keep the delay codes of CODEn), [5] clr_err (write 1: clear every ERRn; reads 0) |
+| 0x02 | STATUS | ro | 0 | [3:0] state, [4] trained (MISSION), [5] failed (FAIL), [6] busy |
+| 0x04 | EVENTS | rw1c | 0 | [0] alive time-out, [1] offset time-out, [2] deskew time-out, [3] alignment time-out, [4] PRBS7 lock time-out, [5] PRBS31 lock time-out, [6] PRBS check errors (some bit counted errors), [7] trained |
+| 0x06 | IRQ_EN | rw | 0 | [7:0] mask of EVENTS onto irq |
+| 0x08 | RANGE_E | ro | 0 | bit k: bit k's even slicer ran out of trim range |
+| 0x0A | RANGE_O | ro | 0 | the same for the odd slicers |
+| 0x0C | DSK_FLAG | ro | 0 | bit k: no delay code passed for bit k |
+| 0x0E | ALIVE | ro | 0 | bit k: bit k found the marker in ALIVE |
+| 0x10 | ALIGNED | ro | 0 | bit k: bit k's word alignment has ended |
+| 0x12 | LOCKED | ro | 0 | bit k: bit k's PRBS checker is in step |
+| 0x14 | PRBS_FAIL | ro | 0 | bit k: bit k counted errors in a PRBS check of this bring-up |
+| 0x16 | INJECT | wo | | write a mask: bit 0 of the next word of each bit in the mask is flipped (one word) |
+| 0x18 | CAL_N | rw | 64 | [7:0] N, decisions counted at each trim code (1..255) |
+| 0x1A | CAL_SETTLE | rw | 8 | [7:0] word clocks after a trim code change before counting (waits settle + 1) |
+| 0x1C | DSK_WORDS | rw | 32 | [7:0] word clocks judged at each delay code (pass: no error in any) |
+| 0x1E | DSK_SETTLE | rw | 4 | [7:0] word clocks after a delay code change before judging (waits settle + 1) |
+| 0x20 | PRBS_WORDS | rw | 256 | word clocks counted in each bring-up PRBS check (4096 bits per bit) |
+| 0x22 | TO_ALIVE | rw | 256 | time-out of ALIVE, word clocks |
+| 0x24 | TO_OFFSET | rw | 8192 | time-out of OFFSET |
+| 0x26 | TO_DESKEW | rw | 24576 | time-out of DESKEW |
+| 0x28 | TO_ALIGN | rw | 256 | time-out of ALIGN |
+| 0x2A | TO_LOCK | rw | 64 | time-out of LOCK7 and LOCK31 |
+| 0x2C | TRAIN_WORDS | ro | 0 | word clocks from start to MISSION (saturating) |
+| 0x2E | ID | ro | 0x4A52 | |
+| 0x30..0x36 | SLIP0..3 | rw | 0 | lane 4n+i's slip at [4i+3:4i] of SLIPn (bits, 0..15); training overwrites it |
+| 0x40 + 2k | CODEk | rw | 0x4000 | [4:0] trim_e, [9:5] trim_o, [14:10] dly of bit k (reset: trims 0, delay 16). A write overrides the code on the pins; the loops overwrite it while they run (a loop's load wins over a write in the same clock) unless skip_offset / skip_deskew |
+| 0x60 + 2k | ERRk | ro | 0 | bit k's error counter: errored words (word clocks in which its checker saw an error), saturating at 0xFFFF; counts while locked, in the PRBS checks and in MISSION with mis_prbs |
+
+## The sequencer (`jiroa_seq`)
+
+| state | code | sends | waits for | time-out (register, default) |
+|---|---|---|---|---|
+| IDLE | 0 | zeros | CTRL.start | none |
+| ALIVE | 1 | the marker | every bit aligned on it (below) | TO_ALIVE, 256: event 0; the bits found go on, the others are left out; none found: FAIL |
+| OFFSET | 2 | nothing (tx_idle = 1) | jiroa_offset_cal done (or skip_offset) | TO_OFFSET, 8192: event 1, FAIL |
+| DESKEW | 3 | PRBS7 | jiroa_deskew done (or skip_deskew) | TO_DESKEW, 24576: event 2, FAIL |
+| ALIGN | 4 | the marker | every taking-part bit aligned again | TO_ALIGN, 256: event 3, FAIL |
+| LOCK7 | 5 | PRBS7 | every taking-part checker locked | TO_LOCK, 64: event 4, FAIL |
+| CHECK7 | 6 | PRBS7 | PRBS_WORDS word clocks counted | fixed length; errors set PRBS_FAIL and event 6 |
+| LOCK31 | 7 | PRBS31 | every taking-part checker locked | TO_LOCK, 64: event 5, FAIL |
+| CHECK31 | 8 | PRBS31 | PRBS_WORDS word clocks counted | fixed length; then event 7 (trained) |
+| MISSION | 9 | tx_word, or PRBS with mis_prbs | | |
+| FAIL | 10 | zeros | CTRL.start | |
+
+A bit takes part after ALIVE when it was alive and deskew did not flag it; the others are left out
+of every later wait, so the rest of the bus trains (rx_valid stays 0 for them). A range flag leaves
+the bit in: its slicer keeps the end of the trim range, and deskew and the PRBS checks judge the bit.
+A time-out counts word clocks from the state's first clock.
+
+**The marker and the alive test.** The marker is a square wave of 16 ones and 16 zeros (words
+0xFFFF and 0x0000 in turn). Its edges are the transmitter's word boundaries, so the slip at which
+the received word is all-equal is the word alignment (any whole-UI shift of the sampling point, from
+the deserialiser's arbitrary byte boundary or from deskew, is taken up). A bit is aligned after 4
+words in a row that are all-equal *and alternate*; a wrong slip moves on by one bit a word clock.
+This is also the alive test: a dead line (constant decisions), a stopped receiver (a missing
+forwarded clock: the decisions freeze) or decisions at random (a line at the slicer's trip point)
+never give 4 alternating all-equal words (random: 2^-15 a word).
+
+## The loops
+
+**Offset calibration** (`jiroa_offset_cal`, docs/interfaces.md), with every transmitter idle: the
+signed index s runs from -15 upwards, code `TRIM4 = (s > 0), TRIM3..0 = |s|`. At each s the code
+settles (CAL_SETTLE + 1 word clocks), then the slicer's synchronised decision is read once a word
+clock for CAL_N word clocks. A slicer still searching stops at the first s whose ones count is at
+most N/2 (a down counter loaded with floor(N/2) + 1 that stops at zero: not at zero after N
+decisions means at most N/2 ones). Already at -15: it keeps -15 and raises its range flag; still
+above N/2 at +15: it keeps +15 and raises the flag. The 16 even slicers search together, then the
+16 odd ones. Time: at most 2 × 31 × (CAL_SETTLE + 2 + CAL_N) + 2 = 4590 word clocks with the
+defaults (TO_OFFSET's default, 8192, covers it).
+
+**Deskew** (`jiroa_deskew`), on PRBS7 from every transmitter (each bit its own phase of the
+sequence, so neighbours do not switch together): for bit 0, then 1, ... 15, every delay code 0..31
+in turn, DSK_SETTLE + 1 word clocks to settle (the checker resynchronises within 31 bits after the
+sampling point slips by a bit), then DSK_WORDS word clocks judged: pass when that bit's
+self-synchronising checker sees no error. The bit's code is the middle of its longest run of
+passing codes (start + floor((length - 1)/2): the lower middle, the first run on a tie); no code
+passing raises its DSK_FLAG and sets code 16. Codes run 0..31 once, with no wrap-around: the range
+spans more than one UI, so a whole eye lies inside it. Time: 16 × (32 × (DSK_SETTLE + 2 +
+DSK_WORDS) + 2) = 19488 word clocks with the defaults (TO_DESKEW's default, 24576, covers it); the
+bits one after another keep one sweep engine instead of sixteen, and the bring-up still ends within
+the 50,000 word clocks of the specification's stretch row.
+
+**PRBS** (`jiroa_prbs`): PRBS7 x^7 + x^6 + 1 and PRBS31 x^31 + x^28 + 1, 16 bits a word clock,
+bit 0 first. One generator; bit k sends x[n] xor x[n-k], the same sequence at another phase
+(shift-and-add property), so each checker is the plain one. The checkers are self-synchronising on
+the received bits (no alignment needed; in step 31 bits after the pattern arrives). One wrong bit on
+the line breaks the recurrence three times, in one or two words (PRBS7) or two or three words
+(PRBS31). A checker locks after 8 error-free words in a row and counts only while locked.
+
+## Size
+
+`make rtl-lint` prints the Yosys generic cell count of `synth -top jiroa_ctrl` (13.6 k cells, of
+which 2355 flip-flops; build/rtl/synth_stat.txt). Mapped by ABC to sky130_fd_sc_hd (tt Liberty) it
+was about 11.9 k cells and 0.119 mm² (a check run here, not part of the flow). The flip-flops are
+mostly per-bit state that the 16 bits each need: the receive windows (47 bits a bit, for the slip and
+the PRBS31 checker), the transmit bytes, the codes, the error counters and the offset counters.
