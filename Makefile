@@ -43,3 +43,7 @@ signoff: netlists
 # ---- the C++ model, its DPI layer and its unit tests (model/model.mk); `make test` builds them first
 include model/model.mk
 test: model
+
+# ---- the logic (rtl/) and its benches (tb/): rtl-lint, tb, logic (tb/logic.mk); `make test` lints it
+include tb/logic.mk
+test: rtl-lint

@@ -1,0 +1,200 @@
+#!/usr/bin/env python3
+"""The logic bench: every case of the Verilator bench (jiroa_ctrl around the C++ model by DPI) and
+the Icarus reset test, with the figures of the `logic` rows.
+
+    python3 tb/run_logic.py [--out DIR] [--no-build] [--mission-bits N]
+
+Builds the benches (`make tb`, which builds the model first) unless --no-build, runs each case of
+CASES with its case file (tests/cases/) on the hand-written parameter file
+tests/cases/model_params_tt.txt, reads each report (tb/README.md lists the keys) and prints one
+`name = value` line a figure, the last ones:
+
+    failures = N                 failed checks over every case (a reset test with an unknown output
+                                 counts as one)
+    cases = N                    cases run: the model cases and the reset test
+    range_flag_cases = N         cases where calibration ran out of trim range and the bench saw
+                                 the expected range flag raised
+    reset_unknown_outputs = N    output bits of jiroa_ctrl that were x or z after reset
+
+It exits non-zero (and prints no figure) when a bench cannot be built or run, or a report or one of
+its lines is missing or garbled: never a silent zero. Output goes to --out, else $SIGNOFF_DIR, else
+build/work/logic/run.
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PARAMS = "tests/cases/model_params_tt.txt"
+NB = 16
+
+# name, check of jiroa_tb (+check), case file or None, target bit (+bit), is a range case
+CASES = [
+    ("uniform", "nominal", None, -1, False),
+    ("nominal", "nominal", "tests/cases/logic_nominal.case", -1, False),
+    ("range_e", "range_e", "tests/cases/logic_range_e.case", 5, True),
+    ("range_o", "range_o", "tests/cases/logic_range_o.case", 10, True),
+    ("line_dead", "line_dead", "tests/cases/logic_line_dead.case", 3, False),
+    ("clock_dead", "clock_dead", "tests/cases/logic_clock_dead.case", -1, False),
+    ("deskew", "deskew", "tests/cases/logic_deskew.case", 7, False),
+    ("regs", "regs", "tests/cases/logic_nominal.case", -1, False),
+]
+
+REPORT_INT_KEYS = (["trained_word_clocks", "mission_bits_per_bit", "errors_total", "checks", "failures",
+                    "prbs7_bits_per_bit", "prbs7_errors_total", "trained"]
+                   + [f"bit{k}_{f}" for k in range(NB) for f in ("trim_e", "trim_o", "dly", "flags")])
+REPORT_FLOAT_KEYS = ["cpu_s"]
+
+
+class BenchError(Exception):
+    """A bench could not be built or run, or its output is incomplete."""
+
+
+def read_report(path):
+    """Read a jiroa_tb report: `name = value` lines, `#` comments. Returns a dict of the integer and
+    float keys above (and the rest as text); a missing file, a missing or repeated key, or a value
+    that is not a number raises BenchError."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no report")
+    values = {}
+    for n, line in enumerate(path.read_text().splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        if "=" not in line:
+            raise BenchError(f"{path}:{n}: not a 'name = value' line: {line!r}")
+        key, val = (s.strip() for s in line.split("=", 1))
+        if not key or key in values:
+            raise BenchError(f"{path}:{n}: empty or repeated key {key!r}")
+        values[key] = val
+    out = dict(values)
+    for key in REPORT_INT_KEYS:
+        if key not in values:
+            raise BenchError(f"{path}: line {key} missing")
+        if not re.fullmatch(r"-?\d+", values[key]):
+            raise BenchError(f"{path}: {key} = {values[key]!r} is not an integer")
+        out[key] = int(values[key])
+    for key in REPORT_FLOAT_KEYS:
+        if key not in values:
+            raise BenchError(f"{path}: line {key} missing")
+        try:
+            out[key] = float(values[key])
+        except ValueError:
+            raise BenchError(f"{path}: {key} = {values[key]!r} is not a number") from None
+    if out["checks"] <= 0:
+        raise BenchError(f"{path}: no check was made")
+    if not 0 <= out["failures"] <= out["checks"]:
+        raise BenchError(f"{path}: failures = {out['failures']} out of checks = {out['checks']}")
+    return out
+
+
+def parse_reset_output(text):
+    """The reset test's figures from its output: (unknown output bits, bits tested); each line
+    must be there once."""
+    found = {}
+    for key in ("reset_unknown_outputs", "reset_output_bits"):
+        m = re.findall(rf"^{key} = (\d+)$", text, re.M)
+        if len(m) != 1:
+            raise BenchError(f"reset test: {len(m)} lines '{key} = N' in its output (one expected)")
+        found[key] = int(m[0])
+    if found["reset_output_bits"] <= 0:
+        raise BenchError("reset test: no output bit was tested")
+    return found["reset_unknown_outputs"], found["reset_output_bits"]
+
+
+def check_passed(stdout, name):
+    """True when the bench printed `check NAME: PASS` (once) and no FAIL of it."""
+    return (len(re.findall(rf"^check {re.escape(name)}: PASS", stdout, re.M)) == 1
+            and not re.search(rf"^check {re.escape(name)}: FAIL", stdout, re.M))
+
+
+def run(cmd, log):
+    p = subprocess.run(cmd, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    Path(log).write_text(p.stdout)
+    return p.returncode, p.stdout
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap.add_argument("--out", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build/work/logic/run"))
+    ap.add_argument("--no-build", action="store_true")
+    ap.add_argument("--mission-bits", type=int, default=64000)
+    a = ap.parse_args(argv)
+    out = Path(a.out)
+    out.mkdir(parents=True, exist_ok=True)
+
+    try:
+        if not a.no_build:
+            rc, text = run(["make", "-s", "tb"], out / "build.log")
+            if rc != 0:
+                print(text[-3000:])
+                raise BenchError(f"make tb failed (exit {rc}); see {out / 'build.log'}")
+        tb = ROOT / "build/tb/jiroa_tb"
+        vvp = ROOT / "build/tb/reset_tb.vvp"
+        for f in (tb, vvp):
+            if not f.is_file():
+                raise BenchError(f"{f} is not built (make tb)")
+
+        failures = 0
+        cases = 0
+        range_flag_cases = 0
+        figures = {}
+        for name, check, case_file, bit, is_range in CASES:
+            report = out / f"{name}.report"
+            if report.exists():
+                report.unlink()
+            cmd = [str(tb), f"+params={PARAMS}", f"+check={check}", f"+bit={bit}", "+seed=1",
+                   f"+mission_bits={a.mission_bits}", f"+report={report}"]
+            if case_file:
+                cmd.append(f"+case={case_file}")
+            rc, text = run(cmd, out / f"{name}.log")
+            if rc != 0:
+                print(text[-3000:])
+                raise BenchError(f"case {name}: jiroa_tb exited {rc}; see {out / (name + '.log')}")
+            r = read_report(report)
+            for line in text.splitlines():
+                if line.startswith("check ") and ": FAIL" in line:
+                    print(f"case {name}: {line}")
+            n_fail_printed = len(re.findall(r"^check .*: FAIL", text, re.M))
+            if n_fail_printed != r["failures"]:
+                raise BenchError(f"case {name}: {n_fail_printed} FAIL lines but failures = {r['failures']}")
+            failures += r["failures"]
+            cases += 1
+            if is_range and check_passed(text, "range_flag_raised"):
+                range_flag_cases += 1
+            print(f"case {name}: checks = {r['checks']}, failures = {r['failures']}, "
+                  f"trained_word_clocks = {r['trained_word_clocks']}, cpu_s = {r['cpu_s']:.2f}")
+            if name == "nominal":
+                figures = r
+
+        rc, text = run(["vvp", "-n", str(vvp)], out / "reset.log")
+        if rc != 0:
+            print(text[-3000:])
+            raise BenchError(f"reset test: vvp exited {rc}")
+        unknown, tested = parse_reset_output(text)
+        cases += 1
+        if unknown:
+            failures += 1
+        print(f"case reset: {tested} output bits tested, {unknown} unknown")
+    except BenchError as e:
+        print(f"logic bench: {e}", file=sys.stderr)
+        return 2
+
+    print(f"nominal_trained_word_clocks = {figures['trained_word_clocks']}")
+    print(f"nominal_prbs7_bits_per_bit = {figures['prbs7_bits_per_bit']}")
+    print(f"nominal_prbs7_errors_total = {figures['prbs7_errors_total']}")
+    print(f"nominal_mission_bits_per_bit = {figures['mission_bits_per_bit']}")
+    print(f"nominal_errors_total = {figures['errors_total']}")
+    print(f"failures = {failures}")
+    print(f"cases = {cases}")
+    print(f"range_flag_cases = {range_flag_cases}")
+    print(f"reset_unknown_outputs = {unknown}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

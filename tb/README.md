@@ -1,0 +1,93 @@
+# The logic's benches (tb/)
+
+| file | what it is |
+|---|---|
+| `jiroa_tb.sv` | the self-checking bench: `jiroa_ctrl` closes its loops around the C++ model of the 16-bit bus (model/), linked by DPI-C; Verilator `--binary --timing` |
+| `tb_util.cpp` | the bench's C helper (CPU time), by DPI-C |
+| `reset_tb.sv` | the four-state reset test (Icarus): every output bit of `jiroa_ctrl` is 0 or 1 |
+| `run_logic.py` | the `logic` bench of signoff/jiroa.toml: every case and the reset test, with the rows' figures |
+| `logic.mk` | make targets `rtl-lint`, `tb`, `logic` (included by the top Makefile) |
+
+    make tb                  build/tb/jiroa_tb and build/tb/reset_tb.vvp (builds the model first)
+    make logic               python3 tb/run_logic.py: every case; prints failures, cases, range_flag_cases,
+                             reset_unknown_outputs (and exits non-zero when a bench cannot run)
+    signoff sim signoff/jiroa.toml logic --out build/work/NAME -j 1   the same through signoff
+
+Tools: Verilator 5.046, Icarus Verilog 13 (`iverilog`, `vvp`), Yosys with `read_slang`, g++, Python 3.
+
+## jiroa_tb
+
+    build/tb/jiroa_tb +params=FILE [+case=FILE] [+seed=N] [+mission_bits=N] [+prbs7_bits=N]
+                      [+check=NAME] [+bit=K] [+report=FILE]
+
+Every byte clock (250 MHz) the bench gives the model the logic's 16 `tx_byte`, its codes (only when
+they change) and `tx_idle`, steps the model one byte period (`jm_step_byte`) and drives `rx_byte`
+and `slicer_q` with the model's decisions (`jm_get_rx`, `jm_get_slicer_q`), which the logic samples
+at the next byte edge. The run: reset for 10 word clocks, then CTRL.start and a wait (at most
+200,000 word clocks) until STATUS says trained or failed; then, if trained, the mission test:
+PRBS7 over `prbs7_bits` (default 16,000) and PRBS31 over `mission_bits` (default 64,000) bits per
+bit, each sent by the logic's generator and judged by its own checkers (mission with CTRL.mis_prbs;
+the counters are cleared once every taking-part checker has locked). The model's own best codes
+(`jm_best_dly`, `jm_best_trim`) are read at the start. The bench prints `check NAME: PASS|FAIL
+detail` for each check of `+check` (below) and stops with `$fatal` (non-zero exit, no report) when
+it cannot run: no parameter file, or the model does not open or fails.
+
+Report (`+report=FILE`, `name = value` lines):
+
+| key | meaning |
+|---|---|
+| `bit<k>_trim_e`, `bit<k>_trim_o`, `bit<k>_dly` | the trained pin codes of bit k (CODEk), 5-bit unsigned as on the pins |
+| `bit<k>_flags` | bit field: 1 even slicer's range flag, 2 odd slicer's range flag, 4 deskew flag (no code passed), 8 not alive, 16 errors in the bring-up PRBS check |
+| `bit<k>_best_dly`, `bit<k>_best_trim_e`, `bit<k>_best_trim_o` | the model's own best codes (jm_best_dly: -1 when none) |
+| `trained` | 1 when the logic reached MISSION |
+| `state`, `events` | STATUS[3:0] and EVENTS after the bring-up |
+| `trained_word_clocks` | word clocks from the release of reset to MISSION (-1 when not trained) |
+| `train_words_logic` | the logic's own count, start to MISSION (TRAIN_WORDS) |
+| `prbs7_bits_per_bit`, `prbs7_errors_total` | the mission PRBS7 test: bits per bit, errored words over the 16 bits |
+| `mission_bits_per_bit` | bits per bit of the mission PRBS31 test |
+| `errors_total` | errored words counted by the logic's own PRBS31 checkers over all 16 bits in that test (flagged bits included) |
+| `checks`, `failures` | checks made, checks failed |
+| `cpu_s` | CPU seconds of the run |
+
+The model's DPI layer offers no error count of its own, so the report has no `model_errors_total`.
+The logic's counters count errored words (a word clock in which a checker saw an error); a wrong bit
+on the line makes two or three with PRBS31.
+
+### Checks (`+check=NAME`, `+bit=K` the bit the case is about)
+
+| check | checks made |
+|---|---|
+| `nominal` | trained; no time-out event; no range or deskew flag; every bit alive and aligned; no error in the bring-up PRBS check; every bit's `dly` within one code of `jm_best_dly`, `trim_e` and `trim_o` within one index of `jm_best_trim`; PRBS7 and PRBS31 mission tests without error |
+| `range_e`, `range_o` | bit K's even (odd) range flag raised and no other bit's; the others trained, aligned, without PRBS check errors, their codes within one step of the model's best, mission tests without error on them |
+| `line_dead` | the alive time-out event; bit K not alive, every other bit alive; bit K's rx_valid low; the others deskewed, trained, their codes within one step, mission tests without error on them |
+| `clock_dead` | the alive time-out event; the sequencer halted in FAIL; no bit alive; irq low (IRQ_EN 0) |
+| `deskew` | bit K's deskew flag raised and no other bit's; bit K's delay code 16; its rx_valid low; the others trained, their codes within one step, mission tests without error on them |
+| `regs` | reset values of the set-up registers, STATUS, CODE3 and ID; write and read-back (TO_ALIGN, CAL_N's 8 bits, CODE11 and its pins, CODE10 untouched, SLIP1, IRQ_EN); an unmapped address reads 0; the model's best codes written as overrides and kept through a bring-up with skip_offset and skip_deskew; irq on the trained event; EVENTS write-1-to-clear and irq cleared; a forced error (INJECT bit 6 in mission PRBS31) counted as 2 or 3 errored words on bit 6 and none elsewhere; clr_err |
+| every check | the model reported no error (`jm_error()` empty) |
+
+## The cases (tb/run_logic.py)
+
+All on the hand-written parameter file `tests/cases/model_params_tt.txt` (not a fit; the model's
+file) with seed 1 and 64,000 mission bits per bit; the case files are the bench's own in tests/cases/.
+
+| case | check | case file | what it sets |
+|---|---|---|---|
+| uniform | nominal | none | no mismatch: every bit alike |
+| nominal | nominal | logic_nominal.case | slicer offsets (sigma 12 mV) and bit skews (sigma 40 ps) drawn with a fixed seed |
+| range_e | range_e, bit 5 | logic_range_e.case | as nominal, bit 5's even slicer +90 mV (beyond the +-47 mV trim range) |
+| range_o | range_o, bit 10 | logic_range_o.case | as nominal, bit 10's odd slicer -90 mV |
+| line_dead | line_dead, bit 3 | logic_line_dead.case | as nominal, bit 3's line carries nothing |
+| clock_dead | clock_dead | logic_clock_dead.case | no forwarded clock |
+| deskew | deskew, bit 7 | logic_deskew.case | as nominal, bit 7's delay cell stuck at code 24 (its eye's crossing) |
+| regs | regs | logic_nominal.case | the register test |
+| reset | | | Icarus reset test |
+
+`range_flag_cases` counts the range cases whose `range_flag_raised` check passed.
+
+## reset_tb
+
+`vvp -n build/tb/reset_tb.vvp`: inputs driven to known values, both clocks running; each output
+vector tested alone, bit by bit (Icarus 13's `$isunknown` on a concatenation is wrong), in reset
+and 1, 3 and 43 word clocks after its release. Prints `reset_unknown_outputs = N` (the most unknown
+bits at any of those times) and `reset_output_bits = 668`. tests/test_logic_bench.py runs it on a
+stand-in of jiroa_ctrl with known unknown outputs to show that it counts them.
