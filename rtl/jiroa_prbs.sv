@@ -31,7 +31,9 @@
 // words (PRBS7) or two or three words (PRBS31): the counters count errored words, not bits.
 module jiroa_prbs #(
   parameter int NB = 16,
-  parameter logic [30:0] SEED = 31'h5A3C_96E1,  // needs a one in bits 30:24 (the PRBS7 taps)
+  // 31 consecutive bits of the PRBS7 sequence that starts with seven ones, oldest in bit 0, so that
+  // every bit's PRBS7 is clean from its first word; any non-zero value serves PRBS31
+  parameter logic [30:0] SEED = 31'h0A18_207F,
   parameter int LOCK_WORDS = 8
 ) (
   input  logic             clk,

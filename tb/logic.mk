@@ -1,8 +1,9 @@
 # tb/logic.mk: the logic (rtl/) and its benches (tb/), included by the top Makefile.
 #   make rtl-lint  Verilator --lint-only -Wall, Icarus -g2012 and Yosys (read_slang; synth -top
 #                  jiroa_ctrl; no latch), each must pass with no warning; cell count in build/rtl/
-#   make tb        build/tb/jiroa_tb (Verilator bench linked with the model by DPI; needs `make model`)
-#                  and build/tb/reset_tb.vvp (Icarus reset test)
+#   make tb        build/tb/jiroa_tb (Verilator bench linked with the model by DPI; needs `make model`),
+#                  build/tb/reset_tb.vvp (Icarus reset test) and the Icarus unit benches
+#                  build/tb/unit_{prbs,deskew,offset,gearbox}_tb.vvp
 #   make logic     the logic bench: every Verilator case and the reset test (tb/run_logic.py)
 RTL_SRC  := rtl/jiroa_prbs.sv rtl/jiroa_gearbox.sv rtl/jiroa_offset_cal.sv rtl/jiroa_deskew.sv \
             rtl/jiroa_seq.sv rtl/jiroa_regs.sv rtl/jiroa_ctrl.sv
@@ -29,7 +30,9 @@ build/rtl/lint.ok: $(RTL_SRC) tb/logic.mk
 	@grep -E '^ +[0-9]+ +cells' build/rtl/synth_stat.txt | head -1 | sed 's/^ */rtl-lint: yosys synth cells = /'
 	@touch $@
 
-tb: build/tb/jiroa_tb build/tb/reset_tb.vvp
+UNIT_TB := prbs deskew offset gearbox
+
+tb: build/tb/jiroa_tb build/tb/reset_tb.vvp $(patsubst %,build/tb/unit_%_tb.vvp,$(UNIT_TB))
 
 build/tb/jiroa_tb: tb/jiroa_tb.sv tb/tb_util.cpp $(RTL_SRC) model/dpi/jiroa_dpi.svh $(MODEL_LIB) tb/logic.mk | model
 	@mkdir -p build/tb
@@ -41,6 +44,10 @@ build/tb/jiroa_tb: tb/jiroa_tb.sv tb/tb_util.cpp $(RTL_SRC) model/dpi/jiroa_dpi.
 build/tb/reset_tb.vvp: tb/reset_tb.sv $(RTL_SRC)
 	@mkdir -p build/tb
 	$(IVERILOG) -g2012 -o $@ tb/reset_tb.sv $(RTL_SRC)
+
+build/tb/unit_%_tb.vvp: tb/unit_%_tb.sv $(RTL_SRC)
+	@mkdir -p build/tb
+	$(IVERILOG) -g2012 -o $@ $< $(RTL_SRC)
 
 logic: tb
 	$(PYTHON) tb/run_logic.py

@@ -6,12 +6,13 @@ the Icarus reset test, with the figures of the `logic` rows.
 
 Builds the benches (`make tb`, which builds the model first) unless --no-build, runs each case of
 CASES with its case file (tests/cases/) on the hand-written parameter file
-tests/cases/model_params_tt.txt, reads each report (tb/README.md lists the keys) and prints one
-`name = value` line a figure, the last ones:
+tests/cases/model_params_tt.txt, reads each report (tb/README.md lists the keys), runs the Icarus
+unit benches of the blocks (UNITS) and the reset test, and prints one `name = value` line a
+figure, the last ones:
 
     failures = N                 failed checks over every case (a reset test with an unknown output
                                  counts as one)
-    cases = N                    cases run: the model cases and the reset test
+    cases = N                    cases run: the model cases, the unit benches and the reset test
     range_flag_cases = N         cases where calibration ran out of trim range and the bench saw
                                  the expected range flag raised
     reset_unknown_outputs = N    output bits of jiroa_ctrl that were x or z after reset
@@ -42,6 +43,9 @@ CASES = [
     ("deskew", "deskew", "tests/cases/logic_deskew.case", 7, False),
     ("regs", "regs", "tests/cases/logic_nominal.case", -1, False),
 ]
+
+# the Icarus unit benches of the blocks (tb/unit_NAME_tb.sv, built by make tb)
+UNITS = ["prbs", "deskew", "offset", "gearbox"]
 
 REPORT_INT_KEYS = (["trained_word_clocks", "mission_bits_per_bit", "errors_total", "checks", "failures",
                     "prbs7_bits_per_bit", "prbs7_errors_total", "trained"]
@@ -104,6 +108,24 @@ def parse_reset_output(text):
     if found["reset_output_bits"] <= 0:
         raise BenchError("reset test: no output bit was tested")
     return found["reset_unknown_outputs"], found["reset_output_bits"]
+
+
+def parse_unit_output(text):
+    """A unit bench's (checks, failures) from its output: one `unit_checks = N` and one
+    `unit_failures = N` line, at least one check, and as many FAIL lines as failures."""
+    found = {}
+    for key in ("unit_checks", "unit_failures"):
+        m = re.findall(rf"^{key} = (\d+)$", text, re.M)
+        if len(m) != 1:
+            raise BenchError(f"unit bench: {len(m)} lines '{key} = N' in its output (one expected)")
+        found[key] = int(m[0])
+    checks, fails = found["unit_checks"], found["unit_failures"]
+    n_lines = len(re.findall(r"^check \S+: (PASS|FAIL)", text, re.M))
+    n_fail = len(re.findall(r"^check \S+: FAIL", text, re.M))
+    if checks <= 0 or n_lines != checks or n_fail != fails:
+        raise BenchError(f"unit bench: {checks} checks and {fails} failures, but {n_lines} check lines "
+                         f"and {n_fail} FAIL lines")
+    return checks, fails
 
 
 def check_passed(stdout, name):
@@ -170,6 +192,22 @@ def main(argv=None):
                   f"trained_word_clocks = {r['trained_word_clocks']}, cpu_s = {r['cpu_s']:.2f}")
             if name == "nominal":
                 figures = r
+
+        for unit in UNITS:
+            uv = ROOT / f"build/tb/unit_{unit}_tb.vvp"
+            if not uv.is_file():
+                raise BenchError(f"{uv} is not built (make tb)")
+            rc, text = run(["vvp", "-n", str(uv)], out / f"unit_{unit}.log")
+            if rc != 0:
+                print(text[-3000:])
+                raise BenchError(f"unit bench {unit}: vvp exited {rc}")
+            checks, fails = parse_unit_output(text)
+            for line in text.splitlines():
+                if line.startswith("check ") and ": FAIL" in line:
+                    print(f"case unit_{unit}: {line}")
+            failures += fails
+            cases += 1
+            print(f"case unit_{unit}: checks = {checks}, failures = {fails}")
 
         rc, text = run(["vvp", "-n", str(vvp)], out / "reset.log")
         if rc != 0:

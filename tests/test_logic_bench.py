@@ -90,3 +90,15 @@ def test_reset_tb_counts_unknown_outputs(tmp_path):
 
 def test_reset_tb_clean_stub_is_zero(tmp_path):
     assert run_reset_tb(tmp_path, ["-DSTUB_CLEAN"]) == (0, 668)
+
+
+def test_unit_output_parse():
+    good = "check a: PASS\ncheck b: FAIL x\nunit_checks = 2\nunit_failures = 1\n"
+    assert run_logic.parse_unit_output(good) == (2, 1)
+    for bad in ["check a: PASS\nunit_checks = 1\n",                                   # no failures line
+                "check a: PASS\nunit_checks = 2\nunit_failures = 0\n",               # a check line missing
+                "check a: FAIL\nunit_checks = 1\nunit_failures = 0\n",               # FAIL not counted
+                "unit_checks = 0\nunit_failures = 0\n",                               # no check
+                good + "unit_failures = 1\n"]:                                         # repeated
+        with pytest.raises(run_logic.BenchError):
+            run_logic.parse_unit_output(bad)

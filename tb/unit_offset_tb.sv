@@ -1,0 +1,84 @@
+// unit_offset_tb: jiroa_offset_cal against model slicers with known trip indices (Icarus).
+// Slicer i decides 1 (the idle line above its trip point) while the signed index of its trim code
+// is below t_i, and 0 from t_i up, read from the pins as docs/interfaces.md defines them
+// (TRIM4 = 1: positive index). The search must stop at s = t_i; a t_i at or below -15 keeps -15
+// with the range flag; a t_i above +15 keeps +15 with the flag. One index below its trip, bit 2's
+// even slicer decides 1 in three words of four (15 of N = 20: more than N/2, so the search goes on)
+// and its odd slicer 1 in two (10 of 20: at most N/2, so the search stops there). Prints `check`
+// lines, then `unit_checks = N` and `unit_failures = N`.
+`timescale 1ns / 1ps
+
+module unit_offset_tb;
+
+  localparam int NB = 3;
+  localparam int NS = 2 * NB;
+  logic clk = 1'b0, rst_n = 1'b0, start = 1'b0;
+  logic [NS-1:0] q, code_load, range_flag;
+  logic [4:0] code;
+  logic busy, done;
+
+  jiroa_offset_cal #(.NB(NB)) dut (
+    .clk(clk), .rst_n(rst_n), .start(start), .n_dec(8'd20), .settle(8'd2), .q(q),
+    .code_load(code_load), .code(code), .range_flag(range_flag), .busy(busy), .done(done)
+  );
+
+  always #4 clk = ~clk;
+
+  logic [4:0] pins [NS];
+  int trip [NS];
+  always @(posedge clk) for (int i = 0; i < NS; i++) if (code_load[i]) pins[i] <= code;
+
+  function automatic int index_of(input logic [4:0] c);
+    return c[4] ? int'(c[3:0]) : -int'(c[3:0]);
+  endfunction
+
+  logic [1:0] wc = 2'd0;
+  always @(posedge clk) begin
+    wc <= wc + 2'd1;
+    for (int i = 0; i < NS; i++) begin
+      int s;
+      s = index_of(pins[i]);
+      if (i == 4 && s == trip[i] - 1)      q[i] <= (wc != 2'd0);   // 3 of 4
+      else if (i == 5 && s == trip[i] - 1) q[i] <= wc[0];          // 2 of 4
+      else                                 q[i] <= (s < trip[i]);
+    end
+  end
+
+  int checks = 0, failures = 0;
+  task automatic check(input bit ok, input string name, input string detail);
+    checks++;
+    if (!ok) failures++;
+    $display("check %s: %s %s", name, ok ? "PASS" : "FAIL", detail);
+  endtask
+
+  int e [NS];   // expected indices of the search below
+  task automatic search(input string name, input logic [NS-1:0] ef);
+    int n;
+    @(posedge clk); #1 start = 1'b1;
+    @(posedge clk); #1 start = 1'b0;
+    n = 0;
+    while (!done && n < 20000) begin @(posedge clk); n++; end
+    check(done, {name, "_done"}, $sformatf("%0d clocks", n));
+    @(posedge clk);
+    for (int i = 0; i < NS; i++)
+      check(index_of(pins[i]) == e[i] && (e[i] != 0 || pins[i] == 5'd0), $sformatf("%s_slicer%0d", name, i),
+            $sformatf("index %0d (pins %b), expected %0d", index_of(pins[i]), pins[i], e[i]));
+    check(range_flag == ef, {name, "_flags"}, $sformatf("%b, expected %b", range_flag, ef));
+  endtask
+
+  initial begin
+    for (int i = 0; i < NS; i++) pins[i] = 5'd0;
+    q = '0;
+    repeat (3) @(posedge clk);
+    #1 rst_n = 1'b1;
+    // slicer order: bit0 even, bit0 odd, bit1 even, bit1 odd, bit2 even, bit2 odd
+    trip = '{-4, 7, 0, 15, -14, 3};      e = '{-4, 7, 0, 15, -14, 2};
+    search("inside", 6'b000000);
+    trip = '{-15, -20, 16, 30, 1, -3};   e = '{-15, -15, 15, 15, 1, -4};
+    search("range", 6'b001111);
+    $display("unit_checks = %0d", checks);
+    $display("unit_failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

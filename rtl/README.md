@@ -150,7 +150,9 @@ the 50,000 word clocks of the specification's stretch row.
 
 **PRBS** (`jiroa_prbs`): PRBS7 x^7 + x^6 + 1 and PRBS31 x^31 + x^28 + 1, 16 bits a word clock,
 bit 0 first. One generator; bit k sends x[n] xor x[n-k], the same sequence at another phase
-(shift-and-add property), so each checker is the plain one. The checkers are self-synchronising on
+(shift-and-add property), so each checker is the plain one. The seed is 31 consecutive bits of
+the PRBS7 sequence, so every bit's PRBS7 is clean from its first word (any non-zero seed serves
+PRBS31). The checkers are self-synchronising on
 the received bits (no alignment needed; in step 31 bits after the pattern arrives). One wrong bit on
 the line breaks the recurrence three times, in one or two words (PRBS7) or two or three words
 (PRBS31). A checker locks after 8 error-free words in a row and counts only while locked.

@@ -5,10 +5,11 @@
 | `jiroa_tb.sv` | the self-checking bench: `jiroa_ctrl` closes its loops around the C++ model of the 16-bit bus (model/), linked by DPI-C; Verilator `--binary --timing` |
 | `tb_util.cpp` | the bench's C helper (CPU time), by DPI-C |
 | `reset_tb.sv` | the four-state reset test (Icarus): every output bit of `jiroa_ctrl` is 0 or 1 |
+| `unit_prbs_tb.sv`, `unit_deskew_tb.sv`, `unit_offset_tb.sv`, `unit_gearbox_tb.sv` | Icarus unit benches of the blocks against known answers (below) |
 | `run_logic.py` | the `logic` bench of signoff/jiroa.toml: every case and the reset test, with the rows' figures |
 | `logic.mk` | make targets `rtl-lint`, `tb`, `logic` (included by the top Makefile) |
 
-    make tb                  build/tb/jiroa_tb and build/tb/reset_tb.vvp (builds the model first)
+    make tb                  build/tb/jiroa_tb, build/tb/reset_tb.vvp and build/tb/unit_*_tb.vvp (builds the model first)
     make logic               python3 tb/run_logic.py: every case; prints failures, cases, range_flag_cases,
                              reset_unknown_outputs (and exits non-zero when a bench cannot run)
     signoff sim signoff/jiroa.toml logic --out build/work/NAME -j 1   the same through signoff
@@ -80,9 +81,22 @@ file) with seed 1 and 64,000 mission bits per bit; the case files are the bench'
 | clock_dead | clock_dead | logic_clock_dead.case | no forwarded clock |
 | deskew | deskew, bit 7 | logic_deskew.case | as nominal, bit 7's delay cell stuck at code 24 (its eye's crossing) |
 | regs | regs | logic_nominal.case | the register test |
+| unit_prbs, unit_deskew, unit_offset, unit_gearbox | | | the unit benches (below) |
 | reset | | | Icarus reset test |
 
-`range_flag_cases` counts the range cases whose `range_flag_raised` check passed.
+`range_flag_cases` counts the range cases whose `range_flag_raised` check passed. `failures` adds the
+failed checks of every case, the unit benches' and one for a reset test with an unknown output.
+
+## Unit benches (Icarus, `vvp -n build/tb/unit_NAME_tb.vvp`)
+
+Each prints `check NAME: PASS|FAIL`, then `unit_checks = N` and `unit_failures = N`.
+
+| bench | block | known answers |
+|---|---|---|
+| unit_prbs | jiroa_prbs | PRBS7 keeps x[n] = x[n-7] ^ x[n-6] on bits 0 and 1, repeats every 127 bits from the first word with 64 ones a period, bits 0 and 1 differ; PRBS31 keeps x[n] = x[n-31] ^ x[n-28] and breaks the PRBS7 recurrence, about half ones; the checker, fed bit 0's stream 5 bits late, locks, counts 0 in 200 clean words, counts one flipped line bit as 1 or 2 (PRBS7) or 2 or 3 (PRBS31) errored words, clears, saturates at 0xFFFF and stays |
+| unit_deskew | jiroa_deskew | tables of passing codes with their centres: a run 3..20 (11), a longer second run 10..25 (17), a run from 0 (0..22: 11), no pass (flag, 16), a tie of two runs (the first), one code at 31, every code (15), an even run 8..13 (10), a run to 31 (28); the sweep's length in clocks |
+| unit_offset | jiroa_offset_cal | model slicers with known trip indices read from the pins as docs/interfaces.md defines them: the search stops at the trip (-4, 7, 0, 15, -14, 1); at -15 or below it keeps -15 with the flag, above +15 it keeps +15 with the flag; exactly N/2 ones (10 of 20) stops the search, 15 of 20 does not |
+| unit_gearbox | jiroa_gearbox | loopback with 5, 12 and 0 bits of delay: low byte then high byte of each word; every bit aligned on the marker and rx_word the words sent, in order; a line stuck at ones and a frozen 0x55 byte never align while another bit does; a written slip moves rx_word by one bit |
 
 ## reset_tb
 
