@@ -161,6 +161,6 @@ the line breaks the recurrence three times, in one or two words (PRBS7) or two o
 
 `make rtl-lint` prints the Yosys generic cell count of `synth -top jiroa_ctrl` (13.6 k cells, of
 which 2355 flip-flops; build/rtl/synth_stat.txt). Mapped by ABC to sky130_fd_sc_hd (tt Liberty) it
-was about 11.9 k cells and 0.119 mm² (a check run here, not part of the flow). The flip-flops are
+was about 12.1 k cells and 0.119 mm² (a check run here, not part of the flow). The flip-flops are
 mostly per-bit state that the 16 bits each need: the receive windows (47 bits a bit, for the slip and
 the PRBS31 checker), the transmit bytes, the codes, the error counters and the offset counters.

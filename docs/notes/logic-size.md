@@ -14,6 +14,6 @@ phase of the same m-sequence, so each checker is unchanged); error counters of e
 four-stage shifter; the alive test folded into the word alignment on the marker (alternating
 all-equal words); the even slicers and then the odd ones in the offset loop, with down counters that
 stop at zero; one deskew engine taking the bits in turn (19,488 word clocks, within the 50,000 of the
-stretch row). Result: 13.6 k generic cells, 2,355 flip-flops (`make rtl-lint`); about 11.9 k cells
+stretch row). Result: 13.6 k generic cells, 2,355 flip-flops (`make rtl-lint`); about 12.1 k cells
 when mapped by ABC to sky130_fd_sc_hd. The rest is per-bit state that each of the 16 bits needs
 (receive windows for the slip and the PRBS31 checker, transmit bytes, codes, counters).
