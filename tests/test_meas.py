@@ -500,7 +500,7 @@ def test_energy_sign_window_and_garbage_fail():
 # ----------------------------------------------------------------------------------------------------
 # slicer_margin / worst_margin
 
-T0 = 1000.3 * PS      # bit k occupies [T0 + k*UI, T0 + (k+1)*UI); off the 1 ps grid on purpose
+MT0 = 1000.3 * PS      # bit k occupies [MT0 + k*UI, MT0 + (k+1)*UI); off the 1 ps grid on purpose
 EDGE_W = 40 * PS      # each transition is a linear ramp of this width centred on the bit boundary
 
 
@@ -510,10 +510,10 @@ def nrz(bits, amplitude=0.1):
     tp, vp = [0.0], [amplitude * (2 * bits[0] - 1)]
     for k in range(1, len(bits)):
         if bits[k] != bits[k - 1]:
-            tb = T0 + k * UI
+            tb = MT0 + k * UI
             tp += [tb - EDGE_W / 2, tb + EDGE_W / 2]
             vp += [amplitude * (2 * bits[k - 1] - 1), amplitude * (2 * bits[k] - 1)]
-    end = T0 + (len(bits) + 2) * UI
+    end = MT0 + (len(bits) + 2) * UI
     tp.append(end)
     vp.append(vp[-1])
     return resample(np.array(tp), np.array(vp), end)
@@ -521,7 +521,7 @@ def nrz(bits, amplitude=0.1):
 
 def slicer_edges(first_bit, count, offset):
     """Edges of a half-rate slicer sampling bits first_bit, first_bit + 2, ... at the bit centre + offset."""
-    return T0 + (first_bit + 2 * np.arange(count)) * UI + UI / 2 + offset
+    return MT0 + (first_bit + 2 * np.arange(count)) * UI + UI / 2 + offset
 
 
 def test_slicer_margin_late_edge_known_answer():
