@@ -96,6 +96,107 @@ def figure(name, value, fmt="{:.4g}"):
 
 
 # ---------------------------------------------------------------------------------------------
+# The C++ model and the logic's bench (built by `make model` and `make tb`)
+# ---------------------------------------------------------------------------------------------
+
+MODEL_TOOL = ROOT / "build" / "model" / "jiroa_model"
+TB_TOOL = ROOT / "build" / "tb" / "jiroa_tb"
+LANE_BIT = 7                 # the lane's victim stands for bit 7 of the bus: a neighbour on each side
+BUS_CASE = ROOT / "benches" / "bus.case"   # the bus run's stated noise, jitter and spreads
+BUS_BITS = 1_000_000         # mission PRBS31 bits per data bit in the blocks bench's bus run
+LANE_TRAIN_BITS = 16_000     # mission bits per bit when the lane bench trains (it only needs the codes)
+
+
+def run_tool(env, name, argv):
+    """Run a built tool (its stdout and stderr to NAME.log in its own folder of the run); return the text."""
+    if not Path(argv[0]).is_file():
+        raise BenchError(f"{argv[0]} is not built (run `make model tb`)")
+    folder = Path(env["SIGNOFF_DIR"]) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        argv = [str(Path(a).resolve()) if isinstance(a, Path) else str(a) for a in argv]
+        done = subprocess.run(argv, cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise BenchError(f"{Path(argv[0]).name} failed (exit {done.returncode}); see {log}")
+    return folder, text
+
+
+def read_report(path):
+    """A report of `name = value` lines (the logic bench's); every other non-blank line is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} was not written")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        match = re.fullmatch(r"([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)", line)
+        if not match or match.group(1) in values:
+            raise BenchError(f"{path}:{number}: not a single `name = value` line: {line!r}")
+        try:
+            values[match.group(1)] = float(match.group(2))
+        except ValueError:
+            values[match.group(1)] = match.group(2)     # a name (the files it ran on); never a figure
+    return values
+
+
+def report_number(values, key, path="the report"):
+    """A numeric entry of a report; a missing or non-numeric one is an error."""
+    value = values.get(key)
+    if not isinstance(value, float) or not np.isfinite(value):
+        raise BenchError(f"{path} has no number {key} (got {value!r})")
+    return value
+
+
+def write_bits(path, bits):
+    Path(path).write_text("\n".join(str(b) for b in bits) + "\n")
+
+
+def model_pad_eye(env, params, streams, t_stop, name="model_eye"):
+    """The model's receiver pad waveform for the lane's own stimulus (the same bits, launched at the same
+    times), measured by the same eye as the transistor lane's (meas.eye)."""
+    params = Path(params)
+    folder = Path(env["SIGNOFF_DIR"]) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    for key in ("victim", "agg1", "agg2"):
+        write_bits(folder / f"{key}.txt", streams[key])
+    out = folder / "model_pad.txt"
+    run_tool(env, name, [MODEL_TOOL, "pad", "--params", params, "--victim", folder / "victim.txt",
+                         "--agg1", folder / "agg1.txt", "--agg2", folder / "agg2.txt",
+                         "--t-first", f"{T_FIRST_BIT:.6e}", "--t-first-agg", f"{T_CK0:.6e}",
+                         "--t-stop", f"{t_stop:.6e}", "--dt", "1e-12", "--out", out])
+    pad = meas.read_wrdata(out, ncols=3)
+    return meas.eye(pad[:, 0], pad[:, 1], UI, streams["victim"], T_FIRST_BIT, max_delay=6 * UI)
+
+
+def train(env, params, name, mission_bits, case=None):
+    """The logic (jiroa_ctrl) trains itself on the model with these parameters (build/tb/jiroa_tb, the
+    Verilator bench around the model by DPI) and runs its mission PRBS31; returns its report."""
+    report = (Path(env["SIGNOFF_DIR"]) / name / "report.txt").resolve()
+    argv = [TB_TOOL, f"+params={Path(params).resolve()}", "+seed=1", f"+mission_bits={mission_bits}", f"+report={report}"]
+    if case is not None:
+        argv.append(f"+case={Path(case).resolve()}")
+    report.parent.mkdir(parents=True, exist_ok=True)
+    run_tool(env, name, argv)
+    values = read_report(report)
+    if report_number(values, "trained", report) != 1:
+        raise BenchError(f"the logic did not train on the model (see {report})")
+    return values
+
+
+def lane_codes(report, bit=LANE_BIT):
+    """The trained pin codes of one bit from the logic bench's report; the bit must carry no flag."""
+    codes = {key: int(report_number(report, f"bit{bit}_{key}")) for key in ("trim_e", "trim_o", "dly")}
+    flags = int(report_number(report, f"bit{bit}_flags"))
+    if flags:
+        raise BenchError(f"bit {bit} trained with flags {flags} on the model")
+    return codes
+
+
+# ---------------------------------------------------------------------------------------------
 # PRBS7 and the bench's sources
 # ---------------------------------------------------------------------------------------------
 
@@ -203,17 +304,47 @@ def blocks(env):
     driver_current(env)
     return_loss(env)
     delay_cell(env)
+    params = fit_model(env)
+
+    # The model on this corner's fit: its eye at the pad for the lane's stimulus.
+    streams = {name: prbs7(8 * N_BYTES, seed) for name, seed in SEEDS.items()}
+    eye = model_pad_eye(env, params, streams, T_CAPTURE0 + (N_BYTES + 3) * TBYTE)
+    figure("model_eye_height_mv", eye.height_v * 1e3)
+    figure("model_eye_width_ui", eye.width_ui)
+
+    # The whole bus: the logic trains itself on the model, then carries PRBS31 on all 16 bits with the
+    # crosstalk of its neighbours and the noise, jitter and spreads of benches/bus.case.
+    report = train(env, params, "bus", BUS_BITS, case=BUS_CASE)
+    figure("training_word_clocks", report_number(report, "trained_word_clocks"), "{:.0f}")
+    figure("model_bus_bits", report_number(report, "mission_bits_per_bit"), "{:.0f}")
+    figure("model_bus_errors", report_number(report, "errors_total"), "{:.0f}")
+    cpu = report_number(report, "cpu_s")
+    figure("model_bus_bits_per_cpu_s", 16 * report_number(report, "mission_bits_per_bit") / cpu)
+
+    # Timing margin at 1e-12 with 2 ps rms jitter and 1 mV rms noise (a model estimate): bit LANE_BIT
+    # on the delay code that the logic chose for it.
+    code = lane_codes(report)["dly"]
+    out = Path(env["SIGNOFF_DIR"]) / "bathtub" / "bathtub.txt"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    _, text = run_tool(env, "bathtub", [MODEL_TOOL, "bathtub", "--params", Path(params), "--case", BUS_CASE,
+                                       "--dly", str(code), "--bit", str(LANE_BIT), "--jitter-rms", "2e-12",
+                                       "--noise-rms", "1e-3", "--ber", "1e-12", "--out", out])
+    figure("timing_margin_ui", echoed(text, "timing_margin_ui"))
+
+
+def fit_model(env):
+    """Characterise the blocks at this corner and fit the model's parameters (benches/characterise.py);
+    returns the path of the parameter file written in this run's folder."""
+    raise BenchError("the characterisation that fits the model's parameters is not built yet")
 
 
 # ---------------------------------------------------------------------------------------------
 # Bench `lane`: the one-bit lane in transistors
 # ---------------------------------------------------------------------------------------------
 
-# Codes that the logic will set once it exists (the offset and deskew loops are not built yet, so
-# these are fixed here; signoff/pending lists the logic and the trained codes).
-TRIM_EVEN = 0       # trim DAC at its zero code: no offset calibration has run
-TRIM_ODD = 0
-DLY_CODE = 8       # delay code: mid-range until the deskew loop exists (docs/notes/lane-delay-code.md)
+# The lane's trim and delay codes are those that the logic found on the model at this corner
+# (train(), lane_codes()): the victim stands for bit LANE_BIT of the bus.
+DLY_BITS = 4        # delay code bits of dly_cell (DLY3..DLY0)
 N_BYTES = 36        # 288 PRBS7 bits; the first bytes fill the pipeline, at least 254 bits are compared
 SEEDS = {"victim": 0x7F, "agg1": 0x35, "agg2": 0x5A}    # other PRBS7 starting states for the aggressors
 
@@ -229,7 +360,7 @@ T_FIRST_BIT = T_CAPTURE0 + TCK
 T_SETTLE_RX = 12e-9  # bytes received before this time after the first capture are not compared
 
 
-def lane_deck(vdd, code):
+def lane_deck(vdd, codes):
     """The lane deck's body for one corner: every block of the data path is a transistor subcircuit."""
     streams = {name: prbs7(8 * N_BYTES, seed) for name, seed in SEEDS.items()}
     as_bytes = {name: [bits[8 * n:8 * n + 8] for n in range(N_BYTES)] for name, bits in streams.items()}
@@ -271,9 +402,9 @@ def lane_deck(vdd, code):
           "XCH ta1 tv ta2 tck ra1 rv ra2 rck pkg_channel"]
     L += ["", "* ---- receiver clock path and this bit's receiver",
           "XRXC rck gret rxck rxck250 rxck125 crx_vdd vss_rx grs_rx_clk",
-          f"XRX rv gret rxck {trim_nodes('te', TRIM_EVEN)} {trim_nodes('to', TRIM_ODD)} {dly_nodes(code)} "
+          f"XRX rv gret rxck {trim_nodes('te')} {trim_nodes('to')} {dly_nodes()} "
           + " ".join(f"q{b}" for b in range(8)) + " qck250 rx_vdd vss_rx grs_rx"]
-    L += code_sources(code, "rx_vdd", "vss_rx")
+    L += code_sources(codes, "rx_vdd", "vss_rx")
     L += ["", "* ---- the clock trunk's other load: the delay-cell inputs of the other 15 bits (their first",
           "* inverter's gate, cells/dly_cell.md), as one capacitor; this bit's own delay cell is in XRX",
           "COB rxck vss_rx {15*dly_cin}"]
@@ -311,33 +442,44 @@ def stream_sources(prefix, bits, vdd_expr):
     return lines
 
 
-def trim_nodes(prefix, code):
+def trim_nodes(prefix):
     return " ".join(f"{prefix}{b}" for b in (4, 3, 2, 1, 0))
 
 
-def dly_nodes(code):
-    return " ".join(f"dly{b}" for b in (3, 2, 1, 0))
+def dly_nodes():
+    return " ".join(f"dly{b}" for b in reversed(range(DLY_BITS)))
 
 
-def code_sources(code, vdd_node, vss_node):
-    """Static codes as the logic's outputs would give them: each bit tied to the rail behind 1 kohm."""
+def code_sources(codes, vdd_node, vss_node):
+    """Static codes as the logic's outputs would give them: each bit tied to the rail behind 1 kohm.
+    codes: the pin codes {trim_e, trim_o, dly} (trim: TRIM4 the sign, TRIM3..0 the magnitude)."""
+    for key, bits in (("trim_e", 5), ("trim_o", 5), ("dly", DLY_BITS)):
+        if not 0 <= codes[key] < 1 << bits:
+            raise BenchError(f"the {key} code {codes[key]} does not fit in {bits} bits")
     lines = ["* trim codes (sign TRIM4, magnitude TRIM3..0) and the delay code, tied to the receiver's rails"]
-    for prefix, value in (("te", TRIM_EVEN), ("to", TRIM_ODD)):
+    for prefix, value in (("te", codes["trim_e"]), ("to", codes["trim_o"])):
         for b in range(5):
             lines.append(f"R{prefix}{b} {prefix}{b} {vdd_node if value >> b & 1 else vss_node} 1k")
-    for b in range(4):
-        lines.append(f"Rdly{b} dly{b} {vdd_node if code >> b & 1 else vss_node} 1k")
+    for b in range(DLY_BITS):
+        lines.append(f"Rdly{b} dly{b} {vdd_node if codes['dly'] >> b & 1 else vss_node} 1k")
     return lines
 
 
 def lane(env):
+    """The transistor lane on the codes that the logic found on the model fitted at this corner, then the
+    model on the same stimulus against it."""
     vdd = float(env["SIGNOFF_VDD"])
-    body, streams, t_stop = lane_deck(vdd, DLY_CODE)
-    params = [".param dly_cin=8f    $ dly_cell's input capacitance (cells/dly_cell.md)",
-              ".param fe_load=20f    $ two slicer inputs on each front-end output of an aggressor's receiver"]
+    params = fit_model(env)
+    report = train(env, params, "train", LANE_TRAIN_BITS)
+    codes = lane_codes(report)
+    for key, value in codes.items():
+        figure(f"trained_{key}", value, "{:d}")
+    body, streams, t_stop = lane_deck(vdd, codes)
+    deck_params = [".param dly_cin=8f    $ dly_cell's input capacitance (cells/dly_cell.md)",
+                   ".param fe_load=20f    $ two slicer inputs on each front-end output of an aggressor's receiver"]
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     folder, text = run_deck(env, "lane", "Jiroa one-bit lane, PRBS7 through pads and channel",
-                            "\n".join(params) + "\n" + body)
+                            "\n".join(deck_params) + "\n" + body)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
     pads = meas.read_wrdata(folder / "lane_pads.txt", ncols=14)
@@ -400,6 +542,20 @@ def lane(env):
     clock = meas.energy_pj_per_bit(ts, [sup[:, 5], sup[:, 7]], vdd, w0, w1, 24 * 8)
     figure("energy_pj_per_bit", tx_rx + clock / 16)
     figure("cpu_s_per_bit", cpu / (t_stop / UI))
+
+    # The model on the same stimulus, its eye at the pad against the transistors' (relative errors).
+    model = model_pad_eye(env, params, streams, t_stop)
+    figure("model_eye_height_mv", model.height_v * 1e3)
+    figure("model_eye_width_ui", model.width_ui)
+    figure("model_eye_height_err_pct", relative_error_pct(model.height_v, eye.height_v))
+    figure("model_eye_width_err_pct", relative_error_pct(model.width_ui, eye.width_ui))
+
+
+def relative_error_pct(model, reference):
+    """|model - reference| / |reference| * 100; the reference must not be 0."""
+    if not reference:
+        raise BenchError("a relative error against a zero reference")
+    return abs(model - reference) / abs(reference) * 100.0
 
 
 def main(argv):
