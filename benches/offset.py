@@ -1,0 +1,480 @@
+#!/usr/bin/env python3
+"""Jiroa's offset bench (command bench `offset` of signoff/jiroa.toml): one bit's receiver front end and
+both of its slicers, with the kit's mismatch, the line idle as in calibration. Note: benches/offset.md.
+
+    python3 benches/offset.py
+
+signoff runs it from the project's root once for each corner and mismatch sample with SIGNOFF_HEADER
+(models with MC_MM_SWITCH=1, `.option seed=SIGNOFF_SEED`, temperature, `.param vdd`), SIGNOFF_NETLIST
+(the leaf cells named by the bench), SIGNOFF_DIR (the run folder), SIGNOFF_VDD and SIGNOFF_SEED set.
+
+One ngspice process per sample, so the sample's mismatch, drawn when the deck is read, is the same for
+every step (nothing is read again or reset). The deck (written to SIGNOFF_DIR/offset.sp) holds the front
+end, both slicers and their loads, the clock through the delay cell, the idle line and a bench current
+source into the pad. ngspice runs in pipe mode; one transient runs the whole time and is paused at the
+end of each trial (`stop when time > T`); the trim sources and the injected current are changed with
+`alter` and the run resumed. A trial lets the change settle, then reads each slicer's Q just before
+each of its next n clock edges (so each read is that period's decision).
+
+  1. idle: no injected current; the pad's idle level (its mean over one clock period).
+  2. the logic's offset calibration on both slicers at once (offset_search.trim_search): signed trim
+     index from -15 upwards, the first whose count of ones over N_DECISIONS is at most N/2.
+  3. after trim, both slicers at their chosen codes: each slicer's toggle point by bisection on the
+     injected current (offset_search.bisect_trip); a trial is above the toggle when most of its
+     N_TRIP decisions are ones. The trip is the pad level half-way between the pad levels of the
+     bracket's ends, less the idle level.
+  4. before trim: the same with both slicers at index 0.
+
+Near its toggle point a slicer's decisions are patterned (0101..., 011011...) by the memory of its own
+and the other slicer's last decisions (docs/notes/offset-decision-memory.md), so a trial counts six
+decisions, whole periods of patterns of period 1, 2 and 3, and the bench prints, from every trial at
+the same codes, the highest level that gave only zeros and the lowest that gave only ones.
+
+Figures (mV at the pad, against the idle level): before_trim_mv and after_trim_mv (magnitudes, the
+worse slicer); per slicer the signed trips, the chosen code and range flag, the band edges, the trip
+before trim against ground; the idle pad level, the bisection's resolution at the pad, the trials and
+the CPU time. ngspice's output and every command sent to it go to SIGNOFF_DIR/offset.log, the trials
+to SIGNOFF_DIR/offset_trials.txt. The bench exits non-zero when a simulation fails or a figure can't
+be measured.
+"""
+import os
+import queue
+import re
+import resource
+import subprocess
+import sys
+import threading
+from pathlib import Path
+from typing import NamedTuple
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from offset_search import (OffsetError, bisect_trip, check_clean, decision, trim_pins,  # noqa: E402
+                           trim_search, value_of)
+
+TCK = 1e-9                  # the 1 GHz slicer clock (each slicer decides once a period)
+T_CK0 = 0.2e-9              # the bench clock's first rising edge starts here (40 ps edges)
+T_WARM = 8e-9               # start-up: the operating point's state of the slicers and latches flushed
+SETTLE_PAD_S = 0.8e-9       # after a change of the injected current, before the first counted decision
+SETTLE_TRIM_S = 1.0e-9      # after a change of the trim codes (the logic's "let the code settle")
+N_DECISIONS = 4             # decisions counted per code in the trim search (the transient is noiseless)
+N_TRIP = 6                  # decisions counted per bisection trial: whole periods of patterns of 1, 2, 3
+Q_READ_BEFORE_EDGE = 30e-12 # Q is read this long before the slicer's next rising clock edge
+I_RESOLUTION = 1e-6         # bisection ends when the bracket is this narrow (about 0.05 mV at the pad)
+I_STEP_GUESS = 11e-6        # one trim step at the pad in injected current (about 0.55 mV), for the first guess
+I_GUESS_BEFORE = 15e-6      # first bracket before trim: +- this about the code's estimate
+I_GUESS_AFTER = (-10e-6, 25e-6)   # first bracket after trim: the trip lies within a step above idle
+I_LIMIT = 2e-3              # no toggle within +-2 mA (about +-100 mV at the pad) fails the bench
+G_INJ = 1e-3                # the bench source's transconductance: 1 V of control = 1 mA into the pad
+DLY_CODE = 8                # the delay cell's code: mid-range, as the lane runs it
+T_STEP_MAX = 20e-12         # the transient's largest time step
+T_MAX_RUN = 3e-6            # the transient's end: past it the bench has run out of trials and fails
+SLICERS = ("even", "odd")
+NODE = {"even": "qe", "odd": "qo"}
+CLOCK = {"even": "ckd", "odd": "ckdb"}
+TRIM_PREFIX = {"even": "te", "odd": "to"}
+
+
+# ---------------------------------------------------------------------------------------------
+# The deck
+# ---------------------------------------------------------------------------------------------
+
+def deck_text(header, netlist, corner, seed):
+    """The whole deck, in banner sections; the control section runs over the pipe (see Bench)."""
+    trims = []
+    for name in SLICERS:
+        p = TRIM_PREFIX[name]
+        for bit in (4, 3, 2, 1, 0):
+            trims += [f"V{p}{bit} {p}{bit}_s 0 dc 0",
+                      f"R{p}{bit} {p}{bit}_s {p}{bit} 1k",
+                      f"C{p}{bit} {p}{bit} 0 20f"]
+    dly = []
+    for bit in (3, 2, 1, 0):
+        dly.append(f"Rdly{bit} dly{bit} {'vdd' if DLY_CODE >> bit & 1 else '0'} 1k")
+    width = TCK / 2 - 40e-12
+    return f"""* Jiroa offset bench: grs_rx_fe and its two sa_slicers with mismatch, line idle (corner {corner}, sample seed {seed})
+* Written by benches/offset.py, which runs it in ngspice's pipe mode and drives its control section.
+
+* ======== include: the corner's models with mismatch (MC_MM_SWITCH=1, .option seed), the leaf cells,
+* the package line model (bench only)
+.include {header}
+.include {netlist}
+.include {ROOT / 'channel' / 'pkg_channel.spice'}
+
+* ======== parameters: {{vdd}} comes from the header
+
+* ======== sources
+* supply: one bit's receiver on an ideal {{vdd}}; at DC the package supply's 15 mohm drops under 20 uV
+VDD vdd 0 {{vdd}}
+* the transmitter's ground return: one bump to the package ground (pkg_pdn's L_BUMP, R_BUMP); the
+* front end's GRET-side bias current (about 0.5 mA) drops 15 uV in it
+LRET gret gret_m 80p
+RRET gret_m 0 30m
+* bench clock: 1 GHz, 0..{{vdd}}, 40 ps edges, behind 50 ohm (a clock driver), into the bit's delay cell
+VCK cki_s 0 PULSE(0 {{vdd}} {T_CK0:.4e} 40p 40p {width:.4e} {TCK:.4e})
+RCK cki_s cki 50
+* delay code {DLY_CODE} (mid-range, as the lane), each bit tied to a rail behind 1 kohm like a logic output
+{chr(10).join(dly)}
+* trim codes: one bench source per pin behind 1 kohm with 20 fF of route (a logic output, about 20 ps
+* edges); Bench.set_trim alters their levels (0 or {{vdd}}); TRIM4 is the sign (docs/interfaces.md)
+{chr(10).join(trims)}
+* bench current into the pad, to move the pad about its idle level without a DC path of its own (an
+* ideal current source has no conductance, so the front end's DC source resistance stays that of the
+* idle line): a transconductor of {G_INJ:g} A/V from a control level that Bench.set_current alters,
+* smoothed by 1 kohm and 50 fF (50 ps) so each change has a real edge. Bench only.
+VCTL ictl 0 dc 0
+RCTL ictl ictlf 1k
+CCTL ictlf 0 50f
+GINJ 0 line ictlf 0 {G_INJ:g}
+
+* ======== the idle line
+* In calibration the transmitter does not drive: its pumps are off and, at DC, its output is open.
+* The package line (channel/pkg_line_nopad: series R-L and skin branches, shunt C and dielectric R-C
+* branches) has no conductance to ground at DC either, so the only DC path from the pad is the front
+* end's own termination, and LINE sits at the front end's bias current times RT: the idle lift.
+* The line is kept as the channel model has it, 25 mm with 200 fF of pad at each end and the far end
+* open (the idle transmitter): it costs little beside the slicers, and it gives the pad the impedance
+* that the slicers' kickback and the bench's current steps really see (50 ohm of line for the first
+* round trip, then the open end's reflection), so no lumped stand-in has to be argued.
+XLINE line far pkg_line_nopad
+CPADR line 0 200f
+CPADT far 0 200f
+
+* ======== DUT: one bit's receiver as netlists/grs_rx.spice builds it (front end, delay cell, odd
+* clock inverter, even and odd slicers)
+XFE line gret outp outn vdd 0 grs_rx_fe
+XDLY cki dly3 dly2 dly1 dly0 ckd vdd 0 dly_cell
+XCKB ckd ckdb vdd 0 inv
+XSE outp outn ckd te4 te3 te2 te1 te0 qe qeb vdd 0 sa_slicer
+XSO outp outn ckdb to4 to3 to2 to1 to0 qo qob vdd 0 sa_slicer
+
+* ======== loads: des2to8's inputs (netlists/des2to8.spice) in place of the whole deserialiser
+* Q of each slicer into des2to8's two input inverters (xbe1/xbe2, xbo1/xbo2), the second into a flop's
+* D (6.3 fF, cells/dff_r.md); QB unloaded, as in grs_rx. CKD into des2to8's clock inverter (inv_x4,
+* loaded by the eight falling-edge flops' CK, 8 x 2.42 fF, and Cw_ckn 5 fF) and three flops' CK pins
+* with Cw_CK (3 x 2.42 + 3 fF).
+XBE1 qe qe_a vdd 0 inv
+XBE2 qe_a qe_b vdd 0 inv
+CBE qe_b 0 6.3f
+XBO1 qo qo_a vdd 0 inv
+XBO2 qo_a qo_b vdd 0 inv
+CBO qo_b 0 6.3f
+XCKN ckd ckn vdd 0 inv_x4
+CCKN ckn 0 24.4f
+CCKD ckd 0 10.3f
+
+* ======== measures: each trial's (sent by Bench over the pipe, copied into offset.log):
+*   meas tran <slicer>_q<k> find v(qe|qo) at=<just before the slicer's next rising clock edge>
+*   meas tran pad_<trial> avg v(line) from=<one clock period before the trial's end> to=<its end>
+
+* ======== control: over the pipe (Bench): set num_threads=1; save; stop when time > T; tran;
+* then per trial: alter the trim and current sources, delete the old stop, stop when time > T', resume
+.save v(line) v(qe) v(qo) v(ckd) v(ckdb) v(outp) v(outn)
+.end
+"""
+
+
+# ---------------------------------------------------------------------------------------------
+# ngspice in pipe mode
+# ---------------------------------------------------------------------------------------------
+
+class Ngspice:
+    """One ngspice process reading commands on stdin. Every command and every line of output goes to
+    the log; each answer is checked for lines that void a run (offset_search.check_clean)."""
+
+    MARK = "@@offset-bench-ready@@"
+
+    def __init__(self, deck, log, exe="ngspice", timeout_s=600.0):
+        self.log = open(log, "w")
+        self.timeout_s = timeout_s
+        try:
+            self.proc = subprocess.Popen([exe, "-p", str(Path(deck).name)], cwd=str(Path(deck).parent),
+                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                         stderr=subprocess.STDOUT, text=True, bufsize=1)
+        except OSError as error:
+            self.log.close()
+            raise OffsetError(f"could not start {exe}: {error}") from None
+        self.lines = queue.Queue()
+        self.reader = threading.Thread(target=self._read, daemon=True)
+        self.reader.start()
+        self.cmd("set num_threads=1", "start-up")
+
+    def _read(self):
+        for line in self.proc.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def cmd(self, command, what=None):
+        """Send one or more commands (lines); return what ngspice printed, once it has done them all."""
+        if self.proc.poll() is not None:
+            raise OffsetError(f"ngspice has exited (code {self.proc.returncode}) before '{command}'")
+        self.log.write(f"#>> {command}\n")
+        try:
+            self.proc.stdin.write(f"{command}\necho {self.MARK}\n")
+            self.proc.stdin.flush()
+        except (BrokenPipeError, OSError):
+            raise OffsetError(f"ngspice closed its input before '{command}'") from None
+        out = []
+        while True:
+            try:
+                line = self.lines.get(timeout=self.timeout_s)
+            except queue.Empty:
+                raise OffsetError(f"ngspice gave no answer to '{command}' in {self.timeout_s:.0f} s") from None
+            if line is None:
+                tail = "".join(out[-5:]).strip()
+                raise OffsetError(f"ngspice ended during '{command}'" + (f": {tail}" if tail else ""))
+            self.log.write(line)
+            if line.strip() == self.MARK:
+                break
+            out.append(line)
+        self.log.flush()
+        text = "".join(out)
+        check_clean(text, what or command)
+        return text
+
+    def close(self):
+        if self.proc.poll() is None:
+            try:
+                self.proc.stdin.write("quit\n")
+                self.proc.stdin.flush()
+                self.proc.stdin.close()
+            except (BrokenPipeError, OSError):
+                pass
+            try:
+                self.proc.wait(timeout=30)
+            except subprocess.TimeoutExpired:
+                self.proc.kill()
+                self.proc.wait()
+        self.log.close()
+
+
+# ---------------------------------------------------------------------------------------------
+# The bench's steps
+# ---------------------------------------------------------------------------------------------
+
+class Bench:
+    """The paused transient of one sample. A trial changes the sources, lets them settle and reads
+    each slicer's decisions; all times are on the bench clock's grid (slicer edges = edge0 + k TCK)."""
+
+    def __init__(self, ng, vdd, trace=None):
+        self.ng = ng
+        self.vdd = vdd
+        self.trace = trace
+        self.now = 0.0
+        self.stops = 0
+        self.trials = 0
+        self.codes = {name: 0 for name in SLICERS}
+        self.current = 0.0
+        self.edge0 = {}
+        self.records = []       # every trial: (codes (even, odd), pad volts, {slicer: decisions})
+
+    def _run_to(self, t):
+        if t > T_MAX_RUN:
+            raise OffsetError(f"the bench needs the transient past {T_MAX_RUN * 1e9:.0f} ns")
+        if self.stops:
+            # the last pause's breakpoint (the debug list also holds the deck's .save entries, so its
+            # number is read from `status`, not counted)
+            old = [line.split()[0] for line in self.ng.cmd("status").splitlines()
+                   if re.match(r"^\s*\d+\s+stop when time", line)]
+            if len(old) != 1:
+                raise OffsetError(f"ngspice lists {len(old)} pause breakpoints, not one")
+            self.ng.cmd(f"delete {old[0]}")
+        self.stops += 1
+        self.ng.cmd(f"stop when time > {t:.6e}")
+        text = self.ng.cmd("resume" if self.stops > 1 else
+                           f"tran 10p {T_MAX_RUN:.4e} 0 {T_STEP_MAX:.3e}", f"the transient up to {t * 1e9:.2f} ns")
+        if "condition met" not in text:
+            raise OffsetError(f"the transient did not pause at {t * 1e9:.2f} ns (it ended or failed)")
+        self.now = t
+
+    def start(self):
+        """Warm up, then find each slicer's clock edge (rising VDD/2 crossing) on the bench clock's grid."""
+        self._run_to(T_WARM)
+        for name in SLICERS:
+            text = self.ng.cmd(f"meas tran edge_{name} when v({CLOCK[name]})={self.vdd / 2:.4f} rise=5",
+                               f"the {name} slicer's clock edge")
+            self.edge0[name] = value_of(text, f"edge_{name}")
+            if not 3 * TCK < self.edge0[name] < T_WARM:
+                raise OffsetError(f"the {name} slicer's 5th clock edge at {self.edge0[name]} s is off the clock")
+
+    def _edges_from(self, name, t, n):
+        """The next n rising clock edges of a slicer at or after t."""
+        k = -(-(t - self.edge0[name]) // TCK)          # ceiling
+        return [self.edge0[name] + (k + j) * TCK for j in range(n)]
+
+    def set_trim(self, name, index):
+        for bit, level in zip((4, 3, 2, 1, 0), trim_pins(index)):
+            self.ng.cmd(f"alter v{TRIM_PREFIX[name]}{bit} dc = {self.vdd if level else 0:.4f}")
+        self.codes[name] = index
+
+    def set_current(self, amps):
+        self.ng.cmd(f"alter vctl dc = {amps / G_INJ:.9e}")
+        self.current = amps
+
+    def _read(self, name, t, label):
+        text = self.ng.cmd(f"meas tran {label} find v({NODE[name]}) at={t:.6e}")
+        return decision(value_of(text, label), self.vdd, f"{name} slicer at {t * 1e9:.3f} ns")
+
+    def trial(self, n, settle, amps=None):
+        """One trial: the injected current set to `amps` (None: left as it is), `settle`, then each
+        slicer's next n decisions, each read just before the slicer's following clock edge.
+        Returns ({slicer: ones}, the pad's mean level over the trial's last clock period)."""
+        self.trials += 1
+        if amps is not None:
+            self.set_current(amps)
+        start = self.now + settle
+        reads = {name: [e + TCK - Q_READ_BEFORE_EDGE for e in self._edges_from(name, start, n)]
+                 for name in SLICERS}
+        end = max(max(r) for r in reads.values()) + 10e-12
+        self._run_to(end)
+        bits = {name: "".join(str(self._read(name, t, f"{name}_q{k}")) for k, t in enumerate(reads[name]))
+                for name in SLICERS}
+        label = f"pad_{self.trials}"
+        text = self.ng.cmd(f"meas tran {label} avg v(line) from={end - TCK:.6e} to={end:.6e}")
+        pad = value_of(text, label)
+        self.records.append(((self.codes["even"], self.codes["odd"]), pad, bits))
+        if self.trace:
+            self.trace.write(f"{self.trials} {end * 1e9:.3f} {self.codes['even']} {self.codes['odd']} "
+                             f"{self.current * 1e6:.3f} {bits['even']} {bits['odd']} {pad * 1e3:.5f}\n")
+        return {name: bits[name].count("1") for name in SLICERS}, pad
+
+
+def calibrate(bench):
+    """The logic's offset calibration, on both slicers at once, the injected current at zero (the
+    line idle); the slicers end at their chosen codes."""
+    def measure(codes):
+        for name, index in codes.items():
+            bench.set_trim(name, index)
+        ones, _ = bench.trial(N_DECISIONS, SETTLE_TRIM_S)
+        return {name: ones[name] for name in codes}
+    bench.set_current(0.0)
+    return trim_search(measure, SLICERS, N_DECISIONS)
+
+
+class Found(NamedTuple):
+    trip_v: float       # the pad level half-way between the bracket's ends
+    width_v: float      # the bracket's width at the pad
+    codes: tuple        # (even, odd) trim indices during the search
+    trials: int
+
+
+def trip(bench, name, lo, hi):
+    """One slicer's toggle point at the pad: the level above which most of its N_TRIP decisions are ones."""
+    pads = {}
+
+    def decide(amps):
+        ones, pad = bench.trial(N_TRIP, SETTLE_PAD_S, amps)
+        pads[amps] = pad
+        return 2 * ones[name] > N_TRIP
+    found = bisect_trip(decide, lo, hi, I_RESOLUTION, I_LIMIT)
+    low, high = pads[found.lo], pads[found.hi]
+    if not high > low:
+        raise OffsetError(f"the pad fell from {low} to {high} V as the injected current rose")
+    return Found(0.5 * (low + high), high - low, (bench.codes["even"], bench.codes["odd"]), found.trials)
+
+
+def band(records, name, codes):
+    """Over every trial with both slicers at `codes`: the highest pad level at which the slicer read
+    only zeros and the lowest at which it read only ones (None where no trial did). Between them its
+    decisions are patterned by the memory of its own and the other slicer's last decisions."""
+    zeros = [pad for c, pad, bits in records if c == codes and set(bits[name]) == {"0"}]
+    ones = [pad for c, pad, bits in records if c == codes and set(bits[name]) == {"1"}]
+    return (max(zeros) if zeros else None), (min(ones) if ones else None)
+
+
+# ---------------------------------------------------------------------------------------------
+# Run
+# ---------------------------------------------------------------------------------------------
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise OffsetError(f"not run by signoff: {', '.join(missing)} not set "
+                          "(run `signoff sim signoff/jiroa.toml offset --corner tt --samples 10`)")
+    env = {name: os.environ[name] for name in names}
+    env["SIGNOFF_SEED"] = os.environ.get("SIGNOFF_SEED", "none")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(env[name]).is_file():
+            raise OffsetError(f"{name} names {env[name]}, which is not a file")
+    return env
+
+
+def figure(name, value, fmt="{:.4g}"):
+    print(f"{name} = {fmt.format(value)}", flush=True)
+
+
+def measure_sample(bench):
+    """The whole sequence on one sample: idle level, calibration, trips after and before trim."""
+    bench.start()
+    _, idle = bench.trial(N_DECISIONS, SETTLE_TRIM_S, 0.0)      # both slicers at index 0, no current
+    codes = calibrate(bench)
+    found = {}
+    for name in SLICERS:                                         # both at their chosen codes
+        found[("after", name)] = trip(bench, name, *I_GUESS_AFTER)
+    for name in SLICERS:
+        bench.set_trim(name, 0)
+    for name in SLICERS:                                         # the trip at 0 lies about `code` steps below
+        guess = -codes[name].code * I_STEP_GUESS
+        found[("before", name)] = trip(bench, name, guess - I_GUESS_BEFORE, guess + I_GUESS_BEFORE)
+    return idle, codes, found
+
+
+def run(env, exe="ngspice"):
+    vdd = float(env["SIGNOFF_VDD"])
+    folder = Path(env["SIGNOFF_DIR"])
+    deck = folder / "offset.sp"
+    deck.write_text(deck_text(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_CORNER"],
+                              env["SIGNOFF_SEED"]))
+    cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    trace = open(folder / "offset_trials.txt", "w")
+    trace.write("# trial end_ns even_index odd_index injected_uA even_decisions odd_decisions pad_mV\n")
+    ng = None
+    try:
+        ng = Ngspice(deck, folder / "offset.log", exe=exe)
+        bench = Bench(ng, vdd, trace)
+        idle, codes, found = measure_sample(bench)
+        trials, records = bench.trials, bench.records
+    finally:
+        if ng is not None:
+            ng.close()
+        trace.close()
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu0
+
+    off = {key: (f.trip_v - idle) * 1e3 for key, f in found.items()}
+    figure("before_trim_mv", max(abs(off[("before", name)]) for name in SLICERS))
+    figure("after_trim_mv", max(abs(off[("after", name)]) for name in SLICERS))
+    for name in SLICERS:
+        figure(f"{name}_before_trim_mv", off[("before", name)])
+        figure(f"{name}_after_trim_mv", off[("after", name)])
+        figure(f"{name}_trip_vs_ground_mv", found[("before", name)].trip_v * 1e3)
+        figure(f"{name}_trim_code", codes[name].code, "{:d}")
+        figure(f"{name}_range_flag", int(codes[name].flag), "{:d}")
+        for when in ("before", "after"):
+            low, high = band(records, name, found[(when, name)].codes)
+            for label, level in (("zeros_below", low), ("ones_above", high)):
+                if level is None:
+                    print(f"offset: no trial of the {name} slicer {when} trim gave only "
+                          f"{label.split('_')[0]}: no {name}_{when}_{label}_mv", file=sys.stderr)
+                else:
+                    figure(f"{name}_{when}_{label}_mv", (level - idle) * 1e3)
+    figure("idle_pad_mv", idle * 1e3)
+    figure("resolution_mv", max(f.width_v for f in found.values()) * 1e3)
+    figure("trials", trials, "{:d}")
+    figure("cpu_s", cpu)
+
+
+def main(argv):
+    if len(argv) != 1:
+        print("usage: offset.py (run by signoff: signoff sim signoff/jiroa.toml offset)", file=sys.stderr)
+        return 2
+    try:
+        run(environment())
+    except OffsetError as error:
+        print(f"offset: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
