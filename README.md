@@ -48,7 +48,15 @@ signoff/pending with its figure.
 | channel loss at 1 GHz, line alone (model of the package) | 3.0 .. 3.3 dB | 3.150 | | | met |
 | channel impedance at 1 GHz (model of the package) | 47.5 .. 52.5 ohm | 50.00 | | | met |
 | channel pulse against the IFFT of S21 (model of the package) | at most 5 % | 0.13 | | | met |
-| offset after trim; model eye agreement; logic; flow | | | | | not built (pending) |
+| offset after trim, worst of 10 mismatch samples (offset_trimmed) | at most 8 mV | 0.69 | 7.78 | 0.83 | met (see below) |
+| offset before trim, worst of 10 mismatch samples (offset_untrimmed) | printed | 4.52 | 4.17 | 4.57 | printed |
+| model eye agreement; logic; flow | | | | | not built (pending) |
+
+The offset rows come from `signoff sim signoff/jiroa.toml offset --corner C --samples 10` runs
+(build/work/offset/C, not yet the CI run), schematic with the kit's mismatch, mV at the receiver pad
+(benches/offset.md). At ss the odd slicer's calibration does not work (codes far from its offset,
+the range flag in 5 of 10 samples): its clock from grs_rx's minimum inverter does not let it
+precharge (docs/notes/offset-odd-slicer-ss.md); the row holds there only by its residue.
 
 The lane runs with trim code 0 and delay code 8 written in the bench (the logic that trains them is
 not built: docs/notes/lane-delay-code.md); the errors at ff are the sampling point's drift without the
@@ -103,8 +111,8 @@ bench sources of benches/jiroa_bench.py, each behind a real source impedance wit
 | grs_predrv | cells/grs_predrv.sch | yes | yes: lane, blocks | no | no |
 | ser8to2 | netlists/ser8to2.spice | SPICE over leaves | yes: lane, blocks | no | no |
 | grs_tx, grs_tx_drv | netlists/grs_tx.spice | SPICE over leaves | yes: lane, blocks | no | no |
-| grs_rx_fe | cells/grs_rx_fe.sch | yes | yes: lane, blocks (return loss) | no (to be drawn in Magic) | no |
-| sa_slicer (with trim DAC) | cells/sa_slicer.sch | yes | yes: lane (trim at code 0) | no | no |
+| grs_rx_fe | cells/grs_rx_fe.sch | yes | yes: lane, blocks (return loss), offset (mismatch) | no (to be drawn in Magic) | no |
+| sa_slicer (with trim DAC) | cells/sa_slicer.sch | yes | yes: lane (trim at code 0), offset (mismatch, trim search) | no | no |
 | dly_cell | cells/dly_cell.sch | yes | yes: lane, blocks (16 codes) | no | no |
 | clk_amp | cells/clk_amp.sch | yes | yes: lane | no | no |
 | clk_buf | cells/clk_buf.sch | yes | yes: lane | no | no |

@@ -57,8 +57,30 @@ Other block figures (each leaf's note in cells/ names its own decks): transmitte
 +-99 mV at tt (+-74 mV ss, +-133 mV ff), storage capacitor 3.0 pF (cells/grs_pump.md); front end gain
 about 5, output common mode 1.16..1.26 V (cells/grs_rx_fe.md); slicer CLK-to-Q at +-5 mV 223 ps tt,
 283 ps ss, trim range at least +-32 mV, offset after trim 1.7 mV worst of 10 mismatch seeds at the
-slicer alone (cells/sa_slicer.md; the specification's offset bench, front end and slicer together, is
-not built).
+slicer alone (cells/sa_slicer.md; front end and slicers together: the offset section below).
+
+## Offset (bench `offset`, benches/offset.py, schematic with the kit's mismatch)
+
+One bit's front end and both slicers with their loads, the clock through the delay cell, the line
+idle (the package line with its far end open, as the idle transmitter is at DC), the logic's trim
+search, then each slicer's trip by bisection on a current into the pad; mV at the pad against its
+idle level. 10 mismatch samples (seeds 1..10) a corner; worst of the samples and both slicers, rms of
+the 20 signed slicer values. Runs: `signoff sim signoff/jiroa.toml offset --corner C --samples 10
+--out build/work/offset/C -j 1` (not yet the CI run). Note: benches/offset.md.
+
+| figure | row | limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| offset after trim, worst / rms | offset_trimmed | at most 8 mV | 0.69 / 0.39 mV | 7.78 / 1.99 mV | 0.83 / 0.44 mV |
+| offset before trim, worst / rms | offset_untrimmed | printed | 4.52 / 2.49 mV | 4.17 / 2.64 mV | 4.57 / 2.46 mV |
+| trim indices chosen (share of the range) | | | -9 .. +8 (60 %) | even -6 .. +6, odd -15 .. +15 | -6 .. +6 (40 %) |
+| range flags raised | | | 0 | 5 (odd slicer) | 0 |
+| idle pad level (mean of 10) | | | 31.3 mV | 29.3 mV | 33.6 mV |
+| CPU a sample | | | 83 s | 88 s | 88 s |
+
+At ss the odd slicer's calibration does not work: its clock (CKD inverted by grs_rx's minimum
+inverter) has 300 ps edges there and does not let it precharge, so it holds its last decision over
+several mV; its codes do not follow its offset and its residue reached 7.78 mV
+(docs/notes/offset-odd-slicer-ss.md). The even slicer's worst at ss was 0.57 mV.
 
 ## Channel (bench `channel`, model of the package)
 
@@ -73,6 +95,5 @@ the eye at the receiver pad at tt, drawn by benches/plot_eye.py from the lane ru
 
 ## Not measured yet
 
-Offset after trim (the offset bench with mismatch), the model's agreement with the transistors, the
-timing margin at 1e-12 and the training time (the model and the logic are not built), and every
+The model's agreement with the transistors, the timing margin at 1e-12 and the training time (the model and the logic are not built), and every
 figure of the extracted front end (not drawn yet). signoff/pending lists each.
