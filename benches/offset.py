@@ -336,6 +336,7 @@ class Bench:
         if self.trace:
             self.trace.write(f"{self.trials} {end * 1e9:.3f} {self.codes['even']} {self.codes['odd']} "
                              f"{self.current * 1e6:.3f} {bits['even']} {bits['odd']} {pad * 1e3:.5f}\n")
+            self.trace.flush()
         return {name: bits[name].count("1") for name in SLICERS}, pad
 
 
