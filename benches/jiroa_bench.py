@@ -8,91 +8,26 @@
 signoff runs it from the project's root once for each corner with SIGNOFF_HEADER (models, corner,
 temperature, `.param vdd`), SIGNOFF_NETLIST (the leaf cells, as netlisted from cells/), SIGNOFF_DIR (the
 run folder), SIGNOFF_CORNER and SIGNOFF_VDD set. Every deck it writes includes both files, then the
-hand-written SPICE levels of netlists/ and the bench-only package models of channel/. It prints figures
+hand-written SPICE levels of netlists/ and the bench-only package models of channel/ (benches/spice.py,
+shared with other command scripts). It prints figures
 as `name = number` lines on stdout (ngspice's own output goes to a log in the run folder), and exits
 non-zero when a simulation fails or a figure can't be measured: a figure it can't make is never printed
 as a zero.
 """
 import json
-import os
-import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import meas  # noqa: E402  (the project's measurements, tested in tests/test_meas.py)
+from spice import BenchError, echoed, environment, figure, run_fragment, run_deck  # noqa: E402,F401
 
 UI = 500e-12            # one bit at 2 Gb/s
 TCK = 2 * UI            # the 1 GHz clock
 TBYTE = 4 * TCK         # one byte at 250 MHz
-
-
-class BenchError(RuntimeError):
-    """A simulation or a measurement of this bench failed; the bench exits non-zero."""
-
-
-# ---------------------------------------------------------------------------------------------
-# Running ngspice
-# ---------------------------------------------------------------------------------------------
-
-def environment():
-    """The files and values that signoff gives a command bench; each must be there."""
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"not run by signoff: {', '.join(missing)} not set "
-                         "(run `signoff sim signoff/jiroa.toml BENCH --corner tt`)")
-    env = {name: os.environ[name] for name in names}
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(env[name]).is_file():
-            raise BenchError(f"{name} names {env[name]}, which is not a file")
-    return env
-
-
-def includes(env):
-    """The lines that put models, leaf cells, SPICE levels and package models in front of a deck."""
-    lines = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
-    lines += [f".include {path}" for path in sorted((ROOT / "netlists").glob("*.spice"))]
-    lines += [f".include {path}" for path in sorted((ROOT / "channel").glob("*.spice"))]
-    return lines
-
-
-def run_deck(env, name, title, body):
-    """Write the deck NAME in its own folder of the run, run ngspice on one thread, return (folder, log)."""
-    folder = Path(env["SIGNOFF_DIR"]) / name
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join([f"* {title} (corner {env['SIGNOFF_CORNER']})", *includes(env), body, ".end", ""]))
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
-                        r"Unable to open|could not find a valid modelname|no such vector", line)]
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed on {deck}: {bad[0] if bad else 'exit ' + str(done.returncode)}; see {log}")
-    return folder, text
-
-
-def echoed(text, name):
-    """A value that a deck echoed as `name = number`; it must be there once."""
-    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
-    if len(found) != 1:
-        raise BenchError(f"the deck printed {len(found)} values of {name}, not one")
-    value = float(found[0])
-    if not np.isfinite(value):
-        raise BenchError(f"the deck printed {name} = {found[0]}")
-    return value
-
-
-def figure(name, value, fmt="{:.4g}"):
-    print(f"{name} = {fmt.format(value)}", flush=True)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -161,14 +96,6 @@ def clock_sources(name, node_p, node_n, delay, vdd_expr="vdd"):
 # ---------------------------------------------------------------------------------------------
 # Bench `blocks`: each block's figures, from the fragments in benches/blocks/
 # ---------------------------------------------------------------------------------------------
-
-def run_fragment(env, name):
-    """Run benches/blocks/NAME.cir (sources, DUT, loads, analysis and control; no models or cells)."""
-    path = ROOT / "benches" / "blocks" / f"{name}.cir"
-    if not path.is_file():
-        raise BenchError(f"the block bench {path.relative_to(ROOT)} is missing")
-    return run_deck(env, name, f"Jiroa block bench {name}", path.read_text())
-
 
 def driver_current(env):
     """driver_current_dev_pct: the predrivers' and pumps' supply current (ammeter VIDRV), averaged over

@@ -1,0 +1,100 @@
+"""Running ngspice for Jiroa's command benches: the helpers that benches/jiroa_bench.py and
+benches/characterise.py share.
+
+signoff runs a command bench from the project's root with SIGNOFF_HEADER (models, corner, temperature,
+`.param vdd`), SIGNOFF_NETLIST (the leaf cells, as netlisted from cells/), SIGNOFF_DIR (the run
+folder), SIGNOFF_CORNER and SIGNOFF_VDD set. Every deck written here includes both files, then the
+hand-written SPICE levels of netlists/ and the bench-only package models of channel/. A deck runs in its
+own folder of the run, on one thread; a failed run, or a log that carries an error line, raises
+BenchError, so no figure is ever read from a failed simulation.
+"""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class BenchError(RuntimeError):
+    """A simulation or a measurement of a bench failed; the bench exits non-zero."""
+
+
+def environment():
+    """The files and values that signoff gives a command bench; each must be there."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} not set "
+                         "(run `signoff sim signoff/jiroa.toml BENCH --corner tt`)")
+    env = {name: os.environ[name] for name in names}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(env[name]).is_file():
+            raise BenchError(f"{name} names {env[name]}, which is not a file")
+    return env
+
+
+def includes(env):
+    """The lines that put models, leaf cells, SPICE levels and package models in front of a deck."""
+    lines = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+    lines += [f".include {path}" for path in sorted((ROOT / "netlists").glob("*.spice"))]
+    lines += [f".include {path}" for path in sorted((ROOT / "channel").glob("*.spice"))]
+    return lines
+
+
+# Lines of an ngspice log that make its results worthless.
+_BAD_LINE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
+                       r"Unable to open|could not find a valid modelname|no such vector")
+
+
+def run_deck(env, name, title, body):
+    """Write the deck NAME in its own folder of the run, run ngspice on one thread, return (folder, log)."""
+    folder = Path(env["SIGNOFF_DIR"]) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join([f"* {title} (corner {env['SIGNOFF_CORNER']})", *includes(env), body, ".end", ""]))
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines() if _BAD_LINE.search(line)]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed on {deck}: {bad[0] if bad else 'exit ' + str(done.returncode)}; see {log}")
+    return folder, text
+
+
+def run_fragment(env, name, folder=None, params=None):
+    """Run benches/blocks/NAME.cir (sources, DUT, loads, analysis and control; no models or cells) in the
+    run's folder FOLDER (default NAME). PARAMS, a dict, goes in front of the fragment as `.param` lines:
+    values that an earlier deck of the same bench measured (for example an operating point)."""
+    path = ROOT / "benches" / "blocks" / f"{name}.cir"
+    if not path.is_file():
+        raise BenchError(f"the block bench {path.relative_to(ROOT)} is missing")
+    head = ""
+    if params:
+        for key, value in params.items():
+            if not re.fullmatch(r"[a-z_][a-z0-9_]*", key) or not np.isfinite(float(value)):
+                raise BenchError(f"parameter {key} = {value} for {name}.cir is not a name and a finite number")
+        head = "* ---- parameters measured by an earlier deck of this bench\n"
+        head += "".join(f".param {key}={float(value):.9g}\n" for key, value in params.items())
+    return run_deck(env, folder or name, f"Jiroa block bench {name}", head + path.read_text())
+
+
+def echoed(text, name):
+    """A value that a deck echoed as `name = number`; it must be there once."""
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
+    if len(found) != 1:
+        raise BenchError(f"the deck printed {len(found)} values of {name}, not one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise BenchError(f"the deck printed {name} = {found[0]}, not a number") from None
+    if not np.isfinite(value):
+        raise BenchError(f"the deck printed {name} = {found[0]}")
+    return value
+
+
+def figure(name, value, fmt="{:.4g}"):
+    print(f"{name} = {fmt.format(value)}", flush=True)
