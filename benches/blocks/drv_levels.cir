@@ -1,0 +1,69 @@
+* drv_levels: the transmitter's driver (grs_tx_drv: two grs_predrv and two grs_pump) into three
+* resistive loads, for the Thevenin fit of the model's Driver (benches/characterise.py). A deck fragment:
+* the bench script puts the corner's models (.param vdd, .temp), the leaf cells, netlists/*.spice and
+* channel/*.spice in front of it and .end after it.
+*
+* Three copies side by side in one transient, each with its own clock and data sources (so no copy
+* loads another), differing only in the load on LINE: the channel's 200 fF of pad and ESD plus
+* 50 ohm (the line's impedance and the receiver's termination), 100 ohm, or 25 ohm to ground.
+* 50 and 100 ohm give the fit; 25 ohm checks it.
+*
+* Clock phases as in the lane (benches/jiroa_bench.py): CK rises (50 %) at T_CK0 = 0.52 ns and every
+* 1 ns, CKB is its complement, 40 ps edges, each behind 50 ohm. E and O as ser8to2 gives them, each
+* behind 200 ohm with 50 ps edges: the bit of the half period starting at T_CK0 + h*0.5 ns (E for even h,
+* pump A driving while CK is high; O for odd h, pump B while CK is low) changes 150 ps after the clock
+* edge before that half period.
+* Bits by half period h: 0 for h = 0..15, 1 for h = 16..23, 0 for h = 24..32, 1 for h = 33..40,
+* 0 for h = 41..48. So the four steps are: up at h = 16 (pump A, CK rising at 8.52 ns), down at h = 24
+* (pump A, 12.52 ns), up at h = 33 (pump B, CK falling at 17.02 ns), down at h = 41 (pump B, 21.02 ns).
+* The first run is 8 ns long: at ss the levels take about 5 ns to settle from the operating point
+* (the first 1 ns windows of the run read 72, 90, 97, 98.5 % of the settled level).
+* Level windows (the last 2 ns = 4 UI of each run, two drives of each pump): zeros 6.52..8.52 ns,
+* ones 10.52..12.52 ns, zeros 15.02..17.02 ns, ones 19.02..21.02 ns, zeros 23.02..25.02 ns.
+*
+* Output drv_levels.txt: time, v(l50), v(l100), v(l25), the ideal clock source v(xd50.cks) (its 50 %
+* crossings are the bench clock's edges) and v(xd50.ckbs). The deck also echoes the capacitance that
+* the kit's cap_mim_m3_1 model gives each pump's storage capacitor XCS at this corner, as ngspice
+* evaluates it for the instance (cs_a_f, cs_b_f).
+
+* ---- include: put in front by the bench script (models and corner, leaf cells, netlists/, channel/)
+* ---- parameters: none (the supply is the header's {vdd})
+
+* ---- sources: the supply; each copy's clock and data sources are inside drv_copy
+VDD vdd_d 0 {vdd}
+
+* ---- DUT and load: one copy
+.subckt drv_copy line vdd rl=50
+VCK cks 0 PULSE(0 {vdd} 0.5n 40p 40p 460p 1n)
+RCK cks ck 50
+VCKB ckbs 0 PULSE({vdd} 0 0.5n 40p 40p 460p 1n)
+RCKB ckbs ckb 50
+VE es 0 PWL(0 0 8.145n 0 8.195n {vdd} 12.145n {vdd} 12.195n 0 17.145n 0 17.195n {vdd} 21.145n {vdd} 21.195n 0)
+RE es e 200
+VO os 0 PWL(0 0 8.645n 0 8.695n {vdd} 12.645n {vdd} 12.695n 0 16.645n 0 16.695n {vdd} 20.645n {vdd} 20.695n 0)
+RO os o 200
+XDRV e o ck ckb line vdd 0 grs_tx_drv
+* loads: the channel's pad and ESD, and the resistor to ground
+CPAD line 0 200f
+RL line 0 {rl}
+.ends drv_copy
+
+XD50 l50 vdd_d drv_copy rl=50
+XD100 l100 vdd_d drv_copy rl=100
+XD25 l25 vdd_d drv_copy rl=25
+
+* ---- analysis and measures
+* KLU: three independent copies; a 2 ps largest step resolves the pumps' 100 ps gaps and edges
+.options klu
+.tran 2p 25.05n
+.control
+set num_threads=1
+option noinit
+run
+wrdata drv_levels.txt v(l50) v(l100) v(l25) v(xd50.cks) v(xd50.ckbs)
+let csa = @c.xd50.xdrv.xua.xcs.c1[capacitance]
+let csb = @c.xd50.xdrv.xub.xcs.c1[capacitance]
+echo "cs_a_f = $&csa"
+echo "cs_b_f = $&csb"
+rusage totcputime
+.endc
