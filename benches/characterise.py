@@ -1,0 +1,823 @@
+"""Characterisation of Jiroa's blocks at one corner and the fit of the C++ model's parameters.
+
+    characterise(env) -> Characterisation(params, checks, cpu_s, path)
+
+runs the block decks of benches/blocks/ through benches/spice.py (the helpers that benches/jiroa_bench.py
+uses), fits the model's parameters from their output, writes them to $SIGNOFF_DIR/model/params.txt in
+the format and with the keys of docs/interfaces.md, and returns them (`params`, keyed as in that file)
+with the fit's own checks (`checks`: residuals and cross-checks, for the bench to print) and the CPU
+time of the decks. benches/characterise.md says what each deck measures and how each fit is made.
+
+| deck (benches/blocks/) | parameters |
+|---|---|
+| drv_levels.cir   | drv_cs_f, drv_vs_v, drv_asym_v, drv_rsw_ohm, drv_edge_s, drv_delay_s |
+| return_loss.cir  | fe_rin_ohm, fe_cin_f (the return-loss bench's pad impedance, read again here) |
+| fe_idle.cir      | fe_lift_v, fe_offset_v (and the slicer benches' input common mode) |
+| fe_step.cir      | fe_gain, fe_pole_hz, fe_delay_s |
+| slc_trim.cir     | slc_offset_v, slc_trim_v |
+| slc_aperture.cir | slc_aperture_s, slc_aperture_width_s, slc_sens_v |
+| clock_path.cir   | clk_ckd_delay_s, clk_ckdb_delay_s, dly_delay_s, dlyb_delay_s |
+
+Every fit and parser here is a plain function of arrays or text (tested in tests/test_characterise.py);
+each raises FitError when its input is missing, garbled or does not describe what it should (a bracket
+that is not one, a load that gives no positive source resistance, a list with a gap). Nothing is cached:
+the benches share no results, so each bench that needs the parameters runs this again.
+"""
+import math
+import re
+import resource
+import sys
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+from scipy import optimize, signal
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import meas  # noqa: E402
+import spice  # noqa: E402
+
+
+class FitError(spice.BenchError):
+    """A fit or a parser of the characterisation cannot run on its input."""
+
+
+# ---------------------------------------------------------------------------------------------
+# The parameter file (docs/interfaces.md)
+# ---------------------------------------------------------------------------------------------
+
+KEYS = ["corner", "vdd_v", "ui_s", "drv_cs_f", "drv_f_hz", "drv_vs_v", "drv_rsw_ohm", "drv_asym_v",
+        "drv_edge_s", "drv_delay_s", "fe_rin_ohm", "fe_cin_f", "fe_lift_v", "fe_gain", "fe_pole_hz",
+        "fe_delay_s", "fe_offset_v", "slc_offset_v", "slc_trim_v", "slc_aperture_s",
+        "slc_aperture_width_s", "slc_sens_v", "dly_delay_s", "dlyb_delay_s", "clk_ckd_delay_s",
+        "clk_ckdb_delay_s"]
+LIST_LENGTHS = {"slc_trim_v": (31,), "dly_delay_s": (16, 32), "dlyb_delay_s": (16, 32)}
+CORNERS = ("tt", "ss", "ff")
+
+UI_S = 500e-12          # one bit at 2 Gb/s
+DRV_F_HZ = 1e9          # each pump delivers its charge once per 1 GHz clock period
+C_PAD_F = 200e-15       # the channel's pad and ESD at each end (channel/pkg_channel.spice)
+
+
+def format_params(params, comments=()):
+    """The text of a parameter file: `name = value` lines in the order of KEYS, lists space-separated.
+    Every key of KEYS must be there and no other; numbers must be finite; lists must have their length."""
+    if set(params) != set(KEYS):
+        missing = [k for k in KEYS if k not in params]
+        extra = sorted(set(params) - set(KEYS))
+        raise FitError(f"parameter file: missing {missing}, unknown {extra}")
+    lines = [f"# {c}" for c in comments]
+    for key in KEYS:
+        value = params[key]
+        if key == "corner":
+            if value not in CORNERS:
+                raise FitError(f"parameter file: corner {value!r} is not one of {CORNERS}")
+            lines.append(f"{key} = {value}")
+            continue
+        if key in LIST_LENGTHS:
+            values = [float(v) for v in value]
+            if len(values) not in LIST_LENGTHS[key]:
+                raise FitError(f"parameter file: {key} has {len(values)} values, not {LIST_LENGTHS[key]}")
+        else:
+            values = [float(value)]
+        if not all(math.isfinite(v) for v in values):
+            raise FitError(f"parameter file: {key} = {values} is not finite")
+        lines.append(f"{key} = " + " ".join(f"{v:.9g}" for v in values))
+    return "\n".join(lines) + "\n"
+
+
+def read_params(text):
+    """Read the text of a parameter file back (the reader's rules of docs/interfaces.md): an unknown,
+    missing, repeated, non-finite or unparsable key fails with the key's name."""
+    found = {}
+    for lineno, raw in enumerate(text.splitlines(), start=1):
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+        if line.count("=") != 1:
+            raise FitError(f"parameter file line {lineno}: expected `name = value`, got {raw!r}")
+        key, rest = (part.strip() for part in line.split("="))
+        if key not in KEYS:
+            raise FitError(f"parameter file line {lineno}: {key!r} is not a key of docs/interfaces.md")
+        if key in found:
+            raise FitError(f"parameter file line {lineno}: {key} is repeated")
+        words = rest.split()
+        if not words:
+            raise FitError(f"parameter file line {lineno}: {key} has no value")
+        if key == "corner":
+            if len(words) != 1 or words[0] not in CORNERS:
+                raise FitError(f"parameter file line {lineno}: corner {rest!r} is not one of {CORNERS}")
+            found[key] = words[0]
+            continue
+        try:
+            values = [float(w) for w in words]
+        except ValueError:
+            raise FitError(f"parameter file line {lineno}: {key} = {rest!r} is not a number") from None
+        if not all(math.isfinite(v) for v in values):
+            raise FitError(f"parameter file line {lineno}: {key} = {rest!r} is not finite")
+        if key in LIST_LENGTHS:
+            if len(values) not in LIST_LENGTHS[key]:
+                raise FitError(f"parameter file line {lineno}: {key} has {len(values)} values")
+            found[key] = values
+        else:
+            if len(values) != 1:
+                raise FitError(f"parameter file line {lineno}: {key} has {len(values)} values, not one")
+            found[key] = values[0]
+    missing = [k for k in KEYS if k not in found]
+    if missing:
+        raise FitError(f"parameter file: missing {missing}")
+    return found
+
+
+# ---------------------------------------------------------------------------------------------
+# Small helpers on waveforms
+# ---------------------------------------------------------------------------------------------
+
+def window_mean(t, v, a, b):
+    """Time average of the piecewise-linear v(t) over [a, b] (end points interpolated)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if not (t[0] <= a < b <= t[-1]):
+        raise FitError(f"window {a:.4e}..{b:.4e} s is not inside the waveform {t[0]:.4e}..{t[-1]:.4e} s")
+    inside = (t > a) & (t < b)
+    tt = np.concatenate(([a], t[inside], [b]))
+    vv = np.concatenate(([np.interp(a, t, v)], v[inside], [np.interp(b, t, v)]))
+    return float(np.trapezoid(vv, tt) / (b - a))
+
+
+def nearest(times, t_nominal, tolerance):
+    """The one time of `times` within `tolerance` of t_nominal (a measured clock edge near its nominal
+    place); fails when there is none or more than one."""
+    times = np.asarray(times, dtype=float)
+    near = times[np.abs(times - t_nominal) <= tolerance]
+    if near.size != 1:
+        raise FitError(f"{near.size} edges within {tolerance:.3g} s of {t_nominal:.4e} s, not one")
+    return float(near[0])
+
+
+# ---------------------------------------------------------------------------------------------
+# Driver: Thevenin source from the levels into two loads; edge and delay from the steps
+# ---------------------------------------------------------------------------------------------
+
+class Thevenin(NamedTuple):
+    vs_v: float             # source level: +vs for a one, -vs for a zero (plus asym)
+    asym_v: float           # shift common to both levels
+    r_out_ohm: float        # output resistance of the fit
+    r_out_one_ohm: float    # output resistance that the ones alone give (the two loads)
+    r_out_zero_ohm: float   # the same for the zeros
+    fit_err_pct: float      # largest error of the fitted levels at the second load, % of its level
+    check_err_pct: float    # largest error of the predicted levels at the check load, %
+
+
+def _r_out_of_ratio(g, r_a, r_b):
+    """The output resistance R for which a source's level into r_b over its level into r_a is g:
+    g = r_b (r_a + R) / (r_a (r_b + R)); g lies between 1 (R = 0) and r_b/r_a (R infinite)."""
+    lo, hi = sorted((1.0, r_b / r_a))
+    if not lo < g < hi:
+        raise FitError(f"the levels into {r_a:g} and {r_b:g} ohm (ratio {g:.4f}) give no positive finite "
+                       "output resistance: the driver is not a source behind a resistance there")
+    return r_a * r_b * (1 - g) / (g * r_a - r_b)
+
+
+def thevenin_fit(levels, r_line, r_second, r_check):
+    """Source levels and output resistance of the driver from its DC line levels into resistive loads.
+
+    levels: {R: (level of a long run of ones, level of a long run of zeros)} in V, for the loads
+    r_line (the line's own impedance, the load the channel presents), r_second and r_check (ohm).
+    Model: the line sees E1 = vs + asym for a one and E0 = -vs + asym for a zero, behind R_out, so into
+    R it sits at E R / (R + R_out). The fit holds the levels into r_line exactly (they are the levels
+    the channel sees) and takes the R_out that best gives the two levels into r_second (least squares
+    on the ratio g = level(r_second) / level(r_line), common to ones and zeros); r_check is predicted,
+    not fitted. r_out_one / r_out_zero are what each polarity alone would give.
+    """
+    for r in (r_line, r_second, r_check):
+        if r not in levels:
+            raise FitError(f"no levels into {r} ohm")
+        one, zero = (float(x) for x in levels[r])
+        if not (math.isfinite(one) and math.isfinite(zero)) or not (one > 0 > zero):
+            raise FitError(f"levels into {r} ohm: ones {one} V, zeros {zero} V (a one must be positive "
+                           "and a zero negative)")
+    v1a, v0a = levels[r_line]
+    v1b, v0b = levels[r_second]
+    g = (v1a * v1b + v0a * v0b) / (v1a ** 2 + v0a ** 2)
+    r_out = _r_out_of_ratio(g, r_line, r_second)
+    e1 = v1a * (1 + r_out / r_line)
+    e0 = v0a * (1 + r_out / r_line)
+
+    def err_pct(r):
+        pred = np.array([e1, e0]) * r / (r + r_out)
+        meas_ = np.array(levels[r], dtype=float)
+        return float(np.max(np.abs(pred - meas_) / np.abs(meas_)) * 100)
+
+    return Thevenin(vs_v=(e1 - e0) / 2, asym_v=(e1 + e0) / 2, r_out_ohm=r_out,
+                    r_out_one_ohm=_r_out_of_ratio(v1b / v1a, r_line, r_second),
+                    r_out_zero_ohm=_r_out_of_ratio(v0b / v0a, r_line, r_second),
+                    fit_err_pct=err_pct(r_second), check_err_pct=err_pct(r_check))
+
+
+def source_wave(t, v, r_load, r_out, c_pad):
+    """The Thevenin source e(t) behind r_out that makes the line v(t) into r_load in parallel with
+    c_pad: (e - v) / r_out = v / r_load + c_pad dv/dt."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size < 3 or np.any(np.diff(t) <= 0):
+        raise FitError("source_wave: the time points must rise, at least three of them")
+    return v * (1 + r_out / r_load) + r_out * c_pad * np.gradient(v, t)
+
+
+class StepTiming(NamedTuple):
+    t50_s: float            # equal-area 50 % time of the step (absolute)
+    edge_s: float           # 10-90 % time of the linear ramp fitted to it
+    e_before: float         # mean level over the period before the launching clock edge
+    e_after: float          # mean level over the second period after it
+    rms_rel: float          # rms deviation of the ramp from the waveform, over the fit window, / |step|
+
+
+def step_timing(t, e, t_clk, period):
+    """Timing of one step of a source waveform e(t) launched at the clock edge t_clk, as the model's
+    trapezoid takes it (a linear ramp between two flat levels).
+
+    e_before: mean of e over the period [t_clk - period, t_clk] (the run before; period = the run's
+    period, one clock period, so a run's ripple averages out); e_after: its mean over
+    [t_clk + period, t_clk + 2 period]. t50: the time of the ideal step between those levels that
+    carries the same area as e over [t_clk - period, t_clk + 2 period] (so the ripple of the runs, which
+    the levels already average, does not move it). edge: 0.8 x the length of the linear ramp centred
+    on t50 that fits e best (least squares) over [t_clk - period/2, t_clk + period].
+    """
+    t = np.asarray(t, dtype=float)
+    e = np.asarray(e, dtype=float)
+    a, b = t_clk - period, t_clk + 2 * period
+    e0 = window_mean(t, e, a, t_clk)
+    e1 = window_mean(t, e, t_clk + period, b)
+    if not abs(e1 - e0) > 0:
+        raise FitError("step_timing: no step (the levels before and after are equal)")
+    t50 = a + (b - a) * window_mean(t, (e1 - e) / (e1 - e0), a, b)
+    w = (t >= t_clk - period / 2) & (t <= t_clk + period)
+    tw, ew = t[w], e[w]
+    if tw.size < 10:
+        raise FitError("step_timing: fewer than 10 points in the fit window")
+
+    def cost(length):
+        frac = np.clip((tw - t50) / length + 0.5, 0.0, 1.0)
+        model = e0 + (e1 - e0) * frac
+        return float(np.trapezoid((model - ew) ** 2, tw))
+
+    found = optimize.minimize_scalar(cost, bounds=(1e-13, period), method="bounded",
+                                     options={"xatol": 1e-14})
+    rms = math.sqrt(found.fun / (tw[-1] - tw[0])) / abs(e1 - e0)
+    return StepTiming(t50, 0.8 * found.x, e0, e1, rms)
+
+
+# ---------------------------------------------------------------------------------------------
+# Front end: delayed single pole fitted to the step; the pad's admittance
+# ---------------------------------------------------------------------------------------------
+
+class PoleFit(NamedTuple):
+    gain: float             # output per volt of input at low frequency
+    pole_hz: float          # the pole, 1 / (2 pi tau)
+    delay_s: float          # pure delay before the pole
+    offset: float           # output with the input at its first value
+    rms_rel: float          # rms residual over the fit / (gain x the input's peak-to-peak)
+
+
+def _single_pole(x, dt, tau):
+    """First-order low-pass of x (uniform grid dt), exact for an input linear between samples, starting
+    settled at x[0]: y[i] = a y[i-1] + b0 x[i] + b1 x[i-1], a = exp(-dt/tau)."""
+    a = math.exp(-dt / tau)
+    b0 = 1 - tau / dt * (1 - a)
+    b1 = tau / dt * (1 - a) - a
+    zi = signal.lfiltic([b0, b1], [1, -a], y=[x[0]], x=[x[0]])
+    y, _ = signal.lfilter([b0, b1], [1, -a], x, zi=zi)
+    return y
+
+
+def fit_delayed_pole(t, x, y, t_from, t_to, dt=0.25e-12):
+    """Least-squares fit of y(t) = offset + gain * P[x - x(t_from)](t - delay), P a single pole with
+    time constant tau, to a step response: x the input (at the pad), y the output, both sampled at
+    ngspice's time points, over [t_from, t_to]; x must be settled at t_from. gain and offset are solved
+    linearly for each (tau, delay); tau and delay by scipy's least_squares from the best point of a
+    coarse grid; delay >= 0."""
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if not (t.size == x.size == y.size) or t.size < 20:
+        raise FitError("fit_delayed_pole: t, x, y must be equal arrays of at least 20 points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise FitError("fit_delayed_pole: non-finite samples")
+    if not (t[0] <= t_from < t_to <= t[-1]):
+        raise FitError("fit_delayed_pole: the fit window is not inside the waveform")
+    grid = np.arange(t_from, t_to, dt)
+    xg = np.interp(grid, t, x) - np.interp(t_from, t, x)
+    yg = np.interp(grid, t, y)
+    swing = float(np.ptp(xg))
+    if not swing > 0:
+        raise FitError("fit_delayed_pole: the input does not move")
+
+    def model_basis(tau, delay):
+        f = _single_pole(xg, dt, tau)
+        return np.interp(grid - delay, grid, f, left=0.0)
+
+    def solve(params):
+        # params: log(tau / s) and the delay in ps (both of order 1, as least_squares' steps need)
+        tau, delay = math.exp(params[0]), params[1] * 1e-12
+        fd = model_basis(tau, delay)
+        basis = np.column_stack([np.ones_like(fd), fd])
+        coef, *_ = np.linalg.lstsq(basis, yg, rcond=None)
+        return coef, basis @ coef - yg
+
+    best = None
+    for tau in np.geomspace(2e-12, 500e-12, 15):
+        for delay_ps in np.linspace(0, 100, 11):
+            _, r = solve([math.log(tau), delay_ps])
+            cost = float(r @ r)
+            if best is None or cost < best[0]:
+                best = (cost, tau, delay_ps)
+    found = optimize.least_squares(lambda p: solve(p)[1], [math.log(best[1]), best[2]],
+                                   bounds=([math.log(0.5e-12), 0.0], [math.log(5e-9), 300.0]),
+                                   xtol=1e-10, ftol=1e-12)
+    coef, r = solve(found.x)
+    offset, gain = coef
+    if not gain != 0:
+        raise FitError("fit_delayed_pole: no gain")
+    tau = math.exp(found.x[0])
+    rms = math.sqrt(float(r @ r) / r.size) / abs(gain * swing)
+    return PoleFit(float(gain), 1 / (2 * math.pi * tau), float(found.x[1]) * 1e-12, float(offset), rms)
+
+
+class PoleCheck(NamedTuple):
+    err_pct: float          # largest |H - H_fit| up to f_max, % of |H| at the lowest frequency
+    f3db_hz: float          # where |H| first falls 3 dB below its lowest-frequency value
+    gain_dc: float          # |H| at the lowest frequency
+
+
+def pole_check(freq, h, fit, f_max):
+    """A small-signal transfer h(freq) (complex) against a PoleFit's gain / (1 + j f / pole) with its
+    delay, up to f_max; and h's own -3 dB frequency (linear interpolation in log f)."""
+    freq = np.asarray(freq, dtype=float)
+    h = np.asarray(h, dtype=complex)
+    if freq.size != h.size or freq.size < 10 or np.any(np.diff(freq) <= 0) or not np.all(np.isfinite(h)):
+        raise FitError("pole_check: need rising frequencies and a finite transfer at each")
+    band = freq <= f_max * (1 + 1e-9)
+    if band.sum() < 5:
+        raise FitError(f"pole_check: fewer than 5 points up to {f_max:.3g} Hz")
+    model = fit.gain / (1 + 1j * freq / fit.pole_hz) * np.exp(-2j * np.pi * freq * fit.delay_s)
+    g0 = abs(h[0])
+    err = float(np.max(np.abs(h[band] - model[band])) / g0 * 100)
+    below = np.nonzero(np.abs(h) < g0 / math.sqrt(2))[0]
+    if below.size == 0:
+        raise FitError("pole_check: the transfer never falls 3 dB in the sweep")
+    i = int(below[0])
+    lf = np.log(freq[i - 1:i + 1])
+    lm = np.abs(h[i - 1:i + 1])
+    f3 = float(np.exp(np.interp(g0 / math.sqrt(2), lm[::-1], lf[::-1])))
+    return PoleCheck(err, f3, float(g0))
+
+
+class Admittance(NamedTuple):
+    rin_ohm: float          # 1 / Re Y at the lowest frequency
+    cin_f: float            # least-squares capacitance of Im Y = w C up to f_max, less c_pad
+    err_pct: float          # largest |Y - (1/rin + j w (cin + c_pad))| / |Y| up to f_max, %
+
+
+def input_admittance(freq, z, c_pad, f_max):
+    """Input resistance at DC and capacitance of a pad impedance z(freq) (complex, ohm) measured with
+    c_pad on the pad: the lowest frequency stands for DC; C by least squares through the origin of
+    Im(1/z) against 2 pi f, over f <= f_max; c_pad is taken off."""
+    freq = np.asarray(freq, dtype=float)
+    z = np.asarray(z, dtype=complex)
+    if freq.size != z.size or freq.size < 10:
+        raise FitError("input_admittance: need at least 10 frequency points and one impedance each")
+    if np.any(np.diff(freq) <= 0) or not freq[0] > 0:
+        raise FitError("input_admittance: frequencies must be positive and rising")
+    if not np.all(np.isfinite(z)) or np.any(z == 0):
+        raise FitError("input_admittance: a non-finite or zero impedance")
+    band = freq <= f_max * (1 + 1e-9)
+    if band.sum() < 10 or freq[band][-1] < 0.99 * f_max:
+        raise FitError(f"input_admittance: the sweep does not reach {f_max:.3g} Hz with 10 points")
+    y = 1 / z[band]
+    w = 2 * np.pi * freq[band]
+    g0 = y[0].real
+    if not g0 > 0:
+        raise FitError(f"input_admittance: Re Y = {g0} S at {freq[0]:.3g} Hz is not positive")
+    c = float(np.sum(w * y.imag) / np.sum(w * w))
+    model = g0 + 1j * w * c
+    err = float(np.max(np.abs(y - model) / np.abs(y)) * 100)
+    return Admittance(1 / g0, c - c_pad, err)
+
+
+# ---------------------------------------------------------------------------------------------
+# Slicer: trials echoed by the search decks
+# ---------------------------------------------------------------------------------------------
+
+_TRIAL = re.compile(r"(?m)^trial\s+(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+
+
+def parse_trials(text, kind):
+    """The `trial KIND KEY VALUE OUTCOME REF` lines of a search deck's log, as (key, value, outcome, ref)
+    floats/ints: KEY a code, ratio or sign, VALUE the input tried, OUTCOME 0 or 1, REF a clock time.
+    A line of that kind that does not parse fails; no line of that kind fails."""
+    found = []
+    for line in text.splitlines():
+        if not line.startswith(f"trial {kind} "):
+            continue
+        m = _TRIAL.match(line)
+        if not m:
+            raise FitError(f"garbled trial line: {line!r}")
+        try:
+            key, value, ref = float(m.group(2)), float(m.group(3)), float(m.group(5))
+            outcome = int(m.group(4))
+        except ValueError:
+            raise FitError(f"garbled trial line: {line!r}") from None
+        if outcome not in (0, 1) or not all(map(math.isfinite, (key, value, ref))):
+            raise FitError(f"garbled trial line: {line!r}")
+        found.append((key, value, outcome, ref))
+    if not found:
+        raise FitError(f"the deck's log holds no `trial {kind}` line")
+    return found
+
+
+class Bracket(NamedTuple):
+    middle: float
+    lo: float               # the largest value with the outcome below the switch
+    hi: float               # the smallest value with the outcome above it
+
+
+def bracket(trials, tolerance, ones_above=True):
+    """The switch point of a monotonic search: trials are (value, outcome 0/1); with ones_above every
+    value that gave 1 must lie above every value that gave 0 (else below, ones_above=False). Returns
+    the middle of the narrowest bracket; fails when the outcomes contradict each other, one side was
+    never seen, or the bracket is wider than tolerance."""
+    if not trials:
+        raise FitError("bracket: no trials")
+    ones = [v for v, o in trials if o == 1]
+    zeros = [v for v, o in trials if o == 0]
+    if not ones or not zeros:
+        raise FitError(f"bracket: only outcome {1 if ones else 0} seen in {len(trials)} trials")
+    if ones_above:
+        lo, hi = max(zeros), min(ones)
+    else:
+        lo, hi = max(ones), min(zeros)
+    if not lo < hi:
+        raise FitError(f"bracket: outcomes contradict (switch below {hi:.6g} and above {lo:.6g})")
+    if hi - lo > tolerance * (1 + 1e-3):
+        raise FitError(f"bracket: {lo:.6g}..{hi:.6g} is wider than {tolerance:.3g}")
+    return Bracket((lo + hi) / 2, lo, hi)
+
+
+def trim_trips(trials, tol_zero, tol_code):
+    """Trip points of the 31 signed trim indices from `trial trim` lines: {s: trip in V}. Every index
+    -15..+15 must be there, each bracketed (0 below, 1 above) within its tolerance."""
+    by_code = {}
+    for key, value, outcome, _ in trials:
+        if key != round(key):
+            raise FitError(f"trim index {key} is not an integer")
+        by_code.setdefault(int(round(key)), []).append((value, outcome))
+    codes = sorted(by_code)
+    if codes != list(range(-15, 16)):
+        missing = sorted(set(range(-15, 16)) - set(codes))
+        raise FitError(f"trim trials: indices {missing} missing, {sorted(set(codes) - set(range(-15, 16)))} unknown")
+    return {s: bracket(by_code[s], tol_zero if s == 0 else tol_code).middle for s in codes}
+
+
+class Aperture(NamedTuple):
+    instant_s: float        # the window's middle after CLK's rising VDD/2 crossing
+    width_s: float          # its 10-90 % width
+    t10_s: float
+    t90_s: float
+
+
+def aperture(trials, tolerance):
+    """Sampling instant and window width from `trial aperture P TS DEC TCLK` lines: for each share P
+    (0.1, 0.5, 0.9) the step time TS at which the decision flips (1 for a step before it, 0 after) is
+    the window's P-quantile; the instant is the 0.5 one after TCLK, the width 0.9 minus 0.1. TCLK must
+    be the same in every trial (within 1 ps); the 0.9 point must come after the 0.1 point."""
+    by_p = {}
+    tclk = []
+    for p, ts, dec, tc in trials:
+        by_p.setdefault(round(p, 6), []).append((ts, dec))
+        tclk.append(tc)
+    if sorted(by_p) != [0.1, 0.5, 0.9]:
+        raise FitError(f"aperture trials: shares {sorted(by_p)}, not 0.1, 0.5, 0.9")
+    if max(tclk) - min(tclk) > 1e-12:
+        raise FitError("aperture trials: the clock edge moved by more than 1 ps between trials")
+    flips = {p: bracket(v, tolerance, ones_above=False).middle for p, v in by_p.items()}
+    t_clk = float(np.mean(tclk))
+    if not flips[0.1] < flips[0.5] < flips[0.9]:
+        raise FitError(f"aperture: the window's 10/50/90 % points {flips} are not in order")
+    return Aperture(flips[0.5] - t_clk, flips[0.9] - flips[0.1], flips[0.1] - t_clk, flips[0.9] - t_clk)
+
+
+class Sensitivity(NamedTuple):
+    sens_v: float           # the larger of the two signs' smallest resolved inputs
+    at_floor: bool          # True when even the search's floor resolved (sens_v is then that floor)
+    per_sign: dict
+
+
+def sensitivity(trials, floor):
+    """Smallest input resolved in time from `trial sens SIGN AMP RES TFALL` lines: per sign the smallest
+    amplitude that resolved, every larger amplitude tried must have resolved and every smaller one not;
+    the result is the worse (larger) of the two signs. at_floor when a sign resolved at `floor`."""
+    by_sign = {}
+    for sign, amp, res, _ in trials:
+        if sign not in (1.0, -1.0) or not amp > 0:
+            raise FitError(f"sensitivity trial: sign {sign}, amplitude {amp}")
+        by_sign.setdefault(int(sign), []).append((amp, res))
+    if sorted(by_sign) != [-1, 1]:
+        raise FitError(f"sensitivity trials: signs {sorted(by_sign)}, not both")
+    per_sign = {}
+    floor_hit = False
+    for sign, tr in by_sign.items():
+        ok = [a for a, r in tr if r == 1]
+        bad = [a for a, r in tr if r == 0]
+        if not ok:
+            raise FitError(f"sensitivity: no amplitude resolved for sign {sign:+d}")
+        smallest = min(ok)
+        if bad and max(bad) >= smallest:
+            raise FitError(f"sensitivity: sign {sign:+d}: {max(bad):.3g} V unresolved but {smallest:.3g} V resolved")
+        per_sign[sign] = smallest
+        floor_hit |= smallest <= floor * (1 + 1e-6)
+    return Sensitivity(max(per_sign.values()), floor_hit, per_sign)
+
+
+# ---------------------------------------------------------------------------------------------
+# Clock path: the echo lines of benches/blocks/clock_path.cir
+# ---------------------------------------------------------------------------------------------
+
+_CLOCK_LINE = re.compile(r"^\s*(ckdb?)_delay_code(\d+)_ps\s*=\s*(.*?)\s*$")
+
+
+class ClockPath(NamedTuple):
+    ckd_s: list             # pad rising crossing to CKD rising, per code
+    ckdb_s: list            # pad falling crossing to CKDB rising, per code
+
+
+def parse_clock_path(text):
+    """ckd_delay_code<k>_ps and ckdb_delay_code<k>_ps for k = 0..N-1, N 16 or 32, each exactly once and
+    a positive finite number; a gap, a missing, repeated or garbled value fails."""
+    values = {"ckd": {}, "ckdb": {}}
+    for line in text.splitlines():
+        m = _CLOCK_LINE.match(line)
+        if not m:
+            continue
+        name, code, word = m.group(1), int(m.group(2)), m.group(3)
+        if code in values[name]:
+            raise FitError(f"{name}_delay_code{code}_ps is printed more than once")
+        try:
+            value = float(word)
+        except ValueError:
+            raise FitError(f"{name}_delay_code{code}_ps = {word!r} is not a number") from None
+        if not math.isfinite(value) or not value > 0:
+            raise FitError(f"{name}_delay_code{code}_ps = {word} is not a positive finite number")
+        values[name][code] = value * 1e-12
+    out = {}
+    for name, got in values.items():
+        n = len(got)
+        if n not in (16, 32):
+            raise FitError(f"{n} values of {name}_delay_code<k>_ps, not 16 or 32")
+        if sorted(got) != list(range(n)):
+            gaps = sorted(set(range(max(got) + 1)) - set(got))
+            raise FitError(f"{name}_delay_code<k>_ps: codes {gaps} missing")
+        out[name] = [got[k] for k in range(n)]
+    if len(out["ckd"]) != len(out["ckdb"]):
+        raise FitError(f"{len(out['ckd'])} CKD delays but {len(out['ckdb'])} CKDB delays")
+    return ClockPath(out["ckd"], out["ckdb"])
+
+
+# ---------------------------------------------------------------------------------------------
+# The decks
+# ---------------------------------------------------------------------------------------------
+
+# drv_levels.cir: the loads, the level windows (s) and the four steps (clock edge, pump, direction)
+DRV_LOADS = (50.0, 100.0, 25.0)           # r_line, r_second (fit), r_check
+DRV_WINDOWS = {"zero": [(6.52e-9, 8.52e-9), (15.02e-9, 17.02e-9), (23.02e-9, 25.02e-9)],
+               "one": [(10.52e-9, 12.52e-9), (19.02e-9, 21.02e-9)]}
+DRV_STEPS = [(8.52e-9, "A", "rising"), (12.52e-9, "A", "falling"),
+             (17.02e-9, "B", "rising"), (21.02e-9, "B", "falling")]
+DRV_SETTLED_PCT = 1.0                     # windows of one polarity must agree within this (settled)
+
+
+def driver(env):
+    """drv_levels.cir: Cs, Thevenin fit, edge and delay. Returns (params, checks)."""
+    folder, text = spice.run_fragment(env, "drv_levels", folder="char_drv")
+    cs = [spice.echoed(text, "cs_a_f"), spice.echoed(text, "cs_b_f")]
+    if abs(cs[0] - cs[1]) > 1e-3 * cs[0]:
+        raise FitError(f"the two pumps' storage capacitors differ: {cs}")
+    # The kit's nominal density is 2 fF/um2 and cells/grs_pump.sch draws 38.6 x 38.6 um (3.0 pF): a
+    # value far from it means the instance read is not the storage capacitor.
+    if not 2.0e-12 < cs[0] < 4.5e-12:
+        raise FitError(f"the storage capacitor reads {cs[0]:.4g} F, not about 3 pF")
+    data = meas.read_wrdata(folder / "drv_levels.txt", ncols=10)
+    t, waves = meas.split_wrdata(data)
+    lines = dict(zip(DRV_LOADS, waves[:3]))
+    ck, ckb = waves[3], waves[4]
+    vdd = float(env["SIGNOFF_VDD"])
+
+    levels, checks = {}, {}
+    for r, v in lines.items():
+        pol = {}
+        for name, windows in DRV_WINDOWS.items():
+            means = [window_mean(t, v, a, b) for a, b in windows]
+            spread = (max(means) - min(means)) / abs(np.mean(means)) * 100
+            if spread > DRV_SETTLED_PCT:
+                raise FitError(f"driver into {r:g} ohm: the {name} levels {means} differ by {spread:.2f} %")
+            pol[name] = float(np.mean(means))
+        levels[r] = (pol["one"], pol["zero"])
+    th = thevenin_fit(levels, *DRV_LOADS)
+
+    rises, falls = meas.edge_times(t, ck, vdd / 2, "rising"), meas.edge_times(t, ckb, vdd / 2, "rising")
+    timing = {}
+    for r in DRV_LOADS[:2]:
+        e = source_wave(t, lines[r], r, th.r_out_ohm, C_PAD_F)
+        steps = []
+        for t_nom, pump, _ in DRV_STEPS:
+            t_clk = nearest(rises if pump == "A" else falls, t_nom, 50e-12)
+            steps.append((t_clk, step_timing(t, e, t_clk, 2 * UI_S)))
+        timing[r] = steps
+    delays = [s.t50_s - t_clk for t_clk, s in timing[DRV_LOADS[0]]]
+    edges = [s.edge_s for _, s in timing[DRV_LOADS[0]]]
+    delays2 = [s.t50_s - t_clk for t_clk, s in timing[DRV_LOADS[1]]]
+    edges2 = [s.edge_s for _, s in timing[DRV_LOADS[1]]]
+
+    params = {"drv_cs_f": cs[0], "drv_f_hz": DRV_F_HZ, "drv_vs_v": th.vs_v, "drv_asym_v": th.asym_v,
+              "drv_rsw_ohm": th.r_out_ohm - 1 / (DRV_F_HZ * cs[0]),
+              "drv_edge_s": float(np.mean(edges)), "drv_delay_s": float(np.mean(delays))}
+    checks.update({
+        "drv_r_out_ohm": th.r_out_ohm, "drv_r_out_one_ohm": th.r_out_one_ohm,
+        "drv_r_out_zero_ohm": th.r_out_zero_ohm,
+        "drv_thevenin_fit_err_pct": th.fit_err_pct, "drv_thevenin_check_err_pct": th.check_err_pct,
+        "drv_delay_spread_s": max(delays) - min(delays), "drv_edge_spread_s": max(edges) - min(edges),
+        "drv_delay_100ohm_diff_s": float(np.mean(delays2) - np.mean(delays)),
+        "drv_edge_100ohm_diff_s": float(np.mean(edges2) - np.mean(edges)),
+        "drv_ramp_rms_pct": max(s.rms_rel for _, s in timing[DRV_LOADS[0]]) * 100,
+    })
+    for r, (one, zero) in levels.items():
+        checks[f"drv_level_one_{r:g}ohm_v"] = one
+        checks[f"drv_level_zero_{r:g}ohm_v"] = zero
+    for (t_nom, pump, direction), d, ed in zip(DRV_STEPS, delays, edges):
+        checks[f"drv_delay_{pump}_{direction}_s"] = d
+        checks[f"drv_edge_{pump}_{direction}_s"] = ed
+    return params, checks
+
+
+# fe_step.cir: the two steps of the EMF (s); the fit runs from before the first to the end
+FE_STEP_UP, FE_STEP_DOWN, FE_STOP = 0.3e-9, 1.3e-9, 2.3e-9
+FE_AC_CHECK_HZ = 2e9        # the fit's frequency check runs up to here (twice the data's Nyquist)
+
+
+def front_end(env):
+    """return_loss.cir (pad admittance), fe_idle.cir, fe_step.cir. Returns (params, checks); the
+    checks carry fe_out_cm_v, the output common mode with the line idle, for the slicer decks."""
+    folder, _ = spice.run_fragment(env, "return_loss", folder="char_fe_zin")
+    freq, (z,) = meas.split_wrdata(meas.read_wrdata(folder / "rx_zin.txt"), complex_values=True)
+    adm = input_admittance(freq, z, C_PAD_F, 1e9)
+
+    _, text = spice.run_fragment(env, "fe_idle", folder="char_fe_idle")
+    idle = {name: spice.echoed(text, name) for name in
+            ("lift_v", "offset_v", "cm_v", "lift_v_open", "offset_v_open", "cm_v_open")}
+
+    folder, _ = spice.run_fragment(env, "fe_step", folder="char_fe_step")
+    t, w = meas.split_wrdata(meas.read_wrdata(folder / "fe_step.txt", ncols=16))
+    x_s, y_s = w[0] - w[1], w[2] - w[3]
+    x_l, y_l = w[4] - w[5], w[6] - w[7]
+    t_from = FE_STEP_UP - 100e-12
+    fit = fit_delayed_pole(t, x_s, y_s, t_from, FE_STOP - 10e-12)
+    rise = fit_delayed_pole(t, x_s, y_s, t_from, FE_STEP_DOWN - 20e-12)
+    fall = fit_delayed_pole(t, x_s, y_s, FE_STEP_DOWN - 100e-12, FE_STOP - 10e-12)
+    # Check in frequency: the small-signal transfer about the same operating point against the fit
+    freq, (h_in, h_out) = meas.split_wrdata(meas.read_wrdata(folder / "fe_ac.txt", ncols=6),
+                                           complex_values=True)
+    ac = pole_check(freq, h_out / h_in, fit, FE_AC_CHECK_HZ)
+    # Large signal (+-100 mV at the pad): the settled output's change over the input's, against fe_gain
+    levels = {}
+    for name, tt in (("low", FE_STEP_UP - 20e-12), ("high", FE_STEP_DOWN - 20e-12)):
+        levels[name] = (window_mean(t, x_l, tt - 50e-12, tt), window_mean(t, y_l, tt - 50e-12, tt))
+    dx = levels["high"][0] - levels["low"][0]
+    dy = levels["high"][1] - levels["low"][1]
+
+    params = {"fe_rin_ohm": adm.rin_ohm, "fe_cin_f": adm.cin_f, "fe_lift_v": idle["lift_v"],
+              "fe_offset_v": idle["offset_v"], "fe_gain": fit.gain, "fe_pole_hz": fit.pole_hz,
+              "fe_delay_s": fit.delay_s}
+    checks = {"fe_admittance_err_pct": adm.err_pct, "fe_step_rms_pct": fit.rms_rel * 100,
+              "fe_gain_rise": rise.gain, "fe_gain_fall": fall.gain,
+              "fe_pole_rise_hz": rise.pole_hz, "fe_pole_fall_hz": fall.pole_hz,
+              "fe_delay_rise_s": rise.delay_s, "fe_delay_fall_s": fall.delay_s,
+              "fe_gain_large": dy / dx, "fe_out_cm_v": idle["cm_v"],
+              "fe_ac_err_pct": ac.err_pct, "fe_ac_f3db_hz": ac.f3db_hz, "fe_ac_gain": ac.gain_dc,
+              "fe_lift_open_diff_v": idle["lift_v_open"] - idle["lift_v"],
+              "fe_offset_open_diff_v": idle["offset_v_open"] - idle["offset_v"]}
+    return params, checks
+
+
+SLC_TOL_ZERO = 0.5e-6       # slc_trim.cir's bracket at index 0 (V)
+SLC_TOL_CODE = 0.1e-3       # and at every other index
+SLC_TOL_TIME = 1e-12        # slc_aperture.cir's bracket of a flip time (s)
+SLC_SENS_FLOOR = 1e-6       # and the floor of its sensitivity search (V)
+
+
+def slicer(env, vcm):
+    """slc_trim.cir, then slc_aperture.cir at its trip point. Returns (params, checks)."""
+    _, text = spice.run_fragment(env, "slc_trim", folder="char_slc_trim", params={"vcm": vcm})
+    trials = parse_trials(text, "trim")
+    # every trial must have read its decision before its run ended (0.8 ns)
+    if max(tr[3] for tr in trials) > 0.8e-9 - 20e-12:
+        raise FitError("slc_trim: CKD fell too near the end of the trial's run")
+    trips = trim_trips(trials, SLC_TOL_ZERO, SLC_TOL_CODE)
+    trim = [trips[s] - trips[0] for s in range(-15, 16)]
+    steps = np.diff(trim)
+
+    _, text = spice.run_fragment(env, "slc_aperture", folder="char_slc_aperture",
+                                 params={"vcm": vcm, "vt0": trips[0]})
+    ap_trials = parse_trials(text, "aperture")
+    ap = aperture(ap_trials, SLC_TOL_TIME)
+    sens_trials = parse_trials(text, "sens")
+    if max(tr[3] for tr in sens_trials) > 1.95e-9 - 20e-12:
+        raise FitError("slc_aperture: CKD's second fall came too near the end of the trial's run")
+    sens = sensitivity(sens_trials, SLC_SENS_FLOOR)
+
+    params = {"slc_offset_v": trips[0], "slc_trim_v": trim, "slc_aperture_s": ap.instant_s,
+              "slc_aperture_width_s": ap.width_s, "slc_sens_v": sens.sens_v}
+    checks = {"slc_trim_step_min_v": float(steps.min()), "slc_trim_step_max_v": float(steps.max()),
+              "slc_trim_nonmonotonic": int(np.sum(steps <= 0)),
+              "slc_trim_mirror_err_v": float(max(abs(trips[s] + trips[-s] - 2 * trips[0]) for s in range(1, 16))),
+              "slc_trials": len(trials) + len(ap_trials) + len(sens_trials), "slc_sens_at_floor": int(sens.at_floor),
+              "slc_aperture_t10_s": ap.t10_s, "slc_aperture_t90_s": ap.t90_s}
+    return params, checks
+
+
+def clock_path(env):
+    """clock_path.cir (until the reworked cell's deck lands, the stand-in with 16 codes)."""
+    _, text = spice.run_fragment(env, "clock_path", folder="char_clock_path")
+    clk = parse_clock_path(text)
+    params = {"clk_ckd_delay_s": clk.ckd_s[0], "clk_ckdb_delay_s": clk.ckdb_s[0],
+              "dly_delay_s": [d - clk.ckd_s[0] for d in clk.ckd_s],
+              "dlyb_delay_s": [d - clk.ckdb_s[0] for d in clk.ckdb_s]}
+    checks = {"dly_codes": len(clk.ckd_s), "dly_range_s": max(params["dly_delay_s"]),
+              "dlyb_range_s": max(params["dlyb_delay_s"]),
+              "dly_ckdb_minus_ckd_s": clk.ckdb_s[0] - clk.ckd_s[0]}
+    return params, checks
+
+
+class Characterisation(NamedTuple):
+    params: dict            # the parameter file's keys and values (docs/interfaces.md)
+    checks: dict            # the fits' residuals and cross-checks (benches/characterise.md)
+    cpu_s: float            # CPU time of the decks (ngspice), s
+    path: Path              # the parameter file written
+
+
+def _cpu():
+    use = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return use.ru_utime + use.ru_stime
+
+
+def characterise(env):
+    """Run every deck at env's corner, fit, write $SIGNOFF_DIR/model/params.txt, return it all."""
+    start = _cpu()
+    corner = env["SIGNOFF_CORNER"]
+    params = {"corner": corner, "vdd_v": float(env["SIGNOFF_VDD"]), "ui_s": UI_S}
+    checks = {}
+    for name, run in (("drv", driver), ("fe", front_end), ("slc", slicer), ("clk", clock_path)):
+        before = _cpu()
+        if name == "slc":
+            p, c = run(env, checks["fe_out_cm_v"])
+        else:
+            p, c = run(env)
+        params.update(p)
+        checks.update(c)
+        checks[f"cpu_{name}_s"] = _cpu() - before
+    cpu = _cpu() - start
+    checks["cpu_s"] = cpu
+
+    comments = [f"Jiroa model parameters at corner {corner}, fitted by benches/characterise.py to this run's",
+                "block simulations (ngspice on the schematics, benches/blocks/*.cir); docs/interfaces.md",
+                "gives the keys; benches/characterise.md the decks and fits."]
+    if len(params["dly_delay_s"]) == 16:
+        comments.append("dly_delay_s, dlyb_delay_s: 16 codes from the stand-in clock-path deck (4-bit dly_cell)")
+    if checks["slc_sens_at_floor"]:
+        comments.append(f"slc_sens_v: every input down to the search's floor ({SLC_SENS_FLOOR:g} V) resolved in time")
+    folder = Path(env["SIGNOFF_DIR"]) / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "params.txt"
+    text = format_params(params, comments)
+    read_params(text)       # what is written must read back under the reader's rules
+    path.write_text(text)
+    (folder / "fit_checks.txt").write_text("".join(f"{k} = {v:.6g}\n" for k, v in checks.items()))
+    return Characterisation(params, checks, cpu, path)
+
+
+def main():
+    """Run alone (under signoff, like the bench script): print the parameters and the checks."""
+    try:
+        fit = characterise(spice.environment())
+    except (spice.BenchError, meas.MeasureError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    for key, value in fit.params.items():
+        if isinstance(value, (int, float)):
+            print(f"fit_{key} = {value:.6g}")
+    for key, value in fit.checks.items():
+        print(f"char_{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

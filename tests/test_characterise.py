@@ -1,0 +1,543 @@
+"""Tests of benches/characterise.py: the fits and parsers of the blocks' characterisation, on signals
+with answers worked out by hand (tight enough to catch a factor of 2, a swapped sign or edge), worst
+picks in both orders, and missing or garbled inputs that must fail.
+Run: python3 -m pytest tests/test_characterise.py"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import characterise as C  # noqa: E402
+from characterise import FitError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+PS = 1e-12
+
+
+def uneven(t0, t1, step, seed=1):
+    """An uneven time grid like ngspice's: a jittered grid of about `step`."""
+    rng = np.random.default_rng(seed)
+    n = int((t1 - t0) / step)
+    t = t0 + (np.arange(n) + rng.uniform(0.1, 0.9, n)) * step
+    return np.concatenate(([t0], t, [t1]))
+
+
+# ----------------------------------------------------------------------------------------------------
+# Thevenin fit of the driver
+
+def levels_of(e1, e0, r_out, loads):
+    return {r: (e1 * r / (r + r_out), e0 * r / (r + r_out)) for r in loads}
+
+
+def test_thevenin_recovers_a_true_source():
+    vs, asym, r_out = 1.2, 0.03, 700.0
+    lv = levels_of(vs + asym, -vs + asym, r_out, (50.0, 100.0, 25.0))
+    th = C.thevenin_fit(lv, 50.0, 100.0, 25.0)
+    assert th.vs_v == pytest.approx(vs, rel=1e-9)
+    assert th.asym_v == pytest.approx(asym, rel=1e-9)
+    assert th.r_out_ohm == pytest.approx(r_out, rel=1e-9)
+    assert th.r_out_one_ohm == pytest.approx(r_out, rel=1e-9)
+    assert th.r_out_zero_ohm == pytest.approx(r_out, rel=1e-9)
+    assert th.fit_err_pct < 1e-9 and th.check_err_pct < 1e-9
+
+
+def test_thevenin_negative_asymmetry_keeps_its_sign():
+    lv = levels_of(1.0 - 0.05, -1.0 - 0.05, 400.0, (50.0, 100.0, 25.0))
+    th = C.thevenin_fit(lv, 50.0, 100.0, 25.0)
+    assert th.asym_v == pytest.approx(-0.05, rel=1e-9)
+    assert th.vs_v == pytest.approx(1.0, rel=1e-9)
+
+
+def test_thevenin_holds_the_line_levels_and_reports_the_misfit():
+    # ones behind 300 ohm, zeros behind 2 kohm: one resistance can't give both at 100 ohm
+    loads = (50.0, 100.0, 25.0)
+    ones = levels_of(1.0, -1.0, 300.0, loads)
+    zeros = levels_of(1.0, -1.0, 2000.0, loads)
+    lv = {r: (ones[r][0], zeros[r][1] * 1.5) for r in loads}
+    th = C.thevenin_fit(lv, *loads)
+    assert th.r_out_one_ohm == pytest.approx(300.0, rel=1e-9)
+    assert th.r_out_zero_ohm == pytest.approx(2000.0, rel=1e-9)
+    assert 300.0 < th.r_out_ohm < 2000.0
+    # the levels into the line's 50 ohm are held exactly
+    assert (th.vs_v + th.asym_v) * 50 / (50 + th.r_out_ohm) == pytest.approx(lv[50.0][0], rel=1e-12)
+    assert (-th.vs_v + th.asym_v) * 50 / (50 + th.r_out_ohm) == pytest.approx(lv[50.0][1], rel=1e-12)
+    assert th.fit_err_pct > 1.0 and th.check_err_pct > 0.5
+
+
+def worst_of_fit(one_scale, zero_scale):
+    loads = (50.0, 100.0, 25.0)
+    lv = levels_of(1.0, -1.0, 600.0, loads)
+    lv[100.0] = (lv[100.0][0] * one_scale, lv[100.0][1] * zero_scale)
+    return C.thevenin_fit(lv, *loads)
+
+
+def test_thevenin_error_is_the_worse_polarity_in_both_orders():
+    a = worst_of_fit(1.04, 1.00)
+    b = worst_of_fit(1.00, 1.04)
+    # the same misfit on either polarity reports the same worst error
+    assert a.fit_err_pct == pytest.approx(b.fit_err_pct, rel=1e-9)
+    c = worst_of_fit(1.04, 1.01)
+    d = worst_of_fit(1.01, 1.04)
+    assert c.fit_err_pct == pytest.approx(d.fit_err_pct, rel=1e-9)
+    assert c.fit_err_pct > worst_of_fit(1.01, 1.01).fit_err_pct
+
+
+@pytest.mark.parametrize("bad", [
+    {50.0: (0.1, -0.1), 100.0: (0.1, -0.1), 25.0: (0.05, -0.05)},        # no change with the load: R = 0
+    {50.0: (0.1, -0.1), 100.0: (0.25, -0.25), 25.0: (0.05, -0.05)},      # more than doubles: R < 0
+    {50.0: (-0.1, 0.1), 100.0: (-0.18, 0.18), 25.0: (-0.05, 0.05)},      # polarity swapped
+    {50.0: (0.1, -0.1), 100.0: (0.18, -0.18)},                            # the check load missing
+    {50.0: (float("nan"), -0.1), 100.0: (0.18, -0.18), 25.0: (0.05, -0.05)},
+])
+def test_thevenin_refuses_what_is_no_source(bad):
+    with pytest.raises(FitError):
+        C.thevenin_fit(bad, 50.0, 100.0, 25.0)
+
+
+# ----------------------------------------------------------------------------------------------------
+# The source behind the output resistance, and the step's timing
+
+def rc_response(t, e, r_load, r_out, c):
+    """The line v(t) that e(t) behind r_out makes into r_load || c (fine Euler steps, then sampled)."""
+    tf = np.arange(t[0], t[-1], 0.01 * PS)
+    ef = np.interp(tf, t, e)
+    g = 1 / r_out + 1 / r_load
+    v = np.empty_like(tf)
+    v[0] = ef[0] / r_out / g
+    dt = tf[1] - tf[0]
+    for i in range(1, tf.size):
+        v[i] = v[i - 1] + dt * (ef[i - 1] / r_out - g * v[i - 1]) / c
+    return np.interp(t, tf, v)
+
+
+def test_source_wave_undoes_the_load():
+    t = uneven(0, 600 * PS, 0.5 * PS)
+    e = np.interp(t, [0, 200 * PS, 300 * PS, 600 * PS], [-1.0, -1.0, 1.2, 1.2])
+    v = rc_response(t, e, 50.0, 600.0, 200e-15)
+    back = C.source_wave(t, v, 50.0, 600.0, 200e-15)
+    inner = (t > 20 * PS) & (t < 580 * PS)
+    assert np.max(np.abs(back[inner] - e[inner])) < 0.02 * 2.2
+    # with the pad left out the edge comes back slower: the capacitor matters
+    slow = C.source_wave(t, v, 50.0, 600.0, 0.0)
+    assert np.max(np.abs(slow[inner] - e[inner])) > 0.2
+
+
+def trapezoid_step(t, t50, length, e0, e1):
+    return e0 + (e1 - e0) * np.clip((t - t50) / length + 0.5, 0, 1)
+
+
+@pytest.mark.parametrize("e0,e1", [(-1.0, 1.1), (1.1, -1.0)])
+def test_step_timing_of_a_ramp(e0, e1):
+    t_clk, period = 4.52e-9, 1e-9
+    t = uneven(2.5e-9, 7.5e-9, 1 * PS)
+    t50, length = t_clk + 133 * PS, 150 * PS
+    st = C.step_timing(t, trapezoid_step(t, t50, length, e0, e1), t_clk, period)
+    assert st.t50_s == pytest.approx(t50, abs=0.05 * PS)
+    assert st.edge_s == pytest.approx(0.8 * length, rel=0.01)
+    assert st.e_before == pytest.approx(e0, rel=1e-9)
+    assert st.e_after == pytest.approx(e1, rel=1e-9)
+    assert st.rms_rel < 0.01
+
+
+def test_step_timing_ignores_the_ripple_of_the_runs():
+    # a zero-mean notch at every UI (both runs and the transition), as the two pumps' gaps make
+    t_clk, period = 4.52e-9, 1e-9
+    t = uneven(2.5e-9, 7.5e-9, 1 * PS)
+    phase = np.mod(t - t_clk, 500 * PS)
+    notch = np.where((phase > 100 * PS) & (phase < 200 * PS), -0.5, 0.0) + 0.1
+    t50 = t_clk + 150 * PS
+    st = C.step_timing(t, trapezoid_step(t, t50, 120 * PS, -1.0, 1.0) + notch, t_clk, period)
+    assert st.t50_s == pytest.approx(t50, abs=0.1 * PS)
+    assert st.rms_rel > 0.1
+
+
+def test_step_timing_without_a_step_fails():
+    t = uneven(2.5e-9, 7.5e-9, 5 * PS)
+    with pytest.raises(FitError):
+        C.step_timing(t, np.ones_like(t), 4.52e-9, 1e-9)
+    with pytest.raises(FitError):
+        C.step_timing(t, trapezoid_step(t, 7.0e-9, 50 * PS, 0, 1), 6.8e-9, 1e-9)   # window past the end
+
+
+# ----------------------------------------------------------------------------------------------------
+# Front end: delayed single pole
+
+def pole_step(t, t0, ramp, amp, gain, tau, delay, offset):
+    """Exact output of offset + gain * single pole (tau) of a linear ramp of `amp` over [t0, t0+ramp],
+    delayed by `delay`."""
+    def unit(s):                       # response to a unit-slope ramp starting at s = 0
+        s = np.maximum(s, 0)
+        return s - tau * (1 - np.exp(-s / tau))
+    u = (t - delay) - t0
+    return offset + gain * amp / ramp * (unit(u) - unit(u - ramp))
+
+
+def ramp_input(t, t0, ramp, amp, base):
+    return base + amp * np.clip((t - t0) / ramp, 0, 1)
+
+
+@pytest.mark.parametrize("gain,pole,delay", [(5.0, 3.5e9, 6 * PS), (-2.0, 1.0e9, 0.0), (5.0, 7.0e9, 20 * PS)])
+def test_delayed_pole_is_recovered(gain, pole, delay):
+    t = uneven(0, 1.2e-9, 0.7 * PS, seed=3)
+    tau = 1 / (2 * math.pi * pole)
+    x = ramp_input(t, 0.3e-9, 20 * PS, 0.02, 0.005)
+    y = pole_step(t, 0.3e-9, 20 * PS, 0.02, gain, tau, delay, -0.13)
+    fit = C.fit_delayed_pole(t, x, y, 0.2e-9, 1.15e-9)
+    assert fit.gain == pytest.approx(gain, rel=2e-3)
+    assert fit.pole_hz == pytest.approx(pole, rel=1e-2)
+    assert fit.delay_s == pytest.approx(delay, abs=0.3 * PS)
+    assert fit.offset == pytest.approx(-0.13, abs=1e-3)
+    assert fit.rms_rel < 2e-3
+
+
+def test_delayed_pole_tells_pole_from_delay():
+    # the same 63 % time made by a pole alone and by half the pole's time constant plus a delay
+    t = uneven(0, 1.2e-9, 0.7 * PS, seed=4)
+    x = ramp_input(t, 0.3e-9, 20 * PS, 0.02, 0.0)
+    a = C.fit_delayed_pole(t, x, pole_step(t, 0.3e-9, 20 * PS, 0.02, 5.0, 40 * PS, 0.0, 0.0), 0.2e-9, 1.15e-9)
+    b = C.fit_delayed_pole(t, x, pole_step(t, 0.3e-9, 20 * PS, 0.02, 5.0, 20 * PS, 20 * PS, 0.0), 0.2e-9, 1.15e-9)
+    assert a.pole_hz == pytest.approx(1 / (2 * math.pi * 40 * PS), rel=1e-2) and a.delay_s < 0.5 * PS
+    assert b.pole_hz == pytest.approx(1 / (2 * math.pi * 20 * PS), rel=1e-2)
+    assert b.delay_s == pytest.approx(20 * PS, abs=0.5 * PS)
+
+
+def test_delayed_pole_fails_on_bad_input():
+    t = uneven(0, 1.2e-9, 1 * PS)
+    x = ramp_input(t, 0.3e-9, 20 * PS, 0.02, 0.0)
+    y = pole_step(t, 0.3e-9, 20 * PS, 0.02, 5.0, 40 * PS, 0.0, 0.0)
+    with pytest.raises(FitError):
+        C.fit_delayed_pole(t, np.zeros_like(t), y, 0.2e-9, 1.1e-9)        # the input does not move
+    bad = y.copy()
+    bad[100] = np.nan
+    with pytest.raises(FitError):
+        C.fit_delayed_pole(t, x, bad, 0.2e-9, 1.1e-9)
+    with pytest.raises(FitError):
+        C.fit_delayed_pole(t, x, y, 0.2e-9, 2e-9)                         # window past the end
+    with pytest.raises(FitError):
+        C.fit_delayed_pole(t[:10], x[:10], y[:10], 0, 5 * PS)
+
+
+def test_pole_check_of_its_own_model():
+    fit = C.PoleFit(5.0, 3.5e9, 0.0, 0.0, 0.0)
+    f = np.geomspace(1e7, 2e10, 120)
+    h = 5.0 / (1 + 1j * f / 3.5e9)
+    chk = C.pole_check(f, h, fit, 2e9)
+    assert chk.err_pct < 1e-9
+    assert chk.f3db_hz == pytest.approx(3.5e9, rel=5e-3)
+    assert chk.gain_dc == pytest.approx(5.0, rel=1e-5)
+    # twice the pole in the data: a large error
+    assert C.pole_check(f, 5.0 / (1 + 1j * f / 7e9), fit, 2e9).err_pct > 10
+    with pytest.raises(FitError):
+        C.pole_check(f, np.full(f.size, 5.0 + 0j), fit, 2e9)                # never falls 3 dB
+
+
+def test_input_admittance():
+    f = np.geomspace(1e6, 1e9, 121)
+    w = 2 * math.pi * f
+    z = 1 / (1 / 50.2 + 1j * w * 246e-15)
+    adm = C.input_admittance(f, z, 200e-15, 1e9)
+    assert adm.rin_ohm == pytest.approx(50.2, rel=1e-9)
+    assert adm.cin_f == pytest.approx(46e-15, rel=1e-6)
+    assert adm.err_pct < 1e-9
+    # the pad left in the data but not in the call: the capacitance comes out 200 fF larger
+    assert C.input_admittance(f, z, 0.0, 1e9).cin_f == pytest.approx(246e-15, rel=1e-6)
+    with pytest.raises(FitError):
+        C.input_admittance(f[:60], z[:60], 200e-15, 1e9)                  # does not reach 1 GHz
+    bad = z.copy()
+    bad[5] = 0
+    with pytest.raises(FitError):
+        C.input_admittance(f, bad, 200e-15, 1e9)
+
+
+# ----------------------------------------------------------------------------------------------------
+# Slicer: bisection trials
+
+def bisect_trials(trip, lo, hi, tol, key=0, ref=6.7e-10):
+    """The trials a bisection makes on a decision with a known trip point (1 above it)."""
+    out = [(key, lo, int(lo > trip), ref), (key, hi, int(hi > trip), ref)]
+    while hi - lo > tol:
+        mid = (lo + hi) / 2
+        dec = int(mid > trip)
+        out.append((key, mid, dec, ref))
+        if dec:
+            hi = mid
+        else:
+            lo = mid
+    return out
+
+
+def test_bracket_of_a_known_trip():
+    tr = [(v, o) for _, v, o, _ in bisect_trials(3.21e-3, -16e-3, 16e-3, 0.05e-3)]
+    b = C.bracket(tr, 0.05e-3)
+    assert b.middle == pytest.approx(3.21e-3, abs=0.025e-3)
+    assert b.lo < 3.21e-3 < b.hi
+
+
+def test_bracket_orientation():
+    # decision 1 for values below the switch (a step that comes early)
+    tr = [(1.0, 1), (2.0, 1), (2.5, 0), (4.0, 0)]
+    assert C.bracket(tr, 1.0, ones_above=False).middle == pytest.approx(2.25)
+    with pytest.raises(FitError):
+        C.bracket(tr, 1.0, ones_above=True)                                  # contradicts
+
+
+@pytest.mark.parametrize("trials", [
+    [],
+    [(1.0, 1), (2.0, 1)],                   # only ones
+    [(1.0, 0), (2.0, 0)],                   # only zeros
+    [(1.0, 0), (1.5, 1), (1.7, 0), (2.0, 1)],   # not monotonic
+])
+def test_bracket_fails(trials):
+    with pytest.raises(FitError):
+        C.bracket(trials, 10.0)
+
+
+def test_bracket_too_wide_fails():
+    with pytest.raises(FitError):
+        C.bracket([(0.0, 0), (1.0, 1)], 0.5)
+
+
+def test_trim_trips_from_a_known_trim():
+    trials = []
+    truth = {s: 1e-5 + 3.5e-3 * s - 0.02e-3 * s * abs(s) for s in range(-15, 16)}
+    for s, trip in truth.items():
+        if s == 0:
+            trials += bisect_trials(trip, -16e-3, 16e-3, 0.5e-6, key=0)
+        else:
+            trials += bisect_trials(trip, trip - 0.7e-3, trip + 0.8e-3, 0.1e-3, key=s)
+    trips = C.trim_trips(trials, 0.5e-6, 0.1e-3)
+    for s in range(-15, 16):
+        assert trips[s] == pytest.approx(truth[s], abs=0.05e-3 if s else 0.25e-6)
+
+
+def test_trim_trips_missing_or_extra_index_fails():
+    trials = []
+    for s in range(-15, 16):
+        trials += bisect_trials(3e-3 * s, 3e-3 * s - 1e-3, 3e-3 * s + 1e-3, 0.1e-3, key=s)
+    with pytest.raises(FitError):
+        C.trim_trips([t for t in trials if t[0] != 7], 0.1e-3, 0.1e-3)
+    with pytest.raises(FitError):
+        C.trim_trips(trials + [(16, 0.0, 0, 0.0), (16, 1.0, 1, 0.0)], 0.1e-3, 0.1e-3)
+
+
+def test_trim_log_of_a_run_parses():
+    text = (CASES / "char_slc_trim_tt.txt").read_text()
+    trials = C.parse_trials(text, "trim")
+    trips = C.trim_trips(trials, C.SLC_TOL_ZERO, C.SLC_TOL_CODE)
+    assert abs(trips[0]) < 0.1e-3
+    # TRIM4 = 1 (s > 0) moves the trip point positive, monotonically (docs/interfaces.md)
+    assert all(trips[s + 1] > trips[s] for s in range(-15, 15))
+    assert trips[15] > 40e-3 and trips[-15] < -40e-3
+
+
+@pytest.mark.parametrize("line", [
+    "trial trim 3 0.004 2 6.7E-10",         # outcome not 0/1
+    "trial trim 3 abc 1 6.7E-10",           # not a number
+    "trial trim 3 0.004 1",                 # a field missing
+    "trial trim 3 nan 1 6.7E-10",
+])
+def test_garbled_trial_fails(line):
+    text = "trial trim 0 0.001 1 6.7E-10\n" + line + "\n"
+    with pytest.raises(FitError):
+        C.parse_trials(text, "trim")
+
+
+def test_no_trial_fails():
+    with pytest.raises(FitError):
+        C.parse_trials("Note: nothing\ntrim_trials = 0\n", "trim")
+    with pytest.raises(FitError):
+        C.parse_trials("trial trim 0 0.001 1 6.7E-10\n", "aperture")
+
+
+def aperture_trials(quantiles, tclk=3.14e-10, moved=0.0):
+    out = []
+    for i, (p, tq) in enumerate(quantiles.items()):
+        for v, o, _ in [(t, d, r) for _, t, d, r in bisect_trials(tq, tclk - 150 * PS, tclk + 150 * PS, 1 * PS)]:
+            # decision 1 for a step before the quantile
+            out.append((p, v, 1 - o, tclk + (moved if i == 2 else 0.0)))
+    return out
+
+
+def test_aperture_of_a_known_window():
+    tclk = 3.14e-10
+    q = {0.1: tclk + 17 * PS, 0.5: tclk + 31 * PS, 0.9: tclk + 46 * PS}
+    ap = C.aperture(aperture_trials(q, tclk), 1 * PS)
+    assert ap.instant_s == pytest.approx(31 * PS, abs=0.5 * PS)
+    assert ap.width_s == pytest.approx(29 * PS, abs=1 * PS)
+
+
+def test_aperture_swapped_window_fails():
+    tclk = 3.14e-10
+    q = {0.1: tclk + 46 * PS, 0.5: tclk + 31 * PS, 0.9: tclk + 17 * PS}
+    with pytest.raises(FitError):
+        C.aperture(aperture_trials(q, tclk), 1 * PS)
+
+
+def test_aperture_moving_clock_or_missing_share_fails():
+    tclk = 3.14e-10
+    q = {0.1: tclk + 17 * PS, 0.5: tclk + 31 * PS, 0.9: tclk + 46 * PS}
+    with pytest.raises(FitError):
+        C.aperture(aperture_trials(q, tclk, moved=5 * PS), 1 * PS)
+    with pytest.raises(FitError):
+        C.aperture([t for t in aperture_trials(q, tclk) if t[0] != 0.9], 1 * PS)
+
+
+def sens_trials(limit_pos, limit_neg, floor=1e-6):
+    out = []
+    for sign, limit in ((1, limit_pos), (-1, limit_neg)):
+        lo, hi = math.log10(floor), -2.0
+        out.append((sign, 10 ** hi, 1, 1.8e-9))
+        out.append((sign, 10 ** lo, int(10 ** lo >= limit), 1.8e-9))
+        if 10 ** lo < limit:
+            while hi - lo > 0.05:
+                mid = (lo + hi) / 2
+                res = int(10 ** mid >= limit)
+                out.append((sign, 10 ** mid, res, 1.8e-9))
+                if res:
+                    hi = mid
+                else:
+                    lo = mid
+    return out
+
+
+def test_sensitivity_is_the_worse_sign_in_both_orders():
+    a = C.sensitivity(sens_trials(1e-5, 3e-5), 1e-6)
+    b = C.sensitivity(sens_trials(3e-5, 1e-5), 1e-6)
+    for s in (a, b):
+        assert s.sens_v == pytest.approx(3e-5, rel=0.13)
+        assert s.sens_v >= 3e-5 and not s.at_floor
+
+
+def test_sensitivity_at_the_floor_is_flagged():
+    s = C.sensitivity(sens_trials(1e-7, 1e-7), 1e-6)
+    assert s.sens_v == pytest.approx(1e-6) and s.at_floor
+
+
+def test_sensitivity_contradiction_or_missing_sign_fails():
+    with pytest.raises(FitError):
+        C.sensitivity([(1, 1e-2, 1, 0), (1, 1e-4, 1, 0), (1, 1e-3, 0, 0),
+                       (-1, 1e-2, 1, 0), (-1, 1e-6, 1, 0)], 1e-6)
+    with pytest.raises(FitError):
+        C.sensitivity([(1, 1e-2, 1, 0), (1, 1e-6, 1, 0)], 1e-6)
+    with pytest.raises(FitError):
+        C.sensitivity([(1, 1e-2, 0, 0), (1, 1e-6, 0, 0), (-1, 1e-2, 1, 0)], 1e-6)
+
+
+# ----------------------------------------------------------------------------------------------------
+# Clock path echo lines
+
+def clock_text(n, skip=None, extra=""):
+    lines = ["Note: Compatibility modes selected: hs a"]
+    for k in range(n):
+        if k != skip:
+            lines.append(f"ckd_delay_code{k}_ps = {700 + 20 * k:.3f}")
+        lines.append(f"ckdb_delay_code{k}_ps = {810 + 19 * k:.3f}")
+    return "\n".join(lines) + "\n" + extra
+
+
+@pytest.mark.parametrize("n", [16, 32])
+def test_clock_path_16_or_32(n):
+    clk = C.parse_clock_path(clock_text(n))
+    assert len(clk.ckd_s) == len(clk.ckdb_s) == n
+    assert clk.ckd_s[0] == pytest.approx(700e-12)
+    assert clk.ckd_s[-1] == pytest.approx((700 + 20 * (n - 1)) * 1e-12)
+    assert clk.ckdb_s[1] == pytest.approx(829e-12)
+
+
+def test_clock_path_of_the_stand_in_run():
+    clk = C.parse_clock_path((CASES / "char_clock_path_16.txt").read_text())
+    assert len(clk.ckd_s) == 16
+    assert all(b > a for a, b in zip(clk.ckd_s, clk.ckd_s[1:]))
+    assert 0 < clk.ckd_s[0] < 2e-9
+
+
+@pytest.mark.parametrize("text", [
+    clock_text(16, skip=5),                                             # a gap
+    clock_text(16).replace("ckd_delay_code15_ps = 1000.000\n", ""),     # the last CKD value missing
+    clock_text(16, extra="ckd_delay_code3_ps = 760.000\n"),             # repeated
+    clock_text(16).replace("= 760.000", "= abc"),                       # garbled
+    clock_text(16).replace("= 760.000", "= nan"),
+    clock_text(16).replace("= 760.000", "= -760.000"),                  # not positive
+    clock_text(20),                                                     # neither 16 nor 32 codes
+    clock_text(16) + "".join(f"ckdb_delay_code{k}_ps = 900\n" for k in range(16, 32)),   # 16 against 32
+    "",
+])
+def test_clock_path_bad_input_fails(text):
+    with pytest.raises(FitError):
+        C.parse_clock_path(text)
+
+
+# ----------------------------------------------------------------------------------------------------
+# The parameter file
+
+def full_params():
+    p = {k: 1.0 for k in C.KEYS}
+    p["corner"] = "ss"
+    p["slc_trim_v"] = [0.003 * s for s in range(-15, 16)]
+    p["dly_delay_s"] = [20e-12 * k for k in range(32)]
+    p["dlyb_delay_s"] = [19e-12 * k for k in range(32)]
+    p["fe_offset_v"] = -9.5e-6
+    return p
+
+
+def test_params_round_trip():
+    p = full_params()
+    text = C.format_params(p, ["a comment"])
+    assert text.startswith("# a comment\n")
+    back = C.read_params(text)
+    assert back["corner"] == "ss"
+    assert back["fe_offset_v"] == pytest.approx(-9.5e-6, rel=1e-9)
+    assert back["slc_trim_v"][15] == 0.0 and len(back["slc_trim_v"]) == 31   # value 16 of 31: index 0
+    assert back["dly_delay_s"][31] == pytest.approx(620e-12, rel=1e-9)
+    assert [line.split(" = ")[0] for line in text.splitlines()[1:]] == C.KEYS
+
+
+@pytest.mark.parametrize("change", [
+    lambda p: p.pop("fe_gain"),
+    lambda p: p.update(fe_extra=1.0),
+    lambda p: p.update(slc_trim_v=[0.0] * 30),
+    lambda p: p.update(dly_delay_s=[0.0] * 31),
+    lambda p: p.update(fe_gain=float("inf")),
+    lambda p: p.update(corner="typ"),
+])
+def test_params_writer_refuses(change):
+    p = full_params()
+    change(p)
+    with pytest.raises(FitError):
+        C.format_params(p)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda t: t.replace("fe_gain = 1\n", ""),                              # missing
+    lambda t: t + "fe_gain = 1\n",                                         # repeated
+    lambda t: t + "fe_gian = 1\n",                                         # unknown
+    lambda t: t.replace("fe_gain = 1\n", "fe_gain = 1x\n"),                # unparsable
+    lambda t: t.replace("fe_gain = 1\n", "fe_gain = nan\n"),               # not finite
+    lambda t: t.replace("fe_gain = 1\n", "fe_gain = 1 2\n"),               # a list where one value is
+    lambda t: t.replace("fe_gain = 1\n", "fe_gain\n"),
+])
+def test_params_reader_refuses(edit):
+    text = C.format_params(full_params())
+    assert "fe_gain = 1\n" in text
+    with pytest.raises(FitError):
+        C.read_params(edit(text))
+
+
+def test_window_mean_and_nearest():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 2.0, 2.0, 0.0])
+    assert C.window_mean(t, v, 0.5, 2.5) == pytest.approx(1.75, rel=1e-12)
+    assert C.window_mean(t, v, 1.0, 2.0) == pytest.approx(2.0)
+    assert C.window_mean(t, v, 0.0, 1.0) == pytest.approx(1.0)
+    with pytest.raises(FitError):
+        C.window_mean(t, v, 2.0, 4.0)
+    assert C.nearest([1.0, 2.0, 3.0], 2.1, 0.2) == 2.0
+    with pytest.raises(FitError):
+        C.nearest([1.0, 2.0, 3.0], 2.5, 0.6)
+    with pytest.raises(FitError):
+        C.nearest([1.0, 2.0, 3.0], 5.0, 0.2)
