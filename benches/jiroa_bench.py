@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Jiroa's bench script: the command benches `blocks` and `lane` of signoff/jiroa.toml.
 
-    python3 benches/jiroa_bench.py blocks   each block's figures (driver current, return loss, delay cell)
+    python3 benches/jiroa_bench.py blocks   each block's figures (driver current, return loss, delay cell),
+                                            then the characterisation and fit of the model's parameters
     python3 benches/jiroa_bench.py lane     the whole one-bit lane in transistors: PRBS7 through pads and
                                             channel, aggressors switching, shared package supply
 
@@ -9,7 +10,7 @@ signoff runs it from the project's root once for each corner with SIGNOFF_HEADER
 temperature, `.param vdd`), SIGNOFF_NETLIST (the leaf cells, as netlisted from cells/), SIGNOFF_DIR (the
 run folder), SIGNOFF_CORNER and SIGNOFF_VDD set. Every deck it writes includes both files, then the
 hand-written SPICE levels of netlists/ and the bench-only package models of channel/ (benches/spice.py,
-shared with other command scripts). It prints figures
+shared with the characterisation, benches/characterise.py). It prints figures
 as `name = number` lines on stdout (ngspice's own output goes to a log in the run folder), and exits
 non-zero when a simulation fails or a figure can't be measured: a figure it can't make is never printed
 as a zero.
@@ -24,6 +25,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import meas  # noqa: E402  (the project's measurements, tested in tests/test_meas.py)
 from spice import BenchError, echoed, environment, figure, run_fragment, run_deck  # noqa: E402,F401
+import characterise  # noqa: E402  (the blocks' characterisation and the model's fit)
 
 UI = 500e-12            # one bit at 2 Gb/s
 TCK = 2 * UI            # the 1 GHz clock
@@ -126,10 +128,33 @@ def delay_cell(env):
     return delays
 
 
+def model_fit(env):
+    """The characterisation at this corner (benches/characterise.py): it writes $SIGNOFF_DIR/model/
+    params.txt; each parameter is printed as fit_<key> (a list by its ends), each of the fits' own
+    checks (residuals, cross-checks, CPU time) as char_<name>."""
+    fit = characterise.characterise(env)
+    for key, value in fit.params.items():
+        if key == "corner":
+            continue
+        if isinstance(value, list):
+            first, last = (0, len(value) - 1)
+            if key == "slc_trim_v":
+                figure(f"fit_{key}_m15", value[first])
+                figure(f"fit_{key}_p15", value[last])
+            else:
+                figure(f"fit_{key}_code{last}", value[last])
+        else:
+            figure(f"fit_{key}", value)
+    for name, value in fit.checks.items():
+        figure(f"char_{name}", value)
+    return fit
+
+
 def blocks(env):
     driver_current(env)
     return_loss(env)
     delay_cell(env)
+    model_fit(env)
 
 
 # ---------------------------------------------------------------------------------------------
