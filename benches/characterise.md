@@ -1,0 +1,196 @@
+# Characterisation of the blocks and the fit of the model's parameters
+
+`benches/characterise.py` runs seven block decks at one corner, fits the C++ model's parameters to
+their output and writes `$SIGNOFF_DIR/model/params.txt` with exactly the keys of docs/interfaces.md.
+The bench `blocks` runs it after its own figures (`model_fit` in benches/jiroa_bench.py):
+
+    fit = characterise.characterise(env)      # env: benches/spice.py environment() (signoff's variables)
+    fit.params    # {key: value} of docs/interfaces.md (lists for slc_trim_v, dly_delay_s, dlyb_delay_s)
+    fit.checks    # the fits' residuals and cross-checks (also in $SIGNOFF_DIR/model/fit_checks.txt)
+    fit.cpu_s     # CPU time of the decks
+    fit.path      # the parameter file written
+
+and prints each parameter as `fit_<key>` (a list by its ends: `fit_slc_trim_v_m15`, `_p15`,
+`fit_dly_delay_s_code15`) and each check as `char_<name>`. `python3 benches/characterise.py`, run by
+signoff as a command, does the same alone. The decks run through benches/spice.py, the same runner as
+the other block benches; nothing is cached, so every bench that needs the parameters runs this again.
+
+All figures below are **schematic** (ngspice on the xschem netlists of cells/, with junction areas and
+estimated wire loads) and come from the three runs
+
+    signoff sim signoff/jiroa.toml blocks --corner tt --out build/work/char/tt -j 1
+    signoff sim signoff/jiroa.toml blocks --corner ss --out build/work/char/ss -j 1
+    signoff sim signoff/jiroa.toml blocks --corner ff --out build/work/char/ff -j 1
+
+(tt 1.8 V 25 C; ss 1.71 V 110 C, R and C high; ff 1.89 V 0 C, R and C low), each of which wrote a
+complete `model/params.txt` (every key, read back under the reader's rules before it is written).
+
+## The decks and the fits
+
+| deck (benches/blocks/) | DUT, source, load | measures | parameters |
+|---|---|---|---|
+| drv_levels.cir | grs_tx_drv (both predrivers and pumps), bench clock phases behind 50 ohm with 40 ps edges, E and O behind 200 ohm timed as ser8to2 gives them; three copies, LINE into 200 fF + 50 ohm, 100 ohm or 25 ohm | mean line level over the last 2 ns of long runs of ones and zeros; four steps (up and down, on pump A and pump B); each pump's Cs as ngspice evaluates the kit's cap_mim_m3_1 for the instance | drv_cs_f, drv_vs_v, drv_asym_v, drv_rsw_ohm, drv_edge_s, drv_delay_s |
+| return_loss.cir (the return-loss bench's own deck, run again) | grs_rx_fe with 200 fF pad, package return on GRET, both slicers on its outputs | pad impedance 1 MHz..1 GHz | fe_rin_ohm, fe_cin_f |
+| fe_idle.cir | grs_rx_fe at the far end of the package channel from an idle driver (both clock phases low: no pump drives or pre-charges); a second copy with the pad alone | operating point: pad level, OUTP-OUTN, output common mode | fe_lift_v, fe_offset_v |
+| fe_step.cir | grs_rx_fe with the pad, driven by an EMF behind 50 ohm stepping +-20 mV (and a copy at +-200 mV) with 20 ps edges; both slicers on its outputs, clocks held | OUTP-OUTN against LINE-GRET in time; AC transfer about the same point | fe_gain, fe_pole_hz, fe_delay_s |
+| slc_trim.cir | even sa_slicer with the odd one on the same inputs, CKD from a clk_buf (the delay cell's last stage), CKDB from an inv, des2to8's pins; inputs at the front end's idle output common mode behind 1.2 kohm | trip point at each signed trim index -15..+15, by bisection, one CLK edge per trial from a fresh operating point | slc_offset_v, slc_trim_v |
+| slc_aperture.cir | as slc_trim.cir at index 0, inputs stepped behind 50 ohm with 10 ps edges | step time at which the decision flips, for steps of 36/4, 20/20 and 4/36 mV about the trip point; smallest input resolved before CLK falls | slc_aperture_s, slc_aperture_width_s, slc_sens_v |
+| clock_path.cir (**stand-in**) | clock pad from +-200 mV EMF behind 50 ohm with 150 ps edges; grs_rx_clk; its trunk drives 16 dly_cell (cell k at code k), each with its inv (CKDB) and the slicers' and des2to8's clock pins | pad crossing (mean level) to CKD rising and to CKDB rising at each code | clk_ckd_delay_s, clk_ckdb_delay_s, dly_delay_s, dlyb_delay_s |
+
+**Driver.** The line sees `E1 = vs + asym` for a one and `E0 = -vs + asym` for a zero behind `R_out`.
+The fit holds the levels into the line's 50 ohm exactly (they are what the channel sees: the line's
+impedance and the receiver's termination), and takes the R_out that best gives the two levels into
+100 ohm (least squares, one R_out for both polarities); 25 ohm is predicted and compared.
+`drv_rsw_ohm = R_out - 1/(drv_f_hz * drv_cs_f)`. drv_cs_f is read in ngspice: the capacitance that
+the kit's model gives the pump's own instance XCS at the corner, `Ca (W + dW)(L + dW)` with the
+corner's Ca and dW (tt: 2.0 fF/um2 x 38.75 um x 38.75 um = 3.003 pF); the bench checks the two
+pumps agree. For the steps the source itself is rebuilt from the line, `e = v (1 + R_out/R) +
+R_out C_pad dv/dt`; each step's time is the equal-area point of e between the mean levels of the
+period before the launching clock edge and the second period after it (so the ripple of a run, below,
+does not move it), and its edge the 10-90 % time of the linear ramp that fits e best around it.
+drv_delay_s and drv_edge_s are the means over the four steps, from the bench clock's 50 % crossing
+(its ideal source, as T_CK0 in the lane).
+
+**Front end.** fe_rin_ohm is 1/Re Y at 1 MHz, fe_cin_f the least-squares capacitance of Im Y = w C
+from 1 MHz to 1 GHz less the deck's 200 fF pad. fe_lift_v and fe_offset_v are the idle operating
+point (LINE - GRET, OUTP - OUTN). The step fit is `y = b + G * P[x - x0](t - td)`, P one pole,
+least squares over 0.2..2.29 ns (both steps) with G and b solved linearly for each (tau, td), input x
+the pad voltage itself (so the source's edge and the pad's RC do not enter).
+
+**Slicer.** The decks search; the module judges: each trip point (flip time, sensitivity) is the
+middle of the narrowest bracket of the trials echoed, and every trial on one side must have given the
+same decision, the bracket must be within its tolerance (0.5 uV at index 0, 0.1 mV at the others,
+1 ps in time), the 10 % point must come before the 50 % and the 90 %. slc_trim_v is each trip point
+less index 0's. A step from vt0 - A to vt0 + B flips the decision where the slicer's window has
+passed the share B/(A + B) of its weight, so the three step shapes give the window's 10, 50 and 90 %
+points: slc_aperture_s is the 50 % point after CKD's rising VDD/2 crossing, slc_aperture_width_s
+the 90 % less the 10 % point. slc_sens_v: the smallest |input - trip| for which Q (or QB) has crossed
+VDD/2 by CKD's falling VDD/2 crossing (the precharge then erases an unresolved decision), with the
+output latch preset to the other value by an earlier edge; the worse of the two signs.
+
+**Clock path.** The module takes `ckd_delay_code<k>_ps` and `ckdb_delay_code<k>_ps` for
+k = 0..N-1, N 16 or 32, each once and positive (a gap, a missing, repeated or garbled value fails);
+clk_ckd_delay_s and clk_ckdb_delay_s are code 0, dly_delay_s and dlyb_delay_s each code less code 0.
+The deck in this branch is a stand-in with the present 4-bit dly_cell and 16 codes, so params.txt
+carries 16 values of dly_delay_s and dlyb_delay_s (its header says so) until the reworked cell's
+clock_path.cir (32 codes) replaces it; the model's reader, which wants 32, refuses such a file, so no
+run uses the stand-in's codes as if they were the new cell's.
+
+## Figures (schematic; runs build/work/char/tt, ss, ff as above)
+
+| parameter | tt | ss | ff |
+|---|---|---|---|
+| drv_cs_f | 3.003 pF | 3.365 pF | 2.660 pF |
+| drv_vs_v | 1.167 V | 0.928 V | 1.449 V |
+| drv_asym_v | +25.0 mV | +35.0 mV | +14.6 mV |
+| R_out (1/(f Cs) + drv_rsw_ohm) | 607.7 ohm | 683.7 ohm | 518.8 ohm |
+| drv_rsw_ohm | 274.7 ohm | 386.6 ohm | 142.8 ohm |
+| drv_edge_s (10-90 %) | 114.6 ps | 134.2 ps | 94.9 ps |
+| drv_delay_s | 133.6 ps | 170.2 ps | 103.5 ps |
+| fe_rin_ohm | 50.20 ohm | 60.14 ohm | 42.71 ohm |
+| fe_cin_f | 46.1 fF | 50.4 fF | 39.2 fF |
+| fe_lift_v | 31.0 mV | 29.0 mV | 33.2 mV |
+| fe_offset_v | -9.5 uV | -7.1 uV | -12.1 uV |
+| fe_gain | 5.047 | 4.650 | 5.056 |
+| fe_pole_hz | 3.482 GHz | 2.915 GHz | 4.104 GHz |
+| fe_delay_s | 1.85 ps | 2.22 ps | 1.58 ps |
+| slc_offset_v | -10.0 uV | -10.0 uV | -10.0 uV |
+| slc_trim_v at -15 / +15 | -55.27 / +55.22 mV | -48.33 / +48.38 mV | -63.80 / +63.75 mV |
+| trim step, smallest / largest | 3.31 / 4.11 mV | 2.89 / 3.73 mV | 3.78 / 4.77 mV |
+| slc_aperture_s | 31.3 ps | 45.4 ps | 22.6 ps |
+| slc_aperture_width_s | 28.7 ps | 39.3 ps | 24.0 ps |
+| slc_sens_v | 1 uV (the search's floor) | 1 uV (floor) | 1 uV (floor) |
+| clk_ckd_delay_s | 747.8 ps | 966.5 ps | 602.1 ps |
+| clk_ckdb_delay_s | 857.2 ps | 1058.5 ps | 711.2 ps |
+| dly_delay_s at code 15 (stand-in, 4-bit cell) | 318.7 ps | 333.6 ps | 281.3 ps |
+| dlyb_delay_s at code 15 (stand-in) | 274.2 ps | 212.9 ps | 256.8 ps |
+| CPU time of the characterisation (ngspice) | 115 s | 113 s | 175 s (146 s alone, see below) |
+
+The slicer's input common mode is the front end's idle output common mode at the corner: 1.213 /
+1.161 / 1.257 V.
+
+## How well each model element holds
+
+**Driver as a Thevenin source.** It is not one: the two polarities alone give R_out = 342 / 1955 ohm
+at tt (ones / zeros; 403 / 2127 at ss, 304 / 1291 at ff). That fits cells/grs_pump.md's reading (the
+current is set by M3 and M4 in saturation, and M4's source rides on LINE, a follower for the ones),
+which was not measured apart here. With one R_out and the line's levels held exactly, the fitted
+levels into 100 ohm are off by up to 4.8 / 4.2 / 4.9 % (tt / ss / ff) and the predicted levels into
+25 ohm by up to 2.9 / 2.4 / 2.9 %. Levels (ones / zeros):
+
+| load | tt | ss | ff |
+|---|---|---|---|
+| 50 ohm (fit, held) | +90.6 / -86.8 mV | +65.6 / -60.9 mV | +128.6 / -126.1 mV |
+| 100 ohm (fit) | +160.8 / -169.4 mV | +118.3 / -119.0 mV | +225.4 / -243.1 mV |
+| 25 ohm (check) | +48.5 / -43.9 mV | +34.8 / -30.8 mV | +69.2 / -64.1 mV |
+
+Since the channel sees the levels into 50 ohm exactly, the single R_out only sets how much of a
+reflection from the far end comes back from the transmitter: a source reflection of 0.85 at tt with
+608 ohm, against 0.75 or 0.95 with either polarity's own value; times the far end's reflection (0.04
+at tt's 27.9 dB return loss, 0.10 at ss's 19.7 dB) that is about 0.4 % (tt) and 1 % (ss) of the signal.
+The line is not flat in a run: between one pump's drive and the other's it falls almost to 0 V at
+every UI boundary (into 50 ohm at tt: 114 mV on the plateau of the ones, 2 mV at the bottom of the gap,
+below half the plateau for 97 ps of each UI; ss: 90 mV, 1 mV, 117 ps), so the mean level (what the
+channel's low frequencies carry, and what is fitted) is 79 / 77 % of the plateau for ones / zeros at
+tt, 73 / 71 % at ss. The model's trapezoid has no such gap; the rms misfit of the ramp to the
+rebuilt source around a step, gap included, is 19.6 / 21.6 / 16.3 % of the step. The equal-area delay is the same
+for all four steps within 0.9 ps, but the edge is not: 90 ps rising against 139 ps falling at tt
+(104 / 164 ps at ss, 73 / 116 ps at ff); drv_edge_s is their mean. Rebuilt from the 100 ohm copy
+with the same R_out, the delay comes out 7.3 / 7.9 / 6.3 ps later and the edge 2.8 / 3.8 / 0.9 ps
+longer: the transient holds the Thevenin model to within 8 ps.
+
+**Front end as a delayed single pole.** The step fit's rms residual is 0.12 / 0.10 / 0.14 % of the
+output step; the rising and falling steps fitted alone agree within 0.2 % in gain and 1.4 % in pole.
+The AC transfer about the same operating point has its -3 dB at 3.470 / 2.908 / 4.095 GHz against
+the fit's 3.482 / 2.915 / 4.104 GHz, and differs from the fitted response by at most 2.7 / 2.9 / 2.4 %
+of its DC gain up to 2 GHz (mostly gain: AC 5.19 at one end of the step, the step's slope 5.05). The
+front end is not linear over the line's swing: across +-100 mV at the pad the output moves 4.84 /
+4.41 / 4.92 times the input, 4.0 / 5.2 / 2.7 % below fe_gain; a linear model keeps fe_gain, the slope at small
+signals, which sets the decisions near the trip point. The pad admittance differs from
+`1/fe_rin_ohm + j w (fe_cin_f + 200 fF)` by at most 0.57 / 0.45 / 0.67 % up to 1 GHz. The idle level
+through the channel from the idle driver equals that of the pad left open to within 0.01 uV (lift)
+and 0.01 uV (offset): the off pumps do not load the line.
+
+**Slicer.** No trim step is non-monotonic at any corner. The trip points of indices +s and -s are
+mirror images about index 0's to within 0.05 / 0.09 / 0.05 mV (the bisection's own resolution is
+0.1 mV). The window's 10 and 90 % points lie 14.0 and 14.7 ps either side of its middle at tt, so the
+model's Gaussian window fits its quantiles. The sensitivity search reached its floor at every corner:
+an input of 1 uV resolved before CLK fell (in a development run of the same circuit at 1.2 / 1.15 V
+common mode, without the preset, Q crossed VDD/2 351 ps after CKD at tt and 467 ps at ss, against
+CKD's fall 500 ps after its rise), so slc_sens_v is that floor, not a limit of the slicer;
+ngspice's transient is noiseless, and the 1 mV rms of noise that the specification's margin row
+assumes decides long before it.
+The trip point at index 0, -10.0 uV at each corner within the bisection's 0.5 uV, is not zero; its
+cause was not looked for.
+
+**Clock path.** The stand-in's values are the present cell's: at ss the CKDB delay's steps shrink to
+9, 7 and 5 ps over codes 12..15 (CKD is high for 35 % of the period at code 15, and the first CKDB
+pulse of the slowest codes is swallowed after start-up), which the 5-bit cell with matched CKD and
+CKDB is being made to remove.
+
+## Checks of the decks themselves (tt)
+
+- Time step. drv_levels at a 1 ps largest step instead of 2 ps: levels within 0.002 mV, delays within
+  0.01 ps, edges within 0.6 ps. slc_aperture at 2 ps instead of 5 ps: the same three flip times (1 ps
+  bisection). clock_path at 2 ps instead of 5 ps: every delay within 0.5 ps. slc_trim at 2 ps instead
+  of 5 ps (a development version of the deck, 1.2 V common mode, indices 0..+15): the same trip points
+  or one bisection step (0.094 mV) apart, at about 2.3 times the CPU time. Those runs are in build/work/char/ (not committed).
+- Loads. The odd slicer on the same inputs moves the trip point at +15 by 1.0 mV (54.2 against
+  53.1 mV, the same development version): it stays in the deck, as in grs_rx.
+- Memory. Every trim trial starts from the precharged operating point, so it carries no memory of an
+  earlier decision (cells/sa_slicer.md measures +-0.25 mV at tt, +-0.84 mV at ss with a preset of
+  +-20 mV); the trip points here are the memoryless ones.
+- CPU per corner, by deck group (tt / ss / ff): driver 21 / 19 / 33 s, front end 8 / 8 / 14 s,
+  slicer 51 / 53 / 85 s, clock path 35 / 34 / 43 s. The slicer's trials take most: 136 trim, 33
+  aperture and 4 sensitivity trials at tt and ss; 146 trim at ff, where the first step (4.8 mV) lay
+  outside the first two indices' predicted brackets. The ff sign-off run shared the machine with other
+  ngspice runs on the second core (a development run of the characterisation alone at ff took 146 s,
+  at tt 134 s); every corner stays under the 4 CPU minutes allowed.
+
+## Not done
+
+- The clock path deck is the stand-in (16 codes of the 4-bit cell); the 5-bit cell's deck replaces it.
+- No mismatch: the offset bench (10 seeds) is another bench; these are the nominal parameters.
+- The front end's nonlinearity, the driver's two output resistances and its rise/fall edge difference
+  are reported, not modelled (docs/interfaces.md has one value each).
+- The lane bench does not yet run the characterisation (it will, with the model).
