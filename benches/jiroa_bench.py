@@ -1,20 +1,21 @@
 #!/usr/bin/env python3
 """Jiroa's bench script: the command benches `blocks` and `lane` of signoff/jiroa.toml.
 
-    python3 benches/jiroa_bench.py blocks   each block's figures (driver current, return loss, delay cell)
+    python3 benches/jiroa_bench.py blocks   each block's figures (driver current, return loss, delay cell),
+                                            then the characterisation and fit of the model's parameters
     python3 benches/jiroa_bench.py lane     the whole one-bit lane in transistors: PRBS7 through pads and
                                             channel, aggressors switching, shared package supply
 
 signoff runs it from the project's root once for each corner with SIGNOFF_HEADER (models, corner,
 temperature, `.param vdd`), SIGNOFF_NETLIST (the leaf cells, as netlisted from cells/), SIGNOFF_DIR (the
 run folder), SIGNOFF_CORNER and SIGNOFF_VDD set. Every deck it writes includes both files, then the
-hand-written SPICE levels of netlists/ and the bench-only package models of channel/. It prints figures
+hand-written SPICE levels of netlists/ and the bench-only package models of channel/ (benches/spice.py,
+shared with the characterisation, benches/characterise.py). It prints figures
 as `name = number` lines on stdout (ngspice's own output goes to a log in the run folder), and exits
 non-zero when a simulation fails or a figure can't be measured: a figure it can't make is never printed
 as a zero.
 """
 import json
-import os
 import re
 import resource
 import subprocess
@@ -23,76 +24,16 @@ from pathlib import Path
 
 import numpy as np
 
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import meas  # noqa: E402  (the project's measurements, tested in tests/test_meas.py)
+from spice import BenchError, echoed, environment, figure, run_fragment, run_deck  # noqa: E402,F401
+import characterise  # noqa: E402  (the blocks' characterisation and the model's fit)
 
 UI = 500e-12            # one bit at 2 Gb/s
 TCK = 2 * UI            # the 1 GHz clock
 TBYTE = 4 * TCK         # one byte at 250 MHz
-
-
-class BenchError(RuntimeError):
-    """A simulation or a measurement of this bench failed; the bench exits non-zero."""
-
-
-# ---------------------------------------------------------------------------------------------
-# Running ngspice
-# ---------------------------------------------------------------------------------------------
-
-def environment():
-    """The files and values that signoff gives a command bench; each must be there."""
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"not run by signoff: {', '.join(missing)} not set "
-                         "(run `signoff sim signoff/jiroa.toml BENCH --corner tt`)")
-    env = {name: os.environ[name] for name in names}
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(env[name]).is_file():
-            raise BenchError(f"{name} names {env[name]}, which is not a file")
-    return env
-
-
-def includes(env):
-    """The lines that put models, leaf cells, SPICE levels and package models in front of a deck."""
-    lines = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
-    lines += [f".include {path}" for path in sorted((ROOT / "netlists").glob("*.spice"))]
-    lines += [f".include {path}" for path in sorted((ROOT / "channel").glob("*.spice"))]
-    return lines
-
-
-def run_deck(env, name, title, body):
-    """Write the deck NAME in its own folder of the run, run ngspice on one thread, return (folder, log)."""
-    folder = Path(env["SIGNOFF_DIR"]) / name
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join([f"* {title} (corner {env['SIGNOFF_CORNER']})", *includes(env), body, ".end", ""]))
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
-                        r"Unable to open|could not find a valid modelname|no such vector", line)]
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed on {deck}: {bad[0] if bad else 'exit ' + str(done.returncode)}; see {log}")
-    return folder, text
-
-
-def echoed(text, name):
-    """A value that a deck echoed as `name = number`; it must be there once."""
-    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
-    if len(found) != 1:
-        raise BenchError(f"the deck printed {len(found)} values of {name}, not one")
-    value = float(found[0])
-    if not np.isfinite(value):
-        raise BenchError(f"the deck printed {name} = {found[0]}")
-    return value
-
-
-def figure(name, value, fmt="{:.4g}"):
-    print(f"{name} = {fmt.format(value)}", flush=True)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -263,14 +204,6 @@ def clock_sources(name, node_p, node_n, delay, vdd_expr="vdd"):
 # Bench `blocks`: each block's figures, from the fragments in benches/blocks/
 # ---------------------------------------------------------------------------------------------
 
-def run_fragment(env, name):
-    """Run benches/blocks/NAME.cir (sources, DUT, loads, analysis and control; no models or cells)."""
-    path = ROOT / "benches" / "blocks" / f"{name}.cir"
-    if not path.is_file():
-        raise BenchError(f"the block bench {path.relative_to(ROOT)} is missing")
-    return run_deck(env, name, f"Jiroa block bench {name}", path.read_text())
-
-
 def driver_current(env):
     """driver_current_dev_pct: the predrivers' and pumps' supply current (ammeter VIDRV), averaged over
     each UI of PRBS7, largest deviation from its mean, in %."""
@@ -298,6 +231,28 @@ def delay_cell(env):
     figure("delay_step_ps", steps.step_ps)
     figure("delay_nonmonotonic_steps", steps.nonmonotonic_steps, "{:d}")
     return delays
+
+
+def model_fit(env):
+    """The characterisation at this corner (benches/characterise.py): it writes $SIGNOFF_DIR/model/
+    params.txt; each parameter is printed as fit_<key> (a list by its ends), each of the fits' own
+    checks (residuals, cross-checks, CPU time) as char_<name>."""
+    fit = characterise.characterise(env)
+    for key, value in fit.params.items():
+        if key == "corner":
+            continue
+        if isinstance(value, list):
+            first, last = (0, len(value) - 1)
+            if key == "slc_trim_v":
+                figure(f"fit_{key}_m15", value[first])
+                figure(f"fit_{key}_p15", value[last])
+            else:
+                figure(f"fit_{key}_code{last}", value[last])
+        else:
+            figure(f"fit_{key}", value)
+    for name, value in fit.checks.items():
+        figure(f"char_{name}", value)
+    return fit
 
 
 def blocks(env):
@@ -333,9 +288,9 @@ def blocks(env):
 
 
 def fit_model(env):
-    """Characterise the blocks at this corner and fit the model's parameters (benches/characterise.py);
-    returns the path of the parameter file written in this run's folder."""
-    raise BenchError("the characterisation that fits the model's parameters is not built yet")
+    """Characterise the blocks at this corner and fit the model's parameters (model_fit); returns the
+    path of the parameter file written in this run's folder."""
+    return Path(model_fit(env).path)
 
 
 # ---------------------------------------------------------------------------------------------
