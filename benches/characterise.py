@@ -10,7 +10,7 @@ time of the decks. benches/characterise.md says what each deck measures and how 
 
 | deck (benches/blocks/) | parameters |
 |---|---|
-| drv_levels.cir   | drv_cs_f, drv_vs_v, drv_asym_v, drv_rsw_ohm, drv_edge_s, drv_delay_s |
+| drv_levels.cir   | drv_cs_f, drv_vs_v, drv_asym_v, drv_rsw_ohm, drv_edge_s, drv_edge_end_s, drv_delay_s, drv_width_s |
 | return_loss.cir  | fe_rin_ohm, fe_cin_f (the return-loss bench's pad impedance, read again here) |
 | fe_idle.cir      | fe_lift_v, fe_offset_v (and the slicer benches' input common mode) |
 | fe_step.cir      | fe_gain, fe_pole_hz, fe_delay_s |
@@ -47,8 +47,8 @@ class FitError(spice.BenchError):
 # ---------------------------------------------------------------------------------------------
 
 KEYS = ["corner", "vdd_v", "ui_s", "drv_cs_f", "drv_f_hz", "drv_vs_v", "drv_rsw_ohm", "drv_asym_v",
-        "drv_edge_s", "drv_delay_s", "fe_rin_ohm", "fe_cin_f", "fe_lift_v", "fe_gain", "fe_pole_hz",
-        "fe_delay_s", "fe_offset_v", "slc_offset_v", "slc_trim_v", "slc_aperture_s",
+        "drv_edge_s", "drv_edge_end_s", "drv_delay_s", "drv_width_s", "fe_rin_ohm", "fe_cin_f", "fe_lift_v",
+        "fe_gain", "fe_pole_hz", "fe_delay_s", "fe_offset_v", "slc_offset_v", "slc_trim_v", "slc_aperture_s",
         "slc_aperture_width_s", "slc_sens_v", "dly_delay_s", "dlyb_delay_s", "clk_ckd_delay_s",
         "clk_ckdb_delay_s"]
 LIST_LENGTHS = {"slc_trim_v": (31,), "dly_delay_s": (16, 32), "dlyb_delay_s": (16, 32)}
@@ -215,57 +215,104 @@ def thevenin_fit(levels, r_line, r_second, r_check):
                     fit_err_pct=err_pct(r_second), check_err_pct=err_pct(r_check))
 
 
-def source_wave(t, v, r_load, r_out, c_pad):
-    """The Thevenin source e(t) behind r_out that makes the line v(t) into r_load in parallel with
-    c_pad: (e - v) / r_out = v / r_load + c_pad dv/dt."""
+def rebuilt_source(t, v, i, r_out):
+    """The EMF e(t) behind r_out that drives the current i(t) into the line at the voltage v(t), whatever
+    the load: e = v + r_out i (the model's Driver seen from its pad)."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
-    if t.size < 3 or np.any(np.diff(t) <= 0):
-        raise FitError("source_wave: the time points must rise, at least three of them")
-    return v * (1 + r_out / r_load) + r_out * c_pad * np.gradient(v, t)
+    i = np.asarray(i, dtype=float)
+    if not (t.size == v.size == i.size) or t.size < 3 or np.any(np.diff(t) <= 0):
+        raise FitError("rebuilt_source: t, v, i must be equal arrays of rising times, at least three")
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(i))):
+        raise FitError("rebuilt_source: non-finite samples")
+    if not r_out > 0:
+        raise FitError(f"rebuilt_source: the source resistance {r_out} ohm is not positive")
+    return v + r_out * i
 
 
-class StepTiming(NamedTuple):
-    t50_s: float            # equal-area 50 % time of the step (absolute)
-    edge_s: float           # 10-90 % time of the linear ramp fitted to it
-    e_before: float         # mean level over the period before the launching clock edge
-    e_after: float          # mean level over the second period after it
-    rms_rel: float          # rms deviation of the ramp from the waveform, over the fit window, / |step|
+def drive_train(t, starts, bits, level_one, level_zero, delay, width, edge, edge_end):
+    """The model's Driver EMF (model/src/blocks.hpp): bit k (1 or 0) launched by the clock edge starts[k]
+    drives level_one or level_zero between its 50 % points starts[k] + delay and starts[k] + delay +
+    width, with linear edges of 10-90 % time `edge` at its start and `edge_end` at its end, and 0
+    between the drives. t must rise."""
+    t = np.asarray(t, dtype=float)
+    r_on, r_off = edge / 0.8, edge_end / 0.8
+    out = np.zeros_like(t)
+    for start, bit in zip(starts, bits):
+        # each drive touches only its own span of t
+        lo, hi = np.searchsorted(t, [start + delay - r_on / 2, start + delay + width + r_off / 2])
+        x = t[lo:hi] - start - delay
+        pulse = np.clip(x / r_on + 0.5, 0.0, 1.0) - np.clip((x - width) / r_off + 0.5, 0.0, 1.0)
+        out[lo:hi] += (level_one if bit else level_zero) * pulse
+    return out
 
 
-def step_timing(t, e, t_clk, period):
-    """Timing of one step of a source waveform e(t) launched at the clock edge t_clk, as the model's
-    trapezoid takes it (a linear ramp between two flat levels).
+class DrivePulses(NamedTuple):
+    level_one_v: float      # the source's level while a pump drives a one (vs + asym)
+    level_zero_v: float     # and a zero (-vs + asym)
+    delay_s: float          # clock edge to the drive's leading 50 % point
+    width_s: float          # the drive's width between its 50 % points
+    edge_s: float           # 10-90 % of its start
+    edge_end_s: float       # 10-90 % of its end
+    rms_rel: float          # rms misfit over the fit window / (level_one - level_zero)
 
-    e_before: mean of e over the period [t_clk - period, t_clk] (the run before; period = the run's
-    period, one clock period, so a run's ripple averages out); e_after: its mean over
-    [t_clk + period, t_clk + 2 period]. t50: the time of the ideal step between those levels that
-    carries the same area as e over [t_clk - period, t_clk + 2 period] (so the ripple of the runs, which
-    the levels already average, does not move it). edge: 0.8 x the length of the linear ramp centred
-    on t50 that fits e best (least squares) over [t_clk - period/2, t_clk + period].
+
+def fit_drive_pulses(t, e, starts, bits, means, ui, t_from, t_to, dt=1e-12, guess=None):
+    """The model's Driver (drive_train) fitted to a source waveform e(t) (rebuilt_source).
+
+    starts, bits: each half period's launching clock edge and its bit, over the whole waveform;
+    means: (mean of e over a settled run of ones, over one of zeros). Every drive has the same area
+    as the measured source's over one UI of a run, so the levels are means x ui / width and a long
+    run carries exactly the measured mean (what the channel's low frequencies pass); delay, width and
+    both edges are the least-squares fit of the train to e over [t_from, t_to] (Nelder-Mead from the
+    best point of a coarse grid, or from `guess`, a DrivePulses of a like waveform), with width at
+    most ui and at least half the sum of the edges' ramps.
     """
     t = np.asarray(t, dtype=float)
     e = np.asarray(e, dtype=float)
-    a, b = t_clk - period, t_clk + 2 * period
-    e0 = window_mean(t, e, a, t_clk)
-    e1 = window_mean(t, e, t_clk + period, b)
-    if not abs(e1 - e0) > 0:
-        raise FitError("step_timing: no step (the levels before and after are equal)")
-    t50 = a + (b - a) * window_mean(t, (e1 - e) / (e1 - e0), a, b)
-    w = (t >= t_clk - period / 2) & (t <= t_clk + period)
-    tw, ew = t[w], e[w]
-    if tw.size < 10:
-        raise FitError("step_timing: fewer than 10 points in the fit window")
+    if t.size != e.size or t.size < 3 or np.any(np.diff(t) <= 0) or not np.all(np.isfinite(e)):
+        raise FitError("fit_drive_pulses: t and e must be equal finite arrays of rising times")
+    if len(starts) != len(bits) or not len(bits) or any(b not in (0, 1) for b in bits):
+        raise FitError("fit_drive_pulses: one bit (0 or 1) for each clock edge")
+    if not (t[0] <= t_from < t_to <= t[-1]):
+        raise FitError("fit_drive_pulses: the fit window is not inside the waveform")
+    m1, m0 = (float(x) for x in means)
+    if not (math.isfinite(m1) and math.isfinite(m0)) or not m1 > 0 > m0:
+        raise FitError(f"fit_drive_pulses: mean source levels {m1}, {m0} V (a one must be positive, a zero negative)")
+    grid = np.arange(t_from, t_to, dt)
+    eg = np.interp(grid, t, e)
+    starts = np.asarray(starts, dtype=float)
+    near = (starts > t_from - 2 * ui) & (starts < t_to)
+    st, bt = starts[near], [b for b, n in zip(bits, near) if n]
+    step = m1 - m0
 
-    def cost(length):
-        frac = np.clip((tw - t50) / length + 0.5, 0.0, 1.0)
-        model = e0 + (e1 - e0) * frac
-        return float(np.trapezoid((model - ew) ** 2, tw))
+    def cost(delay, width, edge, edge_end):
+        if not (0 < edge and 0 < edge_end and (edge + edge_end) / 1.6 <= width <= ui):
+            return math.inf
+        model = drive_train(grid, st, bt, m1 * ui / width, m0 * ui / width, delay, width, edge, edge_end)
+        return float(np.mean((model - eg) ** 2))
 
-    found = optimize.minimize_scalar(cost, bounds=(1e-13, period), method="bounded",
-                                     options={"xatol": 1e-14})
-    rms = math.sqrt(found.fun / (tw[-1] - tw[0])) / abs(e1 - e0)
-    return StepTiming(t50, 0.8 * found.x, e0, e1, rms)
+    best = (math.inf, None)
+    if guess is not None:
+        best = (0.0, (guess.delay_s, guess.width_s, guess.edge_s, guess.edge_end_s))
+    else:
+        for delay in np.arange(0, ui + 1e-15, ui / 20):
+            for width in np.linspace(0.3 * ui, ui, 15):
+                for edge in (0.08 * ui, 0.2 * ui):
+                    for edge_end in (0.08 * ui, 0.2 * ui):
+                        c = cost(delay, width, edge, edge_end)
+                        if c < best[0]:
+                            best = (c, (delay, width, edge, edge_end))
+    if best[1] is None:
+        raise FitError("fit_drive_pulses: no drive shape fits")
+    scale = 1e-12
+    found = optimize.minimize(lambda x: cost(*(x * scale)) / step ** 2, np.array(best[1]) / scale,
+                              method="Nelder-Mead", options={"xatol": 0.05, "fatol": 1e-10, "maxiter": 3000})
+    delay, width, edge, edge_end = (float(v) for v in found.x * scale)
+    if not math.isfinite(found.fun):
+        raise FitError("fit_drive_pulses: the fit left the allowed shapes")
+    return DrivePulses(m1 * ui / width, m0 * ui / width, delay, width, edge, edge_end,
+                       math.sqrt(found.fun) * width / ui)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -587,17 +634,41 @@ def parse_clock_path(text):
 # The decks
 # ---------------------------------------------------------------------------------------------
 
-# drv_levels.cir: the loads, the level windows (s) and the four steps (clock edge, pump, direction)
+# drv_levels.cir: the resistive loads, the bits of each half period, the level windows (s), the window of
+# the drive-shape fit
 DRV_LOADS = (50.0, 100.0, 25.0)           # r_line, r_second (fit), r_check
+DRV_BITS = [0] * 16 + [1] * 8 + [0] * 9 + [1] * 8 + [0] * 8     # half periods h = 0..48 from T_CK0
 DRV_WINDOWS = {"zero": [(6.52e-9, 8.52e-9), (15.02e-9, 17.02e-9), (23.02e-9, 25.02e-9)],
                "one": [(10.52e-9, 12.52e-9), (19.02e-9, 21.02e-9)]}
-DRV_STEPS = [(8.52e-9, "A", "rising"), (12.52e-9, "A", "falling"),
-             (17.02e-9, "B", "rising"), (21.02e-9, "B", "falling")]
+DRV_FIT = (6.02e-9, 25.02e-9)             # the drive-shape fit: from the first level window to the end
 DRV_SETTLED_PCT = 1.0                     # windows of one polarity must agree within this (settled)
 
 
+def run_means(t, v, what, settled_pct=DRV_SETTLED_PCT):
+    """Mean of v over each polarity's level windows (DRV_WINDOWS): (ones, zeros); the windows of one
+    polarity must agree within settled_pct (the runs have settled; None: not asked, for a pad whose
+    level still creeps with the lossy line's slow tail, which is printed, not fitted)."""
+    pol = {}
+    for name, windows in DRV_WINDOWS.items():
+        means = [window_mean(t, v, a, b) for a, b in windows]
+        spread = (max(means) - min(means)) / abs(np.mean(means)) * 100
+        if settled_pct is not None and spread > settled_pct:
+            raise FitError(f"{what}: the {name} levels {means} differ by {spread:.2f} %")
+        pol[name] = float(np.mean(means))
+    return pol["one"], pol["zero"]
+
+
+def clock_starts(t, ck, ckb, vdd, n):
+    """The launching edge of each half period h = 0..n-1: CK's rising 50 % crossing for even h (pump A),
+    CKB's for odd h (pump B), each measured on the ideal clock source near T_CK0 + h UI."""
+    rises, falls = meas.edge_times(t, ck, vdd / 2, "rising"), meas.edge_times(t, ckb, vdd / 2, "rising")
+    t_ck0 = 0.52e-9
+    return [nearest(rises if h % 2 == 0 else falls, t_ck0 + h * UI_S, 50e-12) for h in range(n)]
+
+
 def driver(env):
-    """drv_levels.cir: Cs, Thevenin fit, edge and delay. Returns (params, checks)."""
+    """drv_levels.cir: Cs, the source resistance from the mean levels into two loads, the source's
+    levels and drive shape from the channel copy. Returns (params, checks)."""
     folder, text = spice.run_fragment(env, "drv_levels", folder="char_drv")
     cs = [spice.echoed(text, "cs_a_f"), spice.echoed(text, "cs_b_f")]
     if abs(cs[0] - cs[1]) > 1e-3 * cs[0]:
@@ -606,56 +677,55 @@ def driver(env):
     # value far from it means the instance read is not the storage capacitor.
     if not 2.0e-12 < cs[0] < 4.5e-12:
         raise FitError(f"the storage capacitor reads {cs[0]:.4g} F, not about 3 pF")
-    data = meas.read_wrdata(folder / "drv_levels.txt", ncols=10)
+    data = meas.read_wrdata(folder / "drv_levels.txt", ncols=18)
     t, waves = meas.split_wrdata(data)
     lines = dict(zip(DRV_LOADS, waves[:3]))
     ck, ckb = waves[3], waves[4]
+    v_tv, i_tv, v_far = waves[5], waves[6], waves[7]
     vdd = float(env["SIGNOFF_VDD"])
 
-    levels, checks = {}, {}
-    for r, v in lines.items():
-        pol = {}
-        for name, windows in DRV_WINDOWS.items():
-            means = [window_mean(t, v, a, b) for a, b in windows]
-            spread = (max(means) - min(means)) / abs(np.mean(means)) * 100
-            if spread > DRV_SETTLED_PCT:
-                raise FitError(f"driver into {r:g} ohm: the {name} levels {means} differ by {spread:.2f} %")
-            pol[name] = float(np.mean(means))
-        levels[r] = (pol["one"], pol["zero"])
+    levels = {r: run_means(t, v, f"driver into {r:g} ohm") for r, v in lines.items()}
     th = thevenin_fit(levels, *DRV_LOADS)
 
-    rises, falls = meas.edge_times(t, ck, vdd / 2, "rising"), meas.edge_times(t, ckb, vdd / 2, "rising")
-    timing = {}
-    for r in DRV_LOADS[:2]:
-        e = source_wave(t, lines[r], r, th.r_out_ohm, C_PAD_F)
-        steps = []
-        for t_nom, pump, _ in DRV_STEPS:
-            t_clk = nearest(rises if pump == "A" else falls, t_nom, 50e-12)
-            steps.append((t_clk, step_timing(t, e, t_clk, 2 * UI_S)))
-        timing[r] = steps
-    delays = [s.t50_s - t_clk for t_clk, s in timing[DRV_LOADS[0]]]
-    edges = [s.edge_s for _, s in timing[DRV_LOADS[0]]]
-    delays2 = [s.t50_s - t_clk for t_clk, s in timing[DRV_LOADS[1]]]
-    edges2 = [s.edge_s for _, s in timing[DRV_LOADS[1]]]
+    # The source where the driver works: rebuilt at the channel's TV pad from its current and voltage,
+    # so that behind r_out it drives the very current that the driver drives into the channel.
+    starts = clock_starts(t, ck, ckb, vdd, len(DRV_BITS))
+    e_ch = rebuilt_source(t, v_tv, i_tv, th.r_out_ohm)
+    means_ch = run_means(t, e_ch, "the source rebuilt at the channel's pad")
+    pulses = fit_drive_pulses(t, e_ch, starts, DRV_BITS, means_ch, UI_S, *DRV_FIT)
+    # The same rebuilt from the 50 ohm copy: how far the load moves it
+    e50 = rebuilt_source(t, lines[50.0], waves[8], th.r_out_ohm)
+    p50 = fit_drive_pulses(t, e50, starts, DRV_BITS, run_means(t, e50, "the source rebuilt at 50 ohm"),
+                           UI_S, *DRV_FIT, guess=pulses)
 
-    params = {"drv_cs_f": cs[0], "drv_f_hz": DRV_F_HZ, "drv_vs_v": th.vs_v, "drv_asym_v": th.asym_v,
+    params = {"drv_cs_f": cs[0], "drv_f_hz": DRV_F_HZ,
+              "drv_vs_v": (pulses.level_one_v - pulses.level_zero_v) / 2,
+              "drv_asym_v": (pulses.level_one_v + pulses.level_zero_v) / 2,
               "drv_rsw_ohm": th.r_out_ohm - 1 / (DRV_F_HZ * cs[0]),
-              "drv_edge_s": float(np.mean(edges)), "drv_delay_s": float(np.mean(delays))}
-    checks.update({
+              "drv_edge_s": pulses.edge_s, "drv_edge_end_s": pulses.edge_end_s, "drv_delay_s": pulses.delay_s,
+              "drv_width_s": pulses.width_s}
+    near_one, near_zero = run_means(t, v_tv, "the channel's TV pad", None)
+    far_one, far_zero = run_means(t, v_far, "the channel's RV pad", None)
+    checks = {
         "drv_r_out_ohm": th.r_out_ohm, "drv_r_out_one_ohm": th.r_out_one_ohm,
         "drv_r_out_zero_ohm": th.r_out_zero_ohm,
         "drv_thevenin_fit_err_pct": th.fit_err_pct, "drv_thevenin_check_err_pct": th.check_err_pct,
-        "drv_delay_spread_s": max(delays) - min(delays), "drv_edge_spread_s": max(edges) - min(edges),
-        "drv_delay_100ohm_diff_s": float(np.mean(delays2) - np.mean(delays)),
-        "drv_edge_100ohm_diff_s": float(np.mean(edges2) - np.mean(edges)),
-        "drv_ramp_rms_pct": max(s.rms_rel for _, s in timing[DRV_LOADS[0]]) * 100,
-    })
+        "drv_pulse_rms_pct": pulses.rms_rel * 100,
+        "drv_source_mean_one_v": means_ch[0], "drv_source_mean_zero_v": means_ch[1],
+        "drv_level_one_v": pulses.level_one_v, "drv_level_zero_v": pulses.level_zero_v,
+        "drv_chan_near_one_v": near_one, "drv_chan_near_zero_v": near_zero,
+        "drv_chan_far_one_v": far_one, "drv_chan_far_zero_v": far_zero,
+        "drv_50ohm_level_diff_pct": 100 * max(abs(p50.level_one_v / pulses.level_one_v - 1),
+                                              abs(p50.level_zero_v / pulses.level_zero_v - 1)),
+        "drv_50ohm_delay_diff_s": p50.delay_s - pulses.delay_s,
+        "drv_50ohm_width_diff_s": p50.width_s - pulses.width_s,
+        "drv_50ohm_edge_diff_s": p50.edge_s - pulses.edge_s,
+        "drv_50ohm_edge_end_diff_s": p50.edge_end_s - pulses.edge_end_s,
+        "drv_50ohm_pulse_rms_pct": p50.rms_rel * 100,
+    }
     for r, (one, zero) in levels.items():
         checks[f"drv_level_one_{r:g}ohm_v"] = one
         checks[f"drv_level_zero_{r:g}ohm_v"] = zero
-    for (t_nom, pump, direction), d, ed in zip(DRV_STEPS, delays, edges):
-        checks[f"drv_delay_{pump}_{direction}_s"] = d
-        checks[f"drv_edge_{pump}_{direction}_s"] = ed
     return params, checks
 
 

@@ -100,7 +100,7 @@ def test_thevenin_refuses_what_is_no_source(bad):
 
 
 # ----------------------------------------------------------------------------------------------------
-# The source behind the output resistance, and the step's timing
+# The source rebuilt behind the output resistance, and the drives' shape
 
 def rc_response(t, e, r_load, r_out, c):
     """The line v(t) that e(t) behind r_out makes into r_load || c (fine Euler steps, then sampled)."""
@@ -115,53 +115,148 @@ def rc_response(t, e, r_load, r_out, c):
     return np.interp(t, tf, v)
 
 
-def test_source_wave_undoes_the_load():
+def test_rebuilt_source_is_the_same_from_any_load():
     t = uneven(0, 600 * PS, 0.5 * PS)
     e = np.interp(t, [0, 200 * PS, 300 * PS, 600 * PS], [-1.0, -1.0, 1.2, 1.2])
+    for r_load, c in ((50.0, 200e-15), (100.0, 400e-15)):
+        v = rc_response(t, e, r_load, 600.0, c)
+        i = (e - v) / 600.0
+        assert np.max(np.abs(C.rebuilt_source(t, v, i, 600.0) - e)) < 1e-9
+    # the wrong source resistance (a factor of 2) does not give the source back
     v = rc_response(t, e, 50.0, 600.0, 200e-15)
-    back = C.source_wave(t, v, 50.0, 600.0, 200e-15)
-    inner = (t > 20 * PS) & (t < 580 * PS)
-    assert np.max(np.abs(back[inner] - e[inner])) < 0.02 * 2.2
-    # with the pad left out the edge comes back slower: the capacitor matters
-    slow = C.source_wave(t, v, 50.0, 600.0, 0.0)
-    assert np.max(np.abs(slow[inner] - e[inner])) > 0.2
+    assert np.max(np.abs(C.rebuilt_source(t, v, (e - v) / 600.0, 300.0) - e)) > 0.4
 
 
-def trapezoid_step(t, t50, length, e0, e1):
-    return e0 + (e1 - e0) * np.clip((t - t50) / length + 0.5, 0, 1)
-
-
-@pytest.mark.parametrize("e0,e1", [(-1.0, 1.1), (1.1, -1.0)])
-def test_step_timing_of_a_ramp(e0, e1):
-    t_clk, period = 4.52e-9, 1e-9
-    t = uneven(2.5e-9, 7.5e-9, 1 * PS)
-    t50, length = t_clk + 133 * PS, 150 * PS
-    st = C.step_timing(t, trapezoid_step(t, t50, length, e0, e1), t_clk, period)
-    assert st.t50_s == pytest.approx(t50, abs=0.05 * PS)
-    assert st.edge_s == pytest.approx(0.8 * length, rel=0.01)
-    assert st.e_before == pytest.approx(e0, rel=1e-9)
-    assert st.e_after == pytest.approx(e1, rel=1e-9)
-    assert st.rms_rel < 0.01
-
-
-def test_step_timing_ignores_the_ripple_of_the_runs():
-    # a zero-mean notch at every UI (both runs and the transition), as the two pumps' gaps make
-    t_clk, period = 4.52e-9, 1e-9
-    t = uneven(2.5e-9, 7.5e-9, 1 * PS)
-    phase = np.mod(t - t_clk, 500 * PS)
-    notch = np.where((phase > 100 * PS) & (phase < 200 * PS), -0.5, 0.0) + 0.1
-    t50 = t_clk + 150 * PS
-    st = C.step_timing(t, trapezoid_step(t, t50, 120 * PS, -1.0, 1.0) + notch, t_clk, period)
-    assert st.t50_s == pytest.approx(t50, abs=0.1 * PS)
-    assert st.rms_rel > 0.1
-
-
-def test_step_timing_without_a_step_fails():
-    t = uneven(2.5e-9, 7.5e-9, 5 * PS)
+@pytest.mark.parametrize("bad", ["nan", "short", "back", "r0"])
+def test_rebuilt_source_refuses(bad):
+    t = np.linspace(0, 1e-9, 50)
+    v, i = np.zeros_like(t), np.zeros_like(t)
+    if bad == "nan":
+        v[3] = np.nan
+    elif bad == "short":
+        i = i[:-1]
+    elif bad == "back":
+        t = t[::-1]
     with pytest.raises(FitError):
-        C.step_timing(t, np.ones_like(t), 4.52e-9, 1e-9)
+        C.rebuilt_source(t, v, i, 0.0 if bad == "r0" else 600.0)
+
+
+T_CK0 = 0.52e-9
+UI = 500 * PS
+
+
+def synthetic_drives(delay, width, edge, edge_end, one, zero, bump=0.0, step=1 * PS, seed=1):
+    """The drv_levels.cir pattern's source as the model's Driver makes it (on an uneven grid), with an
+    optional overshoot bump at the start of every drive (what the fit must average, not follow)."""
+    t = uneven(0.0, 25.05e-9, step, seed)
+    starts = [T_CK0 + h * UI for h in range(len(C.DRV_BITS))]
+    e = C.drive_train(t, starts, C.DRV_BITS, one, zero, delay, width, edge, edge_end)
+    if bump:
+        for s0, b in zip(starts, C.DRV_BITS):
+            e += bump * (one if b else zero) * np.exp(-0.5 * ((t - s0 - delay - 60 * PS) / (15 * PS)) ** 2)
+    return t, e, starts
+
+
+def test_drive_train_known_values():
+    t = np.array([T_CK0 + 200 * PS, T_CK0 + 400 * PS, T_CK0 + 550 * PS, T_CK0 + 700 * PS, T_CK0 + 960 * PS])
+    starts = [T_CK0, T_CK0 + UI]
+    e = C.drive_train(t, starts, [1, 0], 1.5, -1.4, 100 * PS, 400 * PS, 60 * PS, 60 * PS)
+    # leading 50 % of bit 0 at T_CK0 + 100 ps, trailing at + 500 ps; bit 1 from T_CK0 + 600 ps to 1000 ps
+    assert e == pytest.approx([1.5, 1.5, 0.0, -1.4, -1.4], abs=1e-12)
+    t = np.array([T_CK0 + 100 * PS, T_CK0 + 500 * PS, T_CK0 + 600 * PS])
+    assert C.drive_train(t, starts, [1, 1], 1.5, -1.4, 100 * PS, 400 * PS, 60 * PS, 60 * PS) == \
+        pytest.approx([0.75, 0.75, 0.75])
+    # a slow start and a fast end: 10 ps after the leading 50 % point the start (ramp 100 ps) is at 0.6,
+    # 10 ps before the trailing one the end (ramp 50 ps) at 0.7
+    t = np.array([T_CK0 + 110 * PS, T_CK0 + 490 * PS])
+    assert C.drive_train(t, starts[:1], [1], 1.0, -1.0, 100 * PS, 400 * PS, 80 * PS, 40 * PS) == \
+        pytest.approx([0.6, 0.7], abs=1e-9)
+    # the area of one drive is level x width, whatever the edges
+    tf = np.arange(0, 3e-9, 0.1 * PS)
+    for edge, edge_end in ((30 * PS, 30 * PS), (120 * PS, 40 * PS)):
+        area = np.trapezoid(C.drive_train(tf, [T_CK0], [1], 1.0, -1.0, 100 * PS, 400 * PS, edge, edge_end), tf)
+        assert area == pytest.approx(400 * PS, rel=1e-4)
+
+
+@pytest.mark.parametrize("delay,width,edge,edge_end", [
+    (205 * PS, 400 * PS, 90 * PS, 40 * PS), (205 * PS, 400 * PS, 40 * PS, 90 * PS),
+    (150 * PS, 200 * PS, 40 * PS, 40 * PS), (250 * PS, 500 * PS, 110 * PS, 110 * PS)])
+def test_drive_fit_recovers_a_known_drive(delay, width, edge, edge_end):
+    one, zero = 1.45, -1.41
+    t, e, starts = synthetic_drives(delay, width, edge, edge_end, one, zero)
+    means = C.run_means(t, e, "synthetic")
+    assert means[0] == pytest.approx(one * width / UI, rel=1e-3)     # a run's mean is level x width / UI
+    fit = C.fit_drive_pulses(t, e, starts, C.DRV_BITS, means, UI, *C.DRV_FIT)
+    assert fit.delay_s == pytest.approx(delay, abs=0.5 * PS)
+    assert fit.width_s == pytest.approx(width, abs=0.5 * PS)
+    assert fit.edge_s == pytest.approx(edge, abs=1.0 * PS)
+    assert fit.edge_end_s == pytest.approx(edge_end, abs=1.0 * PS)
+    assert fit.level_one_v == pytest.approx(one, rel=3e-3)
+    assert fit.level_zero_v == pytest.approx(zero, rel=3e-3)
+    assert fit.rms_rel < 0.01
+
+
+def test_drive_fit_keeps_the_runs_mean_under_a_bump():
+    one, zero = 1.45, -1.41
+    t, e, starts = synthetic_drives(205 * PS, 400 * PS, 60 * PS, 60 * PS, one, zero, bump=0.15)
+    means = C.run_means(t, e, "synthetic")
+    fit = C.fit_drive_pulses(t, e, starts, C.DRV_BITS, means, UI, *C.DRV_FIT)
+    # the drive's area is the measured run's, bump included
+    assert fit.level_one_v * fit.width_s / UI == pytest.approx(means[0], rel=1e-9)
+    assert fit.level_zero_v * fit.width_s / UI == pytest.approx(means[1], rel=1e-9)
+    assert fit.width_s == pytest.approx(400 * PS, abs=15 * PS)
+    assert fit.delay_s == pytest.approx(205 * PS, abs=15 * PS)
+    assert fit.rms_rel > 0.01
+
+
+def test_drive_fit_of_a_negative_asymmetry_keeps_its_sign():
+    t, e, starts = synthetic_drives(205 * PS, 400 * PS, 60 * PS, 60 * PS, 1.40, -1.46)
+    fit = C.fit_drive_pulses(t, e, starts, C.DRV_BITS, C.run_means(t, e, "synthetic"), UI, *C.DRV_FIT)
+    assert (fit.level_one_v + fit.level_zero_v) / 2 == pytest.approx(-0.03, abs=0.002)
+
+
+@pytest.mark.parametrize("bad", ["swapped", "bits", "window", "nan", "bit2"])
+def test_drive_fit_refuses(bad):
+    t, e, starts = synthetic_drives(205 * PS, 400 * PS, 60 * PS, 60 * PS, 1.45, -1.41, step=4 * PS)
+    means = C.run_means(t, e, "synthetic")
+    bits, window = list(C.DRV_BITS), C.DRV_FIT
+    if bad == "swapped":
+        means = (means[1], means[0])          # a one negative: the sign is wrong
+    elif bad == "bits":
+        bits = bits[:-1]
+    elif bad == "window":
+        window = (6e-9, 30e-9)
+    elif bad == "nan":
+        e = e.copy()
+        e[100] = np.nan
+    elif bad == "bit2":
+        bits[3] = 2
     with pytest.raises(FitError):
-        C.step_timing(t, trapezoid_step(t, 7.0e-9, 50 * PS, 0, 1), 6.8e-9, 1e-9)   # window past the end
+        C.fit_drive_pulses(t, e, starts, bits, means, UI, *window)
+
+
+def test_run_means_settled_or_not():
+    t = uneven(0.0, 25.05e-9, 5 * PS)
+    levels = np.where((t > 9e-9) & (t < 13e-9) | (t > 17.5e-9) & (t < 21.5e-9), 1.0, -1.0)
+    assert C.run_means(t, levels, "steady") == pytest.approx((1.0, -1.0), rel=1e-9)
+    creeping = levels + 0.02 * t / 25e-9           # 1.2 % of creep over the run: not settled
+    with pytest.raises(FitError, match="differ"):
+        C.run_means(t, creeping, "creeping")
+    one, zero = C.run_means(t, creeping, "creeping", None)
+    assert one == pytest.approx(1.0 + 0.02 * np.mean([11.52, 20.02]) / 25, abs=1e-4)
+
+
+def test_clock_starts_of_ideal_phases():
+    # drv_levels.cir's sources: PULSE(0 vdd 0.5n 40p 40p 460p 1n) and its complement
+    t = np.arange(0, 26e-9, 2 * PS)
+    ph = np.mod(t - 0.5e-9, 1e-9)
+    ck = 1.8 * np.clip(np.minimum(ph / (40 * PS), (540 * PS - ph) / (40 * PS)), 0, 1) * (t >= 0.5e-9)
+    ckb = 1.8 - ck
+    starts = C.clock_starts(t, ck, ckb, 1.8, 49)
+    expected = [T_CK0 + h * UI for h in range(49)]
+    assert np.max(np.abs(np.array(starts) - expected)) < 2 * PS
+    with pytest.raises(FitError):
+        C.clock_starts(t, ck, ck, 1.8, 49)     # CKB never rises where pump B's edges are
 
 
 # ----------------------------------------------------------------------------------------------------
@@ -497,8 +592,35 @@ def test_params_round_trip():
     assert [line.split(" = ")[0] for line in text.splitlines()[1:]] == C.KEYS
 
 
+def test_params_file_reads_in_the_model(tmp_path):
+    # the keys that the characterisation writes are the C++ reader's (model/src/params.cpp): a file of
+    # plausible tt values opens the model; without drv_width_s it does not
+    import subprocess
+    tool = ROOT / "build" / "model" / "jiroa_model"
+    if not tool.is_file():
+        pytest.fail(f"{tool} is not built: run `make model`")
+    p = full_params()
+    p.update(corner="tt", vdd_v=1.8, ui_s=5e-10, drv_cs_f=3e-12, drv_f_hz=1e9, drv_vs_v=1.43, drv_rsw_ohm=275,
+             drv_asym_v=0.02, drv_edge_s=89e-12, drv_edge_end_s=39e-12, drv_delay_s=208e-12, drv_width_s=400e-12, fe_rin_ohm=50.2,
+             fe_cin_f=46e-15, fe_lift_v=0.031, fe_gain=5.05, fe_pole_hz=3.48e9, fe_delay_s=1.9e-12,
+             slc_offset_v=0.0, slc_aperture_s=31e-12, slc_aperture_width_s=29e-12, slc_sens_v=1e-6,
+             clk_ckd_delay_s=748e-12, clk_ckdb_delay_s=857e-12)
+    good = tmp_path / "good.txt"
+    good.write_text(C.format_params(p))
+    done = subprocess.run([str(tool), "channel", "--params", str(good), "--out", str(tmp_path / "pulse.txt")],
+                          cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stderr
+    bad = tmp_path / "bad.txt"
+    bad.write_text(C.format_params(p).replace(f"drv_width_s = {400e-12:.9g}\n", ""))
+    done = subprocess.run([str(tool), "channel", "--params", str(bad), "--out", str(tmp_path / "pulse2.txt")],
+                          cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert done.returncode != 0 and "drv_width_s" in done.stderr
+
+
 @pytest.mark.parametrize("change", [
     lambda p: p.pop("fe_gain"),
+    lambda p: p.pop("drv_width_s"),
+    lambda p: p.pop("drv_edge_end_s"),
     lambda p: p.update(fe_extra=1.0),
     lambda p: p.update(slc_trim_v=[0.0] * 30),
     lambda p: p.update(dly_delay_s=[0.0] * 31),

@@ -4,8 +4,9 @@ The model (build/model/jiroa_model channel) derives its pulse responses from the
 pkg_channel by a nodal solution per frequency and an inverse FFT. Here ngspice runs a transient of the
 same subcircuit (a passive deck: no kit, no corner), terminated as the model terminates it: every
 transmitter pad behind the driver's source impedance Zs = 1/(drv_f_hz drv_cs_f) + drv_rsw_ohm, every
-receiver pad loaded by fe_rin_ohm || fe_cin_f, all from the hand-written parameter case. One UI of 1 V
-EMF with the driver's linear edges (10-90 % = drv_edge_s) enters the victim of one copy of the channel,
+receiver pad loaded by fe_rin_ohm || fe_cin_f, all from the hand-written parameter case. One drive of
+1 V EMF (drv_width_s between its 50 % points) with the driver's linear edges (10-90 % = drv_edge_s at
+its start, drv_edge_end_s at its end) enters the victim of one copy of the channel,
 and the aggressor A1 and the clock line of a second copy. Compared: the through response (RV), the far-
 end crosstalk at the victim's receiver from A1 (RV), the near-end crosstalk at the victim's own pad
 from A1 (TV) and the clock line (RCK), over 12 ns at a 1 ps step.
@@ -34,16 +35,16 @@ def param(name):
     return float(m.group(1))
 
 
-def deck(zs, rin, cin, ui, edge):
-    ramp = edge / 0.8
+def deck(zs, rin, cin, width, edge, edge_end):
+    ramp, ramp_end = edge / 0.8, edge_end / 0.8
     pwl = (f"PWL(0 0 {T_PULSE - ramp / 2:.6e} 0 {T_PULSE + ramp / 2:.6e} 1 "
-           f"{T_PULSE + ui - ramp / 2:.6e} 1 {T_PULSE + ui + ramp / 2:.6e} 0)")
+           f"{T_PULSE + width - ramp_end / 2:.6e} 1 {T_PULSE + width + ramp_end / 2:.6e} 0)")
     lines = ["* The model's Channel against ngspice: pulse responses of pkg_channel (tests/test_model_channel.py)",
              "* ---- include",
              f".include {CHANNEL}",
              "* ---- parameters (from tests/cases/model_params_tt.txt)",
              f".param zs={zs:.9g} rin={rin:.9g} cin={cin:.9g}",
-             "* ---- sources: one UI of 1 V EMF, linear edges; copy 1 on the victim, copy 2 on A1 and the clock",
+             "* ---- sources: one drive of 1 V EMF, linear edges; copy 1 on the victim, copy 2 on A1 and the clock",
              f"VV1 ev1 0 {pwl}", f"VA2 ea2 0 {pwl}", f"VC2 ec2 0 {pwl}"]
     for c, driven in (("1", {"tv": "ev1"}), ("2", {"ta1": "ea2", "tck": "ec2"})):
         lines.append(f"* ---- DUT: copy {c} of the channel, its transmitter pads behind zs")
@@ -68,7 +69,8 @@ def compared(tmp_path_factory):
         pytest.fail(f"{MODEL} is not built: run `make model`")
     work = tmp_path_factory.mktemp("model_channel")
     zs = 1 / (param("drv_f_hz") * param("drv_cs_f")) + param("drv_rsw_ohm")
-    (work / "pulse.sp").write_text(deck(zs, param("fe_rin_ohm"), param("fe_cin_f"), param("ui_s"), param("drv_edge_s")))
+    (work / "pulse.sp").write_text(deck(zs, param("fe_rin_ohm"), param("fe_cin_f"), param("drv_width_s"),
+                                          param("drv_edge_s"), param("drv_edge_end_s")))
     done = subprocess.run(["ngspice", "-b", "pulse.sp"], cwd=work, capture_output=True, text=True, timeout=900)
     if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR|Fatal)\b", done.stdout + done.stderr):
         pytest.fail(f"ngspice failed: {(done.stdout + done.stderr)[-2000:]}")

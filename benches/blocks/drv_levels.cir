@@ -1,12 +1,20 @@
 * drv_levels: the transmitter's driver (grs_tx_drv: two grs_predrv and two grs_pump) into three
-* resistive loads, for the Thevenin fit of the model's Driver (benches/characterise.py). A deck fragment:
-* the bench script puts the corner's models (.param vdd, .temp), the leaf cells, netlists/*.spice and
-* channel/*.spice in front of it and .end after it.
+* resistive loads and into the package channel, for the fit of the model's Driver
+* (benches/characterise.py). A deck fragment: the bench script puts the corner's models (.param vdd,
+* .temp), the leaf cells, netlists/*.spice and channel/*.spice in front of it and .end after it.
 *
-* Three copies side by side in one transient, each with its own clock and data sources (so no copy
+* Four copies side by side in one transient, each with its own clock and data sources (so no copy
 * loads another), differing only in the load on LINE: the channel's 200 fF of pad and ESD plus
-* 50 ohm (the line's impedance and the receiver's termination), 100 ohm, or 25 ohm to ground.
-* 50 and 100 ohm give the fit; 25 ohm checks it.
+* 50 ohm (the line's impedance and the receiver's termination), 100 ohm, or 25 ohm to ground; and
+* the package channel itself (pkg_channel's victim TV, pads included) ending in the receiver's front
+* end grs_rx_fe at RV, where the driver works in the lane. 50 and 100 ohm give the source resistance
+* (from the mean levels); 25 ohm checks it; the channel copy gives the source's levels and the shape
+* of each drive (the source rebuilt from the driver's current and voltage at TV).
+* The channel copy: a 0 V ammeter VAM between the driver and TV; the neighbours' lines are left open
+* at the transmitter (an idle driver's pumps are off: fe_idle.cir) and end in 50 ohm at the
+* receiver, as in fe_idle.cir; the front end's GRET reaches ground through the package return (5 mohm,
+* 30 pH, as in return_loss.cir) and each of its outputs carries 20 fF, the two slicer inputs of
+* netlists/grs_rx.spice (the slicers themselves do not act on the pad and would cost CPU here).
 *
 * Clock phases as in the lane (benches/jiroa_bench.py): CK rises (50 %) at T_CK0 = 0.52 ns and every
 * 1 ns, CKB is its complement, 40 ps edges, each behind 50 ohm. E and O as ser8to2 gives them, each
@@ -22,18 +30,20 @@
 * ones 10.52..12.52 ns, zeros 15.02..17.02 ns, ones 19.02..21.02 ns, zeros 23.02..25.02 ns.
 *
 * Output drv_levels.txt: time, v(l50), v(l100), v(l25), the ideal clock source v(xd50.cks) (its 50 %
-* crossings are the bench clock's edges) and v(xd50.ckbs). The deck also echoes the capacitance that
-* the kit's cap_mim_m3_1 model gives each pump's storage capacitor XCS at this corner, as ngspice
-* evaluates it for the instance (cs_a_f, cs_b_f).
+* crossings are the bench clock's edges) and v(xd50.ckbs), then the channel copy's TV pad v(lch), its
+* current i(v.xdch.vam) from the driver into TV, its far-end pad against the return v(rv, gret), and
+* the 50 ohm copy's current i(v.xd50.vam) into its pad and resistor.
+* The deck also echoes the capacitance that the kit's cap_mim_m3_1 model gives each pump's storage
+* capacitor XCS at this corner, as ngspice evaluates it for the instance (cs_a_f, cs_b_f).
 
 * ---- include: put in front by the bench script (models and corner, leaf cells, netlists/, channel/)
 * ---- parameters: none (the supply is the header's {vdd})
 
-* ---- sources: the supply; each copy's clock and data sources are inside drv_copy
+* ---- sources: the supply; each copy's clock and data sources are inside drv_src
 VDD vdd_d 0 {vdd}
 
-* ---- DUT and load: one copy
-.subckt drv_copy line vdd rl=50
+* ---- DUT: one copy's sources and driver, a 0 V ammeter VAM from the driver to LINE
+.subckt drv_src line vdd
 VCK cks 0 PULSE(0 {vdd} 0.5n 40p 40p 460p 1n)
 RCK cks ck 50
 VCKB ckbs 0 PULSE({vdd} 0 0.5n 40p 40p 460p 1n)
@@ -42,25 +52,42 @@ VE es 0 PWL(0 0 8.145n 0 8.195n {vdd} 12.145n {vdd} 12.195n 0 17.145n 0 17.195n 
 RE es e 200
 VO os 0 PWL(0 0 8.645n 0 8.695n {vdd} 12.645n {vdd} 12.695n 0 16.645n 0 16.695n {vdd} 20.645n {vdd} 20.695n 0)
 RO os o 200
-XDRV e o ck ckb line vdd 0 grs_tx_drv
-* loads: the channel's pad and ESD, and the resistor to ground
-CPAD line 0 200f
-RL line 0 {rl}
-.ends drv_copy
+XDRV e o ck ckb drv vdd 0 grs_tx_drv
+VAM drv line 0
+.ends drv_src
 
-XD50 l50 vdd_d drv_copy rl=50
-XD100 l100 vdd_d drv_copy rl=100
-XD25 l25 vdd_d drv_copy rl=25
+XD50 l50 vdd_d drv_src
+XD100 l100 vdd_d drv_src
+XD25 l25 vdd_d drv_src
+XDCH lch vdd_d drv_src
+
+* ---- loads: the channel's pad and ESD and a resistor to ground; or the package channel and the
+* front end
+CPAD50 l50 0 200f
+RL50 l50 0 50
+CPAD100 l100 0 200f
+RL100 l100 0 100
+CPAD25 l25 0 200f
+RL25 l25 0 25
+XCH ta1 lch ta2 tck ra1 rv ra2 rck pkg_channel
+RRA1 ra1 0 50
+RRA2 ra2 0 50
+RRCK rck 0 50
+LRET gret gret_m 30p
+RRET gret_m 0 5m
+XFE rv gret outp outn vdd_d 0 grs_rx_fe
+COUTP outp 0 20f
+COUTN outn 0 20f
 
 * ---- analysis and measures
-* KLU: three independent copies; a 2 ps largest step resolves the pumps' 100 ps gaps and edges
+* KLU: four independent copies; a 2 ps largest step resolves the pumps' 100 ps gaps and edges
 .options klu
 .tran 2p 25.05n
 .control
 set num_threads=1
 option noinit
 run
-wrdata drv_levels.txt v(l50) v(l100) v(l25) v(xd50.cks) v(xd50.ckbs)
+wrdata drv_levels.txt v(l50) v(l100) v(l25) v(xd50.cks) v(xd50.ckbs) v(lch) i(v.xdch.vam) v(rv,gret) i(v.xd50.vam)
 let csa = @c.xd50.xdrv.xua.xcs.c1[capacitance]
 let csb = @c.xd50.xdrv.xub.xcs.c1[capacitance]
 echo "cs_a_f = $&csa"

@@ -25,17 +25,19 @@ Driver::Driver(const Params& p)
       vs_(p.drv_vs_v),
       asym_(p.drv_asym_v),
       ramp_(p.drv_edge_s / 0.8),
-      delay_(p.drv_delay_s) {}
+      ramp_end_(p.drv_edge_end_s / 0.8),
+      delay_(p.drv_delay_s),
+      width_(p.drv_width_s) {}
 
-cplx Driver::pulse_spectrum(double f, double ui) const {
-    if (f == 0) return cplx(ui, 0);
+cplx Driver::pulse_spectrum(double f) const {
+    if (f == 0) return cplx(width_, 0);
     const double w = 2 * M_PI * f;
-    return sinc(f * ramp_) * (1.0 - std::exp(-J * w * ui)) / (J * w);
+    return (sinc(f * ramp_) - sinc(f * ramp_end_) * std::exp(-J * w * width_)) / (J * w);
 }
 
-double Driver::pulse(double t, double ui) const {
-    auto step = [&](double x) { return std::clamp(x / ramp_ + 0.5, 0.0, 1.0); };
-    return step(t) - step(t - ui);
+double Driver::pulse(double t) const {
+    auto step = [&](double x, double ramp) { return std::clamp(x / ramp + 0.5, 0.0, 1.0); };
+    return step(t, ramp_) - step(t - width_, ramp_end_);
 }
 
 // ---- RxFrontEnd

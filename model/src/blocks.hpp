@@ -23,28 +23,34 @@ constexpr double kClockLaneLag = kTck / 4;     // the clock lane is launched a q
 //                                        0 (idle: the pumps do not drive),
 //     behind Zs = 1 / (drv_f_hz drv_cs_f) + drv_rsw_ohm (real, at every frequency),
 //     t_k = (bench clock edge of bit k) + drv_delay_s,
-// where r is one UI with linear edges whose 10-90 % time is drv_edge_s (a ramp of drv_edge_s / 0.8),
-// the 50 % points at t_k and t_k + UI, so adjacent bits join into linear transitions. Into a resistor
-// R the line sees L R / (Zs + R).
-// Fitted by the driver bench (benches/characterise.py): drv_cs_f from the MIM area, drv_vs_v and
-// drv_rsw_ohm from the levels into two loads, drv_asym_v from the +/- asymmetry, drv_edge_s and
-// drv_delay_s from the driver's step.
+// where r is one pump's drive: 1 between its 50 % points t_k and t_k + drv_width_s, with linear edges
+// whose 10-90 % times are drv_edge_s at its start and drv_edge_end_s at its end (ramps of edge / 0.8),
+// 0 elsewhere. drv_width_s is at most
+// one UI: for the rest of the UI neither pump drives (the hand-over gap between one pump's drive and
+// the other's, cells/grs_predrv.md), so the source returns to 0 between every two bits, runs of equal
+// bits included. Its area is drv_width_s, so the level of a long run is L drv_width_s / UI on average.
+// Into a resistor R the line sees L R / (Zs + R) while a pump drives.
+// Fitted by the driver bench (benches/characterise.py): drv_cs_f from the MIM area, Zs from the mean
+// levels into two loads, drv_vs_v, drv_asym_v, drv_edge_s, drv_edge_end_s, drv_delay_s and drv_width_s
+// from the source rebuilt from the driver's current and voltage into the package channel and the
+// receiver's front end.
 class Driver {
 public:
     explicit Driver(const Params& p);
     double source_ohm() const { return zs_; }
     double level(int a) const { return a * vs_ + (a != 0 ? asym_ : 0.0); }
-    double ramp_s() const { return ramp_; }                  // 0-100 % duration of an edge
+    double ramp_s() const { return ramp_; }                  // 0-100 % duration of a drive's start
     double delay_s() const { return delay_; }
-    // Spectrum of one bit's unit trapezoid r(t) (leading 50 % point at t = 0, width ui).
-    cplx pulse_spectrum(double f, double ui) const;
+    double width_s() const { return width_; }                // a drive's width between its 50 % points
+    // Spectrum of one bit's unit trapezoid r(t) (leading 50 % point at t = 0, width drv_width_s).
+    cplx pulse_spectrum(double f) const;
     // r(t) itself.
-    double pulse(double t, double ui) const;
+    double pulse(double t) const;
     // The DC level of a one (a = +1) into a resistor r_load.
     double dc_into(double r_load) const { return level(+1) * r_load / (zs_ + r_load); }
 
 private:
-    double zs_, vs_, asym_, ramp_, delay_;
+    double zs_, vs_, asym_, ramp_, ramp_end_, delay_, width_;
 };
 
 // RxFrontEnd: the common-gate front end grs_rx_fe, linear:

@@ -26,7 +26,7 @@ LinkResponses LinkResponses::make(const Params& p, const Channel& ch, int n, dou
     const int src[kLines] = {Channel::SV, Channel::SA1, Channel::SA2};
     for (int k = 0; k < nf; ++k) {
         const double f = k * sp.df();
-        const cplx base = drv.pulse_spectrum(f, p.ui_s) * std::exp(-J * (2 * M_PI * f * t0));
+        const cplx base = drv.pulse_spectrum(f) * std::exp(-J * (2 * M_PI * f * t0));
         const cplx fet = fe.transfer(f), ap = sl.aperture_transfer(f);
         for (int l = 0; l < kLines; ++l) {
             const cplx h = sp.h[k][src[l]][Channel::RV] * base;

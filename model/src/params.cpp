@@ -94,7 +94,7 @@ std::vector<double> KeyValueFile::numbers(const std::string& key, int count) con
 const std::vector<std::string>& Params::keys() {
     static const std::vector<std::string> k = {
         "corner", "vdd_v", "ui_s", "drv_cs_f", "drv_f_hz", "drv_vs_v", "drv_rsw_ohm", "drv_asym_v",
-        "drv_edge_s", "drv_delay_s", "fe_rin_ohm", "fe_cin_f", "fe_lift_v", "fe_gain", "fe_pole_hz",
+        "drv_edge_s", "drv_edge_end_s", "drv_delay_s", "drv_width_s", "fe_rin_ohm", "fe_cin_f", "fe_lift_v", "fe_gain", "fe_pole_hz",
         "fe_delay_s", "fe_offset_v", "slc_offset_v", "slc_trim_v", "slc_aperture_s",
         "slc_aperture_width_s", "slc_sens_v", "dly_delay_s", "dlyb_delay_s", "clk_ckd_delay_s",
         "clk_ckdb_delay_s"};
@@ -136,7 +136,9 @@ Params Params::read(const std::string& path) {
     p.drv_rsw_ohm = nonneg("drv_rsw_ohm");
     p.drv_asym_v = one("drv_asym_v");
     p.drv_edge_s = positive("drv_edge_s");
+    p.drv_edge_end_s = positive("drv_edge_end_s");
     p.drv_delay_s = one("drv_delay_s");
+    p.drv_width_s = positive("drv_width_s");
     p.fe_rin_ohm = positive("fe_rin_ohm");
     p.fe_cin_f = nonneg("fe_cin_f");
     p.fe_lift_v = one("fe_lift_v");
@@ -157,6 +159,10 @@ Params Params::read(const std::string& path) {
     p.clk_ckdb_delay_s = one("clk_ckdb_delay_s");
     if (std::fabs(p.ui_s - 5e-10) > 1e-15) throw ModelError(f.where("ui_s") + " must be 5e-10 (2 Gb/s)");
     if (p.drv_edge_s > p.ui_s) throw ModelError(f.where("drv_edge_s") + " is longer than one UI");
+    if (p.drv_edge_end_s > p.ui_s) throw ModelError(f.where("drv_edge_end_s") + " is longer than one UI");
+    if (p.drv_width_s > p.ui_s * (1 + 1e-9)) throw ModelError(f.where("drv_width_s") + " is longer than one UI");
+    if ((p.drv_edge_s + p.drv_edge_end_s) / (2 * 0.8) > p.drv_width_s * (1 + 1e-9))
+        throw ModelError(f.where("drv_width_s") + " is shorter than its edges' ramps ((drv_edge_s + drv_edge_end_s) / 1.6)");
     return p;
 }
 

@@ -43,7 +43,7 @@ struct Params {
     std::string corner;
     double vdd_v = 0, ui_s = 0;
     double drv_cs_f = 0, drv_f_hz = 0, drv_vs_v = 0, drv_rsw_ohm = 0, drv_asym_v = 0;
-    double drv_edge_s = 0, drv_delay_s = 0;
+    double drv_edge_s = 0, drv_edge_end_s = 0, drv_delay_s = 0, drv_width_s = 0;
     double fe_rin_ohm = 0, fe_cin_f = 0, fe_lift_v = 0, fe_gain = 0, fe_pole_hz = 0;
     double fe_delay_s = 0, fe_offset_v = 0;
     double slc_offset_v = 0;

@@ -151,16 +151,48 @@ void test_driver() {
     near(d.dc_into(50), (1.75 + 0.005) * 50 / (zs + 50), 1e-9, "a one into 50 ohm");
     near(d.level(-1), -1.75 + 0.005, 1e-12, "a zero's level (asymmetry added, not subtracted)");
     near(d.level(0), 0, 0, "idle level");
-    near(d.pulse(0, 5e-10), 0.5, 1e-12, "trapezoid at its leading 50 % point");
-    near(d.pulse(2.5e-10, 5e-10), 1.0, 1e-12, "trapezoid in the middle of the bit");
+    near(d.pulse(0), 0.5, 1e-12, "trapezoid at its leading 50 % point");
+    near(d.pulse(2.5e-10), 1.0, 1e-12, "trapezoid in the middle of the bit");
     const double ramp = 1.5e-10 / 0.8;
-    near(d.pulse(0.4 * ramp, 5e-10) - d.pulse(-0.4 * ramp, 5e-10), 0.8, 1e-9, "10-90 % of the edge is drv_edge_s");
-    near(std::abs(d.pulse_spectrum(0, 5e-10)), 5e-10, 1e-22, "pulse area is one UI");
+    near(d.pulse(0.4 * ramp) - d.pulse(-0.4 * ramp), 0.8, 1e-9, "10-90 % of the edge is drv_edge_s");
+    near(std::abs(d.pulse_spectrum(0)), 5e-10, 1e-22, "pulse area is one UI (drv_width_s of the case)");
     // the spectrum against a direct numerical Fourier integral at 1.3 GHz
     const double f = 1.3e9;
     cplx s(0, 0);
-    for (double t = -2e-10; t < 8e-10; t += 1e-13) s += d.pulse(t, 5e-10) * std::exp(cplx(0, -2 * M_PI * f * t)) * 1e-13;
-    near(std::abs(d.pulse_spectrum(f, 5e-10) - s), 0, 1e-3 * std::abs(s), "pulse spectrum equals its Fourier integral");
+    for (double t = -2e-10; t < 8e-10; t += 1e-13) s += d.pulse(t) * std::exp(cplx(0, -2 * M_PI * f * t)) * 1e-13;
+    near(std::abs(d.pulse_spectrum(f) - s), 0, 1e-3 * std::abs(s), "pulse spectrum equals its Fourier integral");
+
+    // A drive narrower than the UI (the pumps' hand-over gap): 400 ps wide, its start 90 ps, its end 40 ps
+    Params pge = Params::read(write_tmp("p_gap.txt", params_with("drv_width_s", "drv_width_s = 4e-10")));
+    pge.drv_edge_s = 9e-11;
+    pge.drv_edge_end_s = 4e-11;
+    const Driver g(pge);
+    const double ron = 9e-11 / 0.8, roff = 4e-11 / 0.8;
+    near(g.width_s(), 4e-10, 1e-22, "drv_width_s read");
+    near(g.pulse(4e-10), 0.5, 1e-12, "trailing 50 % point at drv_width_s, not at one UI");
+    near(g.pulse(4.5e-10), 0.0, 1e-12, "no drive in the gap before the next bit");
+    near(g.pulse(2e-10), 1.0, 1e-12, "full level in the middle of the drive");
+    near(g.pulse(0.4 * ron) - g.pulse(-0.4 * ron), 0.8, 1e-9, "leading 10-90 % is drv_edge_s");
+    near(g.pulse(4e-10 - 0.4 * roff) - g.pulse(4e-10 + 0.4 * roff), 0.8, 1e-9, "trailing 10-90 % is drv_edge_end_s");
+    near(g.pulse(4e-10 + 0.45 * ron), 0.0, 1e-12, "the end is not as slow as the start (edges not swapped)");
+    near(std::abs(g.pulse_spectrum(0)), 4e-10, 1e-22, "pulse area is drv_width_s (a factor of UI / width on a run's mean)");
+    cplx sg(0, 0);
+    for (double t = -2e-10; t < 8e-10; t += 1e-13) sg += g.pulse(t) * std::exp(cplx(0, -2 * M_PI * f * t)) * 1e-13;
+    near(std::abs(g.pulse_spectrum(f) - sg), 0, 1e-3 * std::abs(sg), "gapped pulse spectrum equals its Fourier integral");
+    // two ones in a row dip between the drives: in the gap the source is 0
+    near(g.pulse(4.35e-10) + g.pulse(4.35e-10 - 5e-10), 0.0, 1e-12, "a run of ones returns to 0 between the drives");
+    expect_error([] { Params::read(write_tmp("p_eend.txt", params_with("drv_edge_end_s", "drv_edge_end_s = 0"))); },
+                 "positive", "a zero end edge fails");
+    expect_error([] { Params::read(write_tmp("p_emiss.txt", params_with("drv_edge_end_s", ""))); },
+                 "drv_edge_end_s is missing", "a missing end edge fails");
+    expect_error([] { Params::read(write_tmp("p_wide.txt", params_with("drv_width_s", "drv_width_s = 6e-10"))); },
+                 "longer than one UI", "a drive wider than the UI fails");
+    expect_error([] { Params::read(write_tmp("p_narrow.txt", params_with("drv_width_s", "drv_width_s = 1e-10"))); },
+                 "shorter than its edges", "a drive narrower than its edges fails");
+    expect_error([] { Params::read(write_tmp("p_wneg.txt", params_with("drv_width_s", "drv_width_s = -4e-10"))); },
+                 "positive", "a negative width fails");
+    expect_error([] { Params::read(write_tmp("p_wmiss.txt", params_with("drv_width_s", ""))); }, "drv_width_s is missing",
+                 "a missing width fails");
 }
 
 void test_channel() {

@@ -41,11 +41,13 @@ reader (it says which and fails). The tests keep hand-written files of this form
 | `ui_s` | s | 5e-10 | bench |
 | `drv_cs_f` | F | one pump's storage capacitance Cs (from its MIM area and the kit's density at the corner) | driver bench |
 | `drv_f_hz` | Hz | rate at which one pump delivers its charge (1e9) | bench |
-| `drv_vs_v` | V | Thevenin source level: the line sees `+drv_vs_v` for a one, `-drv_vs_v` for a zero, behind `1/(drv_f_hz*drv_cs_f) + drv_rsw_ohm` | fit of the levels into two loads |
-| `drv_rsw_ohm` | ohm | switch resistance (the fit's output resistance less 1/(f Cs)) | fit |
-| `drv_asym_v` | V | level shift common to ones and zeros at the source (asymmetry of the two drives) | fit |
-| `drv_edge_s` | s | 10-90 % edge of the source | fit of the driver's step |
-| `drv_delay_s` | s | bench clock edge (50 %) to the source's 50 % change | fit |
+| `drv_vs_v` | V | Thevenin source level while a pump drives: the line sees `+drv_vs_v` for a one, `-drv_vs_v` for a zero, behind `1/(drv_f_hz*drv_cs_f) + drv_rsw_ohm` | fit of the source rebuilt at the package channel's pad |
+| `drv_rsw_ohm` | ohm | switch resistance (the output resistance of the mean levels into two loads, less 1/(f Cs)) | fit of the levels into two loads |
+| `drv_asym_v` | V | level shift common to ones and zeros at the source while a pump drives (asymmetry of the two drives) | fit of the rebuilt source |
+| `drv_edge_s` | s | 10-90 % time of the start of each drive | fit of the rebuilt source |
+| `drv_edge_end_s` | s | 10-90 % time of the end of each drive | fit of the rebuilt source |
+| `drv_delay_s` | s | bench clock edge (50 %) to the 50 % point of the start of the drive that it launches | fit of the rebuilt source |
+| `drv_width_s` | s | width of one drive between its 50 % points, at most one UI; for the rest of every UI neither pump drives and the source is 0 (the pumps' hand-over gap, between equal bits too) | fit of the rebuilt source |
 | `fe_rin_ohm` | ohm | pad input resistance of grs_rx_fe at DC | return-loss / input bench |
 | `fe_cin_f` | F | pad input capacitance of grs_rx_fe (beyond the channel's 200 fF pad) | same |
 | `fe_lift_v` | V | pad level with the line idle (transmitter not driving): the front end's bias current in its termination | idle bench |

@@ -15,7 +15,7 @@ Each class's comment in the source gives its equation and the bench that fits it
 |---|---|---|
 | `Params` | params.hpp | reads the parameter file of docs/interfaces.md; an unknown, missing, repeated, non-finite or unparsable key, a list of the wrong length or a non-positive capacitance, resistance, rate, gain or pole fails with the file, line and key |
 | `CaseFile` | params.hpp | reads a case file of overrides (keys below), with the same strictness |
-| `Driver` | blocks.hpp | EMF `L_k r(t - t_k)`, `L_k = a_k drv_vs_v + abs(a_k) drv_asym_v` (a = +1 one, -1 zero, 0 idle), behind `Zs = 1/(drv_f_hz drv_cs_f) + drv_rsw_ohm`; `r` one UI with linear edges of 10-90 % `drv_edge_s`; `t_k` = bench clock edge of bit k + `drv_delay_s` |
+| `Driver` | blocks.hpp | EMF `L_k r(t - t_k)`, `L_k = a_k drv_vs_v + abs(a_k) drv_asym_v` (a = +1 one, -1 zero, 0 idle), behind `Zs = 1/(drv_f_hz drv_cs_f) + drv_rsw_ohm`; `r` one pump's drive, 1 for `drv_width_s` (at most one UI) between its 50 % points with linear edges of 10-90 % `drv_edge_s` (start) and `drv_edge_end_s` (end), 0 for the rest of the UI (the pumps' hand-over gap, between equal bits too); `t_k` = bench clock edge of bit k + `drv_delay_s` |
 | `Channel` | channel.hpp | the flattened R, L, C, K elements of `pkg_channel` in `channel/pkg_channel.spice`; nodal solution `Y(f) = G + jwC + Gamma/(jw)` per frequency (Gamma: inverse inductance matrix of each coupled group), `Zs` at every T pad, `1/fe_rin_ohm + jw fe_cin_f` at every R pad; banded LU with pivoting; DC at 1 kHz |
 | `RxFrontEnd` | blocks.hpp | `OUTP-OUTN = fe_offset_v + fe_gain P (v_pad - fe_lift_v)(t - fe_delay_s)`, `P = 1/(1 + jf/fe_pole_hz)`; the idle pad sits at `fe_lift_v` |
 | `Slicer` | blocks.hpp | decision `y_a(t_s) + n > slc_offset_v + slc_trim_v[s+15] + offset of the bit`; `y_a` the front-end output through a Gaussian aperture of 10-90 % width `slc_aperture_width_s`, `t_s` = CLK rising + `slc_aperture_s`; within `+-slc_sens_v` a coin toss |
@@ -107,8 +107,8 @@ fewest), `bus_bits_all`, `bus_errors`, `latency_bytes`, `cpu_s`, `bits_per_cpu_s
 ```
 jiroa_model channel --params P --out FILE
 ```
-The pulse responses (one UI of 1 V EMF with the driver's edge, the front end's input at the far
-end): `t through fext_a1 next_a1 clock` (RV from TV, RV from TA1, TV from TA1, RCK from TCK);
+The pulse responses (one drive of 1 V EMF, `drv_width_s` wide with the driver's two edges, the
+front end's input at the far end): `t through fext_a1 next_a1 clock` (RV from TV, RV from TA1, TV from TA1, RCK from TCK);
 prints `dc_through`, the peaks, `unknowns`, `bandwidth`. tests/test_model_channel.py compares it with
 ngspice.
 
@@ -184,8 +184,12 @@ Figures that rest on them (bathtub, bus errors) are **estimates**.
 Not modelled:
 - the front end's nonlinearity: the transistor front end swings +0.35 / -0.6 V for +-100 mV at the
   pad (cells/grs_rx_fe.md); the model has one gain, so its output eye is symmetric;
-- the driver as anything but a linear Thevenin source: its pumps behave more like current sources
-  (cells/grs_pump.md), its impedance is the same driving and idle, and its edge is linear;
+- the driver as anything but a linear Thevenin source with a gap between its drives: its pumps behave
+  more like current sources (cells/grs_pump.md: the mean levels into two loads give 342 ohm for the
+  ones and 1955 ohm for the zeros at tt), its impedance is the same driving, in the gap and idle, and
+  a drive of either polarity has the same shape (the zeros' drive starts more slowly than the ones');
+  its source is fitted where it works, through the package channel into the front end
+  (benches/characterise.md);
 - the shared package supply and ground (pkg_pdn): GRET is ground; simultaneous switching noise and
   supply-induced jitter are left out;
 - the front end's idle lift as a function of the transmitter's DC resistance (a constant here);
