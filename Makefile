@@ -1,6 +1,8 @@
 # Jiroa: one bit of a ground-referenced die-to-die slice on SKY130.
 # make netlists  leaf schematics (cells/*.sch) to SPICE subcircuits in build/cells/
 # make lane      the lane at typical: PRBS7 through pads and channel, with its eye and figures
+# make padeye    the pad-eye check at CORNER (tt by default): the lane's transmitters, channel and front
+#                ends only, its pad eye against the model's on that corner's fit
 # make test      the project's tests (measurements, netlist rules)
 # make model     the C++ model: build/model/jiroa_model, libjiroa_model.a (with the DPI layer), test_model
 # make signoff   signoff run on every configuration in signoff/
@@ -11,7 +13,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 LEAVES   := $(patsubst %,build/cells/%.spice,$(CELLS))
 
-.PHONY: all netlists lane test signoff clean
+.PHONY: all netlists lane padeye test signoff clean
 all: netlists
 
 netlists: $(LEAVES)
@@ -30,6 +32,11 @@ clean:
 # corner's models and the leaf netlists)
 lane: netlists
 	signoff sim signoff/jiroa.toml lane --corner tt
+
+# ---- the pad-eye check at one corner (benches/padeye.toml; about 15 CPU minutes at tt)
+CORNER ?= tt
+padeye: netlists model
+	signoff sim benches/padeye.toml padeye --corner $(CORNER) --out build/padeye/$(CORNER) -j 1
 
 # ---- tests: the measurements, the channel's post-processing, the IP's netlist rules
 test: netlists

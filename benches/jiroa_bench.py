@@ -315,12 +315,18 @@ T_FIRST_BIT = T_CAPTURE0 + TCK
 T_SETTLE_RX = 12e-9  # bytes received before this time after the first capture are not compared
 
 
-def lane_deck(vdd, codes):
-    """The lane deck's body for one corner: every block of the data path is a transistor subcircuit."""
+def lane_streams():
+    """The lane's PRBS7 bit streams (victim and both aggressors) and the end of its transient."""
     streams = {name: prbs7(8 * N_BYTES, seed) for name, seed in SEEDS.items()}
+    return streams, T_CAPTURE0 + (N_BYTES + 3) * TBYTE
+
+
+def transmit_side(streams):
+    """The deck lines that the lane and the pad-eye check share: the shared package supply and ground,
+    the bench clocks, the reset, the victim's bytes and whole grs_tx, the aggressors' and the clock
+    lane's drivers (grs_tx_drv) on their streams, and the package channel."""
     as_bytes = {name: [bits[8 * n:8 * n + 8] for n in range(N_BYTES)] for name, bits in streams.items()}
     t_change = T_CAPTURE0 - TBYTE / 2          # bytes change half a byte before each capture edge
-    t_stop = T_CAPTURE0 + (N_BYTES + 3) * TBYTE
     L = []
     L += ["", "* ---- supplies: board source, shared package supply and ground (pkg_pdn)",
           "VSUP vin 0 {vdd}",
@@ -355,6 +361,23 @@ def lane_deck(vdd, codes):
           "XTXC ce co ckq ckqb tck ctx_vdd vss_tx grs_tx_drv"]
     L += ["", "* ---- package channel: 25 mm stripline, victim between two aggressors, clock line, pads",
           "XCH ta1 tv ta2 tck ra1 rv ra2 rck pkg_channel"]
+    return L
+
+
+def aggressor_receivers():
+    """The aggressors' receivers: front ends of the same design terminate their lines, each output
+    loaded by two slicer inputs (fe_load)."""
+    L = ["", "* ---- the aggressors' receivers: front ends of the same design terminate their lines",
+         "XFA ra1 gret fa1p fa1n ob_vdd vss_rx grs_rx_fe", "XFB ra2 gret fa2p fa2n ob_vdd vss_rx grs_rx_fe"]
+    for node in ("fa1p", "fa1n", "fa2p", "fa2n"):
+        L += [f"C{node} {node} vss_rx {{fe_load}}"]
+    return L
+
+
+def lane_deck(vdd, codes):
+    """The lane deck's body for one corner: every block of the data path is a transistor subcircuit."""
+    streams, t_stop = lane_streams()
+    L = transmit_side(streams)
     L += ["", "* ---- receiver clock path and this bit's receiver",
           "XRXC rck gret rxck rxck250 rxck125 crx_vdd vss_rx grs_rx_clk",
           f"XRX rv gret rxck {trim_nodes('te')} {trim_nodes('to')} {dly_nodes()} "
@@ -363,10 +386,7 @@ def lane_deck(vdd, codes):
     L += ["", "* ---- the clock trunk's other load: the delay-cell inputs of the other 15 bits (their first",
           "* inverter's gate, cells/dly_cell.md), as one capacitor; this bit's own delay cell is in XRX",
           "COB rxck vss_rx {15*dly_cin}"]
-    L += ["", "* ---- the aggressors' receivers: front ends of the same design terminate their lines",
-          "XFA ra1 gret fa1p fa1n ob_vdd vss_rx grs_rx_fe", "XFB ra2 gret fa2p fa2n ob_vdd vss_rx grs_rx_fe"]
-    for node in ("fa1p", "fa1n", "fa2p", "fa2n"):
-        L += [f"C{node} {node} vss_rx {{fe_load}}"]
+    L += aggressor_receivers()
     L += ["", "* ---- analysis",
           "* KLU: the lane's matrix (some 2,000 devices) factors ten times faster than with Sparse;",
           "* an 8 ps largest step keeps the channel's pulse within about 2 % of its FFT (channel/README.md)",
@@ -381,6 +401,30 @@ def lane_deck(vdd, codes):
           "wrdata lane_supply.txt i(vitx) i(virx) i(vict) i(vicr)",
           "* the timing of each slicer: its clock, the front end's output it samples, its decision",
           "wrdata lane_rx.txt v(xrx.ckd) v(xrx.ckdb) v(xrx.outp) v(xrx.outn) v(xrx.qe) v(xrx.qo)",
+          ".endc"]
+    return "\n".join(L), streams, t_stop
+
+
+def pad_deck():
+    """The pad-eye check's deck body: the lane's transmit side, channel and shared supply (transmit_side)
+    with every line's receiver cut down to its front end: the victim's and the clock line's grs_rx_fe
+    each load their outputs with two slicer inputs (fe_load) instead of the slicers, clock path and
+    deserialiser, which do not act on the pads."""
+    streams, t_stop = lane_streams()
+    L = transmit_side(streams)
+    L += ["", "* ---- this bit's and the clock line's receivers cut down to their front ends",
+          "XFV rv gret fvp fvn rx_vdd vss_rx grs_rx_fe", "XFC rck gret fcp fcn crx_vdd vss_rx grs_rx_fe"]
+    for node in ("fvp", "fvn", "fcp", "fcn"):
+        L += [f"C{node} {node} vss_rx {{fe_load}}"]
+    L += aggressor_receivers()
+    L += ["", "* ---- analysis (as the lane's)",
+          ".options klu",
+          f".tran 8p {t_stop:.4e}",
+          ".control",
+          "set num_threads=1",
+          "run",
+          "rusage totcputime",
+          "wrdata pad_pads.txt v(tv) v(rv) v(gret) v(ta1) v(ta2) v(tck) v(rck)",
           ".endc"]
     return "\n".join(L), streams, t_stop
 
@@ -506,6 +550,33 @@ def lane(env):
     figure("model_eye_width_err_pct", relative_error_pct(model.width_ui, eye.width_ui))
 
 
+def padeye(env):
+    """The pad-eye check: the lane's transmitters, shared supply and channel with the receivers cut down
+    to their front ends (pad_deck), a few minutes of CPU instead of the lane's half hour; the eye at the
+    receiver pad measured as the lane's, then the model on this corner's fit on the same stimulus."""
+    body, streams, t_stop = pad_deck()
+    deck_params = [".param fe_load=20f    $ two slicer inputs on each front-end output"]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    folder, _ = run_deck(env, "padeye", "Jiroa pad-eye check: the lane's transmitters, channel and front ends",
+                         "\n".join(deck_params) + "\n" + body)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    pads = meas.read_wrdata(folder / "pad_pads.txt", ncols=14)
+    eye = meas.eye(pads[:, 0], pads[:, 3] - pads[:, 5], UI, streams["victim"], T_FIRST_BIT, max_delay=6 * UI)
+    figure("pad_eye_height_mv", eye.height_v * 1e3)
+    figure("pad_eye_width_ui", eye.width_ui)
+    figure("pad_cpu_s", cpu)
+    (folder / "pad_eye.json").write_text(json.dumps({
+        "corner": env["SIGNOFF_CORNER"], "ui_s": UI, "t_first_s": T_FIRST_BIT, "best_delay_s": eye.best_delay_s,
+        "height_mv": eye.height_v * 1e3, "width_ui": eye.width_ui}))
+
+    params = fit_model(env)
+    model = model_pad_eye(env, params, streams, t_stop)
+    figure("model_eye_height_mv", model.height_v * 1e3)
+    figure("model_eye_width_ui", model.width_ui)
+    figure("model_eye_height_err_pct", relative_error_pct(model.height_v, eye.height_v))
+    figure("model_eye_width_err_pct", relative_error_pct(model.width_ui, eye.width_ui))
+
+
 def relative_error_pct(model, reference):
     """|model - reference| / |reference| * 100; the reference must not be 0."""
     if not reference:
@@ -514,12 +585,12 @@ def relative_error_pct(model, reference):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("blocks", "lane"):
-        print("usage: jiroa_bench.py blocks|lane", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("blocks", "lane", "padeye"):
+        print("usage: jiroa_bench.py blocks|lane|padeye", file=sys.stderr)
         return 2
     try:
         env = environment()
-        {"blocks": blocks, "lane": lane}[argv[1]](env)
+        {"blocks": blocks, "lane": lane, "padeye": padeye}[argv[1]](env)
     except (BenchError, meas.MeasureError) as error:
         print(f"jiroa_bench: {error}", file=sys.stderr)
         return 1
