@@ -18,18 +18,22 @@ the other block benches; nothing is cached, so every bench that needs the parame
 All figures below are **schematic** (ngspice on the xschem netlists of cells/, with junction areas and
 estimated wire loads) and come from the three runs
 
-    signoff sim signoff/jiroa.toml blocks --corner tt --out build/work/char/tt -j 1
-    signoff sim signoff/jiroa.toml blocks --corner ss --out build/work/char/ss -j 1
-    signoff sim signoff/jiroa.toml blocks --corner ff --out build/work/char/ff -j 1
+    signoff sim signoff/jiroa.toml blocks --corner tt --out build/work/fit/blocks_tt -j 1
+    signoff sim signoff/jiroa.toml blocks --corner ss --out build/work/fit/blocks_ss -j 1
+    signoff sim signoff/jiroa.toml blocks --corner ff --out build/work/fit/blocks_ff -j 1
 
 (tt 1.8 V 25 C; ss 1.71 V 110 C, R and C high; ff 1.89 V 0 C, R and C low), each of which wrote a
 complete `model/params.txt` (every key, read back under the reader's rules before it is written).
+Each of these runs then stopped at the model's pad eye: the stand-in clock-path deck gives 16 delay
+codes and the model's reader wants 32 (below). The model's figures of the last section ran on a copy
+of each run's params.txt with the two delay lists padded to 32 codes (which the pad waveform does not
+use), and the transistors' pad eyes come from the pad-eye check, `make padeye` (benches/padeye.toml).
 
 ## The decks and the fits
 
 | deck (benches/blocks/) | DUT, source, load | measures | parameters |
 |---|---|---|---|
-| drv_levels.cir | grs_tx_drv (both predrivers and pumps), bench clock phases behind 50 ohm with 40 ps edges, E and O behind 200 ohm timed as ser8to2 gives them; three copies, LINE into 200 fF + 50 ohm, 100 ohm or 25 ohm | mean line level over the last 2 ns of long runs of ones and zeros; four steps (up and down, on pump A and pump B); each pump's Cs as ngspice evaluates the kit's cap_mim_m3_1 for the instance | drv_cs_f, drv_vs_v, drv_asym_v, drv_rsw_ohm, drv_edge_s, drv_delay_s |
+| drv_levels.cir | grs_tx_drv (both predrivers and pumps), bench clock phases behind 50 ohm with 40 ps edges, E and O behind 200 ohm timed as ser8to2 gives them, runs of 8 ones and zeros; four copies, each with an ammeter at LINE: into 200 fF + 50 ohm, 100 ohm or 25 ohm, and into the package channel (TV, pads included) ending in grs_rx_fe, its outputs loaded by 20 fF each | mean line level over the last 2 ns of each run; the channel copy's current and voltage at TV (and its far pad); each pump's Cs as ngspice evaluates the kit's cap_mim_m3_1 for the instance | drv_cs_f, drv_rsw_ohm (two loads), drv_vs_v, drv_asym_v, drv_edge_s, drv_edge_end_s, drv_delay_s, drv_width_s (channel copy) |
 | return_loss.cir (the return-loss bench's own deck, run again) | grs_rx_fe with 200 fF pad, package return on GRET, both slicers on its outputs | pad impedance 1 MHz..1 GHz | fe_rin_ohm, fe_cin_f |
 | fe_idle.cir | grs_rx_fe at the far end of the package channel from an idle driver (both clock phases low: no pump drives or pre-charges); a second copy with the pad alone | operating point: pad level, OUTP-OUTN, output common mode | fe_lift_v, fe_offset_v |
 | fe_step.cir | grs_rx_fe with the pad, driven by an EMF behind 50 ohm stepping +-20 mV (and a copy at +-200 mV) with 20 ps edges; both slicers on its outputs, clocks held | OUTP-OUTN against LINE-GRET in time; AC transfer about the same point | fe_gain, fe_pole_hz, fe_delay_s |
@@ -37,19 +41,38 @@ complete `model/params.txt` (every key, read back under the reader's rules befor
 | slc_aperture.cir | as slc_trim.cir at index 0, inputs stepped behind 50 ohm with 10 ps edges | step time at which the decision flips, for steps of 36/4, 20/20 and 4/36 mV about the trip point; smallest input resolved before CLK falls | slc_aperture_s, slc_aperture_width_s, slc_sens_v |
 | clock_path.cir (**stand-in**) | clock pad from +-200 mV EMF behind 50 ohm with 150 ps edges; grs_rx_clk; its trunk drives 16 dly_cell (cell k at code k), each with its inv (CKDB) and the slicers' and des2to8's clock pins | pad crossing (mean level) to CKD rising and to CKDB rising at each code | clk_ckd_delay_s, clk_ckdb_delay_s, dly_delay_s, dlyb_delay_s |
 
-**Driver.** The line sees `E1 = vs + asym` for a one and `E0 = -vs + asym` for a zero behind `R_out`.
-The fit holds the levels into the line's 50 ohm exactly (they are what the channel sees: the line's
-impedance and the receiver's termination), and takes the R_out that best gives the two levels into
-100 ohm (least squares, one R_out for both polarities); 25 ohm is predicted and compared.
-`drv_rsw_ohm = R_out - 1/(drv_f_hz * drv_cs_f)`. drv_cs_f is read in ngspice: the capacitance that
-the kit's model gives the pump's own instance XCS at the corner, `Ca (W + dW)(L + dW)` with the
-corner's Ca and dW (tt: 2.0 fF/um2 x 38.75 um x 38.75 um = 3.003 pF); the bench checks the two
-pumps agree. For the steps the source itself is rebuilt from the line, `e = v (1 + R_out/R) +
-R_out C_pad dv/dt`; each step's time is the equal-area point of e between the mean levels of the
-period before the launching clock edge and the second period after it (so the ripple of a run, below,
-does not move it), and its edge the 10-90 % time of the linear ramp that fits e best around it.
-drv_delay_s and drv_edge_s are the means over the four steps, from the bench clock's 50 % crossing
-(its ideal source, as T_CK0 in the lane).
+**Driver.** The model's source (model/src/blocks.hpp) drives each bit for `drv_width_s` between its
+50 % points, at `+vs + asym` for a one and `-vs + asym` for a zero, with a start edge `drv_edge_s` and
+an end edge `drv_edge_end_s` (10-90 %), starting `drv_delay_s` after the bench clock edge that launches
+it, and is 0 for the rest of the UI: between one pump's drive and the other's neither drives, at every
+boundary, inside runs too (docs/notes/char-driver-hand-over-gap.md). Behind it sits
+`R_out = 1/(f Cs) + drv_rsw_ohm`.
+R_out comes from the mean levels into two loads: the fit holds the levels into 50 ohm and takes the
+R_out that best gives the two levels into 100 ohm (least squares on the ratio, one R_out for both
+polarities); 25 ohm is predicted and compared. `drv_rsw_ohm = R_out - 1/(drv_f_hz * drv_cs_f)`.
+drv_cs_f is read in ngspice: the capacitance that the kit's model gives the pump's own instance XCS at
+the corner, `Ca (W + dW)(L + dW)` with the corner's Ca and dW (tt: 2.0 fF/um2 x 38.75 um x 38.75 um =
+3.003 pF); the bench checks the two pumps agree.
+The source itself is rebuilt where the driver works, at the package channel's TV pad with grs_rx_fe at
+the far end: `e = v + R_out i` from the pad's voltage and the ammeter's current, the EMF that behind
+R_out drives the very current the driver drives into the channel (so the model's channel, which is the
+same ladder, gives the measured near and far pads whatever R_out is). The fit holds e's mean over the
+level windows of the runs of each polarity (each drive's area is that mean times one UI, so a long run
+carries the measured level to the far end) and fits the delay, the width and both edges of the train
+of drives to e by least squares over 6.02..25.02 ns (a coarse grid, then Nelder-Mead); drv_vs_v and
+drv_asym_v are the half difference and the mean of the two drive levels. The same fit of the source
+rebuilt at 50 ohm is a check of how far the load moves it.
+
+```
+ drv_levels.cir, four copies, each with its own clock (50 ohm, 40 ps) and E/O (200 ohm) sources:
+
+  CK,CKB,E,O --> grs_tx_drv --VAM(0 V)--+-- l50 --+-- 200 fF -- 0          (also 100 ohm, 25 ohm)
+                                        |         +-- 50 ohm  -- 0
+  CK,CKB,E,O --> grs_tx_drv --VAM(0 V)--+-- lch = TV of pkg_channel ===== RV --+-- grs_rx_fe (GRET via
+                                            (TA1, TA2, TCK open)              |    5 mohm + 30 pH; OUTP,
+                                            (RA1, RA2, RCK: 50 ohm)           |    OUTN 20 fF each)
+  written: v(l50), v(l100), v(l25), i(VAM of l50), v(lch), i(VAM of lch), v(rv, gret), the clock sources
+```
 
 **Front end.** fe_rin_ohm is 1/Re Y at 1 MHz, fe_cin_f the least-squares capacitance of Im Y = w C
 from 1 MHz to 1 GHz less the deck's 200 fF pad. fe_lift_v and fe_offset_v are the idle operating
@@ -76,17 +99,20 @@ carries 16 values of dly_delay_s and dlyb_delay_s (its header says so) until the
 clock_path.cir (32 codes) replaces it; the model's reader, which wants 32, refuses such a file, so no
 run uses the stand-in's codes as if they were the new cell's.
 
-## Figures (schematic; runs build/work/char/tt, ss, ff as above)
+## Figures (schematic; runs build/work/fit/blocks_tt, blocks_ss, blocks_ff as above)
 
 | parameter | tt | ss | ff |
 |---|---|---|---|
 | drv_cs_f | 3.003 pF | 3.365 pF | 2.660 pF |
-| drv_vs_v | 1.167 V | 0.928 V | 1.449 V |
-| drv_asym_v | +25.0 mV | +35.0 mV | +14.6 mV |
+| drv_vs_v (while a pump drives) | 1.451 V | 1.218 V | 1.687 V |
+| drv_asym_v | +20.9 mV | +32.4 mV | +13.7 mV |
 | R_out (1/(f Cs) + drv_rsw_ohm) | 607.7 ohm | 683.7 ohm | 518.8 ohm |
 | drv_rsw_ohm | 274.7 ohm | 386.6 ohm | 142.8 ohm |
-| drv_edge_s (10-90 %) | 114.6 ps | 134.2 ps | 94.9 ps |
-| drv_delay_s | 133.6 ps | 170.2 ps | 103.5 ps |
+| drv_edge_s (10-90 %, a drive's start) | 89.4 ps | 111.2 ps | 68.5 ps |
+| drv_edge_end_s (10-90 %, its end) | 38.7 ps | 47.1 ps | 35.5 ps |
+| drv_delay_s (clock edge to the drive's start) | 207.8 ps | 249.0 ps | 164.4 ps |
+| drv_width_s | 395.7 ps | 375.3 ps | 423.0 ps |
+| the source's mean over a run, ones / zeros | +1.165 / -1.132 V | +0.939 / -0.890 V | +1.439 / -1.416 V |
 | fe_rin_ohm | 50.20 ohm | 60.14 ohm | 42.71 ohm |
 | fe_cin_f | 46.1 fF | 50.4 fF | 39.2 fF |
 | fe_lift_v | 31.0 mV | 29.0 mV | 33.2 mV |
@@ -104,40 +130,45 @@ run uses the stand-in's codes as if they were the new cell's.
 | clk_ckdb_delay_s | 857.2 ps | 1058.5 ps | 711.2 ps |
 | dly_delay_s at code 15 (stand-in, 4-bit cell) | 318.7 ps | 333.6 ps | 281.3 ps |
 | dlyb_delay_s at code 15 (stand-in) | 274.2 ps | 212.9 ps | 256.8 ps |
-| CPU time of the characterisation (ngspice) | 115 s | 113 s | 175 s (146 s alone, see below) |
+| CPU time of the characterisation (ngspice) | 162 s | 150 s | 175 s |
 
 The slicer's input common mode is the front end's idle output common mode at the corner: 1.213 /
 1.161 / 1.257 V.
 
 ## How well each model element holds
 
-**Driver as a Thevenin source.** It is not one: the two polarities alone give R_out = 342 / 1955 ohm
-at tt (ones / zeros; 403 / 2127 at ss, 304 / 1291 at ff). That fits cells/grs_pump.md's reading (the
-current is set by M3 and M4 in saturation, and M4's source rides on LINE, a follower for the ones),
-which was not measured apart here. With one R_out and the line's levels held exactly, the fitted
-levels into 100 ohm are off by up to 4.8 / 4.2 / 4.9 % (tt / ss / ff) and the predicted levels into
-25 ohm by up to 2.9 / 2.4 / 2.9 %. Levels (ones / zeros):
+**Driver as a Thevenin source.** Its mean levels are not one source's: the two polarities alone give
+R_out = 342 / 1955 ohm at tt (ones / zeros; 403 / 2127 at ss, 304 / 1291 at ff). That fits
+cells/grs_pump.md's reading (the current is set by M3 and M4 in saturation, and M4's source rides on
+LINE, a follower for the ones), which was not measured apart here. With one R_out and the levels into
+50 ohm held, the fitted levels into 100 ohm are off by up to 4.8 / 4.2 / 4.9 % (tt / ss / ff) and the
+predicted levels into 25 ohm by up to 2.9 / 2.4 / 2.9 %. Mean levels (ones / zeros):
 
 | load | tt | ss | ff |
 |---|---|---|---|
 | 50 ohm (fit, held) | +90.6 / -86.8 mV | +65.6 / -60.9 mV | +128.6 / -126.1 mV |
 | 100 ohm (fit) | +160.8 / -169.4 mV | +118.3 / -119.0 mV | +225.4 / -243.1 mV |
 | 25 ohm (check) | +48.5 / -43.9 mV | +34.8 / -30.8 mV | +69.2 / -64.1 mV |
+| package channel, TV pad (printed) | +141.1 / -72.5 mV | +119.3 / -55.7 mV | +174.0 / -98.5 mV |
+| package channel, RV pad against GRET (printed) | +118.9 / -55.4 mV | +103.5 / -43.6 mV | +141.9 / -73.9 mV |
 
-Since the channel sees the levels into 50 ohm exactly, the single R_out only sets how much of a
-reflection from the far end comes back from the transmitter: a source reflection of 0.85 at tt with
-608 ohm, against 0.75 or 0.95 with either polarity's own value; times the far end's reflection (0.04
-at tt's 27.9 dB return loss, 0.10 at ss's 19.7 dB) that is about 0.4 % (tt) and 1 % (ss) of the signal.
-The line is not flat in a run: between one pump's drive and the other's it falls almost to 0 V at
-every UI boundary (into 50 ohm at tt: 114 mV on the plateau of the ones, 2 mV at the bottom of the gap,
-below half the plateau for 97 ps of each UI; ss: 90 mV, 1 mV, 117 ps), so the mean level (what the
-channel's low frequencies carry, and what is fitted) is 79 / 77 % of the plateau for ones / zeros at
-tt, 73 / 71 % at ss. The model's trapezoid has no such gap; the rms misfit of the ramp to the
-rebuilt source around a step, gap included, is 19.6 / 21.6 / 16.3 % of the step. The equal-area delay is the same
-for all four steps within 0.9 ps, but the edge is not: 90 ps rising against 139 ps falling at tt
-(104 / 164 ps at ss, 73 / 116 ps at ff); drv_edge_s is their mean. Rebuilt from the 100 ohm copy
-with the same R_out, the delay comes out 7.3 / 7.9 / 6.3 ps later and the edge 2.8 / 3.8 / 0.9 ps
-longer: the transient holds the Thevenin model to within 8 ps.
+(The channel's pads carry the front end's lift of about 31 mV; their levels are still creeping at the
+end of each 4 ns run with the lossy line's slow tail, so they are printed, not fitted.)
+Where R_out matters is how much of a reflection from the far end the transmitter sends back: a source
+reflection of 0.85 at tt with 608 ohm, against 0.75 or 0.95 with either polarity's own value; times
+the far end's reflection (0.04 at tt's 27.9 dB return loss, 0.10 at ss's 19.7 dB) that is about 0.4 %
+(tt) and 1 % (ss) of the signal.
+
+**The drives.** Between one pump's drive and the other's the source returns to 0 at every UI boundary,
+inside runs too (into 50 ohm at tt the line sits at 114 mV on the plateau of the ones and at 2 mV at the
+bottom of the gap); a run's mean is 79 % of the plateau at tt. The source rebuilt from the current and
+voltage hardly moves with the load: rebuilt at 50 ohm, its drive levels are 2.7 / 3.1 / 1.9 % above
+those rebuilt at the channel's pad (tt / ss / ff), and its delay, width, start and end edges within
+1.3, 1.5, 1.8 and 2.8 ps. The fitted train of drives misses the rebuilt source by 4.4 / 5.0 / 3.9 % rms of the step
+between the levels (the overshoot at the end of each drive and the start of the zeros' drive, which is
+later and slower than the ones'; the model gives both polarities one shape). The drive starts in
+89 / 111 / 69 ps and ends in 39 / 47 / 35 ps (10-90 %); with one edge for both ends, as first tried,
+the model's pad eye was 2.1 / 3.5 % low at tt / ss.
 
 **Front end as a delayed single pole.** The step fit's rms residual is 0.12 / 0.10 / 0.14 % of the
 output step; the rising and falling steps fitted alone agree within 0.2 % in gain and 1.4 % in pole.
@@ -168,29 +199,59 @@ cause was not looked for.
 pulse of the slowest codes is swallowed after start-up), which the 5-bit cell with matched CKD and
 CKDB is being made to remove.
 
+## The model against the transistors at the receiver pad
+
+The model's eye at the receiver pad (`jiroa_model pad`, as the benches' `model_pad_eye` runs it: the
+lane's PRBS7 victim and aggressor streams, launched at the lane's times) on each corner's fit, against
+the transistors' eye on the same stimulus, both measured by benches/meas.py `eye`. The transistors' eye
+is the pad-eye check's (`make padeye CORNER=c`, benches/padeye.toml: the lane's transmitters, shared
+supply and channel with every receiver cut down to its front end). At tt its pad waveform equals the
+lane's (`signoff sim signoff/jiroa.toml lane --corner tt`) within 0.37 mV (0.11 mV rms) and its eye is
+the lane's, 170.8 mV x 0.952 UI.
+
+| corner | transistors (pad-eye check) | model on the fit | height error | width error |
+|---|---|---|---|---|
+| tt | 170.8 mV x 0.953 UI | 170.3 mV x 0.959 UI | -0.3 % | +0.7 % |
+| ss | 129.6 mV x 0.933 UI | 128.6 mV x 0.938 UI | -0.7 % | +0.6 % |
+| ff | 219.9 mV x 0.967 UI | 221.6 mV x 0.973 UI | +0.8 % | +0.7 % |
+
+Runs: transistors build/work/fit/pe_tt, pe_ss (the same bench under a development configuration) and
+build/work/fit/pe_ff (`signoff sim benches/padeye.toml padeye --corner ff --out build/work/fit/pe_ff -j 1`),
+each about 9 to 10 CPU minutes; model: the parameter files of build/work/fit/blocks_tt, blocks_ss,
+blocks_ff, padded to 32 delay codes as said above. Before the drives' gap was modelled, the model's
+eye at tt was 138.3 mV x 0.953 UI (docs/notes/char-driver-hand-over-gap.md). At the transistors' sampling
+point the model's ones sit within 1 mV of the transistors' on average at every corner and its zeros
+4 mV above them (the zeros' slower start, not modelled); the worst ones and zeros, which make the eye,
+agree within 1.8 mV.
+
 ## Checks of the decks themselves (tt)
 
-- Time step. drv_levels at a 1 ps largest step instead of 2 ps: levels within 0.002 mV, delays within
-  0.01 ps, edges within 0.6 ps. slc_aperture at 2 ps instead of 5 ps: the same three flip times (1 ps
+- Time step. drv_levels (with the channel copy) at a 1 ps largest step instead of 2 ps
+  (build/work/fit/drv1ps_tt): drv_vs_v within 0.03 mV, delay, width and both edges within 0.03 ps, at
+  76 s of CPU against 58 s. slc_aperture at 2 ps instead of 5 ps: the same three flip times (1 ps
   bisection). clock_path at 2 ps instead of 5 ps: every delay within 0.5 ps. slc_trim at 2 ps instead
   of 5 ps (a development version of the deck, 1.2 V common mode, indices 0..+15): the same trip points
-  or one bisection step (0.094 mV) apart, at about 2.3 times the CPU time. Those runs are in build/work/char/ (not committed).
+  or one bisection step (0.094 mV) apart, at about 2.3 times the CPU time. Those runs are in
+  build/work/char/ and build/work/fit/ (not committed).
 - Loads. The odd slicer on the same inputs moves the trip point at +15 by 1.0 mV (54.2 against
   53.1 mV, the same development version): it stays in the deck, as in grs_rx.
 - Memory. Every trim trial starts from the precharged operating point, so it carries no memory of an
   earlier decision (cells/sa_slicer.md measures +-0.25 mV at tt, +-0.84 mV at ss with a preset of
   +-20 mV); the trip points here are the memoryless ones.
-- CPU per corner, by deck group (tt / ss / ff): driver 21 / 19 / 33 s, front end 8 / 8 / 14 s,
-  slicer 51 / 53 / 85 s, clock path 35 / 34 / 43 s. The slicer's trials take most: 136 trim, 33
-  aperture and 4 sensitivity trials at tt and ss; 146 trim at ff, where the first step (4.8 mV) lay
-  outside the first two indices' predicted brackets. The ff sign-off run shared the machine with other
-  ngspice runs on the second core (a development run of the characterisation alone at ff took 146 s,
-  at tt 134 s); every corner stays under the 4 CPU minutes allowed.
+- CPU per corner, by deck group (tt / ss / ff, ngspice): driver 58 / 43 / 58 s (with the channel
+  copy; 21 / 19 / 33 s with the three resistive copies alone), front end 12 / 8 / 11 s, slicer
+  60 / 62 / 75 s, clock path 32 / 37 / 31 s; the fits' own Python adds about 4 s (the drive fit
+  3 s). The slicer's trials take most: 136 trim, 33 aperture and 4 sensitivity trials at tt and ss;
+  146 trim at ff, where the first step (4.8 mV) lay outside the first two indices' predicted brackets.
+  The runs shared the machine with other ngspice runs, which moves the CPU time of the same deck by
+  up to 20 % from run to run (the slicer decks at tt: 73 s in one run, 60 s in the next); every corner
+  stays under the 4 CPU minutes allowed (175 s at ff, the most).
 
 ## Not done
 
 - The clock path deck is the stand-in (16 codes of the 4-bit cell); the 5-bit cell's deck replaces it.
 - No mismatch: the offset bench (10 seeds) is another bench; these are the nominal parameters.
-- The front end's nonlinearity, the driver's two output resistances and its rise/fall edge difference
-  are reported, not modelled (docs/interfaces.md has one value each).
-- The lane bench does not yet run the characterisation (it will, with the model).
+- The front end's nonlinearity, the driver's two output resistances and the difference between the
+  ones' and the zeros' drive shapes are reported, not modelled (docs/interfaces.md has one value each).
+- Every bench that runs the model (blocks, lane, the pad-eye check) runs the characterisation again;
+  with the stand-in clock-path deck each stops at the model's reader (16 delay codes, not 32).

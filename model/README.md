@@ -159,8 +159,9 @@ Behaviour the logic should know:
 ## Figures of the model (on the hand-written case, so not a corner's figures)
 
 All from `tests/cases/model_params_tt.txt`, a hand-written test case (see above): they show what the
-model does, not what the lane does at any corner. No fitted parameter file exists yet (the
-characterisation that writes it is not built), so the model has not been run on a fit.
+model does, not what the lane does at any corner. The model's pad eye on the fitted files of
+tt, ss and ff, against the transistors' on the same stimulus, is in benches/characterise.md (within
+1 % in height and width at each corner).
 
 | figure | value | command |
 |---|---|---|
