@@ -14,8 +14,9 @@ E/O of benches/blocks/drv_levels.cir in four copies, each with a 0 V ammeter bet
 its load; written: each load's pad voltage, the ammeter's current, and the far-end pads):
 - Mean current over the runs (ones / zeros): 1.81 / -1.74 mA into 200 fF + 50 ohm; 1.68 / -1.74 mA into
   the package channel ending in grs_rx_fe; 1.76 / -1.73 mA into the channel ending in 50.2 ohm || 46 fF;
-  1.79 / -1.73 mA into 200 fF + 54 ohm (the channel's DC load). The driver delivers the same mean
-  charge into the channel as into the resistor.
+  1.79 / -1.73 mA into 200 fF + 54 ohm (the channel's DC load). The driver delivers no more charge
+  into the channel than into the resistor (the ones 7 % less into the front end, whose lift of about
+  31 mV sits on the line).
 - The far end of the channel with grs_rx_fe: run means +118.9 / -55.4 mV, i.e. +87.2 / -87.1 mV about
   the 31.7 mV lift, where the first fit's source gives +90.4 / -86.6 mV at DC. In the lane's own pads
   (lane_pads.txt, v(rv) - v(gret)) the means over one UI of the inner bits of runs of four or more
