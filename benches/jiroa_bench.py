@@ -189,9 +189,9 @@ def return_loss(env):
 
 
 def delay_cell(env):
-    """delay_range_ps, delay_step_ps, delay_nonmonotonic_steps over the 16 codes of dly_cell."""
+    """delay_range_ps, delay_step_ps, delay_nonmonotonic_steps over the 32 codes of dly_cell."""
     _, text = run_fragment(env, "dly_cell")
-    delays = [echoed(text, f"delay_code{code}_ps") for code in range(16)]
+    delays = [echoed(text, f"delay_code{code}_ps") for code in range(32)]
     steps = meas.delay_steps(delays)
     figure("delay_range_ps", steps.range_ps)
     figure("delay_step_ps", steps.step_ps)
@@ -213,7 +213,7 @@ def blocks(env):
 # these are fixed here; signoff/pending lists the logic and the trained codes).
 TRIM_EVEN = 0       # trim DAC at its zero code: no offset calibration has run
 TRIM_ODD = 0
-DLY_CODE = 8       # delay code: mid-range until the deskew loop exists (docs/notes/lane-delay-code.md)
+DLY_CODE = 5        # delay code until the deskew loop sets it: the best fixed one over corners (docs/notes/lane-delay-code.md)
 N_BYTES = 36        # 288 PRBS7 bits; the first bytes fill the pipeline, at least 254 bits are compared
 SEEDS = {"victim": 0x7F, "agg1": 0x35, "agg2": 0x5A}    # other PRBS7 starting states for the aggressors
 
@@ -270,13 +270,13 @@ def lane_deck(vdd, code):
     L += ["", "* ---- package channel: 25 mm stripline, victim between two aggressors, clock line, pads",
           "XCH ta1 tv ta2 tck ra1 rv ra2 rck pkg_channel"]
     L += ["", "* ---- receiver clock path and this bit's receiver",
-          "XRXC rck gret rxck rxck250 rxck125 crx_vdd vss_rx grs_rx_clk",
-          f"XRX rv gret rxck {trim_nodes('te', TRIM_EVEN)} {trim_nodes('to', TRIM_ODD)} {dly_nodes(code)} "
+          "XRXC rck gret rxck rxckb rxck250 rxck125 crx_vdd vss_rx grs_rx_clk",
+          f"XRX rv gret rxck rxckb {trim_nodes('te', TRIM_EVEN)} {trim_nodes('to', TRIM_ODD)} {dly_nodes(code)} "
           + " ".join(f"q{b}" for b in range(8)) + " qck250 rx_vdd vss_rx grs_rx"]
     L += code_sources(code, "rx_vdd", "vss_rx")
-    L += ["", "* ---- the clock trunk's other load: the delay-cell inputs of the other 15 bits (their first",
-          "* inverter's gate, cells/dly_cell.md), as one capacitor; this bit's own delay cell is in XRX",
-          "COB rxck vss_rx {15*dly_cin}"]
+    L += ["", "* ---- the clock trunks' other load: the delay-cell inputs of the other 15 bits (their first",
+          "* inverter's gate, cells/dly_cell.md), as one capacitor on each trunk; this bit's own delay cell is in XRX",
+          "COB rxck vss_rx {15*dly_cin}", "COBB rxckb vss_rx {15*dly_cin}"]
     L += ["", "* ---- the aggressors' receivers: front ends of the same design terminate their lines",
           "XFA ra1 gret fa1p fa1n ob_vdd vss_rx grs_rx_fe", "XFB ra2 gret fa2p fa2n ob_vdd vss_rx grs_rx_fe"]
     for node in ("fa1p", "fa1n", "fa2p", "fa2n"):
@@ -314,7 +314,7 @@ def trim_nodes(prefix, code):
 
 
 def dly_nodes(code):
-    return " ".join(f"dly{b}" for b in (3, 2, 1, 0))
+    return " ".join(f"dly{b}" for b in (4, 3, 2, 1, 0))
 
 
 def code_sources(code, vdd_node, vss_node):
@@ -323,7 +323,7 @@ def code_sources(code, vdd_node, vss_node):
     for prefix, value in (("te", TRIM_EVEN), ("to", TRIM_ODD)):
         for b in range(5):
             lines.append(f"R{prefix}{b} {prefix}{b} {vdd_node if value >> b & 1 else vss_node} 1k")
-    for b in range(4):
+    for b in range(5):
         lines.append(f"Rdly{b} dly{b} {vdd_node if code >> b & 1 else vss_node} 1k")
     return lines
 

@@ -538,24 +538,27 @@ def return_loss_db(freq, re_z, im_z, z0=50.0, f_max=1e9):
 # 8. Delay cell steps
 
 
+DELAY_CODES = 32  # the delay cell's codes: S4..S0, 0..31
+
+
 class DelaySteps(NamedTuple):
-    range_ps: float  # delay[15] - delay[0]
-    step_ps: float  # largest delay[k+1] - delay[k], k = 0..14
+    range_ps: float  # delay[31] - delay[0]
+    step_ps: float  # largest delay[k+1] - delay[k], k = 0..30
     nonmonotonic_steps: int  # number of k with delay[k+1] - delay[k] <= 0
 
 
 def delay_steps(delays_ps):
-    """Range, largest step and non-monotonic steps of the 16 delays of codes 0..15 (ps, code order).
+    """Range, largest step and non-monotonic steps of the 32 delays of codes 0..31 (ps, code order).
 
-    range_ps = delay[15] - delay[0]; step_ps = max over k of delay[k+1] - delay[k];
-    nonmonotonic_steps = the number of k (0..14) where delay[k+1] - delay[k] <= 0.
-    Raises MeasureError unless exactly 16 finite delays are given.
+    range_ps = delay[31] - delay[0]; step_ps = max over k of delay[k+1] - delay[k];
+    nonmonotonic_steps = the number of k (0..30) where delay[k+1] - delay[k] <= 0.
+    Raises MeasureError unless exactly 32 finite delays are given.
     """
     d = _vector(delays_ps, "delays_ps", min_len=1)
-    if d.size != 16:
-        raise MeasureError(f"delay_steps: {d.size} delays, need 16 (codes 0..15)")
+    if d.size != DELAY_CODES:
+        raise MeasureError(f"delay_steps: {d.size} delays, need {DELAY_CODES} (codes 0..{DELAY_CODES - 1})")
     steps = np.diff(d)
-    return DelaySteps(float(d[15] - d[0]), float(steps.max()), int(np.count_nonzero(steps <= 0)))
+    return DelaySteps(float(d[-1] - d[0]), float(steps.max()), int(np.count_nonzero(steps <= 0)))
 
 
 # ----------------------------------------------------------------------------------------------------

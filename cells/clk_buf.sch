@@ -5,18 +5,17 @@ V {}
 S {}
 E {}
 T {clk_buf: receiver clock buffer stage, Y = A (two inverters). Ports A Y VDD VSS.
-Stage 1 (M1/M2): Wn 1 / Wp 2.75 um, L 0.15. Input capacitance 4.3 fF (tt), so one stage can drive
-several others and the 16 bits' delay-cell inputs without loading the trunk much.
-Stage 2 (M3/M4): Wn 3 / Wp 7.5 um (two fingers each), fan-out about 3 from stage 1; meant to drive
-about 40..60 fF: four clk_buf or dly_cell inputs plus a quarter of the clock trunk (the last level of
-netlists/grs_rx_clk.spice: 4 dly_cell inputs + 32.5 fF each), where it takes about 110 ps at tt.
-Wp 2.75 in stage 1 (the heavily loaded one): with 2.5 the falling edge through the tree and a
-dly_cell came about 40 ps later than the rising one (dly_cell output duty 54.8 % at tt), with 3.0 it
-came earlier (46.2 %); 2.75 centres it. dly_cell copies these four devices and sizes exactly, so its
-insertion delay tracks this stage over supply and temperature.
-Cw_Y: estimated wire load on Y, 2 fF = about 10 um of metal 1-2 at 0.2 fF/um (the local
-connection to the trunk or the next stage; the trunk itself is counted one level up).} -420 -420 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=M2 L=0.15 W=2.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+Stage 1 (M1/M2): Wn 1 / Wp 2.5 um, L 0.15: a small input (4.3 fF at tt and ss), so one stage can drive several others
+and the 16 bits' delay-cell inputs without loading the trunk much.
+Stage 2 (M3/M4): Wn 3 / Wp 7.5 um (two fingers each), fan-out 3 from stage 1; it drives about 50 fF: four dly_cell inputs
+plus a quarter of a 130 fF clock trunk (the last level of netlists/grs_rx_clk.spice). There, from a 40 ps edge behind
+50 ohm: 108 / 113 ps rising / falling at tt, 135 / 139 ps at ss (output 10-90 % 100 / 80 ps at tt).
+Wp 2.5 in stage 1: dly_cell copies these four devices and sizes exactly, so its insertion delay tracks this stage over
+supply and temperature; in its loaded chain Wp 2.75 left the last A node stuck at ss, code 31 (four-copy prototype), so 2.5.
+Cw_Y: estimated wire load on Y, 2 fF = about 10 um of metal 1-2 at 0.2 fF/um (the local connection to the trunk or
+the next stage; the trunk itself is counted one level up).
+Figures (schematic) and the run that made them: cells/clk_buf.md.} -420 -420 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=M2 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -90 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 -60 0 0 {name=l2 lab=VDD}

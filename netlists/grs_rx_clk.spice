@@ -1,17 +1,24 @@
 * grs_rx_clk: the receiver's forwarded-clock path (hand-written SPICE level over the leaves of cells/).
 *
-*   LINE, GRET -> grs_rx_fe (the same front end as the data bits) -> clk_amp -> CKA
-*   CKA -> clk_buf -> clk_buf x4 in parallel -> CK, the trunk that reaches the 16 bits' delay cells
+*   LINE, GRET -> grs_rx_fe (the same front end as the data bits) -> clk_amp -> CKA, CKAB (two phases)
+*   CKA  -> clk_buf -> clk_buf x4 in parallel -> CK,  the true trunk to the 16 bits' delay cells (IN)
+*   CKAB -> clk_buf -> clk_buf x4 in parallel -> CKB, the complement trunk (their INB)
 *   CK -> clkdiv -> CK250 (byte clock), CK125 (word clock)
 *
 * The front end is the data bits' own design, so the clock and the data see the same input delay and
 * its drift over supply and temperature (section V of "Ground-Referenced Signaling for Intra-Chip and
 * Short-Reach Chip-to-Chip Interconnects": the matched-delay forwarded clock).
-* Trunk: 16 bits at about 40 um pitch, 640 um of metal 3 at about 0.2 fF/um: Cw_CK = 130 fF (its
-* resistance, about 20 ohm for a 1.2 um wide wire, is small against the drivers' and is left out).
-* The last stage is four clk_buf in parallel, each driving a quarter of the 16 delay-cell inputs and
-* a quarter of the trunk, as a fan-out-of-four tree would.
-.subckt grs_rx_clk LINE GRET CK CK250 CK125 VDD VSS
+* Two trunks: each bit samples on the rising edges of both phases (CKD from CK, CKDB from CKB, through
+* the two identical chains of its dly_cell), so the two phases run through identical trees with
+* identical loads all the way from clk_amp's complementary outputs; no phase is made by inverting the
+* other after a delay (that made the odd sample 120..140 ps late: docs/notes/clk-ckdb-inverter-skew.md).
+* Trunk: 16 bits at about 40 um pitch, 640 um of metal 3 at about 0.2 fF/um: Cw_CK = Cw_CKB = 130 fF
+* (the two run side by side; their resistance, about 20 ohm for a 1.2 um wide wire, is small against the
+* drivers' and is left out). The last stage of each is four clk_buf in parallel, each driving a quarter
+* of the 16 delay-cell inputs and a quarter of the trunk, as a fan-out-of-four tree would.
+* The divider's CK pin (three flop clock inputs and 3 fF, 10.3 fF at tt) loads CK only; XDVD, three inv
+* with 3 fF (clkdiv_dummy below), puts the same load on CKB.
+.subckt grs_rx_clk LINE GRET CK CKB CK250 CK125 VDD VSS
 XFE LINE GRET OUTP OUTN VDD VSS grs_rx_fe
 XAMP OUTP OUTN CKA CKAB VDD VSS clk_amp
 XB1 CKA CK1 VDD VSS clk_buf
@@ -20,5 +27,21 @@ XB2B CK1 CK VDD VSS clk_buf
 XB2C CK1 CK VDD VSS clk_buf
 XB2D CK1 CK VDD VSS clk_buf
 Cw_CK CK VSS 130f
+XBB1 CKAB CKB1 VDD VSS clk_buf
+XBB2A CKB1 CKB VDD VSS clk_buf
+XBB2B CKB1 CKB VDD VSS clk_buf
+XBB2C CKB1 CKB VDD VSS clk_buf
+XBB2D CKB1 CKB VDD VSS clk_buf
+Cw_CKB CKB VSS 130f
 XDIV CK CK250 CK125 VDD VSS clkdiv
+XDVD CKB VDD VSS clkdiv_dummy
 .ends grs_rx_clk
+
+* clkdiv_dummy: a load equal to clkdiv's CK pin (three dff_r clock inputs, each one inverter of
+* Wn 0.64 / Wp 1.26 inside the flop, and 3 fF of wire): three inv (Wn 0.5 / Wp 1.2) and 3 fF.
+.subckt clkdiv_dummy CK VDD VSS
+XA CK DA VDD VSS inv
+XB CK DB VDD VSS inv
+XC CK DC VDD VSS inv
+Cw_CK CK VSS 3f
+.ends clkdiv_dummy

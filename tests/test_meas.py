@@ -436,33 +436,35 @@ def test_return_loss_coverage_and_garbage_fail():
 # delay_steps
 
 
-@pytest.mark.parametrize("big", [2, 13])  # the largest step early and late
+@pytest.mark.parametrize("big", [2, 29])  # the largest step early and late
 def test_delay_steps(big):
-    steps = [18.0] * 15
+    steps = [18.0] * 31
     steps[big] = 30.0
     steps[6] = 0.0    # flat: counts as non-monotonic
-    steps[9] = -4.0   # backwards
+    steps[19] = -4.0  # backwards
     delays = np.concatenate(([100.0], 100.0 + np.cumsum(steps)))
     r = meas.delay_steps(delays)
-    assert r.range_ps == pytest.approx(18 * 12 + 30 + 0 - 4)  # 242 ps
+    assert r.range_ps == pytest.approx(18 * 28 + 30 + 0 - 4)  # 530 ps
     assert r.step_ps == pytest.approx(30.0)
     assert r.nonmonotonic_steps == 2
 
 
 def test_delay_steps_range_is_last_minus_first():
-    # Code 15 below code 14 and code 1 below code 0: the range is delay[15] - delay[0], not max - min.
-    steps = [-5.0] + [20.0] * 13 + [-7.0]
+    # Code 31 below code 30 and code 1 below code 0: the range is delay[31] - delay[0], not max - min.
+    steps = [-5.0] + [20.0] * 29 + [-7.0]
     delays = np.concatenate(([100.0], 100.0 + np.cumsum(steps)))
-    assert meas.delay_steps(delays) == (-5 + 20 * 13 - 7, 20.0, 2)
+    assert meas.delay_steps(delays) == (-5 + 20 * 29 - 7, 20.0, 2)
 
 
 def test_delay_steps_monotonic_and_bad_inputs():
-    r = meas.delay_steps([10.0 + 20 * k for k in range(16)])
-    assert r == (300.0, 20.0, 0)
-    with pytest.raises(MeasureError, match="need 16"):
-        meas.delay_steps([10.0 + 20 * k for k in range(15)])
+    r = meas.delay_steps([10.0 + 20 * k for k in range(32)])
+    assert r == (620.0, 20.0, 0)
+    with pytest.raises(MeasureError, match="need 32"):
+        meas.delay_steps([10.0 + 20 * k for k in range(31)])
+    with pytest.raises(MeasureError, match="need 32"):
+        meas.delay_steps([10.0 + 20 * k for k in range(16)])   # the old 4-bit cell's codes
     with pytest.raises(MeasureError, match="not a finite number"):
-        meas.delay_steps([10.0] * 15 + [float("nan")])
+        meas.delay_steps([10.0] * 31 + [float("nan")])
 
 
 # ----------------------------------------------------------------------------------------------------
