@@ -18,9 +18,9 @@ here; the logic, the C++/IBIS-AMI model and the front end's layout are not built
  clock lane: the same driver sending 0101… on CKQ/CKQB (quarter period late) ─► pad ═╗ ║ 3 dB at 1 GHz,
                                                                                      ║ ║ victim between two
                                                                                      ║ ║ aggressors, clock line
- RX data:  pad ═► grs_rx_fe ─OUTP,OUTN─► sa_slicer ×2 (even on CKD↑, odd on CKD↓) ─► des2to8 ─► 8b@250M
-                                              ▲ CKD = dly_cell(CK, DLY[3:0])
- RX clock: pad ═► grs_rx_fe ─► clk_amp ─► clk_buf ─► clk_buf ×4 ─► CK (trunk to 16 bits), clkdiv ─► 250/125 MHz
+ RX data:  pad ═► grs_rx_fe ─OUTP,OUTN─► sa_slicer ×2 (even on CKD↑, odd on CKDB↑) ─► des2to8 ─► 8b@250M
+                                              ▲ CKD, CKDB = dly_cell(CK, CKB, DLY[4:0])
+ RX clock: pad ═► grs_rx_fe ─► clk_amp ─► CK, CKB each: clk_buf ─► clk_buf ×4 ─► trunk to 16 bits; clkdiv ─► 250/125 MHz
            all on pkg_pdn: the shared package supply and ground of the transmitter and receiver dies
 ```
 
@@ -50,9 +50,13 @@ signoff/pending with its figure.
 | channel pulse against the IFFT of S21 (model of the package) | at most 5 % | 0.13 | | | met |
 | offset after trim; model eye agreement; logic; flow | | | | | not built (pending) |
 
-The lane runs with trim code 0 and delay code 8 written in the bench (the logic that trains them is
-not built: docs/notes/lane-delay-code.md); the errors at ff are the sampling point's drift without the
-deskew loop (docs/notes/lane-ff-errors.md). A few hundred bits in a noiseless transient prove no low
+That CI run predates the two-phase 5-bit delay cell (cells/dly_cell.md): its lane ran with delay code 8
+of the 4-bit cell, and its ff errors came from the odd slicer's clock, an inverter after CKD that made
+the odd sample 0.2..0.26 UI late, and from the clock path's drift (docs/notes/lane-ff-errors.md). For the
+5-bit cell, `signoff sim signoff/jiroa.toml blocks` (not yet a CI run; schematic) gives range 580.4 /
+648.6 / 532.6 ps, largest step 19.28 / 21.84 / 17.75 ps and no non-monotonic step at tt / ss / ff. The
+lane now runs with trim code 0 and delay code 5 written in the bench (the logic that trains them is
+not built: docs/notes/lane-delay-code.md). A few hundred bits in a noiseless transient prove no low
 error rate. The lane costs about 5 CPU seconds a simulated bit in CI (printed by the bench as cpu_s_per_bit).
 docs/plots/eye_tt.png is the eye at the receiver pad at tt; docs/plots/channel_loss.png the channel.
 
@@ -81,12 +85,12 @@ as CI does (`.ci/run`). `signoff`'s last line is its verdict: only `SIGNOFF PASS
 | `ser8to2` | SPICE, netlists/ser8to2.spice | D0..D7 CK CKB RSTN → E O CK250; VDD VSS |
 | `grs_predrv` | leaf, cells/ | D CK CKB → PRE PREB DPOS DNEG; VDD VSS |
 | `grs_pump` | leaf, cells/ | PRE PREB DPOS DNEG → LINE; VDD VSS |
-| `grs_rx` | SPICE, netlists/grs_rx.spice | LINE GRET CK TRIME4..0 TRIMO4..0 DLY3..0 → Q0..Q7 CK250; VDD VSS |
+| `grs_rx` | SPICE, netlists/grs_rx.spice | LINE GRET CK CKB TRIME4..0 TRIMO4..0 DLY4..0 → Q0..Q7 CK250; VDD VSS |
 | `grs_rx_fe` | leaf, cells/ | LINE GRET → OUTP OUTN; VDD VSS |
 | `sa_slicer` | leaf, cells/ | INP INN CLK TRIM4..TRIM0 → Q QB; VDD VSS |
-| `dly_cell` | leaf, cells/ | IN S3 S2 S1 S0 → OUT; VDD VSS |
+| `dly_cell` | leaf, cells/ (written by cells/gen_dly_cell.py) | IN INB S4 S3 S2 S1 S0 → OUT OUTB; VDD VSS |
 | `des2to8` | SPICE, netlists/des2to8.spice | E O CK → Q0..Q7 CK250; VDD VSS |
-| `grs_rx_clk` | SPICE, netlists/grs_rx_clk.spice | LINE GRET → CK CK250 CK125; VDD VSS |
+| `grs_rx_clk` | SPICE, netlists/grs_rx_clk.spice | LINE GRET → CK CKB CK250 CK125; VDD VSS |
 | `clk_amp` | leaf, cells/ | INP INN → CK CKB; VDD VSS |
 | `clk_buf` | leaf, cells/ | A → Y; VDD VSS |
 | `clkdiv` | SPICE, netlists/clkdiv.spice | CK → CK250 CK125; VDD VSS |
@@ -105,7 +109,7 @@ bench sources of benches/jiroa_bench.py, each behind a real source impedance wit
 | grs_tx, grs_tx_drv | netlists/grs_tx.spice | SPICE over leaves | yes: lane, blocks | no | no |
 | grs_rx_fe | cells/grs_rx_fe.sch | yes | yes: lane, blocks (return loss) | no (to be drawn in Magic) | no |
 | sa_slicer (with trim DAC) | cells/sa_slicer.sch | yes | yes: lane (trim at code 0) | no | no |
-| dly_cell | cells/dly_cell.sch | yes | yes: lane, blocks (16 codes) | no | no |
+| dly_cell | cells/dly_cell.sch | yes | yes: blocks (32 codes), clock-path deck; the lane at tt only since the two-phase cell | no | no |
 | clk_amp | cells/clk_amp.sch | yes | yes: lane | no | no |
 | clk_buf | cells/clk_buf.sch | yes | yes: lane | no | no |
 | des2to8 | netlists/des2to8.spice | SPICE over leaves | yes: lane | no | no |

@@ -25,3 +25,22 @@ Cw_CK, Cw_CKB: estimated wire loads, 3 fF = about 15 um of metal 1-2 at 0.2 fF/u
 
 In the lane at tt, ss and ff (bench `lane`, schematic), driven by the clock lane's front end; the
 duty-cycle figures in the text box come from the design benches of its designer (not committed).
+
+## Measured in the clock path (schematic; benches/blocks/clock_path.cir)
+
+Both outputs now drive a tree: CK the true trunk's first clk_buf, CKB the complement trunk's (the same
+load), since each bit's dly_cell delays both phases (netlists/grs_rx_clk.spice). In the clock-path deck
+(the clock lane's transmitter, the uncoupled package line with its pads, grs_rx_clk with 16 delay cells
+on each trunk; runs build/work/clk/runs/clock_path_{tt,ss,ff}), from the clock pad's crossing
+(v(rck) - v(gret) through the mean of its levels) to the output's rising VDD/2 crossing:
+
+| corner | pad rising to CK rising | pad falling to CKB rising | difference |
+|---|---|---|---|
+| tt | 227.4 ps | 229.7 ps | 2.3 ps |
+| ss | 291.9 ps | 306.2 ps | 14.3 ps |
+| ff | 183.4 ps | 181.7 ps | -1.7 ps |
+
+These include the clock front end (grs_rx_fe, 29.3 ps at tt from the pad's rising crossing to its
+OUTP - OUTN crossing zero). At ss the odd phase comes 14.3 ps late through the front end and
+clk_amp; that is more than the 6 ps of the text box, which came from a sine source behind 2 kohm, not
+from the front end. Where the 14.3 ps arises (front end or clk_amp) was not measured apart.

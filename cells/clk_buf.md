@@ -1,23 +1,39 @@
-# clk_buf
+# clk_buf: receiver clock buffer stage
 
-Ports, in netlist order: `A Y VDD VSS`.
+Ports (netlist order): `A Y VDD VSS`. Y = A (two inverters).
 
-## Topology and sizes (the text box of cells/clk_buf.sch)
+## Sizes
 
-clk_buf: receiver clock buffer stage, Y = A (two inverters). Ports A Y VDD VSS.
-Stage 1 (M1/M2): Wn 1 / Wp 2.75 um, L 0.15. Input capacitance 4.3 fF (tt), so one stage can drive
-several others and the 16 bits' delay-cell inputs without loading the trunk much.
-Stage 2 (M3/M4): Wn 3 / Wp 7.5 um (two fingers each), fan-out about 3 from stage 1; meant to drive
-about 40..60 fF: four clk_buf or dly_cell inputs plus a quarter of the clock trunk (the last level of
-netlists/grs_rx_clk.spice: 4 dly_cell inputs + 32.5 fF each), where it takes about 110 ps at tt.
-Wp 2.75 in stage 1 (the heavily loaded one): with 2.5 the falling edge through the tree and a
-dly_cell came about 40 ps later than the rising one (dly_cell output duty 54.8 % at tt), with 3.0 it
-came earlier (46.2 %); 2.75 centres it. dly_cell copies these four devices and sizes exactly, so its
-insertion delay tracks this stage over supply and temperature.
-Cw_Y: estimated wire load on Y, 2 fF = about 10 um of metal 1-2 at 0.2 fF/um (the local
-connection to the trunk or the next stage; the trunk itself is counted one level up).
+| device | W / L (um) | why |
+|---|---|---|
+| M1 / M2 (stage 1) | nfet 1 / 0.15, pfet 2.5 / 0.15 | small input (4.3 fF) so one stage drives several |
+| M3 / M4 (stage 2) | nfet 3 / 0.15, pfet 7.5 / 0.15, two fingers each | fan-out 3 from stage 1; drives about 50 fF |
+| Cw_Y | 2 fF | about 10 um of metal 1-2 at 0.2 fF/um (local; the trunk wire is counted one level up) |
 
-## Where it was simulated
+dly_cell copies these four devices exactly (five times in each of its two chains), so the delay
+cell's insertion delay tracks this stage over supply and temperature. Stage 1's pfet is 2.5 um (it was
+2.75 in the first cut): in the delay cell's loaded chain, a four-copy prototype with 2.75 um left its
+last A-stage node stuck at ss, code 31 (build/work/clk/proto, deck v6; not committed), and the chain
+must use the same devices as this stage.
 
-In the lane (netlists/grs_rx_clk.spice: one stage, then four in parallel on the trunk) and as the
-driver of the delay-cell bench (bench `blocks`), schematic, at tt, ss and ff.
+## Measured (schematic, build/cells/clk_buf.spice)
+
+Deck build/work/clk/proto/cbuf.cir (not committed): one clk_buf from a 1 GHz source with 40 ps edges
+behind 50 ohm, loaded as a trunk driver of netlists/grs_rx_clk.spice is (four dly_cell IN pins and
+32.5 fF, a quarter of the trunk); input capacitance = charge drawn through a 0 V ammeter over a rising
+edge / VDD. Runs build/work/clk/runs/cbuf_{tt,ss,ff}.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| delay A rising to Y rising (VDD/2) | 108.2 ps | 135.5 ps | 89.4 ps |
+| delay A falling to Y falling | 113.5 ps | 139.2 ps | 96.9 ps |
+| Y 10-90 % rise / 90-10 % fall | 99.8 / 79.9 ps | 118.6 / 106.7 ps | 86.1 / 67.3 ps |
+| input capacitance (A) | 4.34 fF | 4.35 fF | 4.45 fF |
+
+In the clock path (benches/blocks/clock_path.cir, runs build/work/clk/runs/clock_path_{tt,ss,ff}),
+the two-level tree of grs_rx_clk (one clk_buf, then four in parallel on each trunk) takes, from
+clk_amp's output to the trunk, 199.7 ps at tt, 257.5 ps at ss and 161.8 ps at ff (the difference of
+the pad-to-trunk and pad-to-clk_amp delays of the rising edge); the complement trunk 200.3, 257.7 and
+162.3 ps.
+
+Not run: mismatch, supply noise, layout.

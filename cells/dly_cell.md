@@ -1,37 +1,136 @@
-# dly_cell
+# dly_cell: the two-phase delay cell of each bit's slicer clocks
 
-Ports, in netlist order: `IN S3 S2 S1 S0 OUT VDD VSS`.
+Ports, in netlist order: `IN INB S4 S3 S2 S1 S0 OUT OUTB VDD VSS`.
 
-## Topology and sizes (the text box of cells/dly_cell.sch)
+- `IN`, `INB`: the forwarded clock's two phases, grs_rx_clk's trunks CK and CKB (the cell takes both
+  phases in: netlists/grs_rx_clk.spice has two trunks, netlists/grs_rx.spice passes CK and CKB).
+- `S4..S0`: the delay code, S4 the MSB, 0 = least delay (grs_rx's DLY4..DLY0); static CMOS levels.
+- `OUT` = IN delayed (grs_rx's CKD: the even slicer on its rising edge, and des2to8);
+  `OUTB` = INB delayed by the same code (CKDB: the odd slicer on its rising edge).
 
-dly_cell: the clock buffer of clk_buf with a switched capacitive load. OUT = IN delayed; code S3..S0 (S3 MSB), 0 = least delay.
-Ports IN S3 S2 S1 S0 OUT VDD VSS.
-Chain: three copies of clk_buf's devices, same sizes (A stage Wn 1 / Wp 2.75, B stage Wn 3 / Wp 7.5 in two fingers, L 0.15):
-IN -> A1 -> N1 -> B1 -> N2 -> A2 -> N3 -> B2 -> N4 -> A3 -> N5 -> B3 -> OUT. The insertion delay tracks clk_buf.
-Load: a 4-bit binary bank on each of N1, N2, N3, N4. Unit branch = nfet switch W 0.42 L 0.15 (gate = S bit) in series with
-a PMOS gate capacitor (gate on the branch node; source, drain and well at VDD, so it stays inverted over the 0..VDD-Vtn swing
-that the nfet passes). Bit k is 2^k identical unit branches (switch and capacitor both mult 2^k), so every branch has the same
-switch-conductance to capacitance ratio and the weights are binary by construction. Switches drawn as one device in 2^k fingers
-made the 7->8 step 26.5 ps at ss (docs/notes/clk-dly-finger-switches.md).
-Why the switch is small: an nfet passes a rising node fully but a falling one only below VDD-Vtn, and its overdrive at the
-50% point (VDD/2 - Vtn) is smaller at the slow corner, so it couples less of its capacitor there. That offsets the weaker
-drive of the slow corner; with a stronger switch the range spreads more over corners (W 0.55 per unit: ss/ff range 1.25;
-W 0.42: 1.10). The gate capacitor's oxide is thicker at ss, which helps the same way (a MIM capacitor grows at ss instead).
-Edges: an nfet-switched load slows mainly the edge on which its node rises, so the rising OUT edge is set by N2, N4 (B stage
-outputs, rising) and the falling OUT edge by N1, N3 (A stage outputs, rising when IN falls). Capacitor units: 1.13 x 1.13 um
-on N2, N4 (B drives 3x more), 0.56 x 0.56 um on N1, N3; both edges then move by about 19 ps a code.
-Spread over four nodes so that no node adds more than about 80 ps and every edge settles within the 500 ps half period.
-Cw_*: estimated wire loads, 2 fF each = about 10 um of metal 1-2 at 0.2 fF/um: OUT (to the slicer clocks, its own bit's
-column) and the four loaded nodes (each runs along its bank of four switches).
+The schematic cells/dly_cell.sch is written by cells/gen_dly_cell.py (some 220 devices in two identical
+chains); its text box gives the same topology and reasons in short.
 
-## Figures of the CI sign-off run (bench `blocks`, benches/blocks/dly_cell.cir, schematic)
+## Topology and sizes
 
-Sixteen copies side by side, copy k at code k, each driven by one clk_buf from a 1 GHz source behind
-50 ohm and loaded by the even slicer's CLK, an inverter into the odd slicer's CLK, and 10 fF for the
-deserialiser's CK.
+| part | devices | sizes (um) | why |
+|---|---|---|---|
+| chain (one per phase) | five copies of clk_buf's two stages: A = nfet 1 / pfet 2.5, B = nfet 3 / pfet 7.5 (two fingers), L 0.15 | as clk_buf | the specification's "clock buffer of clk_buf": the insertion delay tracks the clock tree over supply and temperature; IN -> A -> N1 -> B -> N2 ... N9 -> B -> OUT |
+| bank on N1..N8 (each chain) | 5 bits; bit k = 2^k unit branches (mult 2^k): nfet switch 0.42 / 0.15 in series with an NMOS gate capacitor (source, drain, body at VSS) | B-node unit capacitor 0.8 x 0.8, A-node unit 0.42 x 0.15 | identical units, so the delay depends only on the number of units in and the weights are binary by construction (docs/notes/clk-dly-finger-switches.md); the B stage drives 3x the A stage, so its nodes take the larger units; N9 is left free so the last stage restores a sharp edge into the slicer clocks |
+| gate buffers (shared by both chains) | per bit: MBIk nfet 0.42 / pfet 1, then MBGk the same unit with mult 2^(k+1) | | every unit branch sees the same gate-drive impedance, and the switching nodes cannot kick the S lines; each S pin sees one small gate |
+| wire estimates | Cw 4 fF on each A-node bank, 6 fF on each B-node bank, 2 fF on OUT and OUTB | | about 20 / 30 / 10 um of metal 1-2 at 0.2 fF/um |
 
-| figure | limit | tt | ss | ff |
-|---|---|---|---|---|
-| range, code 15 minus code 0 | at least 250 ps | 313.3 ps | 323.3 ps | 278.6 ps |
-| largest step | at most 25 ps | 22.3 ps | 23.3 ps | 19.9 ps |
-| steps that do not increase the delay | 0 | 0 | 0 | 0 |
+Why two chains: the odd slicer's clock used to be an inverter after CKD, and came 0.18..0.26 UI late
+(docs/notes/clk-ckdb-inverter-skew.md). Now both sampling edges are rising edges of identical circuits
+driven by the two phases, so they are as far apart as the phases at every code and corner.
+Why an NMOS capacitor behind an nfet switch: the switch passes the node only up to VDD - Vtn and the
+NMOS gate is inverted only above Vtn, so each unit loads its node in a window around the 50 % point and
+little in the tails (a PMOS capacitor, inverted down to 0 V, left the nodes unsettled at ss, code 31:
+docs/notes/clk-dly-settling.md); the switch's overdrive at the 50 % point is smaller at the slow corner,
+which offsets its weaker drive (range ss/ff 1.22).
+Why five copies: 32 codes need about 650 ps at ss for 500 ps at ff; spread over eight loaded nodes each
+carries about 80 ps of it (four copies left the last A node at 0.57 V at ss, code 31).
+Input: IN and INB each see one A stage, 4.33 fF at tt (4.28 ss, 4.45 ff) at code 0 and 4.19 fF at code
+31 (build/work/clk/proto/cbuf.cir, runs build/work/clk/runs/cbuf_*; not committed). The lane's stand-in
+for the other 15 cells, `dly_cin` = 8 fF on each trunk in benches/jiroa_bench.py, is about twice that.
+
+## Block bench (benches/blocks/dly_cell.cir, schematic)
+
+Four copies, each stepping through 8 of the 32 codes (docs/notes/clk-dly-bench-memory.md), each phase
+from an ideal 1 GHz source behind 50 ohm through a clk_buf with a trunk-stage load, OUT loaded by the
+even sa_slicer and ckb_dummy (standing for des2to8's CK pin; checked against des2to8 itself at every run,
+des_pin_err_ps), OUTB by the odd sa_slicer and ckb_dummy. Runs:
+`signoff sim signoff/jiroa.toml blocks --corner X --out build/work/clk/blocks_X -j 1`, X = tt, ss, ff.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| delay, code 0 / code 31 (IN rising to OUT rising) | 659.1 / 1239.5 ps | 884.4 / 1533.0 ps | 507.3 / 1039.9 ps |
+| range, code 31 minus code 0 (limit at least 250; aim 500) | 580.4 ps | 648.6 ps | 532.6 ps |
+| largest / smallest step (limit 25) | 19.28 / 17.36 ps | 21.84 / 19.46 ps | 17.75 / 15.43 ps |
+| steps that do not increase the delay | 0 | 0 | 0 |
+| worst skew: OUTB rising - OUT rising - 500 ps, over 32 codes | 0.09 ps | 0.07 ps | 0.12 ps |
+| OUTB's delay minus OUT's, worst over 32 codes | 0.05 ps | 0.05 ps | 0.09 ps |
+| OUT high time (500 + falling delay - rising delay), code 0 / 16 / 31 | 532 / 560 / 579 ps | 493 / 499 / 403 ps | 550 / 583 / 607 ps |
+| settling at code 31: worst distance from the low / high rail over a period | 0.7 / 3.2 % | 10.3 / 3.0 % | 0.0 / 2.1 % |
+| duty_skew_code31_ps: what the cell adds to a 13 ps duty error of its inputs | 11.0 ps | 44.3 ps | 4.1 ps |
+| des_pin_err_ps (des2to8's pin against ckb_dummy) | 0.89 ps | 1.07 ps | 0.67 ps |
+
+Every code moves both sampling edges together (OUTB's delay follows OUT's within 0.09 ps). The steps
+are smooth (tt 17.4 at the bottom rising to 19.3 near code 15, back to 18.0 at the top). The bench runs
+about 11 CPU minutes a corner (the dly_cell part; 2.2 GB), above the aim of 3.
+
+What is not met or is weak:
+- Settling: at ss, code 31, node N7 (the last loaded A node) keeps 10.3 % of VDD at the end of its low
+  phase; every other node is under 9 %, OUT and OUTB under 3 %. The bench fails only at 15 %.
+- Duty cycle: at high codes the delay depends on the duty cycle of the phases (a 13 ps duty error
+  becomes 44 ps at ss, code 31), and OUT's own duty moves from 40 % (ss, code 31) to 61 % (ff, code 31).
+  With the real clock path at ss the odd clock stops at codes 29..31 (below and
+  docs/notes/clk-dly-duty-memory.md). des2to8 captures the odd bit on CKD's falling edge, which at ff,
+  code 31, comes 107 ps after CKDB's rising edge: against des2to8's stated input window (odd bit changing 150..450 ps after its clock edge) that leaves some 50 ps of hold margin, estimated, not simulated.
+
+## Clock-path deck (benches/blocks/clock_path.cir, schematic)
+
+The clock lane's transmitter, the uncoupled package line with its pads, grs_rx_clk with 16 cells on
+each trunk (codes 0..15, then 16..31), every CKD and CKDB loaded as in grs_rx. Each delay is from the
+clock pad's crossing (v(rck) - v(gret) through the mean of its levels) to the clock's rising VDD/2
+crossing, mean of 3 settled cycles. Runs build/work/clk/runs/clock_path_{tt,ss,ff} (one ngspice run of
+the fragment with the corner's models; 16..20 CPU minutes and 5.8 GB a corner).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| pad rising to CKD rising, code 0 | 1088.4 ps | 1437.5 ps | 854.5 ps |
+| CKD range, code 31 minus code 0 / largest step | 571.3 / 19.1 ps | codes 0..28: 563.0 / 20.9 ps | 529.9 / 17.7 ps |
+| pad falling to CKDB rising, code 0 | 1092.4 ps | 1453.0 ps | 854.0 ps |
+| ckdb_minus_ckd over the codes | 4.0 .. 18.6 ps | 15.4 .. 82.0 ps (codes 0..28); no CKDB at 29..31 | -0.5 .. 3.5 ps |
+| clock pad high time | 513.4 ps | 510.9 ps | 512.6 ps |
+| pad to clk_amp's CK / CKB (rising / falling pad edge) | 227.4 / 229.7 ps | 291.9 / 306.2 ps | 183.4 / 181.7 ps |
+| pad to the trunks CK / CKB | 427.1 / 430.1 ps | 549.4 / 564.0 ps | 345.2 / 344.0 ps |
+| data pad to the data front end's output (rising / falling) | 54.3 / 51.2 ps | 60.2 / 65.5 ps | 48.6 / 42.4 ps |
+
+The odd clock's delay from its own pad edge exceeds the even one's by what clk_amp and the front end
+add (2.3 / 14.3 / -1.7 ps at tt / ss / ff) plus what the cell adds to the pad's duty error at high
+codes. The sampling clocks' spacing is therefore 500 ps plus the pad's duty error (11..13 ps) plus
+ckdb_minus_ckd: 17..32 ps at tt, 12..16 ps at ff, 26..93 ps at ss (codes 0..28).
+
+## Drift of the sampling point against the data, and the range
+
+The sampling point against the data, at code k: T(k) = (clock pad to CKD rising) - (data pad to the
+data front end's output rising), from the clock-path deck; the clock lane is launched a quarter period
+after the data lane, so its pad edges mark the data bits' centres, and sampling at a bit's centre needs
+T(k) = 0 modulo 500 ps. (The slicer's own aperture, from its clock edge to its effective sampling
+instant, is not included: it drifts too, and the slicer bench that measures it is not built.)
+
+| code | T at tt | T at ss | T at ff | drift tt -> ff | drift tt -> ss |
+|---|---|---|---|---|---|
+| 0 | 1034.1 ps | 1377.4 ps | 805.9 ps | -228.2 ps | +343.3 ps |
+| 16 | 1330.1 ps | 1704.5 ps | 1074.5 ps | -255.6 ps | +374.4 ps |
+
+So the sampling point comes about 0.5 UI earlier against the data at ff and 0.7..0.75 UI later at ss
+than at tt (the old 3-copy cell's path drifted -170 / +235 ps at code 8; this path is longer). The
+drift is taken up modulo one UI: the range is at least 500 ps at every corner (533 ps at ff), so
+whatever T(0) is, some code puts T within half a step of a multiple of 500 ps. Centring codes from the
+deck: 25 at tt (T off by -0.5 ps), 6 at ss (-2.7 ps), 12 at ff (+5.3 ps). At ss only codes 0..28 clock
+the odd slicer, and codes 0..24 already span 504 ps there, so a centring code exists among them; the
+deskew loop sees codes 29..31 as failing codes. No single code centres all three corners: the best fixed
+one, code 5, is off by +123 ps at tt, -23 ps at ss and -114 ps at ff (docs/notes/lane-delay-code.md).
+
+## Energy
+
+Supply power of one cell with its loads' share excluded (its own rails), 1 GHz clock
+(build/work/clk/old/oldskew.cir, runs oldskew_*; the clock-path deck gives the mean of 16 cells):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| this cell, code 8 / code 16 | 2.48 / 3.08 mW | 2.27 / 2.75 mW | 2.78 / 3.53 mW |
+| mean over codes 0..15 / 16..31 (clock-path deck) | 2.44 / 3.62 mW | 2.23 / 2.99 mW | 2.73 / 4.23 mW |
+| the previous single-chain cell at code 8 | 0.83 mW | 0.73 mW | 0.94 mW |
+| grs_rx_clk (front end, clk_amp, two trees, divider; shared by 16 bits) | 5.76 mW | 4.79 mW | 7.04 mW |
+
+At 2 Gb/s the cell costs 1.1..1.8 pJ/b at tt (0.8..1.4 pJ/b more than the single-chain cell at code 8) and the
+clock path 0.18 pJ/b as its sixteenth; the lane's energy row (5.87 pJ/b at tt before this change,
+limit 20) stays far inside its limit.
+
+## Not run
+
+Mismatch between the two chains (no Monte Carlo), supply noise on the cell, layout, the lane at ss and
+ff with this cell.

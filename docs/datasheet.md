@@ -24,7 +24,8 @@ PRBS7 bytes at 250 MHz into the victim's serialiser; both aggressors switching w
 seeds through the same predrivers and pumps; the clock lane's driver sending 0101... on phases a
 quarter period late over the identical clock line; every driver on the shared package supply and
 ground (pkg_pdn); the receiver clock path into this bit's delay cell and the other 15 bits' delay-cell
-inputs. Trim codes 0 (no offset calibration yet), delay code 8 (mid-range; no deskew loop yet).
+inputs. Trim codes 0 (no offset calibration yet), delay code 8 of the 4-bit delay cell (no deskew loop
+yet); the bench now holds code 5 of the 5-bit cell (docs/notes/lane-delay-code.md).
 
 Run: the CI sign-off run (`signoff run signoff/jiroa.toml`, bench `lane`), schematic.
 
@@ -52,6 +53,21 @@ Run: the CI sign-off run (bench `blocks`), schematic.
 | delay cell range, code 15 minus code 0 | delay_range | at least 250 ps | 313.3 ps | 323.3 ps | 278.6 ps |
 | delay cell largest step | delay_step | at most 25 ps | 22.3 ps | 23.3 ps | 19.9 ps |
 | delay cell steps that do not increase the delay | delay_monotonic | 0 | 0 | 0 | 0 |
+
+The three delay-cell rows above are those of the 4-bit single-chain cell that the CI run measured. The
+cell is now the two-phase 5-bit dly_cell (cells/dly_cell.md); `signoff sim signoff/jiroa.toml blocks
+--corner X` (runs build/work/clk/blocks_X, not a CI run, schematic) gives for its 32 codes:
+
+| figure | row | limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| delay cell range, code 31 minus code 0 | delay_range | at least 250 ps | 580.4 ps | 648.6 ps | 532.6 ps |
+| delay cell largest step | delay_step | at most 25 ps | 19.28 ps | 21.84 ps | 17.75 ps |
+| delay cell steps that do not increase the delay | delay_monotonic | 0 | 0 | 0 | 0 |
+| odd sampling edge's deviation from 500 ps after the even one, ideal phases, worst code | (none) | | 0.09 ps | 0.07 ps | 0.12 ps |
+
+Through the real clock path (benches/blocks/clock_path.cir) the two sampling clocks are 17..32 ps (tt),
+26..93 ps (ss, codes 0..28) and 12..16 ps (ff) further apart than 500 ps, and at ss codes 29..31 do not
+clock the odd slicer (docs/notes/clk-dly-duty-memory.md).
 
 Other block figures (each leaf's note in cells/ names its own decks): transmitter far-end swing
 +-99 mV at tt (+-74 mV ss, +-133 mV ff), storage capacitor 3.0 pF (cells/grs_pump.md); front end gain

@@ -26,3 +26,8 @@ the measurement now takes the first OUT crossing after each IN crossing.
 on a node slows mostly the edge on which that node rises (falling-node increment about 40 % of the rising
 one). Banks sit on the A-stage outputs N1, N3 (for OUT's falling edge) as well as on the B-stage outputs
 N2, N4 (rising edge), so both clock edges move with the code.
+
+**Later (5-bit, two-phase cell).** The PMOS gate capacitor of this fix left the nodes unsettled at ss,
+code 31, once the range had to double for 32 codes; the cell now uses NMOS gate capacitors behind the
+same 0.42 um switch, five clk_buf copies a chain, and its range ss/ff is 1.22 (648.6 / 532.6 ps:
+docs/notes/clk-dly-settling.md, cells/dly_cell.md).
