@@ -41,7 +41,8 @@
 * Each delay is the mean over 3 settled cycles (pad crossings after 5, 6 and 7 ns). A cycle counts only
 * when every measurement of it exists (a failed `meas` keeps its old value, so each is preset to -1 and
 * a cycle with any value still at -1 is left out: docs/notes/clk-chain-meas-average.md); the deck
-* prints an Error line when fewer than 3 cycles of a figure count, so no partial mean is ever read.
+* prints an Error line when fewer than 3 cycles of a figure count (and no figure for a code that has
+* fewer), so no partial mean is ever read.
 * Pairing: a CKD edge is searched from its pad edge plus a lower bound, 500 ps for code 0 and code k-1's
 * delay less 150 ps for code k, so delays of several periods are paired with their own pad edge.
 * Cost: some 7,400 kit instances; each of the two runs about 8..10 CPU minutes, 5.8 GB (tt, ss, ff).
@@ -327,16 +328,17 @@ if yc2 > 0 and yd2 > 0 and yf2 > 0 and tpr2 > 0 and tpf2 > 0 and tdr2 > 0 and td
   let nok = nok + 1
 end
 if nok < 3
-  echo "Error: only $&nok of 3 cycles of the front ends were measured"
+  echo "Error: only $&nok of 3 cycles of the front ends were measured (no figure printed)"
+else
+  let sfc = sfc / nok * 1e12
+  let sfd = sfd / nok * 1e12
+  let sfdf = sfdf / nok * 1e12
+  let shi = shi / nok * 1e12
+  echo "clk_pad_high_ps = $&shi"
+  echo "clk_fe_delay_ps = $&sfc"
+  echo "data_fe_delay_ps = $&sfd"
+  echo "data_fe_delay_fall_ps = $&sfdf"
 end
-let sfc = sfc / nok * 1e12
-let sfd = sfd / nok * 1e12
-let sfdf = sfdf / nok * 1e12
-let shi = shi / nok * 1e12
-echo "clk_pad_high_ps = $&shi"
-echo "clk_fe_delay_ps = $&sfc"
-echo "data_fe_delay_ps = $&sfd"
-echo "data_fe_delay_fall_ps = $&sfdf"
 * clk_amp's outputs and the trunks: CKA / CK from the rising pad crossing, CKAB / CKB from the falling one
 let sa = 0
 let sab = 0
@@ -389,16 +391,17 @@ if ya2 > 0 and yb2 > 0 and yt2 > 0 and yu2 > 0 and tpr2 > 0 and tpf2 > 0
   let nok = nok + 1
 end
 if nok < 3
-  echo "Error: only $&nok of 3 cycles of clk_amp and the trunks were measured"
+  echo "Error: only $&nok of 3 cycles of clk_amp and the trunks were measured (no figure printed)"
+else
+  let sa = sa / nok * 1e12
+  let sab = sab / nok * 1e12
+  let st = st / nok * 1e12
+  let stb = stb / nok * 1e12
+  echo "amp_ck_delay_ps = $&sa"
+  echo "amp_ckb_delay_ps = $&sab"
+  echo "trunk_ck_delay_ps = $&st"
+  echo "trunk_ckb_delay_ps = $&stb"
 end
-let sa = sa / nok * 1e12
-let sab = sab / nok * 1e12
-let st = st / nok * 1e12
-let stb = stb / nok * 1e12
-echo "amp_ck_delay_ps = $&sa"
-echo "amp_ckb_delay_ps = $&sab"
-echo "trunk_ck_delay_ps = $&st"
-echo "trunk_ckb_delay_ps = $&stb"
 * supply power over four periods
 meas tran icr avg i(vicr) from=5n to=9n
 meas tran idl avg i(vidl) from=5n to=9n
@@ -450,15 +453,16 @@ while j < 16
     let nok = nok + 1
   end
   if nok < 3
-    echo "Error: code $k: only $&nok of 3 cycles were measured"
+    echo "Error: code $k: only $&nok of 3 cycles were measured (no figure printed for it)"
+  else
+    let sd = sd / nok * 1e12
+    let sdb = sdb / nok * 1e12
+    let dsk = sdb - sd
+    echo "ckd_delay_code{$k}_ps = $&sd"
+    echo "ckdb_delay_code{$k}_ps = $&sdb"
+    echo "ckdb_minus_ckd_code{$k}_ps = $&dsk"
+    let lb = (sd - 150) * 1e-12
   end
-  let sd = sd / nok * 1e12
-  let sdb = sdb / nok * 1e12
-  let dsk = sdb - sd
-  echo "ckd_delay_code{$k}_ps = $&sd"
-  echo "ckdb_delay_code{$k}_ps = $&sdb"
-  echo "ckdb_minus_ckd_code{$k}_ps = $&dsk"
-  let lb = (sd - 150) * 1e-12
   let j = j + 1
 end
 set lbs = "$&lb"
@@ -555,15 +559,16 @@ while j < 16
     let nok = nok + 1
   end
   if nok < 3
-    echo "Error: code $k: only $&nok of 3 cycles were measured"
+    echo "Error: code $k: only $&nok of 3 cycles were measured (no figure printed for it)"
+  else
+    let sd = sd / nok * 1e12
+    let sdb = sdb / nok * 1e12
+    let dsk = sdb - sd
+    echo "ckd_delay_code{$k}_ps = $&sd"
+    echo "ckdb_delay_code{$k}_ps = $&sdb"
+    echo "ckdb_minus_ckd_code{$k}_ps = $&dsk"
+    let lb = (sd - 150) * 1e-12
   end
-  let sd = sd / nok * 1e12
-  let sdb = sdb / nok * 1e12
-  let dsk = sdb - sd
-  echo "ckd_delay_code{$k}_ps = $&sd"
-  echo "ckdb_delay_code{$k}_ps = $&sdb"
-  echo "ckdb_minus_ckd_code{$k}_ps = $&dsk"
-  let lb = (sd - 150) * 1e-12
   let j = j + 1
 end
 set lbs = "$&lb"

@@ -7,7 +7,7 @@
 * i, i+4, ..., i+28, one code every 6 ns (slot m of each copy from 6m ns; S4..S0 are PWL
 * levels through 1 kohm with 50 ps edges, changed at the slot's start). Why 4 copies and not 32: each
 * transistor instance of the kit carries its own model in ngspice (about 0.8 MB), and 32 whole copies
-* took 11 GB; stepping the codes in time in a few copies costs about the same simulation and a seventh
+* took 11 GB; stepping the codes in time in a few copies costs about the same simulation and a fifth
 * of the memory. A code change carries the switched capacitors' state over, so each code gets two clock
 * periods to settle before its two measured ones (the rising IN edges after 6m + 2 ns), the slot
 * is long enough for the last measured edge to leave the cell before the next change, and the bench

@@ -127,10 +127,11 @@ Supply power of one cell with its loads' share excluded (its own rails), 1 GHz c
 | grs_rx_clk (front end, clk_amp, two trees, divider; shared by 16 bits) | 5.76 mW | 4.79 mW | 7.04 mW |
 
 At 2 Gb/s the cell costs 1.1..1.8 pJ/b at tt (0.8..1.4 pJ/b more than the single-chain cell at code 8) and the
-clock path 0.18 pJ/b as its sixteenth; the lane's energy row (5.87 pJ/b at tt before this change,
-limit 20) stays far inside its limit.
+clock path 0.18 pJ/b as its sixteenth. The lane at tt with code 5 (`signoff sim signoff/jiroa.toml lane
+--corner tt`, run build/work/clk/lane_tt) measured 6.611 pJ/b (5.87 pJ/b with the old cell at code 8;
+limit 20), with 0 errors in 280 bits.
 
 ## Not run
 
 Mismatch between the two chains (no Monte Carlo), supply noise on the cell, layout, the lane at ss and
-ff with this cell.
+ff with this cell (the lane ran at tt only, code 5).

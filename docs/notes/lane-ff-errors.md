@@ -45,6 +45,7 @@ trunk, 121, 102 and 131 ps).
 - 32 codes (DLY4..DLY0) spanning at least 500 ps at every corner (533 ps at ff, 580 ps at tt, 649 ps at
   ss), so that a centring code exists modulo one UI whatever the clock path's drift (cells/dly_cell.md
   gives the drift, measured on the clock-path deck).
-- The lane's code is still the fixed DLY_CODE of benches/jiroa_bench.py until the deskew loop sets it
-  (docs/notes/lane-delay-code.md). signoff/pending keeps the row open with the figure above until the
-  lane is run again.
+- The lane's code is still the fixed DLY_CODE of benches/jiroa_bench.py until the deskew loop sets it,
+  now code 5 (docs/notes/lane-delay-code.md). With it the lane at tt compared 280 bits with 0 errors
+  (run build/work/clk/lane_tt); it was not run at ss or ff, so signoff/pending keeps the row open with
+  the figure above.
