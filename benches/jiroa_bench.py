@@ -223,9 +223,9 @@ def return_loss(env):
 
 
 def delay_cell(env):
-    """delay_range_ps, delay_step_ps, delay_nonmonotonic_steps over the 16 codes of dly_cell."""
+    """delay_range_ps, delay_step_ps, delay_nonmonotonic_steps over the 32 codes of dly_cell."""
     _, text = run_fragment(env, "dly_cell")
-    delays = [echoed(text, f"delay_code{code}_ps") for code in range(16)]
+    delays = [echoed(text, f"delay_code{code}_ps") for code in range(32)]
     steps = meas.delay_steps(delays)
     figure("delay_range_ps", steps.range_ps)
     figure("delay_step_ps", steps.step_ps)
@@ -299,7 +299,7 @@ def fit_model(env):
 
 # The lane's trim and delay codes are those that the logic found on the model at this corner
 # (train(), lane_codes()): the victim stands for bit LANE_BIT of the bus.
-DLY_BITS = 4        # delay code bits of dly_cell (DLY3..DLY0)
+DLY_BITS = 5        # delay code bits of dly_cell (DLY4..DLY0): 32 codes span at least one UI at every corner
 N_BYTES = 36        # 288 PRBS7 bits; the first bytes fill the pipeline, at least 254 bits are compared
 SEEDS = {"victim": 0x7F, "agg1": 0x35, "agg2": 0x5A}    # other PRBS7 starting states for the aggressors
 
@@ -379,13 +379,13 @@ def lane_deck(vdd, codes):
     streams, t_stop = lane_streams()
     L = transmit_side(streams)
     L += ["", "* ---- receiver clock path and this bit's receiver",
-          "XRXC rck gret rxck rxck250 rxck125 crx_vdd vss_rx grs_rx_clk",
-          f"XRX rv gret rxck {trim_nodes('te')} {trim_nodes('to')} {dly_nodes()} "
+          "XRXC rck gret rxck rxckb rxck250 rxck125 crx_vdd vss_rx grs_rx_clk",
+          f"XRX rv gret rxck rxckb {trim_nodes('te')} {trim_nodes('to')} {dly_nodes()} "
           + " ".join(f"q{b}" for b in range(8)) + " qck250 rx_vdd vss_rx grs_rx"]
     L += code_sources(codes, "rx_vdd", "vss_rx")
-    L += ["", "* ---- the clock trunk's other load: the delay-cell inputs of the other 15 bits (their first",
-          "* inverter's gate, cells/dly_cell.md), as one capacitor; this bit's own delay cell is in XRX",
-          "COB rxck vss_rx {15*dly_cin}"]
+    L += ["", "* ---- the clock trunks' other load: the delay-cell inputs of the other 15 bits (their first",
+          "* inverter's gate, cells/dly_cell.md), as one capacitor on each trunk; this bit's own delay cell is in XRX",
+          "COB rxck vss_rx {15*dly_cin}", "COBB rxckb vss_rx {15*dly_cin}"]
     L += aggressor_receivers()
     L += ["", "* ---- analysis",
           "* KLU: the lane's matrix (some 2,000 devices) factors ten times faster than with Sparse;",
@@ -474,7 +474,7 @@ def lane(env):
     for key, value in codes.items():
         figure(f"trained_{key}", value, "{:d}")
     body, streams, t_stop = lane_deck(vdd, codes)
-    deck_params = [".param dly_cin=8f    $ dly_cell's input capacitance (cells/dly_cell.md)",
+    deck_params = [".param dly_cin=4.3f  $ dly_cell's input capacitance on each phase, 4.33 fF at tt (cells/dly_cell.md)",
                    ".param fe_load=20f    $ two slicer inputs on each front-end output of an aggressor's receiver"]
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     folder, text = run_deck(env, "lane", "Jiroa one-bit lane, PRBS7 through pads and channel",
