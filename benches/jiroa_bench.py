@@ -113,9 +113,10 @@ def model_pad_eye(env, params, streams, t_stop, name="model_eye"):
     return meas.eye(pad[:, 0], pad[:, 1], UI, streams["victim"], T_FIRST_BIT, max_delay=6 * UI)
 
 
-def train(env, params, name, mission_bits, case=None):
+def train(env, params, name, mission_bits, case=None, require=True):
     """The logic (jiroa_ctrl) trains itself on the model with these parameters (build/tb/jiroa_tb, the
-    Verilator bench around the model by DPI) and runs its mission PRBS31; returns its report."""
+    Verilator bench around the model by DPI) and runs its mission PRBS31; returns its report. With
+    require, a logic that did not train is an error; without, the report says so (trained = 0)."""
     report = (Path(env["SIGNOFF_DIR"]) / name / "report.txt").resolve()
     argv = [TB_TOOL, f"+params={Path(params).resolve()}", "+seed=1", f"+mission_bits={mission_bits}", f"+report={report}"]
     if case is not None:
@@ -123,7 +124,7 @@ def train(env, params, name, mission_bits, case=None):
     report.parent.mkdir(parents=True, exist_ok=True)
     run_tool(env, name, argv)
     values = read_report(report)
-    if report_number(values, "trained", report) != 1:
+    if require and report_number(values, "trained", report) != 1:
         raise BenchError(f"the logic did not train on the model (see {report})")
     return values
 
@@ -269,7 +270,17 @@ def blocks(env):
 
     # The whole bus: the logic trains itself on the model, then carries PRBS31 on all 16 bits with the
     # crosstalk of its neighbours and the noise, jitter and spreads of benches/bus.case.
-    report = train(env, params, "bus", BUS_BITS, case=BUS_CASE)
+    # A logic that does not train on these parameters is a result of the blocks, not a failure of the
+    # bench: it prints model_bus_trained = 0 and model_bus_bits = 0 and no error count (no mission ran),
+    # and runs no bathtub (no trained code); the figures above stand.
+    report = train(env, params, "bus", BUS_BITS, case=BUS_CASE, require=False)
+    trained = report_number(report, "trained") == 1
+    figure("model_bus_trained", int(trained), "{:d}")
+    if not trained:
+        figure("model_bus_bits", 0, "{:d}")
+        print(f"jiroa_bench: the logic did not train on the model (state {report.get('state')}); "
+              "no mission ran", file=sys.stderr)
+        return
     figure("training_word_clocks", report_number(report, "trained_word_clocks"), "{:.0f}")
     figure("model_bus_bits", report_number(report, "mission_bits_per_bit"), "{:.0f}")
     figure("model_bus_errors", report_number(report, "errors_total"), "{:.0f}")
