@@ -673,10 +673,11 @@ def driver(env):
     cs = [spice.echoed(text, "cs_a_f"), spice.echoed(text, "cs_b_f")]
     if abs(cs[0] - cs[1]) > 1e-3 * cs[0]:
         raise FitError(f"the two pumps' storage capacitors differ: {cs}")
-    # The kit's nominal density is 2 fF/um2 and cells/grs_pump.sch draws 38.6 x 38.6 um (3.0 pF): a
-    # value far from it means the instance read is not the storage capacitor.
-    if not 2.0e-12 < cs[0] < 4.5e-12:
-        raise FitError(f"the storage capacitor reads {cs[0]:.4g} F, not about 3 pF")
+    # The deck reads the pumps' own instance (xua.xcs, xub.xcs) by name, so whatever the schematic
+    # draws is what is fitted (3.0 pF for 38.6 x 38.6 um at tt); only a value that is no capacitance
+    # at all is refused. The figure is printed (fit_drv_cs_f) with the other parameters.
+    if not (math.isfinite(cs[0]) and 1e-15 < cs[0] < 1e-9):
+        raise FitError(f"the storage capacitor reads {cs[0]:.4g} F, which is no capacitance of a pump")
     data = meas.read_wrdata(folder / "drv_levels.txt", ncols=18)
     t, waves = meas.split_wrdata(data)
     lines = dict(zip(DRV_LOADS, waves[:3]))

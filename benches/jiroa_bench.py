@@ -118,7 +118,8 @@ def train(env, params, name, mission_bits, case=None, require=True):
     Verilator bench around the model by DPI) and runs its mission PRBS31; returns its report. With
     require, a logic that did not train is an error; without, the report says so (trained = 0)."""
     report = (Path(env["SIGNOFF_DIR"]) / name / "report.txt").resolve()
-    argv = [TB_TOOL, f"+params={Path(params).resolve()}", "+seed=1", f"+mission_bits={mission_bits}", f"+report={report}"]
+    argv = [TB_TOOL, f"+params={Path(params).resolve()}", "+seed=1", f"+mission_bits={mission_bits}", f"+report={report}",
+            f"+trace={report.parent / 'trace.txt'}"]
     if case is not None:
         argv.append(f"+case={Path(case).resolve()}")
     report.parent.mkdir(parents=True, exist_ok=True)

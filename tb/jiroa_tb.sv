@@ -2,7 +2,7 @@
 // the 16-bit bus, linked by DPI-C (model/dpi/, docs/interfaces.md). Verilator --binary --timing.
 //
 //   jiroa_tb +params=FILE [+case=FILE] [+seed=N] [+mission_bits=N] [+prbs7_bits=N]
-//            [+check=NAME] [+bit=K] [+report=FILE]
+//            [+check=NAME] [+bit=K] [+report=FILE] [+trace=FILE]
 //
 // Every byte clock the bench hands the logic's 16 tx_byte and codes to the model, steps it one
 // byte period (jm_step_byte) and drives rx_byte and slicer_q with the model's decisions.
@@ -12,6 +12,8 @@
 // +check=NAME (tb/README.md) are printed as `check NAME: PASS|FAIL ...`; the report (tb/README.md)
 // gets the codes, flags and figures, with `failures`. The bench stops with $fatal (a non-zero exit
 // status, and no report) when it cannot run: no parameter file, the model will not open or fails.
+// +trace=FILE writes the training trace: a line `word_clock bit trim_e trim_o dly state` each time
+// a bit's pin codes change (bit -1: the sequencer's state changed), for docs/plots/training_trace.png.
 `timescale 1ps / 1ps
 
 module jiroa_tb;
@@ -65,14 +67,24 @@ module jiroa_tb;
   int   codes_prev [NB];
   longint word_clocks = 0;    // word clocks since reset was released
 
+  int   trace_fd = 0;         // +trace=FILE: the codes' and the state's changes
+  int   state_prev = -1;
+
   always @(posedge clk_byte) if (model_on) begin
     #1;   // after the logic's flops have taken this edge: tx_byte and the codes are this period's
+    if (trace_fd != 0 && int'(status[3:0]) != state_prev) begin
+      state_prev = int'(status[3:0]);
+      $fdisplay(trace_fd, "%0d -1 0 0 0 %0d", word_clocks, state_prev);
+    end
     for (int k = 0; k < NB; k++) begin
       int c;
       c = {17'b0, dly[k*5 +: 5], trim_o[k*5 +: 5], trim_e[k*5 +: 5]};
       if (c != codes_prev[k]) begin
         jm_set_codes(k, int'(trim_e[k*5 +: 5]), int'(trim_o[k*5 +: 5]), int'(dly[k*5 +: 5]));
         codes_prev[k] = c;
+        if (trace_fd != 0)
+          $fdisplay(trace_fd, "%0d %0d %0d %0d %0d %0d", word_clocks, k, int'(trim_e[k*5 +: 5]),
+                    int'(trim_o[k*5 +: 5]), int'(dly[k*5 +: 5]), int'(status[3:0]));
       end
       jm_put_tx(k, int'(tx_byte[k*8 +: 8]));
     end
@@ -133,7 +145,7 @@ module jiroa_tb;
   endfunction
 
   // ---- run state
-  string params_file, case_file, report_file, check_name;
+  string params_file, case_file, report_file, check_name, trace_file;
   int    seed = 1, target = -1;
   longint mission_bits = 64000, prbs7_bits = 16000;
   logic [15:0] st_reg, ev_reg, range_e, range_o, dsk_flag, alive, aligned, locked, prbs_fail;
@@ -335,6 +347,11 @@ module jiroa_tb;
     void'($value$plusargs("bit=%d", target));
     void'($value$plusargs("mission_bits=%d", mission_bits));
     void'($value$plusargs("prbs7_bits=%d", prbs7_bits));
+    if ($value$plusargs("trace=%s", trace_file)) begin
+      trace_fd = $fopen(trace_file, "w");
+      if (trace_fd == 0) $fatal(1, "bench: cannot write %s", trace_file);
+      $fdisplay(trace_fd, "# jiroa_tb training trace: word_clock bit trim_e trim_o dly state (bit -1: state change)");
+    end
 
     rc = jm_open(params_file, case_file, seed);
     if (rc != 0) $fatal(1, "bench: jm_open failed: %s", jm_error());
@@ -471,6 +488,7 @@ module jiroa_tb;
     $display("bench: %0d checks, %0d failures, trained_word_clocks %0d, cpu %.1f s", checks,
              failures, trained ? trained_word_clocks : -1, tb_cpu_s() - t0);
     jm_close();
+    if (trace_fd != 0) $fclose(trace_fd);
     $finish;
   end
 

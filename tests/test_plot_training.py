@@ -1,0 +1,42 @@
+"""The training trace's reader (benches/plot_training.py): known codes, the trim sign, bad files."""
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import plot_training as pt  # noqa: E402
+
+
+def write(tmp_path, text):
+    path = tmp_path / "trace.txt"
+    path.write_text(text)
+    return path
+
+
+def test_known_trace(tmp_path):
+    path = write(tmp_path, "# header\n0 -1 0 0 0 0\n0 7 0 0 16 0\n8 -1 0 0 0 2\n40 7 18 3 11 3\n")
+    states, codes = pt.read_trace(path)
+    assert states == [(0, 0), (8, 2)]
+    assert codes[7] == [(0, 0, 0, 16), (40, 18, 3, 11)]
+    assert codes[6] == []
+
+
+def test_signed_trim_both_signs():
+    assert pt.signed_trim(18) == 2        # TRIM4 set: a positive index
+    assert pt.signed_trim(2) == -2        # TRIM4 clear: negative
+    assert pt.signed_trim(31) == 15 and pt.signed_trim(15) == -15
+    with pytest.raises(pt.TraceError):
+        pt.signed_trim(32)
+
+
+@pytest.mark.parametrize("text", ["", "# only a header\n", "0 -1 0 0 0 0\n", "0 7 0 0 16\n",
+                                  "0 7 0 0 16 0 9\n", "0 16 0 0 16 0\n", "x 7 0 0 16 0\n"])
+def test_bad_traces_fail(tmp_path, text):
+    with pytest.raises(pt.TraceError):
+        pt.read_trace(write(tmp_path, text))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(pt.TraceError):
+        pt.read_trace(tmp_path / "none.txt")

@@ -19,7 +19,11 @@ Tools: Verilator 5.046, Icarus Verilog 13 (`iverilog`, `vvp`), Yosys with `read_
 ## jiroa_tb
 
     build/tb/jiroa_tb +params=FILE [+case=FILE] [+seed=N] [+mission_bits=N] [+prbs7_bits=N]
-                      [+check=NAME] [+bit=K] [+report=FILE]
+                      [+check=NAME] [+bit=K] [+report=FILE] [+trace=FILE]
+
+`+trace=FILE` writes the training trace: one line `word_clock bit trim_e trim_o dly state` each
+time a bit's pin codes change, and a line with bit -1 each time the sequencer's state changes (the
+blocks bench writes it for its bus run; benches/plot_training.py draws docs/plots/training_trace.png).
 
 Every byte clock (250 MHz) the bench gives the model the logic's 16 `tx_byte`, its codes (only when
 they change) and `tx_idle`, steps the model one byte period (`jm_step_byte`) and drives `rx_byte`
