@@ -40,3 +40,28 @@ def test_bad_traces_fail(tmp_path, text):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(pt.TraceError):
         pt.read_trace(tmp_path / "none.txt")
+
+
+# ---- the bathtub's reader (benches/plot_bathtub.py)
+import plot_bathtub as pb  # noqa: E402
+
+
+def test_bathtub_known(tmp_path):
+    path = tmp_path / "b.txt"
+    path.write_text("# phase_s phase_ui log10_ber_even log10_ber_odd (bit 7, delay code 11)\n"
+                    "-1e-10 -0.2 -3 -4\n0 0 -20 -18\n1e-10 0.2 -2 -5\n")
+    header, data = pb.read_bathtub(path)
+    assert "delay code 11" in header
+    assert data.shape == (3, 4) and data[1, 2] == -20 and data[2, 3] == -5
+
+
+@pytest.mark.parametrize("text", ["", "# h\n0 0 -1 -1\n1 1 -1 -1\n",
+                                  "# h\n0 0 -1 -1\n1 1 -1\n2 2 -1 -1\n",
+                                  "# h\n0 0 -1 -1\n1 1 x -1\n2 2 -1 -1\n",
+                                  "# h\n1 0 -1 -1\n0 1 -1 -1\n2 2 -1 -1\n",
+                                  "0 0 -1 -1\n1 1 -1 -1\n2 2 -1 -1\n"])
+def test_bathtub_bad_fails(tmp_path, text):
+    path = tmp_path / "b.txt"
+    path.write_text(text)
+    with pytest.raises(pb.BathtubError):
+        pb.read_bathtub(path)
