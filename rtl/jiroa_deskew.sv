@@ -13,19 +13,31 @@
 //   load               out  (one clock) load code into bit `lane`'s delay register
 //   lane[3:0]          out  the bit under sweep
 //   code[4:0]          out  the code to load: the code under test during the sweep, then the
-//                           chosen code, the middle of the longest run of passing codes (the lower
-//                           middle for a run of even length, the first run on a tie), or
-//                           FAIL_CODE when no code passed
+//                           chosen code (below), or FAIL_CODE when no code passed
 //   flag[NB-1:0]       out  no code passed for that bit
 //   busy               out  a sweep is running
 //   done               out  (one clock) every bit has been swept
 //
 // Pass at a code = no error in any of the `words` word clocks judged. The codes run 0..31 once,
-// with no wrap-around: the delay range spans more than one UI, so an eye cut by an end of the range
-// appears whole inside it. Time: NB * 32 * (settle + 1 + words) word clocks.
+// with no wrap-around. The chosen code comes from the longest run of passing codes [s, e] (the first
+// run on a tie), of length L. The code of the largest margin does not sit in the middle of the eye
+// but later: with the channel's post-cursor tail an eye opens slowly after its early edge and
+// closes fast before its late edge, and in the model's margin (model/src/bus.cpp best_dly) the best
+// code sits about 0.55 UI (277 ps, 14 codes) after the first passing code and 0.3 UI (156 ps,
+// 8 codes) before the last one, 5/8 of the way through the eye (docs/notes/dsk-cut-eye.md). So:
+//   - a run inside the range (s > 0, e < 31), or over all of it: s + floor(5 (L-1) / 8);
+//   - a run cut by the range's end (e = 31, s > 0): the eye goes on past code 31 and only its early
+//     edge s is measured: s + max(floor(5 (L-1) / 8), EARLY_TO_BEST), at most 31;
+//   - a run cut by the range's start (s = 0, e < 31): only its late edge e is measured:
+//     e - max(floor(3 (L-1) / 8), BEST_TO_LATE), at least 0.
+// The range spans more than one UI but less than one UI plus an eye, so an eye may be cut by an end
+// (at tt the lane's eye ran from code 11 past 31 on the model; the run's middle, 21, sampled 93 ps
+// early in the transistors). Time: NB * 32 * (settle + 1 + words) word clocks.
 module jiroa_deskew #(
   parameter int NB = 16,
-  parameter logic [4:0] FAIL_CODE = 5'd16
+  parameter logic [4:0] FAIL_CODE = 5'd16,
+  parameter logic [4:0] EARLY_TO_BEST = 5'd14,   // codes from an eye's early edge to its best code
+  parameter logic [4:0] BEST_TO_LATE = 5'd8      // codes from its best code to its late edge
 ) (
   input  logic              clk,
   input  logic              rst_n,
@@ -53,11 +65,32 @@ module jiroa_deskew #(
   logic [4:0] best_start;
   logic [4:0] best_lm1;     // length of the longest run, less one
   logic       longer;       // this pass makes the current run the longest
-  logic [4:0] centre;       // start + floor((length - 1) / 2)
+  logic [4:0] centre;       // the chosen code of the longest run (header)
+  logic [5:0] best_end;     // last code of the longest run
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [7:0] lm5, lm3;     // 5 (L-1) and 3 (L-1); their low 3 bits are divided away
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [4:0] n_after, n_before;   // floor(5 (L-1) / 8), floor(3 (L-1) / 8)
+  logic [4:0] reach_e, reach_l;
+  logic [5:0] up;
+  logic [4:0] up_c, down;
+  logic       cut_end, cut_start;
 
-  assign busy   = (st != S_IDLE);
-  assign longer = pass && (!found || run_len > best_lm1);
-  assign centre = best_start + {1'b0, best_lm1[4:1]};
+  assign busy      = (st != S_IDLE);
+  assign longer    = pass && (!found || run_len > best_lm1);
+  assign best_end  = {1'b0, best_start} + {1'b0, best_lm1};
+  assign lm5       = {1'b0, best_lm1, 2'b00} + {3'b000, best_lm1};
+  assign lm3       = {2'b00, best_lm1, 1'b0} + {3'b000, best_lm1};
+  assign n_after   = lm5[7:3];
+  assign n_before  = lm3[7:3];
+  assign reach_e   = (n_after > EARLY_TO_BEST) ? n_after : EARLY_TO_BEST;
+  assign reach_l   = (n_before > BEST_TO_LATE) ? n_before : BEST_TO_LATE;
+  assign up        = {1'b0, best_start} + {1'b0, reach_e};
+  assign up_c      = up[5] ? 5'd31 : up[4:0];                  // at most 31
+  assign down      = (best_end[4:0] < reach_l) ? 5'd0 : best_end[4:0] - reach_l;   // at least 0
+  assign cut_end   = best_end == 6'd31 && best_start != 5'd0;  // the run goes on past code 31
+  assign cut_start = best_start == 5'd0 && best_end != 6'd31;  // the run began before code 0
+  assign centre    = cut_end ? up_c : cut_start ? down : best_start + n_after;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -62,12 +62,20 @@ module unit_deskew_tb;
     for (int k = 0; k < NB; k++) dly[k] = 5'd16;
     repeat (3) @(posedge clk);
     #1 rst_n = 1'b1;
-    // one run 3..20 (centre 11); two runs, the second longer (10..25: 17); one run from 0 (0..22: 11)
-    sweep("runs", span(3, 20), span(0, 4) | span(10, 25), span(0, 22), 11, 17, 11, 3'b000);
-    // none (flag, code 16); a tie of two 5-code runs (the first: 4); one code alone at 31
+    // The chosen code (rtl/jiroa_deskew.sv): 5/8 of the way through a run inside the range; 14 codes
+    // after the early edge of a run cut by the range's end; 8 before the late edge of one cut by its
+    // start (or 5/8 and 3/8 of the run where that is further).
+    // a run 3..20 (3 + 10 = 13); two runs, the second longer (10..25: 10 + 9 = 19); a run from 0
+    // (0..22, cut: 22 - 8 = 14)
+    sweep("runs", span(3, 20), span(0, 4) | span(10, 25), span(0, 22), 13, 19, 14, 3'b000);
+    // none (flag, code 16); a tie of two 5-code runs (the first: 2 + 2 = 4); one code alone at 31
     sweep("edges", 32'h0, span(2, 6) | span(20, 24), span(31, 31), 16, 4, 31, 3'b001);
-    // every code (15, the lower middle of 32); an even run 8..13 (10); a run ending at 31 (26..31: 28)
-    sweep("ends", 32'hFFFF_FFFF, span(8, 13), span(26, 31) | span(1, 2), 15, 10, 28, 3'b000);
+    // every code (0 + 19 = 19); an even run 8..13 (8 + 3 = 11); a short run cut at 31 (26..31: 26 + 14
+    // is past 31, so 31)
+    sweep("ends", 32'hFFFF_FFFF, span(8, 13), span(26, 31) | span(1, 2), 19, 11, 31, 3'b000);
+    // an eye cut by the range's end, as at tt (0..8 and 14..31: 14 + 14 = 28, not the run's middle 22);
+    // cut by its start (0..20 and 26..31: 20 - 8 = 12); a long cut run (5..31: 5 + 16 = 21 > 5 + 14)
+    sweep("cut", span(0, 8) | span(14, 31), span(0, 20) | span(26, 31), span(5, 31), 28, 12, 21, 3'b000);
     $display("unit_checks = %0d", checks);
     $display("unit_failures = %0d", failures);
     $finish;

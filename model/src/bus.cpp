@@ -278,20 +278,19 @@ int Bus::best_trim(int bit, int slicer) const {
 }
 
 int Bus::best_dly(int bit) const {
+    // The model's own best code: the passing code (both slicers' worst-case margin above the slicer's
+    // sensitivity) whose smaller margin is the largest, the first on a tie; -1 when none passes. It
+    // is the eye's centre even where an end of the range cuts the eye (the middle of the passing run
+    // is not: docs/notes/dsk-cut-eye.md).
     if (!tp_ok_bit(bit)) throw ModelError("bit " + std::to_string(bit) + " is not 0..15");
     const int se = Slicer::signed_index(best_trim(bit, 0)), so = Slicer::signed_index(best_trim(bit, 1));
-    int run = 0, best_len = 0, best_mid = -1;
-    for (int c = 0; c <= kDlyCodes; ++c) {
-        const bool pass = c < kDlyCodes &&
-                          std::min(worst_margin(bit, 0, c, se), worst_margin(bit, 1, c, so)) > slicer_.sens_v();
-        if (pass) {
-            ++run;
-        } else {
-            if (run > best_len) best_len = run, best_mid = (c - run + c - 1) / 2;
-            run = 0;
-        }
+    int best = -1;
+    double best_m = -std::numeric_limits<double>::infinity();
+    for (int c = 0; c < kDlyCodes; ++c) {
+        const double m = std::min(worst_margin(bit, 0, c, se), worst_margin(bit, 1, c, so));
+        if (m > slicer_.sens_v() && m > best_m) best_m = m, best = c;
     }
-    return best_mid;
+    return best;
 }
 
 }  // namespace jiroa

@@ -54,7 +54,7 @@ public:
     void step_byte();
     int rx(int bit) const;
     int slicer_q(int bit) const;
-    int best_dly(int bit) const;             // -1 when no code passes
+    int best_dly(int bit) const;             // the passing code of the largest margin; -1 when none passes
     int best_trim(int bit, int slicer) const;// 5-bit pin code
 
     // for the command-line tool and the tests

@@ -97,5 +97,8 @@ forwarded clock, a skew beyond the delay range, noise and jitter); its keys are 
   just passed the idle level). If no code reaches it, the loop keeps +15 and raises the bit's range
   flag; if the count is at most N/2 already at -15, it keeps -15 and raises the flag too.
 - **Deskew**, per bit, on a training pattern: every delay code 0..31 in turn, a fixed number of words
-  each, pass when no bit error is seen; the chosen code is the middle of the longest run of passing
-  codes; a flag when no code passes.
+  each, pass when no bit error is seen; from the longest run of passing codes [s, e] the chosen code
+  is its middle when the run lies inside the range, and when an end of the range cuts it (e = 31 or
+  s = 0: the range is more than one UI but less than one UI and an eye) the code HALF_EYE = 11 codes
+  (half of a 0.9 UI eye at 19..22 ps a code) or half the run, whichever is more, from its measured
+  edge, within the range (rtl/jiroa_deskew.sv); a flag when no code passes.
