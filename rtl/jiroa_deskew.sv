@@ -1,7 +1,7 @@
 // jiroa_deskew: per-bit sampling-point loop against the forwarded clock. One sweep engine takes
 // the NB bits in turn (bit 0 first); for each it tries the 32 delay codes on the training pattern
 // (PRBS7, judged by that bit's self-synchronising checker, so neither the word alignment nor the
-// pattern's phase matters) and ends at the middle of the longest run of passing codes.
+// pattern's phase matters) and ends at the largest-margin point of the longest run of passing codes.
 //
 // Ports (clk the word clock; rst_n asynchronous, active low):
 //   start              in   (pulse) begin the sweeps; clears the flags

@@ -25,7 +25,7 @@ void jm_put_tx(int bit, int tx_byte);                          /* the byte to se
 void jm_step_byte(void);                                       /* one byte period (4 ns) on all bits */
 int jm_get_rx(int bit);                                        /* the 8 decisions of that period, Q0 = bit 0 */
 int jm_get_slicer_q(int bit);                                  /* {odd, even}: bit 1 odd, bit 0 even */
-int jm_best_dly(int bit);                                      /* the model's eye-centre delay code, -1: none */
+int jm_best_dly(int bit);                                      /* the model's largest-margin delay code, -1: none */
 int jm_best_trim(int bit, int slicer);                         /* best trim pin code; slicer 0 even, 1 odd */
 
 #ifdef __cplusplus

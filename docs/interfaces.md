@@ -82,7 +82,7 @@ void jm_put_tx(int bit, int tx_byte);                            // the byte to 
 void jm_step_byte();                                             // one byte period on all bits and the clock
 int  jm_get_rx(int bit);                                         // the 8 decisions of that period, Q0 first
 int  jm_get_slicer_q(int bit);                                   // {odd, even}: each slicer's latest decision
-int  jm_best_dly(int bit);                                       // the model's own eye-centre delay code
+int  jm_best_dly(int bit);                                       // the model's largest-margin delay code (-1: none passes)
 int  jm_best_trim(int bit, int slicer);                          // the model's own best trim code (0 even, 1 odd)
 ```
 
@@ -97,8 +97,10 @@ forwarded clock, a skew beyond the delay range, noise and jitter); its keys are 
   just passed the idle level). If no code reaches it, the loop keeps +15 and raises the bit's range
   flag; if the count is at most N/2 already at -15, it keeps -15 and raises the flag too.
 - **Deskew**, per bit, on a training pattern: every delay code 0..31 in turn, a fixed number of words
-  each, pass when no bit error is seen; from the longest run of passing codes [s, e] the chosen code
-  is its middle when the run lies inside the range, and when an end of the range cuts it (e = 31 or
-  s = 0: the range is more than one UI but less than one UI and an eye) the code HALF_EYE = 11 codes
-  (half of a 0.9 UI eye at 19..22 ps a code) or half the run, whichever is more, from its measured
-  edge, within the range (rtl/jiroa_deskew.sv); a flag when no code passes.
+  each, pass when no bit error is seen. From the longest run of passing codes [s, e] of length L the
+  chosen code is s + floor(5 (L-1)/8) for a run inside the range (the margin peaks 5/8 of the way
+  through the eye); for a run cut by the range's end (e = 31) s + max(floor(5 (L-1)/8), 14), at most
+  31; for one cut by its start (s = 0) e - max(floor(3 (L-1)/8), 8), at least 0 (the range is more
+  than one UI but less than one UI and an eye; rtl/jiroa_deskew.sv, docs/notes/dsk-cut-eye.md). A flag
+  when no code passes. The model's own best code (`jm_best_dly`) is its passing code of the largest
+  worst-case margin.

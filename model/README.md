@@ -150,11 +150,12 @@ Behaviour the logic should know:
 - `jm_best_trim(bit, slicer)`: the trim pin code whose trip point lies nearest the idle front-end
   output (noise-free); the offset loop of docs/interfaces.md picks the first code at or above it, so
   the two can differ by one code. Beyond the trim range it gives the end of the range (+-15).
-- `jm_best_dly(bit)`: the deskew rule of docs/interfaces.md applied to the model itself, noise-free:
-  a code passes when the worst-case (peak-distortion) margin of both slicers, over every pattern of
-  the bit and both neighbours, exceeds `slc_sens_v` at the best trim codes; the result is the middle
-  (rounded down) of the longest run of passing codes (the first such run on a tie). -1 when no code
-  passes (a dead line, no clock).
+- `jm_best_dly(bit)`: the model's own best delay code, noise-free: of the codes at which the
+  worst-case (peak-distortion) margin of both slicers, over every pattern of the bit and both
+  neighbours, exceeds `slc_sens_v` at the best trim codes, the one whose smaller margin is the largest
+  (the first on a tie). -1 when no code passes (a dead line, no clock). It is not the middle of the
+  passing run: the margin peaks about 5/8 of the way through the eye, and an end of the range may cut
+  the eye (docs/notes/dsk-cut-eye.md); the logic's rule (docs/interfaces.md) aims at it.
 
 ## Figures of the model (on the hand-written case, so not a corner's figures)
 

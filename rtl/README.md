@@ -15,7 +15,7 @@ Names and ports follow `../shared/spec/blocks.md` (with the 5-bit delay code), c
 | `jiroa_seq` | jiroa_seq.sv | bring-up sequencer with a time-out on every wait |
 | `jiroa_prbs` | jiroa_prbs.sv | one PRBS7/PRBS31 generator (16 phases, one a bit), 16 self-synchronising checkers, saturating error counters, lock detectors |
 | `jiroa_offset_cal` | jiroa_offset_cal.sv | offset loop: trim search of the 16 even slicers together, then the 16 odd ones |
-| `jiroa_deskew` | jiroa_deskew.sv | delay loop: one sweep engine, bit after bit, 32 codes each, middle of the longest passing run |
+| `jiroa_deskew` | jiroa_deskew.sv | delay loop: one sweep engine, bit after bit, 32 codes each, the largest-margin point of the longest passing run |
 | `jiroa_regs` | jiroa_regs.sv | APB3 register block; holds every bit's trim and delay codes |
 | `jiroa_gearbox` | jiroa_gearbox.sv | 16 bits at 125 MHz to and from 8 bits at 250 MHz, per-bit word alignment (slip) on the training marker |
 
@@ -140,10 +140,13 @@ defaults (TO_OFFSET's default, 8192, covers it).
 sequence, so neighbours do not switch together): for bit 0, then 1, ... 15, every delay code 0..31
 in turn, DSK_SETTLE + 1 word clocks to settle (the checker resynchronises within 31 bits after the
 sampling point slips by a bit), then DSK_WORDS word clocks judged: pass when that bit's
-self-synchronising checker sees no error. The bit's code is the middle of its longest run of
-passing codes (start + floor((length - 1)/2): the lower middle, the first run on a tie); no code
-passing raises its DSK_FLAG and sets code 16. Codes run 0..31 once, with no wrap-around: the range
-spans more than one UI, so a whole eye lies inside it. Time: 16 × (32 × (DSK_SETTLE + 2 +
+self-synchronising checker sees no error. The bit's code comes from its longest run of passing
+codes [s, e] (the first run on a tie): s + floor(5 (L-1)/8) for a run inside the range; for a run
+that an end of the range cuts, EARLY_TO_BEST = 14 codes after its early edge (e = 31) or
+BEST_TO_LATE = 8 codes before its late edge (s = 0), or that share of the run where it is further
+(docs/interfaces.md, docs/notes/dsk-cut-eye.md); no code passing raises its DSK_FLAG and sets code
+16. Codes run 0..31 once, with no wrap-around: the range spans more than one UI but less than one UI
+and an eye, so an eye may be cut by an end of it. Time: 16 × (32 × (DSK_SETTLE + 2 +
 DSK_WORDS) + 2) = 19488 word clocks with the defaults (TO_DESKEW's default, 24576, covers it); the
 bits one after another keep one sweep engine instead of sixteen, and the bring-up still ends within
 the 50,000 word clocks of the specification's stretch row.
