@@ -1,9 +1,11 @@
 # Jiroa: one bit of a ground-referenced die-to-die slice on SKY130.
 # make netlists  leaf schematics (cells/*.sch) to SPICE subcircuits in build/cells/
-# make lane      the lane at typical: PRBS7 through pads and channel, with its eye and figures
+# make lane      the lane at typical: the fit, the logic's training on the model, then PRBS7 through pads
+#                and channel on the trained codes, with its eye and figures (builds all it needs)
 # make padeye    the pad-eye check at CORNER (tt by default): the lane's transmitters, channel and front
 #                ends only, its pad eye against the model's on that corner's fit
-# make test      the project's tests (measurements, netlist rules)
+# make test      the project's tests (measurements, netlist rules, model, logic lint); installs the
+#                Python packages of requirements.txt first
 # make model     the C++ model: build/model/jiroa_model, libjiroa_model.a (with the DPI layer), test_model
 # make signoff   signoff run on every configuration in signoff/
 
@@ -13,7 +15,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 LEAVES   := $(patsubst %,build/cells/%.spice,$(CELLS))
 
-.PHONY: all netlists lane padeye test signoff clean
+.PHONY: all netlists lane padeye test signoff clean pydeps
 all: netlists
 
 netlists: $(LEAVES)
@@ -28,22 +30,29 @@ build/cells/%.spice: cells/%.sch
 clean:
 	rm -rf build
 
+# ---- the Python packages that the benches and tests import (requirements.txt), once per change
+pydeps: build/pydeps.ok
+build/pydeps.ok: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+
 # ---- the lane at typical, with its eye and figures (runs through signoff, which supplies the
 # corner's models and the leaf netlists)
-lane: netlists
+lane: netlists model tb pydeps
 	signoff sim signoff/jiroa.toml lane --corner tt
 
 # ---- the pad-eye check at one corner (benches/padeye.toml; about 15 CPU minutes at tt)
 CORNER ?= tt
-padeye: netlists model
+padeye: netlists model pydeps
 	signoff sim benches/padeye.toml padeye --corner $(CORNER) --out build/padeye/$(CORNER) -j 1
 
 # ---- tests: the measurements, the channel's post-processing, the IP's netlist rules
-test: netlists
+test: netlists pydeps
 	$(PYTHON) -m pytest -q tests
 
 # ---- sign-off: every configuration in signoff/ (the pending list says what is still open)
-signoff: netlists
+signoff: netlists model tb pydeps
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) ;; *) signoff run $$c || exit 1;; esac; done
 	@cat signoff/pending
 

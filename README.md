@@ -8,7 +8,9 @@ and reference is ground; the receiver terminates the line to ground and compares
 transmitter's ground return in a common-gate pair, then samples it with two StrongARM slicers at half
 rate on the forwarded 1 GHz clock. The technique is that of Turner et al., "Ground-Referenced Signaling
 for Intra-Chip and Short-Reach Chip-to-Chip Interconnects" (CICC 2018). One bit is built in transistors
-here; the logic, the C++/IBIS-AMI model and the front end's layout are not built yet (see Status).
+here, with the logic that trains the 16 bits (rtl/, SystemVerilog) and the C++ model of the bus
+(model/) that the logic trains on. The front end's layout, the OpenROAD flow of the logic, the
+IBIS-AMI wrapping of the model and the link budget are not built yet (see Status).
 
 ## Block diagram
 
@@ -18,10 +20,20 @@ here; the logic, the C++/IBIS-AMI model and the front end's layout are not built
  clock lane: the same driver sending 0101… on CKQ/CKQB (quarter period late) ─► pad ═╗ ║ 3 dB at 1 GHz,
                                                                                      ║ ║ victim between two
                                                                                      ║ ║ aggressors, clock line
- RX data:  pad ═► grs_rx_fe ─OUTP,OUTN─► sa_slicer ×2 (even on CKD↑, odd on CKDB↑) ─► des2to8 ─► 8b@250M
-                                              ▲ CKD, CKDB = dly_cell(CK, CKB, DLY[4:0])
- RX clock: pad ═► grs_rx_fe ─► clk_amp ─► CK, CKB each: clk_buf ─► clk_buf ×4 ─► trunk to 16 bits; clkdiv ─► 250/125 MHz
+ RX data:  pad ═► grs_rx_fe ─OUTP,OUTN─► sa_slicer even (CLK = CKD↑) ─QE─► des2to8 ─► Q[7:0]@250M
+                                      └► sa_slicer odd  (CLK = CKDB↑) ─QO─┘   ▲ TRIME/TRIMO[4:0]
+                                              ▲ CKD, CKDB = dly_cell(CK, CKB, DLY[4:0]): two matched chains
+ RX clock: pad ═► grs_rx_fe ─► clk_amp ─► CK ─► clk_buf ─► clk_buf ×4 ─► trunk CK  to 16 bits
+                                       └► CKB ─► clk_buf ─► clk_buf ×4 ─► trunk CKB to 16 bits; clkdiv ─► 250/125 MHz
            all on pkg_pdn: the shared package supply and ground of the transmitter and receiver dies
+
+ logic (rtl/, 125/250 MHz): jiroa_ctrl ─ jiroa_seq (reset, offset calibration, deskew, PRBS check, mission)
+   ├ jiroa_offset_cal (TRIME/TRIMO per bit, transmitters idle)   ├ jiroa_deskew (DLY per bit)
+   ├ jiroa_prbs (PRBS7/31 generator and checkers)                ├ jiroa_gearbox (16b@125M ⇄ 8b@250M, slip)
+   └ jiroa_regs (APB3)
+ training: the logic's Verilator bench (tb/) closes its loops around the C++ model (model/) by DPI-C;
+ the model's parameters are fitted at each corner to block simulations (benches/characterise.py), and
+ the transistor lane then runs on the codes that the logic found.
 ```
 
 ## Results
@@ -71,16 +83,21 @@ docs/plots/eye_tt.png is the eye at the receiver pad at tt; docs/plots/channel_l
 ## Set-up and the two commands
 
 The project needs these tools of the machine: `signoff` (the sign-off command: `signoff help`), ngspice
-45, xschem, the SKY130 kit at `$PDK_ROOT/sky130A`, GNU make and Python 3 with the packages of
-`requirements.txt` (`python3 -m pip install -r requirements.txt`; `.ci/run` installs them).
+45, xschem, the SKY130 kit at `$PDK_ROOT/sky130A`, Verilator, Icarus Verilog (iverilog, vvp), Yosys
+(with read_slang), g++, GNU make and patch, and Python 3 with the packages of `requirements.txt`
+(`python3 -m pip install -r requirements.txt`; `.ci/run` installs them and checks the rest).
 
-    make lane     # the lane at typical: PRBS7 through pads and channel; prints errors, bits, eye, energy
-    make test     # the project's tests: measurements, channel post-processing, the IP's netlist rules,
-                  # the characterisation's fits and parsers
+    make lane     # the lane at typical: the characterisation and fit of the model, the logic's
+                  # training on it, then PRBS7 through pads and channel on the trained codes;
+                  # prints the codes, errors, bits, eye, sampling margin, energy and the model's eye
+    make test     # the project's tests: measurements, channel post-processing, the IP's netlist
+                  # rules, the characterisation's fits and parsers, the model's unit tests, the
+                  # logic's lint (Verilator, Icarus, Yosys)
 
-`make lane` netlists the leaf schematics and runs `signoff sim signoff/jiroa.toml lane --corner tt`
-(about half an hour of one CPU). `make signoff` runs `signoff run` on every configuration in signoff/,
-as CI does (`.ci/run`). `signoff`'s last line is its verdict: only `SIGNOFF PASS` is signed off;
+Both install the Python packages of requirements.txt and build what they use (leaf netlists, the
+model, the logic's benches). `make lane` runs `signoff sim signoff/jiroa.toml lane --corner tt` (about
+45 minutes of one CPU). `make logic` runs the logic bench alone, `make signoff` runs `signoff run` on
+every configuration in signoff/, as CI does (`.ci/run`). `signoff`'s last line is its verdict: only `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 `python3 benches/plot_eye.py RUN_FOLDER` redraws docs/plots/eye_tt.png from a lane run, and
 `python3 benches/channel_plot.py` redraws docs/plots/channel_loss.png.
@@ -104,6 +121,8 @@ as CI does (`.ci/run`). `signoff`'s last line is its verdict: only `SIGNOFF PASS
 | `clk_buf` | leaf, cells/ | A → Y; VDD VSS |
 | `clkdiv` | SPICE, netlists/clkdiv.spice | CK → CK250 CK125; VDD VSS |
 | own digital leaves | leaves, cells/ | `inv`, `inv_x4`, `nor2`, `mux2`, `dff_r` |
+| `jiroa_ctrl` | SystemVerilog, rtl/ (rtl/README.md lists every port) | clk_word clk_byte rst_n, APB3; per bit rx_byte[7:0] slicer_q[1:0] → tx_byte[7:0] trim_e[4:0] trim_o[4:0] dly[4:0]; tx_idle status[7:0] irq; user tx_word/rx_word (16 b per bit) |
+| C++ model | model/ (model/README.md) | `jiroa_model pad|bathtub|bus|channel`; the DPI layer `jm_*` of docs/interfaces.md |
 
 Bench-only parts (never in the IP): `pkg_channel`, `pkg_line_nopad`, `pkg_pdn` (channel/), and the
 bench sources of benches/jiroa_bench.py, each behind a real source impedance with real edges.
@@ -126,15 +145,18 @@ bench sources of benches/jiroa_bench.py, each behind a real source impedance wit
 | grs_rx, grs_rx_clk | netlists/grs_rx.spice, grs_rx_clk.spice | SPICE over leaves | yes: lane | no | no |
 | inv, inv_x4, nor2, mux2, dff_r | cells/*.sch | yes | yes: lane | no | no |
 | pkg_channel, pkg_line_nopad, pkg_pdn | channel/ (bench only) | generated / SPICE | yes: channel, lane | n/a | n/a |
-| logic (SystemVerilog) | rtl/ | not built | | | |
-| C++ model, DPI, IBIS-AMI | model/ | not built | | | |
+| logic (SystemVerilog) | rtl/ (7 modules) | RTL; Verilator lint, Icarus, Yosys synth (about 13,700 generic cells) | yes: logic bench (Verilator, DPI to the model), Icarus reset test | OpenROAD flow not built | n/a |
+| C++ model, DPI | model/ | C++17, one class a block | fitted at each corner by the blocks and lane benches; against the transistors' pad eye in the lane bench | n/a | n/a |
+| IBIS-AMI, link budget | | not built | | | |
 
 ## Repository
 
 `cells/` leaf schematics (xschem) with a note beside each · `netlists/` SPICE levels above the leaves ·
 `channel/` package channel (generated by channel/gen_channel.py) and supply models · `benches/` the
 bench script, block benches, measurements, decks and plots, and the characterisation that fits the
-model's parameters at each corner (benches/characterise.py and .md; the bench `blocks` runs it and
-writes `model/params.txt` in its run folder) · `signoff/` configuration, locked limits,
-pending list · `docs/` datasheet, plots, design notes · `tests/` tests and their cases · `.ci/run` CI.
-Not built yet: `model/`, `rtl/`, `tb/`, `flow/`, `layout/` (signoff/pending lists them).
+model's parameters at each corner (benches/characterise.py and .md; the benches `blocks` and `lane`
+run it and write `model/params.txt` in their run folders) · `model/` the C++ model, its DPI layer and
+command-line tool · `rtl/` the logic · `tb/` its benches (Verilator with the model by DPI, Icarus) ·
+`signoff/` configuration, locked limits, pending list · `docs/` datasheet, interfaces, plots, design
+notes · `tests/` tests, their cases and the planted faults · `.ci/run` CI.
+Not built yet: `flow/`, `layout/` (signoff/pending lists them).
