@@ -555,11 +555,7 @@ def lane(env):
     figure("cpu_s_per_bit", cpu / (t_stop / UI))
 
     # The model on the same stimulus, its eye at the pad against the transistors' (relative errors).
-    model = model_pad_eye(env, params, streams, t_stop)
-    figure("model_eye_height_mv", model.height_v * 1e3)
-    figure("model_eye_width_ui", model.width_ui)
-    figure("model_eye_height_err_pct", relative_error_pct(model.height_v, eye.height_v))
-    figure("model_eye_width_err_pct", relative_error_pct(model.width_ui, eye.width_ui))
+    model_eye_against(env, params, streams, t_stop, eye)
 
 
 def padeye(env):
@@ -581,7 +577,12 @@ def padeye(env):
         "corner": env["SIGNOFF_CORNER"], "ui_s": UI, "t_first_s": T_FIRST_BIT, "best_delay_s": eye.best_delay_s,
         "height_mv": eye.height_v * 1e3, "width_ui": eye.width_ui}))
 
-    params = fit_model(env)
+    model_eye_against(env, fit_model(env), streams, t_stop, eye)
+
+
+def model_eye_against(env, params, streams, t_stop, eye):
+    """The model's pad eye on these parameters for the same stimulus, and its relative errors against
+    the transistors' eye (model_eye_height_err_pct, model_eye_width_err_pct)."""
     model = model_pad_eye(env, params, streams, t_stop)
     figure("model_eye_height_mv", model.height_v * 1e3)
     figure("model_eye_width_ui", model.width_ui)

@@ -69,19 +69,7 @@ def plot(path, out, ber=1e-12):
     fig.savefig(out, dpi=90)
 
 
-def main(argv):
-    if len(argv) not in (2, 3):
-        print(__doc__, file=sys.stderr)
-        return 2
-    out = Path(argv[2]) if len(argv) == 3 else ROOT / "docs" / "plots" / "bathtub.png"
-    try:
-        plot(argv[1], out)
-    except BathtubError as error:
-        print(f"plot_bathtub: {error}", file=sys.stderr)
-        return 1
-    print(f"wrote {out}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.path.insert(0, str(ROOT / "benches"))
+    from plot_training import cli
+    sys.exit(cli(sys.argv, __doc__, ROOT / "docs" / "plots" / "bathtub.png", plot, BathtubError, "plot_bathtub"))

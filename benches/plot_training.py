@@ -109,19 +109,21 @@ def plot(path, out):
     fig.savefig(out, dpi=90)
 
 
-def main(argv):
+def cli(argv, doc, default_out, draw, error, name):
+    """The command line of this plot and of plot_bathtub.py: INPUT [OUT.png]; a bad input exits 1."""
     if len(argv) not in (2, 3):
-        print(__doc__, file=sys.stderr)
+        print(doc, file=sys.stderr)
         return 2
-    out = Path(argv[2]) if len(argv) == 3 else ROOT / "docs" / "plots" / "training_trace.png"
+    out = Path(argv[2]) if len(argv) == 3 else default_out
     try:
-        plot(argv[1], out)
-    except TraceError as error:
-        print(f"plot_training: {error}", file=sys.stderr)
+        draw(argv[1], out)
+    except error as e:
+        print(f"{name}: {e}", file=sys.stderr)
         return 1
     print(f"wrote {out}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(cli(sys.argv, __doc__, ROOT / "docs" / "plots" / "training_trace.png", plot, TraceError,
+                 "plot_training"))
