@@ -1,14 +1,18 @@
-# Jiroa datasheet (first figures)
+# Jiroa datasheet
 
 One bit of a ground-referenced, single-ended die-to-die slice on SKY130 at 1.8 V: 2 Gb/s NRZ, half
 rate on a forwarded 1 GHz clock (UI = 500 ps), over a 25 mm organic-package stripline (the project's
-own channel model, 3.15 dB at 1 GHz, 50 ohm). No compliance with any standard is claimed.
+own channel model, 3.15 dB at 1 GHz, 50 ohm), with the logic that trains the 16 bits of the slice and
+a C++ model of the bus. No compliance with any standard is claimed.
 
 Every figure here says where it comes from: **schematic** (ngspice on the xschem netlists of cells/
-with junction areas and estimated wire loads, through the SPICE levels of netlists/), **model of the
-package** (the channel's own RLGC model), or **extracted** (none yet: no block is drawn). Each names
-the run that made it. A short transient proves no low error rate: the lane compares a few hundred bits,
-and ngspice's devices are silent in transient (no noise, no jitter).
+with junction areas and estimated wire loads, through the SPICE levels of netlists/), **model** (the
+C++ model of model/ on parameters fitted to that corner's schematic block runs), **model of the
+package** (the channel's own RLGC model), or **extracted** (none: no block is drawn yet). Each names
+the run that made it; runs named `build/work/...` are `signoff sim` runs of this checkout (not the CI
+run, which runs the same benches and writes its figures to build/signoff/jiroa/report.json). A short
+transient proves no low error rate: the lane compares a few hundred bits, and ngspice's devices are
+silent in transient (no noise, no jitter); long runs are the model's.
 
 ## Corners
 
@@ -18,85 +22,139 @@ and ngspice's devices are silent in transient (no noise, no jitter).
 | ss | ss | 1.71 V | 110 C | high |
 | ff | ff | 1.89 V | 0 C | low |
 
+## How the lane trains itself
+
+At each corner the bench first characterises the blocks in transistors (benches/characterise.py:
+driver levels and source, front-end gain, pole, offset and termination, slicer trim steps and
+aperture, the clock path and the delay per code, in situ) and fits the model's parameters to them
+(docs/interfaces.md). The logic (rtl/, `jiroa_ctrl`) then brings the 16-bit bus up on the model, in
+its Verilator bench with the model linked by DPI-C (tb/): reset, offset calibration of every slicer
+with the transmitters idle, deskew of every bit on PRBS7, word alignment, PRBS7 and PRBS31 checks,
+mission. The transistor lane then runs on the trim and delay codes that the logic chose for bit 7
+(the lane's victim has a neighbour on each side). docs/plots/training_trace.png shows one such
+training (codes against word clocks, from the blocks bench's bus run).
+
+Deskew: the delay range (31 steps of 18..22 ps, 1.07..1.3 UI) holds a sampling point in every eye
+modulo one UI, but less than one UI and an eye, so an end of the range can cut the eye; the logic
+then places the sample 14 codes after the eye's measured early edge (or 8 before its late edge),
+where the model's margin peaks (docs/notes/dsk-cut-eye.md; docs/interfaces.md).
+
+| figure | tt | ss | ff | source, run |
+|---|---|---|---|---|
+| trained trim codes, even / odd slicer (bit 7) | 0 / 0 | | 0 / 0 | model, lane runs below |
+| trained delay code (bit 7); the model's best | 25; 26 | | 15; 15 | model, lane runs below |
+| word clocks from the start of bring-up to mission (row training_time, stretch, at most 50,000) | 22,601 | | 22,602 | model, lane runs below |
+
+The offset loop finds trim code 0 on the model at every corner: the model has no mismatch, and the
+front end's own offset and the slicer's trip point sit within 10 uV of its idle output. With the
+kit's mismatch the same search, run on the transistors by the offset bench, moves the trip point
+within 1 mV of the idle level (the offset section).
+
 ## The lane (bench `lane`, benches/jiroa_bench.py, schematic)
 
-PRBS7 bytes at 250 MHz into the victim's serialiser; both aggressors switching with other PRBS7
-seeds through the same predrivers and pumps; the clock lane's driver sending 0101... on phases a
-quarter period late over the identical clock line; every driver on the shared package supply and
-ground (pkg_pdn); the receiver clock path into this bit's delay cell and the other 15 bits' delay-cell
-inputs. Trim codes 0 (no offset calibration yet), delay code 8 of the 4-bit delay cell (no deskew loop
-yet); the bench now holds code 5 of the 5-bit cell (docs/notes/lane-delay-code.md).
+PRBS7 bytes at 250 MHz into the victim's serialiser; both aggressors switching with other PRBS7 seeds
+through the same predrivers and pumps; the clock lane's driver sending 0101... on phases a quarter
+period late over the identical clock line; every driver on the shared package supply and ground
+(pkg_pdn); the receiver clock path into this bit's delay cell and the other 15 bits' delay-cell
+inputs (as their input capacitance); this bit's receiver on the trained codes.
 
-Run: the CI sign-off run (`signoff run signoff/jiroa.toml`, bench `lane`), schematic.
+Runs: `signoff sim signoff/jiroa.toml lane --corner C --out build/work/me/lane3_C -j 1` (tt, ff);
+ss: see the row. Schematic.
 
-| figure | limit | tt | ss | ff |
-|---|---|---|---|---|
-| bit errors / bits compared | 0 / at least 254 | 0 / 280 | 0 / 278 | 67 / 277 |
-| aggressor edges | at least 100 | 319 | 319 | 319 |
-| eye height at the receiver pad (v(pad) - v(GRET)) | at least 50 mV | 170.8 mV | 129.5 mV | 219.7 mV |
-| eye width at the receiver pad | at least 0.55 UI | 0.952 UI | 0.932 UI | 0.966 UI |
-| energy: TX, RX, 1/16 of the clock path | at most 20 pJ/b | 5.87 | 4.78 | 7.46 |
-| CPU seconds per simulated bit | | 5.1 | 4.8 | 5.0 |
+| figure | row | limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| bit errors | prbs_errors | 0 | 0 | | 0 |
+| bits compared | prbs_bits | at least 254 | 281 | | 276 |
+| aggressor edges | aggressor_edges | at least 100 | 319 | | 319 |
+| eye height at the receiver pad (v(pad) - v(GRET)) | eye_height | at least 50 mV | 170.8 mV | | 219.8 mV |
+| eye width at the receiver pad | eye_width | at least 0.55 UI | 0.952 UI | | 0.966 UI |
+| sampling margin, the smaller slicer's | sampling_margin | at least 0.3 UI | 0.426 UI | | 0.382 UI |
+| even slicer: early / late margin | | | 213 / 255 ps | | 279 / 199 ps |
+| odd slicer: early / late margin | | | 233 / 235 ps | | 289 / 191 ps |
+| energy: TX, RX, 1/16 of the clock path | energy | at most 20 pJ/b | 7.34 | | 8.72 |
+| model's pad eye height against the transistors' | model_eye_height | at most 20 % | 0.28 % | | 0.78 % |
+| model's pad eye width against the transistors' | model_eye_width | at most 20 % | 0.70 % | | 0.72 % |
+| CPU seconds per simulated bit (the lane deck) | | | 4.80 | | 4.76 |
 
 The eye is measured with the bits sent (benches/meas.py `eye`): the best sampling delay on a 1 ps grid,
 its vertical opening, and the open interval around it. The bit comparison searches a bounded shift of
-the received bytes against those sent (80 bits at most), with no polarity search.
+the received bytes against those sent (80 bits at most), with no polarity search. The sampling margin
+(benches/meas.py `slicer_margin`) is, for each slicer, how far its clock edge (CKD for the even
+slicer, CKDB for the odd one, VDD/2 crossings) can move early and late before the front end's output
+OUTP - OUTN at the moved instant loses the sign of the bit sent, over the settled bits; the row takes
+the smaller slicer's smaller side. It refers to the clock edge: the slicer's own decision instant is
+22..31 ps after it (slc_aperture_s of the fit).
+
+### Where the pad eye sits
+
+The eye at the receiver pad is not centred on ground: at tt its ones reach about +120..+140 mV and its
+zeros -55..-75 mV, about 30 mV above a symmetric eye. The front end's input transistor M1 carries its
+bias current (about 0.49 mA) out of its source into LINE, and the only DC path back is the termination
+RT (63 ohm at tt) and the far end's source: the idle line sits at I x RT, 31.0 mV at tt, 28..31 mV at
+ss and 32.5..33.6 mV at ff (fit_fe_lift_v of the lane runs; the offset bench's idle pad level in
+mV below). The balance resistor RM, a copy of RT between M2's source and GRET (cells/grs_rx_fe.md),
+lifts the reference side by the same amount, so the front end's output is balanced at the idle level,
+not at 0 V: the slicers' trip points, referred to the pad, sit about +30 mV above ground (27..37 mV
+over the mismatch samples), and -1..+5.5 mV from the idle level before trim. Calibration runs with
+the transmitters idle and moves each trip point onto the idle level; it removes only the mismatch (a
+few mV), not the lift, which is common to the data and to the trip point and costs no eye. A
+transmitter that held its line at ground while idle would pull LINE down and leave about 30 mV of
+offset that calibration could not see (docs/notes/rxfe-offset-source.md).
+
+## The model against the transistors, and the bus on the model
+
+Bench `blocks` at each corner: the same characterisation and fit, the model's own eye at the pad for
+the lane's stimulus, then the whole 16-bit bus on the model: the logic trains, then PRBS31 runs for a
+million bits a data bit with the crosstalk of both neighbours and the noise, jitter and spreads of
+benches/bus.case (1 mV rms at the pad, 2 ps rms of jitter), and the model's bathtub of bit 7 on its
+trained code. Runs: see the row (model, on schematic fits).
+
+| figure | row | limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| model eye height at the pad, on the corner's fit | model_eye_height_blocks | at least 50 mV | 170.3 mV | | |
+| model eye width at the pad | model_eye_width_blocks | at least 0.55 UI | 0.959 UI | | |
+| bus bits a data bit (PRBS31) | model_bus_bits | at least 1,000,000 | 1,000,000 | | |
+| bus errors, 16 bits | model_bus_errors | 0 | 0 | | |
+| model speed, bus bits per CPU second | | | 1.8 M | | |
+| timing margin at 1e-12, 2 ps rms jitter, 1 mV rms noise (model estimate) | timing_margin (stretch) | at least 0.3 UI | 0.874 UI | | |
+
+docs/plots/bathtub.png is the model's bathtub (both slicers) on the trained code. The model's timing
+margin is the whole width of the phases with a BER below 1e-12; the transistors' sampling margin is
+the nearer side only, from the clock edge, so the two compare as 0.874 UI against the lane's window of
+213 + 255 ps = 0.94 UI (even slicer, tt).
 
 ## Blocks (bench `blocks`, schematic)
 
-Run: the CI sign-off run (bench `blocks`), schematic.
-
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| driver supply current per UI, largest deviation from its mean (PRBS7, 127 UI) | driver_current_flat | at most 10 % | 3.38 % | 3.04 % | 4.40 % |
-| return loss at the receiver pad, worst from 1 MHz to 1 GHz | return_loss | at least 15 dB | 27.9 dB | 19.7 dB | 21.5 dB |
-| delay cell range, code 15 minus code 0 | delay_range | at least 250 ps | 313.3 ps | 323.3 ps | 278.6 ps |
-| delay cell largest step | delay_step | at most 25 ps | 22.3 ps | 23.3 ps | 19.9 ps |
-| delay cell steps that do not increase the delay | delay_monotonic | 0 | 0 | 0 | 0 |
+| driver supply current per UI, largest deviation from its mean (PRBS7, 127 UI) | driver_current_flat | at most 10 % | | | |
+| return loss at the receiver pad, worst from 1 MHz to 1 GHz | return_loss | at least 15 dB | | | |
+| delay cell range, code 31 minus code 0 | delay_range | at least 250 ps | 580.4 ps | 648.6 ps | |
+| delay cell largest step | delay_step | at most 25 ps | 19.29 ps | 21.9 ps | |
+| delay cell steps that do not increase the delay | delay_monotonic | 0 | 0 | 0 | |
 
-The three delay-cell rows above are those of the 4-bit single-chain cell that the CI run measured. The
-cell is now the two-phase 5-bit dly_cell (cells/dly_cell.md); `signoff sim signoff/jiroa.toml blocks
---corner X` (runs build/work/clk/blocks_X, not a CI run, schematic) gives for its 32 codes:
-
-| figure | row | limit | tt | ss | ff |
-|---|---|---|---|---|---|
-| delay cell range, code 31 minus code 0 | delay_range | at least 250 ps | 580.4 ps | 648.6 ps | 532.6 ps |
-| delay cell largest step | delay_step | at most 25 ps | 19.28 ps | 21.84 ps | 17.75 ps |
-| delay cell steps that do not increase the delay | delay_monotonic | 0 | 0 | 0 | 0 |
-| odd sampling edge's deviation from 500 ps after the even one, ideal phases, worst code | (none) | | 0.09 ps | 0.07 ps | 0.12 ps |
-
-Through the real clock path (benches/blocks/clock_path.cir) the two sampling clocks are 17..32 ps (tt),
-26..93 ps (ss, codes 0..28) and 12..16 ps (ff) further apart than 500 ps, and at ss codes 29..31 do not
-clock the odd slicer (docs/notes/clk-dly-duty-memory.md).
+Through the real clock path the two sampling clocks are a few tens of ps further apart than 500 ps
+(cells/dly_cell.md), and at ss the delay codes 29..31 do not clock the odd slicer in situ
+(docs/notes/clk-dly-duty-memory.md): the characterisation marks them dead, the model's slicers do not
+fire there, and the logic's deskew never passes them.
 
 Other block figures (each leaf's note in cells/ names its own decks): transmitter far-end swing
 +-99 mV at tt (+-74 mV ss, +-133 mV ff), storage capacitor 3.0 pF (cells/grs_pump.md); front end gain
-about 5, output common mode 1.16..1.26 V (cells/grs_rx_fe.md); slicer CLK-to-Q at +-5 mV 223 ps tt,
-283 ps ss, trim range at least +-32 mV, offset after trim 1.7 mV worst of 10 mismatch seeds at the
-slicer alone (cells/sa_slicer.md; front end and slicers together: the offset section below).
+5.05, output common mode 1.16..1.26 V (cells/grs_rx_fe.md); slicer CLK-to-Q at +-5 mV 223 ps tt,
+283 ps ss (cells/sa_slicer.md).
 
 ## Offset (bench `offset`, benches/offset.py, schematic with the kit's mismatch)
 
-One bit's front end and both slicers with their loads, the clock through the delay cell, the line
-idle (the package line with its far end open, as the idle transmitter is at DC), the logic's trim
-search, then each slicer's trip by bisection on a current into the pad; mV at the pad against its
-idle level. 10 mismatch samples (seeds 1..10) a corner; worst of the samples and both slicers, rms of
-the 20 signed slicer values. Runs: `signoff sim signoff/jiroa.toml offset --corner C --samples 10
---out build/work/offset/C -j 1` (not yet the CI run). Note: benches/offset.md.
+One bit's front end and both slicers with their loads, both clock phases through the two-phase delay
+cell, the line idle (the package line with its far end open, as the idle transmitter is at DC), the
+logic's trim search, then each slicer's trip by bisection on a current into the pad; mV at the pad
+against its idle level. 10 mismatch samples (seeds 1..10) a corner; worst of the samples and both
+slicers. Runs: see the row. Note: benches/offset.md.
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| offset after trim, worst / rms | offset_trimmed | at most 8 mV | 0.69 / 0.39 mV | 7.78 / 1.99 mV | 0.83 / 0.44 mV |
-| offset before trim, worst / rms | offset_untrimmed | printed | 4.52 / 2.49 mV | 4.17 / 2.64 mV | 4.57 / 2.46 mV |
-| trim indices chosen (share of the range) | | | -9 .. +8 (60 %) | even -6 .. +6, odd -15 .. +15 | -6 .. +6 (40 %) |
-| range flags raised | | | 0 | 5 (odd slicer) | 0 |
-| idle pad level (mean of 10) | | | 31.3 mV | 29.3 mV | 33.6 mV |
-| CPU a sample | | | 83 s | 88 s | 88 s |
-
-At ss the odd slicer's calibration does not work: its clock (CKD inverted by grs_rx's minimum
-inverter) has 300 ps edges there and does not let it precharge, so it holds its last decision over
-several mV; its codes do not follow its offset and its residue reached 7.78 mV
-(docs/notes/offset-odd-slicer-ss.md). The even slicer's worst at ss was 0.57 mV.
+| offset after trim, worst | offset_trimmed | at most 8 mV | | | |
+| offset before trim, worst | offset_untrimmed | printed | | | |
 
 ## Channel (bench `channel`, model of the package)
 
@@ -106,10 +164,10 @@ several mV; its codes do not follow its offset and its residue reached 7.78 mV
 | characteristic impedance at 1 GHz | channel_impedance | 47.5 .. 52.5 ohm | 50.00 ohm |
 | transient pulse against the IFFT of S21, of the peak | channel_pulse_fft | at most 5 % | 0.13 % |
 
-docs/plots/channel_loss.png: insertion loss and crosstalk (channel/README.md). docs/plots/eye_tt.png:
-the eye at the receiver pad at tt, drawn by benches/plot_eye.py from the lane run.
+docs/plots/channel_loss.png: insertion loss and crosstalk (channel/README.md). docs/plots/eye_tt.png,
+eye_ss.png, eye_ff.png: the eye at the receiver pad, drawn by benches/plot_eye.py from the lane runs.
 
 ## Not measured yet
 
-The model's agreement with the transistors, the timing margin at 1e-12 and the training time (the model and the logic are not built), and every
-figure of the extracted front end (not drawn yet). signoff/pending lists each.
+Every figure of the extracted front end (not drawn yet), the logic's OpenROAD flow, the IBIS-AMI
+model and the link budget. signoff/pending lists each.
