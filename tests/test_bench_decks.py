@@ -43,3 +43,90 @@ def test_pad_deck_ends_every_line_in_a_front_end_only():
     lane = instances(jb.lane_deck(1.8, CODES)[0])
     assert lane["XRX"][1] == "grs_rx" and lane["XRX"][0][0] == "rv"
     assert lane["XRXC"][1] == "grs_rx_clk" and lane["XRXC"][0][0] == "rck"
+
+
+# ----------------------------------------------------------------------------------------------------
+# The delay-code stimulus of the two delay decks (benches/blocks/clock_path.cir, dly_cell.cir): S4..S0
+# are PULSE sources that count in binary, code 0 until t1, then code k in slot k
+
+def deck_params(text):
+    """The .param values of a deck fragment (numbers with SPICE's n / p suffixes)."""
+    scale = {"n": 1e-9, "p": 1e-12, "f": 1e-15, "": 1.0}
+    out = {}
+    for line in re.findall(r"(?m)^\.param (.*)$", text):
+        for name, num, suffix in re.findall(r"(\w+)=([-\d.e+]+)([npf]?)\b", line):
+            out[name] = float(num) * scale[suffix]
+    return out
+
+
+def pulse_level(line, params, t, vdd=1.0):
+    """The level of a PULSE(V1 V2 TD TR TF PW PER) source line at time t, its braces evaluated."""
+    args = re.search(r"PULSE\((.*)\)", line).group(1)
+    words = re.findall(r"\{[^}]*\}|\S+", args)
+    env = dict(params, vdd=vdd)
+    v1, v2, td, tr, tf, pw, per = [eval(w.strip("{}"), {}, env) if w.startswith("{") else float(w) for w in words[:7]]
+    if t < td:
+        return v1
+    x = (t - td) % per
+    if x < tr:
+        return v1 + (v2 - v1) * x / tr
+    if x < tr + pw:
+        return v2
+    if x < tr + pw + tf:
+        return v2 + (v1 - v2) * (x - tr - pw) / tf
+    return v1
+
+
+def codes_in_slots(name):
+    text = (ROOT / "benches" / "blocks" / f"{name}.cir").read_text()
+    params = deck_params(text)
+    lines = {int(m.group(1)): m.group(0) for m in re.finditer(r"(?m)^VS(\d) .*$", text)}
+    assert sorted(lines) == [0, 1, 2, 3, 4]
+    # every S pin behind 1 kohm (a logic driver)
+    for b in range(5):
+        assert re.search(rf"(?m)^RS{b} s{b}_s s{b} 1k$", text)
+    t1, ts = params["t1"], params["tslot"]
+    mids = [t1 / 2] + [t1 + (k - 0.5) * ts for k in range(1, 32)]
+    codes = []
+    for t in mids:
+        bits = [pulse_level(lines[b], params, t) for b in range(5)]
+        assert all(v in (0.0, 1.0) for v in bits), bits
+        codes.append(sum(int(v) << b for b, v in enumerate(bits)))
+    return codes, params
+
+
+def test_clock_path_deck_steps_the_codes_in_order():
+    codes, params = codes_in_slots("clock_path")
+    assert codes == list(range(32))
+    assert abs(params["tslot"] - 4.5e-9) < 1e-15 and abs(params["t1"] - 9.5e-9) < 1e-15
+
+
+def test_dly_cell_deck_steps_the_codes_in_order():
+    codes, params = codes_in_slots("dly_cell")
+    assert codes == list(range(32))
+    # the duty run holds code 31 from the start (h31 = 1)
+    text = (ROOT / "benches" / "blocks" / "dly_cell.cir").read_text()
+    held = dict(params, h31=1.0)
+    lines = [m.group(0) for m in re.finditer(r"(?m)^VS\d .*$", text)]
+    assert all(pulse_level(line, held, t) == 1.0 for line in lines for t in (0.0, 5e-9, 60e-9))
+
+
+def test_the_delay_decks_hold_one_cell_on_one_thread():
+    for name in ("clock_path", "dly_cell"):
+        text = (ROOT / "benches" / "blocks" / f"{name}.cir").read_text()
+        cells = [line for line in text.splitlines() if line.startswith("X") and line.split()[-1] == "dly_cell"]
+        assert len(cells) == 1, name
+        assert "set num_threads=1" in text and re.search(r"(?m)^\.options klu", text)
+    text = (ROOT / "benches" / "blocks" / "clock_path.cir").read_text()
+    # the other 15 bits' cells as their input capacitance on each trunk
+    assert re.search(r"(?m)^COB ck vss_rx \{15\*dly_cin\}$", text) and re.search(r"(?m)^COBB ckb vss_rx \{15\*dly_cin\}$", text)
+
+
+def test_the_delay_decks_control_uses_the_netlists_slots():
+    # the control section repeats t1 and tslot as vectors: they must be the .param values
+    for name in ("clock_path", "dly_cell"):
+        text = (ROOT / "benches" / "blocks" / f"{name}.cir").read_text()
+        params = deck_params(text)
+        for key in ("t1", "tslot"):
+            found = re.findall(rf"(?m)^let {key} = (\S+)$", text)
+            assert len(found) == 1 and abs(float(found[0]) - params[key]) < 1e-15, (name, key, found)
