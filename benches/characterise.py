@@ -16,7 +16,7 @@ time of the decks. benches/characterise.md says what each deck measures and how 
 | fe_step.cir      | fe_gain, fe_pole_hz, fe_delay_s |
 | slc_trim.cir     | slc_offset_v, slc_trim_v |
 | slc_aperture.cir | slc_aperture_s, slc_aperture_width_s, slc_sens_v |
-| clock_path.cir   | clk_ckd_delay_s, clk_ckdb_delay_s, dly_delay_s, dlyb_delay_s |
+| clock_path.cir   | clk_ckd_delay_s, clk_ckdb_delay_s, dly_delay_s, dlyb_delay_s, dly_dead_codes (and data_fe.cir's checks) |
 
 Every fit and parser here is a plain function of arrays or text (tested in tests/test_characterise.py);
 each raises FitError when its input is missing, garbled or does not describe what it should (a bracket
@@ -49,10 +49,20 @@ class FitError(spice.BenchError):
 KEYS = ["corner", "vdd_v", "ui_s", "drv_cs_f", "drv_f_hz", "drv_vs_v", "drv_rsw_ohm", "drv_asym_v",
         "drv_edge_s", "drv_edge_end_s", "drv_delay_s", "drv_width_s", "fe_rin_ohm", "fe_cin_f", "fe_lift_v",
         "fe_gain", "fe_pole_hz", "fe_delay_s", "fe_offset_v", "slc_offset_v", "slc_trim_v", "slc_aperture_s",
-        "slc_aperture_width_s", "slc_sens_v", "dly_delay_s", "dlyb_delay_s", "clk_ckd_delay_s",
-        "clk_ckdb_delay_s"]
-LIST_LENGTHS = {"slc_trim_v": (31,), "dly_delay_s": (16, 32), "dlyb_delay_s": (16, 32)}
+        "slc_aperture_width_s", "slc_sens_v", "dly_delay_s", "dlyb_delay_s", "dly_dead_codes",
+        "clk_ckd_delay_s", "clk_ckdb_delay_s"]
+LIST_LENGTHS = {"slc_trim_v": (31,), "dly_delay_s": (32,), "dlyb_delay_s": (32,)}
 CORNERS = ("tt", "ss", "ff")
+
+# Dead delay codes (docs/interfaces.md): codes whose in-situ clock does not toggle in every measured cycle
+# of benches/blocks/clock_path.cir. `dly_dead_codes` lists them (ascending, or the word `none`); their
+# entries of dly_delay_s and dlyb_delay_s hold DLY_DEAD_FILL, which is no delay (the model's reader
+# checks that a dead code holds it and a live one does not, and never uses it as a time).
+DLY_CODES = 32
+DLY_DEAD_MAX = 8            # more dead codes than this and the range may hold no centring code: a failure
+DLY_DEAD_FILL = -1.0        # s; a live code's entry is a delay change, within +-10 ns (DLY_LIVE_MAX_S)
+DLY_LIVE_MAX_S = 1e-8
+DLY_NONE = "none"
 
 UI_S = 500e-12          # one bit at 2 Gb/s
 DRV_F_HZ = 1e9          # each pump delivers its charge once per 1 GHz clock period
@@ -74,6 +84,10 @@ def format_params(params, comments=()):
                 raise FitError(f"parameter file: corner {value!r} is not one of {CORNERS}")
             lines.append(f"{key} = {value}")
             continue
+        if key == "dly_dead_codes":
+            dead = check_dead_codes(value)
+            lines.append(f"{key} = " + (" ".join(str(k) for k in dead) if dead else DLY_NONE))
+            continue
         if key in LIST_LENGTHS:
             values = [float(v) for v in value]
             if len(values) not in LIST_LENGTHS[key]:
@@ -83,7 +97,37 @@ def format_params(params, comments=()):
         if not all(math.isfinite(v) for v in values):
             raise FitError(f"parameter file: {key} = {values} is not finite")
         lines.append(f"{key} = " + " ".join(f"{v:.9g}" for v in values))
+    check_dead_fill(params)
     return "\n".join(lines) + "\n"
+
+
+def check_dead_codes(codes):
+    """The dead delay codes as a sorted list: whole numbers 1..31, none repeated, at most DLY_DEAD_MAX
+    (code 0 is the reference of every delay and must be measured)."""
+    out = []
+    for code in codes:
+        if isinstance(code, bool) or not float(code).is_integer():
+            raise FitError(f"dly_dead_codes: {code!r} is not a delay code")
+        out.append(int(code))
+    if len(set(out)) != len(out):
+        raise FitError(f"dly_dead_codes {out}: a code is repeated")
+    if any(not 1 <= k < DLY_CODES for k in out):
+        raise FitError(f"dly_dead_codes {out}: a dead code must be 1..{DLY_CODES - 1} (code 0 is the reference)")
+    if len(out) > DLY_DEAD_MAX:
+        raise FitError(f"dly_dead_codes {out}: more than {DLY_DEAD_MAX} dead codes")
+    return sorted(out)
+
+
+def check_dead_fill(params):
+    """Each dead code's entries of dly_delay_s and dlyb_delay_s are DLY_DEAD_FILL, every live code's a delay
+    change within +-DLY_LIVE_MAX_S (docs/interfaces.md)."""
+    dead = set(check_dead_codes(params["dly_dead_codes"]))
+    for key in ("dly_delay_s", "dlyb_delay_s"):
+        for k, v in enumerate(params[key]):
+            if k in dead and v != DLY_DEAD_FILL:
+                raise FitError(f"{key}[{k}] = {v:g}: code {k} is dead and must hold {DLY_DEAD_FILL:g}")
+            if k not in dead and not abs(v) < DLY_LIVE_MAX_S:
+                raise FitError(f"{key}[{k}] = {v:g}: code {k} is live and needs a delay within +-{DLY_LIVE_MAX_S:g} s")
 
 
 def read_params(text):
@@ -109,6 +153,15 @@ def read_params(text):
                 raise FitError(f"parameter file line {lineno}: corner {rest!r} is not one of {CORNERS}")
             found[key] = words[0]
             continue
+        if key == "dly_dead_codes":
+            if words == [DLY_NONE]:
+                found[key] = []
+                continue
+            if not all(re.fullmatch(r"[0-9]+", w) for w in words):
+                raise FitError(f"parameter file line {lineno}: dly_dead_codes = {rest!r} is neither "
+                               f"{DLY_NONE!r} nor a list of codes")
+            found[key] = check_dead_codes([int(w) for w in words])
+            continue
         try:
             values = [float(w) for w in words]
         except ValueError:
@@ -126,6 +179,7 @@ def read_params(text):
     missing = [k for k in KEYS if k not in found]
     if missing:
         raise FitError(f"parameter file: missing {missing}")
+    check_dead_fill(found)
     return found
 
 
@@ -591,18 +645,33 @@ def sensitivity(trials, floor):
 # ---------------------------------------------------------------------------------------------
 
 _CLOCK_LINE = re.compile(r"^\s*(ckdb?)_delay_code(\d+)_ps\s*=\s*(.*?)\s*$")
+_DEAD_LINE = re.compile(r"^\s*dead_code(\d+)\s*=\s*(.*?)\s*$")
 
 
 class ClockPath(NamedTuple):
-    ckd_s: list             # pad rising crossing to CKD rising, per code
-    ckdb_s: list            # pad falling crossing to CKDB rising, per code
+    ckd_s: list             # pad rising crossing to CKD rising, per code (None for a dead code)
+    ckdb_s: list            # pad falling crossing to CKDB rising, per code (None for a dead code)
+    dead: list              # the dead codes, ascending: CKD or CKDB did not toggle in every measured cycle
 
 
 def parse_clock_path(text):
-    """ckd_delay_code<k>_ps and ckdb_delay_code<k>_ps for k = 0..N-1, N 16 or 32, each exactly once and
-    a positive finite number; a gap, a missing, repeated or garbled value fails."""
+    """The 32 codes of benches/blocks/clock_path.cir: each code k either measured, with
+    ckd_delay_code<k>_ps and ckdb_delay_code<k>_ps each once and a positive finite number, or dead,
+    with `dead_code<k> = 1` once and no delay. A code that is both or neither, a code outside 0..31,
+    a repeated or garbled line, code 0 dead (it is every delay's reference) or more than DLY_DEAD_MAX
+    dead codes fails."""
     values = {"ckd": {}, "ckdb": {}}
+    dead = set()
     for line in text.splitlines():
+        m = _DEAD_LINE.match(line)
+        if m:
+            code, word = int(m.group(1)), m.group(2)
+            if word != "1":
+                raise FitError(f"dead_code{code} = {word!r}: a dead code is printed as 1")
+            if code in dead:
+                raise FitError(f"dead_code{code} is printed more than once")
+            dead.add(code)
+            continue
         m = _CLOCK_LINE.match(line)
         if not m:
             continue
@@ -616,18 +685,23 @@ def parse_clock_path(text):
         if not math.isfinite(value) or not value > 0:
             raise FitError(f"{name}_delay_code{code}_ps = {word} is not a positive finite number")
         values[name][code] = value * 1e-12
-    out = {}
-    for name, got in values.items():
-        n = len(got)
-        if n not in (16, 32):
-            raise FitError(f"{n} values of {name}_delay_code<k>_ps, not 16 or 32")
-        if sorted(got) != list(range(n)):
-            gaps = sorted(set(range(max(got) + 1)) - set(got))
-            raise FitError(f"{name}_delay_code<k>_ps: codes {gaps} missing")
-        out[name] = [got[k] for k in range(n)]
-    if len(out["ckd"]) != len(out["ckdb"]):
-        raise FitError(f"{len(out['ckd'])} CKD delays but {len(out['ckdb'])} CKDB delays")
-    return ClockPath(out["ckd"], out["ckdb"])
+    codes = set(values["ckd"]) | set(values["ckdb"]) | dead
+    outside = sorted(k for k in codes if not 0 <= k < DLY_CODES)
+    if outside:
+        raise FitError(f"clock path: codes {outside} are not 0..{DLY_CODES - 1}")
+    for k in range(DLY_CODES):
+        has = [k in values["ckd"], k in values["ckdb"]]
+        if k in dead and any(has):
+            raise FitError(f"clock path: code {k} is printed dead and with a delay")
+        if k not in dead and not all(has):
+            missing = [n for n, h in zip(("ckd", "ckdb"), has) if not h]
+            raise FitError(f"clock path: code {k} is neither dead nor measured ({', '.join(missing)} missing)")
+    if 0 in dead:
+        raise FitError("clock path: code 0, the reference of every delay, is dead")
+    if len(dead) > DLY_DEAD_MAX:
+        raise FitError(f"clock path: {len(dead)} dead codes {sorted(dead)}, more than {DLY_DEAD_MAX}")
+    return ClockPath([values["ckd"].get(k) for k in range(DLY_CODES)],
+                     [values["ckdb"].get(k) for k in range(DLY_CODES)], sorted(dead))
 
 
 # ---------------------------------------------------------------------------------------------
@@ -814,16 +888,31 @@ def slicer(env, vcm):
     return params, checks
 
 
-def clock_path(env):
-    """clock_path.cir (until the reworked cell's deck lands, the stand-in with 16 codes)."""
-    _, text = spice.run_fragment(env, "clock_path", folder="char_clock_path")
-    clk = parse_clock_path(text)
+def clock_path_params(clk):
+    """The parameters of a parsed clock path: code 0's delays, each code's change from them, the dead codes
+    (their entries DLY_DEAD_FILL, which the model never uses as a time), and the checks."""
+    def change(values):
+        return [DLY_DEAD_FILL if v is None else v - values[0] for v in values]
     params = {"clk_ckd_delay_s": clk.ckd_s[0], "clk_ckdb_delay_s": clk.ckdb_s[0],
-              "dly_delay_s": [d - clk.ckd_s[0] for d in clk.ckd_s],
-              "dlyb_delay_s": [d - clk.ckdb_s[0] for d in clk.ckdb_s]}
-    checks = {"dly_codes": len(clk.ckd_s), "dly_range_s": max(params["dly_delay_s"]),
-              "dlyb_range_s": max(params["dlyb_delay_s"]),
+              "dly_delay_s": change(clk.ckd_s), "dlyb_delay_s": change(clk.ckdb_s),
+              "dly_dead_codes": list(clk.dead)}
+    live = [k for k in range(DLY_CODES) if k not in clk.dead]
+    checks = {"dly_codes": len(live), "dly_dead_codes": len(clk.dead),
+              "dly_range_s": max(params["dly_delay_s"][k] for k in live),
+              "dlyb_range_s": max(params["dlyb_delay_s"][k] for k in live),
               "dly_ckdb_minus_ckd_s": clk.ckdb_s[0] - clk.ckd_s[0]}
+    return params, checks
+
+
+def clock_path(env):
+    """clock_path.cir: the clock path from the pad with one delay cell in place, stepped through its 32
+    codes; data_fe.cir: the data lane's pad to its front end, the other side of the sampling point's
+    timing (its two figures are checks: the model takes the front end from fe_step.cir)."""
+    _, text = spice.run_fragment(env, "clock_path", folder="char_clock_path")
+    params, checks = clock_path_params(parse_clock_path(text))
+    _, data = spice.run_fragment(env, "data_fe", folder="char_data_fe")
+    for name in ("data_fe_delay", "data_fe_delay_fall"):
+        checks[f"{name}_s"] = spice.echoed(data, f"{name}_ps") * 1e-12
     return params, checks
 
 
@@ -860,8 +949,9 @@ def characterise(env):
     comments = [f"Jiroa model parameters at corner {corner}, fitted by benches/characterise.py to this run's",
                 "block simulations (ngspice on the schematics, benches/blocks/*.cir); docs/interfaces.md",
                 "gives the keys; benches/characterise.md the decks and fits."]
-    if len(params["dly_delay_s"]) == 16:
-        comments.append("dly_delay_s, dlyb_delay_s: 16 codes from the stand-in clock-path deck (4-bit dly_cell)")
+    if params["dly_dead_codes"]:
+        comments.append(f"dly_dead_codes: codes {params['dly_dead_codes']} gave a clock that did not toggle in every "
+                        f"measured cycle; their delay entries hold {DLY_DEAD_FILL:g} (no delay)")
     if checks["slc_sens_at_floor"]:
         comments.append(f"slc_sens_v: every input down to the search's floor ({SLC_SENS_FLOOR:g} V) resolved in time")
     folder = Path(env["SIGNOFF_DIR"]) / "model"

@@ -223,9 +223,13 @@ def return_loss(env):
 
 
 def delay_cell(env):
-    """delay_range_ps, delay_step_ps, delay_nonmonotonic_steps over the 32 codes of dly_cell."""
+    """delay_range_ps, delay_step_ps, delay_nonmonotonic_steps over the 32 codes of dly_cell (one cell
+    stepped through its codes, benches/blocks/dly_cell.cir), then the check of its load's stand-in for
+    des2to8's CK pin (benches/blocks/des_pin.cir, which fails on its own Error line)."""
     _, text = run_fragment(env, "dly_cell")
     delays = [echoed(text, f"delay_code{code}_ps") for code in range(32)]
+    _, pin = run_fragment(env, "des_pin")
+    echoed(pin, "des_pin_err_ps")
     steps = meas.delay_steps(delays)
     figure("delay_range_ps", steps.range_ps)
     figure("delay_step_ps", steps.step_ps)
@@ -238,15 +242,17 @@ def model_fit(env):
     params.txt; each parameter is printed as fit_<key> (a list by its ends), each of the fits' own
     checks (residuals, cross-checks, CPU time) as char_<name>."""
     fit = characterise.characterise(env)
+    dead = fit.params["dly_dead_codes"]
     for key, value in fit.params.items():
-        if key == "corner":
+        if key in ("corner", "dly_dead_codes"):     # the dead codes: their count is char_dly_dead_codes
             continue
         if isinstance(value, list):
             first, last = (0, len(value) - 1)
             if key == "slc_trim_v":
                 figure(f"fit_{key}_m15", value[first])
                 figure(f"fit_{key}_p15", value[last])
-            else:
+            else:                                   # a delay list by its last live code
+                last = max(k for k in range(len(value)) if k not in dead)
                 figure(f"fit_{key}_code{last}", value[last])
         else:
             figure(f"fit_{key}", value)

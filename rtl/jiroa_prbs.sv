@@ -28,7 +28,9 @@
 // (PRBS7) or 31 and 28 (PRBS31) before it, so it needs neither the generator's phase nor the word
 // alignment, and is in step 31 bits after the pattern reaches it. A wrong bit on the line breaks
 // the recurrence three times (at itself and where it is each tap), which falls in one or two
-// words (PRBS7) or two or three words (PRBS31): the counters count errored words, not bits.
+// words (PRBS7) or two or three words (PRBS31): the counters count errored words, not bits. A word
+// clock whose newest 31 received bits are all zero is an errored word too (neither sequence has a
+// run of 31 zeros), so that frozen zero decisions never pass.
 module jiroa_prbs #(
   parameter int NB = 16,
   // 31 consecutive bits of the PRBS7 sequence that starts with seven ones, oldest in bit 0, so that
@@ -92,11 +94,18 @@ module jiroa_prbs #(
     assign win = chk_win[k*32 +: 32];
     assign h   = {win, ext};
 
+    logic zr;
+
     always_comb
       for (int j = 0; j < 16; j++)
         eb[j] = sel31 ? (h[31+j] ^ h[j] ^ h[j+3]) : (h[31+j] ^ h[24+j] ^ h[25+j]);
 
-    assign err_any[k] = |eb;
+    // the newest 31 bits all zero: longer than either sequence's longest run of zeros (6, 30). An
+    // all-zero input keeps both recurrences, so without this a receiver whose decisions froze at zero
+    // (a delay code whose clock does not toggle, docs/interfaces.md) would pass as error-free.
+    assign zr = (h[46:16] == 31'd0);
+
+    assign err_any[k] = |eb | zr;
 
     always_ff @(posedge clk or negedge rst_n)
       if (!rst_n) ext <= '0;
@@ -105,7 +114,7 @@ module jiroa_prbs #(
     always_ff @(posedge clk or negedge rst_n)
       if (!rst_n)                                        cnt <= '0;
       else if (cnt_clr)                                  cnt <= '0;
-      else if (cnt_en && lock[k] && eb != 16'd0 && cnt != 16'hFFFF) cnt <= cnt + 16'd1;
+      else if (cnt_en && lock[k] && err_any[k] && cnt != 16'hFFFF) cnt <= cnt + 16'd1;
 
     always_ff @(posedge clk or negedge rst_n)
       if (!rst_n) begin

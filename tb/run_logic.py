@@ -6,7 +6,8 @@ the Icarus reset test, with the figures of the `logic` rows.
 
 Builds the benches (`make tb`, which builds the model first) unless --no-build, runs each case of
 CASES with its case file (tests/cases/) on the hand-written parameter file
-tests/cases/model_params_tt.txt, reads each report (tb/README.md lists the keys), runs the Icarus
+tests/cases/model_params_tt.txt (the case dead_codes on tests/cases/model_params_tt_dead.txt, where it
+also counts as a failure every bit trained on a dead delay code), reads each report (tb/README.md lists the keys), runs the Icarus
 unit benches of the blocks (UNITS) and the reset test, and prints one `name = value` line a
 figure, the last ones:
 
@@ -30,18 +31,20 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS = "tests/cases/model_params_tt.txt"
+PARAMS_DEAD = "tests/cases/model_params_tt_dead.txt"    # the same with delay codes 10..14 dead
 NB = 16
 
-# name, check of jiroa_tb (+check), case file or None, target bit (+bit), is a range case
+# name, check of jiroa_tb (+check), case file or None, target bit (+bit), is a range case, parameter file
 CASES = [
-    ("uniform", "nominal", None, -1, False),
-    ("nominal", "nominal", "tests/cases/logic_nominal.case", -1, False),
-    ("range_e", "range_e", "tests/cases/logic_range_e.case", 5, True),
-    ("range_o", "range_o", "tests/cases/logic_range_o.case", 10, True),
-    ("line_dead", "line_dead", "tests/cases/logic_line_dead.case", 3, False),
-    ("clock_dead", "clock_dead", "tests/cases/logic_clock_dead.case", -1, False),
-    ("deskew", "deskew", "tests/cases/logic_deskew.case", 7, False),
-    ("regs", "regs", "tests/cases/logic_nominal.case", -1, False),
+    ("uniform", "nominal", None, -1, False, PARAMS),
+    ("nominal", "nominal", "tests/cases/logic_nominal.case", -1, False, PARAMS),
+    ("range_e", "range_e", "tests/cases/logic_range_e.case", 5, True, PARAMS),
+    ("range_o", "range_o", "tests/cases/logic_range_o.case", 10, True, PARAMS),
+    ("line_dead", "line_dead", "tests/cases/logic_line_dead.case", 3, False, PARAMS),
+    ("clock_dead", "clock_dead", "tests/cases/logic_clock_dead.case", -1, False, PARAMS),
+    ("deskew", "deskew", "tests/cases/logic_deskew.case", 7, False, PARAMS),
+    ("regs", "regs", "tests/cases/logic_nominal.case", -1, False, PARAMS),
+    ("dead_codes", "nominal", None, -1, False, PARAMS_DEAD),
 ]
 
 # the Icarus unit benches of the blocks (tb/unit_NAME_tb.sv, built by make tb)
@@ -94,6 +97,20 @@ def read_report(path):
     if not 0 <= out["failures"] <= out["checks"]:
         raise BenchError(f"{path}: failures = {out['failures']} out of checks = {out['checks']}")
     return out
+
+
+def dead_codes(params):
+    """The dead delay codes of a parameter file (its `dly_dead_codes` line, docs/interfaces.md): a set,
+    empty for `none`; a file without the line, or with anything else on it, raises BenchError."""
+    lines = re.findall(r"(?m)^dly_dead_codes\s*=\s*([^#\n]*)", Path(params).read_text())
+    if len(lines) != 1:
+        raise BenchError(f"{params}: {len(lines)} lines dly_dead_codes (one expected)")
+    words = lines[0].split()
+    if words == ["none"]:
+        return set()
+    if not words or not all(re.fullmatch(r"\d+", w) for w in words):
+        raise BenchError(f"{params}: dly_dead_codes = {lines[0].strip()!r} is neither none nor codes")
+    return {int(w) for w in words}
 
 
 def parse_reset_output(text):
@@ -165,11 +182,12 @@ def main(argv=None):
         cases = 0
         range_flag_cases = 0
         figures = {}
-        for name, check, case_file, bit, is_range in CASES:
+        for name, check, case_file, bit, is_range, params in CASES:
             report = out / f"{name}.report"
             if report.exists():
                 report.unlink()
-            cmd = [str(tb), f"+params={PARAMS}", f"+check={check}", f"+bit={bit}", "+seed=1",
+            dead = dead_codes(ROOT / params)
+            cmd = [str(tb), f"+params={params}", f"+check={check}", f"+bit={bit}", "+seed=1",
                    f"+mission_bits={a.mission_bits}", f"+report={report}"]
             if case_file:
                 cmd.append(f"+case={case_file}")
@@ -185,6 +203,11 @@ def main(argv=None):
             if n_fail_printed != r["failures"]:
                 raise BenchError(f"case {name}: {n_fail_printed} FAIL lines but failures = {r['failures']}")
             failures += r["failures"]
+            # no bit may train on a dead delay code (its slicers never fire)
+            on_dead = [k for k in range(NB) if r[f"bit{k}_dly"] in dead]
+            if on_dead:
+                print(f"case {name}: bits {on_dead} trained on dead delay codes {sorted(dead)}")
+                failures += len(on_dead)
             cases += 1
             if is_range and check_passed(text, "range_flag_raised"):
                 range_flag_cases += 1

@@ -4,7 +4,7 @@
 // PRBS7 recurrence); bit 1's stream keeps the same recurrence and differs from bit 0's. Checker: fed
 // bit 0's stream delayed by 5 bits (an arbitrary alignment), it locks, counts nothing while the line
 // is clean, counts one flipped line bit as 1 or 2 errored words (PRBS7) or 2 or 3 (PRBS31), clears,
-// and saturates at 0xFFFF. Prints `check` lines, then `unit_checks = N` and `unit_failures = N`.
+// and saturates at 0xFFFF; an all-zero line (frozen decisions) is an error in every word and never locks. Prints `check` lines, then `unit_checks = N` and `unit_failures = N`.
 `timescale 1ns / 1ps
 
 module unit_prbs_tb;
@@ -28,9 +28,9 @@ module unit_prbs_tb;
 
   // the line: bit 0's words (with a bit flipped on request, or all ones), 5 bits late
   logic [15:0] flip = '0;
-  bit          ones = 1'b0;
+  bit          ones = 1'b0, zeros = 1'b0;
   logic [47:0] sr = '0;
-  always @(posedge clk) sr <= {(ones ? 16'hFFFF : gen_word[15:0] ^ flip), sr[47:16]};
+  always @(posedge clk) sr <= {(ones ? 16'hFFFF : zeros ? 16'h0000 : gen_word[15:0] ^ flip), sr[47:16]};
   assign chk_win = {32'b0, sr[11 +: 32]};
 
   int checks = 0, failures = 0;
@@ -128,6 +128,23 @@ module unit_prbs_tb;
     #1 check(err_cnt[15:0] == 16'hFFFF, "counter_saturates", $sformatf("%04h after 65540 errored words", err_cnt[15:0]));
     repeat (10) @(posedge clk);
     #1 check(err_cnt[15:0] == 16'hFFFF, "counter_stays", $sformatf("%04h", err_cnt[15:0]));
+    // ---- frozen zero decisions: an all-zero line keeps both recurrences, but its zero run is longer
+    // than either sequence's, so every word is an error and the checker never locks
+    for (int p = 0; p < 2; p++) begin
+      string nm;
+      nm = p ? "prbs31" : "prbs7";
+      #1 sel31 = p[0]; ones = 1'b0; zeros = 1'b1; lock_clr = 1'b1;
+      @(posedge clk); #1 lock_clr = 1'b0;
+      repeat (4) @(posedge clk);
+      e = 0;
+      repeat (20) begin
+        @(posedge clk);
+        #1 if (err_any[0]) e++;
+      end
+      check(e == 20 && !lock[0], {nm, "_zeros"}, $sformatf("%0d of 20 all-zero words errored, lock %0d", e, lock[0]));
+      zeros = 1'b0;
+    end
+
     $display("unit_checks = %0d", checks);
     $display("unit_failures = %0d", failures);
     $finish;

@@ -526,40 +526,80 @@ def test_sensitivity_contradiction_or_missing_sign_fails():
 # ----------------------------------------------------------------------------------------------------
 # Clock path echo lines
 
-def clock_text(n, skip=None, extra=""):
+def clock_text(n=32, skip=None, extra="", dead=()):
+    """Echo lines as benches/blocks/clock_path.cir prints them: codes 0..n-1, CKD 700 + 20 k ps, CKDB
+    810 + 19 k ps, the codes in `dead` printed dead, the CKD line of `skip` left out."""
     lines = ["Note: Compatibility modes selected: hs a"]
     for k in range(n):
+        if k in dead:
+            lines.append(f"dead_code{k} = 1")
+            continue
         if k != skip:
             lines.append(f"ckd_delay_code{k}_ps = {700 + 20 * k:.3f}")
         lines.append(f"ckdb_delay_code{k}_ps = {810 + 19 * k:.3f}")
+        lines.append(f"ckdb_minus_ckd_code{k}_ps = {110 - k:.3f}")
     return "\n".join(lines) + "\n" + extra
 
 
-@pytest.mark.parametrize("n", [16, 32])
-def test_clock_path_16_or_32(n):
-    clk = C.parse_clock_path(clock_text(n))
-    assert len(clk.ckd_s) == len(clk.ckdb_s) == n
+def test_clock_path_known_answer():
+    clk = C.parse_clock_path(clock_text())
+    assert len(clk.ckd_s) == len(clk.ckdb_s) == 32 and clk.dead == []
     assert clk.ckd_s[0] == pytest.approx(700e-12)
-    assert clk.ckd_s[-1] == pytest.approx((700 + 20 * (n - 1)) * 1e-12)
+    assert clk.ckd_s[31] == pytest.approx(1320e-12)
     assert clk.ckdb_s[1] == pytest.approx(829e-12)
+    params, checks = C.clock_path_params(clk)
+    assert params["clk_ckd_delay_s"] == pytest.approx(700e-12) and params["clk_ckdb_delay_s"] == pytest.approx(810e-12)
+    assert params["dly_delay_s"][0] == 0 and params["dly_delay_s"][31] == pytest.approx(620e-12)
+    assert params["dlyb_delay_s"][10] == pytest.approx(190e-12)
+    assert params["dly_dead_codes"] == [] and checks["dly_dead_codes"] == 0 and checks["dly_codes"] == 32
+    assert checks["dly_ckdb_minus_ckd_s"] == pytest.approx(110e-12)
 
 
-def test_clock_path_of_the_stand_in_run():
-    clk = C.parse_clock_path((CASES / "char_clock_path_16.txt").read_text())
-    assert len(clk.ckd_s) == 16
-    assert all(b > a for a, b in zip(clk.ckd_s, clk.ckd_s[1:]))
-    assert 0 < clk.ckd_s[0] < 2e-9
+def test_clock_path_dead_codes_are_carried():
+    clk = C.parse_clock_path(clock_text(dead=(29, 30, 31)))
+    assert clk.dead == [29, 30, 31]
+    assert clk.ckd_s[29] is None and clk.ckdb_s[31] is None and clk.ckd_s[28] == pytest.approx(1260e-12)
+    params, checks = C.clock_path_params(clk)
+    assert params["dly_dead_codes"] == [29, 30, 31]
+    assert params["dly_delay_s"][29:] == [C.DLY_DEAD_FILL] * 3 == params["dlyb_delay_s"][29:]
+    assert params["dly_delay_s"][28] == pytest.approx(560e-12)
+    # the range is over the live codes only: code 28, not the fill
+    assert checks["dly_range_s"] == pytest.approx(560e-12) and checks["dly_dead_codes"] == 3
+    assert checks["dly_codes"] == 29
+    # dead codes in the middle are carried too, and 8 are still accepted
+    clk = C.parse_clock_path(clock_text(dead=tuple(range(10, 18))))
+    assert clk.dead == list(range(10, 18)) and clk.ckd_s[18] == pytest.approx(1060e-12)
+
+
+def test_clock_path_of_a_run():
+    # the echo lines of a run of the deck at ss (tests/cases/char_clock_path_ss.txt): dead codes at the top
+    clk = C.parse_clock_path((CASES / "char_clock_path_ss.txt").read_text())
+    live = [k for k in range(32) if k not in clk.dead]
+    assert clk.dead == [30, 31] and live == list(range(30))
+    assert all(clk.ckd_s[b] > clk.ckd_s[a] for a, b in zip(live, live[1:]))
+    assert clk.ckd_s[0] == pytest.approx(1437.51e-12) and clk.ckdb_s[29] == pytest.approx(2107.35e-12, abs=2e-12)
+    params, checks = C.clock_path_params(clk)
+    assert params["dly_dead_codes"] == [30, 31] and params["dly_delay_s"][30] == C.DLY_DEAD_FILL
+    C.read_params(C.format_params({**full_params(), **params}))     # what it gives is a file the reader takes
 
 
 @pytest.mark.parametrize("text", [
-    clock_text(16, skip=5),                                             # a gap
-    clock_text(16).replace("ckd_delay_code15_ps = 1000.000\n", ""),     # the last CKD value missing
-    clock_text(16, extra="ckd_delay_code3_ps = 760.000\n"),             # repeated
-    clock_text(16).replace("= 760.000", "= abc"),                       # garbled
-    clock_text(16).replace("= 760.000", "= nan"),
-    clock_text(16).replace("= 760.000", "= -760.000"),                  # not positive
-    clock_text(20),                                                     # neither 16 nor 32 codes
-    clock_text(16) + "".join(f"ckdb_delay_code{k}_ps = 900\n" for k in range(16, 32)),   # 16 against 32
+    clock_text(skip=5),                                                 # a code neither dead nor measured
+    clock_text().replace("ckd_delay_code31_ps = 1320.000\n", ""),       # the last CKD value missing
+    clock_text().replace("ckdb_delay_code7_ps = 943.000\n", ""),        # a CKDB value missing
+    clock_text(extra="ckd_delay_code3_ps = 760.000\n"),                # repeated
+    clock_text(dead=(30,), extra="dead_code30 = 1\n"),                 # a dead code repeated
+    clock_text(extra="dead_code30 = 1\n"),                             # dead and measured
+    clock_text(dead=(30,)).replace("dead_code30 = 1", "dead_code30 = 0"),   # garbled dead line
+    clock_text(dead=(30,)).replace("dead_code30 = 1", "dead_code30 = yes"),
+    clock_text(dead=(0,)),                                              # the reference code dead
+    clock_text(dead=tuple(range(20, 29))),                              # 9 dead codes: more than 8
+    clock_text().replace("= 760.000", "= abc"),                         # garbled
+    clock_text().replace("= 760.000", "= nan"),
+    clock_text().replace("= 760.000", "= -760.000"),                    # not positive
+    clock_text(16),                                                     # 16 codes: 16..31 missing
+    clock_text(extra="ckd_delay_code32_ps = 900\nckdb_delay_code32_ps = 900\n"),   # code 32
+    clock_text(extra="dead_code33 = 1\n"),
     "",
 ])
 def test_clock_path_bad_input_fails(text):
@@ -576,7 +616,15 @@ def full_params():
     p["slc_trim_v"] = [0.003 * s for s in range(-15, 16)]
     p["dly_delay_s"] = [20e-12 * k for k in range(32)]
     p["dlyb_delay_s"] = [19e-12 * k for k in range(32)]
+    p["dly_dead_codes"] = []
     p["fe_offset_v"] = -9.5e-6
+    return p
+
+
+def with_dead(p, dead):
+    p["dly_dead_codes"] = list(dead)
+    for key in ("dly_delay_s", "dlyb_delay_s"):
+        p[key] = [C.DLY_DEAD_FILL if k in dead else v for k, v in enumerate(p[key])]
     return p
 
 
@@ -590,6 +638,16 @@ def test_params_round_trip():
     assert back["slc_trim_v"][15] == 0.0 and len(back["slc_trim_v"]) == 31   # value 16 of 31: index 0
     assert back["dly_delay_s"][31] == pytest.approx(620e-12, rel=1e-9)
     assert [line.split(" = ")[0] for line in text.splitlines()[1:]] == C.KEYS
+    assert "dly_dead_codes = none\n" in text and back["dly_dead_codes"] == []
+
+
+def test_params_round_trip_with_dead_codes():
+    text = C.format_params(with_dead(full_params(), (31, 29, 30)))
+    assert "dly_dead_codes = 29 30 31\n" in text
+    back = C.read_params(text)
+    assert back["dly_dead_codes"] == [29, 30, 31]
+    assert back["dly_delay_s"][29] == -1.0 and back["dlyb_delay_s"][31] == -1.0
+    assert back["dly_delay_s"][28] == pytest.approx(560e-12, rel=1e-9)
 
 
 def test_params_file_reads_in_the_model(tmp_path):
@@ -615,6 +673,18 @@ def test_params_file_reads_in_the_model(tmp_path):
     done = subprocess.run([str(tool), "channel", "--params", str(bad), "--out", str(tmp_path / "pulse2.txt")],
                           cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert done.returncode != 0 and "drv_width_s" in done.stderr
+    # dead codes as the characterisation writes them open the model too; a file without the key (an old
+    # one) does not, and says which key
+    dead = tmp_path / "dead.txt"
+    dead.write_text(C.format_params(with_dead(p, (29, 30, 31))))
+    done = subprocess.run([str(tool), "channel", "--params", str(dead), "--out", str(tmp_path / "pulse3.txt")],
+                          cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stderr
+    old = tmp_path / "old.txt"
+    old.write_text(C.format_params(p).replace("dly_dead_codes = 29 30 31\n", ""))
+    done = subprocess.run([str(tool), "channel", "--params", str(old), "--out", str(tmp_path / "pulse4.txt")],
+                          cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert done.returncode != 0 and "dly_dead_codes" in done.stderr
 
 
 @pytest.mark.parametrize("change", [
@@ -626,6 +696,13 @@ def test_params_file_reads_in_the_model(tmp_path):
     lambda p: p.update(dly_delay_s=[0.0] * 31),
     lambda p: p.update(fe_gain=float("inf")),
     lambda p: p.update(corner="typ"),
+    lambda p: p.pop("dly_dead_codes"),
+    lambda p: p.update(dly_dead_codes=[30]),                          # dead, but its entries are delays
+    lambda p: with_dead(p, [30]).update(dly_dead_codes=[]),           # the fill at a live code
+    lambda p: with_dead(p, [0]),                                      # the reference code dead
+    lambda p: with_dead(p, [30]).update(dly_dead_codes=[30, 30]),
+    lambda p: with_dead(p, range(20, 29)),                            # 9 dead codes
+    lambda p: with_dead(p, [32]),
 ])
 def test_params_writer_refuses(change):
     p = full_params()
@@ -642,12 +719,28 @@ def test_params_writer_refuses(change):
     lambda t: t.replace("fe_gain = 1\n", "fe_gain = nan\n"),               # not finite
     lambda t: t.replace("fe_gain = 1\n", "fe_gain = 1 2\n"),               # a list where one value is
     lambda t: t.replace("fe_gain = 1\n", "fe_gain\n"),
+    lambda t: t.replace("dly_dead_codes = none\n", ""),                # an old file without the key
+    lambda t: t.replace("dly_dead_codes = none\n", "dly_dead_codes =\n"),
+    lambda t: t.replace("dly_dead_codes = none\n", "dly_dead_codes = 30\n"),      # entries not the fill
+    lambda t: t.replace("dly_dead_codes = none\n", "dly_dead_codes = none 30\n"),
+    lambda t: t.replace("dly_dead_codes = none\n", "dly_dead_codes = 3.0\n"),
+    lambda t: t.replace("dly_dead_codes = none\n", "dly_dead_codes = -3\n"),
+    lambda t: t + "dly_dead_codes = none\n",
 ])
 def test_params_reader_refuses(edit):
     text = C.format_params(full_params())
-    assert "fe_gain = 1\n" in text
+    assert "fe_gain = 1\n" in text and "dly_dead_codes = none\n" in text
     with pytest.raises(FitError):
         C.read_params(edit(text))
+
+
+def test_params_reader_refuses_a_dead_code_without_its_fill():
+    text = C.format_params(with_dead(full_params(), (30, 31)))
+    C.read_params(text)
+    with pytest.raises(FitError):
+        C.read_params(text.replace("dly_dead_codes = 30 31\n", "dly_dead_codes = 31\n"))   # -1 at a live code
+    with pytest.raises(FitError):
+        C.read_params(text.replace("dly_dead_codes = 30 31\n", "dly_dead_codes = 29 30 31\n"))
 
 
 def test_window_mean_and_nearest():

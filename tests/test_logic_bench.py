@@ -102,3 +102,14 @@ def test_unit_output_parse():
                 good + "unit_failures = 1\n"]:                                         # repeated
         with pytest.raises(run_logic.BenchError):
             run_logic.parse_unit_output(bad)
+
+
+def test_dead_codes_of_a_parameter_file(tmp_path):
+    assert run_logic.dead_codes(ROOT / run_logic.PARAMS) == set()
+    assert run_logic.dead_codes(ROOT / run_logic.PARAMS_DEAD) == {10, 11, 12, 13, 14}
+    for text in ("fe_gain = 5\n", "dly_dead_codes = 3 x\n", "dly_dead_codes = none\ndly_dead_codes = 3\n",
+                 "dly_dead_codes =\n"):
+        bad = tmp_path / "p.txt"
+        bad.write_text(text)
+        with pytest.raises(run_logic.BenchError):
+            run_logic.dead_codes(bad)

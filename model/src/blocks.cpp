@@ -81,15 +81,20 @@ cplx Slicer::aperture_transfer(double f) const {
 }
 
 // ---- DelayCell
-DelayCell::DelayCell(const Params& p) : d_(p.dly_delay_s), db_(p.dlyb_delay_s) {}
+DelayCell::DelayCell(const Params& p) : d_(p.dly_delay_s), db_(p.dlyb_delay_s), dead_(p.dly_dead) {}
+
+bool DelayCell::dead(int code) const {
+    if (code < 0 || code >= kDlyCodes) throw ModelError("delay code " + std::to_string(code) + " is not 0..31");
+    return dead_[code];
+}
 
 double DelayCell::ckd(int code) const {
-    if (code < 0 || code >= kDlyCodes) throw ModelError("delay code " + std::to_string(code) + " is not 0..31");
+    if (dead(code)) throw ModelError("delay code " + std::to_string(code) + " is dead (dly_dead_codes): it has no delay");
     return d_[code];
 }
 
 double DelayCell::ckdb(int code) const {
-    if (code < 0 || code >= kDlyCodes) throw ModelError("delay code " + std::to_string(code) + " is not 0..31");
+    if (dead(code)) throw ModelError("delay code " + std::to_string(code) + " is dead (dly_dead_codes): it has no delay");
     return db_[code];
 }
 

@@ -111,15 +111,19 @@ private:
 
 // DelayCell: the per-bit delay cell dly_cell: CKD is delayed by dly_delay_s[code] and CKDB by
 // dlyb_delay_s[code] (beyond code 0), code 0..31 (DLY4 the MSB). A table lookup, no interpolation.
-// Fitted by the clock-path bench (dly_delay_s, dlyb_delay_s at each code).
+// A dead code (dly_dead_codes: in place, the cell's clock did not toggle in every measured cycle) has
+// no delay: ckd() and ckdb() refuse it, and the bus holds that bit's slicers (Bus::decide_byte).
+// Fitted by the clock-path bench (dly_delay_s, dlyb_delay_s, dly_dead_codes).
 class DelayCell {
 public:
     explicit DelayCell(const Params& p);
     double ckd(int code) const;
     double ckdb(int code) const;
+    bool dead(int code) const;
 
 private:
     std::array<double, kDlyCodes> d_, db_;
+    std::array<bool, kDlyCodes> dead_;
 };
 
 // ClockPath: from the forwarded clock's pad to each bit's two sampling edges:

@@ -97,7 +97,8 @@ Bus::Bus(const Params& p, const CaseFile& c, const Channel& ch, std::uint64_t se
     }
     // latency: every sample of receive byte r = n - latency lies before the bits of byte n + 1 leave
     double dmax = 0;
-    for (int k = 0; k < kDlyCodes; ++k) dmax = std::max({dmax, dly_cell_.ckd(k), dly_cell_.ckdb(k)});
+    for (int k = 0; k < kDlyCodes; ++k)
+        if (!dly_cell_.dead(k)) dmax = std::max({dmax, dly_cell_.ckd(k), dly_cell_.ckdb(k)});
     double smin = 0;
     for (int b = 0; b < kBits; ++b) smin = std::min(smin, skew_[b]);
     const double ts_max = std::max(clock_.ckd(3, dmax), clock_.ckdb(3, dmax)) + slicer_.aperture_s() +
@@ -150,13 +151,15 @@ double Bus::line_value(int lb, const Table& tb, double t) const {
 void Bus::decide_byte(long r) {
     const double ui = p_.ui_s;
     for (int b = 0; b < kBits; ++b) {
-        if (c_.clock_dead) {   // no forwarded clock: the slicers hold their last decisions
+        const int code = dly_code(b);
+        // no forwarded clock, or a dead delay code (the bit's clock does not toggle): its slicers never
+        // fire and hold their last decisions
+        if (c_.clock_dead || dly_cell_.dead(code)) {
             int byte = 0;
             for (int q = 0; q < 4; ++q) byte |= (q_[b] & 1) << (2 * q) | ((q_[b] >> 1) & 1) << (2 * q + 1);
             rx_[b] = byte;
             continue;
         }
-        const int code = dly_code(b);
         const int trims[2] = {trim_e_[b], trim_o_[b]};
         int byte = 0;
         for (int q = 0; q < 4; ++q) {
@@ -244,7 +247,7 @@ Bus::Taps Bus::taps(int bit, double t) const {
 
 double Bus::worst_margin(int bit, int slicer, int code, int s) const {
     if (!tp_ok_bit(bit)) throw ModelError("bit " + std::to_string(bit) + " is not 0..15");
-    if (bit_[bit].line_dead || c_.clock_dead) return -std::numeric_limits<double>::infinity();
+    if (bit_[bit].line_dead || c_.clock_dead || dly_cell_.dead(code)) return -std::numeric_limits<double>::infinity();
     const double t = sample_time(bit, slicer, 1000, code);
     const Taps tp = taps(bit, t);
     const double hi = drv_.level(+1), lo = drv_.level(-1);

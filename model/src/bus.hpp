@@ -21,6 +21,9 @@
 // receive byte n - latency are made: rising edges 4r..4r+3 (even slicer) and the falling edges after
 // them (odd slicer), interleaved E O E O..., Q0 first. The latency (bytes) is fixed when the bus is
 // made, so that every sample of that byte lies before the last bit launched, whatever the codes.
+// With no forwarded clock (case clock_dead) or at a dead delay code of the bit (dly_dead_codes) the
+// bit's slicers never fire: both hold their last decisions, nothing of the bit is compared, and its
+// worst margin is -inf (best_dly never picks it).
 #pragma once
 #include <array>
 #include <cstdint>

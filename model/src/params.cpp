@@ -96,8 +96,8 @@ const std::vector<std::string>& Params::keys() {
         "corner", "vdd_v", "ui_s", "drv_cs_f", "drv_f_hz", "drv_vs_v", "drv_rsw_ohm", "drv_asym_v",
         "drv_edge_s", "drv_edge_end_s", "drv_delay_s", "drv_width_s", "fe_rin_ohm", "fe_cin_f", "fe_lift_v", "fe_gain", "fe_pole_hz",
         "fe_delay_s", "fe_offset_v", "slc_offset_v", "slc_trim_v", "slc_aperture_s",
-        "slc_aperture_width_s", "slc_sens_v", "dly_delay_s", "dlyb_delay_s", "clk_ckd_delay_s",
-        "clk_ckdb_delay_s"};
+        "slc_aperture_width_s", "slc_sens_v", "dly_delay_s", "dlyb_delay_s", "dly_dead_codes",
+        "clk_ckd_delay_s", "clk_ckdb_delay_s"};
     return k;
 }
 
@@ -155,6 +155,33 @@ Params Params::read(const std::string& path) {
     auto d = f.numbers("dly_delay_s", kDlyCodes);
     auto db = f.numbers("dlyb_delay_s", kDlyCodes);
     for (int i = 0; i < kDlyCodes; ++i) p.dly_delay_s[i] = d[i], p.dlyb_delay_s[i] = db[i];
+    {   // the dead codes: `none`, or whole numbers 1..31 (code 0 is the reference), distinct, at most kDlyDeadMax
+        const auto& toks = f.entries.at("dly_dead_codes").second;
+        const std::string where = f.where("dly_dead_codes");
+        if (!(toks.size() == 1 && toks[0] == "none")) {
+            if (static_cast<int>(toks.size()) > kDlyDeadMax)
+                throw ModelError(where + " lists " + std::to_string(toks.size()) + " codes, more than " +
+                                 std::to_string(kDlyDeadMax));
+            for (const auto& t : toks) {
+                bool digits = !t.empty() && t.size() <= 2;
+                for (char ch : t) digits = digits && std::isdigit(static_cast<unsigned char>(ch));
+                const int k = digits ? std::stoi(t) : -1;
+                if (k < 1 || k >= kDlyCodes)
+                    throw ModelError(where + ": '" + t + "' is not a delay code 1..31 (or the list `none`)");
+                if (p.dly_dead[k]) throw ModelError(where + ": code " + t + " is repeated");
+                p.dly_dead[k] = true;
+            }
+        }
+        for (int i = 0; i < kDlyCodes; ++i)
+            for (const auto* key : {"dly_delay_s", "dlyb_delay_s"}) {
+                const double v = std::string(key) == "dly_delay_s" ? p.dly_delay_s[i] : p.dlyb_delay_s[i];
+                if (p.dly_dead[i] && v != kDlyDeadFill)
+                    throw ModelError(f.where(key) + ": code " + std::to_string(i) + " is dead and must hold -1");
+                if (!p.dly_dead[i] && !(std::fabs(v) < kDlyLiveMax))
+                    throw ModelError(f.where(key) + ": code " + std::to_string(i) +
+                                     " is live and needs a delay within +-10 ns");
+            }
+    }
     p.clk_ckd_delay_s = one("clk_ckd_delay_s");
     p.clk_ckdb_delay_s = one("clk_ckdb_delay_s");
     if (std::fabs(p.ui_s - 5e-10) > 1e-15) throw ModelError(f.where("ui_s") + " must be 5e-10 (2 Gb/s)");

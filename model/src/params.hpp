@@ -6,7 +6,9 @@
 // docs/interfaces.md must be there exactly once with the right number of finite values; an unknown,
 // missing, repeated, non-finite or unparsable key is an error that names the file, the line and the
 // key (ModelError). Physical signs are checked too (a capacitance, a resistance, a rate, a gain or a
-// pole that is not positive is refused).
+// pole that is not positive is refused). `dly_dead_codes` is `none` or the dead delay codes (1..31, at
+// most kDlyDeadMax, none repeated); a file without it is refused like any file missing a key. A dead
+// code's entries of dly_delay_s and dlyb_delay_s must be kDlyDeadFill and a live code's must not.
 //
 // CaseFile reads a case file: the same syntax, keys of model/README.md (global and per bit, e.g.
 // `bit3.slicer_offset_e_v`, `clock_dead`, `noise_rms_v`); every key is optional, but an unknown,
@@ -28,6 +30,9 @@ struct ModelError : std::runtime_error {
 constexpr int kBits = 16;        // data bits of the bus
 constexpr int kTrimCodes = 31;   // signed trim index -15..+15
 constexpr int kDlyCodes = 32;    // delay codes 0..31
+constexpr int kDlyDeadMax = 8;   // at most this many dead delay codes (docs/interfaces.md)
+constexpr double kDlyDeadFill = -1.0;   // a dead code's entry of dly_delay_s / dlyb_delay_s: no delay
+constexpr double kDlyLiveMax = 1e-8;    // a live code's entry is a delay change within +-10 ns
 
 // One `name = value...` file read into key -> (line, tokens); syntax errors are thrown here.
 struct KeyValueFile {
@@ -49,7 +54,8 @@ struct Params {
     double slc_offset_v = 0;
     std::array<double, kTrimCodes> slc_trim_v{};
     double slc_aperture_s = 0, slc_aperture_width_s = 0, slc_sens_v = 0;
-    std::array<double, kDlyCodes> dly_delay_s{}, dlyb_delay_s{};
+    std::array<double, kDlyCodes> dly_delay_s{}, dlyb_delay_s{};   // kDlyDeadFill at a dead code
+    std::array<bool, kDlyCodes> dly_dead{};    // dly_dead_codes: the bit's clock does not toggle at that code
     double clk_ckd_delay_s = 0, clk_ckdb_delay_s = 0;
 
     static Params read(const std::string& path);

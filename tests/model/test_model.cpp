@@ -83,6 +83,32 @@ std::string params_with(const std::string& key, const std::string& line) {
     return out;
 }
 
+// the parameter file with the delay codes `dead` dead: listed in dly_dead_codes, their entries of both
+// delay lists -1 (docs/interfaces.md)
+std::string params_dead(const std::vector<int>& dead) {
+    auto list = [&](double step) {
+        std::ostringstream o;
+        o.precision(10);
+        for (int k = 0; k < kDlyCodes; ++k) {
+            bool d = false;
+            for (int x : dead) d = d || x == k;
+            o << (k ? " " : "") << (d ? -1.0 : k * step);
+        }
+        return o.str();
+    };
+    std::string codes;
+    for (int x : dead) codes += (codes.empty() ? "" : " ") + std::to_string(x);
+    std::string t = params_with("dly_delay_s", "dly_delay_s = " + list(19.5e-12));
+    std::istringstream in(t);
+    std::string out, l;
+    while (std::getline(in, l)) {
+        if (l.rfind("dlyb_delay_s ", 0) == 0) l = "dlyb_delay_s = " + list(19.8e-12);
+        else if (l.rfind("dly_dead_codes ", 0) == 0) l = "dly_dead_codes = " + (codes.empty() ? "none" : codes);
+        out += l + "\n";
+    }
+    return out;
+}
+
 bool i_le_half(int ones, int n);
 
 double q_func(double x) { return 0.5 * std::erfc(x / std::sqrt(2.0)); }
@@ -120,6 +146,34 @@ void test_params() {
                  "a key without a value fails");
     expect_error([] { Params::read(write_tmp("p_corner.txt", params_with("corner", "corner = xx"))); }, "tt, ss or ff",
                  "an unknown corner fails");
+    // dead delay codes (docs/interfaces.md): `none`, or codes 1..31 whose entries are -1
+    check(!p.dly_dead[0] && !p.dly_dead[31], "the hand-written case has no dead code (none)");
+    const Params d = Params::read(write_tmp("p_dead.txt", params_dead({29, 30, 31})));
+    check(d.dly_dead[29] && d.dly_dead[30] && d.dly_dead[31] && !d.dly_dead[28], "dead codes 29 30 31 read");
+    near(d.dly_delay_s[28], 28 * 19.5e-12, 1e-16, "a live code next to the dead ones keeps its delay");
+    expect_error([] { Params::read(write_tmp("p_nodead.txt", params_with("dly_dead_codes", ""))); },
+                 "dly_dead_codes is missing", "an old file without dly_dead_codes fails");
+    expect_error([] { Params::read(write_tmp("p_dead_empty.txt", params_with("dly_dead_codes", "dly_dead_codes ="))); },
+                 "no value", "an empty dly_dead_codes fails (the empty list is `none`)");
+    expect_error([] { Params::read(write_tmp("p_dead_fill.txt", params_with("dly_dead_codes", "dly_dead_codes = 30"))); },
+                 "is dead and must hold -1", "a dead code with a delay fails");
+    {
+        std::string t = params_dead({30});
+        const size_t at = t.find("dly_dead_codes = 30");
+        t.replace(at, std::string("dly_dead_codes = 30").size(), "dly_dead_codes = none");
+        expect_error([&] { Params::read(write_tmp("p_live_fill.txt", t)); }, "is live", "the fill -1 at a live code fails");
+    }
+    expect_error([] { Params::read(write_tmp("p_dead0.txt", params_dead({0}))); }, "1..31", "code 0 dead fails");
+    expect_error([] { Params::read(write_tmp("p_dead32.txt", params_with("dly_dead_codes", "dly_dead_codes = 32"))); },
+                 "1..31", "code 32 fails");
+    expect_error([] { Params::read(write_tmp("p_deadx.txt", params_with("dly_dead_codes", "dly_dead_codes = 3x"))); },
+                 "1..31", "a garbled code fails");
+    expect_error([] { Params::read(write_tmp("p_deadnone.txt", params_with("dly_dead_codes", "dly_dead_codes = none 3"))); },
+                 "1..31", "none with a code fails");
+    expect_error([] { Params::read(write_tmp("p_deadrep.txt", params_with("dly_dead_codes", "dly_dead_codes = 30 30"))); },
+                 "repeated", "a repeated dead code fails");
+    expect_error([] { Params::read(write_tmp("p_dead9.txt", params_dead({20, 21, 22, 23, 24, 25, 26, 27, 28}))); },
+                 "more than 8", "nine dead codes fail");
 }
 
 void test_case_file() {
@@ -305,6 +359,13 @@ void test_delaycell_clockpath() {
     near(dc.ckdb(31), 31 * 19.8e-12, 1e-18, "code 31 of CKDB");
     expect_error([&] { dc.ckd(32); }, "0..31", "delay code 32 fails");
     expect_error([&] { dc.ckd(-1); }, "0..31", "delay code -1 fails");
+    {
+        const DelayCell dd(Params::read(write_tmp("p_dead_dc.txt", params_dead({30, 31}))));
+        check(dd.dead(30) && dd.dead(31) && !dd.dead(29) && !dd.dead(0), "dead(code) as the file lists them");
+        expect_error([&] { dd.ckd(30); }, "dead", "a dead code has no CKD delay");
+        expect_error([&] { dd.ckdb(31); }, "dead", "nor a CKDB delay");
+        near(dd.ckd(29), 29 * 19.5e-12, 1e-18, "a live code's delay beside them");
+    }
     const Channel ch = Channel::load(Channel::default_path());
     const Bus bus(p, CaseFile::none(), ch, 1);
     const ClockPath& cp = bus.clock();
@@ -458,6 +519,60 @@ void test_bus() {
         CaseFile d = CaseFile::read(write_tmp("c_line.txt", "bit5.line_dead = 1\n"));
         Bus bus2(p, d, ch, 1);
         check(bus2.best_dly(5) == -1 && bus2.best_dly(4) >= 0, "a dead line has no eye, its neighbour has");
+    }
+    // dead delay codes: at a dead code the bit's slicers never fire and hold their last decisions; the
+    // model's own best code avoids them (the logic's deskew sees errors there, as tb/ checks)
+    {
+        const Bus ref(p, CaseFile::none(), ch, 1);
+        const int c0 = ref.best_dly(6);
+        check(c0 >= 3 && c0 <= 28, "bit 6 has an eye-centre code away from the ends: " + std::to_string(c0));
+        std::vector<int> dead;
+        for (int c = c0 - 2; c <= c0 + 2; ++c) dead.push_back(c);
+        const Params pd = Params::read(write_tmp("p_dead_bus.txt", params_dead(dead)));
+        Bus bus(pd, CaseFile::none(), ch, 1);
+        const int cd = bus.best_dly(6);
+        check(cd >= 0 && (cd < c0 - 2 || cd > c0 + 2), "with codes " + std::to_string(c0 - 2) + ".." +
+                                                          std::to_string(c0 + 2) + " dead the best code is another: " +
+                                                          std::to_string(cd));
+        check(std::isinf(bus.worst_margin(6, 0, c0, 0)) && bus.worst_margin(6, 0, c0, 0) < 0 &&
+                  std::isinf(bus.worst_margin(6, 1, c0, 0)),
+              "a dead code has no margin on either slicer");
+        check(std::isfinite(bus.worst_margin(6, 0, cd, 0)), "a live code has a margin");
+        expect_error([&] { bus.sample_time(6, 0, 0, c0); }, "dead", "a dead code has no sampling time");
+        for (int b = 0; b < kBits; ++b) bus.set_codes(b, bus.best_trim(b, 0), bus.best_trim(b, 1), bus.best_dly(b));
+        std::uint32_t s = 0x2D;
+        auto feed = [&](int n) {
+            std::vector<int> got;
+            for (int i = 0; i < n; ++i) {
+                for (int b = 0; b < kBits; ++b) {
+                    s = s * 1103515245u + 12345u;
+                    bus.put_tx(b, static_cast<int>((s >> 16) & 255));
+                }
+                bus.step_byte();
+                got.push_back(bus.rx(6));
+            }
+            return got;
+        };
+        feed(20);
+        const std::vector<int> live = feed(20);
+        bool varies = false;
+        for (int x : live) varies = varies || x != live[0];
+        check(varies, "at a live code bit 6 receives changing bytes");
+        bus.set_codes(6, bus.best_trim(6, 0), bus.best_trim(6, 1), c0);
+        const int q = bus.slicer_q(6);
+        const std::vector<int> held = feed(20);
+        const int want = (q & 1 ? 0x55 : 0) | (q & 2 ? 0xAA : 0);
+        bool all_held = true;
+        for (int x : held) all_held = all_held && x == want;
+        check(all_held && bus.slicer_q(6) == q, "at a dead code bit 6's slicers hold their last decisions (byte " +
+                                                    std::to_string(want) + ")");
+        bool others = false;
+        const int r5 = bus.rx(5);
+        for (int i = 0; i < 5 && !others; ++i) {
+            feed(1);
+            others = bus.rx(5) != r5;
+        }
+        check(others, "the other bits keep receiving");
     }
     // skews: data 100 ps late moves the eye centre about 5 codes (19.5 ps each) later; the clock 100 ps
     // late moves it 5 codes earlier

@@ -60,10 +60,26 @@ reader (it says which and fails). The tests keep hand-written files of this form
 | `slc_aperture_s` | s | effective sampling instant after CLK's rising VDD/2 crossing | slicer aperture bench |
 | `slc_aperture_width_s` | s | 10-90 % width of that window | same |
 | `slc_sens_v` | V | smallest input that the slicer resolves in time at that corner | same |
-| `dly_delay_s` | s | 32 values: CKD's delay at code k minus code 0 | clock-path bench |
-| `dlyb_delay_s` | s | 32 values: CKDB's delay at code k minus code 0 | clock-path bench |
+| `dly_delay_s` | s | 32 values: CKD's delay at code k minus code 0; `-1` at a dead code (below) | clock-path bench |
+| `dlyb_delay_s` | s | 32 values: CKDB's delay at code k minus code 0; `-1` at a dead code | clock-path bench |
+| `dly_dead_codes` | code | the dead delay codes, ascending (1..31, at most 8), or the word `none` | clock-path bench |
 | `clk_ckd_delay_s` | s | clock pad's rising crossing to CKD rising, code 0, with the trunk loaded by 16 delay cells | clock-path bench |
 | `clk_ckdb_delay_s` | s | clock pad's falling crossing to CKDB rising, code 0 | clock-path bench |
+
+**Dead delay codes.** A code is dead when, with the cell in place (benches/blocks/clock_path.cir),
+CKD or CKDB gives no rising VDD/2 crossing in the measured cycle: that slicer's clock does not toggle
+(at ss the odd clock stops at the top codes: docs/notes/clk-dly-duty-memory.md). The deck prints
+`dead_code<k> = 1` and no delay for it; the characterisation lists it in `dly_dead_codes` and writes
+`-1` (no delay, never a time) in both delay lists at that code. Both readers (benches/characterise.py
+`read_params`, model/src/params.cpp) check that every dead code holds `-1`, every live one a delay
+within +-10 ns, that code 0 (the reference of every delay) is live and that at most 8 codes are dead (more
+and the range may hold no centring code: the characterisation fails instead). An empty list is written
+`dly_dead_codes = none`; a file without the key (one written before it existed) is refused like any
+file missing a key. The model never reads a dead code's entries: at a dead code both of the bit's slicers
+never fire and hold their last decisions (the entries carry no CKD delay for the even one either), its
+worst margin is -inf, and the bit's decisions are not compared. The logic's deskew sees errors there
+(its PRBS checkers count a run of zeros longer than the sequence's as an error, so decisions frozen at
+zero do not pass) and never picks the code.
 
 The channel is not in this file: the model reads the same RLGC description that writes
 `channel/pkg_channel.spice` (see model/README.md).
@@ -98,4 +114,4 @@ forwarded clock, a skew beyond the delay range, noise and jitter); its keys are 
   flag; if the count is at most N/2 already at -15, it keeps -15 and raises the flag too.
 - **Deskew**, per bit, on a training pattern: every delay code 0..31 in turn, a fixed number of words
   each, pass when no bit error is seen; the chosen code is the middle of the longest run of passing
-  codes; a flag when no code passes.
+  codes; a flag when no code passes. A dead code (above) fails: its frozen decisions are errors.

@@ -19,7 +19,7 @@ Each class's comment in the source gives its equation and the bench that fits it
 | `Channel` | channel.hpp | the flattened R, L, C, K elements of `pkg_channel` in `channel/pkg_channel.spice`; nodal solution `Y(f) = G + jwC + Gamma/(jw)` per frequency (Gamma: inverse inductance matrix of each coupled group), `Zs` at every T pad, `1/fe_rin_ohm + jw fe_cin_f` at every R pad; banded LU with pivoting; DC at 1 kHz |
 | `RxFrontEnd` | blocks.hpp | `OUTP-OUTN = fe_offset_v + fe_gain P (v_pad - fe_lift_v)(t - fe_delay_s)`, `P = 1/(1 + jf/fe_pole_hz)`; the idle pad sits at `fe_lift_v` |
 | `Slicer` | blocks.hpp | decision `y_a(t_s) + n > slc_offset_v + slc_trim_v[s+15] + offset of the bit`; `y_a` the front-end output through a Gaussian aperture of 10-90 % width `slc_aperture_width_s`, `t_s` = CLK rising + `slc_aperture_s`; within `+-slc_sens_v` a coin toss |
-| `DelayCell` | blocks.hpp | CKD delayed by `dly_delay_s[code]`, CKDB by `dlyb_delay_s[code]`, code 0..31 |
+| `DelayCell` | blocks.hpp | CKD delayed by `dly_delay_s[code]`, CKDB by `dlyb_delay_s[code]`, code 0..31; a code of `dly_dead_codes` has no delay (`dead(code)`; `ckd`, `ckdb` refuse it) and the bus holds that bit's slicers there (docs/interfaces.md) |
 | `ClockPath` | blocks.hpp | CKD rising at `t_rise(m) + clk_ckd_delay_s + dly_delay_s[code]`, CKDB rising at `t_fall(m) + clk_ckdb_delay_s + dlyb_delay_s[code]`; `t_rise`, `t_fall` the clock pad's crossings of the mean of its levels, from the clock lane (1010..., launched a quarter period after the data) through Driver and Channel |
 | `Bus` | bus.hpp | 16 bits and the clock: pulse responses `IFFT[H R FE Ap]` of the own line and of the neighbours i-1 (TA1 -> RV) and i+1 (TA2 -> RV); decisions per byte period; the model's own codes |
 | `Bathtub` | bathtub.hpp | statistical BER against sampling phase: exact distribution of ISI and crosstalk over independent data on a voltage grid, Gaussian noise, Gaussian jitter averaged over phase |

@@ -155,12 +155,16 @@ the PRBS7 sequence, so every bit's PRBS7 is clean from its first word (any non-z
 PRBS31). The checkers are self-synchronising on
 the received bits (no alignment needed; in step 31 bits after the pattern arrives). One wrong bit on
 the line breaks the recurrence three times, in one or two words (PRBS7) or two or three words
-(PRBS31). A checker locks after 8 error-free words in a row and counts only while locked.
+(PRBS31). A word clock whose newest 31 received bits are all zero is an errored word as well
+(neither sequence has 31 zeros in a row): an all-zero input keeps either recurrence, so without it
+decisions frozen at zero (a delay code whose clock does not toggle, docs/interfaces.md) would pass
+deskew. A checker locks after 8 error-free words in a row and counts only while locked.
 
 ## Size
 
-`make rtl-lint` prints the Yosys generic cell count of `synth -top jiroa_ctrl` (13.6 k cells, of
-which 2355 flip-flops; build/rtl/synth_stat.txt). Mapped by ABC to sky130_fd_sc_hd (tt Liberty) it
-was about 12.1 k cells and 0.119 mm² (a check run here, not part of the flow). The flip-flops are
+`make rtl-lint` prints the Yosys generic cell count of `synth -top jiroa_ctrl` (14.0 k cells, of
+which 2355 flip-flops; build/rtl/synth_stat.txt; 13.6 k before the checkers' zero-run term, which adds
+a 31-input NOR a bit). Mapped by ABC to sky130_fd_sc_hd (tt Liberty) the 13.6 k version was about
+12.1 k cells and 0.119 mm² (a check run here, not part of the flow; not repeated since). The flip-flops are
 mostly per-bit state that the 16 bits each need: the receive windows (47 bits a bit, for the slip and
 the PRBS31 checker), the transmit bytes, the codes, the error counters and the offset counters.
