@@ -226,14 +226,17 @@ module jiroa_tb;
     return m;
   endfunction
 
-  task automatic check_codes(input logic [15:0] m);
+  // with_dly: the delay code too must lie within one step of the model's best (not where dead codes
+  // cut the eye: the logic sees only passing and failing codes, and a dead code fails like an eye edge)
+  task automatic check_codes(input logic [15:0] m, input bit with_dly = 1'b1);
     for (int k = 0; k < NB; k++) if (m[k]) begin
       int d, te, to_;
       d  = int'(code_reg[k][14:10]);
       te = signed_trim(code_reg[k][4:0]);
       to_ = signed_trim(code_reg[k][9:5]);
-      check(best_dly[k] >= 0 && iabs(d - best_dly[k]) <= 1, $sformatf("bit%0d_dly", k),
-            $sformatf("logic %0d, model best %0d", d, best_dly[k]));
+      if (with_dly)
+        check(best_dly[k] >= 0 && iabs(d - best_dly[k]) <= 1, $sformatf("bit%0d_dly", k),
+              $sformatf("logic %0d, model best %0d", d, best_dly[k]));
       check(iabs(te - signed_trim(best_te[k][4:0])) <= 1, $sformatf("bit%0d_trim_e", k),
             $sformatf("logic index %0d, model best %0d", te, signed_trim(best_te[k][4:0])));
       check(iabs(to_ - signed_trim(best_to[k][4:0])) <= 1, $sformatf("bit%0d_trim_o", k),
@@ -387,7 +390,7 @@ module jiroa_tb;
 
     // ---- the case's checks
     case (check_name)
-      "nominal": begin
+      "nominal", "dead_codes": begin   // dead_codes: tb/run_logic.py checks no code is dead
         check(trained, "trained", $sformatf("state %0d events %02h", st_reg[3:0], ev_reg[7:0]));
         check(ev_reg[5:0] == 0, "no_time_out", $sformatf("events %02h", ev_reg[7:0]));
         check(range_e == 0 && range_o == 0, "no_range_flag", $sformatf("%04h %04h", range_e, range_o));
@@ -395,7 +398,7 @@ module jiroa_tb;
         check(alive == 16'hFFFF && aligned == 16'hFFFF, "all_alive_aligned",
               $sformatf("alive %04h aligned %04h", alive, aligned));
         check(prbs_fail == 0, "bringup_prbs_check", $sformatf("prbs_fail %04h", prbs_fail));
-        check_codes(16'hFFFF);
+        check_codes(16'hFFFF, check_name == "nominal");
         check_prbs(16'hFFFF);
       end
       "range_e", "range_o": begin

@@ -44,7 +44,7 @@ CASES = [
     ("clock_dead", "clock_dead", "tests/cases/logic_clock_dead.case", -1, False, PARAMS),
     ("deskew", "deskew", "tests/cases/logic_deskew.case", 7, False, PARAMS),
     ("regs", "regs", "tests/cases/logic_nominal.case", -1, False, PARAMS),
-    ("dead_codes", "nominal", None, -1, False, PARAMS_DEAD),
+    ("dead_codes", "dead_codes", None, -1, False, PARAMS_DEAD),
 ]
 
 # the Icarus unit benches of the blocks (tb/unit_NAME_tb.sv, built by make tb)

@@ -63,6 +63,7 @@ on the line makes two or three with PRBS31.
 | check | checks made |
 |---|---|
 | `nominal` | trained; no time-out event; no range or deskew flag; every bit alive and aligned; no error in the bring-up PRBS check; every bit's `dly` within one code of `jm_best_dly`, `trim_e` and `trim_o` within one index of `jm_best_trim`; PRBS7 and PRBS31 mission tests without error |
+| `dead_codes` | as `nominal`, but the delay codes are not held to `jm_best_dly`: where dead codes cut the eye the logic, which sees only passing and failing codes, cannot tell a dead code from an eye edge |
 | `range_e`, `range_o` | bit K's even (odd) range flag raised and no other bit's; the others trained, aligned, without PRBS check errors, their codes within one step of the model's best, mission tests without error on them |
 | `line_dead` | the alive time-out event; bit K not alive, every other bit alive; bit K's rx_valid low; the others deskewed, trained, their codes within one step, mission tests without error on them |
 | `clock_dead` | the alive time-out event; the sequencer halted in FAIL; no bit alive; irq low (IRQ_EN 0) |
@@ -85,7 +86,7 @@ file; the case dead_codes on its copy with dead codes) with seed 1 and 64,000 mi
 | clock_dead | clock_dead | logic_clock_dead.case | no forwarded clock |
 | deskew | deskew, bit 7 | logic_deskew.case | as nominal, bit 7's delay cell stuck at code 24 (its eye's crossing) |
 | regs | regs | logic_nominal.case | the register test |
-| dead_codes | nominal | none | on `tests/cases/model_params_tt_dead.txt`: model_params_tt.txt with delay codes 10..14 dead (every bit's eye centre is 11 there): the slicers hold at those codes, the logic must train elsewhere; run_logic.py also counts as a failure every bit whose trained code is dead |
+| dead_codes | dead_codes | none | on `tests/cases/model_params_tt_dead.txt`: model_params_tt.txt with delay codes 10..14 dead (around the middle of every bit's passing run): the slicers hold at those codes, the logic must train elsewhere; run_logic.py also counts as a failure every bit whose trained code is dead |
 | unit_prbs, unit_deskew, unit_offset, unit_gearbox | | | the unit benches (below) |
 | reset | | | Icarus reset test |
 
