@@ -10,25 +10,31 @@ signoff runs it from the project's root once for each corner and mismatch sample
 
 One ngspice process per sample, so the sample's mismatch, drawn when the deck is read, is the same for
 every step (nothing is read again or reset). The deck (written to SIGNOFF_DIR/offset.sp) holds the front
-end, both slicers and their loads, the clock through the delay cell, the idle line and a bench current
-source into the pad. ngspice runs in pipe mode; one transient runs the whole time and is paused at the
-end of each trial (`stop when time > T`); the trim sources and the injected current are changed with
-`alter` and the run resumed. A trial lets the change settle, then reads each slicer's Q just before
-each of its next n clock edges (so each read is that period's decision).
+end, both slicers and their loads, the clock pair through the two-phase delay cell, the idle line and a
+bench current source into the pad. ngspice runs in pipe mode; one transient runs the whole time and is
+paused just after each read of a slicer's output (`stop when time > T`); the trim sources and the
+injected current are changed with `alter` and the run resumed. A trial lets the change settle, then
+reads each slicer's Q just before each of its next n clock edges (so each read is that period's
+decision), in time order, and ends as soon as the decisions read settle what it asks (the count over
+n cannot change any more: offset_search.majority), so a clear trial costs three or four periods.
 
-  1. idle: no injected current; the pad's idle level (its mean over one clock period).
+  1. idle: the pad's mean level over the last clock period of the warm-up (no injected current, both
+     slicers at index 0).
   2. the logic's offset calibration on both slicers at once (offset_search.trim_search): signed trim
      index from -15 upwards, the first whose count of ones over N_DECISIONS is at most N/2.
-  3. after trim, both slicers at their chosen codes: each slicer's toggle point by bisection on the
-     injected current (offset_search.bisect_trip); a trial is above the toggle when most of its
-     N_TRIP decisions are ones. The trip is the pad level half-way between the pad levels of the
-     bracket's ends, less the idle level.
-  4. before trim: the same with both slicers at index 0.
+  3. after trim, both slicers at their chosen codes: both toggle points by bisection on the injected
+     current, on shared trials (offset_search.bisect_trips: each slicer keeps its own bracket; a
+     trial asked for by one serves the other when it falls in its bracket); a trial is above a
+     slicer's toggle when most of its N_TRIP decisions are ones. The trip is the pad level half-way
+     between the pad levels of the bracket's ends, less the idle level.
+  4. before trim: the same with both slicers at index 0, each first bracket about its trip after trim
+     less `code` trim steps.
 
 Near its toggle point a slicer's decisions are patterned (0101..., 011011...) by the memory of its own
 and the other slicer's last decisions (docs/notes/offset-decision-memory.md), so a trial counts six
-decisions, whole periods of patterns of period 1, 2 and 3, and the bench prints, from every trial at
-the same codes, the highest level that gave only zeros and the lowest that gave only ones.
+decisions, whole periods of patterns of period 1, 2 and 3 (three zeros or four ones already settle its
+majority, and show a one or a zero of any such pattern), and the bench prints, from every bisection
+trial at the same codes, the highest level that gave only zeros and the lowest that gave only ones.
 
 Figures (mV at the pad, against the idle level): before_trim_mv and after_trim_mv (magnitudes, the
 worse slicer); per slicer the signed trips, the chosen code and range flag, the band edges, the trip
@@ -49,24 +55,27 @@ from typing import NamedTuple
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from offset_search import (OffsetError, bisect_trip, check_clean, decision, trim_pins,  # noqa: E402
-                           trim_search, value_of)
+from jiroa_bench import clock_sources  # noqa: E402  (the bench clock pair of the lane's decks)
+from offset_search import (OffsetError, bisect_trips, check_clean, decision, majority,  # noqa: E402
+                           trim_pins, trim_search, value_of)
 
 TCK = 1e-9                  # the 1 GHz slicer clock (each slicer decides once a period)
 T_CK0 = 0.2e-9              # the bench clock's first rising edge starts here (40 ps edges)
 T_WARM = 8e-9               # start-up: the operating point's state of the slicers and latches flushed
 SETTLE_PAD_S = 0.8e-9       # after a change of the injected current, before the first counted decision
-SETTLE_TRIM_S = 1.0e-9      # after a change of the trim codes (the logic's "let the code settle")
+SETTLE_TRIM_S = 0.5e-9      # after a change of the trim codes (the logic's "let the code settle"): each slicer
+                            # counts from its first edge at least this late, after a whole precharge on the new code
 N_DECISIONS = 4             # decisions counted per code in the trim search (the transient is noiseless)
 N_TRIP = 6                  # decisions counted per bisection trial: whole periods of patterns of 1, 2, 3
 Q_READ_BEFORE_EDGE = 30e-12 # Q is read this long before the slicer's next rising clock edge
 I_RESOLUTION = 1e-6         # bisection ends when the bracket is this narrow (about 0.05 mV at the pad)
 I_STEP_GUESS = 11e-6        # one trim step at the pad in injected current (about 0.55 mV), for the first guess
-I_GUESS_BEFORE = 15e-6      # first bracket before trim: +- this about the code's estimate
-I_GUESS_AFTER = (-10e-6, 25e-6)   # first bracket after trim: the trip lies within a step above idle
+I_GUESS_BEFORE = 8e-6       # first bracket before trim: +- this about the estimate (after-trim trip - code steps)
+I_GUESS_AFTER = (-1e-6, 15e-6)    # first bracket after trim: the loop leaves the trip within a step above idle
 I_LIMIT = 2e-3              # no toggle within +-2 mA (about +-100 mV at the pad) fails the bench
 G_INJ = 1e-3                # the bench source's transconductance: 1 V of control = 1 mA into the pad
-DLY_CODE = 8                # the delay cell's code: mid-range, as the lane runs it
+DLY_CODE = 16               # the delay cell's code: mid-range of its 32 (DLY4..DLY0)
+DLY_PINS = (4, 3, 2, 1, 0)  # dly_cell's code pins S4..S0 in its port order (cells/dly_cell.md)
 T_STEP_MAX = 20e-12         # the transient's largest time step
 T_MAX_RUN = 3e-6            # the transient's end: past it the bench has run out of trials and fails
 SLICERS = ("even", "odd")
@@ -88,17 +97,16 @@ def deck_text(header, netlist, corner, seed):
             trims += [f"V{p}{bit} {p}{bit}_s 0 dc 0",
                       f"R{p}{bit} {p}{bit}_s {p}{bit} 1k",
                       f"C{p}{bit} {p}{bit} 0 20f"]
-    dly = []
-    for bit in (3, 2, 1, 0):
-        dly.append(f"Rdly{bit} dly{bit} {'vdd' if DLY_CODE >> bit & 1 else '0'} 1k")
-    width = TCK / 2 - 40e-12
+    dly = [f"Rdly{bit} dly{bit} {'vdd' if DLY_CODE >> bit & 1 else '0'} 1k" for bit in DLY_PINS]
+    clock = clock_sources("CK", "ck", "ckb", T_CK0)
     return f"""* Jiroa offset bench: grs_rx_fe and its two sa_slicers with mismatch, line idle (corner {corner}, sample seed {seed})
 * Written by benches/offset.py, which runs it in ngspice's pipe mode and drives its control section.
 
 * ======== include: the corner's models with mismatch (MC_MM_SWITCH=1, .option seed), the leaf cells,
-* the package line model (bench only)
+* grs_rx's level (for ckb_dummy; grs_rx itself is not instantiated), the package line model (bench only)
 .include {header}
 .include {netlist}
+.include {ROOT / 'netlists' / 'grs_rx.spice'}
 .include {ROOT / 'channel' / 'pkg_channel.spice'}
 
 * ======== parameters: {{vdd}} comes from the header
@@ -110,10 +118,11 @@ VDD vdd 0 {{vdd}}
 * front end's GRET-side bias current (about 0.5 mA) drops 15 uV in it
 LRET gret gret_m 80p
 RRET gret_m 0 30m
-* bench clock: 1 GHz, 0..{{vdd}}, 40 ps edges, behind 50 ohm (a clock driver), into the bit's delay cell
-VCK cki_s 0 PULSE(0 {{vdd}} {T_CK0:.4e} 40p 40p {width:.4e} {TCK:.4e})
-RCK cki_s cki 50
-* delay code {DLY_CODE} (mid-range, as the lane), each bit tied to a rail behind 1 kohm like a logic output
+* bench clock pair (benches/jiroa_bench.py clock_sources): the forwarded clock's two phases as grs_rx
+* takes them from grs_rx_clk's trunks, 1 GHz, 0..{{vdd}}, complementary (CKB falls as CK rises), 40 ps
+* edges, each behind 50 ohm (a clock driver), into the bit's delay cell
+{chr(10).join(clock)}
+* delay code {DLY_CODE} (mid-range of the 32), each bit tied to a rail behind 1 kohm like a logic output
 {chr(10).join(dly)}
 * trim codes: one bench source per pin behind 1 kohm with 20 fF of route (a logic output, about 20 ps
 * edges); Bench.set_trim alters their levels (0 or {{vdd}}); TRIM4 is the sign (docs/interfaces.md)
@@ -140,28 +149,29 @@ XLINE line far pkg_line_nopad
 CPADR line 0 200f
 CPADT far 0 200f
 
-* ======== DUT: one bit's receiver as netlists/grs_rx.spice builds it (front end, delay cell, odd
-* clock inverter, even and odd slicers)
+* ======== DUT: one bit's receiver as netlists/grs_rx.spice builds it: the front end, the two-phase delay
+* cell (CK -> CKD, the even slicer's clock; CKB -> CKDB, the odd slicer's, through two identical chains
+* set by the same code), the even slicer on CKD and the odd slicer on CKDB
 XFE line gret outp outn vdd 0 grs_rx_fe
-XDLY cki dly3 dly2 dly1 dly0 ckd vdd 0 dly_cell
-XCKB ckd ckdb vdd 0 inv
+XDLY ck ckb dly4 dly3 dly2 dly1 dly0 ckd ckdb vdd 0 dly_cell
 XSE outp outn ckd te4 te3 te2 te1 te0 qe qeb vdd 0 sa_slicer
 XSO outp outn ckdb to4 to3 to2 to1 to0 qo qob vdd 0 sa_slicer
 
 * ======== loads: des2to8's inputs (netlists/des2to8.spice) in place of the whole deserialiser
 * Q of each slicer into des2to8's two input inverters (xbe1/xbe2, xbo1/xbo2), the second into a flop's
-* D (6.3 fF, cells/dff_r.md); QB unloaded, as in grs_rx. CKD into des2to8's clock inverter (inv_x4,
-* loaded by the eight falling-edge flops' CK, 8 x 2.42 fF, and Cw_ckn 5 fF) and three flops' CK pins
-* with Cw_CK (3 x 2.42 + 3 fF).
+* D (6.3 fF, cells/dff_r.md); QB unloaded, as in grs_rx. CKDB carries ckb_dummy (netlists/grs_rx.spice,
+* XCKL: an inv_x4, three inv and 3 fF, des2to8's CK pin made of leaves); CKD carries the same stand-in
+* for des2to8's own CK pin (some 450 instances), as benches/blocks/dly_cell.cir does, which checks it
+* against des2to8 at every run (des_pin_err_ps, within 1.1 ps). So both phases see equal loads, as in
+* grs_rx.
 XBE1 qe qe_a vdd 0 inv
 XBE2 qe_a qe_b vdd 0 inv
 CBE qe_b 0 6.3f
 XBO1 qo qo_a vdd 0 inv
 XBO2 qo_a qo_b vdd 0 inv
 CBO qo_b 0 6.3f
-XCKN ckd ckn vdd 0 inv_x4
-CCKN ckn 0 24.4f
-CCKD ckd 0 10.3f
+XDES ckd vdd 0 ckb_dummy
+XCKL ckdb vdd 0 ckb_dummy
 
 * ======== measures: each trial's (sent by Bench over the pipe, copied into offset.log):
 *   meas tran <slicer>_q<k> find v(qe|qo) at=<just before the slicer's next rising clock edge>
@@ -266,7 +276,7 @@ class Bench:
         self.codes = {name: 0 for name in SLICERS}
         self.current = 0.0
         self.edge0 = {}
-        self.records = []       # every trial: (codes (even, odd), pad volts, {slicer: decisions})
+        self.records = []       # every trial: (codes (even, odd), pad volts, {slicer: decisions read}, n)
 
     def _run_to(self, t):
         if t > T_MAX_RUN:
@@ -315,39 +325,53 @@ class Bench:
         text = self.ng.cmd(f"meas tran {label} find v({NODE[name]}) at={t:.6e}")
         return decision(value_of(text, label), self.vdd, f"{name} slicer at {t * 1e9:.3f} ns")
 
-    def trial(self, n, settle, amps=None):
+    def idle(self):
+        """The pad's idle level: its mean over the warm-up's last clock period (both slicers at index 0,
+        no injected current)."""
+        text = self.ng.cmd(f"meas tran pad_idle avg v(line) from={self.now - TCK:.6e} to={self.now:.6e}")
+        return value_of(text, "pad_idle")
+
+    def trial(self, n, settle, amps=None, need=()):
         """One trial: the injected current set to `amps` (None: left as it is), `settle`, then each
-        slicer's next n decisions, each read just before the slicer's following clock edge.
-        Returns ({slicer: ones}, the pad's mean level over the trial's last clock period)."""
+        slicer's next n decisions, each read just before the slicer's following clock edge, in time
+        order. The trial ends at the first read after which every slicer in `need` has settled whether
+        most of its n decisions are ones (offset_search.majority: the decisions not yet read could not
+        change it), or after all n; with no `need`, after all n.
+        Returns ({slicer: its decisions read, a string of 0 and 1}, the pad's mean level over the
+        trial's last clock period)."""
         self.trials += 1
         if amps is not None:
             self.set_current(amps)
         start = self.now + settle
-        reads = {name: [e + TCK - Q_READ_BEFORE_EDGE for e in self._edges_from(name, start, n)]
-                 for name in SLICERS}
-        end = max(max(r) for r in reads.values()) + 10e-12
-        self._run_to(end)
-        bits = {name: "".join(str(self._read(name, t, f"{name}_q{k}")) for k, t in enumerate(reads[name]))
-                for name in SLICERS}
+        reads = sorted((t, name, k) for name in SLICERS
+                       for k, t in enumerate(e + TCK - Q_READ_BEFORE_EDGE for e in self._edges_from(name, start, n)))
+        bits = {name: "" for name in SLICERS}
+        for t, name, k in reads:
+            self._run_to(t + 10e-12)
+            bits[name] += str(self._read(name, t, f"{name}_q{k}"))
+            if need and all(majority(bits[other], n) is not None for other in need):
+                break
+        end = self.now
         label = f"pad_{self.trials}"
         text = self.ng.cmd(f"meas tran {label} avg v(line) from={end - TCK:.6e} to={end:.6e}")
         pad = value_of(text, label)
-        self.records.append(((self.codes["even"], self.codes["odd"]), pad, bits))
+        self.records.append(((self.codes["even"], self.codes["odd"]), pad, bits, n))
         if self.trace:
             self.trace.write(f"{self.trials} {end * 1e9:.3f} {self.codes['even']} {self.codes['odd']} "
-                             f"{self.current * 1e6:.3f} {bits['even']} {bits['odd']} {pad * 1e3:.5f}\n")
+                             f"{self.current * 1e6:.3f} {bits['even'] or '-'} {bits['odd'] or '-'} {pad * 1e3:.5f}\n")
             self.trace.flush()
-        return {name: bits[name].count("1") for name in SLICERS}, pad
+        return bits, pad
 
 
 def calibrate(bench):
     """The logic's offset calibration, on both slicers at once, the injected current at zero (the
-    line idle); the slicers end at their chosen codes."""
+    line idle); the slicers end at their chosen codes. A code's trial ends as soon as the decisions
+    read settle the loop's count for every slicer still searching (offset_search.majority)."""
     def measure(codes):
         for name, index in codes.items():
             bench.set_trim(name, index)
-        ones, _ = bench.trial(N_DECISIONS, SETTLE_TRIM_S)
-        return {name: ones[name] for name in codes}
+        bits, _ = bench.trial(N_DECISIONS, SETTLE_TRIM_S, need=tuple(codes))
+        return {name: bits[name] for name in codes}
     bench.set_current(0.0)
     return trim_search(measure, SLICERS, N_DECISIONS)
 
@@ -356,30 +380,46 @@ class Found(NamedTuple):
     trip_v: float       # the pad level half-way between the bracket's ends
     width_v: float      # the bracket's width at the pad
     codes: tuple        # (even, odd) trim indices during the search
-    trials: int
+    trials: int         # trials whose answer moved this slicer's bracket
+    amps: float         # the injected current half-way between the bracket's ends
 
 
-def trip(bench, name, lo, hi):
-    """One slicer's toggle point at the pad: the level above which most of its N_TRIP decisions are ones."""
+def trips(bench, brackets):
+    """Both slicers' toggle points at the pad, at their present codes, on shared trials
+    (offset_search.bisect_trips): a slicer is above its toggle when most of its N_TRIP decisions are
+    ones. brackets: each slicer's first guess of injected current (lo, hi)."""
     pads = {}
 
-    def decide(amps):
-        ones, pad = bench.trial(N_TRIP, SETTLE_PAD_S, amps)
+    def decide(amps, need):
+        bits, pad = bench.trial(N_TRIP, SETTLE_PAD_S, amps, need=tuple(sorted(need)))
         pads[amps] = pad
-        return 2 * ones[name] > N_TRIP
-    found = bisect_trip(decide, lo, hi, I_RESOLUTION, I_LIMIT)
-    low, high = pads[found.lo], pads[found.hi]
-    if not high > low:
-        raise OffsetError(f"the pad fell from {low} to {high} V as the injected current rose")
-    return Found(0.5 * (low + high), high - low, (bench.codes["even"], bench.codes["odd"]), found.trials)
+        return {name: majority(bits[name], N_TRIP) for name in SLICERS}
+    found = bisect_trips(decide, brackets, I_RESOLUTION, I_LIMIT)
+    out = {}
+    for name in SLICERS:
+        low, high = pads[found[name].lo], pads[found[name].hi]
+        if not high > low:
+            raise OffsetError(f"the pad fell from {low} to {high} V as the injected current rose")
+        out[name] = Found(0.5 * (low + high), high - low, (bench.codes["even"], bench.codes["odd"]),
+                          found[name].trials, 0.5 * (found[name].lo + found[name].hi))
+    return out
 
 
 def band(records, name, codes):
-    """Over every trial with both slicers at `codes`: the highest pad level at which the slicer read
-    only zeros and the lowest at which it read only ones (None where no trial did). Between them its
-    decisions are patterned by the memory of its own and the other slicer's last decisions."""
-    zeros = [pad for c, pad, bits in records if c == codes and set(bits[name]) == {"0"}]
-    ones = [pad for c, pad, bits in records if c == codes and set(bits[name]) == {"1"}]
+    """Over every toggle-point trial (N_TRIP decisions) with both slicers at `codes`: the highest pad
+    level at which the slicer read only zeros and the lowest at which it read only ones (None where no
+    trial did); a trial counts when its decisions settled its majority (at least three zeros or four
+    ones: any pattern of period 1, 2 or 3 that holds the other value shows it within them). Between
+    the two levels its decisions are patterned by the memory of its own and the other slicer's last
+    decisions."""
+    zeros, ones = [], []
+    for c, pad, bits, n in records:
+        if c != codes or n != N_TRIP or majority(bits[name], n) is None:
+            continue
+        if set(bits[name]) == {"0"}:
+            zeros.append(pad)
+        elif set(bits[name]) == {"1"}:
+            ones.append(pad)
     return (max(zeros) if zeros else None), (min(ones) if ones else None)
 
 
@@ -408,16 +448,19 @@ def figure(name, value, fmt="{:.4g}"):
 def measure_sample(bench):
     """The whole sequence on one sample: idle level, calibration, trips after and before trim."""
     bench.start()
-    _, idle = bench.trial(N_DECISIONS, SETTLE_TRIM_S, 0.0)      # both slicers at index 0, no current
+    idle = bench.idle()                                          # both slicers at index 0, no current
     codes = calibrate(bench)
     found = {}
-    for name in SLICERS:                                         # both at their chosen codes
-        found[("after", name)] = trip(bench, name, *I_GUESS_AFTER)
+    for name, f in trips(bench, {name: I_GUESS_AFTER for name in SLICERS}).items():   # at the chosen codes
+        found[("after", name)] = f
     for name in SLICERS:
         bench.set_trim(name, 0)
-    for name in SLICERS:                                         # the trip at 0 lies about `code` steps below
-        guess = -codes[name].code * I_STEP_GUESS
-        found[("before", name)] = trip(bench, name, guess - I_GUESS_BEFORE, guess + I_GUESS_BEFORE)
+    guesses = {}
+    for name in SLICERS:                    # the trip at index 0 lies about `code` steps below the one after trim
+        guess = found[("after", name)].amps - codes[name].code * I_STEP_GUESS
+        guesses[name] = (guess - I_GUESS_BEFORE, guess + I_GUESS_BEFORE)
+    for name, f in trips(bench, guesses).items():
+        found[("before", name)] = f
     return idle, codes, found
 
 

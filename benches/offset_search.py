@@ -7,6 +7,11 @@
     bisect_trip      the input at which a slicer toggles: a bracket [lo, hi] with zeros at lo and ones
                      at hi (widened outwards when the first guess holds no toggle), halved until it is
                      no wider than the resolution
+    bisect_trips     the same for several slicers on shared trials: each keeps its own bracket, and a
+                     trial that one of them asks for serves every other whose next point or open
+                     bracket it falls in
+    majority         whether more than half of a trial's n decisions are ones, from the decisions read
+                     so far, as soon as the rest can no longer change it (so a trial can stop early)
     trim_pins        a signed trim index as the five pin levels TRIM4..TRIM0 (sign-magnitude)
     value_of, decision, check_clean
                      ngspice's printed values, a slicer output read as a decision, and the lines that
@@ -55,13 +60,42 @@ def _count_of(value, n, who):
     return value
 
 
+def majority(bits, n):
+    """Whether more than n/2 of a trial's n decisions are ones, from the decisions read so far (`bits`,
+    a string of '0' and '1', at most n long): True or False as soon as the decisions not yet read can no
+    longer change it, None until then. With n = 4 that is True after three ones and False after two
+    zeros; with n = 6, after four ones or three zeros. It is the same answer as counting all n."""
+    if isinstance(n, bool) or not isinstance(n, int) or n < 1:
+        raise OffsetError(f"majority: decisions per trial {n!r}: need a positive integer")
+    if not isinstance(bits, str) or set(bits) - {"0", "1"} or len(bits) > n:
+        raise OffsetError(f"majority: decisions {bits!r} are not up to {n} of 0 and 1")
+    ones, zeros = bits.count("1"), bits.count("0")
+    if 2 * ones > n:
+        return True
+    if 2 * (n - zeros) <= n:            # even if every decision still to come were a one
+        return False
+    return None
+
+
+def _over_half(value, n, who):
+    """One code's measurement under the loop's rule: True when more than n/2 of its n decisions are ones.
+    `value` is the count of ones over all n decisions (an int) or the decisions read (a str, at most n),
+    which must already settle the answer."""
+    if isinstance(value, str):
+        answer = majority(value, n)
+        if answer is None:
+            raise OffsetError(f"{who}: decisions {value!r} do not yet settle the count over {n}")
+        return answer
+    return 2 * _count_of(value, n, who) > n
+
+
 # ----------------------------------------------------------------------------------------------------
 # The logic's offset calibration
 
 class TrimResult(NamedTuple):
     code: int                       # the chosen signed trim index
     flag: bool                      # the range flag: no code brought the count to N/2 or below, or -15 did
-    counts: Tuple[Tuple[int, int], ...]   # (index, ones counted) for every code tried, in order
+    counts: Tuple[Tuple[int, object], ...]   # (index, ones counted or decisions read) for every code tried
 
 
 def trim_search(measure: Callable[[Dict[str, int]], Dict[str, int]], slicers: Iterable[str], n: int,
@@ -69,8 +103,9 @@ def trim_search(measure: Callable[[Dict[str, int]], Dict[str, int]], slicers: It
     """Run the offset calibration on several slicers at once.
 
     measure(codes) sets each slicer named in `codes` to its signed index (slicers already done keep
-    their chosen code: measure is never told to change them), lets the codes settle, and returns the
-    ones counted over n decisions for every slicer in `codes`. The search steps the index from lo
+    their chosen code: measure is never told to change them), lets the codes settle, and returns for
+    every slicer in `codes` the ones counted over n decisions (an int) or the decisions it read (a
+    string of 0 and 1) once they settle whether the count is at most n/2 (see majority). The search steps the index from lo
     upwards for the slicers not yet done; a slicer is done at the first index whose count is at most
     n/2. Flag as the logic raises it: chosen at lo (the count was already at most n/2 at -15), or no
     index up to hi got there (hi is kept)."""
@@ -82,7 +117,7 @@ def trim_search(measure: Callable[[Dict[str, int]], Dict[str, int]], slicers: It
     if not TRIM_LO <= lo < hi <= TRIM_HI:
         raise OffsetError(f"trim range {lo}..{hi} is not within {TRIM_LO}..{TRIM_HI}")
     done: Dict[str, TrimResult] = {}
-    trace: Dict[str, List[Tuple[int, int]]] = {name: [] for name in names}
+    trace: Dict[str, List[Tuple[int, object]]] = {name: [] for name in names}
     for index in range(lo, hi + 1):
         active = [name for name in names if name not in done]
         if not active:
@@ -92,9 +127,9 @@ def trim_search(measure: Callable[[Dict[str, int]], Dict[str, int]], slicers: It
             raise OffsetError(f"at trim index {index} the measurement returned "
                               f"{sorted(counts) if isinstance(counts, dict) else counts!r}, not counts of {active}")
         for name in active:
-            count = _count_of(counts[name], n, f"slicer {name} at trim index {index}")
-            trace[name].append((index, count))
-            if 2 * count <= n:
+            over = _over_half(counts[name], n, f"slicer {name} at trim index {index}")
+            trace[name].append((index, counts[name]))
+            if not over:
                 done[name] = TrimResult(index, index == lo, tuple(trace[name]))
     for name in names:
         if name not in done:
@@ -119,47 +154,123 @@ def bisect_trip(decide: Callable[[float], bool], lo: float, hi: float, resolutio
     False below the toggle and True above. [lo, hi] is the first guess: an end that holds the wrong
     answer moves outwards (the bracket's width doubling each time) until it holds the right one, never
     past +-limit. Then the bracket is halved until hi - lo <= resolution. Fails when no toggle lies
-    within +-limit or the trials run out."""
-    for name, value in (("lo", lo), ("hi", hi), ("resolution", resolution), ("limit", limit)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise OffsetError(f"bisect_trip: {name} = {value!r} is not a finite number")
-    if not lo < hi:
-        raise OffsetError(f"bisect_trip: empty bracket [{lo}, {hi}]")
-    if not resolution > 0:
-        raise OffsetError(f"bisect_trip: resolution {resolution} must be positive")
-    if not (limit > 0 and -limit <= lo and hi <= limit):
-        raise OffsetError(f"bisect_trip: bracket [{lo}, {hi}] must lie within +-{limit}")
-    trials = 0
+    within +-limit or the trials run out. (bisect_trips with one slicer.)"""
+    found = bisect_trips(lambda x, need: {"slicer": decide(x)}, {"slicer": (lo, hi)}, resolution, limit,
+                         max_trials)
+    return found["slicer"]
 
-    def ask(x):
-        nonlocal trials
-        if trials >= max_trials:
-            raise OffsetError(f"bisect_trip: no bracket within {max_trials} trials")
-        trials += 1
-        answer = decide(x)
-        if not isinstance(answer, bool):
-            raise OffsetError(f"bisect_trip: the decision at {x} is {answer!r}, not True or False")
-        return answer
 
-    width = hi - lo
-    while ask(hi) is False:            # still zeros: the toggle lies above hi
-        if hi >= limit:
-            raise OffsetError(f"no toggle up to +{limit}: the slicer reads zeros there")
-        lo, hi = hi, min(hi + width, limit)
-        width *= 2
-    width = hi - lo
-    while ask(lo) is True:             # already ones: the toggle lies below lo
-        if lo <= -limit:
-            raise OffsetError(f"no toggle down to -{limit}: the slicer reads ones there")
-        lo, hi = max(lo - width, -limit), lo
-        width *= 2
-    while hi - lo > resolution:
-        mid = 0.5 * (lo + hi)
-        if ask(mid):
-            hi = mid
+class _Bracket:
+    """One slicer's bracket in bisect_trips. lo_ok / hi_ok: an answer has shown zeros at lo / ones at
+    hi. Until both are shown the open end is tried (and moved outwards, the width doubling, while it
+    holds the wrong answer); then the bracket is halved. An answer inside the bracket moves the end on
+    its side and shows it."""
+
+    def __init__(self, name, lo, hi, resolution, limit):
+        self.name, self.lo, self.hi = name, lo, hi
+        self.lo_ok = self.hi_ok = False
+        self.resolution, self.limit = resolution, limit
+        self.width = hi - lo
+        self.trials = 0
+
+    def done(self):
+        # the tolerance only absorbs the rounding of repeated halving in floating point
+        return self.lo_ok and self.hi_ok and self.hi - self.lo <= self.resolution * (1 + 1e-9)
+
+    def wants(self):
+        """The input this slicer would try next on its own: its open end, else its midpoint."""
+        if not self.hi_ok:
+            return self.hi
+        if not self.lo_ok:
+            return self.lo
+        return 0.5 * (self.lo + self.hi)
+
+    def takes(self, x):
+        """Whether an answer at x moves this bracket: x is its open end, or lies strictly inside it."""
+        if self.done():
+            return False
+        return self.lo < x < self.hi or (x == self.hi and not self.hi_ok) or (x == self.lo and not self.lo_ok)
+
+    def answer(self, x, ones):
+        self.trials += 1
+        if x == self.hi and not self.hi_ok:
+            if ones:
+                self.hi_ok = True
+            else:                       # still zeros: the toggle lies above hi
+                if self.hi >= self.limit:
+                    raise OffsetError(f"slicer {self.name}: no toggle up to +{self.limit}: it reads zeros there")
+                self.lo, self.lo_ok = self.hi, True
+                self.hi = min(self.hi + self.width, self.limit)
+                self.width *= 2
+        elif x == self.lo and not self.lo_ok:
+            if not ones:
+                self.lo_ok = True
+            else:                       # already ones: the toggle lies below lo
+                if self.lo <= -self.limit:
+                    raise OffsetError(f"slicer {self.name}: no toggle down to -{self.limit}: it reads ones there")
+                self.hi, self.hi_ok = self.lo, True
+                self.lo = max(self.lo - self.width, -self.limit)
+                self.width *= 2
+        elif self.lo < x < self.hi:
+            if ones:
+                self.hi, self.hi_ok = x, True
+            else:
+                self.lo, self.lo_ok = x, True
         else:
-            lo = mid
-    return Trip(lo, hi, trials)
+            raise OffsetError(f"slicer {self.name}: an answer at {x} outside its bracket [{self.lo}, {self.hi}]")
+
+
+def bisect_trips(decide: Callable[[float, frozenset], Dict[str, object]], brackets: Dict[str, Tuple[float, float]],
+                 resolution: float, limit: float, max_trials: int = 60) -> Dict[str, Trip]:
+    """The toggle points of several slicers at once, on trials that every one of them reads.
+
+    brackets: each slicer's first guess [lo, hi]. decide(x, need) runs one trial at input x and returns
+    {name: True (ones), False (zeros) or None} for every slicer; `need` names the slicers that take this
+    answer, and for them None (not settled) is an error. Each slicer keeps its own bracket, as
+    bisect_trip does: an end not yet shown to hold zeros (lo) or ones (hi) is tried, and moved outwards
+    (the width doubling, never past +-limit) while it holds the wrong answer; then the bracket is
+    halved until it is no wider than `resolution`. Any answer strictly inside a slicer's bracket moves
+    the end on its side. The next input is, of the points that the open slicers would try next, the
+    one that the most of them take (then the one of the widest bracket, then the first slicer's);
+    every slicer that takes it is in `need`. Fails when a slicer has no toggle within +-limit, or after
+    max_trials trials."""
+    if not isinstance(brackets, dict) or not brackets:
+        raise OffsetError(f"bisect_trips needs a bracket per slicer, got {brackets!r}")
+    for value in [resolution, limit] + [v for pair in brackets.values() for v in pair]:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise OffsetError(f"bisect_trips: {value!r} is not a finite number")
+    if not resolution > 0:
+        raise OffsetError(f"bisect_trips: resolution {resolution} must be positive")
+    for name, (lo, hi) in brackets.items():
+        if not lo < hi:
+            raise OffsetError(f"bisect_trips: slicer {name}: empty bracket [{lo}, {hi}]")
+        if not (limit > 0 and -limit <= lo and hi <= limit):
+            raise OffsetError(f"bisect_trips: slicer {name}: bracket [{lo}, {hi}] must lie within +-{limit}")
+    state = {name: _Bracket(name, lo, hi, resolution, limit) for name, (lo, hi) in brackets.items()}
+    trials = 0
+    while True:
+        open_ = [b for b in state.values() if not b.done()]
+        if not open_:
+            break
+        if trials >= max_trials:
+            raise OffsetError(f"bisect_trips: the brackets did not close within {max_trials} trials")
+        best = None
+        for rank, b in enumerate(open_):
+            x = b.wants()
+            score = (sum(other.takes(x) for other in open_), b.hi - b.lo, -rank)
+            if best is None or score > best[0]:
+                best = (score, x)
+        x = best[1]
+        need = frozenset(b.name for b in open_ if b.takes(x))
+        trials += 1
+        answers = decide(x, need)
+        if not isinstance(answers, dict) or set(answers) != set(state):
+            raise OffsetError(f"bisect_trips: the trial at {x} answered {answers!r}, not one answer per slicer")
+        for name in sorted(need):
+            if not isinstance(answers[name], bool):
+                raise OffsetError(f"bisect_trips: slicer {name} at {x}: {answers[name]!r}, not True or False")
+            state[name].answer(x, answers[name])
+    return {name: Trip(b.lo, b.hi, b.trials) for name, b in state.items()}
 
 
 # ----------------------------------------------------------------------------------------------------

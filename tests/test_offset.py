@@ -3,7 +3,9 @@
 (tests/cases/fake_ngspice.py) that answers as an ideal receiver or garbles its answers.
 Run: python3 -m pytest tests/test_offset.py"""
 
+import re
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -11,8 +13,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import offset  # noqa: E402
-from offset_search import (OffsetError, bisect_trip, check_clean, decision, trim_pins,  # noqa: E402
-                           trim_search, value_of)
+from offset_search import (OffsetError, bisect_trip, bisect_trips, check_clean, decision,  # noqa: E402
+                           majority, trim_pins, trim_search, value_of)
+from ip_rules import logical_lines  # noqa: E402
 
 FAKE = ROOT / "tests" / "cases" / "fake_ngspice.py"
 
@@ -130,6 +133,91 @@ def test_bisect_refuses_a_non_boolean_answer():
 
 
 # ----------------------------------------------------------------------------------------------------
+# Majority from the decisions read so far (a trial stops as soon as the rest cannot change it)
+
+@pytest.mark.parametrize("bits, n, want", [
+    ("111", 4, True), ("11", 4, None), ("00", 4, False), ("0", 4, None), ("0101", 4, False), ("1011", 4, True),
+    ("1101", 4, True), ("0110", 4, False), ("", 4, None),
+    ("1111", 6, True), ("111", 6, None), ("000", 6, False), ("00", 6, None), ("01010", 6, False),
+    ("10101", 6, None), ("101011", 6, True), ("101010", 6, False), ("011011", 6, True),
+])
+def test_majority_settles_as_the_full_count_would(bits, n, want):
+    assert majority(bits, n) is want
+    if want is not None:                        # every way of finishing the trial gives the same answer
+        rest = n - len(bits)
+        for k in range(1 << rest):
+            full = bits + "".join("1" if k >> j & 1 else "0" for j in range(rest))
+            assert (2 * full.count("1") > n) is want
+
+
+@pytest.mark.parametrize("bits, n", [("0120", 4), ("11111", 4), (1101, 4), (None, 4), ("11", 0), ("11", True)])
+def test_majority_refuses_garbled_decisions(bits, n):
+    with pytest.raises(OffsetError):
+        majority(bits, n)
+
+
+def test_trim_search_takes_early_decisions_as_the_full_count():
+    # decisions read until they settle the count: 3 ones reject a code, 2 zeros take it
+    def measure(codes):
+        return {name: ("111" if s < 3 else "010") for name, s in codes.items()}
+    got = trim_search(measure, ["a"], 4)["a"]
+    assert (got.code, got.flag) == (3, False)
+    assert got.counts[-2:] == ((2, "111"), (3, "010"))
+    with pytest.raises(OffsetError, match="settle"):
+        trim_search(lambda codes: {"a": "11"}, ["a"], 4)        # two ones do not yet reject a code
+
+
+# ----------------------------------------------------------------------------------------------------
+# Two slicers' bisections on shared trials
+
+def shared(trips, log=None):
+    """decide(x, need) for slicers with known trips: ones above the trip; `log` gets (x, need)."""
+    def decide(x, need):
+        if log is not None:
+            log.append((x, set(need)))
+        return {name: x > trip for name, trip in trips.items()}
+    return decide
+
+
+@pytest.mark.parametrize("trips", [{"even": 3.3e-6, "odd": 7.9e-6}, {"even": 7.9e-6, "odd": 3.3e-6},
+                                   {"even": -4.2e-6, "odd": 21.5e-6}, {"even": 0.5e-6, "odd": 0.6e-6}])
+def test_bisect_trips_finds_each_known_trip_within_resolution(trips):
+    found = bisect_trips(shared(trips), {name: (-1e-6, 15e-6) for name in trips}, 1e-6, 2e-3)
+    for name, trip in trips.items():
+        assert found[name].lo <= trip < found[name].hi
+        assert found[name].hi - found[name].lo <= 1e-6 * (1 + 1e-9)
+
+
+def test_bisect_trips_shares_trials_and_asks_only_the_slicers_it_moves():
+    log = []
+    trips = {"even": 3.3e-6, "odd": 7.9e-6}
+    bisect_trips(shared(trips, log), {name: (-1e-6, 15e-6) for name in trips}, 1e-6, 2e-3)
+    alone = sum(bisect_trip(lambda x, t=t: x > t, -1e-6, 15e-6, 1e-6, 2e-3).trials for t in trips.values())
+    assert len(log) < alone                       # fewer trials than two searches one after the other
+    assert log[0] == (15e-6, {"even", "odd"})      # both first ends on the same trial
+    assert log[1] == (-1e-6, {"even", "odd"})
+    assert any(need == {"odd"} for _, need in log) and any(need == {"even"} for _, need in log)
+
+
+def test_bisect_trips_widens_each_bracket_its_own_way():
+    trips = {"even": -37e-6, "odd": 52e-6}          # one below, one above the first guesses
+    found = bisect_trips(shared(trips), {"even": (-8e-6, 8e-6), "odd": (-8e-6, 8e-6)}, 1e-6, 2e-3)
+    assert found["even"].lo <= -37e-6 < found["even"].hi
+    assert found["odd"].lo <= 52e-6 < found["odd"].hi
+
+
+def test_bisect_trips_fails_on_an_unsettled_or_missing_answer():
+    with pytest.raises(OffsetError, match="not True or False"):
+        bisect_trips(lambda x, need: {"even": None, "odd": True}, {"even": (0, 1), "odd": (0, 1)}, 0.1, 2.0)
+    with pytest.raises(OffsetError, match="one answer per slicer"):
+        bisect_trips(lambda x, need: {"even": True}, {"even": (0, 1), "odd": (0, 1)}, 0.1, 2.0)
+    with pytest.raises(OffsetError, match="zeros"):
+        bisect_trips(lambda x, need: {"even": False}, {"even": (0, 1)}, 0.1, 2.0)
+    with pytest.raises(OffsetError, match="empty bracket"):
+        bisect_trips(lambda x, need: {"even": True}, {"even": (1, 1)}, 0.1, 2.0)
+
+
+# ----------------------------------------------------------------------------------------------------
 # Reading ngspice's output
 
 def test_value_of_reads_one_number_and_refuses_the_rest():
@@ -200,7 +288,11 @@ def test_bench_known_offsets_through_the_stand_in(tmp_path, capsys):
     assert got["even_trip_vs_ground_mv"] == pytest.approx(32.1 + 3.2, abs=res)
     assert got["resolution_mv"] <= res * 1.0001
     assert (got["even_range_flag"], got["odd_range_flag"]) == (0, 0)
-    assert (tmp_path / "offset_trials.txt").read_text().count("\n") == got["trials"] + 1
+    trials = (tmp_path / "offset_trials.txt").read_text().splitlines()
+    assert len(trials) == got["trials"] + 1
+    # the first code (-15, -15) reads ones on both: its trial stops after three ones each, which already
+    # put the count over N/2
+    assert trials[1].split()[2:7] == ["-15", "-15", "0.000", "111", "111"]
 
 
 def test_bench_worst_slicer_in_both_orders(tmp_path, capsys):
@@ -222,7 +314,7 @@ def test_bench_range_out_is_flagged(tmp_path, capsys):
 
 @pytest.mark.parametrize("mode, says", [("exit", "ended|exited|closed"), ("garble", "not a number"),
                                         ("error", "out of interval"), ("nopause", "did not pause"),
-                                        ("nan", "pad_1")])
+                                        ("nan", "pad_idle")])
 def test_bench_fails_on_missing_or_garbled_ngspice_output(tmp_path, capsys, mode, says):
     env = fake_env(tmp_path, off_even=1e-3, off_odd=1e-3, mode=mode)
     with pytest.raises(OffsetError, match=says):
@@ -240,3 +332,88 @@ def test_bench_refuses_to_run_outside_signoff(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(OffsetError, match="not run by signoff"):
         offset.environment()
+
+
+# ----------------------------------------------------------------------------------------------------
+# The deck: one bit's receiver as grs_rx builds it, every instance against its subcircuit's ports
+
+DECK = offset.deck_text("HEADER.spice", "CELLS.spice", "tt", "1")
+
+
+def subckt_ports():
+    """{name: ports} of the leaf cells as netlisted (build/cells, by `make netlists`), grs_rx's level
+    (ckb_dummy) and the package models."""
+    files = sorted((ROOT / "build" / "cells").glob("*.spice"))
+    assert files, "build/cells holds no netlisted leaf: run `make netlists`"
+    files += [ROOT / "netlists" / "grs_rx.spice", ROOT / "channel" / "pkg_channel.spice"]
+    ports, bodies = {}, {}
+    for path in files:
+        inside = None
+        for line in logical_lines(path.read_text()):
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                inside = words[1]
+                ports[inside] = [w for w in words[2:] if "=" not in w]
+                bodies[inside] = []
+            elif words[0].lower().startswith(".ends"):
+                inside = None
+            elif inside and words[0][0] in "xX":
+                bodies[inside].append(words)
+    return ports, bodies
+
+
+def instances(text):
+    """{name: (nodes, subcircuit)} of the deck's X lines."""
+    return {w[0]: (w[1:-1], w[-1]) for w in (line.split() for line in logical_lines(text)) if w[0].startswith("X")}
+
+
+def test_deck_instances_match_their_subcircuits_ports():
+    ports, _ = subckt_ports()
+    for name, (nodes, sub) in instances(DECK).items():
+        assert sub in ports, f"{name}: no subcircuit {sub}"
+        assert len(nodes) == len(ports[sub]), f"{name}: {len(nodes)} nodes for {sub}'s {len(ports[sub])} ports"
+
+
+def test_deck_clocks_both_slicers_through_the_two_phase_delay_cell():
+    ports, _ = subckt_ports()
+    assert ports["dly_cell"] == ["IN", "INB", "S4", "S3", "S2", "S1", "S0", "OUT", "OUTB", "VDD", "VSS"]
+    x = instances(DECK)
+    nodes, sub = x["XDLY"]
+    assert sub == "dly_cell" and len(nodes) == 11
+    assert nodes == ["ck", "ckb", "dly4", "dly3", "dly2", "dly1", "dly0", "ckd", "ckdb", "vdd", "0"]
+    assert x["XSE"][1] == x["XSO"][1] == "sa_slicer"
+    assert x["XSE"][0][2] == "ckd" and x["XSO"][0][2] == "ckdb"     # CLK: even on CKD, odd on CKDB
+    # nothing else drives CKDB (the old inverter after CKD is gone): ckdb is an output of XDLY only
+    assert [n for n, (nodes, sub) in x.items() if "ckdb" in nodes] == ["XDLY", "XSO", "XCKL"]
+    # both phases carry des2to8's pin load, ckb_dummy
+    assert x["XDES"] == (["ckd", "vdd", "0"], "ckb_dummy") and x["XCKL"] == (["ckdb", "vdd", "0"], "ckb_dummy")
+    # the delay code, each pin tied to a rail behind 1 kohm
+    for bit in range(5):
+        rail = "vdd" if offset.DLY_CODE >> bit & 1 else "0"
+        assert re.search(rf"(?m)^Rdly{bit} dly{bit} {rail} 1k$", DECK)
+
+
+def test_deck_clock_pair_is_complementary_behind_50_ohm_with_real_edges():
+    src = {w[0]: w for w in (line.split() for line in logical_lines(DECK)) if w[0] in ("VCKP", "VCKN", "RCKP", "RCKN")}
+    assert src["RCKP"][1:] == ["ck_s", "ck", "50"] and src["RCKN"][1:] == ["ckb_s", "ckb", "50"]
+    p = re.search(r"PULSE\((\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\)", " ".join(src["VCKP"])).groups()
+    n = re.search(r"PULSE\((\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\)", " ".join(src["VCKN"])).groups()
+    assert (p[0], p[1]) == ("0", "{vdd}") and (n[0], n[1]) == ("{vdd}", "0")     # CKB falls as CK rises
+    assert p[2:] == n[2:]                                                         # same delay, edges, width, period
+    assert float(p[3]) == float(p[4]) == pytest.approx(40e-12)
+    assert float(p[6]) == pytest.approx(offset.TCK)
+
+
+def test_bench_cell_list_is_what_the_deck_instantiates():
+    ports, bodies = subckt_ports()
+    config = tomllib.loads((ROOT / "signoff" / "jiroa.toml").read_text())
+    leaves = set(config["library"]["cells"])
+    listed = next(b for b in config["bench"] if b["name"] == "offset")["cell"]
+    used, todo = set(), [sub for _, sub in instances(DECK).values()]
+    while todo:
+        sub = todo.pop()
+        if sub in used:
+            continue
+        used.add(sub)
+        todo += [words[-1] for words in bodies.get(sub, []) if words[-1] in ports]
+    assert sorted(used & leaves) == sorted(listed)
