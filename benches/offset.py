@@ -63,15 +63,17 @@ TCK = 1e-9                  # the 1 GHz slicer clock (each slicer decides once a
 T_CK0 = 0.2e-9              # the bench clock's first rising edge starts here (40 ps edges)
 T_WARM = 8e-9               # start-up: the operating point's state of the slicers and latches flushed
 SETTLE_PAD_S = 0.8e-9       # after a change of the injected current, before the first counted decision
-SETTLE_TRIM_S = 0.5e-9      # after a change of the trim codes (the logic's "let the code settle"): each slicer
-                            # counts from its first edge at least this late, after a whole precharge on the new code
+SETTLE_TRIM_S = 2.0e-9      # after a change of the trim codes (the logic's "let the code settle"): inside
+                            # sa_slicer a trim bit's K node settles 0.7 ns (tt) / 0.93 ns (ss) after its pin, and
+                            # a decision made on the unsettled code can repeat once (docs/notes/offset-trim-settling.md)
 N_DECISIONS = 4             # decisions counted per code in the trim search (the transient is noiseless)
 N_TRIP = 6                  # decisions counted per bisection trial: whole periods of patterns of 1, 2, 3
 Q_READ_BEFORE_EDGE = 30e-12 # Q is read this long before the slicer's next rising clock edge
 I_RESOLUTION = 1e-6         # bisection ends when the bracket is this narrow (about 0.05 mV at the pad)
 I_STEP_GUESS = 11e-6        # one trim step at the pad in injected current (about 0.55 mV), for the first guess
-I_GUESS_BEFORE = 8e-6       # first bracket before trim: +- this about the estimate (after-trim trip - code steps)
-I_GUESS_AFTER = (-1e-6, 15e-6)    # first bracket after trim: the loop leaves the trip within a step above idle
+I_GUESS_BEFORE = 16e-6      # first bracket before trim: +- this about the estimate (after-trim trip - code steps)
+I_GUESS_AFTER = (-11e-6, 21e-6)   # first bracket after trim: the loop leaves the trip within a step above idle;
+                            # both ends clear of the band of patterned decisions (up to 0.5 mV), so both band edges are seen
 I_LIMIT = 2e-3              # no toggle within +-2 mA (about +-100 mV at the pad) fails the bench
 G_INJ = 1e-3                # the bench source's transconductance: 1 V of control = 1 mA into the pad
 DLY_CODE = 16               # the delay cell's code: mid-range of its 32 (DLY4..DLY0)
