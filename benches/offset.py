@@ -74,6 +74,7 @@ I_STEP_GUESS = 11e-6        # one trim step at the pad in injected current (abou
 I_GUESS_BEFORE = 16e-6      # first bracket before trim: +- this about the estimate (after-trim trip - code steps)
 I_GUESS_AFTER = (-11e-6, 21e-6)   # first bracket after trim: the loop leaves the trip within a step above idle;
                             # both ends clear of the band of patterned decisions (up to 0.5 mV), so both band edges are seen
+I_BAND_STEP = 16e-6         # a trial this far beyond a bracket's end (about 0.8 mV) when the band's edge is unseen
 I_LIMIT = 2e-3              # no toggle within +-2 mA (about +-100 mV at the pad) fails the bench
 G_INJ = 1e-3                # the bench source's transconductance: 1 V of control = 1 mA into the pad
 DLY_CODE = 16               # the delay cell's code: mid-range of its 32 (DLY4..DLY0)
@@ -397,6 +398,19 @@ def trips(bench, brackets):
         pads[amps] = pad
         return {name: majority(bits[name], N_TRIP) for name in SLICERS}
     found = bisect_trips(decide, brackets, I_RESOLUTION, I_LIMIT)
+    # the band's edges need a trial beyond each end of the band of patterned decisions: where the
+    # bisection's trials give a slicer none that read only zeros (only ones), one more trial further
+    # out, I_BAND_STEP beyond its bracket and doubling, up to three
+    codes = (bench.codes["even"], bench.codes["odd"])
+    for name in SLICERS:
+        for side, end, sign in ((0, found[name].lo, -1), (1, found[name].hi, +1)):
+            step = I_BAND_STEP
+            for _ in range(3):
+                if band(bench.records, name, codes)[side] is not None:
+                    break
+                amps = max(-I_LIMIT, min(I_LIMIT, end + sign * step))
+                bench.trial(N_TRIP, SETTLE_PAD_S, amps, need=(name,))
+                step *= 2
     out = {}
     for name in SLICERS:
         low, high = pads[found[name].lo], pads[found[name].hi]

@@ -312,6 +312,21 @@ def test_bench_range_out_is_flagged(tmp_path, capsys):
     assert got["after_trim_mv"] == pytest.approx(1.5, abs=0.05)
 
 
+def test_bench_sees_both_edges_of_a_band_wider_than_its_first_brackets(tmp_path, capsys):
+    # decisions alternate within +-0.6 mV of each trip: the trip found lies in that band, and the
+    # bench reaches beyond it on both sides for every slicer before and after trim
+    env = fake_env(tmp_path, off_even=2.1e-3, off_odd=-1.3e-3, step=0.6e-3, band=1.2e-3)
+    offset.run(env, exe=str(FAKE))
+    got = figures(capsys.readouterr().out)
+    for name in ("even", "odd"):
+        for when in ("before", "after"):
+            low, high = got[f"{name}_{when}_zeros_below_mv"], got[f"{name}_{when}_ones_above_mv"]
+            trip = got[f"{name}_{when}_trim_mv"]
+            assert low <= trip <= high
+            assert high - low >= 1.2 - 0.1                # the whole band, within a resolution step
+    assert got["even_before_trim_mv"] == pytest.approx(2.1, abs=0.7)
+
+
 @pytest.mark.parametrize("mode, says", [("exit", "ended|exited|closed"), ("garble", "not a number"),
                                         ("error", "out of interval"), ("nopause", "did not pause"),
                                         ("nan", "pad_idle")])

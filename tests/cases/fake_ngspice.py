@@ -8,6 +8,8 @@ in ngspice's formats, for an ideal receiver whose numbers the test puts in the d
   rpad      pad resistance seen by the injected current (ohm)
   off_even, off_odd    each slicer's trip at trim index 0, against the idle level (V at the pad)
   step      trip shift per trim index (V at the pad; the trip rises with the index)
+  band      width of a band about each trip (V at the pad) in which the slicer's decisions alternate
+            0101... by period, as the real slicers' patterned decisions do (0: none)
   mode      ok | exit (ends at start) | garble (meas prints no number) | error (meas prints an
             ngspice error) | nopause (tran and resume never pause) | nan (the pad level is nan)
 
@@ -20,7 +22,7 @@ from pathlib import Path
 
 deck = Path(sys.argv[-1]).read_text()
 header = re.search(r"(?m)^\.include (\S*header\S*)$", deck)
-params = {"idle": 0.03, "rpad": 50.0, "off_even": 0.0, "off_odd": 0.0, "step": 0.5e-3, "mode": "ok"}
+params = {"idle": 0.03, "rpad": 50.0, "off_even": 0.0, "off_odd": 0.0, "step": 0.5e-3, "band": 0.0, "mode": "ok"}
 for text in (deck, Path(header.group(1)).read_text() if header else ""):
     for key, value in re.findall(r"(?m)^\* FAKE (\w+)=(\S+)$", text):
         params[key] = value if key == "mode" else float(value)
@@ -57,6 +59,8 @@ def q(name, t):
     p, c = state_at(t - 0.9e-9)
     prefix = "te" if name == "qe" else "to"
     trip = params["idle"] + params["off_even" if name == "qe" else "off_odd"] + params["step"] * code(p, prefix)
+    if abs(pad(c) - trip) < params["band"] / 2:
+        return 1.8 if round(t / 1e-9) % 2 else 0.0
     return 1.8 if pad(c) > trip else 0.0
 
 
