@@ -70,7 +70,7 @@ N_DECISIONS = 4             # decisions counted per code in the trim search (the
 N_TRIP = 6                  # decisions counted per bisection trial: whole periods of patterns of 1, 2, 3
 Q_READ_BEFORE_EDGE = 30e-12 # Q is read this long before the slicer's next rising clock edge
 I_RESOLUTION = 1e-6         # bisection ends when the bracket is this narrow (about 0.05 mV at the pad)
-I_STEP_GUESS = 11e-6        # one trim step at the pad in injected current (about 0.55 mV), for the first guess
+I_STEP_GUESS = 11e-6        # one trim step at the pad in injected current, for the first guess (measured: 12..18 uA)
 I_GUESS_BEFORE = 16e-6      # first bracket before trim: +- this about the estimate (after-trim trip - code steps)
 I_GUESS_AFTER = (-11e-6, 21e-6)   # first bracket after trim: the loop leaves the trip within a step above idle;
                             # both ends clear of the band of patterned decisions (up to 0.5 mV), so both band edges are seen

@@ -5,17 +5,23 @@ ngspice in benches/offset_search.py, tested in tests/test_offset.py). Rows: `off
 (`offset.after_trim_mv`, at most 8 mV, 10 fixed mismatch samples, tt ss ff) and `offset_untrimmed`
 (`offset.before_trim_mv`, printed). All figures below are from the **schematic** (ngspice on the
 xschem netlists of cells/ with junction areas and estimated wire loads) with the kit's mismatch; mV
-at the receiver pad unless said otherwise.
+at the receiver pad unless said otherwise. Runs named build/work/hoff/... are of this deck (the
+two-phase delay cell); build/work/offset/... are of the previous deck (the 4-bit cell and an inverter
+for CKDB), kept where a check was not repeated.
 
 ## The circuit (the deck that the bench writes, SIGNOFF_DIR/offset.sp)
 
-- **DUT:** one bit's receiver as netlists/grs_rx.spice builds it: grs_rx_fe, the delay cell (code 8,
-  mid-range, as the lane), the `inv` that makes CKDB, the even slicer on CKD and the odd slicer on
-  CKDB, both on OUTP/OUTN.
+- **DUT:** one bit's receiver as netlists/grs_rx.spice builds it: grs_rx_fe, the two-phase delay
+  cell (`XDLY ck ckb dly4 .. dly0 ckd ckdb vdd 0 dly_cell`, code 16, mid-range of 32), the even
+  slicer on CKD and the odd slicer on CKDB, both on OUTP/OUTN.
+- **Clock:** a complementary bench pair (benches/jiroa_bench.py clock_sources: CK and CKB, 1 GHz,
+  0..VDD, 40 ps edges, CKB falling as CK rises), each behind 50 ohm, into the cell's IN and INB, as
+  grs_rx takes the two trunks of grs_rx_clk. The clock path before the cell (clk_amp, clk_buf trunk)
+  is not simulated.
 - **Loads:** each slicer's Q into des2to8's two input inverters (the second into a flop's D, 6.3 fF),
-  QB unloaded as in grs_rx; CKD into des2to8's inv_x4 clock inverter (loaded by eight flops' CK and
-  its wire) and three flops' CK with their wire (10.3 fF). The rest of des2to8 is not simulated.
-- **Clock:** a 1 GHz bench source, 0..VDD, 40 ps edges, behind 50 ohm, into the delay cell.
+  QB unloaded as in grs_rx. CKDB carries ckb_dummy (grs_rx's XCKL: an inv_x4, three inv, 3 fF), CKD
+  the same stand-in for des2to8's own CK pin, as benches/blocks/dly_cell.cir does (which checks it
+  against des2to8 at every run, within 1.1 ps). The rest of des2to8 is not simulated.
 - **Supply and return:** ideal VDD (at DC the package supply's 15 mohm drops under 20 uV); GRET to
   ground through one bump (80 pH, 30 mohm, as pkg_pdn).
 - **Trim pins:** one bench source per pin behind 1 kohm with 20 fF (a logic output), set by `alter`.
@@ -23,57 +29,75 @@ at the receiver pad unless said otherwise.
   package line (channel/pkg_line_nopad) has no DC path to ground (series R-L, shunt C and R-C
   branches), so the pad's only DC path is the front end's termination and LINE sits at the front end's
   bias current times RT. The bench keeps the channel model's line, 25 mm, 200 fF of pad at each end,
-  far end open. It is the faithful choice and it is cheap: 60 ns of this deck took 14.03 s of CPU with
-  the line and 13.80 s with the pad capacitor alone. It matters at the 0.1 mV level: without it, sample
-  1 at tt gave -1.76 / +1.66 mV before trim against -1.85 / +1.76 mV with it (the slicers' kickback
-  that comes back from the open end; build/work/offset/exp/noline).
+  far end open. On the previous deck it cost little (60 ns: 14.03 s of CPU with the line, 13.80 s with
+  the pad capacitor alone) and mattered at the 0.1 mV level (sample 1 at tt: -1.76 / +1.66 mV before
+  trim without it against -1.85 / +1.76 mV with it; build/work/offset/exp/noline).
 - **Moving the pad:** a bench transconductor (1 mA/V) from a control level, smoothed by 1 kohm and
   50 fF (50 ps edges), pushes a current into the pad. An ideal current source has no conductance, so
   the front end's DC source resistance stays that of the idle line (docs/notes/rxfe-offset-source.md:
   the front end's own offset depends on it). About 50 ohm at the pad: 1 uA moves it about 0.05 mV.
 
+tests/test_offset.py checks the deck's text: every instance against the port count of its
+subcircuit as netlisted (build/cells, netlists/grs_rx.spice, channel/), the delay cell's 11 nodes with
+CK/CKB in and CKD/CKDB out, nothing else on CKDB, ckb_dummy on both phases, the clock pair, and that
+the bench's `cell` list in signoff/jiroa.toml is the set of leaves that the deck uses
+(docs/notes/offset-bench-old-delay-cell.md: the old 8-node instance left ngspice with no circuit).
+
 ## Mismatch and samples
 
 signoff writes each sample's header with `.param MC_MM_SWITCH=1` and `.option seed=k` for sample
-k = 1..10 (build/work/offset/tt/spec/offset/tt_sample_1/header.spice), so the kit's AGAUSS draws of
-every MOSFET and poly resistor differ per sample and per device. The bench reads the deck once per
+k = 1..10 (build/work/hoff/offset_tt/spec/offset/tt_sample_1/header.spice), so the kit's AGAUSS draws
+of every MOSFET and poly resistor differ per sample and per device. The bench reads the deck once per
 sample and never resets it: the sample's draws hold for every step of its searches.
-- Mismatch is on: the ten samples' trips before trim span -3.7 .. +4.6 mV at tt; with
-  `--samples 0` (no mismatch, build/work/offset/nomm) the two slicers' trips are -0.11 and +0.26 mV.
-- Seed order is fixed: sample 1 at tt gave before/after 1.850 / 0.4131 mV in three separate runs
-  (build/work/offset/try2, build/work/offset/tt, and by hand with signoff's start-up file,
-  build/work/offset/exp/base3). Outside signoff, without that start-up file, the same seed gives
-  another sample (docs/notes/offset-bench-seed-start-up.md).
+- Mismatch is on: the ten samples' trips before trim span -2.36 .. +5.39 mV at tt; with `--samples 0`
+  (no mismatch, build/work/hoff/offset_tt_nomm) both slicers' trips lie 0.026 mV from the 30.96 mV
+  idle level, both at code 0.
+- Seed order is fixed (previous deck: sample 1 at tt gave the same figures in three separate runs,
+  build/work/offset/try2, tt, exp/base3). Outside signoff, without its start-up file, the same seed
+  gives another sample (docs/notes/offset-bench-seed-start-up.md); the hand runs on this deck
+  (build/work/hoff/exp) use that file.
 
 ## The searches
 
-One ngspice process per sample in pipe mode; one transient (20 ps largest step,
-docs/notes/offset-bench-time-step.md) runs the whole time and is paused (`stop when time > T`) at the
-end of each trial; the trim and current sources are changed with `alter` and the run resumed. Each
-decision is Q read 30 ps before the slicer's next rising clock edge (so it is that period's
-decision, held by the output latch), and must lie within 20 % of VDD of a rail.
-1. **Idle level:** no injected current; the pad's mean over one clock period.
-2. **Calibration, as the logic's loop (docs/interfaces.md):** both slicers at once, the signed
-   index from -15 upwards; at each code 1 ns to settle, then the ones over N = 4 decisions; a slicer
-   keeps the first index whose count is at most 2, and holds it while the other goes on; the range
-   flag at -15 or when no index gets there. ngspice's transient is noiseless, so a few decisions
-   per code suffice: there is nothing to average, only the slicers' patterned decisions near their
-   trip (below) to read whole.
-3. **After trim:** both slicers at their chosen codes, each slicer's toggle point by bisection on the
-   injected current: 0.8 ns to settle, then 6 decisions, "above" when most are ones; first bracket
-   -10 .. +25 uA (the chosen trip lies within a step above idle), widened outwards when an end holds
-   the wrong answer, halved to 1 uA. The trip is the pad level half-way between the pad levels of the
-   bracket's ends, less the idle level.
-4. **Before trim:** both slicers at index 0, the same bisection, the first bracket +-15 uA about
-   the code's estimate (-code x 11 uA).
+One ngspice process per sample in pipe mode; one transient (20 ps largest step) runs the whole time
+and is paused (`stop when time > T`) just after each read of a slicer's output; the trim and current
+sources are changed with `alter` and the run resumed. Each decision is Q read 30 ps before the
+slicer's next rising clock edge (so it is that period's decision, held by the output latch), and must
+lie within 20 % of VDD of a rail. A trial reads both slicers' decisions in time order and ends as soon
+as those read settle what it asks of the slicers it serves (offset_search.majority: more than half of
+its n decisions ones, or not, whatever the rest would read), so a clear trial costs three or four
+periods instead of n; the answer is the one the full count gives.
+1. **Idle level:** the pad's mean over the last clock period of the 8 ns warm-up (no injected
+   current, both slicers at index 0).
+2. **Calibration, as the logic's loop (docs/interfaces.md):** both slicers at once, the signed index
+   from -15 upwards; at each code 2 ns to settle, then the ones over N = 4 decisions (a code is
+   refused after three ones, taken after two zeros); a slicer keeps the first index whose count is at
+   most 2, and holds it while the other goes on; the range flag at -15 or when no index gets there.
+   The 2 ns: a trim bit's K node inside sa_slicer settles up to 0.93 ns after its pin at ss, and a
+   decision made on the unsettled code can repeat once (docs/notes/offset-trim-settling.md). ngspice's
+   transient is noiseless, so a few decisions per code suffice: there is nothing to average, only the
+   slicers' patterned decisions near their trip (below) to read whole.
+3. **After trim:** both slicers at their chosen codes, both toggle points by bisection on the
+   injected current, on shared trials (offset_search.bisect_trips): 0.8 ns to settle, then up to 6
+   decisions, "above" when most are ones. Each slicer keeps its own bracket: first -11 .. +21 uA (the
+   chosen trip lies within a step above idle, and both ends lie beyond the band of patterned
+   decisions), widened outwards when an end holds the wrong answer, halved to 1 uA; a trial asked for
+   by one slicer moves the other's bracket too when it falls inside it, and the next trial is the
+   point that the most brackets take. The trip is the pad level half-way between the pad levels of
+   the bracket's ends, less the idle level.
+4. **Before trim:** both slicers at index 0, the same, each first bracket +-16 uA about its trip
+   after trim less code x 11 uA.
+After each search, a slicer that no trial showed reading only zeros (only ones) gets one more trial
+16 uA beyond its bracket's end (doubling, up to three), so both edges of its band are seen.
 
 Near its trip a slicer's decisions are patterned (0101..., 011011...) by the memory of its own last
 decision and of the other slicer's, which reaches it through the shared front-end outputs
-(docs/notes/offset-decision-memory.md). Six decisions are whole periods of the patterns of period 1,
-2 and 3; six after 0.8 ns and twelve after 2 ns gave the same figures within 0.0003 mV. The bench
-prints, from all trials at the same codes, the highest level that gave only zeros and the lowest
-that gave only ones (`*_zeros_below_mv`, `*_ones_above_mv`): the band of patterned decisions, which
-bounds how well "the" trip is defined.
+(docs/notes/offset-decision-memory.md; at ss the two slicers lock together:
+docs/notes/offset-odd-slicer-ss.md). Six decisions are whole periods of the patterns of period 1, 2
+and 3, and three zeros or four ones already show a one or a zero of any such pattern. The bench prints,
+from the bisection trials at the same codes, the highest level that gave only zeros and the lowest that
+gave only ones (`*_zeros_below_mv`, `*_ones_above_mv`): the band of patterned decisions, which bounds
+how well "the" trip is defined.
 
 Printed: `before_trim_mv`, `after_trim_mv` (magnitudes, the worse slicer: the rows), and per slicer
 `{even,odd}_before_trim_mv`, `_after_trim_mv` (signed), `_trim_code`, `_range_flag`,
@@ -81,75 +105,120 @@ Printed: `before_trim_mv`, `after_trim_mv` (magnitudes, the worse slicer: the ro
 `resolution_mv` (the widest final bracket at the pad), `trials`, `cpu_s`. The trials are in
 SIGNOFF_DIR/offset_trials.txt, every command sent and ngspice's output in SIGNOFF_DIR/offset.log.
 
+## Cost
+
+The two-phase cell is some 220 MOSFETs in two chains, twice the rest of the deck. 20 ns of the deck
+with no pauses (build/work/hoff/exp/prof, tt sample 1) took 13.65 s of analysis against 4.19 s with the
+cell replaced by two bench pulses (a profile only), 1249 time points: the cell is about 70 % of each
+simulated nanosecond, and the 20 ps largest step sets most of the points (1000 of 1249), so the cost
+goes with the simulated time. The same 20 ns took 8.4 / 6.3 / 8.6 s at tt / ss / ff when the machine
+was less loaded: the CPU per simulated ns of this bench varied from 0.32 to 0.77 s with the load of the
+shared machine, so `cpu_s` is a loose figure; the simulated time is not.
+
+With the first deck of this cell and the previous sequence (build/work/hoff/try1: a separate idle
+trial, every trial counting all its decisions, four bisections one after another, 1 ns of trim
+settling) sample 1 at tt took 48 trials, 332 ns and 203 s (sample 2: 39 trials, 189 s). The
+sequence above takes 117 .. 251 ns (21 .. 43 trials) a sample; see the figures for its CPU. Left as they were, for what they measure:
+the 20 ps step (50 ps chose a wrong code), N = 4 and 6 decisions, the 0.8 ns of pad settling, the
+1 uA resolution. Tried and not used: ngspice's device bypass (`.options bypass=1`, 24 % less CPU on the
+20 ns profile) skips a device's evaluation while its voltages move less than the tolerance, about
+1.7 mV on a 1.7 V node at the default reltol, coarser than the 0.25 mV at the slicer input that the
+bench resolves (reasoned, not run on the figures); `.options klu` gave the same figures and CPU on
+tt sample 1 (ngspice 45 is built with KLU).
+
 ## Figures (10 samples a corner, schematic with kit mismatch)
 
-Runs: `signoff sim signoff/jiroa.toml offset --corner C --samples 10 --out build/work/offset/C -j 1`
+Runs: `signoff sim signoff/jiroa.toml offset --corner C --samples 10 --out build/work/hoff/offset_C -j 2`
 for C = tt, ss, ff. Worst = the row's figure (largest magnitude over the 10 samples and both
 slicers); rms over the 20 slicer values (10 samples x 2 slicers) of the signed figure.
 
-| corner | before trim: worst / rms | after trim: worst / rms | indices chosen | largest share of the range | range flags | CPU a sample |
-|---|---|---|---|---|---|---|
-| tt | 4.52 / 2.49 mV | 0.69 / 0.39 mV | -9 .. +8 | 60 % | 0 | 68 .. 99 s (mean 83) |
-| ss | 4.17 / 2.64 mV | **7.78** / 1.99 mV | even -6 .. +6, odd -15 .. +15 | 100 % (odd) | 5 (odd) | 61 .. 104 s (mean 88) |
-| ff | 4.57 / 2.46 mV | 0.83 / 0.44 mV | -6 .. +6 | 40 % | 0 | 73 .. 105 s (mean 88) |
+| corner | before trim: worst / rms | after trim: worst / rms | indices chosen | range flags | samples with both slicers alike | trials | simulated | CPU a sample |
+|---|---|---|---|---|---|---|---|---|
+| tt | 5.39 / 2.49 mV | 0.58 / 0.31 mV | even -8 .. +3, odd -8 .. +4 | 0 | 0 (none) | 30 .. 43 | 178 .. 242 ns (mean 220) | 93 .. 164 s (mean 132) |
+| ss | 5.45 / 2.50 mV | 0.81 / 0.43 mV | even -9 .. +4, odd -9 .. +4 | 0 | 5 (1, 2, 5, 6, 9) | 21 .. 42 | 117 .. 246 ns (mean 191) | 70 .. 164 s (mean 120) |
+| ff | 5.29 / 2.50 mV | 0.75 / 0.53 mV | even -6 .. +3, odd -7 .. +4 | 0 | 0 (none) | 30 .. 43 | 174 .. 251 ns (mean 219) | 83 .. 139 s (mean 111) |
 
-The row offset_trimmed (after trim at most 8 mV) holds at every corner. At tt and ff every chosen code follows
-its slicer's offset (about -1 index per 0.55 mV at the pad) and the residue lies within a step above
-idle, as the loop's rule puts it: between 0 and one step, never centred. **At ss the odd slicer's
-calibration does not work:** its codes do not follow its offset (index -11 for +1.15 mV, the range's
-ends with the flag in 5 samples) and its residue reached 7.78 mV; the even slicer's worst was
-0.57 mV. Its clock, CKD inverted by grs_rx's minimum `inv`, has 300 ps edges at ss and does not let it
-precharge, so it holds its last decision over several mV (docs/notes/offset-odd-slicer-ss.md). The
-row holds there only because that residue stayed under 8 mV.
+CPU a sample is `cpu_s` of those runs, on the shared machine under other workers' load; the first set
+of the same runs (build/work/hoff/prev/offset_C, the same figures) took 64 .. 139 s at tt (mean 104),
+64 .. 110 s at ss (mean 90) and 102 .. 157 s at ff (mean 127). At the rates of the 20 ns profile on a
+less loaded machine (0.42 / 0.32 / 0.43 s a simulated ns at tt / ss / ff; Cost above) the mean sample
+would take about 92 / 61 / 94 s: an estimate, not a run.
 
-The even and odd slicers' offsets before trim move together in many samples (tt sample 5: -3.72 /
--3.74 mV; sample 6: +4.05 / +4.52 mV): the front end's own mismatch is common to both slicers.
-Input-referred rms about 2.5 mV at the pad, against about 1.9 mV expected from the slicer alone
-(9.7 mV rms at its input, cells/sa_slicer.md, over a gain of 5) and about 2 mV from the front end
-alone (cells/grs_rx_fe.md).
+The row offset_trimmed (after trim at most 8 mV) holds at every corner: worst 0.58 / 0.81 / 0.75 mV
+at tt / ss / ff; offset_untrimmed (printed) is 5.39 / 5.45 / 5.29 mV. Every chosen code follows its
+slicer's offset (one index moves the trip by 0.62..0.74 mV at tt, 0.55..0.75 at ss, 0.72..0.80 at ff,
+from the slicers with codes of 3 or more), no range flag, and every residue lies
+above idle within a step or the slicer's band (0.025 .. 0.81 mV), as the loop's rule puts it: between 0
+and one step, never centred. Bands of patterned decisions: up to 1.0 mV wide after trim at tt (even
+slicer, sample 5), 0.86 mV at ff, 1.08 mV at ss, where in 5 of 10 samples the two slicers read alike
+in (nearly) every trial and the bench prints the same figures for both: at ss each slicer's
+precharge begins just before the other samples, and a decision of ones moves the other's trip by
+about 1.4 mV, so the calibration trims the locked pair (docs/notes/offset-odd-slicer-ss.md; the
+previous deck's failure at ss, codes far from the odd slicer's offset and a residue of 7.78 mV, is
+gone). No band is inverted (no hysteresis seen within a search).
 
-Bands of patterned decisions after trim: up to 0.5 mV wide at tt (odd slicer, samples 2 and 6:
--0.50 .. +0.05 mV), up to 0.37 mV at ff; at ss the odd slicer's lowest all-ones level lies below its
-highest all-zeros level in sample 4 (a hysteresis).
+The even and odd slicers' offsets before trim move together in many samples (tt sample 2: +5.10 /
++5.39 mV; sample 5: -1.80 / -2.36 mV): the front end's own mismatch is common to both slicers.
+Input-referred rms about 2.5 mV at the pad at every corner, against about 1.9 mV expected from the
+slicer alone (9.7 mV rms at its input, cells/sa_slicer.md, over a gain of 5) and about 2 mV from the
+front end alone (cells/grs_rx_fe.md).
 
 ## The idle lift in the offset that calibration removes
 
 | corner | idle pad level, 10 samples (mean) | trip before trim against ground | against the idle level |
 |---|---|---|---|
-| tt | 29.70 .. 32.73 mV (31.31) | 26.12 .. 36.07 mV | -3.74 .. +4.52 mV |
-| ss | 27.82 .. 30.67 mV (29.34) | 23.92 .. 33.75 mV | -4.03 .. +4.17 mV |
-| ff | 31.97 .. 34.99 mV (33.57) | 28.36 .. 38.35 mV | -3.76 .. +4.57 mV |
+| tt | 29.70 .. 32.73 mV (31.31) | 27.50 .. 37.21 mV | -2.36 .. +5.39 mV |
+| ss | 27.82 .. 30.67 mV (29.34) | 25.73 .. 35.27 mV | -2.23 .. +5.45 mV |
+| ff | 31.98 .. 34.99 mV (33.57) | 29.65 .. 39.37 mV | -2.48 .. +5.29 mV |
 
 Against ground every trip sits near +30 mV: the front end's bias current times RT lifts the pad by
 about 31 mV, and the front end's balance resistor RM (a copy of RT between M2 and GRET) lifts the
-reference branch by the same amount, so the lift itself is no offset: without mismatch the trips lie
--0.11 and +0.26 mV from the 30.96 mV idle level (tt). What the calibration removes is the trip
-against the idle level, which holds the mismatch of the front end (its pair, RT against RM, RL1
-against RL2) and of the slicers; the sample-to-sample spread of the lift itself (3 mV at tt) moves the
-trip with it and is not offset either. What it cannot remove: in mission the transmitter's DC output
-resistance pulls the line below its idle level and unbalances the branches (about -1.4 mV at the
-input for 1 kohm, docs/notes/rxfe-offset-source.md); this bench calibrates and measures with the
-transmitter open, as calibration runs.
+reference branch by the same amount, so the lift itself is no offset: without mismatch both trips lie
+0.026 mV from the 30.96 mV idle level (tt, build/work/hoff/offset_tt_nomm). What the calibration
+removes is the trip against the idle level, which holds the mismatch of the front end (its pair, RT
+against RM, RL1 against RL2) and of the slicers; the sample-to-sample spread of the lift itself (3 mV
+at tt) moves the trip with it and is not offset either. What it cannot remove: in mission the
+transmitter's DC output resistance pulls the line below its idle level and unbalances the branches
+(about -1.4 mV at the input for 1 kohm, docs/notes/rxfe-offset-source.md); this bench calibrates and
+measures with the transmitter open, as calibration runs.
 
 ## Checks of the bench itself
 
-- Settling and decisions: six decisions after 0.8 ns against twelve after 2 ns (and 1 ns against
-  2 ns of settling in the calibration): the same codes and figures within 0.0003 mV (tt sample 1; build/work/offset/exp/base3,
-  long3).
-- Time step: 20 ps against 5 ps: before trim within 0.05 mV, after trim within the band of patterned
-  decisions, 0.27 mV; 50 ps chose a wrong code (docs/notes/offset-bench-time-step.md).
-- tests/test_offset.py: the calibration's code for known offsets of both signs, the range-out cases at
-  both ends, two slicers at once in both orders, a count of exactly N/2; the bisection's known trips
-  (in and outside the first bracket) within 1 uA; the whole bench against a stand-in for ngspice
-  giving the known offsets, codes and the worse slicer in both orders; missing, garbled, erroring,
-  non-pausing and NaN answers of ngspice, and no ngspice, each failing the run.
+- Time step on this deck: 20 ps against 10 ps (build/work/hoff/exp/b_tt1_s05 against c_tt1_t10, tt
+  sample 1; b_ss1_s05 against c_ss1_t10, ss sample 1; an intermediate version of the sequence, with
+  0.5 ns of trim settling and narrower first brackets): the same codes; before trim within 0.027 mV,
+  after trim within 0.05 mV (one resolution step, inside that slicer's band) at tt, within 0.0003 mV
+  at ss.
+  On the previous deck 20 ps against 5 ps: within 0.05 mV before trim, 0.27 mV after (the band); 50 ps
+  chose a wrong code (docs/notes/offset-bench-time-step.md).
+- The sequence against the previous one on this deck (tt sample 1; build/work/hoff/try1 against
+  build/work/hoff/offset_tt): the same codes (0 and 1), trips within 0.046 mV before trim (one
+  resolution step) and 0.015 mV after. The two final sets of runs (build/work/hoff/prev/offset_C, the
+  bench before the band-edge trial, and build/work/hoff/offset_C) gave the same figures in every
+  sample at every corner. At ss sample 1 the locked pair's trip after trim depends on the order of trials (0.46 against
+  0.68 mV: docs/notes/offset-odd-slicer-ss.md), so there the figure holds to that.
+- Trim settling: 0.5 ns gave wrong first decisions after code changes at tt, 1 and 1.5 ns at ss, 2 ns
+  none (docs/notes/offset-trim-settling.md). On the previous deck: six decisions after 0.8 ns against
+  twelve after 2 ns of pad settling gave the same figures within 0.0003 mV (tt sample 1,
+  build/work/offset/exp/base3, long3); that check was not repeated on this deck.
+- tests/test_offset.py: the calibration's code for known offsets of both signs, the range-out cases
+  at both ends, two slicers at once in both orders, a count of exactly N/2, early decisions taken as
+  the full count; the majority from partial decisions against every way of finishing the trial; the
+  bisection's known trips (in and outside the first bracket) within 1 uA, alone and for two slicers on
+  shared trials (fewer trials than two searches, each widened its own way); the whole bench against a
+  stand-in for ngspice giving the known offsets, codes and the worse slicer in both orders, and a band
+  of patterned decisions wider than the first brackets with both its edges seen; missing, garbled,
+  erroring, non-pausing and NaN answers of ngspice, and no ngspice, each failing the run; the deck's
+  text (above).
 
 ## Not run
 
 - No layout: schematic with estimated wire loads only.
 - No noise (a noiseless transient); no supply noise, no aggressors, no transmitter in the bench.
-- The rest of des2to8 and of the clock path (clk_amp, clk_buf trunk) are not simulated; the clock
-  comes from the bench source into the delay cell.
-- Only delay code 8; only the transmitter open at DC (the calibration's condition).
-- The fixes for the odd slicer at ss were tried only on sample 2 at ss, with cells patched in the run
-  folder (not in cells/ or netlists/).
+- The rest of des2to8 and the clock path before the delay cell (clk_amp, clk_buf trunk) are not
+  simulated; the clock pair comes from bench sources, exactly complementary (the real pad's duty error
+  of 11..13 ps is not in it).
+- Only delay code 16; only the transmitter open at DC (the calibration's condition).
+- The logic searches the even slicers and then the odd ones (rtl/jiroa_offset_cal.sv); the bench,
+  like the loop of docs/interfaces.md, searches both at once. With the slicers locked at ss the two
+  orders can choose different codes; the logic's order was not run.

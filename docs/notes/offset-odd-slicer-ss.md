@@ -11,7 +11,7 @@ tt1_cpl), nodes written: v(ckd), v(ckdb), v(outp), v(outn), v(line), v(qe), v(qo
 (xse, xso) outa, outb, xp, xn.
 
 **The old failure is gone (measured).** In the 10 samples at ss no range flag, the chosen codes
-follow the offsets (-9 .. +4, about one index per 0.55..0.6 mV), worst residue after trim 0.81 mV
+follow the offsets (-9 .. +4; one index moves the trip by 0.55..0.75 mV), worst residue after trim 0.81 mV
 (against 7.78 mV). The odd slicer's clock precharges it: CKDB's 10-90 % edges are 109 / 98 ps at ss
 (were 314 / 322 ps), it swings -0.02 .. 1.75 V (its low was 0.11 V), and just before CKDB rises the
 odd slicer's OUTA / OUTB are both at 1.762 V (were 1.79 / 1.62 V) and XP / XN at 1.72 / 1.67 V with
