@@ -215,6 +215,7 @@ def nearest(times, t_nominal, tolerance):
 
 class Thevenin(NamedTuple):
     vs_v: float             # source level: +vs for a one, -vs for a zero (plus asym)
+    current_source: bool    # the ratio lay at or past a current source's: r_out is the floor below
     asym_v: float           # shift common to both levels
     r_out_ohm: float        # output resistance of the fit
     r_out_one_ohm: float    # output resistance that the ones alone give (the two loads)
@@ -233,7 +234,13 @@ def _r_out_of_ratio(g, r_a, r_b):
     return r_a * r_b * (1 - g) / (g * r_a - r_b)
 
 
-def thevenin_fit(levels, r_line, r_second, r_check):
+def _r_resolved(r_a, r_b, settled_pct):
+    """The output resistance past which levels known within settled_pct no longer tell a source behind
+    a resistance from a current source: the R whose ratio lies settled_pct short of r_b/r_a."""
+    return _r_out_of_ratio((r_b / r_a) * (1 - settled_pct / 100), r_a, r_b)
+
+
+def thevenin_fit(levels, r_line, r_second, r_check, r_floor_ohm=None, settled_pct=1.0):
     """Source levels and output resistance of the driver from its DC line levels into resistive loads.
 
     levels: {R: (level of a long run of ones, level of a long run of zeros)} in V, for the loads
@@ -243,6 +250,11 @@ def thevenin_fit(levels, r_line, r_second, r_check):
     the channel sees) and takes the R_out that best gives the two levels into r_second (least squares
     on the ratio g = level(r_second) / level(r_line), common to ones and zeros); r_check is predicted,
     not fitted. r_out_one / r_out_zero are what each polarity alone would give.
+    A driver that behaves as a current source (the ratio at or past r_second / r_line: its levels
+    double when the load does) has no finite R_out to fit. With r_floor_ohm given (the part of R_out
+    that the model's form fixes, 1/(f Cs)), R_out is then r_floor_ohm plus the largest resistance the
+    levels resolve (their settled_pct: about 4.9 kohm for 50 and 100 ohm at 1 %), and current_source
+    is set; without it such levels fail, as do levels below the ratio of R_out = 0.
     """
     for r in (r_line, r_second, r_check):
         if r not in levels:
@@ -254,7 +266,15 @@ def thevenin_fit(levels, r_line, r_second, r_check):
     v1a, v0a = levels[r_line]
     v1b, v0b = levels[r_second]
     g = (v1a * v1b + v0a * v0b) / (v1a ** 2 + v0a ** 2)
-    r_out = _r_out_of_ratio(g, r_line, r_second)
+    g_source = r_second / r_line
+
+    def r_of(ratio):
+        if r_floor_ohm is not None and ratio >= g_source:
+            return r_floor_ohm + _r_resolved(r_line, r_second, settled_pct)
+        return _r_out_of_ratio(ratio, r_line, r_second)
+
+    current_source = r_floor_ohm is not None and g >= g_source
+    r_out = r_of(g)
     e1 = v1a * (1 + r_out / r_line)
     e0 = v0a * (1 + r_out / r_line)
 
@@ -263,9 +283,8 @@ def thevenin_fit(levels, r_line, r_second, r_check):
         meas_ = np.array(levels[r], dtype=float)
         return float(np.max(np.abs(pred - meas_) / np.abs(meas_)) * 100)
 
-    return Thevenin(vs_v=(e1 - e0) / 2, asym_v=(e1 + e0) / 2, r_out_ohm=r_out,
-                    r_out_one_ohm=_r_out_of_ratio(v1b / v1a, r_line, r_second),
-                    r_out_zero_ohm=_r_out_of_ratio(v0b / v0a, r_line, r_second),
+    return Thevenin(vs_v=(e1 - e0) / 2, current_source=current_source, asym_v=(e1 + e0) / 2, r_out_ohm=r_out,
+                    r_out_one_ohm=r_of(v1b / v1a), r_out_zero_ohm=r_of(v0b / v0a),
                     fit_err_pct=err_pct(r_second), check_err_pct=err_pct(r_check))
 
 
@@ -760,7 +779,7 @@ def driver(env):
     vdd = float(env["SIGNOFF_VDD"])
 
     levels = {r: run_means(t, v, f"driver into {r:g} ohm") for r, v in lines.items()}
-    th = thevenin_fit(levels, *DRV_LOADS)
+    th = thevenin_fit(levels, *DRV_LOADS, r_floor_ohm=1 / (DRV_F_HZ * cs[0]), settled_pct=DRV_SETTLED_PCT)
 
     # The source where the driver works: rebuilt at the channel's TV pad from its current and voltage,
     # so that behind r_out it drives the very current that the driver drives into the channel.
@@ -785,6 +804,7 @@ def driver(env):
         "drv_r_out_ohm": th.r_out_ohm, "drv_r_out_one_ohm": th.r_out_one_ohm,
         "drv_r_out_zero_ohm": th.r_out_zero_ohm,
         "drv_thevenin_fit_err_pct": th.fit_err_pct, "drv_thevenin_check_err_pct": th.check_err_pct,
+        "drv_current_source": int(th.current_source),
         "drv_pulse_rms_pct": pulses.rms_rel * 100,
         "drv_source_mean_one_v": means_ch[0], "drv_source_mean_zero_v": means_ch[1],
         "drv_level_one_v": pulses.level_one_v, "drv_level_zero_v": pulses.level_zero_v,

@@ -53,6 +53,25 @@ def test_thevenin_negative_asymmetry_keeps_its_sign():
     assert th.vs_v == pytest.approx(1.0, rel=1e-9)
 
 
+def test_thevenin_current_source_takes_the_floor_plus_the_resolution():
+    # a current source: the levels double with the load (ratio 2 and a hair past it, as measured)
+    loads = (50.0, 100.0, 25.0)
+    i = 0.2e-3
+    lv = {r: (i * r, -i * r) for r in loads}
+    lv[100.0] = (lv[100.0][0] * 1.0017, lv[100.0][1] * 1.0017)
+    with pytest.raises(C.FitError):
+        C.thevenin_fit(lv, *loads)                      # no floor given: no finite output resistance
+    th = C.thevenin_fit(lv, *loads, r_floor_ohm=25e3, settled_pct=1.0)
+    assert th.current_source
+    # 1 % of the ratio 2 resolves 4.9 kohm at 50 / 100 ohm: R_out = 25 k + 4.9 k
+    assert th.r_out_ohm == pytest.approx(25e3 + 4900.0, rel=1e-9)
+    # the source behind it gives the measured line current into 50 ohm
+    assert (th.vs_v + th.asym_v) / (50 + th.r_out_ohm) == pytest.approx(i, rel=1e-9)
+    # a source that is not a current source is fitted as before, floor or not
+    th2 = C.thevenin_fit(levels_of(1.2, -1.2, 700.0, loads), *loads, r_floor_ohm=333.0)
+    assert not th2.current_source and th2.r_out_ohm == pytest.approx(700.0, rel=1e-9)
+
+
 def test_thevenin_holds_the_line_levels_and_reports_the_misfit():
     # ones behind 300 ohm, zeros behind 2 kohm: one resistance can't give both at 100 ohm
     loads = (50.0, 100.0, 25.0)

@@ -50,6 +50,9 @@ boundary, inside runs too (docs/notes/char-driver-hand-over-gap.md). Behind it s
 R_out comes from the mean levels into two loads: the fit holds the levels into 50 ohm and takes the
 R_out that best gives the two levels into 100 ohm (least squares on the ratio, one R_out for both
 polarities); 25 ohm is predicted and compared. `drv_rsw_ohm = R_out - 1/(drv_f_hz * drv_cs_f)`.
+A driver whose levels double with the load (a current source: no finite R_out fits them) gets
+R_out = 1/(f Cs) plus the largest resistance that levels settled within 1 % resolve (4.9 kohm at
+50 and 100 ohm), so drv_rsw_ohm is 4.9 kohm, and the check `char_drv_current_source` is 1.
 drv_cs_f is read in ngspice: the capacitance that the kit's model gives the pump's own instance XCS at
 the corner, `Ca (W + dW)(L + dW)` with the corner's Ca and dW (tt: 2.0 fF/um2 x 38.75 um x 38.75 um =
 3.003 pF); the bench checks the two pumps agree.
