@@ -63,7 +63,11 @@
 * prints an Error line for a failed one and the bench stops on it. The deck prints an Error line (and
 * the bench fails) when a clock-path cycle is missing, when a code's edge exists but comes after its
 * deadline (the slot too short, not a dead code), or when the settling is under xmin.
-* Cost: some 1,400 kit instances (dly_cell 220, its loads 202); see the cost line below.
+* Cost: about 680 kit transistors (dly_cell 220, its loads 202, grs_rx_clk 185, the clock lane's
+* driver 76) for 149.5 ns: ngspice's analysis time 503 s at ss and 351 s at ff, 464 CPU s at tt with
+* data_fe.cir, 0.56 GB (the blocks bench, runs build/work/hcost/blocks_{tt,ss,ff}, on a machine shared
+* with other runs; 354 s at ss alone, build/work/hcost/cpnd_ss). The deck of 16 cells took 809 / 970
+* CPU s (tt / ss) and 5.8 GB.
 
 * ---- parameters
 * t1: code 1's slot starts; tslot: one code's slot; tedge: the S pins' edges

@@ -24,10 +24,16 @@ estimated wire loads) and come from the three runs
 
 (tt 1.8 V 25 C; ss 1.71 V 110 C, R and C high; ff 1.89 V 0 C, R and C low), each of which wrote a
 complete `model/params.txt` (every key, read back under the reader's rules before it is written).
-Each of these runs then stopped at the model's pad eye: the stand-in clock-path deck gives 16 delay
-codes and the model's reader wants 32 (below). The model's figures of the last section ran on a copy
+Each of these runs then stopped at the model's pad eye: the stand-in clock-path deck of that time gave
+16 delay codes and the model's reader wants 32. The model's figures of the last section ran on a copy
 of each run's params.txt with the two delay lists padded to 32 codes (which the pad waveform does not
 use), and the transistors' pad eyes come from the pad-eye check, `make padeye` (benches/padeye.toml).
+The clock path's figures (section "Clock path" below) come from the later runs
+
+    signoff sim signoff/jiroa.toml blocks --corner C --out build/work/hcost/blocks_C -j 1    (C = tt, ss, ff)
+
+of the present clock_path.cir (one delay cell stepped through its 32 codes), each of which ran the
+whole bench to its end (model eye, bus run, training, bathtub).
 
 ## The decks and the fits
 
@@ -39,7 +45,8 @@ use), and the transistors' pad eyes come from the pad-eye check, `make padeye` (
 | fe_step.cir | grs_rx_fe with the pad, driven by an EMF behind 50 ohm stepping +-20 mV (and a copy at +-200 mV) with 20 ps edges; both slicers on its outputs, clocks held | OUTP-OUTN against LINE-GRET in time; AC transfer about the same point | fe_gain, fe_pole_hz, fe_delay_s |
 | slc_trim.cir | even sa_slicer with the odd one on the same inputs, CKD from a clk_buf (the delay cell's last stage), CKDB from an inv, des2to8's pins; inputs at the front end's idle output common mode behind 1.2 kohm | trip point at each signed trim index -15..+15, by bisection, one CLK edge per trial from a fresh operating point | slc_offset_v, slc_trim_v |
 | slc_aperture.cir | as slc_trim.cir at index 0, inputs stepped behind 50 ohm with 10 ps edges | step time at which the decision flips, for steps of 36/4, 20/20 and 4/36 mV about the trip point; smallest input resolved before CLK falls | slc_aperture_s, slc_aperture_width_s, slc_sens_v |
-| clock_path.cir (**stand-in**) | clock pad from +-200 mV EMF behind 50 ohm with 150 ps edges; grs_rx_clk; its trunk drives 16 dly_cell (cell k at code k), each with its inv (CKDB) and the slicers' and des2to8's clock pins | pad crossing (mean level) to CKD rising and to CKDB rising at each code | clk_ckd_delay_s, clk_ckdb_delay_s, dly_delay_s, dlyb_delay_s |
+| clock_path.cir | the clock lane's grs_tx_drv (E high, O low, bench phases CKQ/CKQB behind 50 ohm) on the package supply, the uncoupled package line with its pads; grs_rx_clk; on its trunks one dly_cell (CKD, CKDB loaded as grs_rx loads them: both slicers' clock pins, ckb_dummy for des2to8's pin on CKD and on CKDB) and the other 15 cells as 15 x 4.3 fF; the cell's S4..S0 a binary counter behind 1 kohm: code 0 until 9.5 ns, then 4.5 ns a code | pad crossing (mean level) to CKD rising and to CKDB rising at each code, the last edge of the code's slot; `dead_code<k>` when one of them does not toggle | clk_ckd_delay_s, clk_ckdb_delay_s, dly_delay_s, dlyb_delay_s, dly_dead_codes |
+| data_fe.cir | a data lane's grs_tx_drv (CKI/CKIB) on the package supply, the same line, grs_rx_fe with its two slicers | data pad crossing to the front end's output crossing 0, rising and falling | checks only (data_fe_delay_s, data_fe_delay_fall_s) |
 
 **Driver.** The model's source (model/src/blocks.hpp) drives each bit for `drv_width_s` between its
 50 % points, at `+vs + asym` for a one and `-vs + asym` for a zero, with a start edge `drv_edge_s` and
@@ -91,13 +98,13 @@ the 90 % less the 10 % point. slc_sens_v: the smallest |input - trip| for which 
 VDD/2 by CKD's falling VDD/2 crossing (the precharge then erases an unresolved decision), with the
 output latch preset to the other value by an earlier edge; the worse of the two signs.
 
-**Clock path.** The module takes `ckd_delay_code<k>_ps` and `ckdb_delay_code<k>_ps` for
-k = 0..N-1, N 16 or 32, each once and positive (a gap, a missing, repeated or garbled value fails);
-clk_ckd_delay_s and clk_ckdb_delay_s are code 0, dly_delay_s and dlyb_delay_s each code less code 0.
-The deck in this branch is a stand-in with the present 4-bit dly_cell and 16 codes, so params.txt
-carries 16 values of dly_delay_s and dlyb_delay_s (its header says so) until the reworked cell's
-clock_path.cir (32 codes) replaces it; the model's reader, which wants 32, refuses such a file, so no
-run uses the stand-in's codes as if they were the new cell's.
+**Clock path.** The module takes, for each code k = 0..31, either `ckd_delay_code<k>_ps` and
+`ckdb_delay_code<k>_ps` (each once, positive) or `dead_code<k> = 1` (once, and no delay): a code that is
+both or neither, a code outside 0..31, a repeated or garbled line, code 0 dead or more than 8 dead
+codes fails (parse_clock_path). clk_ckd_delay_s and clk_ckdb_delay_s are code 0, dly_delay_s and
+dlyb_delay_s each code less code 0, `-1` at a dead code, and dly_dead_codes the dead codes (`none`
+when there is none; docs/interfaces.md, where the model's reading of them is). The checks carry the
+number of live and dead codes, the ranges over the live codes and data_fe.cir's two delays.
 
 ## Figures (schematic; runs build/work/fit/blocks_tt, blocks_ss, blocks_ff as above)
 
@@ -126,14 +133,38 @@ run uses the stand-in's codes as if they were the new cell's.
 | slc_aperture_s | 31.3 ps | 45.4 ps | 22.6 ps |
 | slc_aperture_width_s | 28.7 ps | 39.3 ps | 24.0 ps |
 | slc_sens_v | 1 uV (the search's floor) | 1 uV (floor) | 1 uV (floor) |
-| clk_ckd_delay_s | 747.8 ps | 966.5 ps | 602.1 ps |
-| clk_ckdb_delay_s | 857.2 ps | 1058.5 ps | 711.2 ps |
-| dly_delay_s at code 15 (stand-in, 4-bit cell) | 318.7 ps | 333.6 ps | 281.3 ps |
-| dlyb_delay_s at code 15 (stand-in) | 274.2 ps | 212.9 ps | 256.8 ps |
-| CPU time of the characterisation (ngspice) | 162 s | 150 s | 175 s |
+| CPU time of the characterisation (ngspice), with the stand-in clock path of that time | 162 s | 150 s | 175 s |
+
+(clk_ckd_delay_s, clk_ckdb_delay_s, dly_delay_s, dlyb_delay_s and dly_dead_codes: section "Clock
+path" below; these runs had the stand-in deck of the 4-bit cell.)
 
 The slicer's input common mode is the front end's idle output common mode at the corner: 1.213 /
 1.161 / 1.257 V.
+
+## Clock path (schematic; runs build/work/hcost/blocks_tt, blocks_ss, blocks_ff)
+
+| parameter | tt | ss | ff |
+|---|---|---|---|
+| clk_ckd_delay_s (pad rising to CKD rising, code 0) | 1089.1 ps | 1437.5 ps | 854.1 ps |
+| clk_ckdb_delay_s (pad falling to CKDB rising, code 0) | 1090.9 ps | 1450.1 ps | 852.2 ps |
+| dly_delay_s at the last live code | 569.7 ps (31) | 583.9 ps (29) | 528.8 ps (31) |
+| dlyb_delay_s at the last live code | 584.8 ps (31) | 657.1 ps (29) | 532.5 ps (31) |
+| dly_dead_codes | none | 30 31 | none |
+| checks: data pad to the data front end's output, rising / falling (data_fe.cir) | 54.5 / 50.9 ps | 60.7 / 64.6 ps | 48.8 / 42.2 ps |
+| CPU of the clock-path step (clock_path.cir and data_fe.cir; char_cpu_clk_s) | 464 s | 511 s | 359 s |
+| CPU of the whole characterisation (char_cpu_s) | 571 s | 663 s | 473 s |
+
+Against the deck of 16 cells (main's clock_path.cir run again at tt and ss: build/work/hcost/old_cp_tt,
+old_cp_ss, 809 and 970 CPU s, 5.8 GB), per code: CKD within 1.0 ps at tt and -0.7 .. +2.5 ps at ss;
+CKDB 0.5 .. 2.7 ps lower at tt and 2.8 .. 4.9 ps lower at ss up to code 25, then 6.3, 9.9 and 20 ps
+lower at codes 26..28, where the odd clock dies; at ss codes 29..31 were dead there and 30, 31 are here
+(cells/dly_cell.md has the tables and the supposed cause). Each of the three runs went on to the model's
+pad eye, trained the logic on the model (23193 / 23246 / 23046 word clocks, no bit on a dead code, 0
+errors in 1,000,000 bits a bit) and its bathtub (timing margin 0.874 / 0.826 / 0.898 UI). The whole
+blocks bench took 1201 / 1323 / 1001 s of wall time on a machine shared with other runs (one core:
+CPU time is at most that): driver_current.cir about 6 to 7 minutes of it, the clock path 6 to 8 and the
+delay cell's decks 2 to 3.5. The clock-path step stays above the 4 CPU minutes aimed at: its 32 codes of
+4.5 ns each are the cell's own settling and delay (docs/notes/clk-dly-deck-cost.md).
 
 ## How well each model element holds
 
@@ -194,10 +225,11 @@ assumes decides long before it.
 The trip point at index 0, -10.0 uV at each corner within the bisection's 0.5 uV, is not zero; its
 cause was not looked for.
 
-**Clock path.** The stand-in's values are the present cell's: at ss the CKDB delay's steps shrink to
-9, 7 and 5 ps over codes 12..15 (CKD is high for 35 % of the period at code 15, and the first CKDB
-pulse of the slowest codes is swallowed after start-up), which the 5-bit cell with matched CKD and
-CKDB is being made to remove.
+**Clock path.** The model takes each code's delays as the deck measures them (a table, no
+interpolation). At ss the CKDB delay's steps grow towards the dead codes (20..26 ps up to code 27,
+then 31 and 45 ps to codes 28 and 29), and codes 30, 31 are dead: the model holds both of the bit's slicers
+there, while in the circuit the even slicer keeps sampling on CKD (the parameter file carries no CKD
+delay for a dead code).
 
 ## The model against the transistors at the receiver pad
 
@@ -240,18 +272,22 @@ agree within 1.8 mV.
   +-20 mV); the trip points here are the memoryless ones.
 - CPU per corner, by deck group (tt / ss / ff, ngspice): driver 58 / 43 / 58 s (with the channel
   copy; 21 / 19 / 33 s with the three resistive copies alone), front end 12 / 8 / 11 s, slicer
-  60 / 62 / 75 s, clock path 32 / 37 / 31 s; the fits' own Python adds about 4 s (the drive fit
+  60 / 62 / 75 s, clock path 32 / 37 / 31 s (the stand-in of that time; the present deck: section
+  "Clock path"); the fits' own Python adds about 4 s (the drive fit
   3 s). The slicer's trials take most: 136 trim, 33 aperture and 4 sensitivity trials at tt and ss;
   146 trim at ff, where the first step (4.8 mV) lay outside the first two indices' predicted brackets.
   The runs shared the machine with other ngspice runs, which moves the CPU time of the same deck by
   up to 20 % from run to run (the slicer decks at tt: 73 s in one run, 60 s in the next); every corner
-  stays under the 4 CPU minutes allowed (175 s at ff, the most).
+  stayed under the 4 CPU minutes allowed (175 s at ff, the most) with the stand-in; with the present
+  clock-path deck the characterisation takes 571 / 663 / 473 s (tt / ss / ff), above them.
 
 ## Not done
 
-- The clock path deck is the stand-in (16 codes of the 4-bit cell); the 5-bit cell's deck replaces it.
+- The clock-path deck (one cell stepped through 32 codes) takes 6 to 8.5 CPU minutes at ss, more than
+  the 4 aimed at (docs/notes/clk-dly-deck-cost.md); two cells in place, each stepping half the codes,
+  would save about a sixth (estimated, not run).
 - No mismatch: the offset bench (10 seeds) is another bench; these are the nominal parameters.
 - The front end's nonlinearity, the driver's two output resistances and the difference between the
   ones' and the zeros' drive shapes are reported, not modelled (docs/interfaces.md has one value each).
-- Every bench that runs the model (blocks, lane, the pad-eye check) runs the characterisation again;
-  with the stand-in clock-path deck each stops at the model's reader (16 delay codes, not 32).
+- Every bench that runs the model (blocks, lane, the pad-eye check) runs the characterisation again.
+- The lane bench was not run with the present clock-path deck (only the blocks bench, at tt, ss, ff).

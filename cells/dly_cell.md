@@ -36,66 +36,102 @@ for the other 15 cells, `dly_cin` = 4.3 fF on each trunk in benches/jiroa_bench.
 
 ## Block bench (benches/blocks/dly_cell.cir, schematic)
 
-Four copies, each stepping through 8 of the 32 codes (docs/notes/clk-dly-bench-memory.md), each phase
-from an ideal 1 GHz source behind 50 ohm through a clk_buf with a trunk-stage load, OUT loaded by the
-even sa_slicer and ckb_dummy (standing for des2to8's CK pin; checked against des2to8 itself at every run,
-des_pin_err_ps), OUTB by the odd sa_slicer and ckb_dummy. Runs:
-`signoff sim signoff/jiroa.toml blocks --corner X --out build/work/clk/blocks_X -j 1`, X = tt, ss, ff.
+One cell stepped through its 32 codes in one transient (S4..S0 a binary counter behind 1 kohm: code 0
+until 4.6 ns, then 4.5 ns a code; each code's figures from the last cycle of its slot, at least 1.2 ns
+after the code change: docs/notes/clk-dly-deck-cost.md), each phase from an ideal 1 GHz source behind
+50 ohm through a clk_buf with a trunk-stage load, OUT loaded by the even sa_slicer and ckb_dummy
+(standing for des2to8's CK pin; checked against des2to8 itself at every run by
+benches/blocks/des_pin.cir, des_pin_err_ps), OUTB by the odd sa_slicer and ckb_dummy; a second run at
+code 31 with a 513 ps input high time gives duty_skew_code31_ps. Runs:
+`signoff sim signoff/jiroa.toml blocks --corner X --out build/work/hcost/blocks_X -j 1`, X = tt, ss, ff.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | delay, code 0 / code 31 (IN rising to OUT rising) | 659.1 / 1239.5 ps | 884.4 / 1533.0 ps | 507.3 / 1039.9 ps |
 | range, code 31 minus code 0 (limit at least 250; aim 500) | 580.4 ps | 648.6 ps | 532.6 ps |
-| largest / smallest step (limit 25) | 19.28 / 17.36 ps | 21.84 / 19.46 ps | 17.75 / 15.43 ps |
+| largest / smallest step (limit 25) | 19.29 / 17.41 ps | 21.90 / 19.45 ps | 17.72 / 15.42 ps |
 | steps that do not increase the delay | 0 | 0 | 0 |
-| worst skew: OUTB rising - OUT rising - 500 ps, over 32 codes | 0.09 ps | 0.07 ps | 0.12 ps |
-| OUTB's delay minus OUT's, worst over 32 codes | 0.05 ps | 0.05 ps | 0.09 ps |
-| OUT high time (500 + falling delay - rising delay), code 0 / 16 / 31 | 532 / 560 / 579 ps | 493 / 499 / 403 ps | 550 / 583 / 607 ps |
+| worst skew: OUTB rising - OUT rising - 500 ps, over 32 codes | 0.01 ps | 0.10 ps | 0.01 ps |
+| OUTB's delay minus OUT's, worst over 32 codes | 0.01 ps | 0.10 ps | 0.01 ps |
+| OUT high time (500 + falling delay - rising delay), code 0 / 16 / 31 | 532 / 560 / 579 ps | 493 / 499 / 403 ps | 550 / 582 / 607 ps |
 | settling at code 31: worst distance from the low / high rail over a period | 0.7 / 3.2 % | 10.3 / 3.0 % | 0.0 / 2.1 % |
-| duty_skew_code31_ps: what the cell adds to a 13 ps duty error of its inputs | 11.0 ps | 44.3 ps | 4.1 ps |
+| duty_skew_code31_ps: what the cell adds to a 13 ps duty error of its inputs | 11.0 ps | 44.2 ps | 4.1 ps |
 | des_pin_err_ps (des2to8's pin against ckb_dummy) | 0.89 ps | 1.07 ps | 0.67 ps |
+| least settling before a measured edge (settle_min_ps) | 1.73 ns | 1.76 ns | 1.72 ns |
 
-Every code moves both sampling edges together (OUTB's delay follows OUT's within 0.09 ps). The steps
-are smooth (tt 17.4 at the bottom rising to 19.3 near code 15, back to 18.0 at the top). The bench runs
-about 11 CPU minutes a corner (the dly_cell part; 2.2 GB), above the aim of 3.
+Against the deck of four copies that it replaces (each stepping 8 codes, 6 ns a code; run again on
+main's deck at tt and ss, build/work/hcost/old_dc_tt, old_dc_ss): every code's rising, odd and falling
+delay within 0.10 ps at both corners, duty_skew_code31_ps within 0.1 ps (11.03 / 44.30 ps there, after
+44 ns at code 31 against 10 ns here). Every code moves both sampling edges together (OUTB's delay
+follows OUT's within 0.1 ps). The steps are smooth (tt 17.4 at the bottom rising to 19.3 near code 15,
+back to 18.0 at the top). Cost of the deck (ngspice's analysis time in the bench run, both runs; the
+machine shared with other runs): 190 s at ss, 138 s at ff, 0.37 GB; /usr/bin/time -v on the deck alone:
+163 s at tt, 144 s at ss (build/work/hcost/dcnew2_tt, dcnew2_ss). The four-copy deck took 706 s (tt) and
+699 s (ss) and 2.2 GB; des_pin.cir takes about 10 s and 0.5 GB.
 
 What is not met or is weak:
 - Settling: at ss, code 31, node N7 (the last loaded A node) keeps 10.3 % of VDD at the end of its low
   phase; every other node is under 9 %, OUT and OUTB under 3 %. The bench fails only at 15 %.
 - Duty cycle: at high codes the delay depends on the duty cycle of the phases (a 13 ps duty error
   becomes 44 ps at ss, code 31), and OUT's own duty moves from 40 % (ss, code 31) to 61 % (ff, code 31).
-  With the real clock path at ss the odd clock stops at codes 29..31 (below and
-  docs/notes/clk-dly-duty-memory.md). des2to8 captures the odd bit on CKD's falling edge, which at ff,
+  With the real clock path at ss the odd clock stops at codes 30 and 31 (29..31 in the deck of 16
+  cells; below and docs/notes/clk-dly-duty-memory.md). des2to8 captures the odd bit on CKD's falling edge, which at ff,
   code 31, comes 107 ps after CKDB's rising edge: against des2to8's stated input window (odd bit changing 150..450 ps after its clock edge) that leaves some 50 ps of hold margin, estimated, not simulated.
 
 ## Clock-path deck (benches/blocks/clock_path.cir, schematic)
 
-The clock lane's transmitter, the uncoupled package line with its pads, grs_rx_clk with 16 cells on
-each trunk (codes 0..15, then 16..31), every CKD and CKDB loaded as in grs_rx. Each delay is from the
-clock pad's crossing (v(rck) - v(gret) through the mean of its levels) to the clock's rising VDD/2
-crossing, mean of 3 settled cycles. Runs build/work/clk/runs/clock_path_{tt,ss,ff} (one ngspice run of
-the fragment with the corner's models; 16..20 CPU minutes and 5.8 GB a corner).
+The clock lane's transmitter, the uncoupled package line with its pads, grs_rx_clk, on its trunks one
+cell in place (CKD and CKDB loaded as in grs_rx) and the other 15 bits' cells as 15 x 4.3 fF on each
+trunk, as the lane deck has it; the cell steps through its 32 codes in one transient (code 0 until
+9.5 ns, then 4.5 ns a code). Each delay is from the clock pad's crossing (v(rck) - v(gret) through the
+mean of its levels) to the clock's rising VDD/2 crossing: code 0 and the clock-path figures the mean
+of 3 settled cycles (pad crossings after 5, 6, 7 ns), codes 1..31 the last cycle of their slot, at
+least 1.2 ns after the code change (docs/notes/clk-dly-deck-cost.md). The data front end's delays come
+from benches/blocks/data_fe.cir (the data lane alone). Runs build/work/hcost/blocks_{tt,ss,ff} (the
+characterisation's decks char_clock_path, char_data_fe).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| pad rising to CKD rising, code 0 | 1088.4 ps | 1437.5 ps | 854.5 ps |
-| CKD range, code 31 minus code 0 / largest step | 571.3 / 19.1 ps | codes 0..28: 563.0 / 20.9 ps | 529.9 / 17.7 ps |
-| pad falling to CKDB rising, code 0 | 1092.4 ps | 1453.0 ps | 854.0 ps |
-| ckdb_minus_ckd over the codes | 4.0 .. 18.6 ps | 15.4 .. 82.0 ps (codes 0..28); no CKDB at 29..31 | -0.5 .. 3.5 ps |
-| clock pad high time | 513.4 ps | 510.9 ps | 512.6 ps |
-| pad to clk_amp's CK / CKB (rising / falling pad edge) | 227.4 / 229.7 ps | 291.9 / 306.2 ps | 183.4 / 181.7 ps |
-| pad to the trunks CK / CKB | 427.1 / 430.1 ps | 549.4 / 564.0 ps | 345.2 / 344.0 ps |
-| data pad to the data front end's output (rising / falling) | 54.3 / 51.2 ps | 60.2 / 65.5 ps | 48.6 / 42.4 ps |
+| pad rising to CKD rising, code 0 | 1089.1 ps | 1437.5 ps | 854.1 ps |
+| CKD range, last live code minus code 0 / largest step | 569.7 / 19.4 ps | codes 0..29: 583.9 / 21.0 ps | 528.8 / 17.7 ps |
+| pad falling to CKDB rising, code 0 | 1090.9 ps | 1450.1 ps | 852.2 ps |
+| ckdb_minus_ckd over the live codes | 1.8 .. 16.9 ps | 12.2 .. 85.8 ps (codes 0..29) | -1.9 .. 1.8 ps |
+| dead codes (CKD or CKDB does not toggle) | none | 30, 31 (no CKDB edge) | none |
+| clock pad high time | 512.3 ps | 511.7 ps | 511.0 ps |
+| pad to clk_amp's CK / CKB (rising / falling pad edge) | 227.4 / 229.9 ps | 292.6 / 305.1 ps | 183.1 / 181.4 ps |
+| pad to the trunks CK / CKB | 427.8 / 430.1 ps | 550.7 / 563.2 ps | 345.3 / 343.5 ps |
+| data pad to the data front end's output (rising / falling; data_fe.cir) | 54.5 / 50.9 ps | 60.7 / 64.6 ps | 48.8 / 42.2 ps |
+| least settling before a measured edge (settle_min_ps) | 2.11 ns | 1.76 ns | 1.99 ns |
+| the deck's cost: ngspice analysis time, peak size | 464 s CPU with data_fe.cir (char_cpu_clk_s) | 503 s, 0.56 GB | 351 s, 0.56 GB |
+
+Against the deck of 16 cells that it replaces (codes 0..15, then 16..31, all 16 cells on the trunks;
+run again on main's deck at tt and ss, build/work/hcost/old_cp_tt, old_cp_ss; 809 / 970 CPU s, 5.8 GB),
+per code, new minus old:
+
+| | CKD code 0 / 31 | CKD, worst over the codes | CKDB code 0 / 31 | CKDB, worst over the codes |
+|---|---|---|---|---|
+| tt | 1088.4 -> 1089.1 / 1659.7 -> 1658.8 ps | -0.95 ps (code 14) | 1092.4 -> 1090.9 / 1678.3 -> 1675.7 ps | -2.7 ps (code 15) |
+| ss | 1437.5 -> 1437.5 / code 28: 2000.6 -> 2003.1 ps | +2.5 ps (code 28) | 1453.0 -> 1450.1 / code 28: 2082.6 -> 2062.6 ps | -4.9 ps up to code 25; -6.3, -9.9, -20.0 ps at codes 26, 27, 28 |
+
+At ss the old deck's dead codes were 29..31; here code 29 is live (CKD 2021.4 ps, CKDB 2107.2 ps,
+steady within 0.5 ps over 30 ns in a development run that held it, after 27 and 28 or from the start)
+and 30, 31 are dead. Near the codes where the odd clock dies its delay is steep in what loads and
+feeds the cell; the two decks differ there in the other 15 cells (16 switching cells and 32 slicers
+on the receiver supply and on the trunks in the old deck, capacitors here and in the lane deck),
+which is the supposed cause of the difference, not measured. The ff corner was not run on the old
+deck; the old figures of cells/dly_cell.md's earlier version (build/work/clk/runs/clock_path_ff)
+were 854.5 / 854.0 ps at code 0, 529.9 ps of range, -0.5 .. 3.5 ps of ckdb_minus_ckd.
 
 The odd clock's delay from its own pad edge exceeds the even one's by what clk_amp and the front end
-add (2.3 / 14.3 / -1.7 ps at tt / ss / ff) plus what the cell adds to the pad's duty error at high
-codes. The sampling clocks' spacing is therefore 500 ps plus the pad's duty error (11..13 ps) plus
-ckdb_minus_ckd: 17..32 ps at tt, 12..16 ps at ff, 26..93 ps at ss (codes 0..28).
+add (2.5 / 12.5 / -1.7 ps at tt / ss / ff) plus what the cell adds to the pad's duty error at high
+codes. The sampling clocks' spacing is therefore 500 ps plus the pad's duty error (11..12 ps) plus
+ckdb_minus_ckd: 14..29 ps at tt, 9..13 ps at ff, 24..98 ps at ss (codes 0..29).
 
 ## Drift of the sampling point against the data, and the range
 
 The sampling point against the data, at code k: T(k) = (clock pad to CKD rising) - (data pad to the
-data front end's output rising), from the clock-path deck; the clock lane is launched a quarter period
+data front end's output rising), from the deck of 16 cells (build/work/clk/runs; the present deck
+moves CKD by at most 2.5 ps up to code 28); the clock lane is launched a quarter period
 after the data lane, so its pad edges mark the data bits' centres, and sampling at a bit's centre needs
 T(k) = 0 modulo 500 ps. (The slicer's own aperture, from its clock edge to its effective sampling
 instant, is not included: it drifts too, and the slicer bench that measures it is not built.)
@@ -109,20 +145,22 @@ So the sampling point comes about 0.5 UI earlier against the data at ff and 0.7.
 than at tt (the old 3-copy cell's path drifted -170 / +235 ps at code 8; this path is longer). The
 drift is taken up modulo one UI: the range is at least 500 ps at every corner (533 ps at ff), so
 whatever T(0) is, some code puts T within half a step of a multiple of 500 ps. Centring codes from the
-deck: 25 at tt (T off by -0.5 ps), 6 at ss (-2.7 ps), 12 at ff (+5.3 ps). At ss only codes 0..28 clock
-the odd slicer, and codes 0..24 already span 504 ps there, so a centring code exists among them; the
-deskew loop sees codes 29..31 as failing codes. No single code centres all three corners: the best fixed
+deck: 25 at tt (T off by -0.5 ps), 6 at ss (-2.7 ps), 12 at ff (+5.3 ps). At ss only codes 0..29 clock
+the odd slicer (0..28 in the deck of 16 cells), and codes 0..24 already span 504 ps there, so a
+centring code exists among them; the characterisation carries codes 30 and 31 to the model as dead
+codes (docs/interfaces.md), and the deskew loop sees them as failing codes. No single code centres all three corners: the best fixed
 one, code 5, is off by +123 ps at tt, -23 ps at ss and -114 ps at ff (docs/notes/lane-delay-code.md).
 
 ## Energy
 
 Supply power of one cell with its loads' share excluded (its own rails), 1 GHz clock
-(build/work/clk/old/oldskew.cir, runs oldskew_*; the clock-path deck gives the mean of 16 cells):
+(build/work/clk/old/oldskew.cir, runs oldskew_*; the clock-path decks give means over codes):
 
 | | tt | ss | ff |
 |---|---|---|---|
 | this cell, code 8 / code 16 | 2.48 / 3.08 mW | 2.27 / 2.75 mW | 2.78 / 3.53 mW |
-| mean over codes 0..15 / 16..31 (clock-path deck) | 2.44 / 3.62 mW | 2.23 / 2.99 mW | 2.73 / 4.23 mW |
+| mean over codes 0..15 / 16..31 (clock-path deck of 16 cells) | 2.44 / 3.62 mW | 2.23 / 2.99 mW | 2.73 / 4.23 mW |
+| mean over the slots of codes 0..15 / 16..31 (present clock-path deck, one cell, settling included) | 2.46 / 3.62 mW | 2.24 / 3.10 mW | 2.75 / 4.24 mW |
 | the previous single-chain cell at code 8 | 0.83 mW | 0.73 mW | 0.94 mW |
 | grs_rx_clk (front end, clk_amp, two trees, divider; shared by 16 bits) | 5.76 mW | 4.79 mW | 7.04 mW |
 
