@@ -65,9 +65,12 @@ cell is now the two-phase 5-bit dly_cell (cells/dly_cell.md); `signoff sim signo
 | delay cell steps that do not increase the delay | delay_monotonic | 0 | 0 | 0 | 0 |
 | odd sampling edge's deviation from 500 ps after the even one, ideal phases, worst code | (none) | | 0.09 ps | 0.07 ps | 0.12 ps |
 
-Through the real clock path (benches/blocks/clock_path.cir) the two sampling clocks are 17..32 ps (tt),
-26..93 ps (ss, codes 0..28) and 12..16 ps (ff) further apart than 500 ps, and at ss codes 29..31 do not
-clock the odd slicer (docs/notes/clk-dly-duty-memory.md).
+Through the real clock path (benches/blocks/clock_path.cir, one cell in place stepped through its codes;
+runs build/work/hcost/blocks_{tt,ss,ff}, schematic) the two sampling clocks are 14..29 ps (tt),
+24..98 ps (ss, codes 0..29) and 9..13 ps (ff) further apart than 500 ps, and at ss codes 30 and 31 do
+not clock the odd slicer (29..31 with the earlier deck of 16 cells; docs/notes/clk-dly-duty-memory.md):
+the characterisation carries them to the model as dead codes (docs/interfaces.md), where the logic's
+deskew never picks them.
 
 Other block figures (each leaf's note in cells/ names its own decks): transmitter far-end swing
 +-99 mV at tt (+-74 mV ss, +-133 mV ff), storage capacitor 3.0 pF (cells/grs_pump.md); front end gain

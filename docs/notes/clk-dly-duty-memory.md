@@ -51,3 +51,8 @@ that each chain carries only its own rising edge; both are new blocks. Until the
 at ss the codes above 28 do not clock the odd slicer; codes 0..24 already span 504 ps there, so a
 centring code exists among the codes that work, and the deskew loop sees the dead codes as failing ones
 (cells/dly_cell.md).
+
+**Later (measured).** The present clock-path deck (one cell in place stepped through its codes, the
+other 15 cells as capacitors, docs/notes/clk-dly-deck-cost.md; runs build/work/hcost/blocks_ss) finds
+codes 30 and 31 dead at ss and code 29 live (CKDB 2107 ps, steady over 30 ns); the characterisation
+now carries dead codes to the model (dly_dead_codes, docs/interfaces.md) instead of failing.
