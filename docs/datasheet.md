@@ -133,10 +133,12 @@ the nearer side only, from the clock edge, so the two compare as 0.874 UI agains
 | delay cell largest step | delay_step | at most 25 ps | 19.29 ps | 21.9 ps | |
 | delay cell steps that do not increase the delay | delay_monotonic | 0 | 0 | 0 | |
 
-Through the real clock path the two sampling clocks are a few tens of ps further apart than 500 ps
-(cells/dly_cell.md), and at ss the delay codes 29..31 do not clock the odd slicer in situ
-(docs/notes/clk-dly-duty-memory.md): the characterisation marks them dead, the model's slicers do not
-fire there, and the logic's deskew never passes them.
+Through the real clock path (benches/blocks/clock_path.cir, one cell in place stepped through its codes;
+runs build/work/hcost/blocks_{tt,ss,ff}, schematic) the two sampling clocks are 14..29 ps (tt),
+24..98 ps (ss, codes 0..29) and 9..13 ps (ff) further apart than 500 ps, and at ss codes 30 and 31 do
+not clock the odd slicer (29..31 with the earlier deck of 16 cells; docs/notes/clk-dly-duty-memory.md):
+the characterisation carries them to the model as dead codes (docs/interfaces.md), where the logic's
+deskew never picks them (a frozen slicer's all-zero words count as errors: docs/notes/logic-deskew-frozen-zero.md).
 
 Other block figures (each leaf's note in cells/ names its own decks): transmitter far-end swing
 +-99 mV at tt (+-74 mV ss, +-133 mV ff), storage capacitor 3.0 pF (cells/grs_pump.md); front end gain
