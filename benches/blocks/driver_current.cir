@@ -69,9 +69,12 @@ RTCK rck 0 50
 *
 * ---- analysis
 .option method=trap
-* KLU factors the transmitter's and channel's matrix several times faster than Sparse
+* KLU factors the transmitter's and channel's matrix several times faster than Sparse.
+* Largest step 8 ps, as the lane's (the channel's pulse within about 2 % of its FFT): at tt the figure
+* is 3.367 % against 3.380 % with a 4 ps and 3.379 % with a 2 ps largest step, for 101 CPU s against
+* 157 s and about 400 s (runs of this deck alone on the tt models, schematic).
 .options klu
-.tran 2p 76n
+.tran 8p 76n
 .control
 set num_threads=1
 run
