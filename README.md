@@ -38,47 +38,54 @@ IBIS-AMI wrapping of the model and the link budget are not built yet (see Status
 
 ## Results
 
-Figures of the CI sign-off run (`signoff run signoff/jiroa.toml`, run by `.ci/run` on a clean clone,
-2026-12-19), all from **schematics** (ngspice on the xschem netlists with junction areas and estimated
-wire loads) except the channel rows, which come from the **model of the package**. No figure comes
-from an extracted layout: no block is drawn yet. Met rows are marked; a row that is not met stands in
-signoff/pending with its figure.
+All figures come from **schematics** (ngspice on the xschem netlists with junction areas and estimated
+wire loads) except the channel rows (the **model of the package**) and the rows marked model (the C++
+model on parameters fitted at that corner to the schematic block runs). No figure comes from an
+extracted layout: no block is drawn yet. Runs: lane `build/work/me/lane3_tt`, `lane3_ff` and (timed
+out) `lane4_ss`; blocks `build/work/me/blocks_tt` and `build/work/hcost/blocks_ss`, `blocks_ff`
+(blocks ss and ff ran the deskew rule of before docs/notes/dsk-cut-eye.md, which moves no row of
+theirs but training and the bathtub's code); offset `build/work/hoff/offset_{tt,ss,ff}`; all `signoff
+sim` runs of this checkout. The CI run (`.ci/run`) runs the same benches and writes its own figures
+to build/signoff/jiroa/report.json. A row not met at every corner stands in signoff/pending.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
-| PRBS7 errors (prbs_tt_errors at tt, prbs_errors at each corner) | 0 | 0 | 0 | 67 | tt met; ff not met (pending) |
-| PRBS7 bits compared (prbs_tt_bits, prbs_bits) | at least 254 | 280 | 278 | 277 | met |
-| aggressor edges in the run | at least 100 | 319 | 319 | 319 | met |
-| eye height at the receiver pad | at least 50 mV | 170.8 | 129.5 | 219.7 | met |
-| eye width at the receiver pad | at least 0.55 UI | 0.952 | 0.932 | 0.966 | met |
-| energy: TX, RX and 1/16 of the clock path | at most 20 pJ/b | 5.87 | 4.78 | 7.46 | met |
+| PRBS7 errors on the trained codes (prbs_tt_errors, prbs_errors) | 0 | 0 | no value (time-out) | 0 | tt met; pending (ss) |
+| PRBS7 bits compared (prbs_tt_bits, prbs_bits) | at least 254 | 281 | no value | 276 | tt met; pending (ss) |
+| aggressor edges in the run | at least 100 | 319 | no value | 319 | pending (ss) |
+| eye height at the receiver pad | at least 50 mV | 170.8 | no value | 219.8 | pending (ss) |
+| eye width at the receiver pad | at least 0.55 UI | 0.952 | no value | 0.966 | pending (ss) |
+| sampling margin, the smaller slicer's (sampling_margin) | at least 0.3 UI | 0.426 | no value | 0.382 | pending (ss) |
+| energy: TX, RX and 1/16 of the clock path | at most 20 pJ/b | 7.34 | no value | 8.72 | pending (ss) |
+| model's pad eye height against the transistors' (model_eye_height) | at most 20 % | 0.28 | no value | 0.78 | pending (ss) |
+| model's pad eye width against the transistors' (model_eye_width) | at most 20 % | 0.70 | no value | 0.72 | pending (ss) |
+| model eye height at the pad on the corner's fit (model) | at least 50 mV | 170.3 | 128.6 | 221.6 | met |
+| model eye width at the pad on the corner's fit (model) | at least 0.55 UI | 0.959 | 0.938 | 0.973 | met |
+| bus bits a data bit, trained, PRBS31 with crosstalk (model) | at least 1,000,000 | 1,000,000 | 1,000,000 | 1,000,000 | met |
+| bus errors over 16 bits (model, 1 mV rms noise, 2 ps rms jitter) | 0 | 0 | 0 | 0 | met |
+| timing margin at 1e-12 (model estimate; stretch) | at least 0.3 UI | 0.874 | 0.826 | 0.898 | met |
+| training: word clocks from start to mission (model; stretch) | at most 50,000 | 23,193 | 23,246 | 23,046 | met |
 | driver supply current per UI, deviation from its mean | at most 10 % | 3.38 | 3.04 | 4.40 | met |
 | return loss at the receiver pad, DC to 1 GHz | at least 15 dB | 27.9 | 19.7 | 21.5 | met |
-| delay cell range | at least 250 ps | 313.3 | 323.3 | 278.6 | met |
-| delay cell largest step | at most 25 ps | 22.3 | 23.3 | 19.9 | met |
+| delay cell range (32 codes) | at least 250 ps | 580.4 | 648.6 | 532.6 | met |
+| delay cell largest step | at most 25 ps | 19.29 | 21.90 | 17.72 | met |
 | delay cell non-monotonic steps | 0 | 0 | 0 | 0 | met |
+| offset after trim, worst of 10 mismatch samples (offset_trimmed) | at most 8 mV | 0.58 | 0.81 | 0.75 | met |
+| offset before trim, worst of 10 mismatch samples (offset_untrimmed) | printed | 5.39 | 5.45 | 5.29 | printed |
 | channel loss at 1 GHz, line alone (model of the package) | 3.0 .. 3.3 dB | 3.150 | | | met |
 | channel impedance at 1 GHz (model of the package) | 47.5 .. 52.5 ohm | 50.00 | | | met |
 | channel pulse against the IFFT of S21 (model of the package) | at most 5 % | 0.13 | | | met |
-| offset after trim, worst of 10 mismatch samples (offset_trimmed) | at most 8 mV | 0.69 | 7.78 | 0.83 | met (see below) |
-| offset before trim, worst of 10 mismatch samples (offset_untrimmed) | printed | 4.52 | 4.17 | 4.57 | printed |
-| model eye agreement; logic; flow | | | | | not built (pending) |
+| logic bench: failures / cases / range-flag cases / reset unknowns | 0 / at least 4 / at least 1 / 0 | 0 / 14 / 2 / 0 | | | met (no corner) |
+| OpenROAD flow of the logic (8 rows) | | | | | not built (pending) |
 
-The offset rows come from `signoff sim signoff/jiroa.toml offset --corner C --samples 10` runs
-(build/work/offset/C, not yet the CI run), schematic with the kit's mismatch, mV at the receiver pad
-(benches/offset.md). At ss the odd slicer's calibration does not work (codes far from its offset,
-the range flag in 5 of 10 samples): its clock from grs_rx's minimum inverter does not let it
-precharge (docs/notes/offset-odd-slicer-ss.md); the row holds there only by its residue.
-
-That CI run predates the two-phase 5-bit delay cell (cells/dly_cell.md): its lane ran with delay code 8
-of the 4-bit cell, and its ff errors came from the odd slicer's clock, an inverter after CKD that made
-the odd sample 0.2..0.26 UI late, and from the clock path's drift (docs/notes/lane-ff-errors.md). For the
-5-bit cell, `signoff sim signoff/jiroa.toml blocks` (not yet a CI run; schematic) gives range 580.4 /
-648.6 / 532.6 ps, largest step 19.28 / 21.84 / 17.75 ps and no non-monotonic step at tt / ss / ff. The
-lane now runs with trim code 0 and delay code 5 written in the bench (the logic that trains them is
-not built: docs/notes/lane-delay-code.md). A few hundred bits in a noiseless transient prove no low
-error rate. The lane costs about 5 CPU seconds a simulated bit in CI (printed by the bench as cpu_s_per_bit).
-docs/plots/eye_tt.png is the eye at the receiver pad at tt; docs/plots/channel_loss.png the channel.
+The lane's trained codes: trim 0 / 0 and delay 25 at tt, 0 / 17 and 6 at ss, 0 / 0 and 15 at ff
+(the logic on that corner's model). At ss the lane deck did not finish within the bench's 55 minutes
+(docs/notes/lane-ss-time-out.md). A few hundred bits in a noiseless transient prove no low error rate;
+the model's bus carries the long runs. Plots: docs/plots/eye_tt.png, eye_ff.png (lane3_tt, lane3_ff),
+training_trace.png (blocks_tt's bus run), bathtub.png (blocks_tt, model), channel_loss.png.
+The offset bench found, at ss, the two slicers' decisions coupled through the front end's outputs
+(one slicer's precharge starts before the other's decision: docs/notes/offset-odd-slicer-ss.md);
+the row holds, by 0.81 mV.
 
 ## Set-up and the two commands
 
