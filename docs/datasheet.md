@@ -41,9 +41,9 @@ where the model's margin peaks (docs/notes/dsk-cut-eye.md; docs/interfaces.md).
 
 | figure | tt | ss | ff | source, run |
 |---|---|---|---|---|
-| trained trim codes, even / odd slicer (bit 7) | 0 / 0 | | 0 / 0 | model, lane runs below |
-| trained delay code (bit 7); the model's best | 25; 26 | | 15; 15 | model, lane runs below |
-| word clocks from the start of bring-up to mission (row training_time, stretch, at most 50,000) | 22,601 | | 22,602 | model, lane runs below |
+| trained trim codes, even / odd slicer (bit 7) | 0 / 0 | 0 / 17 (+1) | 0 / 0 | model, lane runs below |
+| trained delay code (bit 7); the model's best | 25; 26 | 6 | 15; 15 | model, lane runs below |
+| word clocks from the start of bring-up to mission (row training_time, stretch, at most 50,000) | 22,601 | | 22,602 | model, lane runs below (ss: the run timed out before its report was kept) |
 
 The offset loop finds trim code 0 on the model at every corner: the model has no mismatch, and the
 front end's own offset and the slicer's trip point sit within 10 uV of its idle output. With the
@@ -59,7 +59,8 @@ period late over the identical clock line; every driver on the shared package su
 inputs (as their input capacitance); this bit's receiver on the trained codes.
 
 Runs: `signoff sim signoff/jiroa.toml lane --corner C --out build/work/me/lane3_C -j 1` (tt, ff);
-ss: see the row. Schematic.
+at ss (build/work/me/lane4_ss) the deck had run 47 CPU minutes when the bench's 55 minutes ran out,
+so ss has no lane figure (docs/notes/lane-ss-time-out.md). Schematic.
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -94,8 +95,8 @@ RT (63 ohm at tt) and the far end's source: the idle line sits at I x RT, 31.0 m
 ss and 32.5..33.6 mV at ff (fit_fe_lift_v of the lane runs; the offset bench's idle pad level in
 mV below). The balance resistor RM, a copy of RT between M2's source and GRET (cells/grs_rx_fe.md),
 lifts the reference side by the same amount, so the front end's output is balanced at the idle level,
-not at 0 V: the slicers' trip points, referred to the pad, sit about +30 mV above ground (27..37 mV
-over the mismatch samples), and -1..+5.5 mV from the idle level before trim. Calibration runs with
+not at 0 V: the slicers' trip points, referred to the pad, sit about +30 mV above ground (25.7..37.2 mV
+over the mismatch samples at tt and ss), and -2.4..+5.5 mV from the idle level before trim. Calibration runs with
 the transmitters idle and moves each trip point onto the idle level; it removes only the mismatch (a
 few mV), not the lift, which is common to the data and to the trip point and costs no eye. A
 transmitter that held its line at ground while idle would pull LINE down and leave about 30 mV of
@@ -107,16 +108,18 @@ Bench `blocks` at each corner: the same characterisation and fit, the model's ow
 the lane's stimulus, then the whole 16-bit bus on the model: the logic trains, then PRBS31 runs for a
 million bits a data bit with the crosstalk of both neighbours and the noise, jitter and spreads of
 benches/bus.case (1 mV rms at the pad, 2 ps rms of jitter), and the model's bathtub of bit 7 on its
-trained code. Runs: see the row (model, on schematic fits).
+trained code. Runs: build/work/me/blocks_tt, build/work/hcost/blocks_ss and blocks_ff (model, on
+schematic fits; ss and ff ran the deskew rule of before docs/notes/dsk-cut-eye.md, which changes only
+the trained code the bathtub is taken at).
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| model eye height at the pad, on the corner's fit | model_eye_height_blocks | at least 50 mV | 170.3 mV | | |
-| model eye width at the pad | model_eye_width_blocks | at least 0.55 UI | 0.959 UI | | |
-| bus bits a data bit (PRBS31) | model_bus_bits | at least 1,000,000 | 1,000,000 | | |
-| bus errors, 16 bits | model_bus_errors | 0 | 0 | | |
-| model speed, bus bits per CPU second | | | 1.8 M | | |
-| timing margin at 1e-12, 2 ps rms jitter, 1 mV rms noise (model estimate) | timing_margin (stretch) | at least 0.3 UI | 0.874 UI | | |
+| model eye height at the pad, on the corner's fit | model_eye_height_blocks | at least 50 mV | 170.3 mV | 128.6 mV | 221.6 mV |
+| model eye width at the pad | model_eye_width_blocks | at least 0.55 UI | 0.959 UI | 0.938 UI | 0.973 UI |
+| bus bits a data bit (PRBS31) | model_bus_bits | at least 1,000,000 | 1,000,000 | 1,000,000 | 1,000,000 |
+| bus errors, 16 bits | model_bus_errors | 0 | 0 | 0 | 0 |
+| model speed, bus bits per CPU second | | | 2.1 M | 1.8 M | |
+| timing margin at 1e-12, 2 ps rms jitter, 1 mV rms noise (model estimate) | timing_margin (stretch) | at least 0.3 UI | 0.874 UI | 0.826 UI | 0.898 UI |
 
 docs/plots/bathtub.png is the model's bathtub (both slicers) on the trained code. The model's timing
 margin is the whole width of the phases with a BER below 1e-12; the transistors' sampling margin is
@@ -125,13 +128,15 @@ the nearer side only, from the clock edge, so the two compare as 0.874 UI agains
 
 ## Blocks (bench `blocks`, schematic)
 
+Runs: build/work/me/blocks_tt, build/work/hcost/blocks_ss, build/work/hcost/blocks_ff.
+
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| driver supply current per UI, largest deviation from its mean (PRBS7, 127 UI) | driver_current_flat | at most 10 % | | | |
-| return loss at the receiver pad, worst from 1 MHz to 1 GHz | return_loss | at least 15 dB | | | |
-| delay cell range, code 31 minus code 0 | delay_range | at least 250 ps | 580.4 ps | 648.6 ps | |
-| delay cell largest step | delay_step | at most 25 ps | 19.29 ps | 21.9 ps | |
-| delay cell steps that do not increase the delay | delay_monotonic | 0 | 0 | 0 | |
+| driver supply current per UI, largest deviation from its mean (PRBS7, 127 UI) | driver_current_flat | at most 10 % | 3.38 % | 3.04 % | 4.40 % |
+| return loss at the receiver pad, worst from 1 MHz to 1 GHz | return_loss | at least 15 dB | 27.9 dB | 19.7 dB | 21.5 dB |
+| delay cell range, code 31 minus code 0 | delay_range | at least 250 ps | 580.4 ps | 648.6 ps | 532.6 ps |
+| delay cell largest step | delay_step | at most 25 ps | 19.29 ps | 21.90 ps | 17.72 ps |
+| delay cell steps that do not increase the delay | delay_monotonic | 0 | 0 | 0 | 0 |
 
 Through the real clock path (benches/blocks/clock_path.cir, one cell in place stepped through its codes;
 runs build/work/hcost/blocks_{tt,ss,ff}, schematic) the two sampling clocks are 14..29 ps (tt),
@@ -151,12 +156,18 @@ One bit's front end and both slicers with their loads, both clock phases through
 cell, the line idle (the package line with its far end open, as the idle transmitter is at DC), the
 logic's trim search, then each slicer's trip by bisection on a current into the pad; mV at the pad
 against its idle level. 10 mismatch samples (seeds 1..10) a corner; worst of the samples and both
-slicers. Runs: see the row. Note: benches/offset.md.
+slicers. Runs: `signoff sim signoff/jiroa.toml offset --corner C --samples 10 --out
+build/work/hoff/offset_C -j 2`. Note: benches/offset.md. At ss each slicer's precharge starts 12..15 ps
+before the other one samples and moves the front end's outputs during its decision: in 5 of 10 ss
+samples the two slicers gave the same decisions and were trimmed as a pair (one slicer's ones lower
+the other's trip by 1.3..1.4 mV at the pad; measured, docs/notes/offset-odd-slicer-ss.md). The row
+holds, but the per-slicer offset at ss is not measured while the pair is locked.
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| offset after trim, worst | offset_trimmed | at most 8 mV | | | |
-| offset before trim, worst | offset_untrimmed | printed | | | |
+| offset after trim, worst | offset_trimmed | at most 8 mV | 0.58 mV | 0.81 mV | 0.75 mV |
+| offset before trim, worst | offset_untrimmed | printed | 5.39 mV | 5.45 mV | 5.29 mV |
+| range flags raised | | | 0 | 0 | 0 |
 
 ## Channel (bench `channel`, model of the package)
 
