@@ -178,7 +178,10 @@ holds, but the per-slicer offset at ss is not measured while the pair is locked.
 | transient pulse against the IFFT of S21, of the peak | channel_pulse_fft | at most 5 % | 0.13 % |
 
 docs/plots/channel_loss.png: insertion loss and crosstalk (channel/README.md). docs/plots/eye_tt.png,
-eye_ss.png, eye_ff.png: the eye at the receiver pad, drawn by benches/plot_eye.py from the lane runs.
+eye_ff.png: the eye at the receiver pad, drawn by benches/plot_eye.py from lane3_tt and lane3_ff (no
+eye_ss.png: the ss lane timed out). docs/plots/training_trace.png: the codes against word clocks in
+blocks_tt's bus run (benches/plot_training.py); docs/plots/bathtub.png: the model's bathtub of bit 7 on
+its trained code in blocks_tt (benches/plot_bathtub.py).
 
 ## Not measured yet
 
