@@ -405,22 +405,29 @@ def lane_deck(vdd, codes):
           "* inverter's gate, cells/dly_cell.md), as one capacitor on each trunk; this bit's own delay cell is in XRX",
           "COB rxck vss_rx {15*dly_cin}", "COBB rxckb vss_rx {15*dly_cin}"]
     L += aggressor_receivers()
-    L += ["", "* ---- analysis",
-          "* KLU: the lane's matrix (some 2,000 devices) factors ten times faster than with Sparse;",
-          "* an 8 ps largest step keeps the channel's pulse within about 2 % of its FFT (channel/README.md)",
-          ".options klu",
-          f".tran 8p {t_stop:.4e}",
-          ".control",
-          "set num_threads=1",
-          "run",
-          "rusage totcputime",
-          "wrdata lane_pads.txt v(tv) v(rv) v(gret) v(ta1) v(ta2) v(tck) v(rck)",
-          "wrdata lane_q.txt " + " ".join(f"v(q{b})" for b in range(8)) + " v(qck250)",
-          "wrdata lane_supply.txt i(vitx) i(virx) i(vict) i(vicr)",
-          "* the timing of each slicer: its clock, the front end's output it samples, its decision",
-          "wrdata lane_rx.txt v(xrx.ckd) v(xrx.ckdb) v(xrx.outp) v(xrx.outn) v(xrx.qe) v(xrx.qo)",
-          ".endc"]
+    L += analysis(t_stop, "lane", [
+        "wrdata lane_q.txt " + " ".join(f"v(q{b})" for b in range(8)) + " v(qck250)",
+        "wrdata lane_supply.txt i(vitx) i(virx) i(vict) i(vicr)",
+        "* the timing of each slicer: its clock, the front end's output it samples, its decision",
+        "wrdata lane_rx.txt v(xrx.ckd) v(xrx.ckdb) v(xrx.outp) v(xrx.outn) v(xrx.qe) v(xrx.qo)"])
     return "\n".join(L), streams, t_stop
+
+
+def analysis(t_stop, prefix, writes):
+    """The lane's and the pad-eye check's analysis: KLU, an 8 ps largest step, one thread, the pads
+    written to PREFIX_pads.txt, then `writes`."""
+    return ["", "* ---- analysis",
+            "* KLU: the lane's matrix (some 2,000 devices) factors ten times faster than with Sparse;",
+            "* an 8 ps largest step keeps the channel's pulse within about 2 % of its FFT (channel/README.md)",
+            ".options klu",
+            f".tran 8p {t_stop:.4e}",
+            ".control",
+            "set num_threads=1",
+            "run",
+            "rusage totcputime",
+            f"wrdata {prefix}_pads.txt v(tv) v(rv) v(gret) v(ta1) v(ta2) v(tck) v(rck)",
+            *writes,
+            ".endc"]
 
 
 def pad_deck():
@@ -435,15 +442,7 @@ def pad_deck():
     for node in ("fvp", "fvn", "fcp", "fcn"):
         L += [f"C{node} {node} vss_rx {{fe_load}}"]
     L += aggressor_receivers()
-    L += ["", "* ---- analysis (as the lane's)",
-          ".options klu",
-          f".tran 8p {t_stop:.4e}",
-          ".control",
-          "set num_threads=1",
-          "run",
-          "rusage totcputime",
-          "wrdata pad_pads.txt v(tv) v(rv) v(gret) v(ta1) v(ta2) v(tck) v(rck)",
-          ".endc"]
+    L += analysis(t_stop, "pad", [])
     return "\n".join(L), streams, t_stop
 
 
