@@ -7,13 +7,20 @@ the same deck takes 25 CPU minutes (4.8 CPU s a simulated bit) and at ff 25. A p
 first 20 ns (the same deck, stop time 20 ns, run alone) took 4.0 CPU minutes at tt and more than 12 at
 ss, where it was stopped: ss is some three times slower from the start, not only late in the run.
 
-**Cause.** Not found: no time-step or convergence message in the log (lane.log), and the deck
-writes no progress. Supposed: slower edges and 110 C leakage give the solver many more time points;
-the number of accepted points at ss is not yet counted.
+A second profile, the first 2 ns only at ss (stop time 2 ns, run alone on the ss models): 618 CPU s
+for 1,040 time points, 0.59 CPU s a point, against 240 CPU s for 3,266 points (0.073 s a point) over
+the first 20 ns at tt. The average step at ss there, 1.9 ps, is short but not the main cost: each
+point costs eight times as much, so the solver iterates far more (or rejects far more steps) at ss.
+
+**Cause.** Not found. No time-step or convergence message in the log (lane.log). Measured: the cost at
+ss is per time point (above), from the first nanoseconds. Supposed: a node that converges badly at
+110 C from the start (a floating or high-impedance node, or a block at the edge of switching); the
+blocks that the characterisation runs alone at ss (the clock path with one delay cell, the driver,
+the front end, the slicers) do not show it.
 
 **What stands.** The lane's rows at ss give no value in CI until the deck is faster: signoff/pending
 lists them with this note. At tt and ff every lane row is met (README).
 
-**Next.** Count accepted and rejected time points at ss against tt over the first 20 ns (ngspice
-`rusage` / `.options acct`), then try what cuts them without moving the eye or the margins: ngspice's
-`trtol`, `method=gear`, fewer bytes (36 sent, 254 compared needed).
+**Next.** Count the iterations and rejected points at ss against tt over the first 2 ns (ngspice
+`rusage` / `.options acct`), then cut the lane into its blocks at ss (transmit side alone: the pad-eye
+deck; receiver alone) to find the one that does not converge, and fix it there.
