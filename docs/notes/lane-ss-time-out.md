@@ -12,15 +12,22 @@ for 1,040 time points, 0.59 CPU s a point, against 240 CPU s for 3,266 points (0
 the first 20 ns at tt. The average step at ss there, 1.9 ps, is short but not the main cost: each
 point costs eight times as much, so the solver iterates far more (or rejects far more steps) at ss.
 
-**Cause.** Not found. No time-step or convergence message in the log (lane.log). Measured: the cost at
-ss is per time point (above), from the first nanoseconds. Supposed: a node that converges badly at
-110 C from the start (a floating or high-impedance node, or a block at the edge of switching); the
-blocks that the characterisation runs alone at ss (the clock path with one delay cell, the driver,
-the front end, the slicers) do not show it.
+Two more 2 ns profiles at ss narrow it down (measured, each run alone):
+- the pad-eye check's deck (the lane's transmit side, channel and supply, receivers cut down to their
+  front ends): 19.6 CPU s, 312 points: the transmit side is not the cause;
+- the lane deck with the odd slicer's trim at code 0 instead of the trained 17 (TRIM4 = 1,
+  magnitude 1; all else the same): 84 CPU s, 389 points, against 618 s and 1,040 points.
+
+**Cause (measured in part).** The odd slicer's trained trim code at ss, 17, makes the whole deck slow
+from its start: one trim capacitor of sa_slicer switched in (an NMOS capacitor whose gate rides on an
+integrating node that falls by the supply every evaluation) costs the solver eight times as much a
+time point. Why that code at that corner converges so badly is not found (supposed: the MOS
+capacitor's charge model near its threshold at 110 C); tt and ff train trim code 0 and do not meet it,
+and the offset bench, which runs every trim code at ss, uses a 20 ps step.
 
 **What stands.** The lane's rows at ss give no value in CI until the deck is faster: signoff/pending
 lists them with this note. At tt and ff every lane row is met (README).
 
-**Next.** Count the iterations and rejected points at ss against tt over the first 2 ns (ngspice
-`rusage` / `.options acct`), then cut the lane into its blocks at ss (transmit side alone: the pad-eye
-deck; receiver alone) to find the one that does not converge, and fix it there.
+**Next.** Run sa_slicer alone at ss with trim code 17 at the lane's 8 ps step and write its K node,
+integrating nodes and the trim capacitor's gate charge, to find the device that converges badly, and
+fix it in the cell (or the way the kit's MOS capacitor is used); then rerun the lane at ss.
