@@ -15,19 +15,30 @@ point costs eight times as much, so the solver iterates far more (or rejects far
 Two more 2 ns profiles at ss narrow it down (measured, each run alone):
 - the pad-eye check's deck (the lane's transmit side, channel and supply, receivers cut down to their
   front ends): 19.6 CPU s, 312 points: the transmit side is not the cause;
-- the lane deck with the odd slicer's trim at code 0 instead of the trained 17 (TRIM4 = 1,
-  magnitude 1; all else the same): 84 CPU s, 389 points, against 618 s and 1,040 points.
+- the lane deck with the odd slicer's trim at other codes, all else the same (trained: 17, TRIM4 = 1
+  and magnitude 1):
 
-**Cause (measured in part).** The odd slicer's trained trim code at ss, 17, makes the whole deck slow
-from its start: one trim capacitor of sa_slicer switched in (an NMOS capacitor whose gate rides on an
-integrating node that falls by the supply every evaluation) costs the solver eight times as much a
-time point. Why that code at that corner converges so badly is not found (supposed: the MOS
-capacitor's charge model near its threshold at 110 C); tt and ff train trim code 0 and do not meet it,
-and the offset bench, which runs every trim code at ss, uses a 20 ps step.
+  | odd slicer's trim code | pins high | CPU s for 2 ns | time points |
+  |---|---|---|---|
+  | 0 | none | 84 | 389 |
+  | 16 (TRIM4 only: the side select, no capacitor in) | TRIM4 | 310 | 586 |
+  | 1 (TRIM0 only: one capacitor in on the other side) | TRIM0 | 459 | 904 |
+  | 17 (trained) | TRIM4, TRIM0 | 618 | 1,040 |
+
+  Any trim pin held high slows the deck, a capacitor or not; each pin is tied to the receiver's rail
+  through 1 kohm (benches/jiroa_bench.py code_sources), as a logic output would hold it.
+
+**Cause (measured in part).** A high trim pin of the odd slicer at ss makes the whole deck slow from
+its start, up to eight times as costly a time point with the trained code 17. It is not the trim
+capacitor alone (code 16 switches none in). Why a static high pin costs the solver so much is not
+found; supposed: the pin's logic inside sa_slicer (its inverter, NOR2 and the K driver) or the pin's
+1 kohm tie to the receiver's rail, whose package supply moves with every edge of the lane. tt and ff
+train trim code 0 and do not meet it; the offset bench, which runs every trim code at ss, has no
+package supply and uses a 20 ps step.
 
 **What stands.** The lane's rows at ss give no value in CI until the deck is faster: signoff/pending
 lists them with this note. At tt and ff every lane row is met (README).
 
-**Next.** Run sa_slicer alone at ss with trim code 17 at the lane's 8 ps step and write its K node,
-integrating nodes and the trim capacitor's gate charge, to find the device that converges badly, and
-fix it in the cell (or the way the kit's MOS capacitor is used); then rerun the lane at ss.
+**Next.** Tie a high trim pin to a quiet rail in a 2 ns profile (does the package supply's motion
+through the 1 kohm tie cost it?), then run sa_slicer alone at ss with code 17 at the lane's 8 ps step
+and write its trim logic's nodes, to find what converges badly, fix it, and rerun the lane at ss.
