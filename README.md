@@ -41,12 +41,12 @@ IBIS-AMI wrapping of the model and the link budget are not built yet (see Status
 All figures come from **schematics** (ngspice on the xschem netlists with junction areas and estimated
 wire loads) except the channel rows (the **model of the package**) and the rows marked model (the C++
 model on parameters fitted at that corner to the schematic block runs). No figure comes from an
-extracted layout: no block is drawn yet. Runs: lane `build/work/me/lane3_tt`, `lane3_ff` and (timed
-out) `lane4_ss`; blocks `build/work/me/blocks_tt` and `build/work/hcost/blocks_ss`, `blocks_ff`
-(blocks ss and ff ran the deskew rule of before docs/notes/dsk-cut-eye.md, which moves no row of
-theirs but training and the bathtub's code); offset `build/work/hoff/offset_{tt,ss,ff}`; all `signoff
-sim` runs of this checkout. The CI run (`.ci/run`) runs the same benches and writes its own figures
-to build/signoff/jiroa/report.json. A row not met at every corner stands in signoff/pending.
+extracted layout: no block is drawn yet. Run: the CI sign-off run of 2026-12-19 (`.ci/run` on a clean
+clone with an empty HOME: 59 minutes, `SIGNOFF OPEN`; its figures in build/signoff/jiroa/report.json),
+which gave the same figures as this checkout's `signoff sim` runs (build/work/me/lane3_tt, lane3_ff,
+blocks_tt; build/work/hcost/blocks_ss, blocks_ff; build/work/hoff/offset_{tt,ss,ff}), except the
+driver-current row, which CI ran at the 8 ps step. A row not met at every corner stands in
+signoff/pending.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
@@ -65,7 +65,7 @@ to build/signoff/jiroa/report.json. A row not met at every corner stands in sign
 | bus errors over 16 bits (model, 1 mV rms noise, 2 ps rms jitter) | 0 | 0 | 0 | 0 | met |
 | timing margin at 1e-12 (model estimate; stretch) | at least 0.3 UI | 0.874 | 0.826 | 0.898 | met |
 | training: word clocks from start to mission (model; stretch) | at most 50,000 | 23,193 | 23,246 | 23,046 | met |
-| driver supply current per UI, deviation from its mean | at most 10 % | 3.38 | 3.04 | 4.40 | met |
+| driver supply current per UI, deviation from its mean | at most 10 % | 3.37 | 3.04 | 4.38 | met |
 | return loss at the receiver pad, DC to 1 GHz | at least 15 dB | 27.9 | 19.7 | 21.5 | met |
 | delay cell range (32 codes) | at least 250 ps | 580.4 | 648.6 | 532.6 | met |
 | delay cell largest step | at most 25 ps | 19.29 | 21.90 | 17.72 | met |

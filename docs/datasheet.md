@@ -128,11 +128,12 @@ the nearer side only, from the clock edge, so the two compare as 0.874 UI agains
 
 ## Blocks (bench `blocks`, schematic)
 
-Runs: build/work/me/blocks_tt, build/work/hcost/blocks_ss, build/work/hcost/blocks_ff.
+Runs: build/work/me/blocks_tt, build/work/hcost/blocks_ss, build/work/hcost/blocks_ff, and the CI run
+of 2026-12-19, which gave the same figures (the driver-current row from CI, at the 8 ps step).
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| driver supply current per UI, largest deviation from its mean (PRBS7, 127 UI) | driver_current_flat | at most 10 % | 3.38 % | 3.04 % | 4.40 % |
+| driver supply current per UI, largest deviation from its mean (PRBS7, 127 UI) | driver_current_flat | at most 10 % | 3.37 % | 3.04 % | 4.38 % |
 | return loss at the receiver pad, worst from 1 MHz to 1 GHz | return_loss | at least 15 dB | 27.9 dB | 19.7 dB | 21.5 dB |
 | delay cell range, code 31 minus code 0 | delay_range | at least 250 ps | 580.4 ps | 648.6 ps | 532.6 ps |
 | delay cell largest step | delay_step | at most 25 ps | 19.29 ps | 21.90 ps | 17.72 ps |
