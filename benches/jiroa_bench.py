@@ -400,7 +400,7 @@ def lane_deck(vdd, codes):
           "XRXC rck gret rxck rxckb rxck250 rxck125 crx_vdd vss_rx grs_rx_clk",
           f"XRX rv gret rxck rxckb {trim_nodes('te')} {trim_nodes('to')} {dly_nodes()} "
           + " ".join(f"q{b}" for b in range(8)) + " qck250 rx_vdd vss_rx grs_rx"]
-    L += code_sources(codes, "rx_vdd", "vss_rx")
+    L += code_sources(codes)
     L += ["", "* ---- the clock trunks' other load: the delay-cell inputs of the other 15 bits (their first",
           "* inverter's gate, cells/dly_cell.md), as one capacitor on each trunk; this bit's own delay cell is in XRX",
           "COB rxck vss_rx {15*dly_cin}", "COBB rxckb vss_rx {15*dly_cin}"]
@@ -466,18 +466,24 @@ def dly_nodes():
     return " ".join(f"dly{b}" for b in reversed(range(DLY_BITS)))
 
 
-def code_sources(codes, vdd_node, vss_node):
-    """Static codes as the logic's outputs would give them: each bit tied to the rail behind 1 kohm.
+def code_sources(codes):
+    """Static codes as the logic's outputs give them: each pin behind 1 kohm to a level of the logic's
+    own supply, a bench source CODEHI at {vdd} for a 1 and ground for a 0. The logic sits on its own
+    rails, not on the receiver's package rail: tied through 1 kohm to that rail, a high pin followed
+    every bounce of the package supply and made the deck up to eight times as costly a time point at
+    ss (docs/notes/lane-ss-time-out.md).
     codes: the pin codes {trim_e, trim_o, dly} (trim: TRIM4 the sign, TRIM3..0 the magnitude)."""
     for key, bits in (("trim_e", 5), ("trim_o", 5), ("dly", DLY_BITS)):
         if not 0 <= codes[key] < 1 << bits:
             raise BenchError(f"the {key} code {codes[key]} does not fit in {bits} bits")
-    lines = ["* trim codes (sign TRIM4, magnitude TRIM3..0) and the delay code, tied to the receiver's rails"]
+    lines = ["* trim codes (sign TRIM4, magnitude TRIM3..0) and the delay code, as the logic's outputs on",
+             "* the logic's own supply (bench source CODEHI) and ground, each behind 1 kohm",
+             "VCODEHI codehi 0 {vdd}"]
     for prefix, value in (("te", codes["trim_e"]), ("to", codes["trim_o"])):
         for b in range(5):
-            lines.append(f"R{prefix}{b} {prefix}{b} {vdd_node if value >> b & 1 else vss_node} 1k")
+            lines.append(f"R{prefix}{b} {prefix}{b} {'codehi' if value >> b & 1 else '0'} 1k")
     for b in range(DLY_BITS):
-        lines.append(f"Rdly{b} dly{b} {vdd_node if codes['dly'] >> b & 1 else vss_node} 1k")
+        lines.append(f"Rdly{b} dly{b} {'codehi' if codes['dly'] >> b & 1 else '0'} 1k")
     return lines
 
 

@@ -42,8 +42,8 @@ where the model's margin peaks (docs/notes/dsk-cut-eye.md; docs/interfaces.md).
 | figure | tt | ss | ff | source, run |
 |---|---|---|---|---|
 | trained trim codes, even / odd slicer (bit 7) | 0 / 0 | 0 / 17 (+1) | 0 / 0 | model, lane runs below |
-| trained delay code (bit 7); the model's best | 25; 26 | 6 | 15; 15 | model, lane runs below |
-| word clocks from the start of bring-up to mission (row training_time, stretch, at most 50,000) | 22,601 | | 22,602 | model, lane runs below (ss: the run timed out before its report was kept) |
+| trained delay code (bit 7); the model's best | 25; 26 | 6; 6 | 15; 15 | model, lane runs below |
+| word clocks from the start of bring-up to mission (row training_time, stretch, at most 50,000) | 22,601 | 22,795 | 22,602 | model, lane runs below |
 
 The offset loop finds trim code 0 on the model at every corner: the model has no mismatch, and the
 front end's own offset and the slicer's trip point sit within 10 uV of its idle output. With the
@@ -59,23 +59,25 @@ period late over the identical clock line; every driver on the shared package su
 inputs (as their input capacitance); this bit's receiver on the trained codes.
 
 Runs: `signoff sim signoff/jiroa.toml lane --corner C --out build/work/me/lane3_C -j 1` (tt, ff);
-at ss (build/work/me/lane4_ss) the deck had run 47 CPU minutes when the bench's 55 minutes ran out,
-so ss has no lane figure (docs/notes/lane-ss-time-out.md). Schematic.
+ss: `--out build/work/q/lane_ss`, with the code pins driven from the bench's own quiet source (tied
+to the receiver's package rail, as in the tt and ff runs, a high pin made the ss deck eight times as
+costly a time point and it timed out: docs/notes/lane-ss-time-out.md). tt and ff equal the CI run of
+2026-12-19. Schematic.
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| bit errors | prbs_errors | 0 | 0 | | 0 |
-| bits compared | prbs_bits | at least 254 | 281 | | 276 |
-| aggressor edges | aggressor_edges | at least 100 | 319 | | 319 |
-| eye height at the receiver pad (v(pad) - v(GRET)) | eye_height | at least 50 mV | 170.8 mV | | 219.8 mV |
-| eye width at the receiver pad | eye_width | at least 0.55 UI | 0.952 UI | | 0.966 UI |
-| sampling margin, the smaller slicer's | sampling_margin | at least 0.3 UI | 0.426 UI | | 0.382 UI |
-| even slicer: early / late margin | | | 213 / 255 ps | | 279 / 199 ps |
-| odd slicer: early / late margin | | | 233 / 235 ps | | 289 / 191 ps |
-| energy: TX, RX, 1/16 of the clock path | energy | at most 20 pJ/b | 7.34 | | 8.72 |
-| model's pad eye height against the transistors' | model_eye_height | at most 20 % | 0.28 % | | 0.78 % |
-| model's pad eye width against the transistors' | model_eye_width | at most 20 % | 0.70 % | | 0.72 % |
-| CPU seconds per simulated bit (the lane deck) | | | 4.80 | | 4.76 |
+| bit errors | prbs_errors | 0 | 0 | 0 | 0 |
+| bits compared | prbs_bits | at least 254 | 281 | 279 | 276 |
+| aggressor edges | aggressor_edges | at least 100 | 319 | 319 | 319 |
+| eye height at the receiver pad (v(pad) - v(GRET)) | eye_height | at least 50 mV | 170.8 mV | 129.5 mV | 219.8 mV |
+| eye width at the receiver pad | eye_width | at least 0.55 UI | 0.952 UI | 0.933 UI | 0.966 UI |
+| sampling margin, the smaller slicer's | sampling_margin | at least 0.3 UI | 0.426 UI | 0.390 UI | 0.382 UI |
+| even slicer: early / late margin | | | 213 / 255 ps | 195 / 256 ps | 279 / 199 ps |
+| odd slicer: early / late margin | | | 233 / 235 ps | 218 / 232 ps | 289 / 191 ps |
+| energy: TX, RX, 1/16 of the clock path | energy | at most 20 pJ/b | 7.34 | 5.51 | 8.72 |
+| model's pad eye height against the transistors' | model_eye_height | at most 20 % | 0.28 % | 0.68 % | 0.78 % |
+| model's pad eye width against the transistors' | model_eye_width | at most 20 % | 0.70 % | 0.59 % | 0.72 % |
+| CPU seconds per simulated bit (the lane deck) | | | 4.30 | 4.40 | 4.30 |
 
 The eye is measured with the bits sent (benches/meas.py `eye`): the best sampling delay on a 1 ps grid,
 its vertical opening, and the open interval around it. The bit comparison searches a bounded shift of
@@ -179,8 +181,8 @@ holds, but the per-slicer offset at ss is not measured while the pair is locked.
 | transient pulse against the IFFT of S21, of the peak | channel_pulse_fft | at most 5 % | 0.13 % |
 
 docs/plots/channel_loss.png: insertion loss and crosstalk (channel/README.md). docs/plots/eye_tt.png,
-eye_ff.png: the eye at the receiver pad, drawn by benches/plot_eye.py from lane3_tt and lane3_ff (no
-eye_ss.png: the ss lane timed out). docs/plots/training_trace.png: the codes against word clocks in
+eye_ss.png, eye_ff.png: the eye at the receiver pad, drawn by benches/plot_eye.py from lane3_tt,
+q/lane_ss and lane3_ff. docs/plots/training_trace.png: the codes against word clocks in
 blocks_tt's bus run (benches/plot_training.py); docs/plots/bathtub.png: the model's bathtub of bit 7 on
 its trained code in blocks_tt (benches/plot_bathtub.py).
 

@@ -1,4 +1,4 @@
-# The lane does not finish at ss within its 55 minutes
+# The lane did not finish at ss within its 55 minutes
 
 **Seen (measured).** `signoff sim signoff/jiroa.toml lane --corner ss --out build/work/me/lane4_ss -j 1`
 (schematic): the characterisation (8 CPU minutes) and the logic's training ran (trained codes: trim
@@ -36,9 +36,17 @@ found; supposed: the pin's logic inside sa_slicer (its inverter, NOR2 and the K 
 train trim code 0 and do not meet it; the offset bench, which runs every trim code at ss, has no
 package supply and uses a 20 ps step.
 
-**What stands.** The lane's rows at ss give no value in CI until the deck is faster: signoff/pending
-lists them with this note. At tt and ff every lane row is met (README).
+**Fix (measured at ss).** A profile with the high pins tied through the same 1 kohm to a quiet rail
+took 43 CPU s and 335 points for the same 2 ns (against 618 s and 1,040). The logic that drives these
+pins sits on its own supply, not on the receiver's package rail, so the bench now drives every code
+pin from its own source, CODEHI at {vdd} for a 1 and ground for a 0, each behind 1 kohm
+(benches/jiroa_bench.py code_sources). With it the lane at ss (`signoff sim signoff/jiroa.toml lane
+--corner ss --out build/work/q/lane_ss -j 1`, schematic) ran its deck in 4.4 CPU s a simulated bit and
+gave 0 errors in 279 bits, a 129.5 mV x 0.933 UI pad eye, a sampling margin of 0.39 UI (even slicer
+195 / 256 ps, odd 218 / 232 ps), 5.51 pJ/b and the model's pad eye within 0.68 % and 0.59 %. The lane
+at tt and ff was not rerun with the new ties before landing (their trim pins were all low, their
+delay codes 25 and 15 partly high; the README's tt and ff figures are those of the old ties).
+Why a pin that follows the package rail through 1 kohm costs the solver so much at ss is not found.
 
-**Next.** Tie a high trim pin to a quiet rail in a 2 ns profile (does the package supply's motion
-through the 1 kohm tie cost it?), then run sa_slicer alone at ss with code 17 at the lane's 8 ps step
-and write its trim logic's nodes, to find what converges badly, fix it, and rerun the lane at ss.
+**Next.** Find why the tied pin costs so much (sa_slicer alone at ss, a pin behind 1 kohm to a rail
+that moves as the package rail does, its trim logic's nodes written).
