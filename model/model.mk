@@ -1,7 +1,7 @@
 # model/model.mk: the C++ model (included by the top Makefile).
 #   make model   build/model/jiroa_model (command-line tool), build/model/libjiroa_model.a (the model and
 #                its DPI layer, for the logic's Verilator bench) and build/model/test_model (unit tests)
-# g++, C++17, -O2; never -march=native. JIROA_ROOT lets the model find channel/pkg_channel.spice from
+# g++, C++17, -O2; no machine-specific -march flag. JIROA_ROOT lets the model find channel/pkg_channel.spice from
 # any working folder (JIROA_CHANNEL overrides it at run time).
 MODEL_CXX      ?= g++
 MODEL_CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -fPIC -DJIROA_ROOT='"$(CURDIR)"'

@@ -3,6 +3,8 @@ lane's own transmit side, supply and channel (the same lines as lane_deck's), an
 the receiver pads: no clock path, slicer or deserialiser.
 Run: python3 -m pytest tests/test_bench_decks.py"""
 import re
+
+import pytest
 import sys
 from pathlib import Path
 
@@ -130,3 +132,16 @@ def test_the_delay_decks_control_uses_the_netlists_slots():
         for key in ("t1", "tslot"):
             found = re.findall(rf"(?m)^let {key} = (\S+)$", text)
             assert len(found) == 1 and abs(float(found[0]) - params[key]) < 1e-15, (name, key, found)
+
+
+def test_code_pins_tie_to_the_bench_code_source_not_the_receiver_rails():
+    # the lane's static codes: a 1 behind 1 kohm to CODEHI ({vdd}), a 0 to ground; never a package rail
+    import jiroa_bench as jb
+    lines = jb.code_sources({"trim_e": 0, "trim_o": 17, "dly": 6})
+    assert "VCODEHI codehi 0 {vdd}" in lines
+    ties = {l.split()[1]: l.split()[2] for l in lines if l.startswith("R")}
+    assert ties["to4"] == "codehi" and ties["to0"] == "codehi" and ties["to1"] == "0"
+    assert ties["dly1"] == "codehi" and ties["dly2"] == "codehi" and ties["dly0"] == "0"
+    assert all(v in ("codehi", "0") for v in ties.values()) and len(ties) == 15
+    with pytest.raises(jb.BenchError):
+        jb.code_sources({"trim_e": 32, "trim_o": 0, "dly": 0})

@@ -65,8 +65,8 @@
 * deadline (the slot too short, not a dead code), or when the settling is under xmin.
 * Cost: about 680 kit transistors (dly_cell 220, its loads 202, grs_rx_clk 185, the clock lane's
 * driver 76) for 149.5 ns: ngspice's analysis time 503 s at ss and 351 s at ff, 464 CPU s at tt with
-* data_fe.cir, 0.56 GB (the blocks bench, runs build/work/hcost/blocks_{tt,ss,ff}, on a machine shared
-* with other runs; 354 s at ss alone, build/work/hcost/cpnd_ss). The deck of 16 cells took 809 / 970
+* data_fe.cir, 0.56 GB (the blocks bench, runs hcost/blocks_{tt,ss,ff} of the work folder, on a machine shared
+* with other runs; 354 s at ss alone, run hcost/cpnd_ss). The deck of 16 cells took 809 / 970
 * CPU s (tt / ss) and 5.8 GB.
 
 * ---- parameters

@@ -18,7 +18,7 @@
 * rising through 1 uV: docs/notes/clk-meas-zero-crossing.md); data_fe_delay_fall_ps the same for the
 * falling edges. Each the mean over 3 settled cycles (pad crossings after 5, 6 and 7 ns). A failed
 * `meas` is an ngspice error, and the bench stops on it.
-* Cost: some 350 kit transistors for 9 ns: 5 s of analysis, 0.23 GB (runs build/work/hcost/blocks_{ss,ff}).
+* Cost: some 350 kit transistors for 9 ns: 5 s of analysis, 0.23 GB (runs hcost/blocks_{ss,ff}).
 
 * ---- supplies: board source, shared package supply and ground (pkg_pdn)
 VSUP vin 0 {vdd}

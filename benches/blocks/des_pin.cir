@@ -15,7 +15,7 @@
 * Figure (echoed): des_pin_err_ps: the delay that des2to8's CK pin adds to a clk_buf output, minus
 * what ckb_dummy adds (third rising VDD/2 crossing of each driver's output). An Error line when
 * |des_pin_err_ps| > 1.5. A failed `meas` is an ngspice error, and the bench stops on it.
-* Cost: about 600 kit transistors for 4 ns: 5 to 11 s of analysis, 0.5 GB (runs build/work/hcost/blocks_{ss,ff}).
+* Cost: about 600 kit transistors for 4 ns: 5 to 11 s of analysis, 0.5 GB (runs hcost/blocks_{ss,ff}).
 
 * ---- supplies
 VDL vdd_dl 0 {vdd}

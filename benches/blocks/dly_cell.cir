@@ -57,8 +57,8 @@
 * the next code change or with less settling than xmin, when the duty run's two periods differ by more
 * than 1 ps, or when a node stays 15 % of VDD or more from a rail (an edge that does not complete).
 * Cost: about 440 kit transistors for 144.4 ns and 12 ns: ngspice's analysis time 190 s at ss and
-* 138 s at ff in the blocks bench (runs build/work/hcost/blocks_{ss,ff}; shared machine), 163 s at tt
-* and 144 s at ss alone (build/work/hcost/dcnew2_tt, dcnew2_ss); 0.37 GB. The deck of four copies took
+* 138 s at ff in the blocks bench (runs hcost/blocks_{ss,ff}; shared machine), 163 s at tt
+* and 144 s at ss alone (runs hcost/dcnew2_tt, dcnew2_ss); 0.37 GB. The deck of four copies took
 * 706 / 699 CPU s (tt / ss) and 2.2 GB.
 
 * ---- parameters

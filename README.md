@@ -43,12 +43,12 @@ wire loads) except the channel rows (the **model of the package**) and the rows 
 model on parameters fitted at that corner to the schematic block runs). No figure comes from an
 extracted layout: no block is drawn yet. Run: the CI sign-off run of 2026-12-19 (`.ci/run` on a clean
 clone with an empty HOME: 59 minutes, `SIGNOFF OPEN`; its figures in build/signoff/jiroa/report.json),
-which gave the same figures as this checkout's `signoff sim` runs (build/work/me/lane3_tt, lane3_ff,
-blocks_tt; build/work/hcost/blocks_ss, blocks_ff; build/work/hoff/offset_{tt,ss,ff}), except the
-driver-current row, which CI ran at the 8 ps step. The lane's ss column comes from
-`signoff sim signoff/jiroa.toml lane --corner ss --out build/work/q/lane_ss -j 1` with the code pins
-driven from the bench's own quiet source (in the CI run the ss lane timed out with the pins tied to
-the receiver's package rail: docs/notes/lane-ss-time-out.md); the tt and ff lane figures are the CI
+which gave the same figures as this checkout's `signoff sim` runs (their `--out` folders, under the
+build tree's work folder: me/lane3_tt, me/lane3_ff, me/blocks_tt, hcost/blocks_ss, hcost/blocks_ff,
+hoff/offset_{tt,ss,ff}), except the driver-current row, which CI ran at the 8 ps step. The lane's ss
+column comes from `signoff sim signoff/jiroa.toml lane --corner ss -j 1` (out folder q/lane_ss) with
+the code pins driven from the bench's own quiet source (in the CI run the ss lane timed out with the
+pins tied to the receiver's package rail: docs/notes/lane-ss-time-out.md); the tt and ff lane figures are the CI
 run's, with the old ties. A row not met at every corner stands in signoff/pending.
 
 | row | limit | tt | ss | ff | state |

@@ -1,7 +1,7 @@
 # model: the C++ model of one lane and of the 16-bit bus
 
 One class a block (`model/src/`), a command-line tool for the bench script, and a DPI layer
-(`model/dpi/`) that the logic's Verilator bench links. C++17, g++ `-O2`, no `-march=native`, no
+(`model/dpi/`) that the logic's Verilator bench links. C++17, g++ `-O2`, no machine-specific `-march` flag, no
 library beyond the C++ standard library.
 
     make model                   # build/model/jiroa_model, build/model/libjiroa_model.a, build/model/test_model
