@@ -13,7 +13,10 @@ hand-written SPICE levels of netlists/ and the bench-only package models of chan
 shared with the characterisation, benches/characterise.py). It prints figures
 as `name = number` lines on stdout (ngspice's own output goes to a log in the run folder), and exits
 non-zero when a simulation fails or a figure can't be measured: a figure it can't make is never printed
-as a zero.
+as a zero. Two outcomes of the logic on the model are results of the blocks, not failures of the bench
+(`blocks`): a logic that does not train, and a flagged victim bit; the bench then says so on stderr and
+leaves out the figures that need a trained code (the bus run's, the bathtub's), whose rows signoff then
+finds not measured.
 """
 import json
 import re
@@ -133,10 +136,20 @@ def train(env, params, name, mission_bits, case=None, require=True):
 def lane_codes(report, bit=LANE_BIT):
     """The trained pin codes of one bit from the logic bench's report; the bit must carry no flag."""
     codes = {key: int(report_number(report, f"bit{bit}_{key}")) for key in ("trim_e", "trim_o", "dly")}
-    flags = int(report_number(report, f"bit{bit}_flags"))
+    flags = lane_flags(report, bit)
     if flags:
         raise BenchError(f"bit {bit} trained with flags {flags} on the model")
     return codes
+
+
+def lane_flags(report, bit=LANE_BIT):
+    """The flags of one bit in the logic bench's report (bit<k>_flags, tb/README.md: 1 and 2 the
+    slicers' range flags, 4 deskew, 8 not alive, 16 errors in the bring-up PRBS check); a missing
+    entry, or one that is not a whole number from 0 to 31, is an error."""
+    value = report_number(report, f"bit{bit}_flags")
+    if value != int(value) or not 0 <= value <= 31:
+        raise BenchError(f"bit{bit}_flags is {value!r}, not a flag field 0..31")
+    return int(value)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -295,7 +308,16 @@ def blocks(env):
     figure("model_bus_bits_per_cpu_s", 16 * report_number(report, "mission_bits_per_bit") / cpu)
 
     # Timing margin at 1e-12 with 2 ps rms jitter and 1 mV rms noise (a model estimate): bit LANE_BIT
-    # on the delay code that the logic chose for it.
+    # on the delay code that the logic chose for it. A bit that the logic flagged has no trained code
+    # to judge; like a logic that did not train, that is a result of the blocks: the bench prints the
+    # bit's flags, runs no bathtub and prints no timing_margin_ui (so that row is not measured, and
+    # fails), and the figures above stand.
+    flags = lane_flags(report)
+    figure("model_bus_lane_bit_flags", flags, "{:d}")
+    if flags:
+        print(f"jiroa_bench: bit {LANE_BIT} carries flags {flags} on the model (tb/README.md, bit<k>_flags); "
+              "no bathtub ran, so timing_margin_ui is not measured", file=sys.stderr)
+        return
     code = lane_codes(report)["dly"]
     out = Path(env["SIGNOFF_DIR"]) / "bathtub" / "bathtub.txt"
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -2,7 +2,8 @@
 """Generate channel/pkg_channel.spice: the bench-only model of Jiroa's 25 mm organic-package stripline.
 
     python3 channel/gen_channel.py            write channel/pkg_channel.spice and print a summary
-    python3 channel/gen_channel.py --check    regenerate in memory; exit 1 if the file differs
+    python3 channel/gen_channel.py --check    regenerate in memory; exit 1 if the file differs beyond
+                                              the fits' last digits (same_to_fit_precision)
     python3 channel/gen_channel.py --report   print the summary only
 
 The model is a coupled RLGC ladder (ideal R, L, C and K elements; no T element, see
@@ -28,6 +29,7 @@ Only numpy and scipy are used; nothing is read from the network.
 """
 import argparse
 import os
+import re
 import sys
 import warnings
 from pathlib import Path
@@ -672,15 +674,47 @@ def build():
     return m
 
 
+NUMBER = re.compile(r"(?<![A-Za-z0-9_.])[-+]?(?:\d+\.\d*|\.\d+|\d+)(?:[eE][-+]?\d+)?")   # not in a name
+CHECK_REL = 1e-4    # of the larger of two numbers: the fits' own reach (least squares at its default
+                    # tolerances stops about 1e-5 apart on two machines whose floating point differs)
+
+
+def _last_digit(token):
+    """One unit of the last digit that a number token prints: '-8.67' 0.01, '2.31342e-13' 1e-18; a
+    whole number written without a point or an exponent (a count) must match exactly: 0."""
+    mantissa, _, exponent = token.lower().partition("e")
+    if "." not in mantissa and not exponent:
+        return 0.0
+    decimals = len(mantissa.partition(".")[2])
+    return 10.0 ** (int(exponent or 0) - decimals)
+
+
+def same_to_fit_precision(committed, generated):
+    """True when the two texts are the same but for their numbers, and each pair of numbers lies within
+    CHECK_REL of the larger or within one unit of the last printed digit (a rounded figure such as
+    -8.67 may turn to -8.68). Least squares and fsolve end where their tolerances stop them, so the
+    last digits of a fit follow the machine's floating point; a change of an input or of the method
+    moves the numbers far beyond this (tests/test_channel.py)."""
+    if NUMBER.split(committed) != NUMBER.split(generated):
+        return False
+    for a, b in zip(NUMBER.findall(committed), NUMBER.findall(generated)):
+        x, y = float(a), float(b)
+        allowed = max(CHECK_REL * max(abs(x), abs(y)), _last_digit(a), _last_digit(b))
+        if abs(x - y) > allowed * (1 + 1e-9):
+            return False
+    return True
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--check", action="store_true", help="exit 1 if channel/pkg_channel.spice is not what this writes")
+    ap.add_argument("--check", action="store_true", help="exit 1 if channel/pkg_channel.spice is not what this writes, "
+                    "to the fits' last digits")
     ap.add_argument("--report", action="store_true", help="print the summary, write nothing")
     args = ap.parse_args(argv)
     m = build()
     text, s = render(m)
     if args.check:
-        if not OUT.is_file() or OUT.read_text() != text:
+        if not OUT.is_file() or not same_to_fit_precision(OUT.read_text(), text):
             print(f"{OUT} differs from what {COMMAND} writes", file=sys.stderr)
             return 1
         print(f"{OUT} is up to date")

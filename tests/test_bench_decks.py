@@ -145,3 +145,23 @@ def test_code_pins_tie_to_the_bench_code_source_not_the_receiver_rails():
     assert all(v in ("codehi", "0") for v in ties.values()) and len(ties) == 15
     with pytest.raises(jb.BenchError):
         jb.code_sources({"trim_e": 32, "trim_o": 0, "dly": 0})
+
+
+def test_lane_flags_reads_the_bit_flag_field():
+    report = {"bit7_flags": 16.0, "bit3_flags": 0.0}
+    assert jb.lane_flags(report, 7) == 16
+    assert jb.lane_flags(report, 3) == 0
+
+
+@pytest.mark.parametrize("report", [{}, {"bit7_flags": "x"}, {"bit7_flags": 2.5}, {"bit7_flags": -1.0},
+                                    {"bit7_flags": 32.0}])
+def test_lane_flags_refuses_a_missing_or_garbled_field(report):
+    with pytest.raises(jb.BenchError):
+        jb.lane_flags(report, 7)
+
+
+def test_lane_codes_refuse_a_flagged_bit():
+    report = {"bit7_trim_e": 0.0, "bit7_trim_o": 1.0, "bit7_dly": 9.0}
+    assert jb.lane_codes({**report, "bit7_flags": 0.0}, 7) == {"trim_e": 0, "trim_o": 1, "dly": 9}
+    with pytest.raises(jb.BenchError):
+        jb.lane_codes({**report, "bit7_flags": 8.0}, 7)

@@ -134,6 +134,34 @@ def test_generated_file_is_up_to_date():
     assert done.returncode == 0, done.stdout + done.stderr
 
 
+def _gen():
+    sys.path.insert(0, str(ROOT / "channel"))
+    import gen_channel
+    return gen_channel
+
+
+def test_check_accepts_the_last_digits_of_a_fit():
+    g = _gen()
+    base = "* Rs = 32.653 ohm\nCX_1 X_1 0 2.31342e-13\n*  phase  -8.68  0.13\n"
+    assert g.same_to_fit_precision(base, base)
+    assert g.same_to_fit_precision(base, base.replace("32.653", "32.654"))         # 3e-5
+    assert g.same_to_fit_precision(base, base.replace("2.31342e-13", "2.31343e-13"))
+    assert g.same_to_fit_precision(base, base.replace("-8.68", "-8.67"))            # one last digit
+
+
+def test_check_refuses_a_changed_model():
+    g = _gen()
+    base = "* Rs = 32.653 ohm\nCX_1 X_1 0 2.31342e-13\n*  phase  -8.68  0.13\n"
+    assert not g.same_to_fit_precision(base, base.replace("2.31342e-13", "2.31642e-13"))   # 1.3e-3
+    assert not g.same_to_fit_precision(base, base.replace("2.31342e-13", "4.62684e-13"))   # twice
+    assert not g.same_to_fit_precision(base, base.replace("-8.68", "8.68"))                # sign
+    assert not g.same_to_fit_precision(base, base.replace("-8.68", "-8.66"))                # two digits
+    assert not g.same_to_fit_precision(base, base.replace("CX_1 X_1", "CX_1 X_2"))          # a node
+    assert not g.same_to_fit_precision(base, base + "CX_2 X_2 0 1e-13\n")                  # an element
+    assert not g.same_to_fit_precision(base, "")
+    assert not g.same_to_fit_precision("nodes 109 / 436", "nodes 110 / 436")                  # a count
+
+
 def test_generated_file_ports_and_elements():
     text = (ROOT / "channel" / "pkg_channel.spice").read_text()
     head = text.splitlines()[:3]

@@ -28,3 +28,7 @@ this one is too weak at tt and too strong at ss.
 front end's termination or gain, the slicer's trim DAC) or one that closes the eye in width (the
 predriver's pulse width). The [[fault]] entry and its patch were taken out until one is caught;
 signoff/pending keeps fault-circuit-model.
+
+**Later.** The second try, the front end's termination drawn as one unit (a termination too high
+spares the clock's swing while the data eye rings shut), is caught by model_eye_width_blocks at ss:
+docs/notes/fault-rxfe-term-mult.md.

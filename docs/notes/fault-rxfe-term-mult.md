@@ -1,0 +1,55 @@
+# The circuit fault that moves a model row: the front end's termination drawn as one unit
+
+**The fault.** tests/faults/rxfe_term_mult.patch draws grs_rx_fe's termination RT and its balance copy
+RM as one res_high_po unit each (`mult=1`) instead of four in parallel, as if the unit had been placed
+and its parallel count never set. signoff/jiroa.toml lists it as the [[fault]] `rxfe-term-mult`, to be
+caught by the row model_eye_width_blocks on the blocks bench.
+
+**Why this slip.** The first try (docs/notes/fault-pump-cs-not-caught.md) weakened the pump, which is
+also the forwarded clock's driver, and the clock lane died at ss. The model's pad eye depends only on
+the driver's and the termination's parameters (drv_*, fe_rin_ohm, fe_cin_f), and the driver and
+grs_rx_fe are both shared with the clock lane, so a slip there that spares the clock was wanted. The
+model showed one (runs of `build/model/jiroa_model pad` on copies of the clean blocks runs' params.txt
+with fe_rin_ohm edited, the lane's PRBS7 stimulus and, for the clock, a 1010 victim; model figures):
+a termination that is too high closes the data eye while the clock's swing at the pad grows, since the
+pumps drive from some 600 ohm and the line then rings between a high source and a high load, which a
+single 1 GHz tone does not see.
+
+| fe_rin_ohm | tt eye (mV x UI) / clock swing (mV) | ss | ff |
+|---|---|---|---|
+| as fitted (50.2 / 60.1 / 42.7) | 170.3 x 0.959 / 91.5 | 128.6 x 0.938 / 72.1 | 221.6 x 0.973 / 116.9 |
+| 137 | 128.4 x 0.675 / 117.8 | 92.6 x 0.661 / 86.7 | 182.3 x 0.685 / 162.6 |
+| 170 | 88.3 x 0.472 / 121.4 | 61.5 x 0.444 / 89.3 | 131.6 x 0.505 / 167.6 |
+
+A termination that is too low (fe_rin_ohm 15..20 ohm) lowers the clock's swing with the eye (to about
+0.6 of it at 20 ohm), as the pump fault did.
+
+**Caught (measured, schematic fits, model eye).** The patch applied to a copy of the project,
+`make netlists`, then `signoff sim signoff/jiroa.toml blocks --corner tt|ss|ff -j 1` (out folders
+build/work/fc/blocks_{tt,ss,ff} in that copy); the clean figures are those of the same bench on this
+checkout (build/work/base/blocks_{tt,ss,ff}):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| fit_fe_rin_ohm (clean) | 135.3 (50.2) | 166.1 (60.1) | 114.2 (42.7) |
+| return_loss_db (clean; the row wants at least 15) | 6.61 (27.93) | 5.32 (19.72) | 7.97 (21.53) |
+| fit_fe_gain (clean) | 4.92 (5.05) | 4.55 (4.65) | 4.92 (5.06) |
+| model eye height, mV (clean) | 126.3 (170.3) | 63.3 (128.6) | 206.2 (221.6) |
+| model eye width, UI (clean; the row wants at least 0.55) | 0.683 (0.959) | **0.472** (0.938) | 0.786 (0.973) |
+| model bus errors in 16 x 1,000,000 bits (clean: 0) | 7701 | 89 | 0 |
+| timing margin at 1e-12, UI (clean) | none: bit 7 flagged | 0.096 (0.826) | 0.56 (0.898) |
+| dead delay codes (clean) | none (none) | none (30, 31) | none (none) |
+
+model_eye_width_blocks fails at ss; return_loss fails at every corner and model_bus_errors at tt and
+ss. The clock lane kept every delay code live at all three corners. At tt the logic flagged 11 of the
+16 bits on the model (bit<k>_flags 8, not alive, on 8 bits; 16, errors in the bring-up PRBS check, on
+3, bit 7 among them); why tt trains worse than ss under this fault was not measured.
+
+**A repair that this run found in the bench.** With bit 7 flagged, the blocks bench stopped before
+the bathtub (lane_codes refuses a flagged bit) and exited 1, so signoff found none of its rows measured
+at tt, the figures that it had printed included: a crash, which is no catch. A flagged victim bit is
+a result of the blocks, as a logic that does not train already was: the bench now prints
+`model_bus_lane_bit_flags`, runs no bathtub, prints no timing_margin_ui (that row is then not measured,
+and fails) and keeps the figures before it (benches/jiroa_bench.py `lane_flags`; tests in
+tests/test_bench_decks.py). The tt run above ran before that repair; with it, the same run would end
+at the bathtub's step with the figures listed.
