@@ -949,35 +949,22 @@ def _cpu():
     return use.ru_utime + use.ru_stime
 
 
-def _timed(function, env):
-    """function(env) and the CPU time of the simulations that it ran, s."""
-    before = _cpu()
-    value = function(env)
-    return value, _cpu() - before
-
-
 def characterise(env):
     """Run every deck at env's corner, fit, write $SIGNOFF_DIR/model/params.txt, return it all."""
     start = _cpu()
     corner = env["SIGNOFF_CORNER"]
     params = {"corner": corner, "vdd_v": float(env["SIGNOFF_VDD"]), "ui_s": UI_S}
     checks = {}
-    # The clock path (its deck is the longest) runs in a second process beside the driver, front-end
-    # and slicer decks, which depend on none of its figures; each stage's CPU is its own ngspice runs'.
-    with spice.Beside(_timed, clock_path, env) as clk:
-        for name, run in (("drv", driver), ("fe", front_end), ("slc", slicer)):
-            before = _cpu()
-            if name == "slc":
-                p, c = run(env, checks["fe_out_cm_v"])
-            else:
-                p, c = run(env)
-            params.update(p)
-            checks.update(c)
-            checks[f"cpu_{name}_s"] = _cpu() - before
-        (p, c), checks["cpu_clk_s"] = clk.result()
-    params.update(p)
-    checks.update(c)
-    cpu = _cpu() - start    # the second process has ended and been reaped: its decks count here too
+    for name, run in (("drv", driver), ("fe", front_end), ("slc", slicer), ("clk", clock_path)):
+        before = _cpu()
+        if name == "slc":
+            p, c = run(env, checks["fe_out_cm_v"])
+        else:
+            p, c = run(env)
+        params.update(p)
+        checks.update(c)
+        checks[f"cpu_{name}_s"] = _cpu() - before
+    cpu = _cpu() - start
     checks["cpu_s"] = cpu
 
     comments = [f"Jiroa model parameters at corner {corner}, fitted by benches/characterise.py to this run's",

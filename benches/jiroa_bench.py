@@ -31,7 +31,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import meas  # noqa: E402  (the project's measurements, tested in tests/test_meas.py)
-from spice import BenchError, Beside, echoed, environment, figure, run_fragment, run_deck  # noqa: E402,F401
+from spice import BenchError, echoed, environment, figure, run_fragment, run_deck  # noqa: E402,F401
 import characterise  # noqa: E402  (the blocks' characterisation and the model's fit)
 
 UI = 500e-12            # one bit at 2 Gb/s
@@ -276,19 +276,11 @@ def model_fit(env):
     return fit
 
 
-def block_decks(env):
-    """The blocks' own figures: driver current, return loss, the delay cell alone."""
+def blocks(env):
     driver_current(env)
     return_loss(env)
     delay_cell(env)
-
-
-def blocks(env):
-    # The blocks' own decks run in a second process beside the characterisation (they share no
-    # figures); their figures are printed after the fit's.
-    with Beside(block_decks, env) as own:
-        params = fit_model(env)
-        own.result()
+    params = fit_model(env)
 
     # The model on this corner's fit: its eye at the pad for the lane's stimulus.
     streams = {name: prbs7(8 * N_BYTES, seed) for name, seed in SEEDS.items()}

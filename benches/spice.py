@@ -8,14 +8,9 @@ hand-written SPICE levels of netlists/ and the bench-only package models of chan
 own folder of the run, on one thread; a failed run, or a log that carries an error line, raises
 BenchError, so no figure is ever read from a failed simulation.
 """
-import contextlib
-import io
-import multiprocessing
 import os
 import re
 import subprocess
-import sys
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -103,42 +98,3 @@ def echoed(text, name):
 
 def figure(name, value, fmt="{:.4g}"):
     print(f"{name} = {fmt.format(value)}", flush=True)
-
-
-def _captured(function, args):
-    """function(*args) with what it prints caught: (its result, the printed text)."""
-    out = io.StringIO()
-    with contextlib.redirect_stdout(out):
-        value = function(*args)
-    return value, out.getvalue()
-
-
-class Beside:
-    """function(*args) run in a second process while the caller goes on with its own decks: one more
-    ngspice at a time, for decks that do not depend on each other (each in its own run folder, on one
-    thread). A fresh interpreter (spawn), so that no numerical library's threads are forked. Use as
-
-        with Beside(function, arg, ...) as side:
-            ...                      # the caller's own work
-            value = side.result()    # waits; prints what function printed; returns or raises as it did
-
-    what the function prints is written out only at result(), after the caller's own lines, so the two
-    never interleave; its error (a BenchError, a failed measure) is raised there. Leaving the block,
-    even on an error of the caller's, waits for the second process to end."""
-
-    def __init__(self, function, *args):
-        self._pool = ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("spawn"))
-        self._future = self._pool.submit(_captured, function, args)
-
-    def result(self):
-        value, printed = self._future.result()
-        sys.stdout.write(printed)
-        sys.stdout.flush()
-        return value
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exc):
-        self._pool.shutdown(wait=True)
-        return False

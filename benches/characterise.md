@@ -14,10 +14,6 @@ and prints each parameter as `fit_<key>` (a list by its ends: `fit_slc_trim_v_m1
 `fit_dly_delay_s_code15`) and each check as `char_<name>`. `python3 benches/characterise.py`, run by
 signoff as a command, does the same alone. The decks run through benches/spice.py, the same runner as
 the other block benches; nothing is cached, so every bench that needs the parameters runs this again.
-The clock path's two decks (clock_path.cir, data_fe.cir, the longest) run in a second process beside
-the driver, front-end and slicer decks, which need none of their figures (benches/spice.py `Beside`):
-two ngspice runs at a time, each on one thread in its own folder; the figures are the same as in
-sequence, and each stage's CPU check (`char_cpu_<stage>_s`) counts its own decks' ngspice runs.
 
 All figures below are **schematic** (ngspice on the xschem netlists of cells/, with junction areas and
 estimated wire loads) and come from the three runs
