@@ -41,15 +41,13 @@ IBIS-AMI wrapping of the model and the link budget are not built yet (see Status
 All figures come from **schematics** (ngspice on the xschem netlists with junction areas and estimated
 wire loads) except the channel rows (the **model of the package**) and the rows marked model (the C++
 model on parameters fitted at that corner to the schematic block runs). No figure comes from an
-extracted layout: no block is drawn yet. Run: the CI sign-off run of 2026-12-19 (`.ci/run` on a clean
-clone with an empty HOME: 59 minutes, `SIGNOFF OPEN`; its figures in build/signoff/jiroa/report.json),
-which gave the same figures as this checkout's `signoff sim` runs (their `--out` folders, under the
-build tree's work folder: me/lane3_tt, me/lane3_ff, me/blocks_tt, hcost/blocks_ss, hcost/blocks_ff,
-hoff/offset_{tt,ss,ff}), except the driver-current row, which CI ran at the 8 ps step. The lane's ss
-column comes from `signoff sim signoff/jiroa.toml lane --corner ss -j 1` (out folder q/lane_ss) with
-the code pins driven from the bench's own quiet source (in the CI run the ss lane timed out with the
-pins tied to the receiver's package rail: docs/notes/lane-ss-time-out.md); the tt and ff lane figures are the CI
-run's, with the old ties. A row not met at every corner stands in signoff/pending.
+extracted layout: no block is drawn yet. Run: the CI sign-off run of 2026-12-19 on this checkout
+(`.ci/run` on a clean clone with an empty HOME: `SIGNOFF OPEN`, both planted faults caught; 74 minutes
+on this machine, of which signoff's spec check 49 and its faults check 22 (it reruns the blocks bench
+at three corners for the circuit fault; docs/notes/ci-beside-offset-time-out.md); its figures in
+build/signoff/jiroa/report.json and spec/table.md there). The blocks figures equal those of this checkout's `signoff sim signoff/jiroa.toml blocks --corner C -j 1`
+runs (out folders base/blocks_C under the build tree's work folder, C = tt, ss, ff). A row not met at
+every corner stands in signoff/pending.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
@@ -81,10 +79,19 @@ run's, with the old ties. A row not met at every corner stands in signoff/pendin
 | logic bench: failures / cases / range-flag cases / reset unknowns | 0 / at least 4 / at least 1 / 0 | 0 / 14 / 2 / 0 | | | met (no corner) |
 | OpenROAD flow of the logic (8 rows) | | | | | not built (pending) |
 
+Planted faults (tests/faults/, each a patch applied to a copy of the project by signoff's faults
+check, which the same CI run reported caught): `logic-trim-sign`, the offset calibration's trim sign
+mapped the wrong way round, caught by the logic bench (logic_failures); `rxfe-term-mult`, the front
+end's termination RT and its copy RM drawn as one unit instead of four in parallel, which raises the
+fitted pad resistance to 135 / 166 / 114 ohm and closes the model's pad eye to 0.47 UI at ss, caught
+by model_eye_width_blocks (docs/notes/fault-rxfe-term-mult.md).
+
 The lane's trained codes: trim 0 / 0 and delay 25 at tt, 0 / 17 and 6 at ss, 0 / 0 and 15 at ff
 (the logic on that corner's model). A few hundred bits in a noiseless transient prove no low error rate;
-the model's bus carries the long runs. Plots: docs/plots/eye_tt.png, eye_ss.png, eye_ff.png (lane3_tt, q/lane_ss, lane3_ff),
-training_trace.png (blocks_tt's bus run), bathtub.png (blocks_tt, model), channel_loss.png.
+the model's bus carries the long runs. Plots: docs/plots/eye_tt.png, eye_ss.png, eye_ff.png (lane
+runs of an earlier checkout with the same figures: me/lane3_tt, q/lane_ss, me/lane3_ff),
+training_trace.png and bathtub.png (model; the bus run of an earlier checkout's me/blocks_tt, with the
+same figures), channel_loss.png.
 The offset bench found, at ss, the two slicers' decisions coupled through the front end's outputs
 (one slicer's precharge starts before the other's decision: docs/notes/offset-odd-slicer-ss.md);
 the row holds, by 0.81 mV.
@@ -105,7 +112,7 @@ The project needs these tools of the machine: `signoff` (the sign-off command: `
 
 Both install the Python packages of requirements.txt and build what they use (leaf netlists, the
 model, the logic's benches). `make lane` runs `signoff sim signoff/jiroa.toml lane --corner tt` (about
-45 minutes of one CPU). `make logic` runs the logic bench alone, `make signoff` runs `signoff run` on
+45 minutes of CPU, part of it on a second core). `make logic` runs the logic bench alone, `make signoff` runs `signoff run` on
 every configuration in signoff/, as CI does (`.ci/run`). `signoff`'s last line is its verdict: only `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 `python3 benches/plot_eye.py RUN_FOLDER` redraws docs/plots/eye_tt.png from a lane run, and

@@ -9,8 +9,10 @@ Every figure here says where it comes from: **schematic** (ngspice on the xschem
 with junction areas and estimated wire loads, through the SPICE levels of netlists/), **model** (the
 C++ model of model/ on parameters fitted to that corner's schematic block runs), **model of the
 package** (the channel's own RLGC model), or **extracted** (none: no block is drawn yet). Each names
-the run that made it; runs named `build/work/...` are `signoff sim` runs of this checkout (not the CI
-run, which runs the same benches and writes its figures to build/signoff/jiroa/report.json). A short
+the run that made it; runs named `build/work/...` are `signoff sim` runs of this checkout or of an
+earlier one whose sources for that bench were the same. The CI run of 2026-12-19 on this checkout
+(`.ci/run` on a clean clone, `SIGNOFF OPEN`, both planted faults caught) ran every bench again and gave
+the figures of every table below (its build/signoff/jiroa/report.json and spec/table.md). A short
 transient proves no low error rate: the lane compares a few hundred bits, and ngspice's devices are
 silent in transient (no noise, no jitter); long runs are the model's.
 
@@ -58,11 +60,11 @@ period late over the identical clock line; every driver on the shared package su
 (pkg_pdn); the receiver clock path into this bit's delay cell and the other 15 bits' delay-cell
 inputs (as their input capacitance); this bit's receiver on the trained codes.
 
-Runs: `signoff sim signoff/jiroa.toml lane --corner C --out build/work/me/lane3_C -j 1` (tt, ff);
-ss: `--out build/work/q/lane_ss`, with the code pins driven from the bench's own quiet source (tied
-to the receiver's package rail, as in the tt and ff runs, a high pin made the ss deck eight times as
-costly a time point and it timed out: docs/notes/lane-ss-time-out.md). tt and ff equal the CI run of
-2026-12-19. Schematic.
+Runs: the CI run of 2026-12-19 on this checkout, with the code pins driven from the bench's own quiet
+source at every corner (tied to the receiver's package rail, a high pin made the ss deck eight times
+as costly a time point and it timed out: docs/notes/lane-ss-time-out.md); the same figures as the
+earlier `signoff sim signoff/jiroa.toml lane --corner C -j 1` runs build/work/me/lane3_tt and
+lane3_ff (pins on the rail) and build/work/q/lane_ss (pins on the bench's source). Schematic.
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -110,9 +112,8 @@ Bench `blocks` at each corner: the same characterisation and fit, the model's ow
 the lane's stimulus, then the whole 16-bit bus on the model: the logic trains, then PRBS31 runs for a
 million bits a data bit with the crosstalk of both neighbours and the noise, jitter and spreads of
 benches/bus.case (1 mV rms at the pad, 2 ps rms of jitter), and the model's bathtub of bit 7 on its
-trained code. Runs: build/work/me/blocks_tt, build/work/hcost/blocks_ss and blocks_ff (model, on
-schematic fits; ss and ff ran the deskew rule of before docs/notes/dsk-cut-eye.md, which changes only
-the trained code the bathtub is taken at).
+trained code. Runs: build/work/base/blocks_tt, blocks_ss, blocks_ff of this checkout and the CI run
+(model, on schematic fits).
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -130,8 +131,8 @@ the nearer side only, from the clock edge, so the two compare as 0.874 UI agains
 
 ## Blocks (bench `blocks`, schematic)
 
-Runs: build/work/me/blocks_tt, build/work/hcost/blocks_ss, build/work/hcost/blocks_ff, and the CI run
-of 2026-12-19, which gave the same figures (the driver-current row from CI, at the 8 ps step).
+Runs: build/work/base/blocks_tt, blocks_ss, blocks_ff of this checkout, and the CI run of 2026-12-19,
+which gave the same figures.
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
