@@ -17,7 +17,7 @@ Stage 2, two comparators, one each way (NMOS pair W 3, PMOS mirror W 3, tail W 6
 Stage 3: inverters I1 (Wn 1 / Wp 3.0) and I2 (Wn 3.5 / Wp 7.5, two fingers) in each path; XCA/XCB (Wn 0.5 / Wp 1.25), weak
   cross-coupled inverters between XA and XB, keep the two paths complementary. I1's Wp and I2's Wn were set so the path's
   rising and falling delays match at tt (Wp 2.5 / Wn 3 gave 51.1 % duty, Wp 3.5 / Wn 4 gave 48.8 %); then duty 49.4..50.4 %
-  and CK/CKB crossings within 6 ps over tt/ss/ff, 200/400 mV and common mode 1.0..1.3 V (schematic, build/work/clk benches).
+  and CK/CKB crossings within 6 ps over tt/ss/ff, 200/400 mV and common mode 1.0..1.3 V (schematic, the clk benches of the work folder).
 I2 is sized like clk_buf's output stage: CK drives the first clk_buf of the tree (about 5 fF) and its local wire.
 Cw_CK, Cw_CKB: estimated wire loads, 3 fF = about 15 um of metal 1-2 at 0.2 fF/um (to the first clock-tree stage).} -420 -1000 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 -300 0 0 {name=RB L=13 model=res_high_po_0p35 spiceprefix=X mult=1}

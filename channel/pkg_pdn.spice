@@ -52,7 +52,7 @@
 *   C_PLANE, R_PLANE: 4/17 of the power/ground plane pair along the slice (2 mm x 27 mm, 25 um of
 *     er 3.7): 15 pF, 10 mohm
 *   Resulting impedance (ngspice AC of this file alone, the board source a short; the deck is
-*   build/work/channel/pdn/pdn.sp, not kept in the project): the ball path resonates with both dies'
+*   $RUNS/channel/pdn/pdn.sp, not kept in the project): the ball path resonates with both dies'
 *   decap at 240 MHz, where the transmitter die sees 5.1 ohm between VDD_TX and VSS_TX and its current
 *   reaches the receiver's rails through 5.1 ohm; at 1 GHz it sees 0.44 ohm, at 10 GHz 0.2 ohm (the
 *   decap's resistance).

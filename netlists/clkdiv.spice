@@ -9,7 +9,7 @@
 * the same CK edge through equal buffers (no ripple between them).
 * CK250 = q0 and CK125 = q2 through inv_x4 from the QB outputs.
 * The flops' resets are tied off (RN = VDD). Start-up from the DC operating point was checked in
-* transient (build/work/dig bench tb_clkdiv, see docs/notes/dig-divider-startup.md).
+* transient ($RUNS/dig bench tb_clkdiv, see docs/notes/dig-divider-startup.md).
 * CK pin load: three flop clock inputs plus wire, 10.3 fF at tt (tb_clkdiv_cin, schematic).
 .subckt clkdiv CK CK250 CK125 VDD VSS
 xf0 q1b CK VDD q0 q0b VDD VSS dff_r

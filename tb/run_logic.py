@@ -20,7 +20,7 @@ figure, the last ones:
 
 It exits non-zero (and prints no figure) when a bench cannot be built or run, or a report or one of
 its lines is missing or garbled: never a silent zero. Output goes to --out, else $SIGNOFF_DIR, else
-build/work/logic/run.
+logic/run in the build tree's work folder (build, then work).
 """
 import argparse
 import os
@@ -159,7 +159,7 @@ def run(cmd, log):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    ap.add_argument("--out", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build/work/logic/run"))
+    ap.add_argument("--out", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "work" / "logic" / "run"))
     ap.add_argument("--no-build", action="store_true")
     ap.add_argument("--mission-bits", type=int, default=64000)
     a = ap.parse_args(argv)

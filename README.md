@@ -46,7 +46,7 @@ extracted layout: no block is drawn yet. Run: the CI sign-off run of 2026-12-19 
 on this machine, of which signoff's spec check 49 and its faults check 22 (it reruns the blocks bench
 at three corners for the circuit fault; docs/notes/ci-beside-offset-time-out.md); its figures in
 build/signoff/jiroa/report.json and spec/table.md there). The blocks figures equal those of this checkout's `signoff sim signoff/jiroa.toml blocks --corner C -j 1`
-runs (out folders base/blocks_C under the build tree's work folder, C = tt, ss, ff). A row not met at
+runs (`--out $RUNS/base/blocks_C`, C = tt, ss, ff). A row not met at
 every corner stands in signoff/pending.
 
 | row | limit | tt | ss | ff | state |
@@ -97,6 +97,11 @@ The offset bench found, at ss, the two slicers' decisions coupled through the fr
 the row holds, by 0.81 mV.
 
 ## Set-up and the two commands
+
+Run folders: the docs name a `signoff sim` run by its `--out` folder as `$RUNS/...`, where `RUNS` is
+the build tree's work folder: the folder `work` inside the checkout's `build` (set RUNS to that
+relative path from the project's root before pasting a command). Those folders are not committed; a figure names the run that
+made it, in this checkout or in an earlier one with the same sources for that bench.
 
 The project needs these tools of the machine: `signoff` (the sign-off command: `signoff help`), ngspice
 45, xschem, the SKY130 kit at `$PDK_ROOT/sky130A`, Verilator, Icarus Verilog (iverilog, vvp), Yosys

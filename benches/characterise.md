@@ -18,9 +18,9 @@ the other block benches; nothing is cached, so every bench that needs the parame
 All figures below are **schematic** (ngspice on the xschem netlists of cells/, with junction areas and
 estimated wire loads) and come from the three runs
 
-    signoff sim signoff/jiroa.toml blocks --corner tt --out build/work/fit/blocks_tt -j 1
-    signoff sim signoff/jiroa.toml blocks --corner ss --out build/work/fit/blocks_ss -j 1
-    signoff sim signoff/jiroa.toml blocks --corner ff --out build/work/fit/blocks_ff -j 1
+    signoff sim signoff/jiroa.toml blocks --corner tt --out $RUNS/fit/blocks_tt -j 1
+    signoff sim signoff/jiroa.toml blocks --corner ss --out $RUNS/fit/blocks_ss -j 1
+    signoff sim signoff/jiroa.toml blocks --corner ff --out $RUNS/fit/blocks_ff -j 1
 
 (tt 1.8 V 25 C; ss 1.71 V 110 C, R and C high; ff 1.89 V 0 C, R and C low), each of which wrote a
 complete `model/params.txt` (every key, read back under the reader's rules before it is written).
@@ -30,7 +30,7 @@ of each run's params.txt with the two delay lists padded to 32 codes (which the 
 use), and the transistors' pad eyes come from the pad-eye check, `make padeye` (benches/padeye.toml).
 The clock path's figures (section "Clock path" below) come from the later runs
 
-    signoff sim signoff/jiroa.toml blocks --corner C --out build/work/hcost/blocks_C -j 1    (C = tt, ss, ff)
+    signoff sim signoff/jiroa.toml blocks --corner C --out $RUNS/hcost/blocks_C -j 1    (C = tt, ss, ff)
 
 of the present clock_path.cir (one delay cell stepped through its 32 codes), each of which ran the
 whole bench to its end (model eye, bus run, training, bathtub).
@@ -109,7 +109,7 @@ dlyb_delay_s each code less code 0, `-1` at a dead code, and dly_dead_codes the 
 when there is none; docs/interfaces.md, where the model's reading of them is). The checks carry the
 number of live and dead codes, the ranges over the live codes and data_fe.cir's two delays.
 
-## Figures (schematic; runs build/work/fit/blocks_tt, blocks_ss, blocks_ff as above)
+## Figures (schematic; runs $RUNS/fit/blocks_tt, blocks_ss, blocks_ff as above)
 
 | parameter | tt | ss | ff |
 |---|---|---|---|
@@ -144,7 +144,7 @@ path" below; these runs had the stand-in deck of the 4-bit cell.)
 The slicer's input common mode is the front end's idle output common mode at the corner: 1.213 /
 1.161 / 1.257 V.
 
-## Clock path (schematic; runs build/work/hcost/blocks_tt, blocks_ss, blocks_ff)
+## Clock path (schematic; runs $RUNS/hcost/blocks_tt, blocks_ss, blocks_ff)
 
 | parameter | tt | ss | ff |
 |---|---|---|---|
@@ -157,7 +157,7 @@ The slicer's input common mode is the front end's idle output common mode at the
 | CPU of the clock-path step (clock_path.cir and data_fe.cir; char_cpu_clk_s) | 464 s | 511 s | 359 s |
 | CPU of the whole characterisation (char_cpu_s) | 571 s | 663 s | 473 s |
 
-Against the deck of 16 cells (main's clock_path.cir run again at tt and ss: build/work/hcost/old_cp_tt,
+Against the deck of 16 cells (main's clock_path.cir run again at tt and ss: $RUNS/hcost/old_cp_tt,
 old_cp_ss, 809 and 970 CPU s, 5.8 GB), per code: CKD within 1.0 ps at tt and -0.7 .. +2.5 ps at ss;
 CKDB 0.5 .. 2.7 ps lower at tt and 2.8 .. 4.9 ps lower at ss up to code 25, then 6.3, 9.9 and 20 ps
 lower at codes 26..28, where the odd clock dies; at ss codes 29..31 were dead there and 30, 31 are here
@@ -250,9 +250,9 @@ the lane's, 170.8 mV x 0.952 UI.
 | ss | 129.6 mV x 0.933 UI | 128.6 mV x 0.938 UI | -0.7 % | +0.6 % |
 | ff | 219.9 mV x 0.967 UI | 221.6 mV x 0.973 UI | +0.8 % | +0.7 % |
 
-Runs: transistors build/work/fit/pe_tt, pe_ss (the same bench under a development configuration) and
-build/work/fit/pe_ff (`signoff sim benches/padeye.toml padeye --corner ff --out build/work/fit/pe_ff -j 1`),
-each about 9 to 10 CPU minutes; model: the parameter files of build/work/fit/blocks_tt, blocks_ss,
+Runs: transistors $RUNS/fit/pe_tt, pe_ss (the same bench under a development configuration) and
+$RUNS/fit/pe_ff (`signoff sim benches/padeye.toml padeye --corner ff --out $RUNS/fit/pe_ff -j 1`),
+each about 9 to 10 CPU minutes; model: the parameter files of $RUNS/fit/blocks_tt, blocks_ss,
 blocks_ff, padded to 32 delay codes as said above. Before the drives' gap was modelled, the model's
 eye at tt was 138.3 mV x 0.953 UI (docs/notes/char-driver-hand-over-gap.md). At the transistors' sampling
 point the model's ones sit within 1 mV of the transistors' on average at every corner and its zeros
@@ -262,12 +262,12 @@ agree within 1.8 mV.
 ## Checks of the decks themselves (tt)
 
 - Time step. drv_levels (with the channel copy) at a 1 ps largest step instead of 2 ps
-  (build/work/fit/drv1ps_tt): drv_vs_v within 0.03 mV, delay, width and both edges within 0.03 ps, at
+  ($RUNS/fit/drv1ps_tt): drv_vs_v within 0.03 mV, delay, width and both edges within 0.03 ps, at
   76 s of CPU against 58 s. slc_aperture at 2 ps instead of 5 ps: the same three flip times (1 ps
   bisection). clock_path at 2 ps instead of 5 ps: every delay within 0.5 ps. slc_trim at 2 ps instead
   of 5 ps (a development version of the deck, 1.2 V common mode, indices 0..+15): the same trip points
   or one bisection step (0.094 mV) apart, at about 2.3 times the CPU time. Those runs are in
-  build/work/char/ and build/work/fit/ (not committed).
+  $RUNS/char/ and $RUNS/fit/ (not committed).
 - Loads. The odd slicer on the same inputs moves the trip point at +15 by 1.0 mV (54.2 against
   53.1 mV, the same development version): it stays in the deck, as in grs_rx.
 - Memory. Every trim trial starts from the precharged operating point, so it carries no memory of an

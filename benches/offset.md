@@ -5,8 +5,8 @@ ngspice in benches/offset_search.py, tested in tests/test_offset.py). Rows: `off
 (`offset.after_trim_mv`, at most 8 mV, 10 fixed mismatch samples, tt ss ff) and `offset_untrimmed`
 (`offset.before_trim_mv`, printed). All figures below are from the **schematic** (ngspice on the
 xschem netlists of cells/ with junction areas and estimated wire loads) with the kit's mismatch; mV
-at the receiver pad unless said otherwise. Runs named build/work/hoff/... are of this deck (the
-two-phase delay cell); build/work/offset/... are of the previous deck (the 4-bit cell and an inverter
+at the receiver pad unless said otherwise. Runs named $RUNS/hoff/... are of this deck (the
+two-phase delay cell); $RUNS/offset/... are of the previous deck (the 4-bit cell and an inverter
 for CKDB), kept where a check was not repeated.
 
 ## The circuit (the deck that the bench writes, SIGNOFF_DIR/offset.sp)
@@ -31,7 +31,7 @@ for CKDB), kept where a check was not repeated.
   bias current times RT. The bench keeps the channel model's line, 25 mm, 200 fF of pad at each end,
   far end open. On the previous deck it cost little (60 ns: 14.03 s of CPU with the line, 13.80 s with
   the pad capacitor alone) and mattered at the 0.1 mV level (sample 1 at tt: -1.76 / +1.66 mV before
-  trim without it against -1.85 / +1.76 mV with it; build/work/offset/exp/noline).
+  trim without it against -1.85 / +1.76 mV with it; $RUNS/offset/exp/noline).
 - **Moving the pad:** a bench transconductor (1 mA/V) from a control level, smoothed by 1 kohm and
   50 fF (50 ps edges), pushes a current into the pad. An ideal current source has no conductance, so
   the front end's DC source resistance stays that of the idle line (docs/notes/rxfe-offset-source.md:
@@ -46,16 +46,16 @@ the bench's `cell` list in signoff/jiroa.toml is the set of leaves that the deck
 ## Mismatch and samples
 
 signoff writes each sample's header with `.param MC_MM_SWITCH=1` and `.option seed=k` for sample
-k = 1..10 (build/work/hoff/offset_tt/spec/offset/tt_sample_1/header.spice), so the kit's AGAUSS draws
+k = 1..10 ($RUNS/hoff/offset_tt/spec/offset/tt_sample_1/header.spice), so the kit's AGAUSS draws
 of every MOSFET and poly resistor differ per sample and per device. The bench reads the deck once per
 sample and never resets it: the sample's draws hold for every step of its searches.
 - Mismatch is on: the ten samples' trips before trim span -2.36 .. +5.39 mV at tt; with `--samples 0`
-  (no mismatch, build/work/hoff/offset_tt_nomm) both slicers' trips lie 0.026 mV from the 30.96 mV
+  (no mismatch, $RUNS/hoff/offset_tt_nomm) both slicers' trips lie 0.026 mV from the 30.96 mV
   idle level, both at code 0.
 - Seed order is fixed (previous deck: sample 1 at tt gave the same figures in three separate runs,
-  build/work/offset/try2, tt, exp/base3). Outside signoff, without its start-up file, the same seed
+  $RUNS/offset/try2, tt, exp/base3). Outside signoff, without its start-up file, the same seed
   gives another sample (docs/notes/offset-bench-seed-start-up.md); the hand runs on this deck
-  (build/work/hoff/exp) use that file.
+  ($RUNS/hoff/exp) use that file.
 
 ## The searches
 
@@ -108,14 +108,14 @@ SIGNOFF_DIR/offset_trials.txt, every command sent and ngspice's output in SIGNOF
 ## Cost
 
 The two-phase cell is some 220 MOSFETs in two chains, twice the rest of the deck. 20 ns of the deck
-with no pauses (build/work/hoff/exp/prof, tt sample 1) took 13.65 s of analysis against 4.19 s with the
+with no pauses ($RUNS/hoff/exp/prof, tt sample 1) took 13.65 s of analysis against 4.19 s with the
 cell replaced by two bench pulses (a profile only), 1249 time points: the cell is about 70 % of each
 simulated nanosecond, and the 20 ps largest step sets most of the points (1000 of 1249), so the cost
 goes with the simulated time. The same 20 ns took 8.4 / 6.3 / 8.6 s at tt / ss / ff when the machine
 was less loaded: the CPU per simulated ns of this bench varied from 0.32 to 0.77 s with the load of the
 shared machine, so `cpu_s` is a loose figure; the simulated time is not.
 
-With the first deck of this cell and the previous sequence (build/work/hoff/try1: a separate idle
+With the first deck of this cell and the previous sequence ($RUNS/hoff/try1: a separate idle
 trial, every trial counting all its decisions, four bisections one after another, 1 ns of trim
 settling) sample 1 at tt took 48 trials, 332 ns and 203 s (sample 2: 39 trials, 189 s). The
 sequence above takes 117 .. 251 ns (21 .. 43 trials) a sample; see the figures for its CPU. Left as they were, for what they measure:
@@ -128,7 +128,7 @@ tt sample 1 (ngspice 45 is built with KLU).
 
 ## Figures (10 samples a corner, schematic with kit mismatch)
 
-Runs: `signoff sim signoff/jiroa.toml offset --corner C --samples 10 --out build/work/hoff/offset_C -j 2`
+Runs: `signoff sim signoff/jiroa.toml offset --corner C --samples 10 --out $RUNS/hoff/offset_C -j 2`
 for C = tt, ss, ff. Worst = the row's figure (largest magnitude over the 10 samples and both
 slicers); rms over the 20 slicer values (10 samples x 2 slicers) of the signed figure.
 
@@ -139,7 +139,7 @@ slicers); rms over the 20 slicer values (10 samples x 2 slicers) of the signed f
 | ff | 5.29 / 2.50 mV | 0.75 / 0.53 mV | even -6 .. +3, odd -7 .. +4 | 0 | 0 (none) | 30 .. 43 | 174 .. 251 ns (mean 219) | 83 .. 139 s (mean 111) |
 
 CPU a sample is `cpu_s` of those runs, on the shared machine under other workers' load; the first set
-of the same runs (build/work/hoff/prev/offset_C, the same figures) took 64 .. 139 s at tt (mean 104),
+of the same runs ($RUNS/hoff/prev/offset_C, the same figures) took 64 .. 139 s at tt (mean 104),
 64 .. 110 s at ss (mean 90) and 102 .. 157 s at ff (mean 127). At the rates of the 20 ns profile on a
 less loaded machine (0.42 / 0.32 / 0.43 s a simulated ns at tt / ss / ff; Cost above) the mean sample
 would take about 92 / 61 / 94 s: an estimate, not a run.
@@ -174,7 +174,7 @@ front end alone (cells/grs_rx_fe.md).
 Against ground every trip sits near +30 mV: the front end's bias current times RT lifts the pad by
 about 31 mV, and the front end's balance resistor RM (a copy of RT between M2 and GRET) lifts the
 reference branch by the same amount, so the lift itself is no offset: without mismatch both trips lie
-0.026 mV from the 30.96 mV idle level (tt, build/work/hoff/offset_tt_nomm). What the calibration
+0.026 mV from the 30.96 mV idle level (tt, $RUNS/hoff/offset_tt_nomm). What the calibration
 removes is the trip against the idle level, which holds the mismatch of the front end (its pair, RT
 against RM, RL1 against RL2) and of the slicers; the sample-to-sample spread of the lift itself (3 mV
 at tt) moves the trip with it and is not offset either. What it cannot remove: in mission the
@@ -184,23 +184,23 @@ measures with the transmitter open, as calibration runs.
 
 ## Checks of the bench itself
 
-- Time step on this deck: 20 ps against 10 ps (build/work/hoff/exp/b_tt1_s05 against c_tt1_t10, tt
+- Time step on this deck: 20 ps against 10 ps ($RUNS/hoff/exp/b_tt1_s05 against c_tt1_t10, tt
   sample 1; b_ss1_s05 against c_ss1_t10, ss sample 1; an intermediate version of the sequence, with
   0.5 ns of trim settling and narrower first brackets): the same codes; before trim within 0.027 mV,
   after trim within 0.05 mV (one resolution step, inside that slicer's band) at tt, within 0.0003 mV
   at ss.
   On the previous deck 20 ps against 5 ps: within 0.05 mV before trim, 0.27 mV after (the band); 50 ps
   chose a wrong code (docs/notes/offset-bench-time-step.md).
-- The sequence against the previous one on this deck (tt sample 1; build/work/hoff/try1 against
-  build/work/hoff/offset_tt): the same codes (0 and 1), trips within 0.046 mV before trim (one
-  resolution step) and 0.015 mV after. The two final sets of runs (build/work/hoff/prev/offset_C, the
-  bench before the band-edge trial, and build/work/hoff/offset_C) gave the same figures in every
+- The sequence against the previous one on this deck (tt sample 1; $RUNS/hoff/try1 against
+  $RUNS/hoff/offset_tt): the same codes (0 and 1), trips within 0.046 mV before trim (one
+  resolution step) and 0.015 mV after. The two final sets of runs ($RUNS/hoff/prev/offset_C, the
+  bench before the band-edge trial, and $RUNS/hoff/offset_C) gave the same figures in every
   sample at every corner. At ss sample 1 the locked pair's trip after trim depends on the order of trials (0.46 against
   0.68 mV: docs/notes/offset-odd-slicer-ss.md), so there the figure holds to that.
 - Trim settling: 0.5 ns gave wrong first decisions after code changes at tt, 1 and 1.5 ns at ss, 2 ns
   none (docs/notes/offset-trim-settling.md). On the previous deck: six decisions after 0.8 ns against
   twelve after 2 ns of pad settling gave the same figures within 0.0003 mV (tt sample 1,
-  build/work/offset/exp/base3, long3); that check was not repeated on this deck.
+  $RUNS/offset/exp/base3, long3); that check was not repeated on this deck.
 - tests/test_offset.py: the calibration's code for known offsets of both signs, the range-out cases
   at both ends, two slicers at once in both orders, a count of exactly N/2, early decisions taken as
   the full count; the majority from partial decisions against every way of finishing the trial; the

@@ -17,7 +17,7 @@ Stage 2, two comparators, one each way (NMOS pair W 3, PMOS mirror W 3, tail W 6
 Stage 3: inverters I1 (Wn 1 / Wp 3.0) and I2 (Wn 3.5 / Wp 7.5, two fingers) in each path; XCA/XCB (Wn 0.5 / Wp 1.25), weak
   cross-coupled inverters between XA and XB, keep the two paths complementary. I1's Wp and I2's Wn were set so the path's
   rising and falling delays match at tt (Wp 2.5 / Wn 3 gave 51.1 % duty, Wp 3.5 / Wn 4 gave 48.8 %); then duty 49.4..50.4 %
-  and CK/CKB crossings within 6 ps over tt/ss/ff, 200/400 mV and common mode 1.0..1.3 V (schematic, build/work/clk benches).
+  and CK/CKB crossings within 6 ps over tt/ss/ff, 200/400 mV and common mode 1.0..1.3 V (schematic, the clk benches of the work folder).
 I2 is sized like clk_buf's output stage: CK drives the first clk_buf of the tree (about 5 fF) and its local wire.
 Cw_CK, Cw_CKB: estimated wire loads, 3 fF = about 15 um of metal 1-2 at 0.2 fF/um (to the first clock-tree stage).
 
@@ -31,7 +31,7 @@ duty-cycle figures in the text box come from the design benches of its designer 
 Both outputs now drive a tree: CK the true trunk's first clk_buf, CKB the complement trunk's (the same
 load), since each bit's dly_cell delays both phases (netlists/grs_rx_clk.spice). In the clock-path deck
 (the clock lane's transmitter, the uncoupled package line with its pads, grs_rx_clk with 16 delay cells
-on each trunk; runs build/work/clk/runs/clock_path_{tt,ss,ff}), from the clock pad's crossing
+on each trunk; runs $RUNS/clk/runs/clock_path_{tt,ss,ff}), from the clock pad's crossing
 (v(rck) - v(gret) through the mean of its levels) to the output's rising VDD/2 crossing:
 
 | corner | pad rising to CK rising | pad falling to CKB rising | difference |

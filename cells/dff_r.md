@@ -30,7 +30,7 @@ L 0.15 um, junction areas and perimeters from the kit symbol's formulas.
 - Output inverters n 0.64 / p 1.5 um: each drives a mux input, a flop D input or an inv_x4.
 - `Cw_Q`, `Cw_QB` = 1 fF each: estimated wire loads, about 5 um of metal 1-2 at 0.2 fF/um.
 
-## Figures (schematic, ngspice, decks in build/work/dig/)
+## Figures (schematic, ngspice, decks in $RUNS/dig/)
 CK 1 GHz, 40 ps edges behind 50 ohm; D and RN from 50 ps PWL edges behind 200 ohm; Q and QB
 loaded with 5 fF. Setup and hold: the D edge that pushes clock-to-Q out by 10 % (10 ps sweep
 steps, deck `dff_char.tpl`, about 150 copies in one run). Recovery: `dff_rec.tpl`. QB delays:

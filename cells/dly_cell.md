@@ -31,7 +31,7 @@ which offsets its weaker drive (range ss/ff 1.22).
 Why five copies: 32 codes need about 650 ps at ss for 500 ps at ff; spread over eight loaded nodes each
 carries about 80 ps of it (four copies left the last A node at 0.57 V at ss, code 31).
 Input: IN and INB each see one A stage, 4.33 fF at tt (4.28 ss, 4.45 ff) at code 0 and 4.19 fF at code
-31 (build/work/clk/proto/cbuf.cir, runs build/work/clk/runs/cbuf_*; not committed). The lane's stand-in
+31 ($RUNS/clk/proto/cbuf.cir, runs $RUNS/clk/runs/cbuf_*; not committed). The lane's stand-in
 for the other 15 cells, `dly_cin` = 4.3 fF on each trunk in benches/jiroa_bench.py, is that figure.
 
 ## Block bench (benches/blocks/dly_cell.cir, schematic)
@@ -43,7 +43,7 @@ after the code change: docs/notes/clk-dly-deck-cost.md), each phase from an idea
 (standing for des2to8's CK pin; checked against des2to8 itself at every run by
 benches/blocks/des_pin.cir, des_pin_err_ps), OUTB by the odd sa_slicer and ckb_dummy; a second run at
 code 31 with a 513 ps input high time gives duty_skew_code31_ps. Runs:
-`signoff sim signoff/jiroa.toml blocks --corner X --out build/work/hcost/blocks_X -j 1`, X = tt, ss, ff.
+`signoff sim signoff/jiroa.toml blocks --corner X --out $RUNS/hcost/blocks_X -j 1`, X = tt, ss, ff.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -60,13 +60,13 @@ code 31 with a 513 ps input high time gives duty_skew_code31_ps. Runs:
 | least settling before a measured edge (settle_min_ps) | 1.73 ns | 1.76 ns | 1.72 ns |
 
 Against the deck of four copies that it replaces (each stepping 8 codes, 6 ns a code; run again on
-main's deck at tt and ss, build/work/hcost/old_dc_tt, old_dc_ss): every code's rising, odd and falling
+main's deck at tt and ss, $RUNS/hcost/old_dc_tt, old_dc_ss): every code's rising, odd and falling
 delay within 0.10 ps at both corners, duty_skew_code31_ps within 0.1 ps (11.03 / 44.30 ps there, after
 44 ns at code 31 against 10 ns here). Every code moves both sampling edges together (OUTB's delay
 follows OUT's within 0.1 ps). The steps are smooth (tt 17.4 at the bottom rising to 19.3 near code 15,
 back to 18.0 at the top). Cost of the deck (ngspice's analysis time in the bench run, both runs; the
 machine shared with other runs): 190 s at ss, 138 s at ff, 0.37 GB; /usr/bin/time -v on the deck alone:
-163 s at tt, 144 s at ss (build/work/hcost/dcnew2_tt, dcnew2_ss). The four-copy deck took 706 s (tt) and
+163 s at tt, 144 s at ss ($RUNS/hcost/dcnew2_tt, dcnew2_ss). The four-copy deck took 706 s (tt) and
 699 s (ss) and 2.2 GB; des_pin.cir takes about 10 s and 0.5 GB.
 
 What is not met or is weak:
@@ -87,7 +87,7 @@ trunk, as the lane deck has it; the cell steps through its 32 codes in one trans
 mean of its levels) to the clock's rising VDD/2 crossing: code 0 and the clock-path figures the mean
 of 3 settled cycles (pad crossings after 5, 6, 7 ns), codes 1..31 the last cycle of their slot, at
 least 1.2 ns after the code change (docs/notes/clk-dly-deck-cost.md). The data front end's delays come
-from benches/blocks/data_fe.cir (the data lane alone). Runs build/work/hcost/blocks_{tt,ss,ff} (the
+from benches/blocks/data_fe.cir (the data lane alone). Runs $RUNS/hcost/blocks_{tt,ss,ff} (the
 characterisation's decks char_clock_path, char_data_fe).
 
 | figure | tt | ss | ff |
@@ -105,7 +105,7 @@ characterisation's decks char_clock_path, char_data_fe).
 | the deck's cost: ngspice analysis time, peak size | 464 s CPU with data_fe.cir (char_cpu_clk_s) | 503 s, 0.56 GB | 351 s, 0.56 GB |
 
 Against the deck of 16 cells that it replaces (codes 0..15, then 16..31, all 16 cells on the trunks;
-run again on main's deck at tt and ss, build/work/hcost/old_cp_tt, old_cp_ss; 809 / 970 CPU s, 5.8 GB),
+run again on main's deck at tt and ss, $RUNS/hcost/old_cp_tt, old_cp_ss; 809 / 970 CPU s, 5.8 GB),
 per code, new minus old:
 
 | | CKD code 0 / 31 | CKD, worst over the codes | CKDB code 0 / 31 | CKDB, worst over the codes |
@@ -119,7 +119,7 @@ and 30, 31 are dead. Near the codes where the odd clock dies its delay is steep 
 feeds the cell; the two decks differ there in the other 15 cells (16 switching cells and 32 slicers
 on the receiver supply and on the trunks in the old deck, capacitors here and in the lane deck),
 which is the supposed cause of the difference, not measured. The ff corner was not run on the old
-deck; the old figures of cells/dly_cell.md's earlier version (build/work/clk/runs/clock_path_ff)
+deck; the old figures of cells/dly_cell.md's earlier version ($RUNS/clk/runs/clock_path_ff)
 were 854.5 / 854.0 ps at code 0, 529.9 ps of range, -0.5 .. 3.5 ps of ckdb_minus_ckd.
 
 The odd clock's delay from its own pad edge exceeds the even one's by what clk_amp and the front end
@@ -130,7 +130,7 @@ ckdb_minus_ckd: 14..29 ps at tt, 9..13 ps at ff, 24..98 ps at ss (codes 0..29).
 ## Drift of the sampling point against the data, and the range
 
 The sampling point against the data, at code k: T(k) = (clock pad to CKD rising) - (data pad to the
-data front end's output rising), from the deck of 16 cells (build/work/clk/runs; the present deck
+data front end's output rising), from the deck of 16 cells ($RUNS/clk/runs; the present deck
 moves CKD by at most 2.5 ps up to code 28); the clock lane is launched a quarter period
 after the data lane, so its pad edges mark the data bits' centres, and sampling at a bit's centre needs
 T(k) = 0 modulo 500 ps. (The slicer's own aperture, from its clock edge to its effective sampling
@@ -154,7 +154,7 @@ one, code 5, is off by +123 ps at tt, -23 ps at ss and -114 ps at ff (docs/notes
 ## Energy
 
 Supply power of one cell with its loads' share excluded (its own rails), 1 GHz clock
-(build/work/clk/old/oldskew.cir, runs oldskew_*; the clock-path decks give means over codes):
+($RUNS/clk/old/oldskew.cir, runs oldskew_*; the clock-path decks give means over codes):
 
 | | tt | ss | ff |
 |---|---|---|---|
@@ -166,7 +166,7 @@ Supply power of one cell with its loads' share excluded (its own rails), 1 GHz c
 
 At 2 Gb/s the cell costs 1.1..1.8 pJ/b at tt (0.8..1.4 pJ/b more than the single-chain cell at code 8) and the
 clock path 0.18 pJ/b as its sixteenth. The lane at tt with code 5 (`signoff sim signoff/jiroa.toml lane
---corner tt`, run build/work/clk/lane_tt) measured 6.611 pJ/b (5.87 pJ/b with the old cell at code 8;
+--corner tt`, run $RUNS/clk/lane_tt) measured 6.611 pJ/b (5.87 pJ/b with the old cell at code 8;
 limit 20), with 0 errors in 280 bits.
 
 ## Not run

@@ -64,7 +64,7 @@ terminates the line to ground. The eye through the package channel is open 0.98 
 
 ## Figures (schematic: build/cells/grs_pump.spice and grs_predrv.spice from the xschem files)
 
-Design bench build/work/tx/bench.py (not committed): two grs_predrv and two grs_pump on one line; E and
+Design bench $RUNS/tx/bench.py (not committed): two grs_predrv and two grs_pump on one line; E and
 O PRBS7 at 1 Gb/s each from PWL sources with 40 ps edges through 200 Ω, E changing 150 ps after CK falls
 and O 150 ps after CK rises; CK/CKB 1 GHz, 40 ps edges, through 50 Ω; 152 bits, the first 20 left out.
 Corners: tt 1.8 V 25 °C, ss 1.71 V 110 °C, ff 1.89 V 0 °C (kit tt/ss/ff, nominal R and C).
@@ -96,7 +96,7 @@ current source (M3/M4 saturated, 2.0 / 1.5 / 2.7 mA) than like a resistor; the I
 taken from the same runs.
 
 Driver supply current (predrivers + pumps, the full transmitter with ser8to2; benches/blocks/driver_current.cir
-run with the same includes as benches/jiroa_bench.py, by build/work/tx/runfrag.py): mean 3.27 / 2.70 / 4.15 mA at tt / ss / ff;
+run with the same includes as benches/jiroa_bench.py, by $RUNS/tx/runfrag.py): mean 3.27 / 2.70 / 4.15 mA at tt / ss / ff;
 per-UI mean within 2.97 / 3.05 / 3.78 % of its mean over one PRBS7 period (the row allows 10 %).
 
 ## Not run

@@ -54,7 +54,7 @@ an inverter threshold. The pair makes the single-ended line pseudo-differential 
 All resistors use the generic `res_high_po.sym` with W (docs/notes/rxfe-res-mult.md: the fixed-width
 wrappers ignore mult in ngspice).
 
-## Measured (schematic netlist build/cells/grs_rx_fe.spice, decks in build/work/rxfe/)
+## Measured (schematic netlist build/cells/grs_rx_fe.spice, decks in $RUNS/rxfe/)
 
 Models: the combined sky130 library's files in the order of its `.lib` sections; ss with res and
 cap high, ff with res and cap low (what sign-off applies); tt 1.8 V 25 C, ss 1.71 V 110 C,
@@ -100,7 +100,7 @@ The front end's own offset depends on what holds LINE at DC (docs/notes/rxfe-off
 | LINE forced to 0 V | -157 / -31 mV | -135 / -29 mV | -170 / -33 mV |
 
 "in" is the output offset divided by the small-signal gain of the corner. With device and resistor
-mismatch on (MC_MM_SWITCH=1, 10 fixed seeds 1..10, tt, line open, no slicers; deck build/work/rxfe/mm/)
+mismatch on (MC_MM_SWITCH=1, 10 fixed seeds 1..10, tt, line open, no slicers; deck $RUNS/rxfe/mm/)
 the output offset spread is -20..+13 mV, -3.9..+2.6 mV at the input (sigma about 2 mV at the input).
 
 ## For the other blocks

@@ -11,7 +11,7 @@ junction areas and perimeters from the kit symbol's formulas.
   buffers of des2to8).
 - `Cw_Y` = 1 fF: estimated wire load on Y, about 5 um of metal 1-2 at 0.2 fF/um.
 
-## Figures (schematic, ngspice, decks in build/work/dig/)
+## Figures (schematic, ngspice, decks in $RUNS/dig/)
 Delay, 50 % to 50 %, input from a 50 ps PWL edge behind 200 ohm, load four inv inputs (fan-out of
 four), deck `tb_gates.tpl`:
 

@@ -12,7 +12,7 @@ shared drain of two fingers).
   25 fF with wire).
 - `Cw_Y` = 2 fF: estimated wire load, about 10 um of metal 1-2 at 0.2 fF/um.
 
-## Figures (schematic, decks in build/work/dig/)
+## Figures (schematic, decks in $RUNS/dig/)
 Delay driven by an `inv` (its real drivers are flop outputs), load 15 fF, deck `tb_gates.tpl`:
 
 | corner | input rise -> Y fall | input fall -> Y rise |

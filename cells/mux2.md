@@ -13,7 +13,7 @@ Two-input multiplexer, `Y = S ? B : A`. Ports: `A B S Y VDD VSS`.
   input (6.3 fF) plus wire.
 - L 0.15 um everywhere; `Cw_Y` = 1 fF (about 5 um of metal 1-2 to the flop beside it).
 
-## Figures (schematic, decks in build/work/dig/)
+## Figures (schematic, decks in $RUNS/dig/)
 Delay with a dff_r D input as load, deck `tb_gates.tpl` (A path with S low, B path with S high,
 S path with A = 0 and B = 1):
 

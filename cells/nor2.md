@@ -12,7 +12,7 @@ pull-down: two nfet_01v8 in parallel, 0.84 um each; L 0.15 um.
 - `Cw_Y` = 3 fF: estimated wire load, about 15 um of metal 1-2 (the select line runs past four
   mux cells).
 
-## Figures (schematic, decks in build/work/dig/)
+## Figures (schematic, decks in $RUNS/dig/)
 Delay with four mux2 select inputs as load, the other input low, deck `tb_gates.tpl`:
 
 | corner | A rise -> Y fall | A fall -> Y rise | B rise -> Y fall | B fall -> Y rise |

@@ -89,7 +89,7 @@ the speed at 1.0 V common mode needs it.
 
 ## Figures (all from the schematic netlist `build/cells/sa_slicer.spice`)
 
-Benches are in `build/work/slicer/` (not committed). Common to all: inputs from PWL or DC sources
+Benches are in `$RUNS/slicer/` (not committed). Common to all: inputs from PWL or DC sources
 behind 1 kohm each (the front end's load resistors are 1.2 kohm), CLK a 1 GHz pulse with 40 ps edges
 behind 50 ohm (and, where said, from a CMOS inverter Wn 2 / Wp 4), Q and QB each loaded by an inverter
 (Wn 0.5 / Wp 1.2) and 2 fF. Corners: tt 1.8 V 25 C, ss 1.71 V 110 C, ff 1.89 V 0 C; kit library

@@ -68,7 +68,7 @@ and 9 degrees at 10 GHz.
 
 ## Figures
 
-From the run `signoff sim build/work/channel/dev_channel.toml channel --corner tt` of 2026-12-18
+From the run `signoff sim $RUNS/channel/dev_channel.toml channel --corner tt` of 2026-12-18
 (deck benches/channel.sp with post benches/channel_post.py; a private configuration holding only
 `include = "signoff/jiroa.limits.toml"`, `[library] cells = []` and the `[[bench]]` entry
 `name = "channel" deck = "benches/channel.sp" post = "python3 benches/channel_post.py"`). All are
@@ -93,11 +93,11 @@ and FEXT from one neighbour (absolute, as loss), 10 MHz to 10 GHz, from that run
 The pulse check compares ngspice's transient of the victim (through pads, every other port at 50 ohm,
 one 500 ps UI with 30 ps edges behind 50 ohm, `.tran 2p`) with the inverse Fourier transform of its
 own S21 (0 to 40 GHz in 10 MHz steps) times the source's exact spectrum. With coarser steps the
-transient drifts from the AC: 0.75 % at a 5 ps limit, 2.3 % at 10 ps (runs in build/work/channel,
+transient drifts from the AC: 0.75 % at a 5 ps limit, 2.3 % at 10 ps (runs in $RUNS/channel,
 not rows). A lane deck should keep its step limit at 5 ps or below.
 
 Speed: the four lines with `pkg_pdn`, driven at 2 Gb/s with 30 ps edges, take 30 s of CPU for a 170 ns
-transient at a 2 ps step limit (87 000 points, ngspice alone, build/work/channel/speed; not a row).
+transient at a 2 ps step limit (87 000 points, ngspice alone, $RUNS/channel/speed; not a row).
 
 `pkg_pdn` (ngspice AC of the file alone, board source a short): 5.1 ohm peak between VDD_TX and VSS_TX
 at 240 MHz (the ball path with both dies' decap), 0.44 ohm at 1 GHz, 0.2 ohm at 10 GHz; the same 5.1

@@ -9,10 +9,10 @@ Every figure here says where it comes from: **schematic** (ngspice on the xschem
 with junction areas and estimated wire loads, through the SPICE levels of netlists/), **model** (the
 C++ model of model/ on parameters fitted to that corner's schematic block runs), **model of the
 package** (the channel's own RLGC model), or **extracted** (none: no block is drawn yet). Each names
-the run that made it; runs named `build/work/...` are `signoff sim` runs of this checkout or of an
+the run that made it; runs named `$RUNS/...` are `signoff sim` runs of this checkout or of an
 earlier one whose sources for that bench were the same. The CI run of 2026-12-19 on this checkout
 (`.ci/run` on a clean clone, `SIGNOFF OPEN`, both planted faults caught) ran every bench again and gave
-the figures of every table below (its build/signoff/jiroa/report.json and spec/table.md). A short
+the same figure for every specification row below (its build/signoff/jiroa/report.json and spec/table.md). A short
 transient proves no low error rate: the lane compares a few hundred bits, and ngspice's devices are
 silent in transient (no noise, no jitter); long runs are the model's.
 
@@ -63,8 +63,8 @@ inputs (as their input capacitance); this bit's receiver on the trained codes.
 Runs: the CI run of 2026-12-19 on this checkout, with the code pins driven from the bench's own quiet
 source at every corner (tied to the receiver's package rail, a high pin made the ss deck eight times
 as costly a time point and it timed out: docs/notes/lane-ss-time-out.md); the same figures as the
-earlier `signoff sim signoff/jiroa.toml lane --corner C -j 1` runs build/work/me/lane3_tt and
-lane3_ff (pins on the rail) and build/work/q/lane_ss (pins on the bench's source). Schematic.
+earlier `signoff sim signoff/jiroa.toml lane --corner C -j 1` runs $RUNS/me/lane3_tt and
+lane3_ff (pins on the rail) and $RUNS/q/lane_ss (pins on the bench's source). Schematic.
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -112,7 +112,7 @@ Bench `blocks` at each corner: the same characterisation and fit, the model's ow
 the lane's stimulus, then the whole 16-bit bus on the model: the logic trains, then PRBS31 runs for a
 million bits a data bit with the crosstalk of both neighbours and the noise, jitter and spreads of
 benches/bus.case (1 mV rms at the pad, 2 ps rms of jitter), and the model's bathtub of bit 7 on its
-trained code. Runs: build/work/base/blocks_tt, blocks_ss, blocks_ff of this checkout and the CI run
+trained code. Runs: $RUNS/base/blocks_tt, blocks_ss, blocks_ff of this checkout and the CI run
 (model, on schematic fits).
 
 | figure | row | limit | tt | ss | ff |
@@ -131,7 +131,7 @@ the nearer side only, from the clock edge, so the two compare as 0.874 UI agains
 
 ## Blocks (bench `blocks`, schematic)
 
-Runs: build/work/base/blocks_tt, blocks_ss, blocks_ff of this checkout, and the CI run of 2026-12-19,
+Runs: $RUNS/base/blocks_tt, blocks_ss, blocks_ff of this checkout, and the CI run of 2026-12-19,
 which gave the same figures.
 
 | figure | row | limit | tt | ss | ff |
@@ -143,7 +143,7 @@ which gave the same figures.
 | delay cell steps that do not increase the delay | delay_monotonic | 0 | 0 | 0 | 0 |
 
 Through the real clock path (benches/blocks/clock_path.cir, one cell in place stepped through its codes;
-runs build/work/hcost/blocks_{tt,ss,ff}, schematic) the two sampling clocks are 14..29 ps (tt),
+runs $RUNS/hcost/blocks_{tt,ss,ff}, schematic) the two sampling clocks are 14..29 ps (tt),
 24..98 ps (ss, codes 0..29) and 9..13 ps (ff) further apart than 500 ps, and at ss codes 30 and 31 do
 not clock the odd slicer (29..31 with the earlier deck of 16 cells; docs/notes/clk-dly-duty-memory.md):
 the characterisation carries them to the model as dead codes (docs/interfaces.md), where the logic's
@@ -161,7 +161,7 @@ cell, the line idle (the package line with its far end open, as the idle transmi
 logic's trim search, then each slicer's trip by bisection on a current into the pad; mV at the pad
 against its idle level. 10 mismatch samples (seeds 1..10) a corner; worst of the samples and both
 slicers. Runs: `signoff sim signoff/jiroa.toml offset --corner C --samples 10 --out
-build/work/hoff/offset_C -j 2`. Note: benches/offset.md. At ss each slicer's precharge starts 12..15 ps
+$RUNS/hoff/offset_C -j 2`. Note: benches/offset.md. At ss each slicer's precharge starts 12..15 ps
 before the other one samples and moves the front end's outputs during its decision: in 5 of 10 ss
 samples the two slicers gave the same decisions and were trimmed as a pair (one slicer's ones lower
 the other's trip by 1.3..1.4 mV at the pad; measured, docs/notes/offset-odd-slicer-ss.md). The row

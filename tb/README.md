@@ -12,7 +12,7 @@
     make tb                  build/tb/jiroa_tb, build/tb/reset_tb.vvp and build/tb/unit_*_tb.vvp (builds the model first)
     make logic               python3 tb/run_logic.py: every case; prints failures, cases, range_flag_cases,
                              reset_unknown_outputs (and exits non-zero when a bench cannot run)
-    signoff sim signoff/jiroa.toml logic --out build/work/NAME -j 1   the same through signoff
+    signoff sim signoff/jiroa.toml logic --out $RUNS/NAME -j 1   the same through signoff
 
 Tools: Verilator 5.046, Icarus Verilog 13 (`iverilog`, `vvp`), Yosys with `read_slang`, g++, Python 3.
 

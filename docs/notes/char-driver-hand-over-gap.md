@@ -9,7 +9,7 @@ point the ones averaged 128.1 mV (transistors) against 112.6 mV (model), the zer
 -47.5 mV, long runs of ones 140 against 123 mV. A 19 % error of height sits at the edge of the
 specification's 20 % row.
 
-**Measured** (tt, a development deck under build/work/, not kept: the driver grs_tx_drv on the bench
+**Measured** (tt, a development deck under $RUNS/, not kept: the driver grs_tx_drv on the bench
 E/O of benches/blocks/drv_levels.cir in four copies, each with a 0 V ammeter between the driver and
 its load; written: each load's pad voltage, the ammeter's current, and the far-end pads):
 - Mean current over the runs (ones / zeros): 1.81 / -1.74 mA into 200 fF + 50 ohm; 1.68 / -1.74 mA into

@@ -1,7 +1,7 @@
 # A comparison in ngspice's control language wrote a file and gave a wrong value
 
 **Seen.** In the first slicer search deck (the trim bisection of benches/blocks/slc_trim.cir, written
-under build/work/), `let pos = s > 0` with `s = 3` printed `pos = 3`, and an empty file named `0`
+under $RUNS/), `let pos = s > 0` with `s = 3` printed `pos = 3`, and an empty file named `0`
 appeared in the deck's folder; `let dec = v(q)[nq] > v(qb)[nq]` left a file named `v(qb)[nq]`. The
 bisection then went the wrong way at every step. Measured: the files were there (listed), and
 `print pos` showed 3.

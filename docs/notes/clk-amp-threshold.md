@@ -1,6 +1,6 @@
 # clk_amp: duty-cycle error from slicing the preamp outputs at an inverter threshold
 
-**Seen.** Prototype decks in build/work/clk (schematic-level devices), 1 GHz sine through 2 kohm per side.
+**Seen.** Prototype decks in $RUNS/clk (schematic-level devices), 1 GHz sine through 2 kohm per side.
 1. A complementary self-biased differential amplifier (NMOS and PMOS input pairs sharing their tails)
    driven straight from the preamp: its operating point sat badly (preamp common mode about 0.7 V, its
    output swinging 0.4..1.6 V with a strange phase), so CK came out inverted and late.

@@ -1,6 +1,6 @@
 # Clock-path decks: a failed measurement inside an average
 
-**Seen (measured).** A three-line control-language test in build/work/clk/proto (ctl.cir: `meas` on a
+**Seen (measured).** A three-line control-language test in $RUNS/clk/proto (ctl.cir: `meas` on a
 1 GHz pulse, once on an edge that exists and once, on purpose, on the ninth edge of a three-period run):
 the second `meas` failed, and its vector kept the value of the first (1.32 ns); a `let d = tt1*1e12`
 after it failed too ("RHS invalid") and left `d` at its earlier value, 1320 ps, which the following
@@ -11,7 +11,7 @@ the way: `meas ... when v(a)=...` on a node named `a` fails although the node cr
 one letter are avoided.)
 
 **Cause.** ngspice keeps a vector that a failed `meas` or `let` would have replaced (also in
-/work/shared/KNOWN.md); an `Error:` line goes to the log, but the figure line follows regardless.
+../shared/KNOWN.md, the facts about these tools); an `Error:` line goes to the log, but the figure line follows regardless.
 
 **Fix (in benches/blocks/clock_path.cir and benches/blocks/dly_cell.cir).**
 - Every measured time is preset to -1 (clock_path.cir) or its vector is cleared with `unlet` before

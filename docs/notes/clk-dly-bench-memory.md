@@ -18,8 +18,8 @@ bench fails when a code's two measured periods differ by more than 1 ps, so a co
 settled after the change cannot pass. At tt the stepped bench gave the same delays as the 32 parallel
 copies to 0.05 ps (code 0: 659.102 ps in both; code 31: 1239.56 against 1239.60 ps). It holds about
 2.2 GB and runs about 11 minutes of one CPU a corner (the dly_cell step of
-`signoff sim signoff/jiroa.toml blocks`, runs build/work/clk/blocks_{tt,ss,ff}), more than the aim of
+`signoff sim signoff/jiroa.toml blocks`, runs $RUNS/clk/blocks_{tt,ss,ff}), more than the aim of
 3: the two slicers of each copy are 186 of its 430 instances, and the 32 codes need 32 x 4 measured or
 settling periods whatever the arrangement. A 5 ps largest time step was kept: with a 1 ps step a
-smaller deck gave the same delays within 0.07 ps (build/work/clk/proto/ckload.cir: 6080 time points
+smaller deck gave the same delays within 0.07 ps ($RUNS/clk/proto/ckload.cir: 6080 time points
 against 1280, 167 s against 48 s).

@@ -1,6 +1,6 @@
 # dly_cell: the range spread too much over corners with MIM capacitors and strong switches
 
-**Seen.** Prototype decks in build/work/clk (plain SPICE before the schematic, schematic-level devices):
+**Seen.** Prototype decks in $RUNS/clk (plain SPICE before the schematic, schematic-level devices):
 one inverter node loaded through an nfet switch, delay added at tt, ss (1.71 V, 110 C) and ff (1.89 V, 0 C).
 The locked rows need range >= 250 ps and largest step <= 25 ps at every corner, so the slow corner's
 largest step divided by the fast corner's mean step (range/15) must stay below 1.5, mismatch of the binary

@@ -6,12 +6,12 @@ decks:
 - benches/blocks/clock_path.cir as it was (16 dly_cell instances on the clock trunks, each with its two
   sa_slicer and two ckb_dummy loads, a data lane beside them; two runs of 10.5 ns, codes 0..15 and
   16..31; some 7,400 kit instances): 809 CPU s at tt and 970 CPU s at ss, 5.8 GB (the deck of main run
-  alone, build/work/hcost/old_cp_tt, old_cp_ss; /usr/bin/time -v);
+  alone, $RUNS/hcost/old_cp_tt, old_cp_ss; /usr/bin/time -v);
 - benches/blocks/dly_cell.cir as it was (four copies of the cell with its loads, each stepping 8 codes,
   a copy at code 31 for the duty figure, des2to8 for the pin check; 48 ns): about 11 CPU minutes and
   2.2 GB a corner (cells/dly_cell.md).
 What costs, measured on a development deck of the clock path with one cell in place
-(build/work/hcost/cp1, tt, 10.5 ns): device evaluation ("Matrix load time") was 48 of the 62 s of the
+($RUNS/hcost/cp1, tt, 10.5 ns): device evaluation ("Matrix load time") was 48 of the 62 s of the
 transient and factoring 6 s; the 2,470 time points came every 4.25 ps on average against the 5 ps
 largest step, so the step is set by the largest step, not by the edges; each kit transistor holds its
 own model (about 0.8 MB: 767 MB for the some 950 transistors of that deck). The cost is thus about the
@@ -23,7 +23,7 @@ the new 149.5 ns deck took 705 s at ss with it stopped after 9 ns and 354 s with
 cpnd_ss; the first under a heavier load of other runs on the machine).
 
 **Settling after a code change (measured).** Development decks with the cell in place stepping
-through codes in slots of 4 to 6 ns at ss, every cycle's delay written (build/work/hcost/settle1_ss,
+through codes in slots of 4 to 6 ns at ss, every cycle's delay written ($RUNS/hcost/settle1_ss,
 settle2a_ss, settle2b_ss: codes 13..31 in order, and jumps 0 -> 31 -> 0, 15 <-> 16, 15 -> 29). The time
 that matters is from the change of S4..S0 (50 ps edges through 1 kohm) to the trunk's falling edge
 that precedes the measured rising edge (the cell's rising delay carries the state that its nodes
@@ -48,7 +48,7 @@ after 27 and 28, and code 29 from the start for 25 ns (hold29_ss, hold29b_ss), k
   Error line and the bench stops on it). The data lane moved to its own 9 ns deck,
   benches/blocks/data_fe.cir (5 CPU s). An `.if` on a parameter switched by `alterparam` (a second run
   without the data lane in the same deck) was tried: any `.if` in a deck with the kit's models left
-  the kit's parameters undefined ("Undefined parameter [rrdl]", build/work/hcost/iftest).
+  the kit's parameters undefined ("Undefined parameter [rrdl]", $RUNS/hcost/iftest).
 - dly_cell.cir: the duty figure is a second, 12 ns run of the same cell at code 31 (alterparam of the
   input's high time and of the code) instead of a fifth copy through the whole transient; the check of
   ckb_dummy against des2to8's CK pin is its own deck, benches/blocks/des_pin.cir (584 transistors for
@@ -69,7 +69,7 @@ a third between runs with the load of other runs):
 | the same, alone | 163 s (dcnew2_tt) | 144 s (dcnew2_ss) | | 0.37 GB |
 | des_pin.cir (blocks bench) | | 11 s | 5 s | 0.50 GB |
 
-(blocks bench: `signoff sim signoff/jiroa.toml blocks --corner C --out build/work/hcost/blocks_C -j 1`,
+(blocks bench: `signoff sim signoff/jiroa.toml blocks --corner C --out $RUNS/hcost/blocks_C -j 1`,
 ngspice's "Total analysis time" in the deck's log, or the characterisation's char_cpu_clk_s at tt,
 where the deck did not yet print it; alone: the development runner with /usr/bin/time -v.) The whole
 blocks bench then ran 1201 / 1323 / 1001 s of wall time at tt / ss / ff (within its 40 minutes), of

@@ -1,7 +1,7 @@
 # dly_cell: at high codes the delay depends on the clock's duty cycle, and at ss the odd clock dies
 
 **Seen (measured).**
-- Block-bench set-up in build/work/clk/proto (duty.cir: the two-chain dly_cell as in
+- Block-bench set-up in $RUNS/clk/proto (duty.cir: the two-chain dly_cell as in
   benches/blocks/dly_cell.cir, one copy with IN high 500 ps and one with IN high 526 ps, so INB rises
   526 ps after IN): at tt, code 0, the two chains' rising delays differ by 0.08 ps; at code 31 the true
   chain's delay fell by 16.6 ps and the complement's rose by 8.2 ps, so the odd edge came 24.8 ps later
@@ -31,7 +31,7 @@ clock path, clk_amp's outputs are themselves 14.3 ps apart from the pad's edges 
 306.2 ps after the pad's falling crossing, CKA 291.9 ps after its rising one; ff -1.7 ps), which adds
 to the pad's own 10.9 ps, so the trunks reach the cells at about 52.6 % duty at ss.
 
-**Tried (prototypes in build/work/clk/proto, not kept).**
+**Tried (prototypes in $RUNS/clk/proto, not kept).**
 - Transmission-gate switches on the B nodes only (v13, v14): no memory at tt and ff (0.15 ps and
   0.9 ps for 26 ps), but 18 ps at ss and an ss/ff range ratio of 1.35 (1.22 with nfet switches).
 - Cross-coupled inverters between the true and complement chains at every node (p2ph): the output
@@ -53,6 +53,6 @@ centring code exists among the codes that work, and the deskew loop sees the dea
 (cells/dly_cell.md).
 
 **Later (measured).** The present clock-path deck (one cell in place stepped through its codes, the
-other 15 cells as capacitors, docs/notes/clk-dly-deck-cost.md; runs build/work/hcost/blocks_ss) finds
+other 15 cells as capacitors, docs/notes/clk-dly-deck-cost.md; runs $RUNS/hcost/blocks_ss) finds
 codes 30 and 31 dead at ss and code 29 live (CKDB 2107 ps, steady over 30 ns); the characterisation
 now carries dead codes to the model (dly_dead_codes, docs/interfaces.md) instead of failing.

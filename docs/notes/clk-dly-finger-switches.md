@@ -1,7 +1,7 @@
 # dly_cell: multi-finger switches broke the binary weights at ss and ff
 
 **Seen.** First netlist of `cells/dly_cell.sch`, fragment `benches/blocks/dly_cell.cir` run at each corner
-(schematic, build/work/clk). At tt the steps were smooth, but at ss the steps that carry out of the LSB
+(schematic, $RUNS/clk). At tt the steps were smooth, but at ss the steps that carry out of the LSB
 (1->2, 3->4, 5->6, 7->8) were about 3 ps larger than the ones that only set it, and the 7->8 step was
 26.5 ps (limit 25). At ff the sign reversed: 7->8 was the smallest step (16.9 ps against about 20 ps
 around it). The prototype with the same sizes, where every bit was made of identical copies of the unit,

@@ -1,6 +1,6 @@
 # dly_cell: the switched load did not settle within the half period at ss, code 31
 
-**Seen (measured).** Prototype decks in build/work/clk/proto (plain SPICE with the kit's devices, one
+**Seen (measured).** Prototype decks in $RUNS/clk/proto (plain SPICE with the kit's devices, one
 chain of clk_buf copies with a 5-bit bank on each loaded node, driven by a clk_buf from a 1 GHz source
 behind 50 ohm, loaded by a sa_slicer; schematic-level devices), slow corner (ss, 1.71 V, 110 C), code 31,
 each loaded node's minimum and maximum over one settled period written:

@@ -1,6 +1,6 @@
 # ngspice: `meas ... when v(x)=0` fails on a zero crossing
 
-**Seen.** In the clock-amplifier benches (build/work/clk) `meas tran z0 when v(vdf)=0 rise=5` failed
+**Seen.** In the clock-amplifier benches ($RUNS/clk) `meas tran z0 when v(vdf)=0 rise=5` failed
 ("out of interval") on a node that does cross zero, at every corner; every duty and delay figure built on
 it was then missing. (`when v(sp,sn)=...` was refused with "no such vector".)
 

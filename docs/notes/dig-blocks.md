@@ -2,7 +2,7 @@
 
 All figures come from ngspice transients of the schematic netlists (`build/cells/*.spice` from
 `cells/*.sch`, and `netlists/*.spice`) with the kit's models at tt (1.8 V, 25 C), ss (1.71 V, 110 C)
-and ff (1.89 V, 0 C). Decks and analysis scripts are in `build/work/dig/` (not committed).
+and ff (1.89 V, 0 C). Decks and analysis scripts are in `$RUNS/dig/` (not committed).
 T = 1 ns is the CK period. Leaves: `inv`, `inv_x4`, `nor2`, `mux2`, `dff_r` (see `cells/*.md`).
 No latch cell and no flop without reset were needed: the dividers use `dff_r` with RN tied to VDD.
 

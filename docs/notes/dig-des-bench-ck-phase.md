@@ -1,6 +1,6 @@
 # des2to8 bench: stream timed to the wrong CK edge when CK starts high
 
-**Seen.** The start-up variant of the des2to8 bench (`build/work/dig/tb_des2to8_hi.tpl`, CK
+**Seen.** The start-up variant of the des2to8 bench (`$RUNS/dig/tb_des2to8_hi.tpl`, CK
 starting high) failed at tt: three of four copies gave a byte order that matched no run of the
 stream (1 or 2 errors in 40 bits).
 

@@ -1,6 +1,6 @@
 # Dividers without reset: the DC operating point can sit on a latch's metastable point
 
-**Seen.** `netlists/clkdiv.spice` has no reset input. Its bench (`build/work/dig/tb_clkdiv.tpl`,
+**Seen.** `netlists/clkdiv.spice` has no reset input. Its bench (`$RUNS/dig/tb_clkdiv.tpl`,
 CK 1 GHz, 40 ps edges behind 50 ohm, 15 fF on CK250 and CK125, transient from ngspice's DC
 operating point, schematic) was run with CK starting low and starting high (`tb_clkdiv_hi.tpl`) at
 tt, ss and ff. In five of the six runs the operating point had every latch at a rail. At ff with CK

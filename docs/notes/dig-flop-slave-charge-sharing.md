@@ -2,7 +2,7 @@
 
 **Seen.** First sizing of `cells/dff_r.sch` (NAND pull-ups 0.64 um, TG2 0.42 um, output inverters
 n 0.5 / p 1.2): clock-to-Q fall was 252 ps at tt and 350 ps at ss (1.71 V, 110 C), rise 181 / 243 ps
-(bench `build/work/dig/dff_char.tpl`, Q loaded with 5 fF, schematic). A probe of the inner nets
+(bench `$RUNS/dig/dff_char.tpl`, Q loaded with 5 fF, schematic). A probe of the inner nets
 (`dff_int.tpl`, tt) showed why: when TG2 opens, the master output m2 (held high by one 0.64 um pfet of
 the NAND) drops from 1.80 V to 1.38 V as it shares its charge with the slave node s, and s then
 climbs slowly (0.45 V 76 ps after CK, 1.0 V at 126 ps), so the Q inverter switches late.

@@ -1,6 +1,6 @@
 # ser8to2: E and O settled late at the slow corner
 
-**Seen.** With E = inv_x4(QB of the output flop), the ser8to2 bench (`build/work/dig/tb_ser8to2.tpl`,
+**Seen.** With E = inv_x4(QB of the output flop), the ser8to2 bench (`$RUNS/dig/tb_ser8to2.tpl`,
 PRBS7 bytes, 15 fF on E and O, schematic) passed at tt and ss, but at ss E settled 353..371 ps after
 CK fell, only 129 ps before the CK-high half in which the predriver uses it (O the same against the
 CK-low half).

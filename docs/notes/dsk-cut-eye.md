@@ -1,11 +1,11 @@
 # The deskew centred a cut eye early: sampling margin 0.28 UI at tt
 
 **Seen.** The lane at tt on the trained codes (`signoff sim signoff/jiroa.toml lane --corner tt --out
-build/work/me/lane_tt -j 1`, schematic) carried PRBS7 with no error but printed
+$RUNS/me/lane_tt -j 1`, schematic) carried PRBS7 with no error but printed
 `sampling_margin_ui = 0.28` (the row asks at least 0.3): with delay code 21 the even slicer had 140 ps
 of margin on its early side and 327 ps on its late side, the odd one 157 / 310 ps. Its clock edge sat
 about 93 ps before the middle of the window in which the front end's output has the sign of the bit.
-At ff (build/work/me/lane_ff, code 11) the same figures were 212 / 268 and 222 / 260 ps (0.424 UI).
+At ff ($RUNS/me/lane_ff, code 11) the same figures were 212 / 268 and 222 / 260 ps (0.424 UI).
 
 **What was measured.**
 - The model's timing is not the cause. From the lane's own waveforms (lane_pads.txt: v(rck) - v(gret);

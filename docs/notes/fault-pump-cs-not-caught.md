@@ -3,7 +3,7 @@
 **Tried.** A patch to cells/grs_pump.sch drawing the storage capacitor CS 3.86 x 3.86 um instead of
 38.6 x 38.6 um (a dropped digit), meant to close the model's pad eye on the blocks bench below the
 specification's 50 mV (model_eye_height_blocks). Runs: the patch applied to a copy of the project,
-`signoff sim signoff/jiroa.toml blocks --corner tt|ss` (build/work/fault_tt, fault_ss in that copy;
+`signoff sim signoff/jiroa.toml blocks --corner tt|ss` ($RUNS/fault_tt, fault_ss in that copy;
 schematic fits, model eye).
 
 **Seen (measured).**

@@ -26,8 +26,8 @@ A termination that is too low (fe_rin_ohm 15..20 ohm) lowers the clock's swing w
 
 **Caught (measured, schematic fits, model eye).** The patch applied to a copy of the project,
 `make netlists`, then `signoff sim signoff/jiroa.toml blocks --corner tt|ss|ff -j 1` (out folders
-build/work/fc/blocks_{tt,ss,ff} in that copy); the clean figures are those of the same bench on this
-checkout (build/work/base/blocks_{tt,ss,ff}):
+$RUNS/fc/blocks_{tt,ss,ff} in that copy); the clean figures are those of the same bench on this
+checkout ($RUNS/base/blocks_{tt,ss,ff}):
 
 | figure | tt | ss | ff |
 |---|---|---|---|

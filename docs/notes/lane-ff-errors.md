@@ -27,7 +27,7 @@ v(xrx.ckdb), v(xrx.outp) and v(xrx.outn) written):
   sampling on the data's edge at ff.
 The first guess (that CKD's duty cycle moved one edge) was wrong: the lateness was the inverter's own
 delay, and the code's range (313 ps at tt, 16 codes) could not span the 0.9 UI of drift.
-The same inverter, measured on its own in build/work/clk/old/oldskew.cir (the dly_cell and clk_buf of
+The same inverter, measured on its own in $RUNS/clk/old/oldskew.cir (the dly_cell and clk_buf of
 that lane, code 8, loaded as grs_rx loaded them: even slicer and des2to8 on CKD, odd slicer on CKDB;
 schematic): CKDB rose 128.6 ps after CKD fell at tt, 138.4 ps at ss and 115.5 ps at ff, so the odd
 sample came 109.6, 89.5 and 116.8 ps later than 500 ps after the even one (in the lane, with the real
@@ -47,5 +47,5 @@ trunk, 121, 102 and 131 ps).
   gives the drift, measured on the clock-path deck).
 - The lane's code is still the fixed DLY_CODE of benches/jiroa_bench.py until the deskew loop sets it,
   now code 5 (docs/notes/lane-delay-code.md). With it the lane at tt compared 280 bits with 0 errors
-  (run build/work/clk/lane_tt); it was not run at ss or ff, so signoff/pending keeps the row open with
+  (run $RUNS/clk/lane_tt); it was not run at ss or ff, so signoff/pending keeps the row open with
   the figure above.

@@ -1,6 +1,6 @@
 # The lane did not finish at ss within its 55 minutes
 
-**Seen (measured).** `signoff sim signoff/jiroa.toml lane --corner ss --out build/work/me/lane4_ss -j 1`
+**Seen (measured).** `signoff sim signoff/jiroa.toml lane --corner ss --out $RUNS/me/lane4_ss -j 1`
 (schematic): the characterisation (8 CPU minutes) and the logic's training ran (trained codes: trim
 0 / 17, delay 6), and the lane deck had run 47 CPU minutes when the bench's 55 minutes ran out; at tt
 the same deck takes 25 CPU minutes (4.8 CPU s a simulated bit) and at ff 25. A profile of the deck's
@@ -41,7 +41,7 @@ took 43 CPU s and 335 points for the same 2 ns (against 618 s and 1,040). The lo
 pins sits on its own supply, not on the receiver's package rail, so the bench now drives every code
 pin from its own source, CODEHI at {vdd} for a 1 and ground for a 0, each behind 1 kohm
 (benches/jiroa_bench.py code_sources). With it the lane at ss (`signoff sim signoff/jiroa.toml lane
---corner ss --out build/work/q/lane_ss -j 1`, schematic) ran its deck in 4.4 CPU s a simulated bit and
+--corner ss --out $RUNS/q/lane_ss -j 1`, schematic) ran its deck in 4.4 CPU s a simulated bit and
 gave 0 errors in 279 bits, a 129.5 mV x 0.933 UI pad eye, a sampling margin of 0.39 UI (even slicer
 195 / 256 ps, odd 218 / 232 ps), 5.51 pJ/b and the model's pad eye within 0.68 % and 0.59 %. The lane
 at tt and ff was not rerun with the new ties before landing (their trim pins were all low, their

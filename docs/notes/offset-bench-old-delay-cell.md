@@ -7,7 +7,7 @@ loaded" at its first `tran`.
 cell, `XDLY cki dly3 dly2 dly1 dly0 ckd vdd 0 dly_cell` (8 nodes), and made CKDB with an `inv` after
 CKD. The cell is now two-phase with 5 code bits, 11 ports (`IN INB S4 S3 S2 S1 S0 OUT OUTB VDD VSS`,
 cells/dly_cell.md). Run in batch on that deck, with the header and cells of a signoff sample
-(build/work/hoff/exp/olddeck/old.log), ngspice says `Too few parameters for subcircuit type
+($RUNS/hoff/exp/olddeck/old.log), ngspice says `Too few parameters for subcircuit type
 "dly_cell" (instance: xxdly)`, then "incomplete or empty netlist". In pipe mode the bench only saw the
 later message about no circuit. The bench's tests ran it only against a stand-in for ngspice, which
 does not read the netlist, so nothing in `make test` caught the change of ports.

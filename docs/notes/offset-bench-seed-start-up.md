@@ -2,8 +2,8 @@
 
 **Seen:** a deck run by hand with the header of signoff's sample 1 (`.option seed=1`,
 MC_MM_SWITCH=1) gave the even slicer a trip of +6.26 mV before trim; signoff's run of the same deck
-and header gave -1.84 mV (tt, schematic; build/work/offset/exp/base1 against
-build/work/offset/try1/spec/offset/tt_sample_1).
+and header gave -1.84 mV (tt, schematic; $RUNS/offset/exp/base1 against
+$RUNS/offset/try1/spec/offset/tt_sample_1).
 
 **Cause, measured:** signoff runs each bench with SPICE_USERINIT_DIR pointing at its own start-up
 file (`set ngbehavior=hsa`, `set ng_nomodcheck`, `set norefvalue`, `set numdgt=10`,

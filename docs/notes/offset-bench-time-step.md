@@ -1,6 +1,6 @@
 # offset: a 50 ps largest time step gave a wrong trim code
 
-**Seen:** tt, mismatch sample 1, schematic (build/work/offset/exp/step50, base3, step10, step5: the
+**Seen:** tt, mismatch sample 1, schematic ($RUNS/offset/exp/step50, base3, step10, step5: the
 same deck and sample, only the transient's largest step changed).
 
 | largest step | odd index chosen | even before trim | odd before trim | even after | odd after | CPU |

@@ -5,8 +5,8 @@
 Measured on this bench's deck with the two-phase 5-bit cell at code 16 (both phases from a
 complementary bench clock pair through dly_cell, ckb_dummy on CKD and CKDB; benches/offset.md),
 schematic, kit mismatch. Runs: `signoff sim signoff/jiroa.toml offset --corner ss --samples 10 --out
-build/work/hoff/offset_ss -j 2`; probes on sample 1 with the bench's own classes
-(build/work/hoff/exp/ss1_wave, ss1_cpl, ss1_cpl2, ss1_overlap; tt sample 1 for comparison: tt1_wave,
+$RUNS/hoff/offset_ss -j 2`; probes on sample 1 with the bench's own classes
+($RUNS/hoff/exp/ss1_wave, ss1_cpl, ss1_cpl2, ss1_overlap; tt sample 1 for comparison: tt1_wave,
 tt1_cpl), nodes written: v(ckd), v(ckdb), v(outp), v(outn), v(line), v(qe), v(qo), and of each slicer
 (xse, xso) outa, outb, xp, xn.
 
@@ -45,7 +45,7 @@ residues after trim are equal in ss sample 10 and ff sample 3, at different code
   slicers' own trips, +0.69 and -0.30 mV, come apart.
 - The pair also holds its last state: at sample 1, codes (1, 1), trials at 9.7 and 11.9 uA of
   injected current read ones after a trial that read ones, and 11 uA read zeros after zeros, so two
-  orders of trials put the trip after trim at 0.46 and at 0.68 mV (build/work/hoff/exp/seq_ss1,
+  orders of trials put the trip after trim at 0.46 and at 0.68 mV ($RUNS/hoff/exp/seq_ss1,
   b_ss1_s10; 1 uA is about 0.052 mV at the pad).
 
 In mission each slicer's decision then moves the other's trip by about 1.4 mV with the data (an
@@ -60,13 +60,13 @@ this bench's.
 
 ## Before: the 4-bit cell and an inverter for CKDB (the previous runs)
 
-**Seen** (bench `offset`, ss, 10 mismatch samples, schematic; run build/work/offset/ss): the even
+**Seen** (bench `offset`, ss, 10 mismatch samples, schematic; run $RUNS/offset/ss): the even
 slicer's chosen codes follow its offset before trim (about one index per 0.55 mV at the pad) at every
 sample, the odd slicer's do not: index -11 for +1.15 mV (sample 1), -13 for +2.26 mV (7), +13 for
 -1.41 mV (10), and the ends of the range with the range flag in 5 samples (-15 for +3.57, +2.74,
 +3.58 mV; +15 for -4.03, -3.66 mV). Its trip after trim came out at +7.78 mV at sample 2 and
 -2.74 mV at sample 8; the even slicer's worst was 0.57 mV. At tt and ff both slicers' codes follow
-their offsets. Sample 2 again (build/work/offset/exp/ss2a), both codes set by hand at the idle
+their offsets. Sample 2 again ($RUNS/offset/exp/ss2a), both codes set by hand at the idle
 line: the odd slicer read ones at indices (0, 0), then zeros at every pair of codes after (-15, -15),
 its own -15 included, back at (0, 0) too: it holds its last decision over several mV at the pad.
 
@@ -79,7 +79,7 @@ against 1.79 V on OUTA, and XP/XN 1.24/1.31 V against 1.71 V. The side that lost
 lower and lost again: a hysteresis of about +-4 mV at the pad (about +-19 mV at the slicer input) at
 sample 2, wider than the trim steps, so the count at each code said little about the code.
 
-**Tried then (build/work/offset/exp, sample 2 at ss, cells patched in the run folder only):**
+**Tried then ($RUNS/offset/exp, sample 2 at ss, cells patched in the run folder only):**
 - CKDB from an `inv_x4`: the odd slicer precharged, but then its figures equalled the even slicer's in
   every digit (both +3.21 mV before trim, index -5, +0.17 mV after, the same band edges): sampling
   about 40 ps after CKD fell, the odd slicer decided what the even slicer's precharge transient on

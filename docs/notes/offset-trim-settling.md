@@ -2,12 +2,12 @@
 
 **Seen** (bench `offset`, schematic): with the calibration's settling after a code change cut from
 1 ns to 0.5 ns (tried to save time), the first counted decision after a change was often wrong: at tt
-(build/work/hoff/offset_tt, 10 samples) the odd slicer read `0111` at codes (-15, -15) in 7 of 10
+($RUNS/hoff/offset_tt, 10 samples) the odd slicer read `0111` at codes (-15, -15) in 7 of 10
 samples, straight after index 0, although its trip at -15 lay 4 mV or more below the idle level; in
 sample 3 the even slicer read `0111` at -7 after `111` at -8. The count over four still rejected those
 codes, but a code near the trip could have been taken or refused on a decision of the old code.
 
-**Measured** (tt sample 3: build/work/hoff/exp/p3_s05, p3_s10; ss sample 3: p3_ss_s10, p3_ss_s15,
+**Measured** (tt sample 3: $RUNS/hoff/exp/p3_s05, p3_s10; ss sample 3: p3_ss_s10, p3_ss_s15,
 p3_ss_s20; codes (-8, -8) and (-7, -7) in turn, so bit 3 of each slicer's XN bank switches; nodes
 written: te3, xse/xso.kp3, kn3, kp0, kn0, t4b, xp, xn, outa, outb, ckd, ckdb, qe, qo):
 - The trim pin (1 kohm, 20 fF) settles within 0.1 ns. Inside sa_slicer the bank's K node KN3 reaches

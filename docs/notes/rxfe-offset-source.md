@@ -1,6 +1,6 @@
 # rxfe: the front end's offset depends on the line's DC source resistance
 
-**Seen:** build/work/rxfe/op_ac.tpl (schematic, tt) gives OUTP - OUTN = 0 with LINE open at DC,
+**Seen:** $RUNS/rxfe/op_ac.tpl (schematic, tt) gives OUTP - OUTN = 0 with LINE open at DC,
 -7.3 mV with 1 kohm from LINE to ground, -77 mV with the PRBS bench's 50 ohm source and -157 mV with
 LINE forced to 0 V (GRET = 0 in all). Divided by the gain of 5.1: 0, -1.4, -15 and -31 mV at the input.
 The PRBS7 bench (source behind 50 ohm) shows the same shift as an eye centred below zero.

@@ -9,6 +9,6 @@ follows GRET. OUTP has to be the LINE-side drain. With the names swapped every b
 (and the offset loop would still converge, so only the PRBS check would show it).
 
 **Fix / check:** M1 (source on LINE) drives OUTP, M2 (source on the balance resistor to GRET) drives OUTN.
-Checked in build/work/rxfe (schematic netlist): AC gain (OUTP - OUTN)/LINE = +5.1 at tt, and in the
+Checked in $RUNS/rxfe (schematic netlist): AC gain (OUTP - OUTN)/LINE = +5.1 at tt, and in the
 PRBS7 transient two sa_slicer loads (snapshot of cells/sa_slicer.sch, Q = 1 when INP > INN) return the
 bits sent with 0 errors in 242 bits at tt, ss and ff.

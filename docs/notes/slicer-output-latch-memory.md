@@ -1,6 +1,6 @@
 # slicer: output latch loading the StrongARM outputs made a state-dependent offset
 
-**Seen:** offset bisection deck `build/work/slicer/offset.py` (tt, 1.15 V common mode, schematic):
+**Seen:** offset bisection deck `$RUNS/slicer/offset.py` (tt, 1.15 V common mode, schematic):
 the trip point was +-1.1 mV apart depending on the previous decision, with precharge already strong.
 Shrinking the output-latch pull-up PMOS (W 2 -> 1 um) halved it, which pointed at that device.
 

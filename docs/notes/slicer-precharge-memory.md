@@ -1,6 +1,6 @@
 # slicer: weak precharge left a memory of the last decision
 
-**Seen:** during sizing of `sa_slicer` (offset bisection deck `build/work/slicer/offset.py`, tt, input
+**Seen:** during sizing of `sa_slicer` (offset bisection deck `$RUNS/slicer/offset.py`, tt, input
 common mode 1.0 V, schematic with trial sizes), the trip point depended on the previous decision: with
 the previous cycle preset to the opposite sign the threshold moved by +-5.5 mV. The CLK-to-Q bench
 showed a +5 mV input resolving the wrong way after a -50 mV cycle.

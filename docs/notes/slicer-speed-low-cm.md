@@ -1,6 +1,6 @@
 # slicer: first sizing too slow at the low end of the input common mode
 
-**Seen:** CLK-to-Q deck `build/work/slicer/delay.py` (inputs behind 1 kohm, CLK 40 ps edges behind
+**Seen:** CLK-to-Q deck `$RUNS/slicer/delay.py` (inputs behind 1 kohm, CLK 40 ps edges behind
 50 ohm, Q/QB each loaded by an inverter and 2 fF), first version of `sa_slicer`: +-5 mV took 382 ps at
 tt with the input common mode at 1.0 V (269 ps at 1.3 V), against the slicer's target of under 300 ps at tt.
 

@@ -1,6 +1,6 @@
 # slicer: trim capacitors in the off state made code +0 and code -0 differ
 
-**Seen:** trim sweep with the offset bisection deck (`build/work/slicer/offset.py`, schematic): with
+**Seen:** trim sweep with the offset bisection deck (`$RUNS/slicer/offset.py`, schematic): with
 the first trim drive, code +0 (TRIM4 = 0) tripped at +1.77 mV and code -0 (TRIM4 = 1, magnitude 0) at
 -1.77 mV at tt, 1.15 V common mode, while codes +1 and -1 were +-1.5 mV: the characteristic was not
 monotonic around zero.

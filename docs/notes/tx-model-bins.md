@@ -10,6 +10,6 @@ the fast-corner parameters give a negative mobility at 0 °C (W = 6 µm in 3 fin
 The same widths in one finger, and 5 µm in 2 fingers, are fine.
 
 **Fix.** Every transistor geometry of grs_pump and grs_predrv was checked with an operating-point run at
-ff 0 °C, ff 110 °C, ss 0 °C, ss 110 °C and tt 25 °C (build/work/tx/bins/chk.py and chknet.py, which read
+ff 0 °C, ff 110 °C, ss 0 °C, ss 110 °C and tt 25 °C ($RUNS/tx/bins/chk.py and chknet.py, which read
 the netlist and report any fatal parameter check); the chosen sizes all pass. A size change needs the
 same check.

@@ -1,6 +1,6 @@
 # tx: the pre-charge window was too short to charge CS
 
-**Seen.** In the first design benches (build/work/tx, two predrivers and two pumps, tt) CTOP and CBOT
+**Seen.** In the first design benches ($RUNS/tx, two predrivers and two pumps, tt) CTOP and CBOT
 rose and fell together and the capacitor held only 0.1..0.2 V: the line carried spikes of 75 mV instead
 of ±100 mV levels. Later versions charged CS, but at the slow corner CTOP fell to 0.35..0.68 V at the end
 of a drive (CS started each drive at about 1.2 V), so M3/M4 left saturation and the per-UI supply current
