@@ -117,7 +117,7 @@ The project needs these tools of the machine: `signoff` (the sign-off command: `
 
 Both install the Python packages of requirements.txt and build what they use (leaf netlists, the
 model, the logic's benches). `make lane` runs `signoff sim signoff/jiroa.toml lane --corner tt` (about
-45 minutes of CPU, part of it on a second core). `make logic` runs the logic bench alone, `make signoff` runs `signoff run` on
+45 minutes of one CPU). `make logic` runs the logic bench alone, `make signoff` runs `signoff run` on
 every configuration in signoff/, as CI does (`.ci/run`). `signoff`'s last line is its verdict: only `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 `python3 benches/plot_eye.py RUN_FOLDER` redraws docs/plots/eye_tt.png from a lane run, and
