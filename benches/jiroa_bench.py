@@ -408,7 +408,7 @@ def aggressor_receivers():
     """The aggressors' receivers: front ends of the same design terminate their lines, each output
     loaded by two slicer inputs (fe_load)."""
     L = ["", "* ---- the aggressors' receivers: front ends of the same design terminate their lines",
-         "XFA ra1 gret fa1p fa1n ob_vdd vss_rx grs_rx_fe", "XFB ra2 gret fa2p fa2n ob_vdd vss_rx grs_rx_fe"]
+         "XFA ra1 gret fa1p fa1n ob_vdd vss_rx fe_wired", "XFB ra2 gret fa2p fa2n ob_vdd vss_rx fe_wired"]
     for node in ("fa1p", "fa1n", "fa2p", "fa2n"):
         L += [f"C{node} {node} vss_rx {{fe_load}}"]
     return L
@@ -460,7 +460,7 @@ def pad_deck():
     streams, t_stop = lane_streams()
     L = transmit_side(streams)
     L += ["", "* ---- this bit's and the clock line's receivers cut down to their front ends",
-          "XFV rv gret fvp fvn rx_vdd vss_rx grs_rx_fe", "XFC rck gret fcp fcn crx_vdd vss_rx grs_rx_fe"]
+          "XFV rv gret fvp fvn rx_vdd vss_rx fe_wired", "XFC rck gret fcp fcn crx_vdd vss_rx fe_wired"]
     for node in ("fvp", "fvn", "fcp", "fcn"):
         L += [f"C{node} {node} vss_rx {{fe_load}}"]
     L += aggressor_receivers()

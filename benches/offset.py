@@ -155,7 +155,7 @@ CPADT far 0 200f
 * ======== DUT: one bit's receiver as netlists/grs_rx.spice builds it: the front end, the two-phase delay
 * cell (CK -> CKD, the even slicer's clock; CKB -> CKDB, the odd slicer's, through two identical chains
 * set by the same code), the even slicer on CKD and the odd slicer on CKDB
-XFE line gret outp outn vdd 0 grs_rx_fe
+XFE line gret outp outn vdd 0 fe_wired
 XDLY ck ckb dly4 dly3 dly2 dly1 dly0 ckd ckdb vdd 0 dly_cell
 XSE outp outn ckd te4 te3 te2 te1 te0 qe qeb vdd 0 sa_slicer
 XSO outp outn ckdb to4 to3 to2 to1 to0 qo qob vdd 0 sa_slicer

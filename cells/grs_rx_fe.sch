@@ -28,8 +28,8 @@ RB1..RB6 (six RL units in series, 6 x RL) from VDD, gate tied to drain: VB = Vgs
 M1, M2 carry 4 x the replica current, so the output common mode is VDD - (2/3)(VDD - VB),
 about 1.21 V at tt; all ratios are ratios of identical units, so they hold over process.
 CB: cap_mim_m3_1 22 x 22 um, about 1 pF, holds VB (the CG gates) at AC ground.
-Estimated wire loads: Cw_OUTP, Cw_OUTN 4 fF (about 20 um to the slicers each),
-Cw_LINE 10 fF (about 50 um from the pad to the pair), Cw_GRET 10 fF (about 50 um to the return bump).} -400 -820 0 0 0.25 0.25 {}
+No wire loads here: the block is drawn (layout/grs_rx_fe.tcl) and its extraction gives its own
+wiring; the wires to the pad, the return bump and the slicers are in fe_wired (netlists/grs_rx.spice).} -400 -820 0 0 0.25 0.25 {}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=LINE}
 C {ipin.sym} -300 -260 0 0 {name=p2 lab=GRET}
 C {opin.sym} -300 -220 0 0 {name=p3 lab=OUTP}
@@ -98,15 +98,3 @@ C {lab_pin.sym} 580 200 0 0 {name=l42 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 200 0 0 {name=CB model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 170 0 0 {name=l43 lab=VB}
 C {lab_pin.sym} 800 230 0 0 {name=l44 lab=VSS}
-C {capa.sym} 1100 0 0 0 {name=Cw_OUTP m=1 value=4f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1100 -30 0 0 {name=l45 lab=OUTP}
-C {lab_pin.sym} 1100 30 0 0 {name=l46 lab=VSS}
-C {capa.sym} 1200 0 0 0 {name=Cw_OUTN m=1 value=4f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 -30 0 0 {name=l47 lab=OUTN}
-C {lab_pin.sym} 1200 30 0 0 {name=l48 lab=VSS}
-C {capa.sym} 1300 0 0 0 {name=Cw_LINE m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1300 -30 0 0 {name=l49 lab=LINE}
-C {lab_pin.sym} 1300 30 0 0 {name=l50 lab=VSS}
-C {capa.sym} 1400 0 0 0 {name=Cw_GRET m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1400 -30 0 0 {name=l51 lab=GRET}
-C {lab_pin.sym} 1400 30 0 0 {name=l52 lab=VSS}

@@ -19,7 +19,7 @@
 * The divider's CK pin (three flop clock inputs and 3 fF, 10.3 fF at tt) loads CK only; XDVD, three inv
 * with 3 fF (clkdiv_dummy below), puts the same load on CKB.
 .subckt grs_rx_clk LINE GRET CK CKB CK250 CK125 VDD VSS
-XFE LINE GRET OUTP OUTN VDD VSS grs_rx_fe
+XFE LINE GRET OUTP OUTN VDD VSS fe_wired
 XAMP OUTP OUTN CKA CKAB VDD VSS clk_amp
 XB1 CKA CK1 VDD VSS clk_buf
 XB2A CK1 CK VDD VSS clk_buf

@@ -39,7 +39,7 @@ def test_pad_deck_ends_every_line_in_a_front_end_only():
     pad = instances(jb.pad_deck()[0])
     kinds = {sub for _, sub in pad.values()}
     assert not kinds & {"grs_rx", "grs_rx_clk", "sa_slicer", "des2to8", "dly_cell"}
-    front_ends = {nodes[0] for nodes, sub in pad.values() if sub == "grs_rx_fe"}
+    front_ends = {nodes[0] for nodes, sub in pad.values() if sub == "fe_wired"}
     assert front_ends == {"rv", "ra1", "ra2", "rck"}
     # the lane's own receivers are the whole grs_rx and grs_rx_clk on rv and rck
     lane = instances(jb.lane_deck(1.8, CODES)[0])

@@ -46,7 +46,7 @@ CPTD tdat 0 200f
 CPRD rdat 0 200f
 *
 * ---- DUT: the data front end
-XFD rdat gret dop don vdd_rx vss_rx grs_rx_fe
+XFD rdat gret dop don vdd_rx vss_rx fe_wired
 *
 * ---- loads: its two slicers
 XSDE dop don cks vss_rx vss_rx vss_rx vss_rx vss_rx qde qdeb vdd_rx vss_rx sa_slicer

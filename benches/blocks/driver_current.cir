@@ -60,7 +60,7 @@ XDRV e o ck ckb tv vdrv 0 grs_tx_drv
 XCH ta1 tv ta2 tck ra1 rv ra2 rck pkg_channel
 * the victim's next stage is the receiver front end (its termination is the line's load)
 VDDR vddr 0 {vdd}
-XFE rv 0 fep fen vddr 0 grs_rx_fe
+XFE rv 0 fep fen vddr 0 fe_wired
 CFEP fep 0 20f
 CFEN fen 0 20f
 RTA1 ra1 0 50

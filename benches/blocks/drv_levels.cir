@@ -75,7 +75,7 @@ RRA2 ra2 0 50
 RRCK rck 0 50
 LRET gret gret_m 30p
 RRET gret_m 0 5m
-XFE rv gret outp outn vdd_d 0 grs_rx_fe
+XFE rv gret outp outn vdd_d 0 fe_wired
 COUTP outp 0 20f
 COUTN outn 0 20f
 

@@ -40,13 +40,13 @@ RTA2 ra2 0 50
 RTCK rck 0 50
 LRET gret gret_m 30p
 RRET gret_m 0 5m
-XFE rv gret outp outn vdd_i 0 grs_rx_fe
+XFE rv gret outp outn vdd_i 0 fe_wired
 
 * ---- copy O: the pad alone
 CPADO line_o 0 200f
 LRETO gret_o greto_m 30p
 RRETO greto_m 0 5m
-XFEO line_o gret_o outp_o outn_o vdd_i 0 grs_rx_fe
+XFEO line_o gret_o outp_o outn_o vdd_i 0 fe_wired
 
 * ---- loads: two slicers on each front end, clocks held
 VCKE cke_s 0 {vdd}

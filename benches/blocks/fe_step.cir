@@ -37,11 +37,11 @@ RCKO cko_s cko 100
 CPADS line_s 0 200f
 LRETS gret_s grets_m 30p
 RRETS grets_m 0 5m
-XFES line_s gret_s outp_s outn_s vdd_f 0 grs_rx_fe
+XFES line_s gret_s outp_s outn_s vdd_f 0 fe_wired
 CPADL line_l 0 200f
 LRETL gret_l gretl_m 30p
 RRETL gretl_m 0 5m
-XFEL line_l gret_l outp_l outn_l vdd_f 0 grs_rx_fe
+XFEL line_l gret_l outp_l outn_l vdd_f 0 fe_wired
 
 * ---- loads: the even and odd slicer on each front end
 XSES outp_s outn_s cke 0 0 0 0 0 qes qebs vdd_f 0 sa_slicer

@@ -17,7 +17,7 @@ IPAD 0 line_rl dc 0 ac 1
 CPAD line_rl vss_rl 200f
 LRET gret_rl gret_m 30p
 RRET gret_m vss_rl 5m
-XFE line_rl gret_rl outp_rl outn_rl vdd_rl vss_rl grs_rx_fe
+XFE line_rl gret_rl outp_rl outn_rl vdd_rl vss_rl fe_wired
 
 VCKE cke_s 0 {vdd}
 RCKE cke_s cke_rl 100

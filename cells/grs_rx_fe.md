@@ -48,8 +48,12 @@ an inverter threshold. The pair makes the single-ended line pseudo-differential 
 | RL1, RL2 | res_high_po W 1.41 L 4 | 1.20 kohm at tt: drop about 0.59 V at 0.49 mA, gain 2 x drop / Vov about 5; pole RL x 30 fF |
 | RB1..RB6 | 6 in series of the RL unit | sets the output common mode at VDD - (2/3)(VDD - VB) (five units put the slow corner too low, docs/notes/rxfe-replica-ratio.md) |
 | CB | cap_mim_m3_1 22 x 22 um | about 1 pF, 160 ohm at 1 GHz on VB |
-| Cw_OUTP, Cw_OUTN | 4 fF | estimated wire, about 20 um to the slicers |
-| Cw_LINE, Cw_GRET | 10 fF | estimated wire, about 50 um from the pad / the return bump |
+
+The block holds no wire loads: it is drawn (layout/grs_rx_fe.tcl) and its extraction gives its own
+wiring. The wires between it and its neighbours are estimated in the level above, `fe_wired` in
+netlists/grs_rx.spice: 4 fF on OUTP and on OUTN (about 20 um to the slicers), 10 fF on LINE and on
+GRET (about 50 um from the pad and from the return bump). The figures below were measured with these
+loads inside the block, before it was drawn; electrically the circuit is the same.
 
 All resistors use the generic `res_high_po.sym` with W (docs/notes/rxfe-res-mult.md: the fixed-width
 wrappers ignore mult in ngspice).
