@@ -107,6 +107,45 @@ The front end's own offset depends on what holds LINE at DC (docs/notes/rxfe-off
 mismatch on (MC_MM_SWITCH=1, 10 fixed seeds 1..10, tt, line open, no slicers; deck $RUNS/rxfe/mm/)
 the output offset spread is -20..+13 mV, -3.9..+2.6 mV at the input (sigma about 2 mV at the input).
 
+### Bench fe (signoff/grs_rx_fe.toml)
+
+The bench of the row fe_return_loss: benches/fe.sp, with benches/fe_post.py for the return loss. The
+front end alone as `fe_wired` (netlists/grs_rx.spice: 10 fF on LINE and on GRET, 4 fF on OUTP and on
+OUTN), fed from {vdd}; 200 fF of pad and ESD at LINE; GRET through the package return (5 mOhm, 30 pH);
+each output on the even and the odd sa_slicer's inputs (the netlist of cells/sa_slicer.sch, even CLK
+high, odd CLK low, trim codes 0, on a supply of their own); the line idle (LINE open at DC). 1 A of AC
+current into the pad gives Z = V(LINE); the return loss against 50 ohm is the worst from 1 MHz to 1 GHz
+(meas.return_loss_db, as in the blocks bench's return_loss). signoff supplies grs_rx_fe: the extracted
+netlist of the layout, or the schematic with `--schematic`, as here. Runs (schematic):
+`signoff sim signoff/grs_rx_fe.toml fe --corner C --schematic --out $RUNS/fe/C -j 1` in $RUNS/fe/tt,
+$RUNS/fe/ss, $RUNS/fe/ff, and `--corner tt --samples 10` in $RUNS/fe/tt_mm.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| return_loss_db (row fe_return_loss, at least 15), worst at 1 GHz | 27.93 dB | 19.72 dB | 21.53 dB |
+| pad impedance at 1 MHz / 1 GHz | 50.2 / 50.1-j4.0 | 60.1 / 59.8-j5.8 | 42.7 / 42.8-j2.9 ohm |
+| gain_1mhz / gain_1ghz, (OUTP-OUTN)/V(LINE) | 4.90 / 4.67 | 4.49 / 4.22 | 4.94 / 4.76 |
+| bandwidth_ghz (-3 dB) | 3.41 GHz | 2.86 GHz | 4.03 GHz |
+| out_cm_v (DC, line idle) | 1.213 V | 1.161 V | 1.257 V |
+| offset_out_mv / offset_in_mv, no mismatch | -0.010 / -0.002 mV | -0.007 / -0.002 mV | -0.012 / -0.002 mV |
+| supply_ma (the front end's own) | 1.099 mA | 0.873 mA | 1.386 mA |
+
+Mismatch at tt (10 samples, seeds 1..10): offset_out_mv -20.1..+13.0 mV (sigma 10.2 mV), offset_in_mv
+-4.06..+2.67 mV (sigma 2.07 mV), return_loss_db 27.78..28.00 dB.
+
+Against the tables above: the return loss, pad impedance, common mode and supply current agree (the blocks
+bench's return_loss gives 27.9 / 19.7 / 21.5 dB on the same circuit). Two figures differ, and copies of
+the tt, ss and ff decks with one change each ($RUNS/fe/diag) give the reasons:
+- Gain, 4.90 against 5.09 at tt: this bench holds the line idle, LINE open at DC, while op_ac.tpl had a
+  50 ohm source, which pulls LINE from 31 to 15 mV and gives M1 more current. With 50 ohm from LINE to
+  ground the deck gives 5.09 / 4.68 / 5.10 (tt / ss / ff), the table's figures. The input offsets here
+  are divided by the line-open gain, hence -4.06..+2.67 mV against -3.9..+2.6 mV for the same output
+  offsets (-20..+13 mV, the same seeds).
+- Bandwidth, 3.41 against 4.26 GHz at tt: the slicer as committed loads each output with 28.4 fF (both
+  slicers, at 1 GHz with the outputs at 1.213 V), against about 20 fF of the version measured above.
+  With 2 x 10 fF per output in place of the slicers the deck gives 4.37 / 3.63 / 5.24 GHz, against the
+  table's 4.40 / 3.65 / 5.28. At ss the bandwidth stays at 2.9 GHz, above the 1 GHz Nyquist frequency.
+
 ## For the other blocks
 
 - Slicer input: common mode 1.16..1.26 V (DC), swing about +0.35 / -0.6 V differential for +-100 mV at the
