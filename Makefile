@@ -8,6 +8,7 @@
 #                Python packages of requirements.txt first
 # make model     the C++ model: build/model/jiroa_model, libjiroa_model.a (with the DPI layer), test_model
 # make signoff   signoff run on every configuration in signoff/
+# make layout    the drawn front end: Magic runs layout/grs_rx_fe.tcl into build/layout/grs_rx_fe.gds and .mag
 
 SHELL    := /bin/bash
 PYTHON   ?= python3
@@ -15,7 +16,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 LEAVES   := $(patsubst %,build/cells/%.spice,$(CELLS))
 
-.PHONY: all netlists lane padeye test signoff clean pydeps
+.PHONY: all netlists lane padeye test signoff clean pydeps layout
 all: netlists
 
 netlists: $(LEAVES)
@@ -29,6 +30,16 @@ build/cells/%.spice: cells/%.sch
 
 clean:
 	rm -rf build
+
+# ---- the drawn front end (layout/grs_rx_fe.tcl draws it with the kit's device generators)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/grs_rx_fe.gds
+build/layout/grs_rx_fe.gds: layout/grs_rx_fe.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/grs_rx_fe.tcl >build/layout/grs_rx_fe.log 2>&1 </dev/null \
+	  || { cat build/layout/grs_rx_fe.log; exit 1; }
+	@test -s build/layout/grs_rx_fe.gds -a -s build/layout/grs_rx_fe.mag \
+	  || { cat build/layout/grs_rx_fe.log; echo "$@: not written"; exit 1; }
 
 # ---- the Python packages that the benches and tests import (requirements.txt), once per change
 pydeps: build/pydeps.ok
