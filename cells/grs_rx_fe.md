@@ -107,6 +107,80 @@ The front end's own offset depends on what holds LINE at DC (docs/notes/rxfe-off
 mismatch on (MC_MM_SWITCH=1, 10 fixed seeds 1..10, tt, line open, no slicers; deck $RUNS/rxfe/mm/)
 the output offset spread is -20..+13 mV, -3.9..+2.6 mV at the input (sigma about 2 mV at the input).
 
+## Layout
+
+Drawn by `layout/grs_rx_fe.tcl` (`make layout`, Magic with the kit's device generators, wiring by
+box and paint, the whole flattened into one cell); written to build/layout/grs_rx_fe.gds and .mag
+(not committed). Picture: docs/plots/layout_grs_rx_fe.png (`layout/plot_layout.py`).
+
+**Floorplan** (bottom to top, inside a p+ tap ring on VSS; 72.4 x 34.3 um over the ring, 2510 um2
+by signoff's figure grs_rx_fe.area_um2):
+
+- termination row, 11 units of res_high_po W 5.73 L 3.18, the script's list
+  `D RT RM RT RM RS RM RT RM RT D`: RT and RM interleaved on one centroid with RS at the centre and a
+  dummy (both ends on VSS) at each end. Metal2 buses over the unit heads: VSS and GRET over the bottom
+  ends, SG and LINE over the top ones (1.5 to 2 um wide), each reaching its own units through via1
+  arrays over the whole head. LINE leaves on the left, GRET on the right.
+- a p+ tap strip (VSS) across the block under the pair row;
+- pair row `D A B R B A D`: A = a half of M1, B = a half of M2 (nfet_01v8 nf 2, 4 um fingers, L 0.25,
+  each half its own diffusion with the sources on the two outer strips and the drain on the middle one),
+  R = M3 (one such finger) on the common centroid of M1 and M2, a dummy half at each end (gate, source
+  and drain on VSS). The sources go down in metal3 to the LINE and SG buses, the drains up in metal2
+  to the OUTP and OUTN straps; VB joins the gates by a poly bar over the fingers' top ends and metal1
+  bars over the gate contacts at both ends (L 0.25 leaves room for contacts on alternate ends only).
+- load row, 10 units of res_high_po W 1.41 L 4, list `D RB1 RB2 RB3 RL1 RL2 RB4 RB5 RB6 D`: RL1 and RL2
+  side by side at the centre, RB's six units symmetric about them (so the 4 RL / 6 RL ratio that sets
+  the output common mode keeps RL's centroid), chained head to head in metal1 (RB3 to RB4 in metal2);
+  VDD in metal2 over the top heads, from the left edge.
+- CB (cap_mim_m3_1 22 x 22 um) on the right, beside the pair and load rows and clear of the LINE and SG
+  buses; its top plate is reached from the VB spine (metal2, joining the gate bar, M3's drain and RB6)
+  through metal3 and metal4, its bottom plate goes to the ring in metal2.
+- Ports on metal in the top cell, made in the order LINE GRET OUTP OUTN VDD VSS (LINE, GRET, OUTP, OUTN
+  and VDD on metal2, VSS on the ring's metal1).
+
+**Checks** (signoff/grs_rx_fe.toml with the [[cell]] only, `signoff run signoff/grs_rx_fe.toml --only
+drc,lvs,pex -v`): no violation in the kit's KLayout deck nor in Magic's full rules; LVS: 15 devices
+and 6 ports match, port order as configured; pex: 156.5 fF of wiring capacitance, no wire resistance
+(`parasitics = "c"`).
+
+**Extracted netlist against the schematic** (build/extracted/grs_rx_fe.spice from `signoff extract`,
+the same netlist as pex's; one line per finger or unit, summed here):
+
+| device | schematic | extracted |
+|---|---|---|
+| M1 (OUTP, VB, LINE) | W 16 nf 4 L 0.25; gate 4.0 um2; AD 2.32 um2 PD 17.16 um; AS 3.48 um2 PS 25.74 um | 4 fingers W 4 L 0.25 = W 16; gate 4.0 um2; drain (OUTP) 2.32 um2 / 17.16 um; source (LINE) 4.64 um2 / 34.32 um |
+| M2 (OUTN, VB, SG) | as M1 | as M1 (drain OUTN 2.32 um2, source SG 4.64 um2) |
+| M3 (VB, VB, SR) | W 4 nf 1 L 0.25; gate 1.0 um2; AD = AS = 1.16 um2, PD = PS = 8.58 um | 1 finger W 4 L 0.25; 1.16 um2 / 8.58 um on both sides |
+| dummies | none | 4 fingers (two nf 2 halves), all terminals on VSS: dropped by LVS |
+| RT, RM | 4 in parallel, W 5.73 L 3.18 | 4 units each (res_high_po_5p73, l 3.18), LINE-VSS and SG-GRET |
+| RS | 1, W 5.73 L 3.18 | 1 unit SR-VSS |
+| RL1, RL2, RB1..RB6 | W 1.41 L 4, RB in series VDD-RB1-..-RB6-VB | 8 units (res_high_po_1p41, l 4), RL1 VDD-OUTP, RL2 VDD-OUTN, six in series VDD to VB |
+| resistor dummies | none | 2 + 2 units with both ends on VSS |
+| CB | cap_mim_m3_1 W 22 L 22, VB / VSS | cap_mim_m3_1 w 22 l 22, top plate VB, bottom VSS |
+
+The drains keep the schematic's area exactly; each source has one outer strip more than a single
+nf 4 device would (4.64 against 3.48 um2, about 1 fF more junction capacitance on LINE and on SG,
+alike on both). Magic extracts the units as the fixed-width res_high_po_5p73 and _1p41; one unit of
+each, at tt, gives 247.9 and 1178.2 ohm against 248.4 and 1176.5 ohm for the generic res_high_po with
+W 5.73 and W 1.41 that the schematic uses (probe deck $RUNS/layout/rprobe.cir, one unit each, no
+mult), within 0.2 %.
+
+Wiring capacitance in the extracted netlist (Magic, "c" only; the nets' total, and the part to VSS):
+
+| net | total | to VSS | largest other part |
+|---|---|---|---|
+| LINE | 39.1 fF | 15.6 fF | 18.8 fF to SG (the two buses side by side over the top heads); 2.4 fF to OUTP |
+| GRET | 28.5 fF | 26.8 fF | 1.7 fF to SG |
+| OUTP | 5.9 fF | 0.9 fF | 2.4 fF to LINE, 1.0 fF to OUTN |
+| OUTN | 5.7 fF | 0.6 fF | 2.4 fF to SG, 1.0 fF to OUTP |
+| VB | 57.4 fF | 51.6 fF | (beside CB's 1 pF) |
+| SG | 36.1 fF | 8.7 fF | 18.8 fF to LINE |
+
+The LINE to SG part couples the pad into M2's source, which sits at about 50 ohm (RM against M2's
+source resistance): at 1 GHz 18.8 fF is 8.5 kohm, so SG follows LINE by about 0.6 %. OUTP and OUTN
+carry 6 fF each against the slicers' inputs. Not run yet: any bench on the extracted netlist
+(return loss, gain, bandwidth, offset); the pad sees about 39 fF more than the schematic's block.
+
 ## For the other blocks
 
 - Slicer input: common mode 1.16..1.26 V (DC), swing about +0.35 / -0.6 V differential for +-100 mV at the
@@ -122,8 +196,8 @@ the output offset spread is -20..+13 mV, -3.9..+2.6 mV at the input (sigma about
 
 ## Not run
 
-- No layout yet: all figures are from the schematic with estimated wire loads; the extracted netlist
-  will replace them once the block is drawn in Magic.
+- The block is drawn (section Layout), but every figure above is still from the schematic with
+  estimated wire loads; none has been rerun on the extracted netlist yet.
 - No run with the real channel and transmitter (the lane); the transmitter's DC output resistance,
   which sets the residual offset, was estimated, not simulated.
 - Mismatch only at tt, front end alone, 10 seeds; no mismatch at ss/ff.
