@@ -50,12 +50,12 @@ build/pydeps.ok: requirements.txt
 
 # ---- the lane at typical, with its eye and figures (runs through signoff, which supplies the
 # corner's models and the leaf netlists)
-lane: netlists model tb pydeps
+lane: netlists layout model tb pydeps
 	signoff sim signoff/jiroa.toml lane --corner tt
 
 # ---- the pad-eye check at one corner (benches/padeye.toml; about 15 CPU minutes at tt)
 CORNER ?= tt
-padeye: netlists model pydeps
+padeye: netlists layout model pydeps
 	signoff sim benches/padeye.toml padeye --corner $(CORNER) --out build/padeye/$(CORNER) -j 1
 
 # ---- tests: the measurements, the channel's post-processing, the IP's netlist rules
@@ -63,7 +63,7 @@ test: netlists pydeps
 	$(PYTHON) -m pytest -q tests
 
 # ---- sign-off: every configuration in signoff/ (the pending list says what is still open)
-signoff: netlists model tb pydeps
+signoff: netlists layout model tb pydeps
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) ;; *) signoff run $$c || exit 1;; esac; done
 	@cat signoff/pending
 

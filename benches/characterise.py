@@ -949,22 +949,46 @@ def _cpu():
     return use.ru_utime + use.ru_stime
 
 
-def characterise(env):
-    """Run every deck at env's corner, fit, write $SIGNOFF_DIR/model/params.txt, return it all."""
+def stage(env, name, run, params, checks):
+    """run(env) -> (params, checks), merged into PARAMS and CHECKS, with its decks' CPU as cpu_NAME_s."""
+    before = _cpu()
+    p, c = run(env)
+    params.update(p)
+    checks.update(c)
+    checks[f"cpu_{name}_s"] = _cpu() - before
+
+
+def _timed(function, env):
+    """function(env) and the CPU time of the simulations that it ran, s (in the process that ran them)."""
+    before = _cpu()
+    value = function(env)
+    return value, _cpu() - before
+
+
+def characterise(env, clock_beside=None):
+    """Run every deck at env's corner, fit, write $SIGNOFF_DIR/model/params.txt, return it all. The clock
+    path's decks run in a second process if a core is idle after the front end's (CLOCK_BESIDE None), or
+    always (True), or never (False); the figures are the same either way."""
     start = _cpu()
     corner = env["SIGNOFF_CORNER"]
     params = {"corner": corner, "vdd_v": float(env["SIGNOFF_VDD"]), "ui_s": UI_S}
     checks = {}
-    for name, run in (("drv", driver), ("fe", front_end), ("slc", slicer), ("clk", clock_path)):
-        before = _cpu()
-        if name == "slc":
-            p, c = run(env, checks["fe_out_cm_v"])
-        else:
-            p, c = run(env)
-        params.update(p)
-        checks.update(c)
-        checks[f"cpu_{name}_s"] = _cpu() - before
-    cpu = _cpu() - start
+    # The front end's decks first (under a minute): by their end every bench run that signoff started
+    # beside this one has its own ngspice running, so the count of idle cores that follows is the
+    # machine's. Then the clock path (the longest deck, which needs none of the others' figures) runs in
+    # a second process if a core is idle (spice.Beside; otherwise after the slicer, in this process)
+    # while the driver's and the slicer's decks run here. Each stage's CPU is its own decks' ngspice runs.
+    stage(env, "fe", front_end, params, checks)
+    idle = None if clock_beside is None else int(bool(clock_beside))
+    with spice.Beside(_timed, clock_path, env, idle=idle) as clk:
+        stage(env, "drv", driver, params, checks)
+        stage(env, "slc", lambda e: slicer(e, checks["fe_out_cm_v"]), params, checks)
+        (p, c), cpu_clk = clk.result()
+    params.update(p)
+    checks.update(c)
+    checks["cpu_clk_s"] = cpu_clk
+    checks["clk_beside"] = int(clk.beside)
+    cpu = _cpu() - start    # a second process has ended and been reaped: its decks count here too
     checks["cpu_s"] = cpu
 
     comments = [f"Jiroa model parameters at corner {corner}, fitted by benches/characterise.py to this run's",

@@ -31,7 +31,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import meas  # noqa: E402  (the project's measurements, tested in tests/test_meas.py)
-from spice import BenchError, echoed, environment, figure, run_fragment, run_deck  # noqa: E402,F401
+from spice import BenchError, Beside, echoed, environment, figure, run_fragment, run_deck  # noqa: E402,F401
 import characterise  # noqa: E402  (the blocks' characterisation and the model's fit)
 
 UI = 500e-12            # one bit at 2 Gb/s
@@ -237,14 +237,18 @@ def return_loss(env):
     figure("return_loss_db", worst.worst_db)
 
 
-def delay_cell(env):
-    """delay_range_ps, delay_step_ps, delay_nonmonotonic_steps over the 32 codes of dly_cell (one cell
-    stepped through its codes, benches/blocks/dly_cell.cir), then the check of its load's stand-in for
-    des2to8's CK pin (benches/blocks/des_pin.cir, which fails on its own Error line)."""
-    _, text = run_fragment(env, "dly_cell")
-    delays = [echoed(text, f"delay_code{code}_ps") for code in range(32)]
+def des_pin(env):
+    """The check of the delay cell's load stand-in for des2to8's CK pin (benches/blocks/des_pin.cir, which
+    fails on its own Error line; it prints des_pin_err_ps)."""
     _, pin = run_fragment(env, "des_pin")
     echoed(pin, "des_pin_err_ps")
+
+
+def delay_cell(env):
+    """delay_range_ps, delay_step_ps, delay_nonmonotonic_steps over the 32 codes of dly_cell (one cell
+    stepped through its codes, benches/blocks/dly_cell.cir)."""
+    _, text = run_fragment(env, "dly_cell")
+    delays = [echoed(text, f"delay_code{code}_ps") for code in range(32)]
     steps = meas.delay_steps(delays)
     figure("delay_range_ps", steps.range_ps)
     figure("delay_step_ps", steps.step_ps)
@@ -252,11 +256,11 @@ def delay_cell(env):
     return delays
 
 
-def model_fit(env):
+def model_fit(env, clock_beside=None):
     """The characterisation at this corner (benches/characterise.py): it writes $SIGNOFF_DIR/model/
     params.txt; each parameter is printed as fit_<key> (a list by its ends), each of the fits' own
     checks (residuals, cross-checks, CPU time) as char_<name>."""
-    fit = characterise.characterise(env)
+    fit = characterise.characterise(env, clock_beside)
     dead = fit.params["dly_dead_codes"]
     for key, value in fit.params.items():
         if key in ("corner", "dly_dead_codes"):     # the dead codes: their count is char_dly_dead_codes
@@ -276,11 +280,22 @@ def model_fit(env):
     return fit
 
 
-def blocks(env):
+def block_decks(env):
+    """The blocks' own figures that take minutes: the driver current and the delay cell alone."""
     driver_current(env)
-    return_loss(env)
     delay_cell(env)
-    params = fit_model(env)
+
+
+def blocks(env):
+    # The short decks first (return loss, the delay cell's load check: seconds); then the driver-current
+    # and delay-cell decks run in a second process beside the characterisation if a core is idle
+    # (spice.Beside; otherwise after it, in this process). They share no figures; theirs are printed
+    # after the fit's either way.
+    return_loss(env)
+    des_pin(env)
+    with Beside(block_decks, env) as own:
+        params = fit_model(env)
+        own.result()
 
     # The model on this corner's fit: its eye at the pad for the lane's stimulus.
     streams = {name: prbs7(8 * N_BYTES, seed) for name, seed in SEEDS.items()}
@@ -327,10 +342,11 @@ def blocks(env):
     figure("timing_margin_ui", echoed(text, "timing_margin_ui"))
 
 
-def fit_model(env):
-    """Characterise the blocks at this corner and fit the model's parameters (model_fit); returns the
-    path of the parameter file written in this run's folder."""
-    return Path(model_fit(env).path)
+def fit_model(env, clock_beside=None):
+    """Characterise the blocks at this corner and fit the model's parameters (model_fit; CLOCK_BESIDE as
+    characterise.characterise takes it); returns the path of the parameter file written in this run's
+    folder."""
+    return Path(model_fit(env, clock_beside).path)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -513,7 +529,10 @@ def lane(env):
     """The transistor lane on the codes that the logic found on the model fitted at this corner, then the
     model on the same stimulus against it."""
     vdd = float(env["SIGNOFF_VDD"])
-    params = fit_model(env)
+    # The lane is the longest bench run of the sign-off (its transient alone is about half an hour), so
+    # its characterisation always runs the clock path in a second process: that shortens the critical
+    # path while the shorter runs beside it (blocks, offset samples) have time to spare.
+    params = fit_model(env, clock_beside=True)
     report = train(env, params, "train", LANE_TRAIN_BITS)
     codes = lane_codes(report)
     for key, value in codes.items():

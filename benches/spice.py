@@ -7,10 +7,21 @@ folder), SIGNOFF_CORNER and SIGNOFF_VDD set. Every deck written here includes bo
 hand-written SPICE levels of netlists/ and the bench-only package models of channel/. A deck runs in its
 own folder of the run, on one thread; a failed run, or a log that carries an error line, raises
 BenchError, so no figure is ever read from a failed simulation.
+
+A deck that depends on no other may run in a second process beside the bench's own sequence (Beside),
+but only when a core is idle at that moment (idle_cores): signoff gives each bench run one core, and
+a second process on a machine whose cores are all taken slows every run beside it
+(docs/notes/ci-beside-offset-time-out.md). Either way each deck runs alone in its own folder on one
+thread, so the figures do not depend on it; only the time does.
 """
+import contextlib
+import io
+import multiprocessing
 import os
 import re
 import subprocess
+import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -98,3 +109,68 @@ def echoed(text, name):
 
 def figure(name, value, fmt="{:.4g}"):
     print(f"{name} = {fmt.format(value)}", flush=True)
+
+
+def idle_cores(loadavg=None, cores=None):
+    """Cores that no runnable task wants at this instant: the cores this process may run on
+    (os.sched_getaffinity) less the tasks that /proc/loadavg counts as runnable now (its fourth field,
+    RUNNABLE/TOTAL, an instant count, not the averages), this process itself not counted. LOADAVG and
+    CORES stand in for the file's text and the core count in tests; text that does not read fails."""
+    if loadavg is None:
+        loadavg = Path("/proc/loadavg").read_text()
+    if cores is None:
+        cores = len(os.sched_getaffinity(0))
+    fields = loadavg.split()
+    found = re.fullmatch(r"(\d+)/(\d+)", fields[3]) if len(fields) >= 5 else None
+    if not found:
+        raise BenchError(f"/proc/loadavg reads {loadavg.strip()!r}: no RUNNABLE/TOTAL field")
+    runnable = int(found.group(1))
+    return max(cores - max(runnable - 1, 0), 0)
+
+
+def _captured(function, args):
+    """function(*args) with what it prints caught: (its result, the printed text)."""
+    out = io.StringIO()
+    with contextlib.redirect_stdout(out):
+        value = function(*args)
+    return value, out.getvalue()
+
+
+class Beside:
+    """function(*args), decks that depend on nothing the caller does next, run in a second process while
+    the caller goes on, if a core is idle when the Beside is made (idle_cores); otherwise it runs in this
+    process at result(), after the caller's own work. Use as
+
+        with Beside(function, arg, ...) as side:
+            ...                      # the caller's own work
+            value = side.result()    # waits (or runs it); prints what function printed; returns or raises
+
+    What the function prints is written out at result() in both cases, so the output is the same and in
+    the same order whichever way it ran. A second process is a fresh interpreter (spawn), so that no
+    numerical library's threads are forked; leaving the block, even on the caller's error, waits for it.
+    `beside` says which way it runs (IDLE stands in for idle_cores() in tests)."""
+
+    def __init__(self, function, *args, idle=None):
+        self._call = (function, args)
+        self.beside = (idle_cores() if idle is None else idle) >= 1
+        self._pool = self._future = None
+        if self.beside:
+            self._pool = ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("spawn"))
+            self._future = self._pool.submit(_captured, function, args)
+
+    def result(self):
+        if self._future is not None:
+            value, printed = self._future.result()
+        else:
+            value, printed = _captured(*self._call)
+        sys.stdout.write(printed)
+        sys.stdout.flush()
+        return value
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        if self._pool is not None:
+            self._pool.shutdown(wait=True)
+        return False

@@ -130,12 +130,15 @@ XDS ckd ld_vdd vss_rx ckb_dummy
 XDB ckdb ld_vdd vss_rx ckb_dummy
 *
 * ---- analysis: only the nodes that the measurements read are kept; KLU (the matrix is a set of
-* loosely coupled blocks); a 5 ps largest step, as the delay-cell bench (a 2 ps step moved the 16-cell
-* deck's delays by under 0.5 ps: benches/characterise.md)
+* loosely coupled blocks); an 8 ps largest step, as the lane deck: against a 5 ps step it moved the
+* pad, front-end, amplifier and trunk delays by under 0.31 ps and the codes' CKD delays by under 1.4 ps,
+* in 27 % less analysis time (tt, this deck run by hand without signoff's start-up file, $RUNS/steptest
+* cpnow_5 and cpnow_8; an earlier 2 ps step moved the 16-cell deck's delays by under 0.5 ps:
+* benches/characterise.md)
 .save v(ck) v(ckb) v(xrxc.cka) v(xrxc.ckab) v(rck) v(gret) v(xrxc.outp) v(xrxc.outn) v(vdd_rx) v(vss_rx)
 + i(vicr) i(vidl) v(ckd) v(ckdb)
 .options klu
-.tran 5p 149.5n
+.tran 8p 149.5n
 .control
 set num_threads=1
 run

@@ -111,10 +111,12 @@ XDB outb vdd_dl 0 ckb_dummy
 + v(xdut.nt1) v(xdut.nt2) v(xdut.nt3) v(xdut.nt4) v(xdut.nt5) v(xdut.nt6) v(xdut.nt7) v(xdut.nt8)
 + v(xdut.nt9) v(xdut.nc1) v(xdut.nc2) v(xdut.nc3) v(xdut.nc4) v(xdut.nc5) v(xdut.nc6) v(xdut.nc7)
 + v(xdut.nc8) v(xdut.nc9)
-* KLU; a 5 ps largest step (a 1 ps step moved a smaller deck's delays by under 0.07 ps:
-* docs/notes/clk-dly-bench-memory.md)
+* KLU; an 8 ps largest step, as the lane deck: the 32 codes' delays lie within 0.8 ps of a 3 ps step's
+* (a 5 ps step's within 0.22 ps), the range within 0.2 ps and the largest step within 0.06 ps (tt, this
+* deck run by hand without signoff's start-up file, $RUNS/steptest dly_cell_3, _5, _8; a 1 ps step moved
+* a smaller deck's delays by under 0.07 ps: docs/notes/clk-dly-bench-memory.md)
 .options klu
-.tran 5p 144.4n
+.tran 8p 144.4n
 .control
 set num_threads=1
 run

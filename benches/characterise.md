@@ -14,6 +14,13 @@ and prints each parameter as `fit_<key>` (a list by its ends: `fit_slc_trim_v_m1
 `fit_dly_delay_s_code15`) and each check as `char_<name>`. `python3 benches/characterise.py`, run by
 signoff as a command, does the same alone. The decks run through benches/spice.py, the same runner as
 the other block benches; nothing is cached, so every bench that needs the parameters runs this again.
+The front end's decks run first; then the clock path's two decks (clock_path.cir, data_fe.cir, the
+longest) run in a second process beside the driver's and the slicer's decks, which need none of their
+figures (benches/spice.py `Beside`): in the blocks bench only if a core is idle at that moment (the
+instant count of runnable tasks in /proc/loadavg below the cores; otherwise after the slicer, in the same
+process), in the lane always (it is the sign-off's longest run). Each deck runs alone in its own folder
+on one thread either way, so the figures do not depend on it; `char_clk_beside` says which way it ran,
+and each stage's CPU check (`char_cpu_<stage>_s`) counts its own decks' ngspice runs.
 
 All figures below are **schematic** (ngspice on the xschem netlists of cells/, with junction areas and
 estimated wire loads) and come from the three runs

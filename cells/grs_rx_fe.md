@@ -145,6 +145,7 @@ the tt, ss and ff decks with one change each ($RUNS/fe/diag) give the reasons:
   slicers, at 1 GHz with the outputs at 1.213 V), against about 20 fF of the version measured above.
   With 2 x 10 fF per output in place of the slicers the deck gives 4.37 / 3.63 / 5.24 GHz, against the
   table's 4.40 / 3.65 / 5.28. At ss the bandwidth stays at 2.9 GHz, above the 1 GHz Nyquist frequency.
+
 ## Layout
 
 Drawn by `layout/grs_rx_fe.tcl` (`make layout`, Magic with the kit's device generators, wiring by
