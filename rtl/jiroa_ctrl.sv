@@ -117,7 +117,7 @@ module jiroa_ctrl (
   // ---- sequencer
   logic [1:0] tx_sel;
   logic       sq, prbs31, gen_load, lock_clr, cnt_clr, cnt_en, cal_start, dsk_start;
-  logic       align_start, align_en, cal_done, dsk_done;
+  logic       align_start, align_en, align_loose, cal_done, dsk_done;
 
   jiroa_seq #(.NB(NB)) u_seq (
     .clk(clk_word), .rst_n(rst_w_n),
@@ -125,7 +125,7 @@ module jiroa_ctrl (
     .to_alive, .to_offset, .to_deskew, .to_align, .to_lock, .prbs_words,
     .aligned, .lock(locked), .err_nz, .dsk_flag, .cal_done, .dsk_done,
     .state, .tx_sel, .sq, .tx_idle, .prbs31, .gen_load, .lock_clr, .cnt_clr, .cnt_en,
-    .cal_start, .dsk_start, .align_start, .align_en, .ev, .alive, .prbs_fail, .busy,
+    .cal_start, .dsk_start, .align_start, .align_en, .align_loose, .ev, .alive, .prbs_fail, .busy,
     .train_words
   );
 
@@ -180,7 +180,7 @@ module jiroa_ctrl (
   jiroa_gearbox #(.NB(NB)) u_gbx (
     .clk_word, .rst_w_n, .clk_byte, .rst_b_n,
     .tx_word(txw), .tx_byte, .rx_byte, .rx_win, .rx_word,
-    .slip, .slip_we, .slip_wdata, .align_start, .align_en, .aligned
+    .slip, .slip_we, .slip_wdata, .align_start, .align_en, .align_loose, .aligned
   );
 
 endmodule

@@ -18,6 +18,8 @@
 //   align_en            in   search: a bit not aligned moves its slip by one each word clock while
 //                            its aligned word is not all-equal; it is aligned after ALIGN_RUN words
 //                            in a row that are all-equal and alternate (16'hFFFF, 16'h0000, ...)
+//   align_loose         in   (with align_en) the liveness search: "all-equal" asks only for the 14
+//                            middle bits of the word (bits 1..14); its two end bits are free
 //   aligned[NB-1:0]     out  that bit's search has ended
 //
 // Protocol. The training marker is a square wave of 16 ones and 16 zeros, sent as words 16'hFFFF
@@ -27,6 +29,13 @@
 // line or a stopped receiver repeats one word, and random decisions pass with a chance of 2^-15
 // a word. Any whole-UI shift of the sampling point (the byte boundary of the deserialiser
 // is arbitrary, and deskew may move the sampling point across a bit) is taken up here.
+// The loose search (align_loose: the sequencer's ALIVE, before deskew) runs on the reset delay code,
+// which at some corner samples near the edge of the eye: then only the bit after each marker edge is
+// decided at random (inside the runs of 16 equal bits the line has settled), so a word at the right
+// slip reads 16'hFFFF or 16'hFFFE, 16'h7FFF and so on, and the strict search can fail for the whole
+// time-out. Leaving the end bits free keeps the test (random decisions pass with a chance of 2^-13 a
+// word, and ALIGN_RUN alternating words in a row are needed); the slip it finds may be one bit off,
+// and ALIGN, after deskew, searches again strictly on the trained sampling point.
 // Byte phase: a word-clock toggle sampled in the byte domain tells the byte edge in the middle of
 // a word clock (the low byte is taken there) from the one aligned with the word clock (high byte).
 // The word domain samples the byte-domain flops and rx_byte on its own edges, which are byte edges.
@@ -48,6 +57,7 @@ module jiroa_gearbox #(
   input  logic [15:0]       slip_wdata,
   input  logic              align_start,
   input  logic              align_en,
+  input  logic              align_loose,
   output logic [NB-1:0]     aligned
 );
 
@@ -96,7 +106,7 @@ module jiroa_gearbox #(
     // ---- word alignment: win[s +: 16] by a four-stage shifter
     logic [3:0]      s;
     logic [RUNW-1:0] run;
-    logic            last;      // bit 0 of the previous aligned word
+    logic            last;      // bit 8 of the previous aligned word (its level)
     logic [22:0]     sh8;
     logic [18:0]     sh4;
     logic [16:0]     sh2;
@@ -107,7 +117,8 @@ module jiroa_gearbox #(
     assign sh4 = s[2] ? sh8[22:4]  : sh8[18:0];
     assign sh2 = s[1] ? sh4[18:2]  : sh4[16:0];
     assign w   = s[0] ? sh2[16:1]  : sh2[15:0];
-    assign eq  = (w == 16'h0000) || (w == 16'hFFFF);
+    assign eq  = align_loose ? ((w[14:1] == 14'h0000) || (w[14:1] == 14'h3FFF))
+                             : ((w == 16'h0000) || (w == 16'hFFFF));
     assign rx_word[k*16 +: 16] = w;
     assign slip[k*4 +: 4] = s;
 
@@ -118,7 +129,7 @@ module jiroa_gearbox #(
         last       <= 1'b0;
         aligned[k] <= 1'b0;
       end else begin
-        last <= w[0];
+        last <= w[8];
         if (slip_we[k]) begin
           s <= slip_wdata[(k % 4) * 4 +: 4];
         end else if (align_start) begin
@@ -128,7 +139,7 @@ module jiroa_gearbox #(
           if (!eq) begin                 // a marker edge inside the word: try the next slip
             run <= '0;
             s   <= s + 1'b1;
-          end else if (w[0] == last) begin  // all-equal but not alternating: wait
+          end else if (w[8] == last) begin  // all-equal but not alternating: wait
             run <= '0;
           end else if (run == RUNW'(ALIGN_RUN - 1)) begin
             aligned[k] <= 1'b1;

@@ -26,6 +26,7 @@
 //   cal_start, dsk_start, align_start out (one clock) start the offset calibration / deskew /
 //                           word alignment
 //   align_en           out  the word alignment searches (ALIVE and ALIGN)
+//   align_loose        out  the search is ALIVE's liveness test (the marker's end bits free)
 //   ev[7:0]            out  (one clock) events: 0 alive time-out, 1 offset time-out, 2 deskew
 //                           time-out, 3 alignment time-out, 4 PRBS7 lock time-out, 5 PRBS31 lock
 //                           time-out, 6 PRBS check errors, 7 trained (MISSION entered)
@@ -76,6 +77,7 @@ module jiroa_seq #(
   output logic            dsk_start,
   output logic            align_start,
   output logic            align_en,
+  output logic            align_loose,
   output logic [7:0]      ev,
   output logic [NB-1:0]   alive,
   output logic [NB-1:0]   prbs_fail,
@@ -115,6 +117,7 @@ module jiroa_seq #(
 
   assign tx_idle  = (state == S_OFFSET);
   assign align_en = (state == S_ALIVE) || (state == S_ALIGN);
+  assign align_loose = (state == S_ALIVE);
   assign busy     = (state != S_IDLE) && (state != S_MISSION) && (state != S_FAIL);
   assign cnt_en   = ((state == S_CHECK7 || state == S_CHECK31) && wcnt < prbs_words) ||
                     (state == S_MISSION && mis_prbs);

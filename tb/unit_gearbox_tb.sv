@@ -5,7 +5,10 @@
 // in order; after the alignment on the marker (words 0xFFFF and 0x0000 in turn) every bit is
 // aligned and its rx_word carries the words sent, in order; a stuck line (all ones, or a frozen
 // 0x55 byte from a stopped receiver) never aligns while the others do; a written slip moves rx_word
-// by that many bits. Prints `check` lines, then `unit_checks = N` and `unit_failures = N`.
+// by that many bits; the loose search (align_loose, the sequencer's ALIVE) aligns a line whose bit
+// after each edge is decided at random (a sampling point at the edge of the eye: a fixed-seed
+// $urandom), within one bit of the clean slip, and still never aligns a stuck line.
+// Prints `check` lines, then `unit_checks = N` and `unit_failures = N`.
 `timescale 1ps / 1ps
 
 module unit_gearbox_tb;
@@ -19,13 +22,13 @@ module unit_gearbox_tb;
   logic [NB*4-1:0]  slip;
   logic [NB-1:0]    slip_we = '0, aligned;
   logic [15:0]      slip_wdata = '0;
-  logic             align_start = 1'b0, align_en = 1'b0;
+  logic             align_start = 1'b0, align_en = 1'b0, align_loose = 1'b0;
 
   jiroa_gearbox #(.NB(NB)) dut (
     .clk_word(clk_word), .rst_w_n(rst_n), .clk_byte(clk_byte), .rst_b_n(rst_n),
     .tx_word(tx_word), .tx_byte(tx_byte), .rx_byte(rx_byte), .rx_win(rx_win), .rx_word(rx_word),
     .slip(slip), .slip_we(slip_we), .slip_wdata(slip_wdata), .align_start(align_start),
-    .align_en(align_en), .aligned(aligned)
+    .align_en(align_en), .align_loose(align_loose), .aligned(aligned)
   );
 
   always #2000 clk_byte = ~clk_byte;
@@ -45,7 +48,8 @@ module unit_gearbox_tb;
 
   // ---- the line: bytes to bits, a delay of D[k] bits, bits to bytes; one stuck mode per bit
   int D [NB];
-  int stuck [NB];    // 0 loopback, 1 all ones, 2 frozen 0x55
+  int stuck [NB];    // 0 loopback, 1 all ones, 2 frozen 0x55, 3 the bit after each edge at random
+  int unsigned seed = 32'd7;
   logic [63:0] bs [NB];
   logic [7:0] sent0 [0:255];   // bit 0's first bytes
   int nsent = 0;
@@ -60,6 +64,12 @@ module unit_gearbox_tb;
       case (stuck[k])
         1:       rx_byte[k*8 +: 8] = 8'hFF;
         2:       rx_byte[k*8 +: 8] = 8'h55;
+        3:       for (int i = 0; i < 8; i++) begin
+                   logic b, b0;
+                   b  = bs[k][56 - D[k] + i];
+                   b0 = bs[k][56 - D[k] + i - 1];
+                   rx_byte[k*8 + i] = (b != b0) ? 1'($urandom(seed) & 1) : b;
+                 end
         default: rx_byte[k*8 +: 8] = bs[k][56 - D[k] +: 8];
       endcase
     end
@@ -145,6 +155,30 @@ module unit_gearbox_tb;
       check(b == rx_win[5'(s0 + 4'd1) +: 16], "slip_moves_word",
             $sformatf("%04h from window %08h", b, rx_win[31:0]));
       check(a != b, "slip_changes_word", $sformatf("%04h then %04h", a, b));
+    end
+    // ---- the loose search: the bit after each marker edge at random on bits 0 and 1; bit 2 stuck
+    begin
+      logic [3:0] clean0, clean1;
+      int d0, d1;
+      stuck = '{0, 0, 0};
+      D = '{5, 12, 0};
+      align(40);
+      clean0 = slip[3:0];
+      clean1 = slip[7:4];
+      stuck = '{3, 3, 1};
+      align_loose = 1'b1;
+      align(100);
+      align_loose = 1'b0;
+      d0 = int'(slip[3:0]) - int'(clean0);
+      d1 = int'(slip[7:4]) - int'(clean1);
+      check(aligned == 3'b011, "loose_aligns_edge_noise", $sformatf("aligned %b (bits 0, 1 random after each edge, bit 2 all ones)", aligned));
+      check(d0 >= -1 && d0 <= 1 && d1 >= -1 && d1 <= 1, "loose_slip_within_one_bit",
+            $sformatf("slips %0d, %0d against clean %0d, %0d", slip[3:0], slip[7:4], clean0, clean1));
+      stuck = '{2, 1, 0};
+      align_loose = 1'b1;
+      align(200);
+      align_loose = 1'b0;
+      check(aligned == 3'b100, "loose_stuck_not_aligned", $sformatf("aligned %b (bit 0 frozen 0x55, bit 1 all ones)", aligned));
     end
     $display("unit_checks = %0d", checks);
     $display("unit_failures = %0d", failures);

@@ -102,7 +102,7 @@ Each prints `check NAME: PASS|FAIL`, then `unit_checks = N` and `unit_failures =
 | unit_prbs | jiroa_prbs | PRBS7 keeps x[n] = x[n-7] ^ x[n-6] on bits 0 and 1, repeats every 127 bits from the first word with 64 ones a period, bits 0 and 1 differ; PRBS31 keeps x[n] = x[n-31] ^ x[n-28] and breaks the PRBS7 recurrence, about half ones; the checker, fed bit 0's stream 5 bits late, locks, counts 0 in 200 clean words, counts one flipped line bit as 1 or 2 (PRBS7) or 2 or 3 (PRBS31) errored words, clears, saturates at 0xFFFF and stays; an all-zero line (frozen decisions, which keep both recurrences) errs in every word and never locks, for PRBS7 and PRBS31 |
 | unit_deskew | jiroa_deskew | tables of passing codes with their centres: a run 3..20 (11), a longer second run 10..25 (17), a run from 0 (0..22: 11), no pass (flag, 16), a tie of two runs (the first), one code at 31, every code (15), an even run 8..13 (10), a run to 31 (28); the sweep's length in clocks |
 | unit_offset | jiroa_offset_cal | model slicers with known trip indices read from the pins as docs/interfaces.md defines them: the search stops at the trip (-4, 7, 0, 15, -14, 1); at -15 or below it keeps -15 with the flag, above +15 it keeps +15 with the flag; exactly N/2 ones (10 of 20) stops the search, 15 of 20 does not |
-| unit_gearbox | jiroa_gearbox | loopback with 5, 12 and 0 bits of delay: low byte then high byte of each word; every bit aligned on the marker and rx_word the words sent, in order; a line stuck at ones and a frozen 0x55 byte never align while another bit does; a written slip moves rx_word by one bit |
+| unit_gearbox | jiroa_gearbox | loopback with 5, 12 and 0 bits of delay: low byte then high byte of each word; every bit aligned on the marker and rx_word the words sent, in order; a line stuck at ones and a frozen 0x55 byte never align while another bit does; a written slip moves rx_word by one bit; the loose search (ALIVE) aligns lines whose bit after each edge is random (a sampling point at the eye's edge), within one bit of the clean slip, and never a stuck line |
 
 ## reset_tb
 
