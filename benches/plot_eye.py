@@ -42,7 +42,7 @@ def main(argv):
     ax.axvline(0, color="k", lw=0.6, ls=":")
     ax.set_xlabel("time from the best sampling instant (UI, 500 ps)")
     ax.set_ylabel("v(pad) - v(GRET) (mV)")
-    ax.set_title(f"Receiver pad, PRBS7, corner {info['corner']} (schematic): "
+    ax.set_title(f"Receiver pad, PRBS7, corner {info['corner']} (schematics, extracted front end): "
                  f"{info['height_mv']:.0f} mV, {info['width_ui']:.2f} UI", fontsize=8)
     ax.grid(alpha=0.3)
     fig.tight_layout()

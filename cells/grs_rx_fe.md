@@ -217,8 +217,54 @@ Wiring capacitance in the extracted netlist (Magic, "c" only; the nets' total, a
 
 The LINE to SG part couples the pad into M2's source, which sits at about 50 ohm (RM against M2's
 source resistance): at 1 GHz 18.8 fF is 8.5 kohm, so SG follows LINE by about 0.6 %. OUTP and OUTN
-carry 6 fF each against the slicers' inputs. Not run yet: any bench on the extracted netlist
-(return loss, gain, bandwidth, offset); the pad sees about 39 fF more than the schematic's block.
+carry 6 fF each against the slicers' inputs; the pad sees about 39 fF more than the schematic's block.
+
+**What was checked before trusting the extraction.** The MIM and the gate capacitances come from the
+same kit models in both netlists, so their sizes were compared, not simulated: CB is one
+cap_mim_m3_1 of w 22 l 22 with its top plate on VB in both; every finger of M1, M2 and M3 has the
+schematic's W and L (gate area 4.0, 4.0 and 1.0 um2); the drains' junction areas are the schematic's,
+the sources' one strip larger (above). Not checked: the extraction's own wiring figures against
+another extractor (there is none here besides Magic's).
+
+### Extracted against schematic (bench fe)
+
+signoff/grs_rx_fe.toml's bench fe (section Bench fe) on the extracted netlist (capacitance only, the
+netlist that every bench of the lane now simulates) and on the schematic (`--schematic`); runs
+`signoff sim signoff/grs_rx_fe.toml fe --corner C [--schematic] --out $RUNS/fex/{x,s}_C -j 1`, and
+for the offset the same with `--samples 10` (seeds 1..10) into $RUNS/fex/{x,s}mm_C. The line is idle
+(open at DC), so the gains are the line-open ones.
+
+| figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
+|---|---|---|---|---|---|---|
+| gain at 1 MHz, (OUTP-OUTN)/V(LINE) | 4.90 | 5.00 | 4.49 | 4.55 | 4.94 | 5.07 |
+| gain at 1 GHz | 4.67 | 4.70 | 4.22 | 4.19 | 4.76 | 4.83 |
+| -3 dB bandwidth | 3.41 GHz | 2.92 GHz | 2.86 GHz | 2.45 GHz | 4.03 GHz | 3.45 GHz |
+| output common mode, DC | 1.213 V | 1.211 V | 1.161 V | 1.165 V | 1.257 V | 1.250 V |
+| supply current | 1.099 mA | 1.102 mA | 0.873 mA | 0.868 mA | 1.386 mA | 1.401 mA |
+| pad impedance at 1 MHz | 50.2 ohm | 50.0 ohm | 60.1 ohm | 60.0 ohm | 42.7 ohm | 42.5 ohm |
+| return loss, worst 1 MHz..1 GHz (row fe_return_loss, at least 15 dB) | 27.93 dB | 26.88 dB | 19.72 dB | 19.53 dB | 21.53 dB | 21.14 dB |
+| input-referred offset, 10 mismatch seeds | -4.06..+2.67 mV | -6.46..+3.72 mV | -4.33..+2.73 mV | -6.51..+3.74 mV | -3.91..+2.76 mV | -6.76..+3.94 mV |
+| its sigma (10 seeds) | 2.07 mV | 3.35 mV | 2.12 mV | 3.40 mV | 2.13 mV | 3.48 mV |
+
+What the differences come from, measured on copies of the tt deck with one change each
+($RUNS/fexp, run by hand with a copy of signoff's start-up file):
+- **Gain** (+2 %): the extracted transistors carry no nrd/nrs (the schematic's 0.29/W squares of
+  source and drain); the schematic without them gives 4.996 at 1 MHz, the extraction's 4.996.
+- **Bandwidth** (-14 %): the wiring on the outputs. The extraction with every capacitor on OUTP and
+  OUTN removed gives 3.41 GHz again (with all wiring removed, 3.42 GHz; with only LINE's removed,
+  3.08 GHz): 5.9 fF on each output, of which 2.4 fF to LINE or SG and 1.0 fF between the outputs
+  (counted twice in the difference), against about 38 fF that the outputs carried before (the
+  slicers' 28.4 fF, fe_wired's 4 fF, the drains and the loads). At ss it is 2.45 GHz, 2.4 times the
+  1 GHz Nyquist frequency; the lane's figures at ss are the test.
+- **Return loss** (-1 dB at tt): the pad's 39 fF of wiring, most of it the LINE bus beside SG.
+- **Offset spread**: the extracted netlist draws every finger and resistor unit on its own, the
+  schematic draws one device for M1 (W 16, nf 4) and one for RT (mult 4); the kit scales each draw with
+  the device's area, so both should spread alike. With 10 seeds the extracted sigma is 1.6 times the
+  schematic's; with 40 seeds at tt ($RUNS/fex/xmm40_tt, smm40_tt) it is 3.24 against 2.69 mV, 1.2
+  times, which 40 samples do not tell from chance (a variance ratio of 1.45 with 39 and 39 degrees of
+  freedom, about the 13 % level). The slicers' trim (row offset_trimmed) takes either: its range is
+  about +-55 mV at the slicer's input (fit_slc_trim_v at index -15 and +15), against output offsets
+  of -33..+33 mV in the 40 extracted samples.
 
 ## For the other blocks
 
@@ -235,8 +281,10 @@ carry 6 fF each against the slicers' inputs. Not run yet: any bench on the extra
 
 ## Not run
 
-- The block is drawn (section Layout), but every figure above is still from the schematic with
-  estimated wire loads; none has been rerun on the extracted netlist yet.
+- The tables before section Layout are from the schematic with estimated wire loads (the block's
+  first design runs); section "Extracted against schematic" gives the extraction's figures beside the
+  schematic's on one bench. The PRBS, clock and offset tables were not rerun on the extraction (the
+  lane, which carries the block, was).
 - No run with the real channel and transmitter (the lane); the transmitter's DC output resistance,
   which sets the residual offset, was estimated, not simulated.
 - Mismatch only at tt, front end alone, 10 seeds; no mismatch at ss/ff.

@@ -8,7 +8,10 @@ a C++ model of the bus. No compliance with any standard is claimed.
 Every figure here says where it comes from: **schematic** (ngspice on the xschem netlists of cells/
 with junction areas and estimated wire loads, through the SPICE levels of netlists/), **model** (the
 C++ model of model/ on parameters fitted to that corner's schematic block runs), **model of the
-package** (the channel's own RLGC model), or **extracted** (none: no block is drawn yet). Each names
+package** (the channel's own RLGC model), or **extracted**: the receiver front end grs_rx_fe is drawn
+(layout/grs_rx_fe.tcl) and every lane, blocks, offset and fe figure simulates its extraction
+(capacitance only) in place of its schematic, with the other blocks as schematics; such figures are
+marked "schematic, extracted front end". Each names
 the run that made it; runs named `$RUNS/...` are `signoff sim` runs of this checkout or of an
 earlier one whose sources for that bench were the same. The CI run of 2026-12-19 on this checkout
 (`.ci/run` on a clean clone, `SIGNOFF OPEN`, both planted faults caught) ran every bench again and gave
@@ -173,6 +176,32 @@ holds, but the per-slicer offset at ss is not measured while the pair is locked.
 | offset before trim, worst | offset_untrimmed | printed | 5.39 mV | 5.45 mV | 5.29 mV |
 | range flags raised | | | 0 | 0 | 0 |
 
+## The drawn front end (signoff/grs_rx_fe.toml; layout/grs_rx_fe.tcl; extracted)
+
+![layout of grs_rx_fe](plots/layout_grs_rx_fe.png)
+
+docs/plots/layout_grs_rx_fe.png (layout/plot_layout.py): the termination row at the bottom (RT, RM and
+RS as 11 matched res_high_po units, `D RT RM RT RM RS RM RT RM RT D`, dummies at both ends), the pair
+row above it (`D A B R B A D`: the halves of M1 and M2 on one centroid with the replica M3 at the
+centre, dummy halves at the ends), the load row (RL1, RL2 at the centre of the six RB units, dummies
+at both ends) at the top, CB (cap_mim_m3_1, 22 x 22 um) on the right, a p+ tap ring on VSS around it
+all; 72.4 x 34.3 um, 2,510 um2 (grs_rx_fe.area_um2). `signoff run signoff/grs_rx_fe.toml`: no DRC
+violation (the kit's KLayout deck and Magic's full rules), LVS match (15 devices, 6 ports, port order
+LINE GRET OUTP OUTN VDD VSS), 156.5 fF of wiring extracted (pex), and the row on the extracted netlist:
+
+| figure | row | limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| return loss at the pad of the front end alone, worst from 1 MHz to 1 GHz (extracted) | fe_return_loss | at least 15 dB | 26.88 dB | 19.53 dB | 21.14 dB |
+
+Bench fe (benches/fe.sp): the front end with its wires to the pad and slicers (fe_wired), 200 fF of
+pad and ESD, both slicers on each output, the line idle. Beside the schematic (cells/grs_rx_fe.md,
+section "Extracted against schematic", runs $RUNS/fex/): gain 5.00 / 4.55 / 5.07 at 1 MHz (schematic
+4.90 / 4.49 / 4.94), -3 dB bandwidth 2.92 / 2.45 / 3.45 GHz (schematic 3.41 / 2.86 / 4.03 GHz; the
+outputs' 5.9 fF of wiring), output common mode 1.211 / 1.165 / 1.250 V, input-referred offset over
+10 mismatch seeds -6.5..+3.7 mV at tt (sigma 3.35 mV; schematic 2.07 mV; with 40 seeds 3.24 against
+2.69 mV). The planted layout fault `layout-line-bus-short` (tests/faults/layout_line_bus_short.patch:
+the LINE bus cut short, one RT unit left on a floating net) is caught by LVS.
+
 ## Channel (bench `channel`, model of the package)
 
 | figure | row | limit | tt |
@@ -189,5 +218,5 @@ its trained code in blocks_tt (benches/plot_bathtub.py).
 
 ## Not measured yet
 
-Every figure of the extracted front end (not drawn yet), the logic's OpenROAD flow, the IBIS-AMI
-model and the link budget. signoff/pending lists each.
+The logic's OpenROAD flow, the IBIS-AMI model and the link budget; the layout of every block but the
+front end (they are simulated as schematics with estimated wire loads). signoff/pending lists each.
