@@ -967,20 +967,20 @@ def _timed(function, env):
 
 def characterise(env, clock_beside=None):
     """Run every deck at env's corner, fit, write $SIGNOFF_DIR/model/params.txt, return it all. The clock
-    path's decks run in a second process if a core is idle after the front end's (CLOCK_BESIDE None), or
-    always (True), or never (False); the figures are the same either way."""
+    path's decks run in a second process if the machine has room after the front end's (spice.Beside;
+    CLOCK_BESIDE None), or always (True), or never (False); the figures are the same either way."""
     start = _cpu()
     corner = env["SIGNOFF_CORNER"]
     params = {"corner": corner, "vdd_v": float(env["SIGNOFF_VDD"]), "ui_s": UI_S}
     checks = {}
     # The front end's decks first (under a minute): by their end every bench run that signoff started
-    # beside this one has its own ngspice running, so the count of idle cores that follows is the
+    # beside this one has its own ngspice running, so the count of runnable tasks that follows is the
     # machine's. Then the clock path (the longest deck, which needs none of the others' figures) runs in
-    # a second process if a core is idle (spice.Beside; otherwise after the slicer, in this process)
+    # a second process if the machine has room (spice.Beside; otherwise after the slicer, in this process)
     # while the driver's and the slicer's decks run here. Each stage's CPU is its own decks' ngspice runs.
     stage(env, "fe", front_end, params, checks)
-    idle = None if clock_beside is None else int(bool(clock_beside))
-    with spice.Beside(_timed, clock_path, env, idle=idle) as clk:
+    spare = None if clock_beside is None else (1 if clock_beside else -1)
+    with spice.Beside(_timed, clock_path, env, spare=spare) as clk:
         stage(env, "drv", driver, params, checks)
         stage(env, "slc", lambda e: slicer(e, checks["fe_out_cm_v"]), params, checks)
         (p, c), cpu_clk = clk.result()

@@ -9,8 +9,8 @@ own folder of the run, on one thread; a failed run, or a log that carries an err
 BenchError, so no figure is ever read from a failed simulation.
 
 A deck that depends on no other may run in a second process beside the bench's own sequence (Beside),
-but only when a core is idle at that moment (idle_cores): signoff gives each bench run one core, and
-a second process on a machine whose cores are all taken slows every run beside it
+but only when the machine has room at that moment (spare_cores): signoff gives each bench run one
+core, and second processes on a machine whose cores are all taken slow every run beside them
 (docs/notes/ci-beside-offset-time-out.md). Either way each deck runs alone in its own folder on one
 thread, so the figures do not depend on it; only the time does.
 """
@@ -111,11 +111,11 @@ def figure(name, value, fmt="{:.4g}"):
     print(f"{name} = {fmt.format(value)}", flush=True)
 
 
-def idle_cores(loadavg=None, cores=None):
-    """Cores that no runnable task wants at this instant: the cores this process may run on
-    (os.sched_getaffinity) less the tasks that /proc/loadavg counts as runnable now (its fourth field,
-    RUNNABLE/TOTAL, an instant count, not the averages), this process itself not counted. LOADAVG and
-    CORES stand in for the file's text and the core count in tests; text that does not read fails."""
+def spare_cores(loadavg=None, cores=None):
+    """The cores this process may run on (os.sched_getaffinity) less the other tasks that /proc/loadavg
+    counts as runnable now (its fourth field, RUNNABLE/TOTAL, an instant count, not the averages; this
+    process itself is not counted): negative when more tasks want a core than there are cores. LOADAVG
+    and CORES stand in for the file's text and the core count in tests; text that does not read fails."""
     if loadavg is None:
         loadavg = Path("/proc/loadavg").read_text()
     if cores is None:
@@ -125,7 +125,7 @@ def idle_cores(loadavg=None, cores=None):
     if not found:
         raise BenchError(f"/proc/loadavg reads {loadavg.strip()!r}: no RUNNABLE/TOTAL field")
     runnable = int(found.group(1))
-    return max(cores - max(runnable - 1, 0), 0)
+    return cores - max(runnable - 1, 0)
 
 
 def _captured(function, args):
@@ -138,8 +138,10 @@ def _captured(function, args):
 
 class Beside:
     """function(*args), decks that depend on nothing the caller does next, run in a second process while
-    the caller goes on, if a core is idle when the Beside is made (idle_cores); otherwise it runs in this
-    process at result(), after the caller's own work. Use as
+    the caller goes on, if no more other tasks want a core than there are cores when the Beside is made
+    (spare_cores at least 0: with the caller's own deck and this one the machine then runs at most two
+    processes more than its cores, for a while); otherwise it runs in this process at result(), after
+    the caller's own work. Use as
 
         with Beside(function, arg, ...) as side:
             ...                      # the caller's own work
@@ -148,11 +150,12 @@ class Beside:
     What the function prints is written out at result() in both cases, so the output is the same and in
     the same order whichever way it ran. A second process is a fresh interpreter (spawn), so that no
     numerical library's threads are forked; leaving the block, even on the caller's error, waits for it.
-    `beside` says which way it runs (IDLE stands in for idle_cores() in tests)."""
+    `beside` says which way it runs (SPARE stands in for spare_cores() in tests, and forces the
+    choice: 1 beside, -1 in this process)."""
 
-    def __init__(self, function, *args, idle=None):
+    def __init__(self, function, *args, spare=None):
         self._call = (function, args)
-        self.beside = (idle_cores() if idle is None else idle) >= 1
+        self.beside = (spare_cores() if spare is None else spare) >= 0
         self._pool = self._future = None
         if self.beside:
             self._pool = ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("spawn"))

@@ -75,8 +75,8 @@ met at every corner stands in signoff/pending.
 | delay cell range (32 codes) | at least 250 ps | 580.4 | 648.6 | 532.5 | met |
 | delay cell largest step | at most 25 ps | 19.41 | 21.80 | 17.80 | met |
 | delay cell non-monotonic steps | 0 | 0 | 0 | 0 | met |
-| offset after trim, worst of 10 mismatch samples (offset_trimmed) | at most 8 mV | OFF_A_TT | OFF_A_SS | OFF_A_FF | met |
-| offset before trim, worst of 10 mismatch samples (offset_untrimmed) | printed | OFF_B_TT | OFF_B_SS | OFF_B_FF | printed |
+| offset after trim, worst of 10 mismatch samples (offset_trimmed) | at most 8 mV | 0.73 | 0.82 | 0.66 | met |
+| offset before trim, worst of 10 mismatch samples (offset_untrimmed) | printed | 7.86 | 7.93 | 8.38 | printed |
 | channel loss at 1 GHz, line alone (model of the package) | 3.0 .. 3.3 dB | 3.150 | | | met |
 | channel impedance at 1 GHz (model of the package) | 47.5 .. 52.5 ohm | 50.00 | | | met |
 | channel pulse against the IFFT of S21 (model of the package) | at most 5 % | 0.13 | | | met |
@@ -89,22 +89,26 @@ mapped the wrong way round, caught by the logic bench (logic_failures); `rxfe-te
 end's termination RT and its copy RM drawn as one unit instead of four in parallel, in the schematic
 and in the layout script's unit list alike (so LVS still matches and the lane simulates the faulty
 drawing's extraction), which raises the fitted pad resistance to 166 ohm at ss and closes the model's
-pad eye to 0.47 UI there, caught by model_eye_width_blocks (docs/notes/fault-rxfe-term-mult.md;
-$RUNS/fault/blocks_ss of a patched copy); `layout-line-bus-short` (signoff/grs_rx_fe.toml), the drawn
+pad eye to 0.47 UI there, caught by model_eye_width_blocks (docs/notes/fault-rxfe-term-mult.md: a
+blocks run of a patched copy at ss); `layout-line-bus-short` (signoff/grs_rx_fe.toml), the drawn
 front end's LINE bus cut short so that one RT unit hangs from a floating net, caught by LVS.
 
 The lane's trained codes: trim 17 / 17 (+1 / +1) and delay 25 at tt, 0 / 17 and 6 at ss, 0 / 0 and
 15 at ff (the logic on that corner's model). A few hundred bits in a noiseless transient prove no low
 error rate; the model's bus carries the long runs. Plots: docs/plots/eye_tt.png, eye_ss.png,
 eye_ff.png (the lane runs $RUNS/xl/lane_C above), layout_grs_rx_fe.png (the drawn front end),
-training_trace.png and bathtub.png (model; the bus run of an earlier checkout's me/blocks_tt, on the
-schematic front end's fit), channel_loss.png.
+training_trace.png and bathtub.png (model; the bus run of $RUNS/xb/blocks_tt), channel_loss.png.
 On its way to the extracted front end the lane met one design failure: at ss the logic's liveness
 test (ALIVE) ran on the reset delay code at the edge of the eye and timed out on 4 of 16 bits; it now
 leaves the marker words' end bits free (docs/notes/alive-marker-edge-bit.md).
 The offset bench found, at ss, the two slicers' decisions coupled through the front end's outputs
 (one slicer's precharge starts before the other's decision: docs/notes/offset-odd-slicer-ss.md);
-the row holds, by 0.81 mV.
+the row holds, by 0.82 mV. Before trim the worst sample is 7.9..8.4 mV on the extracted front end
+against 5.3..5.5 mV on its schematic: the extraction's mismatch spread is wider (cells/grs_rx_fe.md,
+"Extracted against schematic": 1.2 times the schematic's sigma over 40 samples at tt, within the
+sampling error); the trim takes it out. signoff's table calls the lane, blocks and offset rows "met on
+the schematic", since eleven of the twelve leaves are schematics; its netlists folder holds
+grs_rx_fe.spice "extracted by Magic", which those benches simulate.
 
 ## Set-up and the two commands
 

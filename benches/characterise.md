@@ -16,9 +16,9 @@ signoff as a command, does the same alone. The decks run through benches/spice.p
 the other block benches; nothing is cached, so every bench that needs the parameters runs this again.
 The front end's decks run first; then the clock path's two decks (clock_path.cir, data_fe.cir, the
 longest) run in a second process beside the driver's and the slicer's decks, which need none of their
-figures (benches/spice.py `Beside`): in the blocks bench only if a core is idle at that moment (the
-instant count of runnable tasks in /proc/loadavg below the cores; otherwise after the slicer, in the same
-process), in the lane always (it is the sign-off's longest run). Each deck runs alone in its own folder
+figures (benches/spice.py `Beside`): in the blocks bench only if the machine has room at that moment
+(the instant count of other runnable tasks in /proc/loadavg at most the cores; otherwise after the
+slicer, in the same process), in the lane always (it is the sign-off's longest run). Each deck runs alone in its own folder
 on one thread either way, so the figures do not depend on it; `char_clk_beside` says which way it ran,
 and each stage's CPU check (`char_cpu_<stage>_s`) counts its own decks' ngspice runs.
 

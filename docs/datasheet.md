@@ -46,16 +46,20 @@ where the model's margin peaks (docs/notes/dsk-cut-eye.md; docs/interfaces.md).
 
 | figure | tt | ss | ff | source, run |
 |---|---|---|---|---|
-| trained trim codes, even / odd slicer (bit 7) | 0 / 0 | 0 / 17 (+1) | 0 / 0 | model, lane runs below |
-| trained delay code (bit 7); the model's best | 25; 26 | 6; 6 | 15; 15 | model, lane runs below |
-| word clocks from the start of bring-up to mission (row training_time, stretch, at most 50,000) | 22,601 | 22,795 | 22,602 | model, lane runs below |
+| trained trim codes, even / odd slicer (bit 7) | 17 / 17 (+1 / +1) | 0 / 17 (+1) | 0 / 0 | model, lane runs below |
+| trained delay code (bit 7); the model's best | 25; 26 | 6; 5 | 15; 15 | model, lane runs below |
+| word clocks from the start of bring-up to mission (the lane's training) | 22,601 | 22,586 | 22,602 | model, lane runs below |
 
-The offset loop finds trim code 0 on the model at every corner: the model has no mismatch, and the
-front end's own offset and the slicer's trip point sit within 10 uV of its idle output. With the
+The offset loop finds trim code 0 or +1 on the model at every corner: the model has no mismatch, and
+the front end's own offset and the slicer's trip point sit within 10 uV of its idle output, a small
+part of one trim step, so the loop stops on either side of it.
+Before the offset loop, ALIVE checks every bit on the training marker on the reset delay code 16; at
+ss that code samples at the edge of the eye (11 codes from the trained one), and the search leaves
+the end bits of each marker word free there (docs/notes/alive-marker-edge-bit.md). With the
 kit's mismatch the same search, run on the transistors by the offset bench, moves the trip point
 within 1 mV of the idle level (the offset section).
 
-## The lane (bench `lane`, benches/jiroa_bench.py, schematic)
+## The lane (bench `lane`, benches/jiroa_bench.py, schematic, extracted front end)
 
 PRBS7 bytes at 250 MHz into the victim's serialiser; both aggressors switching with other PRBS7 seeds
 through the same predrivers and pumps; the clock lane's driver sending 0101... on phases a quarter
@@ -63,26 +67,27 @@ period late over the identical clock line; every driver on the shared package su
 (pkg_pdn); the receiver clock path into this bit's delay cell and the other 15 bits' delay-cell
 inputs (as their input capacitance); this bit's receiver on the trained codes.
 
-Runs: the CI run of 2026-12-19 on this checkout, with the code pins driven from the bench's own quiet
-source at every corner (tied to the receiver's package rail, a high pin made the ss deck eight times
-as costly a time point and it timed out: docs/notes/lane-ss-time-out.md); the same figures as the
-earlier `signoff sim signoff/jiroa.toml lane --corner C -j 1` runs $RUNS/me/lane3_tt and
-lane3_ff (pins on the rail) and $RUNS/q/lane_ss (pins on the bench's source). Schematic.
+Runs: `signoff sim signoff/jiroa.toml lane --corner C -j 1 --out $RUNS/xl/lane_C` of this checkout
+(C = tt, ss, ff; the receiver front ends, the victim's, the clock lane's and the aggressors', are the
+extraction of the drawn grs_rx_fe, every other block its schematic), and the CI run of this checkout,
+which gave the same figures. The code pins are driven from the bench's own quiet source (tied to the
+receiver's package rail, a high pin made the ss deck eight times as costly a time point and it timed
+out: docs/notes/lane-ss-time-out.md).
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
 | bit errors | prbs_errors | 0 | 0 | 0 | 0 |
-| bits compared | prbs_bits | at least 254 | 281 | 279 | 276 |
+| bits compared | prbs_bits | at least 254 | 277 | 277 | 274 |
 | aggressor edges | aggressor_edges | at least 100 | 319 | 319 | 319 |
-| eye height at the receiver pad (v(pad) - v(GRET)) | eye_height | at least 50 mV | 170.8 mV | 129.5 mV | 219.8 mV |
-| eye width at the receiver pad | eye_width | at least 0.55 UI | 0.952 UI | 0.933 UI | 0.966 UI |
-| sampling margin, the smaller slicer's | sampling_margin | at least 0.3 UI | 0.426 UI | 0.390 UI | 0.382 UI |
-| even slicer: early / late margin | | | 213 / 255 ps | 195 / 256 ps | 279 / 199 ps |
-| odd slicer: early / late margin | | | 233 / 235 ps | 218 / 232 ps | 289 / 191 ps |
-| energy: TX, RX, 1/16 of the clock path | energy | at most 20 pJ/b | 7.34 | 5.51 | 8.72 |
-| model's pad eye height against the transistors' | model_eye_height | at most 20 % | 0.28 % | 0.68 % | 0.78 % |
-| model's pad eye width against the transistors' | model_eye_width | at most 20 % | 0.70 % | 0.59 % | 0.72 % |
-| CPU seconds per simulated bit (the lane deck) | | | 4.30 | 4.40 | 4.30 |
+| eye height at the receiver pad (v(pad) - v(GRET)) | eye_height | at least 50 mV | 170.0 mV | 129.1 mV | 219.0 mV |
+| eye width at the receiver pad | eye_width | at least 0.55 UI | 0.953 UI | 0.933 UI | 0.966 UI |
+| sampling margin, the smaller slicer's | sampling_margin | at least 0.3 UI | 0.428 UI | 0.392 UI | 0.382 UI |
+| even slicer: early / late margin | | | 214 / 254 ps | 196 / 254 ps | 280 / 199 ps |
+| odd slicer: early / late margin | | | 233 / 236 ps | 218 / 232 ps | 289 / 191 ps |
+| energy: TX, RX, 1/16 of the clock path | energy | at most 20 pJ/b | 7.34 | 5.51 | 8.73 |
+| model's pad eye height against the transistors' | model_eye_height | at most 20 % | 0.17 % | 0.68 % | 0.77 % |
+| model's pad eye width against the transistors' | model_eye_width | at most 20 % | 0.69 % | 0.58 % | 0.73 % |
+| CPU seconds per simulated bit (the lane deck, with other runs beside it) | | | 6.03 | 5.47 | 5.89 |
 
 The eye is measured with the bits sent (benches/meas.py `eye`): the best sampling delay on a 1 ps grid,
 its vertical opening, and the open interval around it. The bit comparison searches a bounded shift of
@@ -115,34 +120,36 @@ Bench `blocks` at each corner: the same characterisation and fit, the model's ow
 the lane's stimulus, then the whole 16-bit bus on the model: the logic trains, then PRBS31 runs for a
 million bits a data bit with the crosstalk of both neighbours and the noise, jitter and spreads of
 benches/bus.case (1 mV rms at the pad, 2 ps rms of jitter), and the model's bathtub of bit 7 on its
-trained code. Runs: $RUNS/base/blocks_tt, blocks_ss, blocks_ff of this checkout and the CI run
-(model, on schematic fits).
+trained code. Runs: $RUNS/xb/blocks_tt, blocks_ss, blocks_ff of this checkout and the CI run
+(model, on fits to the schematics with the extracted front end).
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| model eye height at the pad, on the corner's fit | model_eye_height_blocks | at least 50 mV | 170.3 mV | 128.6 mV | 221.6 mV |
+| model eye height at the pad, on the corner's fit | model_eye_height_blocks | at least 50 mV | 169.7 mV | 128.2 mV | 220.7 mV |
 | model eye width at the pad | model_eye_width_blocks | at least 0.55 UI | 0.959 UI | 0.938 UI | 0.973 UI |
 | bus bits a data bit (PRBS31) | model_bus_bits | at least 1,000,000 | 1,000,000 | 1,000,000 | 1,000,000 |
 | bus errors, 16 bits | model_bus_errors | 0 | 0 | 0 | 0 |
-| model speed, bus bits per CPU second | | | 2.1 M | 1.8 M | |
-| timing margin at 1e-12, 2 ps rms jitter, 1 mV rms noise (model estimate) | timing_margin (stretch) | at least 0.3 UI | 0.874 UI | 0.826 UI | 0.898 UI |
+| model speed, bus bits per CPU second (with other runs beside it) | | | 0.93 M | 1.14 M | 1.02 M |
+| timing margin at 1e-12, 2 ps rms jitter, 1 mV rms noise (model estimate) | timing_margin (stretch) | at least 0.3 UI | 0.872 UI | 0.822 UI | 0.896 UI |
+| word clocks from the start of bring-up to mission, the bus run | training_time (stretch) | at most 50,000 | 23,102 | 23,179 | 23,029 |
 
 docs/plots/bathtub.png is the model's bathtub (both slicers) on the trained code. The model's timing
 margin is the whole width of the phases with a BER below 1e-12; the transistors' sampling margin is
 the nearer side only, from the clock edge, so the two compare as 0.874 UI against the lane's window of
 213 + 255 ps = 0.94 UI (even slicer, tt).
 
-## Blocks (bench `blocks`, schematic)
+## Blocks (bench `blocks`, schematic, extracted front end)
 
-Runs: $RUNS/base/blocks_tt, blocks_ss, blocks_ff of this checkout, and the CI run of 2026-12-19,
-which gave the same figures.
+Runs: $RUNS/xb/blocks_tt, blocks_ss, blocks_ff of this checkout, and the CI run of this checkout,
+which gave the same figures. The clock-path and delay-cell decks run at an 8 ps largest step (against
+5 ps: within 0.8 ps on every code's delay; benches/blocks/dly_cell.cir, clock_path.cir).
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| driver supply current per UI, largest deviation from its mean (PRBS7, 127 UI) | driver_current_flat | at most 10 % | 3.37 % | 3.04 % | 4.38 % |
-| return loss at the receiver pad, worst from 1 MHz to 1 GHz | return_loss | at least 15 dB | 27.9 dB | 19.7 dB | 21.5 dB |
-| delay cell range, code 31 minus code 0 | delay_range | at least 250 ps | 580.4 ps | 648.6 ps | 532.6 ps |
-| delay cell largest step | delay_step | at most 25 ps | 19.29 ps | 21.90 ps | 17.72 ps |
+| driver supply current per UI, largest deviation from its mean (PRBS7, 127 UI) | driver_current_flat | at most 10 % | 3.36 % | 3.04 % | 4.37 % |
+| return loss at the receiver pad, worst from 1 MHz to 1 GHz | return_loss | at least 15 dB | 26.9 dB | 19.5 dB | 21.1 dB |
+| delay cell range, code 31 minus code 0 | delay_range | at least 250 ps | 580.4 ps | 648.6 ps | 532.5 ps |
+| delay cell largest step | delay_step | at most 25 ps | 19.41 ps | 21.80 ps | 17.80 ps |
 | delay cell steps that do not increase the delay | delay_monotonic | 0 | 0 | 0 | 0 |
 
 Through the real clock path (benches/blocks/clock_path.cir, one cell in place stepped through its codes;
@@ -154,26 +161,30 @@ deskew never picks them (a frozen slicer's all-zero words count as errors: docs/
 
 Other block figures (each leaf's note in cells/ names its own decks): transmitter far-end swing
 +-99 mV at tt (+-74 mV ss, +-133 mV ff), storage capacitor 3.0 pF (cells/grs_pump.md); front end gain
-5.05, output common mode 1.16..1.26 V (cells/grs_rx_fe.md); slicer CLK-to-Q at +-5 mV 223 ps tt,
+5.00 (extracted, line idle), output common mode 1.17..1.25 V (cells/grs_rx_fe.md); slicer CLK-to-Q at +-5 mV 223 ps tt,
 283 ps ss (cells/sa_slicer.md).
 
-## Offset (bench `offset`, benches/offset.py, schematic with the kit's mismatch)
+## Offset (bench `offset`, benches/offset.py, schematic with the kit's mismatch, extracted front end)
 
 One bit's front end and both slicers with their loads, both clock phases through the two-phase delay
 cell, the line idle (the package line with its far end open, as the idle transmitter is at DC), the
 logic's trim search, then each slicer's trip by bisection on a current into the pad; mV at the pad
 against its idle level. 10 mismatch samples (seeds 1..10) a corner; worst of the samples and both
-slicers. Runs: `signoff sim signoff/jiroa.toml offset --corner C --samples 10 --out
-$RUNS/hoff/offset_C -j 2`. Note: benches/offset.md. At ss each slicer's precharge starts 12..15 ps
-before the other one samples and moves the front end's outputs during its decision: in 5 of 10 ss
-samples the two slicers gave the same decisions and were trimmed as a pair (one slicer's ones lower
+slicers. Run: the CI run of this checkout (its spec/offset/C_sample_k folders); the schematic front
+end's figures before it were 0.58 / 0.81 / 0.75 mV after trim and 5.39 / 5.45 / 5.29 mV before
+(`signoff sim signoff/jiroa.toml offset --corner C --samples 10 --out $RUNS/hoff/offset_C`). The
+extraction draws every finger and resistor unit on its own, and its spread before trim came out wider
+(cells/grs_rx_fe.md, "Extracted against schematic"). Note: benches/offset.md. At ss each slicer's precharge starts 12..15 ps
+before the other one samples and moves the front end's outputs during its decision: in 4 of 10 ss
+samples of the CI run (samples 4, 5, 7, 9; 5 of 10 on the schematic front end) the two slicers gave the
+same decisions and were trimmed as a pair (one slicer's ones lower
 the other's trip by 1.3..1.4 mV at the pad; measured, docs/notes/offset-odd-slicer-ss.md). The row
 holds, but the per-slicer offset at ss is not measured while the pair is locked.
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| offset after trim, worst | offset_trimmed | at most 8 mV | 0.58 mV | 0.81 mV | 0.75 mV |
-| offset before trim, worst | offset_untrimmed | printed | 5.39 mV | 5.45 mV | 5.29 mV |
+| offset after trim, worst | offset_trimmed | at most 8 mV | 0.73 mV | 0.82 mV | 0.66 mV |
+| offset before trim, worst | offset_untrimmed | printed | 7.86 mV | 7.93 mV | 8.38 mV |
 | range flags raised | | | 0 | 0 | 0 |
 
 ## The drawn front end (signoff/grs_rx_fe.toml; layout/grs_rx_fe.tcl; extracted)
@@ -211,10 +222,10 @@ the LINE bus cut short, one RT unit left on a floating net) is caught by LVS.
 | transient pulse against the IFFT of S21, of the peak | channel_pulse_fft | at most 5 % | 0.13 % |
 
 docs/plots/channel_loss.png: insertion loss and crosstalk (channel/README.md). docs/plots/eye_tt.png,
-eye_ss.png, eye_ff.png: the eye at the receiver pad, drawn by benches/plot_eye.py from lane3_tt,
-q/lane_ss and lane3_ff. docs/plots/training_trace.png: the codes against word clocks in
-blocks_tt's bus run (benches/plot_training.py); docs/plots/bathtub.png: the model's bathtub of bit 7 on
-its trained code in blocks_tt (benches/plot_bathtub.py).
+eye_ss.png, eye_ff.png: the eye at the receiver pad, drawn by benches/plot_eye.py from
+$RUNS/xl/lane_tt, lane_ss and lane_ff (extracted front end). docs/plots/training_trace.png: the codes against word clocks in
+$RUNS/xb/blocks_tt's bus run (benches/plot_training.py); docs/plots/bathtub.png: the model's bathtub of
+bit 7 on its trained code in $RUNS/xb/blocks_tt (benches/plot_bathtub.py).
 
 ## Not measured yet
 

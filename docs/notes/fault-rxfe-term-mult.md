@@ -53,3 +53,14 @@ a result of the blocks, as a logic that does not train already was: the bench no
 and fails) and keeps the figures before it (benches/jiroa_bench.py `lane_flags`; tests in
 tests/test_bench_decks.py). The tt run above ran before that repair; with it, the same run would end
 at the bathtub's step with the figures listed.
+
+**Once the front end was drawn.** The lane now simulates the extraction of layout/grs_rx_fe.tcl, so a
+slip in the schematic alone would no longer reach the benches (and would fail LVS). The patch makes
+the same slip in both views: the schematic's RT and RM at one unit each, and the layout script's unit
+list `{D RT RM D D RS D D D D D}` (the units beyond the first of RT and RM drawn as dummies); LVS
+still matches, and the benches simulate the faulty drawing. Measured on a patched copy of this
+checkout (`make netlists layout`, then `signoff sim signoff/jiroa.toml blocks --corner ss -j 1`,
+extracted front end): fit_fe_rin_ohm 165.6 ohm (clean 60.0), return_loss_db 5.30 dB (19.53), model
+eye 62.8 mV x **0.473 UI** (128.2 mV x 0.938 UI), model bus errors 130 (0), timing margin 0.016 UI
+(0.822): model_eye_width_blocks fails at ss as before. The ALIVE change of
+docs/notes/alive-marker-edge-bit.md came after this run; it does not touch the model's eye.
