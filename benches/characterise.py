@@ -968,19 +968,26 @@ def _timed(function, env):
 def characterise(env, clock_beside=None):
     """Run every deck at env's corner, fit, write $SIGNOFF_DIR/model/params.txt, return it all. The clock
     path's decks run in a second process if the machine has room after the front end's (spice.Beside;
-    CLOCK_BESIDE None), or always (True), or never (False); the figures are the same either way."""
+    CLOCK_BESIDE None), or always, from the start (True), or never (False); the figures are the same
+    either way."""
     start = _cpu()
     corner = env["SIGNOFF_CORNER"]
     params = {"corner": corner, "vdd_v": float(env["SIGNOFF_VDD"]), "ui_s": UI_S}
     checks = {}
-    # The front end's decks first (under a minute): by their end every bench run that signoff started
-    # beside this one has its own ngspice running, so the count of runnable tasks that follows is the
-    # machine's. Then the clock path (the longest deck, which needs none of the others' figures) runs in
-    # a second process if the machine has room (spice.Beside; otherwise after the slicer, in this process)
-    # while the driver's and the slicer's decks run here. Each stage's CPU is its own decks' ngspice runs.
-    stage(env, "fe", front_end, params, checks)
+    # The clock path (the longest deck, which needs none of the others' figures) runs in a second process
+    # (spice.Beside; otherwise after the slicer, in this process) while the front end's, the driver's and
+    # the slicer's decks run here. When it always does (the lane), it starts at once, so that the runs
+    # that signoff starts beside this one see it when they look for room. When the machine decides, the
+    # front end's decks come first (under a minute): by their end every bench run that signoff started
+    # beside this one has its own ngspice running, so the count of runnable tasks is the machine's.
+    # Each stage's CPU is its own decks' ngspice runs.
+    early = clock_beside is True
+    if not early:
+        stage(env, "fe", front_end, params, checks)
     spare = None if clock_beside is None else (1 if clock_beside else -1)
     with spice.Beside(_timed, clock_path, env, spare=spare) as clk:
+        if early:
+            stage(env, "fe", front_end, params, checks)
         stage(env, "drv", driver, params, checks)
         stage(env, "slc", lambda e: slicer(e, checks["fe_out_cm_v"]), params, checks)
         (p, c), cpu_clk = clk.result()

@@ -14,11 +14,12 @@ and prints each parameter as `fit_<key>` (a list by its ends: `fit_slc_trim_v_m1
 `fit_dly_delay_s_code15`) and each check as `char_<name>`. `python3 benches/characterise.py`, run by
 signoff as a command, does the same alone. The decks run through benches/spice.py, the same runner as
 the other block benches; nothing is cached, so every bench that needs the parameters runs this again.
-The front end's decks run first; then the clock path's two decks (clock_path.cir, data_fe.cir, the
-longest) run in a second process beside the driver's and the slicer's decks, which need none of their
-figures (benches/spice.py `Beside`): in the blocks bench only if the machine has room at that moment
-(the instant count of other runnable tasks in /proc/loadavg at most the cores; otherwise after the
-slicer, in the same process), in the lane always (it is the sign-off's longest run). Each deck runs alone in its own folder
+The clock path's two decks (clock_path.cir, data_fe.cir, the longest) run in a second process beside
+the front end's, the driver's and the slicer's decks, which need none of their figures
+(benches/spice.py `Beside`): in the lane always, from its start (it is the sign-off's longest run); in
+the blocks bench, after the front end's decks, only if the machine has room at that moment (the
+instant count of other runnable tasks in /proc/loadavg at most the cores; otherwise after the slicer,
+in the same process). Each deck runs alone in its own folder
 on one thread either way, so the figures do not depend on it; `char_clk_beside` says which way it ran,
 and each stage's CPU check (`char_cpu_<stage>_s`) counts its own decks' ngspice runs.
 
