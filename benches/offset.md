@@ -213,7 +213,10 @@ measures with the transmitter open, as calibration runs.
 
 ## Not run
 
-- No layout: schematic with estimated wire loads only.
+- The figures above are from the schematic front end. Since the front end is drawn, sign-off runs
+  this bench on its extraction (capacitance only) with every other block as its schematic: after trim
+  0.73 / 0.82 / 0.66 mV, before 7.86 / 7.93 / 8.38 mV at tt / ss / ff (the CI run; docs/datasheet.md,
+  Offset). The searches of this page were not rerun on the extraction.
 - No noise (a noiseless transient); no supply noise, no aggressors, no transmitter in the bench.
 - The rest of des2to8 and the clock path before the delay cell (clk_amp, clk_buf trunk) are not
   simulated; the clock pair comes from bench sources, exactly complementary (the real pad's duty error

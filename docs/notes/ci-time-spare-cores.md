@@ -31,3 +31,13 @@ its transient 31.9 minutes at tt), faults check 768 s. In the faults check the f
 bench found no idle core when its clock path was to start and ran it after its other decks: 12.7
 minutes against 8.5 at ss. The rule was then widened to "no more other runnable tasks than cores"
 (so at most two processes more than cores, for a while), and the build made parallel.
+
+**Then (measured, the next CI on a clean clone).** 58.8 minutes: the faults check fell to 626 s (every
+blocks run's clock path beside), but the spec check rose to 2735 s. Two of the three blocks runs of the
+spec check had found room for their driver-current and delay-cell decks (their first look, about 20 s
+after their start) before the lanes had started their own second processes, which waited for the
+lanes' front-end decks (ss and ff: driver_current ended at 00:53:57 and 00:54:01, during their
+characterisation; tt's at 01:07:51, after it); the lanes' clock path then took 11.0 minutes instead
+of 9.7 and their transients 33.7 instead of 31.9. Cause: the order of the looks. Fix: the lane, which
+always runs its clock path beside, starts it at once, before its front-end decks, so that every
+other run's first look sees it.
