@@ -49,7 +49,10 @@ the rows marked model from the C++ model on parameters fitted at that corner to 
 Runs: `signoff sim signoff/jiroa.toml BENCH --corner C -j 1` of this checkout, `--out $RUNS/xl/lane_C`
 (lane) and `$RUNS/xb/blocks_C` (blocks), `signoff sim signoff/grs_rx_fe.toml fe --corner C --out
 $RUNS/fex/x_C` (fe), and the CI sign-off run of this checkout (`.ci/run` on a clean clone with an
-empty HOME), which gave the same figures for these rows and the offset rows' (CI_RUN_LINE). A row not
+empty HOME), which gave the same figures for these rows and the offset rows' (`SIGNOFF PASS` on
+signoff/grs_rx_fe.toml; `SIGNOFF OPEN` on signoff/jiroa.toml, where only rows of signoff/pending fail;
+all three planted faults caught; 58 minutes on this machine, of which signoff's spec check 44 and its
+faults check 12, close to the hour that CI may take: docs/notes/ci-time-spare-cores.md). A row not
 met at every corner stands in signoff/pending.
 
 | row | limit | tt | ss | ff | state |

@@ -13,9 +13,10 @@ package** (the channel's own RLGC model), or **extracted**: the receiver front e
 (capacitance only) in place of its schematic, with the other blocks as schematics; such figures are
 marked "schematic, extracted front end". Each names
 the run that made it; runs named `$RUNS/...` are `signoff sim` runs of this checkout or of an
-earlier one whose sources for that bench were the same. The CI run of 2026-12-19 on this checkout
-(`.ci/run` on a clean clone, `SIGNOFF OPEN`, both planted faults caught) ran every bench again and gave
-the same figure for every specification row below (its build/signoff/jiroa/report.json and spec/table.md). A short
+earlier one whose sources for that bench were the same. The CI run of this checkout (`.ci/run` on a
+clean clone with an empty HOME: `SIGNOFF OPEN` on jiroa.toml, `SIGNOFF PASS` on grs_rx_fe.toml, all
+three planted faults caught) ran every bench again and gave the same figure for every specification row
+below (its build/signoff/jiroa/report.json and spec/table.md). A short
 transient proves no low error rate: the lane compares a few hundred bits, and ngspice's devices are
 silent in transient (no noise, no jitter); long runs are the model's.
 

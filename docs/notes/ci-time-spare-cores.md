@@ -41,3 +41,12 @@ characterisation; tt's at 01:07:51, after it); the lanes' clock path then took 1
 of 9.7 and their transients 33.7 instead of 31.9. Cause: the order of the looks. Fix: the lane, which
 always runs its clock path beside, starts it at once, before its front-end decks, so that every
 other run's first look sees it.
+
+**Last (measured, CI on a clean clone of the sources as submitted).** 58.1 minutes: spec check 2620 s
+(the lanes' clock path 10.4 minutes, started at once, and their transients about 32 minutes; no blocks
+run of the spec check took a second process), faults check 698 s, SIGNOFF OPEN with only the pending
+rows failing, both faults of jiroa.toml and the layout fault caught, SIGNOFF PASS on grs_rx_fe.toml.
+That is close to the hour: the lane (characterisation about 10 minutes under the load of the other
+runs, transient about 32) is the spec check's critical path, and the faults check must wait for it.
+Not tried: a shorter clock-path deck (fewer nanoseconds a code), which would move the fits and needs
+every lane run again.
