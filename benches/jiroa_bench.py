@@ -289,8 +289,8 @@ def block_decks(env):
 def blocks(env):
     # The short decks first (return loss, the delay cell's load check: seconds); then the driver-current
     # and delay-cell decks run in a second process beside the characterisation if the machine has room
-    # (spice.Beside: no more other runnable tasks than cores; otherwise after it, in this process). They share no figures; theirs are printed
-    # after the fit's either way.
+    # (spice.Beside: no more other runnable tasks than cores; otherwise after it, in this process). They
+    # share no figures; theirs are printed after the fit's either way.
     return_loss(env)
     des_pin(env)
     with Beside(block_decks, env) as own:

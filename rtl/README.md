@@ -125,7 +125,7 @@ forwarded clock: the decisions freeze) or decisions at random (a line at the sli
 never give 4 alternating all-equal words (random: 2^-15 a word). In ALIVE, which runs on the reset
 delay code before deskew, "all-equal" asks only for the 14 middle bits of the word: that code samples
 near the edge of the eye at some corner (11 codes, about 0.48 UI, from the trained code at ss), where
-the bit after each marker edge is decided at random and a strict search timed out on half the bits
+the bit after each marker edge is decided at random and a strict search timed out on 4 of 16 bits
 (docs/notes/alive-marker-edge-bit.md); random decisions still pass with 2^-13 a word. ALIGN, after
 deskew, searches again strictly.
 
