@@ -14,9 +14,9 @@ fe_return_loss.
 same four res_high_po units, with GRET where RT has VSS. Made by copying RT's instance with its two
 labels and renaming only the one that differs at first sight (the bottom one, VSS to GRET), it keeps
 RT's LINE on its top end; the layout's net table, typed from the schematic beside RT's entry
-`RT {LINE VSS}`, repeats it. Nothing in the drawing looks wrong: the four RM units sit where they should, and
-their top heads lie under both the SG and the LINE bus, so the script draws the via arrays to the
-wrong bus as cleanly as to the right one.
+`RT {LINE VSS}`, repeats it. Nothing in the drawing looks wrong: the four RM units sit where they
+should, and their top heads lie under both the SG and the LINE bus, so the script draws the via arrays
+to the wrong bus as cleanly as to the right one.
 
 **What it does.** The pad sees RM in parallel with RT, about half the termination (RT alone is 63.2 /
 74.4 / 53.8 ohm at tt / ss / ff, cells/grs_rx_fe.md), beside M1's input resistance. SG keeps only M2's
