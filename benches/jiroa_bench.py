@@ -13,10 +13,10 @@ hand-written SPICE levels of netlists/ and the bench-only package models of chan
 shared with the characterisation, benches/characterise.py). It prints figures
 as `name = number` lines on stdout (ngspice's own output goes to a log in the run folder), and exits
 non-zero when a simulation fails or a figure can't be measured: a figure it can't make is never printed
-as a zero. Two outcomes of the logic on the model are results of the blocks, not failures of the bench
-(`blocks`): a logic that does not train, and a flagged victim bit; the bench then says so on stderr and
-leaves out the figures that need a trained code (the bus run's, the bathtub's), whose rows signoff then
-finds not measured.
+as a zero. Three outcomes on the model are results of the blocks, not failures of the bench (`blocks`):
+a logic that does not train, a bit that trained with a flag, and a trained sampling instant outside the
+passing window of its bathtub at BER 1e-12; the bench then says so on stderr, exits 0 and leaves out the
+figures that need them (the bus run's, the bathtub's), whose rows signoff then finds not measured.
 """
 import json
 import re
@@ -51,13 +51,14 @@ BUS_BITS = 1_000_000         # mission PRBS31 bits per data bit in the blocks be
 LANE_TRAIN_BITS = 16_000     # mission bits per bit when the lane bench trains (it only needs the codes)
 
 
-def run_tool(env, name, argv):
-    """Run a built tool (its stdout and stderr to NAME.log in its own folder of the run); return the text."""
+def run_tool(env, name, argv, log_name=None):
+    """Run a built tool (its stdout and stderr to NAME.log, or LOG_NAME.log, in its own folder NAME of the
+    run); return the folder and the text."""
     if not Path(argv[0]).is_file():
         raise BenchError(f"{argv[0]} is not built (run `make model tb`)")
     folder = Path(env["SIGNOFF_DIR"]) / name
     folder.mkdir(parents=True, exist_ok=True)
-    log = folder / f"{name}.log"
+    log = folder / f"{log_name or name}.log"
     with open(log, "w") as out:
         argv = [str(Path(a).resolve()) if isinstance(a, Path) else str(a) for a in argv]
         done = subprocess.run(argv, cwd=folder, stdout=out, stderr=subprocess.STDOUT)
@@ -322,24 +323,102 @@ def blocks(env):
     cpu = report_number(report, "cpu_s")
     figure("model_bus_bits_per_cpu_s", 16 * report_number(report, "mission_bits_per_bit") / cpu)
 
-    # Timing margin at 1e-12 with 2 ps rms jitter and 1 mV rms noise (a model estimate): bit LANE_BIT
-    # on the delay code that the logic chose for it. A bit that the logic flagged has no trained code
-    # to judge; like a logic that did not train, that is a result of the blocks: the bench prints the
-    # bit's flags, runs no bathtub and prints no timing_margin_ui (so that row is not measured, and
-    # fails), and the figures above stand.
+    # The margins at 1e-12 with 2 ps rms jitter and 1 mV rms noise (model estimates): every bit's bathtub
+    # at the codes that the logic trained (bathtub_figures). A bit that the logic flagged has no trained
+    # code to judge: like a logic that did not train, that is a result of the blocks.
     flags = lane_flags(report)
     figure("model_bus_lane_bit_flags", flags, "{:d}")
-    if flags:
-        print(f"jiroa_bench: bit {LANE_BIT} carries flags {flags} on the model (tb/README.md, bit<k>_flags); "
-              "no bathtub ran, so timing_margin_ui is not measured", file=sys.stderr)
-        return
-    code = lane_codes(report)["dly"]
-    out = Path(env["SIGNOFF_DIR"]) / "bathtub" / "bathtub.txt"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    _, text = run_tool(env, "bathtub", [MODEL_TOOL, "bathtub", "--params", Path(params), "--case", BUS_CASE,
-                                       "--dly", str(code), "--bit", str(LANE_BIT), "--jitter-rms", "2e-12",
-                                       "--noise-rms", "1e-3", "--ber", "1e-12", "--out", out])
-    figure("timing_margin_ui", echoed(text, "timing_margin_ui"))
+    bathtub_figures(env, params, report)
+
+
+# The model's bathtubs (jiroa_model bathtub): the BER target, and the noise and jitter that the
+# specification's stretch row assumes (the same as benches/bus.case's; given on the command line so that
+# the figure's assumptions are those of the row whatever the case file says).
+BATHTUB_BER = 1e-12
+BATHTUB_ASSUMED = ["--jitter-rms", "2e-12", "--noise-rms", "1e-3", "--ber", "1e-12"]
+SLICERS = ("even", "odd")
+
+
+def bathtub_figures(env, params, report):
+    """The margins at BER 1e-12 from the model's bathtubs (model/src/bathtub.hpp) of all 16 bits, each
+    at the trim and delay codes that the logic trained (the bus run's report), with the crosstalk and
+    the per-bit offsets and skews of benches/bus.case:
+
+      timing_margin_ui   min(early, late) from the trained sampling instant to the nearer wall of the
+                         bathtub (meas.bathtub_walls), the worst of the 16 bits and both slicers;
+                         timing_margin_early_ui / _late_ui, _bit, _slicer (0 even, 1 odd), _code its walls
+                         and where it is
+      timing_width_ui    the eye width at 1e-12 (the longest passing run of phase, meas.width_below),
+                         the narrowest of the bits and slicers (_bit, _slicer): not a margin
+      voltage_margin_mv  at the trained instant, from the slicer's trained threshold to the nearer
+                         1e-12 contour (the threshold swept, `--vout`), mV at the slicer input (the
+                         front end's output), the worst bit and slicer (_bit, _slicer, _code);
+                         voltage_margin_pad_mv the same referred to the pad through fe_gain
+
+    A flagged bit (no trained code) or a trained instant outside its passing window (its own BER at or
+    above 1e-12) is a result of the blocks: the bench says which on stderr and prints no margin (never a
+    zero); the width is still printed when every bit has a code. A missing or garbled bathtub file, or a
+    wall beyond the +-1 UI sweep, is a failure of the bench (BenchError / MeasureError)."""
+    flagged = {bit: lane_flags(report, bit) for bit in range(16)}
+    figure("model_bus_flagged_bits", sum(1 for f in flagged.values() if f), "{:d}")
+    if any(flagged.values()):
+        which = ", ".join(f"bit {b} (flags {f})" for b, f in flagged.items() if f)
+        print(f"jiroa_bench: {which} trained with flags on the model (tb/README.md, bit<k>_flags); no "
+              "bathtub ran, so timing_margin_ui, timing_width_ui and voltage_margin_mv are not measured",
+              file=sys.stderr)
+        return None
+    gain = characterise.read_params(Path(params).read_text())["fe_gain"]
+    folder = Path(env["SIGNOFF_DIR"]) / "bathtub"
+    timing, volt, width, codes = {}, {}, {}, {}
+    for bit in range(16):
+        code = {key: int(report_number(report, f"bit{bit}_{key}")) for key in ("trim_e", "trim_o", "dly")}
+        codes[bit] = code
+        out, vout = folder / f"bit{bit:02d}.txt", folder / f"bit{bit:02d}_v.txt"
+        run_tool(env, "bathtub", [MODEL_TOOL, "bathtub", "--params", Path(params), "--case", BUS_CASE,
+                                  "--bit", str(bit), "--dly", str(code["dly"]), "--trim-e", str(code["trim_e"]),
+                                  "--trim-o", str(code["trim_o"]), *BATHTUB_ASSUMED, "--out", out, "--vout", vout],
+                 log_name=f"bit{bit:02d}")
+        _, phase = meas.read_bathtub(out)
+        _, shift = meas.read_bathtub(vout)
+        for col, slicer in enumerate(SLICERS, start=2):
+            timing[bit, slicer] = meas.bathtub_walls(phase[:, 1], phase[:, col], BATHTUB_BER)
+            volt[bit, slicer] = meas.bathtub_walls(shift[:, 1], shift[:, col], BATHTUB_BER)
+            width[bit, slicer] = meas.width_below(phase[:, 1], phase[:, col], BATHTUB_BER)
+    # every bit and slicer on stderr: the code, the walls (UI) and the voltage walls (mV at the slicer)
+    for (bit, slicer), w in timing.items():
+        v = volt[bit, slicer]
+        walls = (f"early {w.early:.3f} late {w.late:.3f} UI, low {v.early:.1f} high {v.late:.1f} mV"
+                 if w.inside else f"OUTSIDE its window (log10 BER {w.log10_ber_at_zero:.2f} there)")
+        print(f"jiroa_bench: bathtub bit {bit:2d} {slicer:4s} dly {codes[bit]['dly']:2d}: width "
+              f"{width[bit, slicer]:.3f} UI, {walls}", file=sys.stderr)
+
+    narrow = min(width, key=lambda k: width[k])
+    figure("timing_width_ui", width[narrow])
+    figure("timing_width_bit", narrow[0], "{:d}")
+    figure("timing_width_slicer", SLICERS.index(narrow[1]), "{:d}")
+    (bit, slicer), worst = meas.worst_walls(timing)
+    if not worst.inside:
+        outside = ", ".join(f"bit {b} {s} slicer at delay code {codes[b]['dly']}"
+                            for (b, s), w in timing.items() if not w.inside)
+        print(f"jiroa_bench: the trained sampling instant is outside the passing window at BER 1e-12 for "
+              f"{outside} (model bathtub); timing_margin_ui and voltage_margin_mv are not measured",
+              file=sys.stderr)
+        return None
+    figure("timing_margin_ui", worst.margin)
+    figure("timing_margin_early_ui", worst.early)
+    figure("timing_margin_late_ui", worst.late)
+    figure("timing_margin_bit", bit, "{:d}")
+    figure("timing_margin_slicer", SLICERS.index(slicer), "{:d}")
+    figure("timing_margin_code", codes[bit]["dly"], "{:d}")
+    (vbit, vslicer), vworst = meas.worst_walls(volt)
+    if not vworst.inside:      # the same BER at the instant as the phase bathtub's: cannot be outside here
+        raise BenchError(f"bit {vbit} {vslicer}: the threshold sweep disagrees with the phase bathtub")
+    figure("voltage_margin_mv", vworst.margin)
+    figure("voltage_margin_pad_mv", vworst.margin / gain)
+    figure("voltage_margin_bit", vbit, "{:d}")
+    figure("voltage_margin_slicer", SLICERS.index(vslicer), "{:d}")
+    figure("voltage_margin_code", codes[vbit]["dly"], "{:d}")
+    return {"timing": timing, "volt": volt, "width": width, "codes": codes}
 
 
 def fit_model(env, clock_beside=None):

@@ -1,4 +1,5 @@
-"""Jiroa measurements: the figures the benches report, computed from ngspice waveforms.
+"""Jiroa measurements: the figures the benches report, computed from ngspice waveforms (and, in section
+11, from the model's bathtub files).
 
 Every figure of the lane and of the block benches that is not an ngspice `meas` comes from this module,
 and from no other.  Each function states its definition in its docstring.  A measurement that cannot run
@@ -687,9 +688,146 @@ def worst_margin(margins):
     return name, margins[name]
 
 
+# ----------------------------------------------------------------------------------------------------
+# 11. The model's bathtub: margins from the trained instant
+
+# A bathtub file (what `jiroa_model bathtub --out` or `--vout` writes) needs at least this many rows.
+BATHTUB_MIN_ROWS = 3
+
+
+def read_bathtub(path):
+    """Read a bathtub file of the model (model/README.md, `jiroa_model bathtub`): (header, data).
+
+    Format: one `#` header line (its text, without the `#`, is returned; it names the bit, the delay
+    code and the trims), then rows of four finite numbers `x x_scaled log10_ber_even log10_ber_odd`,
+    x strictly increasing: x is the sampling phase from the code's instant (s; x_scaled in UI) in the
+    `--out` file, the shift of the slicer's threshold (V at the slicer input; x_scaled in mV) in the
+    `--vout` file.  Exactly one row has x = 0: the trained instant, or the trained threshold.
+    Raises MeasureError on a missing file, no header or more than one, fewer than 3 rows, a row that is
+    not four finite numbers, x not increasing, or no row (or two) at x = 0.
+    """
+    path = os.fspath(path)
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path, "r", encoding="ascii", errors="replace") as f:
+        lines = f.read().splitlines()
+    header, rows = None, []
+    for number, line in enumerate(lines, start=1):
+        if line.startswith("#"):
+            if header is not None or rows:
+                raise MeasureError(f"{path}:{number}: a second header line, or one after the rows")
+            header = line.lstrip("# ").strip()
+            continue
+        if not line.strip():
+            continue
+        tokens = line.split()
+        try:
+            row = [float(w) for w in tokens]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not four numbers: {line!r}") from None
+        if len(row) != 4 or not all(math.isfinite(v) for v in row):
+            raise MeasureError(f"{path}:{number}: not four finite numbers: {line!r}")
+        rows.append(row)
+    if header is None or len(rows) < BATHTUB_MIN_ROWS:
+        raise MeasureError(f"{path}: no header or fewer than {BATHTUB_MIN_ROWS} rows")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: the first column does not increase")
+    if np.count_nonzero(data[:, 0] == 0) != 1:
+        raise MeasureError(f"{path}: no row, or more than one, at the trained instant (x = 0)")
+    return header, data
+
+
+class Walls(NamedTuple):
+    inside: bool  # the BER at x = 0 is below the target
+    early: Optional[float]  # distance from x = 0 to the crossing below it (units of x); None when outside
+    late: Optional[float]  # distance from x = 0 to the crossing above it; None when outside
+    margin: Optional[float]  # min(early, late); None when outside: never a zero
+    log10_ber_at_zero: float  # log10 BER at x = 0
+
+
+def bathtub_walls(x, log10_ber, target=1e-12):
+    """The walls of a bathtub about x = 0 (the trained sampling instant, or the trained threshold).
+
+    x: increasing grid holding 0 exactly; log10_ber: log10 of the BER at each x.  With lt = log10(target),
+    a point passes when log10_ber < lt.  When x = 0 passes, the early wall is the first failing point
+    below 0 and the late wall the first above it; each crossing is placed by linear interpolation of
+    log10 BER between that point and the passing point next to it (nearer 0), and
+        early = -(crossing below 0),  late = crossing above 0,  margin = min(early, late).
+    When x = 0 fails, the instant is outside the passing window: inside = False, and early, late and
+    margin are None (no figure, never a zero).
+    Raises MeasureError on bad input (lengths, non-finite values, x not increasing, no point at 0, a
+    target outside (0, 0.5)) or a passing run that reaches an end of the grid (no wall on that side: the
+    sweep is too short to judge).
+    """
+    x = _vector(x, "x", min_len=BATHTUB_MIN_ROWS)
+    f = _vector(log10_ber, "log10_ber", min_len=BATHTUB_MIN_ROWS)
+    if x.size != f.size:
+        raise MeasureError(f"bathtub_walls: {x.size} x values, {f.size} BER values")
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError("bathtub_walls: x must increase")
+    target = _scalar(target, "target", positive=True)
+    if target >= 0.5:
+        raise MeasureError("bathtub_walls: the target BER must be below 0.5")
+    zero = np.flatnonzero(x == 0)
+    if zero.size != 1:
+        raise MeasureError("bathtub_walls: x must hold 0 exactly once (the trained instant)")
+    i0 = int(zero[0])
+    lt = math.log10(target)
+    if not f[i0] < lt:
+        return Walls(False, None, None, None, float(f[i0]))
+    fail = ~(f < lt)
+
+    def crossing(a, b):
+        """x where log10 BER crosses lt between the passing point a and the failing point b."""
+        frac = (lt - f[a]) / (f[b] - f[a]) if f[b] > f[a] else 0.0
+        return float(x[a] + frac * (x[b] - x[a]))
+
+    below = np.flatnonzero(fail[:i0])
+    above = np.flatnonzero(fail[i0 + 1:])
+    if below.size == 0 or above.size == 0:
+        raise MeasureError("bathtub_walls: the passing window reaches an end of the sweep (no wall there)")
+    b = int(below[-1])
+    a = i0 + 1 + int(above[0])
+    early = -crossing(b + 1, b)
+    late = crossing(a - 1, a)
+    return Walls(True, early, late, min(early, late), float(f[i0]))
+
+
+def worst_walls(walls):
+    """The entry with the smallest margin among walls, a dict {key: Walls} (a key per bit and slicer):
+    (key, Walls).  An entry outside its window (inside = False) is worse than any margin; among those,
+    and on a tie, the first key in order.  Raises MeasureError on an empty dict."""
+    if not walls:
+        raise MeasureError("worst_walls: no entries")
+    outside = [k for k, w in walls.items() if not w.inside]
+    if outside:
+        return outside[0], walls[outside[0]]
+    key = min(walls, key=lambda k: walls[k].margin)
+    return key, walls[key]
+
+
+def width_below(x, log10_ber, target=1e-12):
+    """The eye width: the longest run of consecutive grid points with log10_ber < log10(target),
+    anywhere on the grid, times the grid step (x[1] - x[0]); 0 when no point passes.  The model's own
+    `timing_width_*` figures are this rule (model/src/bathtub.cpp, width_below).  Raises MeasureError
+    on bad input."""
+    x = _vector(x, "x", min_len=2)
+    f = _vector(log10_ber, "log10_ber", min_len=2)
+    if x.size != f.size or np.any(np.diff(x) <= 0):
+        raise MeasureError("width_below: x and log10_ber must be as long, x increasing")
+    lt = math.log10(_scalar(target, "target", positive=True))
+    best = run = 0
+    for ok in f < lt:
+        run = run + 1 if ok else 0
+        best = max(best, run)
+    return float(best * (x[1] - x[0]))
+
+
 __all__ = [
     "MeasureError", "read_wrdata", "split_wrdata", "eye", "Eye", "compare_bits", "BitCompare",
     "sample_bits", "edge_times", "count_edges", "per_ui_deviation_pct", "UiDeviation",
     "return_loss_db", "ReturnLoss", "delay_steps", "DelaySteps", "energy_pj_per_bit",
     "slicer_margin", "SlicerMargin", "worst_margin",
+    "read_bathtub", "bathtub_walls", "Walls", "worst_walls", "width_below",
 ]

@@ -2,7 +2,8 @@
 
 `make test` builds the model first (`make model`); a binary that is not there fails these tests (never
 a skip). Known answers: the unit binary's (tests/model/test_model.cpp); here the tool's errors, the
-bathtub's choice of the worse slicer in both orders, and the bus's determinism.
+bathtub's choice of the worse slicer in both orders, its walls against the code, the trims and
+threshold sweep, an instant outside its window, and the bus's determinism.
 Run: make model && python3 -m pytest tests/test_model.py"""
 import re
 import subprocess
@@ -89,11 +90,11 @@ def test_pad_writes_three_columns(tmp_path):
     assert rows[1000][1] == pytest.approx(0.029, abs=1e-4) and rows[1000][2] == pytest.approx(-0.008, abs=1e-4)
 
 
-def bathtub(tmp_path, case_text):
+def bathtub(tmp_path, case_text, *extra):
     case = tmp_path / "case.txt"
     case.write_text(case_text)
     done = run("bathtub", "--params", PARAMS, "--case", case, "--dly", "14", "--jitter-rms", "2e-12",
-               "--noise-rms", "1e-3", "--ber", "1e-12", "--out", tmp_path / "bt.txt")
+               "--noise-rms", "1e-3", "--ber", "1e-12", "--out", tmp_path / "bt.txt", *extra)
     assert done.returncode == 0, done.stderr
     return figures(done.stdout)
 
@@ -102,10 +103,68 @@ def test_bathtub_takes_the_worse_slicer_in_both_orders(tmp_path):
     # an offset that the trim can't take out (beyond its +-47 mV) narrows that slicer's bathtub
     even = bathtub(tmp_path, "bit7.slicer_offset_e_v = 0.2\n")
     odd = bathtub(tmp_path, "bit7.slicer_offset_o_v = 0.2\n")
-    assert even["timing_margin_even_ui"] < odd["timing_margin_even_ui"] - 0.05
-    assert odd["timing_margin_odd_ui"] < even["timing_margin_odd_ui"] - 0.05
-    assert even["timing_margin_ui"] == even["timing_margin_even_ui"]
-    assert odd["timing_margin_ui"] == odd["timing_margin_odd_ui"]
+    assert even["timing_width_even_ui"] < odd["timing_width_even_ui"] - 0.05
+    assert odd["timing_width_odd_ui"] < even["timing_width_odd_ui"] - 0.05
+    assert even["timing_width_ui"] == even["timing_width_even_ui"]
+    assert odd["timing_width_ui"] == odd["timing_width_odd_ui"]
+    # the margin from the code's instant: the nearer wall of the worse slicer
+    for f in (even, odd):
+        walls = [f[f"timing_{side}_{s}_ui"] for side in ("early", "late") for s in ("even", "odd")]
+        assert f["timing_margin_ui"] == pytest.approx(min(walls), abs=1e-5)
+    assert min(even["timing_early_even_ui"], even["timing_late_even_ui"]) < \
+        min(even["timing_early_odd_ui"], even["timing_late_odd_ui"]) - 0.02
+    assert min(odd["timing_early_odd_ui"], odd["timing_late_odd_ui"]) < \
+        min(odd["timing_early_even_ui"], odd["timing_late_even_ui"]) - 0.02
+
+
+def test_bathtub_margin_follows_the_code(tmp_path):
+    # a later code moves the instant later in the same eye: the late wall nearer, the early farther,
+    # by the delay cell's step (the hand-written file: 19.5 ps a code) for every code
+    f14 = bathtub(tmp_path, "")
+    case = tmp_path / "case.txt"
+    done = run("bathtub", "--params", PARAMS, "--case", case, "--dly", "16", "--out", tmp_path / "bt16.txt")
+    f16 = figures(done.stdout)
+    step_ui = 2 * 19.5e-12 / 5e-10
+    assert f16["timing_late_even_ui"] == pytest.approx(f14["timing_late_even_ui"] - step_ui, abs=0.01)
+    assert f16["timing_early_even_ui"] == pytest.approx(f14["timing_early_even_ui"] + step_ui, abs=0.01)
+    assert f16["timing_width_even_ui"] == pytest.approx(f14["timing_width_even_ui"], abs=0.006)
+
+
+def test_bathtub_trims_and_threshold_sweep(tmp_path):
+    best = bathtub(tmp_path, "")
+    same = bathtub(tmp_path, "", "--trim-e", int(best["trim_even"]), "--trim-o", int(best["trim_odd"]),
+                   "--vout", tmp_path / "v.txt")
+    assert same["timing_margin_ui"] == best["timing_margin_ui"]
+    rows = [line.split() for line in (tmp_path / "v.txt").read_text().splitlines()[1:]]
+    assert any(float(r[0]) == 0 for r in rows) and len(rows[0]) == 4
+    # the even slicer's signed trim index 6 up (6 x 3.15 mV in the hand-written file): its threshold
+    # rises, so its upper contour comes nearer by about 19 mV and its lower one moves away as much
+    code = int(best["trim_even"])
+    index = (code & 15) if code & 16 else -(code & 15)
+    up = index + 6
+    moved = bathtub(tmp_path, "", "--trim-e", 16 + up if up > 0 else -up, "--trim-o", int(best["trim_odd"]),
+                    "--vout", tmp_path / "v2.txt")
+    nearer = same["voltage_high_even_mv"] - moved["voltage_high_even_mv"]
+    farther = moved["voltage_low_even_mv"] - same["voltage_low_even_mv"]
+    assert nearer == pytest.approx(6 * 3.147, abs=1.5) and farther == pytest.approx(6 * 3.147, abs=1.5)
+    assert moved["voltage_high_odd_mv"] == same["voltage_high_odd_mv"]
+
+
+def test_bathtub_outside_its_window_prints_no_margin(tmp_path):
+    case = tmp_path / "case.txt"
+    case.write_text("bit7.slicer_offset_e_v = 0.9\n")   # far beyond every level: a coin toss everywhere
+    done = run("bathtub", "--params", PARAMS, "--case", case, "--dly", "14", "--out", tmp_path / "bt.txt")
+    assert done.returncode == 0, done.stderr
+    f = figures(done.stdout)
+    assert "timing_margin_ui" not in f and "outside the passing window" in done.stderr
+    assert f["timing_width_ui"] == 0
+
+
+@pytest.mark.parametrize("extra, needle", [(["--trim-e", "3"], "go together"),
+                                           (["--trim-e", "3", "--trim-o", "40"], "0..31")])
+def test_bathtub_bad_trims_fail(tmp_path, extra, needle):
+    done = run("bathtub", "--params", PARAMS, "--dly", "14", "--out", tmp_path / "bt.txt", *extra)
+    assert done.returncode == 1 and needle in done.stderr
 
 
 def test_bathtub_narrows_with_noise(tmp_path):
@@ -113,8 +172,8 @@ def test_bathtub_narrows_with_noise(tmp_path):
     done = run("bathtub", "--params", PARAMS, "--dly", "14", "--jitter-rms", "2e-12", "--noise-rms", "30e-3",
                "--ber", "1e-12", "--out", tmp_path / "bt2.txt")
     loud = figures(done.stdout)
-    assert 0.3 < quiet["timing_margin_ui"] <= 1.0
-    assert loud["timing_margin_ui"] < quiet["timing_margin_ui"] - 0.1
+    assert 0.3 < quiet["timing_width_ui"] <= 1.0
+    assert loud["timing_width_ui"] < quiet["timing_width_ui"] - 0.1
 
 
 def bus(seed, noise):

@@ -21,7 +21,7 @@ Bathtub::Bathtub(double noise_sigma_v, double sens_v, double jitter_sigma_s, dou
     if (sigma_ < 0 || sens_ < 0 || jit_ < 0 || !(step_ > 0)) throw ModelError("bathtub: bad noise, jitter or step");
 }
 
-double Bathtub::ber_noise_only(const BathtubPoint& p) const {
+Bathtub::Dist Bathtub::dist(const BathtubPoint& p) const {
     // the grid: fine against the noise, coarse enough for the interference's span
     double span = 0, small_var = 0;
     for (double h : p.half_swing) span += std::fabs(h);
@@ -56,27 +56,34 @@ double Bathtub::ber_noise_only(const BathtubPoint& p) const {
         lo = std::max(0, lo - i - 1), hi = std::min(m - 1, hi + i + 1);
         std::swap(pdf, nxt);
     }
-    const double s = std::sqrt(sigma_ * sigma_ + small_var);
-    double e1 = 0, e0 = 0;
+    Dist d;
+    d.s = std::sqrt(sigma_ * sigma_ + small_var);
     for (int k = lo; k <= hi; ++k) {
         if (pdf[k] == 0) continue;
-        const double x = (k - half) * delta + p.shift;
-        const double y1 = p.mu_one + x, y0 = p.mu_zero + x;
+        d.x.push_back((k - half) * delta + p.shift);
+        d.w.push_back(pdf[k]);
+    }
+    return d;
+}
+
+double Bathtub::ber_of(const Dist& d, double mu_one, double mu_zero) const {
+    double e1 = 0, e0 = 0;
+    for (size_t k = 0; k < d.x.size(); ++k) {
+        const double y1 = mu_one + d.x[k], y0 = mu_zero + d.x[k];
         // one: wrong below -sens, half within +-sens
-        const double a1 = cdf(-sens_ - y1, s), b1 = cdf(sens_ - y1, s);
-        e1 += pdf[k] * (a1 + 0.5 * (b1 - a1));
+        const double a1 = cdf(-sens_ - y1, d.s), b1 = cdf(sens_ - y1, d.s);
+        e1 += d.w[k] * (a1 + 0.5 * (b1 - a1));
         // zero: wrong above +sens, half within
-        const double a0 = 1 - cdf(sens_ - y0, s), b0 = 1 - cdf(-sens_ - y0, s);
-        e0 += pdf[k] * (a0 + 0.5 * (b0 - a0));
+        const double a0 = 1 - cdf(sens_ - y0, d.s), b0 = 1 - cdf(-sens_ - y0, d.s);
+        e0 += d.w[k] * (a0 + 0.5 * (b0 - a0));
     }
     return 0.5 * (e1 + e0);
 }
 
-Bathtub::Curve Bathtub::sweep(const std::function<BathtubPoint(double)>& point, double range_s) const {
-    const int nj = jit_ > 0 ? static_cast<int>(std::ceil(7 * jit_ / step_)) : 0;
-    const int n = static_cast<int>(std::round(range_s / step_));
-    std::vector<double> bv(2 * (n + nj) + 1);
-    for (int i = -(n + nj); i <= n + nj; ++i) bv[i + n + nj] = ber_noise_only(point(i * step_));
+double Bathtub::ber_noise_only(const BathtubPoint& p) const { return ber_of(dist(p), p.mu_one, p.mu_zero); }
+
+std::vector<double> Bathtub::jitter_weights(int& nj) const {
+    nj = jit_ > 0 ? static_cast<int>(std::ceil(7 * jit_ / step_)) : 0;
     std::vector<double> w(2 * nj + 1, 1.0);
     if (nj > 0) {
         double sum = 0;
@@ -88,11 +95,43 @@ Bathtub::Curve Bathtub::sweep(const std::function<BathtubPoint(double)>& point, 
         }
         for (auto& x : w) x /= sum;
     }
+    return w;
+}
+
+Bathtub::Curve Bathtub::sweep(const std::function<BathtubPoint(double)>& point, double range_s) const {
+    int nj = 0;
+    const std::vector<double> w = jitter_weights(nj);
+    const int n = static_cast<int>(std::round(range_s / step_));
+    std::vector<double> bv(2 * (n + nj) + 1);
+    for (int i = -(n + nj); i <= n + nj; ++i) bv[i + n + nj] = ber_noise_only(point(i * step_));
     Curve c;
     for (int i = -n; i <= n; ++i) {
         double b = 0;
         for (int d = -nj; d <= nj; ++d) b += w[d + nj] * bv[i + d + n + nj];
         c.phase_s.push_back(i * step_);
+        c.ber.push_back(b);
+    }
+    return c;
+}
+
+Bathtub::Curve Bathtub::vsweep(const std::function<BathtubPoint(double)>& point, double phase_s, double range_v,
+                               double vstep) const {
+    if (!(vstep > 0) || !(range_v >= vstep)) throw ModelError("bathtub: bad voltage sweep");
+    int nj = 0;
+    const std::vector<double> w = jitter_weights(nj);
+    std::vector<BathtubPoint> pts;
+    std::vector<Dist> ds;
+    for (int d = -nj; d <= nj; ++d) {
+        pts.push_back(point(phase_s + d * step_));
+        ds.push_back(dist(pts.back()));
+    }
+    const int n = static_cast<int>(std::round(range_v / vstep));
+    Curve c;
+    for (int i = -n; i <= n; ++i) {
+        const double dv = i * vstep;   // the trip point moved up by dv lowers both y - trip
+        double b = 0;
+        for (int d = -nj; d <= nj; ++d) b += w[d + nj] * ber_of(ds[d + nj], pts[d + nj].mu_one - dv, pts[d + nj].mu_zero - dv);
+        c.phase_s.push_back(dv);
         c.ber.push_back(b);
     }
     return c;
@@ -107,6 +146,32 @@ double Bathtub::width_below(const Curve& c, double target) {
     if (best == 0 || c.phase_s.size() < 2) return 0.0;
     const double step = c.phase_s[1] - c.phase_s[0];
     return best * step;   // each passing point stands for one step of phase
+}
+
+Bathtub::Walls Bathtub::walls(const Curve& c, double target) {
+    Walls r;
+    const size_t n = c.phase_s.size();
+    size_t i0 = n;
+    for (size_t i = 0; i < n; ++i)
+        if (c.phase_s[i] == 0) i0 = i;
+    if (i0 == n || n != c.ber.size()) throw ModelError("bathtub: the curve has no point at 0");
+    if (!(c.ber[i0] < target)) return r;
+    r.inside = true;
+    const double lt = std::log10(target);
+    auto lg = [&](size_t i) { return std::log10(std::max(c.ber[i], 1e-300)); };
+    // the crossing between a passing point a and the failing point b next to it
+    auto cross = [&](size_t a, size_t b) {
+        const double fa = lg(a), fb = lg(b);
+        const double f = fb > fa ? (lt - fa) / (fb - fa) : 0.0;
+        return std::fabs(c.phase_s[a] + f * (c.phase_s[b] - c.phase_s[a]));
+    };
+    bool e = false, l = false;
+    for (size_t i = i0; i-- > 0;)
+        if (!(c.ber[i] < target)) { r.early = cross(i + 1, i); e = true; break; }
+    for (size_t i = i0 + 1; i < n; ++i)
+        if (!(c.ber[i] < target)) { r.late = cross(i - 1, i); l = true; break; }
+    r.closed = e && l;
+    return r;
 }
 
 }  // namespace jiroa

@@ -15,8 +15,17 @@
 //     BER_v(phase) = (P(err | 1) + P(err | 0)) / 2.
 // Jitter (Gaussian, sigma_j, independent from sample to sample) is then averaged over:
 //     BER(phase) = sum_d w(d) BER_v(phase + d), w the Gaussian weights on the phase grid.
-// timing_margin = the longest contiguous run of phases with BER below the target (its width, an
-// estimate that rests on the assumed Gaussian noise and jitter).
+// Figures (estimates that rest on the assumed Gaussian noise and jitter):
+//   width_below: the eye width, the longest contiguous run of phases with BER below the target
+//     anywhere in the sweep (not a margin: it says nothing of where the slicer samples);
+//   walls: from the sampling instant (phase 0) to the nearer phase on each side where the BER reaches
+//     the target (early = before the instant, late = after it), each crossing placed by linear
+//     interpolation of log10 BER between the two grid points about it; the timing margin is
+//     min(early, late). An instant whose own BER is at or above the target is outside the window: no
+//     margin (inside = false), never a zero;
+//   vsweep: at one phase, the BER with the trip point moved by dv (the slicer's threshold at its input
+//     moved up for dv > 0: mu_one - dv, mu_zero - dv), jitter averaged as above; the voltage margin is
+//     the distance from dv = 0 to the nearer dv where the BER reaches the target (the same walls rule).
 #pragma once
 #include <functional>
 #include <vector>
@@ -38,10 +47,28 @@ public:
     };
     // BER at phases -range..+range in steps of step_s.
     Curve sweep(const std::function<BathtubPoint(double)>& point, double range_s) const;
+    // BER at phase `phase_s` (jitter averaged) against the trip point's shift dv = -range..+range
+    // in steps of vstep (V at the slicer input); the result's phase_s holds dv.
+    Curve vsweep(const std::function<BathtubPoint(double)>& point, double phase_s, double range_v,
+                 double vstep) const;
     // Width (s) of the longest run of phases with BER < target (0 if none).
     static double width_below(const Curve& c, double target);
+    // Distances from x = 0 (which must be a grid point) to the nearer crossing of the target on each side.
+    struct Walls {
+        bool inside = false;          // BER at x = 0 below the target; else early = late = 0, no margin
+        bool closed = false;          // a crossing found on both sides within the sweep
+        double early = 0, late = 0;   // x units of the curve (s, or V for vsweep)
+    };
+    static Walls walls(const Curve& c, double target);
 
 private:
+    struct Dist {                     // the interference's distribution on its grid and the Gaussian's sigma
+        std::vector<double> x, w;
+        double s = 0;
+    };
+    Dist dist(const BathtubPoint& p) const;
+    double ber_of(const Dist& d, double mu_one, double mu_zero) const;
+    std::vector<double> jitter_weights(int& nj) const;
     double sigma_, sens_, jit_, step_;
 };
 

@@ -1,8 +1,8 @@
 // cli.cpp: build/model/jiroa_model, the model's command-line tool (model/README.md).
 //
 //   jiroa_model pad     --params P --victim F --agg1 F --agg2 F --t-first T [--t-first-agg T] --t-stop T --dt DT --out FILE
-//   jiroa_model bathtub --params P [--case F] --dly CODE [--bit B] [--jitter-rms S] [--noise-rms V]
-//                       [--ber 1e-12] [--step 1e-12] --out FILE
+//   jiroa_model bathtub --params P [--case F] --dly CODE [--bit B] [--trim-e CODE --trim-o CODE]
+//                       [--jitter-rms S] [--noise-rms V] [--ber 1e-12] [--step 1e-12] --out FILE [--vout FILE]
 //   jiroa_model channel --params P --out FILE
 //   jiroa_model bus     --params P [--case F] [--codes F] --bits N [--seed S] [--jitter-rms S] [--noise-rms V]
 // Every command also takes --channel FILE (default: the build's channel/pkg_channel.spice, or
@@ -11,6 +11,7 @@
 #include <cstdio>
 #include <ctime>
 #include <fstream>
+#include <functional>
 #include <map>
 #include <set>
 #include <sstream>
@@ -178,7 +179,8 @@ int cmd_channel(const Args& a) {
     return 0;
 }
 
-// ---- bathtub: BER against sampling phase for one bit of the bus with its crosstalk (Bathtub)
+// ---- bathtub: BER against sampling phase for one bit of the bus with its crosstalk (Bathtub), and
+// at the code's own instant against the slicers' threshold (--vout)
 int cmd_bathtub(const Args& a) {
     const Params p = Params::read(a.need("params"));
     const CaseFile c = load_case(a);
@@ -191,21 +193,31 @@ int cmd_bathtub(const Args& a) {
     if (!(target > 0 && target < 0.5)) throw ModelError("bathtub: --ber must be in (0, 0.5)");
     const double step = a.num_or("step", 1e-12);
     if (!(step >= 1e-13 && step <= 2e-11)) throw ModelError("bathtub: --step must be 0.1..20 ps");
+    if (a.has("trim-e") != a.has("trim-o")) throw ModelError("bathtub: --trim-e and --trim-o go together");
     const Bus bus(p, c, ch, 1);
     if (c.clock_dead) throw ModelError("bathtub: the case has no forwarded clock");
     const Slicer& sl = bus.slicer();
     const double noise = RxFrontEnd(p).gain() * c.noise_rms_v;
     const Bathtub bt(noise, sl.sens_v(), c.jitter_rms_s, step);
     const Driver& drv = bus.driver();
-    Bathtub::Curve curve[2];
+    Bathtub::Curve curve[2], vcurve[2];
     int trims[2];
+    // the voltage sweep's step: a tenth of the noise's sigma at the slicer input (at least 0.1 mV)
+    const double vstep = std::max(1e-4, noise / 10);
+    double vrange = 0.05;
+    std::function<BathtubPoint(double)> points[2];
     for (int s = 0; s < 2; ++s) {
-        trims[s] = bus.best_trim(bit, s);
+        if (a.has("trim-e")) {   // the trained pin codes (Slicer::signed_index refuses one outside 0..31)
+            trims[s] = a.integer(s == 0 ? "trim-e" : "trim-o");
+            Slicer::signed_index(trims[s]);
+        } else {
+            trims[s] = bus.best_trim(bit, s);
+        }
         const double trip = sl.trip(Slicer::signed_index(trims[s]), bus.bit_offset(bit, s));
         const double t_nom = bus.sample_time(bit, s, 1000, code);
         const Bus::Taps at0 = bus.taps(bit, t_nom);
         const long k_target = at0.k0[0] - at0.main;
-        auto point = [&](double ph) {
+        points[s] = [&, trip, t_nom, k_target](double ph) {
             const Bus::Taps tp = bus.taps(bit, t_nom + ph);
             BathtubPoint pt;
             const long jm = tp.k0[0] - k_target;
@@ -225,21 +237,59 @@ int cmd_bathtub(const Args& a) {
             pt.mu_zero = off + drv.level(-1) * cm - trip;
             return pt;
         };
-        curve[s] = bt.sweep(point, p.ui_s);
+        curve[s] = bt.sweep(points[s], p.ui_s);
+        // +-1.2 times the farthest of the levels about the threshold (both slicers): the whole eye
+        const BathtubPoint p0 = points[s](0.0);
+        vrange = std::max(vrange, 1.2 * std::max(std::fabs(p0.mu_one), std::fabs(p0.mu_zero)));
     }
+    if (a.has("vout"))   // one grid for both slicers (the file's first column)
+        for (int s = 0; s < 2; ++s) vcurve[s] = bt.vsweep(points[s], 0.0, vrange, vstep);
     const std::string out = a.need("out");
     std::FILE* f = open_out(out);
-    std::fprintf(f, "# phase_s phase_ui log10_ber_even log10_ber_odd (bit %d, delay code %d)\n", bit, code);
+    std::fprintf(f, "# phase_s phase_ui log10_ber_even log10_ber_odd (bit %d, delay code %d, trims %d %d)\n", bit,
+                 code, trims[0], trims[1]);
     for (size_t i = 0; i < curve[0].ber.size(); ++i)
         std::fprintf(f, "%.6e %.6f %.4f %.4f\n", curve[0].phase_s[i], curve[0].phase_s[i] / p.ui_s,
                      std::log10(std::max(curve[0].ber[i], 1e-300)), std::log10(std::max(curve[1].ber[i], 1e-300)));
     close_out(f, out);
-    const double we = Bathtub::width_below(curve[0], target) / p.ui_s;
-    const double wo = Bathtub::width_below(curve[1], target) / p.ui_s;
+    if (a.has("vout")) {
+        const std::string vout = a.opt.at("vout");
+        std::FILE* g = open_out(vout);
+        std::fprintf(g, "# offset_v offset_mv log10_ber_even log10_ber_odd (bit %d, delay code %d, trims %d %d: "
+                        "the threshold moved by offset_v at the slicer input, at the code's instant)\n",
+                     bit, code, trims[0], trims[1]);
+        for (size_t i = 0; i < vcurve[0].ber.size(); ++i)
+            std::fprintf(g, "%.6e %.4f %.4f %.4f\n", vcurve[0].phase_s[i], vcurve[0].phase_s[i] * 1e3,
+                         std::log10(std::max(vcurve[0].ber[i], 1e-300)), std::log10(std::max(vcurve[1].ber[i], 1e-300)));
+        close_out(g, vout);
+    }
+    // the eye width (not a margin) and the walls from the code's instant, each slicer
+    const char* name[2] = {"even", "odd"};
+    double worst = 1e9;
+    bool all_inside = true;
+    for (int s = 0; s < 2; ++s) {
+        figure(("timing_width_" + std::string(name[s]) + "_ui").c_str(), Bathtub::width_below(curve[s], target) / p.ui_s);
+        const Bathtub::Walls w = Bathtub::walls(curve[s], target);
+        if (!w.inside || !w.closed) {
+            all_inside = false;
+            continue;
+        }
+        figure(("timing_early_" + std::string(name[s]) + "_ui").c_str(), w.early / p.ui_s);
+        figure(("timing_late_" + std::string(name[s]) + "_ui").c_str(), w.late / p.ui_s);
+        worst = std::min(worst, std::min(w.early, w.late) / p.ui_s);
+        if (a.has("vout")) {
+            const Bathtub::Walls v = Bathtub::walls(vcurve[s], target);
+            if (v.inside && v.closed) {
+                figure(("voltage_low_" + std::string(name[s]) + "_mv").c_str(), v.early * 1e3);
+                figure(("voltage_high_" + std::string(name[s]) + "_mv").c_str(), v.late * 1e3);
+            }
+        }
+    }
+    figure("timing_width_ui", std::min(Bathtub::width_below(curve[0], target), Bathtub::width_below(curve[1], target)) / p.ui_s);
+    if (all_inside) figure("timing_margin_ui", worst);   // no figure when an instant is outside its window
+    else std::fprintf(stderr, "jiroa_model: bathtub: the code's instant is outside the passing window of a slicer "
+                              "(or a wall is beyond the sweep): no timing_margin_ui\n");
     const size_t mid = curve[0].ber.size() / 2;
-    figure("timing_margin_ui", std::min(we, wo));
-    figure("timing_margin_even_ui", we);
-    figure("timing_margin_odd_ui", wo);
     figure("log10_ber_at_code_even", std::log10(std::max(curve[0].ber[mid], 1e-300)));
     figure("log10_ber_at_code_odd", std::log10(std::max(curve[1].ber[mid], 1e-300)));
     figure("trim_even", trims[0]);
@@ -328,7 +378,7 @@ int cmd_bus(const Args& a) {
 int main(int argc, char** argv) {
     const std::map<std::string, std::set<std::string>> allowed = {
         {"pad", {"params", "victim", "agg1", "agg2", "t-first", "t-first-agg", "t-stop", "dt", "out"}},
-        {"bathtub", {"params", "case", "dly", "bit", "jitter-rms", "noise-rms", "ber", "step", "out"}},
+        {"bathtub", {"params", "case", "dly", "bit", "trim-e", "trim-o", "jitter-rms", "noise-rms", "ber", "step", "out", "vout"}},
         {"channel", {"params", "out"}},
         {"bus", {"params", "case", "codes", "bits", "seed", "jitter-rms", "noise-rms"}},
     };
