@@ -33,6 +33,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import meas  # noqa: E402  (the project's measurements, tested in tests/test_meas.py)
 from spice import BenchError, Beside, echoed, environment, figure, run_fragment, run_deck  # noqa: E402,F401
 import characterise  # noqa: E402  (the blocks' characterisation and the model's fit)
+sys.path.insert(0, str(ROOT / "model"))
+import link_budget  # noqa: E402  (the link budget, model/link_budget.py)
 
 UI = 500e-12            # one bit at 2 Gb/s
 TCK = 2 * UI            # the 1 GHz clock
@@ -304,6 +306,13 @@ def blocks(env):
     figure("model_eye_height_mv", eye.height_v * 1e3)
     figure("model_eye_width_ui", eye.width_ui)
 
+    bus_figures(env, params)
+    # The link budget on the same parameters (model/link_budget.py), printed last, beside the model's
+    budget_figures(env, params)
+
+
+def bus_figures(env, params):
+    """The bus run and the bathtubs on this corner's fit (blocks)."""
     # The whole bus: the logic trains itself on the model, then carries PRBS31 on all 16 bits with the
     # crosstalk of its neighbours and the noise, jitter and spreads of benches/bus.case.
     # A logic that does not train on these parameters is a result of the blocks, not a failure of the
@@ -329,6 +338,25 @@ def blocks(env):
     flags = lane_flags(report)
     figure("model_bus_lane_bit_flags", flags, "{:d}")
     bathtub_figures(env, params, report)
+
+
+def budget_figures(env, params):
+    """budget_* (model/link_budget.py's items and margins) on this corner's fit and the package channel's
+    pulse responses (`jiroa_model channel`, written to budget/pulse.txt). A budget that leaves no margin
+    is a result of the blocks: said on stderr, its figures left out; a garbled pulse fails the bench."""
+    out = Path(env["SIGNOFF_DIR"]) / "budget" / "pulse.txt"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    run_tool(env, "budget", [MODEL_TOOL, "channel", "--params", Path(params), "--out", out])
+    try:
+        fitted = characterise.read_params(Path(params).read_text())
+        items = link_budget.budget(fitted, *link_budget.read_pulse(out))
+    except link_budget.NoMargin as result:
+        print(f"jiroa_bench: the link budget leaves no margin: {result}", file=sys.stderr)
+        return
+    except link_budget.BudgetError as error:
+        raise BenchError(f"link budget: {error}") from None
+    for key, value in items.items():
+        figure(f"budget_{key}", value)
 
 
 # The model's bathtubs (jiroa_model bathtub): the BER target, and the noise and jitter that the
@@ -687,6 +715,8 @@ def lane(env):
 
     # The model on the same stimulus, its eye at the pad against the transistors' (relative errors).
     model_eye_against(env, params, streams, t_stop, eye)
+    # The link budget on the same fit, beside the lane's figures (model/link_budget.py)
+    budget_figures(env, params)
 
 
 def padeye(env):

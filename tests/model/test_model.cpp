@@ -410,8 +410,8 @@ void test_bathtub() {
     };
     const auto c = bj.sweep(rect, 250e-12);
     // inside the eye BER(ph) = (Q((W/2-ph)/sj) + Q((W/2+ph)/sj)) / 2; at 1e-12 the width is W - 2 sj x,
-    // Q(x) = 2e-12, x = 6.9336
-    near(Bathtub::width_below(c, 1e-12), w - 2 * sj * 6.9336, 0.3e-12, "jitter narrows the eye by 2 x 6.93 sigma");
+    // Q(x) = 2e-12, x = 6.9372
+    near(Bathtub::width_below(c, 1e-12), w - 2 * sj * 6.9372, 0.3e-12, "jitter narrows the eye by 2 x 6.93 sigma");
     Bathtub::Curve two;
     two.phase_s = {0, 1, 2, 3, 4, 5, 6, 7};
     two.ber = {1, 0, 0, 1, 0, 0, 0, 1};
@@ -419,19 +419,19 @@ void test_bathtub() {
     two.ber = {1, 0, 0, 0, 1, 0, 0, 1};
     near(Bathtub::width_below(two, 0.5), 3, 0, "longest run, first of two");
     // walls from the instant at phase 0 of the rectangular eye centred 40 ps late: the early wall is
-    // the nearer (W/2 - 40 ps - 2 sj x), the late one W/2 + 40 ps - 2 sj x away ... less one jitter tail
+    // the nearer, W/2 - 40 ps - sj x away, the late one W/2 + 40 ps - sj x
     auto late_eye = [&](double ph) { return rect(ph - 40e-12); };
     const auto cl = bj.sweep(late_eye, 250e-12);
     const Bathtub::Walls wl = Bathtub::walls(cl, 1e-12);
     // one wall alone: BER(ph) = Q(d/sj)/2 near it (the other wall's tail is 300 ps away), so at 1e-12 the
     // wall is at d = sj x with Q(x) = 2e-12
     check(wl.inside && wl.closed, "the instant of the offset eye is inside it");
-    near(wl.early, w / 2 - 40e-12 - sj * 6.9336, 0.2e-12, "early wall of an eye centred late: the nearer");
-    near(wl.late, w / 2 + 40e-12 - sj * 6.9336, 0.2e-12, "late wall of an eye centred late");
+    near(wl.early, w / 2 - 40e-12 - sj * 6.9372, 0.2e-12, "early wall of an eye centred late: the nearer");
+    near(wl.late, w / 2 + 40e-12 - sj * 6.9372, 0.2e-12, "late wall of an eye centred late");
     const auto ce = bj.sweep([&](double ph) { return rect(ph + 40e-12); }, 250e-12);
     const Bathtub::Walls we = Bathtub::walls(ce, 1e-12);
-    near(we.early, w / 2 + 40e-12 - sj * 6.9336, 0.2e-12, "early wall of an eye centred early");
-    near(we.late, w / 2 - 40e-12 - sj * 6.9336, 0.2e-12, "late wall of an eye centred early: the nearer");
+    near(we.early, w / 2 + 40e-12 - sj * 6.9372, 0.2e-12, "early wall of an eye centred early");
+    near(we.late, w / 2 - 40e-12 - sj * 6.9372, 0.2e-12, "late wall of an eye centred early: the nearer");
     const auto co = bj.sweep([&](double ph) { return rect(ph - 160e-12); }, 250e-12);
     check(!Bathtub::walls(co, 1e-12).inside, "an instant outside its window is not inside (no margin)");
     // the threshold sweep: no ISI, levels +-a about a threshold 3 mV below their middle, noise sigma:
@@ -446,8 +446,8 @@ void test_bathtub() {
     const auto cv = bv.vsweep(lv, 0.0, 40e-3, 0.1e-3);
     const Bathtub::Walls wv = Bathtub::walls(cv, 1e-12);
     check(wv.inside && wv.closed, "the threshold sweep's walls");
-    near(wv.late, av + 3e-3 - sigma * 6.9336, 0.02e-3, "threshold moved up: the wall at the ones' level less 6.93 sigma");
-    near(wv.early, av - 3e-3 - sigma * 6.9336, 0.02e-3, "threshold moved down: the nearer wall");
+    near(wv.late, av + 3e-3 - sigma * 6.9372, 0.02e-3, "threshold moved up: the wall at the ones' level less 6.93 sigma");
+    near(wv.early, av - 3e-3 - sigma * 6.9372, 0.02e-3, "threshold moved down: the nearer wall");
 }
 
 void test_bus() {
