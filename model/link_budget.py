@@ -269,6 +269,12 @@ def main(argv):
                 raise BudgetError(f"{args.run}: the blocks run wrote no model/params.txt")
             fitted, b = budget_of(params, args.pulse)
             model = read_figures(log)
+            if "timing_margin_ui" in model and "timing_width_ui" not in model:
+                # a run of the bench before the margin was measured from the trained instant: its
+                # timing_margin_ui was the eye width at 1e-12 (docs/notes/model-timing-margin-eye-width.md)
+                model["timing_width_ui"] = model.pop("timing_margin_ui")
+                print("(this run's timing_margin_ui is the eye width at 1e-12 of the bench before the margin "
+                      "was measured from the trained instant: shown as the eye width)")
             lane = None
             if args.lane:
                 lane = read_figures(run_files(args.lane, "lane")[1] if Path(args.lane).is_dir() else args.lane)
