@@ -134,7 +134,8 @@ def test_run_folder_table(tmp_path, capsys):
     (run / "model").mkdir(parents=True)
     (run / "model" / "params.txt").write_text(params_text(**HAND))
     (run / "command.log").write_text("model_eye_height_mv = 171.5\njiroa_bench: a message\n"
-                                     "timing_margin_ui = 0.3189\nvoltage_margin_mv = 355.6\n")
+                                     "timing_margin_ui = 0.3189\ntiming_width_ui = 0.864\n"
+                                     "voltage_margin_mv = 355.6\n")
     lane = tmp_path / "lane.out"
     lane.write_text("eye_height_mv = 170.0\nsampling_margin_ui = 0.428\n")
     pulse = triangle_pulse(tmp_path / "pulse.txt")
@@ -144,6 +145,14 @@ def test_run_folder_table(tmp_path, capsys):
     assert "| eye height at the pad, noiseless, mV | 180.0 | 171.5 | 170.0 |" in out
     assert "| timing margin at 1e-12 from the trained instant, UI | 0.249 | 0.319 | - |" in out
     assert "| sampling margin, noiseless, UI | 0.311 | - | 0.428 |" in out
+    assert "| eye width at 1e-12, UI | 0.759 | 0.864 | - |" in out
+    # a log of the bench before the margin was measured from the trained instant: its timing_margin_ui
+    # (an eye width) is shown as the eye width, never as a margin
+    (run / "command.log").write_text("timing_margin_ui = 0.872\n")
+    assert lb.main(["link_budget.py", "--run", str(tmp_path / "blocks_tt"), "--pulse", str(pulse)]) == 0
+    out = capsys.readouterr().out
+    assert "| eye width at 1e-12, UI | 0.759 | 0.872 | - |" in out
+    assert "| timing margin at 1e-12 from the trained instant, UI | 0.249 | - | - |" in out
     # a figure printed twice in the bench's log is an error
     (run / "command.log").write_text("timing_margin_ui = 0.3\ntiming_margin_ui = 0.4\n")
     assert lb.main(["link_budget.py", "--run", str(tmp_path / "blocks_tt"), "--pulse", str(pulse)]) == 1
