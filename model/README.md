@@ -22,7 +22,7 @@ Each class's comment in the source gives its equation and the bench that fits it
 | `DelayCell` | blocks.hpp | CKD delayed by `dly_delay_s[code]`, CKDB by `dlyb_delay_s[code]`, code 0..31; a code of `dly_dead_codes` has no delay (`dead(code)`; `ckd`, `ckdb` refuse it) and the bus holds that bit's slicers there (docs/interfaces.md) |
 | `ClockPath` | blocks.hpp | CKD rising at `t_rise(m) + clk_ckd_delay_s + dly_delay_s[code]`, CKDB rising at `t_fall(m) + clk_ckdb_delay_s + dlyb_delay_s[code]`; `t_rise`, `t_fall` the clock pad's crossings of the mean of its levels, from the clock lane (1010..., launched a quarter period after the data) through Driver and Channel |
 | `Bus` | bus.hpp | 16 bits and the clock: pulse responses `IFFT[H R FE Ap]` of the own line and of the neighbours i-1 (TA1 -> RV) and i+1 (TA2 -> RV); decisions per byte period; the model's own codes |
-| `Bathtub` | bathtub.hpp | statistical BER against sampling phase: exact distribution of ISI and crosstalk over independent data on a voltage grid, Gaussian noise, Gaussian jitter averaged over phase |
+| `Bathtub` | bathtub.hpp | statistical BER against sampling phase (and against the threshold at one phase): exact distribution of ISI and crosstalk over independent data on a voltage grid, Gaussian noise, Gaussian jitter averaged over phase; the walls from the sampling instant |
 
 The timing reference is that of docs/interfaces.md: bit k of each data line leaves in the half period
 from `T_FIRST_BIT + k UI` (T_CK0 = 0.52 ns, T_FIRST_BIT = T_CK0 + 3 ns, benches/jiroa_bench.py), its
@@ -85,14 +85,33 @@ transistor lane; the eye is for benches/meas.py `eye` to measure. Prints `pad_po
 `dc_through`.
 
 ```
-jiroa_model bathtub --params P [--case F] --dly CODE [--bit 7] --jitter-rms 2e-12 --noise-rms 1e-3 --ber 1e-12 [--step 1e-12] --out FILE
+jiroa_model bathtub --params P [--case F] --dly CODE [--bit 7] [--trim-e CODE --trim-o CODE] --jitter-rms 2e-12 --noise-rms 1e-3 --ber 1e-12 [--step 1e-12] --out FILE [--vout FILE]
 ```
-BER against sampling phase (-1..+1 UI about the code's sampling instant, both slicers at the model's
-best trim codes) for bit `--bit` (7 by default: two neighbours) with its crosstalk, by the statistical
-method of bathtub.hpp. Writes `phase_s phase_ui log10_ber_even log10_ber_odd`; prints
-`timing_margin_ui` (the smaller of the two slicers' widths of phase with BER below `--ber`: a model
-estimate that assumes the Gaussian noise and jitter given), `timing_margin_even_ui`,
-`timing_margin_odd_ui`, `log10_ber_at_code_even/odd`, `trim_even/odd`, `noise_rms_v`, `jitter_rms_s`.
+BER against sampling phase (-1..+1 UI about the code's sampling instant, phase 0, both slicers at the
+trim codes given, or else at the model's best trim codes) for bit `--bit` (7 by default: two
+neighbours) with its crosstalk, by the statistical method of bathtub.hpp. Writes `phase_s phase_ui
+log10_ber_even log10_ber_odd`; with `--vout`, at the code's instant, the BER against the slicers'
+threshold moved by `offset_v` at the slicer input (`offset_v offset_mv log10_ber_even log10_ber_odd`,
+one grid for both, a tenth of the noise's sigma a step). Prints, each a model estimate that assumes
+the Gaussian noise and jitter given:
+- `timing_width_even_ui`, `timing_width_odd_ui`, `timing_width_ui` (the smaller): the eye width, the
+  longest run of phase with BER below `--ber` anywhere in the sweep; **not a margin** (it is the same at
+  every code whose instant lies anywhere in the eye);
+- `timing_early_*_ui`, `timing_late_*_ui`: from the code's instant to the nearer phase on each side
+  where the BER reaches `--ber` (log10 BER interpolated between the grid points), and
+  `timing_margin_ui`, the smallest of the four: the timing margin from that instant. When an instant's
+  own BER is at or above `--ber`, it lies outside its passing window: the tool says so on stderr and
+  prints no `timing_margin_ui` (never a zero);
+- with `--vout`: `voltage_low_*_mv`, `voltage_high_*_mv`, from the trained threshold to the nearer
+  contour below and above it (mV at the slicer input);
+- `log10_ber_at_code_even/odd`, `trim_even/odd`, `noise_rms_v`, `jitter_rms_s`.
+
+The blocks bench runs it on every bit at the codes that the logic trained (the bus run's report) with
+benches/bus.case (the same per-bit offsets and skews as the bus run that trained them) and measures the
+files itself (benches/meas.py `read_bathtub`, `bathtub_walls`, `worst_walls`, `width_below`; tests in
+tests/test_bathtub_margin.py on hand-written bathtubs): `timing_margin_ui` the worst bit and slicer,
+`timing_width_ui`, `voltage_margin_mv` (and `_pad_mv`), and where each worst one is
+(benches/jiroa_bench.py `bathtub_figures`; docs/notes/model-timing-margin-eye-width.md).
 
 ```
 jiroa_model bus --params P [--case F] [--codes F] --bits N [--seed S] [--jitter-rms S] [--noise-rms V]
@@ -171,10 +190,87 @@ tt, ss and ff, against the transistors' on the same stimulus, is in benches/char
 | Channel at 1 GHz, 50 ohm ports: through, NEXT and FEXT relative to the through | -3.27 dB, -30.00 dB, -33.27 dB (the generator's table: -3.27, -30.00, -33.27) | build/model/test_model |
 | pad eye of one lane (PRBS7 victim, two PRBS7 aggressors, 288 bits), benches/meas.py `eye` | 172 mV, 0.950 UI (the transistor lane at tt: 170.8 mV, 0.952 UI) | `jiroa_model pad ... --t-first 3.52e-9 --t-stop 150e-9 --dt 1e-12` |
 | bus: 16 bits x 1,000,000 bits, the model's own codes, 1 mV and 2 ps rms | 0 errors (an estimate); 6.8 CPU s, 2.4e6 bits per CPU second | `jiroa_model bus --params P --bits 1000000 --seed 1` |
-| bathtub of bit 7 at 1e-12 with 1 mV and 2 ps rms | timing margin 0.866 UI (an estimate) | `jiroa_model bathtub --params P --dly 11 --jitter-rms 2e-12 --noise-rms 1e-3 --ber 1e-12 --out F` |
+| bathtub of bit 7 at 1e-12 with 1 mV and 2 ps rms, code 11, best trims | timing margin 0.417 UI from the code's instant (odd slicer, late wall; early 0.450), eye width 0.866 UI, threshold to the nearer contour 345.8 mV at the slicer input (estimates) | `jiroa_model bathtub --params P --dly 11 --jitter-rms 2e-12 --noise-rms 1e-3 --ber 1e-12 --out F --vout V` |
 | model's own codes | delay code 11 on every bit (the passing codes are 0..22: the eye's early edge lies below code 0), trim code 3 | `jiroa_model bus` |
 
 Opening the model (`jm_open`: parsing, 820 channel solutions, the responses) takes about 0.3 CPU s.
+
+## Link budget (model/link_budget.py)
+
+A short script that adds up, by hand-calculation rules, what the link has and what it loses, from a
+corner's parameter file and the package channel's pulse responses (`jiroa_model channel`: one drive
+of the fitted driver through the channel, per volt of EMF, at the receiver pad; the script runs the
+tool, or reads its file with `--pulse`). Its docstring gives every rule; in short, at the receiver pad,
+one side of the eye, on a 1 ps grid of instants: the far-end amplitude (the sum of the cursors: a long
+run of ones against the idle level), less the channel's loss of the main cursor, the residual ISI and
+the crosstalk of both neighbours (worst patterns, peak distortion), the driver's asymmetry (the trim
+centres the threshold on the idle level, so the nearer side loses all of it), one trim step of residual
+offset, the slicer's sensitivity, and 6.94 sigma of noise (1 mV rms at the pad; at 1e-12 one level alone
+errs) give the vertical margin. In time the same sum gives the eye at 1e-12 (each wall less 6.94 x 2 ps
+rms of jitter); the trained instant is placed as the deskew's rule places it (5/8 of the way through the
+noiseless eye, plus half a delay step), and the horizontal margin is from there to the nearer wall. It
+leaves out the front end's pole and the slicer's aperture, and every per-bit spread but the trim's and
+the delay code's steps.
+
+    python3 model/link_budget.py PARAMS [--pulse FILE]             budget_* figures
+    python3 model/link_budget.py --run $RUNS/blocks_tt [--lane L]  the budget beside the model's figures
+                                                                   (and the lane's: a lane run folder or
+                                                                   the lane bench's stdout)
+
+The blocks bench prints the same `budget_*` figures last, on its own fit (and the lane bench after its
+own); no row holds them. Tests: tests/test_link_budget.py (a triangular pulse whose budget is worked by
+hand, a budget that closes, garbled inputs, the run table).
+
+The budget at each corner (mV at the pad unless said; model estimates where noise or jitter enter).
+Budget: `python3 model/link_budget.py` on the parameter file of $RUNS/blocks_tt (the blocks run of this
+checkout at tt) and of $RUNS/xb/blocks_ss and $RUNS/xb/blocks_ff (blocks runs of the sources before the
+budget was added, whose characterisation, fit and training it does not touch; at tt $RUNS/xb/blocks_tt's
+file gives the same figures); all from the schematics' block runs with the extracted front end, through
+the model's channel.
+
+| item | tt | ss | ff |
+|---|---|---|---|
+| far-end swing at the trained instant, mVpp | 207.9 | 177.4 | 246.0 |
+| far-end amplitude (one side) | 103.9 | 88.7 | 123.0 |
+| channel loss of the main cursor | -8.4 | -11.2 | -5.7 |
+| residual ISI, worst pattern | -9.0 | -11.3 | -7.2 |
+| crosstalk, both neighbours, worst pattern | -5.0 | -4.3 | -5.8 |
+| driver asymmetry | -1.5 | -2.4 | -1.0 |
+| residual offset after trim (one step) | -0.7 | -0.7 | -0.8 |
+| noise, 6.94 x 1 mV rms | -6.9 | -6.9 | -6.9 |
+| slicer sensitivity (slc_sens_v through fe_gain) | -0.0002 | -0.0002 | -0.0002 |
+| **vertical margin at 1e-12, at the pad** | **72.3** | **52.0** | **95.5** |
+| the same at the slicer input (x fe_gain 5.15 / 4.71 / 5.19) | 372.1 | 244.8 | 495.3 |
+| jitter at each wall, 6.94 x 2 ps rms, UI | 0.028 | 0.028 | 0.028 |
+| eye width at 1e-12, UI | 0.835 | 0.779 | 0.869 |
+| placement of the trained instant after the eye's middle, UI | 0.135 | 0.132 | 0.136 |
+| **horizontal margin at 1e-12 from the trained instant, UI** | **0.283** | **0.257** | **0.299** |
+
+Beside the model and the transistor lane (same corner). Model: the blocks bench's figures
+($RUNS/blocks_tt at tt; at ss and ff the pad eye of $RUNS/xb/blocks_C and the bathtub step of the
+blocks bench, benches/jiroa_bench.py `bathtub_figures`, run on that run's parameter file and bus report).
+Lane: the transistor lane runs $RUNS/xl/lane_C of the project's Results (README.md), noiseless, with
+the codes that the logic trained on the model, PRBS7, at most 288 bits.
+
+| figure | corner | budget | model | lane |
+|---|---|---|---|---|
+| eye height at the pad, noiseless, mV | tt / ss / ff | 164.1 / 123.4 / 214.3 | 169.7 / 128.2 / 220.7 | 170.0 / 129.1 / 219.0 |
+| eye width at the pad, noiseless, UI | tt / ss / ff | 0.942 / 0.914 / 0.956 | 0.959 / 0.938 / 0.973 | 0.953 / 0.933 / 0.966 |
+| voltage margin at 1e-12, slicer input, mV | tt / ss / ff | 372.1 / 244.8 / 495.3 | 355.6 / 180.1 / 495.5 | - |
+| eye width at 1e-12, UI | tt / ss / ff | 0.835 / 0.779 / 0.869 | 0.864 / 0.812 / 0.892 | - |
+| timing margin at 1e-12 from the trained instant, UI | tt / ss / ff | 0.283 / 0.257 / 0.299 | 0.319 / 0.298 / 0.253 | - |
+| sampling margin, noiseless, UI | tt / ss / ff | 0.331 / 0.315 / 0.339 | - | 0.428 / 0.392 / 0.382 |
+
+Read against each other: the budget's pad eye is 2..5 % below the model's and the lane's (its worst
+pattern of every cursor does not occur in 288 bits of PRBS7); its eye width at 1e-12 is 0.02..0.03 UI
+narrower than the model's bathtub (the worst pattern against the statistical tail). Its voltage margin
+is within 5 % of the model's worst bit at tt and ff; at ss the model's worst bits (0, 9 and 13) trained
+on code 24, early in the next eye where the budget's placement rule does not put them (the model's
+other bits at ss: 219..236 mV; docs/notes/model-timing-margin-eye-width.md). Its timing margin is
+within 0.05 UI of the model's: the budget places the instant by the deskew's rule, the model at the
+codes that the logic found, later than the rule's place at ff. The lane's sampling margin (no noise, no
+jitter, one bit, the front end's output against the slicers' clocks) is larger than the budget's
+noiseless margin by 0.04..0.1 UI: the budget's worst patterns and its placement are both pessimistic.
 
 ## Assumed, and not modelled
 

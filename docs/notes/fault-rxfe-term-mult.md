@@ -51,7 +51,8 @@ at tt, the figures that it had printed included: a crash, which is no catch. A f
 a result of the blocks, as a logic that does not train already was: the bench now prints
 `model_bus_lane_bit_flags`, runs no bathtub, prints no timing_margin_ui (that row is then not measured,
 and fails) and keeps the figures before it (benches/jiroa_bench.py `lane_flags`; tests in
-tests/test_bench_decks.py). The tt run above ran before that repair; with it, the same run would end
+tests/test_bench_decks.py). Since the margin is read from all 16 bits' bathtubs, a flag on any bit
+does the same (docs/notes/model-timing-margin-eye-width.md). The tt run above ran before that repair; with it, the same run would end
 at the bathtub's step with the figures listed.
 
 **Once the front end was drawn.** The lane now simulates the extraction of layout/grs_rx_fe.tcl, so a
