@@ -31,7 +31,8 @@ the sources before this change; their `bathtub/bathtub.log`, bit 7 at codes 23, 
   and slicer. A trained instant outside its passing window is a result of the blocks: the bench names
   the bit, slicer and code on stderr and prints no margin (the row is then not measured), never a zero;
   a missing or garbled bathtub file fails the bench. Every bit's walls go to stderr.
-- benches/plot_bathtub.py marks the trained instant and each slicer's walls (docs/plots/bathtub.png).
+- benches/plot_bathtub.py marks the trained instant and each slicer's walls; docs/plots/bathtub.png is
+  the worst bit at tt (bit 3, code 25, $RUNS/blocks_tt `bathtub/bit03.txt`).
 
 **After** (model estimates, 2 ps rms jitter, 1 mV rms noise, crosstalk of both neighbours, the bus
 case's spreads; each the worst of 16 bits x 2 slicers):
