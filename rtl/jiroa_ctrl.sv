@@ -25,7 +25,9 @@
 //   tx_ready               out  the user's words are being sent (trained, mission with user data)
 //   rx_word[16*16-1:0]     out  (clk_word) each bit's received word, aligned to the transmitter's
 //                               words by the training (from flops through the slip multiplexer)
-//   rx_valid[16-1:0]       out  that bit is trained and rx_word carries its stream
+//   rx_valid[16-1:0]       out  that bit is trained and rx_word carries its stream: MISSION, and the
+//                               bit took part to the end of the bring-up (alive, deskewed, aligned,
+//                               no error in either bring-up PRBS check; rtl/README.md)
 module jiroa_ctrl (
   input  logic           clk_word,
   input  logic           clk_byte,
@@ -51,6 +53,8 @@ module jiroa_ctrl (
   output logic [255:0]   rx_word,
   output logic [15:0]    rx_valid
 );
+
+  import jiroa_pkg::*;
 
   localparam int NB = 16;
 
@@ -79,7 +83,7 @@ module jiroa_ctrl (
     end
 
   // ---- registers
-  logic            start, clr_err, mis_prbs31, mis_prbs, skip_offset, skip_deskew;
+  logic            start, abort, clr_err, mis_prbs31, mis_prbs, skip_offset, skip_deskew;
   logic [NB-1:0]   inject;
   logic [7:0]      cal_n, cal_settle, dsk_words, dsk_settle;
   logic [15:0]     prbs_words, to_alive, to_offset, to_deskew, to_align, to_lock, train_words;
@@ -92,7 +96,8 @@ module jiroa_ctrl (
   logic [NB*4-1:0] slip;
   logic [3:0]      state;
   logic            busy;
-  logic [7:0]      ev;
+  logic [7:0]      ev, fail_code;
+  logic [NB-1:0]   part;
   logic [NB-1:0]   range_e, range_o, dsk_flag, alive, aligned, locked, prbs_fail, err_nz, err_any;
   logic [NB*16-1:0] err_cnt;
 
@@ -104,28 +109,30 @@ module jiroa_ctrl (
   jiroa_regs #(.NB(NB)) u_regs (
     .clk(clk_word), .rst_n(rst_w_n),
     .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
-    .start, .clr_err, .mis_prbs31, .mis_prbs, .skip_offset, .skip_deskew, .inject,
+    .start, .abort, .clr_err, .mis_prbs31, .mis_prbs, .skip_offset, .skip_deskew, .inject,
     .cal_n, .cal_settle, .dsk_words, .dsk_settle, .prbs_words,
     .to_alive, .to_offset, .to_deskew, .to_align, .to_lock,
     .trim_e, .trim_o, .dly,
     .cal_load, .cal_code, .dsk_load, .dsk_lane, .dsk_code,
     .slip_we, .slip_wdata, .slip,
     .state, .busy, .ev, .range_e, .range_o, .dsk_flag, .alive, .aligned, .locked, .prbs_fail,
-    .err_cnt, .train_words, .irq
+    .part, .fail_code, .err_cnt, .train_words, .irq
   );
 
   // ---- sequencer
   logic [1:0] tx_sel;
   logic       sq, prbs31, gen_load, lock_clr, cnt_clr, cnt_en, cal_start, dsk_start;
   logic       align_start, align_en, align_loose, cal_done, dsk_done;
+  logic       cal_abort, dsk_abort, flag_clr;
 
   jiroa_seq #(.NB(NB)) u_seq (
     .clk(clk_word), .rst_n(rst_w_n),
-    .start, .skip_offset, .skip_deskew, .mis_prbs, .mis_prbs31,
+    .start, .abort, .skip_offset, .skip_deskew, .mis_prbs, .mis_prbs31,
     .to_alive, .to_offset, .to_deskew, .to_align, .to_lock, .prbs_words,
     .aligned, .lock(locked), .err_nz, .dsk_flag, .cal_done, .dsk_done,
     .state, .tx_sel, .sq, .tx_idle, .prbs31, .gen_load, .lock_clr, .cnt_clr, .cnt_en,
-    .cal_start, .dsk_start, .align_start, .align_en, .align_loose, .ev, .alive, .prbs_fail, .busy,
+    .cal_start, .dsk_start, .cal_abort, .dsk_abort, .flag_clr, .align_start, .align_en,
+    .align_loose, .ev, .alive, .part, .valid(rx_valid), .prbs_fail, .fail_code, .busy,
     .train_words
   );
 
@@ -133,13 +140,13 @@ module jiroa_ctrl (
   /* verilator lint_off PINCONNECTEMPTY */
   jiroa_offset_cal #(.NB(NB)) u_cal (
     .clk(clk_word), .rst_n(rst_w_n),
-    .start(cal_start), .n_dec(cal_n), .settle(cal_settle), .q(sq_s),
+    .start(cal_start), .abort(cal_abort), .clear(flag_clr), .n_dec(cal_n), .settle(cal_settle), .q(sq_s),
     .code_load(cal_load), .code(cal_code), .range_flag(cal_range), .busy(), .done(cal_done)
   );
 
   jiroa_deskew #(.NB(NB)) u_dsk (
     .clk(clk_word), .rst_n(rst_w_n),
-    .start(dsk_start), .settle(dsk_settle), .words(dsk_words), .err_any,
+    .start(dsk_start), .abort(dsk_abort), .clear(flag_clr), .settle(dsk_settle), .words(dsk_words), .err_any,
     .load(dsk_load), .lane(dsk_lane), .code(dsk_code), .flag(dsk_flag), .busy(), .done(dsk_done)
   );
   /* verilator lint_on PINCONNECTEMPTY */
@@ -171,11 +178,10 @@ module jiroa_ctrl (
         default: w = uw;
       endcase
     assign txw[k*16 +: 16] = w ^ {15'b0, inject[k]};
-    assign rx_valid[k] = (state == 4'd9) && aligned[k] && !dsk_flag[k] && alive[k];
   end
 
-  assign tx_ready = (state == 4'd9) && (tx_sel == 2'd3);
-  assign status   = {busy, state == 4'd10, state == 4'd9, irq, state};
+  assign tx_ready = (state == S_MISSION) && (tx_sel == TX_USER);
+  assign status   = {busy, state == S_FAIL, state == S_MISSION, irq, state};
 
   jiroa_gearbox #(.NB(NB)) u_gbx (
     .clk_word, .rst_w_n, .clk_byte, .rst_b_n,

@@ -4,7 +4,10 @@
 // pattern's phase matters) and ends at the largest-margin point of the longest run of passing codes.
 //
 // Ports (clk the word clock; rst_n asynchronous, active low):
-//   start              in   (pulse) begin the sweeps; clears the flags
+//   start              in   (pulse) begin the sweeps (taken when no sweep runs); clears the flags
+//   abort              in   (pulse) stop at once, without done; the codes already loaded stay, and
+//                           so do the flags (wins over start)
+//   clear              in   (pulse) stop as abort does and clear the flags
 //   settle[7:0]        in   word clocks after each code change before judging, plus one (the
 //                           code's settling and the checker's resynchronisation after the
 //                           sampling point slips by a bit)
@@ -42,6 +45,8 @@ module jiroa_deskew #(
   input  logic              clk,
   input  logic              rst_n,
   input  logic              start,
+  input  logic              abort,
+  input  logic              clear,
   input  logic [7:0]        settle,
   input  logic [7:0]        words,
   input  logic [NB-1:0]     err_any,
@@ -55,6 +60,11 @@ module jiroa_deskew #(
 
   typedef enum logic [2:0] {S_IDLE, S_SETTLE, S_TEST, S_UPDATE, S_RESULT, S_NEXT} st_t;
   st_t st;
+
+  logic load_q;             // a load to make this clock
+  logic stop;
+  assign stop = abort || clear;
+  assign load = load_q && !stop;   // no code moves in the clock of an abort
 
   logic [7:0] wcnt;
   logic [4:0] c;            // code under test
@@ -99,7 +109,7 @@ module jiroa_deskew #(
       c          <= '0;
       lane        <= '0;
       code       <= '0;
-      load       <= 1'b0;
+      load_q       <= 1'b0;
       flag       <= '0;
       done       <= 1'b0;
       pass       <= 1'b0;
@@ -108,15 +118,20 @@ module jiroa_deskew #(
       run_len    <= '0;
       best_start <= '0;
       best_lm1   <= '0;
+    end else if (stop) begin
+      st   <= S_IDLE;
+      load_q <= 1'b0;
+      done <= 1'b0;
+      if (clear) flag <= '0;
     end else begin
-      load <= 1'b0;
+      load_q <= 1'b0;
       done <= 1'b0;
       case (st)
         S_IDLE: if (start) begin
           lane       <= '0;
           c         <= '0;
           code      <= '0;
-          load      <= 1'b1;
+          load_q      <= 1'b1;
           flag      <= '0;
           found     <= 1'b0;
           run_start <= '0;
@@ -150,13 +165,13 @@ module jiroa_deskew #(
           else begin
             c    <= c + 5'd1;
             code <= c + 5'd1;
-            load <= 1'b1;
+            load_q <= 1'b1;
             st   <= S_SETTLE;
           end
         end
         S_RESULT: begin  // this bit's code, then the next bit or the end
           code      <= found ? centre : FAIL_CODE;
-          load      <= 1'b1;
+          load_q      <= 1'b1;
           flag[lane] <= !found;
           found     <= 1'b0;
           run_start <= '0;
@@ -172,7 +187,7 @@ module jiroa_deskew #(
           lane <= lane + 4'd1;
           c    <= '0;
           code <= '0;
-          load <= 1'b1;
+          load_q <= 1'b1;
           wcnt <= '0;
           st   <= S_SETTLE;
         end

@@ -2,7 +2,10 @@
 // at its idle level): the NB even slicers together, then the NB odd slicers together.
 //
 // Ports (clk the word clock; rst_n asynchronous, active low):
-//   start                in   (pulse) begin; clears the range flags
+//   start                in   (pulse) begin (taken when no search runs); clears the range flags
+//   abort                in   (pulse) stop at once, without done; the codes already loaded stay,
+//                             and so do the flags (wins over start)
+//   clear                in   (pulse) stop as abort does and clear the range flags
 //   n_dec[7:0]           in   N: decisions counted at each code, one a word clock (N >= 1; held
 //                             during a search)
 //   settle[7:0]          in   word clocks waited after each code change before counting, plus one;
@@ -30,6 +33,8 @@ module jiroa_offset_cal #(
   input  logic              clk,
   input  logic              rst_n,
   input  logic              start,
+  input  logic              abort,
+  input  logic              clear,
   input  logic [7:0]        n_dec,
   input  logic [7:0]        settle,
   input  logic [2*NB-1:0]   q,
@@ -64,10 +69,12 @@ module jiroa_offset_cal #(
 
   // loads go to the slicers of the half under search
   logic [NB-1:0] load;
+  logic          stop;
+  assign stop = abort || clear;
   always_comb
     for (int k = 0; k < NB; k++) begin
-      code_load[2*k]   = load[k] && !odd;
-      code_load[2*k+1] = load[k] && odd;
+      code_load[2*k]   = load[k] && !odd && !stop;   // no code moves in the clock of an abort
+      code_load[2*k+1] = load[k] && odd && !stop;
     end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -81,6 +88,12 @@ module jiroa_offset_cal #(
       range_flag <= '0;
       done       <= 1'b0;
       for (int k = 0; k < NB; k++) left[k] <= '0;
+    end else if (stop) begin
+      st        <= S_IDLE;
+      searching <= '0;
+      load      <= '0;
+      done      <= 1'b0;
+      if (clear) range_flag <= '0;
     end else begin
       load <= '0;
       done <= 1'b0;

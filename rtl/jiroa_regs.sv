@@ -7,7 +7,7 @@
 //     always 1 (no wait state); a write takes effect at the end of its access phase; prdata is
 //     registered at the end of the setup phase and held through the access phase. pslverr is not
 //     provided: an unmapped address reads 0 and ignores writes.
-//   control out: start, clr_err (one-clock pulses), mis_prbs31, mis_prbs, skip_offset,
+//   control out: start, clr_err, abort (one-clock pulses), mis_prbs31, mis_prbs, skip_offset,
 //     skip_deskew (levels), inject[NB-1:0] (one-clock mask), and the set-up values cal_n,
 //     cal_settle, dsk_words, dsk_settle, prbs_words, to_alive, to_offset, to_deskew, to_align,
 //     to_lock
@@ -18,9 +18,12 @@
 //   slip: slip_we[NB-1:0], slip_wdata[15:0] out (a write of SLIPn: lane 4n+i takes bits 4i+3:4i),
 //     slip[NB*4-1:0] in (read back)
 //   status in: state[3:0], busy, ev[7:0] (one-clock events, set EVENTS), range_e, range_o,
-//     dsk_flag, alive, aligned, locked, prbs_fail [NB-1:0], err_cnt[NB*16-1:0], train_words
+//     dsk_flag, alive, aligned, locked, prbs_fail, part [NB-1:0], err_cnt[NB*16-1:0], train_words,
+//     fail_code[7:0]
 //   irq out: registered OR of EVENTS & IRQ_EN
-module jiroa_regs #(
+module jiroa_regs
+  import jiroa_pkg::*;
+#(
   parameter int NB = 16
 ) (
   input  logic             clk,
@@ -36,6 +39,7 @@ module jiroa_regs #(
   output logic             pready,
   output logic             start,
   output logic             clr_err,
+  output logic             abort,
   output logic             mis_prbs31,
   output logic             mis_prbs,
   output logic             skip_offset,
@@ -72,36 +76,34 @@ module jiroa_regs #(
   input  logic [NB-1:0]    aligned,
   input  logic [NB-1:0]    locked,
   input  logic [NB-1:0]    prbs_fail,
+  input  logic [NB-1:0]    part,
+  input  logic [7:0]       fail_code,
   input  logic [NB*16-1:0] err_cnt,
   input  logic [15:0]      train_words,
   output logic             irq
 );
 
-  // ---- register addresses (byte addresses; bit 0 of paddr is ignored)
-  localparam logic [6:0] A_CTRL = 7'h00, A_STATUS = 7'h01, A_EVENTS = 7'h02, A_IRQ_EN = 7'h03,
-                         A_RANGE_E = 7'h04, A_RANGE_O = 7'h05, A_DSK_FLAG = 7'h06,
-                         A_ALIVE = 7'h07, A_ALIGNED = 7'h08, A_LOCKED = 7'h09,
-                         A_PRBS_FAIL = 7'h0A, A_INJECT = 7'h0B, A_CAL_N = 7'h0C,
-                         A_CAL_SETTLE = 7'h0D, A_DSK_WORDS = 7'h0E, A_DSK_SETTLE = 7'h0F,
-                         A_PRBS_WORDS = 7'h10, A_TO_ALIVE = 7'h11, A_TO_OFFSET = 7'h12,
-                         A_TO_DESKEW = 7'h13, A_TO_ALIGN = 7'h14, A_TO_LOCK = 7'h15,
-                         A_TRAIN_WORDS = 7'h16, A_ID = 7'h17,
-                         A_SLIP = 7'h18;   // 0x30..0x36: four bits a lane, lane 4j+i at [4i+3:4i]
-  // 0x40 + 2k: CODE of bit k, {dly, trim_o, trim_e}; 0x60 + 2k: ERR of bit k (error counter)
-  localparam logic [15:0] ID_VALUE = 16'h4A52;
+  // ---- register addresses: jiroa_pkg (byte addresses); compared here as word addresses
+  localparam logic [6:0] W_CTRL = A_CTRL[7:1], W_EVENTS = A_EVENTS[7:1], W_IRQ_EN = A_IRQ_EN[7:1],
+                         W_INJECT = A_INJECT[7:1], W_CAL_N = A_CAL_N[7:1],
+                         W_CAL_SETTLE = A_CAL_SETTLE[7:1], W_DSK_WORDS = A_DSK_WORDS[7:1],
+                         W_DSK_SETTLE = A_DSK_SETTLE[7:1], W_PRBS_WORDS = A_PRBS_WORDS[7:1],
+                         W_TO_ALIVE = A_TO_ALIVE[7:1], W_TO_OFFSET = A_TO_OFFSET[7:1],
+                         W_TO_DESKEW = A_TO_DESKEW[7:1], W_TO_ALIGN = A_TO_ALIGN[7:1],
+                         W_TO_LOCK = A_TO_LOCK[7:1], W_SLIP = A_SLIP[7:1];
 
   logic [6:0] wa;
   logic [2:0] wa_bank;   // 0, 1: control and status; 2: codes; 3: error counters
-  logic [4:0] wa_reg;
+  logic [5:0] ra;        // byte address within the control bank (bit 0 taken as 0)
   logic [1:0] wa_slip;
-  logic [2:0] wa_grp;    // groups of four registers within the control bank
+  logic       is_slip;   // 0x30..0x36
   logic [3:0] bi;        // bit of the code and error banks
   logic       wr;
   assign wa      = paddr[7:1];
   assign wa_bank = paddr[7:5];
-  assign wa_reg  = paddr[5:1];
+  assign ra      = {paddr[5:1], 1'b0};
   assign wa_slip = paddr[2:1];
-  assign wa_grp  = paddr[5:3];
+  assign is_slip = (paddr[5:3] == A_SLIP[5:3]);
   assign bi      = paddr[4:1];
   assign wr     = psel && penable && pwrite;
   assign pready = 1'b1;
@@ -113,6 +115,7 @@ module jiroa_regs #(
     if (!rst_n) begin
       start       <= 1'b0;
       clr_err     <= 1'b0;
+      abort       <= 1'b0;
       mis_prbs31  <= 1'b0;
       mis_prbs    <= 1'b0;
       skip_offset <= 1'b0;
@@ -120,45 +123,46 @@ module jiroa_regs #(
       inject      <= '0;
       events      <= '0;
       irq_en      <= '0;
-      cal_n       <= 8'd64;
-      cal_settle  <= 8'd8;
-      dsk_words   <= 8'd32;
-      dsk_settle  <= 8'd4;
-      prbs_words  <= 16'd256;
-      to_alive    <= 16'd256;
-      to_offset   <= 16'd8192;
-      to_deskew   <= 16'd24576;
-      to_align    <= 16'd256;
-      to_lock     <= 16'd64;
+      cal_n       <= D_CAL_N;
+      cal_settle  <= D_CAL_SETTLE;
+      dsk_words   <= D_DSK_WORDS;
+      dsk_settle  <= D_DSK_SETTLE;
+      prbs_words  <= D_PRBS_WORDS;
+      to_alive    <= D_TO_ALIVE;
+      to_offset   <= D_TO_OFFSET;
+      to_deskew   <= D_TO_DESKEW;
+      to_align    <= D_TO_ALIGN;
+      to_lock     <= D_TO_LOCK;
       irq         <= 1'b0;
     end else begin
-      start   <= wr && wa == A_CTRL && pwdata[0];
-      clr_err <= wr && wa == A_CTRL && pwdata[5];
-      inject  <= (wr && wa == A_INJECT) ? pwdata[NB-1:0] : '0;
+      start   <= wr && wa == W_CTRL && pwdata[C_START];
+      clr_err <= wr && wa == W_CTRL && pwdata[C_CLR_ERR];
+      abort   <= wr && wa == W_CTRL && pwdata[C_ABORT];
+      inject  <= (wr && wa == W_INJECT) ? pwdata[NB-1:0] : '0;
       if (wr) begin
         case (wa)
-          A_CTRL: begin
-            mis_prbs31  <= pwdata[1];
-            mis_prbs    <= pwdata[2];
-            skip_offset <= pwdata[3];
-            skip_deskew <= pwdata[4];
+          W_CTRL: begin
+            mis_prbs31  <= pwdata[C_PRBS31];
+            mis_prbs    <= pwdata[C_MIS_PRBS];
+            skip_offset <= pwdata[C_SKIP_OFF];
+            skip_deskew <= pwdata[C_SKIP_DSK];
           end
-          A_IRQ_EN:     irq_en     <= pwdata[7:0];
-          A_CAL_N:      cal_n      <= pwdata[7:0];
-          A_CAL_SETTLE: cal_settle <= pwdata[7:0];
-          A_DSK_WORDS:  dsk_words  <= pwdata[7:0];
-          A_DSK_SETTLE: dsk_settle <= pwdata[7:0];
-          A_PRBS_WORDS: prbs_words <= pwdata;
-          A_TO_ALIVE:   to_alive   <= pwdata;
-          A_TO_OFFSET:  to_offset  <= pwdata;
-          A_TO_DESKEW:  to_deskew  <= pwdata;
-          A_TO_ALIGN:   to_align   <= pwdata;
-          A_TO_LOCK:    to_lock    <= pwdata;
+          W_IRQ_EN:     irq_en     <= pwdata[7:0];
+          W_CAL_N:      cal_n      <= pwdata[7:0];
+          W_CAL_SETTLE: cal_settle <= pwdata[7:0];
+          W_DSK_WORDS:  dsk_words  <= pwdata[7:0];
+          W_DSK_SETTLE: dsk_settle <= pwdata[7:0];
+          W_PRBS_WORDS: prbs_words <= pwdata;
+          W_TO_ALIVE:   to_alive   <= pwdata;
+          W_TO_OFFSET:  to_offset  <= pwdata;
+          W_TO_DESKEW:  to_deskew  <= pwdata;
+          W_TO_ALIGN:   to_align   <= pwdata;
+          W_TO_LOCK:    to_lock    <= pwdata;
           default: ;
         endcase
       end
       // events: write 1 to clear; a new event wins
-      events <= (events & ~((wr && wa == A_EVENTS) ? pwdata[7:0] : 8'h00)) | ev;
+      events <= (events & ~((wr && wa == W_EVENTS) ? pwdata[7:0] : 8'h00)) | ev;
       irq    <= |(events & irq_en);
     end
   end
@@ -166,18 +170,18 @@ module jiroa_regs #(
   // ---- slip writes go to the gearbox
   assign slip_wdata = pwdata;
   always_comb
-    for (int k = 0; k < NB; k++) slip_we[k] = wr && wa == A_SLIP + 7'(k / 4);
+    for (int k = 0; k < NB; k++) slip_we[k] = wr && wa == W_SLIP + 7'(k / 4);
 
   // ---- the codes of every bit
   logic [NB-1:0] code_we;
   always_comb
-    for (int k = 0; k < NB; k++) code_we[k] = wr && wa_bank == 3'b010 && bi == 4'(k);
+    for (int k = 0; k < NB; k++) code_we[k] = wr && wa_bank == A_CODE[7:5] && bi == 4'(k);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       trim_e <= '0;
       trim_o <= '0;
-      for (int k = 0; k < NB; k++) dly[k*5 +: 5] <= 5'd16;
+      for (int k = 0; k < NB; k++) dly[k*5 +: 5] <= DLY_RESET;
     end else begin
       for (int k = 0; k < NB; k++) begin
         if (cal_load[2*k])         trim_e[k*5 +: 5] <= cal_code;
@@ -208,39 +212,41 @@ module jiroa_regs #(
 
   always_comb begin
     rd_misc = '0;
-    case (wa_reg)
-      A_CTRL[4:0]:        rd_misc = {11'b0, skip_deskew, skip_offset, mis_prbs, mis_prbs31, 1'b0};
-      A_STATUS[4:0]:      rd_misc = {9'b0, busy, state == 4'd10, state == 4'd9, state};
-      A_EVENTS[4:0]:      rd_misc = {8'b0, events};
-      A_IRQ_EN[4:0]:      rd_misc = {8'b0, irq_en};
-      A_RANGE_E[4:0]:     rd_misc = 16'(range_e);
-      A_RANGE_O[4:0]:     rd_misc = 16'(range_o);
-      A_DSK_FLAG[4:0]:    rd_misc = 16'(dsk_flag);
-      A_ALIVE[4:0]:       rd_misc = 16'(alive);
-      A_ALIGNED[4:0]:     rd_misc = 16'(aligned);
-      A_LOCKED[4:0]:      rd_misc = 16'(locked);
-      A_PRBS_FAIL[4:0]:   rd_misc = 16'(prbs_fail);
-      A_CAL_N[4:0]:       rd_misc = {8'b0, cal_n};
-      A_CAL_SETTLE[4:0]:  rd_misc = {8'b0, cal_settle};
-      A_DSK_WORDS[4:0]:   rd_misc = {8'b0, dsk_words};
-      A_DSK_SETTLE[4:0]:  rd_misc = {8'b0, dsk_settle};
-      A_PRBS_WORDS[4:0]:  rd_misc = prbs_words;
-      A_TO_ALIVE[4:0]:    rd_misc = to_alive;
-      A_TO_OFFSET[4:0]:   rd_misc = to_offset;
-      A_TO_DESKEW[4:0]:   rd_misc = to_deskew;
-      A_TO_ALIGN[4:0]:    rd_misc = to_align;
-      A_TO_LOCK[4:0]:     rd_misc = to_lock;
-      A_TRAIN_WORDS[4:0]: rd_misc = train_words;
-      A_ID[4:0]:          rd_misc = ID_VALUE;
-      default:            rd_misc = (wa_grp == A_SLIP[4:2]) ? rd_slip : 16'h0000;
+    case (ra)
+      A_CTRL[5:0]:        rd_misc = {11'b0, skip_deskew, skip_offset, mis_prbs, mis_prbs31, 1'b0};
+      A_STATUS[5:0]:      rd_misc = {9'b0, busy, state == S_FAIL, state == S_MISSION, state};
+      A_EVENTS[5:0]:      rd_misc = {8'b0, events};
+      A_IRQ_EN[5:0]:      rd_misc = {8'b0, irq_en};
+      A_RANGE_E[5:0]:     rd_misc = 16'(range_e);
+      A_RANGE_O[5:0]:     rd_misc = 16'(range_o);
+      A_DSK_FLAG[5:0]:    rd_misc = 16'(dsk_flag);
+      A_ALIVE[5:0]:       rd_misc = 16'(alive);
+      A_ALIGNED[5:0]:     rd_misc = 16'(aligned);
+      A_LOCKED[5:0]:      rd_misc = 16'(locked);
+      A_PRBS_FAIL[5:0]:   rd_misc = 16'(prbs_fail);
+      A_CAL_N[5:0]:       rd_misc = {8'b0, cal_n};
+      A_CAL_SETTLE[5:0]:  rd_misc = {8'b0, cal_settle};
+      A_DSK_WORDS[5:0]:   rd_misc = {8'b0, dsk_words};
+      A_DSK_SETTLE[5:0]:  rd_misc = {8'b0, dsk_settle};
+      A_PRBS_WORDS[5:0]:  rd_misc = prbs_words;
+      A_TO_ALIVE[5:0]:    rd_misc = to_alive;
+      A_TO_OFFSET[5:0]:   rd_misc = to_offset;
+      A_TO_DESKEW[5:0]:   rd_misc = to_deskew;
+      A_TO_ALIGN[5:0]:    rd_misc = to_align;
+      A_TO_LOCK[5:0]:     rd_misc = to_lock;
+      A_TRAIN_WORDS[5:0]: rd_misc = train_words;
+      A_ID[5:0]:          rd_misc = ID_VALUE;
+      A_FAIL_CODE[5:0]:   rd_misc = {8'b0, fail_code};
+      A_PART[5:0]:        rd_misc = 16'(part);
+      default:            rd_misc = is_slip ? rd_slip : 16'h0000;
     endcase
   end
 
   always_comb
     case (wa_bank)
       3'b000, 3'b001: rd = rd_misc;                 // 0x00..0x3E
-      3'b010:         rd = rd_code;                 // 0x40..0x5E
-      3'b011:         rd = rd_err;                  // 0x60..0x7E
+      A_CODE[7:5]:    rd = rd_code;                 // 0x40..0x5E
+      A_ERR[7:5]:     rd = rd_err;                  // 0x60..0x7E
       default:        rd = '0;
     endcase
 

@@ -7,8 +7,11 @@
 // Every byte clock the bench hands the logic's 16 tx_byte and codes to the model, steps it one
 // byte period (jm_step_byte) and drives rx_byte and slicer_q with the model's decisions.
 // The bench resets the logic, starts the bring-up (CTRL.start), waits for trained or failed, then
-// runs the mission test: PRBS7 for prbs7_bits, then PRBS31 for mission_bits per bit, each through
-// the logic's own checkers (error counters cleared after the checkers lock). The checks of
+// runs the mission tests: user words (tx_word, a pseudo-random word a bit and a clock) compared word
+// for word with rx_word, then PRBS7 for prbs7_bits, then PRBS31 for mission_bits per bit, each
+// through the logic's own checkers (error counters cleared after the checkers lock). The cases of
+// the time-outs, the restart and the abort drive the bring-up through the registers (tb/README.md).
+// Register addresses, states and failure codes come from rtl/jiroa_pkg.sv. The checks of
 // +check=NAME (tb/README.md) are printed as `check NAME: PASS|FAIL ...`; the report (tb/README.md)
 // gets the codes, flags and figures, with `failures`. The bench stops with $fatal (a non-zero exit
 // status, and no report) when it cannot run: no parameter file, the model will not open or fails.
@@ -23,19 +26,15 @@ module jiroa_tb;
 
   localparam int NB = 16;
 
-  // ---- register map (rtl/README.md)
-  localparam logic [7:0] R_CTRL = 8'h00, R_STATUS = 8'h02, R_EVENTS = 8'h04, R_IRQ_EN = 8'h06,
-                         R_RANGE_E = 8'h08, R_RANGE_O = 8'h0A, R_DSK_FLAG = 8'h0C,
-                         R_ALIVE = 8'h0E, R_ALIGNED = 8'h10, R_LOCKED = 8'h12,
-                         R_PRBS_FAIL = 8'h14, R_INJECT = 8'h16, R_CAL_N = 8'h18,
-                         R_CAL_SETTLE = 8'h1A, R_DSK_WORDS = 8'h1C, R_DSK_SETTLE = 8'h1E,
-                         R_PRBS_WORDS = 8'h20, R_TO_ALIVE = 8'h22, R_TO_OFFSET = 8'h24,
-                         R_TO_DESKEW = 8'h26, R_TO_ALIGN = 8'h28, R_TO_LOCK = 8'h2A,
-                         R_TRAIN_WORDS = 8'h2C, R_ID = 8'h2E, R_SLIP = 8'h30, R_CODE = 8'h40,
-                         R_ERR = 8'h60;
-  localparam logic [15:0] C_START = 16'h0001, C_PRBS31 = 16'h0002, C_MIS_PRBS = 16'h0004,
-                          C_SKIP_OFF = 16'h0008, C_SKIP_DSK = 16'h0010, C_CLR_ERR = 16'h0020;
-  localparam int ST_MISSION = 9, ST_FAIL = 10;
+  import jiroa_pkg::*;
+
+  // CTRL bits as masks (bit positions in jiroa_pkg)
+  localparam logic [15:0] M_START = 16'(1) << C_START, M_PRBS31 = 16'(1) << C_PRBS31,
+                          M_MIS_PRBS = 16'(1) << C_MIS_PRBS, M_SKIP_OFF = 16'(1) << C_SKIP_OFF,
+                          M_SKIP_DSK = 16'(1) << C_SKIP_DSK, M_CLR_ERR = 16'(1) << C_CLR_ERR,
+                          M_ABORT = 16'(1) << C_ABORT;
+  localparam int USER_WORDS = 1024;   // user words compared in each mission test, per bit
+  localparam int USER_LMAX = 16;      // latencies tried, word clocks
 
   // ---- the logic
   logic clk_word = 1'b0, clk_byte = 1'b1, rst_n = 1'b0;
@@ -149,42 +148,47 @@ module jiroa_tb;
   int    seed = 1, target = -1;
   longint mission_bits = 64000, prbs7_bits = 16000;
   logic [15:0] st_reg, ev_reg, range_e, range_o, dsk_flag, alive, aligned, locked, prbs_fail;
-  logic [15:0] train_words_reg;
+  logic [15:0] train_words_reg, fail_code_reg, part_reg;
   logic [15:0] code_reg [NB];
   longint trained_word_clocks = -1;
   longint err7 [NB], err31 [NB];
   longint err7_total = 0, err31_total = 0;
   longint mis_words = 0, p7_words = 0;
+  longint user_words = 0, user_err [NB], user_errors_total = 0;
+  int     user_lat [NB];
+  logic [15:0] valid_seen = '0;   // rx_valid at the start of the mission tests
   bit    trained = 1'b0, failed = 1'b0, mission_ran = 1'b0;
   int    best_dly [NB], best_te [NB], best_to [NB];
   real   t0;
 
   task automatic read_state();
-    apb_read(R_STATUS, st_reg);
-    apb_read(R_EVENTS, ev_reg);
-    apb_read(R_RANGE_E, range_e);
-    apb_read(R_RANGE_O, range_o);
-    apb_read(R_DSK_FLAG, dsk_flag);
-    apb_read(R_ALIVE, alive);
-    apb_read(R_ALIGNED, aligned);
-    apb_read(R_LOCKED, locked);
-    apb_read(R_PRBS_FAIL, prbs_fail);
-    apb_read(R_TRAIN_WORDS, train_words_reg);
-    for (int k = 0; k < NB; k++) apb_read(R_CODE + 8'(2 * k), code_reg[k]);
+    apb_read(A_STATUS, st_reg);
+    apb_read(A_EVENTS, ev_reg);
+    apb_read(A_RANGE_E, range_e);
+    apb_read(A_RANGE_O, range_o);
+    apb_read(A_DSK_FLAG, dsk_flag);
+    apb_read(A_ALIVE, alive);
+    apb_read(A_ALIGNED, aligned);
+    apb_read(A_LOCKED, locked);
+    apb_read(A_PRBS_FAIL, prbs_fail);
+    apb_read(A_TRAIN_WORDS, train_words_reg);
+    apb_read(A_FAIL_CODE, fail_code_reg);
+    apb_read(A_PART, part_reg);
+    for (int k = 0; k < NB; k++) apb_read(A_CODE + 8'(2 * k), code_reg[k]);
   endtask
 
   // bring-up from CTRL.start with the control bits `ctl`, up to `limit` word clocks
   task automatic bring_up(input logic [15:0] ctl, input longint limit);
     longint w0;
-    apb_write(R_CTRL, ctl | C_START);
+    apb_write(A_CTRL, ctl | M_START);
     w0 = 0;
     trained = 1'b0;
     failed  = 1'b0;
     while (w0 < limit) begin
       @(posedge clk_word);
       w0++;
-      if (status[3:0] == 4'(ST_MISSION)) begin trained = 1'b1; break; end
-      if (status[3:0] == 4'(ST_FAIL))    begin failed = 1'b1; break; end
+      if (status[3:0] == S_MISSION) begin trained = 1'b1; break; end
+      if (status[3:0] == S_FAIL)    begin failed = 1'b1; break; end
     end
     trained_word_clocks = word_clocks;
     if (!trained && !failed) begin
@@ -199,22 +203,267 @@ module jiroa_tb;
                           ref longint errs [NB]);
     logic [15:0] ctl, v;
     longint n;
-    ctl = C_MIS_PRBS | (p31 ? C_PRBS31 : 16'h0);
-    apb_write(R_CTRL, ctl);
+    ctl = M_MIS_PRBS | (p31 ? M_PRBS31 : 16'h0);
+    apb_write(A_CTRL, ctl);
     n = 0;
     do begin
       wait_words(8);
       n += 8;
-      apb_read(R_LOCKED, v);
-    end while ((v | ~(alive & ~dsk_flag)) != 16'hFFFF && n < 4096);
-    apb_write(R_CTRL, ctl | C_CLR_ERR);
+      apb_read(A_LOCKED, v);
+    end while ((v | ~part_reg) != 16'hFFFF && n < 4096);
+    apb_write(A_CTRL, ctl | M_CLR_ERR);
     words_run = (bits + 15) / 16;
     wait_words(words_run);
-    apb_write(R_CTRL, 16'h0000 | C_PRBS31);   // hold the counts: back to user words (not counted)
+    apb_write(A_CTRL, 16'h0000 | M_PRBS31);   // hold the counts: back to user words (not counted)
     for (int k = 0; k < NB; k++) begin
-      apb_read(R_ERR + 8'(2 * k), v);
+      apb_read(A_ERR + 8'(2 * k), v);
       errs[k] = longint'(v);
     end
+  endtask
+
+  // user data in mission: a pseudo-random word a bit and a word clock on tx_word (never all 0),
+  // rx_word recorded; for each bit the latency (1..USER_LMAX word clocks) with the fewest unequal
+  // words is taken and its unequal words counted: a wrong slip, a bit crossed with another or a
+  // word boundary off by a bit leaves every word unequal at every latency
+  function automatic logic [15:0] user_word(input int k, input int i);
+    logic [31:0] x;
+    x = 32'(i) * 32'd1103515245 + 32'(k) * 32'd2654435761 + 32'h1234ACE1;
+    x = x ^ (x >> 13);
+    x = x * 32'd2246822519;
+    return x[23:8] ^ x[31:16];
+  endfunction
+
+  logic [15:0] user_tx [NB][USER_WORDS + USER_LMAX];
+  logic [15:0] user_rx [NB][USER_WORDS + USER_LMAX];
+
+  task automatic user_run();
+    int n;
+    n = USER_WORDS + USER_LMAX;
+    apb_write(A_CTRL, 16'h0000);   // mission with the user's words
+    wait_words(4);
+    for (int i = 0; i < n; i++) begin
+      @(posedge clk_word); #100;
+      for (int k = 0; k < NB; k++) begin
+        user_rx[k][i] = rx_word[k*16 +: 16];
+        user_tx[k][i] = user_word(k, i);
+        tx_word[k*16 +: 16] = user_tx[k][i];
+      end
+    end
+    @(posedge clk_word); #100;
+    tx_word = '0;
+    user_words = USER_WORDS;
+    for (int k = 0; k < NB; k++) begin
+      longint best;
+      best = -1;
+      user_lat[k] = -1;
+      for (int l = 1; l <= USER_LMAX; l++) begin
+        longint e;
+        e = 0;
+        for (int i = USER_LMAX; i < n; i++) if (user_rx[k][i] != user_tx[k][i - l]) e++;
+        if (best < 0 || e < best) begin best = e; user_lat[k] = l; end
+      end
+      user_err[k] = best;
+    end
+  endtask
+
+  task automatic check_user(input logic [15:0] m);
+    longint e;
+    int lmin, lmax;
+    e = 0; lmin = 1000; lmax = -1;
+    for (int k = 0; k < NB; k++) if (m[k]) begin
+      e += user_err[k];
+      if (user_lat[k] < lmin) lmin = user_lat[k];
+      if (user_lat[k] > lmax) lmax = user_lat[k];
+    end
+    check(mission_ran && user_words > 0 && e == 0, "user_words_equal",
+          $sformatf("%0d unequal words in %0d words per bit of the trained bits (latency %0d..%0d word clocks)",
+                    e, user_words, lmin, lmax));
+  endtask
+
+  // pins of every code, to see that no loop moves one
+  function automatic logic [NB*15-1:0] pin_codes();
+    return {trim_e, trim_o, dly};
+  endfunction
+
+  // the mission tests after a bring-up that trained: user words, then PRBS7 and PRBS31
+  task automatic mission_tests();
+    valid_seen = rx_valid;
+    user_run();
+    prbs_run(1'b0, prbs7_bits, p7_words, err7);
+    prbs_run(1'b1, mission_bits, mis_words, err31);
+    mission_ran = 1'b1;
+    err7_total = 0;
+    err31_total = 0;
+    user_errors_total = 0;
+    for (int k = 0; k < NB; k++) begin
+      err7_total  += err7[k];
+      err31_total += err31[k];
+      if (part_reg[k]) user_errors_total += user_err[k];
+    end
+  endtask
+
+  // wait until the sequencer is in state `st` (at most `limit` word clocks); 1 if it got there
+  task automatic wait_state(input logic [3:0] st, input longint limit, output bit got);
+    longint n;
+    n = 0;
+    got = 1'b0;
+    while (n < limit) begin
+      @(posedge clk_word); #100;
+      n++;
+      if (status[3:0] == st) begin got = 1'b1; break; end
+    end
+  endtask
+
+  // a start, watched until MISSION or FAIL: the offset search must begin from index -15 on every
+  // even slicer and the sweep from code 0 of bit 0 (a loop that did not take its start would not
+  // load them)
+  bit saw_cal_begin, saw_dsk_begin;
+  task automatic start_watched(input logic [15:0] ctl);
+    longint n;
+    apb_write(A_CTRL, ctl | M_START);
+    saw_cal_begin = 1'b0;
+    saw_dsk_begin = 1'b0;
+    trained = 1'b0;
+    failed = 1'b0;
+    n = 0;
+    while (n < 200000) begin
+      @(posedge clk_word); #100;
+      n++;
+      if (status[3:0] == S_OFFSET) begin
+        bit all;
+        all = 1'b1;
+        for (int k = 0; k < NB; k++) all &= (trim_e[k*5 +: 5] == 5'd15);
+        if (all) saw_cal_begin = 1'b1;
+      end
+      if (status[3:0] == S_DESKEW && dly[4:0] == 5'd0) saw_dsk_begin = 1'b1;
+      if (status[3:0] == S_MISSION) begin trained = 1'b1; break; end
+      if (status[3:0] == S_FAIL)    begin failed = 1'b1; break; end
+    end
+    trained_word_clocks = word_clocks;
+    read_state();
+  endtask
+
+  // a time-out case: the register `a` set to `v` (late: written once CHECK7 is reached, for
+  // LOCK31), the bring-up must end in FAIL with event `evb` alone of the time-outs and FAIL_CODE
+  // {fst, fcode}, every loop stopped (no pin code moves for 4096 word clocks; rx_valid, tx_ready
+  // and tx_idle low); then the time-out back to `dflt` and a new start must train as the nominal
+  // case does, both loops beginning again
+  task automatic timeout_case(input logic [7:0] a, input logic [15:0] v, input logic [15:0] dflt,
+                              input int evb, input logic [3:0] fst, input logic [3:0] fcode,
+                              input bit late, input string name);
+    logic [NB*15-1:0] pins;
+    bit got, moved, out_low;
+    if (!late) apb_write(a, v);
+    apb_write(A_CTRL, M_START);
+    if (late) begin
+      wait_state(S_CHECK7, 200000, got);
+      check(got, {name, "_reached_check7"}, "");
+      apb_write(a, v);
+    end
+    wait_state(S_FAIL, 200000, got);
+    read_state();
+    check(got && st_reg[3:0] == S_FAIL, {name, "_failed"}, $sformatf("state %0d", st_reg[3:0]));
+    check(ev_reg[evb] && (ev_reg[5:0] & ~(8'(1) << evb)) == 0, {name, "_event"},
+          $sformatf("events %02h, expected bit %0d alone of the time-outs", ev_reg[7:0], evb));
+    check(fail_code_reg == {8'h00, fst, fcode}, {name, "_fail_code"},
+          $sformatf("FAIL_CODE %02h, expected %02h", fail_code_reg, {fst, fcode}));
+    pins = pin_codes();
+    moved = 1'b0;
+    out_low = 1'b1;
+    for (int i = 0; i < 4096; i++) begin
+      @(posedge clk_word); #100;
+      if (pin_codes() != pins) moved = 1'b1;
+      if (rx_valid != 0 || tx_ready || tx_idle) out_low = 1'b0;
+    end
+    check(!moved, {name, "_loops_stopped"}, "no trim or delay pin moved in 4096 word clocks of FAIL");
+    check(out_low, {name, "_outputs_idle"}, "rx_valid, tx_ready and tx_idle low in FAIL");
+    apb_write(A_EVENTS, 16'h00FF);
+    apb_write(a, dflt);
+    start_watched(16'h0000);
+    check(saw_cal_begin && saw_dsk_begin, {name, "_loops_restarted"},
+          $sformatf("offset search from -15: %0d, sweep from code 0: %0d", saw_cal_begin, saw_dsk_begin));
+  endtask
+
+  // ---- the restart case (logic_restart.case: bit RESTART_RANGE_BIT's even slicer out of range,
+  // bit +bit's delay cell stuck at its eye's crossing)
+  localparam int RESTART_RANGE_BIT = 5;
+  bit valid_ever = 1'b0, mission_ever = 1'b0;   // since the release of reset
+  always @(posedge clk_word) if (rst_n) begin
+    if (rx_valid != 0) valid_ever = 1'b1;
+    if (status[3:0] == S_MISSION) mission_ever = 1'b1;
+  end
+
+  task automatic restart_case();
+    logic [15:0] v, fl_e, fl_o, fl_d, fc;
+    logic [NB*15-1:0] pins;
+    bit got, moved;
+    longint n;
+    // 1. a whole bring-up: one range flag and one deskew flag
+    bring_up(16'h0000, 200000);
+    check(trained && range_e == 16'(1) << RESTART_RANGE_BIT && dsk_flag == 16'(1) << target,
+          "first_bringup_flags", $sformatf("trained %0d range_e %04h dsk_flag %04h", trained, range_e, dsk_flag));
+    // 2. a start with both loops skipped: the last bring-up's flags are cleared though no loop runs
+    apb_write(A_CTRL, M_SKIP_OFF | M_SKIP_DSK | M_START);
+    wait_state(S_ALIGN, 4096, got);
+    apb_read(A_RANGE_E, fl_e);
+    apb_read(A_RANGE_O, fl_o);
+    apb_read(A_DSK_FLAG, fl_d);
+    apb_read(A_FAIL_CODE, fc);
+    check(got && fl_e == 0 && fl_o == 0 && fl_d == 0 && fc == 0, "flags_cleared_with_skips",
+          $sformatf("in ALIGN %0d: RANGE_E %04h RANGE_O %04h DSK_FLAG %04h FAIL_CODE %02h", got, fl_e, fl_o, fl_d, fc));
+    // 3. abort: IDLE at once, zeros sent, nothing moves
+    apb_write(A_CTRL, M_ABORT);
+    @(posedge clk_word); #100;
+    check(status[3:0] == S_IDLE && !status[7], "abort_to_idle", $sformatf("state %0d", status[3:0]));
+    pins = pin_codes();
+    moved = 1'b0;
+    for (int i = 0; i < 256; i++) begin
+      @(posedge clk_word); #100;
+      if (pin_codes() != pins || status[3:0] != S_IDLE || (i >= 4 && tx_byte != '0)) moved = 1'b1;
+    end
+    check(!moved, "abort_holds_idle", "256 word clocks in IDLE, zeros sent (after 4), no pin code moved");
+    // 4. a start, then another one in the middle of the deskew sweep: it is taken, the sweep
+    // stops at once, and the new bring-up runs whole
+    apb_write(A_CTRL, M_START);
+    wait_state(S_DESKEW, 200000, got);
+    wait_words(2000);
+    apb_write(A_CTRL, M_START);
+    @(posedge clk_word); #100;
+    check(got && status[3:0] == S_ALIVE, "start_taken_while_busy",
+          $sformatf("in DESKEW %0d, then state %0d", got, status[3:0]));
+    pins = pin_codes();
+    moved = 1'b0;
+    n = 0;
+    while (status[3:0] != S_OFFSET && n < 4096) begin
+      @(posedge clk_word); #100;
+      n++;
+      if (pin_codes() != pins) moved = 1'b1;
+    end
+    check(!moved && n < 4096, "sweep_stopped_on_restart", "no pin code moved in ALIVE after the new start");
+    apb_write(A_EVENTS, 16'h00FF);
+    // the rest of that bring-up, watched
+    trained = 1'b0;
+    failed = 1'b0;
+    saw_cal_begin = 1'b0;
+    saw_dsk_begin = 1'b0;
+    n = 0;
+    while (n < 200000) begin
+      @(posedge clk_word); #100;
+      n++;
+      if (status[3:0] == S_OFFSET) begin
+        bit all;
+        all = 1'b1;
+        for (int k = 0; k < NB; k++) all &= (trim_e[k*5 +: 5] == 5'd15);
+        if (all) saw_cal_begin = 1'b1;
+      end
+      if (status[3:0] == S_DESKEW && dly[4:0] == 5'd0) saw_dsk_begin = 1'b1;
+      if (status[3:0] == S_MISSION) begin trained = 1'b1; break; end
+      if (status[3:0] == S_FAIL)    begin failed = 1'b1; break; end
+    end
+    trained_word_clocks = word_clocks;
+    read_state();
+    check(saw_cal_begin && saw_dsk_begin, "loops_restarted",
+          $sformatf("offset search from -15: %0d, sweep from code 0: %0d", saw_cal_begin, saw_dsk_begin));
   endtask
 
   // ---- the cases' checks ------------------------------------------------------------------
@@ -226,17 +475,82 @@ module jiroa_tb;
     return m;
   endfunction
 
-  // with_dly: the delay code too must lie within one step of the model's best (not where dead codes
-  // cut the eye: the logic sees only passing and failing codes, and a dead code fails like an eye edge)
+  // the parameter file's delay table (dly_delay_s, 32 values, -1 at a dead code) and UI
+  real dly_t [32];
+  real ui_s = 0.0;
+  bit  have_tab = 1'b0;
+  task automatic read_delay_table();
+    int fd, n, i, j;
+    string line, key, rest, tok;
+    fd = $fopen(params_file, "r");
+    if (fd == 0) $fatal(1, "bench: cannot read %s", params_file);
+    n = 0;
+    while ($fgets(line, fd) > 0) begin
+      i = 0;
+      while (i < line.len() && line[i] != "=" && line[i] != "#") i++;
+      if (i >= line.len() || line[i] != "=") continue;
+      key = line.substr(0, i - 1);
+      j = key.len() - 1;
+      while (j >= 0 && (key[j] == " " || key[j] == "\t")) j--;
+      key = (j >= 0) ? key.substr(0, j) : "";
+      rest = line.substr(i + 1, line.len() - 1);
+      for (j = 0; j < rest.len(); j++) if (rest[j] == "#" || rest[j] == "\n") break;
+      rest = (j > 0) ? rest.substr(0, j - 1) : "";
+      if (key == "ui_s") ui_s = rest.atoreal();
+      if (key == "dly_delay_s") begin
+        i = 0;
+        n = 0;
+        while (i < rest.len() && n < 32) begin
+          while (i < rest.len() && (rest[i] == " " || rest[i] == "\t")) i++;
+          j = i;
+          while (j < rest.len() && rest[j] != " " && rest[j] != "\t") j++;
+          if (j > i) begin
+            tok = rest.substr(i, j - 1);
+            dly_t[n] = tok.atoreal();
+            n++;
+          end
+          i = j;
+        end
+      end
+    end
+    $fclose(fd);
+    have_tab = (n == 32) && ui_s > 0.0;
+    if (!have_tab) $fatal(1, "bench: %s: no ui_s or no 32 values of dly_delay_s", params_file);
+  endtask
+
+  // the logic's delay code d samples as the model's best code b does, or one UI from it (the slip
+  // takes up a whole UI: the neighbouring bit at the same place in its eye), within one code step
+  function automatic bit same_instant(input int d, input int b, output real off_ps);
+    real e, step;
+    int kui;
+    off_ps = 1.0e9;
+    if (b < 0 || dly_t[d] < 0.0 || dly_t[b] < 0.0) return 1'b0;
+    e = dly_t[d] - dly_t[b];
+    kui = int'(e / ui_s);   // to the nearest whole UI (a real cast rounds)
+    e = e - real'(kui) * ui_s;
+    off_ps = e * 1.0e12;
+    // one code step: the larger of the steps on either side of d (a dead neighbour has none)
+    step = 0.0;
+    if (d < 31 && dly_t[d + 1] >= 0.0 && dly_t[d + 1] - dly_t[d] > step) step = dly_t[d + 1] - dly_t[d];
+    if (d > 0 && dly_t[d - 1] >= 0.0 && dly_t[d] - dly_t[d - 1] > step) step = dly_t[d] - dly_t[d - 1];
+    return (e <= step * 1.001) && (e >= -step * 1.001);
+  endfunction
+
+  // with_dly: the delay code too must sample within one code step of the model's best code (or
+  // one UI from it); not where dead codes cut the eye: the logic sees only passing and failing
+  // codes, and a dead code fails like an eye edge
   task automatic check_codes(input logic [15:0] m, input bit with_dly = 1'b1);
     for (int k = 0; k < NB; k++) if (m[k]) begin
       int d, te, to_;
+      real off;
+      bit same;
       d  = int'(code_reg[k][14:10]);
       te = signed_trim(code_reg[k][4:0]);
       to_ = signed_trim(code_reg[k][9:5]);
+      same = same_instant(d, best_dly[k], off);
       if (with_dly)
-        check(best_dly[k] >= 0 && iabs(d - best_dly[k]) <= 1, $sformatf("bit%0d_dly", k),
-              $sformatf("logic %0d, model best %0d", d, best_dly[k]));
+        check(same, $sformatf("bit%0d_dly", k),
+              $sformatf("logic %0d, model best %0d: %.1f ps from it (modulo one UI)", d, best_dly[k], off));
       check(iabs(te - signed_trim(best_te[k][4:0])) <= 1, $sformatf("bit%0d_trim_e", k),
             $sformatf("logic index %0d, model best %0d", te, signed_trim(best_te[k][4:0])));
       check(iabs(to_ - signed_trim(best_to[k][4:0])) <= 1, $sformatf("bit%0d_trim_o", k),
@@ -256,6 +570,9 @@ module jiroa_tb;
 
   task automatic check_trained_except(input logic [15:0] m);
     check(trained, "trained", $sformatf("state %0d", st_reg[3:0]));
+    check(trained && valid_seen == m && part_reg == m, "rx_valid_mask",
+          $sformatf("rx_valid %04h, PART %04h, expected %04h", valid_seen, part_reg, m));
+    check(fail_code_reg == 0, "no_fail_code", $sformatf("FAIL_CODE %02h", fail_code_reg));
     check(((aligned & m) == m), "others_aligned", $sformatf("aligned %04h, expected %04h", aligned, m));
     check((prbs_fail & m) == 0, "others_prbs_check", $sformatf("prbs_fail %04h", prbs_fail));
   endtask
@@ -263,41 +580,47 @@ module jiroa_tb;
   // the register test: reset values, write and read back, write-1-to-clear, forced errors
   task automatic regs_test();
     logic [15:0] v, w;
-    apb_read(R_ID, v);         check(v == 16'h4A52, "reg_id", $sformatf("%04h", v));
-    apb_read(R_CAL_N, v);      check(v == 16'd64, "reg_cal_n_reset", $sformatf("%0d", v));
-    apb_read(R_CAL_SETTLE, v); check(v == 16'd8, "reg_cal_settle_reset", $sformatf("%0d", v));
-    apb_read(R_DSK_WORDS, v);  check(v == 16'd32, "reg_dsk_words_reset", $sformatf("%0d", v));
-    apb_read(R_DSK_SETTLE, v); check(v == 16'd4, "reg_dsk_settle_reset", $sformatf("%0d", v));
-    apb_read(R_PRBS_WORDS, v); check(v == 16'd256, "reg_prbs_words_reset", $sformatf("%0d", v));
-    apb_read(R_TO_ALIVE, v);   check(v == 16'd256, "reg_to_alive_reset", $sformatf("%0d", v));
-    apb_read(R_TO_OFFSET, v);  check(v == 16'd8192, "reg_to_offset_reset", $sformatf("%0d", v));
-    apb_read(R_TO_DESKEW, v);  check(v == 16'd24576, "reg_to_deskew_reset", $sformatf("%0d", v));
-    apb_read(R_TO_ALIGN, v);   check(v == 16'd256, "reg_to_align_reset", $sformatf("%0d", v));
-    apb_read(R_TO_LOCK, v);    check(v == 16'd64, "reg_to_lock_reset", $sformatf("%0d", v));
-    apb_read(R_STATUS, v);     check(v == 16'h0000, "reg_status_reset", $sformatf("%04h", v));
-    apb_read(R_CODE + 8'd6, v); check(v == 16'h4000, "reg_code3_reset", $sformatf("%04h", v));
+    // the reset values: the package's, and the figures the register map gives (rtl/README.md)
+    apb_read(A_ID, v);         check(v == ID_VALUE && v == 16'h4A52, "reg_id", $sformatf("%04h", v));
+    apb_read(A_CAL_N, v);      check(v == 16'(D_CAL_N) && v == 16'd64, "reg_cal_n_reset", $sformatf("%0d", v));
+    apb_read(A_CAL_SETTLE, v); check(v == 16'(D_CAL_SETTLE) && v == 16'd8, "reg_cal_settle_reset", $sformatf("%0d", v));
+    apb_read(A_DSK_WORDS, v);  check(v == 16'(D_DSK_WORDS) && v == 16'd32, "reg_dsk_words_reset", $sformatf("%0d", v));
+    apb_read(A_DSK_SETTLE, v); check(v == 16'(D_DSK_SETTLE) && v == 16'd4, "reg_dsk_settle_reset", $sformatf("%0d", v));
+    apb_read(A_PRBS_WORDS, v); check(v == D_PRBS_WORDS && v == 16'd256, "reg_prbs_words_reset", $sformatf("%0d", v));
+    apb_read(A_TO_ALIVE, v);   check(v == D_TO_ALIVE && v == 16'd256, "reg_to_alive_reset", $sformatf("%0d", v));
+    apb_read(A_TO_OFFSET, v);  check(v == D_TO_OFFSET && v == 16'd8192, "reg_to_offset_reset", $sformatf("%0d", v));
+    apb_read(A_TO_DESKEW, v);  check(v == D_TO_DESKEW && v == 16'd24576, "reg_to_deskew_reset", $sformatf("%0d", v));
+    apb_read(A_TO_ALIGN, v);   check(v == D_TO_ALIGN && v == 16'd256, "reg_to_align_reset", $sformatf("%0d", v));
+    apb_read(A_TO_LOCK, v);    check(v == D_TO_LOCK && v == 16'd64, "reg_to_lock_reset", $sformatf("%0d", v));
+    apb_read(A_STATUS, v);     check(v == 16'h0000, "reg_status_reset", $sformatf("%04h", v));
+    apb_read(A_CTRL, v);       check(v == 16'h0000, "reg_ctrl_reset", $sformatf("%04h", v));
+    apb_read(A_EVENTS, v);     check(v == 16'h0000, "reg_events_reset", $sformatf("%04h", v));
+    apb_read(A_IRQ_EN, v);     check(v == 16'h0000, "reg_irq_en_reset", $sformatf("%04h", v));
+    apb_read(A_FAIL_CODE, v);  check(v == 16'h0000, "reg_fail_code_reset", $sformatf("%04h", v));
+    apb_read(A_PART, v);       check(v == 16'h0000, "reg_part_reset", $sformatf("%04h", v));
+    apb_read(A_CODE + 8'd6, v); check(v == 16'h4000 && v[14:10] == DLY_RESET, "reg_code3_reset", $sformatf("%04h", v));
     // write, read back, and restore
-    apb_write(R_TO_ALIGN, 16'hA5C3); apb_read(R_TO_ALIGN, v);
+    apb_write(A_TO_ALIGN, 16'hA5C3); apb_read(A_TO_ALIGN, v);
     check(v == 16'hA5C3, "reg_to_align_rw", $sformatf("%04h", v));
-    apb_write(R_TO_ALIGN, 16'd256);
-    apb_write(R_CAL_N, 16'h12FE); apb_read(R_CAL_N, v);
+    apb_write(A_TO_ALIGN, 16'd256);
+    apb_write(A_CAL_N, 16'h12FE); apb_read(A_CAL_N, v);
     check(v == 16'h00FE, "reg_cal_n_rw_8bit", $sformatf("%04h", v));
-    apb_write(R_CAL_N, 16'd64);
-    apb_write(R_CODE + 8'd22, 16'h7FFF); apb_read(R_CODE + 8'd22, v);
+    apb_write(A_CAL_N, 16'd64);
+    apb_write(A_CODE + 8'd22, 16'h7FFF); apb_read(A_CODE + 8'd22, v);
     check(v == 16'h7FFF, "reg_code11_rw", $sformatf("%04h", v));
     check(trim_e[11*5 +: 5] == 5'h1F && trim_o[11*5 +: 5] == 5'h1F && dly[11*5 +: 5] == 5'h1F,
           "reg_code11_pins", "the pins follow the written code");
-    apb_read(R_CODE + 8'd20, v);
+    apb_read(A_CODE + 8'd20, v);
     check(v == 16'h4000, "reg_code10_untouched", $sformatf("%04h", v));
-    apb_write(R_SLIP + 8'd2, 16'h9A5F); apb_read(R_SLIP + 8'd2, v);
+    apb_write(A_SLIP + 8'd2, 16'h9A5F); apb_read(A_SLIP + 8'd2, v);
     check(v == 16'h9A5F, "reg_slip_4_7_rw", $sformatf("%04h", v));
-    apb_write(R_IRQ_EN, 16'h0080); apb_read(R_IRQ_EN, v);
+    apb_write(A_IRQ_EN, 16'h0080); apb_read(A_IRQ_EN, v);
     check(v == 16'h0080, "reg_irq_en_rw", $sformatf("%04h", v));
     apb_read(8'hF0, v); check(v == 16'h0000, "reg_unmapped_zero", $sformatf("%04h", v));
     // overrides: the model's best codes written, training with both loops skipped keeps them
     for (int k = 0; k < NB; k++)
-      apb_write(R_CODE + 8'(2 * k), {1'b0, 5'(best_dly[k]), 5'(best_to[k]), 5'(best_te[k])});
-    bring_up(C_SKIP_OFF | C_SKIP_DSK, 200000);
+      apb_write(A_CODE + 8'(2 * k), {1'b0, 5'(best_dly[k]), 5'(best_to[k]), 5'(best_te[k])});
+    bring_up(M_SKIP_OFF | M_SKIP_DSK, 200000);
     check(trained, "override_trained", $sformatf("state %0d", st_reg[3:0]));
     begin
       bit same;
@@ -307,24 +630,24 @@ module jiroa_tb;
       check(same, "override_codes_kept", "CODE registers equal the written codes after training");
     end
     check(irq == 1'b1, "irq_on_trained", "IRQ_EN bit 7 and the trained event");
-    apb_read(R_EVENTS, v);
-    apb_write(R_EVENTS, 16'h0080); apb_read(R_EVENTS, w);
+    apb_read(A_EVENTS, v);
+    apb_write(A_EVENTS, 16'h0080); apb_read(A_EVENTS, w);
     check(v[7] == 1'b1 && w[7] == 1'b0, "events_w1c", $sformatf("%04h then %04h", v, w));
     wait_words(2);
     check(irq == 1'b0, "irq_cleared", "");
     // forced error: PRBS31 in mission, counters cleared, one word of bit 6 flipped
-    apb_write(R_CTRL, C_MIS_PRBS | C_PRBS31);
+    apb_write(A_CTRL, M_MIS_PRBS | M_PRBS31);
     wait_words(64);
-    apb_write(R_CTRL, C_MIS_PRBS | C_PRBS31 | C_CLR_ERR);
+    apb_write(A_CTRL, M_MIS_PRBS | M_PRBS31 | M_CLR_ERR);
     wait_words(16);
-    apb_write(R_INJECT, 16'h0040);
+    apb_write(A_INJECT, 16'h0040);
     wait_words(64);
     begin
       logic [15:0] e6, others;
       others = 0;
-      apb_read(R_ERR + 8'd12, e6);
+      apb_read(A_ERR + 8'd12, e6);
       for (int k = 0; k < NB; k++) if (k != 6) begin
-        apb_read(R_ERR + 8'(2 * k), v);
+        apb_read(A_ERR + 8'(2 * k), v);
         others |= v;
       end
       check(e6 >= 16'd2 && e6 <= 16'd3, "forced_error_counted",
@@ -332,9 +655,9 @@ module jiroa_tb;
       check(others == 16'd0, "forced_error_alone", $sformatf("other bits OR of counts %04h", others));
     end
     // clear
-    apb_write(R_CTRL, C_MIS_PRBS | C_PRBS31 | C_CLR_ERR);
+    apb_write(A_CTRL, M_MIS_PRBS | M_PRBS31 | M_CLR_ERR);
     wait_words(2);
-    apb_read(R_ERR + 8'd12, v);
+    apb_read(A_ERR + 8'd12, v);
     check(v == 16'd0, "clear_errors", $sformatf("%0d", v));
   endtask
 
@@ -358,6 +681,7 @@ module jiroa_tb;
 
     rc = jm_open(params_file, case_file, seed);
     if (rc != 0) $fatal(1, "bench: jm_open failed: %s", jm_error());
+    read_delay_table();
     for (int k = 0; k < NB; k++) begin
       codes_prev[k] = -1;
       best_dly[k] = jm_best_dly(k);
@@ -375,22 +699,32 @@ module jiroa_tb;
 
     if (check_name == "regs") begin
       regs_test();
+    end else if (check_name == "to_offset") begin
+      // 300 word clocks: the search of the even slicers is still running (about 1,200 to index 0)
+      timeout_case(A_TO_OFFSET, 16'd300, D_TO_OFFSET, 1, S_OFFSET, F_OFFSET, 1'b0, "to_offset");
+    end else if (check_name == "to_deskew") begin
+      // 3,000 word clocks: the sweep is on bit 2 (1,218 word clocks a bit with the defaults)
+      timeout_case(A_TO_DESKEW, 16'd3000, D_TO_DESKEW, 2, S_DESKEW, F_DESKEW, 1'b0, "to_deskew");
+    end else if (check_name == "to_align") begin
+      // 1: the time-out ends ALIGN in its second word clock, before any bit can align (4 words)
+      timeout_case(A_TO_ALIGN, 16'd1, D_TO_ALIGN, 3, S_ALIGN, F_ALIGN, 1'b0, "to_align");
+    end else if (check_name == "to_lock7") begin
+      // 1: before any checker can lock (8 clean words)
+      timeout_case(A_TO_LOCK, 16'd1, D_TO_LOCK, 4, S_LOCK7, F_LOCK7, 1'b0, "to_lock7");
+    end else if (check_name == "to_lock31") begin
+      // TO_LOCK written to 1 in CHECK7: LOCK7 passed, LOCK31 times out
+      timeout_case(A_TO_LOCK, 16'd1, D_TO_LOCK, 5, S_LOCK31, F_LOCK31, 1'b1, "to_lock31");
+    end else if (check_name == "restart") begin
+      restart_case();
     end else begin
       bring_up(16'h0000, 200000);
-      if (trained) begin
-        prbs_run(1'b0, prbs7_bits, p7_words, err7);
-        prbs_run(1'b1, mission_bits, mis_words, err31);
-        mission_ran = 1'b1;
-        for (int k = 0; k < NB; k++) begin
-          err7_total  += err7[k];
-          err31_total += err31[k];
-        end
-      end
     end
+    if (trained && check_name != "regs") mission_tests();
 
     // ---- the case's checks
     case (check_name)
-      "nominal", "dead_codes": begin   // dead_codes: tb/run_logic.py checks no code is dead
+      "nominal", "dead_codes", "to_offset", "to_deskew", "to_align", "to_lock7", "to_lock31": begin
+        // dead_codes: tb/run_logic.py checks no code is dead; to_*: the bring-up after the time-out
         check(trained, "trained", $sformatf("state %0d events %02h", st_reg[3:0], ev_reg[7:0]));
         check(ev_reg[5:0] == 0, "no_time_out", $sformatf("events %02h", ev_reg[7:0]));
         check(range_e == 0 && range_o == 0, "no_range_flag", $sformatf("%04h %04h", range_e, range_o));
@@ -398,20 +732,25 @@ module jiroa_tb;
         check(alive == 16'hFFFF && aligned == 16'hFFFF, "all_alive_aligned",
               $sformatf("alive %04h aligned %04h", alive, aligned));
         check(prbs_fail == 0, "bringup_prbs_check", $sformatf("prbs_fail %04h", prbs_fail));
-        check_codes(16'hFFFF, check_name == "nominal");
+        check(trained && valid_seen == 16'hFFFF && part_reg == 16'hFFFF, "rx_valid_mask",
+              $sformatf("rx_valid %04h, PART %04h", valid_seen, part_reg));
+        check(fail_code_reg == 0, "no_fail_code", $sformatf("FAIL_CODE %02h", fail_code_reg));
+        check_codes(16'hFFFF, check_name != "dead_codes");
+        check_user(16'hFFFF);
         check_prbs(16'hFFFF);
       end
       "range_e", "range_o": begin
         logic [15:0] m, fl;
-        m  = good_mask();
+        m  = 16'hFFFF;   // a range flag leaves the bit in
         fl = (check_name == "range_e") ? range_e : range_o;
         check(target >= 0 && fl[target], "range_flag_raised",
               $sformatf("bit %0d: range_e %04h range_o %04h", target, range_e, range_o));
-        check(((range_e | range_o) & m) == 0, "range_flag_alone",
-              $sformatf("range_e %04h range_o %04h", range_e, range_o));
+        check(target >= 0 && fl == 16'(1) << target && (range_e | range_o) == fl, "range_flag_alone",
+              $sformatf("range_e %04h range_o %04h: the out-of-range slicer's flag alone", range_e, range_o));
         check_trained_except(m);
-        check_codes(m);
-        check_prbs(m);
+        check_codes(good_mask());
+        check_user(good_mask());
+        check_prbs(good_mask());
       end
       "line_dead": begin
         logic [15:0] m;
@@ -423,12 +762,16 @@ module jiroa_tb;
         check((dsk_flag & m) == 0, "others_deskewed", $sformatf("dsk_flag %04h", dsk_flag));
         check_trained_except(m);
         check_codes(m);
+        check_user(m);
         check_prbs(m);
       end
       "clock_dead": begin
         check(ev_reg[0], "alive_time_out_flag", $sformatf("events %02h", ev_reg[7:0]));
-        check(failed && st_reg[3:0] == 4'(ST_FAIL), "halted_in_fail", $sformatf("state %0d", st_reg[3:0]));
+        check(failed && st_reg[3:0] == S_FAIL, "halted_in_fail", $sformatf("state %0d", st_reg[3:0]));
+        check(fail_code_reg == {8'h00, S_ALIVE, F_ALIVE}, "fail_code_alive",
+              $sformatf("FAIL_CODE %02h", fail_code_reg));
         check(alive == 16'h0000, "no_bit_alive", $sformatf("alive %04h", alive));
+        check(!valid_ever && !mission_ever, "never_valid", "rx_valid never high, MISSION never entered");
         check(irq == 1'b0, "irq_masked", "IRQ_EN is 0");
       end
       "deskew": begin
@@ -436,11 +779,33 @@ module jiroa_tb;
         m = good_mask();
         check(target >= 0 && dsk_flag[target], "deskew_flag_raised", $sformatf("dsk_flag %04h", dsk_flag));
         check((dsk_flag & m) == 0, "deskew_flag_alone", $sformatf("dsk_flag %04h", dsk_flag));
-        check(target >= 0 && code_reg[target][14:10] == 5'd16, "flagged_bit_fail_code",
+        check(target >= 0 && code_reg[target][14:10] == DLY_RESET, "flagged_bit_fail_code",
               $sformatf("dly %0d", code_reg[target][14:10]));
         check(!rx_valid[target], "flagged_bit_not_valid", $sformatf("rx_valid %04h", rx_valid));
         check_trained_except(m);
         check_codes(m);
+        check_user(m);
+        check_prbs(m);
+      end
+      "no_bit": begin   // deskew flags every bit: FAIL, never MISSION, rx_valid never high
+        check(failed && st_reg[3:0] == S_FAIL, "halted_in_fail", $sformatf("state %0d", st_reg[3:0]));
+        check(fail_code_reg == {8'h00, S_DESKEW, F_NO_BIT}, "fail_code_no_bit",
+              $sformatf("FAIL_CODE %02h, expected %02h", fail_code_reg, {S_DESKEW, F_NO_BIT}));
+        check(alive != 0 && (alive & ~dsk_flag) == 0, "every_alive_bit_flagged",
+              $sformatf("alive %04h dsk_flag %04h", alive, dsk_flag));
+        check(part_reg == 16'h0000, "no_bit_takes_part", $sformatf("PART %04h", part_reg));
+        check(!valid_ever && !mission_ever, "never_valid", "rx_valid never high, MISSION never entered");
+        check(ev_reg[7] == 1'b0, "no_trained_event", $sformatf("events %02h", ev_reg[7:0]));
+      end
+      "restart": begin   // the last bring-up of restart_case, which began during a deskew sweep
+        logic [15:0] m;
+        m = good_mask();
+        check(dsk_flag == 16'(1) << target, "deskew_flag_alone", $sformatf("dsk_flag %04h", dsk_flag));
+        check(range_e == 16'(1) << RESTART_RANGE_BIT && range_o == 0, "range_flag_alone",
+              $sformatf("range_e %04h range_o %04h", range_e, range_o));
+        check_trained_except(m);
+        check_codes(m);
+        check_user(m);
         check_prbs(m);
       end
       "regs": ;
@@ -483,6 +848,10 @@ module jiroa_tb;
       $fdisplay(fd, "prbs7_errors_total = %0d", err7_total);
       $fdisplay(fd, "mission_bits_per_bit = %0d", mis_words * 16);
       $fdisplay(fd, "errors_total = %0d", err31_total);
+      $fdisplay(fd, "user_words_per_bit = %0d", user_words);
+      $fdisplay(fd, "user_errors_total = %0d", user_errors_total);
+      $fdisplay(fd, "fail_code = %0d", fail_code_reg[7:0]);
+      $fdisplay(fd, "part = %0d", part_reg);
       $fdisplay(fd, "checks = %0d", checks);
       $fdisplay(fd, "failures = %0d", failures);
       $fdisplay(fd, "cpu_s = %.2f", tb_cpu_s() - t0);

@@ -5,7 +5,7 @@
 #                  build/tb/reset_tb.vvp (Icarus reset test) and the Icarus unit benches
 #                  build/tb/unit_{prbs,deskew,offset,gearbox}_tb.vvp
 #   make logic     the logic bench: every Verilator case and the reset test (tb/run_logic.py)
-RTL_SRC  := rtl/jiroa_prbs.sv rtl/jiroa_gearbox.sv rtl/jiroa_offset_cal.sv rtl/jiroa_deskew.sv \
+RTL_SRC  := rtl/jiroa_pkg.sv rtl/jiroa_prbs.sv rtl/jiroa_gearbox.sv rtl/jiroa_offset_cal.sv rtl/jiroa_deskew.sv \
             rtl/jiroa_seq.sv rtl/jiroa_regs.sv rtl/jiroa_ctrl.sv
 VERILATOR ?= verilator
 IVERILOG  ?= iverilog
@@ -40,16 +40,16 @@ build/tb/jiroa_tb: tb/jiroa_tb.sv tb/tb_util.cpp $(RTL_SRC) model/dpi/jiroa_dpi.
 	@rm -f $@
 	$(VERILATOR) --binary --timing -Wno-fatal -Wno-lint -Wno-style --top-module jiroa_tb \
 	  --build-jobs 1 -O3 -CFLAGS -O2 -Imodel/dpi -Irtl --Mdir build/tb/obj -o ../jiroa_tb \
-	  tb/jiroa_tb.sv $(RTL_SRC) tb/tb_util.cpp $(CURDIR)/$(MODEL_LIB) >build/tb/verilator.log 2>&1 \
+	  $(RTL_SRC) tb/jiroa_tb.sv tb/tb_util.cpp $(CURDIR)/$(MODEL_LIB) >build/tb/verilator.log 2>&1 \
 	  || { tail -40 build/tb/verilator.log; exit 1; }
 
 build/tb/reset_tb.vvp: tb/reset_tb.sv $(RTL_SRC)
 	@mkdir -p build/tb
-	$(IVERILOG) -g2012 -o $@ tb/reset_tb.sv $(RTL_SRC)
+	$(IVERILOG) -g2012 -o $@ $(RTL_SRC) tb/reset_tb.sv
 
 build/tb/unit_%_tb.vvp: tb/unit_%_tb.sv $(RTL_SRC)
 	@mkdir -p build/tb
-	$(IVERILOG) -g2012 -o $@ $< $(RTL_SRC)
+	$(IVERILOG) -g2012 -o $@ $(RTL_SRC) $<
 
 logic: tb
 	$(PYTHON) tb/run_logic.py

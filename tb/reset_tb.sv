@@ -1,13 +1,24 @@
 // reset_tb: the logic's four-state reset test (Icarus Verilog, iverilog -g2012).
-// Every output bit of jiroa_ctrl must be 0 or 1 (no x, no z) while reset is held and after it is
-// released, with every input driven to a known value and both clocks running. Each output vector
-// is tested on its own, bit by bit (Icarus 13's $isunknown on a concatenation is wrong), at four
-// times: 3 word clocks into reset, 1 and 3 word clocks after the release, and after 40 more.
-// Prints `reset_unknown_outputs = N` (the most unknown bits seen at any one of those times, summed
-// over the outputs) and `reset_output_bits = N` (the bits tested each time).
+// Every output bit of jiroa_ctrl must be 0 or 1 (no x, no z) at every byte clock (1 ns after each
+// rising edge of clk_byte, so at every word clock too) from the first word clock in reset, through
+// the release, a short bring-up, a second reset asserted in the middle of it (at no clock edge),
+// a second bring-up to MISSION and a few word clocks of user data, with every input driven to a
+// known value and both clocks running. Every register (0x00..0x7E) is read over APB after each
+// release of reset and in MISSION, before anything is written to it, so that a register left
+// unreset shows on prdata (EVENTS or IRQ_EN, which reach no other output while IRQ_EN is 0).
+// Each output vector is tested on its own, bit by bit (Icarus 13's $isunknown on a concatenation
+// is wrong). The line is a loopback: each bit's tx_byte comes back as its rx_byte one byte clock
+// later (unknown bits fed back as 0, so the inputs stay known); the slicers read 0, so the offset
+// search ends at its first index. The set-up registers shorten the bring-up (below).
+// Prints `reset_unknown_outputs = N` (the most unknown output bits at any one sample, summed over
+// the outputs), `reset_output_bits = N` (bits tested at each sample), `reset_samples = N`,
+// `reset_registers_read = N`, `reset_unknown_registers = N` (reads with an unknown bit) and
+// `reset_bringup_trained = 0|1` (the second bring-up reached MISSION).
 `timescale 1ps / 1ps
 
 module reset_tb;
+
+  import jiroa_pkg::*;
 
   logic clk_word = 1'b0, clk_byte = 1'b1, rst_n = 1'b0;
   logic psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
@@ -38,47 +49,149 @@ module reset_tb;
   always #2000 clk_byte = ~clk_byte;
   always #4000 clk_word = ~clk_word;
 
-  integer worst = 0, nbits = 0;
+  // loopback, one byte clock: an unknown transmitted bit comes back as 0 (the inputs stay known;
+  // the unknown output is counted where it appears)
+  integer i;
+  always @(posedge clk_byte)
+    for (i = 0; i < 128; i = i + 1) rx_byte[i] <= #500 (tx_byte[i] === 1'b1);
+
+  integer worst = 0, nbits = 0, samples = 0, regs_read = 0, regs_unknown = 0;
+  bit sampling = 1'b0;
 
   function integer unknown_bits(input [255:0] v, input integer width);
-    integer i, n;
+    integer j, n;
     begin
       n = 0;
-      for (i = 0; i < width; i = i + 1)
-        if (v[i] !== 1'b0 && v[i] !== 1'b1) n = n + 1;
+      for (j = 0; j < width; j = j + 1)
+        if (v[j] !== 1'b0 && v[j] !== 1'b1) n = n + 1;
       unknown_bits = n;
     end
   endfunction
 
-  task sample(input [8*24-1:0] when);
+  integer reported = 0;   // samples with unknown bits printed (the first few)
+  task sample();
     integer n, t;
     begin
       n = 0;
-      t = unknown_bits({240'b0, prdata}, 16);   if (t) $display("  %0s: prdata %0d unknown", when, t);   n = n + t;
-      t = unknown_bits({255'b0, pready}, 1);    if (t) $display("  %0s: pready unknown", when);          n = n + t;
-      t = unknown_bits({128'b0, tx_byte}, 128); if (t) $display("  %0s: tx_byte %0d unknown", when, t);  n = n + t;
-      t = unknown_bits({176'b0, trim_e}, 80);   if (t) $display("  %0s: trim_e %0d unknown", when, t);   n = n + t;
-      t = unknown_bits({176'b0, trim_o}, 80);   if (t) $display("  %0s: trim_o %0d unknown", when, t);   n = n + t;
-      t = unknown_bits({176'b0, dly}, 80);      if (t) $display("  %0s: dly %0d unknown", when, t);      n = n + t;
-      t = unknown_bits({255'b0, tx_idle}, 1);   if (t) $display("  %0s: tx_idle unknown", when);         n = n + t;
-      t = unknown_bits({248'b0, status}, 8);    if (t) $display("  %0s: status %0d unknown", when, t);   n = n + t;
-      t = unknown_bits({255'b0, irq}, 1);       if (t) $display("  %0s: irq unknown", when);             n = n + t;
-      t = unknown_bits({255'b0, tx_ready}, 1);  if (t) $display("  %0s: tx_ready unknown", when);        n = n + t;
-      t = unknown_bits(rx_word, 256);           if (t) $display("  %0s: rx_word %0d unknown", when, t);  n = n + t;
-      t = unknown_bits({240'b0, rx_valid}, 16); if (t) $display("  %0s: rx_valid %0d unknown", when, t); n = n + t;
+      t = unknown_bits({240'b0, prdata}, 16);   n = n + t; if (t && reported < 20) $display("  t=%0t ps: prdata %0d unknown", $time, t);
+      t = unknown_bits({255'b0, pready}, 1);    n = n + t; if (t && reported < 20) $display("  t=%0t ps: pready unknown", $time);
+      t = unknown_bits({128'b0, tx_byte}, 128); n = n + t; if (t && reported < 20) $display("  t=%0t ps: tx_byte %0d unknown", $time, t);
+      t = unknown_bits({176'b0, trim_e}, 80);   n = n + t; if (t && reported < 20) $display("  t=%0t ps: trim_e %0d unknown", $time, t);
+      t = unknown_bits({176'b0, trim_o}, 80);   n = n + t; if (t && reported < 20) $display("  t=%0t ps: trim_o %0d unknown", $time, t);
+      t = unknown_bits({176'b0, dly}, 80);      n = n + t; if (t && reported < 20) $display("  t=%0t ps: dly %0d unknown", $time, t);
+      t = unknown_bits({255'b0, tx_idle}, 1);   n = n + t; if (t && reported < 20) $display("  t=%0t ps: tx_idle unknown", $time);
+      t = unknown_bits({248'b0, status}, 8);    n = n + t; if (t && reported < 20) $display("  t=%0t ps: status %0d unknown", $time, t);
+      t = unknown_bits({255'b0, irq}, 1);       n = n + t; if (t && reported < 20) $display("  t=%0t ps: irq unknown", $time);
+      t = unknown_bits({255'b0, tx_ready}, 1);  n = n + t; if (t && reported < 20) $display("  t=%0t ps: tx_ready unknown", $time);
+      t = unknown_bits(rx_word, 256);           n = n + t; if (t && reported < 20) $display("  t=%0t ps: rx_word %0d unknown", $time, t);
+      t = unknown_bits({240'b0, rx_valid}, 16); n = n + t; if (t && reported < 20) $display("  t=%0t ps: rx_valid %0d unknown", $time, t);
       nbits = 16 + 1 + 128 + 80 * 3 + 1 + 8 + 1 + 1 + 256 + 16;
-      $display("reset_tb: %0s: %0d unknown output bits", when, n);
+      samples = samples + 1;
+      if (n) reported = reported + 1;
       if (n > worst) worst = n;
     end
   endtask
 
+  always @(posedge clk_byte) if (sampling) begin
+    #1000 sample();
+  end
+
+  // ---- APB3 master (the access of tb/jiroa_tb.sv)
+  task automatic apb_write(input logic [7:0] a, input logic [15:0] d);
+    @(posedge clk_word); #100;
+    psel = 1'b1; penable = 1'b0; pwrite = 1'b1; paddr = a; pwdata = d;
+    @(posedge clk_word); #100;
+    penable = 1'b1;
+    @(posedge clk_word); #100;
+    psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
+  endtask
+
+  task automatic apb_read(input logic [7:0] a, output logic [15:0] d);
+    @(posedge clk_word); #100;
+    psel = 1'b1; penable = 1'b0; pwrite = 1'b0; paddr = a;
+    @(posedge clk_word); #100;
+    penable = 1'b1;
+    @(posedge clk_word);
+    d = prdata;
+    #100;
+    psel = 1'b0; penable = 1'b0;
+  endtask
+
+  // every register, 0x00..0x7E, read before anything is written
+  task automatic read_all(input [8*16-1:0] when);
+    logic [15:0] v;
+    integer a, bad;
+    begin
+      bad = 0;
+      for (a = 0; a < 128; a = a + 2) begin
+        apb_read(a[7:0], v);
+        regs_read = regs_read + 1;
+        if (unknown_bits({240'b0, v}, 16) != 0) begin
+          bad = bad + 1;
+          $display("  %0s: register %02h reads %04h (unknown bits)", when, a[7:0], v);
+        end
+      end
+      regs_unknown = regs_unknown + bad;
+    end
+  endtask
+
+  // a short bring-up: one decision a trim code, one word a delay code, 8-word PRBS checks
+  task automatic short_setup();
+    apb_write(A_CAL_N, 16'd1);
+    apb_write(A_CAL_SETTLE, 16'd0);
+    apb_write(A_DSK_WORDS, 16'd1);
+    apb_write(A_DSK_SETTLE, 16'd1);
+    apb_write(A_PRBS_WORDS, 16'd8);
+    apb_write(A_IRQ_EN, 16'h00FF);
+  endtask
+
+  task automatic wait_state(input logic [3:0] st, input integer limit, output bit got);
+    integer n;
+    begin
+      got = 1'b0;
+      for (n = 0; n < limit && !got; n = n + 1) begin
+        @(posedge clk_word); #100;
+        if (status[3:0] === st) got = 1'b1;
+      end
+    end
+  endtask
+
+  bit got, trained;
+  integer w;
   initial begin
+    // reset from time 0; sampling from the first word clock in reset
+    @(posedge clk_word);
+    sampling = 1'b1;
     repeat (3) @(posedge clk_word);
-    #1000 sample("in reset");
-    rst_n = 1'b1;
-    @(posedge clk_word); #1000 sample("1 word after release");
-    repeat (2) @(posedge clk_word); #1000 sample("3 words after release");
-    repeat (40) @(posedge clk_word); #1000 sample("43 words after release");
+    #1000 rst_n = 1'b1;
+    repeat (4) @(posedge clk_word);
+    read_all("after reset");
+    short_setup();
+    apb_write(A_CTRL, 16'(1) << C_START);
+    // a second reset in the middle of the deskew sweep, at no clock edge
+    wait_state(S_DESKEW, 2000, got);
+    repeat (200) @(posedge clk_word);
+    #1234 rst_n = 1'b0;
+    repeat (3) @(posedge clk_word);
+    #2345 rst_n = 1'b1;
+    repeat (4) @(posedge clk_word);
+    read_all("second reset");
+    short_setup();
+    apb_write(A_CTRL, 16'(1) << C_START);
+    wait_state(S_MISSION, 8000, trained);
+    read_all("in mission");
+    // user data for a few word clocks
+    for (w = 0; w < 32; w = w + 1) begin
+      @(posedge clk_word); #100;
+      tx_word = {16{w[3:0] ^ 4'h5, 12'hA5C}};
+    end
+    repeat (8) @(posedge clk_word);
+    sampling = 1'b0;
+    #4000;
+    $display("reset_samples = %0d", samples);
+    $display("reset_registers_read = %0d", regs_read);
+    $display("reset_unknown_registers = %0d", regs_unknown);
+    $display("reset_bringup_trained = %0d", trained);
     $display("reset_output_bits = %0d", nbits);
     $display("reset_unknown_outputs = %0d", worst);
     $finish;

@@ -6,17 +6,20 @@ the Icarus reset test, with the figures of the `logic` rows.
 
 Builds the benches (`make tb`, which builds the model first) unless --no-build, runs each case of
 CASES with its case file (tests/cases/) on the hand-written parameter file
-tests/cases/model_params_tt.txt (the case dead_codes on tests/cases/model_params_tt_dead.txt, where it
-also counts as a failure every bit trained on a dead delay code), reads each report (tb/README.md lists the keys), runs the Icarus
-unit benches of the blocks (UNITS) and the reset test, and prints one `name = value` line a
-figure, the last ones:
+tests/cases/model_params_tt.txt (the case dead_codes on tests/cases/model_params_tt_dead.txt, the
+cases fit_ss and fit_ff on the fitted files of those corners copied into tests/cases/; every bit
+trained on a dead delay code counts as a failure), reads each report (tb/README.md lists the keys),
+runs the Icarus unit benches of the blocks (UNITS) and the reset test, and prints one
+`name = value` line a figure, the last ones:
 
     failures = N                 failed checks over every case (a reset test with an unknown output
                                  counts as one)
     cases = N                    cases run: the model cases, the unit benches and the reset test
-    range_flag_cases = N         cases where calibration ran out of trim range and the bench saw
-                                 the expected range flag raised
-    reset_unknown_outputs = N    output bits of jiroa_ctrl that were x or z after reset
+    range_flag_cases = N         range cases (calibration out of trim range) where the bench saw the
+                                 flag of the out-of-range slicer raised and no other flag
+    reset_unknown_outputs = N    output bits of jiroa_ctrl that were x or z at one byte clock of the
+                                 reset test (a reset test whose bring-up did not reach MISSION counts
+                                 as one failure)
 
 It exits non-zero (and prints no figure) when a bench cannot be built or run, or a report or one of
 its lines is missing or garbled: never a silent zero. Output goes to --out, else $SIGNOFF_DIR, else
@@ -32,26 +35,40 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS = "tests/cases/model_params_tt.txt"
 PARAMS_DEAD = "tests/cases/model_params_tt_dead.txt"    # the same with delay codes 10..14 dead
+PARAMS_SS = "tests/cases/model_params_ss_fit.txt"      # the fit of the blocks bench at ss (codes 30, 31 dead)
+PARAMS_FF = "tests/cases/model_params_ff_fit.txt"      # the fit of the blocks bench at ff
+NOMINAL_CASE = "tests/cases/logic_nominal.case"
 NB = 16
 
 # name, check of jiroa_tb (+check), case file or None, target bit (+bit), is a range case, parameter file
 CASES = [
     ("uniform", "nominal", None, -1, False, PARAMS),
-    ("nominal", "nominal", "tests/cases/logic_nominal.case", -1, False, PARAMS),
+    ("nominal", "nominal", NOMINAL_CASE, -1, False, PARAMS),
     ("range_e", "range_e", "tests/cases/logic_range_e.case", 5, True, PARAMS),
     ("range_o", "range_o", "tests/cases/logic_range_o.case", 10, True, PARAMS),
     ("line_dead", "line_dead", "tests/cases/logic_line_dead.case", 3, False, PARAMS),
     ("clock_dead", "clock_dead", "tests/cases/logic_clock_dead.case", -1, False, PARAMS),
     ("deskew", "deskew", "tests/cases/logic_deskew.case", 7, False, PARAMS),
-    ("regs", "regs", "tests/cases/logic_nominal.case", -1, False, PARAMS),
+    ("no_bit", "no_bit", "tests/cases/logic_no_bit.case", -1, False, PARAMS),
+    ("to_offset", "to_offset", NOMINAL_CASE, -1, False, PARAMS),
+    ("to_deskew", "to_deskew", NOMINAL_CASE, -1, False, PARAMS),
+    ("to_align", "to_align", NOMINAL_CASE, -1, False, PARAMS),
+    ("to_lock7", "to_lock7", NOMINAL_CASE, -1, False, PARAMS),
+    ("to_lock31", "to_lock31", NOMINAL_CASE, -1, False, PARAMS),
+    ("restart", "restart", "tests/cases/logic_restart.case", 7, False, PARAMS),
+    ("regs", "regs", NOMINAL_CASE, -1, False, PARAMS),
     ("dead_codes", "dead_codes", None, -1, False, PARAMS_DEAD),
+    # another corner's fit: the delay codes held to the model's best where no dead code cuts the eye
+    ("fit_ff", "nominal", NOMINAL_CASE, -1, False, PARAMS_FF),
+    ("fit_ss", "dead_codes", NOMINAL_CASE, -1, False, PARAMS_SS),
 ]
 
 # the Icarus unit benches of the blocks (tb/unit_NAME_tb.sv, built by make tb)
 UNITS = ["prbs", "deskew", "offset", "gearbox"]
 
 REPORT_INT_KEYS = (["trained_word_clocks", "mission_bits_per_bit", "errors_total", "checks", "failures",
-                    "prbs7_bits_per_bit", "prbs7_errors_total", "trained"]
+                    "prbs7_bits_per_bit", "prbs7_errors_total", "trained", "user_words_per_bit",
+                    "user_errors_total", "fail_code", "part"]
                    + [f"bit{k}_{f}" for k in range(NB) for f in ("trim_e", "trim_o", "dly", "flags")])
 REPORT_FLOAT_KEYS = ["cpu_s"]
 
@@ -113,18 +130,26 @@ def dead_codes(params):
     return {int(w) for w in words}
 
 
+RESET_KEYS = ("reset_unknown_outputs", "reset_output_bits", "reset_samples", "reset_registers_read",
+              "reset_unknown_registers", "reset_bringup_trained")
+
+
 def parse_reset_output(text):
-    """The reset test's figures from its output: (unknown output bits, bits tested); each line
-    must be there once."""
+    """The reset test's figures from its output: a dict of RESET_KEYS; each line must be there once,
+    with at least one output bit, one sample and one register read."""
     found = {}
-    for key in ("reset_unknown_outputs", "reset_output_bits"):
+    for key in RESET_KEYS:
         m = re.findall(rf"^{key} = (\d+)$", text, re.M)
         if len(m) != 1:
             raise BenchError(f"reset test: {len(m)} lines '{key} = N' in its output (one expected)")
         found[key] = int(m[0])
-    if found["reset_output_bits"] <= 0:
+    if found["reset_output_bits"] <= 0 or found["reset_samples"] <= 0:
         raise BenchError("reset test: no output bit was tested")
-    return found["reset_unknown_outputs"], found["reset_output_bits"]
+    if found["reset_registers_read"] <= 0:
+        raise BenchError("reset test: no register was read")
+    if found["reset_bringup_trained"] not in (0, 1):
+        raise BenchError(f"reset test: reset_bringup_trained = {found['reset_bringup_trained']}")
+    return found
 
 
 def parse_unit_output(text):
@@ -149,6 +174,12 @@ def check_passed(stdout, name):
     """True when the bench printed `check NAME: PASS` (once) and no FAIL of it."""
     return (len(re.findall(rf"^check {re.escape(name)}: PASS", stdout, re.M)) == 1
             and not re.search(rf"^check {re.escape(name)}: FAIL", stdout, re.M))
+
+
+def range_flag_counted(stdout):
+    """A range case counts in range_flag_cases when the bench printed both `range_flag_raised` (the
+    out-of-range slicer's flag) and `range_flag_alone` (no other slicer's flag) as passed."""
+    return check_passed(stdout, "range_flag_raised") and check_passed(stdout, "range_flag_alone")
 
 
 def run(cmd, log):
@@ -209,7 +240,8 @@ def main(argv=None):
                 print(f"case {name}: bits {on_dead} trained on dead delay codes {sorted(dead)}")
                 failures += len(on_dead)
             cases += 1
-            if is_range and check_passed(text, "range_flag_raised"):
+            # a range case counts when the out-of-range slicer raised its flag and no other one did
+            if is_range and range_flag_counted(text):
                 range_flag_cases += 1
             print(f"case {name}: checks = {r['checks']}, failures = {r['failures']}, "
                   f"trained_word_clocks = {r['trained_word_clocks']}, cpu_s = {r['cpu_s']:.2f}")
@@ -236,11 +268,17 @@ def main(argv=None):
         if rc != 0:
             print(text[-3000:])
             raise BenchError(f"reset test: vvp exited {rc}")
-        unknown, tested = parse_reset_output(text)
+        rs = parse_reset_output(text)
+        unknown = rs["reset_unknown_outputs"]
         cases += 1
         if unknown:
             failures += 1
-        print(f"case reset: {tested} output bits tested, {unknown} unknown")
+        if not rs["reset_bringup_trained"]:
+            print("case reset: the short bring-up of the reset test did not reach MISSION")
+            failures += 1
+        print(f"case reset: {rs['reset_output_bits']} output bits tested at {rs['reset_samples']} byte clocks, "
+              f"{unknown} unknown at most; {rs['reset_registers_read']} register reads, "
+              f"{rs['reset_unknown_registers']} with an unknown bit; bring-up trained {rs['reset_bringup_trained']}")
     except BenchError as e:
         print(f"logic bench: {e}", file=sys.stderr)
         return 2

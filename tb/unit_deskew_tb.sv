@@ -15,7 +15,7 @@ module unit_deskew_tb;
   logic [NB-1:0] flag;
 
   jiroa_deskew #(.NB(NB)) dut (
-    .clk(clk), .rst_n(rst_n), .start(start), .settle(8'd1), .words(8'd3), .err_any(err_any),
+    .clk(clk), .rst_n(rst_n), .start(start), .abort(1'b0), .clear(1'b0), .settle(8'd1), .words(8'd3), .err_any(err_any),
     .load(load), .lane(lane), .code(code), .flag(flag), .busy(busy), .done(done)
   );
 

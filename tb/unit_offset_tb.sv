@@ -18,7 +18,7 @@ module unit_offset_tb;
   logic busy, done;
 
   jiroa_offset_cal #(.NB(NB)) dut (
-    .clk(clk), .rst_n(rst_n), .start(start), .n_dec(8'd20), .settle(8'd2), .q(q),
+    .clk(clk), .rst_n(rst_n), .start(start), .abort(1'b0), .clear(1'b0), .n_dec(8'd20), .settle(8'd2), .q(q),
     .code_load(code_load), .code(code), .range_flag(range_flag), .busy(busy), .done(done)
   );
 

@@ -56,14 +56,36 @@ def test_report_repeated_or_bad_line_fails(tmp_path):
         run_logic.read_report(tmp_path / "none.txt")
 
 
+RESET_GOOD = ("x\nreset_samples = 6134\nreset_registers_read = 192\nreset_unknown_registers = 1\n"
+              "reset_bringup_trained = 1\nreset_output_bits = 668\nreset_unknown_outputs = 3\n")
+
+
 def test_reset_output_parse():
-    assert run_logic.parse_reset_output("x\nreset_output_bits = 668\nreset_unknown_outputs = 3\n") == (3, 668)
-    with pytest.raises(run_logic.BenchError):
-        run_logic.parse_reset_output("reset_output_bits = 668\n")
-    with pytest.raises(run_logic.BenchError):
-        run_logic.parse_reset_output("reset_output_bits = 668\nreset_unknown_outputs = 0\nreset_unknown_outputs = 0\n")
-    with pytest.raises(run_logic.BenchError):
-        run_logic.parse_reset_output("reset_output_bits = 0\nreset_unknown_outputs = 0\n")
+    r = run_logic.parse_reset_output(RESET_GOOD)
+    assert (r["reset_unknown_outputs"], r["reset_output_bits"], r["reset_samples"]) == (3, 668, 6134)
+    assert (r["reset_registers_read"], r["reset_unknown_registers"], r["reset_bringup_trained"]) == (192, 1, 1)
+    for key in run_logic.RESET_KEYS:                       # each line missing
+        bad = "\n".join(l for l in RESET_GOOD.splitlines() if not l.startswith(key + " "))
+        with pytest.raises(run_logic.BenchError):
+            run_logic.parse_reset_output(bad)
+    for bad in (RESET_GOOD + "reset_unknown_outputs = 0\n",                     # repeated
+                RESET_GOOD.replace("reset_output_bits = 668", "reset_output_bits = 0"),
+                RESET_GOOD.replace("reset_samples = 6134", "reset_samples = 0"),
+                RESET_GOOD.replace("reset_registers_read = 192", "reset_registers_read = 0"),
+                RESET_GOOD.replace("reset_bringup_trained = 1", "reset_bringup_trained = 2"),
+                RESET_GOOD.replace("reset_unknown_outputs = 3", "reset_unknown_outputs = x")):
+        with pytest.raises(run_logic.BenchError):
+            run_logic.parse_reset_output(bad)
+
+
+def test_range_flag_counted():
+    both = "check range_flag_raised: PASS bit 5\ncheck range_flag_alone: PASS\n"
+    assert run_logic.range_flag_counted(both)
+    # every slicer flagged (the planted trim-sign fault): raised passes, alone fails
+    assert not run_logic.range_flag_counted("check range_flag_raised: PASS\ncheck range_flag_alone: FAIL\n")
+    assert not run_logic.range_flag_counted("check range_flag_alone: PASS\ncheck range_flag_raised: FAIL\n")
+    assert not run_logic.range_flag_counted("check range_flag_raised: PASS\n")
+    assert not run_logic.range_flag_counted("")
 
 
 def test_check_passed():
@@ -78,18 +100,29 @@ def test_check_passed():
 def run_reset_tb(tmp_path, defines):
     assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog (iverilog, vvp) is needed"
     vvp = tmp_path / "stub.vvp"
-    subprocess.run(["iverilog", "-g2012", *defines, "-o", str(vvp), str(ROOT / "tb/reset_tb.sv"),
-                    str(ROOT / "tests/cases/logic_reset_stub.sv")], check=True)
+    subprocess.run(["iverilog", "-g2012", *defines, "-o", str(vvp), str(ROOT / "rtl/jiroa_pkg.sv"),
+                    str(ROOT / "tests/cases/logic_reset_stub.sv"), str(ROOT / "tb/reset_tb.sv")], check=True)
     p = subprocess.run(["vvp", "-n", str(vvp)], check=True, capture_output=True, text=True)
     return run_logic.parse_reset_output(p.stdout)
 
 
 def test_reset_tb_counts_unknown_outputs(tmp_path):
-    assert run_reset_tb(tmp_path, []) == (9, 668)
+    r = run_reset_tb(tmp_path, [])
+    assert (r["reset_unknown_outputs"], r["reset_output_bits"]) == (9, 668)
+    assert r["reset_bringup_trained"] == 0          # the stand-in never trains
+    assert r["reset_registers_read"] == 3 * 64 and r["reset_unknown_registers"] == 0
 
 
 def test_reset_tb_clean_stub_is_zero(tmp_path):
-    assert run_reset_tb(tmp_path, ["-DSTUB_CLEAN"]) == (0, 668)
+    r = run_reset_tb(tmp_path, ["-DSTUB_CLEAN"])
+    assert (r["reset_unknown_outputs"], r["reset_output_bits"]) == (0, 668)
+
+
+def test_reset_tb_counts_unknown_registers(tmp_path):
+    # the stand-in's prdata reads x at one register (STUB_XREG): a register left unreset, which
+    # reaches no other output, is counted on prdata
+    r = run_reset_tb(tmp_path, ["-DSTUB_CLEAN", "-DSTUB_XREG"])
+    assert r["reset_unknown_registers"] == 3 and r["reset_unknown_outputs"] == 16
 
 
 def test_unit_output_parse():

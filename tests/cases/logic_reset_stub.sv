@@ -1,6 +1,8 @@
 // logic_reset_stub.sv: a stand-in for jiroa_ctrl with the same ports and a known number of unknown
 // outputs (3 z bits of status, 5 x bits of rx_word, irq x: 9), for tests/test_logic_bench.py, which
-// runs tb/reset_tb.sv on it. Not the design. With STUB_CLEAN defined every output is 0.
+// runs tb/reset_tb.sv on it. Not the design. With STUB_CLEAN defined every output is 0; with
+// STUB_XREG as well, prdata reads x (16 bits) while paddr is 0x04 (EVENTS) in an APB read, as a
+// register left unreset would.
 module jiroa_ctrl (
   input  logic clk_word, clk_byte, rst_n, psel, penable, pwrite,
   input  logic [7:0] paddr,
@@ -19,7 +21,11 @@ module jiroa_ctrl (
   output logic [255:0] rx_word,
   output logic [15:0] rx_valid
 );
+`ifdef STUB_XREG
+  assign prdata = (psel && !pwrite && paddr == 8'h04) ? 16'hxxxx : 16'h0000;
+`else
   assign prdata = '0;
+`endif
   assign pready = 1'b1;
   assign tx_byte = '0;
   assign trim_e = '0;
