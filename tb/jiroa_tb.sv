@@ -345,8 +345,8 @@ module jiroa_tb;
 
   // a time-out case: the register `a` set to `v` (late: written once CHECK7 is reached, for
   // LOCK31), the bring-up must end in FAIL with event `evb` alone of the time-outs and FAIL_CODE
-  // {fst, fcode}, every loop stopped (no pin code moves for 4096 word clocks; rx_valid, tx_ready
-  // and tx_idle low); then the time-out back to `dflt` and a new start must train as the nominal
+  // {fst, fcode}, every loop stopped (no pin code moves in the first 4096 word clocks of FAIL;
+  // rx_valid, tx_ready and tx_idle low); then the time-out back to `dflt` and a new start must train as the nominal
   // case does, both loops beginning again
   task automatic timeout_case(input logic [7:0] a, input logic [15:0] v, input logic [15:0] dflt,
                               input int evb, input logic [3:0] fst, input logic [3:0] fcode,
@@ -361,12 +361,7 @@ module jiroa_tb;
       apb_write(a, v);
     end
     wait_state(S_FAIL, 200000, got);
-    read_state();
-    check(got && st_reg[3:0] == S_FAIL, {name, "_failed"}, $sformatf("state %0d", st_reg[3:0]));
-    check(ev_reg[evb] && (ev_reg[5:0] & ~(8'(1) << evb)) == 0, {name, "_event"},
-          $sformatf("events %02h, expected bit %0d alone of the time-outs", ev_reg[7:0], evb));
-    check(fail_code_reg == {8'h00, fst, fcode}, {name, "_fail_code"},
-          $sformatf("FAIL_CODE %02h, expected %02h", fail_code_reg, {fst, fcode}));
+    // from the first clock of FAIL: no pin code may move (the loops stopped), the outputs idle
     pins = pin_codes();
     moved = 1'b0;
     out_low = 1'b1;
@@ -375,6 +370,12 @@ module jiroa_tb;
       if (pin_codes() != pins) moved = 1'b1;
       if (rx_valid != 0 || tx_ready || tx_idle) out_low = 1'b0;
     end
+    read_state();
+    check(got && st_reg[3:0] == S_FAIL, {name, "_failed"}, $sformatf("state %0d", st_reg[3:0]));
+    check(ev_reg[evb] && (ev_reg[5:0] & ~(8'(1) << evb)) == 0, {name, "_event"},
+          $sformatf("events %02h, expected bit %0d alone of the time-outs", ev_reg[7:0], evb));
+    check(fail_code_reg == {8'h00, fst, fcode}, {name, "_fail_code"},
+          $sformatf("FAIL_CODE %02h, expected %02h", fail_code_reg, {fst, fcode}));
     check(!moved, {name, "_loops_stopped"}, "no trim or delay pin moved in 4096 word clocks of FAIL");
     check(out_low, {name, "_outputs_idle"}, "rx_valid, tx_ready and tx_idle low in FAIL");
     apb_write(A_EVENTS, 16'h00FF);

@@ -11,6 +11,7 @@ Names and ports follow `../shared/spec/blocks.md` (with the 5-bit delay code), c
 
 | module | file | what it is |
 |---|---|---|
+| `jiroa_pkg` | jiroa_pkg.sv | package: the sequencer's states and failure codes, the transmit pattern select, the register addresses, the CTRL bits and the registers' reset values; the RTL, the Verilator bench and the reset test import it (one copy) |
 | `jiroa_ctrl` | jiroa_ctrl.sv | top: reset synchronisers, slicer read-back synchroniser, the blocks below, the transmit pattern multiplexer |
 | `jiroa_seq` | jiroa_seq.sv | bring-up sequencer with a time-out on every wait |
 | `jiroa_prbs` | jiroa_prbs.sv | one PRBS7/PRBS31 generator (16 phases, one a bit), 16 self-synchronising checkers, saturating error counters, lock detectors |
@@ -41,11 +42,21 @@ Bit k of a flattened vector sits at `[W*k+W-1 : W*k]`.
 | `tx_word` | in | 16×16 | clk_word | the user's word of each bit, bit 0 first on the line, taken every word clock while tx_ready; held for the whole word clock (its low byte is taken at the byte edge in the middle, its high byte at the next word edge) |
 | `tx_ready` | out | 1 | clk_word | trained and in mission with user data |
 | `rx_word` | out | 16×16 | clk_word | each bit's received word, aligned to the transmitter's words (flops through the slip multiplexer) |
-| `rx_valid` | out | 16 | clk_word | that bit is trained (alive, deskewed, aligned) and the state is MISSION |
+| `rx_valid` | out | 16 | clk_word | that bit takes part (below: alive, deskewed, aligned, no error in either bring-up PRBS check) and the state is MISSION |
 
 The user interface is a stream: the line carries one word per word clock per bit and there is no
 framing on it, so there is no tx_valid (an idle word would have nothing to mark it) and no rx_ready
 (the receiver cannot be stalled). tx_ready and rx_valid say when the stream is the user's.
+
+**The rx_valid rule.** `rx_valid[k] = (state == MISSION) & PART[k] & ALIGNED[k]`. PART (0x3A) is the
+set of bits that take part: set to the bits found in ALIVE, less the bits that deskew flagged when
+DESKEW ends, less the bits whose error counter is not zero at the end of CHECK7 and at the end of
+CHECK31 (those bits also set PRBS_FAIL and event 6). So a bit with an error in either bring-up PRBS
+check never becomes valid in this bring-up, and the others go on; when no bit is left the
+sequencer ends in FAIL (failure code 7 or 8) and never reaches MISSION with rx_valid all zero. In
+MISSION the logic has no framing to check the user's words against, so rx_valid does not change
+there: errors in MISSION with mis_prbs are counted in ERRk for the user to read, and they do not
+drop rx_valid. rx_valid falls with the state (a start, an abort, a reset).
 
 ## Clocks
 
@@ -66,7 +77,7 @@ of the setup phase.
 
 | addr | name | access | reset | fields |
 |---|---|---|---|---|
-| 0x00 | CTRL | rw | 0 | [0] start (write 1: begin the bring-up; taken in IDLE, MISSION or FAIL; reads 0), [1] prbs31 (mission PRBS: 1 PRBS31, 0 PRBS7), [2] mis_prbs (mission sends and checks PRBS instead of tx_word), [3] skip_offset (keep the trim codes of CODEn), [4] skip_deskew (keep the delay codes of CODEn), [5] clr_err (write 1: clear every ERRn; reads 0) |
+| 0x00 | CTRL | rw | 0 | [0] start (write 1: begin a bring-up; taken in every state, below; reads 0), [1] prbs31 (mission PRBS: 1 PRBS31, 0 PRBS7), [2] mis_prbs (mission sends and checks PRBS instead of tx_word), [3] skip_offset (keep the trim codes of CODEn), [4] skip_deskew (keep the delay codes of CODEn), [5] clr_err (write 1: clear every ERRn; reads 0), [6] abort (write 1: end the bring-up or the mission, IDLE; wins over start; reads 0) |
 | 0x02 | STATUS | ro | 0 | [3:0] state, [4] trained (MISSION), [5] failed (FAIL), [6] busy |
 | 0x04 | EVENTS | rw1c | 0 | [0] alive time-out, [1] offset time-out, [2] deskew time-out, [3] alignment time-out, [4] PRBS7 lock time-out, [5] PRBS31 lock time-out, [6] PRBS check errors (some bit counted errors), [7] trained |
 | 0x06 | IRQ_EN | rw | 0 | [7:0] mask of EVENTS onto irq |
@@ -91,29 +102,67 @@ of the setup phase.
 | 0x2C | TRAIN_WORDS | ro | 0 | word clocks from start to MISSION (saturating) |
 | 0x2E | ID | ro | 0x4A52 | |
 | 0x30..0x36 | SLIP0..3 | rw | 0 | lane 4n+i's slip at [4i+3:4i] of SLIPn (bits, 0..15); training overwrites it |
+| 0x38 | FAIL_CODE | ro | 0 | [3:0] why the sequencer is in FAIL (the failure codes below; 0 when it is not), [7:4] the state it failed in; cleared by a start or an abort |
+| 0x3A | PART | ro | 0 | bit k: bit k takes part (the rx_valid rule above) |
 | 0x40 + 2k | CODEk | rw | 0x4000 | [4:0] trim_e, [9:5] trim_o, [14:10] dly of bit k (reset: trims 0, delay 16). A write overrides the code on the pins; the loops overwrite it while they run (a loop's load wins over a write in the same clock) unless skip_offset / skip_deskew |
-| 0x60 + 2k | ERRk | ro | 0 | bit k's error counter: errored words (word clocks in which its checker saw an error), saturating at 0xFFFF; counts while locked, in the PRBS checks and in MISSION with mis_prbs |
+| 0x60 + 2k | ERRk | ro | 0 | bit k's error counter: errored words (word clocks in which its checker saw an error), saturating at 0xFFFF; counts while locked, in the PRBS checks and in MISSION with mis_prbs; cleared by a start |
+
+The addresses, the CTRL bit positions and the reset values are in rtl/jiroa_pkg.sv (`A_*`, `C_*`,
+`D_*`); this table is their description.
 
 ## The sequencer (`jiroa_seq`)
 
-| state | code | sends | waits for | time-out (register, default) |
+| state | code | sends | waits for | time-out (register, default): event, failure code |
 |---|---|---|---|---|
 | IDLE | 0 | zeros | CTRL.start | none |
-| ALIVE | 1 | the marker | every bit aligned on it (below) | TO_ALIVE, 256: event 0; the bits found go on, the others are left out; none found: FAIL |
-| OFFSET | 2 | nothing (tx_idle = 1) | jiroa_offset_cal done (or skip_offset) | TO_OFFSET, 8192: event 1, FAIL |
-| DESKEW | 3 | PRBS7 | jiroa_deskew done (or skip_deskew) | TO_DESKEW, 24576: event 2, FAIL |
-| ALIGN | 4 | the marker | every taking-part bit aligned again | TO_ALIGN, 256: event 3, FAIL |
-| LOCK7 | 5 | PRBS7 | every taking-part checker locked | TO_LOCK, 64: event 4, FAIL |
-| CHECK7 | 6 | PRBS7 | PRBS_WORDS word clocks counted | fixed length; errors set PRBS_FAIL and event 6 |
-| LOCK31 | 7 | PRBS31 | every taking-part checker locked | TO_LOCK, 64: event 5, FAIL |
-| CHECK31 | 8 | PRBS31 | PRBS_WORDS word clocks counted | fixed length; then event 7 (trained) |
+| ALIVE | 1 | the marker | every bit aligned on it (below) | TO_ALIVE, 256: event 0; the bits found go on, the others are left out; none found: FAIL, code 1 |
+| OFFSET | 2 | nothing (tx_idle = 1) | jiroa_offset_cal done (or skip_offset) | TO_OFFSET, 8192: event 1, FAIL, code 2 |
+| DESKEW | 3 | PRBS7 | jiroa_deskew done (or skip_deskew) | TO_DESKEW, 24576: event 2, FAIL, code 3; at its end with no bit left: FAIL, code 7 |
+| ALIGN | 4 | the marker | every taking-part bit aligned again | TO_ALIGN, 256: event 3, FAIL, code 4 |
+| LOCK7 | 5 | PRBS7 | every taking-part checker locked | TO_LOCK, 64: event 4, FAIL, code 5 |
+| CHECK7 | 6 | PRBS7 | PRBS_WORDS word clocks counted | fixed length; errors set PRBS_FAIL and event 6, those bits leave PART; none left: FAIL, code 8 |
+| LOCK31 | 7 | PRBS31 | every taking-part checker locked | TO_LOCK, 64: event 5, FAIL, code 6 |
+| CHECK31 | 8 | PRBS31 | PRBS_WORDS word clocks counted | as CHECK7; then event 7 (trained) |
 | MISSION | 9 | tx_word, or PRBS with mis_prbs | | |
 | FAIL | 10 | zeros | CTRL.start | |
 
-A bit takes part after ALIVE when it was alive and deskew did not flag it; the others are left out
-of every later wait, so the rest of the bus trains (rx_valid stays 0 for them). A range flag leaves
-the bit in: its slicer keeps the end of the trim range, and deskew and the PRBS checks judge the bit.
-A time-out counts word clocks from the state's first clock.
+Failure codes (FAIL_CODE[3:0], `F_*` in jiroa_pkg): 0 none, 1 ALIVE timed out with no bit alive,
+2 OFFSET timed out, 3 DESKEW timed out, 4 ALIGN timed out, 5 LOCK7 timed out, 6 LOCK31 timed out,
+7 no bit left after DESKEW (every alive bit flagged), 8 no bit left after a PRBS check (every
+taking-part bit counted errors). FAIL_CODE[7:4] is the state in which it failed.
+
+A bit takes part (PART) after ALIVE when it was alive; deskew's flag and errors in a bring-up PRBS
+check take it out (the rx_valid rule above). The others are left out of every later wait and
+check, so the rest of the bus trains (rx_valid stays 0 for them). A range flag leaves the bit in:
+its slicer keeps the end of the trim range, and deskew and the PRBS checks judge the bit.
+
+**Time-outs.** One 16-bit down counter, loaded with the state's limit (chosen by the registered
+state) in the state's first clock and counted down to zero, and a flag registered from it (the
+counter at 0 or 1): the next state reads that flag, with no wide compare in between. A time-out
+ends its state TO + 1 word clocks after the state's first clock (at least 2). A PRBS check counts
+errors for PRBS_WORDS word clocks (at least 1) from its second clock, then waits 3 more word
+clocks (room for pipeline stages between the checkers and their counters) before it judges the
+counters. A bring-up takes about 10 word clocks more than with the former compare (23,112 word
+clocks against 23,102 on the tt fit below). The time-outs are written like any set-up register,
+so a bench can shorten them (tb/README.md: the cases to_offset ... to_lock31).
+
+**Start, abort, restart.** CTRL.start is taken in every state. During a bring-up it aborts the
+running one and begins a new one at ALIVE; in IDLE, MISSION and FAIL it begins one. Either way
+every flag of the last bring-up is cleared at that clock, whether or not the loops will run
+(skip_offset, skip_deskew): RANGE_E, RANGE_O, DSK_FLAG, ALIVE, ALIGNED (at ALIVE's first clock),
+LOCKED, PRBS_FAIL, PART, FAIL_CODE, TRAIN_WORDS and every ERRk. CTRL.abort ends a bring-up or the
+mission at once (IDLE, zeros sent); written with start in the same write, abort wins and the start
+is not taken. EVENTS is the user's (write 1 to clear) and is not cleared by either. The trim and
+delay codes stay as the aborted loop left them (the next bring-up's loops overwrite them; with
+skip_offset / skip_deskew the codes in CODEk are used).
+
+**The loops' abort and done.** Each loop has an abort input (stop at once, without done: no code
+is loaded in the clock of the abort, the codes already loaded stay, the flags stay) and a clear
+input (the same, and its flags cleared). The sequencer aborts the offset loop when OFFSET is left
+any other way than by the loop's done (a time-out, skip_offset, a start, an abort), and deskew
+likewise for DESKEW; a start clears both. A loop takes a start only when idle, and the sequencer
+takes a loop's done only while the start it gave in this state stands (`cal_run`, `dsk_run`), so
+a done from an aborted run is never taken.
 
 **The marker and the alive test.** The marker is a square wave of 16 ones and 16 zeros (words
 0xFFFF and 0x0000 in turn). Its edges are the transmitter's word boundaries, so the slip at which
@@ -170,8 +219,9 @@ deskew. A checker locks after 8 error-free words in a row and counts only while 
 
 ## Size
 
-`make rtl-lint` prints the Yosys generic cell count of `synth -top jiroa_ctrl` (14.0 k cells, of
-which 2355 flip-flops; build/rtl/synth_stat.txt; 13.6 k before the checkers' zero-run term, which adds
+`make rtl-lint` prints the Yosys generic cell count of `synth -top jiroa_ctrl` (14.5 k cells with
+the repairs of the loops' abort, the failure code and the down-counting time-out; 14.0 k before,
+of which 2355 flip-flops; build/rtl/synth_stat.txt; 13.6 k before the checkers' zero-run term, which adds
 a 31-input NOR a bit). Mapped by ABC to sky130_fd_sc_hd (tt Liberty) the 13.6 k version was about
 12.1 k cells and 0.119 mm² (a check run here, not part of the flow; not repeated since). The flip-flops are
 mostly per-bit state that the 16 bits each need: the receive windows (47 bits a bit, for the slip and

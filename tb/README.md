@@ -4,7 +4,7 @@
 |---|---|
 | `jiroa_tb.sv` | the self-checking bench: `jiroa_ctrl` closes its loops around the C++ model of the 16-bit bus (model/), linked by DPI-C; Verilator `--binary --timing` |
 | `tb_util.cpp` | the bench's C helper (CPU time), by DPI-C |
-| `reset_tb.sv` | the four-state reset test (Icarus): every output bit of `jiroa_ctrl` is 0 or 1 |
+| `reset_tb.sv` | the four-state reset test (Icarus): every output bit of `jiroa_ctrl` is 0 or 1 at every byte clock through two resets and a short bring-up, and every register reads known values |
 | `unit_prbs_tb.sv`, `unit_deskew_tb.sv`, `unit_offset_tb.sv`, `unit_gearbox_tb.sv` | Icarus unit benches of the blocks against known answers (below) |
 | `run_logic.py` | the `logic` bench of signoff/jiroa.toml: every case and the reset test, with the rows' figures |
 | `logic.mk` | make targets `rtl-lint`, `tb`, `logic` (included by the top Makefile) |
@@ -15,6 +15,8 @@
     signoff sim signoff/jiroa.toml logic --out $RUNS/NAME -j 1   the same through signoff
 
 Tools: Verilator 5.046, Icarus Verilog 13 (`iverilog`, `vvp`), Yosys with `read_slang`, g++, Python 3.
+The register addresses, states, failure codes and reset values come from rtl/jiroa_pkg.sv, which
+the benches import (it is first in RTL_SRC, and the benches are compiled after it).
 
 ## jiroa_tb
 
@@ -29,10 +31,15 @@ Every byte clock (250 MHz) the bench gives the model the logic's 16 `tx_byte`, i
 they change) and `tx_idle`, steps the model one byte period (`jm_step_byte`) and drives `rx_byte`
 and `slicer_q` with the model's decisions (`jm_get_rx`, `jm_get_slicer_q`), which the logic samples
 at the next byte edge. The run: reset for 10 word clocks, then CTRL.start and a wait (at most
-200,000 word clocks) until STATUS says trained or failed; then, if trained, the mission test:
-PRBS7 over `prbs7_bits` (default 16,000) and PRBS31 over `mission_bits` (default 64,000) bits per
-bit, each sent by the logic's generator and judged by its own checkers (mission with CTRL.mis_prbs;
-the counters are cleared once every taking-part checker has locked). The model's own best codes
+200,000 word clocks) until STATUS says trained or failed; then, if trained, the mission tests:
+user words first (1,024 words a bit on tx_word, a pseudo-random 16-bit word a bit and a word clock,
+never constant; rx_word recorded every word clock; for each bit the latency of 1..16 word clocks
+with the fewest unequal words is taken and those words are counted: a wrong slip, a word
+boundary off by a bit or two bits crossed leave every word unequal at every latency), then PRBS7
+over `prbs7_bits` (default 16,000) and PRBS31 over `mission_bits` (default 64,000) bits per bit,
+each sent by the logic's generator and judged by its own checkers (mission with CTRL.mis_prbs;
+the counters are cleared once every taking-part checker has locked). The bench reads the parameter
+file's `ui_s` and `dly_delay_s` itself (a file without them stops it), for the delay-code check. The model's own best codes
 (`jm_best_dly`, `jm_best_trim`) are read at the start. The bench prints `check NAME: PASS|FAIL
 detail` for each check of `+check` (below) and stops with `$fatal` (non-zero exit, no report) when
 it cannot run: no parameter file, or the model does not open or fails.
@@ -51,6 +58,8 @@ Report (`+report=FILE`, `name = value` lines):
 | `prbs7_bits_per_bit`, `prbs7_errors_total` | the mission PRBS7 test: bits per bit, errored words over the 16 bits |
 | `mission_bits_per_bit` | bits per bit of the mission PRBS31 test |
 | `errors_total` | errored words counted by the logic's own PRBS31 checkers over all 16 bits in that test (flagged bits included) |
+| `user_words_per_bit`, `user_errors_total` | the mission test of user words: words compared a bit, unequal words over the bits that take part (each at its best latency) |
+| `fail_code`, `part` | FAIL_CODE and PART after the bring-up (rtl/README.md) |
 | `checks`, `failures` | checks made, checks failed |
 | `cpu_s` | CPU seconds of the run |
 
@@ -62,19 +71,23 @@ on the line makes two or three with PRBS31.
 
 | check | checks made |
 |---|---|
-| `nominal` | trained; no time-out event; no range or deskew flag; every bit alive and aligned; no error in the bring-up PRBS check; every bit's `dly` within one code of `jm_best_dly`, `trim_e` and `trim_o` within one index of `jm_best_trim`; PRBS7 and PRBS31 mission tests without error |
+| `nominal` | trained; no time-out event; no range or deskew flag; every bit alive and aligned; no error in the bring-up PRBS check; rx_valid and PART all ones, FAIL_CODE 0; every bit's `dly` samples within one code step of `jm_best_dly`'s instant or one UI from it (the slip takes up a whole UI; from the file's `dly_delay_s`), `trim_e` and `trim_o` within one index of `jm_best_trim`; user words all equal; PRBS7 and PRBS31 mission tests without error |
 | `dead_codes` | as `nominal`, but the delay codes are not held to `jm_best_dly`: where dead codes cut the eye the logic, which sees only passing and failing codes, cannot tell a dead code from an eye edge |
-| `range_e`, `range_o` | bit K's even (odd) range flag raised and no other bit's; the others trained, aligned, without PRBS check errors, their codes within one step of the model's best, mission tests without error on them |
-| `line_dead` | the alive time-out event; bit K not alive, every other bit alive; bit K's rx_valid low; the others deskewed, trained, their codes within one step, mission tests without error on them |
-| `clock_dead` | the alive time-out event; the sequencer halted in FAIL; no bit alive; irq low (IRQ_EN 0) |
-| `deskew` | bit K's deskew flag raised and no other bit's; bit K's delay code 16; its rx_valid low; the others trained, their codes within one step, mission tests without error on them |
-| `regs` | reset values of the set-up registers, STATUS, CODE3 and ID; write and read-back (TO_ALIGN, CAL_N's 8 bits, CODE11 and its pins, CODE10 untouched, SLIP1, IRQ_EN); an unmapped address reads 0; the model's best codes written as overrides and kept through a bring-up with skip_offset and skip_deskew; irq on the trained event; EVENTS write-1-to-clear and irq cleared; a forced error (INJECT bit 6 in mission PRBS31) counted as 2 or 3 errored words on bit 6 and none elsewhere; clr_err |
+| `range_e`, `range_o` | bit K's even (odd) range flag raised (`range_flag_raised`) and no other flag of any slicer, bit K's other slicer included (`range_flag_alone`); every bit trained, aligned, valid (a range flag leaves the bit in), without PRBS check errors; the others' codes within one step of the model's best, user words and mission tests without error on them |
+| `line_dead` | the alive time-out event; bit K not alive, every other bit alive; bit K's rx_valid low; the others deskewed, trained, valid, their codes within one step, user words and mission tests without error on them |
+| `clock_dead` | the alive time-out event; the sequencer halted in FAIL with FAIL_CODE {ALIVE, 1}; no bit alive; rx_valid never high and MISSION never entered; irq low (IRQ_EN 0) |
+| `deskew` | bit K's deskew flag raised and no other bit's; bit K's delay code 16; its rx_valid low; the others trained, valid, their codes within one step, user words and mission tests without error on them |
+| `no_bit` | deskew flags every alive bit (some bit alive): FAIL with FAIL_CODE {DESKEW, 7}, PART 0, rx_valid never high, MISSION never entered, no trained event |
+| `to_offset`, `to_deskew`, `to_align`, `to_lock7`, `to_lock31` | that time-out shortened by its register (TO_OFFSET 300, TO_DESKEW 3000, TO_ALIGN 1, TO_LOCK 1; for LOCK31 TO_LOCK is written 1 once CHECK7 is reached): FAIL, that event alone of the time-outs, FAIL_CODE {state, code}; no trim or delay pin moves in 4096 word clocks of FAIL (the loops stopped); rx_valid, tx_ready, tx_idle low; then the time-out back to its default and a new start: the offset search begins again at index -15 on every even slicer and the sweep at code 0 of bit 0 (a loop that kept running would not take the start, and its late done would end the new OFFSET early), and the checks of `nominal` on that bring-up |
+| `restart` | (logic_restart.case: bit 5's even slicer out of range, bit K's delay cell at its eye's crossing) a bring-up with both flags; a start with skip_offset and skip_deskew: RANGE_E, RANGE_O, DSK_FLAG and FAIL_CODE read 0 in its ALIGN (no loop ran to clear them); CTRL.abort: IDLE at the next clock, 256 word clocks of IDLE with zeros sent and no pin moving; a start, and another one 2,000 word clocks into DESKEW: taken at once (ALIVE), no pin moves until OFFSET, both loops begin again; that bring-up trains with bit 5's range flag and bit K's deskew flag alone, the others' codes within one step, user words and mission tests without error |
+| `regs` | reset values of the set-up registers (the package's and the map's figures), STATUS, CTRL, EVENTS, IRQ_EN, FAIL_CODE, PART, CODE3 and ID; write and read-back (TO_ALIGN, CAL_N's 8 bits, CODE11 and its pins, CODE10 untouched, SLIP1, IRQ_EN); an unmapped address reads 0; the model's best codes written as overrides and kept through a bring-up with skip_offset and skip_deskew; irq on the trained event; EVENTS write-1-to-clear and irq cleared; a forced error (INJECT bit 6 in mission PRBS31) counted as 2 or 3 errored words on bit 6 and none elsewhere; clr_err |
 | every check | the model reported no error (`jm_error()` empty) |
 
 ## The cases (tb/run_logic.py)
 
 All on the hand-written parameter file `tests/cases/model_params_tt.txt` (not a fit; the model's
-file; the case dead_codes on its copy with dead codes) with seed 1 and 64,000 mission bits per bit; the case files are the bench's own in tests/cases/.
+file; the case dead_codes on its copy with dead codes; fit_ff and fit_ss on fitted files) with seed 1
+and 64,000 mission bits per bit; the case files are the bench's own in tests/cases/.
 
 | case | check | case file | what it sets |
 |---|---|---|---|
@@ -85,13 +98,21 @@ file; the case dead_codes on its copy with dead codes) with seed 1 and 64,000 mi
 | line_dead | line_dead, bit 3 | logic_line_dead.case | as nominal, bit 3's line carries nothing |
 | clock_dead | clock_dead | logic_clock_dead.case | no forwarded clock |
 | deskew | deskew, bit 7 | logic_deskew.case | as nominal, bit 7's delay cell stuck at code 24 (its eye's crossing) |
+| no_bit | no_bit | logic_no_bit.case | as nominal, with 50 mV rms of noise at every receiver pad (2.4..3.1 % of bits wrong at the trained codes): every bit alive, no delay code passes 32 clean PRBS7 words |
+| to_offset, to_deskew, to_align, to_lock7, to_lock31 | the same name | logic_nominal.case | each time-out of the sequencer, then a new start |
+| restart | restart, bit 7 | logic_restart.case | start with the loops skipped, abort, start during a running bring-up |
 | regs | regs | logic_nominal.case | the register test |
 | dead_codes | dead_codes | none | on `tests/cases/model_params_tt_dead.txt`: model_params_tt.txt with delay codes 10..14 dead (around the middle of every bit's passing run): the slicers hold at those codes, the logic must train elsewhere; run_logic.py also counts as a failure every bit whose trained code is dead |
+| fit_ff | nominal | logic_nominal.case | on `tests/cases/model_params_ff_fit.txt`, the ff fit of the blocks bench (a generated copy, its header says which run): deskew's constants, measured on the hand-written file, held to the model's best on another corner's delay step (15..18 ps a code) |
+| fit_ss | dead_codes | logic_nominal.case | on `tests/cases/model_params_ss_fit.txt`, the ss fit (codes 30 and 31 dead, 19..21 ps a code): trained, flags, user words and mission tests; the delay codes not held to the model's best, since the dead codes end the passing run (docs/notes/logic-fit-ss-dead-codes.md) |
 | unit_prbs, unit_deskew, unit_offset, unit_gearbox | | | the unit benches (below) |
 | reset | | | Icarus reset test |
 
-`range_flag_cases` counts the range cases whose `range_flag_raised` check passed. `failures` adds the
-failed checks of every case, the unit benches' and one for a reset test with an unknown output.
+`range_flag_cases` counts the range cases whose `range_flag_raised` and `range_flag_alone` checks
+both passed: the flag raised on the out-of-range slicer alone (with the planted trim-sign fault every
+slicer raises its flag, and the count drops to 0). `failures` adds the failed checks of every case,
+the unit benches', one for a reset test with an unknown output and one for a reset test whose
+bring-up did not reach MISSION.
 
 ## Unit benches (Icarus, `vvp -n build/tb/unit_NAME_tb.vvp`)
 
@@ -106,8 +127,19 @@ Each prints `check NAME: PASS|FAIL`, then `unit_checks = N` and `unit_failures =
 
 ## reset_tb
 
-`vvp -n build/tb/reset_tb.vvp`: inputs driven to known values, both clocks running; each output
-vector tested alone, bit by bit (Icarus 13's `$isunknown` on a concatenation is wrong), in reset
-and 1, 3 and 43 word clocks after its release. Prints `reset_unknown_outputs = N` (the most unknown
-bits at any of those times) and `reset_output_bits = 668`. tests/test_logic_bench.py runs it on a
-stand-in of jiroa_ctrl with known unknown outputs to show that it counts them.
+`vvp -n build/tb/reset_tb.vvp`: inputs driven to known values, both clocks running, the line a
+loopback (each bit's tx_byte back as its rx_byte one byte clock later, an unknown bit fed back as 0)
+and the slicers reading 0. Every output vector is tested alone, bit by bit (Icarus 13's
+`$isunknown` on a concatenation is wrong), 1 ns after every rising edge of clk_byte (so at every
+word clock too): from the first word clock in reset, through the release; every register
+0x00..0x7E read over APB before any write; a short bring-up (CAL_N 1, CAL_SETTLE 0, DSK_WORDS 1,
+DSK_SETTLE 1, PRBS_WORDS 8, IRQ_EN 0xFF); a second reset asserted 200 word clocks into DESKEW at no
+clock edge; every register read again; the same bring-up to MISSION (about 3,000 word clocks);
+every register read in MISSION; 32 word clocks of user words. Prints `reset_unknown_outputs = N`
+(the most unknown bits at any one sample), `reset_output_bits = 668`, `reset_samples`,
+`reset_registers_read` (192), `reset_unknown_registers` and `reset_bringup_trained`. A register
+left unreset reaches prdata when it is read (EVENTS or IRQ_EN reach no other output while IRQ_EN
+is 0): copies of the RTL with EVENTS or with IRQ_EN left out of the reset gave 8 unknown output
+bits (tried here on scratch copies, not kept). tests/test_logic_bench.py runs the test on a
+stand-in of jiroa_ctrl with known unknown outputs (and with one register reading x) to show that
+it counts them.
