@@ -140,13 +140,15 @@ module jiroa_ctrl (
   /* verilator lint_off PINCONNECTEMPTY */
   jiroa_offset_cal #(.NB(NB)) u_cal (
     .clk(clk_word), .rst_n(rst_w_n),
-    .start(cal_start), .abort(cal_abort), .clear(flag_clr), .n_dec(cal_n), .settle(cal_settle), .q(sq_s),
+    .start(cal_start), .abort(cal_abort), .clear(flag_clr),
+    .n_dec(cal_n), .settle(cal_settle), .q(sq_s),
     .code_load(cal_load), .code(cal_code), .range_flag(cal_range), .busy(), .done(cal_done)
   );
 
   jiroa_deskew #(.NB(NB)) u_dsk (
     .clk(clk_word), .rst_n(rst_w_n),
-    .start(dsk_start), .abort(dsk_abort), .clear(flag_clr), .settle(dsk_settle), .words(dsk_words), .err_any,
+    .start(dsk_start), .abort(dsk_abort), .clear(flag_clr),
+    .settle(dsk_settle), .words(dsk_words), .err_any,
     .load(dsk_load), .lane(dsk_lane), .code(dsk_code), .flag(dsk_flag), .busy(), .done(dsk_done)
   );
   /* verilator lint_on PINCONNECTEMPTY */
