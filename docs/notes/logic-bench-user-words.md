@@ -13,4 +13,7 @@ a pseudo-random 16-bit word a bit and a word clock on tx_word, rx_word recorded 
 compared word for word at each bit's best latency of 1..16 word clocks (`user_words_equal`; a wrong
 slip leaves every word unequal at every latency). The cases to_offset, to_deskew, to_align, to_lock7
 and to_lock31 shorten each time-out by its register and check FAIL, the event, FAIL_CODE, the loops
-stopped and a clean new bring-up (tb/README.md).
+stopped and a clean new bring-up (tb/README.md). Tried on a scratch copy of the bench (not kept)
+that moved lane 0's slip by one bit after training: the case nominal failed `user_words_equal` with
+1,023 of 1,024 words unequal; on this tree every trained case passes it, every bit at a latency of
+2 word clocks.
