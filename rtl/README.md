@@ -142,8 +142,9 @@ counter at 0 or 1): the next state reads that flag, with no wide compare in betw
 ends its state TO + 1 word clocks after the state's first clock (at least 2). A PRBS check counts
 errors for PRBS_WORDS word clocks (at least 1) from its second clock, then waits 3 more word
 clocks (room for pipeline stages between the checkers and their counters) before it judges the
-counters. A bring-up takes about 10 word clocks more than with the former compare (23,112 word
-clocks against 23,102 on the tt fit below). The time-outs are written like any set-up register,
+counters. A bring-up takes about 10 word clocks more than with the former compare: 23,112 word
+clocks against 23,102 with the blocks bench's tt fit and benches/bus.case (jiroa_tb, seed 1), with
+the same trained codes at tt, ss and ff. The time-outs are written like any set-up register,
 so a bench can shorten them (tb/README.md: the cases to_offset ... to_lock31).
 
 **Start, abort, restart.** CTRL.start is taken in every state. During a bring-up it aborts the
