@@ -3,6 +3,8 @@
 
     python3 benches/jiroa_bench.py blocks   each block's figures (driver current, return loss, delay cell),
                                             then the characterisation and fit of the model's parameters
+    python3 benches/jiroa_bench.py ibis     the driver's held-voltage currents alone (benches/blocks/drv_iv.cir, also
+                                            run by `blocks`), for the IBIS file's I-V tables
     python3 benches/jiroa_bench.py lane     the whole one-bit lane in transistors: PRBS7 through pads and
                                             channel, aggressors switching, shared package supply
 
@@ -280,10 +282,19 @@ def model_fit(env, clock_beside=None):
     return fit
 
 
+def driver_iv(env):
+    """benches/blocks/drv_iv.cir: the driver's current with its line held at eleven voltages, written to
+    $SIGNOFF_DIR/char_drv_iv/drv_iv.txt for the IBIS file's I-V tables (model/ami/gen_ibis.py reads it
+    with this run's model/params.txt and char_drv/drv_levels.txt). It prints no figure: no row reads it."""
+    run_fragment(env, "drv_iv", folder="char_drv_iv")
+
+
 def block_decks(env):
-    """The blocks' own figures that take minutes: the driver current and the delay cell alone."""
+    """The blocks' own figures that take minutes: the driver current and the delay cell alone, and the
+    driver's held-voltage currents for the IBIS file."""
     driver_current(env)
     delay_cell(env)
+    driver_iv(env)
 
 
 def blocks(env):
@@ -650,12 +661,12 @@ def relative_error_pct(model, reference):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("blocks", "lane", "padeye"):
-        print("usage: jiroa_bench.py blocks|lane|padeye", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("blocks", "lane", "padeye", "ibis"):
+        print("usage: jiroa_bench.py blocks|lane|padeye|ibis", file=sys.stderr)
         return 2
     try:
         env = environment()
-        {"blocks": blocks, "lane": lane, "padeye": padeye}[argv[1]](env)
+        {"blocks": blocks, "lane": lane, "padeye": padeye, "ibis": driver_iv}[argv[1]](env)
     except (BenchError, meas.MeasureError) as error:
         print(f"jiroa_bench: {error}", file=sys.stderr)
         return 1

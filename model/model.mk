@@ -30,3 +30,27 @@ build/model/jiroa_model: model/src/cli.cpp $(MODEL_LIB) $(MODEL_HDR)
 
 build/model/test_model: tests/model/test_model.cpp $(MODEL_LIB) $(MODEL_HDR)
 	$(MODEL_CXX) $(MODEL_CXXFLAGS) -Imodel/src -Imodel/dpi $< $(MODEL_LIB) -o $@
+
+# ---- the IBIS-AMI libraries (model/ami/README.md): make ami
+#   build/model/ami/jiroa_tx.so and jiroa_rx.so (thin extern "C" layers over Driver, RxFrontEnd and
+#   Slicer), beside copies of model/ami/jiroa.ibs, the .ami files and the [AMI Test Configuration]
+#   data, so that the folder is the model kit a package team loads (the .ibs names its files bare).
+#   Only AMI_Init, AMI_GetWave and AMI_Close are exported; libstdc++ is linked in so the kit needs
+#   nothing of this machine's compiler.
+AMI_DIR   := build/model/ami
+AMI_SO    := $(AMI_DIR)/jiroa_tx.so $(AMI_DIR)/jiroa_rx.so
+AMI_DATA  := $(wildcard model/ami/*.ami model/ami/*.ibs model/ami/testcfg/*)
+AMI_COPY  := $(patsubst model/ami/%,$(AMI_DIR)/%,$(AMI_DATA))
+
+.PHONY: ami
+ami: $(AMI_SO) $(AMI_COPY)
+
+$(AMI_DIR)/jiroa_%.so: model/ami/jiroa_%.cpp model/ami/ami_common.hpp model/ami/exports.map $(MODEL_LIB) $(MODEL_HDR)
+	@mkdir -p $(AMI_DIR)
+	$(MODEL_CXX) $(MODEL_CXXFLAGS) -shared -fvisibility=hidden -Imodel/src -Imodel/ami $< $(MODEL_LIB) \
+	  -Wl,--exclude-libs,ALL -Wl,--version-script=model/ami/exports.map -static-libstdc++ -static-libgcc \
+	  -Wl,--no-undefined -o $@
+
+$(AMI_DIR)/%: model/ami/%
+	@mkdir -p $(dir $@)
+	cp $< $@

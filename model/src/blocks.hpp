@@ -68,6 +68,8 @@ public:
     cplx transfer(double f) const;                   // output per volt at the pad (no offset)
     double step(double t) const;                     // output at time t after a unit step at the pad
     double gain() const { return gain_; }
+    double pole_hz() const { return pole_; }
+    double delay_s() const { return delay_; }
     double lift_v() const { return lift_; }
     double offset_v() const { return offset_; }
     double rin_ohm() const { return rin_; }

@@ -5,6 +5,7 @@
 //                       [--ber 1e-12] [--step 1e-12] --out FILE
 //   jiroa_model channel --params P --out FILE
 //   jiroa_model bus     --params P [--case F] [--codes F] --bits N [--seed S] [--jitter-rms S] [--noise-rms V]
+//   jiroa_model impulse --params P --dt TS --n N --out FILE
 // Every command also takes --channel FILE (default: the build's channel/pkg_channel.spice, or
 // $JIROA_CHANNEL). Figures are printed as `name = number` lines; any error exits 1 with a message.
 #include <cmath>
@@ -50,11 +51,11 @@ struct Args {
 };
 
 Args parse(int argc, char** argv, const std::map<std::string, std::set<std::string>>& allowed) {
-    if (argc < 2) throw ModelError("usage: jiroa_model pad|bathtub|channel|bus --option value ...");
+    if (argc < 2) throw ModelError("usage: jiroa_model pad|bathtub|channel|bus|impulse --option value ...");
     Args a;
     a.cmd = argv[1];
     auto it = allowed.find(a.cmd);
-    if (it == allowed.end()) throw ModelError("unknown command '" + a.cmd + "' (pad, bathtub, channel, bus)");
+    if (it == allowed.end()) throw ModelError("unknown command '" + a.cmd + "' (pad, bathtub, channel, bus, impulse)");
     for (int i = 2; i < argc; i += 2) {
         std::string k = argv[i];
         if (k.rfind("--", 0) != 0) throw ModelError(a.cmd + ": expected an option, got '" + k + "'");
@@ -68,6 +69,7 @@ Args parse(int argc, char** argv, const std::map<std::string, std::set<std::stri
 }
 
 std::vector<int> read_bits(const std::string& path) {
+    if (path == "idle") return {};   // the word idle: the line carries nothing (pad tool's aggressors)
     std::ifstream in(path);
     if (!in) throw ModelError(path + ": cannot open the bit file");
     std::vector<int> bits;
@@ -175,6 +177,65 @@ int cmd_channel(const Args& a) {
     figure("clock_peak", pk[3]);
     figure("unknowns", ch.unknowns());
     figure("bandwidth", ch.bandwidth());
+    return 0;
+}
+
+// ---- impulse: the channel's impulse responses at any sample interval, for the AMI libraries' tests
+// and for a package team's check (model/ami/README.md). Per volt of source EMF at TV (behind the
+// driver's Zs, into the front end's Rin || Cin at every R pad: Channel with this file's terminations),
+// at RV from TV (through), from TA1 and from TA2 (the neighbours' crosstalk). Computed on the model's
+// own grid (1 ps, 16,384 points, 2 ns before t = 0, the wrapped acausal part cut as in
+// LinkResponses::make), integrated to the step response s(t) (trapezoids) and differenced at the
+// requested interval: h[i] = (s(i TS) - s((i-1) TS)) / TS, V/s, i = 0..N-1, so that h TS summed is the
+// step and a waveform held over each sample convolves exactly. Beyond 14.4 ns the response is 0 (the
+// pulse has fallen below 2e-4 of its peak by 14 ns: model/README.md). Writes `t h_through h_a1 h_a2`.
+int cmd_impulse(const Args& a) {
+    const Params p = Params::read(a.need("params"));
+    const Channel ch = load_channel(a);
+    const double ts = a.num("dt");
+    const int n = a.integer("n");
+    if (!(ts >= 1e-14 && ts <= 1e-9)) throw ModelError("impulse: --dt must lie within 1e-14 .. 1e-9 s");
+    if (n < 1 || n > 10000000) throw ModelError("impulse: --n must be 1 .. 1e7");
+    const Driver drv(p);
+    const RxFrontEnd fe(p);
+    const Channel::Terminations term{drv.source_ohm(), fe.rin_ohm(), fe.cin_f()};
+    const int nf = 16384;
+    const double dt = 1e-12, t0 = 2e-9;
+    const Channel::Spectra sp = ch.sweep(term, nf, dt, 50e9);
+    const int src[3] = {Channel::SV, Channel::SA1, Channel::SA2};
+    std::vector<Sampled> step(3);
+    for (int l = 0; l < 3; ++l) {
+        std::vector<cplx> y(nf / 2 + 1);
+        for (int k = 0; k <= nf / 2; ++k)
+            y[k] = sp.h[k][src[l]][Channel::RV] * std::exp(cplx(0, -2 * M_PI * k * sp.df() * t0));
+        std::vector<double> h = inverse_real(y, nf, dt);
+        const int causal = static_cast<int>(std::floor(t0 / dt));
+        std::fill(h.begin(), h.begin() + causal, 0.0);
+        std::vector<double> s(nf, 0.0);
+        for (int i = 1; i < nf; ++i) s[i] = s[i - 1] + 0.5 * (h[i - 1] + h[i]) * dt;
+        step[l] = Sampled{s, dt, t0};
+    }
+    const double t_end = nf * dt - t0 - dt;   // the step holds its last value beyond the grid
+    auto s_at = [&](int l, double t) { return t >= t_end ? step[l].v.back() : step[l].at(t); };
+    const std::string out = a.need("out");
+    std::FILE* f = open_out(out);
+    double area = 0;
+    for (int i = 0; i < n; ++i) {
+        const double t = i * ts;
+        std::fprintf(f, "%.9e", t);
+        for (int l = 0; l < 3; ++l) {
+            const double hi = (s_at(l, t) - s_at(l, t - ts)) / ts;
+            std::fprintf(f, " %.9e", hi);
+            if (l == 0) area += hi * ts;
+        }
+        std::fprintf(f, "\n");
+    }
+    close_out(f, out);
+    figure("impulse_points", n);
+    figure("impulse_dt_s", ts);
+    figure("dc_through", sp.h[0][Channel::SV][Channel::RV].real());
+    figure("step_through_end", area);
+    figure("source_ohm", drv.source_ohm());
     return 0;
 }
 
@@ -331,12 +392,14 @@ int main(int argc, char** argv) {
         {"bathtub", {"params", "case", "dly", "bit", "jitter-rms", "noise-rms", "ber", "step", "out"}},
         {"channel", {"params", "out"}},
         {"bus", {"params", "case", "codes", "bits", "seed", "jitter-rms", "noise-rms"}},
+        {"impulse", {"params", "dt", "n", "out"}},
     };
     try {
         const Args a = parse(argc, argv, allowed);
         if (a.cmd == "pad") return cmd_pad(a);
         if (a.cmd == "bathtub") return cmd_bathtub(a);
         if (a.cmd == "channel") return cmd_channel(a);
+        if (a.cmd == "impulse") return cmd_impulse(a);
         return cmd_bus(a);
     } catch (const std::exception& e) {
         std::fprintf(stderr, "jiroa_model: %s\n", e.what());

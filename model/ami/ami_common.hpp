@@ -1,0 +1,156 @@
+// ami_common.hpp: what the transmitter and the receiver AMI libraries (jiroa_tx.cpp, jiroa_rx.cpp) share:
+// the reader of the AMI parameter string, the strict number readers, the checks of AMI_Init's
+// simulator arguments, and the per-instance storage of the strings returned to the simulator.
+//
+// Reentrancy: nothing here is global or static-mutable. Every call works on the instance that AMI_Init
+// made (AMI_memory_handle); the strings handed back (msg, AMI_parameters_out) are members of that
+// instance and stay valid until the next call on it or AMI_Close. Where no instance exists (it could
+// not be allocated, or a NULL handle is passed to AMI_GetWave) the strings handed back are literals.
+//
+// The parameter string (IBIS 8.0, the AMI_parameters_in tree): `(root (name value) (name value) ...)`,
+// leaves only (these models have no groups), one value each, numbers as the C locale writes them,
+// strings in double quotes. An unknown, missing or repeated name, a group, a value that is not a finite
+// number, an unbalanced parenthesis or anything after the tree is an error with a message naming it.
+#pragma once
+#include <cmath>
+#include <cstdlib>
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+namespace jiroa {
+namespace ami {
+
+struct AmiError {
+    std::string what;
+};
+
+constexpr size_t kMaxParamString = 1 << 20;   // 1 MB: far beyond any tree of these few parameters
+constexpr double kMaxSamplesPerUi = 1e5;      // the phase histogram of the receiver is one bin a sample
+constexpr long kMaxRow = 100000000;           // 1e8 samples a row: a bound on what AMI_Init walks
+constexpr long kMaxAggressors = 1000;
+
+// The leaves of the tree: name -> value (the text of its one value; strings without their quotes).
+struct ParamTree {
+    std::string root;
+    std::map<std::string, std::string> leaf;
+};
+
+inline bool is_space(char c) { return c == ' ' || c == '\t' || c == '\n' || c == '\r' || c == '\f' || c == '\v'; }
+
+inline ParamTree parse_tree(const char* s, const std::string& expected_root) {
+    if (s == nullptr) throw AmiError{"AMI_parameters_in is NULL"};
+    std::string text;
+    for (size_t i = 0; s[i] != '\0'; ++i) {
+        if (i >= kMaxParamString) throw AmiError{"AMI_parameters_in is longer than 1 MB"};
+        text.push_back(s[i]);
+    }
+    size_t i = 0;
+    auto skip = [&] { while (i < text.size() && is_space(text[i])) ++i; };
+    auto atom = [&](const std::string& what) {
+        skip();
+        if (i >= text.size()) throw AmiError{"AMI_parameters_in ends where " + what + " should be"};
+        if (text[i] == '"') {
+            const size_t j = text.find('"', i + 1);
+            if (j == std::string::npos) throw AmiError{"AMI_parameters_in: a string is not closed"};
+            std::string v = text.substr(i + 1, j - i - 1);
+            i = j + 1;
+            return v;
+        }
+        const size_t j0 = i;
+        while (i < text.size() && !is_space(text[i]) && text[i] != '(' && text[i] != ')' && text[i] != '"') ++i;
+        if (i == j0) throw AmiError{"AMI_parameters_in: expected " + what + " at character " + std::to_string(j0)};
+        return text.substr(j0, i - j0);
+    };
+    auto expect = [&](char c) {
+        skip();
+        if (i >= text.size() || text[i] != c)
+            throw AmiError{std::string("AMI_parameters_in: expected '") + c + "' at character " + std::to_string(i)};
+        ++i;
+    };
+    ParamTree t;
+    expect('(');
+    t.root = atom("the root name");
+    if (t.root != expected_root)
+        throw AmiError{"AMI_parameters_in: root '" + t.root + "' is not this model's '" + expected_root + "'"};
+    for (;;) {
+        skip();
+        if (i >= text.size()) throw AmiError{"AMI_parameters_in: the root's ')' is missing"};
+        if (text[i] == ')') { ++i; break; }
+        expect('(');
+        const std::string name = atom("a parameter name");
+        skip();
+        if (i < text.size() && text[i] == '(')
+            throw AmiError{"AMI_parameters_in: '" + name + "' is a group; this model's parameters are leaves"};
+        const std::string value = atom("the value of " + name);
+        skip();
+        if (i >= text.size() || text[i] != ')')
+            throw AmiError{"AMI_parameters_in: '" + name + "' has more than one value or no ')'"};
+        ++i;
+        if (t.leaf.count(name)) throw AmiError{"AMI_parameters_in: '" + name + "' is repeated"};
+        t.leaf[name] = value;
+    }
+    skip();
+    if (i != text.size()) throw AmiError{"AMI_parameters_in: text after the root's ')' at character " + std::to_string(i)};
+    return t;
+}
+
+// Every name of the tree must be one of `names` and every one of `names` must be there.
+inline void check_names(const ParamTree& t, const std::vector<std::string>& names) {
+    const std::set<std::string> known(names.begin(), names.end());
+    for (const auto& kv : t.leaf)
+        if (!known.count(kv.first)) throw AmiError{"AMI_parameters_in: '" + kv.first + "' is not a parameter of " + t.root};
+    std::string missing;
+    for (const auto& n : names)
+        if (!t.leaf.count(n)) missing += (missing.empty() ? "" : ", ") + n;
+    if (!missing.empty()) throw AmiError{"AMI_parameters_in: missing " + missing};
+}
+
+// The value of `name` as a finite number within [lo, hi].
+inline double number(const ParamTree& t, const std::string& name, double lo, double hi) {
+    const std::string& s = t.leaf.at(name);
+    char* end = nullptr;
+    const double v = std::strtod(s.c_str(), &end);
+    if (s.empty() || end != s.c_str() + s.size() || !std::isfinite(v))
+        throw AmiError{name + " = '" + s + "' is not a finite number"};
+    if (!(v >= lo && v <= hi))
+        throw AmiError{name + " = " + s + " is outside " + std::to_string(lo) + " .. " + std::to_string(hi)};
+    return v;
+}
+
+inline long integer(const ParamTree& t, const std::string& name, long lo, long hi) {
+    const double v = number(t, name, static_cast<double>(lo), static_cast<double>(hi));
+    if (v != std::floor(v)) throw AmiError{name + " = " + t.leaf.at(name) + " is not a whole number"};
+    return static_cast<long>(v);
+}
+
+// AMI_Init's simulator arguments: a sample interval and a bit time that are finite and positive, at
+// least two samples a UI (a symbol must be seen between its edges) and at most kMaxSamplesPerUi.
+inline void check_timing(double ts, double ui) {
+    if (!std::isfinite(ts) || !(ts > 0)) throw AmiError{"sample_interval " + std::to_string(ts) + " is not a positive finite time"};
+    if (!std::isfinite(ui) || !(ui > 0)) throw AmiError{"bit_time " + std::to_string(ui) + " is not a positive finite time"};
+    if (!(ui / ts >= 2)) throw AmiError{"sample_interval is more than half of bit_time: fewer than two samples a UI"};
+    if (!(ui / ts <= kMaxSamplesPerUi)) throw AmiError{"more than 1e5 samples a UI"};
+}
+
+inline void check_matrix(const double* h, long row_size, long aggressors) {
+    if (h == nullptr) throw AmiError{"impulse_matrix is NULL"};
+    if (row_size <= 0) throw AmiError{"row_size " + std::to_string(row_size) + ": the impulse response is empty"};
+    if (row_size > kMaxRow) throw AmiError{"row_size " + std::to_string(row_size) + " exceeds 1e8 samples"};
+    if (aggressors < 0 || aggressors > kMaxAggressors)
+        throw AmiError{"aggressors = " + std::to_string(aggressors) + " is not 0..1000"};
+    const long n = row_size * (aggressors + 1);
+    for (long i = 0; i < n; ++i)
+        if (!std::isfinite(h[i])) throw AmiError{"impulse_matrix[" + std::to_string(i) + "] is not finite"};
+}
+
+// A string for the parameter tree: quotes and parentheses inside a message would break the tree.
+inline std::string quoted(const std::string& s) {
+    std::string q;
+    for (char c : s) q.push_back(c == '(' ? '[' : c == ')' ? ']' : (c == '"' || static_cast<unsigned char>(c) < 32) ? '\'' : c);
+    return "\"" + q + "\"";
+}
+
+}  // namespace ami
+}  // namespace jiroa
