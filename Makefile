@@ -7,6 +7,7 @@
 # make test      the project's tests (measurements, netlist rules, model, logic lint); installs the
 #                Python packages of requirements.txt first
 # make model     the C++ model: build/model/jiroa_model, libjiroa_model.a (with the DPI layer), test_model
+# make ami       the IBIS-AMI kit in build/model/ami/: jiroa_tx.so, jiroa_rx.so, jiroa.ibs, the .ami files
 # make signoff   signoff run on every configuration in signoff/
 # make layout    the drawn front end: Magic runs layout/grs_rx_fe.tcl into build/layout/grs_rx_fe.gds and .mag
 
@@ -69,7 +70,7 @@ signoff: netlists layout model tb pydeps
 
 # ---- the C++ model, its DPI layer and its unit tests (model/model.mk); `make test` builds them first
 include model/model.mk
-test: model
+test: model ami
 
 # ---- the logic (rtl/) and its benches (tb/): rtl-lint, tb, logic (tb/logic.mk); `make test` lints it
 include tb/logic.mk

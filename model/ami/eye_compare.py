@@ -21,6 +21,7 @@ Prints cpp_eye_height_v, cpp_eye_width_ui, ami_eye_height_v, ami_eye_width_ui, t
 ami_ap_eye_width_ui. Exits 1 with a message on any failure.
 """
 import argparse
+import math
 import subprocess
 import sys
 import tempfile
@@ -62,11 +63,13 @@ def cpp_eye(params, bits, folder):
 def ami_eye(pf, bits, spu, folder, aperture):
     from pyibisami.ami.model import AMIModel, AMIModelInitializer
     ts = UI / spu
-    n_imp = IMPULSE_UI * spu
+    n_imp = int(math.ceil(IMPULSE_UI * spu))
     imp = folder / "impulse.txt"
     run([TOOL, "impulse", "--params", params_path, "--dt", ts, "--n", n_imp, "--out", imp])
     h = np.loadtxt(imp)[:, 1] * 2 * pf["drv_vs_v"]
-    x = np.repeat(np.array(bits, dtype=float) - 0.5, spu)
+    # the NRZ stimulus sampled every ts (spu need not be whole): sample n carries bit floor(n ts / UI)
+    n_x = int(math.floor(len(bits) * UI / ts))
+    x = np.array(bits, dtype=float)[np.minimum(len(bits) - 1, np.floor(np.arange(n_x) * ts / UI).astype(int))] - 0.5
     tx_vals = ami_ref.tx_params(pf)
     rx_vals = ami_ref.rx_params(pf)
     if not aperture:
@@ -82,16 +85,19 @@ def ami_eye(pf, bits, spu, folder, aperture):
         if '"ok"' not in m.ami_params_out:
             raise RuntimeError(f"{root} AMI_Init: {m.msg}")
         models[root] = m
-    wt, _, pout = models["jiroa_tx"].getWave(x, bits_per_call=len(bits))
+    # one getWave call each (pyibis-ami's clock times are right only then); its block is whole UIs of
+    # int(UI / ts) samples, so a fractional spu is given the whole wave by a large bits_per_call
+    bpc = int(math.ceil(x.size / max(1, int(UI / ts)))) + 1
+    wt, _, pout = models["jiroa_tx"].getWave(x, bits_per_call=bpc)
     if '"ok"' not in pout[-1]:
         raise RuntimeError(f"jiroa_tx getWave: {pout[-1]}")
     pad = np.convolve(wt, h * ts)[: wt.size]
-    wr, clocks, pout = models["jiroa_rx"].getWave(pad, bits_per_call=len(bits))
+    wr, clocks, pout = models["jiroa_rx"].getWave(pad, bits_per_call=bpc)
     if '"ok"' not in pout[-1]:
         raise RuntimeError(f"jiroa_rx getWave: {pout[-1]}")
     phase = float(pout[-1].split("sample_phase_ui")[1].strip(" )"))
     t = np.arange(wr.size) * ts
-    return meas.eye(t, wr, UI, bits, 0.0, 8 * UI), phase
+    return meas.eye(t, wr, UI, bits, 0.0, 8 * UI), phase, clocks
 
 
 params_path = None
@@ -102,7 +108,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--params", required=True)
     ap.add_argument("--bits", type=int, default=288)
-    ap.add_argument("--samples-per-ui", type=int, default=32)
+    ap.add_argument("--samples-per-ui", type=float, default=32.0)
     ap.add_argument("--aperture", action="store_true")
     a = ap.parse_args(argv)
     params_path = a.params
@@ -112,7 +118,7 @@ def main(argv=None):
         with tempfile.TemporaryDirectory() as tmp:
             folder = Path(tmp)
             ce = cpp_eye(a.params, bits, folder)
-            ae, phase = ami_eye(pf, bits, a.samples_per_ui, folder, aperture=False)
+            ae, phase, clocks = ami_eye(pf, bits, a.samples_per_ui, folder, aperture=False)
             print(f"corner = {pf['corner']}")
             print(f"cpp_eye_height_v = {ce.height_v:.6g}")
             print(f"cpp_eye_width_ui = {ce.width_ui:.6g}")
@@ -121,8 +127,12 @@ def main(argv=None):
             print(f"eye_height_diff_pct = {100 * (ae.height_v - ce.height_v) / ce.height_v:.4g}")
             print(f"eye_width_diff_pct = {100 * (ae.width_ui - ce.width_ui) / ce.width_ui:.4g}")
             print(f"ami_sample_phase_ui = {phase:.6g}")
+            print(f"ami_best_delay_mod_ui = {(ae.best_delay_s % UI) / UI:.6g}")
+            steps = np.diff(clocks[clocks > 0])
+            print(f"ami_clock_count = {clocks.size}")
+            print(f"ami_clock_step_ui = {np.median(steps) / UI if steps.size else float('nan'):.6g}")
             if a.aperture:
-                ape, phase_ap = ami_eye(pf, bits, a.samples_per_ui, folder, aperture=True)
+                ape, phase_ap, _ = ami_eye(pf, bits, a.samples_per_ui, folder, aperture=True)
                 print(f"ami_ap_eye_height_v = {ape.height_v:.6g}")
                 print(f"ami_ap_eye_width_ui = {ape.width_ui:.6g}")
                 print(f"ami_ap_sample_phase_ui = {phase_ap:.6g}")

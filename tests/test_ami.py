@@ -1,0 +1,256 @@
+"""The IBIS-AMI kit (model/ami/): both libraries loaded headless by pyibis-ami, the eye through them
+against the C++ model's on the package channel, the IBIS file parsed, its [AMI Test Configuration]
+blocks run by check-ami, and a fuzz run of malformed input (model/ami/README.md).
+Run: make ami && python3 -m pytest -s tests/test_ami.py"""
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model" / "ami"))
+import ami_ref  # noqa: E402
+import characterise  # noqa: E402
+
+from pyibisami.ami.configurator import AMIParamConfigurator  # noqa: E402
+from pyibisami.ami.model import AMIModel, AMIModelInitializer  # noqa: E402
+from pyibisami.ibis.file import IBISModel  # noqa: E402
+
+KIT = ROOT / "build" / "model" / "ami"
+TOOL = ROOT / "build" / "model" / "jiroa_model"
+PARAMS = ROOT / "tests" / "cases" / "model_params_tt.txt"
+UI = 500e-12
+FUZZ_CASES = 500          # recorded in model/ami/README.md
+FUZZ_SEED = 1
+EYE_TOL_PCT = 5.0
+
+
+def figures(text):
+    return {k: float(v) for k, v in re.findall(r"(?m)^(\w+) = (\S+)$", text) if k != "corner"}
+
+
+def eye_compare(params, *extra):
+    done = subprocess.run([sys.executable, str(ROOT / "model" / "ami" / "eye_compare.py"), "--params", str(params), *extra],
+                          capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stderr
+    return figures(done.stdout)
+
+
+def gap_case(tmp_path):
+    """The hand-written tt case with a hand-over gap and an asymmetry (its own width is one UI)."""
+    text = PARAMS.read_text()
+    for key, value in (("drv_width_s", "4.0e-10"), ("drv_asym_v", "0.03"), ("drv_edge_end_s", "4e-11")):
+        text, n = re.subn(rf"(?m)^{key}\s*=\s*\S+", f"{key} = {value}", text)
+        assert n == 1
+    path = tmp_path / "gap.txt"
+    path.write_text(text)
+    return path
+
+
+def load(root, values, h, ts, ui=UI):
+    m = AMIModel(str(KIT / f"{root}.so"))
+    init = AMIModelInitializer({"root_name": root, **values})
+    init.channel_response = list(h)
+    init.bit_time = ui
+    init.sample_interval = ts
+    m.initialize(init)
+    return m
+
+
+# ---- the eye against the C++ model
+
+@pytest.mark.parametrize("spu", ["32", "23.7"])
+def test_eye_matches_cpp_model_handwritten(spu):
+    f = eye_compare(PARAMS, "--samples-per-ui", spu)
+    assert abs(f["eye_height_diff_pct"]) < EYE_TOL_PCT and abs(f["eye_width_diff_pct"]) < EYE_TOL_PCT, f
+    assert f["cpp_eye_height_v"] > 0.1      # an open eye, not two closed ones that agree
+
+
+def test_eye_matches_cpp_model_with_gap_and_asymmetry(tmp_path):
+    f = eye_compare(gap_case(tmp_path), "--bits", "600")
+    assert abs(f["eye_height_diff_pct"]) < EYE_TOL_PCT and abs(f["eye_width_diff_pct"]) < EYE_TOL_PCT, f
+    # the gap and asymmetry move the eye by more than the comparison's own differences: it sees them
+    full = eye_compare(PARAMS)
+    moved = abs(f["cpp_eye_height_v"] - full["cpp_eye_height_v"]) / full["cpp_eye_height_v"] * 100
+    assert moved > abs(f["eye_height_diff_pct"]), (f, full)
+    # the trained sampling phase lies where the measured eye is highest (within 0.1 UI), one clock a UI
+    d = abs(f["ami_sample_phase_ui"] - f["ami_best_delay_mod_ui"])
+    assert min(d, 1 - d) < 0.1, f
+    assert f["ami_clock_count"] == 600 and f["ami_clock_step_ui"] == pytest.approx(1.0, abs=1e-6)
+
+
+# ---- the libraries against their reference equations (model/ami/ami_ref.py), in blocks
+
+def test_libraries_match_reference_in_blocks_and_are_reentrant():
+    pf = characterise.read_params(gap_case_text())
+    ts = UI / 20
+    rng = np.random.default_rng(3)
+    bits = rng.integers(0, 2, 200)
+    x = np.repeat(bits - 0.5, 20)
+    h = np.zeros(24 * 20)
+    h[2] = 1 / ts
+    txv, rxv = ami_ref.tx_params(pf), ami_ref.rx_params(pf)
+    rxv2 = dict(rxv, fe_gain=2 * rxv["fe_gain"])
+    tx = load("jiroa_tx", txv, h, ts)
+    rx1 = load("jiroa_rx", rxv, h, ts)
+    rx2 = load("jiroa_rx", rxv2, h, ts)      # a second instance, other parameters, calls interleaved
+    assert np.allclose(rx1.initOut, ami_ref.rx_filter(h, ts, UI, rxv), rtol=1e-12, atol=1e-3)
+    # blocks of 7 UI (140 samples): the state is kept between calls
+    wt, _, _ = tx.getWave(x, bits_per_call=7)
+    assert np.allclose(wt, ami_ref.tx_wave(x, ts, UI, txv), atol=1e-12)
+    y1, y2 = [], []
+    for k in range(0, x.size, 140):
+        y1.append(rx1.getWave(wt[k:k + 140], bits_per_call=7)[0])
+        y2.append(rx2.getWave(wt[k:k + 140], bits_per_call=7)[0])
+    ref = ami_ref.rx_filter(wt, ts, UI, rxv)
+    assert np.allclose(np.concatenate(y1), ref, atol=1e-12)
+    assert np.allclose(np.concatenate(y2), 2 * ref, atol=1e-12)
+    # the asymmetry: a one's drive is larger than a zero's by 2 drv_asym_v / (2 drv_vs_v) of the unit
+    assert wt.max() == pytest.approx(0.5 + pf["drv_asym_v"] / (2 * pf["drv_vs_v"]), rel=1e-9)
+    assert wt.min() == pytest.approx(-0.5 + pf["drv_asym_v"] / (2 * pf["drv_vs_v"]), rel=1e-9)
+
+
+def gap_case_text():
+    text = PARAMS.read_text()
+    for key, value in (("drv_width_s", "4.0e-10"), ("drv_asym_v", "0.03"), ("drv_edge_end_s", "4e-11")):
+        text = re.sub(rf"(?m)^{key}\s*=\s*\S+", f"{key} = {value}", text)
+    return text
+
+
+def test_transmitter_gap_returns_to_zero_between_equal_bits():
+    # edges short enough that the source reaches 0 in the 100 ps gap (ramps of 62.5 and 50 ps)
+    pf = characterise.read_params(re.sub(r"(?m)^drv_edge_s\s*=\s*\S+", "drv_edge_s = 5e-11", gap_case_text()))
+    ts = UI / 50
+    x = np.full(50 * 20, 0.5)                 # a run of ones
+    tx = load("jiroa_tx", ami_ref.tx_params(pf), np.ones(10) / ts, ts)
+    w, _, _ = tx.getWave(x, bits_per_call=20)
+    mid = w[50 * 5: 50 * 15]
+    assert mid.min() == pytest.approx(0.0, abs=1e-12)        # the gap: neither pump drives
+    assert mid.max() == pytest.approx(0.5 + 0.03 / (2 * pf["drv_vs_v"]), rel=1e-9)
+    # the mean of a long run is the level times drv_width_s / UI (Driver)
+    assert mid.mean() == pytest.approx(mid.max() * 4.0e-10 / UI, rel=2e-2)
+
+
+def test_errors_are_messages():
+    ts = UI / 16
+    h = np.zeros(64)
+    h[0] = 1 / ts
+    good = ami_ref.rx_params(characterise.read_params(PARAMS.read_text()))
+    m = load("jiroa_rx", {**good, "fe_gain": -1.0}, h, ts)
+    assert b"fe_gain" in m.msg and b"error" in m.msg and "error" in m.ami_params_out
+    _, _, out = m.getWave(np.zeros(64), bits_per_call=4)
+    assert "AMI_Init failed" in out[-1]
+    m = load("jiroa_tx", dict(ami_ref.tx_params(characterise.read_params(PARAMS.read_text())), bogus=1.0), h, ts)
+    assert b"'bogus' is not a parameter" in m.msg
+    m = load("jiroa_rx", good, h, UI * 0.75)
+    assert b"fewer than two samples a UI" in m.msg
+
+
+# ---- the tool's impulse: known answers
+
+def test_impulse_command(tmp_path):
+    out = {}
+    for ts in (10e-12, 25e-12):
+        f = tmp_path / f"h{ts:g}.txt"
+        done = subprocess.run([str(TOOL), "impulse", "--params", str(PARAMS), "--dt", str(ts), "--n", str(int(15e-9 / ts)),
+                               "--out", str(f)], capture_output=True, text=True)
+        assert done.returncode == 0, done.stderr
+        fig = figures(done.stdout)
+        h = np.loadtxt(f)
+        out[ts] = (h, fig)
+        # the step at its end is the DC divider (the channel's H(0)): Rin / (Zs + R + Rin), about 0.065
+        assert h[:, 1].sum() * ts == pytest.approx(fig["dc_through"], rel=2e-3)
+        assert 0.04 < fig["dc_through"] < 0.09
+    # the step response is the same at both intervals (at 1 ns)
+    s = {ts: np.cumsum(h[:, 1]) * ts for ts, (h, _) in out.items()}
+    assert s[10e-12][99] == pytest.approx(s[25e-12][39], rel=1e-3)
+    done = subprocess.run([str(TOOL), "impulse", "--params", str(PARAMS), "--dt", "0", "--n", "10", "--out", str(tmp_path / "x")],
+                          capture_output=True, text=True)
+    assert done.returncode == 1 and "--dt" in done.stderr
+
+
+# ---- the IBIS file and the .ami files
+
+def test_ibis_file_parses_and_names_the_kit():
+    ibis = IBISModel(str(KIT / "jiroa.ibs"))
+    models = ibis.model_dict["models"]
+    assert set(models) == {"jiroa_tx", "jiroa_rx"}
+    assert models["jiroa_tx"].executables[0][1] == ["jiroa_tx.so", "jiroa_tx.ami"]
+    assert models["jiroa_rx"].executables[0][1] == ["jiroa_rx.so", "jiroa_rx.ami"]
+    text = (KIT / "jiroa.ibs").read_text()
+    assert "GENERATED by model/ami/gen_ibis.py" in text
+    for c in ("tt", "ss", "ff"):
+        assert re.search(rf"\|   {c}: \S*blocks_?\S*{c}", text) or re.search(rf"\|   {c}: \S+", text)
+
+
+def test_ami_files_give_the_corner_values():
+    for root, keys in (("jiroa_tx", ami_ref.TX_KEYS), ("jiroa_rx", ami_ref.RX_KEYS)):
+        cfg = AMIParamConfigurator((KIT / f"{root}.ami").read_text())
+        assert not cfg.ami_parsing_errors, cfg.ami_parsing_errors
+        typ = dict(cfg.input_ami_params)
+        cfg.sim_corner = "min"
+        slow = dict(cfg.input_ami_params)
+        for k in keys:
+            assert k in typ and k in slow
+        assert typ["root_name"] == root
+        info = cfg.info_ami_params
+        assert info["GetWave_Exists"].pvalue is True
+        # the library accepts what the configurator sends
+        h = np.zeros(128)
+        h[0] = 32 / UI
+        m = AMIModel(str(KIT / f"{root}.so"))
+        init = AMIModelInitializer(cfg.input_ami_params, info_params=cfg.info_ami_params)
+        init.channel_response = list(h)
+        init.bit_time = UI
+        init.sample_interval = UI / 32
+        m.initialize(init)
+        assert '"ok"' in m.ami_params_out, m.msg
+    rx = AMIParamConfigurator((KIT / "jiroa_rx.ami").read_text()).info_ami_params
+    for name in ("Rx_Noise", "Rx_Rj", "Rx_Receiver_Sensitivity"):
+        assert name in rx
+
+
+CHECK_AMI = Path(sys.executable).parent / "check-ami"   # pyibis-ami's console script, beside this Python
+
+
+def run_check_ami(ibs, model):
+    assert CHECK_AMI.is_file(), f"{CHECK_AMI}: pyibis-ami's check-ami is not installed (make pydeps)"
+    return subprocess.run([str(CHECK_AMI), "-m", model, "--tol-ir", "1", "--tol-wave", "1e-9", str(ibs)],
+                          capture_output=True, text=True, timeout=300)
+
+
+@pytest.mark.parametrize("model", ["jiroa_tx", "jiroa_rx"])
+def test_check_ami_runs_the_test_configurations(model):
+    done = run_check_ami(KIT / "jiroa.ibs", model)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert done.stdout.count(": PASS") >= 1 and "FAIL" not in done.stdout
+
+
+def test_check_ami_fails_on_a_wrong_golden(tmp_path):
+    kit = tmp_path / "kit"
+    shutil.copytree(KIT, kit)
+    g = kit / "testcfg" / "rx_golden_wave.txt"
+    lines = g.read_text().splitlines()
+    k = next(i for i, line in enumerate(lines) if not line.startswith("#")) + 300
+    lines[k] = f"{float(lines[k]) * 2 + 1e-3:.12e}"
+    g.write_text("\n".join(lines) + "\n")
+    done = run_check_ami(kit / "jiroa.ibs", "jiroa_rx")
+    assert done.returncode == 1 and "FAIL" in done.stdout
+
+
+# ---- fuzz
+
+def test_fuzz_every_case_gets_a_message_and_none_crashes():
+    done = subprocess.run([sys.executable, str(ROOT / "model" / "ami" / "fuzz_ami.py"), "--cases", str(FUZZ_CASES),
+                           "--seed", str(FUZZ_SEED)], capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stdout[-3000:] + done.stderr[-3000:]
+    f = figures(done.stdout)
+    assert f["fuzz_cases"] == FUZZ_CASES and f["fuzz_failures"] == 0
+    assert f["fuzz_defect_cases"] > FUZZ_CASES / 3
+    readme = (ROOT / "model" / "ami" / "README.md").read_text()
+    assert f"{FUZZ_CASES} cases" in readme and f"seed {FUZZ_SEED}" in readme
