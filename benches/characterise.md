@@ -117,6 +117,13 @@ dlyb_delay_s each code less code 0, `-1` at a dead code, and dly_dead_codes the 
 when there is none; docs/interfaces.md, where the model's reading of them is). The checks carry the
 number of live and dead codes, the ranges over the live codes and data_fe.cir's two delays.
 
+**The IBIS file's I-V deck** (not a fit). benches/blocks/drv_iv.cir runs in the blocks bench beside the
+driver-current and delay-cell decks (benches/jiroa_bench.py `driver_iv`; `jiroa_bench.py ibis` runs it
+alone): eleven copies of the driver, drv_levels.cir's stimulus, each line held at a multiple of VDD
+from -1 to +1 behind the 200 fF pad capacitance, 12.6 ns. It writes char_drv_iv/drv_iv.txt and prints
+no figure; model/ami/gen_ibis.py makes the [Pullup] / [Pulldown] tables of model/ami/jiroa.ibs from it
+with the same run's params.txt (model/ami/README.md).
+
 ## Figures (schematic; runs $RUNS/fit/blocks_tt, blocks_ss, blocks_ff as above)
 
 | parameter | tt | ss | ff |

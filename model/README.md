@@ -1,7 +1,8 @@
 # model: the C++ model of one lane and of the 16-bit bus
 
-One class a block (`model/src/`), a command-line tool for the bench script, and a DPI layer
-(`model/dpi/`) that the logic's Verilator bench links. C++17, g++ `-O2`, no machine-specific `-march` flag, no
+One class a block (`model/src/`), a command-line tool for the bench script, a DPI layer
+(`model/dpi/`) that the logic's Verilator bench links, and the IBIS-AMI kit (`model/ami/`: two AMI
+libraries over Driver, RxFrontEnd and Slicer, and the IBIS file; model/ami/README.md). C++17, g++ `-O2`, no machine-specific `-march` flag, no
 library beyond the C++ standard library.
 
     make model                   # build/model/jiroa_model, build/model/libjiroa_model.a, build/model/test_model
@@ -77,7 +78,7 @@ missing or garbled file, a bad key or option); a failed run prints no figure.
 jiroa_model pad --params P --victim F --agg1 F --agg2 F --t-first T [--t-first-agg T] --t-stop T --dt 1e-12 --out FILE
 ```
 One lane: the victim between two aggressors (bit files: `0`/`1` tokens, one a line or separated by
-spaces), bit k launched at `T + k UI` (`--t-first`: the bench's T_FIRST_BIT, 3.52e-9; the aggressors'
+spaces; the word `idle` instead of an aggressor's file leaves that line idle throughout), bit k launched at `T + k UI` (`--t-first`: the bench's T_FIRST_BIT, 3.52e-9; the aggressors'
 bit k at `--t-first-agg + k UI`, by default the same: benches/jiroa_bench.py's aggressor streams start
 at T_CK0, 6 UI earlier), every line idle before its first bit and after its last. Writes `t v_pad v_fe` a line: the receiver pad
 `v(rv) - v(gret)` (the lift included) and the front-end output `OUTP - OUTN`. Noiseless, like the
@@ -111,6 +112,17 @@ The pulse responses (one drive of 1 V EMF, `drv_width_s` wide with the driver's 
 front end's input at the far end): `t through fext_a1 next_a1 clock` (RV from TV, RV from TA1, TV from TA1, RCK from TCK);
 prints `dc_through`, the peaks, `unknowns`, `bandwidth`. tests/test_model_channel.py compares it with
 ngspice.
+
+```
+jiroa_model impulse --params P --dt TS --n N --out FILE
+```
+The channel's impulse responses at any sample interval TS (N points from t = 0): per volt of source
+EMF at TV behind the driver's Zs, into the front end's Rin || Cin, at RV from TV, TA1 and TA2. Computed
+on the model's 1 ps grid, integrated to the step response and differenced at TS
+(`h[i] = (s(i TS) - s((i-1) TS)) / TS`, V/s), so that any TS gives the same step; 0 beyond 14.4 ns.
+Writes `t h_through h_a1 h_a2`; prints `impulse_points`, `impulse_dt_s`, `dc_through`,
+`step_through_end` (the sum of h TS), `source_ohm`. The AMI kit's tests and test configurations use it
+(model/ami/README.md).
 
 ## DPI layer (model/dpi/)
 
