@@ -13,6 +13,7 @@
 // number, an unbalanced parenthesis or anything after the tree is an error with a message naming it.
 #pragma once
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <map>
 #include <set>
@@ -114,8 +115,11 @@ inline double number(const ParamTree& t, const std::string& name, double lo, dou
     const double v = std::strtod(s.c_str(), &end);
     if (s.empty() || end != s.c_str() + s.size() || !std::isfinite(v))
         throw AmiError{name + " = '" + s + "' is not a finite number"};
-    if (!(v >= lo && v <= hi))
-        throw AmiError{name + " = " + s + " is outside " + std::to_string(lo) + " .. " + std::to_string(hi)};
+    if (!(v >= lo && v <= hi)) {
+        char range[64];
+        std::snprintf(range, sizeof range, "%g .. %g", lo, hi);
+        throw AmiError{name + " = " + s + " is outside " + range};
+    }
     return v;
 }
 

@@ -220,7 +220,7 @@ def write_ibs(runs, names, out):
           "| a one: current into the pin against (0 V - pin voltage), while a pump drives (drv_iv.cir)",
           "| voltage   I(typ)   I(min)   I(max)"]
     for k in reversed(range(len(v_grid))):
-        L.append(f"{-v_grid[k]:.6g}  " + tmm(one[c][k] for c in CORNERS))
+        L.append(f"{-v_grid[k] + 0.0:.6g}  " + tmm(one[c][k] for c in CORNERS))
     L += ["[Ramp]",
           "| 20-80 % of the step into 50 ohm to 0 V (drv_levels.cir), gap included",
           "dV/dt_r  " + "  ".join(f"{rise[c][2]:.4g}/{rise[c][3]:.4g}" for c in CORNERS),

@@ -152,7 +152,7 @@ own is channel/pkg_channel.spice, pads included).
   edges). References 0 V: the driver is ground-referenced. The min and max columns are NA where tt's
   grid (multiples of 1.8 V) lies beyond that corner's own held range. The tables show what the model's
   Thevenin source leaves out: near 0 V the zero drive's current hardly moves with the line voltage
-  (about 4 kohm at tt), the one drive's does (about 400 ohm), and the line clamps beyond about -0.9 V.
+  (4.2 kohm of slope between -0.18 and +0.18 V at tt), the one drive's does (320 ohm), and the line clamps beyond about -0.9 V.
 - **[Ramp], [Rising Waveform], [Falling Waveform]**: the 50 ohm copy of drv_levels.cir (into 50 ohm to
   0 V, the pad's 200 fF across it) over the zero-to-one step at half period 16 and the one-to-zero step
   at 24, from 200 ps before the new drive's 50 % start to its end edge; 20-80 % for the ramp, gap included.
@@ -179,7 +179,21 @@ model's FFT on its 1 ps grid), same parameters, same package channel, PRBS7 vict
 noiseless, both measured by benches/meas.py `eye`; 32 samples a UI; the receiver run without the aperture
 (the C++ model's pad output has none), and with it as shipped. From the model (not the transistor lane).
 
-FIGURES_TABLE
+Runs: build/work/ibis_tt, ibis_ss, ibis_ff (the blocks bench of these sources at each corner, schematic;
+their params.txt are equal, line for line, to those of the blocks runs of the sources this branch
+started from). Command: `python3 model/ami/eye_compare.py --params RUN/model/params.txt --bits 600 --aperture`.
+
+| corner | C++ model: height, width | AMI, no aperture: height, width | difference | AMI with the aperture: height, width | sampling phase (no aperture / with) |
+|---|---|---|---|---|---|
+| tt | 857.5 mV, 0.9763 UI | 854.9 mV, 0.9762 UI | -0.31 %, -0.01 % | 851.2 mV, 0.9760 UI | 0.578 / 0.672 UI (eye's best delay 0.562 UI) |
+| ss | 579.5 mV, 0.9494 UI | 577.6 mV, 0.9490 UI | -0.34 %, -0.04 % | 572.3 mV, 0.9483 UI | 0.641 / 0.734 UI (0.626 UI) |
+| ff | 1141.2 mV, 0.9896 UI | 1137.7 mV, 0.9898 UI | -0.31 %, +0.02 % | 1134.3 mV, 0.9897 UI | 0.516 / 0.609 UI (0.530 UI) |
+
+At a sample interval that is no whole fraction of the UI (23.7 samples a UI, tt): 848.3 mV, 0.9751 UI
+(-1.07 %, -0.13 %: the AMI eye is read between coarser samples). The with-aperture phase is later by
+the aperture's causal delay (3 samples, 47 ps at tt). tests/test_ami.py holds the same comparison
+within 5 % on the hand-written case tests/cases/model_params_tt.txt (which is no corner's fit) and on a
+copy of it with a hand-over gap and an asymmetry, at 32 and 23.7 samples a UI.
 
 Fuzz (`fuzz_ami.py`, tests/test_ami.py): **500 cases, seed 1**, both libraries, in a subprocess: malformed
 parameter strings, absurd sample intervals and bit times, empty, short, NULL and non-finite impulses,
