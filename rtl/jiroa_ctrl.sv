@@ -19,9 +19,11 @@
 //   status[7:0]            out  {busy, failed, trained, irq, state[3:0]} (state codes: jiroa_seq)
 //   irq                    out  registered OR of the enabled events (EVENTS & IRQ_EN)
 //   tx_word[16*16-1:0]     in   (clk_word) the user's word of each bit, bit 0 first on the line;
-//                               taken every word clock while tx_ready (two byte clocks later it is
-//                               on tx_byte); there is no valid: the line carries a word every
-//                               word clock, and there is no framing on it to mark an empty one
+//                               taken every word clock while tx_ready (into the gearbox's transmit
+//                               word register at the word edge; its low byte is on tx_byte one byte
+//                               clock after that, its high byte two); there is no valid: the line
+//                               carries a word every word clock, and there is no framing on it to
+//                               mark an empty one
 //   tx_ready               out  the user's words are being sent (trained, mission with user data)
 //   rx_word[16*16-1:0]     out  (clk_word) each bit's received word, aligned to the transmitter's
 //                               words by the training (from flops through the slip multiplexer)

@@ -4,9 +4,12 @@
 // Ports:
 //   clk_word, rst_w_n   in   word clock (125 MHz) and its reset (asynchronous, active low)
 //   clk_byte, rst_b_n   in   byte clock (250 MHz, rising edges aligned with clk_word's) and reset
-//   tx_word[NB*16-1:0]  in   (clk_word) word of each bit, held for the whole word clock; bit 0 first
+//   tx_word[NB*16-1:0]  in   (clk_word) word of each bit, bit 0 first; taken into the transmit word
+//                            register (txw_q) at the end of its word clock
 //   tx_byte[NB*8-1:0]   out  (clk_byte, registered) bytes to the serialisers, D0 first: the low
-//                            byte of a word, then its high byte
+//                            byte of the registered word at the byte edge in the middle of the next
+//                            word clock, then its high byte at the word edge after (tx_word to the
+//                            low byte on tx_byte: 12 ns, one word clock and a half)
 //   rx_byte[NB*8-1:0]   in   (clk_byte) bytes from the deserialisers, Q0 the first bit received
 //   rx_win[NB*32-1:0]   out  (clk_word, registered) each bit's last 32 received bits in time order
 //                            (bit 0 oldest), advancing 16 bits a word clock; raw, not aligned
@@ -39,6 +42,14 @@
 // Byte phase: a word-clock toggle sampled in the byte domain tells the byte edge in the middle of
 // a word clock (the low byte is taken there) from the one aligned with the word clock (high byte).
 // The word domain samples the byte-domain flops and rx_byte on its own edges, which are byte edges.
+// Timing (the two clocks from one source, 8 ns and 4 ns, rising edges together): every path from the
+// word domain into the byte domain has 4 ns, from a word edge to the middle byte edge. So the
+// transmit word is registered in the word domain (txw_q: the pattern multiplexer and the sequencer's
+// decode stay on the 8 ns word path) and the byte multiplexer is driven by a registered byte phase
+// per bit (ph_b: flops of the byte domain, each with a fan-out of 8), not by the toggle's XOR, which
+// fanned out to 128 selects from a word-domain flop within the 4 ns crossing. The register adds one
+// word clock (8 ns) from tx_word to the line; nothing in the lane depends on it (the marker search
+// and the self-synchronising checkers take any whole-word delay; rtl/README.md, Clocks).
 module jiroa_gearbox #(
   parameter int NB = 16,
   parameter int ALIGN_RUN = 4
@@ -72,15 +83,32 @@ module jiroa_gearbox #(
     if (!rst_b_n) wt_b <= 1'b0;
     else          wt_b <= wt;
 
-  assign mid = wt ^ wt_b;   // this byte edge is in the middle of a word clock
+  // mid: the toggle has just flipped (a word edge was the last byte edge), so the coming byte edge
+  // is the one in the middle of a word clock. It alternates at every byte edge, so the byte phase
+  // flop of each bit loads its complement: ph_b[k] equals mid at every byte edge once the word
+  // domain has left reset (while it is in reset the transmit word register holds zeros).
+  assign mid = wt ^ wt_b;
 
   localparam int RUNW = $clog2(ALIGN_RUN);
 
+  logic [NB-1:0] ph_b;   // registered byte phase of each bit: 1 = the coming byte edge is the middle one
+
   for (genvar k = 0; k < NB; k++) begin : g_bit
-    // ---- transmit: low byte at the middle edge, high byte at the word edge
+    // ---- transmit: the word registered at the word edge; its low byte at the middle byte edge,
+    // its high byte at the next word edge
+    logic [15:0] txw_q;
+
+    always_ff @(posedge clk_word or negedge rst_w_n)
+      if (!rst_w_n) txw_q <= '0;
+      else          txw_q <= tx_word[k*16 +: 16];
+
+    always_ff @(posedge clk_byte or negedge rst_b_n)
+      if (!rst_b_n) ph_b[k] <= 1'b0;
+      else          ph_b[k] <= ~mid;
+
     always_ff @(posedge clk_byte or negedge rst_b_n)
       if (!rst_b_n) tx_byte[k*8 +: 8] <= '0;
-      else          tx_byte[k*8 +: 8] <= mid ? tx_word[k*16 +: 8] : tx_word[k*16+8 +: 8];
+      else          tx_byte[k*8 +: 8] <= ph_b[k] ? txw_q[7:0] : txw_q[15:8];
 
     // ---- receive: the byte of the middle edge is kept; at the word edge the new byte joins it
     logic [7:0]  r0;

@@ -3,7 +3,7 @@
 //
 // Ports (all on clk, the 125 MHz word clock; rst_n asynchronous, active low):
 //   sel31               in   0: PRBS7 (x^7 + x^6 + 1), 1: PRBS31 (x^31 + x^28 + 1), generator and
-//                            checkers alike
+//                            checkers alike (the checkers take it one clock later, registered)
 //   gen_load            in   load the seed SEED into the generator (one clock)
 //   gen_step            in   advance the generator by 16 bits (every clock while it is sent)
 //   gen_word[NB*16-1:0] out  bit k's 16 bits to send now, bit 0 first on the line (from flops
@@ -14,10 +14,13 @@
 //   chk_win[NB*32-1:0]  in   each bit's last 32 received bits in time order (bit 0 oldest),
 //                            advancing by 16 bits every clock (jiroa_gearbox's raw window; no word
 //                            alignment is needed)
-//   err_any[NB-1:0]     out  some bit of that window's newer half broke the recurrence
-//                            (combinational from flops)
-//   cnt_clr             in   clear every error counter
-//   cnt_en              in   count: each locked checker adds one for a word clock with an error
+//   err_any[NB-1:0]     out  (registered) some bit of the window's newer half broke the recurrence
+//                            in the previous word clock: the flag of the window chk_win held one
+//                            clock earlier
+//   cnt_clr             in   clear every error counter (at once)
+//   cnt_en              in   count: each locked checker adds one for a word clock with an error;
+//                            taken with the window of the same clock (delayed here by one clock,
+//                            as the error flag is)
 //   err_cnt[NB*16-1:0]  out  errored words counted, saturating at 16'hFFFF
 //   lock_clr            in   clear every lock
 //   lock[NB-1:0]        out  that checker has seen LOCK_WORDS error-free words in a row since
@@ -31,6 +34,14 @@
 // words (PRBS7) or two or three words (PRBS31): the counters count errored words, not bits. A word
 // clock whose newest 31 received bits are all zero is an errored word too (neither sequence has a
 // run of 31 zeros), so that frozen zero decisions never pass.
+// Timing: the error flag is registered (the 16 three-input XORs, the 31-bit zero detect and their OR
+// take most of a word clock at the slow corner, and the flag drives the 16-bit saturating counter,
+// the lock counter and the deskew loop), so it comes one word clock after its window; cnt_en is
+// delayed with it, so that a counter counts the windows of the clocks in which cnt_en was high. A
+// lock is therefore seen one word clock later than the window that completed it. The checkers'
+// polynomial select is registered too (chk31: from the sequencer's state decode it fans out to the
+// 256 select inputs of the checkers); it changes with gen_load and lock_clr, when the window still
+// holds the bits sent before, so a checker judges with the new polynomial from the clock after.
 module jiroa_prbs #(
   parameter int NB = 16,
   // 31 consecutive bits of the PRBS7 sequence that starts with seven ones, oldest in bit 0, so that
@@ -82,6 +93,18 @@ module jiroa_prbs #(
 
   localparam int LW = $clog2(LOCK_WORDS + 1);
 
+  logic cnt_en_q;   // cnt_en of the clock whose window the error flags now carry
+  logic chk31;      // the checkers' polynomial: sel31 of the clock before
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      cnt_en_q <= 1'b0;
+      chk31    <= 1'b0;
+    end else begin
+      cnt_en_q <= cnt_en;
+      chk31    <= sel31;
+    end
+
   for (genvar k = 0; k < NB; k++) begin : g_chk
     // history H[46:0] = {window, ext}, ext the 15 bits before the window's bit 0
     logic [31:0] win;
@@ -98,14 +121,16 @@ module jiroa_prbs #(
 
     always_comb
       for (int j = 0; j < 16; j++)
-        eb[j] = sel31 ? (h[31+j] ^ h[j] ^ h[j+3]) : (h[31+j] ^ h[24+j] ^ h[25+j]);
+        eb[j] = chk31 ? (h[31+j] ^ h[j] ^ h[j+3]) : (h[31+j] ^ h[24+j] ^ h[25+j]);
 
     // the newest 31 bits all zero: longer than either sequence's longest run of zeros (6, 30). An
     // all-zero input keeps both recurrences, so without this a receiver whose decisions froze at zero
     // (a delay code whose clock does not toggle, docs/interfaces.md) would pass as error-free.
     assign zr = (h[46:16] == 31'd0);
 
-    assign err_any[k] = |eb | zr;
+    always_ff @(posedge clk or negedge rst_n)
+      if (!rst_n) err_any[k] <= 1'b0;
+      else        err_any[k] <= |eb | zr;
 
     always_ff @(posedge clk or negedge rst_n)
       if (!rst_n) ext <= '0;
@@ -114,7 +139,7 @@ module jiroa_prbs #(
     always_ff @(posedge clk or negedge rst_n)
       if (!rst_n)                                        cnt <= '0;
       else if (cnt_clr)                                  cnt <= '0;
-      else if (cnt_en && lock[k] && err_any[k] && cnt != 16'hFFFF) cnt <= cnt + 16'd1;
+      else if (cnt_en_q && lock[k] && err_any[k] && cnt != 16'hFFFF) cnt <= cnt + 16'd1;
 
     always_ff @(posedge clk or negedge rst_n)
       if (!rst_n) begin
