@@ -9,6 +9,9 @@
 # make model     the C++ model: build/model/jiroa_model, libjiroa_model.a (with the DPI layer), test_model
 # make signoff   signoff run on every configuration in signoff/
 # make layout    the drawn front end: Magic runs layout/grs_rx_fe.tcl into build/layout/grs_rx_fe.gds and .mag
+# make flow      the logic through the stock OpenROAD flow ($FLOW_HOME) on sky130hd in build/flow, timed at
+#                the slow and fast corners alone; prints the flow bench's figures (flow/README.md)
+# make flow-plot docs/plots/logic_routed.png from build/flow's routed layout (KLayout in $PYTHON_EXE)
 
 SHELL    := /bin/bash
 PYTHON   ?= python3
@@ -16,7 +19,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 LEAVES   := $(patsubst %,build/cells/%.spice,$(CELLS))
 
-.PHONY: all netlists lane padeye test signoff clean pydeps layout
+.PHONY: all netlists lane padeye test signoff clean pydeps layout flow flow-plot
 all: netlists
 
 netlists: $(LEAVES)
@@ -74,3 +77,10 @@ test: model
 # ---- the logic (rtl/) and its benches (tb/): rtl-lint, tb, logic (tb/logic.mk); `make test` lints it
 include tb/logic.mk
 test: rtl-lint
+
+# ---- the logic through the stock OpenROAD flow on sky130hd (flow/: 3 cores, about 20 minutes)
+flow:
+	$(PYTHON) flow/flow_bench.py --work build/flow
+
+flow-plot:
+	$${PYTHON_EXE:-python3} flow/plot_routed.py --work build/flow

@@ -66,26 +66,39 @@ set_false_path -hold -from [get_ports {slicer_q[*]}]
 # ---- synchronous IO budgets (the delay outside the block), counted from the mean clock arrival
 # at the block's registers: the registers on the other side of each port sit on the same clock,
 # whose tree outside is balanced with this block's leaves. Before the tree is built (ideal clocks)
-# that arrival is 0; after it, jiroa_mean_arrival measures it in the session (the mean over the
-# clock's register clock pins of the early and late arrival), so that a port path sees the tree's
-# latency on one side only as the outside registers do.
-proc jiroa_mean_arrival {clock} {
-  if {!([info exists ::clock_tree_built] && $::clock_tree_built)} { return 0.0 }
+# that arrival is 0. After it, each clock's budgets take as -reference_pin the register clock pin
+# whose arrival (the middle of its early and late arrival) is nearest the mean over the clock's
+# register clock pins: the timer then uses that pin's own arrival at each corner, early or late as
+# each check needs. (A number measured in the flow's session, which holds the slow and the fast
+# corner together, would mix them: the mean of a slow late and a fast early arrival.)
+proc jiroa_reference_pin {clock} {
+  set pins {}
   set sum 0.0
-  set n 0
   foreach pin [all_registers -clock_pins -clock [get_clocks $clock]] {
     set early [get_property $pin arrival_min_rise]
     set late  [get_property $pin arrival_max_rise]
     if {![string is double -strict $early] || ![string is double -strict $late]} { continue }
-    set sum [expr {$sum + ($early + $late) / 2.0}]
-    incr n
+    set mid [expr {($early + $late) / 2.0}]
+    lappend pins [list $pin $mid]
+    set sum [expr {$sum + $mid}]
   }
-  if {$n == 0} { error "jiroa_mean_arrival: no register clock pin of $clock has an arrival" }
-  return [expr {$sum / $n}]
+  if {[llength $pins] == 0} { error "jiroa_reference_pin: no register clock pin of $clock has an arrival" }
+  set mean [expr {$sum / [llength $pins]}]
+  set best [lindex $pins 0]
+  foreach p $pins {
+    if {abs([lindex $p 1] - $mean) < abs([lindex $best 1] - $mean)} { set best $p }
+  }
+  puts [format "jiroa_ctrl.sdc: %s: mean arrival %.3f ns over %d registers; reference pin %s (%.3f ns)" \
+          $clock $mean [llength $pins] [get_full_name [lindex $best 0]] [lindex $best 1]]
+  return [lindex $best 0]
 }
-set lat_word [jiroa_mean_arrival clk_word]
-set lat_byte [jiroa_mean_arrival clk_byte]
-puts [format "jiroa_ctrl.sdc: mean clock arrival at the registers: clk_word %.3f ns, clk_byte %.3f ns" $lat_word $lat_byte]
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+  set ref_word [list -reference_pin [jiroa_reference_pin clk_word]]
+  set ref_byte [list -reference_pin [jiroa_reference_pin clk_byte]]
+} else {
+  set ref_word {}
+  set ref_byte {}
+}
 
 # APB3 and the user's word interface: the SoC's registers on clk_word on the other side (the APB
 # bridge and the user's logic drive from registers and take into registers); 30% of the word clock
@@ -95,15 +108,15 @@ set apb_in  [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
 set user_in [get_ports {tx_word[*]}]
 set word_in [concat $apb_in $user_in]
 set word_out [get_ports {prdata[*] pready rx_word[*] rx_valid[*] tx_ready status[*] irq tx_idle trim_e[*] trim_o[*] dly[*]}]
-set_input_delay  -clock clk_word -max [expr {0.3 * $period_word + $lat_word}] $word_in
-set_input_delay  -clock clk_word -min [expr {0.1 + $lat_word}] $word_in
-set_output_delay -clock clk_word -max [expr {0.3 * $period_word - $lat_word}] $word_out
-set_output_delay -clock clk_word -min [expr {0.0 - $lat_word}] $word_out
+set_input_delay  -clock clk_word {*}$ref_word -max [expr {0.3 * $period_word}] $word_in
+set_input_delay  -clock clk_word {*}$ref_word -min 0.1 $word_in
+set_output_delay -clock clk_word {*}$ref_word -max [expr {0.3 * $period_word}] $word_out
+set_output_delay -clock clk_word {*}$ref_word -min 0.0 $word_out
 # The serialisers and deserialisers beside the block, on clk_byte: 25% of the byte clock outside
 # (1.0 ns: their register's setup or clock-to-out and the short wire), hold 0.1 ns from outside.
 set byte_in  [get_ports {rx_byte[*]}]
 set byte_out [get_ports {tx_byte[*]}]
-set_input_delay  -clock clk_byte -max [expr {0.25 * $period_byte + $lat_byte}] $byte_in
-set_input_delay  -clock clk_byte -min [expr {0.1 + $lat_byte}] $byte_in
-set_output_delay -clock clk_byte -max [expr {0.25 * $period_byte - $lat_byte}] $byte_out
-set_output_delay -clock clk_byte -min [expr {0.0 - $lat_byte}] $byte_out
+set_input_delay  -clock clk_byte {*}$ref_byte -max [expr {0.25 * $period_byte}] $byte_in
+set_input_delay  -clock clk_byte {*}$ref_byte -min 0.1 $byte_in
+set_output_delay -clock clk_byte {*}$ref_byte -max [expr {0.25 * $period_byte}] $byte_out
+set_output_delay -clock clk_byte {*}$ref_byte -min 0.0 $byte_out

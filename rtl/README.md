@@ -38,7 +38,7 @@ Bit k of a flattened vector sits at `[W*k+W-1 : W*k]`.
 | `tx_idle` | out | 1 | clk_word | every transmitter idle (offset calibration running) |
 | `status[7:0]` | out | 8 | clk_word | `{busy, failed, trained, irq, state[3:0]}` |
 | `irq` | out | 1 | clk_word | registered OR of `EVENTS & IRQ_EN` |
-| `tx_word` | in | 16×16 | clk_word | the user's word of each bit, bit 0 first on the line, taken every word clock while tx_ready; held for the whole word clock (its low byte is taken at the byte edge in the middle, its high byte at the next word edge) |
+| `tx_word` | in | 16×16 | clk_word | the user's word of each bit, bit 0 first on the line, taken every word clock while tx_ready; held for the whole word clock and taken at its end into the gearbox's transmit word register, whose low byte goes out on tx_byte at the next byte edge (4 ns later) and its high byte at the word edge after (8 ns later) |
 | `tx_ready` | out | 1 | clk_word | trained and in mission with user data |
 | `rx_word` | out | 16×16 | clk_word | each bit's received word, aligned to the transmitter's words (flops through the slip multiplexer) |
 | `rx_valid` | out | 16 | clk_word | that bit is trained (alive, deskewed, aligned) and the state is MISSION |
@@ -49,14 +49,41 @@ framing on it, so there is no tx_valid (an idle word would have nothing to mark 
 
 ## Clocks
 
-Two clocks from one source: clk_byte = 2 × clk_word, rising edges together. The only paths between
-them are in `jiroa_gearbox`: word-domain flops into byte-domain flops (tx pattern → tx_byte; the
-word-clock toggle → byte phase) and byte-domain flops and `rx_byte` into word-domain flops. A
-word-clock toggle `wt` sampled at every byte edge marks the byte edge in the middle of a word clock
-(`mid = wt ^ wt_b`), where the low byte of the word is sent and the received byte is kept; the next
-byte edge is a word edge. The flow must time the two clocks as related (same source, 8 ns and
-4 ns): the tightest crossing is 4 ns. `slicer_q` is the only asynchronous input (two-flop
-synchroniser; the loop waits `CAL_SETTLE` word clocks after each code change, which covers it).
+Two clocks from one source: clk_byte = 2 × clk_word, rising edges together (phase 0: every other
+rising edge of clk_byte is a rising edge of clk_word). The only paths between them are in
+`jiroa_gearbox`: word-domain flops into byte-domain flops (each bit's transmit word register →
+tx_byte; the word-clock toggle → each bit's byte-phase flop) and byte-domain flops and `rx_byte` into
+word-domain flops. A word-clock toggle `wt` sampled at every byte edge marks the byte edge in the
+middle of a word clock (`mid = wt ^ wt_b`), where the low byte of the word is sent and the received
+byte is kept; the next byte edge is a word edge. Each bit's byte-phase flop `ph_b` loads `~mid` at
+every byte edge (mid alternates), so the byte multiplexer of each bit is driven by a byte-domain flop
+with a fan-out of 8. The flow (flow/README.md) times the two clocks as related (same source, 8 ns and
+4 ns, flow/jiroa_ctrl.sdc): the tightest crossing is 4 ns, from a word edge to the middle byte edge,
+and only flop-to-multiplexer-to-flop paths cross it. `slicer_q` is the only asynchronous data input
+(two-flop synchroniser; the loop waits `CAL_SETTLE` word clocks after each code change, which covers
+it); `rst_n` is asserted asynchronously and released through two flops in each domain.
+
+**Registers added for timing, and their latency.** Three registers sit where the stock flow on
+sky130hd at the slow corner needed them (docs/notes/flow-timing.md); each adds one word clock
+(8 ns) where it sits, and nothing in the lane depends on it:
+- the transmit word register (`jiroa_gearbox`, `txw_q`): from `tx_word` (or the marker, PRBS or zero
+  word chosen by the sequencer's state) to the line one word clock more. The marker search and the
+  ALIVE/ALIGN alignment take up any whole-word delay (the marker's edges are the transmitter's word
+  boundaries wherever they fall in time), the self-synchronising checkers need no phase, and every
+  wait of the sequencer has a time-out far longer than a word (TO_LOCK 64 words, LOCK_WORDS 8). User
+  data in MISSION reaches `rx_word` one word clock later.
+- the PRBS checkers' error flag (`jiroa_prbs`, `err_any` registered; `cnt_en` delayed with it, so a
+  counter counts the windows of the clocks in which `cnt_en` was high): locks, counts and the deskew
+  loop see each window's flag one word clock after the window. The deskew loop's settle
+  (DSK_SETTLE + 1 word clocks after a code change) now ends one word earlier in the data it judges;
+  the checker's window of 47 bits is refilled by the new code's bits well inside the default's 5
+  words, and the logic bench trains every bit in every case. Against the bench before the
+  registers, some trim and delay codes moved by one code (supposed cause, not measured: the states
+  start a word later, so the model's seeded noise falls on other decisions; trims move too, though
+  the offset loop's path is unchanged).
+- the checkers' polynomial select (`jiroa_prbs`, `chk31`, from the sequencer's state decode with a
+  fan-out of 256): changes one word clock after the generator's, while the window still holds the
+  bits sent before.
 
 ## Register map
 
