@@ -25,11 +25,14 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.1
-export SETUP_SLACK_MARGIN = 0.05
+# setup repaired 0.1 ns beyond zero: the routed parasitics and the antenna diodes added after the
+# last repair cost up to 0.15 ns on the byte paths (docs/notes/flow-timing.md)
+export SETUP_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT    = 100
 
-# Floorplan: 1,114 port bits; 528 of them on each of the top and bottom edges (met2, two tracks
-# apart: 486 um), so the die is 640 um square; the cells (about 0.12 mm2) fill a third of the core.
+# Floorplan: 1,114 port bits (flow/io_pins.tcl: 384 on the bottom edge, 400 on the top, met2 two
+# tracks apart, 0.92 um a pin; 272 on the left, 58 on the right, met3), so the die is 640 um square;
+# the cells (about 0.14 mm2 after synthesis) fill about 37% of the core.
 export DIE_AREA  = 0 0 640 640
 export CORE_AREA = 10 10 630 630
 export PLACE_DENSITY = 0.45

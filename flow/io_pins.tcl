@@ -1,20 +1,26 @@
 # io_pins.tcl: pin placement of jiroa_ctrl (the flow's IO_CONSTRAINTS, read before place_pins).
-# Bottom edge (met2): the analog side, each bit's serialiser, deserialiser, slicers, trims and delay
-# cell. Top edge (met2): the user's words. Left edge (met3): clocks, reset, APB, status.
-# Within an edge the pin placer orders the pins to shorten the wires (groups of a whole bus in
-# bit order do not fit between the power stripes' blockages on one layer).
-proc jiroa_bus {name width} {
+# The two 4 ns paths of each bit stay near their pins: the transmit word register to tx_byte, and
+# rx_byte to the receive registers. So each bit's transmit ports (its tx_word word and its tx_byte
+# byte, to the serialiser) sit together on the bottom edge, and its receive ports (rx_byte from the
+# deserialiser, its rx_word word and rx_valid) together on the top edge (met2), bit 0 to bit 15 in
+# order along each edge. Left edge (met3): the slow analog codes and decisions (slicer_q, trim_e,
+# trim_o, dly). Right edge (met3): clocks, reset, APB, status.
+# Each bit's group (24 or 25 pins) keeps its pins in the listed order; a whole bus in one group does
+# not fit between the power stripes' blockages on one layer.
+proc jiroa_bits {name first count} {
   set names [list]
-  for {set i 0} {$i < $width} {incr i} { lappend names "${name}\[$i\]" }
+  for {set i $first} {$i < $first + $count} {incr i} { lappend names "${name}\[$i\]" }
   return $names
 }
-set_io_pin_constraint -region bottom:* \
-  -pin_names [concat [jiroa_bus tx_byte 128] [jiroa_bus rx_byte 128]]
-set_io_pin_constraint -region bottom:* \
-  -pin_names [concat [jiroa_bus slicer_q 32] [jiroa_bus trim_e 80] [jiroa_bus trim_o 80] [jiroa_bus dly 80]]
-set_io_pin_constraint -region top:* -pin_names [jiroa_bus tx_word 256]
-set_io_pin_constraint -region top:* \
-  -pin_names [concat [jiroa_bus rx_word 256] [jiroa_bus rx_valid 16] tx_ready]
+for {set k 0} {$k < 16} {incr k} {
+  set_io_pin_constraint -region bottom:* -group -order \
+    -pin_names [concat [jiroa_bits tx_word [expr {16 * $k}] 16] [jiroa_bits tx_byte [expr {8 * $k}] 8]]
+  set_io_pin_constraint -region top:* -group -order \
+    -pin_names [concat [jiroa_bits rx_byte [expr {8 * $k}] 8] [jiroa_bits rx_word [expr {16 * $k}] 16] \
+                  [jiroa_bits rx_valid $k 1]]
+}
 set_io_pin_constraint -region left:* \
-  -pin_names [concat clk_word clk_byte rst_n psel penable pwrite [jiroa_bus paddr 8] [jiroa_bus pwdata 16] \
-              [jiroa_bus prdata 16] pready [jiroa_bus status 8] irq tx_idle]
+  -pin_names [concat [jiroa_bits slicer_q 0 32] [jiroa_bits trim_e 0 80] [jiroa_bits trim_o 0 80] [jiroa_bits dly 0 80]]
+set_io_pin_constraint -region right:* \
+  -pin_names [concat clk_word clk_byte rst_n psel penable pwrite [jiroa_bits paddr 0 8] [jiroa_bits pwdata 0 16] \
+              [jiroa_bits prdata 0 16] pready [jiroa_bits status 0 8] irq tx_idle tx_ready]

@@ -1,0 +1,73 @@
+# The logic through the stock OpenROAD flow (flow/)
+
+The slice's logic (rtl/, top `jiroa_ctrl`) through the stock OpenROAD flow of `$FLOW_HOME` (ORFS)
+on sky130hd: synthesis (Yosys, slang front end), floorplan, placement, clock tree, global and
+detailed route, then the routed layout timed at each corner with that corner's Liberty alone.
+
+    make flow           the flow in build/flow and its figures (flow/flow_bench.py; 3 cores)
+    make flow-plot      docs/plots/logic_routed.png from build/flow (KLayout's module in $PYTHON_EXE)
+    signoff sim signoff/jiroa.toml flow --corner tt -j 3 --out build/work/flow   the bench `flow`
+
+| file | what it is |
+|---|---|
+| config.mk | the ORFS design configuration (DESIGN_CONFIG); every path counts from this folder |
+| jiroa_ctrl.sdc | the constraints: clocks, uncertainty, derates, asynchronous inputs, IO budgets |
+| io_pins.tcl | pin placement (IO_CONSTRAINTS): which edge each port group takes |
+| post_cts.tcl | POST_CTS_TCL: the SDC again with the tree built, repair_timing at both corners, legalisation |
+| padding.tcl | PRE_*_TCL before each legalisation: one site of padding beside conb_1 (npc.2) |
+| sta_corner.tcl | one corner timed alone: `openroad -no_init`, its Liberty, 6_final.odb, 6_final.spef, the SDC |
+| run_flow.py | runs the flow (`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk WORK_HOME=DIR` in DIR), then sta_corner.tcl at slow and fast; prints the wall and CPU time |
+| flow_bench.py | the bench `flow`: runs run_flow.py and reads its reports into the figures (tests/test_flow_bench.py) |
+| plot_routed.py | the routed layout's picture from 6_final.gds |
+
+Everything the flow writes goes under its run folder (logs/, reports/, results/, objects/ of ORFS,
+make.log, timing_slow.log, timing_fast.log, the SDC as each corner read it, flow_time.txt); nothing
+is written in `$FLOW_HOME`. The bench runs the flow in `orfs/` of its run folder.
+
+## Settings
+
+- `SYNTH_HDL_FRONTEND = slang`; `ADDER_MAP_FILE :=` (the platform's adder map gave ha_4 ripple
+  chains that miss setup at the slow corner); `ABC_CLOCK_PERIOD_IN_PS = 4000` (the byte clock).
+- `CORNERS = slow fast` with `SLOW_LIB_FILES` = sky130_fd_sc_hd__ss_100C_1v60.lib and
+  `FAST_LIB_FILES` = sky130_fd_sc_hd__ff_n40C_1v95.lib (`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib`):
+  the flow repairs both corners together. `HOLD_SLACK_MARGIN = 0.1`, `SETUP_SLACK_MARGIN = 0.05`.
+- `SKIP_CTS_REPAIR_TIMING = 1` and `POST_CTS_TCL = post_cts.tcl`: with the tree built the SDC is read
+  again (`::clock_tree_built 1`: clocks propagated, port budgets from the tree), then repair_timing
+  and detailed placement. `SDC_FILE` is unset by then; the SDC's path comes as `JIROA_SDC`.
+- Floorplan: die 640 um square, core 10 um in from each edge (1,114 port bits: 528 on each of the
+  top and bottom edges, met2 two tracks apart); the cells fill about 37% of the core.
+  `PLACE_DENSITY = 0.45`.
+- conb_1 padding (`set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1`) before
+  each legalisation: repair_timing after placement, detailed placement, the clock tree, global route.
+
+## Clocks and constraints (jiroa_ctrl.sdc)
+
+- `clk_word` 8 ns (125 MHz) and `clk_byte` 4 ns (250 MHz), both 50% duty, **phase 0**: rising edges
+  together at 0, so every other rising edge of clk_byte is clk_word's. They come from one source and
+  are timed as related (no clock groups): the word-to-byte crossings have 4 ns, from a word edge to
+  the middle byte edge (rtl/README.md, Clocks).
+- Uncertainty: 0.10 ns setup and 0.05 ns hold within each clock (the source's jitter); 0.20 ns setup
+  and 0.10 ns hold between them, both ways (the jitter and the two clocks' edge misalignment at the
+  block's pins, 0.1 ns assumed).
+- Derate: `set_timing_derate` 0.95 early and 1.05 late on cell and net delays.
+- Asynchronous inputs: `rst_n` is a false path (asserted asynchronously, released through two flops
+  in each domain; the synchronised resets are timed, recovery and removal). `slicer_q` has no hold
+  check and a 4 ns max delay with clock latency ignored (a bound on the port-to-synchroniser wires
+  and on the 32 decisions' skew, well inside the synchroniser's two word clocks that the offset
+  loop's settle covers).
+- IO budgets, counted from the clocks' mean arrival at the block's registers (after the tree, each
+  clock's budgets take as `-reference_pin` the register nearest that mean, so the timer uses its
+  arrival at each corner): APB and the user's words (clk_word) 30% of the period outside (2.4 ns; the
+  SoC's registers on the other side), hold 0.1 ns in, 0 out; the serialisers and deserialisers
+  (clk_byte) 25% (1.0 ns), hold 0.1 ns in, 0 out. Inputs are driven by a sky130_fd_sc_hd__buf_4,
+  outputs load 10 fF.
+
+## Results
+
+RESULTS
+
+## What was not run
+
+The flow's own `make lvs` fails as installed (the project's LVS is Magic and Netgen on the analog
+cells); no LVS, no KLayout DRC and no power or IR analysis of the routed logic were run. Route DRC is
+the detailed router's own count.
