@@ -208,7 +208,7 @@ def figures(work, timed=True):
 def fmt(value):
     if isinstance(value, int):
         return str(value)
-    return f"{value:.4g}" if abs(value) >= 1000 else f"{value:.4f}"
+    return f"{value:.1f}" if abs(value) >= 1000 else f"{value:.4f}"
 
 
 def main(argv=None):

@@ -5,7 +5,8 @@ flow/run_flow.py) drawn from the flow's 6_final.gds with the platform's layer co
     $PYTHON_EXE flow/plot_routed.py [--work DIR] [--out PNG] [--size PIXELS]
 
 KLayout's Python module (klayout.lay, in $PYTHON_EXE) renders the top cell with every level of
-hierarchy shown, the fill cells' outlines left out of the colour map but kept in the drawing.
+hierarchy, only the five routing metals (met1..met5, GDS layers 68..72 datatype 20) and the cells'
+boundary shown, no text.
 DIR is the flow's run folder (default build/flow); the picture is square, 900 pixels by default.
 """
 import argparse
@@ -38,7 +39,16 @@ def main(argv=None):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
     view.load_layout(str(gds), str(lyp), True)
+    shown = {(68, 20), (69, 20), (70, 20), (71, 20), (72, 20), (235, 4)}
+    it = view.begin_layers()
+    while not it.at_end():
+        node = it.current()
+        key = (node.source_layer, node.source_datatype)
+        node.visible = key in shown
+        view.set_layer_properties(it, node)
+        it.next()
     view.max_hier()
     view.zoom_fit()
     out = Path(args.out)

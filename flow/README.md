@@ -64,7 +64,46 @@ is written in `$FLOW_HOME`. The bench runs the flow in `orfs/` of its run folder
 
 ## Results
 
-RESULTS
+Run `$RUNS/flow` (`signoff sim signoff/jiroa.toml flow --corner tt -j 3 --out build/work/flow`; the
+flow's folder is spec/flow/tt/orfs in it), on the RTL of this branch: the routed layout (6_final.odb,
+6_final.spef from the flow's own RC extraction), each corner timed alone by flow/sta_corner.tcl.
+
+| figure | value | row |
+|---|---|---|
+| period_ns (clk_word) | 8.0 | flow_period, at most 8: met |
+| derate_pct | 5.0 | flow_derate, at least 5: met |
+| setup_slack_slow_ns (ss_100C_1v60) | +0.076 | flow_setup_slow, at least 0: met |
+| hold_slack_slow_ns | +0.271 | flow_hold_slow: met |
+| setup_slack_fast_ns (ff_n40C_1v95) | +2.003 | flow_setup_fast: met |
+| hold_slack_fast_ns | +0.083 | flow_hold_fast: met |
+| route_violations (last DRT-0199) | 0 | flow_route_violations: met |
+| antenna_violations (last ANT-0002) | 0 | flow_antenna_violations: met |
+| logic_cells (no fill, decap, tap or diode cells) | 15,394 | |
+| logic_flops | 2,630 | |
+| logic_area_um2 (those cells) | 167,277 um2 (0.167 mm2) | |
+| flow_wall_s / flow_cpu_s | 1,481 s / 3,825 s (3 cores) | |
+
+After synthesis (Yosys, before any repair): 13,176 cells, 0.136 mm2. The flow then adds buffers,
+upsized cells and 227 + 4 hold buffers; the die is 640 um square (0.41 mm2), core utilisation
+about 44% with every cell. The detailed route took 1,030 s of the 1,481 (its first pass left 10,572
+violations, mostly met1 shorts, cleared in its later passes; then 5 rounds of antenna repair with
+diodes); global route with its repairs 221 s.
+
+Worst paths (the same run):
+- setup, slow: `paddr[4]` -> the APB read decode and multiplexer of jiroa_regs -> `u_regs.prdata[8]`,
+  +0.076 ns (2.4 ns outside, then about 4.9 ns of decode and multiplexer); in the byte domain
+  `rx_byte[123]` -> `u_gbx.g_bit[15].r0[3]` +0.221 ns; no transmit path (transmit word register ->
+  byte multiplexer -> tx_byte) is among the worst.
+- hold, fast: the byte domain's synchronised reset at `u_gbx.tx_byte[2]` (removal) +0.083 ns, then
+  `rx_byte[13]` -> `u_gbx.g_bit[1].cur[13]` +0.087 ns.
+
+The routed layout: docs/plots/logic_routed.png (the five routing metals, flow/plot_routed.py from
+this run's 6_final.gds). The timing failures met on the way and their fixes are in
+docs/notes/flow-timing.md.
+
+Synthesis merges equal registers: the 16 per-bit byte-phase flops of jiroa_gearbox (`ph_b`, equal
+inputs) become one flop with a buffer tree to the 128 selects, inside the byte domain (flop, buffers,
+multiplexer, flop: no word-to-byte crossing).
 
 ## What was not run
 

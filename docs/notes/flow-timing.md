@@ -56,4 +56,20 @@ its reason. Run 2 placed, before repair: `u_regs.prdata` -1.10 ns, the sequencer
 apart); after the repair in the flow of run 3 (post_cts.tcl) the worst setup slack was +0.054 ns
 over a 0.05 ns margin, placement parasitics, both corners.
 
-The routed figures of the final run are in flow/README.md.
+**5. The byte multiplexer far from its register (measured, run 3, routed, slow corner alone).**
+Worst setup -0.101 ns at `u_gbx.tx_byte[108]` (and -0.027, -0.026 at tx_byte[102], [105]; -0.016 at
+`u_gbx.g_bit[1].r0[6]` from `rx_byte[10]`): the byte phase flop through a buf_12 into a mux2_2 whose
+output took 1.47 ns at ss, loaded by 0.165 pF: a wire of about 500 um from the multiplexer, placed
+near the tx_word pins at the top edge (y = 579 um), to the tx_byte flop near its pin at the bottom
+edge, with 23 antenna diodes that the antenna repair after the last timing repair had added on that
+one net. Cause: the pin placement put each bit's tx_word and its tx_byte on opposite edges, so one
+of the two registers' nets had to cross the die inside the 4 ns. Fix: each bit's transmit ports
+(tx_word, tx_byte) together on the bottom edge and its receive ports (rx_byte, rx_word, rx_valid)
+together on the top edge, bit by bit in order (flow/io_pins.tcl), and the flow's setup margin from
+0.05 to 0.1 ns. Run `$RUNS/flow` (the final one): worst setup +0.076 ns at the slow corner, on the
+APB read path (`paddr[4]` -> `u_regs.prdata[8]`); the byte domain's worst +0.221 ns
+(`rx_byte[123]` -> `u_gbx.g_bit[15].r0[3]`); every flow row met (flow/README.md, Results).
+
+The APB read path (jiroa_regs: the address decoded and the read multiplexer in the setup phase, into
+`prdata` at its end) is now the tightest, with 0.076 ns; registering the address in the setup phase
+and the read data at the end of the access phase would give it a whole word clock.
