@@ -84,10 +84,11 @@ flow's folder is spec/flow/tt/orfs in it), on the RTL of this branch: the routed
 | flow_wall_s / flow_cpu_s | 1,481 s / 3,825 s (3 cores) | |
 
 After synthesis (Yosys, before any repair): 13,176 cells, 0.136 mm2. The flow then adds buffers,
-upsized cells and 227 + 4 hold buffers; the die is 640 um square (0.41 mm2), core utilisation
-about 44% with every cell. The detailed route took 1,030 s of the 1,481 (its first pass left 10,572
-violations, mostly met1 shorts, cleared in its later passes; then 5 rounds of antenna repair with
-diodes); global route with its repairs 221 s.
+upsized cells and 227 + 4 hold buffers; the die is 640 um square (0.41 mm2), its core about 45%
+filled counting every cell (ORFS's final report: 20,491 standard cells with taps and diodes,
+0.174 mm2). The detailed route took 1,030 s of the 1,481 (its first pass left 10,572 violations,
+mostly met1 shorts, cleared in its later passes; then 5 rounds of antenna repair with diodes);
+global route with its repairs 221 s.
 
 Worst paths (the same run):
 - setup, slow: `paddr[4]` -> the APB read decode and multiplexer of jiroa_regs -> `u_regs.prdata[8]`,
