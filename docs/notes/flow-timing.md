@@ -52,8 +52,8 @@ APB read path `paddr[1]` -> the read decode and multiplexer of about 50 register
 was -1.56 ns, and `paddr[2]` -> slip write decode -> `u_gbx.aligned[4]` -0.84 ns. The APB bridge and
 the user's logic drive from registers: the budget outside is now 30% (2.4 ns), stated in the SDC with
 its reason. Run 2 placed, before repair: `u_regs.prdata` -1.10 ns, the sequencer's `u_seq.wcnt`
--0.61 ns and `u_seq.state` -0.38 ns (the time-out compare, in the module that is being reworked
-apart); after the repair in the flow of run 3 (post_cts.tcl) the worst setup slack was +0.054 ns
+-0.61 ns and `u_seq.state` -0.38 ns (the sequencer's time-out compare and next-state logic, not
+changed here); after the repair in the flow of run 3 (post_cts.tcl) the worst setup slack was +0.054 ns
 over a 0.05 ns margin, placement parasitics, both corners.
 
 **5. The byte multiplexer far from its register (measured, run 3, routed, slow corner alone).**
