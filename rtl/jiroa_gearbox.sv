@@ -46,7 +46,8 @@
 // word domain into the byte domain has 4 ns, from a word edge to the middle byte edge. So the
 // transmit word is registered in the word domain (txw_q: the pattern multiplexer and the sequencer's
 // decode stay on the 8 ns word path) and the byte multiplexer is driven by a registered byte phase
-// per bit (ph_b: flops of the byte domain, each with a fan-out of 8), not by the toggle's XOR, which
+// per bit (ph_b: flops of the byte domain, each with a fan-out of 8; synthesis may merge the equal
+// flops into one with a buffer tree, still inside the byte domain), not by the toggle's XOR, which
 // fanned out to 128 selects from a word-domain flop within the 4 ns crossing. The register adds one
 // word clock (8 ns) from tx_word to the line; nothing in the lane depends on it (the marker search
 // and the self-synchronising checkers take any whole-word delay; rtl/README.md, Clocks).

@@ -34,9 +34,10 @@
 // words (PRBS7) or two or three words (PRBS31): the counters count errored words, not bits. A word
 // clock whose newest 31 received bits are all zero is an errored word too (neither sequence has a
 // run of 31 zeros), so that frozen zero decisions never pass.
-// Timing: the error flag is registered (the 16 three-input XORs, the 31-bit zero detect and their OR
-// take most of a word clock at the slow corner, and the flag drives the 16-bit saturating counter,
-// the lock counter and the deskew loop), so it comes one word clock after its window; cnt_en is
+// Timing: the error flag is registered (the 16 three-input XORs, the 31-bit zero detect and their OR,
+// then the 16-bit saturating counter, the lock counter and the deskew loop that the flag drives, did
+// not fit in a word clock at the slow corner: docs/notes/flow-timing.md), so it comes one word clock
+// after its window; cnt_en is
 // delayed with it, so that a counter counts the windows of the clocks in which cnt_en was high. A
 // lock is therefore seen one word clock later than the window that completed it. The checkers'
 // polynomial select is registered too (chk31: from the sequencer's state decode it fans out to the

@@ -24,7 +24,7 @@ repair_timing mends; no byte-domain path was among the failing ones.
 
 **2. The PRBS checkers (measured, run 1, placed, before repair).** With the error flag registered
 (`err_any`, `cnt_en` delayed with it), its worst path was still -0.58 ns, from `u_seq.state[2]`
-through the state's decode into `sel31` (a fan-out of 512 XOR selects through a buffer tree, 4.6 ns
+through the state's decode into `sel31` (a fan-out of 256 XOR selects through a buffer tree, 4.6 ns
 of the 8) and the checker's XOR and 31-bit zero detect into `u_prbs.err_any[11]`. Cause: the
 polynomial select, decoded from the state, reached every checker combinationally. Fix: the checkers
 take the select registered (`chk31` in jiroa_prbs; it changes one word clock after the generator's,
