@@ -1,0 +1,26 @@
+# io_pins.tcl: pin placement of jiroa_ctrl (the flow's IO_CONSTRAINTS, read before place_pins).
+# The two 4 ns paths of each bit stay near their pins: the transmit word register to tx_byte, and
+# rx_byte to the receive registers. So each bit's transmit ports (its tx_word word and its tx_byte
+# byte, to the serialiser) sit together on the bottom edge, and its receive ports (rx_byte from the
+# deserialiser, its rx_word word and rx_valid) together on the top edge (met2), bit 0 to bit 15 in
+# order along each edge. Left edge (met3): the slow analog codes and decisions (slicer_q, trim_e,
+# trim_o, dly). Right edge (met3): clocks, reset, APB, status.
+# Each bit's group (24 or 25 pins) keeps its pins in the listed order; a whole bus in one group does
+# not fit between the power stripes' blockages on one layer.
+proc jiroa_bits {name first count} {
+  set names [list]
+  for {set i $first} {$i < $first + $count} {incr i} { lappend names "${name}\[$i\]" }
+  return $names
+}
+for {set k 0} {$k < 16} {incr k} {
+  set_io_pin_constraint -region bottom:* -group -order \
+    -pin_names [concat [jiroa_bits tx_word [expr {16 * $k}] 16] [jiroa_bits tx_byte [expr {8 * $k}] 8]]
+  set_io_pin_constraint -region top:* -group -order \
+    -pin_names [concat [jiroa_bits rx_byte [expr {8 * $k}] 8] [jiroa_bits rx_word [expr {16 * $k}] 16] \
+                  [jiroa_bits rx_valid $k 1]]
+}
+set_io_pin_constraint -region left:* \
+  -pin_names [concat [jiroa_bits slicer_q 0 32] [jiroa_bits trim_e 0 80] [jiroa_bits trim_o 0 80] [jiroa_bits dly 0 80]]
+set_io_pin_constraint -region right:* \
+  -pin_names [concat clk_word clk_byte rst_n psel penable pwrite [jiroa_bits paddr 0 8] [jiroa_bits pwdata 0 16] \
+              [jiroa_bits prdata 0 16] pready [jiroa_bits status 0 8] irq tx_idle tx_ready]
