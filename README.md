@@ -11,8 +11,10 @@ for Intra-Chip and Short-Reach Chip-to-Chip Interconnects" (CICC 2018). One bit 
 here, with the logic that trains the 16 bits (rtl/, SystemVerilog) and the C++ model of the bus
 (model/) that the logic trains on. The receiver front end is drawn in Magic (layout/grs_rx_fe.tcl),
 signed off as drawn (signoff/grs_rx_fe.toml: DRC, LVS, its return loss) and simulated as extracted in
-every bench of the lane; the other blocks are schematics. The OpenROAD flow of the logic, the IBIS-AMI
-wrapping of the model and the link budget are not built yet (see Status).
+every bench of the lane; the other blocks are schematics. The logic goes through the kit's stock
+OpenROAD flow (flow/), the model ships as an IBIS-AMI kit that pyibis-ami loads (model/ami/), and a
+short link budget (model/link_budget.py) sets the margins out term by term beside the model's and the
+lane's figures.
 
 ## Block diagram
 
@@ -37,6 +39,8 @@ wrapping of the model and the link budget are not built yet (see Status).
  training: the logic's Verilator bench (tb/) closes its loops around the C++ model (model/) by DPI-C;
  the model's parameters are fitted at each corner to block simulations (benches/characterise.py), and
  the transistor lane then runs on the codes that the logic found.
+ package teams: model/ami/ jiroa_tx.so, jiroa_rx.so (AMI over the model's Driver, RxFrontEnd, Slicer),
+ jiroa.ibs and the .ami files, typ/min/max = tt/ss/ff, from the same block runs as the model's fit.
 ```
 
 ## Results
@@ -45,15 +49,10 @@ The lane's, the blocks' and the offset figures come from **schematics with the e
 (ngspice on the xschem netlists with junction areas and estimated wire loads, and on the Magic
 extraction of the drawn receiver front end grs_rx_fe, capacitance only, in place of its schematic);
 the fe row from the **extracted** front end alone; the channel rows from the **model of the package**;
-the rows marked model from the C++ model on parameters fitted at that corner to those block runs.
-Runs: `signoff sim signoff/jiroa.toml BENCH --corner C -j 1` of this checkout, `--out $RUNS/xl/lane_C`
-(lane) and `$RUNS/xb/blocks_C` (blocks), `signoff sim signoff/grs_rx_fe.toml fe --corner C --out
-$RUNS/fex/x_C` (fe), and the CI sign-off run of this checkout (`.ci/run` on a clean clone with an
-empty HOME), which gave the same figures for these rows and the offset rows' (`SIGNOFF PASS` on
-signoff/grs_rx_fe.toml; `SIGNOFF OPEN` on signoff/jiroa.toml, where only rows of signoff/pending fail;
-all three planted faults caught; 58 minutes on this machine, of which signoff's spec check 44 and its
-faults check 12, close to the hour that CI may take: docs/notes/ci-time-spare-cores.md). A row not
-met at every corner stands in signoff/pending.
+the rows marked model from the C++ model on parameters fitted at that corner to those block runs;
+the flow rows from the **routed logic** (OpenROAD, sky130hd). Every figure below is from the CI
+sign-off run of this checkout (`.ci/run` on a clean clone with an empty HOME: @CIRUN@). A row not
+met at every corner stands in signoff/pending; a stretch row is printed and gates nothing.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
@@ -66,12 +65,14 @@ met at every corner stands in signoff/pending.
 | energy: TX, RX and 1/16 of the clock path | at most 20 pJ/b | 7.34 | 5.51 | 8.73 | met |
 | model's pad eye height against the transistors' (model_eye_height) | at most 20 % | 0.17 | 0.68 | 0.77 | met |
 | model's pad eye width against the transistors' (model_eye_width) | at most 20 % | 0.69 | 0.58 | 0.73 | met |
+| model's sampling margins against the transistors' (model_sampling_margin) | at most 20 % | | | | not built (pending) |
 | model eye height at the pad on the corner's fit (model) | at least 50 mV | 169.7 | 128.2 | 220.7 | met |
 | model eye width at the pad on the corner's fit (model) | at least 0.55 UI | 0.959 | 0.938 | 0.973 | met |
 | bus bits a data bit, trained, PRBS31 with crosstalk (model) | at least 1,000,000 | 1,000,000 | 1,000,000 | 1,000,000 | met |
 | bus errors over 16 bits (model, 1 mV rms noise, 2 ps rms jitter) | 0 | 0 | 0 | 0 | met |
-| timing margin at 1e-12 (model estimate; stretch) | at least 0.3 UI | 0.872 | 0.822 | 0.896 | met |
-| training: word clocks from start to mission (model; stretch) | at most 50,000 | 23,102 | 23,179 | 23,029 | met |
+| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers (model estimate; stretch) | at least 0.3 UI | 0.319 | 0.298 | 0.253 | stretch: met at tt, missed at ss and ff |
+| training: word clocks from start to mission (model; stretch) | at most 50,000 | @TW_TT@ | @TW_SS@ | @TW_FF@ | met |
+| transmitter swing at the far-end termination (tx_swing) | 160 .. 240 mVpp | | | | not built (pending) |
 | driver supply current per UI, deviation from its mean | at most 10 % | 3.36 | 3.04 | 4.37 | met |
 | return loss at the receiver pad, DC to 1 GHz (blocks: the lane's pad) | at least 15 dB | 26.9 | 19.5 | 21.1 | met |
 | return loss at the pad of the front end alone, extracted (fe_return_loss, signoff/grs_rx_fe.toml) | at least 15 dB | 26.88 | 19.53 | 21.14 | met |
@@ -83,8 +84,37 @@ met at every corner stands in signoff/pending.
 | channel loss at 1 GHz, line alone (model of the package) | 3.0 .. 3.3 dB | 3.150 | | | met |
 | channel impedance at 1 GHz (model of the package) | 47.5 .. 52.5 ohm | 50.00 | | | met |
 | channel pulse against the IFFT of S21 (model of the package) | at most 5 % | 0.13 | | | met |
-| logic bench: failures / cases / range-flag cases / reset unknowns | 0 / at least 4 / at least 1 / 0 | 0 / 14 / 2 / 0 | | | met (no corner) |
-| OpenROAD flow of the logic (8 rows) | | | | | not built (pending) |
+| logic bench: failures / cases / range-flag cases / reset unknowns | 0 / at least 4 / at least 1 / 0 | 0 / 23 / 2 / 0 | | | met (no corner) |
+| flow: word clock period / derate early and late (routed logic) | at most 8 ns / at least 5 % | @FLOW_PD@ | | | met (no corner) |
+| flow: worst setup / hold slack at the slow corner, ss_100C_1v60 | at least 0 ns | @FLOW_SLOW@ | | | met (no corner) |
+| flow: worst setup / hold slack at the fast corner, ff_n40C_1v95 | at least 0 ns | @FLOW_FAST@ | | | met (no corner) |
+| flow: detailed-route DRC violations / antenna violations | 0 / 0 | @FLOW_VIOL@ | | | met (no corner) |
+
+Beside the rows (printed by the blocks bench, not locked; model estimates at 1e-12 with 2 ps rms
+jitter and 1 mV rms noise, every bit at its trained codes): the narrowest eye width at 1e-12 is
+0.864 / 0.812 / 0.892 UI (tt / ss / ff; `timing_width_ui`), the voltage margin at the trained instant
+355.6 / 180.1 / 495.5 mV at the slicer input, 69.1 / 38.3 / 95.6 mV referred to the pad
+(`voltage_margin_mv`). The timing margin is taken from the trained sampling instant of each bit and
+slicer to the nearer wall of its bathtub at 1e-12, the worst of the 32; an instant outside its passing
+window prints no figure. Before these sources the row printed the eye width of bit 7 (0.872 / 0.822 /
+0.896 UI), which is not a margin (docs/notes/model-timing-margin-eye-width.md). The worst is always
+the late wall: the deskew places the instant 0.1..0.2 UI after the eye's middle, and at ss three bits
+trained one UI of codes past their best (the range's end cuts the eye), so the stretch row misses at
+ss and ff.
+
+Link budget (model/link_budget.py; model/README.md, "Link budget"): far-end swing, channel loss,
+residual ISI, crosstalk, the driver's asymmetry, offset after trim, noise, jitter and slicer
+sensitivity, from the corner's fitted parameters; the blocks and lane benches print it as `budget_*`.
+
+| budget (model, fitted parameters of the corner) | tt | ss | ff |
+|---|---|---|---|
+| far-end swing | 207.9 mVpp | 177.4 mVpp | 246.0 mVpp |
+| vertical margin at the pad (budget) / the model's voltage margin at the pad | 72.3 / 69.1 mV | 52.0 / 38.3 mV | 95.5 / 95.6 mV |
+| horizontal margin, nearer side (budget) / the model's timing margin | 0.283 / 0.319 UI | 0.257 / 0.298 UI | 0.299 / 0.253 UI |
+| pad eye height: budget / model / transistor lane | 164.1 / 169.7 / 170.0 mV | 123.4 / 128.2 / 129.1 mV | 214.3 / 220.7 / 219.0 mV |
+
+At ss the budget's vertical margin is above the model's because the model's worst bits are the three
+that trained one UI of codes late; the other ss bits give 219..236 mV at the slicer input.
 
 Planted faults (tests/faults/, each a patch applied to a copy of the project by signoff's faults
 check, which the same CI run reported caught): `logic-trim-sign`, the offset calibration's trim sign
@@ -93,17 +123,45 @@ end's termination RT and its copy RM drawn as one unit instead of four in parall
 and in the layout script's unit list alike (so LVS still matches and the lane simulates the faulty
 drawing's extraction), which raises the fitted pad resistance to 166 ohm at ss and closes the model's
 pad eye to 0.47 UI there, caught by model_eye_width_blocks (docs/notes/fault-rxfe-term-mult.md: a
-blocks run of a patched copy at ss); `layout-line-bus-short` (signoff/grs_rx_fe.toml), the drawn
-front end's LINE bus cut short so that one RT unit hangs from a floating net, caught by LVS.
+blocks run of a patched copy at ss); `rxfe-balance-to-line` (signoff/grs_rx_fe.toml), the front end's
+balance resistor RM wired from LINE instead of SG (a copy of RT that kept RT's LINE label), in the
+schematic and the layout script's net table alike, so that the pad sees RM beside RT and the
+extracted fe return loss falls to 10.9 / 13.8 / 8.9 dB at tt / ss / ff, caught by fe_return_loss at
+every corner (docs/notes/fault-rxfe-balance-to-line.md); `layout-line-bus-short`
+(signoff/grs_rx_fe.toml), the drawn front end's LINE bus cut short so that one RT unit hangs from a
+floating net, caught by LVS.
+
+The logic bench (tb/run_logic.py, bench `logic`; the model on the hand-written tt file and on the ff
+and ss fits of the blocks bench, tests/cases/model_params_{ff,ss}_fit.txt) runs 23 cases: every
+sequencer time-out (shortened by its register, then a clean new bring-up), a bus whose every bit deskew
+flags (FAIL with failure code 7, never MISSION), restart, abort and a start during a running
+bring-up, user words compared word for word across the slip, and the range flag counted only when
+the out-of-range slicer's flag alone is raised (2 cases; under the planted trim-sign fault none, and
+hundreds of failed checks). The Icarus reset test checks every output at every byte clock through two
+resets and a short bring-up and reads every register. Defects found and repaired on the way (each a
+note in docs/notes/logic-*.md): the loops ran on after a time-out, a restart took the old run's
+`done`, a bus with no bit deskewed reported trained, flags survived a restart. The logic's rules for
+abort, restart and `rx_valid` are in rtl/README.md.
+
+The routed logic (flow/README.md): @FLOW_CELLS@; docs/plots/logic_routed.png. The flow pipelines
+the transmit word, each bit's byte phase and the PRBS checkers' error flag, and times the word and
+byte clocks as related (docs/notes/flow-timing.md).
+
+The IBIS-AMI kit (model/ami/README.md; `make ami`): through pyibis-ami on the package channel the AMI
+eye is within 0.35 % in height and 0.04 % in width of the C++ model's at tt, ss and ff (model, on the
+fits of the blocks runs of these sources; 854.9 mV / 0.976 UI against 857.5 mV / 0.976 UI at tt, at
+the front end's output); `check-ami` passes the IBIS file's three AMI test configurations; a fuzz run
+of 500 malformed cases (seed 1) gets a message for every case and no crash. The IBIS tables
+(typ/min/max = tt/ss/ff) come from the blocks bench's own decks (benches/blocks/drv_iv.cir and the
+driver levels) at each corner.
 
 The lane's trained codes: trim 17 / 17 (+1 / +1) and delay 25 at tt, 0 / 17 and 6 at ss, 0 / 0 and
 15 at ff (the logic on that corner's model). A few hundred bits in a noiseless transient prove no low
 error rate; the model's bus carries the long runs. Plots: docs/plots/eye_tt.png, eye_ss.png,
-eye_ff.png (the lane runs $RUNS/xl/lane_C above), layout_grs_rx_fe.png (the drawn front end),
-training_trace.png and bathtub.png (model; the bus run of $RUNS/xb/blocks_tt), channel_loss.png.
-On its way to the extracted front end the lane met one design failure: at ss the logic's liveness
-test (ALIVE) ran on the reset delay code at the edge of the eye and timed out on 4 of 16 bits; it now
-leaves the marker words' end bits free (docs/notes/alive-marker-edge-bit.md).
+eye_ff.png (lane runs $RUNS/xl/lane_C of an earlier checkout with the same lane sources),
+layout_grs_rx_fe.png (the drawn front end), logic_routed.png (the routed logic), training_trace.png
+(model; the bus run of $RUNS/xb/blocks_tt), bathtub.png (model; bit 3 at tt, the worst bit and slicer,
+with the trained instant and its walls marked), channel_loss.png.
 The offset bench found, at ss, the two slicers' decisions coupled through the front end's outputs
 (one slicer's precharge starts before the other's decision: docs/notes/offset-odd-slicer-ss.md);
 the row holds, by 0.82 mV. Before trim the worst sample is 7.9..8.4 mV on the extracted front end
@@ -123,7 +181,7 @@ made it, in this checkout or in an earlier one with the same sources for that be
 The project needs these tools of the machine: `signoff` (the sign-off command: `signoff help`), ngspice
 45, xschem, Magic (and the KLayout and Netgen that signoff runs for DRC and LVS), the SKY130 kit at
 `$PDK_ROOT/sky130A`, Verilator, Icarus Verilog (iverilog, vvp), Yosys
-(with read_slang), g++, GNU make and patch, and Python 3 with the packages of `requirements.txt`
+(with read_slang), OpenROAD with the OpenROAD flow scripts at `$FLOW_HOME`, g++, GNU make and patch, and Python 3 with the packages of `requirements.txt`
 (`python3 -m pip install -r requirements.txt`; `.ci/run` installs them and checks the rest).
 
     make lane     # the lane at typical: the characterisation and fit of the model, the logic's
@@ -131,14 +189,21 @@ The project needs these tools of the machine: `signoff` (the sign-off command: `
                   # prints the codes, errors, bits, eye, sampling margin, energy and the model's eye
     make test     # the project's tests: measurements, channel post-processing, the IP's netlist
                   # rules, the characterisation's fits and parsers, the model's unit tests, the
-                  # logic's lint (Verilator, Icarus, Yosys)
+                  # bathtub margins and the link budget, the AMI libraries in pyibis-ami (eye
+                  # against the model, check-ami, fuzz), the flow bench's readers, the logic's
+                  # lint (Verilator, Icarus, Yosys)
 
 Both install the Python packages of requirements.txt and build what they use (leaf netlists, the
-front end's layout, the model, the logic's benches). `make lane` runs `signoff sim signoff/jiroa.toml
+front end's layout, the model, the AMI kit, the logic's benches). `make lane` runs `signoff sim signoff/jiroa.toml
 lane --corner tt` (about 41 minutes: one CPU, and a second one for the clock path's decks during the
 first 8 minutes of its characterisation; $RUNS/xl/lane_tt). `make layout` draws the front end alone
 (build/layout/grs_rx_fe.gds and .mag); `signoff run signoff/grs_rx_fe.toml` signs it off in under a
-minute. `make logic` runs the logic bench alone, `make signoff` runs `signoff run` on
+minute. `make logic` runs the logic bench alone; `make flow` runs the logic through the stock
+OpenROAD flow in build/flow and prints the flow bench's figures (3 cores, about 25 minutes; `make
+flow-plot` redraws docs/plots/logic_routed.png from it); `make ami` builds the IBIS-AMI kit in
+build/model/ami/ (model/ami/README.md shows a package team how to load it in pyibis-ami);
+`python3 model/link_budget.py --run RUN_FOLDER` prints a corner's link budget beside its model
+figures. `make signoff` runs `signoff run` on
 every configuration in signoff/, as CI does (`.ci/run`). `signoff`'s last line is its verdict: only `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 `python3 benches/plot_eye.py RUN_FOLDER` redraws docs/plots/eye_tt.png from a lane run, and
@@ -164,7 +229,8 @@ every configuration in signoff/, as CI does (`.ci/run`). `signoff`'s last line i
 | `clkdiv` | SPICE, netlists/clkdiv.spice | CK → CK250 CK125; VDD VSS |
 | own digital leaves | leaves, cells/ | `inv`, `inv_x4`, `nor2`, `mux2`, `dff_r` |
 | `jiroa_ctrl` | SystemVerilog, rtl/ (rtl/README.md lists every port) | clk_word clk_byte rst_n, APB3; per bit rx_byte[7:0] slicer_q[1:0] → tx_byte[7:0] trim_e[4:0] trim_o[4:0] dly[4:0]; tx_idle status[7:0] irq; user tx_word/rx_word (16 b per bit) |
-| C++ model | model/ (model/README.md) | `jiroa_model pad|bathtub|bus|channel`; the DPI layer `jm_*` of docs/interfaces.md |
+| C++ model | model/ (model/README.md) | `jiroa_model pad|bathtub|bus|channel|impulse`; the DPI layer `jm_*` of docs/interfaces.md |
+| IBIS-AMI kit | model/ami/ (model/ami/README.md) | `jiroa_tx.so`, `jiroa_rx.so` (`AMI_Init`, `AMI_GetWave`, `AMI_Close`), `jiroa_tx.ami`, `jiroa_rx.ami`, `jiroa.ibs` (models jiroa_tx, jiroa_rx; typ/min/max = tt/ss/ff) |
 
 Bench-only parts (never in the IP): `pkg_channel`, `pkg_line_nopad`, `pkg_pdn` (channel/), and the
 bench sources of benches/jiroa_bench.py, each behind a real source impedance with real edges.
@@ -187,9 +253,11 @@ bench sources of benches/jiroa_bench.py, each behind a real source impedance wit
 | grs_rx, grs_rx_clk | netlists/grs_rx.spice, grs_rx_clk.spice | SPICE over leaves | yes: lane | no | no |
 | inv, inv_x4, nor2, mux2, dff_r | cells/*.sch | yes | yes: lane | no | no |
 | pkg_channel, pkg_line_nopad, pkg_pdn | channel/ (bench only) | generated / SPICE | yes: channel, lane | n/a | n/a |
-| logic (SystemVerilog) | rtl/ (7 modules) | RTL; Verilator lint, Icarus, Yosys synth (about 13,700 generic cells) | yes: logic bench (Verilator, DPI to the model), Icarus reset test | OpenROAD flow not built | n/a |
+| logic (SystemVerilog) | rtl/ (7 modules and a package) | RTL; Verilator lint, Icarus, Yosys synth (about 15,200 generic cells) | yes: logic bench (Verilator, DPI to the model), Icarus reset test | routed: stock OpenROAD flow on sky130hd (flow/), no route or antenna violation, timed alone at the slow and fast corners | n/a |
 | C++ model, DPI | model/ | C++17, one class a block | fitted at each corner by the blocks and lane benches; against the transistors' pad eye in the lane bench | n/a | n/a |
-| IBIS-AMI, link budget | | not built | | | |
+| IBIS-AMI kit | model/ami/ | C++17 over the model's classes; .ibs and .ami generated from the blocks runs | loaded and run by pyibis-ami in `make test` (eye against the C++ model, check-ami, fuzz) | n/a | n/a |
+| link budget | model/link_budget.py | Python | printed by the blocks and lane benches at each corner | n/a | n/a |
+| model's sampling margins against the lane's | | not built (pending) | | | |
 
 ## Repository
 
@@ -198,8 +266,9 @@ bench sources of benches/jiroa_bench.py, each behind a real source impedance wit
 bench script, block benches, measurements, decks and plots, and the characterisation that fits the
 model's parameters at each corner (benches/characterise.py and .md; the benches `blocks` and `lane`
 run it and write `model/params.txt` in their run folders) · `model/` the C++ model, its DPI layer and
-command-line tool · `rtl/` the logic · `tb/` its benches (Verilator with the model by DPI, Icarus) ·
+command-line tool, the IBIS-AMI kit (model/ami/) and the link budget · `rtl/` the logic · `tb/` its
+benches (Verilator with the model by DPI, Icarus) · `flow/` the logic's OpenROAD flow (config, SDC,
+pins, the script and the bench `flow`) ·
 `layout/` the front end's Magic script and its plot · `signoff/` configurations (jiroa.toml: the lane;
 grs_rx_fe.toml: the drawn front end), locked limits, pending list · `docs/` datasheet, interfaces,
 plots, design notes · `tests/` tests, their cases and the planted faults · `.ci/run` CI.
-Not built yet: `flow/` (signoff/pending lists it).
