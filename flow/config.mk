@@ -9,8 +9,9 @@ export DESIGN_NICKNAME = jiroa
 export PLATFORM        = sky130hd
 
 # SystemVerilog through Yosys's slang front end (the default reader refuses the RTL's constructs)
+# (the files of RTL_SRC in tb/logic.mk, the package first)
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES = $(addprefix $(JIROA_ROOT)/rtl/,jiroa_prbs.sv jiroa_gearbox.sv jiroa_offset_cal.sv \
+export VERILOG_FILES = $(addprefix $(JIROA_ROOT)/rtl/,jiroa_pkg.sv jiroa_prbs.sv jiroa_gearbox.sv jiroa_offset_cal.sv \
                          jiroa_deskew.sv jiroa_seq.sv jiroa_regs.sv jiroa_ctrl.sv)
 export SDC_FILE  = $(JIROA_FLOW_DIR)/jiroa_ctrl.sdc
 # the SDC again after the clock tree (post_cts.tcl), when SDC_FILE is no longer set
