@@ -131,13 +131,25 @@ trained code. Runs: $RUNS/xb/blocks_tt, blocks_ss, blocks_ff of this checkout an
 | bus bits a data bit (PRBS31) | model_bus_bits | at least 1,000,000 | 1,000,000 | 1,000,000 | 1,000,000 |
 | bus errors, 16 bits | model_bus_errors | 0 | 0 | 0 | 0 |
 | model speed, bus bits per CPU second (with other runs beside it) | | | 0.93 M | 1.14 M | 1.02 M |
-| timing margin at 1e-12, 2 ps rms jitter, 1 mV rms noise (model estimate) | timing_margin (stretch) | at least 0.3 UI | 0.872 UI | 0.822 UI | 0.896 UI |
+| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers, 2 ps rms jitter, 1 mV rms noise (model estimate) | timing_margin (stretch) | at least 0.3 UI | 0.319 UI (bit 3, odd, code 25) | 0.298 UI (bit 7, odd, code 5) | 0.253 UI (bit 6, even, code 15) |
+| the same, early / late side of that slicer | | | 0.556 / 0.319 UI | 0.527 / 0.298 UI | 0.644 / 0.253 UI |
+| eye width at 1e-12, narrowest bit and slicer (not a margin) | | | 0.864 UI | 0.812 UI | 0.892 UI |
+| voltage margin at 1e-12 at the trained instant, worst bit and slicer: slicer input (pad) | | | 355.6 (69.1) mV | 180.1 (38.3) mV | 495.5 (95.6) mV |
 | word clocks from the start of bring-up to mission, the bus run | training_time (stretch) | at most 50,000 | 23,102 | 23,179 | 23,029 |
 
-docs/plots/bathtub.png is the model's bathtub (both slicers) on the trained code. The model's timing
-margin is the whole width of the phases with a BER below 1e-12; the transistors' sampling margin is
-the nearer side only, from the clock edge, so the two compare as 0.874 UI against the lane's window of
-213 + 255 ps = 0.94 UI (even slicer, tt).
+docs/plots/bathtub.png is the model's bathtub (both slicers) of the worst bit at tt (bit 3, code 25),
+with the trained instant and each slicer's walls at 1e-12 marked. The timing margin is read, for each
+of the 16 bits and both slicers at the codes the logic trained (the bus run's report, with the bus
+case's per-bit skews and offsets that the training saw), from the trained sampling instant to the
+nearer wall of that slicer's bathtub at 1e-12; the row takes the worst of the 32, and an instant
+outside its passing window prints no figure (the row is then not measured). Before these sources the
+row printed bit 7's eye width at 1e-12 (0.872 / 0.822 / 0.896 UI), which is not a margin
+(docs/notes/model-timing-margin-eye-width.md). The nearer wall is the late one on every worst slicer:
+the deskew's rule (14 codes after the early edge, or 8 before the late one) puts the instant 0.1..0.2
+UI after the eye's middle; at ss bits 0, 9 and 13 trained on code 24, one UI of codes past their best,
+where the range's end cuts the eye. The stretch row is met at tt and missed at ss and ff; it gates
+nothing. The transistors' sampling margin (the lane's row) is noiseless and from the clock edge, so the
+two do not compare one for one: the lane's is 0.428 UI at tt.
 
 ## Blocks (bench `blocks`, schematic, extracted front end)
 
@@ -228,7 +240,89 @@ $RUNS/xl/lane_tt, lane_ss and lane_ff (extracted front end). docs/plots/training
 $RUNS/xb/blocks_tt's bus run (benches/plot_training.py); docs/plots/bathtub.png: the model's bathtub of
 bit 7 on its trained code in $RUNS/xb/blocks_tt (benches/plot_bathtub.py).
 
+## Link budget (model/link_budget.py, model)
+
+The budget adds the far-end swing and takes off, term by term, the channel's loss at the main cursor,
+the residual ISI, the two neighbours' crosstalk, the driver's asymmetry, the offset after trim, the
+noise at 1e-12 (1 mV rms at the pad) and the slicer's sensitivity; horizontally the jitter at 1e-12
+(2 ps rms) and the placement of the trained instant. Its inputs are the corner's fitted parameters
+(the blocks runs of the CI run) and the channel's pulse; model/README.md, "Link budget", gives each
+rule. The blocks and lane benches print it as `budget_*`.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| far-end swing | 207.9 mVpp | 177.4 mVpp | 246.0 mVpp |
+| channel loss at the main cursor | 8.4 mV | 11.2 mV | 5.7 mV |
+| residual ISI | 9.0 mV | 11.3 mV | 7.2 mV |
+| crosstalk | 5.0 mV | 4.3 mV | 5.8 mV |
+| driver asymmetry | 1.5 mV | 2.4 mV | 1.0 mV |
+| offset after trim | 0.7 mV | 0.7 mV | 0.8 mV |
+| noise at 1e-12 | 6.9 mV | 6.9 mV | 6.9 mV |
+| vertical margin at the pad: budget / model | 72.3 / 69.1 mV | 52.0 / 38.3 mV | 95.5 / 95.6 mV |
+| horizontal margin, nearer side: budget / model | 0.283 / 0.319 UI | 0.257 / 0.298 UI | 0.299 / 0.253 UI |
+| pad eye height: budget / model / transistor lane | 164.1 / 169.7 / 170.0 mV | 123.4 / 128.2 / 129.1 mV | 214.3 / 220.7 / 219.0 mV |
+| pad eye width: budget / model / transistor lane | 0.942 / 0.959 / 0.953 UI | 0.914 / 0.938 / 0.933 UI | 0.956 / 0.973 / 0.966 UI |
+
+At ss the model's voltage margin is below the budget's because its worst bits are the three trained
+one UI of codes late (above); the other ss bits give 219..236 mV at the slicer input.
+
+## The logic (rtl/, bench `logic`; flow/, bench `flow`)
+
+The logic bench (tb/run_logic.py: Verilator with the model by DPI, and the Icarus reset test) runs
+23 cases on the model: the hand-written tt parameter file and the ss and ff fits of the blocks bench
+(tests/cases/model_params_{ss,ff}_fit.txt). Every sequencer time-out is exercised (shortened by its
+register); a bus on which deskew flags every bit must end in FAIL with failure code 7; restart, abort
+and a start during a bring-up; user words compared word for word across the slip; the range flag
+counted only when the out-of-range slicer's flag alone is raised. The rules for abort, restart and
+`rx_valid` are in rtl/README.md.
+
+| figure | row | limit | value |
+|---|---|---|---|
+| failed checks | logic_failures | 0 | 0 |
+| cases | logic_cases | at least 4 | 23 |
+| cases with the range flag raised on the out-of-range slicer alone | logic_range_flag | at least 1 | 2 |
+| outputs unknown in the Icarus reset test | logic_reset_unknown | 0 | 0 |
+
+The routed logic: the stock ORFS flow of `$FLOW_HOME` on sky130hd (flow/README.md: slang front end,
+both corners repaired together, the SDC's clocks related, 5 % derate early and late), then each corner
+timed alone with its own Liberty on the routed layout and its extracted parasitics.
+
+| figure | row | limit | value |
+|---|---|---|---|
+| word clock period timed (the byte clock 4 ns, related) | flow_period | at most 8 ns | @FLOW_PERIOD@ |
+| derate, early and late | flow_derate | at least 5 % | @FLOW_DERATE@ |
+| worst setup / hold slack, ss_100C_1v60 | flow_setup_slow, flow_hold_slow | at least 0 | @FLOW_SLOW@ |
+| worst setup / hold slack, ff_n40C_1v95 | flow_setup_fast, flow_hold_fast | at least 0 | @FLOW_FAST@ |
+| detailed-route DRC violations | flow_route_violations | 0 | @FLOW_DRC@ |
+| antenna violations | flow_antenna_violations | 0 | @FLOW_ANT@ |
+| cells / flops / cell area | | | @FLOW_CELLS@ |
+
+![routed logic](plots/logic_routed.png)
+
+## IBIS-AMI kit (model/ami/, model)
+
+`make ami` builds `jiroa_tx.so` and `jiroa_rx.so` (a thin `extern "C"` layer over the model's Driver,
+RxFrontEnd and Slicer), `jiroa_tx.ami`, `jiroa_rx.ami` and `jiroa.ibs` into build/model/ami/; typ /
+min / max are tt / ss / ff. The `.ibs` tables and the `.ami` values are generated by
+model/ami/gen_ibis.py from the blocks bench's runs at each corner: [Pullup] and [Pulldown] from the
+driver with its line held (benches/blocks/drv_iv.cir), [Ramp] and the waveforms from the driver's
+levels into 50 ohm, the receiver's clamp and C_comp from the fitted termination. Not characterised:
+the transmitter's C_comp (0 in the file) and the receiver's Vinl / Vinh (a nominal +-5 mV).
+Through pyibis-ami on the package channel (PRBS7, the neighbours idle, 32 samples a UI, at the front
+end's output):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| eye height, C++ model / AMI | 857.5 / 854.9 mV | 579.5 / 577.6 mV | 1141.2 / 1137.7 mV |
+| eye width, C++ model / AMI | 0.9763 / 0.9762 UI | 0.9494 / 0.9490 UI | 0.9896 / 0.9898 UI |
+
+`make test` loads both libraries headless (IBISModel, AMIParamConfigurator, AMIModel,
+AMIModelInitializer, getWave), compares the eye within 5 %, runs `check-ami` on three `[AMI Test
+Configuration]` blocks and a fuzz run of 500 malformed cases (seed 1): every case gets a message and
+none crashes. model/ami/README.md shows how to load the kit and what each parameter means.
+
 ## Not measured yet
 
-The logic's OpenROAD flow, the IBIS-AMI model and the link budget; the layout of every block but the
-front end (they are simulated as schematics with estimated wire loads). signoff/pending lists each.
+The transmitter's far-end swing as a row (tx_swing) and the model's sampling margins against the
+lane's (model_sampling_margin); the layout of every block but the front end (they are simulated as
+schematics with estimated wire loads). signoff/pending lists the two rows.
