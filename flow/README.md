@@ -98,6 +98,11 @@ Worst paths (the same run):
 - hold, fast: the byte domain's synchronised reset at `u_gbx.tx_byte[2]` (removal) +0.083 ns, then
   `rx_byte[13]` -> `u_gbx.g_bit[1].cur[13]` +0.087 ns.
 
+A second run with `SETUP_SLACK_MARGIN = 0.2` instead of 0.1 (`$RUNS/flow2`, the same bench) gave
++0.062 ns setup at the slow corner (+0.270 hold; fast +2.003 / +0.083), 15,437 cells: the larger
+margin before the route buys nothing after it, so 0.1 is kept. The two runs differ by 0.014 ns on
+the worst path: the slack left on the APB read path is thin (flow-timing.md, item 5).
+
 The routed layout: docs/plots/logic_routed.png (the five routing metals, flow/plot_routed.py from
 this run's 6_final.gds). The timing failures met on the way and their fixes are in
 docs/notes/flow-timing.md.
