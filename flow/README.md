@@ -6,7 +6,7 @@ detailed route, then the routed layout timed at each corner with that corner's L
 
     make flow           the flow in build/flow and its figures (flow/flow_bench.py; 3 cores)
     make flow-plot      docs/plots/logic_routed.png from build/flow (KLayout's module in $PYTHON_EXE)
-    signoff sim signoff/jiroa.toml flow --corner tt -j 3 --out build/work/flow   the bench `flow`
+    signoff sim signoff/jiroa.toml flow --corner tt -j 3 --out $RUNS/flow   the bench `flow`
 
 | file | what it is |
 |---|---|
@@ -64,7 +64,7 @@ is written in `$FLOW_HOME`. The bench runs the flow in `orfs/` of its run folder
 
 ## Results
 
-Run `$RUNS/flow` (`signoff sim signoff/jiroa.toml flow --corner tt -j 3 --out build/work/flow`; the
+Run `$RUNS/flow` (`signoff sim signoff/jiroa.toml flow --corner tt -j 3 --out $RUNS/flow`; the
 flow's folder is spec/flow/tt/orfs in it), on the RTL of this branch: the routed layout (6_final.odb,
 6_final.spef from the flow's own RC extraction), each corner timed alone by flow/sta_corner.tcl.
 

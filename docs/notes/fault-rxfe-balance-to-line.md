@@ -26,9 +26,9 @@ real pad impedance between 34.9 and 71.6 ohm; the fault puts it at 23.6 to 33.1 
 at every corner.
 
 **Measured (fe bench).** The patch applied to a copy of this checkout (`patch -p1`, `make netlists
-layout`), then `signoff sim signoff/grs_rx_fe.toml fe --corner C -j 1 --out build/work/fault_C` in
-that copy (extracted front end) and `--schematic --out build/work/fault_sch_C` (schematic); the clean
-figures are the same bench on this checkout (`build/work/base_C`, extracted; `build/work/base_sch_C`,
+layout`), then `signoff sim signoff/grs_rx_fe.toml fe --corner C -j 1 --out $RUNS/fault_C` in
+that copy (extracted front end) and `--schematic --out $RUNS/fault_sch_C` (schematic); the clean
+figures are the same bench on this checkout (`$RUNS/base_C`, extracted; `$RUNS/base_sch_C`,
 schematic).
 
 | figure (extracted) | tt | ss | ff |
