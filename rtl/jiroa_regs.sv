@@ -3,10 +3,14 @@
 // codes (the pins' registers: the loops load them, a write overrides them).
 //
 // Ports (clk the word clock, which is also the APB clock; rst_n asynchronous, active low):
-//   APB3 slave: psel penable pwrite paddr[7:0] pwdata[15:0] -> prdata[15:0] pready. pready is
-//     always 1 (no wait state); a write takes effect at the end of its access phase; prdata is
-//     registered at the end of the setup phase and held through the access phase. pslverr is not
-//     provided: an unmapped address reads 0 and ignores writes.
+//   APB3 slave: psel penable pwrite paddr[7:0] pwdata[15:0] -> prdata[15:0] pready. Every access
+//     has one wait state: paddr, pwrite and pwdata are registered at the end of the setup phase;
+//     in the first access clock pready is 0 while the registered address is decoded (a write
+//     takes effect at the end of that clock, a read's prdata is registered then); in the second
+//     pready is 1 and the access ends. So no port reaches a decode and a register in one clock
+//     (the APB ports' budget, flow/jiroa_ctrl.sdc, leaves too little of the word clock for both).
+//     pready is a register's output. pslverr is not provided: an unmapped address reads 0 and
+//     ignores writes.
 //   control out: start, clr_err, abort (one-clock pulses), mis_prbs31, mis_prbs, skip_offset,
 //     skip_deskew (levels), inject[NB-1:0] (one-clock mask), and the set-up values cal_n,
 //     cal_settle, dsk_words, dsk_settle, prbs_words, to_alive, to_offset, to_deskew, to_align,
@@ -31,9 +35,7 @@ module jiroa_regs
   input  logic             psel,
   input  logic             penable,
   input  logic             pwrite,
-  /* verilator lint_off UNUSEDSIGNAL */
   input  logic [7:0]       paddr,      // bit 0 unused: 16-bit registers at even addresses
-  /* verilator lint_on UNUSEDSIGNAL */
   input  logic [15:0]      pwdata,
   output logic [15:0]      prdata,
   output logic             pready,
@@ -92,6 +94,27 @@ module jiroa_regs
                          W_TO_DESKEW = A_TO_DESKEW[7:1], W_TO_ALIGN = A_TO_ALIGN[7:1],
                          W_TO_LOCK = A_TO_LOCK[7:1], W_SLIP = A_SLIP[7:1];
 
+  // ---- the access, registered at the end of its setup phase; pend marks its first access clock
+  logic        pend, w_q;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [7:0]  a_q;      // bit 0 unused
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [15:0] d_q;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      pend <= 1'b0;
+      w_q  <= 1'b0;
+      a_q  <= '0;
+      d_q  <= '0;
+    end else begin
+      pend <= psel && !penable;
+      if (psel && !penable) begin
+        w_q <= pwrite;
+        a_q <= paddr;
+        d_q <= pwdata;
+      end
+    end
+
   logic [6:0] wa;
   logic [2:0] wa_bank;   // 0, 1: control and status; 2: codes; 3: error counters
   logic [5:0] ra;        // byte address within the control bank (bit 0 taken as 0)
@@ -99,14 +122,14 @@ module jiroa_regs
   logic       is_slip;   // 0x30..0x36
   logic [3:0] bi;        // bit of the code and error banks
   logic       wr;
-  assign wa      = paddr[7:1];
-  assign wa_bank = paddr[7:5];
-  assign ra      = {paddr[5:1], 1'b0};
-  assign wa_slip = paddr[2:1];
-  assign is_slip = (paddr[5:3] == A_SLIP[5:3]);
-  assign bi      = paddr[4:1];
-  assign wr     = psel && penable && pwrite;
-  assign pready = 1'b1;
+  assign wa      = a_q[7:1];
+  assign wa_bank = a_q[7:5];
+  assign ra      = {a_q[5:1], 1'b0};
+  assign wa_slip = a_q[2:1];
+  assign is_slip = (a_q[5:3] == A_SLIP[5:3]);
+  assign bi      = a_q[4:1];
+  assign wr     = pend && w_q;
+  assign pready = !pend;
 
   logic [7:0] events, irq_en;
 
@@ -135,40 +158,40 @@ module jiroa_regs
       to_lock     <= D_TO_LOCK;
       irq         <= 1'b0;
     end else begin
-      start   <= wr && wa == W_CTRL && pwdata[C_START];
-      clr_err <= wr && wa == W_CTRL && pwdata[C_CLR_ERR];
-      abort   <= wr && wa == W_CTRL && pwdata[C_ABORT];
-      inject  <= (wr && wa == W_INJECT) ? pwdata[NB-1:0] : '0;
+      start   <= wr && wa == W_CTRL && d_q[C_START];
+      clr_err <= wr && wa == W_CTRL && d_q[C_CLR_ERR];
+      abort   <= wr && wa == W_CTRL && d_q[C_ABORT];
+      inject  <= (wr && wa == W_INJECT) ? d_q[NB-1:0] : '0;
       if (wr) begin
         case (wa)
           W_CTRL: begin
-            mis_prbs31  <= pwdata[C_PRBS31];
-            mis_prbs    <= pwdata[C_MIS_PRBS];
-            skip_offset <= pwdata[C_SKIP_OFF];
-            skip_deskew <= pwdata[C_SKIP_DSK];
+            mis_prbs31  <= d_q[C_PRBS31];
+            mis_prbs    <= d_q[C_MIS_PRBS];
+            skip_offset <= d_q[C_SKIP_OFF];
+            skip_deskew <= d_q[C_SKIP_DSK];
           end
-          W_IRQ_EN:     irq_en     <= pwdata[7:0];
-          W_CAL_N:      cal_n      <= pwdata[7:0];
-          W_CAL_SETTLE: cal_settle <= pwdata[7:0];
-          W_DSK_WORDS:  dsk_words  <= pwdata[7:0];
-          W_DSK_SETTLE: dsk_settle <= pwdata[7:0];
-          W_PRBS_WORDS: prbs_words <= pwdata;
-          W_TO_ALIVE:   to_alive   <= pwdata;
-          W_TO_OFFSET:  to_offset  <= pwdata;
-          W_TO_DESKEW:  to_deskew  <= pwdata;
-          W_TO_ALIGN:   to_align   <= pwdata;
-          W_TO_LOCK:    to_lock    <= pwdata;
+          W_IRQ_EN:     irq_en     <= d_q[7:0];
+          W_CAL_N:      cal_n      <= d_q[7:0];
+          W_CAL_SETTLE: cal_settle <= d_q[7:0];
+          W_DSK_WORDS:  dsk_words  <= d_q[7:0];
+          W_DSK_SETTLE: dsk_settle <= d_q[7:0];
+          W_PRBS_WORDS: prbs_words <= d_q;
+          W_TO_ALIVE:   to_alive   <= d_q;
+          W_TO_OFFSET:  to_offset  <= d_q;
+          W_TO_DESKEW:  to_deskew  <= d_q;
+          W_TO_ALIGN:   to_align   <= d_q;
+          W_TO_LOCK:    to_lock    <= d_q;
           default: ;
         endcase
       end
       // events: write 1 to clear; a new event wins
-      events <= (events & ~((wr && wa == W_EVENTS) ? pwdata[7:0] : 8'h00)) | ev;
+      events <= (events & ~((wr && wa == W_EVENTS) ? d_q[7:0] : 8'h00)) | ev;
       irq    <= |(events & irq_en);
     end
   end
 
   // ---- slip writes go to the gearbox
-  assign slip_wdata = pwdata;
+  assign slip_wdata = d_q;
   always_comb
     for (int k = 0; k < NB; k++) slip_we[k] = wr && wa == W_SLIP + 7'(k / 4);
 
@@ -185,11 +208,11 @@ module jiroa_regs
     end else begin
       for (int k = 0; k < NB; k++) begin
         if (cal_load[2*k])         trim_e[k*5 +: 5] <= cal_code;
-        else if (code_we[k])       trim_e[k*5 +: 5] <= pwdata[4:0];
+        else if (code_we[k])       trim_e[k*5 +: 5] <= d_q[4:0];
         if (cal_load[2*k+1])       trim_o[k*5 +: 5] <= cal_code;
-        else if (code_we[k])       trim_o[k*5 +: 5] <= pwdata[9:5];
+        else if (code_we[k])       trim_o[k*5 +: 5] <= d_q[9:5];
         if (dsk_load && dsk_lane == 4'(k)) dly[k*5 +: 5] <= dsk_code;
-        else if (code_we[k])       dly[k*5 +: 5] <= pwdata[14:10];
+        else if (code_we[k])       dly[k*5 +: 5] <= d_q[14:10];
       end
     end
   end
@@ -252,6 +275,6 @@ module jiroa_regs
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)                          prdata <= '0;
-    else if (psel && !penable && !pwrite) prdata <= rd;
+    else if (pend && !w_q)               prdata <= rd;
 
 endmodule

@@ -222,10 +222,15 @@ module jiroa_seq
     else if (abort) nxt = S_IDLE;
   end
 
-  // a loop ending with its done loads its last code in that clock: only other ways out abort it
+  // a loop ending with its done loads its last code in that clock: only other ways out abort it.
+  // Written from the state's own ways out (the cases of S_OFFSET and S_DESKEW above: a skip or the
+  // time-out; restart and abort), not from nxt != state, so that the whole next-state cone (the
+  // other states' waits on part, aligned and lock) does not sit in front of every loop register.
   assign leave     = (nxt != state) || restart;
-  assign cal_abort = (state == S_OFFSET && leave && !(cal_run && cal_done)) || restart || abort;
-  assign dsk_abort = (state == S_DESKEW && leave && !(dsk_run && dsk_done)) || restart || abort;
+  assign cal_abort = (state == S_OFFSET && !(cal_run && cal_done) && (skip_offset || tout))
+                     || restart || abort;
+  assign dsk_abort = (state == S_DESKEW && !(dsk_run && dsk_done) && (skip_deskew || tout))
+                     || restart || abort;
 
   // ---- the time-out's limit, chosen by the registered state (loaded in the state's first clock)
   logic [15:0] to_cur;

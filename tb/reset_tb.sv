@@ -102,7 +102,8 @@ module reset_tb;
     psel = 1'b1; penable = 1'b0; pwrite = 1'b1; paddr = a; pwdata = d;
     @(posedge clk_word); #100;
     penable = 1'b1;
-    @(posedge clk_word); #100;
+    do @(posedge clk_word); while (!pready);   // one wait state (jiroa_regs)
+    #100;
     psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
   endtask
 
@@ -111,7 +112,7 @@ module reset_tb;
     psel = 1'b1; penable = 1'b0; pwrite = 1'b0; paddr = a;
     @(posedge clk_word); #100;
     penable = 1'b1;
-    @(posedge clk_word);
+    do @(posedge clk_word); while (!pready);   // one wait state (jiroa_regs)
     d = prdata;
     #100;
     psel = 1'b0; penable = 1'b0;

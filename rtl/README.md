@@ -30,7 +30,7 @@ Bit k of a flattened vector sits at `[W*k+W-1 : W*k]`.
 | `clk_byte` | in | 1 | | 250 MHz byte clock, rising edges aligned with clk_word's |
 | `rst_n` | in | 1 | async | reset, active low; asserted at once, released through two flops in each domain |
 | `psel penable pwrite paddr[7:0] pwdata[15:0]` | in | | clk_word | APB3 |
-| `prdata[15:0] pready` | out | | clk_word | APB3; pready is always 1 |
+| `prdata[15:0] pready` | out | | clk_word | APB3; one wait state on every access (pready 0 in the first access clock), pready registered |
 | `tx_byte` | out | 16×8 | clk_byte | to each serialiser, D0 first; registered |
 | `rx_byte` | in | 16×8 | clk_byte | from each deserialiser, Q0 the first bit received |
 | `slicer_q` | in | 16×2 | async | `{odd, even}` latest decision of each bit's slicers; two flops on clk_word |
@@ -99,8 +99,11 @@ sky130hd at the slow corner needed them (docs/notes/flow-timing.md); each adds o
 ## Register map
 
 16-bit registers at even byte addresses (`paddr[0]` is ignored). An unmapped address reads 0 and
-ignores writes. Writes take effect at the end of the access phase; reads are registered at the end
-of the setup phase.
+ignores writes. Every access has one wait state: the address, pwrite and pwdata are registered at the end of the
+setup phase, and in the first access clock (pready 0) the registered address is decoded: a write
+takes effect at the end of that clock and a read's prdata is registered then; the access ends at the
+end of the second access clock (pready 1). No APB port then reaches a decode and a register in one
+word clock (docs/notes/flow-apb-wait-state.md).
 
 | addr | name | access | reset | fields |
 |---|---|---|---|---|
