@@ -64,48 +64,42 @@ is written in `$FLOW_HOME`. The bench runs the flow in `orfs/` of its run folder
 
 ## Results
 
-Run `$RUNS/flow` (`signoff sim signoff/jiroa.toml flow --corner tt -j 3 --out $RUNS/flow`; the
-flow's folder is spec/flow/tt/orfs in it), on the RTL of this branch: the routed layout (6_final.odb,
-6_final.spef from the flow's own RC extraction), each corner timed alone by flow/sta_corner.tcl.
+Run: the flow bench of these sources (`signoff sim signoff/jiroa.toml flow --corner tt -j 3 --out
+$RUNS/flow` on a clean clone; the flow's folder is spec/flow/tt/orfs in it), and the CI run of this
+checkout, which ran the same bench: the routed layout (6_final.odb, 6_final.spef from the flow's own
+RC extraction), each corner timed alone by flow/sta_corner.tcl.
 
 | figure | value | row |
 |---|---|---|
 | period_ns (clk_word) | 8.0 | flow_period, at most 8: met |
 | derate_pct | 5.0 | flow_derate, at least 5: met |
-| setup_slack_slow_ns (ss_100C_1v60) | +0.076 | flow_setup_slow, at least 0: met |
-| hold_slack_slow_ns | +0.271 | flow_hold_slow: met |
-| setup_slack_fast_ns (ff_n40C_1v95) | +2.003 | flow_setup_fast: met |
-| hold_slack_fast_ns | +0.083 | flow_hold_fast: met |
+| setup_slack_slow_ns (ss_100C_1v60) | +0.059 | flow_setup_slow, at least 0: met |
+| hold_slack_slow_ns | +0.270 | flow_hold_slow: met |
+| setup_slack_fast_ns (ff_n40C_1v95) | +1.988 | flow_setup_fast: met |
+| hold_slack_fast_ns | +0.077 | flow_hold_fast: met |
 | route_violations (last DRT-0199) | 0 | flow_route_violations: met |
 | antenna_violations (last ANT-0002) | 0 | flow_antenna_violations: met |
-| logic_cells (no fill, decap, tap or diode cells) | 15,394 | |
-| logic_flops | 2,630 | |
-| logic_area_um2 (those cells) | 167,277 um2 (0.167 mm2) | |
-| flow_wall_s / flow_cpu_s | 1,481 s / 3,825 s (3 cores) | |
+| logic_cells (no fill, decap, tap or diode cells) | 15,621 | |
+| logic_flops | 2,684 | |
+| logic_area_um2 (those cells) | 168,960 um2 (0.169 mm2) | |
+| flow_wall_s / flow_cpu_s | 2,339 s / 4,876 s (3 cores, with a CI run beside it) | |
 
-After synthesis (Yosys, before any repair): 13,176 cells, 0.136 mm2. The flow then adds buffers,
-upsized cells and 227 + 4 hold buffers; the die is 640 um square (0.41 mm2), its core about 45%
-filled counting every cell (ORFS's final report: 20,491 standard cells with taps and diodes,
-0.174 mm2). The detailed route took 1,030 s of the 1,481 (its first pass left 10,572 violations,
-mostly met1 shorts, cleared in its later passes; then 5 rounds of antenna repair with diodes);
-global route with its repairs 221 s.
+The die is 640 um square (0.41 mm2). Worst paths (the same run):
+- setup, slow: `u_regs.a_q[2]` (the registered APB address) -> the read multiplexer over every
+  register -> `u_regs.prdata[2]`, +0.059 ns: a whole word clock from register to register, the
+  multiplexer gathering from registers spread over the die; in the byte domain `rx_byte[124]` ->
+  `u_gbx.g_bit[15].r0[4]` +0.195 ns; no transmit path is among the worst.
+- hold, fast: +0.077 ns.
 
-Worst paths (the same run):
-- setup, slow: `paddr[4]` -> the APB read decode and multiplexer of jiroa_regs -> `u_regs.prdata[8]`,
-  +0.076 ns (2.4 ns outside, then about 4.9 ns of decode and multiplexer); in the byte domain
-  `rx_byte[123]` -> `u_gbx.g_bit[15].r0[3]` +0.221 ns; no transmit path (transmit word register ->
-  byte multiplexer -> tx_byte) is among the worst.
-- hold, fast: the byte domain's synchronised reset at `u_gbx.tx_byte[2]` (removal) +0.083 ns, then
-  `rx_byte[13]` -> `u_gbx.g_bit[1].cur[13]` +0.087 ns.
+On the way (docs/notes/flow-timing.md, docs/notes/flow-apb-wait-state.md): the pipelined logic alone
+met timing at +0.076 ns (`paddr[4]` -> the read decode, with no APB wait state then); with the loops'
+repairs merged it missed by 0.521 ns on the APB read and write decode and by 0.440 ns on the offset
+loop's registers behind the next-state cone, mended by one APB wait state and the aborts written
+from their own states' ways out. A run with `SETUP_SLACK_MARGIN = 0.2` instead of 0.1 (on the
+pipelined logic before the repairs) gave +0.062 against +0.076 ns: the larger margin before the
+route buys nothing after it, so 0.1 is kept. The slack left on the read multiplexer is thin.
 
-A second run with `SETUP_SLACK_MARGIN = 0.2` instead of 0.1 (`$RUNS/flow2`, the same bench) gave
-+0.062 ns setup at the slow corner (+0.270 hold; fast +2.003 / +0.083), 15,437 cells: the larger
-margin before the route buys nothing after it, so 0.1 is kept. The two runs differ by 0.014 ns on
-the worst path: the slack left on the APB read path is thin (flow-timing.md, item 5).
-
-The routed layout: docs/plots/logic_routed.png (the five routing metals, flow/plot_routed.py from
-this run's 6_final.gds). The timing failures met on the way and their fixes are in
-docs/notes/flow-timing.md.
+The routed layout: docs/plots/logic_routed.png (the five routing metals, flow/plot_routed.py).
 
 Synthesis merges equal registers: the 16 per-bit byte-phase flops of jiroa_gearbox (`ph_b`, equal
 inputs) become one flop with a buffer tree to the 128 selects, inside the byte domain (flop, buffers,
