@@ -51,7 +51,11 @@ extraction of the drawn receiver front end grs_rx_fe, capacitance only, in place
 the fe row from the **extracted** front end alone; the channel rows from the **model of the package**;
 the rows marked model from the C++ model on parameters fitted at that corner to those block runs;
 the flow rows from the **routed logic** (OpenROAD, sky130hd). Every figure below is from the CI
-sign-off run of this checkout (`.ci/run` on a clean clone with an empty HOME: @CIRUN@). A row not
+sign-off run of this checkout (`.ci/run` on a clean clone with an empty HOME: `SIGNOFF PASS` on signoff/grs_rx_fe.toml;
+`SIGNOFF OPEN` on signoff/jiroa.toml, where only the two rows of signoff/pending fail; all four
+planted faults caught; `make test` 454 passed; 72 minutes and 296 CPU-minutes on this machine's 8
+cores, of which signoff's spec check of jiroa.toml 60 minutes and its faults check 10, over the half
+hour that CI aims at and the hour it should take: docs/notes/ci-time-flow.md). A row not
 met at every corner stands in signoff/pending; a stretch row is printed and gates nothing.
 
 | row | limit | tt | ss | ff | state |
@@ -70,8 +74,8 @@ met at every corner stands in signoff/pending; a stretch row is printed and gate
 | model eye width at the pad on the corner's fit (model) | at least 0.55 UI | 0.959 | 0.938 | 0.973 | met |
 | bus bits a data bit, trained, PRBS31 with crosstalk (model) | at least 1,000,000 | 1,000,000 | 1,000,000 | 1,000,000 | met |
 | bus errors over 16 bits (model, 1 mV rms noise, 2 ps rms jitter) | 0 | 0 | 0 | 0 | met |
-| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers (model estimate; stretch) | at least 0.3 UI | 0.319 | 0.298 | 0.253 | stretch: met at tt, missed at ss and ff |
-| training: word clocks from start to mission (model; stretch) | at most 50,000 | @TW_TT@ | @TW_SS@ | @TW_FF@ | met |
+| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers (model estimate; stretch) | at least 0.3 UI | 0.327 | 0.298 | 0.253 | stretch: met at tt, missed at ss and ff |
+| training: word clocks from start to mission (model; stretch) | at most 50,000 | 23,132 | 23,206 | 23,059 | met |
 | transmitter swing at the far-end termination (tx_swing) | 160 .. 240 mVpp | | | | not built (pending) |
 | driver supply current per UI, deviation from its mean | at most 10 % | 3.36 | 3.04 | 4.37 | met |
 | return loss at the receiver pad, DC to 1 GHz (blocks: the lane's pad) | at least 15 dB | 26.9 | 19.5 | 21.1 | met |
@@ -85,10 +89,10 @@ met at every corner stands in signoff/pending; a stretch row is printed and gate
 | channel impedance at 1 GHz (model of the package) | 47.5 .. 52.5 ohm | 50.00 | | | met |
 | channel pulse against the IFFT of S21 (model of the package) | at most 5 % | 0.13 | | | met |
 | logic bench: failures / cases / range-flag cases / reset unknowns | 0 / at least 4 / at least 1 / 0 | 0 / 23 / 2 / 0 | | | met (no corner) |
-| flow: word clock period / derate early and late (routed logic) | at most 8 ns / at least 5 % | @FLOW_PD@ | | | met (no corner) |
-| flow: worst setup / hold slack at the slow corner, ss_100C_1v60 | at least 0 ns | @FLOW_SLOW@ | | | met (no corner) |
-| flow: worst setup / hold slack at the fast corner, ff_n40C_1v95 | at least 0 ns | @FLOW_FAST@ | | | met (no corner) |
-| flow: detailed-route DRC violations / antenna violations | 0 / 0 | @FLOW_VIOL@ | | | met (no corner) |
+| flow: word clock period / derate early and late (routed logic) | at most 8 ns / at least 5 % | 8.0 ns / 5 % | | | met (no corner) |
+| flow: worst setup / hold slack at the slow corner, ss_100C_1v60 | at least 0 ns | +0.059 / +0.270 ns | | | met (no corner) |
+| flow: worst setup / hold slack at the fast corner, ff_n40C_1v95 | at least 0 ns | +1.988 / +0.077 ns | | | met (no corner) |
+| flow: detailed-route DRC violations / antenna violations | 0 / 0 | 0 / 0 | | | met (no corner) |
 
 Beside the rows (printed by the blocks bench, not locked; model estimates at 1e-12 with 2 ps rms
 jitter and 1 mV rms noise, every bit at its trained codes): the narrowest eye width at 1e-12 is
@@ -98,9 +102,9 @@ jitter and 1 mV rms noise, every bit at its trained codes): the narrowest eye wi
 slicer to the nearer wall of its bathtub at 1e-12, the worst of the 32; an instant outside its passing
 window prints no figure. Before these sources the row printed the eye width of bit 7 (0.872 / 0.822 /
 0.896 UI), which is not a margin (docs/notes/model-timing-margin-eye-width.md). The worst is always
-the late wall: the deskew places the instant 0.1..0.2 UI after the eye's middle, and at ss three bits
-trained one UI of codes past their best (the range's end cuts the eye), so the stretch row misses at
-ss and ff.
+the late wall: the deskew places the instant 0.1..0.2 UI after the eye's middle, so the stretch row
+misses at ss and ff; at ss three bits trained one UI of codes past their best (the range's end cuts
+the eye), which sets the ss voltage margin.
 
 Link budget (model/link_budget.py; model/README.md, "Link budget"): far-end swing, channel loss,
 residual ISI, crosstalk, the driver's asymmetry, offset after trim, noise, jitter and slicer
@@ -110,7 +114,7 @@ sensitivity, from the corner's fitted parameters; the blocks and lane benches pr
 |---|---|---|---|
 | far-end swing | 207.9 mVpp | 177.4 mVpp | 246.0 mVpp |
 | vertical margin at the pad (budget) / the model's voltage margin at the pad | 72.3 / 69.1 mV | 52.0 / 38.3 mV | 95.5 / 95.6 mV |
-| horizontal margin, nearer side (budget) / the model's timing margin | 0.283 / 0.319 UI | 0.257 / 0.298 UI | 0.299 / 0.253 UI |
+| horizontal margin, nearer side (budget) / the model's timing margin | 0.283 / 0.327 UI | 0.257 / 0.298 UI | 0.299 / 0.253 UI |
 | pad eye height: budget / model / transistor lane | 164.1 / 169.7 / 170.0 mV | 123.4 / 128.2 / 129.1 mV | 214.3 / 220.7 / 219.0 mV |
 
 At ss the budget's vertical margin is above the model's because the model's worst bits are the three
@@ -143,7 +147,7 @@ note in docs/notes/logic-*.md): the loops ran on after a time-out, a restart too
 `done`, a bus with no bit deskewed reported trained, flags survived a restart. The logic's rules for
 abort, restart and `rx_valid` are in rtl/README.md.
 
-The routed logic (flow/README.md): @FLOW_CELLS@; docs/plots/logic_routed.png. The flow pipelines
+The routed logic (flow/README.md): 15,621 cells (2,684 flops, fill, decap, tap and diode cells not counted), 168,960 um2 of cells in a 640 um square die, 36 minutes of the flow on 3 cores in the CI run (25 alone); docs/plots/logic_routed.png. The flow pipelines
 the transmit word, each bit's byte phase and the PRBS checkers' error flag, and times the word and
 byte clocks as related (docs/notes/flow-timing.md).
 
@@ -155,13 +159,14 @@ of 500 malformed cases (seed 1) gets a message for every case and no crash. The 
 (typ/min/max = tt/ss/ff) come from the blocks bench's own decks (benches/blocks/drv_iv.cir and the
 driver levels) at each corner.
 
-The lane's trained codes: trim 17 / 17 (+1 / +1) and delay 25 at tt, 0 / 17 and 6 at ss, 0 / 0 and
-15 at ff (the logic on that corner's model). A few hundred bits in a noiseless transient prove no low
+The lane's trained codes: trim 17 / 17 (+1 / +1) and delay 25 at tt, 0 / 0 and 6 at ss, 0 / 0 and
+15 at ff (the logic on that corner's model, 22,614 / 22,616 / 22,615 word clocks of the lane's
+training). A few hundred bits in a noiseless transient prove no low
 error rate; the model's bus carries the long runs. Plots: docs/plots/eye_tt.png, eye_ss.png,
-eye_ff.png (lane runs $RUNS/xl/lane_C of an earlier checkout with the same lane sources),
+eye_ff.png (the CI run's lanes),
 layout_grs_rx_fe.png (the drawn front end), logic_routed.png (the routed logic), training_trace.png
-(model; the bus run of $RUNS/xb/blocks_tt), bathtub.png (model; bit 3 at tt, the worst bit and slicer,
-with the trained instant and its walls marked), channel_loss.png.
+(model; the blocks bench's bus run at tt in the CI run), bathtub.png (model; the same run, bit 12 at
+tt, the worst bit and slicer, with the trained instant and its walls marked), channel_loss.png.
 The offset bench found, at ss, the two slicers' decisions coupled through the front end's outputs
 (one slicer's precharge starts before the other's decision: docs/notes/offset-odd-slicer-ss.md);
 the row holds, by 0.82 mV. Before trim the worst sample is 7.9..8.4 mV on the extracted front end
@@ -195,8 +200,8 @@ The project needs these tools of the machine: `signoff` (the sign-off command: `
 
 Both install the Python packages of requirements.txt and build what they use (leaf netlists, the
 front end's layout, the model, the AMI kit, the logic's benches). `make lane` runs `signoff sim signoff/jiroa.toml
-lane --corner tt` (about 41 minutes: one CPU, and a second one for the clock path's decks during the
-first 8 minutes of its characterisation; $RUNS/xl/lane_tt). `make layout` draws the front end alone
+lane --corner tt` (about 37 minutes here with other runs beside it: one CPU, and a second one for the clock
+path's decks during the first minutes of its characterisation; $RUNS/xl/lane_tt). `make layout` draws the front end alone
 (build/layout/grs_rx_fe.gds and .mag); `signoff run signoff/grs_rx_fe.toml` signs it off in under a
 minute. `make logic` runs the logic bench alone; `make flow` runs the logic through the stock
 OpenROAD flow in build/flow and prints the flow bench's figures (3 cores, about 25 minutes; `make

@@ -14,9 +14,10 @@ package** (the channel's own RLGC model), or **extracted**: the receiver front e
 marked "schematic, extracted front end". Each names
 the run that made it; runs named `$RUNS/...` are `signoff sim` runs of this checkout or of an
 earlier one whose sources for that bench were the same. The CI run of this checkout (`.ci/run` on a
-clean clone with an empty HOME: `SIGNOFF OPEN` on jiroa.toml, `SIGNOFF PASS` on grs_rx_fe.toml, all
-three planted faults caught) ran every bench again and gave the same figure for every specification row
-below (its build/signoff/jiroa/report.json and spec/table.md). A short
+clean clone with an empty HOME: `SIGNOFF OPEN` on jiroa.toml, where only the two rows of
+signoff/pending fail, `SIGNOFF PASS` on grs_rx_fe.toml, all four planted faults caught) ran every
+bench again; the specification rows below are its figures (its build/signoff/jiroa/spec/table.md and
+values.csv), and so are the flow's and the margins beside the rows. A short
 transient proves no low error rate: the lane compares a few hundred bits, and ngspice's devices are
 silent in transient (no noise, no jitter); long runs are the model's.
 
@@ -47,9 +48,9 @@ where the model's margin peaks (docs/notes/dsk-cut-eye.md; docs/interfaces.md).
 
 | figure | tt | ss | ff | source, run |
 |---|---|---|---|---|
-| trained trim codes, even / odd slicer (bit 7) | 17 / 17 (+1 / +1) | 0 / 17 (+1) | 0 / 0 | model, lane runs below |
-| trained delay code (bit 7); the model's best | 25; 26 | 6; 5 | 15; 15 | model, lane runs below |
-| word clocks from the start of bring-up to mission (the lane's training) | 22,601 | 22,586 | 22,602 | model, lane runs below |
+| trained trim codes, even / odd slicer (bit 7) | 17 / 17 (+1 / +1) | 0 / 0 | 0 / 0 | model, the CI run's lanes |
+| trained delay code (bit 7); the model's best | 25; 26 | 6; 5 | 15; 15 | model, the CI run's lanes |
+| word clocks from the start of bring-up to mission (the lane's training) | 22,614 | 22,616 | 22,615 | model, the CI run's lanes |
 
 The offset loop finds trim code 0 or +1 on the model at every corner: the model has no mismatch, and
 the front end's own offset and the slicer's trip point sit within 10 uV of its idle output, a small
@@ -68,10 +69,10 @@ period late over the identical clock line; every driver on the shared package su
 (pkg_pdn); the receiver clock path into this bit's delay cell and the other 15 bits' delay-cell
 inputs (as their input capacitance); this bit's receiver on the trained codes.
 
-Runs: `signoff sim signoff/jiroa.toml lane --corner C -j 1 --out $RUNS/xl/lane_C` of this checkout
-(C = tt, ss, ff; the receiver front ends, the victim's, the clock lane's and the aggressors', are the
-extraction of the drawn grs_rx_fe, every other block its schematic), and the CI run of this checkout,
-which gave the same figures. The code pins are driven from the bench's own quiet source (tied to the
+Runs: the CI run of this checkout (its lane bench at C = tt, ss, ff; the receiver front ends, the
+victim's, the clock lane's and the aggressors', are the extraction of the drawn grs_rx_fe, every
+other block its schematic); `signoff sim signoff/jiroa.toml lane --corner tt -j 1` of the sources
+before the logic's repairs gave the same figures at tt ($RUNS/xl/lane_tt). The code pins are driven from the bench's own quiet source (tied to the
 receiver's package rail, a high pin made the ss deck eight times as costly a time point and it timed
 out: docs/notes/lane-ss-time-out.md).
 
@@ -120,9 +121,9 @@ offset that calibration could not see (docs/notes/rxfe-offset-source.md).
 Bench `blocks` at each corner: the same characterisation and fit, the model's own eye at the pad for
 the lane's stimulus, then the whole 16-bit bus on the model: the logic trains, then PRBS31 runs for a
 million bits a data bit with the crosstalk of both neighbours and the noise, jitter and spreads of
-benches/bus.case (1 mV rms at the pad, 2 ps rms of jitter), and the model's bathtub of bit 7 on its
-trained code. Runs: $RUNS/xb/blocks_tt, blocks_ss, blocks_ff of this checkout and the CI run
-(model, on fits to the schematics with the extracted front end).
+benches/bus.case (1 mV rms at the pad, 2 ps rms of jitter), and the model's bathtub of every bit and slicer on its
+trained codes. Run: the CI run of this checkout (model, on fits to the schematics with the extracted
+front end).
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -131,13 +132,13 @@ trained code. Runs: $RUNS/xb/blocks_tt, blocks_ss, blocks_ff of this checkout an
 | bus bits a data bit (PRBS31) | model_bus_bits | at least 1,000,000 | 1,000,000 | 1,000,000 | 1,000,000 |
 | bus errors, 16 bits | model_bus_errors | 0 | 0 | 0 | 0 |
 | model speed, bus bits per CPU second (with other runs beside it) | | | 0.93 M | 1.14 M | 1.02 M |
-| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers, 2 ps rms jitter, 1 mV rms noise (model estimate) | timing_margin (stretch) | at least 0.3 UI | 0.319 UI (bit 3, odd, code 25) | 0.298 UI (bit 7, odd, code 5) | 0.253 UI (bit 6, even, code 15) |
-| the same, early / late side of that slicer | | | 0.556 / 0.319 UI | 0.527 / 0.298 UI | 0.644 / 0.253 UI |
+| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers, 2 ps rms jitter, 1 mV rms noise (model estimate) | timing_margin (stretch) | at least 0.3 UI | 0.327 UI (bit 12, odd, code 27) | 0.298 UI (bit 7, odd, code 5) | 0.253 UI (bit 6, even, code 15) |
+| the same, early / late side of that slicer | | | 0.542 / 0.327 UI | 0.527 / 0.298 UI | 0.644 / 0.253 UI |
 | eye width at 1e-12, narrowest bit and slicer (not a margin) | | | 0.864 UI | 0.812 UI | 0.892 UI |
 | voltage margin at 1e-12 at the trained instant, worst bit and slicer: slicer input (pad) | | | 355.6 (69.1) mV | 180.1 (38.3) mV | 495.5 (95.6) mV |
-| word clocks from the start of bring-up to mission, the bus run | training_time (stretch) | at most 50,000 | 23,102 | 23,179 | 23,029 |
+| word clocks from the start of bring-up to mission, the bus run | training_time (stretch) | at most 50,000 | 23,132 | 23,206 | 23,059 |
 
-docs/plots/bathtub.png is the model's bathtub (both slicers) of the worst bit at tt (bit 3, code 25),
+docs/plots/bathtub.png is the model's bathtub (both slicers) of the worst bit at tt (bit 12, code 27),
 with the trained instant and each slicer's walls at 1e-12 marked. The timing margin is read, for each
 of the 16 bits and both slicers at the codes the logic trained (the bus run's report, with the bus
 case's per-bit skews and offsets that the training saw), from the trained sampling instant to the
@@ -153,8 +154,8 @@ two do not compare one for one: the lane's is 0.428 UI at tt.
 
 ## Blocks (bench `blocks`, schematic, extracted front end)
 
-Runs: $RUNS/xb/blocks_tt, blocks_ss, blocks_ff of this checkout, and the CI run of this checkout,
-which gave the same figures. The clock-path and delay-cell decks run at an 8 ps largest step (against
+Run: the CI run of this checkout (the same figures as the blocks runs $RUNS/xb/blocks_C of the
+sources before this checkout's logic, margin and AMI changes). The clock-path and delay-cell decks run at an 8 ps largest step (against
 5 ps: within 0.8 ps on every code's delay; benches/blocks/dly_cell.cir, clock_path.cir).
 
 | figure | row | limit | tt | ss | ff |
@@ -236,9 +237,10 @@ the LINE bus cut short, one RT unit left on a floating net) is caught by LVS.
 
 docs/plots/channel_loss.png: insertion loss and crosstalk (channel/README.md). docs/plots/eye_tt.png,
 eye_ss.png, eye_ff.png: the eye at the receiver pad, drawn by benches/plot_eye.py from
-$RUNS/xl/lane_tt, lane_ss and lane_ff (extracted front end). docs/plots/training_trace.png: the codes against word clocks in
-$RUNS/xb/blocks_tt's bus run (benches/plot_training.py); docs/plots/bathtub.png: the model's bathtub of
-bit 7 on its trained code in $RUNS/xb/blocks_tt (benches/plot_bathtub.py).
+the CI run's lanes (extracted front end). docs/plots/training_trace.png: the codes against word clocks in
+the bus run of the CI run's blocks bench at tt (benches/plot_training.py); docs/plots/bathtub.png: the
+model's bathtub of bit 12, the worst at tt, on its trained codes in the same run (benches/plot_bathtub.py);
+docs/plots/logic_routed.png: the routed logic (flow/plot_routed.py, the flow bench of these sources).
 
 ## Link budget (model/link_budget.py, model)
 
@@ -259,7 +261,7 @@ rule. The blocks and lane benches print it as `budget_*`.
 | offset after trim | 0.7 mV | 0.7 mV | 0.8 mV |
 | noise at 1e-12 | 6.9 mV | 6.9 mV | 6.9 mV |
 | vertical margin at the pad: budget / model | 72.3 / 69.1 mV | 52.0 / 38.3 mV | 95.5 / 95.6 mV |
-| horizontal margin, nearer side: budget / model | 0.283 / 0.319 UI | 0.257 / 0.298 UI | 0.299 / 0.253 UI |
+| horizontal margin, nearer side: budget / model | 0.283 / 0.327 UI | 0.257 / 0.298 UI | 0.299 / 0.253 UI |
 | pad eye height: budget / model / transistor lane | 164.1 / 169.7 / 170.0 mV | 123.4 / 128.2 / 129.1 mV | 214.3 / 220.7 / 219.0 mV |
 | pad eye width: budget / model / transistor lane | 0.942 / 0.959 / 0.953 UI | 0.914 / 0.938 / 0.933 UI | 0.956 / 0.973 / 0.966 UI |
 
@@ -289,13 +291,13 @@ timed alone with its own Liberty on the routed layout and its extracted parasiti
 
 | figure | row | limit | value |
 |---|---|---|---|
-| word clock period timed (the byte clock 4 ns, related) | flow_period | at most 8 ns | @FLOW_PERIOD@ |
-| derate, early and late | flow_derate | at least 5 % | @FLOW_DERATE@ |
-| worst setup / hold slack, ss_100C_1v60 | flow_setup_slow, flow_hold_slow | at least 0 | @FLOW_SLOW@ |
-| worst setup / hold slack, ff_n40C_1v95 | flow_setup_fast, flow_hold_fast | at least 0 | @FLOW_FAST@ |
-| detailed-route DRC violations | flow_route_violations | 0 | @FLOW_DRC@ |
-| antenna violations | flow_antenna_violations | 0 | @FLOW_ANT@ |
-| cells / flops / cell area | | | @FLOW_CELLS@ |
+| word clock period timed (the byte clock 4 ns, related) | flow_period | at most 8 ns | 8.0 ns |
+| derate, early and late | flow_derate | at least 5 % | 5 % |
+| worst setup / hold slack, ss_100C_1v60 | flow_setup_slow, flow_hold_slow | at least 0 | +0.059 / +0.270 ns |
+| worst setup / hold slack, ff_n40C_1v95 | flow_setup_fast, flow_hold_fast | at least 0 | +1.988 / +0.077 ns |
+| detailed-route DRC violations | flow_route_violations | 0 | 0 |
+| antenna violations | flow_antenna_violations | 0 | 0 |
+| cells / flops / cell area | | | 15,621 / 2,684 / 168,960 um2 (fill, decap, tap and diode cells not counted; die 640 um square) |
 
 ![routed logic](plots/logic_routed.png)
 
@@ -309,7 +311,9 @@ driver with its line held (benches/blocks/drv_iv.cir), [Ramp] and the waveforms 
 levels into 50 ohm, the receiver's clamp and C_comp from the fitted termination. Not characterised:
 the transmitter's C_comp (0 in the file) and the receiver's Vinl / Vinh (a nominal +-5 mV).
 Through pyibis-ami on the package channel (PRBS7, the neighbours idle, 32 samples a UI, at the front
-end's output):
+end's output; model/ami/eye_compare.py on the fits of the blocks bench's runs of these sources,
+$RUNS/ibis_tt, ibis_ss, ibis_ff, whose fitted parameters and driver tables are those of the CI
+run's blocks runs, file for file):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
