@@ -313,7 +313,7 @@ the transmitter's C_comp (0 in the file) and the receiver's Vinl / Vinh (a nomin
 Through pyibis-ami on the package channel (PRBS7, the neighbours idle, 32 samples a UI, at the front
 end's output; model/ami/eye_compare.py on the fits of the blocks bench's runs of these sources,
 $RUNS/ibis_tt, ibis_ss, ibis_ff, whose fitted parameters and driver tables are those of the CI
-run's blocks runs, file for file):
+run's blocks runs, file for file; the committed .ibs and .ami files are generated from the CI run's):
 
 | figure | tt | ss | ff |
 |---|---|---|---|

@@ -170,7 +170,10 @@ where DIR_C is a blocks bench run's corner folder (`signoff sim signoff/jiroa.to
 --out $RUNS/ibis_C` writes it as `$RUNS/ibis_C/spec/blocks/C`); it holds model/params.txt,
 char_drv/drv_levels.txt and char_drv_iv/drv_iv.txt (the blocks bench runs drv_iv.cir, and
 `python3 benches/jiroa_bench.py ibis` runs it alone). The generator needs `make model` (the impulse of
-the test configurations).
+the test configurations). The committed files were generated from the CI run's blocks bench at each
+corner (its build/signoff/jiroa/spec/blocks/C, named in their headers with `--name`); its params.txt,
+drv_levels.txt and drv_iv.txt are equal, file for file, to those of the runs below, and the generated
+tables and data are byte for byte those generated from them.
 
 ## Figures
 
