@@ -13,6 +13,7 @@
 // number, an unbalanced parenthesis or anything after the tree is an error with a message naming it.
 #pragma once
 #include <cmath>
+#include <exception>
 #include <cstdio>
 #include <cstdlib>
 #include <map>
@@ -154,6 +155,86 @@ inline std::string quoted(const std::string& s) {
     std::string q;
     for (char c : s) q.push_back(c == '(' ? '[' : c == ')' ? ']' : (c == '"' || static_cast<unsigned char>(c) < 32) ? '\'' : c);
     return "\"" + q + "\"";
+}
+
+// ---- The bodies of the three entry points, the same in both libraries. M is the instance (Tx, Rx):
+//   std::string msg, out; bool ok; void set_out(status);
+//   std::string start(h, row_size, aggressors, ts, ui, tree): reads the tree, works on the impulse
+//     matrix and returns the ready message (throws AmiError);
+//   void wave(w, n, clock_times): one block of AMI_GetWave;
+//   void no_clock(clock_times): what the clock times say when a block fails;
+//   static literals kOutOfMemory, kOutOfMemoryOut, kNullHandle, kNullHandleOut, kNoInstanceOut (the
+//     strings handed back where there is no instance to keep one), and kRoot (the tree's root).
+template <class M>
+long ami_init(double* impulse_matrix, long row_size, long aggressors, double sample_interval, double bit_time,
+              char* AMI_parameters_in, char** AMI_parameters_out, void** AMI_memory_handle, char** msg) {
+    M* m = nullptr;
+    try {
+        m = new M();
+    } catch (...) {
+        if (msg) *msg = const_cast<char*>(M::kOutOfMemory);
+        if (AMI_parameters_out) *AMI_parameters_out = const_cast<char*>(M::kOutOfMemoryOut);
+        if (AMI_memory_handle) *AMI_memory_handle = nullptr;
+        return 0;
+    }
+    long rc = 1;
+    try {
+        if (AMI_memory_handle == nullptr) throw AmiError{"AMI_memory_handle is NULL"};
+        check_matrix(impulse_matrix, row_size, aggressors);
+        m->msg = m->start(impulse_matrix, row_size, aggressors, sample_interval, bit_time,
+                          parse_tree(AMI_parameters_in, M::kRoot));
+        m->set_out("ok");
+    } catch (const AmiError& e) {
+        m->msg = std::string(M::kRoot) + ": error: " + e.what;
+        m->set_out("error: " + e.what);
+        m->ok = false;
+        rc = 0;
+    } catch (const std::exception& e) {
+        m->msg = std::string(M::kRoot) + ": error: " + e.what();
+        m->set_out(m->msg);
+        m->ok = false;
+        rc = 0;
+    }
+    if (msg) *msg = const_cast<char*>(m->msg.c_str());
+    if (AMI_parameters_out) *AMI_parameters_out = const_cast<char*>(m->out.c_str());
+    if (AMI_memory_handle) {
+        *AMI_memory_handle = m;
+    } else {
+        delete m;   // nowhere to keep it; the strings handed back above are gone with it
+        if (msg) *msg = const_cast<char*>(M::kNullHandle);
+        if (AMI_parameters_out) *AMI_parameters_out = const_cast<char*>(M::kNullHandleOut);
+    }
+    return rc;
+}
+
+template <class M>
+long ami_get_wave(double* wave, long wave_size, double* clock_times, char** AMI_parameters_out, void* AMI_memory) {
+    M* m = static_cast<M*>(AMI_memory);
+    if (m == nullptr) {
+        if (AMI_parameters_out) *AMI_parameters_out = const_cast<char*>(M::kNoInstanceOut);
+        M::no_clock(clock_times);
+        return 0;
+    }
+    long rc = 0;
+    try {
+        if (!m->ok) throw AmiError{"AMI_Init failed: " + m->msg};
+        if (wave_size < 0) throw AmiError{"wave_size " + std::to_string(wave_size) + " is negative"};
+        if (wave_size > 0 && wave == nullptr) throw AmiError{"wave is NULL"};
+        if (wave_size > kMaxRow) throw AmiError{"wave_size exceeds 1e8 samples"};
+        for (long i = 0; i < wave_size; ++i)
+            if (!std::isfinite(wave[i])) throw AmiError{"wave[" + std::to_string(i) + "] is not finite"};
+        m->wave(wave, wave_size, clock_times);
+        m->set_out(wave_size == 0 ? "ok: empty block" : "ok");
+        rc = 1;
+    } catch (const AmiError& e) {
+        m->set_out("error: " + e.what);
+        M::no_clock(clock_times);
+    } catch (const std::exception& e) {
+        m->set_out(std::string("error: ") + e.what());
+        M::no_clock(clock_times);
+    }
+    if (AMI_parameters_out) *AMI_parameters_out = const_cast<char*>(m->out.c_str());
+    return rc;
 }
 
 }  // namespace ami

@@ -44,7 +44,6 @@ namespace {
 
 using jiroa::ami::AmiError;
 
-const char* const kRoot = "jiroa_rx";
 const std::vector<std::string> kNames = {"fe_gain", "fe_pole_hz", "fe_delay_s", "slc_aperture_width_s",
                                          "rx_ignore_ui", "rx_train_ui"};
 constexpr long kMaxHistory = 10000000;   // samples of filter history: fe_delay_s + aperture at the finest ts
@@ -77,6 +76,14 @@ struct Filter {                 // the front end's pole, its delay and the apert
 };
 
 struct Rx {
+    // the strings handed back where no instance can keep one (ami_common.hpp ami_init, ami_get_wave)
+    static constexpr const char* kRoot = "jiroa_rx";
+    static constexpr const char* kOutOfMemory = "jiroa_rx: out of memory";
+    static constexpr const char* kOutOfMemoryOut = "(jiroa_rx (status \"error: out of memory\"))";
+    static constexpr const char* kNullHandle = "jiroa_rx: error: AMI_memory_handle is NULL";
+    static constexpr const char* kNullHandleOut = "(jiroa_rx (status \"error: AMI_memory_handle is NULL\"))";
+    static constexpr const char* kNoInstanceOut =
+        "(jiroa_rx (status \"error: no model instance: AMI_Init was not called or could not keep one\"))";
     std::string msg, out;
     bool ok = false;
     double ts = 0, ui = 0, latency = 0;
@@ -94,6 +101,21 @@ struct Rx {
         std::snprintf(ph, sizeof ph, "%.6f", ui > 0 ? phase / ui : 0.0);
         out = std::string("(") + kRoot + " (status " + jiroa::ami::quoted(status) + ")(sample_phase_ui " + ph + "))";
     }
+
+    // AMI_Init's work (ami_init): the front end and the aperture applied to every row of the matrix
+    std::string start(double* h, long row_size, long aggressors, double ts_, double ui_,
+                      const jiroa::ami::ParamTree& t) {
+        init(t, ts_, ui_);
+        for (long r = 0; r <= aggressors; ++r) filter_row(h + r * row_size, row_size);
+        f.reset();
+        char lat[64];
+        std::snprintf(lat, sizeof lat, "%.4g", latency);
+        return std::string("jiroa_rx: ready; front end and aperture applied to ") + std::to_string(aggressors + 1) +
+               " row(s) of " + std::to_string(row_size) + " samples, latency " + lat + " s" +
+               (row_size * ts_ < 10 * ui_ ? " (note: the impulse is shorter than 10 UI)" : "");
+    }
+    void wave(double* w, long size, double* clocks) { get_wave(w, size, clocks); }
+    static void no_clock(double* clocks) { if (clocks) clocks[0] = -1; }
 
     void init(const jiroa::ami::ParamTree& t, double ts_, double ui_) {
         jiroa::ami::check_names(t, kNames);
@@ -194,80 +216,13 @@ extern "C" {
 __attribute__((visibility("default"))) long AMI_Init(double* impulse_matrix, long row_size, long aggressors,
                                                      double sample_interval, double bit_time, char* AMI_parameters_in,
                                                      char** AMI_parameters_out, void** AMI_memory_handle, char** msg) {
-    Rx* rx = nullptr;
-    try {
-        rx = new Rx();
-    } catch (...) {
-        if (msg) *msg = const_cast<char*>("jiroa_rx: out of memory");
-        if (AMI_parameters_out) *AMI_parameters_out = const_cast<char*>("(jiroa_rx (status \"error: out of memory\"))");
-        if (AMI_memory_handle) *AMI_memory_handle = nullptr;
-        return 0;
-    }
-    long rc = 1;
-    try {
-        if (AMI_memory_handle == nullptr) throw AmiError{"AMI_memory_handle is NULL"};
-        jiroa::ami::check_matrix(impulse_matrix, row_size, aggressors);
-        rx->init(jiroa::ami::parse_tree(AMI_parameters_in, kRoot), sample_interval, bit_time);
-        for (long r = 0; r <= aggressors; ++r) rx->filter_row(impulse_matrix + r * row_size, row_size);
-        rx->f.reset();
-        char lat[64];
-        std::snprintf(lat, sizeof lat, "%.4g", rx->latency);
-        rx->msg = std::string("jiroa_rx: ready; front end and aperture applied to ") + std::to_string(aggressors + 1) +
-                  " row(s) of " + std::to_string(row_size) + " samples, latency " + lat + " s" +
-                  (row_size * sample_interval < 10 * bit_time ? " (note: the impulse is shorter than 10 UI)" : "");
-        rx->set_out("ok");
-    } catch (const AmiError& e) {
-        rx->msg = std::string("jiroa_rx: error: ") + e.what;
-        rx->set_out("error: " + e.what);
-        rx->ok = false;
-        rc = 0;
-    } catch (const std::exception& e) {
-        rx->msg = std::string("jiroa_rx: error: ") + e.what();
-        rx->set_out(rx->msg);
-        rx->ok = false;
-        rc = 0;
-    }
-    if (msg) *msg = const_cast<char*>(rx->msg.c_str());
-    if (AMI_parameters_out) *AMI_parameters_out = const_cast<char*>(rx->out.c_str());
-    if (AMI_memory_handle) {
-        *AMI_memory_handle = rx;
-    } else {
-        delete rx;
-        if (msg) *msg = const_cast<char*>("jiroa_rx: error: AMI_memory_handle is NULL");
-        if (AMI_parameters_out) *AMI_parameters_out = const_cast<char*>("(jiroa_rx (status \"error: AMI_memory_handle is NULL\"))");
-    }
-    return rc;
+    return jiroa::ami::ami_init<Rx>(impulse_matrix, row_size, aggressors, sample_interval, bit_time, AMI_parameters_in,
+                                   AMI_parameters_out, AMI_memory_handle, msg);
 }
 
 __attribute__((visibility("default"))) long AMI_GetWave(double* wave, long wave_size, double* clock_times,
                                                         char** AMI_parameters_out, void* AMI_memory) {
-    Rx* rx = static_cast<Rx*>(AMI_memory);
-    if (rx == nullptr) {
-        if (AMI_parameters_out)
-            *AMI_parameters_out = const_cast<char*>("(jiroa_rx (status \"error: no model instance: AMI_Init was not called or could not keep one\"))");
-        if (clock_times) clock_times[0] = -1;
-        return 0;
-    }
-    long rc = 0;
-    try {
-        if (!rx->ok) throw AmiError{"AMI_Init failed: " + rx->msg};
-        if (wave_size < 0) throw AmiError{"wave_size " + std::to_string(wave_size) + " is negative"};
-        if (wave_size > 0 && wave == nullptr) throw AmiError{"wave is NULL"};
-        if (wave_size > jiroa::ami::kMaxRow) throw AmiError{"wave_size exceeds 1e8 samples"};
-        for (long i = 0; i < wave_size; ++i)
-            if (!std::isfinite(wave[i])) throw AmiError{"wave[" + std::to_string(i) + "] is not finite"};
-        rx->get_wave(wave, wave_size, clock_times);
-        rx->set_out(wave_size == 0 ? "ok: empty block" : "ok");
-        rc = 1;
-    } catch (const AmiError& e) {
-        rx->set_out("error: " + e.what);
-        if (clock_times) clock_times[0] = -1;
-    } catch (const std::exception& e) {
-        rx->set_out(std::string("error: ") + e.what());
-        if (clock_times) clock_times[0] = -1;
-    }
-    if (AMI_parameters_out) *AMI_parameters_out = const_cast<char*>(rx->out.c_str());
-    return rc;
+    return jiroa::ami::ami_get_wave<Rx>(wave, wave_size, clock_times, AMI_parameters_out, AMI_memory);
 }
 
 __attribute__((visibility("default"))) long AMI_Close(void* AMI_memory) {

@@ -32,11 +32,18 @@ namespace {
 
 using jiroa::ami::AmiError;
 
-const char* const kRoot = "jiroa_tx";
 const std::vector<std::string> kNames = {"drv_vs_v", "drv_asym_v", "drv_edge_s", "drv_edge_end_s", "drv_delay_s",
                                          "drv_width_s"};
 
 struct Tx {
+    // the strings handed back where no instance can keep one (ami_common.hpp ami_init, ami_get_wave)
+    static constexpr const char* kRoot = "jiroa_tx";
+    static constexpr const char* kOutOfMemory = "jiroa_tx: out of memory";
+    static constexpr const char* kOutOfMemoryOut = "(jiroa_tx (status \"error: out of memory\"))";
+    static constexpr const char* kNullHandle = "jiroa_tx: error: AMI_memory_handle is NULL";
+    static constexpr const char* kNullHandleOut = "(jiroa_tx (status \"error: AMI_memory_handle is NULL\"))";
+    static constexpr const char* kNoInstanceOut =
+        "(jiroa_tx (status \"error: no model instance: AMI_Init was not called or could not keep one\"))";
     std::string msg, out;
     bool ok = false;
     double ts = 0, ui = 0, latency = 0, vs = 0;
@@ -48,6 +55,15 @@ struct Tx {
     ~Tx() { delete drv; }
 
     void set_out(const std::string& status) { out = std::string("(") + kRoot + " (status " + jiroa::ami::quoted(status) + "))"; }
+
+    // AMI_Init's work (ami_init): the impulse is returned unchanged (the drive's gap and asymmetry are in
+    // AMI_GetWave, as neither is LTI)
+    std::string start(const double*, long, long, double ts_, double ui_, const jiroa::ami::ParamTree& t) {
+        init(t, ts_, ui_);
+        return "jiroa_tx: ready; the impulse is returned unchanged (the drive's gap and asymmetry are in AMI_GetWave)";
+    }
+    void wave(double* w, long size, double*) { get_wave(w, size); }   // a transmitter recovers no clock
+    static void no_clock(double*) {}
 
     void init(const jiroa::ami::ParamTree& t, double ts_, double ui_) {
         jiroa::ami::check_names(t, kNames);
@@ -100,72 +116,13 @@ extern "C" {
 __attribute__((visibility("default"))) long AMI_Init(double* impulse_matrix, long row_size, long aggressors,
                                                      double sample_interval, double bit_time, char* AMI_parameters_in,
                                                      char** AMI_parameters_out, void** AMI_memory_handle, char** msg) {
-    Tx* tx = nullptr;
-    try {
-        tx = new Tx();
-    } catch (...) {
-        if (msg) *msg = const_cast<char*>("jiroa_tx: out of memory");
-        if (AMI_parameters_out) *AMI_parameters_out = const_cast<char*>("(jiroa_tx (status \"error: out of memory\"))");
-        if (AMI_memory_handle) *AMI_memory_handle = nullptr;
-        return 0;
-    }
-    long rc = 1;
-    try {
-        if (AMI_memory_handle == nullptr) throw AmiError{"AMI_memory_handle is NULL"};
-        jiroa::ami::check_matrix(impulse_matrix, row_size, aggressors);
-        tx->init(jiroa::ami::parse_tree(AMI_parameters_in, kRoot), sample_interval, bit_time);
-        tx->msg = "jiroa_tx: ready; the impulse is returned unchanged (the drive's gap and asymmetry are in AMI_GetWave)";
-        tx->set_out("ok");
-    } catch (const AmiError& e) {
-        tx->msg = std::string("jiroa_tx: error: ") + e.what;
-        tx->set_out("error: " + e.what);
-        tx->ok = false;
-        rc = 0;
-    } catch (const std::exception& e) {
-        tx->msg = std::string("jiroa_tx: error: ") + e.what();
-        tx->set_out(tx->msg);
-        tx->ok = false;
-        rc = 0;
-    }
-    if (msg) *msg = const_cast<char*>(tx->msg.c_str());
-    if (AMI_parameters_out) *AMI_parameters_out = const_cast<char*>(tx->out.c_str());
-    if (AMI_memory_handle) {
-        *AMI_memory_handle = tx;
-    } else {
-        delete tx;   // nowhere to keep it; the strings handed back above are gone with it
-        if (msg) *msg = const_cast<char*>("jiroa_tx: error: AMI_memory_handle is NULL");
-        if (AMI_parameters_out) *AMI_parameters_out = const_cast<char*>("(jiroa_tx (status \"error: AMI_memory_handle is NULL\"))");
-    }
-    return rc;
+    return jiroa::ami::ami_init<Tx>(impulse_matrix, row_size, aggressors, sample_interval, bit_time, AMI_parameters_in,
+                                   AMI_parameters_out, AMI_memory_handle, msg);
 }
 
 __attribute__((visibility("default"))) long AMI_GetWave(double* wave, long wave_size, double* clock_times,
                                                         char** AMI_parameters_out, void* AMI_memory) {
-    (void)clock_times;   // a transmitter recovers no clock
-    Tx* tx = static_cast<Tx*>(AMI_memory);
-    if (tx == nullptr) {
-        if (AMI_parameters_out)
-            *AMI_parameters_out = const_cast<char*>("(jiroa_tx (status \"error: no model instance: AMI_Init was not called or could not keep one\"))");
-        return 0;
-    }
-    long rc = 0;
-    try {
-        if (!tx->ok) throw AmiError{"AMI_Init failed: " + tx->msg};
-        if (wave_size < 0) throw AmiError{"wave_size " + std::to_string(wave_size) + " is negative"};
-        if (wave_size > 0 && wave == nullptr) throw AmiError{"wave is NULL"};
-        if (wave_size > jiroa::ami::kMaxRow) throw AmiError{"wave_size exceeds 1e8 samples"};
-        for (long i = 0; i < wave_size; ++i)
-            if (!std::isfinite(wave[i])) throw AmiError{"wave[" + std::to_string(i) + "] is not finite"};
-        tx->get_wave(wave, wave_size);
-        tx->set_out(wave_size == 0 ? "ok: empty block" : "ok");
-        rc = 1;
-    } catch (const AmiError& e) {
-        tx->set_out("error: " + e.what);
-    } catch (const std::exception& e) {
-        tx->set_out(std::string("error: ") + e.what());
-    }
-    if (AMI_parameters_out) *AMI_parameters_out = const_cast<char*>(tx->out.c_str());
-    return rc;
+    return jiroa::ami::ami_get_wave<Tx>(wave, wave_size, clock_times, AMI_parameters_out, AMI_memory);
 }
 
 __attribute__((visibility("default"))) long AMI_Close(void* AMI_memory) {
