@@ -318,13 +318,13 @@ module jiroa_tb;
   // even slicer and the sweep from code 0 of bit 0 (a loop that did not take its start would not
   // load them)
   bit saw_cal_begin, saw_dsk_begin;
-  task automatic start_watched(input logic [15:0] ctl);
+  // a bring-up to MISSION or FAIL (at most 200,000 word clocks), noting whether each loop began
+  task automatic watch_bringup();
     longint n;
-    apb_write(A_CTRL, ctl | M_START);
-    saw_cal_begin = 1'b0;
-    saw_dsk_begin = 1'b0;
     trained = 1'b0;
     failed = 1'b0;
+    saw_cal_begin = 1'b0;
+    saw_dsk_begin = 1'b0;
     n = 0;
     while (n < 200000) begin
       @(posedge clk_word); #100;
@@ -341,6 +341,11 @@ module jiroa_tb;
     end
     trained_word_clocks = word_clocks;
     read_state();
+  endtask
+
+  task automatic start_watched(input logic [15:0] ctl);
+    apb_write(A_CTRL, ctl | M_START);
+    watch_bringup();
   endtask
 
   // a time-out case: the register `a` set to `v` (late: written once CHECK7 is reached, for
@@ -443,26 +448,7 @@ module jiroa_tb;
     check(!moved && n < 4096, "sweep_stopped_on_restart", "no pin code moved in ALIVE after the new start");
     apb_write(A_EVENTS, 16'h00FF);
     // the rest of that bring-up, watched
-    trained = 1'b0;
-    failed = 1'b0;
-    saw_cal_begin = 1'b0;
-    saw_dsk_begin = 1'b0;
-    n = 0;
-    while (n < 200000) begin
-      @(posedge clk_word); #100;
-      n++;
-      if (status[3:0] == S_OFFSET) begin
-        bit all;
-        all = 1'b1;
-        for (int k = 0; k < NB; k++) all &= (trim_e[k*5 +: 5] == 5'd15);
-        if (all) saw_cal_begin = 1'b1;
-      end
-      if (status[3:0] == S_DESKEW && dly[4:0] == 5'd0) saw_dsk_begin = 1'b1;
-      if (status[3:0] == S_MISSION) begin trained = 1'b1; break; end
-      if (status[3:0] == S_FAIL)    begin failed = 1'b1; break; end
-    end
-    trained_word_clocks = word_clocks;
-    read_state();
+    watch_bringup();
     check(saw_cal_begin && saw_dsk_begin, "loops_restarted",
           $sformatf("offset search from -15: %0d, sweep from code 0: %0d", saw_cal_begin, saw_dsk_begin));
   endtask
