@@ -54,8 +54,9 @@ the flow rows from the **routed logic** (OpenROAD, sky130hd). Every figure below
 sign-off run of this checkout (`.ci/run` on a clean clone with an empty HOME: `SIGNOFF PASS` on signoff/grs_rx_fe.toml;
 `SIGNOFF OPEN` on signoff/jiroa.toml, where only the two rows of signoff/pending fail; all four
 planted faults caught; `make test` 454 passed; 72 minutes and 296 CPU-minutes on this machine's 8
-cores, of which signoff's spec check of jiroa.toml 60 minutes and its faults check 10, over the half
-hour that CI aims at and the hour it should take: docs/notes/ci-time-flow.md). A row not
+cores, of which signoff's spec check of jiroa.toml 60 minutes and its faults check 10; a second CI
+run on the final code gave the same figures in 56 minutes and 259 CPU-minutes, the flow having
+started earlier: docs/notes/ci-time-flow.md). A row not
 met at every corner stands in signoff/pending; a stretch row is printed and gates nothing.
 
 | row | limit | tt | ss | ff | state |

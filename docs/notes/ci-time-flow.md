@@ -29,3 +29,7 @@ late rather than ran long.
   clear; that is about 1,000 s of the 1,481 s of the flow alone.
 On a 2-core machine the spec check's CPU (about 280 CPU-minutes) alone takes over two hours, past
 CI's limit there: the CPU cut to 150 CPU-minutes is open work.
+
+**A second CI run (the final code, the same figures).** 56 minutes and 259 CPU-minutes: spec check
+2,656 s, faults check 546 s. The flow was the same bench; it started earlier in that run, so the
+spec check took 44 minutes instead of 60. When signoff starts it is not set by this project.
