@@ -79,7 +79,7 @@ test: model ami
 include tb/logic.mk
 test: rtl-lint
 
-# ---- the logic through the stock OpenROAD flow on sky130hd (flow/: 3 cores, about 20 minutes)
+# ---- the logic through the stock OpenROAD flow on sky130hd (flow/: 6 threads, about 20 minutes)
 flow:
 	$(PYTHON) flow/flow_bench.py --work build/flow
 

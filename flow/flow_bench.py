@@ -219,7 +219,7 @@ def main(argv=None):
     args = ap.parse_args(argv)
     try:
         if not args.no_run:
-            run_flow.run(args.work, 3)
+            run_flow.run(args.work, run_flow.CORES)
         found = figures(args.work, timed=not args.no_run)
     except (FlowError, SystemExit) as err:
         print(f"flow_bench: {err}", file=sys.stderr)

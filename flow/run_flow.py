@@ -5,7 +5,7 @@ layout at each corner alone.
     python3 flow/run_flow.py [--work DIR] [--cores N]
 
 The flow: `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk WORK_HOME=DIR` in DIR (default
-build/flow), everything written under DIR (logs/, reports/, results/ of ORFS), NUM_CORES = 3 by
+build/flow), everything written under DIR (logs/, reports/, results/ of ORFS), NUM_CORES = CORES (6) by
 default. Then for each corner, slow (sky130_fd_sc_hd__ss_100C_1v60) and fast (ff_n40C_1v95),
 `openroad -no_init` reads that corner's Liberty alone, 6_final.odb, 6_final.spef and the SDC with
 the clocks propagated (flow/sta_corner.tcl), its output in DIR/timing_CORNER.log. Prints the flow's
@@ -23,6 +23,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 LIB_DIR = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+# Threads of the flow: when signoff starts the flow bench, the corner benches are ending and most cores
+# are idle. 3 and 6 threads give the same routed result, figure for figure (docs/notes/ci-time-flow-threads.md).
+CORES = 6
 CORNER_LIBS = {"slow": "sky130_fd_sc_hd__ss_100C_1v60.lib", "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
 
 
@@ -68,7 +71,7 @@ def run(work, cores):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--work", default=str(ROOT / "build" / "flow"))
-    ap.add_argument("--cores", type=int, default=3)
+    ap.add_argument("--cores", type=int, default=CORES)
     args = ap.parse_args()
     _, wall, cpu = run(args.work, args.cores)
     print(f"flow_wall_s = {wall:.0f}")

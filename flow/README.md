@@ -4,7 +4,7 @@ The slice's logic (rtl/, top `jiroa_ctrl`) through the stock OpenROAD flow of `$
 on sky130hd: synthesis (Yosys, slang front end), floorplan, placement, clock tree, global and
 detailed route, then the routed layout timed at each corner with that corner's Liberty alone.
 
-    make flow           the flow in build/flow and its figures (flow/flow_bench.py; 3 cores)
+    make flow           the flow in build/flow and its figures (flow/flow_bench.py; 6 threads, flow/run_flow.py CORES)
     make flow-plot      docs/plots/logic_routed.png from build/flow (KLayout's module in $PYTHON_EXE)
     signoff sim signoff/jiroa.toml flow --corner tt -j 3 --out $RUNS/flow   the bench `flow`
 
