@@ -65,7 +65,10 @@ DLY_LIVE_MAX_S = 1e-8
 DLY_NONE = "none"
 
 UI_S = 500e-12          # one bit at 2 Gb/s
-DRV_F_HZ = 1e9          # each pump delivers its charge once per 1 GHz clock period
+DRV_F_HZ = 2e9          # drives that reach the line a second: each of the two pumps dumps its storage
+                        # capacitor into the line once per 1 GHz clock period, on opposite phases, so a
+                        # long run carries 2 GHz x Cs x (VDD - V_line) (cells/grs_pump.md; Turner et al.,
+                        # Section VI.A, f the switching frequency)
 C_PAD_F = 200e-15       # the channel's pad and ESD at each end (channel/pkg_channel.spice)
 
 
@@ -792,10 +795,14 @@ def driver(env):
     p50 = fit_drive_pulses(t, e50, starts, DRV_BITS, run_means(t, e50, "the source rebuilt at 50 ohm"),
                            UI_S, *DRV_FIT, guess=pulses)
 
+    r_pump = 1 / (DRV_F_HZ * cs[0])
+    if not th.r_out_ohm > r_pump:
+        raise FitError(f"the driver's output resistance {th.r_out_ohm:.1f} ohm is below the pumps' own "
+                       f"1/(f Cs) = {r_pump:.1f} ohm: no switch resistance fits (more charge than Cs holds)")
     params = {"drv_cs_f": cs[0], "drv_f_hz": DRV_F_HZ,
               "drv_vs_v": (pulses.level_one_v - pulses.level_zero_v) / 2,
               "drv_asym_v": (pulses.level_one_v + pulses.level_zero_v) / 2,
-              "drv_rsw_ohm": th.r_out_ohm - 1 / (DRV_F_HZ * cs[0]),
+              "drv_rsw_ohm": th.r_out_ohm - r_pump,
               "drv_edge_s": pulses.edge_s, "drv_edge_end_s": pulses.edge_end_s, "drv_delay_s": pulses.delay_s,
               "drv_width_s": pulses.width_s}
     near_one, near_zero = run_means(t, v_tv, "the channel's TV pad", None)

@@ -234,6 +234,32 @@ def driver_current(env):
     figure("driver_current_dev_pct", flat.deviation_pct)
 
 
+# benches/blocks/tx_swing.cir: the level windows at the far end, over the last 2 ns of each 8 ns run as it
+# reaches RV (the deck's comments give the timing)
+TX_SWING_WINDOWS = {"ones": [(18.72e-9, 20.72e-9), (34.72e-9, 36.72e-9)],
+                    "zeros": [(26.72e-9, 28.72e-9), (42.72e-9, 44.72e-9)]}
+TX_SWING_SETTLED_PCT = 1.0      # the two windows of one polarity agree within this % of the swing
+
+
+def tx_swing(env):
+    """tx_swing_mvpp: the transmitter's swing at the far-end termination, through the package channel
+    into the receiver front end: settled ones minus settled zeros (meas.settled_swing over the windows of
+    TX_SWING_WINDOWS), mVpp; with it the two settled levels against the return (tx_far_one_mv,
+    tx_far_zero_mv: they hold the front end's idle lift) and the near-end pad's (tx_near_one_mv,
+    tx_near_zero_mv, over the same windows: printed, not judged)."""
+    folder, _ = run_fragment(env, "tx_swing")
+    data = meas.read_wrdata(folder / "tx_swing.txt", ncols=6)
+    t, far, near = data[:, 0], data[:, 1], data[:, 3]
+    got = meas.settled_swing(t, far, TX_SWING_WINDOWS["ones"], TX_SWING_WINDOWS["zeros"], TX_SWING_SETTLED_PCT)
+    figure("tx_swing_mvpp", got.swing_v * 1e3)
+    figure("tx_far_one_mv", got.one_v * 1e3)
+    figure("tx_far_zero_mv", got.zero_v * 1e3)
+    pad = meas.settled_swing(t, near, TX_SWING_WINDOWS["ones"], TX_SWING_WINDOWS["zeros"], 100.0)
+    figure("tx_near_one_mv", pad.one_v * 1e3)
+    figure("tx_near_zero_mv", pad.zero_v * 1e3)
+    return got
+
+
 def return_loss(env):
     """return_loss_db: worst return loss against 50 ohm at the receiver pad, DC to 1 GHz."""
     folder, _ = run_fragment(env, "return_loss")
@@ -293,8 +319,9 @@ def driver_iv(env):
 
 
 def block_decks(env):
-    """The blocks' own figures that take minutes: the driver current and the delay cell alone, and the
-    driver's held-voltage currents for the IBIS file."""
+    """The blocks' own figures that take minutes: the transmitter's swing, the driver current and the
+    delay cell alone, and the driver's held-voltage currents for the IBIS file."""
+    tx_swing(env)
     driver_current(env)
     delay_cell(env)
     driver_iv(env)
@@ -517,6 +544,8 @@ def transmit_side(streams):
     L += clock_sources("CKQ", "ckq", "ckqb", T_CK0 - 20e-12 + TCK / 4)
     L += ["", "* ---- reset, released between clock edges, behind 200 ohm",
           f"VRST rst_s 0 PWL(0 0 {T_RST:.4e} 0 {T_RST + 100e-12:.4e} {{vdd}})", "RRST rst_s rstn 200"]
+    L += ["", "* ---- IDLE (the logic's tx_idle) of every transmitter: low in mission, a static pin of the logic",
+          "* behind 1 kohm to the logic's own ground (as code_sources)", "RIDLE txidle 0 1k"]
     L += ["", "* ---- PRBS7 bytes at 250 MHz for the victim's serialiser"]
     L += byte_sources("v", as_bytes["victim"], t_change, "vd", "vdd")
     L += ["", "* ---- the aggressors' bits (other PRBS7 seeds) as a serialiser would give them: E changes",
@@ -529,10 +558,10 @@ def transmit_side(streams):
     L += ["", "* ---- transmitters on the shared supply: the victim's whole grs_tx; the aggressors' and the",
           "* clock lane's drivers (grs_tx_drv: the same predrivers and pumps, the part that meets the line)"]
     ports = lambda p: " ".join(f"{p}d{b}" for b in range(8))
-    L += [f"XTXV {ports('v')} cki ckib rstn tv vck250 tx_vdd vss_tx grs_tx",
-          "XTXA ae ao cki ckib ta1 agg_vdd vss_tx grs_tx_drv",
-          "XTXB be bo cki ckib ta2 agg_vdd vss_tx grs_tx_drv",
-          "XTXC ce co ckq ckqb tck ctx_vdd vss_tx grs_tx_drv"]
+    L += [f"XTXV {ports('v')} cki ckib rstn txidle tv vck250 tx_vdd vss_tx grs_tx",
+          "XTXA ae ao cki ckib txidle ta1 agg_vdd vss_tx grs_tx_drv",
+          "XTXB be bo cki ckib txidle ta2 agg_vdd vss_tx grs_tx_drv",
+          "XTXC ce co ckq ckqb txidle tck ctx_vdd vss_tx grs_tx_drv"]
     L += ["", "* ---- package channel: 25 mm stripline, victim between two aggressors, clock line, pads",
           "XCH ta1 tv ta2 tck ra1 rv ra2 rck pkg_channel"]
     return L

@@ -489,6 +489,63 @@ def per_ui_deviation_pct(t, i, ui, t_start, n_ui):
 
 
 # ----------------------------------------------------------------------------------------------------
+# 6b. Settled swing of a driven line
+
+
+class SettledSwing(NamedTuple):
+    swing_v: float  # mean level of the ones' windows minus that of the zeros' windows, V
+    one_v: float  # mean level over the ones' windows, V
+    zero_v: float  # mean level over the zeros' windows, V
+    spread_pct: float  # largest spread of one polarity's window levels, % of |swing_v|
+
+
+def settled_swing(t, v, ones, zeros, settled_pct=1.0):
+    """Swing of a driven line between its settled levels: settled ones minus settled zeros.
+
+    ones, zeros: lists of windows (t_start, t_stop), each lying over the end of a long run of ones
+    (zeros), where the line has settled.  Each window's level is the time average of the
+    piecewise-linear v(t) over it (trapezoidal integral / length).  one_v and zero_v are the means of
+    their windows' levels; swing_v = one_v - zero_v (negative when the ones sit below the zeros: a
+    swapped drive is reported, not hidden).  spread_pct = the larger over the two polarities of
+    (max - min of its window levels) / |swing_v| * 100.
+    Raises MeasureError when a polarity has no window, a window is empty or goes past the data, holds
+    fewer than 2 samples, the swing is 0, or the spread exceeds settled_pct (the runs have not settled:
+    the figure would depend on the run length).
+    """
+    t, v = _waveform(t, v)
+    settled_pct = _scalar(settled_pct, "settled_pct", positive=True)
+    levels = {}
+    for name, windows in (("ones", ones), ("zeros", zeros)):
+        try:
+            windows = [(float(a), float(b)) for a, b in windows]
+        except (TypeError, ValueError):
+            raise MeasureError(f"settled_swing: the {name} windows are not (start, stop) pairs") from None
+        if not windows:
+            raise MeasureError(f"settled_swing: no window of {name}")
+        got = []
+        for a, b in windows:
+            _scalar(a, f"{name} window start")
+            _scalar(b, f"{name} window stop")
+            _check_window(t, a, b, f"settled_swing ({name})")
+            inside = int(np.count_nonzero((t >= a) & (t <= b)))
+            if inside < MIN_SAMPLES_PER_WINDOW:
+                raise MeasureError(f"settled_swing: the {name} window [{a}, {b}] s holds {inside} samples, "
+                                   f"need {MIN_SAMPLES_PER_WINDOW}")
+            got.append(float(_integral(t, v, a, b)) / (b - a))
+        levels[name] = got
+    one, zero = float(np.mean(levels["ones"])), float(np.mean(levels["zeros"]))
+    swing = one - zero
+    if swing == 0:
+        raise MeasureError("settled_swing: the ones and the zeros sit at the same level")
+    spread = max((max(x) - min(x)) / abs(swing) * 100.0 for x in levels.values())
+    if spread > settled_pct:
+        raise MeasureError(f"settled_swing: window levels of one polarity differ by {spread:.2f} % of the "
+                           f"swing (ones {levels['ones']}, zeros {levels['zeros']} V), more than "
+                           f"{settled_pct:g} %: the runs have not settled")
+    return SettledSwing(swing, one, zero, spread)
+
+
+# ----------------------------------------------------------------------------------------------------
 # 7. Return loss
 
 

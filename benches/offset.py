@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Jiroa's offset bench (command bench `offset` of signoff/jiroa.toml): one bit's receiver front end and
-both of its slicers, with the kit's mismatch, the line idle as in calibration. Note: benches/offset.md.
+both of its slicers, with the kit's mismatch, the line idle as in calibration (the real transmitter
+idling at its far end). Note: benches/offset.md.
 
     python3 benches/offset.py
 
@@ -10,9 +11,9 @@ signoff runs it from the project's root once for each corner and mismatch sample
 
 One ngspice process per sample, so the sample's mismatch, drawn when the deck is read, is the same for
 every step (nothing is read again or reset). The deck (written to SIGNOFF_DIR/offset.sp) holds the front
-end, both slicers and their loads, the clock pair through the two-phase delay cell, the idle line and a
-bench current source into the pad. ngspice runs in pipe mode; one transient runs the whole time and is
-paused just after each read of a slicer's output (`stop when time > T`); the trim sources and the
+end, both slicers and their loads, the clock pair through the two-phase delay cell, the idle line with
+the idle transmitter at its far end and a bench current source into the pad. ngspice runs in pipe
+mode; one transient runs the whole time and is paused just after each read of a slicer's output (`stop when time > T`); the trim sources and the
 injected current are changed with `alter` and the run resumed. A trial lets the change settle, then
 reads each slicer's Q just before each of its next n clock edges (so each read is that period's
 decision), in time order, and ends as soon as the decisions read settle what it asks (the count over
@@ -61,6 +62,7 @@ from offset_search import (OffsetError, bisect_trips, check_clean, decision, maj
 
 TCK = 1e-9                  # the 1 GHz slicer clock (each slicer decides once a period)
 T_CK0 = 0.2e-9              # the bench clock's first rising edge starts here (40 ps edges)
+T_TX_CK = 0.25e-9           # the idle transmitter's clock pair runs this much after the receiver's
 T_WARM = 8e-9               # start-up: the operating point's state of the slicers and latches flushed
 SETTLE_PAD_S = 0.8e-9       # after a change of the injected current, before the first counted decision
 SETTLE_TRIM_S = 2.0e-9      # after a change of the trim codes (the logic's "let the code settle"): inside
@@ -102,14 +104,17 @@ def deck_text(header, netlist, corner, seed):
                       f"C{p}{bit} {p}{bit} 0 20f"]
     dly = [f"Rdly{bit} dly{bit} {'vdd' if DLY_CODE >> bit & 1 else '0'} 1k" for bit in DLY_PINS]
     clock = clock_sources("CK", "ck", "ckb", T_CK0)
-    return f"""* Jiroa offset bench: grs_rx_fe and its two sa_slicers with mismatch, line idle (corner {corner}, sample seed {seed})
+    tx_clock = clock_sources("TXCK", "txck", "txckb", T_CK0 + T_TX_CK)
+    return f"""* Jiroa offset bench: grs_rx_fe and its two sa_slicers with mismatch, line and transmitter idle (corner {corner}, sample seed {seed})
 * Written by benches/offset.py, which runs it in ngspice's pipe mode and drives its control section.
 
 * ======== include: the corner's models with mismatch (MC_MM_SWITCH=1, .option seed), the leaf cells,
-* grs_rx's level (for ckb_dummy; grs_rx itself is not instantiated), the package line model (bench only)
+* grs_rx's level (for ckb_dummy; grs_rx itself is not instantiated), grs_tx's level (grs_tx_drv, the
+* idle transmitter), the package line model (bench only)
 .include {header}
 .include {netlist}
 .include {ROOT / 'netlists' / 'grs_rx.spice'}
+.include {ROOT / 'netlists' / 'grs_tx.spice'}
 .include {ROOT / 'channel' / 'pkg_channel.spice'}
 
 * ======== parameters: {{vdd}} comes from the header
@@ -139,18 +144,29 @@ RCTL ictl ictlf 1k
 CCTL ictlf 0 50f
 GINJ 0 line ictlf 0 {G_INJ:g}
 
-* ======== the idle line
-* In calibration the transmitter does not drive: its pumps are off and, at DC, its output is open.
-* The package line (channel/pkg_line_nopad: series R-L and skin branches, shunt C and dielectric R-C
-* branches) has no conductance to ground at DC either, so the only DC path from the pad is the front
-* end's own termination, and LINE sits at the front end's bias current times RT: the idle lift.
-* The line is kept as the channel model has it, 25 mm with 200 fF of pad at each end and the far end
-* open (the idle transmitter): it costs little beside the slicers, and it gives the pad the impedance
-* that the slicers' kickback and the bench's current steps really see (50 ohm of line for the first
-* round trip, then the open end's reflection), so no lumped stand-in has to be argued.
+* ======== the idle line and the idle transmitter at its far end
+* In calibration the transmitter idles (the logic's tx_idle high): its drives are off, so no pump switch
+* meets its pad, while its clocks run and its pumps' pre-charge goes on every period
+* (netlists/grs_tx.spice). The package line (channel/pkg_line_nopad: series R-L and skin branches, shunt
+* C and dielectric R-C branches) has no conductance to ground at DC, so the pad's only DC paths are the
+* front end's own termination and whatever the idle transmitter's off switches leak, and LINE sits at
+* about the front end's bias current times RT: the idle lift. The line is the channel model's, 25 mm
+* with 200 fF of pad at each end; at its far end (FAR) the transmitter's driver grs_tx_drv with IDLE high
+* behind 1 kohm from the logic's level, its clock pair running as the bench's (1 GHz, 40 ps edges, each
+* phase behind 50 ohm) {T_TX_CK * 1e12:.0f} ps after the receiver's, E and O low behind 200 ohm, on its own
+* ideal supply {{vdd}} and the common ground. It gives the pad the impedance that the slicers' kickback and
+* the bench's current steps really see (50 ohm of line for the first round trip, then the idle
+* transmitter's reflection) and the coupling of its running pre-charge through its off switches.
 XLINE line far pkg_line_nopad
 CPADR line 0 200f
 CPADT far 0 200f
+VTX vtx 0 {{vdd}}
+{chr(10).join(tx_clock)}
+VTXIDLE txidle_s 0 {{vdd}}
+RTXIDLE txidle_s txidle 1k
+RTXE txe 0 200
+RTXO txo 0 200
+XTX txe txo txck txckb txidle far vtx 0 grs_tx_drv
 
 * ======== DUT: one bit's receiver as netlists/grs_rx.spice builds it: the front end, the two-phase delay
 * cell (CK -> CKD, the even slicer's clock; CKB -> CKDB, the odd slicer's, through two identical chains

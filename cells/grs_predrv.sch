@@ -80,32 +80,32 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 1180 0 0 0 {name=l46 lab=DPS}
 C {lab_pin.sym} 1220 30 0 0 {name=l47 lab=PREB}
 C {lab_pin.sym} 1220 0 0 0 {name=l48 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MPB2p L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MPB2p L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 1380 0 0 0 {name=l50 lab=CKB}
 C {lab_pin.sym} 1420 30 0 0 {name=l51 lab=PREB}
 C {lab_pin.sym} 1420 0 0 0 {name=l52 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 200 0 0 {name=MPB0n L=0.15 W=14 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 200 0 0 {name=MPB0n L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 0 {name=l53 lab=PREB}
 C {lab_pin.sym} 980 200 0 0 {name=l54 lab=DNS}
 C {lab_pin.sym} 1020 230 0 0 {name=l55 lab=PB1}
 C {lab_pin.sym} 1020 200 0 0 {name=l56 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 300 0 0 {name=MPB1n L=0.15 W=14 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 300 0 0 {name=MPB1n L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 0 {name=l57 lab=PB1}
 C {lab_pin.sym} 980 300 0 0 {name=l58 lab=DPS}
 C {lab_pin.sym} 1020 330 0 0 {name=l59 lab=PB2}
 C {lab_pin.sym} 1020 300 0 0 {name=l60 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 400 0 0 {name=MPB2n L=0.15 W=14 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 400 0 0 {name=MPB2n L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 0 {name=l61 lab=PB2}
 C {lab_pin.sym} 980 400 0 0 {name=l62 lab=CKB}
 C {lab_pin.sym} 1020 430 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 1020 400 0 0 {name=l64 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MIPp L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MIPp L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l65 lab=VDD}
 C {lab_pin.sym} 1580 0 0 0 {name=l66 lab=PREB}
 C {lab_pin.sym} 1620 30 0 0 {name=l67 lab=PRE}
 C {lab_pin.sym} 1620 0 0 0 {name=l68 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 200 0 0 {name=MIPn L=0.15 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 200 0 0 {name=MIPn L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 170 0 0 {name=l69 lab=PRE}
 C {lab_pin.sym} 1580 200 0 0 {name=l70 lab=PREB}
 C {lab_pin.sym} 1620 230 0 0 {name=l71 lab=VSS}
@@ -128,7 +128,7 @@ C {lab_pin.sym} 1820 200 0 0 {name=l84 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=MXP1n L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 270 0 0 {name=l85 lab=XP1}
 C {lab_pin.sym} 1780 300 0 0 {name=l86 lab=DD}
-C {lab_pin.sym} 1820 330 0 0 {name=l87 lab=VSS}
+C {lab_pin.sym} 1820 330 0 0 {name=l87 lab=XP2}
 C {lab_pin.sym} 1820 300 0 0 {name=l88 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=MXN0p L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 -30 0 0 {name=l89 lab=VDD}
@@ -148,19 +148,19 @@ C {lab_pin.sym} 2220 200 0 0 {name=l100 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 300 0 0 {name=MXN1n L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 270 0 0 {name=l101 lab=XN1}
 C {lab_pin.sym} 2180 300 0 0 {name=l102 lab=DBD}
-C {lab_pin.sym} 2220 330 0 0 {name=l103 lab=VSS}
+C {lab_pin.sym} 2220 330 0 0 {name=l103 lab=XN2}
 C {lab_pin.sym} 2220 300 0 0 {name=l104 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -100 0 0 {name=MDP1p L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -100 0 0 {name=MDP1p L=0.15 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 -130 0 0 {name=l105 lab=VDD}
 C {lab_pin.sym} 2580 -100 0 0 {name=l106 lab=PRE}
 C {lab_pin.sym} 2620 -70 0 0 {name=l107 lab=DP1}
 C {lab_pin.sym} 2620 -100 0 0 {name=l108 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=MDP0p L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=MDP0p L=0.15 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 -30 0 0 {name=l109 lab=DP1}
 C {lab_pin.sym} 2580 0 0 0 {name=l110 lab=XP}
 C {lab_pin.sym} 2620 30 0 0 {name=l111 lab=DPOS}
 C {lab_pin.sym} 2620 0 0 0 {name=l112 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 200 0 0 {name=MDP0n L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 200 0 0 {name=MDP0n L=0.15 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2620 170 0 0 {name=l113 lab=DPOS}
 C {lab_pin.sym} 2580 200 0 0 {name=l114 lab=XP}
 C {lab_pin.sym} 2620 230 0 0 {name=l115 lab=VSS}
@@ -170,17 +170,17 @@ C {lab_pin.sym} 2820 170 0 0 {name=l117 lab=DPOS}
 C {lab_pin.sym} 2780 200 0 0 {name=l118 lab=PRE}
 C {lab_pin.sym} 2820 230 0 0 {name=l119 lab=VSS}
 C {lab_pin.sym} 2820 200 0 0 {name=l120 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 -100 0 0 {name=MDN1p L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -100 0 0 {name=MDN1p L=0.15 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 -130 0 0 {name=l121 lab=VDD}
 C {lab_pin.sym} 2980 -100 0 0 {name=l122 lab=PRE}
 C {lab_pin.sym} 3020 -70 0 0 {name=l123 lab=DN1}
 C {lab_pin.sym} 3020 -100 0 0 {name=l124 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MDN0p L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MDN0p L=0.15 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 -30 0 0 {name=l125 lab=DN1}
 C {lab_pin.sym} 2980 0 0 0 {name=l126 lab=XN}
 C {lab_pin.sym} 3020 30 0 0 {name=l127 lab=DNEG}
 C {lab_pin.sym} 3020 0 0 0 {name=l128 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 200 0 0 {name=MDN0n L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 200 0 0 {name=MDN0n L=0.15 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3020 170 0 0 {name=l129 lab=DNEG}
 C {lab_pin.sym} 2980 200 0 0 {name=l130 lab=XN}
 C {lab_pin.sym} 3020 230 0 0 {name=l131 lab=VSS}
@@ -190,6 +190,36 @@ C {lab_pin.sym} 3220 170 0 0 {name=l133 lab=DNEG}
 C {lab_pin.sym} 3180 200 0 0 {name=l134 lab=PRE}
 C {lab_pin.sym} 3220 230 0 0 {name=l135 lab=VSS}
 C {lab_pin.sym} 3220 200 0 0 {name=l136 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 0 0 0 {name=MIIp L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3820 -30 0 0 {name=l145 lab=VDD}
+C {lab_pin.sym} 3780 0 0 0 {name=l146 lab=IDLE}
+C {lab_pin.sym} 3820 30 0 0 {name=l147 lab=IDLEB}
+C {lab_pin.sym} 3820 0 0 0 {name=l148 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 200 0 0 {name=MIIn L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3820 170 0 0 {name=l149 lab=IDLEB}
+C {lab_pin.sym} 3780 200 0 0 {name=l150 lab=IDLE}
+C {lab_pin.sym} 3820 230 0 0 {name=l151 lab=VSS}
+C {lab_pin.sym} 3820 200 0 0 {name=l152 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 0 0 0 {name=MXP2p L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4020 -30 0 0 {name=l153 lab=VDD}
+C {lab_pin.sym} 3980 0 0 0 {name=l154 lab=IDLEB}
+C {lab_pin.sym} 4020 30 0 0 {name=l155 lab=XP}
+C {lab_pin.sym} 4020 0 0 0 {name=l156 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 200 0 0 {name=MXP2n L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4020 170 0 0 {name=l157 lab=XP2}
+C {lab_pin.sym} 3980 200 0 0 {name=l158 lab=IDLEB}
+C {lab_pin.sym} 4020 230 0 0 {name=l159 lab=VSS}
+C {lab_pin.sym} 4020 200 0 0 {name=l160 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 0 0 0 {name=MXN2p L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 -30 0 0 {name=l161 lab=VDD}
+C {lab_pin.sym} 4180 0 0 0 {name=l162 lab=IDLEB}
+C {lab_pin.sym} 4220 30 0 0 {name=l163 lab=XN}
+C {lab_pin.sym} 4220 0 0 0 {name=l164 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 200 0 0 {name=MXN2n L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 170 0 0 {name=l165 lab=XN2}
+C {lab_pin.sym} 4180 200 0 0 {name=l166 lab=IDLEB}
+C {lab_pin.sym} 4220 230 0 0 {name=l167 lab=VSS}
+C {lab_pin.sym} 4220 200 0 0 {name=l168 lab=VSS}
 C {capa.sym} 3400 0 0 0 {name=Cw_PRE m=1 value=8f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 3400 -30 0 0 {name=l137 lab=PRE}
 C {lab_pin.sym} 3400 30 0 0 {name=l138 lab=VSS}
@@ -205,6 +235,7 @@ C {lab_pin.sym} 3700 30 0 0 {name=l144 lab=VSS}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=D}
 C {ipin.sym} -400 -270 0 0 {name=p2 lab=CK}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=CKB}
+C {ipin.sym} -400 -210 0 0 {name=p10 lab=IDLE}
 C {opin.sym} -300 -300 0 0 {name=p4 lab=PRE}
 C {opin.sym} -300 -270 0 0 {name=p5 lab=PREB}
 C {opin.sym} -300 -240 0 0 {name=p6 lab=DPOS}

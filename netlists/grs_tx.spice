@@ -28,16 +28,23 @@
 * ser8to2's own load. No clock buffer is added: the phases come from the clock source through its
 * output resistance (50 ohm in the benches), which drives 60..80 fF with a few ps of RC.
 *
+* IDLE (the logic's tx_idle, a static level): high holds both drives of both pumps off (each
+* predriver's drive NAND2s get IDLE inverted as a third input, cells/grs_predrv.md), so no switch
+* meets LINE and the line rests at ground through the receiver's termination while the slicers are
+* calibrated. The clocks keep running and each pump's pre-charge goes on every period (its interlock
+* sees both drive gates low), so the storage capacitors stay charged, and the first drive after IDLE
+* falls carries a full charge. Low in mission. ser8to2 runs on in both states.
+*
 * grs_tx_drv is the driver part alone (two predrivers and two pumps); grs_tx uses it, and the
 * driver-current bench feeds it from its own supply to measure the driver current apart from ser8to2.
-.subckt grs_tx_drv E O CK CKB LINE VDD VSS
-XPA E CK CKB PREA PREBA DPOSA DNEGA VDD VSS grs_predrv
+.subckt grs_tx_drv E O CK CKB IDLE LINE VDD VSS
+XPA E CK CKB IDLE PREA PREBA DPOSA DNEGA VDD VSS grs_predrv
 XUA PREA PREBA DPOSA DNEGA LINE VDD VSS grs_pump
-XPB O CKB CK PREB PREBB DPOSB DNEGB VDD VSS grs_predrv
+XPB O CKB CK IDLE PREB PREBB DPOSB DNEGB VDD VSS grs_predrv
 XUB PREB PREBB DPOSB DNEGB LINE VDD VSS grs_pump
 .ends grs_tx_drv
 
-.subckt grs_tx D0 D1 D2 D3 D4 D5 D6 D7 CK CKB RSTN LINE CK250 VDD VSS
+.subckt grs_tx D0 D1 D2 D3 D4 D5 D6 D7 CK CKB RSTN IDLE LINE CK250 VDD VSS
 XSER D0 D1 D2 D3 D4 D5 D6 D7 CK CKB RSTN E O CK250 VDD VSS ser8to2
-XDRV E O CK CKB LINE VDD VSS grs_tx_drv
+XDRV E O CK CKB IDLE LINE VDD VSS grs_tx_drv
 .ends grs_tx

@@ -165,3 +165,109 @@ def test_lane_codes_refuse_a_flagged_bit():
     assert jb.lane_codes({**report, "bit7_flags": 0.0}, 7) == {"trim_e": 0, "trim_o": 1, "dly": 9}
     with pytest.raises(jb.BenchError):
         jb.lane_codes({**report, "bit7_flags": 8.0}, 7)
+
+
+# ----------------------------------------------------------------------------------------------------
+# The transmitter's IDLE pin in every deck that instantiates the driver (netlists/grs_tx.spice): the
+# port counts of grs_tx and grs_tx_drv, and IDLE tied behind 1 kohm to the logic's level, low in mission
+
+def tx_ports():
+    """{grs_tx: ports, grs_tx_drv: ports} from netlists/grs_tx.spice."""
+    text = (ROOT / "netlists" / "grs_tx.spice").read_text()
+    return {m.group(1): m.group(2).split() for m in re.finditer(r"(?m)^\.subckt (grs_tx\w*) (.*)$", text)}
+
+
+def resistor_ties(text):
+    """{node: (other node, value)} of the two-terminal R lines of a deck."""
+    out = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0][0] in "Rr":
+            out.setdefault(words[1], []).append((words[2], words[3]))
+            out.setdefault(words[2], []).append((words[1], words[3]))
+    return out
+
+
+def test_grs_tx_carries_the_idle_pin():
+    ports = tx_ports()
+    assert ports["grs_tx_drv"] == ["E", "O", "CK", "CKB", "IDLE", "LINE", "VDD", "VSS"]
+    assert ports["grs_tx"] == ["D0", "D1", "D2", "D3", "D4", "D5", "D6", "D7", "CK", "CKB", "RSTN", "IDLE",
+                               "LINE", "CK250", "VDD", "VSS"]
+
+
+MISSION_DECKS = ["driver_current", "drv_iv", "drv_levels", "data_fe", "clock_path", "tx_swing"]
+
+
+@pytest.mark.parametrize("name", MISSION_DECKS + ["lane", "padeye", "fe_idle"])
+def test_every_driver_instance_ties_idle_as_the_logic_does(name):
+    if name == "lane":
+        text = jb.lane_deck(1.8, CODES)[0]
+    elif name == "padeye":
+        text = jb.pad_deck()[0]
+    else:
+        text = (ROOT / "benches" / "blocks" / f"{name}.cir").read_text()
+    if name == "drv_iv" or name == "drv_levels":       # the driver sits inside the copies' subcircuit
+        body = re.search(r"(?ms)^\.subckt drv_src .*?^\.ends", text).group(0)
+        found = instances("\n".join(line for line in body.splitlines()[1:-1]))
+    else:
+        found = instances(text)
+    ports = tx_ports()
+    drivers = {k: v for k, v in found.items() if v[1] in ports}
+    assert drivers, f"{name}: no transmitter instance"
+    ties = resistor_ties(text)
+    volts = {w[0]: w for w in (line.split() for line in text.splitlines()) if w and w[0][0] in "Vv"}
+    for inst, (nodes, sub) in drivers.items():
+        assert len(nodes) == len(ports[sub]), f"{name} {inst}: {len(nodes)} nodes for {sub}"
+        idle = nodes[ports[sub].index("IDLE")]
+        (other, value), = ties[idle]               # one resistor, 1 kohm, to a level
+        assert value == "1k", (name, inst, value)
+        if name == "fe_idle":                        # the idle transmitter: IDLE high from {vdd}
+            assert volts[next(k for k, w in volts.items() if w[1] == other)][3] == "{vdd}"
+        else:                                        # mission: low, to the logic's ground
+            assert other == "0", (name, inst, other)
+
+
+def test_offset_deck_idles_its_transmitter_with_clocks_running():
+    import offset
+    text = offset.deck_text("H.spice", "N.spice", "tt", "1")
+    found = instances(text)
+    nodes, sub = found["XTX"]
+    ports = tx_ports()[sub]
+    assert sub == "grs_tx_drv" and len(nodes) == len(ports)
+    assert nodes[ports.index("LINE")] == "far"                        # the far end of the package line
+    assert found["XLINE"] == (["line", "far"], "pkg_line_nopad")
+    idle = nodes[ports.index("IDLE")]
+    (other, value), = resistor_ties(text)[idle]
+    assert value == "1k" and re.search(rf"(?m)^V\w+ {other} 0 {{vdd}}$", text)     # IDLE high
+    for pin in ("CK", "CKB"):                                          # its clocks run: PULSE sources
+        node = nodes[ports.index(pin)]
+        (src, r), = resistor_ties(text)[node]
+        assert r == "50" and re.search(rf"(?m)^V\w+ {src} 0 PULSE\(", text)
+
+
+def pwl_level(text, name, t):
+    """The level (0 or 1 for 0 or {vdd}) of the PWL source NAME of a deck at time t."""
+    line = re.search(rf"(?m)^{name} \S+ 0 PWL\((.*)\)$", text).group(1).replace("{vdd}", "1").split()
+    times, levels = [float(x) for x in line[0::2]], [float(x) for x in line[1::2]]
+    return float(jb.np.interp(t, times, levels))
+
+
+def test_tx_swing_windows_lie_over_the_ends_of_settled_runs():
+    text = (ROOT / "benches" / "blocks" / "tx_swing.cir").read_text()
+    t_ck0, ui = 0.52e-9, 0.5e-9
+    for polarity, windows in jb.TX_SWING_WINDOWS.items():
+        want = 1.0 if polarity == "ones" else 0.0
+        assert len(windows) == 2
+        for a, b in windows:
+            assert b - a == pytest.approx(2e-9)
+            # the half periods whose bits reach the far end in the window (0.4 ns after they start), and
+            # the 12 before them (so a run of at least 16 has settled): E carries even h, O odd h, each
+            # changing 150 ps after the edge before its half period
+            h_last = int((b - 0.4e-9 - t_ck0) // ui)
+            for h in range(h_last - 15, h_last + 1):
+                t = t_ck0 + h * ui + 0.25e-9                               # mid half period at the driver
+                assert pwl_level(text, "VE" if h % 2 == 0 else "VO", t) == want, (polarity, a, h)
+            # the next run's first bit starts no earlier than 0.2 ns before the window ends
+            h_next = h_last + 1
+            assert pwl_level(text, "VE" if h_next % 2 == 0 else "VO", t_ck0 + h_next * ui + 0.25e-9) == 1.0 - want \
+                or h_next >= 88

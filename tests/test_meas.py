@@ -590,3 +590,77 @@ def test_slicer_margin_bad_inputs_fail():
     flat_t = np.linspace(0, 200e-9, 2001)
     with pytest.raises(MeasureError):                                     # never closes: not a data signal
         meas.slicer_margin(flat_t, np.full(flat_t.size, 0.1), edges, [1] * 300, UI)
+
+
+# ----------------------------------------------------------------------------------------------------
+# 6b. settled_swing
+
+
+def swing_wave(one=0.12, zero=-0.08, ripple=0.01, t_run=8e-9, n_runs=4, step=5 * PS):
+    """Runs of ones and zeros (ones first), each with a ripple of period 1 ns about its level (a
+    pump's drives), at uneven time points; returns (t, v, ones windows, zeros windows): 2 ns at the
+    end of each run."""
+    t_end = n_runs * t_run
+    t = np.unique(np.concatenate(([0.0, t_end], np.random.default_rng(3).uniform(0, t_end, int(t_end / step)))))
+    run = (t // t_run).astype(int)
+    v = np.where(run % 2 == 0, one, zero) + ripple * np.sin(2 * np.pi * t / 1e-9)
+    ones = [((k + 1) * t_run - 2.1e-9, (k + 1) * t_run - 0.1e-9) for k in range(0, n_runs, 2)]
+    zeros = [((k + 1) * t_run - 2.1e-9, (k + 1) * t_run - 0.1e-9) for k in range(1, n_runs, 2)]
+    return t, v, ones, zeros
+
+
+def test_settled_swing_known_answer():
+    t, v, ones, zeros = swing_wave(one=0.12, zero=-0.08)
+    got = meas.settled_swing(t, v, ones, zeros)
+    # 0.2 V between the levels; the ripple averages out over whole periods (within the sampling)
+    assert got.swing_v == pytest.approx(0.200, abs=2e-4)
+    assert got.one_v == pytest.approx(0.12, abs=2e-4)
+    assert got.zero_v == pytest.approx(-0.08, abs=2e-4)
+    # half the swing is caught (a factor of 2), and an offset common to both levels does not count
+    t2, v2, _, _ = swing_wave(one=0.06 + 0.03, zero=-0.04 + 0.03)
+    assert meas.settled_swing(t2, v2, ones, zeros).swing_v == pytest.approx(0.100, abs=2e-4)
+
+
+def test_settled_swing_sign_and_order():
+    # the ones below the zeros (a swapped drive): the swing comes out negative, not its magnitude
+    t, v, ones, zeros = swing_wave(one=-0.09, zero=0.11)
+    assert meas.settled_swing(t, v, ones, zeros).swing_v == pytest.approx(-0.200, abs=2e-4)
+    # windows given in either order give the same figure
+    t, v, ones, zeros = swing_wave()
+    a = meas.settled_swing(t, v, ones, zeros).swing_v
+    b = meas.settled_swing(t, v, ones[::-1], zeros[::-1]).swing_v
+    assert a == pytest.approx(b, abs=1e-12)
+
+
+def test_settled_swing_not_settled_fails():
+    # the second run of ones sits 5 mV (2.5 % of the swing) above the first: not settled
+    t, v, ones, zeros = swing_wave()
+    v = v + np.where((t > 16e-9) & (t < 24e-9), 0.005, 0.0)
+    with pytest.raises(MeasureError, match="not settled"):
+        meas.settled_swing(t, v, ones, zeros)
+    assert meas.settled_swing(t, v, ones, zeros, settled_pct=5).swing_v == pytest.approx(0.2025, abs=3e-4)
+
+
+@pytest.mark.parametrize("case", ["no_ones", "no_zeros", "past_end", "empty", "garbled", "nan", "flat", "sparse"])
+def test_settled_swing_bad_input_fails(case):
+    t, v, ones, zeros = swing_wave()
+    if case == "no_ones":
+        ones = []
+    elif case == "no_zeros":
+        zeros = []
+    elif case == "past_end":
+        ones = ones + [(t[-1] - 1e-9, t[-1] + 1e-9)]
+    elif case == "empty":
+        zeros = [(10e-9, 10e-9)]
+    elif case == "garbled":
+        ones = [(1e-9,)]
+    elif case == "nan":
+        v = v.copy()
+        v[100] = np.nan
+    elif case == "flat":
+        v = np.zeros_like(v)
+    elif case == "sparse":
+        t, v = np.array([0.0, 40e-9]), np.array([0.1, 0.1])
+        ones, zeros = [(1e-9, 2e-9)], [(3e-9, 4e-9)]
+    with pytest.raises(MeasureError):
+        meas.settled_swing(t, v, ones, zeros)

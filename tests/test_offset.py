@@ -357,10 +357,10 @@ DECK = offset.deck_text("HEADER.spice", "CELLS.spice", "tt", "1")
 
 def subckt_ports():
     """{name: ports} of the leaf cells as netlisted (build/cells, by `make netlists`), grs_rx's level
-    (ckb_dummy) and the package models."""
+    (ckb_dummy), grs_tx's (grs_tx_drv, the idle transmitter) and the package models."""
     files = sorted((ROOT / "build" / "cells").glob("*.spice"))
     assert files, "build/cells holds no netlisted leaf: run `make netlists`"
-    files += [ROOT / "netlists" / "grs_rx.spice", ROOT / "channel" / "pkg_channel.spice"]
+    files += [ROOT / "netlists" / "grs_rx.spice", ROOT / "netlists" / "grs_tx.spice", ROOT / "channel" / "pkg_channel.spice"]
     ports, bodies = {}, {}
     for path in files:
         inside = None

@@ -107,7 +107,9 @@ VIN vin_s 0 1.1
 * ---- transmitter: the clock lane (E high, O low, on CKQ/CKQB)
 RCE ce vdd_tx 200
 RCO co vss_tx 200
-XTXC ce co ckq ckqb tck vdd_tx vss_tx grs_tx_drv
+* IDLE (the logic's tx_idle) low as in mission, behind 1 kohm to the logic's ground
+RIDLE txidle 0 1k
+XTXC ce co ckq ckqb txidle tck vdd_tx vss_tx grs_tx_drv
 *
 * ---- line: pkg_channel's uncoupled line with its pads (200 fF of pad and ESD at each end)
 XLC tck rck pkg_line_nopad

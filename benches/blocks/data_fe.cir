@@ -38,7 +38,9 @@ RCKSN cksb_s cksb 50
 * ---- transmitter: the data lane (E high, O low, on CKI/CKIB)
 RDE de vdd_tx 200
 RDO do vss_tx 200
-XTXD de do cki ckib tdat vdd_tx vss_tx grs_tx_drv
+* IDLE (the logic's tx_idle) low as in mission, behind 1 kohm to the logic's ground
+RIDLE txidle 0 1k
+XTXD de do cki ckib txidle tdat vdd_tx vss_tx grs_tx_drv
 *
 * ---- line: pkg_channel's uncoupled line with its pads (200 fF of pad and ESD at each end)
 XLD tdat rdat pkg_line_nopad

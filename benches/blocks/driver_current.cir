@@ -49,10 +49,13 @@ RD6 d6_s d6 200
 VD7 d7_s 0 PWL(0 0 24.475n 0 24.525n {vdd} 28.475n {vdd} 28.525n 0 48.475n 0 48.525n {vdd} 56.475n {vdd} 56.525n 0 72.475n 0 72.525n {vdd})
 RD7 d7_s d7 200
 *
+* ---- IDLE (the logic's tx_idle) low as in mission, behind 1 kohm to the logic's ground
+RIDLE idle 0 1k
+*
 * ---- the transmitter: serialiser on vdds, predrivers and pumps on vdrv (the ammeter)
 XSER d0 d1 d2 d3 d4 d5 d6 d7 ck ckb rstn e o ck250 vdds 0 ser8to2
 CCK250 ck250 0 5f
-XDRV e o ck ckb tv vdrv 0 grs_tx_drv
+XDRV e o ck ckb idle tv vdrv 0 grs_tx_drv
 *
 * ---- load: the package channel (pads included); the victim's far end goes into a receiver front end
 * (grs_rx_fe: its res_high_po termination and common-gate pair); the quiet neighbours and the clock

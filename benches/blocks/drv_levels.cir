@@ -52,7 +52,9 @@ VE es 0 PWL(0 0 8.145n 0 8.195n {vdd} 12.145n {vdd} 12.195n 0 17.145n 0 17.195n 
 RE es e 200
 VO os 0 PWL(0 0 8.645n 0 8.695n {vdd} 12.645n {vdd} 12.695n 0 16.645n 0 16.695n {vdd} 20.645n {vdd} 20.695n 0)
 RO os o 200
-XDRV e o ck ckb drv vdd 0 grs_tx_drv
+* IDLE (the logic's tx_idle) low as in mission, behind 1 kohm to the logic's ground
+RIDLE idle 0 1k
+XDRV e o ck ckb idle drv vdd 0 grs_tx_drv
 VAM drv line 0
 .ends drv_src
 

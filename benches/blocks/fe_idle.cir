@@ -5,10 +5,11 @@
 *
 * "Idle": the transmitter does not drive. Two copies, one operating point:
 *   copy I (the figure): the victim line of the package channel (pkg_channel, pads included) from an
-*     idle transmitter driver grs_tx_drv, both clock phases held low behind 50 ohm and E, O low behind
-*     200 ohm, so that no pump drives or pre-charges and every pump switch that meets LINE is off; the
-*     channel's other lines end in 50 ohm at the receiver and are left open at the transmitter, as in
-*     driver_current.cir.
+*     idle transmitter driver grs_tx_drv: IDLE high behind 1 kohm (the logic's tx_idle, as in
+*     calibration), both clock phases held low behind 50 ohm (an operating point has no clock edges; with
+*     IDLE high the drives stay off whatever the clocks do) and E, O low behind 200 ohm, so that no pump
+*     drives and every pump switch that meets LINE is off; the channel's other lines end in 50 ohm at
+*     the receiver and are left open at the transmitter, as in driver_current.cir.
 *   copy O (a check): the pad alone with its 200 fF, nothing else on LINE (a transmitter of infinite
 *     output resistance).
 * Each front end: GRET to ground through the package return (5 mohm, 30 pH, as in return_loss.cir),
@@ -31,9 +32,11 @@ VE e_s 0 0
 RE e_s e 200
 VO o_s 0 0
 RO o_s o 200
+VIDLE idle_s 0 {vdd}
+RIDLE idle_s idle 1k
 
 * ---- copy I: idle driver, channel, front end
-XDRV e o ck ckb tv vdd_i 0 grs_tx_drv
+XDRV e o ck ckb idle tv vdd_i 0 grs_tx_drv
 XCH ta1 tv ta2 tck ra1 rv ra2 rck pkg_channel
 RTA1 ra1 0 50
 RTA2 ra2 0 50

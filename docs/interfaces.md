@@ -40,7 +40,7 @@ reader (it says which and fails). The tests keep hand-written files of this form
 | `vdd_v` | V | supply | bench |
 | `ui_s` | s | 5e-10 | bench |
 | `drv_cs_f` | F | one pump's storage capacitance Cs (from its MIM area and the kit's density at the corner) | driver bench |
-| `drv_f_hz` | Hz | rate at which one pump delivers its charge (1e9) | bench |
+| `drv_f_hz` | Hz | rate at which the pumps' drives reach the line: each of the two pumps dumps its storage capacitor once per 1 GHz clock period, on opposite phases (2e9) | bench |
 | `drv_vs_v` | V | Thevenin source level while a pump drives: the line sees `+drv_vs_v` for a one, `-drv_vs_v` for a zero, behind `1/(drv_f_hz*drv_cs_f) + drv_rsw_ohm` | fit of the source rebuilt at the package channel's pad |
 | `drv_rsw_ohm` | ohm | switch resistance (the output resistance of the mean levels into two loads, less 1/(f Cs)) | fit of the levels into two loads |
 | `drv_asym_v` | V | level shift common to ones and zeros at the source while a pump drives (asymmetry of the two drives) | fit of the rebuilt source |
