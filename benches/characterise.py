@@ -762,6 +762,53 @@ def clock_starts(t, ck, ckb, vdd, n):
     return [nearest(rises if h % 2 == 0 else falls, t_ck0 + h * UI_S, 50e-12) for h in range(n)]
 
 
+class SwitchResistance(NamedTuple):
+    r_ohm: float            # the mean of the two polarities'
+    one_ohm: float          # over pump A's drives of ones
+    zero_ohm: float         # over its drives of zeros
+
+
+DRV_RSW_SPAN = (0.3e-9, 0.5e-9)     # the middle of a drive: this span after its launching clock edge
+
+
+def switch_resistance(t, v_cs, v_line, i_line, starts, bits, span=DRV_RSW_SPAN):
+    """The drive switches' resistance in the middle of pump A's drives (the half periods h = 0, 2, 4 ..
+    launched by starts[h]) inside the level windows (DRV_WINDOWS): while pump A drives, pump B
+    pre-charges and no other switch meets the line, so the capacitor's voltage v_cs less the pad's
+    |v_line| drops across the two switches in series (M4 + M1 for a one, M3 + M2 for a zero) that carry
+    the pad's current: R = (v_cs - |v_line|) / |i_line|, its time average over [start + span[0],
+    start + span[1]] of each such drive, then the mean of each polarity's drives. Fails when a polarity
+    has no drive in its windows, the current is not positive into the line for a one and negative for a
+    zero throughout the span, or a resistance is not positive."""
+    t = np.asarray(t, dtype=float)
+    v_cs, v_line, i_line = (np.asarray(x, dtype=float) for x in (v_cs, v_line, i_line))
+    if not (t.size == v_cs.size == v_line.size == i_line.size) or t.size < 3:
+        raise FitError("switch_resistance: t, v_cs, v_line, i_line must be equal arrays")
+    got = {1: [], 0: []}
+    for h, (start, bit) in enumerate(zip(starts, bits)):
+        a, b = start + span[0], start + span[1]
+        windows = DRV_WINDOWS["one" if bit else "zero"]
+        if h % 2 or not any(w0 <= a and b <= w1 for w0, w1 in windows):
+            continue
+        inside = (t >= a) & (t <= b)
+        if np.count_nonzero(inside) < 3:
+            raise FitError(f"switch_resistance: the drive at {start:.4e} s holds too few samples")
+        sign = 1.0 if bit else -1.0
+        cur = sign * i_line[inside]
+        if not np.all(cur > 0):
+            raise FitError(f"switch_resistance: the pad's current in the drive at {start:.4e} s does not "
+                           f"flow {'into' if bit else 'out of'} the line throughout")
+        r = (v_cs[inside] - np.abs(v_line[inside])) / cur
+        got[bit].append(float(np.trapezoid(r, t[inside]) / (t[inside][-1] - t[inside][0])))
+    for bit in (1, 0):
+        if not got[bit]:
+            raise FitError(f"switch_resistance: no drive of {'ones' if bit else 'zeros'} by pump A in the level windows")
+        if not all(math.isfinite(r) and r > 0 for r in got[bit]):
+            raise FitError(f"switch_resistance: resistances {got[bit]} ohm are not all positive")
+    one, zero = float(np.mean(got[1])), float(np.mean(got[0]))
+    return SwitchResistance((one + zero) / 2, one, zero)
+
+
 def driver(env):
     """drv_levels.cir: Cs, the source resistance from the mean levels into two loads, the source's
     levels and drive shape from the channel copy. Returns (params, checks)."""
@@ -774,7 +821,7 @@ def driver(env):
     # at all is refused. The figure is printed (fit_drv_cs_f) with the other parameters.
     if not (math.isfinite(cs[0]) and 1e-15 < cs[0] < 1e-9):
         raise FitError(f"the storage capacitor reads {cs[0]:.4g} F, which is no capacitance of a pump")
-    data = meas.read_wrdata(folder / "drv_levels.txt", ncols=18)
+    data = meas.read_wrdata(folder / "drv_levels.txt", ncols=20)
     t, waves = meas.split_wrdata(data)
     lines = dict(zip(DRV_LOADS, waves[:3]))
     ck, ckb = waves[3], waves[4]
@@ -782,32 +829,36 @@ def driver(env):
     vdd = float(env["SIGNOFF_VDD"])
 
     levels = {r: run_means(t, v, f"driver into {r:g} ohm") for r, v in lines.items()}
-    th = thevenin_fit(levels, *DRV_LOADS, r_floor_ohm=1 / (DRV_F_HZ * cs[0]), settled_pct=DRV_SETTLED_PCT)
+    r_pump = 1 / (DRV_F_HZ * cs[0])
+    th = thevenin_fit(levels, *DRV_LOADS, r_floor_ohm=r_pump, settled_pct=DRV_SETTLED_PCT)
+
+    # The switches' resistance where the driver works: in the middle of each of pump A's drives in the
+    # level windows, the voltage across its capacitor less the pad's, over the pad's current.
+    starts = clock_starts(t, ck, ckb, vdd, len(DRV_BITS))
+    rsw = switch_resistance(t, waves[9], v_tv, i_tv, starts, DRV_BITS)
+    zs = r_pump + rsw.r_ohm
 
     # The source where the driver works: rebuilt at the channel's TV pad from its current and voltage,
-    # so that behind r_out it drives the very current that the driver drives into the channel.
-    starts = clock_starts(t, ck, ckb, vdd, len(DRV_BITS))
-    e_ch = rebuilt_source(t, v_tv, i_tv, th.r_out_ohm)
+    # so that behind Zs = 1/(f Cs) + the switches it drives the very current that the driver drives into
+    # the channel.
+    e_ch = rebuilt_source(t, v_tv, i_tv, zs)
     means_ch = run_means(t, e_ch, "the source rebuilt at the channel's pad")
     pulses = fit_drive_pulses(t, e_ch, starts, DRV_BITS, means_ch, UI_S, *DRV_FIT)
     # The same rebuilt from the 50 ohm copy: how far the load moves it
-    e50 = rebuilt_source(t, lines[50.0], waves[8], th.r_out_ohm)
+    e50 = rebuilt_source(t, lines[50.0], waves[8], zs)
     p50 = fit_drive_pulses(t, e50, starts, DRV_BITS, run_means(t, e50, "the source rebuilt at 50 ohm"),
                            UI_S, *DRV_FIT, guess=pulses)
 
-    r_pump = 1 / (DRV_F_HZ * cs[0])
-    if not th.r_out_ohm > r_pump:
-        raise FitError(f"the driver's output resistance {th.r_out_ohm:.1f} ohm is below the pumps' own "
-                       f"1/(f Cs) = {r_pump:.1f} ohm: no switch resistance fits (more charge than Cs holds)")
     params = {"drv_cs_f": cs[0], "drv_f_hz": DRV_F_HZ,
               "drv_vs_v": (pulses.level_one_v - pulses.level_zero_v) / 2,
               "drv_asym_v": (pulses.level_one_v + pulses.level_zero_v) / 2,
-              "drv_rsw_ohm": th.r_out_ohm - r_pump,
+              "drv_rsw_ohm": rsw.r_ohm,
               "drv_edge_s": pulses.edge_s, "drv_edge_end_s": pulses.edge_end_s, "drv_delay_s": pulses.delay_s,
               "drv_width_s": pulses.width_s}
     near_one, near_zero = run_means(t, v_tv, "the channel's TV pad", None)
     far_one, far_zero = run_means(t, v_far, "the channel's RV pad", None)
     checks = {
+        "drv_zs_ohm": zs, "drv_rsw_one_ohm": rsw.one_ohm, "drv_rsw_zero_ohm": rsw.zero_ohm,
         "drv_r_out_ohm": th.r_out_ohm, "drv_r_out_one_ohm": th.r_out_one_ohm,
         "drv_r_out_zero_ohm": th.r_out_zero_ohm,
         "drv_thevenin_fit_err_pct": th.fit_err_pct, "drv_thevenin_check_err_pct": th.check_err_pct,

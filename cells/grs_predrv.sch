@@ -4,30 +4,33 @@ K {}
 V {}
 S {}
 E {}
-T {grs_predrv: gates one grs_pump from its bit D and the clock phases CK, CKB. Ports D CK CKB PRE PREB DPOS DNEG VDD VSS.
+T {grs_predrv: gates one grs_pump from its bit D and the clock phases CK, CKB. Ports D CK CKB IDLE PRE PREB DPOS DNEG VDD VSS.
 Drive while CK is high (DPOS = D, DNEG = not D), pre-charge while CK is low; D is stable through the CK-high window.
+IDLE high holds both drive gates low (pre-charge runs on): the transmitter's idle state.
 Logic (non-overlap by logic: each step waits for the final node of the step before it):
   PREB = NAND3(CKB, DPS, DNS), DPS = not DPOS, DNS = not DNEG: M5 turns on only when both drive gates are low.
   PRE  = not PREB: M0 turns on after M5 and off before M5 does, so PRE low implies PREB high.
-  DPOS = NOR2(XP, PRE), XP = NAND2(CK, DD); DNEG = NOR2(XN, PRE), XN = NAND2(CK, DBD):
-  a drive gate rises only after PRE has fallen, hence after PREB has risen.
+  DPOS = NOR2(XP, PRE), XP = NAND3(CK, DD, IDLEB); DNEG = NOR2(XN, PRE), XN = NAND3(CK, DBD, IDLEB),
+  IDLEB = not IDLE: a drive gate rises only after PRE has fallen, hence after PREB has risen, and never
+  while IDLE is high. IDLEB's nfet sits at the bottom of each NAND3's stack, always on in mission.
   Drive starts three stages after CK rises (CKB -> PREB -> PRE -> DPOS/DNEG) and ends two stages after CK
   falls (CK -> XP/XN -> DPOS/DNEG). The start waits for pre-charge to end (in the paper a slightly delayed
   clock does this for pre-charge and positive drive); the end is not delayed, which leaves the slow corner
   its longest pre-charge window. DBD = not D, DD = D after two inverters: a new D (launched after CK falls)
-  reaches the NAND2 at least one inverter after CK, so it cannot flip the drive before the drive has ended.
-Sizes (cells/grs_predrv.md has the loads and the measured timing):
-  NOR2 drivers (DPOS, DNEG): two series pfet 16/0.15 (4 fingers each) for a fast rise into the pump's gates
-  (M4+M1 or M3+M2, 16..17 um, about 25 fF, plus Miller); nfet_01v8_lvt 4 on XP/XN for a fast fall (end of
-  drive); lvt 0.5 on PRE (PRE only rises after the drive gate is already low).
-  PREB: pfet 20 (4 fingers) on CKB, a fast rise ends pre-charge; three lvt 14 (4 fingers) in series for the
-  fall into M5 (80 um, about 85 fF); small pfets 1.0 on DPS and DNS. DNS, DPS drive the top of the stack so
-  that the stack's inner nodes cannot share charge with PREB while a drive is on.
-  PRE inverter: lvt 12 (4 fingers) for a fast fall into M0 (40 um, about 50 fF) and the NOR2 gates; pfet 16.
-  NAND2: pfet 4 on CK for a fast XP/XN rise (end of drive); nfet 3 + 3; pfet 1 on the data.
+  reaches the NAND3 at least one inverter after CK, so it cannot flip the drive before the drive has ended.
+Sizes (cells/grs_predrv.md has the loads and the measured timing), scaled to the pump's 0.64 pF CS:
+  NOR2 drivers (DPOS, DNEG): two series pfet 10/0.15 (2 fingers each) for the rise into the pump's gates
+  (M4+M1 or M3+M2, 24 um, plus Miller); nfet_01v8_lvt 6 (2 fingers) on XP/XN for a fast fall (the end of
+  the drive starts the pre-charge); lvt 0.5 on PRE (PRE only rises after the drive gate is already low).
+  PREB: pfet 16 (4 fingers) on CKB, a fast rise ends pre-charge; three lvt 10 (2 fingers) in series for the
+  fall into M5 (48 um); small pfets 1.0 on DPS and DNS. DNS, DPS drive the top of the stack so that the
+  stack's inner nodes cannot share charge with PREB while a drive is on.
+  PRE inverter: lvt 8 (2 fingers) for a fast fall into M0 (24 um) and the NOR2 gates; pfet 8 (2 fingers).
+  NAND3: pfet 4 on CK for a fast XP/XN rise (end of drive); nfet 3 + 3 + 3 (IDLEB at the bottom); pfets 1
+  on the data and on IDLEB. IDLE inverter 0.5 / 1.
   Data inverters 1 / 2. Sense inverters DPS, DNS: 2 / 4 (they are in the pre-charge start path).
   nfet_01v8_lvt only in the critical pull-downs: the PREB stack, PRE, and the NOR2s (the slow corner's
-  pre-charge window depends on them). All device geometries were checked for a valid model bin at ss, tt, ff.
+  pre-charge window depends on them). Every geometry was simulated at the sign-off corners (ss, tt, ff).
 Wire loads (estimated, 0.2 fF/um): Cw_PRE, Cw_PREB, Cw_DPOS, Cw_DNEG 8 fF each = 40 um from the predriver
   to the pump's gates; the internal nets are local (under 10 um) and carry none.} -600 -900 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MID1p L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -100,7 +103,7 @@ C {lab_pin.sym} 1020 370 0 0 {name=l61 lab=PB2}
 C {lab_pin.sym} 980 400 0 0 {name=l62 lab=CKB}
 C {lab_pin.sym} 1020 430 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 1020 400 0 0 {name=l64 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MIPp L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MIPp L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l65 lab=VDD}
 C {lab_pin.sym} 1580 0 0 0 {name=l66 lab=PREB}
 C {lab_pin.sym} 1620 30 0 0 {name=l67 lab=PRE}
@@ -150,12 +153,12 @@ C {lab_pin.sym} 2220 270 0 0 {name=l101 lab=XN1}
 C {lab_pin.sym} 2180 300 0 0 {name=l102 lab=DBD}
 C {lab_pin.sym} 2220 330 0 0 {name=l103 lab=XN2}
 C {lab_pin.sym} 2220 300 0 0 {name=l104 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -100 0 0 {name=MDP1p L=0.15 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -100 0 0 {name=MDP1p L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 -130 0 0 {name=l105 lab=VDD}
 C {lab_pin.sym} 2580 -100 0 0 {name=l106 lab=PRE}
 C {lab_pin.sym} 2620 -70 0 0 {name=l107 lab=DP1}
 C {lab_pin.sym} 2620 -100 0 0 {name=l108 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=MDP0p L=0.15 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=MDP0p L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 -30 0 0 {name=l109 lab=DP1}
 C {lab_pin.sym} 2580 0 0 0 {name=l110 lab=XP}
 C {lab_pin.sym} 2620 30 0 0 {name=l111 lab=DPOS}
@@ -170,12 +173,12 @@ C {lab_pin.sym} 2820 170 0 0 {name=l117 lab=DPOS}
 C {lab_pin.sym} 2780 200 0 0 {name=l118 lab=PRE}
 C {lab_pin.sym} 2820 230 0 0 {name=l119 lab=VSS}
 C {lab_pin.sym} 2820 200 0 0 {name=l120 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 -100 0 0 {name=MDN1p L=0.15 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -100 0 0 {name=MDN1p L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 -130 0 0 {name=l121 lab=VDD}
 C {lab_pin.sym} 2980 -100 0 0 {name=l122 lab=PRE}
 C {lab_pin.sym} 3020 -70 0 0 {name=l123 lab=DN1}
 C {lab_pin.sym} 3020 -100 0 0 {name=l124 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MDN0p L=0.15 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MDN0p L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 -30 0 0 {name=l125 lab=DN1}
 C {lab_pin.sym} 2980 0 0 0 {name=l126 lab=XN}
 C {lab_pin.sym} 3020 30 0 0 {name=l127 lab=DNEG}

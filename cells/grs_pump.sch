@@ -6,32 +6,27 @@ S {}
 E {}
 T {grs_pump: one charge pump of the GRS transmitter (Turner et al., "Ground-Referenced Signaling for
 Intra-Chip and Short-Reach Chip-to-Chip Interconnects", Section VI.A, Fig. 5). Ports PRE PREB DPOS DNEG LINE VDD VSS.
-Pre-charge (PRE high, PREB low): M5 ties CTOP to VDD, M0 ties CBOT to VSS, so CS charges to about VDD.
-Positive drive (DPOS high): M1 ties CBOT to VSS and M4 puts CTOP on LINE: LINE goes positive.
+Pre-charge (PRE high, PREB low): M5 ties CTOP to VDD, M0 ties CBOT to VSS, so CS charges toward VDD.
+Positive drive (DPOS high): M1 ties CBOT to VSS and M4 puts CTOP on LINE: CS dumps its charge into the line.
 Negative drive (DNEG high): M3 ties CTOP to VSS and M2 puts CBOT on LINE: CBOT and LINE go below ground.
-grs_predrv keeps pre-charge and drive apart by logic (its note gives the margins per corner). LINE sees a
-high-impedance source: the receiver terminates the line to ground; the transmitter pad has no back-termination.
+grs_predrv keeps pre-charge and drive apart by logic (its note gives the margins per corner). LINE sees the
+pump as a source behind 1/(f CS) plus the switches: the receiver terminates the line to ground; no
+back-termination at the transmitter.
 Sizes (cells/grs_pump.md has the numbers behind them):
-CS: cap_mim_m3_1 38.6 x 38.6 um = 3.0 pF. First estimate from the source model 1/(f CS) + RS (f = 1 GHz per
-  pump, RS about 90 ohm): 2 pF for +-100 mV at the far end of a 3 dB, 50 ohm line. In simulation the line
-  current is set by M3/M4 (below), so the swing hardly depends on CS (2, 3, 4 pF give the same eye); CS only
-  has to hold one drive's charge (0.6..1.1 pC) with a small droop. 3 pF droops 0.2..0.4 V per drive against
-  0.3..0.6 V for 2 pF, which keeps M3/M4 saturated with 0.15 V more margin at the fast corner and leaves
-  room for the kit's low-capacitance corner (-11 %).
-M3 5.0/0.15 (one finger), M4 5.8/0.15 (one finger): the current-setting switches; in saturation they fix the
-  line current (about 2 mA at typical, +-100 mV into 50 ohm). M4's source rides on LINE (less gate drive,
-  body effect), so it is wider than M3 to balance the two polarities; both are single fingers so that
-  they use the same model bin and track over the corners (a 5.0/2-finger M3 against a 5.8/1 M4 drifted
-  by 12 % at the slow corner).
-M2 12/0.15 (4 fingers), M1 10/0.15 (4 fingers): the low-side switches, in triode; wide enough that CBOT
-  stays within about 0.4 V of ground (below ground in both drives), so the n+ junctions on CBOT stay off.
-  The negative path's M2 is the wider one (the paper sizes the negative drive larger).
-M5 pfet 80/0.15 (16 fingers), M0 40/0.15 (8 fingers): pre-charge; about 50 + 25 ohm at typical. M0 is the
-  standard-Vt nfet_01v8, not lvt: it is the device that leaks charge from the negative drive when CBOT
-  is below ground (the paper's higher-threshold choice). No lvt device in this cell.
+CS: cap_mim_m3_1 17.8 x 17.8 um = 0.64 pF at tt. The paper's source: a long run carries f CS (VDD - V_line)
+  into the line, f = 2 GHz (each pump dumps CS once a 1 GHz period, on opposite phases): 2 mA into the far
+  end's 50 ohm (+-100 mV, 200 mVpp) needs CS near 0.6 pF; simulated to 17.8 um (203 mVpp at tt).
+M4, M1, M3, M2 12/0.15 (3 fingers each): the drive switches, sized so that the drive dumps most of CS into
+  the line in its window: M4, M3 start in saturation (CTOP at VDD) and enter triode as CS empties; CS keeps
+  0.32 V of 1.77 V at the end of a drive at tt (0.15 V at ff, 0.47 V at ss). Equal sizes: the positive and
+  negative drives balance within a few mV at the far end.
+M5 pfet 48/0.15 (12 fingers), M0 24/0.15 (6 fingers): pre-charge, in the window that the predriver
+  leaves (cells/grs_predrv.md); CS reaches 1.77 / 1.51 / 1.93 V at tt / ss / ff. M0 is the standard-Vt nfet_01v8, not
+  lvt: it is the device whose gate sits at 0 V while CBOT is below ground (the paper's higher-threshold
+  choice). No lvt device in this cell.
 Wire loads (estimated, 0.2 fF/um): Cw_LINE 10 fF = 50 um from the pump to the pad; Cw_CTOP 15 fF = 75 um
-  of metal from CS to M3, M4, M5; Cw_CBOT 35 fF = 65 um of metal plus the bottom plate's area capacitance to
-  substrate (1490 um2 of met3 at about 0.015 fF/um2, 22 fF), which the kit's MIM model leaves out.
+  of metal from CS to M3, M4, M5; Cw_CBOT 18 fF = 65 um of metal plus the bottom plate's area capacitance to
+  substrate (317 um2 of met3 at about 0.015 fF/um2, 5 fF), which the kit's MIM model leaves out.
   c1 (CBOT) is meant as the bottom plate: CBOT swings least, so its substrate capacitance costs least.} -400 -700 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CS model=cap_mim_m3_1 W=17.8 L=17.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=CTOP}

@@ -17,14 +17,16 @@
 * through the next CK-low window; the predriver reads its D one inverter after the clock, so the
 * margin of D against the end of the drive is the serialiser's clock-to-output delay plus that inverter.
 *
-* LINE: no back-termination at the transmitter (the pumps are high-impedance sources; the receiver's
-* res_high_po termination to ground terminates the line). Each pump carries Cw_LINE = 10 fF, its
+* LINE: no back-termination at the transmitter (each pump is a source behind 1/(f Cs) plus its
+* switches, some 800 ohm against the line's 50; the receiver's res_high_po termination to ground
+* terminates the line). Each pump carries Cw_LINE = 10 fF, its
 * estimated 50 um of wire to the pad; the pad and ESD (200 fF) belong to the package model. The wire's
 * resistance (a wide top-metal strap, under 1 ohm) is negligible against the 50 ohm line and the
-* pump's kilo-ohm output resistance, so none is added here.
+* pump's output resistance, so none is added here.
 *
-* Clock loads: each clock phase reaches one predriver's CK pins (two NAND2 gates, about 16 fF) and the
-* other's CKB pin (the pre-charge NAND3, about 40 fF), about 56 fF per phase from the predrivers, plus
+* Clock loads: each clock phase reaches one predriver's CK pins (the two drive NAND3 gates) and the
+* other's CKB pin (the pre-charge NAND3: a 16 um pfet and a 10 um lvt nfet), some 40 fF per phase from
+* the predrivers (estimated from the gate widths; the previous, larger predriver measured 56 fF), plus
 * ser8to2's own load. No clock buffer is added: the phases come from the clock source through its
 * output resistance (50 ohm in the benches), which drives 60..80 fF with a few ps of RC.
 *

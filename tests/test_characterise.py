@@ -775,3 +775,49 @@ def test_window_mean_and_nearest():
         C.nearest([1.0, 2.0, 3.0], 2.5, 0.6)
     with pytest.raises(FitError):
         C.nearest([1.0, 2.0, 3.0], 5.0, 0.2)
+
+
+# ---- the drive switches' resistance in the middle of pump A's drives (switch_resistance)
+
+def rsw_case(r_one=200.0, r_zero=300.0, flip=False):
+    """Pump A drives in every even half period of DRV_BITS (launched at 0.52 ns + h x 0.5 ns); in the span
+    of each drive the capacitor holds 1.5 V, the pad |0.1| V, and the current is (1.5 - 0.1) / R into the
+    line for a one and out of it for a zero; elsewhere the current is 0."""
+    starts = [0.52e-9 + h * 0.5e-9 for h in range(len(C.DRV_BITS))]
+    t = np.arange(0, 26e-9, 5e-12)
+    v_cs = np.full_like(t, 1.5)
+    v_line = np.zeros_like(t)
+    i = np.zeros_like(t)
+    for h, (s, bit) in enumerate(zip(starts, C.DRV_BITS)):
+        if h % 2:
+            continue
+        m = (t >= s + 0.25e-9) & (t <= s + 0.55e-9)
+        sign = 1.0 if bit else -1.0
+        v_line[m] = sign * 0.1
+        i[m] = sign * (1.5 - 0.1) / (r_one if bit else r_zero) * (-1.0 if flip else 1.0)
+    return t, v_cs, v_line, i, starts
+
+
+def test_switch_resistance_known_answer_both_polarities():
+    got = C.switch_resistance(*rsw_case(200.0, 300.0), C.DRV_BITS)
+    assert got.one_ohm == pytest.approx(200.0, rel=1e-6)
+    assert got.zero_ohm == pytest.approx(300.0, rel=1e-6)
+    assert got.r_ohm == pytest.approx(250.0, rel=1e-6)
+    # the other order: the polarities are not swapped
+    got = C.switch_resistance(*rsw_case(300.0, 200.0), C.DRV_BITS)
+    assert (got.one_ohm, got.zero_ohm) == (pytest.approx(300.0), pytest.approx(200.0))
+
+
+def test_switch_resistance_refuses_a_current_of_the_wrong_sign():
+    with pytest.raises(FitError, match="does not flow"):
+        C.switch_resistance(*rsw_case(flip=True), C.DRV_BITS)
+
+
+def test_switch_resistance_needs_drives_of_both_polarities_and_samples():
+    t, v_cs, v_line, i, starts = rsw_case()
+    with pytest.raises(FitError, match="no drive of ones"):
+        C.switch_resistance(t, v_cs, v_line, i, starts, [0] * len(C.DRV_BITS))
+    with pytest.raises(FitError, match="equal arrays"):
+        C.switch_resistance(t, v_cs[:-1], v_line, i, starts, C.DRV_BITS)
+    with pytest.raises(FitError, match="too few samples"):
+        C.switch_resistance(t[::100], v_cs[::100], v_line[::100], i[::100], starts, C.DRV_BITS)

@@ -32,7 +32,9 @@
 * Output drv_levels.txt: time, v(l50), v(l100), v(l25), the ideal clock source v(xd50.cks) (its 50 %
 * crossings are the bench clock's edges) and v(xd50.ckbs), then the channel copy's TV pad v(lch), its
 * current i(v.xdch.vam) from the driver into TV, its far-end pad against the return v(rv, gret), and
-* the 50 ohm copy's current i(v.xd50.vam) into its pad and resistor.
+* the 50 ohm copy's current i(v.xd50.vam) into its pad and resistor, and the voltage across pump A's
+* storage capacitor in the channel copy, v(xdch.xdrv.xua.ctop, xdch.xdrv.xua.cbot): with the pad's voltage
+* and current it gives the drive switches' resistance in the middle of each of pump A's drives.
 * The deck also echoes the capacitance that the kit's cap_mim_m3_1 model gives each pump's storage
 * capacitor XCS at this corner, as ngspice evaluates it for the instance (cs_a_f, cs_b_f).
 
@@ -89,7 +91,7 @@ COUTN outn 0 20f
 set num_threads=1
 option noinit
 run
-wrdata drv_levels.txt v(l50) v(l100) v(l25) v(xd50.cks) v(xd50.ckbs) v(lch) i(v.xdch.vam) v(rv,gret) i(v.xd50.vam)
+wrdata drv_levels.txt v(l50) v(l100) v(l25) v(xd50.cks) v(xd50.ckbs) v(lch) i(v.xdch.vam) v(rv,gret) i(v.xd50.vam) v(xdch.xdrv.xua.ctop,xdch.xdrv.xua.cbot)
 let csa = @c.xd50.xdrv.xua.xcs.c1[capacitance]
 let csb = @c.xd50.xdrv.xub.xcs.c1[capacitance]
 echo "cs_a_f = $&csa"

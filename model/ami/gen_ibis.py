@@ -76,7 +76,7 @@ def load_run(folder):
         if not path.is_file():
             raise GenError(f"{path}: missing (the blocks bench's run folder holds it)")
     params = characterise.read_params(need["params"].read_text())
-    t_l, w_l = meas.split_wrdata(meas.read_wrdata(need["levels"], ncols=18))
+    t_l, w_l = meas.split_wrdata(meas.read_wrdata(need["levels"], ncols=20))
     t_i, w_i = meas.split_wrdata(meas.read_wrdata(need["iv"], ncols=24))
     return {"params": params, "levels": (t_l, w_l), "iv": (t_i, w_i)}
 

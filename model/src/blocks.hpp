@@ -30,10 +30,10 @@ constexpr double kClockLaneLag = kTck / 4;     // the clock lane is launched a q
 // the other's, cells/grs_predrv.md), so the source returns to 0 between every two bits, runs of equal
 // bits included. Its area is drv_width_s, so the level of a long run is L drv_width_s / UI on average.
 // Into a resistor R the line sees L R / (Zs + R) while a pump drives.
-// Fitted by the driver bench (benches/characterise.py): drv_cs_f from the MIM area, Zs from the mean
-// levels into two loads, drv_vs_v, drv_asym_v, drv_edge_s, drv_edge_end_s, drv_delay_s and drv_width_s
-// from the source rebuilt from the driver's current and voltage into the package channel and the
-// receiver's front end.
+// Fitted by the driver bench (benches/characterise.py): drv_cs_f from the MIM area, drv_f_hz = 2 GHz (the
+// two pumps' drives a second), drv_rsw_ohm the drive switches' resistance in the middle of a drive,
+// drv_vs_v, drv_asym_v, drv_edge_s, drv_edge_end_s, drv_delay_s and drv_width_s from the source rebuilt
+// behind Zs from the driver's current and voltage into the package channel and the receiver's front end.
 class Driver {
 public:
     explicit Driver(const Params& p);

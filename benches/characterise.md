@@ -61,20 +61,30 @@ whole bench to its end (model eye, bus run, training, bathtub).
 an end edge `drv_edge_end_s` (10-90 %), starting `drv_delay_s` after the bench clock edge that launches
 it, and is 0 for the rest of the UI: between one pump's drive and the other's neither drives, at every
 boundary, inside runs too (docs/notes/char-driver-hand-over-gap.md). Behind it sits
-`R_out = 1/(f Cs) + drv_rsw_ohm`.
-R_out comes from the mean levels into two loads: the fit holds the levels into 50 ohm and takes the
-R_out that best gives the two levels into 100 ohm (least squares on the ratio, one R_out for both
-polarities); 25 ohm is predicted and compared. `drv_rsw_ohm = R_out - 1/(drv_f_hz * drv_cs_f)`.
-A driver whose levels double with the load (a current source: no finite R_out fits them) gets
-R_out = 1/(f Cs) plus the largest resistance that levels settled within 1 % resolve (4.9 kohm at
-50 and 100 ohm), so drv_rsw_ohm is 4.9 kohm, and the check `char_drv_current_source` is 1.
+`Zs = 1/(f Cs) + drv_rsw_ohm`, the source of Turner et al., Section VI.A: f = drv_f_hz = 2 GHz, the
+drives that reach the line a second (each of the two pumps dumps Cs once a 1 GHz period, on opposite
+phases), and drv_rsw_ohm the drive switches' resistance.
+drv_rsw_ohm is measured where the switches work (switch_resistance): in the channel copy, in the middle
+of each of pump A's drives in the level windows (0.3..0.5 ns after its clock edge), the voltage across
+its storage capacitor less the pad's, over the pad's current, is the resistance of the two switches in
+series that carry it (M4 + M1 for a one, M3 + M2 for a zero; pump B pre-charges meanwhile, so no other
+switch meets the line); the time average over each drive, the mean over each polarity's drives, and
+drv_rsw_ohm the mean of the two polarities (`char_drv_rsw_one_ohm`, `char_drv_rsw_zero_ohm`).
+As a check, the output resistance of the mean levels into two loads (`char_drv_r_out_ohm`): the fit
+holds the levels into 50 ohm and takes the R_out that best gives the two levels into 100 ohm (least
+squares on the ratio, one R_out for both polarities); 25 ohm is predicted and compared. Into a resistor
+the pump is no source behind Zs: its line sits at ground between drives, so each drive dumps about
+Cs x VDD whatever the load, and only the dump's time constant ((R + switches) x Cs) lets the charge fall
+as the load grows; the two-load figure is therefore below Zs (cells/grs_pump.md has both). A driver
+whose levels double with the load (a current source: no finite R_out fits them) gets R_out = 1/(f Cs)
+plus the largest resistance that levels settled within 1 % resolve (4.9 kohm at 50 and 100 ohm), and
+the check `char_drv_current_source` is 1.
 drv_cs_f is read in ngspice: the capacitance that the kit's model gives the pump's own instance XCS at
-the corner, `Ca (W + dW)(L + dW)` with the corner's Ca and dW (tt: 2.0 fF/um2 x 38.75 um x 38.75 um =
-3.003 pF); the bench checks the two pumps agree.
+the corner, `Ca (W + dW)(L + dW)` with the corner's Ca and dW; the bench checks the two pumps agree.
 The source itself is rebuilt where the driver works, at the package channel's TV pad with grs_rx_fe at
-the far end: `e = v + R_out i` from the pad's voltage and the ammeter's current, the EMF that behind
-R_out drives the very current the driver drives into the channel (so the model's channel, which is the
-same ladder, gives the measured near and far pads whatever R_out is). The fit holds e's mean over the
+the far end: `e = v + Zs i` from the pad's voltage and the ammeter's current, the EMF that behind
+Zs drives the very current the driver drives into the channel (so the model's channel, which is the
+same ladder, gives the measured near and far pads whatever Zs is). The fit holds e's mean over the
 level windows of the runs of each polarity (each drive's area is that mean times one UI, so a long run
 carries the measured level to the far end) and fits the delay, the width and both edges of the train
 of drives to e by least squares over 6.02..25.02 ns (a coarse grid, then Nelder-Mead); drv_vs_v and

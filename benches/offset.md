@@ -25,11 +25,17 @@ for CKDB), kept where a check was not repeated.
 - **Supply and return:** ideal VDD (at DC the package supply's 15 mohm drops under 20 uV); GRET to
   ground through one bump (80 pH, 30 mohm, as pkg_pdn).
 - **Trim pins:** one bench source per pin behind 1 kohm with 20 fF (a logic output), set by `alter`.
-- **The idle line:** in calibration the transmitter does not drive and at DC its output is open; the
-  package line (channel/pkg_line_nopad) has no DC path to ground (series R-L, shunt C and R-C
-  branches), so the pad's only DC path is the front end's termination and LINE sits at the front end's
-  bias current times RT. The bench keeps the channel model's line, 25 mm, 200 fF of pad at each end,
-  far end open. On the previous deck it cost little (60 ns: 14.03 s of CPU with the line, 13.80 s with
+- **The idle line and the idle transmitter:** in calibration the logic holds tx_idle high: the
+  transmitter's drives are off (no pump switch meets its pad) while its clocks run and its pumps'
+  pre-charge goes on every period (netlists/grs_tx.spice, cells/grs_predrv.md). The package line
+  (channel/pkg_line_nopad) has no DC path to ground (series R-L, shunt C and R-C branches), so the pad's
+  DC paths are the front end's termination and the idle transmitter's off switches, and LINE sits at
+  about the front end's bias current times RT. The bench keeps the channel model's line, 25 mm, 200 fF of
+  pad at each end, and puts the real transmitter's driver at its far end: grs_tx_drv with IDLE high
+  behind 1 kohm, its own clock pair running (1 GHz, 40 ps edges, behind 50 ohm, 250 ps after the
+  receiver's), E and O low behind 200 ohm, on its own ideal supply. Until this version the far end was
+  open (the transmitter stood for by nothing); the figures of both are compared below. On the deck before
+  the two-phase delay cell the line itself cost little (60 ns: 14.03 s of CPU with the line, 13.80 s with
   the pad capacitor alone) and mattered at the 0.1 mV level (sample 1 at tt: -1.76 / +1.66 mV before
   trim without it against -1.85 / +1.76 mV with it; $RUNS/offset/exp/noline).
 - **Moving the pad:** a bench transconductor (1 mA/V) from a control level, smoothed by 1 kohm and
@@ -38,7 +44,7 @@ for CKDB), kept where a check was not repeated.
   the front end's own offset depends on it). About 50 ohm at the pad: 1 uA moves it about 0.05 mV.
 
 tests/test_offset.py checks the deck's text: every instance against the port count of its
-subcircuit as netlisted (build/cells, netlists/grs_rx.spice, channel/), the delay cell's 11 nodes with
+subcircuit as netlisted (build/cells, netlists/grs_rx.spice, netlists/grs_tx.spice, channel/), the delay cell's 11 nodes with
 CK/CKB in and CKD/CKDB out, nothing else on CKDB, ckb_dummy on both phases, the clock pair, and that
 the bench's `cell` list in signoff/jiroa.toml is the set of leaves that the deck uses
 (docs/notes/offset-bench-old-delay-cell.md: the old 8-node instance left ngspice with no circuit).
@@ -180,7 +186,7 @@ against RM, RL1 against RL2) and of the slicers; the sample-to-sample spread of 
 at tt) moves the trip with it and is not offset either. What it cannot remove: in mission the
 transmitter's DC output resistance pulls the line below its idle level and unbalances the branches
 (about -1.4 mV at the input for 1 kohm, docs/notes/rxfe-offset-source.md); this bench calibrates and
-measures with the transmitter open, as calibration runs.
+measures with the transmitter idle, as calibration runs.
 
 ## Checks of the bench itself
 
@@ -217,11 +223,13 @@ measures with the transmitter open, as calibration runs.
   this bench on its extraction (capacitance only) with every other block as its schematic: after trim
   0.73 / 0.82 / 0.66 mV, before 7.86 / 7.93 / 8.38 mV at tt / ss / ff (the CI run; docs/datasheet.md,
   Offset). The searches of this page were not rerun on the extraction.
-- No noise (a noiseless transient); no supply noise, no aggressors, no transmitter in the bench.
+- No noise (a noiseless transient); no supply noise, no aggressors; the transmitter is its driver
+  (grs_tx_drv) on an ideal supply, without ser8to2.
 - The rest of des2to8 and the clock path before the delay cell (clk_amp, clk_buf trunk) are not
   simulated; the clock pair comes from bench sources, exactly complementary (the real pad's duty error
   of 11..13 ps is not in it).
-- Only delay code 16; only the transmitter open at DC (the calibration's condition).
+- Only delay code 16; only the transmitter idle (the calibration's condition), one phase of its clock
+  against the receiver's (250 ps).
 - The logic searches the even slicers and then the odd ones (rtl/jiroa_offset_cal.sv); the bench,
   like the loop of docs/interfaces.md, searches both at once. With the slicers locked at ss the two
   orders can choose different codes; the logic's order was not run.

@@ -1,6 +1,6 @@
 # grs_predrv: the predriver of one charge pump
 
-Ports (netlist order): `D CK CKB PRE PREB DPOS DNEG VDD VSS`.
+Ports (netlist order): `D CK CKB IDLE PRE PREB DPOS DNEG VDD VSS`.
 
 It gates one `grs_pump` from its bit and the clock phases: drive while CK is high (DPOS = D, DNEG = not D),
 pre-charge while CK is low. In `netlists/grs_tx.spice`, pump A gets D = E, CK = CK, CKB = CKB and pump B
@@ -11,9 +11,17 @@ gets D = O, CK = CKB, CKB = CK.
 ```
 PREB = NAND3(CKB, DPS, DNS)        DPS = not DPOS, DNS = not DNEG      (M5 gate, low = pre-charge)
 PRE  = not PREB                                                        (M0 gate, high = pre-charge)
-DPOS = NOR2(XP, PRE),  XP = NAND2(CK, DD)      DD  = D after two inverters
-DNEG = NOR2(XN, PRE),  XN = NAND2(CK, DBD)     DBD = not D (one inverter)
+DPOS = NOR2(XP, PRE),  XP = NAND3(CK, DD, IDLEB)     DD  = D after two inverters
+DNEG = NOR2(XN, PRE),  XN = NAND3(CK, DBD, IDLEB)    DBD = not D (one inverter), IDLEB = not IDLE
 ```
+
+IDLE (the transmitter's idle state, netlists/grs_tx.spice): high holds XP and XN high, so both drive
+gates stay low whatever D and CK do, and no switch of the pump meets the line. PREB's NAND3 then sees
+DPS = DNS = 1 and follows CKB: the pre-charge runs on every period, so the storage capacitor stays
+charged and the first drive after IDLE falls carries a full charge. IDLEB's nfet is the bottom of each
+NAND3's stack (always on in mission: it adds a little resistance to XP's fall, which starts the drive only
+through the NOR2 after PRE has fallen, so it is not on the timing path) and its pfet is 1 µm beside the
+data pfet. IDLE is a static level from the logic (tx_idle); its inverter is 0.5 / 1 µm.
 
 Non-overlap by logic: each step waits for the final node of the step before it.
 - Pre-charge starts only when both drive gates are low: PREB falls through a series stack gated by DPS
@@ -31,63 +39,76 @@ pre-charge and positive drive with a slightly delayed clock and starts the negat
 undelayed clock; here the interlock does the delaying: both drives wait for the end of pre-charge. The
 end of the drive is not delayed: every gate delay there would come out of the pre-charge window, which
 sets the slow corner's headroom. The cost is a short gap at each bit boundary while one pump's drive has
-ended and the other's has not yet started (57 ps at tt between the 50 % points of the gates), which the
-package channel smooths (the far-end eye stays open 0.98 UI). An earlier version ended the drive on a
+ended and the other's has not yet started (91 / 106 / 76 ps at tt / ss / ff between the 50 % points of the gates), which
+the package channel smooths (the far-end eye stays open 0.98 / 0.96 / 0.99 UI, figures below). An earlier version ended the drive on a
 delayed CK (one inverter after CKB): the gap shrank by about 45 ps but the slow corner's pre-charge window lost
 as much, CTOP's minimum fell from 1.0 V to 0.8 V at ss, and the per-UI current deviation rose from 3.2 %
 to 4.4 % there.
 
 D: D is stable during the whole CK-high window (ser8to2 launches E 160..280 ps after CK falls, depending
-on the corner). The NAND2 reads D through one (DBD) or two (DD) inverters while it reads CK directly, and
-the drive ends two gate delays after CK falls (86..128 ps), so a new D reaches the NAND2 well after the
-drive has ended (margin about 90 / 110 / 150 ps at ff / tt / ss).
+on the corner). The NAND3 reads D through one (DBD) or two (DD) inverters while it reads CK directly, and
+the drive ends two gate delays after CK falls (72..105 ps), so a new D reaches the NAND3 well after the
+drive has ended (margin about 90 ps at ff, more at tt and ss, where ser8to2 is slower too).
 
 ## Sizes and why
 
+Scaled to the pump's 0.64 pF storage capacitor and its 48 / 24 µm pre-charge and 12 µm drive switches
+(cells/grs_pump.md); the previous predriver (for 3 pF, M5 80 µm, M0 40 µm) took 1.33 pJ/b at tt, this one
+1.00 pJ/b (design bench, tt; figures below).
+
 | gate | devices | reason |
 |---|---|---|
-| NOR2 → DPOS, DNEG | 2 × pfet 16 µm (4 fingers) in series; lvt 4 µm on XP/XN; lvt 0.5 µm on PRE | the series pfets give the drive's rising edge into M4+M1 or M3+M2 (15.8 / 17 µm of gate, about 25 fF plus Miller, plus 8 fF wire); the lvt 4 µm gives the fast fall that ends the drive; the PRE pull-down never has to switch a drive (PRE rises only after the drive gate is low) |
-| NAND3 → PREB | pfet 20 µm (4 fingers) on CKB; 3 × lvt 14 µm (4 fingers) in series; pfets 1 µm on DPS, DNS | the 20 µm pfet ends pre-charge fast (M5 is 80 µm, about 85 fF); the stack starts pre-charge into the same load; DNS and DPS are the top devices so that the stack's inner nodes cannot pull PREB down by charge sharing while a drive is on (they did, to 1.5 V, when CKB was on top: docs/notes/tx-precharge-window.md) |
-| INV → PRE | lvt 12 µm (4 fingers), pfet 16 µm (4 fingers) | the fall ends M0's pre-charge and releases the drive: M0 (40 µm, about 50 fF) plus the two NOR2 pfets (32 µm) plus wire |
-| NAND2 → XP, XN | pfet 4 µm on CK, 1 µm on D; 2 × nfet 3 µm | XP/XN rising ends the drive (into the NOR2's 16 µm pfet and 4 µm nfet) |
+| NOR2 → DPOS, DNEG | 2 × pfet 10 µm (2 fingers) in series; lvt 6 µm (2 fingers) on XP/XN; lvt 0.5 µm on PRE | the series pfets give the drive's rising edge into M4+M1 or M3+M2 (24 µm of gate plus Miller, plus 8 fF wire); the lvt 6 µm gives the fast fall that ends the drive and starts the pre-charge interlock; the PRE pull-down never has to switch a drive (PRE rises only after the drive gate is low). 12 µm pfets gave 4 mV more swing for 0.04 pJ/b more |
+| NAND3 → PREB | pfet 16 µm (4 fingers) on CKB; 3 × lvt 10 µm (2 fingers) in series; pfets 1 µm on DPS, DNS | the 16 µm pfet ends pre-charge fast (M5 is 48 µm); the stack starts pre-charge into the same load; DNS and DPS are the top devices so that the stack's inner nodes cannot pull PREB down by charge sharing while a drive is on (docs/notes/tx-precharge-window.md) |
+| INV → PRE | lvt 8 µm (2 fingers), pfet 8 µm (2 fingers) | the fall ends M0's pre-charge and releases the drive: M0 (24 µm) plus the two NOR2 pfets (20 µm) plus wire |
+| NAND3 → XP, XN | pfet 4 µm on CK, 1 µm on D, 1 µm on IDLEB; 3 × nfet 3 µm | XP/XN rising ends the drive (into the NOR2's 10 µm pfet and 6 µm nfet) |
+| IDLE inverter | nfet 0.5 / pfet 1 µm | a static level into two 3 µm and two 1 µm gates |
 | data inverters | nfet 1 / pfet 2 µm | small load on D (E or O from ser8to2) |
-| sense inverters DPS, DNS | nfet 2 / pfet 4 µm | in the pre-charge start path: they drive the 14 µm stack devices |
+| sense inverters DPS, DNS | nfet 2 / pfet 4 µm | in the pre-charge start path: they drive the 10 µm stack devices |
 
-nfet_01v8_lvt is used only in the critical pull-downs (PREB stack, PRE, the NOR2s' nfets): the slow corner's
-pre-charge window depends on them (with standard-Vt nfets there, CTOP's minimum at ss was 0.68 V and the
-per-UI deviation 6.4 %; with lvt 0.87 V and 4.8 %, in the same version of the circuit). All device
-geometries were checked for a valid model bin at ss, tt and ff, at 0 and 110 °C.
+The pre-charge start path (NOR2 pull-down, sense inverter, PREB stack, PRE inverter) sets the slow
+corner's pre-charge window, and the window sets how far the capacitor charges at ss: with that path at 3 /
+8 / 6 µm (lvt pull-down, stack, inverter) the swing at ss fell to 164 mVpp on the design bench's first
+windows (docs/notes/tx-precharge-slow-corner-swing.md). nfet_01v8_lvt is used only in those critical
+pull-downs. Every geometry was simulated at the three sign-off corners (ss 110 °C, tt 25 °C, ff 0 °C);
+the finger widths (2.5..5 µm) are among those the previous version used.
 
 Wire loads (estimated, 0.2 fF/µm): Cw_PRE, Cw_PREB, Cw_DPOS, Cw_DNEG 8 fF each (40 µm to the pump's
 gates); the internal nets are local and carry none.
 
-Input capacitance (tt, charge drawn by a full-swing 40 ps ramp): D 3.8 fF; CK about 16 fF and CKB about
-40 fF per predriver. In grs_tx each clock phase reaches one predriver's CK and the other's CKB: 54 fF (CK)
-and 58 fF (CKB) for the two predrivers, 73 fF and 76 fF with ser8to2.
+## Figures (schematic; design bench $RUNS/pump/tab_cs_C, variant cs178: the final sizes)
 
-## Figures (schematic: build/cells/grs_predrv.spice and grs_pump.spice; bench as in cells/grs_pump.md)
+Design bench (build/work/pump/dev.py, not committed): grs_tx_drv's two predrivers and two pumps (the
+pumps as copies of grs_pump with the same sizes) into the package channel (channel/pkg_channel.spice,
+pads included) and fe_wired at the far end, as benches/blocks/tx_swing.cir; CK/CKB 1 GHz, 40 ps edges,
+behind 50 ohm; E and O behind 200 ohm timed as ser8to2 gives them; IDLE low behind 1 kohm; 20 zeros,
+16 ones, 16 zeros, PRBS7 (127 bits), 16 ones, 12 zeros. Figures of pump A over the PRBS7 section (110
+bits). Corners: tt 1.8 V 25 °C, ss 1.71 V 110 °C (res, cap high), ff 1.89 V 0 °C (res, cap low).
 
-Non-overlap of pre-charge and drive (pump A, every clock period after settling; "on"/"off" at the stated
-gate level: for M5 the level is measured down from VDD):
+Non-overlap of pre-charge and drive (the smallest over every period; "on"/"off" at the stated gate level;
+for M5 the level is measured down from VDD):
 
 | corner | drive start: PRE, PREB off → DPOS/DNEG on, at 0.45 V / 10 % VDD / 50 % | drive end: DPOS/DNEG off → PRE, PREB on, at 0.45 V / 10 % / 50 % |
 |---|---|---|
-| tt | 22 / −5 / 54 ps | 61 / 39 / 96 ps |
-| ss | 26 / −7 / 62 ps | 81 / 48 / 125 ps |
-| ff | 16 / −13 / 44 ps | 46 / 28 / 77 ps |
+| tt | 37 / 11 / 82 ps | 53 / 34 / 84 ps |
+| ss | 48 / 11 / 98 ps | 70 / 42 / 108 ps |
+| ff | 28 / 4 / 68 ps | 42 / 26 / 69 ps |
 
-At the device threshold (0.45 V) the pre-charge switches are off at least 16 ps before a drive switch
-turns on, and a drive switch is off at least 28..61 ps before pre-charge starts. At 10 % of VDD the gate
-waveforms touch at the start of the drive (the drive gate is at 10 % up to 13 ps before PRE reaches 10 %
-on its way down): both gates are then well below the kit's threshold, so no current flows through a
-pre-charge and a drive switch at once. The NOR2's pfet on PRE begins to conduct once PRE is below
-VDD − |Vtp|, which sets this margin.
+Every margin is positive, at 10 % of VDD too (the previous version touched there: −5..−13 ps at the
+start of a drive).
 
-Latency and windows (50 % points): drive on 161 / 190 / 131 ps after the clock edge, drive off 104 / 126 /
-86 ps after the opposite edge (tt / ss / ff); both pre-charge switches on together for 292..300 /
-225..237 / 334..341 ps per period.
+Latency and windows (50 % points, means over the periods): drive on 178 / 211 / 148 ps after the clock
+edge, drive off 87 / 105 / 72 ps after the opposite edge, a drive 409 / 395 / 424 ps wide (tt / ss / ff);
+both pre-charge switches on together for 305..314 / 246..259 / 344..350 ps per period.
+
+Energy (the predrivers' supply alone, over 100 UI of PRBS7): 1.00 / 0.90 / 1.13 pJ/b at tt / ss / ff
+(the pumps' own 1.87 / 1.41 / 2.08 pJ/b are in cells/grs_pump.md).
+
+The blocks bench's figures on the committed cells (tx_swing, driver current) are in cells/grs_pump.md.
 
 ## Not run
 
 Mismatch, layout, the shared package supply, clock phases that are not exact complements (skew between
-CK and CKB), and the sf/fs corners.
+CK and CKB), the sf/fs corners, and the timing table at 0 °C ss or 110 °C ff. IDLE switching in the middle
+of a CK-high half period (the logic changes it between clock edges; only a change before a drive was run,
+cells/grs_pump.md).

@@ -42,7 +42,7 @@ reader (it says which and fails). The tests keep hand-written files of this form
 | `drv_cs_f` | F | one pump's storage capacitance Cs (from its MIM area and the kit's density at the corner) | driver bench |
 | `drv_f_hz` | Hz | rate at which the pumps' drives reach the line: each of the two pumps dumps its storage capacitor once per 1 GHz clock period, on opposite phases (2e9) | bench |
 | `drv_vs_v` | V | Thevenin source level while a pump drives: the line sees `+drv_vs_v` for a one, `-drv_vs_v` for a zero, behind `1/(drv_f_hz*drv_cs_f) + drv_rsw_ohm` | fit of the source rebuilt at the package channel's pad |
-| `drv_rsw_ohm` | ohm | switch resistance (the output resistance of the mean levels into two loads, less 1/(f Cs)) | fit of the levels into two loads |
+| `drv_rsw_ohm` | ohm | the drive switches' resistance (M4 + M1 or M3 + M2 in series), in the middle of a drive: the capacitor's voltage less the pad's over the pad's current, the mean of both polarities | the driver bench's channel copy (benches/characterise.py switch_resistance) |
 | `drv_asym_v` | V | level shift common to ones and zeros at the source while a pump drives (asymmetry of the two drives) | fit of the rebuilt source |
 | `drv_edge_s` | s | 10-90 % time of the start of each drive | fit of the rebuilt source |
 | `drv_edge_end_s` | s | 10-90 % time of the end of each drive | fit of the rebuilt source |

@@ -294,9 +294,11 @@ Figures that rest on them (bathtub, bus errors) are **estimates**.
 Not modelled:
 - the front end's nonlinearity: the transistor front end swings +0.35 / -0.6 V for +-100 mV at the
   pad (cells/grs_rx_fe.md); the model has one gain, so its output eye is symmetric;
-- the driver as anything but a linear Thevenin source with a gap between its drives: its pumps behave
-  more like current sources (cells/grs_pump.md: the mean levels into two loads give 342 ohm for the
-  ones and 1955 ohm for the zeros at tt), its impedance is the same driving, in the gap and idle, and
+- the driver as anything but a linear Thevenin source with a gap between its drives: each pump dumps
+  its storage capacitor into the line (cells/grs_pump.md), so into a resistor it is a charge source more
+  than a source behind Zs = 1/(f Cs) + drv_rsw_ohm (988 ohm at tt: the mean levels into two loads give
+  434 ohm for the ones and 687 ohm for the zeros, benches/characterise.md), its impedance is the same
+  driving, in the gap and idle, and
   a drive of either polarity has the same shape (the zeros' drive starts more slowly than the ones');
   its source is fitted where it works, through the package channel into the front end
   (benches/characterise.md);
