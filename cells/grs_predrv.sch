@@ -4,30 +4,33 @@ K {}
 V {}
 S {}
 E {}
-T {grs_predrv: gates one grs_pump from its bit D and the clock phases CK, CKB. Ports D CK CKB PRE PREB DPOS DNEG VDD VSS.
+T {grs_predrv: gates one grs_pump from its bit D and the clock phases CK, CKB. Ports D CK CKB IDLE PRE PREB DPOS DNEG VDD VSS.
 Drive while CK is high (DPOS = D, DNEG = not D), pre-charge while CK is low; D is stable through the CK-high window.
+IDLE high holds both drive gates low (pre-charge runs on): the transmitter's idle state.
 Logic (non-overlap by logic: each step waits for the final node of the step before it):
   PREB = NAND3(CKB, DPS, DNS), DPS = not DPOS, DNS = not DNEG: M5 turns on only when both drive gates are low.
   PRE  = not PREB: M0 turns on after M5 and off before M5 does, so PRE low implies PREB high.
-  DPOS = NOR2(XP, PRE), XP = NAND2(CK, DD); DNEG = NOR2(XN, PRE), XN = NAND2(CK, DBD):
-  a drive gate rises only after PRE has fallen, hence after PREB has risen.
+  DPOS = NOR2(XP, PRE), XP = NAND3(CK, DD, IDLEB); DNEG = NOR2(XN, PRE), XN = NAND3(CK, DBD, IDLEB),
+  IDLEB = not IDLE: a drive gate rises only after PRE has fallen, hence after PREB has risen, and never
+  while IDLE is high. IDLEB's nfet sits at the bottom of each NAND3's stack, always on in mission.
   Drive starts three stages after CK rises (CKB -> PREB -> PRE -> DPOS/DNEG) and ends two stages after CK
   falls (CK -> XP/XN -> DPOS/DNEG). The start waits for pre-charge to end (in the paper a slightly delayed
   clock does this for pre-charge and positive drive); the end is not delayed, which leaves the slow corner
   its longest pre-charge window. DBD = not D, DD = D after two inverters: a new D (launched after CK falls)
-  reaches the NAND2 at least one inverter after CK, so it cannot flip the drive before the drive has ended.
-Sizes (cells/grs_predrv.md has the loads and the measured timing):
-  NOR2 drivers (DPOS, DNEG): two series pfet 16/0.15 (4 fingers each) for a fast rise into the pump's gates
-  (M4+M1 or M3+M2, 16..17 um, about 25 fF, plus Miller); nfet_01v8_lvt 4 on XP/XN for a fast fall (end of
-  drive); lvt 0.5 on PRE (PRE only rises after the drive gate is already low).
-  PREB: pfet 20 (4 fingers) on CKB, a fast rise ends pre-charge; three lvt 14 (4 fingers) in series for the
-  fall into M5 (80 um, about 85 fF); small pfets 1.0 on DPS and DNS. DNS, DPS drive the top of the stack so
-  that the stack's inner nodes cannot share charge with PREB while a drive is on.
-  PRE inverter: lvt 12 (4 fingers) for a fast fall into M0 (40 um, about 50 fF) and the NOR2 gates; pfet 16.
-  NAND2: pfet 4 on CK for a fast XP/XN rise (end of drive); nfet 3 + 3; pfet 1 on the data.
+  reaches the NAND3 at least one inverter after CK, so it cannot flip the drive before the drive has ended.
+Sizes (cells/grs_predrv.md has the loads and the measured timing), scaled to the pump's 0.64 pF CS:
+  NOR2 drivers (DPOS, DNEG): two series pfet 10/0.15 (2 fingers each) for the rise into the pump's gates
+  (M4+M1 or M3+M2, 24 um, plus Miller); nfet_01v8_lvt 6 (2 fingers) on XP/XN for a fast fall (the end of
+  the drive starts the pre-charge); lvt 0.5 on PRE (PRE only rises after the drive gate is already low).
+  PREB: pfet 16 (4 fingers) on CKB, a fast rise ends pre-charge; three lvt 10 (2 fingers) in series for the
+  fall into M5 (48 um); small pfets 1.0 on DPS and DNS. DNS, DPS drive the top of the stack so that the
+  stack's inner nodes cannot share charge with PREB while a drive is on.
+  PRE inverter: lvt 8 (2 fingers) for a fast fall into M0 (24 um) and the NOR2 gates; pfet 8 (2 fingers).
+  NAND3: pfet 4 on CK for a fast XP/XN rise (end of drive); nfet 3 + 3 + 3 (IDLEB at the bottom); pfets 1
+  on the data and on IDLEB. IDLE inverter 0.5 / 1.
   Data inverters 1 / 2. Sense inverters DPS, DNS: 2 / 4 (they are in the pre-charge start path).
   nfet_01v8_lvt only in the critical pull-downs: the PREB stack, PRE, and the NOR2s (the slow corner's
-  pre-charge window depends on them). All device geometries were checked for a valid model bin at ss, tt, ff.
+  pre-charge window depends on them). Every geometry was simulated at the sign-off corners (ss, tt, ff).
 Wire loads (estimated, 0.2 fF/um): Cw_PRE, Cw_PREB, Cw_DPOS, Cw_DNEG 8 fF each = 40 um from the predriver
   to the pump's gates; the internal nets are local (under 10 um) and carry none.} -600 -900 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MID1p L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -80,32 +83,32 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 1180 0 0 0 {name=l46 lab=DPS}
 C {lab_pin.sym} 1220 30 0 0 {name=l47 lab=PREB}
 C {lab_pin.sym} 1220 0 0 0 {name=l48 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MPB2p L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MPB2p L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 1380 0 0 0 {name=l50 lab=CKB}
 C {lab_pin.sym} 1420 30 0 0 {name=l51 lab=PREB}
 C {lab_pin.sym} 1420 0 0 0 {name=l52 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 200 0 0 {name=MPB0n L=0.15 W=14 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 200 0 0 {name=MPB0n L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 0 {name=l53 lab=PREB}
 C {lab_pin.sym} 980 200 0 0 {name=l54 lab=DNS}
 C {lab_pin.sym} 1020 230 0 0 {name=l55 lab=PB1}
 C {lab_pin.sym} 1020 200 0 0 {name=l56 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 300 0 0 {name=MPB1n L=0.15 W=14 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 300 0 0 {name=MPB1n L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 0 {name=l57 lab=PB1}
 C {lab_pin.sym} 980 300 0 0 {name=l58 lab=DPS}
 C {lab_pin.sym} 1020 330 0 0 {name=l59 lab=PB2}
 C {lab_pin.sym} 1020 300 0 0 {name=l60 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 400 0 0 {name=MPB2n L=0.15 W=14 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 400 0 0 {name=MPB2n L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 0 {name=l61 lab=PB2}
 C {lab_pin.sym} 980 400 0 0 {name=l62 lab=CKB}
 C {lab_pin.sym} 1020 430 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 1020 400 0 0 {name=l64 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MIPp L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MIPp L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l65 lab=VDD}
 C {lab_pin.sym} 1580 0 0 0 {name=l66 lab=PREB}
 C {lab_pin.sym} 1620 30 0 0 {name=l67 lab=PRE}
 C {lab_pin.sym} 1620 0 0 0 {name=l68 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 200 0 0 {name=MIPn L=0.15 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 200 0 0 {name=MIPn L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 170 0 0 {name=l69 lab=PRE}
 C {lab_pin.sym} 1580 200 0 0 {name=l70 lab=PREB}
 C {lab_pin.sym} 1620 230 0 0 {name=l71 lab=VSS}
@@ -128,7 +131,7 @@ C {lab_pin.sym} 1820 200 0 0 {name=l84 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=MXP1n L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 270 0 0 {name=l85 lab=XP1}
 C {lab_pin.sym} 1780 300 0 0 {name=l86 lab=DD}
-C {lab_pin.sym} 1820 330 0 0 {name=l87 lab=VSS}
+C {lab_pin.sym} 1820 330 0 0 {name=l87 lab=XP2}
 C {lab_pin.sym} 1820 300 0 0 {name=l88 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=MXN0p L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 -30 0 0 {name=l89 lab=VDD}
@@ -148,19 +151,19 @@ C {lab_pin.sym} 2220 200 0 0 {name=l100 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 300 0 0 {name=MXN1n L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 270 0 0 {name=l101 lab=XN1}
 C {lab_pin.sym} 2180 300 0 0 {name=l102 lab=DBD}
-C {lab_pin.sym} 2220 330 0 0 {name=l103 lab=VSS}
+C {lab_pin.sym} 2220 330 0 0 {name=l103 lab=XN2}
 C {lab_pin.sym} 2220 300 0 0 {name=l104 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -100 0 0 {name=MDP1p L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -100 0 0 {name=MDP1p L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 -130 0 0 {name=l105 lab=VDD}
 C {lab_pin.sym} 2580 -100 0 0 {name=l106 lab=PRE}
 C {lab_pin.sym} 2620 -70 0 0 {name=l107 lab=DP1}
 C {lab_pin.sym} 2620 -100 0 0 {name=l108 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=MDP0p L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=MDP0p L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 -30 0 0 {name=l109 lab=DP1}
 C {lab_pin.sym} 2580 0 0 0 {name=l110 lab=XP}
 C {lab_pin.sym} 2620 30 0 0 {name=l111 lab=DPOS}
 C {lab_pin.sym} 2620 0 0 0 {name=l112 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 200 0 0 {name=MDP0n L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 200 0 0 {name=MDP0n L=0.15 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2620 170 0 0 {name=l113 lab=DPOS}
 C {lab_pin.sym} 2580 200 0 0 {name=l114 lab=XP}
 C {lab_pin.sym} 2620 230 0 0 {name=l115 lab=VSS}
@@ -170,17 +173,17 @@ C {lab_pin.sym} 2820 170 0 0 {name=l117 lab=DPOS}
 C {lab_pin.sym} 2780 200 0 0 {name=l118 lab=PRE}
 C {lab_pin.sym} 2820 230 0 0 {name=l119 lab=VSS}
 C {lab_pin.sym} 2820 200 0 0 {name=l120 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 -100 0 0 {name=MDN1p L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -100 0 0 {name=MDN1p L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 -130 0 0 {name=l121 lab=VDD}
 C {lab_pin.sym} 2980 -100 0 0 {name=l122 lab=PRE}
 C {lab_pin.sym} 3020 -70 0 0 {name=l123 lab=DN1}
 C {lab_pin.sym} 3020 -100 0 0 {name=l124 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MDN0p L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MDN0p L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 -30 0 0 {name=l125 lab=DN1}
 C {lab_pin.sym} 2980 0 0 0 {name=l126 lab=XN}
 C {lab_pin.sym} 3020 30 0 0 {name=l127 lab=DNEG}
 C {lab_pin.sym} 3020 0 0 0 {name=l128 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 200 0 0 {name=MDN0n L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 200 0 0 {name=MDN0n L=0.15 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3020 170 0 0 {name=l129 lab=DNEG}
 C {lab_pin.sym} 2980 200 0 0 {name=l130 lab=XN}
 C {lab_pin.sym} 3020 230 0 0 {name=l131 lab=VSS}
@@ -190,6 +193,36 @@ C {lab_pin.sym} 3220 170 0 0 {name=l133 lab=DNEG}
 C {lab_pin.sym} 3180 200 0 0 {name=l134 lab=PRE}
 C {lab_pin.sym} 3220 230 0 0 {name=l135 lab=VSS}
 C {lab_pin.sym} 3220 200 0 0 {name=l136 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 0 0 0 {name=MIIp L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3820 -30 0 0 {name=l145 lab=VDD}
+C {lab_pin.sym} 3780 0 0 0 {name=l146 lab=IDLE}
+C {lab_pin.sym} 3820 30 0 0 {name=l147 lab=IDLEB}
+C {lab_pin.sym} 3820 0 0 0 {name=l148 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 200 0 0 {name=MIIn L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3820 170 0 0 {name=l149 lab=IDLEB}
+C {lab_pin.sym} 3780 200 0 0 {name=l150 lab=IDLE}
+C {lab_pin.sym} 3820 230 0 0 {name=l151 lab=VSS}
+C {lab_pin.sym} 3820 200 0 0 {name=l152 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 0 0 0 {name=MXP2p L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4020 -30 0 0 {name=l153 lab=VDD}
+C {lab_pin.sym} 3980 0 0 0 {name=l154 lab=IDLEB}
+C {lab_pin.sym} 4020 30 0 0 {name=l155 lab=XP}
+C {lab_pin.sym} 4020 0 0 0 {name=l156 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 200 0 0 {name=MXP2n L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4020 170 0 0 {name=l157 lab=XP2}
+C {lab_pin.sym} 3980 200 0 0 {name=l158 lab=IDLEB}
+C {lab_pin.sym} 4020 230 0 0 {name=l159 lab=VSS}
+C {lab_pin.sym} 4020 200 0 0 {name=l160 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 0 0 0 {name=MXN2p L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 -30 0 0 {name=l161 lab=VDD}
+C {lab_pin.sym} 4180 0 0 0 {name=l162 lab=IDLEB}
+C {lab_pin.sym} 4220 30 0 0 {name=l163 lab=XN}
+C {lab_pin.sym} 4220 0 0 0 {name=l164 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 200 0 0 {name=MXN2n L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 170 0 0 {name=l165 lab=XN2}
+C {lab_pin.sym} 4180 200 0 0 {name=l166 lab=IDLEB}
+C {lab_pin.sym} 4220 230 0 0 {name=l167 lab=VSS}
+C {lab_pin.sym} 4220 200 0 0 {name=l168 lab=VSS}
 C {capa.sym} 3400 0 0 0 {name=Cw_PRE m=1 value=8f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 3400 -30 0 0 {name=l137 lab=PRE}
 C {lab_pin.sym} 3400 30 0 0 {name=l138 lab=VSS}
@@ -205,6 +238,7 @@ C {lab_pin.sym} 3700 30 0 0 {name=l144 lab=VSS}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=D}
 C {ipin.sym} -400 -270 0 0 {name=p2 lab=CK}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=CKB}
+C {ipin.sym} -400 -210 0 0 {name=p10 lab=IDLE}
 C {opin.sym} -300 -300 0 0 {name=p4 lab=PRE}
 C {opin.sym} -300 -270 0 0 {name=p5 lab=PREB}
 C {opin.sym} -300 -240 0 0 {name=p6 lab=DPOS}

@@ -17,27 +17,36 @@
 * through the next CK-low window; the predriver reads its D one inverter after the clock, so the
 * margin of D against the end of the drive is the serialiser's clock-to-output delay plus that inverter.
 *
-* LINE: no back-termination at the transmitter (the pumps are high-impedance sources; the receiver's
-* res_high_po termination to ground terminates the line). Each pump carries Cw_LINE = 10 fF, its
+* LINE: no back-termination at the transmitter (each pump is a source behind 1/(f Cs) plus its
+* switches, some 800 ohm against the line's 50; the receiver's res_high_po termination to ground
+* terminates the line). Each pump carries Cw_LINE = 10 fF, its
 * estimated 50 um of wire to the pad; the pad and ESD (200 fF) belong to the package model. The wire's
 * resistance (a wide top-metal strap, under 1 ohm) is negligible against the 50 ohm line and the
-* pump's kilo-ohm output resistance, so none is added here.
+* pump's output resistance, so none is added here.
 *
-* Clock loads: each clock phase reaches one predriver's CK pins (two NAND2 gates, about 16 fF) and the
-* other's CKB pin (the pre-charge NAND3, about 40 fF), about 56 fF per phase from the predrivers, plus
+* Clock loads: each clock phase reaches one predriver's CK pins (the two drive NAND3 gates) and the
+* other's CKB pin (the pre-charge NAND3: a 16 um pfet and a 10 um lvt nfet), some 40 fF per phase from
+* the predrivers (estimated from the gate widths; the previous, larger predriver measured 56 fF), plus
 * ser8to2's own load. No clock buffer is added: the phases come from the clock source through its
 * output resistance (50 ohm in the benches), which drives 60..80 fF with a few ps of RC.
 *
+* IDLE (the logic's tx_idle, a static level): high holds both drives of both pumps off (each
+* predriver's drive NAND2s get IDLE inverted as a third input, cells/grs_predrv.md), so no switch
+* meets LINE and the line rests at ground through the receiver's termination while the slicers are
+* calibrated. The clocks keep running and each pump's pre-charge goes on every period (its interlock
+* sees both drive gates low), so the storage capacitors stay charged, and the first drive after IDLE
+* falls carries a full charge. Low in mission. ser8to2 runs on in both states.
+*
 * grs_tx_drv is the driver part alone (two predrivers and two pumps); grs_tx uses it, and the
 * driver-current bench feeds it from its own supply to measure the driver current apart from ser8to2.
-.subckt grs_tx_drv E O CK CKB LINE VDD VSS
-XPA E CK CKB PREA PREBA DPOSA DNEGA VDD VSS grs_predrv
+.subckt grs_tx_drv E O CK CKB IDLE LINE VDD VSS
+XPA E CK CKB IDLE PREA PREBA DPOSA DNEGA VDD VSS grs_predrv
 XUA PREA PREBA DPOSA DNEGA LINE VDD VSS grs_pump
-XPB O CKB CK PREB PREBB DPOSB DNEGB VDD VSS grs_predrv
+XPB O CKB CK IDLE PREB PREBB DPOSB DNEGB VDD VSS grs_predrv
 XUB PREB PREBB DPOSB DNEGB LINE VDD VSS grs_pump
 .ends grs_tx_drv
 
-.subckt grs_tx D0 D1 D2 D3 D4 D5 D6 D7 CK CKB RSTN LINE CK250 VDD VSS
+.subckt grs_tx D0 D1 D2 D3 D4 D5 D6 D7 CK CKB RSTN IDLE LINE CK250 VDD VSS
 XSER D0 D1 D2 D3 D4 D5 D6 D7 CK CKB RSTN E O CK250 VDD VSS ser8to2
-XDRV E O CK CKB LINE VDD VSS grs_tx_drv
+XDRV E O CK CKB IDLE LINE VDD VSS grs_tx_drv
 .ends grs_tx
