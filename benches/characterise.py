@@ -934,6 +934,12 @@ def clock_path(env):
     _, data = spice.run_fragment(env, "data_fe", folder="char_data_fe")
     for name in ("data_fe_delay", "data_fe_delay_fall"):
         checks[f"{name}_s"] = spice.echoed(data, f"{name}_ps") * 1e-12
+    # the clock front end against a data one, pad to front-end output (grs_rx_clk's dummy slicers make
+    # its load a data front end's): the larger difference of the rising and falling edges, clock - data
+    clk = [spice.echoed(text, f"clk_fe_delay{e}_ps") for e in ("", "_fall")]
+    checks["clk_fe_delay_fall_s"] = clk[1] * 1e-12
+    checks["clk_data_fe_delay_diff_s"] = meas.fe_delay_diff_ps(
+        clk[0], clk[1], checks["data_fe_delay_s"] * 1e12, checks["data_fe_delay_fall_s"] * 1e12) * 1e-12
     return params, checks
 
 

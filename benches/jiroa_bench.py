@@ -282,6 +282,8 @@ def model_fit(env, clock_beside=None):
             figure(f"fit_{key}", value)
     for name, value in fit.checks.items():
         figure(f"char_{name}", value)
+    # the clock front end's delay against a data front end's (pad to output; netlists/grs_rx_clk.spice)
+    figure("clk_data_fe_delay_diff_ps", fit.checks["clk_data_fe_delay_diff_s"] * 1e12)
     return fit
 
 
@@ -643,6 +645,188 @@ def code_sources(codes):
     return lines
 
 
+# ---------------------------------------------------------------------------------------------
+# The lane's energy breakdown: each block of this bit's transmitter and receiver on its own ammeter
+# ---------------------------------------------------------------------------------------------
+
+# How the deck is opened up for the breakdown: the victim's transmitter (grs_tx) and this bit's receiver
+# (grs_rx) are written out in the deck one or two levels down (flatten_instance: the same circuit, the
+# same nodes under new names), so that each block that they hold is an instance of the deck; then each
+# instance that touches the supply rail of its group gets that rail through its own 0 V ammeter
+# (split_rail), in the deck and never in the IP's netlists. The clock lane's transmitter and the
+# receiver's clock path keep their own ammeters (VICT, VICR), each counted as a sixteenth.
+ENERGY_FLATTEN = ("XTXV", "XRX")                 # the instances written out, down to the blocks
+ENERGY_OPEN = ("grs_tx", "grs_tx_drv", "grs_rx")  # the levels opened on the way (the blocks are the rest)
+ENERGY_RAILS = {"tx_vdd": "VITX", "rx_vdd": "VIRX"}
+ENERGY_GROUPS = {            # the figure energy_<group>_pj: the subcircuits whose instances it holds
+    "pumps": ("grs_pump",), "predrivers": ("grs_predrv",), "serialiser": ("ser8to2",),
+    "front_end": ("fe_wired",), "slicers": ("sa_slicer",), "delay_cell": ("dly_cell",),
+    "deserialiser": ("des2to8", "ckb_dummy"),     # ckb_dummy: des2to8's clock-pin load on CKDB
+}
+ENERGY_SHARED = {"clock_path": "VICR", "clock_driver": "VICT"}   # each a sixteenth (16 bits share them)
+
+
+def read_subckts(texts):
+    """{name: (ports, body lines)} of the .subckt definitions in TEXTS (SPICE text; `+` lines joined,
+    comments dropped). A name defined twice is an error."""
+    subckts = {}
+    for text in texts:
+        lines = []
+        for raw in text.splitlines():
+            line = raw.split("$", 1)[0].rstrip() if " $" in raw else raw.rstrip()
+            if not line.strip() or line.lstrip().startswith("*"):
+                continue
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:].strip()
+            else:
+                lines.append(line.strip())
+        name = None
+        for line in lines:
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                if name is not None:
+                    raise BenchError(f"subcircuit {words[1]} opens inside {name}")
+                name, ports, body = words[1], words[2:], []
+                if any("=" in w for w in ports):
+                    raise BenchError(f"subcircuit {name} has parameters; the breakdown cannot open it")
+            elif words[0].lower() == ".ends":
+                if name is None:
+                    raise BenchError(".ends without .subckt")
+                if name in subckts:
+                    raise BenchError(f"subcircuit {name} is defined twice")
+                subckts[name] = (ports, body)
+                name = None
+            elif name is not None:
+                body.append(line)
+    return subckts
+
+
+def _element_nodes(words):
+    """(name, nodes, tail) of an element line: X instances (nodes up to the subcircuit name) and the
+    two-terminal R, C, L, V elements; any other element, or parameters on an X line, is an error."""
+    kind = words[0][0].upper()
+    if kind == "X":
+        if any("=" in w for w in words):
+            raise BenchError(f"{words[0]}: parameters on an instance line; the breakdown cannot open it")
+        return words[0], words[1:-1], words[-1:]
+    if kind in "RCLV" and len(words) >= 4:
+        return words[0], words[1:3], words[3:]
+    raise BenchError(f"{words[0]}: an element that the breakdown cannot open")
+
+
+def flatten_instance(line, subckts, opened=ENERGY_OPEN):
+    """An instance line of the deck written out through the levels OPENED: its subcircuit's body with the ports
+    joined to the instance's nodes, each internal node named <instance>.<node> (lower case, as ngspice
+    names it inside the instance, so v(xrx.ckd) is the same node) and each element <kind><instance>_<name>
+    (XRX's XDLY is XRX_XDLY). Instances of any other subcircuit (the blocks) stay instances."""
+    words = line.split()
+    name, nodes, tail = _element_nodes(words)
+    sub = tail[0]
+    if name[0].upper() != "X" or sub not in opened:
+        return [line]
+    if sub not in subckts:
+        raise BenchError(f"{name}: the subcircuit {sub} is not in the netlists")
+    ports, body = subckts[sub]
+    if len(ports) != len(nodes):
+        raise BenchError(f"{name}: {len(nodes)} nodes for the {len(ports)} ports of {sub}")
+    join = {port.lower(): node for port, node in zip(ports, nodes)}
+    out = [f"* {name} ({sub}) written out for the energy breakdown"]
+    for inner in body:
+        iw = inner.split()
+        iname, inodes, itail = _element_nodes(iw)
+        mapped = [n if n == "0" else join.get(n.lower(), f"{name.lower()}.{n.lower()}") for n in inodes]
+        new = " ".join([f"{iname[0]}{name[1:]}_{iname}", *mapped, *itail])
+        out += flatten_instance(new, subckts, opened)
+    return out
+
+
+def split_rail(lines, rails):
+    """Each element line that touches one of RAILS ({rail node: its ammeter}) gets the rail through its
+    own 0 V ammeter VE_<element> (the rail node, then <rail>.<element>); returns (lines, {element:
+    (ammeter, rail)}). An element of the rail other than an instance is an error."""
+    out, meters = [], {}
+    control = False
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() in (".control", ".endc"):
+            control = words[0].lower() == ".control"
+        if control or not words or words[0].startswith(("*", ".")) or not set(words) & set(rails):
+            out.append(line)
+            continue
+        name, nodes, tail = _element_nodes(words)
+        hit = [r for r in rails if r in nodes]
+        if not hit or name.upper() in {a.upper() for a in rails.values()}:
+            out.append(line)
+            continue
+        if name[0].upper() != "X" or len(hit) > 1:
+            raise BenchError(f"{name} sits on the rail {hit[0]} and is not one block")
+        rail = hit[0]
+        own = f"{rail}.{name.lower()}"
+        meter = f"VE_{name}"
+        meters[name] = (meter, rail)
+        out.append(f"{meter} {rail} {own} 0")
+        out.append(" ".join([name, *[own if n == rail else n for n in nodes], *tail]))
+    return out, meters
+
+
+def energy_deck(body, subckts):
+    """The lane deck's body opened up for the breakdown (ENERGY_FLATTEN, ENERGY_RAILS): returns (body,
+    groups) with groups {group: [ammeters]} for ENERGY_GROUPS. Every ammetered block must belong to one
+    group and every group must hold a block, else BenchError."""
+    lines = []
+    for line in body.split("\n"):
+        words = line.split()
+        if words and words[0] in ENERGY_FLATTEN:
+            lines += flatten_instance(line, subckts)
+        else:
+            lines.append(line)
+    kinds = {}
+    for line in lines:
+        words = line.split()
+        if words and words[0][0].upper() == "X":
+            kinds[words[0]] = words[-1]
+    lines, meters = split_rail(lines, ENERGY_RAILS)
+    groups = {g: [] for g in ENERGY_GROUPS}
+    for name, (meter, _) in meters.items():
+        owner = [g for g, subs in ENERGY_GROUPS.items() if kinds.get(name) in subs]
+        if len(owner) != 1:
+            raise BenchError(f"{name} ({kinds.get(name)}) on a supply rail belongs to no energy group")
+        groups[owner[0]].append(meter)
+    empty = [g for g, m in groups.items() if not m]
+    if empty:
+        raise BenchError(f"energy groups with no block in the deck: {empty}")
+    return "\n".join(lines), groups
+
+
+def energy_writes(groups):
+    """The deck's wrdata line of the breakdown's ammeters, in ENERGY_GROUPS order, and that order."""
+    order = [m for g in ENERGY_GROUPS for m in groups[g]]
+    return "wrdata lane_energy.txt " + " ".join(f"i({m.lower()})" for m in order), order
+
+
+def energy_figures(supply, energy, order, groups, vdd, t_start, t_stop, bits):
+    """The breakdown's figures from the lane's two supply files (lane_supply.txt: i(vitx) i(virx)
+    i(vict) i(vicr); lane_energy.txt: the ammeters of ORDER), checked against the whole
+    (meas.energy_breakdown); returns it."""
+    t = supply[:, 0]
+    if energy.shape[1] != 2 * len(order) or energy.shape[0] != supply.shape[0]:
+        raise BenchError(f"lane_energy.txt has {energy.shape[1]} columns and {energy.shape[0]} rows, not "
+                         f"{2 * len(order)} and {supply.shape[0]}")
+    col = {m: energy[:, 1 + 2 * k] for k, m in enumerate(order)}
+    sup = {"VITX": supply[:, 1], "VIRX": supply[:, 3], "VICT": supply[:, 5], "VICR": supply[:, 7]}
+    parts = {g: ([col[m] for m in groups[g]], 1.0) for g in ENERGY_GROUPS}
+    parts.update({g: ([sup[m]], 1 / 16) for g, m in ENERGY_SHARED.items()})
+    totals = [([sup["VITX"], sup["VIRX"]], 1.0), ([sup["VICT"], sup["VICR"]], 1 / 16)]
+    return meas.energy_breakdown(t, parts, totals, vdd, t_start, t_stop, bits)
+
+
+def netlist_texts(env):
+    """The SPICE text of the leaf cells ($SIGNOFF_NETLIST) and of netlists/*.spice, as the decks include them."""
+    texts = [Path(env["SIGNOFF_NETLIST"]).read_text()]
+    texts += [p.read_text() for p in sorted((ROOT / "netlists").glob("*.spice"))]
+    return texts
+
+
 def lane(env):
     """The transistor lane on the codes that the logic found on the model fitted at this corner, then the
     model on the same stimulus against it."""
@@ -656,6 +840,9 @@ def lane(env):
     for key, value in codes.items():
         figure(f"trained_{key}", value, "{:d}")
     body, streams, t_stop = lane_deck(vdd, codes)
+    body, groups = energy_deck(body, read_subckts(netlist_texts(env)))
+    write_line, order = energy_writes(groups)
+    body = body.replace("\n.endc", f"\n{write_line}\n.endc", 1)
     deck_params = [".param dly_cin=4.3f  $ dly_cell's input capacitance on each phase, 4.33 fF at tt (cells/dly_cell.md)",
                    ".param fe_load=20f    $ two slicer inputs on each front-end output of an aggressor's receiver"]
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -722,6 +909,12 @@ def lane(env):
     tx_rx = meas.energy_pj_per_bit(ts, [sup[:, 1], sup[:, 3]], vdd, w0, w1, 24 * 8)
     clock = meas.energy_pj_per_bit(ts, [sup[:, 5], sup[:, 7]], vdd, w0, w1, 24 * 8)
     figure("energy_pj_per_bit", tx_rx + clock / 16)
+    # The breakdown over the same window: each block of this bit on its own ammeter (energy_deck), the
+    # clock lane's driver and the receiver's clock path as sixteenths; it must add up to the figure above.
+    parts = energy_figures(sup, meas.read_wrdata(folder / "lane_energy.txt", ncols=2 * len(order)),
+                           order, groups, vdd, w0, w1, 24 * 8)
+    for name, value in parts.parts_pj.items():
+        figure(f"energy_{name}_pj", value)
     figure("cpu_s_per_bit", cpu / (t_stop / UI))
 
     # The model on the same stimulus, its eye at the pad against the transistors' (relative errors).

@@ -612,6 +612,59 @@ MARGIN_MAX_SHIFT_UI = 1.0
 MARGIN_MIN_EDGES = 50
 
 
+class EnergyBreakdown(NamedTuple):
+    parts_pj: dict          # {name: pJ per bit} in the order given
+    total_pj: float         # the total from the supplies' own ammeters, pJ per bit
+    sum_pj: float           # the sum of the parts, pJ per bit
+
+
+def energy_breakdown(t, parts, totals, vdd, t_start, t_stop, bits, tol_pj=0.005):
+    """Supply energy per bit of each part of a circuit, and the check that the parts add up to the whole.
+
+    parts:  {name: (list of current waveforms, share)}: the part's energy is energy_pj_per_bit of its
+            waveforms times share (1 for a block of this bit, 1/16 for one shared by 16 bits);
+    totals: [(list of current waveforms, share), ...]: the supplies' own ammeters, with the same shares,
+            whose sum is the whole (the lane's energy_pj_per_bit).
+    Currents are positive when drawn from the supply (energy_pj_per_bit's convention).
+    Raises MeasureError when the parts' sum differs from the whole by more than tol_pj (a part or a
+    supply missed, or counted twice), on a share that is not in (0, 1], on no part, and on every input
+    that energy_pj_per_bit refuses.
+    """
+    tol_pj = _scalar(tol_pj, "tol_pj", positive=True)
+    if not parts:
+        raise MeasureError("energy_breakdown: no parts")
+    if not totals:
+        raise MeasureError("energy_breakdown: no total to check the parts against")
+
+    def energy(name, entry):
+        try:
+            currents, share = entry
+        except (TypeError, ValueError):
+            raise MeasureError(f"energy_breakdown: {name} is not (currents, share)") from None
+        share = _scalar(share, f"{name} share", positive=True)
+        if share > 1:
+            raise MeasureError(f"energy_breakdown: {name} has a share of {share}, above 1")
+        return energy_pj_per_bit(t, currents, vdd, t_start, t_stop, bits) * share
+
+    values = {str(name): energy(name, entry) for name, entry in parts.items()}
+    total = sum(energy(f"total {n}", entry) for n, entry in enumerate(totals))
+    added = sum(values.values())
+    if abs(added - total) > tol_pj:
+        raise MeasureError(f"energy_breakdown: the parts add up to {added:.4f} pJ/b, the supplies to "
+                           f"{total:.4f} pJ/b: a supply is missed or counted twice")
+    return EnergyBreakdown(values, total, added)
+
+
+def fe_delay_diff_ps(clk_rise, clk_fall, data_rise, data_fall):
+    """How far the clock front end's delay (pad to its output) is from a data front end's: the difference
+    clock minus data of the rising and of the falling edges, whichever is larger in size, with its sign
+    (positive = the clock's front end is slower). All four in ps, each a finite number above 0."""
+    values = [_scalar(v, n, positive=True) for v, n in
+              ((clk_rise, "clk_rise"), (clk_fall, "clk_fall"), (data_rise, "data_rise"), (data_fall, "data_fall"))]
+    rise, fall = values[0] - values[2], values[1] - values[3]
+    return rise if abs(rise) >= abs(fall) else fall
+
+
 class SlicerMargin(NamedTuple):
     early_s: float  # the largest e >= 0 such that every shift in [-e, 0] passes, s
     late_s: float  # the largest l >= 0 such that every shift in [0, l] passes, s

@@ -42,7 +42,9 @@
 *   no delay is printed for a dead code;
 * - clk_pad_high_ps: the clock pad's high time (falling minus rising crossing), 500 for an even duty;
 * - clk_fe_delay_ps: pad rising crossing to the clock front end's output (in grs_rx_clk: OUTP - OUTN
-*   rising through 0);
+*   rising through 1 uV, as data_fe.cir measures the data front end: docs/notes/clk-meas-zero-crossing.md);
+*   clk_fe_delay_fall_ps the same for the falling edges (the bench compares both with data_fe.cir's:
+*   clk_data_fe_delay_diff_ps, grs_rx_clk's dummy slicers);
 * - amp_ck_delay_ps, amp_ckb_delay_ps: pad rising (falling) crossing to clk_amp's CK (CKB) rising
 *   VDD/2 crossing (nodes xrxc.cka, xrxc.ckab); trunk_ck_delay_ps, trunk_ckb_delay_ps: the same to the
 *   trunks CK and CKB (the delay cells' IN and INB);
@@ -159,6 +161,7 @@ let cklv = (ckmax + ckmin) / 2
 * ---- the clock path and code 0: 3 cycles, pad rising crossings after 5, 6, 7 ns (each measure of
 * these is a crossing of a running clock; one that fails is an Error line of ngspice)
 let sfc = 0
+let sfcf = 0
 let shi = 0
 let sa = 0
 let sab = 0
@@ -170,15 +173,17 @@ let ndead = 0
 let j = 0
 while j < 3
   let tf = (5 + j) * 1e-9
-  unlet tpr tpf yc ya yb yt yu
+  unlet tpr tpf yc ycf ya yb yt yu
   meas tran tpr when vck=$&cklv rise=1 td=$&tf
   meas tran tpf when vck=$&cklv fall=1 td=$&tpr
   meas tran yc when vfc=1e-6 rise=1 td=$&tpr
+  meas tran ycf when vfc=1e-6 fall=1 td=$&tpf
   meas tran ya when v(xrxc.cka)=$&vh rise=1 td=$&tpr
   meas tran yb when v(xrxc.ckab)=$&vh rise=1 td=$&tpf
   meas tran yt when v(ck)=$&vh rise=1 td=$&tpr
   meas tran yu when v(ckb)=$&vh rise=1 td=$&tpf
   let sfc = sfc + yc - tpr
+  let sfcf = sfcf + ycf - tpf
   let shi = shi + tpf - tpr
   let sa = sa + ya - tpr
   let sab = sab + yb - tpf
@@ -228,6 +233,7 @@ while j < 3
   let j = j + 1
 end
 let sfc = sfc / 3 * 1e12
+let sfcf = sfcf / 3 * 1e12
 let shi = shi / 3 * 1e12
 let sa = sa / 3 * 1e12
 let sab = sab / 3 * 1e12
@@ -235,6 +241,7 @@ let st = st / 3 * 1e12
 let stb = stb / 3 * 1e12
 echo "clk_pad_high_ps = $&shi"
 echo "clk_fe_delay_ps = $&sfc"
+echo "clk_fe_delay_fall_ps = $&sfcf"
 echo "amp_ck_delay_ps = $&sa"
 echo "amp_ckb_delay_ps = $&sab"
 echo "trunk_ck_delay_ps = $&st"
