@@ -45,7 +45,7 @@
 *   duty_input_spacing_ps is the input spacing itself); 0 for a cell whose delay does not depend on the
 *   duty cycle of its input (this one's does at high codes: docs/notes/clk-dly-duty-memory.md);
 * - settle_low_pct, settle_high_pct (code 31, the slowest edges, the last period of its slot): the worst
-*   distance from the low and from the high rail, in % of VDD, that any node of either chain (N1..N9,
+*   distance from the low and from the high rail, in % of VDD, that any node of either chain (N1..N5,
 *   OUT) keeps over one period;
 * - settle_min_ps: the least time, over codes 1..31, from a code change to the falling (rising) input
 *   edge before a measured rising (falling) edge.
@@ -108,9 +108,8 @@ XDB outb vdd_dl 0 ckb_dummy
 * ---- analysis
 * Only the nodes that the measurements read are kept.
 .save v(vdd_dl) v(in) v(inb) v(out) v(outb)
-+ v(xdut.nt1) v(xdut.nt2) v(xdut.nt3) v(xdut.nt4) v(xdut.nt5) v(xdut.nt6) v(xdut.nt7) v(xdut.nt8)
-+ v(xdut.nt9) v(xdut.nc1) v(xdut.nc2) v(xdut.nc3) v(xdut.nc4) v(xdut.nc5) v(xdut.nc6) v(xdut.nc7)
-+ v(xdut.nc8) v(xdut.nc9)
++ v(xdut.nt1) v(xdut.nt2) v(xdut.nt3) v(xdut.nt4) v(xdut.nt5)
++ v(xdut.nc1) v(xdut.nc2) v(xdut.nc3) v(xdut.nc4) v(xdut.nc5)
 * KLU; an 8 ps largest step, as the lane deck: the 32 codes' delays lie within 0.8 ps of a 3 ps step's
 * (a 5 ps step's within 0.22 ps), the range within 0.2 ps and the largest step within 0.06 ps (tt, this
 * deck run by hand without signoff's start-up file, $RUNS/steptest dly_cell_3, _5, _8; a 1 ps step moved
@@ -202,7 +201,7 @@ let tq = t1 + 31 * tslot - 1.5e-9
 let tr = tq + 1e-9
 let lo = 0
 let hi = 0
-foreach nd xdut.nt1 xdut.nt2 xdut.nt3 xdut.nt4 xdut.nt5 xdut.nt6 xdut.nt7 xdut.nt8 xdut.nt9 xdut.nc1 xdut.nc2 xdut.nc3 xdut.nc4 xdut.nc5 xdut.nc6 xdut.nc7 xdut.nc8 xdut.nc9 out outb
+foreach nd xdut.nt1 xdut.nt2 xdut.nt3 xdut.nt4 xdut.nt5 xdut.nc1 xdut.nc2 xdut.nc3 xdut.nc4 xdut.nc5 out outb
   unlet vmin vmax
   meas tran vmin min v($nd) from=$&tq to=$&tr
   meas tran vmax max v($nd) from=$&tq to=$&tr
