@@ -475,7 +475,7 @@ def fit_model(env, clock_beside=None):
 
 # The lane's trim and delay codes are those that the logic found on the model at this corner
 # (train(), lane_codes()): the victim stands for bit LANE_BIT of the bus.
-DLY_BITS = 5        # delay code bits of dly_cell (DLY4..DLY0): 32 codes span at least one UI at every corner
+DLY_BITS = 5        # delay code bits of dly_cell (DLY4..DLY0): 32 codes, about 350..380 ps at every corner
 N_BYTES = 36        # 288 PRBS7 bits; the first bytes fill the pipeline, at least 254 bits are compared
 SEEDS = {"victim": 0x7F, "agg1": 0x35, "agg2": 0x5A}    # other PRBS7 starting states for the aggressors
 
@@ -843,7 +843,7 @@ def lane(env):
     body, groups = energy_deck(body, read_subckts(netlist_texts(env)))
     write_line, order = energy_writes(groups)
     body = body.replace("\n.endc", f"\n{write_line}\n.endc", 1)
-    deck_params = [".param dly_cin=4.3f  $ dly_cell's input capacitance on each phase, 4.33 fF at tt (cells/dly_cell.md)",
+    deck_params = [".param dly_cin=4.3f  $ dly_cell's input capacitance on each phase: one clk_buf first stage (cells/dly_cell.md)",
                    ".param fe_load=20f    $ two slicer inputs on each front-end output of an aggressor's receiver"]
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     folder, text = run_deck(env, "lane", "Jiroa one-bit lane, PRBS7 through pads and channel",

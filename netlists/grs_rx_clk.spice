@@ -1,7 +1,7 @@
 * grs_rx_clk: the receiver's forwarded-clock path (hand-written SPICE level over the leaves of cells/).
 *
 *   LINE, GRET -> grs_rx_fe (the same front end as the data bits) -> clk_amp -> CKA, CKAB (two phases)
-*                 OUTP/OUTN also -> two dummy sa_slicers (even on CK, odd on CKB), as a data bit's two slicers
+*                 OUTP/OUTN also -> two dummy sa_slicers (CLK at VSS), the rest of a data front end's load
 *   CKA  -> clk_buf -> clk_buf x4 in parallel -> CK,  the true trunk to the 16 bits' delay cells (IN)
 *   CKAB -> clk_buf -> clk_buf x4 in parallel -> CKB, the complement trunk (their INB)
 *   CK -> clkdiv -> CK250 (byte clock), CK125 (word clock)
@@ -9,14 +9,17 @@
 * The front end is the data bits' own design, so the clock and the data see the same input delay and
 * its drift over supply and temperature (section V of "Ground-Referenced Signaling for Intra-Chip and
 * Short-Reach Chip-to-Chip Interconnects": the matched-delay forwarded clock).
-* Matched load: a data bit's front end drives its two slicers' inputs (sa_slicer INP/INN, each clocked so
-* that one evaluates while the other precharges) over the 4 fF wires of fe_wired; the clock's front end
-* drove clk_amp alone (about 10 fF against about 28 fF), so its output crossed 22..26 ps earlier after
-* its pad than a data front end's did (29 against 51..55 ps at tt). XSDE and XSDO are those two slicers
-* as dummies: the same leaf, its inputs on OUTP/OUTN, trim code 0 (every TRIM pin at VSS), clocked by the
-* trunks CK and CKB as a bit's slicers are by CKD and CKDB, so the front end sees the same capacitance
-* and the same kickback once a period of each phase; their outputs drive nothing. Their CLK pins add one
-* slicer clock input to each trunk (about 17 fF against the 130 fF wire and 16 delay-cell inputs).
+* Matched load: a data bit's front end drives its two slicers' inputs (sa_slicer INP/INN) over the 4 fF
+* wires of fe_wired; the clock's front end drove clk_amp alone (about 10 fF against about 28 fF), so its
+* output crossed some 25 ps earlier after its pad than a data front end's did. XSDE and XSDO are two
+* slicers as dummies: the same leaf, its inputs on OUTP/OUTN, trim code 0 and CLK held at VSS (every
+* TRIM pin and CLK at VSS: precharged, so they draw no supply current and load no trunk); their outputs
+* drive nothing. With clk_amp's input beside them the front end's delay from its pad is then a data
+* front end's within 4 ps at tt, ss and ff (benches/blocks/clock_path.cir against data_fe.cir:
+* clk_data_fe_delay_diff_ps, cells/dly_cell.md). Two clocked dummies (on CK and CKB, or on CKA and CKAB)
+* were 10..14 ps too slow: an evaluating slicer's inputs load more than a precharged one's, and with
+* clk_amp beside them the clock's front end carried more than a data one
+* (docs/notes/clk-fe-dummy-load.md).
 * Two trunks: each bit samples on the rising edges of both phases (CKD from CK, CKDB from CKB, through
 * the two identical chains of its dly_cell), so the two phases run through identical trees with
 * identical loads all the way from clk_amp's complementary outputs; no phase is made by inverting the
@@ -30,8 +33,8 @@
 .subckt grs_rx_clk LINE GRET CK CKB CK250 CK125 VDD VSS
 XFE LINE GRET OUTP OUTN VDD VSS fe_wired
 XAMP OUTP OUTN CKA CKAB VDD VSS clk_amp
-XSDE OUTP OUTN CK VSS VSS VSS VSS VSS QDE QDEB VDD VSS sa_slicer
-XSDO OUTP OUTN CKB VSS VSS VSS VSS VSS QDO QDOB VDD VSS sa_slicer
+XSDE OUTP OUTN VSS VSS VSS VSS VSS VSS QDE QDEB VDD VSS sa_slicer
+XSDO OUTP OUTN VSS VSS VSS VSS VSS VSS QDO QDOB VDD VSS sa_slicer
 XB1 CKA CK1 VDD VSS clk_buf
 XB2A CK1 CK VDD VSS clk_buf
 XB2B CK1 CK VDD VSS clk_buf

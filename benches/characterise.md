@@ -54,7 +54,7 @@ whole bench to its end (model eye, bus run, training, bathtub).
 | slc_trim.cir | even sa_slicer with the odd one on the same inputs, CKD from a clk_buf (the delay cell's last stage), CKDB from an inv, des2to8's pins; inputs at the front end's idle output common mode behind 1.2 kohm | trip point at each signed trim index -15..+15, by bisection, one CLK edge per trial from a fresh operating point | slc_offset_v, slc_trim_v |
 | slc_aperture.cir | as slc_trim.cir at index 0, inputs stepped behind 50 ohm with 10 ps edges | step time at which the decision flips, for steps of 36/4, 20/20 and 4/36 mV about the trip point; smallest input resolved before CLK falls | slc_aperture_s, slc_aperture_width_s, slc_sens_v |
 | clock_path.cir | the clock lane's grs_tx_drv (E high, O low, bench phases CKQ/CKQB behind 50 ohm) on the package supply, the uncoupled package line with its pads; grs_rx_clk; on its trunks one dly_cell (CKD, CKDB loaded as grs_rx loads them: both slicers' clock pins, ckb_dummy for des2to8's pin on CKD and on CKDB) and the other 15 cells as 15 x 4.3 fF; the cell's S4..S0 a binary counter behind 1 kohm: code 0 until 9.5 ns, then 4.5 ns a code | pad crossing (mean level) to CKD rising and to CKDB rising at each code, the last edge of the code's slot; `dead_code<k>` when one of them does not toggle | clk_ckd_delay_s, clk_ckdb_delay_s, dly_delay_s, dlyb_delay_s, dly_dead_codes |
-| data_fe.cir | a data lane's grs_tx_drv (CKI/CKIB) on the package supply, the same line, grs_rx_fe with its two slicers | data pad crossing to the front end's output crossing 0, rising and falling | checks only (data_fe_delay_s, data_fe_delay_fall_s) |
+| data_fe.cir | a data lane's grs_tx_drv (CKI/CKIB) on the package supply, the same line, grs_rx_fe with its two slicers | data pad crossing to the front end's output crossing 0, rising and falling | checks only (data_fe_delay_s, data_fe_delay_fall_s; with clock_path.cir's clk_fe_delay_ps and clk_fe_delay_fall_ps, clk_fe_delay_fall_s and clk_data_fe_delay_diff_s: the clock front end's delay less the data one's, the larger of the rising and falling edges, with its sign, meas.fe_delay_diff_ps; the blocks bench prints it as clk_data_fe_delay_diff_ps) |
 
 **Driver.** The model's source (model/src/blocks.hpp) drives each bit for `drv_width_s` between its
 50 % points, at `+vs + asym` for a one and `-vs + asym` for a zero, with a start edge `drv_edge_s` and
