@@ -17,8 +17,11 @@ source input resistance of M1, about 1/(gm+gmbs) = 240 ohm, the pad sees about 5
 M1, M2: common-gate pair, nfet_01v8 W 16 (4 fingers of 4 um) L 0.25: Vov about 0.23 V so that
 +-100 mV at LINE keeps the device on and saturated; about 0.49 mA each; L 0.25 for output
 resistance (ro about 15 kohm against RL).
-RL1, RL2: loads, res_high_po W 1.41 L 4, about 1.2 kohm: a drop of about 0.6 V gives a gain of
-about 5 from LINE to OUTP; RL times the output capacitance (about 30 fF with the slicers) puts
+RL1, RL2: loads, about 1.2 kohm each: a drop of about 0.6 V gives a gain of about 5 from LINE to
+OUTP. Each is four res_high_po units W 1.41 L 4 (the unit of RB), two strings of two in series put
+in parallel (RL1A+RL1B parallel to RL1C+RL1D), so the same resistance as one unit, with the units
+laid out on a common centroid with RL2's. RDL1, RDL2: the load row's two dummy units (both
+ends and body on VSS), drawn here as in the layout; RL times the output capacitance (about 30 fF with the slicers) puts
 the pole near 4.5 GHz, far above the 1 GHz Nyquist frequency.
 RM: balance resistor SG to GRET, a copy of RT: M2's bias current lifts its source by the same
 drop that M1's current gives LINE across RT, so the branches match when the line's DC source
@@ -51,14 +54,46 @@ C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=VB}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=VB}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=SR}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=RL1 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 -230 0 0 {name=l13 lab=VDD}
-C {lab_pin.sym} 0 -170 0 0 {name=l14 lab=OUTP}
-C {lab_pin.sym} -20 -200 0 0 {name=l15 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 300 -200 0 0 {name=RL2 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 300 -230 0 0 {name=l16 lab=VDD}
-C {lab_pin.sym} 300 -170 0 0 {name=l17 lab=OUTN}
-C {lab_pin.sym} 280 -200 0 0 {name=l18 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 0 -300 0 0 {name=RL1A W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 -330 0 0 {name=l13 lab=VDD}
+C {lab_pin.sym} 0 -270 0 0 {name=l14 lab=RL1P1}
+C {lab_pin.sym} -20 -300 0 0 {name=l15 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=RL1B W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 -230 0 0 {name=l100 lab=RL1P1}
+C {lab_pin.sym} 0 -170 0 0 {name=l101 lab=OUTP}
+C {lab_pin.sym} -20 -200 0 0 {name=l102 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 100 -300 0 0 {name=RL1C W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 100 -330 0 0 {name=l103 lab=VDD}
+C {lab_pin.sym} 100 -270 0 0 {name=l104 lab=RL1P2}
+C {lab_pin.sym} 80 -300 0 0 {name=l105 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 100 -200 0 0 {name=RL1D W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 100 -230 0 0 {name=l106 lab=RL1P2}
+C {lab_pin.sym} 100 -170 0 0 {name=l107 lab=OUTP}
+C {lab_pin.sym} 80 -200 0 0 {name=l108 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 300 -300 0 0 {name=RL2A W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 -330 0 0 {name=l16 lab=VDD}
+C {lab_pin.sym} 300 -270 0 0 {name=l17 lab=RL2P1}
+C {lab_pin.sym} 280 -300 0 0 {name=l18 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 300 -200 0 0 {name=RL2B W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 -230 0 0 {name=l109 lab=RL2P1}
+C {lab_pin.sym} 300 -170 0 0 {name=l110 lab=OUTN}
+C {lab_pin.sym} 280 -200 0 0 {name=l111 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 400 -300 0 0 {name=RL2C W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 400 -330 0 0 {name=l112 lab=VDD}
+C {lab_pin.sym} 400 -270 0 0 {name=l113 lab=RL2P2}
+C {lab_pin.sym} 380 -300 0 0 {name=l114 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 400 -200 0 0 {name=RL2D W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 400 -230 0 0 {name=l115 lab=RL2P2}
+C {lab_pin.sym} 400 -170 0 0 {name=l116 lab=OUTN}
+C {lab_pin.sym} 380 -200 0 0 {name=l117 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 -300 0 0 {name=RDL1 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 -330 0 0 {name=l118 lab=VSS}
+C {lab_pin.sym} 600 -270 0 0 {name=l119 lab=VSS}
+C {lab_pin.sym} 580 -300 0 0 {name=l120 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 -300 0 0 {name=RDL2 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 700 -330 0 0 {name=l121 lab=VSS}
+C {lab_pin.sym} 700 -270 0 0 {name=l122 lab=VSS}
+C {lab_pin.sym} 680 -300 0 0 {name=l123 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 600 -200 0 0 {name=RB1 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 -230 0 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 600 -170 0 0 {name=l20 lab=RB1}

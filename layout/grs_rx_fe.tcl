@@ -112,25 +112,35 @@ load grs_rx_fe_parts
 set yT 0.0             ;# termination row, unit centres
 set yX 10.0            ;# pair row, device centres
 set yL 19.3            ;# load row, unit centres
-set ring_x 35.6        ;# inner edge of the ring's sides (|x|)
+set ring_xl 35.6       ;# inner edge of the ring's left side (-x)
+set ring_xr 41.7       ;# inner edge of the ring's right side (+x): CB sits further right than the
+                       ;# termination row reaches, beside the wider load row
 set ring_y0 -5.2       ;# ring bottom side, lower edge
 set ring_y1 28.5       ;# ring top side, lower edge
 set ring_w 0.6
 
 # ---------------------------------------------------------------- termination row
 # One entry per position, left to right; D is a dummy (both ends on VSS).
-set term_row {D RT RM RT RM RS RM RT RM RT D}
+set term_row {D RT RT RM RM RS RM RM RT RT D}
 set pitch_t 6.21       ;# unit width 5.73 + the generator's own spacing 0.48
 set n_t [llength $term_row]
 # Top (t) and bottom (b) end of each kind of unit.
 set term_nets {RT {LINE VSS} RM {SG GRET} RS {SR VSS} D {VSS VSS}}
 # Bus heights: VSS and GRET over the bottom heads (m1 from -3.61 to -1.565 about the unit's
 # centre), SG and LINE over the top ones; via arrays where a bus overlaps its units' heads.
-set bus_vss  [list [expr {$ring_y0}] [expr {$yT-3.15}]]
-set bus_gret [list [expr {$yT-2.85}] [expr {$yT-1.35}]]
-set bus_sg   [list [expr {$yT+1.35}] [expr {$yT+2.85}]]
-set bus_line [list [expr {$yT+3.15}] [expr {$yT+5.15}]]
-set via_y {VSS {-3.55 -3.21} GRET {-2.79 -1.625} SG {1.625 2.79} LINE {3.21 3.55}}
+# Between SG and LINE runs the VSS shield (metal2, tied to the ring at both ends). LINE's bus runs
+# above the heads, reaching its RT units by a tab each over the upper part of their heads, so that
+# it crosses no SG head. SG's bus is metal3 over the lower part of the top heads, reaching its RM
+# units through a metal2 pad each; elsewhere (over the RT, RS and dummy heads) the shield widens
+# under it into a plate, so that SG crosses no LINE head either but a VSS plate between them.
+set bus_vss    [list [expr {$ring_y0}] [expr {$yT-3.15}]]
+set bus_gret   [list [expr {$yT-2.85}] [expr {$yT-1.35}]]
+set bus_sg     [list [expr {$yT+1.45}] [expr {$yT+2.25}]]
+set bus_shield [list [expr {$yT+2.45}] [expr {$yT+2.85}]]
+set sg_x {}
+set bus_line   [list [expr {$yT+3.75}] [expr {$yT+5.15}]]
+set line_tab   [list [expr {$yT+3.05}] [expr {$yT+3.8}]]
+set via_y {VSS {-3.55 -3.21} GRET {-2.79 -1.625} SG {1.625 2.19} LINE {3.11 3.55}}
 
 for {set i 0} {$i < $n_t} {incr i} {
     set dev [lindex $term_row $i]
@@ -145,6 +155,18 @@ for {set i 0} {$i < $n_t} {incr i} {
         if {[dict exists $via_y $net]} {
             lassign [dict get $via_y $net] v1 v2
             via1 [expr {$x-2.7}] [expr {$yT+$v1}] [expr {$x+2.7}] [expr {$yT+$v2}]
+            if {$net eq "LINE"} {
+                # the unit's tab up to the LINE bus
+                rect metal2 [expr {$x-2.75}] [lindex $line_tab 0] [expr {$x+2.75}] [lindex $line_tab 1]
+            }
+            if {$net eq "SG"} {
+                # the unit's pad under the SG bus, and up to it
+                lappend sg_x $x
+                rect metal2 [expr {$x-2.75}] [lindex $bus_sg 0] [expr {$x+2.75}] [lindex $bus_sg 1]
+                via2 [expr {$x-2.6}] [expr {[lindex $bus_sg 0]+0.15}] [expr {$x+2.6}] [expr {[lindex $bus_sg 1]-0.15}]
+                # the shield widened over the rest of the head, up to 0.25 um below the LINE bus
+                rect metal2 [expr {$x-2.75}] [lindex $bus_shield 0] [expr {$x+2.75}] [expr {[lindex $bus_line 0]-0.25}]
+            }
         }
     }
     if {$top eq "SR"} {
@@ -154,14 +176,26 @@ for {set i 0} {$i < $n_t} {incr i} {
         via1 [expr {$sr_x-0.15}] [expr {$yT+5.45}] [expr {$sr_x+0.15}] [expr {$yT+5.75}]
     }
 }
-set bus_x1 [expr {-$ring_x - $ring_w}]
-set bus_x2 [expr {$ring_x + $ring_w}]
+set bus_x1 [expr {-$ring_xl - $ring_w}]
+set bus_x2 [expr {$ring_xr + $ring_w}]
 rect metal2 $bus_x1 [lindex $bus_vss 0] $bus_x2 [lindex $bus_vss 1]
 rect metal2 -34.2 [lindex $bus_gret 0] $bus_x2 [lindex $bus_gret 1]
-rect metal2 -34.2 [lindex $bus_sg 0] 34.2 [lindex $bus_sg 1]
+rect metal3 -21.4 [lindex $bus_sg 0] 21.4 [lindex $bus_sg 1]
 rect metal2 $bus_x1 [lindex $bus_line 0] 34.2 [lindex $bus_line 1]
 # the VSS bus onto the ring's bottom side
 via1 [expr {$bus_x1+0.1}] [expr {$ring_y0+0.1}] [expr {$bus_x2-0.1}] [expr {$ring_y0+$ring_w-0.1}]
+# the shield between SG and LINE, from ring side to ring side, onto the ring at both ends
+lassign $bus_shield s1 s2
+rect metal2 $bus_x1 $s1 $bus_x2 $s2
+# and its plate under the SG bus, over every top head but the SG pads (0.25 um clear of them)
+set px -34.2
+foreach x [lsort -real $sg_x] {
+    rect metal2 $px [lindex $bus_sg 0] [expr {$x-3.0}] $s1
+    set px [expr {$x+3.0}]
+}
+rect metal2 $px [lindex $bus_sg 0] 34.2 $s1
+via1 [expr {$bus_x1+0.1}] [expr {$s1+0.06}] [expr {-$ring_xl-0.1}] [expr {$s2-0.06}]
+via1 [expr {$ring_xr+0.1}] [expr {$s1+0.06}] [expr {$bus_x2-0.1}] [expr {$s2-0.06}]
 
 # ---------------------------------------------------------------- pair row
 # A = M1 half (nf 2), B = M2 half (nf 2), R = M3 (nf 1), D = dummy half; left to right.
@@ -199,9 +233,17 @@ foreach d $pair_row cx $pos {
             rect metal2 [expr {$cx-0.67}] [expr {$yX-2.95}] [expr {$cx+0.67}] [expr {$yX-2.45}]
             # the strap down to its bus in metal3: A to LINE, B to SG
             via2 [expr {$cx-0.2}] [expr {$yX-2.9}] [expr {$cx+0.2}] [expr {$yX-2.5}]
+            # (the SG bus is metal3 itself: B's strap joins it with no via)
             if {$d eq "A"} { lassign $bus_line b1 b2 } else { lassign $bus_sg b1 b2 }
             rect metal3 [expr {$cx-0.25}] [expr {$b1+0.2}] [expr {$cx+0.25}] [expr {$yX-2.5}]
-            via2 [expr {$cx-0.2}] [expr {$b1+0.25}] [expr {$cx+0.2}] [expr {$b2-0.25}]
+            if {$d eq "A"} {
+                via2 [expr {$cx-0.2}] [expr {$b1+0.25}] [expr {$cx+0.2}] [expr {$b2-0.25}]
+            } else {
+                # where B's strap crosses the LINE bus, the bus narrows to its upper 0.4 um
+                lassign $bus_line l1 l2
+                box values [expr {$cx-1.2}]um ${l1}um [expr {$cx+1.2}]um [expr {$l2-0.4}]um
+                erase metal2
+            }
             # drain (middle strip) up in metal2
             via1 [expr {$cx-0.13}] [expr {$yX+0.9}] [expr {$cx+0.13}] [expr {$yX+1.85}]
             if {$d eq "A"} {
@@ -224,8 +266,8 @@ foreach d $pair_row cx $pos {
 # the gates of A, B and R: a poly bar over the top ends of their fingers and a metal1 bar over the
 # top gate contacts, continued to the right (over the dummy's pads) to the VB spine
 rect poly [expr {$first_a-0.395}] [expr {$yX+2.11}] [expr {$last_a+0.435}] [expr {$yX+2.44}]
-set spine_x1 9.5
-set spine_x2 10.2
+set spine_x1 15.6
+set spine_x2 16.3
 rect metal1 [expr {$first_a+0.1}] [expr {$yX+2.16}] [expr {$last_a+0.45}] [expr {$yX+2.95}]
 # and a metal1 bar over the bottom gate contacts (the first finger of each half has its contact at
 # the bottom, since L 0.25 leaves room for contacts on alternate ends only)
@@ -237,15 +279,26 @@ set outp_y {4.2 4.8}
 rect metal2 [expr {[lindex $outn_x 0]-0.2}] [expr {$yX+3.3}] [expr {[lindex $outn_x end]+0.2}] [expr {$yX+3.9}]
 rect metal2 [expr {[lindex $outp_x 0]-0.2}] [expr {$yX+4.2}] [expr {[lindex $outp_x end]+0.2}] [expr {$yX+4.8}]
 # the tap strip under the pair row, from ring side to ring side
-ptap [expr {-$ring_x}] [expr {$yX-3.45}] $ring_x [expr {$yX-2.85}]
+ptap [expr {-$ring_xl}] [expr {$yX-3.45}] $ring_xr [expr {$yX-2.85}]
 
 # ---------------------------------------------------------------- load row
-set load_row {D RB1 RB2 RB3 RL1 RL2 RB4 RB5 RB6 D}
+# RL1 and RL2 are four units each, two strings of two in series put in parallel (each string a
+# pair of neighbours joined at the bottom heads, so its two ends are both top heads): the same
+# resistance as one unit, from the same unit as RB's. The strings stand in the order
+# RL1 RL2 RL2 RL1 (units A A B B B B A A) about the row's centre, the axis x = 0: both loads have
+# their centroid there, and so has RB (three units on each side).
+set load_row {D RB1 RB2 RB3 RL1A RL1B RL2A RL2B RL2C RL2D RL1C RL1D RB4 RB5 RB6 D}
 set pitch_l 1.89       ;# unit width 1.41 + the generator's own spacing 0.48
 set n_l [llength $load_row]
-# top and bottom net of each unit: the RB chain alternates ends so that neighbours join head to head
-set load_nets {RL1 {VDD OUTP} RL2 {VDD OUTN} RB1 {VDD n1} RB2 {n2 n1} RB3 {n2 n3}
+# top and bottom net of each unit: the RB chain alternates ends so that neighbours join head to head;
+# each load string has one top on VDD and the other on its output, the string's middle at the bottom
+set load_nets {RL1A {VDD p1} RL1B {OUTP p1} RL2A {OUTN q1} RL2B {VDD q1}
+               RL2C {VDD q2} RL2D {OUTN q2} RL1C {OUTP p2} RL1D {VDD p2}
+               RB1 {VDD n1} RB2 {n2 n1} RB3 {n2 n3}
                RB4 {n4 n3} RB5 {n4 n5} RB6 {VB n5} D {VSS VSS}}
+# the top heads hold two bands: VDD's bus over the upper one, the outputs' metal2 pads in the lower
+set vdd_band {3.1 3.95}
+set out_band {2.0 2.8}
 set lx {}
 for {set i 0} {$i < $n_l} {incr i} {
     set x [expr {($i - ($n_l - 1) / 2.0) * $pitch_l}]
@@ -253,7 +306,7 @@ for {set i 0} {$i < $n_l} {incr i} {
     place unit_l $x $yL
 }
 # head positions: top m1 from +1.945 to +4.05 about the centre, bottom from -4.05 to -1.945
-set vdd_x {}; set n3_x {}
+set vdd_x {}; set n3_x {}; set lp_x {}; set ln_x {}
 for {set i 0} {$i < $n_l} {incr i} {
     set dev [lindex $load_row $i]
     set x [lindex $lx $i]
@@ -276,7 +329,17 @@ for {set i 0} {$i < $n_l} {incr i} {
     }
     if {$top eq "VDD"} {
         lappend vdd_x $x
-        via1 [expr {$x-0.52}] [expr {$yL+2.26}] [expr {$x+0.52}] [expr {$yL+3.74}]
+        lassign $vdd_band b1 b2
+        via1 [expr {$x-0.52}] [expr {$yL+$b1+0.1}] [expr {$x+0.52}] [expr {$yL+$b2-0.1}]
+    }
+    if {$top eq "OUTP" || $top eq "OUTN"} {
+        # a metal2 pad on the lower band, up to metal3, which goes down over the unit to the strap
+        lassign $out_band b1 b2
+        rect metal2 [expr {$x-0.6}] [expr {$yL+$b1}] [expr {$x+0.6}] [expr {$yL+$b2}]
+        via1 [expr {$x-0.55}] [expr {$yL+$b1+0.06}] [expr {$x-0.05}] [expr {$yL+$b2-0.06}]
+        via2 [expr {$x+0.05}] [expr {$yL+$b1+0.15}] [expr {$x+0.5}] [expr {$yL+$b2-0.15}]
+        if {$top eq "OUTP"} { lappend lp_x $x; lassign $outp_y s1 s2 } else { lappend ln_x $x; lassign $outn_y s1 s2 }
+        rect metal3 [expr {$x}] [expr {$yX+$s1}] [expr {$x+0.55}] [expr {$yL+$b2-0.1}]
     }
     if {$top eq "VB"} {
         # the top of RB6 to the VB spine in metal2
@@ -287,19 +350,25 @@ for {set i 0} {$i < $n_l} {incr i} {
         lappend n3_x $x
         via1 [expr {$x-0.52}] [expr {$yL-2.94}] [expr {$x+0.52}] [expr {$yL-2.26}]
     }
-    if {$bot eq "OUTP" || $bot eq "OUTN"} {
-        # down in metal1 to its strap over the pair row
-        if {$bot eq "OUTP"} { lassign $outp_y s1 s2 } else { lassign $outn_y s1 s2 }
-        rect metal1 [expr {$x-0.3}] [expr {$yX+$s1-0.05}] [expr {$x+0.3}] [expr {$yL-3.9}]
-        via1 [expr {$x-0.25}] [expr {$yX+$s1+0.05}] [expr {$x+0.25}] [expr {$yX+$s2-0.05}]
-    }
 }
-# VDD across the top heads from the block's left edge; n3 across the bottom heads
-rect metal2 $bus_x1 [expr {$yL+2.2}] [expr {[lindex $vdd_x end]+0.6}] [expr {$yL+3.8}]
+# OUTP: the strap over the pair widened to the load's two OUTP units, each metal3 drop onto it
+lassign $outp_y s1 s2
+rect metal2 [expr {[lindex $lp_x 0]-0.1}] [expr {$yX+$s1}] [expr {[lindex $lp_x end]+0.65}] [expr {$yX+$s2}]
+foreach x $lp_x {
+    via2 [expr {$x+0.07}] [expr {$yX+$s1+0.1}] [expr {$x+0.48}] [expr {$yX+$s2-0.1}]
+}
+# OUTN: the two drops joined by a metal3 bar at the OUTN strap's height, down onto the strap at
+# the centre (the OUTP strap lies between the load and the OUTN strap, so OUTN's drops pass over it)
+lassign $outn_y s1 s2
+rect metal3 [lindex $ln_x 0] [expr {$yX+$s1}] [expr {[lindex $ln_x end]+0.55}] [expr {$yX+$s2}]
+via2 -0.3 [expr {$yX+$s1+0.1}] 0.3 [expr {$yX+$s2-0.1}]
+# VDD across the top heads' upper band from the block's left edge; n3 across the bottom heads
+lassign $vdd_band b1 b2
+rect metal2 $bus_x1 [expr {$yL+$b1}] [expr {[lindex $vdd_x end]+0.6}] [expr {$yL+$b2}]
 rect metal2 [expr {[lindex $n3_x 0]-0.6}] [expr {$yL-3.0}] [expr {[lindex $n3_x end]+0.6}] [expr {$yL-2.2}]
 
 # ---------------------------------------------------------------- CB and the VB spine
-set xcb 23.6   ;# its metal3 plate 1.34 um clear of the VB pad on the spine (capm.11)
+set xcb 29.7   ;# its metal3 plate 1.34 um clear of the VB pad on the spine (capm.11)
 set ycb 17.0
 place cap_b $xcb $ycb
 # VB spine: metal2 from the gate bar up to the top of RB6, and over metal3 to the top plate (metal4)
@@ -311,13 +380,13 @@ rect metal4 $spine_x1 [expr {$ycb-0.6}] [expr {$xcb-11.4}] [expr {$ycb+0.6}]
 # bottom plate (metal3, VSS): via2 under its right margin, metal2 to the ring's right side
 via2 [expr {$xcb+11.5}] [expr {$ycb-10.5}] [expr {$xcb+11.85}] [expr {$ycb+10.5}]
 rect metal2 [expr {$xcb+11.45}] [expr {$ycb-10.55}] $bus_x2 [expr {$ycb+10.55}]
-via1 [expr {$ring_x+0.1}] [expr {$ycb-10.4}] [expr {$ring_x+$ring_w-0.1}] [expr {$ycb+10.4}]
+via1 [expr {$ring_xr+0.1}] [expr {$ycb-10.4}] [expr {$ring_xr+$ring_w-0.1}] [expr {$ycb+10.4}]
 
 # ---------------------------------------------------------------- p+ tap ring (VSS)
-ptap [expr {-$ring_x-$ring_w}] $ring_y0 [expr {$ring_x+$ring_w}] [expr {$ring_y0+$ring_w}]
-ptap [expr {-$ring_x-$ring_w}] $ring_y1 [expr {$ring_x+$ring_w}] [expr {$ring_y1+$ring_w}]
-ptap [expr {-$ring_x-$ring_w}] $ring_y0 [expr {-$ring_x}] [expr {$ring_y1+$ring_w}]
-ptap $ring_x $ring_y0 [expr {$ring_x+$ring_w}] [expr {$ring_y1+$ring_w}]
+ptap $bus_x1 $ring_y0 $bus_x2 [expr {$ring_y0+$ring_w}]
+ptap $bus_x1 $ring_y1 $bus_x2 [expr {$ring_y1+$ring_w}]
+ptap $bus_x1 $ring_y0 [expr {-$ring_xl}] [expr {$ring_y1+$ring_w}]
+ptap $ring_xr $ring_y0 $bus_x2 [expr {$ring_y1+$ring_w}]
 
 # ---------------------------------------------------------------- flatten, ports, write
 flatten grs_rx_fe
@@ -329,7 +398,7 @@ set ports [list \
     GRET [list metal2 [expr {$bus_x2-0.5}] [expr {$yT-2.3}] [expr {$bus_x2-0.1}] [expr {$yT-1.9}]] \
     OUTP [list metal2 -0.4 [expr {$yX+4.3}] 0.4 [expr {$yX+4.7}]] \
     OUTN [list metal2 -0.4 [expr {$yX+3.4}] 0.4 [expr {$yX+3.8}]] \
-    VDD  [list metal2 [expr {$bus_x1+0.1}] [expr {$yL+2.8}] [expr {$bus_x1+0.5}] [expr {$yL+3.2}]] \
+    VDD  [list metal2 [expr {$bus_x1+0.1}] [expr {$yL+3.3}] [expr {$bus_x1+0.5}] [expr {$yL+3.7}]] \
     VSS  [list metal1 [expr {$bus_x1+0.1}] [expr {$yT+10.0}] [expr {$bus_x1+0.5}] [expr {$yT+10.4}]] ]
 set idx 0
 foreach {name spec} $ports {
