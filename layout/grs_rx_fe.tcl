@@ -7,48 +7,59 @@
 # own, placed, and the whole is flattened into grs_rx_fe, so that implants and wells of neighbouring
 # units merge as in one drawing. The wiring is box/paint; nothing is routed automatically.
 #
-# Floorplan (x = 0 is the axis of symmetry; y grows upwards):
+# Floorplan (x = 0 is the axis of symmetry of the three rows; y grows upwards):
 #
-#   +--------------------------------------------------------------------------------+  p+ tap ring (VSS)
-#   |        VDD =====================                        +-------------------+ |
-#   |   load row  D RB1 RB2 RB3 RL1 RL2 RB4 RB5 RB6 D  --VB-- |                   | |
-#   |        OUTP / OUTN straps                          spine|  CB  cap_mim_m3_1 | |
-#   |   pair row  D  A  B  R  B  A  D   (A = M1 half, B = M2  |     22 x 22 um    | |
-#   |             half, R = M3; VB along the top)             |                   | |
-#   |   ==== p+ tap strip (VSS) ==============================+-------------------+=|
-#   |   LINE bus ===================================================================  |
-#   |   SG bus   ===================================================================  |
-#   |   termination row  D RT RM RT RM RS RM RT RM RT D                               |
-#   |   GRET bus ===================================================================  |
-#   |   VSS bus  ===================================================================  |
-#   +--------------------------------------------------------------------------------+
+#   +--------------------------------------------------------------------------------------+ p+ tap ring
+#   |                  n3 (RB3-RB4) over the top heads                +-------------------+ | (VSS)
+#   |   load row  D RB1 RB2 RB3 [A A B B B B A A] RB4 RB5 RB6 D --VB--|                   | |
+#   |        VDD =========================== (bottom heads)       spine|  CB  cap_mim_m3_1 | |
+#   |        OUTP / OUTN straps                                       |     22 x 22 um    | |
+#   |   pair row  D  A  B  R  B  A  D   (A = M1 half, B = M2 half,    |                   | |
+#   |             R = M3; VB along the top)                           |                   | |
+#   |   ==== p+ tap strip (VSS) =======================================+-------------------+=|
+#   |   LINE bus ==============================================================             |
+#   |   VSS shield ============================================================ (both ends  |
+#   |   SG bus (metal3, over a VSS plate but at the RM pads) ================== on the ring)|
+#   |   termination row  D RT RT RM RM RS RM RM RT RT D                                    |
+#   |   GRET bus ==============================================================             |
+#   |   VSS bus  ==============================================================             |
+#   +--------------------------------------------------------------------------------------+
 #
 # Why so:
 # - The termination row is one array of identical res_high_po units (W 5.73, L 3.18): RT (4 units,
-#   LINE to VSS) and RM (4 units, SG to GRET) interleaved about the centre, where RS (1 unit, the
-#   replica's source resistor) sits; a dummy at each end keeps the outer units' surroundings equal to
-#   the inner ones'. RT and RM share one centroid, so a gradient of the poly sheet resistance moves
-#   both alike and the balance of the two branches (cells/grs_rx_fe.md, Balance) holds; RS shares it
-#   too, so the replica's 4 RT ratio holds.
-# - The load row is one array of identical units (W 1.41, L 4): RL1 and RL2 side by side at the
-#   centre, the six RB units of the replica symmetric about them, a dummy at each end. The output
-#   common mode is set by the ratio 4 RL / 6 RL (cells/grs_rx_fe.md, Replica bias); with RB's
-#   centroid on RL's, a gradient cancels in that ratio.
+#   LINE to VSS) and RM (4 units, SG to GRET) in the order RT RT RM RM about the centre and its
+#   mirror image, where RS (1 unit, the replica's source resistor) sits; a dummy at each end keeps the
+#   outer units' surroundings equal to the inner ones'. RT and RM share one centroid, so a gradient of
+#   the poly sheet resistance moves both alike and the balance of the two branches
+#   (cells/grs_rx_fe.md, Balance) holds; RS shares it too, so the replica's 4 RT ratio holds. Pairs
+#   of like units (not RT RM RT RM) leave two RT heads beside an RM head instead of six: the heads of
+#   neighbouring units (LINE against SG) couple across the 0.5 um between them.
+# - The load row is one array of identical units (W 1.41, L 4): RL1 and RL2 are four units each,
+#   two strings of two in series in parallel (the same resistance as one unit); the strings stand
+#   RL1 RL2 RL2 RL1 at the centre, so both loads have their centroid on the axis and a gradient of
+#   the sheet resistance moves them alike (their mismatch goes straight into the offset); the six RB
+#   units of the replica stand three on each side, symmetric about them, a dummy at each end. The
+#   output common mode is set by the ratio 4 RL / 6 RL (cells/grs_rx_fe.md, Replica bias); with RB's
+#   centroid on RL's, a gradient cancels in that ratio too.
 # - The pair row holds M1 and M2 as two nf=2 halves each (4 um fingers, L 0.25), in the order
 #   A B R B A: both devices have their centroid on the axis, and the replica M3 (one such finger) sits
 #   on that centroid too, so the replica's current tracks the pair's mean. Each half is its own
 #   diffusion with its source on the two outer strips and its drain on the middle one, so each drain
 #   keeps the schematic's area (two strips per device) and the sources take one strip more. A dummy
 #   half (gate, source and drain on VSS) at each end of the row.
-# - The line current flows LINE -> RT -> VSS and SG -> RM -> GRET: these four nets run as wide metal2
-#   buses over the unit heads (about 1.5 to 2 um), each bus reaching its units through via1 arrays
-#   over the whole head. LINE and SG buses lie over the top heads, GRET and VSS over the bottom ones,
-#   so LINE and SG (the two sources of the pair) see the same kind of crossings.
+# - The line current flows LINE -> RT -> VSS and SG -> RM -> GRET: these four nets run as wide
+#   buses over the unit heads, each reaching its units through via arrays over the head. LINE and
+#   SG lie over the top heads, GRET and VSS over the bottom ones. LINE and SG are the two sources of
+#   the pair: whatever couples them moves M2's source with the pad. So a VSS shield runs between
+#   them; LINE (metal2) runs above the heads and reaches its RT units by a tab each, crossing no SG
+#   head; SG runs in metal3 over a VSS plate that covers every top head but RM's, crossing no LINE
+#   head. B's source stubs cross the LINE bus where it narrows to 0.4 um.
 # - The pair's sources go down in metal3 (one stub per half) to their bus, the drains up in metal2 to
-#   the OUTP and OUTN straps, which the load units RL1 and RL2 reach from above in metal1.
+#   the OUTP and OUTN straps, which the load strings' ends (their bottom heads) reach from above in
+#   metal1.
 # - CB beside the pair and load rows, away from the LINE and SG buses (its metal3 plate on VSS would
 #   add to their capacitance); its top plate (VB) is reached through the metal2 spine that joins the
-#   gate bar, M3's drain and the top of RB6.
+#   gate bar, M3's drain and the bottom of RB6.
 # - A p+ tap ring on VSS around everything, and a tap strip under the pair row that ties the
 #   dummies and the pair's body; all res_high_po bodies are in the VSS substrate.
 
@@ -283,22 +294,23 @@ ptap [expr {-$ring_xl}] [expr {$yX-3.45}] $ring_xr [expr {$yX-2.85}]
 
 # ---------------------------------------------------------------- load row
 # RL1 and RL2 are four units each, two strings of two in series put in parallel (each string a
-# pair of neighbours joined at the bottom heads, so its two ends are both top heads): the same
-# resistance as one unit, from the same unit as RB's. The strings stand in the order
-# RL1 RL2 RL2 RL1 (units A A B B B B A A) about the row's centre, the axis x = 0: both loads have
-# their centroid there, and so has RB (three units on each side).
+# pair of neighbours joined at the top heads, so its two ends are both bottom heads, on the side of
+# the straps): the same resistance as one unit, from the same unit as RB's. The strings stand in the
+# order RL1 RL2 RL2 RL1 (units A A B B B B A A) about the row's centre, the axis x = 0: both loads
+# have their centroid there, and so has RB (three units on each side); a dummy at each end.
 set load_row {D RB1 RB2 RB3 RL1A RL1B RL2A RL2B RL2C RL2D RL1C RL1D RB4 RB5 RB6 D}
 set pitch_l 1.89       ;# unit width 1.41 + the generator's own spacing 0.48
 set n_l [llength $load_row]
 # top and bottom net of each unit: the RB chain alternates ends so that neighbours join head to head;
-# each load string has one top on VDD and the other on its output, the string's middle at the bottom
-set load_nets {RL1A {VDD p1} RL1B {OUTP p1} RL2A {OUTN q1} RL2B {VDD q1}
-               RL2C {VDD q2} RL2D {OUTN q2} RL1C {OUTP p2} RL1D {VDD p2}
-               RB1 {VDD n1} RB2 {n2 n1} RB3 {n2 n3}
-               RB4 {n4 n3} RB5 {n4 n5} RB6 {VB n5} D {VSS VSS}}
-# the top heads hold two bands: VDD's bus over the upper one, the outputs' metal2 pads in the lower
-set vdd_band {3.1 3.95}
-set out_band {2.0 2.8}
+# each load string has its middle at the top and its ends at the bottom, one on VDD and one on the
+# output (the output ends outermost for RL1, innermost for RL2: no OUTP head beside an OUTN head)
+set load_nets {RL1A {p1 OUTP} RL1B {p1 VDD} RL2A {q1 VDD} RL2B {q1 OUTN}
+               RL2C {q2 OUTN} RL2D {q2 VDD} RL1C {p2 VDD} RL1D {p2 OUTP}
+               RB1 {n1 VDD} RB2 {n1 n2} RB3 {n3 n2}
+               RB4 {n3 n4} RB5 {n5 n4} RB6 {n5 VB} D {VSS VSS}}
+# VDD's bus (metal2) over the upper band of the bottom heads; the outputs leave their heads
+# downwards in metal1, clear of it
+set vdd_band {-2.95 -2.1}
 set lx {}
 for {set i 0} {$i < $n_l} {incr i} {
     set x [expr {($i - ($n_l - 1) / 2.0) * $pitch_l}]
@@ -320,52 +332,41 @@ for {set i 0} {$i < $n_l} {incr i} {
     if {$i + 1 < $n_l} {
         set nx [lindex $lx [expr {$i+1}]]
         lassign [dict get $load_nets [lindex $load_row [expr {$i+1}]]] ntop nbot
-        if {$top eq $ntop && $top ne "VDD"} {
+        if {$top eq $ntop} {
             rect metal1 $x [expr {$yL+1.945}] $nx [expr {$yL+4.05}]
         }
         if {$bot eq $nbot} {
             rect metal1 $x [expr {$yL-4.05}] $nx [expr {$yL-1.945}]
         }
     }
-    if {$top eq "VDD"} {
+    lassign $vdd_band b1 b2
+    if {$bot eq "VDD"} {
         lappend vdd_x $x
-        lassign $vdd_band b1 b2
         via1 [expr {$x-0.52}] [expr {$yL+$b1+0.1}] [expr {$x+0.52}] [expr {$yL+$b2-0.1}]
     }
-    if {$top eq "OUTP" || $top eq "OUTN"} {
-        # a metal2 pad on the lower band, up to metal3, which goes down over the unit to the strap
-        lassign $out_band b1 b2
-        rect metal2 [expr {$x-0.6}] [expr {$yL+$b1}] [expr {$x+0.6}] [expr {$yL+$b2}]
-        via1 [expr {$x-0.55}] [expr {$yL+$b1+0.06}] [expr {$x-0.05}] [expr {$yL+$b2-0.06}]
-        via2 [expr {$x+0.05}] [expr {$yL+$b1+0.15}] [expr {$x+0.5}] [expr {$yL+$b2-0.15}]
-        if {$top eq "OUTP"} { lappend lp_x $x; lassign $outp_y s1 s2 } else { lappend ln_x $x; lassign $outn_y s1 s2 }
-        rect metal3 [expr {$x}] [expr {$yX+$s1}] [expr {$x+0.55}] [expr {$yL+$b2-0.1}]
+    if {$bot eq "OUTP" || $bot eq "OUTN"} {
+        # down in metal1 to its strap over the pair row
+        if {$bot eq "OUTP"} { lappend lp_x $x; lassign $outp_y s1 s2 } else { lappend ln_x $x; lassign $outn_y s1 s2 }
+        rect metal1 [expr {$x-0.3}] [expr {$yX+$s1-0.05}] [expr {$x+0.3}] [expr {$yL-3.9}]
+        via1 [expr {$x-0.25}] [expr {$yX+$s1+0.05}] [expr {$x+0.25}] [expr {$yX+$s2-0.05}]
     }
-    if {$top eq "VB"} {
-        # the top of RB6 to the VB spine in metal2
-        via1 [expr {$x-0.52}] [expr {$yL+2.26}] [expr {$x+0.52}] [expr {$yL+3.74}]
-        rect metal2 $x [expr {$yL+2.2}] $spine_x2 [expr {$yL+3.8}]
+    if {$bot eq "VB"} {
+        # the bottom of RB6 to the VB spine in metal2
+        via1 [expr {$x-0.52}] [expr {$yL+$b1+0.1}] [expr {$x+0.52}] [expr {$yL+$b2-0.1}]
+        rect metal2 $x [expr {$yL+$b1}] $spine_x2 [expr {$yL+$b2}]
     }
-    if {$bot eq "n3"} {
+    if {$top eq "n3"} {
         lappend n3_x $x
-        via1 [expr {$x-0.52}] [expr {$yL-2.94}] [expr {$x+0.52}] [expr {$yL-2.26}]
+        via1 [expr {$x-0.52}] [expr {$yL+2.26}] [expr {$x+0.52}] [expr {$yL+2.94}]
     }
 }
-# OUTP: the strap over the pair widened to the load's two OUTP units, each metal3 drop onto it
+# OUTP: the strap over the pair widened out to RL1's two outer units; OUTN's units (RL2's inner
+# ones) lie over the OUTN strap, their drops passing under the OUTP strap
 lassign $outp_y s1 s2
-rect metal2 [expr {[lindex $lp_x 0]-0.1}] [expr {$yX+$s1}] [expr {[lindex $lp_x end]+0.65}] [expr {$yX+$s2}]
-foreach x $lp_x {
-    via2 [expr {$x+0.07}] [expr {$yX+$s1+0.1}] [expr {$x+0.48}] [expr {$yX+$s2-0.1}]
-}
-# OUTN: the two drops joined by a metal3 bar at the OUTN strap's height, down onto the strap at
-# the centre (the OUTP strap lies between the load and the OUTN strap, so OUTN's drops pass over it)
-lassign $outn_y s1 s2
-rect metal3 [lindex $ln_x 0] [expr {$yX+$s1}] [expr {[lindex $ln_x end]+0.55}] [expr {$yX+$s2}]
-via2 -0.3 [expr {$yX+$s1+0.1}] 0.3 [expr {$yX+$s2-0.1}]
-# VDD across the top heads' upper band from the block's left edge; n3 across the bottom heads
-lassign $vdd_band b1 b2
+rect metal2 [expr {[tcl::mathfunc::min {*}$lp_x]-0.35}] [expr {$yX+$s1}] [expr {[tcl::mathfunc::max {*}$lp_x]+0.35}] [expr {$yX+$s2}]
+# VDD across the bottom heads' upper band from the block's left edge; n3 across the top heads
 rect metal2 $bus_x1 [expr {$yL+$b1}] [expr {[lindex $vdd_x end]+0.6}] [expr {$yL+$b2}]
-rect metal2 [expr {[lindex $n3_x 0]-0.6}] [expr {$yL-3.0}] [expr {[lindex $n3_x end]+0.6}] [expr {$yL-2.2}]
+rect metal2 [expr {[lindex $n3_x 0]-0.6}] [expr {$yL+2.2}] [expr {[lindex $n3_x end]+0.6}] [expr {$yL+3.0}]
 
 # ---------------------------------------------------------------- CB and the VB spine
 set xcb 29.7   ;# its metal3 plate 1.34 um clear of the VB pad on the spine (capm.11)
@@ -398,7 +399,7 @@ set ports [list \
     GRET [list metal2 [expr {$bus_x2-0.5}] [expr {$yT-2.3}] [expr {$bus_x2-0.1}] [expr {$yT-1.9}]] \
     OUTP [list metal2 -0.4 [expr {$yX+4.3}] 0.4 [expr {$yX+4.7}]] \
     OUTN [list metal2 -0.4 [expr {$yX+3.4}] 0.4 [expr {$yX+3.8}]] \
-    VDD  [list metal2 [expr {$bus_x1+0.1}] [expr {$yL+3.3}] [expr {$bus_x1+0.5}] [expr {$yL+3.7}]] \
+    VDD  [list metal2 [expr {$bus_x1+0.1}] [expr {$yL-2.7}] [expr {$bus_x1+0.5}] [expr {$yL-2.3}]] \
     VSS  [list metal1 [expr {$bus_x1+0.1}] [expr {$yT+10.0}] [expr {$bus_x1+0.5}] [expr {$yT+10.4}]] ]
 set idx 0
 foreach {name spec} $ports {
