@@ -20,9 +20,10 @@ resistance (ro about 15 kohm against RL).
 RL1, RL2: loads, about 1.2 kohm each: a drop of about 0.6 V gives a gain of about 5 from LINE to
 OUTP. Each is four res_high_po units W 1.41 L 4 (the unit of RB), two strings of two in series put
 in parallel (RL1A+RL1B parallel to RL1C+RL1D), so the same resistance as one unit, with the units
-laid out on a common centroid with RL2's. RDL1, RDL2: the load row's two dummy units (both
-ends and body on VSS), drawn here as in the layout; RL times the output capacitance (about 30 fF with the slicers) puts
-the pole near 4.5 GHz, far above the 1 GHz Nyquist frequency.
+laid out on a common centroid with RL2's; RL times the output capacitance (about 30 fF with
+the slicers) puts the pole near 4.5 GHz, far above the 1 GHz Nyquist frequency.
+RDL1, RDL2: the load row's two dummy units (both ends and body on VSS), drawn here as in the
+layout, so that LVS matches them.
 RM: balance resistor SG to GRET, a copy of RT: M2's bias current lifts its source by the same
 drop that M1's current gives LINE across RT, so the branches match when the line's DC source
 impedance is high (the charge pump's is about 1/(f Cs)).

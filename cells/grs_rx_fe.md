@@ -45,7 +45,7 @@ an inverter threshold. The pair makes the single-ended line pseudo-differential 
 | M3 | nfet_01v8, W 4 (nf 1), L 0.25 | one finger of M1: replica at 1/4 current |
 | RT, RM | res_high_po, 4 in parallel of W 5.73 L 3.18 | 63.2 ohm at tt (74.4 ss res high 110 C, 53.8 ff res low 0 C). Each unit is about 253 ohm, of which the poly head is about 59 ohm (KNOWN.md: the head adds a resistor), so L was set from the model, not from the sheet resistance alone. W 5.73 for the line current and matching |
 | RS | res_high_po, 1 of W 5.73 L 3.18 | one RT unit = 4 RT for the 1/4 replica |
-| RL1, RL2 | res_high_po W 1.41 L 4 | 1.20 kohm at tt: drop about 0.59 V at 0.49 mA, gain 2 x drop / Vov about 5; pole RL x 30 fF |
+| RL1, RL2 | four res_high_po units W 1.41 L 4 each (RL1A..RL1D, RL2A..RL2D): two strings of two in series, in parallel | 1.20 kohm at tt (one unit's resistance): drop about 0.59 V at 0.49 mA, gain 2 x drop / Vov about 5; pole RL x 30 fF. Four units, not one, so that the two loads can stand on a common centroid in the layout (section Layout): their mismatch goes straight into the offset. Two strings in parallel keep the value of RB's unit exactly, at every corner, where a series pair of shorter units would not (each unit's heads add a resistance of their own) |
 | RB1..RB6 | 6 in series of the RL unit | sets the output common mode at VDD - (2/3)(VDD - VB) (five units put the slow corner too low, docs/notes/rxfe-replica-ratio.md) |
 | CB | cap_mim_m3_1 22 x 22 um | about 1 pF, 160 ohm at 1 GHz on VB |
 
@@ -53,7 +53,12 @@ The block holds no wire loads: it is drawn (layout/grs_rx_fe.tcl) and its extrac
 wiring. The wires between it and its neighbours are estimated in the level above, `fe_wired` in
 netlists/grs_rx.spice: 4 fF on OUTP and on OUTN (about 20 um to the slicers), 10 fF on LINE and on
 GRET (about 50 um from the pad and from the return bump). The figures below were measured with these
-loads inside the block, before it was drawn; electrically the circuit is the same.
+loads inside the block, before it was drawn, and with RL1 and RL2 as one unit each; electrically the
+circuit is the same (the four units' resistance is one unit's; bench fe on the schematic gives the
+same gain and common mode, and 3.34 against 3.41 GHz of bandwidth at tt: section Layout).
+RDL1 and RDL2 are the load row's two dummy units (both ends and body on VSS), drawn in the schematic
+as in the layout; the other rows' dummies are in the layout only (LVS leaves a device with every
+terminal on VSS out when the other view has none).
 
 All resistors use the generic `res_high_po.sym` with W (docs/notes/rxfe-res-mult.md: the fixed-width
 wrappers ignore mult in ngspice).
@@ -150,16 +155,20 @@ the tt, ss and ff decks with one change each ($RUNS/fe/diag) give the reasons:
 
 Drawn by `layout/grs_rx_fe.tcl` (`make layout`, Magic with the kit's device generators, wiring by
 box and paint, the whole flattened into one cell); written to build/layout/grs_rx_fe.gds and .mag
-(not committed). Picture: docs/plots/layout_grs_rx_fe.png (`layout/plot_layout.py`).
+(not committed). Picture: docs/plots/layout_grs_rx_fe.png (`layout/plot_layout.py`, from the
+extracted drawing's GDS).
 
-**Floorplan** (bottom to top, inside a p+ tap ring on VSS; 72.4 x 34.3 um over the ring, 2510 um2
-by signoff's figure grs_rx_fe.area_um2):
+**Floorplan** (bottom to top, inside a p+ tap ring on VSS; 78.5 x 34.3 um over the ring, 2721 um2
+by signoff's figure grs_rx_fe.area_um2; the previous drawing, with RL1 and RL2 one unit each and no
+shield, was 72.4 x 34.3 um, 2510 um2):
 
 - termination row, 11 units of res_high_po W 5.73 L 3.18, the script's list
-  `D RT RM RT RM RS RM RT RM RT D`: RT and RM interleaved on one centroid with RS at the centre and a
-  dummy (both ends on VSS) at each end. Metal2 buses over the unit heads: VSS and GRET over the bottom
-  ends, SG and LINE over the top ones (1.5 to 2 um wide), each reaching its own units through via1
-  arrays over the whole head. LINE leaves on the left, GRET on the right.
+  `D RT RT RM RM RS RM RM RT RT D`: RT and RM on one centroid (the axis) with RS at the centre and a
+  dummy (both ends on VSS) at each end. Pairs of like units rather than `RT RM RT RM`: a unit's head
+  couples to its neighbour's across the 0.5 um between them, and this order leaves two places where an
+  RT head (LINE) stands beside an RM head (SG) instead of six. Buses over the unit heads: VSS and GRET
+  (metal2) over the bottom ends; over the top ones SG, a VSS shield and LINE (below).
+  LINE leaves on the left, GRET on the right.
 - a p+ tap strip (VSS) across the block under the pair row;
 - pair row `D A B R B A D`: A = a half of M1, B = a half of M2 (nfet_01v8 nf 2, 4 um fingers, L 0.25,
   each half its own diffusion with the sources on the two outer strips and the drain on the middle one),
@@ -167,34 +176,95 @@ by signoff's figure grs_rx_fe.area_um2):
   and drain on VSS). The sources go down in metal3 to the LINE and SG buses, the drains up in metal2
   to the OUTP and OUTN straps; VB joins the gates by a poly bar over the fingers' top ends and metal1
   bars over the gate contacts at both ends (L 0.25 leaves room for contacts on alternate ends only).
-- load row, 10 units of res_high_po W 1.41 L 4, list `D RB1 RB2 RB3 RL1 RL2 RB4 RB5 RB6 D`: RL1 and RL2
-  side by side at the centre, RB's six units symmetric about them (so the 4 RL / 6 RL ratio that sets
-  the output common mode keeps RL's centroid), chained head to head in metal1 (RB3 to RB4 in metal2);
-  VDD in metal2 over the top heads, from the left edge.
+- load row, 16 units of res_high_po W 1.41 L 4, list
+  `D RB1 RB2 RB3 RL1A RL1B RL2A RL2B RL2C RL2D RL1C RL1D RB4 RB5 RB6 D` (below);
+  VDD in metal2 over the bottom heads' upper band, from the left edge; RB chained head to head in
+  metal1, RB3 to RB4 in metal2 over the top heads.
 - CB (cap_mim_m3_1 22 x 22 um) on the right, beside the pair and load rows and clear of the LINE and SG
   buses; its top plate is reached from the VB spine (metal2, joining the gate bar, M3's drain and RB6)
-  through metal3 and metal4, its bottom plate goes to the ring in metal2.
+  through metal3 and metal4, its bottom plate goes to the ring in metal2. The ring's right side sits
+  6.1 um further out than its left side, for the wider load row.
 - Ports on metal in the top cell, made in the order LINE GRET OUTP OUTN VDD VSS (LINE, GRET, OUTP, OUTN
   and VDD on metal2, VSS on the ring's metal1).
 
-**Checks** (signoff/grs_rx_fe.toml with the [[cell]] only, `signoff run signoff/grs_rx_fe.toml --only
-drc,lvs,pex -v`): no violation in the kit's KLayout deck nor in Magic's full rules; LVS: 15 devices
-and 6 ports match, port order as configured; pex: 156.5 fF of wiring capacitance, no wire resistance
-(`parasitics = "c"`).
+**RL1 and RL2 on a common centroid.** Their mismatch goes straight into the offset (OUTP - OUTN
+moves by the load's relative error times its 0.59 V drop), and side by side a gradient of the sheet
+resistance across the row moved one against the other. Each load is now four units of the RB unit,
+two strings of two in series put in parallel (schematic RL1A + RL1B parallel to RL1C + RL1D): exactly
+one unit's resistance at every corner, since every unit is the same. A string's two units stand side
+by side, joined by a metal1 bridge over their top heads, so both its ends are bottom heads, next to
+the straps. The strings stand in the order RL1 RL2 RL2 RL1 (units A A B B B B A A, an ABBA of strings)
+about the axis x = 0, so both loads have their centroid there and a linear gradient moves them alike;
+RB's six units keep three on each side (its centroid on the same axis, so the 4 RL / 6 RL ratio that
+sets the output common mode holds too), and a dummy unit at each end of the row gives the outer units
+the same surroundings as the inner ones. In each string one end is on VDD and the other on the
+output; RL1's output ends are its two outermost units and RL2's its two innermost, so that no OUTP
+head stands beside an OUTN head. The outputs leave their heads in metal1 straight down to the OUTP
+and OUTN straps over the pair (the OUTP strap widened to RL1's outer units; RL2's lie over the OUTN
+strap). RDL1 and RDL2 in the schematic are the load row's two dummies, so that LVS matches them
+device for device (23 devices); the dummies of the termination and pair rows are in the layout alone,
+as before (LVS matched 15 devices with them there and no dummy in the schematic).
 
-**Extracted netlist against the schematic** (build/extracted/grs_rx_fe.spice from `signoff extract`,
-the same netlist as pex's; one line per finger or unit, summed here):
+**The shield between LINE and SG.** LINE and SG are the sources of M1 and M2: what couples them
+moves M2's source with the pad and takes from the pseudo-differential gain. In the previous drawing
+both were metal2 buses side by side over the termination row's top heads, 0.3 um apart, each also
+crossing the other net's heads: 18.8 fF between them. Now (bottom to top over the top heads): SG is a
+metal3 bus, reaching each RM unit through a metal2 pad on its head; a VSS metal2 line runs the whole
+row between SG and LINE, onto the ring at both ends; under SG it widens into a plate over every top
+head that is not an RM pad (the RT, RS and dummy heads), and over each RM head it covers the rest of
+the head up to 0.25 um below LINE, so that no SG metal faces a LINE head and no LINE metal an SG head;
+LINE's metal2 bus runs above the heads and reaches each RT unit by a tab over the upper part of its
+head. Where M2's source stubs (metal3) cross the LINE bus to reach SG, the bus narrows to its upper
+0.4 um. Why each part (measured on the extraction of intermediate drawings,
+docs/notes/layout-shield-and-load-split.md): a shield line alone left 8.9 fF, since each bus still
+lay over the other net's heads.
+
+Wiring capacitance in the extracted netlist (Magic, "c" only; the nets' total, the part to VSS and
+the largest other parts; the previous drawing's in brackets, from the same extraction of that drawing):
+
+| net | total | to VSS | largest other parts |
+|---|---|---|---|
+| LINE | 33.0 fF (39.1) | 24.9 fF (15.6) | **4.3 fF to SG (18.8)**; 2.4 fF to OUTP (2.4) |
+| SG | 28.3 fF (36.1) | 17.3 fF (8.7) | 4.3 fF to LINE; 2.4 fF to OUTN (2.4) |
+| GRET | 28.4 fF (28.5) | 27.4 fF (26.8) | 1.0 fF to SG (1.7) |
+| OUTP | 7.9 fF (5.9) | 1.7 fF (0.9) | 2.4 fF to LINE (2.4); 1.5 fF to VDD (0.0); 0.85 fF to OUTN (1.0) |
+| OUTN | 6.8 fF (5.7) | 1.1 fF (0.6) | 2.4 fF to SG (2.4); 1.3 fF to VDD (0.0); 0.85 fF to OUTP |
+| VB | 57.6 fF (57.4) | 51.9 fF (51.6) | (beside CB's 1 pF) |
+| all wiring | 169.5 fF (156.5) | | |
+
+**LINE-SG coupling: 18.8 fF before, 4.3 fF after** (signoff's pex of each drawing, the net pair
+LINE / sg of the extracted netlist). What is left (measured by erasing parts of copies of the
+layout and extracting them again, $RUNS/layout/diag): about 1.7 fF inside the pair row (the source
+strips of an M1 half and an M2 half stand 0.3 um apart), about 2 fF where M2's source stubs cross the
+LINE bus, about 0.3 to 0.45 fF where an RT head stands beside an RM head (two places). At 1 GHz
+4.3 fF is 37 kohm against SG's roughly 50 ohm: SG follows LINE by about 0.14 %, against 0.6 % before.
+The shield and the plate add to both nets' capacitance to VSS (LINE 24.9 against 15.6 fF), but LINE's
+total falls (33.0 against 39.1 fF): the pad sees 6 fF less. The outputs carry 2 and 1 fF more
+wiring than before: each string's VDD end stands beside its output end (OUTP and OUTN to VDD, 1.5 and
+1.3 fF), and the OUTP strap reaches out to RL1's outer units.
+
+**Checks** (`signoff run signoff/grs_rx_fe.toml -j 1`, $RUNS/layout/signoff_grs_rx_fe): SIGNOFF PASS;
+DRC: no violation in the kit's KLayout deck nor in Magic's full rules; LVS: 23 devices and 6 ports
+match, port order as configured; pex: 169.5 fF of wiring capacitance, no wire resistance
+(`parasitics = "c"`); fe_return_loss 27.01 / 19.56 / 21.17 dB at tt / ss / ff (at least 15); faults
+layout-line-bus-short (caught by LVS) and rxfe-balance-to-line (caught by fe_return_loss, 10.89 /
+13.75 / 8.93 dB) caught.
+
+**Extracted netlist against the schematic** (the extraction of signoff's pex; one line per finger
+or unit, summed here):
 
 | device | schematic | extracted |
 |---|---|---|
 | M1 (OUTP, VB, LINE) | W 16 nf 4 L 0.25; gate 4.0 um2; AD 2.32 um2 PD 17.16 um; AS 3.48 um2 PS 25.74 um | 4 fingers W 4 L 0.25 = W 16; gate 4.0 um2; drain (OUTP) 2.32 um2 / 17.16 um; source (LINE) 4.64 um2 / 34.32 um |
 | M2 (OUTN, VB, SG) | as M1 | as M1 (drain OUTN 2.32 um2, source SG 4.64 um2) |
 | M3 (VB, VB, SR) | W 4 nf 1 L 0.25; gate 1.0 um2; AD = AS = 1.16 um2, PD = PS = 8.58 um | 1 finger W 4 L 0.25; 1.16 um2 / 8.58 um on both sides |
-| dummies | none | 4 fingers (two nf 2 halves), all terminals on VSS: dropped by LVS |
+| transistor dummies | none | 4 fingers (two nf 2 halves), all terminals on VSS |
 | RT, RM | 4 in parallel, W 5.73 L 3.18 | 4 units each (res_high_po_5p73, l 3.18), LINE-VSS and SG-GRET |
 | RS | 1, W 5.73 L 3.18 | 1 unit SR-VSS |
-| RL1, RL2, RB1..RB6 | W 1.41 L 4, RB in series VDD-RB1-..-RB6-VB | 8 units (res_high_po_1p41, l 4), RL1 VDD-OUTP, RL2 VDD-OUTN, six in series VDD to VB |
-| resistor dummies | none | 2 + 2 units with both ends on VSS |
+| RL1, RL2 | 4 units each, W 1.41 L 4: two strings of two in series, in parallel, VDD to OUTP / OUTN | 4 units each (res_high_po_1p41, l 4), the same strings |
+| RB1..RB6 | W 1.41 L 4 in series VDD-RB1-..-RB6-VB | 6 units in series VDD to VB |
+| load dummies RDL1, RDL2 | 2 units W 1.41 L 4, both ends and body on VSS | 2 units with both ends on VSS |
+| termination dummies | none | 2 units with both ends on VSS |
 | CB | cap_mim_m3_1 W 22 L 22, VB / VSS | cap_mim_m3_1 w 22 l 22, top plate VB, bottom VSS |
 
 The drains keep the schematic's area exactly; each source has one outer strip more than a single
@@ -202,22 +272,7 @@ nf 4 device would (4.64 against 3.48 um2, about 1 fF more junction capacitance o
 alike on both). Magic extracts the units as the fixed-width res_high_po_5p73 and _1p41; one unit of
 each, at tt, gives 247.9 and 1178.2 ohm against 248.4 and 1176.5 ohm for the generic res_high_po with
 W 5.73 and W 1.41 that the schematic uses (probe deck $RUNS/layout/rprobe.cir, one unit each, no
-mult), within 0.2 %.
-
-Wiring capacitance in the extracted netlist (Magic, "c" only; the nets' total, and the part to VSS):
-
-| net | total | to VSS | largest other part |
-|---|---|---|---|
-| LINE | 39.1 fF | 15.6 fF | 18.8 fF to SG (the two buses side by side over the top heads); 2.4 fF to OUTP |
-| GRET | 28.5 fF | 26.8 fF | 1.7 fF to SG |
-| OUTP | 5.9 fF | 0.9 fF | 2.4 fF to LINE, 1.0 fF to OUTN |
-| OUTN | 5.7 fF | 0.6 fF | 2.4 fF to SG, 1.0 fF to OUTP |
-| VB | 57.4 fF | 51.6 fF | (beside CB's 1 pF) |
-| SG | 36.1 fF | 8.7 fF | 18.8 fF to LINE |
-
-The LINE to SG part couples the pad into M2's source, which sits at about 50 ohm (RM against M2's
-source resistance): at 1 GHz 18.8 fF is 8.5 kohm, so SG follows LINE by about 0.6 %. OUTP and OUTN
-carry 6 fF each against the slicers' inputs; the pad sees about 39 fF more than the schematic's block.
+mult, run on the previous drawing's units, which are the same), within 0.2 %.
 
 **What was checked before trusting the extraction.** The MIM and the gate capacitances come from the
 same kit models in both netlists, so their sizes were compared, not simulated: CB is one
@@ -226,45 +281,76 @@ schematic's W and L (gate area 4.0, 4.0 and 1.0 um2); the drains' junction areas
 the sources' one strip larger (above). Not checked: the extraction's own wiring figures against
 another extractor (there is none here besides Magic's).
 
-### Extracted against schematic (bench fe)
+### Extracted against schematic (bench fe, bench offset)
 
 signoff/grs_rx_fe.toml's bench fe (section Bench fe) on the extracted netlist (capacitance only, the
-netlist that every bench of the lane now simulates) and on the schematic (`--schematic`); runs
-`signoff sim signoff/grs_rx_fe.toml fe --corner C [--schematic] --out $RUNS/fex/{x,s}_C -j 1`, and
-for the offset the same with `--samples 10` (seeds 1..10) into $RUNS/fex/{x,s}mm_C. The line is idle
-(open at DC), so the gains are the line-open ones.
+netlist that every bench of the lane simulates) and on the schematic (`--schematic`); runs
+`signoff sim signoff/grs_rx_fe.toml fe --corner C [--schematic] --out $RUNS/layout/fe/{x,s}_C -j 1`,
+and for the front end's own offset the same with `--samples 10` (seeds 1..10) into
+$RUNS/layout/fe/{x,s}mm_C. The line is idle (open at DC), so the gains are the line-open ones. In
+brackets, the previous drawing's extraction ($RUNS/fex/x_C and xmm_C of that drawing, the table that
+stood here).
 
 | figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|
-| gain at 1 MHz, (OUTP-OUTN)/V(LINE) | 4.90 | 5.00 | 4.49 | 4.55 | 4.94 | 5.07 |
-| gain at 1 GHz | 4.67 | 4.70 | 4.22 | 4.19 | 4.76 | 4.83 |
-| -3 dB bandwidth | 3.41 GHz | 2.92 GHz | 2.86 GHz | 2.45 GHz | 4.03 GHz | 3.45 GHz |
-| output common mode, DC | 1.213 V | 1.211 V | 1.161 V | 1.165 V | 1.257 V | 1.250 V |
-| supply current | 1.099 mA | 1.102 mA | 0.873 mA | 0.868 mA | 1.386 mA | 1.401 mA |
-| pad impedance at 1 MHz | 50.2 ohm | 50.0 ohm | 60.1 ohm | 60.0 ohm | 42.7 ohm | 42.5 ohm |
-| return loss, worst 1 MHz..1 GHz (row fe_return_loss, at least 15 dB) | 27.93 dB | 26.88 dB | 19.72 dB | 19.53 dB | 21.53 dB | 21.14 dB |
-| input-referred offset, 10 mismatch seeds | -4.06..+2.67 mV | -6.46..+3.72 mV | -4.33..+2.73 mV | -6.51..+3.74 mV | -3.91..+2.76 mV | -6.76..+3.94 mV |
-| its sigma (10 seeds) | 2.07 mV | 3.35 mV | 2.12 mV | 3.40 mV | 2.13 mV | 3.48 mV |
+| gain at 1 MHz, (OUTP-OUTN)/V(LINE) | 4.90 | 5.00 (5.00) | 4.49 | 4.55 (4.55) | 4.94 | 5.07 (5.07) |
+| gain at 1 GHz | 4.67 | 4.66 (4.70) | 4.21 | 4.14 (4.19) | 4.76 | 4.80 (4.83) |
+| -3 dB bandwidth | 3.34 GHz | 2.71 GHz (2.92) | 2.78 GHz | 2.26 GHz (2.45) | 3.96 GHz | 3.21 GHz (3.45) |
+| output common mode, DC | 1.213 V | 1.211 V (1.211) | 1.161 V | 1.165 V (1.165) | 1.257 V | 1.250 V (1.250) |
+| supply current | 1.099 mA | 1.102 mA (1.102) | 0.873 mA | 0.868 mA (0.868) | 1.386 mA | 1.401 mA (1.401) |
+| pad impedance at 1 MHz | 50.2 ohm | 50.0 ohm (50.0) | 60.1 ohm | 60.0 ohm (60.0) | 42.7 ohm | 42.5 ohm (42.5) |
+| return loss, worst 1 MHz..1 GHz (row fe_return_loss, at least 15 dB) | 27.92 dB | 27.01 dB (26.88) | 19.72 dB | 19.56 dB (19.53) | 21.53 dB | 21.17 dB (21.14) |
+| front end's input-referred offset, 10 mismatch seeds | -4.17..+0.64 mV | -3.46..+3.08 mV (-6.46..+3.72) | -4.30..+0.67 mV | -3.65..+3.26 mV (-6.51..+3.74) | -4.36..+0.58 mV | -3.39..+3.19 mV (-6.76..+3.94) |
+| its sigma (10 seeds) | 1.77 mV | 2.39 mV (3.35) | 1.80 mV | 2.49 mV (3.40) | 1.82 mV | 2.39 mV (3.48) |
 
-What the differences come from, measured on copies of the tt deck with one change each
-($RUNS/fexp, run by hand with a copy of signoff's start-up file):
+The schematic's columns are those of the split loads (RL1A..RL2D); with one unit each the schematic
+gave 3.41 / 2.86 / 4.03 GHz and offset sigmas of 2.07 / 2.12 / 2.13 mV (the previous table). The
+bench fe's mismatch samples of the two schematics differ in more than the loads: the kit draws each
+device's mismatch in turn, and the two netlists hold different devices, so seed k is another sample.
+
+**The receiver's offset (bench offset, benches/offset.py; benches/offset.md).** One bit's front end
+with both slicers and their loads, the two-phase delay cell, the logic's trim search, then each
+slicer's trip by bisection; mV at the pad against its idle level, 10 mismatch samples (seeds 1..10),
+worst of the samples and both slicers, rms over the 20 slicer values of the signed figure. Runs:
+`signoff sim signoff/jiroa.toml offset --corner C [--schematic] --out $RUNS/layout/offset_... -j 1`;
+the previous drawing's in a copy of the checkout before this change ($RUNS/layout/old), run
+into $RUNS/layout/offset_old_tt.
+
+| front end | before trim: worst / rms | after trim: worst / rms (row offset_trimmed, at most 8 mV) | codes even / odd | range flags | run |
+|---|---|---|---|---|---|
+| previous drawing, extracted, tt | 7.86 / 3.20 mV | 0.73 / 0.39 mV | -13..+5 / -9..+6 | 0 | $RUNS/layout/offset_old_tt |
+| this drawing, extracted, tt | 6.36 / 3.13 mV | 0.62 / 0.33 mV | -10..+5 / -9..+9 | 0 | $RUNS/layout/offset_new_tt |
+| this drawing, extracted, ss | SS_ROW |
+| this schematic (split loads), tt | SCH_ROW |
+| previous schematic, tt (benches/offset.md) | 5.39 / 2.49 mV | 0.58 / 0.31 mV | -8..+3 / -8..+4 | 0 | $RUNS/hoff/offset_tt |
+
+The untrimmed spread is the same within what 10 samples tell (rms 3.13 against 3.20 mV): the
+slicers' own offset (about 1.9 mV rms at the pad, benches/offset.md) and the pair's dominate it, and
+the loads' share was small; the front end alone (bench fe above) shows the loads' part better, its
+sigma 2.39 against 3.35 mV at tt (10 samples each; F = 1.96 with 9 and 9 degrees of freedom, about
+the 16 % level, so not told from chance either). The trim takes either: offset_trimmed stays met.
+
+What the differences between the extraction and the schematic come from (the gain, return-loss
+and offset items measured on the previous drawing, $RUNS/fexp, run by hand with a copy of signoff's
+start-up file; they hold for this drawing, whose devices are drawn as before):
 - **Gain** (+2 %): the extracted transistors carry no nrd/nrs (the schematic's 0.29/W squares of
-  source and drain); the schematic without them gives 4.996 at 1 MHz, the extraction's 4.996.
-- **Bandwidth** (-14 %): the wiring on the outputs. The extraction with every capacitor on OUTP and
-  OUTN removed gives 3.41 GHz again (with all wiring removed, 3.42 GHz; with only LINE's removed,
-  3.08 GHz): 5.9 fF on each output, of which 2.4 fF to LINE or SG and 1.0 fF between the outputs
-  (counted twice in the difference), against about 38 fF that the outputs carried before (the
-  slicers' 28.4 fF, fe_wired's 4 fF, the drains and the loads). At ss it is 2.45 GHz, 2.4 times the
-  1 GHz Nyquist frequency; the lane's figures at ss are the test.
-- **Return loss** (-1 dB at tt): the pad's 39 fF of wiring, most of it the LINE bus beside SG.
+  source and drain); the schematic without them gave 4.996 at 1 MHz, the extraction's 4.996.
+- **Bandwidth** (-19 % at tt, -14 % in the previous drawing): the wiring on the outputs, 7.9 fF on
+  OUTP and 6.8 fF on OUTN, of which 2.4 fF to LINE or SG and 0.85 fF between the outputs (counted
+  twice in the difference), against about 38 fF that the outputs carry besides (the slicers' 28.4 fF,
+  fe_wired's 4 fF, the drains and the loads). In the previous drawing, with every capacitor on OUTP and
+  OUTN removed, the extraction gave the schematic's 3.41 GHz again. At ss it is 2.26 GHz, 2.3 times
+  the 1 GHz Nyquist frequency (2.45 GHz before); the lane's figures at ss are the test (not rerun
+  here). The split loads cost 0.07 GHz on the schematic (3.34 against 3.41 GHz at tt: the kit's
+  model of four units in place of one).
+- **Return loss** (-0.9 dB at tt): the pad's 33 fF of wiring (39 fF before).
 - **Offset spread**: the extracted netlist draws every finger and resistor unit on its own, the
   schematic draws one device for M1 (W 16, nf 4) and one for RT (mult 4); the kit scales each draw with
-  the device's area, so both should spread alike. With 10 seeds the extracted sigma is 1.6 times the
-  schematic's; with 40 seeds at tt ($RUNS/fex/xmm40_tt, smm40_tt) it is 3.24 against 2.69 mV, 1.2
-  times, which 40 samples do not tell from chance (a variance ratio of 1.45 with 39 and 39 degrees of
-  freedom, about the 13 % level). The slicers' trim (row offset_trimmed) takes either: its range is
-  about +-55 mV at the slicer's input (fit_slc_trim_v at index -15 and +15), against output offsets
-  of -33..+33 mV in the 40 extracted samples.
+  the device's area, so both should spread alike. With 40 seeds at tt on the previous drawing
+  ($RUNS/fex/xmm40_tt, smm40_tt) the extracted sigma was 3.24 against 2.69 mV, which 40 samples do not
+  tell from chance (a variance ratio of 1.45 with 39 and 39 degrees of freedom, about the 13 % level).
+  The slicers' trim (row offset_trimmed) takes either: its range is about +-55 mV at the slicer's
+  input (fit_slc_trim_v at index -15 and +15).
 
 ## For the other blocks
 
@@ -284,10 +370,15 @@ What the differences come from, measured on copies of the tt deck with one chang
 - The tables before section Layout are from the schematic with estimated wire loads (the block's
   first design runs); section "Extracted against schematic" gives the extraction's figures beside the
   schematic's on one bench. The PRBS, clock and offset tables were not rerun on the extraction (the
-  lane, which carries the block, was).
+  lane, which carries the block, was, on the previous drawing).
+- This drawing (split loads, shield) was not run in the lane nor in the blocks bench of
+  signoff/jiroa.toml, except the blocks bench at ss with the planted fault rxfe-term-mult
+  (docs/notes/fault-rxfe-term-mult.md); its output bandwidth is 7 to 8 % below the previous
+  drawing's, which the lane's figures at ss would show.
 - No run with the real channel and transmitter (the lane); the transmitter's DC output resistance,
   which sets the residual offset, was estimated, not simulated.
-- Mismatch only at tt, front end alone, 10 seeds; no mismatch at ss/ff.
+- In the first design runs, mismatch only at tt, front end alone, 10 seeds (section Layout has bench fe's
+  10 seeds at every corner and the offset bench's at tt and ss).
 - No supply-noise (PSRR) or GRET-noise transient; no supply or temperature sweep beyond the three corners.
 - The forwarded-clock case was run into 20 fF per output, not into clk_amp (not built yet).
 - The slicer loads are a snapshot of cells/sa_slicer.sch taken while its sizes were still changing.

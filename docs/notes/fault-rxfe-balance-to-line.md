@@ -15,8 +15,9 @@ same four res_high_po units, with GRET where RT has VSS. Made by copying RT's in
 labels and renaming only the one that differs at first sight (the bottom one, VSS to GRET), it keeps
 RT's LINE on its top end; the layout's net table, typed from the schematic beside RT's entry
 `RT {LINE VSS}`, repeats it. Nothing in the drawing looks wrong: the four RM units sit where they
-should, and their top heads lie under both the SG and the LINE bus, so the script draws the via arrays
-to the wrong bus as cleanly as to the right one.
+should, and the script draws a unit's connection from its top net: with LINE there, each RM unit
+gets the via array and the tab up to the LINE bus that an RT unit gets, as cleanly as the SG pad it
+should have had.
 
 **What it does.** The pad sees RM in parallel with RT, about half the termination (RT alone is 63.2 /
 74.4 / 53.8 ohm at tt / ss / ff, cells/grs_rx_fe.md), beside M1's input resistance. SG keeps only M2's
@@ -47,6 +48,15 @@ ohm), where the termination is highest (res high, 110 C).
 in the faults check "rxfe-balance-to-line: caught by spec:fe_return_loss: 8.927 dB (at least 15) at
 ff; 3 values from 8.927 to 13.76, 3 outside" beside layout-line-bus-short (caught by lvs); the whole
 run took 8 s here, the faults check 4 s of it.
+
+**With the load split and the shield (the drawing of cells/grs_rx_fe.md, Layout).** The patch was
+rebuilt on the new sources (the same two lines: RM's top label in the schematic, RM's top net in the
+termination row's net table). `signoff run signoff/grs_rx_fe.toml -j 1` on this checkout: SIGNOFF
+PASS, "rxfe-balance-to-line: caught by spec:fe_return_loss: 8.927 dB (at least 15) at ff; 3 values
+from 8.927 to 13.749, 3 outside"; the fault's runs in that run's folder (faults/rxfe-balance-to-line/run,
+extracted): return_loss_db 10.891 / 13.749 / 8.927 dB and zin_1mhz_ohm 27.80 / 33.09 / 23.65 ohm at
+tt / ss / ff (clean, the same run's spec check: 27.01 / 19.56 / 21.17 dB, 50.00 / 60.00 / 42.48 ohm).
+The run folder is $RUNS/layout/signoff_grs_rx_fe (the final run, `--out`).
 
 Not run with this fault: the blocks bench and the lane of signoff/jiroa.toml (the fault is listed in
 signoff/grs_rx_fe.toml alone), mismatch samples.
