@@ -321,7 +321,8 @@ into $RUNS/layout/offset_old_tt.
 | previous drawing, extracted, tt | 7.86 / 3.20 mV | 0.73 / 0.39 mV | -13..+5 / -9..+6 | 0 | $RUNS/layout/offset_old_tt |
 | this drawing, extracted, tt | 6.36 / 3.13 mV | 0.62 / 0.33 mV | -10..+5 / -9..+9 | 0 | $RUNS/layout/offset_new_tt |
 | this drawing, extracted, ss | SS_ROW |
-| this schematic (split loads), tt | SCH_ROW |
+| this drawing, extracted, ff | 6.38 / 3.23 mV | 0.66 / 0.37 mV | -8..+5 / -8..+9 | 0 | $RUNS/layout/offset_new_ff |
+| this schematic (split loads), tt | 5.77 / 2.84 mV | 0.58 / 0.35 mV | -7..+2 / -9..+4 | 0 | $RUNS/layout/offset_new_tt_sch |
 | previous schematic, tt (benches/offset.md) | 5.39 / 2.49 mV | 0.58 / 0.31 mV | -8..+3 / -8..+4 | 0 | $RUNS/hoff/offset_tt |
 
 The untrimmed spread is the same within what 10 samples tell (rms 3.13 against 3.20 mV): the

@@ -65,3 +65,16 @@ extracted front end): fit_fe_rin_ohm 165.6 ohm (clean 60.0), return_loss_db 5.30
 eye 62.8 mV x **0.473 UI** (128.2 mV x 0.938 UI), model bus errors 130 (0), timing margin 0.016 UI
 (0.822): model_eye_width_blocks fails at ss as before. The ALIVE change of
 docs/notes/alive-marker-edge-bit.md came after this run; it does not touch the model's eye.
+
+**On the drawing with the split loads and the shield** (cells/grs_rx_fe.md, Layout). The patch was
+rebuilt on the new sources: the schematic's RT and RM at `mult=1`, and the termination row's list
+`{D RT D RM D RS D D D D D}`, which keeps the first RT and the first RM of the new order
+`D RT RT RM RM RS RM RM RT RT D` and draws the other three of each as dummies. Applied to a copy of
+this checkout ($RUNS/layout/fc), `make netlists layout`: `signoff run signoff/grs_rx_fe.toml --only
+drc,lvs` there passes (LVS still matches). Then `signoff sim signoff/jiroa.toml blocks --corner ss -j 1
+--out $RUNS/layout/fault_term_mult/blocks_ss` in that copy (extracted front end): fit_fe_rin_ohm
+165.6 ohm, return_loss_db 5.31 dB, fit_fe_gain 4.60, model eye 63 mV x **0.474 UI**, model bus errors
+16401 in 1,000,000 bits, bits 0 and 7 flagged (16) on the model, so no bathtub ran and timing_margin
+is not measured: model_eye_width_blocks fails at ss (at least 0.55 UI), as before. The clean blocks
+bench was not rerun on this drawing; bench fe gives its pad 60.0 ohm at ss, as the previous
+drawing's ($RUNS/layout/fe/x_ss).

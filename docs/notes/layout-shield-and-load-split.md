@@ -28,12 +28,13 @@ resistance from RB's unit; a string has both its ends on the same side of the ro
 outputs down in metal3 over the units, across the n3 bus, with an OUTN bar over the pair: OUTP carried
 10.2 fF of wiring and OUTN 9.6 fF (against 5.9 and 5.7 fF in the previous drawing), OUTP-OUTN 2.33 fF,
 and bench fe on the extraction gave a -3 dB bandwidth of 2.52 GHz at tt against 2.92 GHz
-(`signoff sim signoff/grs_rx_fe.toml fe --corner tt --out $RUNS/layout/fe/x_tt`, rerun since on
-the drawing below). **Fix.** The strings' middles go to the top heads and their ends to the bottom
+(`signoff sim signoff/grs_rx_fe.toml fe --corner tt --out $RUNS/layout/fe/x_tt_3beeafe`, run on a
+clone of that commit). **Fix.** The strings' middles go to the top heads and their ends to the bottom
 heads, beside the straps, with the VDD bus over the bottom heads' upper band; the outputs leave in
 metal1 straight down as before; the n3 link (RB3 to RB4) moves to the top heads. RL1's output ends are
 its two outermost units and RL2's its two innermost, so that no OUTP head stands beside an OUTN head.
-OUTP 7.9 fF, OUTN 6.8 fF, OUTP-OUTN 0.85 fF, 2.71 GHz at tt. The rest of the difference from the
+OUTP 7.9 fF, OUTN 6.8 fF, OUTP-OUTN 0.85 fF, 2.71 GHz at tt ($RUNS/layout/fe/x_tt; 2.26 GHz at
+ss, $RUNS/layout/fe/x_ss, against 2.45 GHz in the previous drawing). The rest of the difference from the
 previous drawing: four units' heads on each output instead of one, and the OUTP strap widened to
 RL1's outer units. The schematic with the split loads gives 3.34 GHz against 3.41 with one unit each
 (the kit's model of four units, $RUNS/layout/fe/s_tt).
