@@ -236,7 +236,7 @@ the largest other parts; the previous drawing's in brackets, from the same extra
 LINE / sg of the extracted netlist). What is left (measured by erasing parts of copies of the
 layout and extracting them again, $RUNS/layout/diag): about 1.7 fF inside the pair row (the source
 strips of an M1 half and an M2 half stand 0.3 um apart), about 2 fF where M2's source stubs cross the
-LINE bus, about 0.3 to 0.45 fF where an RT head stands beside an RM head (two places). At 1 GHz
+LINE bus, about 0.3 to 0.6 fF where an RT head stands beside an RM head (two places). At 1 GHz
 4.3 fF is 37 kohm against SG's roughly 50 ohm: SG follows LINE by about 0.14 %, against 0.6 % before.
 The shield and the plate add to both nets' capacitance to VSS (LINE 24.9 against 15.6 fF), but LINE's
 total falls (33.0 against 39.1 fF): the pad sees 6 fF less. The outputs carry 2 and 1 fF more
@@ -320,7 +320,7 @@ into $RUNS/layout/offset_old_tt.
 |---|---|---|---|---|---|
 | previous drawing, extracted, tt | 7.86 / 3.20 mV | 0.73 / 0.39 mV | -13..+5 / -9..+6 | 0 | $RUNS/layout/offset_old_tt |
 | this drawing, extracted, tt | 6.36 / 3.13 mV | 0.62 / 0.33 mV | -10..+5 / -9..+9 | 0 | $RUNS/layout/offset_new_tt |
-| this drawing, extracted, ss | SS_ROW |
+| this drawing, extracted, ss | 6.61 / 3.36 mV | 0.81 / 0.35 mV | -10..+6 / -9..+10 | 0 | $RUNS/layout/offset_new_ss |
 | this drawing, extracted, ff | 6.38 / 3.23 mV | 0.66 / 0.37 mV | -8..+5 / -8..+9 | 0 | $RUNS/layout/offset_new_ff |
 | this schematic (split loads), tt | 5.77 / 2.84 mV | 0.58 / 0.35 mV | -7..+2 / -9..+4 | 0 | $RUNS/layout/offset_new_tt_sch |
 | previous schematic, tt (benches/offset.md) | 5.39 / 2.49 mV | 0.58 / 0.31 mV | -8..+3 / -8..+4 | 0 | $RUNS/hoff/offset_tt |

@@ -14,7 +14,10 @@ plate across one dielectric whatever lay between the buses. Erasing parts of the
 it again (Magic `extract all`, `ext2spice cthresh 0` on copies of the layout in
 $RUNS/layout/diag, v*.spice and w*.spice) split the rest: about 1.7 fF inside the pair row (M1's and
 M2's source strips 0.3 um apart, no room for a shield), about 2 fF where B's metal3 stubs cross the
-LINE bus, 0.3 to 0.45 fF at each place where an RT head stands beside an RM head (0.5 um apart).
+LINE bus, 0.3 to 0.6 fF at each place where an RT head stands beside an RM head (0.5 um apart;
+with the SG bus cut between the RM units, each RM unit's own share of LINE-SG: 0.91 fF for one with
+RT on both sides, 0.60 fF for one beside RT and RS; the reorder below, from six such places to two,
+took 1.2 fF off).
 **Fix.** LINE's bus lies above the heads and reaches its RT units by a tab each; SG is a metal3 bus
 over a VSS metal2 plate that covers every top head except the RM units' pads; the shield also covers
 the rest of each RM head; the LINE bus narrows to 0.4 um where B's stubs cross it; the termination
