@@ -313,8 +313,9 @@ with both slicers and their loads, the two-phase delay cell, the logic's trim se
 slicer's trip by bisection; mV at the pad against its idle level, 10 mismatch samples (seeds 1..10),
 worst of the samples and both slicers, rms over the 20 slicer values of the signed figure. Runs:
 `signoff sim signoff/jiroa.toml offset --corner C [--schematic] --out $RUNS/layout/offset_... -j 1`;
-the previous drawing's in a copy of the checkout before this change ($RUNS/layout/old), run
-into $RUNS/layout/offset_old_tt.
+the previous drawing's and schematic's in a copy of the checkout before this change
+($RUNS/layout/old). The previous drawing at ss and ff, from the CI run of that checkout
+(docs/datasheet.md, Offset): before trim 7.93 / 8.38 mV, after 0.82 / 0.66 mV.
 
 | front end | before trim: worst / rms | after trim: worst / rms (row offset_trimmed, at most 8 mV) | codes even / odd | range flags | run |
 |---|---|---|---|---|---|
@@ -323,10 +324,11 @@ into $RUNS/layout/offset_old_tt.
 | this drawing, extracted, ss | 6.61 / 3.36 mV | 0.81 / 0.35 mV | -10..+6 / -9..+10 | 0 | $RUNS/layout/offset_new_ss |
 | this drawing, extracted, ff | 6.38 / 3.23 mV | 0.66 / 0.37 mV | -8..+5 / -8..+9 | 0 | $RUNS/layout/offset_new_ff |
 | this schematic (split loads), tt | 5.77 / 2.84 mV | 0.58 / 0.35 mV | -7..+2 / -9..+4 | 0 | $RUNS/layout/offset_new_tt_sch |
-| previous schematic, tt (benches/offset.md) | 5.39 / 2.49 mV | 0.58 / 0.31 mV | -8..+3 / -8..+4 | 0 | $RUNS/hoff/offset_tt |
+| previous schematic, tt | 5.39 / 2.49 mV | 0.58 / 0.31 mV | -8..+3 / -8..+4 | 0 | $RUNS/layout/offset_old_tt_sch (the same worst, rms and codes as benches/offset.md's $RUNS/hoff/offset_tt) |
 
-The untrimmed spread is the same within what 10 samples tell (rms 3.13 against 3.20 mV): the
-slicers' own offset (about 1.9 mV rms at the pad, benches/offset.md) and the pair's dominate it, and
+The untrimmed spread is the same within what 10 samples tell (rms 3.13 against 3.20 mV on the
+extraction, 2.84 against 2.49 mV on the schematics; in each pair seed k draws another sample, since
+the netlists hold other devices): the slicers' own offset (about 1.9 mV rms at the pad, benches/offset.md) and the pair's dominate it, and
 the loads' share was small; the front end alone (bench fe above) shows the loads' part better, its
 sigma 2.39 against 3.35 mV at tt (10 samples each; F = 1.96 with 9 and 9 degrees of freedom, about
 the 16 % level, so not told from chance either). The trim takes either: offset_trimmed stays met.
