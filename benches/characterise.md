@@ -134,20 +134,23 @@ from -1 to +1 behind the 200 fF pad capacitance, 12.6 ns. It writes char_drv_iv/
 no figure; model/ami/gen_ibis.py makes the [Pullup] / [Pulldown] tables of model/ami/jiroa.ibs from it
 with the same run's params.txt (model/ami/README.md).
 
-## Figures (schematic; runs $RUNS/fit/blocks_tt, blocks_ss, blocks_ff as above)
+## Figures (schematic; runs $RUNS/fit/blocks_tt, blocks_ss, blocks_ff as above; the driver's rows from
+$RUNS/pump/blocks_tt, blocks_ss, blocks_ff, the pump of CS 0.64 pF, cells/grs_pump.md)
 
 | parameter | tt | ss | ff |
 |---|---|---|---|
-| drv_cs_f | 3.003 pF | 3.365 pF | 2.660 pF |
-| drv_vs_v (while a pump drives) | 1.451 V | 1.218 V | 1.687 V |
-| drv_asym_v | +20.9 mV | +32.4 mV | +13.7 mV |
-| R_out (1/(f Cs) + drv_rsw_ohm) | 607.7 ohm | 683.7 ohm | 518.8 ohm |
-| drv_rsw_ohm | 274.7 ohm | 386.6 ohm | 142.8 ohm |
-| drv_edge_s (10-90 %, a drive's start) | 89.4 ps | 111.2 ps | 68.5 ps |
-| drv_edge_end_s (10-90 %, its end) | 38.7 ps | 47.1 ps | 35.5 ps |
-| drv_delay_s (clock edge to the drive's start) | 207.8 ps | 249.0 ps | 164.4 ps |
-| drv_width_s | 395.7 ps | 375.3 ps | 423.0 ps |
-| the source's mean over a run, ones / zeros | +1.165 / -1.132 V | +0.939 / -0.890 V | +1.439 / -1.416 V |
+| drv_cs_f | 0.644 pF | 0.726 pF | 0.568 pF |
+| drv_vs_v (while a pump drives) | 3.695 V | 2.782 V | 4.612 V |
+| drv_asym_v | +32.9 mV | -32.9 mV | +134.5 mV |
+| Zs (1/(f Cs) + drv_rsw_ohm, f = 2 GHz) | 987.4 ohm | 1051 ohm | 1016 ohm |
+| drv_rsw_ohm (ones / zeros) | 211.5 ohm (237.9 / 185.1) | 362.6 ohm (397.9 / 327.3) | 135.0 ohm (144.1 / 126.0) |
+| R_out of the levels into 50 and 100 ohm (a check) | 532.1 ohm | 558.1 ohm | 675.7 ohm |
+| drv_edge_s (10-90 %, a drive's start) | 92.1 ps | 100.7 ps | 70.6 ps |
+| drv_edge_end_s (10-90 %, its end) | 207.5 ps | 112.6 ps | 231.3 ps |
+| drv_delay_s (clock edge to the drive's start) | 224.9 ps | 267.7 ps | 177.3 ps |
+| drv_width_s | 283.5 ps | 312.2 ps | 247.7 ps |
+| the source's mean over a run, ones / zeros | +2.114 / -2.077 V | +1.717 / -1.758 V | +2.352 / -2.219 V |
+| the fit's rms misfit (char_drv_pulse_rms_pct) | 3.18 % | 4.14 % | 3.73 % |
 | fe_rin_ohm | 50.20 ohm | 60.14 ohm | 42.71 ohm |
 | fe_cin_f | 46.1 fF | 50.4 fF | 39.2 fF |
 | fe_lift_v | 31.0 mV | 29.0 mV | 33.2 mV |
@@ -164,7 +167,9 @@ with the same run's params.txt (model/ami/README.md).
 | CPU time of the characterisation (ngspice), with the stand-in clock path of that time | 162 s | 150 s | 175 s |
 
 (clk_ckd_delay_s, clk_ckdb_delay_s, dly_delay_s, dlyb_delay_s and dly_dead_codes: section "Clock
-path" below; these runs had the stand-in deck of the 4-bit cell.)
+path" below; these runs had the stand-in deck of the 4-bit cell.) The driver's source is larger than VDD
+behind a Zs of about 1 kohm: into the line the pump is a charge source (each drive dumps most of CS),
+and the Thevenin form carries the measured current at the channel's pad, not a physical EMF.
 
 The slicer's input common mode is the front end's idle output common mode at the corner: 1.213 /
 1.161 / 1.257 V.
@@ -196,29 +201,33 @@ delay cell's decks 2 to 3.5. The clock-path step stays above the 4 CPU minutes a
 
 ## How well each model element holds
 
-**Driver as a Thevenin source.** Its mean levels are not one source's: the two polarities alone give
-R_out = 342 / 1955 ohm at tt (ones / zeros; 403 / 2127 at ss, 304 / 1291 at ff). That fits
-cells/grs_pump.md's reading (the current is set by M3 and M4 in saturation, and M4's source rides on
-LINE, a follower for the ones), which was not measured apart here. With one R_out and the levels into
-50 ohm held, the fitted levels into 100 ohm are off by up to 4.8 / 4.2 / 4.9 % (tt / ss / ff) and the
-predicted levels into 25 ohm by up to 2.9 / 2.4 / 2.9 %. Mean levels (ones / zeros):
+**Driver as a Thevenin source.** (Figures of the pump of CS 0.64 pF, runs $RUNS/pump/blocks_C; the
+previous pump, whose saturated switches set the current, gave R_out 342 / 1955 ohm for the ones / zeros
+at tt.) Into a resistor the pump is a charge source more than a source behind Zs: each drive dumps most
+of CS (cells/grs_pump.md), and the load changes that charge only through the dump's time constant. The
+two-load R_out is 532 / 558 / 676 ohm at tt / ss / ff (ones / zeros 434 / 687, 404 / 854, 707 / 643 ohm),
+below Zs = 987 / 1051 / 1016 ohm; with one R_out and the levels into 50 ohm held, the fitted levels into
+100 ohm are off by up to 1.7 / 2.6 / 0.3 % and the predicted levels into 25 ohm by up to 1.8 / 1.8 / 1.5 %
+(char_drv_thevenin_fit_err_pct, _check_err_pct). The model uses Zs (the switches measured in place), not
+the two-load figure, and rebuilds its source behind Zs at the channel's pad. Mean levels (ones / zeros):
 
 | load | tt | ss | ff |
 |---|---|---|---|
-| 50 ohm (fit, held) | +90.6 / -86.8 mV | +65.6 / -60.9 mV | +128.6 / -126.1 mV |
-| 100 ohm (fit) | +160.8 / -169.4 mV | +118.3 / -119.0 mV | +225.4 / -243.1 mV |
-| 25 ohm (check) | +48.5 / -43.9 mV | +34.8 / -30.8 mV | +69.2 / -64.1 mV |
-| package channel, TV pad (printed) | +141.1 / -72.5 mV | +119.3 / -55.7 mV | +174.0 / -98.5 mV |
-| package channel, RV pad against GRET (printed) | +118.9 / -55.4 mV | +103.5 / -43.6 mV | +141.9 / -73.9 mV |
+| 50 ohm (fit, held) | +104.2 / -100.5 mV | +80.6 / -79.9 mV | +111.9 / -104.4 mV |
+| 100 ohm (fit) | +188.9 / -188.3 mV | +145.2 / -151.3 mV | +210.0 / -194.8 mV |
+| 25 ohm (check) | +54.4 / -51.6 mV | +42.3 / -40.9 mV | +57.3 / -53.3 mV |
+| package channel, TV pad (printed) | +161.2 / -87.9 mV | +142.9 / -81.2 mV | +157.1 / -75.5 mV |
+| package channel, RV pad against GRET (printed) | +135.3 / -68.2 mV | +122.7 / -65.6 mV | +129.6 / -54.9 mV |
 
-(The channel's pads carry the front end's lift of about 31 mV; their levels are still creeping at the
-end of each 4 ns run with the lossy line's slow tail, so they are printed, not fitted.)
-Where R_out matters is how much of a reflection from the far end the transmitter sends back: a source
-reflection of 0.85 at tt with 608 ohm, against 0.75 or 0.95 with either polarity's own value; times
-the far end's reflection (0.04 at tt's 27.9 dB return loss, 0.10 at ss's 19.7 dB) that is about 0.4 %
-(tt) and 1 % (ss) of the signal.
+(The channel's pads carry the front end's lift of about 31 mV; their levels are printed, not fitted:
+runs of 8 bits are shorter than tx_swing.cir's 16.)
+Where the source resistance matters is how much of a reflection from the far end the transmitter sends
+back: a source reflection of about 0.9 with 1 kohm; times the far end's reflection (0.05 at tt's 26.9 dB
+return loss, 0.11 at ss's 19.5 dB) that is about 0.5 % (tt) and 1 % (ss) of the signal, as before.
 
-**The drives.** Between one pump's drive and the other's the source returns to 0 at every UI boundary,
+**The drives.** (The previous pump's figures; for the pump of CS 0.64 pF the fit's rms misfit is 3.2 / 4.1 /
+3.7 % at tt / ss / ff and its end edge the long one, 208 / 113 / 231 ps, for the dump's exponential tail:
+cells/grs_pump.md.) Between one pump's drive and the other's the source returns to 0 at every UI boundary,
 inside runs too (into 50 ohm at tt the line sits at 114 mV on the plateau of the ones and at 2 mV at the
 bottom of the gap); a run's mean is 79 % of the plateau at tt. The source rebuilt from the current and
 voltage hardly moves with the load: rebuilt at 50 ohm, its drive levels are 2.7 / 3.1 / 1.9 % above
