@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Jiroa's bench script: the command benches `blocks` and `lane` of signoff/jiroa.toml.
 
-    python3 benches/jiroa_bench.py blocks   each block's figures (driver current, return loss, delay cell),
+    python3 benches/jiroa_bench.py blocks   each block's figures (transmitter swing, driver current, return loss,
+                                            delay cell),
                                             then the characterisation and fit of the model's parameters
     python3 benches/jiroa_bench.py ibis     the driver's held-voltage currents alone (benches/blocks/drv_iv.cir, also
                                             run by `blocks`), for the IBIS file's I-V tables

@@ -58,7 +58,7 @@ Scaled to the pump's 0.64 pF storage capacitor and its 48 / 24 µm pre-charge an
 
 | gate | devices | reason |
 |---|---|---|
-| NOR2 → DPOS, DNEG | 2 × pfet 10 µm (2 fingers) in series; lvt 6 µm (2 fingers) on XP/XN; lvt 0.5 µm on PRE | the series pfets give the drive's rising edge into M4+M1 or M3+M2 (24 µm of gate plus Miller, plus 8 fF wire); the lvt 6 µm gives the fast fall that ends the drive and starts the pre-charge interlock; the PRE pull-down never has to switch a drive (PRE rises only after the drive gate is low). 12 µm pfets gave 4 mV more swing for 0.04 pJ/b more |
+| NOR2 → DPOS, DNEG | 2 × pfet 10 µm (2 fingers) in series; lvt 6 µm (2 fingers) on XP/XN; lvt 0.5 µm on PRE | the series pfets give the drive's rising edge into M4+M1 or M3+M2 (24 µm of gate plus Miller, plus 8 fF wire); the lvt 6 µm gives the fast fall that ends the drive and starts the pre-charge interlock; the PRE pull-down never has to switch a drive (PRE rises only after the drive gate is low). 12 µm pfets (with a 10 µm PRE pfet) gave 3.5 mV more swing at tt for 0.04 pJ/b more ($RUNS/pump/s9_tt, q1 against q2) |
 | NAND3 → PREB | pfet 16 µm (4 fingers) on CKB; 3 × lvt 10 µm (2 fingers) in series; pfets 1 µm on DPS, DNS | the 16 µm pfet ends pre-charge fast (M5 is 48 µm); the stack starts pre-charge into the same load; DNS and DPS are the top devices so that the stack's inner nodes cannot pull PREB down by charge sharing while a drive is on (docs/notes/tx-precharge-window.md) |
 | INV → PRE | lvt 8 µm (2 fingers), pfet 8 µm (2 fingers) | the fall ends M0's pre-charge and releases the drive: M0 (24 µm) plus the two NOR2 pfets (20 µm) plus wire |
 | NAND3 → XP, XN | pfet 4 µm on CK, 1 µm on D, 1 µm on IDLEB; 3 × nfet 3 µm | XP/XN rising ends the drive (into the NOR2's 10 µm pfet and 6 µm nfet) |

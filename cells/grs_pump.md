@@ -18,89 +18,184 @@ transmitter (`netlists/grs_tx.spice`): pump A drives E while CK is high, pump B 
 | M3 nfet_01v8 | CTOP – VSS | DNEG | negative drive |
 | M2 nfet_01v8 | CBOT – LINE | DNEG | negative drive |
 
-Pre-charge charges CS to about VDD. Positive drive puts CS between ground (CBOT) and LINE (CTOP): the
-line goes positive. Negative drive puts CS between ground (CTOP) and LINE (CBOT): CBOT and the line go
-below ground. In both drives CBOT is below ground (positive drive: by M1's drop, since the line current
-returns through M1; negative drive: by the line voltage plus M2's drop).
+Pre-charge charges CS toward VDD. Positive drive puts CS between ground (CBOT) and LINE (CTOP): CS dumps
+its charge into the line, which goes positive. Negative drive puts CS between ground (CTOP) and LINE
+(CBOT): CBOT and the line go below ground.
 
-Back-termination: none. The pump is a high-impedance source (M3/M4 in saturation) and the receiver
-terminates the line to ground. The eye through the package channel is open 0.98 UI at every corner
-(figures below), so nothing asks for a termination at the transmitter.
+How it works (Turner et al., "Ground-Referenced Signaling for Intra-Chip and Short-Reach Chip-to-Chip
+Interconnects", Section VI.A): the pump's output current is f·CS·(VDD − V_line), a source behind
+1/(f·CS) plus the switches' resistance RS; CS is sized for the line amplitude, the switches so that the
+charge reaches the line within the drive. Here f = 2 GHz: each of the two pumps of grs_tx dumps CS once a
+1 GHz period, on opposite phases. Each drive is an exponential dump with the time constant
+(RS + 50 Ω)·CS, 130..170 ps at tt (RS from the switches' triode resistance to their resistance in
+place, below), inside a drive of about 400 ps: M4 (M3) starts in saturation with
+CTOP at VDD (its drain-source voltage is then above its gate overdrive; reasoned from the node voltages,
+not read from the device) and enters triode as CS empties, and CS keeps 0.32 V of its 1.77 V at the end
+of a drive at tt (0.47 V of 1.51 V at ss, 0.15 V of 1.93 V at ff). The swing therefore follows CS and VDD
+(tables below): nearly as an ideal pump at ff, half as much at tt, and at ss, where the pre-charge
+window limits how far CS charges, the switches' and pre-charge's speed still shares in it. The previous
+version (CS 3 pF, M3/M4 5.0/5.8 µm held in saturation) set the line
+current with the switches and gave ±74 / ±99 / ±133 mV at ss / tt / ff whatever CS was
+(docs/notes/tx-pump-swing-set-by-switches.md).
+
+Back-termination: none. The pump is a source behind 1/(f·CS) + RS, about 1 kΩ against the line's 50 Ω,
+and the receiver terminates the line to ground. The eye through the package channel is open
+0.96..0.99 UI at every corner (figures below), so nothing asks for a termination at the transmitter.
+
+IDLE: grs_predrv holds both drive gates low while IDLE is high (netlists/grs_tx.spice); the pre-charge
+goes on, so CS stays charged (1.80..1.85 V at tt) and the first drive after IDLE falls is a full one.
+Measured (design bench build/work/pump/dev_idle.py, $RUNS/pump/idle_tt, tt, schematic; grs_tx_drv into
+the package channel and fe_wired, PRBS7, IDLE high until 20.17 ns): with IDLE high the far end rests at
+31.05 mV against GRET, the front end's idle lift (31.1 mV, `fit_fe_lift_v`), with 0.014 mV peak to peak
+of the running pre-charge's coupling (0.20 mV at the near end); after IDLE falls the first one reaches
++137 mV at the far end (a settled run's level) and the eye is 182 mV × 0.98 UI. The driver's supply
+current is 0.74 mA idle against 3.19 mA in mission: the running pre-charge keeps CS full but draws no
+charge, so the current steps when IDLE falls (docs/notes/tx-idle-supply-step.md; not fixed).
 
 ## Sizes and why
 
-- **CS = 3.0 pF** (38.6 × 38.6 µm, 1490 µm²). First estimate from the source model of the specification,
-  V_line = VDD · 50 / (50 + 1/(f·CS) + RS) with f = 1 GHz per pump: ±100 mV at the far end of a 3 dB line
-  needs ±141 mV at the source, 1/(f·CS) + RS = 588 Ω, and with RS ≈ 90 Ω, CS = 2.0 pF. Simulation shows
-  that the line current is set by M3/M4 in saturation, not by CS: 2, 3 and 4 pF give the same eye
-  (134, 135, 135 mV at ss through the channel). CS only has to hold one drive's charge (0.6 pC at ss,
-  0.9 pC at tt, 1.2 pC at ff) with a small droop: 3 pF droops 0.21 / 0.29 / 0.40 V per drive at ss / tt /
-  ff, 2 pF 0.31 / 0.43 / 0.58 V. The larger capacitor keeps CTOP at least 0.99 V at every corner (2 pF: 0.84 V
-  at ff), which keeps M3/M4 in saturation, and leaves room for the kit's low-capacitance corner (-11 %).
-- **M3 = 5.0 µm, M4 = 5.8 µm** (L 0.15, one finger each): the current-setting switches. In saturation they
-  fix the line current: about 2.0 mA at tt (±99 mV at the far end of the channel), 1.5 mA at ss, 2.7 mA at
-  ff. M4's source rides on LINE (less gate drive and a body effect), so M4 is wider than M3 for equal
-  positive and negative amplitude. Both are single fingers so that they fall in the same model bin: with
-  M3 as 5.0 µm in two fingers against a one-finger M4, the positive/negative ratio moved from +2 % at tt
-  to +12 % at ss (docs/notes/tx-bin-tracking.md); with one finger each it stays within ±4 %.
-- **M2 = 12 µm (4 fingers), M1 = 10 µm (4 fingers)**: low-side switches, in triode. They keep CBOT within
-  0.41 V of ground in both drives (measured CBOT minimum −0.31 / −0.36 / −0.41 V at ss / tt / ff), so the
-  n+ junctions on CBOT stay well below forward conduction and M0 and M1 (gates at 0 V while CBOT is below
-  ground) stay in weak inversion. The negative path's M2 is the wider of the two, as the paper advises for
-  the negative drive; a wider M2 (20 µm) was simulated and changed the slow corner's balance by less than
-  1 %, so 12 µm was kept.
-- **M5 = 80 µm pfet (16 fingers), M0 = 40 µm (8 fingers)**: pre-charge switches, about 50 Ω and 25 Ω at
-  tt. The pre-charge window (both switches on) is only 225..340 ps (cells/grs_predrv.md), so they are
-  sized to refill CS in it: CS starts each drive at 1.54 / 1.70 / 1.79 V at ss / tt / ff (VDD 1.71 /
-  1.8 / 1.89). M0 is the standard-Vt nfet_01v8, not lvt: it is the device whose gate sits at 0 V while
-  CBOT is below ground in a negative drive, the paper's main leakage path (its higher-threshold choice).
-  No lvt device is used in this cell.
+- **CS = 0.64 pF** (17.8 × 17.8 µm, 317 µm²; the kit's model gives 0.644 / 0.726 / 0.568 pF at tt / ss /
+  ff, `fit_drv_cs_f` of the blocks bench). First estimate: a long run of ones carries 2 mA into the far
+  end's 50 Ω for ±100 mV (200 mVpp), so 2 GHz · CS · (1.8 − 0.1) V ≈ 2 mA: CS ≈ 0.6 pF. Simulated: 17.8 µm
+  gives 203 mVpp at tt on the design bench (tables below) and on the blocks bench.
+- **M4, M1, M3, M2 = 12 µm each** (L 0.15, 3 fingers): the drive switches. Their triode resistance at full
+  gate drive (an operating point of the device alone, 20 mV across it at the drive's middle: source at
+  +0.15 V for M4, −0.3 V for M2) is 83 + 76 = 159 Ω for the positive path (M4 + M1) and 76 + 67 = 142 Ω for
+  the negative one (M3 + M2) at tt; 219 / 190 Ω at ss, 130 / 121 Ω at ff ($RUNS/pump/ron_C). With the line's
+  50 Ω that is a dump time constant of about 0.64 pF × 200 Ω ≈ 130 ps at tt against the ~400 ps drive:
+  most of the charge reaches the line, and the swing moves with CS. Wider switches dump more (16 µm with
+  a predriver to match: +7 % swing at tt for 0.06 pJ/b more, $RUNS/pump/s6_tt m2 against m1) but load the
+  predriver; narrower ones (8 and 10 µm, with CS of 0.73..0.8 pF) left 0.45..0.67 V in CS at the end of a
+  drive at tt ($RUNS/pump/s3_tt, s5_tt), where the swing follows the switches again. Equal sizes for both polarities: the
+  settled far-end levels sit at +136 / −68 mV about the front end's idle lift of +34 mV at tt (±102 mV;
+  `tx_far_one_mv`, `tx_far_zero_mv` of the blocks bench), so no polarity needs the larger switch that the
+  saturated design did.
+- **M5 = 48 µm pfet (12 fingers), M0 = 24 µm (6 fingers)**: pre-charge, in the window that the predriver
+  leaves (246..350 ps from ss to ff, cells/grs_predrv.md). CS reaches 1.77 / 1.51 / 1.93 V at tt / ss / ff
+  (VDD 1.8 / 1.71 / 1.89). At ss the pre-charge is the tighter of the two phases (it restores 1.04 V of
+  1.51 V in 250 ps); smaller switches (40 / 20 µm) or a lighter predriver cut the swing at ss to
+  164..168 mVpp on the design bench's first windows (docs/notes/tx-precharge-slow-corner-swing.md).
+  M0 is the standard-Vt nfet_01v8, not lvt: it is the device whose gate sits at 0 V while CBOT is below
+  ground in a negative drive, the paper's main leakage path (its higher-threshold choice). No lvt device
+  is used in this cell.
 - **Wire loads** (estimated, 0.2 fF/µm): Cw_LINE 10 fF (50 µm from the pump to the pad), Cw_CTOP 15 fF
-  (75 µm), Cw_CBOT 35 fF (65 µm of wire plus the bottom plate's area capacitance to the substrate,
-  1490 µm² of met3 at about 0.015 fF/µm² = 22 fF, which the kit's MIM model leaves out). c1 (CBOT) is
-  meant to be the bottom plate: CBOT swings least (within 0.5 V of ground), so its substrate capacitance
-  costs least. All device geometries were checked for a valid model bin at ss/ff/tt, 0 and 110 °C (some
-  widths in two or three fingers, e.g. 6 µm in 2, hit a bin whose mobility is negative at ff).
+  (75 µm), Cw_CBOT 18 fF (65 µm of wire plus the bottom plate's area capacitance to the substrate,
+  317 µm² of met3 at about 0.015 fF/µm² = 5 fF, which the kit's MIM model leaves out). c1 (CBOT) is meant
+  to be the bottom plate: CBOT swings least (within 0.52 V of ground), so its substrate capacitance costs
+  least. CBOT's lowest point is −0.43 / −0.47 / −0.51 V at ss / tt / ff (design bench): the n+ junctions on
+  CBOT stay short of forward conduction. Every geometry was simulated at the three sign-off corners; the
+  finger widths (4 µm) are among those the previous version used.
 
-## Figures (schematic: build/cells/grs_pump.spice and grs_predrv.spice from the xschem files)
+## Figures
 
-Design bench $RUNS/tx/bench.py (not committed): two grs_predrv and two grs_pump on one line; E and
-O PRBS7 at 1 Gb/s each from PWL sources with 40 ps edges through 200 Ω, E changing 150 ps after CK falls
-and O 150 ps after CK rises; CK/CKB 1 GHz, 40 ps edges, through 50 Ω; 152 bits, the first 20 left out.
-Corners: tt 1.8 V 25 °C, ss 1.71 V 110 °C, ff 1.89 V 0 °C (kit tt/ss/ff, nominal R and C).
+### The sign-off bench: tx_swing (schematic; runs $RUNS/pump/blocks_C, C = tt, ss, ff)
 
-Through the package channel (channel/pkg_channel.spice, pads included; far end 50 Ω to ground; quiet
-neighbours terminated):
+benches/blocks/tx_swing.cir: grs_tx_drv (IDLE low) into the package channel (channel/pkg_channel.spice,
+pads included) and the receiver front end fe_wired at the far end; 16-bit runs of ones and zeros; the
+swing is settled ones minus settled zeros over the last 2 ns of each run at the far-end termination
+(v(rv) − v(gret); meas.settled_swing, two runs of each polarity within 1 % of the swing).
 
-| corner | far-end level at the eye centre | +/− asymmetry | eye height × width (far end) | 20–80 % rise / fall | mean line level |
+| corner | tx_swing_mvpp (row: 160..240) | settled ones / zeros at the far end (against GRET) | the front end's idle lift | near-end pad, ones / zeros | driver_current_dev_pct (row: at most 10) |
 |---|---|---|---|---|---|
-| tt | +99 / −99 mV | 0.0 % | 181 mV × 0.98 UI | 195 / 248 ps | +1.1 mV |
-| ss | +75 / −73 mV | +3.7 % | 135 mV × 0.98 UI | 207 / 269 ps | +1.9 mV |
-| ff | +131 / −135 mV | −2.4 % | 243 mV × 0.98 UI | 179 / 221 ps | −0.1 mV |
+| tt | **203.4 mVpp** | +135.4 / −68.0 mV | +31.1 mV | +153.6 / −85.2 mV | 4.85 % |
+| ss | **188.3 mVpp** | +123.1 / −65.3 mV | +28.8 mV | +137.3 / −79.0 mV | 6.08 % |
+| ff | **184.4 mVpp** | +129.6 / −54.8 mV | +33.6 mV | +146.1 / −71.3 mV | 2.98 % |
 
-Into a lossless 50 Ω, 160 ps line with 200 fF pads at both ends and 50 Ω at the far end (the far end
-equals the source wave there):
+About the lift the levels are +104 / −99 mV at tt, +94 / −94 mV at ss, +96 / −88 mV at ff. The driver
+current (benches/blocks/driver_current.cir: both predrivers and pumps, the full transmitter with ser8to2
+on its own supply, PRBS7) averages 3.19 / 2.70 / 3.39 mA at tt / ss / ff: 2.87 / 2.31 / 3.20 pJ/b for the
+driver. Its per-UI deviation rose from 3.0..3.8 % (the saturated design) to 3.0..6.1 %: the charge a drive
+leaves in CS depends a little on the bits before it, and the next pre-charge restores it.
 
-| corner | far-end level | asymmetry | eye | rise / fall |
-|---|---|---|---|---|
-| tt | +119 / −113 mV | +4.7 % | 231 mV × 1.0 UI | 90 / 137 ps |
-| ss | +91 / −87 mV | +5.0 % | 177 mV × 1.0 UI | 109 / 167 ps |
-| ff | +152 / −154 mV | −1.5 % | 305 mV × 1.0 UI | 64 / 106 ps |
+### Swing against CS and VDD (design bench, schematic)
 
-(The positive/negative balance was set on the line charge, which the channel's low-frequency response
-follows: the mean far-end level over PRBS7 stays within 2 mV of the 0.8 mV that 64 ones and 63 zeros give.)
+Design bench build/work/pump/dev.py (not committed): grs_tx_drv's predrivers (the committed grs_predrv)
+and two copies of grs_pump with the committed sizes but CS, into the package channel and fe_wired as in
+tx_swing.cir; 20 zeros, 16 ones, 16 zeros, PRBS7, 16 ones, 12 zeros; the swing over the same windows as
+tx_swing.cir (the last 2 ns of the runs of 16). CS of 16.8 / 17.8 / 18.8 µm is 0.574 / 0.644 / 0.718 pF at
+tt (−11 % / 0 / +11 %: the kit's cap corner spread); VDD ±5 % about each corner's own.
 
-Equivalent source for the model (a fit, from the lossless-line levels, 1/(f·CS) = 333 Ω): total source
-resistance 726 / 911 / 568 Ω at tt / ss / ff, i.e. RS ≈ 390 / 580 / 235 Ω. The pump behaves more like a
-current source (M3/M4 saturated, 2.0 / 1.5 / 2.7 mA) than like a resistor; the IBIS/AMI tables should be
-taken from the same runs.
+Far-end swing against CS (runs $RUNS/pump/tab_cs_C; the middle column is the committed cell):
 
-Driver supply current (predrivers + pumps, the full transmitter with ser8to2; benches/blocks/driver_current.cir
-run with the same includes as benches/jiroa_bench.py, by $RUNS/tx/runfrag.py): mean 3.27 / 2.70 / 4.15 mA at tt / ss / ff;
-per-UI mean within 2.97 / 3.05 / 3.78 % of its mean over one PRBS7 period (the row allows 10 %).
+| corner | CS 16.8 µm (−11 %) | CS 17.8 µm | CS 18.8 µm (+11 %) | % of swing per % of CS | CS at the end of pre-charge / of a drive (17.8 µm) |
+|---|---|---|---|---|---|
+| tt | 191.6 mVpp | 203.5 mVpp | 213.8 mVpp | 0.49 | 1.77 / 0.32 V |
+| ss | 183.4 mVpp | 188.5 mVpp | 192.5 mVpp | 0.22 | 1.51 / 0.47 V |
+| ff | 168.7 mVpp | 184.4 mVpp | 199.5 mVpp | 0.75 | 1.93 / 0.15 V |
+
+CS sets the swing most where the pump is nearly ideal (ff: CS full at the start of a drive, nearly empty
+at its end) and least at ss, where the pre-charge has 250 ps for (R5 + R0)·CS of about 150 ps and CS
+starts each drive 0.2 V short of VDD: a larger CS charges less far there. Across the corners the kit's
+cap and res spreads (CS and the termination +11 / +12.5 % at ss, −11 / −12.5 % at ff) and the supply
+(−5 / +5 %) would move an ideal pump's swing by about +19 % / −18 %; the slow corner's shorter pre-charge
+and higher switch resistance take most of its +19 % back (188 against 203 mVpp).
+
+Far-end swing against VDD (the committed sizes; runs $RUNS/pump/tab_vlo_C, tab_cs_C, tab_vhi_C, each
+with `--at vdd=`; −5 % at ss and +5 % at ff lie outside the specification's 1.71..1.89 V):
+
+| corner | VDD −5 % | nominal | VDD +5 % | % of swing per % of VDD | CS at the end of pre-charge, −5 % / +5 % |
+|---|---|---|---|---|---|
+| tt (1.71 / 1.80 / 1.89 V) | 183.8 mVpp | 203.5 mVpp | 220.7 mVpp | 1.8 | 1.64 / 1.88 V |
+| ss (1.6245 / 1.71 / 1.7955 V) | 160.7 mVpp | 188.5 mVpp | 213.7 mVpp | 2.8 | 1.34 / 1.64 V |
+| ff (1.7955 / 1.89 / 1.9845 V) | 173.4 mVpp | 184.4 mVpp | 194.6 mVpp | 1.2 | 1.83 / 2.03 V |
+
+An ideal pump's swing goes with VDD (1 % per %); ff comes close. Below that the switches and the
+pre-charge also speed up with VDD (their gate drive is VDD), so CS charges further and empties further:
+at tt 1.8 %, at ss, where the pre-charge window limits CS, 2.8 % per %. At the slow corner's own 1.71 V the
+row holds with 28 mV to spare; at 1.62 V it would sit on the limit.
+
+### Through the package channel (design bench, final sizes; runs $RUNS/pump/tab_cs_C, variant cs178)
+
+| corner | swing (settled) | far-end eye height × width | CS at the end of pre-charge / of a drive | near-end peak | pumps / predrivers energy |
+|---|---|---|---|---|---|
+| tt | 203.5 mVpp | 217 mV × 0.98 UI | 1.77 / 0.32 V | +243 / −200 mV | 1.87 / 1.00 pJ/b |
+| ss | 188.5 mVpp | 174 mV × 0.96 UI | 1.51 / 0.47 V | +199 / −155 mV | 1.41 / 0.90 pJ/b |
+| ff | 184.4 mVpp | 238 mV × 0.99 UI | 1.93 / 0.15 V | +271 / −223 mV | 2.08 / 1.13 pJ/b |
+
+The previous version took 1.58 (pumps) and 1.33 (predrivers) pJ/b at tt for 152 mVpp; the pumps' energy
+is the line's charge (about 2 mA × 1.8 V × 0.5 ns = 1.8 pJ/b at 200 mVpp), so it rose with the swing; the
+predrivers' fell by a quarter with the smaller pre-charge switches. The eye at the far end is higher
+than the settled swing: each drive's exponential dump peaks early in the bit. The lane at tt
+($RUNS/pump/lane_tt) gives 7.31 pJ/b for transmitter, receiver and a sixteenth of the clock path, against
+7.34 pJ/b for the previous design (its CI run), with the receiver's eye 207.5 mV × 0.963 UI (170.0 mV ×
+0.953 UI before), 0 errors in 281 bits and a sampling margin of 0.44 UI (0.428 before).
+
+### The model's source (blocks bench fit, benches/characterise.md)
+
+The model's Driver is a source behind Zs = 1/(f·CS) + drv_rsw_ohm with f = drv_f_hz = 2 GHz. drv_rsw_ohm
+is measured where the switches work, in the middle of pump A's drives in the package channel (the
+capacitor's voltage less the pad's, over the pad's current):
+
+| corner | drv_cs_f | 1/(f·CS) | drv_rsw_ohm (ones / zeros) | the switches' triode resistance (M4+M1 / M3+M2) | Zs | R_out of the levels into 50 and 100 Ω (ones / zeros) |
+|---|---|---|---|---|---|---|
+| tt | 0.644 pF | 776 Ω | 212 Ω (238 / 185) | 159 / 142 Ω | 987 Ω | 532 Ω (434 / 687) |
+| ss | 0.726 pF | 689 Ω | 363 Ω (398 / 327) | 219 / 190 Ω | 1051 Ω | 558 Ω (404 / 854) |
+| ff | 0.568 pF | 881 Ω | 135 Ω (144 / 126) | 130 / 121 Ω | 1016 Ω | 676 Ω (707 / 643) |
+
+The drive's shape (the model's trapezoid fitted to the source rebuilt behind Zs): 10-90 % start
+92 / 101 / 71 ps and end 208 / 113 / 231 ps, width 284 / 312 / 248 ps, 225 / 268 / 177 ps after the clock
+edge, rms misfit 3.2 / 4.1 / 3.7 % of the step (tt / ss / ff; `fit_drv_*`, `char_drv_pulse_rms_pct`). The
+long end edge stands for the exponential dump's tail; the model's eye at the pad on this fit is
+208.8 mV × 0.964 UI at tt, 173.7 × 0.944 at ss, 220.4 × 0.980 at ff (rows model_eye_*_blocks).
+The lane at tt on this design (`signoff sim signoff/jiroa.toml lane --corner tt --out
+$RUNS/pump/lane_tt`, schematic with the extracted front end, aggressors switching, shared package
+supply): the model's pad eye 208.8 mV × 0.964 UI against the transistors' 207.5 mV × 0.963 UI, errors
+0.63 % and 0.12 % (rows model_eye_height, model_eye_width): the trapezoid with its long end edge follows
+the exponential dump closely enough, so the model's pulse was left a trapezoid.
+
+drv_rsw_ohm is a real switch resistance: it is the drive switches' in place, somewhat above their
+triode resistance at full gate drive because 0.3..0.5 ns after the clock edge the drive gate has only
+just reached VDD (at ss the drive starts 211 ps after the edge, so the span holds the end of its turn-on:
+363 Ω against 204 Ω) and, supposed, not measured apart, M4/M3 still carry part of the dump near
+saturation. The output resistance of the
+mean levels into 50 and 100 Ω (the fit of the previous version's R_out, kept as a check) is lower than
+Zs: into a resistor the line returns to ground between drives, so each drive dumps about the same charge
+whatever the load, and only the dump's time constant lowers it as the load grows; the pump is a charge
+source there more than a source behind Zs. The model rebuilds its source behind Zs from the driver's own
+current and voltage at the channel's pad, so it carries the measured pads whatever that difference.
 
 ## Not run
 
 Mismatch, layout and extraction (the cell is not drawn), the shared package supply (the design bench
-uses ideal supplies), aggressors switching (the neighbours were quiet), the lane itself, and corners
-other than the three sign-off corners (no sf/fs, no 0 °C at ss or 110 °C at ff).
+uses ideal supplies; the lane has it), aggressors switching on the design bench (the neighbours were
+quiet), and corners other than the three sign-off corners (no sf/fs, no 0 °C at ss or 110 °C at ff).
