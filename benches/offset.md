@@ -169,6 +169,34 @@ Input-referred rms about 2.5 mV at the pad at every corner, against about 1.9 mV
 slicer alone (9.7 mV rms at its input, cells/sa_slicer.md, over a gain of 5) and about 2 mV from the
 front end alone (cells/grs_rx_fe.md).
 
+## The idle transmitter at the far end against the open far end (tt)
+
+Runs: this deck, `signoff sim signoff/jiroa.toml offset --corner tt --out $RUNS/pump/offset_tt -j 1`
+(10 samples), and the previous deck with the far end open (the previous version's benches/offset.py, run
+by a design configuration with the same cells and extraction, `--samples 5`, $RUNS/pump/offset_open_tt);
+both on the extracted front end with every other block as its schematic and the kit's mismatch. mV at
+the pad against the idle level; worst = largest magnitude over the samples and both slicers; rms over
+the slicer values.
+
+| deck | samples | before trim: worst / rms | after trim: worst / rms | idle pad level | codes (even, odd) | range flags | trials | CPU a sample |
+|---|---|---|---|---|---|---|---|---|
+| transmitter idle at the far end | 10 | 7.85 / 3.23 mV | 0.68 / 0.44 mV | 30.32 .. 31.63 mV | -8 .. +8, -4 .. +13 | 0 | 31 .. 52 | 202 .. 342 s |
+| far end open | 5 | 7.86 / 3.85 mV | 0.57 / 0.32 mV | 30.56 .. 33.02 mV | -13 .. +5, -9 .. +6 | 0 | 29 .. 45 | 88 .. 147 s |
+| far end open, the CI run of the previous checkout | 10 | 7.86 mV | 0.73 mV | | | | | |
+
+The samples are not the same samples: the transmitter's transistors draw their own mismatch, so a seed
+gives the front end and the slicers other draws in this deck (seed 3 gives 7.86 mV before trim with the
+far end open, the CI run's worst at tt, and 4.79 mV here). Compared as sets, the idle transmitter moves
+none of the figures beyond the spread of ten samples: before trim the same worst (7.85 against 7.86 mV)
+and a similar rms; after trim every residue lies within a step above idle or inside the slicer's band
+(0.07 .. 0.68 mV against 0.08 .. 0.57 mV for the five open samples and 0.73 mV worst in the CI run), no
+range flag, and offset_trimmed holds with 7.3 mV to spare. The idle pad level stays the front end's lift
+(30.3 .. 31.6 mV): the idle transmitter's off switches and its running pre-charge leave no DC path of
+their own and couple 0.014 mV peak to peak at the receiver's pad (cells/grs_pump.md). What it costs is
+time: its clocks and pre-charge switch all the time, and a sample takes about twice the CPU (202 .. 342 s
+against 88 .. 147 s; the bench's time-out in signoff/jiroa.toml is 15 minutes a run). Only tt was run
+with the idle transmitter; ss and ff are not.
+
 ## The idle lift in the offset that calibration removes
 
 | corner | idle pad level, 10 samples (mean) | trip before trim against ground | against the idle level |
