@@ -20,7 +20,8 @@ gates stay low whatever D and CK do, and no switch of the pump meets the line. P
 DPS = DNS = 1 and follows CKB: the pre-charge runs on every period, so the storage capacitor stays
 charged and the first drive after IDLE falls carries a full charge. IDLEB's nfet is the bottom of each
 NAND3's stack (always on in mission: it adds a little resistance to XP's fall, which starts the drive only
-through the NOR2 after PRE has fallen, so it is not on the timing path) and its pfet is 1 µm beside the
+through the NOR2 after PRE has fallen, so it is not on the timing path: XP falls one stage after CK
+rises, PRE two; reasoned, and the drive-start margins below are measured with it in place) and its pfet is 1 µm beside the
 data pfet. IDLE is a static level from the logic (tx_idle); its inverter is 0.5 / 1 µm.
 
 Non-overlap by logic: each step waits for the final node of the step before it.
@@ -76,7 +77,7 @@ the finger widths (2.5..5 µm) are among those the previous version used.
 Wire loads (estimated, 0.2 fF/µm): Cw_PRE, Cw_PREB, Cw_DPOS, Cw_DNEG 8 fF each (40 µm to the pump's
 gates); the internal nets are local and carry none.
 
-## Figures (schematic; design bench $RUNS/pump/tab_cs_C, variant cs178: the final sizes)
+## Figures (the transmitter's schematics, the front end's extraction; design bench $RUNS/pump/tab_cs_C, variant cs178: the final sizes)
 
 Design bench (build/work/pump/dev.py, not committed): grs_tx_drv's two predrivers and two pumps (the
 pumps as copies of grs_pump with the same sizes) into the package channel (channel/pkg_channel.spice,

@@ -44,7 +44,7 @@ and the receiver terminates the line to ground. The eye through the package chan
 
 IDLE: grs_predrv holds both drive gates low while IDLE is high (netlists/grs_tx.spice); the pre-charge
 goes on, so CS stays charged (1.80..1.85 V at tt) and the first drive after IDLE falls is a full one.
-Measured (design bench build/work/pump/dev_idle.py, $RUNS/pump/idle_tt, tt, schematic; grs_tx_drv into
+Measured (design bench build/work/pump/dev_idle.py, $RUNS/pump/idle_tt, tt, the transmitter's schematics, the front end's extraction; grs_tx_drv into
 the package channel and fe_wired, PRBS7, IDLE high until 20.17 ns): with IDLE high the far end rests at
 31.05 mV against GRET, the front end's idle lift (31.1 mV, `fit_fe_lift_v`), with 0.014 mV peak to peak
 of the running pre-charge's coupling (0.20 mV at the near end); after IDLE falls the first one reaches
@@ -88,7 +88,7 @@ charge, so the current steps when IDLE falls (docs/notes/tx-idle-supply-step.md;
 
 ## Figures
 
-### The sign-off bench: tx_swing (schematic; runs $RUNS/pump/blocks_C, C = tt, ss, ff)
+### The sign-off bench: tx_swing (the transmitter's schematics, the front end's extraction; runs $RUNS/pump/blocks_C, C = tt, ss, ff)
 
 benches/blocks/tx_swing.cir: grs_tx_drv (IDLE low) into the package channel (channel/pkg_channel.spice,
 pads included) and the receiver front end fe_wired at the far end; 16-bit runs of ones and zeros; the
@@ -107,7 +107,7 @@ on its own supply, PRBS7) averages 3.19 / 2.70 / 3.39 mA at tt / ss / ff: 2.87 /
 driver. Its per-UI deviation rose from 3.0..3.8 % (the saturated design) to 3.0..6.1 %: the charge a drive
 leaves in CS depends a little on the bits before it, and the next pre-charge restores it.
 
-### Swing against CS and VDD (design bench, schematic)
+### Swing against CS and VDD (design bench, the transmitter's schematics, the front end's extraction)
 
 Design bench build/work/pump/dev.py (not committed): grs_tx_drv's predrivers (the committed grs_predrv)
 and two copies of grs_pump with the committed sizes but CS, into the package channel and fe_wired as in
@@ -180,8 +180,11 @@ long end edge stands for the exponential dump's tail; the model's eye at the pad
 The lane at tt on this design (`signoff sim signoff/jiroa.toml lane --corner tt --out
 $RUNS/pump/lane_tt`, schematic with the extracted front end, aggressors switching, shared package
 supply): the model's pad eye 208.8 mV × 0.964 UI against the transistors' 207.5 mV × 0.963 UI, errors
-0.63 % and 0.12 % (rows model_eye_height, model_eye_width): the trapezoid with its long end edge follows
-the exponential dump closely enough, so the model's pulse was left a trapezoid.
+0.63 % and 0.12 % (rows model_eye_height, model_eye_width). The pad-eye check (benches/padeye.toml:
+the lane's transmitters, shared supply and channel, front ends only; `signoff sim benches/padeye.toml
+padeye --corner C --out $RUNS/pump/padeye_C`) at ff: 227.9 mV × 0.978 UI against the model's 221.0 mV ×
+0.980 UI, errors 3.0 % and 0.18 %; at ss: 166.4 mV × 0.946 UI against 174.3 mV × 0.944 UI, errors 4.8 % and 0.22 %. The trapezoid with its long end edge follows the exponential
+dump closely enough, so the model's pulse was left a trapezoid.
 
 drv_rsw_ohm is a real switch resistance: it is the drive switches' in place, somewhat above their
 triode resistance at full gate drive because 0.3..0.5 ns after the clock edge the drive gate has only

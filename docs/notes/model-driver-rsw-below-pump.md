@@ -4,7 +4,7 @@
 "the driver's output resistance 532.1 ohm is below the pumps' own 1/(f Cs) = 775.9 ohm" at tt (558 against
 689 ohm at ss, 676 against 881 ohm at ff), so drv_rsw_ohm = R_out − 1/(f·CS) would have been −244 / −131 /
 −205 ohm, which the model's reader refuses (a first run of $RUNS/pump/blocks_C, overwritten since;
-schematic). With drv_f_hz at 1 GHz, the rate of one pump, 1/(f·CS) was 1552 ohm at tt and the residual
+the transmitter's schematics, the front end's extraction). With drv_f_hz at 1 GHz, the rate of one pump, 1/(f·CS) was 1552 ohm at tt and the residual
 even more negative.
 
 **Cause (measured, then reasoned).** R_out was the output resistance of the mean levels into 50 and

@@ -2,7 +2,7 @@
 
 **Seen.** On the way to the small storage capacitor, versions with M5/M0 at 48/24 µm, CS at 0.73..0.8 pF and
 a predriver shrunk to about 0.9 pJ/b read 158..168 mVpp at ss against 180..199 mVpp at tt (design bench
-$RUNS/pump/s6_ss and s6_tt, variants m1..m4; schematic; on the design bench's first windows, which read
+$RUNS/pump/s6_ss and s6_tt, variants m1..m4; the transmitter's schematics, the front end's extraction; on the design bench's first windows, which read
 about 15 % low: docs/notes/tx-swing-window-next-run.md). Read the same way, ss lost 11..16 % against tt
 where the pump alone (CS and the termination high, VDD low) should gain about 17 %.
 

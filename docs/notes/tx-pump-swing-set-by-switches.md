@@ -14,7 +14,7 @@ f·CS·(VDD − V_line) of Turner et al., Section VI.A.
 (17.8 × 17.8 µm), M4, M1, M3, M2 12 µm each, so that CS dumps most of its charge into the line in each
 drive (it keeps 0.32 V of 1.77 V at tt; v(xdrv.xua.ctop, xdrv.xua.cbot) written by the design bench).
 The swing now moves with CS: 0.49 / 0.22 / 0.75 % per 1 % of CS at tt / ss / ff over CS ±11 %
-(design bench $RUNS/pump/tab_cs_C, schematic), most at ff, where the pump is nearly ideal, least at ss,
+(design bench $RUNS/pump/tab_cs_C, the transmitter's schematics, the front end's extraction), most at ff, where the pump is nearly ideal, least at ss,
 where the pre-charge window limits how far CS charges (docs/notes/tx-precharge-slow-corner-swing.md).
 The corners land at 188 / 203 / 184 mVpp at ss / tt / ff on the sign-off bench (tx_swing_mvpp,
 $RUNS/pump/blocks_C; cells/grs_pump.md has the tables).

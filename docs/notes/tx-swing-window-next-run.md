@@ -1,7 +1,7 @@
 # tx: the swing's level windows reached into the next run
 
 **Seen.** The first design bench for the pump's far-end swing (runs $RUNS/pump/s1a .. s6_*, a script
-that is not committed; schematic) read 199.1 / 186.6 / 176.5 mVpp for three designs whose own waveforms,
+that is not committed; the transmitter's schematics, the front end's extraction) read 199.1 / 186.6 / 176.5 mVpp for three designs whose own waveforms,
 read again over the corrected windows, give 231.8 / 214.6 / 209.4 mVpp ($RUNS/pump/s6_tt variants m2 and
 m1, $RUNS/pump/s2_tt variant d, tt): 14..16 % low. Both runs of each polarity read alike (within 0.25 %
 of the swing), so the settling check did not catch it.
