@@ -10,11 +10,13 @@ IN and INB are the forwarded clock's two phases (grs_rx_clk's trunks CK and CKB)
 OUTB rising the odd one (CKDB). Both edges are made by the same edge of identical circuits, so they stay as far apart as the
 two phases at every code and corner, with no inverter between them (docs/notes/clk-ckdb-inverter-skew.md).
 Each chain, six inverters of clk_buf's devices (L 0.15): IN -> A -> N1 -> A -> N2* -> K -> N3 -> A -> N4* -> K -> N5 -> B -> OUT.
-A = clk_buf stage 1 (Wn 1 / Wp 2.5), B = clk_buf stage 2 (Wn 3 / Wp 7.5, two fingers); K = Wn 1.4 / Wp 1.6, the inverter that
-reads a loaded node (*), its threshold lowered so that the node's slow rise is read early and its fall late: the bank slows
-a node's rise more than its fall, and K gives the high phase back (OUT high 355..618 ps over codes and corners).
+A = clk_buf stage 1 (Wn 1 / Wp 2.5), B = clk_buf stage 2 (Wn 3 / Wp 7.5, two fingers); K = the inverter that reads a loaded
+node (*), clk_buf's first-stage devices with the threshold lowered (Wn 1.6 / Wp 1.4 after N2, Wn 1.4 / Wp 1.6 after N4), so that
+the node's slow rise is read early and its fall late: the bank slows a node's rise more than its fall, and K gives the high
+phase back, which N4 needs to reach its rail at ss, code 31.
 Load: a 5-bit binary bank on N2 and on N4 (the nodes in phase with IN); unit branch = nfet switch W 0.42 L 0.15 (gate: the
-bit's local buffer) in series with an NMOS gate capacitor W 1 L 0.4 (source, drain, body at VSS). Bit k is 2^k unit branches.
+bit's local buffer) in series with an NMOS gate capacitor (source, drain, body at VSS), W 1 L 0.45 on N2, W 1 L 0.3 on N4 (the
+second node gets the smaller share: its high phase is the shorter). Bit k is 2^k unit branches.
 Why only nodes in phase with IN: an nfet switch passes a rise only up to VDD - Vtn and its capacitor keeps charging in weak
 inversion while the node is high, so the node's FALL carries a memory of its high time; on an in-phase node that fall makes
 OUT's falling edge, and OUT's rising edge (the sampling instant) starts from discharged capacitors (docs/notes/clk-dly-duty-memory.md).
@@ -43,12 +45,12 @@ C {lab_pin.sym} 220 30 0 0 {name=l13 lab=NT2}
 C {lab_pin.sym} 180 60 0 0 {name=l14 lab=NT1}
 C {lab_pin.sym} 220 60 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 220 90 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -60 0 0 {name=MT3KP L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -60 0 0 {name=MT3KP L=0.15 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -90 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 380 -60 0 0 {name=l18 lab=NT2}
 C {lab_pin.sym} 420 -60 0 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 420 -30 0 0 {name=l20 lab=NT3}
-C {sky130_fd_pr/nfet_01v8.sym} 400 60 0 0 {name=MT3KN L=0.15 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 60 0 0 {name=MT3KN L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 30 0 0 {name=l21 lab=NT3}
 C {lab_pin.sym} 380 60 0 0 {name=l22 lab=NT2}
 C {lab_pin.sym} 420 60 0 0 {name=l23 lab=VSS}
@@ -91,7 +93,7 @@ C {lab_pin.sym} 770 270 0 0 {name=l51 lab=NT2}
 C {lab_pin.sym} 730 300 0 0 {name=l52 lab=G0}
 C {lab_pin.sym} 770 300 0 0 {name=l53 lab=VSS}
 C {lab_pin.sym} 770 330 0 0 {name=l54 lab=KT2_0}
-C {sky130_fd_pr/nfet_01v8.sym} 750 420 0 0 {name=MCT2_0 L=0.4 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 750 420 0 0 {name=MCT2_0 L=0.45 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 770 390 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 730 420 0 0 {name=l56 lab=KT2_0}
 C {lab_pin.sym} 770 420 0 0 {name=l57 lab=VSS}
@@ -101,7 +103,7 @@ C {lab_pin.sym} 920 270 0 0 {name=l59 lab=NT2}
 C {lab_pin.sym} 880 300 0 0 {name=l60 lab=G1}
 C {lab_pin.sym} 920 300 0 0 {name=l61 lab=VSS}
 C {lab_pin.sym} 920 330 0 0 {name=l62 lab=KT2_1}
-C {sky130_fd_pr/nfet_01v8.sym} 900 420 0 0 {name=MCT2_1 L=0.4 W=1.0 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 420 0 0 {name=MCT2_1 L=0.45 W=1.0 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 390 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 880 420 0 0 {name=l64 lab=KT2_1}
 C {lab_pin.sym} 920 420 0 0 {name=l65 lab=VSS}
@@ -111,7 +113,7 @@ C {lab_pin.sym} 1070 270 0 0 {name=l67 lab=NT2}
 C {lab_pin.sym} 1030 300 0 0 {name=l68 lab=G2}
 C {lab_pin.sym} 1070 300 0 0 {name=l69 lab=VSS}
 C {lab_pin.sym} 1070 330 0 0 {name=l70 lab=KT2_2}
-C {sky130_fd_pr/nfet_01v8.sym} 1050 420 0 0 {name=MCT2_2 L=0.4 W=1.0 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1050 420 0 0 {name=MCT2_2 L=0.45 W=1.0 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1070 390 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 1030 420 0 0 {name=l72 lab=KT2_2}
 C {lab_pin.sym} 1070 420 0 0 {name=l73 lab=VSS}
@@ -121,7 +123,7 @@ C {lab_pin.sym} 1220 270 0 0 {name=l75 lab=NT2}
 C {lab_pin.sym} 1180 300 0 0 {name=l76 lab=G3}
 C {lab_pin.sym} 1220 300 0 0 {name=l77 lab=VSS}
 C {lab_pin.sym} 1220 330 0 0 {name=l78 lab=KT2_3}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 420 0 0 {name=MCT2_3 L=0.4 W=1.0 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 420 0 0 {name=MCT2_3 L=0.45 W=1.0 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 390 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 1180 420 0 0 {name=l80 lab=KT2_3}
 C {lab_pin.sym} 1220 420 0 0 {name=l81 lab=VSS}
@@ -131,7 +133,7 @@ C {lab_pin.sym} 1370 270 0 0 {name=l83 lab=NT2}
 C {lab_pin.sym} 1330 300 0 0 {name=l84 lab=G4}
 C {lab_pin.sym} 1370 300 0 0 {name=l85 lab=VSS}
 C {lab_pin.sym} 1370 330 0 0 {name=l86 lab=KT2_4}
-C {sky130_fd_pr/nfet_01v8.sym} 1350 420 0 0 {name=MCT2_4 L=0.4 W=1.0 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1350 420 0 0 {name=MCT2_4 L=0.45 W=1.0 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1370 390 0 0 {name=l87 lab=VSS}
 C {lab_pin.sym} 1330 420 0 0 {name=l88 lab=KT2_4}
 C {lab_pin.sym} 1370 420 0 0 {name=l89 lab=VSS}
@@ -147,7 +149,7 @@ C {lab_pin.sym} 2270 270 0 0 {name=l95 lab=NT4}
 C {lab_pin.sym} 2230 300 0 0 {name=l96 lab=G0}
 C {lab_pin.sym} 2270 300 0 0 {name=l97 lab=VSS}
 C {lab_pin.sym} 2270 330 0 0 {name=l98 lab=KT4_0}
-C {sky130_fd_pr/nfet_01v8.sym} 2250 420 0 0 {name=MCT4_0 L=0.4 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2250 420 0 0 {name=MCT4_0 L=0.3 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2270 390 0 0 {name=l99 lab=VSS}
 C {lab_pin.sym} 2230 420 0 0 {name=l100 lab=KT4_0}
 C {lab_pin.sym} 2270 420 0 0 {name=l101 lab=VSS}
@@ -157,7 +159,7 @@ C {lab_pin.sym} 2420 270 0 0 {name=l103 lab=NT4}
 C {lab_pin.sym} 2380 300 0 0 {name=l104 lab=G1}
 C {lab_pin.sym} 2420 300 0 0 {name=l105 lab=VSS}
 C {lab_pin.sym} 2420 330 0 0 {name=l106 lab=KT4_1}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 420 0 0 {name=MCT4_1 L=0.4 W=1.0 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 420 0 0 {name=MCT4_1 L=0.3 W=1.0 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 390 0 0 {name=l107 lab=VSS}
 C {lab_pin.sym} 2380 420 0 0 {name=l108 lab=KT4_1}
 C {lab_pin.sym} 2420 420 0 0 {name=l109 lab=VSS}
@@ -167,7 +169,7 @@ C {lab_pin.sym} 2570 270 0 0 {name=l111 lab=NT4}
 C {lab_pin.sym} 2530 300 0 0 {name=l112 lab=G2}
 C {lab_pin.sym} 2570 300 0 0 {name=l113 lab=VSS}
 C {lab_pin.sym} 2570 330 0 0 {name=l114 lab=KT4_2}
-C {sky130_fd_pr/nfet_01v8.sym} 2550 420 0 0 {name=MCT4_2 L=0.4 W=1.0 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2550 420 0 0 {name=MCT4_2 L=0.3 W=1.0 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2570 390 0 0 {name=l115 lab=VSS}
 C {lab_pin.sym} 2530 420 0 0 {name=l116 lab=KT4_2}
 C {lab_pin.sym} 2570 420 0 0 {name=l117 lab=VSS}
@@ -177,7 +179,7 @@ C {lab_pin.sym} 2720 270 0 0 {name=l119 lab=NT4}
 C {lab_pin.sym} 2680 300 0 0 {name=l120 lab=G3}
 C {lab_pin.sym} 2720 300 0 0 {name=l121 lab=VSS}
 C {lab_pin.sym} 2720 330 0 0 {name=l122 lab=KT4_3}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 420 0 0 {name=MCT4_3 L=0.4 W=1.0 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 420 0 0 {name=MCT4_3 L=0.3 W=1.0 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2720 390 0 0 {name=l123 lab=VSS}
 C {lab_pin.sym} 2680 420 0 0 {name=l124 lab=KT4_3}
 C {lab_pin.sym} 2720 420 0 0 {name=l125 lab=VSS}
@@ -187,7 +189,7 @@ C {lab_pin.sym} 2870 270 0 0 {name=l127 lab=NT4}
 C {lab_pin.sym} 2830 300 0 0 {name=l128 lab=G4}
 C {lab_pin.sym} 2870 300 0 0 {name=l129 lab=VSS}
 C {lab_pin.sym} 2870 330 0 0 {name=l130 lab=KT4_4}
-C {sky130_fd_pr/nfet_01v8.sym} 2850 420 0 0 {name=MCT4_4 L=0.4 W=1.0 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2850 420 0 0 {name=MCT4_4 L=0.3 W=1.0 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2870 390 0 0 {name=l131 lab=VSS}
 C {lab_pin.sym} 2830 420 0 0 {name=l132 lab=KT4_4}
 C {lab_pin.sym} 2870 420 0 0 {name=l133 lab=VSS}
@@ -221,12 +223,12 @@ C {lab_pin.sym} 220 1030 0 0 {name=l153 lab=NC2}
 C {lab_pin.sym} 180 1060 0 0 {name=l154 lab=NC1}
 C {lab_pin.sym} 220 1060 0 0 {name=l155 lab=VSS}
 C {lab_pin.sym} 220 1090 0 0 {name=l156 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 940 0 0 {name=MC3KP L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 940 0 0 {name=MC3KP L=0.15 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 910 0 0 {name=l157 lab=VDD}
 C {lab_pin.sym} 380 940 0 0 {name=l158 lab=NC2}
 C {lab_pin.sym} 420 940 0 0 {name=l159 lab=VDD}
 C {lab_pin.sym} 420 970 0 0 {name=l160 lab=NC3}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1060 0 0 {name=MC3KN L=0.15 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1060 0 0 {name=MC3KN L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1030 0 0 {name=l161 lab=NC3}
 C {lab_pin.sym} 380 1060 0 0 {name=l162 lab=NC2}
 C {lab_pin.sym} 420 1060 0 0 {name=l163 lab=VSS}
@@ -269,7 +271,7 @@ C {lab_pin.sym} 770 1270 0 0 {name=l191 lab=NC2}
 C {lab_pin.sym} 730 1300 0 0 {name=l192 lab=G0}
 C {lab_pin.sym} 770 1300 0 0 {name=l193 lab=VSS}
 C {lab_pin.sym} 770 1330 0 0 {name=l194 lab=KC2_0}
-C {sky130_fd_pr/nfet_01v8.sym} 750 1420 0 0 {name=MCC2_0 L=0.4 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 750 1420 0 0 {name=MCC2_0 L=0.45 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 770 1390 0 0 {name=l195 lab=VSS}
 C {lab_pin.sym} 730 1420 0 0 {name=l196 lab=KC2_0}
 C {lab_pin.sym} 770 1420 0 0 {name=l197 lab=VSS}
@@ -279,7 +281,7 @@ C {lab_pin.sym} 920 1270 0 0 {name=l199 lab=NC2}
 C {lab_pin.sym} 880 1300 0 0 {name=l200 lab=G1}
 C {lab_pin.sym} 920 1300 0 0 {name=l201 lab=VSS}
 C {lab_pin.sym} 920 1330 0 0 {name=l202 lab=KC2_1}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1420 0 0 {name=MCC2_1 L=0.4 W=1.0 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1420 0 0 {name=MCC2_1 L=0.45 W=1.0 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1390 0 0 {name=l203 lab=VSS}
 C {lab_pin.sym} 880 1420 0 0 {name=l204 lab=KC2_1}
 C {lab_pin.sym} 920 1420 0 0 {name=l205 lab=VSS}
@@ -289,7 +291,7 @@ C {lab_pin.sym} 1070 1270 0 0 {name=l207 lab=NC2}
 C {lab_pin.sym} 1030 1300 0 0 {name=l208 lab=G2}
 C {lab_pin.sym} 1070 1300 0 0 {name=l209 lab=VSS}
 C {lab_pin.sym} 1070 1330 0 0 {name=l210 lab=KC2_2}
-C {sky130_fd_pr/nfet_01v8.sym} 1050 1420 0 0 {name=MCC2_2 L=0.4 W=1.0 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1050 1420 0 0 {name=MCC2_2 L=0.45 W=1.0 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1070 1390 0 0 {name=l211 lab=VSS}
 C {lab_pin.sym} 1030 1420 0 0 {name=l212 lab=KC2_2}
 C {lab_pin.sym} 1070 1420 0 0 {name=l213 lab=VSS}
@@ -299,7 +301,7 @@ C {lab_pin.sym} 1220 1270 0 0 {name=l215 lab=NC2}
 C {lab_pin.sym} 1180 1300 0 0 {name=l216 lab=G3}
 C {lab_pin.sym} 1220 1300 0 0 {name=l217 lab=VSS}
 C {lab_pin.sym} 1220 1330 0 0 {name=l218 lab=KC2_3}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1420 0 0 {name=MCC2_3 L=0.4 W=1.0 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1420 0 0 {name=MCC2_3 L=0.45 W=1.0 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1390 0 0 {name=l219 lab=VSS}
 C {lab_pin.sym} 1180 1420 0 0 {name=l220 lab=KC2_3}
 C {lab_pin.sym} 1220 1420 0 0 {name=l221 lab=VSS}
@@ -309,7 +311,7 @@ C {lab_pin.sym} 1370 1270 0 0 {name=l223 lab=NC2}
 C {lab_pin.sym} 1330 1300 0 0 {name=l224 lab=G4}
 C {lab_pin.sym} 1370 1300 0 0 {name=l225 lab=VSS}
 C {lab_pin.sym} 1370 1330 0 0 {name=l226 lab=KC2_4}
-C {sky130_fd_pr/nfet_01v8.sym} 1350 1420 0 0 {name=MCC2_4 L=0.4 W=1.0 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1350 1420 0 0 {name=MCC2_4 L=0.45 W=1.0 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1370 1390 0 0 {name=l227 lab=VSS}
 C {lab_pin.sym} 1330 1420 0 0 {name=l228 lab=KC2_4}
 C {lab_pin.sym} 1370 1420 0 0 {name=l229 lab=VSS}
@@ -325,7 +327,7 @@ C {lab_pin.sym} 2270 1270 0 0 {name=l235 lab=NC4}
 C {lab_pin.sym} 2230 1300 0 0 {name=l236 lab=G0}
 C {lab_pin.sym} 2270 1300 0 0 {name=l237 lab=VSS}
 C {lab_pin.sym} 2270 1330 0 0 {name=l238 lab=KC4_0}
-C {sky130_fd_pr/nfet_01v8.sym} 2250 1420 0 0 {name=MCC4_0 L=0.4 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2250 1420 0 0 {name=MCC4_0 L=0.3 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2270 1390 0 0 {name=l239 lab=VSS}
 C {lab_pin.sym} 2230 1420 0 0 {name=l240 lab=KC4_0}
 C {lab_pin.sym} 2270 1420 0 0 {name=l241 lab=VSS}
@@ -335,7 +337,7 @@ C {lab_pin.sym} 2420 1270 0 0 {name=l243 lab=NC4}
 C {lab_pin.sym} 2380 1300 0 0 {name=l244 lab=G1}
 C {lab_pin.sym} 2420 1300 0 0 {name=l245 lab=VSS}
 C {lab_pin.sym} 2420 1330 0 0 {name=l246 lab=KC4_1}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1420 0 0 {name=MCC4_1 L=0.4 W=1.0 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1420 0 0 {name=MCC4_1 L=0.3 W=1.0 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 1390 0 0 {name=l247 lab=VSS}
 C {lab_pin.sym} 2380 1420 0 0 {name=l248 lab=KC4_1}
 C {lab_pin.sym} 2420 1420 0 0 {name=l249 lab=VSS}
@@ -345,7 +347,7 @@ C {lab_pin.sym} 2570 1270 0 0 {name=l251 lab=NC4}
 C {lab_pin.sym} 2530 1300 0 0 {name=l252 lab=G2}
 C {lab_pin.sym} 2570 1300 0 0 {name=l253 lab=VSS}
 C {lab_pin.sym} 2570 1330 0 0 {name=l254 lab=KC4_2}
-C {sky130_fd_pr/nfet_01v8.sym} 2550 1420 0 0 {name=MCC4_2 L=0.4 W=1.0 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2550 1420 0 0 {name=MCC4_2 L=0.3 W=1.0 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2570 1390 0 0 {name=l255 lab=VSS}
 C {lab_pin.sym} 2530 1420 0 0 {name=l256 lab=KC4_2}
 C {lab_pin.sym} 2570 1420 0 0 {name=l257 lab=VSS}
@@ -355,7 +357,7 @@ C {lab_pin.sym} 2720 1270 0 0 {name=l259 lab=NC4}
 C {lab_pin.sym} 2680 1300 0 0 {name=l260 lab=G3}
 C {lab_pin.sym} 2720 1300 0 0 {name=l261 lab=VSS}
 C {lab_pin.sym} 2720 1330 0 0 {name=l262 lab=KC4_3}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 1420 0 0 {name=MCC4_3 L=0.4 W=1.0 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 1420 0 0 {name=MCC4_3 L=0.3 W=1.0 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2720 1390 0 0 {name=l263 lab=VSS}
 C {lab_pin.sym} 2680 1420 0 0 {name=l264 lab=KC4_3}
 C {lab_pin.sym} 2720 1420 0 0 {name=l265 lab=VSS}
@@ -365,7 +367,7 @@ C {lab_pin.sym} 2870 1270 0 0 {name=l267 lab=NC4}
 C {lab_pin.sym} 2830 1300 0 0 {name=l268 lab=G4}
 C {lab_pin.sym} 2870 1300 0 0 {name=l269 lab=VSS}
 C {lab_pin.sym} 2870 1330 0 0 {name=l270 lab=KC4_4}
-C {sky130_fd_pr/nfet_01v8.sym} 2850 1420 0 0 {name=MCC4_4 L=0.4 W=1.0 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2850 1420 0 0 {name=MCC4_4 L=0.3 W=1.0 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2870 1390 0 0 {name=l271 lab=VSS}
 C {lab_pin.sym} 2830 1420 0 0 {name=l272 lab=KC4_4}
 C {lab_pin.sym} 2870 1420 0 0 {name=l273 lab=VSS}

@@ -15,11 +15,11 @@ HERE = Path(__file__).resolve().parent
 # Each chain: IN -> stage 1 -> N1 -> stage 2 -> N2 -> ... -> N5 -> stage 6 -> OUT. Stages: (kind, nfet W,
 # pfet W, fingers); A is clk_buf's first stage, B its second, K the first stage's devices with the nfet
 # wider and the pfet narrower (the inverter that reads a loaded node, its threshold lowered).
-STAGES = [("A", 1.0, 2.5, 1), ("A", 1.0, 2.5, 1), ("K", 1.4, 1.6, 1),
+STAGES = [("A", 1.0, 2.5, 1), ("A", 1.0, 2.5, 1), ("K", 1.6, 1.4, 1),
           ("A", 1.0, 2.5, 1), ("K", 1.4, 1.6, 1), ("B", 3.0, 7.5, 2)]
 L_MIN = 0.15
 SWITCH = (0.42, 0.15)               # unit switch, nfet W x L (gate = the bit's local buffer)
-LOADED = {2: (1.0, 0.4), 4: (1.0, 0.4)}   # node: unit capacitor (NMOS gate W x L); N2, N4 in phase with IN
+LOADED = {2: (1.0, 0.45), 4: (1.0, 0.3)}  # node: unit capacitor (NMOS gate W x L); N2, N4 in phase with IN
 BITS = 5
 BUF_IN = (0.42, 1.0)                # first inverter of each bit's gate buffer, nfet / pfet W
 BUF_OUT = (0.42, 1.0)               # second inverter, one such unit per 2^k branches of each chain
@@ -33,11 +33,13 @@ IN and INB are the forwarded clock's two phases (grs_rx_clk's trunks CK and CKB)
 OUTB rising the odd one (CKDB). Both edges are made by the same edge of identical circuits, so they stay as far apart as the
 two phases at every code and corner, with no inverter between them (docs/notes/clk-ckdb-inverter-skew.md).
 Each chain, six inverters of clk_buf's devices (L 0.15): IN -> A -> N1 -> A -> N2* -> K -> N3 -> A -> N4* -> K -> N5 -> B -> OUT.
-A = clk_buf stage 1 (Wn 1 / Wp 2.5), B = clk_buf stage 2 (Wn 3 / Wp 7.5, two fingers); K = Wn 1.4 / Wp 1.6, the inverter that
-reads a loaded node (*), its threshold lowered so that the node's slow rise is read early and its fall late: the bank slows
-a node's rise more than its fall, and K gives the high phase back (OUT high 355..618 ps over codes and corners).
+A = clk_buf stage 1 (Wn 1 / Wp 2.5), B = clk_buf stage 2 (Wn 3 / Wp 7.5, two fingers); K = the inverter that reads a loaded
+node (*), clk_buf's first-stage devices with the threshold lowered (Wn 1.6 / Wp 1.4 after N2, Wn 1.4 / Wp 1.6 after N4), so that
+the node's slow rise is read early and its fall late: the bank slows a node's rise more than its fall, and K gives the high
+phase back, which N4 needs to reach its rail at ss, code 31.
 Load: a 5-bit binary bank on N2 and on N4 (the nodes in phase with IN); unit branch = nfet switch W 0.42 L 0.15 (gate: the
-bit's local buffer) in series with an NMOS gate capacitor W 1 L 0.4 (source, drain, body at VSS). Bit k is 2^k unit branches.
+bit's local buffer) in series with an NMOS gate capacitor (source, drain, body at VSS), W 1 L 0.45 on N2, W 1 L 0.3 on N4 (the
+second node gets the smaller share: its high phase is the shorter). Bit k is 2^k unit branches.
 Why only nodes in phase with IN: an nfet switch passes a rise only up to VDD - Vtn and its capacitor keeps charging in weak
 inversion while the node is high, so the node's FALL carries a memory of its high time; on an in-phase node that fall makes
 OUT's falling edge, and OUT's rising edge (the sampling instant) starts from discharged capacitors (docs/notes/clk-dly-duty-memory.md).
