@@ -145,3 +145,17 @@ def test_energy_figures_from_the_files():
     energy[:, 1] *= 2
     with pytest.raises(meas.MeasureError):
         jb.energy_figures(supply, energy, order, groups, VDD, W0, W1, BITS)
+
+
+# ---- the delay cell's bench watches every inner node of the netlisted cell ---------------------------
+
+def test_dly_bench_settling_covers_every_inner_node():
+    import re
+    cell = (ROOT / "build" / "cells" / "dly_cell.spice").read_text()
+    inner = set(re.findall(r"\b(N[TC]\d+)\b", cell))
+    assert inner, "build/cells/dly_cell.spice has no inner chain nodes: run `make netlists`"
+    deck = (ROOT / "benches" / "blocks" / "dly_cell.cir").read_text()
+    watched = re.search(r"(?m)^foreach nd (.*)$", deck).group(1).split()
+    saved = set(re.findall(r"v\(xdut\.(n[tc]\d+)\)", deck))
+    assert {n.upper() for n in watched if n.startswith("xdut.")} == {f"XDUT.{n}" for n in inner}
+    assert {n.upper() for n in saved} == inner

@@ -13,9 +13,9 @@
 * cell's settling after a code change (the measured edge's preceding input falling edge at least xmin =
 * 1.2 ns after it: at ss, sequential codes, 0.8 ns left up to 9 ps, 1.25 ns up to 3 ps, 1.75 ns under
 * 1.2 ps, docs/notes/clk-dly-deck-cost.md), one measured cycle of each phase and the cell's delay, so
-* that the measured edge has left the cell 50 ps before the next change. 4.5 ns (not 4) keeps xmin at
-* ss, code 31 (the longest delay, 1.53 ns), whatever the phase of the inputs against the slots: with 4
-* ns one phase's last edge came 0.83 ns after the change (a development run at ss).
+* that the measured edge has left the cell 50 ps before the next change. 4.5 ns (not 4) kept xmin at
+* ss, code 31 for the previous ten-inverter cell (1.53 ns of delay there); the present cell's longest
+* delay is about 0.75 ns (ss, code 31), so the slot has room to spare and is kept as it was.
 *
 * The cell, as netlists/grs_rx.spice and grs_rx_clk.spice use it:
 * - IN and INB: the forwarded clock's two phases, 1 GHz, 0 to {vdd}, 40 ps edges, INB rising 500 ps
@@ -56,10 +56,9 @@
 * An Error line is also printed when a delay is outside 0..2500 ps, when a measured edge comes after
 * the next code change or with less settling than xmin, when the duty run's two periods differ by more
 * than 1 ps, or when a node stays 15 % of VDD or more from a rail (an edge that does not complete).
-* Cost: about 440 kit transistors for 144.4 ns and 12 ns: ngspice's analysis time 190 s at ss and
-* 138 s at ff in the blocks bench (runs hcost/blocks_{ss,ff}; shared machine), 163 s at tt
-* and 144 s at ss alone (runs hcost/dcnew2_tt, dcnew2_ss); 0.37 GB. The deck of four copies took
-* 706 / 699 CPU s (tt / ss) and 2.2 GB.
+* Cost: 294 kit transistors (the cell's 84, two slicers of 93, two ckb_dummy of 8, two clk_buf of 4) for 144.4 ns
+* and 12 ns: ngspice's analysis time 86 s at ss in the blocks bench (run clock/blocks3_ss of the work
+* folder, a shared machine); the previous ten-inverter cell's deck took 190 s there.
 
 * ---- parameters
 * t1: code 1's slot starts; tslot: one code's slot; tedge: the S pins' edges; hw: the input phases'

@@ -21,9 +21,9 @@ capacitive load sits on the two nodes that are in phase with the input.
 | part | devices | sizes (um) | why |
 |---|---|---|---|
 | A | clk_buf's first stage | nfet 1 / pfet 2.5, L 0.15 | the specification's buffer "matched to those clock buffers": the same devices as the trunks' clk_buf, so the insertion delay tracks the clock tree over supply and temperature; IN sees one A gate, as before (the lane's `dly_cin`) |
-| K (reads N2, N4) | clk_buf's first-stage devices, the nfet wider and the pfet narrower | nfet 1.4 / pfet 1.6 | the bank slows its node's rise much more than its fall; a reader with a lowered threshold takes the slow rise early and the fall late, which gives OUT's high phase back (without it OUT's high phase vanished at code 31: docs/notes/clk-dly-one-loaded-node.md). Wn 2 / Wp 1 gave too much back (OUT high 70..78 %) |
+| K (reads N2, N4) | clk_buf's first-stage devices, the nfet wider and the pfet narrower | after N2 nfet 1.6 / pfet 1.4, after N4 nfet 1.4 / pfet 1.6 | the bank slows its node's rise much more than its fall; a reader with a lowered threshold takes the slow rise early and the fall late, which gives the high phase back (without it OUT's high phase vanished at code 31: docs/notes/clk-dly-one-loaded-node.md); N2's reader the more, so that N4's high phase is long enough for N4 to reach its rail at ss, code 31 (with 1.4 / 1.6 there it stayed 20 % of VDD short). Wn 2 / Wp 1 on both gave too much back (OUT high 70..78 %) |
 | B (drives OUT) | clk_buf's second stage | nfet 3 / pfet 7.5, two fingers | drives a slicer's CLK and a des2to8 pin (or ckb_dummy) with a sharp edge |
-| bank on N2 and N4 (each chain) | 5 bits; bit k = 2^k unit branches (mult 2^k): nfet switch 0.42 / 0.15 in series with an NMOS gate capacitor (source, drain, body at VSS) | unit capacitor 1 x 0.4 | identical units, so the weights are binary by construction (docs/notes/clk-dly-finger-switches.md); the NMOS capacitor behind an nfet switch loads its node only in a window around the 50 % point (docs/notes/clk-dly-settling.md); 1 x 0.4 um gives 349..382 ps of range over the two banks |
+| bank on N2 and N4 (each chain) | 5 bits; bit k = 2^k unit branches (mult 2^k): nfet switch 0.42 / 0.15 in series with an NMOS gate capacitor (source, drain, body at VSS) | unit capacitor 1 x 0.45 on N2, 1 x 0.3 on N4 | identical units, so the weights are binary by construction (docs/notes/clk-dly-finger-switches.md); the NMOS capacitor behind an nfet switch loads its node only in a window around the 50 % point (docs/notes/clk-dly-settling.md); the two banks give 323..362 ps of range; N4, whose high phase is the shorter, gets the smaller share |
 | gate buffers (shared by both chains) | per bit: MBIk nfet 0.42 / pfet 1, then MBGk the same unit with mult 2^(k+1) | | every unit branch sees the same gate-drive impedance; each S pin sees one small gate |
 | wire estimates | Cw 6 fF on each loaded node, 2 fF on N1, N3, N5, OUT and OUTB | | about 30 um (the node with its bank) and 10 um of metal 1-2 at 0.2 fF/um |
 
@@ -66,18 +66,30 @@ duty_skew_code31_ps. Runs: `signoff sim signoff/jiroa.toml blocks --corner X --o
 
 ## Energy
 
-Prototype deck v16 ($RUNS/clock/x/r/v16, the cell as generated here, its own supply through a 0 V
-ammeter, OUT and OUTB loads included, mean over two settled periods at 1 GHz), pJ per bit at 2 Gb/s:
+Prototype deck v20 ($RUNS/clock/x/r/v20: these sizes, written as plain SPICE by the prototype
+generator; schematic-level devices; the cell's own supply through a 0 V ammeter, the OUT and OUTB
+loads' charge included, mean over two settled periods at 1 GHz), pJ per bit at 2 Gb/s:
 
 | code | tt | ss | ff |
 |---|---|---|---|
 | 0 | 0.42 | 0.39 | 0.46 |
-| 16 | 0.58 | 0.52 | 0.67 |
+| 16 | 0.58 | 0.51 | 0.66 |
 | 31 | 0.70 | 0.58 | 0.84 |
 
-(the previous cell: 1.1..1.8 pJ/b at tt over its codes). Of the code-0 figure about 0.12 pJ/b is the
-two output loads (two slicer clocks, des2to8's pin and ckb_dummy); the rest is the twelve inverters;
+(the previous cell: 1.1..1.8 pJ/b at tt over its codes, 1.87 pJ/b in the lane at code 25). The code-0
+figure is the twelve inverters and the two outputs' loads (two slicer clocks, des2to8's pin and
+ckb_dummy; their share, by an estimate of about 37 fF a phase, some 0.12 pJ/b, not measured apart);
 each code adds the share of the banks that it switches in.
+
+The same deck's delays (rising, IN to OUT, ps), code 0 / 16 / 31, and its settling at code 31:
+
+| | tt | ss | ff |
+|---|---|---|---|
+| delay | 336.7 / 525.3 / 698.5 | 429.3 / 616.9 / 752.4 | 268.1 / 449.7 / 624.4 |
+| range | 361.8 | 323.1 | 356.3 |
+| OUT high time (500 + fall - rise), code 0 / 31 | 596 / 403 | 635 / 458 | 579 / 398 |
+| duty skew at code 31 for a 13 ps duty error of the inputs | 6.1 | 24.3 | 2.1 |
+| worst inner node at code 31: N4's top, % of VDD short of the rail | 11.8 | 12.5 | 6.0 |
 
 ## Not run
 

@@ -29,5 +29,13 @@ banks on the out-of-phase nodes (v5, v6) slow OUT's rise as well, and the pulse 
 **Fix.** Two banks, on N2 and N4 (in phase with IN), each read by an inverter K of Wn 1.4 / Wp 1.6
 (clk_buf's first-stage devices with the threshold lowered: the slow rise is read early, the fall late),
 so that the high phase comes back without moving the memory onto the sampling edge: deck v16, OUT high
-583 / 496 / 355 ps at codes 0 / 16 / 31 (tt), range 382 / 349 / 375 ps (tt / ss / ff), every code live;
-cells/dly_cell.md has the block bench's figures. v13's Wn 2 / Wp 1 gave too much back.
+583 / 496 / 355 ps at codes 0 / 16 / 31 (tt), range 382 / 349 / 375 ps (tt / ss / ff), every code live.
+v13's Wn 2 / Wp 1 gave too much back.
+
+**Then (measured).** The block bench at ss on v16 ($RUNS/clock/blocks_ss, benches/blocks/dly_cell.cir)
+stopped on its settling check: at code 31 a node stayed 20.1 % of VDD short of the high rail
+(settle_high_pct); the prototype deck found it to be N4 (top 1.345 V of 1.71 V), the second bank's node,
+whose high phase is shortened by the first bank's slow rise. A stronger driver of N4 (Wn 0.7 / Wp 3.5,
+v18) cut the range at ss to 226 ps; units 1 x 0.3 on N4 (v19) left it at 15.4 %. **Fix:** N2's reader
+Wn 1.6 / Wp 1.4 (more of the high phase given back before N4) and units 1 x 0.45 on N2, 1 x 0.3 on N4
+(v20): N4 within 12.5 % of its rail at ss, range 362 / 323 / 356 ps (tt / ss / ff).
