@@ -843,7 +843,7 @@ def lane(env):
     body, groups = energy_deck(body, read_subckts(netlist_texts(env)))
     write_line, order = energy_writes(groups)
     body = body.replace("\n.endc", f"\n{write_line}\n.endc", 1)
-    deck_params = [".param dly_cin=4.3f  $ dly_cell's input capacitance on each phase: one clk_buf first stage (cells/dly_cell.md)",
+    deck_params = [".param dly_cin=4.3f  $ dly_cell's input capacitance on each phase, 4.34 fF at tt (cells/dly_cell.md)",
                    ".param fe_load=20f    $ two slicer inputs on each front-end output of an aggressor's receiver"]
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     folder, text = run_deck(env, "lane", "Jiroa one-bit lane, PRBS7 through pads and channel",

@@ -39,10 +39,10 @@ a third in phase would shorten the high phase further (docs/notes/clk-dly-one-lo
 Why two chains: the odd slicer's clock used to be an inverter after CKD, and came 0.18..0.26 UI late
 (docs/notes/clk-ckdb-inverter-skew.md). Both sampling edges are rising edges of identical circuits
 driven by the two phases.
-Input: IN and INB each see one A stage, as in the previous cell (4.33 fF at tt measured there with N1
-loaded; here N1 carries 2 fF and the next A gate). The lane's stand-in for the other 15 cells,
-`dly_cin` = 4.3 fF on each trunk in benches/jiroa_bench.py, is kept; it was not measured again on
-this cell.
+Input: IN and INB each see one A stage, as in the previous cell: 4.34 / 4.34 / 4.45 fF at code 0 and
+4.33 / 4.34 / 4.45 fF at code 31 (tt / ss / ff; charge drawn through a 0 V ammeter over a rising edge
+from a clk_buf, over VDD; deck $RUNS/clock/cin/cin_X.sp, not committed). The lane's stand-in for the
+other 15 cells, `dly_cin` = 4.3 fF on each trunk in benches/jiroa_bench.py, stays.
 
 ## What the change costs and buys
 
