@@ -1,0 +1,29 @@
+# The lane's energy, block by block
+
+**How it is measured.** The lane bench (benches/jiroa_bench.py, `lane`) writes the victim's
+transmitter (grs_tx: ser8to2 and grs_tx_drv's two predrivers and two pumps) and this bit's receiver
+(grs_rx: fe_wired, dly_cell, the two sa_slicer, des2to8, ckb_dummy) out in the deck, the same circuit
+with the same nodes under new names (`energy_deck`: XRX's XDLY becomes XRX_XDLY, its node CKD stays
+xrx.ckd), and gives each of those blocks its rail through its own 0 V ammeter in the deck; the IP's
+netlists hold no ammeter. ngspice's `.probe` reaches only the top level's instances (`.probe
+i(XRX.XDLY,10)` is ignored with a warning), hence the written-out levels. The clock lane's
+transmitter and the receiver's clock path keep their ammeters (VICT, VICR) and count as sixteenths, as
+the energy figure counts them. `energy_figures` integrates every ammeter over the same 24 bytes as
+`energy_pj_per_bit` (meas.energy_breakdown) and fails when the parts do not add up to that figure
+within 0.005 pJ/b (a block on the rail without its own ammeter, or one counted twice), or when a block
+on a rail belongs to no group. Cost: 11 more 0 V sources in a deck of some 2,000 devices; the run
+below took 5.47 CPU s a bit (an earlier lane run at tt: 4.5 CPU s a bit, docs/notes/lane-delay-code.md, on a less loaded machine; the
+breakdown's own share was not measured apart).
+
+**The lane at tt** (`signoff sim signoff/jiroa.toml lane --corner tt --out $RUNS/clock/lane_tt`,
+schematic with the extracted front end; the delay cell of deck v16 in
+docs/notes/clk-dly-one-loaded-node.md, one step before the committed sizes, and grs_rx_clk's dummy
+slicers clocked by the trunks, one step before the committed precharged ones): 0 errors in 274 bits,
+sampling margin 0.404 UI (even 202 / 266 ps, odd 210 / 259 ps early / late), trained delay code 19,
+pad eye 170.1 mV and 0.9525 UI, energy 6.108 pJ/b (7.34 before the new delay cell), of which, pJ/b:
+
+| pumps | predrivers | serialiser | front end | slicers | deserialiser and its pin load | delay cell | clock path / 16 | clock driver / 16 |
+|---|---|---|---|---|---|---|---|---|
+| 1.58 | 1.33 | 0.44 | 1.01 | 0.24 | 0.51 | 0.61 | 0.20 | 0.18 |
+
+The parts add up to 6.109 pJ/b.
