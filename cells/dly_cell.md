@@ -48,26 +48,26 @@ other 15 cells, `dly_cin` = 4.3 fF on each trunk in benches/jiroa_bench.py, stay
 
 | | previous cell (ten inverters, eight banks) | this cell (block runs below) |
 |---|---|---|
-| insertion delay, code 0, IN to OUT, tt / ss / ff | 659 / 884 / 507 ps | TT_D0 / 419.7 / 263.6 ps |
-| range, tt / ss / ff (row: at least 250) | 580 / 649 / 533 ps | TT_RANGE / 322.1 / 356.0 ps |
-| largest step (row: at most 25) | 19.3 / 21.9 / 17.7 ps | TT_STEP / 12.14 / 11.92 ps |
-| clock pad to CKD, code 0, tt / ss / ff | 1089 / 1438 / 854 ps | TT_CKD0 / 1010 / 639 ps |
+| insertion delay, code 0, IN to OUT, tt / ss / ff | 659 / 884 / 507 ps | 329.8 / 419.7 / 263.6 ps |
+| range, tt / ss / ff (row: at least 250) | 580 / 649 / 533 ps | 361.4 / 322.1 / 356.0 ps |
+| largest step (row: at most 25) | 19.3 / 21.9 / 17.7 ps | 12.16 / 12.14 / 11.92 ps |
+| clock pad to CKD, code 0, tt / ss / ff | 1089 / 1438 / 854 ps | 791.8 / 1010 / 639 ps |
 | dead codes in the clock path | 30, 31 at ss | none at any corner |
-| ckdb_minus_ckd over the codes | tt 1.8..16.9, ss 12.2..85.8, ff -1.9..1.8 ps | tt TT_SKEW, ss 8.3..47.4, ff -5.8..-4.3 ps |
-| energy of the cell in the lane at tt | 1.87 pJ/b (code 25) | 0.61 pJ/b (code 19; the lane's run, below) |
+| ckdb_minus_ckd over the codes | tt 1.8..16.9, ss 12.2..85.8, ff -1.9..1.8 ps | tt -1.9..3.3, ss 8.3..47.4, ff -5.8..-4.3 ps |
+| energy of the cell in the lane at tt | 1.87 pJ/b (code 25) | 0.61 pJ/b (code 19; a lane run on the prototype v16 sizes, docs/notes/lane-energy-breakdown.md) |
 
 What it costs: the range is no longer a whole UI, so it holds a centring code only because the clock
 path's drift over the corners is now smaller (the sampling point against the data, T(0) = clock pad to
-CKD at code 0 less data pad to the data front end's output, modulo 500 ps: tt TT_T0, ss 441, ff 83 ps;
-the centre needs T = 0 modulo 500 ps, so tt needs TT_SHIFT ps of the range, ss 59 ps, and ff 417 ps of its
+CKD at code 0 less data pad to the data front end's output, modulo 500 ps: tt 229, ss 441, ff 83 ps;
+the centre needs T = 0 modulo 500 ps, so tt needs 271 ps of the range, ss 59 ps, and ff 417 ps of its
 354, which leaves ff's last code some 60 ps early of the centre; the slicer's own aperture is not in
 T). And the steps are about 12 ps where the logic's deskew constants (EARLY_TO_BEST = 14 and
 BEST_TO_LATE = 8 codes, docs/notes/dsk-cut-eye.md) were set for about 18 ps: at ss the eye is cut by
-the range's start and the logic takes 8 codes (97 ps instead of about 170) before its late edge. The
+the range's start and the logic takes 8 codes (97 ps instead of about 160) before its late edge. The
 bus run's timing margin (stretch row, model estimate) went from 0.298 to 0.144 UI at ss (bit 8, odd
 slicer, code 12: 0.675 UI to the early wall, 0.144 UI to the late one) and from 0.253 to 0.300 UI at ff
-(bit 8, odd, code 28); at tt TT_TM. Every bit still trains, with 0 errors in 10^6 bits a bit, at every
-corner. Setting the two constants to the new step (about 21 and 12 codes) would give ss's margin back;
+(bit 8, odd, code 28); at tt 0.380 UI (before 0.327; bit 12, odd, code 20). Every bit still trains,
+with 0 errors in 10^6 bits a bit, at every corner (training_word_clocks 23,133 / 23,207 / 23,059). Setting the two constants to the new step (about 21 and 12 codes) would give ss's margin back;
 that is a change of the logic (rtl/jiroa_deskew.sv and its unit bench) and was not made here.
 
 ## Block bench (benches/blocks/dly_cell.cir, schematic)
@@ -81,15 +81,15 @@ duty_skew_code31_ps. Runs `signoff sim signoff/jiroa.toml blocks --corner X --ou
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| delay, code 0 / 16 / 31 (IN rising to OUT rising) | TT_D | 419.7 / 607.1 / 741.7 ps | 263.6 / 445.1 / 619.6 ps |
-| range (delay_range_ps; row at least 250) | TT_RANGE ps | 322.1 ps | 356.0 ps |
-| largest / smallest step (delay_step_ps; row at most 25) | TT_STEPS ps | 12.14 / 7.70 ps | 11.92 / 10.46 ps |
-| steps that do not increase the delay | TT_NM | 0 | 0 |
-| worst skew: OUTB rising - OUT rising - 500 ps, over 32 codes | TT_SK | 0.01 ps | 0.01 ps |
-| OUT high time (500 + falling delay - rising delay), code 0 / 16 / 31 | TT_HI | 637 / 555 / 463 ps | 579 / 499 / 399 ps |
-| settling at code 31: worst distance from the low / high rail over a period | TT_SET | 10.4 / 11.7 % | 0.9 / 5.7 % |
-| duty_skew_code31_ps: what the cell adds to a 13 ps duty error of its inputs | TT_DS | 24.2 ps | 2.0 ps |
-| ngspice's analysis time of the deck (shared machine) | TT_CPU | 86 s | 97 s |
+| delay, code 0 / 16 / 31 (IN rising to OUT rising) | 329.8 / 518.3 / 691.2 ps | 419.7 / 607.1 / 741.7 ps | 263.6 / 445.1 / 619.6 ps |
+| range (delay_range_ps; row at least 250) | 361.4 ps | 322.1 ps | 356.0 ps |
+| largest / smallest step (delay_step_ps; row at most 25) | 12.16 / 10.80 ps | 12.14 / 7.70 ps | 11.92 / 10.46 ps |
+| steps that do not increase the delay | 0 | 0 | 0 |
+| worst skew: OUTB rising - OUT rising - 500 ps, over 32 codes | 0.01 ps | 0.01 ps | 0.01 ps |
+| OUT high time (500 + falling delay - rising delay), code 0 / 16 / 31 | 596 / 518 / 406 ps | 637 / 555 / 463 ps | 579 / 499 / 399 ps |
+| settling at code 31: worst distance from the low / high rail over a period | 2.7 / 10.9 % | 10.4 / 11.7 % | 0.9 / 5.7 % |
+| duty_skew_code31_ps: what the cell adds to a 13 ps duty error of its inputs | 6.0 ps | 24.2 ps | 2.0 ps |
+| ngspice's analysis time of the deck (shared machine) | 60 s | 86 s | 97 s |
 
 Clock-path deck (benches/blocks/clock_path.cir: the clock lane's transmitter, the package line,
 grs_rx_clk, this cell stepped through its codes on the trunks, the other 15 as 4.3 fF each), the same
@@ -97,14 +97,14 @@ runs:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| pad rising to CKD rising, code 0 | TT_CKD0 ps | 1010.0 ps | 638.7 ps |
-| CKD range over the live codes / its largest step | TT_CR | 310.7 / 12.5 ps | 354.3 / 12.1 ps |
-| dead codes | TT_DEAD | none | none |
-| pad to the trunks CK / CKB | TT_TR | 589.0 / 598.4 ps | 374.4 / 368.9 ps |
-| clock front end, rising / falling (pad to OUTP - OUTN) | TT_CFE | 65.6 / 71.5 ps | 53.6 / 47.8 ps |
-| data front end, rising / falling (data_fe.cir) | TT_DFE | 69.4 / 72.6 ps | 56.0 / 48.1 ps |
-| clk_data_fe_delay_diff_ps | TT_DIFF | -3.78 ps | -2.36 ps |
-| grs_rx_clk's supply power (clk_path_power_mw) | TT_PW | 4.81 mW | 7.05 mW |
+| pad rising to CKD rising, code 0 | 791.8 ps | 1010.0 ps | 638.7 ps |
+| CKD range over the live codes / its largest step | 357.8 / 12.3 ps | 310.7 / 12.5 ps | 354.3 / 12.1 ps |
+| dead codes | none | none | none |
+| pad to the trunks CK / CKB | 460.7 / 459.0 ps | 589.0 / 598.4 ps | 374.4 / 368.9 ps |
+| clock front end, rising / falling (pad to OUTP - OUTN) | 59.9 / 56.9 ps | 65.6 / 71.5 ps | 53.6 / 47.8 ps |
+| data front end, rising / falling (data_fe.cir) | 62.3 / 57.8 ps | 69.4 / 72.6 ps | 56.0 / 48.1 ps |
+| clk_data_fe_delay_diff_ps | -2.41 ps | -3.78 ps | -2.36 ps |
+| grs_rx_clk's supply power (clk_path_power_mw) | 5.78 mW | 4.81 mW | 7.05 mW |
 
 The rows of the specification met at ss and ff by these runs: delay_range, delay_step,
 delay_monotonic, model_bus_errors (0 in 10^6 bits a bit), training_time (23,207 / 23,059 word clocks).
@@ -136,7 +136,14 @@ The same deck's delays (rising, IN to OUT, ps), code 0 / 16 / 31, and its settli
 | duty skew at code 31 for a 13 ps duty error of the inputs | 6.1 | 24.3 | 2.1 |
 | worst inner node at code 31: N4's top, % of VDD short of the rail | 11.8 | 12.5 | 6.0 |
 
+## The lane
+
+The lane at tt ran on the prototype v16 sizes and with grs_rx_clk's dummies clocked (one step before
+each of the committed versions): 0 errors in 274 bits, sampling margin 0.404 UI, energy 6.108 pJ/b
+with 0.61 pJ/b in the delay cell (docs/notes/lane-energy-breakdown.md).
+
 ## Not run
 
 Mismatch between the two chains (no Monte Carlo), supply noise on the cell, layout; the lane at ss and
-ff with this cell.
+ff with this cell; the lane at tt on the committed sizes (see the report of the run, if any, in
+docs/notes/lane-energy-breakdown.md).
