@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Jiroa's bench script: the command benches `blocks` and `lane` of signoff/jiroa.toml.
 
-    python3 benches/jiroa_bench.py blocks   each block's figures (driver current, return loss, delay cell),
+    python3 benches/jiroa_bench.py blocks   each block's figures (transmitter swing, driver current, return loss,
+                                            delay cell),
                                             then the characterisation and fit of the model's parameters
     python3 benches/jiroa_bench.py ibis     the driver's held-voltage currents alone (benches/blocks/drv_iv.cir, also
                                             run by `blocks`), for the IBIS file's I-V tables
@@ -502,7 +503,7 @@ def fit_model(env, clock_beside=None):
 
 # The lane's trim and delay codes are those that the logic found on the model at this corner
 # (train(), lane_codes()): the victim stands for bit LANE_BIT of the bus.
-DLY_BITS = 5        # delay code bits of dly_cell (DLY4..DLY0): 32 codes, about 350..380 ps at every corner
+DLY_BITS = 5        # delay code bits of dly_cell (DLY4..DLY0): 32 codes, 320..360 ps of range over the corners (cells/dly_cell.md)
 N_BYTES = 36        # 288 PRBS7 bits; the first bytes fill the pipeline, at least 254 bits are compared
 SEEDS = {"victim": 0x7F, "agg1": 0x35, "agg2": 0x5A}    # other PRBS7 starting states for the aggressors
 
@@ -872,7 +873,7 @@ def lane(env):
     body, groups = energy_deck(body, read_subckts(netlist_texts(env)))
     write_line, order = energy_writes(groups)
     body = body.replace("\n.endc", f"\n{write_line}\n.endc", 1)
-    deck_params = [".param dly_cin=4.3f  $ dly_cell's input capacitance on each phase: one clk_buf first stage (cells/dly_cell.md)",
+    deck_params = [".param dly_cin=4.3f  $ dly_cell's input capacitance on each phase, 4.34 fF at tt (cells/dly_cell.md)",
                    ".param fe_load=20f    $ two slicer inputs on each front-end output of an aggressor's receiver"]
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     folder, text = run_deck(env, "lane", "Jiroa one-bit lane, PRBS7 through pads and channel",

@@ -20,7 +20,8 @@ gates stay low whatever D and CK do, and no switch of the pump meets the line. P
 DPS = DNS = 1 and follows CKB: the pre-charge runs on every period, so the storage capacitor stays
 charged and the first drive after IDLE falls carries a full charge. IDLEB's nfet is the bottom of each
 NAND3's stack (always on in mission: it adds a little resistance to XP's fall, which starts the drive only
-through the NOR2 after PRE has fallen, so it is not on the timing path) and its pfet is 1 µm beside the
+through the NOR2 after PRE has fallen, so it is not on the timing path: XP falls one stage after CK
+rises, PRE two; reasoned, and the drive-start margins below are measured with it in place) and its pfet is 1 µm beside the
 data pfet. IDLE is a static level from the logic (tx_idle); its inverter is 0.5 / 1 µm.
 
 Non-overlap by logic: each step waits for the final node of the step before it.
@@ -58,7 +59,7 @@ Scaled to the pump's 0.64 pF storage capacitor and its 48 / 24 µm pre-charge an
 
 | gate | devices | reason |
 |---|---|---|
-| NOR2 → DPOS, DNEG | 2 × pfet 10 µm (2 fingers) in series; lvt 6 µm (2 fingers) on XP/XN; lvt 0.5 µm on PRE | the series pfets give the drive's rising edge into M4+M1 or M3+M2 (24 µm of gate plus Miller, plus 8 fF wire); the lvt 6 µm gives the fast fall that ends the drive and starts the pre-charge interlock; the PRE pull-down never has to switch a drive (PRE rises only after the drive gate is low). 12 µm pfets gave 4 mV more swing for 0.04 pJ/b more |
+| NOR2 → DPOS, DNEG | 2 × pfet 10 µm (2 fingers) in series; lvt 6 µm (2 fingers) on XP/XN; lvt 0.5 µm on PRE | the series pfets give the drive's rising edge into M4+M1 or M3+M2 (24 µm of gate plus Miller, plus 8 fF wire); the lvt 6 µm gives the fast fall that ends the drive and starts the pre-charge interlock; the PRE pull-down never has to switch a drive (PRE rises only after the drive gate is low). 12 µm pfets (with a 10 µm PRE pfet) gave 3.5 mV more swing at tt for 0.04 pJ/b more ($RUNS/pump/s9_tt, q1 against q2) |
 | NAND3 → PREB | pfet 16 µm (4 fingers) on CKB; 3 × lvt 10 µm (2 fingers) in series; pfets 1 µm on DPS, DNS | the 16 µm pfet ends pre-charge fast (M5 is 48 µm); the stack starts pre-charge into the same load; DNS and DPS are the top devices so that the stack's inner nodes cannot pull PREB down by charge sharing while a drive is on (docs/notes/tx-precharge-window.md) |
 | INV → PRE | lvt 8 µm (2 fingers), pfet 8 µm (2 fingers) | the fall ends M0's pre-charge and releases the drive: M0 (24 µm) plus the two NOR2 pfets (20 µm) plus wire |
 | NAND3 → XP, XN | pfet 4 µm on CK, 1 µm on D, 1 µm on IDLEB; 3 × nfet 3 µm | XP/XN rising ends the drive (into the NOR2's 10 µm pfet and 6 µm nfet) |
@@ -76,7 +77,7 @@ the finger widths (2.5..5 µm) are among those the previous version used.
 Wire loads (estimated, 0.2 fF/µm): Cw_PRE, Cw_PREB, Cw_DPOS, Cw_DNEG 8 fF each (40 µm to the pump's
 gates); the internal nets are local and carry none.
 
-## Figures (schematic; design bench $RUNS/pump/tab_cs_C, variant cs178: the final sizes)
+## Figures (the transmitter's schematics, the front end's extraction; design bench $RUNS/pump/tab_cs_C, variant cs178: the final sizes)
 
 Design bench (build/work/pump/dev.py, not committed): grs_tx_drv's two predrivers and two pumps (the
 pumps as copies of grs_pump with the same sizes) into the package channel (channel/pkg_channel.spice,
