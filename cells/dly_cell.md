@@ -54,7 +54,7 @@ other 15 cells, `dly_cin` = 4.3 fF on each trunk in benches/jiroa_bench.py, stay
 | clock pad to CKD, code 0, tt / ss / ff | 1089 / 1438 / 854 ps | 791.8 / 1010 / 639 ps |
 | dead codes in the clock path | 30, 31 at ss | none at any corner |
 | ckdb_minus_ckd over the codes | tt 1.8..16.9, ss 12.2..85.8, ff -1.9..1.8 ps | tt -1.9..3.3, ss 8.3..47.4, ff -5.8..-4.3 ps |
-| energy of the cell in the lane at tt | 1.87 pJ/b (code 25) | 0.61 pJ/b (code 19; a lane run on the prototype v16 sizes, docs/notes/lane-energy-breakdown.md) |
+| energy of the cell in the lane at tt | 1.87 pJ/b (code 25) | 0.61 pJ/b (code 19, $RUNS/clock/lane2_tt) |
 
 What it costs: the range is no longer a whole UI, so it holds a centring code only because the clock
 path's drift over the corners is now smaller (the sampling point against the data, T(0) = clock pad to
@@ -138,12 +138,12 @@ The same deck's delays (rising, IN to OUT, ps), code 0 / 16 / 31, and its settli
 
 ## The lane
 
-The lane at tt ran on the prototype v16 sizes and with grs_rx_clk's dummies clocked (one step before
-each of the committed versions): 0 errors in 274 bits, sampling margin 0.404 UI, energy 6.108 pJ/b
-with 0.61 pJ/b in the delay cell (docs/notes/lane-energy-breakdown.md).
+The lane at tt on these sizes ($RUNS/clock/lane2_tt): trained code 19, 0 errors in 278 bits, sampling
+margin 0.336 UI, energy 6.084 pJ/b with 0.61 pJ/b in the delay cell (docs/notes/lane-energy-breakdown.md).
+An earlier run on the prototype v16 sizes with the dummies clocked ($RUNS/clock/lane_tt): 0 errors in
+274 bits, 0.404 UI, 6.108 pJ/b.
 
 ## Not run
 
 Mismatch between the two chains (no Monte Carlo), supply noise on the cell, layout; the lane at ss and
-ff with this cell; the lane at tt on the committed sizes (see the report of the run, if any, in
-docs/notes/lane-energy-breakdown.md).
+ff with this cell.

@@ -27,3 +27,14 @@ pad eye 170.1 mV and 0.9525 UI, energy 6.108 pJ/b (7.34 before the new delay cel
 | 1.58 | 1.33 | 0.44 | 1.01 | 0.24 | 0.51 | 0.61 | 0.20 | 0.18 |
 
 The parts add up to 6.109 pJ/b.
+
+**The lane at tt on the committed sources** (`signoff sim signoff/jiroa.toml lane --corner tt --out
+$RUNS/clock/lane2_tt`, schematic with the extracted front end): trained delay code 19, 0 errors in
+278 bits, sampling margin 0.336 UI (even 168 / 299 ps, odd 179 / 289 ps early / late), pad eye
+170.1 mV and 0.9526 UI, 4.59 CPU s a bit, energy 6.084 pJ/b, of which, pJ/b:
+
+| pumps | predrivers | serialiser | front end | slicers | deserialiser and its pin load | delay cell | clock path / 16 | clock driver / 16 |
+|---|---|---|---|---|---|---|---|---|
+| 1.58 | 1.33 | 0.44 | 1.01 | 0.24 | 0.51 | 0.61 | 0.18 | 0.18 |
+
+The clock path's sixteenth fell from 0.20 to 0.18 pJ/b with the dummy slicers precharged.
