@@ -13,9 +13,9 @@
 * cell's settling after a code change (the measured edge's preceding input falling edge at least xmin =
 * 1.2 ns after it: at ss, sequential codes, 0.8 ns left up to 9 ps, 1.25 ns up to 3 ps, 1.75 ns under
 * 1.2 ps, docs/notes/clk-dly-deck-cost.md), one measured cycle of each phase and the cell's delay, so
-* that the measured edge has left the cell 50 ps before the next change. 4.5 ns (not 4) kept xmin at
-* ss, code 31 for the previous ten-inverter cell (1.53 ns of delay there); the present cell's longest
-* delay is about 0.75 ns (ss, code 31), so the slot has room to spare and is kept as it was.
+* that the measured edge has left the cell 50 ps before the next change. 4.5 ns (not 4) keeps xmin at
+* ss, code 31 (the longest delay, 1.53 ns), whatever the phase of the inputs against the slots: with 4
+* ns one phase's last edge came 0.83 ns after the change (a development run at ss).
 *
 * The cell, as netlists/grs_rx.spice and grs_rx_clk.spice use it:
 * - IN and INB: the forwarded clock's two phases, 1 GHz, 0 to {vdd}, 40 ps edges, INB rising 500 ps
@@ -45,7 +45,7 @@
 *   duty_input_spacing_ps is the input spacing itself); 0 for a cell whose delay does not depend on the
 *   duty cycle of its input (this one's does at high codes: docs/notes/clk-dly-duty-memory.md);
 * - settle_low_pct, settle_high_pct (code 31, the slowest edges, the last period of its slot): the worst
-*   distance from the low and from the high rail, in % of VDD, that any node of either chain (N1..N5,
+*   distance from the low and from the high rail, in % of VDD, that any node of either chain (N1..N9,
 *   OUT) keeps over one period;
 * - settle_min_ps: the least time, over codes 1..31, from a code change to the falling (rising) input
 *   edge before a measured rising (falling) edge.
@@ -56,9 +56,10 @@
 * An Error line is also printed when a delay is outside 0..2500 ps, when a measured edge comes after
 * the next code change or with less settling than xmin, when the duty run's two periods differ by more
 * than 1 ps, or when a node stays 15 % of VDD or more from a rail (an edge that does not complete).
-* Cost: 294 kit transistors (the cell's 84, two slicers of 93, two ckb_dummy of 8, two clk_buf of 4) for 144.4 ns
-* and 12 ns: ngspice's analysis time 86 s at ss in the blocks bench (run clock/blocks3_ss of the work
-* folder, a shared machine); the previous ten-inverter cell's deck took 190 s there.
+* Cost: about 440 kit transistors for 144.4 ns and 12 ns: ngspice's analysis time 190 s at ss and
+* 138 s at ff in the blocks bench (runs hcost/blocks_{ss,ff}; shared machine), 163 s at tt
+* and 144 s at ss alone (runs hcost/dcnew2_tt, dcnew2_ss); 0.37 GB. The deck of four copies took
+* 706 / 699 CPU s (tt / ss) and 2.2 GB.
 
 * ---- parameters
 * t1: code 1's slot starts; tslot: one code's slot; tedge: the S pins' edges; hw: the input phases'
@@ -107,8 +108,9 @@ XDB outb vdd_dl 0 ckb_dummy
 * ---- analysis
 * Only the nodes that the measurements read are kept.
 .save v(vdd_dl) v(in) v(inb) v(out) v(outb)
-+ v(xdut.nt1) v(xdut.nt2) v(xdut.nt3) v(xdut.nt4) v(xdut.nt5)
-+ v(xdut.nc1) v(xdut.nc2) v(xdut.nc3) v(xdut.nc4) v(xdut.nc5)
++ v(xdut.nt1) v(xdut.nt2) v(xdut.nt3) v(xdut.nt4) v(xdut.nt5) v(xdut.nt6) v(xdut.nt7) v(xdut.nt8)
++ v(xdut.nt9) v(xdut.nc1) v(xdut.nc2) v(xdut.nc3) v(xdut.nc4) v(xdut.nc5) v(xdut.nc6) v(xdut.nc7)
++ v(xdut.nc8) v(xdut.nc9)
 * KLU; an 8 ps largest step, as the lane deck: the 32 codes' delays lie within 0.8 ps of a 3 ps step's
 * (a 5 ps step's within 0.22 ps), the range within 0.2 ps and the largest step within 0.06 ps (tt, this
 * deck run by hand without signoff's start-up file, $RUNS/steptest dly_cell_3, _5, _8; a 1 ps step moved
@@ -200,7 +202,7 @@ let tq = t1 + 31 * tslot - 1.5e-9
 let tr = tq + 1e-9
 let lo = 0
 let hi = 0
-foreach nd xdut.nt1 xdut.nt2 xdut.nt3 xdut.nt4 xdut.nt5 xdut.nc1 xdut.nc2 xdut.nc3 xdut.nc4 xdut.nc5 out outb
+foreach nd xdut.nt1 xdut.nt2 xdut.nt3 xdut.nt4 xdut.nt5 xdut.nt6 xdut.nt7 xdut.nt8 xdut.nt9 xdut.nc1 xdut.nc2 xdut.nc3 xdut.nc4 xdut.nc5 xdut.nc6 xdut.nc7 xdut.nc8 xdut.nc9 out outb
   unlet vmin vmax
   meas tran vmin min v($nd) from=$&tq to=$&tr
   meas tran vmax max v($nd) from=$&tq to=$&tr

@@ -8,7 +8,7 @@ A change here is a change of all four.
 | code | width | meaning |
 |---|---|---|
 | trim (per slicer: `trim_e`, `trim_o`; pins TRIM4..TRIM0) | 5 | sign-magnitude: TRIM4 is the sign, TRIM3..0 the magnitude (weights 8 4 2 1). **TRIM4 = 1 moves the slicer's trip point positive** (more INP needed for Q = 1). The *signed trim index* is `s = TRIM4 ? +mag : -mag`, -15..+15; the trip point rises monotonically with `s`; `s = 0` is magnitude 0 with either sign. |
-| delay (per bit: `dly`; pins DLY4..DLY0) | 5 | unsigned, DLY4 the MSB, 0 = least delay; each step delays both sampling edges (CKD and CKDB) of the bit by about 8..12 ps; the range of 31 steps, 310..360 ps in the clock path, is less than one UI: it reaches the eye's centre at tt and ss and comes within about 60 ps of it at ff, because the clock path's drift over the corners is now smaller (cells/dly_cell.md). |
+| delay (per bit: `dly`; pins DLY4..DLY0) | 5 | unsigned, DLY4 the MSB, 0 = least delay; each step delays both sampling edges (CKD and CKDB) of the bit by about 16..25 ps; the range of 31 steps is at least one UI at every corner, so a centring code exists modulo one UI. |
 
 Bit order on the line: ser8to2 sends D0 first; des2to8 gives the first received bit on Q0. Within a
 byte, even positions (0, 2, 4, 6) are the even slicer's decisions (CKD rising), odd positions the odd
