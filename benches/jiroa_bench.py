@@ -580,6 +580,16 @@ def aggressor_receivers():
     return L
 
 
+# The slicers' output latches at the operating point: this bit's two slicers and the clock receiver's two
+# dummies (held in precharge, netlists/grs_rx_clk.spice) are symmetric, and the operating point may
+# leave a latch on its balance point (Q = QB = 0.73 V), from which the first time step did not
+# converge ("Timestep too small" at 0.08 ps, tt; docs/notes/lane-latch-operating-point.md). The deck
+# holds each latch on one side for the operating point only (.ic without uic: released at t = 0).
+LANE_LATCH_IC = ["", "* ---- the slicers' output latches held on one side for the operating point only",
+                 ".ic v(xrx.qe)=0 v(xrx.qeb)={vdd} v(xrx.qo)=0 v(xrx.qob)={vdd}",
+                 "+ v(xrxc.qde)=0 v(xrxc.qdeb)={vdd} v(xrxc.qdo)=0 v(xrxc.qdob)={vdd}"]
+
+
 def lane_deck(vdd, codes):
     """The lane deck's body for one corner: every block of the data path is a transistor subcircuit."""
     streams, t_stop = lane_streams()
@@ -592,6 +602,7 @@ def lane_deck(vdd, codes):
     L += ["", "* ---- the clock trunks' other load: the delay-cell inputs of the other 15 bits (their first",
           "* inverter's gate, cells/dly_cell.md), as one capacitor on each trunk; this bit's own delay cell is in XRX",
           "COB rxck vss_rx {15*dly_cin}", "COBB rxckb vss_rx {15*dly_cin}"]
+    L += LANE_LATCH_IC
     L += aggressor_receivers()
     L += analysis(t_stop, "lane", [
         "wrdata lane_q.txt " + " ".join(f"v(q{b})" for b in range(8)) + " v(qck250)",

@@ -1,5 +1,7 @@
 # dly_cell: one loaded node could not hold the range at ss, and more loaded nodes in phase killed the pulse
 
+(The cell that these prototypes led to is not in these sources: docs/notes/dly-cell-one-buffer-deskew.md.)
+
 **Seen (measured).** Prototype decks in $RUNS/clock/x (r/v1 .. r/v16; schematic-level devices, not
 committed): the two-chain cell written as plain SPICE by a small generator, each phase from a 1 GHz
 source behind 50 ohm through a clk_buf with 45 fF (as benches/blocks/dly_cell.cir), OUT and OUTB

@@ -28,7 +28,7 @@ pad eye 170.1 mV and 0.9525 UI, energy 6.108 pJ/b (7.34 before the new delay cel
 
 The parts add up to 6.109 pJ/b.
 
-**The lane at tt on the committed sources** (`signoff sim signoff/jiroa.toml lane --corner tt --out
+**The lane at tt on the sources of the one-buffer delay cell** (`signoff sim signoff/jiroa.toml lane --corner tt --out
 $RUNS/clock/lane2_tt`, schematic with the extracted front end): trained delay code 19, 0 errors in
 278 bits, sampling margin 0.336 UI (even 168 / 299 ps, odd 179 / 289 ps early / late), pad eye
 170.1 mV and 0.9526 UI, 4.59 CPU s a bit, energy 6.084 pJ/b, of which, pJ/b:
@@ -38,3 +38,8 @@ $RUNS/clock/lane2_tt`, schematic with the extracted front end): trained delay co
 | 1.58 | 1.33 | 0.44 | 1.01 | 0.24 | 0.51 | 0.61 | 0.18 | 0.18 |
 
 The clock path's sixteenth fell from 0.20 to 0.18 pJ/b with the dummy slicers precharged.
+
+**These sources.** Both runs above had the one-buffer delay cell and the previous charge pump (CS
+3 pF). These sources hold the ten-inverter delay cell again (docs/notes/dly-cell-one-buffer-deskew.md)
+and the pump of CS 0.64 pF (cells/grs_pump.md); the datasheet's breakdown at tt, ss and ff is the CI
+run's of these sources.
