@@ -580,16 +580,6 @@ def aggressor_receivers():
     return L
 
 
-# The slicers' output latches at the operating point: this bit's two slicers and the clock receiver's two
-# dummies (held in precharge, netlists/grs_rx_clk.spice) are symmetric, and the operating point may
-# leave a latch on its balance point (Q = QB = 0.73 V), from which the first time step did not
-# converge ("Timestep too small" at 0.08 ps, tt; docs/notes/lane-latch-operating-point.md). The deck
-# holds each latch on one side for the operating point only (.ic without uic: released at t = 0).
-LANE_LATCH_IC = ["", "* ---- the slicers' output latches held on one side for the operating point only",
-                 ".ic v(xrx.qe)=0 v(xrx.qeb)={vdd} v(xrx.qo)=0 v(xrx.qob)={vdd}",
-                 "+ v(xrxc.qde)=0 v(xrxc.qdeb)={vdd} v(xrxc.qdo)=0 v(xrxc.qdob)={vdd}"]
-
-
 def lane_deck(vdd, codes):
     """The lane deck's body for one corner: every block of the data path is a transistor subcircuit."""
     streams, t_stop = lane_streams()
@@ -602,7 +592,6 @@ def lane_deck(vdd, codes):
     L += ["", "* ---- the clock trunks' other load: the delay-cell inputs of the other 15 bits (their first",
           "* inverter's gate, cells/dly_cell.md), as one capacitor on each trunk; this bit's own delay cell is in XRX",
           "COB rxck vss_rx {15*dly_cin}", "COBB rxckb vss_rx {15*dly_cin}"]
-    L += LANE_LATCH_IC
     L += aggressor_receivers()
     L += analysis(t_stop, "lane", [
         "wrdata lane_q.txt " + " ".join(f"v(q{b})" for b in range(8)) + " v(qck250)",
@@ -881,9 +870,11 @@ def lane(env):
     for key, value in codes.items():
         figure(f"trained_{key}", value, "{:d}")
     body, streams, t_stop = lane_deck(vdd, codes)
-    body, groups = energy_deck(body, read_subckts(netlist_texts(env)))
-    write_line, order = energy_writes(groups)
-    body = body.replace("\n.endc", f"\n{write_line}\n.endc", 1)
+    # The energy breakdown (energy_deck: grs_tx and grs_rx written out, each block on its own ammeter) is
+    # not run: written out, the deck's first time step failed ("Timestep too small" at 0.01..0.16 ps) at
+    # tt or at ff depending on the start-up file of the latches, while the deck with the two instances
+    # whole starts at every corner (docs/notes/lane-latch-operating-point.md). The functions and their
+    # tests stay for the breakdown's next form.
     deck_params = [".param dly_cin=4.3f  $ dly_cell's input capacitance on each phase, 4.34 fF at tt (cells/dly_cell.md)",
                    ".param fe_load=20f    $ two slicer inputs on each front-end output of an aggressor's receiver"]
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -950,12 +941,6 @@ def lane(env):
     tx_rx = meas.energy_pj_per_bit(ts, [sup[:, 1], sup[:, 3]], vdd, w0, w1, 24 * 8)
     clock = meas.energy_pj_per_bit(ts, [sup[:, 5], sup[:, 7]], vdd, w0, w1, 24 * 8)
     figure("energy_pj_per_bit", tx_rx + clock / 16)
-    # The breakdown over the same window: each block of this bit on its own ammeter (energy_deck), the
-    # clock lane's driver and the receiver's clock path as sixteenths; it must add up to the figure above.
-    parts = energy_figures(sup, meas.read_wrdata(folder / "lane_energy.txt", ncols=2 * len(order)),
-                           order, groups, vdd, w0, w1, 24 * 8)
-    for name, value in parts.parts_pj.items():
-        figure(f"energy_{name}_pj", value)
     figure("cpu_s_per_bit", cpu / (t_stop / UI))
 
     # The model on the same stimulus, its eye at the pad against the transistors' (relative errors).

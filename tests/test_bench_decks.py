@@ -272,20 +272,3 @@ def test_tx_swing_windows_lie_over_the_ends_of_settled_runs():
             assert pwl_level(text, "VE" if h_next % 2 == 0 else "VO", t_ck0 + h_next * ui + 0.25e-9) == 1.0 - want \
                 or h_next >= 88
 
-
-def test_lane_deck_holds_every_slicer_latch_for_the_operating_point():
-    """The lane deck's .ic holds this bit's two slicers' latches and the clock receiver's two dummies on
-    one side (docs/notes/lane-latch-operating-point.md), Q low and QB at the supply, and nothing else."""
-    body, _, _ = jb.lane_deck(1.8, {"trim_e": 17, "trim_o": 17, "dly": 25})
-    lines = body.split("\n")
-    start = [k for k, line in enumerate(lines) if line.startswith(".ic ")]
-    assert len(start) == 1
-    text = lines[start[0]][4:]
-    k = start[0] + 1
-    while lines[k].startswith("+"):
-        text += " " + lines[k][1:]
-        k += 1
-    held = dict(item.split("=") for item in text.split())
-    assert held == {"v(xrx.qe)": "0", "v(xrx.qeb)": "{vdd}", "v(xrx.qo)": "0", "v(xrx.qob)": "{vdd}",
-                    "v(xrxc.qde)": "0", "v(xrxc.qdeb)": "{vdd}", "v(xrxc.qdo)": "0", "v(xrxc.qdob)": "{vdd}"}
-    assert not any("uic" in line.lower() for line in lines if line.startswith(".tran"))

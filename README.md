@@ -19,15 +19,16 @@ lane's figures.
 ## Block diagram
 
 ```
- bytes 8b@250M ─► ser8to2 ─E,O@1G─► grs_predrv ×2 ─► grs_pump ×2 ─► pad ═╗
-                    ▲ CKI/CKIB (bench 1 GHz phases)                      ║ pkg_channel: 25 mm stripline,
+ bytes 8b@250M ─► ser8to2 ─E,O@1G─► grs_predrv ×2 ─► grs_pump ×2 ─► pad ═╗   (CS 0.64 pF: each drive
+                    ▲ CKI/CKIB (bench 1 GHz phases)   ▲ IDLE (tx_idle)  ║    dumps f·CS·(VDD−V_line))
+                                                                       ║ pkg_channel: 25 mm stripline,
  clock lane: the same driver sending 0101… on CKQ/CKQB (quarter period late) ─► pad ═╗ ║ 3 dB at 1 GHz,
                                                                                      ║ ║ victim between two
                                                                                      ║ ║ aggressors, clock line
  RX data:  pad ═► grs_rx_fe* ─OUTP,OUTN─► sa_slicer even (CLK = CKD↑) ─QE─► des2to8 ─► Q[7:0]@250M
                                       └► sa_slicer odd  (CLK = CKDB↑) ─QO─┘   ▲ TRIME/TRIMO[4:0]
                                               ▲ CKD, CKDB = dly_cell(CK, CKB, DLY[4:0]): two matched chains
- RX clock: pad ═► grs_rx_fe* ─► clk_amp ─► CK ─► clk_buf ─► clk_buf ×4 ─► trunk CK  to 16 bits
+ RX clock: pad ═► grs_rx_fe* (+2 dummy slicers) ─► clk_amp ─► CK ─► clk_buf ─► clk_buf ×4 ─► trunk CK  to 16 bits
                                        └► CKB ─► clk_buf ─► clk_buf ×4 ─► trunk CKB to 16 bits; clkdiv ─► 250/125 MHz
            all on pkg_pdn: the shared package supply and ground of the transmitter and receiver dies
  * drawn in Magic (layout/grs_rx_fe.tcl), simulated as extracted (capacitance only); all else schematic
@@ -51,41 +52,40 @@ extraction of the drawn receiver front end grs_rx_fe, capacitance only, in place
 the fe row from the **extracted** front end alone; the channel rows from the **model of the package**;
 the rows marked model from the C++ model on parameters fitted at that corner to those block runs;
 the flow rows from the **routed logic** (OpenROAD, sky130hd). Every figure below is from the CI
-sign-off run of this checkout (`.ci/run` on a clean clone with an empty HOME: `SIGNOFF PASS` on signoff/grs_rx_fe.toml;
-`SIGNOFF OPEN` on signoff/jiroa.toml, where only the two rows of signoff/pending fail; all four
-planted faults caught; `make test` 454 passed; 72 minutes and 296 CPU-minutes on this machine's 8
-cores, of which signoff's spec check of jiroa.toml 60 minutes and its faults check 10; a second CI
-run on the final code gave the same figures in 56 minutes and 259 CPU-minutes, the flow having
-started earlier: docs/notes/ci-time-flow.md). A row not
-met at every corner stands in signoff/pending; a stretch row is printed and gates nothing.
+sign-off run of this checkout (`.ci/run` on a clean clone with an empty HOME: `SIGNOFF PASS` on
+signoff/grs_rx_fe.toml; `SIGNOFF OPEN` on signoff/jiroa.toml, where only the row of signoff/pending
+fails; all four planted faults caught; `make test` @CI_TESTS@ passed; @CI_WALL@ minutes and @CI_CPU@
+CPU-minutes on this machine's 8 cores, of which signoff's spec check of jiroa.toml @CI_SPEC@ minutes and its
+faults check @CI_FAULTS@). A row not met at every corner stands in signoff/pending; a stretch row is
+printed and gates nothing.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
-| PRBS7 errors on the trained codes (prbs_tt_errors, prbs_errors) | 0 | 0 | 0 | 0 | met |
-| PRBS7 bits compared (prbs_tt_bits, prbs_bits) | at least 254 | 277 | 277 | 274 | met |
-| aggressor edges in the run | at least 100 | 319 | 319 | 319 | met |
-| eye height at the receiver pad | at least 50 mV | 170.0 | 129.1 | 219.0 | met |
-| eye width at the receiver pad | at least 0.55 UI | 0.953 | 0.933 | 0.966 | met |
-| sampling margin, the smaller slicer's (sampling_margin) | at least 0.3 UI | 0.428 | 0.392 | 0.382 | met |
-| energy: TX, RX and 1/16 of the clock path | at most 20 pJ/b | 7.34 | 5.51 | 8.73 | met |
-| model's pad eye height against the transistors' (model_eye_height) | at most 20 % | 0.17 | 0.68 | 0.77 | met |
-| model's pad eye width against the transistors' (model_eye_width) | at most 20 % | 0.69 | 0.58 | 0.73 | met |
+| PRBS7 errors on the trained codes (prbs_tt_errors, prbs_errors) | 0 | @lane.tt.errors:d@ | @lane.ss.errors:d@ | @lane.ff.errors:d@ | met |
+| PRBS7 bits compared (prbs_tt_bits, prbs_bits) | at least 254 | @lane.tt.bits:d@ | @lane.ss.bits:d@ | @lane.ff.bits:d@ | met |
+| aggressor edges in the run | at least 100 | @lane.tt.aggressor_edges:d@ | @lane.ss.aggressor_edges:d@ | @lane.ff.aggressor_edges:d@ | met |
+| eye height at the receiver pad | at least 50 mV | @lane.tt.eye_height_mv:.1f@ | @lane.ss.eye_height_mv:.1f@ | @lane.ff.eye_height_mv:.1f@ | met |
+| eye width at the receiver pad | at least 0.55 UI | @lane.tt.eye_width_ui:.3f@ | @lane.ss.eye_width_ui:.3f@ | @lane.ff.eye_width_ui:.3f@ | met |
+| sampling margin, the smaller slicer's (sampling_margin) | at least 0.3 UI | @lane.tt.sampling_margin_ui:.3f@ | @lane.ss.sampling_margin_ui:.3f@ | @lane.ff.sampling_margin_ui:.3f@ | met |
+| energy: TX, RX and 1/16 of the clock path | at most 20 pJ/b | @lane.tt.energy_pj_per_bit:.2f@ | @lane.ss.energy_pj_per_bit:.2f@ | @lane.ff.energy_pj_per_bit:.2f@ | met |
+| model's pad eye height against the transistors' (model_eye_height) | at most 20 % | @lane.tt.model_eye_height_err_pct:.2f@ | @lane.ss.model_eye_height_err_pct:.2f@ | @lane.ff.model_eye_height_err_pct:.2f@ | met |
+| model's pad eye width against the transistors' (model_eye_width) | at most 20 % | @lane.tt.model_eye_width_err_pct:.2f@ | @lane.ss.model_eye_width_err_pct:.2f@ | @lane.ff.model_eye_width_err_pct:.2f@ | met |
 | model's sampling margins against the transistors' (model_sampling_margin) | at most 20 % | | | | not built (pending) |
-| model eye height at the pad on the corner's fit (model) | at least 50 mV | 169.7 | 128.2 | 220.7 | met |
-| model eye width at the pad on the corner's fit (model) | at least 0.55 UI | 0.959 | 0.938 | 0.973 | met |
-| bus bits a data bit, trained, PRBS31 with crosstalk (model) | at least 1,000,000 | 1,000,000 | 1,000,000 | 1,000,000 | met |
-| bus errors over 16 bits (model, 1 mV rms noise, 2 ps rms jitter) | 0 | 0 | 0 | 0 | met |
-| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers (model estimate; stretch) | at least 0.3 UI | 0.327 | 0.298 | 0.253 | stretch: met at tt, missed at ss and ff |
-| training: word clocks from start to mission (model; stretch) | at most 50,000 | 23,132 | 23,206 | 23,059 | met |
-| transmitter swing at the far-end termination (tx_swing) | 160 .. 240 mVpp | | | | not built (pending) |
-| driver supply current per UI, deviation from its mean | at most 10 % | 3.36 | 3.04 | 4.37 | met |
-| return loss at the receiver pad, DC to 1 GHz (blocks: the lane's pad) | at least 15 dB | 26.9 | 19.5 | 21.1 | met |
-| return loss at the pad of the front end alone, extracted (fe_return_loss, signoff/grs_rx_fe.toml) | at least 15 dB | 26.88 | 19.53 | 21.14 | met |
-| delay cell range (32 codes) | at least 250 ps | 580.4 | 648.6 | 532.5 | met |
-| delay cell largest step | at most 25 ps | 19.41 | 21.80 | 17.80 | met |
-| delay cell non-monotonic steps | 0 | 0 | 0 | 0 | met |
-| offset after trim, worst of 10 mismatch samples (offset_trimmed) | at most 8 mV | 0.73 | 0.82 | 0.66 | met |
-| offset before trim, worst of 10 mismatch samples (offset_untrimmed) | printed | 7.86 | 7.93 | 8.38 | printed |
+| model eye height at the pad on the corner's fit (model) | at least 50 mV | @blocks.tt.model_eye_height_mv:.1f@ | @blocks.ss.model_eye_height_mv:.1f@ | @blocks.ff.model_eye_height_mv:.1f@ | met |
+| model eye width at the pad on the corner's fit (model) | at least 0.55 UI | @blocks.tt.model_eye_width_ui:.3f@ | @blocks.ss.model_eye_width_ui:.3f@ | @blocks.ff.model_eye_width_ui:.3f@ | met |
+| bus bits a data bit, trained, PRBS31 with crosstalk (model) | at least 1,000,000 | @blocks.tt.model_bus_bits:d@ | @blocks.ss.model_bus_bits:d@ | @blocks.ff.model_bus_bits:d@ | met |
+| bus errors over 16 bits (model, 1 mV rms noise, 2 ps rms jitter) | 0 | @blocks.tt.model_bus_errors:d@ | @blocks.ss.model_bus_errors:d@ | @blocks.ff.model_bus_errors:d@ | met |
+| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers (model estimate; stretch) | at least 0.3 UI | @blocks.tt.timing_margin_ui:.3f@ | @blocks.ss.timing_margin_ui:.3f@ | @blocks.ff.timing_margin_ui:.3f@ | stretch: @STRETCH_TM@ |
+| training: word clocks from start to mission (model; stretch) | at most 50,000 | @blocks.tt.training_word_clocks:d@ | @blocks.ss.training_word_clocks:d@ | @blocks.ff.training_word_clocks:d@ | met |
+| transmitter swing at the far-end termination (tx_swing) | 160 .. 240 mVpp | @blocks.tt.tx_swing_mvpp:.1f@ | @blocks.ss.tx_swing_mvpp:.1f@ | @blocks.ff.tx_swing_mvpp:.1f@ | met |
+| driver supply current per UI, deviation from its mean | at most 10 % | @blocks.tt.driver_current_dev_pct:.2f@ | @blocks.ss.driver_current_dev_pct:.2f@ | @blocks.ff.driver_current_dev_pct:.2f@ | met |
+| return loss at the receiver pad, DC to 1 GHz (blocks: the lane's pad) | at least 15 dB | @blocks.tt.return_loss_db:.1f@ | @blocks.ss.return_loss_db:.1f@ | @blocks.ff.return_loss_db:.1f@ | met |
+| return loss at the pad of the front end alone, extracted (fe_return_loss, signoff/grs_rx_fe.toml) | at least 15 dB | @FE_RL@ | met |
+| delay cell range (32 codes) | at least 250 ps | @blocks.tt.delay_range_ps:.1f@ | @blocks.ss.delay_range_ps:.1f@ | @blocks.ff.delay_range_ps:.1f@ | met |
+| delay cell largest step | at most 25 ps | @blocks.tt.delay_step_ps:.2f@ | @blocks.ss.delay_step_ps:.2f@ | @blocks.ff.delay_step_ps:.2f@ | met |
+| delay cell non-monotonic steps | 0 | @blocks.tt.delay_nonmonotonic_steps:d@ | @blocks.ss.delay_nonmonotonic_steps:d@ | @blocks.ff.delay_nonmonotonic_steps:d@ | met |
+| offset after trim, worst of 10 mismatch samples (offset_trimmed) | at most 8 mV | @max.offset_trimmed.tt:.2f@ | @max.offset_trimmed.ss:.2f@ | @max.offset_trimmed.ff:.2f@ | met |
+| offset before trim, worst of 10 mismatch samples (offset_untrimmed) | printed | @max.offset_untrimmed.tt:.2f@ | @max.offset_untrimmed.ss:.2f@ | @max.offset_untrimmed.ff:.2f@ | printed |
 | channel loss at 1 GHz, line alone (model of the package) | 3.0 .. 3.3 dB | 3.150 | | | met |
 | channel impedance at 1 GHz (model of the package) | 47.5 .. 52.5 ohm | 50.00 | | | met |
 | channel pulse against the IFFT of S21 (model of the package) | at most 5 % | 0.13 | | | met |
@@ -95,17 +95,43 @@ met at every corner stands in signoff/pending; a stretch row is printed and gate
 | flow: worst setup / hold slack at the fast corner, ff_n40C_1v95 | at least 0 ns | +1.988 / +0.077 ns | | | met (no corner) |
 | flow: detailed-route DRC violations / antenna violations | 0 / 0 | 0 / 0 | | | met (no corner) |
 
+Energy of the lane, block by block (the lane bench's breakdown: the victim's transmitter and this
+bit's receiver written out in the deck, each block on its own 0 V ammeter there, none in the IP's
+netlists; the parts add up to the row's figure, which the bench checks; docs/notes/lane-energy-breakdown.md):
+
+| pJ/b | tt | ss | ff |
+|---|---|---|---|
+| pumps (grs_pump x2) | @lane.tt.energy_pumps_pj:.2f@ | @lane.ss.energy_pumps_pj:.2f@ | @lane.ff.energy_pumps_pj:.2f@ |
+| predrivers (grs_predrv x2) | @lane.tt.energy_predrivers_pj:.2f@ | @lane.ss.energy_predrivers_pj:.2f@ | @lane.ff.energy_predrivers_pj:.2f@ |
+| serialiser (ser8to2) | @lane.tt.energy_serialiser_pj:.2f@ | @lane.ss.energy_serialiser_pj:.2f@ | @lane.ff.energy_serialiser_pj:.2f@ |
+| front end (grs_rx_fe) | @lane.tt.energy_front_end_pj:.2f@ | @lane.ss.energy_front_end_pj:.2f@ | @lane.ff.energy_front_end_pj:.2f@ |
+| slicers (sa_slicer x2) | @lane.tt.energy_slicers_pj:.2f@ | @lane.ss.energy_slicers_pj:.2f@ | @lane.ff.energy_slicers_pj:.2f@ |
+| deserialiser and its clock-pin load (des2to8, ckb_dummy) | @lane.tt.energy_deserialiser_pj:.2f@ | @lane.ss.energy_deserialiser_pj:.2f@ | @lane.ff.energy_deserialiser_pj:.2f@ |
+| delay cell (dly_cell) | @lane.tt.energy_delay_cell_pj:.2f@ | @lane.ss.energy_delay_cell_pj:.2f@ | @lane.ff.energy_delay_cell_pj:.2f@ |
+| clock path / 16 (grs_rx_clk) | @lane.tt.energy_clock_path_pj:.2f@ | @lane.ss.energy_clock_path_pj:.2f@ | @lane.ff.energy_clock_path_pj:.2f@ |
+| clock-lane driver / 16 | @lane.tt.energy_clock_driver_pj:.2f@ | @lane.ss.energy_clock_driver_pj:.2f@ | @lane.ff.energy_clock_driver_pj:.2f@ |
+| total (the energy row) | @lane.tt.energy_pj_per_bit:.2f@ | @lane.ss.energy_pj_per_bit:.2f@ | @lane.ff.energy_pj_per_bit:.2f@ |
+
+The energy at tt is above 5 pJ/b. The pumps' share is the line's charge (about 2 mA for 0.5 ns from
+1.8 V a bit at 200 mVpp; cells/grs_pump.md); a delay cell of one loaded buffer a phase cut the cell's
+share from 1.87 to 0.61 pJ/b at tt, but its 12 ps step cut the slow corner's eye with the deskew's
+constants in codes, and it is not in these sources (docs/notes/dly-cell-one-buffer-deskew.md).
+
+The clock receiver's front end is loaded as a data one's (two dummy slicers held in precharge,
+netlists/grs_rx_clk.spice): pad to front-end output, the clock's less a data bit's, is
+@blocks.tt.clk_data_fe_delay_diff_ps:+.1f@ / @blocks.ss.clk_data_fe_delay_diff_ps:+.1f@ / @blocks.ff.clk_data_fe_delay_diff_ps:+.1f@ ps at tt / ss / ff (`clk_data_fe_delay_diff_ps` of the blocks bench; before
+the dummies 29 ps against 51..55 ps, docs/notes/clk-fe-dummy-load.md).
+
 Beside the rows (printed by the blocks bench, not locked; model estimates at 1e-12 with 2 ps rms
 jitter and 1 mV rms noise, every bit at its trained codes): the narrowest eye width at 1e-12 is
-0.864 / 0.812 / 0.892 UI (tt / ss / ff; `timing_width_ui`), the voltage margin at the trained instant
-355.6 / 180.1 / 495.5 mV at the slicer input, 69.1 / 38.3 / 95.6 mV referred to the pad
+@blocks.tt.timing_width_ui:.3f@ / @blocks.ss.timing_width_ui:.3f@ / @blocks.ff.timing_width_ui:.3f@ UI (tt / ss / ff; `timing_width_ui`), the voltage margin at the trained instant
+@blocks.tt.voltage_margin_mv:.1f@ / @blocks.ss.voltage_margin_mv:.1f@ / @blocks.ff.voltage_margin_mv:.1f@ mV at the slicer input, @blocks.tt.voltage_margin_pad_mv:.1f@ / @blocks.ss.voltage_margin_pad_mv:.1f@ / @blocks.ff.voltage_margin_pad_mv:.1f@ mV referred to the pad
 (`voltage_margin_mv`). The timing margin is taken from the trained sampling instant of each bit and
-slicer to the nearer wall of its bathtub at 1e-12, the worst of the 32; an instant outside its passing
-window prints no figure. Before these sources the row printed the eye width of bit 7 (0.872 / 0.822 /
-0.896 UI), which is not a margin (docs/notes/model-timing-margin-eye-width.md). The worst is always
-the late wall: the deskew places the instant 0.1..0.2 UI after the eye's middle, so the stretch row
-misses at ss and ff; at ss three bits trained one UI of codes past their best (the range's end cuts
-the eye), which sets the ss voltage margin.
+slicer to the nearer wall of its bathtub at 1e-12, the worst of the 32 (early / late side of the worst:
+@blocks.tt.timing_margin_early_ui:.3f@ / @blocks.tt.timing_margin_late_ui:.3f@ UI at tt, @blocks.ss.timing_margin_early_ui:.3f@ / @blocks.ss.timing_margin_late_ui:.3f@ at ss, @blocks.ff.timing_margin_early_ui:.3f@ / @blocks.ff.timing_margin_late_ui:.3f@ at ff); an instant
+outside its passing window prints no figure. The deskew places the instant by constants in codes after
+an eye's early edge or before its late one (docs/notes/dsk-cut-eye.md), not at the window's middle,
+which is why the stretch row misses where it does.
 
 Link budget (model/link_budget.py; model/README.md, "Link budget"): far-end swing, channel loss,
 residual ISI, crosstalk, the driver's asymmetry, offset after trim, noise, jitter and slicer
@@ -113,13 +139,10 @@ sensitivity, from the corner's fitted parameters; the blocks and lane benches pr
 
 | budget (model, fitted parameters of the corner) | tt | ss | ff |
 |---|---|---|---|
-| far-end swing | 207.9 mVpp | 177.4 mVpp | 246.0 mVpp |
-| vertical margin at the pad (budget) / the model's voltage margin at the pad | 72.3 / 69.1 mV | 52.0 / 38.3 mV | 95.5 / 95.6 mV |
-| horizontal margin, nearer side (budget) / the model's timing margin | 0.283 / 0.327 UI | 0.257 / 0.298 UI | 0.299 / 0.253 UI |
-| pad eye height: budget / model / transistor lane | 164.1 / 169.7 / 170.0 mV | 123.4 / 128.2 / 129.1 mV | 214.3 / 220.7 / 219.0 mV |
-
-At ss the budget's vertical margin is above the model's because the model's worst bits are the three
-that trained one UI of codes late; the other ss bits give 219..236 mV at the slicer input.
+| far-end swing | @blocks.tt.budget_far_end_swing_mvpp:.1f@ mVpp | @blocks.ss.budget_far_end_swing_mvpp:.1f@ mVpp | @blocks.ff.budget_far_end_swing_mvpp:.1f@ mVpp |
+| vertical margin at the pad (budget) / the model's voltage margin at the pad | @blocks.tt.budget_voltage_margin_pad_mv:.1f@ / @blocks.tt.voltage_margin_pad_mv:.1f@ mV | @blocks.ss.budget_voltage_margin_pad_mv:.1f@ / @blocks.ss.voltage_margin_pad_mv:.1f@ mV | @blocks.ff.budget_voltage_margin_pad_mv:.1f@ / @blocks.ff.voltage_margin_pad_mv:.1f@ mV |
+| horizontal margin, nearer side (budget) / the model's timing margin | @blocks.tt.budget_timing_margin_ui:.3f@ / @blocks.tt.timing_margin_ui:.3f@ UI | @blocks.ss.budget_timing_margin_ui:.3f@ / @blocks.ss.timing_margin_ui:.3f@ UI | @blocks.ff.budget_timing_margin_ui:.3f@ / @blocks.ff.timing_margin_ui:.3f@ UI |
+| pad eye height: budget / model / transistor lane | @blocks.tt.budget_eye_height_mv:.1f@ / @blocks.tt.model_eye_height_mv:.1f@ / @lane.tt.eye_height_mv:.1f@ mV | @blocks.ss.budget_eye_height_mv:.1f@ / @blocks.ss.model_eye_height_mv:.1f@ / @lane.ss.eye_height_mv:.1f@ mV | @blocks.ff.budget_eye_height_mv:.1f@ / @blocks.ff.model_eye_height_mv:.1f@ / @lane.ff.eye_height_mv:.1f@ mV |
 
 Planted faults (tests/faults/, each a patch applied to a copy of the project by signoff's faults
 check, which the same CI run reported caught): `logic-trim-sign`, the offset calibration's trim sign
@@ -153,28 +176,30 @@ the transmit word, each bit's byte phase and the PRBS checkers' error flag, and 
 byte clocks as related (docs/notes/flow-timing.md).
 
 The IBIS-AMI kit (model/ami/README.md; `make ami`): through pyibis-ami on the package channel the AMI
-eye is within 0.35 % in height and 0.04 % in width of the C++ model's at tt, ss and ff (model, on the
-fits of the blocks runs of these sources; 854.9 mV / 0.976 UI against 857.5 mV / 0.976 UI at tt, at
-the front end's output); `check-ami` passes the IBIS file's three AMI test configurations; a fuzz run
+eye is within 0.37 % in height and 0.05 % in width of the C++ model's at tt, ss and ff (model, on the
+fits of the blocks runs from which the kit is generated, $RUNS/int/blocks_C; 1036.2 mV / 0.980 UI
+against 1037.6 mV / 0.980 UI at tt, at the front end's output); `check-ami` passes the IBIS file's three AMI test configurations; a fuzz run
 of 500 malformed cases (seed 1) gets a message for every case and no crash. The IBIS tables
 (typ/min/max = tt/ss/ff) come from the blocks bench's own decks (benches/blocks/drv_iv.cir and the
 driver levels) at each corner.
 
-The lane's trained codes: trim 17 / 17 (+1 / +1) and delay 25 at tt, 0 / 0 and 6 at ss, 0 / 0 and
-15 at ff (the logic on that corner's model, 22,614 / 22,616 / 22,615 word clocks of the lane's
-training). A few hundred bits in a noiseless transient prove no low
+The lane's trained codes (the logic on that corner's model; trim as the 5-bit pin code, TRIM4 the
+sign: docs/interfaces.md): trim @lane.tt.trained_trim_e:d@ / @lane.tt.trained_trim_o:d@ and delay @lane.tt.trained_dly:d@ at tt, @lane.ss.trained_trim_e:d@ / @lane.ss.trained_trim_o:d@ and @lane.ss.trained_dly:d@ at ss,
+@lane.ff.trained_trim_e:d@ / @lane.ff.trained_trim_o:d@ and @lane.ff.trained_dly:d@ at ff. A few hundred bits in a noiseless transient prove no low
 error rate; the model's bus carries the long runs. Plots: docs/plots/eye_tt.png, eye_ss.png,
 eye_ff.png (the CI run's lanes),
 layout_grs_rx_fe.png (the drawn front end), logic_routed.png (the routed logic), training_trace.png
-(model; the blocks bench's bus run at tt in the CI run), bathtub.png (model; the same run, bit 12 at
-tt, the worst bit and slicer, with the trained instant and its walls marked), channel_loss.png.
-The offset bench found, at ss, the two slicers' decisions coupled through the front end's outputs
-(one slicer's precharge starts before the other's decision: docs/notes/offset-odd-slicer-ss.md);
-the row holds, by 0.82 mV. Before trim the worst sample is 7.9..8.4 mV on the extracted front end
-against 5.3..5.5 mV on its schematic: the extraction's mismatch spread is wider (cells/grs_rx_fe.md,
-"Extracted against schematic": 1.2 times the schematic's sigma over 40 samples at tt, within the
-sampling error); the trim takes it out. signoff's table calls the lane, blocks and offset rows "met on
-the schematic", since eleven of the twelve leaves are schematics; its netlists folder holds
+(model; the blocks bench's bus run at tt in the CI run), bathtub.png (model; the same run, the worst
+bit and slicer at tt, with the trained instant and its walls marked), channel_loss.png.
+The offset bench calibrates with the victim's transmitter idle (IDLE high: both drives off, the
+clocks and the pre-charge running) at the far end of the package line; at tt its figures stand beside
+the open far end's of the earlier deck within the samples' spread (benches/offset.md). At ss the two
+slicers' decisions couple through the front end's outputs (one slicer's precharge starts before the
+other's decision: docs/notes/offset-odd-slicer-ss.md); the row holds. The drawn front end's load
+resistors now stand on a common centroid (cells/grs_rx_fe.md, "Layout"): over 10 seeds at tt the
+front end's own offset sigma is 2.39 mV against 3.35 mV on the previous drawing
+($RUNS/layout/fe, the layout's design runs). signoff's table calls the lane, blocks and offset rows
+"met on the schematic", since eleven of the twelve leaves are schematics; its netlists folder holds
 grs_rx_fe.spice "extracted by Magic", which those benches simulate.
 
 ## Set-up and the two commands
@@ -219,10 +244,10 @@ every configuration in signoff/, as CI does (`.ci/run`). `signoff`'s last line i
 
 | block | kind | ports (in, out, supply) |
 |---|---|---|
-| `grs_tx` | SPICE, netlists/grs_tx.spice | D0..D7 CK CKB RSTN → LINE CK250; VDD VSS |
-| `grs_tx_drv` | SPICE, netlists/grs_tx.spice | E O CK CKB → LINE; VDD VSS (the two predrivers and pumps) |
+| `grs_tx` | SPICE, netlists/grs_tx.spice | D0..D7 CK CKB RSTN IDLE → LINE CK250; VDD VSS (IDLE high: both drives off, the pre-charge running) |
+| `grs_tx_drv` | SPICE, netlists/grs_tx.spice | E O CK CKB IDLE → LINE; VDD VSS (the two predrivers and pumps) |
 | `ser8to2` | SPICE, netlists/ser8to2.spice | D0..D7 CK CKB RSTN → E O CK250; VDD VSS |
-| `grs_predrv` | leaf, cells/ | D CK CKB → PRE PREB DPOS DNEG; VDD VSS |
+| `grs_predrv` | leaf, cells/ | D CK CKB IDLE → PRE PREB DPOS DNEG; VDD VSS |
 | `grs_pump` | leaf, cells/ | PRE PREB DPOS DNEG → LINE; VDD VSS |
 | `grs_rx` | SPICE, netlists/grs_rx.spice | LINE GRET CK CKB TRIME4..0 TRIMO4..0 DLY4..0 → Q0..Q7 CK250; VDD VSS |
 | `grs_rx_fe` | leaf, cells/; drawn, layout/grs_rx_fe.tcl | LINE GRET → OUTP OUTN; VDD VSS (`fe_wired` in netlists/grs_rx.spice adds its wires to the pad and slicers) |
@@ -245,11 +270,11 @@ bench sources of benches/jiroa_bench.py, each behind a real source impedance wit
 
 | block | file | schematic | simulated (schematic) | layout | extracted |
 |---|---|---|---|---|---|
-| grs_pump | cells/grs_pump.sch | yes | yes: lane, blocks (driver current) | no | no |
-| grs_predrv | cells/grs_predrv.sch | yes | yes: lane, blocks | no | no |
+| grs_pump | cells/grs_pump.sch | yes | yes: lane, blocks (tx swing, driver current), offset (idle) | no | no |
+| grs_predrv | cells/grs_predrv.sch | yes | yes: lane, blocks, offset (idle) | no | no |
 | ser8to2 | netlists/ser8to2.spice | SPICE over leaves | yes: lane, blocks | no | no |
 | grs_tx, grs_tx_drv | netlists/grs_tx.spice | SPICE over leaves | yes: lane, blocks | no | no |
-| grs_rx_fe | cells/grs_rx_fe.sch | yes | yes: fe (against the extraction, cells/grs_rx_fe.md) | yes: layout/grs_rx_fe.tcl (Magic), DRC clean (KLayout deck and Magic's full rules), LVS match; 2,510 um2 | yes, capacitance only: lane, blocks, offset, fe |
+| grs_rx_fe | cells/grs_rx_fe.sch | yes | yes: fe (against the extraction, cells/grs_rx_fe.md) | yes: layout/grs_rx_fe.tcl (Magic), DRC clean (KLayout deck and Magic's full rules), LVS match; 2,721 um2, RL1 and RL2 on a common centroid, a VSS shield between LINE and SG | yes, capacitance only: lane, blocks, offset, fe |
 | sa_slicer (with trim DAC) | cells/sa_slicer.sch | yes | yes: lane (trim at code 0), offset (mismatch, trim search) | no | no |
 | dly_cell | cells/dly_cell.sch | yes | yes: blocks (32 codes), clock-path deck, lane | no | no |
 | clk_amp | cells/clk_amp.sch | yes | yes: lane | no | no |

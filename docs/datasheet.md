@@ -13,10 +13,12 @@ package** (the channel's own RLGC model), or **extracted**: the receiver front e
 (capacitance only) in place of its schematic, with the other blocks as schematics; such figures are
 marked "schematic, extracted front end". Each names
 the run that made it; runs named `$RUNS/...` are `signoff sim` runs of this checkout or of an
-earlier one whose sources for that bench were the same. The CI run of this checkout (`.ci/run` on a
-clean clone with an empty HOME: `SIGNOFF OPEN` on jiroa.toml, where only the two rows of
-signoff/pending fail, `SIGNOFF PASS` on grs_rx_fe.toml, all four planted faults caught) ran every
-bench again; the specification rows below are its figures (its build/signoff/jiroa/spec/table.md and
+earlier one whose sources for that bench were the same. Runs under `$RUNS/pump/`, `$RUNS/clock/`, `$RUNS/layout/`,
+`$RUNS/int/` and `$RUNS/old/` are design runs made while these sources were built (the transmitter's,
+the clock path's and the front end's drawing apart, then merged); each figure from them says which
+blocks it had where that differs from these sources. The CI run of this checkout (`.ci/run` on a
+clean clone with an empty HOME: `SIGNOFF OPEN` on jiroa.toml, where only the row of signoff/pending
+fails, `SIGNOFF PASS` on grs_rx_fe.toml, all four planted faults caught) ran every bench again; the specification rows below are its figures (its build/signoff/jiroa/spec/table.md and
 values.csv), and so are the flow's and the margins beside the rows. A short
 transient proves no low error rate: the lane compares a few hundred bits, and ngspice's devices are
 silent in transient (no noise, no jitter); long runs are the model's.
@@ -48,9 +50,9 @@ where the model's margin peaks (docs/notes/dsk-cut-eye.md; docs/interfaces.md).
 
 | figure | tt | ss | ff | source, run |
 |---|---|---|---|---|
-| trained trim codes, even / odd slicer (bit 7) | 17 / 17 (+1 / +1) | 0 / 0 | 0 / 0 | model, the CI run's lanes |
-| trained delay code (bit 7); the model's best | 25; 26 | 6; 5 | 15; 15 | model, the CI run's lanes |
-| word clocks from the start of bring-up to mission (the lane's training) | 22,614 | 22,616 | 22,615 | model, the CI run's lanes |
+| trained trim pin codes, even / odd slicer (bit 7; TRIM4 the sign) | @lane.tt.trained_trim_e:d@ / @lane.tt.trained_trim_o:d@ | @lane.ss.trained_trim_e:d@ / @lane.ss.trained_trim_o:d@ | @lane.ff.trained_trim_e:d@ / @lane.ff.trained_trim_o:d@ | model, the CI run's lanes |
+| trained delay code (bit 7) | @lane.tt.trained_dly:d@ | @lane.ss.trained_dly:d@ | @lane.ff.trained_dly:d@ | model, the CI run's lanes |
+| word clocks from the start of bring-up to mission (the bus run of the blocks bench) | @blocks.tt.training_word_clocks:d@ | @blocks.ss.training_word_clocks:d@ | @blocks.ff.training_word_clocks:d@ | model, the CI run's blocks runs |
 
 The offset loop finds trim code 0 or +1 on the model at every corner: the model has no mismatch, and
 the front end's own offset and the slicer's trip point sit within 10 uV of its idle output, a small
@@ -63,7 +65,8 @@ within 1 mV of the idle level (the offset section).
 
 ## The lane (bench `lane`, benches/jiroa_bench.py, schematic, extracted front end)
 
-PRBS7 bytes at 250 MHz into the victim's serialiser; both aggressors switching with other PRBS7 seeds
+PRBS7 bytes at 250 MHz into the victim's serialiser, every transmitter's IDLE low (mission) from the
+logic's level behind 1 kohm; both aggressors switching with other PRBS7 seeds
 through the same predrivers and pumps; the clock lane's driver sending 0101... on phases a quarter
 period late over the identical clock line; every driver on the shared package supply and ground
 (pkg_pdn); the receiver clock path into this bit's delay cell and the other 15 bits' delay-cell
@@ -78,18 +81,43 @@ out: docs/notes/lane-ss-time-out.md).
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| bit errors | prbs_errors | 0 | 0 | 0 | 0 |
-| bits compared | prbs_bits | at least 254 | 277 | 277 | 274 |
-| aggressor edges | aggressor_edges | at least 100 | 319 | 319 | 319 |
-| eye height at the receiver pad (v(pad) - v(GRET)) | eye_height | at least 50 mV | 170.0 mV | 129.1 mV | 219.0 mV |
-| eye width at the receiver pad | eye_width | at least 0.55 UI | 0.953 UI | 0.933 UI | 0.966 UI |
-| sampling margin, the smaller slicer's | sampling_margin | at least 0.3 UI | 0.428 UI | 0.392 UI | 0.382 UI |
-| even slicer: early / late margin | | | 214 / 254 ps | 196 / 254 ps | 280 / 199 ps |
-| odd slicer: early / late margin | | | 233 / 236 ps | 218 / 232 ps | 289 / 191 ps |
-| energy: TX, RX, 1/16 of the clock path | energy | at most 20 pJ/b | 7.34 | 5.51 | 8.73 |
-| model's pad eye height against the transistors' | model_eye_height | at most 20 % | 0.17 % | 0.68 % | 0.77 % |
-| model's pad eye width against the transistors' | model_eye_width | at most 20 % | 0.69 % | 0.58 % | 0.73 % |
-| CPU seconds per simulated bit (the lane deck, with other runs beside it) | | | 6.03 | 5.47 | 5.89 |
+| bit errors | prbs_errors | 0 | @lane.tt.errors:d@ | @lane.ss.errors:d@ | @lane.ff.errors:d@ |
+| bits compared | prbs_bits | at least 254 | @lane.tt.bits:d@ | @lane.ss.bits:d@ | @lane.ff.bits:d@ |
+| aggressor edges | aggressor_edges | at least 100 | @lane.tt.aggressor_edges:d@ | @lane.ss.aggressor_edges:d@ | @lane.ff.aggressor_edges:d@ |
+| eye height at the receiver pad (v(pad) - v(GRET)) | eye_height | at least 50 mV | @lane.tt.eye_height_mv:.1f@ mV | @lane.ss.eye_height_mv:.1f@ mV | @lane.ff.eye_height_mv:.1f@ mV |
+| eye width at the receiver pad | eye_width | at least 0.55 UI | @lane.tt.eye_width_ui:.3f@ UI | @lane.ss.eye_width_ui:.3f@ UI | @lane.ff.eye_width_ui:.3f@ UI |
+| sampling margin, the smaller slicer's | sampling_margin | at least 0.3 UI | @lane.tt.sampling_margin_ui:.3f@ UI | @lane.ss.sampling_margin_ui:.3f@ UI | @lane.ff.sampling_margin_ui:.3f@ UI |
+| even slicer: early / late margin | | | @lane.tt.margin_even_early_ps:.0f@ / @lane.tt.margin_even_late_ps:.0f@ ps | @lane.ss.margin_even_early_ps:.0f@ / @lane.ss.margin_even_late_ps:.0f@ ps | @lane.ff.margin_even_early_ps:.0f@ / @lane.ff.margin_even_late_ps:.0f@ ps |
+| odd slicer: early / late margin | | | @lane.tt.margin_odd_early_ps:.0f@ / @lane.tt.margin_odd_late_ps:.0f@ ps | @lane.ss.margin_odd_early_ps:.0f@ / @lane.ss.margin_odd_late_ps:.0f@ ps | @lane.ff.margin_odd_early_ps:.0f@ / @lane.ff.margin_odd_late_ps:.0f@ ps |
+| energy: TX, RX, 1/16 of the clock path | energy | at most 20 pJ/b | @lane.tt.energy_pj_per_bit:.2f@ | @lane.ss.energy_pj_per_bit:.2f@ | @lane.ff.energy_pj_per_bit:.2f@ |
+| model's pad eye height against the transistors' | model_eye_height | at most 20 % | @lane.tt.model_eye_height_err_pct:.2f@ % | @lane.ss.model_eye_height_err_pct:.2f@ % | @lane.ff.model_eye_height_err_pct:.2f@ % |
+| model's pad eye width against the transistors' | model_eye_width | at most 20 % | @lane.tt.model_eye_width_err_pct:.2f@ % | @lane.ss.model_eye_width_err_pct:.2f@ % | @lane.ff.model_eye_width_err_pct:.2f@ % |
+| CPU seconds per simulated bit (the lane deck, with other runs beside it) | | | @lane.tt.cpu_s_per_bit:.2f@ | @lane.ss.cpu_s_per_bit:.2f@ | @lane.ff.cpu_s_per_bit:.2f@ |
+
+Energy, block by block (the same run and window; benches/jiroa_bench.py `energy_deck`: the victim's
+grs_tx and this bit's grs_rx written out in the deck, each block on its own 0 V ammeter there, the IP's
+netlists unchanged; the bench fails unless the parts add up to the energy row's figure;
+docs/notes/lane-energy-breakdown.md), pJ/b:
+
+| block | tt | ss | ff |
+|---|---|---|---|
+| pumps (grs_pump x2) | @lane.tt.energy_pumps_pj:.2f@ | @lane.ss.energy_pumps_pj:.2f@ | @lane.ff.energy_pumps_pj:.2f@ |
+| predrivers (grs_predrv x2) | @lane.tt.energy_predrivers_pj:.2f@ | @lane.ss.energy_predrivers_pj:.2f@ | @lane.ff.energy_predrivers_pj:.2f@ |
+| serialiser (ser8to2) | @lane.tt.energy_serialiser_pj:.2f@ | @lane.ss.energy_serialiser_pj:.2f@ | @lane.ff.energy_serialiser_pj:.2f@ |
+| front end (grs_rx_fe with its wires) | @lane.tt.energy_front_end_pj:.2f@ | @lane.ss.energy_front_end_pj:.2f@ | @lane.ff.energy_front_end_pj:.2f@ |
+| slicers (sa_slicer x2) | @lane.tt.energy_slicers_pj:.2f@ | @lane.ss.energy_slicers_pj:.2f@ | @lane.ff.energy_slicers_pj:.2f@ |
+| deserialiser and its clock-pin load (des2to8, ckb_dummy) | @lane.tt.energy_deserialiser_pj:.2f@ | @lane.ss.energy_deserialiser_pj:.2f@ | @lane.ff.energy_deserialiser_pj:.2f@ |
+| delay cell (dly_cell) | @lane.tt.energy_delay_cell_pj:.2f@ | @lane.ss.energy_delay_cell_pj:.2f@ | @lane.ff.energy_delay_cell_pj:.2f@ |
+| receiver clock path / 16 (grs_rx_clk) | @lane.tt.energy_clock_path_pj:.2f@ | @lane.ss.energy_clock_path_pj:.2f@ | @lane.ff.energy_clock_path_pj:.2f@ |
+| clock-lane driver / 16 | @lane.tt.energy_clock_driver_pj:.2f@ | @lane.ss.energy_clock_driver_pj:.2f@ | @lane.ff.energy_clock_driver_pj:.2f@ |
+| total (the energy row) | @lane.tt.energy_pj_per_bit:.2f@ | @lane.ss.energy_pj_per_bit:.2f@ | @lane.ff.energy_pj_per_bit:.2f@ |
+
+The pumps' share is the line's charge (about 2 mA for 0.5 ns from 1.8 V a bit at 200 mVpp,
+cells/grs_pump.md). The delay cell is the largest share that a design change could cut: a cell of one
+loaded buffer a phase took 0.61 pJ/b at tt against 1.87, but its 12 ps step cut the slow corner's eye
+with the deskew's constants in codes, so these sources keep the ten-inverter cell
+(docs/notes/dly-cell-one-buffer-deskew.md). The lane deck holds the slicers' latches on one side for
+its operating point (docs/notes/lane-latch-operating-point.md).
 
 The eye is measured with the bits sent (benches/meas.py `eye`): the best sampling delay on a 1 ps grid,
 its vertical opening, and the open interval around it. The bit comparison searches a bounded shift of
@@ -127,44 +155,44 @@ front end).
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| model eye height at the pad, on the corner's fit | model_eye_height_blocks | at least 50 mV | 169.7 mV | 128.2 mV | 220.7 mV |
-| model eye width at the pad | model_eye_width_blocks | at least 0.55 UI | 0.959 UI | 0.938 UI | 0.973 UI |
-| bus bits a data bit (PRBS31) | model_bus_bits | at least 1,000,000 | 1,000,000 | 1,000,000 | 1,000,000 |
-| bus errors, 16 bits | model_bus_errors | 0 | 0 | 0 | 0 |
-| model speed, bus bits per CPU second (with other runs beside it) | | | 0.93 M | 1.14 M | 1.02 M |
-| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers, 2 ps rms jitter, 1 mV rms noise (model estimate) | timing_margin (stretch) | at least 0.3 UI | 0.327 UI (bit 12, odd, code 27) | 0.298 UI (bit 7, odd, code 5) | 0.253 UI (bit 6, even, code 15) |
-| the same, early / late side of that slicer | | | 0.542 / 0.327 UI | 0.527 / 0.298 UI | 0.644 / 0.253 UI |
-| eye width at 1e-12, narrowest bit and slicer (not a margin) | | | 0.864 UI | 0.812 UI | 0.892 UI |
-| voltage margin at 1e-12 at the trained instant, worst bit and slicer: slicer input (pad) | | | 355.6 (69.1) mV | 180.1 (38.3) mV | 495.5 (95.6) mV |
-| word clocks from the start of bring-up to mission, the bus run | training_time (stretch) | at most 50,000 | 23,132 | 23,206 | 23,059 |
+| model eye height at the pad, on the corner's fit | model_eye_height_blocks | at least 50 mV | @blocks.tt.model_eye_height_mv:.1f@ mV | @blocks.ss.model_eye_height_mv:.1f@ mV | @blocks.ff.model_eye_height_mv:.1f@ mV |
+| model eye width at the pad | model_eye_width_blocks | at least 0.55 UI | @blocks.tt.model_eye_width_ui:.3f@ UI | @blocks.ss.model_eye_width_ui:.3f@ UI | @blocks.ff.model_eye_width_ui:.3f@ UI |
+| bus bits a data bit (PRBS31) | model_bus_bits | at least 1,000,000 | @blocks.tt.model_bus_bits:d@ | @blocks.ss.model_bus_bits:d@ | @blocks.ff.model_bus_bits:d@ |
+| bus errors, 16 bits | model_bus_errors | 0 | @blocks.tt.model_bus_errors:d@ | @blocks.ss.model_bus_errors:d@ | @blocks.ff.model_bus_errors:d@ |
+| model speed, bus bits per CPU second (with other runs beside it) | | | @blocks.tt.model_bus_bits_per_cpu_s:.3g@ | @blocks.ss.model_bus_bits_per_cpu_s:.3g@ | @blocks.ff.model_bus_bits_per_cpu_s:.3g@ |
+| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers, 2 ps rms jitter, 1 mV rms noise (model estimate) | timing_margin (stretch) | at least 0.3 UI | @blocks.tt.timing_margin_ui:.3f@ UI (bit @blocks.tt.timing_margin_bit:d@, slicer @blocks.tt.timing_margin_slicer:d@, code @blocks.tt.timing_margin_code:d@) | @blocks.ss.timing_margin_ui:.3f@ UI (bit @blocks.ss.timing_margin_bit:d@, slicer @blocks.ss.timing_margin_slicer:d@, code @blocks.ss.timing_margin_code:d@) | @blocks.ff.timing_margin_ui:.3f@ UI (bit @blocks.ff.timing_margin_bit:d@, slicer @blocks.ff.timing_margin_slicer:d@, code @blocks.ff.timing_margin_code:d@) |
+| the same, early / late side of that slicer | | | @blocks.tt.timing_margin_early_ui:.3f@ / @blocks.tt.timing_margin_late_ui:.3f@ UI | @blocks.ss.timing_margin_early_ui:.3f@ / @blocks.ss.timing_margin_late_ui:.3f@ UI | @blocks.ff.timing_margin_early_ui:.3f@ / @blocks.ff.timing_margin_late_ui:.3f@ UI |
+| eye width at 1e-12, narrowest bit and slicer (not a margin) | | | @blocks.tt.timing_width_ui:.3f@ UI | @blocks.ss.timing_width_ui:.3f@ UI | @blocks.ff.timing_width_ui:.3f@ UI |
+| voltage margin at 1e-12 at the trained instant, worst bit and slicer: slicer input (pad) | | | @blocks.tt.voltage_margin_mv:.1f@ (@blocks.tt.voltage_margin_pad_mv:.1f@) mV | @blocks.ss.voltage_margin_mv:.1f@ (@blocks.ss.voltage_margin_pad_mv:.1f@) mV | @blocks.ff.voltage_margin_mv:.1f@ (@blocks.ff.voltage_margin_pad_mv:.1f@) mV |
+| word clocks from the start of bring-up to mission, the bus run | training_time (stretch) | at most 50,000 | @blocks.tt.training_word_clocks:d@ | @blocks.ss.training_word_clocks:d@ | @blocks.ff.training_word_clocks:d@ |
 
-docs/plots/bathtub.png is the model's bathtub (both slicers) of the worst bit at tt (bit 12, code 27),
-with the trained instant and each slicer's walls at 1e-12 marked. The timing margin is read, for each
+docs/plots/bathtub.png is the model's bathtub (both slicers) of the worst bit at tt (bit
+@blocks.tt.timing_margin_bit:d@, code @blocks.tt.timing_margin_code:d@), with the trained instant and each slicer's walls at 1e-12 marked. The timing margin is read, for each
 of the 16 bits and both slicers at the codes the logic trained (the bus run's report, with the bus
 case's per-bit skews and offsets that the training saw), from the trained sampling instant to the
 nearer wall of that slicer's bathtub at 1e-12; the row takes the worst of the 32, and an instant
-outside its passing window prints no figure (the row is then not measured). Before these sources the
-row printed bit 7's eye width at 1e-12 (0.872 / 0.822 / 0.896 UI), which is not a margin
-(docs/notes/model-timing-margin-eye-width.md). The nearer wall is the late one on every worst slicer:
-the deskew's rule (14 codes after the early edge, or 8 before the late one) puts the instant 0.1..0.2
-UI after the eye's middle; at ss bits 0, 9 and 13 trained on code 24, one UI of codes past their best,
-where the range's end cuts the eye. The stretch row is met at tt and missed at ss and ff; it gates
-nothing. The transistors' sampling margin (the lane's row) is noiseless and from the clock edge, so the
-two do not compare one for one: the lane's is 0.428 UI at tt.
+outside its passing window prints no figure (the row is then not measured). The deskew's rule (14
+codes after the early edge, or 8 before the late one, where an end of the range cuts the eye:
+docs/notes/dsk-cut-eye.md) places the instant by constants in codes, not at the window's middle; the
+stretch row is @STRETCH_TM@, and gates nothing. The transistors' sampling margin
+(the lane's row) is noiseless and from the clock edge, so the two do not compare one for one: the
+lane's is @lane.tt.sampling_margin_ui:.3f@ UI at tt.
 
 ## Blocks (bench `blocks`, schematic, extracted front end)
 
-Run: the CI run of this checkout (the same figures as the blocks runs $RUNS/xb/blocks_C of the
-sources before this checkout's logic, margin and AMI changes). The clock-path and delay-cell decks run at an 8 ps largest step (against
+Run: the CI run of this checkout. The clock-path and delay-cell decks run at an 8 ps largest step (against
 5 ps: within 0.8 ps on every code's delay; benches/blocks/dly_cell.cir, clock_path.cir).
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| driver supply current per UI, largest deviation from its mean (PRBS7, 127 UI) | driver_current_flat | at most 10 % | 3.36 % | 3.04 % | 4.37 % |
-| return loss at the receiver pad, worst from 1 MHz to 1 GHz | return_loss | at least 15 dB | 26.9 dB | 19.5 dB | 21.1 dB |
-| delay cell range, code 31 minus code 0 | delay_range | at least 250 ps | 580.4 ps | 648.6 ps | 532.5 ps |
-| delay cell largest step | delay_step | at most 25 ps | 19.41 ps | 21.80 ps | 17.80 ps |
-| delay cell steps that do not increase the delay | delay_monotonic | 0 | 0 | 0 | 0 |
+| transmitter swing at the far-end termination, settled ones minus settled zeros, through the package channel into the front end | tx_swing | 160 .. 240 mVpp | @blocks.tt.tx_swing_mvpp:.1f@ mVpp | @blocks.ss.tx_swing_mvpp:.1f@ mVpp | @blocks.ff.tx_swing_mvpp:.1f@ mVpp |
+| settled ones / zeros at the far end, against GRET (printed; the front end's idle lift is about +31 mV) | | | @blocks.tt.tx_far_one_mv:+.1f@ / @blocks.tt.tx_far_zero_mv:+.1f@ mV | @blocks.ss.tx_far_one_mv:+.1f@ / @blocks.ss.tx_far_zero_mv:+.1f@ mV | @blocks.ff.tx_far_one_mv:+.1f@ / @blocks.ff.tx_far_zero_mv:+.1f@ mV |
+| clock front end's delay less a data front end's, pad to output (printed; matched within 5 ps) | | | @blocks.tt.clk_data_fe_delay_diff_ps:+.1f@ ps | @blocks.ss.clk_data_fe_delay_diff_ps:+.1f@ ps | @blocks.ff.clk_data_fe_delay_diff_ps:+.1f@ ps |
+| driver supply current per UI, largest deviation from its mean (PRBS7, 127 UI) | driver_current_flat | at most 10 % | @blocks.tt.driver_current_dev_pct:.2f@ % | @blocks.ss.driver_current_dev_pct:.2f@ % | @blocks.ff.driver_current_dev_pct:.2f@ % |
+| return loss at the receiver pad, worst from 1 MHz to 1 GHz | return_loss | at least 15 dB | @blocks.tt.return_loss_db:.1f@ dB | @blocks.ss.return_loss_db:.1f@ dB | @blocks.ff.return_loss_db:.1f@ dB |
+| delay cell range, code 31 minus code 0 | delay_range | at least 250 ps | @blocks.tt.delay_range_ps:.1f@ ps | @blocks.ss.delay_range_ps:.1f@ ps | @blocks.ff.delay_range_ps:.1f@ ps |
+| delay cell largest step | delay_step | at most 25 ps | @blocks.tt.delay_step_ps:.2f@ ps | @blocks.ss.delay_step_ps:.2f@ ps | @blocks.ff.delay_step_ps:.2f@ ps |
+| delay cell steps that do not increase the delay | delay_monotonic | 0 | @blocks.tt.delay_nonmonotonic_steps:d@ | @blocks.ss.delay_nonmonotonic_steps:d@ | @blocks.ff.delay_nonmonotonic_steps:d@ |
 
 Through the real clock path (benches/blocks/clock_path.cir, one cell in place stepped through its codes;
 runs $RUNS/hcost/blocks_{tt,ss,ff}, schematic) the two sampling clocks are 14..29 ps (tt),
@@ -173,59 +201,73 @@ not clock the odd slicer (29..31 with the earlier deck of 16 cells; docs/notes/c
 the characterisation carries them to the model as dead codes (docs/interfaces.md), where the logic's
 deskew never picks them (a frozen slicer's all-zero words count as errors: docs/notes/logic-deskew-frozen-zero.md).
 
-Other block figures (each leaf's note in cells/ names its own decks): transmitter far-end swing
-+-99 mV at tt (+-74 mV ss, +-133 mV ff), storage capacitor 3.0 pF (cells/grs_pump.md); front end gain
+The transmitter is the technique's charge pump: each drive dumps most of the 0.64 pF storage capacitor
+into the line (CS keeps 0.32 V of 1.77 V at the end of a drive at tt), so the settled swing follows
+f·CS·(VDD - V_line); cells/grs_pump.md tables the far-end swing against CS (three values) and against
+VDD at each corner (design-bench runs $RUNS/pump/tab_*: 0.49 / 0.22 / 0.75 % of swing per % of CS and
+1.8 / 2.8 / 1.2 % per % of VDD at tt / ss / ff), and the model's fitted switch resistance drv_rsw_ohm
+against the switches' own triode resistance (212 / 363 / 135 ohm in place against 142..159 /
+190..219 / 121..130 ohm at full gate drive). IDLE high holds both drives off with the pre-charge
+running: the line rests at the front end's idle lift (31.05 mV at the far end, 0.014 mV peak to peak of
+the pre-charge's coupling); the driver's supply then draws 0.74 mA against 3.19 mA in mission, so the
+supply current steps when IDLE falls (docs/notes/tx-idle-supply-step.md, not fixed;
+$RUNS/pump/idle_tt, the transmitter's design bench).
+Other block figures (each leaf's note in cells/ names its own decks): front end gain
 5.00 (extracted, line idle), output common mode 1.17..1.25 V (cells/grs_rx_fe.md); slicer CLK-to-Q at +-5 mV 223 ps tt,
 283 ps ss (cells/sa_slicer.md).
 
 ## Offset (bench `offset`, benches/offset.py, schematic with the kit's mismatch, extracted front end)
 
 One bit's front end and both slicers with their loads, both clock phases through the two-phase delay
-cell, the line idle (the package line with its far end open, as the idle transmitter is at DC), the
+cell, the line idle: the package line with the transmitter's driver (grs_tx_drv, IDLE high, its clocks
+and pre-charge running) at its far end (until these sources the far end was left open); the
 logic's trim search, then each slicer's trip by bisection on a current into the pad; mV at the pad
 against its idle level. 10 mismatch samples (seeds 1..10) a corner; worst of the samples and both
-slicers. Run: the CI run of this checkout (its spec/offset/C_sample_k folders); the schematic front
-end's figures before it were 0.58 / 0.81 / 0.75 mV after trim and 5.39 / 5.45 / 5.29 mV before
-(`signoff sim signoff/jiroa.toml offset --corner C --samples 10 --out $RUNS/hoff/offset_C`). The
-extraction draws every finger and resistor unit on its own, and its spread before trim came out wider
-(cells/grs_rx_fe.md, "Extracted against schematic"). Note: benches/offset.md. At ss each slicer's precharge starts 12..15 ps
-before the other one samples and moves the front end's outputs during its decision: in 4 of 10 ss
-samples of the CI run (samples 4, 5, 7, 9; 5 of 10 on the schematic front end) the two slicers gave the
-same decisions and were trimmed as a pair (one slicer's ones lower
-the other's trip by 1.3..1.4 mV at the pad; measured, docs/notes/offset-odd-slicer-ss.md). The row
-holds, but the per-slicer offset at ss is not measured while the pair is locked.
+slicers. Run: the CI run of this checkout (its spec/offset/C_sample_k folders). With the far end open
+(the deck before these sources) the same bench gave 0.57 mV after trim and 7.86 mV before over 5
+samples at tt ($RUNS/pump/offset_open_tt), the idle transmitter 0.68 / 7.85 mV over 10
+($RUNS/pump/offset_tt): the transmitter's transistors draw on the mismatch generator too, so a seed
+gives the receiver other mismatch in the two decks and they compare as sets, not sample by sample
+(benches/offset.md). On the front end's schematic and on the previous drawing the worst before trim
+at tt was 5.77 and 7.86 mV, on this drawing 6.36 mV ($RUNS/layout/offset_new_tt_sch, offset_old_tt,
+offset_new_tt; cells/grs_rx_fe.md, "Extracted against schematic"). At ss each slicer's precharge
+starts before the other one samples and moves the front end's outputs during its decision, so the two
+slicers may give the same decisions and be trimmed as a pair (docs/notes/offset-odd-slicer-ss.md).
+The row holds, but the per-slicer offset at ss is not measured while the pair is locked.
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| offset after trim, worst | offset_trimmed | at most 8 mV | 0.73 mV | 0.82 mV | 0.66 mV |
-| offset before trim, worst | offset_untrimmed | printed | 7.86 mV | 7.93 mV | 8.38 mV |
-| range flags raised | | | 0 | 0 | 0 |
+| offset after trim, worst | offset_trimmed | at most 8 mV | @max.offset_trimmed.tt:.2f@ mV | @max.offset_trimmed.ss:.2f@ mV | @max.offset_trimmed.ff:.2f@ mV |
+| offset before trim, worst | offset_untrimmed | printed | @max.offset_untrimmed.tt:.2f@ mV | @max.offset_untrimmed.ss:.2f@ mV | @max.offset_untrimmed.ff:.2f@ mV |
+| range flags raised | | | @FLAGS_TT@ | @FLAGS_SS@ | @FLAGS_FF@ |
 
 ## The drawn front end (signoff/grs_rx_fe.toml; layout/grs_rx_fe.tcl; extracted)
 
 ![layout of grs_rx_fe](plots/layout_grs_rx_fe.png)
 
 docs/plots/layout_grs_rx_fe.png (layout/plot_layout.py): the termination row at the bottom (RT, RM and
-RS as 11 matched res_high_po units, `D RT RM RT RM RS RM RT RM RT D`, dummies at both ends), the pair
-row above it (`D A B R B A D`: the halves of M1 and M2 on one centroid with the replica M3 at the
-centre, dummy halves at the ends), the load row (RL1, RL2 at the centre of the six RB units, dummies
-at both ends) at the top, CB (cap_mim_m3_1, 22 x 22 um) on the right, a p+ tap ring on VSS around it
-all; 72.4 x 34.3 um, 2,510 um2 (grs_rx_fe.area_um2). `signoff run signoff/grs_rx_fe.toml`: no DRC
-violation (the kit's KLayout deck and Magic's full rules), LVS match (15 devices, 6 ports, port order
-LINE GRET OUTP OUTN VDD VSS), 156.5 fF of wiring extracted (pex), and the row on the extracted netlist:
+RS as 11 matched res_high_po units, `D RT RT RM RM RS RM RM RT RT D`: RT and RM on one centroid,
+dummies at both ends), the pair row above it (`D A B R B A D`: the halves of M1 and M2 on one centroid
+with the replica M3 at the centre, dummy halves at the ends), the load row at the top (16 units: RL1
+and RL2 four units each, two strings of two in parallel, standing RL1 RL2 RL2 RL1 about the axis, the
+six RB units three on each side, a dummy at each end), CB (cap_mim_m3_1, 22 x 22 um) on the right, a p+
+tap ring on VSS around it all; 78.5 x 34.3 um, 2,721 um2 (grs_rx_fe.area_um2). Between the LINE and SG
+buses a VSS shield (SG in metal3 over a VSS plate, LINE above the heads): LINE to SG 4.3 fF against
+18.8 fF in the previous drawing, LINE's total 33.0 against 39.1 fF, the outputs 2 and 1 fF more
+(cells/grs_rx_fe.md, "Layout"). `signoff run signoff/grs_rx_fe.toml`: no DRC violation (the kit's
+KLayout deck and Magic's full rules), LVS match (23 devices, 6 ports, port order LINE GRET OUTP OUTN
+VDD VSS), 169.5 fF of wiring extracted (pex), and the row on the extracted netlist:
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| return loss at the pad of the front end alone, worst from 1 MHz to 1 GHz (extracted) | fe_return_loss | at least 15 dB | 26.88 dB | 19.53 dB | 21.14 dB |
+| return loss at the pad of the front end alone, worst from 1 MHz to 1 GHz (extracted) | fe_return_loss | at least 15 dB | @FE_RL_TABLE@ |
 
-Bench fe (benches/fe.sp): the front end with its wires to the pad and slicers (fe_wired), 200 fF of
-pad and ESD, both slicers on each output, the line idle. Beside the schematic (cells/grs_rx_fe.md,
-section "Extracted against schematic", runs $RUNS/fex/): gain 5.00 / 4.55 / 5.07 at 1 MHz (schematic
-4.90 / 4.49 / 4.94), -3 dB bandwidth 2.92 / 2.45 / 3.45 GHz (schematic 3.41 / 2.86 / 4.03 GHz; the
-outputs' 5.9 fF of wiring), output common mode 1.211 / 1.165 / 1.250 V, input-referred offset over
-10 mismatch seeds -6.5..+3.7 mV at tt (sigma 3.35 mV; schematic 2.07 mV; with 40 seeds 3.24 against
-2.69 mV). The planted layout fault `layout-line-bus-short` (tests/faults/layout_line_bus_short.patch:
-the LINE bus cut short, one RT unit left on a floating net) is caught by LVS.
+Bench fe (benches/fe.sp, the layout's design runs $RUNS/layout/fe; cells/grs_rx_fe.md, "Extracted
+against schematic"): -3 dB bandwidth 2.71 / 2.26 / 3.21 GHz at tt / ss / ff (the previous drawing 2.92 /
+2.45 / 3.45 GHz: the outputs' added wiring), the front end's input-referred offset over 10 mismatch
+seeds, sigma 2.39 / 2.49 / 2.39 mV (previous drawing 3.35 / 3.40 / 3.48 mV). The planted layout fault
+`layout-line-bus-short` (tests/faults/layout_line_bus_short.patch: the LINE bus cut short, one RT unit
+left on a floating net) is caught by LVS, `rxfe-balance-to-line` by fe_return_loss.
 
 ## Channel (bench `channel`, model of the package)
 
@@ -239,7 +281,7 @@ docs/plots/channel_loss.png: insertion loss and crosstalk (channel/README.md). d
 eye_ss.png, eye_ff.png: the eye at the receiver pad, drawn by benches/plot_eye.py from
 the CI run's lanes (extracted front end). docs/plots/training_trace.png: the codes against word clocks in
 the bus run of the CI run's blocks bench at tt (benches/plot_training.py); docs/plots/bathtub.png: the
-model's bathtub of bit 12, the worst at tt, on its trained codes in the same run (benches/plot_bathtub.py);
+model's bathtub of the worst bit at tt on its trained codes in the same run (benches/plot_bathtub.py);
 docs/plots/logic_routed.png: the routed logic (flow/plot_routed.py, the flow bench of these sources).
 
 ## Link budget (model/link_budget.py, model)
@@ -253,20 +295,18 @@ rule. The blocks and lane benches print it as `budget_*`.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| far-end swing | 207.9 mVpp | 177.4 mVpp | 246.0 mVpp |
-| channel loss at the main cursor | 8.4 mV | 11.2 mV | 5.7 mV |
-| residual ISI | 9.0 mV | 11.3 mV | 7.2 mV |
-| crosstalk | 5.0 mV | 4.3 mV | 5.8 mV |
-| driver asymmetry | 1.5 mV | 2.4 mV | 1.0 mV |
-| offset after trim | 0.7 mV | 0.7 mV | 0.8 mV |
-| noise at 1e-12 | 6.9 mV | 6.9 mV | 6.9 mV |
-| vertical margin at the pad: budget / model | 72.3 / 69.1 mV | 52.0 / 38.3 mV | 95.5 / 95.6 mV |
-| horizontal margin, nearer side: budget / model | 0.283 / 0.327 UI | 0.257 / 0.298 UI | 0.299 / 0.253 UI |
-| pad eye height: budget / model / transistor lane | 164.1 / 169.7 / 170.0 mV | 123.4 / 128.2 / 129.1 mV | 214.3 / 220.7 / 219.0 mV |
-| pad eye width: budget / model / transistor lane | 0.942 / 0.959 / 0.953 UI | 0.914 / 0.938 / 0.933 UI | 0.956 / 0.973 / 0.966 UI |
+| far-end swing | @blocks.tt.budget_far_end_swing_mvpp:.1f@ mVpp | @blocks.ss.budget_far_end_swing_mvpp:.1f@ mVpp | @blocks.ff.budget_far_end_swing_mvpp:.1f@ mVpp |
+| channel loss at the main cursor | @blocks.tt.budget_channel_loss_mv:.1f@ mV | @blocks.ss.budget_channel_loss_mv:.1f@ mV | @blocks.ff.budget_channel_loss_mv:.1f@ mV |
+| residual ISI | @blocks.tt.budget_isi_mv:.1f@ mV | @blocks.ss.budget_isi_mv:.1f@ mV | @blocks.ff.budget_isi_mv:.1f@ mV |
+| crosstalk | @blocks.tt.budget_crosstalk_mv:.1f@ mV | @blocks.ss.budget_crosstalk_mv:.1f@ mV | @blocks.ff.budget_crosstalk_mv:.1f@ mV |
+| driver asymmetry | @blocks.tt.budget_asymmetry_mv:.1f@ mV | @blocks.ss.budget_asymmetry_mv:.1f@ mV | @blocks.ff.budget_asymmetry_mv:.1f@ mV |
+| offset after trim | @blocks.tt.budget_offset_mv:.1f@ mV | @blocks.ss.budget_offset_mv:.1f@ mV | @blocks.ff.budget_offset_mv:.1f@ mV |
+| noise at 1e-12 | @blocks.tt.budget_noise_mv:.1f@ mV | @blocks.ss.budget_noise_mv:.1f@ mV | @blocks.ff.budget_noise_mv:.1f@ mV |
+| vertical margin at the pad: budget / model | @blocks.tt.budget_voltage_margin_pad_mv:.1f@ / @blocks.tt.voltage_margin_pad_mv:.1f@ mV | @blocks.ss.budget_voltage_margin_pad_mv:.1f@ / @blocks.ss.voltage_margin_pad_mv:.1f@ mV | @blocks.ff.budget_voltage_margin_pad_mv:.1f@ / @blocks.ff.voltage_margin_pad_mv:.1f@ mV |
+| horizontal margin, nearer side: budget / model | @blocks.tt.budget_timing_margin_ui:.3f@ / @blocks.tt.timing_margin_ui:.3f@ UI | @blocks.ss.budget_timing_margin_ui:.3f@ / @blocks.ss.timing_margin_ui:.3f@ UI | @blocks.ff.budget_timing_margin_ui:.3f@ / @blocks.ff.timing_margin_ui:.3f@ UI |
+| pad eye height: budget / model / transistor lane | @blocks.tt.budget_eye_height_mv:.1f@ / @blocks.tt.model_eye_height_mv:.1f@ / @lane.tt.eye_height_mv:.1f@ mV | @blocks.ss.budget_eye_height_mv:.1f@ / @blocks.ss.model_eye_height_mv:.1f@ / @lane.ss.eye_height_mv:.1f@ mV | @blocks.ff.budget_eye_height_mv:.1f@ / @blocks.ff.model_eye_height_mv:.1f@ / @lane.ff.eye_height_mv:.1f@ mV |
+| pad eye width: budget / model / transistor lane | @blocks.tt.budget_eye_width_ui:.3f@ / @blocks.tt.model_eye_width_ui:.3f@ / @lane.tt.eye_width_ui:.3f@ UI | @blocks.ss.budget_eye_width_ui:.3f@ / @blocks.ss.model_eye_width_ui:.3f@ / @lane.ss.eye_width_ui:.3f@ UI | @blocks.ff.budget_eye_width_ui:.3f@ / @blocks.ff.model_eye_width_ui:.3f@ / @lane.ff.eye_width_ui:.3f@ UI |
 
-At ss the model's voltage margin is below the budget's because its worst bits are the three trained
-one UI of codes late (above); the other ss bits give 219..236 mV at the slicer input.
 
 ## The logic (rtl/, bench `logic`; flow/, bench `flow`)
 
@@ -311,14 +351,14 @@ driver with its line held (benches/blocks/drv_iv.cir), [Ramp] and the waveforms 
 levels into 50 ohm, the receiver's clamp and C_comp from the fitted termination. Not characterised:
 the transmitter's C_comp (0 in the file) and the receiver's Vinl / Vinh (a nominal +-5 mV).
 Through pyibis-ami on the package channel (PRBS7, the neighbours idle, 32 samples a UI, at the front
-end's output; model/ami/eye_compare.py on the fits of the blocks bench's runs of these sources,
-$RUNS/ibis_tt, ibis_ss, ibis_ff, whose fitted parameters and driver tables are those of the CI
-run's blocks runs, file for file; the committed .ibs and .ami files are generated from the CI run's):
+end's output; model/ami/eye_compare.py on the fits of the blocks runs from which the committed .ibs and
+.ami files are generated, $RUNS/int/blocks_tt, blocks_ss, blocks_ff: these sources' driver, front end
+and slicer, with the one-buffer delay cell, which neither the kit nor this comparison reads):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| eye height, C++ model / AMI | 857.5 / 854.9 mV | 579.5 / 577.6 mV | 1141.2 / 1137.7 mV |
-| eye width, C++ model / AMI | 0.9763 / 0.9762 UI | 0.9494 / 0.9490 UI | 0.9896 / 0.9898 UI |
+| eye height, C++ model / AMI | 1037.6 / 1036.2 mV | 765.7 / 762.9 mV | 1126.9 / 1124.7 mV |
+| eye width, C++ model / AMI | 0.9803 / 0.9801 UI | 0.9540 / 0.9535 UI | 0.9934 / 0.9931 UI |
 
 `make test` loads both libraries headless (IBISModel, AMIParamConfigurator, AMIModel,
 AMIModelInitializer, getWave), compares the eye within 5 %, runs `check-ami` on three `[AMI Test
@@ -327,6 +367,7 @@ none crashes. model/ami/README.md shows how to load the kit and what each parame
 
 ## Not measured yet
 
-The transmitter's far-end swing as a row (tx_swing) and the model's sampling margins against the
-lane's (model_sampling_margin); the layout of every block but the front end (they are simulated as
-schematics with estimated wire loads). signoff/pending lists the two rows.
+The model's sampling margins against the lane's (model_sampling_margin, the one row of
+signoff/pending); the layout of every block but the front end (they are simulated as schematics with
+estimated wire loads); the transmitter's mismatch; the supply-current step of the idle transmitter
+(docs/notes/tx-idle-supply-step.md).

@@ -32,3 +32,8 @@ signoff/pending keeps fault-circuit-model.
 **Later.** The second try, the front end's termination drawn as one unit (a termination too high
 spares the clock's swing while the data eye rings shut), is caught by model_eye_width_blocks at ss:
 docs/notes/fault-rxfe-term-mult.md.
+
+**Later (the pump of CS 0.64 pF, cells/grs_pump.md).** The pump now dumps most of CS each drive, so the
+swing follows CS: 0.49 / 0.22 / 0.75 % of swing per % of CS at tt / ss / ff on the design bench
+($RUNS/pump/tab_cs_C). A slip in CS now moves tx_swing (row 160..240 mVpp); no fault patch for it was
+written or run, so whether such a slip is caught is not known.

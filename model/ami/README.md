@@ -182,18 +182,19 @@ model's FFT on its 1 ps grid), same parameters, same package channel, PRBS7 vict
 noiseless, both measured by benches/meas.py `eye`; 32 samples a UI; the receiver run without the aperture
 (the C++ model's pad output has none), and with it as shipped. From the model (not the transistor lane).
 
-Runs: $RUNS/ibis_tt, ibis_ss, ibis_ff (the blocks bench of these sources at each corner, schematic;
-their params.txt are equal, line for line, to those of the blocks runs of the sources this branch
-started from). Command: `python3 model/ami/eye_compare.py --params RUN/model/params.txt --bits 600 --aperture`.
+Runs: $RUNS/int/blocks_tt, blocks_ss, blocks_ff (the blocks bench at each corner, schematic with the
+extracted front end: these sources' driver, front end and slicer; the runs from which gen_ibis.py wrote
+the committed files). Command: `python3 model/ami/eye_compare.py --params RUN/model/params.txt --bits 600 --aperture`.
 
 | corner | C++ model: height, width | AMI, no aperture: height, width | difference | AMI with the aperture: height, width | sampling phase (no aperture / with) |
 |---|---|---|---|---|---|
-| tt | 857.5 mV, 0.9763 UI | 854.9 mV, 0.9762 UI | -0.31 %, -0.01 % | 851.2 mV, 0.9760 UI | 0.578 / 0.672 UI (eye's best delay 0.562 UI) |
-| ss | 579.5 mV, 0.9494 UI | 577.6 mV, 0.9490 UI | -0.34 %, -0.04 % | 572.3 mV, 0.9483 UI | 0.641 / 0.734 UI (0.626 UI) |
-| ff | 1141.2 mV, 0.9896 UI | 1137.7 mV, 0.9898 UI | -0.31 %, +0.02 % | 1134.3 mV, 0.9897 UI | 0.516 / 0.609 UI (0.530 UI) |
+| tt | 1037.6 mV, 0.9803 UI | 1036.2 mV, 0.9801 UI | -0.13 %, -0.01 % | 1033.7 mV, 0.9799 UI | 0.359 / 0.453 UI (eye's best delay 0.374 UI) |
+| ss | 765.7 mV, 0.9540 UI | 762.9 mV, 0.9535 UI | -0.37 %, -0.04 % | 757.6 mV, 0.9527 UI | 0.547 / 0.672 UI (0.532 UI) |
+| ff | 1126.9 mV, 0.9934 UI | 1124.7 mV, 0.9931 UI | -0.20 %, -0.04 % | 1122.8 mV, 0.9930 UI | 0.203 / 0.297 UI (0.188 UI) |
 
-At a sample interval that is no whole fraction of the UI (23.7 samples a UI, tt): 848.3 mV, 0.9751 UI
-(-1.07 %, -0.13 %: the AMI eye is read between coarser samples). The with-aperture phase is later by
+At a sample interval that is no whole fraction of the UI (23.7 samples a UI, tt, the fit of the
+previous pump): 848.3 mV, 0.9751 UI (-1.07 %, -0.13 %: the AMI eye is read between coarser samples;
+not rerun on these fits). The with-aperture phase is later by
 the aperture's causal delay (3 samples, 47 ps at tt). tests/test_ami.py holds the same comparison
 within 5 % on the hand-written case tests/cases/model_params_tt.txt (which is no corner's fit) and on a
 copy of it with a hand-over gap and an asymmetry, at 32 and 23.7 samples a UI.
