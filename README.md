@@ -51,12 +51,13 @@ The lane's, the blocks' and the offset figures come from **schematics with the e
 extraction of the drawn receiver front end grs_rx_fe, capacitance only, in place of its schematic);
 the fe row from the **extracted** front end alone; the channel rows from the **model of the package**;
 the rows marked model from the C++ model on parameters fitted at that corner to those block runs;
-the flow rows from the **routed logic** (OpenROAD, sky130hd). Every figure below is from the CI
-sign-off run of this checkout (`.ci/run` on a clean clone with an empty HOME: `SIGNOFF PASS` on
-signoff/grs_rx_fe.toml; `SIGNOFF OPEN` on signoff/jiroa.toml, where only the row of signoff/pending
-fails; all four planted faults caught; `make test` @CI_TESTS@ passed; @CI_WALL@ minutes and @CI_CPU@
-CPU-minutes on this machine's 8 cores, of which signoff's spec check of jiroa.toml @CI_SPEC@ minutes and its
-faults check @CI_FAULTS@). A row not met at every corner stands in signoff/pending; a stretch row is
+the flow rows from the **routed logic** (OpenROAD, sky130hd). The figures below are from the CI
+sign-off run of the sources one commit before these (`.ci/run` on a clean clone with an empty HOME:
+`make test` @CI_TESTS@ passed, `SIGNOFF PASS` on signoff/grs_rx_fe.toml, and on signoff/jiroa.toml every
+bench but the lane @CI_JIROA@), except the lane's rows: that commit's lane deck held the slicers' latches for its operating point and failed to start at
+ff, so the lane rows come from the lane bench of these sources run alone at each corner
+(`signoff sim signoff/jiroa.toml lane --corner C --out $RUNS/v/lane_C` on a clean clone; schematic,
+extracted front end). A row not met at every corner stands in signoff/pending; a stretch row is
 printed and gates nothing.
 
 | row | limit | tt | ss | ff | state |
@@ -95,27 +96,33 @@ printed and gates nothing.
 | flow: worst setup / hold slack at the fast corner, ff_n40C_1v95 | at least 0 ns | +1.988 / +0.077 ns | | | met (no corner) |
 | flow: detailed-route DRC violations / antenna violations | 0 / 0 | 0 / 0 | | | met (no corner) |
 
-Energy of the lane, block by block (the lane bench's breakdown: the victim's transmitter and this
-bit's receiver written out in the deck, each block on its own 0 V ammeter there, none in the IP's
-netlists; the parts add up to the row's figure, which the bench checks; docs/notes/lane-energy-breakdown.md):
+Energy of the lane, block by block: not printed by the lane of these sources. The breakdown writes
+the victim's transmitter and this bit's receiver out in the deck, each block on its own 0 V ammeter
+there (none in the IP's netlists), and checks that the parts add up to the row's figure
+(docs/notes/lane-energy-breakdown.md); written out, the deck's first time step failed at one corner or
+another, so the lane runs its deck whole and the breakdown is not run
+(docs/notes/lane-latch-operating-point.md). The one breakdown run at tt, on sources with the one-buffer
+delay cell and the previous pump (CS 3 pF; schematic, extracted front end):
 
-| pJ/b | tt | ss | ff |
-|---|---|---|---|
-| pumps (grs_pump x2) | @lane.tt.energy_pumps_pj:.2f@ | @lane.ss.energy_pumps_pj:.2f@ | @lane.ff.energy_pumps_pj:.2f@ |
-| predrivers (grs_predrv x2) | @lane.tt.energy_predrivers_pj:.2f@ | @lane.ss.energy_predrivers_pj:.2f@ | @lane.ff.energy_predrivers_pj:.2f@ |
-| serialiser (ser8to2) | @lane.tt.energy_serialiser_pj:.2f@ | @lane.ss.energy_serialiser_pj:.2f@ | @lane.ff.energy_serialiser_pj:.2f@ |
-| front end (grs_rx_fe) | @lane.tt.energy_front_end_pj:.2f@ | @lane.ss.energy_front_end_pj:.2f@ | @lane.ff.energy_front_end_pj:.2f@ |
-| slicers (sa_slicer x2) | @lane.tt.energy_slicers_pj:.2f@ | @lane.ss.energy_slicers_pj:.2f@ | @lane.ff.energy_slicers_pj:.2f@ |
-| deserialiser and its clock-pin load (des2to8, ckb_dummy) | @lane.tt.energy_deserialiser_pj:.2f@ | @lane.ss.energy_deserialiser_pj:.2f@ | @lane.ff.energy_deserialiser_pj:.2f@ |
-| delay cell (dly_cell) | @lane.tt.energy_delay_cell_pj:.2f@ | @lane.ss.energy_delay_cell_pj:.2f@ | @lane.ff.energy_delay_cell_pj:.2f@ |
-| clock path / 16 (grs_rx_clk) | @lane.tt.energy_clock_path_pj:.2f@ | @lane.ss.energy_clock_path_pj:.2f@ | @lane.ff.energy_clock_path_pj:.2f@ |
-| clock-lane driver / 16 | @lane.tt.energy_clock_driver_pj:.2f@ | @lane.ss.energy_clock_driver_pj:.2f@ | @lane.ff.energy_clock_driver_pj:.2f@ |
-| total (the energy row) | @lane.tt.energy_pj_per_bit:.2f@ | @lane.ss.energy_pj_per_bit:.2f@ | @lane.ff.energy_pj_per_bit:.2f@ |
+| block (pJ/b, tt) | the one-buffer delay cell, CS 3 pF ($RUNS/clock/lane2_tt) |
+|---|---|
+| pumps (grs_pump x2) | 1.58 |
+| predrivers (grs_predrv x2) | 1.33 |
+| serialiser (ser8to2) | 0.44 |
+| front end (grs_rx_fe with its wires) | 1.01 |
+| slicers (sa_slicer x2) | 0.24 |
+| deserialiser and its clock-pin load (des2to8, ckb_dummy) | 0.51 |
+| delay cell (dly_cell) | 0.61 |
+| receiver clock path / 16 (grs_rx_clk) | 0.18 |
+| clock-lane driver / 16 | 0.18 |
+| total (the energy row's figure) | 6.08 |
 
-The energy at tt is above 5 pJ/b. The pumps' share is the line's charge (about 2 mA for 0.5 ns from
-1.8 V a bit at 200 mVpp; cells/grs_pump.md); a delay cell of one loaded buffer a phase cut the cell's
-share from 1.87 to 0.61 pJ/b at tt, but its 12 ps step cut the slow corner's eye with the deskew's
-constants in codes, and it is not in these sources (docs/notes/dly-cell-one-buffer-deskew.md).
+In these sources the delay cell is the ten-inverter one (1.87 pJ/b at tt in the same breakdown before
+the one-buffer cell) and the pump's CS is 0.64 pF: the design bench gives 1.87 pJ/b for the pumps and
+1.00 for the predrivers at tt (cells/grs_pump.md; 1.58 and 1.33 with CS 3 pF at a smaller swing), so the
+lane's energy at tt is above 5 pJ/b. The pumps' share is the line's charge (about 2 mA for 0.5 ns from
+1.8 V a bit at 200 mVpp); the one-buffer delay cell's 12 ps step cut the slow corner's eye with the
+deskew's constants in codes, and it is not in these sources (docs/notes/dly-cell-one-buffer-deskew.md).
 
 The clock receiver's front end is loaded as a data one's (two dummy slicers held in precharge,
 netlists/grs_rx_clk.spice): pad to front-end output, the clock's less a data bit's, is
@@ -187,7 +194,7 @@ The lane's trained codes (the logic on that corner's model; trim as the 5-bit pi
 sign: docs/interfaces.md): trim @lane.tt.trained_trim_e:d@ / @lane.tt.trained_trim_o:d@ and delay @lane.tt.trained_dly:d@ at tt, @lane.ss.trained_trim_e:d@ / @lane.ss.trained_trim_o:d@ and @lane.ss.trained_dly:d@ at ss,
 @lane.ff.trained_trim_e:d@ / @lane.ff.trained_trim_o:d@ and @lane.ff.trained_dly:d@ at ff. A few hundred bits in a noiseless transient prove no low
 error rate; the model's bus carries the long runs. Plots: docs/plots/eye_tt.png, eye_ss.png,
-eye_ff.png (the CI run's lanes),
+eye_ff.png (the lanes of these sources),
 layout_grs_rx_fe.png (the drawn front end), logic_routed.png (the routed logic), training_trace.png
 (model; the blocks bench's bus run at tt in the CI run), bathtub.png (model; the same run, the worst
 bit and slicer at tt, with the trained instant and its walls marked), channel_loss.png.

@@ -16,10 +16,13 @@ the run that made it; runs named `$RUNS/...` are `signoff sim` runs of this chec
 earlier one whose sources for that bench were the same. Runs under `$RUNS/pump/`, `$RUNS/clock/`, `$RUNS/layout/`,
 `$RUNS/int/` and `$RUNS/old/` are design runs made while these sources were built (the transmitter's,
 the clock path's and the front end's drawing apart, then merged); each figure from them says which
-blocks it had where that differs from these sources. The CI run of this checkout (`.ci/run` on a
-clean clone with an empty HOME: `SIGNOFF OPEN` on jiroa.toml, where only the row of signoff/pending
-fails, `SIGNOFF PASS` on grs_rx_fe.toml, all four planted faults caught) ran every bench again; the specification rows below are its figures (its build/signoff/jiroa/spec/table.md and
-values.csv), and so are the flow's and the margins beside the rows. A short
+blocks it had where that differs from these sources. "The CI run" below is `.ci/run` on a clean
+clone with an empty HOME of the sources one commit before these, which differ only in the lane's deck
+(`SIGNOFF PASS` on grs_rx_fe.toml; on jiroa.toml @CI_JIROA@); its lane deck failed to start at ff
+(docs/notes/lane-latch-operating-point.md), so every lane figure is from the lane bench of these
+sources run alone at each corner on a clean clone ($RUNS/v/lane_tt, lane_ss, lane_ff: "the lanes of
+these sources"); every other bench's figures, the flow's and the margins beside the rows are the CI
+run's (its build/signoff/jiroa/spec/table.md and values.csv). A short
 transient proves no low error rate: the lane compares a few hundred bits, and ngspice's devices are
 silent in transient (no noise, no jitter); long runs are the model's.
 
@@ -50,8 +53,8 @@ where the model's margin peaks (docs/notes/dsk-cut-eye.md; docs/interfaces.md).
 
 | figure | tt | ss | ff | source, run |
 |---|---|---|---|---|
-| trained trim pin codes, even / odd slicer (bit 7; TRIM4 the sign) | @lane.tt.trained_trim_e:d@ / @lane.tt.trained_trim_o:d@ | @lane.ss.trained_trim_e:d@ / @lane.ss.trained_trim_o:d@ | @lane.ff.trained_trim_e:d@ / @lane.ff.trained_trim_o:d@ | model, the CI run's lanes |
-| trained delay code (bit 7) | @lane.tt.trained_dly:d@ | @lane.ss.trained_dly:d@ | @lane.ff.trained_dly:d@ | model, the CI run's lanes |
+| trained trim pin codes, even / odd slicer (bit 7; TRIM4 the sign) | @lane.tt.trained_trim_e:d@ / @lane.tt.trained_trim_o:d@ | @lane.ss.trained_trim_e:d@ / @lane.ss.trained_trim_o:d@ | @lane.ff.trained_trim_e:d@ / @lane.ff.trained_trim_o:d@ | model, the lanes of these sources |
+| trained delay code (bit 7) | @lane.tt.trained_dly:d@ | @lane.ss.trained_dly:d@ | @lane.ff.trained_dly:d@ | model, the lanes of these sources |
 | word clocks from the start of bring-up to mission (the bus run of the blocks bench) | @blocks.tt.training_word_clocks:d@ | @blocks.ss.training_word_clocks:d@ | @blocks.ff.training_word_clocks:d@ | model, the CI run's blocks runs |
 
 The offset loop finds trim code 0 or +1 on the model at every corner: the model has no mismatch, and
@@ -72,10 +75,10 @@ period late over the identical clock line; every driver on the shared package su
 (pkg_pdn); the receiver clock path into this bit's delay cell and the other 15 bits' delay-cell
 inputs (as their input capacitance); this bit's receiver on the trained codes.
 
-Runs: the CI run of this checkout (its lane bench at C = tt, ss, ff; the receiver front ends, the
-victim's, the clock lane's and the aggressors', are the extraction of the drawn grs_rx_fe, every
-other block its schematic); `signoff sim signoff/jiroa.toml lane --corner tt -j 1` of the sources
-before the logic's repairs gave the same figures at tt ($RUNS/xl/lane_tt). The code pins are driven from the bench's own quiet source (tied to the
+Runs: the lanes of these sources (`signoff sim signoff/jiroa.toml lane --corner C --out
+$RUNS/v/lane_C` on a clean clone, C = tt, ss, ff; the receiver front ends, the victim's, the clock
+lane's and the aggressors', are the extraction of the drawn grs_rx_fe, every other block its
+schematic). The code pins are driven from the bench's own quiet source (tied to the
 receiver's package rail, a high pin made the ss deck eight times as costly a time point and it timed
 out: docs/notes/lane-ss-time-out.md).
 
@@ -94,30 +97,32 @@ out: docs/notes/lane-ss-time-out.md).
 | model's pad eye width against the transistors' | model_eye_width | at most 20 % | @lane.tt.model_eye_width_err_pct:.2f@ % | @lane.ss.model_eye_width_err_pct:.2f@ % | @lane.ff.model_eye_width_err_pct:.2f@ % |
 | CPU seconds per simulated bit (the lane deck, with other runs beside it) | | | @lane.tt.cpu_s_per_bit:.2f@ | @lane.ss.cpu_s_per_bit:.2f@ | @lane.ff.cpu_s_per_bit:.2f@ |
 
-Energy, block by block (the same run and window; benches/jiroa_bench.py `energy_deck`: the victim's
-grs_tx and this bit's grs_rx written out in the deck, each block on its own 0 V ammeter there, the IP's
-netlists unchanged; the bench fails unless the parts add up to the energy row's figure;
-docs/notes/lane-energy-breakdown.md), pJ/b:
+Energy, block by block: not printed by the lane of these sources. The breakdown
+(benches/jiroa_bench.py `energy_deck`: the victim's grs_tx and this bit's grs_rx written out in the deck,
+each block on its own 0 V ammeter there, the IP's netlists unchanged; the bench fails unless the parts
+add up to the energy row's figure; docs/notes/lane-energy-breakdown.md) left the deck's first time step
+failing at one corner or another, so the lane runs its deck whole and the breakdown is not run
+(docs/notes/lane-latch-operating-point.md). The one breakdown run at tt, on sources with the one-buffer
+delay cell and the previous pump (CS 3 pF):
 
-| block | tt | ss | ff |
-|---|---|---|---|
-| pumps (grs_pump x2) | @lane.tt.energy_pumps_pj:.2f@ | @lane.ss.energy_pumps_pj:.2f@ | @lane.ff.energy_pumps_pj:.2f@ |
-| predrivers (grs_predrv x2) | @lane.tt.energy_predrivers_pj:.2f@ | @lane.ss.energy_predrivers_pj:.2f@ | @lane.ff.energy_predrivers_pj:.2f@ |
-| serialiser (ser8to2) | @lane.tt.energy_serialiser_pj:.2f@ | @lane.ss.energy_serialiser_pj:.2f@ | @lane.ff.energy_serialiser_pj:.2f@ |
-| front end (grs_rx_fe with its wires) | @lane.tt.energy_front_end_pj:.2f@ | @lane.ss.energy_front_end_pj:.2f@ | @lane.ff.energy_front_end_pj:.2f@ |
-| slicers (sa_slicer x2) | @lane.tt.energy_slicers_pj:.2f@ | @lane.ss.energy_slicers_pj:.2f@ | @lane.ff.energy_slicers_pj:.2f@ |
-| deserialiser and its clock-pin load (des2to8, ckb_dummy) | @lane.tt.energy_deserialiser_pj:.2f@ | @lane.ss.energy_deserialiser_pj:.2f@ | @lane.ff.energy_deserialiser_pj:.2f@ |
-| delay cell (dly_cell) | @lane.tt.energy_delay_cell_pj:.2f@ | @lane.ss.energy_delay_cell_pj:.2f@ | @lane.ff.energy_delay_cell_pj:.2f@ |
-| receiver clock path / 16 (grs_rx_clk) | @lane.tt.energy_clock_path_pj:.2f@ | @lane.ss.energy_clock_path_pj:.2f@ | @lane.ff.energy_clock_path_pj:.2f@ |
-| clock-lane driver / 16 | @lane.tt.energy_clock_driver_pj:.2f@ | @lane.ss.energy_clock_driver_pj:.2f@ | @lane.ff.energy_clock_driver_pj:.2f@ |
-| total (the energy row) | @lane.tt.energy_pj_per_bit:.2f@ | @lane.ss.energy_pj_per_bit:.2f@ | @lane.ff.energy_pj_per_bit:.2f@ |
+| block (pJ/b, tt) | the one-buffer delay cell, CS 3 pF ($RUNS/clock/lane2_tt) |
+|---|---|
+| pumps (grs_pump x2) | 1.58 |
+| predrivers (grs_predrv x2) | 1.33 |
+| serialiser (ser8to2) | 0.44 |
+| front end (grs_rx_fe with its wires) | 1.01 |
+| slicers (sa_slicer x2) | 0.24 |
+| deserialiser and its clock-pin load (des2to8, ckb_dummy) | 0.51 |
+| delay cell (dly_cell) | 0.61 |
+| receiver clock path / 16 (grs_rx_clk) | 0.18 |
+| clock-lane driver / 16 | 0.18 |
+| total (the energy row's figure) | 6.08 |
 
 The pumps' share is the line's charge (about 2 mA for 0.5 ns from 1.8 V a bit at 200 mVpp,
-cells/grs_pump.md). The delay cell is the largest share that a design change could cut: a cell of one
-loaded buffer a phase took 0.61 pJ/b at tt against 1.87, but its 12 ps step cut the slow corner's eye
-with the deskew's constants in codes, so these sources keep the ten-inverter cell
-(docs/notes/dly-cell-one-buffer-deskew.md). The lane deck holds the slicers' latches on one side for
-its operating point (docs/notes/lane-latch-operating-point.md).
+cells/grs_pump.md; with CS 0.64 pF the design bench gives 1.87 pJ/b for the pumps and 1.00 for the
+predrivers at tt). The delay cell is the largest share that a design change could cut: the one-buffer
+cell took 0.61 pJ/b at tt against 1.87, but its 12 ps step cut the slow corner's eye with the deskew's
+constants in codes, so these sources keep the ten-inverter cell (docs/notes/dly-cell-one-buffer-deskew.md).
 
 The eye is measured with the bits sent (benches/meas.py `eye`): the best sampling delay on a 1 ps grid,
 its vertical opening, and the open interval around it. The bit comparison searches a bounded shift of
@@ -279,7 +284,7 @@ left on a floating net) is caught by LVS, `rxfe-balance-to-line` by fe_return_lo
 
 docs/plots/channel_loss.png: insertion loss and crosstalk (channel/README.md). docs/plots/eye_tt.png,
 eye_ss.png, eye_ff.png: the eye at the receiver pad, drawn by benches/plot_eye.py from
-the CI run's lanes (extracted front end). docs/plots/training_trace.png: the codes against word clocks in
+the lanes of these sources (extracted front end). docs/plots/training_trace.png: the codes against word clocks in
 the bus run of the CI run's blocks bench at tt (benches/plot_training.py); docs/plots/bathtub.png: the
 model's bathtub of the worst bit at tt on its trained codes in the same run (benches/plot_bathtub.py);
 docs/plots/logic_routed.png: the routed logic (flow/plot_routed.py, the flow bench of these sources).

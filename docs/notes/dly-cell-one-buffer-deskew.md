@@ -25,10 +25,10 @@ sampling margin (the transistors, no noise) at tt was 0.336 UI on that cell ($RU
 against 0.44 UI with the ten-inverter cell ($RUNS/pump/lane_tt, the pump of CS 0.64 pF); at ss the
 model's late wall at 0.127 UI left no room for the row's 0.3 UI.
 
-**Seen, cause not found.** The lane at ff on those merged sources stopped at its first time step
-(`Timestep too small; time = 1e-14`, ngspice naming the aggressor's input node "ao"; $RUNS/int/lane_ff,
-trained code 29); its operating point had converged. The same deck with the ten-inverter cell
-($RUNS/old/lane_ff) ran. Not looked into further.
+**Seen.** The lane at ff on those merged sources stopped at its first time step
+(`Timestep too small; time = 1e-14`; $RUNS/int/lane_ff, trained code 29). That was the deck written out
+for the energy breakdown, which failed the same way with the ten-inverter cell too
+(docs/notes/lane-latch-operating-point.md), so it is not laid to this cell.
 
 **Decision.** The ten-inverter cell stays until the deskew is scaled by the delay per code that the
 loop measures rather than by constants in codes; the one-buffer cell can then come back with its

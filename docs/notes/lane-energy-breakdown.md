@@ -41,5 +41,5 @@ The clock path's sixteenth fell from 0.20 to 0.18 pJ/b with the dummy slicers pr
 
 **These sources.** Both runs above had the one-buffer delay cell and the previous charge pump (CS
 3 pF). These sources hold the ten-inverter delay cell again (docs/notes/dly-cell-one-buffer-deskew.md)
-and the pump of CS 0.64 pF (cells/grs_pump.md); the datasheet's breakdown at tt, ss and ff is the CI
-run's of these sources.
+and the pump of CS 0.64 pF (cells/grs_pump.md), and their lane does not run the breakdown: written out,
+the deck's first time step failed at one corner or another (docs/notes/lane-latch-operating-point.md).
