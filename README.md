@@ -53,8 +53,10 @@ the fe row from the **extracted** front end alone; the channel rows from the **m
 the rows marked model from the C++ model on parameters fitted at that corner to those block runs;
 the flow rows from the **routed logic** (OpenROAD, sky130hd). The figures below are from the CI
 sign-off run of the sources one commit before these (`.ci/run` on a clean clone with an empty HOME:
-`make test` @CI_TESTS@ passed, `SIGNOFF PASS` on signoff/grs_rx_fe.toml, and on signoff/jiroa.toml every
-bench but the lane @CI_JIROA@), except the lane's rows: that commit's lane deck held the slicers' latches for its operating point and failed to start at
+`make test` 490 passed (489 on these sources, run apart: the one test of the removed latch hold went
+with it), `SIGNOFF PASS` on signoff/grs_rx_fe.toml, and on signoff/jiroa.toml the 26 rows of every
+bench but the lane met in a spec check of 3,311 s, its faults check @CI_FAULTS_STATE@), except the
+lane's rows: that commit's lane deck held the slicers' latches for its operating point and failed to start at
 ff, so the lane rows come from the lane bench of these sources run alone at each corner
 (`signoff sim signoff/jiroa.toml lane --corner C --out $RUNS/v/lane_C` on a clean clone; schematic,
 extracted front end). A row not met at every corner stands in signoff/pending; a stretch row is
@@ -62,31 +64,31 @@ printed and gates nothing.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
-| PRBS7 errors on the trained codes (prbs_tt_errors, prbs_errors) | 0 | @lane.tt.errors:d@ | @lane.ss.errors:d@ | @lane.ff.errors:d@ | met |
-| PRBS7 bits compared (prbs_tt_bits, prbs_bits) | at least 254 | @lane.tt.bits:d@ | @lane.ss.bits:d@ | @lane.ff.bits:d@ | met |
-| aggressor edges in the run | at least 100 | @lane.tt.aggressor_edges:d@ | @lane.ss.aggressor_edges:d@ | @lane.ff.aggressor_edges:d@ | met |
-| eye height at the receiver pad | at least 50 mV | @lane.tt.eye_height_mv:.1f@ | @lane.ss.eye_height_mv:.1f@ | @lane.ff.eye_height_mv:.1f@ | met |
-| eye width at the receiver pad | at least 0.55 UI | @lane.tt.eye_width_ui:.3f@ | @lane.ss.eye_width_ui:.3f@ | @lane.ff.eye_width_ui:.3f@ | met |
-| sampling margin, the smaller slicer's (sampling_margin) | at least 0.3 UI | @lane.tt.sampling_margin_ui:.3f@ | @lane.ss.sampling_margin_ui:.3f@ | @lane.ff.sampling_margin_ui:.3f@ | met |
-| energy: TX, RX and 1/16 of the clock path | at most 20 pJ/b | @lane.tt.energy_pj_per_bit:.2f@ | @lane.ss.energy_pj_per_bit:.2f@ | @lane.ff.energy_pj_per_bit:.2f@ | met |
-| model's pad eye height against the transistors' (model_eye_height) | at most 20 % | @lane.tt.model_eye_height_err_pct:.2f@ | @lane.ss.model_eye_height_err_pct:.2f@ | @lane.ff.model_eye_height_err_pct:.2f@ | met |
-| model's pad eye width against the transistors' (model_eye_width) | at most 20 % | @lane.tt.model_eye_width_err_pct:.2f@ | @lane.ss.model_eye_width_err_pct:.2f@ | @lane.ff.model_eye_width_err_pct:.2f@ | met |
+| PRBS7 errors on the trained codes (prbs_tt_errors, prbs_errors) | 0 | 0 | 0 | 0 | met |
+| PRBS7 bits compared (prbs_tt_bits, prbs_bits) | at least 254 | 279 | 278 | 276 | met |
+| aggressor edges in the run | at least 100 | 349 | 319 | 465 | met |
+| eye height at the receiver pad | at least 50 mV | 207.6 | 166.2 | 227.1 | met |
+| eye width at the receiver pad | at least 0.55 UI | 0.963 | 0.946 | 0.978 | met |
+| sampling margin, the smaller slicer's (sampling_margin) | at least 0.3 UI | 0.448 | 0.422 | 0.378 | met |
+| energy: TX, RX and 1/16 of the clock path | at most 20 pJ/b | 7.27 | 6.19 | 7.95 | met |
+| model's pad eye height against the transistors' (model_eye_height) | at most 20 % | 0.60 | 4.61 | 2.94 | met |
+| model's pad eye width against the transistors' (model_eye_width) | at most 20 % | 0.13 | 0.22 | 0.18 | met |
 | model's sampling margins against the transistors' (model_sampling_margin) | at most 20 % | | | | not built (pending) |
-| model eye height at the pad on the corner's fit (model) | at least 50 mV | @blocks.tt.model_eye_height_mv:.1f@ | @blocks.ss.model_eye_height_mv:.1f@ | @blocks.ff.model_eye_height_mv:.1f@ | met |
-| model eye width at the pad on the corner's fit (model) | at least 0.55 UI | @blocks.tt.model_eye_width_ui:.3f@ | @blocks.ss.model_eye_width_ui:.3f@ | @blocks.ff.model_eye_width_ui:.3f@ | met |
-| bus bits a data bit, trained, PRBS31 with crosstalk (model) | at least 1,000,000 | @blocks.tt.model_bus_bits:d@ | @blocks.ss.model_bus_bits:d@ | @blocks.ff.model_bus_bits:d@ | met |
-| bus errors over 16 bits (model, 1 mV rms noise, 2 ps rms jitter) | 0 | @blocks.tt.model_bus_errors:d@ | @blocks.ss.model_bus_errors:d@ | @blocks.ff.model_bus_errors:d@ | met |
-| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers (model estimate; stretch) | at least 0.3 UI | @blocks.tt.timing_margin_ui:.3f@ | @blocks.ss.timing_margin_ui:.3f@ | @blocks.ff.timing_margin_ui:.3f@ | stretch: @STRETCH_TM@ |
-| training: word clocks from start to mission (model; stretch) | at most 50,000 | @blocks.tt.training_word_clocks:d@ | @blocks.ss.training_word_clocks:d@ | @blocks.ff.training_word_clocks:d@ | met |
-| transmitter swing at the far-end termination (tx_swing) | 160 .. 240 mVpp | @blocks.tt.tx_swing_mvpp:.1f@ | @blocks.ss.tx_swing_mvpp:.1f@ | @blocks.ff.tx_swing_mvpp:.1f@ | met |
-| driver supply current per UI, deviation from its mean | at most 10 % | @blocks.tt.driver_current_dev_pct:.2f@ | @blocks.ss.driver_current_dev_pct:.2f@ | @blocks.ff.driver_current_dev_pct:.2f@ | met |
-| return loss at the receiver pad, DC to 1 GHz (blocks: the lane's pad) | at least 15 dB | @blocks.tt.return_loss_db:.1f@ | @blocks.ss.return_loss_db:.1f@ | @blocks.ff.return_loss_db:.1f@ | met |
-| return loss at the pad of the front end alone, extracted (fe_return_loss, signoff/grs_rx_fe.toml) | at least 15 dB | @FE_RL@ | met |
-| delay cell range (32 codes) | at least 250 ps | @blocks.tt.delay_range_ps:.1f@ | @blocks.ss.delay_range_ps:.1f@ | @blocks.ff.delay_range_ps:.1f@ | met |
-| delay cell largest step | at most 25 ps | @blocks.tt.delay_step_ps:.2f@ | @blocks.ss.delay_step_ps:.2f@ | @blocks.ff.delay_step_ps:.2f@ | met |
-| delay cell non-monotonic steps | 0 | @blocks.tt.delay_nonmonotonic_steps:d@ | @blocks.ss.delay_nonmonotonic_steps:d@ | @blocks.ff.delay_nonmonotonic_steps:d@ | met |
-| offset after trim, worst of 10 mismatch samples (offset_trimmed) | at most 8 mV | @max.offset_trimmed.tt:.2f@ | @max.offset_trimmed.ss:.2f@ | @max.offset_trimmed.ff:.2f@ | met |
-| offset before trim, worst of 10 mismatch samples (offset_untrimmed) | printed | @max.offset_untrimmed.tt:.2f@ | @max.offset_untrimmed.ss:.2f@ | @max.offset_untrimmed.ff:.2f@ | printed |
+| model eye height at the pad on the corner's fit (model) | at least 50 mV | 208.8 | 173.8 | 220.4 | met |
+| model eye width at the pad on the corner's fit (model) | at least 0.55 UI | 0.964 | 0.944 | 0.980 | met |
+| bus bits a data bit, trained, PRBS31 with crosstalk (model) | at least 1,000,000 | 1,000,000 | 1,000,000 | 1,000,000 | met |
+| bus errors over 16 bits (model, 1 mV rms noise, 2 ps rms jitter) | 0 | 0 | 0 | 0 | met |
+| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers (model estimate; stretch) | at least 0.3 UI | 0.331 | 0.214 | 0.261 | stretch: met at tt, missed at ss and ff |
+| training: word clocks from start to mission (model; stretch) | at most 50,000 | 23,132 | 23,209 | 23,059 | met |
+| transmitter swing at the far-end termination (tx_swing) | 160 .. 240 mVpp | 203.4 | 188.3 | 184.4 | met |
+| driver supply current per UI, deviation from its mean | at most 10 % | 4.85 | 6.07 | 2.98 | met |
+| return loss at the receiver pad, DC to 1 GHz (blocks: the lane's pad) | at least 15 dB | 27.0 | 19.6 | 21.2 | met |
+| return loss at the pad of the front end alone, extracted (fe_return_loss, signoff/grs_rx_fe.toml) | at least 15 dB | 27.01 | 19.56 | 21.17 | met |
+| delay cell range (32 codes) | at least 250 ps | 580.4 | 648.6 | 532.5 | met |
+| delay cell largest step | at most 25 ps | 19.41 | 21.80 | 17.80 | met |
+| delay cell non-monotonic steps | 0 | 0 | 0 | 0 | met |
+| offset after trim, worst of 10 mismatch samples (offset_trimmed) | at most 8 mV | 0.77 | 0.51 | 0.83 | met |
+| offset before trim, worst of 10 mismatch samples (offset_untrimmed) | printed | 7.23 | 7.28 | 7.04 | printed |
 | channel loss at 1 GHz, line alone (model of the package) | 3.0 .. 3.3 dB | 3.150 | | | met |
 | channel impedance at 1 GHz (model of the package) | 47.5 .. 52.5 ohm | 50.00 | | | met |
 | channel pulse against the IFFT of S21 (model of the package) | at most 5 % | 0.13 | | | met |
@@ -126,16 +128,16 @@ deskew's constants in codes, and it is not in these sources (docs/notes/dly-cell
 
 The clock receiver's front end is loaded as a data one's (two dummy slicers held in precharge,
 netlists/grs_rx_clk.spice): pad to front-end output, the clock's less a data bit's, is
-@blocks.tt.clk_data_fe_delay_diff_ps:+.1f@ / @blocks.ss.clk_data_fe_delay_diff_ps:+.1f@ / @blocks.ff.clk_data_fe_delay_diff_ps:+.1f@ ps at tt / ss / ff (`clk_data_fe_delay_diff_ps` of the blocks bench; before
+-3.5 / -3.9 / -1.8 ps at tt / ss / ff (`clk_data_fe_delay_diff_ps` of the blocks bench; before
 the dummies 29 ps against 51..55 ps, docs/notes/clk-fe-dummy-load.md).
 
 Beside the rows (printed by the blocks bench, not locked; model estimates at 1e-12 with 2 ps rms
 jitter and 1 mV rms noise, every bit at its trained codes): the narrowest eye width at 1e-12 is
-@blocks.tt.timing_width_ui:.3f@ / @blocks.ss.timing_width_ui:.3f@ / @blocks.ff.timing_width_ui:.3f@ UI (tt / ss / ff; `timing_width_ui`), the voltage margin at the trained instant
-@blocks.tt.voltage_margin_mv:.1f@ / @blocks.ss.voltage_margin_mv:.1f@ / @blocks.ff.voltage_margin_mv:.1f@ mV at the slicer input, @blocks.tt.voltage_margin_pad_mv:.1f@ / @blocks.ss.voltage_margin_pad_mv:.1f@ / @blocks.ff.voltage_margin_pad_mv:.1f@ mV referred to the pad
+0.878 / 0.834 / 0.892 UI (tt / ss / ff; `timing_width_ui`), the voltage margin at the trained instant
+392.3 / 214.4 / 321.2 mV at the slicer input, 76.2 / 45.5 / 62.0 mV referred to the pad
 (`voltage_margin_mv`). The timing margin is taken from the trained sampling instant of each bit and
 slicer to the nearer wall of its bathtub at 1e-12, the worst of the 32 (early / late side of the worst:
-@blocks.tt.timing_margin_early_ui:.3f@ / @blocks.tt.timing_margin_late_ui:.3f@ UI at tt, @blocks.ss.timing_margin_early_ui:.3f@ / @blocks.ss.timing_margin_late_ui:.3f@ at ss, @blocks.ff.timing_margin_early_ui:.3f@ / @blocks.ff.timing_margin_late_ui:.3f@ at ff); an instant
+0.553 / 0.331 UI at tt, 0.621 / 0.214 at ss, 0.642 / 0.261 at ff); an instant
 outside its passing window prints no figure. The deskew places the instant by constants in codes after
 an eye's early edge or before its late one (docs/notes/dsk-cut-eye.md), not at the window's middle,
 which is why the stretch row misses where it does.
@@ -146,10 +148,10 @@ sensitivity, from the corner's fitted parameters; the blocks and lane benches pr
 
 | budget (model, fitted parameters of the corner) | tt | ss | ff |
 |---|---|---|---|
-| far-end swing | @blocks.tt.budget_far_end_swing_mvpp:.1f@ mVpp | @blocks.ss.budget_far_end_swing_mvpp:.1f@ mVpp | @blocks.ff.budget_far_end_swing_mvpp:.1f@ mVpp |
-| vertical margin at the pad (budget) / the model's voltage margin at the pad | @blocks.tt.budget_voltage_margin_pad_mv:.1f@ / @blocks.tt.voltage_margin_pad_mv:.1f@ mV | @blocks.ss.budget_voltage_margin_pad_mv:.1f@ / @blocks.ss.voltage_margin_pad_mv:.1f@ mV | @blocks.ff.budget_voltage_margin_pad_mv:.1f@ / @blocks.ff.voltage_margin_pad_mv:.1f@ mV |
-| horizontal margin, nearer side (budget) / the model's timing margin | @blocks.tt.budget_timing_margin_ui:.3f@ / @blocks.tt.timing_margin_ui:.3f@ UI | @blocks.ss.budget_timing_margin_ui:.3f@ / @blocks.ss.timing_margin_ui:.3f@ UI | @blocks.ff.budget_timing_margin_ui:.3f@ / @blocks.ff.timing_margin_ui:.3f@ UI |
-| pad eye height: budget / model / transistor lane | @blocks.tt.budget_eye_height_mv:.1f@ / @blocks.tt.model_eye_height_mv:.1f@ / @lane.tt.eye_height_mv:.1f@ mV | @blocks.ss.budget_eye_height_mv:.1f@ / @blocks.ss.model_eye_height_mv:.1f@ / @lane.ss.eye_height_mv:.1f@ mV | @blocks.ff.budget_eye_height_mv:.1f@ / @blocks.ff.model_eye_height_mv:.1f@ / @lane.ff.eye_height_mv:.1f@ mV |
+| far-end swing | 204.0 mVpp | 199.1 mVpp | 179.4 mVpp |
+| vertical margin at the pad (budget) / the model's voltage margin at the pad | 72.9 / 76.2 mV | 60.5 / 45.5 mV | 70.0 / 62.0 mV |
+| horizontal margin, nearer side (budget) / the model's timing margin | 0.291 / 0.331 UI | 0.271 / 0.214 UI | 0.299 / 0.261 UI |
+| pad eye height: budget / model / transistor lane | 199.6 / 208.8 / 207.6 mV | 167.2 / 173.8 / 166.2 mV | 212.2 / 220.4 / 227.1 mV |
 
 Planted faults (tests/faults/, each a patch applied to a copy of the project by signoff's faults
 check, which the same CI run reported caught): `logic-trim-sign`, the offset calibration's trim sign
@@ -191,8 +193,8 @@ of 500 malformed cases (seed 1) gets a message for every case and no crash. The 
 driver levels) at each corner.
 
 The lane's trained codes (the logic on that corner's model; trim as the 5-bit pin code, TRIM4 the
-sign: docs/interfaces.md): trim @lane.tt.trained_trim_e:d@ / @lane.tt.trained_trim_o:d@ and delay @lane.tt.trained_dly:d@ at tt, @lane.ss.trained_trim_e:d@ / @lane.ss.trained_trim_o:d@ and @lane.ss.trained_dly:d@ at ss,
-@lane.ff.trained_trim_e:d@ / @lane.ff.trained_trim_o:d@ and @lane.ff.trained_dly:d@ at ff. A few hundred bits in a noiseless transient prove no low
+sign: docs/interfaces.md): trim 17 / 0 and delay 24 at tt, 0 / 0 and 30 at ss,
+0 / 0 and 14 at ff. A few hundred bits in a noiseless transient prove no low
 error rate; the model's bus carries the long runs. Plots: docs/plots/eye_tt.png, eye_ss.png,
 eye_ff.png (the lanes of these sources),
 layout_grs_rx_fe.png (the drawn front end), logic_routed.png (the routed logic), training_trace.png

@@ -18,7 +18,7 @@ earlier one whose sources for that bench were the same. Runs under `$RUNS/pump/`
 the clock path's and the front end's drawing apart, then merged); each figure from them says which
 blocks it had where that differs from these sources. "The CI run" below is `.ci/run` on a clean
 clone with an empty HOME of the sources one commit before these, which differ only in the lane's deck
-(`SIGNOFF PASS` on grs_rx_fe.toml; on jiroa.toml @CI_JIROA@); its lane deck failed to start at ff
+(`SIGNOFF PASS` on grs_rx_fe.toml; on jiroa.toml the 26 rows of the benches other than the lane met, spec check 3,311 s; its faults check @CI_FAULTS_STATE@); its lane deck failed to start at ff
 (docs/notes/lane-latch-operating-point.md), so every lane figure is from the lane bench of these
 sources run alone at each corner on a clean clone ($RUNS/v/lane_tt, lane_ss, lane_ff: "the lanes of
 these sources"); every other bench's figures, the flow's and the margins beside the rows are the CI
@@ -53,9 +53,9 @@ where the model's margin peaks (docs/notes/dsk-cut-eye.md; docs/interfaces.md).
 
 | figure | tt | ss | ff | source, run |
 |---|---|---|---|---|
-| trained trim pin codes, even / odd slicer (bit 7; TRIM4 the sign) | @lane.tt.trained_trim_e:d@ / @lane.tt.trained_trim_o:d@ | @lane.ss.trained_trim_e:d@ / @lane.ss.trained_trim_o:d@ | @lane.ff.trained_trim_e:d@ / @lane.ff.trained_trim_o:d@ | model, the lanes of these sources |
-| trained delay code (bit 7) | @lane.tt.trained_dly:d@ | @lane.ss.trained_dly:d@ | @lane.ff.trained_dly:d@ | model, the lanes of these sources |
-| word clocks from the start of bring-up to mission (the bus run of the blocks bench) | @blocks.tt.training_word_clocks:d@ | @blocks.ss.training_word_clocks:d@ | @blocks.ff.training_word_clocks:d@ | model, the CI run's blocks runs |
+| trained trim pin codes, even / odd slicer (bit 7; TRIM4 the sign) | 17 / 0 | 0 / 0 | 0 / 0 | model, the lanes of these sources |
+| trained delay code (bit 7) | 24 | 30 | 14 | model, the lanes of these sources |
+| word clocks from the start of bring-up to mission (the bus run of the blocks bench) | 23,132 | 23,209 | 23,059 | model, the CI run's blocks runs |
 
 The offset loop finds trim code 0 or +1 on the model at every corner: the model has no mismatch, and
 the front end's own offset and the slicer's trip point sit within 10 uV of its idle output, a small
@@ -84,18 +84,18 @@ out: docs/notes/lane-ss-time-out.md).
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| bit errors | prbs_errors | 0 | @lane.tt.errors:d@ | @lane.ss.errors:d@ | @lane.ff.errors:d@ |
-| bits compared | prbs_bits | at least 254 | @lane.tt.bits:d@ | @lane.ss.bits:d@ | @lane.ff.bits:d@ |
-| aggressor edges | aggressor_edges | at least 100 | @lane.tt.aggressor_edges:d@ | @lane.ss.aggressor_edges:d@ | @lane.ff.aggressor_edges:d@ |
-| eye height at the receiver pad (v(pad) - v(GRET)) | eye_height | at least 50 mV | @lane.tt.eye_height_mv:.1f@ mV | @lane.ss.eye_height_mv:.1f@ mV | @lane.ff.eye_height_mv:.1f@ mV |
-| eye width at the receiver pad | eye_width | at least 0.55 UI | @lane.tt.eye_width_ui:.3f@ UI | @lane.ss.eye_width_ui:.3f@ UI | @lane.ff.eye_width_ui:.3f@ UI |
-| sampling margin, the smaller slicer's | sampling_margin | at least 0.3 UI | @lane.tt.sampling_margin_ui:.3f@ UI | @lane.ss.sampling_margin_ui:.3f@ UI | @lane.ff.sampling_margin_ui:.3f@ UI |
-| even slicer: early / late margin | | | @lane.tt.margin_even_early_ps:.0f@ / @lane.tt.margin_even_late_ps:.0f@ ps | @lane.ss.margin_even_early_ps:.0f@ / @lane.ss.margin_even_late_ps:.0f@ ps | @lane.ff.margin_even_early_ps:.0f@ / @lane.ff.margin_even_late_ps:.0f@ ps |
-| odd slicer: early / late margin | | | @lane.tt.margin_odd_early_ps:.0f@ / @lane.tt.margin_odd_late_ps:.0f@ ps | @lane.ss.margin_odd_early_ps:.0f@ / @lane.ss.margin_odd_late_ps:.0f@ ps | @lane.ff.margin_odd_early_ps:.0f@ / @lane.ff.margin_odd_late_ps:.0f@ ps |
-| energy: TX, RX, 1/16 of the clock path | energy | at most 20 pJ/b | @lane.tt.energy_pj_per_bit:.2f@ | @lane.ss.energy_pj_per_bit:.2f@ | @lane.ff.energy_pj_per_bit:.2f@ |
-| model's pad eye height against the transistors' | model_eye_height | at most 20 % | @lane.tt.model_eye_height_err_pct:.2f@ % | @lane.ss.model_eye_height_err_pct:.2f@ % | @lane.ff.model_eye_height_err_pct:.2f@ % |
-| model's pad eye width against the transistors' | model_eye_width | at most 20 % | @lane.tt.model_eye_width_err_pct:.2f@ % | @lane.ss.model_eye_width_err_pct:.2f@ % | @lane.ff.model_eye_width_err_pct:.2f@ % |
-| CPU seconds per simulated bit (the lane deck, with other runs beside it) | | | @lane.tt.cpu_s_per_bit:.2f@ | @lane.ss.cpu_s_per_bit:.2f@ | @lane.ff.cpu_s_per_bit:.2f@ |
+| bit errors | prbs_errors | 0 | 0 | 0 | 0 |
+| bits compared | prbs_bits | at least 254 | 279 | 278 | 276 |
+| aggressor edges | aggressor_edges | at least 100 | 349 | 319 | 465 |
+| eye height at the receiver pad (v(pad) - v(GRET)) | eye_height | at least 50 mV | 207.6 mV | 166.2 mV | 227.1 mV |
+| eye width at the receiver pad | eye_width | at least 0.55 UI | 0.963 UI | 0.946 UI | 0.978 UI |
+| sampling margin, the smaller slicer's | sampling_margin | at least 0.3 UI | 0.448 UI | 0.422 UI | 0.378 UI |
+| even slicer: early / late margin | | | 224 / 251 ps | 237 / 227 ps | 286 / 194 ps |
+| odd slicer: early / late margin | | | 231 / 244 ps | 254 / 211 ps | 291 / 189 ps |
+| energy: TX, RX, 1/16 of the clock path | energy | at most 20 pJ/b | 7.27 | 6.19 | 7.95 |
+| model's pad eye height against the transistors' | model_eye_height | at most 20 % | 0.60 % | 4.61 % | 2.94 % |
+| model's pad eye width against the transistors' | model_eye_width | at most 20 % | 0.13 % | 0.22 % | 0.18 % |
+| CPU seconds per simulated bit (the lane deck, with other runs beside it) | | | 5.00 | 5.25 | 4.90 |
 
 Energy, block by block: not printed by the lane of these sources. The breakdown
 (benches/jiroa_bench.py `energy_deck`: the victim's grs_tx and this bit's grs_rx written out in the deck,
@@ -160,28 +160,28 @@ front end).
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| model eye height at the pad, on the corner's fit | model_eye_height_blocks | at least 50 mV | @blocks.tt.model_eye_height_mv:.1f@ mV | @blocks.ss.model_eye_height_mv:.1f@ mV | @blocks.ff.model_eye_height_mv:.1f@ mV |
-| model eye width at the pad | model_eye_width_blocks | at least 0.55 UI | @blocks.tt.model_eye_width_ui:.3f@ UI | @blocks.ss.model_eye_width_ui:.3f@ UI | @blocks.ff.model_eye_width_ui:.3f@ UI |
-| bus bits a data bit (PRBS31) | model_bus_bits | at least 1,000,000 | @blocks.tt.model_bus_bits:d@ | @blocks.ss.model_bus_bits:d@ | @blocks.ff.model_bus_bits:d@ |
-| bus errors, 16 bits | model_bus_errors | 0 | @blocks.tt.model_bus_errors:d@ | @blocks.ss.model_bus_errors:d@ | @blocks.ff.model_bus_errors:d@ |
-| model speed, bus bits per CPU second (with other runs beside it) | | | @blocks.tt.model_bus_bits_per_cpu_s:.3g@ | @blocks.ss.model_bus_bits_per_cpu_s:.3g@ | @blocks.ff.model_bus_bits_per_cpu_s:.3g@ |
-| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers, 2 ps rms jitter, 1 mV rms noise (model estimate) | timing_margin (stretch) | at least 0.3 UI | @blocks.tt.timing_margin_ui:.3f@ UI (bit @blocks.tt.timing_margin_bit:d@, slicer @blocks.tt.timing_margin_slicer:d@, code @blocks.tt.timing_margin_code:d@) | @blocks.ss.timing_margin_ui:.3f@ UI (bit @blocks.ss.timing_margin_bit:d@, slicer @blocks.ss.timing_margin_slicer:d@, code @blocks.ss.timing_margin_code:d@) | @blocks.ff.timing_margin_ui:.3f@ UI (bit @blocks.ff.timing_margin_bit:d@, slicer @blocks.ff.timing_margin_slicer:d@, code @blocks.ff.timing_margin_code:d@) |
-| the same, early / late side of that slicer | | | @blocks.tt.timing_margin_early_ui:.3f@ / @blocks.tt.timing_margin_late_ui:.3f@ UI | @blocks.ss.timing_margin_early_ui:.3f@ / @blocks.ss.timing_margin_late_ui:.3f@ UI | @blocks.ff.timing_margin_early_ui:.3f@ / @blocks.ff.timing_margin_late_ui:.3f@ UI |
-| eye width at 1e-12, narrowest bit and slicer (not a margin) | | | @blocks.tt.timing_width_ui:.3f@ UI | @blocks.ss.timing_width_ui:.3f@ UI | @blocks.ff.timing_width_ui:.3f@ UI |
-| voltage margin at 1e-12 at the trained instant, worst bit and slicer: slicer input (pad) | | | @blocks.tt.voltage_margin_mv:.1f@ (@blocks.tt.voltage_margin_pad_mv:.1f@) mV | @blocks.ss.voltage_margin_mv:.1f@ (@blocks.ss.voltage_margin_pad_mv:.1f@) mV | @blocks.ff.voltage_margin_mv:.1f@ (@blocks.ff.voltage_margin_pad_mv:.1f@) mV |
-| word clocks from the start of bring-up to mission, the bus run | training_time (stretch) | at most 50,000 | @blocks.tt.training_word_clocks:d@ | @blocks.ss.training_word_clocks:d@ | @blocks.ff.training_word_clocks:d@ |
+| model eye height at the pad, on the corner's fit | model_eye_height_blocks | at least 50 mV | 208.8 mV | 173.8 mV | 220.4 mV |
+| model eye width at the pad | model_eye_width_blocks | at least 0.55 UI | 0.964 UI | 0.944 UI | 0.980 UI |
+| bus bits a data bit (PRBS31) | model_bus_bits | at least 1,000,000 | 1,000,000 | 1,000,000 | 1,000,000 |
+| bus errors, 16 bits | model_bus_errors | 0 | 0 | 0 | 0 |
+| model speed, bus bits per CPU second (with other runs beside it) | | | 2.18e+06 | 1.89e+06 | 2.18e+06 |
+| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers, 2 ps rms jitter, 1 mV rms noise (model estimate) | timing_margin (stretch) | at least 0.3 UI | 0.331 UI (bit 4, slicer 0, code 26) | 0.214 UI (bit 8, slicer 1, code 31) | 0.261 UI (bit 5, slicer 0, code 15) |
+| the same, early / late side of that slicer | | | 0.553 / 0.331 UI | 0.621 / 0.214 UI | 0.642 / 0.261 UI |
+| eye width at 1e-12, narrowest bit and slicer (not a margin) | | | 0.878 UI | 0.834 UI | 0.892 UI |
+| voltage margin at 1e-12 at the trained instant, worst bit and slicer: slicer input (pad) | | | 392.3 (76.2) mV | 214.4 (45.5) mV | 321.2 (62.0) mV |
+| word clocks from the start of bring-up to mission, the bus run | training_time (stretch) | at most 50,000 | 23,132 | 23,209 | 23,059 |
 
 docs/plots/bathtub.png is the model's bathtub (both slicers) of the worst bit at tt (bit
-@blocks.tt.timing_margin_bit:d@, code @blocks.tt.timing_margin_code:d@), with the trained instant and each slicer's walls at 1e-12 marked. The timing margin is read, for each
+4, code 26), with the trained instant and each slicer's walls at 1e-12 marked. The timing margin is read, for each
 of the 16 bits and both slicers at the codes the logic trained (the bus run's report, with the bus
 case's per-bit skews and offsets that the training saw), from the trained sampling instant to the
 nearer wall of that slicer's bathtub at 1e-12; the row takes the worst of the 32, and an instant
 outside its passing window prints no figure (the row is then not measured). The deskew's rule (14
 codes after the early edge, or 8 before the late one, where an end of the range cuts the eye:
 docs/notes/dsk-cut-eye.md) places the instant by constants in codes, not at the window's middle; the
-stretch row is @STRETCH_TM@, and gates nothing. The transistors' sampling margin
+stretch row is met at tt, missed at ss and ff, and gates nothing. The transistors' sampling margin
 (the lane's row) is noiseless and from the clock edge, so the two do not compare one for one: the
-lane's is @lane.tt.sampling_margin_ui:.3f@ UI at tt.
+lane's is 0.448 UI at tt.
 
 ## Blocks (bench `blocks`, schematic, extracted front end)
 
@@ -190,14 +190,14 @@ Run: the CI run of this checkout. The clock-path and delay-cell decks run at an 
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| transmitter swing at the far-end termination, settled ones minus settled zeros, through the package channel into the front end | tx_swing | 160 .. 240 mVpp | @blocks.tt.tx_swing_mvpp:.1f@ mVpp | @blocks.ss.tx_swing_mvpp:.1f@ mVpp | @blocks.ff.tx_swing_mvpp:.1f@ mVpp |
-| settled ones / zeros at the far end, against GRET (printed; the front end's idle lift is about +31 mV) | | | @blocks.tt.tx_far_one_mv:+.1f@ / @blocks.tt.tx_far_zero_mv:+.1f@ mV | @blocks.ss.tx_far_one_mv:+.1f@ / @blocks.ss.tx_far_zero_mv:+.1f@ mV | @blocks.ff.tx_far_one_mv:+.1f@ / @blocks.ff.tx_far_zero_mv:+.1f@ mV |
-| clock front end's delay less a data front end's, pad to output (printed; matched within 5 ps) | | | @blocks.tt.clk_data_fe_delay_diff_ps:+.1f@ ps | @blocks.ss.clk_data_fe_delay_diff_ps:+.1f@ ps | @blocks.ff.clk_data_fe_delay_diff_ps:+.1f@ ps |
-| driver supply current per UI, largest deviation from its mean (PRBS7, 127 UI) | driver_current_flat | at most 10 % | @blocks.tt.driver_current_dev_pct:.2f@ % | @blocks.ss.driver_current_dev_pct:.2f@ % | @blocks.ff.driver_current_dev_pct:.2f@ % |
-| return loss at the receiver pad, worst from 1 MHz to 1 GHz | return_loss | at least 15 dB | @blocks.tt.return_loss_db:.1f@ dB | @blocks.ss.return_loss_db:.1f@ dB | @blocks.ff.return_loss_db:.1f@ dB |
-| delay cell range, code 31 minus code 0 | delay_range | at least 250 ps | @blocks.tt.delay_range_ps:.1f@ ps | @blocks.ss.delay_range_ps:.1f@ ps | @blocks.ff.delay_range_ps:.1f@ ps |
-| delay cell largest step | delay_step | at most 25 ps | @blocks.tt.delay_step_ps:.2f@ ps | @blocks.ss.delay_step_ps:.2f@ ps | @blocks.ff.delay_step_ps:.2f@ ps |
-| delay cell steps that do not increase the delay | delay_monotonic | 0 | @blocks.tt.delay_nonmonotonic_steps:d@ | @blocks.ss.delay_nonmonotonic_steps:d@ | @blocks.ff.delay_nonmonotonic_steps:d@ |
+| transmitter swing at the far-end termination, settled ones minus settled zeros, through the package channel into the front end | tx_swing | 160 .. 240 mVpp | 203.4 mVpp | 188.3 mVpp | 184.4 mVpp |
+| settled ones / zeros at the far end, against GRET (printed; the front end's idle lift is about +31 mV) | | | +135.4 / -68.0 mV | +123.1 / -65.2 mV | +129.6 / -54.8 mV |
+| clock front end's delay less a data front end's, pad to output (printed; matched within 5 ps) | | | -3.5 ps | -3.9 ps | -1.8 ps |
+| driver supply current per UI, largest deviation from its mean (PRBS7, 127 UI) | driver_current_flat | at most 10 % | 4.85 % | 6.07 % | 2.98 % |
+| return loss at the receiver pad, worst from 1 MHz to 1 GHz | return_loss | at least 15 dB | 27.0 dB | 19.6 dB | 21.2 dB |
+| delay cell range, code 31 minus code 0 | delay_range | at least 250 ps | 580.4 ps | 648.6 ps | 532.5 ps |
+| delay cell largest step | delay_step | at most 25 ps | 19.41 ps | 21.80 ps | 17.80 ps |
+| delay cell steps that do not increase the delay | delay_monotonic | 0 | 0 | 0 | 0 |
 
 Through the real clock path (benches/blocks/clock_path.cir, one cell in place stepped through its codes;
 runs $RUNS/hcost/blocks_{tt,ss,ff}, schematic) the two sampling clocks are 14..29 ps (tt),
@@ -242,9 +242,9 @@ The row holds, but the per-slicer offset at ss is not measured while the pair is
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| offset after trim, worst | offset_trimmed | at most 8 mV | @max.offset_trimmed.tt:.2f@ mV | @max.offset_trimmed.ss:.2f@ mV | @max.offset_trimmed.ff:.2f@ mV |
-| offset before trim, worst | offset_untrimmed | printed | @max.offset_untrimmed.tt:.2f@ mV | @max.offset_untrimmed.ss:.2f@ mV | @max.offset_untrimmed.ff:.2f@ mV |
-| range flags raised | | | @FLAGS_TT@ | @FLAGS_SS@ | @FLAGS_FF@ |
+| offset after trim, worst | offset_trimmed | at most 8 mV | 0.77 mV | 0.51 mV | 0.83 mV |
+| offset before trim, worst | offset_untrimmed | printed | 7.23 mV | 7.28 mV | 7.04 mV |
+| range flags raised | | | 0 | 0 | 0 |
 
 ## The drawn front end (signoff/grs_rx_fe.toml; layout/grs_rx_fe.tcl; extracted)
 
@@ -265,7 +265,7 @@ VDD VSS), 169.5 fF of wiring extracted (pex), and the row on the extracted netli
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| return loss at the pad of the front end alone, worst from 1 MHz to 1 GHz (extracted) | fe_return_loss | at least 15 dB | @FE_RL_TABLE@ |
+| return loss at the pad of the front end alone, worst from 1 MHz to 1 GHz (extracted) | fe_return_loss | at least 15 dB | 27.01 dB | 19.56 dB | 21.17 dB |
 
 Bench fe (benches/fe.sp, the layout's design runs $RUNS/layout/fe; cells/grs_rx_fe.md, "Extracted
 against schematic"): -3 dB bandwidth 2.71 / 2.26 / 3.21 GHz at tt / ss / ff (the previous drawing 2.92 /
@@ -300,17 +300,17 @@ rule. The blocks and lane benches print it as `budget_*`.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| far-end swing | @blocks.tt.budget_far_end_swing_mvpp:.1f@ mVpp | @blocks.ss.budget_far_end_swing_mvpp:.1f@ mVpp | @blocks.ff.budget_far_end_swing_mvpp:.1f@ mVpp |
-| channel loss at the main cursor | @blocks.tt.budget_channel_loss_mv:.1f@ mV | @blocks.ss.budget_channel_loss_mv:.1f@ mV | @blocks.ff.budget_channel_loss_mv:.1f@ mV |
-| residual ISI | @blocks.tt.budget_isi_mv:.1f@ mV | @blocks.ss.budget_isi_mv:.1f@ mV | @blocks.ff.budget_isi_mv:.1f@ mV |
-| crosstalk | @blocks.tt.budget_crosstalk_mv:.1f@ mV | @blocks.ss.budget_crosstalk_mv:.1f@ mV | @blocks.ff.budget_crosstalk_mv:.1f@ mV |
-| driver asymmetry | @blocks.tt.budget_asymmetry_mv:.1f@ mV | @blocks.ss.budget_asymmetry_mv:.1f@ mV | @blocks.ff.budget_asymmetry_mv:.1f@ mV |
-| offset after trim | @blocks.tt.budget_offset_mv:.1f@ mV | @blocks.ss.budget_offset_mv:.1f@ mV | @blocks.ff.budget_offset_mv:.1f@ mV |
-| noise at 1e-12 | @blocks.tt.budget_noise_mv:.1f@ mV | @blocks.ss.budget_noise_mv:.1f@ mV | @blocks.ff.budget_noise_mv:.1f@ mV |
-| vertical margin at the pad: budget / model | @blocks.tt.budget_voltage_margin_pad_mv:.1f@ / @blocks.tt.voltage_margin_pad_mv:.1f@ mV | @blocks.ss.budget_voltage_margin_pad_mv:.1f@ / @blocks.ss.voltage_margin_pad_mv:.1f@ mV | @blocks.ff.budget_voltage_margin_pad_mv:.1f@ / @blocks.ff.voltage_margin_pad_mv:.1f@ mV |
-| horizontal margin, nearer side: budget / model | @blocks.tt.budget_timing_margin_ui:.3f@ / @blocks.tt.timing_margin_ui:.3f@ UI | @blocks.ss.budget_timing_margin_ui:.3f@ / @blocks.ss.timing_margin_ui:.3f@ UI | @blocks.ff.budget_timing_margin_ui:.3f@ / @blocks.ff.timing_margin_ui:.3f@ UI |
-| pad eye height: budget / model / transistor lane | @blocks.tt.budget_eye_height_mv:.1f@ / @blocks.tt.model_eye_height_mv:.1f@ / @lane.tt.eye_height_mv:.1f@ mV | @blocks.ss.budget_eye_height_mv:.1f@ / @blocks.ss.model_eye_height_mv:.1f@ / @lane.ss.eye_height_mv:.1f@ mV | @blocks.ff.budget_eye_height_mv:.1f@ / @blocks.ff.model_eye_height_mv:.1f@ / @lane.ff.eye_height_mv:.1f@ mV |
-| pad eye width: budget / model / transistor lane | @blocks.tt.budget_eye_width_ui:.3f@ / @blocks.tt.model_eye_width_ui:.3f@ / @lane.tt.eye_width_ui:.3f@ UI | @blocks.ss.budget_eye_width_ui:.3f@ / @blocks.ss.model_eye_width_ui:.3f@ / @lane.ss.eye_width_ui:.3f@ UI | @blocks.ff.budget_eye_width_ui:.3f@ / @blocks.ff.model_eye_width_ui:.3f@ / @lane.ff.eye_width_ui:.3f@ UI |
+| far-end swing | 204.0 mVpp | 199.1 mVpp | 179.4 mVpp |
+| channel loss at the main cursor | 8.0 mV | 13.2 mV | 2.2 mV |
+| residual ISI | 9.1 mV | 13.5 mV | 4.7 mV |
+| crosstalk | 3.4 mV | 3.6 mV | 2.5 mV |
+| driver asymmetry | 0.9 mV | 1.2 mV | 2.6 mV |
+| offset after trim | 0.7 mV | 0.7 mV | 0.8 mV |
+| noise at 1e-12 | 6.9 mV | 6.9 mV | 6.9 mV |
+| vertical margin at the pad: budget / model | 72.9 / 76.2 mV | 60.5 / 45.5 mV | 70.0 / 62.0 mV |
+| horizontal margin, nearer side: budget / model | 0.291 / 0.331 UI | 0.271 / 0.214 UI | 0.299 / 0.261 UI |
+| pad eye height: budget / model / transistor lane | 199.6 / 208.8 / 207.6 mV | 167.2 / 173.8 / 166.2 mV | 212.2 / 220.4 / 227.1 mV |
+| pad eye width: budget / model / transistor lane | 0.948 / 0.964 / 0.963 UI | 0.922 / 0.944 / 0.946 UI | 0.966 / 0.980 / 0.978 UI |
 
 
 ## The logic (rtl/, bench `logic`; flow/, bench `flow`)
