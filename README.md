@@ -55,7 +55,7 @@ the flow rows from the **routed logic** (OpenROAD, sky130hd). The figures below 
 sign-off run of the sources one commit before these (`.ci/run` on a clean clone with an empty HOME:
 `make test` 490 passed (489 on these sources, run apart: the one test of the removed latch hold went
 with it), `SIGNOFF PASS` on signoff/grs_rx_fe.toml, and on signoff/jiroa.toml the 26 rows of every
-bench but the lane met in a spec check of 3,311 s, its faults check @CI_FAULTS_STATE@), except the
+bench but the lane met in a spec check of 3,311 s, its faults check caught both planted faults (825 s); its verdict on jiroa.toml was SIGNOFF FAIL, from the lane rows alone; 73 minutes and 355 CPU-minutes with other runs beside it), except the
 lane's rows: that commit's lane deck held the slicers' latches for its operating point and failed to start at
 ff, so the lane rows come from the lane bench of these sources run alone at each corner
 (`signoff sim signoff/jiroa.toml lane --corner C --out $RUNS/v/lane_C` on a clean clone; schematic,

@@ -18,7 +18,7 @@ earlier one whose sources for that bench were the same. Runs under `$RUNS/pump/`
 the clock path's and the front end's drawing apart, then merged); each figure from them says which
 blocks it had where that differs from these sources. "The CI run" below is `.ci/run` on a clean
 clone with an empty HOME of the sources one commit before these, which differ only in the lane's deck
-(`SIGNOFF PASS` on grs_rx_fe.toml; on jiroa.toml the 26 rows of the benches other than the lane met, spec check 3,311 s; its faults check @CI_FAULTS_STATE@); its lane deck failed to start at ff
+(`SIGNOFF PASS` on grs_rx_fe.toml; on jiroa.toml the 26 rows of the benches other than the lane met, spec check 3,311 s; its faults check caught both planted faults (825 s); its verdict on jiroa.toml was SIGNOFF FAIL, from the lane rows alone; 73 minutes and 355 CPU-minutes with other runs beside it); its lane deck failed to start at ff
 (docs/notes/lane-latch-operating-point.md), so every lane figure is from the lane bench of these
 sources run alone at each corner on a clean clone ($RUNS/v/lane_tt, lane_ss, lane_ff: "the lanes of
 these sources"); every other bench's figures, the flow's and the margins beside the rows are the CI
