@@ -79,7 +79,7 @@ gates); the internal nets are local and carry none.
 
 ## Figures (the transmitter's schematics, the front end's extraction; design bench $RUNS/pump/tab_cs_C, variant cs178: the final sizes)
 
-Design bench (build/work/pump/dev.py, not committed): grs_tx_drv's two predrivers and two pumps (the
+Design bench ($RUNS/pump/dev.py, not committed): grs_tx_drv's two predrivers and two pumps (the
 pumps as copies of grs_pump with the same sizes) into the package channel (channel/pkg_channel.spice,
 pads included) and fe_wired at the far end, as benches/blocks/tx_swing.cir; CK/CKB 1 GHz, 40 ps edges,
 behind 50 ohm; E and O behind 200 ohm timed as ser8to2 gives them; IDLE low behind 1 kohm; 20 zeros,

@@ -44,7 +44,7 @@ and the receiver terminates the line to ground. The eye through the package chan
 
 IDLE: grs_predrv holds both drive gates low while IDLE is high (netlists/grs_tx.spice); the pre-charge
 goes on, so CS stays charged (1.80..1.85 V at tt) and the first drive after IDLE falls is a full one.
-Measured (design bench build/work/pump/dev_idle.py, $RUNS/pump/idle_tt, tt, the transmitter's schematics, the front end's extraction; grs_tx_drv into
+Measured (design bench $RUNS/pump/dev_idle.py, $RUNS/pump/idle_tt, tt, the transmitter's schematics, the front end's extraction; grs_tx_drv into
 the package channel and fe_wired, PRBS7, IDLE high until 20.17 ns): with IDLE high the far end rests at
 31.05 mV against GRET, the front end's idle lift (31.1 mV, `fit_fe_lift_v`), with 0.014 mV peak to peak
 of the running pre-charge's coupling (0.20 mV at the near end); after IDLE falls the first one reaches
@@ -109,7 +109,7 @@ leaves in CS depends a little on the bits before it, and the next pre-charge res
 
 ### Swing against CS and VDD (design bench, the transmitter's schematics, the front end's extraction)
 
-Design bench build/work/pump/dev.py (not committed): grs_tx_drv's predrivers (the committed grs_predrv)
+Design bench $RUNS/pump/dev.py (not committed): grs_tx_drv's predrivers (the committed grs_predrv)
 and two copies of grs_pump with the committed sizes but CS, into the package channel and fe_wired as in
 tx_swing.cir; 20 zeros, 16 ones, 16 zeros, PRBS7, 16 ones, 12 zeros; the swing over the same windows as
 tx_swing.cir (the last 2 ns of the runs of 16). CS of 16.8 / 17.8 / 18.8 µm is 0.574 / 0.644 / 0.718 pF at

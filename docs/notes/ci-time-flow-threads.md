@@ -5,7 +5,7 @@ corner benches have been taken up, and the flow is then the spec check's critica
 of the earlier sources it ran 36 minutes on 3 threads while five of the eight cores stood idle
 (docs/notes/ci-time-flow.md).
 
-**Measured.** `python3 flow/run_flow.py --work /work/flowtest/flow6 --cores 6` (this checkout's sources
+**Measured.** `python3 flow/run_flow.py --work FLOW6 --cores 6` (FLOW6 a run folder outside the checkout; this checkout's sources
 for flow/ and rtl/, niced, beside three other design runs that kept the machine at a load of 12..20 on
 its 8 cores): `python3 flow/flow_bench.py --no-run --work` on that folder prints the same figures as
 the CI run's 3-thread flow, to the last digit printed: setup / hold slack +0.0592 / +0.2699 ns at the

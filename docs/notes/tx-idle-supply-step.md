@@ -2,7 +2,7 @@
 
 **Seen.** With IDLE high the pre-charge runs on every period, yet the driver's supply current (both
 predrivers and pumps, the ammeter VIDRV) is 0.74 mA against 3.19 mA in mission at tt; the first UI after
-IDLE falls draws 2.21 mA, the next ones 3.0..3.3 mA (design bench build/work/pump/dev_idle.py, not
+IDLE falls draws 2.21 mA, the next ones 3.0..3.3 mA (design bench $RUNS/pump/dev_idle.py, not
 committed, $RUNS/pump/idle_tt; the transmitter's schematics, the front end's extraction; i(vidrv) written over a PRBS7 stream with IDLE high to 20.17 ns).
 
 **Cause (measured).** A pump draws from the supply only what its pre-charge puts back into CS. While the
