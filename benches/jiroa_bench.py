@@ -503,7 +503,7 @@ def fit_model(env, clock_beside=None):
 
 # The lane's trim and delay codes are those that the logic found on the model at this corner
 # (train(), lane_codes()): the victim stands for bit LANE_BIT of the bus.
-DLY_BITS = 5        # delay code bits of dly_cell (DLY4..DLY0): 32 codes, 320..360 ps of range over the corners (cells/dly_cell.md)
+DLY_BITS = 5        # delay code bits of dly_cell (DLY4..DLY0): 32 codes span at least one UI at every corner
 N_BYTES = 36        # 288 PRBS7 bits; the first bytes fill the pipeline, at least 254 bits are compared
 SEEDS = {"victim": 0x7F, "agg1": 0x35, "agg2": 0x5A}    # other PRBS7 starting states for the aggressors
 
