@@ -21,8 +21,9 @@ n cannot change any more: offset_search.majority), so a clear trial costs three 
 
   1. idle: the pad's mean level over the last clock period of the warm-up (no injected current, both
      slicers at index 0).
-  2. the logic's offset calibration on both slicers at once (offset_search.trim_search): signed trim
-     index from -15 upwards, the first whose count of ones over N_DECISIONS is at most N/2.
+  2. the logic's offset calibration on both slicers at once (offset_search.trim_search): the
+     successive-approximation search of rtl/jiroa_offset_cal.sv, five trials (index 0 first), for the
+     first signed index whose count of ones over N_DECISIONS is at most N/2.
   3. after trim, both slicers at their chosen codes: both toggle points by bisection on the injected
      current, on shared trials (offset_search.bisect_trips: each slicer keeps its own bracket; a
      trial asked for by one serves the other when it falls in its bracket); a trial is above a
@@ -384,15 +385,21 @@ class Bench:
 
 def calibrate(bench):
     """The logic's offset calibration, on both slicers at once, the injected current at zero (the
-    line idle); the slicers end at their chosen codes. A code's trial ends as soon as the decisions
-    read settle the loop's count for every slicer still searching (offset_search.majority)."""
+    line idle): the successive-approximation search, five trials; then the slicers are set to their
+    chosen codes, as the logic loads its results, and left SETTLE_TRIM_S to settle (a trial of one
+    decision each, which band() does not count). A search trial ends as soon as the decisions read
+    settle the loop's count for both slicers (offset_search.majority)."""
     def measure(codes):
         for name, index in codes.items():
             bench.set_trim(name, index)
         bits, _ = bench.trial(N_DECISIONS, SETTLE_TRIM_S, need=tuple(codes))
         return {name: bits[name] for name in codes}
     bench.set_current(0.0)
-    return trim_search(measure, SLICERS, N_DECISIONS)
+    found = trim_search(measure, SLICERS, N_DECISIONS)
+    for name, result in found.items():      # the results load (the last trial need not be the result)
+        bench.set_trim(name, result.code)
+    bench.trial(1, SETTLE_TRIM_S)           # and settle: one decision each after SETTLE_TRIM_S (band skips it)
+    return found
 
 
 class Found(NamedTuple):

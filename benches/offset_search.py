@@ -1,9 +1,10 @@
 """The offset bench's searches and its reading of ngspice's answers (benches/offset.py uses them).
 
-    trim_search      the logic's offset calibration (docs/interfaces.md, "The logic's loops"): the
-                     signed trim index runs from -15 upwards; at each code the slicer's ones are counted
-                     over N decisions; the chosen code is the first whose count is at most N/2; the
-                     range flag is raised when no code gets there (+15 kept) or when -15 already does
+    trim_search      the logic's offset calibration (docs/interfaces.md, "The logic's loops"): a
+                     successive-approximation search, five trials a slicer (index 0 first, then the
+                     magnitude halved), for the first signed index whose count of ones over N decisions
+                     is at most N/2; the range flag is raised when no code gets there (+15 kept) or
+                     when -15 already does
     bisect_trip      the input at which a slicer toggles: a bracket [lo, hi] with zeros at lo and ones
                      at hi (widened outwards when the first guess holds no toggle), halved until it is
                      no wider than the resolution
@@ -94,46 +95,59 @@ def _over_half(value, n, who):
 
 class TrimResult(NamedTuple):
     code: int                       # the chosen signed trim index
-    flag: bool                      # the range flag: no code brought the count to N/2 or below, or -15 did
-    counts: Tuple[Tuple[int, object], ...]   # (index, ones counted or decisions read) for every code tried
+    flag: bool                      # the range flag: the offset lies beyond the trim range
+    counts: Tuple[Tuple[int, object], ...]   # (index, ones counted or decisions read) for every trial
+
+
+TRIM_BITS = 5                       # the trim code's width (rtl/jiroa_pkg.sv TRIM_W): the search's trials
 
 
 def trim_search(measure: Callable[[Dict[str, int]], Dict[str, int]], slicers: Iterable[str], n: int,
-                lo: int = TRIM_LO, hi: int = TRIM_HI) -> Dict[str, TrimResult]:
-    """Run the offset calibration on several slicers at once.
+                bits: int = TRIM_BITS) -> Dict[str, TrimResult]:
+    """Run the offset calibration on several slicers at once, as rtl/jiroa_offset_cal.sv does: a
+    successive-approximation search of `bits` trials a slicer.
 
-    measure(codes) sets each slicer named in `codes` to its signed index (slicers already done keep
-    their chosen code: measure is never told to change them), lets the codes settle, and returns for
-    every slicer in `codes` the ones counted over n decisions (an int) or the decisions it read (a
-    string of 0 and 1) once they settle whether the count is at most n/2 (see majority). The search steps the index from lo
-    upwards for the slicers not yet done; a slicer is done at the first index whose count is at most
-    n/2. Flag as the logic raises it: chosen at lo (the count was already at most n/2 at -15), or no
-    index up to hi got there (hi is kept)."""
+    The signed index runs over -M..+M (M = 2^(bits-1) - 1, 15) and the loop looks for each slicer's
+    first index whose count of ones over n decisions is at most n/2 (the code the linear search from
+    -M upwards would stop at). With u the number of indices -M..+M whose count is above n/2, the code is
+    u - M; u is found bit by bit, the most significant first: the trial of bit b, with the bits found so
+    far u0, tries the index (u0 | 2^b) - 2^(bits-1), and a count above n/2 there keeps bit b. So every
+    slicer's first trial is index 0 (the sign), the next ones halve the magnitude. The range flag as
+    the logic raises it: u = 0 (the count was at most n/2 already at -M: -M kept) or u = 2^bits - 1
+    (above n/2 still at +M: +M kept).
+
+    measure(codes) sets each slicer named in `codes` to its signed index, lets the codes settle, and
+    returns for every slicer in `codes` the ones counted over n decisions (an int) or the decisions it
+    read (a string of 0 and 1) once they settle whether the count is at most n/2 (see majority). Every
+    slicer takes part in every trial, each at its own index."""
     names = list(slicers)
     if not names or len(set(names)) != len(names):
         raise OffsetError(f"trim_search needs distinct slicer names, got {names!r}")
     if isinstance(n, bool) or not isinstance(n, int) or n < 1:
         raise OffsetError(f"decisions per code {n!r}: need a positive integer")
-    if not TRIM_LO <= lo < hi <= TRIM_HI:
-        raise OffsetError(f"trim range {lo}..{hi} is not within {TRIM_LO}..{TRIM_HI}")
-    done: Dict[str, TrimResult] = {}
+    if isinstance(bits, bool) or not isinstance(bits, int) or not 2 <= bits <= 8:
+        raise OffsetError(f"trim width {bits!r}: need an integer 2..8")
+    half = 1 << (bits - 1)
+    top = half - 1
+    found = {name: 0 for name in names}
     trace: Dict[str, List[Tuple[int, object]]] = {name: [] for name in names}
-    for index in range(lo, hi + 1):
-        active = [name for name in names if name not in done]
-        if not active:
-            break
-        counts = measure({name: index for name in active})
-        if not isinstance(counts, dict) or set(counts) != set(active):
-            raise OffsetError(f"at trim index {index} the measurement returned "
-                              f"{sorted(counts) if isinstance(counts, dict) else counts!r}, not counts of {active}")
-        for name in active:
+    for b in range(bits - 1, -1, -1):
+        trial = {name: (found[name] | 1 << b) - half for name in names}
+        counts = measure(dict(trial))
+        if not isinstance(counts, dict) or set(counts) != set(names):
+            raise OffsetError(f"at trial {bits - b} the measurement returned "
+                              f"{sorted(counts) if isinstance(counts, dict) else counts!r}, not counts of {names}")
+        for name in names:
+            index = trial[name]
             over = _over_half(counts[name], n, f"slicer {name} at trim index {index}")
             trace[name].append((index, counts[name]))
-            if not over:
-                done[name] = TrimResult(index, index == lo, tuple(trace[name]))
+            if over:
+                found[name] |= 1 << b
+    done: Dict[str, TrimResult] = {}
     for name in names:
-        if name not in done:
-            done[name] = TrimResult(hi, True, tuple(trace[name]))
+        u = found[name]
+        flag = u == 0 or u == (1 << bits) - 1
+        done[name] = TrimResult(min(u - top, top), flag, tuple(trace[name]))
     return done
 
 

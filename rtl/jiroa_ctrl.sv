@@ -90,9 +90,9 @@ module jiroa_ctrl (
   logic [7:0]      cal_n, cal_settle, dsk_words, dsk_settle;
   logic [15:0]     prbs_words, to_alive, to_offset, to_deskew, to_align, to_lock, train_words;
   logic [2*NB-1:0] cal_load, cal_range;
-  logic [4:0]      cal_code, dsk_code;
-  logic            dsk_load;
-  logic [3:0]      dsk_lane;
+  logic [NB*5-1:0] cal_code;
+  logic [4:0]      dsk_code;
+  logic [NB-1:0]   dsk_load;
   logic [NB-1:0]   slip_we;
   logic [15:0]     slip_wdata;
   logic [NB*4-1:0] slip;
@@ -115,7 +115,7 @@ module jiroa_ctrl (
     .cal_n, .cal_settle, .dsk_words, .dsk_settle, .prbs_words,
     .to_alive, .to_offset, .to_deskew, .to_align, .to_lock,
     .trim_e, .trim_o, .dly,
-    .cal_load, .cal_code, .dsk_load, .dsk_lane, .dsk_code,
+    .cal_load, .cal_code, .dsk_load, .dsk_code,
     .slip_we, .slip_wdata, .slip,
     .state, .busy, .ev, .range_e, .range_o, .dsk_flag, .alive, .aligned, .locked, .prbs_fail,
     .part, .fail_code, .err_cnt, .train_words, .irq
@@ -151,7 +151,7 @@ module jiroa_ctrl (
     .clk(clk_word), .rst_n(rst_w_n),
     .start(dsk_start), .abort(dsk_abort), .clear(flag_clr),
     .settle(dsk_settle), .words(dsk_words), .err_any,
-    .load(dsk_load), .lane(dsk_lane), .code(dsk_code), .flag(dsk_flag), .busy(), .done(dsk_done)
+    .load(dsk_load), .code(dsk_code), .flag(dsk_flag), .ui_codes(), .busy(), .done(dsk_done)
   );
   /* verilator lint_on PINCONNECTEMPTY */
 

@@ -1,46 +1,72 @@
-// jiroa_deskew: per-bit sampling-point loop against the forwarded clock. One sweep engine takes
-// the NB bits in turn (bit 0 first); for each it tries the 32 delay codes on the training pattern
-// (PRBS7, judged by that bit's self-synchronising checker, so neither the word alignment nor the
-// pattern's phase matters) and ends at the largest-margin point of the longest run of passing codes.
+// jiroa_deskew: per-bit sampling-point loop against the forwarded clock. All NB bits are swept
+// together: the 32 delay codes are tried once, each on every bit at the same time, on the training
+// pattern (PRBS7, judged by each bit's own self-synchronising checker, so neither the word alignment
+// nor the pattern's phase matters). Each bit's edges are kept as the sweep goes; then the loop
+// measures the codes per UI from the edges it saw and places each bit in the middle of its timing
+// window (below), one bit a clock.
 //
 // Ports (clk the word clock; rst_n asynchronous, active low):
-//   start              in   (pulse) begin the sweeps (taken when no sweep runs); clears the flags
+//   start              in   (pulse) begin the sweep (taken when no sweep runs); clears the flags
 //   abort              in   (pulse) stop at once, without done; the codes already loaded stay, and
 //                           so do the flags (wins over start)
 //   clear              in   (pulse) stop as abort does and clear the flags
 //   settle[7:0]        in   word clocks after each code change before judging, plus one (the
-//                           code's settling and the checker's resynchronisation after the
+//                           code's settling and the checkers' resynchronisation after the
 //                           sampling point slips by a bit)
 //   words[7:0]         in   word clocks judged at each code (0 is taken as 1)
 //   err_any[NB-1:0]    in   that bit's checker saw an error in this word clock
-//   load               out  (one clock) load code into bit `lane`'s delay register
-//   lane[3:0]          out  the bit under sweep
-//   code[4:0]          out  the code to load: the code under test during the sweep, then the
-//                           chosen code (below), or FAIL_CODE when no code passed
+//   load[NB-1:0]       out  (one clock) load `code` into those bits' delay registers: every bit
+//                           during the sweep, then one bit at a time with its chosen code
+//   code[4:0]          out  the code to load: the code under test, then a bit's chosen code, or
+//                           FAIL_CODE when no code passed for it
 //   flag[NB-1:0]       out  no code passed for that bit
+//   ui_codes[5:0]      out  the codes per UI that the loop measured (0 when no bit showed a pair)
 //   busy               out  a sweep is running
-//   done               out  (one clock) every bit has been swept
+//   done               out  (one clock) every bit has its code
 //
-// Pass at a code = no error in any of the `words` word clocks judged. The codes run 0..31 once,
-// with no wrap-around. The chosen code comes from the longest run of passing codes [s, e] (the first
-// run on a tie), of length L. The code of the largest margin does not sit in the middle of the eye
-// but later: with the channel's post-cursor tail an eye opens slowly after its early edge and
-// closes fast before its late edge, and in the model's margin (model/src/bus.cpp best_dly) the best
-// code sits about 0.55 UI (277 ps, 14 codes) after the first passing code and 0.3 UI (156 ps,
-// 8 codes) before the last one, 5/8 of the way through the eye (docs/notes/dsk-cut-eye.md). So:
-//   - a run inside the range (s > 0, e < 31), or over all of it: s + floor(5 (L-1) / 8);
-//   - a run cut by the range's end (e = 31, s > 0): the eye goes on past code 31 and only its early
-//     edge s is measured: s + max(floor(5 (L-1) / 8), EARLY_TO_BEST), at most 31;
-//   - a run cut by the range's start (s = 0, e < 31): only its late edge e is measured:
-//     e - max(floor(3 (L-1) / 8), BEST_TO_LATE), at least 0.
-// The range spans more than one UI but less than one UI plus an eye, so an eye may be cut by an end
-// (at tt the lane's eye ran from code 11 past 31 on the model; the run's middle, 21, sampled 93 ps
-// early in the transistors). Time: NB * 32 * (settle + 1 + words) word clocks.
+// Pass at a code = no error in any of the `words` word clocks judged. The sweep keeps for each bit
+// its first two early edges (a passing code after a failing one: E1, E2) and its first two late
+// edges (a passing code before a failing one: L1, L2); code 0 passing is no early edge and code 31
+// passing no late edge (the eye goes on past the range's end).
+//
+// The codes per UI, U: the eye repeats every UI, so two early edges, or two late edges, of one bit
+// lie one UI apart. The range (31 steps) spans 1.06..1.3 UI with the ten-inverter cell over the
+// corners (cells/dly_cell.md), so a bit whose edge falls in the range's first codes (its overhang
+// past one UI) shows that edge again one UI later, and the loop measures U as that distance: the
+// largest such distance over the bits that is at least U_MIN (a distance under 2/3 of the range is
+// no UI: dead codes at the range's end fail like a late edge and can give such a false pair).
+// When no bit shows a pair, as in the blocks bench's bus at tt, ss and ff (every bit's one closure
+// lies mid-range), no pattern the logic has can measure U: every feature of the received data
+// repeats with the UI, so a range that shows one closure and no second one says nothing of the
+// UI's length (docs/notes/logic-deskew-ui-measure.md). U is then known only to lie in
+// [U_LO, U_HI], the range's bounds in UI turned into codes per UI (31 / 1.3 = 24, 31 / 1.06 = 29;
+// for the one-buffer cell of range 0.64..0.72 UI they would be 43 and 48), and each placement
+// below takes the bound that keeps the margin it is sure of largest (the middle of the window that
+// every U in the bounds leaves open).
+// G, the closure (the failing codes between a late edge and the next early edge of one bit), is
+// measured too, the smallest over the bits; it is used only for a bit that shows a single edge.
+//
+// The chosen code, each bit: the middle of its passing window, where the point of largest timing
+// margin at 1e-12 lies (the model's bathtub walls sit about as far inside either edge of the passing
+// run; docs/notes/logic-deskew-ui-measure.md). In half codes (x2):
+//   - a window with both edges in the range (E1 then a late edge Lx after it): E1 + Lx;
+//   - an eye cut by both ends (L1 before E1, no late edge after E1): the window that begins at E1
+//     ends one UI after L1, so its middle is L1 + E1 + U (U_LO: its late wall is the one not
+//     seen); if that lies past code 31, the window before it, L1 + E1 - U (U_HI: its early wall is
+//     the one not seen);
+//   - only a late edge L1 (the rest of the range fails): 2 L1 + 1 - W, with W = U_LO - G the eye's
+//     width and G the smallest closure seen on any bit (31 - L1 when none was seen);
+//   - only an early edge E1: 2 E1 - 1 + W, the same W (G = E1 when no closure was seen);
+//   - every code passing: code 15 (the eye is wider than the range);
+// rounded to the nearer code (halves up), within 0..31; a measured U stands for both bounds.
+// FAIL_CODE and the flag when no code passed.
+// Time: 32 * (settle + 2 + words) + 2 * NB + 1 word clocks from the start (1,249 with the defaults).
 module jiroa_deskew #(
   parameter int NB = 16,
   parameter logic [4:0] FAIL_CODE = 5'd16,
-  parameter logic [4:0] EARLY_TO_BEST = 5'd14,   // codes from an eye's early edge to its best code
-  parameter logic [4:0] BEST_TO_LATE = 5'd8      // codes from its best code to its late edge
+  parameter logic [5:0] U_MIN = 6'd21,     // shortest distance taken as one UI (2/3 of 32 codes)
+  parameter logic [5:0] U_LO = 6'd24,      // codes per UI taken for an unseen late wall
+  parameter logic [5:0] U_HI = 6'd27       // codes per UI taken for an unseen early wall
 ) (
   input  logic              clk,
   input  logic              rst_n,
@@ -50,146 +76,193 @@ module jiroa_deskew #(
   input  logic [7:0]        settle,
   input  logic [7:0]        words,
   input  logic [NB-1:0]     err_any,
-  output logic              load,
-  output logic [3:0]        lane,
+  output logic [NB-1:0]     load,
   output logic [4:0]        code,
   output logic [NB-1:0]     flag,
+  output logic [5:0]        ui_codes,
   output logic              busy,
   output logic              done
 );
 
-  typedef enum logic [2:0] {S_IDLE, S_SETTLE, S_TEST, S_UPDATE, S_RESULT, S_NEXT} st_t;
+  localparam int KW = (NB > 1) ? $clog2(NB) : 1;
+
+  typedef enum logic [2:0] {S_IDLE, S_SETTLE, S_TEST, S_UPDATE, S_MEAS, S_PLACE} st_t;
   st_t st;
 
-  logic load_q;             // a load to make this clock
+  logic [NB-1:0] load_q;    // loads to make this clock
   logic stop;
   assign stop = abort || clear;
-  assign load = load_q && !stop;   // no code moves in the clock of an abort
+  assign load = stop ? '0 : load_q;   // no code moves in the clock of an abort
 
-  logic [7:0] wcnt;
-  logic [4:0] c;            // code under test
-  logic       pass;
-  logic       found;        // some code of this bit has passed
-  logic [4:0] run_start;    // first code of the current run (the code after the last fail)
-  logic [4:0] run_len;      // passing codes in the current run
-  logic [4:0] best_start;
-  logic [4:0] best_lm1;     // length of the longest run, less one
-  logic       longer;       // this pass makes the current run the longest
-  logic [4:0] centre;       // the chosen code of the longest run (header)
-  logic [5:0] best_end;     // last code of the longest run
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic [7:0] lm5, lm3;     // 5 (L-1) and 3 (L-1); their low 3 bits are divided away
-  /* verilator lint_on UNUSEDSIGNAL */
-  logic [4:0] n_after, n_before;   // floor(5 (L-1) / 8), floor(3 (L-1) / 8)
-  logic [4:0] reach_e, reach_l;
-  logic [5:0] up;
-  logic [4:0] up_c, down;
-  logic       cut_end, cut_start;
+  logic [7:0]    wcnt;
+  logic [4:0]    c;                 // code under test
+  logic [NB-1:0] pass;              // no error yet at this code
+  logic [NB-1:0] pv;                // the previous code passed
+  logic [NB-1:0] found;             // some code passed
+  logic [1:0]    ne [NB], nl [NB];  // early / late edges seen (at most 2 counted)
+  logic [4:0]    e1 [NB], e2 [NB], l1 [NB], l2 [NB];
+  logic [KW-1:0] idx;               // the bit measured or placed
+  logic [5:0]    u;                 // codes per UI measured (a pair of edges)
+  logic          u_seen;
+  logic [5:0]    u_lo, u_hi;        // the bounds the placement takes: u twice, or U_LO and U_HI
+  logic [5:0]    g_min;             // smallest closure seen
+  logic          g_seen;
 
-  assign busy      = (st != S_IDLE);
-  assign longer    = pass && (!found || run_len > best_lm1);
-  assign best_end  = {1'b0, best_start} + {1'b0, best_lm1};
-  assign lm5       = {1'b0, best_lm1, 2'b00} + {3'b000, best_lm1};
-  assign lm3       = {2'b00, best_lm1, 1'b0} + {3'b000, best_lm1};
-  assign n_after   = lm5[7:3];
-  assign n_before  = lm3[7:3];
-  assign reach_e   = (n_after > EARLY_TO_BEST) ? n_after : EARLY_TO_BEST;
-  assign reach_l   = (n_before > BEST_TO_LATE) ? n_before : BEST_TO_LATE;
-  assign up        = {1'b0, best_start} + {1'b0, reach_e};
-  assign up_c      = up[5] ? 5'd31 : up[4:0];                  // at most 31
-  assign down      = (best_end[4:0] < reach_l) ? 5'd0 : best_end[4:0] - reach_l;   // at least 0
-  assign cut_end   = best_end == 6'd31 && best_start != 5'd0;  // the run goes on past code 31
-  assign cut_start = best_start == 5'd0 && best_end != 6'd31;  // the run began before code 0
-  assign centre    = cut_end ? up_c : cut_start ? down : best_start + n_after;
+  assign busy     = (st != S_IDLE);
+  assign ui_codes = u_seen ? u : 6'd0;
+  assign u_lo     = u_seen ? u : U_LO;
+  assign u_hi     = u_seen ? u : U_HI;
+
+  // ---- the bit idx's edges (shared by the measure and the place steps)
+  logic [1:0] ne_i, nl_i;
+  logic [4:0] e1_i, e2_i, l1_i, l2_i;
+  assign ne_i = ne[idx];
+  assign nl_i = nl[idx];
+  assign e1_i = e1[idx];
+  assign e2_i = e2[idx];
+  assign l1_i = l1[idx];
+  assign l2_i = l2[idx];
+
+  // its pair (one UI) and its closure
+  logic       pair_ok, clos_ok;
+  logic [5:0] pair, clos;
+  always_comb begin
+    if (ne_i == 2'd2)      pair = {1'b0, e2_i} - {1'b0, e1_i};
+    else if (nl_i == 2'd2) pair = {1'b0, l2_i} - {1'b0, l1_i};
+    else                   pair = '0;
+    pair_ok = (ne_i == 2'd2 || nl_i == 2'd2) && pair >= U_MIN;
+    clos_ok = ne_i != 2'd0 && nl_i != 2'd0 && l1_i < e1_i;
+    clos    = {1'b0, e1_i} - {1'b0, l1_i} - 6'd1;
+  end
+
+  // its code (header), in half codes, signed
+  logic signed [8:0] h, w;
+  logic              whole;
+  logic [4:0]        lx;
+  logic [4:0]        centre;
+  logic [5:0]        g_est;
+  always_comb begin
+    if (g_seen)            g_est = g_min;
+    else if (nl_i != 2'd0) g_est = 6'd31 - {1'b0, l1_i};
+    else                   g_est = {1'b0, e1_i};
+    whole = 1'b0;
+    lx    = l1_i;
+    if (ne_i != 2'd0 && nl_i != 2'd0 && l1_i >= e1_i) begin whole = 1'b1; lx = l1_i; end
+    else if (ne_i != 2'd0 && nl_i == 2'd2 && l2_i >= e1_i) begin whole = 1'b1; lx = l2_i; end
+    w = 9'(u_lo) - 9'(g_est);
+    if (ne_i == 2'd0 && nl_i == 2'd0)      h = 9'sd31;
+    else if (whole)                        h = 9'(e1_i) + 9'(lx);
+    else if (ne_i != 2'd0 && nl_i != 2'd0) begin           // cut by both ends
+      h = 9'(l1_i) + 9'(e1_i) + 9'(u_lo);
+      if (h > 9'sd62) h = 9'(l1_i) + 9'(e1_i) - 9'(u_hi);
+    end
+    else if (nl_i != 2'd0)                 h = 9'(l1_i) + 9'(l1_i) + 9'sd1 - w;
+    else                                   h = 9'(e1_i) + 9'(e1_i) - 9'sd1 + w;
+  end
+  logic signed [8:0] hr;      // halves up
+  assign hr     = h + 9'sd1;
+  assign centre = (hr < 9'sd0) ? 5'd0 : (hr > 9'sd63) ? 5'd31 : hr[5:1];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      st         <= S_IDLE;
-      wcnt       <= '0;
-      c          <= '0;
-      lane        <= '0;
-      code       <= '0;
-      load_q       <= 1'b0;
-      flag       <= '0;
-      done       <= 1'b0;
-      pass       <= 1'b0;
-      found      <= 1'b0;
-      run_start  <= '0;
-      run_len    <= '0;
-      best_start <= '0;
-      best_lm1   <= '0;
+      st     <= S_IDLE;
+      wcnt   <= '0;
+      c      <= '0;
+      code   <= '0;
+      load_q <= '0;
+      flag   <= '0;
+      done   <= 1'b0;
+      pass   <= '0;
+      pv     <= '0;
+      found  <= '0;
+      idx    <= '0;
+      u      <= '0;
+      u_seen <= 1'b0;
+      g_min  <= '0;
+      g_seen <= 1'b0;
+      for (int k = 0; k < NB; k++) begin
+        ne[k] <= '0; nl[k] <= '0; e1[k] <= '0; e2[k] <= '0; l1[k] <= '0; l2[k] <= '0;
+      end
     end else if (stop) begin
-      st   <= S_IDLE;
-      load_q <= 1'b0;
-      done <= 1'b0;
+      st     <= S_IDLE;
+      load_q <= '0;
+      done   <= 1'b0;
       if (clear) flag <= '0;
     end else begin
-      load_q <= 1'b0;
-      done <= 1'b0;
+      load_q <= '0;
+      done   <= 1'b0;
       case (st)
         S_IDLE: if (start) begin
-          lane       <= '0;
-          c         <= '0;
-          code      <= '0;
-          load_q      <= 1'b1;
-          flag      <= '0;
-          found     <= 1'b0;
-          run_start <= '0;
-          run_len   <= '0;
-          wcnt      <= '0;
-          st        <= S_SETTLE;
+          c      <= '0;
+          code   <= '0;
+          load_q <= '1;
+          flag   <= '0;
+          found  <= '0;
+          pv     <= '0;
+          u_seen <= 1'b0;
+          g_seen <= 1'b0;
+          for (int k = 0; k < NB; k++) begin ne[k] <= '0; nl[k] <= '0; end
+          wcnt   <= '0;
+          st     <= S_SETTLE;
         end
         S_SETTLE: if (wcnt >= settle) begin
           wcnt <= '0;
-          pass <= 1'b1;
+          pass <= '1;
           st   <= S_TEST;
         end else wcnt <= wcnt + 1'b1;
         S_TEST: begin
-          pass <= pass && !err_any[lane];
+          pass <= pass & ~err_any;
           if (wcnt + 8'd1 >= words) st <= S_UPDATE;
           else                      wcnt <= wcnt + 1'b1;
         end
         S_UPDATE: begin
-          if (longer) begin
-            best_start <= run_start;
-            best_lm1   <= run_len;
-            found      <= 1'b1;
+          for (int k = 0; k < NB; k++) begin
+            if (pass[k]) found[k] <= 1'b1;
+            if (pass[k] && !pv[k] && c != 5'd0) begin       // an early edge at c
+              if (ne[k] == 2'd0) e1[k] <= c;
+              if (ne[k] == 2'd1) e2[k] <= c;
+              if (ne[k] != 2'd2) ne[k] <= ne[k] + 2'd1;
+            end
+            if (!pass[k] && pv[k]) begin                    // a late edge at c - 1
+              if (nl[k] == 2'd0) l1[k] <= c - 5'd1;
+              if (nl[k] == 2'd1) l2[k] <= c - 5'd1;
+              if (nl[k] != 2'd2) nl[k] <= nl[k] + 2'd1;
+            end
           end
-          if (pass) run_len <= run_len + 5'd1;
-          else begin
-            run_len   <= '0;
-            run_start <= c + 5'd1;
-          end
+          pv   <= pass;
           wcnt <= '0;
-          if (c == 5'd31) st <= S_RESULT;
-          else begin
-            c    <= c + 5'd1;
-            code <= c + 5'd1;
-            load_q <= 1'b1;
-            st   <= S_SETTLE;
+          if (c == 5'd31) begin
+            idx <= '0;
+            st  <= S_MEAS;
+          end else begin
+            c      <= c + 5'd1;
+            code   <= c + 5'd1;
+            load_q <= '1;
+            st     <= S_SETTLE;
           end
         end
-        S_RESULT: begin  // this bit's code, then the next bit or the end
-          code      <= found ? centre : FAIL_CODE;
-          load_q      <= 1'b1;
-          flag[lane] <= !found;
-          found     <= 1'b0;
-          run_start <= '0;
-          run_len   <= '0;
-          if (lane == 4'(NB - 1)) begin
+        S_MEAS: begin  // the codes per UI and the smallest closure, one bit a clock
+          if (pair_ok && (!u_seen || pair > u)) begin
+            u      <= pair;
+            u_seen <= 1'b1;
+          end
+          if (clos_ok && (!g_seen || clos < g_min)) begin
+            g_min  <= clos;
+            g_seen <= 1'b1;
+          end
+          if (idx == KW'(NB - 1)) begin
+            idx <= '0;
+            st  <= S_PLACE;
+          end else idx <= idx + 1'b1;
+        end
+        S_PLACE: begin  // bit idx's code loads in the next clock
+          code        <= found[idx] ? centre : FAIL_CODE;
+          load_q[idx] <= 1'b1;
+          flag[idx]   <= !found[idx];
+          if (idx == KW'(NB - 1)) begin
             done <= 1'b1;
             st   <= S_IDLE;
-          end else begin
-            st <= S_NEXT;
-          end
-        end
-        S_NEXT: begin
-          lane <= lane + 4'd1;
-          c    <= '0;
-          code <= '0;
-          load_q <= 1'b1;
-          wcnt <= '0;
-          st   <= S_SETTLE;
+          end else idx <= idx + 1'b1;
         end
         default: st <= S_IDLE;
       endcase

@@ -1,34 +1,46 @@
 // jiroa_offset_cal: offset calibration of the 2*NB slicers with every transmitter idle (the line
-// at its idle level): the NB even slicers together, then the NB odd slicers together.
+// at its idle level): a successive-approximation search of the NB even slicers together, then of
+// the NB odd slicers together, TRIM_W trials a slicer (5 with the 5-bit trim).
 //
 // Ports (clk the word clock; rst_n asynchronous, active low):
 //   start                in   (pulse) begin (taken when no search runs); clears the range flags
 //   abort                in   (pulse) stop at once, without done; the codes already loaded stay,
 //                             and so do the flags (wins over start)
 //   clear                in   (pulse) stop as abort does and clear the range flags
-//   n_dec[7:0]           in   N: decisions counted at each code, one a word clock (N >= 1; held
+//   n_dec[7:0]           in   N: decisions counted at each trial, one a word clock (N >= 1; held
 //                             during a search)
 //   settle[7:0]          in   word clocks waited after each code change before counting, plus one;
 //                             it must cover the code's settling and the 2-flop synchroniser of
 //                             slicer_q
 //   q[2*NB-1:0]          in   slicer decisions synchronised to clk: q[2k] bit k's even slicer,
 //                             q[2k+1] its odd slicer
-//   code_load[2*NB-1:0]  out  (one clock) load `code` into that slicer's trim register
-//   code[4:0]            out  the code being tried (sign-magnitude, as on the TRIM pins)
-//   range_flag[2*NB-1:0] out  that slicer's search ran out of range (below)
+//   code_load[2*NB-1:0]  out  (one clock) load code[k] into that slicer's trim register (2k: bit
+//                             k's even slicer, 2k+1 its odd one)
+//   code[NB*TW-1:0]      out  bit k's code for its slicer under search, [TW*k+TW-1 : TW*k]
+//                             (sign-magnitude, as on the TRIM pins)
+//   range_flag[2*NB-1:0] out  that slicer's offset lies beyond the trim range (below)
 //   busy                 out  a search is running
 //   done                 out  (one clock) both searches have ended
 //
-// Protocol (docs/interfaces.md): the signed trim index s runs from -15 upwards; at each index the
-// code settles, then each slicer's ones are counted over N decisions. A slicer still searching
-// stops at the first s whose count is at most N/2 (its trip point has just passed the idle level)
-// and keeps that code; if that is already s = -15 it keeps -15 and raises its range flag; a slicer
-// still above N/2 at s = +15 keeps +15 and raises its range flag. The count is kept as a down
-// counter loaded with floor(N/2) + 1 that stops at zero: the count is at most N/2 exactly when
-// the counter has not reached zero after N decisions.
+// Protocol (docs/interfaces.md). The signed trim index s runs over -M..+M (M = 2^(TW-1) - 1, 15);
+// the trip point rises with s. The loop looks for each slicer's first index whose count of ones over
+// N decisions is at most N/2 (its trip point has just passed the idle level), the code that the
+// linear search from -M upwards would stop at. With pass(s) = "count at most N/2", monotonic in s,
+// let u in 0..2^TW-1 be the number of indices -M..+M that do not pass: the code is s = u - M.
+// u is found bit by bit, most significant first: with the bits found so far u0, the trial bit b
+// sets v = u0 | 2^b, and the index tried is s = v - 2^(TW-1) (v - 16); a count above N/2 there
+// keeps bit b. So the first trial is s = 0 on every slicer (it settles the sign: a slicer reading
+// mostly ones at s = 0 has its trip point below the idle level and needs TRIM4 = 1), the next ones
+// halve the magnitude's interval (8, 4, 2, 1 from there): TW trials in all, whatever the offset.
+// The end: s = u - M loaded; u = 0 (the count was at most N/2 already at -M) keeps -M and raises
+// the range flag; u = 2^TW - 1 (still above N/2 at +M) keeps +M and raises the flag. The count is
+// kept as a down counter loaded with floor(N/2) + 1 that stops at zero: the count is at most N/2
+// exactly when the counter has not reached zero after N decisions.
 // Code of s: TRIM4 = (s > 0), TRIM3..0 = |s|; s = 0 is code 0.
+// Time: 2 * TW * (settle + N + 3) word clocks (750 with the defaults, N 64 and settle 8).
 module jiroa_offset_cal #(
-  parameter int NB = 16
+  parameter int NB = 16,
+  parameter int TW = jiroa_pkg::TRIM_W
 ) (
   input  logic              clk,
   input  logic              rst_n,
@@ -39,37 +51,45 @@ module jiroa_offset_cal #(
   input  logic [7:0]        settle,
   input  logic [2*NB-1:0]   q,
   output logic [2*NB-1:0]   code_load,
-  output logic [4:0]        code,
+  output logic [NB*TW-1:0]  code,
   output logic [2*NB-1:0]   range_flag,
   output logic              busy,
   output logic              done
 );
 
-  typedef enum logic [1:0] {S_IDLE, S_SETTLE, S_COUNT, S_EVAL} st_t;
+  localparam int H = 1 << (TW - 1);          // v - H is the signed index (16)
+  localparam int BW = $clog2(TW);            // width of the trial bit's number
+
+  typedef enum logic [2:0] {S_IDLE, S_SETTLE, S_COUNT, S_EVAL, S_FIN} st_t;
   st_t st;
 
-  logic signed [4:0] s;          // trim index -15..+15
   logic              odd;        // 0: even slicers, 1: odd slicers
+  logic              fin;        // the codes out are the results (else the trial's)
+  logic [BW-1:0]     b;          // trial bit
   logic [7:0]        wcnt;       // words in this phase
-  logic [NB-1:0]     searching;
+  logic [TW-1:0]     u [NB];     // the bits of u found so far
   logic [7:0]        left [NB];  // ones still needed to pass N/2
-  logic [NB-1:0]     low;        // ones <= N/2
-  logic [NB-1:0]     still;      // still searching after this index
   logic [NB-1:0]     qs;         // the decisions of the slicers under search
+  logic [NB-1:0]     load;
 
-  assign code = (s > 0) ? {1'b1, s[3:0]} : {1'b0, 4'(-s)};
   assign busy = (st != S_IDLE);
+
+  // v: the trial's u0 | 2^b, or at the end u + 1 (at most 2^TW - 1), so that s = v - H either way
+  function automatic logic [TW-1:0] code_of(input logic [TW-1:0] v);
+    if (v > TW'(H)) code_of = {1'b1, (TW-1)'(v - TW'(H))};
+    else            code_of = {1'b0, (TW-1)'(TW'(H) - v)};
+  endfunction
 
   always_comb
     for (int k = 0; k < NB; k++) begin
-      qs[k]    = odd ? q[2*k+1] : q[2*k];
-      low[k]   = (left[k] != 8'd0);
-      still[k] = searching[k] && !low[k] && (s != 5'sd15);
+      logic [TW-1:0] v;
+      qs[k] = odd ? q[2*k+1] : q[2*k];
+      if (fin) v = (u[k] == '1) ? u[k] : u[k] + TW'(1);
+      else     v = u[k] | (TW'(1) << b);
+      code[k*TW +: TW] = code_of(v);
     end
 
-  // loads go to the slicers of the half under search
-  logic [NB-1:0] load;
-  logic          stop;
+  logic stop;
   assign stop = abort || clear;
   always_comb
     for (int k = 0; k < NB; k++) begin
@@ -80,29 +100,32 @@ module jiroa_offset_cal #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       st         <= S_IDLE;
-      s          <= -5'sd15;
       odd        <= 1'b0;
+      fin        <= 1'b0;
+      b          <= BW'(TW - 1);
       wcnt       <= '0;
-      searching  <= '0;
       load       <= '0;
       range_flag <= '0;
       done       <= 1'b0;
-      for (int k = 0; k < NB; k++) left[k] <= '0;
+      for (int k = 0; k < NB; k++) begin
+        left[k] <= '0;
+        u[k]    <= '0;
+      end
     end else if (stop) begin
-      st        <= S_IDLE;
-      searching <= '0;
-      load      <= '0;
-      done      <= 1'b0;
+      st   <= S_IDLE;
+      load <= '0;
+      done <= 1'b0;
       if (clear) range_flag <= '0;
     end else begin
       load <= '0;
       done <= 1'b0;
       case (st)
         S_IDLE: if (start) begin
-          s          <= -5'sd15;
           odd        <= 1'b0;
-          searching  <= '1;
-          load       <= '1;          // code(-15) to every even slicer (code follows s next clock)
+          fin        <= 1'b0;
+          b          <= BW'(TW - 1);
+          for (int k = 0; k < NB; k++) u[k] <= '0;
+          load       <= '1;          // the first trial's code (s = 0) to every even slicer
           range_flag <= '0;
           wcnt       <= '0;
           st         <= S_SETTLE;
@@ -118,26 +141,33 @@ module jiroa_offset_cal #(
           if (wcnt + 8'd1 >= n_dec) st <= S_EVAL;
           else                      wcnt <= wcnt + 1'b1;
         end
-        default: begin  // S_EVAL
+        S_EVAL: begin
           wcnt <= '0;
           for (int k = 0; k < NB; k++)
-            if (searching[k] && ((low[k] && s == -5'sd15) || (!low[k] && s == 5'sd15)))
-              range_flag[2*k + (odd ? 1 : 0)] <= 1'b1;
-          if (still != '0) begin
-            s         <= s + 5'sd1;
-            searching <= still;
-            load      <= still;      // the next code to the slicers still searching
-            st        <= S_SETTLE;
-          end else if (!odd) begin
-            odd       <= 1'b1;
-            s         <= -5'sd15;
-            searching <= '1;
-            load      <= '1;
-            st        <= S_SETTLE;
+            if (left[k] == 8'd0) u[k] <= u[k] | (TW'(1) << b);   // above N/2: bit b stays
+          load <= '1;                // the next trial's codes, or the results
+          if (b != '0) begin
+            b  <= b - 1'b1;
+            st <= S_SETTLE;
           end else begin
-            searching <= '0;
-            st        <= S_IDLE;
-            done      <= 1'b1;
+            fin <= 1'b1;
+            st  <= S_FIN;
+          end
+        end
+        default: begin  // S_FIN: the results load in this clock; the flags, then the odd half
+          for (int k = 0; k < NB; k++)
+            if (u[k] == '0 || u[k] == '1) range_flag[2*k + (odd ? 1 : 0)] <= 1'b1;
+          if (!odd) begin
+            odd  <= 1'b1;
+            fin  <= 1'b0;
+            b    <= BW'(TW - 1);
+            for (int k = 0; k < NB; k++) u[k] <= '0;
+            load <= '1;
+            st   <= S_SETTLE;
+          end else begin
+            fin  <= 1'b0;
+            st   <= S_IDLE;
+            done <= 1'b1;
           end
         end
       endcase

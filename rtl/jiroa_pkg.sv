@@ -43,11 +43,16 @@ package jiroa_pkg;
                  C_CLR_ERR = 5, C_ABORT = 6;
 
   // ---- reset values of the set-up registers
-  localparam logic [7:0]  D_CAL_N = 8'd64, D_CAL_SETTLE = 8'd8, D_DSK_WORDS = 8'd32,
+  localparam logic [7:0]  D_CAL_N = 8'd64, D_CAL_SETTLE = 8'd8, D_DSK_WORDS = 8'd64,
                           D_DSK_SETTLE = 8'd4;
   localparam logic [15:0] D_PRBS_WORDS = 16'd256, D_TO_ALIVE = 16'd256, D_TO_OFFSET = 16'd8192,
                           D_TO_DESKEW = 16'd24576, D_TO_ALIGN = 16'd256, D_TO_LOCK = 16'd64;
   localparam logic [15:0] ID_VALUE = 16'h4A52;
   localparam logic [4:0]  DLY_RESET = 5'd16;   // delay code at reset and of a flagged bit
+
+  // ---- the slicer trim (docs/interfaces.md): TRIM_W bits, sign-magnitude, the top bit the sign;
+  // signed index -(2^(TRIM_W-1) - 1)..+(2^(TRIM_W-1) - 1). The offset search (jiroa_offset_cal)
+  // takes TRIM_W trials a slicer.
+  localparam int          TRIM_W = 5;
 
 endpackage

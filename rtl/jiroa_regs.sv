@@ -17,8 +17,9 @@
 //     to_lock
 //   codes out: trim_e, trim_o, dly [NB*5-1:0] (registered; bit k at [5k+4:5k])
 //   code loads in (the loops; a load wins over a write in the same clock):
-//     cal_load[2*NB-1:0] with cal_code (bit 2k: bit k's trim_e, 2k+1 its trim_o),
-//     dsk_load with dsk_lane and dsk_code (that bit's dly)
+//     cal_load[2*NB-1:0] with cal_code[NB*5-1:0] (load bit 2k: bit k's trim_e from cal_code[5k+4:5k],
+//     2k+1 its trim_o from the same field),
+//     dsk_load[NB-1:0] with dsk_code (those bits' dly)
 //   slip: slip_we[NB-1:0], slip_wdata[15:0] out (a write of SLIPn: lane 4n+i takes bits 4i+3:4i),
 //     slip[NB*4-1:0] in (read back)
 //   status in: state[3:0], busy, ev[7:0] (one-clock events, set EVENTS), range_e, range_o,
@@ -61,9 +62,8 @@ module jiroa_regs
   output logic [NB*5-1:0]  trim_o,
   output logic [NB*5-1:0]  dly,
   input  logic [2*NB-1:0]  cal_load,
-  input  logic [4:0]       cal_code,
-  input  logic             dsk_load,
-  input  logic [3:0]       dsk_lane,
+  input  logic [NB*5-1:0]  cal_code,
+  input  logic [NB-1:0]    dsk_load,
   input  logic [4:0]       dsk_code,
   output logic [NB-1:0]    slip_we,
   output logic [15:0]      slip_wdata,
@@ -207,11 +207,11 @@ module jiroa_regs
       for (int k = 0; k < NB; k++) dly[k*5 +: 5] <= DLY_RESET;
     end else begin
       for (int k = 0; k < NB; k++) begin
-        if (cal_load[2*k])         trim_e[k*5 +: 5] <= cal_code;
+        if (cal_load[2*k])         trim_e[k*5 +: 5] <= cal_code[k*5 +: 5];
         else if (code_we[k])       trim_e[k*5 +: 5] <= d_q[4:0];
-        if (cal_load[2*k+1])       trim_o[k*5 +: 5] <= cal_code;
+        if (cal_load[2*k+1])       trim_o[k*5 +: 5] <= cal_code[k*5 +: 5];
         else if (code_we[k])       trim_o[k*5 +: 5] <= d_q[9:5];
-        if (dsk_load && dsk_lane == 4'(k)) dly[k*5 +: 5] <= dsk_code;
+        if (dsk_load[k])           dly[k*5 +: 5] <= dsk_code;
         else if (code_we[k])       dly[k*5 +: 5] <= d_q[14:10];
       end
     end

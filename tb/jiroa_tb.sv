@@ -314,8 +314,8 @@ module jiroa_tb;
     end
   endtask
 
-  // a start, watched until MISSION or FAIL: the offset search must begin from index -15 on every
-  // even slicer and the sweep from code 0 of bit 0 (a loop that did not take its start would not
+  // a start, watched until MISSION or FAIL: the offset search must begin with its first trial
+  // (index 0, code 0) on every even slicer and the sweep from code 0 of bit 0 (a loop that did not take its start would not
   // load them)
   bit saw_cal_begin, saw_dsk_begin;
   // a bring-up to MISSION or FAIL (at most 200,000 word clocks), noting whether each loop began
@@ -332,7 +332,7 @@ module jiroa_tb;
       if (status[3:0] == S_OFFSET) begin
         bit all;
         all = 1'b1;
-        for (int k = 0; k < NB; k++) all &= (trim_e[k*5 +: 5] == 5'd15);
+        for (int k = 0; k < NB; k++) all &= (trim_e[k*5 +: 5] == 5'd0);
         if (all) saw_cal_begin = 1'b1;
       end
       if (status[3:0] == S_DESKEW && dly[4:0] == 5'd0) saw_dsk_begin = 1'b1;
@@ -387,7 +387,7 @@ module jiroa_tb;
     apb_write(a, dflt);
     start_watched(16'h0000);
     check(saw_cal_begin && saw_dsk_begin, {name, "_loops_restarted"},
-          $sformatf("offset search from -15: %0d, sweep from code 0: %0d", saw_cal_begin, saw_dsk_begin));
+          $sformatf("offset search from index 0: %0d, sweep from code 0: %0d", saw_cal_begin, saw_dsk_begin));
   endtask
 
   // ---- the restart case (logic_restart.case: bit RESTART_RANGE_BIT's even slicer out of range,
@@ -432,7 +432,7 @@ module jiroa_tb;
     // stops at once, and the new bring-up runs whole
     apb_write(A_CTRL, M_START);
     wait_state(S_DESKEW, 200000, got);
-    wait_words(2000);
+    wait_words(600);                 // the sweep of every bit at code 15 (about 1,250 in all)
     apb_write(A_CTRL, M_START);
     @(posedge clk_word); #100;
     check(got && status[3:0] == S_ALIVE, "start_taken_while_busy",
@@ -450,7 +450,7 @@ module jiroa_tb;
     // the rest of that bring-up, watched
     watch_bringup();
     check(saw_cal_begin && saw_dsk_begin, "loops_restarted",
-          $sformatf("offset search from -15: %0d, sweep from code 0: %0d", saw_cal_begin, saw_dsk_begin));
+          $sformatf("offset search from index 0: %0d, sweep from code 0: %0d", saw_cal_begin, saw_dsk_begin));
   endtask
 
   // ---- the cases' checks ------------------------------------------------------------------
@@ -571,7 +571,7 @@ module jiroa_tb;
     apb_read(A_ID, v);         check(v == ID_VALUE && v == 16'h4A52, "reg_id", $sformatf("%04h", v));
     apb_read(A_CAL_N, v);      check(v == 16'(D_CAL_N) && v == 16'd64, "reg_cal_n_reset", $sformatf("%0d", v));
     apb_read(A_CAL_SETTLE, v); check(v == 16'(D_CAL_SETTLE) && v == 16'd8, "reg_cal_settle_reset", $sformatf("%0d", v));
-    apb_read(A_DSK_WORDS, v);  check(v == 16'(D_DSK_WORDS) && v == 16'd32, "reg_dsk_words_reset", $sformatf("%0d", v));
+    apb_read(A_DSK_WORDS, v);  check(v == 16'(D_DSK_WORDS) && v == 16'd64, "reg_dsk_words_reset", $sformatf("%0d", v));
     apb_read(A_DSK_SETTLE, v); check(v == 16'(D_DSK_SETTLE) && v == 16'd4, "reg_dsk_settle_reset", $sformatf("%0d", v));
     apb_read(A_PRBS_WORDS, v); check(v == D_PRBS_WORDS && v == 16'd256, "reg_prbs_words_reset", $sformatf("%0d", v));
     apb_read(A_TO_ALIVE, v);   check(v == D_TO_ALIVE && v == 16'd256, "reg_to_alive_reset", $sformatf("%0d", v));
@@ -690,8 +690,8 @@ module jiroa_tb;
       // 300 word clocks: the search of the even slicers is still running (about 1,200 to index 0)
       timeout_case(A_TO_OFFSET, 16'd300, D_TO_OFFSET, 1, S_OFFSET, F_OFFSET, 1'b0, "to_offset");
     end else if (check_name == "to_deskew") begin
-      // 3,000 word clocks: the sweep is on bit 2 (1,218 word clocks a bit with the defaults)
-      timeout_case(A_TO_DESKEW, 16'd3000, D_TO_DESKEW, 2, S_DESKEW, F_DESKEW, 1'b0, "to_deskew");
+      // 600 word clocks: the sweep of every bit is at code 15 (38 word clocks a code with the defaults)
+      timeout_case(A_TO_DESKEW, 16'd600, D_TO_DESKEW, 2, S_DESKEW, F_DESKEW, 1'b0, "to_deskew");
     end else if (check_name == "to_align") begin
       // 1: the time-out ends ALIGN in its second word clock, before any bit can align (4 words)
       timeout_case(A_TO_ALIGN, 16'd1, D_TO_ALIGN, 3, S_ALIGN, F_ALIGN, 1'b0, "to_align");

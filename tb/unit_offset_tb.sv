@@ -1,7 +1,8 @@
 // unit_offset_tb: jiroa_offset_cal against model slicers with known trip indices (Icarus).
 // Slicer i decides 1 (the idle line above its trip point) while the signed index of its trim code
 // is below t_i, and 0 from t_i up, read from the pins as docs/interfaces.md defines them
-// (TRIM4 = 1: positive index). The search must stop at s = t_i; a t_i at or below -15 keeps -15
+// (TRIM4 = 1: positive index). The successive-approximation search must end at s = t_i, the first
+// index whose count is at most N/2, in 5 trials a slicer (its time is checked); a t_i at or below -15 keeps -15
 // with the range flag; a t_i above +15 keeps +15 with the flag. One index below its trip, bit 2's
 // even slicer decides 1 in three words of four (15 of N = 20: more than N/2, so the search goes on)
 // and its odd slicer 1 in two (10 of 20: at most N/2, so the search stops there). Prints `check`
@@ -14,7 +15,7 @@ module unit_offset_tb;
   localparam int NS = 2 * NB;
   logic clk = 1'b0, rst_n = 1'b0, start = 1'b0;
   logic [NS-1:0] q, code_load, range_flag;
-  logic [4:0] code;
+  logic [NB*5-1:0] code;
   logic busy, done;
 
   jiroa_offset_cal #(.NB(NB)) dut (
@@ -26,7 +27,7 @@ module unit_offset_tb;
 
   logic [4:0] pins [NS];
   int trip [NS];
-  always @(posedge clk) for (int i = 0; i < NS; i++) if (code_load[i]) pins[i] <= code;
+  always @(posedge clk) for (int i = 0; i < NS; i++) if (code_load[i]) pins[i] <= code[(i/2)*5 +: 5];
 
   function automatic int index_of(input logic [4:0] c);
     return c[4] ? int'(c[3:0]) : -int'(c[3:0]);
@@ -51,9 +52,20 @@ module unit_offset_tb;
     $display("check %s: %s %s", name, ok ? "PASS" : "FAIL", detail);
   endtask
 
+  // the codes each slicer is given in a search (a new code at each load; the result's load is the
+  // last and may repeat the last trial's code)
+  int tried [NS];
+  int tried_max;
+  always @(posedge clk) for (int i = 0; i < NS; i++) if (code_load[i]) tried[i] <= tried[i] + 1;
+  always_comb begin
+    tried_max = 0;
+    for (int i = 0; i < NS; i++) if (tried[i] - 1 > tried_max) tried_max = tried[i] - 1;
+  end
+
   int e [NS];   // expected indices of the search below
   task automatic search(input string name, input logic [NS-1:0] ef);
     int n;
+    for (int i = 0; i < NS; i++) tried[i] = 0;
     @(posedge clk); #1 start = 1'b1;
     @(posedge clk); #1 start = 1'b0;
     n = 0;
@@ -64,6 +76,10 @@ module unit_offset_tb;
       check(index_of(pins[i]) == e[i] && (e[i] != 0 || pins[i] == 5'd0), $sformatf("%s_slicer%0d", name, i),
             $sformatf("index %0d (pins %b), expected %0d", index_of(pins[i]), pins[i], e[i]));
     check(range_flag == ef, {name, "_flags"}, $sformatf("%b, expected %b", range_flag, ef));
+    // successive approximation: 5 trials a half of (settle + 1) + N + 1 clocks, a clock for the
+    // results of each half, the start clock: 2 * (5 * (3 + 20 + 1) + 1) + 1
+    check(n == 2 * (5 * (3 + 20 + 1) + 1) + 1, {name, "_time"}, $sformatf("%0d clocks", n));
+    check(tried_max <= 5, {name, "_trials"}, $sformatf("at most %0d codes tried a slicer", tried_max));
   endtask
 
   initial begin

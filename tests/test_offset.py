@@ -70,19 +70,34 @@ def test_trim_search_known_offsets(off, code):
 def test_trim_search_range_out_both_ends():
     high = trim_search(fake_counts({"a": -20e-3}, 1e-3, 4), ["a"], 4)["a"]
     assert (high.code, high.flag) == (15, True)         # ones at every index: +15 kept, flag
-    assert len(high.counts) == 31
+    assert [i for i, _ in high.counts] == [0, 8, 12, 14, 15]
     low = trim_search(fake_counts({"a": 20e-3}, 1e-3, 4), ["a"], 4)["a"]
     assert (low.code, low.flag) == (-15, True)          # zeros already at -15: -15 kept, flag
-    assert low.counts == ((-15, 0),)
+    assert low.counts == ((0, 0), (-8, 0), (-12, 0), (-14, 0), (-15, 0))
+    # an offset just inside either end is no range out
+    edge = trim_search(fake_counts({"a": 14.5e-3}, 1e-3, 4), ["a"], 4)["a"]
+    assert (edge.code, edge.flag) == (-14, False)
 
 
-def test_trim_search_two_slicers_each_its_own_code_and_done_ones_left_alone():
+@pytest.mark.parametrize("trip", range(-17, 18))
+def test_trim_search_same_code_as_the_linear_search_in_five_trials(trip):
+    # a slicer reading ones below index `trip` and zeros from it: the code is the first index that
+    # reads zeros, as the linear search from -15 upwards finds it (clamped, flagged at the ends)
+    def measure(codes):
+        return {name: (4 if s < trip else 0) for name, s in codes.items()}
+    got = trim_search(measure, ["a"], 4)["a"]
+    want = min(max(trip, -15), 15)
+    assert got.code == want
+    assert got.flag == (trip <= -15 or trip > 15)
+    assert len(got.counts) == 5 and got.counts[0][0] == 0      # five trials, the first at index 0
+
+
+def test_trim_search_two_slicers_each_its_own_code():
     calls = []
     got = trim_search(fake_counts({"even": 3.2e-3, "odd": -2.5e-3}, 1e-3, 4, calls), ["even", "odd"], 4)
     assert (got["even"].code, got["odd"].code) == (-3, 3)
-    # after even is done at -3, measure is never asked to change it again
-    assert all("even" not in c for c in calls if list(c.values())[0] > -3)
-    assert calls[-1] == {"odd": 3}
+    assert len(calls) == 5 and calls[0] == {"even": 0, "odd": 0}
+    assert calls[1] == {"even": -8, "odd": 8}           # each slicer on its own side after the sign
     # and in the other order of names the same codes
     got2 = trim_search(fake_counts({"even": 3.2e-3, "odd": -2.5e-3}, 1e-3, 4), ["odd", "even"], 4)
     assert (got2["even"].code, got2["odd"].code) == (-3, 3)
@@ -290,9 +305,12 @@ def test_bench_known_offsets_through_the_stand_in(tmp_path, capsys):
     assert (got["even_range_flag"], got["odd_range_flag"]) == (0, 0)
     trials = (tmp_path / "offset_trials.txt").read_text().splitlines()
     assert len(trials) == got["trials"] + 1
-    # the first code (-15, -15) reads ones on both: its trial stops after three ones each, which already
-    # put the count over N/2
-    assert trials[1].split()[2:7] == ["-15", "-15", "0.000", "111", "111"]
+    # the first trial (index 0 on both): even (trip above idle) reads zeros, settled after two; odd
+    # (below idle) ones, settled after three; then four more trials of the search, each slicer at
+    # its own index, and the settle at the chosen codes (-5, 4)
+    assert trials[1].split()[2:7] == ["0", "0", "0.000", "00", "111"]
+    assert trials[2].split()[2:4] == ["-8", "8"]
+    assert trials[6].split()[2:4] == ["-5", "4"]
 
 
 def test_bench_worst_slicer_in_both_orders(tmp_path, capsys):

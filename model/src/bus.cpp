@@ -246,9 +246,13 @@ Bus::Taps Bus::taps(int bit, double t) const {
 }
 
 double Bus::worst_margin(int bit, int slicer, int code, int s) const {
+    return worst_margin_shifted(bit, slicer, code, s, 0.0);
+}
+
+double Bus::worst_margin_shifted(int bit, int slicer, int code, int s, double shift_s) const {
     if (!tp_ok_bit(bit)) throw ModelError("bit " + std::to_string(bit) + " is not 0..15");
     if (bit_[bit].line_dead || c_.clock_dead || dly_cell_.dead(code)) return -std::numeric_limits<double>::infinity();
-    const double t = sample_time(bit, slicer, 1000, code);
+    const double t = sample_time(bit, slicer, 1000, code) + shift_s;
     const Taps tp = taps(bit, t);
     const double hi = drv_.level(+1), lo = drv_.level(-1);
     double one = fe_.offset_v(), zero = fe_.offset_v();
@@ -281,17 +285,29 @@ int Bus::best_trim(int bit, int slicer) const {
 }
 
 int Bus::best_dly(int bit) const {
-    // The model's own best code: the passing code (both slicers' worst-case margin above the slicer's
-    // sensitivity) whose smaller margin is the largest, the first on a tie; -1 when none passes. It
-    // is the eye's centre even where an end of the range cuts the eye (the middle of the passing run
-    // is not: docs/notes/dsk-cut-eye.md).
+    // The model's own best code: of the passing codes (both slicers' worst-case margin above the
+    // slicer's sensitivity), the one of the largest timing margin, the first on a tie; -1 when none
+    // passes. A code's timing margin is the time by which both slicers' sampling instants can move
+    // earlier, or later, before either slicer's worst-case margin falls to the sensitivity (the walls
+    // of its passing window, looked for up to one UI either way, past the ends of the delay range),
+    // the smaller of the two: so the code nearest the middle of the worst-case timing window, even
+    // where an end of the range cuts the eye (docs/notes/logic-deskew-ui-measure.md). 1 ps steps.
     if (!tp_ok_bit(bit)) throw ModelError("bit " + std::to_string(bit) + " is not 0..15");
     const int se = Slicer::signed_index(best_trim(bit, 0)), so = Slicer::signed_index(best_trim(bit, 1));
+    const double sens = slicer_.sens_v(), step = 1e-12;
+    const int n_max = static_cast<int>(std::lround(p_.ui_s / step));
+    auto open_at = [&](int c, double shift) {
+        return std::min(worst_margin_shifted(bit, 0, c, se, shift), worst_margin_shifted(bit, 1, c, so, shift)) > sens;
+    };
     int best = -1;
-    double best_m = -std::numeric_limits<double>::infinity();
+    double best_m = -1;
     for (int c = 0; c < kDlyCodes; ++c) {
-        const double m = std::min(worst_margin(bit, 0, c, se), worst_margin(bit, 1, c, so));
-        if (m > slicer_.sens_v() && m > best_m) best_m = m, best = c;
+        if (!open_at(c, 0.0)) continue;
+        int early = 0, late = 0;
+        while (early < n_max && open_at(c, -(early + 1) * step)) ++early;
+        while (late < n_max && open_at(c, (late + 1) * step)) ++late;
+        const double m = std::min(early, late) * step;
+        if (m > best_m) best_m = m, best = c;
     }
     return best;
 }

@@ -57,7 +57,7 @@ public:
     void step_byte();
     int rx(int bit) const;
     int slicer_q(int bit) const;
-    int best_dly(int bit) const;             // the passing code of the largest margin; -1 when none passes
+    int best_dly(int bit) const;             // the passing code of the largest timing margin; -1 when none passes
     int best_trim(int bit, int slicer) const;// 5-bit pin code
 
     // for the command-line tool and the tests
@@ -86,6 +86,8 @@ public:
     // worst-case (peak-distortion) margin at the slicer input of bit's slicer at trim index s and
     // delay code, noise-free, over every pattern of the own line and both neighbours
     double worst_margin(int bit, int slicer, int code, int s) const;
+    // the same with both sampling instants moved by shift_s (the timing window of best_dly)
+    double worst_margin_shifted(int bit, int slicer, int code, int s, double shift_s) const;
 
     // error counting of the bus run (bits sent against decisions, by the timing of the main tap)
     void count_errors(bool on) { counting_ = on; }
