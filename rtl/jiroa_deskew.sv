@@ -60,7 +60,8 @@
 //   - every code passing: code 15 (the eye is wider than the range);
 // rounded to the nearer code (halves up), within 0..31; a measured U stands for both bounds.
 // FAIL_CODE and the flag when no code passed.
-// Time: 32 * (settle + 2 + words) + 2 * NB + 1 word clocks from the start (1,249 with the defaults).
+// Time: 32 * (settle + 2 + words) + 2 * NB + 1 word clocks from the start (2,273 with the defaults,
+// settle 4 and words 64).
 module jiroa_deskew #(
   parameter int NB = 16,
   parameter logic [4:0] FAIL_CODE = 5'd16,

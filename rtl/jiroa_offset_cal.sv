@@ -37,7 +37,8 @@
 // kept as a down counter loaded with floor(N/2) + 1 that stops at zero: the count is at most N/2
 // exactly when the counter has not reached zero after N decisions.
 // Code of s: TRIM4 = (s > 0), TRIM3..0 = |s|; s = 0 is code 0.
-// Time: 2 * TW * (settle + N + 3) word clocks (750 with the defaults, N 64 and settle 8).
+// Time: 2 * (TW * (settle + N + 2) + 1) + 1 word clocks from the start (743 with the defaults,
+// N 64 and settle 8), whatever the offsets.
 module jiroa_offset_cal #(
   parameter int NB = 16,
   parameter int TW = jiroa_pkg::TRIM_W

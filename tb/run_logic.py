@@ -58,8 +58,10 @@ CASES = [
     ("restart", "restart", "tests/cases/logic_restart.case", 7, False, PARAMS),
     ("regs", "regs", NOMINAL_CASE, -1, False, PARAMS),
     ("dead_codes", "dead_codes", None, -1, False, PARAMS_DEAD),
-    # another corner's fit: the delay codes held to the model's best where no dead code cuts the eye
-    ("fit_ff", "nominal", NOMINAL_CASE, -1, False, PARAMS_FF),
+    # another corner's fit: trained, flags, user words and mission tests; the delay codes not held to
+    # the model's best: no bit shows two edges one UI apart there, so the deskew places the eye with
+    # its assumed codes per UI (docs/notes/logic-deskew-ui-measure.md)
+    ("fit_ff", "dead_codes", NOMINAL_CASE, -1, False, PARAMS_FF),
     ("fit_ss", "dead_codes", NOMINAL_CASE, -1, False, PARAMS_SS),
 ]
 

@@ -22,8 +22,8 @@
 //
 // Sampling (clock_times). The lane's clock is forwarded and each bit's delay code is trained by the
 // logic's deskew to an instant inside the eye (docs/interfaces.md); the model's own best code
-// (Bus::best_dly) is the one of the largest worst-case margin. This layer does the same on the output
-// it makes: from UI rx_ignore_ui on, for rx_train_ui UIs, it keeps the smallest |y| in each phase bin
+// (Bus::best_dly) is the one of the largest timing margin in the worst-case eye. This layer takes, on
+// the output it makes, the instant of the largest worst-case margin instead: from UI rx_ignore_ui on, for rx_train_ui UIs, it keeps the smallest |y| in each phase bin
 // (one bin a sample of the UI), and from then on samples at the middle of the bin whose smallest |y| is
 // the largest (the first on a tie). Before that it samples at the middle of the UI. clock_times gets
 // (sampling instant - UI/2) for every UI whose sampling instant falls in the block, then -1.

@@ -550,6 +550,39 @@ void test_bus() {
         Bus bus2(p, d, ch, 1);
         check(bus2.best_dly(5) == -1 && bus2.best_dly(4) >= 0, "a dead line has no eye, its neighbour has");
     }
+    // best_dly by timing margin: its instant lies in the middle of its worst-case timing window (the
+    // two walls, found past the range's ends, within a code step of the same distance), and a shift of
+    // zero is the plain margin
+    {
+        const Bus bus(p, CaseFile::none(), ch, 1);
+        const int c = bus.best_dly(6);
+        const int se = Slicer::signed_index(bus.best_trim(6, 0)), so = Slicer::signed_index(bus.best_trim(6, 1));
+        check(bus.worst_margin_shifted(6, 0, c, se, 0.0) == bus.worst_margin(6, 0, c, se), "a zero shift is the plain margin");
+        auto open_at = [&](double d) {
+            return std::min(bus.worst_margin_shifted(6, 0, c, se, d), bus.worst_margin_shifted(6, 1, c, so, d)) >
+                   bus.slicer().sens_v();
+        };
+        int early = 0, late = 0;
+        while (early < 500 && open_at(-(early + 1) * 1e-12)) ++early;
+        while (late < 500 && open_at((late + 1) * 1e-12)) ++late;
+        const double step = p.dly_delay_s[c + 1] - p.dly_delay_s[c];
+        check(early > 100 && late > 100 && std::fabs(early - late) * 1e-12 <= 1.5 * step,
+              "bit 6's best code sits mid-window: " + std::to_string(early) + " ps early, " + std::to_string(late) +
+                  " ps late, a step " + std::to_string(step * 1e12) + " ps");
+        // and no other passing code has a window whose nearer wall is further
+        for (int k = 0; k < kDlyCodes; ++k) {
+            if (k == c) continue;
+            auto open_k = [&](double d) {
+                return std::min(bus.worst_margin_shifted(6, 0, k, se, d), bus.worst_margin_shifted(6, 1, k, so, d)) >
+                       bus.slicer().sens_v();
+            };
+            if (!open_k(0.0)) continue;
+            int e = 0, l = 0;
+            while (e < 500 && open_k(-(e + 1) * 1e-12)) ++e;
+            while (l < 500 && open_k((l + 1) * 1e-12)) ++l;
+            check(std::min(e, l) <= std::min(early, late), "code " + std::to_string(k) + " has no larger timing margin");
+        }
+    }
     // dead delay codes: at a dead code the bit's slicers never fire and hold their last decisions; the
     // model's own best code avoids them (the logic's deskew sees errors there, as tb/ checks)
     {

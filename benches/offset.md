@@ -75,10 +75,15 @@ its n decisions ones, or not, whatever the rest would read), so a clear trial co
 periods instead of n; the answer is the one the full count gives.
 1. **Idle level:** the pad's mean over the last clock period of the 8 ns warm-up (no injected
    current, both slicers at index 0).
-2. **Calibration, as the logic's loop (docs/interfaces.md):** both slicers at once, the signed index
-   from -15 upwards; at each code 2 ns to settle, then the ones over N = 4 decisions (a code is
-   refused after three ones, taken after two zeros); a slicer keeps the first index whose count is at
-   most 2, and holds it while the other goes on; the range flag at -15 or when no index gets there.
+2. **Calibration, as the logic's loop (docs/interfaces.md, rtl/jiroa_offset_cal.sv):** both slicers
+   at once, the successive-approximation search of offset_search.trim_search: five trials, the first
+   at index 0 on both (the sign), each next one halving the magnitude's interval, each slicer at its
+   own index; at each trial 2 ns to settle, then the ones over N = 4 decisions (a trial is settled
+   after three ones or two zeros); the result is the first index whose count is at most 2, as the
+   linear search from -15 upwards found it; the range flag when the result is -15 with the count
+   already at most 2 there, or +15 with it still above. Then both slicers are set to their results
+   (the last trial need not be the result) and left 2 ns to settle (a trial of one decision each,
+   which the band below does not count).
    The 2 ns: a trim bit's K node inside sa_slicer settles up to 0.93 ns after its pin at ss, and a
    decision made on the unsettled code can repeat once (docs/notes/offset-trim-settling.md). ngspice's
    transient is noiseless, so a few decisions per code suffice: there is nothing to average, only the
@@ -131,6 +136,17 @@ the 20 ps step (50 ps chose a wrong code), N = 4 and 6 decisions, the 0.8 ns of 
 1.7 mV on a 1.7 V node at the default reltol, coarser than the 0.25 mV at the slicer input that the
 bench resolves (reasoned, not run on the figures); `.options klu` gave the same figures and CPU on
 tt sample 1 (ngspice 45 is built with KLU).
+
+**The successive-approximation search against the linear one** (tt, samples 1 and 2, schematic with
+kit mismatch; `signoff sim signoff/jiroa.toml offset --corner tt --samples 2 --out $RUNS/train/offset_before_tt`
+with the linear search from -15, and `--out $RUNS/train/offset_after_tt` with the search above): the
+same codes (sample 1 even -6 odd -6, sample 2 even +5 odd +4), the same trips after trim (0.124 and
+0.627 mV worst; the row's bar is 8 mV) and before trim (3.95 and 2.76 mV). The calibration took 10
+and 21 trials before, 5 (and the settling trial) after; a sample's whole bench 28 and 40 trials
+before, 24 and 25 after; the simulated time 170 and 237 ns before, 144 and 152 ns after; `cpu_s`
+227 and 345 s before, 132 and 114 s after (a loose figure, under other workers' load: the two runs
+did not see the same load). The figures of the table below are of the linear search and were not
+rerun at every corner with the new one.
 
 ## Figures (10 samples a corner, schematic with kit mismatch)
 

@@ -107,16 +107,19 @@ forwarded clock, a skew beyond the delay range, noise and jitter); its keys are 
 
 ## The logic's loops (rtl/), as the offset bench repeats them
 
-- **Offset calibration**, per bit and per slicer, with every transmitter idle: the signed trim index
-  `s` runs from -15 upwards; at each code the loop lets the code settle, then counts the slicer's ones
-  over N decisions; the chosen code is the first `s` whose count is at most N/2 (the trip point has
-  just passed the idle level). If no code reaches it, the loop keeps +15 and raises the bit's range
-  flag; if the count is at most N/2 already at -15, it keeps -15 and raises the flag too.
-- **Deskew**, per bit, on a training pattern: every delay code 0..31 in turn, a fixed number of words
-  each, pass when no bit error is seen. From the longest run of passing codes [s, e] of length L the
-  chosen code is s + floor(5 (L-1)/8) for a run inside the range (the margin peaks 5/8 of the way
-  through the eye); for a run cut by the range's end (e = 31) s + max(floor(5 (L-1)/8), 14), at most
-  31; for one cut by its start (s = 0) e - max(floor(3 (L-1)/8), 8), at least 0 (the range is more
-  than one UI but less than one UI and an eye; rtl/jiroa_deskew.sv, docs/notes/dsk-cut-eye.md). A flag
-  when no code passes. The model's own best code (`jm_best_dly`) is its passing code of the largest
+- **Offset calibration**, per bit and per slicer, with every transmitter idle: the loop finds the
+  first signed trim index `s` (-15..+15) whose count of the slicer's ones over N decisions is at most
+  N/2 (the trip point has just passed the idle level), by successive approximation in five trials: the
+  first at `s` = 0 (the sign), each next one halving the magnitude's interval; at each trial the code
+  settles, then the ones are counted. If no code reaches it, the loop keeps +15 and raises the bit's
+  range flag; if the count is at most N/2 already at -15, it keeps -15 and raises the flag too. The
+  result is the code that a linear search from -15 upwards would stop at (rtl/jiroa_offset_cal.sv).
+- **Deskew**, all bits at once, on a training pattern: every delay code 0..31 in turn, a fixed number
+  of words each, pass for a bit when its checker sees no bit error. Each bit's code is the middle of its
+  passing window; a window cut by an end of the range is completed one UI from the edge seen on its
+  other side, with the codes per UI that the loop measures from two early (or two late) edges of one
+  bit, or, where no bit shows such a pair, with assumed bounds (rtl/jiroa_deskew.sv,
+  docs/notes/logic-deskew-ui-measure.md). A flag when no code passes. The model's own best code
+  (`jm_best_dly`) is its passing code of the largest timing margin in the worst-case eye (the middle of
+  the window in which both slicers' worst-case margin exceeds the sensitivity), not of the largest
   worst-case margin. A dead code (above) fails: its frozen decisions are errors.

@@ -183,10 +183,13 @@ Behaviour the logic should know:
   the two can differ by one code. Beyond the trim range it gives the end of the range (+-15).
 - `jm_best_dly(bit)`: the model's own best delay code, noise-free: of the codes at which the
   worst-case (peak-distortion) margin of both slicers, over every pattern of the bit and both
-  neighbours, exceeds `slc_sens_v` at the best trim codes, the one whose smaller margin is the largest
-  (the first on a tie). -1 when no code passes (a dead line, no clock). It is not the middle of the
-  passing run: the margin peaks about 5/8 of the way through the eye, and an end of the range may cut
-  the eye (docs/notes/dsk-cut-eye.md); the logic's rule (docs/interfaces.md) aims at it.
+  neighbours, exceeds `slc_sens_v` at the best trim codes, the one of the largest timing margin: the
+  time by which both sampling instants can move earlier, or later, before either slicer's worst-case
+  margin falls to `slc_sens_v` (looked for in 1 ps steps up to one UI either way, past the ends of the
+  delay range), the smaller of the two; the first on a tie. -1 when no code passes (a dead line, no
+  clock). So the code nearest the middle of the worst-case timing window, even where an end of the
+  range cuts the eye; the logic's rule (docs/interfaces.md) aims at it
+  (docs/notes/logic-deskew-ui-measure.md).
 
 ## Figures of the model (on the hand-written case, so not a corner's figures)
 

@@ -11,12 +11,12 @@ Names and ports follow `../shared/spec/blocks.md` (with the 5-bit delay code), c
 
 | module | file | what it is |
 |---|---|---|
-| `jiroa_pkg` | jiroa_pkg.sv | package: the sequencer's states and failure codes, the transmit pattern select, the register addresses, the CTRL bits and the registers' reset values; the RTL, the Verilator bench and the reset test import it (one copy) |
+| `jiroa_pkg` | jiroa_pkg.sv | package: the sequencer's states and failure codes, the trim width (TRIM_W), the transmit pattern select, the register addresses, the CTRL bits and the registers' reset values; the RTL, the Verilator bench and the reset test import it (one copy) |
 | `jiroa_ctrl` | jiroa_ctrl.sv | top: reset synchronisers, slicer read-back synchroniser, the blocks below, the transmit pattern multiplexer |
 | `jiroa_seq` | jiroa_seq.sv | bring-up sequencer with a time-out on every wait |
 | `jiroa_prbs` | jiroa_prbs.sv | one PRBS7/PRBS31 generator (16 phases, one a bit), 16 self-synchronising checkers, saturating error counters, lock detectors |
-| `jiroa_offset_cal` | jiroa_offset_cal.sv | offset loop: trim search of the 16 even slicers together, then the 16 odd ones |
-| `jiroa_deskew` | jiroa_deskew.sv | delay loop: one sweep engine, bit after bit, 32 codes each, the largest-margin point of the longest passing run |
+| `jiroa_offset_cal` | jiroa_offset_cal.sv | offset loop: successive-approximation trim search (5 trials a slicer) of the 16 even slicers together, then the 16 odd ones |
+| `jiroa_deskew` | jiroa_deskew.sv | delay loop: one sweep of the 32 codes on all 16 bits at once, each bit's edges kept; the codes per UI measured from them; each bit placed in the middle of its timing window |
 | `jiroa_regs` | jiroa_regs.sv | APB3 register block; holds every bit's trim and delay codes |
 | `jiroa_gearbox` | jiroa_gearbox.sv | 16 bits at 125 MHz to and from 8 bits at 250 MHz, per-bit word alignment (slip) on the training marker |
 
@@ -121,7 +121,7 @@ word clock (docs/notes/flow-apb-wait-state.md).
 | 0x16 | INJECT | wo | | write a mask: bit 0 of the next word of each bit in the mask is flipped (one word) |
 | 0x18 | CAL_N | rw | 64 | [7:0] N, decisions counted at each trim code (1..255) |
 | 0x1A | CAL_SETTLE | rw | 8 | [7:0] word clocks after a trim code change before counting (waits settle + 1) |
-| 0x1C | DSK_WORDS | rw | 32 | [7:0] word clocks judged at each delay code (pass: no error in any) |
+| 0x1C | DSK_WORDS | rw | 64 | [7:0] word clocks judged at each delay code (pass: no error in any) |
 | 0x1E | DSK_SETTLE | rw | 4 | [7:0] word clocks after a delay code change before judging (waits settle + 1) |
 | 0x20 | PRBS_WORDS | rw | 256 | word clocks counted in each bring-up PRBS check (4096 bits per bit) |
 | 0x22 | TO_ALIVE | rw | 256 | time-out of ALIVE, word clocks |
@@ -211,30 +211,40 @@ deskew, searches again strictly.
 
 ## The loops
 
-**Offset calibration** (`jiroa_offset_cal`, docs/interfaces.md), with every transmitter idle: the
-signed index s runs from -15 upwards, code `TRIM4 = (s > 0), TRIM3..0 = |s|`. At each s the code
-settles (CAL_SETTLE + 1 word clocks), then the slicer's synchronised decision is read once a word
-clock for CAL_N word clocks. A slicer still searching stops at the first s whose ones count is at
-most N/2 (a down counter loaded with floor(N/2) + 1 that stops at zero: not at zero after N
-decisions means at most N/2 ones). Already at -15: it keeps -15 and raises its range flag; still
-above N/2 at +15: it keeps +15 and raises the flag. The 16 even slicers search together, then the
-16 odd ones. Time: at most 2 × 31 × (CAL_SETTLE + 2 + CAL_N) + 2 = 4590 word clocks with the
-defaults (TO_OFFSET's default, 8192, covers it).
+**Offset calibration** (`jiroa_offset_cal`, docs/interfaces.md), with every transmitter idle: a
+successive-approximation search, TRIM_W = 5 trials a slicer (rtl/jiroa_pkg.sv; the search is written
+for the trim width). It finds each slicer's first signed index s in -15..+15 whose count of ones
+over CAL_N decisions is at most N/2, the code that a linear search from -15 upwards stops at: with u
+the number of indices whose count is above N/2, s = u - 15, and u is found bit by bit, most
+significant first. The first trial is s = 0 on every slicer (it settles the sign: a slicer that
+reads mostly ones there has its trip point below the idle level and needs TRIM4 = 1); each next
+trial halves the magnitude's interval (8, 4, 2, 1 from there). Code of s: `TRIM4 = (s > 0),
+TRIM3..0 = |s|`. At each trial the codes settle (CAL_SETTLE + 1 word clocks), then each slicer's
+synchronised decision is read once a word clock for CAL_N word clocks (a down counter loaded with
+floor(N/2) + 1 that stops at zero: not at zero after N decisions means at most N/2 ones). After the
+fifth trial each slicer's result loads; u = 0 (at most N/2 already at -15) keeps -15 and raises its
+range flag, u = 31 (above N/2 still at +15) keeps +15 and raises the flag. The 16 even slicers
+search together, then the 16 odd ones; each slicer has its own code on `code[5k+4:5k]`. Time:
+2 × (5 × (CAL_SETTLE + 2 + CAL_N) + 1) + 1 = 743 word clocks with the defaults, whatever the
+offsets (the linear search took up to 4,590; TO_OFFSET's default, 8192, covers it).
 
 **Deskew** (`jiroa_deskew`), on PRBS7 from every transmitter (each bit its own phase of the
-sequence, so neighbours do not switch together): for bit 0, then 1, ... 15, every delay code 0..31
-in turn, DSK_SETTLE + 1 word clocks to settle (the checker resynchronises within 31 bits after the
-sampling point slips by a bit), then DSK_WORDS word clocks judged: pass when that bit's
-self-synchronising checker sees no error. The bit's code comes from its longest run of passing
-codes [s, e] (the first run on a tie): s + floor(5 (L-1)/8) for a run inside the range; for a run
-that an end of the range cuts, EARLY_TO_BEST = 14 codes after its early edge (e = 31) or
-BEST_TO_LATE = 8 codes before its late edge (s = 0), or that share of the run where it is further
-(docs/interfaces.md, docs/notes/dsk-cut-eye.md); no code passing raises its DSK_FLAG and sets code
-16. Codes run 0..31 once, with no wrap-around: the range spans more than one UI but less than one UI
-and an eye, so an eye may be cut by an end of it. Time: 16 × (32 × (DSK_SETTLE + 2 +
-DSK_WORDS) + 2) = 19488 word clocks with the defaults (TO_DESKEW's default, 24576, covers it); the
-bits one after another keep one sweep engine instead of sixteen, and the bring-up still ends within
-the 50,000 word clocks of the specification's stretch row.
+sequence, so neighbours do not switch together): all 16 bits at once, every delay code 0..31 in
+turn loaded on every bit, DSK_SETTLE + 1 word clocks to settle (the checker resynchronises within 31
+bits after the sampling point slips by a bit), then DSK_WORDS word clocks judged: a code passes for a
+bit when that bit's own self-synchronising checker sees no error. Each bit keeps its first two
+early edges (a passing code after a failing one) and first two late edges as the sweep goes. Then,
+one bit a clock, the loop measures the codes per UI U (two early, or two late, edges of one bit, at
+least 21 codes apart: the largest over the bits) and the smallest closure, and places each bit in
+the middle of its passing window; a window cut by an end of the range is completed one UI from the
+edge seen on its other side, with the measured U, or where no bit shows a pair (the blocks bench's
+fits at tt, ss and ff: the codes per UI cannot be measured there, docs/notes/logic-deskew-ui-measure.md)
+with U_LO = 24 codes per UI for an unseen late wall and U_HI = 27 for an unseen early wall. No code
+passing raises the bit's DSK_FLAG and sets code 16. The rule and its cases are in the module's
+header and docs/interfaces.md. Codes run 0..31 once, with no wrap-around. Time: 32 × (DSK_SETTLE + 2 +
+DSK_WORDS) + 2 × 16 + 1 = 2,273 word clocks with the defaults (DSK_WORDS 64: with 32 the passing
+run's late edge sat one code wide of the 1e-12 window at ss); TO_DESKEW's default, 24576, covers it.
+A bring-up from reset to MISSION takes about 3,630 word clocks on the model (tb/README.md).
 
 **PRBS** (`jiroa_prbs`): PRBS7 x^7 + x^6 + 1 and PRBS31 x^31 + x^28 + 1, 16 bits a word clock,
 bit 0 first. One generator; bit k sends x[n] xor x[n-k], the same sequence at another phase

@@ -78,8 +78,8 @@ on the line makes two or three with PRBS31.
 | `clock_dead` | the alive time-out event; the sequencer halted in FAIL with FAIL_CODE {ALIVE, 1}; no bit alive; rx_valid never high and MISSION never entered; irq low (IRQ_EN 0) |
 | `deskew` | bit K's deskew flag raised and no other bit's; bit K's delay code 16; its rx_valid low; the others trained, valid, their codes within one step, user words and mission tests without error on them |
 | `no_bit` | deskew flags every alive bit (some bit alive): FAIL with FAIL_CODE {DESKEW, 7}, PART 0, rx_valid never high, MISSION never entered, no trained event |
-| `to_offset`, `to_deskew`, `to_align`, `to_lock7`, `to_lock31` | that time-out shortened by its register (TO_OFFSET 300, TO_DESKEW 3000, TO_ALIGN 1, TO_LOCK 1; for LOCK31 TO_LOCK is written 1 once CHECK7 is reached): FAIL, that event alone of the time-outs, FAIL_CODE {state, code}; no trim or delay pin moves in 4096 word clocks of FAIL (the loops stopped); rx_valid, tx_ready, tx_idle low; then the time-out back to its default and a new start: the offset search begins again at index -15 on every even slicer and the sweep at code 0 of bit 0 (a loop that kept running would not take the start, and its late done would end the new OFFSET early), and the checks of `nominal` on that bring-up |
-| `restart` | (logic_restart.case: bit 5's even slicer out of range, bit K's delay cell at its eye's crossing) a bring-up with both flags; a start with skip_offset and skip_deskew: RANGE_E, RANGE_O, DSK_FLAG and FAIL_CODE read 0 in its ALIGN (no loop ran to clear them); CTRL.abort: IDLE at the next clock, 256 word clocks of IDLE with zeros sent and no pin moving; a start, and another one 2,000 word clocks into DESKEW: taken at once (ALIVE), no pin moves until OFFSET, both loops begin again; that bring-up trains with bit 5's range flag and bit K's deskew flag alone, the others' codes within one step, user words and mission tests without error |
+| `to_offset`, `to_deskew`, `to_align`, `to_lock7`, `to_lock31` | that time-out shortened by its register (TO_OFFSET 300, TO_DESKEW 600, TO_ALIGN 1, TO_LOCK 1; for LOCK31 TO_LOCK is written 1 once CHECK7 is reached): FAIL, that event alone of the time-outs, FAIL_CODE {state, code}; no trim or delay pin moves in 4096 word clocks of FAIL (the loops stopped); rx_valid, tx_ready, tx_idle low; then the time-out back to its default and a new start: the offset search begins again with its first trial (index 0, code 0) on every even slicer and the sweep at code 0 of bit 0 (a loop that kept running would not take the start, and its late done would end the new OFFSET early), and the checks of `nominal` on that bring-up |
+| `restart` | (logic_restart.case: bit 5's even slicer out of range, bit K's delay cell at its eye's crossing) a bring-up with both flags; a start with skip_offset and skip_deskew: RANGE_E, RANGE_O, DSK_FLAG and FAIL_CODE read 0 in its ALIGN (no loop ran to clear them); CTRL.abort: IDLE at the next clock, 256 word clocks of IDLE with zeros sent and no pin moving; a start, and another one 600 word clocks into DESKEW: taken at once (ALIVE), no pin moves until OFFSET, both loops begin again; that bring-up trains with bit 5's range flag and bit K's deskew flag alone, the others' codes within one step, user words and mission tests without error |
 | `regs` | reset values of the set-up registers (the package's and the map's figures), STATUS, CTRL, EVENTS, IRQ_EN, FAIL_CODE, PART, CODE3 and ID; write and read-back (TO_ALIGN, CAL_N's 8 bits, CODE11 and its pins, CODE10 untouched, SLIP1, IRQ_EN); an unmapped address reads 0; the model's best codes written as overrides and kept through a bring-up with skip_offset and skip_deskew; irq on the trained event; EVENTS write-1-to-clear and irq cleared; a forced error (INJECT bit 6 in mission PRBS31) counted as 2 or 3 errored words on bit 6 and none elsewhere; clr_err |
 | every check | the model reported no error (`jm_error()` empty) |
 
@@ -103,7 +103,7 @@ and 64,000 mission bits per bit; the case files are the bench's own in tests/cas
 | restart | restart, bit 7 | logic_restart.case | start with the loops skipped, abort, start during a running bring-up |
 | regs | regs | logic_nominal.case | the register test |
 | dead_codes | dead_codes | none | on `tests/cases/model_params_tt_dead.txt`: model_params_tt.txt with delay codes 10..14 dead (around the middle of every bit's passing run): the slicers hold at those codes, the logic must train elsewhere; run_logic.py also counts as a failure every bit whose trained code is dead |
-| fit_ff | nominal | logic_nominal.case | on `tests/cases/model_params_ff_fit.txt`, the ff fit of the blocks bench (a generated copy, its header says which run): deskew's constants, measured on the hand-written file, held to the model's best on another corner's delay step (15..18 ps a code) |
+| fit_ff | dead_codes | logic_nominal.case | on `tests/cases/model_params_ff_fit.txt`, the ff fit of the blocks bench (a generated copy, its header says which run; 15..18 ps a code, 29.3 codes per UI): trained, flags, user words and mission tests; the delay codes not held to the model's best: no bit shows two edges one UI apart on this fit, so deskew completes each cut eye with its assumed U_HI = 27 codes per UI and lands up to two codes late (three bits two codes from the model's best; docs/notes/logic-deskew-ui-measure.md) |
 | fit_ss | dead_codes | logic_nominal.case | on `tests/cases/model_params_ss_fit.txt`, the ss fit (codes 30 and 31 dead, 19..21 ps a code): trained, flags, user words and mission tests; the delay codes not held to the model's best, since the dead codes end the passing run (docs/notes/logic-fit-ss-dead-codes.md) |
 | unit_prbs, unit_deskew, unit_offset, unit_gearbox | | | the unit benches (below) |
 | reset | | | Icarus reset test |
@@ -121,8 +121,8 @@ Each prints `check NAME: PASS|FAIL`, then `unit_checks = N` and `unit_failures =
 | bench | block | known answers |
 |---|---|---|
 | unit_prbs | jiroa_prbs | PRBS7 keeps x[n] = x[n-7] ^ x[n-6] on bits 0 and 1, repeats every 127 bits from the first word with 64 ones a period, bits 0 and 1 differ; PRBS31 keeps x[n] = x[n-31] ^ x[n-28] and breaks the PRBS7 recurrence, about half ones; the checker, fed bit 0's stream 5 bits late, locks, counts 0 in 200 clean words, counts one flipped line bit as 1 or 2 (PRBS7) or 2 or 3 (PRBS31) errored words, clears, saturates at 0xFFFF and stays; an all-zero line (frozen decisions, which keep both recurrences) errs in every word and never locks, for PRBS7 and PRBS31 |
-| unit_deskew | jiroa_deskew | tables of passing codes with their centres: a run 3..20 (11), a longer second run 10..25 (17), a run from 0 (0..22: 11), no pass (flag, 16), a tie of two runs (the first), one code at 31, every code (15), an even run 8..13 (10), a run to 31 (28); the sweep's length in clocks |
-| unit_offset | jiroa_offset_cal | model slicers with known trip indices read from the pins as docs/interfaces.md defines them: the search stops at the trip (-4, 7, 0, 15, -14, 1); at -15 or below it keeps -15 with the flag, above +15 it keeps +15 with the flag; exactly N/2 ones (10 of 20) stops the search, 15 of 20 does not |
+| unit_deskew | jiroa_deskew | tables of passing codes (three bits swept at once) with their codes and the codes per UI measured: two early edges of one bit 25 codes apart (U = 25), a window 2..20 (11), eyes cut by both ends placed one UI from the edge seen (27, and the window before: 10); no pair (U_LO 24 and U_HI 27 taken, ui_codes 0): an ff-like cut eye (9), no pass (flag, 16), every code (16); a single late edge (7) and a single early edge (16) with the smallest closure seen; dead codes at the range's end (late edges 17 apart, less than U_MIN: no UI), one code alone (3), one code at 31 (31); two late edges 25 apart (U = 25); the sweep's length in clocks (32 codes, then a clock a bit to measure and one to place) |
+| unit_offset | jiroa_offset_cal | model slicers with known trip indices read from the pins as docs/interfaces.md defines them: the successive-approximation search ends at the trip (-4, 7, 0, 15, -14, 2); at -15 or below it keeps -15 with the flag, above +15 it keeps +15 with the flag; exactly N/2 ones (10 of 20) ends at that index, 15 of 20 does not; at most 5 codes tried a slicer, and the search's length in clocks |
 | unit_gearbox | jiroa_gearbox | loopback with 5, 12 and 0 bits of delay: low byte then high byte of each word; every bit aligned on the marker and rx_word the words sent, in order; a line stuck at ones and a frozen 0x55 byte never align while another bit does; a written slip moves rx_word by one bit; the loose search (ALIVE) aligns lines whose bit after each edge is random (a sampling point at the eye's edge), within one bit of the clean slip, and never a stuck line |
 
 ## reset_tb

@@ -17,3 +17,10 @@ stop at zero; one deskew engine taking the bits in turn (19,488 word clocks, wit
 stretch row). Result: 13.6 k generic cells, 2,355 flip-flops (`make rtl-lint`); about 12.1 k cells
 when mapped by ABC to sky130_fd_sc_hd. The rest is per-bit state that each of the 16 bits needs
 (receive windows for the slip and the PRBS31 checker, transmit bytes, codes, counters).
+
+**Later (the loops' rework, measured by `make rtl-lint`).** The successive-approximation offset
+search (a 5-bit result and a code a slicer of the half under search) and the deskew of all 16 bits at
+once (each bit's first two early and two late edges, 26 flops a bit, and one shared placement
+datapath, a bit a clock) took the generic cell count from 15,211 to 17,980. The bring-up on the model
+went from about 23,000 word clocks (the deskew alone 19,488 with its defaults) to about 3,630
+(docs/notes/logic-deskew-ui-measure.md).
