@@ -51,8 +51,13 @@ with 64,000 mission bits (the same logic and model as the blocks bench, run by a
 | ss | 0.377 | bit 2, code 27 | 3,628 | 0 |
 | ff | 0.395 | bit 6, code 10 | 3,626 | 0 |
 
-ss misses the 0.38 UI target by 0.003 UI; the blocks bench's own runs with these sources are in
-the report of this work. Other choices tried on the same fits: one value of U for both walls
+The blocks bench on these sources (`signoff sim signoff/jiroa.toml blocks --corner C --out
+$RUNS/train/blocks_C`, schematic with 10^6 mission bits a bit) gives the same: timing_margin 0.3932 /
+0.3774 / 0.3948 UI, training_time 3,625 / 3,628 / 3,626 word clocks, model_bus_errors 0 at tt / ss /
+ff, every blocks row met. ss misses the 0.38 UI target by 0.003 UI. Moving the unseen late wall's U
+to 23.5 codes (half codes) turns it round: 0.373 / 0.395 / 0.395 (hand script, 64,000 bits): the
+tt and ss corners' late walls cannot both be placed from one assumed U. Other choices tried on the
+same fits: one value of U for both walls
 (31: 0.317 / 0.217 / 0.399 at tt / ss / ff; 27: 0.392 / 0.304 / 0.391; 26: 0.405 / 0.317 / 0.379;
 26 with halves down: 0.393 / 0.353 / 0.391).
 
