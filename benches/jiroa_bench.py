@@ -694,6 +694,17 @@ ENERGY_GROUPS = {            # the figure energy_<group>_pj: the subcircuits who
     "deserialiser": ("des2to8", "ckb_dummy"),     # ckb_dummy: des2to8's clock-pin load on CKDB
 }
 ENERGY_SHARED = {"clock_path": "VICR", "clock_driver": "VICT"}   # each a sixteenth (16 bits share them)
+# The lane deck's solver options (docs/notes/lane-latch-operating-point.md). Written out, the rails tx_vdd
+# and rx_vdd meet only 0 V sources (VITX, VIRX and the blocks' ammeters). Then, at ngspice's defaults,
+# the operating point's direct Newton iteration stopped at its 100 iterations and went to gmin stepping,
+# which left latches on their balance points, and the first time step failed at one corner or another.
+LANE_PIVREL = 0.1      # relative pivot threshold, ngspice's default 1e-3: larger pivots for KLU
+LANE_ITL1 = 1000       # Newton iterations of the operating point before gmin stepping, default 100
+LANE_OPTIONS = [
+    "* solver options: written out, the rails tx_vdd and rx_vdd meet only 0 V sources; at ngspice's defaults",
+    "* the operating point went to gmin stepping (latches left on their balance points) and the first time",
+    "* step failed at one corner or another (docs/notes/lane-latch-operating-point.md)",
+    f".options pivrel={LANE_PIVREL} itl1={LANE_ITL1}"]
 
 
 def read_subckts(texts):
@@ -850,6 +861,19 @@ def energy_figures(supply, energy, order, groups, vdd, t_start, t_stop, bits):
     return meas.energy_breakdown(t, parts, totals, vdd, t_start, t_stop, bits)
 
 
+def lane_energy_deck(body, subckts):
+    """The lane deck's body as the bench runs it: grs_tx and grs_rx written out, each block on its own 0 V
+    ammeter (energy_deck; the same circuit as the deck with them whole,
+    docs/notes/lane-latch-operating-point.md), the breakdown's wrdata line (lane_energy.txt) before the
+    .endc. Returns (body, groups, order of the file's ammeters)."""
+    body, groups = energy_deck(body, subckts)
+    energy_write, order = energy_writes(groups)
+    if body.count("\n.endc") != 1 or body.count("\n.options klu\n") != 1:
+        raise BenchError("the lane deck has no single .options klu and .endc for the breakdown's lines")
+    body = body.replace("\n.endc", f"\n{energy_write}\n.endc")
+    return body.replace("\n.options klu\n", "\n.options klu\n" + "\n".join(LANE_OPTIONS) + "\n"), groups, order
+
+
 def netlist_texts(env):
     """The SPICE text of the leaf cells ($SIGNOFF_NETLIST) and of netlists/*.spice, as the decks include them."""
     texts = [Path(env["SIGNOFF_NETLIST"]).read_text()]
@@ -870,11 +894,7 @@ def lane(env):
     for key, value in codes.items():
         figure(f"trained_{key}", value, "{:d}")
     body, streams, t_stop = lane_deck(vdd, codes)
-    # The energy breakdown (energy_deck: grs_tx and grs_rx written out, each block on its own ammeter) is
-    # not run: written out, the deck's first time step failed ("Timestep too small" at 0.01..0.16 ps) at
-    # tt or at ff depending on the start-up file of the latches, while the deck with the two instances
-    # whole starts at every corner (docs/notes/lane-latch-operating-point.md). The functions and their
-    # tests stay for the breakdown's next form.
+    body, groups, order = lane_energy_deck(body, read_subckts(netlist_texts(env)))
     deck_params = [".param dly_cin=4.3f  $ dly_cell's input capacitance on each phase, 4.34 fF at tt (cells/dly_cell.md)",
                    ".param fe_load=20f    $ two slicer inputs on each front-end output of an aggressor's receiver"]
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -941,6 +961,13 @@ def lane(env):
     tx_rx = meas.energy_pj_per_bit(ts, [sup[:, 1], sup[:, 3]], vdd, w0, w1, 24 * 8)
     clock = meas.energy_pj_per_bit(ts, [sup[:, 5], sup[:, 7]], vdd, w0, w1, 24 * 8)
     figure("energy_pj_per_bit", tx_rx + clock / 16)
+    # The breakdown over the same window, each block on its own ammeter (lane_energy.txt), checked against
+    # the supplies' ammeters (energy_figures: a block missed or counted twice fails the bench).
+    energy = meas.read_wrdata(folder / "lane_energy.txt", ncols=2 * len(order))
+    parts = energy_figures(sup, energy, order, groups, vdd, w0, w1, 24 * 8)
+    for group, value in parts.parts_pj.items():
+        figure(f"energy_{group}_pj", value)
+    figure("energy_parts_sum_pj", parts.sum_pj)
     figure("cpu_s_per_bit", cpu / (t_stop / UI))
 
     # The model on the same stimulus, its eye at the pad against the transistors' (relative errors).

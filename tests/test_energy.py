@@ -126,6 +126,54 @@ def test_energy_deck_refuses_a_block_it_cannot_count():
             jb.energy_deck(body, subs)
 
 
+def test_lane_deck_runs_the_breakdown():
+    # the deck that lane() runs: the blocks written out on their ammeters, every ammeter in the wrdata
+    # line once, the pivot threshold beside KLU, and the whole deck's nodes that the bench reads
+    body, _, _ = jb.lane_deck(1.8, CODES)
+    opened, groups, order = jb.lane_energy_deck(body, subckts())
+    lines = opened.splitlines()
+    meters = [m for g in groups.values() for m in g]
+    assert sorted(order) == sorted(meters) and len(set(order)) == len(order) == 11
+    write = [l for l in lines if l.startswith("wrdata lane_energy.txt ")]
+    assert len(write) == 1 and write[0].split()[2:] == [f"i({m.lower()})" for m in order]
+    assert lines.index(write[0]) < lines.index(".endc")
+    klu = lines.index(".options klu")
+    assert f".options pivrel={jb.LANE_PIVREL} itl1={jb.LANE_ITL1}" in lines[klu:klu + 6]
+    assert 0.01 < jb.LANE_PIVREL <= 1 and jb.LANE_ITL1 > 100
+    for meter in meters:
+        assert sum(l.startswith(meter + " ") for l in lines) == 1
+    assert "wrdata lane_rx.txt v(xrx.ckd) v(xrx.ckdb) v(xrx.outp) v(xrx.outn) v(xrx.qe) v(xrx.qo)" in lines
+    # a deck without its analysis section cannot take the breakdown's lines
+    with pytest.raises(BenchError):
+        jb.lane_energy_deck(body.replace("\n.endc", "\n"), subckts())
+
+
+def test_energy_figures_block_missing_or_counted_twice_fails():
+    # this bit's blocks: 3.5 mA on VITX, 5.5 mA on VIRX (the deserialiser on two ammeters, des2to8 and
+    # ckb_dummy, as in the deck); the clock lane's 32 + 16 mA count as sixteenths: 12 mA, 10.8 pJ/b
+    groups = {"pumps": ["VE_A"], "predrivers": ["VE_B"], "serialiser": ["VE_C"], "front_end": ["VE_D"],
+              "slicers": ["VE_E"], "delay_cell": ["VE_F"], "deserialiser": ["VE_G", "VE_H"]}
+    ma = {"VE_A": 1.0, "VE_B": 2.0, "VE_C": 0.5, "VE_D": 1.5, "VE_E": 0.25, "VE_F": 2.5, "VE_G": 0.75,
+          "VE_H": 0.5}
+    supply = np.column_stack([T, flat(3.5), T, flat(5.5), T, flat(32.0), T, flat(16.0)])
+
+    def run(groups):
+        _, order = jb.energy_writes(groups)
+        energy = np.column_stack([c for m in order for c in (T, flat(ma[m]))])
+        return jb.energy_figures(supply, energy, order, groups, VDD, W0, W1, BITS)
+
+    got = run(groups)
+    assert got.total_pj == pytest.approx(10.8, rel=1e-9)
+    assert got.sum_pj == pytest.approx(got.total_pj, abs=1e-9)
+    assert got.parts_pj["deserialiser"] == pytest.approx(0.9 * 1.25, rel=1e-9)
+    assert list(got.parts_pj) == ["pumps", "predrivers", "serialiser", "front_end", "slicers", "delay_cell",
+                                  "deserialiser", "clock_path", "clock_driver"]
+    with pytest.raises(meas.MeasureError, match="missed"):      # ckb_dummy's ammeter left out
+        run(dict(groups, deserialiser=["VE_G"]))
+    with pytest.raises(meas.MeasureError, match="missed"):      # the serialiser counted twice
+        run(dict(groups, predrivers=["VE_B", "VE_C"]))
+
+
 def test_energy_figures_from_the_files():
     groups = {"pumps": ["VE_A"], "predrivers": ["VE_B"], "serialiser": ["VE_C"], "front_end": ["VE_D"],
               "slicers": ["VE_E"], "delay_cell": ["VE_F"], "deserialiser": ["VE_G"]}
