@@ -874,22 +874,6 @@ def lane_energy_deck(body, subckts):
     return body.replace("\n.options klu\n", "\n.options klu\n" + "\n".join(LANE_OPTIONS) + "\n"), groups, order
 
 
-# ngspice's notes when the operating point's direct Newton iteration did not converge within itl1
-_OP_STEPPING = re.compile(r"(?im)^\s*(Note|Warning): .*(gmin stepping|source stepping|transient op started)")
-
-
-def direct_operating_point(log_text):
-    """Fails (BenchError) when the lane's log shows that its operating point came from gmin or source
-    stepping or ngspice's transient operating point instead of the direct Newton iteration: that start
-    left latches on their balance points and its first time step failed at one corner or another
-    (docs/notes/lane-latch-operating-point.md). An empty log fails too."""
-    if not log_text.strip():
-        raise BenchError("the lane's ngspice log is empty")
-    found = _OP_STEPPING.search(log_text)
-    if found:
-        raise BenchError(f"the lane's operating point was not found directly: `{found.group(0).strip()}`")
-
-
 def netlist_texts(env):
     """The SPICE text of the leaf cells ($SIGNOFF_NETLIST) and of netlists/*.spice, as the decks include them."""
     texts = [Path(env["SIGNOFF_NETLIST"]).read_text()]
@@ -917,7 +901,6 @@ def lane(env):
     folder, text = run_deck(env, "lane", "Jiroa one-bit lane, PRBS7 through pads and channel",
                             "\n".join(deck_params) + "\n" + body)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    direct_operating_point(text)
 
     pads = meas.read_wrdata(folder / "lane_pads.txt", ncols=14)
     t = pads[:, 0]

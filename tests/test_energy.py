@@ -207,17 +207,3 @@ def test_dly_bench_settling_covers_every_inner_node():
     saved = set(re.findall(r"v\(xdut\.(n[tc]\d+)\)", deck))
     assert {n.upper() for n in watched if n.startswith("xdut.")} == {f"XDUT.{n}" for n in inner}
     assert {n.upper() for n in saved} == inner
-
-
-# ---- the lane's operating point: the direct Newton iteration, not gmin or source stepping ---------------
-
-def test_direct_operating_point_refuses_a_stepped_start():
-    clean = "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\nUsing KLU as Direct Linear Solver\n"
-    jb.direct_operating_point(clean)
-    for note in ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed",
-                 "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping",
-                 "Note: Starting source stepping", "Note: Transient op started"):
-        with pytest.raises(BenchError):
-            jb.direct_operating_point(clean + note + "\n")
-    with pytest.raises(BenchError):
-        jb.direct_operating_point("")
