@@ -4,16 +4,17 @@
 transmitter (grs_tx: ser8to2 and grs_tx_drv's two predrivers and two pumps) and this bit's receiver
 (grs_rx: fe_wired, dly_cell, the two sa_slicer, des2to8, ckb_dummy) out in the deck, the same circuit
 with the same nodes under new names (`energy_deck`: XRX's XDLY becomes XRX_XDLY, its node CKD stays
-xrx.ckd), and gives each of those blocks its rail through its own 0 V ammeter in the deck; the IP's
-netlists hold no ammeter. ngspice's `.probe` reaches only the top level's instances (`.probe
-i(XRX.XDLY,10)` is ignored with a warning), hence the written-out levels. The clock lane's
-transmitter and the receiver's clock path keep their ammeters (VICT, VICR) and count as sixteenths, as
-the energy figure counts them. `energy_figures` integrates every ammeter over the same 24 bytes as
-`energy_pj_per_bit` (meas.energy_breakdown) and fails when the parts do not add up to that figure
-within 0.005 pJ/b (a block on the rail without its own ammeter, or one counted twice), or when a block
-on a rail belongs to no group. Cost: 11 more 0 V sources in a deck of some 2,000 devices; the run
-below took 5.47 CPU s a bit (an earlier lane run at tt: 4.5 CPU s a bit, docs/notes/lane-delay-code.md, on a less loaded machine; the
-breakdown's own share was not measured apart).
+xrx.ckd), and gives each of those blocks its rail through its own 0 V ammeter in the deck
+(`lane_energy_deck`); the IP's netlists hold no ammeter. ngspice's `.probe` reaches only the top
+level's instances (`.probe i(XRX.XDLY,10)` is ignored with a warning), hence the written-out levels.
+The clock lane's transmitter and the receiver's clock path keep their ammeters (VICT, VICR) and count
+as sixteenths, as the energy figure counts them. `energy_figures` integrates every ammeter over the
+same 24 bytes as `energy_pj_per_bit` (meas.energy_breakdown) and fails the bench when the parts do not
+add up to that figure within 0.005 pJ/b (a block's ammeter missed or counted twice), or when a block on
+a rail belongs to no group; the bench prints each part as `energy_<part>_pj` and their sum as
+`energy_parts_sum_pj`. Written out, the rails meet only 0 V sources, and the deck needs
+`.options pivrel=0.1 itl1=1000` to find its operating point directly and start at every corner
+(docs/notes/lane-latch-operating-point.md). Cost: 11 more 0 V sources in a deck of some 2,000 devices.
 
 **The lane at tt** (`signoff sim signoff/jiroa.toml lane --corner tt --out $RUNS/clock/lane_tt`,
 schematic with the extracted front end; the delay cell of deck v16 in
@@ -41,5 +42,6 @@ The clock path's sixteenth fell from 0.20 to 0.18 pJ/b with the dummy slicers pr
 
 **These sources.** Both runs above had the one-buffer delay cell and the previous charge pump (CS
 3 pF). These sources hold the ten-inverter delay cell again (docs/notes/dly-cell-one-buffer-deskew.md)
-and the pump of CS 0.64 pF (cells/grs_pump.md), and their lane does not run the breakdown: written out,
-the deck's first time step failed at one corner or another (docs/notes/lane-latch-operating-point.md).
+and the pump of CS 0.64 pF (cells/grs_pump.md), and their lane runs the breakdown at every corner.
+
+@@RUNS@@
