@@ -44,4 +44,28 @@ The clock path's sixteenth fell from 0.20 to 0.18 pJ/b with the dummy slicers pr
 3 pF). These sources hold the ten-inverter delay cell again (docs/notes/dly-cell-one-buffer-deskew.md)
 and the pump of CS 0.64 pF (cells/grs_pump.md), and their lane runs the breakdown at every corner.
 
-@@RUNS@@
+**The lane at tt on these sources** (`signoff sim signoff/jiroa.toml lane --corner tt --out
+$RUNS/brk/lane_tt`, schematic with the extracted front end): trained trim codes 17 / 0, delay code 24,
+0 errors in 275 bits, sampling margin 0.448 UI (even 224 / 251 ps, odd 231 / 244 ps early / late),
+pad eye 207.6 mV and 0.9628 UI, 349 aggressor edges, 5.10 CPU s a bit, operating point found directly
+(no gmin stepping in its log), energy 7.274 pJ/b, of which, pJ/b:
+
+| pumps | predrivers | serialiser | front end | slicers | deserialiser and its pin load | delay cell | clock path / 16 | clock driver / 16 |
+|---|---|---|---|---|---|---|---|---|
+| 1.87 | 1.00 | 0.44 | 1.02 | 0.24 | 0.51 | 1.83 | 0.18 | 0.18 |
+
+The parts add up to 7.274 pJ/b (energy_parts_sum_pj), the energy figure. Against the runs above the
+delay cell went from 0.61 to 1.83 pJ/b (ten inverters again instead of one buffer), the pumps from
+1.58 to 1.87 and the predrivers from 1.33 to 1.00 pJ/b (these sources' pump, CS 0.64 pF against 3 pF,
+cells/grs_pump.md).
+
+@@SS@@
+
+**ff: start-up and a short window only.** No full lane ran at ff on these sources. A deck of the
+bench's form (lane_deck and lane_energy_deck on the header, cells and trained codes of $RUNS/brk/gen_ff:
+trim 0 / 0, delay code 14), cut to 10 ns ($RUNS/brk/rep/ff_bench10, 104 CPU s), found its operating
+point and ran; over 3..10 ns (the start-up, before the compared bytes; 14 bits) its parts add up to its
+supplies' 8.240 pJ/b (pumps 2.12, predrivers 1.12, serialiser 0.49, front end 1.63, slicers 0.25,
+deserialiser 0.54, delay cell 1.68, clock path / 16 0.22, clock driver / 16 0.20). The same window of
+tt's ($RUNS/brk/rep/tt_bench10) gives 7.352 pJ/b against the full lane's 7.274: these are checks of
+the sum, not the corner's energy figure.
