@@ -698,7 +698,7 @@ ENERGY_SHARED = {"clock_path": "VICR", "clock_driver": "VICT"}   # each a sixtee
 # and rx_vdd meet only 0 V sources (VITX, VIRX and the blocks' ammeters). Then, at ngspice's defaults,
 # the operating point's direct Newton iteration stopped at its 100 iterations (it needed 599 at tt, the
 # whole deck 79) and went to gmin stepping, which left latches on their balance points, and the first
-# time step failed at tt (ff found no operating point). With both options below the operating point came
+# time step failed at tt (ff found none in 13 CPU minutes). With both options below the operating point came
 # directly at tt, ss and ff (86, 76, 982 iterations) and every corner started.
 LANE_PIVREL = 0.1      # relative pivot threshold, ngspice's default 1e-3: larger pivots for KLU
 LANE_ITL1 = 1000       # Newton iterations of the operating point before gmin stepping, default 100

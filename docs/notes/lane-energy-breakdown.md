@@ -59,7 +59,17 @@ delay cell went from 0.61 to 1.83 pJ/b (ten inverters again instead of one buffe
 1.58 to 1.87 and the predrivers from 1.33 to 1.00 pJ/b (these sources' pump, CS 0.64 pF against 3 pF,
 cells/grs_pump.md).
 
-@@SS@@
+**The lane at ss on these sources** (`signoff sim signoff/jiroa.toml lane --corner ss --out
+$RUNS/brk/lane_ss`, schematic with the extracted front end): trained trim codes 0 / 0, delay code 30,
+0 errors in 276 bits, sampling margin 0.422 UI (even 237 / 227 ps, odd 254 / 211 ps early / late),
+pad eye 166.1 mV and 0.9461 UI, 319 aggressor edges, 5.22 CPU s a bit, operating point found directly,
+energy 6.188 pJ/b, of which, pJ/b:
+
+| pumps | predrivers | serialiser | front end | slicers | deserialiser and its pin load | delay cell | clock path / 16 | clock driver / 16 |
+|---|---|---|---|---|---|---|---|---|
+| 1.40 | 0.90 | 0.41 | 0.76 | 0.23 | 0.48 | 1.71 | 0.15 | 0.14 |
+
+The parts add up to 6.188 pJ/b, the energy figure; each part is below tt's (1.71 V against 1.8 V).
 
 **ff: start-up and a short window only.** No full lane ran at ff on these sources. A deck of the
 bench's form (lane_deck and lane_energy_deck on the header, cells and trained codes of $RUNS/brk/gen_ff:

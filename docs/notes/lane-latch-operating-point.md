@@ -54,7 +54,7 @@ What the table shows:
   path. Both slicers cannot precharge at t = 0: their clocks (CKD, CKDB) are the two phases of the
   forwarded clock. This bit's slicers leave their balance points at their first clock edges, long
   before the energy window (12 ns after the first capture); the dummies are never clocked, and whether
-  their keepers leave it was not measured: held, it would cost the 11 uA below, 0.0006 pJ/b in the
+  their keepers leave it was not measured: held, it would cost the 11 uA above, 0.0006 pJ/b in the
   clock path's sixteenth.
 - **What the writing-out changes is the Newton path.** The rails tx_vdd and rx_vdd then meet only 0 V
   sources (VITX or VIRX and the blocks' ammeters), and the whole deck with just one 0 V source more on
@@ -66,14 +66,14 @@ What the table shows:
   gmin stepping, which ends on balance points, and at ff failed outright.
 
 **Cause.** Measured: the breakdown's ammeters put the two rails on 0 V sources alone; with them the
-operating point's direct Newton iteration needed 600 to 1,400 iterations instead of under 100 at
-ngspice's default pivot threshold, so the deck went to gmin stepping (tt, ss) or found no operating
-point (ff). Supposed, not measured: why the first time step from tt's gmin-stepped start failed. The
+operating point's direct Newton iteration needed 599 iterations at tt (the whole deck 79) at ngspice's
+default pivot threshold, past the default limit of 100, so the deck went to gmin stepping (tt, ss) or
+found no operating point within 13 CPU minutes (ff). Supposed, not measured: why the first time step from tt's gmin-stepped start failed. The
 step size fell to 1e-23 s with ngspice naming a node far from the latches (the aggressor's input "ao"),
-which points at the linear solves (the same pivots, now with C/h terms of 1e5..1e11 S beside the
-ammeters' unit entries) rather than at the circuit; every deck with pivrel 0.1 or 1 started (9 of 9,
-whatever its operating point), while of the seven decks at the default pivot threshold one failed its
-first step and one found no operating point.
+which points at the linear solves (the same pivots, beside the large C/h terms of so short a step)
+rather than at the circuit; every deck with pivrel 0.1 or 1 started (9 of 9,
+whatever its operating point), while of the seven decks with 0 V-only rails at the default threshold one
+failed its first step and one found no operating point.
 
 **Fix.** The lane deck, as the bench writes it (benches/jiroa_bench.py, LANE_OPTIONS, beside
 `.options klu`), sets `.options pivrel=0.1 itl1=1000`: larger pivots, and room for the direct Newton
@@ -82,4 +82,6 @@ of the IP changes. With them the written-out deck started at tt, ss and ff (tt_b
 ff_bench_itl), each operating point by the direct Newton iteration (86, 76, 982 iterations). ff's 982
 is close to the limit: past it ngspice goes on to gmin stepping, from which ff_bench (pivrel 0.1 alone)
 also started. The latches' states at t = 0 stay those that the Newton iteration finds; the bench does
-not force them. The full lanes on these options are in docs/notes/lane-energy-breakdown.md.
+not force them. On these options the full lanes at tt and ss ($RUNS/brk/lane_tt, $RUNS/brk/lane_ss) found
+their operating points directly and ran to their end with the breakdown
+(docs/notes/lane-energy-breakdown.md); no full lane ran at ff.
