@@ -4,16 +4,17 @@
 transmitter (grs_tx: ser8to2 and grs_tx_drv's two predrivers and two pumps) and this bit's receiver
 (grs_rx: fe_wired, dly_cell, the two sa_slicer, des2to8, ckb_dummy) out in the deck, the same circuit
 with the same nodes under new names (`energy_deck`: XRX's XDLY becomes XRX_XDLY, its node CKD stays
-xrx.ckd), and gives each of those blocks its rail through its own 0 V ammeter in the deck; the IP's
-netlists hold no ammeter. ngspice's `.probe` reaches only the top level's instances (`.probe
-i(XRX.XDLY,10)` is ignored with a warning), hence the written-out levels. The clock lane's
-transmitter and the receiver's clock path keep their ammeters (VICT, VICR) and count as sixteenths, as
-the energy figure counts them. `energy_figures` integrates every ammeter over the same 24 bytes as
-`energy_pj_per_bit` (meas.energy_breakdown) and fails when the parts do not add up to that figure
-within 0.005 pJ/b (a block on the rail without its own ammeter, or one counted twice), or when a block
-on a rail belongs to no group. Cost: 11 more 0 V sources in a deck of some 2,000 devices; the run
-below took 5.47 CPU s a bit (an earlier lane run at tt: 4.5 CPU s a bit, docs/notes/lane-delay-code.md, on a less loaded machine; the
-breakdown's own share was not measured apart).
+xrx.ckd), and gives each of those blocks its rail through its own 0 V ammeter in the deck
+(`lane_energy_deck`); the IP's netlists hold no ammeter. ngspice's `.probe` reaches only the top
+level's instances (`.probe i(XRX.XDLY,10)` is ignored with a warning), hence the written-out levels.
+The clock lane's transmitter and the receiver's clock path keep their ammeters (VICT, VICR) and count
+as sixteenths, as the energy figure counts them. `energy_figures` integrates every ammeter over the
+same 24 bytes as `energy_pj_per_bit` (meas.energy_breakdown) and fails the bench when the parts do not
+add up to that figure within 0.005 pJ/b (a block's ammeter missed or counted twice), or when a block on
+a rail belongs to no group; the bench prints each part as `energy_<part>_pj` and their sum as
+`energy_parts_sum_pj`. Written out, the rails meet only 0 V sources, and the deck needs
+`.options pivrel=0.1 itl1=1000` to find its operating point directly and start at every corner
+(docs/notes/lane-latch-operating-point.md). Cost: 11 more 0 V sources in a deck of some 2,000 devices.
 
 **The lane at tt** (`signoff sim signoff/jiroa.toml lane --corner tt --out $RUNS/clock/lane_tt`,
 schematic with the extracted front end; the delay cell of deck v16 in
@@ -41,5 +42,40 @@ The clock path's sixteenth fell from 0.20 to 0.18 pJ/b with the dummy slicers pr
 
 **These sources.** Both runs above had the one-buffer delay cell and the previous charge pump (CS
 3 pF). These sources hold the ten-inverter delay cell again (docs/notes/dly-cell-one-buffer-deskew.md)
-and the pump of CS 0.64 pF (cells/grs_pump.md), and their lane does not run the breakdown: written out,
-the deck's first time step failed at one corner or another (docs/notes/lane-latch-operating-point.md).
+and the pump of CS 0.64 pF (cells/grs_pump.md), and their lane runs the breakdown at every corner.
+
+**The lane at tt on these sources** (`signoff sim signoff/jiroa.toml lane --corner tt --out
+$RUNS/brk/lane_tt`, schematic with the extracted front end): trained trim codes 17 / 0, delay code 24,
+0 errors in 275 bits, sampling margin 0.448 UI (even 224 / 251 ps, odd 231 / 244 ps early / late),
+pad eye 207.6 mV and 0.9628 UI, 349 aggressor edges, 5.10 CPU s a bit, operating point found directly
+(no gmin stepping in its log), energy 7.274 pJ/b, of which, pJ/b:
+
+| pumps | predrivers | serialiser | front end | slicers | deserialiser and its pin load | delay cell | clock path / 16 | clock driver / 16 |
+|---|---|---|---|---|---|---|---|---|
+| 1.87 | 1.00 | 0.44 | 1.02 | 0.24 | 0.51 | 1.83 | 0.18 | 0.18 |
+
+The parts add up to 7.274 pJ/b (energy_parts_sum_pj), the energy figure. Against the runs above the
+delay cell went from 0.61 to 1.83 pJ/b (ten inverters again instead of one buffer), the pumps from
+1.58 to 1.87 and the predrivers from 1.33 to 1.00 pJ/b (these sources' pump, CS 0.64 pF against 3 pF,
+cells/grs_pump.md).
+
+**The lane at ss on these sources** (`signoff sim signoff/jiroa.toml lane --corner ss --out
+$RUNS/brk/lane_ss`, schematic with the extracted front end): trained trim codes 0 / 0, delay code 30,
+0 errors in 276 bits, sampling margin 0.422 UI (even 237 / 227 ps, odd 254 / 211 ps early / late),
+pad eye 166.1 mV and 0.9461 UI, 319 aggressor edges, 5.22 CPU s a bit, operating point found directly,
+energy 6.188 pJ/b, of which, pJ/b:
+
+| pumps | predrivers | serialiser | front end | slicers | deserialiser and its pin load | delay cell | clock path / 16 | clock driver / 16 |
+|---|---|---|---|---|---|---|---|---|
+| 1.40 | 0.90 | 0.41 | 0.76 | 0.23 | 0.48 | 1.71 | 0.15 | 0.14 |
+
+The parts add up to 6.188 pJ/b, the energy figure; each part is below tt's (1.71 V against 1.8 V).
+
+**ff: start-up and a short window only.** No full lane ran at ff on these sources. A deck of the
+bench's form (lane_deck and lane_energy_deck on the header, cells and trained codes of $RUNS/brk/gen_ff:
+trim 0 / 0, delay code 14), cut to 10 ns ($RUNS/brk/rep/ff_bench10, 104 CPU s), found its operating
+point and ran; over 3..10 ns (the start-up, before the compared bytes; 14 bits) its parts add up to its
+supplies' 8.240 pJ/b (pumps 2.12, predrivers 1.12, serialiser 0.49, front end 1.63, slicers 0.25,
+deserialiser 0.54, delay cell 1.68, clock path / 16 0.22, clock driver / 16 0.20). The same window of
+tt's ($RUNS/brk/rep/tt_bench10) gives 7.352 pJ/b against the full lane's 7.274: these are checks of
+the sum, not the corner's energy figure.
