@@ -108,18 +108,30 @@ def write_bits(path, bits):
 def model_pad_eye(env, params, streams, t_stop, name="model_eye"):
     """The model's receiver pad waveform for the lane's own stimulus (the same bits, launched at the same
     times), measured by the same eye as the transistor lane's (meas.eye)."""
+    pad, _ = model_pad_run(env, params, streams, t_stop, name)
+    return meas.eye(pad[:, 0], pad[:, 1], UI, streams["victim"], T_FIRST_BIT, max_delay=6 * UI)
+
+
+def model_pad_run(env, params, streams, t_stop, name, dly=None):
+    """The model's pad and front-end output for the lane's own stimulus (`jiroa_model pad`): the array
+    of rows `t pad fe_out`; with a delay code dly, also the two slicers' clock edges at that code in the
+    same time base (rows `m t_ckd t_ckdb`), else None."""
     params = Path(params)
     folder = Path(env["SIGNOFF_DIR"]) / name
     folder.mkdir(parents=True, exist_ok=True)
     for key in ("victim", "agg1", "agg2"):
         write_bits(folder / f"{key}.txt", streams[key])
     out = folder / "model_pad.txt"
-    run_tool(env, name, [MODEL_TOOL, "pad", "--params", params, "--victim", folder / "victim.txt",
-                         "--agg1", folder / "agg1.txt", "--agg2", folder / "agg2.txt",
-                         "--t-first", f"{T_FIRST_BIT:.6e}", "--t-first-agg", f"{T_CK0:.6e}",
-                         "--t-stop", f"{t_stop:.6e}", "--dt", "1e-12", "--out", out])
+    argv = [MODEL_TOOL, "pad", "--params", params, "--victim", folder / "victim.txt",
+            "--agg1", folder / "agg1.txt", "--agg2", folder / "agg2.txt",
+            "--t-first", f"{T_FIRST_BIT:.6e}", "--t-first-agg", f"{T_CK0:.6e}",
+            "--t-stop", f"{t_stop:.6e}", "--dt", "1e-12", "--out", out]
+    if dly is not None:
+        argv += ["--dly", str(int(dly)), "--edges", folder / "model_edges.txt"]
+    run_tool(env, name, argv)
     pad = meas.read_wrdata(out, ncols=3)
-    return meas.eye(pad[:, 0], pad[:, 1], UI, streams["victim"], T_FIRST_BIT, max_delay=6 * UI)
+    edges = meas.read_wrdata(folder / "model_edges.txt", ncols=3) if dly is not None else None
+    return pad, edges
 
 
 def train(env, params, name, mission_bits, case=None, require=True):
@@ -929,6 +941,9 @@ def lane(env):
         figure(f"margin_{name}_late_ps", m.late_s * 1e12)
     worst_name, worst = meas.worst_margin(margins)
     figure("sampling_margin_ui", worst.margin_s / UI)
+    fe_eye = meas.eye(trx, fe, UI, sent, t_first, max_delay=6 * UI)
+    figure("fe_eye_height_mv", fe_eye.height_v * 1e3)
+    figure("fe_eye_width_ui", fe_eye.width_ui)
 
     figure("aggressor_edges", meas.count_edges(t, v_ta1, 0.0, 0.02) + meas.count_edges(t, v_ta2, 0.0, 0.02), "{:d}")
 
@@ -943,8 +958,30 @@ def lane(env):
     figure("energy_pj_per_bit", tx_rx + clock / 16)
     figure("cpu_s_per_bit", cpu / (t_stop / UI))
 
-    # The model on the same stimulus, its eye at the pad against the transistors' (relative errors).
-    model_eye_against(env, params, streams, t_stop, eye)
+    # The model on the same stimulus, its eye at the pad against the transistors' (relative errors), and
+    # its sampling margins at the lane's delay code against the lane's: the model's front-end output
+    # (no noise, no jitter) judged at the model's own clock edges (the fitted clock path and delay cell)
+    # by the same meas.slicer_margin, over the same window.
+    pad_m, edges_m = model_pad_run(env, params, streams, t_stop, "model_eye", dly=codes["dly"])
+    model_eye = meas.eye(pad_m[:, 0], pad_m[:, 1], UI, sent, t_first, max_delay=6 * UI)
+    figure("model_eye_height_mv", model_eye.height_v * 1e3)
+    figure("model_eye_width_ui", model_eye.width_ui)
+    figure("model_eye_height_err_pct", relative_error_pct(model_eye.height_v, eye.height_v))
+    figure("model_eye_width_err_pct", relative_error_pct(model_eye.width_ui, eye.width_ui))
+    model_fe_eye = meas.eye(pad_m[:, 0], pad_m[:, 2], UI, sent, t_first, max_delay=6 * UI)
+    figure("model_fe_eye_height_mv", model_fe_eye.height_v * 1e3)
+    figure("model_fe_eye_width_ui", model_fe_eye.width_ui)
+    model_margins = {}
+    for name, col in (("even", 1), ("odd", 2)):
+        e = edges_m[:, col]
+        e = e[(e > T_CAPTURE0 + T_SETTLE_RX) & (e < t_last)]
+        model_margins[name] = meas.slicer_margin(pad_m[:, 0], pad_m[:, 2], e, sent, UI)
+        figure(f"model_margin_{name}_early_ps", model_margins[name].early_s * 1e12)
+        figure(f"model_margin_{name}_late_ps", model_margins[name].late_s * 1e12)
+    err = meas.margin_error_pct(model_margins, margins)
+    print(f"jiroa_bench: the model's largest margin error is the {err.slicer} slicer's {err.side} side: "
+          f"{err.model_s * 1e12:.1f} ps against the lane's {err.lane_s * 1e12:.1f} ps", file=sys.stderr)
+    figure("model_sampling_margin_err_pct", err.err_pct)
     # The link budget on the same fit, beside the lane's figures (model/link_budget.py)
     budget_figures(env, params)
 

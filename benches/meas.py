@@ -798,6 +798,39 @@ def worst_margin(margins):
     return name, margins[name]
 
 
+class MarginError(NamedTuple):
+    err_pct: float  # the largest relative error, %
+    slicer: str     # the slicer whose side gives it
+    side: str       # "early" or "late"
+    model_s: float  # that side's margin in the model, s
+    lane_s: float   # and in the transistor lane, s
+
+
+def margin_error_pct(model, lane):
+    """The largest relative error of the model's sampling margins against the transistor lane's.
+
+    model and lane are dicts {slicer name: SlicerMargin} with the same names (the lane's even and odd
+    slicers, and the model's on the same stimulus and codes); for each slicer and each side (early_s,
+    late_s) the error is |model - lane| / lane * 100; the result is the largest of them, the first slicer
+    in the lane's order and early before late on a tie.  Raises MeasureError on an empty dict, names that
+    differ, or a lane margin that is not positive (a closed eye: there is no margin to compare with)."""
+    if not lane or not model:
+        raise MeasureError("margin_error_pct: no slicers")
+    if set(model) != set(lane):
+        raise MeasureError(f"margin_error_pct: the model's slicers {sorted(model)} are not the lane's {sorted(lane)}")
+    worst = None
+    for name in lane:
+        for side in ("early", "late"):
+            ref = _scalar(getattr(lane[name], side + "_s"), f"lane {name} {side}")
+            got = _scalar(getattr(model[name], side + "_s"), f"model {name} {side}")
+            if not ref > 0:
+                raise MeasureError(f"margin_error_pct: the lane's {name} {side} margin is {ref}: nothing to compare with")
+            err = abs(got - ref) / ref * 100.0
+            if worst is None or err > worst.err_pct:
+                worst = MarginError(err, name, side, got, ref)
+    return worst
+
+
 # ----------------------------------------------------------------------------------------------------
 # 11. The model's bathtub: margins from the trained instant
 

@@ -569,6 +569,49 @@ def test_worst_margin_in_both_orders():
         meas.worst_margin({})
 
 
+def sm(early_ps, late_ps):
+    """A SlicerMargin with these sides (the other fields do not enter margin_error_pct)."""
+    e, l = early_ps * PS, late_ps * PS
+    return meas.SlicerMargin(e, l, min(e, l), 0, 100, 0)
+
+
+def test_margin_error_known_answer():
+    lane = {"even": sm(200, 250), "odd": sm(220, 240)}
+    model = {"even": sm(210, 250), "odd": sm(220, 180)}      # +5 % early even, -25 % late odd
+    w = meas.margin_error_pct(model, lane)
+    assert w.err_pct == pytest.approx(25.0) and (w.slicer, w.side) == ("odd", "late")
+    assert w.model_s == pytest.approx(180 * PS) and w.lane_s == pytest.approx(240 * PS)
+    # the error is relative to the lane's figure, not the model's: 300 against 200 is 50 %, not 33 %
+    assert meas.margin_error_pct({"even": sm(300, 250)}, {"even": sm(200, 250)}).err_pct == pytest.approx(50.0)
+
+
+def test_margin_error_worst_in_both_orders():
+    lane = {"even": sm(200, 200), "odd": sm(200, 200)}
+    a, b = sm(230, 200), sm(200, 150)                        # 15 % early, 25 % late
+    for model in ({"even": a, "odd": b}, {"odd": b, "even": a}):
+        w = meas.margin_error_pct(model, lane)
+        assert (w.slicer, w.side) == ("odd", "late") and w.err_pct == pytest.approx(25.0)
+    for model in ({"even": b, "odd": a}, {"odd": a, "even": b}):
+        w = meas.margin_error_pct(model, lane)
+        assert (w.slicer, w.side) == ("even", "late") and w.err_pct == pytest.approx(25.0)
+    # a model margin below the lane's counts as much as one above it (no sign is lost)
+    assert meas.margin_error_pct({"even": sm(160, 200)}, {"even": sm(200, 200)}).err_pct == pytest.approx(20.0)
+
+
+def test_margin_error_bad_inputs_fail():
+    lane = {"even": sm(200, 250), "odd": sm(220, 240)}
+    with pytest.raises(MeasureError):
+        meas.margin_error_pct({}, lane)                                   # no model slicers
+    with pytest.raises(MeasureError):
+        meas.margin_error_pct(lane, {})                                   # no lane slicers
+    with pytest.raises(MeasureError):
+        meas.margin_error_pct({"even": sm(200, 250)}, lane)               # a slicer missing
+    with pytest.raises(MeasureError):
+        meas.margin_error_pct(lane, {"even": sm(0, 250), "odd": sm(220, 240)})   # a closed lane eye
+    with pytest.raises(MeasureError):
+        meas.margin_error_pct({"even": sm(float("nan"), 250), "odd": sm(220, 240)}, lane)   # garbled
+
+
 def test_slicer_margin_bad_inputs_fail():
     bits = prbs7(300)
     t, d = nrz(bits)

@@ -9,6 +9,7 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -240,3 +241,48 @@ def test_pad_aggressor_start_moves_only_the_crosstalk(tmp_path):
     assert 1e-4 < abs(outs[1][2000][1] - 0.029) < 0.01
     diff = max(abs(a[1] - b[1]) for a, b in zip(outs[0], outs[1]))
     assert 1e-3 < diff < 0.02      # the through signal is the same; only crosstalk (a few mV) moves
+
+
+SS_FIT = ROOT / "tests" / "cases" / "model_params_ss_fit.txt"
+
+
+def pad_edges(tmp_path, code, params=SS_FIT):
+    bits = tmp_path / "b.txt"
+    bits.write_text("1\n0\n" * 20)
+    out, edges = tmp_path / "pad.txt", tmp_path / f"edges_{code}.txt"
+    done = run("pad", "--params", params, "--victim", bits, "--agg1", "idle", "--agg2", "idle", "--t-first", "3.52e-9",
+               "--t-stop", "20e-9", "--dt", "1e-12", "--out", out, "--dly", str(code), "--edges", edges)
+    return done, edges
+
+
+def test_pad_edges_follow_the_delay_code(tmp_path):
+    rows = {}
+    for code in (0, 5):
+        done, edges = pad_edges(tmp_path, code)
+        assert done.returncode == 0, done.stderr
+        lines = [l for l in edges.read_text().splitlines() if not l.startswith("#")]
+        rows[code] = np.array([list(map(float, l.split())) for l in lines])
+    r0, r5 = rows[0], rows[5]
+    # one row a clock period, 1 ns apart, through t_stop
+    assert np.allclose(np.diff(r0[:, 1]), 1e-9, atol=1e-15) and r0[-1, 1] <= 20e-9 < r0[-1, 1] + 1e-9
+    # code 5 moves CKD by dly_delay_s[5] and CKDB by dlyb_delay_s[5] of the ss fit, not by twice that
+    n = min(len(r0), len(r5))
+    assert np.allclose(r5[:n, 1] - r0[:n, 1], 9.928e-11, atol=1e-15)
+    # CKDB rises half a period after CKD (the clock's falling pad crossing), not before it
+    assert 0.4e-9 < r0[0, 2] - r0[0, 1] < 0.6e-9
+    # the first CKD edge: the clock pad's first rising crossing plus clk_ckd_delay_s (1.448 ns at ss)
+    assert 4.3e-9 < r0[0, 1] < 6.0e-9
+
+
+@pytest.mark.parametrize("code, needle", [(30, "dead"), (32, "0..31"), (-1, "0..31")])
+def test_pad_edges_refuse_a_bad_code(tmp_path, code, needle):
+    done, _ = pad_edges(tmp_path, code)
+    assert done.returncode != 0 and needle in done.stderr
+
+
+def test_pad_edges_need_both_options(tmp_path):
+    bits = tmp_path / "b.txt"
+    bits.write_text("1\n0\n" * 20)
+    done = run("pad", "--params", SS_FIT, "--victim", bits, "--agg1", "idle", "--agg2", "idle", "--t-first", "3.52e-9",
+               "--t-stop", "20e-9", "--dt", "1e-12", "--out", tmp_path / "p.txt", "--dly", "3")
+    assert done.returncode != 0 and "go together" in done.stderr

@@ -1,6 +1,7 @@
 // cli.cpp: build/model/jiroa_model, the model's command-line tool (model/README.md).
 //
 //   jiroa_model pad     --params P --victim F --agg1 F --agg2 F --t-first T [--t-first-agg T] --t-stop T --dt DT --out FILE
+//                       [--dly CODE --edges FILE]
 //   jiroa_model bathtub --params P [--case F] --dly CODE [--bit B] [--trim-e CODE --trim-o CODE]
 //                       [--jitter-rms S] [--noise-rms V] [--ber 1e-12] [--step 1e-12] --out FILE [--vout FILE]
 //   jiroa_model channel --params P --out FILE
@@ -144,6 +145,25 @@ int cmd_pad(const Args& a) {
         std::fprintf(f, "%.6e %.6e %.6e\n", t, pad, y);
     }
     close_out(f, out);
+    // The two slicers' clock edges at delay code --dly, in the same time base as the waveform: CKD (even
+    // slicer) and CKDB (odd slicer) rising, from the clock lane's pad through the fitted clock path and
+    // delay cell (ClockPath::ckd, ckdb); one line a clock period m, `m t_ckd t_ckdb`, through t_stop.
+    // The edges are those of the clock pins, as the lane measures its sampling margin from them (the
+    // slicer's own decision instant, slc_aperture_s later, does not enter).
+    if (a.has("dly") != a.has("edges")) throw ModelError("pad: --dly and --edges go together");
+    if (a.has("dly")) {
+        const int code = static_cast<int>(a.num("dly"));
+        if (code < 0 || code >= kDlyCodes || code != a.num("dly")) throw ModelError("pad: --dly must be a code 0..31");
+        const DelayCell dly(p);
+        if (dly.dead(code)) throw ModelError("pad: delay code " + std::to_string(code) + " is dead on this fit");
+        const ClockPath clock(p, drv, r.clk_pad.v, r.clk_pad.dt, r.clk_pad.t0);
+        const std::string eout = a.opt.at("edges");
+        std::FILE* g = open_out(eout);
+        std::fprintf(g, "# m t_ckd_s t_ckdb_s (delay code %d)\n", code);
+        for (int m = 0; clock.ckd(m, dly.ckd(code)) <= t_stop; ++m)
+            std::fprintf(g, "%d %.6e %.6e\n", m, clock.ckd(m, dly.ckd(code)), clock.ckdb(m, dly.ckdb(code)));
+        close_out(g, eout);
+    }
     figure("pad_points", static_cast<double>(npts));
     figure("source_ohm", drv.source_ohm());
     figure("dc_through", r.dc_through);
@@ -438,7 +458,7 @@ int cmd_bus(const Args& a) {
 
 int main(int argc, char** argv) {
     const std::map<std::string, std::set<std::string>> allowed = {
-        {"pad", {"params", "victim", "agg1", "agg2", "t-first", "t-first-agg", "t-stop", "dt", "out"}},
+        {"pad", {"params", "victim", "agg1", "agg2", "t-first", "t-first-agg", "t-stop", "dt", "out", "dly", "edges"}},
         {"bathtub", {"params", "case", "dly", "bit", "trim-e", "trim-o", "jitter-rms", "noise-rms", "ber", "step", "out", "vout"}},
         {"channel", {"params", "out"}},
         {"bus", {"params", "case", "codes", "bits", "seed", "jitter-rms", "noise-rms"}},

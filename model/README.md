@@ -75,7 +75,7 @@ Every command prints `name = number` lines and exits 1 with a message on stderr 
 missing or garbled file, a bad key or option); a failed run prints no figure.
 
 ```
-jiroa_model pad --params P --victim F --agg1 F --agg2 F --t-first T [--t-first-agg T] --t-stop T --dt 1e-12 --out FILE
+jiroa_model pad --params P --victim F --agg1 F --agg2 F --t-first T [--t-first-agg T] --t-stop T --dt 1e-12 --out FILE [--dly CODE --edges FILE]
 ```
 One lane: the victim between two aggressors (bit files: `0`/`1` tokens, one a line or separated by
 spaces; the word `idle` instead of an aggressor's file leaves that line idle throughout), bit k launched at `T + k UI` (`--t-first`: the bench's T_FIRST_BIT, 3.52e-9; the aggressors'
@@ -83,7 +83,11 @@ bit k at `--t-first-agg + k UI`, by default the same: benches/jiroa_bench.py's a
 at T_CK0, 6 UI earlier), every line idle before its first bit and after its last. Writes `t v_pad v_fe` a line: the receiver pad
 `v(rv) - v(gret)` (the lift included) and the front-end output `OUTP - OUTN`. Noiseless, like the
 transistor lane; the eye is for benches/meas.py `eye` to measure. Prints `pad_points`, `source_ohm`,
-`dc_through`.
+`dc_through`. With `--dly CODE` and `--edges FILE` it also writes the two slicers' clock edges at that
+delay code in the same time base, `m t_ckd t_ckdb` a clock period (ClockPath::ckd and ckdb: the clock
+lane's pad crossing, the fitted clk_ckd_delay_s / clk_ckdb_delay_s and the delay cell's table; a dead
+code is refused). The lane bench judges the model's `v_fe` at these edges with the same
+meas.slicer_margin as its own front-end output at CKD and CKDB (the row model_sampling_margin).
 
 ```
 jiroa_model bathtub --params P [--case F] --dly CODE [--bit 7] [--trim-e CODE --trim-o CODE] --jitter-rms 2e-12 --noise-rms 1e-3 --ber 1e-12 [--step 1e-12] --out FILE [--vout FILE]
