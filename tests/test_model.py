@@ -260,8 +260,8 @@ def test_pad_edges_follow_the_delay_code(tmp_path):
     for code in (0, 5):
         done, edges = pad_edges(tmp_path, code)
         assert done.returncode == 0, done.stderr
-        lines = [l for l in edges.read_text().splitlines() if not l.startswith("#")]
-        rows[code] = np.array([list(map(float, l.split())) for l in lines])
+        rows[code] = np.array([list(map(float, l.split())) for l in edges.read_text().splitlines()])
+        assert rows[code].shape[1] == 3
     r0, r5 = rows[0], rows[5]
     # one row a clock period, 1 ns apart, through t_stop
     assert np.allclose(np.diff(r0[:, 1]), 1e-9, atol=1e-15) and r0[-1, 1] <= 20e-9 < r0[-1, 1] + 1e-9

@@ -159,7 +159,6 @@ int cmd_pad(const Args& a) {
         const ClockPath clock(p, drv, r.clk_pad.v, r.clk_pad.dt, r.clk_pad.t0);
         const std::string eout = a.opt.at("edges");
         std::FILE* g = open_out(eout);
-        std::fprintf(g, "# m t_ckd_s t_ckdb_s (delay code %d)\n", code);
         for (int m = 0; clock.ckd(m, dly.ckd(code)) <= t_stop; ++m)
             std::fprintf(g, "%d %.6e %.6e\n", m, clock.ckd(m, dly.ckd(code)), clock.ckdb(m, dly.ckdb(code)));
         close_out(g, eout);

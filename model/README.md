@@ -84,7 +84,7 @@ at T_CK0, 6 UI earlier), every line idle before its first bit and after its last
 `v(rv) - v(gret)` (the lift included) and the front-end output `OUTP - OUTN`. Noiseless, like the
 transistor lane; the eye is for benches/meas.py `eye` to measure. Prints `pad_points`, `source_ohm`,
 `dc_through`. With `--dly CODE` and `--edges FILE` it also writes the two slicers' clock edges at that
-delay code in the same time base, `m t_ckd t_ckdb` a clock period (ClockPath::ckd and ckdb: the clock
+delay code in the same time base, `m t_ckd t_ckdb` a clock period with no header line (ClockPath::ckd and ckdb: the clock
 lane's pad crossing, the fitted clk_ckd_delay_s / clk_ckdb_delay_s and the delay cell's table; a dead
 code is refused). The lane bench judges the model's `v_fe` at these edges with the same
 meas.slicer_margin as its own front-end output at CKD and CKDB (the row model_sampling_margin).
