@@ -711,9 +711,11 @@ ENERGY_SHARED = {"clock_path": "VICR", "clock_driver": "VICT"}   # each a sixtee
 # the operating point's direct Newton iteration stopped at its 100 iterations (it needed 599 at tt, the
 # whole deck 79) and went to gmin stepping, which left latches on their balance points, and the first
 # time step failed at tt (ff found none in 13 CPU minutes). With both options below the operating point came
-# directly at tt, ss and ff (86, 76, 982 iterations) and every corner started.
+# directly at tt, ss and ff (86, 76, 982 iterations) and every corner started. ff's 982 sits near 1,000,
+# so the limit is 3,000: it only lets a direct solve that needs more than 1,000 iterations finish before
+# gmin stepping (no deck has been seen to need that; the limit's own effect is not measured).
 LANE_PIVREL = 0.1      # relative pivot threshold, ngspice's default 1e-3: larger pivots for KLU
-LANE_ITL1 = 1000       # Newton iterations of the operating point before gmin stepping, default 100
+LANE_ITL1 = 3000       # Newton iterations of the operating point before gmin stepping, default 100
 LANE_OPTIONS = [
     "* solver options: written out, the rails tx_vdd and rx_vdd meet only 0 V sources; at ngspice's defaults",
     "* the operating point went to gmin stepping (latches left on their balance points) and the first time",

@@ -76,8 +76,10 @@ whatever its operating point), while of the seven decks with 0 V-only rails at t
 failed its first step and one found no operating point.
 
 **Fix.** The lane deck, as the bench writes it (benches/jiroa_bench.py, LANE_OPTIONS, beside
-`.options klu`), sets `.options pivrel=0.1 itl1=1000`: larger pivots, and room for the direct Newton
-iteration before gmin stepping. The circuit and its topology are as before; no node, source or device
+`.options klu`), sets `.options pivrel=0.1 itl1=3000`: larger pivots, and room for the direct Newton
+iteration before gmin stepping (the runs below had itl1 = 1000; the limit was then raised to 3,000 for
+ff's sake, which lets a direct solve of more than 1,000 iterations finish instead of going to gmin
+stepping; no deck was re-run for that change alone). The circuit and its topology are as before; no node, source or device
 of the IP changes. With them the written-out deck started at tt, ss and ff (tt_bench2, ss_bench2,
 ff_bench_itl), each operating point by the direct Newton iteration (86, 76, 982 iterations). ff's 982
 is close to the limit: past it ngspice goes on to gmin stepping, from which ff_bench (pivrel 0.1 alone)
