@@ -261,6 +261,41 @@ def tx_swing(env):
     return got
 
 
+# benches/blocks/tx_idle.cir: the idle and mission windows (whole clock periods from a CK rising edge;
+# IDLE falls at 30.27 ns; the deck's comments give the timing)
+TX_IDLE_WINDOWS = {"idle": (12.52e-9, 28.52e-9), "mission": (34.52e-9, 97.52e-9)}
+
+
+def tx_idle(env):
+    """The transmitter's driver idle and in mission (benches/blocks/tx_idle.cir): its supply current
+    (predrivers and pumps) in each state and the step between them (meas.supply_step: tx_idle_ma,
+    tx_mission_ma, tx_idle_step_ma = mission less idle, tx_idle_step_pct of the mission current), the far
+    end's level against GRET and its peak to peak while idle (meas.window_level: tx_idle_far_mv,
+    tx_idle_far_pp_mv) and the driver's energy per bit in mission (meas.energy_pj_per_bit over the
+    mission window's 126 UI: tx_pump_pj_per_bit, tx_predrv_pj_per_bit, tx_drv_pj_per_bit). Printed, not
+    judged by a row."""
+    folder, _ = run_fragment(env, "tx_idle")
+    data = meas.read_wrdata(folder / "tx_idle.txt", ncols=8)
+    t, far, ipd, ipu = data[:, 0], data[:, 1], data[:, 5], data[:, 7]
+    idle, mission = TX_IDLE_WINDOWS["idle"], TX_IDLE_WINDOWS["mission"]
+    step = meas.supply_step(t, ipd + ipu, idle, mission)
+    figure("tx_idle_ma", step.idle_a * 1e3)
+    figure("tx_mission_ma", step.mission_a * 1e3)
+    figure("tx_idle_step_ma", step.step_a * 1e3)
+    figure("tx_idle_step_pct", step.step_pct)
+    level = meas.window_level(t, far, *idle)
+    figure("tx_idle_far_mv", level.mean_v * 1e3)
+    figure("tx_idle_far_pp_mv", level.pp_v * 1e3)
+    vdd = float(env["SIGNOFF_VDD"])
+    bits = int(round((mission[1] - mission[0]) / UI))
+    pump = meas.energy_pj_per_bit(t, [ipu], vdd, *mission, bits)
+    predrv = meas.energy_pj_per_bit(t, [ipd], vdd, *mission, bits)
+    figure("tx_pump_pj_per_bit", pump)
+    figure("tx_predrv_pj_per_bit", predrv)
+    figure("tx_drv_pj_per_bit", pump + predrv)
+    return step
+
+
 def return_loss(env):
     """return_loss_db: worst return loss against 50 ohm at the receiver pad, DC to 1 GHz."""
     folder, _ = run_fragment(env, "return_loss")
@@ -326,6 +361,7 @@ def block_decks(env):
     delay cell alone, and the driver's held-voltage currents for the IBIS file."""
     tx_swing(env)
     driver_current(env)
+    tx_idle(env)
     delay_cell(env)
     driver_iv(env)
 

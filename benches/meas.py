@@ -546,6 +546,73 @@ def settled_swing(t, v, ones, zeros, settled_pct=1.0):
 
 
 # ----------------------------------------------------------------------------------------------------
+# 6c. A supply current's step between two states, and a line's level and noise over a window
+
+
+class SupplyStep(NamedTuple):
+    idle_a: float  # mean current over the idle window, A
+    mission_a: float  # mean current over the mission window, A
+    step_a: float  # mission_a - idle_a, A: what the supply sees change when the state changes
+    step_pct: float  # |step_a| / |mission_a| * 100
+
+
+def supply_step(t, i, idle, mission):
+    """The step of a supply current between an idle and a mission state.
+
+    idle, mission: windows (t_start, t_stop), each over whole periods of the circuit's clock so that the
+    ripple averages out.  Each state's current is the time average of the piecewise-linear i(t) over
+    its window (trapezoidal integral / length); step_a = mission_a - idle_a (positive when the mission
+    draws more); step_pct = |step_a| / |mission_a| * 100, whichever state draws more.
+    Raises MeasureError when a window is not a (start, stop) pair, is empty, goes past the data or holds
+    fewer than 2 samples, when the windows overlap, or when the mission current is 0.
+    """
+    t, i = _waveform(t, i, name="i")
+    got = {}
+    for name, window in (("idle", idle), ("mission", mission)):
+        try:
+            a, b = (float(x) for x in window)
+        except (TypeError, ValueError):
+            raise MeasureError(f"supply_step: the {name} window is not a (start, stop) pair") from None
+        _scalar(a, f"{name} window start")
+        _scalar(b, f"{name} window stop")
+        _check_window(t, a, b, f"supply_step ({name})")
+        inside = int(np.count_nonzero((t >= a) & (t <= b)))
+        if inside < MIN_SAMPLES_PER_WINDOW:
+            raise MeasureError(f"supply_step: the {name} window [{a}, {b}] s holds {inside} samples, "
+                               f"need {MIN_SAMPLES_PER_WINDOW}")
+        got[name] = (a, b, float(_integral(t, i, a, b)) / (b - a))
+    (ia, ib, idle_a), (ma, mb, mission_a) = got["idle"], got["mission"]
+    if ia < mb and ma < ib:
+        raise MeasureError(f"supply_step: the windows [{ia}, {ib}] and [{ma}, {mb}] s overlap")
+    if mission_a == 0:
+        raise MeasureError("supply_step: the mission current is 0")
+    step = mission_a - idle_a
+    return SupplyStep(idle_a, mission_a, step, abs(step) / abs(mission_a) * 100.0)
+
+
+class WindowLevel(NamedTuple):
+    mean_v: float  # time average over the window, V
+    pp_v: float  # largest minus smallest sample over the window, V
+
+
+def window_level(t, v, t_start, t_stop):
+    """A line's level over [t_start, t_stop]: its time average (trapezoidal integral / length) and its
+    peak to peak (largest minus smallest of the samples inside and the values at the window's ends).
+    Raises MeasureError on an empty window, one past the data, or one holding fewer than 2 samples."""
+    t, v = _waveform(t, v)
+    t_start = _scalar(t_start, "t_start")
+    t_stop = _scalar(t_stop, "t_stop")
+    _check_window(t, t_start, t_stop, "window_level")
+    inside = (t >= t_start) & (t <= t_stop)
+    if int(np.count_nonzero(inside)) < MIN_SAMPLES_PER_WINDOW:
+        raise MeasureError(f"window_level: the window [{t_start}, {t_stop}] s holds "
+                           f"{int(np.count_nonzero(inside))} samples, need {MIN_SAMPLES_PER_WINDOW}")
+    values = np.concatenate((v[inside], np.interp([t_start, t_stop], t, v)))
+    mean = float(_integral(t, v, t_start, t_stop)) / (t_stop - t_start)
+    return WindowLevel(mean, float(values.max() - values.min()))
+
+
+# ----------------------------------------------------------------------------------------------------
 # 7. Return loss
 
 

@@ -245,3 +245,69 @@ C {opin.sym} -300 -240 0 0 {name=p6 lab=DPOS}
 C {opin.sym} -300 -210 0 0 {name=p7 lab=DNEG}
 C {iopin.sym} -300 -180 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -300 -150 0 0 {name=p9 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4600 0 0 0 {name=MRA0p L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4620 -30 0 0 {name=l1001 lab=VDD}
+C {lab_pin.sym} 4580 0 0 0 {name=l1002 lab=IDLEB}
+C {lab_pin.sym} 4620 30 0 0 {name=l1003 lab=RA1}
+C {lab_pin.sym} 4620 0 0 0 {name=l1004 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 4600 100 0 0 {name=MRA1p L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4620 70 0 0 {name=l1005 lab=RA1}
+C {lab_pin.sym} 4580 100 0 0 {name=l1006 lab=PREB}
+C {lab_pin.sym} 4620 130 0 0 {name=l1007 lab=RPC}
+C {lab_pin.sym} 4620 100 0 0 {name=l1008 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 300 0 0 {name=MRA0n L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4620 270 0 0 {name=l1009 lab=RPC}
+C {lab_pin.sym} 4580 300 0 0 {name=l1010 lab=PREB}
+C {lab_pin.sym} 4620 330 0 0 {name=l1011 lab=VSS}
+C {lab_pin.sym} 4620 300 0 0 {name=l1012 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 300 0 0 {name=MRA1n L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4820 270 0 0 {name=l1013 lab=RPC}
+C {lab_pin.sym} 4780 300 0 0 {name=l1014 lab=IDLEB}
+C {lab_pin.sym} 4820 330 0 0 {name=l1015 lab=VSS}
+C {lab_pin.sym} 4820 300 0 0 {name=l1016 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 5000 0 0 0 {name=MRBp L=0.15 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5020 -30 0 0 {name=l1017 lab=VDD}
+C {lab_pin.sym} 4980 0 0 0 {name=l1018 lab=RPC}
+C {lab_pin.sym} 5020 30 0 0 {name=l1019 lab=RPB}
+C {lab_pin.sym} 5020 0 0 0 {name=l1020 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 300 0 0 {name=MRBn L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5020 270 0 0 {name=l1021 lab=RPB}
+C {lab_pin.sym} 4980 300 0 0 {name=l1022 lab=RPC}
+C {lab_pin.sym} 5020 330 0 0 {name=l1023 lab=VSS}
+C {lab_pin.sym} 5020 300 0 0 {name=l1024 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 5200 0 0 0 {name=MRC0p L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5220 -30 0 0 {name=l1025 lab=VDD}
+C {lab_pin.sym} 5180 0 0 0 {name=l1026 lab=IDLEB}
+C {lab_pin.sym} 5220 30 0 0 {name=l1027 lab=RC1}
+C {lab_pin.sym} 5220 0 0 0 {name=l1028 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 5200 100 0 0 {name=MRC1p L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5220 70 0 0 {name=l1029 lab=RC1}
+C {lab_pin.sym} 5180 100 0 0 {name=l1030 lab=RPC}
+C {lab_pin.sym} 5220 130 0 0 {name=l1031 lab=RDM}
+C {lab_pin.sym} 5220 100 0 0 {name=l1032 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 300 0 0 {name=MRC0n L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5220 270 0 0 {name=l1033 lab=RDM}
+C {lab_pin.sym} 5180 300 0 0 {name=l1034 lab=RPC}
+C {lab_pin.sym} 5220 330 0 0 {name=l1035 lab=VSS}
+C {lab_pin.sym} 5220 300 0 0 {name=l1036 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 5400 300 0 0 {name=MRC1n L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5420 270 0 0 {name=l1037 lab=RDM}
+C {lab_pin.sym} 5380 300 0 0 {name=l1038 lab=IDLEB}
+C {lab_pin.sym} 5420 330 0 0 {name=l1039 lab=VSS}
+C {lab_pin.sym} 5420 300 0 0 {name=l1040 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 5600 0 0 0 {name=MR5 L=0.15 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5620 -30 0 0 {name=l1041 lab=VDD}
+C {lab_pin.sym} 5580 0 0 0 {name=l1042 lab=RPB}
+C {lab_pin.sym} 5620 30 0 0 {name=l1043 lab=CRT}
+C {lab_pin.sym} 5620 0 0 0 {name=l1044 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 5600 300 0 0 {name=MR6 L=0.15 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5620 270 0 0 {name=l1045 lab=CRT}
+C {lab_pin.sym} 5580 300 0 0 {name=l1046 lab=RDM}
+C {lab_pin.sym} 5620 330 0 0 {name=l1047 lab=VSS}
+C {lab_pin.sym} 5620 300 0 0 {name=l1048 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5800 150 0 0 {name=CR model=cap_mim_m3_1 W=17.8 L=17.8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5800 120 0 0 {name=l1049 lab=CRT}
+C {lab_pin.sym} 5800 180 0 0 {name=l1050 lab=VSS}
+C {capa.sym} 6000 150 0 0 {name=Cw_CRT m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 6000 120 0 0 {name=l1051 lab=CRT}
+C {lab_pin.sym} 6000 180 0 0 {name=l1052 lab=VSS}
