@@ -83,32 +83,32 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 1180 0 0 0 {name=l46 lab=DPS}
 C {lab_pin.sym} 1220 30 0 0 {name=l47 lab=PREB}
 C {lab_pin.sym} 1220 0 0 0 {name=l48 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MPB2p L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MPB2p L=0.15 W=14 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 1380 0 0 0 {name=l50 lab=CKB}
 C {lab_pin.sym} 1420 30 0 0 {name=l51 lab=PREB}
 C {lab_pin.sym} 1420 0 0 0 {name=l52 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 200 0 0 {name=MPB0n L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 200 0 0 {name=MPB0n L=0.15 W=9 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 0 {name=l53 lab=PREB}
 C {lab_pin.sym} 980 200 0 0 {name=l54 lab=DNS}
 C {lab_pin.sym} 1020 230 0 0 {name=l55 lab=PB1}
 C {lab_pin.sym} 1020 200 0 0 {name=l56 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 300 0 0 {name=MPB1n L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 300 0 0 {name=MPB1n L=0.15 W=9 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 0 {name=l57 lab=PB1}
 C {lab_pin.sym} 980 300 0 0 {name=l58 lab=DPS}
 C {lab_pin.sym} 1020 330 0 0 {name=l59 lab=PB2}
 C {lab_pin.sym} 1020 300 0 0 {name=l60 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 400 0 0 {name=MPB2n L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 400 0 0 {name=MPB2n L=0.15 W=9 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 0 {name=l61 lab=PB2}
 C {lab_pin.sym} 980 400 0 0 {name=l62 lab=CKB}
 C {lab_pin.sym} 1020 430 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 1020 400 0 0 {name=l64 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MIPp L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MIPp L=0.15 W=7 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l65 lab=VDD}
 C {lab_pin.sym} 1580 0 0 0 {name=l66 lab=PREB}
 C {lab_pin.sym} 1620 30 0 0 {name=l67 lab=PRE}
 C {lab_pin.sym} 1620 0 0 0 {name=l68 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 200 0 0 {name=MIPn L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 200 0 0 {name=MIPn L=0.15 W=7 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 170 0 0 {name=l69 lab=PRE}
 C {lab_pin.sym} 1580 200 0 0 {name=l70 lab=PREB}
 C {lab_pin.sym} 1620 230 0 0 {name=l71 lab=VSS}
