@@ -6,7 +6,13 @@ S {}
 E {}
 T {grs_predrv: gates one grs_pump from its bit D and the clock phases CK, CKB. Ports D CK CKB IDLE PRE PREB DPOS DNEG VDD VSS.
 Drive while CK is high (DPOS = D, DNEG = not D), pre-charge while CK is low; D is stable through the CK-high window.
-IDLE high holds both drive gates low (pre-charge runs on): the transmitter's idle state.
+IDLE high holds both drive gates low (pre-charge runs on): the transmitter's idle state. Meanwhile the idle load
+(RPC = NOR2(PREB, IDLEB), RPB = not RPC, RDM = NOR2(RPC, IDLEB); CR cap_mim_m3_1 17.8 x 17.8 um = CS from CRT to VSS,
+MR5 pfet 32 CRT-VDD on RPB, MR6 nfet 5 CRT-VSS on RDM) charges CR while the pump pre-charges and empties it into
+VSS while the pump would drive: the rail sees about the pump's charge per period, so the supply current does not
+step when IDLE falls; nothing of it meets the line. grs_pump's ports are locked, so the load is a replica here.
+In mission IDLEB holds RPC, RDM low and RPB high: static. RPC's NOR2 pfets 2, nfets 1 (PREB) / 0.5; RPB's
+inverter 4 / 6; RDM's NOR2 pfets 3, nfets 1; Cw_CRT 10 fF (50 um). cells/grs_predrv.md gives the sizes' reasons.
 Logic (non-overlap by logic: each step waits for the final node of the step before it):
   PREB = NAND3(CKB, DPS, DNS), DPS = not DPOS, DNS = not DNEG: M5 turns on only when both drive gates are low.
   PRE  = not PREB: M0 turns on after M5 and off before M5 does, so PRE low implies PREB high.
@@ -22,10 +28,10 @@ Sizes (cells/grs_predrv.md has the loads and the measured timing), scaled to the
   NOR2 drivers (DPOS, DNEG): two series pfet 10/0.15 (2 fingers each) for the rise into the pump's gates
   (M4+M1 or M3+M2, 24 um, plus Miller); nfet_01v8_lvt 6 (2 fingers) on XP/XN for a fast fall (the end of
   the drive starts the pre-charge); lvt 0.5 on PRE (PRE only rises after the drive gate is already low).
-  PREB: pfet 16 (4 fingers) on CKB, a fast rise ends pre-charge; three lvt 10 (2 fingers) in series for the
-  fall into M5 (48 um); small pfets 1.0 on DPS and DNS. DNS, DPS drive the top of the stack so that the
+  PREB: pfet 14 (4 fingers) on CKB, a fast rise ends pre-charge; three lvt 9 (2 fingers) in series for the
+  fall into M5 (40 um); small pfets 1.0 on DPS and DNS. DNS, DPS drive the top of the stack so that the
   stack's inner nodes cannot share charge with PREB while a drive is on.
-  PRE inverter: lvt 8 (2 fingers) for a fast fall into M0 (24 um) and the NOR2 gates; pfet 8 (2 fingers).
+  PRE inverter: lvt 7 (2 fingers) for a fast fall into M0 (20 um) and the NOR2 gates; pfet 7 (2 fingers).
   NAND3: pfet 4 on CK for a fast XP/XN rise (end of drive); nfet 3 + 3 + 3 (IDLEB at the bottom); pfets 1
   on the data and on IDLEB. IDLE inverter 0.5 / 1.
   Data inverters 1 / 2. Sense inverters DPS, DNS: 2 / 4 (they are in the pre-charge start path).

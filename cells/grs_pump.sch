@@ -11,7 +11,8 @@ Positive drive (DPOS high): M1 ties CBOT to VSS and M4 puts CTOP on LINE: CS dum
 Negative drive (DNEG high): M3 ties CTOP to VSS and M2 puts CBOT on LINE: CBOT and LINE go below ground.
 grs_predrv keeps pre-charge and drive apart by logic (its note gives the margins per corner). LINE sees the
 pump as a source behind 1/(f CS) plus the switches: the receiver terminates the line to ground; no
-back-termination at the transmitter.
+back-termination at the transmitter. IDLE: the drives are held off and the pre-charge runs on; the predriver's
+idle load (a replica of CS) draws the pump's charge per period meanwhile, so the supply current does not step.
 Sizes (cells/grs_pump.md has the numbers behind them):
 CS: cap_mim_m3_1 17.8 x 17.8 um = 0.64 pF at tt. The paper's source: a long run carries f CS (VDD - V_line)
   into the line, f = 2 GHz (each pump dumps CS once a 1 GHz period, on opposite phases): 2 mA into the far
@@ -20,8 +21,9 @@ M4, M1, M3, M2 12/0.15 (3 fingers each): the drive switches, sized so that the d
   the line in its window: M4, M3 start in saturation (CTOP at VDD) and enter triode as CS empties; CS keeps
   0.32 V of 1.77 V at the end of a drive at tt (0.15 V at ff, 0.47 V at ss). Equal sizes: the positive and
   negative drives balance within a few mV at the far end.
-M5 pfet 48/0.15 (12 fingers), M0 24/0.15 (6 fingers): pre-charge, in the window that the predriver
-  leaves (cells/grs_predrv.md); CS reaches 1.77 / 1.51 / 1.93 V at tt / ss / ff. M0 is the standard-Vt nfet_01v8, not
+M5 pfet 40/0.15 (10 fingers), M0 20/0.15 (5 fingers): pre-charge, in the window that the predriver
+  leaves (cells/grs_predrv.md); sized against the predrivers' energy and the slow corner's swing (cells/grs_pump.md
+  has the table: 48/24 took 0.15 pJ/b more at tt for 11 mVpp more at ss). M0 is the standard-Vt nfet_01v8, not
   lvt: it is the device whose gate sits at 0 V while CBOT is below ground (the paper's higher-threshold
   choice). No lvt device in this cell.
 Wire loads (estimated, 0.2 fF/um): Cw_LINE 10 fF = 50 um from the pump to the pad; Cw_CTOP 15 fF = 75 um

@@ -25,17 +25,20 @@
 * pump's output resistance, so none is added here.
 *
 * Clock loads: each clock phase reaches one predriver's CK pins (the two drive NAND3 gates) and the
-* other's CKB pin (the pre-charge NAND3: a 16 um pfet and a 10 um lvt nfet), some 40 fF per phase from
+* other's CKB pin (the pre-charge NAND3: a 14 um pfet and a 9 um lvt nfet), some 40 fF per phase from
 * the predrivers (estimated from the gate widths; the previous, larger predriver measured 56 fF), plus
 * ser8to2's own load. No clock buffer is added: the phases come from the clock source through its
 * output resistance (50 ohm in the benches), which drives 60..80 fF with a few ps of RC.
 *
 * IDLE (the logic's tx_idle, a static level): high holds both drives of both pumps off (each
-* predriver's drive NAND2s get IDLE inverted as a third input, cells/grs_predrv.md), so no switch
+* predriver's drive NAND3s get IDLE inverted as a third input, cells/grs_predrv.md), so no switch
 * meets LINE and the line rests at ground through the receiver's termination while the slicers are
 * calibrated. The clocks keep running and each pump's pre-charge goes on every period (its interlock
 * sees both drive gates low), so the storage capacitors stay charged, and the first drive after IDLE
-* falls carries a full charge. Low in mission. ser8to2 runs on in both states.
+* falls carries a full charge. Each predriver's idle load (a replica of its pump's CS, charged and
+* emptied into VSS on the pump's phases while IDLE is high, cells/grs_predrv.md) draws about the
+* pump's charge per period, so the driver's supply current does not step when IDLE falls
+* (benches/blocks/tx_idle.cir). Low in mission. ser8to2 runs on in both states.
 *
 * grs_tx_drv is the driver part alone (two predrivers and two pumps); grs_tx uses it, and the
 * driver-current bench feeds it from its own supply to measure the driver current apart from ser8to2.

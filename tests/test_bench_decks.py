@@ -196,6 +196,7 @@ def test_grs_tx_carries_the_idle_pin():
 
 
 MISSION_DECKS = ["driver_current", "drv_iv", "drv_levels", "data_fe", "clock_path", "tx_swing"]
+# benches/blocks/tx_idle.cir drives IDLE high, then low (its own tests below)
 
 
 @pytest.mark.parametrize("name", MISSION_DECKS + ["lane", "padeye", "fe_idle"])
@@ -272,3 +273,40 @@ def test_tx_swing_windows_lie_over_the_ends_of_settled_runs():
             assert pwl_level(text, "VE" if h_next % 2 == 0 else "VO", t_ck0 + h_next * ui + 0.25e-9) == 1.0 - want \
                 or h_next >= 88
 
+
+
+# ----------------------------------------------------------------------------------------------------
+# benches/blocks/tx_idle.cir: grs_tx_drv's four instances written out with their own supply ammeters,
+# IDLE high over the idle window and low over the mission window, windows of whole clock periods
+
+def test_tx_idle_deck_holds_grs_tx_drvs_instances():
+    text = (ROOT / "netlists" / "grs_tx.spice").read_text()
+    body = re.search(r"(?ms)^\.subckt grs_tx_drv (.*?)$(.*?)^\.ends", text)
+    ports = body.group(1).split()
+    inner = instances(body.group(2))
+    deck = instances((ROOT / "benches" / "blocks" / "tx_idle.cir").read_text())
+    # the deck's nets for grs_tx_drv's ports (its supplies split into the two ammeters' nodes)
+    net = dict(zip(ports, ["e", "o", "ck", "ckb", "idle", "tv", None, "0"]))
+    assert set(inner) <= set(deck)
+    assert {sub for n, (_, sub) in deck.items() if n not in inner} == {"pkg_channel", "fe_wired"}
+    for name, (nodes, sub) in inner.items():
+        got_nodes, got_sub = deck[name]
+        assert got_sub == sub
+        supply = "vpd" if sub == "grs_predrv" else "vpu"
+        want = [net.get(n, n.lower()) if n != "VDD" else supply for n in nodes]
+        assert got_nodes == want, name
+
+
+def test_tx_idle_windows_lie_in_their_states():
+    text = (ROOT / "benches" / "blocks" / "tx_idle.cir").read_text()
+    t_ck0 = 0.52e-9
+    (ia, ib), (ma, mb) = jb.TX_IDLE_WINDOWS["idle"], jb.TX_IDLE_WINDOWS["mission"]
+    for a, b in ((ia, ib), (ma, mb)):
+        for x in (a, b):                                        # CK rising edges: whole periods
+            assert (x - t_ck0) / 1e-9 == pytest.approx(round((x - t_ck0) / 1e-9), abs=1e-6)
+    assert pwl_level(text, "VIDLE", ia) == 1.0 and pwl_level(text, "VIDLE", ib) == 1.0
+    assert pwl_level(text, "VIDLE", ma) == 0.0 and pwl_level(text, "VIDLE", mb) == 0.0
+    stop = float(re.search(r"(?m)^\.tran \S+ (\S+)n$", text).group(1)) * 1e-9
+    assert mb <= stop
+    (other, value), = resistor_ties(text)["idle"]
+    assert value == "1k" and other == "idles"

@@ -376,6 +376,75 @@ def test_per_ui_bad_inputs_fail():
 
 
 # ----------------------------------------------------------------------------------------------------
+# supply_step, window_level
+
+
+def two_state_current(idle_a, mission_a, t_change=10e-9, t_end=20e-9, step=7e-12):
+    """idle_a before t_change, mission_a after, with a 1 GHz ripple of +-50 % of each level that averages
+    out over whole periods."""
+    t = np.arange(0.0, t_end + step / 2, step)
+    level = np.where(t < t_change, idle_a, mission_a)
+    return t, level * (1.0 + 0.5 * np.sin(2 * np.pi * 1e9 * t))
+
+
+@pytest.mark.parametrize("idle_a, mission_a", [(0.74e-3, 3.19e-3), (3.19e-3, 0.74e-3)])
+def test_supply_step_known_answer_both_orders(idle_a, mission_a):
+    t, i = two_state_current(idle_a, mission_a)
+    got = meas.supply_step(t, i, (2e-9, 9e-9), (12e-9, 19e-9))
+    assert got.idle_a == pytest.approx(idle_a, rel=1e-3)
+    assert got.mission_a == pytest.approx(mission_a, rel=1e-3)
+    assert got.step_a == pytest.approx(mission_a - idle_a, rel=1e-3)      # the sign says which draws more
+    assert got.step_pct == pytest.approx(abs(mission_a - idle_a) / mission_a * 100, rel=1e-3)
+
+
+def test_supply_step_bad_inputs_fail():
+    t, i = two_state_current(0.74e-3, 3.19e-3)
+    with pytest.raises(MeasureError, match="past the data"):
+        meas.supply_step(t, i, (2e-9, 9e-9), (12e-9, 25e-9))
+    with pytest.raises(MeasureError, match="overlap"):
+        meas.supply_step(t, i, (2e-9, 13e-9), (12e-9, 19e-9))
+    with pytest.raises(MeasureError, match="pair"):
+        meas.supply_step(t, i, (2e-9,), (12e-9, 19e-9))
+    with pytest.raises(MeasureError, match="empty window"):
+        meas.supply_step(t, i, (9e-9, 2e-9), (12e-9, 19e-9))
+    with pytest.raises(MeasureError, match="mission current is 0"):
+        meas.supply_step(t, np.where(t < 10e-9, 1e-3, 0.0), (2e-9, 9e-9), (12e-9, 19e-9))
+    garbled = i.copy()
+    garbled[100] = np.nan
+    with pytest.raises(MeasureError, match="not a finite number"):
+        meas.supply_step(t, garbled, (2e-9, 9e-9), (12e-9, 19e-9))
+    with pytest.raises(MeasureError, match="against"):
+        meas.supply_step(t, i[:-1], (2e-9, 9e-9), (12e-9, 19e-9))
+
+
+def test_window_level_known_answer():
+    t = np.arange(0.0, 10e-9, 5e-12)
+    v = 31e-3 + 0.5e-3 * np.sin(2 * np.pi * 1e9 * t)          # 31 mV with 1 mV peak to peak
+    got = meas.window_level(t, v, 2e-9, 8e-9)
+    assert got.mean_v == pytest.approx(31e-3, rel=1e-4)
+    assert got.pp_v == pytest.approx(1e-3, rel=1e-3)
+    # a spike inside the window is seen; one outside it is not
+    v2 = v.copy()
+    v2[np.searchsorted(t, 5e-9)] += 10e-3
+    v2[np.searchsorted(t, 9e-9)] -= 50e-3
+    assert meas.window_level(t, v2, 2e-9, 8e-9).pp_v == pytest.approx(10.5e-3, rel=0.05)
+
+
+def test_window_level_bad_inputs_fail():
+    t = np.arange(0.0, 10e-9, 5e-12)
+    v = np.full(t.size, 31e-3)
+    with pytest.raises(MeasureError, match="past the data"):
+        meas.window_level(t, v, 2e-9, 12e-9)
+    with pytest.raises(MeasureError, match="empty window"):
+        meas.window_level(t, v, 8e-9, 2e-9)
+    with pytest.raises(MeasureError, match="not a number"):
+        meas.window_level(t, v, "start", 8e-9)
+    v[3] = np.inf
+    with pytest.raises(MeasureError, match="not a finite number"):
+        meas.window_level(t, v, 2e-9, 8e-9)
+
+
+# ----------------------------------------------------------------------------------------------------
 # return_loss_db
 
 F = np.logspace(7, 9, 41)  # 20 points a decade, 10 MHz to 1 GHz

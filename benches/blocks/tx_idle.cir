@@ -42,7 +42,7 @@ VE es 0 PWL(0.000000e+00 0 3.145000e-09 0 3.195000e-09 {vdd} 4.145000e-09 {vdd} 
 VO os 0 PWL(0.000000e+00 0 6.645000e-09 0 6.695000e-09 {vdd} 7.645000e-09 {vdd} 7.695000e-09 0 1.264500e-08 0 1.269500e-08 {vdd} 1.464500e-08 {vdd} 1.469500e-08 0 1.864500e-08 0 1.869500e-08 {vdd} 1.964500e-08 {vdd} 1.969500e-08 0 2.064500e-08 0 2.069500e-08 {vdd} 2.164500e-08 {vdd} 2.169500e-08 0 2.464500e-08 0 2.469500e-08 {vdd} 2.864500e-08 {vdd} 2.869500e-08 0 3.064500e-08 0 3.069500e-08 {vdd} 3.164500e-08 {vdd} 3.169500e-08 0 3.464500e-08 0 3.469500e-08 {vdd} 3.564500e-08 {vdd} 3.569500e-08 0 3.664500e-08 0 3.669500e-08 {vdd} 3.864500e-08 {vdd} 3.869500e-08 0 4.064500e-08 0 4.069500e-08 {vdd} 4.364500e-08 {vdd} 4.369500e-08 0 4.464500e-08 0 4.469500e-08 {vdd} 4.564500e-08 {vdd} 4.569500e-08 0 4.664500e-08 0 4.669500e-08 {vdd} 4.764500e-08 {vdd} 4.769500e-08 0 4.964500e-08 0 4.969500e-08 {vdd} 5.464500e-08 {vdd} 5.469500e-08 0 5.564500e-08 0 5.569500e-08 {vdd} 5.664500e-08 {vdd} 5.669500e-08 0 6.064500e-08 0 6.069500e-08 {vdd} 6.364500e-08 {vdd} 6.369500e-08 0 6.664500e-08 0 6.669500e-08 {vdd} 6.764500e-08 {vdd} 6.769500e-08 0 6.964500e-08 0 6.969500e-08 {vdd} 7.064500e-08 {vdd} 7.069500e-08 0 7.264500e-08 0 7.269500e-08 {vdd} 7.464500e-08 {vdd} 7.469500e-08 0 7.564500e-08 0 7.569500e-08 {vdd} 7.764500e-08 {vdd} 7.769500e-08 0 7.864500e-08 0 7.869500e-08 {vdd} 7.964500e-08 {vdd} 7.969500e-08 0 8.064500e-08 0 8.069500e-08 {vdd} 8.264500e-08 {vdd} 8.269500e-08 0 8.364500e-08 0 8.369500e-08 {vdd} 8.764500e-08 {vdd} 8.769500e-08 0 8.864500e-08 0 8.869500e-08 {vdd} 9.064500e-08 {vdd} 9.069500e-08 0 9.364500e-08 0 9.369500e-08 {vdd} 9.564500e-08 {vdd} 9.569500e-08 0 9.664500e-08 0 9.669500e-08 {vdd} 9.764500e-08 {vdd} 9.769500e-08 0)
 RE es e 200
 RO os o 200
-VIDLE idles 0 PWL(0 {vdd} 30.245n {vdd} 30.295n 0)
+VIDLE idles 0 PWL(0 {vdd} 3.0245e-08 {vdd} 3.0295e-08 0)
 RIDLE idles idle 1k
 
 * ---- DUT: grs_tx_drv's four instances (netlists/grs_tx.spice), predrivers on vpd, pumps on vpu

@@ -21,8 +21,65 @@ DPS = DNS = 1 and follows CKB: the pre-charge runs on every period, so the stora
 charged and the first drive after IDLE falls carries a full charge. IDLEB's nfet is the bottom of each
 NAND3's stack (always on in mission: it adds a little resistance to XP's fall, which starts the drive only
 through the NOR2 after PRE has fallen, so it is not on the timing path: XP falls one stage after CK
-rises, PRE two; reasoned, and the drive-start margins below are measured with it in place) and its pfet is 1 µm beside the
-data pfet. IDLE is a static level from the logic (tx_idle); its inverter is 0.5 / 1 µm.
+rises, PRE two; reasoned) and its pfet is 1 µm beside the data pfet. IDLE is a static level from the
+logic (tx_idle); its inverter is 0.5 / 1 µm.
+
+### The idle load: the supply current does not step when IDLE falls
+
+A pump draws from the supply only the charge that its pre-charge puts back into CS, so with the drives
+held off it draws none, and the driver's current fell from 3.19 mA in mission to 0.74 mA idle at tt
+(docs/notes/tx-idle-supply-step.md). While IDLE is high the predriver now charges and empties a replica
+of the pump's capacitor every period, on the pump's own phases, into ground and not into the line:
+
+```
+RPC = NOR2(PREB, IDLEB)     high while idle and the pump pre-charges (PREB low)
+RPB = not RPC               MR5's gate: low = the replica charges (CRT to VDD)
+RDM = NOR2(RPC, IDLEB)      MR6's gate: high while idle and the pump does not pre-charge
+CR  cap_mim_m3_1 17.8 x 17.8 um (= CS) from CRT to VSS; MR5 pfet CRT-VDD; MR6 nfet CRT-VSS
+```
+
+In mission IDLEB is high: RPC, RDM stay low and RPB high, so MR5 and MR6 are off and CR holds its
+charge; only the 2 µm pfet and 1 µm nfet of RPC's NOR2 see PREB (3 µm of gate beside M5's 40 µm). In
+idle the replica charges while the pump pre-charges and empties into VSS through MR6 while the pump
+would drive: the rail sees about the pump's charge per period, CR's voltage swing standing in for the
+charge that a drive takes out of CS, and RDM's and RPB's gates standing in for the drive gates that do
+not switch. Nothing of it touches LINE.
+
+Why a replica and not CS itself: grs_pump's ports are locked (Blocks, grs_pump: PRE PREB DPOS DNEG →
+LINE; VDD VSS), so no gate can reach a new switch on CS; every path that empties CS through the pump's
+own switches goes through M4 or M2, which meet the line. The replica is a second capacitor of the same
+kit model and size, so its charge per period follows the cap corner as CS does; MR5 and MR6 set how far
+it charges and empties in the pump's windows, as M5/M0 and the drive switches do for CS. It costs
+317 µm² of MIM per predriver (two per transmitter) and 0.008 pJ/b in mission at tt (the predrivers took
+1.009 against 1.001 pJ/b with the pump's previous sizes, $RUNS/tx/v_e0/tt against $RUNS/tx/base_idle_tt:
+PREB's 3 µm more of gate and the idle load's leakage).
+
+Sizes (the idle step against the mission current, in % of the mission current, on the tx_idle deck; runs
+$RUNS/tx/v_NAME/C, the first sizes first):
+
+| variant | MR5 | MR6 | RPC's nfet on PREB | tt | ss | ff |
+|---|---|---|---|---|---|---|
+| r1 | 28 µm | 5 µm | 0.5 µm | 7.6 % | 10.4 % | 5.2 % |
+| r2 | 36 µm | 5 µm | 0.5 µm | | 9.1 % | 3.6 % |
+| r3 (CR 18.4 µm) | 32 µm | 5 µm | 0.5 µm | | 9.5 % | 1.7 % |
+| r4 | 32 µm | 7 µm | 1 µm | | 14.4 % (idle draws more) | 0.3 % |
+| r6 | 32 µm | 6 µm | 0.5 µm | 0.2 % | 0.6 % | 1.8 % |
+| r7 (kept) | 32 µm | 5 µm | 1 µm | 1.5 % | 0.5 % | 2.9 % |
+
+(the pump's pre-charge switches at 48 / 24 µm in these runs; with the committed 40 / 20 µm the figures
+are in the table of the blocks bench below). At ss the replica was short because it did not empty: CRT swung 0.78..1.70 V while
+CS swings 0.33..1.50 V in mission (docs/notes/tx-idle-replica-short-at-ss.md); a wider MR6 or a faster RPC
+fall empties it further. r7 was kept over r6: RPC's 1 µm nfet makes RDM's rise (the replica's dump start)
+follow PREB within one fast gate instead of a 0.5 µm device's slow fall, which moved the slow corner's
+figure by 10 % on its own (r3 against r7: CR aside, the same sizes). MR5 is a pfet like M5 and charges CR nearly to VDD in the
+window at every corner (CR's bottom is on VSS, so no M0 sits in series). RPB's inverter (nfet 4 / pfet
+6 µm) drives MR5's 32 µm; RDM's NOR2 (pfets 3 µm in series, nfets 1 µm) drives MR6's 5 µm; RPC's NOR2
+(pfets 2 µm, nfets 1 and 0.5 µm) drives both. Cw_CRT 10 fF (50 µm of wire from the replica to MR5 and
+MR6, estimated at 0.2 fF/µm). No lvt device in the idle load.
+
+The replica's switches overlap a little at the start of each of its charges (RPB falls while RDM is
+still high: on the probe of $RUNS/tx/v_r2/ss, RPB at 0.76 V with RDM at 1.07 V, some 30 ps: a current
+from VDD to VSS through MR5 and MR6, in idle only; it counts in the idle current above).
 
 Non-overlap by logic: each step waits for the final node of the step before it.
 - Pre-charge starts only when both drive gates are low: PREB falls through a series stack gated by DPS
@@ -53,19 +110,24 @@ drive has ended (margin about 90 ps at ff, more at tt and ss, where ser8to2 is s
 
 ## Sizes and why
 
-Scaled to the pump's 0.64 pF storage capacitor and its 48 / 24 µm pre-charge and 12 µm drive switches
-(cells/grs_pump.md); the previous predriver (for 3 pF, M5 80 µm, M0 40 µm) took 1.33 pJ/b at tt, this one
-1.00 pJ/b (design bench, tt; figures below).
+Scaled to the pump's 0.64 pF storage capacitor and its 40 / 20 µm pre-charge and 12 µm drive switches
+(cells/grs_pump.md). The version for 3 pF (M5 80 µm, M0 40 µm) took 1.33 pJ/b at tt, the one for
+48 / 24 µm 1.00 pJ/b, this one 0.93 pJ/b (energy table below): the PREB NAND3 and the PRE inverter were
+scaled down by about 12 % with M5/M0 (16 → 14 µm, 10 → 9 µm, 8 → 7 µm).
 
 | gate | devices | reason |
 |---|---|---|
 | NOR2 → DPOS, DNEG | 2 × pfet 10 µm (2 fingers) in series; lvt 6 µm (2 fingers) on XP/XN; lvt 0.5 µm on PRE | the series pfets give the drive's rising edge into M4+M1 or M3+M2 (24 µm of gate plus Miller, plus 8 fF wire); the lvt 6 µm gives the fast fall that ends the drive and starts the pre-charge interlock; the PRE pull-down never has to switch a drive (PRE rises only after the drive gate is low). 12 µm pfets (with a 10 µm PRE pfet) gave 3.5 mV more swing at tt for 0.04 pJ/b more ($RUNS/pump/s9_tt, q1 against q2) |
-| NAND3 → PREB | pfet 16 µm (4 fingers) on CKB; 3 × lvt 10 µm (2 fingers) in series; pfets 1 µm on DPS, DNS | the 16 µm pfet ends pre-charge fast (M5 is 48 µm); the stack starts pre-charge into the same load; DNS and DPS are the top devices so that the stack's inner nodes cannot pull PREB down by charge sharing while a drive is on (docs/notes/tx-precharge-window.md) |
-| INV → PRE | lvt 8 µm (2 fingers), pfet 8 µm (2 fingers) | the fall ends M0's pre-charge and releases the drive: M0 (24 µm) plus the two NOR2 pfets (20 µm) plus wire |
+| NAND3 → PREB | pfet 14 µm (4 fingers) on CKB; 3 × lvt 9 µm (2 fingers) in series; pfets 1 µm on DPS, DNS; with them the idle load's NOR2 (pfet 2 µm, nfet 1 µm) on PREB | the 14 µm pfet ends pre-charge fast (M5 is 40 µm); the stack starts pre-charge into the same load; DNS and DPS are the top devices so that the stack's inner nodes cannot pull PREB down by charge sharing while a drive is on (docs/notes/tx-precharge-window.md) |
+| INV → PRE | lvt 7 µm (2 fingers), pfet 7 µm (2 fingers) | the fall ends M0's pre-charge and releases the drive: M0 (20 µm) plus the two NOR2 pfets (20 µm) plus wire |
 | NAND3 → XP, XN | pfet 4 µm on CK, 1 µm on D, 1 µm on IDLEB; 3 × nfet 3 µm | XP/XN rising ends the drive (into the NOR2's 10 µm pfet and 6 µm nfet) |
 | IDLE inverter | nfet 0.5 / pfet 1 µm | a static level into two 3 µm and two 1 µm gates |
 | data inverters | nfet 1 / pfet 2 µm | small load on D (E or O from ser8to2) |
-| sense inverters DPS, DNS | nfet 2 / pfet 4 µm | in the pre-charge start path: they drive the 10 µm stack devices |
+| sense inverters DPS, DNS | nfet 2 / pfet 4 µm | in the pre-charge start path: they drive the 9 µm stack devices |
+| idle load: NOR2 → RPC | pfets 2 µm (IDLEB, PREB) in series; nfets 1 µm (PREB), 0.5 µm (IDLEB) | small on PREB; drives RPB's inverter and RDM's NOR2 (section Idle load) |
+| idle load: INV → RPB | nfet 4 µm, pfet 6 µm (2 fingers) | into MR5's 32 µm |
+| idle load: NOR2 → RDM | pfets 3 µm in series; nfets 1 µm | into MR6's 5 µm |
+| idle load: MR5, MR6, CR | pfet 32 µm (8 fingers), nfet 5 µm (2 fingers), cap_mim_m3_1 17.8 × 17.8 µm | the replica of CS and its charge and dump switches (section Idle load) |
 
 The pre-charge start path (NOR2 pull-down, sense inverter, PREB stack, PRE inverter) sets the slow
 corner's pre-charge window, and the window sets how far the capacitor charges at ss: with that path at 3 /

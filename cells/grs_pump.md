@@ -43,14 +43,14 @@ and the receiver terminates the line to ground. The eye through the package chan
 0.96..0.99 UI at every corner (figures below), so nothing asks for a termination at the transmitter.
 
 IDLE: grs_predrv holds both drive gates low while IDLE is high (netlists/grs_tx.spice); the pre-charge
-goes on, so CS stays charged (1.80..1.85 V at tt) and the first drive after IDLE falls is a full one.
-Measured (design bench $RUNS/pump/dev_idle.py, $RUNS/pump/idle_tt, tt, the transmitter's schematics, the front end's extraction; grs_tx_drv into
-the package channel and fe_wired, PRBS7, IDLE high until 20.17 ns): with IDLE high the far end rests at
-31.05 mV against GRET, the front end's idle lift (31.1 mV, `fit_fe_lift_v`), with 0.014 mV peak to peak
-of the running pre-charge's coupling (0.20 mV at the near end); after IDLE falls the first one reaches
-+137 mV at the far end (a settled run's level) and the eye is 182 mV × 0.98 UI. The driver's supply
-current is 0.74 mA idle against 3.19 mA in mission: the running pre-charge keeps CS full but draws no
-charge, so the current steps when IDLE falls (docs/notes/tx-idle-supply-step.md; not fixed).
+goes on, so CS stays charged and the first drive after IDLE falls is a full one. The pump itself then
+draws no charge (CS is never emptied), so the predriver carries an idle load: a replica of CS that it
+charges and empties into ground on the pump's phases while IDLE is high, so that the driver's supply
+current does not step when IDLE falls (cells/grs_predrv.md, section Idle load; it sits in the predriver
+because this cell's ports are locked: Blocks, grs_pump). Measured on benches/blocks/tx_idle.cir (the
+blocks bench, figures below): the idle current is within 1.0 / 4.4 / 1.7 % of the mission current at
+tt / ss / ff (0.74 mA against 3.19 mA at tt before), and the far end rests at the front end's idle lift
+with 0.01..0.02 mV peak to peak while idle.
 
 ## Sizes and why
 
@@ -70,11 +70,27 @@ charge, so the current steps when IDLE falls (docs/notes/tx-idle-supply-step.md;
   settled far-end levels sit at +136 / −68 mV about the front end's idle lift of +34 mV at tt (±102 mV;
   `tx_far_one_mv`, `tx_far_zero_mv` of the blocks bench), so no polarity needs the larger switch that the
   saturated design did.
-- **M5 = 48 µm pfet (12 fingers), M0 = 24 µm (6 fingers)**: pre-charge, in the window that the predriver
-  leaves (246..350 ps from ss to ff, cells/grs_predrv.md). CS reaches 1.77 / 1.51 / 1.93 V at tt / ss / ff
-  (VDD 1.8 / 1.71 / 1.89). At ss the pre-charge is the tighter of the two phases (it restores 1.04 V of
-  1.51 V in 250 ps); smaller switches (40 / 20 µm) or a lighter predriver cut the swing at ss to
-  164..168 mVpp on the design bench's first windows (docs/notes/tx-precharge-slow-corner-swing.md).
+- **M5 = 40 µm pfet (10 fingers), M0 = 20 µm (5 fingers)**: pre-charge, in the window that the predriver
+  leaves (cells/grs_predrv.md). At ss the pre-charge is the tighter of the two phases, and the switches'
+  size trades the slow corner's swing against the predrivers' energy, which is mostly these gates and the
+  gates that drive them. Measured on the tx_idle and tx_swing decks (design runs $RUNS/tx/v_NAME/C, the
+  predriver's PREB NAND3 and PRE inverter scaled with them; energy of the driver at tt, swing at ss):
+
+  | M5 / M0 | predriver scaled | driver pJ/b at tt (pumps + predrivers) | tx_swing at tt / ss |
+  |---|---|---|---|
+  | 48 / 24 µm (e0, before) | | 2.878 (1.869 + 1.009) | 203.7 / 187.9 mVpp |
+  | 40 / 24 µm (e4) | PREB only (14, 9 µm) | 2.782 (1.822 + 0.961) | 198.9 / 181.9 mVpp |
+  | **40 / 20 µm (e1, kept)** | PREB and PRE (14, 9, 7 µm) | 2.728 (1.797 + 0.931) | 196.1 / 176.7 mVpp |
+  | 40 / 20 µm (e2) | as e1, and the drive NOR2s' pfets 10 → 8 µm | 2.667 (1.762 + 0.905) | 191.5 / 170.7 mVpp |
+  | 36 / 18 µm (e3) | PREB and PRE (12, 8, 6 µm) | 2.603 (1.726 + 0.877) | 188.3 / 164.1 mVpp |
+
+  Each step saves about 0.013..0.016 pJ/b at tt for each mVpp that the slow corner loses: half of the
+  saving is the pumps' (a smaller swing carries less charge), half the predrivers'. 40 / 20 µm was kept:
+  it leaves 17 mVpp (10 %) above the row's 160 at ss, where e3 leaves 4 and e2 11, and its driver current
+  stays flat (5.38 % at ss, 3.01 % at ff against the row's 10 %, $RUNS/tx/v_e1c/ss, $RUNS/tx/v_e1f/ff).
+  An earlier attempt at 40 / 20 µm, with CS at 0.73..0.8 pF and a lighter pre-charge start path, had
+  left CS half charged at ss (docs/notes/tx-precharge-slow-corner-swing.md); with CS at 0.64 pF and the
+  start path kept (NOR2 pull-downs 6 µm, the PREB stack 9 µm) the window still charges CS at ss.
   M0 is the standard-Vt nfet_01v8, not lvt: it is the device whose gate sits at 0 V while CBOT is below
   ground in a negative drive, the paper's main leakage path (its higher-threshold choice). No lvt device
   is used in this cell.
