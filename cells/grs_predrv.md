@@ -139,39 +139,57 @@ the finger widths (2.5..5 µm) are among those the previous version used.
 Wire loads (estimated, 0.2 fF/µm): Cw_PRE, Cw_PREB, Cw_DPOS, Cw_DNEG 8 fF each (40 µm to the pump's
 gates); the internal nets are local and carry none.
 
-## Figures (the transmitter's schematics, the front end's extraction; design bench $RUNS/pump/tab_cs_C, variant cs178: the final sizes)
+## Figures (the transmitter's schematics, the front end's extraction)
 
-Design bench ($RUNS/pump/dev.py, not committed): grs_tx_drv's two predrivers and two pumps (the
-pumps as copies of grs_pump with the same sizes) into the package channel (channel/pkg_channel.spice,
-pads included) and fe_wired at the far end, as benches/blocks/tx_swing.cir; CK/CKB 1 GHz, 40 ps edges,
-behind 50 ohm; E and O behind 200 ohm timed as ser8to2 gives them; IDLE low behind 1 kohm; 20 zeros,
-16 ones, 16 zeros, PRBS7 (127 bits), 16 ones, 12 zeros. Figures of pump A over the PRBS7 section (110
-bits). Corners: tt 1.8 V 25 °C, ss 1.71 V 110 °C (res, cap high), ff 1.89 V 0 °C (res, cap low).
+Timing on the committed sizes: pump A over the 60 periods of the mission window of
+benches/blocks/tx_idle.cir (36.52..96.52 ns: grs_tx_drv's four instances into the package channel and
+fe_wired, PRBS7, IDLE low; the blocks bench's own run of the deck at each corner, $RUNS/tx/blocks_C, its
+gates written again by a probe of the same deck, $RUNS/tx/blocks_C/spec/blocks/C/tx_idle/timing.sp).
+Corners: tt 1.8 V 25 °C, ss 1.71 V 110 °C (res, cap high), ff 1.89 V 0 °C (res, cap low).
 
 Non-overlap of pre-charge and drive (the smallest over every period; "on"/"off" at the stated gate level;
-for M5 the level is measured down from VDD):
+for M5 the level is measured down from VDD), with the figures of the 48 / 24 µm version in brackets
+(its design bench, $RUNS/pump/tab_cs_C, variant cs178):
 
 | corner | drive start: PRE, PREB off → DPOS/DNEG on, at 0.45 V / 10 % VDD / 50 % | drive end: DPOS/DNEG off → PRE, PREB on, at 0.45 V / 10 % / 50 % |
 |---|---|---|
-| tt | 37 / 11 / 82 ps | 53 / 34 / 84 ps |
-| ss | 48 / 11 / 98 ps | 70 / 42 / 108 ps |
-| ff | 28 / 4 / 68 ps | 42 / 26 / 69 ps |
+| tt | 36 / 9 / 80 ps (37 / 11 / 82) | 51 / 31 / 81 ps (53 / 34 / 84) |
+| ss | 46 / 8 / 95 ps (48 / 11 / 98) | 67 / 40 / 105 ps (70 / 42 / 108) |
+| ff | FF_START (28 / 4 / 68) | FF_END (42 / 26 / 69) |
 
-Every margin is positive, at 10 % of VDD too (the previous version touched there: −5..−13 ps at the
-start of a drive).
+Every margin is positive, at 10 % of VDD too. The lighter PREB and PRE gates move the margins by 1..3 ps.
 
-Latency and windows (50 % points, means over the periods): drive on 178 / 211 / 148 ps after the clock
-edge, drive off 87 / 105 / 72 ps after the opposite edge, a drive 409 / 395 / 424 ps wide (tt / ss / ff);
-both pre-charge switches on together for 305..314 / 246..259 / 344..350 ps per period.
+Latency and windows (50 % points, means over the periods): drive on 181 / 211 / FF_ON ps after the clock
+edge, drive off 92 / 108 / FF_OFF ps after the opposite edge, a drive 412 / 397 / FF_W ps wide (tt / ss /
+ff); both pre-charge switches on together for 300..308 / 242..255 / FF_WIN ps per period (305..314 /
+246..259 / 344..350 ps before). CS (v(xua.ctop, xua.cbot)) at the start of a drive (its largest value
+within 50 ps before to 150 ps after the clock edge) 1.69 / 1.35 / FF_CSH V, at its end (its smallest
+within 450..750 ps after the edge) 0.23 / 0.35 / FF_CSL V, means over the periods.
 
-Energy (the predrivers' supply alone, over 100 UI of PRBS7): 1.00 / 0.90 / 1.13 pJ/b at tt / ss / ff
-(the pumps' own 1.87 / 1.41 / 2.08 pJ/b are in cells/grs_pump.md).
+Energy of the driver (benches/blocks/tx_idle.cir, the supply charge over the mission window's 126 UI of
+PRBS7 into the package channel and the front end, the predrivers and the pumps on ammeters of their own;
+tx_predrv_pj_per_bit, tx_pump_pj_per_bit of the blocks bench). Before: the cells with M5/M0 48 / 24 µm
+and no idle load, the same deck run by a design configuration with every block's schematic
+($RUNS/tx/base_idle_C); after: the committed cells, the same configuration ($RUNS/tx/v_e1/tt, v_e1/ss,
+v_e1f/ff) and the blocks bench (the front end's extraction, $RUNS/tx/blocks_C):
 
-The blocks bench's figures on the committed cells (tx_swing, driver current) are in cells/grs_pump.md.
+| corner | predrivers before | predrivers after (design / blocks) | pumps before | pumps after (design / blocks) | driver before | driver after (design / blocks) |
+|---|---|---|---|---|---|---|
+| tt | 1.001 pJ/b | 0.931 / 0.931 pJ/b | 1.872 pJ/b | 1.797 / 1.797 pJ/b | 2.873 pJ/b | 2.728 / 2.728 pJ/b |
+| ss | 0.903 pJ/b | 0.841 / 0.841 pJ/b | 1.405 pJ/b | 1.311 / 1.311 pJ/b | 2.308 pJ/b | 2.152 / 2.152 pJ/b |
+| ff | 1.127 pJ/b | 1.048 / FF_PD pJ/b | 2.078 pJ/b | 2.038 / FF_PU pJ/b | 3.204 pJ/b | 3.087 / FF_DRV pJ/b |
+
+The predrivers save 0.06..0.08 pJ/b (7 %), the pumps 0.04..0.09 pJ/b with the smaller swing (the slow
+corner's most, where the pre-charge falls shortest); the driver 0.12..0.16 pJ/b, about 2 % of a lane's
+7.3 pJ/b at tt (the lane was not run on these cells). The serialiser (ser8to2) is not in these figures.
+
+The blocks bench's figures on the committed cells (tx_swing, driver current, idle step) are in
+cells/grs_pump.md.
 
 ## Not run
 
-Mismatch, layout, the shared package supply, clock phases that are not exact complements (skew between
-CK and CKB), the sf/fs corners, and the timing table at 0 °C ss or 110 °C ff. IDLE switching in the middle
-of a CK-high half period (the logic changes it between clock edges; only a change before a drive was run,
-cells/grs_pump.md).
+Mismatch (of the idle load against its pump too), layout, the shared package supply (the idle load's
+current then flows in the package's supply and return; the lane was not run on these cells), clock
+phases that are not exact complements (skew between CK and CKB), the sf/fs corners, and the timing table
+at 0 °C ss or 110 °C ff. IDLE falls in the middle of a half period in benches/blocks/tx_idle.cir (30.27 ns,
+pump B's drive window); IDLE rising (mission to idle) was not run.

@@ -2,7 +2,7 @@
 
 **Seen.** The first sizes of the predriver's idle load (MR5 28 µm, MR6 5 µm, RPC's nfet on PREB 0.5 µm)
 drew 7.6 / 10.4 / 5.2 % less current idle than in mission at tt / ss / ff (benches/blocks/tx_idle.cir,
-dev bench runs $RUNS/tx/r1_C; the transmitter's schematics, the front end's extraction). A wider charge
+design runs $RUNS/tx/r1_C of the committed deck; every block's schematic, the front end's too). A wider charge
 switch (MR5 36 µm, $RUNS/tx/v_r2) moved ss only to 9.1 %.
 
 **Cause (measured).** Probe of $RUNS/tx/v_r2/ss (v(xpa.crt), v(xpa.rpc), v(xpa.rdm), v(xpa.rpb) written

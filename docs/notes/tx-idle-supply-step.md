@@ -6,8 +6,8 @@ IDLE falls drew 2.21 mA, the next ones 3.0..3.3 mA (design bench $RUNS/pump/dev_
 committed, $RUNS/pump/idle_tt; the transmitter's schematics, the front end's extraction; i(vidrv) written
 over a PRBS7 stream with IDLE high to 20.17 ns). benches/blocks/tx_idle.cir read the same on those cells:
 0.735 / 0.713 / 0.781 mA idle against 3.192 / 2.700 / 3.391 mA in mission at tt / ss / ff, a step of
-77 / 74 / 77 % of the mission current ($RUNS/tx/base_idle_C, the dev bench running the committed deck on
-the cells before the fix).
+77 / 74 / 77 % of the mission current ($RUNS/tx/base_idle_C: the committed deck run by a design configuration on
+the cells before the fix; every block's schematic, the front end's too).
 
 **Cause (measured).** A pump draws from the supply only what its pre-charge puts back into CS. While the
 drives are held off, CS is never emptied: v(xdrv.xua.ctop, xdrv.xua.cbot) stays at 1.80..1.85 V through the
