@@ -31,7 +31,9 @@ charge reaches the line within the drive. Here f = 2 GHz: each of the two pumps 
 place, below), inside a drive of about 400 ps: M4 (M3) starts in saturation with
 CTOP at VDD (its drain-source voltage is then above its gate overdrive; reasoned from the node voltages,
 not read from the device) and enters triode as CS empties, and CS keeps 0.32 V of its 1.77 V at the end
-of a drive at tt (0.47 V of 1.51 V at ss, 0.15 V of 1.93 V at ff). The swing therefore follows CS and VDD
+of a drive at tt (0.47 V of 1.51 V at ss, 0.15 V of 1.93 V at ff; these with the pre-charge at
+48 / 24 µm, the design bench's figures; on the committed 40 / 20 µm CS swings 1.69 → 0.23 V at tt and
+1.35 → 0.35 V at ss, FF_CSRANGE at ff, by a probe of benches/blocks/tx_idle.cir, cells/grs_predrv.md). The swing therefore follows CS and VDD
 (tables below): nearly as an ideal pump at ff, half as much at tt, and at ss, where the pre-charge
 window limits how far CS charges, the switches' and pre-charge's speed still shares in it. The previous
 version (CS 3 pF, M3/M4 5.0/5.8 µm held in saturation) set the line
@@ -57,7 +59,8 @@ with 0.01..0.02 mV peak to peak while idle.
 - **CS = 0.64 pF** (17.8 × 17.8 µm, 317 µm²; the kit's model gives 0.644 / 0.726 / 0.568 pF at tt / ss /
   ff, `fit_drv_cs_f` of the blocks bench). First estimate: a long run of ones carries 2 mA into the far
   end's 50 Ω for ±100 mV (200 mVpp), so 2 GHz · CS · (1.8 − 0.1) V ≈ 2 mA: CS ≈ 0.6 pF. Simulated: 17.8 µm
-  gives 203 mVpp at tt on the design bench (tables below) and on the blocks bench.
+  gives 203 mVpp at tt on the design bench (tables below) and on the blocks bench with the pre-charge at
+  48 / 24 µm, 196 mVpp with the committed 40 / 20 µm ($RUNS/tx/blocks_tt).
 - **M4, M1, M3, M2 = 12 µm each** (L 0.15, 3 fingers): the drive switches. Their triode resistance at full
   gate drive (an operating point of the device alone, 20 mV across it at the drive's middle: source at
   +0.15 V for M4, −0.3 V for M2) is 83 + 76 = 159 Ω for the positive path (M4 + M1) and 76 + 67 = 142 Ω for
@@ -104,7 +107,40 @@ with 0.01..0.02 mV peak to peak while idle.
 
 ## Figures
 
-### The sign-off bench: tx_swing (the transmitter's schematics, the front end's extraction; runs $RUNS/pump/blocks_C, C = tt, ss, ff)
+### The blocks bench on the committed sizes (the transmitter's schematics, the front end's extraction; runs $RUNS/tx/blocks_C, C = tt, ss, ff)
+
+`signoff sim signoff/jiroa.toml blocks --corner C --out $RUNS/tx/blocks_C`: M5/M0 40 / 20 µm, the
+predriver's idle load in place.
+
+| corner | tx_swing_mvpp (row: 160..240) | far end ones / zeros (against GRET) | near-end pad ones / zeros | driver_current_dev_pct (row: at most 10) | model's pad eye (rows model_eye_*_blocks) | drv_rsw_ohm |
+|---|---|---|---|---|---|---|
+| tt | **195.5 mVpp** | +131.4 / −64.1 mV | +149.0 / −80.6 mV | 4.50 % | 201.9 mV × 0.965 UI | 205 Ω |
+| ss | **176.4 mVpp** | +117.7 / −58.7 mV | +131.1 / −71.5 mV | 5.38 % | 161.5 mV × 0.946 UI | 338 Ω |
+| ff | **FF_SW mVpp** | FF_FAR mV | FF_NEAR mV | FF_DEV % | FF_EYE | FF_RSW Ω |
+
+The idle state (benches/blocks/tx_idle.cir: the driver's supply current, predrivers and pumps, over 16
+periods with IDLE high and 63 periods of PRBS7 after it falls; the far end against GRET over the idle
+window):
+
+| corner | tx_idle_ma | tx_mission_ma | step (mission − idle) | tx_idle_step_pct | before (no idle load, $RUNS/tx/base_idle_C) | far end idle, level / peak to peak |
+|---|---|---|---|---|---|---|
+| tt | 3.062 mA | 3.031 mA | −0.031 mA | **1.0 %** | 0.735 against 3.192 mA: 77.0 % | 31.05 / 0.011 mV |
+| ss | 2.628 mA | 2.517 mA | −0.111 mA | **4.4 %** | 0.713 against 2.700 mA: 73.6 % | 28.81 / 0.016 mV |
+| ff | FF_IDLE mA | FF_MIS mA | FF_STEPMA mA | **FF_STEP %** | 0.781 against 3.391 mA: 77.0 % | FF_FARIDLE mV |
+
+The idle level is the front end's idle lift (fit_fe_lift_v 31.05 / 28.81 / FF_LIFT mV) and its peak to
+peak the running pre-charge's coupling through the off switches: the idle load, in the predriver, does
+not touch the line (0.013 / 0.018 / 0.012 mV peak to peak before, $RUNS/tx/base_idle_C, with the
+front end's schematic). A negative step: the idle load draws a little more than the mission; the slow
+corner's 4.4 % is the smaller swing of the 40 / 20 µm pre-charge (0.5 % with 48 / 24 µm, $RUNS/tx/v_r7/ss).
+The driver's energy per bit before and after is in cells/grs_predrv.md (Figures).
+
+The model's pad eye falls with the swing (208.8 / 173.7 / 220.4 mV at tt / ss / ff before); the rows
+ask at least 50 mV and 0.55 UI. The timing margin at 1e-12 (a stretch row of the model) reads 0.330 /
+0.213 / FF_TM UI at tt / ss / ff (0.331 / 0.214 / 0.261 before: the slow corner missed the stretch row
+before too).
+
+### The blocks bench on the previous sizes (M5/M0 48 / 24 µm, no idle load; runs $RUNS/pump/blocks_C, C = tt, ss, ff)
 
 benches/blocks/tx_swing.cir: grs_tx_drv (IDLE low) into the package channel (channel/pkg_channel.spice,
 pads included) and the receiver front end fe_wired at the far end; 16-bit runs of ones and zeros; the
@@ -123,7 +159,7 @@ on its own supply, PRBS7) averages 3.19 / 2.70 / 3.39 mA at tt / ss / ff: 2.87 /
 driver. Its per-UI deviation rose from 3.0..3.8 % (the saturated design) to 3.0..6.1 %: the charge a drive
 leaves in CS depends a little on the bits before it, and the next pre-charge restores it.
 
-### Swing against CS and VDD (design bench, the transmitter's schematics, the front end's extraction)
+### Swing against CS and VDD (design bench on the previous sizes, M5/M0 48 / 24 µm; the transmitter's schematics, the front end's extraction)
 
 Design bench $RUNS/pump/dev.py (not committed): grs_tx_drv's predrivers (the committed grs_predrv)
 and two copies of grs_pump with the committed sizes but CS, into the package channel and fe_wired as in
@@ -160,7 +196,7 @@ pre-charge also speed up with VDD (their gate drive is VDD), so CS charges furth
 at tt 1.8 %, at ss, where the pre-charge window limits CS, 2.8 % per %. At the slow corner's own 1.71 V the
 row holds with 28 mV to spare; at 1.62 V it would sit on the limit.
 
-### Through the package channel (design bench, final sizes; runs $RUNS/pump/tab_cs_C, variant cs178)
+### Through the package channel (design bench on the previous sizes, M5/M0 48 / 24 µm; runs $RUNS/pump/tab_cs_C, variant cs178)
 
 | corner | swing (settled) | far-end eye height × width | CS at the end of pre-charge / of a drive | near-end peak | pumps / predrivers energy |
 |---|---|---|---|---|---|
@@ -176,7 +212,7 @@ than the settled swing: each drive's exponential dump peaks early in the bit. Th
 7.34 pJ/b for the previous design (its CI run), with the receiver's eye 207.5 mV × 0.963 UI (170.0 mV ×
 0.953 UI before), 0 errors in 281 bits and a sampling margin of 0.44 UI (0.428 before).
 
-### The model's source (blocks bench fit, benches/characterise.md)
+### The model's source (blocks bench fit on the previous sizes, M5/M0 48 / 24 µm, benches/characterise.md)
 
 The model's Driver is a source behind Zs = 1/(f·CS) + drv_rsw_ohm with f = drv_f_hz = 2 GHz. drv_rsw_ohm
 is measured where the switches work, in the middle of pump A's drives in the package channel (the
