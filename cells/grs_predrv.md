@@ -155,16 +155,16 @@ for M5 the level is measured down from VDD), with the figures of the 48 / 24 µm
 |---|---|---|
 | tt | 36 / 9 / 80 ps (37 / 11 / 82) | 51 / 31 / 81 ps (53 / 34 / 84) |
 | ss | 46 / 8 / 95 ps (48 / 11 / 98) | 67 / 40 / 105 ps (70 / 42 / 108) |
-| ff | FF_START (28 / 4 / 68) | FF_END (42 / 26 / 69) |
+| ff | 27 / 5 / 67 ps (28 / 4 / 68) | 38 / 22 / 66 ps (42 / 26 / 69) |
 
-Every margin is positive, at 10 % of VDD too. The lighter PREB and PRE gates move the margins by 1..3 ps.
+Every margin is positive, at 10 % of VDD too. The lighter PREB and PRE gates move the margins by 1..4 ps.
 
-Latency and windows (50 % points, means over the periods): drive on 181 / 211 / FF_ON ps after the clock
-edge, drive off 92 / 108 / FF_OFF ps after the opposite edge, a drive 412 / 397 / FF_W ps wide (tt / ss /
-ff); both pre-charge switches on together for 300..308 / 242..255 / FF_WIN ps per period (305..314 /
+Latency and windows (50 % points, means over the periods): drive on 181 / 211 / 156 ps after the clock
+edge, drive off 92 / 108 / 80 ps after the opposite edge, a drive 412 / 397 / 424 ps wide (tt / ss /
+ff); both pre-charge switches on together for 300..308 / 242..255 / 338..345 ps per period (305..314 /
 246..259 / 344..350 ps before). CS (v(xua.ctop, xua.cbot)) at the start of a drive (its largest value
-within 50 ps before to 150 ps after the clock edge) 1.69 / 1.35 / FF_CSH V, at its end (its smallest
-within 450..750 ps after the edge) 0.23 / 0.35 / FF_CSL V, means over the periods.
+within 50 ps before to 150 ps after the clock edge) 1.69 / 1.35 / 1.90 V, at its end (its smallest
+within 450..750 ps after the edge) 0.23 / 0.35 / 0.11 V, means over the periods.
 
 Energy of the driver (benches/blocks/tx_idle.cir, the supply charge over the mission window's 126 UI of
 PRBS7 into the package channel and the front end, the predrivers and the pumps on ammeters of their own;
@@ -177,7 +177,7 @@ v_e1f/ff) and the blocks bench (the front end's extraction, $RUNS/tx/blocks_C):
 |---|---|---|---|---|---|---|
 | tt | 1.001 pJ/b | 0.931 / 0.931 pJ/b | 1.872 pJ/b | 1.797 / 1.797 pJ/b | 2.873 pJ/b | 2.728 / 2.728 pJ/b |
 | ss | 0.903 pJ/b | 0.841 / 0.841 pJ/b | 1.405 pJ/b | 1.311 / 1.311 pJ/b | 2.308 pJ/b | 2.152 / 2.152 pJ/b |
-| ff | 1.127 pJ/b | 1.048 / FF_PD pJ/b | 2.078 pJ/b | 2.038 / FF_PU pJ/b | 3.204 pJ/b | 3.087 / FF_DRV pJ/b |
+| ff | 1.127 pJ/b | 1.048 / 1.048 pJ/b | 2.078 pJ/b | 2.038 / 2.039 pJ/b | 3.204 pJ/b | 3.087 / 3.087 pJ/b |
 
 The predrivers save 0.06..0.08 pJ/b (7 %), the pumps 0.04..0.09 pJ/b with the smaller swing (the slow
 corner's most, where the pre-charge falls shortest); the driver 0.12..0.16 pJ/b, about 2 % of a lane's

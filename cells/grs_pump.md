@@ -33,7 +33,7 @@ CTOP at VDD (its drain-source voltage is then above its gate overdrive; reasoned
 not read from the device) and enters triode as CS empties, and CS keeps 0.32 V of its 1.77 V at the end
 of a drive at tt (0.47 V of 1.51 V at ss, 0.15 V of 1.93 V at ff; these with the pre-charge at
 48 / 24 µm, the design bench's figures; on the committed 40 / 20 µm CS swings 1.69 → 0.23 V at tt and
-1.35 → 0.35 V at ss, FF_CSRANGE at ff, by a probe of benches/blocks/tx_idle.cir, cells/grs_predrv.md). The swing therefore follows CS and VDD
+1.35 → 0.35 V at ss, 1.90 → 0.11 V at ff, by a probe of benches/blocks/tx_idle.cir, cells/grs_predrv.md). The swing therefore follows CS and VDD
 (tables below): nearly as an ideal pump at ff, half as much at tt, and at ss, where the pre-charge
 window limits how far CS charges, the switches' and pre-charge's speed still shares in it. The previous
 version (CS 3 pF, M3/M4 5.0/5.8 µm held in saturation) set the line
@@ -116,7 +116,7 @@ predriver's idle load in place.
 |---|---|---|---|---|---|---|
 | tt | **195.5 mVpp** | +131.4 / −64.1 mV | +149.0 / −80.6 mV | 4.50 % | 201.9 mV × 0.965 UI | 205 Ω |
 | ss | **176.4 mVpp** | +117.7 / −58.7 mV | +131.1 / −71.5 mV | 5.38 % | 161.5 mV × 0.946 UI | 338 Ω |
-| ff | **FF_SW mVpp** | FF_FAR mV | FF_NEAR mV | FF_DEV % | FF_EYE | FF_RSW Ω |
+| ff | **181.0 mVpp** | +127.7 / −53.4 mV | +144.1 / −69.7 mV | 3.02 % | 218.0 mV × 0.980 UI | 135 Ω |
 
 The idle state (benches/blocks/tx_idle.cir: the driver's supply current, predrivers and pumps, over 16
 periods with IDLE high and 63 periods of PRBS7 after it falls; the far end against GRET over the idle
@@ -126,9 +126,9 @@ window):
 |---|---|---|---|---|---|---|
 | tt | 3.062 mA | 3.031 mA | −0.031 mA | **1.0 %** | 0.735 against 3.192 mA: 77.0 % | 31.05 / 0.011 mV |
 | ss | 2.628 mA | 2.517 mA | −0.111 mA | **4.4 %** | 0.713 against 2.700 mA: 73.6 % | 28.81 / 0.016 mV |
-| ff | FF_IDLE mA | FF_MIS mA | FF_STEPMA mA | **FF_STEP %** | 0.781 against 3.391 mA: 77.0 % | FF_FARIDLE mV |
+| ff | 3.212 mA | 3.266 mA | +0.054 mA | **1.7 %** | 0.781 against 3.391 mA: 77.0 % | 33.61 / 0.010 mV |
 
-The idle level is the front end's idle lift (fit_fe_lift_v 31.05 / 28.81 / FF_LIFT mV) and its peak to
+The idle level is the front end's idle lift (fit_fe_lift_v 31.05 / 28.81 / 33.61 mV) and its peak to
 peak the running pre-charge's coupling through the off switches: the idle load, in the predriver, does
 not touch the line (0.013 / 0.018 / 0.012 mV peak to peak before, $RUNS/tx/base_idle_C, with the
 front end's schematic). A negative step: the idle load draws a little more than the mission; the slow
@@ -137,7 +137,7 @@ The driver's energy per bit before and after is in cells/grs_predrv.md (Figures)
 
 The model's pad eye falls with the swing (208.8 / 173.7 / 220.4 mV at tt / ss / ff before); the rows
 ask at least 50 mV and 0.55 UI. The timing margin at 1e-12 (a stretch row of the model) reads 0.330 /
-0.213 / FF_TM UI at tt / ss / ff (0.331 / 0.214 / 0.261 before: the slow corner missed the stretch row
+0.213 / 0.260 UI at tt / ss / ff (0.331 / 0.214 / 0.261 before: the slow corner missed the stretch row
 before too).
 
 ### The blocks bench on the previous sizes (M5/M0 48 / 24 µm, no idle load; runs $RUNS/pump/blocks_C, C = tt, ss, ff)
