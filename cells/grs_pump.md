@@ -133,6 +133,14 @@ peak the running pre-charge's coupling through the off switches: the idle load, 
 not touch the line (0.013 / 0.018 / 0.012 mV peak to peak before, $RUNS/tx/base_idle_C, with the
 front end's schematic). A negative step: the idle load draws a little more than the mission; the slow
 corner's 4.4 % is the smaller swing of the 40 / 20 µm pre-charge (0.5 % with 48 / 24 µm, $RUNS/tx/v_r7/ss).
+Per clock period about the change (means over 1 ns from a CK rising edge, read from the same runs'
+tx_idle.txt with meas.supply_step): 3.07, 3.13, **2.11**, 2.93, 3.10 mA at tt for the periods from 28.52,
+29.52, 30.52, 31.52 and 32.52 ns (IDLE falls at 30.27 ns); 2.63, 2.66, **1.84**, 2.28, 2.56 mA at ss; 3.22,
+3.32, **2.33**, 3.25, 3.31 mA at ff. The mean does not step, but the first period after IDLE falls draws
+about one pump's charge less: IDLE fell in pump B's drive window, so B's first drive is short (it starts
+when IDLEB rises) and its restore in that period small, while the idle loads' last charges fell in the
+period before (reasoned from the phases; the nodes were not written apart). The same transient was
+there before, on top of the step (2.21 mA in the first UI after IDLE fell, docs/notes/tx-idle-supply-step.md).
 The driver's energy per bit before and after is in cells/grs_predrv.md (Figures).
 
 The model's pad eye falls with the swing (208.8 / 173.7 / 220.4 mV at tt / ss / ff before); the rows

@@ -21,3 +21,8 @@ switches that empties CS meets the line through M4 or M2. The idle current is no
 1.7 % of the mission current at tt / ss / ff (tx_idle_step_pct of the blocks bench, $RUNS/tx/blocks_C;
 cells/grs_pump.md has the table), and the far end's idle level and noise are those of before (31.0 mV
 against GRET with 0.011 mV peak to peak at tt).
+
+**Left.** The first clock period after IDLE falls still draws about one pump's charge less (2.11 mA
+between 3.07 and 2.93..3.10 mA at tt, 1.84 mA at ss, 2.33 mA at ff; cells/grs_pump.md): IDLE falls in one
+pump's drive window, so that pump's first drive is short (reasoned, not measured apart). A one-period
+dip, not a step; no row judges either.
