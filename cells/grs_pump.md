@@ -262,3 +262,10 @@ current and voltage at the channel's pad, so it carries the measured pads whatev
 Mismatch, layout and extraction (the cell is not drawn), the shared package supply (the design bench
 uses ideal supplies; the lane has it), aggressors switching on the design bench (the neighbours were
 quiet), and corners other than the three sign-off corners (no sf/fs, no 0 °C at ss or 110 °C at ff).
+
+On the committed sizes (M5/M0 40 / 20 µm, the predriver's idle load): the lane (its energy per bit, eye
+and sampling margin on these cells; the lane's figures above are of the 48 / 24 µm version), the pad-eye
+check (benches/padeye.toml), the offset bench (its idle transmitter now carries the idle load, which
+does not meet the line: the far end's idle level and noise on tx_idle.cir are those of before, 31.05 /
+0.011 mV at tt against 30.96 / 0.013 mV with the front end's schematic), the swing against CS and VDD,
+and IDLE rising (mission to idle).
