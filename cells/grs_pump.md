@@ -266,6 +266,7 @@ quiet), and corners other than the three sign-off corners (no sf/fs, no 0 °C at
 On the committed sizes (M5/M0 40 / 20 µm, the predriver's idle load): the lane (its energy per bit, eye
 and sampling margin on these cells; the lane's figures above are of the 48 / 24 µm version), the pad-eye
 check (benches/padeye.toml), the offset bench (its idle transmitter now carries the idle load, which
-does not meet the line: the far end's idle level and noise on tx_idle.cir are those of before, 31.05 /
-0.011 mV at tt against 30.96 / 0.013 mV with the front end's schematic), the swing against CS and VDD,
+does not meet the line: on tx_idle.cir with the front end's schematic the far end idles at 30.96 mV with
+0.013 mV peak to peak at tt with and without it, $RUNS/tx/v_e0/tt and $RUNS/tx/base_idle_tt; 31.05 /
+0.011 mV on the blocks bench), the swing against CS and VDD,
 and IDLE rising (mission to idle).
