@@ -54,7 +54,8 @@ it charges and empties in the pump's windows, as M5/M0 and the drive switches do
 1.009 against 1.001 pJ/b with the pump's previous sizes, $RUNS/tx/v_e0/tt against $RUNS/tx/base_idle_tt:
 PREB's 3 µm more of gate and the idle load's leakage).
 
-Sizes (the idle step against the mission current, in % of the mission current, on the tx_idle deck; runs
+Sizes (the idle step against the mission current, in % of the mission current, on the tx_idle deck run
+by a design configuration with every block's schematic, the front end's too; runs $RUNS/tx/r1_C and
 $RUNS/tx/v_NAME/C, the first sizes first):
 
 | variant | MR5 | MR6 | RPC's nfet on PREB | tt | ss | ff |
