@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Jiroa's bench script: the command benches `blocks` and `lane` of signoff/jiroa.toml.
 
-    python3 benches/jiroa_bench.py blocks   each block's figures (transmitter swing, driver current, return loss,
-                                            delay cell),
+    python3 benches/jiroa_bench.py blocks   each block's figures (transmitter swing, driver current, the driver
+                                            idle and in mission, return loss, delay cell),
                                             then the characterisation and fit of the model's parameters
     python3 benches/jiroa_bench.py ibis     the driver's held-voltage currents alone (benches/blocks/drv_iv.cir, also
                                             run by `blocks`), for the IBIS file's I-V tables
@@ -357,8 +357,9 @@ def driver_iv(env):
 
 
 def block_decks(env):
-    """The blocks' own figures that take minutes: the transmitter's swing, the driver current and the
-    delay cell alone, and the driver's held-voltage currents for the IBIS file."""
+    """The blocks' own figures that take minutes: the transmitter's swing, the driver current, the
+    driver idle and in mission (tx_idle), the delay cell alone, and the driver's held-voltage currents for
+    the IBIS file."""
     tx_swing(env)
     driver_current(env)
     tx_idle(env)
