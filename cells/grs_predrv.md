@@ -68,12 +68,13 @@ $RUNS/tx/v_NAME/C, the first sizes first):
 | r7 (kept) | 32 µm | 5 µm | 1 µm | 1.5 % | 0.5 % | 2.9 % |
 
 (the pump's pre-charge switches at 48 / 24 µm in these runs; with the committed 40 / 20 µm the figures
-are in the table of the blocks bench below). At ss the replica was short because it did not empty: CRT swung 0.78..1.70 V while
+are in cells/grs_pump.md, Figures). At ss the replica was short because it did not empty: CRT swung 0.78..1.70 V (r2) while
 CS swings 0.33..1.50 V in mission (docs/notes/tx-idle-replica-short-at-ss.md); a wider MR6 or a faster RPC
 fall empties it further. r7 was kept over r6: RPC's 1 µm nfet makes RDM's rise (the replica's dump start)
 follow PREB within one fast gate instead of a 0.5 µm device's slow fall, which moved the slow corner's
-figure by 10 % on its own (r3 against r7: CR aside, the same sizes). MR5 is a pfet like M5 and charges CR nearly to VDD in the
-window at every corner (CR's bottom is on VSS, so no M0 sits in series). RPB's inverter (nfet 4 / pfet
+figure by 10 % on its own (r3 against r7: CR aside, the same sizes). MR5 is a pfet like M5 and charged CR nearly to VDD in the
+window at ss (1.70 V of 1.71 V, r2; not written apart at tt and ff): CR's bottom is on VSS, so no M0 sits
+in series. RPB's inverter (nfet 4 / pfet
 6 µm) drives MR5's 32 µm; RDM's NOR2 (pfets 3 µm in series, nfets 1 µm) drives MR6's 5 µm; RPC's NOR2
 (pfets 2 µm, nfets 1 and 0.5 µm) drives both. Cw_CRT 10 fF (50 µm of wire from the replica to MR5 and
 MR6, estimated at 0.2 fF/µm). No lvt device in the idle load.
