@@ -263,10 +263,18 @@ Mismatch, layout and extraction (the cell is not drawn), the shared package supp
 uses ideal supplies; the lane has it), aggressors switching on the design bench (the neighbours were
 quiet), and corners other than the three sign-off corners (no sf/fs, no 0 °C at ss or 110 °C at ff).
 
-On the committed sizes (M5/M0 40 / 20 µm, the predriver's idle load): the lane (its energy per bit, eye
-and sampling margin on these cells; the lane's figures above are of the 48 / 24 µm version), the pad-eye
-check (benches/padeye.toml), the offset bench (its idle transmitter now carries the idle load, which
-does not meet the line: on tx_idle.cir with the front end's schematic the far end idles at 30.96 mV with
+The offset bench on the committed sizes, tt (`signoff sim signoff/jiroa.toml offset --corner tt --out
+$RUNS/tx/offset_tt`; the idle transmitter with its idle loads at the far end of the package line):
+samples 1..9 read 1.45..4.36 mV before trim and 0.32..0.68 mV after (row offset_trimmed: at most 8 mV);
+sample 10 had not ended when this was written. The samples are not those of benches/offset.md
+(its sample 2 read +5.10 / +5.39 mV before trim, here −0.60 / +3.40 mV): the idle load's twelve devices
+take their own mismatch draws, so every device after them in the deck draws other values (supposed from
+the kit's AGAUSS drawing in deck order; not checked further).
+
+On the committed sizes (M5/M0 40 / 20 µm, the predriver's idle load), not run: the lane (its energy per
+bit, eye and sampling margin on these cells; the lane's figures above are of the 48 / 24 µm version), the
+pad-eye check (benches/padeye.toml), the offset bench at ss and ff (its idle transmitter now carries the
+idle load, which does not meet the line: on tx_idle.cir with the front end's schematic the far end idles at 30.96 mV with
 0.013 mV peak to peak at tt with and without it, $RUNS/tx/v_e0/tt and $RUNS/tx/base_idle_tt; 31.05 /
 0.011 mV on the blocks bench), the swing against CS and VDD,
 and IDLE rising (mission to idle).
