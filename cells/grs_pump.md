@@ -265,8 +265,8 @@ quiet), and corners other than the three sign-off corners (no sf/fs, no 0 °C at
 
 The offset bench on the committed sizes, tt (`signoff sim signoff/jiroa.toml offset --corner tt --out
 $RUNS/tx/offset_tt`; the idle transmitter with its idle loads at the far end of the package line):
-samples 1..9 read 1.45..4.36 mV before trim and 0.32..0.68 mV after (row offset_trimmed: at most 8 mV);
-sample 10 had not ended when this was written. The samples are not those of benches/offset.md
+the 10 samples read 1.14..4.36 mV before trim and 0.32..0.68 mV after (row offset_trimmed, at most 8 mV:
+0.68 mV, sample 5; 0.58 mV worst in benches/offset.md's run). The samples are not those of benches/offset.md
 (its sample 2 read +5.10 / +5.39 mV before trim, here −0.60 / +3.40 mV): the idle load's twelve devices
 take their own mismatch draws, so every device after them in the deck draws other values (supposed from
 the kit's AGAUSS drawing in deck order; not checked further).
