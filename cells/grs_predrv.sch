@@ -6,7 +6,13 @@ S {}
 E {}
 T {grs_predrv: gates one grs_pump from its bit D and the clock phases CK, CKB. Ports D CK CKB IDLE PRE PREB DPOS DNEG VDD VSS.
 Drive while CK is high (DPOS = D, DNEG = not D), pre-charge while CK is low; D is stable through the CK-high window.
-IDLE high holds both drive gates low (pre-charge runs on): the transmitter's idle state.
+IDLE high holds both drive gates low (pre-charge runs on): the transmitter's idle state. Meanwhile the idle load
+(RPC = NOR2(PREB, IDLEB), RPB = not RPC, RDM = NOR2(RPC, IDLEB); CR cap_mim_m3_1 17.8 x 17.8 um = CS from CRT to VSS,
+MR5 pfet 32 CRT-VDD on RPB, MR6 nfet 5 CRT-VSS on RDM) charges CR while the pump pre-charges and empties it into
+VSS while the pump would drive: the rail sees about the pump's charge per period, so the supply current does not
+step when IDLE falls; nothing of it meets the line. grs_pump's ports are locked, so the load is a replica here.
+In mission IDLEB holds RPC, RDM low and RPB high: static. RPC's NOR2 pfets 2, nfets 1 (PREB) / 0.5; RPB's
+inverter 4 / 6; RDM's NOR2 pfets 3, nfets 1; Cw_CRT 10 fF (50 um). cells/grs_predrv.md gives the sizes' reasons.
 Logic (non-overlap by logic: each step waits for the final node of the step before it):
   PREB = NAND3(CKB, DPS, DNS), DPS = not DPOS, DNS = not DNEG: M5 turns on only when both drive gates are low.
   PRE  = not PREB: M0 turns on after M5 and off before M5 does, so PRE low implies PREB high.
@@ -22,10 +28,10 @@ Sizes (cells/grs_predrv.md has the loads and the measured timing), scaled to the
   NOR2 drivers (DPOS, DNEG): two series pfet 10/0.15 (2 fingers each) for the rise into the pump's gates
   (M4+M1 or M3+M2, 24 um, plus Miller); nfet_01v8_lvt 6 (2 fingers) on XP/XN for a fast fall (the end of
   the drive starts the pre-charge); lvt 0.5 on PRE (PRE only rises after the drive gate is already low).
-  PREB: pfet 16 (4 fingers) on CKB, a fast rise ends pre-charge; three lvt 10 (2 fingers) in series for the
-  fall into M5 (48 um); small pfets 1.0 on DPS and DNS. DNS, DPS drive the top of the stack so that the
+  PREB: pfet 14 (4 fingers) on CKB, a fast rise ends pre-charge; three lvt 9 (2 fingers) in series for the
+  fall into M5 (40 um); small pfets 1.0 on DPS and DNS. DNS, DPS drive the top of the stack so that the
   stack's inner nodes cannot share charge with PREB while a drive is on.
-  PRE inverter: lvt 8 (2 fingers) for a fast fall into M0 (24 um) and the NOR2 gates; pfet 8 (2 fingers).
+  PRE inverter: lvt 7 (2 fingers) for a fast fall into M0 (20 um) and the NOR2 gates; pfet 7 (2 fingers).
   NAND3: pfet 4 on CK for a fast XP/XN rise (end of drive); nfet 3 + 3 + 3 (IDLEB at the bottom); pfets 1
   on the data and on IDLEB. IDLE inverter 0.5 / 1.
   Data inverters 1 / 2. Sense inverters DPS, DNS: 2 / 4 (they are in the pre-charge start path).
@@ -83,32 +89,32 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 1180 0 0 0 {name=l46 lab=DPS}
 C {lab_pin.sym} 1220 30 0 0 {name=l47 lab=PREB}
 C {lab_pin.sym} 1220 0 0 0 {name=l48 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MPB2p L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MPB2p L=0.15 W=14 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 1380 0 0 0 {name=l50 lab=CKB}
 C {lab_pin.sym} 1420 30 0 0 {name=l51 lab=PREB}
 C {lab_pin.sym} 1420 0 0 0 {name=l52 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 200 0 0 {name=MPB0n L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 200 0 0 {name=MPB0n L=0.15 W=9 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 0 {name=l53 lab=PREB}
 C {lab_pin.sym} 980 200 0 0 {name=l54 lab=DNS}
 C {lab_pin.sym} 1020 230 0 0 {name=l55 lab=PB1}
 C {lab_pin.sym} 1020 200 0 0 {name=l56 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 300 0 0 {name=MPB1n L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 300 0 0 {name=MPB1n L=0.15 W=9 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 0 {name=l57 lab=PB1}
 C {lab_pin.sym} 980 300 0 0 {name=l58 lab=DPS}
 C {lab_pin.sym} 1020 330 0 0 {name=l59 lab=PB2}
 C {lab_pin.sym} 1020 300 0 0 {name=l60 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 400 0 0 {name=MPB2n L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 400 0 0 {name=MPB2n L=0.15 W=9 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 0 {name=l61 lab=PB2}
 C {lab_pin.sym} 980 400 0 0 {name=l62 lab=CKB}
 C {lab_pin.sym} 1020 430 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 1020 400 0 0 {name=l64 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MIPp L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MIPp L=0.15 W=7 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l65 lab=VDD}
 C {lab_pin.sym} 1580 0 0 0 {name=l66 lab=PREB}
 C {lab_pin.sym} 1620 30 0 0 {name=l67 lab=PRE}
 C {lab_pin.sym} 1620 0 0 0 {name=l68 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 200 0 0 {name=MIPn L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 200 0 0 {name=MIPn L=0.15 W=7 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 170 0 0 {name=l69 lab=PRE}
 C {lab_pin.sym} 1580 200 0 0 {name=l70 lab=PREB}
 C {lab_pin.sym} 1620 230 0 0 {name=l71 lab=VSS}
@@ -245,3 +251,69 @@ C {opin.sym} -300 -240 0 0 {name=p6 lab=DPOS}
 C {opin.sym} -300 -210 0 0 {name=p7 lab=DNEG}
 C {iopin.sym} -300 -180 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -300 -150 0 0 {name=p9 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4600 0 0 0 {name=MRA0p L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4620 -30 0 0 {name=l1001 lab=VDD}
+C {lab_pin.sym} 4580 0 0 0 {name=l1002 lab=IDLEB}
+C {lab_pin.sym} 4620 30 0 0 {name=l1003 lab=RA1}
+C {lab_pin.sym} 4620 0 0 0 {name=l1004 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 4600 100 0 0 {name=MRA1p L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4620 70 0 0 {name=l1005 lab=RA1}
+C {lab_pin.sym} 4580 100 0 0 {name=l1006 lab=PREB}
+C {lab_pin.sym} 4620 130 0 0 {name=l1007 lab=RPC}
+C {lab_pin.sym} 4620 100 0 0 {name=l1008 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 300 0 0 {name=MRA0n L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4620 270 0 0 {name=l1009 lab=RPC}
+C {lab_pin.sym} 4580 300 0 0 {name=l1010 lab=PREB}
+C {lab_pin.sym} 4620 330 0 0 {name=l1011 lab=VSS}
+C {lab_pin.sym} 4620 300 0 0 {name=l1012 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 300 0 0 {name=MRA1n L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4820 270 0 0 {name=l1013 lab=RPC}
+C {lab_pin.sym} 4780 300 0 0 {name=l1014 lab=IDLEB}
+C {lab_pin.sym} 4820 330 0 0 {name=l1015 lab=VSS}
+C {lab_pin.sym} 4820 300 0 0 {name=l1016 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 5000 0 0 0 {name=MRBp L=0.15 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5020 -30 0 0 {name=l1017 lab=VDD}
+C {lab_pin.sym} 4980 0 0 0 {name=l1018 lab=RPC}
+C {lab_pin.sym} 5020 30 0 0 {name=l1019 lab=RPB}
+C {lab_pin.sym} 5020 0 0 0 {name=l1020 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 300 0 0 {name=MRBn L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5020 270 0 0 {name=l1021 lab=RPB}
+C {lab_pin.sym} 4980 300 0 0 {name=l1022 lab=RPC}
+C {lab_pin.sym} 5020 330 0 0 {name=l1023 lab=VSS}
+C {lab_pin.sym} 5020 300 0 0 {name=l1024 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 5200 0 0 0 {name=MRC0p L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5220 -30 0 0 {name=l1025 lab=VDD}
+C {lab_pin.sym} 5180 0 0 0 {name=l1026 lab=IDLEB}
+C {lab_pin.sym} 5220 30 0 0 {name=l1027 lab=RC1}
+C {lab_pin.sym} 5220 0 0 0 {name=l1028 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 5200 100 0 0 {name=MRC1p L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5220 70 0 0 {name=l1029 lab=RC1}
+C {lab_pin.sym} 5180 100 0 0 {name=l1030 lab=RPC}
+C {lab_pin.sym} 5220 130 0 0 {name=l1031 lab=RDM}
+C {lab_pin.sym} 5220 100 0 0 {name=l1032 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 300 0 0 {name=MRC0n L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5220 270 0 0 {name=l1033 lab=RDM}
+C {lab_pin.sym} 5180 300 0 0 {name=l1034 lab=RPC}
+C {lab_pin.sym} 5220 330 0 0 {name=l1035 lab=VSS}
+C {lab_pin.sym} 5220 300 0 0 {name=l1036 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 5400 300 0 0 {name=MRC1n L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5420 270 0 0 {name=l1037 lab=RDM}
+C {lab_pin.sym} 5380 300 0 0 {name=l1038 lab=IDLEB}
+C {lab_pin.sym} 5420 330 0 0 {name=l1039 lab=VSS}
+C {lab_pin.sym} 5420 300 0 0 {name=l1040 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 5600 0 0 0 {name=MR5 L=0.15 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5620 -30 0 0 {name=l1041 lab=VDD}
+C {lab_pin.sym} 5580 0 0 0 {name=l1042 lab=RPB}
+C {lab_pin.sym} 5620 30 0 0 {name=l1043 lab=CRT}
+C {lab_pin.sym} 5620 0 0 0 {name=l1044 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 5600 300 0 0 {name=MR6 L=0.15 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5620 270 0 0 {name=l1045 lab=CRT}
+C {lab_pin.sym} 5580 300 0 0 {name=l1046 lab=RDM}
+C {lab_pin.sym} 5620 330 0 0 {name=l1047 lab=VSS}
+C {lab_pin.sym} 5620 300 0 0 {name=l1048 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5800 150 0 0 {name=CR model=cap_mim_m3_1 W=17.8 L=17.8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5800 120 0 0 {name=l1049 lab=CRT}
+C {lab_pin.sym} 5800 180 0 0 {name=l1050 lab=VSS}
+C {capa.sym} 6000 150 0 0 {name=Cw_CRT m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 6000 120 0 0 {name=l1051 lab=CRT}
+C {lab_pin.sym} 6000 180 0 0 {name=l1052 lab=VSS}

@@ -31,7 +31,9 @@ charge reaches the line within the drive. Here f = 2 GHz: each of the two pumps 
 place, below), inside a drive of about 400 ps: M4 (M3) starts in saturation with
 CTOP at VDD (its drain-source voltage is then above its gate overdrive; reasoned from the node voltages,
 not read from the device) and enters triode as CS empties, and CS keeps 0.32 V of its 1.77 V at the end
-of a drive at tt (0.47 V of 1.51 V at ss, 0.15 V of 1.93 V at ff). The swing therefore follows CS and VDD
+of a drive at tt (0.47 V of 1.51 V at ss, 0.15 V of 1.93 V at ff; these with the pre-charge at
+48 / 24 µm, the design bench's figures; on the committed 40 / 20 µm CS swings 1.69 → 0.23 V at tt and
+1.35 → 0.35 V at ss, 1.90 → 0.11 V at ff, by a probe of benches/blocks/tx_idle.cir, cells/grs_predrv.md). The swing therefore follows CS and VDD
 (tables below): nearly as an ideal pump at ff, half as much at tt, and at ss, where the pre-charge
 window limits how far CS charges, the switches' and pre-charge's speed still shares in it. The previous
 version (CS 3 pF, M3/M4 5.0/5.8 µm held in saturation) set the line
@@ -43,21 +45,22 @@ and the receiver terminates the line to ground. The eye through the package chan
 0.96..0.99 UI at every corner (figures below), so nothing asks for a termination at the transmitter.
 
 IDLE: grs_predrv holds both drive gates low while IDLE is high (netlists/grs_tx.spice); the pre-charge
-goes on, so CS stays charged (1.80..1.85 V at tt) and the first drive after IDLE falls is a full one.
-Measured (design bench $RUNS/pump/dev_idle.py, $RUNS/pump/idle_tt, tt, the transmitter's schematics, the front end's extraction; grs_tx_drv into
-the package channel and fe_wired, PRBS7, IDLE high until 20.17 ns): with IDLE high the far end rests at
-31.05 mV against GRET, the front end's idle lift (31.1 mV, `fit_fe_lift_v`), with 0.014 mV peak to peak
-of the running pre-charge's coupling (0.20 mV at the near end); after IDLE falls the first one reaches
-+137 mV at the far end (a settled run's level) and the eye is 182 mV × 0.98 UI. The driver's supply
-current is 0.74 mA idle against 3.19 mA in mission: the running pre-charge keeps CS full but draws no
-charge, so the current steps when IDLE falls (docs/notes/tx-idle-supply-step.md; not fixed).
+goes on, so CS stays charged and the first drive after IDLE falls is a full one. The pump itself then
+draws no charge (CS is never emptied), so the predriver carries an idle load: a replica of CS that it
+charges and empties into ground on the pump's phases while IDLE is high, so that the driver's supply
+current does not step when IDLE falls (cells/grs_predrv.md, section Idle load; it sits in the predriver
+because this cell's ports are locked: Blocks, grs_pump). Measured on benches/blocks/tx_idle.cir (the
+blocks bench, figures below): the idle current is within 1.0 / 4.4 / 1.7 % of the mission current at
+tt / ss / ff (0.74 mA against 3.19 mA at tt before), and the far end rests at the front end's idle lift
+with 0.01..0.02 mV peak to peak while idle.
 
 ## Sizes and why
 
 - **CS = 0.64 pF** (17.8 × 17.8 µm, 317 µm²; the kit's model gives 0.644 / 0.726 / 0.568 pF at tt / ss /
   ff, `fit_drv_cs_f` of the blocks bench). First estimate: a long run of ones carries 2 mA into the far
   end's 50 Ω for ±100 mV (200 mVpp), so 2 GHz · CS · (1.8 − 0.1) V ≈ 2 mA: CS ≈ 0.6 pF. Simulated: 17.8 µm
-  gives 203 mVpp at tt on the design bench (tables below) and on the blocks bench.
+  gives 203 mVpp at tt on the design bench (tables below) and on the blocks bench with the pre-charge at
+  48 / 24 µm, 196 mVpp with the committed 40 / 20 µm ($RUNS/tx/blocks_tt).
 - **M4, M1, M3, M2 = 12 µm each** (L 0.15, 3 fingers): the drive switches. Their triode resistance at full
   gate drive (an operating point of the device alone, 20 mV across it at the drive's middle: source at
   +0.15 V for M4, −0.3 V for M2) is 83 + 76 = 159 Ω for the positive path (M4 + M1) and 76 + 67 = 142 Ω for
@@ -70,11 +73,27 @@ charge, so the current steps when IDLE falls (docs/notes/tx-idle-supply-step.md;
   settled far-end levels sit at +136 / −68 mV about the front end's idle lift of +34 mV at tt (±102 mV;
   `tx_far_one_mv`, `tx_far_zero_mv` of the blocks bench), so no polarity needs the larger switch that the
   saturated design did.
-- **M5 = 48 µm pfet (12 fingers), M0 = 24 µm (6 fingers)**: pre-charge, in the window that the predriver
-  leaves (246..350 ps from ss to ff, cells/grs_predrv.md). CS reaches 1.77 / 1.51 / 1.93 V at tt / ss / ff
-  (VDD 1.8 / 1.71 / 1.89). At ss the pre-charge is the tighter of the two phases (it restores 1.04 V of
-  1.51 V in 250 ps); smaller switches (40 / 20 µm) or a lighter predriver cut the swing at ss to
-  164..168 mVpp on the design bench's first windows (docs/notes/tx-precharge-slow-corner-swing.md).
+- **M5 = 40 µm pfet (10 fingers), M0 = 20 µm (5 fingers)**: pre-charge, in the window that the predriver
+  leaves (cells/grs_predrv.md). At ss the pre-charge is the tighter of the two phases, and the switches'
+  size trades the slow corner's swing against the predrivers' energy, which is mostly these gates and the
+  gates that drive them. Measured on the tx_idle and tx_swing decks (design runs $RUNS/tx/v_NAME/C, the
+  predriver's PREB NAND3 and PRE inverter scaled with them; energy of the driver at tt, swing at ss):
+
+  | M5 / M0 | predriver scaled | driver pJ/b at tt (pumps + predrivers) | tx_swing at tt / ss |
+  |---|---|---|---|
+  | 48 / 24 µm (e0, before) | | 2.878 (1.869 + 1.009) | 203.7 / 187.9 mVpp |
+  | 40 / 24 µm (e4) | PREB only (14, 9 µm) | 2.782 (1.822 + 0.961) | 198.9 / 181.9 mVpp |
+  | **40 / 20 µm (e1, kept)** | PREB and PRE (14, 9, 7 µm) | 2.728 (1.797 + 0.931) | 196.1 / 176.7 mVpp |
+  | 40 / 20 µm (e2) | as e1, and the drive NOR2s' pfets 10 → 8 µm | 2.667 (1.762 + 0.905) | 191.5 / 170.7 mVpp |
+  | 36 / 18 µm (e3) | PREB and PRE (12, 8, 6 µm) | 2.603 (1.726 + 0.877) | 188.3 / 164.1 mVpp |
+
+  Each step saves about 0.013..0.016 pJ/b at tt for each mVpp that the slow corner loses: half of the
+  saving is the pumps' (a smaller swing carries less charge), half the predrivers'. 40 / 20 µm was kept:
+  it leaves 17 mVpp (10 %) above the row's 160 at ss, where e3 leaves 4 and e2 11, and its driver current
+  stays flat (5.38 % at ss, 3.01 % at ff against the row's 10 %, $RUNS/tx/v_e1c/ss, $RUNS/tx/v_e1f/ff).
+  An earlier attempt at 40 / 20 µm, with CS at 0.73..0.8 pF and a lighter pre-charge start path, had
+  left CS half charged at ss (docs/notes/tx-precharge-slow-corner-swing.md); with CS at 0.64 pF and the
+  start path kept (NOR2 pull-downs 6 µm, the PREB stack 9 µm) the window still charges CS at ss.
   M0 is the standard-Vt nfet_01v8, not lvt: it is the device whose gate sits at 0 V while CBOT is below
   ground in a negative drive, the paper's main leakage path (its higher-threshold choice). No lvt device
   is used in this cell.
@@ -88,7 +107,48 @@ charge, so the current steps when IDLE falls (docs/notes/tx-idle-supply-step.md;
 
 ## Figures
 
-### The sign-off bench: tx_swing (the transmitter's schematics, the front end's extraction; runs $RUNS/pump/blocks_C, C = tt, ss, ff)
+### The blocks bench on the committed sizes (the transmitter's schematics, the front end's extraction; runs $RUNS/tx/blocks_C, C = tt, ss, ff)
+
+`signoff sim signoff/jiroa.toml blocks --corner C --out $RUNS/tx/blocks_C`: M5/M0 40 / 20 µm, the
+predriver's idle load in place.
+
+| corner | tx_swing_mvpp (row: 160..240) | far end ones / zeros (against GRET) | near-end pad ones / zeros | driver_current_dev_pct (row: at most 10) | model's pad eye (rows model_eye_*_blocks) | drv_rsw_ohm |
+|---|---|---|---|---|---|---|
+| tt | **195.5 mVpp** | +131.4 / −64.1 mV | +149.0 / −80.6 mV | 4.50 % | 201.9 mV × 0.965 UI | 205 Ω |
+| ss | **176.4 mVpp** | +117.7 / −58.7 mV | +131.1 / −71.5 mV | 5.38 % | 161.5 mV × 0.946 UI | 338 Ω |
+| ff | **181.0 mVpp** | +127.7 / −53.4 mV | +144.1 / −69.7 mV | 3.02 % | 218.0 mV × 0.980 UI | 135 Ω |
+
+The idle state (benches/blocks/tx_idle.cir: the driver's supply current, predrivers and pumps, over 16
+periods with IDLE high and 63 periods of PRBS7 after it falls; the far end against GRET over the idle
+window):
+
+| corner | tx_idle_ma | tx_mission_ma | step (mission − idle) | tx_idle_step_pct | before (no idle load, $RUNS/tx/base_idle_C) | far end idle, level / peak to peak |
+|---|---|---|---|---|---|---|
+| tt | 3.062 mA | 3.031 mA | −0.031 mA | **1.0 %** | 0.735 against 3.192 mA: 77.0 % | 31.05 / 0.011 mV |
+| ss | 2.628 mA | 2.517 mA | −0.111 mA | **4.4 %** | 0.713 against 2.700 mA: 73.6 % | 28.81 / 0.016 mV |
+| ff | 3.212 mA | 3.266 mA | +0.054 mA | **1.7 %** | 0.781 against 3.391 mA: 77.0 % | 33.61 / 0.010 mV |
+
+The idle level is the front end's idle lift (fit_fe_lift_v 31.05 / 28.81 / 33.61 mV) and its peak to
+peak the running pre-charge's coupling through the off switches: the idle load, in the predriver, does
+not touch the line (0.013 / 0.018 / 0.012 mV peak to peak before, $RUNS/tx/base_idle_C, with the
+front end's schematic). A negative step: the idle load draws a little more than the mission; the slow
+corner's 4.4 % is the smaller swing of the 40 / 20 µm pre-charge (0.5 % with 48 / 24 µm, $RUNS/tx/v_r7/ss).
+Per clock period about the change (means over 1 ns from a CK rising edge, read from the same runs'
+tx_idle.txt with meas.supply_step): 3.07, 3.13, **2.11**, 2.93, 3.10 mA at tt for the periods from 28.52,
+29.52, 30.52, 31.52 and 32.52 ns (IDLE falls at 30.27 ns); 2.63, 2.66, **1.84**, 2.28, 2.56 mA at ss; 3.22,
+3.32, **2.33**, 3.25, 3.31 mA at ff. The mean does not step, but the first period after IDLE falls draws
+about one pump's charge less: IDLE fell in pump B's drive window, so B's first drive is short (it starts
+when IDLEB rises) and its restore in that period small, while the idle loads' last charges fell in the
+period before (reasoned from the phases; the nodes were not written apart). The same transient was
+there before, on top of the step (2.21 mA in the first UI after IDLE fell, docs/notes/tx-idle-supply-step.md).
+The driver's energy per bit before and after is in cells/grs_predrv.md (Figures).
+
+The model's pad eye falls with the swing (208.8 / 173.7 / 220.4 mV at tt / ss / ff before); the rows
+ask at least 50 mV and 0.55 UI. The timing margin at 1e-12 (a stretch row of the model) reads 0.330 /
+0.213 / 0.260 UI at tt / ss / ff (0.331 / 0.214 / 0.261 before: the slow corner missed the stretch row
+before too).
+
+### The blocks bench on the previous sizes (M5/M0 48 / 24 µm, no idle load; runs $RUNS/pump/blocks_C, C = tt, ss, ff)
 
 benches/blocks/tx_swing.cir: grs_tx_drv (IDLE low) into the package channel (channel/pkg_channel.spice,
 pads included) and the receiver front end fe_wired at the far end; 16-bit runs of ones and zeros; the
@@ -107,7 +167,7 @@ on its own supply, PRBS7) averages 3.19 / 2.70 / 3.39 mA at tt / ss / ff: 2.87 /
 driver. Its per-UI deviation rose from 3.0..3.8 % (the saturated design) to 3.0..6.1 %: the charge a drive
 leaves in CS depends a little on the bits before it, and the next pre-charge restores it.
 
-### Swing against CS and VDD (design bench, the transmitter's schematics, the front end's extraction)
+### Swing against CS and VDD (design bench on the previous sizes, M5/M0 48 / 24 µm; the transmitter's schematics, the front end's extraction)
 
 Design bench $RUNS/pump/dev.py (not committed): grs_tx_drv's predrivers (the committed grs_predrv)
 and two copies of grs_pump with the committed sizes but CS, into the package channel and fe_wired as in
@@ -144,7 +204,7 @@ pre-charge also speed up with VDD (their gate drive is VDD), so CS charges furth
 at tt 1.8 %, at ss, where the pre-charge window limits CS, 2.8 % per %. At the slow corner's own 1.71 V the
 row holds with 28 mV to spare; at 1.62 V it would sit on the limit.
 
-### Through the package channel (design bench, final sizes; runs $RUNS/pump/tab_cs_C, variant cs178)
+### Through the package channel (design bench on the previous sizes, M5/M0 48 / 24 µm; runs $RUNS/pump/tab_cs_C, variant cs178)
 
 | corner | swing (settled) | far-end eye height × width | CS at the end of pre-charge / of a drive | near-end peak | pumps / predrivers energy |
 |---|---|---|---|---|---|
@@ -160,7 +220,7 @@ than the settled swing: each drive's exponential dump peaks early in the bit. Th
 7.34 pJ/b for the previous design (its CI run), with the receiver's eye 207.5 mV × 0.963 UI (170.0 mV ×
 0.953 UI before), 0 errors in 281 bits and a sampling margin of 0.44 UI (0.428 before).
 
-### The model's source (blocks bench fit, benches/characterise.md)
+### The model's source (blocks bench fit on the previous sizes, M5/M0 48 / 24 µm, benches/characterise.md)
 
 The model's Driver is a source behind Zs = 1/(f·CS) + drv_rsw_ohm with f = drv_f_hz = 2 GHz. drv_rsw_ohm
 is measured where the switches work, in the middle of pump A's drives in the package channel (the
@@ -202,3 +262,19 @@ current and voltage at the channel's pad, so it carries the measured pads whatev
 Mismatch, layout and extraction (the cell is not drawn), the shared package supply (the design bench
 uses ideal supplies; the lane has it), aggressors switching on the design bench (the neighbours were
 quiet), and corners other than the three sign-off corners (no sf/fs, no 0 °C at ss or 110 °C at ff).
+
+The offset bench on the committed sizes, tt (`signoff sim signoff/jiroa.toml offset --corner tt --out
+$RUNS/tx/offset_tt`; the idle transmitter with its idle loads at the far end of the package line):
+the 10 samples read 1.14..4.36 mV before trim and 0.32..0.68 mV after (row offset_trimmed, at most 8 mV:
+0.68 mV, sample 5; 0.58 mV worst in benches/offset.md's run). The samples are not those of benches/offset.md
+(its sample 2 read +5.10 / +5.39 mV before trim, here −0.60 / +3.40 mV): the idle load's twelve devices
+take their own mismatch draws, so every device after them in the deck draws other values (supposed from
+the kit's AGAUSS drawing in deck order; not checked further).
+
+On the committed sizes (M5/M0 40 / 20 µm, the predriver's idle load), not run: the lane (its energy per
+bit, eye and sampling margin on these cells; the lane's figures above are of the 48 / 24 µm version), the
+pad-eye check (benches/padeye.toml), the offset bench at ss and ff (its idle transmitter now carries the
+idle load, which does not meet the line: on tx_idle.cir with the front end's schematic the far end idles at 30.96 mV with
+0.013 mV peak to peak at tt with and without it, $RUNS/tx/v_e0/tt and $RUNS/tx/base_idle_tt; 31.05 /
+0.011 mV on the blocks bench), the swing against CS and VDD,
+and IDLE rising (mission to idle).
