@@ -182,15 +182,16 @@ model's FFT on its 1 ps grid), same parameters, same package channel, PRBS7 vict
 noiseless, both measured by benches/meas.py `eye`; 32 samples a UI; the receiver run without the aperture
 (the C++ model's pad output has none), and with it as shipped. From the model (not the transistor lane).
 
-Runs: $RUNS/int/blocks_tt, blocks_ss, blocks_ff (the blocks bench at each corner, schematic with the
-extracted front end: these sources' driver, front end and slicer; the runs from which gen_ibis.py wrote
-the committed files). Command: `python3 model/ami/eye_compare.py --params RUN/model/params.txt --bits 600 --aperture`.
+Runs: $RUNS/tx/blocks_tt, blocks_ss, blocks_ff (the blocks bench at each corner, schematic with the
+extracted front end: these sources' driver, with the pre-charge switches of 40 / 20 um and the idle
+replica, front end and slicer; the runs from which gen_ibis.py wrote the committed files). Command:
+`python3 model/ami/eye_compare.py --params RUN/model/params.txt --bits 600 --aperture`.
 
 | corner | C++ model: height, width | AMI, no aperture: height, width | difference | AMI with the aperture: height, width | sampling phase (no aperture / with) |
 |---|---|---|---|---|---|
-| tt | 1037.6 mV, 0.9803 UI | 1036.2 mV, 0.9801 UI | -0.13 %, -0.01 % | 1033.7 mV, 0.9799 UI | 0.359 / 0.453 UI (eye's best delay 0.374 UI) |
-| ss | 765.7 mV, 0.9540 UI | 762.9 mV, 0.9535 UI | -0.37 %, -0.04 % | 757.6 mV, 0.9527 UI | 0.547 / 0.672 UI (0.532 UI) |
-| ff | 1126.9 mV, 0.9934 UI | 1124.7 mV, 0.9931 UI | -0.20 %, -0.04 % | 1122.8 mV, 0.9930 UI | 0.203 / 0.297 UI (0.188 UI) |
+| tt | 1002.8 mV, 0.9807 UI | 1001.0 mV, 0.9806 UI | -0.18 %, -0.01 % | 998.6 mV, 0.9803 UI | 0.359 / 0.453 UI (eye's best delay 0.374 UI) |
+| ss | 711.5 mV, 0.9554 UI | 709.8 mV, 0.9550 UI | -0.25 %, -0.05 % | 705.6 mV, 0.9541 UI | 0.516 / 0.641 UI (0.530 UI) |
+| ff | 1113.9 mV, 0.9935 UI | 1111.3 mV, 0.9933 UI | -0.24 %, -0.02 % | 1109.4 mV, 0.9932 UI | 0.203 / 0.297 UI (0.188 UI) |
 
 At a sample interval that is no whole fraction of the UI (23.7 samples a UI, tt, the fit of the
 previous pump): 848.3 mV, 0.9751 UI (-1.07 %, -0.13 %: the AMI eye is read between coarser samples;
