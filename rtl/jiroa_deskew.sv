@@ -60,8 +60,9 @@
 //   - every code passing: code 15 (the eye is wider than the range);
 // rounded to the nearer code (halves up), within 0..31; a measured U stands for both bounds.
 // FAIL_CODE and the flag when no code passed.
-// Time: 32 * (settle + 2 + words) + 2 * NB + 1 word clocks from the start (2,273 with the defaults,
-// settle 4 and words 64).
+// Time: 32 * (settle + 2 + words) + 7 * NB + 1 word clocks from the start (2,353 with the defaults,
+// settle 4 and words 64): after the sweep each bit takes 3 clocks to measure and 4 to place, so that
+// the slow corner's 8 ns word clock holds each step (docs/notes/flow-deskew-setup.md).
 module jiroa_deskew #(
   parameter int NB = 16,
   parameter logic [4:0] FAIL_CODE = 5'd16,
@@ -114,15 +115,14 @@ module jiroa_deskew #(
   assign u_lo     = u_seen ? u : U_LO;
   assign u_hi     = u_seen ? u : U_HI;
 
-  // ---- the bit idx's edges (shared by the measure and the place steps)
+  // ---- the bit idx's edges (shared by the measure and the place steps), registered in each bit's
+  // first clock (ph 0) so that the 16-way choice and the arithmetic after it fall in separate clocks:
+  // in one clock, choice, subtraction and comparison took 10.1 ns at the slow corner (8 ns period).
+  // Each bit then takes 3 clocks in S_MEAS (ph 0: edges; ph 1: its pair and closure; ph 2: u and the
+  // smallest closure) and 4 in S_PLACE (ph 0: edges; ph 1: w; ph 2: h; ph 3: the code).
+  logic [1:0] ph;
   logic [1:0] ne_i, nl_i;
   logic [4:0] e1_i, e2_i, l1_i, l2_i;
-  assign ne_i = ne[idx];
-  assign nl_i = nl[idx];
-  assign e1_i = e1[idx];
-  assign e2_i = e2[idx];
-  assign l1_i = l1[idx];
-  assign l2_i = l2[idx];
 
   // its pair (one UI) and its closure
   logic       pair_ok, clos_ok;
@@ -135,9 +135,12 @@ module jiroa_deskew #(
     clos_ok = ne_i != 2'd0 && nl_i != 2'd0 && l1_i < e1_i;
     clos    = {1'b0, e1_i} - {1'b0, l1_i} - 6'd1;
   end
+  logic       pair_ok_q, clos_ok_q;   // the same, registered at ph 1
+  logic [5:0] pair_q, clos_q;
 
   // its code (header), in half codes, signed
   logic signed [8:0] h, w;
+  logic signed [8:0] w_q, h_q;   // w registered at ph 1, h at ph 2
   logic              whole;
   logic [4:0]        lx;
   logic [4:0]        centre;
@@ -150,7 +153,7 @@ module jiroa_deskew #(
     lx    = l1_i;
     if (ne_i != 2'd0 && nl_i != 2'd0 && l1_i >= e1_i) begin whole = 1'b1; lx = l1_i; end
     else if (ne_i != 2'd0 && nl_i == 2'd2 && l2_i >= e1_i) begin whole = 1'b1; lx = l2_i; end
-    w = 9'(u_lo) - 9'(g_est);
+    w = w_q;                               // 9'(u_lo) - 9'(g_est), registered at ph 1
     if (ne_i == 2'd0 && nl_i == 2'd0)      h = 9'sd31;
     else if (whole)                        h = 9'(e1_i) + 9'(lx);
     else if (ne_i != 2'd0 && nl_i != 2'd0) begin           // cut by both ends
@@ -160,8 +163,8 @@ module jiroa_deskew #(
     else if (nl_i != 2'd0)                 h = 9'(l1_i) + 9'(l1_i) + 9'sd1 - w;
     else                                   h = 9'(e1_i) + 9'(e1_i) - 9'sd1 + w;
   end
-  logic signed [8:0] hr;      // halves up
-  assign hr     = h + 9'sd1;
+  logic signed [8:0] hr;         // halves up
+  assign hr     = h_q + 9'sd1;
   assign centre = (hr < 9'sd0) ? 5'd0 : (hr > 9'sd63) ? 5'd31 : hr[5:1];
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -177,10 +180,14 @@ module jiroa_deskew #(
       pv     <= '0;
       found  <= '0;
       idx    <= '0;
+      ph     <= '0;
       u      <= '0;
       u_seen <= 1'b0;
       g_min  <= '0;
       g_seen <= 1'b0;
+      ne_i <= '0; nl_i <= '0; e1_i <= '0; e2_i <= '0; l1_i <= '0; l2_i <= '0;
+      pair_q <= '0; pair_ok_q <= 1'b0; clos_q <= '0; clos_ok_q <= 1'b0;
+      w_q <= '0; h_q <= '0;
       for (int k = 0; k < NB; k++) begin
         ne[k] <= '0; nl[k] <= '0; e1[k] <= '0; e2[k] <= '0; l1[k] <= '0; l2[k] <= '0;
       end
@@ -234,6 +241,7 @@ module jiroa_deskew #(
           wcnt <= '0;
           if (c == 5'd31) begin
             idx <= '0;
+            ph  <= '0;
             st  <= S_MEAS;
           end else begin
             c      <= c + 5'd1;
@@ -242,28 +250,54 @@ module jiroa_deskew #(
             st     <= S_SETTLE;
           end
         end
-        S_MEAS: begin  // the codes per UI and the smallest closure, one bit a clock
-          if (pair_ok && (!u_seen || pair > u)) begin
-            u      <= pair;
-            u_seen <= 1'b1;
+        S_MEAS: begin  // the codes per UI and the smallest closure, one bit in 3 clocks
+          if (ph == 2'd0) begin
+            ne_i <= ne[idx]; nl_i <= nl[idx]; e1_i <= e1[idx]; e2_i <= e2[idx]; l1_i <= l1[idx]; l2_i <= l2[idx];
+            ph   <= 2'd1;
+          end else if (ph == 2'd1) begin
+            pair_q <= pair; pair_ok_q <= pair_ok; clos_q <= clos; clos_ok_q <= clos_ok;
+            ph     <= 2'd2;
+          end else begin
+            if (pair_ok_q && (!u_seen || pair_q > u)) begin
+              u      <= pair_q;
+              u_seen <= 1'b1;
+            end
+            if (clos_ok_q && (!g_seen || clos_q < g_min)) begin
+              g_min  <= clos_q;
+              g_seen <= 1'b1;
+            end
+            ph <= 2'd0;
+            if (idx == KW'(NB - 1)) begin
+              idx <= '0;
+              st  <= S_PLACE;
+            end else idx <= idx + 1'b1;
           end
-          if (clos_ok && (!g_seen || clos < g_min)) begin
-            g_min  <= clos;
-            g_seen <= 1'b1;
-          end
-          if (idx == KW'(NB - 1)) begin
-            idx <= '0;
-            st  <= S_PLACE;
-          end else idx <= idx + 1'b1;
         end
-        S_PLACE: begin  // bit idx's code loads in the next clock
-          code        <= found[idx] ? centre : FAIL_CODE;
-          load_q[idx] <= 1'b1;
-          flag[idx]   <= !found[idx];
-          if (idx == KW'(NB - 1)) begin
-            done <= 1'b1;
-            st   <= S_IDLE;
-          end else idx <= idx + 1'b1;
+        S_PLACE: begin  // bit idx's code, in 4 clocks; it loads in the clock after the last
+          case (ph)
+            2'd0: begin
+              ne_i <= ne[idx]; nl_i <= nl[idx]; e1_i <= e1[idx]; e2_i <= e2[idx]; l1_i <= l1[idx]; l2_i <= l2[idx];
+              ph   <= 2'd1;
+            end
+            2'd1: begin
+              w_q <= 9'(u_lo) - 9'(g_est);
+              ph  <= 2'd2;
+            end
+            2'd2: begin
+              h_q <= h;
+              ph  <= 2'd3;
+            end
+            default: begin
+              code        <= found[idx] ? centre : FAIL_CODE;
+              load_q[idx] <= 1'b1;
+              flag[idx]   <= !found[idx];
+              ph          <= 2'd0;
+              if (idx == KW'(NB - 1)) begin
+                done <= 1'b1;
+                st   <= S_IDLE;
+              end else idx <= idx + 1'b1;
+            end
+          endcase
         end
         default: st <= S_IDLE;
       endcase

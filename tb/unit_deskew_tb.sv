@@ -57,9 +57,9 @@ module unit_deskew_tb;
     check(dly[2] == 5'(e2), {name, "_bit2"}, $sformatf("code %0d, expected %0d", dly[2], e2));
     check(flag == ef, {name, "_flags"}, $sformatf("%b, expected %b", flag, ef));
     check(ui_codes == 6'(eu), {name, "_ui"}, $sformatf("%0d codes per UI, expected %0d", ui_codes, eu));
-    // every bit at once: 32 codes of (settle + 2 + words) clocks, then a clock a bit to measure and
-    // one to place, and the start clock
-    check(n == 32 * (1 + 2 + 3) + 2 * NB + 1, {name, "_time"}, $sformatf("%0d clocks", n));
+    // every bit at once: 32 codes of (settle + 2 + words) clocks, then 3 clocks a bit to measure and
+    // 4 to place, and the start clock
+    check(n == 32 * (1 + 2 + 3) + 7 * NB + 1, {name, "_time"}, $sformatf("%0d clocks", n));
   endtask
 
   initial begin

@@ -242,9 +242,11 @@ fits at tt, ss and ff: the codes per UI cannot be measured there, docs/notes/log
 with U_LO = 24 codes per UI for an unseen late wall and U_HI = 27 for an unseen early wall. No code
 passing raises the bit's DSK_FLAG and sets code 16. The rule and its cases are in the module's
 header and docs/interfaces.md. Codes run 0..31 once, with no wrap-around. Time: 32 × (DSK_SETTLE + 2 +
-DSK_WORDS) + 2 × 16 + 1 = 2,273 word clocks with the defaults (DSK_WORDS 64: with 32 the passing
-run's late edge sat one code wide of the 1e-12 window at ss); TO_DESKEW's default, 24576, covers it.
-A bring-up from reset to MISSION takes about 3,630 word clocks on the model (tb/README.md).
+DSK_WORDS) + 7 × 16 + 1 = 2,353 word clocks with the defaults (DSK_WORDS 64: with 32 the passing
+run's late edge sat one code wide of the 1e-12 window at ss; after the sweep each bit takes 3 clocks
+to measure and 4 to place, each step's arithmetic in a clock of its own for the slow corner's timing:
+docs/notes/flow-deskew-setup.md); TO_DESKEW's default, 24576, covers it. A bring-up from reset to
+MISSION takes about 3,710 word clocks on the model (3,630 before the steps were split; tb/README.md).
 
 **PRBS** (`jiroa_prbs`): PRBS7 x^7 + x^6 + 1 and PRBS31 x^31 + x^28 + 1, 16 bits a word clock,
 bit 0 first. One generator; bit k sends x[n] xor x[n-k], the same sequence at another phase

@@ -1,0 +1,22 @@
+# The routed logic missed setup at the slow corner after the deskew measured the codes per UI
+
+**Seen (measured).** The flow bench on the sources with the all-bits deskew and the
+successive-approximation offset search (`signoff sim signoff/jiroa.toml flow --out $RUNS/int2/flow`,
+routed logic, sky130hd) met every row but flow_setup_slow: -2.597 ns at ss_100C_1v60 (hold +0.278,
+fast corner +2.034 / +0.104 ns, no route or antenna violation; 19,328 cells, 3,172 flops). The three
+violating paths (timing_slow.log of that run) start at u_dsk.idx and end at u_dsk.u (-2.597, -2.588 ns)
+and u_dsk.code (-2.494 ns): the bit index chooses that bit's edges out of 16 (a mux4 and a mux2, 2.1 ns
+from the clock), then the subtraction for its pair of edges and the comparison with U_MIN and with the
+stored U (a ripple of five maj3 cells, 3.4 ns), then the register's enable, 11.86 ns after the clock's
+1.74 ns latency against an 8 ns period; the place step's path (the choice, w = U - closure, h and its
+clamp) is as long.
+
+**Cause.** Each bit's measure step and place step did the choice and all its arithmetic in one word
+clock (jiroa_deskew S_MEAS, S_PLACE, a bit a clock).
+
+**Fix.** The chosen bit's edges are registered first, and the arithmetic after them is cut by
+registers: S_MEAS takes 3 clocks a bit (edges; the pair and the closure; U and the smallest closure),
+S_PLACE 4 (edges; w; h; the code). The codes chosen do not change (tb/unit_deskew_tb.sv: the same
+expected codes; its time check is now 32 (settle + 2 + words) + 7 NB + 1 clocks); the deskew takes 80
+word clocks more (2,353 with the defaults). The flow and the blocks bench were re-run in the CI run of
+these sources (README.md names it).
