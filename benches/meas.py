@@ -492,6 +492,20 @@ def per_ui_deviation_pct(t, i, ui, t_start, n_ui):
 # 6b. Settled swing of a driven line
 
 
+def _window_mean(t, v, a, b, who, name):
+    """The time average of the piecewise-linear v(t) over [a, b] (trapezoidal integral / length), for
+    the function `who`'s window `name`: a and b finite, inside the data, at least MIN_SAMPLES_PER_WINDOW
+    samples in it; else MeasureError."""
+    _scalar(a, f"{name} window start")
+    _scalar(b, f"{name} window stop")
+    _check_window(t, a, b, f"{who} ({name})")
+    inside = int(np.count_nonzero((t >= a) & (t <= b)))
+    if inside < MIN_SAMPLES_PER_WINDOW:
+        raise MeasureError(f"{who}: the {name} window [{a}, {b}] s holds {inside} samples, "
+                           f"need {MIN_SAMPLES_PER_WINDOW}")
+    return float(_integral(t, v, a, b)) / (b - a)
+
+
 class SettledSwing(NamedTuple):
     swing_v: float  # mean level of the ones' windows minus that of the zeros' windows, V
     one_v: float  # mean level over the ones' windows, V
@@ -524,14 +538,7 @@ def settled_swing(t, v, ones, zeros, settled_pct=1.0):
             raise MeasureError(f"settled_swing: no window of {name}")
         got = []
         for a, b in windows:
-            _scalar(a, f"{name} window start")
-            _scalar(b, f"{name} window stop")
-            _check_window(t, a, b, f"settled_swing ({name})")
-            inside = int(np.count_nonzero((t >= a) & (t <= b)))
-            if inside < MIN_SAMPLES_PER_WINDOW:
-                raise MeasureError(f"settled_swing: the {name} window [{a}, {b}] s holds {inside} samples, "
-                                   f"need {MIN_SAMPLES_PER_WINDOW}")
-            got.append(float(_integral(t, v, a, b)) / (b - a))
+            got.append(_window_mean(t, v, a, b, "settled_swing", name))
         levels[name] = got
     one, zero = float(np.mean(levels["ones"])), float(np.mean(levels["zeros"]))
     swing = one - zero
@@ -573,14 +580,7 @@ def supply_step(t, i, idle, mission):
             a, b = (float(x) for x in window)
         except (TypeError, ValueError):
             raise MeasureError(f"supply_step: the {name} window is not a (start, stop) pair") from None
-        _scalar(a, f"{name} window start")
-        _scalar(b, f"{name} window stop")
-        _check_window(t, a, b, f"supply_step ({name})")
-        inside = int(np.count_nonzero((t >= a) & (t <= b)))
-        if inside < MIN_SAMPLES_PER_WINDOW:
-            raise MeasureError(f"supply_step: the {name} window [{a}, {b}] s holds {inside} samples, "
-                               f"need {MIN_SAMPLES_PER_WINDOW}")
-        got[name] = (a, b, float(_integral(t, i, a, b)) / (b - a))
+        got[name] = (a, b, _window_mean(t, i, a, b, "supply_step", name))
     (ia, ib, idle_a), (ma, mb, mission_a) = got["idle"], got["mission"]
     if ia < mb and ma < ib:
         raise MeasureError(f"supply_step: the windows [{ia}, {ib}] and [{ma}, {mb}] s overlap")
