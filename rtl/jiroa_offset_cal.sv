@@ -72,6 +72,8 @@ module jiroa_offset_cal #(
   logic [7:0]        left [NB];  // ones still needed to pass N/2
   logic [NB-1:0]     qs;         // the decisions of the slicers under search
   logic [NB-1:0]     load;
+  logic [7:0]        half;       // N/2 + 1: the ones a trial needs to keep its bit
+  assign half = {1'b0, n_dec[7:1]} + 8'd1;
 
   assign busy = (st != S_IDLE);
 
@@ -129,11 +131,14 @@ module jiroa_offset_cal #(
           load       <= '1;          // the first trial's code (s = 0) to every even slicer
           range_flag <= '0;
           wcnt       <= '0;
+          for (int k = 0; k < NB; k++) left[k] <= half;
           st         <= S_SETTLE;
         end
+        // left is loaded on each entry into S_SETTLE (it is not read there), not on the settle compare:
+        // that compare drove the enables of all NB x 8 left registers and missed the slow corner's
+        // setup by 0.28 ns (docs/notes/flow-deskew-setup.md)
         S_SETTLE: if (wcnt >= settle) begin
           wcnt <= '0;
-          for (int k = 0; k < NB; k++) left[k] <= {1'b0, n_dec[7:1]} + 8'd1;
           st <= S_COUNT;
         end else wcnt <= wcnt + 1'b1;
         S_COUNT: begin
@@ -149,6 +154,7 @@ module jiroa_offset_cal #(
           load <= '1;                // the next trial's codes, or the results
           if (b != '0) begin
             b  <= b - 1'b1;
+            for (int k = 0; k < NB; k++) left[k] <= half;
             st <= S_SETTLE;
           end else begin
             fin <= 1'b1;
@@ -162,7 +168,10 @@ module jiroa_offset_cal #(
             odd  <= 1'b1;
             fin  <= 1'b0;
             b    <= BW'(TW - 1);
-            for (int k = 0; k < NB; k++) u[k] <= '0;
+            for (int k = 0; k < NB; k++) begin
+              u[k]    <= '0;
+              left[k] <= half;
+            end
             load <= '1;
             st   <= S_SETTLE;
           end else begin

@@ -20,3 +20,15 @@ S_PLACE 4 (edges; w; h; the code). The codes chosen do not change (tb/unit_deske
 expected codes; its time check is now 32 (settle + 2 + words) + 7 NB + 1 clocks); the deskew takes 80
 word clocks more (2,353 with the defaults). The flow and the blocks bench were re-run in the CI run of
 these sources (README.md names it).
+
+**Seen next (measured).** The flow on the split deskew (`signoff sim signoff/jiroa.toml flow --out
+$RUNS/int3/flow`) closed the deskew's paths but missed flow_setup_slow by -0.283 ns (hold +0.305, fast
+corner +2.072 / +0.118 ns): three paths from the CAL_SETTLE register through the offset search's settle
+compare (an 8-bit ripple, 5.8 ns) into the enables of the 16 slicers' `left` counters (fanout buffered,
+2 ns more), 9.57 ns against 9.57 ns less setup.
+
+**Fix.** jiroa_offset_cal loads `left` on each entry into its settle phase (it is not read there)
+instead of on the settle compare's clock; the compare now drives only the state. The search's trials,
+codes and time are unchanged (tb/unit_offset_tb.sv and the logic bench pass as before: 23 cases, 0
+failures, 3,706 word clocks to mission on the nominal case; $RUNS/int4/logic). The flow on this change
+ran in the CI run of these sources (README.md names it).
