@@ -52,95 +52,112 @@ extraction of the drawn receiver front end grs_rx_fe, capacitance only, in place
 the fe row from the **extracted** front end alone; the channel rows from the **model of the package**;
 the rows marked model from the C++ model on parameters fitted at that corner to those block runs;
 the flow rows from the **routed logic** (OpenROAD, sky130hd). The figures below are from the CI
-sign-off run of the sources one commit before these (`.ci/run` on a clean clone with an empty HOME:
-`make test` 490 passed (489 on these sources, run apart: the one test of the removed latch hold went
-with it), `SIGNOFF PASS` on signoff/grs_rx_fe.toml, and on signoff/jiroa.toml the 26 rows of every
-bench but the lane met in a spec check of 3,311 s, its faults check caught both planted faults (825 s); its verdict on jiroa.toml was SIGNOFF FAIL, from the lane rows alone; 73 minutes and 355 CPU-minutes with other runs beside it), except the
-lane's rows: that commit's lane deck held the slicers' latches for its operating point and failed to start at
-ff, so the lane rows come from the lane bench of these sources run alone at each corner
-(`signoff sim signoff/jiroa.toml lane --corner C --out $RUNS/v/lane_C` on a clean clone; schematic,
-extracted front end). A row not met at every corner stands in signoff/pending; a stretch row is
-printed and gates nothing.
+sign-off run (`.ci/run` on a clean clone with an empty HOME and ../shared read-only, of the sources one commit before these, which differ from them only in docs, plots, notes and signoff/pending: `make test` 541 passed, `SIGNOFF PASS` on signoff/grs_rx_fe.toml; on signoff/jiroa.toml 37 of 38 rows met in a spec check of 3,599 s, its faults check caught both planted faults (955 s), and its verdict was SIGNOFF FAIL from flow_setup_slow alone (-0.088 ns), which these sources list in signoff/pending; 80 minutes and 447 CPU-minutes on 8 cores with no other run beside it, docs/notes/ci-time-minutes.md). A row not met at every corner stands in signoff/pending
+(flow_setup_slow does now); a stretch row is printed and gates nothing.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
 | PRBS7 errors on the trained codes (prbs_tt_errors, prbs_errors) | 0 | 0 | 0 | 0 | met |
-| PRBS7 bits compared (prbs_tt_bits, prbs_bits) | at least 254 | 279 | 278 | 276 | met |
-| aggressor edges in the run | at least 100 | 349 | 319 | 465 | met |
-| eye height at the receiver pad | at least 50 mV | 207.6 | 166.2 | 227.1 | met |
-| eye width at the receiver pad | at least 0.55 UI | 0.963 | 0.946 | 0.978 | met |
-| sampling margin, the smaller slicer's (sampling_margin) | at least 0.3 UI | 0.448 | 0.422 | 0.378 | met |
-| energy: TX, RX and 1/16 of the clock path | at most 20 pJ/b | 7.27 | 6.19 | 7.95 | met |
-| model's pad eye height against the transistors' (model_eye_height) | at most 20 % | 0.60 | 4.61 | 2.94 | met |
-| model's pad eye width against the transistors' (model_eye_width) | at most 20 % | 0.13 | 0.22 | 0.18 | met |
-| model's sampling margins against the transistors' (model_sampling_margin) | at most 20 % | | | | not built (pending) |
-| model eye height at the pad on the corner's fit (model) | at least 50 mV | 208.8 | 173.8 | 220.4 | met |
-| model eye width at the pad on the corner's fit (model) | at least 0.55 UI | 0.964 | 0.944 | 0.980 | met |
+| PRBS7 bits compared (prbs_tt_bits, prbs_bits) | at least 254 | 281 | 276 | 274 | met |
+| aggressor edges in the run | at least 100 | 357 | 319 | 469 | met |
+| eye height at the receiver pad | at least 50 mV | 200.9 | 154.3 | 224.5 | met |
+| eye width at the receiver pad | at least 0.55 UI | 0.964 | 0.948 | 0.978 | met |
+| sampling margin, the smaller slicer's (sampling_margin) | at least 0.3 UI | 0.340 | 0.348 | 0.438 | met |
+| energy: TX, RX and 1/16 of the clock path | at most 20 pJ/b | 7.01 | 5.96 | 7.64 | met |
+| model's pad eye height against the transistors' (model_eye_height) | at most 20 % | 0.46 | 4.67 | 2.87 | met |
+| model's pad eye width against the transistors' (model_eye_width) | at most 20 % | 0.11 | 0.21 | 0.20 | met |
+| model's early and late sampling margins against the transistors', worst slicer and side (model_sampling_margin) | at most 20 % | 10.59 | 10.92 | 7.76 | met |
+| model eye height at the pad on the corner's fit (model) | at least 50 mV | 201.9 | 161.5 | 218.0 | met |
+| model eye width at the pad on the corner's fit (model) | at least 0.55 UI | 0.965 | 0.946 | 0.980 | met |
 | bus bits a data bit, trained, PRBS31 with crosstalk (model) | at least 1,000,000 | 1,000,000 | 1,000,000 | 1,000,000 | met |
 | bus errors over 16 bits (model, 1 mV rms noise, 2 ps rms jitter) | 0 | 0 | 0 | 0 | met |
-| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers (model estimate; stretch) | at least 0.3 UI | 0.331 | 0.214 | 0.261 | stretch: met at tt, missed at ss and ff |
-| training: word clocks from start to mission (model; stretch) | at most 50,000 | 23,132 | 23,209 | 23,059 | met |
-| transmitter swing at the far-end termination (tx_swing) | 160 .. 240 mVpp | 203.4 | 188.3 | 184.4 | met |
-| driver supply current per UI, deviation from its mean | at most 10 % | 4.85 | 6.07 | 2.98 | met |
+| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers (model estimate; stretch) | at least 0.3 UI | 0.394 | 0.379 | 0.394 | met |
+| training: word clocks from start to mission (model; stretch) | at most 50,000 | 3,705 | 3,708 | 3,706 | met |
+| transmitter swing at the far-end termination (tx_swing) | 160 .. 240 mVpp | 195.5 | 176.4 | 181.0 | met |
+| driver supply current per UI, deviation from its mean | at most 10 % | 4.50 | 5.38 | 3.02 | met |
 | return loss at the receiver pad, DC to 1 GHz (blocks: the lane's pad) | at least 15 dB | 27.0 | 19.6 | 21.2 | met |
 | return loss at the pad of the front end alone, extracted (fe_return_loss, signoff/grs_rx_fe.toml) | at least 15 dB | 27.01 | 19.56 | 21.17 | met |
 | delay cell range (32 codes) | at least 250 ps | 580.4 | 648.6 | 532.5 | met |
 | delay cell largest step | at most 25 ps | 19.41 | 21.80 | 17.80 | met |
 | delay cell non-monotonic steps | 0 | 0 | 0 | 0 | met |
-| offset after trim, worst of 10 mismatch samples (offset_trimmed) | at most 8 mV | 0.77 | 0.51 | 0.83 | met |
-| offset before trim, worst of 10 mismatch samples (offset_untrimmed) | printed | 7.23 | 7.28 | 7.04 | printed |
+| offset after trim, worst of 10 mismatch samples (offset_trimmed) | at most 8 mV | 0.68 | 0.57 | 0.78 | met |
+| offset before trim, worst of 10 mismatch samples (offset_untrimmed) | printed | 4.36 | 4.16 | 4.55 | printed |
 | channel loss at 1 GHz, line alone (model of the package) | 3.0 .. 3.3 dB | 3.150 | | | met |
 | channel impedance at 1 GHz (model of the package) | 47.5 .. 52.5 ohm | 50.00 | | | met |
 | channel pulse against the IFFT of S21 (model of the package) | at most 5 % | 0.13 | | | met |
 | logic bench: failures / cases / range-flag cases / reset unknowns | 0 / at least 4 / at least 1 / 0 | 0 / 23 / 2 / 0 | | | met (no corner) |
 | flow: word clock period / derate early and late (routed logic) | at most 8 ns / at least 5 % | 8.0 ns / 5 % | | | met (no corner) |
-| flow: worst setup / hold slack at the slow corner, ss_100C_1v60 | at least 0 ns | +0.059 / +0.270 ns | | | met (no corner) |
-| flow: worst setup / hold slack at the fast corner, ff_n40C_1v95 | at least 0 ns | +1.988 / +0.077 ns | | | met (no corner) |
+| flow: worst setup / hold slack at the slow corner, ss_100C_1v60 | at least 0 ns | -0.088 / +0.489 ns | | | setup missed (signoff/pending), hold met (no corner) |
+| flow: worst setup / hold slack at the fast corner, ff_n40C_1v95 | at least 0 ns | +2.010 / +0.147 ns | | | met (no corner) |
 | flow: detailed-route DRC violations / antenna violations | 0 / 0 | 0 / 0 | | | met (no corner) |
 
-Energy of the lane, block by block: not printed by the lane of these sources. The breakdown writes
-the victim's transmitter and this bit's receiver out in the deck, each block on its own 0 V ammeter
-there (none in the IP's netlists), and checks that the parts add up to the row's figure
-(docs/notes/lane-energy-breakdown.md); written out, the deck's first time step failed at one corner or
-another, so the lane runs its deck whole and the breakdown is not run
-(docs/notes/lane-latch-operating-point.md). The one breakdown run at tt, on sources with the one-buffer
-delay cell and the previous pump (CS 3 pF; schematic, extracted front end):
+Energy of the lane, block by block (the lane bench writes the victim's transmitter and this bit's
+receiver out in its deck, each block on its own 0 V ammeter there, none in the IP's netlists, and
+fails unless the parts add up to the row's figure within 0.005 pJ/b; docs/notes/lane-energy-breakdown.md;
+the deck's operating point and first step: docs/notes/lane-latch-operating-point.md). pJ/b, the CI run's lanes:
 
-| block (pJ/b, tt) | the one-buffer delay cell, CS 3 pF ($RUNS/clock/lane2_tt) |
-|---|---|
-| pumps (grs_pump x2) | 1.58 |
-| predrivers (grs_predrv x2) | 1.33 |
-| serialiser (ser8to2) | 0.44 |
-| front end (grs_rx_fe with its wires) | 1.01 |
-| slicers (sa_slicer x2) | 0.24 |
-| deserialiser and its clock-pin load (des2to8, ckb_dummy) | 0.51 |
-| delay cell (dly_cell) | 0.61 |
-| receiver clock path / 16 (grs_rx_clk) | 0.18 |
-| clock-lane driver / 16 | 0.18 |
-| total (the energy row's figure) | 6.08 |
+| block | tt | ss | ff |
+|---|---|---|---|
+| pumps (grs_pump x2) | 1.79 | 1.31 | 2.04 |
+| predrivers (grs_predrv x2, with the idle replica) | 0.93 | 0.84 | 1.05 |
+| serialiser (ser8to2) | 0.44 | 0.41 | 0.48 |
+| front end (grs_rx_fe with its wires) | 1.02 | 0.76 | 1.34 |
+| slicers (sa_slicer x2) | 0.24 | 0.23 | 0.26 |
+| deserialiser and its clock-pin load (des2to8, ckb_dummy) | 0.51 | 0.48 | 0.57 |
+| delay cell (dly_cell, ten inverters a phase) | 1.73 | 1.65 | 1.49 |
+| receiver clock path / 16 (grs_rx_clk) | 0.18 | 0.15 | 0.22 |
+| clock-lane driver / 16 | 0.17 | 0.13 | 0.19 |
+| sum of the parts (the energy row's figure: 7.008 / 5.958 / 7.638) | 7.008 | 5.958 | 7.638 |
 
-In these sources the delay cell is the ten-inverter one (1.87 pJ/b at tt in the same breakdown before
-the one-buffer cell) and the pump's CS is 0.64 pF: the design bench gives 1.87 pJ/b for the pumps and
-1.00 for the predrivers at tt (cells/grs_pump.md; 1.58 and 1.33 with CS 3 pF at a smaller swing), so the
-lane's energy at tt is above 5 pJ/b. The pumps' share is the line's charge (about 2 mA for 0.5 ns from
-1.8 V a bit at 200 mVpp); the one-buffer delay cell's 12 ps step cut the slow corner's eye with the
-deskew's constants in codes, and it is not in these sources (docs/notes/dly-cell-one-buffer-deskew.md).
+The lane's energy at tt is above 5 pJ/b. The pumps' share is the line's charge (about 2 mA for 0.5 ns
+from 1.8 V a bit at 200 mVpp); the delay cell is the largest share a design change could cut: a
+one-loaded-buffer cell took 0.61 pJ/b at tt against 1.87 (docs/notes/dly-cell-one-buffer-deskew.md),
+but its range is under one UI, so the deskew could only place a cut eye on an assumed number of codes
+per UI (docs/notes/logic-deskew-ui-measure.md), and it is not in these sources.
+
+The transmitter's idle state (IDLE high: both drives off, the pump's pre-charge running, and a replica
+of CS in each predriver charged and emptied into ground each period, cells/grs_predrv.md) draws about
+the mission's supply current: 3.062 against 3.031 mA at tt,
+a step of 1.0 / 4.4 / 1.7 % of the mission current at tt / ss / ff
+(`tx_idle_step_pct` of the blocks bench, benches/blocks/tx_idle.cir; before the replica 74..77 %,
+docs/notes/tx-idle-supply-step.md), while the far end rests at 31.05 mV
+(0.011 mV peak to peak) at tt. One period after IDLE falls still draws about
+one pump's charge less (a drive cut short by the edge).
 
 The clock receiver's front end is loaded as a data one's (two dummy slicers held in precharge,
 netlists/grs_rx_clk.spice): pad to front-end output, the clock's less a data bit's, is
--3.5 / -3.9 / -1.8 ps at tt / ss / ff (`clk_data_fe_delay_diff_ps` of the blocks bench; before
+-3.2 / -3.7 / -1.7 ps at tt / ss / ff (`clk_data_fe_delay_diff_ps` of the blocks bench; before
 the dummies 29 ps against 51..55 ps, docs/notes/clk-fe-dummy-load.md).
+
+Training (rtl/README.md): the offset loop searches each slicer's trim by successive approximation
+(five trials: the sign, then the magnitudes 8, 4, 2, 1; the range flag kept at either end), and the
+deskew sweeps the 32 delay codes once for all 16 bits, each bit judged by its own checker, then places
+each bit in the middle of its passing window; a window cut by an end of the range is completed one UI
+from the edge seen, with the codes per UI measured from two like edges of a bit when the range shows
+them, and otherwise assumed (24 codes per UI for an unseen late wall, 27 for an unseen early one:
+values chosen on the three corners' fits, not measured by the loop; docs/notes/logic-deskew-ui-measure.md).
+Training takes 3,705 / 3,708 / 3,706 word clocks (23,132 / 23,209 / 23,059 with the ramp and the bit-by-bit
+sweep before).
 
 Beside the rows (printed by the blocks bench, not locked; model estimates at 1e-12 with 2 ps rms
 jitter and 1 mV rms noise, every bit at its trained codes): the narrowest eye width at 1e-12 is
-0.878 / 0.834 / 0.892 UI (tt / ss / ff; `timing_width_ui`), the voltage margin at the trained instant
-392.3 / 214.4 / 321.2 mV at the slicer input, 76.2 / 45.5 / 62.0 mV referred to the pad
+0.876 / 0.838 / 0.894 UI (tt / ss / ff; `timing_width_ui`), the voltage margin at the trained instant
+418.7 / 274.8 / 420.7 mV at the slicer input, 81.3 / 58.4 / 81.2 mV referred to the pad
 (`voltage_margin_mv`). The timing margin is taken from the trained sampling instant of each bit and
 slicer to the nearer wall of its bathtub at 1e-12, the worst of the 32 (early / late side of the worst:
-0.553 / 0.331 UI at tt, 0.621 / 0.214 at ss, 0.642 / 0.261 at ff); an instant
-outside its passing window prints no figure. The deskew places the instant by constants in codes after
-an eye's early edge or before its late one (docs/notes/dsk-cut-eye.md), not at the window's middle,
-which is why the stretch row misses where it does.
+0.394 / 0.484 UI at tt, 0.473 / 0.379 at ss, 0.509 / 0.394 at ff); an instant
+outside its passing window prints no figure. The lane compares the model with the transistors where the
+slicers sample: at the lane's trained delay code, on the same stimulus, without noise or jitter, the
+model's front-end output judged at its own fitted clock edges by the same measurement as the lane's
+(benches/meas.py `slicer_margin`, `margin_error_pct`): early / late margins, even and odd slicer, ps,
+lane against model (the lane's sampling margin fell at tt and ss with the middle-of-window deskew,
+from 0.448 / 0.422 UI: docs/notes/lane-margin-after-centring.md):
+
+| corner | even: lane | even: model | odd: lane | odd: model | front-end output eye height: lane / model |
+|---|---|---|---|---|---|
+| tt | 170 / 306 | 188 / 289 | 175 / 300 | 183 / 294 | 855.4 / 963.2 mV |
+| ss | 174 / 290 | 193 / 273 | 186 / 279 | 195 / 272 | 588.6 / 677.6 mV |
+| ff | 219 / 263 | 236 / 248 | 224 / 258 | 230 / 253 | 977.3 / 1068.0 mV |
 
 Link budget (model/link_budget.py; model/README.md, "Link budget"): far-end swing, channel loss,
 residual ISI, crosstalk, the driver's asymmetry, offset after trim, noise, jitter and slicer
@@ -148,14 +165,15 @@ sensitivity, from the corner's fitted parameters; the blocks and lane benches pr
 
 | budget (model, fitted parameters of the corner) | tt | ss | ff |
 |---|---|---|---|
-| far-end swing | 204.0 mVpp | 199.1 mVpp | 179.4 mVpp |
-| vertical margin at the pad (budget) / the model's voltage margin at the pad | 72.9 / 76.2 mV | 60.5 / 45.5 mV | 70.0 / 62.0 mV |
-| horizontal margin, nearer side (budget) / the model's timing margin | 0.291 / 0.331 UI | 0.271 / 0.214 UI | 0.299 / 0.261 UI |
-| pad eye height: budget / model / transistor lane | 199.6 / 208.8 / 207.6 mV | 167.2 / 173.8 / 166.2 mV | 212.2 / 220.4 / 227.1 mV |
+| far-end swing | 194.8 mVpp | 182.1 mVpp | 176.0 mVpp |
+| vertical margin at the pad (budget) / the model's voltage margin at the pad | 69.1 / 81.3 mV | 55.1 / 58.4 mV | 68.7 / 81.2 mV |
+| horizontal margin, nearer side (budget) / the model's timing margin | 0.291 / 0.394 UI | 0.275 / 0.379 UI | 0.301 / 0.394 UI |
+| pad eye height: budget / model / transistor lane | 192.8 / 201.9 / 200.9 mV | 154.9 / 161.5 / 154.3 mV | 210.0 / 218.0 / 224.5 mV |
 
 Planted faults (tests/faults/, each a patch applied to a copy of the project by signoff's faults
 check, which the same CI run reported caught): `logic-trim-sign`, the offset calibration's trim sign
-mapped the wrong way round, caught by the logic bench (logic_failures); `rxfe-term-mult`, the front
+mapped the wrong way round (regenerated for the successive-approximation search), caught by the logic
+bench (logic_failures); `rxfe-term-mult`, the front
 end's termination RT and its copy RM drawn as one unit instead of four in parallel, in the schematic
 and in the layout script's unit list alike (so LVS still matches and the lane simulates the faulty
 drawing's extraction), which raises the fitted pad resistance to 166 ohm at ss and closes the model's
@@ -173,43 +191,48 @@ and ss fits of the blocks bench, tests/cases/model_params_{ff,ss}_fit.txt) runs 
 sequencer time-out (shortened by its register, then a clean new bring-up), a bus whose every bit deskew
 flags (FAIL with failure code 7, never MISSION), restart, abort and a start during a running
 bring-up, user words compared word for word across the slip, and the range flag counted only when
-the out-of-range slicer's flag alone is raised (2 cases; under the planted trim-sign fault none, and
-hundreds of failed checks). The Icarus reset test checks every output at every byte clock through two
+the out-of-range slicer's flag alone is raised (2 cases; under the planted trim-sign fault every
+slicer's flag is raised). The Icarus reset test checks every output at every byte clock through two
 resets and a short bring-up and reads every register. Defects found and repaired on the way (each a
 note in docs/notes/logic-*.md): the loops ran on after a time-out, a restart took the old run's
 `done`, a bus with no bit deskewed reported trained, flags survived a restart. The logic's rules for
 abort, restart and `rx_valid` are in rtl/README.md.
 
-The routed logic (flow/README.md): 15,621 cells (2,684 flops, fill, decap, tap and diode cells not counted), 168,960 um2 of cells in a 640 um square die, 36 minutes of the flow on 3 cores in the CI run (25 alone); docs/plots/logic_routed.png. The flow pipelines
+The routed logic (flow/README.md): 17,875 cells (3,229 flops; fill, decap, tap and diode cells not counted), 197,735 um2 of cells in a 640 um square die, 2,039 s of the flow on 6 threads in the CI run (8,496 CPU seconds); docs/plots/logic_routed.png (redrawn from that run). The flow pipelines
 the transmit word, each bit's byte phase and the PRBS checkers' error flag, and times the word and
 byte clocks as related (docs/notes/flow-timing.md).
 
 The IBIS-AMI kit (model/ami/README.md; `make ami`): through pyibis-ami on the package channel the AMI
-eye is within 0.37 % in height and 0.05 % in width of the C++ model's at tt, ss and ff (model, on the
-fits of the blocks runs from which the kit is generated, $RUNS/int/blocks_C; 1036.2 mV / 0.980 UI
-against 1037.6 mV / 0.980 UI at tt, at the front end's output); `check-ami` passes the IBIS file's three AMI test configurations; a fuzz run
+eye is within 0.25 % in height and 0.05 % in width of the C++ model's at tt, ss and ff (model, on the
+fits of the blocks runs from which the kit is generated, $RUNS/tx/blocks_C: these sources' driver, front
+end and slicer; 1001.0 mV / 0.981 UI against 1002.8 mV / 0.981 UI at tt, at the front end's output);
+`check-ami` passes the IBIS file's three AMI test configurations; a fuzz run
 of 500 malformed cases (seed 1) gets a message for every case and no crash. The IBIS tables
 (typ/min/max = tt/ss/ff) come from the blocks bench's own decks (benches/blocks/drv_iv.cir and the
 driver levels) at each corner.
 
 The lane's trained codes (the logic on that corner's model; trim as the 5-bit pin code, TRIM4 the
-sign: docs/interfaces.md): trim 17 / 0 and delay 24 at tt, 0 / 0 and 30 at ss,
-0 / 0 and 14 at ff. A few hundred bits in a noiseless transient prove no low
+sign: docs/interfaces.md): trim 17 / 0 and delay 21 at tt, 17 / 17 and 27 at ss,
+0 / 17 and 10 at ff. A few hundred bits in a noiseless transient prove no low
 error rate; the model's bus carries the long runs. Plots: docs/plots/eye_tt.png, eye_ss.png,
-eye_ff.png (the lanes of these sources),
+eye_ff.png (the CI run's lanes),
 layout_grs_rx_fe.png (the drawn front end), logic_routed.png (the routed logic), training_trace.png
 (model; the blocks bench's bus run at tt in the CI run), bathtub.png (model; the same run, the worst
 bit and slicer at tt, with the trained instant and its walls marked), channel_loss.png.
-The offset bench calibrates with the victim's transmitter idle (IDLE high: both drives off, the
-clocks and the pre-charge running) at the far end of the package line; at tt its figures stand beside
-the open far end's of the earlier deck within the samples' spread (benches/offset.md). At ss the two
-slicers' decisions couple through the front end's outputs (one slicer's precharge starts before the
-other's decision: docs/notes/offset-odd-slicer-ss.md); the row holds. The drawn front end's load
-resistors now stand on a common centroid (cells/grs_rx_fe.md, "Layout"): over 10 seeds at tt the
-front end's own offset sigma is 2.39 mV against 3.35 mV on the previous drawing
+The offset bench calibrates with the victim's transmitter idle (IDLE high) at the far end of the
+package line, by the logic's successive-approximation search (benches/offset_search.py,
+benches/offset.md). At ss the two slicers' decisions couple through the front end's outputs (one
+slicer's precharge starts before the other's decision: docs/notes/offset-odd-slicer-ss.md); the row
+holds. The drawn front end's load resistors stand on a common centroid (cells/grs_rx_fe.md, "Layout"):
+over 10 seeds at tt the front end's own offset sigma is 2.39 mV against 3.35 mV on the previous drawing
 ($RUNS/layout/fe, the layout's design runs). signoff's table calls the lane, blocks and offset rows
 "met on the schematic", since eleven of the twelve leaves are schematics; its netlists folder holds
 grs_rx_fe.spice "extracted by Magic", which those benches simulate.
+
+CI's time (docs/notes/ci-time-minutes.md): 80 minutes and 447 CPU-minutes on this machine's 8 cores,
+over the 60 minutes aimed at; the flow on 6 threads (142 CPU-minutes) and the three lanes (about 26
+CPU-minutes each, 33..36 minutes of wall time) are the largest parts, the offset bench's 30 samples
+71 CPU-minutes with the successive-approximation search.
 
 ## Set-up and the two commands
 
@@ -226,7 +249,7 @@ The project needs these tools of the machine: `signoff` (the sign-off command: `
 
     make lane     # the lane at typical: the characterisation and fit of the model, the logic's
                   # training on it, then PRBS7 through pads and channel on the trained codes;
-                  # prints the codes, errors, bits, eye, sampling margin, energy and the model's eye
+                  # prints the codes, errors, bits, eye, sampling margins, energy by block and the model's eye and margins
     make test     # the project's tests: measurements, channel post-processing, the IP's netlist
                   # rules, the characterisation's fits and parsers, the model's unit tests, the
                   # bathtub margins and the link budget, the AMI libraries in pyibis-ami (eye
@@ -235,11 +258,11 @@ The project needs these tools of the machine: `signoff` (the sign-off command: `
 
 Both install the Python packages of requirements.txt and build what they use (leaf netlists, the
 front end's layout, the model, the AMI kit, the logic's benches). `make lane` runs `signoff sim signoff/jiroa.toml
-lane --corner tt` (about 37 minutes here with other runs beside it: one CPU, and a second one for the clock
-path's decks during the first minutes of its characterisation; $RUNS/xl/lane_tt). `make layout` draws the front end alone
+lane --corner tt` (about 35 minutes here with other runs beside it: one CPU, and a second one for the clock
+path's decks during the first minutes of its characterisation; $RUNS/brk/lane_tt, the deck with the energy breakdown). `make layout` draws the front end alone
 (build/layout/grs_rx_fe.gds and .mag); `signoff run signoff/grs_rx_fe.toml` signs it off in under a
 minute. `make logic` runs the logic bench alone; `make flow` runs the logic through the stock
-OpenROAD flow in build/flow and prints the flow bench's figures (3 cores, about 25 minutes; `make
+OpenROAD flow in build/flow and prints the flow bench's figures (6 threads, 2039 s and 8496 CPU seconds in the CI run; `make
 flow-plot` redraws docs/plots/logic_routed.png from it); `make ami` builds the IBIS-AMI kit in
 build/model/ami/ (model/ami/README.md shows a package team how to load it in pyibis-ami);
 `python3 model/link_budget.py --run RUN_FOLDER` prints a corner's link budget beside its model
@@ -269,7 +292,7 @@ every configuration in signoff/, as CI does (`.ci/run`). `signoff`'s last line i
 | `clkdiv` | SPICE, netlists/clkdiv.spice | CK → CK250 CK125; VDD VSS |
 | own digital leaves | leaves, cells/ | `inv`, `inv_x4`, `nor2`, `mux2`, `dff_r` |
 | `jiroa_ctrl` | SystemVerilog, rtl/ (rtl/README.md lists every port) | clk_word clk_byte rst_n, APB3; per bit rx_byte[7:0] slicer_q[1:0] → tx_byte[7:0] trim_e[4:0] trim_o[4:0] dly[4:0]; tx_idle status[7:0] irq; user tx_word/rx_word (16 b per bit) |
-| C++ model | model/ (model/README.md) | `jiroa_model pad|bathtub|bus|channel|impulse`; the DPI layer `jm_*` of docs/interfaces.md |
+| C++ model | model/ (model/README.md) | `jiroa_model pad|bathtub|bus|channel|impulse` (`pad --dly --edges`: the slicers' clock edges at a code); the DPI layer `jm_*` of docs/interfaces.md |
 | IBIS-AMI kit | model/ami/ (model/ami/README.md) | `jiroa_tx.so`, `jiroa_rx.so` (`AMI_Init`, `AMI_GetWave`, `AMI_Close`), `jiroa_tx.ami`, `jiroa_rx.ami`, `jiroa.ibs` (models jiroa_tx, jiroa_rx; typ/min/max = tt/ss/ff) |
 
 Bench-only parts (never in the IP): `pkg_channel`, `pkg_line_nopad`, `pkg_pdn` (channel/), and the
@@ -280,7 +303,7 @@ bench sources of benches/jiroa_bench.py, each behind a real source impedance wit
 | block | file | schematic | simulated (schematic) | layout | extracted |
 |---|---|---|---|---|---|
 | grs_pump | cells/grs_pump.sch | yes | yes: lane, blocks (tx swing, driver current), offset (idle) | no | no |
-| grs_predrv | cells/grs_predrv.sch | yes | yes: lane, blocks, offset (idle) | no | no |
+| grs_predrv (with the idle replica of CS) | cells/grs_predrv.sch | yes | yes: lane, blocks (tx idle step), offset (idle) | no | no |
 | ser8to2 | netlists/ser8to2.spice | SPICE over leaves | yes: lane, blocks | no | no |
 | grs_tx, grs_tx_drv | netlists/grs_tx.spice | SPICE over leaves | yes: lane, blocks | no | no |
 | grs_rx_fe | cells/grs_rx_fe.sch | yes | yes: fe (against the extraction, cells/grs_rx_fe.md) | yes: layout/grs_rx_fe.tcl (Magic), DRC clean (KLayout deck and Magic's full rules), LVS match; 2,721 um2, RL1 and RL2 on a common centroid, a VSS shield between LINE and SG | yes, capacitance only: lane, blocks, offset, fe |
@@ -293,11 +316,10 @@ bench sources of benches/jiroa_bench.py, each behind a real source impedance wit
 | grs_rx, grs_rx_clk | netlists/grs_rx.spice, grs_rx_clk.spice | SPICE over leaves | yes: lane | no | no |
 | inv, inv_x4, nor2, mux2, dff_r | cells/*.sch | yes | yes: lane | no | no |
 | pkg_channel, pkg_line_nopad, pkg_pdn | channel/ (bench only) | generated / SPICE | yes: channel, lane | n/a | n/a |
-| logic (SystemVerilog) | rtl/ (7 modules and a package) | RTL; Verilator lint, Icarus, Yosys synth (about 15,200 generic cells) | yes: logic bench (Verilator, DPI to the model), Icarus reset test | routed: stock OpenROAD flow on sky130hd (flow/), no route or antenna violation, timed alone at the slow and fast corners | n/a |
-| C++ model, DPI | model/ | C++17, one class a block | fitted at each corner by the blocks and lane benches; against the transistors' pad eye in the lane bench | n/a | n/a |
+| logic (SystemVerilog) | rtl/ (7 modules and a package) | RTL; Verilator lint, Icarus, Yosys synth (about 18,100 generic cells) | yes: logic bench (Verilator, DPI to the model), Icarus reset test | routed: stock OpenROAD flow on sky130hd (flow/), no route or antenna violation, timed alone at the slow and fast corners | n/a |
+| C++ model, DPI | model/ | C++17, one class a block | fitted at each corner by the blocks and lane benches; against the transistors' pad eye and sampling margins in the lane bench | n/a | n/a |
 | IBIS-AMI kit | model/ami/ | C++17 over the model's classes; .ibs and .ami generated from the blocks runs | loaded and run by pyibis-ami in `make test` (eye against the C++ model, check-ami, fuzz) | n/a | n/a |
 | link budget | model/link_budget.py | Python | printed by the blocks and lane benches at each corner | n/a | n/a |
-| model's sampling margins against the lane's | | not built (pending) | | | |
 
 ## Repository
 

@@ -146,7 +146,11 @@ and 21 trials before, 5 (and the settling trial) after; a sample's whole bench 2
 before, 24 and 25 after; the simulated time 170 and 237 ns before, 144 and 152 ns after; `cpu_s`
 227 and 345 s before, 132 and 114 s after (a loose figure, under other workers' load: the two runs
 did not see the same load). The figures of the table below are of the linear search and were not
-rerun at every corner with the new one.
+rerun at every corner with the new one. With the new search and the idle replica of the transmitter
+(cells/grs_predrv.md), the CI run of these sources (README.md names it; its spec/offset/C_sample_k,
+10 samples a corner) gives the worst after trim 0.68 / 0.57 / 0.78 mV and before trim 4.36 / 4.16 /
+4.55 mV at tt / ss / ff; the replica's devices draw on the kit's mismatch generator too, so the
+samples are other draws than the table's.
 
 ## Figures (10 samples a corner, schematic with kit mismatch)
 

@@ -16,13 +16,9 @@ the run that made it; runs named `$RUNS/...` are `signoff sim` runs of this chec
 earlier one whose sources for that bench were the same. Runs under `$RUNS/pump/`, `$RUNS/clock/`, `$RUNS/layout/`,
 `$RUNS/int/` and `$RUNS/old/` are design runs made while these sources were built (the transmitter's,
 the clock path's and the front end's drawing apart, then merged); each figure from them says which
-blocks it had where that differs from these sources. "The CI run" below is `.ci/run` on a clean
-clone with an empty HOME of the sources one commit before these, which differ only in the lane's deck
-(`SIGNOFF PASS` on grs_rx_fe.toml; on jiroa.toml the 26 rows of the benches other than the lane met, spec check 3,311 s; its faults check caught both planted faults (825 s); its verdict on jiroa.toml was SIGNOFF FAIL, from the lane rows alone; 73 minutes and 355 CPU-minutes with other runs beside it); its lane deck failed to start at ff
-(docs/notes/lane-latch-operating-point.md), so every lane figure is from the lane bench of these
-sources run alone at each corner on a clean clone ($RUNS/v/lane_tt, lane_ss, lane_ff: "the lanes of
-these sources"); every other bench's figures, the flow's and the margins beside the rows are the CI
-run's (its build/signoff/jiroa/spec/table.md and values.csv). A short
+blocks it had where that differs from these sources. "The CI run" below is `.ci/run` on a clean clone with an empty HOME and ../shared read-only, of the sources one commit before these, which differ from them only in docs, plots, notes and signoff/pending: `make test` 541 passed, `SIGNOFF PASS` on signoff/grs_rx_fe.toml; on signoff/jiroa.toml 37 of 38 rows met in a spec check of 3,599 s, its faults check caught both planted faults (955 s), and its verdict was SIGNOFF FAIL from flow_setup_slow alone (-0.088 ns), which these sources list in signoff/pending; 80 minutes and 447 CPU-minutes on 8 cores with no other run beside it, docs/notes/ci-time-minutes.md. Every lane, blocks, offset, channel, logic and
+flow figure and the margins beside the rows are that run's (its build/signoff/jiroa/spec/table.md and
+values.csv, and each bench's command.log). A short
 transient proves no low error rate: the lane compares a few hundred bits, and ngspice's devices are
 silent in transient (no noise, no jitter); long runs are the model's.
 
@@ -46,16 +42,22 @@ mission. The transistor lane then runs on the trim and delay codes that the logi
 (the lane's victim has a neighbour on each side). docs/plots/training_trace.png shows one such
 training (codes against word clocks, from the blocks bench's bus run).
 
-Deskew: the delay range (31 steps of 18..22 ps, 1.07..1.3 UI) holds a sampling point in every eye
-modulo one UI, but less than one UI and an eye, so an end of the range can cut the eye; the logic
-then places the sample 14 codes after the eye's measured early edge (or 8 before its late edge),
-where the model's margin peaks (docs/notes/dsk-cut-eye.md; docs/interfaces.md).
+Offset: each slicer's trim by successive approximation, five trials (the sign at index 0, then the
+magnitudes 8, 4, 2, 1), with the range flag raised when the search ends at -15 or +15. Deskew: the 32
+delay codes swept once for all 16 bits, each bit's passing codes judged by its own checker over 64 word
+clocks a code, then each bit placed in the middle of its passing window. The delay range (31 steps of
+16..22 ps, 1.06..1.3 UI) holds a sampling point in every eye modulo one UI but less than one UI and an
+eye, so an end of the range can cut the eye: the window is then completed one UI from the edge seen,
+with the codes per UI measured from two like edges of the bit where the range shows them, and
+otherwise assumed, 24 codes per UI for an unseen late wall and 27 for an unseen early one. On the three
+corners' fits no bit shows such a pair, so those assumed values (chosen on the fits, not measured by
+the loop) place every cut eye (docs/notes/logic-deskew-ui-measure.md; rtl/README.md; docs/interfaces.md).
 
 | figure | tt | ss | ff | source, run |
 |---|---|---|---|---|
-| trained trim pin codes, even / odd slicer (bit 7; TRIM4 the sign) | 17 / 0 | 0 / 0 | 0 / 0 | model, the lanes of these sources |
-| trained delay code (bit 7) | 24 | 30 | 14 | model, the lanes of these sources |
-| word clocks from the start of bring-up to mission (the bus run of the blocks bench) | 23,132 | 23,209 | 23,059 | model, the CI run's blocks runs |
+| trained trim pin codes, even / odd slicer (bit 7; TRIM4 the sign) | 17 / 0 | 17 / 17 | 0 / 17 | model, the CI run's lanes |
+| trained delay code (bit 7) | 21 | 27 | 10 | model, the CI run's lanes |
+| word clocks from the start of bring-up to mission (the bus run of the blocks bench) | 3,705 | 3,708 | 3,706 | model, the CI run's blocks runs |
 
 The offset loop finds trim code 0 or +1 on the model at every corner: the model has no mismatch, and
 the front end's own offset and the slicer's trip point sit within 10 uV of its idle output, a small
@@ -75,54 +77,67 @@ period late over the identical clock line; every driver on the shared package su
 (pkg_pdn); the receiver clock path into this bit's delay cell and the other 15 bits' delay-cell
 inputs (as their input capacitance); this bit's receiver on the trained codes.
 
-Runs: the lanes of these sources (`signoff sim signoff/jiroa.toml lane --corner C --out
-$RUNS/v/lane_C` on a clean clone, C = tt, ss, ff; the receiver front ends, the victim's, the clock
-lane's and the aggressors', are the extraction of the drawn grs_rx_fe, every other block its
-schematic). The code pins are driven from the bench's own quiet source (tied to the
+Runs: the CI run's lanes (`signoff sim`'s spec/lane/tt, ss, ff in that run; the receiver front ends,
+the victim's, the clock lane's and the aggressors', are the extraction of the drawn grs_rx_fe, every
+other block its schematic). The victim's grs_tx and this bit's grs_rx are written out in the deck, each
+block on its own 0 V ammeter there (the IP's netlists hold none), with `.options pivrel=0.1 itl1=3000`
+so that the operating point comes from the direct Newton iteration at every corner
+(docs/notes/lane-latch-operating-point.md). The code pins are driven from the bench's own quiet source (tied to the
 receiver's package rail, a high pin made the ss deck eight times as costly a time point and it timed
 out: docs/notes/lane-ss-time-out.md).
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
 | bit errors | prbs_errors | 0 | 0 | 0 | 0 |
-| bits compared | prbs_bits | at least 254 | 279 | 278 | 276 |
-| aggressor edges | aggressor_edges | at least 100 | 349 | 319 | 465 |
-| eye height at the receiver pad (v(pad) - v(GRET)) | eye_height | at least 50 mV | 207.6 mV | 166.2 mV | 227.1 mV |
-| eye width at the receiver pad | eye_width | at least 0.55 UI | 0.963 UI | 0.946 UI | 0.978 UI |
-| sampling margin, the smaller slicer's | sampling_margin | at least 0.3 UI | 0.448 UI | 0.422 UI | 0.378 UI |
-| even slicer: early / late margin | | | 224 / 251 ps | 237 / 227 ps | 286 / 194 ps |
-| odd slicer: early / late margin | | | 231 / 244 ps | 254 / 211 ps | 291 / 189 ps |
-| energy: TX, RX, 1/16 of the clock path | energy | at most 20 pJ/b | 7.27 | 6.19 | 7.95 |
-| model's pad eye height against the transistors' | model_eye_height | at most 20 % | 0.60 % | 4.61 % | 2.94 % |
-| model's pad eye width against the transistors' | model_eye_width | at most 20 % | 0.13 % | 0.22 % | 0.18 % |
-| CPU seconds per simulated bit (the lane deck, with other runs beside it) | | | 5.00 | 5.25 | 4.90 |
+| bits compared | prbs_bits | at least 254 | 281 | 276 | 274 |
+| aggressor edges | aggressor_edges | at least 100 | 357 | 319 | 469 |
+| eye height at the receiver pad (v(pad) - v(GRET)) | eye_height | at least 50 mV | 200.9 mV | 154.3 mV | 224.5 mV |
+| eye width at the receiver pad | eye_width | at least 0.55 UI | 0.964 UI | 0.948 UI | 0.978 UI |
+| sampling margin, the smaller slicer's | sampling_margin | at least 0.3 UI | 0.340 UI | 0.348 UI | 0.438 UI |
+| even slicer: early / late margin | | | 170 / 306 ps | 174 / 290 ps | 219 / 263 ps |
+| odd slicer: early / late margin | | | 175 / 300 ps | 186 / 279 ps | 224 / 258 ps |
+| energy: TX, RX, 1/16 of the clock path | energy | at most 20 pJ/b | 7.01 | 5.96 | 7.64 |
+| model's pad eye height against the transistors' | model_eye_height | at most 20 % | 0.46 % | 4.67 % | 2.87 % |
+| model's pad eye width against the transistors' | model_eye_width | at most 20 % | 0.11 % | 0.21 % | 0.20 % |
+| model's early and late sampling margins against the transistors', worst slicer and side | model_sampling_margin | at most 20 % | 10.59 % | 10.92 % | 7.76 % |
+| model: even slicer early / late margin | | | 188 / 289 ps | 193 / 273 ps | 236 / 248 ps |
+| model: odd slicer early / late margin | | | 183 / 294 ps | 195 / 272 ps | 230 / 253 ps |
+| front-end output eye height, OUTP - OUTN: transistors / model | | | 855.4 / 963.2 mV | 588.6 / 677.6 mV | 977.3 / 1068.0 mV |
+| front-end output eye width: transistors / model | | | 0.957 / 0.960 UI | 0.938 / 0.937 UI | 0.974 / 0.977 UI |
+| CPU seconds per simulated bit (the lane deck, with other runs beside it) | | | 5.28 | 5.18 | 4.84 |
 
-Energy, block by block: not printed by the lane of these sources. The breakdown
-(benches/jiroa_bench.py `energy_deck`: the victim's grs_tx and this bit's grs_rx written out in the deck,
-each block on its own 0 V ammeter there, the IP's netlists unchanged; the bench fails unless the parts
-add up to the energy row's figure; docs/notes/lane-energy-breakdown.md) left the deck's first time step
-failing at one corner or another, so the lane runs its deck whole and the breakdown is not run
-(docs/notes/lane-latch-operating-point.md). The one breakdown run at tt, on sources with the one-buffer
-delay cell and the previous pump (CS 3 pF):
+The model's sampling margins are read as the lane's: at the lane's trained delay code, on the same
+bits launched at the same times, without noise or jitter, the model's front-end output (`jiroa_model
+pad`) judged at the model's own clock edges for that code (the fitted clock path and delay cell,
+`--dly --edges`) by the same benches/meas.py `slicer_margin` over the same window; the row takes the
+largest relative error of the four (benches/meas.py `margin_error_pct`). Both refer to the slicers'
+clock edges, not to the slicer's own decision instant. With the deskew placing the instant in the middle of the window the lane's
+margins sit early of their clock edges (the early side is the shorter at every corner) and the
+sampling margin fell at tt and ss against the earlier rule (0.448 / 0.422 / 0.378 UI then, $RUNS/v/lane_C;
+docs/notes/lane-margin-after-centring.md); the row is met.
 
-| block (pJ/b, tt) | the one-buffer delay cell, CS 3 pF ($RUNS/clock/lane2_tt) |
-|---|---|
-| pumps (grs_pump x2) | 1.58 |
-| predrivers (grs_predrv x2) | 1.33 |
-| serialiser (ser8to2) | 0.44 |
-| front end (grs_rx_fe with its wires) | 1.01 |
-| slicers (sa_slicer x2) | 0.24 |
-| deserialiser and its clock-pin load (des2to8, ckb_dummy) | 0.51 |
-| delay cell (dly_cell) | 0.61 |
-| receiver clock path / 16 (grs_rx_clk) | 0.18 |
-| clock-lane driver / 16 | 0.18 |
-| total (the energy row's figure) | 6.08 |
+Energy, block by block (the lane's ammeters, over the same 24 bytes as the energy row; the bench fails
+unless the parts add up to the row's figure within 0.005 pJ/b; docs/notes/lane-energy-breakdown.md). pJ/b:
+
+| block | tt | ss | ff |
+|---|---|---|---|
+| pumps (grs_pump x2) | 1.79 | 1.31 | 2.04 |
+| predrivers (grs_predrv x2, with the idle replica) | 0.93 | 0.84 | 1.05 |
+| serialiser (ser8to2) | 0.44 | 0.41 | 0.48 |
+| front end (grs_rx_fe with its wires) | 1.02 | 0.76 | 1.34 |
+| slicers (sa_slicer x2) | 0.24 | 0.23 | 0.26 |
+| deserialiser and its clock-pin load (des2to8, ckb_dummy) | 0.51 | 0.48 | 0.57 |
+| delay cell (dly_cell) | 1.73 | 1.65 | 1.49 |
+| receiver clock path / 16 (grs_rx_clk) | 0.18 | 0.15 | 0.22 |
+| clock-lane driver / 16 | 0.17 | 0.13 | 0.19 |
+| sum of the parts (the energy row's figure) | 7.008 (7.008) | 5.958 (5.958) | 7.638 (7.638) |
 
 The pumps' share is the line's charge (about 2 mA for 0.5 ns from 1.8 V a bit at 200 mVpp,
-cells/grs_pump.md; with CS 0.64 pF the design bench gives 1.87 pJ/b for the pumps and 1.00 for the
-predrivers at tt). The delay cell is the largest share that a design change could cut: the one-buffer
-cell took 0.61 pJ/b at tt against 1.87, but its 12 ps step cut the slow corner's eye with the deskew's
-constants in codes, so these sources keep the ten-inverter cell (docs/notes/dly-cell-one-buffer-deskew.md).
+cells/grs_pump.md). The delay cell is the largest share that a design change could cut: a one-buffer
+cell took 0.61 pJ/b at tt against 1.87 (docs/notes/dly-cell-one-buffer-deskew.md), but its range is
+under one UI, so the deskew would place every cut eye on an assumed number of codes per UI
+(docs/notes/logic-deskew-ui-measure.md), and these sources keep the ten-inverter cell. The lane's
+energy at tt is above 5 pJ/b.
 
 The eye is measured with the bits sent (benches/meas.py `eye`): the best sampling delay on a 1 ps grid,
 its vertical opening, and the open interval around it. The bit comparison searches a bounded shift of
@@ -160,28 +175,27 @@ front end).
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| model eye height at the pad, on the corner's fit | model_eye_height_blocks | at least 50 mV | 208.8 mV | 173.8 mV | 220.4 mV |
-| model eye width at the pad | model_eye_width_blocks | at least 0.55 UI | 0.964 UI | 0.944 UI | 0.980 UI |
+| model eye height at the pad, on the corner's fit | model_eye_height_blocks | at least 50 mV | 201.9 mV | 161.5 mV | 218.0 mV |
+| model eye width at the pad | model_eye_width_blocks | at least 0.55 UI | 0.965 UI | 0.946 UI | 0.980 UI |
 | bus bits a data bit (PRBS31) | model_bus_bits | at least 1,000,000 | 1,000,000 | 1,000,000 | 1,000,000 |
 | bus errors, 16 bits | model_bus_errors | 0 | 0 | 0 | 0 |
-| model speed, bus bits per CPU second (with other runs beside it) | | | 2.18e+06 | 1.89e+06 | 2.18e+06 |
-| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers, 2 ps rms jitter, 1 mV rms noise (model estimate) | timing_margin (stretch) | at least 0.3 UI | 0.331 UI (bit 4, slicer 0, code 26) | 0.214 UI (bit 8, slicer 1, code 31) | 0.261 UI (bit 5, slicer 0, code 15) |
-| the same, early / late side of that slicer | | | 0.553 / 0.331 UI | 0.621 / 0.214 UI | 0.642 / 0.261 UI |
-| eye width at 1e-12, narrowest bit and slicer (not a margin) | | | 0.878 UI | 0.834 UI | 0.892 UI |
-| voltage margin at 1e-12 at the trained instant, worst bit and slicer: slicer input (pad) | | | 392.3 (76.2) mV | 214.4 (45.5) mV | 321.2 (62.0) mV |
-| word clocks from the start of bring-up to mission, the bus run | training_time (stretch) | at most 50,000 | 23,132 | 23,209 | 23,059 |
+| model speed, bus bits per CPU second (with other runs beside it) | | | 2e+06 | 2.02e+06 | 2.07e+06 |
+| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers, 2 ps rms jitter, 1 mV rms noise (model estimate) | timing_margin (stretch) | at least 0.3 UI | 0.394 UI (bit 1, slicer 1, code 22) | 0.379 UI (bit 2, slicer 1, code 27) | 0.394 UI (bit 6, slicer 0, code 10) |
+| the same, early / late side of that slicer | | | 0.394 / 0.484 UI | 0.473 / 0.379 UI | 0.509 / 0.394 UI |
+| eye width at 1e-12, narrowest bit and slicer (not a margin) | | | 0.876 UI | 0.838 UI | 0.894 UI |
+| voltage margin at 1e-12 at the trained instant, worst bit and slicer: slicer input (pad) | | | 418.7 (81.3) mV | 274.8 (58.4) mV | 420.7 (81.2) mV |
+| word clocks from the start of bring-up to mission, the bus run | training_time (stretch) | at most 50,000 | 3,705 | 3,708 | 3,706 |
 
 docs/plots/bathtub.png is the model's bathtub (both slicers) of the worst bit at tt (bit
-4, code 26), with the trained instant and each slicer's walls at 1e-12 marked. The timing margin is read, for each
+1, code 22), with the trained instant and each slicer's walls at 1e-12 marked. The timing margin is read, for each
 of the 16 bits and both slicers at the codes the logic trained (the bus run's report, with the bus
 case's per-bit skews and offsets that the training saw), from the trained sampling instant to the
 nearer wall of that slicer's bathtub at 1e-12; the row takes the worst of the 32, and an instant
-outside its passing window prints no figure (the row is then not measured). The deskew's rule (14
-codes after the early edge, or 8 before the late one, where an end of the range cuts the eye:
-docs/notes/dsk-cut-eye.md) places the instant by constants in codes, not at the window's middle; the
-stretch row is met at tt, missed at ss and ff, and gates nothing. The transistors' sampling margin
-(the lane's row) is noiseless and from the clock edge, so the two do not compare one for one: the
-lane's is 0.448 UI at tt.
+outside its passing window prints no figure (the row is then not measured). The deskew places each bit
+in the middle of its passing window, completing a window cut by an end of the range with assumed codes
+per UI where it cannot measure them (docs/notes/logic-deskew-ui-measure.md). The transistors' sampling
+margin (the lane's row) is noiseless and from the clock edge, so the two do not compare one for one:
+the lane's is 0.340 UI at tt.
 
 ## Blocks (bench `blocks`, schematic, extracted front end)
 
@@ -190,10 +204,13 @@ Run: the CI run of this checkout. The clock-path and delay-cell decks run at an 
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| transmitter swing at the far-end termination, settled ones minus settled zeros, through the package channel into the front end | tx_swing | 160 .. 240 mVpp | 203.4 mVpp | 188.3 mVpp | 184.4 mVpp |
-| settled ones / zeros at the far end, against GRET (printed; the front end's idle lift is about +31 mV) | | | +135.4 / -68.0 mV | +123.1 / -65.2 mV | +129.6 / -54.8 mV |
-| clock front end's delay less a data front end's, pad to output (printed; matched within 5 ps) | | | -3.5 ps | -3.9 ps | -1.8 ps |
-| driver supply current per UI, largest deviation from its mean (PRBS7, 127 UI) | driver_current_flat | at most 10 % | 4.85 % | 6.07 % | 2.98 % |
+| transmitter swing at the far-end termination, settled ones minus settled zeros, through the package channel into the front end | tx_swing | 160 .. 240 mVpp | 195.5 mVpp | 176.4 mVpp | 181.0 mVpp |
+| settled ones / zeros at the far end, against GRET (printed; the front end's idle lift is about +31 mV) | | | +131.4 / -64.1 mV | +117.7 / -58.7 mV | +127.7 / -53.4 mV |
+| clock front end's delay less a data front end's, pad to output (printed; matched within 5 ps) | | | -3.2 ps | -3.7 ps | -1.7 ps |
+| driver supply current per UI, largest deviation from its mean (PRBS7, 127 UI) | driver_current_flat | at most 10 % | 4.50 % | 5.38 % | 3.02 % |
+| driver supply current idle / in mission, and the step (printed; benches/blocks/tx_idle.cir) | | | 3.062 / 3.031 mA, 1.0 % | 2.628 / 2.517 mA, 4.4 % | 3.212 / 3.266 mA, 1.7 % |
+| the far end while idle: level / peak to peak (printed) | | | 31.05 / 0.011 mV | 28.81 / 0.016 mV | 33.61 / 0.010 mV |
+| driver energy, pumps + predrivers (printed; the same deck in mission) | | | 1.797 + 0.931 pJ/b | 1.311 + 0.841 pJ/b | 2.039 + 1.048 pJ/b |
 | return loss at the receiver pad, worst from 1 MHz to 1 GHz | return_loss | at least 15 dB | 27.0 dB | 19.6 dB | 21.2 dB |
 | delay cell range, code 31 minus code 0 | delay_range | at least 250 ps | 580.4 ps | 648.6 ps | 532.5 ps |
 | delay cell largest step | delay_step | at most 25 ps | 19.41 ps | 21.80 ps | 17.80 ps |
@@ -207,16 +224,16 @@ the characterisation carries them to the model as dead codes (docs/interfaces.md
 deskew never picks them (a frozen slicer's all-zero words count as errors: docs/notes/logic-deskew-frozen-zero.md).
 
 The transmitter is the technique's charge pump: each drive dumps most of the 0.64 pF storage capacitor
-into the line (CS keeps 0.32 V of 1.77 V at the end of a drive at tt), so the settled swing follows
-f·CS·(VDD - V_line); cells/grs_pump.md tables the far-end swing against CS (three values) and against
-VDD at each corner (design-bench runs $RUNS/pump/tab_*: 0.49 / 0.22 / 0.75 % of swing per % of CS and
-1.8 / 2.8 / 1.2 % per % of VDD at tt / ss / ff), and the model's fitted switch resistance drv_rsw_ohm
-against the switches' own triode resistance (212 / 363 / 135 ohm in place against 142..159 /
-190..219 / 121..130 ohm at full gate drive). IDLE high holds both drives off with the pre-charge
-running: the line rests at the front end's idle lift (31.05 mV at the far end, 0.014 mV peak to peak of
-the pre-charge's coupling); the driver's supply then draws 0.74 mA against 3.19 mA in mission, so the
-supply current steps when IDLE falls (docs/notes/tx-idle-supply-step.md, not fixed;
-$RUNS/pump/idle_tt, the transmitter's design bench).
+into the line, so the settled swing follows f·CS·(VDD - V_line); cells/grs_pump.md tables the far-end
+swing against CS (three values) and against VDD at each corner (design-bench runs $RUNS/pump/tab_*,
+on the previous pre-charge switches of 48 / 24 um), the pre-charge switches' size against the driver's
+energy (40 / 20 um now: 0.12..0.16 pJ/b less than 48 / 24, design runs $RUNS/tx/v_e*), and the model's
+fitted switch resistance drv_rsw_ohm (205 / 338 / 135 ohm in this run) against the
+switches' own triode resistance. IDLE high holds both drives off with the pump's pre-charge running,
+and a replica of CS in each predriver is charged each period and emptied into ground instead of the
+line, so the supply draws about the mission's current (the table above; before the replica 0.74 mA
+against 3.19 mA at tt, docs/notes/tx-idle-supply-step.md; cells/grs_predrv.md); one period after IDLE
+falls still draws about one pump's charge less (a drive cut short by the edge; reasoned, not measured).
 Other block figures (each leaf's note in cells/ names its own decks): front end gain
 5.00 (extracted, line idle), output common mode 1.17..1.25 V (cells/grs_rx_fe.md); slicer CLK-to-Q at +-5 mV 223 ps tt,
 283 ps ss (cells/sa_slicer.md).
@@ -224,12 +241,14 @@ Other block figures (each leaf's note in cells/ names its own decks): front end 
 ## Offset (bench `offset`, benches/offset.py, schematic with the kit's mismatch, extracted front end)
 
 One bit's front end and both slicers with their loads, both clock phases through the two-phase delay
-cell, the line idle: the package line with the transmitter's driver (grs_tx_drv, IDLE high, its clocks
-and pre-charge running) at its far end (until these sources the far end was left open); the
-logic's trim search, then each slicer's trip by bisection on a current into the pad; mV at the pad
+cell, the line idle: the package line with the transmitter's driver (grs_tx_drv, IDLE high, its clocks,
+pre-charge and idle replica running) at its far end; the logic's successive-approximation trim search
+(five trials a slicer, benches/offset_search.py; the ramp from -15 before these sources took 10..21),
+then each slicer's trip by bisection on a current into the pad; mV at the pad
 against its idle level. 10 mismatch samples (seeds 1..10) a corner; worst of the samples and both
-slicers. Run: the CI run of this checkout (its spec/offset/C_sample_k folders). With the far end open
-(the deck before these sources) the same bench gave 0.57 mV after trim and 7.86 mV before over 5
+slicers. Run: the CI run of this checkout (its spec/offset/C_sample_k folders). The replica's devices
+draw on the kit's mismatch generator too, so a seed gives the receiver other mismatch than in the runs
+before it. With the far end open (an earlier deck) the bench gave 0.57 mV after trim and 7.86 mV before over 5
 samples at tt ($RUNS/pump/offset_open_tt), the idle transmitter 0.68 / 7.85 mV over 10
 ($RUNS/pump/offset_tt): the transmitter's transistors draw on the mismatch generator too, so a seed
 gives the receiver other mismatch in the two decks and they compare as sets, not sample by sample
@@ -242,9 +261,8 @@ The row holds, but the per-slicer offset at ss is not measured while the pair is
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| offset after trim, worst | offset_trimmed | at most 8 mV | 0.77 mV | 0.51 mV | 0.83 mV |
-| offset before trim, worst | offset_untrimmed | printed | 7.23 mV | 7.28 mV | 7.04 mV |
-| range flags raised | | | 0 | 0 | 0 |
+| offset after trim, worst | offset_trimmed | at most 8 mV | 0.68 mV | 0.57 mV | 0.78 mV |
+| offset before trim, worst | offset_untrimmed | printed | 4.36 mV | 4.16 mV | 4.55 mV |
 
 ## The drawn front end (signoff/grs_rx_fe.toml; layout/grs_rx_fe.tcl; extracted)
 
@@ -284,7 +302,7 @@ left on a floating net) is caught by LVS, `rxfe-balance-to-line` by fe_return_lo
 
 docs/plots/channel_loss.png: insertion loss and crosstalk (channel/README.md). docs/plots/eye_tt.png,
 eye_ss.png, eye_ff.png: the eye at the receiver pad, drawn by benches/plot_eye.py from
-the lanes of these sources (extracted front end). docs/plots/training_trace.png: the codes against word clocks in
+the CI run's lanes (extracted front end). docs/plots/training_trace.png: the codes against word clocks in
 the bus run of the CI run's blocks bench at tt (benches/plot_training.py); docs/plots/bathtub.png: the
 model's bathtub of the worst bit at tt on its trained codes in the same run (benches/plot_bathtub.py);
 docs/plots/logic_routed.png: the routed logic (flow/plot_routed.py, the flow bench of these sources).
@@ -338,11 +356,18 @@ timed alone with its own Liberty on the routed layout and its extracted parasiti
 |---|---|---|---|
 | word clock period timed (the byte clock 4 ns, related) | flow_period | at most 8 ns | 8.0 ns |
 | derate, early and late | flow_derate | at least 5 % | 5 % |
-| worst setup / hold slack, ss_100C_1v60 | flow_setup_slow, flow_hold_slow | at least 0 | +0.059 / +0.270 ns |
-| worst setup / hold slack, ff_n40C_1v95 | flow_setup_fast, flow_hold_fast | at least 0 | +1.988 / +0.077 ns |
+| worst setup / hold slack, ss_100C_1v60 | flow_setup_slow, flow_hold_slow | at least 0 | -0.088 (missed; signoff/pending) / +0.489 ns |
+| worst setup / hold slack, ff_n40C_1v95 | flow_setup_fast, flow_hold_fast | at least 0 | +2.010 / +0.147 ns |
 | detailed-route DRC violations | flow_route_violations | 0 | 0 |
 | antenna violations | flow_antenna_violations | 0 | 0 |
-| cells / flops / cell area | | | 15,621 / 2,684 / 168,960 um2 (fill, decap, tap and diode cells not counted; die 640 um square) |
+| cells / flops / cell area | | | 17,875 / 3,229 / 197735 um2 (fill, decap, tap and diode cells not counted; die 640 um square) |
+
+The first routing of the all-bits deskew missed setup at the slow corner by 2.6 ns (the choice of a
+bit's edges and the arithmetic on them in one word clock; each step now has a clock of its own), the
+second by 0.28 ns (the offset search's settle compare into its counters' enables, moved), and this
+one by 0.088 ns on the gearbox's word alignment (the slip shifter into the marker compare), a path
+these sources did not change that the larger logic's placement left slower; flow_setup_slow stands in
+signoff/pending (docs/notes/flow-deskew-setup.md).
 
 ![routed logic](plots/logic_routed.png)
 
@@ -357,13 +382,13 @@ levels into 50 ohm, the receiver's clamp and C_comp from the fitted termination.
 the transmitter's C_comp (0 in the file) and the receiver's Vinl / Vinh (a nominal +-5 mV).
 Through pyibis-ami on the package channel (PRBS7, the neighbours idle, 32 samples a UI, at the front
 end's output; model/ami/eye_compare.py on the fits of the blocks runs from which the committed .ibs and
-.ami files are generated, $RUNS/int/blocks_tt, blocks_ss, blocks_ff: these sources' driver, front end
-and slicer, with the one-buffer delay cell, which neither the kit nor this comparison reads):
+.ami files are generated, $RUNS/tx/blocks_tt, blocks_ss, blocks_ff: these sources' driver, front end
+and slicer, with the deskew before its steps were split, which neither the kit nor this comparison reads):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| eye height, C++ model / AMI | 1037.6 / 1036.2 mV | 765.7 / 762.9 mV | 1126.9 / 1124.7 mV |
-| eye width, C++ model / AMI | 0.9803 / 0.9801 UI | 0.9540 / 0.9535 UI | 0.9934 / 0.9931 UI |
+| eye height, C++ model / AMI | 1002.8 / 1001.0 mV | 711.5 / 709.8 mV | 1113.9 / 1111.3 mV |
+| eye width, C++ model / AMI | 0.9807 / 0.9806 UI | 0.9554 / 0.9550 UI | 0.9935 / 0.9933 UI |
 
 `make test` loads both libraries headless (IBISModel, AMIParamConfigurator, AMIModel,
 AMIModelInitializer, getWave), compares the eye within 5 %, runs `check-ami` on three `[AMI Test
@@ -372,7 +397,8 @@ none crashes. model/ami/README.md shows how to load the kit and what each parame
 
 ## Not measured yet
 
-The model's sampling margins against the lane's (model_sampling_margin, the one row of
-signoff/pending); the layout of every block but the front end (they are simulated as schematics with
-estimated wire loads); the transmitter's mismatch; the supply-current step of the idle transmitter
-(docs/notes/tx-idle-supply-step.md).
+The layout of every block but the front end (they are simulated as schematics with estimated wire
+loads); the transmitter's mismatch, and the idle replica's mismatch against its pump; the supply
+current in the period after IDLE rises or falls (one period draws about one pump's charge less after
+it falls, reasoned from the drive window, not measured); the codes per UI on the corners' fits (no bit
+shows two like edges there, so the deskew assumes them: docs/notes/logic-deskew-ui-measure.md).

@@ -73,23 +73,27 @@ RC extraction), each corner timed alone by flow/sta_corner.tcl.
 |---|---|---|
 | period_ns (clk_word) | 8.0 | flow_period, at most 8: met |
 | derate_pct | 5.0 | flow_derate, at least 5: met |
-| setup_slack_slow_ns (ss_100C_1v60) | +0.059 | flow_setup_slow, at least 0: met |
-| hold_slack_slow_ns | +0.270 | flow_hold_slow: met |
-| setup_slack_fast_ns (ff_n40C_1v95) | +1.988 | flow_setup_fast: met |
-| hold_slack_fast_ns | +0.077 | flow_hold_fast: met |
+| setup_slack_slow_ns (ss_100C_1v60) | -0.088 | flow_setup_slow, at least 0: missed (signoff/pending; the gearbox's word alignment) |
+| hold_slack_slow_ns | +0.489 | flow_hold_slow: met |
+| setup_slack_fast_ns (ff_n40C_1v95) | +2.010 | flow_setup_fast: met |
+| hold_slack_fast_ns | +0.147 | flow_hold_fast: met |
 | route_violations (last DRT-0199) | 0 | flow_route_violations: met |
 | antenna_violations (last ANT-0002) | 0 | flow_antenna_violations: met |
-| logic_cells (no fill, decap, tap or diode cells) | 15,621 | |
-| logic_flops | 2,684 | |
-| logic_area_um2 (those cells) | 168,960 um2 (0.169 mm2) | |
-| flow_wall_s / flow_cpu_s | 2,339 s / 4,876 s (3 cores, with a CI run beside it) | |
+| logic_cells (no fill, decap, tap or diode cells) | 17,875 | |
+| logic_flops | 3,229 | |
+| logic_area_um2 (those cells) | 197735 um2 | |
+| flow_wall_s / flow_cpu_s | 2039 s / 8496 s (6 threads, in the CI run beside its other benches) | |
 
-The die is 640 um square (0.41 mm2). Worst paths (the same run):
-- setup, slow: `u_regs.a_q[2]` (the registered APB address) -> the read multiplexer over every
-  register -> `u_regs.prdata[2]`, +0.059 ns: a whole word clock from register to register, the
-  multiplexer gathering from registers spread over the die; in the byte domain `rx_byte[124]` ->
-  `u_gbx.g_bit[15].r0[4]` +0.195 ns; no transmit path is among the worst.
-- hold, fast: +0.077 ns.
+The die is 640 um square (0.41 mm2). Run: the flow bench in the CI run of these sources (README.md
+names it). The logic grew with the all-bits deskew and the successive-approximation offset search
+(about 15,200 to 18,100 generic cells in Yosys); its first routing missed setup at the slow corner on
+the deskew's one-clock measure and place steps (-2.597 ns, $RUNS/int2/flow), then on the offset
+search's settle compare into its 16 counters' enables (-0.283 ns, $RUNS/int3/flow); both were cut by
+registers or moved; the CI run's routing then missed by -0.088 ns on the gearbox's word alignment (the slip
+shifter into the marker compare, a path these sources did not change), which stands in signoff/pending
+(docs/notes/flow-deskew-setup.md). The worst paths of the earlier logic (3 cores,
+15,621 cells): setup, slow: `u_regs.a_q[2]` (the registered APB address) -> the read multiplexer over
+every register -> `u_regs.prdata[2]`, +0.059 ns; hold, fast: +0.077 ns.
 
 On the way (docs/notes/flow-timing.md, docs/notes/flow-apb-wait-state.md): the pipelined logic alone
 met timing at +0.076 ns (`paddr[4]` -> the read decode, with no APB wait state then); with the loops'

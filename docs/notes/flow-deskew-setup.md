@@ -32,3 +32,17 @@ instead of on the settle compare's clock; the compare now drives only the state.
 codes and time are unchanged (tb/unit_offset_tb.sv and the logic bench pass as before: 23 cases, 0
 failures, 3,706 word clocks to mission on the nominal case; $RUNS/int4/logic). The flow on this change
 ran in the CI run of these sources (README.md names it).
+
+**Seen third (measured).** The CI run of these sources (README.md names it) routed the logic with the
+settle compare moved: the offset search's and the deskew's paths closed, and flow_setup_slow missed
+by -0.088 ns (hold +0.489, fast corner +2.010 / +0.147 ns, no route or antenna violation) on three
+paths of one bit's word alignment in jiroa_gearbox (`u_gbx.g_bit[5].s[2]` through the four-stage slip
+shifter, two mux4 levels of 1.2 ns each, the all-equal marker compare and the control into
+`run[0]`, `run[1]` and `aligned[5]`, 9.46 ns against 9.50 ns less setup). That path is the gearbox's
+own, unchanged by these sources; it had +0.195 ns in the routing of the smaller logic, and the
+placement of the larger logic (about 18,100 generic cells against 15,200) left it slower.
+
+**Not fixed.** Three routings missed the row (-2.597, -0.283, -0.088 ns), so it stands in
+signoff/pending. The fix in view is to register the aligned word's compare, which changes the
+alignment search's timing by a word clock (the slip would then move on the previous word's result)
+and needs the search rewritten and the logic bench re-run; it was not done.
