@@ -34,3 +34,10 @@ for the energy breakdown, which failed the same way with the ten-inverter cell t
 loop measures rather than by constants in codes; the one-buffer cell can then come back with its
 energy. The cost: the lane's energy at tt stays near 7.3 pJ/b instead of about 6.1 (the
 specification's row allows 20).
+
+**Since.** The deskew now places each bit in the middle of its passing window and measures the codes
+per UI from two like edges of a bit where the range shows them (docs/notes/logic-deskew-ui-measure.md).
+On the ten-inverter cell's fits no bit shows such a pair, so a cut eye is placed on assumed codes per
+UI; the one-buffer cell's range (322..361 ps) is under one UI, so no bit could ever show one, and the
+cell would rest on assumed values alone (43 and 48 codes per UI were prepared for it, not run). It
+stays out of these sources.
