@@ -1031,11 +1031,7 @@ def lane(env):
     # (no noise, no jitter) judged at the model's own clock edges (the fitted clock path and delay cell)
     # by the same meas.slicer_margin, over the same window.
     pad_m, edges_m = model_pad_run(env, params, streams, t_stop, "model_eye", dly=codes["dly"])
-    model_eye = meas.eye(pad_m[:, 0], pad_m[:, 1], UI, sent, t_first, max_delay=6 * UI)
-    figure("model_eye_height_mv", model_eye.height_v * 1e3)
-    figure("model_eye_width_ui", model_eye.width_ui)
-    figure("model_eye_height_err_pct", relative_error_pct(model_eye.height_v, eye.height_v))
-    figure("model_eye_width_err_pct", relative_error_pct(model_eye.width_ui, eye.width_ui))
+    model_eye_figures(meas.eye(pad_m[:, 0], pad_m[:, 1], UI, sent, t_first, max_delay=6 * UI), eye)
     model_fe_eye = meas.eye(pad_m[:, 0], pad_m[:, 2], UI, sent, t_first, max_delay=6 * UI)
     figure("model_fe_eye_height_mv", model_fe_eye.height_v * 1e3)
     figure("model_fe_eye_width_ui", model_fe_eye.width_ui)
@@ -1079,7 +1075,11 @@ def padeye(env):
 def model_eye_against(env, params, streams, t_stop, eye):
     """The model's pad eye on these parameters for the same stimulus, and its relative errors against
     the transistors' eye (model_eye_height_err_pct, model_eye_width_err_pct)."""
-    model = model_pad_eye(env, params, streams, t_stop)
+    model_eye_figures(model_pad_eye(env, params, streams, t_stop), eye)
+
+
+def model_eye_figures(model, eye):
+    """The model's pad eye and its relative errors against the transistors' eye."""
     figure("model_eye_height_mv", model.height_v * 1e3)
     figure("model_eye_width_ui", model.width_ui)
     figure("model_eye_height_err_pct", relative_error_pct(model.height_v, eye.height_v))

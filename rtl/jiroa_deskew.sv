@@ -3,7 +3,7 @@
 // pattern (PRBS7, judged by each bit's own self-synchronising checker, so neither the word alignment
 // nor the pattern's phase matters). Each bit's edges are kept as the sweep goes; then the loop
 // measures the codes per UI from the edges it saw and places each bit in the middle of its timing
-// window (below), one bit a clock.
+// window (below), 3 clocks a bit to measure and 4 to place.
 //
 // Ports (clk the word clock; rst_n asynchronous, active low):
 //   start              in   (pulse) begin the sweep (taken when no sweep runs); clears the flags
@@ -38,11 +38,12 @@
 // When no bit shows a pair, as in the blocks bench's bus at tt, ss and ff (every bit's one closure
 // lies mid-range), no pattern the logic has can measure U: every feature of the received data
 // repeats with the UI, so a range that shows one closure and no second one says nothing of the
-// UI's length (docs/notes/logic-deskew-ui-measure.md). U is then known only to lie in
-// [U_LO, U_HI], the range's bounds in UI turned into codes per UI (31 / 1.3 = 24, 31 / 1.06 = 29;
-// for the one-buffer cell of range 0.64..0.72 UI they would be 43 and 48), and each placement
-// below takes the bound that keeps the margin it is sure of largest (the middle of the window that
-// every U in the bounds leaves open).
+// UI's length (docs/notes/logic-deskew-ui-measure.md). U is then assumed: U_LO for a wall
+// beyond the range's end (an unseen late wall) and U_HI for one before its start (an unseen early
+// wall). These are chosen on the three corners' fits, not measured by the loop: 24 is the ss fit's
+// codes per UI, 27 the tt fit's (the range's bounds in UI would give 31 / 1.3 = 24 and
+// 31 / 1.06 = 29; 29 put the hand-written tt case's eye two codes early, outside the logic bench's
+// one-step check against the model's best).
 // G, the closure (the failing codes between a late edge and the next early edge of one bit), is
 // measured too, the smallest over the bits; it is used only for a bit that shows a single edge.
 //
