@@ -26,6 +26,7 @@ against 4,876 on 3 threads for the smaller logic (flow/README.md's earlier run),
 figure for figure on the logic it was compared on (docs/notes/ci-time-flow-threads.md). The energy
 breakdown's ammeters left the lane's cost a bit near 5 CPU seconds.
 
-**Not done.** CI is over 60 minutes and over 150 CPU-minutes: the flow alone is near that budget on 6
+**Not done.** CI is over 60 minutes and over 150 CPU-minutes; at 447 CPU-minutes it would need at least
+224 minutes on a 2-core machine, beyond the 120 it is allowed there: the flow alone is near that budget on 6
 threads. A 3-thread flow (less CPU, more wall) and the lane's simulated length are the next places to
 look; neither was tried here.
