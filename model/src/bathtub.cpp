@@ -66,13 +66,32 @@ Bathtub::Dist Bathtub::dist(const BathtubPoint& p) const {
     return d;
 }
 
+// The points of the distribution whose error term can matter; the others' terms are exact zeros, left
+// out so that the sums come out the same, bit for bit, in fewer erfc calls (the blocks bench's bathtubs
+// in a third of the time, docs/notes/ci-time-bathtub.md). With y = mu + x and the Gaussian's sigma s:
+// - a one errs below +-sens: its term is at most 0.5 erfc(kOneSigmas / sqrt 2) = 0.5 erfc(27.6) where
+//   y - sens > kOneSigmas s, below the smallest double (about 5e-324): zero;
+// - a zero errs above +-sens, its term 1 - cdf(.): where y + sens < -kZeroSigmas s, cdf(.) is within
+//   0.5 erfc(8.5) = 1e-33 of 1 and rounds to 1 (the doubles next below 1 are 1.1e-16 apart): zero.
+// d.x rises (dist() writes it in grid order), so each side's terms are one run of it.
+constexpr double kOneSigmas = 39.0;
+constexpr double kZeroSigmas = 12.0;
+
 double Bathtub::ber_of(const Dist& d, double mu_one, double mu_zero) const {
+    size_t one_end = d.x.size(), zero_begin = 0;
+    if (d.s > 0) {
+        one_end = std::upper_bound(d.x.begin(), d.x.end(), sens_ + kOneSigmas * d.s - mu_one) - d.x.begin();
+        zero_begin = std::lower_bound(d.x.begin(), d.x.end(), -sens_ - kZeroSigmas * d.s - mu_zero) - d.x.begin();
+    }
     double e1 = 0, e0 = 0;
-    for (size_t k = 0; k < d.x.size(); ++k) {
-        const double y1 = mu_one + d.x[k], y0 = mu_zero + d.x[k];
+    for (size_t k = 0; k < one_end; ++k) {
+        const double y1 = mu_one + d.x[k];
         // one: wrong below -sens, half within +-sens
         const double a1 = cdf(-sens_ - y1, d.s), b1 = cdf(sens_ - y1, d.s);
         e1 += d.w[k] * (a1 + 0.5 * (b1 - a1));
+    }
+    for (size_t k = zero_begin; k < d.x.size(); ++k) {
+        const double y0 = mu_zero + d.x[k];
         // zero: wrong above +sens, half within
         const double a0 = 1 - cdf(sens_ - y0, d.s), b0 = 1 - cdf(-sens_ - y0, d.s);
         e0 += d.w[k] * (a0 + 0.5 * (b0 - a0));

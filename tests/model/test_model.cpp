@@ -397,6 +397,14 @@ void test_bathtub() {
     BathtubPoint p3 = p0;
     p3.shift = 1e-3;   // the one gains, the zero loses
     near(std::log10(bt.ber_noise_only(p3)), std::log10(0.5 * (q_func(8.0) + q_func(6.0))), 0.005, "a common shift");
+    // the terms left out of the sums must be exact zeros only (Bathtub::ber_of): a one's tail at 30 sigma
+    // (5e-198) is still counted, and a zero's at 6 sigma (1e-9; below 1e-16 it is lost in 1 - cdf)
+    BathtubPoint pd;
+    pd.mu_one = 30 * sigma, pd.mu_zero = -40 * sigma;
+    near(std::log10(bt.ber_noise_only(pd)), std::log10(0.5 * q_func(30.0)), 0.005, "a one's tail at 30 sigma is kept");
+    BathtubPoint pz;
+    pz.mu_one = 40 * sigma, pz.mu_zero = -6 * sigma;
+    near(bt.ber_noise_only(pz), 0.5 * q_func(6.0), 1e-6 * q_func(6.0), "a zero's tail at 6 sigma is kept");
     const Bathtub bs(sigma, 1e-3, 0.0, 1e-12);   // sensitivity 1 mV: errors from 1 mV inside, half within +-1 mV
     near(std::log10(bs.ber_noise_only(p0)), std::log10(0.5 * (q_func(6.0) + q_func(8.0))), 0.005, "sensitivity dead band");
     // jitter: a rectangular eye of width W (outside: a coin toss), no noise
