@@ -101,6 +101,70 @@ def run_fragment(env, name, folder=None, params=None, sources=None):
     return run_deck(env, folder or name, f"Jiroa block bench {name}", head + path.read_text())
 
 
+# ---------------------------------------------------------------------------------------------
+# Bench sources without breakpoints
+# ---------------------------------------------------------------------------------------------
+
+_SOURCE_LINE = re.compile(r"^V(\w+) (\S+) (\S+) (PWL|PULSE)\((.*)\)$")
+
+
+def source_points(kind, args, t_end):
+    """The corners [(t, value)] of a PWL or PULSE source (ngspice's argument text ARGS; values stay as
+    written, a number or a {parameter}) from t = 0 to past T_END, the last value held to t = 1 s."""
+    words = args.split()
+    try:
+        return _source_points(kind, words, t_end)
+    except ValueError:
+        raise BenchError(f"a {kind} with a time that is not a number: {args!r}") from None
+
+
+def _source_points(kind, words, t_end):
+    args = " ".join(words)
+    if kind == "PWL":
+        if len(words) < 4 or len(words) % 2:
+            raise BenchError(f"a PWL needs time-value pairs, got {args!r}")
+        points = [(float(t), v) for t, v in zip(words[0::2], words[1::2])]
+        if points[0][0] != 0 or any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+            raise BenchError(f"a PWL's times must start at 0 and increase: {args!r}")
+    else:
+        if len(words) != 7:
+            raise BenchError(f"a PULSE needs V1 V2 TD TR TF PW PER, got {args!r}")
+        v1, v2 = words[:2]
+        td, tr, tf, pw, per = (float(w) for w in words[2:])
+        if min(tr, tf, pw) <= 0 or td <= 0 or tr + pw + tf >= per:
+            raise BenchError(f"a PULSE this bench does not write: {args!r}")
+        points, k = [(0.0, v1)], 0
+        while td + k * per <= t_end:
+            t0 = td + k * per
+            points += [(t0, v1), (t0 + tr, v2), (t0 + tr + pw, v2), (t0 + tr + pw + tf, v1)]
+            k += 1
+    if points[-1][0] >= 1.0:
+        raise BenchError("a source corner at or past 1 s")
+    return points + [(1.0, points[-1][1])]
+
+
+def without_breakpoints(lines, t_end):
+    """The bench's PWL and PULSE voltage sources among LINES as B-sources that follow the same
+    piecewise-linear waveform (ngspice's pwl(time, ...)) to past T_END and hold it after; every other
+    line as it was. Why: ngspice makes each corner of a PWL or PULSE source a breakpoint, lands a time
+    point on it and restarts from a tenth of the previous step at first order; the lane's sources put
+    some 11 corners in each nanosecond, which cost 14 % of its Newton iterations at an 8 ps largest step
+    and 24 % at 16 ps, where the circuit's own edges needed no shorter steps (docs/notes/ci-time-lane.md).
+    A B-source sets no breakpoint; its waveform and its resistor to the node are the PWL's."""
+    out = []
+    for line in lines:
+        m = _SOURCE_LINE.match(line)
+        if not m:
+            if re.match(r"^V\S* .*\b(PWL|PULSE|SIN|EXP)\(", line, re.IGNORECASE):
+                raise BenchError(f"a source line without_breakpoints cannot read: {line}")
+            out.append(line)
+            continue
+        name, plus, minus, kind, args = m.groups()
+        points = source_points(kind, args, t_end)
+        out.append(f"B{name} {plus} {minus} V=pwl(time, " + ", ".join(f"{t:.6e}, {v}" for t, v in points) + ")")
+    return out
+
+
 def echoed(text, name):
     """A value that a deck echoed as `name = number`; it must be there once."""
     found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
