@@ -112,6 +112,11 @@ XDB outb vdd_dl 0 ckb_dummy
 * deck run by hand without signoff's start-up file, $RUNS/steptest dly_cell_3, _5, _8; a 1 ps step moved
 * a smaller deck's delays by under 0.07 ps: docs/notes/clk-dly-bench-memory.md). A 16 ps step moved the
 * range by 1.0 ps and the largest step by 0.5 ps at tt (docs/notes/ci-time-characterise.md).
+* Left as they are, the lane's other means (docs/notes/ci-time-blocks-decks.md): bypass = 1 took 30 %
+* of the CPU off but moved the range by -0.58 ps and the largest step by +0.10 ps at tt (and with RELTOL
+* 5e-4 the range still by -0.23 ps); RELTOL 3e-3 with it moved the range by -2.2 ps; the clock sources
+* as B-sources without breakpoints (6 % fewer Newton iterations) moved the largest step at ss by +0.5 ps,
+* 0.6 ps from a 3 ps step's (the deck as it is: 0.1 ps). Each point sits at the 8 ps step already.
 .options klu
 .tran 8p 144.4n
 .control

@@ -65,6 +65,10 @@ XDS ckd vdd_ld 0 ckb_dummy
 XDB ckdb vdd_ld 0 ckb_dummy
 *
 * ---- analysis: only the nodes read are kept; KLU
+* Left at ngspice's defaults (docs/notes/ci-time-blocks-decks.md): bypass = 1 took some 25 % of the
+* 32-code run's CPU off but moved the codes' delays by up to 0.38 ps at tt (1.2 ps from a run of all
+* codes at 8 ps, against 0.9 ps as it is); the code sources VS4..VS0 as B-sources took 2 % of the
+* iterations off and moved them by up to 0.35 ps.
 .save v(ckd) v(ckdb) i(vdl)
 .options klu
 .control

@@ -75,12 +75,23 @@ RTCK rck 0 50
 * KLU factors the transmitter's and channel's matrix several times faster than Sparse.
 * Largest step 8 ps, as the lane's (the channel's pulse within about 2 % of its FFT): at tt the figure
 * is 3.367 % against 3.380 % with a 4 ps and 3.379 % with a 2 ps largest step, for 101 CPU s against
-* 157 s and about 400 s (runs of this deck alone on the tt models, schematic).
-.options klu
+* 157 s and about 400 s (runs of this deck alone on the tt models, schematic; an earlier driver).
+* bypass = 1: a transistor whose terminal voltages moved less than the tolerances since its last
+* evaluation keeps its currents and charges (most of the serialiser between its edges): the same time
+* points and Newton iterations, some 30 % less time in the devices at tt. The figure moved by -0.003 /
+* +0.001 / +0.002 points at tt / ss / ff, under the 0.013 points between the 8 ps and the 4 ps steps
+* above. Left out (docs/notes/ci-time-blocks-decks.md): RELTOL 2e-3 (6 % fewer iterations, +0.012
+* points at ss), 3e-3 (+0.024 at tt), and the bench sources as B-sources without breakpoints (7 % fewer
+* iterations, -0.015 points at ss: 0.018 from a 4 ps step's, where the deck as it is reads 0.003).
+* Only the written vectors are kept: ngspice grew to 748 MB keeping every node of the channel, 505 MB now.
+.save i(vidrv) v(tv) v(rv) v(e) v(o) v(ck) i(vdds)
+.options klu bypass=1
 .tran 8p 76n
 .control
 set num_threads=1
 run
+* the transient's counts (time points, Newton iterations, device time) in the log, for its cost
+rusage all
 wrdata drv_current.txt i(vidrv)
 wrdata drv_wave.txt v(tv) v(rv) v(e) v(o) v(ck) i(vdds)
 echo "ui_start = 11.5e-9"

@@ -53,7 +53,9 @@ CP l 0 200f
 VH l 0 0
 
 * ---- analysis and measures
-* KLU; a 2 ps largest step resolves the pumps' 100 ps gaps and edges (as drv_levels.cir)
+* KLU; a 4 ps largest step (as drv_levels.cir): the drive windows' mean currents within 0.36 uA of a
+* 2 ps step's at tt. Left at ngspice's defaults: bypass = 1 took 17 % of the CPU off but moved them by
+* up to 1.14 uA (docs/notes/ci-time-blocks-decks.md).
 .options klu
 .control
 set num_threads=1
