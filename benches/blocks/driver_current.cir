@@ -78,9 +78,9 @@ RTCK rck 0 50
 * 157 s and about 400 s (runs of this deck alone on the tt models, schematic; an earlier driver).
 * bypass = 1: a transistor whose terminal voltages moved less than the tolerances since its last
 * evaluation keeps its currents and charges (most of the serialiser between its edges): the same time
-* points and Newton iterations, some 30 % less time in the devices at tt. The figure moved by -0.003 /
-* +0.001 / +0.002 points at tt / ss / ff, under the 0.013 points between the 8 ps and the 4 ps steps
-* above. Left out (docs/notes/ci-time-blocks-decks.md): RELTOL 2e-3 (6 % fewer iterations, +0.012
+* points and Newton iterations, 6..22 % less time in the devices and 6..21 % less CPU (three pairs of
+* runs, each beside the deck without it, at tt and ss). The figure moved by -0.003 / +0.001 / +0.002 points at
+* tt / ss / ff, under the 0.013 points between the 8 ps and the 4 ps steps above. Left out (docs/notes/ci-time-blocks-decks.md): RELTOL 2e-3 (6 % fewer iterations, +0.012
 * points at ss), 3e-3 (+0.024 at tt), and the bench sources as B-sources without breakpoints (7 % fewer
 * iterations, -0.015 points at ss: 0.018 from a 4 ps step's, where the deck as it is reads 0.003).
 * Only the written vectors are kept: ngspice grew to 748 MB keeping every node of the channel, 505 MB now.
