@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import jiroa_bench as jb  # noqa: E402
+from waves import pulse_value  # noqa: E402  (a PULSE source as SPICE defines it)
 
 CODES = {"trim_e": 0, "trim_o": 0, "dly": 8}
 
@@ -70,16 +71,7 @@ def pulse_level(line, params, t, vdd=1.0):
     words = re.findall(r"\{[^}]*\}|\S+", args)
     env = dict(params, vdd=vdd)
     v1, v2, td, tr, tf, pw, per = [eval(w.strip("{}"), {}, env) if w.startswith("{") else float(w) for w in words[:7]]
-    if t < td:
-        return v1
-    x = (t - td) % per
-    if x < tr:
-        return v1 + (v2 - v1) * x / tr
-    if x < tr + pw:
-        return v2
-    if x < tr + pw + tf:
-        return v2 + (v1 - v2) * (x - tr - pw) / tf
-    return v1
+    return pulse_value(t, v1, v2, td, tr, tf, pw, per)
 
 
 def codes_in_slots(name):

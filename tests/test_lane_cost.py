@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import jiroa_bench as jb  # noqa: E402
 from spice import BenchError  # noqa: E402
+from waves import pulse_value  # noqa: E402  (a PULSE source as SPICE defines it)
 
 CODES = {"trim_e": 17, "trim_o": 0, "dly": 21}
 
@@ -23,20 +24,6 @@ def bsource_wave(line, vdd=1.8):
     words = [w.strip() for w in body.split(",")]
     values = [vdd if w == "{vdd}" else float(w) for w in words[1::2]]
     return np.array([float(w) for w in words[0::2]]), np.array(values)
-
-
-def pulse_value(t, v1, v2, td, tr, tf, pw, per):
-    """A PULSE source's value at time t, as SPICE defines it."""
-    if t < td:
-        return v1
-    x = (t - td) % per
-    if x < tr:
-        return v1 + (v2 - v1) * x / tr
-    if x < tr + pw:
-        return v2
-    if x < tr + pw + tf:
-        return v2 + (v1 - v2) * (x - tr - pw) / tf
-    return v1
 
 
 def test_pulse_becomes_the_same_waveform_without_breakpoints():

@@ -16,7 +16,7 @@ one thread), from a script outside the project that changed the deck's text only
 $RUNS/char2/exp/DECK_VARIANT_CORNER (the figures and counts of each in its exp.json). The decks as they
 are ("base") gave the CI run's figures to every digit. Before-figures at ss and ff are the CI run's
 own (its run folders' waveforms measured again by the same functions: the same values as CI printed).
-Counts compare; CPU seconds compare only under like load (the load average is given; other projects'
+Counts compare; CPU seconds compare only under like load (the load average is given; other
 runs shared the machine at a load of 1.5 to 7). "ref" is the same deck at a finer largest step: the
 figure's own step error, against which a move is judged where the deck's comment gives none that
 holds today.
@@ -120,7 +120,7 @@ below give every figure of the bench again.
 
 **The whole bench (measured).** `signoff sim signoff/jiroa.toml blocks --corner C -j 2 --out
 $RUNS/char2/blocks_C` on these sources, tt and ss side by side, then ff beside the same command on the
-parent's sources with this build ($RUNS/char2/base_blocks_tt), other projects' runs beside (load 2..4);
+parent's sources with this build ($RUNS/char2/base_blocks_tt), other runs beside (load 2..4);
 each run's run_cost.txt, and the analysis time of two decks from their logs:
 
 | run | wall, s | CPU, s | dly_cell.cir (unchanged: a gauge of the load), s | driver_current.cir, s |

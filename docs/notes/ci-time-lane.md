@@ -135,7 +135,7 @@ Full-length runs at tt on the way (laneh/exp/runs/NAME, the trained codes 17 / 0
 
 **The three corners through signoff (measured).** `signoff sim signoff/jiroa.toml lane --corner C -j 1
 --out laneh/lane_C` on these sources (schematic, extracted front end; the whole bench: characterisation,
-training, lane, model), one corner at a time, with other projects' runs beside (load average 5..6 at tt
+training, lane, model), one corner at a time, with other runs beside (load average 5..6 at tt
 and ss, 1..2 at ff). Before: the last CI run's figures (README.md), which the baseline lane run of the
 parent sources gave again at tt to the last digit, and the parent's decks run alone at ss and ff on the
 same trained codes (laneh/exp/runs/oldss, oldff: every figure as in CI but the aggressor edges, below).
