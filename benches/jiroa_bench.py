@@ -25,6 +25,7 @@ import json
 import re
 import resource
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -475,6 +476,7 @@ def budget_figures(env, params):
 BATHTUB_BER = 1e-12
 BATHTUB_ASSUMED = ["--jitter-rms", "2e-12", "--noise-rms", "1e-3", "--ber", "1e-12"]
 SLICERS = ("even", "odd")
+BATHTUB_JOBS = 4   # bathtub processes at once (each one thread; docs/notes/ci-time-bathtub.md)
 
 
 def bathtub_figures(env, params, report):
@@ -507,15 +509,25 @@ def bathtub_figures(env, params, report):
         return None
     gain = characterise.read_params(Path(params).read_text())["fe_gain"]
     folder = Path(env["SIGNOFF_DIR"]) / "bathtub"
-    timing, volt, width, codes = {}, {}, {}, {}
-    for bit in range(16):
-        code = {key: int(report_number(report, f"bit{bit}_{key}")) for key in ("trim_e", "trim_o", "dly")}
-        codes[bit] = code
+    timing, volt, width = {}, {}, {}
+    codes = {bit: {key: int(report_number(report, f"bit{bit}_{key}")) for key in ("trim_e", "trim_o", "dly")}
+             for bit in range(16)}
+
+    def one_bathtub(bit):
+        code = codes[bit]
         out, vout = folder / f"bit{bit:02d}.txt", folder / f"bit{bit:02d}_v.txt"
         run_tool(env, "bathtub", [MODEL_TOOL, "bathtub", "--params", Path(params), "--case", BUS_CASE,
                                   "--bit", str(bit), "--dly", str(code["dly"]), "--trim-e", str(code["trim_e"]),
                                   "--trim-o", str(code["trim_o"]), *BATHTUB_ASSUMED, "--out", out, "--vout", vout],
                  log_name=f"bit{bit:02d}")
+        return out, vout
+
+    # the 16 bathtubs are independent processes of one thread each: BATHTUB_JOBS at a time (the same
+    # CPU, less wall time); every one is waited for, and the first failure, in bit order, is raised
+    with ThreadPoolExecutor(BATHTUB_JOBS) as pool:
+        files = [pool.submit(one_bathtub, bit) for bit in range(16)]
+    for bit, done in enumerate(files):
+        out, vout = done.result()
         _, phase = meas.read_bathtub(out)
         _, shift = meas.read_bathtub(vout)
         for col, slicer in enumerate(SLICERS, start=2):

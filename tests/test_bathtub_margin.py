@@ -160,3 +160,24 @@ def test_bench_flagged_bit_runs_no_bathtub(tmp_path, monkeypatch, capsys):
 def test_bench_missing_bathtub_fails(tmp_path, monkeypatch, capsys):
     with pytest.raises(meas.MeasureError):
         run_figures(tmp_path, monkeypatch, capsys, {4: None})
+
+
+def test_bench_failed_bathtub_process_fails(tmp_path, monkeypatch):
+    # the bathtubs run side by side: a tool that fails for one bit (bit 11, not the last to start)
+    # still fails the bench, after the others have ended
+    started = []
+
+    def failing_tool(env, name, argv, log_name=None):
+        args = [str(a) for a in argv]
+        bit = int(args[args.index("--bit") + 1])
+        started.append(bit)
+        if bit == 11:
+            raise jb.BenchError("jiroa_model failed (exit 1)")
+        shutil.copy(CASES / "bathtub_wide.txt", args[args.index("--out") + 1])
+        shutil.copy(CASES / "bathtub_v_known.txt", args[args.index("--vout") + 1])
+        return tmp_path, ""
+    (tmp_path / "bathtub").mkdir()
+    monkeypatch.setattr(jb, "run_tool", failing_tool)
+    with pytest.raises(jb.BenchError, match="exit 1"):
+        jb.bathtub_figures({"SIGNOFF_DIR": str(tmp_path)}, PARAMS, report())
+    assert sorted(started) == list(range(16))

@@ -27,6 +27,15 @@ the distribution's points (they rise in grid order), model/src/bathtub.cpp:
 Every term left out was an exact zero, so every sum, and so every figure and file, is the same to the
 last bit.
 
+**And four at a time.** The 16 bathtubs are independent processes of one thread each; the bench now runs
+four at once (BATHTUB_JOBS in benches/jiroa_bench.py), which costs the same CPU in less wall time. A
+blocks run at tt on these sources ($RUNS/me/blocks_tt, `signoff sim signoff/jiroa.toml blocks --corner
+tt -j 2`, load 2 to 3): its bathtubs took 5 s from the bus run's end to the last one's (54 s one after
+another in the last CI run), their files the same byte for byte as that CI run's, and every figure the
+same but driver_current_dev_pct (4.495 against 4.498, docs/notes/ci-time-blocks-decks.md) and the cost
+figures; the whole run 248 s of wall time and 407 CPU s. tests/test_bathtub_margin.py: a bathtub that
+fails for one bit fails the bench after all 16 have ended.
+
 **Check (measured).** The old and the new binary on the same inputs (each bit's trained codes from the
 run's bus report, its fit, 2 ps jitter, 1 mV noise, BER 1e-12, the bench's own arguments), comparing the
 phase bathtub, the voltage bathtub and the printed figures byte for byte:
