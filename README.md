@@ -52,43 +52,49 @@ extraction of the drawn receiver front end grs_rx_fe, capacitance only, in place
 the fe row from the **extracted** front end alone; the channel rows from the **model of the package**;
 the rows marked model from the C++ model on parameters fitted at that corner to those block runs;
 the flow rows from the **routed logic** (OpenROAD, sky130hd). The figures below are from the CI
-sign-off run (`.ci/run` on a clean clone with an empty HOME and ../shared read-only, of the sources one commit before these, which differ from them only in docs, plots, notes and signoff/pending: `make test` 541 passed, `SIGNOFF PASS` on signoff/grs_rx_fe.toml; on signoff/jiroa.toml 37 of 38 rows met in a spec check of 3,599 s, its faults check caught both planted faults (955 s), and its verdict was SIGNOFF FAIL from flow_setup_slow alone (-0.088 ns), which these sources list in signoff/pending; 80 minutes and 447 CPU-minutes on 8 cores with no other run beside it, docs/notes/ci-time-minutes.md). A row not met at every corner stands in signoff/pending
-(flow_setup_slow does now); a stretch row is printed and gates nothing.
+sign-off run of these sources (`.ci/run` on a clean clone with an empty HOME of the commit before
+these docs, which differs from it only in docs, plots, notes and a comment of signoff/jiroa.toml; run C
+of docs/notes/ci-time-minutes.md): `make test` 622 passed, `SIGNOFF PASS` on signoff/grs_rx_fe.toml; on
+signoff/jiroa.toml `SIGNOFF OPEN`: 38 of 56 rows met in a spec check of 1,591 s, every row not met one
+of signoff/pending's (the trim's reach and step, the perturbed timing margin and the board mode's rows,
+none of them built yet), and its faults check caught both planted faults (334 s); 36 minutes and 172.1
+CPU-minutes on 8 cores with no other run beside it. A row not met at every corner stands in
+signoff/pending; a stretch row is printed and gates nothing.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
 | PRBS7 errors on the trained codes (prbs_tt_errors, prbs_errors) | 0 | 0 | 0 | 0 | met |
-| PRBS7 bits compared (prbs_tt_bits, prbs_bits) | at least 254 | 281 | 276 | 274 | met |
-| aggressor edges in the run | at least 100 | 357 | 319 | 469 | met |
-| eye height at the receiver pad | at least 50 mV | 200.9 | 154.3 | 224.5 | met |
+| PRBS7 bits compared (prbs_tt_bits, prbs_bits) | at least 254 | 277 | 276 | 278 | met |
+| aggressor edges in the run | at least 100 | 357 | 319 | 465 | met |
+| eye height at the receiver pad | at least 50 mV | 201.0 | 154.2 | 224.8 | met |
 | eye width at the receiver pad | at least 0.55 UI | 0.964 | 0.948 | 0.978 | met |
-| sampling margin, the smaller slicer's (sampling_margin) | at least 0.3 UI | 0.340 | 0.348 | 0.438 | met |
+| sampling margin, the smaller slicer's (sampling_margin) | at least 0.3 UI | 0.340 | 0.346 | 0.440 | met |
 | energy: TX, RX and 1/16 of the clock path | at most 20 pJ/b | 7.01 | 5.96 | 7.64 | met |
-| model's pad eye height against the transistors' (model_eye_height) | at most 20 % | 0.46 | 4.67 | 2.87 | met |
-| model's pad eye width against the transistors' (model_eye_width) | at most 20 % | 0.11 | 0.21 | 0.20 | met |
-| model's early and late sampling margins against the transistors', worst slicer and side (model_sampling_margin) | at most 20 % | 10.59 | 10.92 | 7.76 | met |
+| model's pad eye height against the transistors' (model_eye_height) | at most 20 % | 0.42 | 4.74 | 3.00 | met |
+| model's pad eye width against the transistors' (model_eye_width) | at most 20 % | 0.06 | 0.20 | 0.18 | met |
+| model's early and late sampling margins against the transistors', worst slicer and side (model_sampling_margin) | at most 20 % | 10.00 | 11.56 | 7.27 | met |
 | model eye height at the pad on the corner's fit (model) | at least 50 mV | 201.9 | 161.5 | 218.0 | met |
 | model eye width at the pad on the corner's fit (model) | at least 0.55 UI | 0.965 | 0.946 | 0.980 | met |
 | bus bits a data bit, trained, PRBS31 with crosstalk (model) | at least 1,000,000 | 1,000,000 | 1,000,000 | 1,000,000 | met |
 | bus errors over 16 bits (model, 1 mV rms noise, 2 ps rms jitter) | 0 | 0 | 0 | 0 | met |
-| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers (model estimate; stretch) | at least 0.3 UI | 0.394 | 0.379 | 0.394 | met |
+| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers (model estimate; stretch) | at least 0.3 UI | 0.389 | 0.374 | 0.395 | met |
 | training: word clocks from start to mission (model; stretch) | at most 50,000 | 3,705 | 3,708 | 3,706 | met |
 | transmitter swing at the far-end termination (tx_swing) | 160 .. 240 mVpp | 195.5 | 176.4 | 181.0 | met |
-| driver supply current per UI, deviation from its mean | at most 10 % | 4.50 | 5.38 | 3.02 | met |
+| driver supply current per UI, deviation from its mean | at most 10 % | 4.49 | 5.38 | 3.02 | met |
 | return loss at the receiver pad, DC to 1 GHz (blocks: the lane's pad) | at least 15 dB | 27.0 | 19.6 | 21.2 | met |
 | return loss at the pad of the front end alone, extracted (fe_return_loss, signoff/grs_rx_fe.toml) | at least 15 dB | 27.01 | 19.56 | 21.17 | met |
 | delay cell range (32 codes) | at least 250 ps | 580.4 | 648.6 | 532.5 | met |
 | delay cell largest step | at most 25 ps | 19.41 | 21.80 | 17.80 | met |
 | delay cell non-monotonic steps | 0 | 0 | 0 | 0 | met |
-| offset after trim, worst of 10 mismatch samples (offset_trimmed) | at most 8 mV | 0.68 | 0.57 | 0.78 | met |
-| offset before trim, worst of 10 mismatch samples (offset_untrimmed) | printed | 4.36 | 4.16 | 4.55 | printed |
+| offset after trim, worst of 10 mismatch samples (offset_trimmed) | at most 8 mV | 0.65 | 0.54 | 0.72 | met |
+| offset before trim, worst of 10 mismatch samples (offset_untrimmed) | printed | 4.38 | 4.08 | 4.53 | printed |
 | channel loss at 1 GHz, line alone (model of the package) | 3.0 .. 3.3 dB | 3.150 | | | met |
 | channel impedance at 1 GHz (model of the package) | 47.5 .. 52.5 ohm | 50.00 | | | met |
 | channel pulse against the IFFT of S21 (model of the package) | at most 5 % | 0.13 | | | met |
 | logic bench: failures / cases / range-flag cases / reset unknowns | 0 / at least 4 / at least 1 / 0 | 0 / 23 / 2 / 0 | | | met (no corner) |
 | flow: word clock period / derate early and late (routed logic) | at most 8 ns / at least 5 % | 8.0 ns / 5 % | | | met (no corner) |
-| flow: worst setup / hold slack at the slow corner, ss_100C_1v60 | at least 0 ns | -0.088 / +0.489 ns | | | setup missed (signoff/pending), hold met (no corner) |
-| flow: worst setup / hold slack at the fast corner, ff_n40C_1v95 | at least 0 ns | +2.010 / +0.147 ns | | | met (no corner) |
+| flow: worst setup / hold slack at the slow corner, ss_100C_1v60 | at least 0 ns | +0.045 / +0.420 ns | | | met (no corner) |
+| flow: worst setup / hold slack at the fast corner, ff_n40C_1v95 | at least 0 ns | +2.066 / +0.134 ns | | | met (no corner) |
 | flow: detailed-route DRC violations / antenna violations | 0 / 0 | 0 / 0 | | | met (no corner) |
 
 Energy of the lane, block by block (the lane bench writes the victim's transmitter and this bit's
@@ -104,10 +110,10 @@ the deck's operating point and first step: docs/notes/lane-latch-operating-point
 | front end (grs_rx_fe with its wires) | 1.02 | 0.76 | 1.34 |
 | slicers (sa_slicer x2) | 0.24 | 0.23 | 0.26 |
 | deserialiser and its clock-pin load (des2to8, ckb_dummy) | 0.51 | 0.48 | 0.57 |
-| delay cell (dly_cell, ten inverters a phase) | 1.73 | 1.65 | 1.49 |
+| delay cell (dly_cell, ten inverters a phase) | 1.72 | 1.65 | 1.49 |
 | receiver clock path / 16 (grs_rx_clk) | 0.18 | 0.15 | 0.22 |
 | clock-lane driver / 16 | 0.17 | 0.13 | 0.19 |
-| sum of the parts (the energy row's figure: 7.008 / 5.958 / 7.638) | 7.008 | 5.958 | 7.638 |
+| sum of the parts (the energy row's figure: 7.007 / 5.956 / 7.639) | 7.007 | 5.956 | 7.639 |
 
 The lane's energy at tt is above 5 pJ/b. The pumps' share is the line's charge (about 2 mA for 0.5 ns
 from 1.8 V a bit at 200 mVpp); the delay cell is the largest share a design change could cut: a
@@ -126,7 +132,7 @@ one pump's charge less (a drive cut short by the edge).
 
 The clock receiver's front end is loaded as a data one's (two dummy slicers held in precharge,
 netlists/grs_rx_clk.spice): pad to front-end output, the clock's less a data bit's, is
--3.2 / -3.7 / -1.7 ps at tt / ss / ff (`clk_data_fe_delay_diff_ps` of the blocks bench; before
+-3.2 / -3.8 / -1.8 ps at tt / ss / ff (`clk_data_fe_delay_diff_ps` of the blocks bench; before
 the dummies 29 ps against 51..55 ps, docs/notes/clk-fe-dummy-load.md).
 
 Training (rtl/README.md): the offset loop searches each slicer's trim by successive approximation
@@ -141,11 +147,11 @@ sweep before).
 
 Beside the rows (printed by the blocks bench, not locked; model estimates at 1e-12 with 2 ps rms
 jitter and 1 mV rms noise, every bit at its trained codes): the narrowest eye width at 1e-12 is
-0.876 / 0.838 / 0.894 UI (tt / ss / ff; `timing_width_ui`), the voltage margin at the trained instant
-418.7 / 274.8 / 420.7 mV at the slicer input, 81.3 / 58.4 / 81.2 mV referred to the pad
+0.880 / 0.836 / 0.894 UI (tt / ss / ff; `timing_width_ui`), the voltage margin at the trained instant
+418.7 / 274.5 / 421.3 mV at the slicer input, 81.4 / 58.3 / 81.3 mV referred to the pad
 (`voltage_margin_mv`). The timing margin is taken from the trained sampling instant of each bit and
 slicer to the nearer wall of its bathtub at 1e-12, the worst of the 32 (early / late side of the worst:
-0.394 / 0.484 UI at tt, 0.473 / 0.379 at ss, 0.509 / 0.394 at ff); an instant
+0.389 / 0.494 UI at tt, 0.478 / 0.374 at ss, 0.509 / 0.395 at ff); an instant
 outside its passing window prints no figure. The lane compares the model with the transistors where the
 slicers sample: at the lane's trained delay code, on the same stimulus, without noise or jitter, the
 model's front-end output judged at its own fitted clock edges by the same measurement as the lane's
@@ -155,9 +161,9 @@ from 0.448 / 0.422 UI: docs/notes/lane-margin-after-centring.md):
 
 | corner | even: lane | even: model | odd: lane | odd: model | front-end output eye height: lane / model |
 |---|---|---|---|---|---|
-| tt | 170 / 306 | 188 / 289 | 175 / 300 | 183 / 294 | 855.4 / 963.2 mV |
-| ss | 174 / 290 | 193 / 273 | 186 / 279 | 195 / 272 | 588.6 / 677.6 mV |
-| ff | 219 / 263 | 236 / 248 | 224 / 258 | 230 / 253 | 977.3 / 1068.0 mV |
+| tt | 170 / 305 | 187 / 289 | 176 / 299 | 182 / 294 | 852.8 / 963.2 mV |
+| ss | 173 / 291 | 193 / 274 | 186 / 280 | 195 / 271 | 585.3 / 677.5 mV |
+| ff | 220 / 262 | 236 / 248 | 226 / 257 | 230 / 254 | 977.4 / 1068.0 mV |
 
 Link budget (model/link_budget.py; model/README.md, "Link budget"): far-end swing, channel loss,
 residual ISI, crosstalk, the driver's asymmetry, offset after trim, noise, jitter and slicer
@@ -165,10 +171,10 @@ sensitivity, from the corner's fitted parameters; the blocks and lane benches pr
 
 | budget (model, fitted parameters of the corner) | tt | ss | ff |
 |---|---|---|---|
-| far-end swing | 194.8 mVpp | 182.1 mVpp | 176.0 mVpp |
-| vertical margin at the pad (budget) / the model's voltage margin at the pad | 69.1 / 81.3 mV | 55.1 / 58.4 mV | 68.7 / 81.2 mV |
-| horizontal margin, nearer side (budget) / the model's timing margin | 0.291 / 0.394 UI | 0.275 / 0.379 UI | 0.301 / 0.394 UI |
-| pad eye height: budget / model / transistor lane | 192.8 / 201.9 / 200.9 mV | 154.9 / 161.5 / 154.3 mV | 210.0 / 218.0 / 224.5 mV |
+| far-end swing | 194.7 mVpp | 182.1 mVpp | 176.0 mVpp |
+| vertical margin at the pad (budget) / the model's voltage margin at the pad | 69.0 / 81.4 mV | 55.1 / 58.3 mV | 68.7 / 81.3 mV |
+| horizontal margin, nearer side (budget) / the model's timing margin | 0.289 / 0.389 UI | 0.275 / 0.374 UI | 0.301 / 0.395 UI |
+| pad eye height: budget / model / transistor lane | 192.9 / 201.9 / 201.0 mV | 154.9 / 161.5 / 154.2 mV | 210.0 / 218.0 / 224.8 mV |
 
 Planted faults (tests/faults/, each a patch applied to a copy of the project by signoff's faults
 check, which the same CI run reported caught): `logic-trim-sign`, the offset calibration's trim sign
@@ -177,7 +183,7 @@ bench (logic_failures); `rxfe-term-mult`, the front
 end's termination RT and its copy RM drawn as one unit instead of four in parallel, in the schematic
 and in the layout script's unit list alike (so LVS still matches and the lane simulates the faulty
 drawing's extraction), which raises the fitted pad resistance to 166 ohm at ss and closes the model's
-pad eye to 0.47 UI there, caught by model_eye_width_blocks (docs/notes/fault-rxfe-term-mult.md: a
+pad eye to 0.41 UI there (the CI run's faults check), caught by model_eye_width_blocks (docs/notes/fault-rxfe-term-mult.md: a
 blocks run of a patched copy at ss); `rxfe-balance-to-line` (signoff/grs_rx_fe.toml), the front end's
 balance resistor RM wired from LINE instead of SG (a copy of RT that kept RT's LINE label), in the
 schematic and the layout script's net table alike, so that the pad sees RM beside RT and the
@@ -198,7 +204,7 @@ note in docs/notes/logic-*.md): the loops ran on after a time-out, a restart too
 `done`, a bus with no bit deskewed reported trained, flags survived a restart. The logic's rules for
 abort, restart and `rx_valid` are in rtl/README.md.
 
-The routed logic (flow/README.md): 17,875 cells (3,229 flops; fill, decap, tap and diode cells not counted), 197,735 um2 of cells in a 640 um square die, 2,039 s of the flow on 6 threads in the CI run (8,496 CPU seconds); docs/plots/logic_routed.png (redrawn from that run). The flow pipelines
+The routed logic (flow/README.md): 17,989 cells (3,229 flops; fill, decap, tap and diode cells not counted), 198,767 um2 of cells in a 640 um square die, 1,024 s of the flow on 4 threads in the CI run (2,552 CPU seconds); docs/plots/logic_routed.png (redrawn from the flow bench's run of these sources, flow/README.md). The flow pipelines
 the transmit word, each bit's byte phase and the PRBS checkers' error flag, and times the word and
 byte clocks as related (docs/notes/flow-timing.md).
 
@@ -212,7 +218,7 @@ of 500 malformed cases (seed 1) gets a message for every case and no crash. The 
 driver levels) at each corner.
 
 The lane's trained codes (the logic on that corner's model; trim as the 5-bit pin code, TRIM4 the
-sign: docs/interfaces.md): trim 17 / 0 and delay 21 at tt, 17 / 17 and 27 at ss,
+sign: docs/interfaces.md): trim 17 / 0 and delay 21 at tt, 17 / 0 and 27 at ss,
 0 / 17 and 10 at ff. A few hundred bits in a noiseless transient prove no low
 error rate; the model's bus carries the long runs. Plots: docs/plots/eye_tt.png, eye_ss.png,
 eye_ff.png (the CI run's lanes),
@@ -229,10 +235,13 @@ over 10 seeds at tt the front end's own offset sigma is 2.39 mV against 3.35 mV 
 "met on the schematic", since eleven of the twelve leaves are schematics; its netlists folder holds
 grs_rx_fe.spice "extracted by Magic", which those benches simulate.
 
-CI's time (docs/notes/ci-time-minutes.md): 80 minutes and 447 CPU-minutes on this machine's 8 cores,
-over the 60 minutes aimed at; the flow on 6 threads (142 CPU-minutes) and the three lanes (about 26
-CPU-minutes each, 33..36 minutes of wall time) are the largest parts, the offset bench's 30 samples
-71 CPU-minutes with the successive-approximation search.
+CI's time (docs/notes/ci-time-minutes.md, run C): 36 minutes and 172.1 CPU-minutes on this machine's 8
+cores (80 minutes and 447 CPU-minutes before these cuts, run A), over the 30 minutes aimed at
+and within the 200 CPU-minutes that a 2-core machine can finish in CI's 120 minutes (about 90 minutes
+there, estimated, not run). The three lanes (48.4 CPU-minutes in all, 15.8 minutes of wall time at the
+longest) and the flow on 4 threads (42.5 CPU-minutes, 17.1 minutes) are the largest parts, then the 30
+offset samples (26.7), the fault rxfe-term-mult's three blocks runs (25.8) and the blocks (19.6). Every
+bench's longest run took at most 29 % of its time-out; `.ci/run` prints that table at its end.
 
 ## Set-up and the two commands
 
@@ -258,11 +267,11 @@ The project needs these tools of the machine: `signoff` (the sign-off command: `
 
 Both install the Python packages of requirements.txt and build what they use (leaf netlists, the
 front end's layout, the model, the AMI kit, the logic's benches). `make lane` runs `signoff sim signoff/jiroa.toml
-lane --corner tt` (about 35 minutes here with other runs beside it: one CPU, and a second one for the clock
-path's decks during the first minutes of its characterisation; $RUNS/brk/lane_tt, the deck with the energy breakdown). `make layout` draws the front end alone
+lane --corner tt` (938 s at tt in the CI run, with the other benches beside it: one CPU,
+and a second one for the clock path's decks during the first minutes of its characterisation). `make layout` draws the front end alone
 (build/layout/grs_rx_fe.gds and .mag); `signoff run signoff/grs_rx_fe.toml` signs it off in under a
 minute. `make logic` runs the logic bench alone; `make flow` runs the logic through the stock
-OpenROAD flow in build/flow and prints the flow bench's figures (6 threads, 2039 s and 8496 CPU seconds in the CI run; `make
+OpenROAD flow in build/flow and prints the flow bench's figures (4 threads, 1,024 s and 2,552 CPU seconds in the CI run; `make
 flow-plot` redraws docs/plots/logic_routed.png from it); `make ami` builds the IBIS-AMI kit in
 build/model/ami/ (model/ami/README.md shows a package team how to load it in pyibis-ami);
 `python3 model/link_budget.py --run RUN_FOLDER` prints a corner's link budget beside its model

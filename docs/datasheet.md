@@ -16,7 +16,7 @@ the run that made it; runs named `$RUNS/...` are `signoff sim` runs of this chec
 earlier one whose sources for that bench were the same. Runs under `$RUNS/pump/`, `$RUNS/clock/`, `$RUNS/layout/`,
 `$RUNS/int/` and `$RUNS/old/` are design runs made while these sources were built (the transmitter's,
 the clock path's and the front end's drawing apart, then merged); each figure from them says which
-blocks it had where that differs from these sources. "The CI run" below is `.ci/run` on a clean clone with an empty HOME and ../shared read-only, of the sources one commit before these, which differ from them only in docs, plots, notes and signoff/pending: `make test` 541 passed, `SIGNOFF PASS` on signoff/grs_rx_fe.toml; on signoff/jiroa.toml 37 of 38 rows met in a spec check of 3,599 s, its faults check caught both planted faults (955 s), and its verdict was SIGNOFF FAIL from flow_setup_slow alone (-0.088 ns), which these sources list in signoff/pending; 80 minutes and 447 CPU-minutes on 8 cores with no other run beside it, docs/notes/ci-time-minutes.md. Every lane, blocks, offset, channel, logic and
+blocks it had where that differs from these sources. "The CI run" below is `.ci/run` on a clean clone with an empty HOME of these sources (of the commit before these docs, which differs from it only in docs, plots, notes and a comment of signoff/jiroa.toml; run C of docs/notes/ci-time-minutes.md): `make test` 622 passed, `SIGNOFF PASS` on signoff/grs_rx_fe.toml; on signoff/jiroa.toml `SIGNOFF OPEN`, 38 of 56 rows met in a spec check of 1,591 s, every row not met one of signoff/pending's (rows whose parts are not built yet), its faults check caught both planted faults (334 s); 36 minutes and 172.1 CPU-minutes on 8 cores with no other run beside it. Every lane, blocks, offset, channel, logic and
 flow figure and the margins beside the rows are that run's (its build/signoff/jiroa/spec/table.md and
 values.csv, and each bench's command.log). A short
 transient proves no low error rate: the lane compares a few hundred bits, and ngspice's devices are
@@ -55,7 +55,7 @@ the loop) place every cut eye (docs/notes/logic-deskew-ui-measure.md; rtl/README
 
 | figure | tt | ss | ff | source, run |
 |---|---|---|---|---|
-| trained trim pin codes, even / odd slicer (bit 7; TRIM4 the sign) | 17 / 0 | 17 / 17 | 0 / 17 | model, the CI run's lanes |
+| trained trim pin codes, even / odd slicer (bit 7; TRIM4 the sign) | 17 / 0 | 17 / 0 | 0 / 17 | model, the CI run's lanes |
 | trained delay code (bit 7) | 21 | 27 | 10 | model, the CI run's lanes |
 | word clocks from the start of bring-up to mission (the bus run of the blocks bench) | 3,705 | 3,708 | 3,706 | model, the CI run's blocks runs |
 
@@ -89,22 +89,22 @@ out: docs/notes/lane-ss-time-out.md).
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
 | bit errors | prbs_errors | 0 | 0 | 0 | 0 |
-| bits compared | prbs_bits | at least 254 | 281 | 276 | 274 |
-| aggressor edges | aggressor_edges | at least 100 | 357 | 319 | 469 |
-| eye height at the receiver pad (v(pad) - v(GRET)) | eye_height | at least 50 mV | 200.9 mV | 154.3 mV | 224.5 mV |
+| bits compared | prbs_bits | at least 254 | 277 | 276 | 278 |
+| aggressor edges | aggressor_edges | at least 100 | 357 | 319 | 465 |
+| eye height at the receiver pad (v(pad) - v(GRET)) | eye_height | at least 50 mV | 201.0 mV | 154.2 mV | 224.8 mV |
 | eye width at the receiver pad | eye_width | at least 0.55 UI | 0.964 UI | 0.948 UI | 0.978 UI |
-| sampling margin, the smaller slicer's | sampling_margin | at least 0.3 UI | 0.340 UI | 0.348 UI | 0.438 UI |
-| even slicer: early / late margin | | | 170 / 306 ps | 174 / 290 ps | 219 / 263 ps |
-| odd slicer: early / late margin | | | 175 / 300 ps | 186 / 279 ps | 224 / 258 ps |
+| sampling margin, the smaller slicer's | sampling_margin | at least 0.3 UI | 0.340 UI | 0.346 UI | 0.440 UI |
+| even slicer: early / late margin | | | 170 / 305 ps | 173 / 291 ps | 220 / 262 ps |
+| odd slicer: early / late margin | | | 176 / 299 ps | 186 / 280 ps | 226 / 257 ps |
 | energy: TX, RX, 1/16 of the clock path | energy | at most 20 pJ/b | 7.01 | 5.96 | 7.64 |
-| model's pad eye height against the transistors' | model_eye_height | at most 20 % | 0.46 % | 4.67 % | 2.87 % |
-| model's pad eye width against the transistors' | model_eye_width | at most 20 % | 0.11 % | 0.21 % | 0.20 % |
-| model's early and late sampling margins against the transistors', worst slicer and side | model_sampling_margin | at most 20 % | 10.59 % | 10.92 % | 7.76 % |
-| model: even slicer early / late margin | | | 188 / 289 ps | 193 / 273 ps | 236 / 248 ps |
-| model: odd slicer early / late margin | | | 183 / 294 ps | 195 / 272 ps | 230 / 253 ps |
-| front-end output eye height, OUTP - OUTN: transistors / model | | | 855.4 / 963.2 mV | 588.6 / 677.6 mV | 977.3 / 1068.0 mV |
-| front-end output eye width: transistors / model | | | 0.957 / 0.960 UI | 0.938 / 0.937 UI | 0.974 / 0.977 UI |
-| CPU seconds per simulated bit (the lane deck, with other runs beside it) | | | 5.28 | 5.18 | 4.84 |
+| model's pad eye height against the transistors' | model_eye_height | at most 20 % | 0.42 % | 4.74 % | 3.00 % |
+| model's pad eye width against the transistors' | model_eye_width | at most 20 % | 0.06 % | 0.20 % | 0.18 % |
+| model's early and late sampling margins against the transistors', worst slicer and side | model_sampling_margin | at most 20 % | 10.00 % | 11.56 % | 7.27 % |
+| model: even slicer early / late margin | | | 187 / 289 ps | 193 / 274 ps | 236 / 248 ps |
+| model: odd slicer early / late margin | | | 182 / 294 ps | 195 / 271 ps | 230 / 254 ps |
+| front-end output eye height, OUTP - OUTN: transistors / model | | | 852.8 / 963.2 mV | 585.3 / 677.5 mV | 977.4 / 1068.0 mV |
+| front-end output eye width: transistors / model | | | 0.957 / 0.960 UI | 0.937 / 0.937 UI | 0.974 / 0.977 UI |
+| CPU seconds per simulated bit (the lane deck, with other runs beside it; docs/notes/ci-time-lane.md) | | | 2.55 | 2.51 | 2.61 |
 
 The model's sampling margins are read as the lane's: at the lane's trained delay code, on the same
 bits launched at the same times, without noise or jitter, the model's front-end output (`jiroa_model
@@ -127,10 +127,10 @@ unless the parts add up to the row's figure within 0.005 pJ/b; docs/notes/lane-e
 | front end (grs_rx_fe with its wires) | 1.02 | 0.76 | 1.34 |
 | slicers (sa_slicer x2) | 0.24 | 0.23 | 0.26 |
 | deserialiser and its clock-pin load (des2to8, ckb_dummy) | 0.51 | 0.48 | 0.57 |
-| delay cell (dly_cell) | 1.73 | 1.65 | 1.49 |
+| delay cell (dly_cell) | 1.72 | 1.65 | 1.49 |
 | receiver clock path / 16 (grs_rx_clk) | 0.18 | 0.15 | 0.22 |
 | clock-lane driver / 16 | 0.17 | 0.13 | 0.19 |
-| sum of the parts (the energy row's figure) | 7.008 (7.008) | 5.958 (5.958) | 7.638 (7.638) |
+| sum of the parts (the energy row's figure) | 7.007 (7.007) | 5.956 (5.956) | 7.639 (7.639) |
 
 The pumps' share is the line's charge (about 2 mA for 0.5 ns from 1.8 V a bit at 200 mVpp,
 cells/grs_pump.md). The delay cell is the largest share that a design change could cut: a one-buffer
@@ -179,15 +179,15 @@ front end).
 | model eye width at the pad | model_eye_width_blocks | at least 0.55 UI | 0.965 UI | 0.946 UI | 0.980 UI |
 | bus bits a data bit (PRBS31) | model_bus_bits | at least 1,000,000 | 1,000,000 | 1,000,000 | 1,000,000 |
 | bus errors, 16 bits | model_bus_errors | 0 | 0 | 0 | 0 |
-| model speed, bus bits per CPU second (with other runs beside it) | | | 2e+06 | 2.02e+06 | 2.07e+06 |
-| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers, 2 ps rms jitter, 1 mV rms noise (model estimate) | timing_margin (stretch) | at least 0.3 UI | 0.394 UI (bit 1, slicer 1, code 22) | 0.379 UI (bit 2, slicer 1, code 27) | 0.394 UI (bit 6, slicer 0, code 10) |
-| the same, early / late side of that slicer | | | 0.394 / 0.484 UI | 0.473 / 0.379 UI | 0.509 / 0.394 UI |
-| eye width at 1e-12, narrowest bit and slicer (not a margin) | | | 0.876 UI | 0.838 UI | 0.894 UI |
-| voltage margin at 1e-12 at the trained instant, worst bit and slicer: slicer input (pad) | | | 418.7 (81.3) mV | 274.8 (58.4) mV | 420.7 (81.2) mV |
+| model speed, bus bits per CPU second (with other runs beside it) | | | 2.02e+06 | 2.02e+06 | 2.06e+06 |
+| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers, 2 ps rms jitter, 1 mV rms noise (model estimate) | timing_margin (stretch) | at least 0.3 UI | 0.389 UI (bit 8, slicer 1, code 21) | 0.374 UI (bit 3, slicer 1, code 27) | 0.395 UI (bit 6, slicer 0, code 10) |
+| the same, early / late side of that slicer | | | 0.389 / 0.494 UI | 0.478 / 0.374 UI | 0.509 / 0.395 UI |
+| eye width at 1e-12, narrowest bit and slicer (not a margin) | | | 0.880 UI | 0.836 UI | 0.894 UI |
+| voltage margin at 1e-12 at the trained instant, worst bit and slicer: slicer input (pad) | | | 418.7 (81.4) mV | 274.5 (58.3) mV | 421.3 (81.3) mV |
 | word clocks from the start of bring-up to mission, the bus run | training_time (stretch) | at most 50,000 | 3,705 | 3,708 | 3,706 |
 
 docs/plots/bathtub.png is the model's bathtub (both slicers) of the worst bit at tt (bit
-1, code 22), with the trained instant and each slicer's walls at 1e-12 marked. The timing margin is read, for each
+8, code 21), with the trained instant and each slicer's walls at 1e-12 marked. The timing margin is read, for each
 of the 16 bits and both slicers at the codes the logic trained (the bus run's report, with the bus
 case's per-bit skews and offsets that the training saw), from the trained sampling instant to the
 nearer wall of that slicer's bathtub at 1e-12; the row takes the worst of the 32, and an instant
@@ -208,8 +208,8 @@ trunks at 8 ps and the cell on the trunks' edges at 8 ps for code 0 and 16 ps fo
 |---|---|---|---|---|---|
 | transmitter swing at the far-end termination, settled ones minus settled zeros, through the package channel into the front end | tx_swing | 160 .. 240 mVpp | 195.5 mVpp | 176.4 mVpp | 181.0 mVpp |
 | settled ones / zeros at the far end, against GRET (printed; the front end's idle lift is about +31 mV) | | | +131.4 / -64.1 mV | +117.7 / -58.7 mV | +127.7 / -53.4 mV |
-| clock front end's delay less a data front end's, pad to output (printed; matched within 5 ps) | | | -3.2 ps | -3.7 ps | -1.7 ps |
-| driver supply current per UI, largest deviation from its mean (PRBS7, 127 UI) | driver_current_flat | at most 10 % | 4.50 % | 5.38 % | 3.02 % |
+| clock front end's delay less a data front end's, pad to output (printed; matched within 5 ps) | | | -3.2 ps | -3.8 ps | -1.8 ps |
+| driver supply current per UI, largest deviation from its mean (PRBS7, 127 UI) | driver_current_flat | at most 10 % | 4.49 % | 5.38 % | 3.02 % |
 | driver supply current idle / in mission, and the step (printed; benches/blocks/tx_idle.cir) | | | 3.062 / 3.031 mA, 1.0 % | 2.628 / 2.517 mA, 4.4 % | 3.212 / 3.266 mA, 1.7 % |
 | the far end while idle: level / peak to peak (printed) | | | 31.05 / 0.011 mV | 28.81 / 0.016 mV | 33.61 / 0.010 mV |
 | driver energy, pumps + predrivers (printed; the same deck in mission) | | | 1.797 + 0.931 pJ/b | 1.311 + 0.841 pJ/b | 2.039 + 1.048 pJ/b |
@@ -263,8 +263,8 @@ The row holds, but the per-slicer offset at ss is not measured while the pair is
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| offset after trim, worst | offset_trimmed | at most 8 mV | 0.68 mV | 0.57 mV | 0.78 mV |
-| offset before trim, worst | offset_untrimmed | printed | 4.36 mV | 4.16 mV | 4.55 mV |
+| offset after trim, worst | offset_trimmed | at most 8 mV | 0.65 mV | 0.54 mV | 0.72 mV |
+| offset before trim, worst | offset_untrimmed | printed | 4.38 mV | 4.08 mV | 4.53 mV |
 
 ## The drawn front end (signoff/grs_rx_fe.toml; layout/grs_rx_fe.tcl; extracted)
 
@@ -320,17 +320,17 @@ rule. The blocks and lane benches print it as `budget_*`.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| far-end swing | 204.0 mVpp | 199.1 mVpp | 179.4 mVpp |
-| channel loss at the main cursor | 8.0 mV | 13.2 mV | 2.2 mV |
-| residual ISI | 9.1 mV | 13.5 mV | 4.7 mV |
-| crosstalk | 3.4 mV | 3.6 mV | 2.5 mV |
-| driver asymmetry | 0.9 mV | 1.2 mV | 2.6 mV |
+| far-end swing | 194.7 mVpp | 182.1 mVpp | 176.0 mVpp |
+| channel loss at the main cursor | 7.6 mV | 12.3 mV | 2.1 mV |
+| residual ISI | 8.7 mV | 12.6 mV | 4.6 mV |
+| crosstalk | 3.2 mV | 3.2 mV | 2.4 mV |
+| driver asymmetry | 1.1 mV | 0.2 mV | 2.4 mV |
 | offset after trim | 0.7 mV | 0.7 mV | 0.8 mV |
 | noise at 1e-12 | 6.9 mV | 6.9 mV | 6.9 mV |
-| vertical margin at the pad: budget / model | 72.9 / 76.2 mV | 60.5 / 45.5 mV | 70.0 / 62.0 mV |
-| horizontal margin, nearer side: budget / model | 0.291 / 0.331 UI | 0.271 / 0.214 UI | 0.299 / 0.261 UI |
-| pad eye height: budget / model / transistor lane | 199.6 / 208.8 / 207.6 mV | 167.2 / 173.8 / 166.2 mV | 212.2 / 220.4 / 227.1 mV |
-| pad eye width: budget / model / transistor lane | 0.948 / 0.964 / 0.963 UI | 0.922 / 0.944 / 0.946 UI | 0.966 / 0.980 / 0.978 UI |
+| vertical margin at the pad: budget / model | 69.0 / 81.4 mV | 55.1 / 58.3 mV | 68.7 / 81.3 mV |
+| horizontal margin, nearer side: budget / model | 0.289 / 0.389 UI | 0.275 / 0.374 UI | 0.301 / 0.395 UI |
+| pad eye height: budget / model / transistor lane | 192.9 / 201.9 / 201.0 mV | 154.9 / 161.5 / 154.2 mV | 210.0 / 218.0 / 224.8 mV |
+| pad eye width: budget / model / transistor lane | 0.948 / 0.965 / 0.964 UI | 0.926 / 0.946 / 0.948 UI | 0.966 / 0.980 / 0.978 UI |
 
 
 ## The logic (rtl/, bench `logic`; flow/, bench `flow`)
@@ -358,18 +358,19 @@ timed alone with its own Liberty on the routed layout and its extracted parasiti
 |---|---|---|---|
 | word clock period timed (the byte clock 4 ns, related) | flow_period | at most 8 ns | 8.0 ns |
 | derate, early and late | flow_derate | at least 5 % | 5 % |
-| worst setup / hold slack, ss_100C_1v60 | flow_setup_slow, flow_hold_slow | at least 0 | -0.088 (missed; signoff/pending) / +0.489 ns |
-| worst setup / hold slack, ff_n40C_1v95 | flow_setup_fast, flow_hold_fast | at least 0 | +2.010 / +0.147 ns |
+| worst setup / hold slack, ss_100C_1v60 | flow_setup_slow, flow_hold_slow | at least 0 | +0.045 / +0.420 ns |
+| worst setup / hold slack, ff_n40C_1v95 | flow_setup_fast, flow_hold_fast | at least 0 | +2.066 / +0.134 ns |
 | detailed-route DRC violations | flow_route_violations | 0 | 0 |
 | antenna violations | flow_antenna_violations | 0 | 0 |
-| cells / flops / cell area | | | 17,875 / 3,229 / 197735 um2 (fill, decap, tap and diode cells not counted; die 640 um square) |
+| cells / flops / cell area | | | 17,989 / 3,229 / 198767 um2 (fill, decap, tap and diode cells not counted; die 640 um square) |
 
 The first routing of the all-bits deskew missed setup at the slow corner by 2.6 ns (the choice of a
 bit's edges and the arithmetic on them in one word clock; each step now has a clock of its own), the
-second by 0.28 ns (the offset search's settle compare into its counters' enables, moved), and this
-one by 0.088 ns on the gearbox's word alignment (the slip shifter into the marker compare), a path
-these sources did not change that the larger logic's placement left slower; flow_setup_slow stands in
-signoff/pending (docs/notes/flow-deskew-setup.md).
+second by 0.28 ns (the offset search's settle compare into its counters' enables, moved), and the CI
+run before these sources' flow settings by 0.088 ns on the gearbox's word alignment (the slip shifter
+into the marker compare), a path that the larger logic's placement left slower. With the pins spread
+and the route's settings of docs/notes/ci-time-flow-route.md the slow corner's setup is met at +0.045 ns
+(the APB read multiplexer), a thin margin (docs/notes/flow-deskew-setup.md).
 
 ![routed logic](plots/logic_routed.png)
 

@@ -97,7 +97,7 @@ pass for pass.
 | logic_cells (no fill, decap, tap or diode cells) | 17,989 | |
 | logic_flops | 3,229 | |
 | logic_area_um2 (those cells) | 198767 um2 | |
-| flow_wall_s / flow_cpu_s | 1093 s / 2820 s (4 threads) | |
+| flow_wall_s / flow_cpu_s | 1093 s / 2820 s (4 threads); 1,024 s / 2,552 s in the CI run of these sources (docs/notes/ci-time-minutes.md, run C), with the same figures | |
 
 The detailed route: 6,585 violations after its first pass, 0 after its 8th; one antenna repair
 (7 diodes) and a second detailed route of 6 passes (284 violations after the first, 0 after the

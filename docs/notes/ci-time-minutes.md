@@ -1,32 +1,91 @@
-# Where CI's minutes go (the CI run of these sources)
+# Where CI's minutes go, before and after, and what a 2-core machine would take
 
-**Measured.** `.ci/run` on a clean clone with an empty HOME, on this machine (8 cores) with no other
-run beside it: 80 minutes of wall time and 447.1 CPU-minutes (all children, user + system), make test 541 passed. By stage (the run's own stage lines): build 1 min, tests to 4 min, the front
-end's sign-off under a minute, jiroa.toml's spec check 3,599 s, its faults check 955 s. Inside the
-spec check, each bench's run folder (wall from its first file to its command.log; CPU where the bench
-prints it):
+The specification's CI aims at 30 minutes and may run on a 2-core machine within 120; the whole
+`.ci/run` may therefore cost at most 200 CPU-minutes of this kind of machine, and each bench's wall
+time should be at most half its time-out (`minutes` in signoff/jiroa.toml), leaving room for a slower
+one. Three runs of `.ci/run` are compared here, each on a clean clone with an empty HOME and `CI=true`,
+on this machine (8 cores of an AMD EPYC) with no other run beside it:
 
-| bench | runs | wall each | CPU |
-|---|---|---|---|
-| blocks | tt, ss, ff at once | 18.1 .. 18.5 min | not printed (two processes each while the driver and delay decks run beside the fit) |
-| lane | tt, ss, ff at once | 35.5 / 34.7 / 33.1 min | 5.28 / 5.18 / 4.84 CPU s a simulated bit |
-| offset | 30 samples | 1.5 .. 3.8 min | 71.4 CPU-minutes in all (cpu_s of the samples) |
-| flow | one, 6 threads | 34.0 min (2,039 s) | 141.6 CPU-minutes (8,496 s) |
-| logic, channel | one each | under a minute | |
+- **A, the sources of the last landing before this work**: 80 minutes of wall time and 447.1
+  CPU-minutes, `make test` 541 passed, the spec check 3,599 s and the faults check 955 s (the run of this
+  note's previous version). The same sources on another 8-core machine (a 2.0 GHz Xeon) did not
+  finish: the three lanes ran past their 55-minute time-out (each lane's ngspice had used 36
+  CPU-minutes and was still in its transient), the blocks run at tt past its 40 minutes, the flow took
+  58 of its 60, and the spec check ended after 6,791 s.
+- **B, a first run of the cuts** (the offset bench, the flow's route, the characterisation and the
+  lane, each with its note below): 48 minutes and 199.9 CPU-minutes; `make test` 612 passed; the spec
+  check 1,989 s, the faults check 719 s; two benches over half their time-outs.
+- **C, these sources** (B with the bathtub's sums, the bathtubs four at a time, driver_current.cir's
+  device bypass and the blocks bench's time-out at 35 minutes): **36 minutes and 172.1 CPU-minutes**;
+  `make test` 622 passed in 127 s; signoff/grs_rx_fe.toml SIGNOFF PASS; signoff/jiroa.toml SIGNOFF OPEN
+  (38 of 56 spec rows met, every unmet row one of signoff/pending's, none of them met before), its
+  spec check 1,591 s, its faults check 334 s with both planted faults caught; exit 0.
 
-The flow is the largest single cost in CPU, then the three lanes (about 26 CPU-minutes each), the
-offset samples and the blocks. The wall time is set by the order in which signoff starts the benches:
-the flow, the longest bench on threads, ended the spec check some 34 minutes after it started.
+The CPU is `.ci/run`'s own count (all its children, user + system). The benches' figures are those of
+their run folders as the table that `.ci/run` prints at its end gives them (benches/run_costs.py: wall
+and CPU from each run's `run_cost.txt`, which each command bench writes at its exit; a deck bench's
+wall from its files' times, and no CPU). Every figure of C's spec check equals B's to the printed digit
+but driver_current_flat (4.498 / 5.376 / 3.018 % in B, 4.495 / 5.376 / 3.020 % in C at tt / ss / ff:
+docs/notes/ci-time-blocks-decks.md).
 
-**Before and after these sources.** The offset bench's successive-approximation search cut a
-sample's trials (5 calibration trials a slicer against 10..21) and its CPU: 71 CPU-minutes for 30
-samples here, against about 100 with the linear search and the idle transmitter (the notes of the
-previous sources; not measured on one machine state). The flow on 6 threads cost 8,496 CPU seconds
-against 4,876 on 3 threads for the smaller logic (flow/README.md's earlier run), for the same result
-figure for figure on the logic it was compared on (docs/notes/ci-time-flow-threads.md). The energy
-breakdown's ammeters left the lane's cost a bit near 5 CPU seconds.
+## Bench by bench
 
-**Not done.** CI is over 60 minutes and over 150 CPU-minutes; at 447 CPU-minutes it would need at least
-224 minutes on a 2-core machine, beyond the 120 it is allowed there: the flow alone is near that budget on 6
-threads. A 3-thread flow (less CPU, more wall) and the lane's simulated length are the next places to
-look; neither was tried here.
+Longest wall time of a run / CPU-minutes of all runs / time-out, and the longest wall as a share of it.
+A's figures are its note's (its run printed no such table: the blocks' CPU was not recorded, the lanes'
+is from their printed CPU seconds a bit).
+
+| check and bench | runs | A | B | C |
+|---|---|---|---|---|
+| spec: blocks | 3 | 18.5 min / not recorded / 40 min: 46 % | 13.0 min / 29.1 / 20 min: **65 %** | 6.8 min / 19.6 / 35 min: 20 % |
+| spec: lane | 3 | 35.5 min / about 78 / 55 min: **65 %** | 20.2 min / 51.8 / 55 min: 37 % | 15.8 min / 48.4 / 55 min: 29 % |
+| spec: offset | 30 | 3.8 min / 71.4 / 15 min: 25 % | 1.8 min / 30.3 / 8 min: 22 % | 1.2 min / 26.7 / 8 min: 15 % |
+| spec: flow | 1 | 34.0 min / 141.6 / 60 min: **57 %** | 18.0 min / 45.1 / 60 min: 30 % | 17.1 min / 42.5 / 60 min: 28 % |
+| spec: logic | 1 | under a minute | 0.9 min / 0.7 / 30 min: 3 % | 0.8 min / 0.8 / 30 min: 3 % |
+| spec: channel (a deck) | 1 | under a minute | 0.2 min / - / 30 min: 1 % | 0.1 min / - / 30 min: 0 % |
+| fault rxfe-term-mult: blocks | 3 | the faults check 955 s | 11.9 min / 35.0 / 20 min: **60 %** | 5.5 min / 25.8 / 35 min: 16 % |
+| fault logic-trim-sign: logic | 1 | | 0.6 min / 0.6 / 30 min: 2 % | 0.7 min / 0.7 / 30 min: 2 % |
+| grs_rx_fe.toml: fe (a deck), and its fault | 3 + 3 | under a minute | 0.0 min / - / 30 min | 0.0 min / - / 30 min |
+| the whole `.ci/run` | | 80 min / 447.1 | 48 min / 199.9 | 36 min / 172.1 |
+
+In C the command benches' runs add up to 164.5 CPU-minutes; the build 2.1, `make test` 2.5 and
+signoff/grs_rx_fe.toml 0.3 (the stage lines' differences), and signoff's own work on jiroa.toml
+(extraction, netlists, copies for the faults) the rest, about 2.7. The lane (28 %), the flow (25 %),
+the offset samples (16 %), the fault's blocks runs (15 %) and the blocks (11 %) are the large parts.
+
+Each lane's CPU depends on what runs beside it: the lane's sources are the same in B and C, yet its
+runs took 1,010..1,065 CPU s in B, while the blocks ran beside them for 13 minutes, and 954..984 in C
+(2.51..2.61 CPU s a simulated bit, 147 CPU s of characterisation each). CPU seconds of one deck compare
+only under like load (docs/notes/ci-time-characterise.md measured up to a factor of 1.8).
+
+**The critical path in C.** signoff starts the runs in the order of the specification's rows: the
+three blocks and three lanes, then the 30 offset samples in the two cores left, then the channel, the
+flow and the logic once the last sample has started. The blocks ended about 7 minutes into the spec check,
+the last offset sample started at 9.5 minutes, and the flow, started then, ended the spec check at
+26.5 minutes (the lanes had ended at 15.8); the faults' three blocks runs then took 5.5 minutes.
+
+## What took the minutes off (each a note)
+
+| bench | what changed | note |
+|---|---|---|
+| lane | breakpoint-free bench sources (B-sources on the same waveforms), device bypass, RELTOL 3e-3, a 10 ps largest step, `.save` of what is read: 5.35 CPU s a simulated bit at tt before (a `signoff sim` run of A's sources), 2.5 in C | docs/notes/ci-time-lane.md |
+| characterisation (in the blocks, each lane and the fault) | the clock path split into a deck up to the trunks and a delay-cell deck that replays the trunks' voltages; one driver copy a deck; narrower trim windows: 976..1,206 CPU s a run in the Xeon's run of A, 147 in C's lanes | docs/notes/ci-time-characterise.md |
+| blocks and the fault's blocks | the characterisation above; the model's bathtubs in a third of the CPU and four at a time (on the faulty front end's fits they had been half the fault's wall time); driver_current.cir's device bypass; the other decks tried and left as they were | docs/notes/ci-time-bathtub.md, docs/notes/ci-time-blocks-decks.md |
+| offset | the idle transmitter's clocks as B-sources, KLU and bypass, a 4 uA resolution of the search | docs/notes/ci-time-offset.md |
+| flow | the pins spread, the global route's layer derates, antenna repair by diodes alone, 4 threads instead of 6 | docs/notes/ci-time-flow-route.md |
+
+## A 2-core machine (estimated, not run)
+
+No 2-core machine was at hand; this is reasoned from C. signoff runs max(2, cores) runs side by side,
+so on 2 cores two at a time, and ngspice, the model and the bench scripts use one thread each.
+
+- **Whole run.** C's 172.1 CPU-minutes need at least 86 minutes on two cores of this machine's speed.
+  The schedule adds little to that: the flow (42.5 CPU-minutes on 4 threads) starts last, once the
+  offset samples have started, and runs beside the last runs and then alone on both cores, at least
+  21 minutes; the faults' three blocks runs (25.8 CPU-minutes) follow, at least 13 minutes. About 90
+  minutes is the estimate, within the 120 allowed. On a core 1.4 times slower (the Xeon above is at least that: its
+  lanes had not finished their 290 bits in 36 CPU-minutes, where this machine's took about 26 in run A) the same work
+  is about 241 CPU-minutes there, some 120 minutes: at the limit, with no margin.
+- **Time-outs.** Each run would have about one core to itself: a lane about 16 CPU-minutes (29 % of its
+  55), a blocks run 6.7 (two processes at times; 19 % of 35), a faulty one up to 9.3 (27 %), an offset sample 1.2 (15 % of 8), the flow
+  at least 21 minutes (35 % of 60); 1.4 times slower, the flow would stand at about half its time-out
+  (50 %) and every other run under 45 %.
