@@ -42,7 +42,11 @@ shifter, two mux4 levels of 1.2 ns each, the all-equal marker compare and the co
 own, unchanged by these sources; it had +0.195 ns in the routing of the smaller logic, and the
 placement of the larger logic (about 18,100 generic cells against 15,200) left it slower.
 
-**Not fixed.** Three routings missed the row (-2.597, -0.283, -0.088 ns), so it stands in
-signoff/pending. The fix in view is to register the aligned word's compare, which changes the
-alignment search's timing by a word clock (the slip would then move on the previous word's result)
-and needs the search rewritten and the logic bench re-run; it was not done.
+**Not fixed in the logic; met by the route (measured).** Three routings missed the row (-2.597, -0.283,
+-0.088 ns), and it stood in signoff/pending. The fix in view was to register the aligned word's
+compare, which changes the alignment search's timing by a word clock (the slip would then move on the
+previous word's result) and needs the search rewritten and the logic bench re-run; it was not done.
+The same logic, routed with the pins spread and the route's settings of docs/notes/ci-time-flow-route.md,
+meets the row: +0.045 ns at the slow corner (the worst path is then the APB read multiplexer, hold
++0.420 ns, fast corner +2.066 / +0.134 ns), in the flow bench's runs of that note and in the CI run of
+docs/notes/ci-time-minutes.md (run C); the row has left signoff/pending. The margin is thin.
