@@ -25,8 +25,8 @@ import json
 import re
 import resource
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -36,7 +36,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import meas  # noqa: E402  (the project's measurements, tested in tests/test_meas.py)
 from spice import BenchError, Beside, echoed, environment, figure, run_fragment, run_deck  # noqa: E402,F401
-from spice import source_points, without_breakpoints  # noqa: E402,F401  (the lane's sources without breakpoints)
+from spice import without_breakpoints  # noqa: E402  (the lane's sources without breakpoints)
 import characterise  # noqa: E402  (the blocks' characterisation and the model's fit)
 import cost  # noqa: E402  (this run's wall and CPU time, for CI's table)
 sys.path.insert(0, str(ROOT / "model"))

@@ -62,7 +62,6 @@ def test_dly_trunk_keeps_its_saves_for_what_it_writes():
 
 def test_the_lane_takes_the_breakpoint_free_sources_from_spice():
     assert jb.without_breakpoints is spice.without_breakpoints
-    assert jb.source_points is spice.source_points
     # known answer: a PULSE's corners from its delay, each period, held to 1 s
     points = spice.source_points("PULSE", "0 1 1e-9 1e-10 1e-10 4e-10 1e-9", 2.5e-9)
     assert [t for t, _ in points][:5] == pytest.approx([0.0, 1e-9, 1.1e-9, 1.5e-9, 1.6e-9], abs=1e-18)
