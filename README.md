@@ -236,12 +236,14 @@ over 10 seeds at tt the front end's own offset sigma is 2.39 mV against 3.35 mV 
 grs_rx_fe.spice "extracted by Magic", which those benches simulate.
 
 CI's time (docs/notes/ci-time-minutes.md, run C): 36 minutes and 172.1 CPU-minutes on this machine's 8
-cores (80 minutes and 447 CPU-minutes before these cuts, run A), over the 30 minutes aimed at
-and within the 200 CPU-minutes that a 2-core machine can finish in CI's 120 minutes (about 90 minutes
-there, estimated, not run). The three lanes (48.4 CPU-minutes in all, 15.8 minutes of wall time at the
+cores; 38 minutes and 188.3 CPU-minutes in a second run of the same sources (run D, the same figures;
+80 minutes and 447 CPU-minutes before these cuts, run A): over the 30 minutes aimed at
+and within the 200 CPU-minutes that a 2-core machine can finish in CI's 120 minutes (about 90 to 100
+minutes there, estimated, not run). The three lanes (48.4 CPU-minutes in all, 15.8 minutes of wall time at the
 longest) and the flow on 4 threads (42.5 CPU-minutes, 17.1 minutes) are the largest parts, then the 30
 offset samples (26.7), the fault rxfe-term-mult's three blocks runs (25.8) and the blocks (19.6). Every
-bench's longest run took at most 29 % of its time-out; `.ci/run` prints that table at its end.
+bench's longest run took at most 29 % of its time-out in C and 31 % in D; `.ci/run` prints that table at
+its end.
 
 ## Set-up and the two commands
 

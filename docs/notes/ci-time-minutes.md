@@ -20,6 +20,12 @@ on this machine (8 cores of an AMD EPYC) with no other run beside it:
   `make test` 622 passed in 127 s; signoff/grs_rx_fe.toml SIGNOFF PASS; signoff/jiroa.toml SIGNOFF OPEN
   (38 of 56 spec rows met, every unmet row one of signoff/pending's, none of them met before), its
   spec check 1,591 s, its faults check 334 s with both planted faults caught; exit 0.
+- **D, the same sources again** (C with one import of benches/jiroa_bench.py tidied, nothing that a
+  deck runs changed): **38 minutes and 188.3 CPU-minutes**, every figure of the spec check the same as
+  C's to the printed digit, the spec check 1,711 s, the faults check 395 s, both faults caught; exit 0.
+  The same work cost 9 % more CPU than in C (the lanes 51.7 against 48.4 CPU-minutes, the fault's
+  blocks runs 31.1 against 25.8): this machine's CPU seconds vary so from run to run, with nothing of
+  this project's beside it. Against the 200 CPU-minutes D leaves 6 %.
 
 The CPU is `.ci/run`'s own count (all its children, user + system). The benches' figures are those of
 their run folders as the table that `.ci/run` prints at its end gives them (benches/run_costs.py: wall
@@ -45,7 +51,7 @@ is from their printed CPU seconds a bit).
 | fault rxfe-term-mult: blocks | 3 | the faults check 955 s | 11.9 min / 35.0 / 20 min: **60 %** | 5.5 min / 25.8 / 35 min: 16 % |
 | fault logic-trim-sign: logic | 1 | | 0.6 min / 0.6 / 30 min: 2 % | 0.7 min / 0.7 / 30 min: 2 % |
 | grs_rx_fe.toml: fe (a deck), and its fault | 3 + 3 | under a minute | 0.0 min / - / 30 min | 0.0 min / - / 30 min |
-| the whole `.ci/run` | | 80 min / 447.1 | 48 min / 199.9 | 36 min / 172.1 |
+| the whole `.ci/run` | | 80 min / 447.1 | 48 min / 199.9 | 36 min / 172.1 (D: 38 min / 188.3) |
 
 In C the command benches' runs add up to 164.5 CPU-minutes; the build 2.1, `make test` 2.5 and
 signoff/grs_rx_fe.toml 0.3 (the stage lines' differences), and signoff's own work on jiroa.toml
@@ -82,9 +88,9 @@ so on 2 cores two at a time, and ngspice, the model and the bench scripts use on
   The schedule adds little to that: the flow (42.5 CPU-minutes on 4 threads) starts last, once the
   offset samples have started, and runs beside the last runs and then alone on both cores, at least
   21 minutes; the faults' three blocks runs (25.8 CPU-minutes) follow, at least 13 minutes. About 90
-  minutes is the estimate, within the 120 allowed. On a core 1.4 times slower (the Xeon above is at least that: its
+  minutes is the estimate (about 100 on D's 188.3 CPU-minutes), within the 120 allowed. On a core 1.4 times slower (the Xeon above is at least that: its
   lanes had not finished their 290 bits in 36 CPU-minutes, where this machine's took about 26 in run A) the same work
-  is about 241 CPU-minutes there, some 120 minutes: at the limit, with no margin.
+  is about 241 to 264 CPU-minutes there (C's and D's), some 120 to 130 minutes: at the limit or past it.
 - **Time-outs.** Each run would have about one core to itself: a lane about 16 CPU-minutes (29 % of its
   55), a blocks run 6.7 (two processes at times; 19 % of 35), a faulty one up to 9.3 (27 %), an offset sample 1.2 (15 % of 8), the flow
   at least 21 minutes (35 % of 60); 1.4 times slower, the flow would stand at about half its time-out
