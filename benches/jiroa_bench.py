@@ -1032,7 +1032,7 @@ def lane(env):
         figure(f"trained_{key}", value, "{:d}")
     body, streams, t_stop = lane_deck(vdd, codes)
     body, groups, order = lane_energy_deck(body, read_subckts(netlist_texts(env)))
-    deck_params = [".param dly_cin=4.3f  $ dly_cell's input capacitance on each phase, 4.34 fF at tt (cells/dly_cell.md)",
+    deck_params = [".param dly_cin=2.1f  $ dly_cell's input capacitance on each phase, 2.14 fF at tt (cells/dly_cell.md)",
                    ".param fe_load=20f    $ two slicer inputs on each front-end output of an aggressor's receiver"]
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     folder, text = run_deck(env, "lane", "Jiroa one-bit lane, PRBS7 through pads and channel",

@@ -9,7 +9,7 @@
 *   rises at 0.77 ns, a quarter period after the lane's CKI), on the transmitter die's rails of pkg_pdn;
 * - the clock line: pkg_line_nopad (the uncoupled line of pkg_channel) with its 200 fF pad at each end;
 * - grs_rx_clk on the receiver die's rails, its two trunks CK and CKB each loaded by the 16 bits' delay
-*   cells as their input capacitance (COB, COBB: 16 x dly_cin = 4.3 fF, the cell's input at tt,
+*   cells as their input capacitance (COB, COBB: 16 x dly_cin = 2.1 fF, the cell's input at tt,
 *   cells/dly_cell.md; the lane deck has 15 of them and one cell in transistors).
 * The delay cell itself runs in its own deck, benches/blocks/dly_trunk.cir: one cell with its real loads,
 * its IN and INB the trunks' voltages that this deck writes (one settled period, replayed), stepped
@@ -43,7 +43,7 @@
 * Cost: about 260 kit transistors for 9.5 ns (docs/notes/ci-time-characterise.md).
 
 * ---- parameters
-.param dly_cin=4.3f
+.param dly_cin=2.1f
 *
 * ---- supplies: board source, shared package supply and ground (pkg_pdn)
 VSUP vin 0 {vdd}

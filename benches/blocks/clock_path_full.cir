@@ -15,7 +15,7 @@
 * - the clock line: pkg_line_nopad (the uncoupled line of pkg_channel) with its 200 fF pad at each end;
 * - grs_rx_clk on the receiver die's rails, its two trunks CK and CKB each loaded by the 16 bits' delay
 *   cells: one dly_cell in transistors (XD, its IN on CK and INB on CKB) and the other 15 bits' cells as
-*   one capacitor of 15 cell inputs on each trunk (COB, COBB: dly_cin = 4.3 fF, the cell's input at tt,
+*   one capacitor of 15 cell inputs on each trunk (COB, COBB: dly_cin = 2.1 fF, the cell's input at tt,
 *   cells/dly_cell.md, as the lane deck has it); XD's CKD and CKDB loaded as grs_rx loads them: the even
 *   and the odd sa_slicer's CLK, and on CKD des2to8's CK pin (stood in for by ckb_dummy, which
 *   benches/blocks/des_pin.cir checks against des2to8 itself at every run), on CKDB ckb_dummy; the
@@ -79,7 +79,7 @@
 * ---- parameters
 * t1: code 1's slot starts; tslot: one code's slot; tedge: the S pins' edges
 .param t1=9.5n tslot=4.5n tedge=50p
-.param dly_cin=4.3f
+.param dly_cin=2.1f
 *
 * ---- supplies: board source, shared package supply and ground (pkg_pdn)
 VSUP vin 0 {vdd}

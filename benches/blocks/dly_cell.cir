@@ -20,8 +20,8 @@
 * The cell, as netlists/grs_rx.spice and grs_rx_clk.spice use it:
 * - IN and INB: the forwarded clock's two phases, 1 GHz, 0 to {vdd}, 40 ps edges, INB rising 500 ps
 *   after IN (ideal sources), each behind 50 ohm into one clk_buf stage (a trunk driver of
-*   grs_rx_clk), loaded by CTR = 45 fF: a quarter of the 130 fF trunk wire plus the three other
-*   delay-cell inputs that each trunk driver serves (4.3 fF each), so IN has the trunk's edge rate.
+*   grs_rx_clk), loaded by CTR = 39 fF: a quarter of the 130 fF trunk wire plus the three other
+*   delay-cell inputs that each trunk driver serves (2.1 fF each), so IN has the trunk's edge rate.
 * - OUT (CKD) loaded by the even sa_slicer's CLK and des2to8's CK pin; OUTB (CKDB) by the odd
 *   sa_slicer's CLK and ckb_dummy, the load that grs_rx hangs on CKDB to match des2to8's pin. Here
 *   des2to8's pin is stood in for by ckb_dummy too (des2to8 is some 580 transistors, more than the cell
@@ -54,13 +54,14 @@
 * adds to a duty error of its inputs) was printed here and read by no figure; the model takes the
 * cell on the trunks' own duty cycle from benches/blocks/dly_trunk.cir (docs/notes/ci-time-characterise.md;
 * its last figures, with the runs that made them, are in cells/dly_cell.md).
-* Cost: about 440 kit transistors for 144.4 ns (docs/notes/ci-time-characterise.md, where the CPU of
-* each run is; with the duty run the deck took 101 s of analysis at tt, 93 of them the codes). The deck
-* of four copies took 706 / 699 CPU s (tt / ss) and 2.2 GB.
+* Cost: about 400 kit transistors (the cell's 180 and its loads and drivers) for 144.4 ns: 69 / 75 / 73 s
+* of analysis at tt / ss / ff (cells/dly_cell.md). With the previous cell (220 devices) and the duty run the
+* deck took 101 s of analysis at tt, 93 of them the codes (docs/notes/ci-time-characterise.md, where the
+* CPU of each run is). The deck of four copies took 706 / 699 CPU s (tt / ss) and 2.2 GB.
 
 * ---- parameters
 * t1: code 1's slot starts; tslot: one code's slot; tedge: the S pins' edges
-.param ctr=45f
+.param ctr=39f
 .param t1=4.6n tslot=4.5n tedge=50p
 
 * ---- supplies

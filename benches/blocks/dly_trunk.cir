@@ -18,7 +18,7 @@
 *   clk_buf in parallel made with its real load (130 fF of wire, the 16 cell inputs, the divider), so
 *   the cell sees its real input edges with the duty cycle, edge rates and spacing of the two phases
 *   that the clock path gives them; what the sources leave out is the cell's pull on the trunk as its
-*   input changes with the code (4.33 to 4.19 fF at tt, of some 270 fF on the trunk) and with each edge,
+*   input changes with the code (2.14 to 2.12 fF at tt, of some 235 fF on the trunk) and with each edge,
 *   which moved no code's delay by more than 1.5 ps against the cell in place (the one-time check of
 *   docs/notes/ci-time-characterise.md). The real phases matter: the cell's delay at high codes depends
 *   on its input's duty cycle (docs/notes/clk-dly-duty-memory.md), and with ideal 50 % phases the CKD

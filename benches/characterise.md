@@ -57,7 +57,7 @@ cell in place, now clock_path_full.cir).
 | fe_step.cir | grs_rx_fe with the pad, driven by an EMF behind 50 ohm stepping +-20 mV (and a copy at +-200 mV) with 20 ps edges; both slicers on its outputs, clocks held | OUTP-OUTN against LINE-GRET in time; AC transfer about the same point | fe_gain, fe_pole_hz, fe_delay_s |
 | slc_trim.cir | even sa_slicer with the odd one on the same inputs, CKD from a clk_buf (the delay cell's last stage), CKDB from an inv, des2to8's pins; inputs at the front end's idle output common mode behind 1.2 kohm | trip point at each signed trim index -15..+15, by bisection, one CLK edge per trial from a fresh operating point | slc_offset_v, slc_trim_v |
 | slc_aperture.cir | as slc_trim.cir at index 0, inputs stepped behind 50 ohm with 10 ps edges | step time at which the decision flips, for steps of 36/4, 20/20 and 4/36 mV about the trip point; smallest input resolved before CLK falls | slc_aperture_s, slc_aperture_width_s, slc_sens_v |
-| clock_path.cir | the clock lane's grs_tx_drv (E high, O low, bench phases CKQ/CKQB behind 50 ohm) on the package supply, the uncoupled package line with its pads; grs_rx_clk, its trunks loaded by the 16 bits' delay-cell inputs as 16 x 4.3 fF; 9.5 ns | over the cycles after 5, 6, 7 ns: pad crossing (mean level) to the trunk CK rising and pad falling to CKB rising; the clock front end's delays; the trunks' and rails' waveforms (clock_trunk.txt) | the path's part of clk_ckd_delay_s, clk_ckdb_delay_s |
+| clock_path.cir | the clock lane's grs_tx_drv (E high, O low, bench phases CKQ/CKQB behind 50 ohm) on the package supply, the uncoupled package line with its pads; grs_rx_clk, its trunks loaded by the 16 bits' delay-cell inputs as 16 x 2.1 fF; 9.5 ns | over the cycles after 5, 6, 7 ns: pad crossing (mean level) to the trunk CK rising and pad falling to CKB rising; the clock front end's delays; the trunks' and rails' waveforms (clock_trunk.txt) | the path's part of clk_ckd_delay_s, clk_ckdb_delay_s |
 | dly_trunk.cir | one dly_cell, CKD and CKDB loaded as grs_rx loads them (both slicers' clock pins, ckb_dummy for des2to8's pin on CKD and on CKDB), IN and INB the trunks' voltages of clock_path.cir (one settled period, the mean of three, repeated by B sources), the cell's rails at the receiver die's supply of that period; the code S4..S0 behind 1 kohm stepped 0..31 by the bench script's schedule | code 0 at an 8 ps step: trunk rising to CKD rising and CKB rising to CKDB rising; then all 32 codes at a 16 ps step, each code's edges at least 1.75 ns after its change; a code is dead when CKD or CKDB gives no edge in its window | the cell's part of clk_ckd_delay_s, clk_ckdb_delay_s (code 0 at 8 ps); dly_delay_s, dlyb_delay_s (each code less code 0, both at 16 ps); dly_dead_codes |
 | data_fe.cir | a data lane's grs_tx_drv (CKI/CKIB) on the package supply, the same line, grs_rx_fe with its two slicers | data pad crossing to the front end's output crossing 0, rising and falling | checks only (data_fe_delay_s, data_fe_delay_fall_s; with clock_path.cir's clk_fe_delay_ps and clk_fe_delay_fall_ps, clk_fe_delay_fall_s and clk_data_fe_delay_diff_s: the clock front end's delay less the data one's, the larger of the rising and falling edges, with its sign, meas.fe_delay_diff_ps; the blocks bench prints it as clk_data_fe_delay_diff_ps) |
 
@@ -220,7 +220,7 @@ The slicer's input common mode is the front end's idle output common mode at the
 | CPU of the whole characterisation (char_cpu_s) | 115 s (594 before) | 138 s (523) | 173 s (457) |
 
 Against the whole clock path with the cell in place (clock_path_full.cir, the runs $RUNS/ctime/base_C:
-the same path with one cell and its loads on the trunks instead of a sixteenth 4.3 fF;
+the same path with one cell and its loads on the trunks instead of a sixteenth 2.1 fF;
 docs/notes/ci-time-characterise.md has every parameter):
 clk_ckd_delay_s and clk_ckdb_delay_s within 0.4 ps, each code's change from code 0 within 1.4 ps,
 the same dead codes (none at any corner with the present cell); the whole deck's own delays move by

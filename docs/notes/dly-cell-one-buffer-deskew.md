@@ -41,3 +41,7 @@ On the ten-inverter cell's fits no bit shows such a pair, so a cut eye is placed
 UI; the one-buffer cell's range (322..361 ps) is under one UI, so no bit could ever show one, and the
 cell would rest on assumed values alone (43 and 48 codes per UI were prepared for it, not run). It
 stays out of these sources.
+
+**Later.** The ten-inverter cell of this note (five clk_buf copies a phase) has since given way to a
+cell of small loaded stages that keeps a range over one UI at every corner for a third of its energy
+(docs/notes/dly-cell-energy.md, cells/dly_cell.md).
