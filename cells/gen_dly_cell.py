@@ -37,11 +37,11 @@ IN and INB are the forwarded clock's two phases (grs_rx_clk's trunks CK and CKB)
 OUTB rising the odd one (CKDB). Both edges are made by the same edge of identical circuits, so they stay as far apart as the
 two phases at every code and corner, with no inverter between them (an inverter after CKD made the odd sample 0.2..0.26 UI
 late: docs/notes/clk-ckdb-inverter-skew.md).
-Each chain: eight small stages at clk_buf's stage-1 ratio (Wn 0.42 / Wp 1, L 0.15), each driving a loaded node N1..N8, then
+Each chain: eight small stages at clk_buf's stage-1 ratio (Wn 0.5 / Wp 1.2, L 0.15), each driving a loaded node N1..N8, then
 clk_buf's two stages (A: Wn 1 / Wp 2.5; B: Wn 3 / Wp 7.5, two fingers) into the slicer clocks: IN -> N1 -> ... -> N8 -> A -> N9
 -> B -> OUT. The energy of a picosecond of added delay is the current of the stage that drives the loaded node, so the loaded
 nodes are driven by the smallest stage; the strong stage is only at the output (docs/notes/dly-cell-energy.md).
-Load: unit branch = nfet switch W 0.42 L 0.15 (gate: the bit's local buffer) in series with an NMOS gate capacitor W 0.42 L 0.45
+Load: unit branch = nfet switch W 0.42 L 0.15 (gate: the bit's local buffer) in series with an NMOS gate capacitor W 0.42 L 0.66
 (gate on the branch node, source, drain and body at VSS). Bit k is 2^k identical units a phase: as many on the nodes in phase
 with IN (N2, N4, N6, N8) as on those in antiphase (N1, N3, N5, N7), so every bit slows both output edges alike and OUT keeps
 IN's duty; bits 4, 3, 2 have 4, 2, 1 units on every node, bit 1 one unit on N2, N3, N6, N7, bit 0 one on N4 and N5. 31 units a
@@ -50,7 +50,10 @@ Why NMOS capacitors behind nfet switches: the switch passes the node only up to 
 above Vtn, so a unit loads its node in a window around the 50 % point and little in the tails (a PMOS capacitor left the nodes
 unsettled at ss: docs/notes/clk-dly-settling.md); the switch's overdrive at the 50 % point is smaller at ss, which offsets the
 slower drive (range ss/ff about 1.15).
-Eight loaded nodes keep each node's share of the code-31 delay near 100 ps at ss (settling within the half period at 1 GHz).
+Eight loaded nodes keep each node's share of the code-31 delay near 100 ps at ss (settling within the half period at 1 GHz);
+the smallest stages (Wn 0.42 / Wp 1) cost a little less but were slower and compressed the top codes at ss
+(docs/notes/dly-cell-small-stage-ss.md). Then 17.5..19.8 ps a code at tt, 14.7..22.1 at ss, 15.8..18.3 at ff, range 589 / 624 /
+544 ps (32 codes, monotonic; benches/blocks/dly_cell.cir), insertion delay 634 / 847 / 493 ps; input 2.14 fF at tt.
 Gate drive: each bit's switch gates Gk come from a local buffer (MBIk: Wn 0.42 / Wp 1; MBGk: that unit with mult 2^k, one
 unit per four branches of bit k), so a switching node cannot kick the S line of another; each S pin sees one small gate.
 Cw_*: estimated wire loads at 0.2 fF/um: 1.5 fF on each loaded node (about 7 um), 2 fF on OUT and OUTB."""
