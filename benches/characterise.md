@@ -230,6 +230,15 @@ $RUNS/hcost/blocks_C of the whole deck: cells/dly_cell.md.) The model takes the 
 lane's sampling-margin comparison (model_sampling_margin) judges them through margins of 170 ps and
 more.
 
+**With the small-stage delay cell** (cells/dly_cell.md; the same decks, runs $RUNS/dly/blocks_tt,
+blocks_ss, blocks_ff; the figures above are of the previous cell): clk_ckd_delay_s 1076.1 / 1420.1 /
+846.4 ps (trunk 441.0 / 571.1 / 352.7 + cell 635.0 / 848.9 / 493.7), clk_ckdb_delay_s 1072.0 / 1414.0 /
+845.2 ps, dly_delay_s at code 31 585.9 / 623.0 / 541.5 ps, dlyb_delay_s 589.0 / 642.6 / 543.2 ps, no
+dead code; the cell's power over codes 0..15 / 16..31 0.95 / 1.21, 0.88 / 1.08, 1.06 / 1.38 mW; code 0
+at 16 ps less at 8 ps 2.51 / 1.80 / 3.20 ps; CPU of the clock path 49 / 68 / 58 s (char_cpu_clk_s, the
+machine shared with other runs). Against clock_path_full.cir with this cell at tt ($RUNS/dly/cpfull_tt):
+clk_ckd_delay_s within 0.1 ps, every code's CKD within 0.9 ps and CKDB within 0.9 ps.
+
 ## How well each model element holds
 
 **Driver as a Thevenin source.** (Figures of the pump of CS 0.64 pF, runs $RUNS/pump/blocks_C; the
@@ -294,10 +303,12 @@ The trip point at index 0, -10.0 uV at each corner within the bisection's 0.5 uV
 cause was not looked for.
 
 **Clock path.** The model takes each code's delays as the deck measures them (a table, no
-interpolation). At ss the CKDB delay's steps grow towards the dead codes (20..26 ps up to code 27,
-then 31 and 45 ps to codes 28 and 29), and codes 30, 31 are dead: the model holds both of the bit's slicers
-there, while in the circuit the even slicer keeps sampling on CKD (the parameter file carries no CKD
-delay for a dead code).
+interpolation). With the present delay cell no code is dead at any corner, and at ss the steps fall
+from about 21 ps to 14..17 ps at the top codes (cells/dly_cell.md). With an earlier cell, the CKDB
+delay's steps at ss grew towards dead codes (20..26 ps up to code 27, then 31 and 45 ps to codes 28
+and 29, codes 30, 31 dead): at a dead code the model holds both of the bit's slicers, while in the
+circuit the even slicer keeps sampling on CKD (the parameter file carries no CKD delay for a dead
+code).
 
 ## The model against the transistors at the receiver pad
 

@@ -8,174 +8,184 @@ Ports, in netlist order: `IN INB S4 S3 S2 S1 S0 OUT OUTB VDD VSS`.
 - `OUT` = IN delayed (grs_rx's CKD: the even slicer on its rising edge, and des2to8);
   `OUTB` = INB delayed by the same code (CKDB: the odd slicer on its rising edge).
 
-The schematic cells/dly_cell.sch is written by cells/gen_dly_cell.py (some 220 devices in two identical
-chains); its text box gives the same topology and reasons in short.
+The schematic cells/dly_cell.sch is written by cells/gen_dly_cell.py (180 devices in two identical
+chains and the shared gate buffers); its text box gives the same topology and reasons in short.
 
 ## Topology and sizes
 
 | part | devices | sizes (um) | why |
 |---|---|---|---|
-| chain (one per phase) | five copies of clk_buf's two stages: A = nfet 1 / pfet 2.5, B = nfet 3 / pfet 7.5 (two fingers), L 0.15 | as clk_buf | the specification's "clock buffer of clk_buf": the insertion delay tracks the clock tree over supply and temperature; IN -> A -> N1 -> B -> N2 ... N9 -> B -> OUT |
-| bank on N1..N8 (each chain) | 5 bits; bit k = 2^k unit branches (mult 2^k): nfet switch 0.42 / 0.15 in series with an NMOS gate capacitor (source, drain, body at VSS) | B-node unit capacitor 0.8 x 0.8, A-node unit 0.42 x 0.15 | identical units, so the delay depends only on the number of units in and the weights are binary by construction (docs/notes/clk-dly-finger-switches.md); the B stage drives 3x the A stage, so its nodes take the larger units; N9 is left free so the last stage restores a sharp edge into the slicer clocks |
-| gate buffers (shared by both chains) | per bit: MBIk nfet 0.42 / pfet 1, then MBGk the same unit with mult 2^(k+1) | | every unit branch sees the same gate-drive impedance, and the switching nodes cannot kick the S lines; each S pin sees one small gate |
-| wire estimates | Cw 4 fF on each A-node bank, 6 fF on each B-node bank, 2 fF on OUT and OUTB | | about 20 / 30 / 10 um of metal 1-2 at 0.2 fF/um |
+| chain (one per phase) | eight small stages S1..S8, then clk_buf's two stages A and B: IN -> S1 -> N1 -> S2 -> N2 ... S8 -> N8 -> A -> N9 -> B -> OUT | S: nfet 0.5 / pfet 1.2; A: nfet 1 / pfet 2.5; B: nfet 3 / pfet 7.5 (two fingers); L 0.15 | the energy of a picosecond of added delay is the current of the stage that drives the loaded node (delay C V / 2I for a charge C V^2 a cycle), so every loaded node is driven by a small stage at clk_buf's stage-1 ratio (Wp / Wn 2.4); the strong stages (clk_buf's own, so the output edge is the clock tree's) only into the slicer clocks; N9 is left free so the B stage gets a sharp edge (docs/notes/dly-cell-energy.md) |
+| units on N1..N8 (each chain) | unit branch: nfet switch in series with an NMOS gate capacitor (source, drain, body at VSS), gate on the branch node | switch 0.42 / 0.15; capacitor 0.42 x 0.66 | 31 identical units a phase: bit k is 2^k units on the nodes in phase with IN (N2, N4, N6, N8) and 2^k on those in antiphase (N1, N3, N5, N7), so each bit slows both output edges alike and OUT keeps IN's duty cycle; bits 4, 3, 2 have 4, 2, 1 units on every node (mult), bit 1 one unit on N2, N3, N6, N7, bit 0 one on N4 and N5 (mid-chain). The delay depends on how many identical units are in, so the weights are binary to first order (docs/notes/clk-dly-finger-switches.md on why identical units); 62 branches a chain instead of a full bank on each node (248), so the junctions of the switches that are off load the nodes a quarter as much |
+| gate buffers (shared by both chains) | per bit: MBIk nfet 0.42 / pfet 1, then MBGk the same unit with mult 2^k | | one buffer unit per four branches of bit k, so every branch sees about the same gate-drive impedance, and a switching node cannot kick the S line of another bit; each S pin sees one small gate |
+| wire estimates | Cw 1.5 fF on each loaded node, 2 fF on OUT and OUTB | | about 7 um of metal 1-2 a node (a small stage and up to eight branches) and 10 um to the slicer clock pins, at 0.2 fF/um |
 
 Why two chains: the odd slicer's clock used to be an inverter after CKD, and came 0.18..0.26 UI late
-(docs/notes/clk-ckdb-inverter-skew.md). Now both sampling edges are rising edges of identical circuits
+(docs/notes/clk-ckdb-inverter-skew.md). Both sampling edges are rising edges of identical circuits
 driven by the two phases, so they are as far apart as the phases at every code and corner.
 Why an NMOS capacitor behind an nfet switch: the switch passes the node only up to VDD - Vtn and the
 NMOS gate is inverted only above Vtn, so each unit loads its node in a window around the 50 % point and
 little in the tails (a PMOS capacitor, inverted down to 0 V, left the nodes unsettled at ss, code 31:
 docs/notes/clk-dly-settling.md); the switch's overdrive at the 50 % point is smaller at the slow corner,
-which offsets its weaker drive (range ss/ff 1.22).
-Why five copies: 32 codes need about 650 ps at ss for 500 ps at ff; spread over eight loaded nodes each
-carries about 80 ps of it (four copies left the last A node at 0.57 V at ss, code 31).
-Input: IN and INB each see one A stage, 4.33 fF at tt (4.28 ss, 4.45 ff) at code 0 and 4.19 fF at code
-31 ($RUNS/clk/proto/cbuf.cir, runs $RUNS/clk/runs/cbuf_*; not committed). The lane's stand-in
-for the other 15 cells, `dly_cin` = 4.3 fF on each trunk in benches/jiroa_bench.py, is that figure.
+which offsets its weaker drive (range ss/ff 1.15 on the real clock path).
+Why eight loaded nodes: 32 codes need some 620 ps at ss for 540 ps at ff; at 1 GHz each node's share
+must stay near 100 ps at ss so that its loaded edge settles within the half period.
+Why these small stages: the smallest (nfet 0.42 / pfet 1.0) cost some 0.03 pJ/b less but made the
+insertion delay longer than the previous cell's and compressed the slow corner's top codes (steps of
+11 ps at 27 -> 28); nfet 0.5 / pfet 1.2 with units 0.42 x 0.66 is faster than the previous cell at every
+corner (docs/notes/dly-cell-small-stage-ss.md).
+
+Input: IN and INB each see one small stage, 2.14 fF at tt (2.14 ss, 2.20 ff) at code 0 and 2.12 fF at
+code 31 (2.06..2.09 ss, 2.18 ff): the charge drawn through a 0 V ammeter over a rising and a falling
+edge from a trunk-stage clk_buf, over VDD ($RUNS/dly/cin/{tt,ss,ff}, cin.sp, not committed; the same
+deck gives clk_buf's input as 4.34 fF, the 4.33 fF of cells/clk_buf.md). The lane's stand-in for the
+other 15 cells, `dly_cin` = 2.1 fF on each trunk in benches/jiroa_bench.py (and 16 x dly_cin in
+benches/blocks/clock_path.cir), is that figure; the previous cell's input was 4.3 fF (one A stage).
 
 ## Block bench (benches/blocks/dly_cell.cir, schematic)
 
 One cell stepped through its 32 codes in one transient (S4..S0 a binary counter behind 1 kohm: code 0
 until 4.6 ns, then 4.5 ns a code; each code's figures from the last cycle of its slot, at least 1.2 ns
 after the code change: docs/notes/clk-dly-deck-cost.md), each phase from an ideal 1 GHz source behind
-50 ohm through a clk_buf with a trunk-stage load, OUT loaded by the even sa_slicer and ckb_dummy
-(standing for des2to8's CK pin; checked against des2to8 itself at every run by
-benches/blocks/des_pin.cir, des_pin_err_ps), OUTB by the odd sa_slicer and ckb_dummy; a second run at
-code 31 with a 513 ps input high time gave duty_skew_code31_ps in these runs (the deck no longer runs it:
-no figure read it, and the characterisation now takes the cell on the trunks' own duty cycle,
-benches/blocks/dly_trunk.cir; docs/notes/ci-time-characterise.md). Runs:
-`signoff sim signoff/jiroa.toml blocks --corner X --out $RUNS/hcost/blocks_X -j 1`, X = tt, ss, ff.
+50 ohm through a clk_buf with a trunk-stage load (CTR 39 fF: a quarter of the trunk wire and three other
+cells' inputs), OUT loaded by the even sa_slicer and ckb_dummy (standing for des2to8's CK pin; checked
+against des2to8 itself at every run by benches/blocks/des_pin.cir, des_pin_err_ps), OUTB by the odd
+sa_slicer and ckb_dummy. Runs: `signoff sim signoff/jiroa.toml blocks --corner X --out
+$RUNS/dly/blocks_X -j 2`, X = tt, ss, ff. Before: the previous cell (five clk_buf copies a phase, full
+5-bit banks on N1..N8) in the runs $RUNS/hcost/blocks_X of this document's earlier version, with CTR
+45 fF (the previous cell's 4.3 fF inputs).
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| delay, code 0 / code 31 (IN rising to OUT rising) | 659.1 / 1239.5 ps | 884.4 / 1533.0 ps | 507.3 / 1039.9 ps |
-| range, code 31 minus code 0 (limit at least 250; aim 500) | 580.4 ps | 648.6 ps | 532.6 ps |
-| largest / smallest step (limit 25) | 19.29 / 17.41 ps | 21.90 / 19.45 ps | 17.72 / 15.42 ps |
-| steps that do not increase the delay | 0 | 0 | 0 |
-| worst skew: OUTB rising - OUT rising - 500 ps, over 32 codes | 0.01 ps | 0.10 ps | 0.01 ps |
-| OUTB's delay minus OUT's, worst over 32 codes | 0.01 ps | 0.10 ps | 0.01 ps |
-| OUT high time (500 + falling delay - rising delay), code 0 / 16 / 31 | 532 / 560 / 579 ps | 493 / 499 / 403 ps | 550 / 582 / 607 ps |
-| settling at code 31: worst distance from the low / high rail over a period | 0.7 / 3.2 % | 10.3 / 3.0 % | 0.0 / 2.1 % |
-| duty_skew_code31_ps: what the cell adds to a 13 ps duty error of its inputs | 11.0 ps | 44.2 ps | 4.1 ps |
-| des_pin_err_ps (des2to8's pin against ckb_dummy) | 0.89 ps | 1.07 ps | 0.67 ps |
-| least settling before a measured edge (settle_min_ps) | 1.73 ns | 1.76 ns | 1.72 ns |
-
-Against the deck of four copies that it replaces (each stepping 8 codes, 6 ns a code; run again on
-main's deck at tt and ss, $RUNS/hcost/old_dc_tt, old_dc_ss): every code's rising, odd and falling
-delay within 0.10 ps at both corners, duty_skew_code31_ps within 0.1 ps (11.03 / 44.30 ps there, after
-44 ns at code 31 against 10 ns here). Every code moves both sampling edges together (OUTB's delay
-follows OUT's within 0.1 ps). The steps are smooth (tt 17.4 at the bottom rising to 19.3 near code 15,
-back to 18.0 at the top). Cost of the deck (ngspice's analysis time in the bench run, both runs; the
-machine shared with other runs): 190 s at ss, 138 s at ff, 0.37 GB; /usr/bin/time -v on the deck alone:
-163 s at tt, 144 s at ss ($RUNS/hcost/dcnew2_tt, dcnew2_ss). The four-copy deck took 706 s (tt) and
-699 s (ss) and 2.2 GB; des_pin.cir takes about 10 s and 0.5 GB.
-
-What is not met or is weak:
-- Settling: at ss, code 31, node N7 (the last loaded A node) keeps 10.3 % of VDD at the end of its low
-  phase; every other node is under 9 %, OUT and OUTB under 3 %. The bench fails only at 15 %.
-- Duty cycle: at high codes the delay depends on the duty cycle of the phases (a 13 ps duty error
-  becomes 44 ps at ss, code 31), and OUT's own duty moves from 40 % (ss, code 31) to 61 % (ff, code 31).
-  With the real clock path at ss the odd clock stops at codes 30 and 31 (29..31 in the deck of 16
-  cells; below and docs/notes/clk-dly-duty-memory.md). des2to8 captures the odd bit on CKD's falling edge, which at ff,
-  code 31, comes 107 ps after CKDB's rising edge: against des2to8's stated input window (odd bit changing 150..450 ps after its clock edge) that leaves some 50 ps of hold margin, estimated, not simulated.
-
-## Clock-path deck (now benches/blocks/clock_path_full.cir, schematic)
-
-(The characterisation now runs this path as two decks, the path up to the trunks and the cell on the
-trunks' edges, benches/blocks/clock_path.cir and dly_trunk.cir; the whole deck below is their reference,
-docs/notes/ci-time-characterise.md. The figures of this section are of the earlier runs named.)
-
-The clock lane's transmitter, the uncoupled package line with its pads, grs_rx_clk, on its trunks one
-cell in place (CKD and CKDB loaded as in grs_rx) and the other 15 bits' cells as 15 x 4.3 fF on each
-trunk, as the lane deck has it; the cell steps through its 32 codes in one transient (code 0 until
-9.5 ns, then 4.5 ns a code). Each delay is from the clock pad's crossing (v(rck) - v(gret) through the
-mean of its levels) to the clock's rising VDD/2 crossing: code 0 and the clock-path figures the mean
-of 3 settled cycles (pad crossings after 5, 6, 7 ns), codes 1..31 the last cycle of their slot, at
-least 1.2 ns after the code change (docs/notes/clk-dly-deck-cost.md). The data front end's delays come
-from benches/blocks/data_fe.cir (the data lane alone). Runs $RUNS/hcost/blocks_{tt,ss,ff} (the
-characterisation's decks char_clock_path, char_data_fe).
-
-| figure | tt | ss | ff |
-|---|---|---|---|
-| pad rising to CKD rising, code 0 | 1089.1 ps | 1437.5 ps | 854.1 ps |
-| CKD range, last live code minus code 0 / largest step | 569.7 / 19.4 ps | codes 0..29: 583.9 / 21.0 ps | 528.8 / 17.7 ps |
-| pad falling to CKDB rising, code 0 | 1090.9 ps | 1450.1 ps | 852.2 ps |
-| ckdb_minus_ckd over the live codes | 1.8 .. 16.9 ps | 12.2 .. 85.8 ps (codes 0..29) | -1.9 .. 1.8 ps |
-| dead codes (CKD or CKDB does not toggle) | none | 30, 31 (no CKDB edge) | none |
-| clock pad high time | 512.3 ps | 511.7 ps | 511.0 ps |
-| pad to clk_amp's CK / CKB (rising / falling pad edge) | 227.4 / 229.9 ps | 292.6 / 305.1 ps | 183.1 / 181.4 ps |
-| pad to the trunks CK / CKB | 427.8 / 430.1 ps | 550.7 / 563.2 ps | 345.3 / 343.5 ps |
-| data pad to the data front end's output (rising / falling; data_fe.cir) | 54.5 / 50.9 ps | 60.7 / 64.6 ps | 48.8 / 42.2 ps |
-| least settling before a measured edge (settle_min_ps) | 2.11 ns | 1.76 ns | 1.99 ns |
-| the deck's cost: ngspice analysis time, peak size | 464 s CPU with data_fe.cir (char_cpu_clk_s) | 503 s, 0.56 GB | 351 s, 0.56 GB |
-
-Against the deck of 16 cells that it replaces (codes 0..15, then 16..31, all 16 cells on the trunks;
-run again on main's deck at tt and ss, $RUNS/hcost/old_cp_tt, old_cp_ss; 809 / 970 CPU s, 5.8 GB),
-per code, new minus old:
-
-| | CKD code 0 / 31 | CKD, worst over the codes | CKDB code 0 / 31 | CKDB, worst over the codes |
+| figure | tt | ss | ff | before (tt / ss / ff) |
 |---|---|---|---|---|
-| tt | 1088.4 -> 1089.1 / 1659.7 -> 1658.8 ps | -0.95 ps (code 14) | 1092.4 -> 1090.9 / 1678.3 -> 1675.7 ps | -2.7 ps (code 15) |
-| ss | 1437.5 -> 1437.5 / code 28: 2000.6 -> 2003.1 ps | +2.5 ps (code 28) | 1453.0 -> 1450.1 / code 28: 2082.6 -> 2062.6 ps | -4.9 ps up to code 25; -6.3, -9.9, -20.0 ps at codes 26, 27, 28 |
+| delay, code 0 / code 31 (IN rising to OUT rising) | 633.7 / 1222.6 ps | 847.3 / 1471.6 ps | 492.7 / 1036.8 ps | 659.1 / 884.4 / 507.3 ps at code 0 |
+| range, code 31 minus code 0 (limit at least 250) | 588.9 ps | 624.3 ps | 544.1 ps | 580.4 / 648.6 / 532.6 ps |
+| largest / smallest step (limit 25) | 19.80 / 17.54 ps | 22.11 / 14.70 ps | 18.33 / 15.75 ps | 19.29 / 21.90 / 17.72 ps largest |
+| steps that do not increase the delay | 0 | 0 | 0 | 0 |
+| worst skew: OUTB rising - OUT rising - 500 ps, over 32 codes | 0.01 ps | 0.10 ps | 0.01 ps | 0.01 / 0.10 / 0.01 ps |
+| OUTB's delay minus OUT's, worst over 32 codes | 0.01 ps | 0.10 ps | 0.01 ps | 0.01 / 0.10 / 0.01 ps |
+| OUT high time (500 + falling delay - rising delay), code 0 / 16 / 31 | 500 / 495 / 493 ps | 499 / 490 / 495 ps | 502 / 499 / 496 ps | 532 / 560 / 579 ps at tt; 403 ps at ss, code 31 |
+| settling at code 31: worst distance from the low / high rail over a period | 0.1 / 0.2 % | 5.8 / 1.4 % | 0.0 / 0.0 % | 0.7 / 3.2, 10.3 / 3.0, 0.0 / 2.1 % |
+| what the cell adds to a 13 ps duty error of its inputs, code 31 / code 0 (duty.sp) | 5.6 / -0.04 ps | 49.1 / 0.04 ps | 2.1 / 0.06 ps | 11.0 / 44.2 / 4.1 ps at code 31 |
+| des_pin_err_ps (des2to8's pin against ckb_dummy) | 0.89 ps | 1.07 ps | 0.67 ps | 0.89 / 1.07 / 0.67 ps |
+| least settling before a measured edge (settle_min_ps) | 1.72 ns | 1.75 ns | 2.20 ns | 1.73 / 1.76 / 1.72 ns |
+| the deck's cost: ngspice's analysis time in the bench run | 69 s | 75 s | 73 s | 93 s at tt (codes only) |
 
-At ss the old deck's dead codes were 29..31; here code 29 is live (CKD 2021.4 ps, CKDB 2107.2 ps,
-steady within 0.5 ps over 30 ns in a development run that held it, after 27 and 28 or from the start)
-and 30, 31 are dead. Near the codes where the odd clock dies its delay is steep in what loads and
-feeds the cell; the two decks differ there in the other 15 cells (16 switching cells and 32 slicers
-on the receiver supply and on the trunks in the old deck, capacitors here and in the lane deck),
-which is the supposed cause of the difference, not measured. The ff corner was not run on the old
-deck; the old figures of cells/dly_cell.md's earlier version ($RUNS/clk/runs/clock_path_ff)
-were 854.5 / 854.0 ps at code 0, 529.9 ps of range, -0.5 .. 3.5 ps of ckdb_minus_ckd.
+Steps at tt rise from 17.5 ps at the bottom to 19.2..19.8 ps in the middle and stay there; at ff
+15.8..18.3 ps. At ss they are 20.0..22.1 ps up to code 19 and fall at the top codes (17.7 ps at
+23 -> 24, 14.7 ps at 27 -> 28, 16.5 ps at 30 -> 31): the loaded nodes' edges take up more of the half
+period there, and each further unit adds less (docs/notes/dly-cell-small-stage-ss.md). The duty figure
+is a side deck ($RUNS/dly/duty/{tt,ss,ff}, duty.sp, not committed: the cell at code 31 and a copy at
+code 0, IN high 513 ps and INB its complement, each through a clk_buf with 39 fF, loads as the bench;
+the figure is (OUTB rising - OUT rising) - (INB rising - IN rising) over a settled cycle).
 
-The odd clock's delay from its own pad edge exceeds the even one's by what clk_amp and the front end
-add (2.5 / 12.5 / -1.7 ps at tt / ss / ff) plus what the cell adds to the pad's duty error at high
-codes. The sampling clocks' spacing is therefore 500 ps plus the pad's duty error (11..12 ps) plus
-ckdb_minus_ckd: 14..29 ps at tt, 9..13 ps at ff, 24..98 ps at ss (codes 0..29).
+What is weak:
+- The slow corner's top codes: steps of 14.7..17.7 ps from code 23 up (above, and the clock path below),
+  against 20..22 ps below code 20; monotonic, and within the step limit.
+- Settling: at ss, code 31, a node keeps 5.8 % of VDD from its low rail (the bench fails at 15 %).
+- Duty cycle: at high codes the delay still depends on the duty cycle of the phases: at ss, code 31, a
+  13 ps duty error of the inputs becomes 62 ps between the sampling edges (49 ps added; before 44 ps),
+  at tt 5.6 ps and at ff 2.1 ps added (before 11.0 and 4.1). On the real clock path (duty 50.6 % at ss)
+  that is the 20 ps by which CKDB's range exceeds CKD's at ss, below.
+- des2to8 captures the odd bit on CKD's falling edge; OUT's high time is now 490..502 ps at every code and
+  corner (before, 403..607 ps), so CKD falls within 10 ps of CKDB's rising edge; against des2to8's stated
+  input window (odd bit changing 150..450 ps after its clock edge) that is some 150 ps of hold margin
+  (estimated from these figures, not simulated; before, some 50 ps at ff, code 31).
 
-## Drift of the sampling point against the data, and the range
+## The clock path (the characterisation: benches/blocks/clock_path.cir and dly_trunk.cir, schematic)
 
-The sampling point against the data, at code k: T(k) = (clock pad to CKD rising) - (data pad to the
-data front end's output rising), from the deck of 16 cells ($RUNS/clk/runs; the present deck
-moves CKD by at most 2.5 ps up to code 28); the clock lane is launched a quarter period
-after the data lane, so its pad edges mark the data bits' centres, and sampling at a bit's centre needs
-T(k) = 0 modulo 500 ps. (The slicer's own aperture, from its clock edge to its effective sampling
-instant, is not included: it drifts too, and the slicer bench that measures it is not built.)
+The clock lane's transmitter, the uncoupled package line with its pads and grs_rx_clk, its trunks loaded
+by 16 x dly_cin (clock_path.cir); then one cell on the trunks' own replayed edges, CKD and CKDB loaded as
+in grs_rx, stepped through its 32 codes (dly_trunk.cir; benches/characterise.md). The same runs as
+above ($RUNS/dly/blocks_X: the decks char_clock_path and char_dly_trunk, and the model's parameters in
+model/params.txt). Before: the blocks bench on the previous cell's sources, the same decks
+($RUNS/char2/blocks_X; timing_margin 0.389 / 0.374 / 0.395 UI there).
 
-| code | T at tt | T at ss | T at ff | drift tt -> ff | drift tt -> ss |
-|---|---|---|---|---|---|
-| 0 | 1034.1 ps | 1377.4 ps | 805.9 ps | -228.2 ps | +343.3 ps |
-| 16 | 1330.1 ps | 1704.5 ps | 1074.5 ps | -255.6 ps | +374.4 ps |
+| figure | tt | ss | ff | before (tt / ss / ff) |
+|---|---|---|---|---|
+| clock pad high time | 509.1 ps | 510.8 ps | 505.7 ps | |
+| pad to the trunks CK / CKB (rising / falling pad edge) | 441.0 / 436.9 ps | 571.1 / 565.0 ps | 352.7 / 351.6 ps | |
+| trunk to CKD rising, code 0 (dly_trunk.cir, 8 ps step) | 635.0 ps | 848.9 ps | 493.7 ps | 661.6 / 887.2 / 509.4 ps |
+| pad to CKD rising, code 0 (the model's clk_ckd_delay_s) | 1076.1 ps | 1420.1 ps | 846.4 ps | 1110 / 1467 / 868 ps |
+| CKD range, code 31 minus code 0 (dly_delay_s) / largest step | 585.9 / 19.8 ps | 623.0 / 22.0 ps | 541.5 / 18.2 ps | 574.9 / 646.9 / 528.8 ps range |
+| CKDB range / largest step (dlyb_delay_s) | 589.0 / 19.9 ps | 642.6 / 22.2 ps | 543.2 / 18.4 ps | 668.6 ps / 28.4 ps at ss (30 -> 31) |
+| smallest step, CKD / CKDB | 17.4 / 17.5 ps | 14.2 / 16.8 ps | 15.8 / 15.8 ps | |
+| dead codes (CKD or CKDB does not toggle) | none | none | none | none |
+| ckdb_minus_ckd (pad falling to CKDB less pad rising to CKD) over the 32 codes | -4.1 .. -1.0 ps | -6.4 .. +13.5 ps | -1.2 .. +0.5 ps | |
+| the cell's supply power, mean over the slots of codes 0..15 / 16..31 | 0.952 / 1.213 mW | 0.876 / 1.079 mW | 1.057 / 1.382 mW | 2.479 / 3.648, 2.265 / 3.150, 2.770 / 4.267 mW |
+| grs_rx_clk's supply power (clk_path_power_mw, shared by the 16 bits) | 5.57 mW | 4.61 mW | 6.79 mW | |
 
-So the sampling point comes about 0.5 UI earlier against the data at ff and 0.7..0.75 UI later at ss
-than at tt (the old 3-copy cell's path drifted -170 / +235 ps at code 8; this path is longer). The
-drift is taken up modulo one UI: the range is at least 500 ps at every corner (533 ps at ff), so
-whatever T(0) is, some code puts T within half a step of a multiple of 500 ps. Centring codes from the
-deck: 25 at tt (T off by -0.5 ps), 6 at ss (-2.7 ps), 12 at ff (+5.3 ps). At ss only codes 0..29 clock
-the odd slicer (0..28 in the deck of 16 cells), and codes 0..24 already span 504 ps there, so a
-centring code exists among them; the characterisation carries codes 30 and 31 to the model as dead
-codes (docs/interfaces.md), and the deskew loop sees them as failing codes. No single code centres all three corners: the best fixed
-one, code 5, is off by +123 ps at tt, -23 ps at ss and -114 ps at ff (docs/notes/lane-delay-code.md).
+Every code of both phases is live at every corner, and the range is over one UI (500 ps) at every
+corner, so a centring code exists modulo one UI wherever the path's delay lands: the bus run of the
+blocks bench placed its worst bit at code 24 (tt), 30 (ss) and 11 (ff). The drift of the sampling
+point over the corners is made of the path's delay: pad to CKD at code 0 moves +344 ps from tt to ss
+and -230 ps from tt to ff (before +357 and -242 ps). At ss the odd phase's range exceeds the even
+one's by 20 ps at code 31 (the trunks reach the cell at 50.6 % / 49.4 % there and the cell's delay at
+high codes depends on its input's duty cycle: docs/notes/clk-dly-duty-memory.md); before, 22 ps.
+
+The whole clock path with the cell in place, benches/blocks/clock_path_full.cir (the reference of the
+split decks, docs/notes/ci-time-characterise.md), run by hand at tt on the same netlists and header
+($RUNS/dly/cpfull_tt, 352 s of analysis): pad to CKD 1076.2 ps at code 0 and 1662.5 ps at code 31
+against the split decks' 1076.1 and 1662.0; every code's CKD within -0.57..+0.88 ps and CKDB within
+-0.93..+0.16 ps of the split decks' (their changes from code 0 within -0.70..+0.80 ps); the cell's power
+0.948 / 1.204 mW (codes 0..15 / 16..31). It was not run at ss or ff with this cell.
+
+## Blocks bench rows and the logic on the fitted model (same runs)
+
+| figure | tt | ss | ff | before (tt / ss / ff) |
+|---|---|---|---|---|
+| delay_range / delay_step / delay_monotonic | 588.9 ps / 19.80 ps / 0 | 624.3 ps / 22.11 ps / 0 | 544.1 ps / 18.33 ps / 0 | range 580.4 / 648.6 / 532.5 ps, step 19.41 / 21.80 / 17.80 ps, 0 |
+| timing_margin_ui (bit, slicer, code) | 0.3979 (12, odd, 24) | 0.3789 (12, even, 30) | 0.4055 (10, even, 11) | 0.389 / 0.374 / 0.395 |
+| training_word_clocks | 3705 | 3705 | 3706 | 3705 / 3708 / 3706 ($RUNS/char2/blocks_X) |
+| model_bus_errors (10^6 bits a bit) | 0 | 0 | 0 | 0 |
+| the blocks bench's wall / CPU time (two processes, machine shared with other runs) | 230 / 369 s | 285 / 459 s | 235 / 393 s | 287 / 425, 257 / 402, 324 / 491 s |
+
+Every row of the blocks bench was met at the three corners.
 
 ## Energy
 
-Supply power of one cell with its loads' share excluded (its own rails), 1 GHz clock
-($RUNS/clk/old/oldskew.cir, runs oldskew_*; the clock-path decks give means over codes):
+Supply power of one cell with its loads' share excluded (its own rails) from the characterisation's
+dly_trunk.cir (the cell on the real trunks, 1 GHz, means over the slots of the codes; table above):
+0.95 / 1.21 mW at tt over codes 0..15 / 16..31, 0.48 / 0.61 pJ/b at 2 Gb/s (before 2.48 / 3.65 mW,
+1.24 / 1.82 pJ/b). A prototype chain of these sizes (docs/notes/dly-cell-energy.md, deck t4) took 0.41 mW
+at code 0 and 0.66 mW at code 31 at tt, of which some 0.2 mW is the output stage into the slicer
+clocks.
 
-| | tt | ss | ff |
-|---|---|---|---|
-| this cell, code 8 / code 16 | 2.48 / 3.08 mW | 2.27 / 2.75 mW | 2.78 / 3.53 mW |
-| mean over codes 0..15 / 16..31 (clock-path deck of 16 cells) | 2.44 / 3.62 mW | 2.23 / 2.99 mW | 2.73 / 4.23 mW |
-| mean over the slots of codes 0..15 / 16..31 (present clock-path deck, one cell, settling included) | 2.46 / 3.62 mW | 2.24 / 3.10 mW | 2.75 / 4.24 mW |
-| the previous single-chain cell at code 8 | 0.83 mW | 0.73 mW | 0.94 mW |
-| grs_rx_clk (front end, clk_amp, two trees, divider; shared by 16 bits) | 5.76 mW | 4.79 mW | 7.04 mW |
+The lane (`signoff sim signoff/jiroa.toml lane --corner C --out $RUNS/dly/lane_C -j 2`, schematic with
+the extracted front end; every block's part on its own ammeter, docs/notes/lane-energy-breakdown.md),
+pJ/b, against the CI run of the previous cell's sources (README.md's table):
 
-At 2 Gb/s the cell costs 1.1..1.8 pJ/b at tt (0.8..1.4 pJ/b more than the single-chain cell at code 8) and the
-clock path 0.18 pJ/b as its sixteenth. The lane at tt with code 5 (`signoff sim signoff/jiroa.toml lane
---corner tt`, run $RUNS/clk/lane_tt) measured 6.611 pJ/b (5.87 pJ/b with the old cell at code 8;
-limit 20), with 0 errors in 280 bits.
+| part, pJ/b | tt | ss | ff | before (tt / ss / ff) |
+|---|---|---|---|---|
+| delay cell (dly_cell) | **0.600** | **0.565** | **0.561** | 1.72 / 1.65 / 1.49 |
+| pumps (grs_pump x2) | 1.794 | 1.308 | 2.036 | 1.79 / 1.31 / 2.04 |
+| predrivers (grs_predrv x2) | 0.930 | 0.840 | 1.048 | 0.93 / 0.84 / 1.05 |
+| serialiser (ser8to2) | 0.438 | 0.409 | 0.483 | 0.44 / 0.41 / 0.48 |
+| front end (grs_rx_fe) | 1.018 | 0.760 | 1.344 | 1.02 / 0.76 / 1.34 |
+| slicers (sa_slicer x2) | 0.243 | 0.226 | 0.264 | 0.24 / 0.23 / 0.26 |
+| deserialiser and its clock-pin load | 0.513 | 0.476 | 0.566 | 0.51 / 0.48 / 0.57 |
+| receiver clock path / 16 (grs_rx_clk) | 0.174 | 0.144 | 0.213 | 0.18 / 0.15 / 0.22 |
+| clock-lane driver / 16 | 0.170 | 0.134 | 0.191 | 0.17 / 0.13 / 0.19 |
+| energy_pj_per_bit (the parts' sum) | 5.880 | 4.862 | 6.705 | 7.01 / 5.96 / 7.64 |
+
+| lane row | tt | ss | ff | before (tt / ss / ff) |
+|---|---|---|---|---|
+| trained codes: trim even / odd, delay | 17 / 0, 23 | 17 / 0, 29 | 0 / 17, 11 | |
+| PRBS7 errors / bits compared | 0 / 279 | 0 / 278 | 0 / 276 | 0 / 277, 0 / 276, 0 / 278 |
+| aggressor edges | 357 | 319 | 465 | 357 / 319 / 465 |
+| eye height / width at the receiver pad | 201.2 mV / 0.964 UI | 154.3 mV / 0.948 UI | 224.9 mV / 0.978 UI | 201.0 / 154.2 / 224.8 mV; 0.964 / 0.948 / 0.978 UI |
+| sampling margin (even early / late, odd early / late) | 0.362 UI (181 / 294, 188 / 287 ps) | 0.314 UI (157 / 306, 176 / 290 ps) | 0.440 UI (220 / 262, 225 / 257 ps) | 0.340 / 0.346 / 0.440 UI |
+| model_eye_height / model_eye_width / model_sampling_margin | 0.33 / 0.09 / 8.84 % | 4.69 / 0.21 / 11.46 % | 3.04 / 0.18 / 6.82 % | 0.42 / 0.06 / 10.00, 4.74 / 0.20 / 11.56, 3.00 / 0.18 / 7.27 % |
+| the lane bench's wall / CPU time; CPU s a simulated bit | 884 / 942 s; 2.53 | 896 / 997 s; 2.42 | 971 / 1050 s; 2.72 | |
+
+Every row of the lane was met at the three corners. The cell's part fell from 1.72 to 0.60 pJ/b at tt
+(from 1.65 to 0.57 at ss, 1.49 to 0.56 at ff), and the lane's energy from 7.01 to 5.88 pJ/b at tt. The
+lane's sampling margin at ss fell from 0.346 to 0.314 UI: the logic placed the bit at code 29, 75 ps off
+the transistors' eye centre towards its early wall (the model's eye at that code: 58 ps off). Supposed
+cause, not measured: code 29 lies where the slow corner's steps are 14..17 ps, and the deskew places a
+cut eye on an assumed number of codes per UI (docs/notes/logic-deskew-ui-measure.md) set on 20..22 ps
+steps. At tt the margin rose from 0.340 to 0.362 UI and at ff it stayed 0.440 UI.
 
 ## Not run
 
-Mismatch between the two chains (no Monte Carlo), supply noise on the cell, layout, the lane at ss and
-ff with this cell (the lane ran at tt only, code 5).
+Mismatch between the two chains (no Monte Carlo), supply noise on the cell, layout (the wire loads are
+estimates), benches/blocks/clock_path_full.cir at ss and ff with this cell.

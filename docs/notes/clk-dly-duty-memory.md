@@ -56,3 +56,10 @@ centring code exists among the codes that work, and the deskew loop sees the dea
 other 15 cells as capacitors, docs/notes/clk-dly-deck-cost.md; runs $RUNS/hcost/blocks_ss) finds
 codes 30 and 31 dead at ss and code 29 live (CKDB 2107 ps, steady over 30 ns); the characterisation
 now carries dead codes to the model (dly_dead_codes, docs/interfaces.md) instead of failing.
+
+**With the small-stage cell (measured).** The cell of eight small loaded stages (cells/dly_cell.md,
+docs/notes/dly-cell-energy.md) loads the nodes of both phases alike, so OUT keeps its input's duty
+(490..502 ps high at every code and corner, ideal phases) and, on the real clock path, no code is dead
+at any corner ($RUNS/dly/blocks_{tt,ss,ff}); the memory is still there: a 13 ps duty error of the
+inputs gains 49 ps at ss, code 31 (5.6 ps at tt, 2.1 ps at ff; side deck $RUNS/dly/duty), and at ss
+the odd phase's range exceeds the even one's by 20 ps on the trunks' 50.6 % duty.

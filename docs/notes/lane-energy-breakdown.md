@@ -79,3 +79,18 @@ supplies' 8.240 pJ/b (pumps 2.12, predrivers 1.12, serialiser 0.49, front end 1.
 deserialiser 0.54, delay cell 1.68, clock path / 16 0.22, clock driver / 16 0.20). The same window of
 tt's ($RUNS/brk/rep/tt_bench10) gives 7.352 pJ/b against the full lane's 7.274: these are checks of
 the sum, not the corner's energy figure.
+
+**The small-stage delay cell** (cells/dly_cell.md, docs/notes/dly-cell-energy.md; `signoff sim
+signoff/jiroa.toml lane --corner C --out $RUNS/dly/lane_C -j 2`, schematic with the extracted front end;
+trained delay codes 23 / 29 / 11 at tt / ss / ff; every lane row met), pJ/b:
+
+| corner | pumps | predrivers | serialiser | front end | slicers | deserialiser and its pin load | delay cell | clock path / 16 | clock driver / 16 | sum (energy) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.794 | 0.930 | 0.438 | 1.018 | 0.243 | 0.513 | 0.600 | 0.174 | 0.170 | 5.880 |
+| ss | 1.308 | 0.840 | 0.409 | 0.760 | 0.226 | 0.476 | 0.565 | 0.144 | 0.134 | 4.862 |
+| ff | 2.036 | 1.048 | 0.483 | 1.344 | 0.264 | 0.566 | 0.561 | 0.213 | 0.191 | 6.705 |
+
+Against the five-copy cell's CI run (1.72 / 1.65 / 1.49 pJ/b for the cell, 7.01 / 5.96 / 7.64 for the
+lane) the cell's part is a third, and the clock path's sixteenth fell by some 0.01 pJ/b with the smaller
+cell inputs on the trunks (2.1 fF against 4.3). The lane's energy at tt is still above 5 pJ/b: the
+pumps and the front end are now the largest parts.
