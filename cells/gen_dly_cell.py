@@ -32,6 +32,7 @@ CW_N = "1.5f"                       # estimated wire load on each loaded node (a
 CW_OUT = "2f"                       # OUT / OUTB, to the slicer clock pins of the same bit
 
 TEXT = """dly_cell: the clock buffer of clk_buf with a switched capacitive load, in two identical chains (one per clock phase).
+Written by cells/gen_dly_cell.py (generated: edit the sizes there, never this schematic).
 Ports IN INB S4 S3 S2 S1 S0 OUT OUTB VDD VSS. OUT = IN delayed, OUTB = INB delayed, both by the code S4..S0 (S4 MSB, 0 = least).
 IN and INB are the forwarded clock's two phases (grs_rx_clk's trunks CK and CKB); OUT rising clocks the even slicer (CKD),
 OUTB rising the odd one (CKDB). Both edges are made by the same edge of identical circuits, so they stay as far apart as the
