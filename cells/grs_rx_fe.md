@@ -324,27 +324,35 @@ another extractor (there is none here besides Magic's).
 ### Extracted against schematic (bench fe, bench offset)
 
 signoff/grs_rx_fe.toml's bench fe (section Bench fe) on the extracted netlist (capacitance only, the
-netlist that every bench of the lane simulates) and on the schematic (`--schematic`); runs
-`signoff sim signoff/grs_rx_fe.toml fe --corner C [--schematic] --out $RUNS/layout/fe/{x,s}_C -j 1`,
+netlist that every bench of the lane simulates) and on the schematic (`--schematic`), present sizes;
+runs `signoff sim signoff/grs_rx_fe.toml fe --corner C [--schematic] --out $RUNS/fe/w13_fe_{x,s}_C -j 1`,
 and for the front end's own offset the same with `--samples 10` (seeds 1..10) into
-$RUNS/layout/fe/{x,s}mm_C. The line is idle (open at DC), so the gains are the line-open ones. In
-brackets, the previous drawing's extraction ($RUNS/fex/x_C and xmm_C of that drawing, the table that
-stood here).
+$RUNS/fe/w13_fe_{x,s}mm_C. The line is idle (open at DC), so the gains are the line-open ones. In
+brackets, the extraction of the drawing before (4 um fingers, L 4 load units, 1.10 mA;
+$RUNS/layout/fe/x_C and xmm_C, the table that stood here).
 
 | figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|
-| gain at 1 MHz, (OUTP-OUTN)/V(LINE) | 4.90 | 5.00 (5.00) | 4.49 | 4.55 (4.55) | 4.94 | 5.07 (5.07) |
-| gain at 1 GHz | 4.67 | 4.66 (4.70) | 4.21 | 4.14 (4.19) | 4.76 | 4.80 (4.83) |
-| -3 dB bandwidth | 3.34 GHz | 2.71 GHz (2.92) | 2.78 GHz | 2.26 GHz (2.45) | 3.96 GHz | 3.21 GHz (3.45) |
-| output common mode, DC | 1.213 V | 1.211 V (1.211) | 1.161 V | 1.165 V (1.165) | 1.257 V | 1.250 V (1.250) |
-| supply current | 1.099 mA | 1.102 mA (1.102) | 0.873 mA | 0.868 mA (0.868) | 1.386 mA | 1.401 mA (1.401) |
-| pad impedance at 1 MHz | 50.2 ohm | 50.0 ohm (50.0) | 60.1 ohm | 60.0 ohm (60.0) | 42.7 ohm | 42.5 ohm (42.5) |
-| return loss, worst 1 MHz..1 GHz (row fe_return_loss, at least 15 dB) | 27.92 dB | 27.01 dB (26.88) | 19.72 dB | 19.56 dB (19.53) | 21.53 dB | 21.17 dB (21.14) |
-| front end's input-referred offset, 10 mismatch seeds | -4.17..+0.64 mV | -3.46..+3.08 mV (-6.46..+3.72) | -4.30..+0.67 mV | -3.65..+3.26 mV (-6.51..+3.74) | -4.36..+0.58 mV | -3.39..+3.19 mV (-6.76..+3.94) |
-| its sigma (10 seeds) | 1.77 mV | 2.39 mV (3.35) | 1.80 mV | 2.49 mV (3.40) | 1.82 mV | 2.39 mV (3.48) |
+| gain at 1 MHz, (OUTP-OUTN)/V(LINE) | 4.89 | 4.99 (5.00) | 4.48 | 4.54 (4.55) | 4.94 | 5.08 (5.07) |
+| gain at 1 GHz | 4.58 | 4.54 (4.66) | 4.11 | 4.00 (4.14) | 4.71 | 4.73 (4.80) |
+| -3 dB bandwidth | 2.78 GHz | 2.26 GHz (2.71) | 2.31 GHz | 1.89 GHz (2.26) | 3.30 GHz | 2.68 GHz (3.21) |
+| output common mode, DC | 1.213 V | 1.211 V (1.211) | 1.162 V | 1.167 V (1.165) | 1.258 V | 1.249 V (1.250) |
+| supply current | 0.892 mA | 0.895 mA (1.102) | 0.706 mA | 0.701 mA (0.868) | 1.126 mA | 1.141 mA (1.401) |
+| pad impedance at 1 MHz | 52.2 ohm | 52.1 ohm (50.0) | 62.4 ohm | 62.3 ohm (60.0) | 44.4 ohm | 44.2 ohm (42.5) |
+| return loss, worst 1 MHz..1 GHz (row fe_return_loss, at least 15 dB) | 26.72 dB | 26.08 dB (27.01) | 18.46 dB | 18.33 dB (19.56) | 23.38 dB | 22.92 dB (21.17) |
+| front end's input-referred offset, 10 mismatch seeds | -4.83..+0.90 mV | -1.31..+3.96 mV (-3.46..+3.08) | -5.01..+0.94 mV | -1.37..+4.19 mV (-3.65..+3.26) | -4.76..+0.84 mV | -1.27..+3.83 mV (-3.39..+3.19) |
+| its sigma (10 seeds) | 1.84 mV | 1.89 mV (2.39) | 1.88 mV | 1.97 mV (2.49) | 1.86 mV | 1.88 mV (2.39) |
 
-The schematic's columns are those of the split loads (RL1A..RL2D); with one unit each the schematic
-gave 3.41 / 2.86 / 4.03 GHz and offset sigmas of 2.07 / 2.12 / 2.13 mV (the previous table). The
+The pole falls by 17 % at every corner, as the load resistor rises by 16/13 (23 %) and the pair's and
+loads' own capacitance falls a little; the return loss at ss falls by 1.2 dB, as M1's input resistance
+(about 1/(gm + gmbs)) rises with the narrower pair and lifts the pad from 60.0 to 62.3 ohm. The gains
+are those of before within 0.3 % at 1 MHz (2 to 3 % lower at 1 GHz, the lower pole). The offsets'
+spread is the drawing before's or smaller (10 seeds tell no difference: the same kit draw on other
+devices).
+
+The schematic of the drawing before (split loads RL1A..RL2D, 4 um fingers) gave 3.34 / 2.78 / 3.96 GHz
+and offset sigmas of 1.77 / 1.80 / 1.82 mV; with one unit each the schematic
+gave 3.41 / 2.86 / 4.03 GHz and offset sigmas of 2.07 / 2.12 / 2.13 mV. The
 bench fe's mismatch samples of the two schematics differ in more than the loads: the kit draws each
 device's mismatch in turn, and the two netlists hold different devices, so seed k is another sample.
 
@@ -360,6 +368,8 @@ the previous drawing's and schematic's in a copy of the checkout before this cha
 | front end | before trim: worst / rms | after trim: worst / rms (row offset_trimmed, at most 8 mV) | codes even / odd | range flags | run |
 |---|---|---|---|---|---|
 | **present sizes (W 13, L 5.21 loads), extracted, tt** | 5.03 / 2.35 mV | 0.68 / 0.37 mV | -3..+8 / -4..+7 | 0 | $RUNS/fe/offset_tt |
+| **present sizes, extracted, ss** | 4.95 / 2.37 mV | 1.05 / 0.48 mV | -3..+10 / -5..+8 | 0 | $RUNS/fe/offset_ss |
+| **present sizes, extracted, ff** | 5.11 / 2.37 mV | 0.75 / 0.48 mV | -3..+8 / -3..+6 | 0 | $RUNS/fe/offset_ff |
 | the drawing before the shield, extracted, tt | 7.86 / 3.20 mV | 0.73 / 0.39 mV | -13..+5 / -9..+6 | 0 | $RUNS/layout/offset_old_tt |
 | 4 um fingers, L 4 loads (the drawing before), extracted, tt | 6.36 / 3.13 mV | 0.62 / 0.33 mV | -10..+5 / -9..+9 | 0 | $RUNS/layout/offset_new_tt |
 | the drawing before, extracted, ss | 6.61 / 3.36 mV | 0.81 / 0.35 mV | -10..+6 / -9..+10 | 0 | $RUNS/layout/offset_new_ss |
@@ -396,6 +406,32 @@ start-up file; they hold for this drawing, whose devices are drawn as before):
   The slicers' trim (row offset_trimmed) takes either: its range is about +-55 mV at the slicer's
   input (fit_slc_trim_v at index -15 and +15).
 
+## In the lane and the blocks bench (present sizes)
+
+`signoff sim signoff/jiroa.toml blocks|lane --corner C --out $RUNS/fe/{blocks,lane}_C -j 2` on this
+checkout (schematics with this extracted front end; every row of each bench met at each corner, but
+the blocks bench's trim_range, trim_step and timing_margin_perturbed, not built yet: signoff/pending);
+before: the CI run of the previous sources (docs/datasheet.md), at ss also a blocks run of a copy of
+those sources ($RUNS/fe/base_blocks_ss).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| lane energy_pj_per_bit (row energy) | 6.808 (7.007) | 5.804 (5.956) | 7.377 (7.639) |
+| of which energy_front_end_pj | 0.828 (1.02) | 0.614 (0.76) | 1.097 (1.34) |
+| lane sampling_margin_ui (at least 0.3) | 0.334 (0.340) | 0.344 (0.346) | 0.440 (0.440) |
+| even early / late, odd early / late margin | 167 / 305, 172 / 300 ps | 172 / 287, 179 / 281 ps | 220 / 262, 224 / 257 ps |
+| lane eye at the pad, height / width | 202.0 mV / 0.961 UI (201.0 / 0.964) | 154.2 / 0.945 (154.2 / 0.948) | 227.5 / 0.976 (224.8 / 0.978) |
+| front-end output eye, height / width | 823 mV / 0.951 UI (852.8 / 0.957) | 558.8 / 0.929 (585.3 / 0.937) | 957.8 / 0.969 (977.4 / 0.974) |
+| model_sampling_margin (at most 20 %) | 11.98 % (10.00) | 12.21 % (11.56) | 6.82 % (7.27) |
+| blocks clk_data_fe_delay_diff_ps (within 5 ps) | -4.28 (-3.2) | -4.65 (-3.8; -3.77 in base_blocks_ss) | -2.39 (-1.8) |
+| blocks timing_margin (model, stretch row, at least 0.3 UI) | 0.382 (0.389) | 0.379 (0.374) | 0.394 (0.395) |
+| blocks return_loss | 26.08 dB (27.0) | 18.33 dB (19.6) | 22.92 dB (21.2) |
+| fit_fe_gain / fit_fe_pole_hz | 5.12 / 2.31 GHz | 4.68 / 1.93 GHz (4.71 / 2.31) | 5.19 / 2.73 GHz |
+| dly_dead_codes | none | none (none) | none |
+
+The clock/data delay match is the tightest figure: 0.35 ps from its limit at ss. The lane's CPU per
+simulated bit: 2.41 / 2.23 / 1.71 s at tt / ss / ff (other runs beside it).
+
 ## For the other blocks
 
 - Slicer input: common mode 1.16..1.26 V (DC), swing about +0.35 / -0.6 V differential for +-100 mV at the
@@ -417,8 +453,10 @@ start-up file; they hold for this drawing, whose devices are drawn as before):
 ## Not run
 
 - At the present sizes (W 13, L 5.21 load units): the design decks of section Measured (DC, AC, PRBS,
-  clock, offset against the line's DC path) were not rerun; bench fe, the blocks bench, the offset
-  bench at tt and the lane at tt were (the figures above, docs/datasheet.md for the lane).
+  clock, offset against the line's DC path) were not rerun; bench fe (10 seeds at each corner), the
+  blocks bench, the offset bench and the lane were, at tt, ss and ff (the figures above); the
+  blocks bench with the fault rxfe-term-mult at tt and ss only (docs/notes/fault-rxfe-term-mult.md);
+  `signoff run signoff/jiroa.toml` (its faults check among the rest) was not run.
 
 - The tables before section Layout are from the schematic with estimated wire loads (the block's
   first design runs); section "Extracted against schematic" gives the extraction's figures beside the
