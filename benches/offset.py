@@ -235,7 +235,7 @@ XSO outp outn ckdb to4 to3 to2 to1 to0 qo qob vdd 0 sa_slicer
 * (in des2to8 a latch_n D input on the even side and four dff D inputs on the odd side; two inverters
 * behind the slicer's Q, these loads do not reach it); QB unloaded, as in grs_rx. CKDB carries ckb_dummy
 * (netlists/grs_rx.spice, XCKL: two inv and 3.5 fF, a load the size of des2to8's CK pin); CKD carries the
-* same stand-in for des2to8's own CK pin (some 400 devices), as benches/blocks/dly_cell.cir does, which checks it
+* same stand-in for des2to8's own CK pin (some 430 devices), as benches/blocks/dly_cell.cir does, which checks it
 * against des2to8 at every run (des_pin_err_ps, within 1.5 ps). So both phases see equal loads, as in
 * grs_rx.
 XBE1 qe qe_a vdd 0 inv

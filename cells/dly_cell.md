@@ -77,8 +77,12 @@ What is not met or is weak:
 - Duty cycle: at high codes the delay depends on the duty cycle of the phases (a 13 ps duty error
   becomes 44 ps at ss, code 31), and OUT's own duty moves from 40 % (ss, code 31) to 61 % (ff, code 31).
   With the real clock path at ss the odd clock stops at codes 30 and 31 (29..31 in the deck of 16
-  cells; below and docs/notes/clk-dly-duty-memory.md). des2to8 captures the odd bit on CKD's falling edge, which at ff,
-  code 31, comes 107 ps after CKDB's rising edge: against des2to8's stated input window (odd bit changing 150..450 ps after its clock edge) that leaves some 50 ps of hold margin, estimated, not simulated.
+  cells; below and docs/notes/clk-dly-duty-memory.md). des2to8 samples both bits on phases of its divider that follow
+  CKD's rising edges (netlists/des2to8.spice), and CKD's falling edge only reopens its even-bit latch: a
+  short high time (403 ps at ss, code 31) reopens it about 100 ps early, which takes about that much from
+  the margin between the latch's output changing and the even pair flops sampling it (estimated from the
+  structure, not simulated with that duty; docs/notes/dig-ser-des-energy.md). (The des2to8 before captured
+  the odd bit on CKD's falling edge, which at ff, code 31, came 107 ps after CKDB's rising edge.)
 
 ## Clock-path deck (now benches/blocks/clock_path_full.cir, schematic)
 

@@ -1,0 +1,78 @@
+# ser8to2 and des2to8: the serialiser's and deserialiser's energy cut
+
+**Why.** In the lane at tt (7.01 pJ/b against the goal of 5 pJ/b) the serialiser took 0.44 pJ/b and
+the deserialiser with its clock-pin load 0.51 pJ/b (README's lane run, energy breakdown of
+docs/notes/lane-energy-breakdown.md): 0.95 pJ/b for two blocks that hold a few dozen flops.
+
+## Where it went (cost finding, schematic, tt)
+One dff_r on a 1 GHz clock with D held draws 18.5 uA (its two clock inverters and the TG and keeper
+gates that they drive, about 10 fF charged every period), and a change of D costs it about 24 fC more
+(42.3 uA with D toggling every period); an inv_x4 clocking eight flops at 1 GHz, some 30 fF, about 55 uA
+(decks $RUNS/digi/flop, one flop each on its own ammeter). des2to8 ran eleven dff_r on the 1 GHz clock
+(two four-flop shift chains, the even-bit capture flop, the counter) and an inv_x4 for the falling-edge
+clock of eight of them: some 200 uA of clock and 100 uA of data on 1 GHz flops out of 0.557 mA.
+ser8to2 ran twelve dff_r on CK or CKB (two four-flop shift registers with load muxes, the counter, its
+copy): some 220 uA of clock out of 0.498 mA. The 250 MHz parts (des2to8's byte register) were small.
+
+## What was done
+- **des2to8** (netlists/des2to8.spice): a demultiplexer by the divide-by-4's phases. The even stream
+  passes a latch (new leaf latch_n, transparent while CK is low), which holds E(k) from the next rising
+  edge to the falling edge after it; the pair E(k), O(k) is then sampled together on one 250 MHz phase,
+  one CK edge after E(k) left the slicer; the four phases come from the Johnson counter's four
+  transitions through one inverter each (the odd flops' phases two inverters later:
+  docs/notes/dig-des-odd-window.md). Pairs 0..2 wait in pair flops, pair 3 goes straight into the byte
+  register on the fourth phase. On the 1 GHz clock: one latch and the two counter flops (before: eleven
+  flops and an inv_x4). Everything else toggles at 250 MHz or with the data. The byte order, the
+  byte clock CK250 (rising in the middle of the 4 ns in which Q holds) and the start without reset
+  are those of before.
+- **ser8to2** (netlists/ser8to2.spice): each stream is a 4:1 tree of three mux2 in front of its output
+  flop, selected by the counter (O) or its CKB copy (E); D2..D7 wait in a 250 MHz register clocked with
+  CK250, D0 and D1 go to the trees from their input inverters. On CK and CKB: six flops (before:
+  twelve). The contract is unchanged: the same sampling window of D, output windows, latency, reset
+  behaviour (docs/notes/dig-blocks.md); three timing faults on the way are in
+  docs/notes/dig-ser-register-clock.md.
+- **New leaf dff** (cells/dff.sch, cells/dff.md): a flop without reset and with smaller clock devices
+  (12.7 uA at 1 GHz with D held, against dff_r's 18.5), for everything that needs no reset and has
+  time to spare: des2to8's counter, pair flops and byte register, ser8to2's register and the copy flop
+  p1. dff_r, inv, inv_x4, mux2 and nor2 are unchanged, so the predrivers, the clock dividers and the
+  other blocks that share them do not move.
+- **ckb_dummy** (netlists/grs_rx.spice) follows des2to8's smaller CK pin (two dff clock inputs, the
+  latch's clock and 3 fF: about 8 fF against 18.7 fF): two inv and 3.5 fF (was an inv_x4, three inv and
+  3 fF). des_pin_err_ps (benches/blocks/des_pin.cir, the blocks bench's check of it): -0.03 ps at tt
+  ($RUNS/digi/blocks_tt); in a side deck of the same drivers ($RUNS/digi/pin) -0.03 / -0.11 / 0.00 ps at
+  tt / ss / ff, against +-0.5 ps for a fF more or less.
+- Lists: dff and latch_n in signoff/jiroa.toml's library and in the blocks and lane benches' cells; the
+  offset bench's list loses inv_x4 (its deck's ckb_dummy now holds only inv).
+
+Rejected on the way: latch_n for ser8to2's counter copy (a hold race of some 100 ps at ff against the
+counter's next change, for about 10 uA); a second byte register avoided by letting the last pairs out
+unregistered (Q would hold under 3 ns); a TSPC flop (dynamic nodes and edge-rate sensitivity, for a
+small gain over dff at these rates).
+
+## Figures
+Block benches (docs/notes/dig-blocks.md: E, O and CK250 loaded with 15 fF, Q with 5 fF), supply
+current of the block alone and the energy per bit it makes at 2 Gb/s (I x VDD / 2 Gb/s):
+
+BLOCKTABLE
+
+The lane at tt, on these sources (`signoff sim signoff/jiroa.toml lane --corner tt --out
+$RUNS/digi/lane_tt -j 2`, schematic with the extracted front end):
+
+| | energy | pumps | predrivers | serialiser | front end | slicers | delay cell | deserialiser and its pin load | clock path / 16 | clock driver / 16 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| before (README's lane run) | 7.008 | 1.794 | 0.930 | 0.438 | 1.019 | 0.238 | 1.725 | 0.513 | 0.181 | 0.170 |
+| after ($RUNS/digi/lane_tt) | 6.544 | 1.794 | 0.930 | 0.287 | 1.018 | 0.239 | 1.726 | 0.198 | 0.181 | 0.170 |
+
+(pJ/b; the parts add up to 6.544 pJ/b.) The serialiser and the deserialiser with its pin load: 0.951
+-> 0.485 pJ/b. Every other part moved by 0.001 pJ/b or less: the delay cell drives about 10 fF less on
+each phase (des2to8's pin and ckb_dummy), worth some 0.03 pJ/b, but training chose code 22 against 21
+before, one more step of switched load. The lane's other figures: 0 errors in 275 bits (281 before),
+pad eye 201.1 mV and 0.9641 UI (200.9 mV, 0.9638 UI), sampling margin 0.362 UI (0.340: even 181 / 295 ps,
+odd 188 / 287 ps early / late, against 170 / 306 and 175 / 300), the model's margin error 9.4 % (10.6 %),
+trained trims 17 / 0 (the same). CPU: 2.25 s a bit against 5.35 before, under unlike load (the whole
+run's characterisation took 131 CPU s against 598), so the two do not compare; the deck holds about 230
+fewer transistors (ser8to2 about 420 against 490, des2to8 about 430 against 580).
+
+## Not run
+No layout or extraction of these blocks; no mismatch; no supply noise; the lane at ss and ff NOTRUN;
+des2to8 with a CK duty other than 50 % only as noted in dig-blocks.md.
