@@ -37,19 +37,18 @@ comparison (its own note's figures come from another deck and differ by up to 20
 
 | | tt 1.8 V 25 C | ss 1.71 V 110 C | ff 1.89 V 0 C |
 |---|---|---|---|
-| CK -> Q rise / fall | 179 / 197 ps | 234 / 264 ps | 136 / 147 ps (1) |
-| setup, D rising / falling | 10 / 20 ps | 20 / 30 ps | not run |
-| hold, D rising / falling after CK | 10 / 10 ps | 10 / 10 ps | not run |
+| CK -> Q rise / fall | 179 / 197 ps | 234 / 264 ps | 142 / 153 ps |
+| setup, D rising / falling | 10 / 20 ps | 20 / 30 ps | 10 / 20 ps |
+| hold, D rising / falling after CK | 10 / 10 ps | 10 / 10 ps | 10 / 10 ps |
 | dff_r in the same deck: CK -> Q, setup | not run | 203 / 238 ps, 50 / 60 ps | not run |
 | supply current at 1 GHz, D held / D toggling every period | 12.7 / 38.7 uA | 12.2 / 37.7 uA | 13.4 / 40.5 uA |
 | dff_r, the same | 18.5 / 42.3 uA | | |
 | input C: D (CK low) / CK | 4.72 / 1.37 fF | 4.90 / 1.37 fF | 4.66 / 1.41 fF |
 | dff_r CK input C in the same deck | 2.42 fF | 2.42 fF | 2.48 fF |
 
-(1) from the supply-current deck (`g_ff.sp`, Q loaded with 5 fF, one D edge).
 Input C is the charge that the source delivers on a rising edge divided by VDD (`cin.py`); dff_r's CK
 figure equals its own note's, which checks the deck.
 
 ## Not run
-No layout or extraction; no mismatch; no metastability time constant; setup and hold not at ff; minimum
+No layout or extraction; no mismatch; no metastability time constant; minimum
 clock pulse width not swept (the blocks run it at 460 ps high at 1 GHz and about 2 ns at 250 MHz).

@@ -80,8 +80,9 @@ What is not met or is weak:
   cells; below and docs/notes/clk-dly-duty-memory.md). des2to8 samples both bits on phases of its divider that follow
   CKD's rising edges (netlists/des2to8.spice), and CKD's falling edge only reopens its even-bit latch: a
   short high time (403 ps at ss, code 31) reopens it about 100 ps early, which takes about that much from
-  the margin between the latch's output changing and the even pair flops sampling it (estimated from the
-  structure, not simulated with that duty; docs/notes/dig-ser-des-energy.md). (The des2to8 before captured
+  the margin between the latch's output changing and the even pair flops sampling it (an estimate from
+  the structure; des2to8's bench with CK high for 403 ps passed its two timing cases at ss, the margin
+  itself not measured: docs/notes/dig-blocks.md). (The des2to8 before captured
   the odd bit on CKD's falling edge, which at ff, code 31, came 107 ps after CKDB's rising edge.)
 
 ## Clock-path deck (now benches/blocks/clock_path_full.cir, schematic)

@@ -30,7 +30,11 @@ edges behind 200 ohm; Q loaded with 5 fF. D to Q: D edges 150..200 ps into the t
 Setup: the latest D edge before GN rises that Q still holds after the close; hold: the earliest D edge
 after GN rises that Q no longer takes (10 ps steps, `char.py`).
 
-FIGURES
+| | tt 1.8 V 25 C | ss 1.71 V 110 C | ff 1.89 V 0 C |
+|---|---|---|---|
+| D -> Q while transparent, rise / fall | 120 / 125 ps | 160 / 162 ps | 94 / 99 ps |
+| setup to GN rising, D rising / falling | 50 / 20 ps | 60 / 30 ps | 40 / 20 ps |
+| hold after GN rising, D rising / falling | 10 / 10 ps | 10 / 10 ps | 10 / 10 ps |
 
 Input C (charge that the source delivers on a rising edge divided by VDD, `cin.py`, Q loaded with 5 fF):
 D (transparent) 4.30 fF tt, 4.50 fF ss, 4.20 fF ff; GN 2.26 fF tt, 2.22 fF ss, 2.33 fF ff.

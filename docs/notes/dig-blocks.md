@@ -33,12 +33,12 @@ CK and CKB 1 GHz with 40 ps edges behind 50 ohm, RSTN rising at 2.0 ns (about 47
 edge) behind 200 ohm, 15 fF on E, O and CK250. Each of 136 bits (17 bytes) is checked over its whole
 window (no VDD/2 crossing, right level). Runs `$RUNS/digi/fin4_ser_{tt,ss,ff}` (the committed netlist),
 `r300_ser_{tt,ss,ff}` and `r200_ser_ss` (RSTN 300 / 200 ps before the edge), `dwe4_{ss,ff}` and
-`dwl_{ss,ff}` (bytes arriving at +0.15 T, leaving at +1.05 T); before the redesign `base_ser_tt`.
+`dwl4_{ss,ff}` (bytes arriving at +0.15 T, leaving at +1.05 T); before the redesign `base_ser_tt`.
 
 | | tt | ss | ff |
 |---|---|---|---|
 | bit errors / bits | 0 / 136 | 0 / 136 | 0 / 136 |
-| the same, RSTN 300 ps (and 200 ps) before the edge | R300TT | R300SS (R200SS) | R300FF |
+| the same, RSTN 300 ps (and 200 ps) before the edge; CK250 first rises on that edge | 0 / 136 | 0 / 136 (0 / 136) | 0 / 136 |
 | the same, D arriving at +0.15 T / leaving at +1.05 T | not run | 0 / 136, 0 / 136 | 0 / 136, 0 / 136 |
 | E after CK falls, O after CK rises | 214..237 ps | 276..306 ps | 174..190 ps |
 | output settled before its window | 262 ps | 193 ps | 310 ps |
@@ -50,7 +50,7 @@ window (no VDD/2 crossing, right level). Runs `$RUNS/digi/fin4_ser_{tt,ss,ff}` (
 | input C: CK / CKB / D (estimate from the leaves) | 10.3 / 9.2 / 2.1 fF | 10.3 / 9.2 / 2.1 fF | 10.4 / 9.4 / 2.2 fF |
 
 Before the redesign the tt current came from `base_ser_tt` (0.498 mA, the same bench), ss and ff from
-this note's earlier table (0.498 and 0.532 mA, the old bench `tb_ser8to2.tpl`). CK250 came 27..54 ps later
+this note's earlier table (0.498 and 0.532 mA, the old bench `tb_ser8to2.tpl`). CK250 came 19..27 ps later
 than before: q0b drives the register's inv_x4 beside CK250's (docs/notes/dig-ser-register-clock.md).
 Input C is estimated from the leaves' figures: CK reaches three dff_r clock inputs and 3 fF of wire,
 CKB two dff_r and one dff and 3 fF (18.5 fF each before, measured). RSTN drives four dff_r RN inputs
@@ -66,8 +66,8 @@ Topology (netlists/des2to8.spice, since docs/notes/dig-ser-des-energy.md): demul
   the CK falling edge after its own, through shift chains.)
 - Q0 is the first bit received (an even bit), Q1 the odd bit after it, ..., Q7 (as before).
 - Q[7:0] changes once per 4 T, about 0.2..0.3 ns after CK250 falls (Q7 about 0.1 ns after the others);
-  CK250 rises 2 T later, in the middle: Q is settled at least QSETMIN ns before and holds at least
-  QHOLDMIN ns after each CK250 rising edge (all corners, table). Sample Q on CK250's rising edge.
+  CK250 rises 2 T later, in the middle: Q is settled at least 1.58 ns before and holds at least
+  2.16 ns after each CK250 rising edge (all corners, table). Sample Q on CK250's rising edge.
 - The byte boundary is where the divide-by-4 wakes (the logic searches the alignment).
 
 Bench (recreated as `$RUNS/digi/dig.py des`, not committed): copies fed with one PRBS7 stream, E
@@ -75,24 +75,40 @@ changing 150 or 450 ps after CK rises and O 150 or 450 ps after CK falls, in the
 copy each on its own supply; 50 ps edges behind 200 ohm; CK 1 GHz, 40 ps edges behind 50 ohm; 5 fF on
 each Q (a logic flop input and wire), 15 fF on CK250. At every CK250 rise after 12 ns, Q[7:0] must be
 eight consecutive stream bits in order, one alignment for the whole run, Q0 an even bit. Runs
-`$RUNS/digi/fin_des_{tt,ss,ff}` (50 ns: BITS bits a case; the committed netlist), `hi_des_{tt,ss,ff}`
+`$RUNS/digi/fin_des_{tt,ss,ff}` (50 ns: 80 bits a case; the committed netlist), `hi_des_{tt,ss,ff}`
 (CK starting high), `me_des_{ss,ff}` and `mo_des_{ss,ff}` (input window), `duty_des_ss` (CK high for
 403 ps of its period); before the redesign `base_des_tt` (80 ns, 136 bits a case).
 
-DESTABLE
+| | tt | ss | ff |
+|---|---|---|---|
+| errors / bits, each of the 4 timing cases | 0 / 80 | 0 / 80 | 0 / 80 |
+| Q settled before / holds after CK250 rise | 1.70 / 2.21 ns | 1.588 / 2.29 ns | 1.77 / 2.16 ns |
+| VDD current per copy | 0.229 mA | 0.221..0.223 mA | 0.241 mA |
+| energy at 2 Gb/s (current x VDD / 2 Gb/s) | 0.206 pJ/b | 0.189..0.191 pJ/b | 0.227 pJ/b |
+| before the redesign: errors, Q settled / holds, current | 0 / 136, 1.74 / 2.23 ns, 0.557 mA (0.501 pJ/b) | 0 / 136, 1.67 / 2.30 ns, 0.545 mA | 0 / 136, 1.80 / 2.19 ns, 0.584 mA |
+| input C: CK / E (estimate from the leaves) | 8.0 / 2.1 fF | 8.0 / 2.1 fF | 8.2 / 2.2 fF |
+| CK pin against ckb_dummy (des_pin_err_ps) | -0.03 ps | -0.11 ps | 0.00 ps |
+
+Before the redesign: tt from `base_des_tt` (this bench, 80 ns), ss and ff from this note's earlier table
+(the old bench `tb_des2to8.tpl`). Input C is estimated from the leaves' figures: CK reaches two dff clock
+inputs (1.37 fF each at tt), latch_n's clock input (2.26 fF) and 3 fF of wire (18.7 fF before,
+measured); E and O one inv. des_pin_err_ps: the blocks bench at tt ($RUNS/digi/blocks_tt) and a side
+deck of the same two drivers at ss and ff ($RUNS/digi/pin).
 
 Start-up: each run starts from the DC operating point (no reset, no `.ic`). The same check with CK
-starting high (two cases, 150/150 and 450/450 ps, 40 ns) HISTATE.
+starting high (two cases, 150/150 and 450/450 ps, 40 ns, 56 bits a case) passed at tt, ss and ff.
 
 Input window (one copy a case, 36..40 ns): E changing 0, 60, 800 ps after its edge with O at 300 ps
-EWIN; O changing 0, 60, 600 ps with E at 300 ps passes at ss and ff, 700 ps passes at ss and fails at
+passes at ss and ff, 900 ps fails at both (runs me_des_ss, me_des_ff); O changing 0, 60, 600 ps with E at
+300 ps passes at ss and ff, 700 ps passes at ss and fails at
 ff (runs mo_des_ss, mo_des_ff). So the slicers' 150..450 ps sits inside a window of at least 0..800 ps
 for E and 0..600 ps for O: 150 ps or more of margin on either side at the corners run (before: at least
 0..750 ps for both). The first phase-sampled version sampled O 0.1 ns earlier and lost its late side
 (docs/notes/dig-des-odd-window.md).
 
 CK duty: with CK high for 403 ps of its 1 ns (the delay cell's OUT at ss, code 31, cells/dly_cell.md),
-the latch reopens about 100 ps early: DUTY.
+the latch reopens about 100 ps early: both cases 150/150 and 450/450 ps passed at ss, 0 / 56 bits each
+(run duty_des_ss, 40 ns); the input window with that duty was not run.
 
 ## clkdiv (`CK CK250 CK125 VDD VSS`, no reset input)
 Johnson counter (divide by 4) and a toggle flop that changes on the CK edge leaving state 00, so

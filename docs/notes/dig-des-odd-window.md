@@ -14,4 +14,5 @@ falling edge, so E's window sits well around the same sampling edge.
 p2o, p3o, bcko); the even side keeps its phases, whose margin against the latch reopening would shrink
 with a later edge. O changing 0, 60, 600 ps passes at ss and ff, 700 ps passes at ss and fails at ff
 (runs mo_des_ss, mo_des_ff, 36 ns): a window of at least 0..600 ps, 150 ps or more either side of the
-contract's 150..450 ps. The eight inv cost about 10 uA at tt.
+contract's 150..450 ps. The eight inv cost 24 uA at tt (0.205 mA without them, run n2_des_tt, one
+timing case; 0.229 mA with them, fin_des_tt), about 0.02 pJ/b.

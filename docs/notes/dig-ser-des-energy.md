@@ -37,7 +37,7 @@ copy): some 220 uA of clock out of 0.498 mA. The 250 MHz parts (des2to8's byte r
   p1. dff_r, inv, inv_x4, mux2 and nor2 are unchanged, so the predrivers, the clock dividers and the
   other blocks that share them do not move.
 - **ckb_dummy** (netlists/grs_rx.spice) follows des2to8's smaller CK pin (two dff clock inputs, the
-  latch's clock and 3 fF: about 8 fF against 18.7 fF): two inv and 3.5 fF (was an inv_x4, three inv and
+  latch's clock and 3 fF: about 8 fF against 18.7 fF, an estimate from the leaves): two inv and 3.5 fF (was an inv_x4, three inv and
   3 fF). des_pin_err_ps (benches/blocks/des_pin.cir, the blocks bench's check of it): -0.03 ps at tt
   ($RUNS/digi/blocks_tt); in a side deck of the same drivers ($RUNS/digi/pin) -0.03 / -0.11 / 0.00 ps at
   tt / ss / ff, against +-0.5 ps for a fF more or less.
@@ -53,7 +53,18 @@ small gain over dff at these rates).
 Block benches (docs/notes/dig-blocks.md: E, O and CK250 loaded with 15 fF, Q with 5 fF), supply
 current of the block alone and the energy per bit it makes at 2 Gb/s (I x VDD / 2 Gb/s):
 
-BLOCKTABLE
+| block | tt | ss | ff | runs |
+|---|---|---|---|---|
+| ser8to2 before | 0.498 mA, 0.448 pJ/b | 0.498 mA, 0.426 pJ/b | 0.532 mA, 0.503 pJ/b | base_ser_tt; ss, ff from dig-blocks.md's earlier table |
+| ser8to2 after | 0.335 mA, 0.301 pJ/b | 0.327 mA, 0.280 pJ/b | 0.351 mA, 0.332 pJ/b | fin4_ser_{tt,ss,ff} |
+| des2to8 before (a copy) | 0.557 mA, 0.501 pJ/b | 0.545 mA, 0.466 pJ/b | 0.584 mA, 0.552 pJ/b | base_des_tt; ss, ff as above |
+| des2to8 after (a copy) | 0.229 mA, 0.206 pJ/b | 0.222 mA, 0.190 pJ/b | 0.241 mA, 0.227 pJ/b | fin_des_{tt,ss,ff} |
+
+Timing at the corners (docs/notes/dig-blocks.md has the whole tables): ser8to2's outputs settle 262 /
+193 / 310 ps before their windows and hold 214 / 276 / 174 ps after them at tt / ss / ff (263 / 196 /
+313 and 214 / 276 / 173 before); des2to8's Q is settled 1.70 / 1.59 / 1.77 ns before CK250's rising
+edge and holds 2.21 / 2.29 / 2.16 ns after it (1.74 / 1.67 / 1.80 and 2.23 / 2.30 / 2.19 before); its
+input window is at least 0..800 ps (E) and 0..600 ps (O) at ss and ff, against the slicers' 150..450 ps.
 
 The lane at tt, on these sources (`signoff sim signoff/jiroa.toml lane --corner tt --out
 $RUNS/digi/lane_tt -j 2`, schematic with the extracted front end):
@@ -69,9 +80,17 @@ each phase (des2to8's pin and ckb_dummy), worth some 0.03 pJ/b, but training cho
 before, one more step of switched load. The lane's other figures: 0 errors in 275 bits (281 before),
 pad eye 201.1 mV and 0.9641 UI (200.9 mV, 0.9638 UI), sampling margin 0.362 UI (0.340: even 181 / 295 ps,
 odd 188 / 287 ps early / late, against 170 / 306 and 175 / 300), the model's margin error 9.4 % (10.6 %),
-trained trims 17 / 0 (the same). CPU: 2.25 s a bit against 5.35 before, under unlike load (the whole
-run's characterisation took 131 CPU s against 598), so the two do not compare; the deck holds about 230
-fewer transistors (ser8to2 about 420 against 490, des2to8 about 430 against 580).
+trained trims 17 / 0 (the same). CPU at tt: 2.25 s a bit against 5.35 before, under unlike load (the
+whole run's characterisation took 131 CPU s against 598), so the two do not compare; the deck holds about
+230 fewer transistors (ser8to2 about 420 against 490, des2to8 about 430 against 580).
+
+The lane at ss (`--corner ss --out $RUNS/digi/lane_ss`), against README's CI run: energy 5.511 pJ/b
+(5.956), serialiser 0.267 (0.41), deserialiser and its pin load 0.183 (0.48), delay cell 1.642 (1.65),
+the other parts within 0.01 pJ/b (pumps 1.308, predrivers 0.840, front end 0.760, slicers 0.227, clock
+path 0.151, clock driver 0.134); 0 errors in 278 bits (276), pad eye 154.3 mV and 0.948 UI (154.2 mV,
+0.948 UI), sampling margin 0.370 UI (0.346; even 185 / 279 ps, odd 200 / 267 ps), model margin error
+10.8 % (11.6 %), trained delay code 28.
+LANEFF
 
 ## Not run
 No layout or extraction of these blocks; no mismatch; no supply noise; the lane at ss and ff NOTRUN;
