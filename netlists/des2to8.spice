@@ -5,7 +5,7 @@
 * Topology: a demultiplexer by the divide-by-4's phases, so that one latch and two flops run on the
 * 1 GHz clock and every other storage element on 250 MHz clocks (a shift chain of eight flops on the
 * falling edge, the even-bit capture flop and an inv_x4 clock driver ran at 1 GHz before; the block
-* then took 0.557 mA, now about 0.21 mA at tt: docs/notes/dig-ser-des-energy.md).
+* then took 0.557 mA, now 0.229 mA at tt: docs/notes/dig-ser-des-energy.md).
 *
 * Input timing it is built for: E changes 150..450 ps after CK rises and holds a period; O the same
 * after CK falls. Each input passes two inv (the pin load stays one inv, as the slicers were sized for).
@@ -17,9 +17,11 @@
 *   so no reset). Its four transitions give four 250 MHz phases, each rising one CK edge after the other
 *   (one inverter or inv_x4 behind a counter output): bck on edge 0 (c0 rises), p1 on edge 1 (c1 rises),
 *   p2 on edge 2 (c0 falls), p3 on edge 3 (c1 falls); each rises 0.2..0.4 ns after its CK edge.
-* - The pair E(k), O(k) is sampled together on the phase of edge k+1: el then holds E(k) (latch closed)
-*   and O(k) (launched half a period earlier) is halfway through its bit; both windows are about
-*   0.35 ns either side of the phase edge at the contract's limits. Pairs 0, 1, 2 of a byte go into the
+* - The pair E(k), O(k) is sampled on the phase of edge k+1 (O on the same phase two inv later): el
+*   then holds E(k) (latch closed) and O(k) (launched half a period earlier) is halfway through its bit.
+*   Input window at ss and ff: E may change 0..800 ps after its edge, O 0..600 ps (the contract's
+*   150..450 ps with 150 ps or more either side); O sampled on E's phase lost its late side
+*   (docs/notes/dig-des-odd-window.md). Pairs 0, 1, 2 of a byte go into the
 *   pair flops xs0* (p1), xs1* (p2), xs2* (p3); pair 3 goes straight into the byte register on bck
 *   (edge 4 = edge 0 of the next byte), together with the pair flops, which hold their pairs from their
 *   own edges until one period or more after bck.

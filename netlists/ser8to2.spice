@@ -5,16 +5,17 @@
 * Topology: each stream is a 4:1 multiplexer tree (three mux2) in front of one output flop, selected by
 * the divide-by-4's state; the bytes wait in a 250 MHz register. So six flops run on the 1 GHz clocks
 * (before: twelve, two four-flop shift registers with load muxes and the counter with its copy; the
-* block took 0.498 mA, now about 0.32 mA at tt: docs/notes/dig-ser-des-energy.md). The contract is
-* unchanged (docs/notes/dig-blocks.md): the same sampling edges, output windows, latency and reset.
+* block took 0.498 mA, now 0.335 mA at tt: docs/notes/dig-ser-des-energy.md). The contract is
+* unchanged (docs/notes/dig-blocks.md): the same D window, output windows, latency and reset.
 *
 * Clock domains: flops on CK (rising CK edges) and flops on CKB (rising CKB = falling CK edges).
 * Divide-by-4: Johnson counter xq0 xq1 on CK (states q0 q1: 00 10 11 01), reset to 00 by RSTN
 * (active low, asynchronous assert). While RSTN is low E = O = 1 and CK250 = 0.
 * CK250 = q0 (inv_x4 from q0b): it first rises on the first CK rising edge after RSTN rises
 * (RSTN high at least 200 ps before that edge; the flop's recovery is under 0 ps at every corner).
-* The counter state is copied to the CKB domain (xp0 xp1, dff: p = q half a period later). They need
-* no reset: while RSTN is low they copy the reset counter (00) on every CKB edge.
+* The counter state is copied to the CKB domain (xp0 xp1: p = q half a period later). They need no
+* reset: while RSTN is low they copy the reset counter (00) on every CKB edge. xp0 is a dff_r with its
+* reset tied off (its faster, stronger output drives the E tree's three-level path, below), xp1 a dff.
 * For a CK250 rise on CK rising edge r (time of r = 0, T = 1 ns):
 * - E (CKB domain): the output flop xse loads on CK falling edges; the tree xeb xea xem, selected by
 *   p0 p1 and s00 = nor(p0, p1) (which change just after each CKB edge, a full period before the next),
@@ -31,13 +32,16 @@
 *   (+1.5 T .. +4 T). rck first rose with p0, half a period later: D2 then reached xse through the
 *   register and two mux2 too late at ss (3 of 136 bits wrong, docs/notes/dig-ser-register-clock.md).
 * So D must be stable from about +0.15 T to +1.05 T after the CK250 edge, as before (the register's
-* sampling from +0.2 T, D0 through two mux2 and the flop's setup before +0.5 T, D1 until +1 T).
+* sampling from +0.2 T, D0 through one mux2 and the flop's setup before +0.5 T, D1 until +1 T; runs at both
+* bounds passed at ss and ff, docs/notes/dig-blocks.md).
 * The D inputs, the register and the trees hold the inverted bits, so that E and O come from the
 * output flops' Q outputs (one gate faster than QB) through one inv_x4.
-* Why dff for the copy and the register: a flop without reset and with smaller clock devices than
-* dff_r (cells/dff.md: a third less clock charge); the copy's full-period paths and the register's
-* 250 MHz leave room for its 30..40 ps longer clock-to-Q. The counter and the two output flops keep
-* dff_r: they carry the reset (E = O = 1, CK250 = 0) and the output timing of the contract.
+* Why dff for xp1 and the register: a flop without reset and with smaller clock devices than dff_r
+* (cells/dff.md: a third less clock charge); xp1's full-period paths and the register's 250 MHz leave
+* room for its 30 ps longer clock-to-Q. xp0 feeds D6's path through three mux2 after it changes, where
+* a dff pushed xse's clock-to-Q out at ss (docs/notes/dig-ser-register-clock.md), so it is a dff_r. The
+* counter and the two output flops keep dff_r: they carry the reset (E = O = 1, CK250 = 0) and the
+* output timing of the contract.
 .subckt ser8to2 D0 D1 D2 D3 D4 D5 D6 D7 CK CKB RSTN E O CK250 VDD VSS
 * divide-by-4 (CK domain)
 xq0 q1b CK RSTN q0 q0b VDD VSS dff_r
