@@ -90,8 +90,17 @@ the other parts within 0.01 pJ/b (pumps 1.308, predrivers 0.840, front end 0.760
 path 0.151, clock driver 0.134); 0 errors in 278 bits (276), pad eye 154.3 mV and 0.948 UI (154.2 mV,
 0.948 UI), sampling margin 0.370 UI (0.346; even 185 / 279 ps, odd 200 / 267 ps), model margin error
 10.8 % (11.6 %), trained delay code 28.
-LANEFF
+The lane at ff (`--corner ff --out $RUNS/digi/lane_ff`): energy 7.137 pJ/b (7.639), serialiser 0.317
+(0.48), deserialiser and its pin load 0.221 (0.57), delay cell 1.497 (1.49), the other parts within
+0.01 pJ/b (pumps 2.036, predrivers 1.048, front end 1.344, slicers 0.263, clock path 0.221, clock driver
+0.191); 0 errors in 272 bits (278), pad eye 224.9 mV and 0.978 UI (224.8 mV, 0.978 UI), sampling margin
+0.462 UI (0.440; even 231 / 251 ps, odd 236 / 246 ps), model margin error 6.5 % (7.3 %), trained delay
+code 11. So the two blocks together: 0.485 / 0.450 / 0.538 pJ/b at tt / ss / ff, against 0.95 / 0.89 /
+1.05 before.
 
 ## Not run
-No layout or extraction of these blocks; no mismatch; no supply noise; the lane at ss and ff NOTRUN;
-des2to8 with a CK duty other than 50 % only as noted in dig-blocks.md.
+No layout or extraction of these blocks; no mismatch; no supply noise; the blocks bench at ss and ff
+(des_pin_err_ps there only from the side deck); the offset bench only at tt (its deck carries the new
+ckb_dummy; `signoff sim signoff/jiroa.toml offset --corner tt --out $RUNS/digi/offset_tt`: after trim
+0.04..0.65 mV over the 10 samples, met); des2to8 with a CK duty other than 50 % only as noted in dig-blocks.md. README.md and
+docs/datasheet.md still give the figures from before this change.
