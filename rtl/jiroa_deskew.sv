@@ -30,7 +30,7 @@
 // passing no late edge (the eye goes on past the range's end).
 //
 // The codes per UI, U: the eye repeats every UI, so two early edges, or two late edges, of one bit
-// lie one UI apart. The range (31 steps) spans 1.06..1.3 UI with the ten-inverter cell over the
+// lie one UI apart. The range (31 steps) spans 1.09..1.25 UI with the small-stage cell over the
 // corners (cells/dly_cell.md), so a bit whose edge falls in the range's first codes (its overhang
 // past one UI) shows that edge again one UI later, and the loop measures U as that distance: the
 // largest such distance over the bits that is at least U_MIN (a distance under 2/3 of the range is
