@@ -231,12 +231,11 @@ XSE outp outn ckd te4 te3 te2 te1 te0 qe qeb vdd 0 sa_slicer
 XSO outp outn ckdb to4 to3 to2 to1 to0 qo qob vdd 0 sa_slicer
 
 * ======== loads: des2to8's inputs (netlists/des2to8.spice) in place of the whole deserialiser
-* Q of each slicer into des2to8's two input inverters (xbe1/xbe2, xbo1/xbo2), the second loaded by 6.3 fF
-* (in des2to8 a latch_n D input on the even side and four dff D inputs on the odd side; two inverters
-* behind the slicer's Q, these loads do not reach it); QB unloaded, as in grs_rx. CKDB carries ckb_dummy
-* (netlists/grs_rx.spice, XCKL: two inv and 3.5 fF, a load the size of des2to8's CK pin); CKD carries the
-* same stand-in for des2to8's own CK pin (some 430 devices), as benches/blocks/dly_cell.cir does, which checks it
-* against des2to8 at every run (des_pin_err_ps, within 1.5 ps). So both phases see equal loads, as in
+* Q of each slicer into des2to8's two input inverters (xbe1/xbe2, xbo1/xbo2), the second into a flop's
+* D (6.3 fF, cells/dff_r.md); QB unloaded, as in grs_rx. CKDB carries ckb_dummy (netlists/grs_rx.spice,
+* XCKL: an inv_x4, three inv and 3 fF, des2to8's CK pin made of leaves); CKD carries the same stand-in
+* for des2to8's own CK pin (some 450 instances), as benches/blocks/dly_cell.cir does, which checks it
+* against des2to8 at every run (des_pin_err_ps, within 1.1 ps). So both phases see equal loads, as in
 * grs_rx.
 XBE1 qe qe_a vdd 0 inv
 XBE2 qe_a qe_b vdd 0 inv

@@ -9,10 +9,10 @@
 * so CKD rising (even sample) and CKDB rising (odd sample) come from the same edge of identical circuits
 * and stay half a period apart at every code and corner. (CKDB used to be an inverter after CKD: the
 * odd sample came 120..140 ps late, docs/notes/clk-ckdb-inverter-skew.md.)
-* des2to8 runs on CKD, so its capture tracks the even slicer. Its CK pin (two dff clock inputs, a
-* latch_n clock input and 3 fF) is a load that CKDB does not have; XCKL, a load of the same size made of
-* leaves (ckb_dummy below), hangs on CKDB so that both phases see equal loads (benches/blocks/des_pin.cir
-* checks it against des2to8's own pin at every run: des_pin_err_ps).
+* des2to8 runs on CKD, so its capture tracks the even slicer. Its CK pin (three flop clocks, an inv_x4
+* and 3 fF) is a load that CKDB does not have; XCKL, the same load made of leaves (ckb_dummy below),
+* hangs on CKDB so that both phases see equal loads (within 0.8 ps of des2to8's own pin at tt, ss, ff:
+* cells/dly_cell.md).
 * The slicers' trim codes (TRIME*, TRIMO*: sign bit 4, magnitude 3..0) come from the offset loop.
 * Wire loads: each schematic leaf carries an estimated load on its own outputs (Cw_* in cells/); the
 * drawn front end (grs_rx_fe) carries none, its own wiring comes from its extraction, and fe_wired below
@@ -42,13 +42,13 @@ Cw_OUTN OUTN VSS 4f
 .ends fe_wired
 
 * ckb_dummy: a clock-pin load equal to des2to8's CK pin, for the phase that does not clock des2to8.
-* des2to8's CK drives two dff clock inputs (each one inverter of Wn 0.42 / Wp 0.64 inside the flop) and
-* latch_n's clock input (its inverter, its TG's pfet and its keeper's nfet) over 3 fF of wire; here two
-* inv (Wn 0.5 / Wp 1.2) with 3.5 fF, which matched des2to8's pin within 0.11 ps in delay from a clk_buf
-* at tt, ss and ff (docs/notes/dig-ser-des-energy.md). Their outputs drive nothing but their own wire
-* estimates.
+* des2to8's CK drives an inv_x4 (its falling-edge clock) and three dff_r clock inputs (each one inverter
+* of Wn 0.64 / Wp 1.26 inside the flop) over 3 fF of wire; here an inv_x4 and three inv (Wn 0.5 / Wp 1.2)
+* with 3 fF. Their outputs drive nothing but their own wire estimates.
 .subckt ckb_dummy CK VDD VSS
+XN CK DN VDD VSS inv_x4
 XA CK DA VDD VSS inv
 XB CK DB VDD VSS inv
-Cw_CK CK VSS 3.5f
+XC CK DC VDD VSS inv
+Cw_CK CK VSS 3f
 .ends ckb_dummy

@@ -1,11 +1,11 @@
 * des_pin: des2to8's CK pin against its stand-in ckb_dummy (a deck fragment of the bench blocks, run
 * after benches/blocks/dly_cell.cir; the bench script puts the corner's model header (.param vdd,
 * .temp), the leaf subcircuits, netlists/*.spice and channel/*.spice in front of this text and .end
-* after it). Cells used: clk_buf, dff, latch_n, inv, inv_x4 (des2to8), ckb_dummy.
+* after it). Cells used: clk_buf, dff_r, inv, inv_x4 (des2to8), ckb_dummy.
 *
 * Why: grs_rx hangs ckb_dummy on CKDB so that both sampling clocks see des2to8's CK-pin load, and the
 * delay-cell and clock-path decks (benches/blocks/dly_cell.cir, clock_path.cir) stand it in for
-* des2to8's pin on CKD as well (des2to8 is some 430 transistors, more than the delay cell and its
+* des2to8's pin on CKD as well (des2to8 is some 580 transistors, more than the delay cell and its
 * loads). This deck checks that stand-in at every run: two identical drivers, each a clk_buf (whose
 * output stage is the delay cell's) from its own copy of the 1 GHz source behind 50 ohm, one into
 * des2to8's CK pin, the other into a ckb_dummy. It is its own deck so that des2to8 does not run through
@@ -15,8 +15,7 @@
 * Figure (echoed): des_pin_err_ps: the delay that des2to8's CK pin adds to a clk_buf output, minus
 * what ckb_dummy adds (third rising VDD/2 crossing of each driver's output). An Error line when
 * |des_pin_err_ps| > 1.5. A failed `meas` is an ngspice error, and the bench stops on it.
-* Cost: about 440 kit transistors for 4 ns (with the earlier des2to8, about 600: 5 to 11 s of analysis,
-* 0.5 GB, runs hcost/blocks_{ss,ff}).
+* Cost: about 600 kit transistors for 4 ns: 5 to 11 s of analysis, 0.5 GB (runs hcost/blocks_{ss,ff}).
 
 * ---- supplies
 VDL vdd_dl 0 {vdd}

@@ -24,7 +24,7 @@
 *   delay-cell inputs that each trunk driver serves (2.1 fF each), so IN has the trunk's edge rate.
 * - OUT (CKD) loaded by the even sa_slicer's CLK and des2to8's CK pin; OUTB (CKDB) by the odd
 *   sa_slicer's CLK and ckb_dummy, the load that grs_rx hangs on CKDB to match des2to8's pin. Here
-*   des2to8's pin is stood in for by ckb_dummy too (des2to8 is some 430 transistors, more than the cell
+*   des2to8's pin is stood in for by ckb_dummy too (des2to8 is some 580 transistors, more than the cell
 *   and its loads); benches/blocks/des_pin.cir drives des2to8 itself and a ckb_dummy from two clk_buf
 *   (whose output stage is the delay cell's) and prints the difference (des_pin_err_ps). The slicers see
 *   INP 1.2 V, INN 1.1 V, each through 1 kohm, trim code 0.

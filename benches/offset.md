@@ -20,11 +20,10 @@ check was not repeated.
   0..VDD, 40 ps edges, CKB falling as CK rises), each behind 50 ohm, into the cell's IN and INB, as
   grs_rx takes the two trunks of grs_rx_clk. The clock path before the cell (clk_amp, clk_buf trunk)
   is not simulated.
-- **Loads:** each slicer's Q into des2to8's two input inverters (the second loaded by 6.3 fF, an
-  estimate of des2to8's latch and flop inputs behind it), QB unloaded as in grs_rx. CKDB carries
-  ckb_dummy (grs_rx's XCKL: two inv, 3.5 fF), CKD the same stand-in for des2to8's own CK pin, as
-  benches/blocks/dly_cell.cir does (which checks it against des2to8 at every run, within 1.5 ps). The
-  rest of des2to8 is not simulated.
+- **Loads:** each slicer's Q into des2to8's two input inverters (the second into a flop's D, 6.3 fF),
+  QB unloaded as in grs_rx. CKDB carries ckb_dummy (grs_rx's XCKL: an inv_x4, three inv, 3 fF), CKD
+  the same stand-in for des2to8's own CK pin, as benches/blocks/dly_cell.cir does (which checks it
+  against des2to8 at every run, within 1.1 ps). The rest of des2to8 is not simulated.
 - **Supply and return:** ideal VDD (at DC the package supply's 15 mohm drops under 20 uV); GRET to
   ground through one bump (80 pH, 30 mohm, as pkg_pdn).
 - **Trim pins:** one bench source per pin behind 1 kohm with 20 fF (a logic output), set by `alter`.

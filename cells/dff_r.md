@@ -46,9 +46,8 @@ steps, deck `dff_char.tpl`, about 150 copies in one run). Recovery: `dff_rec.tpl
 
 (A negative recovery means that RN may rise up to 10 ps after the CK edge and Q still follows D on
 that edge.) The worst clock-to-Q plus setup at ss is 292 + 70 = 362 ps, so the flop runs at 1 GHz
-(1000 ps) with a wide margin, and a half-period (500 ps) flop-to-flop path fits too; ser8to2 uses
-both at ss (its bench). des2to8 and ser8to2's byte register use the flop without reset, `dff`
-(cells/dff.md), since their energy redesign (docs/notes/dig-ser-des-energy.md).
+(1000 ps) with a wide margin, and a half-period (500 ps) flop-to-flop path fits too; ser8to2 and
+des2to8 use both at ss (their benches).
 
 Input capacitance (`tb_cin.tpl`, charge on a rising edge / VDD): D 6.29 fF tt, 6.44 fF ss,
 6.27 fF ff (master transparent: D charges m and the NAND); CK 2.42 / 2.42 / 2.48 fF;

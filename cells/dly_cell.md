@@ -86,11 +86,10 @@ What is weak:
   13 ps duty error of the inputs becomes 62 ps between the sampling edges (49 ps added; before 44 ps),
   at tt 5.6 ps and at ff 2.1 ps added (before 11.0 and 4.1). On the real clock path (duty 50.6 % at ss)
   that is the 20 ps by which CKDB's range exceeds CKD's at ss, below.
-- des2to8 samples both bits on phases of its divider that follow CKD's rising edges
-  (netlists/des2to8.spice), and CKD's falling edge only reopens its even-bit latch; OUT's high time is
-  now 490..502 ps at every code and corner (before, 403..607 ps), so the latch reopens within about 10 ps
-  of the half period (a reading of these figures against des2to8's structure, not simulated here;
-  des2to8's own bench with CK high for 403 ps passed its timing cases at ss: docs/notes/dig-blocks.md).
+- des2to8 captures the odd bit on CKD's falling edge; OUT's high time is now 490..502 ps at every code and
+  corner (before, 403..607 ps), so CKD falls within 10 ps of CKDB's rising edge; against des2to8's stated
+  input window (odd bit changing 150..450 ps after its clock edge) that is some 150 ps of hold margin
+  (estimated from these figures, not simulated; before, some 50 ps at ff, code 31).
 
 ## The clock path (the characterisation: benches/blocks/clock_path.cir and dly_trunk.cir, schematic)
 

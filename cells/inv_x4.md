@@ -8,8 +8,8 @@ L 0.15 um; junction areas and perimeters from the kit symbol's formulas (they ac
 shared drain of two fingers).
 - Same 2.4 p/n ratio as `inv` for equal edges.
 - Four times the drive: it takes a block output (E and O of ser8to2 into 15 fF of predriver input,
-  CK250 outputs) or a local clock net of up to eight flop clock inputs (the byte clocks bck of des2to8
-  and rck of ser8to2, 15..25 fF with wire).
+  CK250 outputs) or a local clock net of eight flop clock inputs (ckn and bck in des2to8, about
+  25 fF with wire).
 - `Cw_Y` = 2 fF: estimated wire load, about 10 um of metal 1-2 at 0.2 fF/um.
 
 ## Figures (schematic, decks in $RUNS/dig/)

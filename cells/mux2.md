@@ -26,9 +26,7 @@ S path with A = 0 and B = 1):
 Input capacitance (`tb_cin.tpl`, Y loaded with 3 fF): A and B 2.35 fF tt, 2.36 fF ss, 2.42 fF ff;
 S 4.03 fF tt, 4.02 fF ss, 4.13 fF ff.
 
-In ser8to2 the muxes sit on full-period (1 ns) paths from their selects and from the byte register, and
-on D0's and D1's paths from the D pins (one and two mux2 before +0.5 T and +1 T), where their 150..185 ps
-at ss sets the early side of the D window (docs/notes/dig-ser-register-clock.md).
+In ser8to2 the mux sits on full-period (1 ns) paths only, so its 150..185 ps at ss is not critical.
 
 ## Not run
 No layout, no extraction, no mismatch.

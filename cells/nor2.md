@@ -7,9 +7,8 @@ Pull-up: two pfet_01v8 in series, 2.5 um each (MP1 gate A next to VDD, MP2 gate 
 pull-down: two nfet_01v8 in parallel, 0.84 um each; L 0.15 um.
 - The series pair acts as one 1.25 um pfet; against one 0.84 um nfet that gives rise and fall in the
   same range (the rise is the slower edge, as the table shows).
-- Sized for its first use, the load-select decoder of ser8to2's shift registers (it drove the select
-  inputs of four mux2, about 16 fF with wire, on a full-period path, so 100..150 ps was ample). Now it
-  decodes clkdiv's toggle condition and ser8to2's s00 (one mux2 select, a full-period path).
+- Sized for its use as the load-select decoder of ser8to2 (`lo`, `le`): it drives the select inputs
+  of four mux2 (about 16 fF with wire) on a full-period path, so 100..150 ps is ample.
 - `Cw_Y` = 3 fF: estimated wire load, about 15 um of metal 1-2 (the select line runs past four
   mux cells).
 

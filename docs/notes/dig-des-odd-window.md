@@ -1,5 +1,12 @@
 # des2to8 redesign: the odd stream sampled too early in its bit
 
+(The serialiser and deserialiser of this note are not in these sources. Together with the small-stage
+delay cell (cells/dly_cell.md) they moved the bit-7 training at ss to code 29, and the lane's sampling
+margin there to 0.294 UI, under the row's 0.3 (the CI run of those sources, run F of
+docs/notes/ci-time-minutes.md); with the delay cell alone it is 0.314 UI. They were taken out, and
+their 0.47 pJ/b at tt with them, until the deskew centres the window on measured codes per UI:
+docs/notes/lane-energy-aim.md.)
+
 **Seen.** The first phase-sampled des2to8 (netlists/des2to8.spice; docs/notes/dig-ser-des-energy.md)
 sampled each pair E(k), O(k) on one 250 MHz phase, one CK edge after E(k) was launched. Its input window
 (the block bench of docs/notes/dig-blocks.md, one copy a timing case, 40 ns, runs $RUNS/digi/mar_des_ss

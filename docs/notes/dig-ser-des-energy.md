@@ -1,5 +1,12 @@
 # ser8to2 and des2to8: the serialiser's and deserialiser's energy cut
 
+(The serialiser and deserialiser of this note are not in these sources. Together with the small-stage
+delay cell (cells/dly_cell.md) they moved the bit-7 training at ss to code 29, and the lane's sampling
+margin there to 0.294 UI, under the row's 0.3 (the CI run of those sources, run F of
+docs/notes/ci-time-minutes.md); with the delay cell alone it is 0.314 UI. They were taken out, and
+their 0.47 pJ/b at tt with them, until the deskew centres the window on measured codes per UI:
+docs/notes/lane-energy-aim.md.)
+
 **Why.** In the lane at tt (7.01 pJ/b against the goal of 5 pJ/b) the serialiser took 0.44 pJ/b and
 the deserialiser with its clock-pin load 0.51 pJ/b (README's lane run, energy breakdown of
 docs/notes/lane-energy-breakdown.md): 0.95 pJ/b for two blocks that hold a few dozen flops.

@@ -1,5 +1,12 @@
 # ser8to2 redesign: a register clock half a period late, and D0 behind two muxes
 
+(The serialiser and deserialiser of this note are not in these sources. Together with the small-stage
+delay cell (cells/dly_cell.md) they moved the bit-7 training at ss to code 29, and the lane's sampling
+margin there to 0.294 UI, under the row's 0.3 (the CI run of those sources, run F of
+docs/notes/ci-time-minutes.md); with the delay cell alone it is 0.314 UI. They were taken out, and
+their 0.47 pJ/b at tt with them, until the deskew centres the window on measured codes per UI:
+docs/notes/lane-energy-aim.md.)
+
 Three timing faults met while ser8to2 was rebuilt as two 4:1 mux2 trees with a 250 MHz byte register
 (netlists/ser8to2.spice; docs/notes/dig-ser-des-energy.md). Schematic, ngspice, the block bench of
 docs/notes/dig-blocks.md (18 PRBS7 bytes, 136 bits checked over their windows), runs under $RUNS/digi
