@@ -53,41 +53,41 @@ the fe row from the **extracted** front end alone; the channel rows from the **m
 the rows marked model from the C++ model on parameters fitted at that corner to those block runs;
 the flow rows from the **routed logic** (OpenROAD, sky130hd). The figures below are from the CI
 sign-off run of these sources (`.ci/run` on a clean clone with an empty HOME of the commit before
-these docs, which differs from it only in docs, plots, notes and a comment of signoff/jiroa.toml; run C
-of docs/notes/ci-time-minutes.md): `make test` 622 passed, `SIGNOFF PASS` on signoff/grs_rx_fe.toml; on
-signoff/jiroa.toml `SIGNOFF OPEN`: 38 of 56 rows met in a spec check of 1,591 s, every row not met one
+these docs, which differs from it only in docs, plots and notes; run G of
+docs/notes/ci-time-minutes.md): `make test` 622 passed, `SIGNOFF PASS` on signoff/grs_rx_fe.toml; on
+signoff/jiroa.toml `SIGNOFF OPEN`: 38 of 56 rows met in a spec check of 1,827 s, every row not met one
 of signoff/pending's (the trim's reach and step, the perturbed timing margin and the board mode's rows,
-none of them built yet), and its faults check caught both planted faults (334 s); 36 minutes and 172.1
-CPU-minutes on 8 cores with no other run beside it. A row not met at every corner stands in
+none of them built yet), and its faults check caught both planted faults (336 s); 40 minutes and 196.8
+CPU-minutes on 8 cores (another CI run was stopped in its first minute beside it). A row not met at every corner stands in
 signoff/pending; a stretch row is printed and gates nothing.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
 | PRBS7 errors on the trained codes (prbs_tt_errors, prbs_errors) | 0 | 0 | 0 | 0 | met |
-| PRBS7 bits compared (prbs_tt_bits, prbs_bits) | at least 254 | 277 | 276 | 278 | met |
+| PRBS7 bits compared (prbs_tt_bits, prbs_bits) | at least 254 | 279 | 278 | 276 | met |
 | aggressor edges in the run | at least 100 | 357 | 319 | 465 | met |
-| eye height at the receiver pad | at least 50 mV | 201.0 | 154.2 | 224.8 | met |
+| eye height at the receiver pad | at least 50 mV | 201.2 | 154.3 | 224.9 | met |
 | eye width at the receiver pad | at least 0.55 UI | 0.964 | 0.948 | 0.978 | met |
-| sampling margin, the smaller slicer's (sampling_margin) | at least 0.3 UI | 0.340 | 0.346 | 0.440 | met |
-| energy: TX, RX and 1/16 of the clock path | at most 20 pJ/b | 7.01 | 5.96 | 7.64 | met |
-| model's pad eye height against the transistors' (model_eye_height) | at most 20 % | 0.42 | 4.74 | 3.00 | met |
-| model's pad eye width against the transistors' (model_eye_width) | at most 20 % | 0.06 | 0.20 | 0.18 | met |
-| model's early and late sampling margins against the transistors', worst slicer and side (model_sampling_margin) | at most 20 % | 10.00 | 11.56 | 7.27 | met |
+| sampling margin, the smaller slicer's (sampling_margin) | at least 0.3 UI | 0.362 | 0.314 | 0.440 | met |
+| energy: TX, RX and 1/16 of the clock path | at most 20 pJ/b | 5.88 | 4.86 | 6.71 | met |
+| model's pad eye height against the transistors' (model_eye_height) | at most 20 % | 0.33 | 4.69 | 3.04 | met |
+| model's pad eye width against the transistors' (model_eye_width) | at most 20 % | 0.09 | 0.21 | 0.18 | met |
+| model's early and late sampling margins against the transistors', worst slicer and side (model_sampling_margin) | at most 20 % | 8.84 | 11.46 | 6.82 | met |
 | model eye height at the pad on the corner's fit (model) | at least 50 mV | 201.9 | 161.5 | 218.0 | met |
 | model eye width at the pad on the corner's fit (model) | at least 0.55 UI | 0.965 | 0.946 | 0.980 | met |
 | bus bits a data bit, trained, PRBS31 with crosstalk (model) | at least 1,000,000 | 1,000,000 | 1,000,000 | 1,000,000 | met |
 | bus errors over 16 bits (model, 1 mV rms noise, 2 ps rms jitter) | 0 | 0 | 0 | 0 | met |
-| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers (model estimate; stretch) | at least 0.3 UI | 0.389 | 0.374 | 0.395 | met |
-| training: word clocks from start to mission (model; stretch) | at most 50,000 | 3,705 | 3,708 | 3,706 | met |
+| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers (model estimate; stretch) | at least 0.3 UI | 0.398 | 0.379 | 0.406 | met |
+| training: word clocks from start to mission (model; stretch) | at most 50,000 | 3,705 | 3,705 | 3,706 | met |
 | transmitter swing at the far-end termination (tx_swing) | 160 .. 240 mVpp | 195.5 | 176.4 | 181.0 | met |
-| driver supply current per UI, deviation from its mean | at most 10 % | 4.49 | 5.38 | 3.02 | met |
+| driver supply current per UI, deviation from its mean | at most 10 % | 4.50 | 5.38 | 3.02 | met |
 | return loss at the receiver pad, DC to 1 GHz (blocks: the lane's pad) | at least 15 dB | 27.0 | 19.6 | 21.2 | met |
 | return loss at the pad of the front end alone, extracted (fe_return_loss, signoff/grs_rx_fe.toml) | at least 15 dB | 27.01 | 19.56 | 21.17 | met |
-| delay cell range (32 codes) | at least 250 ps | 580.4 | 648.6 | 532.5 | met |
-| delay cell largest step | at most 25 ps | 19.41 | 21.80 | 17.80 | met |
+| delay cell range (32 codes) | at least 250 ps | 588.9 | 624.3 | 544.1 | met |
+| delay cell largest step | at most 25 ps | 19.80 | 22.11 | 18.33 | met |
 | delay cell non-monotonic steps | 0 | 0 | 0 | 0 | met |
-| offset after trim, worst of 10 mismatch samples (offset_trimmed) | at most 8 mV | 0.65 | 0.54 | 0.72 | met |
-| offset before trim, worst of 10 mismatch samples (offset_untrimmed) | printed | 4.38 | 4.08 | 4.53 | printed |
+| offset after trim, worst of 10 mismatch samples (offset_trimmed) | at most 8 mV | 0.85 | 1.01 | 0.72 | met |
+| offset before trim, worst of 10 mismatch samples (offset_untrimmed) | printed | 2.92 | 2.87 | 2.98 | printed |
 | channel loss at 1 GHz, line alone (model of the package) | 3.0 .. 3.3 dB | 3.150 | | | met |
 | channel impedance at 1 GHz (model of the package) | 47.5 .. 52.5 ohm | 50.00 | | | met |
 | channel pulse against the IFFT of S21 (model of the package) | at most 5 % | 0.13 | | | met |
@@ -110,16 +110,19 @@ the deck's operating point and first step: docs/notes/lane-latch-operating-point
 | front end (grs_rx_fe with its wires) | 1.02 | 0.76 | 1.34 |
 | slicers (sa_slicer x2) | 0.24 | 0.23 | 0.26 |
 | deserialiser and its clock-pin load (des2to8, ckb_dummy) | 0.51 | 0.48 | 0.57 |
-| delay cell (dly_cell, ten inverters a phase) | 1.72 | 1.65 | 1.49 |
-| receiver clock path / 16 (grs_rx_clk) | 0.18 | 0.15 | 0.22 |
+| delay cell (dly_cell, eight small loaded stages a phase) | 0.60 | 0.57 | 0.56 |
+| receiver clock path / 16 (grs_rx_clk) | 0.17 | 0.14 | 0.21 |
 | clock-lane driver / 16 | 0.17 | 0.13 | 0.19 |
-| sum of the parts (the energy row's figure: 7.007 / 5.956 / 7.639) | 7.007 | 5.956 | 7.639 |
+| sum of the parts (the energy row's figure: 5.880 / 4.862 / 6.705) | 5.880 | 4.862 | 6.705 |
 
-The lane's energy at tt is above 5 pJ/b. The pumps' share is the line's charge (about 2 mA for 0.5 ns
-from 1.8 V a bit at 200 mVpp); the delay cell is the largest share a design change could cut: a
-one-loaded-buffer cell took 0.61 pJ/b at tt against 1.87 (docs/notes/dly-cell-one-buffer-deskew.md),
-but its range is under one UI, so the deskew could only place a cut eye on an assumed number of codes
-per UI (docs/notes/logic-deskew-ui-measure.md), and it is not in these sources.
+The project aims at 5 pJ/b at tt and is at 5.88 (the row `energy` allows 20). The delay cell went from
+1.72 to 0.60 pJ/b at tt (eight small loaded stages a phase and clk_buf's two stages at the output, its range
+over one UI at every corner with no dead code: cells/dly_cell.md); the lane from 7.01 / 5.96 / 7.64 to
+5.88 / 4.86 / 6.71 pJ/b. The pumps' share is the line's charge (about 2 mA for 0.5 ns from 1.8 V a bit at
+200 mVpp) and the predrivers' mostly the pump's switch gates. A front end at 0.89 mA and a serialiser
+and deserialiser of half the energy were built and run, and taken out again (one left the circuit fault
+that must move a model row uncaught, the other the lane's sampling margin at ss at 0.294 UI with this
+delay cell): docs/notes/lane-energy-aim.md.
 
 The transmitter's idle state (IDLE high: both drives off, the pump's pre-charge running, and a replica
 of CS in each predriver charged and emptied into ground each period, cells/grs_predrv.md) draws about
@@ -142,28 +145,27 @@ each bit in the middle of its passing window; a window cut by an end of the rang
 from the edge seen, with the codes per UI measured from two like edges of a bit when the range shows
 them, and otherwise assumed (24 codes per UI for an unseen late wall, 27 for an unseen early one:
 values chosen on the three corners' fits, not measured by the loop; docs/notes/logic-deskew-ui-measure.md).
-Training takes 3,705 / 3,708 / 3,706 word clocks (23,132 / 23,209 / 23,059 with the ramp and the bit-by-bit
+Training takes 3,705 / 3,705 / 3,706 word clocks (23,132 / 23,209 / 23,059 with the ramp and the bit-by-bit
 sweep before).
 
 Beside the rows (printed by the blocks bench, not locked; model estimates at 1e-12 with 2 ps rms
 jitter and 1 mV rms noise, every bit at its trained codes): the narrowest eye width at 1e-12 is
-0.880 / 0.836 / 0.894 UI (tt / ss / ff; `timing_width_ui`), the voltage margin at the trained instant
-418.7 / 274.5 / 421.3 mV at the slicer input, 81.4 / 58.3 / 81.3 mV referred to the pad
+0.880 / 0.838 / 0.894 UI (tt / ss / ff; `timing_width_ui`), the voltage margin at the trained instant
+415.1 / 286.2 / 428.4 mV at the slicer input, 80.7 / 60.8 / 82.6 mV referred to the pad
 (`voltage_margin_mv`). The timing margin is taken from the trained sampling instant of each bit and
 slicer to the nearer wall of its bathtub at 1e-12, the worst of the 32 (early / late side of the worst:
-0.389 / 0.494 UI at tt, 0.478 / 0.374 at ss, 0.509 / 0.395 at ff); an instant
+0.398 / 0.484 UI at tt, 0.379 / 0.466 at ss, 0.499 / 0.406 at ff); an instant
 outside its passing window prints no figure. The lane compares the model with the transistors where the
 slicers sample: at the lane's trained delay code, on the same stimulus, without noise or jitter, the
 model's front-end output judged at its own fitted clock edges by the same measurement as the lane's
 (benches/meas.py `slicer_margin`, `margin_error_pct`): early / late margins, even and odd slicer, ps,
-lane against model (the lane's sampling margin fell at tt and ss with the middle-of-window deskew,
-from 0.448 / 0.422 UI: docs/notes/lane-margin-after-centring.md):
+lane against model:
 
 | corner | even: lane | even: model | odd: lane | odd: model | front-end output eye height: lane / model |
 |---|---|---|---|---|---|
-| tt | 170 / 305 | 187 / 289 | 176 / 299 | 182 / 294 | 852.8 / 963.2 mV |
-| ss | 173 / 291 | 193 / 274 | 186 / 280 | 195 / 271 | 585.3 / 677.5 mV |
-| ff | 220 / 262 | 236 / 248 | 226 / 257 | 230 / 254 | 977.4 / 1068.0 mV |
+| tt | 181 / 294 | 197 / 280 | 188 / 287 | 192 / 284 | 863.5 / 963.2 mV |
+| ss | 157 / 306 | 175 / 292 | 176 / 290 | 183 / 284 | 570.6 / 677.5 mV |
+| ff | 220 / 262 | 235 / 249 | 225 / 257 | 230 / 254 | 977.9 / 1068.0 mV |
 
 Link budget (model/link_budget.py; model/README.md, "Link budget"): far-end swing, channel loss,
 residual ISI, crosstalk, the driver's asymmetry, offset after trim, noise, jitter and slicer
@@ -171,10 +173,10 @@ sensitivity, from the corner's fitted parameters; the blocks and lane benches pr
 
 | budget (model, fitted parameters of the corner) | tt | ss | ff |
 |---|---|---|---|
-| far-end swing | 194.7 mVpp | 182.1 mVpp | 176.0 mVpp |
-| vertical margin at the pad (budget) / the model's voltage margin at the pad | 69.0 / 81.4 mV | 55.1 / 58.3 mV | 68.7 / 81.3 mV |
-| horizontal margin, nearer side (budget) / the model's timing margin | 0.289 / 0.389 UI | 0.275 / 0.374 UI | 0.301 / 0.395 UI |
-| pad eye height: budget / model / transistor lane | 192.9 / 201.9 / 201.0 mV | 154.9 / 161.5 / 154.2 mV | 210.0 / 218.0 / 224.8 mV |
+| far-end swing | 194.7 mVpp | 182.1 mVpp | 175.1 mVpp |
+| vertical margin at the pad (budget) / the model's voltage margin at the pad | 69.0 / 80.7 mV | 55.1 / 60.8 mV | 68.4 / 82.6 mV |
+| horizontal margin, nearer side (budget) / the model's timing margin | 0.289 / 0.398 UI | 0.275 / 0.379 UI | 0.299 / 0.406 UI |
+| pad eye height: budget / model / transistor lane | 192.9 / 201.9 / 201.2 mV | 154.9 / 161.5 / 154.3 mV | 210.0 / 218.0 / 224.9 mV |
 
 Planted faults (tests/faults/, each a patch applied to a copy of the project by signoff's faults
 check, which the same CI run reported caught): `logic-trim-sign`, the offset calibration's trim sign
@@ -235,15 +237,14 @@ over 10 seeds at tt the front end's own offset sigma is 2.39 mV against 3.35 mV 
 "met on the schematic", since eleven of the twelve leaves are schematics; its netlists folder holds
 grs_rx_fe.spice "extracted by Magic", which those benches simulate.
 
-CI's time (docs/notes/ci-time-minutes.md, run C): 36 minutes and 172.1 CPU-minutes on this machine's 8
-cores; 38 minutes and 188.3 CPU-minutes in a second run of the same sources (run D, the same figures;
-80 minutes and 447 CPU-minutes before these cuts, run A): over the 30 minutes aimed at
-and within the 200 CPU-minutes that a 2-core machine can finish in CI's 120 minutes (about 90 to 100
-minutes there, estimated, not run). The three lanes (48.4 CPU-minutes in all, 15.8 minutes of wall time at the
-longest) and the flow on 4 threads (42.5 CPU-minutes, 17.1 minutes) are the largest parts, then the 30
-offset samples (26.7), the fault rxfe-term-mult's three blocks runs (25.8) and the blocks (19.6). Every
-bench's longest run took at most 29 % of its time-out in C and 31 % in D; `.ci/run` prints that table at
-its end.
+CI's time (docs/notes/ci-time-minutes.md, run G): 40 minutes and 196.8 CPU-minutes on this machine's 8
+cores (36 minutes and 172.1 CPU-minutes for the sources before the small-stage delay cell, run C; 80
+minutes and 447 CPU-minutes before the cuts of run C, run A): over the 30 minutes aimed at and, by 3 CPU-minutes,
+within the 200 CPU-minutes that a 2-core machine can finish in CI's 120 minutes (estimated, not run).
+The three lanes (57.0 CPU-minutes in all, 18.7 minutes of wall time at the longest) and the flow on 4
+threads (50.7 CPU-minutes, 19.7 minutes) are the largest parts, then the 30 offset samples (28.2), the
+fault rxfe-term-mult's three blocks runs (27.1) and the blocks (23.8). Every bench's longest run took at
+most 34 % of its time-out; `.ci/run` prints that table at its end.
 
 ## Set-up and the two commands
 

@@ -16,7 +16,7 @@ the run that made it; runs named `$RUNS/...` are `signoff sim` runs of this chec
 earlier one whose sources for that bench were the same. Runs under `$RUNS/pump/`, `$RUNS/clock/`, `$RUNS/layout/`,
 `$RUNS/int/` and `$RUNS/old/` are design runs made while these sources were built (the transmitter's,
 the clock path's and the front end's drawing apart, then merged); each figure from them says which
-blocks it had where that differs from these sources. "The CI run" below is `.ci/run` on a clean clone with an empty HOME of these sources (of the commit before these docs, which differs from it only in docs, plots, notes and a comment of signoff/jiroa.toml; run C of docs/notes/ci-time-minutes.md): `make test` 622 passed, `SIGNOFF PASS` on signoff/grs_rx_fe.toml; on signoff/jiroa.toml `SIGNOFF OPEN`, 38 of 56 rows met in a spec check of 1,591 s, every row not met one of signoff/pending's (rows whose parts are not built yet), its faults check caught both planted faults (334 s); 36 minutes and 172.1 CPU-minutes on 8 cores with no other run beside it. Every lane, blocks, offset, channel, logic and
+blocks it had where that differs from these sources. "The CI run" below is `.ci/run` on a clean clone with an empty HOME of these sources (of the commit before these docs, which differs from it only in docs, plots and notes; run G of docs/notes/ci-time-minutes.md): `make test` 622 passed, `SIGNOFF PASS` on signoff/grs_rx_fe.toml; on signoff/jiroa.toml `SIGNOFF OPEN`, 38 of 56 rows met in a spec check of 1,827 s, every row not met one of signoff/pending's (rows whose parts are not built yet), its faults check caught both planted faults (336 s); 40 minutes and 196.8 CPU-minutes on 8 cores. Every lane, blocks, offset, channel, logic and
 flow figure and the margins beside the rows are that run's (its build/signoff/jiroa/spec/table.md and
 values.csv, and each bench's command.log). A short
 transient proves no low error rate: the lane compares a few hundred bits, and ngspice's devices are
@@ -46,7 +46,7 @@ Offset: each slicer's trim by successive approximation, five trials (the sign at
 magnitudes 8, 4, 2, 1), with the range flag raised when the search ends at -15 or +15. Deskew: the 32
 delay codes swept once for all 16 bits, each bit's passing codes judged by its own checker over 64 word
 clocks a code, then each bit placed in the middle of its passing window. The delay range (31 steps of
-16..22 ps, 1.06..1.3 UI) holds a sampling point in every eye modulo one UI but less than one UI and an
+14..22 ps, 1.09..1.25 UI) holds a sampling point in every eye modulo one UI but less than one UI and an
 eye, so an end of the range can cut the eye: the window is then completed one UI from the edge seen,
 with the codes per UI measured from two like edges of the bit where the range shows them, and
 otherwise assumed, 24 codes per UI for an unseen late wall and 27 for an unseen early one. On the three
@@ -56,8 +56,8 @@ the loop) place every cut eye (docs/notes/logic-deskew-ui-measure.md; rtl/README
 | figure | tt | ss | ff | source, run |
 |---|---|---|---|---|
 | trained trim pin codes, even / odd slicer (bit 7; TRIM4 the sign) | 17 / 0 | 17 / 0 | 0 / 17 | model, the CI run's lanes |
-| trained delay code (bit 7) | 21 | 27 | 10 | model, the CI run's lanes |
-| word clocks from the start of bring-up to mission (the bus run of the blocks bench) | 3,705 | 3,708 | 3,706 | model, the CI run's blocks runs |
+| trained delay code (bit 7) | 23 | 29 | 11 | model, the CI run's lanes |
+| word clocks from the start of bring-up to mission (the bus run of the blocks bench) | 3,705 | 3,705 | 3,706 | model, the CI run's blocks runs |
 
 The offset loop finds trim code 0 or +1 on the model at every corner: the model has no mismatch, and
 the front end's own offset and the slicer's trip point sit within 10 uV of its idle output, a small
@@ -89,22 +89,22 @@ out: docs/notes/lane-ss-time-out.md).
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
 | bit errors | prbs_errors | 0 | 0 | 0 | 0 |
-| bits compared | prbs_bits | at least 254 | 277 | 276 | 278 |
+| bits compared | prbs_bits | at least 254 | 279 | 278 | 276 |
 | aggressor edges | aggressor_edges | at least 100 | 357 | 319 | 465 |
-| eye height at the receiver pad (v(pad) - v(GRET)) | eye_height | at least 50 mV | 201.0 mV | 154.2 mV | 224.8 mV |
+| eye height at the receiver pad (v(pad) - v(GRET)) | eye_height | at least 50 mV | 201.2 mV | 154.3 mV | 224.9 mV |
 | eye width at the receiver pad | eye_width | at least 0.55 UI | 0.964 UI | 0.948 UI | 0.978 UI |
-| sampling margin, the smaller slicer's | sampling_margin | at least 0.3 UI | 0.340 UI | 0.346 UI | 0.440 UI |
-| even slicer: early / late margin | | | 170 / 305 ps | 173 / 291 ps | 220 / 262 ps |
-| odd slicer: early / late margin | | | 176 / 299 ps | 186 / 280 ps | 226 / 257 ps |
-| energy: TX, RX, 1/16 of the clock path | energy | at most 20 pJ/b | 7.01 | 5.96 | 7.64 |
-| model's pad eye height against the transistors' | model_eye_height | at most 20 % | 0.42 % | 4.74 % | 3.00 % |
-| model's pad eye width against the transistors' | model_eye_width | at most 20 % | 0.06 % | 0.20 % | 0.18 % |
-| model's early and late sampling margins against the transistors', worst slicer and side | model_sampling_margin | at most 20 % | 10.00 % | 11.56 % | 7.27 % |
-| model: even slicer early / late margin | | | 187 / 289 ps | 193 / 274 ps | 236 / 248 ps |
-| model: odd slicer early / late margin | | | 182 / 294 ps | 195 / 271 ps | 230 / 254 ps |
-| front-end output eye height, OUTP - OUTN: transistors / model | | | 852.8 / 963.2 mV | 585.3 / 677.5 mV | 977.4 / 1068.0 mV |
-| front-end output eye width: transistors / model | | | 0.957 / 0.960 UI | 0.937 / 0.937 UI | 0.974 / 0.977 UI |
-| CPU seconds per simulated bit (the lane deck, with other runs beside it; docs/notes/ci-time-lane.md) | | | 2.55 | 2.51 | 2.61 |
+| sampling margin, the smaller slicer's | sampling_margin | at least 0.3 UI | 0.362 UI | 0.314 UI | 0.440 UI |
+| even slicer: early / late margin | | | 181 / 294 ps | 157 / 306 ps | 220 / 262 ps |
+| odd slicer: early / late margin | | | 188 / 287 ps | 176 / 290 ps | 225 / 257 ps |
+| energy: TX, RX, 1/16 of the clock path | energy | at most 20 pJ/b | 5.88 | 4.86 | 6.71 |
+| model's pad eye height against the transistors' | model_eye_height | at most 20 % | 0.33 % | 4.69 % | 3.04 % |
+| model's pad eye width against the transistors' | model_eye_width | at most 20 % | 0.09 % | 0.21 % | 0.18 % |
+| model's early and late sampling margins against the transistors', worst slicer and side | model_sampling_margin | at most 20 % | 8.84 % | 11.46 % | 6.82 % |
+| model: even slicer early / late margin | | | 197 / 280 ps | 175 / 292 ps | 235 / 249 ps |
+| model: odd slicer early / late margin | | | 192 / 284 ps | 183 / 284 ps | 230 / 254 ps |
+| front-end output eye height, OUTP - OUTN: transistors / model | | | 863.5 / 963.2 mV | 570.6 / 677.5 mV | 977.9 / 1068.0 mV |
+| front-end output eye width: transistors / model | | | 0.957 / 0.960 UI | 0.938 / 0.937 UI | 0.975 / 0.977 UI |
+| CPU seconds per simulated bit (the lane deck, with other runs beside it; docs/notes/ci-time-lane.md) | | | 2.99 | 3.00 | 3.09 |
 
 The model's sampling margins are read as the lane's: at the lane's trained delay code, on the same
 bits launched at the same times, without noise or jitter, the model's front-end output (`jiroa_model
@@ -127,17 +127,16 @@ unless the parts add up to the row's figure within 0.005 pJ/b; docs/notes/lane-e
 | front end (grs_rx_fe with its wires) | 1.02 | 0.76 | 1.34 |
 | slicers (sa_slicer x2) | 0.24 | 0.23 | 0.26 |
 | deserialiser and its clock-pin load (des2to8, ckb_dummy) | 0.51 | 0.48 | 0.57 |
-| delay cell (dly_cell) | 1.72 | 1.65 | 1.49 |
-| receiver clock path / 16 (grs_rx_clk) | 0.18 | 0.15 | 0.22 |
+| delay cell (dly_cell) | 0.60 | 0.57 | 0.56 |
+| receiver clock path / 16 (grs_rx_clk) | 0.17 | 0.14 | 0.21 |
 | clock-lane driver / 16 | 0.17 | 0.13 | 0.19 |
-| sum of the parts (the energy row's figure) | 7.007 (7.007) | 5.956 (5.956) | 7.639 (7.639) |
+| sum of the parts (the energy row's figure) | 5.880 (5.880) | 4.862 (4.862) | 6.705 (6.705) |
 
 The pumps' share is the line's charge (about 2 mA for 0.5 ns from 1.8 V a bit at 200 mVpp,
-cells/grs_pump.md). The delay cell is the largest share that a design change could cut: a one-buffer
-cell took 0.61 pJ/b at tt against 1.87 (docs/notes/dly-cell-one-buffer-deskew.md), but its range is
-under one UI, so the deskew would place every cut eye on an assumed number of codes per UI
-(docs/notes/logic-deskew-ui-measure.md), and these sources keep the ten-inverter cell. The lane's
-energy at tt is above 5 pJ/b.
+cells/grs_pump.md), the predrivers' mostly the pump's switch gates. The project aims at 5 pJ/b at tt
+and is at 5.88 (the row allows 20): the delay cell went from 1.72 to 0.60 pJ/b at tt (cells/dly_cell.md), the
+lane from 7.01 / 5.96 / 7.64 pJ/b. A front end at 0.89 mA and a serialiser and deserialiser of half the
+energy were built, run and taken out again; what is left and why: docs/notes/lane-energy-aim.md.
 
 The eye is measured with the bits sent (benches/meas.py `eye`): the best sampling delay on a 1 ps grid,
 its vertical opening, and the open interval around it. The bit comparison searches a bounded shift of
@@ -179,15 +178,15 @@ front end).
 | model eye width at the pad | model_eye_width_blocks | at least 0.55 UI | 0.965 UI | 0.946 UI | 0.980 UI |
 | bus bits a data bit (PRBS31) | model_bus_bits | at least 1,000,000 | 1,000,000 | 1,000,000 | 1,000,000 |
 | bus errors, 16 bits | model_bus_errors | 0 | 0 | 0 | 0 |
-| model speed, bus bits per CPU second (with other runs beside it) | | | 2.02e+06 | 2.02e+06 | 2.06e+06 |
-| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers, 2 ps rms jitter, 1 mV rms noise (model estimate) | timing_margin (stretch) | at least 0.3 UI | 0.389 UI (bit 8, slicer 1, code 21) | 0.374 UI (bit 3, slicer 1, code 27) | 0.395 UI (bit 6, slicer 0, code 10) |
-| the same, early / late side of that slicer | | | 0.389 / 0.494 UI | 0.478 / 0.374 UI | 0.509 / 0.395 UI |
-| eye width at 1e-12, narrowest bit and slicer (not a margin) | | | 0.880 UI | 0.836 UI | 0.894 UI |
-| voltage margin at 1e-12 at the trained instant, worst bit and slicer: slicer input (pad) | | | 418.7 (81.4) mV | 274.5 (58.3) mV | 421.3 (81.3) mV |
-| word clocks from the start of bring-up to mission, the bus run | training_time (stretch) | at most 50,000 | 3,705 | 3,708 | 3,706 |
+| model speed, bus bits per CPU second (with other runs beside it) | | | 2.00e+06 | 1.92e+06 | 1.97e+06 |
+| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers, 2 ps rms jitter, 1 mV rms noise (model estimate) | timing_margin (stretch) | at least 0.3 UI | 0.398 UI (bit 12, slicer 1, code 24) | 0.379 UI (bit 12, slicer 0, code 30) | 0.406 UI (bit 10, slicer 0, code 11) |
+| the same, early / late side of that slicer | | | 0.398 / 0.484 UI | 0.379 / 0.466 UI | 0.499 / 0.406 UI |
+| eye width at 1e-12, narrowest bit and slicer (not a margin) | | | 0.880 UI | 0.838 UI | 0.894 UI |
+| voltage margin at 1e-12 at the trained instant, worst bit and slicer: slicer input (pad) | | | 415.1 (80.7) mV | 286.2 (60.8) mV | 428.4 (82.6) mV |
+| word clocks from the start of bring-up to mission, the bus run | training_time (stretch) | at most 50,000 | 3,705 | 3,705 | 3,706 |
 
 docs/plots/bathtub.png is the model's bathtub (both slicers) of the worst bit at tt (bit
-8, code 21), with the trained instant and each slicer's walls at 1e-12 marked. The timing margin is read, for each
+12, code 24), with the trained instant and each slicer's walls at 1e-12 marked. The timing margin is read, for each
 of the 16 bits and both slicers at the codes the logic trained (the bus run's report, with the bus
 case's per-bit skews and offsets that the training saw), from the trained sampling instant to the
 nearer wall of that slicer's bathtub at 1e-12; the row takes the worst of the 32, and an instant
@@ -195,7 +194,7 @@ outside its passing window prints no figure (the row is then not measured). The 
 in the middle of its passing window, completing a window cut by an end of the range with assumed codes
 per UI where it cannot measure them (docs/notes/logic-deskew-ui-measure.md). The transistors' sampling
 margin (the lane's row) is noiseless and from the clock edge, so the two do not compare one for one:
-the lane's is 0.340 UI at tt.
+the lane's is 0.362 UI at tt.
 
 ## Blocks (bench `blocks`, schematic, extracted front end)
 
@@ -209,21 +208,23 @@ trunks at 8 ps and the cell on the trunks' edges at 8 ps for code 0 and 16 ps fo
 | transmitter swing at the far-end termination, settled ones minus settled zeros, through the package channel into the front end | tx_swing | 160 .. 240 mVpp | 195.5 mVpp | 176.4 mVpp | 181.0 mVpp |
 | settled ones / zeros at the far end, against GRET (printed; the front end's idle lift is about +31 mV) | | | +131.4 / -64.1 mV | +117.7 / -58.7 mV | +127.7 / -53.4 mV |
 | clock front end's delay less a data front end's, pad to output (printed; matched within 5 ps) | | | -3.2 ps | -3.8 ps | -1.8 ps |
-| driver supply current per UI, largest deviation from its mean (PRBS7, 127 UI) | driver_current_flat | at most 10 % | 4.49 % | 5.38 % | 3.02 % |
+| driver supply current per UI, largest deviation from its mean (PRBS7, 127 UI) | driver_current_flat | at most 10 % | 4.50 % | 5.38 % | 3.02 % |
 | driver supply current idle / in mission, and the step (printed; benches/blocks/tx_idle.cir) | | | 3.062 / 3.031 mA, 1.0 % | 2.628 / 2.517 mA, 4.4 % | 3.212 / 3.266 mA, 1.7 % |
 | the far end while idle: level / peak to peak (printed) | | | 31.05 / 0.011 mV | 28.81 / 0.016 mV | 33.61 / 0.010 mV |
 | driver energy, pumps + predrivers (printed; the same deck in mission) | | | 1.797 + 0.931 pJ/b | 1.311 + 0.841 pJ/b | 2.039 + 1.048 pJ/b |
 | return loss at the receiver pad, worst from 1 MHz to 1 GHz | return_loss | at least 15 dB | 27.0 dB | 19.6 dB | 21.2 dB |
-| delay cell range, code 31 minus code 0 | delay_range | at least 250 ps | 580.4 ps | 648.6 ps | 532.5 ps |
-| delay cell largest step | delay_step | at most 25 ps | 19.41 ps | 21.80 ps | 17.80 ps |
+| delay cell range, code 31 minus code 0 | delay_range | at least 250 ps | 588.9 ps | 624.3 ps | 544.1 ps |
+| delay cell largest step | delay_step | at most 25 ps | 19.80 ps | 22.11 ps | 18.33 ps |
 | delay cell steps that do not increase the delay | delay_monotonic | 0 | 0 | 0 | 0 |
 
-Through the real clock path (the deck now benches/blocks/clock_path_full.cir, one cell in place stepped
-through its codes; runs $RUNS/hcost/blocks_{tt,ss,ff}, schematic, of an earlier cell) the two sampling clocks are 14..29 ps (tt),
-24..98 ps (ss, codes 0..29) and 9..13 ps (ff) further apart than 500 ps, and at ss codes 30 and 31 do
-not clock the odd slicer (29..31 with the earlier deck of 16 cells; docs/notes/clk-dly-duty-memory.md):
-the characterisation carries them to the model as dead codes (docs/interfaces.md), where the logic's
-deskew never picks them (a frozen slicer's all-zero words count as errors: docs/notes/logic-deskew-frozen-zero.md).
+Through the real clock path (the characterisation's decks benches/blocks/clock_path.cir and
+dly_trunk.cir, schematic; runs $RUNS/dly/blocks_{tt,ss,ff} of the delay cell's design, these sources'
+cell) every code of both sampling clocks is live at every corner, and the range is over one UI at every
+corner (CKD 585.9 / 623.0 / 541.5 ps, CKDB 589.0 / 642.6 / 543.2 ps at tt / ss / ff); the two sampling
+clocks are -4.1..-1.0 ps (tt), -6.4..+13.5 ps (ss) and -1.2..+0.5 ps (ff) further apart than the pad's
+two edges over the 32 codes (cells/dly_cell.md). The characterisation still carries any code that does
+not clock a slicer to the model as a dead code (docs/interfaces.md), where the logic's deskew never
+picks it (docs/notes/logic-deskew-frozen-zero.md); these sources have none.
 
 The transmitter is the technique's charge pump: each drive dumps most of the 0.64 pF storage capacitor
 into the line, so the settled swing follows f·CS·(VDD - V_line); cells/grs_pump.md tables the far-end
@@ -263,8 +264,8 @@ The row holds, but the per-slicer offset at ss is not measured while the pair is
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| offset after trim, worst | offset_trimmed | at most 8 mV | 0.65 mV | 0.54 mV | 0.72 mV |
-| offset before trim, worst | offset_untrimmed | printed | 4.38 mV | 4.08 mV | 4.53 mV |
+| offset after trim, worst | offset_trimmed | at most 8 mV | 0.85 mV | 1.01 mV | 0.72 mV |
+| offset before trim, worst | offset_untrimmed | printed | 2.92 mV | 2.87 mV | 2.98 mV |
 
 ## The drawn front end (signoff/grs_rx_fe.toml; layout/grs_rx_fe.tcl; extracted)
 
@@ -320,16 +321,16 @@ rule. The blocks and lane benches print it as `budget_*`.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| far-end swing | 194.7 mVpp | 182.1 mVpp | 176.0 mVpp |
+| far-end swing | 194.7 mVpp | 182.1 mVpp | 175.1 mVpp |
 | channel loss at the main cursor | 7.6 mV | 12.3 mV | 2.1 mV |
 | residual ISI | 8.7 mV | 12.6 mV | 4.6 mV |
 | crosstalk | 3.2 mV | 3.2 mV | 2.4 mV |
 | driver asymmetry | 1.1 mV | 0.2 mV | 2.4 mV |
 | offset after trim | 0.7 mV | 0.7 mV | 0.8 mV |
 | noise at 1e-12 | 6.9 mV | 6.9 mV | 6.9 mV |
-| vertical margin at the pad: budget / model | 69.0 / 81.4 mV | 55.1 / 58.3 mV | 68.7 / 81.3 mV |
-| horizontal margin, nearer side: budget / model | 0.289 / 0.389 UI | 0.275 / 0.374 UI | 0.301 / 0.395 UI |
-| pad eye height: budget / model / transistor lane | 192.9 / 201.9 / 201.0 mV | 154.9 / 161.5 / 154.2 mV | 210.0 / 218.0 / 224.8 mV |
+| vertical margin at the pad: budget / model | 69.0 / 80.7 mV | 55.1 / 60.8 mV | 68.4 / 82.6 mV |
+| horizontal margin, nearer side: budget / model | 0.289 / 0.398 UI | 0.275 / 0.379 UI | 0.299 / 0.406 UI |
+| pad eye height: budget / model / transistor lane | 192.9 / 201.9 / 201.2 mV | 154.9 / 161.5 / 154.3 mV | 210.0 / 218.0 / 224.9 mV |
 | pad eye width: budget / model / transistor lane | 0.948 / 0.965 / 0.964 UI | 0.926 / 0.946 / 0.948 UI | 0.966 / 0.980 / 0.978 UI |
 
 

@@ -26,6 +26,18 @@ on this machine (8 cores of an AMD EPYC) with no other run beside it:
   The same work cost 9 % more CPU than in C (the lanes 51.7 against 48.4 CPU-minutes, the fault's
   blocks runs 31.1 against 25.8): this machine's CPU seconds vary so from run to run, with nothing of
   this project's beside it. Against the 200 CPU-minutes D leaves 6 %.
+- **E, F and G, the energy cuts** (docs/notes/lane-energy-aim.md), the same way on this machine:
+  E (the small-stage delay cell, the front end at 0.89 mA, the new serialiser and deserialiser) 38
+  minutes and 172.1 CPU-minutes, every spec row met, but its faults check failed (rxfe-term-mult not
+  caught: docs/notes/fault-rxfe-term-mult.md), $RUNS/me/ci4.log; F (the front end back at 1.10 mA) missed
+  sampling_margin at ss (0.294 UI) and was stopped in its faults check, $RUNS/me/ci5.log; **G, these
+  sources** (the small-stage delay cell alone): **40 minutes and 196.8 CPU-minutes**, `make test` 622
+  passed, signoff/grs_rx_fe.toml SIGNOFF PASS, signoff/jiroa.toml SIGNOFF OPEN (38 of 56 spec rows, the
+  unmet ones signoff/pending's), the spec check 1,827 s, the faults check 336 s with both faults
+  caught, exit 0, $RUNS/me/ci6.log. F's last minute ran beside G's first (its faults check, stopped).
+  G's lanes took 57.0 CPU-minutes (2.99..3.09 CPU-s a bit) against 46.8 in E and 48.4 in C, the flow
+  50.7 against 46.0 and 42.5: G leaves 1.6 % of the 200 CPU-minutes, within this machine's run-to-run
+  spread (9 % between C and D), so a slower run may cross it.
 
 The CPU is `.ci/run`'s own count (all its children, user + system). The benches' figures are those of
 their run folders as the table that `.ci/run` prints at its end gives them (benches/run_costs.py: wall
