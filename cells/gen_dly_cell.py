@@ -3,7 +3,7 @@
 
     python3 cells/gen_dly_cell.py        rewrites cells/dly_cell.sch; then `make netlists`
 
-The schematic has some 150 devices in two identical chains, so it is written by this script rather
+The schematic has 180 devices in two identical chains, so it is written by this script rather
 than drawn by hand; the sizes, the text box and the note beside it (cells/dly_cell.md) say why.
 Edit the sizes here, never the .sch.
 """
