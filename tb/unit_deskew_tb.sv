@@ -1,15 +1,18 @@
-// unit_deskew_tb: jiroa_deskew against tables of passing codes with known answers (Icarus): the
-// chosen codes, the flags, the codes per UI the loop measured, and the sweep's time.
-// Each bit's checker is replaced by the table: err_any[k] is 1 in every word clock while bit k's
-// delay code (as the loop loads it) is not a passing code. Prints `check NAME: PASS|FAIL` lines,
-// then `unit_checks = N` and `unit_failures = N`.
+// unit_deskew_tb: jiroa_deskew against tables of passing and dead codes with known answers (Icarus):
+// the chosen codes, the flags, the codes per UI the loop measured, and the sweep's time.
+// Each bit's checker is replaced by the tables: err_any[k] is 1 in every word clock while bit k's
+// delay code (as the loop loads it) is not a passing code, and moved[k] is 1 while that code is
+// alive (a dead code's data never moves, and it never passes). Prints `check NAME: PASS|FAIL`
+// lines, then `unit_checks = N` and `unit_failures = N`.
+// The expected codes are worked by hand from the rule in rtl/jiroa_deskew.sv's header (each case's
+// comment); U_lo, U_hi and U in codes, centres in codes, halves rounded up.
 `timescale 1ns / 1ps
 
 module unit_deskew_tb;
 
   localparam int NB = 3;
   logic clk = 1'b0, rst_n = 1'b0, start = 1'b0;
-  logic [NB-1:0] err_any;
+  logic [NB-1:0] err_any, moved;
   logic [NB-1:0] load;
   logic busy, done;
   logic [4:0] code;
@@ -17,16 +20,22 @@ module unit_deskew_tb;
   logic [NB-1:0] flag;
 
   jiroa_deskew #(.NB(NB)) dut (
-    .clk(clk), .rst_n(rst_n), .start(start), .abort(1'b0), .clear(1'b0), .settle(8'd1), .words(8'd3), .err_any(err_any),
+    .clk(clk), .rst_n(rst_n), .start(start), .abort(1'b0), .clear(1'b0), .settle(8'd1), .words(8'd3),
+    .err_any(err_any), .moved(moved),
     .load(load), .code(code), .flag(flag), .ui_codes(ui_codes), .busy(busy), .done(done)
   );
 
   always #4 clk = ~clk;
 
   logic [31:0] pass_tab [NB];   // bit c: code c passes
+  logic [31:0] dead_tab [NB];   // bit c: code c is dead
   logic [4:0]  dly [NB];
   always @(posedge clk) for (int k = 0; k < NB; k++) if (load[k]) dly[k] <= code;
-  always_comb for (int k = 0; k < NB; k++) err_any[k] = !pass_tab[k][dly[k]];
+  always_comb
+    for (int k = 0; k < NB; k++) begin
+      moved[k]   = !dead_tab[k][dly[k]];
+      err_any[k] = !pass_tab[k][dly[k]] || dead_tab[k][dly[k]];
+    end
 
   int checks = 0, failures = 0;
   task automatic check(input bit ok, input string name, input string detail);
@@ -42,10 +51,11 @@ module unit_deskew_tb;
     return m;
   endfunction
 
-  task automatic sweep(input string name, input logic [31:0] t0, t1, t2,
+  task automatic sweep(input string name, input logic [31:0] t0, t1, t2, input logic [31:0] x0, x1, x2,
                        input int e0, e1, e2, input logic [NB-1:0] ef, input int eu);
     int n;
     pass_tab[0] = t0; pass_tab[1] = t1; pass_tab[2] = t2;
+    dead_tab[0] = x0; dead_tab[1] = x1; dead_tab[2] = x2;
     @(posedge clk); #1 start = 1'b1;
     @(posedge clk); #1 start = 1'b0;
     n = 0;
@@ -57,38 +67,59 @@ module unit_deskew_tb;
     check(dly[2] == 5'(e2), {name, "_bit2"}, $sformatf("code %0d, expected %0d", dly[2], e2));
     check(flag == ef, {name, "_flags"}, $sformatf("%b, expected %b", flag, ef));
     check(ui_codes == 6'(eu), {name, "_ui"}, $sformatf("%0d codes per UI, expected %0d", ui_codes, eu));
-    // every bit at once: 32 codes of (settle + 2 + words) clocks, then 3 clocks a bit to measure and
-    // 4 to place, and the start clock
-    check(n == 32 * (1 + 2 + 3) + 7 * NB + 1, {name, "_time"}, $sformatf("%0d clocks", n));
+    // every bit at once: 32 codes of (settle + 2 + words) clocks, then 3 clocks a bit to measure,
+    // one for U, 7 a bit to place, and the start clock
+    check(n == 32 * (1 + 2 + 3) + 3 * NB + 1 + 7 * NB + 1, {name, "_time"}, $sformatf("%0d clocks", n));
   endtask
+
+  localparam logic [31:0] NONE = 32'h0, ALL = 32'hFFFF_FFFF;
 
   initial begin
     for (int k = 0; k < NB; k++) dly[k] = 5'd16;
     repeat (3) @(posedge clk);
     #1 rst_n = 1'b1;
-    // The chosen code (rtl/jiroa_deskew.sv): the middle of the passing window, an eye cut by an end
-    // of the range completed by the codes per UI (U) that the loop measures, halves rounded up.
-    // U from two early edges of bit 0 (2 and 27: 25). Bit 0's window 2..20: (2 + 20 + 1) / 2 = 11;
-    // bit 1 cut by both ends (late edge 12, early 16): (12 + 16 + 25 + 1) / 2 = 27; bit 2 (20, 24):
-    // 20 + 24 + 25 is past 31, so the window before, (20 + 24 - 25 + 1) / 2 = 10
-    sweep("pairs", span(2, 20) | span(27, 31), span(0, 12) | span(16, 31), span(0, 20) | span(24, 31),
-          11, 27, 10, 3'b000, 25);
-    // no pair (ui_codes 0): U_LO = 24 for an unseen late wall, U_HI = 27 for an unseen early one.
-    // Bit 0 as at ff (21, 24): 21 + 24 + 24 is past 31, so the window before: (21 + 24 - 27 + 1) / 2
-    // = 9; bit 1 no pass (flag, code 16); bit 2 every code: 16
-    sweep("fallback", span(0, 21) | span(24, 31), 32'h0, 32'hFFFF_FFFF, 9, 16, 16, 3'b010, 0);
-    // one edge: the eye's width 24 - G with G the smallest closure seen (bit 2: 6..8, 3 codes), so
-    // 21: bit 0 late edge 17 (the rest fails): (2*17 + 1 - 21 + 1) / 2 = 7; bit 1 early edge 6:
-    // (2*6 - 1 + 21 + 1) / 2 = 16; bit 2 cut by both ends (5, 9): (5 + 9 + 24 + 1) / 2 = 19
-    sweep("one_edge", span(0, 17), span(6, 31), span(0, 5) | span(9, 31), 7, 16, 19, 3'b000, 0);
-    // dead codes at the range's end (ss: 30, 31): bit 0's late edges 12 and 29 are 17 apart, less
-    // than U_MIN (21), so no UI, and its window 16..29 gives 23; one code alone at 3; one code
-    // alone at 31 (early edge 31): past 31, so 31
-    sweep("dead", span(0, 12) | span(16, 29), span(3, 3), span(31, 31), 23, 3, 31, 3'b000, 0);
-    // U from two late edges (3 and 28: 25): bit 0's window 7..28: 18; bit 1 (10, 14):
-    // (10 + 14 + 25 + 1) / 2 = 25; bit 2 a window 10..20: 15
-    sweep("late_pair", span(0, 3) | span(7, 28), span(0, 10) | span(14, 31), span(10, 20), 18, 25, 15,
-          3'b000, 25);
+    // A pair of early edges (bit 0: 2 and 27, U = 25, at least U_lo = 24: bit 0's run 2..20 (19)
+    // and its failing run 21..26 (6), less one). Bit 0's whole run 2..20: 11. Bit 1's closure 13..15
+    // (late edge 12, early 16): the eye before it, (12 + 16 - 25) / 2 = 1.5, lies in the range: 2
+    // (the eye after it, 26.5, is the same eye one UI over). Bit 2 (20, 24): (44 - 25) / 2 = 9.5: 10
+    sweep("pair", span(2, 20) | span(27, 31), span(0, 12) | span(16, 31), span(0, 20) | span(24, 31),
+          NONE, NONE, NONE, 11, 2, 10, 3'b000, 25);
+    // A pair of late edges (bit 0: 3 and 28, U = 25; U_lo = 22 + 3 - 1 = 24). Bit 0's whole run
+    // 7..28: 17.5: 18. Bit 1 (10, 14): (24 - 25) / 2 = -0.5 lies below the range, so one UI over:
+    // 24.5: 25. Bit 2 a whole run 10..20: 15
+    sweep("late_pair", span(0, 3) | span(7, 28), span(0, 10) | span(14, 31), span(10, 20),
+          NONE, NONE, NONE, 18, 25, 15, 3'b000, 25);
+    // No pair: each bit one closure, its eye cut by both ends; U bounded: U_lo = 22 + 2 - 1 = 23
+    // (bit 0), U_hi = 31 (every code alive), U = 27 (ui_codes 0: nothing measured). Bit 0 (21, 24):
+    // (45 - 27) / 2 = 9; bit 1 (9, 13): (22 - 27) / 2 < 0, so (22 + 27) / 2 = 24.5: 25; bit 2
+    // (14, 17): (31 - 27) / 2 = 2
+    sweep("bounds", span(0, 21) | span(24, 31), span(0, 9) | span(13, 31), span(0, 14) | span(17, 31),
+          NONE, NONE, NONE, 9, 25, 2, 3'b000, 0);
+    // The bounds meet (U_lo = 30 + 2 - 1 = 31 = U_hi): U = 31, no closure seen, so G is each bit's
+    // own failing run. Bit 0 a late edge alone (29; 30, 31 failing): 29.5 - (31 - 2) / 2 = 15;
+    // bit 1 every code passing: the middle of the range, 15.5: 16; bit 2 an early edge alone (2):
+    // 1.5 + 29 / 2 = 16
+    sweep("lower_bound", span(0, 29), ALL, span(2, 31), NONE, NONE, NONE, 15, 16, 16, 3'b000, 0);
+    // Dead codes at either end: a failing run that ends at a dead code is no closure, a passing
+    // run that ends at one has no edge there. Bit 0 alive 0..19 (20..31 dead), a late edge 17;
+    // bit 1 alive 4..31, an early edge 6; bit 2 alive 0..29, closure 6..8 (G = 3). U_lo = 26 + 2 - 1
+    // = 27 (bit 1), U_hi = 29 (bit 2), U = 28. Bit 0: 17.5 - (28 - 3) / 2 = 5; bit 1: 5.5 + 12.5 =
+    // 18; bit 2 (5, 9): (14 - 28) / 2 < 0, so (14 + 28) / 2 = 21
+    sweep("dead_end", span(0, 17), span(6, 31), span(0, 5) | span(9, 29),
+          span(20, 31), span(0, 3), span(30, 31), 5, 18, 21, 3'b000, 0);
+    // Dead codes inside the range (10..14): every run touching them is cut. U_lo = 10 + 2 - 1 = 11,
+    // U_hi = 31, U = 21, no pair. Bit 0's closure 21..22 (20, 23): (43 - 21) / 2 = 11, a dead code:
+    // the nearer alive code, 9 (15 is 4 away); bit 1 (23, 26): (49 - 21) / 2 = 14: 15 (9 is 5
+    // away); bit 2 every alive code passing: the middle of 0..31, 16
+    sweep("dead_mid", span(0, 9) | span(15, 20) | span(23, 31), span(0, 9) | span(15, 23) | span(26, 31),
+          span(0, 9) | span(15, 31), span(10, 14), span(10, 14), span(10, 14), 9, 15, 16, 3'b000, 0);
+    // No code passing (bit 0: flag, code 16), every code passing (bit 1: 16), every code dead (bit 2,
+    // a line that never moves: flag, 16)
+    sweep("none_every", NONE, ALL, NONE, NONE, NONE, ALL, 16, 16, 16, 3'b101, 0);
+    // One passing code: bit 0 code 3 alone, a whole run: 3; bit 1 code 31 alone, an early edge with
+    // W at its floor of one code: 31; bit 2 code 0 alone, a late edge: 0 (never the failing code
+    // beside it)
+    sweep("one_code", span(3, 3), span(31, 31), span(0, 0), NONE, NONE, NONE, 3, 31, 0, 3'b000, 0);
     $display("unit_checks = %0d", checks);
     $display("unit_failures = %0d", failures);
     $finish;
