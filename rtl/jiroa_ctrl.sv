@@ -100,7 +100,7 @@ module jiroa_ctrl (
   logic            busy;
   logic [7:0]      ev, fail_code;
   logic [NB-1:0]   part;
-  logic [NB-1:0]   range_e, range_o, dsk_flag, alive, aligned, locked, prbs_fail, err_nz, err_any;
+  logic [NB-1:0]   range_e, range_o, dsk_flag, alive, aligned, locked, prbs_fail, err_nz, err_any, moved;
   logic [NB*16-1:0] err_cnt;
 
   for (genvar k = 0; k < NB; k++) begin : g_range
@@ -150,7 +150,7 @@ module jiroa_ctrl (
   jiroa_deskew #(.NB(NB)) u_dsk (
     .clk(clk_word), .rst_n(rst_w_n),
     .start(dsk_start), .abort(dsk_abort), .clear(flag_clr),
-    .settle(dsk_settle), .words(dsk_words), .err_any,
+    .settle(dsk_settle), .words(dsk_words), .err_any, .moved,
     .load(dsk_load), .code(dsk_code), .flag(dsk_flag), .ui_codes(), .busy(), .done(dsk_done)
   );
   /* verilator lint_on PINCONNECTEMPTY */
@@ -182,6 +182,13 @@ module jiroa_ctrl (
         default: w = uw;
       endcase
     assign txw[k*16 +: 16] = w ^ {15'b0, inject[k]};
+
+    // the bit's data moved: some bit of the window's newer half differs from the bit two before it
+    // (the same slicer's previous decision); registered, as the checkers' err_any is. A delay code
+    // whose clock does not toggle freezes both slicers, so its data never moves (jiroa_deskew)
+    always_ff @(posedge clk_word or negedge rst_w_n)
+      if (!rst_w_n) moved[k] <= 1'b0;
+      else          moved[k] <= |(rx_win[k*32+16 +: 16] ^ rx_win[k*32+14 +: 16]);
   end
 
   assign tx_ready = (state == S_MISSION) && (tx_sel == TX_USER);
