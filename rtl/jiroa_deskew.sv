@@ -1,9 +1,10 @@
 // jiroa_deskew: per-bit sampling-point loop against the forwarded clock. All NB bits are swept
 // together: the 32 delay codes are tried once, each on every bit at the same time, on the training
 // pattern (PRBS7, judged by each bit's own self-synchronising checker, so neither the word alignment
-// nor the pattern's phase matters). Each bit keeps a short record of what it saw as the sweep goes;
-// then the loop bounds or measures the codes per UI from all the records and places each bit in the
-// middle of its timing window, taken modulo one UI (below): 3 clocks a bit to measure, 7 to place.
+// nor the pattern's phase matters). Each bit keeps which codes passed, and the loop keeps which
+// codes were dead; then one shared scanner reads each bit's codes in turn, twice: first to bound or
+// measure the codes per UI from all the bits, then to place each bit in the middle of its timing
+// window, taken modulo one UI (below).
 //
 // Ports (clk the word clock; rst_n asynchronous, active low):
 //   start              in   (pulse) begin the sweep (taken when no sweep runs); clears the flags
@@ -29,16 +30,19 @@
 //   busy               out  a sweep is running
 //   done               out  (one clock) every bit has its code
 //
-// Each code is, for each bit: dead (D) when its data never moved in the judged words (the model's
-// dead codes: its clock does not toggle and the slicers hold), else passing (P) when its checker saw
-// no error in the judged words, else failing (F). A dead code is an end of the usable range, never a
-// wall: the usable range of a bit is its alive codes, A0 (the first) to A1 (the last). A run of
-// passing or failing codes that touches an end of the range or a dead code is cut; a passing run
-// with failing codes on both sides is whole. An early edge E is a passing code after a failing one,
-// a late edge L a passing code before a failing one. Each bit keeps, as the sweep goes: its first two
-// early and late edges; its longest passing run and longest failing run (cut or whole); its longest
-// whole passing run; its first whole closure (the failing run between a late edge L and the next
-// early edge E, no dead code between); A0, A1; and its first dead run inside the range (D0..D1).
+// The codes. A code is dead (D) when the data of a bit that moved at an earlier code never moves
+// in its judged words (the model's dead codes: the cell's clock does not toggle and the slicers
+// hold), and so are the codes before the first code and after the last code at which any bit
+// moved: A0 and A1 are the ends of the usable range. (A bit whose line never moves takes no part
+// in this; in the model every bit's cell has the same dead codes, and a dead code that only one
+// bit showed is dead for every bit.) A live code passes (P) for a bit when its checker saw no error
+// in the judged words, else it fails (F). A dead code is an end of the usable range, never a wall.
+// A run of passing or failing codes that touches a dead code or an end of the range is cut; a
+// passing run with failing codes on both sides is whole. An early edge E is a passing code after a
+// failing one, a late edge L a passing code before a failing one. The scanner finds, for a bit, its
+// first two early and late edges, its longest passing run and longest failing run (cut or whole),
+// its first whole passing run and its first whole closure (the failing run between a late edge L
+// and the next early edge E).
 //
 // The codes per UI, U. The eye repeats every UI, so two early edges, or two late edges, of one bit
 // lie one UI apart, and a failing and a passing run lie between them (no distance is chosen to tell a
@@ -49,14 +53,13 @@
 //   - below: one UI holds a whole eye and a whole closure, so U >= P + F - 1 for a bit whose longest
 //     passing run has P codes and longest failing run F codes (the runs span more than P - 1 and F - 1
 //     code steps; adjacent, their outer walls lie beyond them), the largest over the bits: U_lo;
-//   - above: the delay cell's range is designed to cover at least one UI, so U <= A1 - A0, the
-//     largest over the bits: U_hi.
+//   - above: the delay cell's range is designed to cover at least one UI, so U <= A1 - A0: U_hi.
 // U is then taken in the middle, (U_lo + U_hi) / 2 (in half codes), which errs by at most a quarter
 // of the spread; where U_lo >= U_hi (the range is shorter than the design asks), U = U_lo.
 //
 // The chosen code of a bit, the centre of a window, in quarter codes:
-//   - a whole passing run S..T (the longest): its middle (S + T) / 2, whatever U;
-//   - every alive code passing: the middle of the range (A0 + A1) / 2;
+//   - a whole passing run S..T (the first): its middle (S + T) / 2, whatever U;
+//   - every live code passing: the middle of the range (A0 + A1) / 2;
 //   - a whole closure L..E: the eye before it is centred at (L + E - U) / 2 and the eye after it at
 //     (L + E + U) / 2, the same eye one UI over (the gearbox's slip by one bit takes up the UI and
 //     exchanges the even and odd slicers; ALIGN runs after DESKEW): of these candidates one UI
@@ -65,12 +68,13 @@
 //   - else an early edge E: E - 1/2 + W / 2 with W = U - G (at least one code), G the smallest whole
 //     closure over the bits (or the bit's own longest failing run where no bit shows one); else a
 //     late edge L: L + 1/2 - W / 2 (one UI over from either would lie on codes seen failing);
-// rounded to the nearer code (halves up), within A0..A1, and a code inside the dead run D0..D1 moves
-// to the nearer alive code beside it (the lower on a tie). FAIL_CODE and the flag when no code
-// passed.
-// Time: 32 * (settle + 2 + words) + 3 * NB + 1 + 7 * NB + 1 word clocks from the start (2,402 with
-// the defaults, settle 4 and words 64): each step's choice of a bit and its arithmetic fall in clocks
-// of their own, so that the slow corner's 8 ns word clock holds them (docs/notes/flow-deskew-setup.md).
+// rounded to the nearer code (halves up), within A0..A1; a code inside the first dead run within
+// the range moves to the nearer live code beside it (the lower on a tie). FAIL_CODE and the flag
+// when no code passed.
+// Time: 32 * (settle + 2 + words) + NB * (SCAN + 3) + 1 + NB * (SCAN + 7) + 1 word clocks from the
+// start, SCAN = 33 (3,458 with the defaults, settle 4 and words 64): the scanner takes a code a
+// clock, and each step's choice of a bit and its arithmetic fall in clocks of their own, so that the
+// slow corner's 8 ns word clock holds them (docs/notes/flow-deskew-setup.md).
 module jiroa_deskew #(
   parameter int NB = 16,
   parameter logic [4:0] FAIL_CODE = 5'd16
@@ -106,34 +110,34 @@ module jiroa_deskew #(
   logic [4:0]    c;                 // code under test
   logic [NB-1:0] pass;              // no error yet at this code
   logic [NB-1:0] alv;               // the data moved at this code
+  logic [NB-1:0] av;                // the bit's data moved at some code so far
+  logic [31:0]   pv [NB];           // each bit's passing codes (bit c: code c passed and was live)
+  logic [31:0]   dv;                // dead codes: a bit that had moved did not move there
+  logic [1:0]    dst;               // the first run of dead codes inside the range: 0 none, 1 open,
+  logic [4:0]    d0, d1;            // 2 closed (a live code after it); its first and last code
+  logic          a_seen;
+  logic [4:0]    a0, a1;            // the first and last code at which some bit moved
 
-  // ---- each bit's record (the header)
-  logic [NB-1:0] pl, pp;            // the previous code was alive / passed (code 0: neither)
-  logic [NB-1:0] rs;                // the present run began after a run of the other live kind
-  logic [4:0]    cs [NB];           // the present run's first code
-  logic [NB-1:0] found;             // some code passed
-  logic [1:0]    ne [NB], nl [NB];  // early / late edges seen (at most 2 counted)
-  logic [4:0]    e1 [NB], e2 [NB], l1 [NB], l2 [NB];
-  logic [5:0]    mp [NB], mf [NB];  // longest passing / failing run, codes
-  logic [NB-1:0] wv;                // a whole passing run seen
-  logic [4:0]    ws [NB], wn [NB];  // the longest one's first code, and its length less one
-  logic [NB-1:0] cv;                // a whole closure seen
-  logic [4:0]    cl [NB], ce [NB];  // the first one's late edge and early edge
-  logic [NB-1:0] av;                // some code alive
-  logic [4:0]    a0 [NB], a1 [NB];  // first and last alive code
-  logic [1:0]    dst [NB];          // the first dead run after an alive code: 0 none, 1 open, 2 closed
-  logic [4:0]    d0 [NB], d1 [NB];  // its first and last code
+  // ---- the scanner: one bit's codes, one a clock (sc the code), its record as it goes
+  logic [31:0]   sh, dsh;           // the bit's passing and dead codes, shifted down a code a clock
+  logic [5:0]    sc;                // the code scanned (0..31), then 32: the scan has ended
+  logic          pl, pp, rs;        // previous code live / passed; the run began after the other kind
+  logic [4:0]    cs;                // the present run's first code
+  logic          found;
+  logic [1:0]    ne, nl;            // early / late edges seen (at most 2 counted)
+  logic [4:0]    e1, e2, l1, l2;
+  logic [5:0]    mp, mf;            // longest passing / failing run, codes
+  logic          wv, cv;            // a whole passing run / a whole closure seen (the first)
+  logic [4:0]    ws, we, cl, ce;    // its first and last code / its late edge and early edge
 
-  // the code under test, each bit: alive, passing, the run goes on, and the run's length with it
-  logic [NB-1:0] xl, xp, same;
-  logic [5:0]    n [NB];
-  always_comb
-    for (int k = 0; k < NB; k++) begin
-      xl[k]   = alv[k];
-      xp[k]   = alv[k] && pass[k];
-      same[k] = (xl[k] == pl[k]) && (!xl[k] || xp[k] == pp[k]);
-      n[k]    = same[k] ? {1'b0, c - cs[k]} + 6'd1 : 6'd1;
-    end
+  logic          xl, xp, same;
+  logic [5:0]    n;
+  logic [4:0]    cc;
+  assign cc   = sc[4:0];
+  assign xl   = !dsh[0] && cc >= a0 && cc <= a1 && a_seen;   // live
+  assign xp   = xl && sh[0];                                 // passing
+  assign same = (xl == pl) && (!xl || xp == pp);             // the run goes on
+  assign n    = same ? {1'b0, cc - cs} + 6'd1 : 6'd1;        // its length with this code
 
   // ---- the globals
   logic [KW-1:0] idx;               // the bit measured or placed
@@ -149,57 +153,48 @@ module jiroa_deskew #(
   assign busy     = (st != S_IDLE);
   assign ui_codes = um_seen ? {1'b0, um} : 6'd0;
 
-  // ---- the bit idx's record, registered in its first clock (ph 0), so that the NB-way choice and
-  // the arithmetic after it fall in separate clocks (docs/notes/flow-deskew-setup.md)
-  logic       found_i, wv_i, cv_i, av_i;
-  logic [1:0] ne_i, nl_i, dst_i;
-  logic [4:0] e1_i, e2_i, l1_i, l2_i, ws_i, wn_i, cl_i, ce_i, a0_i, a1_i, d0_i, d1_i;
-  logic [5:0] mp_i, mf_i;
-
-  // measure, ph 1: this bit's pair, lower bound, span and closure
+  // measure, after the scan (ph 1): this bit's pair, lower bound and closure
   logic       pr_ok, lo_ok;
-  logic [4:0] pr, pr_e, pr_l, span, gc;
+  logic [4:0] pr, pr_e, pr_l, gc;
   logic [5:0] lo_b;
   always_comb begin
-    pr_e  = e2_i - e1_i;
-    pr_l  = l2_i - l1_i;
-    pr_ok = (ne_i == 2'd2) || (nl_i == 2'd2);
-    if (ne_i == 2'd2 && (nl_i != 2'd2 || pr_e >= pr_l)) pr = pr_e;
-    else                                                pr = pr_l;
-    lo_ok = found_i && (mf_i != 6'd0);
-    lo_b  = mp_i + mf_i - 6'd1;
-    span  = a1_i - a0_i;
-    gc    = ce_i - cl_i - 5'd1;
+    pr_e  = e2 - e1;
+    pr_l  = l2 - l1;
+    pr_ok = (ne == 2'd2) || (nl == 2'd2);
+    if (ne == 2'd2 && (nl != 2'd2 || pr_e >= pr_l)) pr = pr_e;
+    else                                             pr = pr_l;
+    lo_ok = found && (mf != 6'd0);
+    lo_b  = mp + mf - 6'd1;
+    gc    = ce - cl - 5'd1;
   end
-  logic       pr_ok_q, lo_ok_q, cv_q, av_q;
-  logic [4:0] pr_q, span_q, gc_q;
+  logic       pr_ok_q, lo_ok_q, cv_q;
+  logic [4:0] pr_q, gc_q;
   logic [5:0] lo_q;
 
   // place: the candidates in quarter codes, signed (every operand widened to 10 bits, signed)
   function automatic logic signed [9:0] sx(input logic [6:0] v);
     return $signed({3'b000, v});
   endfunction
-  logic signed [9:0] qa, qa_q, qn, q2_q, q3_q, qs, period, lo4, hi4;
+  logic signed [9:0] qa, qa_q, qn, q2_q, q3_q, qs, qs_q, period, lo4, hi4, w2;
   logic              direct, direct_q;   // no closure to take one UI over: the code is placed as it is
   logic [5:0]        g_use;
   always_comb begin
     period = sx(uh) + sx(uh);          // one UI, quarter codes
-    lo4    = sx({2'b00, a0_i}) * 10'sd4;
-    hi4    = sx({2'b00, a1_i}) * 10'sd4;
+    lo4    = sx({2'b00, a0}) * 10'sd4;
+    hi4    = sx({2'b00, a1}) * 10'sd4;
   end
   // ph 1: the first candidate; w2 the eye's width U - G (half codes), at least one code, so that
   // the centre never lies beyond the edge it is placed from
-  logic signed [9:0] w2;
   always_comb begin
-    g_use  = g_seen ? {1'b0, g_min} : mf_i;
+    g_use  = g_seen ? {1'b0, g_min} : mf;
     w2     = sx(uh) - sx({1'b0, g_use}) * 10'sd2;
     if (w2 < 10'sd2) w2 = 10'sd2;
-    direct = wv_i || (mf_i == 6'd0) || !cv_i;
-    if (wv_i)              qa = (sx({2'b00, ws_i}) + sx({2'b00, ws_i}) + sx({2'b00, wn_i})) * 10'sd2;
-    else if (mf_i == 6'd0) qa = (sx({2'b00, a0_i}) + sx({2'b00, a1_i})) * 10'sd2;
-    else if (cv_i)         qa = (sx({2'b00, cl_i}) + sx({2'b00, ce_i})) * 10'sd2 - sx(uh);
-    else if (ne_i != 2'd0) qa = sx({2'b00, e1_i}) * 10'sd4 - 10'sd2 + w2;
-    else                   qa = sx({2'b00, l1_i}) * 10'sd4 + 10'sd2 - w2;
+    direct = wv || (mf == 6'd0) || !cv;
+    if (wv)              qa = (sx({2'b00, ws}) + sx({2'b00, we})) * 10'sd2;
+    else if (mf == 6'd0) qa = (sx({2'b00, a0}) + sx({2'b00, a1})) * 10'sd2;
+    else if (cv)         qa = (sx({2'b00, cl}) + sx({2'b00, ce})) * 10'sd2 - sx(uh);
+    else if (ne != 2'd0) qa = sx({2'b00, e1}) * 10'sd4 - 10'sd2 + w2;
+    else                 qa = sx({2'b00, l1}) * 10'sd4 + 10'sd2 - w2;
   end
   // ph 2 and ph 3: two steps of one UI each towards the lowest candidate at or above A0
   logic signed [9:0] qstep_in;
@@ -212,7 +207,6 @@ module jiroa_deskew #(
   end
   // ph 4: that candidate if it lies in the range; else the nearer end (the candidate before it lies
   // below A0); then within A0..A1
-  logic signed [9:0] qs_q;
   always_comb begin
     qs = q3_q;
     if (!direct_q && qs > hi4) qs = (lo4 - (qs - period) <= qs - hi4) ? lo4 : hi4;
@@ -220,14 +214,13 @@ module jiroa_deskew #(
     if (qs > hi4) qs = hi4;
   end
   // ph 5: to the nearer code (halves up), then off the dead run, to the nearer side
-  logic [4:0] cr, centre;
+  logic [4:0] cr, centre, centre_q;
   always_comb begin
     cr     = 5'((qs_q + 10'sd2) >>> 2);
     centre = cr;
-    if (dst_i == 2'd2 && cr >= d0_i && cr <= d1_i)
-      centre = (cr - (d0_i - 5'd1) <= (d1_i + 5'd1) - cr) ? d0_i - 5'd1 : d1_i + 5'd1;
+    if (dst == 2'd2 && cr >= d0 && cr <= d1)
+      centre = (cr - (d0 - 5'd1) <= (d1 + 5'd1) - cr) ? d0 - 5'd1 : d1 + 5'd1;
   end
-  logic [4:0] centre_q;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -240,13 +233,27 @@ module jiroa_deskew #(
       done    <= 1'b0;
       pass    <= '0;
       alv     <= '0;
-      pl      <= '0;
-      pp      <= '0;
-      rs      <= '0;
-      found   <= '0;
-      wv      <= '0;
-      cv      <= '0;
       av      <= '0;
+      dv      <= '0;
+      a_seen  <= 1'b0;
+      a0      <= '0;
+      a1      <= '0;
+      sh      <= '0;
+      dsh     <= '0;
+      sc      <= '0;
+      pl      <= 1'b0;
+      pp      <= 1'b0;
+      rs      <= 1'b0;
+      cs      <= '0;
+      found   <= 1'b0;
+      ne      <= '0;
+      nl      <= '0;
+      e1      <= '0; e2 <= '0; l1 <= '0; l2 <= '0;
+      mp      <= '0;
+      mf      <= '0;
+      wv      <= 1'b0;
+      cv      <= 1'b0;
+      ws      <= '0; we <= '0; cl <= '0; ce <= '0;
       idx     <= '0;
       ph      <= '0;
       um      <= '0;
@@ -256,19 +263,11 @@ module jiroa_deskew #(
       g_min   <= '0;
       g_seen  <= 1'b0;
       uh      <= '0;
-      found_i <= 1'b0; wv_i <= 1'b0; cv_i <= 1'b0; av_i <= 1'b0;
-      ne_i <= '0; nl_i <= '0; dst_i <= '0;
-      e1_i <= '0; e2_i <= '0; l1_i <= '0; l2_i <= '0; ws_i <= '0; wn_i <= '0;
-      cl_i <= '0; ce_i <= '0; a0_i <= '0; a1_i <= '0; d0_i <= '0; d1_i <= '0;
-      mp_i <= '0; mf_i <= '0;
-      pr_ok_q <= 1'b0; lo_ok_q <= 1'b0; cv_q <= 1'b0; av_q <= 1'b0;
-      pr_q <= '0; span_q <= '0; gc_q <= '0; lo_q <= '0;
-      qa_q <= '0; q2_q <= '0; q3_q <= '0; qs_q <= '0; direct_q <= 1'b0; centre_q <= '0;
-      for (int k = 0; k < NB; k++) begin
-        cs[k] <= '0; ne[k] <= '0; nl[k] <= '0; e1[k] <= '0; e2[k] <= '0; l1[k] <= '0; l2[k] <= '0;
-        mp[k] <= '0; mf[k] <= '0; ws[k] <= '0; wn[k] <= '0; cl[k] <= '0; ce[k] <= '0;
-        a0[k] <= '0; a1[k] <= '0; dst[k] <= '0; d0[k] <= '0; d1[k] <= '0;
-      end
+      pr_ok_q <= 1'b0; lo_ok_q <= 1'b0; cv_q <= 1'b0;
+      pr_q <= '0; gc_q <= '0; lo_q <= '0;
+      qa_q <= '0; q2_q <= '0; q3_q <= '0; qs_q <= '0; direct_q <= 1'b0;
+      centre_q <= '0; dst <= '0; d0 <= '0; d1 <= '0;
+      for (int k = 0; k < NB; k++) pv[k] <= '0;
     end else if (stop) begin
       st     <= S_IDLE;
       load_q <= '0;
@@ -283,20 +282,12 @@ module jiroa_deskew #(
           code    <= '0;
           load_q  <= '1;
           flag    <= '0;
-          found   <= '0;
-          pl      <= '0;
-          pp      <= '0;
-          rs      <= '0;
-          wv      <= '0;
-          cv      <= '0;
           av      <= '0;
+          a_seen  <= 1'b0;
+          dst     <= '0;
           um_seen <= 1'b0;
           g_seen  <= 1'b0;
           u_lo    <= '0;
-          u_hi    <= '0;
-          for (int k = 0; k < NB; k++) begin
-            ne[k] <= '0; nl[k] <= '0; mp[k] <= '0; mf[k] <= '0; dst[k] <= '0; cs[k] <= '0;
-          end
           wcnt    <= '0;
           st      <= S_SETTLE;
         end
@@ -312,50 +303,20 @@ module jiroa_deskew #(
           if (wcnt + 8'd1 >= words) st <= S_UPDATE;
           else                      wcnt <= wcnt + 1'b1;
         end
-        S_UPDATE: begin
-          for (int k = 0; k < NB; k++) begin
-            if (xp[k]) found[k] <= 1'b1;
-            // alive range and the first dead run inside it
-            if (xl[k]) begin
-              if (!av[k]) begin av[k] <= 1'b1; a0[k] <= c; end
-              a1[k] <= c;
-              if (dst[k] == 2'd1) dst[k] <= 2'd2;
-            end else begin
-              if (av[k] && dst[k] == 2'd0) begin dst[k] <= 2'd1; d0[k] <= c; end
-              if (dst[k] == 2'd1 || (av[k] && dst[k] == 2'd0)) d1[k] <= c;
-            end
-            // an early edge at c (after a failing code)
-            if (xp[k] && pl[k] && !pp[k]) begin
-              if (ne[k] == 2'd0) e1[k] <= c;
-              if (ne[k] == 2'd1) e2[k] <= c;
-              if (ne[k] != 2'd2) ne[k] <= ne[k] + 2'd1;
-              if (rs[k] && !cv[k]) begin          // the failing run began after a passing code
-                cv[k] <= 1'b1;
-                cl[k] <= cs[k] - 5'd1;
-                ce[k] <= c;
-              end
-            end
-            // a late edge at c - 1 (a failing code after a passing one)
-            if (xl[k] && !xp[k] && pl[k] && pp[k]) begin
-              if (nl[k] == 2'd0) l1[k] <= c - 5'd1;
-              if (nl[k] == 2'd1) l2[k] <= c - 5'd1;
-              if (nl[k] != 2'd2) nl[k] <= nl[k] + 2'd1;
-              if (rs[k] && (!wv[k] || c - cs[k] - 5'd1 > wn[k])) begin   // a whole passing run
-                wv[k] <= 1'b1;
-                ws[k] <= cs[k];
-                wn[k] <= c - cs[k] - 5'd1;
-              end
-            end
-            // the run's start and lengths
-            if (!same[k]) begin
-              cs[k] <= c;
-              rs[k] <= xl[k] && pl[k];
-            end
-            if (xp[k] && n[k] > mp[k])          mp[k] <= n[k];
-            if (xl[k] && !xp[k] && n[k] > mf[k])   mf[k] <= n[k];
+        S_UPDATE: begin   // code c's results shift in at the top: after code 31, bit c is code c
+          for (int k = 0; k < NB; k++) pv[k] <= {pass[k] && alv[k], pv[k][31:1]};
+          dv <= {|(av & ~alv), dv[31:1]};
+          av <= av | alv;
+          if (dst == 2'd0 && |(av & ~alv)) begin dst <= 2'd1; d0 <= c; d1 <= c; end
+          else if (dst == 2'd1) begin
+            if (|(av & ~alv)) d1  <= c;
+            else              dst <= 2'd2;
           end
-          pl   <= alv;
-          pp   <= alv & pass;
+          if (|alv) begin
+            if (!a_seen) a0 <= c;
+            a1     <= c;
+            a_seen <= 1'b1;
+          end
           wcnt <= '0;
           if (c == 5'd31) begin
             idx <= '0;
@@ -368,60 +329,80 @@ module jiroa_deskew #(
             st     <= S_SETTLE;
           end
         end
-        S_MEAS: begin  // the pair, the bounds and the smallest closure, one bit in 3 clocks
-          if (ph == 3'd0) begin
-            found_i <= found[idx]; ne_i <= ne[idx]; nl_i <= nl[idx];
-            e1_i <= e1[idx]; e2_i <= e2[idx]; l1_i <= l1[idx]; l2_i <= l2[idx];
-            mp_i <= mp[idx]; mf_i <= mf[idx]; cv_i <= cv[idx]; cl_i <= cl[idx]; ce_i <= ce[idx];
-            av_i <= av[idx]; a0_i <= a0[idx]; a1_i <= a1[idx];
-            ph   <= 3'd1;
-          end else if (ph == 3'd1) begin
-            pr_ok_q <= pr_ok; pr_q <= pr; lo_ok_q <= lo_ok; lo_q <= lo_b;
-            av_q <= av_i; span_q <= span; cv_q <= cv_i; gc_q <= gc;
-            ph   <= 3'd2;
-          end else begin
-            if (pr_ok_q && (!um_seen || pr_q > um)) begin um <= pr_q; um_seen <= 1'b1; end
-            if (lo_ok_q && lo_q > u_lo) u_lo <= lo_q;
-            if (av_q && span_q > u_hi)  u_hi <= span_q;
-            if (cv_q && (!g_seen || gc_q < g_min)) begin g_min <= gc_q; g_seen <= 1'b1; end
-            ph <= 3'd0;
-            if (idx == KW'(NB - 1)) begin
-              idx <= '0;
-              st  <= S_UH;
-            end else idx <= idx + 1'b1;
+        S_MEAS, S_PLACE: begin
+          if (ph == 3'd0) begin   // load bit idx and clear the record
+            sh    <= pv[idx];
+            dsh   <= dv;
+            sc    <= '0;
+            pl    <= 1'b0; pp <= 1'b0; rs <= 1'b0; cs <= '0;
+            found <= 1'b0; ne <= '0; nl <= '0; mp <= '0; mf <= '0; wv <= 1'b0; cv <= 1'b0;
+            ph    <= 3'd7;
+          end else if (ph == 3'd7) begin   // the scan, a code a clock
+            if (sc[5]) ph <= 3'd1;
+            else begin
+              if (xp) found <= 1'b1;
+              if (xp && pl && !pp) begin                // an early edge at cc
+                if (ne == 2'd0) e1 <= cc;
+                if (ne == 2'd1) e2 <= cc;
+                if (ne != 2'd2) ne <= ne + 2'd1;
+                if (rs && !cv) begin cv <= 1'b1; cl <= cs - 5'd1; ce <= cc; end   // a whole closure
+              end
+              if (xl && !xp && pl && pp) begin          // a late edge at cc - 1
+                if (nl == 2'd0) l1 <= cc - 5'd1;
+                if (nl == 2'd1) l2 <= cc - 5'd1;
+                if (nl != 2'd2) nl <= nl + 2'd1;
+                if (rs && !wv) begin wv <= 1'b1; ws <= cs; we <= cc - 5'd1; end  // a whole run
+              end
+              if (!same) begin cs <= cc; rs <= xl && pl; end
+              if (xp && n > mp)        mp <= n;
+              if (xl && !xp && n > mf) mf <= n;
+              pl  <= xl;
+              pp  <= xp;
+              sh  <= {1'b0, sh[31:1]};
+              dsh <= {1'b0, dsh[31:1]};
+              sc  <= sc + 6'd1;
+            end
+          end else if (st == S_MEAS) begin
+            if (ph == 3'd1) begin
+              pr_ok_q <= pr_ok; pr_q <= pr; lo_ok_q <= lo_ok; lo_q <= lo_b; cv_q <= cv; gc_q <= gc;
+              ph <= 3'd2;
+            end else begin
+              if (pr_ok_q && (!um_seen || pr_q > um)) begin um <= pr_q; um_seen <= 1'b1; end
+              if (lo_ok_q && lo_q > u_lo) u_lo <= lo_q;
+              if (cv_q && (!g_seen || gc_q < g_min)) begin g_min <= gc_q; g_seen <= 1'b1; end
+              ph <= 3'd0;
+              if (idx == KW'(NB - 1)) begin
+                idx  <= '0;
+                u_hi <= a1 - a0;
+                st   <= S_UH;
+              end else idx <= idx + 1'b1;
+            end
+          end else begin   // S_PLACE, bit idx's code; it loads in the clock after the last
+            case (ph)
+              3'd1: begin qa_q <= qa; direct_q <= direct; ph <= 3'd2; end
+              3'd2: begin q2_q <= qn; ph <= 3'd3; end
+              3'd3: begin q3_q <= qn; ph <= 3'd4; end
+              3'd4: begin qs_q <= qs; ph <= 3'd5; end
+              3'd5: begin centre_q <= centre; ph <= 3'd6; end
+              default: begin
+                code        <= found ? centre_q : FAIL_CODE;
+                load_q[idx] <= 1'b1;
+                flag[idx]   <= !found;
+                ph          <= 3'd0;
+                if (idx == KW'(NB - 1)) begin
+                  done <= 1'b1;
+                  st   <= S_IDLE;
+                end else idx <= idx + 1'b1;
+              end
+            endcase
           end
         end
         S_UH: begin   // 2 U: the pair (at least the lower bound), or the middle of the bounds
           if (um_seen)                    uh <= (u_lo > {1'b0, um}) ? {u_lo, 1'b0} : {1'b0, um, 1'b0};
           else if (u_lo >= {1'b0, u_hi})  uh <= {u_lo, 1'b0};
           else                            uh <= 7'(u_lo) + 7'(u_hi);
+          ph <= 3'd0;
           st <= S_PLACE;
-        end
-        S_PLACE: begin  // bit idx's code, in 7 clocks; it loads in the clock after the last
-          case (ph)
-            3'd0: begin
-              found_i <= found[idx]; wv_i <= wv[idx]; ws_i <= ws[idx]; wn_i <= wn[idx];
-              mf_i <= mf[idx]; cv_i <= cv[idx]; cl_i <= cl[idx]; ce_i <= ce[idx];
-              ne_i <= ne[idx]; nl_i <= nl[idx]; e1_i <= e1[idx]; l1_i <= l1[idx];
-              a0_i <= a0[idx]; a1_i <= a1[idx]; dst_i <= dst[idx]; d0_i <= d0[idx]; d1_i <= d1[idx];
-              ph   <= 3'd1;
-            end
-            3'd1: begin qa_q <= qa; direct_q <= direct; ph <= 3'd2; end
-            3'd2: begin q2_q <= qn; ph <= 3'd3; end
-            3'd3: begin q3_q <= qn; ph <= 3'd4; end
-            3'd4: begin qs_q <= qs; ph <= 3'd5; end
-            3'd5: begin centre_q <= centre; ph <= 3'd6; end
-            default: begin
-              code        <= found_i ? centre_q : FAIL_CODE;
-              load_q[idx] <= 1'b1;
-              flag[idx]   <= !found_i;
-              ph          <= 3'd0;
-              if (idx == KW'(NB - 1)) begin
-                done <= 1'b1;
-                st   <= S_IDLE;
-              end else idx <= idx + 1'b1;
-            end
-          endcase
         end
         default: st <= S_IDLE;
       endcase

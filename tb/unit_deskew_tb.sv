@@ -67,9 +67,10 @@ module unit_deskew_tb;
     check(dly[2] == 5'(e2), {name, "_bit2"}, $sformatf("code %0d, expected %0d", dly[2], e2));
     check(flag == ef, {name, "_flags"}, $sformatf("%b, expected %b", flag, ef));
     check(ui_codes == 6'(eu), {name, "_ui"}, $sformatf("%0d codes per UI, expected %0d", ui_codes, eu));
-    // every bit at once: 32 codes of (settle + 2 + words) clocks, then 3 clocks a bit to measure,
-    // one for U, 7 a bit to place, and the start clock
-    check(n == 32 * (1 + 2 + 3) + 3 * NB + 1 + 7 * NB + 1, {name, "_time"}, $sformatf("%0d clocks", n));
+    // every bit at once: 32 codes of (settle + 2 + words) clocks, then a scan of 33 clocks a bit
+    // and 3 to measure, one for U, a scan and 7 a bit to place, and the start clock
+    check(n == 32 * (1 + 2 + 3) + NB * (33 + 3) + 1 + NB * (33 + 7) + 1, {name, "_time"},
+          $sformatf("%0d clocks", n));
   endtask
 
   localparam logic [31:0] NONE = 32'h0, ALL = 32'hFFFF_FFFF;
@@ -100,21 +101,23 @@ module unit_deskew_tb;
     // bit 1 every code passing: the middle of the range, 15.5: 16; bit 2 an early edge alone (2):
     // 1.5 + 29 / 2 = 16
     sweep("lower_bound", span(0, 29), ALL, span(2, 31), NONE, NONE, NONE, 15, 16, 16, 3'b000, 0);
-    // Dead codes at either end: a failing run that ends at a dead code is no closure, a passing
-    // run that ends at one has no edge there. Bit 0 alive 0..19 (20..31 dead), a late edge 17;
-    // bit 1 alive 4..31, an early edge 6; bit 2 alive 0..29, closure 6..8 (G = 3). U_lo = 26 + 2 - 1
-    // = 27 (bit 1), U_hi = 29 (bit 2), U = 28. Bit 0: 17.5 - (28 - 3) / 2 = 5; bit 1: 5.5 + 12.5 =
-    // 18; bit 2 (5, 9): (14 - 28) / 2 < 0, so (14 + 28) / 2 = 21
-    sweep("dead_end", span(0, 17), span(6, 31), span(0, 5) | span(9, 29),
-          span(20, 31), span(0, 3), span(30, 31), 5, 18, 21, 3'b000, 0);
-    // Dead codes inside the range (10..14): every run touching them is cut. U_lo = 10 + 2 - 1 = 11,
-    // U_hi = 31, U = 21, no pair. Bit 0's closure 21..22 (20, 23): (43 - 21) / 2 = 11, a dead code:
-    // the nearer alive code, 9 (15 is 4 away); bit 1 (23, 26): (49 - 21) / 2 = 14: 15 (9 is 5
-    // away); bit 2 every alive code passing: the middle of 0..31, 16
-    sweep("dead_mid", span(0, 9) | span(15, 20) | span(23, 31), span(0, 9) | span(15, 23) | span(26, 31),
-          span(0, 9) | span(15, 31), span(10, 14), span(10, 14), span(10, 14), 9, 15, 16, 3'b000, 0);
+    // Dead codes at either end (0, 1 and 28..31 on every bit): the usable range is 2..27, a failing
+    // run that touches a dead code is no closure, a passing run that does has no edge there. Bit 0
+    // a late edge 17 (18..27 failing); bit 1 an early edge 6 (2..5 failing); bit 2 closure 6..8
+    // (G = 3). U_lo = 16 + 10 - 1 = 25 (bit 0) = U_hi = 27 - 2, so U = 25. Bit 0: 17.5 - (25 - 3) / 2
+    // = 6.5: 7; bit 1: 5.5 + 11 = 16.5: 17; bit 2 (5, 9): (14 - 25) / 2 lies below the range, so
+    // (14 + 25) / 2 = 19.5: 20
+    sweep("dead_end", span(2, 17), span(6, 27), span(2, 5) | span(9, 27),
+          span(0, 1) | span(28, 31), span(0, 1) | span(28, 31), span(0, 1) | span(28, 31), 7, 17, 20, 3'b000, 0);
+    // Dead codes inside the range (10..14), on bit 0 only: dead for every bit (bits 1 and 2 pass
+    // there), and every run touching them is cut. U_lo = 10 + 2 - 1 = 11, U_hi = 31, U = 21, no
+    // pair. Bit 0's closure 21..22 (20, 23): (43 - 21) / 2 = 11, a dead code: the nearer live code,
+    // 9 (15 is 4 away); bit 1 (23, 26): (49 - 21) / 2 = 14: 15 (9 is 5 away); bit 2 every live code
+    // passing: the middle of 0..31, 16
+    sweep("dead_mid", span(0, 9) | span(15, 20) | span(23, 31), span(0, 23) | span(26, 31), ALL,
+          span(10, 14), NONE, NONE, 9, 15, 16, 3'b000, 0);
     // No code passing (bit 0: flag, code 16), every code passing (bit 1: 16), every code dead (bit 2,
-    // a line that never moves: flag, 16)
+    // a line that never moves, which takes no part in the dead codes: flag, 16)
     sweep("none_every", NONE, ALL, NONE, NONE, NONE, ALL, 16, 16, 16, 3'b101, 0);
     // One passing code: bit 0 code 3 alone, a whole run: 3; bit 1 code 31 alone, an early edge with
     // W at its floor of one code: 31; bit 2 code 0 alone, a late edge: 0 (never the failing code
