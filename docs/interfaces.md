@@ -80,7 +80,8 @@ file missing a key. The model never reads a dead code's entries: at a dead code 
 never fire and hold their last decisions (the entries carry no CKD delay for the even one either), its
 worst margin is -inf, and the bit's decisions are not compared. The logic's deskew sees errors there
 (its PRBS checkers count a run of zeros longer than the sequence's as an error, so decisions frozen at
-zero do not pass) and never picks the code.
+zero do not pass) and sees that the decisions do not move (no slicer's decision changes: jiroa_ctrl's
+`moved`), so it takes the code as an end of the usable range, not as a wall, and never picks it.
 
 The channel is not in this file: the model reads the same RLGC description that writes
 `channel/pkg_channel.spice` (see model/README.md).
@@ -116,11 +117,14 @@ forwarded clock, a skew beyond the delay range, noise and jitter); its keys are 
   range flag; if the count is at most N/2 already at -15, it keeps -15 and raises the flag too. The
   result is the code that a linear search from -15 upwards would stop at (rtl/jiroa_offset_cal.sv).
 - **Deskew**, all bits at once, on a training pattern: every delay code 0..31 in turn, a fixed number
-  of words each, pass for a bit when its checker sees no bit error. Each bit's code is the middle of its
-  passing window; a window cut by an end of the range is completed one UI from the edge seen on its
-  other side, with the codes per UI that the loop measures from two early (or two late) edges of one
-  bit, or, where no bit shows such a pair, with assumed bounds (rtl/jiroa_deskew.sv,
-  docs/notes/logic-deskew-ui-measure.md). A flag when no code passes. The model's own best code
+  of words each, pass for a bit when its checker sees no bit error; a code whose data never moves
+  (a dead code) ends the usable range and is no wall. Each bit's code is the middle of its passing
+  window, found modulo one UI: a window cut by an end of the range is completed from the edge seen on
+  its other side, or the same eye is taken one UI over, with the codes per UI that the loop measures
+  from two early (or two late) edges of one bit, or, where no bit shows such a pair, the middle of
+  the bounds it can see: a bit's longest passing and failing runs below, the usable range (designed
+  to cover at least one UI) above (rtl/jiroa_deskew.sv, docs/notes/logic-deskew-ui-measure.md,
+  docs/notes/logic-deskew-perturbed-sets.md). A flag when no code passes. The model's own best code
   (`jm_best_dly`) is its passing code of the largest timing margin in the worst-case eye (the middle of
   the window in which both slicers' worst-case margin exceeds the sensitivity), not of the largest
   worst-case margin. A dead code (above) fails: its frozen decisions are errors.

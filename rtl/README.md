@@ -16,7 +16,7 @@ Names and ports follow `../shared/spec/blocks.md` (with the 5-bit delay code), c
 | `jiroa_seq` | jiroa_seq.sv | bring-up sequencer with a time-out on every wait |
 | `jiroa_prbs` | jiroa_prbs.sv | one PRBS7/PRBS31 generator (16 phases, one a bit), 16 self-synchronising checkers, saturating error counters, lock detectors |
 | `jiroa_offset_cal` | jiroa_offset_cal.sv | offset loop: successive-approximation trim search (5 trials a slicer) of the 16 even slicers together, then the 16 odd ones |
-| `jiroa_deskew` | jiroa_deskew.sv | delay loop: one sweep of the 32 codes on all 16 bits at once, each bit's edges kept; the codes per UI measured from them; each bit placed in the middle of its timing window |
+| `jiroa_deskew` | jiroa_deskew.sv | delay loop: one sweep of the 32 codes on all 16 bits at once, each bit's passing codes and the dead codes kept; the codes per UI measured from a pair of edges, else bounded; each bit placed in the middle of its timing window, modulo one UI |
 | `jiroa_regs` | jiroa_regs.sv | APB3 register block; holds every bit's trim and delay codes |
 | `jiroa_gearbox` | jiroa_gearbox.sv | 16 bits at 125 MHz to and from 8 bits at 250 MHz, per-bit word alignment (slip) on the training marker |
 
@@ -231,22 +231,80 @@ offsets (the linear search took up to 4,590; TO_OFFSET's default, 8192, covers i
 **Deskew** (`jiroa_deskew`), on PRBS7 from every transmitter (each bit its own phase of the
 sequence, so neighbours do not switch together): all 16 bits at once, every delay code 0..31 in
 turn loaded on every bit, DSK_SETTLE + 1 word clocks to settle (the checker resynchronises within 31
-bits after the sampling point slips by a bit), then DSK_WORDS word clocks judged: a code passes for a
-bit when that bit's own self-synchronising checker sees no error. Each bit keeps its first two
-early edges (a passing code after a failing one) and first two late edges as the sweep goes. Then,
-one bit a clock, the loop measures the codes per UI U (two early, or two late, edges of one bit, at
-least 21 codes apart: the largest over the bits) and the smallest closure, and places each bit in
-the middle of its passing window; a window cut by an end of the range is completed one UI from the
-edge seen on its other side, with the measured U, or where no bit shows a pair (the blocks bench's
-fits at tt, ss and ff: the codes per UI cannot be measured there, docs/notes/logic-deskew-ui-measure.md)
-with U_LO = 24 codes per UI for an unseen late wall and U_HI = 27 for an unseen early wall. No code
-passing raises the bit's DSK_FLAG and sets code 16. The rule and its cases are in the module's
-header and docs/interfaces.md. Codes run 0..31 once, with no wrap-around. Time: 32 × (DSK_SETTLE + 2 +
-DSK_WORDS) + 7 × 16 + 1 = 2,353 word clocks with the defaults (DSK_WORDS 64: with 32 the passing
-run's late edge sat one code wide of the 1e-12 window at ss; after the sweep each bit takes 3 clocks
-to measure and 4 to place, each step's arithmetic in a clock of its own for the slow corner's timing:
-docs/notes/flow-deskew-setup.md); TO_DESKEW's default, 24576, covers it. A bring-up from reset to
-MISSION takes about 3,710 word clocks on the model (3,630 before the steps were split; tb/README.md).
+bits after the sampling point slips by a bit), then DSK_WORDS word clocks judged. The rule (the
+module's header has it in full, tb/unit_deskew_tb.sv its known answers):
+- A code is *dead* where a bit whose data moved at an earlier code does not move (`moved`, from
+  jiroa_ctrl: no slicer's decision changes; the model's dead codes, whose clock does not toggle), and
+  so are the codes before the first and after the last code at which any bit moved (A0, A1). A dead
+  code is an end of the usable range, never a wall; a dead code seen on one bit is dead for every bit
+  (in the model all cells have the same dead codes). A live code *passes* for a bit when its own
+  self-synchronising checker sees no error, else it *fails*. A run that touches a dead code or an
+  end of the range is cut, a partial window, never an eye.
+- Each bit's passing codes and the dead codes are stored; one shared scanner reads each bit's codes,
+  a code a clock: its first two early and late edges, its longest passing and failing runs, its first
+  whole passing run and its first whole closure.
+- The codes per UI, U: from a pair of like edges of any bit (a failing and a passing run lie between
+  them; no distance is chosen), the largest over the bits; where no bit shows one (every bit one
+  closure: U is then not observable, docs/notes/logic-deskew-ui-measure.md), bounded:
+  U_lo = P + F - 1 (a bit's longest passing and failing runs, the largest over the bits) and
+  U_hi = A1 - A0 (the delay cell's range is designed to cover at least one UI), and taken in the
+  middle, (U_lo + U_hi) / 2; U_lo where the bounds meet. Nothing is assumed from a fit.
+- Each bit's code: the middle of a whole passing run; the middle of the range if every live code
+  passes; from a whole closure L..E, the eye before it at (L + E - U) / 2 or the same eye one UI over,
+  (L + E + U) / 2 (the gearbox's slip by one bit takes up the UI; ALIGN runs after DESKEW), the lower
+  one inside the range; from a lone early edge E, E - 1/2 + (U - G) / 2, from a lone late edge L,
+  L + 1/2 - (U - G) / 2, G the smallest whole closure over the bits. Halves up, within A0..A1, off a
+  dead run inside the range. No code passing raises the bit's DSK_FLAG and sets code 16.
+Time: 32 × (DSK_SETTLE + 2 + DSK_WORDS) + 16 × 36 + 1 + 16 × 40 + 1 = 3,458 word clocks with the
+defaults (DSK_WORDS 64: with 32 the passing run's late edge sat one code wide of the 1e-12 window at
+ss; the scanner takes 33 clocks a bit, twice, and each step's arithmetic has a clock of its own for
+the slow corner's timing: docs/notes/flow-deskew-setup.md); TO_DESKEW's default, 24576, covers it. A
+bring-up from reset to MISSION takes 4,809..4,812 word clocks on the model with benches/bus.case (the
+table below; 3,705 with the former deskew, whose per-bit records took more area:
+docs/notes/logic-deskew-record-area.md).
+
+**The deskew on perturbed delay cells (model, measured here).** Each corner's fit of the CI run of
+the main branch made while this was written (its `build/signoff/jiroa/spec/blocks/C/model/params.txt`,
+copied) and four copies of it:
+every entry of `dly_delay_s` and `dlyb_delay_s` (the cell's delay at each code, model/src/blocks.hpp
+DelayCell; the dead entries -1 kept) scaled by 0.8 and by 1.25, and `clk_ckd_delay_s` and
+`clk_ckdb_delay_s` (the clock path from the pad to the cells, ClockPath) both moved by -150 ps and
++150 ps. The logic trained on each (`build/tb/jiroa_tb +params=P +case=benches/bus.case +seed=1
++mission_bits=16000`), then the model's bathtub of every bit at its trained codes (`build/model/
+jiroa_model bathtub --params P --case benches/bus.case --bit K --dly D --trim-e E --trim-o O
+--jitter-rms 2e-12 --noise-rms 1e-3 --ber 1e-12`, as benches/jiroa_bench.py bathtub_figures runs it)
+and benches/meas.py `bathtub_walls` on both slicers; the copies and the driving script were scratch
+files, not kept. Each bit: trained code / the model's best code (`bit<k>_best_dly`), `*` where the
+trained instant is more than one code step from the best one modulo one UI (jiroa_tb's check);
+the worst margin at 1e-12 over the 16 bits and both slicers; the same at the model's best codes;
+word clocks from start to MISSION. Every bit trained without a flag and every mission PRBS31 test
+ran without error.
+
+| corner | set | bits 0..15: trained / best | worst margin (UI) | at the best codes | training |
+|---|---|---|---|---|---|
+| tt | fit | 23/22 25/25 24/23 23/23 25/25 25/24 24/23 23/22 24/24 23/22 24/23 25/25 26/25 22/22 25/25 24/24 | 0.396 (bit 2, even) | 0.418 | 4810 |
+| tt | delay x0.8 | 24/27* 2/31* 25/28* 25/28* 2/31* 1/30* 25/29* 24/28* 1/30* 24/27* 0/29* 2/31* 2/31* 24/27* 2/31* 0/29* | 0.305 (bit 8, even) | 0.426 | 4810 |
+| tt | delay x1.25 | 18/18 20/20 19/18 18/18 20/20 20/19 19/19 18/18 19/19 18/18 19/19 20/20 20/20 18/18 20/20 19/19 | 0.409 (bit 5, even) | 0.418 | 4810 |
+| tt | clock -150 ps | 4/30 7/6 5/31 5/31 7/6 7/6 5/31 4/30 6/5 4/30 5/5 7/6 7/7 4/30 7/6 6/5 | 0.395 (bit 5, even) | 0.417 | 4811 |
+| tt | clock +150 ps | 14/14 17/17 15/15 15/15 17/17 17/16 16/15 14/14 16/16 14/14 16/16 17/17 18/17 14/14 17/17 16/16 | 0.406 (bit 12, even) | 0.419 | 4810 |
+| ss | fit | 3/27 5/6 4/4 3/4 5/6 5/30 4/29 3/28 5/5 3/28 4/29 5/6 6/6 2/27 5/6 4/5 | 0.366 (bit 13, odd) | 0.405 | 4810 |
+| ss | delay x0.8 | 5/4 8/7 6/5 6/5 8/7 8/7 6/6 6/5 7/6 5/4 7/6 8/7 9/8 5/4 8/7 7/6 | 0.373 (bit 7, even) | 0.404 | 4810 |
+| ss | delay x1.25 | 3/3 5/5 3/22 3/22 5/24 4/23 3/22 3/3 4/23 3/3 4/4 5/5 5/24 22/3 5/24 4/4 | 0.386 (bit 6, odd) | 0.398 | 4809 |
+| ss | clock -150 ps | 11/10 13/13 12/11 11/11 13/13 13/12 12/11 11/11 12/12 11/10 12/12 13/13 14/13 11/10 13/13 12/12 | 0.382 (bit 12, even) | 0.400 | 4810 |
+| ss | clock +150 ps | 22/20* 24/22* 23/21* 22/21 24/22* 24/22* 23/21* 22/20* 23/22 22/20* 23/21* 24/22* 25/23* 22/20* 24/22* 23/21* | 0.329 (bit 2, even) | 0.400 | 4809 |
+| ff | fit | 8/8 11/11 9/9 9/9 11/11 10/11 9/10 8/9 10/10 8/8 10/10 11/11 11/12 8/8 11/11 10/10 | 0.418 (bit 12, odd) | 0.430 | 4811 |
+| ff | delay x0.8 | 12/10* 15/14 13/11* 13/11* 16/14* 15/13* 14/12* 13/11* 14/13 13/10* 14/12* 16/14* 16/15 12/10* 15/14 14/13 | 0.378 (bit 9, even) | 0.428 | 4811 |
+| ff | delay x1.25 | 5/29* 8/9 6/30* 6/30* 8/9 7/31* 6/30* 5/7* 7/31* 5/7* 6/8* 8/9 8/9 5/29* 8/9 7/8 | 0.365 (bit 10, odd) | 0.423 | 4811 |
+| ff | clock -150 ps | 17/17 20/20 18/18 17/18 20/20 20/19 18/18 17/17 19/19 17/17 18/18 20/20 21/20 16/17 20/20 19/19 | 0.411 (bit 12, even) | 0.429 | 4811 |
+| ff | clock +150 ps | 2/28* 4/31* 3/29* 3/0* 5/31* 4/2* 3/29* 2/28* 4/30* 2/28* 3/1* 4/31* 5/3* 2/28* 4/31* 4/1* | 0.358 (bit 3, even) | 0.434 | 4812 |
+
+Every set is at least 0.3 UI (the row `timing_margin_perturbed`); the fits' codes are within one
+code of the model's best instant, modulo one UI, at every bit. The two lowest: tt with the delay
+x0.8 (0.305: 33 codes per UI, more than the 31 the range holds, so U_hi is below U; every bit's one
+closure lies mid-range, where U_lo = 21 is far below too) and ss with the clock +150 ps (0.329: U_lo =
+24 is close to U = 25, the middle of the bounds, 27.5, is not). With the former rule (U_LO 24 and
+U_HI 27, chosen on the fits) the same sets gave 0.309 / 0.255 / 0.301 at worst at tt / ss / ff
+(docs/notes/logic-deskew-perturbed-sets.md).
 
 **PRBS** (`jiroa_prbs`): PRBS7 x^7 + x^6 + 1 and PRBS31 x^31 + x^28 + 1, 16 bits a word clock,
 bit 0 first. One generator; bit k sends x[n] xor x[n-k], the same sequence at another phase
@@ -262,10 +320,13 @@ deskew. A checker locks after 8 error-free words in a row and counts only while 
 
 ## Size
 
-`make rtl-lint` prints the Yosys generic cell count of `synth -top jiroa_ctrl` (14.5 k cells with
-the repairs of the loops' abort, the failure code and the down-counting time-out; 14.0 k before,
-of which 2355 flip-flops; build/rtl/synth_stat.txt; 13.6 k before the checkers' zero-run term, which adds
-a 31-input NOR a bit). Mapped by ABC to sky130_fd_sc_hd (tt Liberty) the 13.6 k version was about
-12.1 k cells and 0.119 mm² (a check run here, not part of the flow; not repeated since). The flip-flops are
+`make rtl-lint` prints the Yosys generic cell count of `synth -top jiroa_ctrl` (19.7 k cells with
+the deskew that stores each bit's passing codes, 18.1 k with the former one; 14.5 k with the repairs
+of the loops' abort, the failure code and the down-counting time-out; 14.0 k before, of which 2355
+flip-flops; build/rtl/synth_stat.txt; 13.6 k before the checkers' zero-run term, which adds a 31-input
+NOR a bit). Mapped by ABC to sky130_fd_sc_hd (tt Liberty, a check run here, not part of the flow) the
+13.6 k version was about 12.1 k cells and 0.119 mm²; jiroa_deskew alone is 0.042 mm² (907
+flip-flops) against 0.026 mm² for the former one, the whole logic 0.173 mm² against 0.157 mm²
+(docs/notes/logic-deskew-record-area.md). The flip-flops are
 mostly per-bit state that the 16 bits each need: the receive windows (47 bits a bit, for the slip and
 the PRBS31 checker), the transmit bytes, the codes, the error counters and the offset counters.

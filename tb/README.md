@@ -103,8 +103,8 @@ and 64,000 mission bits per bit; the case files are the bench's own in tests/cas
 | restart | restart, bit 7 | logic_restart.case | start with the loops skipped, abort, start during a running bring-up |
 | regs | regs | logic_nominal.case | the register test |
 | dead_codes | dead_codes | none | on `tests/cases/model_params_tt_dead.txt`: model_params_tt.txt with delay codes 10..14 dead (around the middle of every bit's passing run): the slicers hold at those codes, the logic must train elsewhere; run_logic.py also counts as a failure every bit whose trained code is dead |
-| fit_ff | dead_codes | logic_nominal.case | on `tests/cases/model_params_ff_fit.txt`, the ff fit of the blocks bench (a generated copy, its header says which run; 15..18 ps a code, 29.3 codes per UI): trained, flags, user words and mission tests; the delay codes not held to the model's best: no bit shows two edges one UI apart on this fit, so deskew completes each cut eye with its assumed U_HI = 27 codes per UI and lands up to two codes late (three bits two codes from the model's best; docs/notes/logic-deskew-ui-measure.md) |
-| fit_ss | dead_codes | logic_nominal.case | on `tests/cases/model_params_ss_fit.txt`, the ss fit (codes 30 and 31 dead, 19..21 ps a code): trained, flags, user words and mission tests; the delay codes not held to the model's best, since the dead codes end the passing run (docs/notes/logic-fit-ss-dead-codes.md) |
+| fit_ff | dead_codes | logic_nominal.case | on `tests/cases/model_params_ff_fit.txt`, the ff fit of the blocks bench (a generated copy, its header says which run; 15..18 ps a code, 29.3 codes per UI): trained, flags, user words and mission tests; the delay codes not held to the model's best (the check was chosen when deskew assumed the codes per UI; with the present deskew, which bounds them, the check `nominal` passes on this file too: every bit within one code step, tried here with jiroa_tb `+check=nominal`) |
+| fit_ss | dead_codes | logic_nominal.case | on `tests/cases/model_params_ss_fit.txt`, the ss fit (codes 30 and 31 dead, 19..21 ps a code): trained, flags, user words and mission tests; the delay codes not held to the model's best (chosen when the dead codes ended the passing run like an eye's edge, docs/notes/logic-fit-ss-dead-codes.md; the present deskew takes them as the end of the range, and the check `nominal` passes on this file too, tried here with jiroa_tb `+check=nominal`) |
 | unit_prbs, unit_deskew, unit_offset, unit_gearbox | | | the unit benches (below) |
 | reset | | | Icarus reset test |
 
@@ -121,7 +121,7 @@ Each prints `check NAME: PASS|FAIL`, then `unit_checks = N` and `unit_failures =
 | bench | block | known answers |
 |---|---|---|
 | unit_prbs | jiroa_prbs | PRBS7 keeps x[n] = x[n-7] ^ x[n-6] on bits 0 and 1, repeats every 127 bits from the first word with 64 ones a period, bits 0 and 1 differ; PRBS31 keeps x[n] = x[n-31] ^ x[n-28] and breaks the PRBS7 recurrence, about half ones; the checker, fed bit 0's stream 5 bits late, locks, counts 0 in 200 clean words, counts one flipped line bit as 1 or 2 (PRBS7) or 2 or 3 (PRBS31) errored words, clears, saturates at 0xFFFF and stays; an all-zero line (frozen decisions, which keep both recurrences) errs in every word and never locks, for PRBS7 and PRBS31 |
-| unit_deskew | jiroa_deskew | tables of passing codes (three bits swept at once) with their codes and the codes per UI measured: two early edges of one bit 25 codes apart (U = 25), a window 2..20 (11), eyes cut by both ends placed one UI from the edge seen (27, and the window before: 10); no pair (U_LO 24 and U_HI 27 taken, ui_codes 0): an ff-like cut eye (9), no pass (flag, 16), every code (16); a single late edge (7) and a single early edge (16) with the smallest closure seen; dead codes at the range's end (late edges 17 apart, less than U_MIN: no UI), one code alone (3), one code at 31 (31); two late edges 25 apart (U = 25); the sweep's length in clocks (32 codes, then a clock a bit to measure and one to place) |
+| unit_deskew | jiroa_deskew | tables of passing and dead codes (three bits swept at once), the codes chosen, the flags and the codes per UI measured, each worked by hand in the bench's comments: a pair of early edges (U = 25: a whole run 2..20 gives 11, a closure's eye before it 2, another 10) and of late edges (U = 25: 18, a closure's eye one UI over 25, 15); no pair, the bounds (U_lo 23, U_hi 31, U 27, ui_codes 0: 9, 25, 2); bounds that meet (U 31: a lone late edge 15, every code passing 16, a lone early edge 16); dead codes at both ends (range 2..27: a late edge 7, an early edge 17, a closure 20); dead codes inside the range on one bit only (dead for all: 9 and 15 beside them, every live code passing 16); no code passing and every code dead (flag, 16), every code passing (16); one passing code (3, 31, 0: never the failing code beside it); the sweep's length in clocks every time (32 codes, then a scan of 33 clocks and 3 a bit to measure, one for U, a scan and 7 a bit to place) |
 | unit_offset | jiroa_offset_cal | model slicers with known trip indices read from the pins as docs/interfaces.md defines them: the successive-approximation search ends at the trip (-4, 7, 0, 15, -14, 2); at -15 or below it keeps -15 with the flag, above +15 it keeps +15 with the flag; exactly N/2 ones (10 of 20) ends at that index, 15 of 20 does not; at most 5 codes tried a slicer, and the search's length in clocks |
 | unit_gearbox | jiroa_gearbox | loopback with 5, 12 and 0 bits of delay: low byte then high byte of each word; every bit aligned on the marker and rx_word the words sent, in order; a line stuck at ones and a frozen 0x55 byte never align while another bit does; a written slip moves rx_word by one bit; the loose search (ALIVE) aligns lines whose bit after each edge is random (a sampling point at the eye's edge), within one bit of the clean slip, and never a stuck line |
 

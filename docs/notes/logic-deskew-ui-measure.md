@@ -68,3 +68,8 @@ pair, so with that cell the placement rests on U_LO and U_HI alone; they would h
 **What would measure U.** A delay range of at least one UI plus the widest closure-to-edge distance
 (about 2 UI with the closures mid-range), or a reference delay of known length in codes (a replica
 delay line locked to the clock). Neither is in the cells.
+
+**Later.** U_LO and U_HI, chosen on these fits, are gone: where no bit shows a pair the deskew now
+takes U in the middle of bounds it sees (a bit's longest passing and failing runs below, the usable
+range above), and dead codes end the range instead of acting as walls
+(docs/notes/logic-deskew-perturbed-sets.md, rtl/jiroa_deskew.sv).
