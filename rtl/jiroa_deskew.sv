@@ -71,8 +71,8 @@
 // rounded to the nearer code (halves up), within A0..A1; a code inside the first dead run within
 // the range moves to the nearer live code beside it (the lower on a tie). FAIL_CODE and the flag
 // when no code passed.
-// Time: 32 * (settle + 2 + words) + NB * (SCAN + 3) + 1 + NB * (SCAN + 7) + 1 word clocks from the
-// start, SCAN = 33 (3,458 with the defaults, settle 4 and words 64): the scanner takes a code a
+// Time: 32 * (settle + 2 + words) + NB * (SCAN + 3) + 2 + NB * (SCAN + 9) + 1 word clocks from the
+// start, SCAN = 33 (3,491 with the defaults, settle 4 and words 64): the scanner takes a code a
 // clock, and each step's choice of a bit and its arithmetic fall in clocks of their own, so that the
 // slow corner's 8 ns word clock holds them (docs/notes/flow-deskew-setup.md).
 module jiroa_deskew #(
@@ -141,7 +141,7 @@ module jiroa_deskew #(
 
   // ---- the globals
   logic [KW-1:0] idx;               // the bit measured or placed
-  logic [2:0]    ph;
+  logic [3:0]    ph;                // step within a bit: 0 load, 15 scan, then 1, 2, ...
   logic [4:0]    um;                // the largest pair
   logic          um_seen;
   logic [5:0]    u_lo;              // lower bound of U
@@ -149,6 +149,8 @@ module jiroa_deskew #(
   logic [4:0]    g_min;             // smallest whole closure
   logic          g_seen;
   logic [6:0]    uh;                // 2 U, the codes per UI taken (half codes)
+  logic signed [9:0] lp, kk;        // 4 A0 + 2 U and 4 A0 + 4 A1 + 2 U (quarter codes), from uh
+  logic [5:0]    dd;                // D0 + D1
 
   assign busy     = (st != S_IDLE);
   assign ui_codes = um_seen ? {1'b0, um} : 6'd0;
@@ -183,43 +185,49 @@ module jiroa_deskew #(
     lo4    = sx({2'b00, a0}) * 10'sd4;
     hi4    = sx({2'b00, a1}) * 10'sd4;
   end
-  // ph 1: the first candidate; w2 the eye's width U - G (half codes), at least one code, so that
-  // the centre never lies beyond the edge it is placed from
+  // ph 1: w2, the eye's width U - G (half codes), at least one code, so that the centre never lies
+  // beyond the edge it is placed from
+  logic signed [9:0] w2_q;
   always_comb begin
     g_use  = g_seen ? {1'b0, g_min} : mf;
     w2     = sx(uh) - sx({1'b0, g_use}) * 10'sd2;
     if (w2 < 10'sd2) w2 = 10'sd2;
     direct = wv || (mf == 6'd0) || !cv;
+  end
+  // ph 2: the first candidate
+  always_comb begin
     if (wv)              qa = (sx({2'b00, ws}) + sx({2'b00, we})) * 10'sd2;
     else if (mf == 6'd0) qa = (sx({2'b00, a0}) + sx({2'b00, a1})) * 10'sd2;
     else if (cv)         qa = (sx({2'b00, cl}) + sx({2'b00, ce})) * 10'sd2 - sx(uh);
-    else if (ne != 2'd0) qa = sx({2'b00, e1}) * 10'sd4 - 10'sd2 + w2;
-    else                 qa = sx({2'b00, l1}) * 10'sd4 + 10'sd2 - w2;
+    else if (ne != 2'd0) qa = sx({2'b00, e1}) * 10'sd4 - 10'sd2 + w2_q;
+    else                 qa = sx({2'b00, l1}) * 10'sd4 + 10'sd2 - w2_q;
   end
-  // ph 2 and ph 3: two steps of one UI each towards the lowest candidate at or above A0
+  // ph 3 and ph 4: two steps of one UI each towards the lowest candidate at or above A0
+  // (q - 2 U >= 4 A0 is q >= lp)
   logic signed [9:0] qstep_in;
-  assign qstep_in = (ph == 3'd2) ? qa_q : q2_q;
+  assign qstep_in = (ph == 4'd3) ? qa_q : q2_q;
   always_comb begin
-    if (direct_q)                      qn = qstep_in;
-    else if (qstep_in - period >= lo4) qn = qstep_in - period;
-    else if (qstep_in < lo4)           qn = qstep_in + period;
-    else                               qn = qstep_in;
+    if (direct_q)            qn = qstep_in;
+    else if (qstep_in >= lp) qn = qstep_in - period;
+    else if (qstep_in < lo4) qn = qstep_in + period;
+    else                     qn = qstep_in;
   end
-  // ph 4: that candidate if it lies in the range; else the nearer end (the candidate before it lies
-  // below A0); then within A0..A1
+  // ph 5: that candidate if it lies in the range; else the nearer end, the candidate before it
+  // lying below A0 (4 A0 - (q - 2 U) <= q - 4 A1 is 2 q >= kk); then within A0..A1
   always_comb begin
-    qs = q3_q;
-    if (!direct_q && qs > hi4) qs = (lo4 - (qs - period) <= qs - hi4) ? lo4 : hi4;
-    if (qs < lo4) qs = lo4;
-    if (qs > hi4) qs = hi4;
+    if (!direct_q && q3_q > hi4) qs = (q3_q + q3_q >= kk) ? lo4 : hi4;
+    else if (q3_q < lo4)         qs = lo4;
+    else if (q3_q > hi4)         qs = hi4;
+    else                         qs = q3_q;
   end
-  // ph 5: to the nearer code (halves up), then off the dead run, to the nearer side
-  logic [4:0] cr, centre, centre_q;
+  // ph 6: to the nearer code (halves up); ph 7: off the dead run, to the nearer side
+  // (cr - (D0 - 1) <= (D1 + 1) - cr is 2 cr <= D0 + D1)
+  logic [4:0] cr, cr_q, centre, centre_q;
+  assign cr = 5'((qs_q + 10'sd2) >>> 2);
   always_comb begin
-    cr     = 5'((qs_q + 10'sd2) >>> 2);
-    centre = cr;
-    if (dst == 2'd2 && cr >= d0 && cr <= d1)
-      centre = (cr - (d0 - 5'd1) <= (d1 + 5'd1) - cr) ? d0 - 5'd1 : d1 + 5'd1;
+    centre = cr_q;
+    if (dst == 2'd2 && cr_q >= d0 && cr_q <= d1)
+      centre = ({1'b0, cr_q} + {1'b0, cr_q} <= dd) ? d0 - 5'd1 : d1 + 5'd1;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -266,7 +274,8 @@ module jiroa_deskew #(
       pr_ok_q <= 1'b0; lo_ok_q <= 1'b0; cv_q <= 1'b0;
       pr_q <= '0; gc_q <= '0; lo_q <= '0;
       qa_q <= '0; q2_q <= '0; q3_q <= '0; qs_q <= '0; direct_q <= 1'b0;
-      centre_q <= '0; dst <= '0; d0 <= '0; d1 <= '0;
+      centre_q <= '0; cr_q <= '0; w2_q <= '0; lp <= '0; kk <= '0; dd <= '0;
+      dst <= '0; d0 <= '0; d1 <= '0;
       for (int k = 0; k < NB; k++) pv[k] <= '0;
     end else if (stop) begin
       st     <= S_IDLE;
@@ -330,15 +339,15 @@ module jiroa_deskew #(
           end
         end
         S_MEAS, S_PLACE: begin
-          if (ph == 3'd0) begin   // load bit idx and clear the record
+          if (ph == 4'd0) begin   // load bit idx and clear the record
             sh    <= pv[idx];
             dsh   <= dv;
             sc    <= '0;
             pl    <= 1'b0; pp <= 1'b0; rs <= 1'b0; cs <= '0;
             found <= 1'b0; ne <= '0; nl <= '0; mp <= '0; mf <= '0; wv <= 1'b0; cv <= 1'b0;
-            ph    <= 3'd7;
-          end else if (ph == 3'd7) begin   // the scan, a code a clock
-            if (sc[5]) ph <= 3'd1;
+            ph    <= 4'd15;
+          end else if (ph == 4'd15) begin   // the scan, a code a clock
+            if (sc[5]) ph <= 4'd1;
             else begin
               if (xp) found <= 1'b1;
               if (xp && pl && !pp) begin                // an early edge at cc
@@ -363,14 +372,14 @@ module jiroa_deskew #(
               sc  <= sc + 6'd1;
             end
           end else if (st == S_MEAS) begin
-            if (ph == 3'd1) begin
+            if (ph == 4'd1) begin
               pr_ok_q <= pr_ok; pr_q <= pr; lo_ok_q <= lo_ok; lo_q <= lo_b; cv_q <= cv; gc_q <= gc;
-              ph <= 3'd2;
+              ph <= 4'd2;
             end else begin
               if (pr_ok_q && (!um_seen || pr_q > um)) begin um <= pr_q; um_seen <= 1'b1; end
               if (lo_ok_q && lo_q > u_lo) u_lo <= lo_q;
               if (cv_q && (!g_seen || gc_q < g_min)) begin g_min <= gc_q; g_seen <= 1'b1; end
-              ph <= 3'd0;
+              ph <= 4'd0;
               if (idx == KW'(NB - 1)) begin
                 idx  <= '0;
                 u_hi <= a1 - a0;
@@ -379,16 +388,18 @@ module jiroa_deskew #(
             end
           end else begin   // S_PLACE, bit idx's code; it loads in the clock after the last
             case (ph)
-              3'd1: begin qa_q <= qa; direct_q <= direct; ph <= 3'd2; end
-              3'd2: begin q2_q <= qn; ph <= 3'd3; end
-              3'd3: begin q3_q <= qn; ph <= 3'd4; end
-              3'd4: begin qs_q <= qs; ph <= 3'd5; end
-              3'd5: begin centre_q <= centre; ph <= 3'd6; end
+              4'd1: begin w2_q <= w2; direct_q <= direct; ph <= 4'd2; end
+              4'd2: begin qa_q <= qa; ph <= 4'd3; end
+              4'd3: begin q2_q <= qn; ph <= 4'd4; end
+              4'd4: begin q3_q <= qn; ph <= 4'd5; end
+              4'd5: begin qs_q <= qs; ph <= 4'd6; end
+              4'd6: begin cr_q <= cr; ph <= 4'd7; end
+              4'd7: begin centre_q <= centre; ph <= 4'd8; end
               default: begin
                 code        <= found ? centre_q : FAIL_CODE;
                 load_q[idx] <= 1'b1;
                 flag[idx]   <= !found;
-                ph          <= 3'd0;
+                ph          <= 4'd0;
                 if (idx == KW'(NB - 1)) begin
                   done <= 1'b1;
                   st   <= S_IDLE;
@@ -398,11 +409,18 @@ module jiroa_deskew #(
           end
         end
         S_UH: begin   // 2 U: the pair (at least the lower bound), or the middle of the bounds
-          if (um_seen)                    uh <= (u_lo > {1'b0, um}) ? {u_lo, 1'b0} : {1'b0, um, 1'b0};
-          else if (u_lo >= {1'b0, u_hi})  uh <= {u_lo, 1'b0};
-          else                            uh <= 7'(u_lo) + 7'(u_hi);
-          ph <= 3'd0;
-          st <= S_PLACE;
+          if (ph == 4'd0) begin
+            if (um_seen)                    uh <= (u_lo > {1'b0, um}) ? {u_lo, 1'b0} : {1'b0, um, 1'b0};
+            else if (u_lo >= {1'b0, u_hi})  uh <= {u_lo, 1'b0};
+            else                            uh <= 7'(u_lo) + 7'(u_hi);
+            dd <= {1'b0, d0} + {1'b0, d1};
+            ph <= 4'd1;
+          end else begin   // the sums the place steps compare with
+            lp <= lo4 + period;
+            kk <= lo4 + hi4 + period;
+            ph <= 4'd0;
+            st <= S_PLACE;
+          end
         end
         default: st <= S_IDLE;
       endcase

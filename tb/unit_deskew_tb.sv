@@ -68,8 +68,8 @@ module unit_deskew_tb;
     check(flag == ef, {name, "_flags"}, $sformatf("%b, expected %b", flag, ef));
     check(ui_codes == 6'(eu), {name, "_ui"}, $sformatf("%0d codes per UI, expected %0d", ui_codes, eu));
     // every bit at once: 32 codes of (settle + 2 + words) clocks, then a scan of 33 clocks a bit
-    // and 3 to measure, one for U, a scan and 7 a bit to place, and the start clock
-    check(n == 32 * (1 + 2 + 3) + NB * (33 + 3) + 1 + NB * (33 + 7) + 1, {name, "_time"},
+    // and 3 to measure, two for U, a scan and 9 a bit to place, and the start clock
+    check(n == 32 * (1 + 2 + 3) + NB * (33 + 3) + 2 + NB * (33 + 9) + 1, {name, "_time"},
           $sformatf("%0d clocks", n));
   endtask
 
