@@ -255,13 +255,13 @@ module's header has it in full, tb/unit_deskew_tb.sv its known answers):
   one inside the range; from a lone early edge E, E - 1/2 + (U - G) / 2, from a lone late edge L,
   L + 1/2 - (U - G) / 2, G the smallest whole closure over the bits. Halves up, within A0..A1, off a
   dead run inside the range. No code passing raises the bit's DSK_FLAG and sets code 16.
-Time: 32 × (DSK_SETTLE + 2 + DSK_WORDS) + 16 × 36 + 1 + 16 × 40 + 1 = 3,458 word clocks with the
+Time: 32 × (DSK_SETTLE + 2 + DSK_WORDS) + 16 × 36 + 2 + 16 × 42 + 1 = 3,491 word clocks with the
 defaults (DSK_WORDS 64: with 32 the passing run's late edge sat one code wide of the 1e-12 window at
 ss; the scanner takes 33 clocks a bit, twice, and each step's arithmetic has a clock of its own for
 the slow corner's timing: docs/notes/flow-deskew-setup.md); TO_DESKEW's default, 24576, covers it. A
-bring-up from reset to MISSION takes 4,809..4,812 word clocks on the model with benches/bus.case (the
-table below; 3,705 with the former deskew, whose per-bit records took more area:
-docs/notes/logic-deskew-record-area.md).
+bring-up from reset to MISSION takes 4,842..4,845 word clocks on the model with benches/bus.case (the
+table below; 3,705 with the former deskew; the scan costs time where per-bit records would have cost
+area: docs/notes/logic-deskew-record-area.md).
 
 **The deskew on perturbed delay cells (model, measured here).** Each corner's fit of the CI run of
 the main branch made while this was written (its `build/signoff/jiroa/spec/blocks/C/model/params.txt`,
@@ -282,21 +282,21 @@ ran without error.
 
 | corner | set | bits 0..15: trained / best | worst margin (UI) | at the best codes | training |
 |---|---|---|---|---|---|
-| tt | fit | 23/22 25/25 24/23 23/23 25/25 25/24 24/23 23/22 24/24 23/22 24/23 25/25 26/25 22/22 25/25 24/24 | 0.396 (bit 2, even) | 0.418 | 4810 |
-| tt | delay x0.8 | 24/27* 2/31* 25/28* 25/28* 2/31* 1/30* 25/29* 24/28* 1/30* 24/27* 0/29* 2/31* 2/31* 24/27* 2/31* 0/29* | 0.305 (bit 8, even) | 0.426 | 4810 |
-| tt | delay x1.25 | 18/18 20/20 19/18 18/18 20/20 20/19 19/19 18/18 19/19 18/18 19/19 20/20 20/20 18/18 20/20 19/19 | 0.409 (bit 5, even) | 0.418 | 4810 |
-| tt | clock -150 ps | 4/30 7/6 5/31 5/31 7/6 7/6 5/31 4/30 6/5 4/30 5/5 7/6 7/7 4/30 7/6 6/5 | 0.395 (bit 5, even) | 0.417 | 4811 |
-| tt | clock +150 ps | 14/14 17/17 15/15 15/15 17/17 17/16 16/15 14/14 16/16 14/14 16/16 17/17 18/17 14/14 17/17 16/16 | 0.406 (bit 12, even) | 0.419 | 4810 |
-| ss | fit | 3/27 5/6 4/4 3/4 5/6 5/30 4/29 3/28 5/5 3/28 4/29 5/6 6/6 2/27 5/6 4/5 | 0.366 (bit 13, odd) | 0.405 | 4810 |
-| ss | delay x0.8 | 5/4 8/7 6/5 6/5 8/7 8/7 6/6 6/5 7/6 5/4 7/6 8/7 9/8 5/4 8/7 7/6 | 0.373 (bit 7, even) | 0.404 | 4810 |
-| ss | delay x1.25 | 3/3 5/5 3/22 3/22 5/24 4/23 3/22 3/3 4/23 3/3 4/4 5/5 5/24 22/3 5/24 4/4 | 0.386 (bit 6, odd) | 0.398 | 4809 |
-| ss | clock -150 ps | 11/10 13/13 12/11 11/11 13/13 13/12 12/11 11/11 12/12 11/10 12/12 13/13 14/13 11/10 13/13 12/12 | 0.382 (bit 12, even) | 0.400 | 4810 |
-| ss | clock +150 ps | 22/20* 24/22* 23/21* 22/21 24/22* 24/22* 23/21* 22/20* 23/22 22/20* 23/21* 24/22* 25/23* 22/20* 24/22* 23/21* | 0.329 (bit 2, even) | 0.400 | 4809 |
-| ff | fit | 8/8 11/11 9/9 9/9 11/11 10/11 9/10 8/9 10/10 8/8 10/10 11/11 11/12 8/8 11/11 10/10 | 0.418 (bit 12, odd) | 0.430 | 4811 |
-| ff | delay x0.8 | 12/10* 15/14 13/11* 13/11* 16/14* 15/13* 14/12* 13/11* 14/13 13/10* 14/12* 16/14* 16/15 12/10* 15/14 14/13 | 0.378 (bit 9, even) | 0.428 | 4811 |
-| ff | delay x1.25 | 5/29* 8/9 6/30* 6/30* 8/9 7/31* 6/30* 5/7* 7/31* 5/7* 6/8* 8/9 8/9 5/29* 8/9 7/8 | 0.365 (bit 10, odd) | 0.423 | 4811 |
-| ff | clock -150 ps | 17/17 20/20 18/18 17/18 20/20 20/19 18/18 17/17 19/19 17/17 18/18 20/20 21/20 16/17 20/20 19/19 | 0.411 (bit 12, even) | 0.429 | 4811 |
-| ff | clock +150 ps | 2/28* 4/31* 3/29* 3/0* 5/31* 4/2* 3/29* 2/28* 4/30* 2/28* 3/1* 4/31* 5/3* 2/28* 4/31* 4/1* | 0.358 (bit 3, even) | 0.434 | 4812 |
+| tt | fit | 23/22 25/25 24/23 23/23 25/25 25/24 24/23 23/22 24/24 23/22 24/23 25/25 26/25 22/22 25/25 24/24 | 0.396 (bit 2, even) | 0.418 | 4843 |
+| tt | delay x0.8 | 24/27* 2/31* 25/28* 25/28* 2/31* 1/30* 25/29* 24/28* 1/30* 24/27* 0/29* 2/31* 2/31* 24/27* 2/31* 0/29* | 0.305 (bit 8, even) | 0.426 | 4843 |
+| tt | delay x1.25 | 18/18 20/20 19/18 18/18 20/20 20/19 19/19 18/18 19/19 18/18 19/19 20/20 20/20 18/18 20/20 19/19 | 0.409 (bit 5, even) | 0.418 | 4843 |
+| tt | clock -150 ps | 4/30 7/6 5/31 5/31 7/6 7/6 5/31 4/30 6/5 4/30 5/5 7/6 7/7 4/30 7/6 6/5 | 0.395 (bit 5, even) | 0.417 | 4844 |
+| tt | clock +150 ps | 14/14 17/17 15/15 15/15 17/17 17/16 16/15 14/14 16/16 14/14 16/16 17/17 18/17 14/14 17/17 16/16 | 0.406 (bit 12, even) | 0.419 | 4843 |
+| ss | fit | 3/27 5/6 4/4 3/4 5/6 5/30 4/29 3/28 5/5 3/28 4/29 5/6 6/6 2/27 5/6 4/5 | 0.366 (bit 13, odd) | 0.405 | 4843 |
+| ss | delay x0.8 | 5/4 8/7 6/5 6/5 8/7 8/7 6/6 6/5 7/6 5/4 7/6 8/7 9/8 5/4 8/7 7/6 | 0.373 (bit 7, even) | 0.404 | 4843 |
+| ss | delay x1.25 | 3/3 5/5 3/22 3/22 5/24 4/23 3/22 3/3 4/23 3/3 4/4 5/5 5/24 22/3 5/24 4/4 | 0.386 (bit 6, odd) | 0.398 | 4842 |
+| ss | clock -150 ps | 11/10 13/13 12/11 11/11 13/13 13/12 12/11 11/11 12/12 11/10 12/12 13/13 14/13 11/10 13/13 12/12 | 0.382 (bit 12, even) | 0.400 | 4843 |
+| ss | clock +150 ps | 22/20* 24/22* 23/21* 22/21 24/22* 24/22* 23/21* 22/20* 23/22 22/20* 23/21* 24/22* 25/23* 22/20* 24/22* 23/21* | 0.329 (bit 2, even) | 0.400 | 4842 |
+| ff | fit | 8/8 11/11 9/9 9/9 11/11 10/11 9/10 8/9 10/10 8/8 10/10 11/11 11/12 8/8 11/11 10/10 | 0.418 (bit 12, odd) | 0.430 | 4844 |
+| ff | delay x0.8 | 12/10* 15/14 13/11* 13/11* 16/14* 15/13* 14/12* 13/11* 14/13 13/10* 14/12* 16/14* 16/15 12/10* 15/14 14/13 | 0.378 (bit 9, even) | 0.428 | 4844 |
+| ff | delay x1.25 | 5/29* 8/9 6/30* 6/30* 8/9 7/31* 6/30* 5/7* 7/31* 5/7* 6/8* 8/9 8/9 5/29* 8/9 7/8 | 0.365 (bit 10, odd) | 0.423 | 4844 |
+| ff | clock -150 ps | 17/17 20/20 18/18 17/18 20/20 20/19 18/18 17/17 19/19 17/17 18/18 20/20 21/20 16/17 20/20 19/19 | 0.411 (bit 12, even) | 0.429 | 4844 |
+| ff | clock +150 ps | 2/28* 4/31* 3/29* 3/0* 5/31* 4/2* 3/29* 2/28* 4/30* 2/28* 3/1* 4/31* 5/3* 2/28* 4/31* 4/1* | 0.358 (bit 3, even) | 0.434 | 4845 |
 
 Every set is at least 0.3 UI (the row `timing_margin_perturbed`); the fits' codes are within one
 code of the model's best instant, modulo one UI, at every bit. The two lowest: tt with the delay
@@ -325,8 +325,8 @@ the deskew that stores each bit's passing codes, 18.1 k with the former one; 14.
 of the loops' abort, the failure code and the down-counting time-out; 14.0 k before, of which 2355
 flip-flops; build/rtl/synth_stat.txt; 13.6 k before the checkers' zero-run term, which adds a 31-input
 NOR a bit). Mapped by ABC to sky130_fd_sc_hd (tt Liberty, a check run here, not part of the flow) the
-13.6 k version was about 12.1 k cells and 0.119 mm²; jiroa_deskew alone is 0.042 mm² (907
-flip-flops) against 0.026 mm² for the former one, the whole logic 0.173 mm² against 0.157 mm²
+13.6 k version was about 12.1 k cells and 0.119 mm²; jiroa_deskew alone is 0.043 mm² (941
+flip-flops) against 0.026 mm² for the former one, the whole logic 0.175 mm² against 0.157 mm²
 (docs/notes/logic-deskew-record-area.md). The flip-flops are
 mostly per-bit state that the 16 bits each need: the receive windows (47 bits a bit, for the slip and
 the PRBS31 checker), the transmit bytes, the codes, the error counters and the offset counters.
