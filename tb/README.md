@@ -121,7 +121,7 @@ Each prints `check NAME: PASS|FAIL`, then `unit_checks = N` and `unit_failures =
 | bench | block | known answers |
 |---|---|---|
 | unit_prbs | jiroa_prbs | PRBS7 keeps x[n] = x[n-7] ^ x[n-6] on bits 0 and 1, repeats every 127 bits from the first word with 64 ones a period, bits 0 and 1 differ; PRBS31 keeps x[n] = x[n-31] ^ x[n-28] and breaks the PRBS7 recurrence, about half ones; the checker, fed bit 0's stream 5 bits late, locks, counts 0 in 200 clean words, counts one flipped line bit as 1 or 2 (PRBS7) or 2 or 3 (PRBS31) errored words, clears, saturates at 0xFFFF and stays; an all-zero line (frozen decisions, which keep both recurrences) errs in every word and never locks, for PRBS7 and PRBS31 |
-| unit_deskew | jiroa_deskew | tables of passing and dead codes (three bits swept at once), the codes chosen, the flags and the codes per UI measured, each worked by hand in the bench's comments: a pair of early edges (U = 25: a whole run 2..20 gives 11, a closure's eye before it 2, another 10) and of late edges (U = 25: 18, a closure's eye one UI over 25, 15); no pair, the bounds (U_lo 23, U_hi 31, U 27, ui_codes 0: 9, 25, 2); bounds that meet (U 31: a lone late edge 15, every code passing 16, a lone early edge 16); dead codes at both ends (range 2..27: a late edge 7, an early edge 17, a closure 20); dead codes inside the range on one bit only (dead for all: 9 and 15 beside them, every live code passing 16); no code passing and every code dead (flag, 16), every code passing (16); one passing code (3, 31, 0: never the failing code beside it); the sweep's length in clocks every time (32 codes, then a scan of 33 clocks and 3 a bit to measure, one for U, a scan and 7 a bit to place) |
+| unit_deskew | jiroa_deskew | tables of passing and dead codes (three bits swept at once), the codes chosen, the flags and the codes per UI measured, each worked by hand in the bench's comments: a pair of early edges (U = 25: a whole run 2..20 gives 11, a closure's eye before it 2, another 10) and of late edges (U = 25: 18, a closure's eye one UI over 25, 15); no pair, the bounds (U_lo 23, U_hi 31, U 27, ui_codes 0: 9, 25, 2); bounds that meet (U 31: a lone late edge 15, every code passing 16, a lone early edge 16); dead codes at both ends (range 2..27: a late edge 7, an early edge 17, a closure 20); dead codes inside the range on one bit only (dead for all: 9 and 15 beside them, every live code passing 16); no code passing and every code dead (flag, 16), every code passing (16); one passing code (3, 31, 0: never the failing code beside it); the sweep's length in clocks every time (32 codes, then a scan of 33 clocks and 3 a bit to measure, two for U, a scan and 9 a bit to place) |
 | unit_offset | jiroa_offset_cal | model slicers with known trip indices read from the pins as docs/interfaces.md defines them: the successive-approximation search ends at the trip (-4, 7, 0, 15, -14, 2); at -15 or below it keeps -15 with the flag, above +15 it keeps +15 with the flag; exactly N/2 ones (10 of 20) ends at that index, 15 of 20 does not; at most 5 codes tried a slicer, and the search's length in clocks |
 | unit_gearbox | jiroa_gearbox | loopback with 5, 12 and 0 bits of delay: low byte then high byte of each word; every bit aligned on the marker and rx_word the words sent, in order; a line stuck at ones and a frozen 0x55 byte never align while another bit does; a written slip moves rx_word by one bit; the loose search (ALIVE) aligns lines whose bit after each edge is random (a sampling point at the eye's edge), within one bit of the clean slip, and never a stuck line |
 
