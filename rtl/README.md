@@ -304,7 +304,9 @@ x0.8 (0.305: 33 codes per UI, more than the 31 the range holds, so U_hi is below
 closure lies mid-range, where U_lo = 21 is far below too) and ss with the clock +150 ps (0.329: U_lo =
 24 is close to U = 25, the middle of the bounds, 27.5, is not). With the former rule (U_LO 24 and
 U_HI 27, chosen on the fits) the same sets gave 0.309 / 0.255 / 0.301 at worst at tt / ss / ff
-(docs/notes/logic-deskew-perturbed-sets.md).
+(docs/notes/logic-deskew-perturbed-sets.md). With tests/cases/logic_nominal.case in place of
+benches/bus.case (bit skews of 40 ps rms instead of 20, other offsets), trained and judged the same
+way, tt with the delay x0.8 gave 0.2997 UI, below the row, and every other set at least 0.343.
 
 **PRBS** (`jiroa_prbs`): PRBS7 x^7 + x^6 + 1 and PRBS31 x^31 + x^28 + 1, 16 bits a word clock,
 bit 0 first. One generator; bit k sends x[n] xor x[n-k], the same sequence at another phase

@@ -54,3 +54,5 @@ grows). The logic's runs agree with these maps to 0.01 UI.
 of the range, so the design's own bound U <= 31 is wrong there; ss +150 ps (0.329) has its lower bound
 near U and the middle of the bounds 2.5 codes above it. Where every bit shows one closure, U is not
 observable (docs/notes/logic-deskew-ui-measure.md), and no rule on these data does better on both.
+With tests/cases/logic_nominal.case (bit skews of 40 ps rms) in place of benches/bus.case, trained and
+judged the same way, tt x0.8 gave 0.2997 UI, below the row; the other fourteen sets at least 0.343.
