@@ -146,6 +146,8 @@ module jiroa_tb;
   // ---- run state
   string params_file, case_file, report_file, check_name, trace_file;
   int    seed = 1, target = -1;
+  int    start_delay = 0;   // +start_delay=N: N word clocks more before the first start
+  int    reset_words = 0;   // +reset_words=N: the reset state checked for N word clocks first
   longint mission_bits = 64000, prbs7_bits = 16000;
   logic [15:0] st_reg, ev_reg, range_e, range_o, dsk_flag, alive, aligned, locked, prbs_fail;
   logic [15:0] train_words_reg, fail_code_reg, part_reg;
@@ -390,6 +392,92 @@ module jiroa_tb;
           $sformatf("offset search from index 0: %0d, sweep from code 0: %0d", saw_cal_begin, saw_dsk_begin));
   endtask
 
+  // ---- an abort case: a start, then CTRL.abort `after` word clocks into state `st` (OFFSET: the
+  // offset search running; DESKEW: the delay sweep running). IDLE at the next clock; for
+  // ABORT_HOLD word clocks no trim or delay pin moves (every loop stopped), the state stays IDLE,
+  // zeros are sent (after 4 word clocks: the gearbox's pipeline), tx_idle, tx_ready and rx_valid
+  // low; no time-out event; then a new start: both loops begin again (first trial and code 0), and
+  // the checks of `nominal` on that bring-up.
+  localparam int ABORT_HOLD = 2000;
+  task automatic abort_case(input logic [3:0] st, input int after, input string name);
+    logic [NB*15-1:0] pins;
+    bit got, in_state, moved, held;
+    apb_write(A_CTRL, M_START);
+    wait_state(st, 200000, got);
+    wait_words(after);
+    in_state = got && (status[3:0] == st);
+    apb_write(A_CTRL, M_ABORT);
+    @(posedge clk_word); #100;
+    check(in_state && status[3:0] == S_IDLE && !status[7], {name, "_to_idle"},
+          $sformatf("in state %0d when aborted: %0d; then state %0d", st, in_state, status[3:0]));
+    pins = pin_codes();
+    moved = 1'b0;
+    held = 1'b1;
+    for (int i = 0; i < ABORT_HOLD; i++) begin
+      @(posedge clk_word); #100;
+      if (pin_codes() != pins) moved = 1'b1;
+      if (status[3:0] != S_IDLE || tx_idle || tx_ready || rx_valid != 0 || (i >= 4 && tx_byte != '0))
+        held = 1'b0;
+    end
+    read_state();
+    check(!moved, {name, "_loops_stopped"},
+          $sformatf("no trim or delay pin moved in %0d word clocks of IDLE", ABORT_HOLD));
+    check(held, {name, "_idle_held"}, "IDLE, zeros sent, tx_idle, tx_ready and rx_valid low");
+    check(ev_reg[5:0] == 0, {name, "_no_time_out"}, $sformatf("events %02h", ev_reg[7:0]));
+    apb_write(A_EVENTS, 16'h00FF);
+    start_watched(16'h0000);
+    check(saw_cal_begin && saw_dsk_begin, {name, "_loops_restarted"},
+          $sformatf("offset search from index 0: %0d, sweep from code 0: %0d", saw_cal_begin, saw_dsk_begin));
+  endtask
+
+  // ---- the reset state (+reset_words=N), from the release of reset and before any write: for N
+  // word clocks every trim pin at 0 and every delay pin at DLY_RESET, no pin moving, STATUS 0 (IDLE),
+  // zeros sent, tx_idle, tx_ready, rx_valid and irq low; then every register of the map reads its
+  // reset value (rtl/README.md, the package's D_* values). Run with Verilator's random initial state
+  // (+verilator+rand+reset+2 +verilator+seed+S on a bench built with --x-assign unique
+  // --x-initial unique), a register left out of reset shows here or in the bring-up after.
+  task automatic reset_state_check(input int n);
+    logic [15:0] v;
+    bit pins_ok, idle_ok;
+    int bad;
+    string first_bad;
+    pins_ok = 1'b1;
+    idle_ok = 1'b1;
+    for (int i = 0; i < n; i++) begin
+      @(posedge clk_word); #100;
+      for (int k = 0; k < NB; k++)
+        if (trim_e[k*5 +: 5] != 5'd0 || trim_o[k*5 +: 5] != 5'd0 || dly[k*5 +: 5] != DLY_RESET) pins_ok = 1'b0;
+      if (status != 8'h00 || tx_idle || tx_ready || rx_valid != 0 || irq || tx_byte != '0) idle_ok = 1'b0;
+    end
+    check(pins_ok, "reset_pins", $sformatf("every trim pin 0 and delay pin %0d for %0d word clocks", DLY_RESET, n));
+    check(idle_ok, "reset_idle", "STATUS 0, zeros sent, tx_idle, tx_ready, rx_valid and irq low");
+    bad = 0;
+    first_bad = "";
+    for (int a = 0; a < 128; a += 2) begin
+      logic [15:0] want;
+      case (8'(a))
+        A_CAL_N:      want = 16'(D_CAL_N);
+        A_CAL_SETTLE: want = 16'(D_CAL_SETTLE);
+        A_DSK_WORDS:  want = 16'(D_DSK_WORDS);
+        A_DSK_SETTLE: want = 16'(D_DSK_SETTLE);
+        A_PRBS_WORDS: want = D_PRBS_WORDS;
+        A_TO_ALIVE:   want = D_TO_ALIVE;
+        A_TO_OFFSET:  want = D_TO_OFFSET;
+        A_TO_DESKEW:  want = D_TO_DESKEW;
+        A_TO_ALIGN:   want = D_TO_ALIGN;
+        A_TO_LOCK:    want = D_TO_LOCK;
+        A_ID:         want = ID_VALUE;
+        default:      want = (a >= int'(A_CODE) && a < int'(A_CODE) + 2 * NB) ? {1'b0, DLY_RESET, 10'd0} : 16'h0000;
+      endcase
+      apb_read(8'(a), v);
+      if (v != want) begin
+        bad++;
+        if (first_bad == "") first_bad = $sformatf("register %02h reads %04h, reset value %04h", a, v, want);
+      end
+    end
+    check(bad == 0, "reset_registers", $sformatf("%0d of 64 registers not at their reset value %s", bad, first_bad));
+  endtask
+
   // ---- the restart case (logic_restart.case: bit RESTART_RANGE_BIT's even slicer out of range,
   // bit +bit's delay cell stuck at its eye's crossing)
   localparam int RESTART_RANGE_BIT = 5;
@@ -538,11 +626,41 @@ module jiroa_tb;
       if (with_dly)
         check(same, $sformatf("bit%0d_dly", k),
               $sformatf("logic %0d, model best %0d: %.1f ps from it (modulo one UI)", d, best_dly[k], off));
-      check(iabs(te - signed_trim(best_te[k][4:0])) <= 1, $sformatf("bit%0d_trim_e", k),
-            $sformatf("logic index %0d, model best %0d", te, signed_trim(best_te[k][4:0])));
-      check(iabs(to_ - signed_trim(best_to[k][4:0])) <= 1, $sformatf("bit%0d_trim_o", k),
-            $sformatf("logic index %0d, model best %0d", to_, signed_trim(best_to[k][4:0])));
+      check_trim(k, 0, code_reg[k][4:0], best_te[k], $sformatf("bit%0d_trim_e", k));
+      check_trim(k, 1, code_reg[k][9:5], best_to[k], $sformatf("bit%0d_trim_o", k));
     end
+  endtask
+
+  // The trained trim code of one slicer against the model slicer, within the offset search's own
+  // resolution. The search (rtl/jiroa_offset_cal.sv) is successive approximation over TRIM_W bits
+  // for the first signed index s whose count of ones over N = CAL_N decisions is at most N/2,
+  // against the model slicer's trim table (slc_trim_v): its ideal result is the first index whose
+  // trip point lies at or above the idle front-end output, so the residual r(s) = trip(s) - idle
+  // is >= 0 and r(s-1) < 0: one index of the table, the code just above the crossing (not the
+  // nearest code, which jm_best_trim gives: the two differ by one code about half the time). Each
+  // trial judges a count of N decisions under the model's noise, so a trial whose residual lies
+  // within the count's resolution d of the crossing may go either way: d =
+  // jm_trim_resolution_v(N, 4), the residual at which the count is 4 of its sigma (sqrt(N)/2) from
+  // N/2 (3.50 mV with tests/cases/model_params_tt.txt's noise, 5.09 mV rms at the slicer, N 64;
+  // the sensitivity, 1 mV, with no noise). The check: r(s) >= -d and r(s-1) <= +d (no r(s-1) at
+  // s = -15), both from jm_trim_residual_v. The model's best code is printed beside it.
+  localparam real TRIM_Z = 4.0;
+  function automatic logic [4:0] trim_code_of(input int s);
+    return (s > 0) ? {1'b1, 4'(s)} : {1'b0, 4'(-s)};
+  endfunction
+
+  task automatic check_trim(input int k, input int sl, input logic [4:0] code, input int best,
+                            input string name);
+    int s;
+    real d, r_at, r_below;
+    bit ok;
+    s = signed_trim(code);
+    d = jm_trim_resolution_v(int'(D_CAL_N), TRIM_Z);
+    r_at = jm_trim_residual_v(k, sl, int'(code));
+    r_below = (s > -15) ? jm_trim_residual_v(k, sl, int'(trim_code_of(s - 1))) : -1.0;
+    ok = (r_at >= -d) && (r_below <= d) && (r_at == r_at) && (r_below == r_below) && (d == d);
+    check(ok, name, $sformatf("logic index %0d: residual %.2f mV there, %.2f mV one index below, within +-%.2f mV (model best %0d)",
+                              s, r_at * 1e3, r_below * 1e3, d * 1e3, signed_trim(best[4:0])));
   endtask
 
   task automatic check_prbs(input logic [15:0] m);
@@ -660,6 +778,8 @@ module jiroa_tb;
     void'($value$plusargs("bit=%d", target));
     void'($value$plusargs("mission_bits=%d", mission_bits));
     void'($value$plusargs("prbs7_bits=%d", prbs7_bits));
+    void'($value$plusargs("start_delay=%d", start_delay));
+    void'($value$plusargs("reset_words=%d", reset_words));
     if ($value$plusargs("trace=%s", trace_file)) begin
       trace_fd = $fopen(trace_file, "w");
       if (trace_fd == 0) $fatal(1, "bench: cannot write %s", trace_file);
@@ -683,6 +803,8 @@ module jiroa_tb;
     repeat (10) @(posedge clk_word);
     #100 rst_n = 1'b1;
     repeat (4) @(posedge clk_word);
+    if (reset_words > 0) reset_state_check(reset_words);
+    repeat (start_delay) @(posedge clk_word);
 
     if (check_name == "regs") begin
       regs_test();
@@ -703,6 +825,12 @@ module jiroa_tb;
       timeout_case(A_TO_LOCK, 16'd1, D_TO_LOCK, 5, S_LOCK31, F_LOCK31, 1'b1, "to_lock31");
     end else if (check_name == "restart") begin
       restart_case();
+    end else if (check_name == "abort_offset") begin
+      // 300 word clocks into OFFSET: the search of the even slicers is running (743 in all)
+      abort_case(S_OFFSET, 300, "abort_offset");
+    end else if (check_name == "abort_deskew") begin
+      // 600 word clocks into DESKEW: the sweep of every bit is at code 15 (about 1,250 in all)
+      abort_case(S_DESKEW, 600, "abort_deskew");
     end else begin
       bring_up(16'h0000, 200000);
     end
@@ -710,7 +838,8 @@ module jiroa_tb;
 
     // ---- the case's checks
     case (check_name)
-      "nominal", "dead_codes", "to_offset", "to_deskew", "to_align", "to_lock7", "to_lock31": begin
+      "nominal", "dead_codes", "to_offset", "to_deskew", "to_align", "to_lock7", "to_lock31",
+      "abort_offset", "abort_deskew": begin
         // dead_codes: tb/run_logic.py checks no code is dead; to_*: the bring-up after the time-out
         check(trained, "trained", $sformatf("state %0d events %02h", st_reg[3:0], ev_reg[7:0]));
         check(ev_reg[5:0] == 0, "no_time_out", $sformatf("events %02h", ev_reg[7:0]));

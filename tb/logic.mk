@@ -37,8 +37,12 @@ tb: build/tb/jiroa_tb build/tb/reset_tb.vvp $(patsubst %,build/tb/unit_%_tb.vvp,
 build/tb/jiroa_tb: tb/jiroa_tb.sv tb/tb_util.cpp $(RTL_SRC) model/dpi/jiroa_dpi.svh $(MODEL_LIB) tb/logic.mk | model
 	@mkdir -p build/tb
 	@# Verilator's own make does not see the model's library change: remove the binary so it relinks.
+	@# --x-assign unique --x-initial unique: every register's initial value (and every X assigned)
+	@# is zero by default and random with +verilator+rand+reset+2 +verilator+seed+N at run time
+	@# (the cases nominal_rr* of tb/run_logic.py).
 	@rm -f $@
 	$(VERILATOR) --binary --timing -Wno-fatal -Wno-lint -Wno-style --top-module jiroa_tb \
+	  --x-assign unique --x-initial unique \
 	  --build-jobs 1 -O3 -CFLAGS -O2 -Imodel/dpi -Irtl --Mdir build/tb/obj -o ../jiroa_tb \
 	  $(RTL_SRC) tb/jiroa_tb.sv tb/tb_util.cpp $(CURDIR)/$(MODEL_LIB) >build/tb/verilator.log 2>&1 \
 	  || { tail -40 build/tb/verilator.log; exit 1; }

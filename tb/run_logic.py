@@ -67,6 +67,28 @@ CASES = [
     ("fit_ss", "dead_codes", NOMINAL_CASE, -1, False, PARAMS_SS),
 ]
 
+# The sequencer's cases: aborts in OFFSET and in DESKEW (then a new start, checked as nominal); the
+# nominal case with the bring-up started one word clock later (the trim check within the search's
+# resolution, whatever noise the offset search meets); the nominal case from Verilator's random initial
+# state at three fixed seeds, with the reset state checked first (+reset_words; the bench is built
+# with --x-assign unique --x-initial unique). Rows of CASES' shape; SEQ_ARGS holds their extra
+# arguments of jiroa_tb.
+SEQ_CASES = [
+    ("abort_offset", "abort_offset", NOMINAL_CASE, -1, False, PARAMS),
+    ("abort_deskew", "abort_deskew", NOMINAL_CASE, -1, False, PARAMS),
+    ("nominal_late", "nominal", NOMINAL_CASE, -1, False, PARAMS),
+    ("nominal_rr1", "nominal", NOMINAL_CASE, -1, False, PARAMS),
+    ("nominal_rr2", "nominal", NOMINAL_CASE, -1, False, PARAMS),
+    ("nominal_rr3", "nominal", NOMINAL_CASE, -1, False, PARAMS),
+]
+RESET_WORDS = 64   # word clocks of the reset state checked after the release (+reset_words)
+SEQ_ARGS = {
+    "nominal_late": ["+start_delay=1"],
+    **{f"nominal_rr{s}": ["+verilator+rand+reset+2", f"+verilator+seed+{s}", f"+reset_words={RESET_WORDS}"]
+       for s in (1, 2, 3)},
+}
+CASES += SEQ_CASES
+
 # the Icarus unit benches of the blocks (tb/unit_NAME_tb.sv, built by make tb)
 UNITS = ["prbs", "deskew", "offset", "gearbox"]
 
@@ -227,6 +249,7 @@ def main(argv=None):
                    f"+mission_bits={a.mission_bits}", f"+report={report}"]
             if case_file:
                 cmd.append(f"+case={case_file}")
+            cmd += SEQ_ARGS.get(name, [])
             rc, text = run(cmd, out / f"{name}.log")
             if rc != 0:
                 print(text[-3000:])

@@ -2,7 +2,9 @@
 #include "jiroa_dpi.h"
 
 #include <cstdio>
+#include <cmath>
 #include <exception>
+#include <limits>
 #include <memory>
 #include <string>
 
@@ -29,6 +31,20 @@ int guarded(const char* name, F f) {
     } catch (const std::exception& e) {
         fail(std::string(name) + ": " + e.what());
         return -1;
+    }
+}
+
+template <class F>
+double guarded_real(const char* name, F f) {
+    if (!g_bus) {
+        fail(std::string(name) + ": no model is open (jm_open first)");
+        return std::numeric_limits<double>::quiet_NaN();
+    }
+    try {
+        return f();
+    } catch (const std::exception& e) {
+        fail(std::string(name) + ": " + e.what());
+        return std::numeric_limits<double>::quiet_NaN();
     }
 }
 
@@ -81,6 +97,14 @@ int jm_best_dly(int bit) { return guarded("jm_best_dly", [&] { return g_bus->bes
 
 int jm_best_trim(int bit, int slicer) {
     return guarded("jm_best_trim", [&] { return g_bus->best_trim(bit, slicer); });
+}
+
+double jm_trim_residual_v(int bit, int slicer, int code) {
+    return guarded_real("jm_trim_residual_v", [&] { return g_bus->trim_residual_v(bit, slicer, code); });
+}
+
+double jm_trim_resolution_v(int n_dec, double z) {
+    return guarded_real("jm_trim_resolution_v", [&] { return g_bus->trim_resolution_v(n_dec, z); });
 }
 
 }  // extern "C"

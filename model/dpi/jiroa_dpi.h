@@ -27,6 +27,11 @@ int jm_get_rx(int bit);                                        /* the 8 decision
 int jm_get_slicer_q(int bit);                                  /* {odd, even}: bit 1 odd, bit 0 even */
 int jm_best_dly(int bit);                                      /* the model's largest-margin delay code, -1: none */
 int jm_best_trim(int bit, int slicer);                         /* best trim pin code; slicer 0 even, 1 odd */
+/* the offset search's view (docs/interfaces.md): a slicer's trip point at a trim pin code less the idle
+ * front-end output (V at the slicer input), and the level resolution of a count of n_dec decisions
+ * against n_dec/2 at z sigma of the count (V); both NaN on an error (reason in jm_error()) */
+double jm_trim_residual_v(int bit, int slicer, int code);
+double jm_trim_resolution_v(int n_dec, double z);
 
 #ifdef __cplusplus
 }

@@ -11,3 +11,5 @@ import "DPI-C" function int jm_get_rx(input int bit_i);
 import "DPI-C" function int jm_get_slicer_q(input int bit_i);
 import "DPI-C" function int jm_best_dly(input int bit_i);
 import "DPI-C" function int jm_best_trim(input int bit_i, input int slicer);
+import "DPI-C" function real jm_trim_residual_v(input int bit_i, input int slicer, input int code);
+import "DPI-C" function real jm_trim_resolution_v(input int n_dec, input real z);

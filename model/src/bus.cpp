@@ -284,6 +284,38 @@ int Bus::best_trim(int bit, int slicer) const {
     return Slicer::code_of(best);
 }
 
+double Bus::trim_residual_v(int bit, int slicer, int code) const {
+    if (!tp_ok_bit(bit)) throw ModelError("bit " + std::to_string(bit) + " is not 0..15");
+    if (slicer != 0 && slicer != 1) throw ModelError("slicer " + std::to_string(slicer) + " is not 0 (even) or 1 (odd)");
+    return slicer_.trip(Slicer::signed_index(code), off_[bit][slicer]) - fe_.offset_v();
+}
+
+double Bus::trim_resolution_v(int n_dec, double z) const {
+    // The offset search (docs/interfaces.md) judges each trial by whether at most N/2 of N decisions are
+    // ones. At a residual r (trip point less idle level) the model slicer (Slicer::decide) gives a 1 with
+    // P1(r) = 1 - (Phi((r + sens)/sigma) + Phi((r - sens)/sigma)) / 2, sigma the noise at the slicer
+    // (noise_rms_v x fe_gain), so P1(0) = 1/2. A count of N decisions at p = 1/2 has a standard deviation
+    // of sqrt(N)/2: a trial misjudges a residual r at z of those sigma when |P1(r) - 1/2| = z / (2 sqrt N).
+    // Returns that |r| (V): the band around the crossing within which the search may end a code either
+    // side; +inf when z / (2 sqrt N) >= 1/2 (no count resolves anything). With no noise it is sens.
+    if (n_dec < 1) throw ModelError("trim_resolution_v: N = " + std::to_string(n_dec) + " decisions (at least 1)");
+    if (!(z > 0)) throw ModelError("trim_resolution_v: z must be positive");
+    const double target = 0.5 + z / (2.0 * std::sqrt(static_cast<double>(n_dec)));
+    if (target >= 1.0) return std::numeric_limits<double>::infinity();
+    const double sens = slicer_.sens_v(), sigma = noise_out_v_;
+    auto phi = [](double x) { return 0.5 * std::erfc(-x / std::sqrt(2.0)); };
+    auto p1 = [&](double r) {
+        if (sigma <= 0) return r > sens ? 0.0 : (r < -sens ? 1.0 : 0.5);
+        return 1.0 - 0.5 * (phi((r + sens) / sigma) + phi((r - sens) / sigma));
+    };
+    double lo = 0.0, hi = sens + 40.0 * sigma + 1e-9;   // P1(-lo) < target <= P1(-hi)
+    for (int i = 0; i < 200; ++i) {
+        const double mid = 0.5 * (lo + hi);
+        if (p1(-mid) >= target) hi = mid; else lo = mid;
+    }
+    return hi;
+}
+
 int Bus::best_dly(int bit) const {
     // The model's own best code: of the passing codes (both slicers' worst-case margin above the
     // slicer's sensitivity), the one of the largest timing margin, the first on a tie; -1 when none

@@ -59,6 +59,11 @@ public:
     int slicer_q(int bit) const;
     int best_dly(int bit) const;             // the passing code of the largest timing margin; -1 when none passes
     int best_trim(int bit, int slicer) const;// 5-bit pin code
+    // the offset search's view of one slicer (docs/interfaces.md): the trip point at a trim pin code less
+    // the idle front-end output, V at the slicer input (positive: the idle level reads 0); and the level
+    // resolution of a count of n_dec decisions against N/2 at z sigma of that count (below)
+    double trim_residual_v(int bit, int slicer, int code) const;
+    double trim_resolution_v(int n_dec, double z) const;
 
     // for the command-line tool and the tests
     const LinkResponses& responses() const { return r_; }

@@ -493,6 +493,27 @@ void test_bus() {
             check(std::abs(chosen - best) <= 1, "the loop's code is within one of best_trim (" + std::to_string(chosen) +
                                                     " vs " + std::to_string(best) + ")");
         }
+        // the offset search's view: trip point less the idle front-end output (fe_offset_v = -8 mV, no
+        // slicer offset in this case, trim table 3.147 mV a step): +8 mV at index 0, +11.147 at +1, +4.853
+        // at -1 (a swapped sign or a doubled step moves these); with no noise the resolution is slc_sens_v
+        near(bus.trim_residual_v(4, 0, Slicer::code_of(0)), 0.008, 1e-9, "residual at index 0");
+        near(bus.trim_residual_v(4, 1, Slicer::code_of(+1)), 0.011147, 1e-9, "residual at index +1");
+        near(bus.trim_residual_v(4, 0, Slicer::code_of(-1)), 0.004853, 1e-9, "residual at index -1");
+        near(bus.trim_resolution_v(64, 4.0), 1e-3, 1e-9, "no noise: the resolution is the sensitivity");
+        expect_error([&] { bus.trim_residual_v(16, 0, 0); }, "bit 16", "residual of bit 16 refused");
+        expect_error([&] { bus.trim_residual_v(3, 2, 0); }, "slicer 2", "residual of slicer 2 refused");
+        expect_error([&] { bus.trim_residual_v(3, 0, 32); }, "trim code 32", "residual of code 32 refused");
+        expect_error([&] { bus.trim_resolution_v(0, 4.0); }, "N = 0", "resolution of no decision refused");
+        expect_error([&] { bus.trim_resolution_v(64, 0.0); }, "z must be positive", "resolution at z 0 refused");
+    }
+    // the search's resolution with the default noise (1 mV rms at the pad, fe_gain 5.09: 5.09 mV at the
+    // slicer), sens 1 mV, N = 64 at z = 4: P1(-d) = 0.75 at d = 3.4999 mV (solved apart, in Python);
+    // more decisions resolve finer, z / (2 sqrt N) >= 1/2 resolves nothing
+    {
+        Bus bus(p, CaseFile::none(), ch, 5);
+        near(bus.trim_resolution_v(64, 4.0), 3.49985e-3, 1e-8, "resolution of 64 decisions at 4 sigma");
+        check(bus.trim_resolution_v(255, 4.0) < bus.trim_resolution_v(64, 4.0), "more decisions resolve finer");
+        check(std::isinf(bus.trim_resolution_v(16, 4.0)), "16 decisions at 4 sigma resolve nothing");
     }
     // the eye: with the model's own codes, PRBS data, default noise and jitter: no errors, and rx = tx delayed
     {
