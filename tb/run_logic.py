@@ -157,7 +157,7 @@ def dead_codes(params):
 
 
 RESET_KEYS = ("reset_unknown_outputs", "reset_output_bits", "reset_samples", "reset_registers_read",
-              "reset_unknown_registers", "reset_bringup_trained")
+              "reset_unknown_registers", "reset_wrong_registers", "reset_wrong_pins", "reset_bringup_trained")
 
 
 def parse_reset_output(text):
@@ -300,6 +300,10 @@ def main(argv=None):
         unknown = rs["reset_unknown_outputs"]
         cases += 1
         if unknown:
+            failures += 1
+        if rs["reset_wrong_registers"] or rs["reset_wrong_pins"]:
+            print(f"case reset: after a release {rs['reset_wrong_registers']} register reads off their reset "
+                  f"values, {rs['reset_wrong_pins']} word clocks with a pin off its reset code")
             failures += 1
         if not rs["reset_bringup_trained"]:
             print("case reset: the short bring-up of the reset test did not reach MISSION")

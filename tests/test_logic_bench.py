@@ -57,6 +57,7 @@ def test_report_repeated_or_bad_line_fails(tmp_path):
 
 
 RESET_GOOD = ("x\nreset_samples = 6134\nreset_registers_read = 192\nreset_unknown_registers = 1\n"
+              "reset_wrong_registers = 2\nreset_wrong_pins = 5\n"
               "reset_bringup_trained = 1\nreset_output_bits = 668\nreset_unknown_outputs = 3\n")
 
 
@@ -64,6 +65,7 @@ def test_reset_output_parse():
     r = run_logic.parse_reset_output(RESET_GOOD)
     assert (r["reset_unknown_outputs"], r["reset_output_bits"], r["reset_samples"]) == (3, 668, 6134)
     assert (r["reset_registers_read"], r["reset_unknown_registers"], r["reset_bringup_trained"]) == (192, 1, 1)
+    assert (r["reset_wrong_registers"], r["reset_wrong_pins"]) == (2, 5)
     for key in run_logic.RESET_KEYS:                       # each line missing
         bad = "\n".join(l for l in RESET_GOOD.splitlines() if not l.startswith(key + " "))
         with pytest.raises(run_logic.BenchError):
@@ -73,7 +75,8 @@ def test_reset_output_parse():
                 RESET_GOOD.replace("reset_samples = 6134", "reset_samples = 0"),
                 RESET_GOOD.replace("reset_registers_read = 192", "reset_registers_read = 0"),
                 RESET_GOOD.replace("reset_bringup_trained = 1", "reset_bringup_trained = 2"),
-                RESET_GOOD.replace("reset_unknown_outputs = 3", "reset_unknown_outputs = x")):
+                RESET_GOOD.replace("reset_unknown_outputs = 3", "reset_unknown_outputs = x"),
+                RESET_GOOD.replace("reset_wrong_pins = 5", "reset_wrong_pins = -5")):
         with pytest.raises(run_logic.BenchError):
             run_logic.parse_reset_output(bad)
 
@@ -110,7 +113,7 @@ def test_reset_tb_counts_unknown_outputs(tmp_path):
     r = run_reset_tb(tmp_path, [])
     assert (r["reset_unknown_outputs"], r["reset_output_bits"]) == (9, 668)
     assert r["reset_bringup_trained"] == 0          # the stand-in never trains
-    assert r["reset_registers_read"] == 3 * 64 and r["reset_unknown_registers"] == 0
+    assert r["reset_registers_read"] == 4 * 64 and r["reset_unknown_registers"] == 0
 
 
 def test_reset_tb_clean_stub_is_zero(tmp_path):
@@ -118,11 +121,20 @@ def test_reset_tb_clean_stub_is_zero(tmp_path):
     assert (r["reset_unknown_outputs"], r["reset_output_bits"]) == (0, 668)
 
 
+def test_reset_tb_counts_wrong_reset_values(tmp_path):
+    # the stand-in reads 0 at every register and holds every pin at 0: after each of the three releases
+    # the 11 registers whose reset value is not 0 (ID, CAL_N .. TO_LOCK) and the 16 CODEk (0x4000) read
+    # wrong, and every one of the 64 word clocks watched has the delay pins at 0, not DLY_RESET
+    r = run_reset_tb(tmp_path, ["-DSTUB_CLEAN"])
+    assert r["reset_wrong_registers"] == 3 * (11 + 16)
+    assert r["reset_wrong_pins"] == 3 * 64
+
+
 def test_reset_tb_counts_unknown_registers(tmp_path):
     # the stand-in's prdata reads x at one register (STUB_XREG): a register left unreset, which
     # reaches no other output, is counted on prdata
     r = run_reset_tb(tmp_path, ["-DSTUB_CLEAN", "-DSTUB_XREG"])
-    assert r["reset_unknown_registers"] == 3 and r["reset_unknown_outputs"] == 16
+    assert r["reset_unknown_registers"] == 4 and r["reset_unknown_outputs"] == 16
 
 
 def test_unit_output_parse():
