@@ -18,7 +18,7 @@
 //                             k's even slicer, 2k+1 its odd one)
 //   code[NB*TW-1:0]      out  bit k's code for its slicer under search, [TW*k+TW-1 : TW*k]
 //                             (sign-magnitude, as on the TRIM pins)
-//   range_flag[2*NB-1:0] out  that slicer's offset lies beyond the trim range (below)
+//   range_flag[2*NB-1:0] out  that slicer's search ended on an end code of the trim range (below)
 //   busy                 out  a search is running
 //   done                 out  (one clock) both searches have ended
 //
@@ -32,10 +32,14 @@
 // keeps bit b. So the first trial is s = 0 on every slicer (it settles the sign: a slicer reading
 // mostly ones at s = 0 has its trip point below the idle level and needs TRIM4 = 1), the next ones
 // halve the magnitude's interval (8, 4, 2, 1 from there): TW trials in all, whatever the offset.
-// The end: s = u - M loaded; u = 0 (the count was at most N/2 already at -M) keeps -M and raises
-// the range flag; u = 2^TW - 1 (still above N/2 at +M) keeps +M and raises the flag. The count is
-// kept as a down counter loaded with floor(N/2) + 1 that stops at zero: the count is at most N/2
-// exactly when the counter has not reached zero after N decisions.
+// The end: s = u - M loaded (u = 2^TW - 1, still above N/2 at +M, keeps +M). The range flag is
+// raised when the kept index is an end of the trim, -M or +M, the same rule at both ends: u = 0
+// (the count was at most N/2 already at -M: no index below -M can tell how far beyond it the
+// slicer lies), u = 2^TW - 2 (the first passing index is +M) or u = 2^TW - 1 (none passes). So a
+// slicer whose first passing index is exactly -M or exactly +M is flagged, as is one beyond either
+// end; one whose first passing index is -M+1..+M-1 is not. The count is kept as a down counter
+// loaded with floor(N/2) + 1 that stops at zero: the count is at most N/2 exactly when the counter
+// has not reached zero after N decisions.
 // Code of s: TRIM4 = (s > 0), TRIM3..0 = |s|; s = 0 is code 0.
 // Time: 2 * (TW * (settle + N + 2) + 1) + 1 word clocks from the start (743 with the defaults,
 // N 64 and settle 8), whatever the offsets.
@@ -162,8 +166,8 @@ module jiroa_offset_cal #(
           end
         end
         default: begin  // S_FIN: the results load in this clock; the flags, then the odd half
-          for (int k = 0; k < NB; k++)
-            if (u[k] == '0 || u[k] == '1) range_flag[2*k + (odd ? 1 : 0)] <= 1'b1;
+          for (int k = 0; k < NB; k++)   // kept index -M (u = 0) or +M (u >= 2^TW - 2)
+            if (u[k] == '0 || u[k] >= TW'((1 << TW) - 2)) range_flag[2*k + (odd ? 1 : 0)] <= 1'b1;
           if (!odd) begin
             odd  <= 1'b1;
             fin  <= 1'b0;

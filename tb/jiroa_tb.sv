@@ -146,7 +146,10 @@ module jiroa_tb;
   // ---- run state
   string params_file, case_file, report_file, check_name, trace_file;
   int    seed = 1, target = -1;
-  int    start_delay = 0;   // +start_delay=N: N word clocks more before the first start
+  int    start_delay = 0;   // +start_delay=N: reset released N word clocks later (the whole bring-up
+                            // then meets other draws of the model's noise: delaying only CTRL.start
+                            // moves OFFSET by an even number of word clocks, since ALIVE ends on the
+                            // marker's two-word period, counted from the release)
   int    reset_words = 0;   // +reset_words=N: the reset state checked for N word clocks first
   longint mission_bits = 64000, prbs7_bits = 16000;
   logic [15:0] st_reg, ev_reg, range_e, range_o, dsk_flag, alive, aligned, locked, prbs_fail;
@@ -431,7 +434,10 @@ module jiroa_tb;
   endtask
 
   // ---- the reset state (+reset_words=N), from the release of reset and before any write: for N
-  // word clocks every trim pin at 0 and every delay pin at DLY_RESET, no pin moving, STATUS 0 (IDLE),
+  // word clocks (longer than a loop's longest wait between two code loads, so that a loop left
+  // running from a random state loads one: DSK_SETTLE + DSK_WORDS + 2 = 70 and CAL_SETTLE + CAL_N + 2
+  // = 74 with the defaults, an 8-bit count at most 255 more) every trim pin at 0 and every delay pin
+  // at DLY_RESET, no pin moving, STATUS 0 (IDLE),
   // zeros sent, tx_idle, tx_ready, rx_valid and irq low; then every register of the map reads its
   // reset value (rtl/README.md, the package's D_* values). Run with Verilator's random initial state
   // (+verilator+rand+reset+2 +verilator+seed+S on a bench built with --x-assign unique
@@ -791,7 +797,8 @@ module jiroa_tb;
     read_delay_table();
     for (int k = 0; k < NB; k++) begin
       codes_prev[k] = -1;
-      best_dly[k] = jm_best_dly(k);
+      // the model's best delay code costs most of a short run's time: the reset state alone needs none
+      best_dly[k] = (check_name == "reset_state") ? -1 : jm_best_dly(k);
       best_te[k]  = jm_best_trim(k, 0);
       best_to[k]  = jm_best_trim(k, 1);
     end
@@ -800,11 +807,10 @@ module jiroa_tb;
 
     // reset
     model_on = 1'b1;
-    repeat (10) @(posedge clk_word);
+    repeat (10 + start_delay) @(posedge clk_word);   // +start_delay: the release, and all after it, later
     #100 rst_n = 1'b1;
     repeat (4) @(posedge clk_word);
     if (reset_words > 0) reset_state_check(reset_words);
-    repeat (start_delay) @(posedge clk_word);
 
     if (check_name == "regs") begin
       regs_test();
@@ -825,6 +831,9 @@ module jiroa_tb;
       timeout_case(A_TO_LOCK, 16'd1, D_TO_LOCK, 5, S_LOCK31, F_LOCK31, 1'b1, "to_lock31");
     end else if (check_name == "restart") begin
       restart_case();
+    end else if (check_name == "reset_state") begin
+      // the reset state alone (+reset_words), no bring-up
+      read_state();
     end else if (check_name == "abort_offset") begin
       // 300 word clocks into OFFSET: the search of the even slicers is running (743 in all)
       abort_case(S_OFFSET, 300, "abort_offset");
@@ -925,6 +934,7 @@ module jiroa_tb;
         check_prbs(m);
       end
       "regs": ;
+      "reset_state": check(reset_words > 0, "reset_state_checked", $sformatf("+reset_words=%0d", reset_words));
       default: ;
     endcase
 

@@ -69,10 +69,13 @@ CASES = [
 
 # The sequencer's cases: aborts in OFFSET and in DESKEW (then a new start, checked as nominal); the
 # nominal case with the bring-up started one word clock later (the trim check within the search's
-# resolution, whatever noise the offset search meets); the nominal case from Verilator's random initial
-# state at three fixed seeds, with the reset state checked first (+reset_words; the bench is built
-# with --x-assign unique --x-initial unique). Rows of CASES' shape; SEQ_ARGS holds their extra
-# arguments of jiroa_tb.
+# resolution, whatever noise the offset search meets); from Verilator's random initial state (the
+# bench is built with --x-assign unique --x-initial unique), the nominal case at seeds 1, 2 and 3 with
+# the reset state checked first (+reset_words), and the reset state alone at seeds 4..11 (cheap: no
+# bring-up). A register left out of reset is caught only at a seed that gives it a harmful value:
+# the deskew's state register left out of reset (a scratch copy, tb/README.md) was caught at seeds
+# 4, 5 and 6 of the 11, the Icarus reset test catching it at every run. Rows of CASES' shape;
+# SEQ_ARGS holds their extra arguments of jiroa_tb.
 SEQ_CASES = [
     ("abort_offset", "abort_offset", NOMINAL_CASE, -1, False, PARAMS),
     ("abort_deskew", "abort_deskew", NOMINAL_CASE, -1, False, PARAMS),
@@ -80,12 +83,12 @@ SEQ_CASES = [
     ("nominal_rr1", "nominal", NOMINAL_CASE, -1, False, PARAMS),
     ("nominal_rr2", "nominal", NOMINAL_CASE, -1, False, PARAMS),
     ("nominal_rr3", "nominal", NOMINAL_CASE, -1, False, PARAMS),
-]
-RESET_WORDS = 64   # word clocks of the reset state checked after the release (+reset_words)
+] + [(f"reset_rr{s}", "reset_state", NOMINAL_CASE, -1, False, PARAMS) for s in range(4, 12)]
+RESET_WORDS = 512   # word clocks of the reset state checked after the release (+reset_words)
 SEQ_ARGS = {
     "nominal_late": ["+start_delay=1"],
-    **{f"nominal_rr{s}": ["+verilator+rand+reset+2", f"+verilator+seed+{s}", f"+reset_words={RESET_WORDS}"]
-       for s in (1, 2, 3)},
+    **{f"{kind}_rr{s}": ["+verilator+rand+reset+2", f"+verilator+seed+{s}", f"+reset_words={RESET_WORDS}"]
+       for kind, seeds in (("nominal", (1, 2, 3)), ("reset", range(4, 12))) for s in seeds},
 }
 CASES += SEQ_CASES
 

@@ -2,8 +2,10 @@
 // Slicer i decides 1 (the idle line above its trip point) while the signed index of its trim code
 // is below t_i, and 0 from t_i up, read from the pins as docs/interfaces.md defines them
 // (TRIM4 = 1: positive index). The successive-approximation search must end at s = t_i, the first
-// index whose count is at most N/2, in 5 trials a slicer (its time is checked); a t_i at or below -15 keeps -15
-// with the range flag; a t_i above +15 keeps +15 with the flag. One index below its trip, bit 2's
+// index whose count is at most N/2, in 5 trials a slicer (its time is checked). The range flag is
+// raised when the kept index is an end of the trim, the same rule at both ends: a t_i below -15
+// keeps -15 and a t_i above +15 keeps +15, each with the flag (beyond either end); a t_i of
+// exactly -15 or exactly +15 keeps it with the flag; -14 and +14 keep theirs without. One index below its trip, bit 2's
 // even slicer decides 1 in three words of four (15 of N = 20: more than N/2, so the search goes on)
 // and its odd slicer 1 in two (10 of 20: at most N/2, so the search stops there). Prints `check`
 // lines, then `unit_checks = N` and `unit_failures = N`.
@@ -88,10 +90,12 @@ module unit_offset_tb;
     repeat (3) @(posedge clk);
     #1 rst_n = 1'b1;
     // slicer order: bit0 even, bit0 odd, bit1 even, bit1 odd, bit2 even, bit2 odd
-    trip = '{-4, 7, 0, 15, -14, 3};      e = '{-4, 7, 0, 15, -14, 2};
+    trip = '{-4, 7, 0, 13, -13, 3};      e = '{-4, 7, 0, 13, -13, 2};
     search("inside", 6'b000000);
-    trip = '{-15, -20, 16, 30, 1, -3};   e = '{-15, -15, 15, 15, 1, -4};
-    search("range", 6'b001111);
+    trip = '{-16, -20, 16, 30, 1, -3};   e = '{-15, -15, 15, 15, 1, -4};
+    search("beyond", 6'b001111);
+    trip = '{-15, 15, -14, 14, 1, -3};   e = '{-15, 15, -14, 14, 1, -4};
+    search("ends", 6'b000011);
     $display("unit_checks = %0d", checks);
     $display("unit_failures = %0d", failures);
     $finish;

@@ -101,6 +101,8 @@ int  jm_get_rx(int bit);                                         // the 8 decisi
 int  jm_get_slicer_q(int bit);                                   // {odd, even}: each slicer's latest decision
 int  jm_best_dly(int bit);                                       // the model's largest-margin delay code (-1: none passes)
 int  jm_best_trim(int bit, int slicer);                          // the model's own best trim code (0 even, 1 odd)
+real jm_trim_residual_v(int bit, int slicer, int code);         // trip point at that trim code less the idle level, V
+real jm_trim_resolution_v(int n_dec, real z);                  // the offset search's level resolution, V (model/README.md)
 ```
 
 A case file holds overrides of one bench case (a bit's offset beyond the trim range, a dead line, no
@@ -112,8 +114,10 @@ forwarded clock, a skew beyond the delay range, noise and jitter); its keys are 
   first signed trim index `s` (-15..+15) whose count of the slicer's ones over N decisions is at most
   N/2 (the trip point has just passed the idle level), by successive approximation in five trials: the
   first at `s` = 0 (the sign), each next one halving the magnitude's interval; at each trial the code
-  settles, then the ones are counted. If no code reaches it, the loop keeps +15 and raises the bit's
-  range flag; if the count is at most N/2 already at -15, it keeps -15 and raises the flag too. The
+  settles, then the ones are counted. If no code reaches it, the loop keeps +15. The slicer's range
+  flag is raised when the code kept is an end of the range, -15 or +15, the same rule at both ends:
+  a first passing index of exactly -15 or +15, or none in -15..+15 (at most N/2 already at -15, or
+  above N/2 still at +15). The
   result is the code that a linear search from -15 upwards would stop at (rtl/jiroa_offset_cal.sv).
 - **Deskew**, all bits at once, on a training pattern: every delay code 0..31 in turn, a fixed number
   of words each, pass for a bit when its checker sees no bit error. Each bit's code is the middle of its

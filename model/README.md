@@ -185,6 +185,15 @@ Behaviour the logic should know:
 - `jm_best_trim(bit, slicer)`: the trim pin code whose trip point lies nearest the idle front-end
   output (noise-free); the offset loop of docs/interfaces.md picks the first code at or above it, so
   the two can differ by one code. Beyond the trim range it gives the end of the range (+-15).
+- `jm_trim_residual_v(bit, slicer, code)`: the slicer's trip point at that trim pin code (its offset and
+  the trim table `slc_trim_v`) less the idle front-end output, V at the slicer input: positive where the
+  idle level reads 0. NaN (and the reason in `jm_error()`) for a bit, slicer or code out of range.
+- `jm_trim_resolution_v(n_dec, z)`: the level resolution of the offset search's judgement, V: the residual
+  |r| at which a count of `n_dec` decisions of the model slicer (noise `noise_rms_v` x `fe_gain` at the
+  slicer, `slc_sens_v`'s coin-toss band) lies z of its sigma (sqrt(n_dec)/2) from n_dec/2, so that a
+  trial within it of the crossing may go either way; `slc_sens_v` with no noise, +inf when z/(2 sqrt
+  n_dec) >= 1/2; 3.50 mV with the hand-written case's noise at N = 64, z = 4 (tests/model/test_model.cpp).
+  The logic bench's trim check (tb/README.md) uses both.
 - `jm_best_dly(bit)`: the model's own best delay code, noise-free: of the codes at which the
   worst-case (peak-distortion) margin of both slicers, over every pattern of the bit and both
   neighbours, exceeds `slc_sens_v` at the best trim codes, the one of the largest timing margin: the

@@ -222,8 +222,11 @@ trial halves the magnitude's interval (8, 4, 2, 1 from there). Code of s: `TRIM4
 TRIM3..0 = |s|`. At each trial the codes settle (CAL_SETTLE + 1 word clocks), then each slicer's
 synchronised decision is read once a word clock for CAL_N word clocks (a down counter loaded with
 floor(N/2) + 1 that stops at zero: not at zero after N decisions means at most N/2 ones). After the
-fifth trial each slicer's result loads; u = 0 (at most N/2 already at -15) keeps -15 and raises its
-range flag, u = 31 (above N/2 still at +15) keeps +15 and raises the flag. The 16 even slicers
+fifth trial each slicer's result loads (u = 31, above N/2 still at +15, keeps +15), and the range
+flag is raised when the kept index is an end of the trim, the same rule at both ends: u = 0 (at most
+N/2 already at -15; no index below it can tell how far beyond it the slicer lies), u = 30 (the first
+passing index is +15) or u = 31 (none passes). A slicer whose first passing index is exactly -15 or
+exactly +15 is flagged, as is one beyond either end (docs/notes/logic-range-flag-ends.md). The 16 even slicers
 search together, then the 16 odd ones; each slicer has its own code on `code[5k+4:5k]`. Time:
 2 × (5 × (CAL_SETTLE + 2 + CAL_N) + 1) + 1 = 743 word clocks with the defaults, whatever the
 offsets (the linear search took up to 4,590; TO_OFFSET's default, 8192, covers it).

@@ -22,6 +22,15 @@ the benches import (it is first in RTL_SRC, and the benches are compiled after i
 
     build/tb/jiroa_tb +params=FILE [+case=FILE] [+seed=N] [+mission_bits=N] [+prbs7_bits=N]
                       [+check=NAME] [+bit=K] [+report=FILE] [+trace=FILE]
+                      [+start_delay=N] [+reset_words=N] [+verilator+rand+reset+2 +verilator+seed+S]
+
+`+start_delay=N` releases reset N word clocks later, so the whole bring-up meets the model's noise N
+word clocks later (a start written later moves OFFSET only by an even number of word clocks: ALIVE
+ends on the marker's two-word period, which runs from the release). `+reset_words=N` checks the reset
+state first (the checks `reset_pins`, `reset_idle`, `reset_registers` below). The bench is built with
+`--x-assign unique --x-initial unique`: every variable's initial value (and every X the logic
+assigns) is 0 by default, and random with `+verilator+rand+reset+2 +verilator+seed+S` (Verilator
+5.046's run-time options), so that a register left out of reset starts from a random value.
 
 `+trace=FILE` writes the training trace: one line `word_clock bit trim_e trim_o dly state` each
 time a bit's pin codes change, and a line with bit -1 each time the sequencer's state changes (the
@@ -71,7 +80,7 @@ on the line makes two or three with PRBS31.
 
 | check | checks made |
 |---|---|
-| `nominal` | trained; no time-out event; no range or deskew flag; every bit alive and aligned; no error in the bring-up PRBS check; rx_valid and PART all ones, FAIL_CODE 0; every bit's `dly` samples within one code step of `jm_best_dly`'s instant or one UI from it (the slip takes up a whole UI; from the file's `dly_delay_s`), `trim_e` and `trim_o` within one index of `jm_best_trim`; user words all equal; PRBS7 and PRBS31 mission tests without error |
+| `nominal` | trained; no time-out event; no range or deskew flag; every bit alive and aligned; no error in the bring-up PRBS check; rx_valid and PART all ones, FAIL_CODE 0; every bit's `dly` samples within one code step of `jm_best_dly`'s instant or one UI from it (the slip takes up a whole UI; from the file's `dly_delay_s`), `trim_e` and `trim_o` each a code the offset search may end at, within its resolution (below); user words all equal; PRBS7 and PRBS31 mission tests without error |
 | `dead_codes` | as `nominal`, but the delay codes are not held to `jm_best_dly`: where dead codes cut the eye the logic, which sees only passing and failing codes, cannot tell a dead code from an eye edge |
 | `range_e`, `range_o` | bit K's even (odd) range flag raised (`range_flag_raised`) and no other flag of any slicer, bit K's other slicer included (`range_flag_alone`); every bit trained, aligned, valid (a range flag leaves the bit in), without PRBS check errors; the others' codes within one step of the model's best, user words and mission tests without error on them |
 | `line_dead` | the alive time-out event; bit K not alive, every other bit alive; bit K's rx_valid low; the others deskewed, trained, valid, their codes within one step, user words and mission tests without error on them |
@@ -80,8 +89,26 @@ on the line makes two or three with PRBS31.
 | `no_bit` | deskew flags every alive bit (some bit alive): FAIL with FAIL_CODE {DESKEW, 7}, PART 0, rx_valid never high, MISSION never entered, no trained event |
 | `to_offset`, `to_deskew`, `to_align`, `to_lock7`, `to_lock31` | that time-out shortened by its register (TO_OFFSET 300, TO_DESKEW 600, TO_ALIGN 1, TO_LOCK 1; for LOCK31 TO_LOCK is written 1 once CHECK7 is reached): FAIL, that event alone of the time-outs, FAIL_CODE {state, code}; no trim or delay pin moves in 4096 word clocks of FAIL (the loops stopped); rx_valid, tx_ready, tx_idle low; then the time-out back to its default and a new start: the offset search begins again with its first trial (index 0, code 0) on every even slicer and the sweep at code 0 of bit 0 (a loop that kept running would not take the start, and its late done would end the new OFFSET early), and the checks of `nominal` on that bring-up |
 | `restart` | (logic_restart.case: bit 5's even slicer out of range, bit K's delay cell at its eye's crossing) a bring-up with both flags; a start with skip_offset and skip_deskew: RANGE_E, RANGE_O, DSK_FLAG and FAIL_CODE read 0 in its ALIGN (no loop ran to clear them); CTRL.abort: IDLE at the next clock, 256 word clocks of IDLE with zeros sent and no pin moving; a start, and another one 600 word clocks into DESKEW: taken at once (ALIVE), no pin moves until OFFSET, both loops begin again; that bring-up trains with bit 5's range flag and bit K's deskew flag alone, the others' codes within one step, user words and mission tests without error |
+| `abort_offset`, `abort_deskew` | a start, then CTRL.abort 300 word clocks into OFFSET (the even slicers' search running; 743 in all) or 600 into DESKEW (the sweep at code 15): IDLE at the next clock; for 2,000 word clocks no trim or delay pin moves (the loops stopped), the state stays IDLE with zeros sent (after 4 word clocks), tx_idle, tx_ready and rx_valid low; no time-out event; then a new start: the offset search begins with its first trial and the sweep at code 0 of bit 0, and the checks of `nominal` on that bring-up |
+| `reset_state` | with `+reset_words=N` (required: the check `reset_state_checked`), the reset-state checks alone, no bring-up |
 | `regs` | reset values of the set-up registers (the package's and the map's figures), STATUS, CTRL, EVENTS, IRQ_EN, FAIL_CODE, PART, CODE3 and ID; write and read-back (TO_ALIGN, CAL_N's 8 bits, CODE11 and its pins, CODE10 untouched, SLIP1, IRQ_EN); an unmapped address reads 0; the model's best codes written as overrides and kept through a bring-up with skip_offset and skip_deskew; irq on the trained event; EVENTS write-1-to-clear and irq cleared; a forced error (INJECT bit 6 in mission PRBS31) counted as 2 or 3 errored words on bit 6 and none elsewhere; clr_err |
 | every check | the model reported no error (`jm_error()` empty) |
+| with `+reset_words=N` | before the first start, from the release of reset: for N word clocks every trim pin 0 and every delay pin DLY_RESET (`reset_pins`; so no pin moves), STATUS 0, zeros sent, tx_idle, tx_ready, rx_valid and irq low (`reset_idle`); then every register 0x00..0x7E reads its reset value (`reset_registers`: the map's figures, the package's D_*). N = 512 in the cases: longer than a loop's longest wait between two code loads (DSK_SETTLE + DSK_WORDS + 2 = 70, CAL_SETTLE + CAL_N + 2 = 74 with the defaults, and at most 255 more from an 8-bit count), so a loop left running from a random state loads a code inside it |
+
+**The per-slicer trim check** (`bitK_trim_e`, `bitK_trim_o`). The offset search
+(rtl/jiroa_offset_cal.sv) is successive approximation over TRIM_W = 5 bits against the model
+slicer's trim table (`slc_trim_v`): it ends at the first signed index s whose count of ones over N =
+CAL_N decisions is at most N/2, so its resolution is one index of that table, on the side of the
+crossing where the trip point lies at or above the idle level: with the residual r(s) = trip(s) -
+idle (`jm_trim_residual_v`) its ideal result has r(s) >= 0 and r(s-1) < 0. That is not the model's
+nearest code (`jm_best_trim`), from which it differs by one code about half the time. Each trial is
+judged on a count of N decisions under the model's noise, so a trial within the count's resolution
+d of the crossing may go either way: d = `jm_trim_resolution_v(N, 4)`, the residual at which the
+count lies 4 of its sigma (sqrt(N)/2) from N/2 (3.50 mV on model_params_tt.txt: 5.09 mV rms of noise
+at the slicer, 1 mV of sensitivity, N = 64; about 1.1 indices of its 3.147 mV table). The check:
+r(s) >= -d and r(s-1) <= +d (no r(s-1) at s = -15); its line prints both residuals, d and the
+model's best code. The former check (within one index of `jm_best_trim`) spent its one index on the
+known difference between the nearest code and the search's code (docs/notes/logic-trim-check-resolution.md).
 
 ## The cases (tb/run_logic.py)
 
@@ -100,6 +127,10 @@ and 64,000 mission bits per bit; the case files are the bench's own in tests/cas
 | deskew | deskew, bit 7 | logic_deskew.case | as nominal, bit 7's delay cell stuck at code 24 (its eye's crossing) |
 | no_bit | no_bit | logic_no_bit.case | as nominal, with 50 mV rms of noise at every receiver pad (2.4..3.1 % of bits wrong at the trained codes): every bit alive, no delay code passes 32 clean PRBS7 words |
 | to_offset, to_deskew, to_align, to_lock7, to_lock31 | the same name | logic_nominal.case | each time-out of the sequencer, then a new start |
+| abort_offset, abort_deskew | the same name | logic_nominal.case | CTRL.abort during OFFSET and during DESKEW, then a new start |
+| nominal_late | nominal | logic_nominal.case | the bring-up one word clock later against the model's noise (`+start_delay=1`: reset released a word clock later) |
+| nominal_rr1..3 | nominal | logic_nominal.case | from Verilator's random initial state, seeds 1, 2, 3 (`+verilator+rand+reset+2 +verilator+seed+S`), with the reset state checked first (`+reset_words=512`) |
+| reset_rr4..11 | reset_state | logic_nominal.case | the reset state alone from the random initial state, seeds 4..11 |
 | restart | restart, bit 7 | logic_restart.case | start with the loops skipped, abort, start during a running bring-up |
 | regs | regs | logic_nominal.case | the register test |
 | dead_codes | dead_codes | none | on `tests/cases/model_params_tt_dead.txt`: model_params_tt.txt with delay codes 10..14 dead (around the middle of every bit's passing run): the slicers hold at those codes, the logic must train elsewhere; run_logic.py also counts as a failure every bit whose trained code is dead |
@@ -122,24 +153,54 @@ Each prints `check NAME: PASS|FAIL`, then `unit_checks = N` and `unit_failures =
 |---|---|---|
 | unit_prbs | jiroa_prbs | PRBS7 keeps x[n] = x[n-7] ^ x[n-6] on bits 0 and 1, repeats every 127 bits from the first word with 64 ones a period, bits 0 and 1 differ; PRBS31 keeps x[n] = x[n-31] ^ x[n-28] and breaks the PRBS7 recurrence, about half ones; the checker, fed bit 0's stream 5 bits late, locks, counts 0 in 200 clean words, counts one flipped line bit as 1 or 2 (PRBS7) or 2 or 3 (PRBS31) errored words, clears, saturates at 0xFFFF and stays; an all-zero line (frozen decisions, which keep both recurrences) errs in every word and never locks, for PRBS7 and PRBS31 |
 | unit_deskew | jiroa_deskew | tables of passing codes (three bits swept at once) with their codes and the codes per UI measured: two early edges of one bit 25 codes apart (U = 25), a window 2..20 (11), eyes cut by both ends placed one UI from the edge seen (27, and the window before: 10); no pair (U_LO 24 and U_HI 27 taken, ui_codes 0): an ff-like cut eye (9), no pass (flag, 16), every code (16); a single late edge (7) and a single early edge (16) with the smallest closure seen; dead codes at the range's end (late edges 17 apart, less than U_MIN: no UI), one code alone (3), one code at 31 (31); two late edges 25 apart (U = 25); the sweep's length in clocks (32 codes, then a clock a bit to measure and one to place) |
-| unit_offset | jiroa_offset_cal | model slicers with known trip indices read from the pins as docs/interfaces.md defines them: the successive-approximation search ends at the trip (-4, 7, 0, 15, -14, 2); at -15 or below it keeps -15 with the flag, above +15 it keeps +15 with the flag; exactly N/2 ones (10 of 20) ends at that index, 15 of 20 does not; at most 5 codes tried a slicer, and the search's length in clocks |
+| unit_offset | jiroa_offset_cal | model slicers with known trip indices read from the pins as docs/interfaces.md defines them: the successive-approximation search ends at the trip (-4, 7, 0, 13, -13, 2) with no flag; beyond either end (trips -16, -20, 16, 30) it keeps -15 or +15 with the flag; at exactly -15 and exactly +15 it keeps that index with the flag, at -14 and +14 without (the same rule at both ends: the flag marks a kept end code); exactly N/2 ones (10 of 20) ends at that index, 15 of 20 does not; at most 5 codes tried a slicer, and the search's length in clocks |
 | unit_gearbox | jiroa_gearbox | loopback with 5, 12 and 0 bits of delay: low byte then high byte of each word; every bit aligned on the marker and rx_word the words sent, in order; a line stuck at ones and a frozen 0x55 byte never align while another bit does; a written slip moves rx_word by one bit; the loose search (ALIVE) aligns lines whose bit after each edge is random (a sampling point at the eye's edge), within one bit of the clean slip, and never a stuck line |
 
 ## reset_tb
 
 `vvp -n build/tb/reset_tb.vvp`: inputs driven to known values, both clocks running, the line a
 loopback (each bit's tx_byte back as its rx_byte one byte clock later, an unknown bit fed back as 0)
-and the slicers reading 0. Every output vector is tested alone, bit by bit (Icarus 13's
+and the slicers reading 0. The logic starts from unknown state: for the first 4 word clocks rst_n
+is high, so every register holds x (Icarus's initial value) and the outputs are not sampled; then
+reset is asserted at no clock edge. Every output vector is tested alone, bit by bit (Icarus 13's
 `$isunknown` on a concatenation is wrong), 1 ns after every rising edge of clk_byte (so at every
-word clock too): from the first word clock in reset, through the release; every register
-0x00..0x7E read over APB before any write; a short bring-up (CAL_N 1, CAL_SETTLE 0, DSK_WORDS 1,
-DSK_SETTLE 1, PRBS_WORDS 8, IRQ_EN 0xFF); a second reset asserted 200 word clocks into DESKEW at no
-clock edge; every register read again; the same bring-up to MISSION (about 3,000 word clocks);
-every register read in MISSION; 32 word clocks of user words. Prints `reset_unknown_outputs = N`
-(the most unknown bits at any one sample), `reset_output_bits = 668`, `reset_samples`,
-`reset_registers_read` (192), `reset_unknown_registers` and `reset_bringup_trained`. A register
-left unreset reaches prdata when it is read (EVENTS or IRQ_EN reach no other output while IRQ_EN
-is 0): copies of the RTL with EVENTS or with IRQ_EN left out of the reset gave 8 unknown output
-bits (tried here on scratch copies, not kept). tests/test_logic_bench.py runs the test on a
-stand-in of jiroa_ctrl with known unknown outputs (and with one register reading x) to show that
-it counts them.
+word clock too): from the first word clock in reset, through the release; for the 64 word clocks
+after the release every trim pin 0, every delay pin DLY_RESET and STATUS 0; every register
+0x00..0x7E read over APB before any write, each to read its reset value (the map's figures, the
+package's D_*); a short bring-up (CAL_N 1, CAL_SETTLE 0, DSK_WORDS 1, DSK_SETTLE 1, PRBS_WORDS 8,
+IRQ_EN 0xFF); a second reset asserted 200 word clocks into DESKEW at no clock edge; the pins and
+every register again; the same bring-up to MISSION (about 3,000 word clocks); every register read in
+MISSION; 32 word clocks of user words; a third reset in MISSION at no clock edge; the pins and every
+register again. Prints `reset_unknown_outputs = N` (the most unknown bits at any one sample),
+`reset_output_bits = 668`, `reset_samples`, `reset_registers_read` (256), `reset_unknown_registers`,
+`reset_wrong_registers` (reads after a release off the reset value), `reset_wrong_pins` (word clocks
+of those 64 with a pin off its reset code or STATUS not 0) and `reset_bringup_trained`; run_logic.py
+counts one failure for unknown outputs, one for wrong registers or pins and one for a bring-up that
+did not reach MISSION. A register left unreset reaches prdata when it is read (EVENTS or IRQ_EN
+reach no other output while IRQ_EN is 0): copies of the RTL with EVENTS or with IRQ_EN left out of
+the reset gave 8 unknown output bits (tried here on scratch copies, not kept). A register whose x
+resolves itself (a state register whose x takes a case's default branch) is caught by the second and
+third resets, which come when the loops, codes and flags are far from their reset values: such a
+register keeps its value through them. tests/test_logic_bench.py runs the test on a stand-in of
+jiroa_ctrl with known unknown outputs (with one register reading x, and with every register reading
+0 and every pin at 0: 3 x 27 wrong registers and 3 x 64 wrong pin samples) to show that it counts
+them.
+
+## Registers left out of reset: what was tried
+
+Scratch copies of this tree (under /tmp, never committed), each with one change to the logic,
+run through the whole logic bench (`python3 tb/run_logic.py --no-build` after `make tb`; the
+tree itself gives `failures = 0`):
+
+| change (scratch copy) | result |
+|---|---|
+| the deskew's state register `st` left out of reset (rtl/jiroa_deskew.sv) | `failures = 7`: reset_rr4, 5 and 6 fail `reset_pins` and `reset_registers` (all 16 CODEk read 0x2400 or 0x2800: the sweep ran from its random state); nominal_rr1..3 and reset_rr7..11 pass (their random state was harmless: IDLE, an unused code sent to IDLE by the default branch, or, supposed, a placement state whose flag code is the reset code); the reset test: DSK_FLAG read 0xFFFF after the second reset, in DESKEW (`reset_wrong_registers = 1`) |
+| CODE3's delay left out of reset (rtl/jiroa_regs.sv) | `failures = 25`: every random-state case fails `reset_pins` and `reset_registers` (CODE3 reads 0x6C00, 0x1C00, ...); regs fails `reg_code3_reset` (zeros: Verilator's default initial value); the reset test: 10 unknown output bits, CODE3 read XX00 after the first release and 0x3000 after the second, the pins off their reset codes after each release |
+| `abort` taken out of the sequencer's `dsk_abort` (rtl/jiroa_seq.sv) | `failures = 1`: abort_deskew's `abort_deskew_loops_stopped` |
+| `abort` taken out of the sequencer's `cal_abort` | `failures = 1`: abort_offset's `abort_offset_loops_stopped` |
+| the planted fault tests/faults/logic_trim_sign.patch (applied with `git apply`) | `failures = 711`, `range_flag_cases = 0` |
+| the former range rule (flag at u = 0 or 31 only; rtl/jiroa_offset_cal.sv) | `failures = 1`: unit_offset's `ends_flags` (000001: the slicer at exactly -15 flagged, the one at +15 not) |
+
+So a register left out of reset is caught by the random-state cases only at a seed that gives it
+a harmful value (3 of 11 for the deskew's state register), and deterministically by the reset
+test when a bring-up has moved it before a reset.
