@@ -4,7 +4,7 @@
 |---|---|
 | `jiroa_tb.sv` | the self-checking bench: `jiroa_ctrl` closes its loops around the C++ model of the 16-bit bus (model/), linked by DPI-C; Verilator `--binary --timing` |
 | `tb_util.cpp` | the bench's C helper (CPU time), by DPI-C |
-| `reset_tb.sv` | the four-state reset test (Icarus): every output bit of `jiroa_ctrl` is 0 or 1 at every byte clock through two resets and a short bring-up, and every register reads known values |
+| `reset_tb.sv` | the four-state reset test (Icarus): from unknown state, every output bit of `jiroa_ctrl` is 0 or 1 at every byte clock through three resets and a short bring-up, every register reads known values, and after each release its reset value, with every pin at its reset code |
 | `unit_prbs_tb.sv`, `unit_deskew_tb.sv`, `unit_offset_tb.sv`, `unit_gearbox_tb.sv` | Icarus unit benches of the blocks against known answers (below) |
 | `run_logic.py` | the `logic` bench of signoff/jiroa.toml: every case and the reset test, with the rows' figures |
 | `logic.mk` | make targets `rtl-lint`, `tb`, `logic` (included by the top Makefile) |
