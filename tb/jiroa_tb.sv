@@ -648,8 +648,10 @@ module jiroa_tb;
   // within the count's resolution d of the crossing may go either way: d =
   // jm_trim_resolution_v(N, 4), the residual at which the count is 4 of its sigma (sqrt(N)/2) from
   // N/2 (3.50 mV with tests/cases/model_params_tt.txt's noise, 5.09 mV rms at the slicer, N 64;
-  // the sensitivity, 1 mV, with no noise). The check: r(s) >= -d and r(s-1) <= +d (no r(s-1) at
-  // s = -15), both from jm_trim_residual_v. The model's best code is printed beside it.
+  // the sensitivity, 1 mV, with no noise). The check: r(s) >= -d and r(s-1) <= +d, both from
+  // jm_trim_residual_v; at the ends the search keeps its end code for a slicer at or beyond it, the
+  // same rule both ways: at s = -15 only r(-15) >= -d, at s = +15 only r(14) <= +d. The model's best
+  // code is printed beside it.
   localparam real TRIM_Z = 4.0;
   function automatic logic [4:0] trim_code_of(input int s);
     return (s > 0) ? {1'b1, 4'(s)} : {1'b0, 4'(-s)};
@@ -660,13 +662,19 @@ module jiroa_tb;
     int s;
     real d, r_at, r_below;
     bit ok;
+    string below, at_end;
     s = signed_trim(code);
     d = jm_trim_resolution_v(int'(D_CAL_N), TRIM_Z);
     r_at = jm_trim_residual_v(k, sl, int'(code));
-    r_below = (s > -15) ? jm_trim_residual_v(k, sl, int'(trim_code_of(s - 1))) : -1.0;
-    ok = (r_at >= -d) && (r_below <= d) && (r_at == r_at) && (r_below == r_below) && (d == d);
-    check(ok, name, $sformatf("logic index %0d: residual %.2f mV there, %.2f mV one index below, within +-%.2f mV (model best %0d)",
-                              s, r_at * 1e3, r_below * 1e3, d * 1e3, signed_trim(best[4:0])));
+    r_below = (s > -15) ? jm_trim_residual_v(k, sl, int'(trim_code_of(s - 1))) : 0.0;
+    ok = (s == 15 || r_at >= -d) && (s == -15 || r_below <= d) && (r_at == r_at) && (r_below == r_below)
+         && (d == d);
+    below = "none";
+    if (s > -15) below = $sformatf("%.2f mV", r_below * 1e3);
+    at_end = "";
+    if (s == 15 || s == -15) at_end = " (an end code)";
+    check(ok, name, $sformatf("logic index %0d: residual %.2f mV there, %s one index below, within +-%.2f mV%s (model best %0d)",
+                              s, r_at * 1e3, below, d * 1e3, at_end, signed_trim(best[4:0])));
   endtask
 
   task automatic check_prbs(input logic [15:0] m);

@@ -106,8 +106,10 @@ judged on a count of N decisions under the model's noise, so a trial within the 
 d of the crossing may go either way: d = `jm_trim_resolution_v(N, 4)`, the residual at which the
 count lies 4 of its sigma (sqrt(N)/2) from N/2 (3.50 mV on model_params_tt.txt: 5.09 mV rms of noise
 at the slicer, 1 mV of sensitivity, N = 64; about 1.1 indices of its 3.147 mV table). The check:
-r(s) >= -d and r(s-1) <= +d (no r(s-1) at s = -15); its line prints both residuals, d and the
-model's best code. The former check (within one index of `jm_best_trim`) spent its one index on the
+r(s) >= -d and r(s-1) <= +d; at the ends the search keeps its end code for a slicer at or beyond
+it, the same rule both ways: at s = -15 only r(-15) >= -d, at s = +15 only r(14) <= +d (the restart
+case checks bit 5's even slicer, 90 mV beyond the trim, there). Its line prints both residuals, d
+and the model's best code. The former check (within one index of `jm_best_trim`) spent its one index on the
 known difference between the nearest code and the search's code (docs/notes/logic-trim-check-resolution.md).
 
 ## The cases (tb/run_logic.py)
