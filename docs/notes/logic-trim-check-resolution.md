@@ -20,8 +20,12 @@ is an ordinary outcome.
 **Fix.** The check is against the search's own resolution: with r(s) = trip(s) - idle from the
 model (new DPI `jm_trim_residual_v`) and d = `jm_trim_resolution_v(CAL_N, 4)` (the residual at
 which a count of N decisions lies 4 of its sigma from N/2; 3.50 mV here), the trained index s must
-have r(s) >= -d and r(s-1) <= +d. Known answers in tests/model/test_model.cpp (residuals +8, +11.147
+have r(s) >= -d and r(s-1) <= +d (at -15 only the first, at +15 only the second: the search keeps
+an end code for a slicer at or beyond it). Known answers in tests/model/test_model.cpp (residuals +8, +11.147
 and +4.853 mV at indices 0, +1, -1; the resolution at no noise equal to the sensitivity, at the
-default noise 3.4999 mV, solved apart). Measured: the nominal case and nominal_late pass
-(tb/run_logic.py, run of this tree in build/work/logic1), and so does the nominal case started 1..16
-word clocks later (build/work/sweep).
+default noise 3.4999 mV, solved apart). Measured: every case passes, nominal_late (reset released a
+word clock later: 8 of the 32 trim codes differ from the nominal case's) among them (`signoff sim
+signoff/jiroa.toml logic --out build/work/logic -j 1`: failures = 0), and so does the nominal case
+with CTRL.start written 1..16 word clocks later (build/work/sweep). Over those runs' 1,174 trim
+checks the smallest room left to the tolerance was 1.35 mV of 3.50. Under the planted trim-sign
+fault the check fails on every slicer (index +15 with 57.9 mV one index below, and so on).
