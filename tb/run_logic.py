@@ -67,6 +67,31 @@ CASES = [
     ("fit_ss", "dead_codes", NOMINAL_CASE, -1, False, PARAMS_SS),
 ]
 
+# The sequencer's cases: aborts in OFFSET and in DESKEW (then a new start, checked as nominal); the
+# nominal case with the bring-up started one word clock later (the trim check within the search's
+# resolution, whatever noise the offset search meets); from Verilator's random initial state (the
+# bench is built with --x-assign unique --x-initial unique), the nominal case at seeds 1, 2 and 3 with
+# the reset state checked first (+reset_words), and the reset state alone at seeds 4..11 (cheap: no
+# bring-up). A register left out of reset is caught only at a seed that gives it a harmful value:
+# the deskew's state register left out of reset (a scratch copy, tb/README.md) was caught at seeds
+# 4, 5 and 6 of the 11, the Icarus reset test catching it at every run. Rows of CASES' shape;
+# SEQ_ARGS holds their extra arguments of jiroa_tb.
+SEQ_CASES = [
+    ("abort_offset", "abort_offset", NOMINAL_CASE, -1, False, PARAMS),
+    ("abort_deskew", "abort_deskew", NOMINAL_CASE, -1, False, PARAMS),
+    ("nominal_late", "nominal", NOMINAL_CASE, -1, False, PARAMS),
+    ("nominal_rr1", "nominal", NOMINAL_CASE, -1, False, PARAMS),
+    ("nominal_rr2", "nominal", NOMINAL_CASE, -1, False, PARAMS),
+    ("nominal_rr3", "nominal", NOMINAL_CASE, -1, False, PARAMS),
+] + [(f"reset_rr{s}", "reset_state", NOMINAL_CASE, -1, False, PARAMS) for s in range(4, 12)]
+RESET_WORDS = 512   # word clocks of the reset state checked after the release (+reset_words)
+SEQ_ARGS = {
+    "nominal_late": ["+start_delay=1"],
+    **{f"{kind}_rr{s}": ["+verilator+rand+reset+2", f"+verilator+seed+{s}", f"+reset_words={RESET_WORDS}"]
+       for kind, seeds in (("nominal", (1, 2, 3)), ("reset", range(4, 12))) for s in seeds},
+}
+CASES += SEQ_CASES
+
 # the Icarus unit benches of the blocks (tb/unit_NAME_tb.sv, built by make tb)
 UNITS = ["prbs", "deskew", "offset", "gearbox"]
 
@@ -135,7 +160,7 @@ def dead_codes(params):
 
 
 RESET_KEYS = ("reset_unknown_outputs", "reset_output_bits", "reset_samples", "reset_registers_read",
-              "reset_unknown_registers", "reset_bringup_trained")
+              "reset_unknown_registers", "reset_wrong_registers", "reset_wrong_pins", "reset_bringup_trained")
 
 
 def parse_reset_output(text):
@@ -227,6 +252,7 @@ def main(argv=None):
                    f"+mission_bits={a.mission_bits}", f"+report={report}"]
             if case_file:
                 cmd.append(f"+case={case_file}")
+            cmd += SEQ_ARGS.get(name, [])
             rc, text = run(cmd, out / f"{name}.log")
             if rc != 0:
                 print(text[-3000:])
@@ -277,6 +303,10 @@ def main(argv=None):
         unknown = rs["reset_unknown_outputs"]
         cases += 1
         if unknown:
+            failures += 1
+        if rs["reset_wrong_registers"] or rs["reset_wrong_pins"]:
+            print(f"case reset: after a release {rs['reset_wrong_registers']} register reads off their reset "
+                  f"values, {rs['reset_wrong_pins']} word clocks with a pin off its reset code")
             failures += 1
         if not rs["reset_bringup_trained"]:
             print("case reset: the short bring-up of the reset test did not reach MISSION")
