@@ -28,6 +28,7 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -39,6 +40,7 @@ from spice import BenchError, Beside, echoed, environment, figure, run_fragment,
 from spice import without_breakpoints  # noqa: E402  (the lane's sources without breakpoints)
 import characterise  # noqa: E402  (the blocks' characterisation and the model's fit)
 import cost  # noqa: E402  (this run's wall and CPU time, for CI's table)
+import perturb  # noqa: E402  (the perturbed copies of a parameter file)
 sys.path.insert(0, str(ROOT / "model"))
 import link_budget  # noqa: E402  (the link budget, model/link_budget.py)
 
@@ -137,13 +139,16 @@ def model_pad_run(env, params, streams, t_stop, name, dly=None):
     return pad, edges
 
 
-def train(env, params, name, mission_bits, case=None, require=True):
+def train(env, params, name, mission_bits, case=None, require=True, prbs7_bits=None):
     """The logic (jiroa_ctrl) trains itself on the model with these parameters (build/tb/jiroa_tb, the
-    Verilator bench around the model by DPI) and runs its mission PRBS31; returns its report. With
-    require, a logic that did not train is an error; without, the report says so (trained = 0)."""
+    Verilator bench around the model by DPI) and runs its mission PRBS31 (and PRBS7 over prbs7_bits,
+    the bench's default when None); returns its report. With require, a logic that did not train is an
+    error; without, the report says so (trained = 0)."""
     report = (Path(env["SIGNOFF_DIR"]) / name / "report.txt").resolve()
     argv = [TB_TOOL, f"+params={Path(params).resolve()}", "+seed=1", f"+mission_bits={mission_bits}", f"+report={report}",
             f"+trace={report.parent / 'trace.txt'}"]
+    if prbs7_bits is not None:
+        argv.append(f"+prbs7_bits={prbs7_bits}")
     if case is not None:
         argv.append(f"+case={Path(case).resolve()}")
     report.parent.mkdir(parents=True, exist_ok=True)
@@ -417,13 +422,16 @@ def blocks(env):
     figure("model_eye_height_mv", eye.height_v * 1e3)
     figure("model_eye_width_ui", eye.width_ui)
 
-    bus_figures(env, params)
+    fit_report, fit_bathtubs = bus_figures(env, params)
+    # The logic trained again on four perturbed copies of this fit, and the margin over the five sets
+    perturbed_figures(env, params, fit_report, fit_bathtubs)
     # The link budget on the same parameters (model/link_budget.py), printed last, beside the model's
     budget_figures(env, params)
 
 
 def bus_figures(env, params):
-    """The bus run and the bathtubs on this corner's fit (blocks)."""
+    """The bus run and the bathtubs on this corner's fit (blocks). Returns the bus run's report and its
+    BathtubSet (None when the margins are not measured: not trained, a flag, an instant outside)."""
     # The whole bus: the logic trains itself on the model, then carries PRBS31 on all 16 bits with the
     # crosstalk of its neighbours and the noise, jitter and spreads of benches/bus.case.
     # A logic that does not train on these parameters is a result of the blocks, not a failure of the
@@ -436,7 +444,7 @@ def bus_figures(env, params):
         figure("model_bus_bits", 0, "{:d}")
         print(f"jiroa_bench: the logic did not train on the model (state {report.get('state')}); "
               "no mission ran", file=sys.stderr)
-        return
+        return report, None
     figure("training_word_clocks", report_number(report, "trained_word_clocks"), "{:.0f}")
     figure("model_bus_bits", report_number(report, "mission_bits_per_bit"), "{:.0f}")
     figure("model_bus_errors", report_number(report, "errors_total"), "{:.0f}")
@@ -448,7 +456,7 @@ def bus_figures(env, params):
     # code to judge: like a logic that did not train, that is a result of the blocks.
     flags = lane_flags(report)
     figure("model_bus_lane_bit_flags", flags, "{:d}")
-    bathtub_figures(env, params, report)
+    return report, bathtub_figures(env, params, report)
 
 
 def budget_figures(env, params):
@@ -479,10 +487,71 @@ SLICERS = ("even", "odd")
 BATHTUB_JOBS = 4   # bathtub processes at once (each one thread; docs/notes/ci-time-bathtub.md)
 
 
+class BathtubSet(NamedTuple):
+    """The bathtubs of the 16 bits of one trained parameter set (bathtub_set): flagged {bit: flags} for
+    every bit; codes {bit: {trim_e, trim_o, dly}} (None when a bit is flagged: then no bathtub ran and
+    the dicts below are empty); timing, volt {(bit, slicer): meas.Walls} of the phase and threshold
+    sweeps (volt empty without the threshold sweep); width {(bit, slicer): UI}."""
+    flagged: dict
+    codes: dict
+    timing: dict
+    volt: dict
+    width: dict
+
+    def outside(self):
+        """The (bit, slicer) pairs whose trained instant is outside its passing window, in order."""
+        return [key for key, w in self.timing.items() if not w.inside]
+
+    def worst(self):
+        """((bit, slicer), meas.Walls) of the smallest margin (meas.worst_walls: one outside its window
+        first); None when a bit is flagged (no bathtub ran)."""
+        return meas.worst_walls(self.timing) if self.timing else None
+
+
+def bathtub_set(env, params, report, name="bathtub", case=BUS_CASE, voltage=True):
+    """The model's bathtubs (`jiroa_model bathtub`, model/src/bathtub.hpp) of all 16 bits of one trained
+    parameter set: each bit at the trim and delay codes of the logic bench's REPORT, on PARAMS with the
+    crosstalk and the per-bit offsets and skews of CASE, the noise and jitter of BATHTUB_ASSUMED; the
+    files in $SIGNOFF_DIR/NAME. With VOLTAGE also the threshold sweep at the trained instant (--vout).
+    Returns a BathtubSet; a flagged bit (its flags from the report) runs no bathtub. A tool that fails, or a
+    missing or garbled bathtub file, is a BenchError / MeasureError, raised after every run has ended."""
+    flagged = {bit: lane_flags(report, bit) for bit in range(16)}
+    if any(flagged.values()):
+        return BathtubSet(flagged, None, {}, {}, {})
+    folder = Path(env["SIGNOFF_DIR"]) / name
+    codes = {bit: {key: int(report_number(report, f"bit{bit}_{key}")) for key in ("trim_e", "trim_o", "dly")}
+             for bit in range(16)}
+
+    def one_bathtub(bit):
+        code = codes[bit]
+        out, vout = folder / f"bit{bit:02d}.txt", folder / f"bit{bit:02d}_v.txt"
+        argv = [MODEL_TOOL, "bathtub", "--params", Path(params), "--case", Path(case), "--bit", str(bit),
+                "--dly", str(code["dly"]), "--trim-e", str(code["trim_e"]), "--trim-o", str(code["trim_o"]),
+                *BATHTUB_ASSUMED, "--out", out]
+        run_tool(env, name, argv + (["--vout", vout] if voltage else []), log_name=f"bit{bit:02d}")
+        return out, (vout if voltage else None)
+
+    timing, volt, width = {}, {}, {}
+    # the 16 bathtubs are independent processes of one thread each: BATHTUB_JOBS at a time (the same
+    # CPU, less wall time); every one is waited for, and the first failure, in bit order, is raised
+    with ThreadPoolExecutor(BATHTUB_JOBS) as pool:
+        files = [pool.submit(one_bathtub, bit) for bit in range(16)]
+    for bit, done in enumerate(files):
+        out, vout = done.result()
+        _, phase = meas.read_bathtub(out)
+        shift = meas.read_bathtub(vout)[1] if voltage else None
+        for col, slicer in enumerate(SLICERS, start=2):
+            timing[bit, slicer] = meas.bathtub_walls(phase[:, 1], phase[:, col], BATHTUB_BER)
+            width[bit, slicer] = meas.width_below(phase[:, 1], phase[:, col], BATHTUB_BER)
+            if voltage:
+                volt[bit, slicer] = meas.bathtub_walls(shift[:, 1], shift[:, col], BATHTUB_BER)
+    return BathtubSet(flagged, codes, timing, volt, width)
+
+
 def bathtub_figures(env, params, report):
-    """The margins at BER 1e-12 from the model's bathtubs (model/src/bathtub.hpp) of all 16 bits, each
-    at the trim and delay codes that the logic trained (the bus run's report), with the crosstalk and
-    the per-bit offsets and skews of benches/bus.case:
+    """The margins at BER 1e-12 from the model's bathtubs (bathtub_set) of all 16 bits, each at the trim
+    and delay codes that the logic trained (the bus run's report), with the crosstalk and the per-bit
+    offsets and skews of benches/bus.case:
 
       timing_margin_ui   min(early, late) from the trained sampling instant to the nearer wall of the
                          bathtub (meas.bathtub_walls), the worst of the 16 bits and both slicers;
@@ -497,43 +566,19 @@ def bathtub_figures(env, params, report):
 
     A flagged bit (no trained code) or a trained instant outside its passing window (its own BER at or
     above 1e-12) is a result of the blocks: the bench says which on stderr and prints no margin (never a
-    zero); the width is still printed when every bit has a code. A missing or garbled bathtub file, or a
-    wall beyond the +-1 UI sweep, is a failure of the bench (BenchError / MeasureError)."""
-    flagged = {bit: lane_flags(report, bit) for bit in range(16)}
-    figure("model_bus_flagged_bits", sum(1 for f in flagged.values() if f), "{:d}")
-    if any(flagged.values()):
-        which = ", ".join(f"bit {b} (flags {f})" for b, f in flagged.items() if f)
+    zero) and returns None; the width is still printed when every bit has a code. A missing or garbled
+    bathtub file, or a wall beyond the +-1 UI sweep, is a failure of the bench (BenchError /
+    MeasureError). Returns the BathtubSet when the margins are printed."""
+    gain = characterise.read_params(Path(params).read_text())["fe_gain"]
+    bt = bathtub_set(env, params, report)
+    figure("model_bus_flagged_bits", sum(1 for f in bt.flagged.values() if f), "{:d}")
+    if bt.codes is None:
+        which = ", ".join(f"bit {b} (flags {f})" for b, f in bt.flagged.items() if f)
         print(f"jiroa_bench: {which} trained with flags on the model (tb/README.md, bit<k>_flags); no "
               "bathtub ran, so timing_margin_ui, timing_width_ui and voltage_margin_mv are not measured",
               file=sys.stderr)
         return None
-    gain = characterise.read_params(Path(params).read_text())["fe_gain"]
-    folder = Path(env["SIGNOFF_DIR"]) / "bathtub"
-    timing, volt, width = {}, {}, {}
-    codes = {bit: {key: int(report_number(report, f"bit{bit}_{key}")) for key in ("trim_e", "trim_o", "dly")}
-             for bit in range(16)}
-
-    def one_bathtub(bit):
-        code = codes[bit]
-        out, vout = folder / f"bit{bit:02d}.txt", folder / f"bit{bit:02d}_v.txt"
-        run_tool(env, "bathtub", [MODEL_TOOL, "bathtub", "--params", Path(params), "--case", BUS_CASE,
-                                  "--bit", str(bit), "--dly", str(code["dly"]), "--trim-e", str(code["trim_e"]),
-                                  "--trim-o", str(code["trim_o"]), *BATHTUB_ASSUMED, "--out", out, "--vout", vout],
-                 log_name=f"bit{bit:02d}")
-        return out, vout
-
-    # the 16 bathtubs are independent processes of one thread each: BATHTUB_JOBS at a time (the same
-    # CPU, less wall time); every one is waited for, and the first failure, in bit order, is raised
-    with ThreadPoolExecutor(BATHTUB_JOBS) as pool:
-        files = [pool.submit(one_bathtub, bit) for bit in range(16)]
-    for bit, done in enumerate(files):
-        out, vout = done.result()
-        _, phase = meas.read_bathtub(out)
-        _, shift = meas.read_bathtub(vout)
-        for col, slicer in enumerate(SLICERS, start=2):
-            timing[bit, slicer] = meas.bathtub_walls(phase[:, 1], phase[:, col], BATHTUB_BER)
-            volt[bit, slicer] = meas.bathtub_walls(shift[:, 1], shift[:, col], BATHTUB_BER)
-            width[bit, slicer] = meas.width_below(phase[:, 1], phase[:, col], BATHTUB_BER)
+    timing, volt, width, codes = bt.timing, bt.volt, bt.width, bt.codes
     # every bit and slicer on stderr: the code, the walls (UI) and the voltage walls (mV at the slicer)
     for (bit, slicer), w in timing.items():
         v = volt[bit, slicer]
@@ -546,10 +591,9 @@ def bathtub_figures(env, params, report):
     figure("timing_width_ui", width[narrow])
     figure("timing_width_bit", narrow[0], "{:d}")
     figure("timing_width_slicer", SLICERS.index(narrow[1]), "{:d}")
-    (bit, slicer), worst = meas.worst_walls(timing)
+    (bit, slicer), worst = bt.worst()
     if not worst.inside:
-        outside = ", ".join(f"bit {b} {s} slicer at delay code {codes[b]['dly']}"
-                            for (b, s), w in timing.items() if not w.inside)
+        outside = ", ".join(f"bit {b} {s} slicer at delay code {codes[b]['dly']}" for b, s in bt.outside())
         print(f"jiroa_bench: the trained sampling instant is outside the passing window at BER 1e-12 for "
               f"{outside} (model bathtub); timing_margin_ui and voltage_margin_mv are not measured",
               file=sys.stderr)
@@ -568,7 +612,123 @@ def bathtub_figures(env, params, report):
     figure("voltage_margin_bit", vbit, "{:d}")
     figure("voltage_margin_slicer", SLICERS.index(vslicer), "{:d}")
     figure("voltage_margin_code", codes[vbit]["dly"], "{:d}")
-    return {"timing": timing, "volt": volt, "width": width, "codes": codes}
+    return bt
+
+
+# The perturbed trainings (row timing_margin_perturbed): the logic trains on each copy of the fit of
+# perturb.ROW_SETS with the bus run's case (benches/bus.case) and the smallest mission the logic bench
+# takes (no PRBS7 or PRBS31 after the bring-up, only its 1,024 user words a bit: the margin comes from the
+# bathtubs, not from a mission's count); then each bit's phase bathtub at its trained codes (no
+# threshold sweep: no figure of a perturbed set reads one).
+PERTURBED_MISSION_BITS = 0
+PERTURBED_PRBS7_BITS = 0
+PERTURBED_SETS = ("fit",) + tuple(name for name, _, _ in perturb.ROW_SETS)   # timing_margin_perturbed_set
+
+
+def codes_against_best(report):
+    """Each bit's trained delay code against the model's best (bit<k>_dly, bit<k>_best_dly; -1 when the
+    model has none), as text for stderr."""
+    words = []
+    for bit in range(16):
+        best = int(report_number(report, f"bit{bit}_best_dly"))
+        words.append(f"{bit}:{int(report_number(report, f'bit{bit}_dly'))}/{best if best >= 0 else '-'}")
+    return " ".join(words)
+
+
+def set_margin(label, report, bt):
+    """The worst margin of one trained set, ((bit, slicer), meas.Walls, code), or None with the reason on
+    stderr: the logic did not train (REPORT), a bit trained with a flag, or a trained instant outside its
+    passing window at 1e-12 (BT, bathtub_set's; None when no bathtub ran)."""
+    if report_number(report, "trained") != 1:
+        print(f"jiroa_bench: set {label}: the logic did not train on the model (state {report.get('state')}, "
+              f"fail code {report.get('fail_code')})", file=sys.stderr)
+        return None
+    print(f"jiroa_bench: set {label}: trained in {report_number(report, 'trained_word_clocks'):.0f} word clocks; "
+          f"delay codes trained/model's best, bit by bit: {codes_against_best(report)}", file=sys.stderr)
+    if bt is None or bt.codes is None:
+        flagged = {b: lane_flags(report, b) for b in range(16)}
+        which = ", ".join(f"bit {b} (flags {f})" for b, f in flagged.items() if f) or "no bit"
+        print(f"jiroa_bench: set {label}: {which} trained with flags; no bathtub ran", file=sys.stderr)
+        return None
+    (bit, slicer), worst = bt.worst()
+    if not worst.inside:
+        outside = ", ".join(f"bit {b} {s} slicer at delay code {bt.codes[b]['dly']}" for b, s in bt.outside())
+        print(f"jiroa_bench: set {label}: the trained sampling instant is outside the passing window at BER "
+              f"1e-12 for {outside} (model bathtub)", file=sys.stderr)
+        return None
+    print(f"jiroa_bench: set {label}: margin {worst.margin:.3f} UI (early {worst.early:.3f}, late "
+          f"{worst.late:.3f}) at bit {bit} {slicer} slicer, delay code {bt.codes[bit]['dly']}", file=sys.stderr)
+    return (bit, slicer), worst, bt.codes[bit]["dly"]
+
+
+def perturbed_figures(env, params, fit_report, fit_bathtubs):
+    """The row timing_margin_perturbed: the logic trains on four perturbed copies of the corner's fit
+    PARAMS (perturb.ROW_SETS, written to $SIGNOFF_DIR/perturbed_<set>/params.txt: the delay cell's
+    delay per code x0.8 and x1.25, the clock path's delay -150 ps and +150 ps), BATHTUB_JOBS trainings at
+    a time, each with the bus run's case and a short mission (PERTURBED_MISSION_BITS); then the phase
+    bathtubs of its 16 bits at its trained codes (bathtub_set, no threshold sweep). The fifth set is the
+    fit itself: the bus run's own report and bathtubs (FIT_REPORT, FIT_BATHTUBS: None when its margins
+    were not measured), not trained again. Prints for each perturbed set that trained unflagged with
+    every instant inside its window
+
+      timing_margin_perturbed_<set>_ui   its worst margin (bits and slicers; meas.worst_walls), with
+                                         _bit, _slicer (0 even, 1 odd) and _code where it is
+
+    and, when all five sets have a margin, timing_margin_perturbed_ui (the worst) with _set (the index in
+    PERTURBED_SETS: 0 the fit), _bit, _slicer and _code. A set that does not train, a flagged bit or an
+    instant outside its window leaves out its figure and the worst (signoff then finds the row not
+    measured), saying why on stderr. A garbled file, a tool that fails or a bathtub that does not read
+    is a failure of the bench. Returns {set: ((bit, slicer), Walls, code) or None}."""
+    folder = Path(env["SIGNOFF_DIR"])
+    files = {name: perturb.write_perturbed(params, folder / f"perturbed_{name}" / "params.txt", scale, shift)
+             for name, scale, shift in perturb.ROW_SETS}
+    # the trainings are independent processes of one thread each (about 1.5 CPU s each): side by side
+    with ThreadPoolExecutor(BATHTUB_JOBS) as pool:
+        runs = {name: pool.submit(train, env, path, f"perturbed_{name}", PERTURBED_MISSION_BITS, BUS_CASE,
+                                  False, PERTURBED_PRBS7_BITS) for name, path in files.items()}
+    reports = {name: run.result() for name, run in runs.items()}
+    results = {"fit": set_margin("fit", fit_report, fit_bathtubs) if fit_bathtubs is not None else None}
+    if fit_bathtubs is None:
+        print("jiroa_bench: set fit: its margin is not measured (above)", file=sys.stderr)
+    for name, path in files.items():
+        report = reports[name]
+        bt = None
+        if report_number(report, "trained") == 1:
+            bt = bathtub_set(env, path, report, name=f"perturbed_{name}/bathtub", voltage=False)
+        results[name] = set_margin(name, report, bt)
+        if results[name] is not None:
+            (bit, slicer), worst, code = results[name]
+            figure(f"timing_margin_perturbed_{name}_ui", worst.margin)
+            figure(f"timing_margin_perturbed_{name}_bit", bit, "{:d}")
+            figure(f"timing_margin_perturbed_{name}_slicer", SLICERS.index(slicer), "{:d}")
+            figure(f"timing_margin_perturbed_{name}_code", code, "{:d}")
+    missing = [name for name in PERTURBED_SETS if results[name] is None]
+    if missing:
+        print(f"jiroa_bench: sets {', '.join(missing)} have no margin; timing_margin_perturbed_ui is not measured",
+              file=sys.stderr)
+        return results
+    worst_set = min(PERTURBED_SETS, key=lambda name: results[name][1].margin)   # a tie: the first in order
+    (bit, slicer), worst, code = results[worst_set]
+    figure("timing_margin_perturbed_ui", worst.margin)
+    figure("timing_margin_perturbed_set", PERTURBED_SETS.index(worst_set), "{:d}")
+    figure("timing_margin_perturbed_bit", bit, "{:d}")
+    figure("timing_margin_perturbed_slicer", SLICERS.index(slicer), "{:d}")
+    figure("timing_margin_perturbed_code", code, "{:d}")
+    return results
+
+
+def perturbed_alone(params, out):
+    """The perturbed part of the blocks bench on a given parameter file, with the model and the logic
+    bench alone (no ngspice): the fit set trained as the bus run trains it (benches/bus.case, seed 1; the
+    short mission, which follows the training and so leaves the codes as they are) and its phase
+    bathtubs, then perturbed_figures; the run's files in OUT. Returns perturbed_figures' result."""
+    env = {"SIGNOFF_DIR": str(out)}
+    Path(out).mkdir(parents=True, exist_ok=True)
+    report = train(env, params, "bus", PERTURBED_MISSION_BITS, BUS_CASE, False, PERTURBED_PRBS7_BITS)
+    bt = None
+    if report_number(report, "trained") == 1:
+        bt = bathtub_set(env, params, report, voltage=False)
+    return perturbed_figures(env, params, report, bt)
 
 
 def fit_model(env, clock_beside=None):
@@ -1178,8 +1338,15 @@ def relative_error_pct(model, reference):
 
 
 def main(argv):
+    if len(argv) == 4 and argv[1] == "perturbed":     # the model alone on a parameter file (perturbed_alone)
+        try:
+            perturbed_alone(Path(argv[2]), Path(argv[3]))
+        except (BenchError, meas.MeasureError) as error:
+            print(f"jiroa_bench: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(argv) != 2 or argv[1] not in ("blocks", "lane", "padeye", "ibis"):
-        print("usage: jiroa_bench.py blocks|lane|padeye|ibis", file=sys.stderr)
+        print("usage: jiroa_bench.py blocks|lane|padeye|ibis, or jiroa_bench.py perturbed PARAMS OUT", file=sys.stderr)
         return 2
     cost.start()
     try:
