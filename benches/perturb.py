@@ -52,11 +52,11 @@ def _value_line(key, values):
     return f"{key} = " + " ".join(f"{v:.10g}" for v in values)
 
 
-def perturb_text(text, dly_scale=1.0, clk_shift_s=0.0, source="(text)"):
+def perturb_text(text, dly_scale=1.0, clk_shift_s=0.0, source="(text)", generator="benches/perturb.py"):
     """The text of a perturbed copy of the parameter file TEXT: every live entry of dly_delay_s and
     dlyb_delay_s times DLY_SCALE (the dead codes' -1 kept), clk_ckd_delay_s and clk_ckdb_delay_s plus
     CLK_SHIFT_S; a generated-file header naming SOURCE and the change. The scale must be positive and
-    finite, the shift finite."""
+    finite, the shift finite. GENERATOR names the script that writes the copy, in the header."""
     if not (isinstance(dly_scale, (int, float)) and math.isfinite(dly_scale) and dly_scale > 0):
         raise PerturbError(f"a delay scale must be a positive finite number, not {dly_scale!r}")
     if not (isinstance(clk_shift_s, (int, float)) and math.isfinite(clk_shift_s)):
@@ -73,7 +73,7 @@ def perturb_text(text, dly_scale=1.0, clk_shift_s=0.0, source="(text)"):
     for key in CLK_KEYS:
         new[key] = [params[key] + clk_shift_s]
     header = [
-        f"# GENERATED FILE by benches/perturb.py: a perturbed copy of the model parameter file {source}.",
+        f"# GENERATED FILE by {generator}: a perturbed copy of the model parameter file {source}.",
         f"# Changed: every live entry of dly_delay_s and dlyb_delay_s x {dly_scale:g} (the dead codes' -1 kept);",
         f"# clk_ckd_delay_s and clk_ckdb_delay_s {clk_shift_s * 1e12:+g} ps. Every other line is the source's",
         "# (its own comments below describe the source, not this copy). Regenerate; do not edit by hand.",
@@ -101,12 +101,13 @@ def perturb_text(text, dly_scale=1.0, clk_shift_s=0.0, source="(text)"):
     return copy
 
 
-def write_perturbed(source, out, dly_scale=1.0, clk_shift_s=0.0):
-    """Write the perturbed copy of the parameter file SOURCE to OUT (perturb_text); returns OUT."""
+def write_perturbed(source, out, dly_scale=1.0, clk_shift_s=0.0, label=None, generator="benches/perturb.py"):
+    """Write the perturbed copy of the parameter file SOURCE to OUT (perturb_text; its header names
+    LABEL, else SOURCE's path, and GENERATOR); returns OUT."""
     source, out = Path(source), Path(out)
     if not source.is_file():
         raise PerturbError(f"{source}: no parameter file")
-    copy = perturb_text(source.read_text(), dly_scale, clk_shift_s, source=str(source))
+    copy = perturb_text(source.read_text(), dly_scale, clk_shift_s, source=label or str(source), generator=generator)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(copy)
     return out
