@@ -4,7 +4,8 @@
 #                and channel on the trained codes, with its eye and figures (builds all it needs)
 # make padeye    the pad-eye check at CORNER (tt by default): the lane's transmitters, channel and front
 #                ends only, its pad eye against the model's on that corner's fit
-# make test      the project's tests (measurements, netlist rules, model, logic lint); installs the
+# make test      the project's tests (measurements, netlist rules, model, logic lint, the logic bench
+#                on the model for the perturbed trainings); installs the
 #                Python packages of requirements.txt first
 # make model     the C++ model: build/model/jiroa_model, libjiroa_model.a (with the DPI layer), test_model
 # make ami       the IBIS-AMI kit in build/model/ami/: jiroa_tx.so, jiroa_rx.so, jiroa.ibs, the .ami files
@@ -76,8 +77,9 @@ include model/model.mk
 test: model ami
 
 # ---- the logic (rtl/) and its benches (tb/): rtl-lint, tb, logic (tb/logic.mk); `make test` lints it
+# and builds the logic's bench (tests/test_perturbed_margin.py runs it on the model)
 include tb/logic.mk
-test: rtl-lint
+test: rtl-lint tb
 
 # ---- the logic through the stock OpenROAD flow on sky130hd (flow/: 6 threads, about 20 minutes)
 flow:

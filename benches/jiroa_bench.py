@@ -20,6 +20,13 @@ as a zero. Three outcomes on the model are results of the blocks, not failures o
 a logic that does not train, a bit that trained with a flag, and a trained sampling instant outside the
 passing window of its bathtub at BER 1e-12; the bench then says so on stderr, exits 0 and leaves out the
 figures that need them (the bus run's, the bathtub's), whose rows signoff then finds not measured.
+After the bus run, `blocks` trains the logic again on four perturbed copies of the corner's fit
+(benches/perturb.py: the delay per code x0.8 and x1.25, the clock path -150 ps and +150 ps) and prints
+timing_margin_perturbed_ui, the worst margin over those and the fit (perturbed_figures); the same rules
+hold for each copy.
+
+    python3 benches/jiroa_bench.py perturbed PARAMS OUT   that part alone on a parameter file, with the
+                                            model and the logic bench and no ngspice (perturbed_alone)
 """
 import json
 import re

@@ -74,6 +74,8 @@ CASES = [
     # its assumed codes per UI (docs/notes/logic-deskew-ui-measure.md)
     ("fit_ff", "dead_codes", NOMINAL_CASE, -1, False, PARAMS_FF),
     ("fit_ss", "dead_codes", NOMINAL_CASE, -1, False, PARAMS_SS),
+    # the older ss fit (commit 2a4240d), whose dead codes 30 and 31 end the passing run
+    ("fit_ss_dead", "dead_codes", NOMINAL_CASE, -1, False, "tests/cases/model_params_ss_fit_2a4240d.txt"),
     # the margin cases (MARGIN_CASES): the tt fit, and perturbed copies of the fits
     # (tests/cases/perturbed_make_cases.py), checked as the other fits
     ("fit_tt", "dead_codes", NOMINAL_CASE, -1, False, PARAMS_TT_FIT),

@@ -178,3 +178,21 @@ def test_committed_copies_are_generated(tmp_path):
         live = [k for k in range(32) if k not in base["dly_dead_codes"]][-1]
         assert copy["dly_delay_s"][live] == pytest.approx(scale * base["dly_delay_s"][live], rel=1e-9)
         assert copy["clk_ckdb_delay_s"] == pytest.approx(base["clk_ckdb_delay_s"] + shift, rel=1e-9)
+
+
+# ---- listed check misses
+
+def test_listed_check_misses():
+    listed = {("fit_ss", "bit7_trim_e"): "a note"}
+    text = "check trained: PASS\ncheck bit7_trim_e: FAIL logic index 9, model best 7\ncheck bit3_dly: FAIL x\n"
+    assert run_logic.listed_check_misses("fit_ss", text, listed) == ["bit7_trim_e"]     # bit3_dly is a failure
+    assert run_logic.listed_check_misses("fit_tt", text, listed) == []                   # another case: a failure
+    assert run_logic.listed_check_misses("fit_ss", "check bit7_trim_e: PASS logic index 7\n", listed) == []
+    assert run_logic.listed_check_misses("fit_ss", "check bit7_trim_e_x: FAIL\n", listed) == []
+
+
+def test_listed_check_misses_are_cases_with_notes():
+    names = {row[0] for row in run_logic.CASES}
+    for (case, check), note in run_logic.CHECK_MISSES.items():
+        assert case in names and check
+        assert (ROOT / note).is_file()

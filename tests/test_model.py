@@ -243,7 +243,7 @@ def test_pad_aggressor_start_moves_only_the_crosstalk(tmp_path):
     assert 1e-3 < diff < 0.02      # the through signal is the same; only crosstalk (a few mV) moves
 
 
-SS_FIT = ROOT / "tests" / "cases" / "model_params_ss_fit.txt"
+SS_FIT = ROOT / "tests" / "cases" / "model_params_ss_fit_2a4240d.txt"   # an older ss fit, with codes 30 and 31 dead
 
 
 def pad_edges(tmp_path, code, params=SS_FIT):

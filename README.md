@@ -194,8 +194,9 @@ every corner (docs/notes/fault-rxfe-balance-to-line.md); `layout-line-bus-short`
 (signoff/grs_rx_fe.toml), the drawn front end's LINE bus cut short so that one RT unit hangs from a
 floating net, caught by LVS.
 
-The logic bench (tb/run_logic.py, bench `logic`; the model on the hand-written tt file and on the ff
-and ss fits of the blocks bench, tests/cases/model_params_{ff,ss}_fit.txt) runs 23 cases: every
+The logic bench (tb/run_logic.py, bench `logic`; the model on the hand-written tt file and on the tt,
+ss and ff fits of the blocks bench, tests/cases/model_params_{tt,ss,ff}_fit.txt, and four perturbed
+copies of them) runs 28 cases (the CI run above, before the margin cases, 23): every
 sequencer time-out (shortened by its register, then a clean new bring-up), a bus whose every bit deskew
 flags (FAIL with failure code 7, never MISSION), restart, abort and a start during a running
 bring-up, user words compared word for word across the slip, and the range flag counted only when
@@ -204,7 +205,12 @@ slicer's flag is raised). The Icarus reset test checks every output at every byt
 resets and a short bring-up and reads every register. Defects found and repaired on the way (each a
 note in docs/notes/logic-*.md): the loops ran on after a time-out, a restart took the old run's
 `done`, a bus with no bit deskewed reported trained, flags survived a restart. The logic's rules for
-abort, restart and `rx_valid` are in rtl/README.md.
+abort, restart and `rx_valid` are in rtl/README.md. Its margin cases (the three fits and the four
+copies: the ss fit's delay per code x0.9, the tt fit's x1.15, the ff fit's clock path -80 ps, the tt
+fit's +220 ps) add the bathtubs of the 16 bits at the trained codes and fail below 0.3 UI from the
+trained instant: 0.315 to 0.424 UI in a run of these sources here (tb/README.md, not the CI run), so
+`margin_misses` is 0; the refreshed ss fit makes the offset search miss one check (`bit7_trim_e`, a
+listed check miss counted in `check_misses`, not in `failures`: docs/notes/logic-offset-fit-ss-trim.md).
 
 The routed logic (flow/README.md): 17,989 cells (3,229 flops; fill, decap, tap and diode cells not counted), 198,767 um2 of cells in a 640 um square die, 1,024 s of the flow on 4 threads in the CI run (2,552 CPU seconds); docs/plots/logic_routed.png (redrawn from the flow bench's run of these sources, flow/README.md). The flow pipelines
 the transmit word, each bit's byte phase and the PRBS checkers' error flag, and times the word and

@@ -116,7 +116,14 @@ benches/bus.case (the same per-bit offsets and skews as the bus run that trained
 files itself (benches/meas.py `read_bathtub`, `bathtub_walls`, `worst_walls`, `width_below`; tests in
 tests/test_bathtub_margin.py on hand-written bathtubs): `timing_margin_ui` the worst bit and slicer,
 `timing_width_ui`, `voltage_margin_mv` (and `_pad_mv`), and where each worst one is
-(benches/jiroa_bench.py `bathtub_figures`; docs/notes/model-timing-margin-eye-width.md).
+(benches/jiroa_bench.py `bathtub_figures`; docs/notes/model-timing-margin-eye-width.md). For the row
+timing_margin_perturbed it trains the logic again on four perturbed copies of the fit (benches/perturb.py:
+`dly_delay_s` and `dlyb_delay_s`, the delay cell's delay per code beyond code 0, scaled by 0.8 and 1.25,
+dead codes kept at -1; `clk_ckd_delay_s` and `clk_ckdb_delay_s`, the clock path from the pad's crossing to
+CKD and CKDB at code 0, moved by -150 and +150 ps) and runs the phase bathtubs of each copy's 16 bits at its
+trained codes (`perturbed_figures`: `timing_margin_perturbed_ui` the worst of the five sets, the fit's
+own among them, and one `timing_margin_perturbed_<set>_ui` a copy); the logic bench does the same on its
+margin cases (tb/README.md).
 
 ```
 jiroa_model bus --params P [--case F] [--codes F] --bits N [--seed S] [--jitter-rms S] [--noise-rms V]

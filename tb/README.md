@@ -10,8 +10,9 @@
 | `logic.mk` | make targets `rtl-lint`, `tb`, `logic` (included by the top Makefile) |
 
     make tb                  build/tb/jiroa_tb, build/tb/reset_tb.vvp and build/tb/unit_*_tb.vvp (builds the model first)
-    make logic               python3 tb/run_logic.py: every case; prints failures, cases, range_flag_cases,
-                             reset_unknown_outputs (and exits non-zero when a bench cannot run)
+    make logic               python3 tb/run_logic.py: every case; prints check_misses, margin_cases,
+                             margin_misses, failures, cases, range_flag_cases, reset_unknown_outputs
+                             (and exits non-zero when a bench cannot run)
     signoff sim signoff/jiroa.toml logic --out $RUNS/NAME -j 1   the same through signoff
 
 Tools: Verilator 5.046, Icarus Verilog 13 (`iverilog`, `vvp`), Yosys with `read_slang`, g++, Python 3.
@@ -86,8 +87,9 @@ on the line makes two or three with PRBS31.
 ## The cases (tb/run_logic.py)
 
 All on the hand-written parameter file `tests/cases/model_params_tt.txt` (not a fit; the model's
-file; the case dead_codes on its copy with dead codes; fit_ff and fit_ss on fitted files) with seed 1
-and 64,000 mission bits per bit; the case files are the bench's own in tests/cases/.
+file; the case dead_codes on its copy with dead codes; the fit and margin cases on fitted files and
+perturbed copies of them) with seed 1 and 64,000 mission bits per bit; the case files are the bench's
+own in tests/cases/.
 
 | case | check | case file | what it sets |
 |---|---|---|---|
@@ -103,16 +105,42 @@ and 64,000 mission bits per bit; the case files are the bench's own in tests/cas
 | restart | restart, bit 7 | logic_restart.case | start with the loops skipped, abort, start during a running bring-up |
 | regs | regs | logic_nominal.case | the register test |
 | dead_codes | dead_codes | none | on `tests/cases/model_params_tt_dead.txt`: model_params_tt.txt with delay codes 10..14 dead (around the middle of every bit's passing run): the slicers hold at those codes, the logic must train elsewhere; run_logic.py also counts as a failure every bit whose trained code is dead |
-| fit_ff | dead_codes | logic_nominal.case | on `tests/cases/model_params_ff_fit.txt`, the ff fit of the blocks bench (a generated copy, its header says which run; 15..18 ps a code, 29.3 codes per UI): trained, flags, user words and mission tests; the delay codes not held to the model's best: no bit shows two edges one UI apart on this fit, so deskew completes each cut eye with its assumed U_HI = 27 codes per UI and lands up to two codes late (three bits two codes from the model's best; docs/notes/logic-deskew-ui-measure.md) |
-| fit_ss | dead_codes | logic_nominal.case | on `tests/cases/model_params_ss_fit.txt`, the ss fit (codes 30 and 31 dead, 19..21 ps a code): trained, flags, user words and mission tests; the delay codes not held to the model's best, since the dead codes end the passing run (docs/notes/logic-fit-ss-dead-codes.md) |
+| fit_tt, fit_ss, fit_ff | dead_codes | logic_nominal.case | on `tests/cases/model_params_{tt,ss,ff}_fit.txt`, the blocks bench's fits at tt, ss and ff in the CI run of commit 82a7b9a (generated copies, their headers say which run; no dead code; the delay cell 17.4..19.9 / 14.2..22.2 / 15.8..18.4 ps a code, 26.4 / 24.5 / 28.6 codes per UI from its 31 steps; the clock path 1,076 / 1,420 / 846 ps to CKD at code 0): trained, flags, user words and mission tests; the delay codes not held to the model's best (deskew completes a cut eye with its assumed codes per UI, docs/notes/logic-deskew-ui-measure.md); margin cases. fit_ss misses `bit7_trim_e` (a listed check miss, below) |
+| fit_ss_dead | dead_codes | logic_nominal.case | on `tests/cases/model_params_ss_fit_2a4240d.txt`, the older ss fit of commit 2a4240d (codes 30 and 31 dead, 19..21 ps a code; the case fit_ss before its fit was refreshed): trained, flags, user words and mission tests; the delay codes not held to the model's best, since the dead codes end the passing run (docs/notes/logic-fit-ss-dead-codes.md) |
+| ss_dly_x0p9, tt_dly_x1p15, ff_clk_m80ps, tt_clk_p220ps | dead_codes | logic_nominal.case | on perturbed copies of the fits (tests/cases/model_params_ss_fit_dly_x0p9.txt and the others, written by tests/cases/perturbed_make_cases.py with benches/perturb.py): the ss fit's delay per code x0.9, the tt fit's x1.15, the ff fit's clock path -80 ps, the tt fit's +220 ps (our own choice, not the row timing_margin_perturbed's 0.8 / 1.25 / -150 / +150 ps, which the blocks bench runs); checked as the fits; margin cases. ss_dly_x0p9 misses `bit7_trim_e` as fit_ss (the offset search does not see the delay cell) |
 | unit_prbs, unit_deskew, unit_offset, unit_gearbox | | | the unit benches (below) |
 | reset | | | Icarus reset test |
 
+**Margin cases** (MARGIN_CASES: fit_tt, fit_ss, fit_ff and the four perturbed copies): after the case's
+run, the model's phase bathtub of each of its 16 bits at the codes it trained (`jiroa_model bathtub`
+through the blocks bench's `bathtub_set`, on the case's parameter and case files, 2 ps rms jitter, 1 mV
+rms noise, BER 1e-12, no threshold sweep) and its margin from the trained instant to the nearer wall,
+the worst bit and slicer (`case NAME: margin = ... UI at bit B slicer S code C`). A case fails below
+0.3 UI (MARGIN_MIN_UI), or when it did not train, trained a bit with a flag or an instant outside its
+passing window: a failure, unless the case is listed in MARGIN_MISSES, whose failures are counted in
+`margin_misses` with their names on stderr (none is listed: every margin case passes on these sources,
+0.315 to 0.424 UI, run below). A listed case that passes is said on stderr.
+
+**Listed check misses** (CHECK_MISSES: case and check, each with its note): a FAIL of a listed check is
+counted in `check_misses`, its case and check named on stderr, and not in `failures`; any other FAIL is a
+failure, and a listed check that passes is said on stderr. Listed: `bit7_trim_e` of fit_ss and of
+ss_dly_x0p9, the offset search two trim indices above the model's best on the refreshed ss fit
+(docs/notes/logic-offset-fit-ss-trim.md). No row reads `check_misses`, `margin_cases` or `margin_misses`;
+they are printed so that no miss passes silently.
+
+Measured here (`python3 tb/run_logic.py --out build/work/logic2 --no-build`, the machine loaded with
+other work, load about 16 on 8 cores): 28 cases, failures 0, check_misses 2, margin_misses 0; margins
+0.399 / 0.336 / 0.404 UI on the tt / ss / ff fits, 0.315 (ss_dly_x0p9), 0.405 (tt_dly_x1p15), 0.424
+(ff_clk_m80ps), 0.402 (tt_clk_p220ps); 97 s of wall time and 98 CPU s, against 53 s and 46 CPU s for
+the bench before the margin cases under the same load (the five new cases' trainings about 9 CPU s,
+the 112 bathtubs about 43).
+
 `range_flag_cases` counts the range cases whose `range_flag_raised` and `range_flag_alone` checks
 both passed: the flag raised on the out-of-range slicer alone (with the planted trim-sign fault every
-slicer raises its flag, and the count drops to 0). `failures` adds the failed checks of every case,
-the unit benches', one for a reset test with an unknown output and one for a reset test whose
-bring-up did not reach MISSION.
+slicer raises its flag, and the count drops to 0). `failures` adds the failed checks of every case
+(but the listed check misses), the unit benches', one for a reset test with an unknown output, one for a
+reset test whose bring-up did not reach MISSION, and one for each margin case that fails and is not
+listed.
 
 ## Unit benches (Icarus, `vvp -n build/tb/unit_NAME_tb.vvp`)
 

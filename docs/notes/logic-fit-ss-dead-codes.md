@@ -18,3 +18,7 @@ says the same on the hand-written file).
 slip takes up a whole UI), and fit_ss runs the check dead_codes, which does not hold the delay codes
 to the model's best: trained, no flag, user words and both PRBS mission tests without error. The
 margin from the trained instant at ss is the margin figure's to judge.
+
+**Later.** tests/cases/model_params_ss_fit.txt now holds a newer ss fit (the CI run of commit 82a7b9a),
+which has no dead code; the fit this note is about is kept as tests/cases/model_params_ss_fit_2a4240d.txt
+and run by the case fit_ss_dead (the check dead_codes, as here).
