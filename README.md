@@ -155,7 +155,12 @@ jitter and 1 mV rms noise, every bit at its trained codes): the narrowest eye wi
 (`voltage_margin_mv`). The timing margin is taken from the trained sampling instant of each bit and
 slicer to the nearer wall of its bathtub at 1e-12, the worst of the 32 (early / late side of the worst:
 0.398 / 0.484 UI at tt, 0.379 / 0.466 at ss, 0.499 / 0.406 at ff); an instant
-outside its passing window prints no figure. The lane compares the model with the transistors where the
+outside its passing window prints no figure. The row timing_margin_perturbed (in signoff/pending, not
+met) takes the same margin over five sets, each trained by the logic: the fit and four copies of it
+(benches/perturb.py: the delay cell's delay per code x0.8 and x1.25, the clock path -150 and +150 ps;
+`timing_margin_perturbed_ui`, and `timing_margin_perturbed_<set>_ui` for each copy). Not in the CI run
+above; blocks runs of these sources here, one corner each: 0.309 / 0.255 / 0.301 UI at tt / ss / ff,
+the worst at ss with the delay per code x1.25 (docs/notes/model-perturbed-margin.md). The lane compares the model with the transistors where the
 slicers sample: at the lane's trained delay code, on the same stimulus, without noise or jitter, the
 model's front-end output judged at its own fitted clock edges by the same measurement as the lane's
 (benches/meas.py `slicer_margin`, `margin_error_pct`): early / late margins, even and odd slicer, ps,
@@ -195,8 +200,8 @@ every corner (docs/notes/fault-rxfe-balance-to-line.md); `layout-line-bus-short`
 floating net, caught by LVS.
 
 The logic bench (tb/run_logic.py, bench `logic`; the model on the hand-written tt file and on the tt,
-ss and ff fits of the blocks bench, tests/cases/model_params_{tt,ss,ff}_fit.txt, and four perturbed
-copies of them) runs 28 cases (the CI run above, before the margin cases, 23): every
+ss and ff fits of the blocks bench, tests/cases/model_params_{tt,ss,ff}_fit.txt, an older ss fit
+with dead codes, and four perturbed copies of the fits) runs 29 cases (the CI run above, before the margin cases, 23): every
 sequencer time-out (shortened by its register, then a clean new bring-up), a bus whose every bit deskew
 flags (FAIL with failure code 7, never MISSION), restart, abort and a start during a running
 bring-up, user words compared word for word across the slip, and the range flag counted only when

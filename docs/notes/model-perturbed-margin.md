@@ -1,0 +1,47 @@
+# The perturbed trainings: the timing margin misses 0.3 UI at ss with the present deskew
+
+**What is run.** The row timing_margin_perturbed: the blocks bench (benches/jiroa_bench.py,
+`perturbed_figures`) writes four copies of the corner's fit (benches/perturb.py: `dly_delay_s` and
+`dlyb_delay_s`, the delay cell's delay per code, x0.8 and x1.25, dead codes kept; `clk_ckd_delay_s` and
+`clk_ckdb_delay_s`, the clock path, -150 and +150 ps), lets the logic train on each (build/tb/jiroa_tb,
+benches/bus.case, seed 1, no mission after the bring-up but its user words: `+mission_bits=0
++prbs7_bits=0`, the smallest the bench takes), runs the phase bathtubs of the 16 bits at each copy's
+trained codes and prints the worst margin from the trained instant to the nearer wall, over the copies
+and the fit's own bus run (`timing_margin_perturbed_ui`).
+
+**Seen (measured).** Runs of these sources, one corner each (`signoff sim signoff/jiroa.toml blocks
+--corner C --out build/work/blocks_C -j 1`), margins in UI (bit, slicer, code of the worst):
+
+| set | tt | ss | ff |
+|---|---|---|---|
+| fit (the bus run's, timing_margin_ui) | 0.398 (12 odd 24) | 0.379 (12 even 30) | 0.406 (10 even 11) |
+| delay per code x0.8 | **0.309** (12 odd 27) | 0.281 (9 even 31) | **0.301** (4 even 19) |
+| delay per code x1.25 | 0.409 (5 even 20) | **0.255** (4 odd 27) | 0.337 (12 odd 7) |
+| clock path -150 ps | 0.398 (10 odd 30) | 0.382 (12 even 14) | 0.411 (12 even 21) |
+| clock path +150 ps | 0.406 (12 even 18) | 0.375 (13 even 21) | 0.377 (4 odd 29) |
+| timing_margin_perturbed_ui | 0.309 | **0.255** | 0.301 |
+
+Every set trained (3,704 to 3,706 word clocks) with no flag and every instant inside its window. The row
+(at least 0.3 UI) is met at tt and ff and missed at ss: it stays in signoff/pending.
+
+**Cause (supposed from the codes; the deskew's own decisions were not traced here).** The two misses at ss
+are the delay cell's scale, never the clock path's shift (which the slip and the sweep take up: the
+trained codes follow the model's best within one or two codes). With x1.25 (about 25 ps a code, 20 codes
+per UI) bit 4 trained code 27 where the model's best is 24, about 75 ps (0.15 UI) late of the middle;
+with x0.8 (about 16 ps a code, 31 codes a UI) bits 0, 9 and 13 trained code 31, the end of the range,
+where the best is 4: the eye one UI after code 4 is cut by the range's end, and the deskew completes a cut
+eye with its assumed codes per UI (24 / 27, chosen on the corners' fits, docs/notes/logic-deskew-ui-measure.md),
+which a cell 0.8 or 1.25 times as fast is not.
+
+**Fix.** Not here: the deskew (rtl/jiroa_deskew.sv) is being rebuilt in another change; the figure is
+then taken from the CI run. This change builds the measurement, its tests (tests/test_perturb.py,
+tests/test_perturbed_margin.py) and the logic bench's margin cases on sets of its own (tb/README.md),
+which all pass on these sources (0.315 to 0.424 UI).
+
+**Cost (measured).** The perturbed part alone on each run's fit and bus report (perturbed_figures with
+`build/tb/jiroa_tb` and `build/model/jiroa_model`, the machine loaded 13 to 20 on 8 cores): 24.4 / 30.0 /
+32.4 CPU s and 10.6 / 13.5 / 14.9 s of wall time at tt / ss / ff, four trainings (about 1.5 CPU s each)
+and 64 phase bathtubs (about 0.35 CPU s each without the threshold sweep, against 1.3 s with it),
+BATHTUB_JOBS (4) at a time. Against the blocks runs' 492 / 524 / 527 CPU s, about 5 %; against the last CI
+run's 196.8 CPU-minutes, 87 CPU s is 0.7 %. The fault that reruns the blocks bench (rxfe-term-mult) runs
+it too; its cost there was not measured here.
