@@ -39,7 +39,10 @@ with the fewest unequal words is taken and those words are counted: a wrong slip
 boundary off by a bit or two bits crossed leave every word unequal at every latency), then PRBS7
 over `prbs7_bits` (default 16,000) and PRBS31 over `mission_bits` (default 64,000) bits per bit,
 each sent by the logic's generator and judged by its own checkers (mission with CTRL.mis_prbs;
-the counters are cleared once every taking-part checker has locked). The bench reads the parameter
+the counters are cleared once every taking-part checker has locked). Both lengths may be 0 (`+prbs7_bits=0
++mission_bits=0`: the bring-up and the user words alone, 1.3 to 1.5 CPU s a run on the fits, against
+1.8 s with the defaults): the blocks bench's perturbed trainings run so, since their margin comes from
+the bathtubs. The bench reads the parameter
 file's `ui_s` and `dly_delay_s` itself (a file without them stops it), for the delay-code check. The model's own best codes
 (`jm_best_dly`, `jm_best_trim`) are read at the start. The bench prints `check NAME: PASS|FAIL
 detail` for each check of `+check` (below) and stops with `$fatal` (non-zero exit, no report) when
