@@ -93,7 +93,7 @@ CASES = [
 # miss: counted in margin_misses (its names on stderr), not in failures; one not listed is a failure.
 MARGIN_CASES = ["fit_tt", "fit_ss", "fit_ff", "ss_dly_x0p9", "tt_dly_x1p15", "ff_clk_m80ps", "tt_clk_p220ps"]
 MARGIN_MIN_UI = 0.3
-MARGIN_MISSES = {}     # case: why it misses (filled below from the runs of these sources)
+MARGIN_MISSES = {}     # case: its note; none: every margin case passes on these sources (tb/README.md)
 
 # the Icarus unit benches of the blocks (tb/unit_NAME_tb.sv, built by make tb)
 UNITS = ["prbs", "deskew", "offset", "gearbox"]
