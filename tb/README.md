@@ -131,12 +131,12 @@ ss_dly_x0p9, the offset search two trim indices above the model's best on the re
 (docs/notes/logic-offset-fit-ss-trim.md). No row reads `check_misses`, `margin_cases` or `margin_misses`;
 they are printed so that no miss passes silently.
 
-Measured here (`python3 tb/run_logic.py --out build/work/logic3 --no-build`, the machine loaded with
-other work, load 18 to 21 on 8 cores): 29 cases, failures 0, check_misses 2, margin_misses 0; margins
-0.399 / 0.336 / 0.404 UI on the tt / ss / ff fits, 0.315 (ss_dly_x0p9), 0.405 (tt_dly_x1p15), 0.424
-(ff_clk_m80ps), 0.402 (tt_clk_p220ps); 105 s of wall time and 99 CPU s, against 53 s and 46 CPU s for
-the bench of commit 82a7b9a (23 cases) at load 16 (its run_logic.py on the same build; the six new
-cases' trainings about 11 CPU s, the 112 bathtubs about 43).
+Measured here (`python3 tb/run_logic.py --out build/work/logic4 --no-build`, the machine at load 4 to 5
+on 8 cores): 29 cases, failures 0, check_misses 2, margin_misses 0; margins 0.399 / 0.336 / 0.404 UI on
+the tt / ss / ff fits, 0.315 (ss_dly_x0p9), 0.405 (tt_dly_x1p15), 0.424 (ff_clk_m80ps), 0.402
+(tt_clk_p220ps); 45 s of wall time and 66 CPU s, against 29 s and 29 CPU s for the run_logic.py of
+commit 82a7b9a (23 cases) on the same build and case files just before (the six new cases' trainings
+about 11 CPU s, the 112 phase bathtubs, four at a time, the rest).
 
 `range_flag_cases` counts the range cases whose `range_flag_raised` and `range_flag_alone` checks
 both passed: the flag raised on the out-of-range slicer alone (with the planted trim-sign fault every

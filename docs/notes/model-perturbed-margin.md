@@ -44,4 +44,7 @@ which all pass on these sources (0.315 to 0.424 UI).
 and 64 phase bathtubs (about 0.35 CPU s each without the threshold sweep, against 1.3 s with it),
 BATHTUB_JOBS (4) at a time. Against the blocks runs' 492 / 524 / 527 CPU s, about 5 %; against the last CI
 run's 196.8 CPU-minutes, 87 CPU s is 0.7 %. The fault that reruns the blocks bench (rxfe-term-mult) runs
-it too; its cost there was not measured here.
+it too: on the fits and bus reports of its three blocks runs in the CI run of commit 82a7b9a (read only),
+36.5 / 2.4 / 31.3 CPU s at tt / ss / ff (at ss every copy trains with a flag, so no bathtub runs; load
+about 4). The logic bench's margin cases add about 37 CPU s (tb/README.md). All told about 200 CPU s,
+1.7 % of that CI run.
