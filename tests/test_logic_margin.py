@@ -196,3 +196,54 @@ def test_listed_check_misses_are_cases_with_notes():
     for (case, check), note in run_logic.CHECK_MISSES.items():
         assert case in names and check
         assert (ROOT / note).is_file()
+
+
+# ---- the bench's own count: a listed check miss is not a failure, any other FAIL is
+
+def fake_bench(tmp_path, monkeypatch, fails):
+    """run_logic.main with jiroa_tb, vvp and the margin cases stood in for: every case passes its 10
+    checks but FAILS[case] (a list of check names); returns the printed figures and stderr."""
+    tb = ROOT / "build" / "tb"
+    for f in ("jiroa_tb", "reset_tb.vvp") + tuple(f"unit_{u}_tb.vvp" for u in run_logic.UNITS):
+        if not (tb / f).is_file():
+            pytest.fail(f"build/tb/{f} is not built (make tb)")
+
+    def fake_run(cmd, log):
+        if cmd[0] == "vvp":
+            if "reset_tb" in cmd[-1]:
+                return 0, ("reset_unknown_outputs = 0\nreset_output_bits = 668\nreset_samples = 10\n"
+                           "reset_registers_read = 192\nreset_unknown_registers = 0\nreset_bringup_trained = 1\n")
+            return 0, "check a: PASS\nunit_checks = 1\nunit_failures = 0\n"
+        args = dict(a[1:].split("=", 1) for a in cmd[1:])
+        name = Path(args["report"]).stem
+        failed = fails.get(name, [])
+        text = "".join(f"check c{k}: PASS\n" for k in range(10 - len(failed)))
+        text += "".join(f"check {c}: FAIL x\n" for c in failed)
+        vals = {k: 0 for k in run_logic.REPORT_INT_KEYS}
+        vals.update({"checks": 10, "failures": len(failed), "trained": 1, "cpu_s": 1.0})
+        vals.update({f"bit{k}_dly": 20 for k in range(16)})
+        Path(args["report"]).write_text("".join(f"{k} = {v}\n" for k, v in vals.items()))
+        return 0, text
+    monkeypatch.setattr(run_logic, "run", fake_run)
+    monkeypatch.setattr(run_logic, "margin_cases", lambda out: (0, []))
+    assert run_logic.main(["--out", str(tmp_path), "--no-build"]) == 0
+
+
+def printed(capsys):
+    out = capsys.readouterr()
+    return {m.split(" = ")[0]: int(m.split(" = ")[1]) for m in out.out.splitlines() if " = " in m and
+            not m.startswith("case ")}, out.err
+
+
+def test_listed_check_miss_counted_apart(tmp_path, monkeypatch, capsys):
+    fake_bench(tmp_path, monkeypatch, {"fit_ss": ["bit7_trim_e"], "ss_dly_x0p9": ["bit7_trim_e"]})
+    f, err = printed(capsys)
+    assert (f["failures"], f["check_misses"]) == (0, 2)
+    assert "fit_ss:bit7_trim_e, ss_dly_x0p9:bit7_trim_e" in err
+
+
+def test_unlisted_fail_is_a_failure(tmp_path, monkeypatch, capsys):
+    fake_bench(tmp_path, monkeypatch, {"fit_ss": ["bit7_trim_e", "bit3_dly"], "fit_tt": ["bit7_trim_e"]})
+    f, err = printed(capsys)
+    assert (f["failures"], f["check_misses"]) == (2, 1)       # fit_ss's bit3_dly and fit_tt's bit7_trim_e
+    assert "ss_dly_x0p9:bit7_trim_e is listed as a check miss and passes now" in err
