@@ -155,7 +155,12 @@ jitter and 1 mV rms noise, every bit at its trained codes): the narrowest eye wi
 (`voltage_margin_mv`). The timing margin is taken from the trained sampling instant of each bit and
 slicer to the nearer wall of its bathtub at 1e-12, the worst of the 32 (early / late side of the worst:
 0.398 / 0.484 UI at tt, 0.379 / 0.466 at ss, 0.499 / 0.406 at ff); an instant
-outside its passing window prints no figure. The lane compares the model with the transistors where the
+outside its passing window prints no figure. The row timing_margin_perturbed (in signoff/pending, not
+met) takes the same margin over five sets, each trained by the logic: the fit and four copies of it
+(benches/perturb.py: the delay cell's delay per code x0.8 and x1.25, the clock path -150 and +150 ps;
+`timing_margin_perturbed_ui`, and `timing_margin_perturbed_<set>_ui` for each copy). Not in the CI run
+above; blocks runs of these sources here, one corner each: 0.309 / 0.255 / 0.301 UI at tt / ss / ff,
+the worst at ss with the delay per code x1.25 (docs/notes/model-perturbed-margin.md). The lane compares the model with the transistors where the
 slicers sample: at the lane's trained delay code, on the same stimulus, without noise or jitter, the
 model's front-end output judged at its own fitted clock edges by the same measurement as the lane's
 (benches/meas.py `slicer_margin`, `margin_error_pct`): early / late margins, even and odd slicer, ps,
@@ -194,8 +199,9 @@ every corner (docs/notes/fault-rxfe-balance-to-line.md); `layout-line-bus-short`
 (signoff/grs_rx_fe.toml), the drawn front end's LINE bus cut short so that one RT unit hangs from a
 floating net, caught by LVS.
 
-The logic bench (tb/run_logic.py, bench `logic`; the model on the hand-written tt file and on the ff
-and ss fits of the blocks bench, tests/cases/model_params_{ff,ss}_fit.txt) runs 23 cases: every
+The logic bench (tb/run_logic.py, bench `logic`; the model on the hand-written tt file and on the tt,
+ss and ff fits of the blocks bench, tests/cases/model_params_{tt,ss,ff}_fit.txt, an older ss fit
+with dead codes, and four perturbed copies of the fits) runs 29 cases (the CI run above, before the margin cases, 23): every
 sequencer time-out (shortened by its register, then a clean new bring-up), a bus whose every bit deskew
 flags (FAIL with failure code 7, never MISSION), restart, abort and a start during a running
 bring-up, user words compared word for word across the slip, and the range flag counted only when
@@ -204,7 +210,12 @@ slicer's flag is raised). The Icarus reset test checks every output at every byt
 resets and a short bring-up and reads every register. Defects found and repaired on the way (each a
 note in docs/notes/logic-*.md): the loops ran on after a time-out, a restart took the old run's
 `done`, a bus with no bit deskewed reported trained, flags survived a restart. The logic's rules for
-abort, restart and `rx_valid` are in rtl/README.md.
+abort, restart and `rx_valid` are in rtl/README.md. Its margin cases (the three fits and the four
+copies: the ss fit's delay per code x0.9, the tt fit's x1.15, the ff fit's clock path -80 ps, the tt
+fit's +220 ps) add the bathtubs of the 16 bits at the trained codes and fail below 0.3 UI from the
+trained instant: 0.315 to 0.424 UI in a run of these sources here (tb/README.md, not the CI run), so
+`margin_misses` is 0; the refreshed ss fit makes the offset search miss one check (`bit7_trim_e`, a
+listed check miss counted in `check_misses`, not in `failures`: docs/notes/logic-offset-fit-ss-trim.md).
 
 The routed logic (flow/README.md): 17,989 cells (3,229 flops; fill, decap, tap and diode cells not counted), 198,767 um2 of cells in a 640 um square die, 1,024 s of the flow on 4 threads in the CI run (2,552 CPU seconds); docs/plots/logic_routed.png (redrawn from the flow bench's run of these sources, flow/README.md). The flow pipelines
 the transmit word, each bit's byte phase and the PRBS checkers' error flag, and times the word and
