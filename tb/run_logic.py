@@ -190,10 +190,8 @@ def dead_codes(params):
 # Listed check misses: (case, check) pairs known to fail on these sources, each with its note; such a
 # FAIL is counted in check_misses (its names on stderr), not in failures. Any other FAIL is a failure.
 CHECK_MISSES = {
-    # the refreshed ss fit: the offset search ends two trim indices above the model's best on bit 7's
-    # even slicer (docs/notes/logic-offset-fit-ss-trim.md); the x0.9 copy changes only the delay cell
-    ("fit_ss", "bit7_trim_e"): "docs/notes/logic-offset-fit-ss-trim.md",
-    ("ss_dly_x0p9", "bit7_trim_e"): "docs/notes/logic-offset-fit-ss-trim.md",
+    # none on these sources: fit_ss and ss_dly_x0p9's bit7_trim_e, listed while the trim check allowed one
+    # index, pass the check within the offset search's resolution (docs/notes/logic-offset-fit-ss-trim.md)
 }
 
 

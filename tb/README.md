@@ -159,17 +159,14 @@ passing window: a failure, unless the case is listed in MARGIN_MISSES, whose fai
 
 **Listed check misses** (CHECK_MISSES: case and check, each with its note): a FAIL of a listed check is
 counted in `check_misses`, its case and check named on stderr, and not in `failures`; any other FAIL is a
-failure, and a listed check that passes is said on stderr. Listed: `bit7_trim_e` of fit_ss and of
-ss_dly_x0p9, the offset search two trim indices above the model's best on the refreshed ss fit
-(docs/notes/logic-offset-fit-ss-trim.md). No row reads `check_misses`, `margin_cases` or `margin_misses`;
+failure, and a listed check that passes is said on stderr. None is listed on these sources (fit_ss's and
+ss_dly_x0p9's `bit7_trim_e` were, while the trim check allowed one index: docs/notes/logic-offset-fit-ss-trim.md). No row reads `check_misses`, `margin_cases` or `margin_misses`;
 they are printed so that no miss passes silently.
 
-Measured here (`python3 tb/run_logic.py --out build/work/logic4 --no-build`, the machine at load 4 to 5
-on 8 cores): 29 cases, failures 0, check_misses 2, margin_misses 0; margins 0.399 / 0.336 / 0.404 UI on
-the tt / ss / ff fits, 0.315 (ss_dly_x0p9), 0.405 (tt_dly_x1p15), 0.424 (ff_clk_m80ps), 0.402
-(tt_clk_p220ps); 45 s of wall time and 66 CPU s, against 29 s and 29 CPU s for the run_logic.py of
-commit 82a7b9a (23 cases) on the same build and case files just before (the six new cases' trainings
-about 11 CPU s, the 112 phase bathtubs, four at a time, the rest).
+Measured here on these sources (`python3 tb/run_logic.py --out build/work/logic2 --no-build`, the
+machine shared with other runs): 43 cases, failures 0, check_misses 0, margin_misses 0; margins 0.392 /
+0.348 / 0.404 UI on the tt / ss / ff fits, 0.389 (ss_dly_x0p9), 0.406 (tt_dly_x1p15), 0.424
+(ff_clk_m80ps), 0.402 (tt_clk_p220ps). The bench's time in CI is in docs/notes/ci-time-minutes.md.
 
 `range_flag_cases` counts the range cases whose `range_flag_raised` and `range_flag_alone` checks
 both passed: the flag raised on the out-of-range slicer alone (with the planted trim-sign fault every
