@@ -212,9 +212,10 @@ def fake_bench(tmp_path, monkeypatch, fails):
         if cmd[0] == "vvp":
             if "reset_tb" in cmd[-1]:
                 return 0, ("reset_unknown_outputs = 0\nreset_output_bits = 668\nreset_samples = 10\n"
-                           "reset_registers_read = 192\nreset_unknown_registers = 0\nreset_bringup_trained = 1\n")
+                           "reset_registers_read = 192\nreset_unknown_registers = 0\nreset_wrong_registers = 0\n"
+                           "reset_wrong_pins = 0\nreset_bringup_trained = 1\n")
             return 0, "check a: PASS\nunit_checks = 1\nunit_failures = 0\n"
-        args = dict(a[1:].split("=", 1) for a in cmd[1:])
+        args = dict(a[1:].split("=", 1) for a in cmd[1:] if "=" in a)   # +verilator+... take no value
         name = Path(args["report"]).stem
         failed = fails.get(name, [])
         text = "".join(f"check c{k}: PASS\n" for k in range(10 - len(failed)))
@@ -226,6 +227,9 @@ def fake_bench(tmp_path, monkeypatch, fails):
         return 0, text
     monkeypatch.setattr(run_logic, "run", fake_run)
     monkeypatch.setattr(run_logic, "margin_cases", lambda out: (0, []))
+    # the listed misses stood in for (the bench's own list is empty on these sources)
+    monkeypatch.setattr(run_logic, "CHECK_MISSES", {("fit_ss", "bit7_trim_e"): "docs/notes/logic-offset-fit-ss-trim.md",
+                                                    ("ss_dly_x0p9", "bit7_trim_e"): "docs/notes/logic-offset-fit-ss-trim.md"})
     assert run_logic.main(["--out", str(tmp_path), "--no-build"]) == 0
 
 
