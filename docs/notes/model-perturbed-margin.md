@@ -1,4 +1,4 @@
-# The perturbed trainings: the timing margin misses 0.3 UI at ss with the present deskew
+# The perturbed trainings: the timing margin missed 0.3 UI at ss with the deskew that assumed its codes per UI
 
 **What is run.** The row timing_margin_perturbed: the blocks bench (benches/jiroa_bench.py,
 `perturbed_figures`) writes four copies of the corner's fit (benches/perturb.py: `dly_delay_s` and
@@ -33,8 +33,8 @@ where the best is 4: the eye one UI after code 4 is cut by the range's end, and 
 eye with its assumed codes per UI (24 / 27, chosen on the corners' fits, docs/notes/logic-deskew-ui-measure.md),
 which a cell 0.8 or 1.25 times as fast is not.
 
-**Fix.** Not here: the deskew (rtl/jiroa_deskew.sv) is being rebuilt in another change; the figure is
-then taken from the CI run. This change builds the measurement, its tests (tests/test_perturb.py,
+**Fix.** The deskew (rtl/jiroa_deskew.sv) rebuilt to bound its codes per UI instead of assuming them
+(rtl/README.md, docs/notes/logic-deskew-perturbed-sets.md); figures below. This change builds the measurement, its tests (tests/test_perturb.py,
 tests/test_perturbed_margin.py) and the logic bench's margin cases on sets of its own (tb/README.md),
 which all pass on these sources (0.315 to 0.424 UI).
 
@@ -48,3 +48,21 @@ it too: on the fits and bus reports of its three blocks runs in the CI run of co
 36.5 / 2.4 / 31.3 CPU s at tt / ss / ff (at ss every copy trains with a flag, so no bathtub runs; load
 about 4). The logic bench's margin cases add about 37 CPU s (tb/README.md). All told about 200 CPU s,
 1.7 % of that CI run.
+
+**After the deskew that bounds its codes per UI (measured, model).** The perturbed part alone on the
+fits of the CI run of commit 82a7b9a (tests/cases/model_params_{tt,ss,ff}_fit.txt, the same files as that
+run's blocks fits), `python3 benches/jiroa_bench.py perturbed tests/cases/model_params_C_fit.txt
+build/work/ptb_C` on the merged sources; margins in UI (bit, slicer, code of the worst):
+
+| set | tt | ss | ff |
+|---|---|---|---|
+| delay per code x0.8 | **0.305** (8 even 1) | 0.374 (7 even 6) | 0.378 (9 even 13) |
+| delay per code x1.25 | 0.409 (5 even 20) | 0.386 (6 odd 3) | 0.365 (10 odd 6) |
+| clock path -150 ps | 0.395 (5 even 7) | 0.382 (12 even 14) | 0.412 (12 even 21) |
+| clock path +150 ps | 0.406 (12 even 18) | **0.329** (2 even 23) | **0.358** (3 even 3) |
+
+Every set trained (4,842 to 4,845 word clocks) with no flag and every instant inside its window; the
+fit sets are the bus runs' own (timing_margin_ui, in the CI run). The row is met at every corner. The
+thinnest set is tt x0.8: about 33 codes per UI there, more than the range's 31 steps, so the deskew's
+upper bound (the range covers at least one UI) is wrong by two codes and the middle of its bounds lands
+about one code early. The CI run's figures are in the README.
