@@ -865,6 +865,57 @@ def worst_margin(margins):
     return name, margins[name]
 
 
+class CentreError(NamedTuple):
+    error_s: float   # |signed| of the worse slicer, s
+    slicer: str      # that slicer's name
+    signed_s: dict   # {slicer name: (late_s - early_s) / 2, s} in the order given
+
+
+def centre_error(margins):
+    """How far each slicer's clock edge sits from the middle of its passing window, and the worse one.
+
+    margins is a dict {slicer name: SlicerMargin} (slicer_margin's); each slicer's signed centre error
+    is (late_s - early_s) / 2: positive when the edge sits early of the window's middle (its late side
+    is the longer), negative when late.  The result's error_s is the largest |signed| (the first slicer
+    in order on a tie), with that slicer's name and every slicer's signed figure.
+    Raises MeasureError on an empty dict, an entry that is not a SlicerMargin, a side that is not a
+    finite number >= 0, and a slicer whose own edges see a wrong bit (errors_at_edge > 0) or whose two
+    sides are both 0: with no window there is no middle to place the edge in."""
+    if not margins:
+        raise MeasureError("centre_error: no slicers")
+    signed = {}
+    for name, m in margins.items():
+        if not isinstance(m, SlicerMargin):
+            raise MeasureError(f"centre_error: {name} is {m!r}, not a SlicerMargin")
+        early = _scalar(m.early_s, f"{name} early_s", nonnegative=True)
+        late = _scalar(m.late_s, f"{name} late_s", nonnegative=True)
+        if m.errors_at_edge or not early + late > 0:
+            raise MeasureError(f"centre_error: the {name} slicer has no passing window "
+                               f"(early {early}, late {late}, {m.errors_at_edge} edges wrong)")
+        signed[str(name)] = (late - early) / 2
+    worst = None
+    for name, value in signed.items():
+        if worst is None or abs(value) > abs(signed[worst]):
+            worst = name
+    return CentreError(abs(signed[worst]), worst, signed)
+
+
+def centre_shift(model, lane):
+    """How much later the model's clock edge sits in its own passing window than the lane's does in its
+    window, per slicer: {name: lane.signed_s[name] - model.signed_s[name]} (s; CentreError's signed
+    figures are positive for an edge early of the middle, so a positive shift is a model edge later of
+    the middle than the lane's).  model and lane are centre_error results with the same slicers; the
+    result is in the lane's order.  Raises MeasureError on slicers that differ or a figure that is not
+    a finite number."""
+    if not isinstance(model, CentreError) or not isinstance(lane, CentreError):
+        raise MeasureError("centre_shift: needs two centre_error results")
+    if set(model.signed_s) != set(lane.signed_s) or not lane.signed_s:
+        raise MeasureError(f"centre_shift: the model's slicers {sorted(model.signed_s)} are not the "
+                           f"lane's {sorted(lane.signed_s)}")
+    return {name: _scalar(lane.signed_s[name], f"lane {name}") - _scalar(model.signed_s[name], f"model {name}")
+            for name in lane.signed_s}
+
+
 class MarginError(NamedTuple):
     err_pct: float  # the largest relative error, %
     slicer: str     # the slicer whose side gives it

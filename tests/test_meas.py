@@ -681,6 +681,79 @@ def test_margin_error_bad_inputs_fail():
         meas.margin_error_pct({"even": sm(float("nan"), 250), "odd": sm(220, 240)}, lane)   # garbled
 
 
+def test_centre_error_known_answer():
+    # even: 150 early, 350 late -> the edge 100 ps early of the middle (+100); odd: 260 / 200 -> 30 ps late
+    c = meas.centre_error({"even": sm(150, 350), "odd": sm(260, 200)})
+    assert c.error_s == pytest.approx(100 * PS) and c.slicer == "even"
+    assert c.signed_s["even"] == pytest.approx(+100 * PS)       # half the difference, not the whole
+    assert c.signed_s["odd"] == pytest.approx(-30 * PS)         # late of the middle is negative
+    assert list(c.signed_s) == ["even", "odd"]
+
+
+def test_centre_error_from_measured_margins():
+    # the edge placed 100 ps after its bit's middle: early 350, late 150 -> -100 ps (late of the middle)
+    bits = prbs7(300)
+    t, d = nrz(bits)
+    late = meas.slicer_margin(t, d, slicer_edges(11, 120, 100 * PS), bits, UI)
+    early = meas.slicer_margin(t, d, slicer_edges(10, 120, -60 * PS), bits, UI)
+    c = meas.centre_error({"even": late, "odd": early})
+    assert c.signed_s["even"] == pytest.approx(-100 * PS, abs=1 * PS)
+    assert c.signed_s["odd"] == pytest.approx(+60 * PS, abs=1 * PS)
+    assert c.slicer == "even" and c.error_s == pytest.approx(100 * PS, abs=1 * PS)
+
+
+def test_centre_error_worst_in_both_orders():
+    a, b = sm(200, 240), sm(260, 180)                           # +20 ps and -40 ps
+    for margins in ({"even": a, "odd": b}, {"odd": b, "even": a}):
+        c = meas.centre_error(margins)
+        assert c.slicer == "odd" and c.error_s == pytest.approx(40 * PS)
+    a, b = sm(140, 240), sm(210, 200)                           # +50 ps and -5 ps
+    for margins in ({"even": a, "odd": b}, {"odd": b, "even": a}):
+        c = meas.centre_error(margins)
+        assert c.slicer == "even" and c.error_s == pytest.approx(50 * PS)
+    # a late edge counts as much as an early one: -50 against +50 is a tie, the first in order wins
+    assert meas.centre_error({"odd": sm(250, 150), "even": sm(150, 250)}).slicer == "odd"
+
+
+def test_centre_error_bad_inputs_fail():
+    good = sm(200, 240)
+    with pytest.raises(MeasureError):
+        meas.centre_error({})                                                  # no slicers
+    with pytest.raises(MeasureError):
+        meas.centre_error({"even": good, "odd": None})                         # a margin missing
+    with pytest.raises(MeasureError):
+        meas.centre_error({"even": good, "odd": (200 * PS, 240 * PS)})         # not a SlicerMargin
+    with pytest.raises(MeasureError):
+        meas.centre_error({"even": good, "odd": sm(float("nan"), 240)})        # garbled
+    with pytest.raises(MeasureError):
+        meas.centre_error({"even": good, "odd": sm(-10, 240)})                 # a negative side
+    with pytest.raises(MeasureError):
+        meas.centre_error({"even": good, "odd": meas.SlicerMargin(0.0, 0.0, 0.0, 0, 100, 7)})  # closed
+    with pytest.raises(MeasureError):
+        meas.centre_error({"even": good, "odd": sm(0, 0)})                     # no window at all
+
+
+def test_centre_shift_known_answer_and_sign():
+    lane = meas.centre_error({"even": sm(157, 306), "odd": sm(170, 300)})     # +74.5, +65 ps (early)
+    model = meas.centre_error({"odd": sm(180, 290), "even": sm(175, 292)})    # +55, +58.5 ps
+    s = meas.centre_shift(model, lane)
+    assert list(s) == ["even", "odd"]                                       # the lane's order
+    assert s["even"] == pytest.approx(16 * PS) and s["odd"] == pytest.approx(10 * PS)   # model later
+    back = meas.centre_shift(lane, model)                                   # the other way round
+    assert back["even"] == pytest.approx(-16 * PS) and back["odd"] == pytest.approx(-10 * PS)
+
+
+def test_centre_shift_bad_inputs_fail():
+    lane = meas.centre_error({"even": sm(157, 306), "odd": sm(170, 300)})
+    with pytest.raises(MeasureError):
+        meas.centre_shift(meas.centre_error({"even": sm(175, 292)}), lane)   # a slicer missing
+    with pytest.raises(MeasureError):
+        meas.centre_shift({"even": 0.0, "odd": 0.0}, lane)                   # not a centre_error result
+    garbled = meas.CentreError(1e-12, "even", {"even": float("nan"), "odd": 0.0})
+    with pytest.raises(MeasureError):
+        meas.centre_shift(garbled, lane)
+
+
 def test_slicer_margin_bad_inputs_fail():
     bits = prbs7(300)
     t, d = nrz(bits)
