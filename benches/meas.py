@@ -916,6 +916,45 @@ def centre_shift(model, lane):
             for name in lane.signed_s}
 
 
+class MatchedShift(NamedTuple):
+    mean_s: float    # mean of (other - reference) over the matched pairs, s
+    rms_s: float     # rms of (other - reference) about that mean, s
+    min_s: float     # the smallest and largest (other - reference), s
+    max_s: float
+    pairs: int       # pairs matched
+    unmatched: int   # reference times with no partner, plus other times with no partner
+
+
+def matched_shift(reference, other, max_apart, min_pairs=20):
+    """How far the times `other` sit from the times `reference` (two lists of the same events, e.g. the
+    edges of one clock in two simulations, or a signal's threshold crossings in two): each reference
+    time is paired with the nearest other time when each is the other's nearest and they are at most
+    max_apart apart; the figures are over the pairs of (other - reference).  Times in s, each list
+    increasing.  Raises MeasureError on a list that is not increasing or not finite, a max_apart that
+    is not positive, or fewer than min_pairs pairs."""
+    a = _vector(reference, "reference", min_len=1)
+    b = _vector(other, "other", min_len=1)
+    for x, name in ((a, "reference"), (b, "other")):
+        if np.any(np.diff(x) <= 0):
+            raise MeasureError(f"matched_shift: the {name} times must increase")
+    max_apart = _scalar(max_apart, "max_apart", positive=True)
+    need = _count(min_pairs, "min_pairs", 1)
+
+    def nearest(x, y):            # index into y of the nearest value to each x
+        j = np.clip(np.searchsorted(y, x), 1, y.size - 1) if y.size > 1 else np.zeros(x.size, dtype=int)
+        if y.size > 1:
+            j = np.where(np.abs(y[j - 1] - x) <= np.abs(y[j] - x), j - 1, j)
+        return j
+
+    ja, jb = nearest(a, b), nearest(b, a)
+    mutual = (jb[ja] == np.arange(a.size)) & (np.abs(b[ja] - a) <= max_apart)
+    d = b[ja][mutual] - a[mutual]
+    if d.size < need:
+        raise MeasureError(f"matched_shift: {d.size} pairs within {max_apart * 1e12:.0f} ps, need {need}")
+    return MatchedShift(float(d.mean()), float(d.std()), float(d.min()), float(d.max()), int(d.size),
+                        int(a.size - d.size + b.size - d.size))
+
+
 class MarginError(NamedTuple):
     err_pct: float  # the largest relative error, %
     slicer: str     # the slicer whose side gives it

@@ -754,6 +754,41 @@ def test_centre_shift_bad_inputs_fail():
         meas.centre_shift(garbled, lane)
 
 
+def test_matched_shift_known_answer_and_sign():
+    ref = 1e-9 * np.arange(1, 41)                      # 40 events 1 ns apart
+    other = ref + 12 * PS
+    other[::2] += 4 * PS                               # half 16 ps late, half 12 ps: mean 14
+    s = meas.matched_shift(ref, other, 100 * PS)
+    assert s.mean_s == pytest.approx(14 * PS) and s.pairs == 40 and s.unmatched == 0
+    assert s.min_s == pytest.approx(12 * PS) and s.max_s == pytest.approx(16 * PS)
+    assert s.rms_s == pytest.approx(2 * PS)
+    back = meas.matched_shift(other, ref, 100 * PS)    # the other way round: the sign turns
+    assert back.mean_s == pytest.approx(-14 * PS)
+
+
+def test_matched_shift_leaves_out_events_without_partner():
+    ref = 1e-9 * np.arange(1, 41)
+    other = np.sort(np.concatenate([ref[5:] - 20 * PS, [0.3e-9, 50e-9]]))   # 5 missing, 2 extra
+    s = meas.matched_shift(ref, other, 100 * PS)
+    assert s.pairs == 35 and s.unmatched == 7 and s.mean_s == pytest.approx(-20 * PS)
+    with pytest.raises(MeasureError):
+        meas.matched_shift(ref, ref + 150 * PS, 100 * PS)                      # none close enough
+
+
+def test_matched_shift_bad_inputs_fail():
+    ref = 1e-9 * np.arange(1, 41)
+    with pytest.raises(MeasureError):
+        meas.matched_shift(ref[::-1], ref, 100 * PS)                          # not increasing
+    with pytest.raises(MeasureError):
+        meas.matched_shift(ref, np.append(ref[:-1], np.nan), 100 * PS)        # garbled
+    with pytest.raises(MeasureError):
+        meas.matched_shift(ref, [], 100 * PS)                                 # missing
+    with pytest.raises(MeasureError):
+        meas.matched_shift(ref, ref, 0.0)                                     # no tolerance
+    with pytest.raises(MeasureError):
+        meas.matched_shift(ref[:10], ref[:10], 100 * PS)                      # too few pairs
+
+
 def test_slicer_margin_bad_inputs_fail():
     bits = prbs7(300)
     t, d = nrz(bits)
