@@ -32,6 +32,7 @@ the benches share no results, so each bench that needs the parameters runs this 
 import math
 import re
 import resource
+import subprocess
 import sys
 from pathlib import Path
 from typing import NamedTuple
@@ -1286,11 +1287,98 @@ def clock_path(env):
         checks[f"{name}_s"] = spice.echoed(data, f"{name}_ps") * 1e-12
     # the clock front end against a data one, pad to front-end output (grs_rx_clk's dummy slicers make
     # its load a data front end's): the larger difference of the rising and falling edges, clock - data
+    for e in ("rise", "fall"):     # where the transistors' clock pad crosses in the period (clock_pad_reference)
+        checks[f"clk_pad_{e}_at_s"] = spice.echoed(text, f"clk_pad_{e}_at_ps") * 1e-12
     fe = [spice.echoed(text, f"clk_fe_delay{e}_ps") for e in ("", "_fall")]
     checks["clk_fe_delay_fall_s"] = fe[1] * 1e-12
     checks["clk_data_fe_delay_diff_s"] = meas.fe_delay_diff_ps(
         fe[0], fe[1], checks["data_fe_delay_s"] * 1e12, checks["data_fe_delay_fall_s"] * 1e12) * 1e-12
     return params, checks
+
+
+# The model's clock pad against the transistors' (clock_pad_reference)
+MODEL_TOOL = Path(__file__).resolve().parent.parent / "build" / "model" / "jiroa_model"
+CLK_PAD_REF_MAX_S = 60e-12      # the model's clock pad this far from the transistors' is a broken fit
+CLK_PAD_REF_STOP_S = 14e-9      # the model's run: its clock edges through this time
+CLK_PAD_REF_TOL_S = 0.5e-12     # the corrected model's CKD and CKDB against where the decks put them
+
+
+def wrap_period(x, period=CLK_PERIOD_S):
+    """x brought into [-period/2, period/2) by whole periods."""
+    return (float(x) + period / 2) % period - period / 2
+
+
+def pad_reference(ckd_s, ckdb_s, deck_rise_at_s, deck_fall_at_s, model_rise_at_s, model_fall_at_s,
+                  period=CLK_PERIOD_S, max_s=CLK_PAD_REF_MAX_S):
+    """The clock path's two delays measured from the model's own clock pad instead of the transistors'.
+
+    ckd_s, ckdb_s: clk_ckd_delay_s and clk_ckdb_delay_s as the decks measure them, from the transistors'
+    pad crossings (rising, falling), which lie at deck_rise_at_s, deck_fall_at_s in the period; the
+    model's clock pad crosses at model_rise_at_s, model_fall_at_s in the same period (the same bench
+    clock). Each delay less how much later the model's crossing is (wrapped into half a period either
+    way), so that the model puts CKD and CKDB where the decks do. Returns (ckd, ckdb, rise_diff,
+    fall_diff), the diffs model less transistors. Raises FitError on a value that is not a finite
+    number or a diff over max_s (the model's driver or line is far from the transistors')."""
+    values = [ckd_s, ckdb_s, deck_rise_at_s, deck_fall_at_s, model_rise_at_s, model_fall_at_s]
+    if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+        raise FitError(f"pad_reference: {values} are not all finite numbers")
+    rise = wrap_period(model_rise_at_s - deck_rise_at_s, period)
+    fall = wrap_period(model_fall_at_s - deck_fall_at_s, period)
+    for name, d in (("rising", rise), ("falling", fall)):
+        if abs(d) > max_s:
+            raise FitError(f"pad_reference: the model's clock pad crosses {d * 1e12:.1f} ps from the transistors' "
+                           f"({name}), more than {max_s * 1e12:.0f} ps")
+    return ckd_s - rise, ckdb_s - fall, rise, fall
+
+
+def model_clock_edges(env, params, name):
+    """The model's CKD and CKDB rising edges at code 0 on these parameters (`jiroa_model pad --dly 0`, a
+    victim of 1010... and no aggressor bit inside the run): the array of rows `m t_ckd t_ckdb`."""
+    if not MODEL_TOOL.is_file():
+        raise FitError(f"{MODEL_TOOL} is missing: `make model` builds it")
+    folder = Path(env["SIGNOFF_DIR"]) / "char_clock_model"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}_params.txt").write_text(format_params(params))
+    (folder / "bits.txt").write_text("1\n0\n" * 20)
+    argv = [str(MODEL_TOOL), "pad", "--params", str(folder / f"{name}_params.txt"),
+            "--victim", str(folder / "bits.txt"), "--agg1", str(folder / "bits.txt"), "--agg2", str(folder / "bits.txt"),
+            "--t-first", "0", "--t-first-agg", f"{2 * CLK_PAD_REF_STOP_S:.6e}", "--t-stop", f"{CLK_PAD_REF_STOP_S:.6e}",
+            "--dt", "1e-12", "--out", str(folder / f"{name}_pad.txt"), "--dly", "0",
+            "--edges", str(folder / f"{name}_edges.txt")]
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(argv, stdout=log, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise FitError(f"jiroa_model pad failed on the clock path's parameters; see {folder / (name + '.log')}")
+    edges = meas.read_wrdata(folder / f"{name}_edges.txt", ncols=3)
+    if edges.shape[0] < 3:
+        raise FitError(f"the model gave {edges.shape[0]} clock edges in {CLK_PAD_REF_STOP_S} s")
+    return edges
+
+
+def clock_pad_reference(env, params, checks):
+    """Measure clk_ckd_delay_s and clk_ckdb_delay_s from the model's own clock pad (pad_reference): the
+    model makes its clock pad from the fitted driver and the channel, and its crossings land some ps
+    from the transistors' (the driver's one shape for both polarities); the delays from the
+    transistors' crossings would carry that into the slicers' edges. Runs the model on the fitted
+    parameters, moves the two delays, runs it again and checks that CKD and CKDB now lie where the
+    decks put them (within CLK_PAD_REF_TOL_S). Adds the checks clk_pad_model_rise_diff_s and
+    clk_pad_model_fall_diff_s (model less transistors) and the delays as the decks measured them
+    (clk_ckd_delay_pad_s, clk_ckdb_delay_pad_s)."""
+    ckd, ckdb = params["clk_ckd_delay_s"], params["clk_ckdb_delay_s"]
+    edges = model_clock_edges(env, params, "fit")
+    rise_at = float(np.mean([wrap_period(e) for e in edges[:, 1] - ckd]))
+    fall_at = float(np.mean([wrap_period(e) for e in edges[:, 2] - ckdb]))
+    new_ckd, new_ckdb, d_rise, d_fall = pad_reference(ckd, ckdb, checks["clk_pad_rise_at_s"], checks["clk_pad_fall_at_s"],
+                                                      rise_at, fall_at)
+    moved = dict(params, clk_ckd_delay_s=new_ckd, clk_ckdb_delay_s=new_ckdb)
+    again = model_clock_edges(env, moved, "moved")
+    for col, want in ((1, checks["clk_pad_rise_at_s"] + ckd), (2, checks["clk_pad_fall_at_s"] + ckdb)):
+        off = max(abs(wrap_period(e - want)) for e in again[:, col])
+        if off > CLK_PAD_REF_TOL_S:
+            raise FitError(f"clock_pad_reference: the moved model's edges lie {off * 1e12:.2f} ps from the decks'")
+    params["clk_ckd_delay_s"], params["clk_ckdb_delay_s"] = new_ckd, new_ckdb
+    checks["clk_ckd_delay_pad_s"], checks["clk_ckdb_delay_pad_s"] = ckd, ckdb
+    checks["clk_pad_model_rise_diff_s"], checks["clk_pad_model_fall_diff_s"] = d_rise, d_fall
 
 
 class Characterisation(NamedTuple):
@@ -1351,6 +1439,7 @@ def characterise(env, clock_beside=None):
     checks.update(c)
     checks["cpu_clk_s"] = cpu_clk
     checks["clk_beside"] = int(clk.beside)
+    clock_pad_reference(env, params, checks)
     cpu = _cpu() - start    # a second process has ended and been reaped: its decks count here too
     checks["cpu_s"] = cpu
 

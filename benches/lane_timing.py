@@ -99,7 +99,6 @@ def analyse(folder):
     folder = Path(folder)
     params = characterise.read_params((folder / "model" / "params.txt").read_text())
     code = read_code(folder / "train" / "report.txt")
-    vdd = None
     sent = jb.lane_streams()[0]["victim"]
     UI = jb.UI
 
@@ -108,7 +107,7 @@ def analyse(folder):
     v_rv, v_gret, v_rck = pads[:, 3], pads[:, 5], pads[:, 13]
     rx = meas.read_wrdata(folder / "lane" / "lane_rx.txt", ncols=12)
     trx, fe = rx[:, 0], rx[:, 5] - rx[:, 7]
-    vdd = float(max(rx[:, 1].max(), rx[:, 3].max()))      # the slicer clocks swing rail to rail
+    vdd = params["vdd_v"]                                  # the corner's supply, as lane() takes it
     m_pad = meas.read_wrdata(folder / "model_eye" / "model_pad.txt", ncols=3)
     m_edges = meas.read_wrdata(folder / "model_eye" / "model_edges.txt", ncols=3)
 

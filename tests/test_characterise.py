@@ -1053,3 +1053,38 @@ def test_load_runs_on_the_channel_runs_points_and_the_merged_file(tmp_path):
 def test_main_refuses_unknown_arguments(capsys):
     assert C.main(["--bogus"]) == 2
     assert "unknown arguments" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------------------------------------
+# The clock path's delays from the model's own clock pad (pad_reference, clock_pad_reference)
+
+def test_wrap_period_known_answer():
+    assert C.wrap_period(1.2e-9) == pytest.approx(0.2e-9)
+    assert C.wrap_period(-999e-12) == pytest.approx(1e-12)
+    assert C.wrap_period(0.7e-9) == pytest.approx(-0.3e-9)
+
+
+def test_pad_reference_known_answer_and_sign():
+    # the model's pad rises 11 ps later than the transistors' and falls 4 ps earlier: CKD's delay from
+    # the model's pad is 11 ps shorter, CKDB's 4 ps longer, so that both edges stay where the decks put them
+    ckd, ckdb, rise, fall = C.pad_reference(1100 * PS, 1090 * PS, 170 * PS, 679 * PS, 181 * PS, 675 * PS)
+    assert rise == pytest.approx(11 * PS) and fall == pytest.approx(-4 * PS)
+    assert ckd == pytest.approx(1089 * PS) and ckdb == pytest.approx(1094 * PS)
+    # the two phases are not swapped: the rising diff moves CKD only
+    ckd2, ckdb2, _, _ = C.pad_reference(1100 * PS, 1090 * PS, 170 * PS, 679 * PS, 170 * PS, 679 * PS + 6 * PS)
+    assert ckd2 == pytest.approx(1100 * PS) and ckdb2 == pytest.approx(1084 * PS)
+
+
+def test_pad_reference_wraps_the_period():
+    # the model's falling crossing read as -320 ps in the period, the deck's as 679 ps: 1 ps apart
+    _, ckdb, _, fall = C.pad_reference(1100 * PS, 1090 * PS, 170 * PS, 679 * PS, 170 * PS, -320 * PS)
+    assert fall == pytest.approx(1 * PS) and ckdb == pytest.approx(1089 * PS)
+
+
+def test_pad_reference_bad_inputs_fail():
+    with pytest.raises(FitError):
+        C.pad_reference(1100 * PS, 1090 * PS, 170 * PS, 679 * PS, 300 * PS, 679 * PS)   # 130 ps apart
+    with pytest.raises(FitError):
+        C.pad_reference(1100 * PS, float("nan"), 170 * PS, 679 * PS, 181 * PS, 675 * PS)  # garbled
+    with pytest.raises(FitError):
+        C.pad_reference(1100 * PS, 1090 * PS, None, 679 * PS, 181 * PS, 675 * PS)        # missing

@@ -35,6 +35,10 @@
 * - trunk_ck_delay_ps, trunk_ckb_delay_ps: pad rising crossing to the trunk CK's rising VDD/2 crossing,
 *   pad falling crossing to CKB's (the delay cells' IN and INB): the first part of clk_ckd_delay_s and
 *   clk_ckdb_delay_s (the cell's part is dly_trunk.cir's code 0);
+* - clk_pad_rise_at_ps, clk_pad_fall_at_ps: the pad's rising crossing after each of 5, 6, 7 ns, less
+*   that whole ns (CKQ rises at 0.77 ns + a whole ns), and its falling crossing after that rising one,
+*   less the same whole ns: where the transistors' clock pad crosses in the period, against which the
+*   model's own clock pad is set (benches/characterise.py clock_pad_reference);
 * - clk_path_power_mw: grs_rx_clk's supply power (shared by the 16 bits), 5..9 ns.
 * Written: clock_trunk.txt, time, v(ck), v(ckb), v(vdd_rx), v(vss_rx) (the trunks' replay is one
 * period, the mean of three settled ones from 5 ns: benches/characterise.py trunk_replay).
@@ -107,6 +111,8 @@ let sa = 0
 let sab = 0
 let st = 0
 let stb = 0
+let spr = 0
+let spf = 0
 let j = 0
 while j < 3
   let tf = (5 + j) * 1e-9
@@ -126,6 +132,8 @@ while j < 3
   let sab = sab + yb - tpf
   let st = st + yt - tpr
   let stb = stb + yu - tpf
+  let spr = spr + tpr - tf
+  let spf = spf + tpf - tf
   let j = j + 1
 end
 let sfc = sfc / 3 * 1e12
@@ -135,6 +143,8 @@ let sa = sa / 3 * 1e12
 let sab = sab / 3 * 1e12
 let st = st / 3 * 1e12
 let stb = stb / 3 * 1e12
+let spr = spr / 3 * 1e12
+let spf = spf / 3 * 1e12
 echo "clk_pad_high_ps = $&shi"
 echo "clk_fe_delay_ps = $&sfc"
 echo "clk_fe_delay_fall_ps = $&sfcf"
@@ -142,6 +152,8 @@ echo "amp_ck_delay_ps = $&sa"
 echo "amp_ckb_delay_ps = $&sab"
 echo "trunk_ck_delay_ps = $&st"
 echo "trunk_ckb_delay_ps = $&stb"
+echo "clk_pad_rise_at_ps = $&spr"
+echo "clk_pad_fall_at_ps = $&spf"
 * supply power of the clock path over four periods
 meas tran icr avg i(vicr) from=5n to=9n
 let pcr = icr * v(vdd_rx)[0] * 1e3

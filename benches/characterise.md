@@ -142,9 +142,22 @@ sources behind 1 kohm. dly_trunk_delays measures each code's delay in its wavefo
 known trunk crossing to the next rising VDD/2 crossing of CKD (CKDB), searched from the previous live
 code's delay less 150 ps to it plus 600 ps (code 0: within half a period of 1.5 times the pad-to-trunk
 delay); no edge there is a dead code, an edge later than 50 ps before the next change fails (the slot
-is too short), as does code 0 dead or more than 8 dead codes. clk_ckd_delay_s is the pad to CK plus
+is too short), as does code 0 dead or more than 8 dead codes. The decks' CKD delay is the pad to CK plus
 CK to CKD at code 0 in the 8 ps run; each live code's CKD delay is that plus its change from code 0 in
-the 16 ps run (the same for CKDB from the pad's falling crossing); dly_delay_s and dlyb_delay_s each
+the 16 ps run (the same for CKDB from the pad's falling crossing). clk_ckd_delay_s and clk_ckdb_delay_s
+are those delays measured from the **model's** clock pad (clock_pad_reference, after every stage): the
+model makes its clock pad from the fitted driver (one drive shape for both polarities) and the uncoupled
+line, and its crossings land some ps from the transistors'; clock_path.cir echoes where the transistors'
+pad crosses in the period (clk_pad_rise_at_ps, clk_pad_fall_at_ps, after each whole ns: CKQ rises at
+0.77 ns in the deck, the lane and the model alike), the module runs `jiroa_model pad --dly 0` on the
+fitted parameters (char_clock_model/), takes the model's pad crossings (its CKD and CKDB edges less the
+two delays), and takes from each delay how much later the model's crossing is (pad_reference; the checks
+clk_pad_model_rise_diff_s, clk_pad_model_fall_diff_s, and the decks' own delays clk_ckd_delay_pad_s,
+clk_ckdb_delay_pad_s); a second model run checks that CKD and CKDB now lie within 0.5 ps of where the
+decks put them, and a diff over 60 ps fails. So the model's slicer edges are the transistors' in time
+whatever its clock pad's error, and the two phases keep their own errors apart (docs/notes/
+lane-model-centre-offset.md measured them: the model's pad rose 5 to 10 ps late and fell up to 6 ps
+early in the CI lanes). dly_delay_s and dlyb_delay_s each
 code less code 0, `-1` at a dead code, and dly_dead_codes the dead codes (`none` when there is none;
 docs/interfaces.md, where the model's reading of them is). The checks carry the number of live and dead
 codes, the ranges over the live codes, code 0's cell delays at 8 ps and how far the 16 ps run's differ

@@ -63,8 +63,8 @@ reader (it says which and fails). The tests keep hand-written files of this form
 | `dly_delay_s` | s | 32 values: CKD's delay at code k minus code 0; `-1` at a dead code (below) | clock-path bench |
 | `dlyb_delay_s` | s | 32 values: CKDB's delay at code k minus code 0; `-1` at a dead code | clock-path bench |
 | `dly_dead_codes` | code | the dead delay codes, ascending (1..31, at most 8), or the word `none` | clock-path bench |
-| `clk_ckd_delay_s` | s | clock pad's rising crossing to CKD rising, code 0, with the trunk loaded by 16 delay cells | clock-path bench |
-| `clk_ckdb_delay_s` | s | clock pad's falling crossing to CKDB rising, code 0 | clock-path bench |
+| `clk_ckd_delay_s` | s | the model's clock pad rising crossing to CKD rising, code 0, with the trunk loaded by 16 delay cells: the transistors' pad-to-CKD delay less how much later the model's pad crosses than the transistors' (benches/characterise.md, clock path) | clock-path bench and the model |
+| `clk_ckdb_delay_s` | s | the model's clock pad falling crossing to CKDB rising, code 0, likewise | clock-path bench and the model |
 
 **Dead delay codes.** A code is dead when, with the cell on the clock trunks' own edges and its real
 loads (benches/blocks/dly_trunk.cir, the trunks from clock_path.cir), CKD or CKDB gives no rising VDD/2
