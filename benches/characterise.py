@@ -1331,25 +1331,35 @@ def pad_reference(ckd_s, ckdb_s, deck_rise_at_s, deck_fall_at_s, model_rise_at_s
     return ckd_s - rise, ckdb_s - fall, rise, fall
 
 
-def model_clock_edges(env, params, name):
-    """The model's CKD and CKDB rising edges at code 0 on these parameters (`jiroa_model pad --dly 0`, a
-    victim of 1010... and no aggressor bit inside the run): the array of rows `m t_ckd t_ckdb`."""
+def run_model_pad(env, params, folder, name, t_first, t_stop, dly=None):
+    """`jiroa_model pad` on these parameters in FOLDER: a victim of 1010... (40 bits) launched from
+    t_first and no aggressor bit inside the run; returns (the rows `t pad fe_out`, the rows `m t_ckd
+    t_ckdb` of the clock edges at code dly, or None without one)."""
     if not MODEL_TOOL.is_file():
         raise FitError(f"{MODEL_TOOL} is missing: `make model` builds it")
-    folder = Path(env["SIGNOFF_DIR"]) / "char_clock_model"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}_params.txt").write_text(format_params(params))
     (folder / "bits.txt").write_text("1\n0\n" * 20)
     argv = [str(MODEL_TOOL), "pad", "--params", str(folder / f"{name}_params.txt"),
             "--victim", str(folder / "bits.txt"), "--agg1", str(folder / "bits.txt"), "--agg2", str(folder / "bits.txt"),
-            "--t-first", "0", "--t-first-agg", f"{2 * CLK_PAD_REF_STOP_S:.6e}", "--t-stop", f"{CLK_PAD_REF_STOP_S:.6e}",
-            "--dt", "1e-12", "--out", str(folder / f"{name}_pad.txt"), "--dly", "0",
-            "--edges", str(folder / f"{name}_edges.txt")]
+            "--t-first", f"{t_first:.6e}", "--t-first-agg", f"{2 * t_stop:.6e}", "--t-stop", f"{t_stop:.6e}",
+            "--dt", "1e-12", "--out", str(folder / f"{name}_pad.txt")]
+    if dly is not None:
+        argv += ["--dly", str(int(dly)), "--edges", str(folder / f"{name}_edges.txt")]
     with open(folder / f"{name}.log", "w") as log:
         done = subprocess.run(argv, stdout=log, stderr=subprocess.STDOUT)
     if done.returncode != 0:
-        raise FitError(f"jiroa_model pad failed on the clock path's parameters; see {folder / (name + '.log')}")
-    edges = meas.read_wrdata(folder / f"{name}_edges.txt", ncols=3)
+        raise FitError(f"jiroa_model pad failed on the fitted parameters; see {folder / (name + '.log')}")
+    pad = meas.read_wrdata(folder / f"{name}_pad.txt", ncols=3)
+    edges = meas.read_wrdata(folder / f"{name}_edges.txt", ncols=3) if dly is not None else None
+    return pad, edges
+
+
+def model_clock_edges(env, params, name):
+    """The model's CKD and CKDB rising edges at code 0 on these parameters (run_model_pad): the array of
+    rows `m t_ckd t_ckdb`."""
+    _, edges = run_model_pad(env, params, Path(env["SIGNOFF_DIR"]) / "char_clock_model", name, 0.0,
+                             CLK_PAD_REF_STOP_S, dly=0)
     if edges.shape[0] < 3:
         raise FitError(f"the model gave {edges.shape[0]} clock edges in {CLK_PAD_REF_STOP_S} s")
     return edges
@@ -1379,6 +1389,89 @@ def clock_pad_reference(env, params, checks):
     params["clk_ckd_delay_s"], params["clk_ckdb_delay_s"] = new_ckd, new_ckdb
     checks["clk_ckd_delay_pad_s"], checks["clk_ckdb_delay_pad_s"] = ckd, ckdb
     checks["clk_pad_model_rise_diff_s"], checks["clk_pad_model_fall_diff_s"] = d_rise, d_fall
+
+
+# The model's front end on the line's own swing against data_fe.cir's (fe_reference)
+FE_REF_MAX_S = 30e-12           # the model's pad-to-output delay this far from the transistors' is a broken fit
+FE_REF_STOP_S = 9e-9            # the model's run, as data_fe.cir's transient
+FE_REF_TOL_S = 0.5e-12          # the corrected model's delays against the deck's
+
+
+def data_fe_delays(t, pad, out, level_from=4e-9, level_to=8e-9, starts=(5e-9, 6e-9, 7e-9), out_level=1e-6):
+    """A data lane's pad to its front end's output as benches/blocks/data_fe.cir measures it: the pad's
+    level the mean of its extremes over [level_from, level_to]; after each start, the pad's first rising
+    crossing of it and the falling one after that, and the output's first rising (falling) crossing of
+    out_level after each; returns the means over the starts of (output rising - pad rising) and (output
+    falling - pad falling), s. Raises FitError on a crossing that is not there."""
+    t = np.asarray(t, dtype=float)
+    pad = np.asarray(pad, dtype=float)
+    out = np.asarray(out, dtype=float)
+    if not (t.size == pad.size == out.size) or t.size < 20 or not np.all(np.isfinite(pad)) or not np.all(np.isfinite(out)):
+        raise FitError("data_fe_delays: t, pad and out must be equal finite arrays of at least 20 points")
+    w = (t >= level_from) & (t <= level_to)
+    if not w.any():
+        raise FitError("data_fe_delays: no point in the level window")
+    level = (pad[w].max() + pad[w].min()) / 2
+
+    def first(v, lv, rising, after):
+        for x in meas.edge_times(t, v, lv, "rising" if rising else "falling"):
+            if x > after:
+                return x
+        raise FitError(f"data_fe_delays: no {'rising' if rising else 'falling'} crossing after {after:.4g} s")
+
+    rise, fall = [], []
+    for start in starts:
+        tr = first(pad, level, True, start)
+        tf = first(pad, level, False, tr)
+        rise.append(first(out, out_level, True, tr) - tr)
+        fall.append(first(out, out_level, False, tf) - tf)
+    return float(np.mean(rise)), float(np.mean(fall))
+
+
+def fe_reference_delay(fe_delay_s, deck_rise_s, deck_fall_s, model_rise_s, model_fall_s, max_s=FE_REF_MAX_S):
+    """fe_delay_s moved so that the model's pad-to-output delay on the line's own swing is, on the mean of
+    its rising and falling edges, the transistors' (data_fe.cir): plus the mean of (deck - model) over the
+    two edges. Returns (new fe_delay_s, that mean). Raises FitError on a value that is not a finite
+    number, a mean over max_s, or a delay that would fall below 0."""
+    values = [fe_delay_s, deck_rise_s, deck_fall_s, model_rise_s, model_fall_s]
+    if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+        raise FitError(f"fe_reference_delay: {values} are not all finite numbers")
+    diff = ((deck_rise_s - model_rise_s) + (deck_fall_s - model_fall_s)) / 2
+    if abs(diff) > max_s:
+        raise FitError(f"fe_reference_delay: the model's front end is {diff * 1e12:.1f} ps from the transistors' "
+                       f"on the line's swing, more than {max_s * 1e12:.0f} ps")
+    if fe_delay_s + diff < 0:
+        raise FitError(f"fe_reference_delay: fe_delay_s {fe_delay_s} s would fall below 0 ({diff} s)")
+    return fe_delay_s + diff, diff
+
+
+def model_data_fe(env, params, name):
+    """The model's pad and front-end output for data_fe.cir's stimulus (a data lane sending 1010... from
+    the bench clock's first rise at 0.52 ns, no aggressor bit inside the run), then data_fe_delays on it."""
+    folder = Path(env["SIGNOFF_DIR"]) / "char_fe_model"
+    pad, _ = run_model_pad(env, params, folder, name, 0.52e-9, FE_REF_STOP_S)
+    return data_fe_delays(pad[:, 0], pad[:, 1], pad[:, 2])
+
+
+def fe_reference(env, params, checks):
+    """Give the model's front end the transistors' delay on the line's own swing (fe_reference_delay):
+    the step fit's fe_delay_s is a small-signal figure, and on the line's swing the front end is slower
+    on rising edges than its small-signal pole gives (data_fe.cir against the model on the same
+    pattern). Adds the checks fe_delay_step_s (the step fit's), fe_model_delay_rise_s and
+    fe_model_delay_fall_s (the model before the move) and fe_delay_data_diff_s (the move); a second
+    model run checks the moved delays against the deck's (within FE_REF_TOL_S on the mean)."""
+    rise, fall = model_data_fe(env, params, "fit")
+    new, diff = fe_reference_delay(params["fe_delay_s"], checks["data_fe_delay_s"], checks["data_fe_delay_fall_s"],
+                                   rise, fall)
+    moved = dict(params, fe_delay_s=new)
+    rise2, fall2 = model_data_fe(env, moved, "moved")
+    off = abs((rise2 + fall2) / 2 - (checks["data_fe_delay_s"] + checks["data_fe_delay_fall_s"]) / 2)
+    if off > FE_REF_TOL_S:
+        raise FitError(f"fe_reference: the moved model's front end is {off * 1e12:.2f} ps from the deck's")
+    checks["fe_delay_step_s"] = params["fe_delay_s"]
+    checks["fe_model_delay_rise_s"], checks["fe_model_delay_fall_s"] = rise, fall
+    checks["fe_delay_data_diff_s"] = diff
+    params["fe_delay_s"] = new
 
 
 class Characterisation(NamedTuple):
@@ -1439,6 +1532,7 @@ def characterise(env, clock_beside=None):
     checks.update(c)
     checks["cpu_clk_s"] = cpu_clk
     checks["clk_beside"] = int(clk.beside)
+    fe_reference(env, params, checks)
     clock_pad_reference(env, params, checks)
     cpu = _cpu() - start    # a second process has ended and been reaped: its decks count here too
     checks["cpu_s"] = cpu

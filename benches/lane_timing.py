@@ -3,6 +3,8 @@
 
     python3 benches/lane_timing.py RUN_FOLDER [--json OUT]
 
+    python3 benches/lane_timing.py RUN_FOLDER --params PARAMS --work WORK   the model's side again on PARAMS
+
 RUN_FOLDER is a `lane` bench's run folder (signoff's, or `signoff sim ... lane --out FOLDER`): it reads
 lane/lane_pads.txt and lane/lane_rx.txt (the transistors' pads, slicer clocks and front-end output),
 model_eye/model_pad.txt and model_eye/model_edges.txt (the model's pad, front-end output and clock
@@ -15,7 +17,10 @@ time less the lane's, so a positive shift is a model event later than the transi
                                                  mean over its cycles; the fit's clk_ckd_delay_s plus
                                                  dly_delay_s at the code), ckd_path_shift_ps their difference
   ckdb_path_lane_ps, ckdb_path_model_ps, ckdb_path_shift_ps   the same from the falling crossing to CKDB
-  ckd_edge_shift_ps, ckdb_edge_shift_ps          the slicers' clock edges themselves (the two above added)
+  ckd_edge_shift_ps, ckdb_edge_shift_ps          the slicers' clock edges themselves (the two above added;
+                                                 the fit's delays are taken from the model's own clock pad,
+                                                 benches/characterise.py clock_pad_reference, so a pad shift
+                                                 comes back with the other sign in the path's)
   data_pad_rise_shift_ps, data_pad_fall_shift_ps the victim's pad (against GRET) crossing fe_lift_v, where
                                                  the front end's output is at its balance
   fe_rise_shift_ps, fe_fall_shift_ps             the front end's output (OUTP - OUTN) crossing 0
@@ -94,11 +99,38 @@ def read_code(report_path):
     return int(jb.report_number(values, f"bit{jb.LANE_BIT}_dly", report_path))
 
 
-def analyse(folder):
-    """The figures of the module's docstring for one lane run folder, as a dict {name: value in ps}."""
-    folder = Path(folder)
-    params = characterise.read_params((folder / "model" / "params.txt").read_text())
+def model_again(folder, params_path, work):
+    """The model's run of the lane bench (model_eye/) made again on another parameter file, in WORK, at
+    the code that the lane ran (the comparison needs the lane's waveforms of that code); the logic also
+    trains on the file (jiroa_bench.train), and the code it finds there is returned beside: when it is
+    not the lane's, the lane on that fit would run another code (said on stderr). Returns (params, code,
+    folder of the model's files, the retrained code)."""
+    params = characterise.read_params(Path(params_path).read_text())
     code = read_code(folder / "train" / "report.txt")
+    work = Path(work).resolve()
+    env = {"SIGNOFF_DIR": str(work)}
+    report = jb.train(env, params_path, "train", jb.LANE_TRAIN_BITS)
+    found = jb.lane_codes(report)["dly"]
+    if found != code:
+        print(f"lane_timing: the logic trains delay code {found} on {params_path}, the lane ran code {code}: "
+              f"the figures compare the model and the lane at code {code}", file=sys.stderr)
+    streams = {k: [int(x) for x in (folder / "model_eye" / f"{k}.txt").read_text().split()]
+               for k in ("victim", "agg1", "agg2")}
+    jb.model_pad_run(env, params_path, streams, jb.lane_t_stop(), "model_eye", dly=code)
+    return params, code, work / "model_eye", found
+
+
+def analyse(folder, params_path=None, work=None):
+    """The figures of the module's docstring for one lane run folder, as a dict {name: value in ps}; with
+    params_path (and a work folder), the model's side made again on that parameter file (model_again)."""
+    folder = Path(folder)
+    if params_path is None:
+        params = characterise.read_params((folder / "model" / "params.txt").read_text())
+        code = read_code(folder / "train" / "report.txt")
+        model_dir = folder / "model_eye"
+        retrained = None
+    else:
+        params, code, model_dir, retrained = model_again(folder, params_path, work)
     sent = jb.lane_streams()[0]["victim"]
     UI = jb.UI
 
@@ -108,8 +140,8 @@ def analyse(folder):
     rx = meas.read_wrdata(folder / "lane" / "lane_rx.txt", ncols=12)
     trx, fe = rx[:, 0], rx[:, 5] - rx[:, 7]
     vdd = params["vdd_v"]                                  # the corner's supply, as lane() takes it
-    m_pad = meas.read_wrdata(folder / "model_eye" / "model_pad.txt", ncols=3)
-    m_edges = meas.read_wrdata(folder / "model_eye" / "model_edges.txt", ncols=3)
+    m_pad = meas.read_wrdata(model_dir / "model_pad.txt", ncols=3)
+    m_edges = meas.read_wrdata(model_dir / "model_edges.txt", ncols=3)
 
     # the lane's judged window, as lane() makes it
     eye = meas.eye(t, v_rv - v_gret, UI, sent, jb.T_FIRST_BIT, max_delay=6 * UI)
@@ -176,6 +208,8 @@ def analyse(folder):
         out[f"centre_{name}_shift_ps"] = shift[name] * 1e12
         out[f"window_{name}_shift_ps"] = out[f"{ck}_edge_shift_ps"] - shift[name] * 1e12
     out["code"] = code
+    if retrained is not None:
+        out["retrained_code"] = retrained
     return out
 
 
@@ -183,9 +217,14 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("folder")
     ap.add_argument("--json")
+    ap.add_argument("--params", help="make the model's side again on this parameter file (it must train the lane's code)")
+    ap.add_argument("--work", help="the folder for that run (with --params)")
     a = ap.parse_args(argv)
+    if (a.params is None) != (a.work is None):
+        print("lane_timing: --params and --work go together", file=sys.stderr)
+        return 2
     try:
-        out = analyse(a.folder)
+        out = analyse(a.folder, a.params, a.work)
     except (OSError, meas.MeasureError, characterise.FitError, jb.BenchError) as error:
         print(f"lane_timing: {error}", file=sys.stderr)
         return 1

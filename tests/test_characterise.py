@@ -1088,3 +1088,65 @@ def test_pad_reference_bad_inputs_fail():
         C.pad_reference(1100 * PS, float("nan"), 170 * PS, 679 * PS, 181 * PS, 675 * PS)  # garbled
     with pytest.raises(FitError):
         C.pad_reference(1100 * PS, 1090 * PS, None, 679 * PS, 181 * PS, 675 * PS)        # missing
+
+
+# ---------------------------------------------------------------------------------------------
+# The front end's delay on the line's own swing (data_fe_delays, fe_reference_delay)
+
+def square_1010(t, first, high, low, rise_delay=0.0, fall_delay=0.0, edge=40 * PS, ui=500 * PS):
+    """1010... from `first` (one bit a UI): each one starts at its bit's start + rise_delay and ends at its
+    end + fall_delay, with linear edges of `edge` centred there, so the mid level is crossed exactly then."""
+    tp, vp = [t[0]], [low]
+    for k in range(0, 40, 2):
+        a = first + k * ui + rise_delay
+        b = first + (k + 1) * ui + fall_delay
+        tp += [a - edge / 2, a + edge / 2, b - edge / 2, b + edge / 2]
+        vp += [low, high, high, low]
+    tp.append(t[-1])
+    vp.append(low)
+    return np.interp(t, tp, vp)
+
+
+def test_data_fe_delays_known_answer_and_order():
+    t = np.arange(0, 9e-9, 1 * PS)
+    pad = square_1010(t, 0.52e-9, 0.13, -0.07)                 # mean of the extremes 30 mV
+    # the output crosses 0 55 ps after the pad's rising crossing and 48 ps after its falling one
+    out = square_1010(t, 0.52e-9, 0.4, -0.4, rise_delay=55 * PS, fall_delay=48 * PS)
+    rise, fall = C.data_fe_delays(t, pad, out)
+    assert rise == pytest.approx(55 * PS, abs=0.5 * PS)
+    assert fall == pytest.approx(48 * PS, abs=0.5 * PS)        # the two edges not swapped
+    rise, fall = C.data_fe_delays(t, pad, square_1010(t, 0.52e-9, 0.4, -0.4, 40 * PS, 62 * PS))
+    assert rise == pytest.approx(40 * PS, abs=0.5 * PS) and fall == pytest.approx(62 * PS, abs=0.5 * PS)
+
+
+def test_data_fe_delays_bad_inputs_fail():
+    t = np.arange(0, 9e-9, 1 * PS)
+    pad = square_1010(t, 0.52e-9, 0.13, -0.07)
+    with pytest.raises(FitError):
+        C.data_fe_delays(t, pad, np.full_like(t, -0.4))           # the output never crosses
+    bad = pad.copy()
+    bad[100] = np.nan
+    with pytest.raises(FitError):
+        C.data_fe_delays(t, bad, pad)                              # garbled
+    with pytest.raises(FitError):
+        C.data_fe_delays(t, pad[:-5], pad)                         # lengths differ
+
+
+def test_fe_reference_delay_known_answer_and_sign():
+    # deck 56.4 / 50.8 ps, model 47.4 / 51.5 ps: the model is (9.0 - 0.7) / 2 = 4.15 ps fast on the mean
+    new, diff = C.fe_reference_delay(1.4 * PS, 56.4 * PS, 50.8 * PS, 47.4 * PS, 51.5 * PS)
+    assert diff == pytest.approx(4.15 * PS) and new == pytest.approx(5.55 * PS)
+    # a model slower than the deck shortens the delay
+    new, diff = C.fe_reference_delay(5 * PS, 50 * PS, 50 * PS, 52 * PS, 54 * PS)
+    assert diff == pytest.approx(-3 * PS) and new == pytest.approx(2 * PS)
+
+
+def test_fe_reference_delay_bad_inputs_fail():
+    with pytest.raises(FitError):
+        C.fe_reference_delay(1 * PS, 90 * PS, 90 * PS, 50 * PS, 50 * PS)             # 40 ps apart
+    with pytest.raises(FitError):
+        C.fe_reference_delay(1 * PS, 40 * PS, 40 * PS, 45 * PS, 45 * PS)             # below 0
+    with pytest.raises(FitError):
+        C.fe_reference_delay(1 * PS, float("nan"), 50 * PS, 47 * PS, 51 * PS)       # garbled
+    with pytest.raises(FitError):
+        C.fe_reference_delay(1 * PS, None, 50 * PS, 47 * PS, 51 * PS)               # missing

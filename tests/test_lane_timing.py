@@ -167,3 +167,9 @@ def test_path_delays_picks_the_launching_crossing():
     assert lane_timing.path_delays(pad, edges, 1.6e-9) == pytest.approx(1.4e-9)
     with pytest.raises(meas.MeasureError):
         lane_timing.path_delays(pad[:10], edges, 1.4e-9)     # too few crossings
+
+
+def test_params_and_work_go_together_and_a_missing_file_fails(folder, tmp_path):
+    assert lane_timing.main([str(folder), "--params", str(tmp_path / "p.txt")]) == 2        # no --work
+    assert lane_timing.main([str(folder), "--params", str(tmp_path / "none.txt"),
+                             "--work", str(tmp_path / "w")]) == 1                           # no such file

@@ -54,12 +54,12 @@ cell in place, now clock_path_full.cir).
 | drv_loads.cir | the same copy into 200 fF + 50 ohm, then 100 ohm, then 25 ohm (three transients of one copy, alter RL), 4 ps | mean line levels; the 50 ohm run's current | checks: the two-load R_out, the 25 ohm prediction, the source rebuilt at 50 ohm |
 | return_loss.cir (the return-loss bench's own deck, run again) | grs_rx_fe with 200 fF pad, package return on GRET, both slicers on its outputs | pad impedance 1 MHz..1 GHz | fe_rin_ohm, fe_cin_f |
 | fe_idle.cir | grs_rx_fe at the far end of the package channel from an idle driver (both clock phases low: no pump drives or pre-charges); a second copy with the pad alone | operating point: pad level, OUTP-OUTN, output common mode | fe_lift_v, fe_offset_v |
-| fe_step.cir | grs_rx_fe with the pad, driven by an EMF behind 50 ohm stepping +-20 mV (and a copy at +-200 mV) with 20 ps edges; both slicers on its outputs, clocks held | OUTP-OUTN against LINE-GRET in time; AC transfer about the same point | fe_gain, fe_pole_hz, fe_delay_s |
+| fe_step.cir | grs_rx_fe with the pad, driven by an EMF behind 50 ohm stepping +-20 mV (and a copy at +-200 mV) with 20 ps edges; both slicers on its outputs, clocks held | OUTP-OUTN against LINE-GRET in time; AC transfer about the same point | fe_gain, fe_pole_hz, fe_delay_s (before data_fe.cir moves it) |
 | slc_trim.cir | even sa_slicer with the odd one on the same inputs, CKD from a clk_buf (the delay cell's last stage), CKDB from an inv, des2to8's pins; inputs at the front end's idle output common mode behind 1.2 kohm | trip point at each signed trim index -15..+15, by bisection, one CLK edge per trial from a fresh operating point | slc_offset_v, slc_trim_v |
 | slc_aperture.cir | as slc_trim.cir at index 0, inputs stepped behind 50 ohm with 10 ps edges | step time at which the decision flips, for steps of 36/4, 20/20 and 4/36 mV about the trip point; smallest input resolved before CLK falls | slc_aperture_s, slc_aperture_width_s, slc_sens_v |
 | clock_path.cir | the clock lane's grs_tx_drv (E high, O low, bench phases CKQ/CKQB behind 50 ohm) on the package supply, the uncoupled package line with its pads; grs_rx_clk, its trunks loaded by the 16 bits' delay-cell inputs as 16 x 2.1 fF; 9.5 ns | over the cycles after 5, 6, 7 ns: pad crossing (mean level) to the trunk CK rising and pad falling to CKB rising; the clock front end's delays; the trunks' and rails' waveforms (clock_trunk.txt) | the path's part of clk_ckd_delay_s, clk_ckdb_delay_s |
 | dly_trunk.cir | one dly_cell, CKD and CKDB loaded as grs_rx loads them (both slicers' clock pins, ckb_dummy for des2to8's pin on CKD and on CKDB), IN and INB the trunks' voltages of clock_path.cir (one settled period, the mean of three, repeated by B sources), the cell's rails at the receiver die's supply of that period; the code S4..S0 behind 1 kohm stepped 0..31 by the bench script's schedule | code 0 at an 8 ps step: trunk rising to CKD rising and CKB rising to CKDB rising; then all 32 codes at a 16 ps step, each code's edges at least 1.75 ns after its change; a code is dead when CKD or CKDB gives no edge in its window | the cell's part of clk_ckd_delay_s, clk_ckdb_delay_s (code 0 at 8 ps); dly_delay_s, dlyb_delay_s (each code less code 0, both at 16 ps); dly_dead_codes |
-| data_fe.cir | a data lane's grs_tx_drv (CKI/CKIB) on the package supply, the same line, grs_rx_fe with its two slicers | data pad crossing to the front end's output crossing 0, rising and falling | checks only (data_fe_delay_s, data_fe_delay_fall_s; with clock_path.cir's clk_fe_delay_ps and clk_fe_delay_fall_ps, clk_fe_delay_fall_s and clk_data_fe_delay_diff_s: the clock front end's delay less the data one's, the larger of the rising and falling edges, with its sign, meas.fe_delay_diff_ps; the blocks bench prints it as clk_data_fe_delay_diff_ps) |
+| data_fe.cir | a data lane's grs_tx_drv (CKI/CKIB) on the package supply, the same line, grs_rx_fe with its two slicers | data pad crossing to the front end's output crossing 0, rising and falling | the move of fe_delay_s (fe_reference, below); checks (data_fe_delay_s, data_fe_delay_fall_s; with clock_path.cir's clk_fe_delay_ps and clk_fe_delay_fall_ps, clk_fe_delay_fall_s and clk_data_fe_delay_diff_s: the clock front end's delay less the data one's, the larger of the rising and falling edges, with its sign, meas.fe_delay_diff_ps; the blocks bench prints it as clk_data_fe_delay_diff_ps) |
 
 **Driver.** The model's source (model/src/blocks.hpp) drives each bit for `drv_width_s` between its
 50 % points, at `+vs + asym` for a one and `-vs + asym` for a zero, with a start edge `drv_edge_s` and
@@ -115,7 +115,18 @@ rebuilt at 50 ohm is a check of how far the load moves it.
 from 1 MHz to 1 GHz less the deck's 200 fF pad. fe_lift_v and fe_offset_v are the idle operating
 point (LINE - GRET, OUTP - OUTN). The step fit is `y = b + G * P[x - x0](t - td)`, P one pole,
 least squares over 0.2..2.29 ns (both steps) with G and b solved linearly for each (tau, td), input x
-the pad voltage itself (so the source's edge and the pad's RC do not enter).
+the pad voltage itself (so the source's edge and the pad's RC do not enter). On the line's own swing
+the front end is slower on rising edges than this small-signal fit gives (data_fe.cir, 56.4 / 50.8 ps
+rising / falling at tt, against 47.4 / 51.5 ps from the model on the same 1010... pattern of its own
+driver and line), so after every stage the module runs the model on that pattern (`jiroa_model pad`,
+char_fe_model/), measures its pad-to-output delays as data_fe.cir does (data_fe_delays) and adds to
+fe_delay_s the mean over the two edges of the deck's less the model's (fe_reference, fe_reference_delay;
+checks fe_delay_step_s, the step fit's, fe_model_delay_rise_s, fe_model_delay_fall_s and
+fe_delay_data_diff_s, the move: +4.19 / +5.52 / +3.36 ps at tt / ss / ff on the CI run of 82a7b9a's
+lane decks); a second run checks the moved mean within 0.5 ps, a move over 30 ps or a delay below 0
+fails. One delay cannot give the two edges their own delays; the mean keeps the window's middle
+(docs/notes/lane-model-centre-offset.md). The IBIS-AMI kit's fe_delay_s (model/ami/) is that of the
+runs it was made from and was not regenerated with this move.
 
 **Slicer.** The decks search; the module judges: each trip point (flip time, sensitivity) is the
 middle of the narrowest bracket of the trials echoed, and every trial on one side must have given the

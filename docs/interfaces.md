@@ -53,7 +53,7 @@ reader (it says which and fails). The tests keep hand-written files of this form
 | `fe_lift_v` | V | pad level with the line idle (transmitter not driving): the front end's bias current in its termination | idle bench |
 | `fe_gain` | V/V | (OUTP-OUTN)/(LINE-GRET) at low frequency | front-end bench |
 | `fe_pole_hz` | Hz | dominant pole of that gain | fit of the step |
-| `fe_delay_s` | s | pure delay beyond the pole | fit of the step |
+| `fe_delay_s` | s | pure delay beyond the pole: the step's fit, moved so that the model's pad-to-output delay on a data lane's own swing is the transistors' on the mean of the rising and falling edges (benches/characterise.md, "Front end") | fit of the step and data_fe.cir |
 | `fe_offset_v` | V | OUTP-OUTN with the line idle (no mismatch) | idle bench |
 | `slc_offset_v` | V | trip point of a slicer at trim index 0, at its input, no mismatch | slicer bench |
 | `slc_trim_v` | V | 31 values: trip-point shift at trim index -15..+15 (so value 16 is 0) | slicer bench |
