@@ -1086,7 +1086,6 @@ def lane(env):
         figure(f"margin_{name}_late_ps", m.late_s * 1e12)
     worst_name, worst = meas.worst_margin(margins)
     figure("sampling_margin_ui", worst.margin_s / UI)
-    lane_centre = centre_figures("", margins)
     fe_eye = meas.eye(trx, fe, UI, sent, t_first, max_delay=6 * UI)
     figure("fe_eye_height_mv", fe_eye.height_v * 1e3)
     figure("fe_eye_width_ui", fe_eye.width_ui)
@@ -1127,16 +1126,19 @@ def lane(env):
         model_margins[name] = meas.slicer_margin(pad_m[:, 0], pad_m[:, 2], e, sent, UI)
         figure(f"model_margin_{name}_early_ps", model_margins[name].early_s * 1e12)
         figure(f"model_margin_{name}_late_ps", model_margins[name].late_s * 1e12)
-    model_centre = centre_figures("model_", model_margins)
-    # the model's edge less the lane's, each from the middle of its own window (positive: the model's later)
-    for name, shift in meas.centre_shift(model_centre, lane_centre).items():
-        figure(f"model_sampling_centre_shift_{name}_ps", shift * 1e12)
     err = meas.margin_error_pct(model_margins, margins)
     print(f"jiroa_bench: the model's largest margin error is the {err.slicer} slicer's {err.side} side: "
           f"{err.model_s * 1e12:.1f} ps against the lane's {err.lane_s * 1e12:.1f} ps", file=sys.stderr)
     figure("model_sampling_margin_err_pct", err.err_pct)
     # The link budget on the same fit, beside the lane's figures (model/link_budget.py)
     budget_figures(env, params)
+    # Where each slicer's edge sits in its window, the lane's and the model's, last: a slicer with no
+    # window has no centre, and the bench then fails after every other figure is out
+    lane_centre = centre_figures("", margins)
+    model_centre = centre_figures("model_", model_margins)
+    # the model's edge less the lane's, each from the middle of its own window (positive: the model's later)
+    for name, shift in meas.centre_shift(model_centre, lane_centre).items():
+        figure(f"model_sampling_centre_shift_{name}_ps", shift * 1e12)
 
 
 def centre_figures(prefix, margins):
