@@ -69,12 +69,13 @@ lane).**
   has one shape for both polarities.
 Neither moves the model's pad, so the rows model_eye_height and model_eye_width do not change.
 
-**After the fixes.** Runs: `signoff sim signoff/jiroa.toml lane --corner ss --out build/work/lane_ss -j 1`
+**After the fixes.** Runs (their folders in build/work/ of the worktree they ran in, not committed):
+`signoff sim signoff/jiroa.toml lane --corner ss --out build/work/lane_ss -j 1`
 and the same at ff (build/work/lane_ff), both with the first fix only (the second was written after
 they started); the second fix then checked on the model's side alone: `python3 benches/lane_timing.py
 FOLDER --params P --work W` makes the model's run again on a parameter file P, that run's fit with
-fe_reference applied to its own data_fe.cir figures (what the characterisation now gives on the same
-decks), at the lane's code, and trains the logic on P to say which code it would pick. At tt no lane ran:
+characterise.fe_reference applied by hand to its own data_fe.cir figures (char_data_fe_delay_s and
+_fall_s: what the characterisation now gives on the same decks), at the lane's code, and trains the logic on P to say which code it would pick. At tt no lane ran:
 the fit is that of `signoff sim signoff/jiroa.toml blocks --corner tt --out build/work/blocks_tt -j 1`
 (both fixes; the first fix alone is the same file with fe_delay_s put back to the step fit's), the
 lane's waveforms those of the CI run (the logic trains code 23 on it, the CI lane's code, and the lane
