@@ -93,9 +93,13 @@ model_sampling_margin (the model's early and late margins against the lane's, wo
 8.84 / 11.46 / 6.82 % at tt / ss / ff in the CI run; 3.9 % (model run) / 4.46 / 4.09 % (the lane
 runs) with the first fix; 1.1 / 1.3 / 2.7 % with both (the model runs). The model rows of the lane runs with the first fix:
 model_eye_height 4.69 / 3.04 %, model_eye_width 0.21 / 0.18 % at ss / ff, as in the CI run. The blocks
-run at tt with both fixes: model_eye_height_blocks 201.9 mV and model_eye_width_blocks 0.965 UI (as in
-the CI run), the bus's 1,000,000 bits with 0 errors, the stretch timing margin 0.395 UI (0.398 in the CI
-run), training in 3,705 word clocks.
+runs with both fixes (`signoff sim signoff/jiroa.toml blocks --corner C --out build/work/blocks_C -j 1`):
+model_eye_height_blocks 201.9 / 161.5 / 218.0 mV and model_eye_width_blocks 0.965 / 0.946 / 0.980 UI at
+tt / ss / ff (as in the CI run), the bus's 1,000,000 bits with 0 errors at each, training in 3,705 /
+3,706 / 3,706 word clocks; the stretch timing margin from the trained instant 0.395 / 0.361 / 0.403 UI
+(0.398 / 0.379 / 0.406 in the CI run; at ss its worst bit now trains code 29 where the CI run's trained
+30, and its early side is the shorter: the deskew's rule places the model's edge early in its own
+window, as the lane's centre figures say).
 
 **Not done.** With both fixes the logic trains code 30 at ss instead of 29, so the ss lane on the
 committed fit runs another code than the runs here: its figures at code 30 were not simulated (a lane
