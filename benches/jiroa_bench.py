@@ -1299,6 +1299,27 @@ def lane(env):
     figure("model_sampling_margin_err_pct", err.err_pct)
     # The link budget on the same fit, beside the lane's figures (model/link_budget.py)
     budget_figures(env, params)
+    # Where each slicer's edge sits in its window, the lane's and the model's, last: a slicer with no
+    # window has no centre, and the bench then fails after every other figure is out
+    lane_centre = centre_figures("", margins)
+    model_centre = centre_figures("model_", model_margins)
+    # the model's edge less the lane's, each from the middle of its own window (positive: the model's later)
+    for name, shift in meas.centre_shift(model_centre, lane_centre).items():
+        figure(f"model_sampling_centre_shift_{name}_ps", shift * 1e12)
+
+
+def centre_figures(prefix, margins):
+    """How far each slicer's clock edge sits from the middle of its passing window (meas.centre_error on
+    the lane's margins, or the model's with prefix "model_"): PREFIXsampling_centre_error_ps, the worse
+    slicer's |(late - early) / 2|, PREFIXsampling_centre_error_slicer (0 even, 1 odd), and each slicer's
+    signed figure PREFIXsampling_centre_<slicer>_ps (positive: the edge early of the middle). Returns
+    the meas.CentreError."""
+    centre = meas.centre_error(margins)
+    figure(f"{prefix}sampling_centre_error_ps", centre.error_s * 1e12)
+    figure(f"{prefix}sampling_centre_error_slicer", SLICERS.index(centre.slicer), "{:d}")
+    for name in SLICERS:
+        figure(f"{prefix}sampling_centre_{name}_ps", centre.signed_s[name] * 1e12)
+    return centre
 
 
 def padeye(env):

@@ -865,6 +865,96 @@ def worst_margin(margins):
     return name, margins[name]
 
 
+class CentreError(NamedTuple):
+    error_s: float   # |signed| of the worse slicer, s
+    slicer: str      # that slicer's name
+    signed_s: dict   # {slicer name: (late_s - early_s) / 2, s} in the order given
+
+
+def centre_error(margins):
+    """How far each slicer's clock edge sits from the middle of its passing window, and the worse one.
+
+    margins is a dict {slicer name: SlicerMargin} (slicer_margin's); each slicer's signed centre error
+    is (late_s - early_s) / 2: positive when the edge sits early of the window's middle (its late side
+    is the longer), negative when late.  The result's error_s is the largest |signed| (the first slicer
+    in order on a tie), with that slicer's name and every slicer's signed figure.
+    Raises MeasureError on an empty dict, an entry that is not a SlicerMargin, a side that is not a
+    finite number >= 0, and a slicer whose own edges see a wrong bit (errors_at_edge > 0) or whose two
+    sides are both 0: with no window there is no middle to place the edge in."""
+    if not margins:
+        raise MeasureError("centre_error: no slicers")
+    signed = {}
+    for name, m in margins.items():
+        if not isinstance(m, SlicerMargin):
+            raise MeasureError(f"centre_error: {name} is {m!r}, not a SlicerMargin")
+        early = _scalar(m.early_s, f"{name} early_s", nonnegative=True)
+        late = _scalar(m.late_s, f"{name} late_s", nonnegative=True)
+        if m.errors_at_edge or not early + late > 0:
+            raise MeasureError(f"centre_error: the {name} slicer has no passing window "
+                               f"(early {early}, late {late}, {m.errors_at_edge} edges wrong)")
+        signed[str(name)] = (late - early) / 2
+    worst = None
+    for name, value in signed.items():
+        if worst is None or abs(value) > abs(signed[worst]):
+            worst = name
+    return CentreError(abs(signed[worst]), worst, signed)
+
+
+def centre_shift(model, lane):
+    """How much later the model's clock edge sits in its own passing window than the lane's does in its
+    window, per slicer: {name: lane.signed_s[name] - model.signed_s[name]} (s; CentreError's signed
+    figures are positive for an edge early of the middle, so a positive shift is a model edge later of
+    the middle than the lane's).  model and lane are centre_error results with the same slicers; the
+    result is in the lane's order.  Raises MeasureError on slicers that differ or a figure that is not
+    a finite number."""
+    if not isinstance(model, CentreError) or not isinstance(lane, CentreError):
+        raise MeasureError("centre_shift: needs two centre_error results")
+    if set(model.signed_s) != set(lane.signed_s) or not lane.signed_s:
+        raise MeasureError(f"centre_shift: the model's slicers {sorted(model.signed_s)} are not the "
+                           f"lane's {sorted(lane.signed_s)}")
+    return {name: _scalar(lane.signed_s[name], f"lane {name}") - _scalar(model.signed_s[name], f"model {name}")
+            for name in lane.signed_s}
+
+
+class MatchedShift(NamedTuple):
+    mean_s: float    # mean of (other - reference) over the matched pairs, s
+    rms_s: float     # rms of (other - reference) about that mean, s
+    min_s: float     # the smallest and largest (other - reference), s
+    max_s: float
+    pairs: int       # pairs matched
+    unmatched: int   # reference times with no partner, plus other times with no partner
+
+
+def matched_shift(reference, other, max_apart, min_pairs=20):
+    """How far the times `other` sit from the times `reference` (two lists of the same events, e.g. the
+    edges of one clock in two simulations, or a signal's threshold crossings in two): each reference
+    time is paired with the nearest other time when each is the other's nearest and they are at most
+    max_apart apart; the figures are over the pairs of (other - reference).  Times in s, each list
+    increasing.  Raises MeasureError on a list that is not increasing or not finite, a max_apart that
+    is not positive, or fewer than min_pairs pairs."""
+    a = _vector(reference, "reference", min_len=1)
+    b = _vector(other, "other", min_len=1)
+    for x, name in ((a, "reference"), (b, "other")):
+        if np.any(np.diff(x) <= 0):
+            raise MeasureError(f"matched_shift: the {name} times must increase")
+    max_apart = _scalar(max_apart, "max_apart", positive=True)
+    need = _count(min_pairs, "min_pairs", 1)
+
+    def nearest(x, y):            # index into y of the nearest value to each x
+        j = np.clip(np.searchsorted(y, x), 1, y.size - 1) if y.size > 1 else np.zeros(x.size, dtype=int)
+        if y.size > 1:
+            j = np.where(np.abs(y[j - 1] - x) <= np.abs(y[j] - x), j - 1, j)
+        return j
+
+    ja, jb = nearest(a, b), nearest(b, a)
+    mutual = (jb[ja] == np.arange(a.size)) & (np.abs(b[ja] - a) <= max_apart)
+    d = b[ja][mutual] - a[mutual]
+    if d.size < need:
+        raise MeasureError(f"matched_shift: {d.size} pairs within {max_apart * 1e12:.0f} ps, need {need}")
+    return MatchedShift(float(d.mean()), float(d.std()), float(d.min()), float(d.max()), int(d.size),
+                        int(a.size - d.size + b.size - d.size))
+
+
 class MarginError(NamedTuple):
     err_pct: float  # the largest relative error, %
     slicer: str     # the slicer whose side gives it
