@@ -100,34 +100,43 @@ module jiroa_regs
   logic [7:0]  a_q;      // bit 0 unused
   /* verilator lint_on UNUSEDSIGNAL */
   logic [15:0] d_q;
+  // the address's bank decoded with it, one flop a select (the read multiplexer's selects and the
+  // codes' write enables come from registers, not from a decode of a_q with a fan-out of hundreds):
+  // sel_misc the control and status banks (0x00..0x3E), sel_code[k] CODEk, sel_err[k] ERRk
+  logic          sel_misc;
+  logic [NB-1:0] sel_code, sel_err;
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      pend <= 1'b0;
-      w_q  <= 1'b0;
-      a_q  <= '0;
-      d_q  <= '0;
+      pend     <= 1'b0;
+      w_q      <= 1'b0;
+      a_q      <= '0;
+      d_q      <= '0;
+      sel_misc <= 1'b0;
+      sel_code <= '0;
+      sel_err  <= '0;
     end else begin
       pend <= psel && !penable;
       if (psel && !penable) begin
-        w_q <= pwrite;
-        a_q <= paddr;
-        d_q <= pwdata;
+        w_q      <= pwrite;
+        a_q      <= paddr;
+        d_q      <= pwdata;
+        sel_misc <= (paddr[7:6] == 2'b00);
+        for (int k = 0; k < NB; k++) begin
+          sel_code[k] <= (paddr[7:5] == A_CODE[7:5]) && (paddr[4:1] == 4'(k));
+          sel_err[k]  <= (paddr[7:5] == A_ERR[7:5]) && (paddr[4:1] == 4'(k));
+        end
       end
     end
 
   logic [6:0] wa;
-  logic [2:0] wa_bank;   // 0, 1: control and status; 2: codes; 3: error counters
   logic [5:0] ra;        // byte address within the control bank (bit 0 taken as 0)
   logic [1:0] wa_slip;
   logic       is_slip;   // 0x30..0x36
-  logic [3:0] bi;        // bit of the code and error banks
   logic       wr;
   assign wa      = a_q[7:1];
-  assign wa_bank = a_q[7:5];
   assign ra      = {a_q[5:1], 1'b0};
   assign wa_slip = a_q[2:1];
   assign is_slip = (a_q[5:3] == A_SLIP[5:3]);
-  assign bi      = a_q[4:1];
   assign wr     = pend && w_q;
   assign pready = !pend;
 
@@ -198,7 +207,7 @@ module jiroa_regs
   // ---- the codes of every bit
   logic [NB-1:0] code_we;
   always_comb
-    for (int k = 0; k < NB; k++) code_we[k] = wr && wa_bank == A_CODE[7:5] && bi == 4'(k);
+    for (int k = 0; k < NB; k++) code_we[k] = wr && sel_code[k];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -217,17 +226,17 @@ module jiroa_regs
     end
   end
 
-  // ---- read-back: the per-bit banks by index, the rest by address
+  // ---- read-back: the per-bit banks by their registered one-hot selects (an AND-OR), the rest
+  // by address
   logic [15:0] rd, rd_misc, rd_code, rd_err, rd_slip;
 
   always_comb begin
     rd_code = '0;
     rd_err  = '0;
-    for (int k = 0; k < NB; k++)
-      if (bi == 4'(k)) begin
-        rd_code = {1'b0, dly[k*5 +: 5], trim_o[k*5 +: 5], trim_e[k*5 +: 5]};
-        rd_err  = err_cnt[k*16 +: 16];
-      end
+    for (int k = 0; k < NB; k++) begin
+      rd_code = rd_code | ({16{sel_code[k]}} & {1'b0, dly[k*5 +: 5], trim_o[k*5 +: 5], trim_e[k*5 +: 5]});
+      rd_err  = rd_err  | ({16{sel_err[k]}} & err_cnt[k*16 +: 16]);
+    end
     rd_slip = '0;
     for (int i = 0; i < 4; i++)
       if (4 * wa_slip + i < NB) rd_slip[i*4 +: 4] = slip[(4*wa_slip+i)*4 +: 4];
@@ -265,13 +274,8 @@ module jiroa_regs
     endcase
   end
 
-  always_comb
-    case (wa_bank)
-      3'b000, 3'b001: rd = rd_misc;                 // 0x00..0x3E
-      A_CODE[7:5]:    rd = rd_code;                 // 0x40..0x5E
-      A_ERR[7:5]:     rd = rd_err;                  // 0x60..0x7E
-      default:        rd = '0;
-    endcase
+  // 0x00..0x3E, 0x40..0x5E, 0x60..0x7E; at most one select is set, none above 0x7E (reads 0)
+  assign rd = ({16{sel_misc}} & rd_misc) | rd_code | rd_err;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)                          prdata <= '0;
