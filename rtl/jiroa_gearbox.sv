@@ -13,17 +13,14 @@
 //   rx_byte[NB*8-1:0]   in   (clk_byte) bytes from the deserialisers, Q0 the first bit received
 //   rx_win[NB*32-1:0]   out  (clk_word, registered) each bit's last 32 received bits in time order
 //                            (bit 0 oldest), advancing 16 bits a word clock; raw, not aligned
-//   rx_word[NB*16-1:0]  out  (clk_word, registered) each bit's aligned word: rx_win[slip +: 16] of
-//                            the word clock before (one word clock behind rx_win)
+//   rx_word[NB*16-1:0]  out  (clk_word) each bit's aligned word: rx_win[slip +: 16]
 //   slip[NB*4-1:0]      out  each bit's slip, 0..15 (bits)
 //   slip_we[NB-1:0]     in   write that bit's slip (override) from slip_wdata
 //   slip_wdata[15:0]    in   bit k takes slip_wdata[4*(k%4)+3 : 4*(k%4)] (four lanes a register)
 //   align_start         in   (pulse) clear the alignment of every bit
-//   align_en            in   search: a bit not aligned moves its slip by one while its aligned word
-//                            is not all-equal, judging each slip on the first word shifted by it
-//                            (rx_word is registered: a move every other word clock); it is aligned
-//                            after ALIGN_RUN words in a row that are all-equal and alternate
-//                            (16'hFFFF, 16'h0000, ...)
+//   align_en            in   search: a bit not aligned moves its slip by one each word clock while
+//                            its aligned word is not all-equal; it is aligned after ALIGN_RUN words
+//                            in a row that are all-equal and alternate (16'hFFFF, 16'h0000, ...)
 //   align_loose         in   (with align_en) the liveness search: "all-equal" asks only for the 14
 //                            middle bits of the word (bits 1..14); its two end bits are free
 //   aligned[NB-1:0]     out  that bit's search has ended
@@ -54,11 +51,10 @@
 // fanned out to 128 selects from a word-domain flop within the 4 ns crossing. The register adds one
 // word clock (8 ns) from tx_word to the line; nothing in the lane depends on it (the marker search
 // and the self-synchronising checkers take any whole-word delay; rtl/README.md, Clocks).
-// The aligned word is registered (w_q) for the same reason: the slip register through the shifter,
-// the all-equal compare and the search's control into the slip made one word clock that the routed
-// logic at the slow corner barely met (docs/notes/flow-gearbox-align.md). The search judges w_q, so
-// it waits one word clock after each move of the slip (fresh) for the word shifted by the new slip;
-// rx_word reaches the user one word clock later.
+// The search's all-equal test of each slip is made beside the shifter, from the window's flops
+// (docs/notes/flow-gearbox-align.md): the slip register through the shifter, the compare and the
+// search's control into the slip made one word clock that the routed logic at the slow corner barely
+// met. The ports' behaviour is that of the shifter followed by the compare.
 module jiroa_gearbox #(
   parameter int NB = 16,
   parameter int ALIGN_RUN = 4
@@ -140,53 +136,71 @@ module jiroa_gearbox #(
     assign win = {cur, prev};
     assign rx_win[k*32 +: 32] = win;
 
-    // ---- word alignment: win[s +: 16] by a four-stage shifter, registered (w_q); the search
-    // judges the registered word, so after each move of the slip it waits one word clock (fresh)
+    // ---- word alignment: rx_word = win[s +: 16] by a four-stage shifter. The search does not wait
+    // for the shifter: every slip's all-equal test is made from the window's flops alone (equal
+    // neighbours, then runs of them over 2, 4 and 8 pairs, each from two of the shorter), and s picks
+    // one of the 16 results and bit 8 of its word (one-bit 16:1 multiplexers). The same function
+    // as the shifter followed by the compare; the slip's fan-out is then the shifter's alone.
     logic [3:0]      s;
     logic [RUNW-1:0] run;
     logic            last;      // bit 8 of the previous aligned word (its level)
-    logic            fresh;     // w_q was shifted by the present s (s did not move at the last edge)
     logic [22:0]     sh8;
     logic [18:0]     sh4;
     logic [16:0]     sh2;
-    logic [15:0]     w, w_q;
-    logic            eq;
+    logic [15:0]     w;
 
     assign sh8 = s[3] ? win[30:8]  : win[22:0];
     assign sh4 = s[2] ? sh8[22:4]  : sh8[18:0];
     assign sh2 = s[1] ? sh4[18:2]  : sh4[16:0];
     assign w   = s[0] ? sh2[16:1]  : sh2[15:0];
-    assign eq  = align_loose ? ((w_q[14:1] == 14'h0000) || (w_q[14:1] == 14'h3FFF))
-                             : ((w_q == 16'h0000) || (w_q == 16'hFFFF));
-    assign rx_word[k*16 +: 16] = w_q;
+    assign rx_word[k*16 +: 16] = w;
     assign slip[k*4 +: 4] = s;
 
-    always_ff @(posedge clk_word or negedge rst_w_n)
-      if (!rst_w_n) w_q <= '0;
-      else          w_q <= w;
+    // c<n>[i]: win[i .. i+n] holds one level (no change between neighbours over those n pairs)
+    logic [29:0] c1;
+    logic [27:0] c2;
+    logic [24:0] c4;
+    logic [16:0] c8;
+    logic [15:0] eq_all, eq_mid;   // slip j: win[j +: 16] all-equal; its bits 1..14 all-equal
+    for (genvar i = 0; i < 30; i++) begin : g_c1
+      assign c1[i] = ~(win[i] ^ win[i+1]);
+    end
+    for (genvar i = 0; i < 28; i++) begin : g_c2
+      assign c2[i] = c1[i] & c1[i+1];
+    end
+    for (genvar i = 0; i < 25; i++) begin : g_c4
+      assign c4[i] = c2[i] & c2[i+2];
+    end
+    for (genvar i = 0; i < 17; i++) begin : g_c8
+      assign c8[i] = c4[i] & c4[i+4];
+    end
+    for (genvar j = 0; j < 16; j++) begin : g_slip
+      assign eq_all[j] = c8[j] & c4[j+8] & c2[j+12] & c1[j+14];   // 15 pairs: bits j .. j+15
+      assign eq_mid[j] = c8[j+1] & c4[j+9] & c1[j+13];            // 13 pairs: bits j+1 .. j+14
+    end
+
+    logic eq, w8;
+    assign eq = align_loose ? eq_mid[s] : eq_all[s];
+    assign w8 = win[5'(s) + 5'd8];   // w[8]
 
     always_ff @(posedge clk_word or negedge rst_w_n)
       if (!rst_w_n) begin
         s          <= '0;
         run        <= '0;
         last       <= 1'b0;
-        fresh      <= 1'b0;
         aligned[k] <= 1'b0;
       end else begin
-        last  <= w_q[8];
-        fresh <= 1'b1;
+        last <= w8;
         if (slip_we[k]) begin
-          s     <= slip_wdata[(k % 4) * 4 +: 4];
-          fresh <= 1'b0;
+          s <= slip_wdata[(k % 4) * 4 +: 4];
         end else if (align_start) begin
           run        <= '0;
           aligned[k] <= 1'b0;
-        end else if (align_en && !aligned[k] && fresh) begin
+        end else if (align_en && !aligned[k]) begin
           if (!eq) begin                 // a marker edge inside the word: try the next slip
-            run   <= '0;
-            s     <= s + 1'b1;
-            fresh <= 1'b0;
-          end else if (w_q[8] == last) begin  // all-equal but not alternating: wait
+            run <= '0;
+            s   <= s + 1'b1;
+          end else if (w8 == last) begin    // all-equal but not alternating: wait
             run <= '0;
           end else if (run == RUNW'(ALIGN_RUN - 1)) begin
             aligned[k] <= 1'b1;

@@ -111,7 +111,7 @@ module jiroa_regs
       w_q      <= 1'b0;
       a_q      <= '0;
       d_q      <= '0;
-      sel_misc <= 1'b0;
+      sel_misc <= 1'b1;   // a_q = 0 is in the control bank
       sel_code <= '0;
       sel_err  <= '0;
     end else begin

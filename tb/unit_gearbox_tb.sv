@@ -146,17 +146,14 @@ module unit_gearbox_tb;
     begin
       logic [3:0] s0;
       logic [15:0] a, b;
-      logic [31:0] win1;
       s0 = slip[3:0];
       @(posedge clk_word); #100 a = rx_word[15:0];
       slip_wdata = {12'b0, s0 + 4'd1}; slip_we = 3'b001;
       @(posedge clk_word); #100 slip_we = '0;
       check(slip[3:0] == s0 + 4'd1, "slip_written", $sformatf("%0d", slip[3:0]));
-      // rx_word is registered: the next word clock it carries this window shifted by the new slip
-      win1 = rx_win[31:0];
-      @(posedge clk_word); #100 b = rx_word[15:0];
-      check(b == win1[5'(s0 + 4'd1) +: 16], "slip_moves_word",
-            $sformatf("%04h from window %08h", b, win1));
+      b = rx_word[15:0];
+      check(b == rx_win[5'(s0 + 4'd1) +: 16], "slip_moves_word",
+            $sformatf("%04h from window %08h", b, rx_win[31:0]));
       check(a != b, "slip_changes_word", $sformatf("%04h then %04h", a, b));
     end
     // ---- the loose search: the bit after each marker edge at random on bits 0 and 1; bit 2 stuck
