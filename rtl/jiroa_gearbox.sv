@@ -137,10 +137,10 @@ module jiroa_gearbox #(
     assign rx_win[k*32 +: 32] = win;
 
     // ---- word alignment: rx_word = win[s +: 16] by a four-stage shifter. The search does not wait
-    // for the shifter: every slip's all-equal test is made from the window's flops alone (equal
-    // neighbours, then runs of them over 2, 4 and 8 pairs, each from two of the shorter), and s picks
-    // one of the 16 results and bit 8 of its word (one-bit 16:1 multiplexers). The same function
-    // as the shifter followed by the compare; the slip's fan-out is then the shifter's alone.
+    // for the whole shifter: after its first stage (s[3], sh8), the all-equal test of each of the 8
+    // remaining slips is made at once (equal neighbours, then runs of them over 2, 4 and 8 pairs,
+    // each from two of the shorter), and s[2:0] picks one result and bit 8 of its word (one-bit 8:1
+    // multiplexers). The same function as the shifter followed by the compare.
     logic [3:0]      s;
     logic [RUNW-1:0] run;
     logic            last;      // bit 8 of the previous aligned word (its level)
@@ -156,32 +156,32 @@ module jiroa_gearbox #(
     assign rx_word[k*16 +: 16] = w;
     assign slip[k*4 +: 4] = s;
 
-    // c<n>[i]: win[i .. i+n] holds one level (no change between neighbours over those n pairs)
-    logic [29:0] c1;
-    logic [27:0] c2;
-    logic [24:0] c4;
-    logic [16:0] c8;
-    logic [15:0] eq_all, eq_mid;   // slip j: win[j +: 16] all-equal; its bits 1..14 all-equal
-    for (genvar i = 0; i < 30; i++) begin : g_c1
-      assign c1[i] = ~(win[i] ^ win[i+1]);
+    // c<n>[i]: sh8[i .. i+n] holds one level (no change between neighbours over those n pairs)
+    logic [21:0] c1;
+    logic [19:0] c2;
+    logic [16:0] c4;
+    logic [8:0]  c8;
+    logic [7:0]  eq_all, eq_mid;   // slip 8*s[3] + j: sh8[j +: 16] all-equal; its bits 1..14 all-equal
+    for (genvar i = 0; i < 22; i++) begin : g_c1
+      assign c1[i] = ~(sh8[i] ^ sh8[i+1]);
     end
-    for (genvar i = 0; i < 28; i++) begin : g_c2
+    for (genvar i = 0; i < 20; i++) begin : g_c2
       assign c2[i] = c1[i] & c1[i+1];
     end
-    for (genvar i = 0; i < 25; i++) begin : g_c4
+    for (genvar i = 0; i < 17; i++) begin : g_c4
       assign c4[i] = c2[i] & c2[i+2];
     end
-    for (genvar i = 0; i < 17; i++) begin : g_c8
+    for (genvar i = 0; i < 9; i++) begin : g_c8
       assign c8[i] = c4[i] & c4[i+4];
     end
-    for (genvar j = 0; j < 16; j++) begin : g_slip
+    for (genvar j = 0; j < 8; j++) begin : g_slip
       assign eq_all[j] = c8[j] & c4[j+8] & c2[j+12] & c1[j+14];   // 15 pairs: bits j .. j+15
       assign eq_mid[j] = c8[j+1] & c4[j+9] & c1[j+13];            // 13 pairs: bits j+1 .. j+14
     end
 
     logic eq, w8;
-    assign eq = align_loose ? eq_mid[s] : eq_all[s];
-    assign w8 = win[5'(s) + 5'd8];   // w[8]
+    assign eq = align_loose ? eq_mid[s[2:0]] : eq_all[s[2:0]];
+    assign w8 = sh8[5'(s[2:0]) + 5'd8];   // w[8]
 
     always_ff @(posedge clk_word or negedge rst_w_n)
       if (!rst_w_n) begin
