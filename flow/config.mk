@@ -42,6 +42,12 @@ export PLACE_DENSITY = 0.45
 # instead of packing into one end of them (docs/notes/ci-time-flow-route.md)
 export PLACE_PINS_ARGS = -min_distance 3 -min_distance_in_tracks
 export IO_CONSTRAINTS = $(JIROA_FLOW_DIR)/io_pins.tcl
+# Port buffers (buffer_ports, global placement): the platform's port buffer, buf_4. Left to itself
+# buffer_ports took sky130_fd_sc_hd__clkdlybuf4s15_1, a clock delay buffer of 0.65..0.92 ns at
+# ss_100C_1v60, for all 443 inputs and 668 outputs; the hold repair then added its own delay cells
+# behind it on rx_byte, whose bytes go to a byte-domain and a word-domain flop on one net, and the
+# byte-domain flop kept 0.09 ns of setup slack (docs/notes/flow-gearbox-align.md)
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
 
 # Timing repair after the clock tree in POST_CTS_TCL (with the SDC read again, clocks propagated)
 export SKIP_CTS_REPAIR_TIMING = 1

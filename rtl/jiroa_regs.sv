@@ -105,6 +105,8 @@ module jiroa_regs
   // sel_misc the control and status banks (0x00..0x3E), sel_code[k] CODEk, sel_err[k] ERRk
   logic          sel_misc;
   logic [NB-1:0] sel_code, sel_err;
+  logic          rd_q;     // a read's first access clock: pend && !w_q, from a flop of its own
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       pend     <= 1'b0;
@@ -114,8 +116,10 @@ module jiroa_regs
       sel_misc <= 1'b1;   // a_q = 0 is in the control bank
       sel_code <= '0;
       sel_err  <= '0;
+      rd_q     <= 1'b0;
     end else begin
       pend <= psel && !penable;
+      rd_q <= psel && !penable && !pwrite;
       if (psel && !penable) begin
         w_q      <= pwrite;
         a_q      <= paddr;
@@ -279,6 +283,6 @@ module jiroa_regs
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)                          prdata <= '0;
-    else if (pend && !w_q)               prdata <= rd;
+    else if (rd_q)                       prdata <= rd;      // pend && !w_q
 
 endmodule

@@ -103,7 +103,10 @@ ignores writes. Every access has one wait state: the address, pwrite and pwdata 
 setup phase, and in the first access clock (pready 0) the registered address is decoded: a write
 takes effect at the end of that clock and a read's prdata is registered then; the access ends at the
 end of the second access clock (pready 1). No APB port then reaches a decode and a register in one
-word clock (docs/notes/flow-apb-wait-state.md).
+word clock (docs/notes/flow-apb-wait-state.md). The bank of the access (control and status, CODEk,
+ERRk) is decoded from paddr at the end of the setup phase into one flop a select, beside the address:
+the read multiplexer's selects and the codes' write enables come from those flops
+(docs/notes/flow-gearbox-align.md).
 
 | addr | name | access | reset | fields |
 |---|---|---|---|---|
