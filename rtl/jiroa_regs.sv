@@ -100,10 +100,10 @@ module jiroa_regs
   logic [7:0]  a_q;      // bit 0 unused
   /* verilator lint_on UNUSEDSIGNAL */
   logic [15:0] d_q;
-  // the address's bank decoded with it, one flop a select (the read multiplexer's selects and the
-  // codes' write enables come from registers, not from a decode of a_q with a fan-out of hundreds):
-  // sel_misc the control and status banks (0x00..0x3E), sel_code[k] CODEk, sel_err[k] ERRk
-  logic          sel_misc;
+  // the address decoded with it, one flop a select (the read multiplexer's selects and the codes'
+  // write enables come from registers, not from a decode of a_q with a fan-out of hundreds):
+  // sel_misc[i] word i of the control and status banks (0x00..0x3E), sel_code[k] CODEk, sel_err[k] ERRk
+  logic [31:0]   sel_misc;
   logic [NB-1:0] sel_code, sel_err;
   logic          rd_q;     // a read's first access clock: pend && !w_q, from a flop of its own
 
@@ -113,7 +113,7 @@ module jiroa_regs
       w_q      <= 1'b0;
       a_q      <= '0;
       d_q      <= '0;
-      sel_misc <= 1'b1;   // a_q = 0 is in the control bank
+      sel_misc <= 32'd1;   // a_q = 0: word 0 of the control bank
       sel_code <= '0;
       sel_err  <= '0;
       rd_q     <= 1'b0;
@@ -124,7 +124,7 @@ module jiroa_regs
         w_q      <= pwrite;
         a_q      <= paddr;
         d_q      <= pwdata;
-        sel_misc <= (paddr[7:6] == 2'b00);
+        for (int i = 0; i < 32; i++) sel_misc[i] <= (paddr[7:6] == 2'b00) && (paddr[5:1] == 5'(i));
         for (int k = 0; k < NB; k++) begin
           sel_code[k] <= (paddr[7:5] == A_CODE[7:5]) && (paddr[4:1] == 4'(k));
           sel_err[k]  <= (paddr[7:5] == A_ERR[7:5]) && (paddr[4:1] == 4'(k));
@@ -133,14 +133,8 @@ module jiroa_regs
     end
 
   logic [6:0] wa;
-  logic [5:0] ra;        // byte address within the control bank (bit 0 taken as 0)
-  logic [1:0] wa_slip;
-  logic       is_slip;   // 0x30..0x36
   logic       wr;
   assign wa      = a_q[7:1];
-  assign ra      = {a_q[5:1], 1'b0};
-  assign wa_slip = a_q[2:1];
-  assign is_slip = (a_q[5:3] == A_SLIP[5:3]);
   assign wr     = pend && w_q;
   assign pready = !pend;
 
@@ -230,56 +224,62 @@ module jiroa_regs
     end
   end
 
-  // ---- read-back: the per-bit banks by their registered one-hot selects (an AND-OR), the rest
-  // by address
-  logic [15:0] rd, rd_misc, rd_code, rd_err, rd_slip;
+  // ---- read-back: every word by its registered one-hot select (an AND-OR); the control and status
+  // words' values from misc_word at each of their 32 addresses (a constant each, so only wires)
+  logic [15:0] rd, rd_misc, rd_code, rd_err;
+
+  function automatic logic [15:0] misc_word(input logic [5:0] a);   // byte address in 0x00..0x3E
+    logic [15:0] v, vs;
+    int          n;   // the SLIP register's index, a[2:1]
+    n  = (int'(a) / 2) % 4;
+    vs = '0;
+    for (int i = 0; i < 4; i++)
+      if (4 * n + i < NB) vs[i*4 +: 4] = slip[(4*n+i)*4 +: 4];
+    case (a)
+      A_CTRL[5:0]:        v = {11'b0, skip_deskew, skip_offset, mis_prbs, mis_prbs31, 1'b0};
+      A_STATUS[5:0]:      v = {9'b0, busy, state == S_FAIL, state == S_MISSION, state};
+      A_EVENTS[5:0]:      v = {8'b0, events};
+      A_IRQ_EN[5:0]:      v = {8'b0, irq_en};
+      A_RANGE_E[5:0]:     v = 16'(range_e);
+      A_RANGE_O[5:0]:     v = 16'(range_o);
+      A_DSK_FLAG[5:0]:    v = 16'(dsk_flag);
+      A_ALIVE[5:0]:       v = 16'(alive);
+      A_ALIGNED[5:0]:     v = 16'(aligned);
+      A_LOCKED[5:0]:      v = 16'(locked);
+      A_PRBS_FAIL[5:0]:   v = 16'(prbs_fail);
+      A_CAL_N[5:0]:       v = {8'b0, cal_n};
+      A_CAL_SETTLE[5:0]:  v = {8'b0, cal_settle};
+      A_DSK_WORDS[5:0]:   v = {8'b0, dsk_words};
+      A_DSK_SETTLE[5:0]:  v = {8'b0, dsk_settle};
+      A_PRBS_WORDS[5:0]:  v = prbs_words;
+      A_TO_ALIVE[5:0]:    v = to_alive;
+      A_TO_OFFSET[5:0]:   v = to_offset;
+      A_TO_DESKEW[5:0]:   v = to_deskew;
+      A_TO_ALIGN[5:0]:    v = to_align;
+      A_TO_LOCK[5:0]:     v = to_lock;
+      A_TRAIN_WORDS[5:0]: v = train_words;
+      A_ID[5:0]:          v = ID_VALUE;
+      A_FAIL_CODE[5:0]:   v = {8'b0, fail_code};
+      A_PART[5:0]:        v = 16'(part);
+      default:            v = (int'(a) / 8 == int'(A_SLIP[5:0]) / 8) ? vs : 16'h0000;   // SLIP0..3 at 0x30..0x3E
+    endcase
+    return v;
+  endfunction
 
   always_comb begin
+    rd_misc = '0;
+    for (int i = 0; i < 32; i++)
+      rd_misc = rd_misc | ({16{sel_misc[i]}} & misc_word(6'(2 * i)));
     rd_code = '0;
     rd_err  = '0;
     for (int k = 0; k < NB; k++) begin
       rd_code = rd_code | ({16{sel_code[k]}} & {1'b0, dly[k*5 +: 5], trim_o[k*5 +: 5], trim_e[k*5 +: 5]});
       rd_err  = rd_err  | ({16{sel_err[k]}} & err_cnt[k*16 +: 16]);
     end
-    rd_slip = '0;
-    for (int i = 0; i < 4; i++)
-      if (4 * wa_slip + i < NB) rd_slip[i*4 +: 4] = slip[(4*wa_slip+i)*4 +: 4];
   end
 
-  always_comb begin
-    rd_misc = '0;
-    case (ra)
-      A_CTRL[5:0]:        rd_misc = {11'b0, skip_deskew, skip_offset, mis_prbs, mis_prbs31, 1'b0};
-      A_STATUS[5:0]:      rd_misc = {9'b0, busy, state == S_FAIL, state == S_MISSION, state};
-      A_EVENTS[5:0]:      rd_misc = {8'b0, events};
-      A_IRQ_EN[5:0]:      rd_misc = {8'b0, irq_en};
-      A_RANGE_E[5:0]:     rd_misc = 16'(range_e);
-      A_RANGE_O[5:0]:     rd_misc = 16'(range_o);
-      A_DSK_FLAG[5:0]:    rd_misc = 16'(dsk_flag);
-      A_ALIVE[5:0]:       rd_misc = 16'(alive);
-      A_ALIGNED[5:0]:     rd_misc = 16'(aligned);
-      A_LOCKED[5:0]:      rd_misc = 16'(locked);
-      A_PRBS_FAIL[5:0]:   rd_misc = 16'(prbs_fail);
-      A_CAL_N[5:0]:       rd_misc = {8'b0, cal_n};
-      A_CAL_SETTLE[5:0]:  rd_misc = {8'b0, cal_settle};
-      A_DSK_WORDS[5:0]:   rd_misc = {8'b0, dsk_words};
-      A_DSK_SETTLE[5:0]:  rd_misc = {8'b0, dsk_settle};
-      A_PRBS_WORDS[5:0]:  rd_misc = prbs_words;
-      A_TO_ALIVE[5:0]:    rd_misc = to_alive;
-      A_TO_OFFSET[5:0]:   rd_misc = to_offset;
-      A_TO_DESKEW[5:0]:   rd_misc = to_deskew;
-      A_TO_ALIGN[5:0]:    rd_misc = to_align;
-      A_TO_LOCK[5:0]:     rd_misc = to_lock;
-      A_TRAIN_WORDS[5:0]: rd_misc = train_words;
-      A_ID[5:0]:          rd_misc = ID_VALUE;
-      A_FAIL_CODE[5:0]:   rd_misc = {8'b0, fail_code};
-      A_PART[5:0]:        rd_misc = 16'(part);
-      default:            rd_misc = is_slip ? rd_slip : 16'h0000;
-    endcase
-  end
-
-  // 0x00..0x3E, 0x40..0x5E, 0x60..0x7E; at most one select is set, none above 0x7E (reads 0)
-  assign rd = ({16{sel_misc}} & rd_misc) | rd_code | rd_err;
+  // at most one select is set, none above 0x7E (reads 0)
+  assign rd = rd_misc | rd_code | rd_err;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)                          prdata <= '0;
