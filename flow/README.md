@@ -42,6 +42,9 @@ is written in `$FLOW_HOME`. The bench runs the flow in `orfs/` of its run folder
   the top edge (met2), bit 0 to 15 along each, between 20 and 620 um; the analog codes on the left
   edge and the clocks, APB and status on the right (met3), each over 20..620 um;
   `PLACE_PINS_ARGS = -min_distance 3 -min_distance_in_tracks` (1.38 um on met2, 2.04 um on met3).
+- Port buffers: `BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4` (the platform's port
+  buffer). Without it buffer_ports chose `sky130_fd_sc_hd__clkdlybuf4s15_1`, a clock delay buffer of
+  0.65..0.92 ns at ss_100C_1v60, for every input and output port (docs/notes/flow-gearbox-align.md).
 - Global route (grt_pre.tcl): capacity taken off met1..met5 0.7, 0.5, 0.2, 0.2, 0.2 (the platform
   takes 0.2 off all), so met3 and met4 carry more of the route; the step's own pin access is not run
   (the detailed route analyses every pin again in its step). Antennas (grt_post.tcl,
@@ -77,35 +80,45 @@ is written in `$FLOW_HOME`. The bench runs the flow in `orfs/` of its run folder
 
 ## Results
 
-Run: the flow bench of these sources, `signoff sim signoff/jiroa.toml flow --corner tt -j 1 --out DIR`
-(the flow's folder is DIR/spec/flow/tt/orfs; 4 threads, beside up to three ngspice runs of other
-work on the 8 cores, load 3 to 6.5): the routed layout (6_final.odb, 6_final.spef from the flow's own
-RC extraction), each corner timed alone by flow/sta_corner.tcl. The same settings on 2 threads (from
-the same synthesis) gave the same figures to the last digit printed and the same detailed route
-pass for pass.
+Run: the flow bench's script on these sources, `python3 flow/flow_bench.py --work build/work/flow5`
+(4 threads, the machine shared with other work, load about 4 to 9 on the 8 cores): the routed layout
+(6_final.odb, 6_final.spef from the flow's own RC extraction), each corner timed alone by
+flow/sta_corner.tcl. Not yet run as the bench `flow` under signoff nor in a CI run.
 
 | figure | value | row |
 |---|---|---|
 | period_ns (clk_word) | 8.0 | flow_period, at most 8: met |
 | derate_pct | 5.0 | flow_derate, at least 5: met |
-| setup_slack_slow_ns (ss_100C_1v60) | +0.045 | flow_setup_slow, at least 0: met (`u_regs.a_q[1]` -> the APB read multiplexer -> `u_regs.prdata[6]`) |
-| hold_slack_slow_ns | +0.420 | flow_hold_slow: met |
-| setup_slack_fast_ns (ff_n40C_1v95) | +2.066 | flow_setup_fast: met |
-| hold_slack_fast_ns | +0.134 | flow_hold_fast: met (`sq_m[0]` -> `sq_s[0]`, the decisions' synchroniser) |
+| setup_slack_slow_ns (ss_100C_1v60) | +0.155 | flow_setup_slow, at least 0: met (`u_regs.sel_err[11]` -> the APB read's AND-OR -> `u_regs.prdata[13]`) |
+| hold_slack_slow_ns | +0.283 | flow_hold_slow: met |
+| setup_slack_fast_ns (ff_n40C_1v95) | +2.131 | flow_setup_fast: met |
+| hold_slack_fast_ns | +0.107 | flow_hold_fast: met (`tx_word[141]` -> `u_gbx.g_bit[8].txw_q[13]`) |
 | route_violations (last DRT-0199) | 0 | flow_route_violations: met |
 | antenna_violations (last ANT-0002) | 0 | flow_antenna_violations: met |
-| logic_cells (no fill, decap, tap or diode cells) | 17,989 | |
-| logic_flops | 3,229 | |
-| logic_area_um2 (those cells) | 198767 um2 | |
-| flow_wall_s / flow_cpu_s | 1093 s / 2820 s (4 threads); 1,024 s / 2,552 s in the CI run of these sources (docs/notes/ci-time-minutes.md, run C), with the same figures | |
+| logic_cells (no fill, decap, tap or diode cells) | 20,596 | |
+| logic_flops | 3,291 | |
+| logic_area_um2 (those cells) | 206733 um2 | |
+| flow_wall_s / flow_cpu_s | 830 s / 2,166 s (4 threads) | |
 
-The detailed route: 6,585 violations after its first pass, 0 after its 8th; one antenna repair
-(7 diodes) and a second detailed route of 6 passes (284 violations after the first, 0 after the
-last); 749,040 um of wire, 143,637 vias; 456 antenna diodes in all. Before these settings (the CI
-run of the earlier floorplan, 6 threads: 2,039 s and 8,496 CPU-s; the same flow on 2 threads here,
-with the same figures: 13,423 violations after the first pass, 10 passes, two antenna repairs and
-three detailed routes) the slow corner's setup missed by -0.088 ns on the gearbox's word alignment
-(docs/notes/ci-time-flow-route.md).
+The detailed route: 8,701 violations after its first pass, 0 after its 7th; one antenna repair and a
+second detailed route of 4 passes (1,075 after the first, 0 after the last); 930,826 um of wire.
+The next worst setup paths at the slow corner: `u_gbx.g_bit[15].s[3]` -> the slip shifter ->
+`rx_word[240]` (+0.187 ns), `u_regs.cal_settle[6]` -> the control words' read -> `u_regs.prdata[6]`
+(+0.218 ns); in clk_byte `u_gbx.ph_b[5]` -> `tx_byte[1]` (+0.530 ns). The runs on the way
+(docs/notes/flow-gearbox-align.md) gave -0.062 to +0.227 ns on logic that differs in a few
+registers: the placement and route move the worst path by 0.1 to 0.3 ns from run to run, as much as
+the margin; the +0.2 ns asked is not reached here.
+
+Before these sources (the flow bench in signoff, the same settings but the port buffers, on the
+logic before the changes of docs/notes/flow-gearbox-align.md): setup / hold slack +0.045 / +0.420 ns
+slow (`u_regs.a_q[1]` -> the APB read multiplexer -> `u_regs.prdata[6]`), +2.066 / +0.134 ns fast,
+0 route and 0 antenna violations, 17,989 cells (3,229 flops), 198,767 um2, 1,093 s and 2,820 CPU-s
+on 4 threads (1,024 s and 2,552 CPU-s in the CI run of those sources, docs/notes/ci-time-minutes.md,
+run C); its detailed route 6,585 violations after the first pass, 8 passes, 7 antenna diodes and a
+second route of 6 passes. Before the route's settings (the CI run of the earlier floorplan, 6 threads:
+2,039 s and 8,496 CPU-s; the same flow on 2 threads here, with the same figures: 13,423 violations
+after the first pass, 10 passes, two antenna repairs and three detailed routes) the slow corner's
+setup missed by -0.088 ns on the gearbox's word alignment (docs/notes/ci-time-flow-route.md).
 
 The die is 640 um square (0.41 mm2). The logic grew with the all-bits deskew and the successive-approximation offset search
 (about 15,200 to 18,100 generic cells in Yosys); its first routing missed setup at the slow corner on
@@ -114,7 +127,9 @@ search's settle compare into its 16 counters' enables (-0.283 ns, $RUNS/int3/flo
 registers or moved; the CI run's routing then missed by -0.088 ns on the gearbox's word alignment (the slip
 shifter into the marker compare), which stood in signoff/pending (docs/notes/flow-deskew-setup.md);
 routed with the pins spread and met3 and met4 taking more of the wire, that path meets and the read
-multiplexer is again the worst (+0.045 ns; docs/notes/ci-time-flow-route.md). The worst paths of the earlier logic (3 cores,
+multiplexer is again the worst (+0.045 ns; docs/notes/ci-time-flow-route.md). The search's
+all-equal tests made beside the shifter, the APB read by registered one-hot selects and the port
+buffers moved both (docs/notes/flow-gearbox-align.md, about 19,800 generic cells). The worst paths of the earlier logic (3 cores,
 15,621 cells): setup, slow: `u_regs.a_q[2]` (the registered APB address) -> the read multiplexer over
 every register -> `u_regs.prdata[2]`, +0.059 ns; hold, fast: +0.077 ns.
 
@@ -127,7 +142,7 @@ pipelined logic before the repairs) gave +0.062 against +0.076 ns: the larger ma
 route buys nothing after it, so 0.1 is kept. The slack left on the read multiplexer is thin.
 
 The routed layout: docs/plots/logic_routed.png (the five routing metals, flow/plot_routed.py, drawn from
-the 6_final.gds of the run above).
+the 6_final.gds of the flow bench's run of the sources before these; not redrawn for build/work/flow5).
 
 Synthesis merges equal registers: the 16 per-bit byte-phase flops of jiroa_gearbox (`ph_b`, equal
 inputs) become one flop with a buffer tree to the 128 selects, inside the byte domain (flop, buffers,
