@@ -51,6 +51,10 @@
 // fanned out to 128 selects from a word-domain flop within the 4 ns crossing. The register adds one
 // word clock (8 ns) from tx_word to the line; nothing in the lane depends on it (the marker search
 // and the self-synchronising checkers take any whole-word delay; rtl/README.md, Clocks).
+// The search's all-equal test of each slip is made beside the shifter, from the window's flops
+// (docs/notes/flow-gearbox-align.md): the slip register through the shifter, the compare and the
+// search's control into the slip made one word clock that the routed logic at the slow corner barely
+// met. The ports' behaviour is that of the shifter followed by the compare.
 module jiroa_gearbox #(
   parameter int NB = 16,
   parameter int ALIGN_RUN = 4
@@ -132,7 +136,11 @@ module jiroa_gearbox #(
     assign win = {cur, prev};
     assign rx_win[k*32 +: 32] = win;
 
-    // ---- word alignment: win[s +: 16] by a four-stage shifter
+    // ---- word alignment: rx_word = win[s +: 16] by a four-stage shifter. The search does not wait
+    // for the whole shifter: after its first stage (s[3], sh8), the all-equal test of each of the 8
+    // remaining slips is made at once (equal neighbours, then runs of them over 2, 4 and 8 pairs,
+    // each from two of the shorter), and s[2:0] picks one result and bit 8 of its word (one-bit 8:1
+    // multiplexers). The same function as the shifter followed by the compare.
     logic [3:0]      s;
     logic [RUNW-1:0] run;
     logic            last;      // bit 8 of the previous aligned word (its level)
@@ -140,16 +148,40 @@ module jiroa_gearbox #(
     logic [18:0]     sh4;
     logic [16:0]     sh2;
     logic [15:0]     w;
-    logic            eq;
 
     assign sh8 = s[3] ? win[30:8]  : win[22:0];
     assign sh4 = s[2] ? sh8[22:4]  : sh8[18:0];
     assign sh2 = s[1] ? sh4[18:2]  : sh4[16:0];
     assign w   = s[0] ? sh2[16:1]  : sh2[15:0];
-    assign eq  = align_loose ? ((w[14:1] == 14'h0000) || (w[14:1] == 14'h3FFF))
-                             : ((w == 16'h0000) || (w == 16'hFFFF));
     assign rx_word[k*16 +: 16] = w;
     assign slip[k*4 +: 4] = s;
+
+    // c<n>[i]: sh8[i .. i+n] holds one level (no change between neighbours over those n pairs)
+    logic [21:0] c1;
+    logic [19:0] c2;
+    logic [16:0] c4;
+    logic [8:0]  c8;
+    logic [7:0]  eq_all, eq_mid;   // slip 8*s[3] + j: sh8[j +: 16] all-equal; its bits 1..14 all-equal
+    for (genvar i = 0; i < 22; i++) begin : g_c1
+      assign c1[i] = ~(sh8[i] ^ sh8[i+1]);
+    end
+    for (genvar i = 0; i < 20; i++) begin : g_c2
+      assign c2[i] = c1[i] & c1[i+1];
+    end
+    for (genvar i = 0; i < 17; i++) begin : g_c4
+      assign c4[i] = c2[i] & c2[i+2];
+    end
+    for (genvar i = 0; i < 9; i++) begin : g_c8
+      assign c8[i] = c4[i] & c4[i+4];
+    end
+    for (genvar j = 0; j < 8; j++) begin : g_slip
+      assign eq_all[j] = c8[j] & c4[j+8] & c2[j+12] & c1[j+14];   // 15 pairs: bits j .. j+15
+      assign eq_mid[j] = c8[j+1] & c4[j+9] & c1[j+13];            // 13 pairs: bits j+1 .. j+14
+    end
+
+    logic eq, w8;
+    assign eq = align_loose ? eq_mid[s[2:0]] : eq_all[s[2:0]];
+    assign w8 = sh8[5'(s[2:0]) + 5'd8];   // w[8]
 
     always_ff @(posedge clk_word or negedge rst_w_n)
       if (!rst_w_n) begin
@@ -158,7 +190,7 @@ module jiroa_gearbox #(
         last       <= 1'b0;
         aligned[k] <= 1'b0;
       end else begin
-        last <= w[8];
+        last <= w8;
         if (slip_we[k]) begin
           s <= slip_wdata[(k % 4) * 4 +: 4];
         end else if (align_start) begin
@@ -168,7 +200,7 @@ module jiroa_gearbox #(
           if (!eq) begin                 // a marker edge inside the word: try the next slip
             run <= '0;
             s   <= s + 1'b1;
-          end else if (w[8] == last) begin  // all-equal but not alternating: wait
+          end else if (w8 == last) begin    // all-equal but not alternating: wait
             run <= '0;
           end else if (run == RUNW'(ALIGN_RUN - 1)) begin
             aligned[k] <= 1'b1;

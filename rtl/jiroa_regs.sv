@@ -100,34 +100,41 @@ module jiroa_regs
   logic [7:0]  a_q;      // bit 0 unused
   /* verilator lint_on UNUSEDSIGNAL */
   logic [15:0] d_q;
+  // the address decoded with it, one flop a select (the read multiplexer's selects and the codes'
+  // write enables come from registers, not from a decode of a_q with a fan-out of hundreds):
+  // sel_misc[i] word i of the control and status banks (0x00..0x3E), sel_code[k] CODEk, sel_err[k] ERRk
+  logic [31:0]   sel_misc;
+  logic [NB-1:0] sel_code, sel_err;
+  logic          rd_q;     // a read's first access clock: pend && !w_q, from a flop of its own
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      pend <= 1'b0;
-      w_q  <= 1'b0;
-      a_q  <= '0;
-      d_q  <= '0;
+      pend     <= 1'b0;
+      w_q      <= 1'b0;
+      a_q      <= '0;
+      d_q      <= '0;
+      sel_misc <= 32'd1;   // a_q = 0: word 0 of the control bank
+      sel_code <= '0;
+      sel_err  <= '0;
+      rd_q     <= 1'b0;
     end else begin
       pend <= psel && !penable;
+      rd_q <= psel && !penable && !pwrite;
       if (psel && !penable) begin
-        w_q <= pwrite;
-        a_q <= paddr;
-        d_q <= pwdata;
+        w_q      <= pwrite;
+        a_q      <= paddr;
+        d_q      <= pwdata;
+        for (int i = 0; i < 32; i++) sel_misc[i] <= (paddr[7:6] == 2'b00) && (paddr[5:1] == 5'(i));
+        for (int k = 0; k < NB; k++) begin
+          sel_code[k] <= (paddr[7:5] == A_CODE[7:5]) && (paddr[4:1] == 4'(k));
+          sel_err[k]  <= (paddr[7:5] == A_ERR[7:5]) && (paddr[4:1] == 4'(k));
+        end
       end
     end
 
   logic [6:0] wa;
-  logic [2:0] wa_bank;   // 0, 1: control and status; 2: codes; 3: error counters
-  logic [5:0] ra;        // byte address within the control bank (bit 0 taken as 0)
-  logic [1:0] wa_slip;
-  logic       is_slip;   // 0x30..0x36
-  logic [3:0] bi;        // bit of the code and error banks
   logic       wr;
   assign wa      = a_q[7:1];
-  assign wa_bank = a_q[7:5];
-  assign ra      = {a_q[5:1], 1'b0};
-  assign wa_slip = a_q[2:1];
-  assign is_slip = (a_q[5:3] == A_SLIP[5:3]);
-  assign bi      = a_q[4:1];
   assign wr     = pend && w_q;
   assign pready = !pend;
 
@@ -198,7 +205,7 @@ module jiroa_regs
   // ---- the codes of every bit
   logic [NB-1:0] code_we;
   always_comb
-    for (int k = 0; k < NB; k++) code_we[k] = wr && wa_bank == A_CODE[7:5] && bi == 4'(k);
+    for (int k = 0; k < NB; k++) code_we[k] = wr && sel_code[k];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -217,64 +224,65 @@ module jiroa_regs
     end
   end
 
-  // ---- read-back: the per-bit banks by index, the rest by address
-  logic [15:0] rd, rd_misc, rd_code, rd_err, rd_slip;
+  // ---- read-back: every word by its registered one-hot select (an AND-OR); the control and status
+  // words' values from misc_word at each of their 32 addresses (a constant each, so only wires)
+  logic [15:0] rd, rd_misc, rd_code, rd_err;
 
-  always_comb begin
-    rd_code = '0;
-    rd_err  = '0;
-    for (int k = 0; k < NB; k++)
-      if (bi == 4'(k)) begin
-        rd_code = {1'b0, dly[k*5 +: 5], trim_o[k*5 +: 5], trim_e[k*5 +: 5]};
-        rd_err  = err_cnt[k*16 +: 16];
-      end
-    rd_slip = '0;
+  function automatic logic [15:0] misc_word(input logic [5:0] a);   // byte address in 0x00..0x3E
+    logic [15:0] v, vs;
+    int          n;   // the SLIP register's index, a[2:1]
+    n  = (int'(a) / 2) % 4;
+    vs = '0;
     for (int i = 0; i < 4; i++)
-      if (4 * wa_slip + i < NB) rd_slip[i*4 +: 4] = slip[(4*wa_slip+i)*4 +: 4];
-  end
+      if (4 * n + i < NB) vs[i*4 +: 4] = slip[(4*n+i)*4 +: 4];
+    case (a)
+      A_CTRL[5:0]:        v = {11'b0, skip_deskew, skip_offset, mis_prbs, mis_prbs31, 1'b0};
+      A_STATUS[5:0]:      v = {9'b0, busy, state == S_FAIL, state == S_MISSION, state};
+      A_EVENTS[5:0]:      v = {8'b0, events};
+      A_IRQ_EN[5:0]:      v = {8'b0, irq_en};
+      A_RANGE_E[5:0]:     v = 16'(range_e);
+      A_RANGE_O[5:0]:     v = 16'(range_o);
+      A_DSK_FLAG[5:0]:    v = 16'(dsk_flag);
+      A_ALIVE[5:0]:       v = 16'(alive);
+      A_ALIGNED[5:0]:     v = 16'(aligned);
+      A_LOCKED[5:0]:      v = 16'(locked);
+      A_PRBS_FAIL[5:0]:   v = 16'(prbs_fail);
+      A_CAL_N[5:0]:       v = {8'b0, cal_n};
+      A_CAL_SETTLE[5:0]:  v = {8'b0, cal_settle};
+      A_DSK_WORDS[5:0]:   v = {8'b0, dsk_words};
+      A_DSK_SETTLE[5:0]:  v = {8'b0, dsk_settle};
+      A_PRBS_WORDS[5:0]:  v = prbs_words;
+      A_TO_ALIVE[5:0]:    v = to_alive;
+      A_TO_OFFSET[5:0]:   v = to_offset;
+      A_TO_DESKEW[5:0]:   v = to_deskew;
+      A_TO_ALIGN[5:0]:    v = to_align;
+      A_TO_LOCK[5:0]:     v = to_lock;
+      A_TRAIN_WORDS[5:0]: v = train_words;
+      A_ID[5:0]:          v = ID_VALUE;
+      A_FAIL_CODE[5:0]:   v = {8'b0, fail_code};
+      A_PART[5:0]:        v = 16'(part);
+      default:            v = (int'(a) / 8 == int'(A_SLIP[5:0]) / 8) ? vs : 16'h0000;   // SLIP0..3 at 0x30..0x3E
+    endcase
+    return v;
+  endfunction
 
   always_comb begin
     rd_misc = '0;
-    case (ra)
-      A_CTRL[5:0]:        rd_misc = {11'b0, skip_deskew, skip_offset, mis_prbs, mis_prbs31, 1'b0};
-      A_STATUS[5:0]:      rd_misc = {9'b0, busy, state == S_FAIL, state == S_MISSION, state};
-      A_EVENTS[5:0]:      rd_misc = {8'b0, events};
-      A_IRQ_EN[5:0]:      rd_misc = {8'b0, irq_en};
-      A_RANGE_E[5:0]:     rd_misc = 16'(range_e);
-      A_RANGE_O[5:0]:     rd_misc = 16'(range_o);
-      A_DSK_FLAG[5:0]:    rd_misc = 16'(dsk_flag);
-      A_ALIVE[5:0]:       rd_misc = 16'(alive);
-      A_ALIGNED[5:0]:     rd_misc = 16'(aligned);
-      A_LOCKED[5:0]:      rd_misc = 16'(locked);
-      A_PRBS_FAIL[5:0]:   rd_misc = 16'(prbs_fail);
-      A_CAL_N[5:0]:       rd_misc = {8'b0, cal_n};
-      A_CAL_SETTLE[5:0]:  rd_misc = {8'b0, cal_settle};
-      A_DSK_WORDS[5:0]:   rd_misc = {8'b0, dsk_words};
-      A_DSK_SETTLE[5:0]:  rd_misc = {8'b0, dsk_settle};
-      A_PRBS_WORDS[5:0]:  rd_misc = prbs_words;
-      A_TO_ALIVE[5:0]:    rd_misc = to_alive;
-      A_TO_OFFSET[5:0]:   rd_misc = to_offset;
-      A_TO_DESKEW[5:0]:   rd_misc = to_deskew;
-      A_TO_ALIGN[5:0]:    rd_misc = to_align;
-      A_TO_LOCK[5:0]:     rd_misc = to_lock;
-      A_TRAIN_WORDS[5:0]: rd_misc = train_words;
-      A_ID[5:0]:          rd_misc = ID_VALUE;
-      A_FAIL_CODE[5:0]:   rd_misc = {8'b0, fail_code};
-      A_PART[5:0]:        rd_misc = 16'(part);
-      default:            rd_misc = is_slip ? rd_slip : 16'h0000;
-    endcase
+    for (int i = 0; i < 32; i++)
+      rd_misc = rd_misc | ({16{sel_misc[i]}} & misc_word(6'(2 * i)));
+    rd_code = '0;
+    rd_err  = '0;
+    for (int k = 0; k < NB; k++) begin
+      rd_code = rd_code | ({16{sel_code[k]}} & {1'b0, dly[k*5 +: 5], trim_o[k*5 +: 5], trim_e[k*5 +: 5]});
+      rd_err  = rd_err  | ({16{sel_err[k]}} & err_cnt[k*16 +: 16]);
+    end
   end
 
-  always_comb
-    case (wa_bank)
-      3'b000, 3'b001: rd = rd_misc;                 // 0x00..0x3E
-      A_CODE[7:5]:    rd = rd_code;                 // 0x40..0x5E
-      A_ERR[7:5]:     rd = rd_err;                  // 0x60..0x7E
-      default:        rd = '0;
-    endcase
+  // at most one select is set, none above 0x7E (reads 0)
+  assign rd = rd_misc | rd_code | rd_err;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)                          prdata <= '0;
-    else if (pend && !w_q)               prdata <= rd;
+    else if (rd_q)                       prdata <= rd;      // pend && !w_q
 
 endmodule
