@@ -55,4 +55,23 @@ package jiroa_pkg;
   // takes TRIM_W trials a slicer.
   localparam int          TRIM_W = 5;
 
+  // ---- the reset value of the register at byte address a (rtl/README.md's map): the benches compare
+  // every register read after a reset with it (tb/jiroa_tb.sv, tb/reset_tb.sv); NBITS the bits' count
+  function automatic logic [15:0] reg_reset_value(input logic [7:0] a, input int nbits);
+    case (a)
+      A_CAL_N:      return 16'(D_CAL_N);
+      A_CAL_SETTLE: return 16'(D_CAL_SETTLE);
+      A_DSK_WORDS:  return 16'(D_DSK_WORDS);
+      A_DSK_SETTLE: return 16'(D_DSK_SETTLE);
+      A_PRBS_WORDS: return D_PRBS_WORDS;
+      A_TO_ALIVE:   return D_TO_ALIVE;
+      A_TO_OFFSET:  return D_TO_OFFSET;
+      A_TO_DESKEW:  return D_TO_DESKEW;
+      A_TO_ALIGN:   return D_TO_ALIGN;
+      A_TO_LOCK:    return D_TO_LOCK;
+      A_ID:         return ID_VALUE;
+      default:      return (int'(a) >= int'(A_CODE) && int'(a) < int'(A_CODE) + 2 * nbits) ? {1'b0, DLY_RESET, 10'd0} : 16'h0000;
+    endcase
+  endfunction
+
 endpackage

@@ -461,20 +461,7 @@ module jiroa_tb;
     first_bad = "";
     for (int a = 0; a < 128; a += 2) begin
       logic [15:0] want;
-      case (8'(a))
-        A_CAL_N:      want = 16'(D_CAL_N);
-        A_CAL_SETTLE: want = 16'(D_CAL_SETTLE);
-        A_DSK_WORDS:  want = 16'(D_DSK_WORDS);
-        A_DSK_SETTLE: want = 16'(D_DSK_SETTLE);
-        A_PRBS_WORDS: want = D_PRBS_WORDS;
-        A_TO_ALIVE:   want = D_TO_ALIVE;
-        A_TO_OFFSET:  want = D_TO_OFFSET;
-        A_TO_DESKEW:  want = D_TO_DESKEW;
-        A_TO_ALIGN:   want = D_TO_ALIGN;
-        A_TO_LOCK:    want = D_TO_LOCK;
-        A_ID:         want = ID_VALUE;
-        default:      want = (a >= int'(A_CODE) && a < int'(A_CODE) + 2 * NB) ? {1'b0, DLY_RESET, 10'd0} : 16'h0000;
-      endcase
+      want = reg_reset_value(8'(a), NB);
       apb_read(8'(a), v);
       if (v != want) begin
         bad++;

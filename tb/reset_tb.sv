@@ -129,20 +129,7 @@ module reset_tb;
 
   // the reset value of the register at address a (rtl/README.md's map, the package's D_* values)
   function automatic logic [15:0] reset_value(input integer a);
-    case (a[7:0])
-      A_CAL_N:      reset_value = 16'(D_CAL_N);
-      A_CAL_SETTLE: reset_value = 16'(D_CAL_SETTLE);
-      A_DSK_WORDS:  reset_value = 16'(D_DSK_WORDS);
-      A_DSK_SETTLE: reset_value = 16'(D_DSK_SETTLE);
-      A_PRBS_WORDS: reset_value = D_PRBS_WORDS;
-      A_TO_ALIVE:   reset_value = D_TO_ALIVE;
-      A_TO_OFFSET:  reset_value = D_TO_OFFSET;
-      A_TO_DESKEW:  reset_value = D_TO_DESKEW;
-      A_TO_ALIGN:   reset_value = D_TO_ALIGN;
-      A_TO_LOCK:    reset_value = D_TO_LOCK;
-      A_ID:         reset_value = ID_VALUE;
-      default:      reset_value = (a >= A_CODE && a < A_CODE + 32) ? {1'b0, DLY_RESET, 10'd0} : 16'h0000;
-    endcase
+    reset_value = reg_reset_value(a[7:0], 16);
   endfunction
 
   // every register, 0x00..0x7E, read before anything is written; after a release (at_reset) each
