@@ -1306,6 +1306,15 @@ def lane(env):
     # the model's edge less the lane's, each from the middle of its own window (positive: the model's later)
     for name, shift in meas.centre_shift(model_centre, lane_centre).items():
         figure(f"model_sampling_centre_shift_{name}_ps", shift * 1e12)
+    # the lane's decision instants, an aperture after the clock edges (the fit's slc_aperture_s, from the
+    # slicer's aperture bench): where the slicers decide, against the middle of their windows
+    aperture = characterise.read_params(Path(params).read_text())["slc_aperture_s"]
+    figure("slc_aperture_ps", aperture * 1e12)
+    decision = meas.decision_centre_error(lane_centre, aperture)
+    figure("sampling_centre_error_decision_ps", decision.error_s * 1e12)
+    figure("sampling_centre_error_decision_slicer", SLICERS.index(decision.slicer), "{:d}")
+    for name in SLICERS:
+        figure(f"sampling_centre_decision_{name}_ps", decision.signed_s[name] * 1e12)
 
 
 def centre_figures(prefix, margins):

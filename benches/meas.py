@@ -900,6 +900,25 @@ def centre_error(margins):
     return CentreError(abs(signed[worst]), worst, signed)
 
 
+def decision_centre_error(centre, aperture_s):
+    """Where each slicer's decision instant sits from the middle of its passing window: a StrongARM
+    slicer decides on its input seen through an aperture centred aperture_s after its clock edge (the
+    model's slc_aperture_s, fitted to the slicer's aperture bench), so its decision instant is early of
+    the middle by centre.signed_s[name] - aperture_s.  centre is a centre_error result; returns a
+    CentreError of those signed figures (positive: the decision instant early of the middle) with the
+    worse slicer's |.| (the first slicer in order on a tie).  Raises MeasureError on a centre that is not
+    a CentreError and an aperture that is not a finite number >= 0."""
+    if not isinstance(centre, CentreError) or not centre.signed_s:
+        raise MeasureError("decision_centre_error: needs a centre_error result")
+    ap = _scalar(aperture_s, "aperture_s", nonnegative=True)
+    signed = {name: value - ap for name, value in centre.signed_s.items()}
+    worst = None
+    for name, value in signed.items():
+        if worst is None or abs(value) > abs(signed[worst]):
+            worst = name
+    return CentreError(abs(signed[worst]), worst, signed)
+
+
 def centre_shift(model, lane):
     """How much later the model's clock edge sits in its own passing window than the lane's does in its
     window, per slicer: {name: lane.signed_s[name] - model.signed_s[name]} (s; CentreError's signed

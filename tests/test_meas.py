@@ -884,3 +884,39 @@ def test_settled_swing_bad_input_fails(case):
         ones, zeros = [(1e-9, 2e-9)], [(3e-9, 4e-9)]
     with pytest.raises(MeasureError):
         meas.settled_swing(t, v, ones, zeros)
+
+
+# ---- the decision instant: the clock edge plus the slicer's aperture delay
+
+def test_decision_centre_error_known_answer_and_sign():
+    # even: the edge 38 ps early of its middle (200 / 276), odd 32 ps early (205 / 269); an aperture of
+    # 31 ps puts the decisions 7 and 1 ps early: the aperture is taken off, never added (38 + 31 = 69)
+    c = meas.centre_error({"even": sm(200, 276), "odd": sm(205, 269)})
+    d = meas.decision_centre_error(c, 31 * PS)
+    assert d.signed_s["even"] == pytest.approx(7 * PS) and d.signed_s["odd"] == pytest.approx(1 * PS)
+    assert d.slicer == "even" and d.error_s == pytest.approx(7 * PS)
+    # an edge already at the middle: its decision an aperture late of it (negative)
+    d = meas.decision_centre_error(meas.centre_error({"even": sm(240, 240), "odd": sm(250, 250)}), 20 * PS)
+    assert d.signed_s["even"] == pytest.approx(-20 * PS) and d.error_s == pytest.approx(20 * PS)
+
+
+def test_decision_centre_error_worst_in_both_orders():
+    # even +38 -> +7, odd +70 -> +39 (aperture 31): the odd slicer is worse, whatever the order
+    a, b = sm(200, 276), sm(170, 310)
+    for margins in ({"even": a, "odd": b}, {"odd": b, "even": a}):
+        d = meas.decision_centre_error(meas.centre_error(margins), 31 * PS)
+        assert d.slicer == "odd" and d.error_s == pytest.approx(39 * PS)
+    # even +10 -> -21, odd +40 -> +9: the even one, late of the middle, is worse
+    a, b = sm(230, 250), sm(200, 280)
+    for margins in ({"even": a, "odd": b}, {"odd": b, "even": a}):
+        d = meas.decision_centre_error(meas.centre_error(margins), 31 * PS)
+        assert d.slicer == "even" and d.error_s == pytest.approx(21 * PS)
+
+
+def test_decision_centre_error_bad_inputs_fail():
+    c = meas.centre_error({"even": sm(200, 276), "odd": sm(205, 269)})
+    for bad in (float("nan"), float("inf"), -1 * PS, None, "thirty"):
+        with pytest.raises(MeasureError):
+            meas.decision_centre_error(c, bad)
+    with pytest.raises(MeasureError):
+        meas.decision_centre_error({"even": 1.0}, 31 * PS)          # not a centre_error result
