@@ -43,15 +43,19 @@ mission. The transistor lane then runs on the trim and delay codes that the logi
 training (codes against word clocks, from the blocks bench's bus run).
 
 Offset: each slicer's trim by successive approximation, five trials (the sign at index 0, then the
-magnitudes 8, 4, 2, 1), with the range flag raised when the search ends at -15 or +15. Deskew: the 32
-delay codes swept once for all 16 bits, each bit's passing codes judged by its own checker over 64 word
-clocks a code, then each bit placed in the middle of its passing window. The delay range (31 steps of
-14..22 ps, 1.09..1.25 UI) holds a sampling point in every eye modulo one UI but less than one UI and an
-eye, so an end of the range can cut the eye: the window is then completed one UI from the edge seen,
-with the codes per UI measured from two like edges of the bit where the range shows them, and
-otherwise assumed, 24 codes per UI for an unseen late wall and 27 for an unseen early one. On the three
-corners' fits no bit shows such a pair, so those assumed values (chosen on the fits, not measured by
-the loop) place every cut eye (docs/notes/logic-deskew-ui-measure.md; rtl/README.md; docs/interfaces.md).
+magnitudes 8, 4, 2, 1), with the range flag raised when the search keeps an end code, -15 or +15, the
+same rule at both ends (docs/notes/logic-range-flag-ends.md). Deskew: the 32 delay codes swept once
+for all 16 bits, each bit's passing codes judged by its own checker over 64 word clocks a code; a code
+at which a bit's data never moves (a delay code whose clock stops) is an end of the usable range, not
+a wall; then each bit is placed in the middle of its timing window, taken modulo one UI (the gearbox's
+slip by one bit takes up a whole UI). A whole passing run is centred as it is. Where a closure is seen,
+the eye is placed half a UI from its middle, which needs the codes per UI U: measured from two like
+edges of a bit where the range shows them, otherwise bounded, never assumed: at least the longest
+passing run and the longest failing run together (U_lo), at most the usable range (U_hi, the cell being
+designed to cover at least one UI), and taken at their middle. Where the range shows one closure, every
+feature of the data repeats with the UI, so U cannot be measured there; the placement's error is then a
+quarter of the bounds' spread at most while the true U lies inside them (rtl/README.md;
+docs/notes/logic-deskew-ui-measure.md, logic-deskew-perturbed-sets.md, logic-deskew-harmonic-u.md).
 
 | figure | tt | ss | ff | source, run |
 |---|---|---|---|---|
