@@ -3,12 +3,16 @@
 // codes (the pins' registers: the loops load them, a write overrides them).
 //
 // Ports (clk the word clock, which is also the APB clock; rst_n asynchronous, active low):
-//   APB3 slave: psel penable pwrite paddr[7:0] pwdata[15:0] -> prdata[15:0] pready. Every access
-//     has one wait state: paddr, pwrite and pwdata are registered at the end of the setup phase;
-//     in the first access clock pready is 0 while the registered address is decoded (a write
-//     takes effect at the end of that clock, a read's prdata is registered then); in the second
-//     pready is 1 and the access ends. So no port reaches a decode and a register in one clock
-//     (the APB ports' budget, flow/jiroa_ctrl.sdc, leaves too little of the word clock for both).
+//   APB3 slave: psel penable pwrite paddr[7:0] pwdata[15:0] -> prdata[15:0] pready. A write has
+//     one wait state, a read two: paddr, pwrite and pwdata are registered at the end of the setup
+//     phase (and the address decoded into one select flop for each word of each bank). In the first
+//     access clock pready is 0; a write takes effect at the end of it, and a read registers each
+//     bank's AND-OR (the control and status words, the code bank, the error bank) beside its bank.
+//     A write's access ends in the second access clock (pready 1). A read's second access clock
+//     (pready 0) OR-s the three registered words into prdata, registered at its end; its access
+//     ends in the third (pready 1). So no port reaches a decode and a register in one clock (the
+//     APB ports' budget, flow/jiroa_ctrl.sdc, leaves too little of the word clock for both), and no
+//     read gathers the whole die's bits into prdata in one clock (docs/notes/flow-register-read.md).
 //     pready is a register's output. pslverr is not provided: an unmapped address reads 0 and
 //     ignores writes.
 //   control out: start, clr_err, abort (one-clock pulses), mis_prbs31, mis_prbs, skip_offset,
@@ -106,6 +110,8 @@ module jiroa_regs
   logic [31:0]   sel_misc;
   logic [NB-1:0] sel_code, sel_err;
   logic          rd_q;     // a read's first access clock: pend && !w_q, from a flop of its own
+  logic          rd2_q;    // a read's second access clock
+  logic          pready_q; // 0 in the first access clock, and in a read's second
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -117,9 +123,13 @@ module jiroa_regs
       sel_code <= '0;
       sel_err  <= '0;
       rd_q     <= 1'b0;
+      rd2_q    <= 1'b0;
+      pready_q <= 1'b1;
     end else begin
-      pend <= psel && !penable;
-      rd_q <= psel && !penable && !pwrite;
+      pend     <= psel && !penable;
+      rd_q     <= psel && !penable && !pwrite;
+      rd2_q    <= rd_q;
+      pready_q <= !((psel && !penable) || rd_q);
       if (psel && !penable) begin
         w_q      <= pwrite;
         a_q      <= paddr;
@@ -136,7 +146,7 @@ module jiroa_regs
   logic       wr;
   assign wa      = a_q[7:1];
   assign wr     = pend && w_q;
-  assign pready = !pend;
+  assign pready = pready_q;
 
   logic [7:0] events, irq_en;
 
@@ -224,9 +234,12 @@ module jiroa_regs
     end
   end
 
-  // ---- read-back: every word by its registered one-hot select (an AND-OR); the control and status
-  // words' values from misc_word at each of their 32 addresses (a constant each, so only wires)
-  logic [15:0] rd, rd_misc, rd_code, rd_err;
+  // ---- read-back in two register stages. First access clock: each bank's word by its registered
+  // one-hot selects (an AND-OR), registered beside the bank (rd_misc_q, rd_code_q, rd_err_q); the
+  // control and status words' values come from misc_word at each of their 32 addresses (a constant
+  // each, so only wires). Second access clock: the three registered words OR-ed into prdata.
+  logic [15:0] rd_misc, rd_code, rd_err;
+  logic [15:0] rd_misc_q, rd_code_q, rd_err_q;
 
   function automatic logic [15:0] misc_word(input logic [5:0] a);   // byte address in 0x00..0x3E
     logic [15:0] v, vs;
@@ -278,11 +291,22 @@ module jiroa_regs
     end
   end
 
-  // at most one select is set, none above 0x7E (reads 0)
-  assign rd = rd_misc | rd_code | rd_err;
-
+  // the banks' words: registered every clock (their selects hold from the setup phase to the next
+  // access, so at the end of a read's first access clock they hold the word it reads)
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)                          prdata <= '0;
-    else if (rd_q)                       prdata <= rd;      // pend && !w_q
+    if (!rst_n) begin
+      rd_misc_q <= '0;
+      rd_code_q <= '0;
+      rd_err_q  <= '0;
+    end else begin
+      rd_misc_q <= rd_misc;
+      rd_code_q <= rd_code;
+      rd_err_q  <= rd_err;
+    end
+
+  // at most one select is set, none above 0x7E (reads 0)
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)      prdata <= '0;
+    else if (rd2_q)  prdata <= rd_misc_q | rd_code_q | rd_err_q;   // a read's second access clock
 
 endmodule
