@@ -30,7 +30,7 @@ Bit k of a flattened vector sits at `[W*k+W-1 : W*k]`.
 | `clk_byte` | in | 1 | | 250 MHz byte clock, rising edges aligned with clk_word's |
 | `rst_n` | in | 1 | async | reset, active low; asserted at once, released through two flops in each domain |
 | `psel penable pwrite paddr[7:0] pwdata[15:0]` | in | | clk_word | APB3 |
-| `prdata[15:0] pready` | out | | clk_word | APB3; one wait state on every access (pready 0 in the first access clock), pready registered |
+| `prdata[15:0] pready` | out | | clk_word | APB3; one wait state on a write, two on a read (pready 0 in the first access clock, and in a read's second), pready registered |
 | `tx_byte` | out | 16×8 | clk_byte | to each serialiser, D0 first; registered |
 | `rx_byte` | in | 16×8 | clk_byte | from each deserialiser, Q0 the first bit received |
 | `slicer_q` | in | 16×2 | async | `{odd, even}` latest decision of each bit's slicers; two flops on clk_word |
@@ -99,13 +99,18 @@ sky130hd at the slow corner needed them (docs/notes/flow-timing.md); each adds o
 ## Register map
 
 16-bit registers at even byte addresses (`paddr[0]` is ignored). An unmapped address reads 0 and
-ignores writes. Every access has one wait state: the address, pwrite and pwdata are registered at the end of the
-setup phase, and in the first access clock (pready 0) the registered address is decoded: a write
-takes effect at the end of that clock and a read's prdata is registered then; the access ends at the
-end of the second access clock (pready 1). No APB port then reaches a decode and a register in one
-word clock (docs/notes/flow-apb-wait-state.md). The bank of the access (control and status, CODEk,
-ERRk) is decoded from paddr at the end of the setup phase into one flop a select, beside the address:
-the read multiplexer's selects and the codes' write enables come from those flops
+ignores writes. A write has one wait state, a read two: the address, pwrite and pwdata are
+registered at the end of the setup phase, and in the first access clock (pready 0) the registered
+address is decoded. A write takes effect at the end of that clock and its access ends at the end of
+the second access clock (pready 1). A read registers at the end of its first access clock each
+bank's word (an AND-OR by the bank's selects: the control and status words, CODEk, ERRk), beside its
+bank; in its second access clock (pready 0) the three registered words are OR-ed into prdata,
+registered at its end; the access ends at the end of the third access clock (pready 1). No APB port
+then reaches a decode and a register in one word clock (docs/notes/flow-apb-wait-state.md), and no
+read gathers the bits of the whole die into prdata in one word clock
+(docs/notes/flow-register-read.md). The bank of the access (control and status, CODEk, ERRk) is
+decoded from paddr at the end of the setup phase into one flop a select, beside the address: the
+read multiplexer's selects and the codes' write enables come from those flops
 (docs/notes/flow-gearbox-align.md).
 
 | addr | name | access | reset | fields |
