@@ -1,0 +1,66 @@
+# The slow corner's setup slack: the register block's read in two stages, the byte-phase flops kept apart
+
+**Before (measured in build/work/flow5 of the flow bench's earlier runs, docs/notes/flow-gearbox-align.md;
+not run again here).** The routed logic met flow_setup_slow at ss_100C_1v60 by +0.155 ns, short of
+the +0.2 ns asked. Its worst path: `u_regs.sel_err[11]` (a select flop, dfrtp_1) -> a long net to the
+error counters' AND terms (2.39 ns from its clock to its output, then buf_4 and buf_16, 1.65 ns) ->
+the error bank's AND-OR -> the OR of the three banks and the load enable (o32a, 0.94 ns) ->
+`u_regs.prdata[13]`. The read gathered 496 code, counter and control bits from over the whole die
+into prdata in one word clock (8 ns). Next: `u_gbx.g_bit[15].s[3]` -> the slip shifter ->
+`rx_word[240]` (output port) +0.187 ns, and `u_regs.cal_settle[6]` -> the control words' AND-OR ->
+`prdata[6]` +0.218 ns. flow5's sources are not quite those here: the deskew loop has changed since
+(another block; about 450 flops more in u_dsk), so flow5 is the nearest earlier run, not this
+change's own baseline.
+
+**Change 1 (flowA): the read in two register stages** (rtl/jiroa_regs.sv). A read now has two wait
+states, a write still one. In a read's first access clock each bank's word, the AND-OR by its
+registered one-hot selects (the control and status words, the code bank CODEk, the error bank
+ERRk), is registered beside its bank (`rd_misc_q`, `rd_code_q`, `rd_err_q`; 47 flops, bit 15 of
+the code word is a constant 0); these registers load every clock, since the selects hold from the
+setup phase to the next access. In the second access clock (pready 0) the three registered words
+are OR-ed into prdata (loaded when `rd2_q`, the read's second access clock); the access ends in the
+third (pready 1). pready is now a flop of its own (`pready_q`, reset 1: 0 in the first access clock
+and in a read's second). The benches' APB masters wait for pready, so they were not changed. The
+selects were not duplicated: after the change the select nets were not among the worst paths
+(below).
+
+**Change 2 (flowB): the byte-phase flops kept apart** (rtl/jiroa_gearbox.sv). flowA's worst path
+was in clk_byte: `u_gbx.ph_b[15]` -> buf_12 -> mux2 -> `u_gbx.tx_byte[8]`, +0.232 ns. The 16 byte-phase
+flops `ph_b[k]` (each loads `~mid`) are equal, and synthesis had merged them into one
+(`ph_b[15]`, the only one in 1_2_yosys.v), whose buffer tree reaches all 128 byte-multiplexer
+selects along the die's bottom edge within the byte clock's 4 ns. flow5 had the same merged flop at
++0.530 ns (4th); flowA's placement put it 0.3 ns worse. The flops' always_ff now carries
+`(* keep *)`, which stops Yosys merging them (checked with Yosys 0.69 on jiroa_gearbox alone: 16
+`ph_b` flops after `synth -flatten; opt -full`, against one without it; a `(* keep *)` on the variable
+does not stop the merge). The function is unchanged.
+
+**Runs** (each `python3 flow/flow_bench.py --work build/work/flowN` in this worktree, 4 threads, on a
+machine shared with other work; slacks in ns at ss_100C_1v60 unless said):
+
+| run | logic | setup slow | hold slow | setup / hold fast | cells / flops / um2 | route / antenna violations | wall / CPU s |
+|---|---|---|---|---|---|---|---|
+| flowA | change 1 | +0.2316 | +0.2744 | +2.1776 / +0.1095 | 22,775 / 3,739 / 225,037 | 0 / 0 | 975 / 2,605 |
+| flowB | changes 1 and 2 | (running) | | | | | |
+
+**The worst paths of flowA** (timing_slow.log and timing_fast.log of build/work/flowA):
+1. clk_byte, +0.232 ns: `u_gbx.ph_b[15]` (the merged byte-phase flop, dfrtp_4, 1.55 ns to its
+   output) -> buf_12 (0.69 ns) -> mux2 (0.83 ns) -> `u_gbx.tx_byte[8]`: change 2.
+2. clk_word, +0.253 ns: `u_prbs.g_chk[15].cnt[0]` -> the sequencer's liveness test (13 levels,
+   nor4/nand4 then buffers to the bits) -> `u_seq.alive[4]` (jiroa_seq, not changed here).
+3. hold: `pwdata[4]` (input port) -> `u_regs.slip_wdata[4]` (the setup-phase register of pwdata),
+   +0.274 ns at ss_100C_1v60 and +0.109 ns at ff_n40C_1v95 (the flow repairs hold to 0.1 ns).
+
+The read itself, timed again from flowA's 6_final.odb and 6_final.spef with the ss_100C_1v60
+Liberty alone and flow/jiroa_ctrl.sdc (report_checks -to those pins, as flow/sta_corner.tcl reads
+the corner; a one-off session, not a CI step): into `u_regs.rd_*_q` the worst is +2.037 ns
+(`u_gbx.g_bit[12].s[1]` -> the SLIP word's AND-OR -> `rd_misc_q[1]`), into `u_regs.prdata` +4.607 ns
+(`rd_code_q[2]` -> `prdata[2]`); `rx_word` ports +0.457 ns (`u_gbx.g_bit[7].s[3]` -> `rx_word[126]`).
+So the read has left the worst list by about 1.9 ns; what limits the slow corner now is elsewhere.
+
+**What was not done.** The `rx_word` port path (+0.187 ns in flow5, +0.457 ns in flowA: the same
+path moves with the placement): a register on the user's word (`rx_word` from a flop after the slip
+shifter, 256 flops, one word clock more from the line to the user; the search does not use the
+shifter's output, and the logic bench's latency search takes any whole-word latency) was written
+and the gearbox unit bench passed with it (13 checks, its `slip_moves_word` check moved one word
+clock later), but it was not run through the flow and is not in these sources: flowA did not name
+the path. The select flops were not duplicated (their nets were not named after change 1).
