@@ -34,13 +34,18 @@ selects along the die's bottom edge within the byte clock's 4 ns. flow5 had the 
 `ph_b` flops after `synth -flatten; opt -full`, against one without it; a `(* keep *)` on the variable
 does not stop the merge). The function is unchanged.
 
+**Benches.** After each change the logic bench (`python3 tb/run_logic.py --no-build --out
+build/work/logic` after change 1, `build/work/logic2` after change 2, each after `make tb`): 43
+cases, failures 0, check misses 0, margin misses 0, range-flag cases 2, reset test unknown outputs
+0 (its register reads through the new read included); `make test` passed (700 tests).
+
 **Runs** (each `python3 flow/flow_bench.py --work build/work/flowN` in this worktree, 4 threads, on a
 machine shared with other work; slacks in ns at ss_100C_1v60 unless said):
 
 | run | logic | setup slow | hold slow | setup / hold fast | cells / flops / um2 | route / antenna violations | wall / CPU s |
 |---|---|---|---|---|---|---|---|
 | flowA | change 1 | +0.2316 | +0.2744 | +2.1776 / +0.1095 | 22,775 / 3,739 / 225,037 | 0 / 0 | 975 / 2,605 |
-| flowB | changes 1 and 2 | (running) | | | | | |
+| flowB | changes 1 and 2 (these sources) | +0.0764 | +0.3017 | +2.1466 / +0.1094 | 22,692 / 3,754 / 225,935 | 0 / 0 | 889 / 2,376 |
 
 **The worst paths of flowA** (timing_slow.log and timing_fast.log of build/work/flowA):
 1. clk_byte, +0.232 ns: `u_gbx.ph_b[15]` (the merged byte-phase flop, dfrtp_4, 1.55 ns to its
@@ -57,10 +62,34 @@ the corner; a one-off session, not a CI step): into `u_regs.rd_*_q` the worst is
 (`rd_code_q[2]` -> `prdata[2]`); `rx_word` ports +0.457 ns (`u_gbx.g_bit[7].s[3]` -> `rx_word[126]`).
 So the read has left the worst list by about 1.9 ns; what limits the slow corner now is elsewhere.
 
+**The worst paths of flowB** (timing_slow.log and timing_fast.log of build/work/flowB):
+1. clk_word, +0.076 ns: `u_seq.state[3]` -> the MISSION decode (nand2b, nor2_4, 1.57 ns) -> and3
+   with `part & aligned` (1.30 ns) -> port buffer -> `rx_valid[0]` (output port, 2.4 ns outside by
+   its budget). jiroa_seq's `valid` is a decode of the state register and an AND, not a register.
+   The same path had +0.724 ns in flowA: a swing of 0.65 ns with the placement, on sources that
+   differ only in the byte-phase flops (16 against one).
+2. clk_word, +0.121 ns: the same to `rx_valid[12]`; then `u_gbx.aligned[4]` -> the sequencer's part
+   mask -> `u_seq.part[10]` +0.197 ns.
+3. clk_byte: the byte-phase path left the list: into `u_gbx.tx_byte` the worst is now +1.499 ns
+   (+0.232 ns in flowA); the byte clock's worst is `rx_byte[123]` (input port) +0.675 ns.
+4. hold: +0.302 ns at ss (`rst_b_q[1]`, the byte domain's reset, removal), +0.109 ns at ff
+   (`rst_b_q[1]` -> `u_gbx.g_bit[9].r0[4]`, removal).
+
+The register read in flowB (the same one-off session): `rd_*_q` +2.026 ns, `prdata` +4.379 ns;
+`rx_word` +0.399 ns.
+
+**Not met.** The aim of +0.2 ns holds in flowA (+0.232 ns) but not in flowB (+0.076 ns; the locked
+row, at least 0, is met in both); +0.25 ns was reached in neither, so by the two-run limit the work
+stops here. Each change removed the path it was aimed at by more than 1.2 ns, and the next worst
+path moved by more than the margin asked from one placement to the next. Left, cheap, not done (no
+third flow run): `rx_valid` from a register (the state decode and the AND into 16 flops, the port then
+a flop and a buffer: rx_valid a word clock later, which nothing in the logic reads (supposed, not run); it changes the
+rx_valid rule's timing in rtl/README.md and wants the logic bench run again).
+
 **What was not done.** The `rx_word` port path (+0.187 ns in flow5, +0.457 ns in flowA: the same
 path moves with the placement): a register on the user's word (`rx_word` from a flop after the slip
 shifter, 256 flops, one word clock more from the line to the user; the search does not use the
 shifter's output, and the logic bench's latency search takes any whole-word latency) was written
 and the gearbox unit bench passed with it (13 checks, its `slip_moves_word` check moved one word
-clock later), but it was not run through the flow and is not in these sources: flowA did not name
-the path. The select flops were not duplicated (their nets were not named after change 1).
+clock later), but it was not run through the flow and is not in these sources: neither flowA nor
+flowB named the path. The select flops were not duplicated (their nets were not named after change 1).
