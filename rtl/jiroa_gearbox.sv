@@ -46,10 +46,9 @@
 // word domain into the byte domain has 4 ns, from a word edge to the middle byte edge. So the
 // transmit word is registered in the word domain (txw_q: the pattern multiplexer and the sequencer's
 // decode stay on the 8 ns word path) and the byte multiplexer is driven by a registered byte phase
-// per bit (ph_b: flops of the byte domain, each with a fan-out of 8, kept apart: merged by synthesis
-// into one flop, its buffer tree to the 128 selects across the die was the routed logic's worst
-// byte path, docs/notes/flow-register-read.md), not by the toggle's XOR, which fanned out to 128
-// selects from a word-domain flop within the 4 ns crossing. The register adds one
+// per bit (ph_b: flops of the byte domain, each with a fan-out of 8; synthesis may merge the equal
+// flops into one with a buffer tree, still inside the byte domain), not by the toggle's XOR, which
+// fanned out to 128 selects from a word-domain flop within the 4 ns crossing. The register adds one
 // word clock (8 ns) from tx_word to the line; nothing in the lane depends on it (the marker search
 // and the self-synchronising checkers take any whole-word delay; rtl/README.md, Clocks).
 // The search's all-equal test of each slip is made beside the shifter, from the window's flops
@@ -108,8 +107,6 @@ module jiroa_gearbox #(
       if (!rst_w_n) txw_q <= '0;
       else          txw_q <= tx_word[k*16 +: 16];
 
-    // one flop a bit beside its byte multiplexer: keep stops synthesis merging the 16 equal flops
-    (* keep *)
     always_ff @(posedge clk_byte or negedge rst_b_n)
       if (!rst_b_n) ph_b[k] <= 1'b0;
       else          ph_b[k] <= ~mid;
