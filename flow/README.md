@@ -145,14 +145,15 @@ The routed layout: docs/plots/logic_routed.png (the five routing metals, flow/pl
 the 6_final.gds of the flow bench's run of the sources before these; not redrawn for build/work/flow5).
 
 Synthesis merges equal registers: the 16 per-bit byte-phase flops of jiroa_gearbox (`ph_b`, equal
-inputs) became one flop with a buffer tree to the 128 selects, inside the byte domain (flop, buffers,
-multiplexer, flop: no word-to-byte crossing); that flop was the slow corner's worst byte path once
-the register read had left the worst list, so its always_ff now carries `(* keep *)` and the 16
-flops stay apart (docs/notes/flow-register-read.md).
+inputs) become one flop with a buffer tree to the 128 selects, inside the byte domain (flop, buffers,
+multiplexer, flop: no word-to-byte crossing). Kept apart by `(* keep *)` (flowB of
+docs/notes/flow-register-read.md) that path rose from +0.232 to +1.499 ns, but the placement moved the
+`rx_valid` port path from +0.724 to +0.076 ns, and the slow corner's worst fell to +0.076 ns; so the
+merged flop is kept (the sources of flowA, +0.232 ns).
 
-Changed since the figures above (docs/notes/flow-register-read.md, runs build/work/flowA and flowB of
-that note; the figures here are those of the CI run): the APB read in two register stages (a read has
-two wait states, a write one) and the byte-phase flops kept apart.
+Changed since the figures above (docs/notes/flow-register-read.md, run build/work/flowA of that note;
+the figures here are those of the CI run): the APB read in two register stages (a read has two wait
+states, a write one).
 
 ## What was not run
 

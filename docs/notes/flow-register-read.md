@@ -93,3 +93,7 @@ shifter's output, and the logic bench's latency search takes any whole-word late
 and the gearbox unit bench passed with it (13 checks, its `slip_moves_word` check moved one word
 clock later), but it was not run through the flow and is not in these sources: neither flowA nor
 flowB named the path. The select flops were not duplicated (their nets were not named after change 1).
+
+**Kept (the sources that run in CI).** The register read in two stages (flowA's sources); the byte-phase
+flops' `(* keep *)` is taken out again: with it the slow corner's worst fell to +0.076 ns (flowB), without
+it flowA gave +0.232 ns. The flow bench's run in CI, on these sources, gives the figures in the README.
