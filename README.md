@@ -53,32 +53,35 @@ the fe row from the **extracted** front end alone; the channel rows from the **m
 the rows marked model from the C++ model on parameters fitted at that corner to those block runs;
 the flow rows from the **routed logic** (OpenROAD, sky130hd). The figures below are from the CI
 sign-off run of these sources (`.ci/run` on a clean clone with an empty HOME of the commit before
-these docs, which differs from it only in docs, plots and notes; run G of
-docs/notes/ci-time-minutes.md): `make test` 622 passed, `SIGNOFF PASS` on signoff/grs_rx_fe.toml; on
-signoff/jiroa.toml `SIGNOFF OPEN`: 38 of 56 rows met in a spec check of 1,827 s, every row not met one
-of signoff/pending's (the trim's reach and step, the perturbed timing margin and the board mode's rows,
-none of them built yet), and its faults check caught both planted faults (336 s); 40 minutes and 196.8
-CPU-minutes on 8 cores (another CI run was stopped in its first minute beside it). A row not met at every corner stands in
+these docs, which differs from it only in docs, plots and notes; run I of
+docs/notes/ci-time-minutes.md): `make test` 703 passed, `SIGNOFF PASS` on signoff/grs_rx_fe.toml; on
+signoff/jiroa.toml `SIGNOFF OPEN`: 38 of 56 rows met in a spec check of 1,304 s, every row not met one
+of signoff/pending's (the perturbed timing margin, missed at ss; the trim's reach and step and the board
+mode's rows, not built yet), and its faults check caught both planted faults (218 s); 28 minutes and
+128.7 CPU-minutes on 8 cores, nothing else running. A row not met at every corner stands in
 signoff/pending; a stretch row is printed and gates nothing.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
 | PRBS7 errors on the trained codes (prbs_tt_errors, prbs_errors) | 0 | 0 | 0 | 0 | met |
-| PRBS7 bits compared (prbs_tt_bits, prbs_bits) | at least 254 | 279 | 278 | 276 | met |
+| PRBS7 bits compared (prbs_tt_bits, prbs_bits) | at least 254 | 275 | 281 | 276 | met |
 | aggressor edges in the run | at least 100 | 357 | 319 | 465 | met |
-| eye height at the receiver pad | at least 50 mV | 201.2 | 154.3 | 224.9 | met |
+| eye height at the receiver pad | at least 50 mV | 201.2 | 154.2 | 224.9 | met |
 | eye width at the receiver pad | at least 0.55 UI | 0.964 | 0.948 | 0.978 | met |
-| sampling margin, the smaller slicer's (sampling_margin) | at least 0.3 UI | 0.362 | 0.314 | 0.440 | met |
-| energy: TX, RX and 1/16 of the clock path | at most 20 pJ/b | 5.88 | 4.86 | 6.71 | met |
-| model's pad eye height against the transistors' (model_eye_height) | at most 20 % | 0.33 | 4.69 | 3.04 | met |
-| model's pad eye width against the transistors' (model_eye_width) | at most 20 % | 0.09 | 0.21 | 0.18 | met |
-| model's early and late sampling margins against the transistors', worst slicer and side (model_sampling_margin) | at most 20 % | 8.84 | 11.46 | 6.82 | met |
+| sampling margin, the smaller slicer's (sampling_margin) | at least 0.3 UI | 0.400 | 0.338 | 0.440 | met |
+| the clock edge from its window's middle, the worse slicer (sampling_centre_error_ps; printed) | | 38 ps | 62 ps | 21 ps | printed |
+| the decision instant (edge + the slicer's aperture delay, 31 / 45 / 23 ps) from its window's middle (sampling_centre_error_decision_ps; printed) | | 6.7 ps | 16.6 ps | 6.6 ps | printed |
+| energy: TX, RX and 1/16 of the clock path | at most 20 pJ/b | 5.89 | 4.72 | 6.71 | met |
+| model's pad eye height against the transistors' (model_eye_height) | at most 20 % | 0.32 | 4.73 | 3.04 | met |
+| model's pad eye width against the transistors' (model_eye_width) | at most 20 % | 0.07 | 0.20 | 0.18 | met |
+| model's early and late sampling margins against the transistors', worst slicer and side (model_sampling_margin) | at most 20 % | 1.95 | 2.37 | 2.73 | met |
 | model eye height at the pad on the corner's fit (model) | at least 50 mV | 201.9 | 161.5 | 218.0 | met |
 | model eye width at the pad on the corner's fit (model) | at least 0.55 UI | 0.965 | 0.946 | 0.980 | met |
 | bus bits a data bit, trained, PRBS31 with crosstalk (model) | at least 1,000,000 | 1,000,000 | 1,000,000 | 1,000,000 | met |
 | bus errors over 16 bits (model, 1 mV rms noise, 2 ps rms jitter) | 0 | 0 | 0 | 0 | met |
-| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers (model estimate; stretch) | at least 0.3 UI | 0.398 | 0.379 | 0.406 | met |
-| training: word clocks from start to mission (model; stretch) | at most 50,000 | 3,705 | 3,705 | 3,706 | met |
+| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers, trained on five sets: the fit, its delay per code x0.8 and x1.25, its clock path -150 and +150 ps (timing_margin_perturbed; model estimate) | at least 0.3 UI | 0.308 | **0.232** | 0.358 | **not met at ss** (signoff/pending) |
+| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers (model estimate; stretch) | at least 0.3 UI | 0.394 | 0.359 | 0.423 | met |
+| training: word clocks from start to mission (model; stretch) | at most 50,000 | 4,843 | 4,844 | 4,844 | met |
 | transmitter swing at the far-end termination (tx_swing) | 160 .. 240 mVpp | 195.5 | 176.4 | 181.0 | met |
 | driver supply current per UI, deviation from its mean | at most 10 % | 4.50 | 5.38 | 3.02 | met |
 | return loss at the receiver pad, DC to 1 GHz (blocks: the lane's pad) | at least 15 dB | 27.0 | 19.6 | 21.2 | met |
@@ -91,10 +94,10 @@ signoff/pending; a stretch row is printed and gates nothing.
 | channel loss at 1 GHz, line alone (model of the package) | 3.0 .. 3.3 dB | 3.150 | | | met |
 | channel impedance at 1 GHz (model of the package) | 47.5 .. 52.5 ohm | 50.00 | | | met |
 | channel pulse against the IFFT of S21 (model of the package) | at most 5 % | 0.13 | | | met |
-| logic bench: failures / cases / range-flag cases / reset unknowns | 0 / at least 4 / at least 1 / 0 | 0 / 23 / 2 / 0 | | | met (no corner) |
+| logic bench: failures / cases / range-flag cases / reset unknowns | 0 / at least 4 / at least 1 / 0 | 0 / 43 / 2 / 0 | | | met (no corner) |
 | flow: word clock period / derate early and late (routed logic) | at most 8 ns / at least 5 % | 8.0 ns / 5 % | | | met (no corner) |
-| flow: worst setup / hold slack at the slow corner, ss_100C_1v60 | at least 0 ns | +0.045 / +0.420 ns | | | met (no corner) |
-| flow: worst setup / hold slack at the fast corner, ff_n40C_1v95 | at least 0 ns | +2.066 / +0.134 ns | | | met (no corner) |
+| flow: worst setup / hold slack at the slow corner, ss_100C_1v60 | at least 0 ns | +0.232 / +0.274 ns | | | met (no corner) |
+| flow: worst setup / hold slack at the fast corner, ff_n40C_1v95 | at least 0 ns | +2.178 / +0.110 ns | | | met (no corner) |
 | flow: detailed-route DRC violations / antenna violations | 0 / 0 | 0 / 0 | | | met (no corner) |
 
 Energy of the lane, block by block (the lane bench writes the victim's transmitter and this bit's
@@ -110,12 +113,12 @@ the deck's operating point and first step: docs/notes/lane-latch-operating-point
 | front end (grs_rx_fe with its wires) | 1.02 | 0.76 | 1.34 |
 | slicers (sa_slicer x2) | 0.24 | 0.23 | 0.26 |
 | deserialiser and its clock-pin load (des2to8, ckb_dummy) | 0.51 | 0.48 | 0.57 |
-| delay cell (dly_cell, eight small loaded stages a phase) | 0.60 | 0.57 | 0.56 |
+| delay cell (dly_cell, eight small loaded stages a phase) | 0.61 | 0.42 | 0.56 |
 | receiver clock path / 16 (grs_rx_clk) | 0.17 | 0.14 | 0.21 |
 | clock-lane driver / 16 | 0.17 | 0.13 | 0.19 |
-| sum of the parts (the energy row's figure: 5.880 / 4.862 / 6.705) | 5.880 | 4.862 | 6.705 |
+| sum of the parts (the energy row's figure: 5.889 / 4.716 / 6.705) | 5.889 | 4.716 | 6.705 |
 
-The project aims at 5 pJ/b at tt and is at 5.88 (the row `energy` allows 20). The delay cell went from
+The project aims at 5 pJ/b at tt and is at 5.89 (the row `energy` allows 20; at ss the trained delay code is now 5 instead of 29, and the delay cell draws 0.42 instead of 0.57 pJ/b there). The delay cell went from
 1.72 to 0.60 pJ/b at tt (eight small loaded stages a phase and clk_buf's two stages at the output, its range
 over one UI at every corner with no dead code: cells/dly_cell.md); the lane from 7.01 / 5.96 / 7.64 to
 5.88 / 4.86 / 6.71 pJ/b. The pumps' share is the line's charge (about 2 mA for 0.5 ns from 1.8 V a bit at
@@ -139,38 +142,67 @@ netlists/grs_rx_clk.spice): pad to front-end output, the clock's less a data bit
 the dummies 29 ps against 51..55 ps, docs/notes/clk-fe-dummy-load.md).
 
 Training (rtl/README.md): the offset loop searches each slicer's trim by successive approximation
-(five trials: the sign, then the magnitudes 8, 4, 2, 1; the range flag kept at either end), and the
-deskew sweeps the 32 delay codes once for all 16 bits, each bit judged by its own checker, then places
-each bit in the middle of its passing window; a window cut by an end of the range is completed one UI
-from the edge seen, with the codes per UI measured from two like edges of a bit when the range shows
-them, and otherwise assumed (24 codes per UI for an unseen late wall, 27 for an unseen early one:
-values chosen on the three corners' fits, not measured by the loop; docs/notes/logic-deskew-ui-measure.md).
-Training takes 3,705 / 3,705 / 3,706 word clocks (23,132 / 23,209 / 23,059 with the ramp and the bit-by-bit
-sweep before).
+(five trials: the sign, then the magnitudes 8, 4, 2, 1; the range flag raised when the search keeps an
+end code, the same rule at both ends), and the deskew sweeps the 32 delay codes once for all 16 bits,
+each bit judged by its own checker; a code at which a bit's data never moves is an end of the usable
+range, not a wall; each bit is then placed in the middle of its timing window taken modulo one UI (the
+gearbox's slip takes up a whole UI): a whole passing run as it is, otherwise half a UI from the middle
+of a closure, with the codes per UI measured from two like edges of a bit where the range shows them
+and otherwise bounded (at least the longest passing and failing runs together, at most the usable
+range) and taken at the bounds' middle; no constant is chosen on a fit. Training takes 4,843 / 4,844 /
+4,844 word clocks (3,705 with the deskew before, which assumed 24 and 27 codes per UI where it saw no
+pair: docs/notes/logic-deskew-ui-measure.md, logic-deskew-perturbed-sets.md).
 
 Beside the rows (printed by the blocks bench, not locked; model estimates at 1e-12 with 2 ps rms
 jitter and 1 mV rms noise, every bit at its trained codes): the narrowest eye width at 1e-12 is
-0.880 / 0.838 / 0.894 UI (tt / ss / ff; `timing_width_ui`), the voltage margin at the trained instant
-415.1 / 286.2 / 428.4 mV at the slicer input, 80.7 / 60.8 / 82.6 mV referred to the pad
+0.880 / 0.840 / 0.892 UI (tt / ss / ff; `timing_width_ui`), the voltage margin at the trained instant
+400.7 / 288.2 / 439.2 mV at the slicer input, 77.9 / 61.2 / 84.7 mV referred to the pad
 (`voltage_margin_mv`). The timing margin is taken from the trained sampling instant of each bit and
 slicer to the nearer wall of its bathtub at 1e-12, the worst of the 32 (early / late side of the worst:
-0.398 / 0.484 UI at tt, 0.379 / 0.466 at ss, 0.499 / 0.406 at ff); an instant
-outside its passing window prints no figure. The row timing_margin_perturbed (in signoff/pending, not
-met) takes the same margin over five sets, each trained by the logic: the fit and four copies of it
-(benches/perturb.py: the delay cell's delay per code x0.8 and x1.25, the clock path -150 and +150 ps;
-`timing_margin_perturbed_ui`, and `timing_margin_perturbed_<set>_ui` for each copy). Not in the CI run
-above; blocks runs of these sources here, one corner each: 0.309 / 0.255 / 0.301 UI at tt / ss / ff,
-the worst at ss with the delay per code x1.25 (docs/notes/model-perturbed-margin.md). The lane compares the model with the transistors where the
-slicers sample: at the lane's trained delay code, on the same stimulus, without noise or jitter, the
-model's front-end output judged at its own fitted clock edges by the same measurement as the lane's
-(benches/meas.py `slicer_margin`, `margin_error_pct`): early / late margins, even and odd slicer, ps,
-lane against model:
+0.487 / 0.394 UI at tt, 0.359 / 0.483 at ss, 0.423 / 0.472 at ff); an instant outside its passing
+window prints no figure. The row timing_margin_perturbed takes the same margin over five sets, each
+trained by the logic: the fit (the bus run's) and four copies of it (benches/perturb.py: the delay
+cell's delay per code x0.8 and x1.25, the clock path -150 and +150 ps; `timing_margin_perturbed_ui`, and
+`timing_margin_perturbed_<set>_ui` for each copy), UI, the CI run's blocks runs:
 
-| corner | even: lane | even: model | odd: lane | odd: model | front-end output eye height: lane / model |
-|---|---|---|---|---|---|
-| tt | 181 / 294 | 197 / 280 | 188 / 287 | 192 / 284 | 863.5 / 963.2 mV |
-| ss | 157 / 306 | 175 / 292 | 176 / 290 | 183 / 284 | 570.6 / 677.5 mV |
-| ff | 220 / 262 | 235 / 249 | 225 / 257 | 230 / 254 | 977.9 / 1068.0 mV |
+| set | tt | ss | ff |
+|---|---|---|---|
+| the fit (timing_margin_ui) | 0.394 | 0.359 | 0.423 |
+| delay per code x0.8 | 0.308 | 0.360 | 0.381 |
+| delay per code x1.25 | 0.402 | **0.232** | 0.358 |
+| clock path -150 ps | 0.406 | 0.385 | 0.420 |
+| clock path +150 ps | 0.402 | 0.319 | 0.364 |
+
+The row is missed at ss with the delay per code x1.25 (about 20 codes per UI): every bit shows one
+closure, so the codes per UI are only bounded (19 to 31), and the middle of the bounds places every bit
+about 2.5 codes early. Where the range shows one closure, every feature of the received data repeats
+with the UI, so no rule of the logic can tell these codes per UI from 31; the harmonic mean of the
+bounds was tried and lowered the tt x0.8 set below 0.3 UI instead (docs/notes/logic-deskew-harmonic-u.md).
+The row stands in signoff/pending. With the previous characterisation's fits (the CI run of the sources
+before, tests/cases/model_params_*_fit.txt) the same deskew meets it at every corner (0.305 / 0.329 /
+0.358 UI: rtl/README.md): the corrected clock-path fit moved the ss closure by about one code.
+
+The lane compares the model with the transistors where the slicers sample: at the lane's trained delay
+code, on the same stimulus, without noise or jitter, the model's front-end output judged at its own
+fitted clock edges by the same measurement as the lane's (benches/meas.py `slicer_margin`,
+`margin_error_pct`): early / late margins, even and odd slicer, ps, lane against model (the model's
+clock path and front-end delay now measured against its own clock pad and on the line's real swing:
+docs/notes/lane-model-centre-offset.md):
+
+| corner | even: lane | even: model | odd: lane | odd: model |
+|---|---|---|---|---|
+| tt | 200 / 276 | 202 / 275 | 205 / 269 | 209 / 268 |
+| ss | 169 / 293 | 173 / 293 | 175 / 290 | 178 / 289 |
+| ff | 220 / 262 | 226 / 258 | 225 / 257 | 231 / 253 |
+
+Each slicer's clock edge sits early of its window's middle by 38 / 62 / 21 ps (even) at tt / ss / ff
+(`sampling_centre_error_ps`), of which the slicer's aperture delay is 31 / 45 / 23 ps: the slicer
+decides on its input an aperture after its clock edge, and the deskew centres that decision instant;
+less the aperture the decision instants sit 6.7 / 16.6 / -1.6 ps (even) and 0.7 / 12.1 / -6.6 ps (odd)
+from their windows' middles (`sampling_centre_error_decision_ps`; docs/notes/lane-centre-aperture.md).
+So `sampling_margin`, read from the clock edge as the row states, is 0.400 / 0.338 / 0.440 UI (0.362 /
+0.314 / 0.440 before) and stays about an aperture below the eye's half-width: the 0.42 UI aimed at is
+not reached at tt and ss.
 
 Link budget (model/link_budget.py; model/README.md, "Link budget"): far-end swing, channel loss,
 residual ISI, crosstalk, the driver's asymmetry, offset after trim, noise, jitter and slicer
@@ -179,9 +211,9 @@ sensitivity, from the corner's fitted parameters; the blocks and lane benches pr
 | budget (model, fitted parameters of the corner) | tt | ss | ff |
 |---|---|---|---|
 | far-end swing | 194.7 mVpp | 182.1 mVpp | 175.1 mVpp |
-| vertical margin at the pad (budget) / the model's voltage margin at the pad | 69.0 / 80.7 mV | 55.1 / 60.8 mV | 68.4 / 82.6 mV |
-| horizontal margin, nearer side (budget) / the model's timing margin | 0.289 / 0.398 UI | 0.275 / 0.379 UI | 0.299 / 0.406 UI |
-| pad eye height: budget / model / transistor lane | 192.9 / 201.9 / 201.2 mV | 154.9 / 161.5 / 154.3 mV | 210.0 / 218.0 / 224.9 mV |
+| vertical margin at the pad (budget) / the model's voltage margin at the pad | 69.0 / 77.9 mV | 55.1 / 61.2 mV | 68.4 / 84.7 mV |
+| horizontal margin, nearer side (budget) / the model's timing margin | 0.289 / 0.394 UI | 0.275 / 0.359 UI | 0.299 / 0.423 UI |
+| pad eye height: budget / model / transistor lane | 192.9 / 201.9 / 201.2 mV | 154.9 / 161.5 / 154.2 mV | 210.0 / 218.0 / 224.9 mV |
 
 Planted faults (tests/faults/, each a patch applied to a copy of the project by signoff's faults
 check, which the same CI run reported caught): `logic-trim-sign`, the offset calibration's trim sign
@@ -201,23 +233,27 @@ floating net, caught by LVS.
 
 The logic bench (tb/run_logic.py, bench `logic`; the model on the hand-written tt file and on the tt,
 ss and ff fits of the blocks bench, tests/cases/model_params_{tt,ss,ff}_fit.txt, an older ss fit
-with dead codes, and four perturbed copies of the fits) runs 29 cases (the CI run above, before the margin cases, 23): every
-sequencer time-out (shortened by its register, then a clean new bring-up), a bus whose every bit deskew
-flags (FAIL with failure code 7, never MISSION), restart, abort and a start during a running
-bring-up, user words compared word for word across the slip, and the range flag counted only when
-the out-of-range slicer's flag alone is raised (2 cases; under the planted trim-sign fault every
-slicer's flag is raised). The Icarus reset test checks every output at every byte clock through two
-resets and a short bring-up and reads every register. Defects found and repaired on the way (each a
-note in docs/notes/logic-*.md): the loops ran on after a time-out, a restart took the old run's
-`done`, a bus with no bit deskewed reported trained, flags survived a restart. The logic's rules for
-abort, restart and `rx_valid` are in rtl/README.md. Its margin cases (the three fits and the four
-copies: the ss fit's delay per code x0.9, the tt fit's x1.15, the ff fit's clock path -80 ps, the tt
-fit's +220 ps) add the bathtubs of the 16 bits at the trained codes and fail below 0.3 UI from the
-trained instant: 0.315 to 0.424 UI in a run of these sources here (tb/README.md, not the CI run), so
-`margin_misses` is 0; the refreshed ss fit makes the offset search miss one check (`bit7_trim_e`, a
-listed check miss counted in `check_misses`, not in `failures`: docs/notes/logic-offset-fit-ss-trim.md).
+with dead codes, and four perturbed copies of the fits) runs 43 cases: every sequencer time-out
+(shortened by its register, then a clean new bring-up), an abort during OFFSET and one during DESKEW
+(no trim or delay pin moves for 2,000 word clocks, then a new start trains cleanly), a bus whose every
+bit deskew flags (FAIL with failure code 7, never MISSION), restart, abort and a start during a running
+bring-up, a bring-up started one word clock later, the nominal case from Verilator's random initial
+state at three fixed seeds (and the reset state alone at eight more), user words compared word for word
+across the slip, and the range flag counted only when the out-of-range slicer's flag alone is raised
+(2 cases; under the planted trim-sign fault every slicer's flag is raised). Each slicer's trained trim
+is held to the model's offset within the offset search's own stated resolution
+(docs/notes/logic-trim-check-resolution.md). The Icarus reset test starts with every register unknown,
+checks every output at every byte clock through three resets (the last in MISSION) and a short
+bring-up, and reads every register, each at its reset value after each release. Defects found and
+repaired on the way (each a note in docs/notes/logic-*.md): the loops ran on after a time-out, a
+restart took the old run's `done`, a bus with no bit deskewed reported trained, flags survived a
+restart, the range flag was raised at -15 and never at +15. The logic's rules for abort, restart and
+`rx_valid` are in rtl/README.md. Its margin cases (the three fits and four copies of our own choosing:
+the ss fit's delay per code x0.9, the tt fit's x1.15, the ff fit's clock path -80 ps, the tt fit's
++220 ps) add the bathtubs of the 16 bits at the trained codes and fail below 0.3 UI from the trained
+instant: 0.348 to 0.424 UI (tb/README.md), `margin_misses` 0 and `check_misses` 0.
 
-The routed logic (flow/README.md): 17,989 cells (3,229 flops; fill, decap, tap and diode cells not counted), 198,767 um2 of cells in a 640 um square die, 1,024 s of the flow on 4 threads in the CI run (2,552 CPU seconds); docs/plots/logic_routed.png (redrawn from the flow bench's run of these sources, flow/README.md). The flow pipelines
+The routed logic (flow/README.md): 22,775 cells (3,739 flops; fill, decap, tap and diode cells not counted), 225,037 um2 of cells in a 640 um square die, 945 s of the flow on 4 threads in the CI run (2,551 CPU seconds); docs/plots/logic_routed.png (redrawn from the CI run's flow bench). The slow corner's setup slack rose from +0.045 to +0.232 ns: the gearbox's word-alignment search tests its slips beside the shifter, the register block decodes its address into select flops and reads in two register stages (a read has two wait states, a write one: docs/notes/flow-gearbox-align.md, flow-register-read.md). The flow pipelines
 the transmit word, each bit's byte phase and the PRBS checkers' error flag, and times the word and
 byte clocks as related (docs/notes/flow-timing.md).
 
@@ -231,8 +267,8 @@ of 500 malformed cases (seed 1) gets a message for every case and no crash. The 
 driver levels) at each corner.
 
 The lane's trained codes (the logic on that corner's model; trim as the 5-bit pin code, TRIM4 the
-sign: docs/interfaces.md): trim 17 / 0 and delay 21 at tt, 17 / 0 and 27 at ss,
-0 / 17 and 10 at ff. A few hundred bits in a noiseless transient prove no low
+sign: docs/interfaces.md): trim 17 / 0 and delay 24 at tt, 17 / 0 and 5 at ss,
+0 / 17 and 11 at ff. A few hundred bits in a noiseless transient prove no low
 error rate; the model's bus carries the long runs. Plots: docs/plots/eye_tt.png, eye_ss.png,
 eye_ff.png (the CI run's lanes),
 layout_grs_rx_fe.png (the drawn front end), logic_routed.png (the routed logic), training_trace.png
@@ -248,14 +284,14 @@ over 10 seeds at tt the front end's own offset sigma is 2.39 mV against 3.35 mV 
 "met on the schematic", since eleven of the twelve leaves are schematics; its netlists folder holds
 grs_rx_fe.spice "extracted by Magic", which those benches simulate.
 
-CI's time (docs/notes/ci-time-minutes.md, run G): 40 minutes and 196.8 CPU-minutes on this machine's 8
-cores (36 minutes and 172.1 CPU-minutes for the sources before the small-stage delay cell, run C; 80
-minutes and 447 CPU-minutes before the cuts of run C, run A): over the 30 minutes aimed at and, by 3 CPU-minutes,
-within the 200 CPU-minutes that a 2-core machine can finish in CI's 120 minutes (estimated, not run).
-The three lanes (57.0 CPU-minutes in all, 18.7 minutes of wall time at the longest) and the flow on 4
-threads (50.7 CPU-minutes, 19.7 minutes) are the largest parts, then the 30 offset samples (28.2), the
-fault rxfe-term-mult's three blocks runs (27.1) and the blocks (23.8). Every bench's longest run took at
-most 34 % of its time-out; `.ci/run` prints that table at its end.
+CI's time (docs/notes/ci-time-minutes.md, run I): 28 minutes and 128.7 CPU-minutes on this machine's 8
+cores with nothing else running; the sources before these took 69 minutes and 188.4 CPU-minutes on the
+same machine (run H), while five design runs shared its cores (load 8 to 20), and 40 minutes and 196.8
+CPU-minutes on another of its kind (run G). The flow on 4 threads (42.5 CPU-minutes, 15.7 minutes of
+wall time) is the largest part, then the three lanes (30.6 CPU-minutes, 10.1 minutes at the longest),
+the fault rxfe-term-mult's three blocks runs (17.8), the blocks (15.2) and the 30 offset samples (13.7).
+Every bench's longest run took at most 26 % of its time-out; `.ci/run` prints that table at its end. A
+2-core machine was not tried for these sources.
 
 ## Set-up and the two commands
 
@@ -281,11 +317,11 @@ The project needs these tools of the machine: `signoff` (the sign-off command: `
 
 Both install the Python packages of requirements.txt and build what they use (leaf netlists, the
 front end's layout, the model, the AMI kit, the logic's benches). `make lane` runs `signoff sim signoff/jiroa.toml
-lane --corner tt` (938 s at tt in the CI run, with the other benches beside it: one CPU,
+lane --corner tt` (608 s at tt in the CI run, with the other benches beside it: one CPU,
 and a second one for the clock path's decks during the first minutes of its characterisation). `make layout` draws the front end alone
 (build/layout/grs_rx_fe.gds and .mag); `signoff run signoff/grs_rx_fe.toml` signs it off in under a
 minute. `make logic` runs the logic bench alone; `make flow` runs the logic through the stock
-OpenROAD flow in build/flow and prints the flow bench's figures (4 threads, 1,024 s and 2,552 CPU seconds in the CI run; `make
+OpenROAD flow in build/flow and prints the flow bench's figures (4 threads, 945 s and 2,551 CPU seconds in the CI run; `make
 flow-plot` redraws docs/plots/logic_routed.png from it); `make ami` builds the IBIS-AMI kit in
 build/model/ami/ (model/ami/README.md shows a package team how to load it in pyibis-ami);
 `python3 model/link_budget.py --run RUN_FOLDER` prints a corner's link budget beside its model
@@ -339,7 +375,7 @@ bench sources of benches/jiroa_bench.py, each behind a real source impedance wit
 | grs_rx, grs_rx_clk | netlists/grs_rx.spice, grs_rx_clk.spice | SPICE over leaves | yes: lane | no | no |
 | inv, inv_x4, nor2, mux2, dff_r | cells/*.sch | yes | yes: lane | no | no |
 | pkg_channel, pkg_line_nopad, pkg_pdn | channel/ (bench only) | generated / SPICE | yes: channel, lane | n/a | n/a |
-| logic (SystemVerilog) | rtl/ (7 modules and a package) | RTL; Verilator lint, Icarus, Yosys synth (about 18,100 generic cells) | yes: logic bench (Verilator, DPI to the model), Icarus reset test | routed: stock OpenROAD flow on sky130hd (flow/), no route or antenna violation, timed alone at the slow and fast corners | n/a |
+| logic (SystemVerilog) | rtl/ (7 modules and a package) | RTL; Verilator lint, Icarus, Yosys synth (about 21,600 generic cells) | yes: logic bench (Verilator, DPI to the model), Icarus reset test | routed: stock OpenROAD flow on sky130hd (flow/), no route or antenna violation, timed alone at the slow and fast corners | n/a |
 | C++ model, DPI | model/ | C++17, one class a block | fitted at each corner by the blocks and lane benches; against the transistors' pad eye and sampling margins in the lane bench | n/a | n/a |
 | IBIS-AMI kit | model/ami/ | C++17 over the model's classes; .ibs and .ami generated from the blocks runs | loaded and run by pyibis-ami in `make test` (eye against the C++ model, check-ami, fuzz) | n/a | n/a |
 | link budget | model/link_budget.py | Python | printed by the blocks and lane benches at each corner | n/a | n/a |

@@ -16,7 +16,7 @@ the run that made it; runs named `$RUNS/...` are `signoff sim` runs of this chec
 earlier one whose sources for that bench were the same. Runs under `$RUNS/pump/`, `$RUNS/clock/`, `$RUNS/layout/`,
 `$RUNS/int/` and `$RUNS/old/` are design runs made while these sources were built (the transmitter's,
 the clock path's and the front end's drawing apart, then merged); each figure from them says which
-blocks it had where that differs from these sources. "The CI run" below is `.ci/run` on a clean clone with an empty HOME of these sources (of the commit before these docs, which differs from it only in docs, plots and notes; run G of docs/notes/ci-time-minutes.md): `make test` 622 passed, `SIGNOFF PASS` on signoff/grs_rx_fe.toml; on signoff/jiroa.toml `SIGNOFF OPEN`, 38 of 56 rows met in a spec check of 1,827 s, every row not met one of signoff/pending's (rows whose parts are not built yet), its faults check caught both planted faults (336 s); 40 minutes and 196.8 CPU-minutes on 8 cores. Every lane, blocks, offset, channel, logic and
+blocks it had where that differs from these sources. "The CI run" below is `.ci/run` on a clean clone with an empty HOME of these sources (of the commit before these docs, which differs from it only in docs, plots and notes; run I of docs/notes/ci-time-minutes.md): `make test` 703 passed, `SIGNOFF PASS` on signoff/grs_rx_fe.toml; on signoff/jiroa.toml `SIGNOFF OPEN`, 38 of 56 rows met in a spec check of 1,304 s, every row not met one of signoff/pending's (timing_margin_perturbed, missed at ss; rows whose parts are not built yet), its faults check caught both planted faults (218 s); 28 minutes and 128.7 CPU-minutes on 8 cores. Every lane, blocks, offset, channel, logic and
 flow figure and the margins beside the rows are that run's (its build/signoff/jiroa/spec/table.md and
 values.csv, and each bench's command.log). A short
 transient proves no low error rate: the lane compares a few hundred bits, and ngspice's devices are
@@ -60,8 +60,8 @@ docs/notes/logic-deskew-ui-measure.md, logic-deskew-perturbed-sets.md, logic-des
 | figure | tt | ss | ff | source, run |
 |---|---|---|---|---|
 | trained trim pin codes, even / odd slicer (bit 7; TRIM4 the sign) | 17 / 0 | 17 / 0 | 0 / 17 | model, the CI run's lanes |
-| trained delay code (bit 7) | 23 | 29 | 11 | model, the CI run's lanes |
-| word clocks from the start of bring-up to mission (the bus run of the blocks bench) | 3,705 | 3,705 | 3,706 | model, the CI run's blocks runs |
+| trained delay code (bit 7) | 24 | 5 | 11 | model, the CI run's lanes |
+| word clocks from the start of bring-up to mission (the bus run of the blocks bench) | 4,843 | 4,844 | 4,844 | model, the CI run's blocks runs |
 
 The offset loop finds trim code 0 or +1 on the model at every corner: the model has no mismatch, and
 the front end's own offset and the slicer's trip point sit within 10 uV of its idle output, a small
@@ -93,22 +93,25 @@ out: docs/notes/lane-ss-time-out.md).
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
 | bit errors | prbs_errors | 0 | 0 | 0 | 0 |
-| bits compared | prbs_bits | at least 254 | 279 | 278 | 276 |
+| bits compared | prbs_bits | at least 254 | 275 | 281 | 276 |
 | aggressor edges | aggressor_edges | at least 100 | 357 | 319 | 465 |
-| eye height at the receiver pad (v(pad) - v(GRET)) | eye_height | at least 50 mV | 201.2 mV | 154.3 mV | 224.9 mV |
+| eye height at the receiver pad (v(pad) - v(GRET)) | eye_height | at least 50 mV | 201.2 mV | 154.2 mV | 224.9 mV |
 | eye width at the receiver pad | eye_width | at least 0.55 UI | 0.964 UI | 0.948 UI | 0.978 UI |
-| sampling margin, the smaller slicer's | sampling_margin | at least 0.3 UI | 0.362 UI | 0.314 UI | 0.440 UI |
-| even slicer: early / late margin | | | 181 / 294 ps | 157 / 306 ps | 220 / 262 ps |
-| odd slicer: early / late margin | | | 188 / 287 ps | 176 / 290 ps | 225 / 257 ps |
-| energy: TX, RX, 1/16 of the clock path | energy | at most 20 pJ/b | 5.88 | 4.86 | 6.71 |
-| model's pad eye height against the transistors' | model_eye_height | at most 20 % | 0.33 % | 4.69 % | 3.04 % |
-| model's pad eye width against the transistors' | model_eye_width | at most 20 % | 0.09 % | 0.21 % | 0.18 % |
-| model's early and late sampling margins against the transistors', worst slicer and side | model_sampling_margin | at most 20 % | 8.84 % | 11.46 % | 6.82 % |
-| model: even slicer early / late margin | | | 197 / 280 ps | 175 / 292 ps | 235 / 249 ps |
-| model: odd slicer early / late margin | | | 192 / 284 ps | 183 / 284 ps | 230 / 254 ps |
-| front-end output eye height, OUTP - OUTN: transistors / model | | | 863.5 / 963.2 mV | 570.6 / 677.5 mV | 977.9 / 1068.0 mV |
-| front-end output eye width: transistors / model | | | 0.957 / 0.960 UI | 0.938 / 0.937 UI | 0.975 / 0.977 UI |
-| CPU seconds per simulated bit (the lane deck, with other runs beside it; docs/notes/ci-time-lane.md) | | | 2.99 | 3.00 | 3.09 |
+| sampling margin, the smaller slicer's | sampling_margin | at least 0.3 UI | 0.400 UI | 0.338 UI | 0.440 UI |
+| even slicer: early / late margin | | | 200 / 276 ps | 169 / 293 ps | 220 / 262 ps |
+| odd slicer: early / late margin | | | 205 / 269 ps | 175 / 290 ps | 225 / 257 ps |
+| the clock edge from its window's middle, worse slicer (positive: early) | sampling_centre_error_ps (printed) | | 38 ps | 62 ps | 21 ps |
+| the slicer's aperture delay (fit, slc_aperture_s) | slc_aperture_ps (printed) | | 31.4 ps | 45.4 ps | 22.6 ps |
+| the decision instant (edge + aperture) from its window's middle, worse slicer | sampling_centre_error_decision_ps (printed) | | 6.7 ps | 16.6 ps | 6.6 ps |
+| energy: TX, RX, 1/16 of the clock path | energy | at most 20 pJ/b | 5.89 | 4.72 | 6.71 |
+| model's pad eye height against the transistors' | model_eye_height | at most 20 % | 0.32 % | 4.73 % | 3.04 % |
+| model's pad eye width against the transistors' | model_eye_width | at most 20 % | 0.07 % | 0.20 % | 0.18 % |
+| model's early and late sampling margins against the transistors', worst slicer and side | model_sampling_margin | at most 20 % | 1.95 % | 2.37 % | 2.73 % |
+| model: even slicer early / late margin | | | 202 / 275 ps | 173 / 293 ps | 226 / 258 ps |
+| model: odd slicer early / late margin | | | 209 / 268 ps | 178 / 289 ps | 231 / 253 ps |
+| front-end output eye height, OUTP - OUTN: transistors / model | | | 872.0 / 963.2 mV | 586.6 / 677.5 mV | 977.9 / 1068.0 mV |
+| front-end output eye width: transistors / model | | | 0.957 / 0.960 UI | 0.937 / 0.937 UI | 0.975 / 0.977 UI |
+| CPU seconds per simulated bit (the lane deck, with other runs beside it; docs/notes/ci-time-lane.md) | | | 1.63 | 1.47 | 1.63 |
 
 The model's sampling margins are read as the lane's: at the lane's trained delay code, on the same
 bits launched at the same times, without noise or jitter, the model's front-end output (`jiroa_model
@@ -131,14 +134,14 @@ unless the parts add up to the row's figure within 0.005 pJ/b; docs/notes/lane-e
 | front end (grs_rx_fe with its wires) | 1.02 | 0.76 | 1.34 |
 | slicers (sa_slicer x2) | 0.24 | 0.23 | 0.26 |
 | deserialiser and its clock-pin load (des2to8, ckb_dummy) | 0.51 | 0.48 | 0.57 |
-| delay cell (dly_cell) | 0.60 | 0.57 | 0.56 |
+| delay cell (dly_cell) | 0.61 | 0.42 | 0.56 |
 | receiver clock path / 16 (grs_rx_clk) | 0.17 | 0.14 | 0.21 |
 | clock-lane driver / 16 | 0.17 | 0.13 | 0.19 |
-| sum of the parts (the energy row's figure) | 5.880 (5.880) | 4.862 (4.862) | 6.705 (6.705) |
+| sum of the parts (the energy row's figure) | 5.889 (5.889) | 4.716 (4.716) | 6.705 (6.705) |
 
 The pumps' share is the line's charge (about 2 mA for 0.5 ns from 1.8 V a bit at 200 mVpp,
 cells/grs_pump.md), the predrivers' mostly the pump's switch gates. The project aims at 5 pJ/b at tt
-and is at 5.88 (the row allows 20): the delay cell went from 1.72 to 0.60 pJ/b at tt (cells/dly_cell.md), the
+and is at 5.89 (the row allows 20): the delay cell went from 1.72 to 0.61 pJ/b at tt (cells/dly_cell.md), the
 lane from 7.01 / 5.96 / 7.64 pJ/b. A front end at 0.89 mA and a serialiser and deserialiser of half the
 energy were built, run and taken out again; what is left and why: docs/notes/lane-energy-aim.md.
 
@@ -182,23 +185,27 @@ front end).
 | model eye width at the pad | model_eye_width_blocks | at least 0.55 UI | 0.965 UI | 0.946 UI | 0.980 UI |
 | bus bits a data bit (PRBS31) | model_bus_bits | at least 1,000,000 | 1,000,000 | 1,000,000 | 1,000,000 |
 | bus errors, 16 bits | model_bus_errors | 0 | 0 | 0 | 0 |
-| model speed, bus bits per CPU second (with other runs beside it) | | | 2.00e+06 | 1.92e+06 | 1.97e+06 |
-| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers, 2 ps rms jitter, 1 mV rms noise (model estimate) | timing_margin (stretch) | at least 0.3 UI | 0.398 UI (bit 12, slicer 1, code 24) | 0.379 UI (bit 12, slicer 0, code 30) | 0.406 UI (bit 10, slicer 0, code 11) |
-| the same, early / late side of that slicer | | | 0.398 / 0.484 UI | 0.379 / 0.466 UI | 0.499 / 0.406 UI |
-| eye width at 1e-12, narrowest bit and slicer (not a margin) | | | 0.880 UI | 0.838 UI | 0.894 UI |
-| voltage margin at 1e-12 at the trained instant, worst bit and slicer: slicer input (pad) | | | 415.1 (80.7) mV | 286.2 (60.8) mV | 428.4 (82.6) mV |
-| word clocks from the start of bring-up to mission, the bus run | training_time (stretch) | at most 50,000 | 3,705 | 3,705 | 3,706 |
+| model speed, bus bits per CPU second | | | 2.82e+06 | 2.85e+06 | 2.82e+06 |
+| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers, 2 ps rms jitter, 1 mV rms noise (model estimate) | timing_margin (stretch) | at least 0.3 UI | 0.394 UI (bit 1, slicer 1, code 26) | 0.359 UI (bit 14, slicer 0, code 5) | 0.423 UI (bit 8, slicer 0, code 10) |
+| the same, early / late side of that slicer | | | 0.487 / 0.394 UI | 0.359 / 0.483 UI | 0.423 / 0.472 UI |
+| the same over five sets each trained by the logic: the fit, its delay per code x0.8 and x1.25, its clock path -150 and +150 ps (model estimate) | timing_margin_perturbed | at least 0.3 UI | 0.308 UI (x0.8) | **0.232 UI (x1.25): not met** | 0.358 UI (x1.25) |
+| eye width at 1e-12, narrowest bit and slicer (not a margin) | | | 0.880 UI | 0.840 UI | 0.892 UI |
+| voltage margin at 1e-12 at the trained instant, worst bit and slicer: slicer input (pad) | | | 400.7 (77.9) mV | 288.2 (61.2) mV | 439.2 (84.7) mV |
+| word clocks from the start of bring-up to mission, the bus run | training_time (stretch) | at most 50,000 | 4,843 | 4,844 | 4,844 |
 
 docs/plots/bathtub.png is the model's bathtub (both slicers) of the worst bit at tt (bit
-12, code 24), with the trained instant and each slicer's walls at 1e-12 marked. The timing margin is read, for each
+1, code 26), with the trained instant and each slicer's walls at 1e-12 marked. The timing margin is read, for each
 of the 16 bits and both slicers at the codes the logic trained (the bus run's report, with the bus
 case's per-bit skews and offsets that the training saw), from the trained sampling instant to the
 nearer wall of that slicer's bathtub at 1e-12; the row takes the worst of the 32, and an instant
 outside its passing window prints no figure (the row is then not measured). The deskew places each bit
-in the middle of its passing window, completing a window cut by an end of the range with assumed codes
-per UI where it cannot measure them (docs/notes/logic-deskew-ui-measure.md). The transistors' sampling
-margin (the lane's row) is noiseless and from the clock edge, so the two do not compare one for one:
-the lane's is 0.362 UI at tt.
+in the middle of its timing window modulo one UI, with the codes per UI measured or bounded ("How the
+lane trains itself"). timing_margin_perturbed is missed at ss with the delay per code x1.25: every bit
+shows one closure there, the codes per UI (19.9) lie at the lower bound (19) of the bounds 19..31, and
+the middle places every bit about 2.5 codes early (docs/notes/logic-deskew-harmonic-u.md; the other sets,
+README.md). The transistors' sampling margin (the lane's row) is noiseless and from the clock edge,
+an aperture before the slicer decides, so the two do not compare one for one: the lane's is 0.400 UI
+at tt (docs/notes/lane-centre-aperture.md).
 
 ## Blocks (bench `blocks`, schematic, extracted front end)
 
@@ -332,26 +339,31 @@ rule. The blocks and lane benches print it as `budget_*`.
 | driver asymmetry | 1.1 mV | 0.2 mV | 2.4 mV |
 | offset after trim | 0.7 mV | 0.7 mV | 0.8 mV |
 | noise at 1e-12 | 6.9 mV | 6.9 mV | 6.9 mV |
-| vertical margin at the pad: budget / model | 69.0 / 80.7 mV | 55.1 / 60.8 mV | 68.4 / 82.6 mV |
-| horizontal margin, nearer side: budget / model | 0.289 / 0.398 UI | 0.275 / 0.379 UI | 0.299 / 0.406 UI |
-| pad eye height: budget / model / transistor lane | 192.9 / 201.9 / 201.2 mV | 154.9 / 161.5 / 154.3 mV | 210.0 / 218.0 / 224.9 mV |
+| vertical margin at the pad: budget / model | 69.0 / 77.9 mV | 55.1 / 61.2 mV | 68.4 / 84.7 mV |
+| horizontal margin, nearer side: budget / model | 0.289 / 0.394 UI | 0.275 / 0.359 UI | 0.299 / 0.423 UI |
+| pad eye height: budget / model / transistor lane | 192.9 / 201.9 / 201.2 mV | 154.9 / 161.5 / 154.2 mV | 210.0 / 218.0 / 224.9 mV |
 | pad eye width: budget / model / transistor lane | 0.948 / 0.965 / 0.964 UI | 0.926 / 0.946 / 0.948 UI | 0.966 / 0.980 / 0.978 UI |
 
 
 ## The logic (rtl/, bench `logic`; flow/, bench `flow`)
 
 The logic bench (tb/run_logic.py: Verilator with the model by DPI, and the Icarus reset test) runs
-23 cases on the model: the hand-written tt parameter file and the ss and ff fits of the blocks bench
-(tests/cases/model_params_{ss,ff}_fit.txt). Every sequencer time-out is exercised (shortened by its
-register); a bus on which deskew flags every bit must end in FAIL with failure code 7; restart, abort
-and a start during a bring-up; user words compared word for word across the slip; the range flag
-counted only when the out-of-range slicer's flag alone is raised. The rules for abort, restart and
+43 cases on the model: the hand-written tt parameter file, the tt, ss and ff fits of the blocks bench
+(tests/cases/model_params_{tt,ss,ff}_fit.txt), an older ss fit with dead codes and four perturbed
+copies of the fits (their margins from the trained instant at 1e-12: 0.348 to 0.424 UI, each case
+failing below 0.3). Every sequencer time-out is exercised (shortened by its register); aborts during
+OFFSET and during DESKEW (no pin moves for 2,000 word clocks, then a clean bring-up); a bus on which
+deskew flags every bit must end in FAIL with failure code 7; restart, abort and a start during a
+bring-up; a start one word clock later; the nominal case from Verilator's random initial state at
+three fixed seeds; user words compared word for word across the slip; the range flag counted only when
+the out-of-range slicer's flag alone is raised. The Icarus reset test starts from every register
+unknown and goes through three resets. The rules for abort, restart and
 `rx_valid` are in rtl/README.md.
 
 | figure | row | limit | value |
 |---|---|---|---|
 | failed checks | logic_failures | 0 | 0 |
-| cases | logic_cases | at least 4 | 23 |
+| cases | logic_cases | at least 4 | 43 |
 | cases with the range flag raised on the out-of-range slicer alone | logic_range_flag | at least 1 | 2 |
 | outputs unknown in the Icarus reset test | logic_reset_unknown | 0 | 0 |
 
@@ -363,19 +375,21 @@ timed alone with its own Liberty on the routed layout and its extracted parasiti
 |---|---|---|---|
 | word clock period timed (the byte clock 4 ns, related) | flow_period | at most 8 ns | 8.0 ns |
 | derate, early and late | flow_derate | at least 5 % | 5 % |
-| worst setup / hold slack, ss_100C_1v60 | flow_setup_slow, flow_hold_slow | at least 0 | +0.045 / +0.420 ns |
-| worst setup / hold slack, ff_n40C_1v95 | flow_setup_fast, flow_hold_fast | at least 0 | +2.066 / +0.134 ns |
+| worst setup / hold slack, ss_100C_1v60 | flow_setup_slow, flow_hold_slow | at least 0 | +0.232 / +0.274 ns |
+| worst setup / hold slack, ff_n40C_1v95 | flow_setup_fast, flow_hold_fast | at least 0 | +2.178 / +0.110 ns |
 | detailed-route DRC violations | flow_route_violations | 0 | 0 |
 | antenna violations | flow_antenna_violations | 0 | 0 |
-| cells / flops / cell area | | | 17,989 / 3,229 / 198767 um2 (fill, decap, tap and diode cells not counted; die 640 um square) |
+| cells / flops / cell area | | | 22,775 / 3,739 / 225037 um2 (fill, decap, tap and diode cells not counted; die 640 um square) |
 
 The first routing of the all-bits deskew missed setup at the slow corner by 2.6 ns (the choice of a
 bit's edges and the arithmetic on them in one word clock; each step now has a clock of its own), the
 second by 0.28 ns (the offset search's settle compare into its counters' enables, moved), and the CI
 run before these sources' flow settings by 0.088 ns on the gearbox's word alignment (the slip shifter
 into the marker compare), a path that the larger logic's placement left slower. With the pins spread
-and the route's settings of docs/notes/ci-time-flow-route.md the slow corner's setup is met at +0.045 ns
-(the APB read multiplexer), a thin margin (docs/notes/flow-deskew-setup.md).
+and the route's settings of docs/notes/ci-time-flow-route.md the slow corner's setup was met at +0.045 ns
+(docs/notes/flow-deskew-setup.md); the gearbox's search now tests its slips beside the shifter and the
+register block reads in two register stages (a read has two wait states, a write one), and the slow
+corner's setup is met at +0.232 ns (docs/notes/flow-gearbox-align.md, flow-register-read.md).
 
 ![routed logic](plots/logic_routed.png)
 

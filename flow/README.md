@@ -80,26 +80,28 @@ is written in `$FLOW_HOME`. The bench runs the flow in `orfs/` of its run folder
 
 ## Results
 
-Run: the flow bench's script on these sources, `python3 flow/flow_bench.py --work build/work/flow5`
-(4 threads, the machine shared with other work, load about 4 to 9 on the 8 cores): the routed layout
-(6_final.odb, 6_final.spef from the flow's own RC extraction), each corner timed alone by
-flow/sta_corner.tcl. Not yet run as the bench `flow` under signoff nor in a CI run.
+Run: the bench `flow` in the CI run of these sources (run I of docs/notes/ci-time-minutes.md; its
+build/signoff/jiroa/spec/flow/tt): the routed layout (6_final.odb, 6_final.spef from the flow's own RC
+extraction), each corner timed alone by flow/sta_corner.tcl. The same sources' run by the script alone
+(build/work/flowA of docs/notes/flow-register-read.md) gave the same figures to the printed digit.
 
 | figure | value | row |
 |---|---|---|
 | period_ns (clk_word) | 8.0 | flow_period, at most 8: met |
 | derate_pct | 5.0 | flow_derate, at least 5: met |
-| setup_slack_slow_ns (ss_100C_1v60) | +0.155 | flow_setup_slow, at least 0: met (`u_regs.sel_err[11]` -> the APB read's AND-OR -> `u_regs.prdata[13]`) |
-| hold_slack_slow_ns | +0.283 | flow_hold_slow: met |
-| setup_slack_fast_ns (ff_n40C_1v95) | +2.131 | flow_setup_fast: met |
-| hold_slack_fast_ns | +0.107 | flow_hold_fast: met (`tx_word[141]` -> `u_gbx.g_bit[8].txw_q[13]`) |
+| setup_slack_slow_ns (ss_100C_1v60) | +0.232 | flow_setup_slow, at least 0: met (`u_gbx.ph_b` -> the byte multiplexer -> `tx_byte[8]`, in flowA) |
+| hold_slack_slow_ns | +0.274 | flow_hold_slow: met |
+| setup_slack_fast_ns (ff_n40C_1v95) | +2.178 | flow_setup_fast: met |
+| hold_slack_fast_ns | +0.110 | flow_hold_fast: met |
 | route_violations (last DRT-0199) | 0 | flow_route_violations: met |
 | antenna_violations (last ANT-0002) | 0 | flow_antenna_violations: met |
-| logic_cells (no fill, decap, tap or diode cells) | 20,596 | |
-| logic_flops | 3,291 | |
-| logic_area_um2 (those cells) | 206733 um2 | |
-| flow_wall_s / flow_cpu_s | 830 s / 2,166 s (4 threads) | |
+| logic_cells (no fill, decap, tap or diode cells) | 22,775 | |
+| logic_flops | 3,739 | |
+| logic_area_um2 (those cells) | 225037 um2 | |
+| flow_wall_s / flow_cpu_s | 945 s / 2,551 s (4 threads) | |
 
+Earlier runs on the way (flow5, the register read in one stage, with a deskew of about 450 fewer
+flops; docs/notes/flow-gearbox-align.md):
 The detailed route: 8,701 violations after its first pass, 0 after its 7th; one antenna repair and a
 second detailed route of 4 passes (1,075 after the first, 0 after the last); 930,826 um of wire.
 The next worst setup paths at the slow corner: `u_gbx.g_bit[15].s[3]` -> the slip shifter ->

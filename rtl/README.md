@@ -309,7 +309,7 @@ ran without error.
 | ff | clock -150 ps | 17/17 20/20 18/18 17/18 20/20 20/19 18/18 17/17 19/19 17/17 18/18 20/20 21/20 16/17 20/20 19/19 | 0.411 (bit 12, even) | 0.429 | 4844 |
 | ff | clock +150 ps | 2/28* 4/31* 3/29* 3/0* 5/31* 4/2* 3/29* 2/28* 4/30* 2/28* 3/1* 4/31* 5/3* 2/28* 4/31* 4/1* | 0.358 (bit 3, even) | 0.434 | 4845 |
 
-Every set is at least 0.3 UI (the row `timing_margin_perturbed`); the fits' codes are within one
+On these fits every set is at least 0.3 UI (the row `timing_margin_perturbed`); the fits' codes are within one
 code of the model's best instant, modulo one UI, at every bit. The two lowest: tt with the delay
 x0.8 (0.305: 33 codes per UI, more than the 31 the range holds, so U_hi is below U; every bit's one
 closure lies mid-range, where U_lo = 21 is far below too) and ss with the clock +150 ps (0.329: U_lo =
@@ -318,6 +318,19 @@ U_HI 27, chosen on the fits) the same sets gave 0.309 / 0.255 / 0.301 at worst a
 (docs/notes/logic-deskew-perturbed-sets.md). With tests/cases/logic_nominal.case in place of
 benches/bus.case (bit skews of 40 ps rms instead of 20, other offsets), trained and judged the same
 way, tt with the delay x0.8 gave 0.2997 UI, below the row, and every other set at least 0.343.
+
+**On the fits of the corrected characterisation (the CI run of these sources).** The characterisation
+now measures the clock path from the model's own clock pad and the front end's delay on the line's real
+swing (docs/notes/lane-model-centre-offset.md), which moves the fitted clock path by 6 to 10 ps; the
+blocks bench's perturbed trainings on those fits (`timing_margin_perturbed_<set>_ui`, worst over the
+16 bits and both slicers, UI; fit / x0.8 / x1.25 / clock -150 ps / clock +150 ps): tt 0.394 / 0.308 /
+0.402 / 0.406 / 0.402, ss 0.359 / 0.360 / **0.232** / 0.385 / 0.319, ff 0.423 / 0.381 / 0.358 / 0.420 /
+0.364. At ss with the delay per code x1.25 (19.9 codes per UI) every bit shows one closure of two codes
+at codes 12..13 and passes at every other code; no pair, so U is bounded by 19 and 31 and taken at 25,
+and every bit lands about 2.5 codes early: the row is missed there and stands in signoff/pending. Bit 0
+would show its pair of late edges with its closure one code earlier. The harmonic mean of the bounds
+(the minimax in time) was tried: 0.273 there, but the tt x0.8 sets fell below 0.3 UI
+(docs/notes/logic-deskew-harmonic-u.md); the middle is kept.
 
 **PRBS** (`jiroa_prbs`): PRBS7 x^7 + x^6 + 1 and PRBS31 x^31 + x^28 + 1, 16 bits a word clock,
 bit 0 first. One generator; bit k sends x[n] xor x[n-k], the same sequence at another phase

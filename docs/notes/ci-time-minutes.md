@@ -46,6 +46,41 @@ wall from its files' times, and no CPU). Every figure of C's spec check equals B
 but driver_current_flat (4.498 / 5.376 / 3.018 % in B, 4.495 / 5.376 / 3.020 % in C at tt / ss / ff:
 docs/notes/ci-time-blocks-decks.md).
 
+- **H, the sources of the last landing before the deskew that bounds its codes per UI** (82a7b9a), the
+  same way on this machine, while five design runs of the next sources shared its 8 cores (load 8 to
+  20): **69 minutes and 188.4 CPU-minutes**, `make test` 622 passed, signoff/grs_rx_fe.toml SIGNOFF
+  PASS, signoff/jiroa.toml SIGNOFF OPEN (38 of 56 spec rows, the unmet ones signoff/pending's), the spec
+  check 3,502 s, the faults check 377 s with both faults caught. Three benches ran over half their
+  time-outs there, beside the other work (blocks 29.5 of 35 minutes, a lane 43.6 of 55, an offset
+  sample 5.9 of 8): CPU under such load is not CPU alone (the lanes took 54.6 CPU-minutes against 30.6 in
+  I for the same decks), so H is an upper figure for those sources, not a quiet one; a quiet run of them
+  was not made.
+- **I, these sources** (the deskew that bounds its codes per UI, the perturbed trainings, the logic
+  bench's new cases, the corrected characterisation, the register read in two stages), the same way on
+  this machine with nothing else running: **28 minutes and 128.7 CPU-minutes**, `make test` 703 passed,
+  signoff/grs_rx_fe.toml SIGNOFF PASS, signoff/jiroa.toml SIGNOFF OPEN (38 of 56 spec rows met, every
+  unmet one signoff/pending's: timing_margin_perturbed missed at ss, the others not built), the spec
+  check 1,304 s, the faults check 218 s with both faults caught; every bench's longest run at most 26 %
+  of its time-out. From `.ci/run`'s table (longest wall / CPU of all runs / time-out):
+
+  | check and bench | runs | H (beside other work) | I |
+  |---|---|---|---|
+  | spec: blocks | 3 | 29.5 min / 30.3 / 35 min | 5.3 min / 15.2 / 35 min: 15 % |
+  | spec: lane | 3 | 43.6 min / 54.6 / 55 min | 10.1 min / 30.6 / 55 min: 18 % |
+  | spec: offset | 30 | 5.9 min / 33.3 / 8 min | 0.7 min / 13.7 / 8 min: 8 % |
+  | spec: flow | 1 | 22.4 min / 43.9 / 60 min | 15.7 min / 42.5 / 60 min: 26 % |
+  | spec: logic | 1 | 1.3 min / 0.6 / 30 min | 1.1 min / 1.4 / 30 min: 4 % |
+  | fault rxfe-term-mult: blocks | 3 | 6.2 min / 17.3 / 35 min | 3.6 min / 17.8 / 35 min: 10 % |
+  | fault logic-trim-sign: logic | 1 | 0.6 min / 0.5 / 30 min | 1.0 min / 1.0 / 30 min: 3 % |
+  | the whole `.ci/run` | | 69 min / 188.4 | 28 min / 128.7 |
+
+  What these sources add, by their own figures: the blocks bench's four perturbed trainings and 64
+  bathtubs, 24 to 32 CPU s a run (docs/notes/model-perturbed-margin.md); the logic bench's 20 new cases
+  and margin cases, 1.4 against 0.6 CPU-minutes; `make test` 703 tests against 622 (the tests stage 4.5
+  CPU-minutes from the start against 5.2 in H, beside other work). The lanes' 1.47 to 1.63 CPU s a
+  simulated bit in I against 2.99 to 3.09 in G are the quiet machine's, not a change of the deck. A
+  2-core run of these sources was not made.
+
 ## Bench by bench
 
 Longest wall time of a run / CPU-minutes of all runs / time-out, and the longest wall as a share of it.
