@@ -893,6 +893,11 @@ def centre_error(margins):
             raise MeasureError(f"centre_error: the {name} slicer has no passing window "
                                f"(early {early}, late {late}, {m.errors_at_edge} edges wrong)")
         signed[str(name)] = (late - early) / 2
+    return _worst_centre(signed)
+
+
+def _worst_centre(signed):
+    """The CentreError of the signed figures {slicer: s}: the largest |figure|, the first in order on a tie."""
     worst = None
     for name, value in signed.items():
         if worst is None or abs(value) > abs(signed[worst]):
@@ -911,12 +916,7 @@ def decision_centre_error(centre, aperture_s):
     if not isinstance(centre, CentreError) or not centre.signed_s:
         raise MeasureError("decision_centre_error: needs a centre_error result")
     ap = _scalar(aperture_s, "aperture_s", nonnegative=True)
-    signed = {name: value - ap for name, value in centre.signed_s.items()}
-    worst = None
-    for name, value in signed.items():
-        if worst is None or abs(value) > abs(signed[worst]):
-            worst = name
-    return CentreError(abs(signed[worst]), worst, signed)
+    return _worst_centre({name: value - ap for name, value in centre.signed_s.items()})
 
 
 def centre_shift(model, lane):

@@ -169,7 +169,7 @@ decks put them, and a diff over 60 ps fails. So the model's slicer edges are the
 whatever its clock pad's error, and the two phases keep their own errors apart (docs/notes/
 lane-model-centre-offset.md measured them: the model's pad rose 5 to 10 ps late and fell up to 6 ps
 early in the CI lanes; the decks give +9.6 / -1.5 ps at tt, +10.2 / -0.1 ps at ss, +5.7 / -4.7 ps at ff,
-rising / falling, in the runs build/work/blocks_tt, lane_ss and lane_ff of that note). dly_delay_s and
+rising / falling, in the runs $RUNS/blocks_tt, lane_ss and lane_ff of that note). dly_delay_s and
 dlyb_delay_s each
 code less code 0, `-1` at a dead code, and dly_dead_codes the dead codes (`none` when there is none;
 docs/interfaces.md, where the model's reading of them is). The checks carry the number of live and dead

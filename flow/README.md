@@ -83,7 +83,7 @@ is written in `$FLOW_HOME`. The bench runs the flow in `orfs/` of its run folder
 Run: the bench `flow` in the CI run of these sources (run I of docs/notes/ci-time-minutes.md; its
 build/signoff/jiroa/spec/flow/tt): the routed layout (6_final.odb, 6_final.spef from the flow's own RC
 extraction), each corner timed alone by flow/sta_corner.tcl. The same sources' run by the script alone
-(build/work/flowA of docs/notes/flow-register-read.md) gave the same figures to the printed digit.
+($RUNS/flowA of docs/notes/flow-register-read.md) gave the same figures to the printed digit.
 
 | figure | value | row |
 |---|---|---|
@@ -144,7 +144,7 @@ pipelined logic before the repairs) gave +0.062 against +0.076 ns: the larger ma
 route buys nothing after it, so 0.1 is kept. The slack left on the read multiplexer is thin.
 
 The routed layout: docs/plots/logic_routed.png (the five routing metals, flow/plot_routed.py, drawn from
-the 6_final.gds of the flow bench's run of the sources before these; not redrawn for build/work/flow5).
+the 6_final.gds of the flow bench's run of the sources before these; not redrawn for $RUNS/flow5).
 
 Synthesis merges equal registers: the 16 per-bit byte-phase flops of jiroa_gearbox (`ph_b`, equal
 inputs) become one flop with a buffer tree to the 128 selects, inside the byte domain (flop, buffers,
@@ -153,7 +153,7 @@ docs/notes/flow-register-read.md) that path rose from +0.232 to +1.499 ns, but t
 `rx_valid` port path from +0.724 to +0.076 ns, and the slow corner's worst fell to +0.076 ns; so the
 merged flop is kept (the sources of flowA, +0.232 ns).
 
-Changed since the figures above (docs/notes/flow-register-read.md, run build/work/flowA of that note;
+Changed since the figures above (docs/notes/flow-register-read.md, run $RUNS/flowA of that note;
 the figures here are those of the CI run): the APB read in two register stages (a read has two wait
 states, a write one).
 

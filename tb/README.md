@@ -163,7 +163,7 @@ failure, and a listed check that passes is said on stderr. None is listed on the
 ss_dly_x0p9's `bit7_trim_e` were, while the trim check allowed one index: docs/notes/logic-offset-fit-ss-trim.md). No row reads `check_misses`, `margin_cases` or `margin_misses`;
 they are printed so that no miss passes silently.
 
-Measured here on these sources (`python3 tb/run_logic.py --out build/work/logic2 --no-build`, the
+Measured here on these sources (`python3 tb/run_logic.py --out $RUNS/logic2 --no-build`, the
 machine shared with other runs): 43 cases, failures 0, check_misses 0, margin_misses 0; margins 0.392 /
 0.348 / 0.404 UI on the tt / ss / ff fits, 0.389 (ss_dly_x0p9), 0.406 (tt_dly_x1p15), 0.424
 (ff_clk_m80ps), 0.402 (tt_clk_p220ps). The bench's time in CI is in docs/notes/ci-time-minutes.md.

@@ -15,7 +15,7 @@ the shifted word, and the search's control into `s`, `run` and `aligned`, all in
   picks one result, and bit 8 of its word, by one-bit 8:1 multiplexers. The shifter is unchanged and
   drives only `rx_word`. The function is the same: Yosys `equiv_make`/`equiv_simple -seq 2`/
   `equiv_induct` against the previous module proves all 3,731 compared signals equal (NB 16,
-  ALIGN_RUN 4; run in build/work/eqv, not a CI step), the logic bench gives every figure and every
+  ALIGN_RUN 4; run in $RUNS/eqv, not a CI step), the logic bench gives every figure and every
   case report as before, and tb/unit_gearbox_tb.sv passes with its known answers unchanged.
 - jiroa_regs: the word of an access is decoded from `paddr` at the end of the setup phase into one
   flop a select, registered with `a_q`: `sel_code[k]` (CODEk), `sel_err[k]` (ERRk) and, from flow5 on,
@@ -29,7 +29,7 @@ the shifted word, and the search's control into `s`, `run` and `aligned`, all in
 - flow/config.mk `BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4` (from flow4 on): the
   port buffers were clock delay buffers (below).
 
-**Runs** (each `python3 flow/flow_bench.py --work build/work/flowN` in this worktree, 4 threads; the
+**Runs** (each `python3 flow/flow_bench.py --work $RUNS/flowN` in this worktree, 4 threads; the
 machine shared with other work, load 4 to 17 on 8 cores; slacks at ss_100C_1v60 unless said):
 
 | run | logic | setup slow | hold slow | setup / hold fast | cells / flops / um2 | wall / CPU s |
@@ -50,8 +50,8 @@ the search's paths left the worst list, but the search then moves at most every 
 the ALIVE and ALIGN searches take up to 15 word clocks more each (3,706 -> 3,737 word clocks to
 mission in the nominal case) and `rx_word` is a word clock later. The logic bench then failed 4
 checks: in the cases uniform and dead_codes the offset search ended bit 1's and bit 8's odd trim at
-index -1 against the model's best -3 (the bench allows 1), build/work/logic1; the same bench on the
-sources before gave 0 failures (build/work/logic0). Cause (supposed, not traced): the offset search
+index -1 against the model's best -3 (the bench allows 1), $RUNS/logic1; the same bench on the
+sources before gave 0 failures ($RUNS/logic0). Cause (supposed, not traced): the offset search
 starts later after the longer ALIVE, so the model's seeded noise falls on other decisions, as the
 registers of flow-timing.md once moved codes by one; the search is that sensitive on those two
 slicers. The exact restructuring above was chosen instead (docs/notes/logic-gearbox-search-latency.md).
@@ -60,7 +60,7 @@ slicers. The exact restructuring above was chosen instead (docs/notes/logic-gear
 flow1 (212,007 um2); taking the tests after the shifter's first stage halves them (Yosys generic
 cells 21,053 -> 19,819; flow1 18,428).
 
-**The worst paths of flow2** (timing_slow.log of build/work/flow2):
+**The worst paths of flow2** (timing_slow.log of $RUNS/flow2):
 1. clk_byte, +0.093 ns: `rx_byte[117]` (input port, 1 ns outside by its budget) -> a hold buffer
    `dlygate4sd3_1` (1.20 ns) -> the port buffer `clkdlybuf4s15_1` (0.92 ns) -> `u_gbx.g_bit[14].r0[5]`.
    The same net feeds `u_gbx.g_bit[14].cur[13]` (clk_word), whose hold at ff_n40C_1v95 (the word
@@ -98,7 +98,7 @@ Then: `u_seq.part[9]` -> `u_seq.part[14]` +0.367 and `u_seq.part[14]` -> `u_seq.
 `u_gbx.ph_b[5]` (the merged byte-phase flop, buf_12 to 128 selects) -> `tx_byte[1]` +0.366 ns.
 
 **flow5** (these sources): +0.155 ns, short of the +0.2 ns asked. The worst paths (timing_slow.log of
-build/work/flow5):
+$RUNS/flow5):
 1. clk_word, +0.155 ns: `u_regs.sel_err[11]` -> `u_regs.prdata[13]`: the select flop (a dfrtp_1)
    drives a long net to the error counters' AND terms, 2.39 ns from its clock to its output at ss,
    then buf_4 and buf_16 (1.65 ns), then 2.8 ns of AND-OR. The read gathers 496 code and counter bits

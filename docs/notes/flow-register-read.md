@@ -1,6 +1,6 @@
 # The slow corner's setup slack: the register block's read in two stages, the byte-phase flops kept apart
 
-**Before (measured in build/work/flow5 of the flow bench's earlier runs, docs/notes/flow-gearbox-align.md;
+**Before (measured in $RUNS/flow5 of the flow bench's earlier runs, docs/notes/flow-gearbox-align.md;
 not run again here).** The routed logic met flow_setup_slow at ss_100C_1v60 by +0.155 ns, short of
 the +0.2 ns asked. Its worst path: `u_regs.sel_err[11]` (a select flop, dfrtp_1) -> a long net to the
 error counters' AND terms (2.39 ns from its clock to its output, then buf_4 and buf_16, 1.65 ns) ->
@@ -35,11 +35,11 @@ selects along the die's bottom edge within the byte clock's 4 ns. flow5 had the 
 does not stop the merge). The function is unchanged.
 
 **Benches.** After each change the logic bench (`python3 tb/run_logic.py --no-build --out
-build/work/logic` after change 1, `build/work/logic2` after change 2, each after `make tb`): 43
+$RUNS/logic` after change 1, `$RUNS/logic2` after change 2, each after `make tb`): 43
 cases, failures 0, check misses 0, margin misses 0, range-flag cases 2, reset test unknown outputs
 0 (its register reads through the new read included); `make test` passed (700 tests).
 
-**Runs** (each `python3 flow/flow_bench.py --work build/work/flowN` in this worktree, 4 threads, on a
+**Runs** (each `python3 flow/flow_bench.py --work $RUNS/flowN` in this worktree, 4 threads, on a
 machine shared with other work; slacks in ns at ss_100C_1v60 unless said):
 
 | run | logic | setup slow | hold slow | setup / hold fast | cells / flops / um2 | route / antenna violations | wall / CPU s |
@@ -47,7 +47,7 @@ machine shared with other work; slacks in ns at ss_100C_1v60 unless said):
 | flowA | change 1 | +0.2316 | +0.2744 | +2.1776 / +0.1095 | 22,775 / 3,739 / 225,037 | 0 / 0 | 975 / 2,605 |
 | flowB | changes 1 and 2 (these sources) | +0.0764 | +0.3017 | +2.1466 / +0.1094 | 22,692 / 3,754 / 225,935 | 0 / 0 | 889 / 2,376 |
 
-**The worst paths of flowA** (timing_slow.log and timing_fast.log of build/work/flowA):
+**The worst paths of flowA** (timing_slow.log and timing_fast.log of $RUNS/flowA):
 1. clk_byte, +0.232 ns: `u_gbx.ph_b[15]` (the merged byte-phase flop, dfrtp_4, 1.55 ns to its
    output) -> buf_12 (0.69 ns) -> mux2 (0.83 ns) -> `u_gbx.tx_byte[8]`: change 2.
 2. clk_word, +0.253 ns: `u_prbs.g_chk[15].cnt[0]` -> the sequencer's liveness test (13 levels,
@@ -62,7 +62,7 @@ the corner; a one-off session, not a CI step): into `u_regs.rd_*_q` the worst is
 (`rd_code_q[2]` -> `prdata[2]`); `rx_word` ports +0.457 ns (`u_gbx.g_bit[7].s[3]` -> `rx_word[126]`).
 So the read has left the worst list by about 1.9 ns; what limits the slow corner now is elsewhere.
 
-**The worst paths of flowB** (timing_slow.log and timing_fast.log of build/work/flowB):
+**The worst paths of flowB** (timing_slow.log and timing_fast.log of $RUNS/flowB):
 1. clk_word, +0.076 ns: `u_seq.state[3]` -> the MISSION decode (nand2b, nor2_4, 1.57 ns) -> and3
    with `part & aligned` (1.30 ns) -> port buffer -> `rx_valid[0]` (output port, 2.4 ns outside by
    its budget). jiroa_seq's `valid` is a decode of the state register and an AND, not a register.

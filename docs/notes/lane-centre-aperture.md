@@ -1,7 +1,7 @@
 # Lane: the clock edge sits early of its window's middle by the slicer's aperture delay
 
 **Seen (measured, schematic with the extracted front end).** The lane on the codes that the bounding
-deskew trained (`signoff sim signoff/jiroa.toml lane --corner C --out build/work/lane_C -j 1` on the merged
+deskew trained (`signoff sim signoff/jiroa.toml lane --corner C --out $RUNS/lane_C -j 1` on the merged
 sources, before the CI run) prints `sampling_centre_error_ps` 38 / 62 / 21 ps at tt / ss / ff (the even
 slicer; odd 32 / 57.5 / 16), `sampling_margin` 0.400 / 0.338 / 0.440 UI, and the model on the same codes
 and stimulus 36.5 / 60 / 16 ps: the model agrees with the transistors within 1.5 / 2 / 5 ps

@@ -69,14 +69,14 @@ lane).**
   has one shape for both polarities.
 Neither moves the model's pad, so the rows model_eye_height and model_eye_width do not change.
 
-**After the fixes.** Runs (their folders in build/work/ of the worktree they ran in, not committed):
-`signoff sim signoff/jiroa.toml lane --corner ss --out build/work/lane_ss -j 1`
-and the same at ff (build/work/lane_ff), both with the first fix only (the second was written after
+**After the fixes.** Runs (their folders in $RUNS/ of the worktree they ran in, not committed):
+`signoff sim signoff/jiroa.toml lane --corner ss --out $RUNS/lane_ss -j 1`
+and the same at ff ($RUNS/lane_ff), both with the first fix only (the second was written after
 they started); the second fix then checked on the model's side alone: `python3 benches/lane_timing.py
 FOLDER --params P --work W` makes the model's run again on a parameter file P, that run's fit with
 characterise.fe_reference applied by hand to its own data_fe.cir figures (char_data_fe_delay_s and
 _fall_s: what the characterisation now gives on the same decks), at the lane's code, and trains the logic on P to say which code it would pick. At tt no lane ran:
-the fit is that of `signoff sim signoff/jiroa.toml blocks --corner tt --out build/work/blocks_tt -j 1`
+the fit is that of `signoff sim signoff/jiroa.toml blocks --corner tt --out $RUNS/blocks_tt -j 1`
 (both fixes; the first fix alone is the same file with fe_delay_s put back to the step fit's), the
 lane's waveforms those of the CI run (the logic trains code 23 on it, the CI lane's code, and the lane
 deck is unchanged, so they are the lane's on this fit: at ss and ff the reruns gave the CI runs'
@@ -93,7 +93,7 @@ model_sampling_margin (the model's early and late margins against the lane's, wo
 8.84 / 11.46 / 6.82 % at tt / ss / ff in the CI run; 3.9 % (model run) / 4.46 / 4.09 % (the lane
 runs) with the first fix; 1.1 / 1.3 / 2.7 % with both (the model runs). The model rows of the lane runs with the first fix:
 model_eye_height 4.69 / 3.04 %, model_eye_width 0.21 / 0.18 % at ss / ff, as in the CI run. The blocks
-runs with both fixes (`signoff sim signoff/jiroa.toml blocks --corner C --out build/work/blocks_C -j 1`):
+runs with both fixes (`signoff sim signoff/jiroa.toml blocks --corner C --out $RUNS/blocks_C -j 1`):
 model_eye_height_blocks 201.9 / 161.5 / 218.0 mV and model_eye_width_blocks 0.965 / 0.946 / 0.980 UI at
 tt / ss / ff (as in the CI run), the bus's 1,000,000 bits with 0 errors at each, training in 3,705 /
 3,706 / 3,706 word clocks; the stretch timing margin from the trained instant 0.395 / 0.361 / 0.403 UI

@@ -7,8 +7,8 @@ the same set: 11111111111111111100111111111111). No
 bit showed a pair of like edges, so the deskew bounded U: U_lo = P + F - 1 = 19, U_hi = A1 - A0 = 31,
 and took their middle, U = 25. Every bit was placed about 2.5 codes early and the worst margin at
 1e-12 was 0.232 UI (bit 8, even slicer, code 1), below the row `timing_margin_perturbed` (0.3 UI).
-Run: `python3 benches/jiroa_bench.py perturbed build/work/fit2_ss.txt OUT` (two processes at a time),
-folder build/work/before_fit2_ss (scratch).
+Run: `python3 benches/jiroa_bench.py perturbed $RUNS/fit2_ss.txt OUT` (two processes at a time),
+folder $RUNS/before_fit2_ss (scratch).
 
 **Cause (measured on the figures, worked by hand).** An eye is placed U / 2 codes from its closure and
 one code is 1 / U_true UI long, so the placement errs by (U - U_true) / (2 U_true) UI: (25 - 19.9) /
@@ -26,7 +26,7 @@ lower side, which dead_mid no longer shows; 63 checks, 0 failures.
 
 **Figures (model, measured).** The same command on each fit, the middle of the bounds (a copy of
 build/tb/jiroa_tb built before the change) / the harmonic mean; worst margin at 1e-12, UI; folders
-build/work/before_<family>_<corner> and build/work/after_<family>_<corner>:
+$RUNS/before_<family>_<corner> and $RUNS/after_<family>_<corner>:
 
 | fits | corner | fit | delay x0.8 | delay x1.25 | clock -150 ps | clock +150 ps |
 |---|---|---|---|---|---|---|
@@ -37,9 +37,9 @@ build/work/before_<family>_<corner> and build/work/after_<family>_<corner>:
 | tests/cases | ss | 0.366 / 0.398 | 0.373 / 0.355 | 0.386 / 0.386 | 0.382 / 0.382 | 0.329 / 0.334 |
 | tests/cases | ff | 0.418 / 0.418 | 0.378 / 0.378 | 0.365 / 0.379 | 0.411 / 0.411 | 0.358 / 0.325 |
 
-("later": the later fits, copied to build/work/fit2_{tt,ss,ff}.txt, scratch; "tests/cases":
+("later": the later fits, copied to $RUNS/fit2_{tt,ss,ff}.txt, scratch; "tests/cases":
 tests/cases/model_params_{tt,ss,ff}_fit.txt.) The logic bench (`python3 tb/run_logic.py --no-build
---out build/work/logic`) gave failures 0 and margin_misses 0 with the harmonic mean.
+--out $RUNS/logic`) gave failures 0 and margin_misses 0 with the harmonic mean.
 
 **The harmonic mean does not lift every set to 0.3 UI.** On later ss x1.25, 2 U = 4 * 19 * 31 / 50 =
 47.1: 47, U = 23.5, still 3.6 codes above U_true: the error falls from 0.128 to (23.5 - 19.9) / 39.8 =

@@ -6,7 +6,7 @@ logic_nominal.case, seed 1) fails one check: `bit7_trim_e: FAIL logic index 9, m
 allows one index. Its perturbed copy ss_dly_x0p9 (the delay cell x0.9, which the offset search never
 sees) fails the same check the same way. Every other check of both cases passes, and so does the
 margin (0.336 and 0.315 UI). The old ss fit (commit 2a4240d) passed this check. Run:
-`python3 tb/run_logic.py --out build/work/logic2 --no-build`.
+`python3 tb/run_logic.py --out $RUNS/logic2 --no-build`.
 
 **Cause (measured on this case; the vote's statistics supposed).** The training trace
 (`+trace`) shows bit 7's even slicer searched by successive approximation 8 (pins 24), 12, 10, 9: the
@@ -26,6 +26,6 @@ tried.
 **Later (measured).** The per-slicer trim check now compares the trained code with the slicer's model
 offset within the offset search's own stated resolution (docs/notes/logic-trim-check-resolution.md)
 instead of one index of the model's best code. On that check both cases pass (`python3 tb/run_logic.py
---out build/work/logic2 --no-build` on the merged sources: check_misses 0), so they are off the
+--out $RUNS/logic2 --no-build` on the merged sources: check_misses 0), so they are off the
 CHECK_MISSES list; the cases stay in. The search's wrong early decision near a trip is still what the
 trace showed; it now lies within what the check allows.

@@ -4,7 +4,7 @@
 the trained trim index be within one index of the model's `jm_best_trim`; a bring-up started one word
 clock later, with no change to the offset path, failed it (reported on patched scratch copies of
 the logic; not re-run here). Here, with the former rule applied to the reports of the nominal case
-started 1..16 word clocks later (`+start_delay`, build/work/sweep, the CTRL.start write delayed)
+started 1..16 word clocks later (`+start_delay`, $RUNS/sweep, the CTRL.start write delayed)
 no slicer missed it; those runs also showed that a later start moves OFFSET only by an even
 number of word clocks (ALIVE ends on the marker's two-word period), which is why `+start_delay` now
 delays the release of reset instead.
@@ -25,7 +25,7 @@ an end code for a slicer at or beyond it). Known answers in tests/model/test_mod
 and +4.853 mV at indices 0, +1, -1; the resolution at no noise equal to the sensitivity, at the
 default noise 3.4999 mV, solved apart). Measured: every case passes, nominal_late (reset released a
 word clock later: 8 of the 32 trim codes differ from the nominal case's) among them (`signoff sim
-signoff/jiroa.toml logic --out build/work/logic -j 1`: failures = 0), and so does the nominal case
-with CTRL.start written 1..16 word clocks later (build/work/sweep). Over those runs' 1,174 trim
+signoff/jiroa.toml logic --out $RUNS/logic -j 1`: failures = 0), and so does the nominal case
+with CTRL.start written 1..16 word clocks later ($RUNS/sweep). Over those runs' 1,174 trim
 checks the smallest room left to the tolerance was 1.35 mV of 3.50. Under the planted trim-sign
 fault the check fails on every slicer (index +15 with 57.9 mV one index below, and so on).

@@ -10,7 +10,7 @@ trained codes and prints the worst margin from the trained instant to the nearer
 and the fit's own bus run (`timing_margin_perturbed_ui`).
 
 **Seen (measured).** Runs of these sources, one corner each (`signoff sim signoff/jiroa.toml blocks
---corner C --out build/work/blocks_C -j 1`), margins in UI (bit, slicer, code of the worst):
+--corner C --out $RUNS/blocks_C -j 1`), margins in UI (bit, slicer, code of the worst):
 
 | set | tt | ss | ff |
 |---|---|---|---|
@@ -52,7 +52,7 @@ about 4). The logic bench's margin cases add about 37 CPU s (tb/README.md). All 
 **After the deskew that bounds its codes per UI (measured, model).** The perturbed part alone on the
 fits of the CI run of commit 82a7b9a (tests/cases/model_params_{tt,ss,ff}_fit.txt, the same files as that
 run's blocks fits), `python3 benches/jiroa_bench.py perturbed tests/cases/model_params_C_fit.txt
-build/work/ptb_C` on the merged sources; margins in UI (bit, slicer, code of the worst):
+$RUNS/ptb_C` on the merged sources; margins in UI (bit, slicer, code of the worst):
 
 | set | tt | ss | ff |
 |---|---|---|---|
