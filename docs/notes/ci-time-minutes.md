@@ -80,6 +80,9 @@ docs/notes/ci-time-blocks-decks.md).
   CPU-minutes from the start against 5.2 in H, beside other work). The lanes' 1.47 to 1.63 CPU s a
   simulated bit in I against 2.99 to 3.09 in G are the quiet machine's, not a change of the deck. A
   2-core run of these sources was not made.
+- **J, I's sources with the docs and one behaviour-preserving refactor of benches/meas.py after them**
+  (3246422), the same way: 29 minutes and 129.6 CPU-minutes, exit 0, `make test` 703 passed, every one
+  of the 42 figures of signoff/jiroa.toml's report equal to I's, both faults caught.
 
 ## Bench by bench
 
