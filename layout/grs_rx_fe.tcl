@@ -34,14 +34,14 @@
 #   (cells/grs_rx_fe.md, Balance) holds; RS shares it too, so the replica's 4 RT ratio holds. Pairs
 #   of like units (not RT RM RT RM) leave two RT heads beside an RM head instead of six: the heads of
 #   neighbouring units (LINE against SG) couple across the 0.5 um between them.
-# - The load row is one array of identical units (W 1.41, L 4): RL1 and RL2 are four units each,
+# - The load row is one array of identical units (W 1.41, L 5.21): RL1 and RL2 are four units each,
 #   two strings of two in series in parallel (the same resistance as one unit); the strings stand
 #   RL1 RL2 RL2 RL1 at the centre, so both loads have their centroid on the axis and a gradient of
 #   the sheet resistance moves them alike (their mismatch goes straight into the offset); the six RB
 #   units of the replica stand three on each side, symmetric about them, a dummy at each end. The
 #   output common mode is set by the ratio 4 RL / 6 RL (cells/grs_rx_fe.md, Replica bias); with RB's
 #   centroid on RL's, a gradient cancels in that ratio too.
-# - The pair row holds M1 and M2 as two nf=2 halves each (4 um fingers, L 0.25), in the order
+# - The pair row holds M1 and M2 as two nf=2 halves each (3.25 um fingers, L 0.25), in the order
 #   A B R B A: both devices have their centroid on the axis, and the replica M3 (one such finger) sits
 #   on that centroid too, so the replica's current tracks the pair's mean. Each half is its own
 #   diffusion with its source on the two outer strips and its drain on the middle one, so each drain
@@ -110,10 +110,20 @@ proc place {name x y} {
 
 # ---------------------------------------------------------------- devices
 # guard 0: the ring and the tap strip below are drawn once for the whole block.
-device fet_half sky130_fd_pr__nfet_01v8 {w 4 l 0.25 nf 2 guard 0}
-device fet_one  sky130_fd_pr__nfet_01v8 {w 4 l 0.25 nf 1 guard 0}
+# fw: the pair's finger width (M1 and M2 four fingers each, M3 one); ll: the load unit's length (RL1,
+# RL2 and RB). The figures of the pair and load rows below were set for fingers of 4 um and units of
+# L 4; fd and ld, half the change of a finger and of a unit from those, move each figure that lies
+# beyond a finger's or a unit's end (above or below it) outwards by that much (inwards when negative),
+# and the rows above up; the vias on the fingers' strips scale with the finger (fs).
+set fw 3.25
+set fd [expr {($fw - 4.0) / 2.0}]
+set fs [expr {$fw / 4.0}]
+set ll 5.21
+set ld [expr {($ll - 4.0) / 2.0}]
+device fet_half sky130_fd_pr__nfet_01v8 [list w $fw l 0.25 nf 2 guard 0]
+device fet_one  sky130_fd_pr__nfet_01v8 [list w $fw l 0.25 nf 1 guard 0]
 device unit_t   sky130_fd_pr__res_high_po_5p73 {w 5.73 l 3.18 guard 0}
-device unit_l   sky130_fd_pr__res_high_po_1p41 {w 1.41 l 4 guard 0}
+device unit_l   sky130_fd_pr__res_high_po_1p41 [list w 1.41 l $ll guard 0]
 device cap_b    sky130_fd_pr__cap_mim_m3_1 {w 22 l 22}
 
 cellname create grs_rx_fe_parts
@@ -121,13 +131,13 @@ load grs_rx_fe_parts
 
 # ---------------------------------------------------------------- rows (vertical positions)
 set yT 0.0             ;# termination row, unit centres
-set yX 10.0            ;# pair row, device centres
-set yL 19.3            ;# load row, unit centres
+set yX [expr {10.0 + $fd}]              ;# pair row, device centres
+set yL [expr {19.3 + 2*$fd + $ld}]      ;# load row, unit centres
 set ring_xl 35.6       ;# inner edge of the ring's left side (-x)
 set ring_xr 41.7       ;# inner edge of the ring's right side (+x): CB sits further right than the
                        ;# termination row reaches, beside the wider load row
 set ring_y0 -5.2       ;# ring bottom side, lower edge
-set ring_y1 28.5       ;# ring top side, lower edge
+set ring_y1 [expr {28.5 + 2*$fd + 2*$ld}] ;# ring top side, lower edge
 set ring_w 0.6
 
 # ---------------------------------------------------------------- termination row
@@ -230,7 +240,7 @@ foreach d $pair_row cx $pos {
     switch $d {
         D {
             # dummy: gate pads and all strips shorted in metal1, down to the tap strip (VSS)
-            rect metal1 [expr {$cx-0.655}] [expr {$yX-2.85}] [expr {$cx+0.655}] [expr {$yX+2.39}]
+            rect metal1 [expr {$cx-0.655}] [expr {$yX-$fd-2.85}] [expr {$cx+0.655}] [expr {$yX+$fd+2.39}]
         }
         A - B {
             if {$first_a eq ""} { set first_a $cx }
@@ -238,15 +248,15 @@ foreach d $pair_row cx $pos {
             # sources (outer strips) to metal2 below the half, joined by a strap
             foreach s {-0.54 0.54} {
                 set sx [expr {$cx + $s}]
-                via1 [expr {$sx-0.13}] [expr {$yX-1.85}] [expr {$sx+0.13}] [expr {$yX-0.9}]
-                rect metal2 [expr {$sx-0.13}] [expr {$yX-2.95}] [expr {$sx+0.13}] [expr {$yX-0.9}]
+                via1 [expr {$sx-0.13}] [expr {$yX-1.85*$fs}] [expr {$sx+0.13}] [expr {$yX-0.9*$fs}]
+                rect metal2 [expr {$sx-0.13}] [expr {$yX-$fd-2.95}] [expr {$sx+0.13}] [expr {$yX-0.9*$fs}]
             }
-            rect metal2 [expr {$cx-0.67}] [expr {$yX-2.95}] [expr {$cx+0.67}] [expr {$yX-2.45}]
+            rect metal2 [expr {$cx-0.67}] [expr {$yX-$fd-2.95}] [expr {$cx+0.67}] [expr {$yX-$fd-2.45}]
             # the strap down to its bus in metal3: A to LINE, B to SG
-            via2 [expr {$cx-0.2}] [expr {$yX-2.9}] [expr {$cx+0.2}] [expr {$yX-2.5}]
+            via2 [expr {$cx-0.2}] [expr {$yX-$fd-2.9}] [expr {$cx+0.2}] [expr {$yX-$fd-2.5}]
             # (the SG bus is metal3 itself: B's strap joins it with no via)
             if {$d eq "A"} { lassign $bus_line b1 b2 } else { lassign $bus_sg b1 b2 }
-            rect metal3 [expr {$cx-0.25}] [expr {$b1+0.2}] [expr {$cx+0.25}] [expr {$yX-2.5}]
+            rect metal3 [expr {$cx-0.25}] [expr {$b1+0.2}] [expr {$cx+0.25}] [expr {$yX-$fd-2.5}]
             if {$d eq "A"} {
                 via2 [expr {$cx-0.2}] [expr {$b1+0.25}] [expr {$cx+0.2}] [expr {$b2-0.25}]
             } else {
@@ -256,41 +266,41 @@ foreach d $pair_row cx $pos {
                 erase metal2
             }
             # drain (middle strip) up in metal2
-            via1 [expr {$cx-0.13}] [expr {$yX+0.9}] [expr {$cx+0.13}] [expr {$yX+1.85}]
+            via1 [expr {$cx-0.13}] [expr {$yX+0.9*$fs}] [expr {$cx+0.13}] [expr {$yX+1.85*$fs}]
             if {$d eq "A"} {
-                rect metal2 [expr {$cx-0.13}] [expr {$yX+0.9}] [expr {$cx+0.13}] [expr {$yX+4.8}]
+                rect metal2 [expr {$cx-0.13}] [expr {$yX+0.9*$fs}] [expr {$cx+0.13}] [expr {$yX+$fd+4.8}]
                 lappend outp_x $cx
             } else {
-                rect metal2 [expr {$cx-0.13}] [expr {$yX+0.9}] [expr {$cx+0.13}] [expr {$yX+3.9}]
+                rect metal2 [expr {$cx-0.13}] [expr {$yX+0.9*$fs}] [expr {$cx+0.13}] [expr {$yX+$fd+3.9}]
                 lappend outn_x $cx
             }
         }
         R {
             # M3: drain (left strip) into the gate bar above, source (right strip) down to SR
-            rect metal1 [expr {$cx-0.385}] [expr {$yX+1.9}] [expr {$cx-0.155}] [expr {$yX+2.5}]
+            rect metal1 [expr {$cx-0.385}] [expr {$yX+$fd+1.9}] [expr {$cx-0.155}] [expr {$yX+$fd+2.5}]
             set sx [expr {$cx + 0.27}]
-            via1 [expr {$sx-0.13}] [expr {$yX-1.85}] [expr {$sx+0.13}] [expr {$yX-0.9}]
-            rect metal2 [expr {$sr_x-0.13}] [expr {$yT+5.45}] [expr {$sx+0.13}] [expr {$yX-0.9}]
+            via1 [expr {$sx-0.13}] [expr {$yX-1.85*$fs}] [expr {$sx+0.13}] [expr {$yX-0.9*$fs}]
+            rect metal2 [expr {$sr_x-0.13}] [expr {$yT+5.45}] [expr {$sx+0.13}] [expr {$yX-0.9*$fs}]
         }
     }
 }
 # the gates of A, B and R: a poly bar over the top ends of their fingers and a metal1 bar over the
 # top gate contacts, continued to the right (over the dummy's pads) to the VB spine
-rect poly [expr {$first_a-0.395}] [expr {$yX+2.11}] [expr {$last_a+0.435}] [expr {$yX+2.44}]
+rect poly [expr {$first_a-0.395}] [expr {$yX+$fd+2.11}] [expr {$last_a+0.435}] [expr {$yX+$fd+2.44}]
 set spine_x1 15.6
 set spine_x2 16.3
-rect metal1 [expr {$first_a+0.1}] [expr {$yX+2.16}] [expr {$last_a+0.45}] [expr {$yX+2.95}]
+rect metal1 [expr {$first_a+0.1}] [expr {$yX+$fd+2.16}] [expr {$last_a+0.45}] [expr {$yX+$fd+2.95}]
 # and a metal1 bar over the bottom gate contacts (the first finger of each half has its contact at
 # the bottom, since L 0.25 leaves room for contacts on alternate ends only)
-rect metal1 [expr {$first_a-0.45}] [expr {$yX-2.5}] [expr {$last_a-0.1}] [expr {$yX-2.16}]
-rect metal1 [expr {$last_a}] [expr {$yX+2.55}] $spine_x2 [expr {$yX+2.95}]
+rect metal1 [expr {$first_a-0.45}] [expr {$yX-$fd-2.5}] [expr {$last_a-0.1}] [expr {$yX-$fd-2.16}]
+rect metal1 [expr {$last_a}] [expr {$yX+$fd+2.55}] $spine_x2 [expr {$yX+$fd+2.95}]
 # OUTN and OUTP straps over the pair
-set outn_y {3.3 3.9}
-set outp_y {4.2 4.8}
-rect metal2 [expr {[lindex $outn_x 0]-0.2}] [expr {$yX+3.3}] [expr {[lindex $outn_x end]+0.2}] [expr {$yX+3.9}]
-rect metal2 [expr {[lindex $outp_x 0]-0.2}] [expr {$yX+4.2}] [expr {[lindex $outp_x end]+0.2}] [expr {$yX+4.8}]
+set outn_y [list [expr {$fd+3.3}] [expr {$fd+3.9}]]
+set outp_y [list [expr {$fd+4.2}] [expr {$fd+4.8}]]
+rect metal2 [expr {[lindex $outn_x 0]-0.2}] [expr {$yX+$fd+3.3}] [expr {[lindex $outn_x end]+0.2}] [expr {$yX+$fd+3.9}]
+rect metal2 [expr {[lindex $outp_x 0]-0.2}] [expr {$yX+$fd+4.2}] [expr {[lindex $outp_x end]+0.2}] [expr {$yX+$fd+4.8}]
 # the tap strip under the pair row, from ring side to ring side
-ptap [expr {-$ring_xl}] [expr {$yX-3.45}] $ring_xr [expr {$yX-2.85}]
+ptap [expr {-$ring_xl}] [expr {$yX-$fd-3.45}] $ring_xr [expr {$yX-$fd-2.85}]
 
 # ---------------------------------------------------------------- load row
 # RL1 and RL2 are four units each, two strings of two in series put in parallel (each string a
@@ -310,14 +320,15 @@ set load_nets {RL1A {p1 OUTP} RL1B {p1 VDD} RL2A {q1 VDD} RL2B {q1 OUTN}
                RB4 {n3 n4} RB5 {n5 n4} RB6 {n5 VB} D {VSS VSS}}
 # VDD's bus (metal2) over the upper band of the bottom heads; the outputs leave their heads
 # downwards in metal1, clear of it
-set vdd_band {-2.95 -2.1}
+set vdd_band [list [expr {-2.95-$ld}] [expr {-2.1-$ld}]]
 set lx {}
 for {set i 0} {$i < $n_l} {incr i} {
     set x [expr {($i - ($n_l - 1) / 2.0) * $pitch_l}]
     lappend lx $x
     place unit_l $x $yL
 }
-# head positions: top m1 from +1.945 to +4.05 about the centre, bottom from -4.05 to -1.945
+# head positions: top m1 from +1.945 to +4.05 about the centre, bottom from -4.05 to -1.945 (units of L 4;
+# ld further out)
 set vdd_x {}; set n3_x {}; set lp_x {}; set ln_x {}
 for {set i 0} {$i < $n_l} {incr i} {
     set dev [lindex $load_row $i]
@@ -325,7 +336,7 @@ for {set i 0} {$i < $n_l} {incr i} {
     lassign [dict get $load_nets $dev] top bot
     if {$dev eq "D"} {
         # dummy: shorted in metal1 and tied up to the ring's top side
-        rect metal1 [expr {$x-0.655}] [expr {$yL-4.05}] [expr {$x+0.655}] [expr {$ring_y1+0.3}]
+        rect metal1 [expr {$x-0.655}] [expr {$yL-$ld-4.05}] [expr {$x+0.655}] [expr {$ring_y1+0.3}]
         continue
     }
     # a neighbour on the same net at the same end: a metal1 bridge between the heads
@@ -333,10 +344,10 @@ for {set i 0} {$i < $n_l} {incr i} {
         set nx [lindex $lx [expr {$i+1}]]
         lassign [dict get $load_nets [lindex $load_row [expr {$i+1}]]] ntop nbot
         if {$top eq $ntop} {
-            rect metal1 $x [expr {$yL+1.945}] $nx [expr {$yL+4.05}]
+            rect metal1 $x [expr {$yL+$ld+1.945}] $nx [expr {$yL+$ld+4.05}]
         }
         if {$bot eq $nbot} {
-            rect metal1 $x [expr {$yL-4.05}] $nx [expr {$yL-1.945}]
+            rect metal1 $x [expr {$yL-$ld-4.05}] $nx [expr {$yL-$ld-1.945}]
         }
     }
     lassign $vdd_band b1 b2
@@ -347,7 +358,7 @@ for {set i 0} {$i < $n_l} {incr i} {
     if {$bot eq "OUTP" || $bot eq "OUTN"} {
         # down in metal1 to its strap over the pair row
         if {$bot eq "OUTP"} { lappend lp_x $x; lassign $outp_y s1 s2 } else { lappend ln_x $x; lassign $outn_y s1 s2 }
-        rect metal1 [expr {$x-0.3}] [expr {$yX+$s1-0.05}] [expr {$x+0.3}] [expr {$yL-3.9}]
+        rect metal1 [expr {$x-0.3}] [expr {$yX+$s1-0.05}] [expr {$x+0.3}] [expr {$yL-$ld-3.9}]
         via1 [expr {$x-0.25}] [expr {$yX+$s1+0.05}] [expr {$x+0.25}] [expr {$yX+$s2-0.05}]
     }
     if {$bot eq "VB"} {
@@ -357,7 +368,7 @@ for {set i 0} {$i < $n_l} {incr i} {
     }
     if {$top eq "n3"} {
         lappend n3_x $x
-        via1 [expr {$x-0.52}] [expr {$yL+2.26}] [expr {$x+0.52}] [expr {$yL+2.94}]
+        via1 [expr {$x-0.52}] [expr {$yL+$ld+2.26}] [expr {$x+0.52}] [expr {$yL+$ld+2.94}]
     }
 }
 # OUTP: the strap over the pair widened out to RL1's two outer units; OUTN's units (RL2's inner
@@ -366,15 +377,15 @@ lassign $outp_y s1 s2
 rect metal2 [expr {[tcl::mathfunc::min {*}$lp_x]-0.35}] [expr {$yX+$s1}] [expr {[tcl::mathfunc::max {*}$lp_x]+0.35}] [expr {$yX+$s2}]
 # VDD across the bottom heads' upper band from the block's left edge; n3 across the top heads
 rect metal2 $bus_x1 [expr {$yL+$b1}] [expr {[lindex $vdd_x end]+0.6}] [expr {$yL+$b2}]
-rect metal2 [expr {[lindex $n3_x 0]-0.6}] [expr {$yL+2.2}] [expr {[lindex $n3_x end]+0.6}] [expr {$yL+3.0}]
+rect metal2 [expr {[lindex $n3_x 0]-0.6}] [expr {$yL+$ld+2.2}] [expr {[lindex $n3_x end]+0.6}] [expr {$yL+$ld+3.0}]
 
 # ---------------------------------------------------------------- CB and the VB spine
 set xcb 29.7   ;# its metal3 plate 1.34 um clear of the VB pad on the spine (capm.11)
-set ycb 17.0
+set ycb [expr {17.0 + $fd + $ld}]
 place cap_b $xcb $ycb
 # VB spine: metal2 from the gate bar up to the top of RB6, and over metal3 to the top plate (metal4)
-rect metal2 $spine_x1 [expr {$yX+2.55}] $spine_x2 [expr {$yL+3.8}]
-via1 [expr {$spine_x1+0.05}] [expr {$yX+2.6}] [expr {$spine_x2-0.05}] [expr {$yX+2.9}]
+rect metal2 $spine_x1 [expr {$yX+$fd+2.55}] $spine_x2 [expr {$yL+$ld+3.8}]
+via1 [expr {$spine_x1+0.05}] [expr {$yX+$fd+2.6}] [expr {$spine_x2-0.05}] [expr {$yX+$fd+2.9}]
 via2 [expr {$spine_x1+0.1}] [expr {$ycb-0.5}] [expr {$spine_x2-0.1}] [expr {$ycb+0.5}]
 via3 [expr {$spine_x1+0.1}] [expr {$ycb-0.5}] [expr {$spine_x2-0.1}] [expr {$ycb+0.5}]
 rect metal4 $spine_x1 [expr {$ycb-0.6}] [expr {$xcb-11.4}] [expr {$ycb+0.6}]
@@ -397,9 +408,9 @@ cellname delete grs_rx_fe_parts
 set ports [list \
     LINE [list metal2 [expr {$bus_x1+0.1}] [expr {$yT+3.9}] [expr {$bus_x1+0.5}] [expr {$yT+4.4}]] \
     GRET [list metal2 [expr {$bus_x2-0.5}] [expr {$yT-2.3}] [expr {$bus_x2-0.1}] [expr {$yT-1.9}]] \
-    OUTP [list metal2 -0.4 [expr {$yX+4.3}] 0.4 [expr {$yX+4.7}]] \
-    OUTN [list metal2 -0.4 [expr {$yX+3.4}] 0.4 [expr {$yX+3.8}]] \
-    VDD  [list metal2 [expr {$bus_x1+0.1}] [expr {$yL-2.7}] [expr {$bus_x1+0.5}] [expr {$yL-2.3}]] \
+    OUTP [list metal2 -0.4 [expr {$yX+$fd+4.3}] 0.4 [expr {$yX+$fd+4.7}]] \
+    OUTN [list metal2 -0.4 [expr {$yX+$fd+3.4}] 0.4 [expr {$yX+$fd+3.8}]] \
+    VDD  [list metal2 [expr {$bus_x1+0.1}] [expr {$yL-$ld-2.7}] [expr {$bus_x1+0.5}] [expr {$yL-$ld-2.3}]] \
     VSS  [list metal1 [expr {$bus_x1+0.1}] [expr {$yT+10.0}] [expr {$bus_x1+0.5}] [expr {$yT+10.4}]] ]
 set idx 0
 foreach {name spec} $ports {

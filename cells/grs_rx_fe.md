@@ -24,35 +24,48 @@ an inverter threshold. The pair makes the single-ended line pseudo-differential 
 - **Sign.** A rise of LINE lowers M1's Vgs, its current falls and its drain rises, so OUTP is M1's drain
   (the LINE-side device) and OUTN is M2's (the GRET side). See docs/notes/rxfe-output-sign.md.
 - **Termination.** RT (LINE to VSS) in parallel with M1's source input resistance, about
-  1/(gm + gmbs) = 240 ohm, gives the pad its 50 ohm.
-- **Balance.** M1's bias current flows into LINE and lifts it by I x RT (31 mV at tt with the line
-  open at DC). RM, a copy of RT between M2's source and GRET, lifts M2's source by the same amount, so
+  1/(gm + gmbs) = 275 ohm (3.64 mS at tt), gives the pad 52 ohm (240 ohm and 50 ohm at the previous
+  1.1 mA: section Current).
+- **Balance.** M1's bias current flows into LINE and lifts it by I x RT (25 mV at tt with the line
+  open at DC; 31 mV at the previous sizes). RM, a copy of RT between M2's source and GRET, lifts M2's source by the same amount, so
   the branches match. What is left depends on the line's DC source resistance
   (docs/notes/rxfe-offset-source.md).
-- **Replica bias.** M3 is one quarter of M1 (one of its four 4 um fingers) with one RT unit (RS = 4 RT)
+- **Replica bias.** M3 is one quarter of M1 (one of its four 3.25 um fingers) with one RT unit (RS = 4 RT)
   in its source and six load units in series (RB = 6 RL) to VDD, diode-connected. M1 and M2 run at 4x
   the replica current at the same Vgs, so the outputs sit at VDD - (4 RL / 6 RL)(VDD - VB); all ratios
   are ratios of identical resistor units and device fingers, so process shifts of the poly sheet
   resistance and of the devices cancel to first order. The replica has no loop to stabilise.
 - **CB** (cap_mim_m3_1, 22 x 22 um, about 1 pF) keeps the common gates at AC ground; without it LINE
-  would move VB through M1's Cgs (about 19 fF) against the replica's roughly 1 kohm.
+  would move VB through M1's Cgs (about 15 fF) against the replica's roughly 1 kohm.
+
+## Current
+
+The front end draws 0.89 mA at tt (0.70 ss, 1.14 ff; extracted, bench fe), against 1.10 mA
+(0.87, 1.40) with the previous sizes (M1, M2 W 16, loads 1.18 kohm). The pair is 13/16 as wide and
+each load 16/13 as long in resistance, so the current density, the overdrive, the drop, the gain and
+the output common mode are those of before, and the output pole falls with the current (2.26 against
+2.71 GHz at tt, extracted). A lower overdrive at the previous load (0.60 mA) bent the forwarded
+clock's duty and killed a delay code at ss (docs/notes/rxfe-low-current-overdrive.md); a narrower
+pair than 13 um takes the clock/data front-end delay match past its 5 ps at ss
+(docs/notes/rxfe-current-bandwidth-limit.md, which has the measured trade).
 
 ## Sizes and why
 
 | device | size | reason |
 |---|---|---|
-| M1, M2 | nfet_01v8, W 16 um (nf 4 x 4 um), L 0.25 | Vov about 0.23 V (vdsat 0.18 V): +-100 mV at LINE keeps the device on; gm + gmbs about 4.2 mS for the 240 ohm that shares the 50 ohm; L 0.25 gives ro about 15 kohm against RL, and standard Vt is fast enough (pole near 4.5 GHz) |
-| M3 | nfet_01v8, W 4 (nf 1), L 0.25 | one finger of M1: replica at 1/4 current |
+| M1, M2 | nfet_01v8, W 13 um (nf 4 x 3.25 um), L 0.25 | 0.398 mA each at tt; Vov about 0.23 V (vdsat 0.183 V, the previous W 16's at 16/13 of the current): +-100 mV at LINE keeps the device on and the stage about as linear as before (section Current); gm + gmbs 3.64 mS, 275 ohm beside RT at the pad; L 0.25 for ro against RL, and standard Vt is fast enough |
+| M3 | nfet_01v8, W 3.25 (nf 1), L 0.25 | one finger of M1: replica at 1/4 current (0.097 mA at tt) |
 | RT, RM | res_high_po, 4 in parallel of W 5.73 L 3.18 | 63.2 ohm at tt (74.4 ss res high 110 C, 53.8 ff res low 0 C). Each unit is about 253 ohm, of which the poly head is about 59 ohm (KNOWN.md: the head adds a resistor), so L was set from the model, not from the sheet resistance alone. W 5.73 for the line current and matching |
 | RS | res_high_po, 1 of W 5.73 L 3.18 | one RT unit = 4 RT for the 1/4 replica |
-| RL1, RL2 | four res_high_po units W 1.41 L 4 each (RL1A..RL1D, RL2A..RL2D): two strings of two in series, in parallel | 1.20 kohm at tt (one unit's resistance): drop about 0.59 V at 0.49 mA, gain 2 x drop / Vov about 5; pole RL x 30 fF. Four units, not one, so that the two loads can stand on a common centroid in the layout (section Layout): their mismatch goes straight into the offset. Two strings in parallel keep the value of RB's unit exactly, at every corner, where a series pair of shorter units would not (each unit's heads add a resistance of their own) |
+| RL1, RL2 | four res_high_po units W 1.41 L 5.21 each (RL1A..RL1D, RL2A..RL2D): two strings of two in series, in parallel | about 1.48 kohm at tt (one unit's resistance; L 5.21 makes the unit 16/13 of the L 4 unit's 1.18 kohm, heads included): drop about 0.59 V at 0.40 mA, gain 2 x drop / Vov about 5; pole RL x about 50 fF (slicers and wiring), 2.26 GHz at tt extracted. Four units, not one, so that the two loads can stand on a common centroid in the layout (section Layout): their mismatch goes straight into the offset. Two strings in parallel keep the value of RB's unit exactly, at every corner, where a series pair of shorter units would not (each unit's heads add a resistance of their own) |
 | RB1..RB6 | 6 in series of the RL unit | sets the output common mode at VDD - (2/3)(VDD - VB) (five units put the slow corner too low, docs/notes/rxfe-replica-ratio.md) |
 | CB | cap_mim_m3_1 22 x 22 um | about 1 pF, 160 ohm at 1 GHz on VB |
 
 The block holds no wire loads: it is drawn (layout/grs_rx_fe.tcl) and its extraction gives its own
 wiring. The wires between it and its neighbours are estimated in the level above, `fe_wired` in
 netlists/grs_rx.spice: 4 fF on OUTP and on OUTN (about 20 um to the slicers), 10 fF on LINE and on
-GRET (about 50 um from the pad and from the return bump). The figures below were measured with these
+GRET (about 50 um from the pad and from the return bump). The figures of the next section
+(Measured) are of the previous sizes (W 16, RL 1.18 kohm) and were measured with these
 loads inside the block, before it was drawn, and with RL1 and RL2 as one unit each; electrically the
 circuit is the same (the four units' resistance is one unit's; bench fe on the schematic gives the
 same gain and common mode, and 3.34 against 3.41 GHz of bandwidth at tt: section Layout).
@@ -64,6 +77,12 @@ All resistors use the generic `res_high_po.sym` with W (docs/notes/rxfe-res-mult
 wrappers ignore mult in ngspice).
 
 ## Measured (schematic netlist build/cells/grs_rx_fe.spice, decks in $RUNS/rxfe/)
+
+**These two tables are of the previous sizes** (M1, M2 W 16, RL 1.18 kohm, 1.10 mA): the design decks
+below (dc.tpl, op_ac.tpl, mk_tran.py, clk.tpl) were not rerun at the present sizes. The present
+sizes keep the drop, the overdrive and the common mode, so the DC and swing figures should hold; the
+current is 13/16 of these and the pole lower (section Bench fe and the extracted tables below, which
+are redone, and the lane: docs/datasheet.md).
 
 Models: the combined sky130 library's files in the order of its `.lib` sections; ss with res and
 cap high, ff with res and cap low (what sign-off applies); tt 1.8 V 25 C, ss 1.71 V 110 C,
@@ -121,24 +140,27 @@ each output on the even and the odd sa_slicer's inputs (the netlist of cells/sa_
 high, odd CLK low, trim codes 0, on a supply of their own); the line idle (LINE open at DC). 1 A of AC
 current into the pad gives Z = V(LINE); the return loss against 50 ohm is the worst from 1 MHz to 1 GHz
 (meas.return_loss_db, as in the blocks bench's return_loss). signoff supplies grs_rx_fe: the extracted
-netlist of the layout, or the schematic with `--schematic`, as here. Runs (schematic):
-`signoff sim signoff/grs_rx_fe.toml fe --corner C --schematic --out $RUNS/fe/C -j 1` in $RUNS/fe/tt,
-$RUNS/fe/ss, $RUNS/fe/ff, and `--corner tt --samples 10` in $RUNS/fe/tt_mm.
+netlist of the layout, or the schematic with `--schematic`, as here. Runs (schematic, present sizes):
+`signoff sim signoff/grs_rx_fe.toml fe --corner C --schematic --out $RUNS/fe/w13_fe_s_C -j 1` in
+$RUNS/fe/w13_fe_s_tt, _ss, _ff, and `--corner tt --schematic --samples 10` in $RUNS/fe/w13_fe_smm_tt.
+In brackets the previous sizes' figures (the same bench on the previous schematic, with RL1 and RL2 as
+one unit each, $RUNS/fe/tt, ss, ff and tt_mm).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| return_loss_db (row fe_return_loss, at least 15), worst at 1 GHz | 27.93 dB | 19.72 dB | 21.53 dB |
-| pad impedance at 1 MHz / 1 GHz | 50.2 / 50.1-j4.0 | 60.1 / 59.8-j5.8 | 42.7 / 42.8-j2.9 ohm |
-| gain_1mhz / gain_1ghz, (OUTP-OUTN)/V(LINE) | 4.90 / 4.67 | 4.49 / 4.22 | 4.94 / 4.76 |
-| bandwidth_ghz (-3 dB) | 3.41 GHz | 2.86 GHz | 4.03 GHz |
-| out_cm_v (DC, line idle) | 1.213 V | 1.161 V | 1.257 V |
-| offset_out_mv / offset_in_mv, no mismatch | -0.010 / -0.002 mV | -0.007 / -0.002 mV | -0.012 / -0.002 mV |
-| supply_ma (the front end's own) | 1.099 mA | 0.873 mA | 1.386 mA |
+| return_loss_db (row fe_return_loss, at least 15), worst at 1 GHz | 26.72 dB (27.93) | 18.46 dB (19.72) | 23.38 dB (21.53) |
+| pad impedance at 1 MHz / 1 GHz | 52.2 / 52.0-j4.2 (50.2 / 50.1-j4.0) | 62.4 / 62.0-j6.0 (60.1 / 59.8-j5.8) | 44.4 / 44.4-j3.1 (42.7 / 42.8-j2.9) ohm |
+| gain_1mhz / gain_1ghz, (OUTP-OUTN)/V(LINE) | 4.89 / 4.58 (4.90 / 4.67) | 4.48 / 4.11 (4.49 / 4.22) | 4.94 / 4.71 (4.94 / 4.76) |
+| bandwidth_ghz (-3 dB) | 2.78 GHz (3.41) | 2.31 GHz (2.86) | 3.30 GHz (4.03) |
+| out_cm_v (DC, line idle) | 1.213 V (1.213) | 1.162 V (1.161) | 1.258 V (1.257) |
+| offset_out_mv / offset_in_mv, no mismatch | -0.008 / -0.002 mV | -0.006 / -0.001 mV | -0.010 / -0.002 mV |
+| supply_ma (the front end's own) | 0.892 mA (1.099) | 0.706 mA (0.873) | 1.126 mA (1.386) |
 
-Mismatch at tt (10 samples, seeds 1..10): offset_out_mv -20.1..+13.0 mV (sigma 10.2 mV), offset_in_mv
--4.06..+2.67 mV (sigma 2.07 mV), return_loss_db 27.78..28.00 dB.
+Mismatch at tt (10 samples, seeds 1..10): offset_out_mv -23.8..+4.4 mV (sigma 9.1 mV), offset_in_mv
+-4.83..+0.90 mV (sigma 1.84 mV), return_loss_db 26.19..26.85 dB (previous sizes: -20.1..+13.0 mV,
+sigma 10.2 mV; -4.06..+2.67 mV, sigma 2.07 mV; 27.78..28.00 dB).
 
-Against the tables above: the return loss, pad impedance, common mode and supply current agree (the blocks
+Against the tables above (previous sizes, both): the return loss, pad impedance, common mode and supply current agree (the blocks
 bench's return_loss gives 27.9 / 19.7 / 21.5 dB on the same circuit). Two figures differ, and copies of
 the tt, ss and ff decks with one change each ($RUNS/fe/diag) give the reasons:
 - Gain, 4.90 against 5.09 at tt: this bench holds the line idle, LINE open at DC, while op_ac.tpl had a
@@ -158,9 +180,12 @@ box and paint, the whole flattened into one cell); written to build/layout/grs_r
 (not committed). Picture: docs/plots/layout_grs_rx_fe.png (`layout/plot_layout.py`, from the
 extracted drawing's GDS).
 
-**Floorplan** (bottom to top, inside a p+ tap ring on VSS; 78.5 x 34.3 um over the ring, 2721 um2
-by signoff's figure grs_rx_fe.area_um2; the previous drawing, with RL1 and RL2 one unit each and no
-shield, was 72.4 x 34.3 um, 2510 um2):
+**Floorplan** (bottom to top, inside a p+ tap ring on VSS; 78.5 x 34.8 um over the ring, 2757 um2
+by signoff's figure grs_rx_fe.area_um2, with 3.25 um fingers and load units of L 5.21; with 4 um
+fingers and units of L 4 it was 78.5 x 34.3 um, 2721 um2; the drawing before that, with RL1 and RL2 one
+unit each and no shield, 72.4 x 34.3 um, 2510 um2). The script draws the pair and load rows for any
+finger width and unit length (its variables fw and ll): the figures set for 4 um fingers and L 4
+units move with half the change beyond a finger's or a unit's end, and the rows above follow:
 
 - termination row, 11 units of res_high_po W 5.73 L 3.18, the script's list
   `D RT RT RM RM RS RM RM RT RT D`: RT and RM on one centroid (the axis) with RS at the centre and a
@@ -170,13 +195,13 @@ shield, was 72.4 x 34.3 um, 2510 um2):
   (metal2) over the bottom ends; over the top ones SG, a VSS shield and LINE (below).
   LINE leaves on the left, GRET on the right.
 - a p+ tap strip (VSS) across the block under the pair row;
-- pair row `D A B R B A D`: A = a half of M1, B = a half of M2 (nfet_01v8 nf 2, 4 um fingers, L 0.25,
+- pair row `D A B R B A D`: A = a half of M1, B = a half of M2 (nfet_01v8 nf 2, 3.25 um fingers, L 0.25,
   each half its own diffusion with the sources on the two outer strips and the drain on the middle one),
   R = M3 (one such finger) on the common centroid of M1 and M2, a dummy half at each end (gate, source
   and drain on VSS). The sources go down in metal3 to the LINE and SG buses, the drains up in metal2
   to the OUTP and OUTN straps; VB joins the gates by a poly bar over the fingers' top ends and metal1
   bars over the gate contacts at both ends (L 0.25 leaves room for contacts on alternate ends only).
-- load row, 16 units of res_high_po W 1.41 L 4, list
+- load row, 16 units of res_high_po W 1.41 L 5.21, list
   `D RB1 RB2 RB3 RL1A RL1B RL2A RL2B RL2C RL2D RL1C RL1D RB4 RB5 RB6 D` (below);
   VDD in metal2 over the bottom heads' upper band, from the left edge; RB chained head to head in
   metal1, RB3 to RB4 in metal2 over the top heads.
@@ -220,17 +245,23 @@ docs/notes/layout-shield-and-load-split.md): a shield line alone left 8.9 fF, si
 lay over the other net's heads.
 
 Wiring capacitance in the extracted netlist (Magic, "c" only; the nets' total, the part to VSS and
-the largest other parts; the previous drawing's in brackets, from the same extraction of that drawing):
+the largest other parts; this drawing (3.25 um fingers, L 5.21 units: the extraction in
+$RUNS/fe/w13_fe_x_tt), then in brackets the drawing with 4 um fingers and L 4 units, then the one
+before the shield, from the same extraction of each):
 
 | net | total | to VSS | largest other parts |
 |---|---|---|---|
-| LINE | 33.0 fF (39.1) | 24.9 fF (15.6) | **4.3 fF to SG (18.8)**; 2.4 fF to OUTP (2.4) |
-| SG | 28.3 fF (36.1) | 17.3 fF (8.7) | 4.3 fF to LINE; 2.4 fF to OUTN (2.4) |
-| GRET | 28.4 fF (28.5) | 27.4 fF (26.8) | 1.0 fF to SG (1.7) |
-| OUTP | 7.9 fF (5.9) | 1.7 fF (0.9) | 2.4 fF to LINE (2.4); 1.5 fF to VDD (0.0); 0.85 fF to OUTN (1.0) |
-| OUTN | 6.8 fF (5.7) | 1.1 fF (0.6) | 2.4 fF to SG (2.4); 1.3 fF to VDD (0.0); 0.85 fF to OUTP |
-| VB | 57.6 fF (57.4) | 51.9 fF (51.6) | (beside CB's 1 pF) |
-| all wiring | 169.5 fF (156.5) | | |
+| LINE | 31.9 fF (33.0; 39.1) | 24.5 fF (24.9; 15.6) | **4.1 fF to SG (4.3; 18.8)**; 2.0 fF to OUTP (2.4; 2.4) |
+| SG | 27.4 fF (28.3; 36.1) | 17.3 fF (17.3; 8.7) | 4.1 fF to LINE; 2.0 fF to OUTN (2.4; 2.4) |
+| GRET | 28.4 fF (28.4; 28.5) | 27.4 fF (27.4; 26.8) | 1.0 fF to SG (1.0; 1.7) |
+| OUTP | 7.4 fF (7.9; 5.9) | 1.7 fF (1.7; 0.9) | 2.0 fF to LINE (2.4; 2.4); 1.5 fF to VDD (1.5; 0.0); 0.84 fF to OUTN (0.85; 1.0) |
+| OUTN | 6.2 fF (6.8; 5.7) | 1.1 fF (1.1; 0.6) | 2.0 fF to SG (2.4; 2.4); 1.3 fF to VDD (1.3; 0.0); 0.84 fF to OUTP |
+| VB | 57.2 fF (57.6; 57.4) | 52.0 fF (51.9; 51.6) | (beside CB's 1 pF) |
+| all wiring | 167.6 fF (169.5; 156.5) | | |
+
+The narrower fingers shorten the drain and source strips (about 0.4 fF less from each output to its
+source net); the rest is the same drawing. The text below (the shield, the checks and the device
+table) was written for the 4 um drawing; its figures are of that drawing where not said otherwise.
 
 **LINE-SG coupling: 18.8 fF before, 4.3 fF after** (signoff's pex of each drawing, the net pair
 LINE / sg of the extracted netlist). What is left (measured by erasing parts of copies of the
@@ -243,27 +274,36 @@ total falls (33.0 against 39.1 fF): the pad sees 6 fF less. The outputs carry 2 
 wiring than before: each string's VDD end stands beside its output end (OUTP and OUTN to VDD, 1.5 and
 1.3 fF), and the OUTP strap reaches out to RL1's outer units.
 
-**Checks** (`signoff run signoff/grs_rx_fe.toml -j 1`, $RUNS/layout/signoff_grs_rx_fe): SIGNOFF PASS;
+**Checks of this drawing** (`signoff run signoff/grs_rx_fe.toml -j 2`, report copied to
+$RUNS/fe/signoff_grs_rx_fe_report): SIGNOFF PASS; DRC: no violation in the kit's KLayout deck nor in
+Magic's full rules (`drc style drc(full)`, 0 errors); LVS: 23 devices and 6 ports match, port order as
+configured; pex: 167.6 fF of wiring capacitance, no wire resistance; fe_return_loss 26.08 / 18.33 /
+22.92 dB at tt / ss / ff (at least 15); faults layout-line-bus-short (caught by LVS: seven
+res_high_po in the layout against six) and rxfe-balance-to-line (caught by fe_return_loss, 11.21 /
+14.18 / 9.18 dB) caught, both patches rebuilt on these sources.
+
+**Checks of the drawing before** (4 um fingers, L 4 loads; `signoff run signoff/grs_rx_fe.toml -j 1`,
+$RUNS/layout/signoff_grs_rx_fe): SIGNOFF PASS;
 DRC: no violation in the kit's KLayout deck nor in Magic's full rules; LVS: 23 devices and 6 ports
 match, port order as configured; pex: 169.5 fF of wiring capacitance, no wire resistance
 (`parasitics = "c"`); fe_return_loss 27.01 / 19.56 / 21.17 dB at tt / ss / ff (at least 15); faults
 layout-line-bus-short (caught by LVS) and rxfe-balance-to-line (caught by fe_return_loss, 10.89 /
 13.75 / 8.93 dB) caught.
 
-**Extracted netlist against the schematic** (the extraction of signoff's pex; one line per finger
-or unit, summed here):
+**Extracted netlist against the schematic** (the extraction of signoff's pex of this drawing, 3.25 um
+fingers and L 5.21 units, $RUNS/fe/w13_fe_x_tt; one line per finger or unit, summed here):
 
 | device | schematic | extracted |
 |---|---|---|
-| M1 (OUTP, VB, LINE) | W 16 nf 4 L 0.25; gate 4.0 um2; AD 2.32 um2 PD 17.16 um; AS 3.48 um2 PS 25.74 um | 4 fingers W 4 L 0.25 = W 16; gate 4.0 um2; drain (OUTP) 2.32 um2 / 17.16 um; source (LINE) 4.64 um2 / 34.32 um |
-| M2 (OUTN, VB, SG) | as M1 | as M1 (drain OUTN 2.32 um2, source SG 4.64 um2) |
-| M3 (VB, VB, SR) | W 4 nf 1 L 0.25; gate 1.0 um2; AD = AS = 1.16 um2, PD = PS = 8.58 um | 1 finger W 4 L 0.25; 1.16 um2 / 8.58 um on both sides |
+| M1 (OUTP, VB, LINE) | W 13 nf 4 L 0.25; gate 3.25 um2; AD 1.885 um2 PD 14.16 um; AS 2.83 um2 PS 21.24 um | 4 fingers W 3.25 L 0.25 = W 13; gate 3.25 um2; drain (OUTP) 1.885 um2 / 14.16 um; source (LINE) 3.77 um2 / 28.32 um |
+| M2 (OUTN, VB, SG) | as M1 | as M1 (drain OUTN 1.885 um2, source SG 3.77 um2) |
+| M3 (VB, VB, SR) | W 3.25 nf 1 L 0.25; gate 0.81 um2; AD = AS = 0.9425 um2, PD = PS = 7.08 um | 1 finger W 3.25 L 0.25; 0.9425 um2 / 7.08 um on both sides |
 | transistor dummies | none | 4 fingers (two nf 2 halves), all terminals on VSS |
 | RT, RM | 4 in parallel, W 5.73 L 3.18 | 4 units each (res_high_po_5p73, l 3.18), LINE-VSS and SG-GRET |
 | RS | 1, W 5.73 L 3.18 | 1 unit SR-VSS |
-| RL1, RL2 | 4 units each, W 1.41 L 4: two strings of two in series, in parallel, VDD to OUTP / OUTN | 4 units each (res_high_po_1p41, l 4), the same strings |
-| RB1..RB6 | W 1.41 L 4 in series VDD-RB1-..-RB6-VB | 6 units in series VDD to VB |
-| load dummies RDL1, RDL2 | 2 units W 1.41 L 4, both ends and body on VSS | 2 units with both ends on VSS |
+| RL1, RL2 | 4 units each, W 1.41 L 5.21: two strings of two in series, in parallel, VDD to OUTP / OUTN | 4 units each (res_high_po_1p41, l 5.21), the same strings |
+| RB1..RB6 | W 1.41 L 5.21 in series VDD-RB1-..-RB6-VB | 6 units in series VDD to VB |
+| load dummies RDL1, RDL2 | 2 units W 1.41 L 5.21, both ends and body on VSS | 2 units with both ends on VSS |
 | termination dummies | none | 2 units with both ends on VSS |
 | CB | cap_mim_m3_1 W 22 L 22, VB / VSS | cap_mim_m3_1 w 22 l 22, top plate VB, bottom VSS |
 
@@ -284,27 +324,35 @@ another extractor (there is none here besides Magic's).
 ### Extracted against schematic (bench fe, bench offset)
 
 signoff/grs_rx_fe.toml's bench fe (section Bench fe) on the extracted netlist (capacitance only, the
-netlist that every bench of the lane simulates) and on the schematic (`--schematic`); runs
-`signoff sim signoff/grs_rx_fe.toml fe --corner C [--schematic] --out $RUNS/layout/fe/{x,s}_C -j 1`,
+netlist that every bench of the lane simulates) and on the schematic (`--schematic`), present sizes;
+runs `signoff sim signoff/grs_rx_fe.toml fe --corner C [--schematic] --out $RUNS/fe/w13_fe_{x,s}_C -j 1`,
 and for the front end's own offset the same with `--samples 10` (seeds 1..10) into
-$RUNS/layout/fe/{x,s}mm_C. The line is idle (open at DC), so the gains are the line-open ones. In
-brackets, the previous drawing's extraction ($RUNS/fex/x_C and xmm_C of that drawing, the table that
-stood here).
+$RUNS/fe/w13_fe_{x,s}mm_C. The line is idle (open at DC), so the gains are the line-open ones. In
+brackets, the extraction of the drawing before (4 um fingers, L 4 load units, 1.10 mA;
+$RUNS/layout/fe/x_C and xmm_C, the table that stood here).
 
 | figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|
-| gain at 1 MHz, (OUTP-OUTN)/V(LINE) | 4.90 | 5.00 (5.00) | 4.49 | 4.55 (4.55) | 4.94 | 5.07 (5.07) |
-| gain at 1 GHz | 4.67 | 4.66 (4.70) | 4.21 | 4.14 (4.19) | 4.76 | 4.80 (4.83) |
-| -3 dB bandwidth | 3.34 GHz | 2.71 GHz (2.92) | 2.78 GHz | 2.26 GHz (2.45) | 3.96 GHz | 3.21 GHz (3.45) |
-| output common mode, DC | 1.213 V | 1.211 V (1.211) | 1.161 V | 1.165 V (1.165) | 1.257 V | 1.250 V (1.250) |
-| supply current | 1.099 mA | 1.102 mA (1.102) | 0.873 mA | 0.868 mA (0.868) | 1.386 mA | 1.401 mA (1.401) |
-| pad impedance at 1 MHz | 50.2 ohm | 50.0 ohm (50.0) | 60.1 ohm | 60.0 ohm (60.0) | 42.7 ohm | 42.5 ohm (42.5) |
-| return loss, worst 1 MHz..1 GHz (row fe_return_loss, at least 15 dB) | 27.92 dB | 27.01 dB (26.88) | 19.72 dB | 19.56 dB (19.53) | 21.53 dB | 21.17 dB (21.14) |
-| front end's input-referred offset, 10 mismatch seeds | -4.17..+0.64 mV | -3.46..+3.08 mV (-6.46..+3.72) | -4.30..+0.67 mV | -3.65..+3.26 mV (-6.51..+3.74) | -4.36..+0.58 mV | -3.39..+3.19 mV (-6.76..+3.94) |
-| its sigma (10 seeds) | 1.77 mV | 2.39 mV (3.35) | 1.80 mV | 2.49 mV (3.40) | 1.82 mV | 2.39 mV (3.48) |
+| gain at 1 MHz, (OUTP-OUTN)/V(LINE) | 4.89 | 4.99 (5.00) | 4.48 | 4.54 (4.55) | 4.94 | 5.08 (5.07) |
+| gain at 1 GHz | 4.58 | 4.54 (4.66) | 4.11 | 4.00 (4.14) | 4.71 | 4.73 (4.80) |
+| -3 dB bandwidth | 2.78 GHz | 2.26 GHz (2.71) | 2.31 GHz | 1.89 GHz (2.26) | 3.30 GHz | 2.68 GHz (3.21) |
+| output common mode, DC | 1.213 V | 1.211 V (1.211) | 1.162 V | 1.167 V (1.165) | 1.258 V | 1.249 V (1.250) |
+| supply current | 0.892 mA | 0.895 mA (1.102) | 0.706 mA | 0.701 mA (0.868) | 1.126 mA | 1.141 mA (1.401) |
+| pad impedance at 1 MHz | 52.2 ohm | 52.1 ohm (50.0) | 62.4 ohm | 62.3 ohm (60.0) | 44.4 ohm | 44.2 ohm (42.5) |
+| return loss, worst 1 MHz..1 GHz (row fe_return_loss, at least 15 dB) | 26.72 dB | 26.08 dB (27.01) | 18.46 dB | 18.33 dB (19.56) | 23.38 dB | 22.92 dB (21.17) |
+| front end's input-referred offset, 10 mismatch seeds | -4.83..+0.90 mV | -1.31..+3.96 mV (-3.46..+3.08) | -5.01..+0.94 mV | -1.37..+4.19 mV (-3.65..+3.26) | -4.76..+0.84 mV | -1.27..+3.83 mV (-3.39..+3.19) |
+| its sigma (10 seeds) | 1.84 mV | 1.89 mV (2.39) | 1.88 mV | 1.97 mV (2.49) | 1.86 mV | 1.88 mV (2.39) |
 
-The schematic's columns are those of the split loads (RL1A..RL2D); with one unit each the schematic
-gave 3.41 / 2.86 / 4.03 GHz and offset sigmas of 2.07 / 2.12 / 2.13 mV (the previous table). The
+The pole falls by 17 % at every corner, as the load resistor rises by 16/13 (23 %) and the pair's and
+loads' own capacitance falls a little; the return loss at ss falls by 1.2 dB, as M1's input resistance
+(about 1/(gm + gmbs)) rises with the narrower pair and lifts the pad from 60.0 to 62.3 ohm. The gains
+are those of before within 0.3 % at 1 MHz (2 to 3 % lower at 1 GHz, the lower pole). The offsets'
+spread is the drawing before's or smaller (10 seeds tell no difference: the same kit draw on other
+devices).
+
+The schematic of the drawing before (split loads RL1A..RL2D, 4 um fingers) gave 3.34 / 2.78 / 3.96 GHz
+and offset sigmas of 1.77 / 1.80 / 1.82 mV; with one unit each the schematic
+gave 3.41 / 2.86 / 4.03 GHz and offset sigmas of 2.07 / 2.12 / 2.13 mV. The
 bench fe's mismatch samples of the two schematics differ in more than the loads: the kit draws each
 device's mismatch in turn, and the two netlists hold different devices, so seed k is another sample.
 
@@ -319,11 +367,14 @@ the previous drawing's and schematic's in a copy of the checkout before this cha
 
 | front end | before trim: worst / rms | after trim: worst / rms (row offset_trimmed, at most 8 mV) | codes even / odd | range flags | run |
 |---|---|---|---|---|---|
-| previous drawing, extracted, tt | 7.86 / 3.20 mV | 0.73 / 0.39 mV | -13..+5 / -9..+6 | 0 | $RUNS/layout/offset_old_tt |
-| this drawing, extracted, tt | 6.36 / 3.13 mV | 0.62 / 0.33 mV | -10..+5 / -9..+9 | 0 | $RUNS/layout/offset_new_tt |
-| this drawing, extracted, ss | 6.61 / 3.36 mV | 0.81 / 0.35 mV | -10..+6 / -9..+10 | 0 | $RUNS/layout/offset_new_ss |
-| this drawing, extracted, ff | 6.38 / 3.23 mV | 0.66 / 0.37 mV | -8..+5 / -8..+9 | 0 | $RUNS/layout/offset_new_ff |
-| this schematic (split loads), tt | 5.77 / 2.84 mV | 0.58 / 0.35 mV | -7..+2 / -9..+4 | 0 | $RUNS/layout/offset_new_tt_sch |
+| **present sizes (W 13, L 5.21 loads), extracted, tt** | 5.03 / 2.35 mV | 0.68 / 0.37 mV | -3..+8 / -4..+7 | 0 | $RUNS/fe/offset_tt |
+| **present sizes, extracted, ss** | 4.95 / 2.37 mV | 1.05 / 0.48 mV | -3..+10 / -5..+8 | 0 | $RUNS/fe/offset_ss |
+| **present sizes, extracted, ff** | 5.11 / 2.37 mV | 0.75 / 0.48 mV | -3..+8 / -3..+6 | 0 | $RUNS/fe/offset_ff |
+| the drawing before the shield, extracted, tt | 7.86 / 3.20 mV | 0.73 / 0.39 mV | -13..+5 / -9..+6 | 0 | $RUNS/layout/offset_old_tt |
+| 4 um fingers, L 4 loads (the drawing before), extracted, tt | 6.36 / 3.13 mV | 0.62 / 0.33 mV | -10..+5 / -9..+9 | 0 | $RUNS/layout/offset_new_tt |
+| the drawing before, extracted, ss | 6.61 / 3.36 mV | 0.81 / 0.35 mV | -10..+6 / -9..+10 | 0 | $RUNS/layout/offset_new_ss |
+| the drawing before, extracted, ff | 6.38 / 3.23 mV | 0.66 / 0.37 mV | -8..+5 / -8..+9 | 0 | $RUNS/layout/offset_new_ff |
+| the schematic before (split loads), tt | 5.77 / 2.84 mV | 0.58 / 0.35 mV | -7..+2 / -9..+4 | 0 | $RUNS/layout/offset_new_tt_sch |
 | previous schematic, tt | 5.39 / 2.49 mV | 0.58 / 0.31 mV | -8..+3 / -8..+4 | 0 | $RUNS/layout/offset_old_tt_sch (the same worst, rms and codes as benches/offset.md's $RUNS/hoff/offset_tt) |
 
 The untrimmed spread is the same within what 10 samples tell (rms 3.13 against 3.20 mV on the
@@ -355,20 +406,57 @@ start-up file; they hold for this drawing, whose devices are drawn as before):
   The slicers' trim (row offset_trimmed) takes either: its range is about +-55 mV at the slicer's
   input (fit_slc_trim_v at index -15 and +15).
 
+## In the lane and the blocks bench (present sizes)
+
+`signoff sim signoff/jiroa.toml blocks|lane --corner C --out $RUNS/fe/{blocks,lane}_C -j 2` on this
+checkout (schematics with this extracted front end; every row of each bench met at each corner, but
+the blocks bench's trim_range, trim_step and timing_margin_perturbed, not built yet: signoff/pending);
+before: the CI run of the previous sources (docs/datasheet.md), at ss also a blocks run of a copy of
+those sources ($RUNS/fe/base_blocks_ss).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| lane energy_pj_per_bit (row energy) | 6.808 (7.007) | 5.804 (5.956) | 7.377 (7.639) |
+| of which energy_front_end_pj | 0.828 (1.02) | 0.614 (0.76) | 1.097 (1.34) |
+| lane sampling_margin_ui (at least 0.3) | 0.334 (0.340) | 0.344 (0.346) | 0.440 (0.440) |
+| even early / late, odd early / late margin | 167 / 305, 172 / 300 ps | 172 / 287, 179 / 281 ps | 220 / 262, 224 / 257 ps |
+| lane eye at the pad, height / width | 202.0 mV / 0.961 UI (201.0 / 0.964) | 154.2 / 0.945 (154.2 / 0.948) | 227.5 / 0.976 (224.8 / 0.978) |
+| front-end output eye, height / width | 823 mV / 0.951 UI (852.8 / 0.957) | 558.8 / 0.929 (585.3 / 0.937) | 957.8 / 0.969 (977.4 / 0.974) |
+| model_sampling_margin (at most 20 %) | 11.98 % (10.00) | 12.21 % (11.56) | 6.82 % (7.27) |
+| blocks clk_data_fe_delay_diff_ps (within 5 ps) | -4.28 (-3.2) | -4.65 (-3.8; -3.77 in base_blocks_ss) | -2.39 (-1.8) |
+| blocks timing_margin (model, stretch row, at least 0.3 UI) | 0.382 (0.389) | 0.379 (0.374) | 0.394 (0.395) |
+| blocks return_loss | 26.08 dB (27.0) | 18.33 dB (19.6) | 22.92 dB (21.2) |
+| fit_fe_gain / fit_fe_pole_hz | 5.12 / 2.31 GHz | 4.68 / 1.93 GHz (4.71 / 2.31) | 5.19 / 2.73 GHz |
+| dly_dead_codes | none | none (none) | none |
+
+The clock/data delay match is the tightest figure: 0.35 ps from its limit at ss. The lane's CPU per
+simulated bit: 2.41 / 2.23 / 1.71 s at tt / ss / ff (other runs beside it).
+
 ## For the other blocks
 
 - Slicer input: common mode 1.16..1.26 V (DC), swing about +0.35 / -0.6 V differential for +-100 mV at the
   pad; OUTN carries only the GRET path and the slicers' kickback. The swing is larger for LINE
   negative (the square law): in the PRBS bench the mean common mode fell about 55 mV below the DC
   value, of which about 40 mV comes from that bench's 50 ohm DC path (an estimate from the offset table).
-- Each front end sinks its GRET-side bias current, about 0.49 mA, into GRET: the lane's four front ends
-  (bit, clock, two aggressors) put about 2 mA into the return, and any DC resistance of GRET against VSS
+- Each front end sinks its GRET-side bias current, about 0.40 mA at tt (0.49 mA at the previous
+  sizes), into GRET: the lane's four front ends (bit, clock, two aggressors) put about 1.6 mA into the
+  return, and any DC resistance of GRET against VSS
   becomes an offset (GRET gain about 3.9).
-- LINE sits about 31 mV above ground with the line open at DC (less with a low-resistance transmitter);
-  the transmitter sees this bias and the 0.49 mA.
+- LINE sits about 25 mV above ground at tt with the line open at DC (23 / 27 mV at ss / ff; 31 mV at the
+  previous sizes; less with a low-resistance transmitter); the transmitter sees this bias and the 0.40 mA.
+- The output pole is lower than at the previous sizes (2.26 / 1.89 / 2.68 GHz extracted at tt / ss /
+  ff, against 2.71 / 2.26 / 3.21): the front end's delay from pad to output is some 10 ps longer at
+  ss (data_fe.cir of the blocks bench: 80 / 70 ps rising / falling against 68 / 60 ps, schematic with
+  8 fF per output for the wiring, $RUNS/fe/h), alike in the data and the clock front end.
 - The offset calibration should see the transmitter's mission DC output resistance (see the table above).
 
 ## Not run
+
+- At the present sizes (W 13, L 5.21 load units): the design decks of section Measured (DC, AC, PRBS,
+  clock, offset against the line's DC path) were not rerun; bench fe (10 seeds at each corner), the
+  blocks bench, the offset bench and the lane were, at tt, ss and ff (the figures above); the
+  blocks bench with the fault rxfe-term-mult at tt and ss only (docs/notes/fault-rxfe-term-mult.md);
+  `signoff run signoff/jiroa.toml` (its faults check among the rest) was not run.
 
 - The tables before section Layout are from the schematic with estimated wire loads (the block's
   first design runs); section "Extracted against schematic" gives the extraction's figures beside the

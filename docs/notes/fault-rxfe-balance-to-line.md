@@ -85,3 +85,14 @@ towards RT alone, 63 ohm at tt and inside the band, as the gate-on-VDD row shows
 to ground at LINE, or more than the picofarad of CB there, moves the fe row at every corner; of the
 slips above, only RM's wrong top end does it, and it is a wiring slip in the balance resistor, not the
 termination's unit count of rxfe-term-mult (docs/notes/fault-rxfe-term-mult.md).
+
+**At the present sizes** (cells/grs_rx_fe.md, Current: M1, M2 W 13, L 5.21 load units, 0.89 mA). The
+patch was rebuilt on the new sources (the same two lines). Applied to a copy of this checkout
+($RUNS/fe/fc_bal, `make netlists layout`): `signoff run signoff/grs_rx_fe.toml --only drc,lvs` passes
+there, and bench fe on its extraction ($RUNS/fe/fc_bal_fe_C) gives a pad impedance at 1 MHz of 28.5 /
+33.8 / 24.2 ohm and fe_return_loss 11.21 / 14.18 / 9.18 dB at tt / ss / ff (clean: 52.1 / 62.3 / 44.2
+ohm, 26.08 / 18.33 / 22.92 dB, $RUNS/fe/w13_fe_x_C). The fault is caught at every corner, at ss by
+0.8 dB (1.3 dB before): M1's input resistance, about 275 ohm now against 240, stands beside the same
+half termination. `signoff run signoff/grs_rx_fe.toml -j 2` on this checkout ($RUNS/fe/signoff_grs_rx_fe_report,
+a copy of build/signoff/grs_rx_fe): faults layout-line-bus-short and rxfe-balance-to-line caught
+(9.176 dB at ff, three values 9.176..14.179 dB), SIGNOFF PASS.

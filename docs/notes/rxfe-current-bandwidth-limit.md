@@ -1,8 +1,5 @@
 # rxfe: how far the front end's current can fall, and what stops it
 
-(These sizes are not in these sources: the front end at 0.89 mA left the circuit fault that must move a
-row of the model uncaught, and was taken out: docs/notes/fault-rxfe-term-mult.md, last section.)
-
 **Why.** The front end took 1.02 pJ/b of the lane's 7.01 at tt (about 1.1 mA); the goal was about
 0.65 mA with every row met. This note says what each way of cutting the current costs, measured, and
 why the drawing stops at 0.89 mA (cells/grs_rx_fe.md).

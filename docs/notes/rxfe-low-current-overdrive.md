@@ -1,8 +1,5 @@
 # rxfe: a lower current bought with a lower overdrive bent the clock's duty and killed a delay code
 
-(Neither this attempt nor the front end at 0.89 mA that followed it is in these sources: the latter left the circuit fault that must move a
-row of the model uncaught, and was taken out: docs/notes/fault-rxfe-term-mult.md, last section.)
-
 **Tried.** The front end's supply current cut from 1.10 to 0.60 mA at tt by keeping the load resistor
 (one unit, W 1.41 L 4, 1.18 kohm) and so the output pole, and lowering the pair's overdrive: M1 and M2
 W 32 (four 8 um fingers, L 0.25), M3 one 8 um finger, the replica's RB fourteen units instead of six.
