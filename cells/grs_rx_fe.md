@@ -82,7 +82,7 @@ wrappers ignore mult in ngspice).
 below (dc.tpl, op_ac.tpl, mk_tran.py, clk.tpl) were not rerun at the present sizes. The present
 sizes keep the drop, the overdrive and the common mode, so the DC and swing figures should hold; the
 current is 13/16 of these and the pole lower (section Bench fe and the extracted tables below, which
-are redone, and the lane: docs/datasheet.md).
+are redone, and the lane: section In the lane).
 
 Models: the combined sky130 library's files in the order of its `.lib` sections; ss with res and
 cap high, ff with res and cap low (what sign-off applies); tt 1.8 V 25 C, ss 1.71 V 110 C,
@@ -367,9 +367,12 @@ the previous drawing's and schematic's in a copy of the checkout before this cha
 
 | front end | before trim: worst / rms | after trim: worst / rms (row offset_trimmed, at most 8 mV) | codes even / odd | range flags | run |
 |---|---|---|---|---|---|
-| **present sizes (W 13, L 5.21 loads), extracted, tt** | 5.03 / 2.35 mV | 0.68 / 0.37 mV | -3..+8 / -4..+7 | 0 | $RUNS/fe/offset_tt |
-| **present sizes, extracted, ss** | 4.95 / 2.37 mV | 1.05 / 0.48 mV | -3..+10 / -5..+8 | 0 | $RUNS/fe/offset_ss |
-| **present sizes, extracted, ff** | 5.11 / 2.37 mV | 0.75 / 0.48 mV | -3..+8 / -3..+6 | 0 | $RUNS/fe/offset_ff |
+| **present sizes (W 13, L 5.21 loads), extracted, tt** | 3.69 / 1.84 mV | 0.67 / 0.37 mV | -1..+6 / -1..+6 | 0 | $RUNS/offset_tt |
+| **present sizes, extracted, ss** | 3.78 / 1.87 mV | 0.56 / 0.39 mV | -2..+6 / -2..+7 | 0 | $RUNS/offset_ss |
+| **present sizes, extracted, ff** | 3.85 / 1.85 mV | 0.75 / 0.42 mV | -1..+5 / -1..+5 | 0 | $RUNS/offset_ff |
+| 4 um fingers, L 4 loads (1.10 mA), extracted, tt, the CI run of the sources before these | 2.92 / 1.85 mV | 0.85 / 0.45 mV | -2..+4 / -1..+6 | 0 | that run's offset/tt_sample_k |
+| the same, ss | 2.87 / 1.86 mV | 1.01 / 0.41 mV | -1..+4 / -2..+6 | 0 | offset/ss_sample_k |
+| the same, ff | 2.98 / 1.88 mV | 0.72 / 0.42 mV | -1..+4 / -1..+4 | 0 | offset/ff_sample_k |
 | the drawing before the shield, extracted, tt | 7.86 / 3.20 mV | 0.73 / 0.39 mV | -13..+5 / -9..+6 | 0 | $RUNS/layout/offset_old_tt |
 | 4 um fingers, L 4 loads (the drawing before), extracted, tt | 6.36 / 3.13 mV | 0.62 / 0.33 mV | -10..+5 / -9..+9 | 0 | $RUNS/layout/offset_new_tt |
 | the drawing before, extracted, ss | 6.61 / 3.36 mV | 0.81 / 0.35 mV | -10..+6 / -9..+10 | 0 | $RUNS/layout/offset_new_ss |
@@ -377,7 +380,13 @@ the previous drawing's and schematic's in a copy of the checkout before this cha
 | the schematic before (split loads), tt | 5.77 / 2.84 mV | 0.58 / 0.35 mV | -7..+2 / -9..+4 | 0 | $RUNS/layout/offset_new_tt_sch |
 | previous schematic, tt | 5.39 / 2.49 mV | 0.58 / 0.31 mV | -8..+3 / -8..+4 | 0 | $RUNS/layout/offset_old_tt_sch (the same worst, rms and codes as benches/offset.md's $RUNS/hoff/offset_tt) |
 
-The untrimmed spread is the same within what 10 samples tell (rms 3.13 against 3.20 mV on the
+The first six rows are of these sources and of the sources just before them (the same but for the
+front end); the rows below them are of earlier sources (other slicer, delay cell and bench versions),
+kept for the comparisons they were made for. At the present sizes the untrimmed rms is that of the
+1.10 mA drawing on the same sources (1.84 / 1.87 / 1.85 against 1.85 / 1.86 / 1.88 mV), the worst
+sample 0.8 to 0.9 mV further out at each corner (10 samples, the same seeds but other devices, so
+another draw), and after the trim every slicer is within 0.75 mV (row offset_trimmed, at most 8 mV).
+For the older rows: the untrimmed spread is the same within what 10 samples tell (rms 3.13 against 3.20 mV on the
 extraction, 2.84 against 2.49 mV on the schematics; in each pair seed k draws another sample, since
 the netlists hold other devices): the slicers' own offset (about 1.9 mV rms at the pad, benches/offset.md) and the pair's dominate it, and
 the loads' share was small; the front end alone (bench fe above) shows the loads' part better, its
@@ -393,9 +402,9 @@ start-up file; they hold for this drawing, whose devices are drawn as before):
   OUTP and 6.8 fF on OUTN, of which 2.4 fF to LINE or SG and 0.85 fF between the outputs (counted
   twice in the difference), against about 38 fF that the outputs carry besides (the slicers' 28.4 fF,
   fe_wired's 4 fF, the drains and the loads). In the previous drawing, with every capacitor on OUTP and
-  OUTN removed, the extraction gave the schematic's 3.41 GHz again. At ss it is 2.26 GHz, 2.3 times
-  the 1 GHz Nyquist frequency (2.45 GHz before); the lane's figures at ss are the test (not rerun
-  here). The split loads cost 0.07 GHz on the schematic (3.34 against 3.41 GHz at tt: the kit's
+  OUTN removed, the extraction gave the schematic's 3.41 GHz again. At ss it was 2.26 GHz, 2.3 times
+  the 1 GHz Nyquist frequency (2.45 GHz before), and is 1.89 GHz with the present sizes (1.9 times);
+  the lane at ss meets its rows with the present sizes (section In the lane, $RUNS/lane_ss). The split loads cost 0.07 GHz on the schematic (3.34 against 3.41 GHz at tt: the kit's
   model of four units in place of one).
 - **Return loss** (-0.9 dB at tt): the pad's 33 fF of wiring (39 fF before).
 - **Offset spread**: the extracted netlist draws every finger and resistor unit on its own, the
@@ -408,29 +417,36 @@ start-up file; they hold for this drawing, whose devices are drawn as before):
 
 ## In the lane and the blocks bench (present sizes)
 
-`signoff sim signoff/jiroa.toml blocks|lane --corner C --out $RUNS/fe/{blocks,lane}_C -j 2` on this
-checkout (schematics with this extracted front end; every row of each bench met at each corner, but
-the blocks bench's trim_range, trim_step and timing_margin_perturbed, not built yet: signoff/pending);
-before: the CI run of the previous sources (docs/datasheet.md), at ss also a blocks run of a copy of
-those sources ($RUNS/fe/base_blocks_ss).
+`signoff sim signoff/jiroa.toml blocks|lane --corner C --out $RUNS/{blocks,lane}_C -j 1` on these
+sources (schematics with this extracted front end). In brackets the same figure in the CI run of the
+sources before them, identical but for the front end at its previous sizes (1.10 mA; the per-corner
+command.log files of that run). Every row of both benches is met at each corner, but those of
+signoff/pending: trim_range and trim_step (not built yet) and timing_margin_perturbed, whose figure at
+ss fell from 0.232 to 0.223 UI with these sizes (docs/notes/rxfe-089-perturbed-margin-ss.md).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| lane energy_pj_per_bit (row energy) | 6.808 (7.007) | 5.804 (5.956) | 7.377 (7.639) |
-| of which energy_front_end_pj | 0.828 (1.02) | 0.614 (0.76) | 1.097 (1.34) |
-| lane sampling_margin_ui (at least 0.3) | 0.334 (0.340) | 0.344 (0.346) | 0.440 (0.440) |
-| even early / late, odd early / late margin | 167 / 305, 172 / 300 ps | 172 / 287, 179 / 281 ps | 220 / 262, 224 / 257 ps |
-| lane eye at the pad, height / width | 202.0 mV / 0.961 UI (201.0 / 0.964) | 154.2 / 0.945 (154.2 / 0.948) | 227.5 / 0.976 (224.8 / 0.978) |
-| front-end output eye, height / width | 823 mV / 0.951 UI (852.8 / 0.957) | 558.8 / 0.929 (585.3 / 0.937) | 957.8 / 0.969 (977.4 / 0.974) |
-| model_sampling_margin (at most 20 %) | 11.98 % (10.00) | 12.21 % (11.56) | 6.82 % (7.27) |
-| blocks clk_data_fe_delay_diff_ps (within 5 ps) | -4.28 (-3.2) | -4.65 (-3.8; -3.77 in base_blocks_ss) | -2.39 (-1.8) |
-| blocks timing_margin (model, stretch row, at least 0.3 UI) | 0.382 (0.389) | 0.379 (0.374) | 0.394 (0.395) |
-| blocks return_loss | 26.08 dB (27.0) | 18.33 dB (19.6) | 22.92 dB (21.2) |
-| fit_fe_gain / fit_fe_pole_hz | 5.12 / 2.31 GHz | 4.68 / 1.93 GHz (4.71 / 2.31) | 5.19 / 2.73 GHz |
-| dly_dead_codes | none | none (none) | none |
+| lane energy_pj_per_bit (row energy, at most 20) | 5.689 (5.889) | 4.564 (4.716) | 6.444 (6.705) |
+| of which energy_front_end_pj | 0.828 (1.018) | 0.614 (0.760) | 1.096 (1.344) |
+| of which energy_clock_path_pj (the receiver clock path / 16, its front end among it) | 0.162 (0.174) | 0.135 (0.144) | 0.197 (0.213) |
+| lane sampling_margin_ui (at least 0.3) | 0.394 (0.400) | 0.332 (0.338) | 0.440 (0.440) |
+| even early / late, odd early / late margin | 197 / 276, 201 / 271 ps (200 / 276, 205 / 269) | 166 / 292, 170 / 290 ps (169 / 293, 175 / 290) | 220 / 262, 224 / 258 ps (220 / 262, 225 / 257) |
+| lane eye at the pad, height / width | 202.1 mV / 0.961 UI (201.2 / 0.964) | 154.2 / 0.945 (154.2 / 0.948) | 227.6 / 0.976 (224.9 / 0.978) |
+| front-end output eye, height / width | 844.1 mV / 0.952 UI (872.0 / 0.957) | 558.4 / 0.929 (586.6 / 0.937) | 958.7 / 0.971 (977.9 / 0.975) |
+| model_sampling_margin (at most 20 %) | 1.99 % (1.95) | 3.01 % (2.37) | 2.23 % (2.73) |
+| blocks clk_data_fe_delay_diff_ps (the design's aim: within 5 ps) | -4.31 (-3.24) | -4.64 (-3.76) | -2.39 (-1.76) |
+| blocks pad to CK less pad to CKB (char_clk_ckd/ckdb_delay_pad_s) | 6 ps (4) | 9 ps (6) | 2 ps (1) |
+| blocks timing_margin (model, stretch row, at least 0.3 UI) | 0.396 (0.394) | 0.339 (0.359) | 0.419 (0.423) |
+| blocks timing_margin_perturbed (pending, at least 0.3 UI) | 0.3095 (0.3077) | 0.2231 (0.2316) | 0.3481 (0.358) |
+| blocks return_loss (row return_loss, at least 15 dB) | 26.08 dB (27.01) | 18.33 dB (19.56) | 22.92 dB (21.17) |
+| fit_fe_gain / fit_fe_pole_hz | 5.12 / 2.31 GHz (5.15 / 2.77) | 4.68 / 1.93 GHz (4.71 / 2.31) | 5.19 / 2.73 GHz (5.18 / 3.27) |
+| char_dly_dead_codes | none (none) | none (none) | none (none) |
 
-The clock/data delay match is the tightest figure: 0.35 ps from its limit at ss. The lane's CPU per
-simulated bit: 2.41 / 2.23 / 1.71 s at tt / ss / ff (other runs beside it).
+The clock/data delay match is the tightest of the front end's own figures: 0.36 ps from its 5 ps at
+ss. The lower pole narrows the front end's output eye (0.009 UI at ss) and with it the model's
+margins at ss: the fit set's by 0.020 UI, the x1.25 set's (pending) by 0.009 UI. The lane's CPU per
+simulated bit: 1.96 / 1.83 / 2.01 s at tt / ss / ff (three lanes and other runs beside); a lane took
+704 / 663 / 718 s of wall time, a blocks run 212 / 189 / 185 s.
 
 ## For the other blocks
 
@@ -453,23 +469,24 @@ simulated bit: 2.41 / 2.23 / 1.71 s at tt / ss / ff (other runs beside it).
 ## Not run
 
 - At the present sizes (W 13, L 5.21 load units): the design decks of section Measured (DC, AC, PRBS,
-  clock, offset against the line's DC path) were not rerun; bench fe (10 seeds at each corner), the
-  blocks bench, the offset bench and the lane were, at tt, ss and ff (the figures above); the
-  blocks bench with the fault rxfe-term-mult at tt and ss only (docs/notes/fault-rxfe-term-mult.md);
-  `signoff run signoff/jiroa.toml` (its faults check among the rest) was not run.
-
+  clock, offset against the line's DC path) were not rerun. Rerun on these sources, at tt, ss and ff:
+  `signoff run signoff/grs_rx_fe.toml` (DRC, LVS, bench fe, both faults: SIGNOFF PASS,
+  $RUNS/grs_rx_fe_signoff, a copy of build/signoff/grs_rx_fe), bench fe on the extraction (10 seeds)
+  and on the schematic (with and without 10 seeds: $RUNS/fe_xmm_C, $RUNS/fe_s_C, $RUNS/fe_smm_C), the
+  blocks bench, the lane and the offset bench (10 samples) of signoff/jiroa.toml (section In the lane,
+  the offset table). The blocks bench with the fault rxfe-term-mult was not run here
+  (docs/notes/fault-rxfe-term-mult.md has its runs); `signoff run signoff/jiroa.toml` (its faults check
+  among the rest) was not run.
 - The tables before section Layout are from the schematic with estimated wire loads (the block's
   first design runs); section "Extracted against schematic" gives the extraction's figures beside the
-  schematic's on one bench. The PRBS, clock and offset tables were not rerun on the extraction (the
-  lane, which carries the block, was, on the previous drawing).
-- This drawing (split loads, shield) was not run in the lane nor in the blocks bench of
-  signoff/jiroa.toml, except the blocks bench at ss with the planted fault rxfe-term-mult
-  (docs/notes/fault-rxfe-term-mult.md); its output bandwidth is 7 to 8 % below the previous
-  drawing's, which the lane's figures at ss would show.
-- No run with the real channel and transmitter (the lane); the transmitter's DC output resistance,
-  which sets the residual offset, was estimated, not simulated.
+  schematic's on one bench. The PRBS, clock and offset-against-source tables were not rerun on the
+  extraction; the lane, which carries the extracted block with the real channel and transmitter, was.
+- The transmitter's DC output resistance, which sets the residual offset, was estimated, not
+  simulated apart (the offset bench holds the idle transmitter at the line's far end).
 - In the first design runs, mismatch only at tt, front end alone, 10 seeds (section Layout has bench fe's
-  10 seeds at every corner and the offset bench's at tt and ss).
+  10 seeds at every corner and the offset bench's 10 samples at tt, ss and ff).
 - No supply-noise (PSRR) or GRET-noise transient; no supply or temperature sweep beyond the three corners.
-- The forwarded-clock case was run into 20 fF per output, not into clk_amp (not built yet).
-- The slicer loads are a snapshot of cells/sa_slicer.sch taken while its sizes were still changing.
+- The forwarded-clock case of section Measured was run into 20 fF per output, not into clk_amp; the
+  blocks bench's clock-path deck and the lane run the clock front end into clk_amp.
+- The slicer loads of section Measured are a snapshot of cells/sa_slicer.sch taken while its sizes were
+  still changing; bench fe and the lane use the slicer of these sources.
