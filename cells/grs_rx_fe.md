@@ -142,7 +142,8 @@ current into the pad gives Z = V(LINE); the return loss against 50 ohm is the wo
 (meas.return_loss_db, as in the blocks bench's return_loss). signoff supplies grs_rx_fe: the extracted
 netlist of the layout, or the schematic with `--schematic`, as here. Runs (schematic, present sizes):
 `signoff sim signoff/grs_rx_fe.toml fe --corner C --schematic --out $RUNS/fe/w13_fe_s_C -j 1` in
-$RUNS/fe/w13_fe_s_tt, _ss, _ff, and `--corner tt --schematic --samples 10` in $RUNS/fe/w13_fe_smm_tt.
+$RUNS/fe/w13_fe_s_tt, _ss, _ff, and `--corner tt --schematic --samples 10` in $RUNS/fe/w13_fe_smm_tt. Rerun on these sources, with every figure below
+the same to the digits shown: $RUNS/fe_s_C, and with 10 samples at each corner $RUNS/fe_smm_C.
 In brackets the previous sizes' figures (the same bench on the previous schematic, with RL1 and RL2 as
 one unit each, $RUNS/fe/tt, ss, ff and tt_mm).
 
@@ -275,7 +276,8 @@ wiring than before: each string's VDD end stands beside its output end (OUTP and
 1.3 fF), and the OUTP strap reaches out to RL1's outer units.
 
 **Checks of this drawing** (`signoff run signoff/grs_rx_fe.toml -j 2`, report copied to
-$RUNS/fe/signoff_grs_rx_fe_report): SIGNOFF PASS; DRC: no violation in the kit's KLayout deck nor in
+$RUNS/fe/signoff_grs_rx_fe_report, and again on these sources, $RUNS/grs_rx_fe_signoff, with the
+same figures): SIGNOFF PASS; DRC: no violation in the kit's KLayout deck nor in
 Magic's full rules (`drc style drc(full)`, 0 errors); LVS: 23 devices and 6 ports match, port order as
 configured; pex: 167.6 fF of wiring capacitance, no wire resistance; fe_return_loss 26.08 / 18.33 /
 22.92 dB at tt / ss / ff (at least 15); faults layout-line-bus-short (caught by LVS: seven
@@ -327,7 +329,8 @@ signoff/grs_rx_fe.toml's bench fe (section Bench fe) on the extracted netlist (c
 netlist that every bench of the lane simulates) and on the schematic (`--schematic`), present sizes;
 runs `signoff sim signoff/grs_rx_fe.toml fe --corner C [--schematic] --out $RUNS/fe/w13_fe_{x,s}_C -j 1`,
 and for the front end's own offset the same with `--samples 10` (seeds 1..10) into
-$RUNS/fe/w13_fe_{x,s}mm_C. The line is idle (open at DC), so the gains are the line-open ones. In
+$RUNS/fe/w13_fe_{x,s}mm_C. Rerun on these sources, every figure of the table the same to the digits shown:
+$RUNS/fe_xmm_C (extracted, nominal and 10 seeds), $RUNS/fe_s_C and $RUNS/fe_smm_C (schematic). The line is idle (open at DC), so the gains are the line-open ones. In
 brackets, the extraction of the drawing before (4 um fingers, L 4 load units, 1.10 mA;
 $RUNS/layout/fe/x_C and xmm_C, the table that stood here).
 

@@ -96,3 +96,7 @@ ohm, 26.08 / 18.33 / 22.92 dB, $RUNS/fe/w13_fe_x_C). The fault is caught at ever
 half termination. `signoff run signoff/grs_rx_fe.toml -j 2` on this checkout ($RUNS/fe/signoff_grs_rx_fe_report,
 a copy of build/signoff/grs_rx_fe): faults layout-line-bus-short and rxfe-balance-to-line caught
 (9.176 dB at ff, three values 9.176..14.179 dB), SIGNOFF PASS.
+Run again on these sources (`signoff run signoff/grs_rx_fe.toml -j 2`, copied to
+$RUNS/grs_rx_fe_signoff): the patch applies cleanly, the fault's bench fe gives 28.5 / 33.8 / 24.2 ohm
+at 1 MHz and 11.206 / 14.179 / 9.176 dB at tt / ss / ff, caught; layout-line-bus-short caught by LVS;
+SIGNOFF PASS.

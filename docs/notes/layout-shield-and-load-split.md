@@ -41,3 +41,9 @@ ss, $RUNS/layout/fe/x_ss, against 2.45 GHz in the previous drawing). The rest of
 previous drawing: four units' heads on each output instead of one, and the OUTP strap widened to
 RL1's outer units. The schematic with the split loads gives 3.34 GHz against 3.41 with one unit each
 (the kit's model of four units, $RUNS/layout/fe/s_tt).
+
+**At the present sizes** (3.25 um fingers, load units of L 5.21, 0.89 mA: cells/grs_rx_fe.md). The
+figures above are of the 4 um, L 4 drawing. The present drawing's extraction (signoff's pex on these
+sources, $RUNS/grs_rx_fe_signoff) holds 167.6 fF of wiring against 169.5 fF; bench fe on it gives
+2.26 / 1.89 / 2.68 GHz at tt / ss / ff ($RUNS/fe_xmm_C), the pole lower with the longer load units
+(cells/grs_rx_fe.md, Extracted against schematic).

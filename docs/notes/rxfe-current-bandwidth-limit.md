@@ -43,9 +43,16 @@ line open, 7 fF on each output.
   device, its rising edge by RL alone) and, faster, as the overdrive falls and the common mode rises.
   The two-phase delay cell's top codes die at ss when its inputs are some 26 ps off
   (docs/notes/clk-dly-duty-memory.md): the 32 um design lost code 31 at 25.8 ps.
-- The drawn 13 um front end in the blocks bench at ss ($RUNS/fe/blocks_ss, extracted): diff -4.65 ps,
-  CK - CKB 8 ps (clk_ckd_delay_s less clk_ckdb_delay_s), no dead code, the model's timing margin
-  0.379 UI (0.374 before), every row met.
+- The drawn 13 um front end in the blocks bench at ss ($RUNS/fe/blocks_ss, extracted, on the sources
+  of then): diff -4.65 ps, CK - CKB 8 ps (clk_ckd_delay_s less clk_ckdb_delay_s), no dead code, the
+  model's timing margin 0.379 UI (0.374 before), every row met.
+- The same drawing on the present sources (deskew, characterisation and delay cell changed since;
+  `signoff sim signoff/jiroa.toml blocks --corner ss --out $RUNS/blocks_ss -j 1`, extracted): diff
+  -4.64 ps (-3.76 with the 1.10 mA sizes in the CI run of the sources before), pad to CK less pad to
+  CKB 9 ps (6; char_clk_ckd_delay_pad_s less char_clk_ckdb_delay_pad_s), no dead code, the model's
+  timing margin 0.339 UI (0.359), every row met but signoff/pending's; the pending row
+  timing_margin_perturbed falls from 0.232 to 0.223 UI at ss with the lower pole
+  (docs/notes/rxfe-089-perturbed-margin-ss.md).
 
 **What would go further (not done).** A lower load on the outputs (the slicers' inputs are most of
 it); a clock/data match that does not scale with RL (a dummy load that matches the data front end's

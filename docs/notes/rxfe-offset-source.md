@@ -18,3 +18,8 @@ resistance, so the slicer offset calibration must run with the transmitter in a 
 the same DC resistance as in mission (pumps running on a balanced pattern, or both pumps off, whichever
 the transmitter's mission DC resistance resembles); a transmitter that clamps the line to ground while
 idle would leave about 30 mV of input-referred offset uncorrected in mission.
+
+**At the present sizes** (0.89 mA, cells/grs_rx_fe.md): M1's bias current is about 0.40 mA and LINE
+sits at about 25 mV with the line open (the blocks bench's fitted lift fit_fe_lift_v: 25.2 / 23.3 /
+27.4 mV at tt / ss / ff, $RUNS/blocks_C); the source-resistance figures above (1 kohm, 50 ohm, LINE at
+0 V) are of the 1.10 mA schematic and were not rerun.
