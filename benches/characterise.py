@@ -28,6 +28,16 @@ Every fit and parser here is a plain function of arrays or text (tested in tests
 each raises FitError when its input is missing, garbled or does not describe what it should (a bracket
 that is not one, a load that gives no positive source resistance, a list with a gap). Nothing is cached:
 the benches share no results, so each bench that needs the parameters runs this again.
+
+A fit whose own check fails on input that is there and reads (a circuit that simulates but that the fit
+describes poorly: levels that have not settled, a bracket wider than its tolerance, a model that lands
+further from the decks than it should) is no failure of the bench: the check is a PoorFit, a FitError
+with a name and a value. Where the fit has a value all the same, characterise() records the check in
+`poor` ({name: PoorFit}) and goes on with that value; the bench prints each as fit_poor_<name> (POOR_NAMES
+lists them). Where it has none (no parameter can be made), the PoorFit is raised: the bench prints it and
+the blocks' own figures, and no figure of the model. A missing waveform, a NaN or a file that does not
+read is still a FitError (or meas.MeasureError) and fails the bench. Called without a `poor` dict, every
+check raises, as before.
 """
 import math
 import re
@@ -47,6 +57,65 @@ import spice  # noqa: E402
 
 class FitError(spice.BenchError):
     """A fit or a parser of the characterisation cannot run on its input."""
+
+
+class PoorFit(FitError):
+    """A fit's own check failed on input that is there and reads: NAME (one of POOR_NAMES; the bench
+    prints it as fit_poor_<name>), VALUE the checked figure in the unit that its name ends in, LIMIT the
+    bound it failed (None where the check is a kind, not a bound)."""
+
+    def __init__(self, name, value, limit, message):
+        if name not in POOR_NAMES:
+            raise ValueError(f"PoorFit: {name!r} is not one of POOR_NAMES")
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise ValueError(f"PoorFit {name}: the value {value!r} is not a finite number")
+        super().__init__(message)
+        self.name, self.value, self.limit = name, float(value), limit
+
+    def __reduce__(self):       # whole across a process (spice.Beside)
+        return (PoorFit, (self.name, self.value, self.limit, str(self)))
+
+
+# Every check that can become a PoorFit: the name, printed by the bench as fit_poor_<name>, and what it is.
+POOR_NAMES = {
+    "drv_load_50ohm_spread_pct": "the driver's level windows into 50 ohm, one polarity's spread, % (limit 1)",
+    "drv_load_100ohm_spread_pct": "the same into 100 ohm",
+    "drv_load_25ohm_spread_pct": "the same into 25 ohm",
+    "drv_rebuilt_spread_pct": "the source rebuilt at the channel's pad, one polarity's windows' spread, % (limit 1)",
+    "drv_rebuilt_50ohm_spread_pct": "the source rebuilt at the 50 ohm copy, the same",
+    "drv_thevenin_ratio": "levels into 100 over those into 50 ohm, outside 1..2: no output resistance (checks only)",
+    "fe_ac_fall_db": "the front end's transfer falls only this far (dB) in the sweep: no -3 dB point (checks only)",
+    "slc_trim_bracket_ratio": "the trim search's widest bracket over its tolerance (limit 1)",
+    "slc_trim_overlap_v": "the trim search's outcomes contradict by this much, V: no trip point (no fit)",
+    "slc_trim_one_sided": "1: an index of the trim search saw one outcome only: no trip point (no fit)",
+    "slc_aperture_bracket_ratio": "the aperture search's widest bracket over its tolerance (limit 1)",
+    "slc_aperture_overlap_s": "the aperture search's outcomes contradict by this much, s: no flip time (no fit)",
+    "slc_aperture_one_sided": "1: a share of the aperture search saw one outcome only (no fit)",
+    "slc_aperture_disorder_s": "the aperture window's 90 % point less its 10 % point where it is not positive (no fit)",
+    "slc_sens_contradict_v": "the sensitivity search: an unresolved amplitude this far above a resolved one, V (no fit)",
+    "slc_sens_none": "1: no amplitude of the sensitivity search resolved (no fit)",
+    "clk_replay_spread_s": "the trunks' crossings between replayed periods, largest move, s (limit 2 ps)",
+    "dly_code0_step_diff_s": "the cell's code 0 at an 8 ps and at a 16 ps step, difference, s (limit 10 ps)",
+    "dly_dead_codes": "dead delay codes, more than the model takes (8; no fit)",
+    "fe_ref_delay_diff_s": "the model's front end against data_fe.cir's on the line's swing, s (limit 30 ps; unmoved)",
+    "fe_ref_moved_off_s": "the moved model's front end against the deck's, s (limit 0.5 ps)",
+    "fe_ref_model_crossing_s": "the model's pad or front end on data_fe.cir's stimulus: no crossing after this time, s "
+                               "(the step fit's delay kept)",
+    "clk_pad_ref_diff_s": "the model's clock pad against the transistors', the larger edge, s (limit 60 ps; unmoved)",
+    "clk_pad_ref_moved_off_s": "the moved model's CKD, CKDB against the decks', s (limit 0.5 ps)",
+    "clk_pad_model_edges": "the model's clock edges on the fit, fewer than 3 (the delays left unmoved)",
+}
+
+
+def poor_check(poor, name, value, limit, message):
+    """A fit's check that failed: raised as a PoorFit without POOR (a dict), else recorded in it (the
+    larger value where the same check fails twice) and returned, so that the fit goes on."""
+    found = PoorFit(name, value, limit, message)
+    if poor is None:
+        raise found
+    if name not in poor or abs(found.value) > abs(poor[name].value):
+        poor[name] = found
+    return found
 
 
 # ---------------------------------------------------------------------------------------------
@@ -238,9 +307,12 @@ def _r_out_of_ratio(g, r_a, r_b):
     """The output resistance R for which a source's level into r_b over its level into r_a is g:
     g = r_b (r_a + R) / (r_a (r_b + R)); g lies between 1 (R = 0) and r_b/r_a (R infinite)."""
     lo, hi = sorted((1.0, r_b / r_a))
+    if not math.isfinite(g):
+        raise FitError(f"the levels into {r_a:g} and {r_b:g} ohm give the ratio {g}, not a number")
     if not lo < g < hi:
-        raise FitError(f"the levels into {r_a:g} and {r_b:g} ohm (ratio {g:.4f}) give no positive finite "
-                       "output resistance: the driver is not a source behind a resistance there")
+        raise PoorFit("drv_thevenin_ratio", g, (lo, hi),
+                      f"the levels into {r_a:g} and {r_b:g} ohm (ratio {g:.4f}) give no positive finite "
+                      "output resistance: the driver is not a source behind a resistance there")
     return r_a * r_b * (1 - g) / (g * r_a - r_b)
 
 
@@ -495,7 +567,8 @@ def pole_check(freq, h, fit, f_max):
     err = float(np.max(np.abs(h[band] - model[band])) / g0 * 100)
     below = np.nonzero(np.abs(h) < g0 / math.sqrt(2))[0]
     if below.size == 0:
-        raise FitError("pole_check: the transfer never falls 3 dB in the sweep")
+        raise PoorFit("fe_ac_fall_db", 20 * math.log10(float(np.min(np.abs(h))) / g0), -3.0,
+                      "pole_check: the transfer never falls 3 dB in the sweep")
     i = int(below[0])
     lf = np.log(freq[i - 1:i + 1])
     lm = np.abs(h[i - 1:i + 1])
@@ -572,31 +645,44 @@ class Bracket(NamedTuple):
     hi: float               # the smallest value with the outcome above it
 
 
-def bracket(trials, tolerance, ones_above=True):
+def bracket(trials, tolerance, ones_above=True, poor=None, search=None):
     """The switch point of a monotonic search: trials are (value, outcome 0/1); with ones_above every
     value that gave 1 must lie above every value that gave 0 (else below, ones_above=False). Returns
     the middle of the narrowest bracket; fails when the outcomes contradict each other, one side was
-    never seen, or the bracket is wider than tolerance."""
+    never seen, or the bracket is wider than tolerance. With SEARCH (slc_trim or slc_aperture) these are
+    its PoorFit checks (SEARCH_overlap_<unit>, SEARCH_one_sided, SEARCH_bracket_ratio); a bracket too wide
+    is then recorded in POOR and its middle returned all the same."""
     if not trials:
         raise FitError("bracket: no trials")
     ones = [v for v, o in trials if o == 1]
     zeros = [v for v, o in trials if o == 0]
     if not ones or not zeros:
-        raise FitError(f"bracket: only outcome {1 if ones else 0} seen in {len(trials)} trials")
+        message = f"bracket: only outcome {1 if ones else 0} seen in {len(trials)} trials"
+        if search is None:
+            raise FitError(message)
+        raise PoorFit(f"{search}_one_sided", 1, None, message)
     if ones_above:
         lo, hi = max(zeros), min(ones)
     else:
         lo, hi = max(ones), min(zeros)
     if not lo < hi:
-        raise FitError(f"bracket: outcomes contradict (switch below {hi:.6g} and above {lo:.6g})")
+        message = f"bracket: outcomes contradict (switch below {hi:.6g} and above {lo:.6g})"
+        if search is None:
+            raise FitError(message)
+        unit = "v" if search == "slc_trim" else "s"
+        raise PoorFit(f"{search}_overlap_{unit}", lo - hi, 0.0, message)
     if hi - lo > tolerance * (1 + 1e-3):
-        raise FitError(f"bracket: {lo:.6g}..{hi:.6g} is wider than {tolerance:.3g}")
+        message = f"bracket: {lo:.6g}..{hi:.6g} is wider than {tolerance:.3g}"
+        if search is None:
+            raise FitError(message)
+        poor_check(poor, f"{search}_bracket_ratio", (hi - lo) / tolerance, 1.0, message)
     return Bracket((lo + hi) / 2, lo, hi)
 
 
-def trim_trips(trials, tol_zero, tol_code):
+def trim_trips(trials, tol_zero, tol_code, poor=None):
     """Trip points of the 31 signed trim indices from `trial trim` lines: {s: trip in V}. Every index
-    -15..+15 must be there, each bracketed (0 below, 1 above) within its tolerance."""
+    -15..+15 must be there, each bracketed (0 below, 1 above) within its tolerance (a bracket that is no
+    bracket or is too wide: bracket's PoorFit checks of slc_trim, recorded in POOR where given)."""
     by_code = {}
     for key, value, outcome, _ in trials:
         if key != round(key):
@@ -606,7 +692,8 @@ def trim_trips(trials, tol_zero, tol_code):
     if codes != list(range(-15, 16)):
         missing = sorted(set(range(-15, 16)) - set(codes))
         raise FitError(f"trim trials: indices {missing} missing, {sorted(set(codes) - set(range(-15, 16)))} unknown")
-    return {s: bracket(by_code[s], tol_zero if s == 0 else tol_code).middle for s in codes}
+    return {s: bracket(by_code[s], tol_zero if s == 0 else tol_code, poor=poor, search="slc_trim").middle
+            for s in codes}
 
 
 class Aperture(NamedTuple):
@@ -616,11 +703,12 @@ class Aperture(NamedTuple):
     t90_s: float
 
 
-def aperture(trials, tolerance):
+def aperture(trials, tolerance, poor=None):
     """Sampling instant and window width from `trial aperture P TS DEC TCLK` lines: for each share P
     (0.1, 0.5, 0.9) the step time TS at which the decision flips (1 for a step before it, 0 after) is
     the window's P-quantile; the instant is the 0.5 one after TCLK, the width 0.9 minus 0.1. TCLK must
-    be the same in every trial (within 1 ps); the 0.9 point must come after the 0.1 point."""
+    be the same in every trial (within 1 ps); the 0.9 point must come after the 0.1 point (brackets and
+    order: PoorFit checks of slc_aperture, a bracket too wide recorded in POOR where given)."""
     by_p = {}
     tclk = []
     for p, ts, dec, tc in trials:
@@ -630,10 +718,12 @@ def aperture(trials, tolerance):
         raise FitError(f"aperture trials: shares {sorted(by_p)}, not 0.1, 0.5, 0.9")
     if max(tclk) - min(tclk) > 1e-12:
         raise FitError("aperture trials: the clock edge moved by more than 1 ps between trials")
-    flips = {p: bracket(v, tolerance, ones_above=False).middle for p, v in by_p.items()}
+    flips = {p: bracket(v, tolerance, ones_above=False, poor=poor, search="slc_aperture").middle
+             for p, v in by_p.items()}
     t_clk = float(np.mean(tclk))
     if not flips[0.1] < flips[0.5] < flips[0.9]:
-        raise FitError(f"aperture: the window's 10/50/90 % points {flips} are not in order")
+        raise PoorFit("slc_aperture_disorder_s", min(flips[0.5] - flips[0.1], flips[0.9] - flips[0.5]), 0.0,
+                      f"aperture: the window's 10/50/90 % points {flips} are not in order")
     return Aperture(flips[0.5] - t_clk, flips[0.9] - flips[0.1], flips[0.1] - t_clk, flips[0.9] - t_clk)
 
 
@@ -660,10 +750,11 @@ def sensitivity(trials, floor):
         ok = [a for a, r in tr if r == 1]
         bad = [a for a, r in tr if r == 0]
         if not ok:
-            raise FitError(f"sensitivity: no amplitude resolved for sign {sign:+d}")
+            raise PoorFit("slc_sens_none", 1, None, f"sensitivity: no amplitude resolved for sign {sign:+d}")
         smallest = min(ok)
         if bad and max(bad) >= smallest:
-            raise FitError(f"sensitivity: sign {sign:+d}: {max(bad):.3g} V unresolved but {smallest:.3g} V resolved")
+            raise PoorFit("slc_sens_contradict_v", max(bad) - smallest, 0.0,
+                          f"sensitivity: sign {sign:+d}: {max(bad):.3g} V unresolved but {smallest:.3g} V resolved")
         per_sign[sign] = smallest
         floor_hit |= smallest <= floor * (1 + 1e-6)
     return Sensitivity(max(per_sign.values()), floor_hit, per_sign)
@@ -747,17 +838,26 @@ DRV_FIT = (6.02e-9, 25.02e-9)             # the drive-shape fit: from the first 
 DRV_SETTLED_PCT = 1.0                     # windows of one polarity must agree within this (settled)
 
 
-def run_means(t, v, what, settled_pct=DRV_SETTLED_PCT):
+def run_means(t, v, what, settled_pct=DRV_SETTLED_PCT, poor=None, check=None):
     """Mean of v over each polarity's level windows (DRV_WINDOWS): (ones, zeros); the windows of one
     polarity must agree within settled_pct (the runs have settled; None: not asked, for a pad whose
-    level still creeps with the lossy line's slow tail, which is printed, not fitted)."""
+    level still creeps with the lossy line's slow tail, which is printed, not fitted). A spread past it
+    is the PoorFit CHECK (a name of POOR_NAMES: the larger polarity's spread, %), raised, or recorded in
+    POOR and the means returned all the same."""
     pol = {}
+    worst = None
     for name, windows in DRV_WINDOWS.items():
         means = [window_mean(t, v, a, b) for a, b in windows]
+        if not all(map(math.isfinite, means)) or np.mean(means) == 0:
+            raise FitError(f"{what}: the {name} levels {means} are not finite numbers apart from zero")
         spread = (max(means) - min(means)) / abs(np.mean(means)) * 100
-        if settled_pct is not None and spread > settled_pct:
-            raise FitError(f"{what}: the {name} levels {means} differ by {spread:.2f} %")
+        if settled_pct is not None and spread > settled_pct and (worst is None or spread > worst[0]):
+            worst = (spread, f"{what}: the {name} levels {means} differ by {spread:.2f} % (more than {settled_pct:g} %)")
         pol[name] = float(np.mean(means))
+    if worst is not None:
+        if check is None:
+            raise FitError(worst[1])
+        poor_check(poor, check, worst[0], settled_pct, worst[1])
     return pol["one"], pol["zero"]
 
 
@@ -839,9 +939,10 @@ def load_runs(folder, t):
     return out
 
 
-def driver(env):
+def driver(env, poor=None):
     """drv_levels.cir: Cs, the source's levels and drive shape from the channel copy; drv_loads.cir: the
     source resistance from the mean levels into two loads and the source rebuilt at 50 ohm (checks).
+    The levels' settling and the output resistance are PoorFit checks (recorded in POOR where given).
     Writes char_drv/drv_levels.txt, the runs on the channel run's time points in the columns of the deck
     of four copies that it replaces (model/ami/gen_ibis.py reads it). Returns (params, checks)."""
     folder, text = spice.run_fragment(env, "drv_levels", folder="char_drv")
@@ -863,9 +964,16 @@ def driver(env):
                                                 v_far, i50, v_cs])
     vdd = float(env["SIGNOFF_VDD"])
 
-    levels = {r: run_means(t, v, f"driver into {r:g} ohm") for r, v in lines.items()}
+    levels = {r: run_means(t, v, f"driver into {r:g} ohm", poor=poor, check=f"drv_load_{r:g}ohm_spread_pct")
+              for r, v in lines.items()}
     r_pump = 1 / (DRV_F_HZ * cs[0])
-    th = thevenin_fit(levels, *DRV_LOADS, r_floor_ohm=r_pump, settled_pct=DRV_SETTLED_PCT)
+    try:
+        th = thevenin_fit(levels, *DRV_LOADS, r_floor_ohm=r_pump, settled_pct=DRV_SETTLED_PCT)
+    except PoorFit as found:    # the source resistance is a check only: its figures are left out
+        if poor is None:
+            raise
+        poor_check(poor, found.name, found.value, found.limit, str(found))
+        th = None
 
     # The switches' resistance where the driver works: in the middle of each of pump A's drives in the
     # level windows, the voltage across its capacitor less the pad's, over the pad's current.
@@ -877,11 +985,12 @@ def driver(env):
     # so that behind Zs = 1/(f Cs) + the switches it drives the very current that the driver drives into
     # the channel.
     e_ch = rebuilt_source(t, v_tv, i_tv, zs)
-    means_ch = run_means(t, e_ch, "the source rebuilt at the channel's pad")
+    means_ch = run_means(t, e_ch, "the source rebuilt at the channel's pad", poor=poor, check="drv_rebuilt_spread_pct")
     pulses = fit_drive_pulses(t, e_ch, starts, DRV_BITS, means_ch, UI_S, *DRV_FIT)
     # The same rebuilt from the 50 ohm copy: how far the load moves it
     e50 = rebuilt_source(t, lines[50.0], i50, zs)
-    p50 = fit_drive_pulses(t, e50, starts, DRV_BITS, run_means(t, e50, "the source rebuilt at 50 ohm"),
+    p50 = fit_drive_pulses(t, e50, starts, DRV_BITS, run_means(t, e50, "the source rebuilt at 50 ohm", poor=poor,
+                                                               check="drv_rebuilt_50ohm_spread_pct"),
                            UI_S, *DRV_FIT, guess=pulses)
 
     params = {"drv_cs_f": cs[0], "drv_f_hz": DRV_F_HZ,
@@ -892,12 +1001,14 @@ def driver(env):
               "drv_width_s": pulses.width_s}
     near_one, near_zero = run_means(t, v_tv, "the channel's TV pad", None)
     far_one, far_zero = run_means(t, v_far, "the channel's RV pad", None)
-    checks = {
-        "drv_zs_ohm": zs, "drv_rsw_one_ohm": rsw.one_ohm, "drv_rsw_zero_ohm": rsw.zero_ohm,
-        "drv_r_out_ohm": th.r_out_ohm, "drv_r_out_one_ohm": th.r_out_one_ohm,
-        "drv_r_out_zero_ohm": th.r_out_zero_ohm,
-        "drv_thevenin_fit_err_pct": th.fit_err_pct, "drv_thevenin_check_err_pct": th.check_err_pct,
-        "drv_current_source": int(th.current_source),
+    checks = {"drv_zs_ohm": zs, "drv_rsw_one_ohm": rsw.one_ohm, "drv_rsw_zero_ohm": rsw.zero_ohm}
+    if th is not None:
+        checks.update({
+            "drv_r_out_ohm": th.r_out_ohm, "drv_r_out_one_ohm": th.r_out_one_ohm,
+            "drv_r_out_zero_ohm": th.r_out_zero_ohm,
+            "drv_thevenin_fit_err_pct": th.fit_err_pct, "drv_thevenin_check_err_pct": th.check_err_pct,
+            "drv_current_source": int(th.current_source)})
+    checks.update({
         "drv_pulse_rms_pct": pulses.rms_rel * 100,
         "drv_source_mean_one_v": means_ch[0], "drv_source_mean_zero_v": means_ch[1],
         "drv_level_one_v": pulses.level_one_v, "drv_level_zero_v": pulses.level_zero_v,
@@ -910,7 +1021,7 @@ def driver(env):
         "drv_50ohm_edge_diff_s": p50.edge_s - pulses.edge_s,
         "drv_50ohm_edge_end_diff_s": p50.edge_end_s - pulses.edge_end_s,
         "drv_50ohm_pulse_rms_pct": p50.rms_rel * 100,
-    }
+    })
     for r, (one, zero) in levels.items():
         checks[f"drv_level_one_{r:g}ohm_v"] = one
         checks[f"drv_level_zero_{r:g}ohm_v"] = zero
@@ -922,9 +1033,11 @@ FE_STEP_UP, FE_STEP_DOWN, FE_STOP = 0.3e-9, 1.3e-9, 2.3e-9
 FE_AC_CHECK_HZ = 2e9        # the fit's frequency check runs up to here (twice the data's Nyquist)
 
 
-def front_end(env):
+def front_end(env, poor=None):
     """return_loss.cir (pad admittance), fe_idle.cir, fe_step.cir. Returns (params, checks); the
-    checks carry fe_out_cm_v, the output common mode with the line idle, for the slicer decks."""
+    checks carry fe_out_cm_v, the output common mode with the line idle, for the slicer decks. A
+    transfer with no -3 dB point in its sweep is the PoorFit fe_ac_fall_db (recorded in POOR where
+    given, and the frequency check's figures left out)."""
     folder, _ = spice.run_fragment(env, "return_loss", folder="char_fe_zin")
     freq, (z,) = meas.split_wrdata(meas.read_wrdata(folder / "rx_zin.txt"), complex_values=True)
     adm = input_admittance(freq, z, C_PAD_F, 1e9)
@@ -944,7 +1057,13 @@ def front_end(env):
     # Check in frequency: the small-signal transfer about the same operating point against the fit
     freq, (h_in, h_out) = meas.split_wrdata(meas.read_wrdata(folder / "fe_ac.txt", ncols=6),
                                            complex_values=True)
-    ac = pole_check(freq, h_out / h_in, fit, FE_AC_CHECK_HZ)
+    try:
+        ac = pole_check(freq, h_out / h_in, fit, FE_AC_CHECK_HZ)
+    except PoorFit as found:
+        if poor is None:
+            raise
+        poor_check(poor, found.name, found.value, found.limit, str(found))
+        ac = None
     # Large signal (+-100 mV at the pad): the settled output's change over the input's, against fe_gain
     levels = {}
     for name, tt in (("low", FE_STEP_UP - 20e-12), ("high", FE_STEP_DOWN - 20e-12)):
@@ -959,10 +1078,11 @@ def front_end(env):
               "fe_gain_rise": rise.gain, "fe_gain_fall": fall.gain,
               "fe_pole_rise_hz": rise.pole_hz, "fe_pole_fall_hz": fall.pole_hz,
               "fe_delay_rise_s": rise.delay_s, "fe_delay_fall_s": fall.delay_s,
-              "fe_gain_large": dy / dx, "fe_out_cm_v": idle["cm_v"],
-              "fe_ac_err_pct": ac.err_pct, "fe_ac_f3db_hz": ac.f3db_hz, "fe_ac_gain": ac.gain_dc,
-              "fe_lift_open_diff_v": idle["lift_v_open"] - idle["lift_v"],
-              "fe_offset_open_diff_v": idle["offset_v_open"] - idle["offset_v"]}
+              "fe_gain_large": dy / dx, "fe_out_cm_v": idle["cm_v"]}
+    if ac is not None:
+        checks.update({"fe_ac_err_pct": ac.err_pct, "fe_ac_f3db_hz": ac.f3db_hz, "fe_ac_gain": ac.gain_dc})
+    checks.update({"fe_lift_open_diff_v": idle["lift_v_open"] - idle["lift_v"],
+                   "fe_offset_open_diff_v": idle["offset_v_open"] - idle["offset_v"]})
     return params, checks
 
 
@@ -973,21 +1093,22 @@ SLC_SENS_FLOOR = 1e-6       # and the floor of its sensitivity search (V)
 SLC_TRIM_RUN_S = 0.75e-9    # slc_trim.cir's trial run (CKD falls at 0.67 / 0.69 / 0.66 ns at tt / ss / ff)
 
 
-def slicer(env, vcm):
-    """slc_trim.cir, then slc_aperture.cir at its trip point. Returns (params, checks)."""
+def slicer(env, vcm, poor=None):
+    """slc_trim.cir, then slc_aperture.cir at its trip point. Returns (params, checks); a search's bracket
+    too wide is recorded in POOR where given (PoorFit), one that is no bracket is raised."""
     _, text = spice.run_fragment(env, "slc_trim", folder="char_slc_trim", params={"vcm": vcm})
     trials = parse_trials(text, "trim")
     # every trial must have read its decision before its run ended (SLC_TRIM_RUN_S)
     if max(tr[3] for tr in trials) > SLC_TRIM_RUN_S - 20e-12:
         raise FitError("slc_trim: CKD fell too near the end of the trial's run")
-    trips = trim_trips(trials, SLC_TOL_ZERO, SLC_TOL_CODE)
+    trips = trim_trips(trials, SLC_TOL_ZERO, SLC_TOL_CODE, poor=poor)
     trim = [trips[s] - trips[0] for s in range(-15, 16)]
     steps = np.diff(trim)
 
     _, text = spice.run_fragment(env, "slc_aperture", folder="char_slc_aperture",
                                  params={"vcm": vcm, "vt0": trips[0]})
     ap_trials = parse_trials(text, "aperture")
-    ap = aperture(ap_trials, SLC_TOL_TIME)
+    ap = aperture(ap_trials, SLC_TOL_TIME, poor=poor)
     sens_trials = parse_trials(text, "sens")
     if max(tr[3] for tr in sens_trials) > 1.95e-9 - 20e-12:
         raise FitError("slc_aperture: CKD's second fall came too near the end of the trial's run")
@@ -1080,13 +1201,14 @@ def _one_crossing(t, v, level, direction, what):
 
 
 def trunk_replay(t, ck, ckb, vdd, vss, t_from=REPLAY_FROM_S, periods=REPLAY_PERIODS, period=CLK_PERIOD_S,
-                 dt=REPLAY_DT_S, tol=REPLAY_TOL_V, spread=REPLAY_SPREAD_S):
+                 dt=REPLAY_DT_S, tol=REPLAY_TOL_V, spread=REPLAY_SPREAD_S, poor=None):
     """One period of the two trunks for the delay cell's deck, from clock_path.cir's waveforms: CK and CKB
     against VSS_RX, the mean of `periods` periods that start in the middle of CK's high time after the
     first CK rising VDD/2 crossing after t_from (where both trunks are flat: CKB is low), on a grid of dt,
     made periodic (the last value is the first) and cut to a polyline within tol. Each period must hold
-    one rising and one falling crossing of each trunk, within `spread` of the periods' mean; the
-    waveform must reach the last period's end."""
+    one rising and one falling crossing of each trunk, within `spread` of the periods' mean (the
+    PoorFit clk_replay_spread_s: recorded in POOR where given, and the mean period replayed all the
+    same); the waveform must reach the last period's end."""
     t, ck, ckb, vdd, vss = (np.asarray(x, dtype=float) for x in (t, ck, ckb, vdd, vss))
     if not (t.size == ck.size == ckb.size == vdd.size == vss.size) or t.size < 10 or np.any(np.diff(t) <= 0):
         raise FitError("trunk_replay: t, ck, ckb, vdd, vss must be equal arrays of rising times")
@@ -1122,9 +1244,11 @@ def trunk_replay(t, ck, ckb, vdd, vss, t_from=REPLAY_FROM_S, periods=REPLAY_PERI
                                     for d in ("rising", "falling")])
     for name, edges in per_edges.items():
         edges = np.array(edges)
-        if np.max(np.abs(edges - edges.mean(axis=0))) > spread:
-            raise FitError(f"trunk_replay: {name.upper()}'s crossings move by more than {spread:.3g} s between "
-                           "periods: the clock path has not settled")
+        moved = float(np.max(np.abs(edges - edges.mean(axis=0))))
+        if moved > spread:
+            poor_check(poor, "clk_replay_spread_s", moved, spread,
+                       f"trunk_replay: {name.upper()}'s crossings move by {moved:.3g} s, more than {spread:.3g} s, "
+                       "between periods: the clock path has not settled")
     vrx = float(np.mean(rail[(t >= start) & (t <= start + periods * period)]))
     waves, edges = {}, {}
     for name, total in sums.items():
@@ -1242,16 +1366,18 @@ def dly_trunk_delays(t, ckd, ckdb, vdd, schedule, d0_guess_s, codes=None, search
     return out
 
 
-def clock_path(env):
+def clock_path(env, poor=None):
     """clock_path.cir: the clock path from the pad to the trunks; dly_trunk.cir: the delay cell on the
     trunks' own edges (replayed) through its 32 codes; data_fe.cir: the data lane's pad to its front end,
     the other side of the sampling point's timing (its two figures are checks: the model takes the front
     end from fe_step.cir). clk_ckd_delay_s is the pad to the trunk CK plus CK to CKD at code 0 (the cell's
-    deck at an 8 ps step), each other code that plus its change from code 0 (at a 16 ps step)."""
+    deck at an 8 ps step), each other code that plus its change from code 0 (at a 16 ps step). The
+    replay's settling and the two runs' code 0 are PoorFit checks (recorded in POOR where given); more
+    dead codes than the model takes is raised as one (no parameter file can hold them)."""
     folder, text = spice.run_fragment(env, "clock_path", folder="char_clock_path")
     trunk = {e: spice.echoed(text, f"trunk_{e}_delay_ps") * 1e-12 for e in ("ck", "ckb")}
     t, (ck, ckb, vdd_rx, vss_rx) = meas.split_wrdata(meas.read_wrdata(folder / "clock_trunk.txt", ncols=8))
-    replay = trunk_replay(t, ck, ckb, vdd_rx, vss_rx)
+    replay = trunk_replay(t, ck, ckb, vdd_rx, vss_rx, poor=poor)
     d0_guess = DLY_CODE0_FACTOR * max(trunk.values())
     schedule = dly_schedule(replay, d0_guess + DLY_CODE0_MARGIN_S)
     sources = [replay_source("BCK", "in", replay.ck), replay_source("BCKB", "inb", replay.ckb),
@@ -1264,16 +1390,19 @@ def clock_path(env):
     code0 = dly_trunk_delays(t0, ckd0, ckdb0, replay.vrx_v, schedule, d0_guess, codes=1)[0]
     t, (ckd, ckdb, i_dl) = meas.split_wrdata(meas.read_wrdata(cell / "dly_trunk.txt", ncols=6))
     steps = dly_trunk_delays(t, ckd, ckdb, replay.vrx_v, schedule, d0_guess)
-    if max(abs(steps[0][i] - code0[i]) for i in (0, 1)) > DLY_STEP_CODE0_MAX_S:
-        raise FitError(f"the cell's code 0 reads {code0} s at 8 ps and {steps[0]} s at 16 ps: more apart than "
-                       f"{DLY_STEP_CODE0_MAX_S:g} s (a step's bias is some 2.4 ps)")
+    step0 = max(abs(steps[0][i] - code0[i]) for i in (0, 1))
+    if step0 > DLY_STEP_CODE0_MAX_S:
+        poor_check(poor, "dly_code0_step_diff_s", step0, DLY_STEP_CODE0_MAX_S,
+                   f"the cell's code 0 reads {code0} s at 8 ps and {steps[0]} s at 16 ps: more apart than "
+                   f"{DLY_STEP_CODE0_MAX_S:g} s (a step's bias is some 2.4 ps)")
     absolute = [None if d is None else (trunk["ck"] + code0[0] + d[0] - steps[0][0],
                                         trunk["ckb"] + code0[1] + d[1] - steps[0][1]) for d in steps]
     clk = ClockPath([None if a is None else a[0] for a in absolute],
                     [None if a is None else a[1] for a in absolute],
                     [k for k, a in enumerate(absolute) if a is None])
     if len(clk.dead) > DLY_DEAD_MAX:
-        raise FitError(f"clock path: {len(clk.dead)} dead codes {clk.dead}, more than {DLY_DEAD_MAX}")
+        raise PoorFit("dly_dead_codes", len(clk.dead), DLY_DEAD_MAX,
+                      f"clock path: {len(clk.dead)} dead codes {clk.dead}, more than {DLY_DEAD_MAX}")
     params, checks = clock_path_params(clk)
     checks["dly_code0_ckd_s"], checks["dly_code0_ckdb_s"] = code0
     checks["dly_step_code0_diff_s"] = max(abs(steps[0][i] - code0[i]) for i in (0, 1))
@@ -1318,16 +1447,18 @@ def pad_reference(ckd_s, ckdb_s, deck_rise_at_s, deck_fall_at_s, model_rise_at_s
     clock). Each delay less how much later the model's crossing is (wrapped into half a period either
     way), so that the model puts CKD and CKDB where the decks do. Returns (ckd, ckdb, rise_diff,
     fall_diff), the diffs model less transistors. Raises FitError on a value that is not a finite
-    number or a diff over max_s (the model's driver or line is far from the transistors')."""
+    number, and the PoorFit clk_pad_ref_diff_s on a diff over max_s (the model's driver or line is far
+    from the transistors')."""
     values = [ckd_s, ckdb_s, deck_rise_at_s, deck_fall_at_s, model_rise_at_s, model_fall_at_s]
     if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
         raise FitError(f"pad_reference: {values} are not all finite numbers")
     rise = wrap_period(model_rise_at_s - deck_rise_at_s, period)
     fall = wrap_period(model_fall_at_s - deck_fall_at_s, period)
-    for name, d in (("rising", rise), ("falling", fall)):
+    for name, d in sorted((("rising", rise), ("falling", fall)), key=lambda x: -abs(x[1])):
         if abs(d) > max_s:
-            raise FitError(f"pad_reference: the model's clock pad crosses {d * 1e12:.1f} ps from the transistors' "
-                           f"({name}), more than {max_s * 1e12:.0f} ps")
+            raise PoorFit("clk_pad_ref_diff_s", d, max_s,
+                          f"pad_reference: the model's clock pad crosses {d * 1e12:.1f} ps from the transistors' "
+                          f"({name}), more than {max_s * 1e12:.0f} ps")
     return ckd_s - rise, ckdb_s - fall, rise, fall
 
 
@@ -1361,11 +1492,12 @@ def model_clock_edges(env, params, name):
     _, edges = run_model_pad(env, params, Path(env["SIGNOFF_DIR"]) / "char_clock_model", name, 0.0,
                              CLK_PAD_REF_STOP_S, dly=0)
     if edges.shape[0] < 3:
-        raise FitError(f"the model gave {edges.shape[0]} clock edges in {CLK_PAD_REF_STOP_S} s")
+        raise PoorFit("clk_pad_model_edges", edges.shape[0], 3,
+                      f"the model gave {edges.shape[0]} clock edges in {CLK_PAD_REF_STOP_S} s")
     return edges
 
 
-def clock_pad_reference(env, params, checks):
+def clock_pad_reference(env, params, checks, poor=None):
     """Measure clk_ckd_delay_s and clk_ckdb_delay_s from the model's own clock pad (pad_reference): the
     model makes its clock pad from the fitted driver and the channel, and its crossings land some ps
     from the transistors' (the driver's one shape for both polarities); the delays from the
@@ -1373,21 +1505,31 @@ def clock_pad_reference(env, params, checks):
     parameters, moves the two delays, runs it again and checks that CKD and CKDB now lie where the
     decks put them (within CLK_PAD_REF_TOL_S). Adds the checks clk_pad_model_rise_diff_s and
     clk_pad_model_fall_diff_s (model less transistors) and the delays as the decks measured them
-    (clk_ckd_delay_pad_s, clk_ckdb_delay_pad_s)."""
+    (clk_ckd_delay_pad_s, clk_ckdb_delay_pad_s). With POOR (a dict) the model's clock missing or too far
+    from the transistors' (PoorFit clk_pad_model_edges, clk_pad_ref_diff_s) is recorded there and the
+    decks' delays kept; the moved model off the decks (clk_pad_ref_moved_off_s) is recorded and the moved
+    delays kept."""
     ckd, ckdb = params["clk_ckd_delay_s"], params["clk_ckdb_delay_s"]
-    edges = model_clock_edges(env, params, "fit")
-    rise_at = float(np.mean([wrap_period(e) for e in edges[:, 1] - ckd]))
-    fall_at = float(np.mean([wrap_period(e) for e in edges[:, 2] - ckdb]))
-    new_ckd, new_ckdb, d_rise, d_fall = pad_reference(ckd, ckdb, checks["clk_pad_rise_at_s"], checks["clk_pad_fall_at_s"],
-                                                      rise_at, fall_at)
-    moved = dict(params, clk_ckd_delay_s=new_ckd, clk_ckdb_delay_s=new_ckdb)
-    again = model_clock_edges(env, moved, "moved")
+    checks["clk_ckd_delay_pad_s"], checks["clk_ckdb_delay_pad_s"] = ckd, ckdb
+    try:
+        edges = model_clock_edges(env, params, "fit")
+        rise_at = float(np.mean([wrap_period(e) for e in edges[:, 1] - ckd]))
+        fall_at = float(np.mean([wrap_period(e) for e in edges[:, 2] - ckdb]))
+        new_ckd, new_ckdb, d_rise, d_fall = pad_reference(ckd, ckdb, checks["clk_pad_rise_at_s"],
+                                                          checks["clk_pad_fall_at_s"], rise_at, fall_at)
+        moved = dict(params, clk_ckd_delay_s=new_ckd, clk_ckdb_delay_s=new_ckdb)
+        again = model_clock_edges(env, moved, "moved")
+    except PoorFit as found:
+        if poor is None:
+            raise
+        poor_check(poor, found.name, found.value, found.limit, str(found))
+        return
     for col, want in ((1, checks["clk_pad_rise_at_s"] + ckd), (2, checks["clk_pad_fall_at_s"] + ckdb)):
         off = max(abs(wrap_period(e - want)) for e in again[:, col])
         if off > CLK_PAD_REF_TOL_S:
-            raise FitError(f"clock_pad_reference: the moved model's edges lie {off * 1e12:.2f} ps from the decks'")
+            poor_check(poor, "clk_pad_ref_moved_off_s", off, CLK_PAD_REF_TOL_S,
+                       f"clock_pad_reference: the moved model's edges lie {off * 1e12:.2f} ps from the decks'")
     params["clk_ckd_delay_s"], params["clk_ckdb_delay_s"] = new_ckd, new_ckdb
-    checks["clk_ckd_delay_pad_s"], checks["clk_ckdb_delay_pad_s"] = ckd, ckdb
     checks["clk_pad_model_rise_diff_s"], checks["clk_pad_model_fall_diff_s"] = d_rise, d_fall
 
 
@@ -1402,7 +1544,8 @@ def data_fe_delays(t, pad, out, level_from=4e-9, level_to=8e-9, starts=(5e-9, 6e
     level the mean of its extremes over [level_from, level_to]; after each start, the pad's first rising
     crossing of it and the falling one after that, and the output's first rising (falling) crossing of
     out_level after each; returns the means over the starts of (output rising - pad rising) and (output
-    falling - pad falling), s. Raises FitError on a crossing that is not there."""
+    falling - pad falling), s. Raises FitError on arrays that are not there or not finite, and the PoorFit
+    fe_ref_model_crossing_s on a crossing that is not there."""
     t = np.asarray(t, dtype=float)
     pad = np.asarray(pad, dtype=float)
     out = np.asarray(out, dtype=float)
@@ -1417,7 +1560,8 @@ def data_fe_delays(t, pad, out, level_from=4e-9, level_to=8e-9, starts=(5e-9, 6e
         for x in meas.edge_times(t, v, lv, "rising" if rising else "falling"):
             if x > after:
                 return x
-        raise FitError(f"data_fe_delays: no {'rising' if rising else 'falling'} crossing after {after:.4g} s")
+        raise PoorFit("fe_ref_model_crossing_s", after, None,
+                      f"data_fe_delays: no {'rising' if rising else 'falling'} crossing after {after:.4g} s")
 
     rise, fall = [], []
     for start in starts:
@@ -1432,16 +1576,18 @@ def fe_reference_delay(fe_delay_s, deck_rise_s, deck_fall_s, model_rise_s, model
     """fe_delay_s moved so that the model's pad-to-output delay on the line's own swing is, on the mean of
     its rising and falling edges, the transistors' (data_fe.cir): plus the mean of (deck - model) over the
     two edges. Returns (new fe_delay_s, that mean). Raises FitError on a value that is not a finite
-    number, a mean over max_s, or a delay that would fall below 0."""
+    number, and the PoorFit fe_ref_delay_diff_s on a mean over max_s or a delay that would fall below 0."""
     values = [fe_delay_s, deck_rise_s, deck_fall_s, model_rise_s, model_fall_s]
     if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
         raise FitError(f"fe_reference_delay: {values} are not all finite numbers")
     diff = ((deck_rise_s - model_rise_s) + (deck_fall_s - model_fall_s)) / 2
     if abs(diff) > max_s:
-        raise FitError(f"fe_reference_delay: the model's front end is {diff * 1e12:.1f} ps from the transistors' "
-                       f"on the line's swing, more than {max_s * 1e12:.0f} ps")
+        raise PoorFit("fe_ref_delay_diff_s", diff, max_s,
+                      f"fe_reference_delay: the model's front end is {diff * 1e12:.1f} ps from the transistors' "
+                      f"on the line's swing, more than {max_s * 1e12:.0f} ps")
     if fe_delay_s + diff < 0:
-        raise FitError(f"fe_reference_delay: fe_delay_s {fe_delay_s} s would fall below 0 ({diff} s)")
+        raise PoorFit("fe_ref_delay_diff_s", diff, -fe_delay_s,
+                      f"fe_reference_delay: fe_delay_s {fe_delay_s} s would fall below 0 ({diff} s)")
     return fe_delay_s + diff, diff
 
 
@@ -1453,23 +1599,33 @@ def model_data_fe(env, params, name):
     return data_fe_delays(pad[:, 0], pad[:, 1], pad[:, 2])
 
 
-def fe_reference(env, params, checks):
+def fe_reference(env, params, checks, poor=None):
     """Give the model's front end the transistors' delay on the line's own swing (fe_reference_delay):
     the step fit's fe_delay_s is a small-signal figure, and on the line's swing the front end is slower
     on rising edges than its small-signal pole gives (data_fe.cir against the model on the same
     pattern). Adds the checks fe_delay_step_s (the step fit's), fe_model_delay_rise_s and
     fe_model_delay_fall_s (the model before the move) and fe_delay_data_diff_s (the move); a second
-    model run checks the moved delays against the deck's (within FE_REF_TOL_S on the mean)."""
-    rise, fall = model_data_fe(env, params, "fit")
-    new, diff = fe_reference_delay(params["fe_delay_s"], checks["data_fe_delay_s"], checks["data_fe_delay_fall_s"],
-                                   rise, fall)
-    moved = dict(params, fe_delay_s=new)
-    rise2, fall2 = model_data_fe(env, moved, "moved")
+    model run checks the moved delays against the deck's (within FE_REF_TOL_S on the mean). With POOR
+    (a dict) a model with no crossing to measure (fe_ref_model_crossing_s) or a move over its bound
+    (fe_ref_delay_diff_s) is recorded there and the step fit's delay kept; the moved model off the deck
+    (fe_ref_moved_off_s) is recorded and the move kept."""
+    checks["fe_delay_step_s"] = params["fe_delay_s"]
+    try:
+        rise, fall = model_data_fe(env, params, "fit")
+        checks["fe_model_delay_rise_s"], checks["fe_model_delay_fall_s"] = rise, fall
+        new, diff = fe_reference_delay(params["fe_delay_s"], checks["data_fe_delay_s"],
+                                       checks["data_fe_delay_fall_s"], rise, fall)
+        moved = dict(params, fe_delay_s=new)
+        rise2, fall2 = model_data_fe(env, moved, "moved")
+    except PoorFit as found:
+        if poor is None:
+            raise
+        poor_check(poor, found.name, found.value, found.limit, str(found))
+        return
     off = abs((rise2 + fall2) / 2 - (checks["data_fe_delay_s"] + checks["data_fe_delay_fall_s"]) / 2)
     if off > FE_REF_TOL_S:
-        raise FitError(f"fe_reference: the moved model's front end is {off * 1e12:.2f} ps from the deck's")
-    checks["fe_delay_step_s"] = params["fe_delay_s"]
-    checks["fe_model_delay_rise_s"], checks["fe_model_delay_fall_s"] = rise, fall
+        poor_check(poor, "fe_ref_moved_off_s", off, FE_REF_TOL_S,
+                   f"fe_reference: the moved model's front end is {off * 1e12:.2f} ps from the deck's")
     checks["fe_delay_data_diff_s"] = diff
     params["fe_delay_s"] = new
 
@@ -1479,6 +1635,7 @@ class Characterisation(NamedTuple):
     checks: dict            # the fits' residuals and cross-checks (benches/characterise.md)
     cpu_s: float            # CPU time of the decks (ngspice), s
     path: Path              # the parameter file written
+    poor: dict              # {name: PoorFit}: the fit's own checks that failed, the fit made all the same
 
 
 def _cpu():
@@ -1502,15 +1659,25 @@ def _timed(function, env):
     return value, _cpu() - before
 
 
+def _clock_path_poor(env):
+    """clock_path with its own record of poor checks (it may run in a second process): (params, checks,
+    poor)."""
+    poor = {}
+    params, checks = clock_path(env, poor)
+    return params, checks, poor
+
+
 def characterise(env, clock_beside=None):
     """Run every deck at env's corner, fit, write $SIGNOFF_DIR/model/params.txt, return it all. The clock
     path's decks run in a second process if the machine has room after the front end's (spice.Beside;
     CLOCK_BESIDE None), or always, from the start (True), or never (False); the figures are the same
-    either way."""
+    either way. A fit's check that fails with the fit made all the same is recorded in the result's
+    `poor` (and in fit_checks.txt as poor_<name>); one that leaves no fit is raised (PoorFit)."""
     start = _cpu()
     corner = env["SIGNOFF_CORNER"]
     params = {"corner": corner, "vdd_v": float(env["SIGNOFF_VDD"]), "ui_s": UI_S}
     checks = {}
+    poor = {}
     # The clock path (the longest deck, which needs none of the others' figures) runs in a second process
     # (spice.Beside; otherwise after the slicer, in this process) while the front end's, the driver's and
     # the slicer's decks run here. When it always does (the lane), it starts at once, so that the runs
@@ -1520,20 +1687,22 @@ def characterise(env, clock_beside=None):
     # Each stage's CPU is its own decks' ngspice runs.
     early = clock_beside is True
     if not early:
-        stage(env, "fe", front_end, params, checks)
+        stage(env, "fe", lambda e: front_end(e, poor), params, checks)
     spare = None if clock_beside is None else (1 if clock_beside else -1)
-    with spice.Beside(_timed, clock_path, env, spare=spare) as clk:
+    with spice.Beside(_timed, _clock_path_poor, env, spare=spare) as clk:
         if early:
-            stage(env, "fe", front_end, params, checks)
-        stage(env, "drv", driver, params, checks)
-        stage(env, "slc", lambda e: slicer(e, checks["fe_out_cm_v"]), params, checks)
-        (p, c), cpu_clk = clk.result()
+            stage(env, "fe", lambda e: front_end(e, poor), params, checks)
+        stage(env, "drv", lambda e: driver(e, poor), params, checks)
+        stage(env, "slc", lambda e: slicer(e, checks["fe_out_cm_v"], poor), params, checks)
+        (p, c, clk_poor), cpu_clk = clk.result()
     params.update(p)
     checks.update(c)
+    for found in clk_poor.values():
+        poor_check(poor, found.name, found.value, found.limit, str(found))
     checks["cpu_clk_s"] = cpu_clk
     checks["clk_beside"] = int(clk.beside)
-    fe_reference(env, params, checks)
-    clock_pad_reference(env, params, checks)
+    fe_reference(env, params, checks, poor)
+    clock_pad_reference(env, params, checks, poor)
     cpu = _cpu() - start    # a second process has ended and been reaped: its decks count here too
     checks["cpu_s"] = cpu
 
@@ -1545,14 +1714,17 @@ def characterise(env, clock_beside=None):
                         f"measured cycle; their delay entries hold {DLY_DEAD_FILL:g} (no delay)")
     if checks["slc_sens_at_floor"]:
         comments.append(f"slc_sens_v: every input down to the search's floor ({SLC_SENS_FLOOR:g} V) resolved in time")
+    for name, found in poor.items():
+        comments.append(f"a poor fit, made all the same: {name} = {found.value:.6g} ({found})")
     folder = Path(env["SIGNOFF_DIR"]) / "model"
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "params.txt"
     text = format_params(params, comments)
     read_params(text)       # what is written must read back under the reader's rules
     path.write_text(text)
-    (folder / "fit_checks.txt").write_text("".join(f"{k} = {v:.6g}\n" for k, v in checks.items()))
-    return Characterisation(params, checks, cpu, path)
+    (folder / "fit_checks.txt").write_text("".join(f"{k} = {v:.6g}\n" for k, v in checks.items())
+                                           + "".join(f"poor_{k} = {v.value:.6g}\n" for k, v in poor.items()))
+    return Characterisation(params, checks, cpu, path, poor)
 
 
 def clock_path_check(env):
@@ -1604,6 +1776,8 @@ def main(argv=None):
             print(f"fit_{key} = {value:.6g}")
     for key, value in fit.checks.items():
         print(f"char_{key} = {value:.6g}")
+    for key, found in fit.poor.items():
+        print(f"fit_poor_{key} = {found.value:.6g}")
     return 0
 
 

@@ -274,15 +274,23 @@ def tx_swing(env):
     into the receiver front end: settled ones minus settled zeros (meas.settled_swing over the windows of
     TX_SWING_WINDOWS), mVpp; with it the two settled levels against the return (tx_far_one_mv,
     tx_far_zero_mv: they hold the front end's idle lift) and the near-end pad's (tx_near_one_mv,
-    tx_near_zero_mv, over the same windows: printed, not judged)."""
+    tx_near_zero_mv, over the same windows: printed, not judged). Far-end levels that have not settled (windows of one polarity
+    more than TX_SWING_SETTLED_PCT of the swing apart) give no swing: their spread is printed instead
+    (tx_swing_poor_spread_pct, %) and neither tx_swing_mvpp nor the far levels (the row tx_swing is then
+    not measured); the near-end figures follow either way."""
     folder, _ = run_fragment(env, "tx_swing")
     data = meas.read_wrdata(folder / "tx_swing.txt", ncols=6)
     t, far, near = data[:, 0], data[:, 1], data[:, 3]
-    got = meas.settled_swing(t, far, TX_SWING_WINDOWS["ones"], TX_SWING_WINDOWS["zeros"], TX_SWING_SETTLED_PCT)
-    figure("tx_swing_mvpp", got.swing_v * 1e3)
-    figure("tx_far_one_mv", got.one_v * 1e3)
-    figure("tx_far_zero_mv", got.zero_v * 1e3)
-    pad = meas.settled_swing(t, near, TX_SWING_WINDOWS["ones"], TX_SWING_WINDOWS["zeros"], 100.0)
+    got = meas.settled_swing(t, far, TX_SWING_WINDOWS["ones"], TX_SWING_WINDOWS["zeros"], None)
+    if got.spread_pct > TX_SWING_SETTLED_PCT:
+        figure("tx_swing_poor_spread_pct", got.spread_pct)
+        print(f"jiroa_bench: the far end's levels have not settled (windows {got.spread_pct:.2f} % of the swing "
+              f"apart, more than {TX_SWING_SETTLED_PCT:g} %): tx_swing_mvpp is not measured", file=sys.stderr)
+    else:
+        figure("tx_swing_mvpp", got.swing_v * 1e3)
+        figure("tx_far_one_mv", got.one_v * 1e3)
+        figure("tx_far_zero_mv", got.zero_v * 1e3)
+    pad = meas.settled_swing(t, near, TX_SWING_WINDOWS["ones"], TX_SWING_WINDOWS["zeros"], None)
     figure("tx_near_one_mv", pad.one_v * 1e3)
     figure("tx_near_zero_mv", pad.zero_v * 1e3)
     return got
@@ -373,7 +381,17 @@ def model_fit(env, clock_beside=None):
         figure(f"char_{name}", value)
     # the clock front end's delay against a data front end's (pad to output; netlists/grs_rx_clk.spice)
     figure("clk_data_fe_delay_diff_ps", fit.checks["clk_data_fe_delay_diff_s"] * 1e12)
+    # the fit's own checks that failed, the fit made all the same (characterise.POOR_NAMES)
+    for found in fit.poor.values():
+        poor_figure(found, "the fit goes on with the value it has")
     return fit
+
+
+def poor_figure(found, then):
+    """A fit's check that failed (characterise.PoorFit) as the figure fit_poor_<name>, and on stderr what
+    failed and what the bench does next (THEN)."""
+    figure(f"fit_poor_{found.name}", found.value)
+    print(f"jiroa_bench: a poor fit: {found}; {then}", file=sys.stderr)
 
 
 IV_HOLDS = (-1.0, -0.75, -0.5, -0.25, -0.1, 0.0, 0.1, 0.25, 0.5, 0.75, 1.0)   # benches/blocks/drv_iv.cir, x VDD
@@ -417,11 +435,20 @@ def blocks(env):
     # and delay-cell decks run in a second process beside the characterisation if the machine has room
     # (spice.Beside: no more other runnable tasks than cores; otherwise after it, in this process). They
     # share no figures; theirs are printed after the fit's either way.
+    # A fit whose own check fails with no parameter to give (characterise.PoorFit raised) is a result of
+    # the blocks: its check is printed, the blocks' own figures after it, and no figure of the model
+    # (its rows are then not measured).
     return_loss(env)
     des_pin(env)
     with Beside(block_decks, env) as own:
-        params = fit_model(env)
+        try:
+            params = fit_model(env)
+        except characterise.PoorFit as found:
+            poor_figure(found, "no parameter file: the model's figures are not measured")
+            params = None
         own.result()
+    if params is None:
+        return
 
     # The model on this corner's fit: its eye at the pad for the lane's stimulus.
     streams = {name: prbs7(8 * N_BYTES, seed) for name, seed in SEEDS.items()}

@@ -524,10 +524,12 @@ def settled_swing(t, v, ones, zeros, settled_pct=1.0):
     (max - min of its window levels) / |swing_v| * 100.
     Raises MeasureError when a polarity has no window, a window is empty or goes past the data, holds
     fewer than 2 samples, the swing is 0, or the spread exceeds settled_pct (the runs have not settled:
-    the figure would depend on the run length).
+    the figure would depend on the run length). settled_pct None: the spread is returned, not judged
+    (for a caller that judges it itself).
     """
     t, v = _waveform(t, v)
-    settled_pct = _scalar(settled_pct, "settled_pct", positive=True)
+    if settled_pct is not None:
+        settled_pct = _scalar(settled_pct, "settled_pct", positive=True)
     levels = {}
     for name, windows in (("ones", ones), ("zeros", zeros)):
         try:
@@ -545,7 +547,7 @@ def settled_swing(t, v, ones, zeros, settled_pct=1.0):
     if swing == 0:
         raise MeasureError("settled_swing: the ones and the zeros sit at the same level")
     spread = max((max(x) - min(x)) / abs(swing) * 100.0 for x in levels.values())
-    if spread > settled_pct:
+    if settled_pct is not None and spread > settled_pct:
         raise MeasureError(f"settled_swing: window levels of one polarity differ by {spread:.2f} % of the "
                            f"swing (ones {levels['ones']}, zeros {levels['zeros']} V), more than "
                            f"{settled_pct:g} %: the runs have not settled")
