@@ -20,6 +20,12 @@ as a zero. Three outcomes on the model are results of the blocks, not failures o
 a logic that does not train, a bit that trained with a flag, and a trained sampling instant outside the
 passing window of its bathtub at BER 1e-12; the bench then says so on stderr, exits 0 and leaves out the
 figures that need them (the bus run's, the bathtub's), whose rows signoff then finds not measured.
+A fit whose own check fails on a circuit that simulates (levels that have not settled, a bracket too
+wide, the model further from the decks than its bound; characterise.POOR_NAMES) is a result too: the
+check is printed as fit_poor_<name> and the bench goes on with the fit it has, printing every figure
+after it; where the fit has no parameter to give (characterise.PoorFit raised), the blocks' own figures
+follow and no figure of the model. Far-end levels of tx_swing.cir that have not settled print
+tx_swing_poor_spread_pct instead of tx_swing_mvpp. A missing or garbled input still fails the bench.
 After the bus run, `blocks` trains the logic again on four perturbed copies of the corner's fit
 (benches/perturb.py: the delay per code x0.8 and x1.25, the clock path -150 ps and +150 ps) and prints
 timing_margin_perturbed_ui, the worst margin over those and the fit (perturbed_figures); the same rules

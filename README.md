@@ -218,12 +218,14 @@ sensitivity, from the corner's fitted parameters; the blocks and lane benches pr
 Planted faults (tests/faults/, each a patch applied to a copy of the project by signoff's faults
 check, which the same CI run reported caught): `logic-trim-sign`, the offset calibration's trim sign
 mapped the wrong way round (regenerated for the successive-approximation search), caught by the logic
-bench (logic_failures); `rxfe-term-mult`, the front
-end's termination RT and its copy RM drawn as one unit instead of four in parallel, in the schematic
-and in the layout script's unit list alike (so LVS still matches and the lane simulates the faulty
-drawing's extraction), which raises the fitted pad resistance to 166 ohm at ss and closes the model's
-pad eye to 0.41 UI there (the CI run's faults check), caught by model_eye_width_blocks (docs/notes/fault-rxfe-term-mult.md: a
-blocks run of a patched copy at ss); `rxfe-balance-to-line` (signoff/grs_rx_fe.toml), the front end's
+bench (logic_failures); `rxfe-term-width` (in place of the CI run's `rxfe-term-mult`, which at the
+0.89 mA sizes no longer moved a model row: docs/notes/fault-rxfe-term-mult.md), the front end's
+termination row (RT, its copy RM and the replica's RS) drawn with the kit's 0.69 um wide high-po unit
+instead of the 5.73 um one, in the schematic and in the layout script alike (so LVS still matches and
+the benches simulate the faulty drawing's extraction), which raises the fitted pad resistance to 197 /
+245 / 166 ohm at tt / ss / ff and closes the model's pad eye to 0 / 0 / 0.48 UI, caught by
+model_eye_width_blocks at every corner (docs/notes/fault-rxfe-term-width.md: blocks runs of a patched
+copy at each corner, not the CI run's faults check); `rxfe-balance-to-line` (signoff/grs_rx_fe.toml), the front end's
 balance resistor RM wired from LINE instead of SG (a copy of RT that kept RT's LINE label), in the
 schematic and the layout script's net table alike, so that the pad sees RM beside RT and the
 extracted fe return loss falls to 10.9 / 13.8 / 8.9 dB at tt / ss / ff, caught by fe_return_loss at

@@ -361,6 +361,28 @@ point the model's ones sit within 1 mV of the transistors' on average at every c
 4 mV above them (the zeros' slower start, not modelled); the worst ones and zeros, which make the eye,
 agree within 1.8 mV.
 
+## A poor fit: a check that fails on a circuit that simulates
+
+Each fit checks itself (the level windows agree, a search's bracket is no wider than its tolerance, the
+model lands on the decks). Such a check that fails on input that is there and reads is a result of the
+blocks, not a failure of the bench (characterise.PoorFit, with the names and bounds of POOR_NAMES):
+
+- where the fit has a value all the same (a spread of settled levels, a bracket too wide, the replayed
+  clock not settled, code 0 at two steps, the model's moves against the decks), characterise records it
+  in `poor`, goes on with that value (or, for a move of the model past its bound, with the value before
+  the move), writes it to fit_checks.txt (`poor_<name>`) and to params.txt's comments; the bench
+  prints it as `fit_poor_<name>` after the fit's other figures and goes on to the model;
+- where it has none (a search whose outcomes contradict or show one side only, more dead codes than
+  the model takes), the PoorFit is raised: the blocks bench prints `fit_poor_<name>`, then the blocks'
+  own figures, and no figure of the model, whose rows signoff then finds not measured;
+- the driver's output resistance and the front end's -3 dB point are checks only: when they cannot be
+  made (drv_thevenin_ratio, fe_ac_fall_db) their figures are left out and the rest goes on.
+
+A missing waveform, a NaN, a file that does not read or a deck's own error line is still a FitError (or
+meas.MeasureError) and fails the bench, as does every check when characterise's functions are called
+without a `poor` record (tests/test_poor_fit.py). On a circuit that meets every check nothing of this
+is printed and no figure moves: the same values go through the same arithmetic.
+
 ## Checks of the decks themselves (tt)
 
 - Time step. drv_levels (with the channel copy) at a 1 ps largest step instead of 2 ps

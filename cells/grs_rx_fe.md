@@ -455,7 +455,9 @@ simulated bit: 2.41 / 2.23 / 1.71 s at tt / ss / ff (other runs beside it).
 - At the present sizes (W 13, L 5.21 load units): the design decks of section Measured (DC, AC, PRBS,
   clock, offset against the line's DC path) were not rerun; bench fe (10 seeds at each corner), the
   blocks bench, the offset bench and the lane were, at tt, ss and ff (the figures above); the
-  blocks bench with the fault rxfe-term-mult at tt and ss only (docs/notes/fault-rxfe-term-mult.md);
+  blocks bench with the fault rxfe-term-mult at tt and ss only (docs/notes/fault-rxfe-term-mult.md),
+  and with the fault rxfe-term-width, which replaced it, at tt, ss and ff
+  (docs/notes/fault-rxfe-term-width.md);
   `signoff run signoff/jiroa.toml` (its faults check among the rest) was not run.
 
 - The tables before section Layout are from the schematic with estimated wire loads (the block's

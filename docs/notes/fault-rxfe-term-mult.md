@@ -102,3 +102,11 @@ rows are then no longer aimed at by any fault; a termination slip that the bench
 (a pad of about 155 .. 170 ohm there, by the table above) would aim at them again, but none of the unit
 counts gives one (two units in parallel: about 100 ohm at ss). Not run: `signoff run
 signoff/jiroa.toml` with the fault (its faults check), the fault at ff in the blocks bench.
+
+**Replaced.** The planted circuit fault is now `rxfe-term-width` (docs/notes/fault-rxfe-term-width.md):
+the same termination row with its unit drawn at the kit's 0.69 um width instead of 5.73 um (RT, RM and
+RS at their counts), which raises the pad to 197 / 245 / 166 ohm at tt / ss / ff and fails
+model_eye_width_blocks at every corner on the blocks bench (0 / 0 / 0.48 UI). The blocks bench no longer
+stops at a fit's failed check (the zero levels 1.14 % apart above): it prints the check as a figure
+(fit_poor_drv_rebuilt_spread_pct) and goes on (benches/characterise.md, "A poor fit").
+tests/faults/rxfe_term_mult.patch was taken out with that change (it is in the history).
