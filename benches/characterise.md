@@ -381,7 +381,8 @@ blocks, not a failure of the bench (characterise.PoorFit, with the names and bou
 A missing waveform, a NaN, a file that does not read or a deck's own error line is still a FitError (or
 meas.MeasureError) and fails the bench, as does every check when characterise's functions are called
 without a `poor` record (tests/test_poor_fit.py). On a circuit that meets every check nothing of this
-is printed and no figure moves: the same values go through the same arithmetic.
+is printed and no figure moves: the clean blocks bench at tt, ss and ff before and after this change
+printed the same figures, CPU times aside, and the same params.txt (docs/notes/fault-rxfe-term-width.md).
 
 ## Checks of the decks themselves (tt)
 

@@ -97,10 +97,10 @@ catches the fault is the data pad's eye, which does not depend on the clock path
 **The design was not weakened for it.** The branch changes no design file: cells/grs_rx_fe.sch and
 layout/grs_rx_fe.tcl are as before, the fault exists only in the patch; no limit and no row was moved.
 The bench change that this fault needed (benches/characterise.py PoorFit, benches/characterise.md "A poor
-fit") leaves every figure of a clean run as it was: the clean blocks bench at tt before and after it
-(the unpatched copy's $RUNS/clean_tt and after_tt) printed the same 198 figures in the same order with
-the same values except the six CPU-time figures (char_cpu_*_s, model_bus_bits_per_cpu_s), and wrote the
-same params.txt.
+fit") leaves every figure of a clean run as it was: the clean blocks bench at tt, ss and ff before and
+after it (the unpatched copy's $RUNS/clean_C and after_C, the latter on this branch's final bench code)
+printed the same 198 figures in the same order with the same values except the six CPU-time figures
+(char_cpu_*_s, model_bus_bits_per_cpu_s), and wrote the same params.txt, at each corner.
 
 **Not run.** `signoff run signoff/jiroa.toml` with its faults check (the coordinator's CI run); the
 lane with the fault. The wall time of each faulty blocks run was 256 / 223 / 222 s at tt / ss / ff
