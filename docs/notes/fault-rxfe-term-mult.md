@@ -108,5 +108,8 @@ the same termination row with its unit drawn at the kit's 0.69 um width instead 
 RS at their counts), which raises the pad to 197 / 245 / 166 ohm at tt / ss / ff and fails
 model_eye_width_blocks at every corner on the blocks bench (0 / 0 / 0.48 UI). The blocks bench no longer
 stops at a fit's failed check (the zero levels 1.14 % apart above): it prints the check as a figure
-(fit_poor_drv_rebuilt_spread_pct) and goes on (benches/characterise.md, "A poor fit").
+(fit_poor_drv_rebuilt_spread_pct) and goes on (benches/characterise.md, "A poor fit"): this patch at ss
+on that bench printed fit_poor_drv_rebuilt_spread_pct = 1.139, then the model's eye 40.0 mV x 0.323 UI
+(docs/notes/fault-rxfe-term-width.md), which model_eye_width_blocks misses at ss; at tt it stays met
+(0.643 UI), so the patch still catches at one corner only.
 tests/faults/rxfe_term_mult.patch was taken out with that change (it is in the history).

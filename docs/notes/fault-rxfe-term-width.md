@@ -85,7 +85,12 @@ just under its 50), model_bus_bits at tt and ss (the logic does not train) and m
 At ss the bench used to stop at the driver's fit (the source rebuilt at the channel's pad 1.92 % apart
 against the fit's 1 %, as the old fault's 1.14 %: the patched copy's $RUNS/old_ss, the bench before
 this branch's change, which exited 1 with no row measured); it now prints those checks and goes on. At
-tt and ff the bench before the change gave the same figures ($RUNS/old_tt, old_ff).
+tt and ff the bench before the change gave the same figures ($RUNS/old_tt, old_ff). The old fault's run
+that stopped (the termination at one unit, at ss) goes on as well on this bench: a copy with
+rxfe_term_mult.patch of the commit before this fault (`make netlists layout`, then the blocks bench at ss,
+$RUNS/mult_ss there) printed fit_poor_drv_rebuilt_spread_pct = 1.139 and then every figure after it:
+fit_fe_rin_ohm 179.3, return_loss_db 4.90, tx_swing_mvpp 474.5, model eye 40.0 mV x 0.323 UI, the logic
+not trained on the model (model_bus_bits 0).
 
 **The forwarded clock lane** keeps working at every corner: the clock path's decks measure every
 delay code at tt and ff and the delay rows hold their clean figures (delay_range, delay_step,
