@@ -477,9 +477,10 @@ simulated bit: 1.96 / 1.83 / 2.01 s at tt / ss / ff (three lanes and other runs 
   $RUNS/grs_rx_fe_signoff, a copy of build/signoff/grs_rx_fe), bench fe on the extraction (10 seeds)
   and on the schematic (with and without 10 seeds: $RUNS/fe_xmm_C, $RUNS/fe_s_C, $RUNS/fe_smm_C), the
   blocks bench, the lane and the offset bench (10 samples) of signoff/jiroa.toml (section In the lane,
-  the offset table). The blocks bench with the fault rxfe-term-mult was not run here
-  (docs/notes/fault-rxfe-term-mult.md has its runs); `signoff run signoff/jiroa.toml` (its faults check
-  among the rest) was not run.
+  the offset table). The blocks bench with the fault rxfe-term-mult ran at tt and ss only
+  (docs/notes/fault-rxfe-term-mult.md), and with the fault rxfe-term-width, which replaced it, at tt, ss
+  and ff (docs/notes/fault-rxfe-term-width.md); `signoff run signoff/jiroa.toml` (its faults check among
+  the rest) was not run apart from CI.
 - The tables before section Layout are from the schematic with estimated wire loads (the block's
   first design runs); section "Extracted against schematic" gives the extraction's figures beside the
   schematic's on one bench. The PRBS, clock and offset-against-source tables were not rerun on the
