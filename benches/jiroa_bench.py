@@ -1385,7 +1385,7 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in ("blocks", "lane", "padeye", "ibis"):
         print("usage: jiroa_bench.py blocks|lane|padeye|ibis, or jiroa_bench.py perturbed PARAMS OUT", file=sys.stderr)
         return 2
-    cost.start()
+    cost.start(threads=BATHTUB_JOBS)   # the bathtubs at once (and the characterisation's second process)
     try:
         env = environment()
         {"blocks": blocks, "lane": lane, "padeye": padeye, "ibis": driver_iv}[argv[1]](env)

@@ -44,9 +44,10 @@ class Run(NamedTuple):
     cpu_s: float        # None for a deck run (ngspice prints no CPU time)
 
 
-def read_cost(path):
-    """wall_s and cpu_s of a run_cost.txt; anything else in it, or either missing or not a number not
-    below zero, is an error."""
+def read_record(path):
+    """wall_s, cpu_s and threads of a run_cost.txt (threads 1 where the line is absent: a record of an
+    older bench); anything else in it, a time missing or not a number not below zero, or a thread count
+    that is not a whole number of at least 1, is an error."""
     values = {}
     for number, raw in enumerate(Path(path).read_text().splitlines(), start=1):
         line = raw.strip()
@@ -54,8 +55,16 @@ def read_cost(path):
             continue
         name, eq, value = line.partition("=")
         name = name.strip()
-        if not eq or name not in ("wall_s", "cpu_s") or name in values:
-            raise CostError(f"{path}:{number}: not a wall_s or cpu_s line: {raw!r}")
+        if not eq or name not in ("wall_s", "cpu_s", "threads") or name in values:
+            raise CostError(f"{path}:{number}: not a wall_s, cpu_s or threads line: {raw!r}")
+        if name == "threads":
+            try:
+                values[name] = int(value)
+            except ValueError:
+                raise CostError(f"{path}:{number}: {value.strip()!r} is not a whole number") from None
+            if values[name] < 1:
+                raise CostError(f"{path}:{number}: threads = {values[name]} is below 1")
+            continue
         try:
             values[name] = float(value)
         except ValueError:
@@ -65,7 +74,12 @@ def read_cost(path):
     missing = [n for n in ("wall_s", "cpu_s") if n not in values]
     if missing:
         raise CostError(f"{path}: no {' or '.join(missing)}")
-    return values["wall_s"], values["cpu_s"]
+    return values["wall_s"], values["cpu_s"], values.get("threads", 1)
+
+
+def read_cost(path):
+    """wall_s and cpu_s of a run_cost.txt (read_record without the thread count)."""
+    return read_record(path)[:2]
 
 
 def folder_wall_s(folder):

@@ -219,7 +219,7 @@ def main(argv=None):
     ap.add_argument("--work", default=str(default))
     ap.add_argument("--no-run", action="store_true", help="read an existing run folder")
     args = ap.parse_args(argv)
-    cost.start()
+    cost.start(threads=run_flow.CORES)   # the flow's NUM_CORES
     try:
         if not args.no_run:
             run_flow.run(args.work, run_flow.CORES)

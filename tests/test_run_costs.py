@@ -165,3 +165,24 @@ def test_main_passes_on_a_whole_tree(tmp_path, capsys):
     out = make_tree(tmp_path, ("tt", "ss", "ff"))
     assert run_costs.main(["run_costs.py", str(write_config(tmp_path)), str(out)]) == 0
     assert "CPU of the command benches' runs" in capsys.readouterr().out
+
+
+# ---- the thread count (benches/ci_estimate.py reads it)
+
+def test_thread_count_recorded_and_read(tmp_path):
+    path = tmp_path / cost.RUN_COST
+    path.write_text(cost.format_cost(10.0, 35.0, 4))
+    assert run_costs.read_record(path) == (10.0, 35.0, 4)
+    assert run_costs.read_cost(path) == (10.0, 35.0)
+    path.write_text("wall_s = 10.0\ncpu_s = 35.0\n")             # an older record: one thread
+    assert run_costs.read_record(path) == (10.0, 35.0, 1)
+
+
+@pytest.mark.parametrize("line", ["threads = 0", "threads = 2.5", "threads = four"])
+def test_garbled_thread_count_fails(tmp_path, line):
+    path = tmp_path / cost.RUN_COST
+    path.write_text(f"wall_s = 10.0\ncpu_s = 35.0\n{line}\n")
+    with pytest.raises(run_costs.CostError):
+        run_costs.read_record(path)
+    with pytest.raises(ValueError):
+        cost.format_cost(1.0, 1.0, 0)
