@@ -54,6 +54,8 @@ class Job(NamedTuple):
     serial: float    # work at one thread, s
     wide: float      # work at `threads` threads, CPU-s
     threads: int
+    bench: str = ""  # its bench's name
+    where: str = ""  # "spec", or "fault NAME"
 
 
 def split(wall, cpu, threads):
@@ -86,17 +88,23 @@ def waterfill(caps, cores):
     return rates
 
 
-def makespan(jobs, cores):
-    """Time for JOBS, started in order of their start here, at most CORES at once, on CORES cores."""
+def schedule(jobs, cores):
+    """(the time for JOBS, {job name: its wall there}), the jobs started in order of their start here, at
+    most CORES at once, on CORES cores."""
     if cores < 1:
         raise CostError(f"{cores} cores")
     queue = deque(sorted(jobs, key=lambda j: (j.start, j.name)))
-    running, t = [], 0.0           # [serial left, wide left, threads]
+    running, t, walls = [], 0.0, {}    # [serial left, wide left, threads, name, started]
     while queue or running:
-        while queue and len(running) < cores:
+        while True:
+            for r in running:
+                if r[0] <= 1e-9 and r[1] <= 1e-9:
+                    walls[r[3]] = t - r[4]
+            running = [r for r in running if r[0] > 1e-9 or r[1] > 1e-9]
+            if not queue or len(running) >= cores:
+                break
             j = queue.popleft()
-            running.append([j.serial, j.wide, j.threads])
-        running = [r for r in running if r[0] > 1e-9 or r[1] > 1e-9]
+            running.append([j.serial, j.wide, j.threads, j.name, t])
         if not running:
             continue
         caps = [1 if r[0] > 1e-9 else r[2] for r in running]
@@ -108,8 +116,12 @@ def makespan(jobs, cores):
             else:
                 r[1] -= rate * dt
         t += dt
-        running = [r for r in running if r[0] > 1e-9 or r[1] > 1e-9]
-    return t
+    return t, walls
+
+
+def makespan(jobs, cores):
+    """The time for JOBS on CORES cores (schedule's)."""
+    return schedule(jobs, cores)[0]
 
 
 def rest_time(wall, cpu, here, cores):
@@ -188,7 +200,9 @@ def timed_runs(folder, table):
                     end = record.stat().st_mtime
                     start = end - wall
                     serial, wide = split(wall, cpu, threads)
-                out[where].append(Job(" ".join(name.split()), start, end, serial, wide, threads))
+                check = "spec" if where == "spec" else f"fault {spec.parent.parent.name}"
+                out[where].append(Job(" ".join(name.split()), start, end, serial, wide, threads,
+                                      bench_dir.name, check))
     if not out["spec"]:
         raise CostError(f"{folder}: no run of the spec check")
     return out
@@ -202,6 +216,23 @@ def work(jobs):
     return sum(j.serial + j.wide for j in jobs)
 
 
+def longest_lines(longest):
+    """A line for each check's bench: its longest run's wall here and there, against its time-out
+    (LONGEST: (wall there, job, time-out in minutes) of every run)."""
+    by_bench = {}
+    for wall_there, j, minutes in longest:
+        key = (j.where, j.bench)
+        if key not in by_bench or wall_there > by_bench[key][0]:
+            by_bench[key] = (wall_there, j, minutes)
+    out = []
+    for (where, bench), (wall_there, j, minutes) in by_bench.items():
+        share = 100.0 * wall_there / (60.0 * minutes)
+        flag = "  OVER HALF" if share > 50.0 else ""
+        out.append(f"   {'longest ' + where + ': ' + bench:41s} {(j.end - j.start) / 60:7.1f} m {'':>11s} "
+                   f"{wall_there / 60:9.1f} m   {share:3.0f} % of its {minutes:.0f} min time-out{flag}")
+    return out
+
+
 def estimate(stages_path, cores, pairs):
     """The printed lines and the total estimate, s."""
     here, stages = read_stages(stages_path)
@@ -212,6 +243,7 @@ def estimate(stages_path, cores, pairs):
              f"order of runs, on {here} cores here)",
              f"{'stage':44s} {'here':>9s} {'model here':>11s} {cores:>5d} cores"]
     total_here = total = 0.0
+    longest = []        # (modelled wall there, job, time-out in minutes)
     for kind, name, wall, cpu in stages:
         if kind == "stage":
             t = rest_time(wall, cpu, here, cores)
@@ -234,12 +266,15 @@ def estimate(stages_path, cores, pairs):
                 jobs = runs[check]
                 if not jobs:
                     continue
-                t_check = makespan(jobs, cores)
+                t_check, walls = schedule(jobs, cores)
                 t += t_check
                 lines.append(f"   {check + ' check, ' + str(len(jobs)) + ' runs':41s} {span(jobs) / 60:7.1f} m "
                              f"{makespan(jobs, here) / 60:9.1f} m {t_check / 60:9.1f} m")
+                longest.extend((walls[j.name], j, table[j.bench][0]) for j in jobs)
             lines.append(f"   {'the rest (drawn checks, fault builds)':41s} {max(rest_wall, 0.0) / 60:7.1f} m "
                          f"{'':>11s} {t_rest / 60:9.1f} m")
+            lines.extend(longest_lines(longest))
+            longest = []
         total_here += wall
         total += t
     within = "within" if total / 60 <= BUDGET_MIN else "OVER"

@@ -121,3 +121,18 @@ def test_main_exit_codes(tmp_path, monkeypatch, capsys):
     assert "the whole run" in capsys.readouterr().out
     assert est.main(["x", str(stages), "2"]) == 2
     assert est.main(["x", str(tmp_path / "none"), "2", "cfg.toml", str(run)]) == 1
+
+
+def test_each_runs_wall_there_and_its_time_out():
+    long_last = [job("a", 2, 1200), job("b", 0, 600), job("c", 1, 600)]
+    total, walls = est.schedule(long_last, 2)
+    assert total == pytest.approx(1800)
+    assert walls == pytest.approx({"a": 1200, "b": 600, "c": 600})
+    # two 4-thread runs side by side on 2 cores: each at one core, twice its wall alone
+    wide = [job("f", 0, 0, 1200, 4), job("g", 1, 0, 1200, 4)]
+    assert est.schedule(wide, 2)[1] == pytest.approx({"f": 1200, "g": 1200})
+    slow = est.Job("spec flow/tt", 0, 900, 0, 1200, 4, "flow", "spec")
+    fast = est.Job("spec flow/x", 0, 100, 0, 100, 4, "flow", "spec")
+    for order in ([(1900, slow, 60), (100, fast, 60)], [(100, fast, 60), (1900, slow, 60)]):
+        (line,) = est.longest_lines(order)
+        assert "31.7 m" in line and "53 % of its 60 min" in line and "OVER HALF" in line
