@@ -182,21 +182,21 @@ model's FFT on its 1 ps grid), same parameters, same package channel, PRBS7 vict
 noiseless, both measured by benches/meas.py `eye`; 32 samples a UI; the receiver run without the aperture
 (the C++ model's pad output has none), and with it as shipped. From the model (not the transistor lane).
 
-Runs: $RUNS/tx/blocks_tt, blocks_ss, blocks_ff (the blocks bench at each corner, schematic with the
-extracted front end: these sources' driver, with the pre-charge switches of 40 / 20 um and the idle
-replica, front end and slicer; the runs from which gen_ibis.py wrote the committed files). Command:
-`python3 model/ami/eye_compare.py --params RUN/model/params.txt --bits 600 --aperture`.
+Runs: $RUNS/fe/blocks_tt, blocks_ss, blocks_ff (the blocks bench at each corner, schematic with the
+extracted front end: these sources' driver, front end at 0.89 mA, slicer and the characterisation with
+its clock-pad and front-end references; the runs from which gen_ibis.py wrote the committed files).
+Command: `python3 model/ami/eye_compare.py --params RUN/model/params.txt --bits 600 --aperture`.
 
 | corner | C++ model: height, width | AMI, no aperture: height, width | difference | AMI with the aperture: height, width | sampling phase (no aperture / with) |
 |---|---|---|---|---|---|
-| tt | 1002.8 mV, 0.9807 UI | 1001.0 mV, 0.9806 UI | -0.18 %, -0.01 % | 998.6 mV, 0.9803 UI | 0.359 / 0.453 UI (eye's best delay 0.374 UI) |
-| ss | 711.5 mV, 0.9554 UI | 709.8 mV, 0.9550 UI | -0.25 %, -0.05 % | 705.6 mV, 0.9541 UI | 0.516 / 0.641 UI (0.530 UI) |
-| ff | 1113.9 mV, 0.9935 UI | 1111.3 mV, 0.9933 UI | -0.24 %, -0.02 % | 1109.4 mV, 0.9932 UI | 0.203 / 0.297 UI (0.188 UI) |
+| tt | 972.0 mV, 0.9763 UI | 969.8 mV, 0.9760 UI | -0.22 %, -0.03 % | 967.6 mV, 0.9757 UI | 0.391 / 0.516 UI (eye's best delay 0.406 UI) |
+| ss | 675.0 mV, 0.9456 UI | 673.0 mV, 0.9450 UI | -0.29 %, -0.06 % | 669.2 mV, 0.9442 UI | 0.547 / 0.672 UI (0.562 UI) |
+| ff | 1101.0 mV, 0.9906 UI | 1097.6 mV, 0.9903 UI | -0.31 %, -0.04 % | 1095.9 mV, 0.9902 UI | 0.234 / 0.328 UI (0.250 UI) |
 
 At a sample interval that is no whole fraction of the UI (23.7 samples a UI, tt, the fit of the
 previous pump): 848.3 mV, 0.9751 UI (-1.07 %, -0.13 %: the AMI eye is read between coarser samples;
 not rerun on these fits). The with-aperture phase is later by
-the aperture's causal delay (3 samples, 47 ps at tt). tests/test_ami.py holds the same comparison
+the aperture's causal delay (4 samples, 62.5 ps, at tt and ss; 3 at ff). tests/test_ami.py holds the same comparison
 within 5 % on the hand-written case tests/cases/model_params_tt.txt (which is no corner's fit) and on a
 copy of it with a hand-over gap and an asymmetry, at 32 and 23.7 samples a UI.
 
