@@ -26,7 +26,9 @@ The model; every figure in it is this run's own:
 - The rest (the stages with no bench run, and a signoff stage less the spans of its two checks' runs:
   DRC, LVS, extraction, the faults' copies and builds, signoff's own work) is, stage by stage, one job
   with as many threads as the cores here (the parallel builds); on m cores it takes
-  W + (C - W) (M / m - 1) / (M - 1) with M the cores here, the most that its wall and CPU allow.
+  W + (C - W) (M / m - 1) / (M - 1) with M the cores here, the most that its wall and CPU allow. A
+  signoff stage's rest may hold more CPU than M x W (a fault's build runs while the runs of another
+  fault do, inside the spans): the CPU past M x W is added at m cores, as if no core were idle then.
 - The same model at this machine's own cores is printed beside each check's measured span, so that the
   model's error on this machine can be read.
 
@@ -133,6 +135,14 @@ def rest_time(wall, cpu, here, cores):
         return wall
     serial, wide = split(wall, cpu, here)
     return serial + wide / cores
+
+
+def rest_part(wall, cpu, here, cores):
+    """rest_time of a signoff stage's rest, whose CPU may pass what HERE cores give in its WALL: a fault's
+    build runs while another fault's runs do, inside the checks' spans. The CPU past HERE x WALL is then
+    added at CORES, as if no core were idle beside it."""
+    fits = min(cpu, here * wall)
+    return rest_time(wall, fits, here, cores) + (cpu - fits) / cores
 
 
 def read_stages(path):
@@ -259,7 +269,7 @@ def estimate(stages_path, cores, pairs):
             if rest_wall < -2.0:
                 raise CostError(f"{name}: its checks' runs span {spans:.0f} s, more than the stage's {wall:.0f} s")
             rest_cpu = max(cpu - work(runs["spec"]) - work(runs["faults"]), 0.0)
-            t_rest = rest_time(max(rest_wall, 0.0), rest_cpu, here, cores)
+            t_rest = rest_part(max(rest_wall, 0.0), rest_cpu, here, cores)
             t = t_rest
             lines.append(f"signoff run {name:32s} {wall / 60:7.1f} m {'':>11s}")
             for check in ("spec", "faults"):

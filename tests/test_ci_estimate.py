@@ -59,6 +59,13 @@ def test_rest_time():
     assert est.rest_time(60, 108, 8, 8) == 60
 
 
+def test_rest_that_ran_beside_the_runs():
+    # 10 s of rest wall with 116 CPU-s on 8 cores: 80 fit in its wall (rest_time), 36 are added at 2 cores
+    assert est.rest_part(10, 116, 8, 2) == pytest.approx(est.rest_time(10, 80, 8, 2) + 36 / 2)
+    assert est.rest_part(10, 50, 8, 2) == pytest.approx(est.rest_time(10, 50, 8, 2))
+    assert est.rest_time(10, 80, 8, 2) == pytest.approx(0 + 80 / 2)
+
+
 def write_tree(tmp_path):
     (tmp_path / "cfg.toml").write_text(
         '[[bench]]\nname = "lane"\ncommand = "x"\nminutes = 55\n\n'
