@@ -59,9 +59,9 @@ docs/notes/logic-deskew-ui-measure.md, logic-deskew-perturbed-sets.md, logic-des
 
 | figure | tt | ss | ff | source, run |
 |---|---|---|---|---|
-| trained trim pin codes, even / odd slicer (bit 7; TRIM4 the sign) | 17 / 0 | 17 / 0 | 0 / 17 | model, the CI run's lanes |
+| trained trim pin codes, even / odd slicer (bit 7; TRIM4 the sign) | 17 / 0 | 17 / 17 | 17 / 17 | model, the CI run's lanes |
 | trained delay code (bit 7) | 24 | 5 | 11 | model, the CI run's lanes |
-| word clocks from the start of bring-up to mission (the bus run of the blocks bench) | 4,843 | 4,844 | 4,844 | model, the CI run's blocks runs |
+| word clocks from the start of bring-up to mission (the bus run of the blocks bench) | 4,843 | 4,846 | 4,844 | model, the CI run's blocks runs |
 
 The offset loop finds trim code 0 or +1 on the model at every corner: the model has no mismatch, and
 the front end's own offset and the slicer's trip point sit within 10 uV of its idle output, a small
@@ -93,24 +93,24 @@ out: docs/notes/lane-ss-time-out.md).
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
 | bit errors | prbs_errors | 0 | 0 | 0 | 0 |
-| bits compared | prbs_bits | at least 254 | 275 | 281 | 276 |
-| aggressor edges | aggressor_edges | at least 100 | 357 | 319 | 465 |
-| eye height at the receiver pad (v(pad) - v(GRET)) | eye_height | at least 50 mV | 201.2 mV | 154.2 mV | 224.9 mV |
-| eye width at the receiver pad | eye_width | at least 0.55 UI | 0.964 UI | 0.948 UI | 0.978 UI |
-| sampling margin, the smaller slicer's | sampling_margin | at least 0.3 UI | 0.400 UI | 0.338 UI | 0.440 UI |
-| even slicer: early / late margin | | | 200 / 276 ps | 169 / 293 ps | 220 / 262 ps |
-| odd slicer: early / late margin | | | 205 / 269 ps | 175 / 290 ps | 225 / 257 ps |
-| the clock edge from its window's middle, worse slicer (positive: early) | sampling_centre_error_ps (printed) | | 38 ps | 62 ps | 21 ps |
-| the slicer's aperture delay (fit, slc_aperture_s) | slc_aperture_ps (printed) | | 31.4 ps | 45.4 ps | 22.6 ps |
-| the decision instant (edge + aperture) from its window's middle, worse slicer | sampling_centre_error_decision_ps (printed) | | 6.7 ps | 16.6 ps | 6.6 ps |
-| energy: TX, RX, 1/16 of the clock path | energy | at most 20 pJ/b | 5.89 | 4.72 | 6.71 |
-| model's pad eye height against the transistors' | model_eye_height | at most 20 % | 0.32 % | 4.73 % | 3.04 % |
-| model's pad eye width against the transistors' | model_eye_width | at most 20 % | 0.07 % | 0.20 % | 0.18 % |
-| model's early and late sampling margins against the transistors', worst slicer and side | model_sampling_margin | at most 20 % | 1.95 % | 2.37 % | 2.73 % |
-| model: even slicer early / late margin | | | 202 / 275 ps | 173 / 293 ps | 226 / 258 ps |
-| model: odd slicer early / late margin | | | 209 / 268 ps | 178 / 289 ps | 231 / 253 ps |
-| front-end output eye height, OUTP - OUTN: transistors / model | | | 872.0 / 963.2 mV | 586.6 / 677.5 mV | 977.9 / 1068.0 mV |
-| front-end output eye width: transistors / model | | | 0.957 / 0.960 UI | 0.937 / 0.937 UI | 0.975 / 0.977 UI |
+| bits compared | prbs_bits | at least 254 | 275 | 281 | 274 |
+| aggressor edges | aggressor_edges | at least 100 | 319 | 319 | 411 |
+| eye height at the receiver pad (v(pad) - v(GRET)) | eye_height | at least 50 mV | 202.1 mV | 154.2 mV | 227.6 mV |
+| eye width at the receiver pad | eye_width | at least 0.55 UI | 0.961 UI | 0.945 UI | 0.976 UI |
+| sampling margin, the smaller slicer's | sampling_margin | at least 0.3 UI | 0.394 UI | 0.332 UI | 0.440 UI |
+| even slicer: early / late margin | | | 197 / 276 ps | 166 / 292 ps | 220 / 262 ps |
+| odd slicer: early / late margin | | | 201 / 271 ps | 170 / 290 ps | 224 / 258 ps |
+| the clock edge from its window's middle, worse slicer (positive: early) | sampling_centre_error_ps (printed) | | 39.5 ps | 63 ps | 21 ps |
+| the slicer's aperture delay (fit, slc_aperture_s) | slc_aperture_ps (printed) | | 31.4 ps | 44.8 ps | 22.6 ps |
+| the decision instant (edge + aperture) from its window's middle, worse slicer | sampling_centre_error_decision_ps (printed) | | 8.2 ps | 18.2 ps | 5.6 ps |
+| energy: TX, RX, 1/16 of the clock path | energy | at most 20 pJ/b | 5.69 | 4.56 | 6.44 |
+| model's pad eye height against the transistors' | model_eye_height | at most 20 % | 0.13 % | 4.64 % | 3.23 % |
+| model's pad eye width against the transistors' | model_eye_width | at most 20 % | 0.04 % | 0.25 % | 0.25 % |
+| model's early and late sampling margins against the transistors', worst slicer and side | model_sampling_margin | at most 20 % | 1.99 % | 3.01 % | 2.23 % |
+| model: even slicer early / late margin | | | 199 / 274 ps | 171 / 292 ps | 224 / 258 ps |
+| model: odd slicer early / late margin | | | 205 / 269 ps | 173 / 289 ps | 229 / 253 ps |
+| front-end output eye height, OUTP - OUTN: transistors / model | | | 844.1 / 932.3 mV | 558.4 / 643.3 mV | 958.7 / 1054.0 mV |
+| front-end output eye width: transistors / model | | | 0.952 / 0.954 UI | 0.929 / 0.928 UI | 0.971 / 0.974 UI |
 | CPU seconds per simulated bit (the lane deck, with other runs beside it; docs/notes/ci-time-lane.md) | | | 1.63 | 1.47 | 1.63 |
 
 The model's sampling margins are read as the lane's: at the lane's trained delay code, on the same
@@ -128,22 +128,23 @@ unless the parts add up to the row's figure within 0.005 pJ/b; docs/notes/lane-e
 
 | block | tt | ss | ff |
 |---|---|---|---|
-| pumps (grs_pump x2) | 1.79 | 1.31 | 2.04 |
+| pumps (grs_pump x2) | 1.80 | 1.31 | 2.04 |
 | predrivers (grs_predrv x2, with the idle replica) | 0.93 | 0.84 | 1.05 |
 | serialiser (ser8to2) | 0.44 | 0.41 | 0.48 |
-| front end (grs_rx_fe with its wires) | 1.02 | 0.76 | 1.34 |
+| front end (grs_rx_fe with its wires) | 0.83 | 0.61 | 1.10 |
 | slicers (sa_slicer x2) | 0.24 | 0.23 | 0.26 |
 | deserialiser and its clock-pin load (des2to8, ckb_dummy) | 0.51 | 0.48 | 0.57 |
 | delay cell (dly_cell) | 0.61 | 0.42 | 0.56 |
-| receiver clock path / 16 (grs_rx_clk) | 0.17 | 0.14 | 0.21 |
+| receiver clock path / 16 (grs_rx_clk) | 0.16 | 0.13 | 0.20 |
 | clock-lane driver / 16 | 0.17 | 0.13 | 0.19 |
-| sum of the parts (the energy row's figure) | 5.889 (5.889) | 4.716 (4.716) | 6.705 (6.705) |
+| sum of the parts (the energy row's figure) | 5.689 (5.689) | 4.564 (4.564) | 6.444 (6.444) |
 
 The pumps' share is the line's charge (about 2 mA for 0.5 ns from 1.8 V a bit at 200 mVpp,
 cells/grs_pump.md), the predrivers' mostly the pump's switch gates. The project aims at 5 pJ/b at tt
-and is at 5.89 (the row allows 20): the delay cell went from 1.72 to 0.61 pJ/b at tt (cells/dly_cell.md), the
-lane from 7.01 / 5.96 / 7.64 pJ/b. A front end at 0.89 mA and a serialiser and deserialiser of half the
-energy were built, run and taken out again; what is left and why: docs/notes/lane-energy-aim.md.
+and is at 5.69 (the row allows 20): the delay cell went from 1.72 to 0.61 pJ/b at tt (cells/dly_cell.md), the
+front end, now at 0.89 mA, from 1.02 to 0.83 (1.10 mA in run I of docs/notes/ci-time-minutes.md), the
+lane from 7.01 / 5.96 / 7.64 pJ/b. A serialiser and deserialiser of half the energy were built, run and
+taken out again; what is left and why: docs/notes/lane-energy-aim.md.
 
 The eye is measured with the bits sent (benches/meas.py `eye`): the best sampling delay on a 1 ps grid,
 its vertical opening, and the open interval around it. The bit comparison searches a bounded shift of
@@ -152,22 +153,24 @@ the received bytes against those sent (80 bits at most), with no polarity search
 slicer, CKDB for the odd one, VDD/2 crossings) can move early and late before the front end's output
 OUTP - OUTN at the moved instant loses the sign of the bit sent, over the settled bits; the row takes
 the smaller slicer's smaller side. It refers to the clock edge: the slicer's own decision instant is
-22..31 ps after it (slc_aperture_s of the fit).
+23..45 ps after it (slc_aperture_s of the fit).
 
 ### Where the pad eye sits
 
-The eye at the receiver pad is not centred on ground: at tt its ones reach about +120..+140 mV and its
-zeros -55..-75 mV, about 30 mV above a symmetric eye. The front end's input transistor M1 carries its
-bias current (about 0.49 mA) out of its source into LINE, and the only DC path back is the termination
-RT (63 ohm at tt) and the far end's source: the idle line sits at I x RT, 31.0 mV at tt, 28..31 mV at
-ss and 32.5..33.6 mV at ff (fit_fe_lift_v of the lane runs; the offset bench's idle pad level in
-mV below). The balance resistor RM, a copy of RT between M2's source and GRET (cells/grs_rx_fe.md),
+The eye at the receiver pad is not centred on ground: at tt its settled ones sit at about +129 mV and
+its zeros at about -74 mV (the blocks table below), about 28 mV above a symmetric eye. The front end's
+input transistor M1 carries its bias current (about 0.40 mA at tt, cells/grs_rx_fe.md) out of its source
+into LINE, and the only DC path back is the termination RT (63 ohm at tt) and the far end's source: the
+idle line sits at I x RT, 25.2 mV at tt, 23.3 mV at ss and 27.4 mV at ff (fit_fe_lift_v of the lane
+runs; the offset bench's idle pad level over its mismatch samples: 24.2..26.0, 22.3..24.0 and
+26.3..28.1 mV). The balance resistor RM, a copy of RT between M2's source and GRET (cells/grs_rx_fe.md),
 lifts the reference side by the same amount, so the front end's output is balanced at the idle level,
-not at 0 V: the slicers' trip points, referred to the pad, sit about +30 mV above ground (25.7..37.2 mV
-over the mismatch samples at tt and ss), and -2.4..+5.5 mV from the idle level before trim. Calibration runs with
+not at 0 V: the slicers' trip points, referred to the pad, sit about +23 mV above ground (19.1..26.9 mV
+over the mismatch samples at tt and ss), and -3.9..+1.5 mV from the idle level before trim (every
+corner). Calibration runs with
 the transmitters idle and moves each trip point onto the idle level; it removes only the mismatch (a
 few mV), not the lift, which is common to the data and to the trip point and costs no eye. A
-transmitter that held its line at ground while idle would pull LINE down and leave about 30 mV of
+transmitter that held its line at ground while idle would pull LINE down and leave about 25 mV of
 offset that calibration could not see (docs/notes/rxfe-offset-source.md).
 
 ## The model against the transistors, and the bus on the model
@@ -181,17 +184,17 @@ front end).
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| model eye height at the pad, on the corner's fit | model_eye_height_blocks | at least 50 mV | 201.9 mV | 161.5 mV | 218.0 mV |
-| model eye width at the pad | model_eye_width_blocks | at least 0.55 UI | 0.965 UI | 0.946 UI | 0.980 UI |
+| model eye height at the pad, on the corner's fit | model_eye_height_blocks | at least 50 mV | 202.3 mV | 161.4 mV | 220.2 mV |
+| model eye width at the pad | model_eye_width_blocks | at least 0.55 UI | 0.962 UI | 0.943 UI | 0.978 UI |
 | bus bits a data bit (PRBS31) | model_bus_bits | at least 1,000,000 | 1,000,000 | 1,000,000 | 1,000,000 |
 | bus errors, 16 bits | model_bus_errors | 0 | 0 | 0 | 0 |
 | model speed, bus bits per CPU second | | | 2.82e+06 | 2.85e+06 | 2.82e+06 |
-| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers, 2 ps rms jitter, 1 mV rms noise (model estimate) | timing_margin (stretch) | at least 0.3 UI | 0.394 UI (bit 1, slicer 1, code 26) | 0.359 UI (bit 14, slicer 0, code 5) | 0.423 UI (bit 8, slicer 0, code 10) |
-| the same, early / late side of that slicer | | | 0.487 / 0.394 UI | 0.359 / 0.483 UI | 0.423 / 0.472 UI |
-| the same over five sets each trained by the logic: the fit, its delay per code x0.8 and x1.25, its clock path -150 and +150 ps (model estimate) | timing_margin_perturbed | at least 0.3 UI | 0.308 UI (x0.8) | **0.232 UI (x1.25): not met** | 0.358 UI (x1.25) |
-| eye width at 1e-12, narrowest bit and slicer (not a margin) | | | 0.880 UI | 0.840 UI | 0.892 UI |
-| voltage margin at 1e-12 at the trained instant, worst bit and slicer: slicer input (pad) | | | 400.7 (77.9) mV | 288.2 (61.2) mV | 439.2 (84.7) mV |
-| word clocks from the start of bring-up to mission, the bus run | training_time (stretch) | at most 50,000 | 4,843 | 4,844 | 4,844 |
+| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers, 2 ps rms jitter, 1 mV rms noise (model estimate) | timing_margin (stretch) | at least 0.3 UI | 0.396 UI (bit 1, slicer 1, code 26) | 0.339 UI (bit 8, slicer 0, code 4) | 0.418 UI (bit 8, slicer 0, code 10) |
+| the same, early / late side of that slicer | | | 0.479 / 0.396 UI | 0.339 / 0.490 UI | 0.418 / 0.472 UI |
+| the same over five sets each trained by the logic: the fit, its delay per code x0.8 and x1.25, its clock path -150 and +150 ps (model estimate) | timing_margin_perturbed | at least 0.3 UI | 0.309 UI (x0.8) | **0.223 UI (x1.25): not met** | 0.348 UI (clock +150 ps) |
+| eye width at 1e-12, narrowest bit and slicer (not a margin) | | | 0.874 UI | 0.826 UI | 0.888 UI |
+| voltage margin at 1e-12 at the trained instant, worst bit and slicer: slicer input (pad) | | | 391.2 (76.3) mV | 270.9 (57.9) mV | 437.9 (84.5) mV |
+| word clocks from the start of bring-up to mission, the bus run | training_time (stretch) | at most 50,000 | 4,843 | 4,846 | 4,844 |
 
 docs/plots/bathtub.png is the model's bathtub (both slicers) of the worst bit at tt (bit
 1, code 26), with the trained instant and each slicer's walls at 1e-12 marked. The timing margin is read, for each
@@ -203,9 +206,11 @@ in the middle of its timing window modulo one UI, with the codes per UI measured
 lane trains itself"). timing_margin_perturbed is missed at ss with the delay per code x1.25: every bit
 shows one closure there, the codes per UI (19.9) lie at the lower bound (19) of the bounds 19..31, and
 the middle places every bit about 2.5 codes early (docs/notes/logic-deskew-harmonic-u.md; the other sets,
-README.md). The transistors' sampling margin (the lane's row) is noiseless and from the clock edge,
-an aperture before the slicer decides, so the two do not compare one for one: the lane's is 0.400 UI
-at tt (docs/notes/lane-centre-aperture.md).
+README.md). With the front end at 0.89 mA the ss set falls from 0.232 UI (run I, 1.10 mA) to 0.223: its
+lower pole closes the eye by about 0.012 UI and moves the early wall 0.008 UI later, while the delay
+codes trained are those of run I but bit 7's (docs/notes/rxfe-089-perturbed-margin-ss.md). The transistors' sampling
+margin (the lane's row) is noiseless and from the clock edge, an aperture before the slicer decides, so
+the two do not compare one for one: the lane's is 0.394 UI at tt (docs/notes/lane-centre-aperture.md).
 
 ## Blocks (bench `blocks`, schematic, extracted front end)
 
@@ -216,14 +221,14 @@ trunks at 8 ps and the cell on the trunks' edges at 8 ps for code 0 and 16 ps fo
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| transmitter swing at the far-end termination, settled ones minus settled zeros, through the package channel into the front end | tx_swing | 160 .. 240 mVpp | 195.5 mVpp | 176.4 mVpp | 181.0 mVpp |
-| settled ones / zeros at the far end, against GRET (printed; the front end's idle lift is about +31 mV) | | | +131.4 / -64.1 mV | +117.7 / -58.7 mV | +127.7 / -53.4 mV |
-| clock front end's delay less a data front end's, pad to output (printed; matched within 5 ps) | | | -3.2 ps | -3.8 ps | -1.8 ps |
-| driver supply current per UI, largest deviation from its mean (PRBS7, 127 UI) | driver_current_flat | at most 10 % | 4.50 % | 5.38 % | 3.02 % |
-| driver supply current idle / in mission, and the step (printed; benches/blocks/tx_idle.cir) | | | 3.062 / 3.031 mA, 1.0 % | 2.628 / 2.517 mA, 4.4 % | 3.212 / 3.266 mA, 1.7 % |
-| the far end while idle: level / peak to peak (printed) | | | 31.05 / 0.011 mV | 28.81 / 0.016 mV | 33.61 / 0.010 mV |
-| driver energy, pumps + predrivers (printed; the same deck in mission) | | | 1.797 + 0.931 pJ/b | 1.311 + 0.841 pJ/b | 2.039 + 1.048 pJ/b |
-| return loss at the receiver pad, worst from 1 MHz to 1 GHz | return_loss | at least 15 dB | 27.0 dB | 19.6 dB | 21.2 dB |
+| transmitter swing at the far-end termination, settled ones minus settled zeros, through the package channel into the front end | tx_swing | 160 .. 240 mVpp | 202.8 mVpp | 182.8 mVpp | 187.8 mVpp |
+| settled ones / zeros at the far end, against GRET (printed; the front end's idle lift is about +25 mV) | | | +129.3 / -73.5 mV | +115.4 / -67.5 mV | +125.0 / -62.8 mV |
+| clock front end's delay less a data front end's, pad to output (printed; matched within 5 ps) | | | -4.3 ps | -4.6 ps | -2.4 ps |
+| driver supply current per UI, largest deviation from its mean (PRBS7, 127 UI) | driver_current_flat | at most 10 % | 4.33 % | 5.30 % | 2.87 % |
+| driver supply current idle / in mission, and the step (printed; benches/blocks/tx_idle.cir) | | | 3.062 / 3.033 mA, 1.0 % | 2.628 / 2.519 mA, 4.3 % | 3.212 / 3.267 mA, 1.7 % |
+| the far end while idle: level / peak to peak (printed) | | | 25.20 / 0.011 mV | 23.25 / 0.017 mV | 27.36 / 0.010 mV |
+| driver energy, pumps + predrivers (printed; the same deck in mission) | | | 1.799 + 0.931 pJ/b | 1.313 + 0.841 pJ/b | 2.039 + 1.048 pJ/b |
+| return loss at the receiver pad, worst from 1 MHz to 1 GHz | return_loss | at least 15 dB | 26.1 dB | 18.3 dB | 22.9 dB |
 | delay cell range, code 31 minus code 0 | delay_range | at least 250 ps | 588.9 ps | 624.3 ps | 544.1 ps |
 | delay cell largest step | delay_step | at most 25 ps | 19.80 ps | 22.11 ps | 18.33 ps |
 | delay cell steps that do not increase the delay | delay_monotonic | 0 | 0 | 0 | 0 |
@@ -242,14 +247,15 @@ into the line, so the settled swing follows f·CS·(VDD - V_line); cells/grs_pum
 swing against CS (three values) and against VDD at each corner (design-bench runs $RUNS/pump/tab_*,
 on the previous pre-charge switches of 48 / 24 um), the pre-charge switches' size against the driver's
 energy (40 / 20 um now: 0.12..0.16 pJ/b less than 48 / 24, design runs $RUNS/tx/v_e*), and the model's
-fitted switch resistance drv_rsw_ohm (205 / 338 / 135 ohm in this run) against the
+fitted switch resistance drv_rsw_ohm (204 / 336 / 134 ohm in this run) against the
 switches' own triode resistance. IDLE high holds both drives off with the pump's pre-charge running,
 and a replica of CS in each predriver is charged each period and emptied into ground instead of the
 line, so the supply draws about the mission's current (the table above; before the replica 0.74 mA
 against 3.19 mA at tt, docs/notes/tx-idle-supply-step.md; cells/grs_predrv.md); one period after IDLE
 falls still draws about one pump's charge less (a drive cut short by the edge; reasoned, not measured).
 Other block figures (each leaf's note in cells/ names its own decks): front end gain
-5.00 (extracted, line idle), output common mode 1.17..1.25 V (cells/grs_rx_fe.md); slicer CLK-to-Q at +-5 mV 223 ps tt,
+4.99 at tt (extracted, line idle), output common mode 1.17..1.25 V, 0.89 / 0.70 / 1.14 mA at tt / ss / ff
+(cells/grs_rx_fe.md); slicer CLK-to-Q at +-5 mV 223 ps tt,
 283 ps ss (cells/sa_slicer.md).
 
 ## Offset (bench `offset`, benches/offset.py, schematic with the kit's mismatch, extracted front end)
@@ -275,8 +281,8 @@ The row holds, but the per-slicer offset at ss is not measured while the pair is
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| offset after trim, worst | offset_trimmed | at most 8 mV | 0.85 mV | 1.01 mV | 0.72 mV |
-| offset before trim, worst | offset_untrimmed | printed | 2.92 mV | 2.87 mV | 2.98 mV |
+| offset after trim, worst | offset_trimmed | at most 8 mV | 0.67 mV | 0.56 mV | 0.75 mV |
+| offset before trim, worst | offset_untrimmed | printed | 3.69 mV | 3.78 mV | 3.85 mV |
 
 ## The drawn front end (signoff/grs_rx_fe.toml; layout/grs_rx_fe.tcl; extracted)
 
@@ -288,23 +294,34 @@ dummies at both ends), the pair row above it (`D A B R B A D`: the halves of M1 
 with the replica M3 at the centre, dummy halves at the ends), the load row at the top (16 units: RL1
 and RL2 four units each, two strings of two in parallel, standing RL1 RL2 RL2 RL1 about the axis, the
 six RB units three on each side, a dummy at each end), CB (cap_mim_m3_1, 22 x 22 um) on the right, a p+
-tap ring on VSS around it all; 78.5 x 34.3 um, 2,721 um2 (grs_rx_fe.area_um2). Between the LINE and SG
-buses a VSS shield (SG in metal3 over a VSS plate, LINE above the heads): LINE to SG 4.3 fF against
-18.8 fF in the previous drawing, LINE's total 33.0 against 39.1 fF, the outputs 2 and 1 fF more
-(cells/grs_rx_fe.md, "Layout"). `signoff run signoff/grs_rx_fe.toml`: no DRC violation (the kit's
+tap ring on VSS around it all; M1 and M2 W 13 um as four 3.25 um fingers, the load units L 5.21 (0.89 mA
+at tt); 78.5 x 34.8 um, 2,757 um2 (grs_rx_fe.area_um2). Between the LINE and SG
+buses a VSS shield (SG in metal3 over a VSS plate, LINE above the heads): LINE to SG 4.1 fF against
+18.8 fF in the drawing without the shield, LINE's total 31.9 against 39.1 fF, the outputs 1.5 and 0.5 fF more
+(cells/grs_rx_fe.md, "Layout"). `signoff run signoff/grs_rx_fe.toml` in the CI run: no DRC violation (the kit's
 KLayout deck and Magic's full rules), LVS match (23 devices, 6 ports, port order LINE GRET OUTP OUTN
-VDD VSS), 169.5 fF of wiring extracted (pex), and the row on the extracted netlist:
+VDD VSS), 167.6 fF of wiring extracted (pex), and the row on the extracted netlist:
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| return loss at the pad of the front end alone, worst from 1 MHz to 1 GHz (extracted) | fe_return_loss | at least 15 dB | 27.01 dB | 19.56 dB | 21.17 dB |
+| return loss at the pad of the front end alone, worst from 1 MHz to 1 GHz (extracted) | fe_return_loss | at least 15 dB | 26.08 dB | 18.33 dB | 22.92 dB |
 
-Bench fe (benches/fe.sp, the layout's design runs $RUNS/layout/fe; cells/grs_rx_fe.md, "Extracted
-against schematic"): -3 dB bandwidth 2.71 / 2.26 / 3.21 GHz at tt / ss / ff (the previous drawing 2.92 /
-2.45 / 3.45 GHz: the outputs' added wiring), the front end's input-referred offset over 10 mismatch
-seeds, sigma 2.39 / 2.49 / 2.39 mV (previous drawing 3.35 / 3.40 / 3.48 mV). The planted layout fault
+Bench fe (benches/fe.sp, the front end's design runs $RUNS/fe/w13_fe_x_C and w13_fe_xmm_C; cells/grs_rx_fe.md, "Extracted
+against schematic"): supply current 0.895 / 0.701 / 1.141 mA at tt / ss / ff, -3 dB bandwidth 2.26 /
+1.89 / 2.68 GHz (2.71 / 2.26 / 3.21 GHz at 1.10 mA: the pole falls with the current at the same gain,
+docs/notes/rxfe-current-bandwidth-limit.md), the front end's input-referred offset over 10 mismatch
+seeds, sigma 1.89 / 1.97 / 1.88 mV (2.39 / 2.49 / 2.39 mV at 1.10 mA). The planted layout fault
 `layout-line-bus-short` (tests/faults/layout_line_bus_short.patch: the LINE bus cut short, one RT unit
-left on a floating net) is caught by LVS, `rxfe-balance-to-line` by fe_return_loss.
+left on a floating net) is caught by LVS, `rxfe-balance-to-line` by fe_return_loss (9.18 dB at ff in
+the CI run's faults check). On signoff/jiroa.toml the planted circuit fault is `rxfe-term-width`
+(tests/faults/rxfe_term_width.patch: the termination row drawn with the kit's 0.69 um high-po unit
+instead of the 5.73 um one, in the schematic and the layout alike, so LVS still matches), caught by
+model_eye_width_blocks at tt, ss and ff (0 / 0 / 0.48 UI, at least 0.55; the pad at 197 / 245 / 166
+ohm). It replaced `rxfe-term-mult` (RT and RM at one unit each), which at 0.89 mA raised the pad to
+146 / 179 / 123 ohm only: the model's eye stayed open at tt (0.643 UI) and the blocks bench stopped at
+ss on the driver's fit, so no model row moved (the bench now prints such a failed check as
+`fit_poor_<name>` and goes on, where that fault gives 0.323 UI at ss: one corner; docs/notes/fault-rxfe-term-mult.md,
+fault-rxfe-term-width.md).
 
 ## Channel (bench `channel`, model of the package)
 
@@ -332,17 +349,17 @@ rule. The blocks and lane benches print it as `budget_*`.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| far-end swing | 194.7 mVpp | 182.1 mVpp | 175.1 mVpp |
-| channel loss at the main cursor | 7.6 mV | 12.3 mV | 2.1 mV |
-| residual ISI | 8.7 mV | 12.6 mV | 4.6 mV |
-| crosstalk | 3.2 mV | 3.2 mV | 2.4 mV |
-| driver asymmetry | 1.1 mV | 0.2 mV | 2.4 mV |
+| far-end swing | 201.5 mVpp | 187.9 mVpp | 181.2 mVpp |
+| channel loss at the main cursor | 9.2 mV | 13.9 mV | 3.3 mV |
+| residual ISI | 10.2 mV | 14.2 mV | 5.6 mV |
+| crosstalk | 3.4 mV | 3.4 mV | 2.5 mV |
+| driver asymmetry | 1.2 mV | 0.2 mV | 2.5 mV |
 | offset after trim | 0.7 mV | 0.7 mV | 0.8 mV |
 | noise at 1e-12 | 6.9 mV | 6.9 mV | 6.9 mV |
-| vertical margin at the pad: budget / model | 69.0 / 77.9 mV | 55.1 / 61.2 mV | 68.4 / 84.7 mV |
-| horizontal margin, nearer side: budget / model | 0.289 / 0.394 UI | 0.275 / 0.359 UI | 0.299 / 0.423 UI |
-| pad eye height: budget / model / transistor lane | 192.9 / 201.9 / 201.2 mV | 154.9 / 161.5 / 154.2 mV | 210.0 / 218.0 / 224.9 mV |
-| pad eye width: budget / model / transistor lane | 0.948 / 0.965 / 0.964 UI | 0.926 / 0.946 / 0.948 UI | 0.966 / 0.980 / 0.978 UI |
+| vertical margin at the pad: budget / model | 69.0 / 76.3 mV | 54.6 / 57.9 mV | 68.9 / 84.5 mV |
+| horizontal margin, nearer side: budget / model | 0.289 / 0.396 UI | 0.273 / 0.339 UI | 0.297 / 0.418 UI |
+| pad eye height: budget / model / transistor lane | 193.1 / 202.3 / 202.1 mV | 154.3 / 161.4 / 154.2 mV | 212.3 / 220.2 / 227.6 mV |
+| pad eye width: budget / model / transistor lane | 0.948 / 0.962 / 0.961 UI | 0.922 / 0.943 / 0.945 UI | 0.966 / 0.978 / 0.976 UI |
 
 
 ## The logic (rtl/, bench `logic`; flow/, bench `flow`)
@@ -404,13 +421,13 @@ levels into 50 ohm, the receiver's clamp and C_comp from the fitted termination.
 the transmitter's C_comp (0 in the file) and the receiver's Vinl / Vinh (a nominal +-5 mV).
 Through pyibis-ami on the package channel (PRBS7, the neighbours idle, 32 samples a UI, at the front
 end's output; model/ami/eye_compare.py on the fits of the blocks runs from which the committed .ibs and
-.ami files are generated, $RUNS/tx/blocks_tt, blocks_ss, blocks_ff: these sources' driver, front end
-and slicer, with the deskew before its steps were split, which neither the kit nor this comparison reads):
+.ami files are generated, $RUNS/fe/blocks_tt, blocks_ss, blocks_ff: these sources' driver, front end at
+0.89 mA, slicer and characterisation; model/ami/README.md):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| eye height, C++ model / AMI | 1002.8 / 1001.0 mV | 711.5 / 709.8 mV | 1113.9 / 1111.3 mV |
-| eye width, C++ model / AMI | 0.9807 / 0.9806 UI | 0.9554 / 0.9550 UI | 0.9935 / 0.9933 UI |
+| eye height, C++ model / AMI | 972.0 / 969.8 mV | 675.0 / 673.0 mV | 1101.0 / 1097.6 mV |
+| eye width, C++ model / AMI | 0.9763 / 0.9760 UI | 0.9456 / 0.9450 UI | 0.9906 / 0.9903 UI |
 
 `make test` loads both libraries headless (IBISModel, AMIParamConfigurator, AMIModel,
 AMIModelInitializer, getWave), compares the eye within 5 %, runs `check-ami` on three `[AMI Test

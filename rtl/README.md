@@ -319,18 +319,23 @@ U_HI 27, chosen on the fits) the same sets gave 0.309 / 0.255 / 0.301 at worst a
 benches/bus.case (bit skews of 40 ps rms instead of 20, other offsets), trained and judged the same
 way, tt with the delay x0.8 gave 0.2997 UI, below the row, and every other set at least 0.343.
 
-**On the fits of the corrected characterisation (the CI run of these sources).** The characterisation
-now measures the clock path from the model's own clock pad and the front end's delay on the line's real
-swing (docs/notes/lane-model-centre-offset.md), which moves the fitted clock path by 6 to 10 ps; the
-blocks bench's perturbed trainings on those fits (`timing_margin_perturbed_<set>_ui`, worst over the
-16 bits and both slicers, UI; fit / x0.8 / x1.25 / clock -150 ps / clock +150 ps): tt 0.394 / 0.308 /
-0.402 / 0.406 / 0.402, ss 0.359 / 0.360 / **0.232** / 0.385 / 0.319, ff 0.423 / 0.381 / 0.358 / 0.420 /
-0.364. At ss with the delay per code x1.25 (19.9 codes per UI) every bit shows one closure of two codes
-at codes 12..13 and passes at every other code; no pair, so U is bounded by 19 and 31 and taken at 25,
-and every bit lands about 2.5 codes early: the row is missed there and stands in signoff/pending. Bit 0
-would show its pair of late edges with its closure one code earlier. The harmonic mean of the bounds
-(the minimax in time) was tried: 0.273 there, but the tt x0.8 sets fell below 0.3 UI
-(docs/notes/logic-deskew-harmonic-u.md); the middle is kept.
+**On the fits of the corrected characterisation (the CI run of these sources, the front end at
+0.89 mA).** The characterisation measures the clock path from the model's own clock pad and the front
+end's delay on the line's real swing (docs/notes/lane-model-centre-offset.md), which moved the fitted
+clock path by 6 to 10 ps; the blocks bench's perturbed trainings on those fits
+(`timing_margin_perturbed_<set>_ui`, worst over the 16 bits and both slicers, UI; fit / x0.8 / x1.25 /
+clock -150 ps / clock +150 ps): tt 0.396 / 0.309 / 0.402 / 0.403 / 0.406, ss 0.339 / 0.347 /
+**0.223** / 0.383 / 0.314, ff 0.418 / 0.380 / 0.362 / 0.421 / 0.348 (the CI run of the 1.10 mA front
+end, run I of docs/notes/ci-time-minutes.md: tt 0.394 / 0.308 / 0.402 / 0.406 / 0.402, ss 0.359 /
+0.360 / 0.232 / 0.385 / 0.319, ff 0.423 / 0.381 / 0.358 / 0.420 / 0.364; the lower pole of the 0.89 mA
+front end takes most of the difference at ss: docs/notes/rxfe-089-perturbed-margin-ss.md). At ss with
+the delay per code x1.25 (19.9 codes per UI; read on run I's training, and this run trained the same
+delay codes but bit 7's, 1 against 0) every bit shows one closure of two codes at codes 12..13
+and passes at every other code; no pair, so U is bounded by 19 and 31 and taken at 25, and every bit
+lands about 2.5 codes early: the row is missed there and stands in signoff/pending. Bit 0 would show
+its pair of late edges with its closure one code earlier. The harmonic mean of the bounds (the minimax
+in time) was tried on the fits of the 1.10 mA front end: 0.273 there (against 0.232 with the middle),
+but the tt x0.8 sets fell below 0.3 UI (docs/notes/logic-deskew-harmonic-u.md); the middle is kept.
 
 **PRBS** (`jiroa_prbs`): PRBS7 x^7 + x^6 + 1 and PRBS31 x^31 + x^28 + 1, 16 bits a word clock,
 bit 0 first. One generator; bit k sends x[n] xor x[n-k], the same sequence at another phase
