@@ -16,7 +16,7 @@ the run that made it; runs named `$RUNS/...` are `signoff sim` runs of this chec
 earlier one whose sources for that bench were the same. Runs under `$RUNS/pump/`, `$RUNS/clock/`, `$RUNS/layout/`,
 `$RUNS/int/` and `$RUNS/old/` are design runs made while these sources were built (the transmitter's,
 the clock path's and the front end's drawing apart, then merged); each figure from them says which
-blocks it had where that differs from these sources. "The CI run" below is `.ci/run` on a clean clone with an empty HOME of these sources (of the commit before these docs, which differs from it only in docs, plots and notes; run I of docs/notes/ci-time-minutes.md): `make test` 703 passed, `SIGNOFF PASS` on signoff/grs_rx_fe.toml; on signoff/jiroa.toml `SIGNOFF OPEN`, 38 of 56 rows met in a spec check of 1,304 s, every row not met one of signoff/pending's (timing_margin_perturbed, missed at ss; rows whose parts are not built yet), its faults check caught both planted faults (218 s); 28 minutes and 128.7 CPU-minutes on 8 cores. Every lane, blocks, offset, channel, logic and
+blocks it had where that differs from these sources. "The CI run" below is `.ci/run` on a clean clone with an empty HOME of these sources (of the commit before these docs, which differs from it only in docs, plots and notes; run L of docs/notes/ci-time-minutes.md, the front end at 0.89 mA): `make test` 738 passed, `SIGNOFF PASS` on signoff/grs_rx_fe.toml; on signoff/jiroa.toml `SIGNOFF OPEN`, 38 of 56 rows met in a spec check of 1,485 s, every row not met one of signoff/pending's (timing_margin_perturbed, missed at ss; rows whose parts are not built yet), its faults check caught both planted faults, logic-trim-sign and rxfe-term-width (230 s); 32 minutes and 145.0 CPU-minutes on 8 cores, exit 0 (its own estimate for a 2-core machine: 78.3 minutes). Run K, of the commit before (it differs only in benches/ci_estimate.py), printed every figure of both checks the same but the CPU and wall times. Every lane, blocks, offset, channel, logic and
 flow figure and the margins beside the rows are that run's (its build/signoff/jiroa/spec/table.md and
 values.csv, and each bench's command.log). A short
 transient proves no low error rate: the lane compares a few hundred bits, and ngspice's devices are
@@ -111,7 +111,7 @@ out: docs/notes/lane-ss-time-out.md).
 | model: odd slicer early / late margin | | | 205 / 269 ps | 173 / 289 ps | 229 / 253 ps |
 | front-end output eye height, OUTP - OUTN: transistors / model | | | 844.1 / 932.3 mV | 558.4 / 643.3 mV | 958.7 / 1054.0 mV |
 | front-end output eye width: transistors / model | | | 0.952 / 0.954 UI | 0.929 / 0.928 UI | 0.971 / 0.974 UI |
-| CPU seconds per simulated bit (the lane deck, with other runs beside it; docs/notes/ci-time-lane.md) | | | 1.63 | 1.47 | 1.63 |
+| CPU seconds per simulated bit (the lane deck, with other runs beside it; docs/notes/ci-time-lane.md) | | | 1.95 | 1.87 | 2.06 |
 
 The model's sampling margins are read as the lane's: at the lane's trained delay code, on the same
 bits launched at the same times, without noise or jitter, the model's front-end output (`jiroa_model
@@ -188,7 +188,7 @@ front end).
 | model eye width at the pad | model_eye_width_blocks | at least 0.55 UI | 0.962 UI | 0.943 UI | 0.978 UI |
 | bus bits a data bit (PRBS31) | model_bus_bits | at least 1,000,000 | 1,000,000 | 1,000,000 | 1,000,000 |
 | bus errors, 16 bits | model_bus_errors | 0 | 0 | 0 | 0 |
-| model speed, bus bits per CPU second | | | 2.82e+06 | 2.85e+06 | 2.82e+06 |
+| model speed, bus bits per CPU second | | | 2.69e+06 | 2.74e+06 | 2.80e+06 |
 | timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers, 2 ps rms jitter, 1 mV rms noise (model estimate) | timing_margin (stretch) | at least 0.3 UI | 0.396 UI (bit 1, slicer 1, code 26) | 0.339 UI (bit 8, slicer 0, code 4) | 0.418 UI (bit 8, slicer 0, code 10) |
 | the same, early / late side of that slicer | | | 0.479 / 0.396 UI | 0.339 / 0.490 UI | 0.418 / 0.472 UI |
 | the same over five sets each trained by the logic: the fit, its delay per code x0.8 and x1.25, its clock path -150 and +150 ps (model estimate) | timing_margin_perturbed | at least 0.3 UI | 0.309 UI (x0.8) | **0.223 UI (x1.25): not met** | 0.348 UI (clock +150 ps) |
@@ -214,7 +214,9 @@ the two do not compare one for one: the lane's is 0.394 UI at tt (docs/notes/lan
 
 ## Blocks (bench `blocks`, schematic, extracted front end)
 
-Run: the CI run of this checkout. The delay-cell deck runs at an 8 ps largest step (against 5 ps: within
+Run: the CI run of this checkout. A fit whose own check fails is printed as a figure `fit_poor_<name>`
+and the bench goes on (benches/characterise.md, "A poor fit: a check that fails on a circuit that simulates"); no lane or blocks run of the CI run's
+spec check printed one. The delay-cell deck runs at an 8 ps largest step (against 5 ps: within
 0.8 ps on every code's delay; benches/blocks/dly_cell.cir); the characterisation's clock path up to the
 trunks at 8 ps and the cell on the trunks' edges at 8 ps for code 0 and 16 ps for the changes from it
 (benches/blocks/clock_path.cir, dly_trunk.cir; docs/notes/ci-time-characterise.md).

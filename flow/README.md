@@ -80,7 +80,7 @@ is written in `$FLOW_HOME`. The bench runs the flow in `orfs/` of its run folder
 
 ## Results
 
-Run: the bench `flow` in the CI run of these sources (run I of docs/notes/ci-time-minutes.md; its
+Run: the bench `flow` in the CI run of these sources (run L of docs/notes/ci-time-minutes.md; its
 build/signoff/jiroa/spec/flow/tt): the routed layout (6_final.odb, 6_final.spef from the flow's own RC
 extraction), each corner timed alone by flow/sta_corner.tcl. The same sources' run by the script alone
 ($RUNS/flowA of docs/notes/flow-register-read.md) gave the same figures to the printed digit.
@@ -98,7 +98,7 @@ extraction), each corner timed alone by flow/sta_corner.tcl. The same sources' r
 | logic_cells (no fill, decap, tap or diode cells) | 22,775 | |
 | logic_flops | 3,739 | |
 | logic_area_um2 (those cells) | 225037 um2 | |
-| flow_wall_s / flow_cpu_s | 945 s / 2,551 s (4 threads) | |
+| flow_wall_s / flow_cpu_s | 1,074 s / 2,871 s (4 threads; 990 s / 2,678 s in run K, 945 s / 2,551 s in run I, on the same logic and flow settings) | |
 
 Earlier runs on the way (flow5, the register read in one stage, with a deskew of about 450 fewer
 flops; docs/notes/flow-gearbox-align.md):
