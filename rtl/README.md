@@ -319,10 +319,10 @@ U_HI 27, chosen on the fits) the same sets gave 0.309 / 0.255 / 0.301 at worst a
 benches/bus.case (bit skews of 40 ps rms instead of 20, other offsets), trained and judged the same
 way, tt with the delay x0.8 gave 0.2997 UI, below the row, and every other set at least 0.343.
 
-**On the fits of the corrected characterisation (the CI run of these sources, the front end at
-0.89 mA).** The characterisation measures the clock path from the model's own clock pad and the front
-end's delay on the line's real swing (docs/notes/lane-model-centre-offset.md), which moved the fitted
-clock path by 6 to 10 ps; the blocks bench's perturbed trainings on those fits
+**On the fits of the corrected characterisation (the CI run of these sources, run L of
+docs/notes/ci-time-minutes.md, the front end at 0.89 mA).** The characterisation measures the clock
+path from the model's own clock pad and the front end's delay on the line's real swing
+(docs/notes/lane-model-centre-offset.md), which moved the fitted clock path by 6 to 10 ps; the blocks bench's perturbed trainings on those fits
 (`timing_margin_perturbed_<set>_ui`, worst over the 16 bits and both slicers, UI; fit / x0.8 / x1.25 /
 clock -150 ps / clock +150 ps): tt 0.396 / 0.309 / 0.402 / 0.403 / 0.406, ss 0.339 / 0.347 /
 **0.223** / 0.383 / 0.314, ff 0.418 / 0.380 / 0.362 / 0.421 / 0.348 (the CI run of the 1.10 mA front
