@@ -14,6 +14,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import characterise as C  # noqa: E402
+from waves import square_1010  # noqa: E402  (1010 with linear edges)
 from characterise import FitError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -1092,20 +1093,6 @@ def test_pad_reference_bad_inputs_fail():
 
 # ---------------------------------------------------------------------------------------------
 # The front end's delay on the line's own swing (data_fe_delays, fe_reference_delay)
-
-def square_1010(t, first, high, low, rise_delay=0.0, fall_delay=0.0, edge=40 * PS, ui=500 * PS):
-    """1010... from `first` (one bit a UI): each one starts at its bit's start + rise_delay and ends at its
-    end + fall_delay, with linear edges of `edge` centred there, so the mid level is crossed exactly then."""
-    tp, vp = [t[0]], [low]
-    for k in range(0, 40, 2):
-        a = first + k * ui + rise_delay
-        b = first + (k + 1) * ui + fall_delay
-        tp += [a - edge / 2, a + edge / 2, b - edge / 2, b + edge / 2]
-        vp += [low, high, high, low]
-    tp.append(t[-1])
-    vp.append(low)
-    return np.interp(t, tp, vp)
-
 
 def test_data_fe_delays_known_answer_and_order():
     t = np.arange(0, 9e-9, 1 * PS)

@@ -13,6 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import characterise as C  # noqa: E402
+from waves import square_1010  # noqa: E402  (1010 with linear edges)
 import jiroa_bench as jb  # noqa: E402
 import spice  # noqa: E402
 from characterise import FitError, PoorFit  # noqa: E402
@@ -302,17 +303,6 @@ def test_tx_swing_missing_waveform_fails(tmp_path, monkeypatch):
 
 # ----------------------------------------------------------------------------------------------------
 # The model against the decks: a model that misses the decks is recorded, and the fit keeps its delays
-
-def square_1010(t, first, high, low, delay=0.0, edge=40 * PS, ui=500 * PS):
-    tp, vp = [t[0]], [low]
-    for k in range(0, 40, 2):
-        a, b = first + k * ui + delay, first + (k + 1) * ui + delay
-        tp += [a - edge / 2, a + edge / 2, b - edge / 2, b + edge / 2]
-        vp += [low, high, high, low]
-    tp.append(t[-1])
-    vp.append(low)
-    return np.interp(t, tp, vp)
-
 
 def test_a_model_front_end_that_never_crosses_is_a_poor_fit_and_a_nan_is_not():
     t = np.arange(0, 9e-9, 1 * PS)

@@ -1,5 +1,9 @@
-"""Waveforms as SPICE defines them, for the tests that check a bench's sources (tests/test_bench_decks.py,
-tests/test_lane_cost.py)."""
+"""Waveforms for the tests: as SPICE defines them, for the tests that check a bench's sources
+(tests/test_bench_decks.py, tests/test_lane_cost.py), and a 1010 pattern with linear edges for the
+characterisation's delay fits (tests/test_characterise.py, tests/test_poor_fit.py)."""
+import numpy as np
+
+PS = 1e-12
 
 
 def pulse_value(t, v1, v2, td, tr, tf, pw, per):
@@ -14,3 +18,18 @@ def pulse_value(t, v1, v2, td, tr, tf, pw, per):
     if x < tr + pw + tf:
         return v2 + (v1 - v2) * (x - tr - pw) / tf
     return v1
+
+
+def square_1010(t, first, high, low, rise_delay=0.0, fall_delay=0.0, edge=40 * PS, ui=500 * PS):
+    """1010... from `first` (one bit a UI) on the time points t: each one starts at its bit's start +
+    rise_delay and ends at its end + fall_delay, with linear edges of `edge` centred there, so the mid
+    level is crossed exactly then."""
+    tp, vp = [t[0]], [low]
+    for k in range(0, 40, 2):
+        a = first + k * ui + rise_delay
+        b = first + (k + 1) * ui + fall_delay
+        tp += [a - edge / 2, a + edge / 2, b - edge / 2, b + edge / 2]
+        vp += [low, high, high, low]
+    tp.append(t[-1])
+    vp.append(low)
+    return np.interp(t, tp, vp)
