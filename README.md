@@ -53,44 +53,45 @@ the fe row from the **extracted** front end alone; the channel rows from the **m
 the rows marked model from the C++ model on parameters fitted at that corner to those block runs;
 the flow rows from the **routed logic** (OpenROAD, sky130hd). The figures below are from the CI
 sign-off run of these sources (`.ci/run` on a clean clone with an empty HOME of the commit before
-these docs, which differs from it only in docs, plots and notes; run I of
-docs/notes/ci-time-minutes.md): `make test` 703 passed, `SIGNOFF PASS` on signoff/grs_rx_fe.toml; on
-signoff/jiroa.toml `SIGNOFF OPEN`: 38 of 56 rows met in a spec check of 1,304 s, every row not met one
+these docs, which differs from it only in docs, plots and notes; run L of
+docs/notes/ci-time-minutes.md): `make test` 738 passed, `SIGNOFF PASS` on signoff/grs_rx_fe.toml; on
+signoff/jiroa.toml `SIGNOFF OPEN`: 38 of 56 rows met in a spec check of 1,485 s, every row not met one
 of signoff/pending's (the perturbed timing margin, missed at ss; the trim's reach and step and the board
-mode's rows, not built yet), and its faults check caught both planted faults (218 s); 28 minutes and
-128.7 CPU-minutes on 8 cores, nothing else running. A row not met at every corner stands in
+mode's rows, not built yet), and its faults check caught both planted faults (230 s); 32 minutes and
+145.0 CPU-minutes on 8 cores, nothing else running. The same commit on two of those cores
+(`taskset -c 0,1`, run M) took 86 minutes, every figure the same. A row not met at every corner stands in
 signoff/pending; a stretch row is printed and gates nothing.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
 | PRBS7 errors on the trained codes (prbs_tt_errors, prbs_errors) | 0 | 0 | 0 | 0 | met |
-| PRBS7 bits compared (prbs_tt_bits, prbs_bits) | at least 254 | 275 | 281 | 276 | met |
-| aggressor edges in the run | at least 100 | 357 | 319 | 465 | met |
-| eye height at the receiver pad | at least 50 mV | 201.2 | 154.2 | 224.9 | met |
-| eye width at the receiver pad | at least 0.55 UI | 0.964 | 0.948 | 0.978 | met |
-| sampling margin, the smaller slicer's (sampling_margin) | at least 0.3 UI | 0.400 | 0.338 | 0.440 | met |
-| the clock edge from its window's middle, the worse slicer (sampling_centre_error_ps; printed) | | 38 ps | 62 ps | 21 ps | printed |
-| the decision instant (edge + the slicer's aperture delay, 31 / 45 / 23 ps) from its window's middle (sampling_centre_error_decision_ps; printed) | | 6.7 ps | 16.6 ps | 6.6 ps | printed |
-| energy: TX, RX and 1/16 of the clock path | at most 20 pJ/b | 5.89 | 4.72 | 6.71 | met |
-| model's pad eye height against the transistors' (model_eye_height) | at most 20 % | 0.32 | 4.73 | 3.04 | met |
-| model's pad eye width against the transistors' (model_eye_width) | at most 20 % | 0.07 | 0.20 | 0.18 | met |
-| model's early and late sampling margins against the transistors', worst slicer and side (model_sampling_margin) | at most 20 % | 1.95 | 2.37 | 2.73 | met |
-| model eye height at the pad on the corner's fit (model) | at least 50 mV | 201.9 | 161.5 | 218.0 | met |
-| model eye width at the pad on the corner's fit (model) | at least 0.55 UI | 0.965 | 0.946 | 0.980 | met |
+| PRBS7 bits compared (prbs_tt_bits, prbs_bits) | at least 254 | 275 | 281 | 274 | met |
+| aggressor edges in the run | at least 100 | 319 | 319 | 411 | met |
+| eye height at the receiver pad | at least 50 mV | 202.1 | 154.2 | 227.6 | met |
+| eye width at the receiver pad | at least 0.55 UI | 0.961 | 0.945 | 0.976 | met |
+| sampling margin, the smaller slicer's (sampling_margin) | at least 0.3 UI | 0.394 | 0.332 | 0.440 | met |
+| the clock edge from its window's middle, the worse slicer (sampling_centre_error_ps; printed) | | 39.5 ps | 63 ps | 21 ps | printed |
+| the decision instant (edge + the slicer's aperture delay, 31 / 45 / 23 ps) from its window's middle (sampling_centre_error_decision_ps; printed) | | 8.2 ps | 18.2 ps | 5.6 ps | printed |
+| energy: TX, RX and 1/16 of the clock path | at most 20 pJ/b | 5.69 | 4.56 | 6.44 | met |
+| model's pad eye height against the transistors' (model_eye_height) | at most 20 % | 0.13 | 4.64 | 3.23 | met |
+| model's pad eye width against the transistors' (model_eye_width) | at most 20 % | 0.04 | 0.25 | 0.25 | met |
+| model's early and late sampling margins against the transistors', worst slicer and side (model_sampling_margin) | at most 20 % | 1.99 | 3.01 | 2.23 | met |
+| model eye height at the pad on the corner's fit (model) | at least 50 mV | 202.3 | 161.4 | 220.2 | met |
+| model eye width at the pad on the corner's fit (model) | at least 0.55 UI | 0.962 | 0.943 | 0.978 | met |
 | bus bits a data bit, trained, PRBS31 with crosstalk (model) | at least 1,000,000 | 1,000,000 | 1,000,000 | 1,000,000 | met |
 | bus errors over 16 bits (model, 1 mV rms noise, 2 ps rms jitter) | 0 | 0 | 0 | 0 | met |
-| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers, trained on five sets: the fit, its delay per code x0.8 and x1.25, its clock path -150 and +150 ps (timing_margin_perturbed; model estimate) | at least 0.3 UI | 0.308 | **0.232** | 0.358 | **not met at ss** (signoff/pending) |
-| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers (model estimate; stretch) | at least 0.3 UI | 0.394 | 0.359 | 0.423 | met |
-| training: word clocks from start to mission (model; stretch) | at most 50,000 | 4,843 | 4,844 | 4,844 | met |
-| transmitter swing at the far-end termination (tx_swing) | 160 .. 240 mVpp | 195.5 | 176.4 | 181.0 | met |
-| driver supply current per UI, deviation from its mean | at most 10 % | 4.50 | 5.38 | 3.02 | met |
-| return loss at the receiver pad, DC to 1 GHz (blocks: the lane's pad) | at least 15 dB | 27.0 | 19.6 | 21.2 | met |
-| return loss at the pad of the front end alone, extracted (fe_return_loss, signoff/grs_rx_fe.toml) | at least 15 dB | 27.01 | 19.56 | 21.17 | met |
+| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers, trained on five sets: the fit, its delay per code x0.8 and x1.25, its clock path -150 and +150 ps (timing_margin_perturbed; model estimate) | at least 0.3 UI | 0.309 | **0.223** | 0.348 | **not met at ss** (signoff/pending) |
+| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers (model estimate; stretch) | at least 0.3 UI | 0.396 | 0.339 | 0.418 | met |
+| training: word clocks from start to mission (model; stretch) | at most 50,000 | 4,843 | 4,846 | 4,844 | met |
+| transmitter swing at the far-end termination (tx_swing) | 160 .. 240 mVpp | 202.8 | 182.8 | 187.8 | met |
+| driver supply current per UI, deviation from its mean | at most 10 % | 4.33 | 5.30 | 2.87 | met |
+| return loss at the receiver pad, DC to 1 GHz (blocks: the lane's pad) | at least 15 dB | 26.1 | 18.3 | 22.9 | met |
+| return loss at the pad of the front end alone, extracted (fe_return_loss, signoff/grs_rx_fe.toml) | at least 15 dB | 26.08 | 18.33 | 22.92 | met |
 | delay cell range (32 codes) | at least 250 ps | 588.9 | 624.3 | 544.1 | met |
 | delay cell largest step | at most 25 ps | 19.80 | 22.11 | 18.33 | met |
 | delay cell non-monotonic steps | 0 | 0 | 0 | 0 | met |
-| offset after trim, worst of 10 mismatch samples (offset_trimmed) | at most 8 mV | 0.85 | 1.01 | 0.72 | met |
-| offset before trim, worst of 10 mismatch samples (offset_untrimmed) | printed | 2.92 | 2.87 | 2.98 | printed |
+| offset after trim, worst of 10 mismatch samples (offset_trimmed) | at most 8 mV | 0.68 | 0.56 | 0.75 | met |
+| offset before trim, worst of 10 mismatch samples (offset_untrimmed) | printed | 3.69 | 3.78 | 3.85 | printed |
 | channel loss at 1 GHz, line alone (model of the package) | 3.0 .. 3.3 dB | 3.150 | | | met |
 | channel impedance at 1 GHz (model of the package) | 47.5 .. 52.5 ohm | 50.00 | | | met |
 | channel pulse against the IFFT of S21 (model of the package) | at most 5 % | 0.13 | | | met |
@@ -107,25 +108,27 @@ the deck's operating point and first step: docs/notes/lane-latch-operating-point
 
 | block | tt | ss | ff |
 |---|---|---|---|
-| pumps (grs_pump x2) | 1.79 | 1.31 | 2.04 |
+| pumps (grs_pump x2) | 1.80 | 1.31 | 2.04 |
 | predrivers (grs_predrv x2, with the idle replica) | 0.93 | 0.84 | 1.05 |
 | serialiser (ser8to2) | 0.44 | 0.41 | 0.48 |
-| front end (grs_rx_fe with its wires) | 1.02 | 0.76 | 1.34 |
+| front end (grs_rx_fe with its wires; 0.89 mA) | 0.83 | 0.61 | 1.10 |
 | slicers (sa_slicer x2) | 0.24 | 0.23 | 0.26 |
 | deserialiser and its clock-pin load (des2to8, ckb_dummy) | 0.51 | 0.48 | 0.57 |
 | delay cell (dly_cell, eight small loaded stages a phase) | 0.61 | 0.42 | 0.56 |
-| receiver clock path / 16 (grs_rx_clk) | 0.17 | 0.14 | 0.21 |
+| receiver clock path / 16 (grs_rx_clk) | 0.16 | 0.13 | 0.20 |
 | clock-lane driver / 16 | 0.17 | 0.13 | 0.19 |
-| sum of the parts (the energy row's figure: 5.889 / 4.716 / 6.705) | 5.889 | 4.716 | 6.705 |
+| sum of the parts (the energy row's figure: 5.689 / 4.564 / 6.444) | 5.689 | 4.564 | 6.444 |
 
-The project aims at 5 pJ/b at tt and is at 5.89 (the row `energy` allows 20; at ss the trained delay code is now 5 instead of 29, and the delay cell draws 0.42 instead of 0.57 pJ/b there). The delay cell went from
-1.72 to 0.60 pJ/b at tt (eight small loaded stages a phase and clk_buf's two stages at the output, its range
-over one UI at every corner with no dead code: cells/dly_cell.md); the lane from 7.01 / 5.96 / 7.64 to
-5.88 / 4.86 / 6.71 pJ/b. The pumps' share is the line's charge (about 2 mA for 0.5 ns from 1.8 V a bit at
-200 mVpp) and the predrivers' mostly the pump's switch gates. A front end at 0.89 mA and a serialiser
-and deserialiser of half the energy were built and run, and taken out again (one left the circuit fault
-that must move a model row uncaught, the other the lane's sampling margin at ss at 0.294 UI with this
-delay cell): docs/notes/lane-energy-aim.md.
+The project aims at 5 pJ/b at tt and is at 5.69 (the row `energy` allows 20). The front end draws
+0.89 mA (the pair 13 um wide and the load units 5.21 long: the 1.10 mA sizes scaled at the same current
+density, gain and common mode; cells/grs_rx_fe.md): 0.83 against 1.02 pJ/b at tt, and the lane 5.69 /
+4.56 / 6.44 against 5.89 / 4.72 / 6.71 pJ/b at 1.10 mA (run I), every row met before still met. The
+delay cell went from 1.72 to 0.60 pJ/b at tt (eight small loaded stages a phase and clk_buf's two stages
+at the output, its range over one UI at every corner with no dead code: cells/dly_cell.md). The pumps'
+share is the line's charge (about 2 mA for 0.5 ns from 1.8 V a bit at 200 mVpp) and the predrivers'
+mostly the pump's switch gates. A serialiser and deserialiser of half the energy were built and run, and
+taken out again (the lane's sampling margin at ss fell to 0.294 UI with the deskew of that time):
+docs/notes/lane-energy-aim.md.
 
 The transmitter's idle state (IDLE high: both drives off, the pump's pre-charge running, and a replica
 of CS in each predriver charged and emptied into ground each period, cells/grs_predrv.md) draws about
@@ -138,7 +141,7 @@ one pump's charge less (a drive cut short by the edge).
 
 The clock receiver's front end is loaded as a data one's (two dummy slicers held in precharge,
 netlists/grs_rx_clk.spice): pad to front-end output, the clock's less a data bit's, is
--3.2 / -3.8 / -1.8 ps at tt / ss / ff (`clk_data_fe_delay_diff_ps` of the blocks bench; before
+-4.3 / -4.6 / -2.4 ps at tt / ss / ff (`clk_data_fe_delay_diff_ps` of the blocks bench; before
 the dummies 29 ps against 51..55 ps, docs/notes/clk-fe-dummy-load.md).
 
 Training (rtl/README.md): the offset loop searches each slicer's trim by successive approximation
@@ -149,17 +152,17 @@ range, not a wall; each bit is then placed in the middle of its timing window ta
 gearbox's slip takes up a whole UI): a whole passing run as it is, otherwise half a UI from the middle
 of a closure, with the codes per UI measured from two like edges of a bit where the range shows them
 and otherwise bounded (at least the longest passing and failing runs together, at most the usable
-range) and taken at the bounds' middle; no constant is chosen on a fit. Training takes 4,843 / 4,844 /
+range) and taken at the bounds' middle; no constant is chosen on a fit. Training takes 4,843 / 4,846 /
 4,844 word clocks (3,705 with the deskew before, which assumed 24 and 27 codes per UI where it saw no
 pair: docs/notes/logic-deskew-ui-measure.md, logic-deskew-perturbed-sets.md).
 
 Beside the rows (printed by the blocks bench, not locked; model estimates at 1e-12 with 2 ps rms
 jitter and 1 mV rms noise, every bit at its trained codes): the narrowest eye width at 1e-12 is
-0.880 / 0.840 / 0.892 UI (tt / ss / ff; `timing_width_ui`), the voltage margin at the trained instant
-400.7 / 288.2 / 439.2 mV at the slicer input, 77.9 / 61.2 / 84.7 mV referred to the pad
+0.874 / 0.826 / 0.888 UI (tt / ss / ff; `timing_width_ui`), the voltage margin at the trained instant
+391.2 / 270.9 / 437.9 mV at the slicer input, 76.4 / 57.9 / 84.5 mV referred to the pad
 (`voltage_margin_mv`). The timing margin is taken from the trained sampling instant of each bit and
 slicer to the nearer wall of its bathtub at 1e-12, the worst of the 32 (early / late side of the worst:
-0.487 / 0.394 UI at tt, 0.359 / 0.483 at ss, 0.423 / 0.472 at ff); an instant outside its passing
+0.479 / 0.396 UI at tt, 0.339 / 0.491 at ss, 0.418 / 0.472 at ff); an instant outside its passing
 window prints no figure. The row timing_margin_perturbed takes the same margin over five sets, each
 trained by the logic: the fit (the bus run's) and four copies of it (benches/perturb.py: the delay
 cell's delay per code x0.8 and x1.25, the clock path -150 and +150 ps; `timing_margin_perturbed_ui`, and
@@ -167,15 +170,16 @@ cell's delay per code x0.8 and x1.25, the clock path -150 and +150 ps; `timing_m
 
 | set | tt | ss | ff |
 |---|---|---|---|
-| the fit (timing_margin_ui) | 0.394 | 0.359 | 0.423 |
-| delay per code x0.8 | 0.308 | 0.360 | 0.381 |
-| delay per code x1.25 | 0.402 | **0.232** | 0.358 |
-| clock path -150 ps | 0.406 | 0.385 | 0.420 |
-| clock path +150 ps | 0.402 | 0.319 | 0.364 |
+| the fit (timing_margin_ui) | 0.396 | 0.339 | 0.418 |
+| delay per code x0.8 | 0.309 | 0.347 | 0.380 |
+| delay per code x1.25 | 0.402 | **0.223** | 0.362 |
+| clock path -150 ps | 0.403 | 0.383 | 0.422 |
+| clock path +150 ps | 0.406 | 0.314 | 0.348 |
 
 The row is missed at ss with the delay per code x1.25 (about 20 codes per UI): every bit shows one
 closure, so the codes per UI are only bounded (19 to 31), and the middle of the bounds places every bit
-about 2.5 codes early. Where the range shows one closure, every feature of the received data repeats
+about 2.5 codes early (the front end's lower pole at 0.89 mA takes a further 0.008 UI there, 0.232
+at 1.10 mA: docs/notes/rxfe-089-perturbed-margin-ss.md). Where the range shows one closure, every feature of the received data repeats
 with the UI, so no rule of the logic can tell these codes per UI from 31; the harmonic mean of the
 bounds was tried and lowered the tt x0.8 set below 0.3 UI instead (docs/notes/logic-deskew-harmonic-u.md).
 The row stands in signoff/pending. With the previous characterisation's fits (the CI run of the sources
@@ -191,18 +195,17 @@ docs/notes/lane-model-centre-offset.md):
 
 | corner | even: lane | even: model | odd: lane | odd: model |
 |---|---|---|---|---|
-| tt | 200 / 276 | 202 / 275 | 205 / 269 | 209 / 268 |
-| ss | 169 / 293 | 173 / 293 | 175 / 290 | 178 / 289 |
-| ff | 220 / 262 | 226 / 258 | 225 / 257 | 231 / 253 |
+| tt | 197 / 276 | 199 / 274 | 201 / 271 | 205 / 269 |
+| ss | 166 / 292 | 171 / 292 | 170 / 290 | 173 / 289 |
+| ff | 220 / 262 | 226 / 258 | 224 / 258 | 231 / 253 |
 
-Each slicer's clock edge sits early of its window's middle by 38 / 62 / 21 ps (even) at tt / ss / ff
+Each slicer's clock edge sits early of its window's middle by 39.5 / 63 / 21 ps (even) at tt / ss / ff
 (`sampling_centre_error_ps`), of which the slicer's aperture delay is 31 / 45 / 23 ps: the slicer
 decides on its input an aperture after its clock edge, and the deskew centres that decision instant;
-less the aperture the decision instants sit 6.7 / 16.6 / -1.6 ps (even) and 0.7 / 12.1 / -6.6 ps (odd)
+less the aperture the decision instants sit 8.2 / 18.2 / -1.6 ps (even) and 3.7 / 15.2 / -5.6 ps (odd)
 from their windows' middles (`sampling_centre_error_decision_ps`; docs/notes/lane-centre-aperture.md).
-So `sampling_margin`, read from the clock edge as the row states, is 0.400 / 0.338 / 0.440 UI (0.362 /
-0.314 / 0.440 before) and stays about an aperture below the eye's half-width: the 0.42 UI aimed at is
-not reached at tt and ss.
+So `sampling_margin`, read from the clock edge as the row states, is 0.394 / 0.332 / 0.440 UI and stays
+about an aperture below the eye's half-width: the 0.42 UI aimed at is not reached at tt and ss.
 
 Link budget (model/link_budget.py; model/README.md, "Link budget"): far-end swing, channel loss,
 residual ISI, crosstalk, the driver's asymmetry, offset after trim, noise, jitter and slicer
@@ -210,25 +213,26 @@ sensitivity, from the corner's fitted parameters; the blocks and lane benches pr
 
 | budget (model, fitted parameters of the corner) | tt | ss | ff |
 |---|---|---|---|
-| far-end swing | 194.7 mVpp | 182.1 mVpp | 175.1 mVpp |
-| vertical margin at the pad (budget) / the model's voltage margin at the pad | 69.0 / 77.9 mV | 55.1 / 61.2 mV | 68.4 / 84.7 mV |
-| horizontal margin, nearer side (budget) / the model's timing margin | 0.289 / 0.394 UI | 0.275 / 0.359 UI | 0.299 / 0.423 UI |
-| pad eye height: budget / model / transistor lane | 192.9 / 201.9 / 201.2 mV | 154.9 / 161.5 / 154.2 mV | 210.0 / 218.0 / 224.9 mV |
+| far-end swing | 201.5 mVpp | 187.9 mVpp | 181.2 mVpp |
+| vertical margin at the pad (budget) / the model's voltage margin at the pad | 69.0 / 76.4 mV | 54.6 / 57.9 mV | 68.9 / 84.5 mV |
+| horizontal margin, nearer side (budget) / the model's timing margin | 0.289 / 0.396 UI | 0.273 / 0.339 UI | 0.297 / 0.418 UI |
+| pad eye height: budget / model / transistor lane | 193.1 / 202.3 / 202.1 mV | 154.3 / 161.4 / 154.2 mV | 212.3 / 220.2 / 227.6 mV |
 
 Planted faults (tests/faults/, each a patch applied to a copy of the project by signoff's faults
 check, which the same CI run reported caught): `logic-trim-sign`, the offset calibration's trim sign
 mapped the wrong way round (regenerated for the successive-approximation search), caught by the logic
-bench (logic_failures); `rxfe-term-width` (in place of the CI run's `rxfe-term-mult`, which at the
-0.89 mA sizes no longer moved a model row: docs/notes/fault-rxfe-term-mult.md), the front end's
+bench (logic_failures); `rxfe-term-width` (in place of `rxfe-term-mult`, the termination drawn as one
+unit instead of four, which at the 0.89 mA sizes moved the model's eye below its row at ss alone:
+docs/notes/fault-rxfe-term-mult.md), the front end's
 termination row (RT, its copy RM and the replica's RS) drawn with the kit's 0.69 um wide high-po unit
 instead of the 5.73 um one, in the schematic and in the layout script alike (so LVS still matches and
 the benches simulate the faulty drawing's extraction), which raises the fitted pad resistance to 197 /
 245 / 166 ohm at tt / ss / ff and closes the model's pad eye to 0 / 0 / 0.48 UI, caught by
-model_eye_width_blocks at every corner (docs/notes/fault-rxfe-term-width.md: blocks runs of a patched
-copy at each corner, not the CI run's faults check); `rxfe-balance-to-line` (signoff/grs_rx_fe.toml), the front end's
+model_eye_width_blocks at every corner (the CI run's faults check, whose three blocks runs print those
+figures; docs/notes/fault-rxfe-term-width.md); `rxfe-balance-to-line` (signoff/grs_rx_fe.toml), the front end's
 balance resistor RM wired from LINE instead of SG (a copy of RT that kept RT's LINE label), in the
 schematic and the layout script's net table alike, so that the pad sees RM beside RT and the
-extracted fe return loss falls to 10.9 / 13.8 / 8.9 dB at tt / ss / ff, caught by fe_return_loss at
+extracted fe return loss falls to 11.2 / 14.2 / 9.2 dB at tt / ss / ff, caught by fe_return_loss at
 every corner (docs/notes/fault-rxfe-balance-to-line.md); `layout-line-bus-short`
 (signoff/grs_rx_fe.toml), the drawn front end's LINE bus cut short so that one RT unit hangs from a
 floating net, caught by LVS.
@@ -255,22 +259,22 @@ the ss fit's delay per code x0.9, the tt fit's x1.15, the ff fit's clock path -8
 +220 ps) add the bathtubs of the 16 bits at the trained codes and fail below 0.3 UI from the trained
 instant: 0.348 to 0.424 UI (tb/README.md), `margin_misses` 0 and `check_misses` 0.
 
-The routed logic (flow/README.md): 22,775 cells (3,739 flops; fill, decap, tap and diode cells not counted), 225,037 um2 of cells in a 640 um square die, 945 s of the flow on 4 threads in the CI run (2,551 CPU seconds); docs/plots/logic_routed.png (redrawn from the CI run's flow bench). The slow corner's setup slack rose from +0.045 to +0.232 ns: the gearbox's word-alignment search tests its slips beside the shifter, the register block decodes its address into select flops and reads in two register stages (a read has two wait states, a write one: docs/notes/flow-gearbox-align.md, flow-register-read.md). The flow pipelines
+The routed logic (flow/README.md): 22,775 cells (3,739 flops; fill, decap, tap and diode cells not counted), 225,037 um2 of cells in a 640 um square die, 1,074 s of the flow on 4 threads in the CI run (2,871 CPU seconds); docs/plots/logic_routed.png (redrawn from the CI run's flow bench). The slow corner's setup slack rose from +0.045 to +0.232 ns: the gearbox's word-alignment search tests its slips beside the shifter, the register block decodes its address into select flops and reads in two register stages (a read has two wait states, a write one: docs/notes/flow-gearbox-align.md, flow-register-read.md). The flow pipelines
 the transmit word, each bit's byte phase and the PRBS checkers' error flag, and times the word and
 byte clocks as related (docs/notes/flow-timing.md).
 
 The IBIS-AMI kit (model/ami/README.md; `make ami`): through pyibis-ami on the package channel the AMI
-eye is within 0.25 % in height and 0.05 % in width of the C++ model's at tt, ss and ff (model, on the
-fits of the blocks runs from which the kit is generated, $RUNS/tx/blocks_C: these sources' driver, front
-end and slicer; 1001.0 mV / 0.981 UI against 1002.8 mV / 0.981 UI at tt, at the front end's output);
+eye is within 0.32 % in height and 0.07 % in width of the C++ model's at tt, ss and ff (model, on the
+fits of the blocks runs from which the kit is generated, $RUNS/fe/blocks_C: these sources' driver, front
+end at 0.89 mA and slicer; 969.8 mV / 0.976 UI against 972.0 mV / 0.976 UI at tt, at the front end's output);
 `check-ami` passes the IBIS file's three AMI test configurations; a fuzz run
 of 500 malformed cases (seed 1) gets a message for every case and no crash. The IBIS tables
 (typ/min/max = tt/ss/ff) come from the blocks bench's own decks (benches/blocks/drv_iv.cir and the
 driver levels) at each corner.
 
 The lane's trained codes (the logic on that corner's model; trim as the 5-bit pin code, TRIM4 the
-sign: docs/interfaces.md): trim 17 / 0 and delay 24 at tt, 17 / 0 and 5 at ss,
-0 / 17 and 11 at ff. A few hundred bits in a noiseless transient prove no low
+sign: docs/interfaces.md): trim 17 / 0 and delay 24 at tt, 17 / 17 and 5 at ss,
+17 / 17 and 11 at ff. A few hundred bits in a noiseless transient prove no low
 error rate; the model's bus carries the long runs. Plots: docs/plots/eye_tt.png, eye_ss.png,
 eye_ff.png (the CI run's lanes),
 layout_grs_rx_fe.png (the drawn front end), logic_routed.png (the routed logic), training_trace.png
@@ -281,19 +285,21 @@ package line, by the logic's successive-approximation search (benches/offset_sea
 benches/offset.md). At ss the two slicers' decisions couple through the front end's outputs (one
 slicer's precharge starts before the other's decision: docs/notes/offset-odd-slicer-ss.md); the row
 holds. The drawn front end's load resistors stand on a common centroid (cells/grs_rx_fe.md, "Layout"):
-over 10 seeds at tt the front end's own offset sigma is 2.39 mV against 3.35 mV on the previous drawing
-($RUNS/layout/fe, the layout's design runs). signoff's table calls the lane, blocks and offset rows
+over 10 seeds at tt the front end's own offset sigma is 1.89 mV at the 0.89 mA sizes, 2.39 mV at 1.10 mA
+and 3.35 mV on the drawing before the common centroid ($RUNS/fe_xmm_tt and $RUNS/layout/fe, the
+layout's design runs; cells/grs_rx_fe.md). signoff's table calls the lane, blocks and offset rows
 "met on the schematic", since eleven of the twelve leaves are schematics; its netlists folder holds
 grs_rx_fe.spice "extracted by Magic", which those benches simulate.
 
-CI's time (docs/notes/ci-time-minutes.md, run I): 28 minutes and 128.7 CPU-minutes on this machine's 8
-cores with nothing else running; the sources before these took 69 minutes and 188.4 CPU-minutes on the
-same machine (run H), while five design runs shared its cores (load 8 to 20), and 40 minutes and 196.8
-CPU-minutes on another of its kind (run G). The flow on 4 threads (42.5 CPU-minutes, 15.7 minutes of
-wall time) is the largest part, then the three lanes (30.6 CPU-minutes, 10.1 minutes at the longest),
-the fault rxfe-term-mult's three blocks runs (17.8), the blocks (15.2) and the 30 offset samples (13.7).
-Every bench's longest run took at most 26 % of its time-out; `.ci/run` prints that table at its end. A
-2-core machine was not tried for these sources.
+CI's time (docs/notes/ci-time-minutes.md): run L, 32 minutes and 145.0 CPU-minutes on this machine's 8
+cores (run K, the same benches the same way, 29 minutes and 130.1: the machine's CPU seconds vary so
+from run to run); the flow on 4 threads (47.8 CPU-minutes, 17.9 minutes of wall time) is the largest
+part, then the three lanes (37.3), the blocks (17.0), the fault rxfe-term-width's three blocks runs
+(16.8) and the 30 offset samples (15.7). Every bench's longest run took at most 30 % of its time-out;
+`.ci/run` prints that table at its end, then its own estimate for a 2-core machine from each run's CPU,
+threads and start order (benches/ci_estimate.py): 78.3 minutes for L, 9 % short of the run. The same commit on two of the
+cores (`taskset -c 0,1`, run M) took 86 minutes and 155.5 CPU-minutes, every bench's longest run
+at most 48 % of its time-out (the flow's).
 
 ## Set-up and the two commands
 
@@ -319,11 +325,11 @@ The project needs these tools of the machine: `signoff` (the sign-off command: `
 
 Both install the Python packages of requirements.txt and build what they use (leaf netlists, the
 front end's layout, the model, the AMI kit, the logic's benches). `make lane` runs `signoff sim signoff/jiroa.toml
-lane --corner tt` (608 s at tt in the CI run, with the other benches beside it: one CPU,
+lane --corner tt` (717 s at tt in the CI run, with the other benches beside it: one CPU,
 and a second one for the clock path's decks during the first minutes of its characterisation). `make layout` draws the front end alone
 (build/layout/grs_rx_fe.gds and .mag); `signoff run signoff/grs_rx_fe.toml` signs it off in under a
 minute. `make logic` runs the logic bench alone; `make flow` runs the logic through the stock
-OpenROAD flow in build/flow and prints the flow bench's figures (4 threads, 945 s and 2,551 CPU seconds in the CI run; `make
+OpenROAD flow in build/flow and prints the flow bench's figures (4 threads, 1,074 s and 2,871 CPU seconds in the CI run; `make
 flow-plot` redraws docs/plots/logic_routed.png from it); `make ami` builds the IBIS-AMI kit in
 build/model/ami/ (model/ami/README.md shows a package team how to load it in pyibis-ami);
 `python3 model/link_budget.py --run RUN_FOLDER` prints a corner's link budget beside its model
@@ -367,7 +373,7 @@ bench sources of benches/jiroa_bench.py, each behind a real source impedance wit
 | grs_predrv (with the idle replica of CS) | cells/grs_predrv.sch | yes | yes: lane, blocks (tx idle step), offset (idle) | no | no |
 | ser8to2 | netlists/ser8to2.spice | SPICE over leaves | yes: lane, blocks | no | no |
 | grs_tx, grs_tx_drv | netlists/grs_tx.spice | SPICE over leaves | yes: lane, blocks | no | no |
-| grs_rx_fe | cells/grs_rx_fe.sch | yes | yes: fe (against the extraction, cells/grs_rx_fe.md) | yes: layout/grs_rx_fe.tcl (Magic), DRC clean (KLayout deck and Magic's full rules), LVS match; 2,721 um2, RL1 and RL2 on a common centroid, a VSS shield between LINE and SG | yes, capacitance only: lane, blocks, offset, fe |
+| grs_rx_fe | cells/grs_rx_fe.sch | yes | yes: fe (against the extraction, cells/grs_rx_fe.md) | yes: layout/grs_rx_fe.tcl (Magic), DRC clean (KLayout deck and Magic's full rules), LVS match; 2,757 um2, RL1 and RL2 on a common centroid, a VSS shield between LINE and SG | yes, capacitance only: lane, blocks, offset, fe |
 | sa_slicer (with trim DAC) | cells/sa_slicer.sch | yes | yes: lane (trim at code 0), offset (mismatch, trim search) | no | no |
 | dly_cell | cells/dly_cell.sch | yes | yes: blocks (32 codes), clock-path deck, lane | no | no |
 | clk_amp | cells/clk_amp.sch | yes | yes: lane | no | no |

@@ -1,10 +1,11 @@
-# Where CI's minutes go, before and after, and what a 2-core machine would take
+# Where CI's minutes go, before and after, and what a 2-core machine takes
 
-The specification's CI aims at 30 minutes and may run on a 2-core machine within 120; the whole
-`.ci/run` may therefore cost at most 200 CPU-minutes of this kind of machine, and each bench's wall
-time should be at most half its time-out (`minutes` in signoff/jiroa.toml), leaving room for a slower
-one. Three runs of `.ci/run` are compared here, each on a clean clone with an empty HOME and `CI=true`,
-on this machine (8 cores of an AMD EPYC) with no other run beside it:
+The specification's CI aims at 30 minutes and must land on a 2-core machine within 120. The project
+holds itself to less: at most 40 minutes and 150 CPU-minutes for the whole `.ci/run` by its own count
+on this machine's 8 cores, at most 90 minutes on 2 of them (a quarter of the 120 left for a slower
+2-core machine), and each bench's longest run at most half its time-out (`minutes` in
+signoff/jiroa.toml) on either. The runs of `.ci/run` compared here are each on a clean clone with an
+empty HOME and `CI=true`, on this machine (8 cores of an AMD EPYC), with ../shared read-only:
 
 - **A, the sources of the last landing before this work**: 80 minutes of wall time and 447.1
   CPU-minutes, `make test` 541 passed, the spec check 3,599 s and the faults check 955 s (the run of this
@@ -55,7 +56,7 @@ docs/notes/ci-time-blocks-decks.md).
   sample 5.9 of 8): CPU under such load is not CPU alone (the lanes took 54.6 CPU-minutes against 30.6 in
   I for the same decks), so H is an upper figure for those sources, not a quiet one; a quiet run of them
   was not made.
-- **I, these sources** (the deskew that bounds its codes per UI, the perturbed trainings, the logic
+- **I, the sources of the deskew that bounds its codes per UI** (09e6094: the deskew, the perturbed trainings, the logic
   bench's new cases, the corrected characterisation, the register read in two stages), the same way on
   this machine with nothing else running: **28 minutes and 128.7 CPU-minutes**, `make test` 703 passed,
   signoff/grs_rx_fe.toml SIGNOFF PASS, signoff/jiroa.toml SIGNOFF OPEN (38 of 56 spec rows met, every
@@ -83,6 +84,27 @@ docs/notes/ci-time-blocks-decks.md).
 - **J, I's sources with the docs and one behaviour-preserving refactor of benches/meas.py after them**
   (3246422), the same way: 29 minutes and 129.6 CPU-minutes, exit 0, `make test` 703 passed, every one
   of the 42 figures of signoff/jiroa.toml's report equal to I's, both faults caught.
+- **K, the sources with the front end at 0.89 mA** (759871a: the front end's current cut, the blocks
+  bench that prints a poor fit's check and goes on, the fault rxfe-term-width, the IBIS-AMI kit
+  regenerated, the stages record and the 2-core estimate), the same way with nothing else running:
+  29 minutes and 130.1 CPU-minutes, `make test` 737 passed, signoff/grs_rx_fe.toml SIGNOFF PASS,
+  signoff/jiroa.toml SIGNOFF OPEN (38 of 56 spec rows, the unmet ones signoff/pending's), the spec check
+  1,344 s, the faults check 207 s with both faults caught; but **exit 1**: the estimate at its end
+  stopped on jiroa.toml's rest (116 CPU-s in 7 s of wall outside the checks' spans, more than 8 cores
+  give: the fault rxfe-term-width's build ran while the logic fault's run did). The estimate now adds
+  such CPU at the smaller machine's cores (e4dc97e, tests/test_ci_estimate.py).
+- **L, these sources** (e4dc97e), the same way; a docs worker (plots, text) ran beside it for its
+  first minutes: **32 minutes and 145.0 CPU-minutes**, exit 0, `make test` 738 passed,
+  signoff/grs_rx_fe.toml SIGNOFF PASS, signoff/jiroa.toml SIGNOFF OPEN (38 of 56 spec rows, the unmet
+  ones signoff/pending's), the spec check 1,485 s, the faults check 230 s with both faults caught; every
+  figure of jiroa.toml's spec and faults checks equal to K's. Every stage took 10 to 23 % more CPU than
+  in K for the same work (the build 130 against 105 CPU-s, the lanes 37.3 against 32.0 CPU-minutes, the
+  flow 47.8 against 44.6): this machine's spread (9 % between C and D above), here with the worker
+  beside it. Its own estimate for 2 cores: 78.3 minutes.
+- **M, L's commit on 2 of the 8 cores** (`taskset -c 0,1` around `.ci/run`; signoff and `nproc` take
+  their cores from the affinity, so `make -j` and signoff ran 2 at a time), the same way with nothing
+  else running: **86 minutes and 155.5 CPU-minutes**, exit 0, `make test` 738 passed, the same
+  verdicts, the spec check 4,101 s and the faults check 742 s; every figure of jiroa.toml's spec and faults checks equal to L's, the times aside.
 
 ## Bench by bench
 
@@ -129,19 +151,60 @@ the last offset sample started at 9.5 minutes, and the flow, started then, ended
 | offset | the idle transmitter's clocks as B-sources, KLU and bypass, a 4 uA resolution of the search | docs/notes/ci-time-offset.md |
 | flow | the pins spread, the global route's layer derates, antenna repair by diodes alone, 4 threads instead of 6 | docs/notes/ci-time-flow-route.md |
 
-## A 2-core machine (estimated, not run)
+## A 2-core machine: the estimate `.ci/run` prints, and the run
 
-No 2-core machine was at hand; this is reasoned from C. signoff runs max(2, cores) runs side by side,
-so on 2 cores two at a time, and ngspice, the model and the bench scripts use one thread each.
+**Before (C's sources, reasoned, not run).** From C's 172.1 CPU-minutes, about 90 minutes on two cores
+of this machine's speed, and some 120 to 130 on a core 1.4 times slower. No 2-core run of the sources
+before these was recorded here.
 
-- **Whole run.** C's 172.1 CPU-minutes need at least 86 minutes on two cores of this machine's speed.
-  The schedule adds little to that: the flow (42.5 CPU-minutes on 4 threads) starts last, once the
-  offset samples have started, and runs beside the last runs and then alone on both cores, at least
-  21 minutes; the faults' three blocks runs (25.8 CPU-minutes) follow, at least 13 minutes. About 90
-  minutes is the estimate (about 100 on D's 188.3 CPU-minutes), within the 120 allowed. On a core 1.4 times slower (the Xeon above is at least that: its
-  lanes had not finished their 290 bits in 36 CPU-minutes, where this machine's took about 26 in run A) the same work
-  is about 241 to 264 CPU-minutes there (C's and D's), some 120 to 130 minutes: at the limit or past it.
-- **Time-outs.** Each run would have about one core to itself: a lane about 16 CPU-minutes (29 % of its
-  55), a blocks run 6.7 (two processes at times; 19 % of 35), a faulty one up to 9.3 (27 %), an offset sample 1.2 (15 % of 8), the flow
-  at least 21 minutes (35 % of 60); 1.4 times slower, the flow would stand at about half its time-out
-  (50 %) and every other run under 45 %.
+**The estimate.** `.ci/run` writes each stage's own wall and CPU to build/ci/stages.txt (`cores = N`,
+then `stage = WALL CPU NAME` or `signoff = WALL CPU CONFIG`), and at its end benches/ci_estimate.py
+reads it with every run folder of every configuration's spec check and faults, and prints what the run
+would take on 2 cores. Every figure it uses is the run's own:
+- each bench run is a job of work C (its run_cost.txt's CPU; a deck run's wall) that took W here with at
+  most P threads at once (run_cost.txt's `threads`: the flow's NUM_CORES, the blocks' and lanes' four
+  bathtubs at once; 1 elsewhere), split into a part at one thread and a part at P threads that took W
+  together here: a = (C - W) / (P - 1) at P threads, W - a at one;
+- signoff starts a check's runs in the order in which they started here (read from the run folders'
+  times), as many at once as there are cores (here 8 started together), a new one as each ends, and the
+  cores are shared evenly among the parts running, none taking more than its threads; the spec check's
+  runs, then the faults';
+- the rest (the stages with no bench run, and a signoff stage less its checks' spans: DRC, LVS,
+  extraction, the faults' copies and builds) is one job of as many threads as the cores here, the
+  least favourable split of its wall and CPU; CPU in it past what the cores here give in its wall (a
+  fault's build beside another fault's runs) is added at the smaller machine's cores.
+The same model at the run's own cores is printed beside each check's measured span: in L, 24.4 against
+24.7 minutes for the spec check, 4.0 against 3.8 for the faults; in K 22.2 against 22.4 and 3.6 against
+3.4. It also gives each bench's longest run there against its time-out.
+
+**L's estimate against M.** L estimated 78.3 minutes on 2 cores (the spec check 63.0, the faults 9.6,
+the rest 6.2; the flow's run 27.9 minutes, 46 % of its time-out, the longest share). M, the same commit
+run on 2 cores: 86 minutes (the spec check 68.3, the faults 12.3); its own estimate
+from its own record (the model at its 2 cores) 91.6 (the model is made for a run on more cores than it estimates: M's own walls already hold the sharing). Each bench's longest run in M against its
+time-out:
+
+| check and bench | runs | M: longest wall / CPU of all runs / time-out: share | L's estimate of that longest run | L (8 cores) |
+|---|---|---|---|---|
+| spec: blocks | 3 | 6.2 min / 19.4 / 35 min: 18 % | 5.7 min | 5.9 min / 17.0: 17 % |
+| spec: lane | 3 | 16.5 min / 40.7 / 55 min: 30 % | 13.1 min | 12.7 min / 37.3: 23 % |
+| spec: offset | 30 | 0.9 min / 18.2 / 8 min: 11 % | 0.7 min | 0.8 min / 15.7: 9 % |
+| spec: flow | 1 | 28.9 min / 48.4 / 60 min: **48 %** | 27.9 min | 17.9 min / 47.8: 30 % |
+| spec: logic | 1 | 1.5 min / 1.7 / 30 min: 5 % | 1.6 min | 1.2 min / 1.6: 4 % |
+| spec: channel (a deck) | 1 | 0.1 min / - / 30 min: 0 % | 0.1 min | 0.1 min: 0 % |
+| fault rxfe-term-width: blocks | 3 | 5.0 min / 17.1 / 35 min: 14 % | 5.8 min | 3.8 min / 16.8: 11 % |
+| fault logic-trim-sign: logic | 1 | 1.1 min / 1.1 / 30 min: 4 % | 1.3 min | 1.2 min / 1.3: 4 % |
+| grs_rx_fe.toml: fe (a deck), and its fault | 3 + 3 | 0.1 min / - / 30 min | 0.0 min | 0.0 min |
+| the whole `.ci/run` | | **86 min / 155.5** | 78.3 min | 32 min / 145.0 |
+
+L's estimate was 9 % short of M (78.3 against 86.1 minutes). Where it went short (measured, from the two
+runs' records): the same runs took more CPU on 2 cores than on 8, 155.5 against 145.0 CPU-minutes for
+the whole run (a lane 802..822 against 715..784 CPU-s, a blocks run 381..392 against 333..345), which the
+estimate, reading L's CPU, cannot know; a cause supposed, not measured apart: on 2 cores each lane's
+second process and the blocks' four bathtubs at once run beside the other run's, more processes than
+cores. The faults check took 12.3 minutes against 9.6 estimated (its three blocks runs and the logic's
+rerun, with their builds, on 2 cores).
+
+So a 2-core machine of this one's speed lands within 86 minutes, under the 90 aimed at and the
+specification's 120, every bench's longest run at most half its time-out (the flow 48 %); a core 1.4
+times slower would take about 120 minutes, at the specification's limit, and the flow would then stand
+at about 68 % of its time-out. The estimate, at 9 % short here, leaves less room than it shows.
