@@ -14,19 +14,11 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import characterise as C  # noqa: E402
-from waves import square_1010  # noqa: E402  (1010 with linear edges)
+from waves import square_1010, uneven  # noqa: E402  (1010 with linear edges; an ngspice-like grid)
 from characterise import FitError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 PS = 1e-12
-
-
-def uneven(t0, t1, step, seed=1):
-    """An uneven time grid like ngspice's: a jittered grid of about `step`."""
-    rng = np.random.default_rng(seed)
-    n = int((t1 - t0) / step)
-    t = t0 + (np.arange(n) + rng.uniform(0.1, 0.9, n)) * step
-    return np.concatenate(([t0], t, [t1]))
 
 
 # ----------------------------------------------------------------------------------------------------

@@ -33,3 +33,11 @@ def square_1010(t, first, high, low, rise_delay=0.0, fall_delay=0.0, edge=40 * P
     tp.append(t[-1])
     vp.append(low)
     return np.interp(t, tp, vp)
+
+
+def uneven(t0, t1, step, seed=1):
+    """An uneven time grid like ngspice's: a jittered grid of about `step` from t0 to t1."""
+    rng = np.random.default_rng(seed)
+    n = int((t1 - t0) / step)
+    t = t0 + (np.arange(n) + rng.uniform(0.1, 0.9, n)) * step
+    return np.concatenate(([t0], t, [t1]))

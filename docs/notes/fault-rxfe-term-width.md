@@ -63,9 +63,9 @@ the replica's RB chain, whose current the pair copies four times; supposed from 
 cells/grs_rx_fe.sch, the currents measured.)
 
 **Caught (measured, extracted front end, blocks bench).** `signoff sim signoff/jiroa.toml blocks
---corner C -j 1 --out build/work/new_C` in the patched copy ($RUNS/new_C there, on this
-branch's bench code, which prints a poor fit's check and goes on); the clean figures are the same bench
-on an unpatched copy ($RUNS/clean_C there, on the bench code before the change):
+--corner C -j 1 --out $RUNS/new_C` in the patched copy (on these sources' bench code, which prints a
+poor fit's check and goes on); the clean figures are the same bench on an unpatched copy ($RUNS/clean_C
+there, on the bench code before that change):
 
 | figure (fault / clean) | tt | ss | ff |
 |---|---|---|---|
