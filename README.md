@@ -292,8 +292,9 @@ layout's design runs; cells/grs_rx_fe.md). signoff's table calls the lane, block
 grs_rx_fe.spice "extracted by Magic", which those benches simulate.
 
 CI's time (docs/notes/ci-time-minutes.md): run L, 32 minutes and 145.0 CPU-minutes on this machine's 8
-cores (run K, the same benches the same way, 29 minutes and 130.1: the machine's CPU seconds vary so
-from run to run); the flow on 4 threads (47.8 CPU-minutes, 17.9 minutes of wall time) is the largest
+cores (run K, the same benches the same way, 29 minutes and 130.1; run N, these sources with the docs,
+32 minutes and 146.2 with nothing beside it: the machine's CPU seconds vary so from run to run, and 150
+leaves some 3 % above N); the flow on 4 threads (47.8 CPU-minutes, 17.9 minutes of wall time) is the largest
 part, then the three lanes (37.3), the blocks (17.0), the fault rxfe-term-width's three blocks runs
 (16.8) and the 30 offset samples (15.7). Every bench's longest run took at most 30 % of its time-out;
 `.ci/run` prints that table at its end, then its own estimate for a 2-core machine from each run's CPU,

@@ -97,10 +97,16 @@ docs/notes/ci-time-blocks-decks.md).
   first minutes: **32 minutes and 145.0 CPU-minutes**, exit 0, `make test` 738 passed,
   signoff/grs_rx_fe.toml SIGNOFF PASS, signoff/jiroa.toml SIGNOFF OPEN (38 of 56 spec rows, the unmet
   ones signoff/pending's), the spec check 1,485 s, the faults check 230 s with both faults caught; every
-  figure of jiroa.toml's spec and faults checks equal to K's. Every stage took 10 to 23 % more CPU than
+  figure of jiroa.toml's spec and faults checks equal to K's. Every stage took 7 to 23 % more CPU than
   in K for the same work (the build 130 against 105 CPU-s, the lanes 37.3 against 32.0 CPU-minutes, the
   flow 47.8 against 44.6): this machine's spread (9 % between C and D above), here with the worker
   beside it. Its own estimate for 2 cores: 78.3 minutes.
+- **N, L's sources with the docs, plots and two test-only refactors after them** (913ab30), the same
+  way with nothing else running: 32 minutes and **146.2 CPU-minutes**, exit 0, `make test` 738 passed,
+  the same verdicts, the spec check 1,502 s, the faults check 218 s, every figure equal to L's, its own
+  2-core estimate 79.0 minutes. With nothing beside it, N took as much CPU as L (the build 145 against
+  105 CPU-s in K, the flow 50.7 against 44.6 CPU-minutes): K's 130.1 was this machine's low, and 150
+  leaves some 3 % above N.
 - **M, L's commit on 2 of the 8 cores** (`taskset -c 0,1` around `.ci/run`; signoff and `nproc` take
   their cores from the affinity, so `make -j` and signoff ran 2 at a time), the same way with nothing
   else running: **86 minutes and 155.5 CPU-minutes**, exit 0, `make test` 738 passed, the same
