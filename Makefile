@@ -1,5 +1,6 @@
 # Jiroa: one bit of a ground-referenced die-to-die slice on SKY130.
-# make netlists  leaf schematics (cells/*.sch) to SPICE subcircuits in build/cells/
+# make netlists  leaf schematics (cells/*.sch) to SPICE subcircuits in build/cells/; a cell with a symbol
+#                (cells/X.sym) is a sub-cell, netlisted inside the leaf that instantiates it
 # make lane      the lane at typical: the fit, the logic's training on the model, then PRBS7 through pads
 #                and channel on the trained codes, with its eye and figures (builds all it needs)
 # make padeye    the pad-eye check at CORNER (tt by default): the lane's transmitters, channel and front
@@ -18,18 +19,26 @@
 SHELL    := /bin/bash
 PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS    := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
+# A schematic with a symbol beside it (cells/X.sym) is a sub-cell: xschem writes its .subckt into the
+# netlist of each leaf that instantiates it (dly_cell holds dly_chain, dly_stage, dly_unit, dly_gates), so it
+# gets no build/cells/X.spice of its own, and signoff's concatenation of the leaves defines it once.
+SUBCELLS := $(patsubst cells/%.sym,%,$(wildcard cells/*.sym))
+CELLS    := $(filter-out $(SUBCELLS),$(patsubst cells/%.sch,%,$(wildcard cells/*.sch)))
 LEAVES   := $(patsubst %,build/cells/%.spice,$(CELLS))
+SUBVIEWS := $(foreach c,$(SUBCELLS),cells/$(c).sch cells/$(c).sym)
 
 .PHONY: all netlists lane padeye test signoff clean pydeps layout flow flow-plot
 all: netlists
 
 netlists: $(LEAVES)
 
-# xschem writes each leaf as a .subckt whose ports are its pins in the order they stand in the file.
-build/cells/%.spice: cells/%.sch
+# xschem writes each leaf as a .subckt whose ports are its pins in the order they stand in the file,
+# followed by the .subckt of every sub-cell under it (ports in the order of its symbol's pins); cells/ is
+# on the symbol path for those symbols. Every leaf is rewritten when a sub-cell changes.
+build/cells/%.spice: cells/%.sch $(SUBVIEWS)
 	@mkdir -p build/cells $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
 	  -o build/cells -N $*.spice $< >build/cells/$*.log 2>&1 || { cat build/cells/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
 

@@ -198,12 +198,21 @@ def test_energy_figures_from_the_files():
 # ---- the delay cell's bench watches every inner node of the netlisted cell ---------------------------
 
 def test_dly_bench_settling_covers_every_inner_node():
+    """The deck watches each chain's nodes N1..N9 (dly_chain's own nets, not its ports) in both chains of
+    the netlisted cell (dly_cell's instances of dly_chain, XT and XC), and nothing else of the cell."""
     import re
-    cell = (ROOT / "build" / "cells" / "dly_cell.spice").read_text()
-    inner = set(re.findall(r"\b(N[TC]\d+)\b", cell))
-    assert inner, "build/cells/dly_cell.spice has no inner chain nodes: run `make netlists`"
+    path = ROOT / "build" / "cells" / "dly_cell.spice"
+    assert path.exists(), "build/cells/dly_cell.spice missing: run `make netlists`"
+    subs = jb.read_subckts([path.read_text()])
+    assert "dly_cell" in subs and "dly_chain" in subs, "dly_cell.spice holds no dly_cell and dly_chain"
+    chains = [line.split()[0] for line in subs["dly_cell"][1] if line.split()[-1] == "dly_chain"]
+    assert sorted(chains) == ["XC", "XT"]
+    ports, body = subs["dly_chain"]
+    nodes = {w for line in body for w in line.split()[1:] if re.fullmatch(r"N\d+", w)} - set(ports)
+    assert nodes == {f"N{k}" for k in range(1, 10)}
+    inner = {f"XDUT.{c}.{n}" for c in chains for n in nodes}
     deck = (ROOT / "benches" / "blocks" / "dly_cell.cir").read_text()
     watched = re.search(r"(?m)^foreach nd (.*)$", deck).group(1).split()
-    saved = set(re.findall(r"v\(xdut\.(n[tc]\d+)\)", deck))
-    assert {n.upper() for n in watched if n.startswith("xdut.")} == {f"XDUT.{n}" for n in inner}
+    saved = set(re.findall(r"v\((xdut\.[^)]*)\)", deck))
+    assert {n.upper() for n in watched if n.startswith("xdut.")} == inner
     assert {n.upper() for n in saved} == inner

@@ -16,12 +16,36 @@ def ip_netlists():
     return leaves, levels
 
 
+def sub_cells():
+    """The cells with a symbol (cells/X.sym): sub-cells, netlisted inside the leaf that instantiates them."""
+    return {s.stem for s in (ROOT / "cells").glob("*.sym")}
+
+
 def test_every_schematic_is_netlisted():
     schematics = sorted((ROOT / "cells").glob("*.sch"))
     assert schematics, "no leaf schematic in cells/"
     leaves, _ = ip_netlists()
-    missing = {s.stem for s in schematics} - {p.stem for p in leaves}
+    missing = {s.stem for s in schematics} - sub_cells() - {p.stem for p in leaves}
     assert not missing, f"not netlisted (run make netlists): {sorted(missing)}"
+
+
+def test_every_sub_cell_is_defined_once_inside_a_leaf():
+    subs = sub_cells()
+    assert subs, "no sub-cell symbol in cells/ (dly_cell's hierarchy)"
+    for name in subs:
+        assert (ROOT / "cells" / f"{name}.sch").exists(), f"cells/{name}.sym has no schematic"
+    leaves, _ = ip_netlists()
+    assert leaves, "no leaf netlists found (make netlists first)"
+    alone = sorted(subs & {p.stem for p in leaves})
+    assert not alone, f"sub-cells netlisted on their own (signoff would define them twice): {alone}"
+    defined = {}
+    for path in leaves:
+        for line in ip_rules.logical_lines(path.read_text()):
+            if line.lower().startswith(".subckt"):
+                defined.setdefault(line.split()[1].lower(), []).append(path.name)
+    twice = {n: f for n, f in defined.items() if len(f) > 1}
+    assert not twice, f"subcircuits defined in more than one leaf netlist: {twice}"
+    assert not sorted(n for n in subs if n.lower() not in defined), "a sub-cell that no leaf instantiates"
 
 
 def test_ip_holds_no_ideal_element():

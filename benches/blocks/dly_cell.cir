@@ -104,10 +104,11 @@ XDB outb vdd_dl 0 ckb_dummy
 
 * ---- analysis
 * Only the nodes that the measurements read are kept.
+* The chains' nodes N1..N9: xdut.xt.nK in the chain of IN (XT), xdut.xc.nK in that of INB (XC).
 .save v(vdd_dl) v(in) v(inb) v(out) v(outb)
-+ v(xdut.nt1) v(xdut.nt2) v(xdut.nt3) v(xdut.nt4) v(xdut.nt5) v(xdut.nt6) v(xdut.nt7) v(xdut.nt8)
-+ v(xdut.nt9) v(xdut.nc1) v(xdut.nc2) v(xdut.nc3) v(xdut.nc4) v(xdut.nc5) v(xdut.nc6) v(xdut.nc7)
-+ v(xdut.nc8) v(xdut.nc9)
++ v(xdut.xt.n1) v(xdut.xt.n2) v(xdut.xt.n3) v(xdut.xt.n4) v(xdut.xt.n5) v(xdut.xt.n6) v(xdut.xt.n7)
++ v(xdut.xt.n8) v(xdut.xt.n9) v(xdut.xc.n1) v(xdut.xc.n2) v(xdut.xc.n3) v(xdut.xc.n4) v(xdut.xc.n5)
++ v(xdut.xc.n6) v(xdut.xc.n7) v(xdut.xc.n8) v(xdut.xc.n9)
 * KLU; an 8 ps largest step, as the lane deck: the 32 codes' delays lie within 0.8 ps of a 3 ps step's
 * (a 5 ps step's within 0.22 ps), the range within 0.2 ps and the largest step within 0.06 ps (tt, this
 * deck run by hand without signoff's start-up file, $RUNS/steptest dly_cell_3, _5, _8; a 1 ps step moved
@@ -205,7 +206,7 @@ let tq = t1 + 31 * tslot - 1.5e-9
 let tr = tq + 1e-9
 let lo = 0
 let hi = 0
-foreach nd xdut.nt1 xdut.nt2 xdut.nt3 xdut.nt4 xdut.nt5 xdut.nt6 xdut.nt7 xdut.nt8 xdut.nt9 xdut.nc1 xdut.nc2 xdut.nc3 xdut.nc4 xdut.nc5 xdut.nc6 xdut.nc7 xdut.nc8 xdut.nc9 out outb
+foreach nd xdut.xt.n1 xdut.xt.n2 xdut.xt.n3 xdut.xt.n4 xdut.xt.n5 xdut.xt.n6 xdut.xt.n7 xdut.xt.n8 xdut.xt.n9 xdut.xc.n1 xdut.xc.n2 xdut.xc.n3 xdut.xc.n4 xdut.xc.n5 xdut.xc.n6 xdut.xc.n7 xdut.xc.n8 xdut.xc.n9 out outb
   unlet vmin vmax
   meas tran vmin min v($nd) from=$&tq to=$&tr
   meas tran vmax max v($nd) from=$&tq to=$&tr

@@ -10,8 +10,8 @@ Ports (netlist order): `A Y VDD VSS`. Y = A (two inverters).
 | M3 / M4 (stage 2) | nfet 3 / 0.15, pfet 7.5 / 0.15, two fingers each | fan-out 3 from stage 1; drives about 50 fF |
 | Cw_Y | 2 fF | about 10 um of metal 1-2 at 0.2 fF/um (local; the trunk wire is counted one level up) |
 
-dly_cell copies these four devices exactly (five times in each of its two chains), so the delay
-cell's insertion delay tracks this stage over supply and temperature. Stage 1's pfet is 2.5 um (it was
+dly_cell's two chains end in these four devices exactly (cells/dly_chain.sch, the A and B stages), so
+the delay cell's output edge is this stage's. Stage 1's pfet is 2.5 um (it was
 2.75 in the first cut): in the delay cell's loaded chain, a four-copy prototype with 2.75 um left its
 last A-stage node stuck at ss, code 31 ($RUNS/clk/proto, deck v6; not committed), and the chain
 must use the same devices as this stage.

@@ -8,8 +8,90 @@ Ports, in netlist order: `IN INB S4 S3 S2 S1 S0 OUT OUTB VDD VSS`.
 - `OUT` = IN delayed (grs_rx's CKD: the even slicer on its rising edge, and des2to8);
   `OUTB` = INB delayed by the same code (CKDB: the odd slicer on its rising edge).
 
-The schematic cells/dly_cell.sch is written by cells/gen_dly_cell.py (180 devices in two identical
-chains and the shared gate buffers); its text box gives the same topology and reasons in short.
+## Hierarchy
+
+The cell is drawn as a hierarchy of xschem cells, each with its symbol (.sym), its schematic (.sch)
+and a note beside it; its text box gives the same topology and reasons in short:
+
+```
+dly_cell (cells/dly_cell.sch)         IN INB S4..S0 -> OUT OUTB
+ ├ XT, XC: dly_chain                 one chain a phase, IN -> OUT and INB -> OUTB, on the same gate lines G4..G0
+ │  ├ XS[1:8]: dly_stage             a small stage and its node's units of bits 4, 3, 2 (mult 4, 2, 1): N1..N8
+ │  ├ XB1[1:4], XB0[1:2]: dly_unit   bit 1's units on N2, N3, N6, N7; bit 0's on N4, N5
+ │  └ MAP/MAN, MBP/MBN, Cw_OUT       clk_buf's two stages, N8 -> N9 -> OUT
+ └ XG: dly_gates                     the five bits' gate buffers, S4..S0 -> G4..G0
+```
+
+180 devices and 18 wire estimates in all, 34 devices written in the schematics: dly_unit 2, dly_stage
+8 (and Cw_Y), dly_chain 4 (and Cw_OUT) and dly_gates 20. The rows of equal instances are xschem
+instance arrays (cells/dly_chain.md). No device takes its mult from a subcircuit parameter: the
+lane's energy breakdown refuses a subcircuit with parameters (benches/jiroa_bench.py read_subckts), so
+the units of bits 4, 3, 2 are written out in dly_stage at mult 4, 2, 1 and the five gate buffers in
+dly_gates at mult 1..16.
+
+Netlisting: a cell with a symbol beside its schematic is a sub-cell (Makefile): xschem writes its
+.subckt into build/cells/dly_cell.spice after dly_cell's own, with cells/ on its symbol path, and
+`make netlists` gives it no build/cells/X.spice of its own, so every subcircuit is defined once in
+the leaves' netlists and in signoff's concatenation of them (tests/test_ip_rules.py checks both).
+signoff/jiroa.toml lists dly_cell alone, as before: the benches instantiate dly_cell, and its
+netlist carries the sub-cells. To open the schematics in xschem, start it in cells/ (the symbols are
+found beside the schematic) or add cells/ to the symbol path as the Makefile does.
+
+## The same circuit as the flat schematic before the hierarchy
+
+The hierarchy replaced a flat schematic of the same 180 devices that had been written by a script.
+Its netlist, build/cells/dly_cell.spice of a build of commit d6d4ed8 (equal, but for its path
+comment, to the one in run N's checkout, run N of docs/notes/ci-time-minutes.md), was kept as
+$RUNS/dly_lvs/flat_main.spice and compared with the new one ($RUNS/dly_lvs/hier.spice) in two ways.
+
+**(a) netgen**, run in $RUNS/dly_lvs (netgen 1.5.321), once with the kit's setup and once with a
+strict one:
+
+    netgen -batch lvs "flat_main.spice dly_cell" "hier.spice dly_cell" $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl kit.out
+    netgen -batch lvs "flat_main.spice dly_cell" "hier.spice dly_cell" strict_setup.tcl strict.out
+
+Both gave `Circuit 1 contains 198 devices, Circuit 2 contains 198 devices.`,
+`Circuit 1 contains 99 nets,    Circuit 2 contains 99 nets.`, `Netlists match uniquely.` and
+`Final result: Circuits match uniquely.`, with no property errors (netgen flattens the four sub-cells of
+the second circuit first). The kit's setup compares W and L (1 % tolerance), m and the capacitors'
+values, drops nf, mult, ad, as, pd, ps, nrd, nrs, sa, sb, sd and merges parallel devices. The strict
+setup merges nothing and compares W, L, nf, mult, m, sa, sb, sd and the values exactly; it drops only
+the six geometry expressions, which netgen cannot evaluate (they are in the device's own W and nf):
+
+    permute default
+    property default
+    property parallel none
+    property series none
+    foreach dev {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8} {
+        foreach c {-circuit1 -circuit2} {
+            permute "$c $dev" 1 3
+            property "$c $dev" delete ad as pd ps nrd nrs
+        }
+    }
+
+Those six were compared as text instead: every device line of both netlists (180 in the flat one, 34
+in the sub-cells) carries the same string `ad='int((nf+1)/2) * W/nf * 0.29' ... sa=0 sb=0 sd=0`
+($RUNS/dly_lvs/expressions.txt). That the comparison sees a difference was checked on copies of the new
+netlist with one line changed each ($RUNS/dly_lvs/plant_*): nf 1 to 2 on dly_stage's MS2 (strict:
+property errors on its 16 instances' nf; the kit's setup ignores nf), W 0.5 to 0.55 on dly_stage's MN
+and Cw_Y 1.5 to 1.6 fF (both setups: property errors), mult 4 to 2 on dly_stage's MS4 and bit 0's
+first unit moved from N4 to N3 (both: `Netlists do not match.`). The pass reads "Circuits match
+uniquely" with no "Property errors were found" line below it.
+
+**(b) the blocks bench's delay-cell deck**, benches/blocks/dly_cell.cir, on the new netlist:
+`signoff sim signoff/jiroa.toml blocks --corner tt --out $RUNS/dly_blk_tt -j 1`, against run N's
+blocks run at tt. The deck watches the chains' nodes under their new names (xdut.xt.n1 .. xdut.xc.n9
+for xdut.nt1 .. xdut.nc9). Every one of the 131 figures of its log (delay, delayb, delay_fall and skew
+at each of the 32 codes, settle_min_ps, settle_low_pct, settle_high_pct) is equal to run N's as
+printed, and so are the 43 delay-cell lines of command.log (delay_range_ps 588.9, delay_step_ps
+19.8, delay_nonmonotonic_steps 0, char_dly_range_s 5.862e-10, char_dlyb_range_s 5.887e-10,
+char_dly_code0_ckd_s 6.35e-10, char_dly_power_codes_0_15_mw 0.9524 and 16_31 1.214, the fit's
+fit_dly_delay_s_code31 5.862e-10, the perturbed trainings' margins). Of all 198 figure lines of
+command.log only the six CPU times differ. The deck took the same 19,840 time points (74,428 Newton
+iterations against 74,430), and the trunk deck's waveforms (char_dly_trunk/dly_trunk.txt, 9,056
+points) lie within 0.24 uV on CKD, 4 nV on CKDB and 0.3 nA in the cell's supply of run N's: the same
+equations in another order. Not run with the hierarchy: ss and ff, the lane, the offset bench (they
+instantiate the same subcircuit).
 
 ## Topology and sizes
 
