@@ -34,13 +34,17 @@ netlists: $(LEAVES)
 
 # xschem writes each leaf as a .subckt whose ports are its pins in the order they stand in the file,
 # followed by the .subckt of every sub-cell under it (ports in the order of its symbol's pins); cells/ is
-# on the symbol path for those symbols. Every leaf is rewritten when a sub-cell changes.
+# on the symbol path for those symbols (xschem does not look beside the parent schematic: a symbol it
+# cannot find leaves a comment '... IS MISSING' in place of the instance, exit status 10 here; either
+# way the netlist is removed, so that the next make writes it again). Every leaf is rewritten when a
+# sub-cell changes.
 build/cells/%.spice: cells/%.sch $(SUBVIEWS)
 	@mkdir -p build/cells $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
-	  -o build/cells -N $*.spice $< >build/cells/$*.log 2>&1 || { cat build/cells/$*.log; exit 1; }
+	  -o build/cells -N $*.spice $< >build/cells/$*.log 2>&1 || { cat build/cells/$*.log; rm -f $@; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; echo "$@: a symbol was not found"; rm -f $@; exit 1; }
 
 clean:
 	rm -rf build

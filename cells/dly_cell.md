@@ -97,9 +97,9 @@ instantiate the same subcircuit).
 
 | part | devices | sizes (um) | why |
 |---|---|---|---|
-| chain (one per phase) | eight small stages S1..S8, then clk_buf's two stages A and B: IN -> S1 -> N1 -> S2 -> N2 ... S8 -> N8 -> A -> N9 -> B -> OUT | S: nfet 0.5 / pfet 1.2; A: nfet 1 / pfet 2.5; B: nfet 3 / pfet 7.5 (two fingers); L 0.15 | the energy of a picosecond of added delay is the current of the stage that drives the loaded node (delay C V / 2I for a charge C V^2 a cycle), so every loaded node is driven by a small stage at clk_buf's stage-1 ratio (Wp / Wn 2.4); the strong stages (clk_buf's own, so the output edge is the clock tree's) only into the slicer clocks; N9 is left free so the B stage gets a sharp edge (docs/notes/dly-cell-energy.md) |
-| units on N1..N8 (each chain) | unit branch: nfet switch in series with an NMOS gate capacitor (source, drain, body at VSS), gate on the branch node | switch 0.42 / 0.15; capacitor 0.42 x 0.66 | 31 identical units a phase: bit k is 2^k units on the nodes in phase with IN (N2, N4, N6, N8) and 2^k on those in antiphase (N1, N3, N5, N7), so each bit slows both output edges alike and OUT keeps IN's duty cycle; bits 4, 3, 2 have 4, 2, 1 units on every node (mult), bit 1 one unit on N2, N3, N6, N7, bit 0 one on N4 and N5 (mid-chain). The delay depends on how many identical units are in, so the weights are binary to first order (docs/notes/clk-dly-finger-switches.md on why identical units); 62 branches a chain instead of a full bank on each node (248), so the junctions of the switches that are off load the nodes a quarter as much |
-| gate buffers (shared by both chains) | per bit: MBIk nfet 0.42 / pfet 1, then MBGk the same unit with mult 2^k | | one buffer unit per four branches of bit k, so every branch sees about the same gate-drive impedance, and a switching node cannot kick the S line of another bit; each S pin sees one small gate |
+| chain (dly_chain, one per phase; the small stages are dly_stage's MP / MN) | eight small stages S1..S8, then clk_buf's two stages A and B: IN -> S1 -> N1 -> S2 -> N2 ... S8 -> N8 -> A -> N9 -> B -> OUT | S: nfet 0.5 / pfet 1.2; A: nfet 1 / pfet 2.5; B: nfet 3 / pfet 7.5 (two fingers); L 0.15 | the energy of a picosecond of added delay is the current of the stage that drives the loaded node (delay C V / 2I for a charge C V^2 a cycle), so every loaded node is driven by a small stage at clk_buf's stage-1 ratio (Wp / Wn 2.4); the strong stages (clk_buf's own, so the output edge is the clock tree's) only into the slicer clocks; N9 is left free so the B stage gets a sharp edge (docs/notes/dly-cell-energy.md) |
+| units on N1..N8 (each chain: in dly_stage for bits 4, 3, 2, dly_unit for bits 1, 0) | unit branch: nfet switch in series with an NMOS gate capacitor (source, drain, body at VSS), gate on the branch node | switch 0.42 / 0.15; capacitor 0.42 x 0.66 | 31 identical units a phase: bit k is 2^k units on the nodes in phase with IN (N2, N4, N6, N8) and 2^k on those in antiphase (N1, N3, N5, N7), so each bit slows both output edges alike and OUT keeps IN's duty cycle; bits 4, 3, 2 have 4, 2, 1 units on every node (mult), bit 1 one unit on N2, N3, N6, N7, bit 0 one on N4 and N5 (mid-chain). The delay depends on how many identical units are in, so the weights are binary to first order (docs/notes/clk-dly-finger-switches.md on why identical units); 62 branches a chain instead of a full bank on each node (248), so the junctions of the switches that are off load the nodes a quarter as much |
+| gate buffers (dly_gates, shared by both chains) | per bit: MIk nfet 0.42 / pfet 1, then MGk the same unit with mult 2^k | | one buffer unit per four branches of bit k, so every branch sees about the same gate-drive impedance, and a switching node cannot kick the S line of another bit; each S pin sees one small gate |
 | wire estimates | Cw 1.5 fF on each loaded node, 2 fF on OUT and OUTB | | about 7 um of metal 1-2 a node (a small stage and up to eight branches) and 10 um to the slicer clock pins, at 0.2 fF/um |
 
 Why two chains: the odd slicer's clock used to be an inverter after CKD, and came 0.18..0.26 UI late
