@@ -13,7 +13,7 @@ Hierarchy: dly_cell -> XT, XC: dly_chain (one a phase) -> XS[1:8]: dly_stage (a 
 and XB1[1:4], XB0[1:2]: dly_unit (bits 1 and 0); XG: dly_gates (each bit's gate buffer, shared by both chains).
 Each chain: eight small stages (Wn 0.5 / Wp 1.2) drive the loaded nodes N1..N8, then clk_buf's two stages (Wn 1 / Wp 2.5;
 Wn 3 / Wp 7.5, two fingers) into the slicer clocks. A unit: nfet switch W 0.42 L 0.15 behind the bit's gate line, in series
-with an NMOS gate capacitor W 0.42 L 0.66. Bit k is 2^k units a phase, as many on the nodes in phase with IN as in antiphase.
+with an NMOS gate capacitor W 0.42 L 0.66. Bit k has 2^k units on the nodes of a chain in phase with IN and 2^k on those in antiphase.
 Range 589 / 624 / 544 ps over 32 codes at tt / ss / ff, monotonic (benches/blocks/dly_cell.cir; cells/dly_cell.md).} -420 -700 0 0 0.25 0.25 {}
 C {dly_chain.sym} 0 0 0 0 {name=XT}
 C {lab_pin.sym} -80 -60 0 0 {name=l1 lab=IN}

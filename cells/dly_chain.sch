@@ -10,7 +10,7 @@ XS[1:8]: eight loaded stages (cells/dly_stage.sch), IN -> N1 -> N2 ... -> N8; ea
 at 4, 2, 1 units on its node.
 XB1[1:4]: bit 1, one unit (cells/dly_unit.sch) on each of N2, N3, N6, N7; XB0[1:2]: bit 0, one on N4, N5.
 So every bit has as many units on the nodes in phase with IN (N2, N4, N6, N8) as on those in antiphase
-(N1, N3, N5, N7): each bit slows both output edges alike, and OUT keeps IN's duty cycle. 31 units.
+(N1, N3, N5, N7): each bit slows both output edges alike, and OUT keeps IN's duty cycle. 62 units.
 MAP / MAN: clk_buf's stage 1, Wp 2.5 / Wn 1, N8 -> N9 (N9 unloaded, so that the last stage gets a sharp edge).
 MBP / MBN: clk_buf's stage 2, Wp 7.5 / Wn 3, two fingers, N9 -> OUT, into the slicer clocks. L 0.15.
 Cw_OUT: estimated wire load on OUT, 2 fF (about 10 um to the slicer clock pins at 0.2 fF/um).} -300 -480 0 0 0.25 0.25 {}

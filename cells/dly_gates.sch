@@ -8,8 +8,8 @@ T {dly_gates: the gate buffers of the delay cell's switches, one a bit (cells/dl
 Ports S4 S3 S2 S1 S0 G4 G3 G2 G1 G0 VDD VSS. Gk = Sk, through two inverters.
 MIk: the input inverter, Wp 1 / Wn 0.42, L 0.15: each S pin sees one small gate.
 MGk: the same inverter at mult 2^k (1, 2, 4, 8, 16), one unit per four switch branches of bit k (bit k has
-2^k units on each of the two chains), so every branch sees about the same drive, and a switching node
-cannot kick the S line of another bit through the switches' gate capacitance.} -300 -420 0 0 0.25 0.25 {}
+2^(k+1) units in each of the two chains), so every branch sees about the same drive, and a switching node
+cannot kick the S line of another bit.} -300 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MI4P L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -90 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -60 0 0 {name=l2 lab=S4}

@@ -16,9 +16,9 @@ Ports, in netlist order: `IN OUT G4 G3 G2 G1 G0 VDD VSS`. OUT = IN delayed by th
 | B stage | MBP / MBN: N9 -> OUT | pfet 7.5 / nfet 3, L 0.15, two fingers (nf 2) | clk_buf's stage 2: the output edge into the slicer clocks is the clock tree's own |
 | Cw_OUT | 2 fF on OUT | | about 10 um to the slicer clock pins at 0.2 fF/um |
 
-Each bit k has 2^k units in the chain, as many on the nodes in phase with IN (N2, N4, N6, N8) as on
-those in antiphase (N1, N3, N5, N7), so each bit slows the rising and the falling output edge alike
-and OUT keeps IN's duty cycle. 31 units a chain (62 in the cell), against a full 5-bit bank on each
+Each bit k has 2^k units on the nodes in phase with IN (N2, N4, N6, N8) and 2^k on those in
+antiphase (N1, N3, N5, N7), so each bit slows the rising and the falling output edge alike and OUT
+keeps IN's duty cycle. 62 units a chain (31 on each phase's nodes), against a full 5-bit bank on each
 node (248 before): the junctions of the switches that are off load the nodes a quarter as much.
 
 The rows of equal instances are xschem instance arrays: `XS[1:8]` with its A pin on the bus

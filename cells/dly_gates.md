@@ -9,7 +9,7 @@ Ports, in netlist order: `S4 S3 S2 S1 S0 G4 G3 G2 G1 G0 VDD VSS`. Gk = Sk throug
 | devices (bit k = 4..0) | sizes (um) | why |
 |---|---|---|
 | MIkP / MIkN: Sk -> SBk | pfet 1.0 / nfet 0.42, L 0.15, mult 1 | each S pin (the logic's DLY line) sees one small gate |
-| MGkP / MGkN: SBk -> Gk | pfet 1.0 / nfet 0.42, L 0.15, mult 2^k: 16, 8, 4, 2, 1 | one buffer unit per four branches of bit k (2^k units in each of the two chains), so every branch sees about the same gate-drive impedance, and a switching node cannot kick the S line of another bit |
+| MGkP / MGkN: SBk -> Gk | pfet 1.0 / nfet 0.42, L 0.15, mult 2^k: 16, 8, 4, 2, 1 | one buffer unit per four units of bit k (2^(k+1) in each of the two chains), so every branch sees about the same gate-drive impedance, and a switching node cannot kick the S line of another bit |
 
 The five bits' buffers differ only in the output stage's mult; they are written out one by one
 (20 devices) rather than as one buffer cell with a multiplier parameter, which the lane's energy
