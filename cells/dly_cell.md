@@ -34,8 +34,9 @@ Netlisting: a cell with a symbol beside its schematic is a sub-cell (Makefile): 
 `make netlists` gives it no build/cells/X.spice of its own, so every subcircuit is defined once in
 the leaves' netlists and in signoff's concatenation of them (tests/test_ip_rules.py checks both).
 signoff/jiroa.toml lists dly_cell alone, as before: the benches instantiate dly_cell, and its
-netlist carries the sub-cells. To open the schematics in xschem, start it in cells/ (the symbols are
-found beside the schematic) or add cells/ to the symbol path as the Makefile does.
+netlist carries the sub-cells. To open the schematics in xschem, start it in cells/ (xschem finds the
+symbols in the current folder) or add cells/ to its symbol path as the Makefile does
+(docs/notes/dly-cell-hierarchy-netlist.md).
 
 ## The same circuit as the flat schematic before the hierarchy
 
@@ -53,10 +54,11 @@ strict one:
 Both gave `Circuit 1 contains 198 devices, Circuit 2 contains 198 devices.`,
 `Circuit 1 contains 99 nets,    Circuit 2 contains 99 nets.`, `Netlists match uniquely.` and
 `Final result: Circuits match uniquely.`, with no property errors (netgen flattens the four sub-cells of
-the second circuit first). The kit's setup compares W and L (1 % tolerance), m and the capacitors'
+the second circuit first). The kit's setup compares W and L (1 % tolerance) and the capacitors'
 values, drops nf, mult, ad, as, pd, ps, nrd, nrs, sa, sb, sd and merges parallel devices. The strict
-setup merges nothing and compares W, L, nf, mult, m, sa, sb, sd and the values exactly; it drops only
-the six geometry expressions, which netgen cannot evaluate (they are in the device's own W and nf):
+setup merges nothing and keeps every property but the six geometry expressions, which netgen cannot
+evaluate (they are in the device's own W and nf); it compared W and nf at 0 % tolerance and the
+capacitors' values at 1 % (the planted changes below):
 
     permute default
     property default
@@ -76,7 +78,10 @@ netlist with one line changed each ($RUNS/dly_lvs/plant_*): nf 1 to 2 on dly_sta
 property errors on its 16 instances' nf; the kit's setup ignores nf), W 0.5 to 0.55 on dly_stage's MN
 and Cw_Y 1.5 to 1.6 fF (both setups: property errors), mult 4 to 2 on dly_stage's MS4 and bit 0's
 first unit moved from N4 to N3 (both: `Netlists do not match.`). The pass reads "Circuits match
-uniquely" with no "Property errors were found" line below it.
+uniquely" with no "Property errors were found" line below it. Kept in `make test`:
+tests/test_dly_cell_hierarchy.py flattens build/cells/dly_cell.spice and holds its devices, counted by
+model, L, W, nf and mult, and its wire estimates at the flat cell's, and each bit k at 2^k units on
+each chain's in-phase nodes and 2^k on its antiphase ones.
 
 **(b) the blocks bench's delay-cell deck**, benches/blocks/dly_cell.cir, on the new netlist:
 `signoff sim signoff/jiroa.toml blocks --corner tt --out $RUNS/dly_blk_tt -j 1`, against run N's
@@ -89,8 +94,8 @@ char_dly_code0_ckd_s 6.35e-10, char_dly_power_codes_0_15_mw 0.9524 and 16_31 1.2
 fit_dly_delay_s_code31 5.862e-10, the perturbed trainings' margins). Of all 198 figure lines of
 command.log only the six CPU times differ. The deck took the same 19,840 time points (74,428 Newton
 iterations against 74,430), and the trunk deck's waveforms (char_dly_trunk/dly_trunk.txt, 9,056
-points) lie within 0.24 uV on CKD, 4 nV on CKDB and 0.3 nA in the cell's supply of run N's: the same
-equations in another order. Not run with the hierarchy: ss and ff, the lane, the offset bench (they
+points) lie within 0.24 uV on CKD, 4 nV on CKDB and 0.3 nA in the cell's supply of run N's (supposed: the same
+equations in another order). Not run with the hierarchy: ss and ff, the lane, the offset bench (they
 instantiate the same subcircuit).
 
 ## Topology and sizes
