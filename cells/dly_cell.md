@@ -95,8 +95,12 @@ fit_dly_delay_s_code31 5.862e-10, the perturbed trainings' margins). Of all 198 
 command.log only the six CPU times differ. The deck took the same 19,840 time points (74,428 Newton
 iterations against 74,430), and the trunk deck's waveforms (char_dly_trunk/dly_trunk.txt, 9,056
 points) lie within 0.24 uV on CKD, 4 nV on CKDB and 0.3 nA in the cell's supply of run N's (supposed: the same
-equations in another order). Not run with the hierarchy: ss and ff, the lane, the offset bench (they
-instantiate the same subcircuit).
+equations in another order). The same at ss and ff (`--corner ss --out $RUNS/dly_blk_ss`, `--corner ff
+--out $RUNS/dly_blk_ff`, against run N's blocks runs there): the 131 figures of the deck's log and all
+198 figure lines of command.log equal to run N's but the CPU times (and, at ss, char_clk_beside 1
+against 0: the clock characterisation ran in a second process there, which moved no figure); rows
+delay_range 624.3 / 544.1 ps, delay_step 22.11 / 18.33 ps, delay_monotonic 0 / 0 (ss / ff), and at
+ss timing_margin_perturbed 0.2231 UI, the row still in signoff/pending, as in run N.
 
 ## Topology and sizes
 
