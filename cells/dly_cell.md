@@ -102,6 +102,25 @@ against 0: the clock characterisation ran in a second process there, which moved
 delay_range 624.3 / 544.1 ps, delay_step 22.11 / 18.33 ps, delay_monotonic 0 / 0 (ss / ff), and at
 ss timing_margin_perturbed 0.2231 UI, the row still in signoff/pending, as in run N.
 
+**The lane at tt** on the hierarchy (`signoff sim signoff/jiroa.toml lane --corner tt --out
+$RUNS/dly_lane_tt -j 1`): every row met, and 167 of its 182 figure lines other than CPU times equal to
+run N's lane at tt; the other 15 moved in their last digits: PRBS7 bits compared 279 against 275 (0
+errors in both), eye width 0.9616 against 0.9613 UI (eye height 202.1 mV in both), the odd slicer's
+early margin 202 against 201 ps (sampling margin 0.394 UI in both), energy 5.688 against 5.689 pJ/b
+(the delay cell's part 0.6079 pJ/b in both), the front end's eye 843.6 / 0.9519 against 844.1 mV /
+0.9517 UI, the model's errors model_sampling_margin 1.485 against 1.99 %, model_eye_height 0.139
+against 0.128 %, model_eye_width 0.017 against 0.042 %, the odd slicer's centre 34.5 against 35 ps.
+The lane's transient took other time steps (lane_rx.txt 15,951 rows against 15,952). Whether that is
+the netlist's order and not the circuit was tried on the flat cell itself: its netlist with its lines
+in reverse order (the same circuit to netgen's strict setup), run the same way in place of the
+hierarchy ($RUNS/dly_lane_flatrev/run), moved 18 of the 182 lines of run N's by as much (bits compared
+281, eye width 0.9614 UI, margins by 1 ps, model_sampling_margin 1.485 %, energy 5.689 pJ/b). So the
+lane's last digits follow the order in which ngspice meets the devices (measured on these two orders
+only). README.md's lane figures (run L's) are left as they are: the hierarchy's differ from them by
+as much as a reordering of the same flat netlist does. Both lane runs were held to one core
+(`taskset -c 5`). Not run with the hierarchy: the lane at ss and ff, the offset bench,
+benches/blocks/clock_path_full.cir.
+
 ## Topology and sizes
 
 | part | devices | sizes (um) | why |
