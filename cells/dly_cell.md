@@ -118,7 +118,15 @@ hierarchy ($RUNS/dly_lane_flatrev/run), moved 18 of the 182 lines of run N's by 
 lane's last digits follow the order in which ngspice meets the devices (measured on these two orders
 only). README.md's lane figures (run L's) are left as they are: the hierarchy's differ from them by
 as much as a reordering of the same flat netlist does. Both lane runs were held to one core
-(`taskset -c 5`). Not run with the hierarchy: the lane at ss and ff, the offset bench,
+(`taskset -c 5`).
+
+**The offset bench at tt** (`signoff sim signoff/jiroa.toml offset --corner tt --out $RUNS/dly_off_tt
+-j 1`, one core): offset_trimmed met, worst 0.671 mV of 10 samples (run N 0.675), offset_untrimmed
+worst 3.986 mV (run N 3.686), but the samples' offsets differ one by one from run N's, and so they do
+with the flat netlist in reverse order ($RUNS/dly_off_flatrev): the mismatch draws follow the
+netlist's order (docs/notes/offset-samples-follow-netlist-order.md).
+
+Not run with the hierarchy: the lane at ss and ff, the offset bench at ss and ff,
 benches/blocks/clock_path_full.cir.
 
 ## Topology and sizes
