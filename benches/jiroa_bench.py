@@ -883,6 +883,9 @@ def lane_deck(vdd, codes):
     L += analysis(t_stop, "lane", [
         "wrdata lane_q.txt " + " ".join(f"v(q{b})" for b in range(8)) + " v(qck250)",
         "wrdata lane_supply.txt i(vitx) i(virx) i(vict) i(vicr)",
+        "* the shared supply's rails against the package plane (node 0) and the other groups' currents, for the",
+        "* model's supply bounce against the transistors' (supply_figures)",
+        "wrdata lane_rails.txt v(vdd_tx) v(vss_tx) v(vdd_rx) v(vss_rx) v(gret) i(viag) i(viob) i(vsup)",
         "* the timing of each slicer: its clock, the front end's output it samples, its decision",
         "wrdata lane_rx.txt v(xrx.ckd) v(xrx.ckdb) v(xrx.outp) v(xrx.outn) v(xrx.qe) v(xrx.qo)"])
     return "\n".join(L), streams, t_stop

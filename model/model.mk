@@ -5,7 +5,7 @@
 # any working folder (JIROA_CHANNEL overrides it at run time).
 MODEL_CXX      ?= g++
 MODEL_CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -fPIC -DJIROA_ROOT='"$(CURDIR)"'
-MODEL_LIBSRC   := params netlist fft channel blocks bus bathtub
+MODEL_LIBSRC   := params netlist fft channel blocks bus bathtub supply supply_bus
 MODEL_HDR      := $(wildcard model/src/*.hpp) model/dpi/jiroa_dpi.h
 MODEL_OBJ      := $(patsubst %,build/model/obj/%.o,$(MODEL_LIBSRC)) build/model/obj/jiroa_dpi.o
 MODEL_LIB      := build/model/libjiroa_model.a

@@ -58,7 +58,9 @@ VO os 0 PWL(0 0 8.645n 0 8.695n {vdd} 12.645n {vdd} 12.695n 0 16.645n 0 16.695n 
 RO os o 200
 * IDLE (the logic's tx_idle) low as in mission, behind 1 kohm to the logic's ground
 RIDLE idle 0 1k
-XDRV e o ck ckb idle drv vdd 0 grs_tx_drv
+* 0 V ammeter: the driver's supply current (the model's transmitter supply current, benches/characterise.py)
+VIS vdd vdrv 0
+XDRV e o ck ckb idle drv vdrv 0 grs_tx_drv
 VAM drv line 0
 .ends drv_src
 
@@ -84,6 +86,7 @@ set num_threads=1
 option noinit
 run
 wrdata drv_channel.txt v(xdch.cks) v(xdch.ckbs) v(lch) i(v.xdch.vam) v(rv,gret) v(xdch.xdrv.xua.ctop,xdch.xdrv.xua.cbot)
+wrdata drv_supply.txt i(v.xdch.vis)
 let csa = @c.xdch.xdrv.xua.xcs.c1[capacitance]
 let csb = @c.xdch.xdrv.xub.xcs.c1[capacitance]
 echo "cs_a_f = $&csa"

@@ -7,6 +7,12 @@
 //   jiroa_model channel --params P --out FILE
 //   jiroa_model bus     --params P [--case F] [--codes F] --bits N [--seed S] [--jitter-rms S] [--noise-rms V]
 //   jiroa_model impulse --params P --dt TS --n N --out FILE
+//   jiroa_model supply-z --out FILE                         the package supply's Z_pq on a fixed grid
+//   jiroa_model lane-supply --supply S --victim F --agg1 F --agg2 F --t-first T --t-first-agg T --t-stop T
+//                       --dt DT --out FILE                  the lane's four transmitters on pkg_pdn's rails
+//   jiroa_model bus-supply --params P --supply S [--case F] [--codes F] --bits N [--seed S] [--driver pump|sst]
+//                       the bus's noiseless sampling margins with and without the shared supply
+// The supply commands also take --pdn FILE (default: the build's channel/pkg_pdn.spice, or $JIROA_PDN).
 // Every command also takes --channel FILE (default: the build's channel/pkg_channel.spice, or
 // $JIROA_CHANNEL). Figures are printed as `name = number` lines; any error exits 1 with a message.
 #include <cmath>
@@ -22,6 +28,8 @@
 
 #include "bathtub.hpp"
 #include "bus.hpp"
+#include "supply.hpp"
+#include "supply_bus.hpp"
 
 using namespace jiroa;
 
@@ -53,11 +61,11 @@ struct Args {
 };
 
 Args parse(int argc, char** argv, const std::map<std::string, std::set<std::string>>& allowed) {
-    if (argc < 2) throw ModelError("usage: jiroa_model pad|bathtub|channel|bus|impulse --option value ...");
+    if (argc < 2) throw ModelError("usage: jiroa_model pad|bathtub|channel|bus|impulse|supply-z|lane-supply|bus-supply --option value ...");
     Args a;
     a.cmd = argv[1];
     auto it = allowed.find(a.cmd);
-    if (it == allowed.end()) throw ModelError("unknown command '" + a.cmd + "' (pad, bathtub, channel, bus, impulse)");
+    if (it == allowed.end()) throw ModelError("unknown command '" + a.cmd + "' (pad, bathtub, channel, bus, impulse, supply-z, lane-supply, bus-supply)");
     for (int i = 2; i < argc; i += 2) {
         std::string k = argv[i];
         if (k.rfind("--", 0) != 0) throw ModelError(a.cmd + ": expected an option, got '" + k + "'");
@@ -453,6 +461,141 @@ int cmd_bus(const Args& a) {
     return 0;
 }
 
+PackageSupply load_pdn(const Args& a) { return PackageSupply::load(a.has("pdn") ? a.opt.at("pdn") : PackageSupply::default_path()); }
+
+// ---- supply-z: Z_pq of the package supply at 10 points a decade from 1 MHz to 20 GHz
+int cmd_supply_z(const Args& a) {
+    const PackageSupply ps = load_pdn(a);
+    const std::string out = a.need("out");
+    std::FILE* f = open_out(out);
+    std::fprintf(f, "# f_hz then re im of Z_pq (ohm) for p, q in VDD_TX VSS_TX VDD_RX VSS_RX GRET, p-major\n");
+    int n = 0;
+    double peak = 0, f_peak = 0;
+    for (int k = 0; k <= 43; ++k) {
+        const double fr = std::pow(10.0, 6.0 + k / 10.0);
+        const PackageSupply::Matrix z = ps.impedance(fr);
+        std::fprintf(f, "%.6e", fr);
+        for (int p = 0; p < PackageSupply::kPorts; ++p)
+            for (int q = 0; q < PackageSupply::kPorts; ++q) std::fprintf(f, " %.9e %.9e", z[p][q].real(), z[p][q].imag());
+        std::fprintf(f, "\n");
+        const double zd = std::abs(z[0][0] - z[0][1] - z[1][0] + z[1][1]);
+        if (zd > peak) peak = zd, f_peak = fr;
+        ++n;
+    }
+    close_out(f, out);
+    const PackageSupply::Matrix z0 = ps.impedance(0);
+    figure("supply_points", n);
+    figure("supply_unknowns", ps.unknowns());
+    figure("supply_dc_vdd_tx_ohm", z0[0][0].real());
+    figure("supply_grid_peak_tx_ohm", peak);
+    figure("supply_grid_peak_hz", f_peak);
+    return 0;
+}
+
+// ---- lane-supply: the lane's four transmitters (victim, two aggressors, clock lane) on pkg_pdn
+int cmd_lane_supply(const Args& a) {
+    const PackageSupply ps = load_pdn(a);
+    const SupplyCurrent w = SupplyCurrent::read(a.need("supply"));
+    const double t_first = a.num("t-first"), t_first_agg = a.num("t-first-agg"), t_stop = a.num("t-stop"), dt = a.num("dt");
+    if (!(dt > 0) || !(t_stop > 0) || t_stop / dt > 2e7) throw ModelError("lane-supply: --dt and --t-stop must be positive, at most 2e7 points");
+    auto h_of = [&](double t) {
+        const double h = (t - kTck0) / w.ui_s;
+        if (std::fabs(h - std::round(h)) > 1e-6) throw ModelError("lane-supply: a first bit is not on a half period of the bench clock");
+        return static_cast<long>(std::lround(h));
+    };
+    std::vector<SupplyLane> lanes(4);
+    lanes[0].bits = read_bits(a.need("victim")), lanes[0].h_first = h_of(t_first);
+    lanes[1].bits = read_bits(a.need("agg1")), lanes[1].h_first = h_of(t_first_agg);
+    lanes[2].bits = read_bits(a.need("agg2")), lanes[2].h_first = h_of(t_first_agg);
+    lanes[3].lag_s = kTck / 4;
+    const size_t n = static_cast<size_t>(std::floor(t_stop / dt + 1e-9)) + 1;
+    for (size_t k = 0; k < n / 2 + 2; ++k) lanes[3].bits.push_back(k % 2 == 0);
+    const std::vector<double> i = supply_current(w, lanes, dt, n);
+    PackageSupply::Waves inj;
+    inj[PackageSupply::VDD_TX].resize(n), inj[PackageSupply::VSS_TX].resize(n);
+    for (size_t k = 0; k < n; ++k) inj[PackageSupply::VDD_TX][k] = -i[k], inj[PackageSupply::VSS_TX][k] = i[k];
+    const PackageSupply::Waves v = ps.respond(inj, dt, 1.0);
+    const std::string out = a.need("out");
+    std::FILE* f = open_out(out);
+    for (size_t k = 0; k < n; ++k)
+        std::fprintf(f, "%.6e %.6e %.6e %.6e %.6e %.6e %.6e\n", k * dt, i[k], v[0][k], v[1][k], v[2][k], v[3][k], v[4][k]);
+    close_out(f, out);
+    figure("supply_points", static_cast<double>(n));
+    figure("supply_mean_a", w.mean_a());
+    return 0;
+}
+
+// ---- bus-supply: the bus's noiseless sampling margins on the ideal supply and on the shared package supply,
+// the pump's (the design) and an SST's of the same swing (SupplyBus); the codes as `bus` takes them
+int cmd_bus_supply(const Args& a) {
+    const Params p = Params::read(a.need("params"));
+    const CaseFile c = load_case(a);
+    const Channel ch = load_channel(a);
+    const PackageSupply ps = load_pdn(a);
+    const SupplyCurrent w = SupplyCurrent::read(a.need("supply"));
+    const double nb = a.num("bits");
+    if (!(nb >= 64 && nb <= 1e6) || nb != std::floor(nb)) throw ModelError("bus-supply: --bits must be a whole number 64..1e6");
+    const std::string drv_kind = a.has("driver") ? a.opt.at("driver") : "both";
+    if (drv_kind != "pump" && drv_kind != "sst" && drv_kind != "both") throw ModelError("bus-supply: --driver is pump, sst or both");
+    const std::clock_t c0 = std::clock();
+    Bus bus(p, c, ch, static_cast<std::uint64_t>(a.has("seed") ? a.integer("seed") : 1));
+    std::array<SupplyBus::Codes, kBits> codes;
+    if (a.has("codes")) {
+        const KeyValueFile f = KeyValueFile::read(a.opt.at("codes"));
+        for (const auto& e : f.entries) {
+            bool known = false;
+            for (int b = 0; b < kBits; ++b)
+                for (const char* k : {"_trim_e", "_trim_o", "_dly"}) known = known || e.first == "bit" + std::to_string(b) + k;
+            if (!known) throw ModelError(f.where(e.first) + " is not a code key (bitN_trim_e, bitN_trim_o, bitN_dly)");
+        }
+        for (int b = 0; b < kBits; ++b) {
+            int v[3];
+            const char* keys[3] = {"_trim_e", "_trim_o", "_dly"};
+            for (int i = 0; i < 3; ++i) {
+                const std::string key = "bit" + std::to_string(b) + keys[i];
+                const double x = f.numbers(key, 1)[0];
+                if (x != std::floor(x) || x < 0 || x > 31) throw ModelError(f.where(key) + " must be a code 0..31");
+                v[i] = static_cast<int>(x);
+            }
+            codes[b] = {v[0], v[1], v[2]};
+        }
+    } else {
+        for (int b = 0; b < kBits; ++b) {
+            const int d = bus.best_dly(b);
+            codes[b] = {bus.best_trim(b, 0), bus.best_trim(b, 1), d < 0 ? 0 : d};
+        }
+    }
+    const SupplyBus sb(bus, codes, ps, w);
+    const long bits = static_cast<long>(nb);
+    auto report = [&](const char* name, const SupplyBusResult& r, bool supply) {
+        const std::string n(name);
+        figure(("model_bus_margin_" + n + "_ui").c_str(), r.margin_ui);
+        figure(("model_bus_margin_" + n + "_bit").c_str(), r.worst_bit);
+        figure(("model_bus_margin_" + n + "_slicer").c_str(), r.worst_slicer);
+        figure(("model_bus_voltage_" + n + "_mv").c_str(), r.voltage_mv);
+        if (supply) {
+            figure(("model_bus_" + n + "_bounce_mv").c_str(), r.bounce_tx_mv);
+            figure(("model_bus_" + n + "_vss_tx_mv").c_str(), r.bounce_vss_tx_mv);
+            figure(("model_bus_" + n + "_rx_mv").c_str(), r.bounce_rx_mv);
+            figure(("model_bus_" + n + "_current_ma").c_str(), r.supply_mean_ma);
+        }
+    };
+    const SupplyBusResult ideal = sb.run(bits, SupplyBus::kPump, false);
+    report("ideal", ideal, false);
+    figure("model_bus_supply_decisions", static_cast<double>(ideal.decisions));
+    if (drv_kind != "sst") {
+        const SupplyBusResult pump = sb.run(bits, SupplyBus::kPump, true);
+        report("supply", pump, true);
+    }
+    if (drv_kind != "pump") {
+        const SupplyBusResult sst = sb.run(bits, SupplyBus::kSst, true);
+        report("sst", sst, true);
+    }
+    figure("model_bus_supply_bits", static_cast<double>(bits));
+    figure("cpu_s", static_cast<double>(std::clock() - c0) / CLOCKS_PER_SEC);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -462,6 +605,9 @@ int main(int argc, char** argv) {
         {"channel", {"params", "out"}},
         {"bus", {"params", "case", "codes", "bits", "seed", "jitter-rms", "noise-rms"}},
         {"impulse", {"params", "dt", "n", "out"}},
+        {"supply-z", {"out", "pdn"}},
+        {"lane-supply", {"supply", "victim", "agg1", "agg2", "t-first", "t-first-agg", "t-stop", "dt", "out", "pdn"}},
+        {"bus-supply", {"params", "supply", "case", "codes", "bits", "seed", "driver", "pdn"}},
     };
     try {
         const Args a = parse(argc, argv, allowed);
@@ -469,6 +615,9 @@ int main(int argc, char** argv) {
         if (a.cmd == "bathtub") return cmd_bathtub(a);
         if (a.cmd == "channel") return cmd_channel(a);
         if (a.cmd == "impulse") return cmd_impulse(a);
+        if (a.cmd == "supply-z") return cmd_supply_z(a);
+        if (a.cmd == "lane-supply") return cmd_lane_supply(a);
+        if (a.cmd == "bus-supply") return cmd_bus_supply(a);
         return cmd_bus(a);
     } catch (const std::exception& e) {
         std::fprintf(stderr, "jiroa_model: %s\n", e.what());

@@ -15,6 +15,8 @@
 #include "bathtub.hpp"
 #include "bus.hpp"
 #include "jiroa_dpi.h"
+#include "supply.hpp"
+#include "supply_bus.hpp"
 
 using namespace jiroa;
 
@@ -747,10 +749,94 @@ void test_dpi() {
 
 }  // namespace
 
+// PackageSupply on channel/pkg_pdn.spice and on a hand-written RC deck, SupplyCurrent, SupplyBus
+void test_supply() {
+    g_test = "supply";
+    const PackageSupply ps = PackageSupply::load(PackageSupply::default_path());
+    const PackageSupply::Matrix z0 = ps.impedance(0);
+    // DC: the resistive paths of channel/pkg_pdn.spice
+    near(z0[PackageSupply::VDD_TX][PackageSupply::VDD_TX].real(), 0.015 + 0.020, 1e-6, "Z(0) VDD_TX: bumps and ball");
+    near(z0[PackageSupply::VSS_TX][PackageSupply::VSS_TX].real(), 0.0075, 1e-6, "Z(0) VSS_TX: four ground bumps");
+    near(z0[PackageSupply::VDD_RX][PackageSupply::VDD_TX].real(), 0.020, 1e-6, "Z(0) VDD_RX from VDD_TX: the shared ball");
+    near(z0[PackageSupply::GRET][PackageSupply::GRET].real(), 0.030, 1e-6, "Z(0) GRET: its own bump");
+    near(std::abs(z0[PackageSupply::GRET][PackageSupply::VDD_TX]), 0.0, 1e-9, "GRET carries none of the supply's current");
+    // a DC current drawn from VDD_TX gives I R_dc; twice the current, twice the drop (and the sign)
+    for (double amps : {1e-3, 2e-3}) {
+        PackageSupply::Waves inj;
+        inj[PackageSupply::VDD_TX].assign(60000, -amps);   // drawn by the die: out of the port
+        inj[PackageSupply::VSS_TX].assign(60000, +amps);   // and back into its ground
+        const PackageSupply::Waves v = ps.respond(inj, 5e-12, 1.0);
+        near(v[PackageSupply::VDD_TX].back(), -amps * 0.035, amps * 1e-4, "DC drop at VDD_TX = I R_dc");
+        near(v[PackageSupply::VSS_TX].back(), +amps * 0.0075, amps * 1e-4, "DC rise at VSS_TX = I R_dc");
+        check(v[PackageSupply::VDD_TX].back() - v[PackageSupply::VSS_TX].back() < 0, "more current, lower VDD_TX - VSS_TX");
+        const PackageSupply::Waves h = ps.respond(inj, 5e-12, 0.25);
+        near(h[PackageSupply::VDD_TX].back(), -amps * 0.035 * 0.25, amps * 1e-4, "the share scales the rails");
+    }
+    // a step into a parallel RC (R 10 ohm, C 1 nF from VDD_TX to the plane): v = I R (1 - exp(-t/RC))
+    const std::string rc = write_tmp("rc_pdn.spice",
+        ".subckt pkg_pdn VIN VDD_TX VSS_TX VDD_RX VSS_RX GRET\nR1 VDD_TX 0 10\nC1 VDD_TX 0 1n\n"
+        "R2 VSS_TX 0 1\nR3 VDD_RX 0 1\nR4 VSS_RX 0 1\nR5 GRET 0 1\nRIN VIN 0 1\n.ends pkg_pdn\n");
+    const PackageSupply prc = PackageSupply::load(rc);
+    PackageSupply::Waves inj;
+    const double dt = 5e-12;
+    inj[PackageSupply::VDD_TX].assign(20001, 1e-3);
+    const PackageSupply::Waves v = prc.respond(inj, dt, 1.0);
+    for (double t : {2e-9, 10e-9, 30e-9}) {
+        const size_t k = static_cast<size_t>(std::lround(t / dt));
+        near(v[PackageSupply::VDD_TX][k], 10e-3 * (1 - std::exp(-t / 10e-9)), 5e-6, "RC step against its closed form (the first step lags dt/2)");
+    }
+    const cplx zrc = prc.impedance(15.9154943e6)[PackageSupply::VDD_TX][PackageSupply::VDD_TX];   // w RC = 1
+    near(std::abs(zrc), 10 / std::sqrt(2.0), 1e-4, "RC |Z| at w RC = 1");
+    near(std::arg(zrc), -M_PI / 4, 1e-5, "RC phase at w RC = 1");
+    expect_error([&] { PackageSupply::load(write_tmp("bad_pdn.spice", ".subckt pkg_pdn VIN VDD_TX\nR1 VDD_TX 0 1\n.ends\n")); },
+                 "ports", "a deck with the wrong ports");
+    expect_error([&] { PackageSupply::load(kTmp + "/no_such_pdn.spice"); }, "", "a missing deck");
+    // SupplyCurrent: the template of the previous half period's bit, its phase from kTck0
+    const std::string good = "supply_period_s = 1e-9\nsupply_ui_s = 5e-10\nsupply_n = 4\n"
+                             "supply_w_one_a = 1 2 3 4\nsupply_w_zero_a = 5 6 7 8\nsupply_mean_a_check = 4.5\n";
+    const SupplyCurrent w = SupplyCurrent::read(write_tmp("supply_good.txt", good));
+    near(w.mean_a(), 4.5, 1e-12, "SupplyCurrent mean of both templates");
+    near(w.at(kTck0 + 0.25e-9, +1), 2, 1e-12, "w_one at phase 1/4");
+    near(w.at(kTck0 + 0.25e-9, -1), 6, 1e-12, "w_zero at phase 1/4");
+    near(w.at(kTck0 + 0.25e-9, 0), 4, 1e-12, "idle: the mean of the two");
+    near(w.at(kTck0 + 3.125e-9, +1), 1.5, 1e-12, "periodic, interpolated");
+    near(w.at(kTck0 + 0.5e-9, +1, 0.25e-9), 2, 1e-12, "a lane's lag");
+    expect_error([&] { SupplyCurrent::read(write_tmp("supply_short.txt", "supply_period_s = 1e-9\nsupply_ui_s = 5e-10\nsupply_n = 5\nsupply_w_one_a = 1 2 3 4\nsupply_w_zero_a = 5 6 7 8\n")); },
+                 "supply_n", "a template of the wrong length");
+    expect_error([&] { SupplyCurrent::read(write_tmp("supply_nan.txt", "supply_period_s = 1e-9\nsupply_ui_s = 5e-10\nsupply_n = 4\nsupply_w_one_a = 1 2 x 4\nsupply_w_zero_a = 5 6 7 8\n")); },
+                 "not a finite number", "a garbled value");
+    expect_error([&] { SupplyCurrent::read(write_tmp("supply_miss.txt", "supply_period_s = 1e-9\nsupply_ui_s = 5e-10\nsupply_n = 4\nsupply_w_one_a = 1 2 3 4\n")); },
+                 "supply_w_zero_a", "a missing template");
+    // SupplyLane: zeros before the first bit, the last bit held after
+    SupplyLane lane;
+    lane.bits = {1, 0, 1};
+    lane.h_first = 2;
+    check(lane.bit_before(2) == -1 && lane.bit_before(3) == +1 && lane.bit_before(4) == -1 && lane.bit_before(9) == +1,
+          "SupplyLane: the bit of the previous half period");
+    // the bus on the shared supply (hand-written case): the 17 lanes' mean current is 17 templates' mean;
+    // with no supply the bounce is zero; the pump's bounce is below the SST's
+    const Params p = Params::read(kParams);
+    const Channel ch = Channel::load(Channel::default_path());
+    Bus bus(p, CaseFile::none(), ch, 1);
+    std::array<SupplyBus::Codes, kBits> codes;
+    for (int b = 0; b < kBits; ++b) codes[b] = {bus.best_trim(b, 0), bus.best_trim(b, 1), std::max(0, bus.best_dly(b))};
+    const SupplyCurrent wf = SupplyCurrent::read(write_tmp("supply_flat.txt",
+        "supply_period_s = 1e-9\nsupply_ui_s = 5e-10\nsupply_n = 4\nsupply_w_one_a = 3e-3 3e-3 3e-3 3e-3\nsupply_w_zero_a = 3e-3 3e-3 3e-3 3e-3\n"));
+    const SupplyBus sb(bus, codes, ps, wf);
+    const SupplyBusResult ideal = sb.run(256, SupplyBus::kPump, false), pump = sb.run(256, SupplyBus::kPump, true),
+                          sst = sb.run(256, SupplyBus::kSst, true);
+    near(pump.supply_mean_ma, 17 * 3.0, 1e-6, "17 lanes of a flat 3 mA");
+    near(ideal.bounce_tx_mv, 0.0, 1e-12, "no supply, no bounce");
+    check(ideal.margin_ui > 0.2 && ideal.voltage_mv > 0, "the ideal bus's margins are open");
+    check(sst.bounce_tx_mv > pump.bounce_tx_mv, "an SST's data-following current bounces more than a flat one");
+    // flat: the pump's bounce is only its lines' return currents' (the start's ring has settled by kSettle)
+    check(pump.bounce_tx_mv < 0.25 * sst.bounce_tx_mv, "a flat current moves the supply far less than the SST's");
+}
+
 int main() {
     const std::vector<std::function<void()>> tests = {test_params, test_case_file, test_driver, test_channel,
                                                        test_frontend, test_slicer, test_delaycell_clockpath,
-                                                       test_bathtub, test_bus, test_dpi};
+                                                       test_bathtub, test_bus, test_dpi, test_supply};
     for (const auto& t : tests) {
         try {
             t();
