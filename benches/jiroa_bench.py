@@ -54,6 +54,7 @@ from spice import without_breakpoints  # noqa: E402  (the lane's sources without
 import characterise  # noqa: E402  (the blocks' characterisation and the model's fit)
 import cost  # noqa: E402  (this run's wall and CPU time, for CI's table)
 import perturb  # noqa: E402  (the perturbed copies of a parameter file)
+import supply  # noqa: E402  (the shared package supply's figures)
 sys.path.insert(0, str(ROOT / "model"))
 import link_budget  # noqa: E402  (the link budget, model/link_budget.py)
 
@@ -455,6 +456,8 @@ def blocks(env):
         own.result()
     if params is None:
         return
+    # The supply current's fit (drv_levels.cir) against driver_current.cir's PRBS7, a run it was not fitted on
+    supply_fit_figures(env)
 
     # The model on this corner's fit: its eye at the pad for the lane's stimulus.
     streams = {name: prbs7(8 * N_BYTES, seed) for name, seed in SEEDS.items()}
@@ -463,6 +466,9 @@ def blocks(env):
     figure("model_eye_width_ui", eye.width_ui)
 
     fit_report, fit_bathtubs = bus_figures(env, params)
+    # The bus on the shared package supply at the trained codes (noiseless), the pump's and an SST's
+    if report_number(fit_report, "trained") == 1:
+        bus_supply_figures(env, params, fit_report)
     # The logic trained again on four perturbed copies of this fit, and the margin over the five sets
     perturbed_figures(env, params, fit_report, fit_bathtubs)
     # The link budget on the same parameters (model/link_budget.py), printed last, beside the model's
@@ -497,6 +503,66 @@ def bus_figures(env, params):
     flags = lane_flags(report)
     figure("model_bus_lane_bit_flags", flags, "{:d}")
     return report, bathtub_figures(env, params, report)
+
+
+# benches/blocks/driver_current.cir: its clock's first rising edge, its first bit's half period (bit k of
+# the PRBS7 bytes leaves in the half period from 3.5 + 0.5 k ns), its bits
+DRIVER_CURRENT_CK0 = 0.5e-9
+DRIVER_CURRENT_H_FIRST = 6
+DRIVER_CURRENT_BITS = 152
+
+
+def supply_fit_figures(env):
+    """supply_fit_prbs_rms_err_pct and _max_err_pct: the supply current of the fit (model/supply.txt, from
+    drv_levels.cir's runs of ones and zeros) per UI against driver_current.cir's PRBS7 (ammeter VIDRV,
+    the same predrivers and pumps), over that deck's 127 UIs; and the fit's own mean and one-less-zero."""
+    folder = Path(env["SIGNOFF_DIR"])
+    fit = supply.read_supply(folder / "model" / "supply.txt")
+    data = meas.read_wrdata(folder / "driver_current" / "drv_current.txt", ncols=2)
+    start, count = 11.5e-9, 127     # the deck's ui_start and ui_count (benches/blocks/driver_current.cir)
+    model_ui = supply.per_ui_model(fit, prbs7(DRIVER_CURRENT_BITS), DRIVER_CURRENT_H_FIRST, DRIVER_CURRENT_CK0, UI,
+                                   start, count)
+    measured_ui = supply.per_ui_measured(data[:, 0], data[:, 1], UI, start, count)
+    rms, worst = supply.fit_against_run(model_ui, measured_ui)
+    figure("supply_fit_mean_ma", fit["supply_mean_a_check"] * 1e3)
+    figure("supply_fit_one_less_zero_pct", fit["supply_one_less_zero_pct_check"])
+    figure("supply_fit_fe_g_ma_per_v", fit["supply_fe_g_a_per_v"] * 1e3)
+    figure("supply_fit_prbs_rms_err_pct", rms)
+    figure("supply_fit_prbs_max_err_pct", worst)
+
+
+def bus_supply_figures(env, params, report):
+    """The bus's noiseless sampling margin on the ideal supply and on the shared package supply
+    (`jiroa_model bus-supply`: SupplyBus on channel/pkg_pdn.spice for the whole slice, the supply current
+    of this corner's fit, model/supply.txt) at the codes that the logic trained: model_bus_margin_ideal_ui
+    and model_bus_margin_supply_ui (UI, worst bit and slicer), model_bus_supply_bounce_mv (peak-to-peak
+    of the transmitter die's supply, v(VDD_TX) - v(VSS_TX), over the judged window), and the same for an
+    SST of the same swing (model_bus_margin_sst_ui, model_bus_sst_bounce_mv). Model figures."""
+    folder = Path(env["SIGNOFF_DIR"]) / "bus_supply"
+    folder.mkdir(parents=True, exist_ok=True)
+    codes = folder / "codes.txt"
+    codes.write_text("".join(f"bit{b}_{key} = {int(report_number(report, f'bit{b}_{key}'))}\n"
+                             for b in range(16) for key in ("trim_e", "trim_o", "dly")))
+    supply_file = Path(params).parent / "supply.txt"
+    _, text = run_tool(env, "bus_supply", [MODEL_TOOL, "bus-supply", "--params", Path(params), "--supply", supply_file,
+                                           "--case", BUS_CASE, "--codes", codes,
+                                           "--bits", str(supply.BUS_SUPPLY_BITS)])
+    values = {}
+    for key, value in re.findall(r"(?m)^(\w+) = (\S+)$", text):
+        try:
+            values[key] = float(value)
+        except ValueError:
+            raise BenchError(f"bus-supply printed {key} = {value!r}, not a number") from None
+    for kind in ("ideal", "supply", "sst"):
+        for key in (f"model_bus_margin_{kind}_ui", f"model_bus_voltage_{kind}_mv"):
+            figure(key, report_number(values, key))
+    for kind in ("supply", "sst"):
+        for key in ("bounce_mv", "vss_tx_mv", "rx_mv", "current_ma"):
+            figure(f"model_bus_{kind}_{key}", report_number(values, f"model_bus_{kind}_{key}"))
+    figure("model_bus_supply_margin_cost_ui",
+           report_number(values, "model_bus_margin_ideal_ui") - report_number(values, "model_bus_margin_supply_ui"))
+    figure("model_bus_sst_margin_cost_ui",
+           report_number(values, "model_bus_margin_ideal_ui") - report_number(values, "model_bus_margin_sst_ui"))
 
 
 def budget_figures(env, params):
@@ -1333,6 +1399,8 @@ def lane(env):
     print(f"jiroa_bench: the model's largest margin error is the {err.slicer} slicer's {err.side} side: "
           f"{err.model_s * 1e12:.1f} ps against the lane's {err.lane_s * 1e12:.1f} ps", file=sys.stderr)
     figure("model_sampling_margin_err_pct", err.err_pct)
+    # The model's bounce of the transmitters' supply for the same four lanes and bits against the lane's
+    lane_supply_figures(env, folder, streams, t_stop)
     # The link budget on the same fit, beside the lane's figures (model/link_budget.py)
     budget_figures(env, params)
     # Where each slicer's edge sits in its window, the lane's and the model's, last: a slicer with no
@@ -1351,6 +1419,27 @@ def lane(env):
     figure("sampling_centre_error_decision_slicer", SLICERS.index(decision.slicer), "{:d}")
     for name in SLICERS:
         figure(f"sampling_centre_decision_{name}_ps", decision.signed_s[name] * 1e12)
+
+
+def lane_supply_figures(env, folder, streams, t_stop):
+    """The transmitter die's supply bounce, v(VDD_TX) - v(VSS_TX) peak-to-peak over the settled window
+    (benches/supply.py), of the lane (its deck's lane_rails.txt) and of the model for the same four
+    transmitters and bits on the same deck (`jiroa_model lane-supply`: SupplyCurrent of this run's fit
+    through PackageSupply), side by side with their ratio (model_lane_supply_bounce_ratio)."""
+    out = Path(env["SIGNOFF_DIR"]) / "model_supply"
+    out.mkdir(parents=True, exist_ok=True)
+    for key in ("victim", "agg1", "agg2"):
+        write_bits(out / f"{key}.txt", streams[key])
+    rails = out / "model_rails.txt"
+    run_tool(env, "model_supply", [MODEL_TOOL, "lane-supply", "--supply", Path(env["SIGNOFF_DIR"]) / "model" / "supply.txt",
+                                   "--victim", out / "victim.txt", "--agg1", out / "agg1.txt", "--agg2", out / "agg2.txt",
+                                   "--t-first", f"{T_FIRST_BIT:.6e}", "--t-first-agg", f"{T_CK0:.6e}",
+                                   "--t-stop", f"{t_stop:.6e}", "--dt", f"{supply.MODEL_DT:g}", "--out", rails])
+    t_lane, lane_r = supply.lane_rails(folder / "lane_rails.txt")
+    t_model, model_r = supply.model_rails(rails)
+    t0, t1 = supply.window(T_FIRST_BIT, len(streams["victim"]), UI, t_stop)
+    for key, value in supply.compare(t_lane, lane_r, t_model, model_r, t0, t1).items():
+        figure(key, value)
 
 
 def centre_figures(prefix, margins):

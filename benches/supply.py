@@ -12,7 +12,7 @@ Both are judged by `bounce` over the same settled window:
     rms         its rms about its mean over the window, V
 
 and the ratio model / transistors of the peak-to-peak. The window starts SETTLE_S after the bench clock
-starts (the rails' start-up ring, 240 MHz at a Q of about 6, has fallen below 1e-2 of itself by then)
+starts (the rails' start-up ring, 240 MHz at a Q of about 6, has fallen below 1e-3 of itself by then)
 and ends at the victim's last bit.
 """
 from pathlib import Path
@@ -22,7 +22,7 @@ import numpy as np
 
 import meas
 
-SETTLE_S = 40e-9            # the window's start (the ring's time constant 2L/R is about 8 ns)
+SETTLE_S = 60e-9            # the window's start (the ring's time constant 2L/R is about 8 ns: e^-7.8)
 MODEL_DT = 5e-12            # the model's time step for the lane's rails
 BUS_SUPPLY_BITS = 2048      # bits a lane of the bus's supply run (noiseless)
 
@@ -91,3 +91,67 @@ def compare(t_lane, lane, t_model, model, t0, t1):
         out[f"{tag}_supply_vss_rx_mv"] = rx.pp_v * 1e3
     out["model_lane_supply_bounce_ratio"] = ratio(out["model_supply_bounce_mv"], out["lane_supply_bounce_mv"])
     return out
+
+
+def read_supply(path):
+    """model/supply.txt (benches/characterise.py format_supply) as {key: float or array}; a missing or
+    garbled file, or one without the templates, fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise meas.MeasureError(f"{path} was not written")
+    out = {}
+    for line in path.read_text().splitlines():
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        key, sep, rest = line.partition("=")
+        try:
+            values = np.array([float(x) for x in rest.split()])
+        except ValueError:
+            raise meas.MeasureError(f"{path}: {line!r} is not `key = numbers`") from None
+        if not sep or len(values) == 0 or not np.all(np.isfinite(values)):
+            raise meas.MeasureError(f"{path}: {line!r} is not `key = numbers`")
+        out[key.strip()] = values if len(values) > 1 else float(values[0])
+    for key in ("supply_period_s", "supply_w_one_a", "supply_w_zero_a"):
+        if key not in out:
+            raise meas.MeasureError(f"{path} has no {key}")
+    return out
+
+
+def per_ui_model(fit, bits, h_first, t_ck0, ui, t_start, n_ui, samples=100):
+    """The fitted supply current's mean in each of n_ui UIs from t_start (A): in the half period h (from
+    t_ck0 + h ui) the template of the bit of half period h - 1 (bits[h - 1 - h_first]; zeros before the
+    first), its phase from t_ck0 (the deck's own clock edge)."""
+    period = fit["supply_period_s"]
+    one, zero = np.asarray(fit["supply_w_one_a"]), np.asarray(fit["supply_w_zero_a"])
+    grid = np.arange(len(one)) * period / len(one)
+    out = []
+    for m in range(n_ui):
+        a = t_start + m * ui
+        h = int(round((a - t_ck0) / ui))
+        k = h - 1 - h_first
+        shape = one if (0 <= k < len(bits) and bits[k]) else zero
+        tt = a + (np.arange(samples) + 0.5) * ui / samples
+        out.append(np.mean(np.interp(np.mod(tt - t_ck0, period), grid, shape, period=period)))
+    return np.array(out)
+
+
+def per_ui_measured(t, i, ui, t_start, n_ui, samples=100):
+    """The measured current's mean in each of n_ui UIs from t_start (A), by the same midpoint rule."""
+    t, i = np.asarray(t, float), np.asarray(i, float)
+    if t_start < t[0] or t_start + n_ui * ui > t[-1]:
+        raise meas.MeasureError("per_ui_measured: the UIs run past the data")
+    out = []
+    for m in range(n_ui):
+        tt = t_start + m * ui + (np.arange(samples) + 0.5) * ui / samples
+        out.append(np.mean(np.interp(tt, t, i)))
+    return np.array(out)
+
+
+def fit_against_run(model_ui, measured_ui):
+    """(rms, largest) |model - measured| per UI in % of the measured mean."""
+    model_ui, measured_ui = np.asarray(model_ui, float), np.asarray(measured_ui, float)
+    if model_ui.shape != measured_ui.shape or len(model_ui) < 2 or not np.mean(measured_ui) > 0:
+        raise meas.MeasureError("fit_against_run: the per-UI means are of other lengths or the current is not positive")
+    err = (model_ui - measured_ui) / np.mean(measured_ui) * 100
+    return float(np.sqrt(np.mean(err ** 2))), float(np.max(np.abs(err)))

@@ -41,7 +41,9 @@ XFES line_s gret_s outp_s outn_s vdd_f 0 fe_wired
 CPADL line_l 0 200f
 LRETL gret_l gretl_m 30p
 RRETL gretl_m 0 5m
-XFEL line_l gret_l outp_l outn_l vdd_f 0 fe_wired
+* 0 V ammeter: copy L's front end alone (its supply current against its pad, benches/characterise.py supply_fe_fit)
+VIFL vdd_f vdd_fl 0
+XFEL line_l gret_l outp_l outn_l vdd_fl 0 fe_wired
 
 * ---- loads: the even and odd slicer on each front end
 XSES outp_s outn_s cke 0 0 0 0 0 qes qebs vdd_f 0 sa_slicer
@@ -58,6 +60,7 @@ option noinit
 unset wr_vecnames
 run
 wrdata fe_step.txt v(line_s) v(gret_s) v(outp_s) v(outn_s) v(line_l) v(gret_l) v(outp_l) v(outn_l)
+wrdata fe_supply.txt i(vifl) v(line_l) v(gret_l)
 * the same front end in small signal about its operating point at t = 0, for the check of the fit
 * in frequency: (OUTP - OUTN) / (LINE - GRET) of copy S, 10 MHz to 20 GHz
 ac dec 20 1e7 2e10

@@ -8,7 +8,7 @@
 //   jiroa_model bus     --params P [--case F] [--codes F] --bits N [--seed S] [--jitter-rms S] [--noise-rms V]
 //   jiroa_model impulse --params P --dt TS --n N --out FILE
 //   jiroa_model supply-z --out FILE                         the package supply's Z_pq on a fixed grid
-//   jiroa_model lane-supply --supply S --victim F --agg1 F --agg2 F --t-first T --t-first-agg T --t-stop T
+//   jiroa_model lane-supply --params P --supply S --victim F --agg1 F --agg2 F --t-first T --t-first-agg T --t-stop T
 //                       --dt DT --out FILE                  the lane's four transmitters on pkg_pdn's rails
 //   jiroa_model bus-supply --params P --supply S [--case F] [--codes F] --bits N [--seed S] [--driver pump|sst]
 //                       the bus's noiseless sampling margins with and without the shared supply
@@ -492,36 +492,45 @@ int cmd_supply_z(const Args& a) {
     return 0;
 }
 
-// ---- lane-supply: the lane's four transmitters (victim, two aggressors, clock lane) on pkg_pdn
+// ---- lane-supply: the lane's four lanes (victim, two aggressors, clock lane) on pkg_pdn, as the lane deck
+// has them: the transmitters' supply and line currents, the three data lines' receiver front ends (the
+// clock line's receiver is the clock path's, not modelled)
 int cmd_lane_supply(const Args& a) {
+    const Params p = Params::read(a.need("params"));
+    const Channel ch = load_channel(a);
     const PackageSupply ps = load_pdn(a);
     const SupplyCurrent w = SupplyCurrent::read(a.need("supply"));
     const double t_first = a.num("t-first"), t_first_agg = a.num("t-first-agg"), t_stop = a.num("t-stop"), dt = a.num("dt");
     if (!(dt > 0) || !(t_stop > 0) || t_stop / dt > 2e7) throw ModelError("lane-supply: --dt and --t-stop must be positive, at most 2e7 points");
-    auto h_of = [&](double t) {
-        const double h = (t - kTck0) / w.ui_s;
-        if (std::fabs(h - std::round(h)) > 1e-6) throw ModelError("lane-supply: a first bit is not on a half period of the bench clock");
-        return static_cast<long>(std::lround(h));
-    };
-    std::vector<SupplyLane> lanes(4);
-    lanes[0].bits = read_bits(a.need("victim")), lanes[0].h_first = h_of(t_first);
-    lanes[1].bits = read_bits(a.need("agg1")), lanes[1].h_first = h_of(t_first_agg);
-    lanes[2].bits = read_bits(a.need("agg2")), lanes[2].h_first = h_of(t_first_agg);
-    lanes[3].lag_s = kTck / 4;
+    const LinkResponses r = LinkResponses::make(p, ch);
     const size_t n = static_cast<size_t>(std::floor(t_stop / dt + 1e-9)) + 1;
-    for (size_t k = 0; k < n / 2 + 2; ++k) lanes[3].bits.push_back(k % 2 == 0);
-    const std::vector<double> i = supply_current(w, lanes, dt, n);
-    PackageSupply::Waves inj;
-    inj[PackageSupply::VDD_TX].resize(n), inj[PackageSupply::VSS_TX].resize(n);
-    for (size_t k = 0; k < n; ++k) inj[PackageSupply::VDD_TX][k] = -i[k], inj[PackageSupply::VSS_TX][k] = i[k];
+    std::vector<RailLane> lanes(4);
+    const char* keys[3] = {"victim", "agg1", "agg2"};
+    for (int l = 0; l < 3; ++l) {
+        for (int b : read_bits(a.need(keys[l]))) lanes[l].a.push_back(b ? +1 : -1);
+        lanes[l].t_first = l == 0 ? t_first : t_first_agg;
+    }
+    // the data lanes hold their last bit after their stream (the bench's sources do); the clock lane
+    // sends 1010... on CKQ (E high, O low) from the first edge
+    const long last = static_cast<long>(std::ceil(t_stop / p.ui_s)) + 2;
+    for (int l = 0; l < 3; ++l) {
+        const long have = static_cast<long>(lanes[l].a.size()) + static_cast<long>(std::lround((lanes[l].t_first - kTck0) / p.ui_s));
+        for (long k = have; k < last; ++k) lanes[l].a.push_back(lanes[l].a.back());
+    }
+    lanes[3].clock = true, lanes[3].lag_s = kTck / 4, lanes[3].t_first = kTck0 + kTck / 4;
+    for (long k = 0; k < last; ++k) lanes[3].a.push_back(k % 2 == 0 ? +1 : -1);
+    double mean_ma = 0;
+    const PackageSupply::Waves inj = rail_currents(p, r, w, lanes, TxKind::kPump, dt, n, 0.0, &mean_ma);
     const PackageSupply::Waves v = ps.respond(inj, dt, 1.0);
     const std::string out = a.need("out");
     std::FILE* f = open_out(out);
     for (size_t k = 0; k < n; ++k)
-        std::fprintf(f, "%.6e %.6e %.6e %.6e %.6e %.6e %.6e\n", k * dt, i[k], v[0][k], v[1][k], v[2][k], v[3][k], v[4][k]);
+        std::fprintf(f, "%.6e %.6e %.6e %.6e %.6e %.6e %.6e\n", k * dt, -inj[PackageSupply::VDD_TX][k], v[0][k], v[1][k],
+                     v[2][k], v[3][k], v[4][k]);
     close_out(f, out);
     figure("supply_points", static_cast<double>(n));
     figure("supply_mean_a", w.mean_a());
+    figure("supply_fe_g_a_per_v", w.fe_g_a_per_v);
     return 0;
 }
 
@@ -554,10 +563,10 @@ int cmd_bus_supply(const Args& a) {
             for (int i = 0; i < 3; ++i) {
                 const std::string key = "bit" + std::to_string(b) + keys[i];
                 const double x = f.numbers(key, 1)[0];
-                if (x != std::floor(x) || x < 0 || x > 31) throw ModelError(f.where(key) + " must be a code 0..31");
+                if (x != std::floor(x) || x < 0 || x > 1e6) throw ModelError(f.where(key) + " must be a whole code");
                 v[i] = static_cast<int>(x);
             }
-            codes[b] = {v[0], v[1], v[2]};
+            codes[b] = {v[0], v[1], v[2]};   // SupplyBus checks them against the slicer's and the delay cell's ranges
         }
     } else {
         for (int b = 0; b < kBits; ++b) {
@@ -606,7 +615,7 @@ int main(int argc, char** argv) {
         {"bus", {"params", "case", "codes", "bits", "seed", "jitter-rms", "noise-rms"}},
         {"impulse", {"params", "dt", "n", "out"}},
         {"supply-z", {"out", "pdn"}},
-        {"lane-supply", {"supply", "victim", "agg1", "agg2", "t-first", "t-first-agg", "t-stop", "dt", "out", "pdn"}},
+        {"lane-supply", {"params", "supply", "victim", "agg1", "agg2", "t-first", "t-first-agg", "t-stop", "dt", "out", "pdn"}},
         {"bus-supply", {"params", "supply", "case", "codes", "bits", "seed", "driver", "pdn"}},
     };
     try {

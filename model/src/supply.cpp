@@ -253,6 +253,8 @@ SupplyCurrent SupplyCurrent::read(const std::string& path) {
     }
     s.one_a = got["supply_w_one_a"];
     s.zero_a = got["supply_w_zero_a"];
+    s.fe_i0_a = one("supply_fe_i0_a");
+    s.fe_g_a_per_v = one("supply_fe_g_a_per_v");
     return s;
 }
 

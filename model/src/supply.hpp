@@ -34,6 +34,10 @@
 // idle current at the mission's (cells/grs_pump.md); the model takes the mean of the two.
 // The line current that a pump pushes into its line comes out of VSS_TX and comes back through the
 // receiver's termination into VSS_RX (SupplyBus).
+// The receiver's front end (grs_rx_fe) draws from VDD_RX into VSS_RX  i_fe = fe_i0 + fe_g v_pad(t): its
+// line-side common-gate device's current falls as its source, the pad, rises (fe_g < 0), so the
+// receivers' supply current follows the data (benches/blocks/fe_step.cir's copy L at about +-100 mV at
+// the pad, its front end on its own ammeter: characterise.py supply_fe_fit).
 // The SST comparison (a full-swing terminated driver of the same swing into the same termination) draws
 //     i(t) = sum_k (1 + a_k)/2 * I_one * r(t - t_k)  (r the driver's drive shape, Driver::pulse)
 // from VDD_TX, returned through the receiver's VSS_RX: its current follows the data.
@@ -93,12 +97,14 @@ struct SupplyCurrent {
     std::vector<double> one_a, zero_a;   // w_one, w_zero over one clock period, A, at period_s / size from
     double period_s = 1e-9;              // the bench clock's rising edge (kTck0: the bench's time base)
     double ui_s = 0.5e-9;
+    double fe_i0_a = 0, fe_g_a_per_v = 0;   // the receiver front end's supply current, fe_i0 + fe_g v_pad
     double mean_a() const;               // the mean of w_one and w_zero over the period
     // i(t) at absolute time t, for the lane launched lag_s late, the bit of the previous half period
     // a_prev (+1, -1, 0 idle); linear interpolation
     double at(double t, int a_prev, double lag_s = 0.0) const;
     // reads the fit's file (benches/characterise.py supply_fit: supply_period_s, supply_ui_s, supply_n,
-    // supply_w_one_a, supply_w_zero_a; other supply_* keys are its checks); fails on a missing,
+    // supply_w_one_a, supply_w_zero_a; supply_fe_fit: supply_fe_i0_a, supply_fe_g_a_per_v; other
+    // supply_* keys are its checks); fails on a missing,
     // repeated, garbled or non-finite entry
     static SupplyCurrent read(const std::string& path);
 };

@@ -9,6 +9,10 @@
 
 namespace jiroa {
 
+namespace {
+constexpr double kLineOhm = 50.0;   // the package line's impedance (channel/README.md: 50.00 ohm at 1 GHz)
+}  // namespace
+
 SupplyBus::SupplyBus(const Bus& bus, const std::array<Codes, kBits>& codes, const PackageSupply& pdn, const SupplyCurrent& w)
     : bus_(bus), codes_(codes), pdn_(pdn), w_(w) {
     for (const auto& c : codes_) {
@@ -40,6 +44,84 @@ double pp(const std::vector<double>& v, size_t i0, size_t i1) {
 
 }  // namespace
 
+PackageSupply::Waves rail_currents(const Params& p, const LinkResponses& r, const SupplyCurrent& w,
+                                   const std::vector<RailLane>& lanes, TxKind kind, double dt, size_t n,
+                                   double t_mean, double* mean_tx_ma) {
+    if (!(dt > 0) || n == 0) throw ModelError("rail currents: the grid is empty");
+    const jiroa::Driver drv(p);
+    const RxFrontEnd fe(p);
+    const double ui = p.ui_s;
+    PackageSupply::Waves inj;
+    for (int q : {PackageSupply::VDD_TX, PackageSupply::VSS_TX, PackageSupply::VDD_RX, PackageSupply::VSS_RX})
+        inj[q].assign(n, 0.0);
+    // each drive's response `s` (of a drive launched at t = 0) added at its level for every bit of a lane
+    auto add_drives = [&](std::vector<double>& out, const RailLane& l, const std::function<double(double)>& s,
+                          double span, const std::function<double(int)>& lv) {
+        const double t0 = l.t_first + drv.delay_s() + l.skew_s;
+        const long i_off = static_cast<long>(std::floor(t0 / dt));
+        const double frac = t0 - i_off * dt;
+        const long m = static_cast<long>(std::ceil(span / dt)) + 2, pre = static_cast<long>(std::ceil(2e-9 / dt));
+        std::vector<double> tab(m + pre);
+        for (long j = -pre; j < m; ++j) tab[j + pre] = s(j * dt - frac);
+        const double step = ui / dt;
+        if (std::fabs(step - std::round(step)) > 1e-9) throw ModelError("rail currents: one UI is not a whole number of steps");
+        for (size_t k = 0; k < l.a.size(); ++k) {
+            const double level = lv(l.a[k]);
+            if (level == 0) continue;
+            const long base = i_off + static_cast<long>(k) * std::lround(step);
+            for (long j = -pre; j < m; ++j) {
+                const long i = base + j;
+                if (i >= 0 && i < static_cast<long>(n)) out[i] += level * tab[j + pre];
+            }
+        }
+    };
+    // every line's pad (its own response, no crosstalk), less the lift
+    std::vector<double> pad_sum(n, 0.0);
+    for (const auto& l : lanes) {
+        const Sampled& resp = l.clock ? r.clk_pad : r.pad[0];
+        add_drives(pad_sum, l, [&](double t) { return resp.at(t); }, 8e-9, [&](int x) { return drv.level(x); });
+    }
+    const double n_rx = static_cast<double>(lanes.size());
+    for (size_t k = 0; k < n; ++k) {   // the front ends: fe_i0 + fe_g (lift + signal) each
+        const double i_fe = n_rx * (w.fe_i0_a + w.fe_g_a_per_v * fe.lift_v()) + w.fe_g_a_per_v * pad_sum[k];
+        inj[PackageSupply::VDD_RX][k] -= i_fe;
+        inj[PackageSupply::VSS_RX][k] += i_fe;
+    }
+    if (kind == TxKind::kPump) {
+        std::vector<SupplyLane> sl(lanes.size());
+        for (size_t i = 0; i < lanes.size(); ++i) {
+            const double h = (lanes[i].t_first - kTck0 - lanes[i].lag_s) / ui;
+            if (std::fabs(h - std::round(h)) > 1e-6) throw ModelError("rail currents: a lane's first bit is not on a half period of its clock");
+            sl[i].h_first = std::lround(h), sl[i].lag_s = lanes[i].lag_s;
+            for (signed char x : lanes[i].a) sl[i].bits.push_back(x > 0);
+        }
+        const std::vector<double> i = supply_current(w, sl, dt, n);
+        // the line current at the transmitter: each drive's EMF into the line's 50 ohm behind Zs
+        std::vector<double> near(n, 0.0);
+        const double z_near = drv.source_ohm() + kLineOhm;
+        for (const auto& l : lanes)
+            add_drives(near, l, [&](double t) { return drv.pulse(t); }, ui + 1e-9, [&](int x) { return drv.level(x) / z_near; });
+        for (size_t k = 0; k < n; ++k) {
+            inj[PackageSupply::VDD_TX][k] -= i[k];
+            inj[PackageSupply::VSS_TX][k] += i[k] - near[k];
+            inj[PackageSupply::VSS_RX][k] += pad_sum[k] / fe.rin_ohm();   // and at the far end, through the termination
+        }
+    } else {
+        const double i_one = 2 * p.drv_vs_v * r.dc_through / fe.rin_ohm();
+        std::vector<double> i(n, 0.0);
+        for (const auto& l : lanes)
+            add_drives(i, l, [&](double t) { return drv.pulse(t); }, ui + 1e-9, [&](int x) { return x > 0 ? i_one : 0.0; });
+        for (size_t k = 0; k < n; ++k) inj[PackageSupply::VDD_TX][k] -= i[k], inj[PackageSupply::VSS_RX][k] += i[k];
+    }
+    if (mean_tx_ma) {
+        const size_t k0 = std::min(n - 1, static_cast<size_t>(std::max(0.0, t_mean / dt)));
+        double sum = 0;
+        for (size_t k = k0; k < n; ++k) sum -= inj[PackageSupply::VDD_TX][k];
+        *mean_tx_ma = sum * 1e3 / static_cast<double>(n - k0);
+    }
+    return inj;
+}
+
 SupplyBusResult SupplyBus::run(long bits, Kind kind, bool with_supply) const {
     if (bits < 64 || bits > 1000000) throw ModelError("supply bus: bits must be 64..1e6");
     const Params& p = bus_.params();
@@ -57,72 +139,14 @@ SupplyBusResult SupplyBus::run(long bits, Kind kind, bool with_supply) const {
     SupplyBusResult res;
     const long h_first = std::lround((kTFirstBit - kTck0) / ui);
     if (with_supply) {
-        PackageSupply::Waves inj;
-        for (int q : {PackageSupply::VDD_TX, PackageSupply::VSS_TX, PackageSupply::VSS_RX}) inj[q].assign(n, 0.0);
-        // the response `s` (sampled, of one drive launched at t = 0) added at level `lv` for each bit of a lane
-        auto add_drives = [&](std::vector<double>& out, const std::vector<signed char>& lane_bits, double t_launch0,
-                              double lag, const std::function<double(double)>& s, double span, const std::function<double(int)>& lv) {
-            const double t0 = t_launch0 + lag;
-            const long i_off = static_cast<long>(std::floor(t0 / dt));
-            const double frac = t0 - i_off * dt;
-            const long m = static_cast<long>(std::ceil(span / dt)) + 2, pre = static_cast<long>(std::ceil(2e-9 / dt));
-            std::vector<double> tab(m + pre);
-            for (long j = -pre; j < m; ++j) tab[j + pre] = s(j * dt - frac);
-            const long step = std::lround(ui / dt);
-            for (size_t k = 0; k < lane_bits.size(); ++k) {
-                const double level = lv(lane_bits[k]);
-                if (level == 0) continue;
-                const long base = i_off + static_cast<long>(k) * step;
-                for (long j = -pre; j < m; ++j) {
-                    const long i = base + j;
-                    if (i >= 0 && i < static_cast<long>(n)) out[i] += level * tab[j + pre];
-                }
-            }
-        };
-        std::vector<signed char> clock_bits(bits + h_first + 8);
-        for (size_t k = 0; k < clock_bits.size(); ++k) clock_bits[k] = k % 2 == 0 ? +1 : -1;
-        if (kind == kPump) {
-            std::vector<SupplyLane> lanes(kLanes);
-            for (int b = 0; b < kBits; ++b) {
-                lanes[b].h_first = h_first;
-                for (signed char x : a[b]) lanes[b].bits.push_back(x > 0);
-            }
-            lanes[kBits].lag_s = kTck / 4;
-            for (signed char x : clock_bits) lanes[kBits].bits.push_back(x > 0);
-            const std::vector<double> i = supply_current(w_, lanes, dt, n);
-            // the line currents: each data line's pad (own response, no crosstalk) over the termination
-            std::vector<double> line(n, 0.0);
-            const Sampled& pad = r.pad[0];
-            auto pad_at = [&](double t) { return pad.at(t); };
-            for (int b = 0; b < kBits; ++b)
-                add_drives(line, a[b], kTFirstBit + drv.delay_s() + bus_.bit_skew(b), 0.0, pad_at, 8e-9,
-                           [&](int x) { return drv.level(x) / fe.rin_ohm(); });
-            add_drives(line, clock_bits, kTck0 + drv.delay_s(), kTck / 4, pad_at, 8e-9,
-                       [&](int x) { return drv.level(x) / fe.rin_ohm(); });
-            for (size_t k = 0; k < n; ++k) {
-                inj[PackageSupply::VDD_TX][k] = -i[k];
-                inj[PackageSupply::VSS_TX][k] = i[k] - line[k];
-                inj[PackageSupply::VSS_RX][k] = line[k];
-            }
-        } else {
-            // the SST: the line's current is the supply's, I_one (1 + a)/2 while a drive lasts
-            const double i_one = 2 * p.drv_vs_v * r.dc_through / fe.rin_ohm();
-            std::vector<double> i(n, 0.0);
-            auto pulse = [&](double t) { return drv.pulse(t); };
-            for (int b = 0; b < kBits; ++b)
-                add_drives(i, a[b], kTFirstBit + drv.delay_s() + bus_.bit_skew(b), 0.0, pulse, ui + 1e-9,
-                           [&](int x) { return x > 0 ? i_one : 0.0; });
-            add_drives(i, clock_bits, kTck0 + drv.delay_s(), kTck / 4, pulse, ui + 1e-9,
-                       [&](int x) { return x > 0 ? i_one : 0.0; });
-            for (size_t k = 0; k < n; ++k) inj[PackageSupply::VDD_TX][k] = -i[k], inj[PackageSupply::VSS_RX][k] = i[k];
-        }
-        double sum = 0;
-        for (double x : inj[PackageSupply::VDD_TX]) sum -= x;
-        const size_t i_settle = static_cast<size_t>(kSettle / dt);
-        res.supply_mean_ma = 0;
-        for (size_t k = i_settle; k < n; ++k) res.supply_mean_ma -= inj[PackageSupply::VDD_TX][k];
-        res.supply_mean_ma *= 1e3 / static_cast<double>(n - i_settle);
-        (void)sum;
+        std::vector<RailLane> lanes(kLanes);
+        for (int b = 0; b < kBits; ++b) lanes[b].a = a[b], lanes[b].skew_s = bus_.bit_skew(b);
+        RailLane& ck = lanes[kBits];
+        ck.clock = true, ck.lag_s = kTck / 4, ck.t_first = kTck0 + kTck / 4;
+        ck.a.resize(bits + h_first + 8);
+        for (size_t k = 0; k < ck.a.size(); ++k) ck.a[k] = k % 2 == 0 ? +1 : -1;
+        const PackageSupply::Waves inj = rail_currents(p, r, w_, lanes, kind == kPump ? TxKind::kPump : TxKind::kSst,
+                                                       dt, n, kSettle, &res.supply_mean_ma);
         v = pdn_.respond(inj, dt, kShare);
     }
     auto at = [&](const std::vector<double>& x, double t) {

@@ -4,14 +4,12 @@
 // Equations. The 16 data lanes carry PRBS31 (the bus command's generators, `jiroa_model bus`) from
 // kTFirstBit, the clock lane 1010... a quarter period late; every transmitter runs from t = 0 (the
 // network at rest before). On a grid of dt = 5 ps:
-//   pump (the GRS charge pump, the design): each lane draws SupplyCurrent from VDD_TX into VSS_TX, and
-//     pushes its line current i_l(t) = (pad_l(t) - fe_lift_v) / fe_rin_ohm (the own line's pad response
-//     of LinkResponses, no crosstalk) out of VSS_TX into the line; it comes back through the receiver's
-//     termination into VSS_RX;
+//   pump (the GRS charge pump, the design): rail_currents below (the transmitters' supply and line
+//     currents, the receivers' front ends);
 //   sst (the comparison: a full-swing source-series-terminated driver of the same swing into the same
 //     termination): each lane draws I_one (1 + a_k)/2 r(t - t_k) from VDD_TX, I_one = 2 drv_vs_v
 //     dc_through / fe_rin_ohm (the far end's swing over the termination), r the driver's drive
-//     (Driver::pulse); that current is the line's, and comes back into VSS_RX.
+//     (Driver::pulse); that current is the line's, and comes back into VSS_RX; the front ends as the pump's.
 // The rails: v = PackageSupply::respond of those currents with share 4/17 (the whole slice's bumps,
 // decap and balls for its 17 lanes; pkg_pdn.spice models 4/17 of them for 4 lanes).
 // What the circuits see:
@@ -41,6 +39,15 @@
 
 namespace jiroa {
 
+// One lane on the shared supply: its symbols a_k (+1 one, -1 zero) from the clock edge t_first (bit k
+// leaves in the half period from t_first + k UI), its clock's lag (the clock lane's quarter period: the
+// phase of its supply current), its data skew, and whether its line is the clock line (TCK -> RCK).
+struct RailLane {
+    std::vector<signed char> a;
+    double t_first = kTFirstBit, lag_s = 0, skew_s = 0;
+    bool clock = false;
+};
+
 struct SupplyBusResult {
     double margin_ui = 0;          // sampling margin, worst bit and slicer (UI)
     int worst_bit = -1, worst_slicer = -1;
@@ -51,6 +58,20 @@ struct SupplyBusResult {
     double supply_mean_ma = 0;     // the 17 lanes' mean supply current
     long decisions = 0;            // decisions judged over the 16 bits
 };
+
+enum class TxKind { kPump, kSst };
+
+// The die ports' currents of those lanes on n points of dt from t = 0 (into each port from the die):
+//   pump: SupplyCurrent from VDD_TX into VSS_TX; each line's current out of VSS_TX at the transmitter,
+//     L_k r(t - t_k) / (Zs + 50 ohm) (the drive into the line's impedance), and back into VSS_RX at the
+//     receiver, (pad_l - fe_lift_v) / fe_rin_ohm (its own pad response); each receiver front end's
+//     fe_i0 + fe_g pad_l from VDD_RX into VSS_RX;
+//   sst: I_one (1 + a_k)/2 r(t - t_k) from VDD_TX, back into VSS_RX (the line's current is the supply's);
+//     the front ends as the pump's.
+// `mean_tx_ma` (if given) gets the mean current drawn from VDD_TX from t_mean on.
+PackageSupply::Waves rail_currents(const Params& p, const LinkResponses& r, const SupplyCurrent& w,
+                                   const std::vector<RailLane>& lanes, TxKind kind, double dt, size_t n,
+                                   double t_mean = 0, double* mean_tx_ma = nullptr);
 
 class SupplyBus {
 public:

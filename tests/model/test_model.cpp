@@ -793,19 +793,21 @@ void test_supply() {
     expect_error([&] { PackageSupply::load(kTmp + "/no_such_pdn.spice"); }, "", "a missing deck");
     // SupplyCurrent: the template of the previous half period's bit, its phase from kTck0
     const std::string good = "supply_period_s = 1e-9\nsupply_ui_s = 5e-10\nsupply_n = 4\n"
-                             "supply_w_one_a = 1 2 3 4\nsupply_w_zero_a = 5 6 7 8\nsupply_mean_a_check = 4.5\n";
+                             "supply_w_one_a = 1 2 3 4\nsupply_w_zero_a = 5 6 7 8\nsupply_mean_a_check = 4.5\n"
+                             "supply_fe_i0_a = 1e-3\nsupply_fe_g_a_per_v = -3e-3\n";
     const SupplyCurrent w = SupplyCurrent::read(write_tmp("supply_good.txt", good));
     near(w.mean_a(), 4.5, 1e-12, "SupplyCurrent mean of both templates");
+    near(w.fe_g_a_per_v, -3e-3, 1e-15, "the front end's slope read");
     near(w.at(kTck0 + 0.25e-9, +1), 2, 1e-12, "w_one at phase 1/4");
     near(w.at(kTck0 + 0.25e-9, -1), 6, 1e-12, "w_zero at phase 1/4");
     near(w.at(kTck0 + 0.25e-9, 0), 4, 1e-12, "idle: the mean of the two");
     near(w.at(kTck0 + 3.125e-9, +1), 1.5, 1e-12, "periodic, interpolated");
     near(w.at(kTck0 + 0.5e-9, +1, 0.25e-9), 2, 1e-12, "a lane's lag");
-    expect_error([&] { SupplyCurrent::read(write_tmp("supply_short.txt", "supply_period_s = 1e-9\nsupply_ui_s = 5e-10\nsupply_n = 5\nsupply_w_one_a = 1 2 3 4\nsupply_w_zero_a = 5 6 7 8\n")); },
+    expect_error([&] { SupplyCurrent::read(write_tmp("supply_short.txt", "supply_period_s = 1e-9\nsupply_ui_s = 5e-10\nsupply_n = 5\nsupply_w_one_a = 1 2 3 4\nsupply_w_zero_a = 5 6 7 8\nsupply_fe_i0_a = 0\nsupply_fe_g_a_per_v = 0\n")); },
                  "supply_n", "a template of the wrong length");
-    expect_error([&] { SupplyCurrent::read(write_tmp("supply_nan.txt", "supply_period_s = 1e-9\nsupply_ui_s = 5e-10\nsupply_n = 4\nsupply_w_one_a = 1 2 x 4\nsupply_w_zero_a = 5 6 7 8\n")); },
+    expect_error([&] { SupplyCurrent::read(write_tmp("supply_nan.txt", "supply_period_s = 1e-9\nsupply_ui_s = 5e-10\nsupply_n = 4\nsupply_w_one_a = 1 2 x 4\nsupply_w_zero_a = 5 6 7 8\nsupply_fe_i0_a = 0\nsupply_fe_g_a_per_v = 0\n")); },
                  "not a finite number", "a garbled value");
-    expect_error([&] { SupplyCurrent::read(write_tmp("supply_miss.txt", "supply_period_s = 1e-9\nsupply_ui_s = 5e-10\nsupply_n = 4\nsupply_w_one_a = 1 2 3 4\n")); },
+    expect_error([&] { SupplyCurrent::read(write_tmp("supply_miss.txt", "supply_period_s = 1e-9\nsupply_ui_s = 5e-10\nsupply_n = 4\nsupply_w_one_a = 1 2 3 4\nsupply_fe_i0_a = 0\nsupply_fe_g_a_per_v = 0\n")); },
                  "supply_w_zero_a", "a missing template");
     // SupplyLane: zeros before the first bit, the last bit held after
     SupplyLane lane;
@@ -821,7 +823,8 @@ void test_supply() {
     std::array<SupplyBus::Codes, kBits> codes;
     for (int b = 0; b < kBits; ++b) codes[b] = {bus.best_trim(b, 0), bus.best_trim(b, 1), std::max(0, bus.best_dly(b))};
     const SupplyCurrent wf = SupplyCurrent::read(write_tmp("supply_flat.txt",
-        "supply_period_s = 1e-9\nsupply_ui_s = 5e-10\nsupply_n = 4\nsupply_w_one_a = 3e-3 3e-3 3e-3 3e-3\nsupply_w_zero_a = 3e-3 3e-3 3e-3 3e-3\n"));
+        "supply_period_s = 1e-9\nsupply_ui_s = 5e-10\nsupply_n = 4\nsupply_w_one_a = 3e-3 3e-3 3e-3 3e-3\nsupply_w_zero_a = 3e-3 3e-3 3e-3 3e-3\n"
+        "supply_fe_i0_a = 0\nsupply_fe_g_a_per_v = 0\n"));
     const SupplyBus sb(bus, codes, ps, wf);
     const SupplyBusResult ideal = sb.run(256, SupplyBus::kPump, false), pump = sb.run(256, SupplyBus::kPump, true),
                           sst = sb.run(256, SupplyBus::kSst, true);
