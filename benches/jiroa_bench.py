@@ -1400,7 +1400,7 @@ def lane(env):
           f"{err.model_s * 1e12:.1f} ps against the lane's {err.lane_s * 1e12:.1f} ps", file=sys.stderr)
     figure("model_sampling_margin_err_pct", err.err_pct)
     # The model's bounce of the transmitters' supply for the same four lanes and bits against the lane's
-    lane_supply_figures(env, folder, streams, t_stop)
+    lane_supply_figures(env, folder, params, streams, t_stop)
     # The link budget on the same fit, beside the lane's figures (model/link_budget.py)
     budget_figures(env, params)
     # Where each slicer's edge sits in its window, the lane's and the model's, last: a slicer with no
@@ -1421,7 +1421,7 @@ def lane(env):
         figure(f"sampling_centre_decision_{name}_ps", decision.signed_s[name] * 1e12)
 
 
-def lane_supply_figures(env, folder, streams, t_stop):
+def lane_supply_figures(env, folder, params, streams, t_stop):
     """The transmitter die's supply bounce, v(VDD_TX) - v(VSS_TX) peak-to-peak over the settled window
     (benches/supply.py), of the lane (its deck's lane_rails.txt) and of the model for the same four
     transmitters and bits on the same deck (`jiroa_model lane-supply`: SupplyCurrent of this run's fit
@@ -1431,7 +1431,8 @@ def lane_supply_figures(env, folder, streams, t_stop):
     for key in ("victim", "agg1", "agg2"):
         write_bits(out / f"{key}.txt", streams[key])
     rails = out / "model_rails.txt"
-    run_tool(env, "model_supply", [MODEL_TOOL, "lane-supply", "--supply", Path(env["SIGNOFF_DIR"]) / "model" / "supply.txt",
+    run_tool(env, "model_supply", [MODEL_TOOL, "lane-supply", "--params", Path(params),
+                                   "--supply", Path(env["SIGNOFF_DIR"]) / "model" / "supply.txt",
                                    "--victim", out / "victim.txt", "--agg1", out / "agg1.txt", "--agg2", out / "agg2.txt",
                                    "--t-first", f"{T_FIRST_BIT:.6e}", "--t-first-agg", f"{T_CK0:.6e}",
                                    "--t-stop", f"{t_stop:.6e}", "--dt", f"{supply.MODEL_DT:g}", "--out", rails])

@@ -23,7 +23,7 @@ import numpy as np
 import meas
 
 SETTLE_S = 60e-9            # the window's start (the ring's time constant 2L/R is about 8 ns: e^-7.8)
-MODEL_DT = 5e-12            # the model's time step for the lane's rails
+MODEL_DT = 2.5e-12          # the model's time step for the lane's rails (tests/test_supply.py: its error at 2.5 ps)
 BUS_SUPPLY_BITS = 2048      # bits a lane of the bus's supply run (noiseless)
 
 

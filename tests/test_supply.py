@@ -123,3 +123,54 @@ def test_a_garbled_deck_fails(tmp_path, text, needle):
                           capture_output=True, text=True, timeout=60)
     assert done.returncode == 1 and "supply_points" not in done.stdout
     assert needle.lower() in done.stderr.lower()
+
+
+def lane_like_currents(t):
+    """Port currents (into VDD_TX, VSS_TX, VDD_RX, VSS_RX) of t: a 1 GHz train of 60 ps Gaussian pulses of
+    12 mA (a transmitter's pre-charges), its envelope stepping by +10 % at 50 ns, 30 % of it on the
+    receiver's rails, and a data-like +-1 mA (edges of 100 ps) out of VSS_TX and into VSS_RX; all of it
+    ramped in over the first 20 ns."""
+    ramp = np.clip(t / 20e-9, 0, 1)
+    env = 1 + 0.05 * (1 + np.tanh((t - 50e-9) / 1e-9))
+    pulses = 12e-3 * np.exp(-((np.mod(t, 1e-9) - 0.3e-9) / 60e-12) ** 2) * env * ramp
+    data = 1e-3 * np.tanh(np.sin(2 * np.pi * 37e6 * t) / 0.05) * ramp
+    return np.c_[-pulses, pulses - data, -0.3 * pulses, 0.3 * pulses + data]
+
+
+def test_time_response_agrees_with_ngspice_transient(tmp_path):
+    """respond (Gear 2 at the lane bench's 2.5 ps) against ngspice's transient of pkg_pdn with the same
+    port currents (lane_like_currents as a PWL of 5 ps points, which the model reads at 2.5 ps; ngspice at a
+    1 ps step): over 50..79 ns the model's
+    peak-to-peak of each rail within 2 % and every point within 2 % of that peak-to-peak. (At a 5 ps step
+    the model's largest difference on the pulses alone was 1.1 %, at 2.5 ps 0.3 %, at 1 ps 0.05 %.)"""
+    dt, t_end = 2.5e-12, 80e-9
+    tp = np.arange(0, t_end + 5e-12, 5e-12)          # the PWL's points: both runs see the same waveform
+    cp = lane_like_currents(tp)
+    t = np.arange(0, t_end, dt)
+    cur_model = np.column_stack([np.interp(t, tp, cp[:, k]) for k in range(4)])
+    np.savetxt(tmp_path / "i.txt", np.c_[t, cur_model], fmt="%.9e")
+    model("supply-run", "--in", tmp_path / "i.txt", "--dt", f"{dt:g}", "--out", tmp_path / "v.txt")
+    vm = np.loadtxt(tmp_path / "v.txt")
+    names = ["vdd_tx", "vss_tx", "vdd_rx", "vss_rx"]
+    lines = ["* pkg_pdn's transient, currents into the die ports (tests/test_supply.py)", f".include {PDN}",
+             "VB vin 0 0", "XP vin vdd_tx vss_tx vdd_rx vss_rx gret pkg_pdn"]
+    for k, n in enumerate(names):
+        lines.append(f"I{n} 0 {n} PWL(" + " ".join(f"{a:.6e} {b:.9e}" for a, b in zip(tp, cp[:, k])) + ")")
+    lines += [".options method=gear maxord=2 reltol=1e-6", f".tran 1p {t_end:g} 0 1p", ".control",
+              "set num_threads=1", "run", "linearize", "wrdata tran.txt " + " ".join(f"v({n})" for n in names),
+              ".endc", ".end"]
+    (tmp_path / "tran.sp").write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", "tran.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    if done.returncode != 0:
+        pytest.fail(f"ngspice failed: {(done.stdout + done.stderr)[-1500:]}")
+    vs = np.loadtxt(tmp_path / "tran.txt")
+    m = (vm[:, 0] > 50e-9) & (vm[:, 0] < 79e-9)
+    for k, n in enumerate(names):
+        ref = np.interp(vm[m, 0], vs[:, 0], vs[:, 1 + 2 * k])
+        got = vm[m, 1 + k]
+        span = np.ptp(ref)
+        err = np.max(np.abs(got - ref)) / span * 100
+        print(f"supply_tran_{n}: pp ngspice {span * 1e3:.3f} mV, model {np.ptp(got) * 1e3:.3f} mV, "
+              f"largest difference {err:.2f} % of the pp")
+        assert abs(np.ptp(got) / span - 1) < 0.02
+        assert err < 2.0

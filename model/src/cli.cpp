@@ -8,6 +8,7 @@
 //   jiroa_model bus     --params P [--case F] [--codes F] --bits N [--seed S] [--jitter-rms S] [--noise-rms V]
 //   jiroa_model impulse --params P --dt TS --n N --out FILE
 //   jiroa_model supply-z --out FILE                         the package supply's Z_pq on a fixed grid
+//   jiroa_model supply-run --in FILE --dt DT --out FILE     its rails for given port currents
 //   jiroa_model lane-supply --params P --supply S --victim F --agg1 F --agg2 F --t-first T --t-first-agg T --t-stop T
 //                       --dt DT --out FILE                  the lane's four transmitters on pkg_pdn's rails
 //   jiroa_model bus-supply --params P --supply S [--case F] [--codes F] --bits N [--seed S] [--driver pump|sst]
@@ -61,11 +62,11 @@ struct Args {
 };
 
 Args parse(int argc, char** argv, const std::map<std::string, std::set<std::string>>& allowed) {
-    if (argc < 2) throw ModelError("usage: jiroa_model pad|bathtub|channel|bus|impulse|supply-z|lane-supply|bus-supply --option value ...");
+    if (argc < 2) throw ModelError("usage: jiroa_model pad|bathtub|channel|bus|impulse|supply-z|supply-run|lane-supply|bus-supply --option value ...");
     Args a;
     a.cmd = argv[1];
     auto it = allowed.find(a.cmd);
-    if (it == allowed.end()) throw ModelError("unknown command '" + a.cmd + "' (pad, bathtub, channel, bus, impulse, supply-z, lane-supply, bus-supply)");
+    if (it == allowed.end()) throw ModelError("unknown command '" + a.cmd + "' (pad, bathtub, channel, bus, impulse, supply-z, supply-run, lane-supply, bus-supply)");
     for (int i = 2; i < argc; i += 2) {
         std::string k = argv[i];
         if (k.rfind("--", 0) != 0) throw ModelError(a.cmd + ": expected an option, got '" + k + "'");
@@ -492,6 +493,40 @@ int cmd_supply_z(const Args& a) {
     return 0;
 }
 
+// ---- supply-run: the rails of pkg_pdn for currents given on a uniform grid (rows `t i_vdd_tx i_vss_tx
+// i_vdd_rx i_vss_rx`, each into its port from the die, t = k dt from 0); writes `t v_vdd_tx v_vss_tx
+// v_vdd_rx v_vss_rx v_gret` against the plane (tests/test_supply.py holds it against ngspice's transient)
+int cmd_supply_run(const Args& a) {
+    const PackageSupply ps = load_pdn(a);
+    const double dt = a.num("dt");
+    if (!(dt > 0)) throw ModelError("supply-run: --dt must be positive");
+    std::ifstream in(a.need("in"));
+    if (!in) throw ModelError(a.opt.at("in") + ": cannot open the current file");
+    PackageSupply::Waves inj;
+    std::string line;
+    long row = 0;
+    while (std::getline(in, line)) {
+        if (line.find_first_not_of(" \t\r") == std::string::npos || line[0] == '#') continue;
+        std::istringstream ls(line);
+        double t, x[4];
+        std::string extra;
+        if (!(ls >> t >> x[0] >> x[1] >> x[2] >> x[3]) || (ls >> extra) || !std::isfinite(t))
+            throw ModelError(a.opt.at("in") + ": line " + std::to_string(row + 1) + " is not `t i i i i`");
+        if (std::fabs(t - row * dt) > 1e-3 * dt) throw ModelError(a.opt.at("in") + ": the times are not k dt from 0");
+        for (int q = 0; q < 4; ++q) inj[q].push_back(x[q]);
+        ++row;
+    }
+    if (row < 2) throw ModelError(a.opt.at("in") + ": fewer than two rows");
+    const PackageSupply::Waves v = ps.respond(inj, dt, 1.0);
+    const std::string out = a.need("out");
+    std::FILE* f = open_out(out);
+    for (long k = 0; k < row; ++k)
+        std::fprintf(f, "%.6e %.9e %.9e %.9e %.9e %.9e\n", k * dt, v[0][k], v[1][k], v[2][k], v[3][k], v[4][k]);
+    close_out(f, out);
+    figure("supply_points", static_cast<double>(row));
+    return 0;
+}
+
 // ---- lane-supply: the lane's four lanes (victim, two aggressors, clock lane) on pkg_pdn, as the lane deck
 // has them: the transmitters' supply and line currents, the three data lines' receiver front ends (the
 // clock line's receiver is the clock path's, not modelled)
@@ -615,6 +650,7 @@ int main(int argc, char** argv) {
         {"bus", {"params", "case", "codes", "bits", "seed", "jitter-rms", "noise-rms"}},
         {"impulse", {"params", "dt", "n", "out"}},
         {"supply-z", {"out", "pdn"}},
+        {"supply-run", {"in", "dt", "out", "pdn"}},
         {"lane-supply", {"params", "supply", "victim", "agg1", "agg2", "t-first", "t-first-agg", "t-stop", "dt", "out", "pdn"}},
         {"bus-supply", {"params", "supply", "case", "codes", "bits", "seed", "driver", "pdn"}},
     };
@@ -625,6 +661,7 @@ int main(int argc, char** argv) {
         if (a.cmd == "channel") return cmd_channel(a);
         if (a.cmd == "impulse") return cmd_impulse(a);
         if (a.cmd == "supply-z") return cmd_supply_z(a);
+        if (a.cmd == "supply-run") return cmd_supply_run(a);
         if (a.cmd == "lane-supply") return cmd_lane_supply(a);
         if (a.cmd == "bus-supply") return cmd_bus_supply(a);
         return cmd_bus(a);
