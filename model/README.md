@@ -24,6 +24,9 @@ Each class's comment in the source gives its equation and the bench that fits it
 | `ClockPath` | blocks.hpp | CKD rising at `t_rise(m) + clk_ckd_delay_s + dly_delay_s[code]`, CKDB rising at `t_fall(m) + clk_ckdb_delay_s + dlyb_delay_s[code]`; `t_rise`, `t_fall` the clock pad's crossings of the mean of its levels, from the clock lane (1010..., launched a quarter period after the data) through Driver and Channel |
 | `Bus` | bus.hpp | 16 bits and the clock: pulse responses `IFFT[H R FE Ap]` of the own line and of the neighbours i-1 (TA1 -> RV) and i+1 (TA2 -> RV); decisions per byte period; the model's own codes |
 | `Bathtub` | bathtub.hpp | statistical BER against sampling phase (and against the threshold at one phase): exact distribution of ISI and crosstalk over independent data on a voltage grid, Gaussian noise, Gaussian jitter averaged over phase; the walls from the sampling instant |
+| `PackageSupply` | supply.hpp | the shared package supply and ground: the R, L, C elements of `pkg_pdn` in `channel/pkg_pdn.spice` (VIN, the board source, is the plane); `Z_pq(f) = V_p / I_q` of the die ports VDD_TX, VSS_TX, VDD_RX, VSS_RX, GRET from the nodal solution `Y(f) = G + jwC + Gamma/(jw)`; in time (`respond`) the same elements by Gear 2 on a fixed step from rest, the rails `v = share (z * i)`; no fit and no corner (tests/test_supply.py: against ngspice's AC, 9.5e-3 % at most over 1 MHz..20 GHz, and its transient) |
+| `SupplyCurrent` | supply.hpp | a transmitter's supply current, VDD_TX into VSS_TX: in half period h the clock period `w_one` or `w_zero` (settled runs of ones and zeros of benches/blocks/drv_levels.cir, ammeter VIS) of the bit of half period h - 1 (the pump refills in the half period after its drive); the receiver front end's `fe_i0 + fe_g v_pad` (fe_step.cir's copy L, ammeter VIFL); model/supply.txt, written by characterise.py `write_supply` |
+| `SupplyBus`, `rail_currents` | supply_bus.hpp | the 16 bits and the clock lane on PackageSupply (share 4/17: the whole slice): the transmitters' supply and line currents, the receivers' front ends (an SST of the same swing in comparison); each drive's level `L (1 + (v_VDD_TX - v_VSS_TX)(t_k)/vdd) + v_VSS_TX(t_k)`, the front end's input moved by `Zs/(Zs + Rin) v_VSS_RX - v_GRET`; the noiseless sampling margin (instants moved early and late until a decision of the run loses its bit's sign) and voltage margin, with and without the supply |
 
 The timing reference is that of docs/interfaces.md: bit k of each data line leaves in the half period
 from `T_FIRST_BIT + k UI` (T_CK0 = 0.52 ns, T_FIRST_BIT = T_CK0 + 3 ns, benches/jiroa_bench.py), its
@@ -35,6 +38,46 @@ The pulse has fallen to 2e-4 of its peak 14 ns after its launch; its slower tail
 dielectric branches' low corners) is left out, about 0.3 % of the peak summed over all later bits;
 what the periodic inverse transform wraps round to before the source's edge starts is cut (the channel
 is causal).
+
+## The shared package supply (PackageSupply, SupplyCurrent, SupplyBus)
+
+The bus that the logic trains on (`Bus`, the DPI layer, `jiroa_model bus`) runs on an ideal supply. The
+shared package supply is a run of its own, `jiroa_model bus-supply` (SupplyBus): the same responses,
+clock path, per-bit offsets and skews and the trained codes, noiseless, 2,048 bits a lane of PRBS31 (the
+`bus` command's generators), judged from 60 ns on; once on the ideal supply and once on
+channel/pkg_pdn.spice with the whole slice's 17 lanes (the deck models 4/17 of the slice for 4 lanes,
+so the slice is the deck's impedance times 4/17), for the charge pump and for an SST of the same swing
+into the same termination. The blocks bench runs it at the codes that the logic trained and prints
+`model_bus_margin_ideal_ui`, `model_bus_margin_supply_ui`, `model_bus_margin_sst_ui` (the noiseless
+sampling margin, worst bit and slicer), `model_bus_supply_bounce_mv` and `model_bus_sst_bounce_mv`
+(peak-to-peak of the transmitter die's supply v(VDD_TX) - v(VSS_TX) over the judged window), the
+ground VSS_TX's and the receiver's input shift's peak-to-peak (`_vss_tx_mv`, `_rx_mv`) and the mean
+current drawn from VDD_TX (`_current_ma`). The supply current's fit is checked in the blocks bench
+against driver_current.cir's PRBS7, a run it was not fitted on (`supply_fit_prbs_rms_err_pct`,
+`supply_fit_prbs_max_err_pct`, per UI). The lane bench runs `jiroa_model lane-supply` for its own four
+lanes and bits and prints the model's bounce beside the transistors' (benches/supply.py).
+
+What the supply model leaves out: the receiver die's clock path, slicers, delay cells and deserialiser
+currents (only the front ends' are modelled), the serialisers' (the lane's victim has one, 0.49 mA at
+tt), crosstalk in the line currents, the bounce's effect on the slicers' and the clock path's timing,
+the SST's predrivers. The front end's input shift takes the line as short at the bounce's frequencies
+(Zs / (Zs + Rin) of VSS_RX reaches the pad). The figures are model figures (docs/datasheet.md, "The
+shared package supply").
+
+```
+jiroa_model supply-z --out FILE [--pdn FILE]
+jiroa_model supply-run --in FILE --dt DT --out FILE [--pdn FILE]
+jiroa_model lane-supply --params P --supply S --victim F --agg1 F --agg2 F --t-first T --t-first-agg T --t-stop T --dt DT --out FILE
+jiroa_model bus-supply --params P --supply S [--case F] [--codes F] --bits N [--seed S] [--driver pump|sst|both]
+```
+`supply-z`: Z_pq at 10 points a decade from 1 MHz to 10^10.3 Hz (`f` then re, im of the 25 entries,
+p-major); prints `supply_dc_vdd_tx_ohm`, `supply_grid_peak_tx_ohm` (|Z| of VDD_TX - VSS_TX, largest on
+the grid; 4.69 ohm at 251 MHz) and its frequency. `supply-run`: the rails for given port currents
+(`t i_vdd_tx i_vss_tx i_vdd_rx i_vss_rx` a row, t = k dt). `lane-supply`: the lane deck's four lanes
+(the victim from `--t-first`, the aggressors from `--t-first-agg`, the clock lane 1010... a quarter period
+late) on the deck as it stands (share 1); writes `t i_vdd_tx v_vdd_tx v_vss_tx v_vdd_rx v_vss_rx v_gret`.
+`bus-supply`: the figures above (`--driver` pump or sst alone, both by default), `cpu_s`. `--pdn FILE`
+(or `JIROA_PDN`) replaces the build's channel/pkg_pdn.spice.
 
 ## The parameter file
 
@@ -325,8 +368,9 @@ Not modelled:
   a drive of either polarity has the same shape (the zeros' drive starts more slowly than the ones');
   its source is fitted where it works, through the package channel into the front end
   (benches/characterise.md);
-- the shared package supply and ground (pkg_pdn): GRET is ground; simultaneous switching noise and
-  supply-induced jitter are left out;
+- the shared package supply and ground in the bus that trains (Bus, DPI, `bus`, bathtubs): GRET is
+  ground there; the supply is a separate noiseless run (SupplyBus, above); supply-induced jitter is
+  left out everywhere;
 - the front end's idle lift as a function of the transmitter's DC resistance (a constant here);
 - the slicers' kickback, memory and clock-to-Q; the clock path's duty-cycle drift with the data and
   any jitter of the forwarded clock beyond `jitter_rms_s`;

@@ -214,3 +214,8 @@ error where it had a defect, `ok` where not), none crashed: 0 failures.
   model/README.md lists as not modelled.
 - The driver as the IBIS tables show it (a current-source-like zero drive) is in the `.ibs`, not in the
   libraries, which carry the model's Thevenin drive.
+- The shared package supply: the shipped per-lane model does not include it. jiroa_tx.so and
+  jiroa_rx.so are one lane on an ideal supply and ground; the supply's bounce, the transmitters' and
+  receivers' supply current and the ground return are not in the kit (the C++ model's SupplyBus has
+  them for the 16-bit bus, model/README.md; the package team's own power-integrity model would bring
+  them to a channel simulation).
