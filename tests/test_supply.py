@@ -174,3 +174,45 @@ def test_time_response_agrees_with_ngspice_transient(tmp_path):
               f"largest difference {err:.2f} % of the pp")
         assert abs(np.ptp(got) / span - 1) < 0.02
         assert err < 2.0
+
+
+PARAMS = ROOT / "tests" / "cases" / "model_params_tt.txt"
+FLAT = ("supply_period_s = 1e-9\nsupply_ui_s = 5e-10\nsupply_n = 4\nsupply_w_one_a = {a} {a} {a} {a}\n"
+        "supply_w_zero_a = {a} {a} {a} {a}\nsupply_fe_i0_a = 1e-3\nsupply_fe_g_a_per_v = -3e-3\n")
+
+
+def test_bus_supply_prints_both_drivers_and_the_current(tmp_path):
+    (tmp_path / "s.txt").write_text(FLAT.format(a=3e-3))
+    figs = model("bus-supply", "--params", PARAMS, "--supply", tmp_path / "s.txt", "--bits", 256)
+    assert figs["model_bus_supply_current_ma"] == pytest.approx(17 * 3.0, rel=1e-6)
+    assert figs["model_bus_sst_bounce_mv"] > figs["model_bus_supply_bounce_mv"] > 0
+    for kind in ("ideal", "supply", "sst"):
+        assert 0 < figs[f"model_bus_margin_{kind}_ui"] < 1
+    # twice the flat current: the same margins to within a step, a larger bounce (it sits on the line
+    # currents and the front ends, which do not double)
+    (tmp_path / "s2.txt").write_text(FLAT.format(a=6e-3))
+    figs2 = model("bus-supply", "--params", PARAMS, "--supply", tmp_path / "s2.txt", "--bits", 256, "--driver", "pump")
+    assert figs2["model_bus_supply_current_ma"] == pytest.approx(2 * figs["model_bus_supply_current_ma"], rel=1e-6)
+    assert "model_bus_sst_bounce_mv" not in figs2
+
+
+@pytest.mark.parametrize("args, needle", [
+    (["bus-supply", "--params", PARAMS, "--supply", "tests/cases/no_such_supply.txt", "--bits", "256"], "cannot read"),
+    (["bus-supply", "--params", PARAMS, "--supply", "SUPPLY", "--bits", "10"], "--bits"),
+    (["bus-supply", "--params", PARAMS, "--supply", "SUPPLY", "--bits", "256", "--driver", "cmos"], "--driver"),
+    (["lane-supply", "--supply", "SUPPLY", "--victim", "x", "--agg1", "x", "--agg2", "x", "--t-first", "0",
+      "--t-first-agg", "0", "--t-stop", "1e-9", "--dt", "1e-12", "--out", "x"], "--params is required"),
+    (["supply-run", "--in", "tests/cases/no_such_currents.txt", "--dt", "1e-12", "--out", "x"], "cannot open"),
+    (["bus-supply", "--params", PARAMS, "--supply", "GARBLED", "--bits", "256"], "not a finite number"),
+])
+def test_the_supply_commands_refuse_bad_input(tmp_path, args, needle):
+    (tmp_path / "s.txt").write_text(FLAT.format(a=3e-3))
+    (tmp_path / "g.txt").write_text(FLAT.format(a=3e-3).replace("supply_n = 4", "supply_n = 4x"))
+    names = {"SUPPLY": tmp_path / "s.txt", "GARBLED": tmp_path / "g.txt"}
+    argv = [str(names.get(str(a), a)) for a in args]
+    if not MODEL.is_file():
+        pytest.fail(f"{MODEL} is not built: run `make model`")
+    done = subprocess.run([str(MODEL), *argv], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 1
+    assert "model_bus_margin" not in done.stdout and "supply_points" not in done.stdout
+    assert needle in done.stderr

@@ -212,6 +212,75 @@ codes trained are those of run I but bit 7's (docs/notes/rxfe-089-perturbed-marg
 margin (the lane's row) is noiseless and from the clock edge, an aperture before the slicer decides, so
 the two do not compare one for one: the lane's is 0.394 UI at tt (docs/notes/lane-centre-aperture.md).
 
+## The shared package supply (model; lane: schematic, extracted front end)
+
+The lane runs on channel/pkg_pdn.spice: the board source, one ball path and power plane that both dies
+share, each die's bumps and 400 pF of decap, for the lane's 4 lanes (4/17 of the slice); the ball path
+resonates with the decap at 251 MHz, where the transmitter die sees 4.69 ohm between VDD_TX and VSS_TX
+(model of the package: `jiroa_model supply-z`, the model's PackageSupply, within 9.5e-3 % of ngspice's
+AC of the deck over 1 MHz..20 GHz, tests/test_supply.py; the deck is ideal R, L and C, the same at
+every corner). The bus's supply in the model is the whole slice: the deck's impedance times 4/17 for
+the 17 lanes. "Bounce" below is the **peak-to-peak of the transmitter die's supply, v(VDD_TX) -
+v(VSS_TX)**, over a settled window (the lane: 60 ns to the victim's last bit, 147.5 ns; the bus: 60 ns
+to its last bit, 2,048 bits a lane).
+
+What the transmitters draw (model, fitted on benches/blocks/drv_levels.cir's settled runs of ones and
+zeros, ammeter VIS; benches/characterise.py supply_fit, model/supply.txt): a clock period of current
+per polarity of the bit before (the pump refills in the half period after its drive, f Cs (VDD -
+V_cs)). The fit gives a mean of 3.01 mA at tt (2.48 mA at ss) and a one draws 5.8 % less than a zero at tt
+(7.4 % at ss: a one's near-end level is a little larger, so its capacitor keeps a little more); per UI
+over drv_levels.cir's own run the fit is within 0.81 % rms (2.29 % at most) at tt. The receiver's front
+end draws a current that follows its pad: -3.16 mA/V at tt, -2.43 mA/V at ss (fe_step.cir's copy L,
+ammeter VIFL). Runs: the lane runs below, whose characterisation writes the fit.
+
+### The lane: the model's bounce against the transistors'
+
+Bench `lane` (`signoff sim signoff/jiroa.toml lane --corner C --out build/work/pdn_lane_C -j 1`, tt in
+build/work/pdn_lane_tt2): the four transistor lanes (the victim's whole grs_tx, the two aggressors' and
+the clock lane's grs_tx_drv, the receivers) on pkg_pdn, and the model (`jiroa_model lane-supply`:
+SupplyCurrent of the corner's fit for the same four lanes and bits, the lines' return currents and
+the three data receivers' front ends, through PackageSupply on the same deck).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| bounce, transistors (lane), mV | 8.25 | 7.00 | FF_LANE |
+| bounce, model, mV | 7.52 | 6.46 | FF_MODEL |
+| model / transistors (within 20 %: 0.8 .. 1.2) | 0.911 | 0.923 | FF_RATIO |
+| rms of the same, transistors / model, mV | 1.27 / 1.20 | 1.07 / 0.95 | FF_RMS |
+| ground v(VSS_TX) peak-to-peak, transistors / model, mV | 6.41 / 5.34 | 5.42 / 4.34 | FF_GND |
+| receiver's reference, v(VSS_RX) - v(GRET) peak-to-peak, transistors / model, mV | 3.76 / 3.75 | 3.79 / 2.93 | FF_RX |
+
+Half of the lane's bounce is not the transmitters': the receiver die's current reaches VDD_TX through
+the ball path and plane that both dies share, at the resonance, and the receiver's front end draws a
+current that follows the data (measured: docs/notes/model-supply-receiver-current.md; a first model
+without it gave 0.43 at tt). The model leaves out the serialiser's, the deserialiser's and the clock
+path's data-dependent currents, which the lane has: it reads about 8 % low.
+
+### The 16-bit bus on the shared supply (model)
+
+Bench `blocks` (`signoff sim signoff/jiroa.toml blocks --corner C --out build/work/pdn_blocks_C -j 1`):
+after the logic trains on the bus, `jiroa_model bus-supply` runs the whole bus at the trained codes,
+noiseless (no noise, no jitter: what the supply alone does), 2,048 bits a lane of PRBS31, on the ideal
+supply and on the shared supply, for the charge pump and for a full-swing terminated driver of the
+same swing into the same termination (an SST whose current, I_one = 200 mV / 50 ohm about 4 mA while
+a one drives, follows the data; its current on the same supply class; its swing follows its supply as
+the pump's does; everything else, channel, receiver, clock and codes, the same). Sampling margin: how
+far every sampling instant of a slicer can move early and late before a decision of the run loses the
+sign of its bit, the smaller side, worst of 16 bits and both slicers (1 ps steps); voltage margin: the
+smallest |y - trip| of the decisions at the slicer input.
+
+BUS_TABLE
+
+The pump's supply current is flat with the data (a one draws about 6 % less than a zero): the 17
+lanes' current varies little from bit to bit, so it barely excites the resonance, and what bounce there
+is sits on the pre-charge pulses at 2 GHz. The SST's current follows the data, a PRBS's disparity lands
+at the resonance, and its bounce is BOUNCE_FACTOR times the pump's. On this package model neither costs
+the noiseless margin more than a step of the search: a swing that follows its supply moves by the
+bounce over VDD (under 1 %), and the receiver compares its pad with its own ground return GRET, whose
+bump carries no supply current (in the lane GRET moves 0.25 mV peak-to-peak at tt, 0.29 mV at ss, against
+3.7 and 3.6 mV on VSS_RX: build/work/pdn_lane_tt2, pdn_lane_ss, lane_rails.txt). Not modelled: the receiver die's own clock tree, slicers and deserialisers,
+the bounce's effect on timing (supply-induced jitter), noise.
+
 ## Blocks (bench `blocks`, schematic, extracted front end)
 
 Run: the CI run of this checkout. A fit whose own check fails is printed as a figure `fit_poor_<name>`
