@@ -467,8 +467,7 @@ def blocks(env):
 
     fit_report, fit_bathtubs = bus_figures(env, params)
     # The bus on the shared package supply at the trained codes (noiseless), the pump's and an SST's
-    if report_number(fit_report, "trained") == 1:
-        bus_supply_figures(env, params, fit_report)
+    bus_supply_figures(env, params, fit_report)
     # The logic trained again on four perturbed copies of this fit, and the margin over the five sets
     perturbed_figures(env, params, fit_report, fit_bathtubs)
     # The link budget on the same parameters (model/link_budget.py), printed last, beside the model's
@@ -537,7 +536,10 @@ def bus_supply_figures(env, params, report):
     of this corner's fit, model/supply.txt) at the codes that the logic trained: model_bus_margin_ideal_ui
     and model_bus_margin_supply_ui (UI, worst bit and slicer), model_bus_supply_bounce_mv (peak-to-peak
     of the transmitter die's supply, v(VDD_TX) - v(VSS_TX), over the judged window), and the same for an
-    SST of the same swing (model_bus_margin_sst_ui, model_bus_sst_bounce_mv). Model figures."""
+    SST of the same swing (model_bus_margin_sst_ui, model_bus_sst_bounce_mv). Model figures. A logic that
+    did not train leaves no codes: nothing is run (the bus's own figures say so)."""
+    if report_number(report, "trained") != 1:
+        return
     folder = Path(env["SIGNOFF_DIR"]) / "bus_supply"
     folder.mkdir(parents=True, exist_ok=True)
     codes = folder / "codes.txt"

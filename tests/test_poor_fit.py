@@ -222,6 +222,8 @@ def stand_ins(monkeypatch, fit):
     monkeypatch.setattr(jb, "model_pad_eye", lambda *a, **k: Eye())
     monkeypatch.setattr(jb, "bus_figures", lambda env, params: (jb.figure("model_bus_bits", 0, "{:d}"), None))
     monkeypatch.setattr(jb, "perturbed_figures", lambda *a: None)
+    monkeypatch.setattr(jb, "supply_fit_figures", lambda env: None)
+    monkeypatch.setattr(jb, "bus_supply_figures", lambda *a: None)
     monkeypatch.setattr(jb, "budget_figures", lambda *a: jb.figure("budget_margin_mv", 1.0))
 
 

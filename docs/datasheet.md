@@ -227,34 +227,35 @@ to its last bit, 2,048 bits a lane).
 What the transmitters draw (model, fitted on benches/blocks/drv_levels.cir's settled runs of ones and
 zeros, ammeter VIS; benches/characterise.py supply_fit, model/supply.txt): a clock period of current
 per polarity of the bit before (the pump refills in the half period after its drive, f Cs (VDD -
-V_cs)). The fit gives a mean of 3.01 mA at tt (2.48 mA at ss) and a one draws 5.8 % less than a zero at tt
-(7.4 % at ss: a one's near-end level is a little larger, so its capacitor keeps a little more); per UI
-over drv_levels.cir's own run the fit is within 0.81 % rms (2.29 % at most) at tt. The receiver's front
-end draws a current that follows its pad: -3.16 mA/V at tt, -2.43 mA/V at ss (fe_step.cir's copy L,
-ammeter VIFL). Runs: the lane runs below, whose characterisation writes the fit.
+V_cs)). The fit gives a mean of 3.01 / 2.48 / 3.27 mA at tt / ss / ff, and a one draws 5.8 / 7.4 / 3.3 %
+less than a zero (a one's near-end level is a little larger, so its capacitor keeps a little more); per
+UI over drv_levels.cir's own run the fit is within 0.81 / 0.94 / 0.86 % rms (2.29 / 2.43 / 1.98 % at
+most). The receiver's front end draws a current that follows its pad: -3.16 / -2.43 / -3.79 mA/V
+(fe_step.cir's copy L, ammeter VIFL). Runs: the lane runs below, whose characterisation writes the fit
+(the blocks runs' characterisation gives the same figures).
 
 ### The lane: the model's bounce against the transistors'
 
 Bench `lane` (`signoff sim signoff/jiroa.toml lane --corner C --out build/work/pdn_lane_C -j 1`, tt in
-build/work/pdn_lane_tt2): the four transistor lanes (the victim's whole grs_tx, the two aggressors' and
+build/work/pdn_lane_tt2; ss, ff in build/work/pdn_lane_ss, pdn_lane_ff): the four transistor lanes (the victim's whole grs_tx, the two aggressors' and
 the clock lane's grs_tx_drv, the receivers) on pkg_pdn, and the model (`jiroa_model lane-supply`:
 SupplyCurrent of the corner's fit for the same four lanes and bits, the lines' return currents and
 the three data receivers' front ends, through PackageSupply on the same deck).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| bounce, transistors (lane), mV | 8.25 | 7.00 | FF_LANE |
-| bounce, model, mV | 7.52 | 6.46 | FF_MODEL |
-| model / transistors (within 20 %: 0.8 .. 1.2) | 0.911 | 0.923 | FF_RATIO |
-| rms of the same, transistors / model, mV | 1.27 / 1.20 | 1.07 / 0.95 | FF_RMS |
-| ground v(VSS_TX) peak-to-peak, transistors / model, mV | 6.41 / 5.34 | 5.42 / 4.34 | FF_GND |
-| receiver's reference, v(VSS_RX) - v(GRET) peak-to-peak, transistors / model, mV | 3.76 / 3.75 | 3.79 / 2.93 | FF_RX |
+| bounce, transistors (lane), mV | 8.25 | 7.00 | 10.40 |
+| bounce, model, mV | 7.52 | 6.46 | 9.23 |
+| model / transistors (within 20 %: 0.8 .. 1.2) | 0.911 | 0.923 | 0.888 |
+| rms of the same, transistors / model, mV | 1.27 / 1.20 | 1.07 / 0.95 | 1.63 / 1.51 |
+| ground v(VSS_TX) peak-to-peak, transistors / model, mV | 6.41 / 5.34 | 5.42 / 4.34 | 7.54 / 8.16 |
+| receiver's reference, v(VSS_RX) - v(GRET) peak-to-peak, transistors / model, mV | 3.76 / 3.75 | 3.79 / 2.93 | 4.82 / 5.64 |
 
 Half of the lane's bounce is not the transmitters': the receiver die's current reaches VDD_TX through
 the ball path and plane that both dies share, at the resonance, and the receiver's front end draws a
 current that follows the data (measured: docs/notes/model-supply-receiver-current.md; a first model
 without it gave 0.43 at tt). The model leaves out the serialiser's, the deserialiser's and the clock
-path's data-dependent currents, which the lane has: it reads about 8 % low.
+path's data-dependent currents, which the lane has: it reads 8 to 11 % low.
 
 ### The 16-bit bus on the shared supply (model)
 
@@ -269,17 +270,42 @@ far every sampling instant of a slicer can move early and late before a decision
 sign of its bit, the smaller side, worst of 16 bits and both slicers (1 ps steps); voltage margin: the
 smallest |y - trip| of the decisions at the slicer input.
 
-BUS_TABLE
+| figure | tt | ss | ff |
+|---|---|---|---|
+| noiseless sampling margin, ideal supply, UI | 0.426 | 0.378 | 0.448 |
+| the same on the shared supply, the pump, UI | 0.428 | 0.376 | 0.448 |
+| the same, the SST, UI | 0.428 | 0.376 | 0.452 |
+| voltage margin at the instants, ideal / pump / SST, mV at the slicer input | 422.6 / 421.3 / 424.0 | 298.2 / 300.3 / 297.6 | 470.8 / 472.4 / 468.9 |
+| bounce v(VDD_TX) - v(VSS_TX) peak-to-peak, the pump (model_bus_supply_bounce_mv), mV | 6.32 | 5.42 | 8.77 |
+| the same, the SST (model_bus_sst_bounce_mv), mV | 14.92 | 11.55 | 16.39 |
+| ground v(VSS_TX) peak-to-peak, pump / SST, mV | 4.85 / 4.16 | 3.59 / 3.16 | 7.23 / 6.20 |
+| the front end's input shift peak-to-peak, pump / SST, mV at the pad | 3.07 / 4.08 | 2.23 / 3.09 | 4.08 / 5.95 |
+| mean current from VDD_TX, 17 lanes, pump / SST, mA | 51.1 / 32.2 | 42.2 / 24.3 | 55.5 / 35.2 |
+| the supply current's fit against driver_current.cir's PRBS7 per UI, rms / largest, % | 1.42 / 3.54 | 2.13 / 4.49 | 0.82 / 2.15 |
 
-The pump's supply current is flat with the data (a one draws about 6 % less than a zero): the 17
-lanes' current varies little from bit to bit, so it barely excites the resonance, and what bounce there
-is sits on the pre-charge pulses at 2 GHz. The SST's current follows the data, a PRBS's disparity lands
-at the resonance, and its bounce is BOUNCE_FACTOR times the pump's. On this package model neither costs
+Runs: build/work/pdn_blocks_tt, pdn_blocks_ss, pdn_blocks_ff (bus_supply/bus_supply.log for the worst bit and
+slicer of each). The shared supply moves the pump's noiseless margin by -0.002 / +0.002 / 0.000 UI and the
+SST's by -0.002 / +0.002 / -0.004 UI (ideal less supply; a step of the search is 0.002 UI), its voltage
+margin by under 3 mV of 300..470: at this resolution neither costs margin on this package.
+
+The pump's supply current is flat with the data (a one draws 3 to 7 % less than a zero), so the 17
+lanes' current varies little from bit to bit; the SST's follows the data (about 4 mA a lane while a one
+drives, nothing for a zero), and its bounce is 2.4 / 2.1 / 1.9 (tt / ss / ff) times the pump's although its mean current is
+lower (reasoned, not measured apart: a PRBS's runs put that current's variation near the 240 MHz
+resonance). On this package model neither costs
 the noiseless margin more than a step of the search: a swing that follows its supply moves by the
 bounce over VDD (under 1 %), and the receiver compares its pad with its own ground return GRET, whose
-bump carries no supply current (in the lane GRET moves 0.25 mV peak-to-peak at tt, 0.29 mV at ss, against
-3.7 and 3.6 mV on VSS_RX: build/work/pdn_lane_tt2, pdn_lane_ss, lane_rails.txt). Not modelled: the receiver die's own clock tree, slicers and deserialisers,
+bump carries no supply current (in the lane GRET moves 0.25 / 0.29 / 0.35 mV peak-to-peak at tt / ss / ff,
+against 3.7 / 3.6 / 4.8 mV on VSS_RX: build/work/pdn_lane_tt2, pdn_lane_ss, pdn_lane_ff, lane_rails.txt).
+Not modelled: the receiver die's own clock tree, slicers and deserialisers,
 the bounce's effect on timing (supply-induced jitter), noise.
+
+What it costs in CPU (measured on these runs): the lane's model step (`lane-supply` at 2.5 ps and its
+comparison) 0.76 CPU s of a lane run (819.8 / 934.8 / 900.1 CPU s at ff / tt / ss, run_cost.txt of the
+lane runs above, on a machine shared with other runs); the bus's supply run (`bus-supply`, three runs
+of 2,048 bits a lane) 0.68 CPU s at tt and the supply fit's check under 0.1 s of a blocks run (387.4 / 398.3 / 356.6
+CPU s at tt / ss / ff; bus-supply 0.68 / 1.26 / 0.92 CPU s); the extra vectors written by drv_levels.cir, fe_step.cir and the lane deck cost
+nothing measurable.
 
 ## Blocks (bench `blocks`, schematic, extracted front end)
 
