@@ -10,11 +10,11 @@ time of the decks. benches/characterise.md says what each deck measures and how 
 
 | deck (benches/blocks/) | parameters |
 |---|---|
-| drv_levels.cir   | drv_cs_f, drv_vs_v, drv_asym_v, drv_rsw_ohm, drv_edge_s, drv_edge_end_s, drv_delay_s, drv_width_s |
+| drv_levels.cir   | drv_cs_f, drv_vs_v, drv_asym_v, drv_rsw_ohm, drv_edge_s, drv_edge_end_s, drv_delay_s, drv_width_s; model/supply.txt's supply_w_one_a, supply_w_zero_a (its ammeter VIS: supply_fit) |
 | drv_loads.cir    | (checks: the source resistance from two loads, the source rebuilt at 50 ohm) |
 | return_loss.cir  | fe_rin_ohm, fe_cin_f (the return-loss bench's pad impedance, read again here) |
 | fe_idle.cir      | fe_lift_v, fe_offset_v (and the slicer benches' input common mode) |
-| fe_step.cir      | fe_gain, fe_pole_hz, fe_delay_s |
+| fe_step.cir      | fe_gain, fe_pole_hz, fe_delay_s; model/supply.txt's supply_fe_i0_a, supply_fe_g_a_per_v (copy L's ammeter VIFL: supply_fe_fit) |
 | slc_trim.cir     | slc_offset_v, slc_trim_v |
 | slc_aperture.cir | slc_aperture_s, slc_aperture_width_s, slc_sens_v |
 | clock_path.cir   | the pad-to-trunk part of clk_ckd_delay_s, clk_ckdb_delay_s; the trunks' waveforms for dly_trunk.cir |

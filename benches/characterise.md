@@ -50,11 +50,11 @@ cell in place, now clock_path_full.cir).
 
 | deck (benches/blocks/) | DUT, source, load | measures | parameters |
 |---|---|---|---|
-| drv_levels.cir | grs_tx_drv (both predrivers and pumps), bench clock phases behind 50 ohm with 40 ps edges, E and O behind 200 ohm timed as ser8to2 gives them, runs of 8 ones and zeros; an ammeter at LINE, into the package channel (TV, pads included) ending in grs_rx_fe, its outputs loaded by 20 fF each; 25.05 ns at a 4 ps largest step | mean line level over the last 2 ns of each run; the current and voltage at TV (and its far pad); each pump's Cs as ngspice evaluates the kit's cap_mim_m3_1 for the instance | drv_cs_f, drv_vs_v, drv_asym_v, drv_edge_s, drv_edge_end_s, drv_delay_s, drv_width_s, drv_rsw_ohm |
+| drv_levels.cir | grs_tx_drv (both predrivers and pumps), bench clock phases behind 50 ohm with 40 ps edges, E and O behind 200 ohm timed as ser8to2 gives them, runs of 8 ones and zeros; an ammeter at LINE, into the package channel (TV, pads included) ending in grs_rx_fe, its outputs loaded by 20 fF each; 25.05 ns at a 4 ps largest step | mean line level over the last 2 ns of each run; the current and voltage at TV (and its far pad); each pump's Cs as ngspice evaluates the kit's cap_mim_m3_1 for the instance | drv_cs_f, drv_vs_v, drv_asym_v, drv_edge_s, drv_edge_end_s, drv_delay_s, drv_width_s, drv_rsw_ohm; the driver's supply current (ammeter VIS between the supply and grs_tx_drv): one clock period of it in the settled ones and zeros, model/supply.txt (supply_fit) |
 | drv_loads.cir | the same copy into 200 fF + 50 ohm, then 100 ohm, then 25 ohm (three transients of one copy, alter RL), 4 ps | mean line levels; the 50 ohm run's current | checks: the two-load R_out, the 25 ohm prediction, the source rebuilt at 50 ohm |
 | return_loss.cir (the return-loss bench's own deck, run again) | grs_rx_fe with 200 fF pad, package return on GRET, both slicers on its outputs | pad impedance 1 MHz..1 GHz | fe_rin_ohm, fe_cin_f |
 | fe_idle.cir | grs_rx_fe at the far end of the package channel from an idle driver (both clock phases low: no pump drives or pre-charges); a second copy with the pad alone | operating point: pad level, OUTP-OUTN, output common mode | fe_lift_v, fe_offset_v |
-| fe_step.cir | grs_rx_fe with the pad, driven by an EMF behind 50 ohm stepping +-20 mV (and a copy at +-200 mV) with 20 ps edges; both slicers on its outputs, clocks held | OUTP-OUTN against LINE-GRET in time; AC transfer about the same point | fe_gain, fe_pole_hz, fe_delay_s (before data_fe.cir moves it) |
+| fe_step.cir | grs_rx_fe with the pad, driven by an EMF behind 50 ohm stepping +-20 mV (and a copy at +-200 mV) with 20 ps edges; both slicers on its outputs, clocks held | OUTP-OUTN against LINE-GRET in time; AC transfer about the same point | fe_gain, fe_pole_hz, fe_delay_s (before data_fe.cir moves it); copy L's front-end supply current (ammeter VIFL) against its pad, model/supply.txt (supply_fe_fit) |
 | slc_trim.cir | even sa_slicer with the odd one on the same inputs, CKD from a clk_buf (the delay cell's last stage), CKDB from an inv, des2to8's pins; inputs at the front end's idle output common mode behind 1.2 kohm | trip point at each signed trim index -15..+15, by bisection, one CLK edge per trial from a fresh operating point | slc_offset_v, slc_trim_v |
 | slc_aperture.cir | as slc_trim.cir at index 0, inputs stepped behind 50 ohm with 10 ps edges | step time at which the decision flips, for steps of 36/4, 20/20 and 4/36 mV about the trip point; smallest input resolved before CLK falls | slc_aperture_s, slc_aperture_width_s, slc_sens_v |
 | clock_path.cir | the clock lane's grs_tx_drv (E high, O low, bench phases CKQ/CKQB behind 50 ohm) on the package supply, the uncoupled package line with its pads; grs_rx_clk, its trunks loaded by the 16 bits' delay-cell inputs as 16 x 2.1 fF; 9.5 ns | over the cycles after 5, 6, 7 ns: pad crossing (mean level) to the trunk CK rising and pad falling to CKB rising; the clock front end's delays; the trunks' and rails' waveforms (clock_trunk.txt) | the path's part of clk_ckd_delay_s, clk_ckdb_delay_s |
