@@ -27,10 +27,11 @@ that run) fed through PackageSupply (the same class, the lane's currents instead
 (characterise.py supply_fe_fit; not the lane's figure, which it was not fitted on). SupplyBus's
 rail_currents (model/src/supply_bus.hpp) draws fe_i0 + fe_g v_pad for every receiver from VDD_RX into
 VSS_RX, and each line's current out of VSS_TX as the drive into 50 ohm behind Zs. The lane's window now
-starts at 60 ns. Same run's lane, the model's new figures (the bench's lane_supply_figures on the run
-folder of build/work/pdn_lane_tt, whose lane is this one): 7.52 mV against 8.25 mV (0.91), VSS_TX 5.34
-against 6.41 mV. The signoff runs of the fixed bench are in docs/datasheet.md ("The shared package
-supply").
+starts at 60 ns. The fixed bench, `signoff sim signoff/jiroa.toml lane --corner C --out
+build/work/pdn_lane_C -j 1` (tt in build/work/pdn_lane_tt2, the same transistor lane as before: 8.25 mV):
+the model 7.52 / 6.46 / 9.23 mV against the lane's 8.25 / 7.00 / 10.40 mV at tt / ss / ff, ratios 0.911 /
+0.923 / 0.888; VSS_TX 5.34 / 4.34 / 8.16 against 6.41 / 5.42 / 7.54 mV (docs/datasheet.md, "The shared
+package supply").
 
 Still left out: the deserialiser's and the serialiser's data-dependent currents (0.11 and 0.06 mA
 standard deviation of their 1 ns means at tt) and the clock path's, which the lane has and the model has not.
