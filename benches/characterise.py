@@ -10,11 +10,11 @@ time of the decks. benches/characterise.md says what each deck measures and how 
 
 | deck (benches/blocks/) | parameters |
 |---|---|
-| drv_levels.cir   | drv_cs_f, drv_vs_v, drv_asym_v, drv_rsw_ohm, drv_edge_s, drv_edge_end_s, drv_delay_s, drv_width_s |
+| drv_levels.cir   | drv_cs_f, drv_vs_v, drv_asym_v, drv_rsw_ohm, drv_edge_s, drv_edge_end_s, drv_delay_s, drv_width_s; model/supply.txt's supply_w_one_a, supply_w_zero_a (its ammeter VIS: supply_fit) |
 | drv_loads.cir    | (checks: the source resistance from two loads, the source rebuilt at 50 ohm) |
 | return_loss.cir  | fe_rin_ohm, fe_cin_f (the return-loss bench's pad impedance, read again here) |
 | fe_idle.cir      | fe_lift_v, fe_offset_v (and the slicer benches' input common mode) |
-| fe_step.cir      | fe_gain, fe_pole_hz, fe_delay_s |
+| fe_step.cir      | fe_gain, fe_pole_hz, fe_delay_s; model/supply.txt's supply_fe_i0_a, supply_fe_g_a_per_v (copy L's ammeter VIFL: supply_fe_fit) |
 | slc_trim.cir     | slc_offset_v, slc_trim_v |
 | slc_aperture.cir | slc_aperture_s, slc_aperture_width_s, slc_sens_v |
 | clock_path.cir   | the pad-to-trunk part of clk_ckd_delay_s, clk_ckdb_delay_s; the trunks' waveforms for dly_trunk.cir |
@@ -836,6 +836,124 @@ DRV_WINDOWS = {"zero": [(6.52e-9, 8.52e-9), (15.02e-9, 17.02e-9), (23.02e-9, 25.
                "one": [(10.52e-9, 12.52e-9), (19.02e-9, 21.02e-9)]}
 DRV_FIT = (6.02e-9, 25.02e-9)             # the drive-shape fit: from the first level window to the end
 DRV_SETTLED_PCT = 1.0                     # windows of one polarity must agree within this (settled)
+
+
+# The transmitter's supply current (drv_levels.cir's ammeter VIS: the predrivers and pumps of grs_tx_drv),
+# for the model's SupplyCurrent (model/src/supply.hpp): one clock period of it in a settled run of ones and
+# of zeros, on SUPPLY_N points from the bench clock's rising edge at T_CK0.
+SUPPLY_T_CK0 = 0.52e-9
+SUPPLY_PERIOD = 1e-9
+SUPPLY_N = 200
+
+
+def fold_period(t, i, windows, t_ck0=SUPPLY_T_CK0, period=SUPPLY_PERIOD, n=SUPPLY_N):
+    """The mean over the windows' whole periods of i(t) folded on one period from t_ck0: n samples at
+    phases k period/n (linear interpolation of the run's points). Each window must hold a whole number of
+    periods (so every phase is sampled as often) and lie inside the run."""
+    t, i = np.asarray(t, float), np.asarray(i, float)
+    if len(t) < 2 or len(t) != len(i) or not np.all(np.isfinite(i)) or np.any(np.diff(t) <= 0):
+        raise FitError("the supply current run is empty, garbled or not in time order")
+    phases = np.arange(n) * period / n
+    total, count = np.zeros(n), 0
+    for a, b in windows:
+        periods = (b - a) / period
+        if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+            raise FitError(f"the supply window {a:g}..{b:g} s is not a whole number of clock periods")
+        if a < t[0] or b > t[-1]:
+            raise FitError(f"the supply window {a:g}..{b:g} s lies outside the run ({t[0]:g}..{t[-1]:g} s)")
+        first = t_ck0 + np.ceil((a - t_ck0) / period - 1e-9) * period
+        for m in range(int(round(periods))):
+            # phase 0 at the clock edge; a window that starts half a period late wraps its first half
+            times = first + m * period + phases
+            times = np.where(times >= b, times - round(periods) * period, times)
+            total += np.interp(times, t, i)
+            count += 1
+    return total / count
+
+
+def supply_fit(t, i, bits=DRV_BITS, windows=DRV_WINDOWS, ui=UI_S):
+    """SupplyCurrent's fit: w_one, w_zero (fold_period over each polarity's level windows) and its
+    checks: the mean current (A), the ones' mean less the zeros' over their mean (%), and the model
+    against the run per half period (mean current in each UI from the first level window to the last one's
+    end, where the bit of the half period before is known): rms and largest error in % of the mean."""
+    w = {name: fold_period(t, i, windows[name]) for name in ("one", "zero")}
+    mean = float((w["one"].mean() + w["zero"].mean()) / 2)
+    if not mean > 0:
+        raise FitError(f"the driver's supply current has a mean of {mean:g} A (it draws from its supply)")
+    t0, t1 = min(a for ws in windows.values() for a, _ in ws), max(b for ws in windows.values() for _, b in ws)
+    phases = np.arange(SUPPLY_N) * SUPPLY_PERIOD / SUPPLY_N
+    errs = []
+    for h in range(1, len(bits)):
+        a = SUPPLY_T_CK0 + h * ui
+        if a < t0 - 1e-15 or a + ui > t1 + 1e-15:
+            continue
+        tt = np.linspace(a, a + ui, 101)
+        measured = np.trapezoid(np.interp(tt, t, i), tt) / ui
+        shape = w["one"] if bits[h - 1] else w["zero"]
+        ph = np.mod(tt - SUPPLY_T_CK0, SUPPLY_PERIOD)
+        model = np.trapezoid(np.interp(ph, phases, shape, period=SUPPLY_PERIOD), tt) / ui
+        errs.append((model - measured) / mean * 100)
+    if not errs:
+        raise FitError("no half period of the supply run lies inside the level windows")
+    errs = np.array(errs)
+    checks = {"supply_mean_a": mean,
+              "supply_one_less_zero_pct": float((w["one"].mean() - w["zero"].mean()) / mean * 100),
+              "supply_ui_rms_err_pct": float(np.sqrt(np.mean(errs ** 2))),
+              "supply_ui_max_err_pct": float(np.max(np.abs(errs)))}
+    return w, checks
+
+
+# fe_step.cir's copy L (the pad at about -100 / +100 mV): its front end's supply current (ammeter VIFL)
+# against its pad, each level's window the last 0.39 ns before the EMF steps again
+SUPPLY_FE_WINDOWS = {"high": (0.9e-9, 1.29e-9), "low": (1.9e-9, 2.29e-9)}
+
+
+def supply_fe_fit(t, i, v_pad, windows=SUPPLY_FE_WINDOWS):
+    """The receiver front end's supply current against its pad, i = i0 + g v_pad (A, A/V), from the two
+    settled levels of fe_step.cir's copy L: {"supply_fe_i0_a", "supply_fe_g_a_per_v"}. Fails when the
+    levels are not apart or a window lies outside the run."""
+    t, i, v_pad = (np.asarray(x, float) for x in (t, i, v_pad))
+    if len(t) < 2 or len(t) != len(i) or len(t) != len(v_pad) or not (np.all(np.isfinite(i)) and np.all(np.isfinite(v_pad))):
+        raise FitError("the front end's supply run is empty or garbled")
+    levels = {}
+    for name, (a, b) in windows.items():
+        if a < t[0] or b > t[-1]:
+            raise FitError(f"the front end's {name} window {a:g}..{b:g} s lies outside the run")
+        levels[name] = (window_mean(t, i, a, b), window_mean(t, v_pad, a, b))
+    dv = levels["high"][1] - levels["low"][1]
+    if not abs(dv) > 20e-3:
+        raise FitError(f"the front end's pad levels are {dv * 1e3:.1f} mV apart (the deck's copy L swings about 200 mV)")
+    g = (levels["high"][0] - levels["low"][0]) / dv
+    return {"supply_fe_i0_a": float(levels["low"][0] - g * levels["low"][1]), "supply_fe_g_a_per_v": float(g)}
+
+
+def format_supply(w, checks, corner, source):
+    """The text of model/supply.txt (SupplyCurrent::read's keys, then the fit's checks)."""
+    fmt = lambda v: " ".join(f"{x:.6e}" for x in v)
+    lines = [f"# Jiroa transmitter supply current at corner {corner}: generated by benches/characterise.py",
+             f"# supply_fit and supply_fe_fit from {source}; model/src/supply.hpp SupplyCurrent reads it.",
+             f"supply_period_s = {SUPPLY_PERIOD:.6e}", f"supply_ui_s = {UI_S:.6e}", f"supply_n = {SUPPLY_N}",
+             f"supply_w_one_a = {fmt(w['one'])}", f"supply_w_zero_a = {fmt(w['zero'])}"]
+    if "fe" in w:
+        lines += [f"{k} = {v:.6e}" for k, v in w["fe"].items()]
+    lines += [f"{k}_check = {v:.6e}" for k, v in checks.items()]
+    return "\n".join(lines) + "\n"
+
+
+def write_supply(env, checks):
+    """Fit the supply current from char_drv/drv_supply.txt (drv_levels.cir's run), write
+    $SIGNOFF_DIR/model/supply.txt and add the fit's checks to CHECKS."""
+    folder = Path(env["SIGNOFF_DIR"])
+    data = meas.read_wrdata(folder / "char_drv" / "drv_supply.txt", ncols=2)
+    w, c = supply_fit(data[:, 0], data[:, 1])
+    fe = meas.read_wrdata(folder / "char_fe_step" / "fe_supply.txt", ncols=6)
+    w["fe"] = supply_fe_fit(fe[:, 0], fe[:, 1], fe[:, 3] - fe[:, 5])
+    out = folder / "model" / "supply.txt"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(format_supply(w, c, env["SIGNOFF_CORNER"], "benches/blocks/drv_levels.cir (the driver's ammeter VIS)"
+                                 " and fe_step.cir (the front end's ammeter VIFL)"))
+    checks.update(c)
+    return out
 
 
 def run_means(t, v, what, settled_pct=DRV_SETTLED_PCT, poor=None, check=None):
@@ -1703,6 +1821,7 @@ def characterise(env, clock_beside=None):
     checks["clk_beside"] = int(clk.beside)
     fe_reference(env, params, checks, poor)
     clock_pad_reference(env, params, checks, poor)
+    write_supply(env, checks)      # the transmitter's supply current (model/supply.txt)
     cpu = _cpu() - start    # a second process has ended and been reaped: its decks count here too
     checks["cpu_s"] = cpu
 
