@@ -127,7 +127,7 @@ KEYS = ["corner", "vdd_v", "ui_s", "drv_cs_f", "drv_f_hz", "drv_vs_v", "drv_rsw_
         "fe_gain", "fe_pole_hz", "fe_delay_s", "fe_offset_v", "slc_offset_v", "slc_trim_v", "slc_aperture_s",
         "slc_aperture_width_s", "slc_sens_v", "dly_delay_s", "dlyb_delay_s", "dly_dead_codes",
         "clk_ckd_delay_s", "clk_ckdb_delay_s"]
-LIST_LENGTHS = {"slc_trim_v": (31,), "dly_delay_s": (32,), "dlyb_delay_s": (32,)}
+LIST_LENGTHS = {"slc_trim_v": (127,), "dly_delay_s": (32,), "dlyb_delay_s": (32,)}
 CORNERS = ("tt", "ss", "ff")
 
 # Dead delay codes (docs/interfaces.md): codes whose in-situ clock does not toggle in the measured cycle

@@ -60,8 +60,8 @@ XFE line gret outp outn vdd vss fe_wired
 * The channel's 200 fF of pad and ESD at LINE; on OUTP/OUTN the even and the odd slicer (XSE/XSO of
 * grs_rx in netlists/grs_rx.spice), trim codes 0.
 CPAD line vss {cpad}
-XSE outp outn cke vss vss vss vss vss qe qeb vdds vss sa_slicer
-XSO outp outn cko vss vss vss vss vss qo qob vdds vss sa_slicer
+XSE outp outn cke vss vss vss vss vss vss vss qe qeb vdds vss sa_slicer
+XSO outp outn cko vss vss vss vss vss vss vss qo qob vdds vss sa_slicer
 
 * ==== measures and control ===========================================================================
 .control

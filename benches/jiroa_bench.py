@@ -376,8 +376,8 @@ def model_fit(env, clock_beside=None):
         if isinstance(value, list):
             first, last = (0, len(value) - 1)
             if key == "slc_trim_v":
-                figure(f"fit_{key}_m15", value[first])
-                figure(f"fit_{key}_p15", value[last])
+                figure(f"fit_{key}_m{len(value) // 2}", value[first])
+                figure(f"fit_{key}_p{len(value) // 2}", value[last])
             else:                                   # a delay list by its last live code
                 last = max(k for k in range(len(value)) if k not in dead)
                 figure(f"fit_{key}_code{last}", value[last])
@@ -784,6 +784,7 @@ def fit_model(env, clock_beside=None):
 
 # The lane's trim and delay codes are those that the logic found on the model at this corner
 # (train(), lane_codes()): the victim stands for bit LANE_BIT of the bus.
+TRIM_BITS = 7       # trim code bits of sa_slicer (TRIM6 the sign, TRIM5..TRIM0 the magnitude; rtl TRIM_W)
 DLY_BITS = 5        # delay code bits of dly_cell (DLY4..DLY0): 32 codes span at least one UI at every corner
 N_BYTES = 36        # 288 PRBS7 bits; the first bytes fill the pipeline, at least 254 bits are compared
 SEEDS = {"victim": 0x7F, "agg1": 0x35, "agg2": 0x5A}    # other PRBS7 starting states for the aggressors
@@ -966,7 +967,7 @@ def stream_sources(prefix, bits, vdd_expr):
 
 
 def trim_nodes(prefix):
-    return " ".join(f"{prefix}{b}" for b in (4, 3, 2, 1, 0))
+    return " ".join(f"{prefix}{b}" for b in reversed(range(TRIM_BITS)))
 
 
 def dly_nodes():
@@ -979,15 +980,15 @@ def code_sources(codes):
     rails, not on the receiver's package rail: tied through 1 kohm to that rail, a high pin followed
     every bounce of the package supply and made the deck up to eight times as costly a time point at
     ss (docs/notes/lane-ss-time-out.md).
-    codes: the pin codes {trim_e, trim_o, dly} (trim: TRIM4 the sign, TRIM3..0 the magnitude)."""
-    for key, bits in (("trim_e", 5), ("trim_o", 5), ("dly", DLY_BITS)):
+    codes: the pin codes {trim_e, trim_o, dly} (trim: TRIM6 the sign, TRIM5..0 the magnitude)."""
+    for key, bits in (("trim_e", TRIM_BITS), ("trim_o", TRIM_BITS), ("dly", DLY_BITS)):
         if not 0 <= codes[key] < 1 << bits:
             raise BenchError(f"the {key} code {codes[key]} does not fit in {bits} bits")
-    lines = ["* trim codes (sign TRIM4, magnitude TRIM3..0) and the delay code, as the logic's outputs on",
+    lines = ["* trim codes (sign TRIM6, magnitude TRIM5..0) and the delay code, as the logic's outputs on",
              "* the logic's own supply (bench source CODEHI) and ground, each behind 1 kohm",
              "VCODEHI codehi 0 {vdd}"]
     for prefix, value in (("te", codes["trim_e"]), ("to", codes["trim_o"])):
-        for b in range(5):
+        for b in range(TRIM_BITS):
             lines.append(f"R{prefix}{b} {prefix}{b} {'codehi' if value >> b & 1 else '0'} 1k")
     for b in range(DLY_BITS):
         lines.append(f"Rdly{b} dly{b} {'codehi' if codes['dly'] >> b & 1 else '0'} 1k")

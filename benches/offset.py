@@ -62,8 +62,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import cost  # noqa: E402  (this run's wall and CPU time, for CI's table)
 from jiroa_bench import clock_sources  # noqa: E402  (the bench clock pair of the lane's decks)
-from offset_search import (OffsetError, bisect_trips, check_clean, decision, majority,  # noqa: E402
-                           trim_pins, trim_search, value_of)
+from offset_search import (TRIM_BITS, OffsetError, bisect_trips, check_clean, decision,  # noqa: E402
+                           majority, trim_pins, trim_search, value_of)
 
 TCK = 1e-9                  # the 1 GHz slicer clock (each slicer decides once a period)
 T_CK0 = 0.2e-9              # the bench clock's first rising edge starts here (40 ps edges)
@@ -88,9 +88,10 @@ Q_READ_AFTER_EDGE = 0.7e-9  # Q is read this long after the slicer's rising cloc
 I_RESOLUTION = 4e-6         # bisection ends when the bracket is this narrow: about 0.2 mV at the pad (0.17 ff, 0.24
                             # ss), a third of a trim step and 2.5 % of the row's 8 mV; most bands of patterned
                             # decisions, inside which the trip is only so defined, are wider (benches/offset.md)
-STEP_GUESS_V = 0.70e-3      # one trim step at the pad, for the first search before trim (measured 0.52..0.83 mV
-                            # over the corners and samples; in injected current 9..20 uA, as the pad's ohms vary)
-STEP_SPREAD_V = 0.2e-3      # and its spread a step, for that first bracket
+STEP_GUESS_V = 0.45e-3      # one trim step at the pad, for the first search before trim: the 7-bit trim's steps
+                            # near the codes the loop ends at lie about 0.35..0.6 mV at the pad over the corners
+                            # (cells/sa_slicer.md; the 5-bit trim's were 0.52..0.83 mV)
+STEP_SPREAD_V = 0.13e-3     # and its spread a step, for that first bracket
 STEP_SPREAD_SHOWN = 0.15    # the spread a step, as a fraction, once the other slicer has shown its own step (the
                             # two slicers' steps agree within 12 % in these runs)
 I_GUESS_BEFORE = 4e-6       # first bracket before trim: +- (this + spread x |code|) about the estimate (after-trim
@@ -149,7 +150,7 @@ def deck_text(header, netlist, corner, seed):
     trims = []
     for name in SLICERS:
         p = TRIM_PREFIX[name]
-        for bit in (4, 3, 2, 1, 0):
+        for bit in reversed(range(TRIM_BITS)):
             trims += [f"V{p}{bit} {p}{bit}_s 0 dc 0",
                       f"R{p}{bit} {p}{bit}_s {p}{bit} 1k",
                       f"C{p}{bit} {p}{bit} 0 20f"]
@@ -184,7 +185,7 @@ RRET gret_m 0 30m
 * delay code {DLY_CODE} (mid-range of the 32), each bit tied to a rail behind 1 kohm like a logic output
 {chr(10).join(dly)}
 * trim codes: one bench source per pin behind 1 kohm with 20 fF of route (a logic output, about 20 ps
-* edges); Bench.set_trim alters their levels (0 or {{vdd}}); TRIM4 is the sign (docs/interfaces.md)
+* edges); Bench.set_trim alters their levels (0 or {{vdd}}); TRIM6 is the sign (docs/interfaces.md)
 {chr(10).join(trims)}
 * bench current into the pad, to move the pad about its idle level without a DC path of its own (an
 * ideal current source has no conductance, so the front end's DC source resistance stays that of the
@@ -227,8 +228,8 @@ XTX txe txo txck txckb txidle far vtx 0 grs_tx_drv
 * set by the same code), the even slicer on CKD and the odd slicer on CKDB
 XFE line gret outp outn vdd 0 fe_wired
 XDLY ck ckb dly4 dly3 dly2 dly1 dly0 ckd ckdb vdd 0 dly_cell
-XSE outp outn ckd te4 te3 te2 te1 te0 qe qeb vdd 0 sa_slicer
-XSO outp outn ckdb to4 to3 to2 to1 to0 qo qob vdd 0 sa_slicer
+XSE outp outn ckd te6 te5 te4 te3 te2 te1 te0 qe qeb vdd 0 sa_slicer
+XSO outp outn ckdb to6 to5 to4 to3 to2 to1 to0 qo qob vdd 0 sa_slicer
 
 * ======== loads: des2to8's inputs (netlists/des2to8.spice) in place of the whole deserialiser
 * Q of each slicer into des2to8's two input inverters (xbe1/xbe2, xbo1/xbo2), the second into a flop's
@@ -399,7 +400,7 @@ class Bench:
         pins = trim_pins(index)
         if index == self.codes[name]:
             return
-        for bit, level in zip((4, 3, 2, 1, 0), pins):
+        for bit, level in zip(reversed(range(TRIM_BITS)), pins):
             self.ng.cmd(f"alter v{TRIM_PREFIX[name]}{bit} dc = {self.vdd if level else 0:.4f}")
         self.codes[name] = index
         self.changed["trim"] = True

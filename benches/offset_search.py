@@ -1,10 +1,10 @@
 """The offset bench's searches and its reading of ngspice's answers (benches/offset.py uses them).
 
     trim_search      the logic's offset calibration (docs/interfaces.md, "The logic's loops"): a
-                     successive-approximation search, five trials a slicer (index 0 first, then the
+                     successive-approximation search, seven trials a slicer (index 0 first, then the
                      magnitude halved), for the first signed index whose count of ones over N decisions
-                     is at most N/2; the range flag is raised when no code gets there (+15 kept) or
-                     when -15 already does
+                     is at most N/2; the range flag is raised when no code gets there (+63 kept) or
+                     when -63 already does
     bisect_trip      the input at which a slicer toggles: from a first guess [lo, hi], its middle tried
                      first, then the end on the side that the middle's answer leaves open (moved
                      outwards, the width doubling, while it holds the wrong answer), then halved until
@@ -15,7 +15,7 @@
                      trial's input (so a search that no other shares runs on without jumps)
     majority         whether more than half of a trial's n decisions are ones, from the decisions read
                      so far, as soon as the rest can no longer change it (so a trial can stop early)
-    trim_pins        a signed trim index as the five pin levels TRIM4..TRIM0 (sign-magnitude)
+    trim_pins        a signed trim index as the seven pin levels TRIM6..TRIM0 (sign-magnitude)
     value_of, decision, check_clean
                      ngspice's printed values, a slicer output read as a decision, and the lines that
                      void a run; each fails on a missing, repeated, garbled or undecided answer
@@ -28,8 +28,9 @@ import math
 import re
 from typing import Callable, Dict, Iterable, List, NamedTuple, Tuple
 
-TRIM_LO = -15
-TRIM_HI = 15
+TRIM_BITS = 7                       # the trim code's width (rtl/jiroa_pkg.sv TRIM_W): the search's trials
+TRIM_HI = (1 << (TRIM_BITS - 1)) - 1    # the largest magnitude, 63
+TRIM_LO = -TRIM_HI
 # A slicer output read as a decision must lie within this fraction of vdd from a rail (Q droops by at
 # most 143 mV in the precharge, cells/sa_slicer.md: under 10 % of vdd).
 DECIDED_FRACTION = 0.2
@@ -43,16 +44,16 @@ class OffsetError(RuntimeError):
 # Trim codes
 
 def trim_pins(index):
-    """(TRIM4, TRIM3, TRIM2, TRIM1, TRIM0) as 0/1 for the signed trim index -15..+15.
+    """(TRIM6, TRIM5, .., TRIM0) as 0/1 for the signed trim index -63..+63.
 
-    docs/interfaces.md: sign-magnitude, TRIM4 the sign; s = TRIM4 ? +mag : -mag, so TRIM4 = 1 for s > 0
-    (the trip point moves positive) and index 0 is magnitude 0 with TRIM4 = 0."""
+    docs/interfaces.md: sign-magnitude, TRIM6 the sign; s = TRIM6 ? +mag : -mag, so TRIM6 = 1 for s > 0
+    (the trip point moves positive) and index 0 is magnitude 0 with TRIM6 = 0."""
     if isinstance(index, bool) or not isinstance(index, int):
         raise OffsetError(f"trim index {index!r} is not an integer")
     if not TRIM_LO <= index <= TRIM_HI:
         raise OffsetError(f"trim index {index} is outside {TRIM_LO}..{TRIM_HI}")
     mag = abs(index)
-    return (1 if index > 0 else 0, mag >> 3 & 1, mag >> 2 & 1, mag >> 1 & 1, mag & 1)
+    return (1 if index > 0 else 0,) + tuple(mag >> b & 1 for b in reversed(range(TRIM_BITS - 1)))
 
 
 def _count_of(value, n, who):
@@ -101,15 +102,13 @@ class TrimResult(NamedTuple):
     counts: Tuple[Tuple[int, object], ...]   # (index, ones counted or decisions read) for every trial
 
 
-TRIM_BITS = 5                       # the trim code's width (rtl/jiroa_pkg.sv TRIM_W): the search's trials
-
 
 def trim_search(measure: Callable[[Dict[str, int]], Dict[str, int]], slicers: Iterable[str], n: int,
                 bits: int = TRIM_BITS) -> Dict[str, TrimResult]:
     """Run the offset calibration on several slicers at once, as rtl/jiroa_offset_cal.sv does: a
     successive-approximation search of `bits` trials a slicer.
 
-    The signed index runs over -M..+M (M = 2^(bits-1) - 1, 15) and the loop looks for each slicer's
+    The signed index runs over -M..+M (M = 2^(bits-1) - 1, 63) and the loop looks for each slicer's
     first index whose count of ones over n decisions is at most n/2 (the code the linear search from
     -M upwards would stop at). With u the number of indices -M..+M whose count is above n/2, the code is
     u - M; u is found bit by bit, the most significant first: the trial of bit b, with the bits found so

@@ -4,7 +4,9 @@
 # byte, to the serialiser) sit together on the bottom edge, and its receive ports (rx_byte from the
 # deserialiser, its rx_word word and rx_valid) together on the top edge (met2), bit 0 to bit 15 in
 # order along each edge. Left edge (met3): the slow analog codes and decisions (slicer_q, trim_e,
-# trim_o, dly). Right edge (met3): clocks, reset, APB, status.
+# trim_o: 32 + 2 x 112 = 256 pins, 522 um at place_pins' 2.04 um on met3). Right edge (met3): clocks,
+# reset, APB, status and the delay codes dly (59 + 80 pins): with the 7-bit trim the left edge could
+# not hold dly as well (336 pins need 685 um of its 600 um).
 # Each bit's group (24 or 25 pins) keeps its pins in the listed order; a whole bus in one group does
 # not fit between the power stripes' blockages on one layer.
 #
@@ -35,7 +37,7 @@ for {set k 0} {$k < 16} {incr k} {
                   [jiroa_bits rx_valid $k 1]]
 }
 set_io_pin_constraint -region left:$jiroa_lo-$jiroa_hi \
-  -pin_names [concat [jiroa_bits slicer_q 0 32] [jiroa_bits trim_e 0 80] [jiroa_bits trim_o 0 80] [jiroa_bits dly 0 80]]
+  -pin_names [concat [jiroa_bits slicer_q 0 32] [jiroa_bits trim_e 0 112] [jiroa_bits trim_o 0 112]]
 set_io_pin_constraint -region right:$jiroa_lo-$jiroa_hi \
   -pin_names [concat clk_word clk_byte rst_n psel penable pwrite [jiroa_bits paddr 0 8] [jiroa_bits pwdata 0 16] \
-              [jiroa_bits prdata 0 16] pready [jiroa_bits status 0 8] irq tx_idle tx_ready]
+              [jiroa_bits prdata 0 16] pready [jiroa_bits status 0 8] irq tx_idle tx_ready [jiroa_bits dly 0 80]]

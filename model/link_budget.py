@@ -23,7 +23,7 @@ the channel is symmetric, so both neighbours give it):
   crosstalk               2 drv_vs_v sum_k |f(t + k UI)|: both neighbours, their worst pattern
   driver asymmetry        |drv_asym_v| (sum_k p + 2 sum_k f): both levels shift alike, and the trim centres
                             the threshold on the idle level, so the nearer side loses all of it
-  residual offset         one trim step (the mean of slc_trim_v's 30 steps) through fe_gain: the offset
+  residual offset         one trim step (the mean of slc_trim_v's 126 steps) through fe_gain: the offset
                             loop stops on the first code past the idle level (docs/interfaces.md)
   slicer sensitivity      slc_sens_v through fe_gain
   noise                   x_n sigma_n, sigma_n = 1 mV rms at the pad (the specification's assumption),

@@ -13,17 +13,19 @@
 * and 3 fF) is a load that CKDB does not have; XCKL, the same load made of leaves (ckb_dummy below),
 * hangs on CKDB so that both phases see equal loads (within 0.8 ps of des2to8's own pin at tt, ss, ff:
 * cells/dly_cell.md).
-* The slicers' trim codes (TRIME*, TRIMO*: sign bit 4, magnitude 3..0) come from the offset loop.
+* The slicers' trim codes (TRIME*, TRIMO*: sign bit 6, magnitude 5..0; sa_slicer's 7-bit DAC) come from
+* the offset loop.
 * Wire loads: each schematic leaf carries an estimated load on its own outputs (Cw_* in cells/); the
 * drawn front end (grs_rx_fe) carries none, its own wiring comes from its extraction, and fe_wired below
 * adds the wires that join it to the pad, the return bump and the slicers. The other nets here are short
 * (one bit's column, under 30 um), so they add nothing more.
-.subckt grs_rx LINE GRET CK CKB TRIME4 TRIME3 TRIME2 TRIME1 TRIME0 TRIMO4 TRIMO3 TRIMO2 TRIMO1 TRIMO0
+.subckt grs_rx LINE GRET CK CKB TRIME6 TRIME5 TRIME4 TRIME3 TRIME2 TRIME1 TRIME0
++ TRIMO6 TRIMO5 TRIMO4 TRIMO3 TRIMO2 TRIMO1 TRIMO0
 + DLY4 DLY3 DLY2 DLY1 DLY0 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 CK250 VDD VSS
 XFE LINE GRET OUTP OUTN VDD VSS fe_wired
 XDLY CK CKB DLY4 DLY3 DLY2 DLY1 DLY0 CKD CKDB VDD VSS dly_cell
-XSE OUTP OUTN CKD TRIME4 TRIME3 TRIME2 TRIME1 TRIME0 QE QEB VDD VSS sa_slicer
-XSO OUTP OUTN CKDB TRIMO4 TRIMO3 TRIMO2 TRIMO1 TRIMO0 QO QOB VDD VSS sa_slicer
+XSE OUTP OUTN CKD TRIME6 TRIME5 TRIME4 TRIME3 TRIME2 TRIME1 TRIME0 QE QEB VDD VSS sa_slicer
+XSO OUTP OUTN CKDB TRIMO6 TRIMO5 TRIMO4 TRIMO3 TRIMO2 TRIMO1 TRIMO0 QO QOB VDD VSS sa_slicer
 XDES QE QO CKD Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 CK250 VDD VSS des2to8
 XCKL CKDB VDD VSS ckb_dummy
 .ends grs_rx

@@ -33,8 +33,8 @@
 .subckt grs_rx_clk LINE GRET CK CKB CK250 CK125 VDD VSS
 XFE LINE GRET OUTP OUTN VDD VSS fe_wired
 XAMP OUTP OUTN CKA CKAB VDD VSS clk_amp
-XSDE OUTP OUTN VSS VSS VSS VSS VSS VSS QDE QDEB VDD VSS sa_slicer
-XSDO OUTP OUTN VSS VSS VSS VSS VSS VSS QDO QDOB VDD VSS sa_slicer
+XSDE OUTP OUTN VSS VSS VSS VSS VSS VSS VSS VSS QDE QDEB VDD VSS sa_slicer
+XSDO OUTP OUTN VSS VSS VSS VSS VSS VSS VSS VSS QDO QDOB VDD VSS sa_slicer
 XB1 CKA CK1 VDD VSS clk_buf
 XB2A CK1 CK VDD VSS clk_buf
 XB2B CK1 CK VDD VSS clk_buf

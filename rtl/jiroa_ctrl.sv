@@ -11,8 +11,8 @@
 //   rx_byte[16*8-1:0]      in   (clk_byte) from each bit's deserialiser, Q0 the first bit received
 //   slicer_q[16*2-1:0]     in   asynchronous: {odd, even} slicer's latest decision of each bit,
 //                               synchronised here by two flops on clk_word
-//   trim_e[16*5-1:0], trim_o[16*5-1:0]  out  (clk_word, registered) slicer trim codes,
-//                               sign-magnitude (TRIM4 sign, 1 = trip point up), docs/interfaces.md
+//   trim_e[16*7-1:0], trim_o[16*7-1:0]  out  (clk_word, registered) slicer trim codes of TRIM_W = 7
+//                               bits, sign-magnitude (TRIM6 sign, 1 = trip point up), docs/interfaces.md
 //   dly[16*5-1:0]          out  (clk_word, registered) delay codes, 0 = least delay
 //   tx_idle                out  (clk_word, registered state) every transmitter idle: the offset
 //                               calibration is running and the line sits at its idle level
@@ -44,8 +44,8 @@ module jiroa_ctrl (
   output logic [127:0]   tx_byte,
   input  logic [127:0]   rx_byte,
   input  logic [31:0]    slicer_q,
-  output logic [79:0]    trim_e,
-  output logic [79:0]    trim_o,
+  output logic [111:0]   trim_e,
+  output logic [111:0]   trim_o,
   output logic [79:0]    dly,
   output logic           tx_idle,
   output logic [7:0]     status,
@@ -90,7 +90,7 @@ module jiroa_ctrl (
   logic [7:0]      cal_n, cal_settle, dsk_words, dsk_settle;
   logic [15:0]     prbs_words, to_alive, to_offset, to_deskew, to_align, to_lock, train_words;
   logic [2*NB-1:0] cal_load, cal_range;
-  logic [NB*5-1:0] cal_code;
+  logic [NB*TRIM_W-1:0] cal_code;
   logic [4:0]      dsk_code;
   logic [NB-1:0]   dsk_load;
   logic [NB-1:0]   slip_we;

@@ -1,6 +1,6 @@
 // jiroa_offset_cal: offset calibration of the 2*NB slicers with every transmitter idle (the line
 // at its idle level): a successive-approximation search of the NB even slicers together, then of
-// the NB odd slicers together, TRIM_W trials a slicer (5 with the 5-bit trim).
+// the NB odd slicers together, TRIM_W trials a slicer (7 with the 7-bit trim).
 //
 // Ports (clk the word clock; rst_n asynchronous, active low):
 //   start                in   (pulse) begin (taken when no search runs); clears the range flags
@@ -22,16 +22,16 @@
 //   busy                 out  a search is running
 //   done                 out  (one clock) both searches have ended
 //
-// Protocol (docs/interfaces.md). The signed trim index s runs over -M..+M (M = 2^(TW-1) - 1, 15);
+// Protocol (docs/interfaces.md). The signed trim index s runs over -M..+M (M = 2^(TW-1) - 1, 63);
 // the trip point rises with s. The loop looks for each slicer's first index whose count of ones over
 // N decisions is at most N/2 (its trip point has just passed the idle level), the code that the
 // linear search from -M upwards would stop at. With pass(s) = "count at most N/2", monotonic in s,
 // let u in 0..2^TW-1 be the number of indices -M..+M that do not pass: the code is s = u - M.
 // u is found bit by bit, most significant first: with the bits found so far u0, the trial bit b
-// sets v = u0 | 2^b, and the index tried is s = v - 2^(TW-1) (v - 16); a count above N/2 there
+// sets v = u0 | 2^b, and the index tried is s = v - 2^(TW-1) (v - 64); a count above N/2 there
 // keeps bit b. So the first trial is s = 0 on every slicer (it settles the sign: a slicer reading
-// mostly ones at s = 0 has its trip point below the idle level and needs TRIM4 = 1), the next ones
-// halve the magnitude's interval (8, 4, 2, 1 from there): TW trials in all, whatever the offset.
+// mostly ones at s = 0 has its trip point below the idle level and needs the sign bit TRIM6 = 1), the
+// next ones halve the magnitude's interval (32, 16, 8, 4, 2, 1 from there): TW trials in all, whatever the offset.
 // The end: s = u - M loaded (u = 2^TW - 1, still above N/2 at +M, keeps +M). The range flag is
 // raised when the kept index is an end of the trim, -M or +M, the same rule at both ends: u = 0
 // (the count was at most N/2 already at -M: no index below -M can tell how far beyond it the
@@ -40,8 +40,8 @@
 // end; one whose first passing index is -M+1..+M-1 is not. The count is kept as a down counter
 // loaded with floor(N/2) + 1 that stops at zero: the count is at most N/2 exactly when the counter
 // has not reached zero after N decisions.
-// Code of s: TRIM4 = (s > 0), TRIM3..0 = |s|; s = 0 is code 0.
-// Time: 2 * (TW * (settle + N + 2) + 1) + 1 word clocks from the start (743 with the defaults,
+// Code of s: the sign bit (TRIM6) = (s > 0), the magnitude bits (TRIM5..0) = |s|; s = 0 is code 0.
+// Time: 2 * (TW * (settle + N + 2) + 1) + 1 word clocks from the start (1039 with the defaults,
 // N 64 and settle 8), whatever the offsets.
 module jiroa_offset_cal #(
   parameter int NB = 16,
@@ -62,7 +62,7 @@ module jiroa_offset_cal #(
   output logic              done
 );
 
-  localparam int H = 1 << (TW - 1);          // v - H is the signed index (16)
+  localparam int H = 1 << (TW - 1);          // v - H is the signed index (64)
   localparam int BW = $clog2(TW);            // width of the trial bit's number
 
   typedef enum logic [2:0] {S_IDLE, S_SETTLE, S_COUNT, S_EVAL, S_FIN} st_t;

@@ -35,8 +35,9 @@ package jiroa_pkg;
                          A_SLIP = 8'h30,      // 0x30..0x36: SLIP0..3, lane 4n+i at [4i+3:4i]
                          A_FAIL_CODE = 8'h38, // [3:0] failure code (F_*), [7:4] the state it failed in
                          A_PART = 8'h3A,      // bit k takes part (rx_valid's mask in MISSION)
-                         A_CODE = 8'h40,      // 0x40 + 2k: CODEk {dly, trim_o, trim_e}
-                         A_ERR = 8'h60;       // 0x60 + 2k: ERRk, bit k's error counter
+                         A_CODE = 8'h40,      // 0x40 + 2k: CODEk {trim_o, trim_e}
+                         A_ERR = 8'h60,       // 0x60 + 2k: ERRk, bit k's error counter
+                         A_DLY = 8'h80;       // 0x80 + 2k: DLYk, bit k's delay code
 
   // ---- CTRL bits (write; start, clr_err and abort read 0)
   localparam int C_START = 0, C_PRBS31 = 1, C_MIS_PRBS = 2, C_SKIP_OFF = 3, C_SKIP_DSK = 4,
@@ -51,9 +52,10 @@ package jiroa_pkg;
   localparam logic [4:0]  DLY_RESET = 5'd16;   // delay code at reset and of a flagged bit
 
   // ---- the slicer trim (docs/interfaces.md): TRIM_W bits, sign-magnitude, the top bit the sign;
-  // signed index -(2^(TRIM_W-1) - 1)..+(2^(TRIM_W-1) - 1). The offset search (jiroa_offset_cal)
-  // takes TRIM_W trials a slicer.
-  localparam int          TRIM_W = 5;
+  // signed index -(2^(TRIM_W-1) - 1)..+(2^(TRIM_W-1) - 1), -63..+63. The offset search
+  // (jiroa_offset_cal) takes TRIM_W trials a slicer. The width follows the slicer's DAC
+  // (cells/sa_slicer.md: sign and 6 magnitude bits, for the rows trim_range and trim_step).
+  localparam int          TRIM_W = 7;
 
   // ---- the reset value of the register at byte address a (rtl/README.md's map): the benches compare
   // every register read after a reset with it (tb/jiroa_tb.sv, tb/reset_tb.sv); NBITS the bits' count
@@ -70,7 +72,7 @@ package jiroa_pkg;
       A_TO_ALIGN:   return D_TO_ALIGN;
       A_TO_LOCK:    return D_TO_LOCK;
       A_ID:         return ID_VALUE;
-      default:      return (int'(a) >= int'(A_CODE) && int'(a) < int'(A_CODE) + 2 * nbits) ? {1'b0, DLY_RESET, 10'd0} : 16'h0000;
+      default:      return (int'(a) >= int'(A_DLY) && int'(a) < int'(A_DLY) + 2 * nbits) ? {11'd0, DLY_RESET} : 16'h0000;
     endcase
   endfunction
 

@@ -19,10 +19,11 @@
 //     skip_deskew (levels), inject[NB-1:0] (one-clock mask), and the set-up values cal_n,
 //     cal_settle, dsk_words, dsk_settle, prbs_words, to_alive, to_offset, to_deskew, to_align,
 //     to_lock
-//   codes out: trim_e, trim_o, dly [NB*5-1:0] (registered; bit k at [5k+4:5k])
+//   codes out: trim_e, trim_o [NB*TRIM_W-1:0] (registered; bit k at [TRIM_W*k+TRIM_W-1:TRIM_W*k]),
+//     dly [NB*5-1:0] (registered; bit k at [5k+4:5k])
 //   code loads in (the loops; a load wins over a write in the same clock):
-//     cal_load[2*NB-1:0] with cal_code[NB*5-1:0] (load bit 2k: bit k's trim_e from cal_code[5k+4:5k],
-//     2k+1 its trim_o from the same field),
+//     cal_load[2*NB-1:0] with cal_code[NB*TRIM_W-1:0] (load bit 2k: bit k's trim_e from its field
+//     [TRIM_W*k+TRIM_W-1:TRIM_W*k], 2k+1 its trim_o from the same field),
 //     dsk_load[NB-1:0] with dsk_code (those bits' dly)
 //   slip: slip_we[NB-1:0], slip_wdata[15:0] out (a write of SLIPn: lane 4n+i takes bits 4i+3:4i),
 //     slip[NB*4-1:0] in (read back)
@@ -62,11 +63,11 @@ module jiroa_regs
   output logic [15:0]      to_deskew,
   output logic [15:0]      to_align,
   output logic [15:0]      to_lock,
-  output logic [NB*5-1:0]  trim_e,
-  output logic [NB*5-1:0]  trim_o,
+  output logic [NB*TRIM_W-1:0] trim_e,
+  output logic [NB*TRIM_W-1:0] trim_o,
   output logic [NB*5-1:0]  dly,
   input  logic [2*NB-1:0]  cal_load,
-  input  logic [NB*5-1:0]  cal_code,
+  input  logic [NB*TRIM_W-1:0] cal_code,
   input  logic [NB-1:0]    dsk_load,
   input  logic [4:0]       dsk_code,
   output logic [NB-1:0]    slip_we,
@@ -106,9 +107,10 @@ module jiroa_regs
   logic [15:0] d_q;
   // the address decoded with it, one flop a select (the read multiplexer's selects and the codes'
   // write enables come from registers, not from a decode of a_q with a fan-out of hundreds):
-  // sel_misc[i] word i of the control and status banks (0x00..0x3E), sel_code[k] CODEk, sel_err[k] ERRk
+  // sel_misc[i] word i of the control and status banks (0x00..0x3E), sel_code[k] CODEk, sel_err[k] ERRk,
+  // sel_dly[k] DLYk
   logic [31:0]   sel_misc;
-  logic [NB-1:0] sel_code, sel_err;
+  logic [NB-1:0] sel_code, sel_err, sel_dly;
   logic          rd_q;     // a read's first access clock: pend && !w_q, from a flop of its own
   logic          rd2_q;    // a read's second access clock
   logic          pready_q; // 0 in the first access clock, and in a read's second
@@ -122,6 +124,7 @@ module jiroa_regs
       sel_misc <= 32'd1;   // a_q = 0: word 0 of the control bank
       sel_code <= '0;
       sel_err  <= '0;
+      sel_dly  <= '0;
       rd_q     <= 1'b0;
       rd2_q    <= 1'b0;
       pready_q <= 1'b1;
@@ -138,6 +141,7 @@ module jiroa_regs
         for (int k = 0; k < NB; k++) begin
           sel_code[k] <= (paddr[7:5] == A_CODE[7:5]) && (paddr[4:1] == 4'(k));
           sel_err[k]  <= (paddr[7:5] == A_ERR[7:5]) && (paddr[4:1] == 4'(k));
+          sel_dly[k]  <= (paddr[7:5] == A_DLY[7:5]) && (paddr[4:1] == 4'(k));
         end
       end
     end
@@ -213,9 +217,12 @@ module jiroa_regs
     for (int k = 0; k < NB; k++) slip_we[k] = wr && wa == W_SLIP + 7'(k / 4);
 
   // ---- the codes of every bit
-  logic [NB-1:0] code_we;
+  logic [NB-1:0] code_we, dly_we;
   always_comb
-    for (int k = 0; k < NB; k++) code_we[k] = wr && sel_code[k];
+    for (int k = 0; k < NB; k++) begin
+      code_we[k] = wr && sel_code[k];
+      dly_we[k]  = wr && sel_dly[k];
+    end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -224,12 +231,12 @@ module jiroa_regs
       for (int k = 0; k < NB; k++) dly[k*5 +: 5] <= DLY_RESET;
     end else begin
       for (int k = 0; k < NB; k++) begin
-        if (cal_load[2*k])         trim_e[k*5 +: 5] <= cal_code[k*5 +: 5];
-        else if (code_we[k])       trim_e[k*5 +: 5] <= d_q[4:0];
-        if (cal_load[2*k+1])       trim_o[k*5 +: 5] <= cal_code[k*5 +: 5];
-        else if (code_we[k])       trim_o[k*5 +: 5] <= d_q[9:5];
+        if (cal_load[2*k])         trim_e[k*TRIM_W +: TRIM_W] <= cal_code[k*TRIM_W +: TRIM_W];
+        else if (code_we[k])       trim_e[k*TRIM_W +: TRIM_W] <= d_q[TRIM_W-1:0];
+        if (cal_load[2*k+1])       trim_o[k*TRIM_W +: TRIM_W] <= cal_code[k*TRIM_W +: TRIM_W];
+        else if (code_we[k])       trim_o[k*TRIM_W +: TRIM_W] <= d_q[2*TRIM_W-1:TRIM_W];
         if (dsk_load[k])           dly[k*5 +: 5] <= dsk_code;
-        else if (code_we[k])       dly[k*5 +: 5] <= d_q[14:10];
+        else if (dly_we[k])        dly[k*5 +: 5] <= d_q[4:0];
       end
     end
   end
@@ -286,7 +293,8 @@ module jiroa_regs
     rd_code = '0;
     rd_err  = '0;
     for (int k = 0; k < NB; k++) begin
-      rd_code = rd_code | ({16{sel_code[k]}} & {1'b0, dly[k*5 +: 5], trim_o[k*5 +: 5], trim_e[k*5 +: 5]});
+      rd_code = rd_code | ({16{sel_code[k]}} & 16'({trim_o[k*TRIM_W +: TRIM_W], trim_e[k*TRIM_W +: TRIM_W]}))
+                        | ({16{sel_dly[k]}} & {11'b0, dly[k*5 +: 5]});
       rd_err  = rd_err  | ({16{sel_err[k]}} & err_cnt[k*16 +: 16]);
     end
   end

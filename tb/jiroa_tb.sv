@@ -45,7 +45,8 @@ module jiroa_tb;
   logic pready;
   logic [NB*8-1:0] tx_byte, rx_byte = '0;
   logic [NB*2-1:0] slicer_q = '0;
-  logic [NB*5-1:0] trim_e, trim_o, dly;
+  logic [NB*TRIM_W-1:0] trim_e, trim_o;
+  logic [NB*5-1:0] dly;
   logic tx_idle, irq, tx_ready;
   logic [7:0] status;
   logic [NB*16-1:0] tx_word = '0, rx_word;
@@ -77,13 +78,13 @@ module jiroa_tb;
     end
     for (int k = 0; k < NB; k++) begin
       int c;
-      c = {17'b0, dly[k*5 +: 5], trim_o[k*5 +: 5], trim_e[k*5 +: 5]};
+      c = {13'b0, dly[k*5 +: 5], trim_o[k*TRIM_W +: TRIM_W], trim_e[k*TRIM_W +: TRIM_W]};
       if (c != codes_prev[k]) begin
-        jm_set_codes(k, int'(trim_e[k*5 +: 5]), int'(trim_o[k*5 +: 5]), int'(dly[k*5 +: 5]));
+        jm_set_codes(k, int'(trim_e[k*TRIM_W +: TRIM_W]), int'(trim_o[k*TRIM_W +: TRIM_W]), int'(dly[k*5 +: 5]));
         codes_prev[k] = c;
         if (trace_fd != 0)
-          $fdisplay(trace_fd, "%0d %0d %0d %0d %0d %0d", word_clocks, k, int'(trim_e[k*5 +: 5]),
-                    int'(trim_o[k*5 +: 5]), int'(dly[k*5 +: 5]), int'(status[3:0]));
+          $fdisplay(trace_fd, "%0d %0d %0d %0d %0d %0d", word_clocks, k, int'(trim_e[k*TRIM_W +: TRIM_W]),
+                    int'(trim_o[k*TRIM_W +: TRIM_W]), int'(dly[k*5 +: 5]), int'(status[3:0]));
       end
       jm_put_tx(k, int'(tx_byte[k*8 +: 8]));
     end
@@ -135,8 +136,10 @@ module jiroa_tb;
     $display("check %s: %s %s", name, ok ? "PASS" : "FAIL", detail);
   endtask
 
-  function automatic int signed_trim(input logic [4:0] c);
-    return c[4] ? int'(c[3:0]) : -int'(c[3:0]);
+  // the signed index of a pin code (docs/interfaces.md): the top bit the sign, the rest the magnitude
+  localparam int TRIM_M = (1 << (TRIM_W - 1)) - 1;   // the largest magnitude, 63
+  function automatic int signed_trim(input logic [TRIM_W-1:0] c);
+    return c[TRIM_W-1] ? int'(c[TRIM_W-2:0]) : -int'(c[TRIM_W-2:0]);
   endfunction
 
   function automatic int iabs(input int v);
@@ -154,7 +157,8 @@ module jiroa_tb;
   longint mission_bits = 64000, prbs7_bits = 16000;
   logic [15:0] st_reg, ev_reg, range_e, range_o, dsk_flag, alive, aligned, locked, prbs_fail;
   logic [15:0] train_words_reg, fail_code_reg, part_reg;
-  logic [15:0] code_reg [NB];
+  logic [15:0] code_reg [NB];   // CODEk: {trim_o, trim_e}
+  logic [15:0] dly_reg [NB];    // DLYk: dly
   longint trained_word_clocks = -1;
   longint err7 [NB], err31 [NB];
   longint err7_total = 0, err31_total = 0;
@@ -180,6 +184,7 @@ module jiroa_tb;
     apb_read(A_FAIL_CODE, fail_code_reg);
     apb_read(A_PART, part_reg);
     for (int k = 0; k < NB; k++) apb_read(A_CODE + 8'(2 * k), code_reg[k]);
+    for (int k = 0; k < NB; k++) apb_read(A_DLY + 8'(2 * k), dly_reg[k]);
   endtask
 
   // bring-up from CTRL.start with the control bits `ctl`, up to `limit` word clocks
@@ -286,7 +291,7 @@ module jiroa_tb;
   endtask
 
   // pins of every code, to see that no loop moves one
-  function automatic logic [NB*15-1:0] pin_codes();
+  function automatic logic [NB*(2*TRIM_W+5)-1:0] pin_codes();
     return {trim_e, trim_o, dly};
   endfunction
 
@@ -337,7 +342,7 @@ module jiroa_tb;
       if (status[3:0] == S_OFFSET) begin
         bit all;
         all = 1'b1;
-        for (int k = 0; k < NB; k++) all &= (trim_e[k*5 +: 5] == 5'd0);
+        for (int k = 0; k < NB; k++) all &= (trim_e[k*TRIM_W +: TRIM_W] == '0);
         if (all) saw_cal_begin = 1'b1;
       end
       if (status[3:0] == S_DESKEW && dly[4:0] == 5'd0) saw_dsk_begin = 1'b1;
@@ -361,7 +366,7 @@ module jiroa_tb;
   task automatic timeout_case(input logic [7:0] a, input logic [15:0] v, input logic [15:0] dflt,
                               input int evb, input logic [3:0] fst, input logic [3:0] fcode,
                               input bit late, input string name);
-    logic [NB*15-1:0] pins;
+    logic [NB*(2*TRIM_W+5)-1:0] pins;
     bit got, moved, out_low;
     if (!late) apb_write(a, v);
     apb_write(A_CTRL, M_START);
@@ -403,7 +408,7 @@ module jiroa_tb;
   // the checks of `nominal` on that bring-up.
   localparam int ABORT_HOLD = 2000;
   task automatic abort_case(input logic [3:0] st, input int after, input string name);
-    logic [NB*15-1:0] pins;
+    logic [NB*(2*TRIM_W+5)-1:0] pins;
     bit got, in_state, moved, held;
     apb_write(A_CTRL, M_START);
     wait_state(st, 200000, got);
@@ -452,14 +457,14 @@ module jiroa_tb;
     for (int i = 0; i < n; i++) begin
       @(posedge clk_word); #100;
       for (int k = 0; k < NB; k++)
-        if (trim_e[k*5 +: 5] != 5'd0 || trim_o[k*5 +: 5] != 5'd0 || dly[k*5 +: 5] != DLY_RESET) pins_ok = 1'b0;
+        if (trim_e[k*TRIM_W +: TRIM_W] != '0 || trim_o[k*TRIM_W +: TRIM_W] != '0 || dly[k*5 +: 5] != DLY_RESET) pins_ok = 1'b0;
       if (status != 8'h00 || tx_idle || tx_ready || rx_valid != 0 || irq || tx_byte != '0) idle_ok = 1'b0;
     end
     check(pins_ok, "reset_pins", $sformatf("every trim pin 0 and delay pin %0d for %0d word clocks", DLY_RESET, n));
     check(idle_ok, "reset_idle", "STATUS 0, zeros sent, tx_idle, tx_ready, rx_valid and irq low");
     bad = 0;
     first_bad = "";
-    for (int a = 0; a < 128; a += 2) begin
+    for (int a = 0; a < 256; a += 2) begin
       logic [15:0] want;
       want = reg_reset_value(8'(a), NB);
       apb_read(8'(a), v);
@@ -482,7 +487,7 @@ module jiroa_tb;
 
   task automatic restart_case();
     logic [15:0] v, fl_e, fl_o, fl_d, fc;
-    logic [NB*15-1:0] pins;
+    logic [NB*(2*TRIM_W+5)-1:0] pins;
     bit got, moved;
     longint n;
     // 1. a whole bring-up: one range flag and one deskew flag
@@ -612,15 +617,15 @@ module jiroa_tb;
       int d, te, to_;
       real off;
       bit same;
-      d  = int'(code_reg[k][14:10]);
-      te = signed_trim(code_reg[k][4:0]);
-      to_ = signed_trim(code_reg[k][9:5]);
+      d  = int'(dly_reg[k][4:0]);
+      te = signed_trim(code_reg[k][TRIM_W-1:0]);
+      to_ = signed_trim(code_reg[k][2*TRIM_W-1:TRIM_W]);
       same = same_instant(d, best_dly[k], off);
       if (with_dly)
         check(same, $sformatf("bit%0d_dly", k),
               $sformatf("logic %0d, model best %0d: %.1f ps from it (modulo one UI)", d, best_dly[k], off));
-      check_trim(k, 0, code_reg[k][4:0], best_te[k], $sformatf("bit%0d_trim_e", k));
-      check_trim(k, 1, code_reg[k][9:5], best_to[k], $sformatf("bit%0d_trim_o", k));
+      check_trim(k, 0, code_reg[k][TRIM_W-1:0], best_te[k], $sformatf("bit%0d_trim_e", k));
+      check_trim(k, 1, code_reg[k][2*TRIM_W-1:TRIM_W], best_to[k], $sformatf("bit%0d_trim_o", k));
     end
   endtask
 
@@ -637,14 +642,14 @@ module jiroa_tb;
   // N/2 (3.50 mV with tests/cases/model_params_tt.txt's noise, 5.09 mV rms at the slicer, N 64;
   // the sensitivity, 1 mV, with no noise). The check: r(s) >= -d and r(s-1) <= +d, both from
   // jm_trim_residual_v; at the ends the search keeps its end code for a slicer at or beyond it, the
-  // same rule both ways: at s = -15 only r(-15) >= -d, at s = +15 only r(14) <= +d. The model's best
+  // same rule both ways: at s = -M only r(-M) >= -d, at s = +M only r(M-1) <= +d (M = 63). The model's best
   // code is printed beside it.
   localparam real TRIM_Z = 4.0;
-  function automatic logic [4:0] trim_code_of(input int s);
-    return (s > 0) ? {1'b1, 4'(s)} : {1'b0, 4'(-s)};
+  function automatic logic [TRIM_W-1:0] trim_code_of(input int s);
+    return (s > 0) ? {1'b1, (TRIM_W-1)'(s)} : {1'b0, (TRIM_W-1)'(-s)};
   endfunction
 
-  task automatic check_trim(input int k, input int sl, input logic [4:0] code, input int best,
+  task automatic check_trim(input int k, input int sl, input logic [TRIM_W-1:0] code, input int best,
                             input string name);
     int s;
     real d, r_at, r_below;
@@ -653,15 +658,15 @@ module jiroa_tb;
     s = signed_trim(code);
     d = jm_trim_resolution_v(int'(D_CAL_N), TRIM_Z);
     r_at = jm_trim_residual_v(k, sl, int'(code));
-    r_below = (s > -15) ? jm_trim_residual_v(k, sl, int'(trim_code_of(s - 1))) : 0.0;
-    ok = (s == 15 || r_at >= -d) && (s == -15 || r_below <= d) && (r_at == r_at) && (r_below == r_below)
+    r_below = (s > -TRIM_M) ? jm_trim_residual_v(k, sl, int'(trim_code_of(s - 1))) : 0.0;
+    ok = (s == TRIM_M || r_at >= -d) && (s == -TRIM_M || r_below <= d) && (r_at == r_at) && (r_below == r_below)
          && (d == d);
     below = "none";
-    if (s > -15) below = $sformatf("%.2f mV", r_below * 1e3);
+    if (s > -TRIM_M) below = $sformatf("%.2f mV", r_below * 1e3);
     at_end = "";
-    if (s == 15 || s == -15) at_end = " (an end code)";
+    if (s == TRIM_M || s == -TRIM_M) at_end = " (an end code)";
     check(ok, name, $sformatf("logic index %0d: residual %.2f mV there, %s one index below, within +-%.2f mV%s (model best %0d)",
-                              s, r_at * 1e3, below, d * 1e3, at_end, signed_trim(best[4:0])));
+                              s, r_at * 1e3, below, d * 1e3, at_end, signed_trim(best[TRIM_W-1:0])));
   endtask
 
   task automatic check_prbs(input logic [15:0] m);
@@ -704,7 +709,8 @@ module jiroa_tb;
     apb_read(A_IRQ_EN, v);     check(v == 16'h0000, "reg_irq_en_reset", $sformatf("%04h", v));
     apb_read(A_FAIL_CODE, v);  check(v == 16'h0000, "reg_fail_code_reset", $sformatf("%04h", v));
     apb_read(A_PART, v);       check(v == 16'h0000, "reg_part_reset", $sformatf("%04h", v));
-    apb_read(A_CODE + 8'd6, v); check(v == 16'h4000 && v[14:10] == DLY_RESET, "reg_code3_reset", $sformatf("%04h", v));
+    apb_read(A_CODE + 8'd6, v); check(v == 16'h0000, "reg_code3_reset", $sformatf("%04h", v));
+    apb_read(A_DLY + 8'd6, v); check(v == 16'h0010 && v[4:0] == DLY_RESET, "reg_dly3_reset", $sformatf("%04h", v));
     // write, read back, and restore
     apb_write(A_TO_ALIGN, 16'hA5C3); apb_read(A_TO_ALIGN, v);
     check(v == 16'hA5C3, "reg_to_align_rw", $sformatf("%04h", v));
@@ -712,12 +718,14 @@ module jiroa_tb;
     apb_write(A_CAL_N, 16'h12FE); apb_read(A_CAL_N, v);
     check(v == 16'h00FE, "reg_cal_n_rw_8bit", $sformatf("%04h", v));
     apb_write(A_CAL_N, 16'd64);
-    apb_write(A_CODE + 8'd22, 16'h7FFF); apb_read(A_CODE + 8'd22, v);
-    check(v == 16'h7FFF, "reg_code11_rw", $sformatf("%04h", v));
-    check(trim_e[11*5 +: 5] == 5'h1F && trim_o[11*5 +: 5] == 5'h1F && dly[11*5 +: 5] == 5'h1F,
-          "reg_code11_pins", "the pins follow the written code");
-    apb_read(A_CODE + 8'd20, v);
-    check(v == 16'h4000, "reg_code10_untouched", $sformatf("%04h", v));
+    apb_write(A_CODE + 8'd22, 16'hFFFF); apb_read(A_CODE + 8'd22, v);
+    check(v == 16'h3FFF, "reg_code11_rw", $sformatf("%04h", v));
+    apb_write(A_DLY + 8'd22, 16'hFFFF); apb_read(A_DLY + 8'd22, w);
+    check(w == 16'h001F, "reg_dly11_rw", $sformatf("%04h", w));
+    check(trim_e[11*TRIM_W +: TRIM_W] == 7'h7F && trim_o[11*TRIM_W +: TRIM_W] == 7'h7F && dly[11*5 +: 5] == 5'h1F,
+          "reg_code11_pins", "the pins follow the written codes");
+    apb_read(A_CODE + 8'd20, v); apb_read(A_DLY + 8'd20, w);
+    check(v == 16'h0000 && w == 16'(DLY_RESET), "reg_code10_untouched", $sformatf("%04h %04h", v, w));
     apb_write(A_SLIP + 8'd2, 16'h9A5F); apb_read(A_SLIP + 8'd2, v);
     check(v == 16'h9A5F, "reg_slip_4_7_rw", $sformatf("%04h", v));
     apb_write(A_IRQ_EN, 16'h0080); apb_read(A_IRQ_EN, v);
@@ -725,14 +733,17 @@ module jiroa_tb;
     apb_read(8'hF0, v); check(v == 16'h0000, "reg_unmapped_zero", $sformatf("%04h", v));
     // overrides: the model's best codes written, training with both loops skipped keeps them
     for (int k = 0; k < NB; k++)
-      apb_write(A_CODE + 8'(2 * k), {1'b0, 5'(best_dly[k]), 5'(best_to[k]), 5'(best_te[k])});
+    begin
+      apb_write(A_CODE + 8'(2 * k), 16'({TRIM_W'(best_to[k]), TRIM_W'(best_te[k])}));
+      apb_write(A_DLY + 8'(2 * k), 16'(5'(best_dly[k])));
+    end
     bring_up(M_SKIP_OFF | M_SKIP_DSK, 200000);
     check(trained, "override_trained", $sformatf("state %0d", st_reg[3:0]));
     begin
       bit same;
       same = 1'b1;
       for (int k = 0; k < NB; k++)
-        same &= (code_reg[k] == {1'b0, 5'(best_dly[k]), 5'(best_to[k]), 5'(best_te[k])});
+        same &= (code_reg[k] == 16'({TRIM_W'(best_to[k]), TRIM_W'(best_te[k])})) && (dly_reg[k] == 16'(5'(best_dly[k])));
       check(same, "override_codes_kept", "CODE registers equal the written codes after training");
     end
     check(irq == 1'b1, "irq_on_trained", "IRQ_EN bit 7 and the trained event");
@@ -899,8 +910,8 @@ module jiroa_tb;
         m = good_mask();
         check(target >= 0 && dsk_flag[target], "deskew_flag_raised", $sformatf("dsk_flag %04h", dsk_flag));
         check((dsk_flag & m) == 0, "deskew_flag_alone", $sformatf("dsk_flag %04h", dsk_flag));
-        check(target >= 0 && code_reg[target][14:10] == DLY_RESET, "flagged_bit_fail_code",
-              $sformatf("dly %0d", code_reg[target][14:10]));
+        check(target >= 0 && dly_reg[target][4:0] == DLY_RESET, "flagged_bit_fail_code",
+              $sformatf("dly %0d", dly_reg[target][4:0]));
         check(!rx_valid[target], "flagged_bit_not_valid", $sformatf("rx_valid %04h", rx_valid));
         check_trained_except(m);
         check_codes(m);
@@ -952,9 +963,9 @@ module jiroa_tb;
         int fl;
         fl = (range_e[k] ? 1 : 0) | (range_o[k] ? 2 : 0) | (dsk_flag[k] ? 4 : 0) |
              (alive[k] ? 0 : 8) | (prbs_fail[k] ? 16 : 0);
-        $fdisplay(fd, "bit%0d_trim_e = %0d", k, code_reg[k][4:0]);
-        $fdisplay(fd, "bit%0d_trim_o = %0d", k, code_reg[k][9:5]);
-        $fdisplay(fd, "bit%0d_dly = %0d", k, code_reg[k][14:10]);
+        $fdisplay(fd, "bit%0d_trim_e = %0d", k, code_reg[k][TRIM_W-1:0]);
+        $fdisplay(fd, "bit%0d_trim_o = %0d", k, code_reg[k][2*TRIM_W-1:TRIM_W]);
+        $fdisplay(fd, "bit%0d_dly = %0d", k, dly_reg[k][4:0]);
         $fdisplay(fd, "bit%0d_flags = %0d", k, fl);
         $fdisplay(fd, "bit%0d_best_dly = %0d", k, best_dly[k]);
         $fdisplay(fd, "bit%0d_best_trim_e = %0d", k, best_te[k]);

@@ -40,7 +40,8 @@ module reset_tb;
   wire [15:0] prdata;
   wire pready;
   wire [127:0] tx_byte;
-  wire [79:0] trim_e, trim_o, dly;
+  wire [111:0] trim_e, trim_o;   // 16 x TRIM_W (7)
+  wire [79:0] dly;
   wire tx_idle, irq, tx_ready;
   wire [7:0] status;
   wire [255:0] rx_word;
@@ -85,8 +86,8 @@ module reset_tb;
       t = unknown_bits({240'b0, prdata}, 16);   n = n + t; if (t && reported < 20) $display("  t=%0t ps: prdata %0d unknown", $time, t);
       t = unknown_bits({255'b0, pready}, 1);    n = n + t; if (t && reported < 20) $display("  t=%0t ps: pready unknown", $time);
       t = unknown_bits({128'b0, tx_byte}, 128); n = n + t; if (t && reported < 20) $display("  t=%0t ps: tx_byte %0d unknown", $time, t);
-      t = unknown_bits({176'b0, trim_e}, 80);   n = n + t; if (t && reported < 20) $display("  t=%0t ps: trim_e %0d unknown", $time, t);
-      t = unknown_bits({176'b0, trim_o}, 80);   n = n + t; if (t && reported < 20) $display("  t=%0t ps: trim_o %0d unknown", $time, t);
+      t = unknown_bits({144'b0, trim_e}, 112);  n = n + t; if (t && reported < 20) $display("  t=%0t ps: trim_e %0d unknown", $time, t);
+      t = unknown_bits({144'b0, trim_o}, 112);  n = n + t; if (t && reported < 20) $display("  t=%0t ps: trim_o %0d unknown", $time, t);
       t = unknown_bits({176'b0, dly}, 80);      n = n + t; if (t && reported < 20) $display("  t=%0t ps: dly %0d unknown", $time, t);
       t = unknown_bits({255'b0, tx_idle}, 1);   n = n + t; if (t && reported < 20) $display("  t=%0t ps: tx_idle unknown", $time);
       t = unknown_bits({248'b0, status}, 8);    n = n + t; if (t && reported < 20) $display("  t=%0t ps: status %0d unknown", $time, t);
@@ -94,7 +95,7 @@ module reset_tb;
       t = unknown_bits({255'b0, tx_ready}, 1);  n = n + t; if (t && reported < 20) $display("  t=%0t ps: tx_ready unknown", $time);
       t = unknown_bits(rx_word, 256);           n = n + t; if (t && reported < 20) $display("  t=%0t ps: rx_word %0d unknown", $time, t);
       t = unknown_bits({240'b0, rx_valid}, 16); n = n + t; if (t && reported < 20) $display("  t=%0t ps: rx_valid %0d unknown", $time, t);
-      nbits = 16 + 1 + 128 + 80 * 3 + 1 + 8 + 1 + 1 + 256 + 16;
+      nbits = 16 + 1 + 128 + 112 * 2 + 80 + 1 + 8 + 1 + 1 + 256 + 16;
       samples = samples + 1;
       if (n) reported = reported + 1;
       if (n > worst) worst = n;
@@ -132,7 +133,7 @@ module reset_tb;
     reset_value = reg_reset_value(a[7:0], 16);
   endfunction
 
-  // every register, 0x00..0x7E, read before anything is written; after a release (at_reset) each
+  // every register, 0x00..0xFE, read before anything is written; after a release (at_reset) each
   // must read its reset value
   integer regs_wrong = 0;
   task automatic read_all(input [8*16-1:0] when, input bit at_reset);
@@ -141,7 +142,7 @@ module reset_tb;
     begin
       bad = 0;
       wrong = 0;
-      for (a = 0; a < 128; a = a + 2) begin
+      for (a = 0; a < 256; a = a + 2) begin
         apb_read(a[7:0], v);
         regs_read = regs_read + 1;
         if (unknown_bits({240'b0, v}, 16) != 0) begin
@@ -168,7 +169,7 @@ module reset_tb;
         @(posedge clk_word); #100;
         ok = (status === 8'h00);
         for (k = 0; k < 16; k = k + 1)
-          ok = ok && (trim_e[k*5 +: 5] === 5'd0) && (trim_o[k*5 +: 5] === 5'd0) && (dly[k*5 +: 5] === DLY_RESET);
+          ok = ok && (trim_e[k*7 +: 7] === 7'd0) && (trim_o[k*7 +: 7] === 7'd0) && (dly[k*5 +: 5] === DLY_RESET);
         if (!ok) wrong = wrong + 1;
       end
       if (wrong) $display("  %0s: %0d of %0d word clocks with a pin off its reset code or STATUS not 0", when, wrong, n);

@@ -1,11 +1,11 @@
 // unit_offset_tb: jiroa_offset_cal against model slicers with known trip indices (Icarus).
 // Slicer i decides 1 (the idle line above its trip point) while the signed index of its trim code
 // is below t_i, and 0 from t_i up, read from the pins as docs/interfaces.md defines them
-// (TRIM4 = 1: positive index). The successive-approximation search must end at s = t_i, the first
-// index whose count is at most N/2, in 5 trials a slicer (its time is checked). The range flag is
-// raised when the kept index is an end of the trim, the same rule at both ends: a t_i below -15
-// keeps -15 and a t_i above +15 keeps +15, each with the flag (beyond either end); a t_i of
-// exactly -15 or exactly +15 keeps it with the flag; -14 and +14 keep theirs without. One index below its trip, bit 2's
+// (TRIM6 = 1: positive index; the 7-bit trim, jiroa_pkg TRIM_W). The successive-approximation search
+// must end at s = t_i, the first index whose count is at most N/2, in 7 trials a slicer (its time is
+// checked). The range flag is raised when the kept index is an end of the trim, the same rule at both
+// ends: a t_i below -63 keeps -63 and a t_i above +63 keeps +63, each with the flag (beyond either
+// end); a t_i of exactly -63 or exactly +63 keeps it with the flag; -62 and +62 keep theirs without. One index below its trip, bit 2's
 // even slicer decides 1 in three words of four (15 of N = 20: more than N/2, so the search goes on)
 // and its odd slicer 1 in two (10 of 20: at most N/2, so the search stops there). Prints `check`
 // lines, then `unit_checks = N` and `unit_failures = N`.
@@ -15,9 +15,10 @@ module unit_offset_tb;
 
   localparam int NB = 3;
   localparam int NS = 2 * NB;
+  localparam int TW = jiroa_pkg::TRIM_W;   // 7
   logic clk = 1'b0, rst_n = 1'b0, start = 1'b0;
   logic [NS-1:0] q, code_load, range_flag;
-  logic [NB*5-1:0] code;
+  logic [NB*TW-1:0] code;
   logic busy, done;
 
   jiroa_offset_cal #(.NB(NB)) dut (
@@ -27,12 +28,12 @@ module unit_offset_tb;
 
   always #4 clk = ~clk;
 
-  logic [4:0] pins [NS];
+  logic [TW-1:0] pins [NS];
   int trip [NS];
-  always @(posedge clk) for (int i = 0; i < NS; i++) if (code_load[i]) pins[i] <= code[(i/2)*5 +: 5];
+  always @(posedge clk) for (int i = 0; i < NS; i++) if (code_load[i]) pins[i] <= code[(i/2)*TW +: TW];
 
-  function automatic int index_of(input logic [4:0] c);
-    return c[4] ? int'(c[3:0]) : -int'(c[3:0]);
+  function automatic int index_of(input logic [TW-1:0] c);
+    return c[TW-1] ? int'(c[TW-2:0]) : -int'(c[TW-2:0]);
   endfunction
 
   logic [1:0] wc = 2'd0;
@@ -75,26 +76,26 @@ module unit_offset_tb;
     check(done, {name, "_done"}, $sformatf("%0d clocks", n));
     @(posedge clk);
     for (int i = 0; i < NS; i++)
-      check(index_of(pins[i]) == e[i] && (e[i] != 0 || pins[i] == 5'd0), $sformatf("%s_slicer%0d", name, i),
+      check(index_of(pins[i]) == e[i] && (e[i] != 0 || pins[i] == '0), $sformatf("%s_slicer%0d", name, i),
             $sformatf("index %0d (pins %b), expected %0d", index_of(pins[i]), pins[i], e[i]));
     check(range_flag == ef, {name, "_flags"}, $sformatf("%b, expected %b", range_flag, ef));
-    // successive approximation: 5 trials a half of (settle + 1) + N + 1 clocks, a clock for the
-    // results of each half, the start clock: 2 * (5 * (3 + 20 + 1) + 1) + 1
-    check(n == 2 * (5 * (3 + 20 + 1) + 1) + 1, {name, "_time"}, $sformatf("%0d clocks", n));
-    check(tried_max <= 5, {name, "_trials"}, $sformatf("at most %0d codes tried a slicer", tried_max));
+    // successive approximation: 7 trials a half of (settle + 1) + N + 1 clocks, a clock for the
+    // results of each half, the start clock: 2 * (7 * (3 + 20 + 1) + 1) + 1
+    check(n == 2 * (7 * (3 + 20 + 1) + 1) + 1, {name, "_time"}, $sformatf("%0d clocks", n));
+    check(tried_max <= 7, {name, "_trials"}, $sformatf("at most %0d codes tried a slicer", tried_max));
   endtask
 
   initial begin
-    for (int i = 0; i < NS; i++) pins[i] = 5'd0;
+    for (int i = 0; i < NS; i++) pins[i] = '0;
     q = '0;
     repeat (3) @(posedge clk);
     #1 rst_n = 1'b1;
     // slicer order: bit0 even, bit0 odd, bit1 even, bit1 odd, bit2 even, bit2 odd
-    trip = '{-4, 7, 0, 13, -13, 3};      e = '{-4, 7, 0, 13, -13, 2};
+    trip = '{-4, 27, 0, 53, -53, 3};     e = '{-4, 27, 0, 53, -53, 2};
     search("inside", 6'b000000);
-    trip = '{-16, -20, 16, 30, 1, -3};   e = '{-15, -15, 15, 15, 1, -4};
+    trip = '{-64, -80, 64, 120, 1, -3};  e = '{-63, -63, 63, 63, 1, -4};
     search("beyond", 6'b001111);
-    trip = '{-15, 15, -14, 14, 1, -3};   e = '{-15, 15, -14, 14, 1, -4};
+    trip = '{-63, 63, -62, 62, 1, -3};   e = '{-63, 63, -62, 62, 1, -4};
     search("ends", 6'b000011);
     $display("unit_checks = %0d", checks);
     $display("unit_failures = %0d", failures);

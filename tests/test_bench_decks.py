@@ -145,14 +145,14 @@ def test_the_split_clock_path_decks():
 def test_code_pins_tie_to_the_bench_code_source_not_the_receiver_rails():
     # the lane's static codes: a 1 behind 1 kohm to CODEHI ({vdd}), a 0 to ground; never a package rail
     import jiroa_bench as jb
-    lines = jb.code_sources({"trim_e": 0, "trim_o": 17, "dly": 6})
+    lines = jb.code_sources({"trim_e": 0, "trim_o": 65, "dly": 6})     # trim_o: TRIM6 (the sign) and TRIM0
     assert "VCODEHI codehi 0 {vdd}" in lines
     ties = {l.split()[1]: l.split()[2] for l in lines if l.startswith("R")}
-    assert ties["to4"] == "codehi" and ties["to0"] == "codehi" and ties["to1"] == "0"
+    assert ties["to6"] == "codehi" and ties["to0"] == "codehi" and ties["to1"] == "0" and ties["to4"] == "0"
     assert ties["dly1"] == "codehi" and ties["dly2"] == "codehi" and ties["dly0"] == "0"
-    assert all(v in ("codehi", "0") for v in ties.values()) and len(ties) == 15
+    assert all(v in ("codehi", "0") for v in ties.values()) and len(ties) == 7 + 7 + 5
     with pytest.raises(jb.BenchError):
-        jb.code_sources({"trim_e": 32, "trim_o": 0, "dly": 0})
+        jb.code_sources({"trim_e": 128, "trim_o": 0, "dly": 0})
 
 
 def test_lane_flags_reads_the_bit_flag_field():

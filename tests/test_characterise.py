@@ -821,7 +821,7 @@ def test_dly_trunk_delays_refuses_a_late_edge_a_dead_reference_or_a_short_run():
 def full_params():
     p = {k: 1.0 for k in C.KEYS}
     p["corner"] = "ss"
-    p["slc_trim_v"] = [0.003 * s for s in range(-15, 16)]
+    p["slc_trim_v"] = [0.0008 * s for s in range(-63, 64)]
     p["dly_delay_s"] = [20e-12 * k for k in range(32)]
     p["dlyb_delay_s"] = [19e-12 * k for k in range(32)]
     p["dly_dead_codes"] = []
@@ -843,7 +843,7 @@ def test_params_round_trip():
     back = C.read_params(text)
     assert back["corner"] == "ss"
     assert back["fe_offset_v"] == pytest.approx(-9.5e-6, rel=1e-9)
-    assert back["slc_trim_v"][15] == 0.0 and len(back["slc_trim_v"]) == 31   # value 16 of 31: index 0
+    assert back["slc_trim_v"][63] == 0.0 and len(back["slc_trim_v"]) == 127  # value 64 of 127: index 0
     assert back["dly_delay_s"][31] == pytest.approx(620e-12, rel=1e-9)
     assert [line.split(" = ")[0] for line in text.splitlines()[1:]] == C.KEYS
     assert "dly_dead_codes = none\n" in text and back["dly_dead_codes"] == []
@@ -900,7 +900,8 @@ def test_params_file_reads_in_the_model(tmp_path):
     lambda p: p.pop("drv_width_s"),
     lambda p: p.pop("drv_edge_end_s"),
     lambda p: p.update(fe_extra=1.0),
-    lambda p: p.update(slc_trim_v=[0.0] * 30),
+    lambda p: p.update(slc_trim_v=[0.0] * 126),
+    lambda p: p.update(slc_trim_v=[0.0] * 31),                        # the 5-bit trim's table
     lambda p: p.update(dly_delay_s=[0.0] * 31),
     lambda p: p.update(fe_gain=float("inf")),
     lambda p: p.update(corner="typ"),

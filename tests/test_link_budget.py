@@ -29,7 +29,7 @@ def params_text(**over):
 # The hand case: drv_vs_v 1 V, fe_gain 5, a trim of 31 steps of 3 mV, sensitivity 0.5 mV, asymmetry
 # 10 mV, delay steps of 20 ps, no dead code.
 HAND = dict(drv_vs_v="1.0", fe_gain="5.0", slc_sens_v="0.5e-3", drv_asym_v="0.01",
-            slc_trim_v=" ".join(f"{(k - 15) * 3e-3:.6g}" for k in range(31)),
+            slc_trim_v=" ".join(f"{(k - 63) * 3e-3:.6g}" for k in range(127)),
             dly_delay_s=" ".join(f"{k * 20e-12:.6g}" for k in range(32)),
             dlyb_delay_s=" ".join(f"{k * 20e-12:.6g}" for k in range(32)))
 
@@ -85,7 +85,7 @@ def test_budget_items_move_the_margins(tmp_path):
     # 2.4 mV more at the instant, less what the narrower eye gives back by placing the instant earlier
     assert hand_budget(tmp_path, drv_asym_v="-0.01")["voltage_margin_pad_mv"] == \
         pytest.approx(base["voltage_margin_pad_mv"], abs=0.3)
-    wide = hand_budget(tmp_path, slc_trim_v=" ".join(f"{(k - 15) * 15e-3:.6g}" for k in range(31)))
+    wide = hand_budget(tmp_path, slc_trim_v=" ".join(f"{(k - 63) * 15e-3:.6g}" for k in range(127)))
     assert wide["offset_mv"] == pytest.approx(3.0, abs=1e-6)
     assert wide["voltage_margin_pad_mv"] < base["voltage_margin_pad_mv"] - 1.0
     # a larger front-end gain refers the slicer's offset and sensitivity to a smaller pad level

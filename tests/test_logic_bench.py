@@ -58,12 +58,12 @@ def test_report_repeated_or_bad_line_fails(tmp_path):
 
 RESET_GOOD = ("x\nreset_samples = 6134\nreset_registers_read = 192\nreset_unknown_registers = 1\n"
               "reset_wrong_registers = 2\nreset_wrong_pins = 5\n"
-              "reset_bringup_trained = 1\nreset_output_bits = 668\nreset_unknown_outputs = 3\n")
+              "reset_bringup_trained = 1\nreset_output_bits = 732\nreset_unknown_outputs = 3\n")
 
 
 def test_reset_output_parse():
     r = run_logic.parse_reset_output(RESET_GOOD)
-    assert (r["reset_unknown_outputs"], r["reset_output_bits"], r["reset_samples"]) == (3, 668, 6134)
+    assert (r["reset_unknown_outputs"], r["reset_output_bits"], r["reset_samples"]) == (3, 732, 6134)
     assert (r["reset_registers_read"], r["reset_unknown_registers"], r["reset_bringup_trained"]) == (192, 1, 1)
     assert (r["reset_wrong_registers"], r["reset_wrong_pins"]) == (2, 5)
     for key in run_logic.RESET_KEYS:                       # each line missing
@@ -71,7 +71,7 @@ def test_reset_output_parse():
         with pytest.raises(run_logic.BenchError):
             run_logic.parse_reset_output(bad)
     for bad in (RESET_GOOD + "reset_unknown_outputs = 0\n",                     # repeated
-                RESET_GOOD.replace("reset_output_bits = 668", "reset_output_bits = 0"),
+                RESET_GOOD.replace("reset_output_bits = 732", "reset_output_bits = 0"),
                 RESET_GOOD.replace("reset_samples = 6134", "reset_samples = 0"),
                 RESET_GOOD.replace("reset_registers_read = 192", "reset_registers_read = 0"),
                 RESET_GOOD.replace("reset_bringup_trained = 1", "reset_bringup_trained = 2"),
@@ -111,14 +111,14 @@ def run_reset_tb(tmp_path, defines):
 
 def test_reset_tb_counts_unknown_outputs(tmp_path):
     r = run_reset_tb(tmp_path, [])
-    assert (r["reset_unknown_outputs"], r["reset_output_bits"]) == (9, 668)
+    assert (r["reset_unknown_outputs"], r["reset_output_bits"]) == (9, 732)
     assert r["reset_bringup_trained"] == 0          # the stand-in never trains
-    assert r["reset_registers_read"] == 4 * 64 and r["reset_unknown_registers"] == 0
+    assert r["reset_registers_read"] == 4 * 128 and r["reset_unknown_registers"] == 0
 
 
 def test_reset_tb_clean_stub_is_zero(tmp_path):
     r = run_reset_tb(tmp_path, ["-DSTUB_CLEAN"])
-    assert (r["reset_unknown_outputs"], r["reset_output_bits"]) == (0, 668)
+    assert (r["reset_unknown_outputs"], r["reset_output_bits"]) == (0, 732)
 
 
 def test_reset_tb_counts_wrong_reset_values(tmp_path):

@@ -138,16 +138,17 @@ def test_bathtub_trims_and_threshold_sweep(tmp_path):
     assert same["timing_margin_ui"] == best["timing_margin_ui"]
     rows = [line.split() for line in (tmp_path / "v.txt").read_text().splitlines()[1:]]
     assert any(float(r[0]) == 0 for r in rows) and len(rows[0]) == 4
-    # the even slicer's signed trim index 6 up (6 x 3.15 mV in the hand-written file): its threshold
-    # rises, so its upper contour comes nearer by about 19 mV and its lower one moves away as much
+    # the even slicer's signed trim index 24 up (24 x 0.749 mV in the hand-written file, resampled onto
+    # the 7-bit trim): its threshold rises, so its upper contour comes nearer by about 18 mV and its
+    # lower one moves away as much
     code = int(best["trim_even"])
-    index = (code & 15) if code & 16 else -(code & 15)
-    up = index + 6
-    moved = bathtub(tmp_path, "", "--trim-e", 16 + up if up > 0 else -up, "--trim-o", int(best["trim_odd"]),
+    index = (code & 63) if code & 64 else -(code & 63)
+    up = index + 24
+    moved = bathtub(tmp_path, "", "--trim-e", 64 + up if up > 0 else -up, "--trim-o", int(best["trim_odd"]),
                     "--vout", tmp_path / "v2.txt")
     nearer = same["voltage_high_even_mv"] - moved["voltage_high_even_mv"]
     farther = moved["voltage_low_even_mv"] - same["voltage_low_even_mv"]
-    assert nearer == pytest.approx(6 * 3.147, abs=1.5) and farther == pytest.approx(6 * 3.147, abs=1.5)
+    assert nearer == pytest.approx(24 * 3.147 * 15 / 63, abs=1.5) and farther == pytest.approx(24 * 3.147 * 15 / 63, abs=1.5)
     assert moved["voltage_high_odd_mv"] == same["voltage_high_odd_mv"]
 
 
@@ -162,7 +163,7 @@ def test_bathtub_outside_its_window_prints_no_margin(tmp_path):
 
 
 @pytest.mark.parametrize("extra, needle", [(["--trim-e", "3"], "go together"),
-                                           (["--trim-e", "3", "--trim-o", "40"], "0..31")])
+                                           (["--trim-e", "3", "--trim-o", "128"], "0..127")])
 def test_bathtub_bad_trims_fail(tmp_path, extra, needle):
     done = run("bathtub", "--params", PARAMS, "--dly", "14", "--out", tmp_path / "bt.txt", *extra)
     assert done.returncode == 1 and needle in done.stderr

@@ -25,16 +25,17 @@ FAKE = ROOT / "tests" / "cases" / "fake_ngspice.py"
 # Trim codes
 
 def test_trim_pins_sign_magnitude():
-    # docs/interfaces.md: TRIM4 = 1 for a positive index (trip point up), magnitude on TRIM3..0
-    assert trim_pins(0) == (0, 0, 0, 0, 0)
-    assert trim_pins(5) == (1, 0, 1, 0, 1)
-    assert trim_pins(-5) == (0, 0, 1, 0, 1)
-    assert trim_pins(-15) == (0, 1, 1, 1, 1)
-    assert trim_pins(15) == (1, 1, 1, 1, 1)
-    assert trim_pins(8) == (1, 1, 0, 0, 0)
+    # docs/interfaces.md: TRIM6 = 1 for a positive index (trip point up), magnitude on TRIM5..0
+    assert trim_pins(0) == (0, 0, 0, 0, 0, 0, 0)
+    assert trim_pins(5) == (1, 0, 0, 0, 1, 0, 1)
+    assert trim_pins(-5) == (0, 0, 0, 0, 1, 0, 1)
+    assert trim_pins(-63) == (0, 1, 1, 1, 1, 1, 1)
+    assert trim_pins(63) == (1, 1, 1, 1, 1, 1, 1)
+    assert trim_pins(32) == (1, 1, 0, 0, 0, 0, 0)
+    assert trim_pins(-16) == (0, 0, 1, 0, 0, 0, 0)
 
 
-@pytest.mark.parametrize("bad", [16, -16, 1.0, True, "3", None])
+@pytest.mark.parametrize("bad", [64, -64, 1.0, True, "3", None])
 def test_trim_pins_refuses(bad):
     with pytest.raises(OffsetError):
         trim_pins(bad)
@@ -69,36 +70,36 @@ def test_trim_search_known_offsets(off, code):
 
 
 def test_trim_search_range_out_both_ends():
-    high = trim_search(fake_counts({"a": -20e-3}, 1e-3, 4), ["a"], 4)["a"]
-    assert (high.code, high.flag) == (15, True)         # ones at every index: +15 kept, flag
-    assert [i for i, _ in high.counts] == [0, 8, 12, 14, 15]
-    low = trim_search(fake_counts({"a": 20e-3}, 1e-3, 4), ["a"], 4)["a"]
-    assert (low.code, low.flag) == (-15, True)          # zeros already at -15: -15 kept, flag
-    assert low.counts == ((0, 0), (-8, 0), (-12, 0), (-14, 0), (-15, 0))
+    high = trim_search(fake_counts({"a": -80e-3}, 1e-3, 4), ["a"], 4)["a"]
+    assert (high.code, high.flag) == (63, True)         # ones at every index: +63 kept, flag
+    assert [i for i, _ in high.counts] == [0, 32, 48, 56, 60, 62, 63]
+    low = trim_search(fake_counts({"a": 80e-3}, 1e-3, 4), ["a"], 4)["a"]
+    assert (low.code, low.flag) == (-63, True)          # zeros already at -63: -63 kept, flag
+    assert low.counts == ((0, 0), (-32, 0), (-48, 0), (-56, 0), (-60, 0), (-62, 0), (-63, 0))
     # an offset just inside either end is no range out
-    edge = trim_search(fake_counts({"a": 14.5e-3}, 1e-3, 4), ["a"], 4)["a"]
-    assert (edge.code, edge.flag) == (-14, False)
+    edge = trim_search(fake_counts({"a": 62.5e-3}, 1e-3, 4), ["a"], 4)["a"]
+    assert (edge.code, edge.flag) == (-62, False)
 
 
-@pytest.mark.parametrize("trip", range(-17, 18))
-def test_trim_search_same_code_as_the_linear_search_in_five_trials(trip):
+@pytest.mark.parametrize("trip", range(-65, 66))
+def test_trim_search_same_code_as_the_linear_search_in_seven_trials(trip):
     # a slicer reading ones below index `trip` and zeros from it: the code is the first index that
-    # reads zeros, as the linear search from -15 upwards finds it (clamped, flagged at the ends)
+    # reads zeros, as the linear search from -63 upwards finds it (clamped, flagged at the ends)
     def measure(codes):
         return {name: (4 if s < trip else 0) for name, s in codes.items()}
     got = trim_search(measure, ["a"], 4)["a"]
-    want = min(max(trip, -15), 15)
+    want = min(max(trip, -63), 63)
     assert got.code == want
-    assert got.flag == (trip <= -15 or trip > 15)
-    assert len(got.counts) == 5 and got.counts[0][0] == 0      # five trials, the first at index 0
+    assert got.flag == (trip <= -63 or trip > 63)
+    assert len(got.counts) == 7 and got.counts[0][0] == 0      # seven trials, the first at index 0
 
 
 def test_trim_search_two_slicers_each_its_own_code():
     calls = []
     got = trim_search(fake_counts({"even": 3.2e-3, "odd": -2.5e-3}, 1e-3, 4, calls), ["even", "odd"], 4)
     assert (got["even"].code, got["odd"].code) == (-3, 3)
-    assert len(calls) == 5 and calls[0] == {"even": 0, "odd": 0}
-    assert calls[1] == {"even": -8, "odd": 8}           # each slicer on its own side after the sign
+    assert len(calls) == 7 and calls[0] == {"even": 0, "odd": 0}
+    assert calls[1] == {"even": -32, "odd": 32}         # each slicer on its own side after the sign
     # and in the other order of names the same codes
     got2 = trim_search(fake_counts({"even": 3.2e-3, "odd": -2.5e-3}, 1e-3, 4), ["odd", "even"], 4)
     assert (got2["even"].code, got2["odd"].code) == (-3, 3)
@@ -331,19 +332,20 @@ def test_bench_known_offsets_through_the_stand_in(tmp_path, capsys):
     trials = (tmp_path / "offset_trials.txt").read_text().splitlines()
     assert len(trials) == got["trials"] + 1
     # the first trial (index 0 on both): even (trip above idle) reads zeros, settled after two; odd
-    # (below idle) ones, settled after three; then four more trials of the search, each slicer at
+    # (below idle) ones, settled after three; then six more trials of the search, each slicer at
     # its own index; then the toggle-point search at the chosen codes (-5, 4), its middle first
     assert trials[1].split()[2:7] == ["0", "0", "0.000", "00", "111"]
-    assert trials[2].split()[2:4] == ["-8", "8"]
-    assert trials[6].split()[2:5] == ["-5", "4", "7.000"]
+    assert trials[2].split()[2:4] == ["-32", "32"]
+    assert trials[8].split()[2:5] == ["-5", "4", "7.000"]
     # before trim (both at index 0) one slicer's search after the other's, the smaller code first: odd
-    # (code 4) from the step's guess (0.7 mV = 14 uA at 50 ohm: 2 - 4 x 14 = -54 uA, its after-trim
-    # trip of 2 uA known to half the resolution), then even from the step that odd showed (12 uA:
-    # 4 + 5 x 12 = 64 uA, its middle, where its trip lies)
+    # (code 4) from the step's guess (0.45 mV = 9 uA at 50 ohm: 2 - 4 x 9 = -34 uA, its after-trim
+    # trip of 2 uA known to half the resolution, +- 4 + 4 x 2.6 uA); the step it shows (12 uA) lies
+    # outside the guess's spread (9 +- 2.6 uA), so even goes on from the guess: 4 + 5 x 9 = 49 uA,
+    # +- 4 + 5 x 2.6 uA, where its trip (64 uA) lies
     before = [float(line.split()[4]) for line in trials[1:] if line.split()[2:4] == ["0", "0"]][1:]
-    assert before[0] == pytest.approx(-54.0, abs=2.0)
+    assert before[0] == pytest.approx(-34.0, abs=2.0)
     assert sum((a < 0) != (b < 0) for a, b in zip(before, before[1:])) == 1 and before[-1] > 0
-    assert next(x for x in before if x > 0) == pytest.approx(64.0, abs=2.0 + 5 * 1.0)
+    assert next(x for x in before if x > 0) == pytest.approx(49.0, abs=2.0)
     # the transient's counts as ngspice printed them, and the simulated time up to the last trial
     assert (got["timepoints"], got["newton_iterations"]) == (2345, 12345)
     assert got["simulated_ns"] == pytest.approx(float(trials[-1].split()[1]), abs=0.001)
@@ -358,12 +360,12 @@ def test_bench_worst_slicer_in_both_orders(tmp_path, capsys):
 
 
 def test_bench_range_out_is_flagged(tmp_path, capsys):
-    env = fake_env(tmp_path, off_even=-9.0e-3, off_odd=0.1e-3, step=0.5e-3)
+    env = fake_env(tmp_path, off_even=-9.0e-3, off_odd=0.1e-3, step=0.125e-3)
     offset.run(env, exe=str(FAKE))
     got = figures(capsys.readouterr().out)
-    assert got["even_trim_code"] == 15 and got["even_range_flag"] == 1
-    assert got["even_after_trim_mv"] == pytest.approx(-9.0 + 7.5, abs=0.1)     # half the resolution
-    assert got["after_trim_mv"] == pytest.approx(1.5, abs=0.1)
+    assert got["even_trim_code"] == 63 and got["even_range_flag"] == 1
+    assert got["even_after_trim_mv"] == pytest.approx(-9.0 + 63 * 0.125, abs=0.1)     # half the resolution
+    assert got["after_trim_mv"] == pytest.approx(9.0 - 63 * 0.125, abs=0.1)
 
 
 def test_bench_sees_both_edges_of_a_band_wider_than_its_first_brackets(tmp_path, capsys):
@@ -419,7 +421,7 @@ def test_bench_waits_for_what_changed_and_sends_no_change_twice():
     assert ng.sent == [] and bench.settle() == 0.0
     bench.set_trim("odd", -5)
     assert ng.sent == [f"alter vto{bit} dc = {level}" for bit, level in
-                       zip((4, 3, 2, 1, 0), ("0.0000", "0.0000", "1.8000", "0.0000", "1.8000"))]
+                       zip((6, 5, 4, 3, 2, 1, 0), ("0.0000", "0.0000", "0.0000", "0.0000", "1.8000", "0.0000", "1.8000"))]
     bench.set_current(3e-6)
     assert bench.settle() == offset.SETTLE_TRIM_S                  # a code changed: the longer wait
     assert bench.settle() == 0.0                                   # and only once

@@ -133,8 +133,8 @@ COB ck vss_rx {15*dly_cin}
 COBB ckb vss_rx {15*dly_cin}
 RIP vip_s inp 1k
 RIN vin_s inn 1k
-XSE inp inn ckd vss_rx vss_rx vss_rx vss_rx vss_rx qe qeb ld_vdd vss_rx sa_slicer
-XSO inp inn ckdb vss_rx vss_rx vss_rx vss_rx vss_rx qo qob ld_vdd vss_rx sa_slicer
+XSE inp inn ckd vss_rx vss_rx vss_rx vss_rx vss_rx vss_rx vss_rx qe qeb ld_vdd vss_rx sa_slicer
+XSO inp inn ckdb vss_rx vss_rx vss_rx vss_rx vss_rx vss_rx vss_rx qo qob ld_vdd vss_rx sa_slicer
 XDS ckd ld_vdd vss_rx ckb_dummy
 XDB ckdb ld_vdd vss_rx ckb_dummy
 *

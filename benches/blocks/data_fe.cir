@@ -51,8 +51,8 @@ CPRD rdat 0 200f
 XFD rdat gret dop don vdd_rx vss_rx fe_wired
 *
 * ---- loads: its two slicers
-XSDE dop don cks vss_rx vss_rx vss_rx vss_rx vss_rx qde qdeb vdd_rx vss_rx sa_slicer
-XSDO dop don cksb vss_rx vss_rx vss_rx vss_rx vss_rx qdo qdob vdd_rx vss_rx sa_slicer
+XSDE dop don cks vss_rx vss_rx vss_rx vss_rx vss_rx vss_rx vss_rx qde qdeb vdd_rx vss_rx sa_slicer
+XSDO dop don cksb vss_rx vss_rx vss_rx vss_rx vss_rx vss_rx vss_rx qdo qdob vdd_rx vss_rx sa_slicer
 *
 * ---- analysis: only the nodes that the measurements read are kept; KLU; a 5 ps largest step, as the
 * clock-path deck

@@ -97,8 +97,8 @@ XDUT in inb s4 s3 s2 s1 s0 out outb vdd_dl 0 dly_cell
 * ---- loads: the two slicers' CLK, des2to8's CK pin (ckb_dummy) on OUT, ckb_dummy on OUTB
 RIP vip_dl inp 1k
 RIN vin_dl inn 1k
-XSE inp inn out 0 0 0 0 0 qe qeb vdd_dl 0 sa_slicer
-XSO inp inn outb 0 0 0 0 0 qo qob vdd_dl 0 sa_slicer
+XSE inp inn out 0 0 0 0 0 0 0 qe qeb vdd_dl 0 sa_slicer
+XSO inp inn outb 0 0 0 0 0 0 0 qo qob vdd_dl 0 sa_slicer
 XDS out vdd_dl 0 ckb_dummy
 XDB outb vdd_dl 0 ckb_dummy
 

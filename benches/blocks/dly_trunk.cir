@@ -59,8 +59,8 @@ XD in inb s4 s3 s2 s1 s0 ckd ckdb vdd_dl 0 dly_cell
 * ---- loads: CKD and CKDB as grs_rx loads them
 RIP vip_s inp 1k
 RIN vin_s inn 1k
-XSE inp inn ckd 0 0 0 0 0 qe qeb vdd_ld 0 sa_slicer
-XSO inp inn ckdb 0 0 0 0 0 qo qob vdd_ld 0 sa_slicer
+XSE inp inn ckd 0 0 0 0 0 0 0 qe qeb vdd_ld 0 sa_slicer
+XSO inp inn ckdb 0 0 0 0 0 0 0 qo qob vdd_ld 0 sa_slicer
 XDS ckd vdd_ld 0 ckb_dummy
 XDB ckdb vdd_ld 0 ckb_dummy
 *

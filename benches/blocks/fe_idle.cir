@@ -56,10 +56,10 @@ VCKE cke_s 0 {vdd}
 RCKE cke_s cke 100
 VCKO cko_s 0 0
 RCKO cko_s cko 100
-XSE outp outn cke 0 0 0 0 0 qe qeb vdd_i 0 sa_slicer
-XSO outp outn cko 0 0 0 0 0 qo qob vdd_i 0 sa_slicer
-XSEO outp_o outn_o cke 0 0 0 0 0 qeo qebo vdd_i 0 sa_slicer
-XSOO outp_o outn_o cko 0 0 0 0 0 qoo qobo vdd_i 0 sa_slicer
+XSE outp outn cke 0 0 0 0 0 0 0 qe qeb vdd_i 0 sa_slicer
+XSO outp outn cko 0 0 0 0 0 0 0 qo qob vdd_i 0 sa_slicer
+XSEO outp_o outn_o cke 0 0 0 0 0 0 0 qeo qebo vdd_i 0 sa_slicer
+XSOO outp_o outn_o cko 0 0 0 0 0 0 0 qoo qobo vdd_i 0 sa_slicer
 
 * ---- analysis and measures
 .control

@@ -44,10 +44,10 @@ RRETL gretl_m 0 5m
 XFEL line_l gret_l outp_l outn_l vdd_f 0 fe_wired
 
 * ---- loads: the even and odd slicer on each front end
-XSES outp_s outn_s cke 0 0 0 0 0 qes qebs vdd_f 0 sa_slicer
-XSOS outp_s outn_s cko 0 0 0 0 0 qos qobs vdd_f 0 sa_slicer
-XSEL outp_l outn_l cke 0 0 0 0 0 qel qebl vdd_f 0 sa_slicer
-XSOL outp_l outn_l cko 0 0 0 0 0 qol qobl vdd_f 0 sa_slicer
+XSES outp_s outn_s cke 0 0 0 0 0 0 0 qes qebs vdd_f 0 sa_slicer
+XSOS outp_s outn_s cko 0 0 0 0 0 0 0 qos qobs vdd_f 0 sa_slicer
+XSEL outp_l outn_l cke 0 0 0 0 0 0 0 qel qebl vdd_f 0 sa_slicer
+XSOL outp_l outn_l cko 0 0 0 0 0 0 0 qol qobl vdd_f 0 sa_slicer
 
 * ---- analysis and measures
 .options klu

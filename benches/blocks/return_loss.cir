@@ -23,8 +23,8 @@ VCKE cke_s 0 {vdd}
 RCKE cke_s cke_rl 100
 VCKO cko_s 0 0
 RCKO cko_s cko_rl 100
-XSE outp_rl outn_rl cke_rl vss_rl vss_rl vss_rl vss_rl vss_rl qe_rl qeb_rl vdd_rl vss_rl sa_slicer
-XSO outp_rl outn_rl cko_rl vss_rl vss_rl vss_rl vss_rl vss_rl qo_rl qob_rl vdd_rl vss_rl sa_slicer
+XSE outp_rl outn_rl cke_rl vss_rl vss_rl vss_rl vss_rl vss_rl vss_rl vss_rl qe_rl qeb_rl vdd_rl vss_rl sa_slicer
+XSO outp_rl outn_rl cko_rl vss_rl vss_rl vss_rl vss_rl vss_rl vss_rl vss_rl qo_rl qob_rl vdd_rl vss_rl sa_slicer
 
 .control
 set num_threads=1

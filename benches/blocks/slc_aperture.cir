@@ -50,11 +50,11 @@ RVT0 vt0_n 0 1meg
 
 * ---- DUT: the even slicer at trim code 0, with the bit's clock driver
 XB ckr ckd vdd_s 0 clk_buf
-XSE inp inn ckd 0 0 0 0 0 q qb vdd_s 0 sa_slicer
+XSE inp inn ckd 0 0 0 0 0 0 0 q qb vdd_s 0 sa_slicer
 
 * ---- loads, as in grs_rx: the odd slicer on the same inputs, its clock inverter, des2to8's pins
 XI ckd ckdb vdd_s 0 inv
-XSO inp inn ckdb 0 0 0 0 0 qo qob vdd_s 0 sa_slicer
+XSO inp inn ckdb 0 0 0 0 0 0 0 qo qob vdd_s 0 sa_slicer
 XLQ q qd vdd_s 0 inv
 XLQO qo qod vdd_s 0 inv
 CDES ckd 0 10f

@@ -64,7 +64,7 @@ XSE inp inn ckd t4 t3 t2 t1 t0 q qb vdd_s 0 sa_slicer
 
 * ---- loads, as in grs_rx: the odd slicer on the same inputs, its clock inverter, des2to8's pins
 XI ckd ckdb vdd_s 0 inv
-XSO inp inn ckdb 0 0 0 0 0 qo qob vdd_s 0 sa_slicer
+XSO inp inn ckdb 0 0 0 0 0 0 0 qo qob vdd_s 0 sa_slicer
 XLQ q qd vdd_s 0 inv
 XLQO qo qod vdd_s 0 inv
 CDES ckd 0 10f

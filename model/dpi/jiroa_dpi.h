@@ -19,7 +19,7 @@ extern "C" {
 int jm_open(const char* params_file, const char* case_file, int seed); /* case_file "" : none */
 const char* jm_error(void);
 void jm_close(void);
-void jm_set_codes(int bit, int trim_e, int trim_o, int dly);  /* 5-bit codes as on the pins */
+void jm_set_codes(int bit, int trim_e, int trim_o, int dly);  /* trim: 7-bit, dly: 5-bit codes as on the pins */
 void jm_set_idle(int idle);                                    /* 1: every data transmitter idle */
 void jm_put_tx(int bit, int tx_byte);                          /* the byte to send next, D0 first */
 void jm_step_byte(void);                                       /* one byte period (4 ns) on all bits */

@@ -59,20 +59,26 @@ Slicer::Slicer(const Params& p)
     : offset_(p.slc_offset_v), aperture_(p.slc_aperture_s), sigma_(p.slc_aperture_width_s / 2.5631),
       sens_(p.slc_sens_v), trim_(p.slc_trim_v) {}
 
-int Slicer::signed_index(int code5) {
-    if (code5 < 0 || code5 > 31) throw ModelError("trim code " + std::to_string(code5) + " is not 0..31");
-    const int mag = code5 & 15;
-    return (code5 & 16) ? mag : -mag;
+namespace {
+const std::string kIndexRange = std::to_string(-kTrimMax) + ".." + std::to_string(kTrimMax);
+constexpr int kSignBit = 1 << (kTrimBits - 1);
+}
+
+int Slicer::signed_index(int code) {
+    if (code < 0 || code > 2 * kSignBit - 1)
+        throw ModelError("trim code " + std::to_string(code) + " is not 0.." + std::to_string(2 * kSignBit - 1));
+    const int mag = code & (kSignBit - 1);
+    return (code & kSignBit) ? mag : -mag;
 }
 
 int Slicer::code_of(int s) {
-    if (s < -15 || s > 15) throw ModelError("signed trim index " + std::to_string(s) + " is not -15..15");
-    return s > 0 ? 16 + s : -s;
+    if (s < -kTrimMax || s > kTrimMax) throw ModelError("signed trim index " + std::to_string(s) + " is not " + kIndexRange);
+    return s > 0 ? kSignBit + s : -s;
 }
 
 double Slicer::trip(int s, double extra) const {
-    if (s < -15 || s > 15) throw ModelError("signed trim index " + std::to_string(s) + " is not -15..15");
-    return offset_ + trim_[s + 15] + extra;
+    if (s < -kTrimMax || s > kTrimMax) throw ModelError("signed trim index " + std::to_string(s) + " is not " + kIndexRange);
+    return offset_ + trim_[s + kTrimMax] + extra;
 }
 
 cplx Slicer::aperture_transfer(double f) const {

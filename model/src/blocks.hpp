@@ -80,11 +80,11 @@ private:
 };
 
 // Slicer: one StrongARM slicer sa_slicer with its trim DAC.
-//     decision = 1 if  y_a(t_s) + n  >  trip,   trip = slc_offset_v + slc_trim_v[s + 15] + offset of the bit
+//     decision = 1 if  y_a(t_s) + n  >  trip,   trip = slc_offset_v + slc_trim_v[s + 63] + offset of the bit
 // where y_a is the front-end output seen through the aperture, a Gaussian window whose 10-90 % width is
 // slc_aperture_width_s (sigma = width / 2.563) centred slc_aperture_s after the clock's rising VDD/2
 // crossing; n is the input-referred noise (Gaussian, a model assumption: ngspice's transient is
-// noiseless); s is the signed trim index of docs/interfaces.md (TRIM4 = 1: s = +magnitude, moves the
+// noiseless); s is the signed trim index of docs/interfaces.md (TRIM6 = 1: s = +magnitude, moves the
 // trip point up). When |y_a + n - trip| < slc_sens_v the slicer does not resolve in time: the
 // decision is then a coin toss of the seeded generator.
 // Fitted by the slicer bench (slc_offset_v, slc_trim_v) and the aperture bench (slc_aperture_s,
@@ -92,8 +92,8 @@ private:
 class Slicer {
 public:
     explicit Slicer(const Params& p);
-    static int signed_index(int code5);   // 5-bit pin code -> s (-15..+15); throws outside 0..31
-    static int code_of(int s);            // s -> 5-bit pin code (s = 0 gives 0)
+    static int signed_index(int code);    // 7-bit pin code -> s (-63..+63); throws outside 0..127
+    static int code_of(int s);            // s -> 7-bit pin code (s = 0 gives 0)
     double trip(int s, double extra_offset_v) const;
     double aperture_s() const { return aperture_; }
     double sens_v() const { return sens_; }

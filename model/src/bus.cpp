@@ -275,9 +275,9 @@ double Bus::worst_margin_shifted(int bit, int slicer, int code, int s, double sh
 int Bus::best_trim(int bit, int slicer) const {
     if (!tp_ok_bit(bit)) throw ModelError("bit " + std::to_string(bit) + " is not 0..15");
     if (slicer != 0 && slicer != 1) throw ModelError("slicer " + std::to_string(slicer) + " is not 0 (even) or 1 (odd)");
-    int best = -15;
+    int best = -kTrimMax;
     double bd = std::numeric_limits<double>::infinity();
-    for (int s = -15; s <= 15; ++s) {
+    for (int s = -kTrimMax; s <= kTrimMax; ++s) {
         const double d = std::fabs(slicer_.trip(s, off_[bit][slicer]) - fe_.offset_v());
         if (d < bd) bd = d, best = s;
     }

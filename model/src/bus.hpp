@@ -58,7 +58,7 @@ public:
     int rx(int bit) const;
     int slicer_q(int bit) const;
     int best_dly(int bit) const;             // the passing code of the largest timing margin; -1 when none passes
-    int best_trim(int bit, int slicer) const;// 5-bit pin code
+    int best_trim(int bit, int slicer) const;// 7-bit pin code
     // the offset search's view of one slicer (docs/interfaces.md): the trip point at a trim pin code less
     // the idle front-end output, V at the slicer input (positive: the idle level reads 0); and the level
     // resolution of a count of n_dec decisions against N/2 at z sigma of that count (below)

@@ -287,7 +287,7 @@ int cmd_bathtub(const Args& a) {
     double vrange = 0.05;
     std::function<BathtubPoint(double)> points[2];
     for (int s = 0; s < 2; ++s) {
-        if (a.has("trim-e")) {   // the trained pin codes (Slicer::signed_index refuses one outside 0..31)
+        if (a.has("trim-e")) {   // the trained pin codes (Slicer::signed_index refuses one outside 0..127)
             trims[s] = a.integer(s == 0 ? "trim-e" : "trim-o");
             Slicer::signed_index(trims[s]);
         } else {
@@ -404,7 +404,9 @@ int cmd_bus(const Args& a) {
             for (int i = 0; i < 3; ++i) {
                 const std::string key = "bit" + std::to_string(b) + keys[i];
                 const double x = f.numbers(key, 1)[0];
-                if (x != std::floor(x) || x < 0 || x > 31) throw ModelError(f.where(key) + " must be a code 0..31");
+                const int top = i < 2 ? (1 << kTrimBits) - 1 : kDlyCodes - 1;
+                if (x != std::floor(x) || x < 0 || x > top)
+                    throw ModelError(f.where(key) + " must be a code 0.." + std::to_string(top));
                 v[i] = static_cast<int>(x);
             }
             bus.set_codes(b, v[0], v[1], v[2]);

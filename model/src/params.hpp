@@ -28,7 +28,9 @@ struct ModelError : std::runtime_error {
 };
 
 constexpr int kBits = 16;        // data bits of the bus
-constexpr int kTrimCodes = 31;   // signed trim index -15..+15
+constexpr int kTrimBits = 7;     // trim pin code width: the sign and 6 magnitude bits (rtl TRIM_W)
+constexpr int kTrimMax = (1 << (kTrimBits - 1)) - 1;   // the largest magnitude, 63
+constexpr int kTrimCodes = 2 * kTrimMax + 1;           // signed trim index -63..+63
 constexpr int kDlyCodes = 32;    // delay codes 0..31
 constexpr int kDlyDeadMax = 8;   // at most this many dead delay codes (docs/interfaces.md)
 constexpr double kDlyDeadFill = -1.0;   // a dead code's entry of dly_delay_s / dlyb_delay_s: no delay

@@ -38,7 +38,7 @@ if mode == "exit":
 now = 0.0
 stops = {}
 next_stop = 8                         # the deck's .save entries come first in the debug list
-pins = {f"{p}{b}": 0.0 for p in ("te", "to") for b in range(5)}
+pins = {f"{p}{b}": 0.0 for p in ("te", "to") for b in range(7)}   # the 7-bit trim: TRIM6 the sign
 control = 0.0
 history = [(0.0, dict(pins), control)]  # (from time, pins, control level)
 
@@ -51,8 +51,8 @@ def state_at(t):
 
 
 def code(p, prefix):
-    mag = sum(int(p[f"{prefix}{b}"] > 0.9) << b for b in range(4))
-    return mag if p[f"{prefix}4"] > 0.9 else -mag
+    mag = sum(int(p[f"{prefix}{b}"] > 0.9) << b for b in range(6))
+    return mag if p[f"{prefix}6"] > 0.9 else -mag
 
 
 def pad(c):

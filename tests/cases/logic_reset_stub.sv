@@ -12,7 +12,8 @@ module jiroa_ctrl (
   output logic [127:0] tx_byte,
   input  logic [127:0] rx_byte,
   input  logic [31:0] slicer_q,
-  output logic [79:0] trim_e, trim_o, dly,
+  output logic [111:0] trim_e, trim_o,   // 16 x TRIM_W (7)
+  output logic [79:0] dly,
   output logic tx_idle,
   output logic [7:0] status,
   output logic irq,

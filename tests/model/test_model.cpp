@@ -137,7 +137,7 @@ void test_params() {
     expect_error([] { Params::read(write_tmp("p_noeq.txt", params_with("fe_gain", "fe_gain 5.09"))); }, "name = value",
                  "a line without = fails");
     expect_error([] { Params::read(write_tmp("p_count.txt", params_with("slc_trim_v", "slc_trim_v = 0 1 2"))); },
-                 "expected 31", "a list of the wrong length fails");
+                 "expected 127", "a list of the wrong length fails");
     expect_error([] { Params::read(write_tmp("p_two.txt", params_with("fe_gain", "fe_gain = 5 6"))); }, "expected 1",
                  "two values for one fail");
     expect_error([] { Params::read(write_tmp("p_neg.txt", params_with("drv_cs_f", "drv_cs_f = -3e-12"))); }, "positive",
@@ -328,13 +328,16 @@ void test_slicer() {
     g_test = "Slicer";
     const Params p = Params::read(kParams);
     const Slicer sl(p);
-    check(Slicer::signed_index(16 + 5) == 5 && Slicer::signed_index(5) == -5, "TRIM4 = 1 is the positive sign");
-    check(Slicer::signed_index(16) == 0 && Slicer::signed_index(0) == 0, "both zeros are index 0");
-    check(Slicer::code_of(7) == 23 && Slicer::code_of(-7) == 7 && Slicer::code_of(0) == 0, "code_of inverts signed_index");
+    check(Slicer::signed_index(64 + 5) == 5 && Slicer::signed_index(5) == -5, "TRIM6 = 1 is the positive sign");
+    check(Slicer::signed_index(64) == 0 && Slicer::signed_index(0) == 0, "both zeros are index 0");
+    check(Slicer::code_of(7) == 71 && Slicer::code_of(-7) == 7 && Slicer::code_of(0) == 0 && Slicer::code_of(63) == 127,
+          "code_of inverts signed_index");
     bool up = true;
-    for (int s = -15; s < 15; ++s) up = up && sl.trip(s + 1, 0) > sl.trip(s, 0);
+    for (int s = -63; s < 63; ++s) up = up && sl.trip(s + 1, 0) > sl.trip(s, 0);
     check(up, "a larger signed index moves the trip point up");
-    near(sl.trip(15, 0) - sl.trip(-15, 0), 30 * 3.147e-3, 1e-9, "trim range from the table");
+    // the hand-written table, resampled onto the 7-bit trim (tests/cases/resample_trim.py): the same reach
+    near(sl.trip(63, 0) - sl.trip(-63, 0), 30 * 3.147e-3, 1e-9, "trim range from the table");
+    near(sl.trip(1, 0) - sl.trip(0, 0), 3.147e-3 * 15 / 63, 1e-9, "one step of the table");
     near(sl.trip(0, 0.01) - sl.trip(0, 0), 0.01, 1e-12, "a bit's offset adds to the trip point");
     std::mt19937_64 rng(1);
     check(sl.decide(2e-3, rng) == 1 && sl.decide(-2e-3, rng) == 0, "decision is the sign of the margin");
@@ -345,7 +348,8 @@ void test_slicer() {
     const double sg = sl.aperture_sigma_s();
     near(2 * 1.2815516 * sg, p.slc_aperture_width_s, 1e-14, "aperture sigma from its 10-90 % width");
     near(std::abs(sl.aperture_transfer(1 / (2 * M_PI * sg))), std::exp(-0.5), 1e-12, "aperture transfer is Gaussian");
-    expect_error([] { Slicer::signed_index(32); }, "0..31", "trim code 32 fails");
+    expect_error([] { Slicer::signed_index(128); }, "0..127", "trim code 128 fails");
+    expect_error([] { Slicer::code_of(64); }, "-63..63", "signed index 64 fails");
 }
 
 void test_delaycell_clockpath() {
@@ -469,16 +473,16 @@ void test_bus() {
         c.jitter_rms_s = 0;
         Bus bus(p, c, ch, 3);
         bus.set_idle(true);
-        bus.set_codes(4, Slicer::code_of(-15), Slicer::code_of(+15), 10);
+        bus.set_codes(4, Slicer::code_of(-63), Slicer::code_of(+63), 10);
         for (int i = 0; i < 10; ++i) bus.step_byte();
-        check(bus.slicer_q(4) == 1, "idle line: trim -15 trips low (even gives 1), +15 high (odd gives 0)");
-        bus.set_codes(4, Slicer::code_of(+15), Slicer::code_of(-15), 10);
+        check(bus.slicer_q(4) == 1, "idle line: trim -63 trips low (even gives 1), +63 high (odd gives 0)");
+        bus.set_codes(4, Slicer::code_of(+63), Slicer::code_of(-63), 10);
         for (int i = 0; i < 10; ++i) bus.step_byte();
         check(bus.slicer_q(4) == 2, "and swapped");
         // the offset loop of docs/interfaces.md, run noise-free on the model: first s with ones <= N/2
         for (int sl = 0; sl < 2; ++sl) {
-            int chosen = 15;
-            for (int s = -15; s <= 15; ++s) {
+            int chosen = 63;
+            for (int s = -63; s <= 63; ++s) {
                 const int code = Slicer::code_of(s);
                 bus.set_codes(4, sl == 0 ? code : 0, sl == 1 ? code : 0, 10);
                 int ones = 0;
@@ -489,20 +493,25 @@ void test_bus() {
                 }
                 if (i_le_half(ones, 16)) { chosen = s; break; }
             }
+            // within one index of best_trim, and the indices the slicer's sensitivity band covers (its
+            // decisions there are coin tosses: 1 mV against the table's 0.749 mV step, two more)
             const int best = Slicer::signed_index(bus.best_trim(4, sl));
-            check(std::abs(chosen - best) <= 1, "the loop's code is within one of best_trim (" + std::to_string(chosen) +
-                                                    " vs " + std::to_string(best) + ")");
+            const int band = static_cast<int>(std::ceil(p.slc_sens_v / (3.147e-3 * 15 / 63)));
+            check(std::abs(chosen - best) <= 1 + band, "the loop's code is within " + std::to_string(1 + band) +
+                                                           " of best_trim (" + std::to_string(chosen) + " vs " +
+                                                           std::to_string(best) + ")");
         }
         // the offset search's view: trip point less the idle front-end output (fe_offset_v = -8 mV, no
-        // slicer offset in this case, trim table 3.147 mV a step): +8 mV at index 0, +11.147 at +1, +4.853
-        // at -1 (a swapped sign or a doubled step moves these); with no noise the resolution is slc_sens_v
+        // slicer offset in this case, trim table 3.147 x 15/63 = 0.74929 mV a step): +8 mV at index 0,
+        // +8.74929 at +1, +7.25071 at -1 (a swapped sign or a doubled step moves these); with no noise the
+        // resolution is slc_sens_v
         near(bus.trim_residual_v(4, 0, Slicer::code_of(0)), 0.008, 1e-9, "residual at index 0");
-        near(bus.trim_residual_v(4, 1, Slicer::code_of(+1)), 0.011147, 1e-9, "residual at index +1");
-        near(bus.trim_residual_v(4, 0, Slicer::code_of(-1)), 0.004853, 1e-9, "residual at index -1");
+        near(bus.trim_residual_v(4, 1, Slicer::code_of(+1)), 0.008 + 3.147e-3 * 15 / 63, 1e-9, "residual at index +1");
+        near(bus.trim_residual_v(4, 0, Slicer::code_of(-1)), 0.008 - 3.147e-3 * 15 / 63, 1e-9, "residual at index -1");
         near(bus.trim_resolution_v(64, 4.0), 1e-3, 1e-9, "no noise: the resolution is the sensitivity");
         expect_error([&] { bus.trim_residual_v(16, 0, 0); }, "bit 16", "residual of bit 16 refused");
         expect_error([&] { bus.trim_residual_v(3, 2, 0); }, "slicer 2", "residual of slicer 2 refused");
-        expect_error([&] { bus.trim_residual_v(3, 0, 32); }, "trim code 32", "residual of code 32 refused");
+        expect_error([&] { bus.trim_residual_v(3, 0, 128); }, "trim code 128", "residual of code 128 refused");
         expect_error([&] { bus.trim_resolution_v(0, 4.0); }, "N = 0", "resolution of no decision refused");
         expect_error([&] { bus.trim_resolution_v(64, 0.0); }, "z must be positive", "resolution at z 0 refused");
     }

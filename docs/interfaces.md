@@ -7,7 +7,7 @@ A change here is a change of all four.
 
 | code | width | meaning |
 |---|---|---|
-| trim (per slicer: `trim_e`, `trim_o`; pins TRIM4..TRIM0) | 5 | sign-magnitude: TRIM4 is the sign, TRIM3..0 the magnitude (weights 8 4 2 1). **TRIM4 = 1 moves the slicer's trip point positive** (more INP needed for Q = 1). The *signed trim index* is `s = TRIM4 ? +mag : -mag`, -15..+15; the trip point rises monotonically with `s`; `s = 0` is magnitude 0 with either sign. |
+| trim (per slicer: `trim_e`, `trim_o`; pins TRIM6..TRIM0) | 7 | sign-magnitude: TRIM6 is the sign, TRIM5..0 the magnitude (weights 32 16 8 4 2 1). **TRIM6 = 1 moves the slicer's trip point positive** (more INP needed for Q = 1). The *signed trim index* is `s = TRIM6 ? +mag : -mag`, -63..+63; the trip point rises monotonically with `s`; `s = 0` is magnitude 0 with either sign. The width follows the slicer's row in ../shared/spec/blocks.md ("as many bits as trim_range and trim_step need": sign and 6 magnitude bits, cells/sa_slicer.md says why); its grs_rx and jiroa_ctrl rows write TRIME/TRIMO[4:0] and trim_e/trim_o[4:0] for the 5-bit trim of before, and here they are [6:0]. |
 | delay (per bit: `dly`; pins DLY4..DLY0) | 5 | unsigned, DLY4 the MSB, 0 = least delay; each step delays both sampling edges (CKD and CKDB) of the bit by about 16..25 ps; the range of 31 steps is at least one UI at every corner, so a centring code exists modulo one UI. |
 
 Bit order on the line: ser8to2 sends D0 first; des2to8 gives the first received bit on Q0. Within a
@@ -56,7 +56,7 @@ reader (it says which and fails). The tests keep hand-written files of this form
 | `fe_delay_s` | s | pure delay beyond the pole: the step's fit, moved so that the model's pad-to-output delay on a data lane's own swing is the transistors' on the mean of the rising and falling edges (benches/characterise.md, "Front end") | fit of the step and data_fe.cir |
 | `fe_offset_v` | V | OUTP-OUTN with the line idle (no mismatch) | idle bench |
 | `slc_offset_v` | V | trip point of a slicer at trim index 0, at its input, no mismatch | slicer bench |
-| `slc_trim_v` | V | 31 values: trip-point shift at trim index -15..+15 (so value 16 is 0) | slicer bench |
+| `slc_trim_v` | V | 127 values: trip-point shift at trim index -63..+63 (so value 64 is 0) | slicer bench |
 | `slc_aperture_s` | s | effective sampling instant after CLK's rising VDD/2 crossing | slicer aperture bench |
 | `slc_aperture_width_s` | s | 10-90 % width of that window | same |
 | `slc_sens_v` | V | smallest input that the slicer resolves in time at that corner | same |
@@ -94,7 +94,7 @@ All 16 bits move together, one byte period (8 UI, 4 ns, one clk_byte cycle) per 
 int  jm_open(string params_file, string case_file, int seed);  // 0 on success; else jm_error() says why
 string jm_error();
 void jm_close();
-void jm_set_codes(int bit, int trim_e, int trim_o, int dly);    // 5-bit codes as on the pins
+void jm_set_codes(int bit, int trim_e, int trim_o, int dly);    // codes as on the pins (trims 7-bit, dly 5-bit)
 void jm_set_idle(int idle);                                      // 1: every transmitter idle (line at its idle level)
 void jm_put_tx(int bit, int tx_byte);                            // the byte to send next, D0 first
 void jm_step_byte();                                             // one byte period on all bits and the clock
@@ -112,14 +112,14 @@ forwarded clock, a skew beyond the delay range, noise and jitter); its keys are 
 ## The logic's loops (rtl/), as the offset bench repeats them
 
 - **Offset calibration**, per bit and per slicer, with every transmitter idle: the loop finds the
-  first signed trim index `s` (-15..+15) whose count of the slicer's ones over N decisions is at most
-  N/2 (the trip point has just passed the idle level), by successive approximation in five trials: the
+  first signed trim index `s` (-63..+63) whose count of the slicer's ones over N decisions is at most
+  N/2 (the trip point has just passed the idle level), by successive approximation in seven trials: the
   first at `s` = 0 (the sign), each next one halving the magnitude's interval; at each trial the code
-  settles, then the ones are counted. If no code reaches it, the loop keeps +15. The slicer's range
-  flag is raised when the code kept is an end of the range, -15 or +15, the same rule at both ends:
-  a first passing index of exactly -15 or +15, or none in -15..+15 (at most N/2 already at -15, or
-  above N/2 still at +15). The
-  result is the code that a linear search from -15 upwards would stop at (rtl/jiroa_offset_cal.sv).
+  settles, then the ones are counted. If no code reaches it, the loop keeps +63. The slicer's range
+  flag is raised when the code kept is an end of the range, -63 or +63, the same rule at both ends:
+  a first passing index of exactly -63 or +63, or none in -63..+63 (at most N/2 already at -63, or
+  above N/2 still at +63). The
+  result is the code that a linear search from -63 upwards would stop at (rtl/jiroa_offset_cal.sv).
 - **Deskew**, all bits at once, on a training pattern: every delay code 0..31 in turn, a fixed number
   of words each, pass for a bit when its checker sees no bit error; a code whose data never moves
   (a dead code) ends the usable range and is no wall. Each bit's code is the middle of its passing

@@ -191,7 +191,7 @@ Behaviour the logic should know:
 - `jm_get_slicer_q(bit)`: bit 0 the even slicer's latest decision, bit 1 the odd one's.
 - `jm_best_trim(bit, slicer)`: the trim pin code whose trip point lies nearest the idle front-end
   output (noise-free); the offset loop of docs/interfaces.md picks the first code at or above it, so
-  the two can differ by one code. Beyond the trim range it gives the end of the range (+-15).
+  the two can differ by one code. Beyond the trim range it gives the end of the range (+-63).
 - `jm_trim_residual_v(bit, slicer, code)`: the slicer's trip point at that trim pin code (its offset and
   the trim table `slc_trim_v`) less the idle front-end output, V at the slicer input: positive where the
   idle level reads 0. NaN (and the reason in `jm_error()`) for a bit, slicer or code out of range.

@@ -15,7 +15,7 @@ Names and ports follow `../shared/spec/blocks.md` (with the 5-bit delay code), c
 | `jiroa_ctrl` | jiroa_ctrl.sv | top: reset synchronisers, slicer read-back synchroniser, the blocks below, the transmit pattern multiplexer |
 | `jiroa_seq` | jiroa_seq.sv | bring-up sequencer with a time-out on every wait |
 | `jiroa_prbs` | jiroa_prbs.sv | one PRBS7/PRBS31 generator (16 phases, one a bit), 16 self-synchronising checkers, saturating error counters, lock detectors |
-| `jiroa_offset_cal` | jiroa_offset_cal.sv | offset loop: successive-approximation trim search (5 trials a slicer) of the 16 even slicers together, then the 16 odd ones |
+| `jiroa_offset_cal` | jiroa_offset_cal.sv | offset loop: successive-approximation trim search (7 trials a slicer) of the 16 even slicers together, then the 16 odd ones |
 | `jiroa_deskew` | jiroa_deskew.sv | delay loop: one sweep of the 32 codes on all 16 bits at once, each bit's passing codes and the dead codes kept; the codes per UI measured from a pair of edges, else bounded; each bit placed in the middle of its timing window, modulo one UI |
 | `jiroa_regs` | jiroa_regs.sv | APB3 register block; holds every bit's trim and delay codes |
 | `jiroa_gearbox` | jiroa_gearbox.sv | 16 bits at 125 MHz to and from 8 bits at 250 MHz, per-bit word alignment (slip) on the training marker |
@@ -34,7 +34,7 @@ Bit k of a flattened vector sits at `[W*k+W-1 : W*k]`.
 | `tx_byte` | out | 16×8 | clk_byte | to each serialiser, D0 first; registered |
 | `rx_byte` | in | 16×8 | clk_byte | from each deserialiser, Q0 the first bit received |
 | `slicer_q` | in | 16×2 | async | `{odd, even}` latest decision of each bit's slicers; two flops on clk_word |
-| `trim_e`, `trim_o` | out | 16×5 | clk_word | slicer trim codes (TRIM4 sign: 1 = trip point up; TRIM3..0 magnitude); registered |
+| `trim_e`, `trim_o` | out | 16×7 | clk_word | slicer trim codes of TRIM_W = 7 bits (TRIM6 sign: 1 = trip point up; TRIM5..0 magnitude); registered. blocks.md writes [4:0] (the 5-bit trim of before); the width follows the slicer's DAC (docs/interfaces.md) |
 | `dly` | out | 16×5 | clk_word | delay codes, 0 = least delay; registered |
 | `tx_idle` | out | 1 | clk_word | every transmitter idle (offset calibration running) |
 | `status[7:0]` | out | 8 | clk_word | `{busy, failed, trained, irq, state[3:0]}` |
@@ -142,7 +142,8 @@ read multiplexer's selects and the codes' write enables come from those flops
 | 0x30..0x36 | SLIP0..3 | rw | 0 | lane 4n+i's slip at [4i+3:4i] of SLIPn (bits, 0..15); training overwrites it |
 | 0x38 | FAIL_CODE | ro | 0 | [3:0] why the sequencer is in FAIL (the failure codes below; 0 when it is not), [7:4] the state it failed in; cleared by a start or an abort |
 | 0x3A | PART | ro | 0 | bit k: bit k takes part (the rx_valid rule above) |
-| 0x40 + 2k | CODEk | rw | 0x4000 | [4:0] trim_e, [9:5] trim_o, [14:10] dly of bit k (reset: trims 0, delay 16). A write overrides the code on the pins; the loops overwrite it while they run (a loop's load wins over a write in the same clock) unless skip_offset / skip_deskew |
+| 0x40 + 2k | CODEk | rw | 0 | [6:0] trim_e, [13:7] trim_o of bit k (reset: trims 0). A write overrides the codes on the pins; the offset loop overwrites them while it runs (its load wins over a write in the same clock) unless skip_offset |
+| 0x80 + 2k | DLYk | rw | 16 | [4:0] dly of bit k (reset: delay 16). A write overrides the code on the pins; the deskew loop overwrites it while it runs (its load wins over a write in the same clock) unless skip_deskew. (With the 5-bit trim, dly sat at [14:10] of CODEk; two 7-bit trims and the delay code no longer fit one 16-bit word) |
 | 0x60 + 2k | ERRk | ro | 0 | bit k's error counter: errored words (word clocks in which its checker saw an error), saturating at 0xFFFF; counts while locked, in the PRBS checks and in MISSION with mis_prbs; cleared by a start |
 
 The addresses, the CTRL bit positions and the reset values are in rtl/jiroa_pkg.sv (`A_*`, `C_*`,
@@ -220,23 +221,23 @@ deskew, searches again strictly.
 ## The loops
 
 **Offset calibration** (`jiroa_offset_cal`, docs/interfaces.md), with every transmitter idle: a
-successive-approximation search, TRIM_W = 5 trials a slicer (rtl/jiroa_pkg.sv; the search is written
-for the trim width). It finds each slicer's first signed index s in -15..+15 whose count of ones
-over CAL_N decisions is at most N/2, the code that a linear search from -15 upwards stops at: with u
-the number of indices whose count is above N/2, s = u - 15, and u is found bit by bit, most
+successive-approximation search, TRIM_W = 7 trials a slicer (rtl/jiroa_pkg.sv; the search is written
+for the trim width). It finds each slicer's first signed index s in -63..+63 whose count of ones
+over CAL_N decisions is at most N/2, the code that a linear search from -63 upwards stops at: with u
+the number of indices whose count is above N/2, s = u - 63, and u is found bit by bit, most
 significant first. The first trial is s = 0 on every slicer (it settles the sign: a slicer that
-reads mostly ones there has its trip point below the idle level and needs TRIM4 = 1); each next
-trial halves the magnitude's interval (8, 4, 2, 1 from there). Code of s: `TRIM4 = (s > 0),
-TRIM3..0 = |s|`. At each trial the codes settle (CAL_SETTLE + 1 word clocks), then each slicer's
+reads mostly ones there has its trip point below the idle level and needs TRIM6 = 1); each next
+trial halves the magnitude's interval (32, 16, 8, 4, 2, 1 from there). Code of s: `TRIM6 = (s > 0),
+TRIM5..0 = |s|`. At each trial the codes settle (CAL_SETTLE + 1 word clocks), then each slicer's
 synchronised decision is read once a word clock for CAL_N word clocks (a down counter loaded with
 floor(N/2) + 1 that stops at zero: not at zero after N decisions means at most N/2 ones). After the
-fifth trial each slicer's result loads (u = 31, above N/2 still at +15, keeps +15), and the range
+seventh trial each slicer's result loads (u = 127, above N/2 still at +63, keeps +63), and the range
 flag is raised when the kept index is an end of the trim, the same rule at both ends: u = 0 (at most
-N/2 already at -15; no index below it can tell how far beyond it the slicer lies), u = 30 (the first
-passing index is +15) or u = 31 (none passes). A slicer whose first passing index is exactly -15 or
-exactly +15 is flagged, as is one beyond either end (docs/notes/logic-range-flag-ends.md). The 16 even slicers
-search together, then the 16 odd ones; each slicer has its own code on `code[5k+4:5k]`. Time:
-2 × (5 × (CAL_SETTLE + 2 + CAL_N) + 1) + 1 = 743 word clocks with the defaults, whatever the
+N/2 already at -63; no index below it can tell how far beyond it the slicer lies), u = 126 (the first
+passing index is +63) or u = 127 (none passes). A slicer whose first passing index is exactly -63 or
+exactly +63 is flagged, as is one beyond either end (docs/notes/logic-range-flag-ends.md). The 16 even slicers
+search together, then the 16 odd ones; each slicer has its own code on `code[7k+6:7k]`. Time:
+2 × (7 × (CAL_SETTLE + 2 + CAL_N) + 1) + 1 = 1039 word clocks with the defaults (743 with the 5-bit trim), whatever the
 offsets (the linear search took up to 4,590; TO_OFFSET's default, 8192, covers it).
 
 **Deskew** (`jiroa_deskew`), on PRBS7 from every transmitter (each bit its own phase of the

@@ -109,9 +109,9 @@ nearest code (`jm_best_trim`), from which it differs by one code about half the 
 judged on a count of N decisions under the model's noise, so a trial within the count's resolution
 d of the crossing may go either way: d = `jm_trim_resolution_v(N, 4)`, the residual at which the
 count lies 4 of its sigma (sqrt(N)/2) from N/2 (3.50 mV on model_params_tt.txt: 5.09 mV rms of noise
-at the slicer, 1 mV of sensitivity, N = 64; about 1.1 indices of its 3.147 mV table). The check:
+at the slicer, 1 mV of sensitivity, N = 64; about 4.7 indices of its 0.749 mV table, resampled for the 7-bit trim). The check:
 r(s) >= -d and r(s-1) <= +d; at the ends the search keeps its end code for a slicer at or beyond
-it, the same rule both ways: at s = -15 only r(-15) >= -d, at s = +15 only r(14) <= +d (the restart
+it, the same rule both ways: at s = -63 only r(-63) >= -d, at s = +63 only r(62) <= +d (the restart
 case checks bit 5's even slicer, 90 mV beyond the trim, there). Its line prints both residuals, d
 and the model's best code. The former check (within one index of `jm_best_trim`) spent its one index on the
 known difference between the nearest code and the search's code (docs/notes/logic-trim-check-resolution.md).
@@ -183,7 +183,7 @@ Each prints `check NAME: PASS|FAIL`, then `unit_checks = N` and `unit_failures =
 |---|---|---|
 | unit_prbs | jiroa_prbs | PRBS7 keeps x[n] = x[n-7] ^ x[n-6] on bits 0 and 1, repeats every 127 bits from the first word with 64 ones a period, bits 0 and 1 differ; PRBS31 keeps x[n] = x[n-31] ^ x[n-28] and breaks the PRBS7 recurrence, about half ones; the checker, fed bit 0's stream 5 bits late, locks, counts 0 in 200 clean words, counts one flipped line bit as 1 or 2 (PRBS7) or 2 or 3 (PRBS31) errored words, clears, saturates at 0xFFFF and stays; an all-zero line (frozen decisions, which keep both recurrences) errs in every word and never locks, for PRBS7 and PRBS31 |
 | unit_deskew | jiroa_deskew | tables of passing and dead codes (three bits swept at once), the codes chosen, the flags and the codes per UI measured, each worked by hand in the bench's comments: a pair of early edges (U = 25: a whole run 2..20 gives 11, a closure's eye before it 2, another 10) and of late edges (U = 25: 18, a closure's eye one UI over 25, 15); no pair, the bounds (U_lo 23, U_hi 31, U 27, ui_codes 0: 9, 25, 2); bounds that meet (U 31: a lone late edge 15, every code passing 16, a lone early edge 16); dead codes at both ends (range 2..27: a late edge 7, an early edge 17, a closure 20); dead codes inside the range on one bit only (dead for all: 9 and 15 beside them, every live code passing 16); no code passing and every code dead (flag, 16), every code passing (16); one passing code (3, 31, 0: never the failing code beside it); the sweep's length in clocks every time (32 codes, then a scan of 33 clocks and 3 a bit to measure, two for U, a scan and 9 a bit to place) |
-| unit_offset | jiroa_offset_cal | model slicers with known trip indices read from the pins as docs/interfaces.md defines them: the successive-approximation search ends at the trip (-4, 7, 0, 13, -13, 2) with no flag; beyond either end (trips -16, -20, 16, 30) it keeps -15 or +15 with the flag; at exactly -15 and exactly +15 it keeps that index with the flag, at -14 and +14 without (the same rule at both ends: the flag marks a kept end code); exactly N/2 ones (10 of 20) ends at that index, 15 of 20 does not; at most 5 codes tried a slicer, and the search's length in clocks |
+| unit_offset | jiroa_offset_cal | model slicers with known trip indices read from the pins as docs/interfaces.md defines them: the successive-approximation search of the 7-bit trim ends at the trip (-4, 27, 0, 53, -53, 2) with no flag; beyond either end (trips -64, -80, 64, 120) it keeps -63 or +63 with the flag; at exactly -63 and exactly +63 it keeps that index with the flag, at -62 and +62 without (the same rule at both ends: the flag marks a kept end code); exactly N/2 ones (10 of 20) ends at that index, 15 of 20 does not; at most 7 codes tried a slicer, and the search's length in clocks |
 | unit_gearbox | jiroa_gearbox | loopback with 5, 12 and 0 bits of delay: low byte then high byte of each word; every bit aligned on the marker and rx_word the words sent, in order; a line stuck at ones and a frozen 0x55 byte never align while another bit does; a written slip moves rx_word by one bit; the loose search (ALIVE) aligns lines whose bit after each edge is random (a sampling point at the eye's edge), within one bit of the clean slip, and never a stuck line |
 
 ## reset_tb
