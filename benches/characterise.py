@@ -679,9 +679,12 @@ def bracket(trials, tolerance, ones_above=True, poor=None, search=None):
     return Bracket((lo + hi) / 2, lo, hi)
 
 
-def trim_trips(trials, tol_zero, tol_code, poor=None):
-    """Trip points of the 31 signed trim indices from `trial trim` lines: {s: trip in V}. Every index
-    -15..+15 must be there, each bracketed (0 below, 1 above) within its tolerance (a bracket that is no
+SLC_TRIM_M = 63             # the trim's largest magnitude: signed indices -63..+63 (7-bit trim, docs/interfaces.md)
+
+
+def trim_trips(trials, tol_zero, tol_code, poor=None, m=SLC_TRIM_M):
+    """Trip points of the 2m+1 signed trim indices from `trial trim` lines: {s: trip in V}. Every index
+    -m..+m must be there, each bracketed (0 below, 1 above) within its tolerance (a bracket that is no
     bracket or is too wide: bracket's PoorFit checks of slc_trim, recorded in POOR where given)."""
     by_code = {}
     for key, value, outcome, _ in trials:
@@ -689,9 +692,9 @@ def trim_trips(trials, tol_zero, tol_code, poor=None):
             raise FitError(f"trim index {key} is not an integer")
         by_code.setdefault(int(round(key)), []).append((value, outcome))
     codes = sorted(by_code)
-    if codes != list(range(-15, 16)):
-        missing = sorted(set(range(-15, 16)) - set(codes))
-        raise FitError(f"trim trials: indices {missing} missing, {sorted(set(codes) - set(range(-15, 16)))} unknown")
+    if codes != list(range(-m, m + 1)):
+        missing = sorted(set(range(-m, m + 1)) - set(codes))
+        raise FitError(f"trim trials: indices {missing} missing, {sorted(set(codes) - set(range(-m, m + 1)))} unknown")
     return {s: bracket(by_code[s], tol_zero if s == 0 else tol_code, poor=poor, search="slc_trim").middle
             for s in codes}
 
@@ -1086,23 +1089,95 @@ def front_end(env, poor=None):
     return params, checks
 
 
-SLC_TOL_ZERO = 0.5e-6       # slc_trim.cir's bracket at index 0 (V)
-SLC_TOL_CODE = 0.1e-3       # and at every other index
+SLC_TOL_ZERO = 0.5e-6       # slc_trim.cir's bracket at index 0 (V), at the front end's common mode
+SLC_TOL_ZERO_CM = 50e-6     # and at the other two common modes
+SLC_TOL_CODE = 0.15e-3      # and at every other index
 SLC_TOL_TIME = 1e-12        # slc_aperture.cir's bracket of a flip time (s)
 SLC_SENS_FLOOR = 1e-6       # and the floor of its sensitivity search (V)
-SLC_TRIM_RUN_S = 0.75e-9    # slc_trim.cir's trial run (CKD falls at 0.67 / 0.69 / 0.66 ns at tt / ss / ff)
+SLC_TRIM_RUN_S = 0.8e-9     # slc_trim.cir's trial run (each decision is read at its clock's first fall, about 0.67 ns)
+SLC_TRIM_CM_V = 0.15        # slc_trim.cir's common modes: the front end's, and this much below and above it
+SLC_TRIM_SLICERS = ("e", "o")   # the even slicer (CKD) and the odd one (CKDB)
+# the (slicer, common mode) pairs that slc_trim.cir searches: common mode 0, 1, 2 = SLC_TRIM_CM_V below the
+# front end's, the front end's, SLC_TRIM_CM_V above it (the deck's banner says why these four)
+SLC_TRIM_RUNS = (("e", 0), ("e", 1), ("o", 1), ("o", 2))
+
+
+def fe_dc_gain(text):
+    """The front end's DC gain from the pad to its outputs from slc_trim.cir's line
+    `fe_dc_points = PAD1 OUT1 PAD2 OUT2` (two operating points: the pad's and the outputs' differential
+    levels, V): (OUT1 - OUT2) / (PAD1 - PAD2). No line, two lines, a garbled one, pad levels less than
+    0.1 mV apart or a gain that is not positive and finite fail."""
+    lines = [line for line in text.splitlines() if line.startswith("fe_dc_points")]
+    if len(lines) != 1:
+        raise FitError(f"slc_trim: {len(lines)} fe_dc_points lines, not one")
+    parts = lines[0].split("=", 1)[1].split() if "=" in lines[0] else []
+    try:
+        pad1, out1, pad2, out2 = (float(v) for v in parts)
+    except ValueError:
+        raise FitError(f"slc_trim: garbled line {lines[0]!r}") from None
+    if not all(map(math.isfinite, (pad1, out1, pad2, out2))) or abs(pad1 - pad2) < 1e-4:
+        raise FitError(f"slc_trim: the pad moved {abs(pad1 - pad2):.3g} V between the gain's points ({lines[0]!r})")
+    gain = (out1 - out2) / (pad1 - pad2)
+    if not (math.isfinite(gain) and gain > 0):
+        raise FitError(f"slc_trim: the front end's DC gain {gain:.4g} is not positive")
+    return gain
+
+
+class TrimFigures(NamedTuple):
+    range_v: float          # the reach at the pad: the smallest of every slicer's and common mode's reach
+    range_at: tuple         #   below (trip(0) - trip(-m)) and above (trip(+m) - trip(0)), V; and where
+    step_v: float           # the largest step between neighbouring indices at the pad, every slicer,
+    step_at: tuple          #   common mode and index, V; and where (slicer, common mode, lower index)
+    nonmonotonic: int       # steps that are not positive (the trip point must rise with the index)
+
+
+def trim_figures(trips, gain, m=SLC_TRIM_M):
+    """The rows trim_range and trim_step from the trip points of each slicer at each common mode,
+    trips {(slicer, cm): {s: trip V}} with every index -m..+m, referred to the pad through the front
+    end's gain. Fails on a missing index, on no trips, on a gain that is not positive and finite, and on a
+    trim whose end codes do not lie on either side of index 0 (a swapped sign)."""
+    if not trips:
+        raise FitError("trim figures: no trip points")
+    if not (isinstance(gain, (int, float)) and math.isfinite(gain) and gain > 0):
+        raise FitError(f"trim figures: gain {gain!r} is not positive")
+    reach, step, bad = None, None, 0
+    for key in sorted(trips):
+        t = trips[key]
+        if sorted(t) != list(range(-m, m + 1)) or not all(math.isfinite(t[s]) for s in t):
+            raise FitError(f"trim figures: {key} does not hold every index -{m}..+{m}")
+        below, above = t[0] - t[-m], t[m] - t[0]
+        if not (below > 0 and above > 0):
+            raise FitError(f"trim figures: {key}: the end codes do not lie either side of index 0 "
+                           f"(below {below:.4g} V, above {above:.4g} V): the trim's sign is swapped")
+        for r, where in ((below, "below"), (above, "above")):
+            if reach is None or r < reach[0]:
+                reach = (r, key + (where,))
+        for s in range(-m, m):
+            d = t[s + 1] - t[s]
+            bad += d <= 0
+            if step is None or abs(d) > step[0]:
+                step = (abs(d), key + (s,))
+    return TrimFigures(reach[0] / gain, reach[1], step[0] / gain, step[1], bad)
 
 
 def slicer(env, vcm, poor=None):
     """slc_trim.cir, then slc_aperture.cir at its trip point. Returns (params, checks); a search's bracket
     too wide is recorded in POOR where given (PoorFit), one that is no bracket is raised."""
     _, text = spice.run_fragment(env, "slc_trim", folder="char_slc_trim", params={"vcm": vcm})
-    trials = parse_trials(text, "trim")
-    # every trial must have read its decision before its run ended (SLC_TRIM_RUN_S)
-    if max(tr[3] for tr in trials) > SLC_TRIM_RUN_S - 20e-12:
-        raise FitError("slc_trim: CKD fell too near the end of the trial's run")
-    trips = trim_trips(trials, SLC_TOL_ZERO, SLC_TOL_CODE, poor=poor)
-    trim = [trips[s] - trips[0] for s in range(-15, 16)]
+    gain = fe_dc_gain(text)
+    every = {}
+    n_trials = 0
+    for x, c in SLC_TRIM_RUNS:
+        trials = parse_trials(text, f"trim{x}{c}")
+        n_trials += len(trials)
+        # every trial must have read its decision before its run ended (SLC_TRIM_RUN_S)
+        if max(tr[3] for tr in trials) > SLC_TRIM_RUN_S - 20e-12:
+            raise FitError(f"slc_trim: slicer {x}'s clock fell too near the end of the trial's run")
+        every[(x, c)] = trim_trips(trials, SLC_TOL_ZERO if c == 1 else SLC_TOL_ZERO_CM, SLC_TOL_CODE, poor=poor)
+    figs = trim_figures(every, gain)
+    trips = every[("e", 1)]        # the model's: the even slicer at the front end's common mode
+    m = SLC_TRIM_M
+    trim = [trips[s] - trips[0] for s in range(-m, m + 1)]
     steps = np.diff(trim)
 
     _, text = spice.run_fragment(env, "slc_aperture", folder="char_slc_aperture",
@@ -1117,9 +1192,17 @@ def slicer(env, vcm, poor=None):
     params = {"slc_offset_v": trips[0], "slc_trim_v": trim, "slc_aperture_s": ap.instant_s,
               "slc_aperture_width_s": ap.width_s, "slc_sens_v": sens.sens_v}
     checks = {"slc_trim_step_min_v": float(steps.min()), "slc_trim_step_max_v": float(steps.max()),
-              "slc_trim_nonmonotonic": int(np.sum(steps <= 0)),
-              "slc_trim_mirror_err_v": float(max(abs(trips[s] + trips[-s] - 2 * trips[0]) for s in range(1, 16))),
-              "slc_trials": len(trials) + len(ap_trials) + len(sens_trials), "slc_sens_at_floor": int(sens.at_floor),
+              "slc_trim_nonmonotonic": figs.nonmonotonic,
+              "slc_trim_mirror_err_v": float(max(abs(trips[s] + trips[-s] - 2 * trips[0]) for s in range(1, m + 1))),
+              "slc_fe_dc_gain": gain, "slc_trim_range_pad_v": figs.range_v, "slc_trim_step_pad_v": figs.step_v,
+              # where the worst lies: the slicer (0 even, 1 odd), the common mode (-1, 0, +1 x SLC_TRIM_CM_V
+              # from the front end's), the side (-1 below index 0, +1 above) or the step's lower index
+              "slc_trim_range_at_slicer": SLC_TRIM_SLICERS.index(figs.range_at[0]),
+              "slc_trim_range_at_cm": figs.range_at[1] - 1,
+              "slc_trim_range_at_side": -1 if figs.range_at[2] == "below" else 1,
+              "slc_trim_step_at_slicer": SLC_TRIM_SLICERS.index(figs.step_at[0]),
+              "slc_trim_step_at_cm": figs.step_at[1] - 1, "slc_trim_step_at_index": figs.step_at[2],
+              "slc_trials": n_trials + len(ap_trials) + len(sens_trials), "slc_sens_at_floor": int(sens.at_floor),
               "slc_aperture_t10_s": ap.t10_s, "slc_aperture_t90_s": ap.t90_s}
     return params, checks
 

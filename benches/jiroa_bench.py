@@ -385,6 +385,10 @@ def model_fit(env, clock_beside=None):
             figure(f"fit_{key}", value)
     for name, value in fit.checks.items():
         figure(f"char_{name}", value)
+    # the rows trim_range and trim_step: both slicers, every index, three common modes, referred to the
+    # pad through the front end's DC gain measured in the same deck (benches/blocks/slc_trim.cir)
+    figure("trim_range_mv", fit.checks["slc_trim_range_pad_v"] * 1e3)
+    figure("trim_step_mv", fit.checks["slc_trim_step_pad_v"] * 1e3)
     # the clock front end's delay against a data front end's (pad to output; netlists/grs_rx_clk.spice)
     figure("clk_data_fe_delay_diff_ps", fit.checks["clk_data_fe_delay_diff_s"] * 1e12)
     # the fit's own checks that failed, the fit made all the same (characterise.POOR_NAMES)

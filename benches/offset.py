@@ -76,9 +76,11 @@ SETTLE_PAD_S = 0.75e-9      # after a change of the injected current, before the
                             # samples) and counts, and this one's 1.29 ns later; the pad is within 9 % of a step
                             # after 0.77 ns, 3 % after 1 ns (benches/offset.md), and the majority over N_TRIP
                             # outvotes one early miss
-SETTLE_TRIM_S = 2.0e-9      # after a change of the trim codes (the logic's "let the code settle"): inside
-                            # sa_slicer a trim bit's K node settles 0.7 ns (tt) / 0.93 ns (ss) after its pin, and
-                            # a decision made on the unsettled code can repeat once (docs/notes/offset-trim-settling.md)
+SETTLE_TRIM_S = 1.0e-9      # after a change of the trim codes (the logic's "let the code settle"): inside the
+                            # 7-bit sa_slicer the K nodes of bits 4 and 5 settle within 10 % of VDD 0.62 ns after
+                            # their pins at ss (the NOR2s scaled with the bit; the 5-bit slicer's bit 3 took 0.93 ns),
+                            # and with the integrating nodes precharged to VDD a decision carries no memory to
+                            # repeat (docs/notes/offset-trim-settling.md, docs/notes/slicer-trim-bank-precharge.md)
 N_DECISIONS = 4             # decisions counted per code in the trim search (the transient is noiseless)
 N_TRIP = 6                  # decisions counted per bisection trial: whole periods of patterns of 1, 2, 3
 Q_READ_AFTER_EDGE = 0.7e-9  # Q is read this long after the slicer's rising clock edge that made the decision: Q

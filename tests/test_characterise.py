@@ -412,31 +412,125 @@ def test_bracket_too_wide_fails():
 
 def test_trim_trips_from_a_known_trim():
     trials = []
-    truth = {s: 1e-5 + 3.5e-3 * s - 0.02e-3 * s * abs(s) for s in range(-15, 16)}
+    truth = {s: 1e-5 + 1.2e-3 * s - 0.004e-3 * s * abs(s) for s in range(-63, 64)}
     for s, trip in truth.items():
         if s == 0:
             trials += bisect_trials(trip, -16e-3, 16e-3, 0.5e-6, key=0)
         else:
             trials += bisect_trials(trip, trip - 0.7e-3, trip + 0.8e-3, 0.1e-3, key=s)
     trips = C.trim_trips(trials, 0.5e-6, 0.1e-3)
-    for s in range(-15, 16):
+    for s in range(-63, 64):
         assert trips[s] == pytest.approx(truth[s], abs=0.05e-3 if s else 0.25e-6)
 
 
 def test_trim_trips_missing_or_extra_index_fails():
     trials = []
-    for s in range(-15, 16):
-        trials += bisect_trials(3e-3 * s, 3e-3 * s - 1e-3, 3e-3 * s + 1e-3, 0.1e-3, key=s)
+    for s in range(-63, 64):
+        trials += bisect_trials(1e-3 * s, 1e-3 * s - 1e-3, 1e-3 * s + 1e-3, 0.1e-3, key=s)
     with pytest.raises(FitError):
         C.trim_trips([t for t in trials if t[0] != 7], 0.1e-3, 0.1e-3)
     with pytest.raises(FitError):
-        C.trim_trips(trials + [(16, 0.0, 0, 0.0), (16, 1.0, 1, 0.0)], 0.1e-3, 0.1e-3)
+        C.trim_trips(trials + [(64, 0.0, 0, 0.0), (64, 1.0, 1, 0.0)], 0.1e-3, 0.1e-3)
+
+
+# ---- the rows trim_range and trim_step (trim_figures) and the front end's DC gain (fe_dc_gain)
+
+def table(step, bend=0.0, m=63, offset=0.0):
+    """A trim table: trip(s) = offset + step x s - bend x s x |s| (V)."""
+    return {s: offset + step * s - bend * s * abs(s) for s in range(-m, m + 1)}
+
+
+def test_trim_figures_known_answer():
+    # 1.0 mV a step at the slicer less a bend: reach 63 x 1.0 - 63^2 x 0.005 = 43.155 mV either side; the
+    # largest step is the first (1.0 - 0.005 mV); a gain of 5 takes both to the pad (a factor 2 or a gain
+    # taken the wrong way round moves them by 2 or 25)
+    t = table(1.0e-3, 0.005e-3)
+    f = C.trim_figures({("e", 1): t}, 5.0)
+    assert f.range_v == pytest.approx(43.155e-3 / 5, rel=1e-9)
+    assert f.step_v == pytest.approx(0.995e-3 / 5, rel=1e-9)
+    assert f.nonmonotonic == 0
+    # an offset of the whole table moves neither
+    f2 = C.trim_figures({("e", 1): table(1.0e-3, 0.005e-3, offset=3e-3)}, 5.0)
+    assert (f2.range_v, f2.step_v) == pytest.approx((f.range_v, f.step_v), rel=1e-9)
+
+
+def test_trim_figures_worst_of_slicers_and_common_modes_in_both_orders():
+    small, wide = table(0.8e-3), table(1.3e-3)
+    for trips in ({("e", 0): small, ("o", 2): wide}, {("o", 2): small, ("e", 0): wide}):
+        f = C.trim_figures(trips, 4.0)
+        # the reach of the smaller trim, the step of the wider one: each from its own slicer
+        assert f.range_v == pytest.approx(63 * 0.8e-3 / 4.0, rel=1e-9)
+        assert f.step_v == pytest.approx(1.3e-3 / 4.0, rel=1e-9)
+        assert f.range_at[:2] == [k for k, v in trips.items() if v is small][0]
+        assert f.step_at[:2] == [k for k, v in trips.items() if v is wide][0]
+    # the reach is the smaller side's: a table lifted on one side only
+    lop = table(1.0e-3)
+    for s in range(1, 64):
+        lop[s] += 0.01e-3 * s
+    f = C.trim_figures({("e", 1): lop}, 1.0)
+    assert f.range_v == pytest.approx(63e-3, rel=1e-9) and f.range_at[2] == "below"
+    lop2 = {s: -lop[-s] for s in lop}      # the same table mirrored: now the smaller side is above
+    assert C.trim_figures({("e", 1): lop2}, 1.0).range_at[2] == "above"
+
+
+def test_trim_figures_refuses_a_swapped_sign_and_bad_input():
+    t = table(1.0e-3)
+    with pytest.raises(FitError, match="swapped"):
+        C.trim_figures({("e", 1): {s: -v for s, v in t.items()}}, 5.0)
+    with pytest.raises(FitError):
+        C.trim_figures({("e", 1): {s: v for s, v in t.items() if s != 17}}, 5.0)      # an index missing
+    with pytest.raises(FitError):
+        C.trim_figures({("e", 1): t, ("o", 1): dict(t) | {5: float("nan")}}, 5.0)      # a trip not a number
+    for gain in (0.0, -5.0, float("nan"), float("inf"), None):
+        with pytest.raises(FitError):
+            C.trim_figures({("e", 1): t}, gain)
+    with pytest.raises(FitError):
+        C.trim_figures({}, 5.0)
+
+
+def test_trim_figures_counts_a_step_that_falls():
+    t = table(1.0e-3)
+    t[10] = t[11] + 0.2e-3          # index 10 above 11: the step 10 -> 11 falls, 9 -> 10 is 2.2 mV
+    f = C.trim_figures({("e", 1): t}, 1.0)
+    assert f.nonmonotonic == 1 and f.step_v == pytest.approx(2.2e-3, rel=1e-9) and f.step_at[2] == 9
+
+
+def test_fe_dc_gain_known_and_garbled():
+    # two points: the pad at +1.0 and -1.0 mV, the outputs' difference at +5.2 and -5.0 mV: gain 5.1
+    assert C.fe_dc_gain("x\nfe_dc_points = 1.0e-3 5.2e-3 -1.0e-3 -5.0e-3\n") == pytest.approx(5.1, rel=1e-12)
+    for text in ("", "fe_dc_points = 1e-3 5e-3 -1e-3\n", "fe_dc_points = 1e-3 5e-3 -1e-3 abc\n",
+                 "fe_dc_points = 1e-3 5e-3 -1e-3 -5e-3\nfe_dc_points = 1e-3 5e-3 -1e-3 -5e-3\n",
+                 "fe_dc_points = 1e-3 5e-3 1e-3 -5e-3\n",             # the pad did not move
+                 "fe_dc_points = 1e-3 -5e-3 -1e-3 5e-3\n",            # a gain of the wrong sign
+                 "fe_dc_points = 1e-3 nan -1e-3 -5e-3\n"):
+        with pytest.raises(FitError):
+            C.fe_dc_gain(text)
+
+
+def test_trim_log_of_the_7bit_deck_parses():
+    # a run of the committed deck (tt): both slicers, every index, the searches e0, e1, o1, o2
+    text = (CASES / "char_slc_trim7_tt.txt").read_text()
+    gain = C.fe_dc_gain(text)
+    assert 4.5 < gain < 5.5
+    every = {}
+    for x, c in C.SLC_TRIM_RUNS:
+        trips = C.trim_trips(C.parse_trials(text, f"trim{x}{c}"), C.SLC_TOL_ZERO if c == 1 else C.SLC_TOL_ZERO_CM,
+                             C.SLC_TOL_CODE)
+        # TRIM6 = 1 (s > 0) moves the trip point positive, monotonically (docs/interfaces.md)
+        assert all(trips[s + 1] > trips[s] for s in range(-63, 63))
+        every[(x, c)] = trips
+    f = C.trim_figures(every, gain)
+    # the figures of that run (trim_range_mv = 18, trim_step_mv = 0.5765): the reach below the front
+    # end's common mode, the largest step above it
+    assert f.range_v == pytest.approx(18.0e-3, abs=0.01e-3) and f.range_at[1] == 0
+    assert f.step_v == pytest.approx(0.5765e-3, abs=0.001e-3) and f.step_at[1] == 2
+    assert f.nonmonotonic == 0
 
 
 def test_trim_log_of_a_run_parses():
     text = (CASES / "char_slc_trim_tt.txt").read_text()
     trials = C.parse_trials(text, "trim")
-    trips = C.trim_trips(trials, C.SLC_TOL_ZERO, C.SLC_TOL_CODE)
+    trips = C.trim_trips(trials, C.SLC_TOL_ZERO, 0.1e-3, m=15)   # a log of the 5-bit trim's deck
     assert abs(trips[0]) < 0.1e-3
     # TRIM4 = 1 (s > 0) moves the trip point positive, monotonically (docs/interfaces.md)
     assert all(trips[s + 1] > trips[s] for s in range(-15, 15))

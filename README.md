@@ -26,7 +26,7 @@ lane's figures.
                                                                                      ║ ║ victim between two
                                                                                      ║ ║ aggressors, clock line
  RX data:  pad ═► grs_rx_fe* ─OUTP,OUTN─► sa_slicer even (CLK = CKD↑) ─QE─► des2to8 ─► Q[7:0]@250M
-                                      └► sa_slicer odd  (CLK = CKDB↑) ─QO─┘   ▲ TRIME/TRIMO[4:0]
+                                      └► sa_slicer odd  (CLK = CKDB↑) ─QO─┘   ▲ TRIME/TRIMO[6:0]
                                               ▲ CKD, CKDB = dly_cell(CK, CKB, DLY[4:0]): two matched chains
  RX clock: pad ═► grs_rx_fe* (+2 dummy slicers) ─► clk_amp ─► CK ─► clk_buf ─► clk_buf ×4 ─► trunk CK  to 16 bits
                                        └► CKB ─► clk_buf ─► clk_buf ×4 ─► trunk CKB to 16 bits; clkdiv ─► 250/125 MHz
@@ -349,9 +349,9 @@ every configuration in signoff/, as CI does (`.ci/run`). `signoff`'s last line i
 | `ser8to2` | SPICE, netlists/ser8to2.spice | D0..D7 CK CKB RSTN → E O CK250; VDD VSS |
 | `grs_predrv` | leaf, cells/ | D CK CKB IDLE → PRE PREB DPOS DNEG; VDD VSS |
 | `grs_pump` | leaf, cells/ | PRE PREB DPOS DNEG → LINE; VDD VSS |
-| `grs_rx` | SPICE, netlists/grs_rx.spice | LINE GRET CK CKB TRIME4..0 TRIMO4..0 DLY4..0 → Q0..Q7 CK250; VDD VSS |
+| `grs_rx` | SPICE, netlists/grs_rx.spice | LINE GRET CK CKB TRIME6..0 TRIMO6..0 DLY4..0 → Q0..Q7 CK250; VDD VSS |
 | `grs_rx_fe` | leaf, cells/; drawn, layout/grs_rx_fe.tcl | LINE GRET → OUTP OUTN; VDD VSS (`fe_wired` in netlists/grs_rx.spice adds its wires to the pad and slicers) |
-| `sa_slicer` | leaf, cells/ | INP INN CLK TRIM4..TRIM0 → Q QB; VDD VSS |
+| `sa_slicer` | leaf, cells/ | INP INN CLK TRIM6..TRIM0 → Q QB; VDD VSS |
 | `dly_cell` | leaf, cells/ (written by cells/gen_dly_cell.py) | IN INB S4 S3 S2 S1 S0 → OUT OUTB; VDD VSS |
 | `des2to8` | SPICE, netlists/des2to8.spice | E O CK → Q0..Q7 CK250; VDD VSS |
 | `grs_rx_clk` | SPICE, netlists/grs_rx_clk.spice | LINE GRET → CK CKB CK250 CK125; VDD VSS |
@@ -359,7 +359,7 @@ every configuration in signoff/, as CI does (`.ci/run`). `signoff`'s last line i
 | `clk_buf` | leaf, cells/ | A → Y; VDD VSS |
 | `clkdiv` | SPICE, netlists/clkdiv.spice | CK → CK250 CK125; VDD VSS |
 | own digital leaves | leaves, cells/ | `inv`, `inv_x4`, `nor2`, `mux2`, `dff_r` |
-| `jiroa_ctrl` | SystemVerilog, rtl/ (rtl/README.md lists every port) | clk_word clk_byte rst_n, APB3; per bit rx_byte[7:0] slicer_q[1:0] → tx_byte[7:0] trim_e[4:0] trim_o[4:0] dly[4:0]; tx_idle status[7:0] irq; user tx_word/rx_word (16 b per bit) |
+| `jiroa_ctrl` | SystemVerilog, rtl/ (rtl/README.md lists every port) | clk_word clk_byte rst_n, APB3; per bit rx_byte[7:0] slicer_q[1:0] → tx_byte[7:0] trim_e[6:0] trim_o[6:0] dly[4:0]; tx_idle status[7:0] irq; user tx_word/rx_word (16 b per bit) |
 | C++ model | model/ (model/README.md) | `jiroa_model pad|bathtub|bus|channel|impulse` (`pad --dly --edges`: the slicers' clock edges at a code); the DPI layer `jm_*` of docs/interfaces.md |
 | IBIS-AMI kit | model/ami/ (model/ami/README.md) | `jiroa_tx.so`, `jiroa_rx.so` (`AMI_Init`, `AMI_GetWave`, `AMI_Close`), `jiroa_tx.ami`, `jiroa_rx.ami`, `jiroa.ibs` (models jiroa_tx, jiroa_rx; typ/min/max = tt/ss/ff) |
 

@@ -10,7 +10,7 @@ The bench `blocks` runs it after its own figures (`model_fit` in benches/jiroa_b
     fit.cpu_s     # CPU time of the decks
     fit.path      # the parameter file written
 
-and prints each parameter as `fit_<key>` (a list by its ends: `fit_slc_trim_v_m15`, `_p15`,
+and prints each parameter as `fit_<key>` (a list by its ends: `fit_slc_trim_v_m63`, `_p63`,
 `fit_dly_delay_s_code15`) and each check as `char_<name>`. `python3 benches/characterise.py`, run by
 signoff as a command, does the same alone. The decks run through benches/spice.py, the same runner as
 the other block benches; nothing is cached, so every bench that needs the parameters runs this again.
@@ -55,7 +55,7 @@ cell in place, now clock_path_full.cir).
 | return_loss.cir (the return-loss bench's own deck, run again) | grs_rx_fe with 200 fF pad, package return on GRET, both slicers on its outputs | pad impedance 1 MHz..1 GHz | fe_rin_ohm, fe_cin_f |
 | fe_idle.cir | grs_rx_fe at the far end of the package channel from an idle driver (both clock phases low: no pump drives or pre-charges); a second copy with the pad alone | operating point: pad level, OUTP-OUTN, output common mode | fe_lift_v, fe_offset_v |
 | fe_step.cir | grs_rx_fe with the pad, driven by an EMF behind 50 ohm stepping +-20 mV (and a copy at +-200 mV) with 20 ps edges; both slicers on its outputs, clocks held | OUTP-OUTN against LINE-GRET in time; AC transfer about the same point | fe_gain, fe_pole_hz, fe_delay_s (before data_fe.cir moves it) |
-| slc_trim.cir | even sa_slicer with the odd one on the same inputs, CKD from a clk_buf (the delay cell's last stage), CKDB from an inv, des2to8's pins; inputs at the front end's idle output common mode behind 1.2 kohm | trip point at each signed trim index -15..+15, by bisection, one CLK edge per trial from a fresh operating point | slc_offset_v, slc_trim_v |
+| slc_trim.cir | both sa_slicers, each on its own clk_buf (the delay cell's last stage; in phase, so one transient serves both), each on its own inputs behind 1.2 kohm, des2to8's pins; the front end beside them for its DC gain from the pad (two operating points, +-20 uA into the pad) | trip point at each signed trim index -63..+63 of the even slicer at the front end's idle output common mode and 0.15 V below it, of the odd one at that common mode and 0.15 V above it, by bisection, one CLK edge per trial from a fresh operating point | slc_offset_v, slc_trim_v (the even slicer at the common mode); the rows trim_range and trim_step (`trim_range_mv`, `trim_step_mv`: the smallest reach below or above index 0 and the largest step between neighbouring indices of all four searches, over the gain) |
 | slc_aperture.cir | as slc_trim.cir at index 0, inputs stepped behind 50 ohm with 10 ps edges | step time at which the decision flips, for steps of 36/4, 20/20 and 4/36 mV about the trip point; smallest input resolved before CLK falls | slc_aperture_s, slc_aperture_width_s, slc_sens_v |
 | clock_path.cir | the clock lane's grs_tx_drv (E high, O low, bench phases CKQ/CKQB behind 50 ohm) on the package supply, the uncoupled package line with its pads; grs_rx_clk, its trunks loaded by the 16 bits' delay-cell inputs as 16 x 2.1 fF; 9.5 ns | over the cycles after 5, 6, 7 ns: pad crossing (mean level) to the trunk CK rising and pad falling to CKB rising; the clock front end's delays; the trunks' and rails' waveforms (clock_trunk.txt) | the path's part of clk_ckd_delay_s, clk_ckdb_delay_s |
 | dly_trunk.cir | one dly_cell, CKD and CKDB loaded as grs_rx loads them (both slicers' clock pins, ckb_dummy for des2to8's pin on CKD and on CKDB), IN and INB the trunks' voltages of clock_path.cir (one settled period, the mean of three, repeated by B sources), the cell's rails at the receiver die's supply of that period; the code S4..S0 behind 1 kohm stepped 0..31 by the bench script's schedule | code 0 at an 8 ps step: trunk rising to CKD rising and CKB rising to CKDB rising; then all 32 codes at a 16 ps step, each code's edges at least 1.75 ns after its change; a code is dead when CKD or CKDB gives no edge in its window | the cell's part of clk_ckd_delay_s, clk_ckdb_delay_s (code 0 at 8 ps); dly_delay_s, dlyb_delay_s (each code less code 0, both at 16 ps); dly_dead_codes |
@@ -130,7 +130,8 @@ runs it was made from and was not regenerated with this move.
 
 **Slicer.** The decks search; the module judges: each trip point (flip time, sensitivity) is the
 middle of the narrowest bracket of the trials echoed, and every trial on one side must have given the
-same decision, the bracket must be within its tolerance (0.5 uV at index 0, 0.1 mV at the others,
+same decision, the bracket must be within its tolerance (0.5 uV at index 0 at the front end's common mode, 50 uV there
+at the other two, 0.15 mV at the other indices,
 1 ps in time), the 10 % point must come before the 50 % and the 90 %. slc_trim_v is each trip point
 less index 0's. A step from vt0 - A to vt0 + B flips the decision where the slicer's window has
 passed the share B/(A + B) of its weight, so the three step shapes give the window's 10, 50 and 90 %
@@ -213,8 +214,8 @@ $RUNS/pump/blocks_tt, blocks_ss, blocks_ff, the pump of CS 0.64 pF, cells/grs_pu
 | fe_pole_hz | 3.482 GHz | 2.915 GHz | 4.104 GHz |
 | fe_delay_s | 1.85 ps | 2.22 ps | 1.58 ps |
 | slc_offset_v | -10.0 uV | -10.0 uV | -10.0 uV |
-| slc_trim_v at -15 / +15 | -55.27 / +55.22 mV | -48.33 / +48.38 mV | -63.80 / +63.75 mV |
-| trim step, smallest / largest | 3.31 / 4.11 mV | 2.89 / 3.73 mV | 3.78 / 4.77 mV |
+| slc_trim_v at -15 / +15 (the 5-bit trim of those runs) | -55.27 / +55.22 mV | -48.33 / +48.38 mV | -63.80 / +63.75 mV |
+| trim step, smallest / largest (the 5-bit trim) | 3.31 / 4.11 mV | 2.89 / 3.73 mV | 3.78 / 4.77 mV |
 | slc_aperture_s | 31.3 ps | 45.4 ps | 22.6 ps |
 | slc_aperture_width_s | 28.7 ps | 39.3 ps | 24.0 ps |
 | slc_sens_v | 1 uV (the search's floor) | 1 uV (floor) | 1 uV (floor) |
@@ -316,7 +317,7 @@ signals, which sets the decisions near the trip point. The pad admittance differ
 through the channel from the idle driver equals that of the pad left open to within 0.01 uV (lift)
 and 0.01 uV (offset): the off pumps do not load the line.
 
-**Slicer.** No trim step is non-monotonic at any corner. The trip points of indices +s and -s are
+**Slicer.** (The 5-bit trim's runs; the 7-bit trim's figures: cells/sa_slicer.md.) No trim step is non-monotonic at any corner. The trip points of indices +s and -s are
 mirror images about index 0's to within 0.05 / 0.09 / 0.05 mV (the bisection's own resolution is
 0.1 mV). The window's 10 and 90 % points lie 14.0 and 14.7 ps either side of its middle at tt, so the
 model's Gaussian window fits its quantiles. The sensitivity search reached its floor at every corner:
@@ -402,7 +403,8 @@ printed the same figures, CPU times aside, and the same params.txt (docs/notes/f
   and drv_loads at 4 ps instead of 2 ps move drv_edge_s by +0.66 ps (0.7 %), drv_width_s by -0.3 ps,
   drv_vs_v by 0.08 %, drv_rsw_ohm by -0.4 ohm, the checks' levels within 0.1 mV, at 0.6 times the CPU;
   slc_aperture at 10 ps instead of 5 ps moved the window's width by +0.6 ps at tt and +1.2 ps (5 %) at
-  ff, and slc_trim at 7 or 10 ps the trip points at +-15 by 0.3 mV, so both stay at 5 ps;
+  ff, and slc_trim at 7 or 10 ps the trip points at +-15 by 0.3 mV, so both stayed at 5 ps (the 5-bit
+  trim's deck; the 7-bit deck runs at 20 ps: below);
   dly_trunk's stepping run at 16 ps instead of 8 ps moves each code's change from code 0 by under 0.3 ps
   and code 0 itself by 2.35 ps (so code 0 runs at 8 ps first), at 24 ps the changes by 2 ps.
 - CPU per corner (this machine, shared with other runs; tt / ss / ff, ngspice; the runs
@@ -415,6 +417,13 @@ printed the same figures, CPU times aside, and the same params.txt (docs/notes/f
   trials at tt / ss / ff), 33 aperture and 4 sensitivity trials. Before the decks were split and
   shortened the characterisation took 594 / 523 / 457 s ($RUNS/ctime/base_C), of which the clock path
   (the deck now clock_path_full.cir) took 415 / 358 / 342 s.
+
+- The 7-bit trim's deck (slc_trim.cir as committed) runs at a largest time step of 20 ps: its trials
+  number about 2 x 127 x 2.2 (each transient serving both slicers), and at 5 ps a transient cost 2.4
+  times as much (build/work/trim_explore/st of this worktree, tt, index 0..9 at 1.06 V: the same trip
+  points or one or two of the 0.075 mV half-brackets apart, 0.225 mV at most, 0.045 mV at the pad). The
+  odd slicer's clock is its own clk_buf in phase with the even's (in grs_rx the two chains of the delay
+  cell are alike, half a period apart), so a transient of 0.8 ns reads both.
 
 ## Not done
 

@@ -74,7 +74,7 @@ sample and never resets it: the sample's draws hold for every step of its search
 One ngspice process per sample in pipe mode; one transient (20 ps largest step) runs the whole time
 and is paused (`stop when time > T`) just after each read of a slicer's output; the trim and current
 sources are changed with `alter` and the run resumed. A trial first waits for what changed since the
-last one began: 2 ns after a trim code, 0.75 ns after the injected current, nothing when nothing did
+last one began: 1 ns after a trim code (2 ns with the 5-bit trim), 0.75 ns after the injected current, nothing when nothing did
 (the decisions read last were already made at these levels). Each decision is Q read 0.7 ns after the
 slicer's rising clock edge that made it (Q changes once a period, at most 414 ps after the edge in the
 runs of this page, at ss, and is held through the precharge until past the next edge:
@@ -89,16 +89,18 @@ edge count, where 0.8 ns waited a period longer for it.
    current, both slicers at index 0). The pad's mean over a period lies within 1 uV of its later level
    from 4 ns on (tt sample 1).
 2. **Calibration, as the logic's loop (docs/interfaces.md, rtl/jiroa_offset_cal.sv):** both slicers
-   at once, the successive-approximation search of offset_search.trim_search: five trials, the first
-   at index 0 on both (the sign), each next one halving the magnitude's interval, each slicer at its
-   own index; at each trial 2 ns to settle (none for the first: the warm-up left both at index 0),
-   then the ones over N = 4 decisions (a trial is settled after three ones or two zeros); the result
-   is the first index whose count is at most 2, as the linear search from -15 upwards found it; the
-   range flag when the result is -15 with the count already at most 2 there, or +15 with it still
+   at once, the successive-approximation search of offset_search.trim_search: seven trials (the 7-bit
+   trim), the first at index 0 on both (the sign), each next one halving the magnitude's interval, each
+   slicer at its own index; at each trial 1 ns to settle (none for the first: the warm-up left both at
+   index 0), then the ones over N = 4 decisions (a trial is settled after three ones or two zeros); the
+   result is the first index whose count is at most 2, as the linear search from -63 upwards found it;
+   the range flag when the result is -63 with the count already at most 2 there, or +63 with it still
    above. Then both slicers are set to their results (the last trial need not be the result), and the
-   first trial after trim waits the 2 ns.
-   The 2 ns: a trim bit's K node inside sa_slicer settles up to 0.93 ns after its pin at ss, and a
-   decision made on the unsettled code can repeat once (docs/notes/offset-trim-settling.md). ngspice's
+   first trial after trim waits the 1 ns.
+   The 1 ns: a trim bit's K node inside the 7-bit sa_slicer settles within 0.62 ns of its pin at ss, and
+   its decisions carry no memory to repeat (docs/notes/offset-trim-settling.md; with the 5-bit slicer
+   these were 0.93 ns and a repeat, and the wait was 2 ns). The two trials more than the 5-bit search's
+   cost about what the shorter waits save. ngspice's
    transient is noiseless, so a few decisions per code suffice: there is nothing to average, only the
    slicers' patterned decisions near their trip (below) to read whole.
 3. **After trim:** both slicers at their chosen codes, both toggle points by bisection on the
@@ -111,11 +113,12 @@ edge count, where 0.8 ns waited a period longer for it.
    it; the next trial is the point that the most brackets take, then the one nearest the last trial's
    current. The trip is the pad level half-way between the pad levels of the bracket's ends, less the
    idle level.
-4. **Before trim:** both slicers at index 0 (the first trial waits the 2 ns). The two trips lie apart
+4. **Before trim:** both slicers at index 0 (the first trial waits the 1 ns). The two trips lie apart
    (no trial serves both), so one slicer's search runs after the other's: first the slicer of the
-   smaller code, its first bracket about its trip after trim less code x 0.70 mV, +- (4 uA + code x
-   0.2 mV), the mV made uA by the pad's ohms read off the bracket after trim (one step is 0.52 .. 0.83
-   mV, 9 .. 20 uA, over the corners and samples); then the other, from the step that the first one
+   smaller code, its first bracket about its trip after trim less code x 0.45 mV, +- (4 uA + code x
+   0.13 mV), the mV made uA by the pad's ohms read off the bracket after trim (the 7-bit trim's steps
+   near the codes the loop ends at are about 0.35 .. 0.6 mV at the pad, cells/sa_slicer.md; the 5-bit
+   trim's were 0.52 .. 0.83 mV, with a guess of 0.70 +- 0.2 mV); then the other, from the step that the first one
    showed, +- (4 uA + code x 15 % of it), where that step lies within the first guess's spread (at ss
    a locked pair shows steps of its own; the two slicers' steps agree within 12 % elsewhere). A first
    bracket that holds no trip widens as in 3.

@@ -1,23 +1,24 @@
 # sa_slicer: StrongARM slicer with offset-trim DAC and output latch
 
-Ports, in netlist order: `INP INN CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 Q QB VDD VSS`.
+Ports, in netlist order: `INP INN CLK TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 Q QB VDD VSS`.
 
 - `INP`, `INN`: from the receiver front end (`grs_rx_fe` OUTP/OUTN), common mode 1.0..1.3 V.
 - `CLK`: evaluates on the rising edge, precharges while low (even slicer: CKD; odd slicer: CKD inverted).
-- `TRIM4..TRIM0`: static CMOS levels from the logic. TRIM4 is the sign, TRIM3..TRIM0 the magnitude
-  (weights 8 4 2 1, code 0 = no trim).
+- `TRIM6..TRIM0`: static CMOS levels from the logic. TRIM6 is the sign, TRIM5..TRIM0 the magnitude
+  (weights 32 16 8 4 2 1, code 0 = no trim): 7 bits, as many as the rows trim_range and trim_step need
+  (below: "Why 6 magnitude bits").
 - `Q`, `QB`: Q = 1 when INP - INN is above the trip point at the rising edge. Both are held for the
   whole period: valid from about 310 ps after the rising edge (slow corner, 5 mV, 1.0 V common mode)
   until at least 125 ps after the next rising edge (the earliest change of Q or QB seen: fast corner,
   50 mV, 1.3 V). Q changes once per period.
 
-Trim sign, as the offset loop must use it: **TRIM4 = 1 moves the trip point positive** (more INP is
-needed for Q = 1), TRIM4 = 0 moves it negative, by about `magnitude x step`. So when the slicer reads
-mostly Q = 1 with the line idle (its trip point is below zero), the loop must move towards TRIM4 = 1
-and larger magnitudes; mostly Q = 0 means TRIM4 = 0 and larger magnitudes. Code +0 (TRIM4 = 0) and
-code -0 (TRIM4 = 1, magnitude 0) give the same trip point. Ordered as -15 .. -1, -0, +0, +1 .. +15 the
-trip point falls monotonically (trim sweeps at every code: tt, ss and ff at 1.0, 1.15 and 1.3 V common
-mode, except ss at 1.3 V, which was not run).
+Trim sign, as the offset loop must use it: **TRIM6 = 1 moves the trip point positive** (more INP is
+needed for Q = 1), TRIM6 = 0 moves it negative, by about `magnitude x step`. So when the slicer reads
+mostly Q = 1 with the line idle (its trip point is below zero), the loop must move towards TRIM6 = 1
+and larger magnitudes; mostly Q = 0 means TRIM6 = 0 and larger magnitudes. Code +0 (TRIM6 = 0) and
+code -0 (TRIM6 = 1, magnitude 0) give the same trip point. Ordered by the signed index -63 .. +63 the
+trip point rises monotonically (the blocks bench's trim deck at every index, both slicers, the front
+end's output common mode and +-0.15 V of it, at tt, ss and ff: "Trim step and range" below).
 
 ## Topology
 
@@ -33,12 +34,16 @@ mode, except ss at 1.3 V, which was not run).
    Weak long-channel keepers MK* hold Q/QB while all drivers are off during the precharge. Q therefore
    changes only once per period, shortly after the rising edge.
 4. **Trim DAC: switched MOS capacitors on the integrating nodes.** On each of XP and XN a binary bank of
-   NMOS capacitors (gate on X, source/drain joined on a node K; mult 1, 2, 4, 8). K = 0 puts the
+   NMOS capacitors (gate on X, source/drain joined on a node K; mult 1, 2, 4, 8, 16, 32). K = 0 puts the
    capacitor in (the channel inverts while X is above Vt, which covers the whole integration); K = VDD
    leaves only overlap and depletion. Extra capacitance on one integrating node slows its discharge,
    which the input must make up: the trip point moves towards that side. Each K has its own inverter
    (MKN/MKP, mult 2^k) fed by A = bit AND side, a NOR2 of the inverted bit (MBB inverters) and the
-   inverted side select (T4B for XP, TRIM4 for XN).
+   inverted side select (T6B for XP, TRIM6 for XN).
+5. **Precharge of the integrating nodes:** MR3/MR4 (W 3) to VDD and MEQ (W 1) between XP and XN while
+   CLK is low, so that both start every evaluation at VDD whatever the trim and the last decision
+   (docs/notes/slicer-trim-bank-precharge.md: with the 6-bit banks the earlier W 1 left a memory of about
+   16 mV and lost the trim's reach in a steady clock).
 
 ### Why capacitors on the integrating nodes, not an extra input pair
 
@@ -64,21 +69,22 @@ mode, except ss at 1.3 V, which was not run).
 | M3/M4 (cross NMOS) | nfet_01v8 W 3 (nf 2) L 0.15 | regeneration; its Vt error reaches the input with a weight of 0.29 (`sens.py`: a 10 mV source in series with one gate moved the trip point 2.86 mV; 10.0 mV for M1); W 4 was no faster |
 | M5/M6 (cross PMOS) | pfet_01v8 W 2 (nf 2) L 0.15 | restores the high side; weight 0.005 (`sens.py`) |
 | MR1/MR2 (precharge OUTA/OUTB) | pfet W 1.5 | settles within the 460 ps low phase; W 0.6 left a +-5.5 mV memory (`docs/notes/slicer-precharge-memory.md`) |
-| MR3/MR4 (precharge XP/XN) | pfet W 1 | same, on the smaller integrating nodes |
+| MR3/MR4 (precharge XP/XN) | pfet W 3 | bring XP/XN to VDD within the low phase with up to 63 trim units in inversion on one of them: W 1 left them 0.4..0.5 V short at ss, W 2 (with MEQ) a memory of +-2.1 mV (docs/notes/slicer-trim-bank-precharge.md) |
+| MEQ (XP to XN, CLK low) | pfet W 1 | equalises XP and XN in the precharge: with MR3/MR4 W 3 the memory of the last decision is 0.01 mV at ss (W 4 without it: +-2.8 mV) |
 | MIA/MIB | Wn 0.7 / Wp 1.4 | isolating inverters; small, so OUTA/OUTB stay light |
 | MNA/MNB | Wn 1 / Wp 2 | drive the 3 um pull-up gates |
 | MQP/MBP | pfet W 3 (nf 2) | pull Q/QB up into Cw 6 fF plus the next stage |
 | MQN/MBN | nfet W 1.2 | pull Q/QB down |
 | MKQP/MKQN/MKBP/MKBN | W 0.42 L 0.3 | keepers: hold through the precharge, weak enough to be overridden at once |
-| MCPk/MCNk (trim caps) | nfet W 0.5 L 0.15, mult 1 2 4 8 | unit set for a first step near 3.7 mV and a range near +-47 mV at tt, 1.15 V; W 0.42 gave +-41 mV |
+| MCPk/MCNk (trim caps) | nfet W 0.42 L 0.18, mult 1 2 4 8 16 32 | W at the kit's minimum, so the unit is set by L: L 0.15 reached 15.5 mV at the pad at ss, 1.02 V (72.7 mV at the slicer over the front end's 4.68), too little margin over the row's 15 mV; L 0.18 reaches 17.9 mV there with the largest step 0.69 mV at the pad (ff, 1.40 V) (one-edge trials with MR3/MR4 W 1, build/work/trim_explore d.txt, e.txt; the final figures in "Trim step and range") |
 | MKNPk/MKNNk | nfet W 0.42, mult 2^k | pulls K to 0 with the same time constant for every bit |
 | MKPPk/MKPNk | pfet W 1, mult 2^k | holds K at VDD in the off state, equally for every bit and side (`docs/notes/slicer-trim-off-state.md`) |
-| MAP*/MAN* (NOR2), MBB* (bit inverters), MI4 (T4B) | W 0.42 (MI4P 0.84) | static logic, minimum size |
+| MAP*/MAN* (NOR2), MBB* (bit inverters), MI6 (T6B) | W 0.42 (MI6P 0.84); NOR2 of bits 3, 4, 5 mult 2, 4, 8, MBB of bits 4, 5 mult 2, 4, MI6 mult 4 | static logic; the NOR2 drives the K inverter (mult 2^k), so its mult grows with the bit (no NOR2 drives more than four times its own unit load): the mult-8 inverter of bit 3 behind a unit NOR2 took 0.93 ns to settle at ss (docs/notes/offset-trim-settling.md), a mult-32 one would take about four times that |
 | Cw_INP/Cw_INN | 4 fF | estimated wire, about 20 um to the front end (0.2 fF/um) |
 | Cw_CLK | 4 fF | about 20 um from the delay cell / clock inverter |
 | Cw_Q/Cw_QB | 6 fF | about 30 um to des2to8 |
 | Cw_OUTA/OUTB/XP/XN | 0.6 fF | about 3 um inside the latch |
-| Cw_TRIM0..4 | 2 fF | about 10 um of the static trim route inside the cell |
+| Cw_TRIM0..6 | 2 fF | about 10 um of the static trim route inside the cell |
 
 Offset expected from the kit's Pelgrom constants (`models_global.spice`: nfet_01v8_lvt 5.456 mV um,
 nfet_01v8 3.356 mV um with the model's W/L factor, pfet_01v8 5.856 mV um; sigma(Vt) = A / sqrt(W L)):
@@ -110,26 +116,50 @@ VDD/2; worst over the edges of a 15-edge sequence of +-5 and +-50 mV. Every deci
 
 Targets of this block: under 300 ps at tt (met, worst 242 ps) and under 400 ps at ss (met, worst 308 ps).
 
-### Trim step and range (`trim.py`, `offset.py`)
+### Trim step and range: the 7-bit DAC (benches/blocks/slc_trim.cir)
 
-Trip point by bisection (12 steps over +-64 mV, 0.03 mV resolution) on a DC input difference; each
-trial has one CLK edge with a +-20 mV preset (both signs, averaged; half their difference is the memory
-of the last decision) and then the decision edge. No mismatch.
+The deck of the blocks bench (both slicers, every signed index -63..+63, one CLK edge per trial from
+the precharged operating point, bisection to 0.15 mV), run here on its own with the **schematic** front
+end for the gain (build/work/trim_explore/st2_C.log of this worktree, with the three passes of both
+slicers that the committed deck cuts to two; the front end's output common mode of each corner from the
+CI run N's fe_idle; largest time step 20 ps). "Gain" is the front end's DC gain from the pad to its
+outputs (two operating points, +-20 uA into the pad). Both slicers gave the same trip points to the
+bracket (the same circuit on the same clock driver in this deck); the even slicer's:
 
-| corner | common mode | range (codes -15 / +15) | step, first LSB / smallest / mean | memory (max) |
-|---|---|---|---|---|
-| tt | 1.00 V | +-36.7 mV | 2.84 / 2.08 / 2.45 mV | +-0.23 mV |
-| tt | 1.15 V | +-47.2 mV | 3.67 / 2.67 / 3.15 mV | +-0.25 mV |
-| tt | 1.30 V | +-57.0 mV | 4.42 / 3.20 / 3.80 mV | +-0.30 mV |
-| ss | 1.00 V | +-32.5 mV | 2.64 / 1.78 / 2.17 mV | +-0.61 mV |
-| ss | 1.15 V | +-40.3 mV | 3.30 / 2.20 / 2.69 mV | +-0.84 mV |
-| ff | 1.00 V | +-41.4 mV | 3.14 / 2.44 / 2.76 mV | +-0.09 mV |
-| ff | 1.15 V | +-53.6 mV | 4.06 / 3.12 / 3.57 mV | +-0.11 mV |
-| ff | 1.30 V | +-64.0 mV | 4.91 / 2.72 / 4.26 mV | +-0.12 mV |
+| corner | common mode | gain | reach at the slicer (-63 / +63) | reach at the pad | step at the slicer: first / smallest / mean / largest | largest / mean step at the pad |
+|---|---|---|---|---|---|---|
+| tt | 1.061 V | 5.047 | -92.3 / +92.4 mV | 18.29 / 18.31 mV | 1.86 / 1.11 / 1.47 / 1.94 mV | 0.384 / 0.290 mV |
+| tt | 1.211 V | 5.047 | -117.4 / +117.4 mV | 23.26 / 23.26 mV | 2.42 / 1.41 / 1.86 / 2.42 mV | 0.480 / 0.369 mV |
+| tt | 1.361 V | 5.047 | -141.7 / +141.8 mV | 28.09 / 28.10 mV | 2.88 / 1.75 / 2.25 / 2.88 mV | 0.570 / 0.446 mV |
+| ss | 1.017 V | 4.656 | -79.6 / +79.5 mV | 17.09 / 17.07 mV | 1.52 / 0.89 / 1.26 / 1.68 mV | 0.360 / 0.271 mV |
+| ss | 1.167 V | 4.656 | -101.5 / +101.4 mV | 21.80 / 21.79 mV | 2.01 / 1.19 / 1.61 / 2.09 mV | 0.448 / 0.346 mV |
+| ss | 1.317 V | 4.656 | -123.4 / +123.5 mV | 26.50 / 26.52 mV | 2.43 / 1.52 / 1.96 / 2.50 mV | 0.537 / 0.421 mV |
+| ff | 1.099 V | 5.005 | -111.7 / +111.7 mV | 22.32 / 22.32 mV | 2.28 / 1.26 / 1.77 / 2.35 mV | 0.470 / 0.354 mV |
+| ff | 1.249 V | 5.005 | -137.8 / +137.8 mV | 27.54 / 27.54 mV | 2.87 / 1.71 / 2.19 / 2.87 mV | 0.574 / 0.437 mV |
+| ff | 1.399 V | 5.005 | -163.2 / +163.2 mV | 32.60 / 32.62 mV | 3.18 / 2.05 / 2.59 / 3.32 mV | 0.664 / 0.518 mV |
 
-Code +0 and code -0 trip within 0.02 mV of each other and of zero at every row. The step exceeds 4 mV
-only at the first LSBs at 1.3 V (tt) and at 1.15..1.3 V (ff); the range is at least +-30 mV
-everywhere, +-32.5 mV at its smallest (ss, 1.0 V).
+No step is non-monotonic anywhere. Smallest reach 17.07 mV at the pad (ss, 1.017 V: 14 % above the row
+trim_range's 15 mV); largest step 0.664 mV at the pad (ff, 1.399 V: 34 % below trim_step's 1.0 mV). The
+blocks bench's own figures (extracted front end) are in benches/characterise.md and signoff's runs.
+
+**Why 6 magnitude bits** (measured). The rows need a reach of 15 mV with no step above 1.0 mV, at the pad,
+at every corner and common mode. Over the table above the largest step is 2.45 times the smallest mean
+step (0.664 / 0.271 mV): the step grows about 1.5 times from 0.15 V below to 0.15 V above the common
+mode, the first steps are 1.3 times the mean (the shift compresses as capacitance adds on the node),
+and the front end's gain cancels only part of the corners' spread. With 31 magnitude codes (5 bits)
+that ratio may be at most 31 / 15 = 2.07, and a 5-bit bank of W 0.5 / L 0.15 units measured 2.12 before
+any margin (reach 12.7 mV at the pad at ss, 1.017 V: `c1.txt`; first step 0.86 mV at the pad at ff,
+1.399 V: `c2.txt`; one-edge trials, build/work/trim_explore). So 6 bits (63 codes, a ratio of up to 4.2)
+with the unit at the kit's smallest width: the reach sets the unit (L 0.18), and the largest step then
+has 34 % of margin.
+
+**Memory and the steady clock** (measured, ss, 1.0 V; docs/notes/slicer-trim-bank-precharge.md): after
+a preset edge of +20 or -20 mV the trip points agree within 0.01 mV at indices 0 and +-63, and the reach
+after a preset edge lies within 1 % of the one-edge trial's, so the one-edge trials stand for the slicer
+in a steady clock.
+
+**Code settling** (measured, ss, `ksettle.py`): a K node reaches 10 % of VDD from its new level 0.62 ns
+after its pin when its bit turns on, 0.31..0.35 ns when it turns off.
 
 ### Offset with mismatch (`mc.py`, `mcfull.py`)
 
@@ -152,6 +182,23 @@ step plus the memory, well inside the 8 mV limit.
 A seed gives the same draws in every run (seed 1 run twice gave the same trip point). With an earlier input pair (W 6 /
 L 0.15) the same seeds gave an rms of 12.0 mV at tt; the 20-seed rms with the final pair and the
 earlier trim drive was 8.3 mV.
+
+### Reach in sigma of the offset seen, and a slice's yield
+
+The offset that the trim must take out, at the pad: the offset bench of CI run N (the 5-bit slicer with
+the extracted front end, /work/ci_N/main/build/signoff/jiroa/spec/offset/C_sample_k/command.log,
+`even_before_trim_mv` and `odd_before_trim_mv`: 10 mismatch samples x 2 slicers at each of tt, ss, ff)
+has an rms of 1.85 mV over its 60 values (1.84 / 1.87 / 1.85 mV at tt / ss / ff, mean -1.0 mV, worst
+3.85 mV); the slicer alone at 1.15 V (the table above, 10 seeds) had 9.65 mV rms at its input, 1.9 mV at
+the pad through a gain of 5.05. The 7-bit trim's smallest reach, 17.07 mV at the pad (ss, 1.017 V), is
+9.2 times that sigma (8.1 times for the row's 15 mV; 8.7 times from the mean of -1.0 mV). Assuming the
+offset Gaussian with sigma 1.85 mV (its source: those 60 values, which share seeds across corners, so
+they are 10 draws of each slicer, not 60), a slicer beyond the reach (either side) has a chance of about 3e-20 and
+a slice of 32 slicers about 9e-19. With a sigma of 3 mV (the larger figure that the 5-bit trim's reach of
+8..11 mV was judged against, 2.7 to 3.7 sigma) the reach is 5.7 sigma: about 1.3e-8 a slicer, 4e-7 a
+slice. The 5-bit trim's smallest reach, 10.4 mV at ss at the common mode itself (CI run N: 48.7 mV over
+a gain of 4.68), was 5.6 sigma of 1.85 mV (2e-8 a slicer, 6e-7 a slice). The mismatch figures of the 7-bit slicer are the offset
+bench's (benches/offset.md); the slicer-alone table above was not rerun.
 
 ### Loads presented to other blocks
 
