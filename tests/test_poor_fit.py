@@ -180,7 +180,7 @@ def test_no_output_resistance_is_a_poor_fit_but_a_swapped_level_is_not():
 
 def fake_fit(tmp_path, poor):
     params = {"corner": "tt", "vdd_v": 1.8, "fe_rin_ohm": 52.0, "dly_dead_codes": []}
-    checks = {"clk_data_fe_delay_diff_s": 1e-12}
+    checks = {"clk_data_fe_delay_diff_s": 1e-12, "slc_trim_range_pad_v": 17e-3, "slc_trim_step_pad_v": 0.6e-3}
     return C.Characterisation(params, checks, 1.0, tmp_path / "params.txt", poor)
 
 
@@ -201,7 +201,9 @@ def test_model_fit_prints_the_poor_checks_after_the_fit(tmp_path, monkeypatch, c
     out, err = capsys.readouterr()
     assert "fit_poor_drv_rebuilt_spread_pct = 1.14" in out.splitlines()
     assert printed(out) == ["fit_vdd_v", "fit_fe_rin_ohm", "char_clk_data_fe_delay_diff_s",
-                            "clk_data_fe_delay_diff_ps", "fit_poor_drv_rebuilt_spread_pct"]
+                            "char_slc_trim_range_pad_v", "char_slc_trim_step_pad_v", "trim_range_mv",
+                            "trim_step_mv", "clk_data_fe_delay_diff_ps", "fit_poor_drv_rebuilt_spread_pct"]
+    assert "trim_range_mv = 17" in out.splitlines() and "trim_step_mv = 0.6" in out.splitlines()
     assert "a poor fit: the zero levels differ by 1.14 %" in err
     # a fit with every check met prints no poor figure
     monkeypatch.setattr(jb.characterise, "characterise", lambda env, clock_beside=None: fake_fit(tmp_path, {}))

@@ -55,6 +55,24 @@ the transmitter's B-source clocks against the PULSE waveform at 4000 times, the 
 (`.options klu bypass=1`, Cost) and the saved vectors (the pad, both Q, both clocks: what the bench
 reads).
 
+## The 7-bit trim (this version)
+
+`signoff sim signoff/jiroa.toml offset --corner C --out build/work/trim_off_C -j 1`, every sample at tt, ss
+and ff, on a machine shared with other runs (load average about 7 on 8 cores):
+
+| corner | before trim, worst of 10 | after trim, worst of 10 (offset_trimmed, at most 8 mV) | codes | range flags | simulated time, 10 samples | CPU, 10 samples |
+|---|---|---|---|---|---|---|
+| tt | 3.74 mV | 0.47 mV | -8 .. +7 | 0 | 904 ns | 399.7 s |
+| ss | 4.09 mV | 0.31 mV | -9 .. +8 | 0 | 837 ns | 349.0 s |
+| ff | 3.80 mV | 0.40 mV | -7 .. +7 | 0 | 836 ns | 384.8 s |
+| CI run N (5-bit trim) tt / ss / ff | 3.69 / 3.78 / 3.85 mV | 0.67 / 0.56 / 0.75 mV | -2 .. +7 | 0 | 859 / 919 / 823 ns | 296.5 / 295.9 / 288.4 s |
+
+The simulated time of the 30 runs is 2,577 ns against run N's 2,601 ns: the two more trials of the
+7-bit search cost what the 1 ns settling saves, and the before-trim searches run more often (a code
+other than 0 is likelier with steps of 0.35 .. 0.6 mV). The CPU is 1,133.5 s against 880.8 s (+29 %):
+the load of the machine, and the 7-bit slicer's larger netlist in every time step (the share of each
+is not measured). After trim the offset is smaller (steps of about half the 5-bit trim's).
+
 ## Mismatch and samples
 
 signoff writes each sample's header with `.param MC_MM_SWITCH=1` and `.option seed=k` for sample

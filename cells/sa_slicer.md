@@ -8,9 +8,10 @@ Ports, in netlist order: `INP INN CLK TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 
   (weights 32 16 8 4 2 1, code 0 = no trim): 7 bits, as many as the rows trim_range and trim_step need
   (below: "Why 6 magnitude bits").
 - `Q`, `QB`: Q = 1 when INP - INN is above the trip point at the rising edge. Both are held for the
-  whole period: valid from about 310 ps after the rising edge (slow corner, 5 mV, 1.0 V common mode)
-  until at least 125 ps after the next rising edge (the earliest change of Q or QB seen: fast corner,
-  50 mV, 1.3 V). Q changes once per period.
+  whole period: valid from about 391 ps after the rising edge at index 0 and 427 ps at the widest trim
+  (slow corner, 5 mV, 1.0 V common mode; 310 ps for the 5-bit slicer) until at least 125 ps after the
+  next rising edge (the earliest change of Q or QB seen with the 5-bit slicer: fast corner, 50 mV,
+  1.3 V; not rerun). Q changes once per period.
 
 Trim sign, as the offset loop must use it: **TRIM6 = 1 moves the trip point positive** (more INP is
 needed for Q = 1), TRIM6 = 0 moves it negative, by about `magnitude x step`. So when the slicer reads
@@ -115,43 +116,65 @@ VDD/2; worst over the edges of a 15-edge sequence of +-5 and +-50 mV. Every deci
 | CLK from an inverter | tt 1.15 V / ss 1.0 V | 228 / 308 ps | 191 / 262 ps |
 
 Targets of this block: under 300 ps at tt (met, worst 242 ps) and under 400 ps at ss (met, worst 308 ps).
+The table above is of the 5-bit slicer. The 7-bit slicer (its banks and the precharge of
+docs/notes/slicer-trim-bank-precharge.md), the same alternating +-5 mV about the trip point at 1.0 V
+common mode, CLK from a clk_buf behind 50 ohm, the odd slicer beside it on an inverter, 8 edges
+(build/work/trim_explore/clkq.py, `q7_C.txt`), beside the locked slicer_clk_to_q (400 ps at index 0 on
+the extraction, lock/signoff/sa_slicer.limits.toml):
+
+| corner | index 0 | index +63 | index -63 |
+|---|---|---|---|
+| tt | 294.8 ps | 320.9 ps | 324.8 ps |
+| ss | 390.9 ps | 420.2 ps | 427.1 ps |
+| ff | 231.4 ps | 254.3 ps | 258.0 ps |
+
+The widest trim adds 23 to 36 ps; at ss the slicer is 9 ps inside the locked 400 ps at index 0 in the
+schematic (the 5-bit slicer: 299 ps) and beyond it at the widest trim, 427 ps (which the row does not
+judge). Every decision was right.
 
 ### Trim step and range: the 7-bit DAC (benches/blocks/slc_trim.cir)
 
-The deck of the blocks bench (both slicers, every signed index -63..+63, one CLK edge per trial from
-the precharged operating point, bisection to 0.15 mV), run here on its own with the **schematic** front
-end for the gain (build/work/trim_explore/st2_C.log of this worktree, with the three passes of both
-slicers that the committed deck cuts to two; the front end's output common mode of each corner from the
-CI run N's fe_idle; largest time step 20 ps). "Gain" is the front end's DC gain from the pad to its
-outputs (two operating points, +-20 uA into the pad). Both slicers gave the same trip points to the
-bracket (the same circuit on the same clock driver in this deck); the even slicer's:
+The blocks bench's trim deck (`signoff sim signoff/jiroa.toml blocks --corner C --out
+build/work/trim_blk_C -j 1` of this worktree, C = tt, ss, ff): the schematic slicers with the extracted
+front end, both slicers at every signed index -63..+63, one CLK edge per trial from the precharged
+operating point, bisection to 0.15 mV, largest time step 20 ps; the even slicer at the front end's
+output common mode and 0.15 V below it, the odd one at it and 0.15 V above it. "Gain" is the front
+end's DC gain from the pad to its outputs, measured in the same deck (two operating points, +-20 uA into
+the pad). The two slicers (the same circuit on the same kind of clock driver) trip alike to the bracket.
 
-| corner | common mode | gain | reach at the slicer (-63 / +63) | reach at the pad | step at the slicer: first / smallest / mean / largest | largest / mean step at the pad |
-|---|---|---|---|---|---|---|
-| tt | 1.061 V | 5.047 | -92.3 / +92.4 mV | 18.29 / 18.31 mV | 1.86 / 1.11 / 1.47 / 1.94 mV | 0.384 / 0.290 mV |
-| tt | 1.211 V | 5.047 | -117.4 / +117.4 mV | 23.26 / 23.26 mV | 2.42 / 1.41 / 1.86 / 2.42 mV | 0.480 / 0.369 mV |
-| tt | 1.361 V | 5.047 | -141.7 / +141.8 mV | 28.09 / 28.10 mV | 2.88 / 1.75 / 2.25 / 2.88 mV | 0.570 / 0.446 mV |
-| ss | 1.017 V | 4.656 | -79.6 / +79.5 mV | 17.09 / 17.07 mV | 1.52 / 0.89 / 1.26 / 1.68 mV | 0.360 / 0.271 mV |
-| ss | 1.167 V | 4.656 | -101.5 / +101.4 mV | 21.80 / 21.79 mV | 2.01 / 1.19 / 1.61 / 2.09 mV | 0.448 / 0.346 mV |
-| ss | 1.317 V | 4.656 | -123.4 / +123.5 mV | 26.50 / 26.52 mV | 2.43 / 1.52 / 1.96 / 2.50 mV | 0.537 / 0.421 mV |
-| ff | 1.099 V | 5.005 | -111.7 / +111.7 mV | 22.32 / 22.32 mV | 2.28 / 1.26 / 1.77 / 2.35 mV | 0.470 / 0.354 mV |
-| ff | 1.249 V | 5.005 | -137.8 / +137.8 mV | 27.54 / 27.54 mV | 2.87 / 1.71 / 2.19 / 2.87 mV | 0.574 / 0.437 mV |
-| ff | 1.399 V | 5.005 | -163.2 / +163.2 mV | 32.60 / 32.62 mV | 3.18 / 2.05 / 2.59 / 3.32 mV | 0.664 / 0.518 mV |
+| corner | slicer | common mode | gain | reach at the slicer (-63 / +63) | reach at the pad | step at the slicer: first / smallest / mean / largest | largest / mean step at the pad |
+|---|---|---|---|---|---|---|---|
+| tt | even | 1.061 V | 4.987 | -89.8 / +89.8 mV | 18.00 / 18.00 mV | 1.86 / 1.07 / 1.42 / 1.86 mV | 0.373 / 0.286 mV |
+| tt | even | 1.211 V | 4.987 | -114.1 / +114.1 mV | 22.88 / 22.88 mV | 2.27 / 1.41 / 1.81 / 2.35 mV | 0.471 / 0.363 mV |
+| tt | odd | 1.211 V | 4.987 | -114.1 / +114.1 mV | 22.88 / 22.88 mV | 2.27 / 1.41 / 1.81 / 2.35 mV | 0.471 / 0.363 mV |
+| tt | odd | 1.361 V | 4.987 | -137.7 / +137.7 mV | 27.62 / 27.62 mV | 2.73 / 1.71 / 2.19 / 2.88 mV | 0.576 / 0.438 mV |
+| ss | even | 1.017 V | 4.535 | -78.9 / +79.0 mV | 17.40 / 17.42 mV | 1.52 / 0.89 / 1.25 / 1.68 mV | 0.369 / 0.276 mV |
+| ss | even | 1.167 V | 4.535 | -100.8 / +100.9 mV | 22.22 / 22.25 mV | 2.01 / 1.19 / 1.60 / 2.09 mV | 0.460 / 0.353 mV |
+| ss | odd | 1.167 V | 4.535 | -100.9 / +100.9 mV | 22.25 / 22.25 mV | 2.01 / 1.19 / 1.60 / 2.09 mV | 0.460 / 0.353 mV |
+| ss | odd | 1.317 V | 4.535 | -122.7 / +122.7 mV | 27.05 / 27.06 mV | 2.43 / 1.52 / 1.95 / 2.50 mV | 0.551 / 0.429 mV |
+| ff | even | 1.099 V | 5.075 | -106.0 / +106.0 mV | 20.88 / 20.89 mV | 2.13 / 1.23 / 1.68 / 2.20 mV | 0.433 / 0.332 mV |
+| ff | even | 1.249 V | 5.075 | -131.6 / +131.6 mV | 25.93 / 25.93 mV | 2.72 / 1.64 / 2.09 / 2.72 mV | 0.537 / 0.412 mV |
+| ff | odd | 1.249 V | 5.075 | -131.6 / +131.6 mV | 25.93 / 25.93 mV | 2.72 / 1.64 / 2.09 / 2.72 mV | 0.537 / 0.412 mV |
+| ff | odd | 1.399 V | 5.075 | -155.3 / +155.4 mV | 30.60 / 30.62 mV | 3.18 / 1.94 / 2.47 / 3.18 mV | 0.626 / 0.486 mV |
 
-No step is non-monotonic anywhere. Smallest reach 17.07 mV at the pad (ss, 1.017 V: 14 % above the row
-trim_range's 15 mV); largest step 0.664 mV at the pad (ff, 1.399 V: 34 % below trim_step's 1.0 mV). The
-blocks bench's own figures (extracted front end) are in benches/characterise.md and signoff's runs.
+No step is non-monotonic anywhere; +s and -s mirror about index 0 within 0.15 mV (the bracket). The
+rows: `trim_range_mv` 18.00 / 17.40 / 20.88 mV at tt / ss / ff (at least 15: the smallest at ss, 1.017 V,
+16 % above the limit), `trim_step_mv` 0.5765 / 0.5512 / 0.6256 mV (at most 1.0: the largest at ff,
+1.399 V, 37 % below it). A first run of the same searches with the odd slicer on an inverter after CKD
+(the inverter then loaded CKD) and both slicers at all three common modes gave reaches 1 to 5 % larger
+(17.07 mV at ss, 1.017 V; build/work/trim_explore/st2_C.log, schematic front end): the trim's shift
+follows the clock edge a little.
 
 **Why 6 magnitude bits** (measured). The rows need a reach of 15 mV with no step above 1.0 mV, at the pad,
-at every corner and common mode. Over the table above the largest step is 2.45 times the smallest mean
-step (0.664 / 0.271 mV): the step grows about 1.5 times from 0.15 V below to 0.15 V above the common
+at every corner and common mode. Over the table above the largest step is 2.26 times the smallest mean
+step (0.626 / 0.276 mV; 2.45 in the first run above): the step grows about 1.5 times from 0.15 V below to 0.15 V above the common
 mode, the first steps are 1.3 times the mean (the shift compresses as capacitance adds on the node),
 and the front end's gain cancels only part of the corners' spread. With 31 magnitude codes (5 bits)
 that ratio may be at most 31 / 15 = 2.07, and a 5-bit bank of W 0.5 / L 0.15 units measured 2.12 before
 any margin (reach 12.7 mV at the pad at ss, 1.017 V: `c1.txt`; first step 0.86 mV at the pad at ff,
 1.399 V: `c2.txt`; one-edge trials, build/work/trim_explore). So 6 bits (63 codes, a ratio of up to 4.2)
 with the unit at the kit's smallest width: the reach sets the unit (L 0.18), and the largest step then
-has 34 % of margin.
+has 37 % of margin.
 
 **Memory and the steady clock** (measured, ss, 1.0 V; docs/notes/slicer-trim-bank-precharge.md): after
 a preset edge of +20 or -20 mV the trip points agree within 0.01 mV at indices 0 and +-63, and the reach
@@ -190,15 +213,18 @@ the extracted front end, /work/ci_N/main/build/signoff/jiroa/spec/offset/C_sampl
 `even_before_trim_mv` and `odd_before_trim_mv`: 10 mismatch samples x 2 slicers at each of tt, ss, ff)
 has an rms of 1.85 mV over its 60 values (1.84 / 1.87 / 1.85 mV at tt / ss / ff, mean -1.0 mV, worst
 3.85 mV); the slicer alone at 1.15 V (the table above, 10 seeds) had 9.65 mV rms at its input, 1.9 mV at
-the pad through a gain of 5.05. The 7-bit trim's smallest reach, 17.07 mV at the pad (ss, 1.017 V), is
-9.2 times that sigma (8.1 times for the row's 15 mV; 8.7 times from the mean of -1.0 mV). Assuming the
+the pad through a gain of 5.05. The 7-bit trim's smallest reach, 17.40 mV at the pad (ss, 1.017 V), is
+9.4 times that sigma (8.1 times for the row's 15 mV; 8.9 times from the mean of -1.0 mV). Assuming the
 offset Gaussian with sigma 1.85 mV (its source: those 60 values, which share seeds across corners, so
-they are 10 draws of each slicer, not 60), a slicer beyond the reach (either side) has a chance of about 3e-20 and
-a slice of 32 slicers about 9e-19. With a sigma of 3 mV (the larger figure that the 5-bit trim's reach of
-8..11 mV was judged against, 2.7 to 3.7 sigma) the reach is 5.7 sigma: about 1.3e-8 a slicer, 4e-7 a
+they are 10 draws of each slicer, not 60), a slicer beyond the reach (either side) has a chance of about 5e-21 and
+a slice of 32 slicers about 2e-19. With a sigma of 3 mV (the larger figure that the 5-bit trim's reach of
+8..11 mV was judged against, 2.7 to 3.7 sigma) the reach is 5.8 sigma: about 7e-9 a slicer, 2e-7 a
 slice. The 5-bit trim's smallest reach, 10.4 mV at ss at the common mode itself (CI run N: 48.7 mV over
 a gain of 4.68), was 5.6 sigma of 1.85 mV (2e-8 a slicer, 6e-7 a slice). The mismatch figures of the 7-bit slicer are the offset
-bench's (benches/offset.md); the slicer-alone table above was not rerun.
+bench's: with the 7-bit slicer (`signoff sim signoff/jiroa.toml offset --corner C --out
+build/work/trim_off_C -j 1` of this worktree) the same 60 values have an rms of 1.62 mV (1.60 / 1.64 /
+1.63 mV, mean -0.41 mV, worst 4.09 mV at ss) and the offset after trim is at most 0.47 / 0.31 / 0.40 mV
+at tt / ss / ff (codes -9 .. +8, no range flag); the slicer-alone table above was not rerun.
 
 ### Loads presented to other blocks
 
@@ -228,5 +254,10 @@ Energy: about 150 uA x 1.8 V = 0.27 mW, 0.27 pJ per decision at 1 GHz (tt).
 - CLK-to-Q was not run with mismatch, nor with a non-50 % clock duty cycle.
 - The offset with the front end in front of the slicer (the `offset` bench of the specification) is
   not run here; the mismatch runs above are the slicer alone, at 1.15 V common mode only.
-- The trim sweep at ss with 1.3 V common mode was not run.
-- Input common mode was swept at 1.0, 1.15 and 1.3 V only.
+- The 7-bit DAC was not rerun through the 5-bit slicer's benches of this page (kickback, input and clock
+  capacitance, supply current, the slicer-alone mismatch table): those figures are of the 5-bit slicer.
+  The 7-bit slicer's CLK load is larger (MR3/MR4 W 3 and MEQ: about 6 fF more gate on CLK, supposed from
+  the sizes, not measured).
+- The 7-bit slicer is slower (the integrating nodes now start at VDD): 391 ps at ss, 1.0 V, index 0 in
+  the schematic against the locked slicer_clk_to_q's 400 ps on the extraction; no speed-up was tried.
+- Input common mode of the trim: the front end's at each corner and 0.15 V either side of it only.

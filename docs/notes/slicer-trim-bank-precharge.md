@@ -33,5 +33,5 @@ index 0 rose from 311 ps (W 1) to 391 ps; at indices +-63 it is 423 / 425 ps. A 
 must fall further before the cross-coupled pair takes over, so the slicer is slower; the 5-bit slicer's
 299 ps at ss was partly owed to its incomplete precharge. The locked slicer_clk_to_q row (400 ps, at
 index 0, on the extraction) has 9 ps left in the schematic at ss: the drawn slicer is likely to miss it
-unless the slicer is made faster (not done here; cells/sa_slicer.md "Not run"). The same +-5 mV after a
-preset edge at 1.15 V and at tt and ff is in cells/sa_slicer.md.
+unless the slicer is made faster (not done here; cells/sa_slicer.md "Not run"). CLK-to-Q of the final
+slicer at tt and ff (294.8 / 231.4 ps at index 0, 1.0 V) is in cells/sa_slicer.md.
