@@ -30,8 +30,15 @@ trip points within 0.225 mV, build/work/trim_explore): about 620 transients, eac
 CPU here. A transient's cost grows with the slicers it holds (1 pair: 0.20 s, 3 pairs: 0.59 s,
 build/work/trim_explore/cost2.py), so stacking the searches saves nothing.
 
-**Not done, left:** ways to pay for it, none measured: ngspice's `bypass=1` (the offset bench's; in a
-first, noisy try it cut a 5 ps transient by a quarter, its effect on the trip points not checked); one
+The deck alone (the committed slc_trim.cir with the schematic front end, tt, two runs side by side on
+the loaded machine, build/work/trim_explore/st3_tt.log): 95.0 CPU-s, 621 transients; the 5-bit deck took
+21 / 22 / 37 s at tt / ss / ff in the runs of benches/characterise.md.
+
+Tried and not taken (measured, the same pair of runs): ngspice's `bypass=1` (the offset bench's) saved
+6 % (89.5 s) and moved trip points by up to 0.6 mV (the largest step 0.585 against 0.570 mV at the pad,
+st3b_tt.log).
+
+**Not done, left:** ways to pay for it, none measured: one
 slicer in the deck with three passes (0.75 of the CPU, the odd slicer then not searched: in this deck
 it is the same circuit on the same clock driver); a start for each index from both neighbours' steps at
 the other common modes (fewer trials where the first guess misses, about 10 % of them); or savings in
