@@ -56,8 +56,12 @@ end's output common mode and +-0.15 V of it, at tt, ss and ff: "Trim step and ra
   offset loop absorbs because it searches the code on the real slicer.
 - Cost: the off-state capacitance loads XP/XN at every code (in the first sizing, taking the trim
   capacitors out saved 57 of 382 ps; not repeated on the final sizing), full scale adds about 5 ps
-  (tt, 1.0 V: 242 against 237 ps), and the step
-  compresses at high codes (3.7 mV for the first LSB, 2.7 mV for the last at tt, 1.15 V).
+  with the 5-bit banks (tt, 1.0 V: 242 against 237 ps) and 23 to 36 ps with the 6-bit ones (CLK-to-Q
+  below), and the step compresses at high codes (5-bit: 3.7 mV for the first LSB, 2.7 mV for the last
+  at tt, 1.15 V; 6-bit: the first steps are 1.3 times the mean, "Trim step and range"). With the
+  6-bit banks the integrating nodes also need a stronger precharge (item 5), which costs speed at every
+  code: the reach that the rows ask for (15 mV at the pad, about 70 mV at the slicer) is near what this
+  principle gives within the 400 ps of the locked CLK-to-Q row.
   An extra pair with binary-weighted tails would need a reference for its gates or a clocked tail per
   bit, would load the inputs or the tail node, and carries its own Vt mismatch.
 
