@@ -103,12 +103,12 @@ ignores writes. A write has one wait state, a read two: the address, pwrite and 
 registered at the end of the setup phase, and in the first access clock (pready 0) the registered
 address is decoded. A write takes effect at the end of that clock and its access ends at the end of
 the second access clock (pready 1). A read registers at the end of its first access clock each
-bank's word (an AND-OR by the bank's selects: the control and status words, CODEk, ERRk), beside its
+bank's word (an AND-OR by the bank's selects: the control and status words, CODEk with DLYk, ERRk), beside its
 bank; in its second access clock (pready 0) the three registered words are OR-ed into prdata,
 registered at its end; the access ends at the end of the third access clock (pready 1). No APB port
 then reaches a decode and a register in one word clock (docs/notes/flow-apb-wait-state.md), and no
 read gathers the bits of the whole die into prdata in one word clock
-(docs/notes/flow-register-read.md). The bank of the access (control and status, CODEk, ERRk) is
+(docs/notes/flow-register-read.md). The bank of the access (control and status, CODEk, ERRk, DLYk) is
 decoded from paddr at the end of the setup phase into one flop a select, beside the address: the
 read multiplexer's selects and the codes' write enables come from those flops
 (docs/notes/flow-gearbox-align.md).
@@ -194,7 +194,7 @@ LOCKED, PRBS_FAIL, PART, FAIL_CODE, TRAIN_WORDS and every ERRk. CTRL.abort ends 
 mission at once (IDLE, zeros sent); written with start in the same write, abort wins and the start
 is not taken. EVENTS is the user's (write 1 to clear) and is not cleared by either. The trim and
 delay codes stay as the aborted loop left them (the next bring-up's loops overwrite them; with
-skip_offset / skip_deskew the codes in CODEk are used).
+skip_offset / skip_deskew the codes in CODEk and DLYk are used).
 
 **The loops' abort and done.** Each loop has an abort input (stop at once, without done: no code
 is loaded in the clock of the abort, the codes already loaded stay, the flags stay) and a clear

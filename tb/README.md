@@ -61,7 +61,7 @@ Report (`+report=FILE`, `name = value` lines):
 
 | key | meaning |
 |---|---|
-| `bit<k>_trim_e`, `bit<k>_trim_o`, `bit<k>_dly` | the trained pin codes of bit k (CODEk), 5-bit unsigned as on the pins |
+| `bit<k>_trim_e`, `bit<k>_trim_o`, `bit<k>_dly` | the trained pin codes of bit k (CODEk and DLYk), unsigned as on the pins (trims 7-bit, dly 5-bit) |
 | `bit<k>_flags` | bit field: 1 even slicer's range flag, 2 odd slicer's range flag, 4 deskew flag (no code passed), 8 not alive, 16 errors in the bring-up PRBS check |
 | `bit<k>_best_dly`, `bit<k>_best_trim_e`, `bit<k>_best_trim_o` | the model's own best codes (jm_best_dly: -1 when none) |
 | `trained` | 1 when the logic reached MISSION |
