@@ -263,5 +263,8 @@ Energy: about 150 uA x 1.8 V = 0.27 mW, 0.27 pJ per decision at 1 GHz (tt).
   The 7-bit slicer's CLK load is larger (MR3/MR4 W 3 and MEQ: about 6 fF more gate on CLK, supposed from
   the sizes, not measured).
 - The 7-bit slicer is slower (the integrating nodes now start at VDD): 391 ps at ss, 1.0 V, index 0 in
-  the schematic against the locked slicer_clk_to_q's 400 ps on the extraction; no speed-up was tried.
+  the schematic against the locked slicer_clk_to_q's 400 ps on the extraction, and its sampling window
+  is about 1.8 times as wide (slc_aperture_width_s 71.5 against 39.3 ps at ss), which takes the lane's
+  sampling_margin at ss to 0.294 UI, under its 0.3 (docs/notes/lane-sampling-margin-ss-7bit-slicer.md,
+  measured at ss only); no speed-up was tried.
 - Input common mode of the trim: the front end's at each corner and 0.15 V either side of it only.

@@ -19,5 +19,5 @@ the two runs were not compared bit by bit.
 
 **Consequence.** The row leaves signoff/pending (met at every corner in these runs). The loop's own
 weakness at the lower bound of the codes per UI is not mended: another shift of the eye may bring it
-back. The lane bench (transistors) was not run with the 7-bit slicer: its decision comes up to about
-100 ps later at ss (cells/sa_slicer.md, CLK-to-Q), which the lane's rows will show.
+back. The lane bench (transistors) with the 7-bit slicer was run at ss only: its sampling_margin falls
+to 0.294 UI, under the row's 0.3 (docs/notes/lane-sampling-margin-ss-7bit-slicer.md).
