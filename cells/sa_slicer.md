@@ -8,7 +8,7 @@ Ports, in netlist order: `INP INN CLK TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 
   (weights 32 16 8 4 2 1, code 0 = no trim): 7 bits, as many as the rows trim_range and trim_step need
   (below: "Why 6 magnitude bits").
 - `Q`, `QB`: Q = 1 when INP - INN is above the trip point at the rising edge. Both are held for the
-  whole period: valid from about 391 ps after the rising edge at index 0 and 427 ps at the widest trim
+  whole period: valid from about 338 ps after the rising edge at index 0 and 378 ps at the widest trim
   (slow corner, 5 mV, 1.0 V common mode; 310 ps for the 5-bit slicer) until at least 125 ps after the
   next rising edge (the earliest change of Q or QB seen with the 5-bit slicer: fast corner, 50 mV,
   1.3 V; not rerun). Q changes once per period.
@@ -41,7 +41,7 @@ end's output common mode and +-0.15 V of it, at tt, ss and ff: "Trim step and ra
    which the input must make up: the trip point moves towards that side. Each K has its own inverter
    (MKN/MKP, mult 2^k) fed by A = bit AND side, a NOR2 of the inverted bit (MBB inverters) and the
    inverted side select (T6B for XP, TRIM6 for XN).
-5. **Precharge of the integrating nodes:** MR3/MR4 (W 3) to VDD and MEQ (W 1) between XP and XN while
+5. **Precharge of the integrating nodes:** MR3/MR4 (W 4) to VDD and MEQ (W 1) between XP and XN while
    CLK is low, so that both start every evaluation at VDD whatever the trim and the last decision
    (docs/notes/slicer-trim-bank-precharge.md: with the 6-bit banks the earlier W 1 left a memory of about
    16 mV and lost the trim's reach in a steady clock).
@@ -69,19 +69,19 @@ end's output common mode and +-0.15 V of it, at tt, ss and ff: "Trim step and ra
 
 | device | size | reason |
 |---|---|---|
-| MT (tail) | nfet_01v8 W 8 (nf 4) L 0.15 | pulls TAIL to about 50 mV within the 40 ps CLK edge; W 10 gave no speed, more CLK load |
-| M1/M2 (input pair) | nfet_01v8_lvt W 8 (nf 4 x 2 um) L 0.2 | lvt for speed: at 1.0 V common mode the standard-Vt pair (W 4 / L 0.2) had about 0.45 V of overdrive and took 382 ps at 5 mV (tt), `docs/notes/slicer-speed-low-cm.md`. W x L = 1.6 um2 for offset (below). Going from W 6 / L 0.15 to W 8 / L 0.2 cut the sigma by 1.33 and was 6 ps faster |
+| MT (tail) | nfet_01v8 W 16 (nf 8) L 0.15 | with the 7-bit banks the tail current sets the sampling window: W 16 with the pair of W 12 raises the pair's overdrive, which shortens integration and regeneration (CLK-to-Q at ss, 1.0 V, index 0: 337.5 against 347.4 ps with W 12; aperture width 50.4 against 55.4 ps) and gives more trim reach per unit; W 24 / 32 were 4 / 7 ps narrower but load CLK with 39 / 46 fF against 33 fF (docs/notes/slicer-speed-7bit-tail-pair.md). (5-bit slicer: W 8 pulled TAIL to about 50 mV within the 40 ps CLK edge; W 10 gave no speed there) |
+| M1/M2 (input pair) | nfet_01v8_lvt W 12 (nf 6 x 2 um) L 0.2 | W 12 with the tail of W 16: faster integration (docs/notes/slicer-speed-7bit-tail-pair.md); a pair of W 16 dilutes the trim units with its drain capacitance (reach 61 against 76 mV with W 8 at ss, 1.0 V) and needs MR3/MR4 W 5; the inputs' capacitance at 100 MHz, ss, CLK high, rises from 18.1 to 25.1 fF (the slicer without its wire). lvt for speed: at 1.0 V common mode the standard-Vt pair (W 4 / L 0.2) had about 0.45 V of overdrive and took 382 ps at 5 mV (tt), `docs/notes/slicer-speed-low-cm.md`. W x L = 1.6 um2 for offset (below). Going from W 6 / L 0.15 to W 8 / L 0.2 cut the sigma by 1.33 and was 6 ps faster |
 | M3/M4 (cross NMOS) | nfet_01v8 W 3 (nf 2) L 0.15 | regeneration; its Vt error reaches the input with a weight of 0.29 (`sens.py`: a 10 mV source in series with one gate moved the trip point 2.86 mV; 10.0 mV for M1); W 4 was no faster |
 | M5/M6 (cross PMOS) | pfet_01v8 W 2 (nf 2) L 0.15 | restores the high side; weight 0.005 (`sens.py`) |
 | MR1/MR2 (precharge OUTA/OUTB) | pfet W 1.5 | settles within the 460 ps low phase; W 0.6 left a +-5.5 mV memory (`docs/notes/slicer-precharge-memory.md`) |
-| MR3/MR4 (precharge XP/XN) | pfet W 3 | bring XP/XN to VDD within the low phase with up to 63 trim units in inversion on one of them: W 1 left them 0.4..0.5 V short at ss, W 2 (with MEQ) a memory of +-2.1 mV (docs/notes/slicer-trim-bank-precharge.md) |
+| MR3/MR4 (precharge XP/XN) | pfet W 4 | bring XP/XN to VDD within the low phase with up to 63 trim units in inversion on one of them: with the pair of W 12 and units of L 0.20, W 3 read the same decision at every edge at index +-63 in a steady clock, W 4 every decision right (docs/notes/slicer-speed-7bit-tail-pair.md); with the pair of W 8, W 1 left them 0.4..0.5 V short at ss, W 2 (with MEQ) a memory of +-2.1 mV (docs/notes/slicer-trim-bank-precharge.md) |
 | MEQ (XP to XN, CLK low) | pfet W 1 | equalises XP and XN in the precharge: with MR3/MR4 W 3 the memory of the last decision is 0.01 mV at ss (W 4 without it: +-2.8 mV) |
 | MIA/MIB | Wn 0.7 / Wp 1.4 | isolating inverters; small, so OUTA/OUTB stay light |
 | MNA/MNB | Wn 1 / Wp 2 | drive the 3 um pull-up gates |
 | MQP/MBP | pfet W 3 (nf 2) | pull Q/QB up into Cw 6 fF plus the next stage |
 | MQN/MBN | nfet W 1.2 | pull Q/QB down |
 | MKQP/MKQN/MKBP/MKBN | W 0.42 L 0.3 | keepers: hold through the precharge, weak enough to be overridden at once |
-| MCPk/MCNk (trim caps) | nfet W 0.42 L 0.18, mult 1 2 4 8 16 32 | W at the kit's minimum, so the unit is set by L: L 0.15 reached 15.5 mV at the pad at ss, 1.02 V (72.7 mV at the slicer over the front end's 4.68), too little margin over the row's 15 mV; L 0.18 reaches 17.9 mV there with the largest step 0.69 mV at the pad (ff, 1.40 V) (one-edge trials with MR3/MR4 W 1, build/work/trim_explore d.txt, e.txt; the final figures in "Trim step and range") |
+| MCPk/MCNk (trim caps) | nfet W 0.42 L 0.20, mult 1 2 4 8 16 32 | L 0.20 with the pair of W 12 and the tail of W 16: the larger pair's drain capacitance dilutes the units, L 0.20 gives back the reach (one-edge trip at index +63, ss, 1.0 V: 81.7 mV against 76.3 mV for the slicer with the pair of W 8 and L 0.18; docs/notes/slicer-speed-7bit-tail-pair.md). W at the kit's minimum, so the unit is set by L; with the pair of W 8: L 0.15 reached 15.5 mV at the pad at ss, 1.02 V (72.7 mV at the slicer over the front end's 4.68), too little margin over the row's 15 mV; L 0.18 reaches 17.9 mV there with the largest step 0.69 mV at the pad (ff, 1.40 V) (one-edge trials with MR3/MR4 W 1, build/work/trim_explore d.txt, e.txt; the final figures in "Trim step and range") |
 | MKNPk/MKNNk | nfet W 0.42, mult 2^k | pulls K to 0 with the same time constant for every bit |
 | MKPPk/MKPNk | pfet W 1, mult 2^k | holds K at VDD in the off state, equally for every bit and side (`docs/notes/slicer-trim-off-state.md`) |
 | MAP*/MAN* (NOR2), MBB* (bit inverters), MI6 (T6B) | W 0.42 (MI6P 0.84); NOR2 of bits 3, 4, 5 mult 2, 4, 8, MBB of bits 4, 5 mult 2, 4, MI6 mult 4 | static logic; the NOR2 drives the K inverter (mult 2^k), so its mult grows with the bit (no NOR2 drives more than four times its own unit load): the mult-8 inverter of bit 3 behind a unit NOR2 took 0.93 ns to settle at ss (docs/notes/offset-trim-settling.md), a mult-32 one would take about four times that |
@@ -120,21 +120,24 @@ VDD/2; worst over the edges of a 15-edge sequence of +-5 and +-50 mV. Every deci
 | CLK from an inverter | tt 1.15 V / ss 1.0 V | 228 / 308 ps | 191 / 262 ps |
 
 Targets of this block: under 300 ps at tt (met, worst 242 ps) and under 400 ps at ss (met, worst 308 ps).
-The table above is of the 5-bit slicer. The 7-bit slicer (its banks and the precharge of
-docs/notes/slicer-trim-bank-precharge.md), the same alternating +-5 mV about the trip point at 1.0 V
-common mode, CLK from a clk_buf behind 50 ohm, the odd slicer beside it on an inverter, 8 edges
-(build/work/trim_explore/clkq.py, `q7_C.txt`), beside the locked slicer_clk_to_q (400 ps at index 0 on
-the extraction, lock/signoff/sa_slicer.limits.toml):
+The table above is of the 5-bit slicer. The 7-bit slicer with its final sizes (MT W 16, M1/M2 W 12,
+units L 0.20, MR3/MR4 W 4, MEQ W 1), the same alternating +-5 mV about the one-edge trip point at 1.0 V
+common mode, inputs behind 1.2 kohm, CLK from a clk_buf behind 50 ohm, the odd slicer beside it on an
+inverter, 8 edges (scratch `ph.py`, build/work/trim2_x, `vC20m4_C.txt`; docs/notes/slicer-speed-7bit-tail-pair.md
+for the variants tried and where the time goes), beside the locked slicer_clk_to_q (400 ps at index 0 on
+the extraction, lock/signoff/sa_slicer.limits.toml), and the first 7-bit sizing (MT W 8, M1/M2 W 8, L 0.18,
+MR3/MR4 W 3; build/work/trim_explore/clkq.py, `q7_C.txt`):
 
-| corner | index 0 | index +63 | index -63 |
-|---|---|---|---|
-| tt | 294.8 ps | 320.9 ps | 324.8 ps |
-| ss | 390.9 ps | 420.2 ps | 427.1 ps |
-| ff | 231.4 ps | 254.3 ps | 258.0 ps |
+| corner | index 0 | index +63 | index -63 | first 7-bit sizing: 0 / +63 / -63 |
+|---|---|---|---|---|
+| tt | 262.8 ps | 286.0 ps | 289.7 ps | 294.8 / 320.9 / 324.8 ps |
+| ss | 337.5 ps | 373.2 ps | 377.5 ps | 390.9 / 420.2 / 427.1 ps |
+| ff | 205.3 ps | 221.3 ps | 226.2 ps | 231.4 / 254.3 / 258.0 ps |
 
-The widest trim adds 23 to 36 ps; at ss the slicer is 9 ps inside the locked 400 ps at index 0 in the
-schematic (the 5-bit slicer: 299 ps) and beyond it at the widest trim, 427 ps (which the row does not
-judge). Every decision was right.
+The widest trim adds 16 to 40 ps; at ss the slicer is 62 ps inside the locked 400 ps at index 0 in the
+schematic (the 5-bit slicer: 299 ps). Every decision was right. Of the 337.5 ps at ss, index 0 (the slowest
+edge), 69.2 ps are integration, 110.1 ps regeneration and 158.2 ps the output latch (the phases as
+defined in the note; the first 7-bit sizing: 85.7 / 144.3 / 161.6 ps).
 
 ### Trim step and range: the 7-bit DAC (benches/blocks/slc_trim.cir)
 
