@@ -1,4 +1,4 @@
-# lane: with the 7-bit slicer the sampling margin at ss falls to 0.294 UI, under the row's 0.3 (not fixed)
+# lane: with the first 7-bit slicer the sampling margin at ss fell to 0.294 UI, under the row's 0.3; a faster slicer gives 0.336 UI
 
 **Seen** (transistors, measured): `signoff sim signoff/jiroa.toml lane --corner ss --out
 build/work/trim_lane_ss -j 1` of this worktree (the 7-bit slicer, cells/sa_slicer.md): the row
@@ -17,9 +17,19 @@ margin on both sides of the eye; that this, and not the delay code the logic tra
 run N), takes the 0.038 UI is supposed from the fitted figures, not measured by a run with the old
 window.
 
-**Not fixed.** The 5-bit slicer's speed came partly from its incomplete precharge, which with 63 trim
+**Not fixed by that change.** The 5-bit slicer's speed came partly from its incomplete precharge, which with 63 trim
 units on a node leaves a memory of about 16 mV and loses the trim in a steady clock. Ways not tried: a
 faster integration (larger tail or input pair, at the cost of kickback and input capacitance), a
 smaller unit bank with a shorter integration the trim still acts on, or a different trim principle (an
 offset pair on the integrating nodes, which cells/sa_slicer.md set aside). The row stays missed; it is
 not moved into signoff/pending (it was met before this change).
+
+**Fix** (measured at ss): a larger tail and input pair, longer trim units and a stronger precharge of
+the integrating nodes (MT W 16, M1/M2 W 12, units L 0.20, MR3/MR4 W 4;
+docs/notes/slicer-speed-7bit-tail-pair.md). `signoff sim signoff/jiroa.toml lane --corner ss --out
+build/work/trim2_lane_ss -j 1`: `sampling_margin` 0.336 UI (even early / late 168 / 279 ps, odd 170 /
+280 ps; run N 0.332 UI), the logic trained delay code 5 (as in run N), fitted slc_aperture_width_s
+53.3 ps and slc_aperture_s 53.6 ps (first 7-bit slicer 71.5 / 67.1 ps, run N 39.3 / 44.8 ps). Every
+other lane row at ss met: no PRBS error in 275 bits, eye 154.1 mV / 0.9453 UI, energy 4.782 pJ/b
+(first 7-bit slicer 4.684, run N 4.564), the model's figures within 4.7 / 0.3 / 7.7 %. The lane at tt
+and ff with this slicer: see cells/sa_slicer.md and the report of this change.
