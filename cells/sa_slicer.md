@@ -142,7 +142,8 @@ defined in the note; the first 7-bit sizing: 85.7 / 144.3 / 161.6 ps).
 ### Trim step and range: the 7-bit DAC (benches/blocks/slc_trim.cir)
 
 The blocks bench's trim deck (`signoff sim signoff/jiroa.toml blocks --corner C --out
-build/work/trim_blk_C -j 1` of this worktree, C = tt, ss, ff): the schematic slicers with the extracted
+build/work/trim2_blk_C -j 1` of this worktree, C = tt, ss, ff; the final sizes; generated from its
+char_slc_trim logs with the bench's own parsers by the scratch `table2.py`, build/work/trim2_x): the schematic slicers with the extracted
 front end, both slicers at every signed index -63..+63, one CLK edge per trial from the precharged
 operating point, bisection to 0.15 mV, largest time step 20 ps; the even slicer at the front end's
 output common mode and 0.15 V below it, the odd one at it and 0.15 V above it. "Gain" is the front
@@ -151,37 +152,40 @@ the pad). The two slicers (the same circuit on the same kind of clock driver) tr
 
 | corner | slicer | common mode | gain | reach at the slicer (-63 / +63) | reach at the pad | step at the slicer: first / smallest / mean / largest | largest / mean step at the pad |
 |---|---|---|---|---|---|---|---|
-| tt | even | 1.061 V | 4.987 | -89.8 / +89.8 mV | 18.00 / 18.00 mV | 1.86 / 1.07 / 1.42 / 1.86 mV | 0.373 / 0.286 mV |
-| tt | even | 1.211 V | 4.987 | -114.1 / +114.1 mV | 22.88 / 22.88 mV | 2.27 / 1.41 / 1.81 / 2.35 mV | 0.471 / 0.363 mV |
-| tt | odd | 1.211 V | 4.987 | -114.1 / +114.1 mV | 22.88 / 22.88 mV | 2.27 / 1.41 / 1.81 / 2.35 mV | 0.471 / 0.363 mV |
-| tt | odd | 1.361 V | 4.987 | -137.7 / +137.7 mV | 27.62 / 27.62 mV | 2.73 / 1.71 / 2.19 / 2.88 mV | 0.576 / 0.438 mV |
-| ss | even | 1.017 V | 4.535 | -78.9 / +79.0 mV | 17.40 / 17.42 mV | 1.52 / 0.89 / 1.25 / 1.68 mV | 0.369 / 0.276 mV |
-| ss | even | 1.167 V | 4.535 | -100.8 / +100.9 mV | 22.22 / 22.25 mV | 2.01 / 1.19 / 1.60 / 2.09 mV | 0.460 / 0.353 mV |
-| ss | odd | 1.167 V | 4.535 | -100.9 / +100.9 mV | 22.25 / 22.25 mV | 2.01 / 1.19 / 1.60 / 2.09 mV | 0.460 / 0.353 mV |
-| ss | odd | 1.317 V | 4.535 | -122.7 / +122.7 mV | 27.05 / 27.06 mV | 2.43 / 1.52 / 1.95 / 2.50 mV | 0.551 / 0.429 mV |
-| ff | even | 1.099 V | 5.075 | -106.0 / +106.0 mV | 20.88 / 20.89 mV | 2.13 / 1.23 / 1.68 / 2.20 mV | 0.433 / 0.332 mV |
-| ff | even | 1.249 V | 5.075 | -131.6 / +131.6 mV | 25.93 / 25.93 mV | 2.72 / 1.64 / 2.09 / 2.72 mV | 0.537 / 0.412 mV |
-| ff | odd | 1.249 V | 5.075 | -131.6 / +131.6 mV | 25.93 / 25.93 mV | 2.72 / 1.64 / 2.09 / 2.72 mV | 0.537 / 0.412 mV |
-| ff | odd | 1.399 V | 5.075 | -155.3 / +155.4 mV | 30.60 / 30.62 mV | 3.18 / 1.94 / 2.47 / 3.18 mV | 0.626 / 0.486 mV |
+| tt | even | 1.061 V | 4.987 | -92.2 / +92.3 mV | 18.50 / 18.51 mV | 1.86 / 1.11 / 1.46 / 1.94 mV | 0.388 / 0.294 mV |
+| tt | even | 1.211 V | 4.987 | -116.6 / +116.6 mV | 23.38 / 23.38 mV | 2.27 / 1.49 / 1.85 / 2.35 mV | 0.471 / 0.371 mV |
+| tt | odd | 1.211 V | 4.987 | -116.6 / +116.6 mV | 23.38 / 23.38 mV | 2.27 / 1.49 / 1.85 / 2.35 mV | 0.471 / 0.371 mV |
+| tt | odd | 1.361 V | 4.987 | -139.2 / +139.3 mV | 27.92 / 27.93 mV | 2.73 / 1.79 / 2.21 / 2.88 mV | 0.576 / 0.443 mV |
+| ss | even | 1.017 V | 4.535 | -82.8 / +82.8 mV | 18.26 / 18.26 mV | 1.67 / 1.00 / 1.31 / 1.68 mV | 0.369 / 0.290 mV |
+| ss | even | 1.167 V | 4.535 | -105.7 / +105.7 mV | 23.30 / 23.30 mV | 2.12 / 1.30 / 1.68 / 2.13 mV | 0.469 / 0.370 mV |
+| ss | odd | 1.167 V | 4.535 | -105.7 / +105.7 mV | 23.30 / 23.30 mV | 2.12 / 1.30 / 1.68 / 2.13 mV | 0.469 / 0.370 mV |
+| ss | odd | 1.317 V | 4.535 | -128.3 / +128.3 mV | 28.29 / 28.29 mV | 2.54 / 1.60 / 2.04 / 2.54 mV | 0.559 / 0.449 mV |
+| ff | even | 1.099 V | 5.075 | -106.5 / +106.5 mV | 20.98 / 20.98 mV | 2.13 / 1.30 / 1.69 / 2.20 mV | 0.433 / 0.333 mV |
+| ff | even | 1.249 V | 5.075 | -133.0 / +133.0 mV | 26.21 / 26.21 mV | 2.72 / 1.64 / 2.11 / 2.72 mV | 0.537 / 0.416 mV |
+| ff | odd | 1.249 V | 5.075 | -133.0 / +133.0 mV | 26.21 / 26.21 mV | 2.72 / 1.64 / 2.11 / 2.72 mV | 0.537 / 0.416 mV |
+| ff | odd | 1.399 V | 5.075 | -158.5 / +158.6 mV | 31.24 / 31.24 mV | 3.18 / 1.98 / 2.52 / 3.25 mV | 0.640 / 0.496 mV |
 
 No step is non-monotonic anywhere; +s and -s mirror about index 0 within 0.15 mV (the bracket). The
-rows: `trim_range_mv` 18.00 / 17.40 / 20.88 mV at tt / ss / ff (at least 15: the smallest at ss, 1.017 V,
-16 % above the limit), `trim_step_mv` 0.5765 / 0.5512 / 0.6256 mV (at most 1.0: the largest at ff,
-1.399 V, 37 % below it). A first run of the same searches with the odd slicer on an inverter after CKD
+rows: `trim_range_mv` 18.50 / 18.26 / 20.98 mV at tt / ss / ff (at least 15: the smallest at ss, 1.017 V,
+22 % above the limit), `trim_step_mv` 0.5765 / 0.5595 / 0.6403 mV (at most 1.0: the largest at ff,
+1.399 V, 36 % below it). The first 7-bit sizing (MT W 8, M1/M2 W 8, units L 0.18, MR3/MR4 W 3,
+build/work/trim_blk_C) gave 18.00 / 17.40 / 20.88 mV and 0.5765 / 0.5512 / 0.6256 mV; the reach after a
+preset edge in a steady clock is about 4 % under these one-edge figures with the final sizes
+(docs/notes/slicer-speed-7bit-tail-pair.md), which the rows do not see. A first run of the same searches with the odd slicer on an inverter after CKD
 (the inverter then loaded CKD) and both slicers at all three common modes gave reaches 1 to 5 % larger
 (17.07 mV at ss, 1.017 V; build/work/trim_explore/st2_C.log, schematic front end): the trim's shift
 follows the clock edge a little.
 
 **Why 6 magnitude bits** (measured). The rows need a reach of 15 mV with no step above 1.0 mV, at the pad,
-at every corner and common mode. Over the table above the largest step is 2.26 times the smallest mean
-step (0.626 / 0.276 mV; 2.45 in the first run above): the step grows about 1.5 times from 0.15 V below to 0.15 V above the common
+at every corner and common mode. Over the table above the largest step is 2.21 times the smallest mean
+step (0.640 / 0.290 mV; 2.26 with the first 7-bit sizing, 2.45 in the first run above): the step grows about 1.5 times from 0.15 V below to 0.15 V above the common
 mode, the first steps are 1.3 times the mean (the shift compresses as capacitance adds on the node),
 and the front end's gain cancels only part of the corners' spread. With 31 magnitude codes (5 bits)
 that ratio may be at most 31 / 15 = 2.07, and a 5-bit bank of W 0.5 / L 0.15 units measured 2.12 before
 any margin (reach 12.7 mV at the pad at ss, 1.017 V: `c1.txt`; first step 0.86 mV at the pad at ff,
 1.399 V: `c2.txt`; one-edge trials, build/work/trim_explore). So 6 bits (63 codes, a ratio of up to 4.2)
-with the unit at the kit's smallest width: the reach sets the unit (L 0.18), and the largest step then
-has 37 % of margin.
+with the unit at the kit's smallest width: the reach sets the unit (L 0.18 with the first sizing's pair
+of W 8, L 0.20 with the final pair of W 12), and the largest step then has 36 % of margin.
 
 **Memory and the steady clock** (measured, ss, 1.0 V; docs/notes/slicer-trim-bank-precharge.md): after
 a preset edge of +20 or -20 mV the trip points agree within 0.01 mV at indices 0 and +-63, and the reach
@@ -231,7 +235,11 @@ a gain of 4.68), was 5.6 sigma of 1.85 mV (2e-8 a slicer, 6e-7 a slice). The mis
 bench's: with the 7-bit slicer (`signoff sim signoff/jiroa.toml offset --corner C --out
 build/work/trim_off_C -j 1` of this worktree) the same 60 values have an rms of 1.62 mV (1.60 / 1.64 /
 1.63 mV, mean -0.41 mV, worst 4.09 mV at ss) and the offset after trim is at most 0.47 / 0.31 / 0.40 mV
-at tt / ss / ff (codes -9 .. +8, no range flag); the slicer-alone table above was not rerun.
+at tt / ss / ff (codes -9 .. +8, no range flag); the slicer-alone table above was not rerun. With the
+final sizes the offset bench was run at ss only (`signoff sim signoff/jiroa.toml offset --corner ss
+--out build/work/trim2_off_ss -j 1`): 20 values with an rms of 1.61 mV (mean -0.49 mV, worst 3.40 mV),
+offset after trim at most 0.31 mV (offset_trimmed met); the smallest reach, 18.26 mV at the pad (ss,
+1.017 V), is 9.9 times the sigma of 1.85 mV used above.
 
 ### Loads presented to other blocks
 
@@ -263,11 +271,15 @@ Energy: about 150 uA x 1.8 V = 0.27 mW, 0.27 pJ per decision at 1 GHz (tt).
   not run here; the mismatch runs above are the slicer alone, at 1.15 V common mode only.
 - The 7-bit DAC was not rerun through the 5-bit slicer's benches of this page (kickback, input and clock
   capacitance, supply current, the slicer-alone mismatch table): those figures are of the 5-bit slicer.
-  The 7-bit slicer's CLK load is larger (MR3/MR4 W 3 and MEQ: about 6 fF more gate on CLK, supposed from
-  the sizes, not measured).
-- The 7-bit slicer is slower (the integrating nodes now start at VDD): 391 ps at ss, 1.0 V, index 0 in
-  the schematic against the locked slicer_clk_to_q's 400 ps on the extraction, and its sampling window
-  is about 1.8 times as wide (slc_aperture_width_s 71.5 against 39.3 ps at ss), which takes the lane's
-  sampling_margin at ss to 0.294 UI, under its 0.3 (docs/notes/lane-sampling-margin-ss-7bit-slicer.md,
-  measured at ss only); no speed-up was tried.
+  The 7-bit slicer's loads were measured only as AC capacitances at 100 MHz, ss, of the slicer alone
+  without the wires outside the cell (scratch `cap.py`, build/work/trim2_x): CLK low / high 33.1 /
+  35.8 fF (the first 7-bit sizing 24.0 / 22.6 fF), INP with CLK low / high 13.0 / 25.1 fF (10.0 /
+  18.1 fF); kickback, supply current and the clocked input capacitance were not rerun.
+- The first 7-bit sizing (MT W 8, M1/M2 W 8, units L 0.18, MR3/MR4 W 3) was slower (391 ps at ss, 1.0 V,
+  index 0) and its sampling window 1.8 times as wide as the 5-bit slicer's, which took the lane's
+  sampling_margin at ss to 0.294 UI (docs/notes/lane-sampling-margin-ss-7bit-slicer.md). With the final
+  sizes (docs/notes/slicer-speed-7bit-tail-pair.md) the blocks bench at ss fits slc_aperture_width_s
+  53.3 ps (5-bit slicer 39.3 ps) and the lane at ss reads 0.336 UI (build/work/trim2_lane_ss). The
+  steady-clock memory at index 0 is +-0.52 mV at ss, 1.0 V (the first 7-bit sizing +-0.01 mV), and the
+  reach after a preset edge is 3.7 % under the one-edge figure that the trim rows use.
 - Input common mode of the trim: the front end's at each corner and 0.15 V either side of it only.
