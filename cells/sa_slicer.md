@@ -238,7 +238,7 @@ build/work/trim_off_C -j 1` of this worktree) the same 60 values have an rms of 
 at tt / ss / ff (codes -9 .. +8, no range flag); the slicer-alone table above was not rerun. With the
 final sizes the offset bench was run at ss only (`signoff sim signoff/jiroa.toml offset --corner ss
 --out build/work/trim2_off_ss -j 1`): 20 values with an rms of 1.61 mV (mean -0.49 mV, worst 3.40 mV),
-offset after trim at most 0.31 mV (offset_trimmed met); the smallest reach, 18.26 mV at the pad (ss,
+offset after trim at most 0.31 mV (offset_trimmed met), codes -7 .. +8; the smallest reach, 18.26 mV at the pad (ss,
 1.017 V), is 9.9 times the sigma of 1.85 mV used above.
 
 ### Loads presented to other blocks
