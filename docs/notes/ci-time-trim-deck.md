@@ -44,3 +44,22 @@ it is the same circuit on the same clock driver); a start for each index from bo
 the other common modes (fewer trials where the first guess misses, about 10 % of them); or savings in
 the other stages of the blocks bench. The offset bench's total: benches/offset.md and the report of
 this change.
+
+**With the final slicer sizes** (measured; docs/notes/slicer-speed-7bit-tail-pair.md; `signoff sim
+signoff/jiroa.toml blocks --corner C --out build/work/trim2_blk_C -j 1`, at a load average of about 6
+to 8 on 8 cores, three runs of this worktree side by side):
+
+| stage (characterise.py, ngspice CPU) | run N tt / ss / ff | final sizes tt / ss / ff |
+|---|---|---|
+| front end (char_cpu_fe_s) | 7.2 / 6.9 / 6.7 s | 15.1 / 10.3 / 15.2 s |
+| driver (char_cpu_drv_s) | 20.0 / 19.4 / 20.3 s | 30.0 / 21.9 / 31.0 s |
+| slicer (char_cpu_slc_s) | 32.5 / 30.7 / 39.8 s | 169.7 / 117.1 / 151.7 s |
+| clock path (char_cpu_clk_s) | 42.6 / 47.0 / 44.7 s | 72.5 / 55.5 / 72.0 s |
+| whole run (run_cost.txt cpu_s) | 329.4 / 332.8 / 343.1 s | 615.3 / 419.1 / 553.2 s |
+| slicer trials (char_slc_trials) | 127 / 128 / 141 | 1189 / 1216 / 1207 |
+
+Scaled as above by the mean ratio of the unchanged stages (1.77 at tt, 1.27 at ss, 1.81 at ff), the
+slicer stage costs about 96 / 92 / 84 s against run N's 33 / 31 / 40 s: about 44 to 63 CPU-s more a
+blocks run (supposed from the scaling; not measured on an idle machine), so the faster slicer did not
+change the deck's cost much, and it is still at or above the 60 s allowed at tt and ss. The ways to pay
+for it listed above were not tried.
