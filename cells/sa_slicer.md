@@ -75,7 +75,7 @@ end's output common mode and +-0.15 V of it, at tt, ss and ff: "Trim step and ra
 | M5/M6 (cross PMOS) | pfet_01v8 W 2 (nf 2) L 0.15 | restores the high side; weight 0.005 (`sens.py`) |
 | MR1/MR2 (precharge OUTA/OUTB) | pfet W 1.5 | settles within the 460 ps low phase; W 0.6 left a +-5.5 mV memory (`docs/notes/slicer-precharge-memory.md`) |
 | MR3/MR4 (precharge XP/XN) | pfet W 4 | bring XP/XN to VDD within the low phase with up to 63 trim units in inversion on one of them: with the pair of W 12 and units of L 0.20, W 3 read the same decision at every edge at index +-63 in a steady clock, W 4 every decision right (docs/notes/slicer-speed-7bit-tail-pair.md); with the pair of W 8, W 1 left them 0.4..0.5 V short at ss, W 2 (with MEQ) a memory of +-2.1 mV (docs/notes/slicer-trim-bank-precharge.md) |
-| MEQ (XP to XN, CLK low) | pfet W 1 | equalises XP and XN in the precharge: with MR3/MR4 W 3 the memory of the last decision is 0.01 mV at ss (W 4 without it: +-2.8 mV) |
+| MEQ (XP to XN, CLK low) | pfet W 1 | equalises XP and XN in the precharge: with MR3/MR4 W 4 (final sizes) the memory of the last decision is +-0.52 mV at index 0 at ss, 1.0 V (with the first sizing and MR3/MR4 W 3: 0.01 mV; W 4 without MEQ there: +-2.8 mV) |
 | MIA/MIB | Wn 0.7 / Wp 1.4 | isolating inverters; small, so OUTA/OUTB stay light |
 | MNA/MNB | Wn 1 / Wp 2 | drive the 3 um pull-up gates |
 | MQP/MBP | pfet W 3 (nf 2) | pull Q/QB up into Cw 6 fF plus the next stage |

@@ -36,6 +36,8 @@ the NOR2s that drive the K inverters now grow with the bit (mult 2, 4, 8 for bit
 nodes reach 10 % of VDD from their new level 0.62 ns after the pins when a bit turns on (KN5, KN4), 0.31
 to 0.35 ns when one turns off (KN0..KN4). The integrating nodes now precharge to VDD (MR3/MR4 W 3 and
 MEQ), so a decision leaves a memory of 0.01 mV (docs/notes/slicer-trim-bank-precharge.md) and nothing to
-repeat. The bench's SETTLE_TRIM_S is 1 ns: its first counted decision after a change comes at least
+repeat; with the final, faster sizes (MR3/MR4 W 4, docs/notes/slicer-speed-7bit-tail-pair.md) the memory
+at index 0 is +-0.52 mV at the slicer at ss, 1.0 V, under half the smallest trim step there (1.00 mV),
+and the offset bench at ss met offset_trimmed with it (0.31 mV at most, build/work/trim2_off_ss). The bench's SETTLE_TRIM_S is 1 ns: its first counted decision after a change comes at least
 1 ns after the pins, 0.38 ns after the slowest K node settled; the two trials more that the 7-bit search
 takes then cost about what the shorter waits save (benches/offset.md).
