@@ -19,5 +19,7 @@ rising edge (1.732 against 1.761 V at +63), which cancels part of the trim.
 the lowest common mode (the even slicer at the front end's common mode less 0.15 V, ss: 18.26 mV at the
 pad in one-edge trials; 3.7 % less in a steady clock at 1.0 V is about 17.6 mV, over the 15 mV), and a
 smaller reach means smaller steps, not larger. The offset loop searches its code on the slicer in a
-steady clock, so it uses the true steps. **Not fixed:** a stronger precharge (MR3/MR4 W 5 or more) was not
-tried at 1.3 V; the one-edge trials of the blocks bench do not show this shift.
+steady clock, so it uses the true steps. **Not fixed:** MR3/MR4 W 5 (measured, `vC20m5_ss13.txt`) brought
+the loaded node to 1.747 V against 1.768 V at the edge and the one-edge trip to 126.1 mV, but still read
+the same decision at every edge at +-63; W 6 or more was not tried. The one-edge trials of the blocks
+bench do not show this shift.
