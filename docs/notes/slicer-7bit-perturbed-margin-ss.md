@@ -21,3 +21,11 @@ the two runs were not compared bit by bit.
 weakness at the lower bound of the codes per UI is not mended: another shift of the eye may bring it
 back. The lane bench (transistors) with the 7-bit slicer was run at ss only: its sampling_margin falls
 to 0.294 UI, under the row's 0.3 (docs/notes/lane-sampling-margin-ss-7bit-slicer.md).
+
+**With the faster slicer sizes** (measured; docs/notes/slicer-speed-7bit-tail-pair.md; `signoff sim
+signoff/jiroa.toml blocks --corner C --out build/work/trim2_blk_C -j 1`): the row reads 0.3072 / 0.3009 /
+0.3535 UI at tt / ss / ff, met at every corner, but at ss only 0.001 UI inside it. The fitted instant at
+ss is 53.6 ps (between run N's 44.8 and the first 7-bit sizing's 67.1 ps), and the worst set at ss is now
+the clock moved 150 ps later (bit 2's odd slicer at code 23; x0.8 0.352, x1.25 0.369, clock 150 ps
+earlier 0.386 UI). The loop's weakness described above stays: the row follows the slicer's sampling
+instant and may be missed again by the next shift of it.
