@@ -96,7 +96,9 @@ nfet_01v8 3.356 mV um with the model's W/L factor, pfet_01v8 5.856 mV um; sigma(
 input pair 4.3 mV per device, 6.1 mV for the pair; M3/M4 8.3 mV per device, 11.8 mV for the pair, times
 the weight 0.29 = 3.4 mV; M5/M6 under 0.1 mV. Expected input-referred sigma about 7.0 mV. The lvt pair
 is about 20 % worse than a standard-Vt pair of the same size (4.3 vs 3.6 mV per device at W 8 / L 0.2);
-the speed at 1.0 V common mode needs it.
+the speed at 1.0 V common mode needs it. These figures are of the pair of W 8; the final pair of W 12 /
+L 0.2 gives 3.5 mV per device, 5.0 mV for the pair, and about 6.0 mV in all if M3/M4's weight stays 0.29
+(not measured with the final sizes; the tables below are of the W 8 pair).
 
 ## Figures (all from the schematic netlist `build/cells/sa_slicer.spice`)
 
