@@ -238,9 +238,10 @@ bench's: with the 7-bit slicer (`signoff sim signoff/jiroa.toml offset --corner 
 build/work/trim_off_C -j 1` of this worktree) the same 60 values have an rms of 1.62 mV (1.60 / 1.64 /
 1.63 mV, mean -0.41 mV, worst 4.09 mV at ss) and the offset after trim is at most 0.47 / 0.31 / 0.40 mV
 at tt / ss / ff (codes -9 .. +8, no range flag); the slicer-alone table above was not rerun. With the
-final sizes the offset bench was run at ss only (`signoff sim signoff/jiroa.toml offset --corner ss
---out build/work/trim2_off_ss -j 1`): 20 values with an rms of 1.61 mV (mean -0.49 mV, worst 3.40 mV),
-offset after trim at most 0.31 mV (offset_trimmed met), codes -7 .. +8; the smallest reach, 18.26 mV at the pad (ss,
+final sizes (`signoff sim signoff/jiroa.toml offset --corner C --out build/work/trim2_off_C -j 1`, C = tt,
+ss, ff): the 60 values have an rms of 1.60 mV (1.60 / 1.61 / 1.58 mV, mean -0.53 mV, worst 3.44 mV), the
+offset after trim is at most 0.47 / 0.31 / 0.57 mV at tt / ss / ff (offset_trimmed met), codes -7 .. +8,
+no range flag; the smallest reach, 18.26 mV at the pad (ss,
 1.017 V), is 9.9 times the sigma of 1.85 mV used above.
 
 ### Loads presented to other blocks
