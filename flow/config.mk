@@ -21,6 +21,13 @@ export ABC_CLOCK_PERIOD_IN_PS = 4000
 # no adder map: the platform's made ripple chains of ha_4 that missed setup at the slow corner
 export ADDER_MAP_FILE :=
 
+# OpenMP's idle threads sleep at once instead of spinning first (libgomp's default, OMP_WAIT_POLICY
+# unset, lets each idle thread spin and yield before it sleeps, and that counts as CPU time). The
+# global placement's step alone from the same 3_2_place_iop.odb, 4 threads, beside the same load: 273
+# CPU-s with PASSIVE against 492 without, 198 s of wall time against 215, the same 3_3_place_gp.odb
+# (sha1 e74b6a96, equal to run N's). docs/notes/ci-time-flow-route.md gives the whole flow's runs.
+export OMP_WAIT_POLICY = PASSIVE
+
 # Repaired at the slow and the fast corner together
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
@@ -48,6 +55,11 @@ export IO_CONSTRAINTS = $(JIROA_FLOW_DIR)/io_pins.tcl
 # behind it on rx_byte, whose bytes go to a byte-domain and a word-domain flop on one net, and the
 # byte-domain flop kept 0.09 ns of setup slack (docs/notes/flow-gearbox-align.md)
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
+
+# No static IR-drop analysis in the final report (the platform's default runs one on VDD and VSS):
+# no figure of the bench reads it, and no power or IR analysis of the routed logic is claimed
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
 
 # Timing repair after the clock tree in POST_CTS_TCL (with the SDC read again, clocks propagated)
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -228,6 +228,9 @@ def main(argv=None):
         print(f"flow_bench: {err}", file=sys.stderr)
         return 1
     print(f"flow_bench: run folder {args.work}", file=sys.stderr)
+    malloc = Path(args.work) / "flow_malloc.txt"
+    if malloc.is_file():   # run_flow.py's allocator (not a figure; older run folders have none)
+        print(f"flow_bench: {malloc.read_text().strip()}", file=sys.stderr)
     for name, value in found:
         print(f"{name} = {fmt(value)}")
     return 0

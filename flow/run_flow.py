@@ -10,7 +10,8 @@ default. Then for each corner, slow (sky130_fd_sc_hd__ss_100C_1v60) and fast (ff
 `openroad -no_init` reads that corner's Liberty alone, 6_final.odb, 6_final.spef and the SDC with
 the clocks propagated (flow/sta_corner.tcl), its output in DIR/timing_CORNER.log. Prints the flow's
 wall and CPU time (`flow_wall_s = X`, `flow_cpu_s = X`, CPU of every process it started; also
-written to DIR/flow_time.txt) and exits non-zero when a step fails.
+written to DIR/flow_time.txt; the allocator, jemalloc when the machine has it, in DIR/flow_malloc.txt)
+and exits non-zero when a step fails.
 """
 import argparse
 import os
@@ -29,11 +30,26 @@ LIB_DIR = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 # threads give the same routed result, figure for figure (docs/notes/ci-time-flow-threads.md,
 # docs/notes/ci-time-flow-route.md).
 CORES = 4
+# The flow's processes allocate through jemalloc when the machine has it (Debian's libjemalloc2),
+# preloaded, in place of glibc's malloc: the detailed route's pin access took 1:11 CPU-min against
+# 1:53 and its first passes 3:16 and 3:26 against 4:39 and 4:19, with the same violations after each
+# pass and the same figures (docs/notes/ci-time-flow-route.md). Without the library the flow runs on
+# glibc's malloc and prints the same figures, only slower; `flow_malloc` says which it was.
+JEMALLOC = Path("/usr/lib/x86_64-linux-gnu/libjemalloc.so.2")
 CORNER_LIBS = {"slow": "sky130_fd_sc_hd__ss_100C_1v60.lib", "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
 
 
 def results_dir(work):
     return Path(work) / "results" / "sky130hd" / "jiroa" / "base"
+
+
+def flow_env():
+    """The environment of the flow's processes and which allocator they use ("jemalloc" or "glibc")."""
+    env = dict(os.environ)
+    if JEMALLOC.is_file():
+        env["LD_PRELOAD"] = " ".join(p for p in (env.get("LD_PRELOAD", ""), str(JEMALLOC)) if p)
+        return env, "jemalloc"
+    return env, "glibc"
 
 
 def run(work, cores):
@@ -43,11 +59,12 @@ def run(work, cores):
     pdk_root = os.environ.get("PDK_ROOT")
     if not flow_home or not pdk_root:
         raise SystemExit("run_flow: FLOW_HOME and PDK_ROOT must be set")
+    base_env, malloc = flow_env()
     t0 = time.time()
     cmd = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={FLOW}/config.mk",
            f"WORK_HOME={work}", f"NUM_CORES={cores}"]
     with open(work / "make.log", "w") as log:
-        rc = subprocess.call(cmd, cwd=work, stdout=log, stderr=subprocess.STDOUT)
+        rc = subprocess.call(cmd, cwd=work, env=base_env, stdout=log, stderr=subprocess.STDOUT)
     if rc != 0:
         sys.stdout.write((work / "make.log").read_text()[-4000:])
         raise SystemExit(f"run_flow: the flow failed (rc {rc}); {work}/make.log")
@@ -56,7 +73,7 @@ def run(work, cores):
         if not (res / name).is_file():
             raise SystemExit(f"run_flow: {res / name} not written")
     for corner, lib in CORNER_LIBS.items():
-        env = dict(os.environ, JIROA_LIB=f"{pdk_root}/{LIB_DIR}/{lib}", JIROA_ODB=str(res / "6_final.odb"),
+        env = dict(base_env, JIROA_LIB=f"{pdk_root}/{LIB_DIR}/{lib}", JIROA_ODB=str(res / "6_final.odb"),
                    JIROA_SPEF=str(res / "6_final.spef"), JIROA_SDC=str(FLOW / "jiroa_ctrl.sdc"),
                    JIROA_SDC_OUT=str(work / f"timing_{corner}.sdc"))
         with open(work / f"timing_{corner}.log", "w") as log:
@@ -68,6 +85,7 @@ def run(work, cores):
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = ru.ru_utime + ru.ru_stime
     (work / "flow_time.txt").write_text(f"flow_wall_s = {wall:.0f}\nflow_cpu_s = {cpu:.0f}\n")
+    (work / "flow_malloc.txt").write_text(f"flow_malloc = {malloc}\n")
     return work, wall, cpu
 
 
@@ -76,7 +94,8 @@ def main():
     ap.add_argument("--work", default=str(ROOT / "build" / "flow"))
     ap.add_argument("--cores", type=int, default=CORES)
     args = ap.parse_args()
-    _, wall, cpu = run(args.work, args.cores)
+    work, wall, cpu = run(args.work, args.cores)
+    print((work / "flow_malloc.txt").read_text().strip())
     print(f"flow_wall_s = {wall:.0f}")
     print(f"flow_cpu_s = {cpu:.0f}")
 
