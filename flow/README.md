@@ -55,6 +55,18 @@ is written in `$FLOW_HOME`. The bench runs the flow in `orfs/` of its run folder
   docs/notes/ci-time-flow-route.md gives what each of these settings saves.
 - conb_1 padding (`set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1`) before
   each legalisation: repair_timing after placement, detailed placement, the clock tree, global route.
+- CPU: `OMP_WAIT_POLICY = PASSIVE` (OpenMP's idle threads sleep instead of spinning first), and
+  run_flow.py preloads jemalloc (`/usr/lib/x86_64-linux-gnu/libjemalloc.so.2`, Debian's libjemalloc2)
+  into the flow's processes when the machine has it, `flow_malloc = jemalloc` or `glibc` in the run
+  folder's flow_malloc.txt (flow_bench.py prints it on stderr). Both leave every output the same (the
+  global placement's odb to the bit, the detailed route's violations after each pass, every figure)
+  and take about a fifth off the flow's CPU here. No static IR-drop analysis in the final report
+  (`PWR_NETS_VOLTAGES =`, `GND_NETS_VOLTAGES =`). docs/notes/ci-time-flow-route.md gives the runs.
+- Antennas after the detailed route: the flow's own check and repair (`repair_antennas`, then the
+  route again, until `check_antennas` finds none) still finds about 10 nets after the first route on
+  this logic, all long met3 (once met2) pieces that the detailed route joins to a gate where the global
+  route had a via hop or the driver; the global route's ratios of those pins were 0.04 to 0.60 of their
+  limits, so no margin of grt_post.tcl's repair removes them (docs/notes/ci-time-flow-route.md).
 
 ## Clocks and constraints (jiroa_ctrl.sdc)
 
@@ -83,7 +95,11 @@ is written in `$FLOW_HOME`. The bench runs the flow in `orfs/` of its run folder
 Run: the bench `flow` in the CI run of these sources (run L of docs/notes/ci-time-minutes.md; its
 build/signoff/jiroa/spec/flow/tt): the routed layout (6_final.odb, 6_final.spef from the flow's own RC
 extraction), each corner timed alone by flow/sta_corner.tcl. The same sources' run by the script alone
-($RUNS/flowA of docs/notes/flow-register-read.md) gave the same figures to the printed digit.
+($RUNS/flowA of docs/notes/flow-register-read.md) gave the same figures to the printed digit, and so
+did the bench on the same logic (the 5-bit trim) with the CPU settings above ($RUNS/flow_r2: 1,091 s
+of wall time and 2,620 CPU-s on 4 threads, beside other work at a load of 6 to 8 on the 8 cores;
+$RUNS/flow_r1, with `OMP_WAIT_POLICY = PASSIVE` and no IR drop but glibc's malloc, 1,350 s and 3,241
+CPU-s beside the same load; run N 1,114 s and 3,042 CPU-s in CI).
 
 | figure | value | row |
 |---|---|---|
@@ -98,7 +114,7 @@ extraction), each corner timed alone by flow/sta_corner.tcl. The same sources' r
 | logic_cells (no fill, decap, tap or diode cells) | 22,775 | |
 | logic_flops | 3,739 | |
 | logic_area_um2 (those cells) | 225037 um2 | |
-| flow_wall_s / flow_cpu_s | 1,074 s / 2,871 s (4 threads; 990 s / 2,678 s in run K, 945 s / 2,551 s in run I, on the same logic and flow settings) | |
+| flow_wall_s / flow_cpu_s | 1,074 s / 2,871 s (4 threads; 990 s / 2,678 s in run K, 945 s / 2,551 s in run I, on the same logic and flow settings; 1,114 s / 3,042 s in run N) | |
 
 Earlier runs on the way (flow5, the register read in one stage, with a deskew of about 450 fewer
 flops; docs/notes/flow-gearbox-align.md):

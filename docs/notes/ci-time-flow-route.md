@@ -84,3 +84,110 @@ runs above; a change of the logic or of the flow can take it negative again.
 grt_pre.tcl`, `POST_GLOBAL_ROUTE_TCL = grt_post.tcl`, `SKIP_ANTENNA_REPAIR = 1`, `DETAILED_ROUTE_ARGS`),
 flow/grt_pre.tcl, flow/grt_post.tcl, flow/run_flow.py `CORES = 4`. The constraints (flow/jiroa_ctrl.sdc),
 the repair margins and the RTL are unchanged. The bench's `minutes` stays 60 (at least twice 18.2).
+
+## The antenna repairs after the route, and the flow's CPU on run N's logic
+
+**Why.** CI stood at 146 of its 150 CPU-minutes; the flow bench was 3,042 of its CPU-s in run N
+(docs/notes/ci-time-minutes.md; run folder build/signoff/jiroa/spec/flow/tt/orfs of that run), 2,138
+of them the detailed route's step: its first route (pin access 1:56 CPU-min, then 21:11 to 0
+violations), then the flow's antenna check found 10 nets, 13 diodes and a second route (pin access
+1:34, 3:14), then 1 net (`net3334`), 1 diode and a third (1:47, 2:47).
+
+**Where the antennas come from (measured).** The first route alone again on run N's 5_1_grt.odb
+(`detailed_route` with the flow's arguments, 4 threads, then `check_antennas -verbose`; $RUNS/ant,
+drt1.tcl): the same passes (7,778, 1,756, 1,464, 44, 6, 5, 5, 0 violations) and the same 10 nets,
+13 pins, every one a side-area ratio against the limit of a gate with no diffusion on that layer:
+
+| net | pin | layer | route ratio / limit | global route, same layer | global route, worst of its limits |
+|---|---|---|---|---|---|
+| net3329 | _27127_/A1 (mux2_2) | met3 | 1,604 / 400 | 7 / 400 | 0.24 (met4) |
+| net3946 | _25197_/A (nand2_1) | met3 | 1,341 / 400 | 5 / 400 | 0.36 (met4) |
+| u_regs.sel_code[2] | place3407/A, _32365_/A1 | met3 | 1,083 / 400 | 33 / 400 | 0.08 (met3) |
+| rst_w_q[1] | place3911/A (buf_4) | met3 | 949 / 400 | 100 / 400 | 0.25 (met3) |
+| slip[12] | _31011_/A1 (a222oi_1) | met3 | 609 / 400 | 144 / 400 | 0.36 (met3) |
+| net2881 | _26635_/B (nor2_1) | met3 | 550 / 400 | 5 / 400 | 0.07 (met4) |
+| u_regs.sel_code[10] | _32317_/B2 (a22o_1) | met3 | 525 / 400 | 240 / 400 | 0.60 (met3) |
+| net3329 | _26574_/A0 (mux2_2) | met3 | 440 / 400 | 7 / 400 | 0.12 (met4) |
+| net3244 | _27274_/A2, _27330_/A1 (o21ai_0) | met3 | 439 / 400 | 1,049 / 2,778 | 0.38 (met3) |
+| net3336 | _27182_/A0 (mux2_2) | met2 | 431 / 400 | 527 / 2,778 | 0.19 (met2) |
+| net3468 | _31325_/B2 (a22o_1) | met3 | 424 / 400 | 5 / 400 | 0.04 (met1) |
+
+(The limit is 400 with no diffusion on the gate's piece of metal and about 2,780 with a diode's or a
+driver's, the platform's PWL.) These are long nets (60 to 390 um across, 1 to 22 sinks) whose gate
+has, in the detailed route, a long met3 (once met2) wire of its own before a via up to the rest.
+The global routes had it otherwise: in four of them (net3946, net3329, net2881, net3468) the gate's
+stack reaches met3 for one gcell, a met4 hop of one gcell, then the long met3 run, and the detailed
+route makes the hop on met2 below instead, so the long run joins the gate below met4; in two
+(net3244, net3336) the global route had the gate's wire joined to the driver on that layer (the
+larger limit), and the detailed route put a via up between them; in the rest the detailed route's
+piece of met3 is 2 to 33 times the global route's. So the global route's ratios of these pins were
+0.04 to 0.60 of their limits: no `-ratio_margin` below 96 % would have put diodes on all of them.
+
+**Tried, and not kept (measured on run N's data, $RUNS/ant):**
+- Estimates from the global routes (each net's guides): the net's whole length on a layer against
+  the gate's area, with or without the diffusion credit and with short hops moved down two layers:
+  to catch 10 to 13 of the 13 pins they flag 3,600 to 12,400 pins (13,329 for all 13 with the
+  flow's own verbose check of the global routes and no diffusion credit above a ratio of 40). Not
+  run: that many diodes, 7 to 25 times the 534 of the global route's repair.
+- The detailed route's first pass alone (`-droute_end_iter 1`), its antenna check and repair, then
+  the full route from its wires (prev.tcl): the first pass shows 8 nets, 6 of the 10 (the hop ones,
+  not net3244, net3336, rst_w_q[1], sel_code[10], which come from the passes that rip up and route
+  again), and the route started from those wires stalled at 1,756 violations to its 64th pass.
+- A margin on the flow's own repair after the route: the third route's net (`net3334`) stood at
+  0.51 of its limit after the first route and was moved over it by the second; no margin that is
+  not the whole ratio would have caught it.
+
+So the detailed route still runs two or three times here; the flow's check after it (`check_antennas`,
+the flow's loop of `MAX_REPAIR_ANTENNAS_ITER_DRT`) and its count are unchanged.
+
+**Changed instead: the same work at less CPU, every output the same** (flow/config.mk, flow/run_flow.py):
+- `OMP_WAIT_POLICY = PASSIVE`: OpenMP's idle threads sleep at once. libgomp's default lets each idle
+  thread spin and yield before it sleeps, and the spinning is CPU time. The global placement's step
+  alone from run N's 3_2_place_iop.odb, 4 threads, run after each other beside the same load ($RUNS/gplA,
+  $RUNS/gplB, `make ... do-3_3_place_gp`): 492.8 CPU-s and 216 s of wall time with the default, 272.9
+  and 198 with PASSIVE, the same 3_3_place_gp.odb (sha1 e74b6a96, run N's). The first detailed route of
+  run N's 5_1_grt.odb ($RUNS/ant drt1, drt2): 24:14 CPU-min (pin access 2:09) with the default, 20:46
+  (1:53) with PASSIVE, the same violations after each pass and the same 10 antenna nets.
+- jemalloc (Debian's libjemalloc2, on this machine as tmux's dependency) preloaded into the flow's
+  processes in place of glibc's malloc, when the library is there (`flow_malloc = jemalloc` in the
+  run folder's flow_malloc.txt; without it `glibc`, the same figures, only slower). The same first
+  route with PASSIVE and jemalloc ($RUNS/ant drt3): 17:31 CPU-min, pin access 1:11, 5:07 of wall time
+  against 6:49, the same violations after each pass (7,778 ... 0) and the same 10 nets. Half of the
+  pin access's samples had been in malloc and free (`perf`, above).
+- `PWR_NETS_VOLTAGES =` and `GND_NETS_VOLTAGES =`: the final report no longer runs the platform's
+  static IR-drop analysis of VDD and VSS; no figure reads it and no power or IR analysis of the routed
+  logic is claimed (flow/README.md).
+
+**The whole bench (measured)**, `signoff sim signoff/jiroa.toml flow --corner tt -j 1 --out DIR`, 4
+threads, this machine beside the other work of the day (load 6 to 9 on the 8 cores; the steps on one
+thread, synthesis, floorplan, detailed placement, ran 15 to 30 % slower than in run N's CI run), the
+logic of run N (the 5-bit trim):
+
+| run | settings | flow_wall_s | flow_cpu_s | global placement | detailed route (step) |
+|---|---|---|---|---|---|
+| run N (CI) | before | 1,114 | 3,042 | 395 | 2,138 |
+| $RUNS/flow_r1 | PASSIVE, no IR drop | 1,350 | 3,241 | 300 | 2,330 |
+| $RUNS/flow_r2 | PASSIVE, no IR drop, jemalloc | 1,091 | 2,620 | 235 | 1,893 |
+
+The figures of all three are the same to the printed digit: period 8 ns, derate 5 %, setup / hold
+slack +0.2316 / +0.2744 ns slow and +2.1776 / +0.1095 ns fast, 0 route and 0 antenna violations,
+22,775 cells (3,739 flops), 225,037.1 um2; the detailed route's passes the same (7,778 ... 0, then
+10 antenna nets, 13 diodes, a second route, 1 net, 1 diode, a third, 0). r2 against r1, beside the
+same load: 621 CPU-s (10.4 CPU-min, 19 %) and 259 s of wall time less; against run N 422 CPU-s (7.0
+CPU-min) less, on a busier machine.
+
+**Not met.** The aim was one detailed route with 0 antennas after it and at least 12 CPU-min less than
+run N's 3,042 CPU-s at the same logic. The route still runs three times (the antenna repairs cost
+about 9.5 CPU-min of the 31.5 of the route's step in flow_r2), and the bench measured 7.0 CPU-min
+under run N here (10.4 under flow_r1 beside the same load); CI's next run will tell it on CI's load.
+What is left: a prediction of the detailed route's long gate pieces before it (neither the global
+route's ratios nor the first pass's foresee them, above), or a detailed route that keeps the global
+route's layers on long nets; the three passes that rip up and route again (about 11 CPU-min); the
+global placement (3.9 CPU-min with these settings).
+
+**Change.** flow/config.mk (`OMP_WAIT_POLICY = PASSIVE`, `PWR_NETS_VOLTAGES =`, `GND_NETS_VOLTAGES =`),
+flow/run_flow.py (jemalloc preloaded when present, flow_malloc.txt), flow/flow_bench.py (prints the
+allocator on stderr), tests/test_run_flow.py. The flow's settings of placement, route and antenna
+repair, its checks, the constraints and the RTL are unchanged; the bench's `minutes` stays 60. CI must
+have libjemalloc2 installed (here it comes with tmux) for the saving; without it the flow prints
+`flow_malloc = glibc` and the same figures.
