@@ -10,8 +10,11 @@ source $::env(JIROA_FLOW_DIR)/padding.tcl
 # violations, most of them met1 shorts, and needed 16 CPU-min for it. met1 (horizontal, beside the
 # cells' pins and their rails) and met2 are derated more, so the router takes met3 and met4: usage
 # 70/70/52/43% of the derated capacities, no overflow, 6,507 violations after the first pass.
-set_global_routing_layer_adjustment met1 0.7
-set_global_routing_layer_adjustment met2 0.5
+# With the 7-bit trim (the delay codes moved to the right edge) 0.7 and 0.5 left 57 gcells of
+# overflow by the right edge after 30 extra iterations and the step failed (GRT-0116); 0.6 and 0.4
+# route it with none (docs/notes/ci-time-flow-route.md).
+set_global_routing_layer_adjustment met1 0.6
+set_global_routing_layer_adjustment met2 0.4
 set_global_routing_layer_adjustment met3 0.2
 set_global_routing_layer_adjustment met4 0.2
 set_global_routing_layer_adjustment met5 0.2

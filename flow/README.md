@@ -45,7 +45,8 @@ is written in `$FLOW_HOME`. The bench runs the flow in `orfs/` of its run folder
 - Port buffers: `BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4` (the platform's port
   buffer). Without it buffer_ports chose `sky130_fd_sc_hd__clkdlybuf4s15_1`, a clock delay buffer of
   0.65..0.92 ns at ss_100C_1v60, for every input and output port (docs/notes/flow-gearbox-align.md).
-- Global route (grt_pre.tcl): capacity taken off met1..met5 0.7, 0.5, 0.2, 0.2, 0.2 (the platform
+- Global route (grt_pre.tcl): capacity taken off met1..met5 0.6, 0.4, 0.2, 0.2, 0.2 (0.7 and 0.5 on
+  met1 and met2 until the 7-bit trim, whose logic they left congested by the right edge; the platform
   takes 0.2 off all), so met3 and met4 carry more of the route; the step's own pin access is not run
   (the detailed route analyses every pin again in its step). Antennas (grt_post.tcl,
   `SKIP_ANTENNA_REPAIR = 1`): diodes only, 20% margin on the ratios, in place of the flow's jumpers

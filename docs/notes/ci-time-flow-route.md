@@ -123,7 +123,7 @@ larger limit), and the detailed route put a via up between them; in the rest the
 piece of met3 is 2 to 33 times the global route's. So the global route's ratios of these pins were
 0.04 to 0.60 of their limits: no `-ratio_margin` below 96 % would have put diodes on all of them.
 
-**Tried, and not kept (measured on run N's data, $RUNS/ant):**
+**Tried, and not kept (measured on run N's data; the scripts, Tcl for openroad and Python readers of its reports, are in $RUNS/ant, not committed):**
 - Estimates from the global routes (each net's guides): the net's whole length on a layer against
   the gate's area, with or without the diffusion credit and with short hops moved down two layers:
   to catch 10 to 13 of the 13 pins they flag 3,600 to 12,400 pins (13,329 for all 13 with the
@@ -191,3 +191,28 @@ allocator on stderr), tests/test_run_flow.py. The flow's settings of placement, 
 repair, its checks, the constraints and the RTL are unchanged; the bench's `minutes` stays 60. CI must
 have libjemalloc2 installed (here it comes with tmux) for the saving; without it the flow prints
 `flow_malloc = glibc` and the same figures.
+
+## The 7-bit trim: the global route congested by the right edge (a design failure, measured)
+
+**Run.** The bench on this branch with the 7-bit trim merged (the trim branch's 0363b54, merged at
+06:29 UTC; its io_pins.tcl moves the 80 delay-code pins `dly` to the right edge), `signoff sim
+signoff/jiroa.toml flow --corner tt -j 1 --out $RUNS/flow_r3`: the global route's step failed
+(GRT-0116, make.log) with 57 gcells' overflow after its 30 extra iterations (met1 4, met2 12, met3
+13, met4 24, met5 4); 38 of the 44 congested gcells of its report lie by the right edge (x about
+590..600 um, y 330..480 um), among the delay codes', APB's and port buffers' nets.
+
+**Cause and fix.** The capacities that grt_pre.tcl leaves on met1 and met2 (0.7 and 0.5 taken off,
+chosen on the 5-bit logic) are too few for the wider logic's nets by that edge. 0.6 and 0.4 (grt_pre.tcl):
+the same run folder from its own 4_cts.odb (ORFS's make from the global route on, then run_flow.py's
+two corners' timing and `flow_bench.py --no-run`; the earlier steps do not read grt_pre.tcl) routes
+with no overflow (usage 76 / 72 / 54 / 44 / 28 % of met1..met5), the detailed route 10,889 violations
+after its first pass and 0 after its 8th (first route 21:01 CPU-min, pin access 1:17), 12 antenna
+nets, 15 diodes, one second route (681 ... 0), then 0 antenna nets. The figures: period 8 ns,
+derate 5 %, setup / hold slack **+0.0313** / +0.2467 ns slow, +2.2147 / +0.0974 ns fast, 0 route and
+0 antenna violations, 23,655 cells (3,850 flops), 231,945.0 um2: every flow row met, the slow corner's
+setup thin again (the routing's detail moved the worst path by about 0.1 ns from run to run above).
+The steps' CPU adds up to 2,402 s and their wall time to 924 s (the detailed route's step 1,724 s),
+plus 17 s for the two corners' timing; no single bench run gives flow_cpu_s for it.
+
+**Not run.** The 5-bit logic with 0.6 and 0.4 (this branch holds the 7-bit logic now); nor the
+whole bench in one piece on the 7-bit logic with them.
