@@ -100,7 +100,11 @@ extraction), each corner timed alone by flow/sta_corner.tcl. The same sources' r
 did the bench on the same logic (the 5-bit trim) with the CPU settings above ($RUNS/flow_r2: 1,091 s
 of wall time and 2,620 CPU-s on 4 threads, beside other work at a load of 6 to 8 on the 8 cores;
 $RUNS/flow_r1, with `OMP_WAIT_POLICY = PASSIVE` and no IR drop but glibc's malloc, 1,350 s and 3,241
-CPU-s beside the same load; run N 1,114 s and 3,042 CPU-s in CI).
+CPU-s beside the same load; run N 1,114 s and 3,042 CPU-s in CI). The 7-bit trim's logic with 0.6 and
+0.4 off met1 and met2 ($RUNS/flow_r3, from its clock tree on after the global route had failed with
+0.7 and 0.5; docs/notes/ci-time-flow-route.md): setup / hold slack +0.031 / +0.247 ns slow, +2.215 /
++0.097 ns fast, 0 route and 0 antenna violations, 23,655 cells (3,850 flops), 231,945 um2; its steps'
+CPU 2,402 s.
 
 | figure | value | row |
 |---|---|---|
