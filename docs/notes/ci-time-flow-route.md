@@ -188,7 +188,8 @@ global placement (3.9 CPU-min with these settings).
 **Change.** flow/config.mk (`OMP_WAIT_POLICY = PASSIVE`, `PWR_NETS_VOLTAGES =`, `GND_NETS_VOLTAGES =`),
 flow/run_flow.py (jemalloc preloaded when present, flow_malloc.txt), flow/flow_bench.py (prints the
 allocator on stderr), tests/test_run_flow.py. The flow's settings of placement, route and antenna
-repair, its checks, the constraints and the RTL are unchanged; the bench's `minutes` stays 60. CI must
+repair (but the global route's capacities for the 7-bit trim, below), its checks, the constraints and
+the RTL are unchanged; the bench's `minutes` stays 60. CI must
 have libjemalloc2 installed (here it comes with tmux) for the saving; without it the flow prints
 `flow_malloc = glibc` and the same figures.
 
@@ -199,7 +200,7 @@ have libjemalloc2 installed (here it comes with tmux) for the saving; without it
 signoff/jiroa.toml flow --corner tt -j 1 --out $RUNS/flow_r3`: the global route's step failed
 (GRT-0116, make.log) with 57 gcells' overflow after its 30 extra iterations (met1 4, met2 12, met3
 13, met4 24, met5 4); 38 of the 44 congested gcells of its report lie by the right edge (x about
-590..600 um, y 330..480 um), among the delay codes', APB's and port buffers' nets.
+586..600 um, y 330..480 um), among the delay codes', APB's and port buffers' nets.
 
 **Cause and fix.** The capacities that grt_pre.tcl leaves on met1 and met2 (0.7 and 0.5 taken off,
 chosen on the 5-bit logic) are too few for the wider logic's nets by that edge. 0.6 and 0.4 (grt_pre.tcl):
