@@ -215,5 +215,8 @@ setup thin again (the routing's detail moved the worst path by about 0.1 ns from
 The steps' CPU adds up to 2,402 s and their wall time to 924 s (the detailed route's step 1,724 s),
 plus 17 s for the two corners' timing; no single bench run gives flow_cpu_s for it.
 
-**Not run.** The 5-bit logic with 0.6 and 0.4 (this branch holds the 7-bit logic now); nor the
-whole bench in one piece on the 7-bit logic with them.
+The whole bench in one piece on these sources afterwards (`--out $RUNS/flow_r4`, the trim branch
+merged again for its tests, no change of rtl/ or flow/): the same figures to the printed digit,
+flow_wall_s 1,116, flow_cpu_s 2,784 (4 threads, beside other work).
+
+**Not run.** The 5-bit logic with 0.6 and 0.4 (this branch holds the 7-bit logic now).
