@@ -121,6 +121,33 @@ void close_out(std::FILE* f, const std::string& path) {
 }
 
 // ---- pad: the receiver pad and the front-end output of one lane (victim between two aggressors)
+// A trained-codes file (bitN_trim_e, bitN_trim_o, bitN_dly for every bit, pin codes): every key known,
+// every code whole and in its range (trims 0..2^kTrimBits - 1, delay 0..kDlyCodes - 1).
+std::array<SupplyBus::Codes, kBits> read_codes(const std::string& path) {
+    const KeyValueFile f = KeyValueFile::read(path);
+    for (const auto& e : f.entries) {
+        bool known = false;
+        for (int b = 0; b < kBits; ++b)
+            for (const char* k : {"_trim_e", "_trim_o", "_dly"}) known = known || e.first == "bit" + std::to_string(b) + k;
+        if (!known) throw ModelError(f.where(e.first) + " is not a code key (bitN_trim_e, bitN_trim_o, bitN_dly)");
+    }
+    std::array<SupplyBus::Codes, kBits> codes;
+    for (int b = 0; b < kBits; ++b) {
+        int v[3];
+        const char* keys[3] = {"_trim_e", "_trim_o", "_dly"};
+        for (int i = 0; i < 3; ++i) {
+            const std::string key = "bit" + std::to_string(b) + keys[i];
+            const double x = f.numbers(key, 1)[0];
+            const int top = i < 2 ? (1 << kTrimBits) - 1 : kDlyCodes - 1;
+            if (x != std::floor(x) || x < 0 || x > top)
+                throw ModelError(f.where(key) + " must be a code 0.." + std::to_string(top));
+            v[i] = static_cast<int>(x);
+        }
+        codes[b] = {v[0], v[1], v[2]};
+    }
+    return codes;
+}
+
 int cmd_pad(const Args& a) {
     const Params p = Params::read(a.need("params"));
     const Channel ch = load_channel(a);
@@ -400,26 +427,10 @@ int cmd_bus(const Args& a) {
     const std::clock_t c0 = std::clock();
     Bus bus(p, c, ch, static_cast<std::uint64_t>(static_cast<unsigned>(seed)));
     if (a.has("codes")) {   // trained codes: bitN_trim_e, bitN_trim_o, bitN_dly for every bit, pin codes
-        const KeyValueFile f = KeyValueFile::read(a.opt.at("codes"));
-        for (const auto& e : f.entries) {
-            bool known = false;
-            for (int b = 0; b < kBits; ++b)
-                for (const char* k : {"_trim_e", "_trim_o", "_dly"}) known = known || e.first == "bit" + std::to_string(b) + k;
-            if (!known) throw ModelError(f.where(e.first) + " is not a code key (bitN_trim_e, bitN_trim_o, bitN_dly)");
-        }
+        const std::array<SupplyBus::Codes, kBits> codes = read_codes(a.opt.at("codes"));
         for (int b = 0; b < kBits; ++b) {
-            int v[3];
-            const char* keys[3] = {"_trim_e", "_trim_o", "_dly"};
-            for (int i = 0; i < 3; ++i) {
-                const std::string key = "bit" + std::to_string(b) + keys[i];
-                const double x = f.numbers(key, 1)[0];
-                const int top = i < 2 ? (1 << kTrimBits) - 1 : kDlyCodes - 1;
-                if (x != std::floor(x) || x < 0 || x > top)
-                    throw ModelError(f.where(key) + " must be a code 0.." + std::to_string(top));
-                v[i] = static_cast<int>(x);
-            }
-            bus.set_codes(b, v[0], v[1], v[2]);
-            figure(("bit" + std::to_string(b) + "_dly").c_str(), v[2]);
+            bus.set_codes(b, codes[b].trim_e, codes[b].trim_o, codes[b].dly);
+            figure(("bit" + std::to_string(b) + "_dly").c_str(), codes[b].dly);
         }
     } else {                // the model's own codes
         for (int b = 0; b < kBits; ++b) {
@@ -587,24 +598,7 @@ int cmd_bus_supply(const Args& a) {
     Bus bus(p, c, ch, static_cast<std::uint64_t>(a.has("seed") ? a.integer("seed") : 1));
     std::array<SupplyBus::Codes, kBits> codes;
     if (a.has("codes")) {
-        const KeyValueFile f = KeyValueFile::read(a.opt.at("codes"));
-        for (const auto& e : f.entries) {
-            bool known = false;
-            for (int b = 0; b < kBits; ++b)
-                for (const char* k : {"_trim_e", "_trim_o", "_dly"}) known = known || e.first == "bit" + std::to_string(b) + k;
-            if (!known) throw ModelError(f.where(e.first) + " is not a code key (bitN_trim_e, bitN_trim_o, bitN_dly)");
-        }
-        for (int b = 0; b < kBits; ++b) {
-            int v[3];
-            const char* keys[3] = {"_trim_e", "_trim_o", "_dly"};
-            for (int i = 0; i < 3; ++i) {
-                const std::string key = "bit" + std::to_string(b) + keys[i];
-                const double x = f.numbers(key, 1)[0];
-                if (x != std::floor(x) || x < 0 || x > 1e6) throw ModelError(f.where(key) + " must be a whole code");
-                v[i] = static_cast<int>(x);
-            }
-            codes[b] = {v[0], v[1], v[2]};   // SupplyBus checks them against the slicer's and the delay cell's ranges
-        }
+        codes = read_codes(a.opt.at("codes"));
     } else {
         for (int b = 0; b < kBits; ++b) {
             const int d = bus.best_dly(b);
