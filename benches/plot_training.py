@@ -6,7 +6,7 @@
 TRACE is a trace file of the logic bench (build/tb/jiroa_tb +trace=FILE, tb/README.md): lines
 `word_clock bit trim_e trim_o dly state`, a bit's pin codes each time they change, bit -1 each time
 the sequencer's state changes. The blocks bench writes one for its bus run (bus/trace.txt in its
-run folder). The plot shows each slicer's signed trim index (TRIM4 the sign, TRIM3..0 the magnitude,
+run folder). The plot shows each slicer's signed trim index (TRIM6 the sign, TRIM5..0 the magnitude,
 docs/interfaces.md) and each bit's delay code, bit 7 (the lane's bit) drawn bold, with the
 sequencer's state changes marked. Default output: docs/plots/training_trace.png.
 """
@@ -24,11 +24,16 @@ class TraceError(ValueError):
     """A trace file that is missing, empty or has a line that is not six integers."""
 
 
+TRIM_W = 7                       # the slicer's trim pins (rtl/jiroa_pkg.sv TRIM_W): the sign and 6 magnitude bits
+TRIM_MAX = (1 << (TRIM_W - 1)) - 1   # the largest magnitude, 63
+
+
 def signed_trim(code):
-    """Signed trim index of a 5-bit pin code: +magnitude with TRIM4 set, -magnitude without."""
-    if not 0 <= code < 32:
-        raise TraceError(f"trim code {code} is not 5 bits")
-    return (code & 15) if code & 16 else -(code & 15)
+    """Signed trim index of a 7-bit pin code: +magnitude with TRIM6 set, -magnitude without."""
+    if not 0 <= code < (1 << TRIM_W):
+        raise TraceError(f"trim code {code} is not {TRIM_W} bits")
+    magnitude = code & TRIM_MAX
+    return magnitude if code >> (TRIM_W - 1) else -magnitude
 
 
 def read_trace(path):
@@ -92,13 +97,13 @@ def plot(path, out):
     label_at, label = None, []
     for wc, state in states + [(None, None)]:
         if label_at is not None and (wc is None or wc - label_at > 0.03 * end):
-            ax_t.text(label_at, 15.5, ",".join(label), fontsize=5, rotation=90, va="top", ha="right")
+            ax_t.text(label_at, TRIM_MAX + 0.5, ",".join(label), fontsize=5, rotation=90, va="top", ha="right")
             label_at, label = None, []
         if wc is not None:
             label_at = wc if label_at is None else label_at
             label.append(STATES.get(state, str(state)))
     ax_t.set_ylabel("signed trim index")
-    ax_t.set_ylim(-16, 16)
+    ax_t.set_ylim(-TRIM_MAX - 1, TRIM_MAX + 1)
     ax_d.set_ylabel("delay code")
     ax_d.set_ylim(-1, 32)
     ax_d.set_xlabel("word clocks (125 MHz) after reset")

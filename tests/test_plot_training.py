@@ -23,11 +23,14 @@ def test_known_trace(tmp_path):
 
 
 def test_signed_trim_both_signs():
-    assert pt.signed_trim(18) == 2        # TRIM4 set: a positive index
-    assert pt.signed_trim(2) == -2        # TRIM4 clear: negative
-    assert pt.signed_trim(31) == 15 and pt.signed_trim(15) == -15
-    with pytest.raises(pt.TraceError):
-        pt.signed_trim(32)
+    assert pt.signed_trim(66) == 2        # TRIM6 set: a positive index
+    assert pt.signed_trim(2) == -2        # TRIM6 clear: negative
+    assert pt.signed_trim(18) == -18      # the 5-bit code's sign bit is a magnitude bit now
+    assert pt.signed_trim(127) == 63 and pt.signed_trim(63) == -63
+    assert pt.signed_trim(64) == 0 and pt.signed_trim(0) == 0
+    for bad in (128, -1):
+        with pytest.raises(pt.TraceError):
+            pt.signed_trim(bad)
 
 
 @pytest.mark.parametrize("text", ["", "# only a header\n", "0 -1 0 0 0 0\n", "0 7 0 0 16\n",

@@ -53,52 +53,54 @@ the fe row from the **extracted** front end alone; the channel rows from the **m
 the rows marked model from the C++ model on parameters fitted at that corner to those block runs;
 the flow rows from the **routed logic** (OpenROAD, sky130hd). The figures below are from the CI
 sign-off run of these sources (`.ci/run` on a clean clone with an empty HOME of the commit before
-these docs, which differs from it only in docs, plots and notes; run L of
-docs/notes/ci-time-minutes.md): `make test` 738 passed, `SIGNOFF PASS` on signoff/grs_rx_fe.toml; on
-signoff/jiroa.toml `SIGNOFF OPEN`: 38 of 56 rows met in a spec check of 1,485 s, every row not met one
-of signoff/pending's (the perturbed timing margin, missed at ss; the trim's reach and step and the board
-mode's rows, not built yet), and its faults check caught both planted faults (230 s); 32 minutes and
-145.0 CPU-minutes on 8 cores, nothing else running. The same commit on two of those cores
-(`taskset -c 0,1`, run M) took 86 minutes, every figure the same. A row not met at every corner stands in
+these docs, which differs from it only in docs, plots and notes; run O of
+docs/notes/ci-time-minutes.md): `make test` 875 passed, `SIGNOFF PASS` on signoff/grs_rx_fe.toml; on
+signoff/jiroa.toml `SIGNOFF OPEN`: 41 of 56 rows met in a spec check of 1,648 s, every row not met one
+of signoff/pending's (the board mode's rows, not built yet), and its faults check caught both planted
+faults (390 s); 37 minutes and 141.6 CPU-minutes on 6 of this machine's 8 cores (`taskset -c 2-7`),
+while run P of the same commit ran on the other two (`taskset -c 0,1`): P_SUMMARY. A row not met at every corner stands in
 signoff/pending; a stretch row is printed and gates nothing.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
 | PRBS7 errors on the trained codes (prbs_tt_errors, prbs_errors) | 0 | 0 | 0 | 0 | met |
-| PRBS7 bits compared (prbs_tt_bits, prbs_bits) | at least 254 | 275 | 281 | 274 | met |
+| PRBS7 bits compared (prbs_tt_bits, prbs_bits) | at least 254 | 279 | 275 | 274 | met |
 | aggressor edges in the run | at least 100 | 319 | 319 | 411 | met |
-| eye height at the receiver pad | at least 50 mV | 202.1 | 154.2 | 227.6 | met |
-| eye width at the receiver pad | at least 0.55 UI | 0.961 | 0.945 | 0.976 | met |
-| sampling margin, the smaller slicer's (sampling_margin) | at least 0.3 UI | 0.394 | 0.332 | 0.440 | met |
-| the clock edge from its window's middle, the worse slicer (sampling_centre_error_ps; printed) | | 39.5 ps | 63 ps | 21 ps | printed |
-| the decision instant (edge + the slicer's aperture delay, 31 / 45 / 23 ps) from its window's middle (sampling_centre_error_decision_ps; printed) | | 8.2 ps | 18.2 ps | 5.6 ps | printed |
-| energy: TX, RX and 1/16 of the clock path | at most 20 pJ/b | 5.69 | 4.56 | 6.44 | met |
-| model's pad eye height against the transistors' (model_eye_height) | at most 20 % | 0.13 | 4.64 | 3.23 | met |
-| model's pad eye width against the transistors' (model_eye_width) | at most 20 % | 0.04 | 0.25 | 0.25 | met |
-| model's early and late sampling margins against the transistors', worst slicer and side (model_sampling_margin) | at most 20 % | 1.99 | 3.01 | 2.23 | met |
-| model eye height at the pad on the corner's fit (model) | at least 50 mV | 202.3 | 161.4 | 220.2 | met |
+| eye height at the receiver pad | at least 50 mV | 201.9 | 154.2 | 227.5 | met |
+| eye width at the receiver pad | at least 0.55 UI | 0.962 | 0.945 | 0.976 | met |
+| sampling margin, the smaller slicer's (sampling_margin) | at least 0.3 UI | 0.402 | 0.336 | 0.422 | met |
+| the clock edge from its window's middle, the worse slicer (sampling_centre_error_ps; printed) | | 32.5 ps | 55.5 ps | 29.5 ps | printed |
+| the decision instant (edge + the slicer's aperture delay, 38 / 54 / 27 ps) from its window's middle (sampling_centre_error_decision_ps; printed) | | 8.3 ps | 1.9 ps | 2.3 ps | printed |
+| energy: TX, RX and 1/16 of the clock path | at most 20 pJ/b | 5.93 | 4.78 | 6.70 | met |
+| model's pad eye height against the transistors' (model_eye_height) | at most 20 % | 0.21 | 4.64 | 3.19 | met |
+| model's pad eye width against the transistors' (model_eye_width) | at most 20 % | 0.01 | 0.27 | 0.25 | met |
+| model's early and late sampling margins against the transistors', worst slicer and side (model_sampling_margin) | at most 20 % | 4.48 | 7.74 | 2.37 | met |
+| the transmitter die's supply bounce (VDD_TX - VSS_TX peak to peak, the lane's four lanes), model / transistors (printed) | within 20 % | 7.51 / 7.88 mV (0.953) | 6.46 / 6.62 mV (0.975) | 9.23 / 10.38 mV (0.889) | within |
+| model eye height at the pad on the corner's fit (model) | at least 50 mV | 202.3 | 161.3 | 220.2 | met |
 | model eye width at the pad on the corner's fit (model) | at least 0.55 UI | 0.962 | 0.943 | 0.978 | met |
 | bus bits a data bit, trained, PRBS31 with crosstalk (model) | at least 1,000,000 | 1,000,000 | 1,000,000 | 1,000,000 | met |
 | bus errors over 16 bits (model, 1 mV rms noise, 2 ps rms jitter) | 0 | 0 | 0 | 0 | met |
-| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers, trained on five sets: the fit, its delay per code x0.8 and x1.25, its clock path -150 and +150 ps (timing_margin_perturbed; model estimate) | at least 0.3 UI | 0.309 | **0.223** | 0.348 | **not met at ss** (signoff/pending) |
-| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers (model estimate; stretch) | at least 0.3 UI | 0.396 | 0.339 | 0.418 | met |
-| training: word clocks from start to mission (model; stretch) | at most 50,000 | 4,843 | 4,846 | 4,844 | met |
+| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers, trained on five sets: the fit, its delay per code x0.8 and x1.25, its clock path -150 and +150 ps (timing_margin_perturbed; model estimate) | at least 0.3 UI | 0.307 | 0.301 | 0.354 | met (0.001 UI to spare at ss) |
+| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers (model estimate; stretch) | at least 0.3 UI | 0.388 | 0.369 | 0.412 | met |
+| training: word clocks from start to mission (model; stretch) | at most 50,000 | 5,139 | 5,139 | 5,140 | met |
 | transmitter swing at the far-end termination (tx_swing) | 160 .. 240 mVpp | 202.8 | 182.8 | 187.8 | met |
 | driver supply current per UI, deviation from its mean | at most 10 % | 4.33 | 5.30 | 2.87 | met |
-| return loss at the receiver pad, DC to 1 GHz (blocks: the lane's pad) | at least 15 dB | 26.1 | 18.3 | 22.9 | met |
+| return loss at the receiver pad, DC to 1 GHz (blocks: the lane's pad) | at least 15 dB | 26.0 | 18.4 | 22.9 | met |
 | return loss at the pad of the front end alone, extracted (fe_return_loss, signoff/grs_rx_fe.toml) | at least 15 dB | 26.08 | 18.33 | 22.92 | met |
-| delay cell range (32 codes) | at least 250 ps | 588.9 | 624.3 | 544.1 | met |
-| delay cell largest step | at most 25 ps | 19.80 | 22.11 | 18.33 | met |
+| delay cell range (32 codes) | at least 250 ps | 589.0 | 624.6 | 544.4 | met |
+| delay cell largest step | at most 25 ps | 19.78 | 22.10 | 18.40 | met |
 | delay cell non-monotonic steps | 0 | 0 | 0 | 0 | met |
-| offset after trim, worst of 10 mismatch samples (offset_trimmed) | at most 8 mV | 0.68 | 0.56 | 0.75 | met |
-| offset before trim, worst of 10 mismatch samples (offset_untrimmed) | printed | 3.69 | 3.78 | 3.85 | printed |
+| slicer trim's reach at the pad, the smaller sign, both slicers, the front end's common mode and +-0.15 V of it (trim_range) | at least 15 mV | 18.50 | 18.26 | 20.98 | met |
+| slicer trim's largest step at the pad, every code, both slicers, the same three common modes (trim_step) | at most 1 mV | 0.577 | 0.560 | 0.640 | met |
+| offset after trim, worst of 10 mismatch samples (offset_trimmed) | at most 8 mV | 0.47 | 0.31 | 0.40 | met |
+| offset before trim, worst of 10 mismatch samples (offset_untrimmed) | printed | 3.27 | 3.39 | 3.39 | printed |
 | channel loss at 1 GHz, line alone (model of the package) | 3.0 .. 3.3 dB | 3.150 | | | met |
 | channel impedance at 1 GHz (model of the package) | 47.5 .. 52.5 ohm | 50.00 | | | met |
 | channel pulse against the IFFT of S21 (model of the package) | at most 5 % | 0.13 | | | met |
 | logic bench: failures / cases / range-flag cases / reset unknowns | 0 / at least 4 / at least 1 / 0 | 0 / 43 / 2 / 0 | | | met (no corner) |
 | flow: word clock period / derate early and late (routed logic) | at most 8 ns / at least 5 % | 8.0 ns / 5 % | | | met (no corner) |
-| flow: worst setup / hold slack at the slow corner, ss_100C_1v60 | at least 0 ns | +0.232 / +0.274 ns | | | met (no corner) |
-| flow: worst setup / hold slack at the fast corner, ff_n40C_1v95 | at least 0 ns | +2.178 / +0.110 ns | | | met (no corner) |
+| flow: worst setup / hold slack at the slow corner, ss_100C_1v60 | at least 0 ns | +0.031 / +0.247 ns | | | met (no corner) |
+| flow: worst setup / hold slack at the fast corner, ff_n40C_1v95 | at least 0 ns | +2.215 / +0.097 ns | | | met (no corner) |
 | flow: detailed-route DRC violations / antenna violations | 0 / 0 | 0 / 0 | | | met (no corner) |
 
 Energy of the lane, block by block (the lane bench writes the victim's transmitter and this bit's
@@ -112,17 +114,21 @@ the deck's operating point and first step: docs/notes/lane-latch-operating-point
 | predrivers (grs_predrv x2, with the idle replica) | 0.93 | 0.84 | 1.05 |
 | serialiser (ser8to2) | 0.44 | 0.41 | 0.48 |
 | front end (grs_rx_fe with its wires; 0.89 mA) | 0.83 | 0.61 | 1.10 |
-| slicers (sa_slicer x2) | 0.24 | 0.23 | 0.26 |
+| slicers (sa_slicer x2; 7-bit trim, tail W 16) | 0.42 | 0.39 | 0.46 |
 | deserialiser and its clock-pin load (des2to8, ckb_dummy) | 0.51 | 0.48 | 0.57 |
-| delay cell (dly_cell, eight small loaded stages a phase) | 0.61 | 0.42 | 0.56 |
+| delay cell (dly_cell, eight small loaded stages a phase; its CKD/CKDB load the slicers' clock pins) | 0.67 | 0.47 | 0.62 |
 | receiver clock path / 16 (grs_rx_clk) | 0.16 | 0.13 | 0.20 |
 | clock-lane driver / 16 | 0.17 | 0.13 | 0.19 |
-| sum of the parts (the energy row's figure: 5.689 / 4.564 / 6.444) | 5.689 | 4.564 | 6.444 |
+| sum of the parts (the energy row's figure: 5.926 / 4.782 / 6.696) | 5.926 | 4.782 | 6.696 |
 
-The project aims at 5 pJ/b at tt and is at 5.69 (the row `energy` allows 20). The front end draws
-0.89 mA (the pair 13 um wide and the load units 5.21 long: the 1.10 mA sizes scaled at the same current
-density, gain and common mode; cells/grs_rx_fe.md): 0.83 against 1.02 pJ/b at tt, and the lane 5.69 /
-4.56 / 6.44 against 5.89 / 4.72 / 6.71 pJ/b at 1.10 mA (run I), every row met before still met. The
+The project aims at 5 pJ/b at tt and is at 5.93 (the row `energy` allows 20). The 7-bit slicer (the
+trim's reach and step: a full precharge of its integrating nodes, which the larger trim banks need, and a
+tail of W 16 and an input pair of W 12 that bring its sampling window back; cells/sa_slicer.md) costs
+0.42 against 0.24 pJ/b at tt for the two slicers, and its larger clock pins 0.67 against 0.61 pJ/b in the
+delay cell: the lane 5.93 / 4.78 / 6.70 against 5.69 / 4.56 / 6.44 pJ/b with the 5-bit slicer (run N).
+The front end draws 0.89 mA (the pair 13 um wide and the load units 5.21 long: the 1.10 mA sizes scaled
+at the same current density, gain and common mode; cells/grs_rx_fe.md): 0.83 against 1.02 pJ/b at tt at
+1.10 mA (run I). The
 delay cell went from 1.72 to 0.60 pJ/b at tt (eight small loaded stages a phase and clk_buf's two stages
 at the output, its range over one UI at every corner with no dead code: cells/dly_cell.md). The pumps'
 share is the line's charge (about 2 mA for 0.5 ns from 1.8 V a bit at 200 mVpp) and the predrivers'
@@ -139,30 +145,45 @@ docs/notes/tx-idle-supply-step.md), while the far end rests at 31.05 mV
 (0.011 mV peak to peak) at tt. One period after IDLE falls still draws about
 one pump's charge less (a drive cut short by the edge).
 
+The shared package supply (docs/datasheet.md, "The shared package supply"): the model's PackageSupply
+solves channel/pkg_pdn.spice itself (within 9.5e-3 % of ngspice's AC of the deck), and the transmitters'
+and front ends' supply currents, fitted at each corner, flow through it. In the lane the transmitter
+die's bounce, v(VDD_TX) - v(VSS_TX) peak to peak, is 7.51 / 6.46 / 9.23 mV on the model against 7.88 /
+6.62 / 10.38 mV on the transistors at tt / ss / ff (`model_lane_supply_bounce_ratio` 0.953 / 0.975 /
+0.889, within 20 %). The 16-bit bus on the model (noiseless, at the trained codes) keeps its sampling
+margin on the shared supply: 0.418 / 0.408 / 0.440 UI against 0.418 / 0.406 / 0.442 on an ideal one
+(one step of the search is 0.002 UI), with a bounce of 6.32 / 5.42 / 8.76 mV
+(`model_bus_supply_bounce_mv`); a full-swing terminated driver of the same swing, whose current follows
+the data, bounces the same supply by 14.92 / 11.55 / 16.40 mV, 2.4 / 2.1 / 1.9 times the pump, though on
+this package neither costs margin at that resolution. Runs: the CI run's lanes (transistors: schematic,
+extracted front end) and blocks runs (model). Not in the model: the receiver die's clock tree, slicers
+and deserialisers, supply-induced jitter.
+
 The clock receiver's front end is loaded as a data one's (two dummy slicers held in precharge,
 netlists/grs_rx_clk.spice): pad to front-end output, the clock's less a data bit's, is
--4.3 / -4.6 / -2.4 ps at tt / ss / ff (`clk_data_fe_delay_diff_ps` of the blocks bench; before
-the dummies 29 ps against 51..55 ps, docs/notes/clk-fe-dummy-load.md).
+-10.5 / -9.9 / -6.2 ps at tt / ss / ff (`clk_data_fe_delay_diff_ps` of the blocks bench; -4.3 / -4.6 /
+-2.4 ps with the 5-bit slicer, whose input pair was smaller; before the dummies 29 ps against 51..55 ps,
+docs/notes/clk-fe-dummy-load.md).
 
 Training (rtl/README.md): the offset loop searches each slicer's trim by successive approximation
-(five trials: the sign, then the magnitudes 8, 4, 2, 1; the range flag raised when the search keeps an
-end code, the same rule at both ends), and the deskew sweeps the 32 delay codes once for all 16 bits,
+(seven trials over the 7-bit trim's signed indices -63..+63: the sign, then the magnitudes 32, 16, 8, 4,
+2, 1; the range flag raised when the search keeps an end code, the same rule at both ends), and the deskew sweeps the 32 delay codes once for all 16 bits,
 each bit judged by its own checker; a code at which a bit's data never moves is an end of the usable
 range, not a wall; each bit is then placed in the middle of its timing window taken modulo one UI (the
 gearbox's slip takes up a whole UI): a whole passing run as it is, otherwise half a UI from the middle
 of a closure, with the codes per UI measured from two like edges of a bit where the range shows them
 and otherwise bounded (at least the longest passing and failing runs together, at most the usable
-range) and taken at the bounds' middle; no constant is chosen on a fit. Training takes 4,843 / 4,846 /
-4,844 word clocks (3,705 with the deskew before, which assumed 24 and 27 codes per UI where it saw no
+range) and taken at the bounds' middle; no constant is chosen on a fit. Training takes 5,139 / 5,139 /
+5,140 word clocks (4,843 with the 5-bit trim's five trials a slicer; 3,705 with the deskew before, which assumed 24 and 27 codes per UI where it saw no
 pair: docs/notes/logic-deskew-ui-measure.md, logic-deskew-perturbed-sets.md).
 
 Beside the rows (printed by the blocks bench, not locked; model estimates at 1e-12 with 2 ps rms
 jitter and 1 mV rms noise, every bit at its trained codes): the narrowest eye width at 1e-12 is
-0.874 / 0.826 / 0.888 UI (tt / ss / ff; `timing_width_ui`), the voltage margin at the trained instant
-391.2 / 270.9 / 437.9 mV at the slicer input, 76.4 / 57.9 / 84.5 mV referred to the pad
+0.868 / 0.818 / 0.886 UI (tt / ss / ff; `timing_width_ui`), the voltage margin at the trained instant
+375.7 / 253.9 / 420.9 mV at the slicer input, 73.3 / 54.3 / 81.0 mV referred to the pad
 (`voltage_margin_mv`). The timing margin is taken from the trained sampling instant of each bit and
 slicer to the nearer wall of its bathtub at 1e-12, the worst of the 32 (early / late side of the worst:
-0.479 / 0.396 UI at tt, 0.339 / 0.491 at ss, 0.418 / 0.472 at ff); an instant outside its passing
+0.485 / 0.388 UI at tt, 0.369 / 0.449 at ss, 0.412 / 0.476 at ff); an instant outside its passing
 window prints no figure. The row timing_margin_perturbed takes the same margin over five sets, each
 trained by the logic: the fit (the bus run's) and four copies of it (benches/perturb.py: the delay
 cell's delay per code x0.8 and x1.25, the clock path -150 and +150 ps; `timing_margin_perturbed_ui`, and
@@ -170,21 +191,19 @@ cell's delay per code x0.8 and x1.25, the clock path -150 and +150 ps; `timing_m
 
 | set | tt | ss | ff |
 |---|---|---|---|
-| the fit (timing_margin_ui) | 0.396 | 0.339 | 0.418 |
-| delay per code x0.8 | 0.309 | 0.347 | 0.380 |
-| delay per code x1.25 | 0.402 | **0.223** | 0.362 |
-| clock path -150 ps | 0.403 | 0.383 | 0.422 |
-| clock path +150 ps | 0.406 | 0.314 | 0.348 |
+| the fit (timing_margin_ui) | 0.388 | 0.369 | 0.412 |
+| delay per code x0.8 | 0.307 | 0.352 | 0.374 |
+| delay per code x1.25 | 0.407 | 0.369 | 0.357 |
+| clock path -150 ps | 0.398 | 0.386 | 0.414 |
+| clock path +150 ps | 0.397 | **0.301** | 0.354 |
 
-The row is missed at ss with the delay per code x1.25 (about 20 codes per UI): every bit shows one
-closure, so the codes per UI are only bounded (19 to 31), and the middle of the bounds places every bit
-about 2.5 codes early (the front end's lower pole at 0.89 mA takes a further 0.008 UI there, 0.232
-at 1.10 mA: docs/notes/rxfe-089-perturbed-margin-ss.md). Where the range shows one closure, every feature of the received data repeats
-with the UI, so no rule of the logic can tell these codes per UI from 31; the harmonic mean of the
-bounds was tried and lowered the tt x0.8 set below 0.3 UI instead (docs/notes/logic-deskew-harmonic-u.md).
-The row stands in signoff/pending. With the previous characterisation's fits (the CI run of the sources
-before, tests/cases/model_params_*_fit.txt) the same deskew meets it at every corner (0.305 / 0.329 /
-0.358 UI: rtl/README.md): the corrected clock-path fit moved the ss closure by about one code.
+The row is met at every corner, at ss by 0.001 UI (the clock path +150 ps). It was missed at ss with the
+5-bit slicer (0.223 UI with the delay per code x1.25, run N): there every bit showed one closure, so the
+codes per UI were only bounded (19 to 31), and the middle of the bounds placed every bit about 2.5 codes
+early. The 7-bit slicer samples later (its aperture instant 38 / 54 / 27 ps after the clock edge at tt /
+ss / ff against 31 / 45 / 23 ps) and moved that set's eye against the range's ends; the loop's weakness
+where the range shows one closure is not mended, and another shift of the eye may bring the miss back
+(docs/notes/slicer-7bit-perturbed-margin-ss.md, logic-deskew-harmonic-u.md).
 
 The lane compares the model with the transistors where the slicers sample: at the lane's trained delay
 code, on the same stimulus, without noise or jitter, the model's front-end output judged at its own
@@ -195,16 +214,16 @@ docs/notes/lane-model-centre-offset.md):
 
 | corner | even: lane | even: model | odd: lane | odd: model |
 |---|---|---|---|---|
-| tt | 197 / 276 | 199 / 274 | 201 / 271 | 205 / 269 |
-| ss | 166 / 292 | 171 / 292 | 170 / 290 | 173 / 289 |
-| ff | 220 / 262 | 226 / 258 | 224 / 258 | 231 / 253 |
+| tt | 201 / 266 | 210 / 262 | 204 / 263 | 212 / 259 |
+| ss | 168 / 279 | 181 / 278 | 170 / 280 | 182 / 277 |
+| ff | 211 / 270 | 216 / 264 | 214 / 267 | 219 / 261 |
 
-Each slicer's clock edge sits early of its window's middle by 39.5 / 63 / 21 ps (even) at tt / ss / ff
-(`sampling_centre_error_ps`), of which the slicer's aperture delay is 31 / 45 / 23 ps: the slicer
+Each slicer's clock edge sits early of its window's middle by 32.5 / 55.5 / 29.5 ps (even) at tt / ss /
+ff (`sampling_centre_error_ps`), of which the slicer's aperture delay is 38 / 54 / 27 ps: the slicer
 decides on its input an aperture after its clock edge, and the deskew centres that decision instant;
-less the aperture the decision instants sit 8.2 / 18.2 / -1.6 ps (even) and 3.7 / 15.2 / -5.6 ps (odd)
+less the aperture the decision instants sit -5.3 / 1.9 / 2.3 ps (even) and -8.3 / 1.4 / -0.7 ps (odd)
 from their windows' middles (`sampling_centre_error_decision_ps`; docs/notes/lane-centre-aperture.md).
-So `sampling_margin`, read from the clock edge as the row states, is 0.394 / 0.332 / 0.440 UI and stays
+So `sampling_margin`, read from the clock edge as the row states, is 0.402 / 0.336 / 0.422 UI and stays
 about an aperture below the eye's half-width: the 0.42 UI aimed at is not reached at tt and ss.
 
 Link budget (model/link_budget.py; model/README.md, "Link budget"): far-end swing, channel loss,
@@ -213,10 +232,10 @@ sensitivity, from the corner's fitted parameters; the blocks and lane benches pr
 
 | budget (model, fitted parameters of the corner) | tt | ss | ff |
 |---|---|---|---|
-| far-end swing | 201.5 mVpp | 187.9 mVpp | 181.2 mVpp |
-| vertical margin at the pad (budget) / the model's voltage margin at the pad | 69.0 / 76.4 mV | 54.6 / 57.9 mV | 68.9 / 84.5 mV |
-| horizontal margin, nearer side (budget) / the model's timing margin | 0.289 / 0.396 UI | 0.273 / 0.339 UI | 0.297 / 0.418 UI |
-| pad eye height: budget / model / transistor lane | 193.1 / 202.3 / 202.1 mV | 154.3 / 161.4 / 154.2 mV | 212.3 / 220.2 / 227.6 mV |
+| far-end swing | 201.6 mVpp | 187.1 mVpp | 181.3 mVpp |
+| vertical margin at the pad (budget) / the model's voltage margin at the pad | 69.4 / 73.3 mV | 54.7 / 54.3 mV | 69.3 / 81.0 mV |
+| horizontal margin, nearer side (budget) / the model's timing margin | 0.291 / 0.388 UI | 0.271 / 0.369 UI | 0.299 / 0.412 UI |
+| pad eye height: budget / model / transistor lane | 193.1 / 202.3 / 201.9 mV | 154.3 / 161.3 / 154.2 mV | 212.3 / 220.2 / 227.5 mV |
 
 Planted faults (tests/faults/, each a patch applied to a copy of the project by signoff's faults
 check, which the same CI run reported caught): `logic-trim-sign`, the offset calibration's trim sign
@@ -259,22 +278,23 @@ the ss fit's delay per code x0.9, the tt fit's x1.15, the ff fit's clock path -8
 +220 ps) add the bathtubs of the 16 bits at the trained codes and fail below 0.3 UI from the trained
 instant: 0.348 to 0.424 UI (tb/README.md), `margin_misses` 0 and `check_misses` 0.
 
-The routed logic (flow/README.md): 22,775 cells (3,739 flops; fill, decap, tap and diode cells not counted), 225,037 um2 of cells in a 640 um square die, 1,074 s of the flow on 4 threads in the CI run (2,871 CPU seconds); docs/plots/logic_routed.png (redrawn from the CI run's flow bench). The slow corner's setup slack rose from +0.045 to +0.232 ns: the gearbox's word-alignment search tests its slips beside the shifter, the register block decodes its address into select flops and reads in two register stages (a read has two wait states, a write one: docs/notes/flow-gearbox-align.md, flow-register-read.md). The flow pipelines
+The routed logic (flow/README.md): 23,655 cells (3,850 flops, with the 7-bit trims; fill, decap, tap and diode cells not counted), 231,945 um2 of cells in a 640 um square die, 931 s of the flow on 4 threads in the CI run (2,369 CPU seconds, with OpenMP's idle threads asleep and the flow's processes on jemalloc, `libjemalloc2`, which `.ci/run` installs; 3,042 CPU seconds in run N); docs/plots/logic_routed.png (redrawn from the CI run's flow bench). The slow corner's setup slack is +0.031 ns with the 7-bit trims (+0.232 ns with the 5-bit ones; the global route's met1 and met2 derated 0.6 and 0.4 so that the trim's pins by the right edge route: flow/README.md); it rose from +0.045 to +0.232 ns before, because the gearbox's word-alignment search tests its slips beside the shifter, the register block decodes its address into select flops and reads in two register stages (a read has two wait states, a write one: docs/notes/flow-gearbox-align.md, flow-register-read.md). The flow pipelines
 the transmit word, each bit's byte phase and the PRBS checkers' error flag, and times the word and
 byte clocks as related (docs/notes/flow-timing.md).
 
 The IBIS-AMI kit (model/ami/README.md; `make ami`): through pyibis-ami on the package channel the AMI
 eye is within 0.32 % in height and 0.07 % in width of the C++ model's at tt, ss and ff (model, on the
-fits of the blocks runs from which the kit is generated, $RUNS/fe/blocks_C: these sources' driver, front
-end at 0.89 mA and slicer; 969.8 mV / 0.976 UI against 972.0 mV / 0.976 UI at tt, at the front end's output);
+fits of the blocks runs from which the kit is generated, $RUNS/fe/blocks_C: these sources' driver and front
+end at 0.89 mA, and the 5-bit slicer before these sources: the kit was not generated again from the 7-bit
+slicer's blocks runs; 969.8 mV / 0.976 UI against 972.0 mV / 0.976 UI at tt, at the front end's output);
 `check-ami` passes the IBIS file's three AMI test configurations; a fuzz run
 of 500 malformed cases (seed 1) gets a message for every case and no crash. The IBIS tables
 (typ/min/max = tt/ss/ff) come from the blocks bench's own decks (benches/blocks/drv_iv.cir and the
 driver levels) at each corner.
 
-The lane's trained codes (the logic on that corner's model; trim as the 5-bit pin code, TRIM4 the
-sign: docs/interfaces.md): trim 17 / 0 and delay 24 at tt, 17 / 17 and 5 at ss,
-17 / 17 and 11 at ff. A few hundred bits in a noiseless transient prove no low
+The lane's trained codes (the logic on that corner's model; trim as the 7-bit pin code, TRIM6 the
+sign: docs/interfaces.md): trim 0 / 0 and delay 24 at tt, 65 / 65 (index +1) and 5 at ss,
+65 / 0 and 10 at ff. A few hundred bits in a noiseless transient prove no low
 error rate; the model's bus carries the long runs. Plots: docs/plots/eye_tt.png, eye_ss.png,
 eye_ff.png (the CI run's lanes),
 layout_grs_rx_fe.png (the drawn front end), logic_routed.png (the routed logic), training_trace.png
@@ -312,7 +332,8 @@ made it, in this checkout or in an earlier one with the same sources for that be
 The project needs these tools of the machine: `signoff` (the sign-off command: `signoff help`), ngspice
 45, xschem, Magic (and the KLayout and Netgen that signoff runs for DRC and LVS), the SKY130 kit at
 `$PDK_ROOT/sky130A`, Verilator, Icarus Verilog (iverilog, vvp), Yosys
-(with read_slang), OpenROAD with the OpenROAD flow scripts at `$FLOW_HOME`, g++, GNU make and patch, and Python 3 with the packages of `requirements.txt`
+(with read_slang), OpenROAD with the OpenROAD flow scripts at `$FLOW_HOME`, g++, GNU make and patch, the
+jemalloc library (Debian's libjemalloc2, for the flow's speed only), and Python 3 with the packages of `requirements.txt`
 (`python3 -m pip install -r requirements.txt`; `.ci/run` installs them and checks the rest).
 
     make lane     # the lane at typical: the characterisation and fit of the model, the logic's
@@ -360,7 +381,7 @@ every configuration in signoff/, as CI does (`.ci/run`). `signoff`'s last line i
 | `clkdiv` | SPICE, netlists/clkdiv.spice | CK → CK250 CK125; VDD VSS |
 | own digital leaves | leaves, cells/ | `inv`, `inv_x4`, `nor2`, `mux2`, `dff_r` |
 | `jiroa_ctrl` | SystemVerilog, rtl/ (rtl/README.md lists every port) | clk_word clk_byte rst_n, APB3; per bit rx_byte[7:0] slicer_q[1:0] → tx_byte[7:0] trim_e[6:0] trim_o[6:0] dly[4:0]; tx_idle status[7:0] irq; user tx_word/rx_word (16 b per bit) |
-| C++ model | model/ (model/README.md) | `jiroa_model pad|bathtub|bus|channel|impulse` (`pad --dly --edges`: the slicers' clock edges at a code); the DPI layer `jm_*` of docs/interfaces.md |
+| C++ model | model/ (model/README.md) | `jiroa_model pad|bathtub|bus|channel|impulse|supply-z|supply-run|lane-supply|bus-supply` (`pad --dly --edges`: the slicers' clock edges at a code; the supply commands: the package supply, model/README.md); the DPI layer `jm_*` of docs/interfaces.md |
 | IBIS-AMI kit | model/ami/ (model/ami/README.md) | `jiroa_tx.so`, `jiroa_rx.so` (`AMI_Init`, `AMI_GetWave`, `AMI_Close`), `jiroa_tx.ami`, `jiroa_rx.ami`, `jiroa.ibs` (models jiroa_tx, jiroa_rx; typ/min/max = tt/ss/ff) |
 
 Bench-only parts (never in the IP): `pkg_channel`, `pkg_line_nopad`, `pkg_pdn` (channel/), and the
@@ -375,7 +396,7 @@ bench sources of benches/jiroa_bench.py, each behind a real source impedance wit
 | ser8to2 | netlists/ser8to2.spice | SPICE over leaves | yes: lane, blocks | no | no |
 | grs_tx, grs_tx_drv | netlists/grs_tx.spice | SPICE over leaves | yes: lane, blocks | no | no |
 | grs_rx_fe | cells/grs_rx_fe.sch | yes | yes: fe (against the extraction, cells/grs_rx_fe.md) | yes: layout/grs_rx_fe.tcl (Magic), DRC clean (KLayout deck and Magic's full rules), LVS match; 2,757 um2, RL1 and RL2 on a common centroid, a VSS shield between LINE and SG | yes, capacitance only: lane, blocks, offset, fe |
-| sa_slicer (with trim DAC) | cells/sa_slicer.sch | yes | yes: lane (trim at code 0), offset (mismatch, trim search) | no | no |
+| sa_slicer (with its 7-bit trim DAC) | cells/sa_slicer.sch | yes | yes: lane (on the trained trim), blocks (every trim index of both slicers at three common modes; aperture), offset (mismatch, trim search) | no | no |
 | dly_cell | cells/dly_cell.sch over dly_chain, dly_stage, dly_unit, dly_gates (cells/dly_*.sch, .sym) | yes | yes: blocks (32 codes), clock-path deck, lane | no | no |
 | clk_amp | cells/clk_amp.sch | yes | yes: lane | no | no |
 | clk_buf | cells/clk_buf.sch | yes | yes: lane | no | no |
@@ -385,7 +406,7 @@ bench sources of benches/jiroa_bench.py, each behind a real source impedance wit
 | inv, inv_x4, nor2, mux2, dff_r | cells/*.sch | yes | yes: lane | no | no |
 | pkg_channel, pkg_line_nopad, pkg_pdn | channel/ (bench only) | generated / SPICE | yes: channel, lane | n/a | n/a |
 | logic (SystemVerilog) | rtl/ (7 modules and a package) | RTL; Verilator lint, Icarus, Yosys synth (about 21,600 generic cells) | yes: logic bench (Verilator, DPI to the model), Icarus reset test | routed: stock OpenROAD flow on sky130hd (flow/), no route or antenna violation, timed alone at the slow and fast corners | n/a |
-| C++ model, DPI | model/ | C++17, one class a block | fitted at each corner by the blocks and lane benches; against the transistors' pad eye and sampling margins in the lane bench | n/a | n/a |
+| C++ model, DPI | model/ | C++17, one class a block (with PackageSupply, SupplyCurrent and SupplyBus: the shared package supply) | fitted at each corner by the blocks and lane benches; against the transistors' pad eye, sampling margins and supply bounce in the lane bench; the bus on the shared supply in the blocks bench | n/a | n/a |
 | IBIS-AMI kit | model/ami/ | C++17 over the model's classes; .ibs and .ami generated from the blocks runs | loaded and run by pyibis-ami in `make test` (eye against the C++ model, check-ami, fuzz) | n/a | n/a |
 | link budget | model/link_budget.py | Python | printed by the blocks and lane benches at each corner | n/a | n/a |
 

@@ -420,7 +420,7 @@ printed the same figures, CPU times aside, and the same params.txt (docs/notes/f
 
 - The 7-bit trim's deck (slc_trim.cir as committed) runs at a largest time step of 20 ps: its trials
   number about 2 x 127 x 2.2 (each transient serving both slicers), and at 5 ps a transient cost 2.4
-  times as much (build/work/trim_explore/st of this worktree, tt, index 0..9 at 1.06 V: the same trip
+  times as much ($RUNS/trim_explore/st of this checkout, tt, index 0..9 at 1.06 V: the same trip
   points or one or two of the 0.075 mV half-brackets apart, 0.225 mV at most, 0.045 mV at the pad). The
   odd slicer's clock is its own clk_buf in phase with the even's (in grs_rx the two chains of the delay
   cell are alike, half a period apart), so a transient of 0.8 ns reads both.

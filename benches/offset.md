@@ -57,7 +57,7 @@ reads).
 
 ## The 7-bit trim (this version)
 
-`signoff sim signoff/jiroa.toml offset --corner C --out build/work/trim_off_C -j 1`, every sample at tt, ss
+`signoff sim signoff/jiroa.toml offset --corner C --out $RUNS/trim_off_C -j 1`, every sample at tt, ss
 and ff, on a machine shared with other runs (load average about 7 on 8 cores):
 
 | corner | before trim, worst of 10 | after trim, worst of 10 (offset_trimmed, at most 8 mV) | codes | range flags | simulated time, 10 samples | CPU, 10 samples |

@@ -81,7 +81,7 @@ end's output common mode and +-0.15 V of it, at tt, ss and ff: "Trim step and ra
 | MQP/MBP | pfet W 3 (nf 2) | pull Q/QB up into Cw 6 fF plus the next stage |
 | MQN/MBN | nfet W 1.2 | pull Q/QB down |
 | MKQP/MKQN/MKBP/MKBN | W 0.42 L 0.3 | keepers: hold through the precharge, weak enough to be overridden at once |
-| MCPk/MCNk (trim caps) | nfet W 0.42 L 0.20, mult 1 2 4 8 16 32 | L 0.20 with the pair of W 12 and the tail of W 16: the larger pair's drain capacitance dilutes the units, L 0.20 gives back the reach (one-edge trip at index +63, ss, 1.0 V: 81.7 mV against 76.3 mV for the slicer with the pair of W 8 and L 0.18; docs/notes/slicer-speed-7bit-tail-pair.md). W at the kit's minimum, so the unit is set by L; with the pair of W 8: L 0.15 reached 15.5 mV at the pad at ss, 1.02 V (72.7 mV at the slicer over the front end's 4.68), too little margin over the row's 15 mV; L 0.18 reaches 17.9 mV there with the largest step 0.69 mV at the pad (ff, 1.40 V) (one-edge trials with MR3/MR4 W 1, build/work/trim_explore d.txt, e.txt; the final figures in "Trim step and range") |
+| MCPk/MCNk (trim caps) | nfet W 0.42 L 0.20, mult 1 2 4 8 16 32 | L 0.20 with the pair of W 12 and the tail of W 16: the larger pair's drain capacitance dilutes the units, L 0.20 gives back the reach (one-edge trip at index +63, ss, 1.0 V: 81.7 mV against 76.3 mV for the slicer with the pair of W 8 and L 0.18; docs/notes/slicer-speed-7bit-tail-pair.md). W at the kit's minimum, so the unit is set by L; with the pair of W 8: L 0.15 reached 15.5 mV at the pad at ss, 1.02 V (72.7 mV at the slicer over the front end's 4.68), too little margin over the row's 15 mV; L 0.18 reaches 17.9 mV there with the largest step 0.69 mV at the pad (ff, 1.40 V) (one-edge trials with MR3/MR4 W 1, $RUNS/trim_explore d.txt, e.txt; the final figures in "Trim step and range") |
 | MKNPk/MKNNk | nfet W 0.42, mult 2^k | pulls K to 0 with the same time constant for every bit |
 | MKPPk/MKPNk | pfet W 1, mult 2^k | holds K at VDD in the off state, equally for every bit and side (`docs/notes/slicer-trim-off-state.md`) |
 | MAP*/MAN* (NOR2), MBB* (bit inverters), MI6 (T6B) | W 0.42 (MI6P 0.84); NOR2 of bits 3, 4, 5 mult 2, 4, 8, MBB of bits 4, 5 mult 2, 4, MI6 mult 4 | static logic; the NOR2 drives the K inverter (mult 2^k), so its mult grows with the bit (no NOR2 drives more than four times its own unit load): the mult-8 inverter of bit 3 behind a unit NOR2 took 0.93 ns to settle at ss (docs/notes/offset-trim-settling.md), a mult-32 one would take about four times that |
@@ -125,10 +125,10 @@ Targets of this block: under 300 ps at tt (met, worst 242 ps) and under 400 ps a
 The table above is of the 5-bit slicer. The 7-bit slicer with its final sizes (MT W 16, M1/M2 W 12,
 units L 0.20, MR3/MR4 W 4, MEQ W 1), the same alternating +-5 mV about the one-edge trip point at 1.0 V
 common mode, inputs behind 1.2 kohm, CLK from a clk_buf behind 50 ohm, the odd slicer beside it on an
-inverter, 8 edges (scratch `ph.py`, build/work/trim2_x, `vC20m4_C.txt`; docs/notes/slicer-speed-7bit-tail-pair.md
+inverter, 8 edges (scratch `ph.py`, $RUNS/trim2_x, `vC20m4_C.txt`; docs/notes/slicer-speed-7bit-tail-pair.md
 for the variants tried and where the time goes), beside the locked slicer_clk_to_q (400 ps at index 0 on
 the extraction, lock/signoff/sa_slicer.limits.toml), and the first 7-bit sizing (MT W 8, M1/M2 W 8, L 0.18,
-MR3/MR4 W 3; build/work/trim_explore/clkq.py, `q7_C.txt`):
+MR3/MR4 W 3; $RUNS/trim_explore/clkq.py, `q7_C.txt`):
 
 | corner | index 0 | index +63 | index -63 | first 7-bit sizing: 0 / +63 / -63 |
 |---|---|---|---|---|
@@ -144,8 +144,8 @@ defined in the note; the first 7-bit sizing: 85.7 / 144.3 / 161.6 ps).
 ### Trim step and range: the 7-bit DAC (benches/blocks/slc_trim.cir)
 
 The blocks bench's trim deck (`signoff sim signoff/jiroa.toml blocks --corner C --out
-build/work/trim2_blk_C -j 1` of this worktree, C = tt, ss, ff; the final sizes; generated from its
-char_slc_trim logs with the bench's own parsers by the scratch `table2.py`, build/work/trim2_x): the schematic slicers with the extracted
+$RUNS/trim2_blk_C -j 1` of this checkout, C = tt, ss, ff; the final sizes; generated from its
+char_slc_trim logs with the bench's own parsers by the scratch `table2.py`, $RUNS/trim2_x): the schematic slicers with the extracted
 front end, both slicers at every signed index -63..+63, one CLK edge per trial from the precharged
 operating point, bisection to 0.15 mV, largest time step 20 ps; the even slicer at the front end's
 output common mode and 0.15 V below it, the odd one at it and 0.15 V above it. "Gain" is the front
@@ -171,11 +171,11 @@ No step is non-monotonic anywhere; +s and -s mirror about index 0 within 0.15 mV
 rows: `trim_range_mv` 18.50 / 18.26 / 20.98 mV at tt / ss / ff (at least 15: the smallest at ss, 1.017 V,
 22 % above the limit), `trim_step_mv` 0.5765 / 0.5595 / 0.6403 mV (at most 1.0: the largest at ff,
 1.399 V, 36 % below it). The first 7-bit sizing (MT W 8, M1/M2 W 8, units L 0.18, MR3/MR4 W 3,
-build/work/trim_blk_C) gave 18.00 / 17.40 / 20.88 mV and 0.5765 / 0.5512 / 0.6256 mV; the reach after a
+$RUNS/trim_blk_C) gave 18.00 / 17.40 / 20.88 mV and 0.5765 / 0.5512 / 0.6256 mV; the reach after a
 preset edge in a steady clock is about 4 % under these one-edge figures with the final sizes
 (docs/notes/slicer-speed-7bit-tail-pair.md), which the rows do not see. A first run of the same searches with the odd slicer on an inverter after CKD
 (the inverter then loaded CKD) and both slicers at all three common modes gave reaches 1 to 5 % larger
-(17.07 mV at ss, 1.017 V; build/work/trim_explore/st2_C.log, schematic front end): the trim's shift
+(17.07 mV at ss, 1.017 V; $RUNS/trim_explore/st2_C.log, schematic front end): the trim's shift
 follows the clock edge a little.
 
 **Why 6 magnitude bits** (measured). The rows need a reach of 15 mV with no step above 1.0 mV, at the pad,
@@ -185,7 +185,7 @@ mode, the first steps are 1.3 times the mean (the shift compresses as capacitanc
 and the front end's gain cancels only part of the corners' spread. With 31 magnitude codes (5 bits)
 that ratio may be at most 31 / 15 = 2.07, and a 5-bit bank of W 0.5 / L 0.15 units measured 2.12 before
 any margin (reach 12.7 mV at the pad at ss, 1.017 V: `c1.txt`; first step 0.86 mV at the pad at ff,
-1.399 V: `c2.txt`; one-edge trials, build/work/trim_explore). So 6 bits (63 codes, a ratio of up to 4.2)
+1.399 V: `c2.txt`; one-edge trials, $RUNS/trim_explore). So 6 bits (63 codes, a ratio of up to 4.2)
 with the unit at the kit's smallest width: the reach sets the unit (L 0.18 with the first sizing's pair
 of W 8, L 0.20 with the final pair of W 12), and the largest step then has 36 % of margin.
 
@@ -235,10 +235,10 @@ a slice of 32 slicers about 2e-19. With a sigma of 3 mV (the larger figure that 
 slice. The 5-bit trim's smallest reach, 10.4 mV at ss at the common mode itself (CI run N: 48.7 mV over
 a gain of 4.68), was 5.6 sigma of 1.85 mV (2e-8 a slicer, 6e-7 a slice). The mismatch figures of the 7-bit slicer are the offset
 bench's: with the 7-bit slicer (`signoff sim signoff/jiroa.toml offset --corner C --out
-build/work/trim_off_C -j 1` of this worktree) the same 60 values have an rms of 1.62 mV (1.60 / 1.64 /
+$RUNS/trim_off_C -j 1` of this checkout) the same 60 values have an rms of 1.62 mV (1.60 / 1.64 /
 1.63 mV, mean -0.41 mV, worst 4.09 mV at ss) and the offset after trim is at most 0.47 / 0.31 / 0.40 mV
 at tt / ss / ff (codes -9 .. +8, no range flag); the slicer-alone table above was not rerun. With the
-final sizes (`signoff sim signoff/jiroa.toml offset --corner C --out build/work/trim2_off_C -j 1`, C = tt,
+final sizes (`signoff sim signoff/jiroa.toml offset --corner C --out $RUNS/trim2_off_C -j 1`, C = tt,
 ss, ff): the 60 values have an rms of 1.60 mV (1.60 / 1.61 / 1.58 mV, mean -0.53 mV, worst 3.44 mV), the
 offset after trim is at most 0.47 / 0.31 / 0.57 mV at tt / ss / ff (offset_trimmed met), codes -7 .. +8,
 no range flag; the smallest reach, 18.26 mV at the pad (ss,
@@ -275,14 +275,14 @@ Energy: about 150 uA x 1.8 V = 0.27 mW, 0.27 pJ per decision at 1 GHz (tt).
 - The 7-bit DAC was not rerun through the 5-bit slicer's benches of this page (kickback, input and clock
   capacitance, supply current, the slicer-alone mismatch table): those figures are of the 5-bit slicer.
   The 7-bit slicer's loads were measured only as AC capacitances at 100 MHz, ss, of the slicer alone
-  without the wires outside the cell (scratch `cap.py`, build/work/trim2_x): CLK low / high 33.1 /
+  without the wires outside the cell (scratch `cap.py`, $RUNS/trim2_x): CLK low / high 33.1 /
   35.8 fF (the first 7-bit sizing 24.0 / 22.6 fF), INP with CLK low / high 13.0 / 25.1 fF (10.0 /
   18.1 fF); kickback, supply current and the clocked input capacitance were not rerun.
 - The first 7-bit sizing (MT W 8, M1/M2 W 8, units L 0.18, MR3/MR4 W 3) was slower (391 ps at ss, 1.0 V,
   index 0) and its sampling window 1.8 times as wide as the 5-bit slicer's, which took the lane's
   sampling_margin at ss to 0.294 UI (docs/notes/lane-sampling-margin-ss-7bit-slicer.md). With the final
   sizes (docs/notes/slicer-speed-7bit-tail-pair.md) the blocks bench at ss fits slc_aperture_width_s
-  53.3 ps (5-bit slicer 39.3 ps) and the lane at ss reads 0.336 UI (build/work/trim2_lane_ss). The
+  53.3 ps (5-bit slicer 39.3 ps) and the lane at ss reads 0.336 UI ($RUNS/trim2_lane_ss). The
   steady-clock memory at index 0 is +-0.52 mV at ss, 1.0 V (the first 7-bit sizing +-0.01 mV), and the
   reach after a preset edge is 3.7 % under the one-edge figure that the trim rows use.
 - Input common mode of the trim: the front end's at each corner and 0.15 V either side of it only.

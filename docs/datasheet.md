@@ -16,7 +16,7 @@ the run that made it; runs named `$RUNS/...` are `signoff sim` runs of this chec
 earlier one whose sources for that bench were the same. Runs under `$RUNS/pump/`, `$RUNS/clock/`, `$RUNS/layout/`,
 `$RUNS/int/` and `$RUNS/old/` are design runs made while these sources were built (the transmitter's,
 the clock path's and the front end's drawing apart, then merged); each figure from them says which
-blocks it had where that differs from these sources. "The CI run" below is `.ci/run` on a clean clone with an empty HOME of these sources (of the commit before these docs, which differs from it only in docs, plots and notes; run L of docs/notes/ci-time-minutes.md, the front end at 0.89 mA): `make test` 738 passed, `SIGNOFF PASS` on signoff/grs_rx_fe.toml; on signoff/jiroa.toml `SIGNOFF OPEN`, 38 of 56 rows met in a spec check of 1,485 s, every row not met one of signoff/pending's (timing_margin_perturbed, missed at ss; rows whose parts are not built yet), its faults check caught both planted faults, logic-trim-sign and rxfe-term-width (230 s); 32 minutes and 145.0 CPU-minutes on 8 cores, exit 0 (its own estimate for a 2-core machine: 78.3 minutes; the same commit run on two of the cores, `taskset -c 0,1`, run M: 86 minutes and 155.5 CPU-minutes, exit 0, every figure the same). Run K, of the commit before (it differs only in benches/ci_estimate.py), printed every figure of both checks the same but the CPU and wall times. Every lane, blocks, offset, channel, logic and
+blocks it had where that differs from these sources. "The CI run" below is `.ci/run` on a clean clone with an empty HOME of these sources (of the commit before these docs, which differs from it only in docs, plots and notes; run O of docs/notes/ci-time-minutes.md, the 7-bit slicer trim, the front end at 0.89 mA): `make test` 875 passed, `SIGNOFF PASS` on signoff/grs_rx_fe.toml; on signoff/jiroa.toml `SIGNOFF OPEN`, 41 of 56 rows met in a spec check of 1,648 s, every row not met one of signoff/pending's (the board mode's rows, whose parts are not built yet), its faults check caught both planted faults, logic-trim-sign and rxfe-term-width (390 s); 37 minutes and 141.6 CPU-minutes on 6 of the machine's 8 cores (`taskset -c 2-7`), exit 0 (its own estimate for a 2-core machine: 78.4 minutes), while run P of the same commit ran on the other two cores (`taskset -c 0,1`): P_SUMMARY. Every lane, blocks, offset, channel, logic and
 flow figure and the margins beside the rows are that run's (its build/signoff/jiroa/spec/table.md and
 values.csv, and each bench's command.log). A short
 transient proves no low error rate: the lane compares a few hundred bits, and ngspice's devices are
@@ -42,8 +42,9 @@ mission. The transistor lane then runs on the trim and delay codes that the logi
 (the lane's victim has a neighbour on each side). docs/plots/training_trace.png shows one such
 training (codes against word clocks, from the blocks bench's bus run).
 
-Offset: each slicer's trim by successive approximation, five trials (the sign at index 0, then the
-magnitudes 8, 4, 2, 1), with the range flag raised when the search keeps an end code, -15 or +15, the
+Offset: each slicer's trim (7 bits: the sign and 6 magnitude bits, signed indices -63..+63) by successive
+approximation, seven trials (the sign at index 0, then the magnitudes 32, 16, 8, 4, 2, 1), with the range
+flag raised when the search keeps an end code, -63 or +63, the
 same rule at both ends (docs/notes/logic-range-flag-ends.md). Deskew: the 32 delay codes swept once
 for all 16 bits, each bit's passing codes judged by its own checker over 64 word clocks a code; a code
 at which a bit's data never moves (a delay code whose clock stops) is an end of the usable range, not
@@ -59,11 +60,11 @@ docs/notes/logic-deskew-ui-measure.md, logic-deskew-perturbed-sets.md, logic-des
 
 | figure | tt | ss | ff | source, run |
 |---|---|---|---|---|
-| trained trim pin codes, even / odd slicer (bit 7; TRIM4 the sign) | 17 / 0 | 17 / 17 | 17 / 17 | model, the CI run's lanes |
-| trained delay code (bit 7) | 24 | 5 | 11 | model, the CI run's lanes |
-| word clocks from the start of bring-up to mission (the bus run of the blocks bench) | 4,843 | 4,846 | 4,844 | model, the CI run's blocks runs |
+| trained trim pin codes, even / odd slicer (bit 7; 7 bits, TRIM6 the sign: 65 is index +1) | 0 / 0 | 65 / 65 | 65 / 0 | model, the CI run's lanes |
+| trained delay code (bit 7) | 24 | 5 | 10 | model, the CI run's lanes |
+| word clocks from the start of bring-up to mission (the bus run of the blocks bench) | 5,139 | 5,139 | 5,140 | model, the CI run's blocks runs |
 
-The offset loop finds trim code 0 or +1 on the model at every corner: the model has no mismatch, and
+The offset loop finds trim index 0 or +1 on the model at every corner: the model has no mismatch, and
 the front end's own offset and the slicer's trip point sit within 10 uV of its idle output, a small
 part of one trim step, so the loop stops on either side of it.
 Before the offset loop, ALIVE checks every bit on the training marker on the reset delay code 16; at
@@ -93,25 +94,25 @@ out: docs/notes/lane-ss-time-out.md).
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
 | bit errors | prbs_errors | 0 | 0 | 0 | 0 |
-| bits compared | prbs_bits | at least 254 | 275 | 281 | 274 |
+| bits compared | prbs_bits | at least 254 | 279 | 275 | 274 |
 | aggressor edges | aggressor_edges | at least 100 | 319 | 319 | 411 |
-| eye height at the receiver pad (v(pad) - v(GRET)) | eye_height | at least 50 mV | 202.1 mV | 154.2 mV | 227.6 mV |
-| eye width at the receiver pad | eye_width | at least 0.55 UI | 0.961 UI | 0.945 UI | 0.976 UI |
-| sampling margin, the smaller slicer's | sampling_margin | at least 0.3 UI | 0.394 UI | 0.332 UI | 0.440 UI |
-| even slicer: early / late margin | | | 197 / 276 ps | 166 / 292 ps | 220 / 262 ps |
-| odd slicer: early / late margin | | | 201 / 271 ps | 170 / 290 ps | 224 / 258 ps |
-| the clock edge from its window's middle, worse slicer (positive: early) | sampling_centre_error_ps (printed) | | 39.5 ps | 63 ps | 21 ps |
-| the slicer's aperture delay (fit, slc_aperture_s) | slc_aperture_ps (printed) | | 31.4 ps | 44.8 ps | 22.6 ps |
-| the decision instant (edge + aperture) from its window's middle, worse slicer | sampling_centre_error_decision_ps (printed) | | 8.2 ps | 18.2 ps | 5.6 ps |
-| energy: TX, RX, 1/16 of the clock path | energy | at most 20 pJ/b | 5.69 | 4.56 | 6.44 |
-| model's pad eye height against the transistors' | model_eye_height | at most 20 % | 0.13 % | 4.64 % | 3.23 % |
-| model's pad eye width against the transistors' | model_eye_width | at most 20 % | 0.04 % | 0.25 % | 0.25 % |
-| model's early and late sampling margins against the transistors', worst slicer and side | model_sampling_margin | at most 20 % | 1.99 % | 3.01 % | 2.23 % |
-| model: even slicer early / late margin | | | 199 / 274 ps | 171 / 292 ps | 224 / 258 ps |
-| model: odd slicer early / late margin | | | 205 / 269 ps | 173 / 289 ps | 229 / 253 ps |
-| front-end output eye height, OUTP - OUTN: transistors / model | | | 844.1 / 932.3 mV | 558.4 / 643.3 mV | 958.7 / 1054.0 mV |
-| front-end output eye width: transistors / model | | | 0.952 / 0.954 UI | 0.929 / 0.928 UI | 0.971 / 0.974 UI |
-| CPU seconds per simulated bit (the lane deck, with other runs beside it; docs/notes/ci-time-lane.md) | | | 1.95 | 1.87 | 2.06 |
+| eye height at the receiver pad (v(pad) - v(GRET)) | eye_height | at least 50 mV | 201.9 mV | 154.2 mV | 227.5 mV |
+| eye width at the receiver pad | eye_width | at least 0.55 UI | 0.962 UI | 0.945 UI | 0.976 UI |
+| sampling margin, the smaller slicer's | sampling_margin | at least 0.3 UI | 0.402 UI | 0.336 UI | 0.422 UI |
+| even slicer: early / late margin | | | 201 / 266 ps | 168 / 279 ps | 211 / 270 ps |
+| odd slicer: early / late margin | | | 204 / 263 ps | 170 / 280 ps | 214 / 267 ps |
+| the clock edge from its window's middle, worse slicer (positive: early) | sampling_centre_error_ps (printed) | | 32.5 ps | 55.5 ps | 29.5 ps |
+| the slicer's aperture delay (fit, slc_aperture_s) | slc_aperture_ps (printed) | | 37.8 ps | 53.6 ps | 27.3 ps |
+| the decision instant (edge + aperture) from its window's middle, worse slicer | sampling_centre_error_decision_ps (printed) | | 8.3 ps | 1.9 ps | 2.3 ps |
+| energy: TX, RX, 1/16 of the clock path | energy | at most 20 pJ/b | 5.93 | 4.78 | 6.70 |
+| model's pad eye height against the transistors' | model_eye_height | at most 20 % | 0.21 % | 4.64 % | 3.19 % |
+| model's pad eye width against the transistors' | model_eye_width | at most 20 % | 0.01 % | 0.27 % | 0.25 % |
+| model's early and late sampling margins against the transistors', worst slicer and side | model_sampling_margin | at most 20 % | 4.48 % | 7.74 % | 2.37 % |
+| model: even slicer early / late margin | | | 210 / 262 ps | 181 / 278 ps | 216 / 264 ps |
+| model: odd slicer early / late margin | | | 212 / 259 ps | 182 / 277 ps | 219 / 261 ps |
+| front-end output eye height, OUTP - OUTN: transistors / model | | | 806.0 / 894.2 mV | 533.2 / 607.3 mV | 926.3 / 1018 mV |
+| front-end output eye width: transistors / model | | | 0.946 / 0.951 UI | 0.918 / 0.922 UI | 0.966 / 0.972 UI |
+| CPU seconds per simulated bit (the lane deck, with other runs beside it; docs/notes/ci-time-lane.md) | | | 1.65 | 1.76 | 1.78 |
 
 The model's sampling margins are read as the lane's: at the lane's trained delay code, on the same
 bits launched at the same times, without noise or jitter, the model's front-end output (`jiroa_model
@@ -132,16 +133,20 @@ unless the parts add up to the row's figure within 0.005 pJ/b; docs/notes/lane-e
 | predrivers (grs_predrv x2, with the idle replica) | 0.93 | 0.84 | 1.05 |
 | serialiser (ser8to2) | 0.44 | 0.41 | 0.48 |
 | front end (grs_rx_fe with its wires) | 0.83 | 0.61 | 1.10 |
-| slicers (sa_slicer x2) | 0.24 | 0.23 | 0.26 |
+| slicers (sa_slicer x2; the 7-bit trim) | 0.42 | 0.39 | 0.46 |
 | deserialiser and its clock-pin load (des2to8, ckb_dummy) | 0.51 | 0.48 | 0.57 |
-| delay cell (dly_cell) | 0.61 | 0.42 | 0.56 |
+| delay cell (dly_cell) | 0.67 | 0.47 | 0.62 |
 | receiver clock path / 16 (grs_rx_clk) | 0.16 | 0.13 | 0.20 |
 | clock-lane driver / 16 | 0.17 | 0.13 | 0.19 |
-| sum of the parts (the energy row's figure) | 5.689 (5.689) | 4.564 (4.564) | 6.444 (6.444) |
+| sum of the parts (the energy row's figure) | 5.926 (5.926) | 4.782 (4.782) | 6.696 (6.696) |
 
 The pumps' share is the line's charge (about 2 mA for 0.5 ns from 1.8 V a bit at 200 mVpp,
 cells/grs_pump.md), the predrivers' mostly the pump's switch gates. The project aims at 5 pJ/b at tt
-and is at 5.69 (the row allows 20): the delay cell went from 1.72 to 0.61 pJ/b at tt (cells/dly_cell.md), the
+and is at 5.93 (the row allows 20). The 7-bit slicer (a full precharge of its integrating nodes for the
+larger trim banks, a tail of W 16 and a pair of W 12 that keep its sampling window narrow:
+cells/sa_slicer.md) costs 0.42 against 0.24 pJ/b at tt for the two slicers and, through its larger clock
+pins, 0.67 against 0.61 in the delay cell (5.69 / 4.56 / 6.44 pJ/b with the 5-bit slicer, run N). The
+delay cell went from 1.72 to 0.61 pJ/b at tt before (cells/dly_cell.md), the
 front end, now at 0.89 mA, from 1.02 to 0.83 (1.10 mA in run I of docs/notes/ci-time-minutes.md), the
 lane from 7.01 / 5.96 / 7.64 pJ/b. A serialiser and deserialiser of half the energy were built, run and
 taken out again; what is left and why: docs/notes/lane-energy-aim.md.
@@ -153,7 +158,7 @@ the received bytes against those sent (80 bits at most), with no polarity search
 slicer, CKDB for the odd one, VDD/2 crossings) can move early and late before the front end's output
 OUTP - OUTN at the moved instant loses the sign of the bit sent, over the settled bits; the row takes
 the smaller slicer's smaller side. It refers to the clock edge: the slicer's own decision instant is
-23..45 ps after it (slc_aperture_s of the fit).
+27..54 ps after it (slc_aperture_s of the fit).
 
 ### Where the pad eye sits
 
@@ -184,33 +189,35 @@ front end).
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| model eye height at the pad, on the corner's fit | model_eye_height_blocks | at least 50 mV | 202.3 mV | 161.4 mV | 220.2 mV |
+| model eye height at the pad, on the corner's fit | model_eye_height_blocks | at least 50 mV | 202.3 mV | 161.3 mV | 220.2 mV |
 | model eye width at the pad | model_eye_width_blocks | at least 0.55 UI | 0.962 UI | 0.943 UI | 0.978 UI |
 | bus bits a data bit (PRBS31) | model_bus_bits | at least 1,000,000 | 1,000,000 | 1,000,000 | 1,000,000 |
 | bus errors, 16 bits | model_bus_errors | 0 | 0 | 0 | 0 |
-| model speed, bus bits per CPU second | | | 2.69e+06 | 2.74e+06 | 2.80e+06 |
-| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers, 2 ps rms jitter, 1 mV rms noise (model estimate) | timing_margin (stretch) | at least 0.3 UI | 0.396 UI (bit 1, slicer 1, code 26) | 0.339 UI (bit 8, slicer 0, code 4) | 0.418 UI (bit 8, slicer 0, code 10) |
-| the same, early / late side of that slicer | | | 0.479 / 0.396 UI | 0.339 / 0.490 UI | 0.418 / 0.472 UI |
-| the same over five sets each trained by the logic: the fit, its delay per code x0.8 and x1.25, its clock path -150 and +150 ps (model estimate) | timing_margin_perturbed | at least 0.3 UI | 0.309 UI (x0.8) | **0.223 UI (x1.25): not met** | 0.348 UI (clock +150 ps) |
-| eye width at 1e-12, narrowest bit and slicer (not a margin) | | | 0.874 UI | 0.826 UI | 0.888 UI |
-| voltage margin at 1e-12 at the trained instant, worst bit and slicer: slicer input (pad) | | | 391.2 (76.3) mV | 270.9 (57.9) mV | 437.9 (84.5) mV |
-| word clocks from the start of bring-up to mission, the bus run | training_time (stretch) | at most 50,000 | 4,843 | 4,846 | 4,844 |
+| model speed, bus bits per CPU second | | | 2.60e+06 | 2.70e+06 | 2.71e+06 |
+| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers, 2 ps rms jitter, 1 mV rms noise (model estimate) | timing_margin (stretch) | at least 0.3 UI | 0.388 UI (bit 5, slicer 1, code 25) | 0.369 UI (bit 12, slicer 0, code 5) | 0.412 UI (bit 8, slicer 0, code 9) |
+| the same, early / late side of that slicer | | | 0.485 / 0.388 UI | 0.369 / 0.449 UI | 0.412 / 0.476 UI |
+| the same over five sets each trained by the logic: the fit, its delay per code x0.8 and x1.25, its clock path -150 and +150 ps (model estimate) | timing_margin_perturbed | at least 0.3 UI | 0.307 UI (x0.8) | 0.301 UI (clock +150 ps) | 0.354 UI (clock +150 ps) |
+| eye width at 1e-12, narrowest bit and slicer (not a margin) | | | 0.868 UI | 0.818 UI | 0.886 UI |
+| voltage margin at 1e-12 at the trained instant, worst bit and slicer: slicer input (pad) | | | 375.7 (73.3) mV | 253.9 (54.3) mV | 420.9 (81.0) mV |
+| word clocks from the start of bring-up to mission, the bus run | training_time (stretch) | at most 50,000 | 5,139 | 5,139 | 5,140 |
 
 docs/plots/bathtub.png is the model's bathtub (both slicers) of the worst bit at tt (bit
-1, code 26), with the trained instant and each slicer's walls at 1e-12 marked. The timing margin is read, for each
+5, code 25), with the trained instant and each slicer's walls at 1e-12 marked. The timing margin is read, for each
 of the 16 bits and both slicers at the codes the logic trained (the bus run's report, with the bus
 case's per-bit skews and offsets that the training saw), from the trained sampling instant to the
 nearer wall of that slicer's bathtub at 1e-12; the row takes the worst of the 32, and an instant
 outside its passing window prints no figure (the row is then not measured). The deskew places each bit
 in the middle of its timing window modulo one UI, with the codes per UI measured or bounded ("How the
-lane trains itself"). timing_margin_perturbed is missed at ss with the delay per code x1.25: every bit
-shows one closure there, the codes per UI (19.9) lie at the lower bound (19) of the bounds 19..31, and
-the middle places every bit about 2.5 codes early (docs/notes/logic-deskew-harmonic-u.md; the other sets,
-README.md). With the front end at 0.89 mA the ss set falls from 0.232 UI (run I, 1.10 mA) to 0.223: its
-lower pole closes the eye by about 0.012 UI and moves the early wall 0.008 UI later, while the delay
-codes trained are those of run I but bit 7's (docs/notes/rxfe-089-perturbed-margin-ss.md). The transistors' sampling
-margin (the lane's row) is noiseless and from the clock edge, an aperture before the slicer decides, so
-the two do not compare one for one: the lane's is 0.394 UI at tt (docs/notes/lane-centre-aperture.md).
+lane trains itself"). timing_margin_perturbed is met at every corner, at ss by 0.001 UI (the clock path
++150 ps). With the 5-bit slicer it was missed at ss with the delay per code x1.25 (0.223 UI, run N): every
+bit showed one closure there, the codes per UI (19.9) lay at the lower bound (19) of the bounds 19..31, and
+the middle placed every bit about 2.5 codes early (docs/notes/logic-deskew-harmonic-u.md). The 7-bit
+slicer samples later (its aperture 38 / 54 / 27 ps against 31 / 45 / 23 ps) and moved that set's eye
+against the range's ends (0.369 UI now); the loop's weakness where the range shows one closure is not
+mended, and another shift of the eye may bring a miss back (docs/notes/slicer-7bit-perturbed-margin-ss.md;
+the other sets, README.md). The transistors' sampling margin (the lane's row) is noiseless and from the
+clock edge, an aperture before the slicer decides, so the two do not compare one for one: the lane's is
+0.402 UI at tt (docs/notes/lane-centre-aperture.md).
 
 ## The shared package supply (model; lane: schematic, extracted front end)
 
@@ -231,35 +238,35 @@ V_cs)). The fit gives a mean of 3.01 / 2.48 / 3.27 mA at tt / ss / ff, and a one
 less than a zero (a one's near-end level is a little larger, so its capacitor keeps a little more); per
 UI over drv_levels.cir's own run the fit is within 0.81 / 0.94 / 0.86 % rms (2.29 / 2.43 / 1.98 % at
 most). The receiver's front end draws a current that follows its pad: -3.16 / -2.43 / -3.79 mA/V
-(fe_step.cir's copy L, ammeter VIFL). Runs: the lane runs below, whose characterisation writes the fit
-(the blocks runs' characterisation gives the same figures).
+(fe_step.cir's copy L, ammeter VIFL). Runs: the CI run's lanes and blocks runs (the same fit in both).
 
 ### The lane: the model's bounce against the transistors'
 
-Bench `lane` (`signoff sim signoff/jiroa.toml lane --corner C --out build/work/pdn_lane_C -j 1`, tt in
-build/work/pdn_lane_tt2; ss, ff in build/work/pdn_lane_ss, pdn_lane_ff): the four transistor lanes (the victim's whole grs_tx, the two aggressors' and
+Bench `lane` (the CI run's lanes, the 7-bit slicer; the design runs with the 5-bit slicer,
+$RUNS/pdn_lane_tt2, pdn_lane_ss, pdn_lane_ff, read 8.25 / 7.00 / 10.40 against 7.52 / 6.46 / 9.23 mV):
+the four transistor lanes (the victim's whole grs_tx, the two aggressors' and
 the clock lane's grs_tx_drv, the receivers) on pkg_pdn, and the model (`jiroa_model lane-supply`:
 SupplyCurrent of the corner's fit for the same four lanes and bits, the lines' return currents and
 the three data receivers' front ends, through PackageSupply on the same deck).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| bounce, transistors (lane), mV | 8.25 | 7.00 | 10.40 |
-| bounce, model, mV | 7.52 | 6.46 | 9.23 |
-| model / transistors (within 20 %: 0.8 .. 1.2) | 0.911 | 0.923 | 0.888 |
-| rms of the same, transistors / model, mV | 1.27 / 1.20 | 1.07 / 0.95 | 1.63 / 1.51 |
-| ground v(VSS_TX) peak-to-peak, transistors / model, mV | 6.41 / 5.34 | 5.42 / 4.34 | 7.54 / 8.16 |
-| receiver's reference, v(VSS_RX) - v(GRET) peak-to-peak, transistors / model, mV | 3.76 / 3.75 | 3.79 / 2.93 | 4.82 / 5.64 |
+| bounce, transistors (lane_supply_bounce_mv), mV | 7.88 | 6.62 | 10.38 |
+| bounce, model (model_supply_bounce_mv), mV | 7.51 | 6.46 | 9.23 |
+| model / transistors (model_lane_supply_bounce_ratio; within 20 %: 0.8 .. 1.2) | 0.953 | 0.975 | 0.889 |
+| rms of the same, transistors / model, mV | 1.18 / 1.20 | 1.06 / 0.95 | 1.63 / 1.51 |
+| ground v(VSS_TX) peak-to-peak, transistors / model, mV | 6.26 / 5.34 | 5.38 / 4.34 | 7.55 / 8.16 |
+| receiver's reference, v(VSS_RX) - v(GRET) peak-to-peak, transistors / model, mV | 3.69 / 3.75 | 3.73 / 2.93 | 4.84 / 5.64 |
 
 Half of the lane's bounce is not the transmitters': the receiver die's current reaches VDD_TX through
 the ball path and plane that both dies share, at the resonance, and the receiver's front end draws a
 current that follows the data (measured: docs/notes/model-supply-receiver-current.md; a first model
 without it gave 0.43 at tt). The model leaves out the serialiser's, the deserialiser's and the clock
-path's data-dependent currents, which the lane has: it reads 8 to 11 % low.
+path's data-dependent currents, which the lane has: it reads 3 to 11 % low.
 
 ### The 16-bit bus on the shared supply (model)
 
-Bench `blocks` (`signoff sim signoff/jiroa.toml blocks --corner C --out build/work/pdn_blocks_C -j 1`):
+Bench `blocks` (the CI run's blocks runs):
 after the logic trains on the bus, `jiroa_model bus-supply` runs the whole bus at the trained codes,
 noiseless (no noise, no jitter: what the supply alone does), 2,048 bits a lane of PRBS31, on the ideal
 supply and on the shared supply, for the charge pump and for a full-swing terminated driver of the
@@ -272,10 +279,10 @@ smallest |y - trip| of the decisions at the slicer input.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| noiseless sampling margin, ideal supply, UI | 0.426 | 0.378 | 0.448 |
-| the same on the shared supply, the pump, UI | 0.428 | 0.376 | 0.448 |
-| the same, the SST, UI | 0.428 | 0.376 | 0.452 |
-| voltage margin at the instants, ideal / pump / SST, mV at the slicer input | 422.6 / 421.3 / 424.0 | 298.2 / 300.3 / 297.6 | 470.8 / 472.4 / 468.9 |
+| noiseless sampling margin, ideal supply (model_bus_margin_ideal_ui), UI | 0.418 | 0.406 | 0.442 |
+| the same on the shared supply, the pump (model_bus_margin_supply_ui), UI | 0.418 | 0.408 | 0.440 |
+| the same, the SST (model_bus_margin_sst_ui), UI | 0.420 | 0.404 | 0.444 |
+| voltage margin at the instants, ideal / pump / SST, mV at the slicer input | 408.2 / 406.9 / 404.8 | 282.4 / 280.8 / 281.2 | 454.5 / 453.4 / 454.5 |
 | bounce v(VDD_TX) - v(VSS_TX) peak-to-peak, the pump (model_bus_supply_bounce_mv), mV | 6.32 | 5.42 | 8.77 |
 | the same, the SST (model_bus_sst_bounce_mv), mV | 14.92 | 11.55 | 16.39 |
 | ground v(VSS_TX) peak-to-peak, pump / SST, mV | 4.85 / 4.16 | 3.59 / 3.16 | 7.23 / 6.20 |
@@ -283,10 +290,12 @@ smallest |y - trip| of the decisions at the slicer input.
 | mean current from VDD_TX, 17 lanes, pump / SST, mA | 51.1 / 32.2 | 42.2 / 24.3 | 55.5 / 35.2 |
 | the supply current's fit against driver_current.cir's PRBS7 per UI, rms / largest, % | 1.42 / 3.54 | 2.13 / 4.49 | 0.82 / 2.15 |
 
-Runs: build/work/pdn_blocks_tt, pdn_blocks_ss, pdn_blocks_ff (bus_supply/bus_supply.log for the worst bit and
-slicer of each). The shared supply moves the pump's noiseless margin by -0.002 / +0.002 / 0.000 UI and the
-SST's by -0.002 / +0.002 / -0.004 UI (ideal less supply; a step of the search is 0.002 UI), its voltage
-margin by under 3 mV of 300..470: at this resolution neither costs margin on this package.
+Runs: the CI run's blocks runs (bus_supply/bus_supply.log of each for the worst bit and slicer). The
+shared supply moves the pump's noiseless margin by 0.000 / -0.002 / +0.002 UI and the SST's by -0.002 /
++0.002 / -0.002 UI (ideal less supply, model_bus_supply_margin_cost_ui and model_bus_sst_margin_cost_ui;
+a step of the search is 0.002 UI), the voltage margins by under 4 mV of 280..455: at this resolution
+neither costs margin on this package. (The design runs with the 5-bit slicer, $RUNS/pdn_blocks_C, gave
+the same bounces and currents and margins within 0.03 UI of these.)
 
 The pump's supply current is flat with the data (a one draws 3 to 7 % less than a zero), so the 17
 lanes' current varies little from bit to bit; the SST's follows the data (about 4 mA a lane while a one
@@ -296,11 +305,11 @@ resonance). On this package model neither costs
 the noiseless margin more than a step of the search: a swing that follows its supply moves by the
 bounce over VDD (under 1 %), and the receiver compares its pad with its own ground return GRET, whose
 bump carries no supply current (in the lane GRET moves 0.25 / 0.29 / 0.35 mV peak-to-peak at tt / ss / ff,
-against 3.7 / 3.6 / 4.8 mV on VSS_RX: build/work/pdn_lane_tt2, pdn_lane_ss, pdn_lane_ff, lane_rails.txt).
+against 3.7 / 3.6 / 4.8 mV on VSS_RX: the design runs $RUNS/pdn_lane_tt2, pdn_lane_ss, pdn_lane_ff, lane_rails.txt).
 Not modelled: the receiver die's own clock tree, slicers and deserialisers,
 the bounce's effect on timing (supply-induced jitter), noise.
 
-What it costs in CPU (measured on these runs): the lane's model step (`lane-supply` at 2.5 ps and its
+What it costs in CPU (measured on the design runs $RUNS/pdn_lane_C and pdn_blocks_C): the lane's model step (`lane-supply` at 2.5 ps and its
 comparison) 0.76 CPU s of a lane run (819.8 / 934.8 / 900.1 CPU s at ff / tt / ss, run_cost.txt of the
 lane runs above, on a machine shared with other runs); the bus's supply run (`bus-supply`, three runs
 of 2,048 bits a lane) 0.68 CPU s at tt and the supply fit's check under 0.1 s of a blocks run (387.4 / 398.3 / 356.6
@@ -320,14 +329,14 @@ trunks at 8 ps and the cell on the trunks' edges at 8 ps for code 0 and 16 ps fo
 |---|---|---|---|---|---|
 | transmitter swing at the far-end termination, settled ones minus settled zeros, through the package channel into the front end | tx_swing | 160 .. 240 mVpp | 202.8 mVpp | 182.8 mVpp | 187.8 mVpp |
 | settled ones / zeros at the far end, against GRET (printed; the front end's idle lift is about +25 mV) | | | +129.3 / -73.5 mV | +115.4 / -67.5 mV | +125.0 / -62.8 mV |
-| clock front end's delay less a data front end's, pad to output (printed; matched within 5 ps) | | | -4.3 ps | -4.6 ps | -2.4 ps |
+| clock front end's delay less a data front end's, pad to output (printed; -4.3 / -4.6 / -2.4 ps with the 5-bit slicer, run N) | | | -10.5 ps | -9.9 ps | -6.2 ps |
 | driver supply current per UI, largest deviation from its mean (PRBS7, 127 UI) | driver_current_flat | at most 10 % | 4.33 % | 5.30 % | 2.87 % |
 | driver supply current idle / in mission, and the step (printed; benches/blocks/tx_idle.cir) | | | 3.062 / 3.033 mA, 1.0 % | 2.628 / 2.519 mA, 4.3 % | 3.212 / 3.267 mA, 1.7 % |
 | the far end while idle: level / peak to peak (printed) | | | 25.20 / 0.011 mV | 23.25 / 0.017 mV | 27.36 / 0.010 mV |
 | driver energy, pumps + predrivers (printed; the same deck in mission) | | | 1.799 + 0.931 pJ/b | 1.313 + 0.841 pJ/b | 2.039 + 1.048 pJ/b |
-| return loss at the receiver pad, worst from 1 MHz to 1 GHz | return_loss | at least 15 dB | 26.1 dB | 18.3 dB | 22.9 dB |
-| delay cell range, code 31 minus code 0 | delay_range | at least 250 ps | 588.9 ps | 624.3 ps | 544.1 ps |
-| delay cell largest step | delay_step | at most 25 ps | 19.80 ps | 22.11 ps | 18.33 ps |
+| return loss at the receiver pad, worst from 1 MHz to 1 GHz | return_loss | at least 15 dB | 26.0 dB | 18.4 dB | 22.9 dB |
+| delay cell range, code 31 minus code 0 | delay_range | at least 250 ps | 589.0 ps | 624.6 ps | 544.4 ps |
+| delay cell largest step | delay_step | at most 25 ps | 19.78 ps | 22.10 ps | 18.40 ps |
 | delay cell steps that do not increase the delay | delay_monotonic | 0 | 0 | 0 | 0 |
 
 Through the real clock path (the characterisation's decks benches/blocks/clock_path.cir and
@@ -352,15 +361,19 @@ against 3.19 mA at tt, docs/notes/tx-idle-supply-step.md; cells/grs_predrv.md); 
 falls still draws about one pump's charge less (a drive cut short by the edge; reasoned, not measured).
 Other block figures (each leaf's note in cells/ names its own decks): front end gain
 4.99 at tt (extracted, line idle), output common mode 1.17..1.25 V, 0.89 / 0.70 / 1.14 mA at tt / ss / ff
-(cells/grs_rx_fe.md); slicer CLK-to-Q at +-5 mV 223 ps tt,
-283 ps ss (cells/sa_slicer.md).
+(cells/grs_rx_fe.md); slicer CLK-to-Q at +-5 mV, trim index 0, 1.0 V common mode
+262.8 ps tt, 337.5 ps ss, 205.3 ps ff, and 286.0 / 373.2 / 221.3 ps at index +63 (the 7-bit slicer,
+schematic; cells/sa_slicer.md); the slicer's trim (7 bits) reaches 18.50 / 18.26 / 20.98 mV at the pad
+(trim_range, at least 15) with steps of at most 0.577 / 0.560 / 0.640 mV (trim_step, at most 1) at tt /
+ss / ff (the CI run's blocks runs; benches/blocks/slc_trim.cir).
 
 ## Offset (bench `offset`, benches/offset.py, schematic with the kit's mismatch, extracted front end)
 
 One bit's front end and both slicers with their loads, both clock phases through the two-phase delay
 cell, the line idle: the package line with the transmitter's driver (grs_tx_drv, IDLE high, its clocks,
 pre-charge and idle replica running) at its far end; the logic's successive-approximation trim search
-(five trials a slicer, benches/offset_search.py; the ramp from -15 before these sources took 10..21),
+(seven trials a slicer with the 7-bit trim, benches/offset_search.py; five with the 5-bit trim before
+these sources, and the ramp from -15 before that took 10..21),
 then each slicer's trip by bisection on a current into the pad; mV at the pad
 against its idle level. 10 mismatch samples (seeds 1..10) a corner; worst of the samples and both
 slicers. Run: the CI run of this checkout (its spec/offset/C_sample_k folders). The replica's devices
@@ -378,8 +391,8 @@ The row holds, but the per-slicer offset at ss is not measured while the pair is
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| offset after trim, worst | offset_trimmed | at most 8 mV | 0.67 mV | 0.56 mV | 0.75 mV |
-| offset before trim, worst | offset_untrimmed | printed | 3.69 mV | 3.78 mV | 3.85 mV |
+| offset after trim, worst | offset_trimmed | at most 8 mV | 0.47 mV | 0.31 mV | 0.40 mV |
+| offset before trim, worst | offset_untrimmed | printed | 3.27 mV | 3.39 mV | 3.39 mV |
 
 ## The drawn front end (signoff/grs_rx_fe.toml; layout/grs_rx_fe.tcl; extracted)
 
@@ -446,17 +459,17 @@ rule. The blocks and lane benches print it as `budget_*`.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| far-end swing | 201.5 mVpp | 187.9 mVpp | 181.2 mVpp |
-| channel loss at the main cursor | 9.2 mV | 13.9 mV | 3.3 mV |
-| residual ISI | 10.2 mV | 14.2 mV | 5.6 mV |
+| far-end swing | 201.6 mVpp | 187.1 mVpp | 181.3 mVpp |
+| channel loss at the main cursor | 9.3 mV | 13.8 mV | 3.3 mV |
+| residual ISI | 10.3 mV | 14.1 mV | 5.6 mV |
 | crosstalk | 3.4 mV | 3.4 mV | 2.5 mV |
-| driver asymmetry | 1.2 mV | 0.2 mV | 2.5 mV |
-| offset after trim | 0.7 mV | 0.7 mV | 0.8 mV |
+| driver asymmetry | 1.2 mV | 0.2 mV | 2.6 mV |
+| offset after trim | 0.4 mV | 0.4 mV | 0.4 mV |
 | noise at 1e-12 | 6.9 mV | 6.9 mV | 6.9 mV |
-| vertical margin at the pad: budget / model | 69.0 / 76.3 mV | 54.6 / 57.9 mV | 68.9 / 84.5 mV |
-| horizontal margin, nearer side: budget / model | 0.289 / 0.396 UI | 0.273 / 0.339 UI | 0.297 / 0.418 UI |
-| pad eye height: budget / model / transistor lane | 193.1 / 202.3 / 202.1 mV | 154.3 / 161.4 / 154.2 mV | 212.3 / 220.2 / 227.6 mV |
-| pad eye width: budget / model / transistor lane | 0.948 / 0.962 / 0.961 UI | 0.922 / 0.943 / 0.945 UI | 0.966 / 0.978 / 0.976 UI |
+| vertical margin at the pad: budget / model | 69.4 / 73.3 mV | 54.7 / 54.3 mV | 69.3 / 81.0 mV |
+| horizontal margin, nearer side: budget / model | 0.291 / 0.388 UI | 0.271 / 0.369 UI | 0.299 / 0.412 UI |
+| pad eye height: budget / model / transistor lane | 193.1 / 202.3 / 201.9 mV | 154.3 / 161.3 / 154.2 mV | 212.3 / 220.2 / 227.5 mV |
+| pad eye width: budget / model / transistor lane | 0.946 / 0.962 / 0.962 UI | 0.920 / 0.943 / 0.945 UI | 0.966 / 0.978 / 0.976 UI |
 
 
 ## The logic (rtl/, bench `logic`; flow/, bench `flow`)
@@ -489,11 +502,11 @@ timed alone with its own Liberty on the routed layout and its extracted parasiti
 |---|---|---|---|
 | word clock period timed (the byte clock 4 ns, related) | flow_period | at most 8 ns | 8.0 ns |
 | derate, early and late | flow_derate | at least 5 % | 5 % |
-| worst setup / hold slack, ss_100C_1v60 | flow_setup_slow, flow_hold_slow | at least 0 | +0.232 / +0.274 ns |
-| worst setup / hold slack, ff_n40C_1v95 | flow_setup_fast, flow_hold_fast | at least 0 | +2.178 / +0.110 ns |
+| worst setup / hold slack, ss_100C_1v60 | flow_setup_slow, flow_hold_slow | at least 0 | +0.031 / +0.247 ns |
+| worst setup / hold slack, ff_n40C_1v95 | flow_setup_fast, flow_hold_fast | at least 0 | +2.215 / +0.097 ns |
 | detailed-route DRC violations | flow_route_violations | 0 | 0 |
 | antenna violations | flow_antenna_violations | 0 | 0 |
-| cells / flops / cell area | | | 22,775 / 3,739 / 225037 um2 (fill, decap, tap and diode cells not counted; die 640 um square) |
+| cells / flops / cell area | | | 23,655 / 3,850 / 231945 um2 (the 7-bit trims; fill, decap, tap and diode cells not counted; die 640 um square) |
 
 The first routing of the all-bits deskew missed setup at the slow corner by 2.6 ns (the choice of a
 bit's edges and the arithmetic on them in one word clock; each step now has a clock of its own), the
@@ -503,7 +516,9 @@ into the marker compare), a path that the larger logic's placement left slower. 
 and the route's settings of docs/notes/ci-time-flow-route.md the slow corner's setup was met at +0.045 ns
 (docs/notes/flow-deskew-setup.md); the gearbox's search now tests its slips beside the shifter and the
 register block reads in two register stages (a read has two wait states, a write one), and the slow
-corner's setup is met at +0.232 ns (docs/notes/flow-gearbox-align.md, flow-register-read.md).
+corner's setup was met at +0.232 ns (docs/notes/flow-gearbox-align.md, flow-register-read.md). With the
+7-bit trims (32 x 2 more trim pins, the delay pins moved to the right edge, the global route's met1 and
+met2 derated 0.6 and 0.4: flow/README.md) it is met at +0.031 ns, little to spare.
 
 ![routed logic](plots/logic_routed.png)
 
@@ -518,8 +533,9 @@ levels into 50 ohm, the receiver's clamp and C_comp from the fitted termination.
 the transmitter's C_comp (0 in the file) and the receiver's Vinl / Vinh (a nominal +-5 mV).
 Through pyibis-ami on the package channel (PRBS7, the neighbours idle, 32 samples a UI, at the front
 end's output; model/ami/eye_compare.py on the fits of the blocks runs from which the committed .ibs and
-.ami files are generated, $RUNS/fe/blocks_tt, blocks_ss, blocks_ff: these sources' driver, front end at
-0.89 mA, slicer and characterisation; model/ami/README.md):
+.ami files are generated, $RUNS/fe/blocks_tt, blocks_ss, blocks_ff: these sources' driver and front end at
+0.89 mA, and the 5-bit slicer and its characterisation before these sources: the kit was not generated
+again from the 7-bit slicer's blocks runs; model/ami/README.md):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -533,7 +549,11 @@ none crashes. model/ami/README.md shows how to load the kit and what each parame
 
 ## Not measured yet
 
-The layout of every block but the front end (they are simulated as schematics with estimated wire
+The IBIS-AMI kit on the 7-bit slicer (it is generated from the 5-bit slicer's blocks runs, above); the
+7-bit slicer's kickback, input and clock capacitance against its common mode, its supply current and the
+slicer-alone mismatch table (cells/sa_slicer.md gives those of the 5-bit slicer); its reach in a steady
+clock at 1.3 V common mode is 7 % under the one-edge trials' that the trim rows use
+(docs/notes/slicer-steady-clock-reach-high-cm.md). The layout of every block but the front end (they are simulated as schematics with estimated wire
 loads); the transmitter's mismatch, and the idle replica's mismatch against its pump; the supply
 current in the period after IDLE rises or falls (one period draws about one pump's charge less after
 it falls, reasoned from the drive window, not measured); the codes per UI on the corners' fits (no bit

@@ -1,7 +1,7 @@
 # CI time: the 7-bit trim's deck in the blocks bench costs more than the 60 CPU-s it was allowed
 
 **Seen** (measured; blocks bench at each corner, `signoff sim signoff/jiroa.toml blocks --corner C --out
-build/work/trim_blk_C -j 1`, on a machine shared with other runs at a load average of about 7 on 8 cores;
+$RUNS/trim_blk_C -j 1`, on a machine shared with other runs at a load average of about 7 on 8 cores;
 the CI run N of the sources before the change, /work/ci_N/main/build/signoff/jiroa/spec/blocks/C, on an
 otherwise idle machine):
 
@@ -26,12 +26,12 @@ common modes. Two trials bracket an index (a 0 below and a 1 above), so the deck
 transients a pass. It holds two slicers a transient (each searched at its own common mode: the even at
 the front end's common mode and 0.15 V below it, the odd at it and 0.15 V above it; two passes), reads
 both on in-phase clocks in 0.8 ns, and runs at a 20 ps largest step (5 ps cost 2.4 times as much for
-trip points within 0.225 mV, build/work/trim_explore): about 620 transients, each about 0.12..0.2 s of
+trip points within 0.225 mV, $RUNS/trim_explore): about 620 transients, each about 0.12..0.2 s of
 CPU here. A transient's cost grows with the slicers it holds (1 pair: 0.20 s, 3 pairs: 0.59 s,
-build/work/trim_explore/cost2.py), so stacking the searches saves nothing.
+$RUNS/trim_explore/cost2.py), so stacking the searches saves nothing.
 
 The deck alone (the committed slc_trim.cir with the schematic front end, tt, two runs side by side on
-the loaded machine, build/work/trim_explore/st3_tt.log): 95.0 CPU-s, 621 transients; the 5-bit deck took
+the loaded machine, $RUNS/trim_explore/st3_tt.log): 95.0 CPU-s, 621 transients; the 5-bit deck took
 21 / 22 / 37 s at tt / ss / ff in the runs of benches/characterise.md.
 
 Tried and not taken (measured, the same pair of runs): ngspice's `bypass=1` (the offset bench's) saved
@@ -46,8 +46,8 @@ the other stages of the blocks bench. The offset bench's total: benches/offset.m
 this change.
 
 **With the final slicer sizes** (measured; docs/notes/slicer-speed-7bit-tail-pair.md; `signoff sim
-signoff/jiroa.toml blocks --corner C --out build/work/trim2_blk_C -j 1`, at a load average of about 6
-to 8 on 8 cores, three runs of this worktree side by side):
+signoff/jiroa.toml blocks --corner C --out $RUNS/trim2_blk_C -j 1`, at a load average of about 6
+to 8 on 8 cores, three runs of this checkout side by side):
 
 | stage (characterise.py, ngspice CPU) | run N tt / ss / ff | final sizes tt / ss / ff |
 |---|---|---|

@@ -1,7 +1,7 @@
 # The model's supply bounce of the lane was 0.43 of the transistors': the receivers' current was missing
 
 **Seen (measured).** The lane bench at tt with the first supply model, `signoff sim signoff/jiroa.toml lane
---corner tt --out build/work/pdn_lane0_tt -j 1`: the transistors' bounce of the transmitter die's supply,
+--corner tt --out $RUNS/pdn_lane0_tt -j 1`: the transistors' bounce of the transmitter die's supply,
 v(VDD_TX) - v(VSS_TX) peak-to-peak over 40..147.5 ns, 8.25 mV; the model's (its four transmitters'
 supply current through PackageSupply, nothing else) 3.57 mV: 0.43, outside the 20 %. Its ground,
 v(VSS_TX), 6.41 mV against the model's 1.55 mV.
@@ -28,7 +28,7 @@ that run) fed through PackageSupply (the same class, the lane's currents instead
 rail_currents (model/src/supply_bus.hpp) draws fe_i0 + fe_g v_pad for every receiver from VDD_RX into
 VSS_RX, and each line's current out of VSS_TX as the drive into 50 ohm behind Zs. The lane's window now
 starts at 60 ns. The fixed bench, `signoff sim signoff/jiroa.toml lane --corner C --out
-build/work/pdn_lane_C -j 1` (tt in build/work/pdn_lane_tt2, the same transistor lane as before: 8.25 mV):
+$RUNS/pdn_lane_C -j 1` (tt in $RUNS/pdn_lane_tt2, the same transistor lane as before: 8.25 mV):
 the model 7.52 / 6.46 / 9.23 mV against the lane's 8.25 / 7.00 / 10.40 mV at tt / ss / ff, ratios 0.911 /
 0.923 / 0.888; VSS_TX 5.34 / 4.34 / 8.16 against 6.41 / 5.42 / 7.54 mV (docs/datasheet.md, "The shared
 package supply").

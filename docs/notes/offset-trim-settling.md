@@ -30,7 +30,7 @@ at least one whole period after the K nodes settle at ss. The logic waits whole 
 after each code change, so it is not affected. The bench's earlier 1 ns was short at ss: its ss
 figures of the previous delay cell may hold such a decision in some counts (supposed, not rerun).
 
-**Later, with the 7-bit trim** (measured: build/work/trim_explore/ksettle.py of this worktree, ss, the
+**Later, with the 7-bit trim** (measured: $RUNS/trim_explore/ksettle.py of this checkout, ss, the
 slicer alone on a 1 GHz clock, magnitude 31 to 32 and back on the XN bank, pins behind 1 kohm and 20 fF):
 the NOR2s that drive the K inverters now grow with the bit (mult 2, 4, 8 for bits 3, 4, 5), and the K
 nodes reach 10 % of VDD from their new level 0.62 ns after the pins when a bit turns on (KN5, KN4), 0.31
@@ -38,6 +38,6 @@ to 0.35 ns when one turns off (KN0..KN4). The integrating nodes now precharge to
 MEQ), so a decision leaves a memory of 0.01 mV (docs/notes/slicer-trim-bank-precharge.md) and nothing to
 repeat; with the final, faster sizes (MR3/MR4 W 4, docs/notes/slicer-speed-7bit-tail-pair.md) the memory
 at index 0 is +-0.52 mV at the slicer at ss, 1.0 V, under half the smallest trim step there (1.00 mV),
-and the offset bench at ss met offset_trimmed with it (0.31 mV at most, build/work/trim2_off_ss). The bench's SETTLE_TRIM_S is 1 ns: its first counted decision after a change comes at least
+and the offset bench at ss met offset_trimmed with it (0.31 mV at most, $RUNS/trim2_off_ss). The bench's SETTLE_TRIM_S is 1 ns: its first counted decision after a change comes at least
 1 ns after the pins, 0.38 ns after the slowest K node settled; the two trials more that the 7-bit search
 takes then cost about what the shorter waits save (benches/offset.md).

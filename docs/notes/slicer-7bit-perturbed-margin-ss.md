@@ -7,7 +7,7 @@ at ss). At ss the set of the delay per code x1.25 now trains bit 13's odd slicer
 margin of 0.356 UI (early 0.488, late 0.356), where run N's trained bit 8 to code 1 (early 0.223); the
 worst set at ss is now x0.8 (0.352 UI). The row timing_margin is 0.3827 / 0.3627 / 0.4192 UI (run N
 0.3959 / 0.3389 / 0.4185). Runs: `signoff sim signoff/jiroa.toml blocks --corner C --out
-build/work/trim_blk_C -j 1` of this worktree; run N's figures from its per-corner command.log.
+$RUNS/trim_blk_C -j 1` of this checkout; run N's figures from its per-corner command.log.
 
 **Cause (model, measured in part).** The fitted slicer aperture (`fit_slc_aperture_s`, the sampling
 instant after the clock edge) is 67.1 ps at ss against 44.8 ps in run N: the 7-bit slicer's integrating
@@ -23,7 +23,7 @@ back. The lane bench (transistors) with the 7-bit slicer was run at ss only: its
 to 0.294 UI, under the row's 0.3 (docs/notes/lane-sampling-margin-ss-7bit-slicer.md).
 
 **With the faster slicer sizes** (measured; docs/notes/slicer-speed-7bit-tail-pair.md; `signoff sim
-signoff/jiroa.toml blocks --corner C --out build/work/trim2_blk_C -j 1`): the row reads 0.3072 / 0.3009 /
+signoff/jiroa.toml blocks --corner C --out $RUNS/trim2_blk_C -j 1`): the row reads 0.3072 / 0.3009 /
 0.3535 UI at tt / ss / ff, met at every corner, but at ss only 0.001 UI inside it. The fitted instant at
 ss is 53.6 ps (between run N's 44.8 and the first 7-bit sizing's 67.1 ps), and the worst set at ss is now
 the clock moved 150 ps later (bit 2's odd slicer at code 23; x0.8 0.352, x1.25 0.369, clock 150 ps

@@ -6,7 +6,7 @@ lane's sampling_margin at ss fell to 0.294 UI (docs/notes/lane-sampling-margin-s
 
 **Where the time went** (measured; ss, 1.0 V, the schematic slicer with the odd slicer beside it, inputs
 behind 1.2 kohm alternating +-5 mV about the one-edge trip point, CLK from a clk_buf, 8 edges; phases on
-the edge with the longest CLK-to-Q; scratch scripts `ph.py` and `phase2.py` in build/work/trim2_x, not committed). Integration: CLK's rising VDD/2
+the edge with the longest CLK-to-Q; scratch scripts `ph.py` and `phase2.py` in $RUNS/trim2_x, not committed). Integration: CLK's rising VDD/2
 crossing to the lower of XP/XN 0.5 V below VDD (about where M3/M4 conduct); regeneration: from there to
 the falling one of OUTA/OUTB at VDD/2; output latch: from there to the later of Q/QB at VDD/2.
 
@@ -21,7 +21,7 @@ sampling window; integration and regeneration do, and both scale with the tail c
 integrating nodes' capacitance.
 
 **Variants tried** (measured, same bench; aperture: the blocks bench's own slc_aperture deck, copied from
-the ss blocks run build/work/trim_blk_ss with the variant's sa_slicer in its cells, scratch `ap.py`, the
+the ss blocks run $RUNS/trim_blk_ss with the variant's sa_slicer in its cells, scratch `ap.py`, the
 instant and the 10..90 % width taken as the bracket middles; "steady clock" = every one of the 8
 alternating decisions right at index +63 and -63, scratch `dec.py`; reach = the one-edge trip point at
 +-63 at 1.0 V, without the front end). Every variant keeps MEQ W 1.
@@ -58,7 +58,7 @@ wires outside the cell, scratch `cap.py`: CLK low / high 24.0 / 22.6 fF before, 
 39.4 / 47.7 fF E, 45.6 / 59.6 fF F; INP with CLK low / high 10.0 / 18.1 fF before, 13.0 / 25.1 fF C20m4,
 13.2 / 24.9 fF E and F).
 
-C20m4's memory of the last decision (scratch run of build/work/trim_explore/mem.py, ss, 1.0 V, preset
+C20m4's memory of the last decision (scratch run of $RUNS/trim_explore/mem.py, ss, 1.0 V, preset
 edge of +-20 mV): +-0.52 mV at index 0 (before: +-0.01 mV), +-0.01 mV at +-63; the reach after a preset
 edge is 78.7 mV against 81.7 mV one-edge (3.7 % less; before: within 1 %), so the blocks bench's
 one-edge trials overstate the steady-clock reach by about 4 % with this slicer. At tt and ff (1.0 V, the

@@ -1,7 +1,7 @@
 # slicer: in a steady clock at 1.3 V common mode the 7-bit trim reaches about 7 % less than the one-edge trials say
 
 **Seen** (measured, ss, the schematic slicer alone with the odd slicer beside it, inputs behind 1.2 kohm;
-scratch scripts in build/work/trim2_x: `ph.py`, `dec.py`, and build/work/trim_explore/mem.py): at 1.3 V
+scratch scripts in $RUNS/trim2_x: `ph.py`, `dec.py`, and $RUNS/trim_explore/mem.py): at 1.3 V
 common mode, with the input alternating +-5 mV about the one-edge trip point of index +63 (127.7 mV) and
 -63 (-127.6 mV), the final slicer (docs/notes/slicer-speed-7bit-tail-pair.md) read 1 at every edge at +63
 and 0 at every edge at -63 (`vC20m4_ss13.txt`); at index 0 it alternated correctly. The first 7-bit

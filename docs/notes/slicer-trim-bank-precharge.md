@@ -1,7 +1,7 @@
 # slicer: the 6-bit trim banks slowed the integrating nodes' precharge: a memory of about 16 mV and the reach lost in a steady clock
 
 **Seen** (measured; schematic netlist of the 7-bit DAC, MR3/MR4 W 1 as before; runs in
-build/work/trim_explore of this worktree, not committed: `clkq.py`, `ss.py`, `mem.py` there):
+$RUNS/trim_explore of this checkout, not committed: `clkq.py`, `ss.py`, `mem.py` there):
 - The trim was sized on one-edge trials from the operating point (every trial starts precharged, as
   benches/blocks/slc_trim.cir runs them): at ss, 1.0 V common mode, index +63 trips at +80.9 mV. In a
   steady 1 GHz clock with the input alternating +-5 mV about that trip point, the slicer read 1 at every
