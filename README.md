@@ -58,7 +58,7 @@ docs/notes/ci-time-minutes.md): `make test` 875 passed, `SIGNOFF PASS` on signof
 signoff/jiroa.toml `SIGNOFF OPEN`: 41 of 56 rows met in a spec check of 1,648 s, every row not met one
 of signoff/pending's (the board mode's rows, not built yet), and its faults check caught both planted
 faults (390 s); 37 minutes and 141.6 CPU-minutes on 6 of this machine's 8 cores (`taskset -c 2-7`),
-while run P of the same commit ran on the other two (`taskset -c 0,1`): P_SUMMARY. A row not met at every corner stands in
+while run P of the same commit ran on the other two (`taskset -c 0,1`): 77 minutes and 143.2 CPU-minutes, exit 0, every figure the same (its own estimate for 2 cores 81.9 minutes). A row not met at every corner stands in
 signoff/pending; a stretch row is printed and gates nothing.
 
 | row | limit | tt | ss | ff | state |
@@ -311,16 +311,17 @@ layout's design runs; cells/grs_rx_fe.md). signoff's table calls the lane, block
 "met on the schematic", since eleven of the twelve leaves are schematics; its netlists folder holds
 grs_rx_fe.spice "extracted by Magic", which those benches simulate.
 
-CI's time (docs/notes/ci-time-minutes.md): run L, 32 minutes and 145.0 CPU-minutes on this machine's 8
-cores (run K, the same benches the same way, 29 minutes and 130.1; run N, these sources with the docs,
-32 minutes and 146.2 with nothing beside it: the machine's CPU seconds vary so from run to run, and 150
-leaves some 3 % above N); the flow on 4 threads (47.8 CPU-minutes, 17.9 minutes of wall time) is the largest
-part, then the three lanes (37.3), the blocks (17.0), the fault rxfe-term-width's three blocks runs
-(16.8) and the 30 offset samples (15.7). Every bench's longest run took at most 30 % of its time-out;
-`.ci/run` prints that table at its end, then its own estimate for a 2-core machine from each run's CPU,
-threads and start order (benches/ci_estimate.py): 78.3 minutes for L, 9 % short of the run. The same commit on two of the
-cores (`taskset -c 0,1`, run M) took 86 minutes and 155.5 CPU-minutes, every bench's longest run
-at most 48 % of its time-out (the flow's).
+CI's time (docs/notes/ci-time-minutes.md): run O, 37 minutes and 141.6 CPU-minutes on 6 of this
+machine's 8 cores while run P of the same commit ran on the other 2, which took 77 minutes and 143.2
+CPU-minutes, every figure the same (run N, the sources before, 32 minutes and 146.2 on 8 cores, nothing
+beside it; run M, L's commit on 2 cores, 86 minutes and 155.5). The flow on 4 threads (39.5 CPU-minutes
+in O, 15.5 minutes of wall time; 47.8 in L: its OpenMP threads now sleep when idle and its processes
+allocate through jemalloc, docs/notes/ci-time-flow-route.md) is the largest part, then the three lanes
+(37.7), the blocks (20.9; 17.0 before, the trim deck's 127 indices at two common modes a slicer:
+docs/notes/ci-time-trim-deck.md), the fault rxfe-term-width's three blocks runs (19.3) and the 30
+offset samples (14.4). Every bench's longest run took at most 26 % of its time-out in O and 45 % in P
+(the flow's); `.ci/run` prints that table at its end, then its own estimate for a 2-core machine from
+each run's CPU, threads and start order (benches/ci_estimate.py): 78.4 minutes for O, 2 % above P.
 
 ## Set-up and the two commands
 

@@ -111,6 +111,20 @@ docs/notes/ci-time-blocks-decks.md).
   their cores from the affinity, so `make -j` and signoff ran 2 at a time), the same way with nothing
   else running: **86 minutes and 155.5 CPU-minutes**, exit 0, `make test` 738 passed, the same
   verdicts, the spec check 4,101 s and the faults check 742 s; every figure of jiroa.toml's spec and faults checks equal to L's, the times aside.
+- **O and P, the sources with the 7-bit slicer trim, the shared supply in the model, the delay cell's
+  hierarchy and the flow's CPU settings** (22e8b1d), run at the same time on one clean clone each: O
+  on 6 of the 8 cores (`taskset -c 2-7`), P on the other 2 (`taskset -c 0,1`), nothing else running.
+  O: **37 minutes and 141.6 CPU-minutes**, exit 0, `make test` 875 passed, grs_rx_fe.toml SIGNOFF PASS,
+  jiroa.toml SIGNOFF OPEN with 41 of 56 rows met (every row not met one of signoff/pending's, the board
+  mode's), the spec check 1,648 s, the faults check 390 s, both faults caught; its 2-core estimate 78.4
+  minutes. P: **77 minutes and 143.2 CPU-minutes**, exit 0, the same verdicts, the spec check 3,610 s
+  and the faults check 741 s, every printed figure equal to O's (the times and one scheduling flag,
+  char_clk_beside, aside). Against N: the flow 39.5 against 50.7 CPU-minutes (its OpenMP threads asleep
+  when idle and jemalloc; docs/notes/ci-time-flow-route.md), the blocks runs 416..420 against 329..343
+  CPU-s each, six of them with the fault's (the trim deck: every index of the 7-bit trim, both slicers,
+  two common modes each; docs/notes/ci-time-trim-deck.md), the offset samples 14.4 against 14.7
+  CPU-minutes, the lanes 37.7 against 37.3. O ran with P beside it on the same machine, so its wall
+  time is of 6 cores, not 8; neither was repeated alone.
 
 ## Bench by bench
 
