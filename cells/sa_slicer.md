@@ -222,7 +222,7 @@ earlier trim drive was 8.3 mV.
 ### Reach in sigma of the offset seen, and a slice's yield
 
 The offset that the trim must take out, at the pad: the offset bench of CI run N (the 5-bit slicer with
-the extracted front end, /work/ci_N/main/build/signoff/jiroa/spec/offset/C_sample_k/command.log,
+the extracted front end, the spec/offset/C_sample_k/command.log files of that run,
 `even_before_trim_mv` and `odd_before_trim_mv`: 10 mismatch samples x 2 slicers at each of tt, ss, ff)
 has an rms of 1.85 mV over its 60 values (1.84 / 1.87 / 1.85 mV at tt / ss / ff, mean -1.0 mV, worst
 3.85 mV); the slicer alone at 1.15 V (the table above, 10 seeds) had 9.65 mV rms at its input, 1.9 mV at

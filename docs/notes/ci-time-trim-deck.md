@@ -2,7 +2,7 @@
 
 **Seen** (measured; blocks bench at each corner, `signoff sim signoff/jiroa.toml blocks --corner C --out
 $RUNS/trim_blk_C -j 1`, on a machine shared with other runs at a load average of about 7 on 8 cores;
-the CI run N of the sources before the change, /work/ci_N/main/build/signoff/jiroa/spec/blocks/C, on an
+the CI run N of the sources before the change, its spec/blocks/C run folders, on an
 otherwise idle machine):
 
 | stage (characterise.py, ngspice CPU) | run N tt / ss / ff | this change tt / ss / ff |
