@@ -197,13 +197,13 @@ def test_bus_supply_prints_both_drivers_and_the_current(tmp_path):
 
 
 @pytest.mark.parametrize("args, needle", [
-    (["bus-supply", "--params", PARAMS, "--supply", "tests/cases/no_such_supply.txt", "--bits", "256"], "cannot read"),
+    (["bus-supply", "--params", PARAMS, "--supply", "tests/cases/no_such_supply.txt", "--bits", "256"], "no_such_supply.txt: cannot open"),
     (["bus-supply", "--params", PARAMS, "--supply", "SUPPLY", "--bits", "10"], "--bits"),
     (["bus-supply", "--params", PARAMS, "--supply", "SUPPLY", "--bits", "256", "--driver", "cmos"], "--driver"),
     (["lane-supply", "--supply", "SUPPLY", "--victim", "x", "--agg1", "x", "--agg2", "x", "--t-first", "0",
       "--t-first-agg", "0", "--t-stop", "1e-9", "--dt", "1e-12", "--out", "x"], "--params is required"),
     (["supply-run", "--in", "tests/cases/no_such_currents.txt", "--dt", "1e-12", "--out", "x"], "cannot open"),
-    (["bus-supply", "--params", PARAMS, "--supply", "GARBLED", "--bits", "256"], "not a finite number"),
+    (["bus-supply", "--params", PARAMS, "--supply", "GARBLED", "--bits", "256"], "supply_n: '4x' is not a number"),
 ])
 def test_the_supply_commands_refuse_bad_input(tmp_path, args, needle):
     (tmp_path / "s.txt").write_text(FLAT.format(a=3e-3))

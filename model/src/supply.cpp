@@ -207,52 +207,24 @@ double SupplyCurrent::at(double t, int a_prev, double lag_s) const {
 }
 
 SupplyCurrent SupplyCurrent::read(const std::string& path) {
-    std::ifstream f(path);
-    if (!f) throw ModelError("supply current: cannot read " + path);
+    // the `key = values` layout of every parameter file (KeyValueFile): comments, repeats and numbers checked there
+    const KeyValueFile f = KeyValueFile::read(path);
+    for (const auto& e : f.entries)
+        if (e.first.rfind("supply_", 0) != 0) throw ModelError(f.where(e.first) + ": unknown key");
     SupplyCurrent s;
-    std::string line;
-    int line_no = 0;
-    std::map<std::string, std::vector<double>> got;
-    while (std::getline(f, line)) {
-        ++line_no;
-        const auto hash = line.find('#');
-        if (hash != std::string::npos) line.erase(hash);
-        const auto eq = line.find('=');
-        std::istringstream ks(line.substr(0, eq == std::string::npos ? line.size() : eq));
-        std::string key, extra;
-        if (!(ks >> key)) continue;
-        const std::string where = path + ":" + std::to_string(line_no) + ": ";
-        if (eq == std::string::npos || (ks >> extra)) throw ModelError(where + "not a 'key = values' line");
-        std::istringstream vs(line.substr(eq + 1));
-        std::vector<double> vals;
-        std::string tok;
-        while (vs >> tok) {
-            char* end = nullptr;
-            const double v = std::strtod(tok.c_str(), &end);
-            if (end == tok.c_str() || *end != '\0' || !std::isfinite(v))
-                throw ModelError(where + key + ": '" + tok + "' is not a finite number");
-            vals.push_back(v);
-        }
-        if (vals.empty()) throw ModelError(where + key + " has no value");
-        if (key.rfind("supply_", 0) != 0) throw ModelError(where + "unknown key " + key);
-        if (got.count(key)) throw ModelError(where + key + " is repeated");
-        got[key] = vals;
-    }
-    auto one = [&](const char* k) {
-        if (!got.count(k) || got[k].size() != 1) throw ModelError(path + ": " + k + " needs one value");
-        return got[k][0];
-    };
+    auto one = [&](const char* k) { return f.numbers(k, 1)[0]; };
     s.period_s = one("supply_period_s");
     s.ui_s = one("supply_ui_s");
     const double n = one("supply_n");
     if (!(s.period_s > 0) || !(s.ui_s > 0) || n < 2 || n != std::floor(n)) throw ModelError(path + ": bad supply_period_s, supply_ui_s or supply_n");
-    for (const char* k : {"supply_w_one_a", "supply_w_zero_a"}) {
-        if (!got.count(k)) throw ModelError(path + ": " + k + " is missing");
-        if (static_cast<double>(got[k].size()) != n)
-            throw ModelError(path + ": " + k + " has " + std::to_string(got[k].size()) + " values, supply_n says " + std::to_string(static_cast<int>(n)));
-    }
-    s.one_a = got["supply_w_one_a"];
-    s.zero_a = got["supply_w_zero_a"];
+    auto table = [&](const char* k) {   // a period's template, supply_n values
+        std::vector<double> w = f.numbers(k, -1);
+        if (static_cast<double>(w.size()) != n)
+            throw ModelError(f.where(k) + " has " + std::to_string(w.size()) + " values, supply_n says " + std::to_string(static_cast<int>(n)));
+        return w;
+    };
+    s.one_a = table("supply_w_one_a");
+    s.zero_a = table("supply_w_zero_a");
     s.fe_i0_a = one("supply_fe_i0_a");
     s.fe_g_a_per_v = one("supply_fe_g_a_per_v");
     return s;

@@ -815,7 +815,7 @@ void test_supply() {
     expect_error([&] { SupplyCurrent::read(write_tmp("supply_short.txt", "supply_period_s = 1e-9\nsupply_ui_s = 5e-10\nsupply_n = 5\nsupply_w_one_a = 1 2 3 4\nsupply_w_zero_a = 5 6 7 8\nsupply_fe_i0_a = 0\nsupply_fe_g_a_per_v = 0\n")); },
                  "supply_n", "a template of the wrong length");
     expect_error([&] { SupplyCurrent::read(write_tmp("supply_nan.txt", "supply_period_s = 1e-9\nsupply_ui_s = 5e-10\nsupply_n = 4\nsupply_w_one_a = 1 2 x 4\nsupply_w_zero_a = 5 6 7 8\nsupply_fe_i0_a = 0\nsupply_fe_g_a_per_v = 0\n")); },
-                 "not a finite number", "a garbled value");
+                 "'x' is not a number", "a garbled value");
     expect_error([&] { SupplyCurrent::read(write_tmp("supply_miss.txt", "supply_period_s = 1e-9\nsupply_ui_s = 5e-10\nsupply_n = 4\nsupply_w_one_a = 1 2 3 4\nsupply_fe_i0_a = 0\nsupply_fe_g_a_per_v = 0\n")); },
                  "supply_w_zero_a", "a missing template");
     // SupplyLane: zeros before the first bit, the last bit held after
