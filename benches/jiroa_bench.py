@@ -4,8 +4,9 @@
     python3 benches/jiroa_bench.py blocks   each block's figures (transmitter swing, driver current, the driver
                                             idle and in mission, return loss, delay cell),
                                             then the characterisation and fit of the model's parameters
-    python3 benches/jiroa_bench.py ibis     the driver's held-voltage currents alone (benches/blocks/drv_iv.cir, also
-                                            run by `blocks`), for the IBIS file's I-V tables
+    python3 benches/jiroa_bench.py ibis     the driver's held-voltage currents and its off state alone
+                                            (benches/blocks/drv_iv.cir, drv_off.cir, also run by `blocks`), for
+                                            the IBIS file's I-V tables, C_comp and clamp
     python3 benches/jiroa_bench.py lane     the whole one-bit lane in transistors: PRBS7 through pads and
                                             channel, aggressors switching, shared package supply
 
@@ -430,15 +431,60 @@ def driver_iv(env):
     characterise.write_wrdata(folder / "drv_iv.txt", grid, [clock, *currents])
 
 
+OFF_CCOMP_HZ = 1e9          # benches/blocks/drv_off.cir: C_comp is read here
+OFF_CCOMP_FLAT_PCT = 2.0    # and must hold within this over the deck's 100 MHz .. 5 GHz
+OFF_POINTS = 81             # the deck's .dc sweep: -VDD .. +VDD in VDD/40 steps
+
+
+def driver_off(env):
+    """benches/blocks/drv_off.cir: the driver with both drives off (IDLE high), for the IBIS file's
+    transmitter C_comp and [GND Clamp] (model/ami/gen_ibis.py reads char_drv_off/drv_off_ac.txt and
+    drv_off_dc.txt). Prints tx_c_comp_ff, the pin's capacitance at OFF_CCOMP_HZ, which must be a
+    capacitance over the deck's band (within OFF_CCOMP_FLAT_PCT of it and positive); no row reads it."""
+    folder, _ = run_fragment(env, "drv_off", folder="char_drv_off")
+    c_comp = off_capacitance(np.loadtxt(folder / "drv_off_ac.txt", ndmin=2))
+    dc = np.loadtxt(folder / "drv_off_dc.txt", ndmin=2)
+    vdd = float(env["SIGNOFF_VDD"])
+    if dc.shape != (OFF_POINTS, 2) or abs(dc[0, 0] + vdd) > 1e-6 or abs(dc[-1, 0] - vdd) > 1e-6:
+        raise BenchError(f"drv_off: the DC sweep is not {OFF_POINTS} points from -VDD to +VDD")
+    figure("tx_c_comp_ff", c_comp * 1e15)
+
+
+def off_capacitance(ac):
+    """C_comp (F) from drv_off_ac.txt's rows (frequency, Re, Im of the current into the holding source
+    VH, per volt): -Im / (2 pi f) at OFF_CCOMP_HZ (interpolated on log f). Refused unless the file
+    spans OFF_CCOMP_HZ, every point is a positive capacitance within OFF_CCOMP_FLAT_PCT of it, and the
+    conductance stays below a tenth of the susceptance (the pin is a capacitor in this band)."""
+    if ac.ndim != 2 or ac.shape[1] != 3 or ac.shape[0] < 3 or not np.all(np.isfinite(ac)):
+        raise BenchError("drv_off: drv_off_ac.txt is not rows of frequency, Re, Im")
+    f, re_i, im_i = ac[:, 0], ac[:, 1], ac[:, 2]
+    if not (np.all(np.diff(f) > 0) and f[0] <= OFF_CCOMP_HZ <= f[-1]):
+        raise BenchError(f"drv_off: the AC sweep does not span {OFF_CCOMP_HZ:g} Hz")
+    c = -im_i / (2 * np.pi * f)
+    c0 = float(np.interp(np.log(OFF_CCOMP_HZ), np.log(f), c))
+    if not c0 > 0 or np.max(np.abs(c - c0)) > OFF_CCOMP_FLAT_PCT / 100 * c0:
+        raise BenchError(f"drv_off: the pin is not a capacitance over the band ({c.min():.4g} .. {c.max():.4g} F)")
+    if np.max(np.abs(re_i) / np.abs(im_i)) > 0.1:
+        raise BenchError("drv_off: the pin's conductance is not small against its susceptance")
+    return c0
+
+
+def ibis_decks(env):
+    """The IBIS file's decks alone (`jiroa_bench.py ibis`): drv_iv.cir and drv_off.cir."""
+    driver_iv(env)
+    driver_off(env)
+
+
 def block_decks(env):
     """The blocks' own figures that take minutes: the transmitter's swing, the driver current, the
-    driver idle and in mission (tx_idle), the delay cell alone, and the driver's held-voltage currents for
-    the IBIS file."""
+    driver idle and in mission (tx_idle), the delay cell alone, and the driver's held-voltage currents and
+    its off state for the IBIS file."""
     tx_swing(env)
     driver_current(env)
     tx_idle(env)
     delay_cell(env)
     driver_iv(env)
+    driver_off(env)
 
 
 def blocks(env):
@@ -1521,7 +1567,7 @@ def main(argv):
     cost.start(threads=BATHTUB_JOBS)   # the bathtubs at once (and the characterisation's second process)
     try:
         env = environment()
-        {"blocks": blocks, "lane": lane, "padeye": padeye, "ibis": driver_iv}[argv[1]](env)
+        {"blocks": blocks, "lane": lane, "padeye": padeye, "ibis": ibis_decks}[argv[1]](env)
     except (BenchError, meas.MeasureError) as error:
         print(f"jiroa_bench: {error}", file=sys.stderr)
         return 1

@@ -348,6 +348,53 @@ def test_driver_iv_puts_the_eleven_runs_on_one_grid(tmp_path, monkeypatch):
         jb.driver_iv(env)
 
 
+def off_ac(c_f, g_s=0.0, f=None):
+    """drv_off_ac.txt's rows for a pin that is C_F in parallel with G_S: the current into the holding
+    source VH is minus the pin's, (G + j w C) per volt."""
+    f = np.logspace(8, np.log10(5e9), 17) if f is None else f
+    y = g_s + 2j * np.pi * f * np.asarray(c_f)
+    return np.column_stack([f, -y.real + 0 * f, -y.imag])
+
+
+def test_off_capacitance_known_answers():
+    assert jb.off_capacitance(off_ac(56.5e-15)) == pytest.approx(56.5e-15, rel=1e-9)
+    # twice the capacitance reads twice (a factor 2 in 2 pi f is caught)
+    assert jb.off_capacitance(off_ac(113e-15)) == pytest.approx(113e-15, rel=1e-9)
+    f = np.logspace(8, np.log10(5e9), 17)
+    with pytest.raises(jb.BenchError):          # a sign turned round: a negative capacitance
+        jb.off_capacitance(off_ac(-56.5e-15))
+    with pytest.raises(jb.BenchError):          # a capacitance that moves 10 % over the band
+        jb.off_capacitance(off_ac(56.5e-15 * (1 + 0.1 * np.log10(f / 1e8) / np.log10(50)), f=f))
+    with pytest.raises(jb.BenchError):          # a resistor beside it: 1 kohm against 0.36 mS at 1 GHz
+        jb.off_capacitance(off_ac(56.5e-15, g_s=1e-3))
+    with pytest.raises(jb.BenchError):          # a band that stops short of 1 GHz
+        jb.off_capacitance(off_ac(56.5e-15, f=np.logspace(8, 8.9, 10)))
+    with pytest.raises(jb.BenchError):          # garbled: two columns
+        jb.off_capacitance(off_ac(56.5e-15)[:, :2])
+    bad = off_ac(56.5e-15)
+    bad[3, 2] = np.nan
+    with pytest.raises(jb.BenchError):
+        jb.off_capacitance(bad)
+
+
+def test_driver_off_reads_its_two_files(tmp_path, monkeypatch):
+    np.savetxt(tmp_path / "drv_off_ac.txt", off_ac(56.5e-15))
+    v = np.linspace(-1.8, 1.8, 81)
+    np.savetxt(tmp_path / "drv_off_dc.txt", np.column_stack([v, 0 * v]))
+    monkeypatch.setattr(jb, "run_fragment", lambda env, name, folder=None: (tmp_path, ""))
+    printed = []
+    monkeypatch.setattr(jb, "figure", lambda name, value, *a: printed.append((name, value)))
+    jb.driver_off({"SIGNOFF_VDD": "1.8"})
+    assert printed == [("tx_c_comp_ff", pytest.approx(56.5))]
+    # a sweep that is not -VDD .. +VDD in 81 points fails
+    np.savetxt(tmp_path / "drv_off_dc.txt", np.column_stack([v[:80], 0 * v[:80]]))
+    with pytest.raises(jb.BenchError):
+        jb.driver_off({"SIGNOFF_VDD": "1.8"})
+    np.savetxt(tmp_path / "drv_off_dc.txt", np.column_stack([v, 0 * v]))
+    with pytest.raises(jb.BenchError):
+        jb.driver_off({"SIGNOFF_VDD": "1.71"})
+
+
 @pytest.mark.parametrize("path", sorted((ROOT / "benches" / "blocks").glob("*.cir")), ids=lambda p: p.name)
 def test_every_deck_line_outside_control_is_a_comment_an_element_or_a_dot_card(path):
     # a comment that lost its star is an element line to ngspice (a deck that fails, or worse, runs)
