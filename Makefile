@@ -10,6 +10,7 @@
 #                Python packages of requirements.txt first
 # make model     the C++ model: build/model/jiroa_model, libjiroa_model.a (with the DPI layer), test_model
 # make ami       the IBIS-AMI kit in build/model/ami/: jiroa_tx.so, jiroa_rx.so, jiroa.ibs, the .ami files
+# make touchstone  build/channel/pkg_channel.s8p: the package channel's S-parameters (the kit's recipe)
 # make signoff   signoff run on every configuration in signoff/
 # make layout    the drawn front end: Magic runs layout/grs_rx_fe.tcl into build/layout/grs_rx_fe.gds and .mag
 # make flow      the logic through the stock OpenROAD flow ($FLOW_HOME) on sky130hd in build/flow, timed at

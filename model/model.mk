@@ -35,11 +35,13 @@ build/model/test_model: tests/model/test_model.cpp $(MODEL_LIB) $(MODEL_HDR)
 #   build/model/ami/jiroa_tx.so and jiroa_rx.so (thin extern "C" layers over Driver, RxFrontEnd and
 #   Slicer), beside copies of model/ami/jiroa.ibs, the .ami files and the [AMI Test Configuration]
 #   data, so that the folder is the model kit a package team loads (the .ibs names its files bare).
+#   The kit also holds ibis_channel.py, the simulator's part of its recipe (the channel's impulse from
+#   a Touchstone file and the .ibs buffers, model/ami/README.md).
 #   Only AMI_Init, AMI_GetWave and AMI_Close are exported; libstdc++ is linked in so the kit needs
 #   nothing of this machine's compiler.
 AMI_DIR   := build/model/ami
 AMI_SO    := $(AMI_DIR)/jiroa_tx.so $(AMI_DIR)/jiroa_rx.so
-AMI_DATA  := $(wildcard model/ami/*.ami model/ami/*.ibs model/ami/testcfg/*)
+AMI_DATA  := $(wildcard model/ami/*.ami model/ami/*.ibs model/ami/testcfg/*) model/ami/ibis_channel.py
 AMI_COPY  := $(patsubst model/ami/%,$(AMI_DIR)/%,$(AMI_DATA))
 
 .PHONY: ami
@@ -54,3 +56,9 @@ $(AMI_DIR)/jiroa_%.so: model/ami/jiroa_%.cpp model/ami/ami_common.hpp model/ami/
 $(AMI_DIR)/%: model/ami/%
 	@mkdir -p $(dir $@)
 	cp $< $@
+
+# ---- the package channel as a Touchstone file (channel/gen_touchstone.py; the kit's recipe starts from it)
+.PHONY: touchstone
+touchstone: build/channel/pkg_channel.s8p
+build/channel/pkg_channel.s8p: channel/gen_touchstone.py channel/pkg_channel.spice
+	$(PYTHON) channel/gen_touchstone.py --out $@
