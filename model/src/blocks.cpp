@@ -40,6 +40,27 @@ double Driver::pulse(double t) const {
     return step(t, ramp_) - step(t - width_, ramp_end_);
 }
 
+double Driver::split_start_ramp_s() const {
+    const double b = split_buffer_ramp_s();
+    return std::sqrt(std::max(0.0, ramp_ * ramp_ - b * b));
+}
+
+double Driver::split_end_ramp_s() const {
+    const double b = split_buffer_ramp_s();
+    return std::sqrt(std::max(0.0, ramp_end_ * ramp_end_ - b * b));
+}
+
+double Driver::split_drive_integral(double t) const {
+    // the integral of a unit step whose ramp of duration te is centred on 0 (an ideal step for te = 0)
+    auto ramp_integral = [](double x, double te) {
+        if (x <= -te / 2) return 0.0;
+        if (x >= te / 2) return x;
+        const double u = x + te / 2;
+        return u * u / (2 * te);
+    };
+    return ramp_integral(t, split_start_ramp_s()) - ramp_integral(t - width_, split_end_ramp_s());
+}
+
 // ---- RxFrontEnd
 RxFrontEnd::RxFrontEnd(const Params& p)
     : gain_(p.fe_gain), pole_(p.fe_pole_hz), delay_(p.fe_delay_s), offset_(p.fe_offset_v),

@@ -48,6 +48,19 @@ public:
     double pulse(double t) const;
     // The DC level of a one (a = +1) into a resistor r_load.
     double dc_into(double r_load) const { return level(+1) * r_load / (zs_ + r_load); }
+    // The standard's split of one drive for the IBIS-AMI kit (model/ami/README.md): the IBIS buffer
+    // carries the drives' levels and the faster of a drive's two edges (the ramp of split_buffer_ramp_s(),
+    // its start at every corner's fit); the transmitter's AMI GetWave carries what is left of r, the drive
+    // d(t) = S(t) - E(t - width_s()) with a start ramp S of split_start_ramp_s() = sqrt(ramp^2 - b^2) and
+    // an end ramp E of split_end_ramp_s() = sqrt(ramp_end^2 - b^2), b the buffer's (the faster edge's
+    // residual is 0: an ideal step). The buffer's ramp convolved with d is r's faster edge exactly and
+    // its slower edge with the same 50 % point and second moment (the variances of convolved ramps add,
+    // T^2/12 each), not the same shape: a linear ramp convolved with another is rounded at its corners.
+    double split_buffer_ramp_s() const { return std::min(ramp_, ramp_end_); }
+    double split_start_ramp_s() const;
+    double split_end_ramp_s() const;
+    // The integral of d from -infinity to t.
+    double split_drive_integral(double t) const;
 
 private:
     double zs_, vs_, asym_, ramp_, ramp_end_, delay_, width_;

@@ -237,6 +237,44 @@ void test_driver() {
     near(std::abs(g.pulse_spectrum(f) - sg), 0, 1e-3 * std::abs(sg), "gapped pulse spectrum equals its Fourier integral");
     // two ones in a row dip between the drives: in the gap the source is 0
     near(g.pulse(4.35e-10) + g.pulse(4.35e-10 - 5e-10), 0.0, 1e-12, "a run of ones returns to 0 between the drives");
+
+    // The standard's split (the AMI layer's drive). Here the end (50 ps 0-100 %) is faster than the start
+    // (112.5 ps): the buffer carries the end's ramp, the start keeps sqrt(112.5^2 - 50^2) = 100.8 ps
+    near(g.split_buffer_ramp_s(), roff, 1e-22, "the buffer's edge is the faster one, here the end");
+    near(g.split_end_ramp_s(), 0.0, 0.0, "no end ramp left for GetWave: the buffer draws it");
+    const double ts_g = std::sqrt(ron * ron - roff * roff);
+    near(g.split_start_ramp_s(), ts_g, 1e-18, "the start ramp's variance is the start's less the buffer's");
+    near(g.split_drive_integral(-ts_g / 2), 0.0, 0.0, "nothing before the start ramp");
+    near(g.split_drive_integral(ts_g / 2), ts_g / 2, 1e-20, "half the start ramp's width by its end");
+    near(g.split_drive_integral(1e-9), 4e-10, 1e-22, "its area is drv_width_s");
+    // a start of 90 ps and an end of 210 ps (10-90 %): the buffer the start, an end ramp of
+    // sqrt(262.5^2 - 112.5^2) = 237.2 ps
+    Params ps = pge;
+    ps.drv_edge_end_s = 2.1e-10;
+    const Driver sp(ps);
+    const double te = std::sqrt(std::pow(2.1e-10 / 0.8, 2) - std::pow(9e-11 / 0.8, 2));
+    near(sp.split_buffer_ramp_s(), ron, 1e-22, "the buffer's edge is the start, here the faster");
+    near(sp.split_start_ramp_s(), 0.0, 0.0, "an ideal start: the buffer draws it");
+    near(sp.split_end_ramp_s(), te, 1e-18, "the end ramp's variance is the end's less the start's");
+    near(sp.split_drive_integral(-1e-12), 0.0, 0.0, "nothing before the drive's ideal start");
+    near(sp.split_drive_integral(1e-10), 1e-10, 1e-22, "the drive is 1 from its start");
+    near(sp.split_drive_integral(1e-9), 4e-10, 1e-20, "the area is drv_width_s with an end ramp too");
+    near(sp.split_drive_integral(4e-10) - sp.split_drive_integral(4e-10 - te / 2), te / 2 - te / 8, 1e-20,
+         "the end ramp falls to 1/2 at drv_width_s (its middle), linearly");
+    near(sp.split_drive_integral(4e-10 - te / 2) - sp.split_drive_integral(0), 4e-10 - te / 2, 1e-20,
+         "the drive is 1 until its end ramp starts");
+    // the split against the model's own drive: the buffer's ramp (a box) convolved with the split drive
+    // d is r at the faster edge, and both edges' 50 % points are kept
+    auto rebuilt = [](const Driver& d, double t) {   // (1/b) integral of d over [t - b/2, t + b/2]
+        const double b = d.split_buffer_ramp_s();
+        return (d.split_drive_integral(t + b / 2) - d.split_drive_integral(t - b / 2)) / b;
+    };
+    for (double t = -1e-10; t < 1.5e-10; t += 1e-12)
+        near(rebuilt(sp, t), sp.pulse(t), 1e-9, "the start edge through the buffer's ramp is the model's");
+    for (double t = 3.5e-10; t < 4.6e-10; t += 1e-12)
+        near(rebuilt(g, t), g.pulse(t), 1e-9, "the end edge through the buffer's ramp is the model's (the end faster)");
+    near(rebuilt(sp, 4e-10), 0.5, 1e-9, "the slower end's 50 % point stays at drv_width_s");
+    near(rebuilt(g, 0), 0.5, 1e-9, "the slower start's 50 % point stays at 0");
     expect_error([] { Params::read(write_tmp("p_eend.txt", params_with("drv_edge_end_s", "drv_edge_end_s = 0"))); },
                  "positive", "a zero end edge fails");
     expect_error([] { Params::read(write_tmp("p_emiss.txt", params_with("drv_edge_end_s", ""))); },
