@@ -299,16 +299,70 @@ def test_flat_mean_reads_the_drive_not_the_gap():
         gen_ibis.flat_mean(t, i, edges, bad)
 
 
-def test_vt_wave_ramp_known_answer():
+def crossing(t, v, level):
+    """The time at which the monotonic ramp part of v passes LEVEL."""
+    inside = (v > min(v[0], v[-1]) + 1e-9) & (v < max(v[0], v[-1]) - 1e-9)
+    tt, vv = t[inside], v[inside]
+    return float(np.interp(level, vv, tt) if vv[-1] > vv[0] else np.interp(level, vv[::-1], tt[::-1]))
+
+
+def test_edge_wave_is_the_buffers_ramp_between_the_levels():
     import gen_ibis
-    p = drive_params()
-    t = np.arange(0, 25e-9, 1e-12)
-    start = gen_ibis.RISE_EDGE + p["drv_delay_s"]
-    v = np.interp(t, [start - 50e-12, start + 50e-12], [-0.1, 0.1])     # 100 ps 0-100 %: 60 ps 20-80 %
-    run = {"params": p, "levels": (t, [v])}
-    tt, vv, dv, dt = gen_ibis.vt_wave(run, gen_ibis.RISE_EDGE)
-    assert dv == pytest.approx(0.12, rel=1e-6) and dt == pytest.approx(60e-12, rel=1e-3)
-    assert vv[0] == pytest.approx(-0.1) and vv[-1] == pytest.approx(0.1) and tt[0] == 0
+    p = dict(drive_params(), drv_edge_s=80e-12, drv_edge_end_s=200e-12)      # the start the faster: 100 ps
+    t = np.arange(0, 500e-12, 0.5e-12)
+    v = gen_ibis.edge_wave(t, p, -0.19, 0.17)
+    assert v[0] == pytest.approx(-0.19) and v[-1] == pytest.approx(0.17)
+    # its middle at drv_delay_s (200 ps), 100 ps from 0 to 100 %: 20-80 % in 60 ps
+    assert crossing(t, v, -0.01) == pytest.approx(200e-12, abs=1e-15)
+    assert crossing(t, v, -0.19 + 0.8 * 0.36) - crossing(t, v, -0.19 + 0.2 * 0.36) == pytest.approx(60e-12, rel=1e-6)
+    # the end the faster (40 ps 10-90 %: a ramp of 50 ps): the buffer draws the end's edge, falling here
+    w = gen_ibis.edge_wave(t, dict(p, drv_edge_end_s=40e-12), 0.17, -0.19)
+    assert w[0] == pytest.approx(0.17) and w[-1] == pytest.approx(-0.19)
+    assert crossing(t, w, -0.19 + 0.2 * 0.36) - crossing(t, w, -0.19 + 0.8 * 0.36) == pytest.approx(30e-12, rel=1e-6)
+
+
+def test_fixture_level_known_answers():
+    import gen_ibis
+    # a linear Thevenin drive (E = 1 V behind 450 ohm) into 50 ohm: 0.1 V; into 100 ohm: 1/5.5 V
+    drive = lambda v: (v - 1.0) / 450.0      # noqa: E731  current into the pin
+    none = lambda v: 0.0                     # noqa: E731
+    assert gen_ibis.fixture_level(drive, none, 50.0) == pytest.approx(0.1, abs=1e-8)
+    assert gen_ibis.fixture_level(drive, none, 100.0) == pytest.approx(100 / 550, abs=1e-8)
+    # a clamp that sinks 1 mA more at the pin moves the level down by 1 mA into 50 || 450 ohm (45 ohm)
+    assert gen_ibis.fixture_level(drive, lambda v: 1e-3, 50.0) == pytest.approx(0.1 - 0.045, abs=1e-8)
+    # a zero's drive (E = -1 V): the sign follows
+    assert gen_ibis.fixture_level(lambda v: (v + 1.0) / 450.0, none, 50.0) == pytest.approx(-0.1, abs=1e-8)
+    with pytest.raises(gen_ibis.GenError):       # no crossing within +-0.9 V (a drive of 10 V)
+        gen_ibis.fixture_level(lambda v: (v - 10.0) / 10.0, none, 50.0)
+
+
+def test_table_current_interpolates_its_own_rows_and_refuses_beyond():
+    import gen_ibis
+    grid = [-1.8, -0.9, 0.0, 0.9, 1.8]
+    col = [None, -1e-3, 0.0, 2e-3, None]
+    assert gen_ibis.table_current(grid, col, 0.45) == pytest.approx(1e-3)
+    assert gen_ibis.table_current(grid, col, -0.45) == pytest.approx(-0.5e-3)
+    with pytest.raises(gen_ibis.GenError):
+        gen_ibis.table_current(grid, col, 1.0)      # beyond the last value (NA above)
+    with pytest.raises(gen_ibis.GenError):
+        gen_ibis.table_current(grid, [None, None, 1.0, None, None], 0.0)
+
+
+def test_run_readers_known_answers_and_garbled():
+    import gen_ibis
+    assert gen_ibis.header_temperature("* ss\n.param vdd=1.71\n.temp 110\n") == 110.0
+    for bad in ("* no temp\n", ".temp 25\n.temp 110\n"):
+        with pytest.raises(gen_ibis.GenError):
+            gen_ibis.header_temperature(bad)
+    log = "fe_gain = 5.1\ntx_swing_mvpp = 202.8\ntx_far_one_mv = 129.3\n"
+    assert gen_ibis.logged_figure(log, "tx_swing_mvpp") == 202.8
+    for bad in ("tx_far_one_mv = 1\n", "tx_swing_mvpp = 1\ntx_swing_mvpp = 2\n", "tx_swing_mvpp = nan\n",
+                "tx_swing_mvpp = abc\n"):
+        with pytest.raises(gen_ibis.GenError):
+            gen_ibis.logged_figure(bad, "tx_swing_mvpp")
+    # the buffer's asymmetry: levels -0.19 / +0.17 into 50 ohm give (0.17 - 0.19) / (2 x 0.36)
+    assert gen_ibis.asymmetry((-0.19, 0.17)) == pytest.approx(-0.02 / 0.72)
+    assert gen_ibis.asymmetry((-0.17, 0.19)) == pytest.approx(+0.02 / 0.72)
 
 
 def test_generator_fails_on_a_missing_run(tmp_path):

@@ -66,7 +66,7 @@ def ami_eye(pf, bits, spu, folder, aperture):
     n_imp = int(math.ceil(IMPULSE_UI * spu))
     imp = folder / "impulse.txt"
     run([TOOL, "impulse", "--params", params_path, "--dt", ts, "--n", n_imp, "--out", imp])
-    h = np.loadtxt(imp)[:, 1] * 2 * pf["drv_vs_v"]
+    h = ami_ref.model_impulse(np.loadtxt(imp)[:, 1], ts, pf)
     # the NRZ stimulus sampled every ts (spu need not be whole): sample n carries bit floor(n ts / UI)
     n_x = int(math.floor(len(bits) * UI / ts))
     x = np.array(bits, dtype=float)[np.minimum(len(bits) - 1, np.floor(np.arange(n_x) * ts / UI).astype(int))] - 0.5

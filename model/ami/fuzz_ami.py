@@ -40,8 +40,7 @@ import ami_ref  # noqa: E402
 UI = 500e-12
 SPU = 16
 VALID = {
-    "jiroa_tx": {"drv_vs_v": 1.45, "drv_asym_v": 0.021, "drv_edge_s": 8.9e-11, "drv_edge_end_s": 3.9e-11,
-                 "drv_delay_s": 2.08e-10, "drv_width_s": 3.96e-10},
+    "jiroa_tx": {"drv_asym": 0.0072, "drv_edge_s": 8.9e-11, "drv_edge_end_s": 2.1e-10, "drv_width_s": 3.96e-10},
     "jiroa_rx": {"fe_gain": 5.15, "fe_pole_hz": 2.98e9, "fe_delay_s": 2.1e-12, "slc_aperture_width_s": 2.87e-11,
                  "rx_ignore_ui": 4, "rx_train_ui": 8},
 }

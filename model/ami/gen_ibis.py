@@ -1,50 +1,72 @@
 #!/usr/bin/env python3
 """Generate the IBIS-AMI model kit's text files from the blocks bench's runs at tt, ss and ff.
 
-    python3 model/ami/gen_ibis.py --run tt=DIR --run ss=DIR --run ff=DIR [--name tt=TEXT ...] [--out model/ami]
+    python3 model/ami/gen_ibis.py --run tt=DIR --run ss=DIR --run ff=DIR [--name tt=TEXT ...]
+                                  [--out model/ami] [--cases tests/cases]
 
 DIR is one corner's run folder of the blocks bench (`signoff sim signoff/jiroa.toml blocks --corner C`:
 the folder that holds model/params.txt), which holds, from the same run,
 - model/params.txt             the model's parameters fitted at that corner (benches/characterise.py),
-- char_drv/drv_levels.txt      the driver into 50, 100 and 25 ohm and into the package channel
-                               (benches/blocks/drv_levels.cir, from which those parameters are fitted),
-- char_drv_iv/drv_iv.txt       the driver with its line held at eleven voltages (benches/blocks/drv_iv.cir).
---name C=TEXT is how the header names that run (default: DIR from its `build/` on); no machine path is
+- char_drv_iv/drv_iv.txt       the driver with its line held at eleven voltages (benches/blocks/drv_iv.cir),
+- char_drv_off/drv_off_ac.txt, drv_off_dc.txt   the driver with both drives off (benches/blocks/drv_off.cir):
+                               the pin's admittance and its DC current against the held voltage,
+- header.spice                 the corner's models and temperature (signoff's header of the run),
+- command.log                  the bench's figures, of which tx_swing_mvpp (the row tx_swing).
+--name C=TEXT is how the headers name that run (default: DIR from its `build/` on); no machine path is
 written. Writes into --out:
-- jiroa.ibs      IBIS: component jiroa with the transmitter model jiroa_tx (Output) and the receiver model
-                 jiroa_rx (Input), typ/min/max = tt/ss/ff:
-                 [Pullup] / [Pulldown]: the driver's current while a pump drives a one / a zero, against the
+- jiroa.ibs      IBIS 7.2: component jiroa with the transmitter model jiroa_tx (Output) and the receiver
+                 model jiroa_rx (Input), typ/min/max = tt/ss/ff. jiroa_tx is the analog buffer of the
+                 standard's split (model/ami/README.md):
+                 [Pulldown] / [Pullup]: the driver's current while a pump drives a zero / a one, against the
                    held line voltage (drv_iv.txt), averaged over the flat part of each drive (between the
                    end of its start edge and the start of its end edge, their times from that run's
-                   drv_delay_s, drv_width_s, drv_edge_s and drv_edge_end_s); references 0 V (the driver is
-                   ground-referenced: a one drives the line positive, a zero negative); a corner's column is
-                   NA where the typ grid (multiples of 1.8 V) lies beyond that corner's own (of its VDD);
-                 [Ramp], [Rising Waveform], [Falling Waveform]: the 50 ohm copy of drv_levels.txt at the
-                   zero-to-one step at half period 16 and the one-to-zero step at 24 (R_fixture 50 ohm to 0 V);
+                   drv_delay_s, drv_width_s, drv_edge_s and drv_edge_end_s), less the off state's current at
+                   the same voltage (drv_off_dc.txt), which is the [GND Clamp] table; references 0 V (the
+                   driver is ground-referenced); a corner's column is NA where the typ grid (multiples of
+                   1.8 V) lies beyond that corner's own held range (of its VDD);
+                 C_comp: the pin's capacitance with both drives off at 1 GHz (drv_off_ac.txt);
+                 [Rising Waveform] / [Falling Waveform] into 50 and 100 ohm to 0 V: from the level that the
+                   tables give into that fixture with a zero's drive (the [Pulldown] and [GND Clamp]
+                   tables as written, solved against the fixture's line) to the level with a one's
+                   ([Pullup] and [GND Clamp]), or back, along the drive's start edge as the model fits it
+                   from the same run (a linear ramp of drv_edge_s / 0.8 whose middle lies drv_delay_s
+                   after the table's start: the bench clock's edge); [Ramp] its 20-80 % into 50 ohm;
+                 [Temperature Range] from each run's header, [Voltage Range] from its params.txt;
                  jiroa_rx [GND Clamp]: the front end's termination as fitted, I = (V - fe_lift_v)/fe_rin_ohm
                    (a line through the fit, not a sweep), C_comp = fe_cin_f;
                  [Algorithmic Model]: jiroa_tx.so / jiroa_rx.so with their .ami files and an
                    [AMI Test Configuration] each (testcfg/).
 - jiroa_tx.ami, jiroa_rx.ami   the AMI parameters: each model parameter as Format Corner (typ slow fast =
-                 tt ss ff) from the three parameter files; noise and jitter as reserved parameters.
-- testcfg/       the [AMI Test Configuration] data at tt: the package channel's impulse
-                 (`jiroa_model impulse`), the stimulus, and golden outputs computed by model/ami/ami_ref.py
-                 (numpy, independent of the libraries).
+                 tt ss ff) from the three parameter files, and drv_asym from the buffer's levels into
+                 50 ohm: (V_hi + V_lo) / (2 (V_hi - V_lo)); noise and jitter as reserved parameters.
+- testcfg/       the [AMI Test Configuration] data at tt: the impulse that model/ami/ibis_channel.py builds
+                 from the jiroa.ibs just written and the package channel's Touchstone file
+                 (channel/gen_touchstone.py, victim TV to RV, every other port loaded by the buffers), the
+                 stimulus, and golden outputs computed by model/ami/ami_ref.py (numpy, independent of the
+                 libraries).
+and into --cases (the project's own test inputs, for tests/test_ami.py's recipe test):
+- ami_kit_params_C.txt   each corner's params.txt as the run wrote it, below a header naming the run,
+- ami_kit_tx_swing.txt   each corner's tx_swing_mvpp from the same runs.
 Every file says in its header that it is generated, by this script, from which runs.
 """
 import argparse
 import math
-import subprocess
+import re
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model" / "ami"))
+sys.path.insert(0, str(ROOT / "channel"))
 import ami_ref  # noqa: E402
 import characterise  # noqa: E402
+import gen_touchstone  # noqa: E402
+import ibis_channel  # noqa: E402
 import meas  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
@@ -52,9 +74,11 @@ UI = characterise.UI_S
 HOLD_OVER_VDD = (-1.0, -0.75, -0.5, -0.25, -0.1, 0.0, 0.1, 0.25, 0.5, 0.75, 1.0)   # benches/blocks/drv_iv.cir
 IV_ZERO_EDGES = (6.52e-9, 7.02e-9, 7.52e-9, 8.02e-9)     # drives of zeros (half periods 12..15), drv_iv.cir
 IV_ONE_EDGES = (10.52e-9, 11.02e-9, 11.52e-9, 12.02e-9)  # drives of ones (half periods 20..23)
-RISE_EDGE = 8.52e-9          # drv_levels.cir: the first one (half period 16) after zeros
-FALL_EDGE = 12.52e-9         # the first zero (half period 24) after ones
-WAVE_POINTS = 100            # rows of each V-T table
+OFF_POINTS = 81              # drv_off.cir's DC sweep: -VDD .. +VDD in VDD/40 steps
+CLAMP_ROWS = 41              # rows of the [GND Clamp] table: -1.8 .. +1.8 V in 90 mV steps
+FIXTURES = (50.0, 100.0)     # the V-T tables' R_fixture (to 0 V): the channel's own impedance and twice it
+WAVE_DT = 2e-12              # the V-T tables' time step
+WAVE_AFTER = 100e-12         # each V-T table runs this long past the slowest corner's edge
 TESTCFG_SPU = 16             # samples a UI in the test configurations (31.25 ps)
 TESTCFG_IMPULSE_UI = 24
 TESTCFG_BITS = 160
@@ -70,15 +94,54 @@ class GenError(Exception):
 
 def load_run(folder):
     folder = Path(folder)
-    need = {"params": folder / "model" / "params.txt", "levels": folder / "char_drv" / "drv_levels.txt",
-            "iv": folder / "char_drv_iv" / "drv_iv.txt"}
+    need = {"params": folder / "model" / "params.txt", "iv": folder / "char_drv_iv" / "drv_iv.txt",
+            "off_ac": folder / "char_drv_off" / "drv_off_ac.txt", "off_dc": folder / "char_drv_off" / "drv_off_dc.txt",
+            "header": folder / "header.spice", "log": folder / "command.log"}
     for what, path in need.items():
         if not path.is_file():
             raise GenError(f"{path}: missing (the blocks bench's run folder holds it)")
     params = characterise.read_params(need["params"].read_text())
-    t_l, w_l = meas.split_wrdata(meas.read_wrdata(need["levels"], ncols=20))
     t_i, w_i = meas.split_wrdata(meas.read_wrdata(need["iv"], ncols=24))
-    return {"params": params, "levels": (t_l, w_l), "iv": (t_i, w_i)}
+    off_dc = np.loadtxt(need["off_dc"], ndmin=2)
+    if off_dc.shape != (OFF_POINTS, 2):
+        raise GenError(f"{need['off_dc']}: not {OFF_POINTS} rows of voltage and current")
+    return {"params": params, "params_text": need["params"].read_text(), "iv": (t_i, w_i),
+            "c_comp": off_capacitance(np.loadtxt(need["off_ac"], ndmin=2)),
+            # into the pin: minus the current into the holding source
+            "off": (off_dc[:, 0], -off_dc[:, 1]),
+            "temp_c": header_temperature(need["header"].read_text()),
+            "tx_swing_mvpp": logged_figure(need["log"].read_text(), "tx_swing_mvpp")}
+
+
+def off_capacitance(ac):
+    """C_comp from drv_off_ac.txt: the blocks bench's own reading (benches/jiroa_bench.py off_capacitance)."""
+    import jiroa_bench
+    try:
+        return jiroa_bench.off_capacitance(ac)
+    except jiroa_bench.BenchError as err:
+        raise GenError(str(err)) from None
+
+
+def header_temperature(text):
+    """The one `.temp T` line of a run's header (signoff's corner header)."""
+    found = re.findall(r"(?mi)^\.temp\s+(\S+)\s*$", text)
+    if len(found) != 1:
+        raise GenError(f"the run's header has {len(found)} .temp lines, not one")
+    return float(found[0])
+
+
+def logged_figure(text, name):
+    """The one `NAME = number` line of the bench's figures (command.log)."""
+    found = re.findall(rf"(?m)^{re.escape(name)} = (\S+)$", text)
+    if len(found) != 1:
+        raise GenError(f"the run's command.log has {len(found)} lines of {name}, not one")
+    try:
+        v = float(found[0])
+    except ValueError:
+        raise GenError(f"{name} = {found[0]} is not a number") from None
+    if not math.isfinite(v):
+        raise GenError(f"{name} = {found[0]} is not finite")
+    return v
 
 
 def flat_mean(t, v, edges, p):
@@ -99,16 +162,29 @@ def flat_mean(t, v, edges, p):
 
 
 def iv_tables(run):
-    """(hold voltages, current out of the driver in a one, in a zero) for one corner."""
+    """(hold voltages, current into the pin while a pump drives a one, a zero, both less the off state's
+    current at the same voltage) for one corner: the drive's own tables, the clamp being the
+    [GND Clamp]'s (IBIS: the clamp tables are always there, so the drive's tables must not hold them)."""
     p = run["params"]
     t, w = run["iv"]
     if len(w) != 12:
         raise GenError(f"drv_iv.txt has {len(w)} vectors, not 12")
     currents = w[1:]
     v = np.array(HOLD_OVER_VDD) * p["vdd_v"]
-    i_one = np.array([flat_mean(t, i, IV_ONE_EDGES, p) for i in currents])
-    i_zero = np.array([flat_mean(t, i, IV_ZERO_EDGES, p) for i in currents])
-    return v, i_one, i_zero
+    # drv_iv's currents are out of the driver: into the pin is minus that
+    i_one = -np.array([flat_mean(t, i, IV_ONE_EDGES, p) for i in currents])
+    i_zero = -np.array([flat_mean(t, i, IV_ZERO_EDGES, p) for i in currents])
+    off = clamp_at(run, v)
+    return v, i_one - off, i_zero - off
+
+
+def clamp_at(run, v):
+    """The off state's current into the pin at the voltages v (drv_off_dc.txt, interpolated); the sweep
+    must span them."""
+    vo, io = run["off"]
+    if not (np.all(np.diff(vo) > 0) and vo[0] - 1e-9 <= np.min(v) and np.max(v) <= vo[-1] + 1e-9):
+        raise GenError("the off state's sweep does not span the held voltages")
+    return np.interp(v, vo, io)
 
 
 def on_grid(v_grid, v, i):
@@ -116,39 +192,43 @@ def on_grid(v_grid, v, i):
     return [float(np.interp(x, v, i)) if v[0] - 1e-9 <= x <= v[-1] + 1e-9 else None for x in v_grid]
 
 
-def vt_wave(run, edge):
-    """The 50 ohm copy's voltage over a step at this half period's edge: from 200 ps before the new
-    drive's 50 % start to the start of its end edge; and its 20-80 % ramp."""
-    p = run["params"]
-    t, w = run["levels"]
-    v50 = w[0]
-    start = edge + p["drv_delay_s"]
-    a = start - 200e-12
-    b = start + p["drv_width_s"] - p["drv_edge_end_s"] / 0.8 / 2
-    tt = np.linspace(a, b, WAVE_POINTS)
-    vv = np.interp(tt, t, v50)
-    v_old = flat_mean(t, v50, (edge - UI,), p) if False else vv[0]
-    v_new = vv[-1]
-    swing = v_new - v_old
-    lo, hi = v_old + 0.2 * swing, v_old + 0.8 * swing
-    rising = swing > 0
-    t20 = first_cross(tt, vv, lo, rising)
-    t80 = first_cross(tt, vv, hi, rising)
-    return tt - a, vv, abs(0.6 * swing), t80 - t20
+def written(vals):
+    """The numbers as the file holds them (fmt, read back): the levels are solved on what a reader gets."""
+    return [None if x is None else float(fmt(x)) for x in vals]
 
 
-def first_cross(t, v, level, rising):
-    s = (v - level) if rising else (level - v)
-    k = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
-    if k.size == 0:
-        raise GenError(f"the step never crosses {level:.4g} V")
-    i = k[-1]   # the last crossing: the gap's dip before the new drive is not the edge
-    return t[i] + (t[i + 1] - t[i]) * (-s[i]) / (s[i + 1] - s[i])
+def table_current(v_grid, column, v):
+    """A written table's current at v (linear between its rows, its own non-NA rows only)."""
+    pts = [(x, i) for x, i in zip(v_grid, column) if i is not None]
+    if len(pts) < 2:
+        raise GenError("a table with fewer than two values")
+    xs, ys = zip(*sorted(pts))
+    if not xs[0] <= v <= xs[-1]:
+        raise GenError(f"{v:.4g} V is outside a table's {xs[0]:.4g} .. {xs[-1]:.4g} V")
+    return float(np.interp(v, xs, ys))
 
 
-# ---------------------------------------------------------------------------------------------
-# Writers
-# ---------------------------------------------------------------------------------------------
+def fixture_level(drive, clamp, r_fixture, v_fixture=0.0):
+    """The pin's DC level with one drive on into a fixture R to V_fixture: the V at which the drive's
+    current into the pin, drive(V), plus the clamp's, clamp(V), equals the fixture's, (V_fixture - V) / R.
+    DRIVE and CLAMP are functions of the pin voltage (the written tables); the root is bracketed over
+    -0.9 .. +0.9 V (within every corner's tables; the drive's levels into these fixtures are a few tenths
+    of a volt) and must be one."""
+    f = lambda v: drive(v) + clamp(v) - (v_fixture - v) / r_fixture   # noqa: E731
+    lo, hi = -0.9, 0.9
+    if not f(lo) < 0 < f(hi):
+        raise GenError(f"no level into {r_fixture:g} ohm within {lo} .. {hi} V (the tables do not cross the fixture's line)")
+    return brentq(f, lo, hi, xtol=1e-9)
+
+
+def edge_wave(t, p, lo, hi):
+    """The V-T table of a drive's start from LO to HI: lo + (hi - lo) r(t - drv_delay_s), r the buffer's
+    ramp from 0 to 1, its middle at 0: the faster of the drive's two edges as the model fits them
+    (ami_ref.split_ramps: min(drv_edge_s, drv_edge_end_s) / 0.8; the start at every corner's fit)."""
+    ramp = ami_ref.split_ramps(p)[0]
+    r = np.clip((t - p["drv_delay_s"]) / ramp + 0.5, 0.0, 1.0)
+    return lo + (hi - lo) * r
+
 
 def fmt(x):
     return "NA" if x is None else f"{x:.6g}"
@@ -165,15 +245,45 @@ def header_lines(names, comment):
     return lines
 
 
-def write_ibs(runs, names, out):
-    p = {c: runs[c]["params"] for c in CORNERS}
+def tx_tables(runs):
+    """The transmitter's tables, each corner's column on the typ grid as the file writes it (numbers read
+    back), and the levels that they give into each fixture: dict(v_grid, one, zero (current into the
+    pin against the pin voltage), c_grid, clamp, levels {R: {c: (lo, hi)}})."""
     iv = {c: iv_tables(runs[c]) for c in CORNERS}
     v_grid = iv["tt"][0]
-    # IBIS currents are into the pin: minus the current out of the driver
-    one = {c: on_grid(v_grid, iv[c][0], -iv[c][1]) for c in CORNERS}
-    zero = {c: on_grid(v_grid, iv[c][0], -iv[c][2]) for c in CORNERS}
-    rise = {c: vt_wave(runs[c], RISE_EDGE) for c in CORNERS}
-    fall = {c: vt_wave(runs[c], FALL_EDGE) for c in CORNERS}
+    c_grid = np.round(np.linspace(-runs["tt"]["params"]["vdd_v"], runs["tt"]["params"]["vdd_v"], CLAMP_ROWS), 9)
+    one = {c: written(on_grid(v_grid, iv[c][0], iv[c][1])) for c in CORNERS}
+    zero = {c: written(on_grid(v_grid, iv[c][0], iv[c][2])) for c in CORNERS}
+    clamp = {}
+    for c in CORNERS:
+        vo, io = runs[c]["off"]
+        clamp[c] = written(on_grid(c_grid, vo, io))
+    levels = {}
+    for r in FIXTURES:
+        levels[r] = {}
+        for c in CORNERS:
+            cl = lambda v, c=c: table_current(c_grid, clamp[c], v)   # noqa: E731
+            lo = fixture_level(lambda v, c=c: table_current(v_grid, zero[c], v), cl, r)
+            hi = fixture_level(lambda v, c=c: table_current(v_grid, one[c], v), cl, r)
+            if not lo < 0 < hi:
+                raise GenError(f"{c}: the levels into {r:g} ohm are {lo:.4g} and {hi:.4g} V, not about 0 V")
+            levels[r][c] = (lo, hi)
+    return {"v_grid": v_grid, "one": one, "zero": zero, "c_grid": c_grid, "clamp": clamp, "levels": levels}
+
+
+def asymmetry(levels50):
+    """drv_asym of the buffer's levels into 50 ohm, (lo, hi): (hi + lo) / (2 (hi - lo))."""
+    lo, hi = levels50
+    return (hi + lo) / (2 * (hi - lo))
+
+
+def write_ibs(runs, names, out, tab):
+    p = {c: runs[c]["params"] for c in CORNERS}
+    v_grid, c_grid, lev = tab["v_grid"], tab["c_grid"], tab["levels"]
+    t_end = max(p[c]["drv_delay_s"] + ami_ref.split_ramps(p[c])[0] / 2 for c in CORNERS) + WAVE_AFTER
+    t_wave = np.arange(0.0, t_end + WAVE_DT / 2, WAVE_DT)
+    if t_wave.size > 1000:
+        raise GenError(f"a V-T table of {t_wave.size} rows (IBIS allows 1000)")
     L = []
     L.append("[IBIS Ver]      7.2")
     L.append("[Comment Char]  |_char")
@@ -182,12 +292,14 @@ def write_ibs(runs, names, out):
           "| typ/min/max = tt/ss/ff. The package is not here: it is the package team's channel (the project's",
           "| own is channel/pkg_channel.spice, pads included). model/ami/README.md says what each table is.",
           "[File Name]     jiroa.ibs",
-          "[File Rev]      1.0",
-          "[Source]        ngspice on the schematics of the blocks (benches/blocks/drv_levels.cir, drv_iv.cir, return_loss.cir, fe_idle.cir) and the model's fit (benches/characterise.py)",
+          "[File Rev]      2.0",
+          "[Source]        ngspice on the schematics of the blocks (benches/blocks/drv_iv.cir, drv_off.cir, return_loss.cir, fe_idle.cir) and the model's fit (benches/characterise.py)",
           "[Notes]         The driver is a charge pump that drives a one positive and a zero negative about ground,",
-          "                and neither pump drives for the rest of each UI (the hand-over gap): the I-V tables are",
-          "                the current while a pump drives; the gap and the drives' asymmetry are in the AMI",
-          "                model's GetWave (jiroa_tx.ami). The receiver is a 50 ohm common-gate front end.",
+          "                and neither pump drives for the rest of each UI (the hand-over gap). jiroa_tx is the",
+          "                analog buffer of the standard's split: the I-V tables while a pump drives, the V-T",
+          "                tables of a drive's start between their levels; the gap and the levels' asymmetry",
+          "                about 0 V are in the AMI model's GetWave (jiroa_tx.ami). The receiver is a 50 ohm",
+          "                common-gate front end.",
           "[Disclaimer]    Figures of simulations of schematics, not of silicon or of an extracted layout.",
           "|",
           "[Component]     jiroa",
@@ -205,35 +317,52 @@ def write_ibs(runs, names, out):
           "|"]
     L += ["[Model]         jiroa_tx",
           "Model_type      Output",
-          "| C_comp: the pump's own output capacitance is not characterised; the 200 fF pad and ESD are the",
-          "| channel model's",
-          "C_comp          0 NA NA",
+          "| C_comp: the pin with both drives off (IDLE high), -Im(Y)/(2 pi f) at 1 GHz (drv_off.cir): the pumps'",
+          "| drive switches and wiring; the 200 fF pad and ESD are the channel model's",
+          "C_comp          " + tmm(runs[c]["c_comp"] for c in CORNERS),
+          "[Temperature Range] " + tmm(runs[c]["temp_c"] for c in CORNERS),
           "[Voltage Range] " + tmm(p[c]["vdd_v"] for c in CORNERS),
           "[Pulldown Reference] 0 0 0",
           "[Pullup Reference]   0 0 0",
           "[Pulldown]",
-          "| a zero: current into the pin against the pin voltage, while a pump drives (drv_iv.cir)",
+          "| a zero: current into the pin against the pin voltage while a pump drives (drv_iv.cir), less the",
+          "| [GND Clamp]'s at the same voltage (drv_off.cir)",
           "| voltage   I(typ)   I(min)   I(max)"]
     for k, v in enumerate(v_grid):
-        L.append(f"{v:.6g}  " + tmm(zero[c][k] for c in CORNERS))
+        L.append(f"{v:.6g}  " + tmm(tab["zero"][c][k] for c in CORNERS))
     L += ["[Pullup]",
-          "| a one: current into the pin against (0 V - pin voltage), while a pump drives (drv_iv.cir)",
+          "| a one: current into the pin against (0 V - pin voltage) while a pump drives (drv_iv.cir), less the",
+          "| [GND Clamp]'s at the same pin voltage (drv_off.cir)",
           "| voltage   I(typ)   I(min)   I(max)"]
     for k in reversed(range(len(v_grid))):
-        L.append(f"{-v_grid[k] + 0.0:.6g}  " + tmm(one[c][k] for c in CORNERS))
+        L.append(f"{-v_grid[k] + 0.0:.6g}  " + tmm(tab["one"][c][k] for c in CORNERS))
+    L += ["[GND Clamp]",
+          "| both drives off (IDLE high): current into the pin against the pin voltage (drv_off.cir's DC sweep):",
+          "| the drive switches' junctions, which conduct below about -0.6 V, and their leakage",
+          "| voltage   I(typ)   I(min)   I(max)"]
+    for k, v in enumerate(c_grid):
+        L.append(f"{v + 0.0:.6g}  " + tmm(tab["clamp"][c][k] for c in CORNERS))
+    swing50 = {c: lev[50.0][c][1] - lev[50.0][c][0] for c in CORNERS}
+    ramp20_80 = {c: 0.6 * ami_ref.split_ramps(p[c])[0] for c in CORNERS}
     L += ["[Ramp]",
-          "| 20-80 % of the step into 50 ohm to 0 V (drv_levels.cir), gap included",
-          "dV/dt_r  " + "  ".join(f"{rise[c][2]:.4g}/{rise[c][3]:.4g}" for c in CORNERS),
-          "dV/dt_f  " + "  ".join(f"{fall[c][2]:.4g}/{fall[c][3]:.4g}" for c in CORNERS),
+          "| 20-80 % of a drive's start into 50 ohm to 0 V between the tables' levels (the V-T tables below)",
+          "dV/dt_r  " + "  ".join(f"{0.6 * swing50[c]:.4g}/{ramp20_80[c]:.4g}" for c in CORNERS),
+          "dV/dt_f  " + "  ".join(f"{0.6 * swing50[c]:.4g}/{ramp20_80[c]:.4g}" for c in CORNERS),
           "R_load = 50"]
-    for kw, wv in (("[Rising Waveform]", rise), ("[Falling Waveform]", fall)):
-        L += [kw, "R_fixture = 50", "V_fixture = 0", "V_fixture_min = 0", "V_fixture_max = 0",
-              "| time   V(typ)   V(min)   V(max): 200 ps before the new drive's 50 % start to its end edge"]
-        t_tt = wv["tt"][0]
-        for k in range(WAVE_POINTS):
-            vals = [float(np.interp(t_tt[k], wv[c][0], wv[c][1])) if t_tt[k] <= wv[c][0][-1] else None
-                    for c in CORNERS]
-            L.append(f"{t_tt[k]:.6g}  " + tmm(vals))
+    for kw, rising in (("[Rising Waveform]", True), ("[Falling Waveform]", False)):
+        for r in FIXTURES:
+            L += [kw, f"R_fixture = {r:g}", "V_fixture = 0", "V_fixture_min = 0", "V_fixture_max = 0",
+                  f"| from the level of a {'zero' if rising else 'one'}'s drive into {r:g} ohm to that of a "
+                  f"{'one' if rising else 'zero'}'s ([Pulldown], [Pullup] and [GND Clamp] solved",
+                  "| against the fixture), along the drive's start edge as the model fits it (a ramp of",
+                  "| drv_edge_s / 0.8, its middle drv_delay_s after the bench clock's edge at 0 s)",
+                  "| time   V(typ)   V(min)   V(max)"]
+            waves = {}
+            for c in CORNERS:
+                lo, hi = lev[r][c]
+                waves[c] = edge_wave(t_wave, p[c], lo, hi) if rising else edge_wave(t_wave, p[c], hi, lo)
+            for k, t in enumerate(t_wave):
+                L.append(f"{t:.6g}  " + tmm(waves[c][k] for c in CORNERS))
     L += ["[Algorithmic Model]",
           "Executable Linux_gcc_64 jiroa_tx.so jiroa_tx.ami",
           "[AMI Test Configuration] tx_getwave_tt",
@@ -249,6 +378,7 @@ def write_ibs(runs, names, out):
           "Model_type      Input",
           "| C_comp: the front end's input capacitance beyond the channel's 200 fF pad (fe_cin_f)",
           "C_comp          " + tmm(p[c]["fe_cin_f"] for c in CORNERS),
+          "[Temperature Range] " + tmm(runs[c]["temp_c"] for c in CORNERS),
           "[Voltage Range] " + tmm(p[c]["vdd_v"] for c in CORNERS),
           "| Vinl/Vinh: the slicer's trip point at the pad is the idle level fe_lift_v (the offset loop trims",
           "| to it); +-5 mV is a nominal band for tools that need the keywords, not a measured sensitivity",
@@ -287,11 +417,9 @@ def corner_param(name, typ_type, vals, desc):
 
 
 TX_DESC = {
-    "drv_vs_v": "Thevenin level while a pump drives, V: a one +drv_vs_v, a zero -drv_vs_v (the unit of the stimulus is the full swing 2 drv_vs_v)",
-    "drv_asym_v": "level common to ones and zeros while a pump drives, V (the asymmetry of the two drives)",
-    "drv_edge_s": "10-90 % time of the start of each drive, s",
+    "drv_asym": "the buffer's levels' asymmetry about the gap's 0 V: (V_hi + V_lo) / (2 (V_hi - V_lo)) of its levels into 50 ohm (jiroa.ibs); a one drives at 0.5 + drv_asym of the stimulus unit, a zero at -0.5 + drv_asym, the gap and an idle line at 0",
+    "drv_edge_s": "10-90 % time of the start of each drive, s (the buffer's V-T edge: GetWave draws the end's rest of it)",
     "drv_edge_end_s": "10-90 % time of the end of each drive, s",
-    "drv_delay_s": "the drive's 50 % start after its UI's start (plus the layer's own latency), s",
     "drv_width_s": "width of one drive between its 50 % points, s (at most one UI): for the rest of the UI neither pump drives",
 }
 RX_DESC = {
@@ -302,19 +430,25 @@ RX_DESC = {
 }
 
 
-def write_ami(runs, names, out):
+def tx_ami_values(runs, tab):
+    """The transmitter's Model_Specific values at each corner (ami_ref.tx_params with the buffer's drv_asym)."""
+    return {c: ami_ref.tx_params(runs[c]["params"], asymmetry(tab["levels"][50.0][c])) for c in CORNERS}
+
+
+def write_ami(runs, names, out, tab):
     p = {c: runs[c]["params"] for c in CORNERS}
+    txv = tx_ami_values(runs, tab)
     noise_out = 1e-3 * p["tt"]["fe_gain"]
     tx = ["(jiroa_tx", *[f"    {x}" for x in header_lines(names, "|")],
-          "    (Description \"Jiroa transmitter: the charge-pump driver's drive shape, hand-over gap and asymmetry (model/ami/README.md)\")",
+          "    (Description \"Jiroa transmitter: what the IBIS buffer is not: each drive's end, the hand-over gap to the next and the levels' asymmetry about it (model/ami/README.md)\")",
           "    (Reserved_Parameters",
           "        (AMI_Version (Usage Info) (Type String) (Value \"7.1\") (Description \"IBIS-AMI version\"))",
           "        (Init_Returns_Impulse (Usage Info) (Type Boolean) (Value False)",
-          "            (Description \"the drive is not LTI in the stimulus: it is all in GetWave\"))",
+          "            (Description \"the gap and the asymmetry are not LTI in the stimulus: they are in GetWave only\"))",
           "        (GetWave_Exists (Usage Info) (Type Boolean) (Value True) (Description \"time-domain model\"))",
           "    )",
           "    (Model_Specific"]
-    tx += [corner_param(k, "Float", [p[c][k] for c in CORNERS], TX_DESC[k]) for k in ami_ref.TX_KEYS]
+    tx += [corner_param(k, "Float", [txv[c][k] for c in CORNERS], TX_DESC[k]) for k in ami_ref.TX_KEYS]
     tx += ["        (status (Usage Out) (Type String) (Value \"ok\") (Description \"ok, or the error of the last call\"))",
            "    )", ")"]
     rx = ["(jiroa_rx", *[f"    {x}" for x in header_lines(names, "|")],
@@ -345,31 +479,33 @@ def write_ami(runs, names, out):
     (out / "jiroa_rx.ami").write_text("\n".join(rx) + "\n")
 
 
-def write_testcfg(runs, names, out, params_path):
-    """[AMI Test Configuration] data at tt: the channel impulse from the tt fit, the stimulus, golden outputs."""
+def write_testcfg(runs, names, out, tab):
+    """[AMI Test Configuration] data at tt: the impulse that model/ami/ibis_channel.py builds from the
+    jiroa.ibs just written (typ) and the package channel's Touchstone file, the stimulus, golden outputs."""
     from jiroa_bench import prbs7  # the lane's PRBS7
     folder = out / "testcfg"
     folder.mkdir(parents=True, exist_ok=True)
     p = runs["tt"]["params"]
     ts = UI / TESTCFG_SPU
     n = TESTCFG_IMPULSE_UI * TESTCFG_SPU
-    tmp = folder / "impulse_raw.tmp"
-    tool = ROOT / "build" / "model" / "jiroa_model"
-    done = subprocess.run([str(tool), "impulse", "--params", str(params_path), "--dt", repr(ts), "--n", str(n),
-                           "--out", str(tmp)], capture_output=True, text=True)
-    if done.returncode != 0:
-        raise GenError(f"jiroa_model impulse: {done.stderr.strip()} (run `make model`)")
-    h = np.loadtxt(tmp)[:, 1] * 2 * p["drv_vs_v"]
-    tmp.unlink()
+    with tempfile.TemporaryDirectory() as tmp:
+        s8p = Path(tmp) / "pkg_channel.s8p"
+        net = gen_touchstone.network(ROOT / "channel" / "pkg_channel.spice")
+        net.write_touchstone(str(s8p.with_suffix("")), form="ri", skrf_comment=False)
+        try:
+            h = ibis_channel.impulse(out / "jiroa.ibs", s8p, "typ", ts, n)
+        except ibis_channel.IbisError as err:
+            raise GenError(f"the test configuration's impulse: {err}") from None
     head = [f"# GENERATED by model/ami/gen_ibis.py from the tt run ({names['tt']}); do not edit."]
 
     def col(name, v, what):
         (folder / name).write_text("\n".join(head + [f"# {what}"] + [f"{x:.12e}" for x in v]) + "\n")
 
-    col("impulse_tt.txt", h, f"the package channel's impulse, V/s per unit of stimulus (2 drv_vs_v x `jiroa_model impulse`), every {ts:g} s")
+    col("impulse_tt.txt", h, "the package channel's impulse at RV from TV, V/s per unit of stimulus, as "
+        f"model/ami/ibis_channel.py builds it from jiroa.ibs (typ) and channel/gen_touchstone.py's file, every {ts:g} s")
     bits = prbs7(TESTCFG_BITS)
     x = np.repeat(np.array(bits, dtype=float) - 0.5, TESTCFG_SPU)
-    txp = ami_ref.tx_params(p)
+    txp = tx_ami_values(runs, tab)["tt"]
     rxp = ami_ref.rx_params(p)
     col("tx_stimulus.txt", x, "PRBS7 NRZ stimulus, +-0.5, D0 first")
     col("tx_golden_wave.txt", ami_ref.tx_wave(x, ts, UI, txp), "the transmitter's GetWave output by model/ami/ami_ref.py tx_wave")
@@ -385,11 +521,29 @@ def write_testcfg(runs, names, out, params_path):
             f"(Model_parameters\n  (jiroa_{root}\n{body}\n  )\n)\n")
 
 
+def write_cases(runs, names, cases):
+    """The recipe test's inputs (tests/test_ami.py): each corner's params.txt under a header naming its
+    run, and the three tx_swing_mvpp."""
+    cases.mkdir(parents=True, exist_ok=True)
+    for c in CORNERS:
+        head = [f"# GENERATED by model/ami/gen_ibis.py: the model parameter file of the blocks bench's run at {c}",
+                f"# ({names[c]}), copied unchanged below this header, from which the IBIS-AMI kit of model/ami/",
+                "# was generated (tests/test_ami.py holds the kit's recipe against the C++ model on it)."]
+        (cases / f"ami_kit_params_{c}.txt").write_text("\n".join(head) + "\n" + runs[c]["params_text"])
+    lines = ["# GENERATED by model/ami/gen_ibis.py: the transmitter's far-end swing (tx_swing_mvpp, the row",
+             "# tx_swing: settled ones minus settled zeros at the far-end termination, transistors) of the",
+             "# blocks bench's runs from which the IBIS-AMI kit of model/ami/ was generated:"]
+    lines += [f"#   {c}: {names[c]}" for c in CORNERS]
+    lines += [f"{c} = {runs[c]['tx_swing_mvpp']:g}" for c in CORNERS]
+    (cases / "ami_kit_tx_swing.txt").write_text("\n".join(lines) + "\n")
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--run", action="append", default=[], help="C=DIR, for tt, ss and ff")
     ap.add_argument("--name", action="append", default=[], help="C=TEXT: how the header names that run")
     ap.add_argument("--out", default=str(ROOT / "model" / "ami"))
+    ap.add_argument("--cases", default=str(ROOT / "tests" / "cases"))
     a = ap.parse_args(argv)
     try:
         dirs = dict(x.split("=", 1) for x in a.run)
@@ -405,15 +559,17 @@ def main(argv=None):
         for c in CORNERS:
             if runs[c]["params"]["corner"] != c:
                 raise GenError(f"{dirs[c]}: its params.txt is of corner {runs[c]['params']['corner']}, not {c}")
+        tab = tx_tables(runs)
         out = Path(a.out)
         out.mkdir(parents=True, exist_ok=True)
-        write_ibs(runs, names, out)
-        write_ami(runs, names, out)
-        write_testcfg(runs, names, out, Path(dirs["tt"]) / "model" / "params.txt")
+        write_ibs(runs, names, out, tab)
+        write_ami(runs, names, out, tab)
+        write_testcfg(runs, names, out, tab)
+        write_cases(runs, names, Path(a.cases))
     except (GenError, characterise.FitError, meas.MeasureError, ValueError, OSError) as err:
         print(f"gen_ibis: {err}", file=sys.stderr)
         return 1
-    print(f"gen_ibis: wrote {out}/jiroa.ibs, jiroa_tx.ami, jiroa_rx.ami, testcfg/")
+    print(f"gen_ibis: wrote {out}/jiroa.ibs, jiroa_tx.ami, jiroa_rx.ami, testcfg/ and {a.cases}/ami_kit_*.txt")
     return 0
 
 

@@ -1,24 +1,33 @@
 // jiroa_tx.cpp: the transmitter's IBIS-AMI library (build/model/ami/jiroa_tx.so), a thin extern "C"
 // layer over the model's Driver (model/src/blocks.hpp). model/ami/README.md says how to load it.
 //
-// What it models. The stimulus x(t) that the simulator hands to AMI_GetWave carries one symbol a UI;
-// the symbol of UI k is the sign of x at the middle of that UI (a_k = +1 one, -1 zero, 0 idle when x is
-// exactly 0). The output is the charge-pump driver's source in units of the stimulus, whose full swing
-// (a zero to a one) is one unit, as the channel impulse is normalised (model/ami/README.md):
-//     y(t) = sum_k  L_k / (2 drv_vs_v)  r(t - t_k),   L_k = a_k drv_vs_v + |a_k| drv_asym_v   (Driver::level)
-//     t_k  = k UI + latency + drv_delay_s,            r = Driver::pulse
-// r is one pump's drive: drv_width_s wide between its 50 % points, edges drv_edge_s / drv_edge_end_s
-// (10-90 %), and 0 for the rest of the UI: the pumps' hand-over gap, between equal bits too. Both the gap
-// and the asymmetry drv_asym_v (a level common to ones and zeros while a pump drives) are not LTI in the
-// stimulus (the gap returns the source to 0 between equal bits; the asymmetry adds a waveform that does
-// not depend on the data), so they are in AMI_GetWave only. AMI_Init returns the impulse unchanged
-// (Init_Returns_Impulse False in jiroa_tx.ami): a statistical (Init-only) analysis sees this transmitter
-// as a full-width NRZ source; use the time-domain flow.
-// latency = max(UI, UI/2 + sample_interval + ramp/2 - drv_delay_s): a drive starts only after the middle
-// of its UI has been read (ramp = drv_edge_s / 0.8, the 0-100 % rise), so the layer is causal at any
-// sample interval and any block length. It is a pure delay.
-// Every time is continuous: r is evaluated at each sample's time, so the sample interval and the UI need
-// not be whole multiples of one another.
+// The standard's split. The simulator builds the channel's impulse from the IBIS buffer of jiroa.ibs
+// (model jiroa_tx: the I-V tables of a pump's drive, the V-T tables of a drive's start edge between
+// their levels, C_comp) and the passive channel, per unit of stimulus (the buffer's full transition
+// from its [Pulldown] level to its [Pullup] level); this library carries only what that buffer is not:
+// each drive ends after drv_width_s and the line's source returns to 0 V until the next drive (the
+// pumps' hand-over gap, between equal bits too), and the buffer's two levels are not symmetric about
+// that 0 V. Neither is LTI in the stimulus, so both are in AMI_GetWave only; AMI_Init returns the
+// impulse unchanged (Init_Returns_Impulse False in jiroa_tx.ami): a statistical (Init-only) analysis
+// sees this transmitter as the buffer alone, a full-width NRZ source. Use the time-domain flow.
+//
+// What GetWave writes. The stimulus x(t) carries one symbol a UI; the symbol of UI k is the sign of x at
+// the first sample at or after the middle of that UI (a_k = +1 one, -1 zero, 0 idle when x is exactly 0).
+// The output, in units of the stimulus (the buffer's full transition), 0 where the source is 0 V:
+//     y(t) = sum_k c_k d(t - t_k),   c_k = a_k / 2 + |a_k| drv_asym,   t_k = k UI + latency,
+// d = Driver::split_drive_integral's drive: the buffer draws the faster of a drive's two edges (the ramp
+// b = min(ramp, ramp_end), ramp = drv_edge_s / 0.8, ramp_end = drv_edge_end_s / 0.8: the start at every
+// corner's fit), and d has what is left, a start ramp of sqrt(ramp^2 - b^2) centred at 0 and an end ramp
+// of sqrt(ramp_end^2 - b^2) centred at drv_width_s (the faster one an ideal step). drv_asym = (V_hi + V_lo) / (2 (V_hi - V_lo)) of the buffer's two levels V_hi,
+// V_lo into its 50 ohm fixture, so that a one drives at V_hi, a zero at V_lo and the gap and an idle line
+// at 0 V: the threshold of the receiver (trimmed to the idle line, docs/interfaces.md) is 0 of y * h.
+// Each sample is the mean of y over its interval [n ts, (n + 1) ts) (the integral of d, not a point of
+// it): a simulator convolves the samples as held over their interval with its impulse (the step
+// differenced at the sample interval), so a drive's sub-sample timing is kept at any sample interval,
+// whole fraction of the UI or not.
+// latency = max(UI, UI/2 + 2 ts + start ramp / 2): the symbol of UI k is read before the first sample
+// that its drive reaches, so the layer is causal at any sample interval and any block length. It is a
+// pure delay.
 #include <algorithm>
 #include <array>
 #include <cmath>
@@ -32,8 +41,7 @@ namespace {
 
 using jiroa::ami::AmiError;
 
-const std::vector<std::string> kNames = {"drv_vs_v", "drv_asym_v", "drv_edge_s", "drv_edge_end_s", "drv_delay_s",
-                                         "drv_width_s"};
+const std::vector<std::string> kNames = {"drv_asym", "drv_edge_s", "drv_edge_end_s", "drv_width_s"};
 
 struct Tx {
     // the strings handed back where no instance can keep one (ami_common.hpp ami_init, ami_get_wave)
@@ -46,7 +54,7 @@ struct Tx {
         "(jiroa_tx (status \"error: no model instance: AMI_Init was not called or could not keep one\"))";
     std::string msg, out;
     bool ok = false;
-    double ts = 0, ui = 0, latency = 0, vs = 0;
+    double ts = 0, ui = 0, latency = 0, asym = 0, lead = 0, reach = 0;
     jiroa::Params p;
     jiroa::Driver* drv = nullptr;        // made once the parameters are read
     long n = 0;                          // samples processed so far (time of sample i: (n + i) ts)
@@ -56,11 +64,11 @@ struct Tx {
 
     void set_out(const std::string& status) { out = std::string("(") + kRoot + " (status " + jiroa::ami::quoted(status) + "))"; }
 
-    // AMI_Init's work (ami_init): the impulse is returned unchanged (the drive's gap and asymmetry are in
-    // AMI_GetWave, as neither is LTI)
+    // AMI_Init's work (ami_init): the impulse is returned unchanged (the drive's gap and the levels'
+    // asymmetry about it are in AMI_GetWave, as neither is LTI)
     std::string start(const double*, long, long, double ts_, double ui_, const jiroa::ami::ParamTree& t) {
         init(t, ts_, ui_);
-        return "jiroa_tx: ready; the impulse is returned unchanged (the drive's gap and asymmetry are in AMI_GetWave)";
+        return "jiroa_tx: ready; the impulse is returned unchanged (the drive's gap and the levels' asymmetry are in AMI_GetWave)";
     }
     void wave(double* w, long size, double*) { get_wave(w, size); }   // a transmitter recovers no clock
     static void no_clock(double*) {}
@@ -69,41 +77,44 @@ struct Tx {
         jiroa::ami::check_names(t, kNames);
         jiroa::ami::check_timing(ts_, ui_);
         ts = ts_, ui = ui_;
-        // Driver's other keys (the source impedance) are the analog model's (the .ibs); finite stand-ins.
-        p.drv_f_hz = 1e9, p.drv_cs_f = 1e-12, p.drv_rsw_ohm = 0;
+        // The Driver's levels, source impedance and delay are the analog buffer's (the .ibs) or a pure
+        // delay: finite stand-ins, unused here.
+        p.drv_f_hz = 1e9, p.drv_cs_f = 1e-12, p.drv_rsw_ohm = 0, p.drv_vs_v = 1, p.drv_asym_v = 0, p.drv_delay_s = 0;
         p.ui_s = ui;
-        p.drv_vs_v = jiroa::ami::number(t, "drv_vs_v", 1e-3, 10);
-        p.drv_asym_v = jiroa::ami::number(t, "drv_asym_v", -10, 10);
-        if (!(std::fabs(p.drv_asym_v) < p.drv_vs_v)) throw AmiError{"|drv_asym_v| must be below drv_vs_v (a one must stay above a zero)"};
+        asym = jiroa::ami::number(t, "drv_asym", -0.5, 0.5);
+        if (!(std::fabs(asym) < 0.5)) throw AmiError{"|drv_asym| must be below 0.5 (a one must drive above the gap, a zero below it)"};
         p.drv_edge_s = jiroa::ami::number(t, "drv_edge_s", 1e-15, 1e-6);
         p.drv_edge_end_s = jiroa::ami::number(t, "drv_edge_end_s", 1e-15, 1e-6);
-        p.drv_delay_s = jiroa::ami::number(t, "drv_delay_s", 0, 4 * ui);   // at most 4 UI: the symbol ring holds 16
         p.drv_width_s = jiroa::ami::number(t, "drv_width_s", 1e-15, 1e-6);
         if (p.drv_width_s > ui * (1 + 1e-9)) throw AmiError{"drv_width_s is longer than bit_time (a drive is at most one UI)"};
         if (p.drv_edge_s / 0.8 > ui || p.drv_edge_end_s / 0.8 > ui) throw AmiError{"a drive's edge (10-90 % / 0.8) is longer than bit_time"};
         drv = new jiroa::Driver(p);
-        vs = p.drv_vs_v;
-        latency = std::max(ui, 0.5 * ui + ts + drv->ramp_s() / 2 - drv->delay_s());
+        lead = drv->split_start_ramp_s() / 2;
+        latency = std::max(ui, 0.5 * ui + 2 * ts + lead);
+        reach = drv->width_s() + drv->split_end_ramp_s() / 2;
         ok = true;
     }
 
-    // One block: read each UI's symbol at its middle, then write the source at every sample.
+    // One block: read each UI's symbol at its first sample at or after its middle, then write the mean
+    // of y over each sample's interval.
     void get_wave(double* w, long size) {
-        const double wid = drv->width_s() + ui;   // a drive is non-zero within [t_k - ramp/2, t_k + width + ramp_end/2]
         for (long i = 0; i < size; ++i) {
-            const double t = static_cast<double>(n + i) * ts;
-            while ((static_cast<double>(next_k) + 0.5) * ui <= t) {
+            const double t0 = static_cast<double>(n + i) * ts, t1 = t0 + ts;
+            while ((static_cast<double>(next_k) + 0.5) * ui <= t0) {
                 const double x = w[i];
                 sym[next_k & 15] = x > 0 ? 1 : (x < 0 ? -1 : 0);
                 ++next_k;
             }
             double y = 0;
-            // symbols whose drive can reach t: t_k within [t - wid - ui, t + ui]
-            const double base = latency + drv->delay_s();
-            const long k_hi = std::min(next_k - 1, static_cast<long>(std::floor((t - base) / ui)) + 1);
-            for (long k = std::max(0L, static_cast<long>(std::floor((t - base - wid) / ui)) - 1); k <= k_hi; ++k)
-                y += drv->level(sym[k & 15]) / (2 * vs) * drv->pulse(t - (static_cast<double>(k) * ui + base));
-            w[i] = y;
+            // symbols whose drive can reach [t0, t1): t_k - lead < t1 and t_k + reach > t0
+            const long k_hi = std::min(next_k - 1, static_cast<long>(std::floor((t1 - latency + lead) / ui)));
+            for (long k = std::max(0L, static_cast<long>(std::floor((t0 - latency - reach) / ui))); k <= k_hi; ++k) {
+                const int a = sym[k & 15];
+                const double tk = static_cast<double>(k) * ui + latency;
+                y += (0.5 * a + (a != 0 ? asym : 0.0)) *
+                     (drv->split_drive_integral(t1 - tk) - drv->split_drive_integral(t0 - tk));
+            }
+            w[i] = y / ts;
         }
         n += size;
     }
