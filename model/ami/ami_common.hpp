@@ -1,25 +1,40 @@
 // ami_common.hpp: what the transmitter and the receiver AMI libraries (jiroa_tx.cpp, jiroa_rx.cpp) share:
-// the reader of the AMI parameter string, the strict number readers, the checks of AMI_Init's
-// simulator arguments, and the per-instance storage of the strings returned to the simulator.
+// the reader of the AMI parameter string, the strict number readers and writers, the checks of
+// AMI_Init's simulator arguments, the table of live instances and the bodies of the three entry points.
 //
-// Reentrancy: nothing here is global or static-mutable. Every call works on the instance that AMI_Init
-// made (AMI_memory_handle); the strings handed back (msg, AMI_parameters_out) are members of that
-// instance and stay valid until the next call on it or AMI_Close. Where no instance exists (it could
-// not be allocated, or a NULL handle is passed to AMI_GetWave) the strings handed back are literals.
+// Reentrancy: each library has one global, its table of live instances (Instances<M> below: ids,
+// pointers and a spin lock); everything else belongs to an instance. The handle that AMI_Init gives the
+// simulator is an id in that table, never a pointer, and ids are not reused, so AMI_GetWave or
+// AMI_Close on a closed, unknown or other library's handle gets an error instead of touching freed
+// memory (a second AMI_Close is harmless). The strings handed back (msg, AMI_parameters_out) are members
+// of the instance and stay valid until the next call on it or AMI_Close. Where no instance exists (it
+// could not be allocated, the handle is NULL, closed or unknown) the strings handed back are literals.
+//
+// Locale: no number is read or written through the C library's locale-dependent functions (strtod,
+// printf, std::to_string): numbers are written by std::to_chars and read by strtod_l with the "C"
+// locale object, so a simulator that has called setlocale (a decimal comma) gets the same answers as
+// one in the "C" locale.
 //
 // The parameter string (IBIS 8.0, the AMI_parameters_in tree): `(root (name value) (name value) ...)`,
-// leaves only (these models have no groups), one value each, numbers as the C locale writes them,
-// strings in double quotes. An unknown, missing or repeated name, a group, a value that is not a finite
-// number, an unbalanced parenthesis or anything after the tree is an error with a message naming it.
+// leaves only (these models have no groups), one value each, numbers as the C locale writes them
+// (-1.5e-12: an optional '-', decimal digits, an optional exponent; no '+', hex, inf or nan), strings in
+// double quotes. These models have no string-valued In parameter, so a quoted value is an error. An
+// unknown, missing or repeated name, a group, a value that is not a finite number, an unbalanced
+// parenthesis or anything after the tree is an error with a message naming it.
 #pragma once
+#include <atomic>
+#include <charconv>
 #include <cmath>
+#include <cstdint>
 #include <exception>
-#include <cstdio>
-#include <cstdlib>
 #include <map>
 #include <set>
 #include <string>
+#include <system_error>
 #include <vector>
+
+#include <locale.h>   // newlocale, freelocale, locale_t (POSIX)
+#include <stdlib.h>   // strtod_l (glibc)
 
 namespace jiroa {
 namespace ami {
@@ -33,10 +48,70 @@ constexpr double kMaxSamplesPerUi = 1e5;      // the phase histogram of the rece
 constexpr long kMaxRow = 100000000;           // 1e8 samples a row: a bound on what AMI_Init walks
 constexpr long kMaxAggressors = 1000;
 
-// The leaves of the tree: name -> value (the text of its one value; strings without their quotes).
+// ---- Numbers written without the locale: std::to_chars.
+
+// The shortest text that reads back as the same double (-1e-12, 5.14681894, 0.5; nan and inf as such).
+inline std::string num(double v) {
+    char b[64];
+    const auto r = std::to_chars(b, b + sizeof b, v);
+    return std::string(b, r.ptr);
+}
+
+// As printf's "%.<precision>f" (fixed) or "%.<precision>g" (general) in the "C" locale.
+inline std::string num(double v, std::chars_format fmt, int precision) {
+    char b[400];   // a fixed double of up to 309 integer digits and the precisions used here
+    const auto r = std::to_chars(b, b + sizeof b, v, fmt, precision);
+    if (r.ec != std::errc()) return num(v);
+    return std::string(b, r.ptr);
+}
+
+inline std::string num(long v) {
+    char b[32];
+    const auto r = std::to_chars(b, b + sizeof b, v);
+    return std::string(b, r.ptr);
+}
+inline std::string num(int v) { return num(static_cast<long>(v)); }
+inline std::string num(size_t v) { return num(static_cast<long>(v)); }
+
+// ---- Numbers read without the locale. The text must match the C locale's decimal numbers only:
+//     -?(D+(.D*)?|.D+)([eE][-+]?D+)?      (D a decimal digit)
+// (no '+' in front, no space, no hex, no inf or nan text, nothing after); false for anything else and
+// for a number beyond the range of a double. The matched text is then converted by strtod_l with the
+// "C" locale object (newlocale hands back glibc's own, without allocating): correctly rounded and
+// blind to the caller's setlocale. (Not std::from_chars: in the static libstdc++ its object pulls in
+// std::pmr's memory_resource.o and seven pthread imports of GLIBC_2.34.)
+inline bool read_number(const std::string& s, double& v) {
+    const size_t n = s.size();
+    size_t i = 0, digits = 0;
+    auto is_digit = [&](size_t k) { return k < n && s[k] >= '0' && s[k] <= '9'; };
+    if (i < n && s[i] == '-') ++i;
+    while (is_digit(i)) ++i, ++digits;
+    if (i < n && s[i] == '.') {
+        ++i;
+        while (is_digit(i)) ++i, ++digits;
+    }
+    if (digits == 0) return false;
+    if (i < n && (s[i] == 'e' || s[i] == 'E')) {
+        ++i;
+        if (i < n && (s[i] == '-' || s[i] == '+')) ++i;
+        if (!is_digit(i)) return false;
+        while (is_digit(i)) ++i;
+    }
+    if (i != n) return false;
+    const locale_t c = newlocale(LC_ALL_MASK, "C", static_cast<locale_t>(0));
+    if (c == static_cast<locale_t>(0)) return false;
+    char* end = nullptr;
+    v = strtod_l(s.c_str(), &end, c);   // an overflow gives inf (refused), an underflow 0 or a subnormal
+    freelocale(c);
+    return end == s.c_str() + n && std::isfinite(v);
+}
+
+// The leaves of the tree: name -> value (the text of its one value; strings without their quotes, their
+// names in `quoted`).
 struct ParamTree {
     std::string root;
     std::map<std::string, std::string> leaf;
+    std::set<std::string> quoted;
 };
 
 inline bool is_space(char c) { return c == ' ' || c == '\t' || c == '\n' || c == '\r' || c == '\f' || c == '\v'; }
@@ -49,26 +124,29 @@ inline ParamTree parse_tree(const char* s, const std::string& expected_root) {
         text.push_back(s[i]);
     }
     size_t i = 0;
+    bool was_quoted = false;   // whether the last atom was a string in double quotes
     auto skip = [&] { while (i < text.size() && is_space(text[i])) ++i; };
     auto atom = [&](const std::string& what) {
         skip();
+        was_quoted = false;
         if (i >= text.size()) throw AmiError{"AMI_parameters_in ends where " + what + " should be"};
         if (text[i] == '"') {
             const size_t j = text.find('"', i + 1);
             if (j == std::string::npos) throw AmiError{"AMI_parameters_in: a string is not closed"};
             std::string v = text.substr(i + 1, j - i - 1);
             i = j + 1;
+            was_quoted = true;
             return v;
         }
         const size_t j0 = i;
         while (i < text.size() && !is_space(text[i]) && text[i] != '(' && text[i] != ')' && text[i] != '"') ++i;
-        if (i == j0) throw AmiError{"AMI_parameters_in: expected " + what + " at character " + std::to_string(j0)};
+        if (i == j0) throw AmiError{"AMI_parameters_in: expected " + what + " at character " + num(j0)};
         return text.substr(j0, i - j0);
     };
     auto expect = [&](char c) {
         skip();
         if (i >= text.size() || text[i] != c)
-            throw AmiError{std::string("AMI_parameters_in: expected '") + c + "' at character " + std::to_string(i)};
+            throw AmiError{std::string("AMI_parameters_in: expected '") + c + "' at character " + num(i)};
         ++i;
     };
     ParamTree t;
@@ -86,15 +164,17 @@ inline ParamTree parse_tree(const char* s, const std::string& expected_root) {
         if (i < text.size() && text[i] == '(')
             throw AmiError{"AMI_parameters_in: '" + name + "' is a group; this model's parameters are leaves"};
         const std::string value = atom("the value of " + name);
+        const bool value_quoted = was_quoted;
         skip();
         if (i >= text.size() || text[i] != ')')
             throw AmiError{"AMI_parameters_in: '" + name + "' has more than one value or no ')'"};
         ++i;
         if (t.leaf.count(name)) throw AmiError{"AMI_parameters_in: '" + name + "' is repeated"};
         t.leaf[name] = value;
+        if (value_quoted) t.quoted.insert(name);
     }
     skip();
-    if (i != text.size()) throw AmiError{"AMI_parameters_in: text after the root's ')' at character " + std::to_string(i)};
+    if (i != text.size()) throw AmiError{"AMI_parameters_in: text after the root's ')' at character " + num(i)};
     return t;
 }
 
@@ -112,15 +192,12 @@ inline void check_names(const ParamTree& t, const std::vector<std::string>& name
 // The value of `name` as a finite number within [lo, hi].
 inline double number(const ParamTree& t, const std::string& name, double lo, double hi) {
     const std::string& s = t.leaf.at(name);
-    char* end = nullptr;
-    const double v = std::strtod(s.c_str(), &end);
-    if (s.empty() || end != s.c_str() + s.size() || !std::isfinite(v))
-        throw AmiError{name + " = '" + s + "' is not a finite number"};
-    if (!(v >= lo && v <= hi)) {
-        char range[64];
-        std::snprintf(range, sizeof range, "%g .. %g", lo, hi);
-        throw AmiError{name + " = " + s + " is outside " + range};
-    }
+    if (t.quoted.count(name))
+        throw AmiError{name + " = \"" + s + "\" is a quoted string, not a number (write numbers without quotes)"};
+    double v = 0;
+    if (!read_number(s, v))
+        throw AmiError{name + " = '" + s + "' is not a finite number (write it as -1.5e-12: no '+', hex, spaces, inf or nan)"};
+    if (!(v >= lo && v <= hi)) throw AmiError{name + " = " + s + " is outside " + num(lo) + " .. " + num(hi)};
     return v;
 }
 
@@ -133,21 +210,21 @@ inline long integer(const ParamTree& t, const std::string& name, long lo, long h
 // AMI_Init's simulator arguments: a sample interval and a bit time that are finite and positive, at
 // least two samples a UI (a symbol must be seen between its edges) and at most kMaxSamplesPerUi.
 inline void check_timing(double ts, double ui) {
-    if (!std::isfinite(ts) || !(ts > 0)) throw AmiError{"sample_interval " + std::to_string(ts) + " is not a positive finite time"};
-    if (!std::isfinite(ui) || !(ui > 0)) throw AmiError{"bit_time " + std::to_string(ui) + " is not a positive finite time"};
+    if (!std::isfinite(ts) || !(ts > 0)) throw AmiError{"sample_interval " + num(ts) + " is not a positive finite time"};
+    if (!std::isfinite(ui) || !(ui > 0)) throw AmiError{"bit_time " + num(ui) + " is not a positive finite time"};
     if (!(ui / ts >= 2)) throw AmiError{"sample_interval is more than half of bit_time: fewer than two samples a UI"};
     if (!(ui / ts <= kMaxSamplesPerUi)) throw AmiError{"more than 1e5 samples a UI"};
 }
 
 inline void check_matrix(const double* h, long row_size, long aggressors) {
     if (h == nullptr) throw AmiError{"impulse_matrix is NULL"};
-    if (row_size <= 0) throw AmiError{"row_size " + std::to_string(row_size) + ": the impulse response is empty"};
-    if (row_size > kMaxRow) throw AmiError{"row_size " + std::to_string(row_size) + " exceeds 1e8 samples"};
+    if (row_size <= 0) throw AmiError{"row_size " + num(row_size) + ": the impulse response is empty"};
+    if (row_size > kMaxRow) throw AmiError{"row_size " + num(row_size) + " exceeds 1e8 samples"};
     if (aggressors < 0 || aggressors > kMaxAggressors)
-        throw AmiError{"aggressors = " + std::to_string(aggressors) + " is not 0..1000"};
+        throw AmiError{"aggressors = " + num(aggressors) + " is not 0..1000"};
     const long n = row_size * (aggressors + 1);
     for (long i = 0; i < n; ++i)
-        if (!std::isfinite(h[i])) throw AmiError{"impulse_matrix[" + std::to_string(i) + "] is not finite"};
+        if (!std::isfinite(h[i])) throw AmiError{"impulse_matrix[" + num(i) + "] is not finite"};
 }
 
 // A string for the parameter tree: quotes and parentheses inside a message would break the tree.

@@ -97,8 +97,7 @@ struct Rx {
     long next_clock = 0;            // the next UI whose sampling instant is to be written
 
     void set_out(const std::string& status) {
-        char ph[64];
-        std::snprintf(ph, sizeof ph, "%.6f", ui > 0 ? phase / ui : 0.0);
+        const std::string ph = jiroa::ami::num(ui > 0 ? phase / ui : 0.0, std::chars_format::fixed, 6);   // as "%.6f" in "C"
         out = std::string("(") + kRoot + " (status " + jiroa::ami::quoted(status) + ")(sample_phase_ui " + ph + "))";
     }
 
@@ -108,10 +107,9 @@ struct Rx {
         init(t, ts_, ui_);
         for (long r = 0; r <= aggressors; ++r) filter_row(h + r * row_size, row_size);
         f.reset();
-        char lat[64];
-        std::snprintf(lat, sizeof lat, "%.4g", latency);
-        return std::string("jiroa_rx: ready; front end and aperture applied to ") + std::to_string(aggressors + 1) +
-               " row(s) of " + std::to_string(row_size) + " samples, latency " + lat + " s" +
+        const std::string lat = jiroa::ami::num(latency, std::chars_format::general, 4);   // as "%.4g" in "C"
+        return std::string("jiroa_rx: ready; front end and aperture applied to ") + jiroa::ami::num(aggressors + 1) +
+               " row(s) of " + jiroa::ami::num(row_size) + " samples, latency " + lat + " s" +
                (row_size * ts_ < 10 * ui_ ? " (note: the impulse is shorter than 10 UI)" : "");
     }
     void wave(double* w, long size, double* clocks) { get_wave(w, size, clocks); }
