@@ -234,6 +234,120 @@ inline std::string quoted(const std::string& s) {
     return "\"" + q + "\"";
 }
 
+// ---- The table of live instances: the one global of each library (a class template's static members,
+// one table for each instance type M, so each library has its own and neither sees the other's).
+// A handle is (tag << 48) | serial: tag a 16-bit hash of the model's root name (a handle of the other
+// library is unknown here), serial counting from 1 and never reused (2^48 AMI_Init calls), so a closed
+// handle stays closed. The lock is a std::atomic_flag spin lock (no pthread dependency), held only to
+// find, add or remove an entry; the model's work runs outside it, so instances run in parallel. An
+// instance is claimed (busy) while AMI_GetWave works on it: a second call on the same instance at the
+// same time gets an error, and an AMI_Close during it leaves the deletion to the running call.
+
+constexpr std::uint64_t root_tag(const char* s) {
+    std::uint32_t h = 2166136261u;   // FNV-1a
+    for (; *s; ++s) h = (h ^ static_cast<unsigned char>(*s)) * 16777619u;
+    return ((h >> 16) ^ (h & 0xffffu)) | 1u;   // 16 bits, never 0
+}
+static_assert(root_tag("jiroa_tx") != root_tag("jiroa_rx"), "the two libraries' handles must differ");
+
+template <class M>
+struct Instances {
+    struct Slot {
+        std::uint64_t id;
+        M* m;
+        bool busy, closed;
+    };
+    static inline std::atomic_flag lock = ATOMIC_FLAG_INIT;
+    static inline std::uint64_t serial = 0;
+    static inline std::vector<Slot> live;
+
+    struct Guard {
+        Guard() { while (lock.test_and_set(std::memory_order_acquire)) {} }
+        ~Guard() { lock.clear(std::memory_order_release); }
+    };
+    static Slot* find(void* handle) {   // under the lock
+        const auto id = static_cast<std::uint64_t>(reinterpret_cast<std::uintptr_t>(handle));
+        for (auto& s : live)
+            if (s.id == id && !s.closed) return &s;
+        return nullptr;
+    }
+    // A new handle for m, or nullptr when the table cannot grow (m is then the caller's to delete).
+    static void* add(M* m) {
+        Guard g;
+        try {
+            live.push_back(Slot{(root_tag(M::kRoot) << 48) | ++serial, m, false, false});
+        } catch (...) {
+            return nullptr;
+        }
+        return reinterpret_cast<void*>(static_cast<std::uintptr_t>(live.back().id));
+    }
+    // The instance of a live handle, marked busy; nullptr (and why) when there is none or it is busy.
+    static M* claim(void* handle, bool& busy) {
+        Guard g;
+        Slot* s = find(handle);
+        busy = s && s->busy;
+        if (!s || s->busy) return nullptr;
+        s->busy = true;
+        return s->m;
+    }
+    static void release(void* handle) {
+        M* gone = nullptr;
+        {
+            Guard g;
+            const auto id = static_cast<std::uint64_t>(reinterpret_cast<std::uintptr_t>(handle));
+            for (size_t i = 0; i < live.size(); ++i)
+                if (live[i].id == id) {
+                    live[i].busy = false;
+                    if (live[i].closed) gone = live[i].m, live.erase(live.begin() + static_cast<long>(i));
+                    break;
+                }
+        }
+        delete gone;
+    }
+    // Removes a live handle and deletes its instance (or leaves that to the call that has it busy).
+    static bool close(void* handle) {
+        M* gone = nullptr;
+        {
+            Guard g;
+            Slot* s = find(handle);
+            if (!s) return false;
+            if (s->busy) {
+                s->closed = true;
+                return true;
+            }
+            gone = s->m;
+            live.erase(live.begin() + (s - live.data()));
+        }
+        delete gone;
+        return true;
+    }
+};
+
+// The AMI_parameters_out literal `(ROOT (status "TEXT"))`, made at compile time from M::kRoot, for the
+// answers where there is no instance to keep a string.
+template <size_t N>
+struct Literal {
+    char c[N];
+};
+constexpr size_t length(const char* s) { return *s ? 1 + length(s + 1) : 0; }
+template <class M, size_t K>
+constexpr Literal<length(M::kRoot) + K + 16> status_tree(const char (&text)[K]) {
+    Literal<length(M::kRoot) + K + 16> l{};
+    size_t n = 0;
+    auto put = [&](const char* s) { for (; *s; ++s) l.c[n++] = *s; };
+    put("(");
+    put(M::kRoot);
+    put(" (status \"");
+    put(text);
+    put("\"))");
+    return l;
+}
+template <class M>
+struct NoInstance {
+    static constexpr auto kClosed = status_tree<M>("error: the handle is closed or not one of this library's AMI_Init");
+    static constexpr auto kBusy = status_tree<M>("error: another AMI_GetWave is running on this instance");
+};
+
 // ---- The bodies of the three entry points, the same in both libraries. M is the instance (Tx, Rx):
 //   std::string msg, out; bool ok; void set_out(status);
 //   std::string start(h, row_size, aggressors, ts, ui, tree): reads the tree, works on the impulse
@@ -246,13 +360,16 @@ template <class M>
 long ami_init(double* impulse_matrix, long row_size, long aggressors, double sample_interval, double bit_time,
               char* AMI_parameters_in, char** AMI_parameters_out, void** AMI_memory_handle, char** msg) {
     M* m = nullptr;
-    try {
-        m = new M();
-    } catch (...) {
+    auto out_of_memory = [&] {
         if (msg) *msg = const_cast<char*>(M::kOutOfMemory);
         if (AMI_parameters_out) *AMI_parameters_out = const_cast<char*>(M::kOutOfMemoryOut);
         if (AMI_memory_handle) *AMI_memory_handle = nullptr;
-        return 0;
+        return 0L;
+    };
+    try {
+        m = new M();
+    } catch (...) {
+        return out_of_memory();
     }
     long rc = 1;
     try {
@@ -272,34 +389,50 @@ long ami_init(double* impulse_matrix, long row_size, long aggressors, double sam
         m->ok = false;
         rc = 0;
     }
-    if (msg) *msg = const_cast<char*>(m->msg.c_str());
-    if (AMI_parameters_out) *AMI_parameters_out = const_cast<char*>(m->out.c_str());
-    if (AMI_memory_handle) {
-        *AMI_memory_handle = m;
-    } else {
-        delete m;   // nowhere to keep it; the strings handed back above are gone with it
+    if (AMI_memory_handle == nullptr) {
+        delete m;   // nowhere to keep it
         if (msg) *msg = const_cast<char*>(M::kNullHandle);
         if (AMI_parameters_out) *AMI_parameters_out = const_cast<char*>(M::kNullHandleOut);
+        return rc;
     }
+    void* handle = Instances<M>::add(m);   // a failed AMI_Init keeps its instance too: GetWave says why
+    if (handle == nullptr) {
+        delete m;
+        return out_of_memory();
+    }
+    *AMI_memory_handle = handle;
+    if (msg) *msg = const_cast<char*>(m->msg.c_str());
+    if (AMI_parameters_out) *AMI_parameters_out = const_cast<char*>(m->out.c_str());
     return rc;
 }
 
 template <class M>
 long ami_get_wave(double* wave, long wave_size, double* clock_times, char** AMI_parameters_out, void* AMI_memory) {
-    M* m = static_cast<M*>(AMI_memory);
-    if (m == nullptr) {
+    if (AMI_memory == nullptr) {
         if (AMI_parameters_out) *AMI_parameters_out = const_cast<char*>(M::kNoInstanceOut);
         M::no_clock(clock_times);
         return 0;
     }
+    bool busy = false;
+    M* m = Instances<M>::claim(AMI_memory, busy);
+    if (m == nullptr) {
+        if (AMI_parameters_out)
+            *AMI_parameters_out = const_cast<char*>(busy ? NoInstance<M>::kBusy.c : NoInstance<M>::kClosed.c);
+        M::no_clock(clock_times);
+        return 0;
+    }
+    struct Release {
+        void* h;
+        ~Release() { Instances<M>::release(h); }
+    } release{AMI_memory};
     long rc = 0;
     try {
         if (!m->ok) throw AmiError{"AMI_Init failed: " + m->msg};
-        if (wave_size < 0) throw AmiError{"wave_size " + std::to_string(wave_size) + " is negative"};
+        if (wave_size < 0) throw AmiError{"wave_size " + num(wave_size) + " is negative"};
         if (wave_size > 0 && wave == nullptr) throw AmiError{"wave is NULL"};
         if (wave_size > kMaxRow) throw AmiError{"wave_size exceeds 1e8 samples"};
         for (long i = 0; i < wave_size; ++i)
-            if (!std::isfinite(wave[i])) throw AmiError{"wave[" + std::to_string(i) + "] is not finite"};
+            if (!std::isfinite(wave[i])) throw AmiError{"wave[" + num(i) + "] is not finite"};
         m->wave(wave, wave_size, clock_times);
         m->set_out(wave_size == 0 ? "ok: empty block" : "ok");
         rc = 1;
@@ -312,6 +445,13 @@ long ami_get_wave(double* wave, long wave_size, double* clock_times, char** AMI_
     }
     if (AMI_parameters_out) *AMI_parameters_out = const_cast<char*>(m->out.c_str());
     return rc;
+}
+
+// 1 when a live instance was closed; 0 (nothing done) for NULL, a closed or an unknown handle.
+template <class M>
+long ami_close(void* AMI_memory) {
+    if (AMI_memory == nullptr) return 0;
+    return Instances<M>::close(AMI_memory) ? 1 : 0;
 }
 
 }  // namespace ami

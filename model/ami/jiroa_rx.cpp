@@ -224,8 +224,7 @@ __attribute__((visibility("default"))) long AMI_GetWave(double* wave, long wave_
 }
 
 __attribute__((visibility("default"))) long AMI_Close(void* AMI_memory) {
-    delete static_cast<Rx*>(AMI_memory);
-    return 1;
+    return jiroa::ami::ami_close<Rx>(AMI_memory);   // 0 for NULL, a closed or an unknown handle
 }
 
 }  // extern "C"
