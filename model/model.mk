@@ -36,19 +36,27 @@ build/model/test_model: tests/model/test_model.cpp $(MODEL_LIB) $(MODEL_HDR)
 #   Slicer), beside copies of model/ami/jiroa.ibs, the .ami files and the [AMI Test Configuration]
 #   data, so that the folder is the model kit a package team loads (the .ibs names its files bare).
 #   Only AMI_Init, AMI_GetWave and AMI_Close are exported; libstdc++ is linked in so the kit needs
-#   nothing of this machine's compiler.
+#   nothing of this machine's compiler. No import newer than GLIBC_2.28 (tests/test_ami.py reads
+#   objdump -T): ami_compat.o binds the newer ones to older versions, and libgcc is linked dynamically
+#   (no -static-libgcc: the static unwinder imports _dl_find_object@GLIBC_2.35; libgcc_s.so.1 is the
+#   host's own, with old GCC_* versions). -fno-builtin for ami_compat.cpp: it defines exp itself.
 AMI_DIR   := build/model/ami
 AMI_SO    := $(AMI_DIR)/jiroa_tx.so $(AMI_DIR)/jiroa_rx.so
 AMI_DATA  := $(wildcard model/ami/*.ami model/ami/*.ibs model/ami/testcfg/*)
 AMI_COPY  := $(patsubst model/ami/%,$(AMI_DIR)/%,$(AMI_DATA))
+AMI_COMPAT := build/model/obj/ami_compat.o   # beside the model's objects: build/model/ami/ is the kit
 
 .PHONY: ami
 ami: $(AMI_SO) $(AMI_COPY)
 
-$(AMI_DIR)/jiroa_%.so: model/ami/jiroa_%.cpp model/ami/ami_common.hpp model/ami/exports.map $(MODEL_LIB) $(MODEL_HDR)
+$(AMI_COMPAT): model/ami/ami_compat.cpp
+	@mkdir -p $(dir $@)
+	$(MODEL_CXX) $(MODEL_CXXFLAGS) -fno-builtin -fvisibility=hidden -c $< -o $@
+
+$(AMI_DIR)/jiroa_%.so: model/ami/jiroa_%.cpp model/ami/ami_common.hpp model/ami/exports.map $(AMI_COMPAT) $(MODEL_LIB) $(MODEL_HDR)
 	@mkdir -p $(AMI_DIR)
-	$(MODEL_CXX) $(MODEL_CXXFLAGS) -shared -fvisibility=hidden -Imodel/src -Imodel/ami $< $(MODEL_LIB) \
-	  -Wl,--exclude-libs,ALL -Wl,--version-script=model/ami/exports.map -static-libstdc++ -static-libgcc \
+	$(MODEL_CXX) $(MODEL_CXXFLAGS) -shared -fvisibility=hidden -Imodel/src -Imodel/ami $< $(AMI_COMPAT) $(MODEL_LIB) \
+	  -Wl,--exclude-libs,ALL -Wl,--version-script=model/ami/exports.map -static-libstdc++ \
 	  -Wl,--no-undefined -o $@
 
 $(AMI_DIR)/%: model/ami/%
