@@ -25,13 +25,13 @@
 // (Bus::best_dly) is the one of the largest timing margin in the worst-case eye. This layer takes, on
 // the output it makes, the instant of the largest worst-case margin instead: from UI rx_ignore_ui on, for rx_train_ui UIs, it keeps the smallest |y| in each phase bin
 // (one bin a sample of the UI), and from then on samples at the middle of the bin whose smallest |y| is
-// the largest (the first on a tie). Before that it samples at the middle of the UI. clock_times gets
-// (sampling instant - UI/2) for every UI whose sampling instant falls in the block, then -1.
+// the largest (the first on a tie). Before that it samples at the middle of the UI; each UI's instant is
+// taken with the phase in effect when it passes, also in the block in which training ends. clock_times
+// gets (sampling instant - UI/2) for every UI whose sampling instant falls in the block, then -1.
 // Noise, jitter and the slicer's sensitivity are the reserved parameters Rx_Noise, Rx_Rj and
 // Rx_Receiver_Sensitivity of jiroa_rx.ami, for the simulator to apply: this layer adds none.
 #include <algorithm>
 #include <cmath>
-#include <cstdio>
 #include <limits>
 #include <new>
 #include <string>
@@ -171,8 +171,17 @@ struct Rx {
         for (long i = 0; i < size; ++i) h[i] = f.step(h[i]);
     }
 
+    // One block. Each UI's sampling instant is taken with the phase in effect when that instant passes:
+    // UI/2 until training ends (at the first sample of UI rx_ignore_ui + rx_train_ui), the trained phase
+    // from then on, so a block in which training ends gives the earlier UIs the middle of the UI.
+    // The clock of UI k is written at the first sample whose interval [t, t + ts) reaches its instant.
     void get_wave(double* w, long size, double* clocks) {
-        const double t_start = static_cast<double>(n) * ts;
+        // Clocks written in this block: instants within [t_start - ts, t_end) (the first trained one can
+        // lie up to one sample before the sample that ends training), one a UI but for the one step from
+        // UI/2 to the trained phase, which can be as short as UI/2: at most ceil((size + 1) ts / UI) + 2.
+        // pyibis-ami allocates the block's UIs + 8.
+        const long cap = static_cast<long>(std::ceil(static_cast<double>(size + 1) * ts / ui)) + 2;
+        long m = 0;
         for (long i = 0; i < size; ++i) {
             const double y = f.step(w[i]);
             w[i] = y;
@@ -190,20 +199,16 @@ struct Rx {
                     trained = true;
                 }
             }
-        }
-        n += size;
-        const double t_end = static_cast<double>(n) * ts;
-        if (clocks) {
-            long m = 0;
-            const long cap = static_cast<long>(std::ceil((t_end - t_start) / ui)) + 1;   // fits the caller's UIs-a-block
-            while (m < cap) {
+            const double t_next = static_cast<double>(n + i + 1) * ts;
+            for (;;) {
                 const double s = static_cast<double>(next_clock) * ui + phase;
-                if (s >= t_end) break;
-                if (s >= t_start) clocks[m++] = s - ui / 2;
+                if (s >= t_next) break;
+                if (clocks && m < cap) clocks[m++] = s - ui / 2;
                 ++next_clock;
             }
-            clocks[m] = -1;
         }
+        n += size;
+        if (clocks) clocks[m] = -1;
     }
 };
 
