@@ -1,7 +1,11 @@
 """The IBIS-AMI kit (model/ami/): both libraries loaded headless by pyibis-ami, the eye through them
 against the C++ model's on the package channel, the IBIS file parsed, its [AMI Test Configuration]
-blocks run by check-ami, and a fuzz run of malformed input (model/ami/README.md).
+blocks run by check-ami, a fuzz run of malformed input, the libraries' portability (no GLIBC import
+above 2.28, the same answers under a decimal-comma locale) and their handles' life (model/ami/README.md).
 Run: make ami && python3 -m pytest -s tests/test_ami.py"""
+import ctypes
+import json
+import os
 import re
 import shutil
 import subprocess
@@ -16,6 +20,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model" / "ami"))
 import ami_ref  # noqa: E402
 import characterise  # noqa: E402
+import fuzz_ami  # noqa: E402
 
 from pyibisami.ami.configurator import AMIParamConfigurator  # noqa: E402
 from pyibisami.ami.model import AMIModel, AMIModelInitializer  # noqa: E402
@@ -25,7 +30,7 @@ KIT = ROOT / "build" / "model" / "ami"
 TOOL = ROOT / "build" / "model" / "jiroa_model"
 PARAMS = ROOT / "tests" / "cases" / "model_params_tt.txt"
 UI = 500e-12
-FUZZ_CASES = 500          # recorded in model/ami/README.md
+FUZZ_CASES = 800          # recorded in model/ami/README.md
 FUZZ_SEED = 1
 EYE_TOL_PCT = 5.0
 
@@ -266,13 +271,16 @@ def test_check_ami_fails_on_a_wrong_golden(tmp_path):
 
 # ---- fuzz
 
-def test_fuzz_every_case_gets_a_message_and_none_crashes():
+def test_fuzz_every_case_gets_a_message_and_none_crashes(comma_locale):
+    locpath, name = comma_locale
     done = subprocess.run([sys.executable, str(ROOT / "model" / "ami" / "fuzz_ami.py"), "--cases", str(FUZZ_CASES),
-                           "--seed", str(FUZZ_SEED)], capture_output=True, text=True, timeout=600)
+                           "--seed", str(FUZZ_SEED), "--locale", name], capture_output=True, text=True, timeout=600,
+                          env=dict(os.environ, LOCPATH=locpath))
     assert done.returncode == 0, done.stdout[-3000:] + done.stderr[-3000:]
     f = figures(done.stdout)
     assert f["fuzz_cases"] == FUZZ_CASES and f["fuzz_failures"] == 0
     assert f["fuzz_defect_cases"] > FUZZ_CASES / 3
+    assert f["fuzz_locale_cases"] > FUZZ_CASES / 4       # about half, drawn, also ran under the comma locale
     readme = (ROOT / "model" / "ami" / "README.md").read_text()
     assert f"{FUZZ_CASES} cases" in readme and f"seed {FUZZ_SEED}" in readme
 
@@ -320,3 +328,295 @@ def test_generator_fails_on_a_missing_run(tmp_path):
     done = subprocess.run(args, capture_output=True, text=True)
     assert done.returncode == 1 and "missing" in done.stderr
     assert not (tmp_path / "out" / "jiroa.ibs").exists()
+
+
+def test_fuzz_fails_without_a_decimal_comma_locale(comma_locale):
+    locpath, _ = comma_locale
+    for name in ("C", "xx_NONE.UTF-8"):      # no comma / not loadable: the run fails, it is never a pass
+        done = subprocess.run([sys.executable, str(ROOT / "model" / "ami" / "fuzz_ami.py"), "--cases", "4", "--locale", name],
+                              capture_output=True, text=True, timeout=120, env=dict(os.environ, LOCPATH=locpath))
+        assert done.returncode == 1 and name in done.stderr, (name, done.stdout, done.stderr)
+
+
+# ---- portability: the C library versions the libraries need
+
+GLIBC_MAX = (2, 28)
+SO = [KIT / "jiroa_tx.so", KIT / "jiroa_rx.so"]
+
+
+def glibc_version(text):
+    """'GLIBC_2.28' -> (2, 28); anything that is not GLIBC_ and dotted decimal numbers is an error."""
+    m = re.fullmatch(r"GLIBC_([0-9]+(?:\.[0-9]+)+)", text)
+    if not m:
+        raise ValueError(f"not a GLIBC version: {text!r}")
+    return tuple(int(x) for x in m.group(1).split("."))
+
+
+def glibc_needs(objdump_t):
+    """{symbol: version} of every GLIBC_ version in `objdump -T` output (a garbled one raises)."""
+    needs = {}
+    for line in objdump_t.splitlines():
+        tok = re.search(r"\(?(GLIBC_\S*?)\)?\s+(\S+)$", line)
+        if tok:
+            needs[tok.group(2)] = glibc_version(tok.group(1))
+    return needs
+
+
+def run_objdump(flag, path):
+    objdump = shutil.which("objdump")
+    assert objdump, "objdump is not installed (binutils): the GLIBC check cannot run"
+    assert path.is_file(), f"{path} is missing (make ami)"
+    done = subprocess.run([objdump, flag, str(path)], capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    return done.stdout
+
+
+def test_glibc_version_comparison_known_answers():
+    assert glibc_version("GLIBC_2.28") == (2, 28) and glibc_version("GLIBC_2.28") <= GLIBC_MAX
+    assert glibc_version("GLIBC_2.2.5") <= GLIBC_MAX and glibc_version("GLIBC_2.3") < glibc_version("GLIBC_2.28")
+    for newer in ("GLIBC_2.29", "GLIBC_2.30", "GLIBC_2.34", "GLIBC_2.36", "GLIBC_3.0"):
+        assert glibc_version(newer) > GLIBC_MAX, newer
+    for garbled in ("GLIBC_", "GLIBC_2", "GLIBC_2.x", "GLIBC_2.28a", "GLIBC 2.28", "GLIBC_PRIVATE"):
+        with pytest.raises(ValueError):
+            glibc_version(garbled)
+    sample = ("0000000000000000      DF *UND*\t0000000000000000 (GLIBC_2.29) exp\n"
+              "0000000000000000  w   DF *UND*\t0000000000000000 (GLIBC_2.34) pthread_once\n"
+              "0000000000000000      DF *UND*\t0000000000000000 (GLIBC_2.2.5) free\n"
+              "0000000000000000  w   D  *UND*\t0000000000000000  Base        __gmon_start__\n")
+    assert glibc_needs(sample) == {"exp": (2, 29), "pthread_once": (2, 34), "free": (2, 2, 5)}
+    with pytest.raises(ValueError):
+        glibc_needs("0000000000000000      DF *UND*\t0000000000000000 (GLIBC_2.x) exp\n")
+
+
+@pytest.mark.parametrize("path", SO, ids=lambda p: p.name)
+def test_libraries_import_nothing_newer_than_glibc_2_28(path):
+    needs = glibc_needs(run_objdump("-T", path))
+    assert needs, f"objdump -T {path.name} shows no GLIBC_ version: the check has nothing to read"
+    assert "malloc" in needs and "free" in needs      # it read the imports, not some other table
+    newer = {k: ".".join(map(str, v)) for k, v in needs.items() if v > GLIBC_MAX}
+    assert not newer, f"{path.name} imports symbols newer than GLIBC_2.28: {newer}"
+    # what it exports: the three AMI functions only
+    exported = {line.split()[-1] for line in run_objdump("-T", path).splitlines()
+                if re.search(r"\s(DF|DO)\s+\.\w+\s", line) and "*UND*" not in line}
+    assert exported == {"AMI_Init", "AMI_GetWave", "AMI_Close"}, exported
+    needed = set(re.findall(r"(?m)^\s*NEEDED\s+(\S+)$", run_objdump("-p", path)))
+    assert needed and needed <= {"libc.so.6", "libm.so.6", "libgcc_s.so.1", "ld-linux-x86-64.so.2"}, needed
+
+
+# ---- the same answers under a decimal-comma locale
+
+@pytest.fixture(scope="module")
+def comma_locale(tmp_path_factory):
+    """(LOCPATH, name) of de_DE.UTF-8, built here from the i18n sources (the `locales` package)."""
+    localedef = shutil.which("localedef")
+    assert localedef, "localedef is not installed (libc-bin): the locale tests cannot run"
+    assert Path("/usr/share/i18n/locales/de_DE").is_file(), "/usr/share/i18n/locales/de_DE is missing (apt-get install locales)"
+    folder = tmp_path_factory.mktemp("locale")
+    done = subprocess.run([localedef, "-i", "de_DE", "-f", "UTF-8", str(folder / "de_DE.UTF-8")],
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0 and (folder / "de_DE.UTF-8" / "LC_NUMERIC").is_file(), done.stdout + done.stderr
+    return str(folder), "de_DE.UTF-8"
+
+
+LOCALE_CHILD = r"""
+import ctypes, json, locale, sys
+sys.path.insert(0, sys.argv[3])
+import fuzz_ami, ami_ref
+from ctypes import byref, c_char_p, c_double, c_void_p
+name, kit = sys.argv[1], sys.argv[2]
+locale.setlocale(locale.LC_ALL, name)
+res = {"decimal_point": locale.localeconv()["decimal_point"]}
+UI, SPU = 500e-12, 16
+ts = UI / SPU
+for root in ("jiroa_tx", "jiroa_rx"):
+    lib = fuzz_ami.load(kit + "/" + root + ".so")
+    def init(params, ts=ts):
+        h = (c_double * (24 * SPU))()
+        h[3] = 1 / ts
+        msg, out, hd = c_char_p(), c_char_p(), c_void_p()
+        rc = lib.AMI_Init(h, 24 * SPU, 0, ts, UI, params.encode(), byref(out), byref(hd), byref(msg))
+        return [rc, msg.value.decode(), out.value.decode(), bytes(h).hex()], hd
+    good = ami_ref.params_string(root, fuzz_ami.VALID[root])
+    r, hd = init(good)
+    x = [0.5 if (k * 37 % 11) > 4 else -0.5 for k in range(40) for _ in range(SPU)]
+    w = (c_double * len(x))(*x)
+    clocks = (c_double * 48)()
+    out = c_char_p()
+    rc = lib.AMI_GetWave(w, len(x), clocks, byref(out), hd)
+    r += [rc, out.value.decode(), bytes(w).hex(), list(clocks)]
+    lib.AMI_Close(hd)
+    first = next(iter(fuzz_ami.VALID[root]))
+    texts = {k: fuzz_ami.value_text(v) for k, v in fuzz_ami.VALID[root].items()}
+    comma = fuzz_ami.tree(root, dict(texts, **{first: texts[first].replace(".", ",")}))
+    for params, t in ((good, -1e-12), (comma, ts)):
+        e, hd = init(params, t)
+        lib.AMI_Close(hd)
+        r.append(e[1])
+    res[root] = r
+print(json.dumps(res))
+"""
+
+
+def run_in_locale(name, locpath):
+    done = subprocess.run([sys.executable, "-c", LOCALE_CHILD, name, str(KIT), str(ROOT / "model" / "ami")],
+                          capture_output=True, text=True, timeout=120, env=dict(os.environ, LOCPATH=locpath))
+    assert done.returncode == 0, done.stderr
+    return json.loads(done.stdout)
+
+
+def test_decimal_comma_locale_gives_the_same_answers(comma_locale):
+    locpath, name = comma_locale
+    de, c = run_in_locale(name, locpath), run_in_locale("C", locpath)
+    assert de.pop("decimal_point") == ",", "the comma locale did not take: the comparison would prove nothing"
+    assert c.pop("decimal_point") == "."
+    assert de == c         # every string, impulse, wave and clock the libraries hand back, identical
+    for root in ("jiroa_tx", "jiroa_rx"):
+        rc, msg, out, _, gw_rc, gw_out, _, _, neg_ts, comma = de[root]
+        assert rc == 1 and "ready" in msg and '"ok"' in out and gw_rc == 1 and '"ok"' in gw_out, de[root][:6]
+        assert "sample_interval -1e-12 is not a positive finite time" in neg_ts      # the exponent kept
+        first = next(iter(fuzz_ami.VALID[root]))
+        assert "error" in comma and first in comma and "not a finite number" in comma   # 5,15 is no number
+    rx_out = de["jiroa_rx"][5]
+    assert re.search(r"\(sample_phase_ui [0-9]+\.[0-9]{6}\)", rx_out) and "," not in rx_out, rx_out
+    assert re.search(r"latency [0-9.]+e-[0-9]+ s", de["jiroa_rx"][1]), de["jiroa_rx"][1]
+
+
+# ---- values that are not plain decimal numbers
+
+def init_tree(lib, root, tree, ts=UI / 16):
+    h = (ctypes.c_double * 256)()
+    h[3] = 1 / ts
+    msg, out, hd = ctypes.c_char_p(), ctypes.c_char_p(), ctypes.c_void_p()
+    rc = lib.AMI_Init(h, 256, 0, ts, UI, tree.encode() if isinstance(tree, str) else tree, ctypes.byref(out),
+                      ctypes.byref(hd), ctypes.byref(msg))
+    return rc, msg.value.decode(), out.value.decode(), hd
+
+
+def step_response(lib, hd, n=2000):
+    w = (ctypes.c_double * n)(*([1.0] * n))
+    out = ctypes.c_char_p()
+    rc = lib.AMI_GetWave(w, n, None, ctypes.byref(out), hd)
+    assert rc == 1, out.value
+    return np.array(w)
+
+
+def test_values_must_be_plain_decimal_numbers():
+    lib = fuzz_ami.load(KIT / "jiroa_rx.so")
+    texts = {k: fuzz_ami.value_text(v) for k, v in fuzz_ami.VALID["jiroa_rx"].items()}
+    texts["fe_gain"] = "5.15"
+    # known answers: each spelling of 5.15 gives the same filter, whose step settles at fe_gain
+    ref = None
+    for good in ("5.15", ".515e1", "5150e-3", "5.15E0", "515e-2", "5.150"):
+        rc, msg, out, hd = init_tree(lib, "jiroa_rx", fuzz_ami.tree("jiroa_rx", dict(texts, fe_gain=good)))
+        assert rc == 1 and '"ok"' in out, (good, msg)
+        y = step_response(lib, hd)
+        assert lib.AMI_Close(hd) == 1
+        assert y[-1] == pytest.approx(5.15, rel=1e-9), good
+        ref = y if ref is None else ref
+        assert np.array_equal(y, ref), good
+    rc, msg, _, hd = init_tree(lib, "jiroa_rx", fuzz_ami.tree("jiroa_rx", texts).replace("(fe_gain 5.15)", "( fe_gain\t 5.15  )"))
+    assert rc == 1 and "ready" in msg, msg          # spaces around a value are the tree's, not the value's
+    lib.AMI_Close(hd)
+    # refused, the parameter named: quoted (the tree reader strips the quotes), hex, '+', spaces, inf, nan ...
+    for bad in ('"3.6"', '"5.15"', "0x1p+2", "0X1.4p2", "+5.15", '" 5.15"', '"5.15 "', '"5.15\t"', "inf", "-inf",
+                "infinity", "nan", "NaN", "nan(1)", "5,15", "1e999", "1e", "1e+", ".", "-", "5.15.2", "--5", "5e1.5"):
+        rc, msg, out, hd = init_tree(lib, "jiroa_rx", fuzz_ami.tree("jiroa_rx", dict(texts, fe_gain=bad)))
+        assert rc == 0 and "error" in msg and "fe_gain" in msg and '"error' in out, (bad, msg)
+        assert lib.AMI_Close(hd) == 1
+    rc, msg, _, hd = init_tree(lib, "jiroa_rx", fuzz_ami.tree("jiroa_rx", dict(texts, rx_train_ui='"8"')))
+    assert rc == 0 and "rx_train_ui" in msg and "quoted" in msg, msg
+    lib.AMI_Close(hd)
+
+
+# ---- the handles' life
+
+def test_close_twice_getwave_after_close_and_null_handles_are_harmless():
+    # in its own process: a double free aborts the process, which must fail this test, not the run
+    done = subprocess.run([sys.executable, "-c", "import sys; sys.path.insert(0, sys.argv[1]); import test_ami; "
+                           "test_ami.handles_life(); print('handles_life passed')", str(Path(__file__).resolve().parent)],
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0 and "handles_life passed" in done.stdout, (done.returncode, done.stdout, done.stderr[-3000:])
+
+
+def handles_life():
+    libs = {root: fuzz_ami.load(KIT / f"{root}.so") for root in ("jiroa_tx", "jiroa_rx")}
+    seen = set()
+    for root, lib in libs.items():
+        good = ami_ref.params_string(root, fuzz_ami.VALID[root])
+        rc, _, _, hd = init_tree(lib, root, good)
+        assert rc == 1 and hd.value not in seen
+        seen.add(hd.value)
+        assert len(step_response(lib, hd, 64)) == 64
+        assert lib.AMI_Close(hd) == 1
+        assert lib.AMI_Close(hd) == 0                       # a second Close: nothing done
+        w = (ctypes.c_double * 64)(*([0.25] * 64))
+        clocks = (ctypes.c_double * 16)(*([7.0] * 16))
+        out = ctypes.c_char_p()
+        assert lib.AMI_GetWave(w, 64, clocks, ctypes.byref(out), hd) == 0          # GetWave after Close
+        status = out.value.decode()
+        assert status.startswith(f"({root} (status \"error:") and "closed" in status, status
+        assert list(w) == [0.25] * 64                       # the wave left as it was
+        if root == "jiroa_rx":
+            assert clocks[0] == -1
+        assert lib.AMI_Close(None) == 0                     # AMI_Close(NULL)
+        assert lib.AMI_GetWave(w, 64, clocks, ctypes.byref(out), None) == 0 and b"error" in out.value
+        # a new instance gets a new handle (a closed one is never reused)
+        rc, _, _, hd2 = init_tree(lib, root, good)
+        assert rc == 1 and hd2.value not in seen
+        seen.add(hd2.value)
+        # a failed AMI_Init keeps a handle that GetWave answers with the error and Close frees once
+        rc, msg, _, hd3 = init_tree(lib, root, good, ts=UI)
+        assert rc == 0 and hd3.value
+        assert lib.AMI_GetWave(w, 64, clocks, ctypes.byref(out), hd3) == 0 and b"AMI_Init failed" in out.value
+        assert lib.AMI_Close(hd3) == 1 and lib.AMI_Close(hd3) == 0
+        # garbled handles: never made here, or made by the other library
+        out = ctypes.c_char_p()
+        assert lib.AMI_GetWave(w, 64, clocks, ctypes.byref(out), ctypes.c_void_p(0x1234_5678_9abc)) == 0
+        assert b"error" in out.value and lib.AMI_Close(ctypes.c_void_p(0x1234_5678_9abc)) == 0
+        other = next(r for r in libs if r != root)
+        rc, _, _, ho = init_tree(libs[other], other, ami_ref.params_string(other, fuzz_ami.VALID[other]))
+        assert lib.AMI_GetWave(w, 64, clocks, ctypes.byref(out), ho) == 0 and b"error" in out.value
+        assert lib.AMI_Close(ho) == 0 and libs[other].AMI_Close(ho) == 1
+        assert len(step_response(lib, hd2, 64)) == 64 and lib.AMI_Close(hd2) == 1
+
+
+# ---- the receiver's clock times in the block in which training ends
+
+def rx_clocks(blocks_ui, values, spu=16, total_ui=40, nan_at=None):
+    lib = fuzz_ami.load(KIT / "jiroa_rx.so")
+    ts = UI / spu
+    rc, msg, _, hd = init_tree(lib, "jiroa_rx", ami_ref.params_string("jiroa_rx", values), ts=ts)
+    assert rc == 1, msg
+    bits = np.random.default_rng(5).integers(0, 2, total_ui)
+    x = np.repeat(bits - 0.5, spu)
+    if nan_at is not None:
+        x[nan_at] = np.nan
+    clocks, statuses, k = [], [], 0
+    for b in blocks_ui:
+        n = b * spu
+        w = (ctypes.c_double * n)(*x[k:k + n])
+        c = (ctypes.c_double * (b + 8))()
+        out = ctypes.c_char_p()
+        lib.AMI_GetWave(w, n, c, ctypes.byref(out), hd)
+        statuses.append(out.value.decode())
+        clocks += list(c[: list(c).index(-1)])
+        k += n
+    lib.AMI_Close(hd)
+    return np.array(clocks), statuses
+
+
+def test_receiver_clocks_before_training_end_carry_the_middle_of_the_ui():
+    values = dict(fuzz_ami.VALID["jiroa_rx"], rx_ignore_ui=3, rx_train_ui=5)    # training ends at UI 8
+    clocks, statuses = rx_clocks([40], values)                                  # one call over UIs 0..39
+    phase = float(re.search(r"sample_phase_ui ([0-9.]+)\)", statuses[-1]).group(1))
+    assert abs(phase - 0.5) > 0.1, phase            # a trained phase that the test can tell from UI/2
+    k = np.arange(40)
+    expect = np.where(k < 8, k * UI + UI / 2, k * UI + phase * UI) - UI / 2
+    assert clocks.size == 40
+    assert np.allclose(clocks, expect, rtol=0, atol=1e-18), (clocks - expect) / UI
+    # the same clocks when the wave comes in blocks, one of which ends training inside it
+    blocks, _ = rx_clocks([3, 4, 7, 26], values)
+    assert np.allclose(blocks, clocks, rtol=0, atol=1e-18)
+    # garbled input: a NaN sample fails its block, whose clock list is then empty
+    _, statuses = rx_clocks([3, 4, 7, 26], values, nan_at=5 * 16 + 3)
+    assert "error" in statuses[1] and "wave[" in statuses[1] and '"ok"' in statuses[0]

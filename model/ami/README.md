@@ -12,11 +12,21 @@ the same block simulations as the model's parameters (the blocks bench's run at 
 The folder `build/model/ami/` is the kit: the `.ibs` names its files bare, so they sit side by side.
 g++ `-O2 -fPIC -shared`, C++17, no machine-specific `-march`; only `AMI_Init`, `AMI_GetWave` and
 `AMI_Close` are exported (model/ami/exports.map) and libstdc++ is linked in, so a kit needs nothing of
-the machine that built it but a Linux x86-64 C library.
+the machine that built it but a Linux x86-64 C library of glibc 2.28 or later and libgcc_s.so.1 (GCC
+4.2 or later): the libraries need libc.so.6, libm.so.6 and libgcc_s.so.1 (and the loader) and import no
+symbol version above GLIBC_2.28. Built on a newer glibc (2.41 here), the static libstdc++, its unwinder
+and libm brought in arc4random@GLIBC_2.36, _dl_find_object@2.35, pthread_once and
+__pthread_key_create@2.34, __libc_single_threaded@2.32 and exp@2.29, which an older host's loader
+refuses (even for weak symbols): libgcc is linked dynamically (the host's own unwinder), and
+model/ami/ami_compat.cpp binds the others to old versions or replaces them, each with its reason.
+tests/test_ami.py reads `objdump -T` of both libraries and fails on any version above GLIBC_2.28.
+Numbers are read and written without the C locale (strtod_l with the "C" locale object after a strict
+check of the text, std::to_chars), so a simulator that has called `setlocale` with a decimal comma gets
+the same answers, byte for byte (tests/test_ami.py builds de_DE.UTF-8 with `localedef` and compares).
 
 | file | what | made by |
 |---|---|---|
-| `jiroa_tx.cpp`, `jiroa_rx.cpp`, `ami_common.hpp` | the two libraries and what they share (parameter-string reader, checks) | by hand |
+| `jiroa_tx.cpp`, `jiroa_rx.cpp`, `ami_common.hpp`, `ami_compat.cpp` | the two libraries and what they share (parameter-string reader, checks, the table of live instances; the old GLIBC versions) | by hand |
 | `jiroa.ibs`, `jiroa_tx.ami`, `jiroa_rx.ami`, `testcfg/` | the IBIS file, the parameter files, the `[AMI Test Configuration]` data | **generated** by `gen_ibis.py` (their headers say from which runs) |
 | `gen_ibis.py` | reads the three runs, writes the files above | by hand |
 | `ami_ref.py` | the libraries' equations again, in numpy: the golden data and the tests' reference | by hand |
@@ -100,13 +110,23 @@ Sampling: from UI `rx_ignore_ui` on, for `rx_train_ui` UIs, it keeps the smalles
 delay code is the one of the largest worst-case margin; `clock_times` holds (instant - UI/2) for each
 UI, `sample_phase_ui` (Usage Out) the instant within the UI. The receiver adds no noise.
 
-Both: reentrant (no global or static state, no file or environment read at run time: each instance
-holds its own state and strings); any sample interval from 2 to 1e5 samples a UI, not a whole fraction
+Both: reentrant (no file or environment read at run time; each instance holds its own state and
+strings). Each library has one global, its table of live instances (ami_common.hpp `Instances`): the
+handle AMI_Init gives is an id in it, not a pointer, and ids are never reused, so that AMI_GetWave or
+AMI_Close on a closed, unknown or the other library's handle is answered with an error instead of
+touching freed memory. It is guarded by a std::atomic_flag spin lock (no pthread dependency), held only
+to find, add or remove an entry, so instances run in parallel; a second AMI_GetWave on the same
+instance while one runs is refused. Any sample interval from 2 to 1e5 samples a UI, not a whole fraction
 of the UI either, and any impulse and block length (a short impulse is filtered as far as it goes and
 the message says so). Every error is returned as text: `msg` of AMI_Init (never NULL) and the
-`status` of `AMI_parameters_out` (GetWave has no msg); the wave is then left as it was. Every pointer
-returned stays valid until the next call on that instance or AMI_Close. A failed AMI_Init still
-returns a handle, which GetWave answers with the error and AMI_Close frees.
+`status` of `AMI_parameters_out` (GetWave has no msg); the wave is then left as it was. Numbers in
+messages are in their shortest exact form (`-1e-12`). A parameter value must be a plain decimal number
+as the C locale writes it (`-1.5e-12`): a quoted value (`"3.6"`: these models have no string In
+parameters), hex, a leading `+`, spaces, a decimal comma or inf/nan text is an error naming the
+parameter. Every pointer returned stays valid until the next call on that instance or AMI_Close. A
+failed AMI_Init still returns a handle, which GetWave answers with the error and AMI_Close frees.
+AMI_Close returns 1 when it closed a live instance and 0 for NULL or a closed or unknown handle, so a
+second AMI_Close is harmless; GetWave on a closed handle says so in its status.
 
 ## Parameters
 
@@ -200,10 +220,15 @@ the aperture's causal delay (4 samples, 62.5 ps, at tt and ss; 3 at ff). tests/t
 within 5 % on the hand-written case tests/cases/model_params_tt.txt (which is no corner's fit) and on a
 copy of it with a hand-over gap and an asymmetry, at 32 and 23.7 samples a UI.
 
-Fuzz (`fuzz_ami.py`, tests/test_ami.py): **500 cases, seed 1**, both libraries, in a subprocess: malformed
-parameter strings, absurd sample intervals and bit times, empty, short, NULL and non-finite impulses,
-empty, negative, NULL and non-finite GetWave blocks and a NULL handle. Every case got a message (an
-error where it had a defect, `ok` where not), none crashed: 0 failures.
+Fuzz (`fuzz_ami.py`, tests/test_ami.py): **800 cases, seed 1**, both libraries, in a subprocess: malformed
+parameter strings (among them quoted, hex, `+`-signed, comma and inf/nan values and spaces inside a
+quoted value; spaces around a value, which are valid), absurd sample intervals and bit times, empty,
+short, NULL and non-finite impulses, empty, negative, NULL and non-finite GetWave blocks, a NULL handle,
+and the handle's life: a second AMI_Close, GetWave after AMI_Close, AMI_Close(NULL), a handle never
+made and the other library's handle. With `--locale de_DE.UTF-8` (the test builds it and sets LOCPATH),
+390 of the cases, drawn, ran under that locale and again in "C", with every string, wave and clock
+handed back compared. Every case got a message (an error where it had a defect, `ok` where not), none
+crashed, the two locales agreed: 0 failures (470 cases with a defect).
 
 ## Not modelled
 
