@@ -7,8 +7,8 @@ the UI (0.5 UI): 0.469 UI (234 ps) late each. pyibis-ami's getWave, right only i
 eye_compare.py (one call of 600 UI: the first 320 of them before training ends at 64 + 256) saw it.
 
 **Cause (measured).** get_wave wrote clock_times after the whole block with the final `phase`, so the
-block in which training ended gave its earlier UIs the phase set later in that block. A block that ended
-before training ended was right, which is why blocks of a few UI (the reference test) hid it.
+block in which training ended gave its earlier UIs the phase set later in that block. Only that one
+block's clocks were wrong, and no test read clock times before training.
 
 **Fix.** The instants are written sample by sample: UI k's clock is written at the first sample whose
 interval reaches its instant, with the phase in effect then (UI/2 until the first sample of UI
