@@ -344,7 +344,7 @@ constexpr Literal<length(M::kRoot) + K + 16> status_tree(const char (&text)[K]) 
 }
 template <class M>
 struct NoInstance {
-    static constexpr auto kClosed = status_tree<M>("error: the handle is closed or not one of this library's AMI_Init");
+    static constexpr auto kClosed = status_tree<M>("error: the handle is closed or was not made by this library's AMI_Init");
     static constexpr auto kBusy = status_tree<M>("error: another AMI_GetWave is running on this instance");
 };
 
