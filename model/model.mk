@@ -44,7 +44,8 @@ AMI_DIR   := build/model/ami
 AMI_SO    := $(AMI_DIR)/jiroa_tx.so $(AMI_DIR)/jiroa_rx.so
 AMI_DATA  := $(wildcard model/ami/*.ami model/ami/*.ibs model/ami/testcfg/*)
 AMI_COPY  := $(patsubst model/ami/%,$(AMI_DIR)/%,$(AMI_DATA))
-AMI_COMPAT := build/model/obj/ami_compat.o   # beside the model's objects: build/model/ami/ is the kit
+# (the compat object sits beside the model's objects: build/model/ami/ is the kit)
+AMI_COMPAT := build/model/obj/ami_compat.o
 
 .PHONY: ami
 ami: $(AMI_SO) $(AMI_COPY)
