@@ -674,3 +674,212 @@ def test_receiver_clocks_before_training_end_carry_the_middle_of_the_ui():
     # garbled input: a NaN sample fails its block, whose clock list is then empty
     _, statuses = rx_clocks([3, 4, 7, 26], values, nan_at=5 * 16 + 3)
     assert "error" in statuses[1] and "wave[" in statuses[1] and '"ok"' in statuses[0]
+
+
+# ---- the package team's recipe (model/ami/README.md), run as written: a Touchstone file of the package
+#      channel, the impulse from the .ibs buffers, AMI_Init and GetWave; against the C++ model on the
+#      runs that the kit was generated from (tests/cases/ami_kit_*.txt, gen_ibis.py)
+
+README = ROOT / "model" / "ami" / "README.md"
+RECIPE_BITS = 600              # PRBS7 (benches/jiroa_bench.py prbs7), as eye_compare.py's
+RECIPE_EYE_TOL_PCT = 5.0       # the RX eye, height and width, against the C++ model's
+RECIPE_SWING_TOL_PCT = 10.0    # the far-end swing against the corner's tx_swing (transistors)
+SWING_BITS = [0] * 24 + [1] * 16 + [0] * 16 + [1] * 16 + [0] * 16 + [0] * 8   # tx_swing.cir's runs of 16
+KIT_CORNERS = (("typ", "tt"), ("min", "ss"), ("max", "ff"))
+
+
+def recipe_block():
+    """The Python block that follows the README's recipe marker, as written."""
+    found = re.search(r"<!-- recipe: [^>]*-->\s*```python\n(.*?)```", README.read_text(), re.S)
+    assert found, "model/ami/README.md has no recipe block after its <!-- recipe: ... --> marker"
+    return found.group(1)
+
+
+@pytest.fixture(scope="module")
+def touchstone(tmp_path_factory):
+    """The package channel's Touchstone file, written by channel/gen_touchstone.py for this test."""
+    out = tmp_path_factory.mktemp("touchstone") / "pkg_channel.s8p"
+    done = subprocess.run([sys.executable, str(ROOT / "channel" / "gen_touchstone.py"), "--out", str(out)],
+                          capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stderr
+    assert -3.3 < figures(done.stdout)["s21_victim_1ghz_db"] < -3.2      # the channel's own figure, pads included
+    return out
+
+
+@pytest.fixture(scope="module")
+def recipe(touchstone):
+    """The README's recipe block executed from the project's root, as a package team would paste it."""
+    import os
+    here = os.getcwd()
+    os.chdir(ROOT)
+    try:
+        ns = {"__name__": "recipe"}
+        exec(compile(recipe_block(), str(README) + " (recipe)", "exec"), ns)
+    finally:
+        os.chdir(here)
+    assert callable(ns.get("run_recipe")), "the recipe block defines no run_recipe"
+
+    def run(*args, **kw):
+        os.chdir(ROOT)
+        try:
+            return ns["run_recipe"](touchstone, *args, **kw)
+        finally:
+            os.chdir(here)
+    return run
+
+
+def far_end_swing(t, pad, ui=UI):
+    """Settled ones minus settled zeros of the recipe's pad waveform for SWING_BITS, as tx_swing.cir's
+    windows take them (meas.settled_swing over 4 UI, two whole periods of the pumps' ripple, at the end of
+    each run of 16, two runs of each), each window moved by the waveform's own delay d (the time it first
+    crosses the middle of its first run's levels after that run of ones starts) and ending half a UI
+    before the next run's edge reaches the middle. Returns meas's SettledSwing."""
+    import meas
+    lo = float(np.mean(pad[(t > 20 * ui) & (t < 24 * ui)]))
+    hi = float(np.max(pad[(t > 24 * ui) & (t < 40 * ui)]))
+    k = np.nonzero((t > 24 * ui) & (pad > 0.5 * (lo + hi)))[0]
+    assert k.size, "the pad never rises in the first run of ones"
+    d = t[k[0]] - 24 * ui
+    win = lambda end: (end * ui - 4.5 * ui + d, end * ui - 0.5 * ui + d)    # noqa: E731
+    return meas.settled_swing(t, pad, [win(40), win(72)], [win(56), win(88)], None)
+
+
+def test_far_end_swing_known_answer():
+    # a square wave of the swing stimulus's runs, +-0.1 V, delayed 0.3 ns: 200 mV; twice the levels, 400
+    ui, ts = UI, UI / 32
+    t = np.arange(len(SWING_BITS) * 32) * ts
+    bit = np.array(SWING_BITS)[np.minimum(len(SWING_BITS) - 1, np.floor((t - 0.3e-9) / ui).astype(int).clip(0))]
+    pad = np.where(bit == 1, 0.1, -0.1)
+    assert far_end_swing(t, pad).swing_v == pytest.approx(0.2, rel=1e-9)
+    assert far_end_swing(t, 2 * pad).swing_v == pytest.approx(0.4, rel=1e-9)
+    with pytest.raises(AssertionError):        # no step at all: refused
+        far_end_swing(t, np.zeros_like(t) - 0.1)
+
+
+def kit_tx_swing():
+    """{corner: tx_swing_mvpp} of tests/cases/ami_kit_tx_swing.txt (gen_ibis.py)."""
+    out = {}
+    for line in (ROOT / "tests" / "cases" / "ami_kit_tx_swing.txt").read_text().splitlines():
+        if line.startswith("#") or not line.strip():
+            continue
+        k, v = (x.strip() for x in line.split("="))
+        out[k] = float(v)
+    assert sorted(out) == ["ff", "ss", "tt"], out
+    return out
+
+
+def test_kit_and_recipe_cases_come_from_the_same_runs():
+    # the .ami values of each corner are those of the parameter file the C++ model runs on below
+    for root, keys in (("jiroa_tx", ("drv_edge_s", "drv_edge_end_s", "drv_width_s")), ("jiroa_rx", ami_ref.RX_KEYS)):
+        for corner, c in KIT_CORNERS:
+            cfg = AMIParamConfigurator((KIT / f"{root}.ami").read_text())
+            cfg.sim_corner = corner
+            vals = dict(cfg.input_ami_params)
+            pf = characterise.read_params((ROOT / "tests" / "cases" / f"ami_kit_params_{c}.txt").read_text())
+            assert pf["corner"] == c
+            for k in keys:
+                assert vals[k] == pytest.approx(float(pf[k]), rel=1e-8), (root, corner, k)
+    text = (KIT / "jiroa.ibs").read_text()
+    for c in ("tt", "ss", "ff"):
+        run = re.search(rf"(?m)^\|   {c}: (\S+)$", text).group(1)
+        assert run in (ROOT / "tests" / "cases" / f"ami_kit_params_{c}.txt").read_text()
+
+
+@pytest.mark.parametrize("corner,c", KIT_CORNERS)
+def test_recipe_as_written_gives_the_cpp_models_eye_and_the_corners_swing(recipe, corner, c, tmp_path):
+    import eye_compare
+    import meas
+    from jiroa_bench import prbs7
+    bits = prbs7(RECIPE_BITS)
+    t, pad, y, clocks = recipe(bits, corner=corner)
+    ami = meas.eye(t, y, UI, bits, 0.0, 8 * UI)
+    cpp = eye_compare.cpp_eye(ROOT / "tests" / "cases" / f"ami_kit_params_{c}.txt", bits, tmp_path)
+    dh = 100 * (ami.height_v - cpp.height_v) / cpp.height_v
+    dw = 100 * (ami.width_ui - cpp.width_ui) / cpp.width_ui
+    t2, pad2, _, _ = recipe(SWING_BITS, corner=corner)
+    swing = far_end_swing(t2, pad2)
+    target = kit_tx_swing()[c]
+    ds = 100 * (swing.swing_v * 1e3 - target) / target
+    print(f"\nrecipe {corner}: RX eye {ami.height_v * 1e3:.1f} mV {ami.width_ui:.4f} UI, C++ model "
+          f"{cpp.height_v * 1e3:.1f} mV {cpp.width_ui:.4f} UI ({dh:+.2f} %, {dw:+.2f} %); far-end swing "
+          f"{swing.swing_v * 1e3:.1f} mVpp against tx_swing {target:.1f} ({ds:+.2f} %); "
+          f"clocks {np.count_nonzero(clocks >= 0)}")
+    assert cpp.height_v > 0.3 and ami.height_v > 0.3        # open eyes, not two closed ones that agree
+    assert abs(dh) < RECIPE_EYE_TOL_PCT and abs(dw) < RECIPE_EYE_TOL_PCT
+    assert abs(ds) < RECIPE_SWING_TOL_PCT
+    assert np.count_nonzero(clocks >= 0) == RECIPE_BITS      # one sampling instant a UI
+
+
+def test_ibis_parses_with_no_warning(caplog):
+    import logging
+    with caplog.at_level(logging.WARNING):
+        ibis = IBISModel(str(KIT / "jiroa.ibs"))
+    assert ibis.model_dict.get("warnings") == [], ibis.model_dict.get("warnings")
+    assert not [r for r in caplog.records if r.levelno >= logging.WARNING], [r.getMessage() for r in caplog.records]
+    tx = ibis.model_dict["models"]["jiroa_tx"]
+    assert all(c > 10e-15 for c in tx.ccomp)            # the driver's own C_comp, not 0
+    assert tx.trange == [25.0, 110.0, 0.0] and tx.vrange == [1.8, 1.71, 1.89]
+
+
+# ---- the simulator's part of the recipe (model/ami/ibis_channel.py): known answers, garbled input
+
+def thevenin_ibs(e_hi=1.2, e_lo=-1.3, rs=300.0, fixtures=(50.0, 100.0), c_comp="56.5f", start=None):
+    """A minimal .ibs of a linear Thevenin driver and a 50 ohm receiver, its V-T levels E R / (Rs + R)
+    along a 100 ps ramp from 100 to 200 ps."""
+    rows = lambda a, b: "\n".join(f"{t:.4g} {a + (b - a) * min(1, max(0, (t - 100e-12) / 100e-12)):.9g} NA NA"
+                                  for t in np.arange(0, 400e-12, 10e-12))   # noqa: E731
+    parts = ["[IBIS Ver] 7.2", "[Model] tx", "Model_type Output", f"C_comp {c_comp} NA NA"]
+    for kw, a, b in (("[Rising Waveform]", e_lo, e_hi), ("[Falling Waveform]", e_hi, e_lo)):
+        for r in fixtures:
+            a0 = (start if start is not None and kw.startswith("[Rising") else a) * r / (rs + r)
+            parts += [kw, f"R_fixture = {r:g}", "V_fixture = 0", rows(a0, b * r / (rs + r))]
+    parts += ["[Model] rx", "Model_type Input", "C_comp 70f NA NA", "Vinl = 0.02", "Vinh = 0.03", "[GND Clamp]",
+              "-1 -0.02 NA NA", "1 0.02 NA NA", "[End]"]
+    return "\n".join(parts) + "\n"
+
+
+def test_tx_buffer_thevenin_known_answer():
+    import ibis_channel
+    b = ibis_channel.tx_buffer(thevenin_ibs(), "tx", "typ")
+    assert b["rs"] == pytest.approx(300.0, rel=1e-6)
+    assert b["e_hi"] == pytest.approx(1.2, rel=1e-6) and b["e_lo"] == pytest.approx(-1.3, rel=1e-6)
+    assert b["c_comp"] == pytest.approx(56.5e-15)
+    assert b["s"][0] == 0 and b["s"][-1] == pytest.approx(1.0)
+    # levels swapped between the edges: the source's polarity follows
+    b2 = ibis_channel.tx_buffer(thevenin_ibs(e_hi=-1.2, e_lo=1.3), "tx", "typ")
+    assert b2["e_hi"] == pytest.approx(-1.2, rel=1e-6)
+    r = ibis_channel.rx_buffer(thevenin_ibs(), "rx", "typ")
+    assert r["rin"] == pytest.approx(50.0) and r["c_comp"] == pytest.approx(70e-15)
+    for bad in (thevenin_ibs(fixtures=(50.0,)),                  # one fixture: no impedance
+                thevenin_ibs(start=0.0),                         # a rising edge that starts off the falling's end
+                thevenin_ibs(c_comp="x"),                        # garbled
+                thevenin_ibs().replace("[Model] tx", "[Model] other")):
+        with pytest.raises(ibis_channel.IbisError):
+            ibis_channel.tx_buffer(bad, "tx", "typ")
+
+
+def test_channel_impulse_known_answer(tmp_path):
+    # a 2-port that is a plain through (S21 = 1, matched): the receiver's pin sees the Norton source
+    # E/Rs into Rs || Rin; the step at its end is swing * Rin / (Rs + Rin) (capacitances 0)
+    import ibis_channel
+    import skrf
+    f = np.concatenate(([1e3], np.arange(1, 2001) * 20e6))
+    s = np.zeros((f.size, 2, 2), complex)
+    s[:, 0, 1] = s[:, 1, 0] = 1.0
+    net = skrf.Network(frequency=skrf.Frequency.from_f(f, unit="Hz"), s=s, z0=50)
+    net.write_touchstone(str(tmp_path / "thru"), form="ri", skrf_comment=False)
+    ibs = tmp_path / "k.ibs"
+    ibs.write_text(thevenin_ibs(c_comp="0").replace("C_comp 70f", "C_comp 0"))
+    ts = 500e-12 / 32
+    one = dict(tx_ports=(1,), rx_ports=(2,), tx_model="tx", rx_model="rx")
+    h = ibis_channel.impulse(ibs, tmp_path / "thru.s2p", "typ", ts, 640, tx_port=1, rx_port=2, **one)
+    step = np.cumsum(h) * ts
+    assert step[-1] == pytest.approx(2.5 * 50 / 350, rel=1e-3)
+    # the step's 50 % point is the buffer's edge's (150 ps into its table)
+    k = np.argmax(step > 0.5 * step[-1])
+    assert abs(k * ts - 150e-12) < 2 * ts
+    with pytest.raises(ibis_channel.IbisError):                  # a port the file does not have
+        ibis_channel.impulse(ibs, tmp_path / "thru.s2p", "typ", ts, 640, tx_port=1, rx_port=3,
+                             **dict(one, rx_ports=(3,)))
+    with pytest.raises(ibis_channel.IbisError):
+        ibis_channel.impulse(ibs, tmp_path / "thru.s2p", "fast", ts, 640)

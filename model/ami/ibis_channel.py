@@ -21,9 +21,9 @@ buffers linearised as an LTI channel simulation does:
   loaded with the same Rs and C_comp.
 - The receiver's buffer (Model_type Input): C_comp, and the slope of its [GND Clamp] at the middle of
   Vinl and Vinh as its input resistance (the termination). Every receiver port is loaded with it.
-- The Touchstone file: an N-port S-matrix (any one reference impedance), read by scikit-rf; ports are
-  numbered from 1 in the file's order. Y = (I - S)(I + S)^-1 / Z0; the loads are added on the diagonal;
-  the source is the Norton current E / Rs into the transmitter's port. H(f) = V(rx) / E on the file's
+- The Touchstone file: an N-port S-matrix (any one real reference impedance Z0), read by scikit-rf;
+  ports are numbered from 1 in the file's order. Each listed port carries its buffer's load, the
+  transmitter's port the Norton current E / Rs too, solved in waves (channel_transfer). H(f) = V(rx) / E on the file's
   frequencies, linear in real and imaginary parts between them, the lowest one's value below it, 0 above
   the highest (the file must reach the channel's negligible band).
 - The impulse per unit of stimulus: the response at the receiver's pin to the buffer's full transition
@@ -206,7 +206,10 @@ def read_touchstone(path):
 
 
 def channel_transfer(f, s, z0, tx, rx, tx_port, rx_port, tx_ports, rx_ports):
-    """H(f) = V(rx_port) / E at each frequency, the buffers' loads on every listed port (1-based)."""
+    """H(f) = V(rx_port) / E at each frequency, the buffers' loads on every listed port (1-based).
+    In waves (a incident, b = S a reflected, V = sqrt(z0) (a + b), I = (a - b) / sqrt(z0) into the port),
+    a port loaded by Y_L and fed by a Norton current I_s gives [(1 - S) + z0 Y_L (1 + S)] a = sqrt(z0) I_s:
+    well posed for any passive S (a lossless through included), unlike Y = (1 - S)(1 + S)^-1 / z0."""
     n = s.shape[1]
     ports = set(tx_ports) | set(rx_ports)
     if not ({tx_port, rx_port} <= ports and all(1 <= p <= n for p in ports)):
@@ -215,14 +218,15 @@ def channel_transfer(f, s, z0, tx, rx, tx_port, rx_port, tx_ports, rx_ports):
     h = np.empty(f.size, complex)
     for k, (fk, sk) in enumerate(zip(f, s)):
         w = 2 * math.pi * fk
-        y = (eye - sk) @ np.linalg.inv(eye + sk) / z0
+        yl = np.zeros(n, complex)
         for p in tx_ports:
-            y[p - 1, p - 1] += 1 / tx["rs"] + 1j * w * tx["c_comp"]
+            yl[p - 1] = 1 / tx["rs"] + 1j * w * tx["c_comp"]
         for p in rx_ports:
-            y[p - 1, p - 1] += 1 / rx["rin"] + 1j * w * rx["c_comp"]
+            yl[p - 1] = 1 / rx["rin"] + 1j * w * rx["c_comp"]
         i = np.zeros(n, complex)
         i[tx_port - 1] = 1 / tx["rs"]
-        h[k] = np.linalg.solve(y, i)[rx_port - 1]
+        a = np.linalg.solve((eye - sk) + z0 * yl[:, None] * (eye + sk), math.sqrt(z0) * i)
+        h[k] = math.sqrt(z0) * ((eye + sk) @ a)[rx_port - 1]
     return h
 
 
