@@ -40,8 +40,9 @@ lane's figures.
  training: the logic's Verilator bench (tb/) closes its loops around the C++ model (model/) by DPI-C;
  the model's parameters are fitted at each corner to block simulations (benches/characterise.py), and
  the transistor lane then runs on the codes that the logic found.
- package teams: model/ami/ jiroa_tx.so, jiroa_rx.so (AMI over the model's Driver, RxFrontEnd, Slicer),
- jiroa.ibs and the .ami files, typ/min/max = tt/ss/ff, from the same block runs as the model's fit.
+ package teams: model/ami/ jiroa.ibs (the drive as the IBIS buffer), jiroa_tx.so, jiroa_rx.so (AMI over the
+ model's Driver, RxFrontEnd, Slicer: the gap; the front end and aperture) and the .ami files, typ/min/max =
+ tt/ss/ff, from the same block runs as the model's fit; ibis_channel.py: a Touchstone channel's impulse.
 ```
 
 ## Results
@@ -282,15 +283,18 @@ The routed logic (flow/README.md): 23,655 cells (3,850 flops, with the 7-bit tri
 the transmit word, each bit's byte phase and the PRBS checkers' error flag, and times the word and
 byte clocks as related (docs/notes/flow-timing.md).
 
-The IBIS-AMI kit (model/ami/README.md; `make ami`): through pyibis-ami on the package channel the AMI
-eye is within 0.32 % in height and 0.07 % in width of the C++ model's at tt, ss and ff (model, on the
-fits of the blocks runs from which the kit is generated, $RUNS/fe/blocks_C: these sources' driver and front
-end at 0.89 mA, and the 5-bit slicer before these sources: the kit was not generated again from the 7-bit
-slicer's blocks runs; 969.8 mV / 0.976 UI against 972.0 mV / 0.976 UI at tt, at the front end's output);
-`check-ami` passes the IBIS file's three AMI test configurations; a fuzz run
-of 500 malformed cases (seed 1) gets a message for every case and no crash. The IBIS tables
-(typ/min/max = tt/ss/ff) come from the blocks bench's own decks (benches/blocks/drv_iv.cir and the
-driver levels) at each corner.
+The IBIS-AMI kit (model/ami/README.md; `make ami`), split as the standard splits a model: the `.ibs`
+buffer is the drive (I-V tables while a pump drives, less its own [GND Clamp]; V-T tables into 50 and
+100 ohm between their levels; C_comp of the pin with both drives off; typ/min/max = tt/ss/ff from the
+blocks bench's decks benches/blocks/drv_iv.cir and drv_off.cir), and the transmitter's AMI GetWave adds
+only the hand-over gap and the levels' asymmetry about it. The package team's recipe of its README, run
+as written by `make test` from a Touchstone file of the package channel (channel/gen_touchstone.py),
+gives an RX eye +3.43 / +2.28 / +0.39 % in height and within 0.25 % in width of the C++ model's at
+typ / min / max, and far-end swings within 0.8 % of each corner's tx_swing (model, on the kit generated
+from the blocks runs $RUNS/kit_tt, kit_ss, kit_ff of these sources). The libraries import nothing newer
+than GLIBC_2.28, read and write numbers without the C locale, and take a second AMI_Close harmlessly;
+`check-ami` passes the IBIS file's three AMI test configurations; a fuzz run of 800 malformed cases (seed
+1, some under a decimal-comma locale) gets a message for every case and no crash.
 
 The lane's trained codes (the logic on that corner's model; trim as the 7-bit pin code, TRIM6 the
 sign: docs/interfaces.md): trim 0 / 0 and delay 24 at tt, 65 / 65 (index +1) and 5 at ss,
@@ -354,7 +358,8 @@ and a second one for the clock path's decks during the first minutes of its char
 minute. `make logic` runs the logic bench alone; `make flow` runs the logic through the stock
 OpenROAD flow in build/flow and prints the flow bench's figures (4 threads, 1,074 s and 2,871 CPU seconds in the CI run; `make
 flow-plot` redraws docs/plots/logic_routed.png from it); `make ami` builds the IBIS-AMI kit in
-build/model/ami/ (model/ami/README.md shows a package team how to load it in pyibis-ami);
+build/model/ami/ (model/ami/README.md shows a package team its recipe from a Touchstone file in pyibis-ami;
+`make touchstone` writes the package channel's, build/channel/pkg_channel.s8p);
 `python3 model/link_budget.py --run RUN_FOLDER` prints a corner's link budget beside its model
 figures. `make signoff` runs `signoff run` on
 every configuration in signoff/, as CI does (`.ci/run`). `signoff`'s last line is its verdict: only `SIGNOFF PASS` is signed off;
@@ -408,13 +413,13 @@ bench sources of benches/jiroa_bench.py, each behind a real source impedance wit
 | pkg_channel, pkg_line_nopad, pkg_pdn | channel/ (bench only) | generated / SPICE | yes: channel, lane | n/a | n/a |
 | logic (SystemVerilog) | rtl/ (7 modules and a package) | RTL; Verilator lint, Icarus, Yosys synth (about 21,600 generic cells) | yes: logic bench (Verilator, DPI to the model), Icarus reset test | routed: stock OpenROAD flow on sky130hd (flow/), no route or antenna violation, timed alone at the slow and fast corners | n/a |
 | C++ model, DPI | model/ | C++17, one class a block (with PackageSupply, SupplyCurrent and SupplyBus: the shared package supply) | fitted at each corner by the blocks and lane benches; against the transistors' pad eye, sampling margins and supply bounce in the lane bench; the bus on the shared supply in the blocks bench | n/a | n/a |
-| IBIS-AMI kit | model/ami/ | C++17 over the model's classes; .ibs and .ami generated from the blocks runs | loaded and run by pyibis-ami in `make test` (eye against the C++ model, check-ami, fuzz) | n/a | n/a |
+| IBIS-AMI kit | model/ami/ | C++17 over the model's classes; .ibs and .ami generated from the blocks runs; ibis_channel.py (Python) | the README's recipe run as written by `make test` from a Touchstone file (eye against the C++ model, swing against tx_swing), check-ami, locale, GLIBC versions, fuzz | n/a | n/a |
 | link budget | model/link_budget.py | Python | printed by the blocks and lane benches at each corner | n/a | n/a |
 
 ## Repository
 
 `cells/` leaf schematics (xschem) with a note beside each, and the sub-cells of dly_cell (a symbol, a schematic and a note each) · `netlists/` SPICE levels above the leaves ·
-`channel/` package channel (generated by channel/gen_channel.py) and supply models · `benches/` the
+`channel/` package channel (generated by channel/gen_channel.py; its Touchstone file by channel/gen_touchstone.py, `make touchstone`) and supply models · `benches/` the
 bench script, block benches, measurements, decks and plots, and the characterisation that fits the
 model's parameters at each corner (benches/characterise.py and .md; the benches `blocks` and `lane`
 run it and write `model/params.txt` in their run folders) · `model/` the C++ model, its DPI layer and

@@ -16,7 +16,7 @@ Each class's comment in the source gives its equation and the bench that fits it
 |---|---|---|
 | `Params` | params.hpp | reads the parameter file of docs/interfaces.md; an unknown, missing, repeated, non-finite or unparsable key, a list of the wrong length or a non-positive capacitance, resistance, rate, gain or pole fails with the file, line and key |
 | `CaseFile` | params.hpp | reads a case file of overrides (keys below), with the same strictness |
-| `Driver` | blocks.hpp | EMF `L_k r(t - t_k)`, `L_k = a_k drv_vs_v + abs(a_k) drv_asym_v` (a = +1 one, -1 zero, 0 idle), behind `Zs = 1/(drv_f_hz drv_cs_f) + drv_rsw_ohm`; `r` one pump's drive, 1 for `drv_width_s` (at most one UI) between its 50 % points with linear edges of 10-90 % `drv_edge_s` (start) and `drv_edge_end_s` (end), 0 for the rest of the UI (the pumps' hand-over gap, between equal bits too); `t_k` = bench clock edge of bit k + `drv_delay_s` |
+| `Driver` | blocks.hpp | EMF `L_k r(t - t_k)`, `L_k = a_k drv_vs_v + abs(a_k) drv_asym_v` (a = +1 one, -1 zero, 0 idle), behind `Zs = 1/(drv_f_hz drv_cs_f) + drv_rsw_ohm`; `r` one pump's drive, 1 for `drv_width_s` (at most one UI) between its 50 % points with linear edges of 10-90 % `drv_edge_s` (start) and `drv_edge_end_s` (end), 0 for the rest of the UI (the pumps' hand-over gap, between equal bits too); `t_k` = bench clock edge of bit k + `drv_delay_s`; the IBIS-AMI split of a drive (`split_*`): the buffer's faster edge, the rest of each edge for the AMI GetWave (model/ami/README.md) |
 | `Channel` | channel.hpp | the flattened R, L, C, K elements of `pkg_channel` in `channel/pkg_channel.spice`; nodal solution `Y(f) = G + jwC + Gamma/(jw)` per frequency (Gamma: inverse inductance matrix of each coupled group), `Zs` at every T pad, `1/fe_rin_ohm + jw fe_cin_f` at every R pad; banded LU with pivoting; DC at 1 kHz |
 | `RxFrontEnd` | blocks.hpp | `OUTP-OUTN = fe_offset_v + fe_gain P (v_pad - fe_lift_v)(t - fe_delay_s)`, `P = 1/(1 + jf/fe_pole_hz)`; the idle pad sits at `fe_lift_v` |
 | `Slicer` | blocks.hpp | decision `y_a(t_s) + n > slc_offset_v + slc_trim_v[s+15] + offset of the bit`; `y_a` the front-end output through a Gaussian aperture of 10-90 % width `slc_aperture_width_s`, `t_s` = CLK rising + `slc_aperture_s`; within `+-slc_sens_v` a coin toss |
