@@ -50,7 +50,6 @@ and into --cases (the project's own test inputs, for tests/test_ami.py's recipe 
 Every file says in its header that it is generated, by this script, from which runs.
 """
 import argparse
-import math
 import re
 import sys
 import tempfile
@@ -131,17 +130,12 @@ def header_temperature(text):
 
 
 def logged_figure(text, name):
-    """The one `NAME = number` line of the bench's figures (command.log)."""
-    found = re.findall(rf"(?m)^{re.escape(name)} = (\S+)$", text)
-    if len(found) != 1:
-        raise GenError(f"the run's command.log has {len(found)} lines of {name}, not one")
+    """The one `NAME = number` line of the bench's figures (command.log), read by benches/spice.py echoed."""
+    import spice
     try:
-        v = float(found[0])
-    except ValueError:
-        raise GenError(f"{name} = {found[0]} is not a number") from None
-    if not math.isfinite(v):
-        raise GenError(f"{name} = {found[0]} is not finite")
-    return v
+        return spice.echoed(text, name)
+    except spice.BenchError as err:
+        raise GenError(f"the run's command.log: {err}") from None
 
 
 def flat_mean(t, v, edges, p):
