@@ -125,6 +125,16 @@ docs/notes/ci-time-blocks-decks.md).
   two common modes each; docs/notes/ci-time-trim-deck.md), the offset samples 14.4 against 14.7
   CPU-minutes, the lanes 37.7 against 37.3. O ran with P beside it on the same machine, so its wall
   time is of 6 cores, not 8; neither was repeated alone.
+- **Q, the sources with the IBIS-AMI kit split as the standard splits it** (b982a88: the kit's buffer in
+  the `.ibs`, the blocks bench's drv_off.cir, the recipe test from a Touchstone file, the portable
+  libraries), alone on all 8 cores, nothing else running: **27 minutes and 132.0 CPU-minutes**, exit 0,
+  `make test` 897 passed in 149 s, grs_rx_fe.toml SIGNOFF PASS, jiroa.toml SIGNOFF OPEN with 41 of 56
+  rows met (every row not met one of signoff/pending's, the board mode's), the spec check 1,209 s, the
+  faults check 191 s, both faults caught, every figure of the spec check equal to O's; its own estimate
+  for 2 cores 70.8 minutes. The command benches' runs took 125.5 CPU-minutes: the flow 32.3, the lanes
+  36.3, the blocks 20.7 (drv_off.cir adds under a second a run), the fault's blocks runs 17.9, the offset
+  samples 15.7. Against O the flow took 7.2 CPU-minutes less and the whole run 9.6 less with the same
+  work (this machine's run-to-run spread, docs/notes above); no 2-core run of these sources was made.
 
 ## Bench by bench
 

@@ -339,7 +339,8 @@ and the handle's life: a second AMI_Close, GetWave after AMI_Close, AMI_Close(NU
 made and the other library's handle. With `--locale de_DE.UTF-8` (the test builds it and sets LOCPATH),
 390 of the cases, drawn, ran under that locale and again in "C", with every string, wave and clock
 handed back compared. Every case got a message (an error where it had a defect, `ok` where not), none
-crashed, the two locales agreed: 0 failures (470 cases with a defect).
+crashed, the two locales agreed: 0 failures (469 cases with a defect, with the transmitter's four
+parameters of these sources).
 
 ## Not modelled
 
