@@ -48,36 +48,17 @@ class ChannelError(Exception):
 
 
 def read_subckts(text):
-    """{name: (ports, element lines)} of the .subckt blocks of a SPICE text ('+' lines joined)."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+"):
-            if not lines:
-                raise ChannelError("a '+' line with nothing before it")
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    out, current = {}, None
-    for line in lines:
-        words = line.split()
-        key = words[0].lower()
-        if key == ".subckt":
-            if current is not None:
-                raise ChannelError(f".subckt {words[1]} inside .subckt {current[0]}")
-            current = (words[1].lower(), [w.lower() for w in words[2:]], [])
-        elif key == ".ends":
-            if current is None:
-                raise ChannelError(".ends with no .subckt")
-            out[current[0]] = (current[1], current[2])
-            current = None
-        elif current is not None:
-            current[2].append(words)
-    if current is not None:
-        raise ChannelError(f".subckt {current[0]} has no .ends")
-    return out
+    """{name: (ports, element lines as words)} of the .subckt blocks of a SPICE text, names and ports
+    lower-cased, read by the bench script's reader (benches/jiroa_bench.py read_subckts: '+' lines joined,
+    comments dropped)."""
+    sys.path.insert(0, str(HERE.parent / "benches"))
+    import jiroa_bench
+    try:
+        found = jiroa_bench.read_subckts([text])
+    except jiroa_bench.BenchError as err:
+        raise ChannelError(str(err)) from None
+    return {name.lower(): ([p.lower() for p in ports], [line.split() for line in body])
+            for name, (ports, body) in found.items()}
 
 
 def number(word):
@@ -163,8 +144,10 @@ class Ladder:
             if b != "0":
                 inc[self.index[b], i] = -1
         inc = inc.tocsc()
-        minv = spla.inv(m.tocsc())          # block-diagonal: the couplings stay within each cell
-        self.gamma = (inc @ minv @ inc.T).tocsc()
+        if nl:                              # A M^-1 A^T, M^-1 A^T by a sparse LU of M (block-diagonal)
+            self.gamma = sp.csc_matrix(inc @ spla.splu(m.tocsc()).solve(inc.T.toarray()))
+        else:
+            self.gamma = sp.csc_matrix((n, n))
 
     def _stamp(self, n, pairs):
         rows, cols, vals = [], [], []

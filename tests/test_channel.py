@@ -180,3 +180,36 @@ def test_pdn_ports():
     text = (ROOT / "channel" / "pkg_pdn.spice").read_text()
     line = next(line for line in text.splitlines() if line.startswith(".subckt"))
     assert line.split()[1:] == ["pkg_pdn", "VIN", "VDD_TX", "VSS_TX", "VDD_RX", "VSS_RX", "GRET"]
+
+
+# ---- channel/gen_touchstone.py: the Touchstone file's S-parameters, known answers and garbled input
+
+def tiny_channel(victim="RS TV RV 50", extra=""):
+    """A pkg_channel of 8 ports whose victim is one element from TV to RV; every other line is a short."""
+    return "\n".join([".subckt pkg_channel TA1 TV TA2 TCK RA1 RV RA2 RCK", victim,
+                      "R1 TA1 RA1 1e-3", "R2 TA2 RA2 1e-3", "R3 TCK RCK 1e-3", extra, ".ends pkg_channel", ""])
+
+
+def test_touchstone_ladder_known_answers():
+    sys.path.insert(0, str(ROOT / "channel"))
+    import gen_touchstone as gt
+    tv, rv = gt.PORTS.index("TV"), gt.PORTS.index("RV")
+    # a series 50 ohm between 50 ohm ports: S21 = 2 Z0 / (2 Z0 + R) = 2/3, S11 = R / (2 Z0 + R) = 1/3
+    s = gt.Ladder(tiny_channel()).sparams(1e9)
+    assert s[rv, tv] == pytest.approx(2 / 3, abs=1e-9) and s[tv, rv] == pytest.approx(2 / 3, abs=1e-9)
+    assert s[tv, tv] == pytest.approx(1 / 3, abs=1e-9)
+    # a series 1 nH at 1 GHz: S21 = 2 Z0 / (2 Z0 + j w L), its phase the inductor's sign
+    s = gt.Ladder(tiny_channel("LS TV RV 1e-9")).sparams(1e9)
+    want = 100 / (100 + 2j * np.pi * 1e9 * 1e-9)
+    assert abs(s[rv, tv] - want) < 1e-9
+    # two coupled inductors in series aiding (k = 0.5): 1 + 1 + 2 * 0.5 = 3 nH
+    s = gt.Ladder(tiny_channel("LA TV X 1e-9\nLB X RV 1e-9", "K1 LA LB 0.5")).sparams(1e9)
+    assert abs(s[rv, tv] - 100 / (100 + 2j * np.pi * 1e9 * 3e-9)) < 1e-9
+    for bad in (tiny_channel("DX TV RV dmod"),                 # an element the channel does not hold
+                tiny_channel("LA TV RV 1e-9", "K1 LA LZ 0.5"),  # a coupling to an inductor not there
+                tiny_channel("RS TV RV -50"),                   # a value that is not positive
+                tiny_channel("RS TV RV abc"),
+                tiny_channel().replace(".ends pkg_channel", ""),
+                tiny_channel().replace("RCK", "RCX", 1)):       # ports not pkg_channel's
+        with pytest.raises(gt.ChannelError):
+            gt.Ladder(bad)
