@@ -54,13 +54,13 @@ the fe row from the **extracted** front end alone; the channel rows from the **m
 the rows marked model from the C++ model on parameters fitted at that corner to those block runs;
 the flow rows from the **routed logic** (OpenROAD, sky130hd). The figures below are from the CI
 sign-off run of these sources (`.ci/run` on a clean clone with an empty HOME of the commit before
-these docs, which differs from it only in docs and notes; run Q of
-docs/notes/ci-time-minutes.md): `make test` 897 passed, `SIGNOFF PASS` on signoff/grs_rx_fe.toml; on
-signoff/jiroa.toml `SIGNOFF OPEN`: 41 of 56 rows met in a spec check of 1,209 s, every row not met one
+these docs, which differs from it only in docs and notes; run R of
+docs/notes/ci-time-minutes.md): `make test` 898 passed, `SIGNOFF PASS` on signoff/grs_rx_fe.toml; on
+signoff/jiroa.toml `SIGNOFF OPEN`: 41 of 56 rows met in a spec check of 1,190 s, every row not met one
 of signoff/pending's (the board mode's rows, not built yet), and its faults check caught both planted
-faults (191 s); 27 minutes and 132.0 CPU-minutes on this machine's 8 cores, exit 0, its own estimate
-for a 2-core machine 70.8 minutes (run P, the sources before these on 2 cores: 77 minutes and 143.2
-CPU-minutes, against its 6-core twin O's estimate of 78.4; every lane, blocks and offset figure of Q
+faults (201 s); 27 minutes and 130.8 CPU-minutes on this machine's 8 cores, exit 0, its own estimate
+for a 2-core machine 70.2 minutes (run P, the sources before these on 2 cores: 77 minutes and 143.2
+CPU-minutes, against its 6-core twin O's estimate of 78.4; every lane, blocks and offset figure of R
 equals O's). A row not met at every corner stands in
 signoff/pending; a stretch row is printed and gates nothing.
 
@@ -317,8 +317,8 @@ layout's design runs; cells/grs_rx_fe.md). signoff's table calls the lane, block
 "met on the schematic", since eleven of the twelve leaves are schematics; its netlists folder holds
 grs_rx_fe.spice "extracted by Magic", which those benches simulate.
 
-CI's time (docs/notes/ci-time-minutes.md): run Q, 27 minutes and 132.0 CPU-minutes on 8 cores,
-its estimate for 2 cores 70.8 minutes (run O, the sources before, 37 minutes and 141.6 CPU-minutes on 6
+CI's time (docs/notes/ci-time-minutes.md): run R, 27 minutes and 130.8 CPU-minutes on 8 cores,
+its estimate for 2 cores 70.2 minutes (run O, the sources before, 37 minutes and 141.6 CPU-minutes on 6
 of the 8 cores while run P of the same commit ran on the other 2, which took 77 minutes and 143.2
 CPU-minutes, every figure the same; run M, an earlier commit on 2 cores, 86 minutes and 155.5). The flow on 4 threads (39.5 CPU-minutes
 in O, 15.5 minutes of wall time; 47.8 in L: its OpenMP threads now sleep when idle and its processes
@@ -327,9 +327,9 @@ allocate through jemalloc, docs/notes/ci-time-flow-route.md) is the largest part
 docs/notes/ci-time-trim-deck.md), the fault rxfe-term-width's three blocks runs (19.3) and the 30
 offset samples (14.4). Every bench's longest run took at most 26 % of its time-out in O and 45 % in P
 (the flow's); `.ci/run` prints that table at its end, then its own estimate for a 2-core machine from
-each run's CPU, threads and start order (benches/ci_estimate.py): 78.4 minutes for O, 2 % above P. In Q
-the lanes took 36.3 CPU-minutes, the flow 32.3, the blocks 20.7, the fault's blocks runs 17.9 and the offset
-samples 15.7; every bench's longest run at most 32 % of its time-out (the flow's).
+each run's CPU, threads and start order (benches/ci_estimate.py): 78.4 minutes for O, 2 % above P. In R
+the lanes took 35.2 CPU-minutes, the flow 31.9, the blocks 20.3, the fault's blocks runs 19.0 and the offset
+samples 15.2; every bench's longest run at most 21 % of its time-out.
 
 ## Set-up and the two commands
 

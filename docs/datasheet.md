@@ -16,7 +16,7 @@ the run that made it; runs named `$RUNS/...` are `signoff sim` runs of this chec
 earlier one whose sources for that bench were the same. Runs under `$RUNS/pump/`, `$RUNS/clock/`, `$RUNS/layout/`,
 `$RUNS/int/` and `$RUNS/old/` are design runs made while these sources were built (the transmitter's,
 the clock path's and the front end's drawing apart, then merged); each figure from them says which
-blocks it had where that differs from these sources. "The CI run" below is `.ci/run` on a clean clone with an empty HOME of these sources (of the commit before these docs, which differs from it only in docs and notes; run Q of docs/notes/ci-time-minutes.md, the IBIS-AMI kit split as the standard splits it, the 7-bit slicer trim, the front end at 0.89 mA): `make test` 897 passed, `SIGNOFF PASS` on signoff/grs_rx_fe.toml; on signoff/jiroa.toml `SIGNOFF OPEN`, 41 of 56 rows met in a spec check of 1,209 s, every row not met one of signoff/pending's (the board mode's rows, whose parts are not built yet), its faults check caught both planted faults, logic-trim-sign and rxfe-term-width (191 s); 27 minutes and 132.0 CPU-minutes on the machine's 8 cores, exit 0 (its own estimate for a 2-core machine: 70.8 minutes; run P, the sources before these on 2 cores, took 77 minutes and 143.2 CPU-minutes). Every figure of its spec check equals run O's, the sources before these (which only the IBIS-AMI kit, the blocks bench's drv_off.cir and their tests and docs separate from these). Every lane, blocks, offset, channel, logic and
+blocks it had where that differs from these sources. "The CI run" below is `.ci/run` on a clean clone with an empty HOME of these sources (of the commit before these docs, which differs from it only in docs and notes; run R of docs/notes/ci-time-minutes.md, the IBIS-AMI kit split as the standard splits it, the 7-bit slicer trim, the front end at 0.89 mA): `make test` 898 passed, `SIGNOFF PASS` on signoff/grs_rx_fe.toml; on signoff/jiroa.toml `SIGNOFF OPEN`, 41 of 56 rows met in a spec check of 1,190 s, every row not met one of signoff/pending's (the board mode's rows, whose parts are not built yet), its faults check caught both planted faults, logic-trim-sign and rxfe-term-width (201 s); 27 minutes and 130.8 CPU-minutes on the machine's 8 cores, exit 0 (its own estimate for a 2-core machine: 70.2 minutes; run P, the sources before these on 2 cores, took 77 minutes and 143.2 CPU-minutes). Every figure of its spec check equals run O's, the sources before these (which only the IBIS-AMI kit, the blocks bench's drv_off.cir and their tests and docs separate from these). Every lane, blocks, offset, channel, logic and
 flow figure and the margins beside the rows are that run's (its build/signoff/jiroa/spec/table.md and
 values.csv, and each bench's command.log). A short
 transient proves no low error rate: the lane compares a few hundred bits, and ngspice's devices are

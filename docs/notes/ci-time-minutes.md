@@ -135,6 +135,13 @@ docs/notes/ci-time-blocks-decks.md).
   36.3, the blocks 20.7 (drv_off.cir adds under a second a run), the fault's blocks runs 17.9, the offset
   samples 15.7. Against O the flow took 7.2 CPU-minutes less and the whole run 9.6 less with the same
   work (this machine's run-to-run spread, docs/notes above); no 2-core run of these sources was made.
+- **R, Q's sources with gen_touchstone.py reading the SPICE file through the bench script's reader and
+  its tests** (e7b5281), the same way, alone on 8 cores: **27 minutes and 130.8 CPU-minutes**, exit 0,
+  `make test` 898 passed, the same verdicts (41 of 56 rows, both faults caught), the spec check 1,190 s,
+  the faults check 201 s, every figure of the spec check equal to Q's; its 2-core estimate 70.2
+  minutes. The command benches' runs: 124.1 CPU-minutes (the lanes 35.2, the flow 31.9, the blocks 20.3,
+  the fault's blocks runs 19.0, the offset samples 15.2); every bench's longest run at most 21 % of its
+  time-out. No 2-core run of these sources was made.
 
 ## Bench by bench
 
