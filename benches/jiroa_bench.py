@@ -516,6 +516,7 @@ def blocks(env):
     figure("model_eye_width_ui", eye.width_ui)
 
     fit_report, fit_bathtubs = bus_figures(env, params)
+    off_best_figures(params, fit_report)
     # The bus on the shared package supply at the trained codes (noiseless), the pump's and an SST's
     bus_supply_figures(env, params, fit_report)
     # The logic trained again on four perturbed copies of this fit, and the margin over the five sets
@@ -835,17 +836,21 @@ def perturbed_figures(env, params, fit_report, fit_bathtubs):
     and, when all five sets have a margin, timing_margin_perturbed_ui (the worst) with _set (the index in
     PERTURBED_SETS: 0 the fit), _bit, _slicer and _code. A set that does not train, a flagged bit or an
     instant outside its window leaves out its figure and the worst (signoff then finds the row not
-    measured), saying why on stderr. A garbled file, a tool that fails or a bathtub that does not read
-    is a failure of the bench. Returns {set: ((bit, slicer), Walls, code) or None}."""
+    measured), saying why on stderr. The bench's own sets (perturb.OWN_SETS) are trained and judged the
+    same way beside them, for the loss figures alone (loss_figures). A garbled file, a tool that fails
+    or a bathtub that does not read is a failure of the bench. Returns {set: ((bit, slicer), Walls, code)
+    or None} of the five sets."""
     folder = Path(env["SIGNOFF_DIR"])
+    sets = perturb.ROW_SETS + perturb.OWN_SETS
     files = {name: perturb.write_perturbed(params, folder / f"perturbed_{name}" / "params.txt", scale, shift)
-             for name, scale, shift in perturb.ROW_SETS}
+             for name, scale, shift in sets}
     # the trainings are independent processes of one thread each (about 1.5 CPU s each): side by side
     with ThreadPoolExecutor(BATHTUB_JOBS) as pool:
         runs = {name: pool.submit(train, env, path, f"perturbed_{name}", PERTURBED_MISSION_BITS, BUS_CASE,
                                   False, PERTURBED_PRBS7_BITS) for name, path in files.items()}
     reports = {name: run.result() for name, run in runs.items()}
     results = {"fit": set_margin("fit", fit_report, fit_bathtubs) if fit_bathtubs is not None else None}
+    judged = {"fit": (Path(params), fit_report, fit_bathtubs)}
     if fit_bathtubs is None:
         print("jiroa_bench: set fit: its margin is not measured (above)", file=sys.stderr)
     for name, path in files.items():
@@ -853,13 +858,18 @@ def perturbed_figures(env, params, fit_report, fit_bathtubs):
         bt = None
         if report_number(report, "trained") == 1:
             bt = bathtub_set(env, path, report, name=f"perturbed_{name}/bathtub", voltage=False)
-        results[name] = set_margin(name, report, bt)
-        if results[name] is not None:
-            (bit, slicer), worst, code = results[name]
+        result = set_margin(name, report, bt)
+        judged[name] = (path, report, bt)
+        if name not in PERTURBED_SETS:
+            continue
+        results[name] = result
+        if result is not None:
+            (bit, slicer), worst, code = result
             figure(f"timing_margin_perturbed_{name}_ui", worst.margin)
             figure(f"timing_margin_perturbed_{name}_bit", bit, "{:d}")
             figure(f"timing_margin_perturbed_{name}_slicer", SLICERS.index(slicer), "{:d}")
             figure(f"timing_margin_perturbed_{name}_code", code, "{:d}")
+    loss_figures(judged)
     missing = [name for name in PERTURBED_SETS if results[name] is None]
     if missing:
         print(f"jiroa_bench: sets {', '.join(missing)} have no margin; timing_margin_perturbed_ui is not measured",
@@ -873,6 +883,87 @@ def perturbed_figures(env, params, fit_report, fit_bathtubs):
     figure("timing_margin_perturbed_slicer", SLICERS.index(slicer), "{:d}")
     figure("timing_margin_perturbed_code", code, "{:d}")
     return results
+
+
+# The trained instant against the best live code (timing_margin_loss): the margin at BER 1e-12 that
+# the best live delay code of each bit would have, less the trained code's (meas.code_margins: from the
+# bathtubs at the trained code, moved along the set's own delay tables), the worst bit. Its aim is
+# LOSS_AIM_UI; a set of the bench's own (perturb.OWN_SETS) above it is a listed miss (stderr and
+# timing_margin_loss_own_misses), never a failure of the bench.
+LOSS_AIM_UI = 0.03
+
+
+def set_loss(label, params, bt):
+    """(bit, meas.CodeMargins) of the worst bit of one trained set, or None (said on stderr) when the set
+    has no margin (BT None or flagged, or an instant outside its window). PARAMS: the set's file."""
+    if bt is None or bt.codes is None or bt.outside():
+        print(f"jiroa_bench: set {label}: no loss figure (no margin, above)", file=sys.stderr)
+        return None
+    fitted = characterise.read_params(Path(params).read_text())
+    tables = [fitted["dly_delay_s"], fitted["dlyb_delay_s"]]
+    dead = fitted["dly_dead_codes"]
+    live = [c for c in range(32) if c not in dead]
+    span_ui = (max(tables[0][c] for c in live) - min(tables[0][c] for c in live)) / fitted["ui_s"]
+    if span_ui < 1:
+        print(f"jiroa_bench: set {label}: the delay cell's range is {span_ui:.3f} UI, shorter than a UI",
+              file=sys.stderr)
+    per_bit = {bit: meas.code_margins([bt.timing[bit, s] for s in SLICERS], tables, bt.codes[bit]["dly"],
+                                      fitted["ui_s"], dead) for bit in range(16)}
+    bit = max(per_bit, key=lambda b: (per_bit[b].loss, -b))
+    cm = per_bit[bit]
+    print(f"jiroa_bench: set {label}: the trained codes leave {cm.loss:.3f} UI at the worst, bit {bit} (code "
+          f"{bt.codes[bit]['dly']}: {cm.trained:.3f} UI; best live code {cm.best_code}: {cm.best:.3f} UI); "
+          "bit by bit: " + " ".join(f"{b}:{per_bit[b].loss:.3f}" for b in range(16)), file=sys.stderr)
+    return bit, cm
+
+
+def loss_figures(judged):
+    """timing_margin_loss_<set>_ui (with _bit) for every set of JUDGED {set: (params, report, BathtubSet)}
+    that has a margin; timing_margin_loss_ui (with _set, the index in PERTURBED_SETS, and _bit), the worst
+    over the fit and the four sets of the row timing_margin_perturbed when all five have one; and
+    timing_margin_loss_own_misses, the bench's own sets above LOSS_AIM_UI or without a figure."""
+    losses = {}
+    for name, (params, _, bt) in judged.items():
+        losses[name] = set_loss(name, params, bt)
+        if losses[name] is not None:
+            bit, cm = losses[name]
+            figure(f"timing_margin_loss_{name}_ui", cm.loss)
+            figure(f"timing_margin_loss_{name}_bit", bit, "{:d}")
+    own = [name for name, _, _ in perturb.OWN_SETS]
+    misses = [name for name in own if losses.get(name) is None or losses[name][1].loss > LOSS_AIM_UI]
+    if misses:
+        print(f"jiroa_bench: listed misses of the bench's own sets (loss above {LOSS_AIM_UI} UI or none): "
+              f"{', '.join(misses)}", file=sys.stderr)
+    figure("timing_margin_loss_own_misses", len(misses), "{:d}")
+    if any(losses.get(name) is None for name in PERTURBED_SETS):
+        print("jiroa_bench: a set of the row has no loss figure; timing_margin_loss_ui is not measured",
+              file=sys.stderr)
+        return
+    worst = max(PERTURBED_SETS, key=lambda name: (losses[name][1].loss, -PERTURBED_SETS.index(name)))
+    bit, cm = losses[worst]
+    figure("timing_margin_loss_ui", cm.loss)
+    figure("timing_margin_loss_set", PERTURBED_SETS.index(worst), "{:d}")
+    figure("timing_margin_loss_bit", bit, "{:d}")
+
+
+def off_best_figures(params, report):
+    """deskew_bits_off_best: the bits whose trained delay code (REPORT, the bus run's) samples more than
+    one code step from the model's best code, modulo one UI (meas.off_best on the corner's fit PARAMS:
+    the logic bench's own rule), on stderr by name. Not printed when the logic did not train."""
+    if report_number(report, "trained") != 1:
+        return
+    fitted = characterise.read_params(Path(params).read_text())
+    off = []
+    for bit in range(16):
+        code, best = int(report_number(report, f"bit{bit}_dly")), int(report_number(report, f"bit{bit}_best_dly"))
+        if lane_flags(report, bit):
+            continue
+        is_off, e = meas.off_best(code, best, fitted["dly_delay_s"], fitted["ui_s"])
+        if is_off:
+            off.append(f"bit {bit} (code {code}, best {best}, {e * 1e12:+.1f} ps)")
+    if off:
+        print(f"jiroa_bench: trained more than a code step from the model's best: {'; '.join(off)}", file=sys.stderr)
+    figure("deskew_bits_off_best", len(off), "{:d}")
 
 
 def perturbed_alone(params, out):

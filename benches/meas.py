@@ -1145,10 +1145,93 @@ def width_below(x, log10_ber, target=1e-12):
     return float(best * (x[1] - x[0]))
 
 
+
+# ----------------------------------------------------------------------------------------------------
+# 12. The trained delay code against the other live codes of its bit
+
+
+class CodeMargins(NamedTuple):
+    margins: dict  # {code: margin in UI} of every live code (negative: outside the window)
+    trained: float  # the margin at the trained code
+    best_code: int  # the live code of the largest margin (the lowest code on a tie)
+    best: float  # its margin
+    loss: float  # best - trained (0 when the trained code is the best), UI
+
+
+def code_margins(walls, delays, trained_code, ui, dead=()):
+    """The timing margin at BER 1e-12 that each live delay code of one bit would have, from the bathtubs
+    taken at its trained code, and how much the trained code leaves behind (timing_margin_loss_ui).
+
+    walls: [Walls] of the bit's two slicers at the trained instant (bathtub_walls on the phase in UI; each
+    must be inside its window), delays: [table] of the two slicers' delay per code (s, 32 entries: dly_delay_s for the even
+    slicer's CKD, dlyb_delay_s for the odd slicer's CKDB; a dead code's entry is not read), trained_code,
+    ui (s), dead: the dead codes (no margin).  A code c moves slicer s's instant by
+        d_s(c) = (delays[s][c] - delays[s][trained]) / ui   (UI)
+    and, the eye repeating every UI (the bathtub's data are random and stationary: one UI over is the next
+    bit at the same place in its eye, which the word alignment takes up), by the whole number of UI
+        k = round(mean_s d_s - mean_s m_s),  m_s = (late_s - early_s) / 2  (the window's middle),
+    the same for both slicers (they share the code); then
+        margin_s(c) = min(x + early_s, late_s - x),  x = d_s(c) - k   (UI),
+        margin(c) = min over the two slicers (negative outside a window).
+    The best code is the live code of the largest margin (margins within 1e-9 UI tie: the lower code); loss = best - margin(trained) >= 0.
+    Raises MeasureError on a slicer outside its window, tables of the wrong length or non-finite, a
+    trained code that is dead or not 0..31, or a non-positive UI."""
+    ui = _scalar(ui, "ui", positive=True)
+    if len(walls) != 2 or len(delays) != 2:
+        raise MeasureError("code_margins: two slicers' walls and two delay tables")
+    for w in walls:
+        if not isinstance(w, Walls) or not w.inside:
+            raise MeasureError("code_margins: a slicer's trained instant is outside its window (no margin)")
+    tables = [_vector(t, "delay table", min_len=32) for t in delays]
+    if any(t.size != 32 for t in tables):
+        raise MeasureError("code_margins: a delay table needs 32 entries")
+    dead = set(int(c) for c in dead)
+    if not (isinstance(trained_code, (int, np.integer)) and 0 <= trained_code < 32) or trained_code in dead:
+        raise MeasureError(f"code_margins: trained code {trained_code!r} is not a live code 0..31")
+    middle = float(np.mean([(w.late - w.early) / 2 for w in walls]))
+    margins = {}
+    for c in range(32):
+        if c in dead:
+            continue
+        d = [float(t[c] - t[trained_code]) / ui for t in tables]
+        k = round(float(np.mean(d)) - middle)
+        margins[c] = min(min(x - k + w.early, w.late - (x - k)) for x, w in zip(d, walls))
+    best_code = max(margins, key=lambda c: (round(margins[c], 9), -c))   # within 1e-9 UI a tie: the lower code
+    return CodeMargins(margins, margins[trained_code], best_code, margins[best_code],
+                       margins[best_code] - margins[trained_code])
+
+
+def off_best(trained_code, best_code, delays, ui):
+    """Whether a trained delay code samples more than one code step from the model's best code, modulo
+    one UI (the logic bench's own rule, tb/jiroa_tb.sv same_instant): e = t[trained] - t[best] less the
+    nearest whole number of UI, against the larger of the steps on either side of the trained code (a
+    dead neighbour, entry < 0, has none).  delays: the even slicer's table (dly_delay_s, s; dead codes
+    hold -1).  Returns (off, e in s).  A best code of -1 (the model has none) is off.  Raises
+    MeasureError on a table that is not 32 finite entries, a dead trained code or a bad UI."""
+    ui = _scalar(ui, "ui", positive=True)
+    t = _vector(delays, "delay table", min_len=32)
+    if t.size != 32:
+        raise MeasureError("off_best: a delay table needs 32 entries")
+    if not (0 <= trained_code < 32) or t[trained_code] < 0:
+        raise MeasureError(f"off_best: trained code {trained_code!r} is not a live code 0..31")
+    if best_code < 0:
+        return True, math.inf
+    if best_code >= 32 or t[best_code] < 0:
+        raise MeasureError(f"off_best: best code {best_code!r} is not a live code 0..31")
+    e = float(t[trained_code] - t[best_code])
+    e -= round(e / ui) * ui
+    step = 0.0
+    if trained_code < 31 and t[trained_code + 1] >= 0:
+        step = max(step, float(t[trained_code + 1] - t[trained_code]))
+    if trained_code > 0 and t[trained_code - 1] >= 0:
+        step = max(step, float(t[trained_code] - t[trained_code - 1]))
+    return not (abs(e) <= step * 1.001), e
+
 __all__ = [
     "MeasureError", "read_wrdata", "split_wrdata", "eye", "Eye", "compare_bits", "BitCompare",
     "sample_bits", "edge_times", "count_edges", "per_ui_deviation_pct", "UiDeviation",
     "return_loss_db", "ReturnLoss", "delay_steps", "DelaySteps", "energy_pj_per_bit",
     "slicer_margin", "SlicerMargin", "worst_margin",
     "read_bathtub", "bathtub_walls", "Walls", "worst_walls", "width_below",
+    "code_margins", "CodeMargins", "off_best",
 ]

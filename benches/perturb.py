@@ -43,6 +43,19 @@ ROW_SETS = (
     ("clk_p150ps", 1.0, 150e-12),
 )
 
+# The blocks bench's own perturbed sets (no row reads their margins: timing_margin_loss_<set>_ui is
+# printed for each, and a set that leaves more than the figure's aim behind is a listed miss, said on
+# stderr): the delay per code over x0.7..x1.4 and the clock path at -300 and +300 ps. The model's eye
+# repeats every UI (500 ps), so -300 and +300 ps sample as +200 and -200 ps do.
+OWN_SETS = (
+    ("dly_x0p7", 0.7, 0.0),
+    ("dly_x0p9", 0.9, 0.0),
+    ("dly_x1p1", 1.1, 0.0),
+    ("dly_x1p4", 1.4, 0.0),
+    ("clk_m300ps", 1.0, -300e-12),
+    ("clk_p300ps", 1.0, 300e-12),
+)
+
 
 class PerturbError(BenchError):
     """A parameter file that cannot be perturbed (missing or garbled), or a change that is not one."""

@@ -71,6 +71,13 @@
 // rounded to the nearer code (halves up), within A0..A1; a code inside the first dead run within
 // the range moves to the nearer live code beside it (the lower on a tie). FAIL_CODE and the flag
 // when no code passed.
+// The state, in these terms: range_lo_q and range_hi_q are A0 and A1; pass_codes_q[k] bit k's passing
+// codes and dead_codes_q the dead codes; for the bit being scanned, early1_q, early2_q, late1_q and
+// late2_q its first two E and L, pass_run_max_q and fail_run_max_q its longest runs (P and F),
+// whole_pass_first_q..whole_pass_last_q its first whole passing run S..T and closure_late_q..
+// closure_early_q its first whole closure L..E; over the bits pair_max_q the largest pair, ui_lo_q and
+// ui_hi_q U_lo and U_hi, closure_min_q G and ui_x2_q 2 U. Values in quarter codes end in _qc, in half
+// codes in _hc.
 // Time: 32 * (settle + 2 + words) + NB * (SCAN + 3) + 2 + NB * (SCAN + 9) + 1 word clocks from the
 // start, SCAN = 33 (3,491 with the defaults, settle 4 and words 64): the scanner takes a code a
 // clock, and each step's choice of a bit and its arithmetic fall in clocks of their own, so that the
@@ -98,331 +105,331 @@ module jiroa_deskew #(
 
   localparam int KW = (NB > 1) ? $clog2(NB) : 1;
 
-  typedef enum logic [2:0] {S_IDLE, S_SETTLE, S_TEST, S_UPDATE, S_MEAS, S_UH, S_PLACE} st_t;
-  st_t st;
+  typedef enum logic [2:0] {S_IDLE, S_SETTLE, S_TEST, S_UPDATE, S_MEAS, S_UH, S_PLACE} state_e;
+  state_e state_q;
 
-  logic [NB-1:0] load_q;    // loads to make this clock
-  logic stop;
-  assign stop = abort || clear;
-  assign load = stop ? '0 : load_q;   // no code moves in the clock of an abort
+  logic [NB-1:0] load_q;                                // loads to make this clock
+  logic stop_now;
+  assign stop_now = abort || clear;
+  assign load = stop_now ? '0 : load_q;                 // no code moves in the clock of an abort
 
-  logic [7:0]    wcnt;
-  logic [4:0]    c;                 // code under test
-  logic [NB-1:0] pass;              // no error yet at this code
-  logic [NB-1:0] alv;               // the data moved at this code
-  logic [NB-1:0] av;                // the bit's data moved at some code so far
-  logic [31:0]   pv [NB];           // each bit's passing codes (bit c: code c passed and was live)
-  logic [31:0]   dv;                // dead codes: a bit that had moved did not move there
-  logic [1:0]    dst;               // the first run of dead codes inside the range: 0 none, 1 open,
-  logic [4:0]    d0, d1;            // 2 closed (a live code after it); its first and last code
-  logic          a_seen;
-  logic [4:0]    a0, a1;            // the first and last code at which some bit moved
+  logic [7:0]    word_cnt_q;
+  logic [4:0] sweep_code_q;                             // code under test
+  logic [NB-1:0] pass_now_q;                            // no error yet at this code
+  logic [NB-1:0] moved_now_q;                           // the data moved at this code
+  logic [NB-1:0] moved_ever_q;                          // the bit's data moved at some code so far
+  logic [31:0] pass_codes_q [NB];                       // each bit's passing codes (bit k: code k passed and was live)
+  logic [31:0] dead_codes_q;                            // dead codes: a bit that had moved did not move there
+  logic [1:0] dead_run_q;                               // the first run of dead codes inside the range: 0 none, 1 open,
+  logic [4:0] dead_first_q, dead_last_q;                // 2 closed (a live code after it); its first and last code
+  logic          range_seen_q;
+  logic [4:0] range_lo_q, range_hi_q;                   // the first and last code at which some bit moved
 
-  // ---- the scanner: one bit's codes, one a clock (sc the code), its record as it goes
-  logic [31:0]   sh, dsh;           // the bit's passing and dead codes, shifted down a code a clock
-  logic [5:0]    sc;                // the code scanned (0..31), then 32: the scan has ended
-  logic          pl, pp, rs;        // previous code live / passed; the run began after the other kind
-  logic [4:0]    cs;                // the present run's first code
-  logic          found;
-  logic [1:0]    ne, nl;            // early / late edges seen (at most 2 counted)
-  logic [4:0]    e1, e2, l1, l2;
-  logic [5:0]    mp, mf;            // longest passing / failing run, codes
-  logic          wv, cv;            // a whole passing run / a whole closure seen (the first)
-  logic [4:0]    ws, we, cl, ce;    // its first and last code / its late edge and early edge
+  // ---- the scanner: one bit's codes, one a clock (scan_code_q the code), its record as it goes
+  logic [31:0] scan_pass_q, scan_dead_q;                // the bit's passing and dead codes, shifted down a code a clock
+  logic [5:0] scan_code_q;                              // the code scanned (0..31), then 32: the scan has ended
+  logic prev_live_q, prev_pass_q, run_after_other_q;    // previous code live / passed; the run began after the other kind
+  logic [4:0] run_first_q;                              // the present run's first code
+  logic          any_pass_q;
+  logic [1:0] early_cnt_q, late_cnt_q;                  // early / late edges seen (at most 2 counted)
+  logic [4:0]    early1_q, early2_q, late1_q, late2_q;
+  logic [5:0] pass_run_max_q, fail_run_max_q;           // longest passing / failing run, codes
+  logic whole_pass_seen_q, closure_seen_q;              // a whole passing run / a whole closure seen (the first)
+  logic [4:0] whole_pass_first_q, whole_pass_last_q, closure_late_q, closure_early_q;  // its first and last code / its late edge and early edge
 
-  logic          xl, xp, same;
-  logic [5:0]    n;
-  logic [4:0]    cc;
-  assign cc   = sc[4:0];
-  assign xl   = !dsh[0] && cc >= a0 && cc <= a1 && a_seen;   // live
-  assign xp   = xl && sh[0];                                 // passing
-  assign same = (xl == pl) && (!xl || xp == pp);             // the run goes on
-  assign n    = same ? {1'b0, cc - cs} + 6'd1 : 6'd1;        // its length with this code
+  logic          code_live, code_pass, run_goes_on;
+  logic [5:0]    run_len;
+  logic [4:0]    scan_code;
+  assign scan_code = scan_code_q[4:0];
+  assign code_live = !scan_dead_q[0] && scan_code >= range_lo_q && scan_code <= range_hi_q && range_seen_q;  // live
+  assign code_pass = code_live && scan_pass_q[0];       // passing
+  assign run_goes_on = (code_live == prev_live_q) && (!code_live || code_pass == prev_pass_q);  // the run goes on
+  assign run_len = run_goes_on ? {1'b0, scan_code - run_first_q} + 6'd1 : 6'd1;  // its length with this code
 
   // ---- the globals
-  logic [KW-1:0] idx;               // the bit measured or placed
-  logic [3:0]    ph;                // step within a bit: 0 load, 15 scan, then 1, 2, ...
-  logic [4:0]    um;                // the largest pair
-  logic          um_seen;
-  logic [5:0]    u_lo;              // lower bound of U
-  logic [4:0]    u_hi;              // upper bound of U
-  logic [4:0]    g_min;             // smallest whole closure
-  logic          g_seen;
-  logic [6:0]    uh;                // 2 U, the codes per UI taken (half codes)
-  logic signed [9:0] lp, kk;        // 4 A0 + 2 U and 4 A0 + 4 A1 + 2 U (quarter codes), from uh
-  logic [5:0]    dd;                // D0 + D1
+  logic [KW-1:0] bit_idx_q;                             // the bit measured or placed
+  logic [3:0] step_q;                                   // step within a bit: 0 load, 15 scan, then 1, 2, ...
+  logic [4:0] pair_max_q;                               // the largest pair
+  logic          pair_seen_q;
+  logic [5:0] ui_lo_q;                                  // lower bound of U
+  logic [4:0] ui_hi_q;                                  // upper bound of U
+  logic [4:0] closure_min_q;                            // smallest whole closure
+  logic          closure_min_seen_q;
+  logic [6:0] ui_x2_q;                                  // 2 U, the codes per UI taken (half codes)
+  logic signed [9:0] lo_plus_ui_q, lo_hi_plus_ui_q;     // 4 A0 + 2 U and 4 A0 + 4 A1 + 2 U (quarter codes), from ui_x2_q
+  logic [5:0] dead_sum_q;                               // D0 + D1
 
-  assign busy     = (st != S_IDLE);
-  assign ui_codes = um_seen ? {1'b0, um} : 6'd0;
+  assign busy = (state_q != S_IDLE);
+  assign ui_codes = pair_seen_q ? {1'b0, pair_max_q} : 6'd0;
 
-  // measure, after the scan (ph 1): this bit's pair, lower bound and closure
-  logic       pr_ok, lo_ok;
-  logic [4:0] pr, pr_e, pr_l, gc;
-  logic [5:0] lo_b;
+  // measure, after the scan (step 1): this bit's pair, lower bound and closure
+  logic       pair_ok, bound_ok;
+  logic [4:0] pair_len, pair_early, pair_late, closure_len;
+  logic [5:0] bound_len;
   always_comb begin
-    pr_e  = e2 - e1;
-    pr_l  = l2 - l1;
-    pr_ok = (ne == 2'd2) || (nl == 2'd2);
-    if (ne == 2'd2 && (nl != 2'd2 || pr_e >= pr_l)) pr = pr_e;
-    else                                             pr = pr_l;
-    lo_ok = found && (mf != 6'd0);
-    lo_b  = mp + mf - 6'd1;
-    gc    = ce - cl - 5'd1;
+    pair_early  = early2_q - early1_q;
+    pair_late  = late2_q - late1_q;
+    pair_ok = (early_cnt_q == 2'd2) || (late_cnt_q == 2'd2);
+    if (early_cnt_q == 2'd2 && (late_cnt_q != 2'd2 || pair_early >= pair_late)) pair_len = pair_early;
+    else                                             pair_len = pair_late;
+    bound_ok = any_pass_q && (fail_run_max_q != 6'd0);
+    bound_len  = pass_run_max_q + fail_run_max_q - 6'd1;
+    closure_len    = closure_early_q - closure_late_q - 5'd1;
   end
-  logic       pr_ok_q, lo_ok_q, cv_q;
-  logic [4:0] pr_q, gc_q;
-  logic [5:0] lo_q;
+  logic       pair_ok_q, bound_ok_q, closure_meas_q;
+  logic [4:0] pair_len_q, closure_len_q;
+  logic [5:0] bound_len_q;
 
   // place: the candidates in quarter codes, signed (every operand widened to 10 bits, signed)
   function automatic logic signed [9:0] sx(input logic [6:0] v);
     return $signed({3'b000, v});
   endfunction
-  logic signed [9:0] qa, qa_q, qn, q2_q, q3_q, qs, qs_q, period, lo4, hi4, w2;
-  logic              direct, direct_q;   // no closure to take one UI over: the code is placed as it is
-  logic [5:0]        g_use;
+  logic signed [9:0] cand_first, cand_first_q, cand_stepped, cand_step1_q, cand_step2_q, cand_in_range, cand_in_range_q, ui_qc, range_lo_qc, range_hi_qc, eye_width_hc;
+  logic place_direct, place_direct_q;                   // no closure to take one UI over: the code is placed as it is
+  logic [5:0]        closure_used;
   always_comb begin
-    period = sx(uh) + sx(uh);          // one UI, quarter codes
-    lo4    = sx({2'b00, a0}) * 10'sd4;
-    hi4    = sx({2'b00, a1}) * 10'sd4;
+    ui_qc = sx(ui_x2_q) + sx(ui_x2_q);          // one UI, quarter codes
+    range_lo_qc    = sx({2'b00, range_lo_q}) * 10'sd4;
+    range_hi_qc    = sx({2'b00, range_hi_q}) * 10'sd4;
   end
-  // ph 1: w2, the eye's width U - G (half codes), at least one code, so that the centre never lies
+  // step 1: eye_width_hc, the eye's width U - G (half codes), at least one code, so that the centre never lies
   // beyond the edge it is placed from
-  logic signed [9:0] w2_q;
+  logic signed [9:0] eye_width_hc_q;
   always_comb begin
-    g_use  = g_seen ? {1'b0, g_min} : mf;
-    w2     = sx(uh) - sx({1'b0, g_use}) * 10'sd2;
-    if (w2 < 10'sd2) w2 = 10'sd2;
-    direct = wv || (mf == 6'd0) || !cv;
+    closure_used  = closure_min_seen_q ? {1'b0, closure_min_q} : fail_run_max_q;
+    eye_width_hc     = sx(ui_x2_q) - sx({1'b0, closure_used}) * 10'sd2;
+    if (eye_width_hc < 10'sd2) eye_width_hc = 10'sd2;
+    place_direct = whole_pass_seen_q || (fail_run_max_q == 6'd0) || !closure_seen_q;
   end
-  // ph 2: the first candidate
+  // step 2: the first candidate
   always_comb begin
-    if (wv)              qa = (sx({2'b00, ws}) + sx({2'b00, we})) * 10'sd2;
-    else if (mf == 6'd0) qa = (sx({2'b00, a0}) + sx({2'b00, a1})) * 10'sd2;
-    else if (cv)         qa = (sx({2'b00, cl}) + sx({2'b00, ce})) * 10'sd2 - sx(uh);
-    else if (ne != 2'd0) qa = sx({2'b00, e1}) * 10'sd4 - 10'sd2 + w2_q;
-    else                 qa = sx({2'b00, l1}) * 10'sd4 + 10'sd2 - w2_q;
+    if (whole_pass_seen_q)              cand_first = (sx({2'b00, whole_pass_first_q}) + sx({2'b00, whole_pass_last_q})) * 10'sd2;
+    else if (fail_run_max_q == 6'd0) cand_first = (sx({2'b00, range_lo_q}) + sx({2'b00, range_hi_q})) * 10'sd2;
+    else if (closure_seen_q)         cand_first = (sx({2'b00, closure_late_q}) + sx({2'b00, closure_early_q})) * 10'sd2 - sx(ui_x2_q);
+    else if (early_cnt_q != 2'd0) cand_first = sx({2'b00, early1_q}) * 10'sd4 - 10'sd2 + eye_width_hc_q;
+    else                 cand_first = sx({2'b00, late1_q}) * 10'sd4 + 10'sd2 - eye_width_hc_q;
   end
-  // ph 3 and ph 4: two steps of one UI each towards the lowest candidate at or above A0
-  // (q - 2 U >= 4 A0 is q >= lp)
-  logic signed [9:0] qstep_in;
-  assign qstep_in = (ph == 4'd3) ? qa_q : q2_q;
+  // steps 3 and 4: two steps of one UI each towards the lowest candidate at or above A0
+  // (q - 2 U >= 4 A0 is q >= lo_plus_ui_q)
+  logic signed [9:0] cand_step_in;
+  assign cand_step_in = (step_q == 4'd3) ? cand_first_q : cand_step1_q;
   always_comb begin
-    if (direct_q)            qn = qstep_in;
-    else if (qstep_in >= lp) qn = qstep_in - period;
-    else if (qstep_in < lo4) qn = qstep_in + period;
-    else                     qn = qstep_in;
+    if (place_direct_q)            cand_stepped = cand_step_in;
+    else if (cand_step_in >= lo_plus_ui_q) cand_stepped = cand_step_in - ui_qc;
+    else if (cand_step_in < range_lo_qc) cand_stepped = cand_step_in + ui_qc;
+    else                     cand_stepped = cand_step_in;
   end
-  // ph 5: that candidate if it lies in the range; else the nearer end, the candidate before it
-  // lying below A0 (4 A0 - (q - 2 U) <= q - 4 A1 is 2 q >= kk); then within A0..A1
+  // step 5: that candidate if it lies in the range; else the nearer end, the candidate before it
+  // lying below A0 (4 A0 - (q - 2 U) <= q - 4 A1 is 2 q >= lo_hi_plus_ui_q); then within A0..A1
   always_comb begin
-    if (!direct_q && q3_q > hi4) qs = (q3_q + q3_q >= kk) ? lo4 : hi4;
-    else if (q3_q < lo4)         qs = lo4;
-    else if (q3_q > hi4)         qs = hi4;
-    else                         qs = q3_q;
+    if (!place_direct_q && cand_step2_q > range_hi_qc) cand_in_range = (cand_step2_q + cand_step2_q >= lo_hi_plus_ui_q) ? range_lo_qc : range_hi_qc;
+    else if (cand_step2_q < range_lo_qc)         cand_in_range = range_lo_qc;
+    else if (cand_step2_q > range_hi_qc)         cand_in_range = range_hi_qc;
+    else                         cand_in_range = cand_step2_q;
   end
-  // ph 6: to the nearer code (halves up); ph 7: off the dead run, to the nearer side
-  // (cr - (D0 - 1) <= (D1 + 1) - cr is 2 cr <= D0 + D1)
-  logic [4:0] cr, cr_q, centre, centre_q;
-  assign cr = 5'((qs_q + 10'sd2) >>> 2);
+  // step 6: to the nearer code (halves up); step 7: off the dead run, to the nearer side
+  // (r - (D0 - 1) <= (D1 + 1) - r is 2 r <= D0 + D1)
+  logic [4:0] code_rounded, code_rounded_q, code_placed, code_placed_q;
+  assign code_rounded = 5'((cand_in_range_q + 10'sd2) >>> 2);
   always_comb begin
-    centre = cr_q;
-    if (dst == 2'd2 && cr_q >= d0 && cr_q <= d1)
-      centre = ({1'b0, cr_q} + {1'b0, cr_q} <= dd) ? d0 - 5'd1 : d1 + 5'd1;
+    code_placed = code_rounded_q;
+    if (dead_run_q == 2'd2 && code_rounded_q >= dead_first_q && code_rounded_q <= dead_last_q)
+      code_placed = ({1'b0, code_rounded_q} + {1'b0, code_rounded_q} <= dead_sum_q) ? dead_first_q - 5'd1 : dead_last_q + 5'd1;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      st      <= S_IDLE;
-      wcnt    <= '0;
-      c       <= '0;
+      state_q      <= S_IDLE;
+      word_cnt_q    <= '0;
+      sweep_code_q       <= '0;
       code    <= '0;
       load_q  <= '0;
       flag    <= '0;
       done    <= 1'b0;
-      pass    <= '0;
-      alv     <= '0;
-      av      <= '0;
-      dv      <= '0;
-      a_seen  <= 1'b0;
-      a0      <= '0;
-      a1      <= '0;
-      sh      <= '0;
-      dsh     <= '0;
-      sc      <= '0;
-      pl      <= 1'b0;
-      pp      <= 1'b0;
-      rs      <= 1'b0;
-      cs      <= '0;
-      found   <= 1'b0;
-      ne      <= '0;
-      nl      <= '0;
-      e1      <= '0; e2 <= '0; l1 <= '0; l2 <= '0;
-      mp      <= '0;
-      mf      <= '0;
-      wv      <= 1'b0;
-      cv      <= 1'b0;
-      ws      <= '0; we <= '0; cl <= '0; ce <= '0;
-      idx     <= '0;
-      ph      <= '0;
-      um      <= '0;
-      um_seen <= 1'b0;
-      u_lo    <= '0;
-      u_hi    <= '0;
-      g_min   <= '0;
-      g_seen  <= 1'b0;
-      uh      <= '0;
-      pr_ok_q <= 1'b0; lo_ok_q <= 1'b0; cv_q <= 1'b0;
-      pr_q <= '0; gc_q <= '0; lo_q <= '0;
-      qa_q <= '0; q2_q <= '0; q3_q <= '0; qs_q <= '0; direct_q <= 1'b0;
-      centre_q <= '0; cr_q <= '0; w2_q <= '0; lp <= '0; kk <= '0; dd <= '0;
-      dst <= '0; d0 <= '0; d1 <= '0;
-      for (int k = 0; k < NB; k++) pv[k] <= '0;
-    end else if (stop) begin
-      st     <= S_IDLE;
+      pass_now_q    <= '0;
+      moved_now_q     <= '0;
+      moved_ever_q      <= '0;
+      dead_codes_q      <= '0;
+      range_seen_q  <= 1'b0;
+      range_lo_q      <= '0;
+      range_hi_q      <= '0;
+      scan_pass_q      <= '0;
+      scan_dead_q     <= '0;
+      scan_code_q      <= '0;
+      prev_live_q      <= 1'b0;
+      prev_pass_q      <= 1'b0;
+      run_after_other_q      <= 1'b0;
+      run_first_q      <= '0;
+      any_pass_q   <= 1'b0;
+      early_cnt_q      <= '0;
+      late_cnt_q      <= '0;
+      early1_q      <= '0; early2_q <= '0; late1_q <= '0; late2_q <= '0;
+      pass_run_max_q      <= '0;
+      fail_run_max_q      <= '0;
+      whole_pass_seen_q      <= 1'b0;
+      closure_seen_q      <= 1'b0;
+      whole_pass_first_q      <= '0; whole_pass_last_q <= '0; closure_late_q <= '0; closure_early_q <= '0;
+      bit_idx_q     <= '0;
+      step_q      <= '0;
+      pair_max_q      <= '0;
+      pair_seen_q <= 1'b0;
+      ui_lo_q    <= '0;
+      ui_hi_q    <= '0;
+      closure_min_q   <= '0;
+      closure_min_seen_q  <= 1'b0;
+      ui_x2_q      <= '0;
+      pair_ok_q <= 1'b0; bound_ok_q <= 1'b0; closure_meas_q <= 1'b0;
+      pair_len_q <= '0; closure_len_q <= '0; bound_len_q <= '0;
+      cand_first_q <= '0; cand_step1_q <= '0; cand_step2_q <= '0; cand_in_range_q <= '0; place_direct_q <= 1'b0;
+      code_placed_q <= '0; code_rounded_q <= '0; eye_width_hc_q <= '0; lo_plus_ui_q <= '0; lo_hi_plus_ui_q <= '0; dead_sum_q <= '0;
+      dead_run_q <= '0; dead_first_q <= '0; dead_last_q <= '0;
+      for (int k = 0; k < NB; k++) pass_codes_q[k] <= '0;
+    end else if (stop_now) begin
+      state_q     <= S_IDLE;
       load_q <= '0;
       done   <= 1'b0;
       if (clear) flag <= '0;
     end else begin
       load_q <= '0;
       done   <= 1'b0;
-      case (st)
+      case (state_q)
         S_IDLE: if (start) begin
-          c       <= '0;
+          sweep_code_q       <= '0;
           code    <= '0;
           load_q  <= '1;
           flag    <= '0;
-          av      <= '0;
-          a_seen  <= 1'b0;
-          dst     <= '0;
-          um_seen <= 1'b0;
-          g_seen  <= 1'b0;
-          u_lo    <= '0;
-          wcnt    <= '0;
-          st      <= S_SETTLE;
+          moved_ever_q      <= '0;
+          range_seen_q  <= 1'b0;
+          dead_run_q     <= '0;
+          pair_seen_q <= 1'b0;
+          closure_min_seen_q  <= 1'b0;
+          ui_lo_q    <= '0;
+          word_cnt_q    <= '0;
+          state_q      <= S_SETTLE;
         end
-        S_SETTLE: if (wcnt >= settle) begin
-          wcnt <= '0;
-          pass <= '1;
-          alv  <= '0;
-          st   <= S_TEST;
-        end else wcnt <= wcnt + 1'b1;
+        S_SETTLE: if (word_cnt_q >= settle) begin
+          word_cnt_q <= '0;
+          pass_now_q <= '1;
+          moved_now_q  <= '0;
+          state_q   <= S_TEST;
+        end else word_cnt_q <= word_cnt_q + 1'b1;
         S_TEST: begin
-          pass <= pass & ~err_any;
-          alv  <= alv | moved;
-          if (wcnt + 8'd1 >= words) st <= S_UPDATE;
-          else                      wcnt <= wcnt + 1'b1;
+          pass_now_q <= pass_now_q & ~err_any;
+          moved_now_q  <= moved_now_q | moved;
+          if (word_cnt_q + 8'd1 >= words) state_q <= S_UPDATE;
+          else                      word_cnt_q <= word_cnt_q + 1'b1;
         end
         S_UPDATE: begin   // code c's results shift in at the top: after code 31, bit c is code c
-          for (int k = 0; k < NB; k++) pv[k] <= {pass[k] && alv[k], pv[k][31:1]};
-          dv <= {|(av & ~alv), dv[31:1]};
-          av <= av | alv;
-          if (dst == 2'd0 && |(av & ~alv)) begin dst <= 2'd1; d0 <= c; d1 <= c; end
-          else if (dst == 2'd1) begin
-            if (|(av & ~alv)) d1  <= c;
-            else              dst <= 2'd2;
+          for (int k = 0; k < NB; k++) pass_codes_q[k] <= {pass_now_q[k] && moved_now_q[k], pass_codes_q[k][31:1]};
+          dead_codes_q <= {|(moved_ever_q & ~moved_now_q), dead_codes_q[31:1]};
+          moved_ever_q <= moved_ever_q | moved_now_q;
+          if (dead_run_q == 2'd0 && |(moved_ever_q & ~moved_now_q)) begin dead_run_q <= 2'd1; dead_first_q <= sweep_code_q; dead_last_q <= sweep_code_q; end
+          else if (dead_run_q == 2'd1) begin
+            if (|(moved_ever_q & ~moved_now_q)) dead_last_q  <= sweep_code_q;
+            else              dead_run_q <= 2'd2;
           end
-          if (|alv) begin
-            if (!a_seen) a0 <= c;
-            a1     <= c;
-            a_seen <= 1'b1;
+          if (|moved_now_q) begin
+            if (!range_seen_q) range_lo_q <= sweep_code_q;
+            range_hi_q     <= sweep_code_q;
+            range_seen_q <= 1'b1;
           end
-          wcnt <= '0;
-          if (c == 5'd31) begin
-            idx <= '0;
-            ph  <= '0;
-            st  <= S_MEAS;
+          word_cnt_q <= '0;
+          if (sweep_code_q == 5'd31) begin
+            bit_idx_q <= '0;
+            step_q  <= '0;
+            state_q  <= S_MEAS;
           end else begin
-            c      <= c + 5'd1;
-            code   <= c + 5'd1;
+            sweep_code_q      <= sweep_code_q + 5'd1;
+            code   <= sweep_code_q + 5'd1;
             load_q <= '1;
-            st     <= S_SETTLE;
+            state_q     <= S_SETTLE;
           end
         end
         S_MEAS, S_PLACE: begin
-          if (ph == 4'd0) begin   // load bit idx and clear the record
-            sh    <= pv[idx];
-            dsh   <= dv;
-            sc    <= '0;
-            pl    <= 1'b0; pp <= 1'b0; rs <= 1'b0; cs <= '0;
-            found <= 1'b0; ne <= '0; nl <= '0; mp <= '0; mf <= '0; wv <= 1'b0; cv <= 1'b0;
-            ph    <= 4'd15;
-          end else if (ph == 4'd15) begin   // the scan, a code a clock
-            if (sc[5]) ph <= 4'd1;
+          if (step_q == 4'd0) begin   // load bit idx and clear the record
+            scan_pass_q    <= pass_codes_q[bit_idx_q];
+            scan_dead_q   <= dead_codes_q;
+            scan_code_q    <= '0;
+            prev_live_q    <= 1'b0; prev_pass_q <= 1'b0; run_after_other_q <= 1'b0; run_first_q <= '0;
+            any_pass_q <= 1'b0; early_cnt_q <= '0; late_cnt_q <= '0; pass_run_max_q <= '0; fail_run_max_q <= '0; whole_pass_seen_q <= 1'b0; closure_seen_q <= 1'b0;
+            step_q    <= 4'd15;
+          end else if (step_q == 4'd15) begin   // the scan, a code a clock
+            if (scan_code_q[5]) step_q <= 4'd1;
             else begin
-              if (xp) found <= 1'b1;
-              if (xp && pl && !pp) begin                // an early edge at cc
-                if (ne == 2'd0) e1 <= cc;
-                if (ne == 2'd1) e2 <= cc;
-                if (ne != 2'd2) ne <= ne + 2'd1;
-                if (rs && !cv) begin cv <= 1'b1; cl <= cs - 5'd1; ce <= cc; end   // a whole closure
+              if (code_pass) any_pass_q <= 1'b1;
+              if (code_pass && prev_live_q && !prev_pass_q) begin                // an early edge at cc
+                if (early_cnt_q == 2'd0) early1_q <= scan_code;
+                if (early_cnt_q == 2'd1) early2_q <= scan_code;
+                if (early_cnt_q != 2'd2) early_cnt_q <= early_cnt_q + 2'd1;
+                if (run_after_other_q && !closure_seen_q) begin closure_seen_q <= 1'b1; closure_late_q <= run_first_q - 5'd1; closure_early_q <= scan_code; end   // a whole closure
               end
-              if (xl && !xp && pl && pp) begin          // a late edge at cc - 1
-                if (nl == 2'd0) l1 <= cc - 5'd1;
-                if (nl == 2'd1) l2 <= cc - 5'd1;
-                if (nl != 2'd2) nl <= nl + 2'd1;
-                if (rs && !wv) begin wv <= 1'b1; ws <= cs; we <= cc - 5'd1; end  // a whole run
+              if (code_live && !code_pass && prev_live_q && prev_pass_q) begin          // a late edge at cc - 1
+                if (late_cnt_q == 2'd0) late1_q <= scan_code - 5'd1;
+                if (late_cnt_q == 2'd1) late2_q <= scan_code - 5'd1;
+                if (late_cnt_q != 2'd2) late_cnt_q <= late_cnt_q + 2'd1;
+                if (run_after_other_q && !whole_pass_seen_q) begin whole_pass_seen_q <= 1'b1; whole_pass_first_q <= run_first_q; whole_pass_last_q <= scan_code - 5'd1; end  // a whole run
               end
-              if (!same) begin cs <= cc; rs <= xl && pl; end
-              if (xp && n > mp)        mp <= n;
-              if (xl && !xp && n > mf) mf <= n;
-              pl  <= xl;
-              pp  <= xp;
-              sh  <= {1'b0, sh[31:1]};
-              dsh <= {1'b0, dsh[31:1]};
-              sc  <= sc + 6'd1;
+              if (!run_goes_on) begin run_first_q <= scan_code; run_after_other_q <= code_live && prev_live_q; end
+              if (code_pass && run_len > pass_run_max_q)        pass_run_max_q <= run_len;
+              if (code_live && !code_pass && run_len > fail_run_max_q) fail_run_max_q <= run_len;
+              prev_live_q  <= code_live;
+              prev_pass_q  <= code_pass;
+              scan_pass_q  <= {1'b0, scan_pass_q[31:1]};
+              scan_dead_q <= {1'b0, scan_dead_q[31:1]};
+              scan_code_q  <= scan_code_q + 6'd1;
             end
-          end else if (st == S_MEAS) begin
-            if (ph == 4'd1) begin
-              pr_ok_q <= pr_ok; pr_q <= pr; lo_ok_q <= lo_ok; lo_q <= lo_b; cv_q <= cv; gc_q <= gc;
-              ph <= 4'd2;
+          end else if (state_q == S_MEAS) begin
+            if (step_q == 4'd1) begin
+              pair_ok_q <= pair_ok; pair_len_q <= pair_len; bound_ok_q <= bound_ok; bound_len_q <= bound_len; closure_meas_q <= closure_seen_q; closure_len_q <= closure_len;
+              step_q <= 4'd2;
             end else begin
-              if (pr_ok_q && (!um_seen || pr_q > um)) begin um <= pr_q; um_seen <= 1'b1; end
-              if (lo_ok_q && lo_q > u_lo) u_lo <= lo_q;
-              if (cv_q && (!g_seen || gc_q < g_min)) begin g_min <= gc_q; g_seen <= 1'b1; end
-              ph <= 4'd0;
-              if (idx == KW'(NB - 1)) begin
-                idx  <= '0;
-                u_hi <= a1 - a0;
-                st   <= S_UH;
-              end else idx <= idx + 1'b1;
+              if (pair_ok_q && (!pair_seen_q || pair_len_q > pair_max_q)) begin pair_max_q <= pair_len_q; pair_seen_q <= 1'b1; end
+              if (bound_ok_q && bound_len_q > ui_lo_q) ui_lo_q <= bound_len_q;
+              if (closure_meas_q && (!closure_min_seen_q || closure_len_q < closure_min_q)) begin closure_min_q <= closure_len_q; closure_min_seen_q <= 1'b1; end
+              step_q <= 4'd0;
+              if (bit_idx_q == KW'(NB - 1)) begin
+                bit_idx_q  <= '0;
+                ui_hi_q <= range_hi_q - range_lo_q;
+                state_q   <= S_UH;
+              end else bit_idx_q <= bit_idx_q + 1'b1;
             end
           end else begin   // S_PLACE, bit idx's code; it loads in the clock after the last
-            case (ph)
-              4'd1: begin w2_q <= w2; direct_q <= direct; ph <= 4'd2; end
-              4'd2: begin qa_q <= qa; ph <= 4'd3; end
-              4'd3: begin q2_q <= qn; ph <= 4'd4; end
-              4'd4: begin q3_q <= qn; ph <= 4'd5; end
-              4'd5: begin qs_q <= qs; ph <= 4'd6; end
-              4'd6: begin cr_q <= cr; ph <= 4'd7; end
-              4'd7: begin centre_q <= centre; ph <= 4'd8; end
+            case (step_q)
+              4'd1: begin eye_width_hc_q <= eye_width_hc; place_direct_q <= place_direct; step_q <= 4'd2; end
+              4'd2: begin cand_first_q <= cand_first; step_q <= 4'd3; end
+              4'd3: begin cand_step1_q <= cand_stepped; step_q <= 4'd4; end
+              4'd4: begin cand_step2_q <= cand_stepped; step_q <= 4'd5; end
+              4'd5: begin cand_in_range_q <= cand_in_range; step_q <= 4'd6; end
+              4'd6: begin code_rounded_q <= code_rounded; step_q <= 4'd7; end
+              4'd7: begin code_placed_q <= code_placed; step_q <= 4'd8; end
               default: begin
-                code        <= found ? centre_q : FAIL_CODE;
-                load_q[idx] <= 1'b1;
-                flag[idx]   <= !found;
-                ph          <= 4'd0;
-                if (idx == KW'(NB - 1)) begin
+                code        <= any_pass_q ? code_placed_q : FAIL_CODE;
+                load_q[bit_idx_q] <= 1'b1;
+                flag[bit_idx_q]   <= !any_pass_q;
+                step_q          <= 4'd0;
+                if (bit_idx_q == KW'(NB - 1)) begin
                   done <= 1'b1;
-                  st   <= S_IDLE;
-                end else idx <= idx + 1'b1;
+                  state_q   <= S_IDLE;
+                end else bit_idx_q <= bit_idx_q + 1'b1;
               end
             endcase
           end
         end
         S_UH: begin   // 2 U: the pair (at least the lower bound), or the middle of the bounds
-          if (ph == 4'd0) begin
-            if (um_seen)                    uh <= (u_lo > {1'b0, um}) ? {u_lo, 1'b0} : {1'b0, um, 1'b0};
-            else if (u_lo >= {1'b0, u_hi})  uh <= {u_lo, 1'b0};
-            else                            uh <= 7'(u_lo) + 7'(u_hi);
-            dd <= {1'b0, d0} + {1'b0, d1};
-            ph <= 4'd1;
+          if (step_q == 4'd0) begin
+            if (pair_seen_q)                    ui_x2_q <= (ui_lo_q > {1'b0, pair_max_q}) ? {ui_lo_q, 1'b0} : {1'b0, pair_max_q, 1'b0};
+            else if (ui_lo_q >= {1'b0, ui_hi_q})  ui_x2_q <= {ui_lo_q, 1'b0};
+            else                            ui_x2_q <= 7'(ui_lo_q) + 7'(ui_hi_q);
+            dead_sum_q <= {1'b0, dead_first_q} + {1'b0, dead_last_q};
+            step_q <= 4'd1;
           end else begin   // the sums the place steps compare with
-            lp <= lo4 + period;
-            kk <= lo4 + hi4 + period;
-            ph <= 4'd0;
-            st <= S_PLACE;
+            lo_plus_ui_q <= range_lo_qc + ui_qc;
+            lo_hi_plus_ui_q <= range_lo_qc + range_hi_qc + ui_qc;
+            step_q <= 4'd0;
+            state_q <= S_PLACE;
           end
         end
-        default: st <= S_IDLE;
+        default: state_q <= S_IDLE;
       endcase
     end
   end

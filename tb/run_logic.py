@@ -45,7 +45,7 @@ import jiroa_bench  # noqa: E402  (the blocks bench's bathtubs of a trained set,
 import meas  # noqa: E402
 PARAMS = "tests/cases/model_params_tt.txt"
 PARAMS_DEAD = "tests/cases/model_params_tt_dead.txt"    # the same with delay codes 10..14 dead
-PARAMS_SS = "tests/cases/model_params_ss_fit.txt"      # the fit of the blocks bench at ss (codes 30, 31 dead)
+PARAMS_SS = "tests/cases/model_params_ss_fit.txt"      # the fit of the blocks bench at ss (no dead code)
 PARAMS_FF = "tests/cases/model_params_ff_fit.txt"      # the fit of the blocks bench at ff
 PARAMS_TT_FIT = "tests/cases/model_params_tt_fit.txt"  # the fit of the blocks bench at tt
 NOMINAL_CASE = "tests/cases/logic_nominal.case"

@@ -920,3 +920,83 @@ def test_decision_centre_error_bad_inputs_fail():
             meas.decision_centre_error(c, bad)
     with pytest.raises(MeasureError):
         meas.decision_centre_error({"even": 1.0}, 31 * PS)          # not a centre_error result
+
+
+# ---- 12. code_margins and off_best: the trained delay code against the other live codes
+
+def _walls(early, late):
+    return meas.Walls(True, early, late, min(early, late), -300.0)
+
+
+def _table(step_ps=20.0, first_ps=0.0):
+    return [first_ps * PS + k * step_ps * PS for k in range(32)]
+
+
+def test_code_margins_known_answer():
+    # window -0.40..+0.44 UI about code 10's instant (middle +0.02 UI); 20 ps = 0.04 UI a code. Code 10
+    # keeps min(0.40, 0.44) = 0.40; code 11 (+0.04 UI) min(0.44, 0.40) = 0.40; code 10 and 11 tie at 0.40,
+    # the lower wins; code 12 (+0.08) 0.36: a factor 2 in the step or a swapped wall would move these
+    w = [_walls(0.40, 0.44), _walls(0.40, 0.44)]
+    cm = meas.code_margins(w, [_table(), _table()], 10, UI)
+    assert cm.trained == pytest.approx(0.40)
+    assert cm.margins[12] == pytest.approx(0.36)
+    assert cm.margins[9] == pytest.approx(0.36)
+    assert cm.best_code == 10 and cm.loss == pytest.approx(0.0)
+    # trained at code 7 (0.12 UI early of code 10): margin 0.28, the best code 10 or 11 keeps 0.40
+    cm = meas.code_margins([_walls(0.28, 0.56)] * 2, [_table(), _table()], 7, UI)
+    assert cm.trained == pytest.approx(0.28) and cm.best == pytest.approx(0.40)
+    assert cm.best_code == 10 and cm.loss == pytest.approx(0.12)
+
+
+def test_code_margins_one_ui_over_and_worse_slicer():
+    # 25 codes of 20 ps = one UI: code 10 + 25 = 35 is out of range, but code 0 lies 0.4 UI early of code
+    # 10, so its instant one UI over (k = -1 ... taken as +0.6 - 1 = -0.4) is the same place as code 10 - 20
+    # ps x 20; check the wrap with a window about -0.1: code 30 (+0.8 UI = -0.2 UI one UI over) keeps
+    # min(-0.2 + 0.45, 0.25 + 0.2) = 0.25
+    w = [_walls(0.45, 0.25)] * 2
+    cm = meas.code_margins(w, [_table(), _table()], 10, UI)
+    assert cm.margins[30] == pytest.approx(0.25)
+    # the two slicers: the odd one 0.1 UI shorter on its late side sets the bit's margin
+    cm = meas.code_margins([_walls(0.40, 0.44), _walls(0.40, 0.34)], [_table(), _table()], 10, UI)
+    assert cm.trained == pytest.approx(0.34)
+    # the same with the slicers given in the other order: the same margins
+    cm2 = meas.code_margins([_walls(0.40, 0.34), _walls(0.40, 0.44)], [_table(), _table()], 10, UI)
+    assert cm2.margins == pytest.approx(cm.margins)
+
+
+def test_code_margins_dead_and_garbled():
+    w = [_walls(0.40, 0.44)] * 2
+    cm = meas.code_margins(w, [_table(), _table()], 10, UI, dead=(11, 12))
+    assert 11 not in cm.margins and 12 not in cm.margins
+    with pytest.raises(MeasureError):
+        meas.code_margins(w, [_table(), _table()], 11, UI, dead=(11,))
+    with pytest.raises(MeasureError):
+        meas.code_margins([meas.Walls(False, None, None, None, -3.0), w[1]], [_table(), _table()], 10, UI)
+    with pytest.raises(MeasureError):
+        meas.code_margins(w, [_table()[:31], _table()], 10, UI)
+    with pytest.raises(MeasureError):
+        meas.code_margins(w, [_table()[:31] + [float("nan")], _table()], 10, UI)
+    with pytest.raises(MeasureError):
+        meas.code_margins(w, [_table(), _table()], 10, 0.0)
+    with pytest.raises(MeasureError):
+        meas.code_margins(w, [_table(), _table()], 32, UI)
+
+
+def test_off_best_known_answer():
+    t = _table()
+    assert meas.off_best(10, 11, t, UI) == (False, pytest.approx(-20 * PS))
+    off, e = meas.off_best(10, 12, t, UI)
+    assert off and e == pytest.approx(-40 * PS)
+    off, e = meas.off_best(12, 10, t, UI)        # the other order: the same distance, the other sign
+    assert off and e == pytest.approx(40 * PS)
+    # one UI (25 codes) over: code 35 would be code 10; code 0 is 10 codes early = 0.4 UI, not within
+    assert meas.off_best(0, 25, t, UI)[0] is False    # 25 codes = one UI: the same instant
+    assert meas.off_best(5, -1, t, UI)[0] is True     # no best code: off
+    with pytest.raises(MeasureError):
+        meas.off_best(10, 11, t[:31], UI)
+    dead = list(t)
+    dead[11] = -1.0
+    with pytest.raises(MeasureError):
+        meas.off_best(11, 10, dead, UI)
+    with pytest.raises(MeasureError):
+        meas.off_best(10, 11, t, -UI)

@@ -123,7 +123,8 @@ def test_two_sets_unequal_both_orders(tmp_path, monkeypatch, capsys):
 def test_copies_trainings_and_bathtubs(tmp_path, monkeypatch, capsys):
     fakes, _, _, err = run(tmp_path, monkeypatch, capsys)
     trained = {t[0]: t for t in fakes.trained}
-    assert sorted(trained) == sorted(SETS[1:])          # the fit is not trained again
+    own = [name for name, _, _ in perturb.OWN_SETS]
+    assert sorted(trained) == sorted(list(SETS[1:]) + own)   # the fit is not trained again
     for name, scale, shift in perturb.ROW_SETS:
         _, path, mission, case, require, prbs7 = trained[name]
         assert path == tmp_path / f"perturbed_{name}" / "params.txt"
@@ -134,7 +135,7 @@ def test_copies_trainings_and_bathtubs(tmp_path, monkeypatch, capsys):
         assert copy["clk_ckd_delay_s"] == pytest.approx(base["clk_ckd_delay_s"] + shift, rel=1e-9)
         assert path.read_text().startswith("# GENERATED FILE")
     # 16 phase bathtubs a set, on its own copy, no threshold sweep
-    for name in SETS[1:]:
+    for name in list(SETS[1:]) + own:
         runs = [b for b in fakes.bathtubs if b[0] == name]
         assert sorted(b[1] for b in runs) == list(range(16))
         assert all(not b[2] and b[3] == tmp_path / f"perturbed_{name}" / "params.txt" for b in runs)
@@ -232,3 +233,59 @@ def test_perturbed_alone_on_the_model(tmp_path, capsys):
             assert d == pytest.approx(-shift / step, abs=1.5), (name, b, best[name][b], best["fit"][b])
     for name in SETS[1:]:
         assert f"timing_margin_perturbed_{name}_ui" in f or f"set {name}:" in err
+
+
+# ---- timing_margin_loss: the trained code against the best live code (meas.code_margins)
+
+def test_loss_known_answer_both_orders(tmp_path, monkeypatch, capsys):
+    # bit 3 of the fit trained at code 13 of model_params_tt.txt (19.5 ps a code on CKD, 19.8 on CKDB:
+    # 0.039 and 0.0396 UI). bathtub_known: even window -0.305..+0.205 UI, odd -0.155..+0.345: code 13
+    # keeps min(0.205, 0.155) = 0.155; code 14 min(0.205 - 0.039, 0.155 + 0.0396) = 0.166, code 15
+    # 0.205 - 0.078 = 0.127: the loss is 0.011 UI. Swapped (even -0.155..+0.345, odd -0.305..+0.205):
+    # code 14 keeps min(0.155 + 0.039, 0.205 - 0.0396) = 0.1654, a loss of 0.0104. The wide case elsewhere
+    # loses nothing (its best code is its trained one).
+    _, _, f, err = run(tmp_path / "a", monkeypatch, capsys, files={("fit", 3): "bathtub_known.txt"})
+    assert f["timing_margin_loss_fit_ui"] == pytest.approx(0.011, abs=1e-4)
+    assert f["timing_margin_loss_fit_bit"] == 3
+    assert f["timing_margin_loss_ui"] == pytest.approx(0.011, abs=1e-4)
+    assert (f["timing_margin_loss_set"], f["timing_margin_loss_bit"]) == (0, 3)
+    for name in SETS[1:]:
+        assert f[f"timing_margin_loss_{name}_ui"] == pytest.approx(0.0, abs=1e-9)
+    assert "best live code 14" in err
+    _, _, g, _ = run(tmp_path / "b", monkeypatch, capsys, files={("fit", 3): "bathtub_known_swapped.txt"})
+    assert g["timing_margin_loss_ui"] == pytest.approx(0.0104, abs=1e-4)
+
+
+def test_loss_worst_set_in_either_place(tmp_path, monkeypatch, capsys):
+    _, _, f, _ = run(tmp_path, monkeypatch, capsys, files={("clk_p150ps", 3): "bathtub_known.txt"})
+    assert f["timing_margin_loss_set"] == SETS.index("clk_p150ps")
+    assert f["timing_margin_loss_ui"] > 0.005 and f["timing_margin_loss_fit_ui"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_loss_not_measured_without_a_margin(tmp_path, monkeypatch, capsys):
+    _, _, f, err = run(tmp_path, monkeypatch, capsys, files={("dly_x1p25", 9): "bathtub_outside.txt"})
+    assert "timing_margin_loss_ui" not in f and "timing_margin_loss_dly_x1p25_ui" not in f
+    assert "set dly_x1p25: no loss figure" in err
+
+
+def test_own_sets_are_listed_misses(tmp_path, monkeypatch, capsys):
+    # an own set that does not train has no loss figure: a listed miss, counted, the bench not failed
+    own = perturb.OWN_SETS[0][0]
+    _, _, f, err = run(tmp_path, monkeypatch, capsys, reports={own: report(trained=0)})
+    assert f["timing_margin_loss_own_misses"] == 1 and "timing_margin_loss_ui" in f
+    assert f"listed misses of the bench's own sets" in err and own in err
+
+
+def test_deskew_bits_off_best(capsys):
+    # report(): bit k trained at 10 + k, the model's best 11 + k: one code step apart, none off
+    jb.off_best_figures(PARAMS, report())
+    f, _ = figures(capsys)
+    assert f["deskew_bits_off_best"] == 0
+    r = report()
+    r["bit4_best_dly"] = 16.0      # two codes late of 14: off
+    jb.off_best_figures(PARAMS, r)
+    f, err = figures(capsys)
+    assert f["deskew_bits_off_best"] == 1 and "bit 4 (code 14, best 16" in err
+    jb.off_best_figures(PARAMS, report(trained=0))
+    f, _ = figures(capsys)
+    assert "deskew_bits_off_best" not in f
