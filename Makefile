@@ -28,7 +28,7 @@ CELLS    := $(filter-out $(SUBCELLS),$(patsubst cells/%.sch,%,$(wildcard cells/*
 LEAVES   := $(patsubst %,build/cells/%.spice,$(CELLS))
 SUBVIEWS := $(foreach c,$(SUBCELLS),cells/$(c).sch cells/$(c).sym)
 
-.PHONY: all netlists lane padeye test signoff clean pydeps layout flow flow-plot
+.PHONY: all netlists lane padeye test signoff clean pydeps layout flow flow-plot deskew-study
 all: netlists
 
 netlists: $(LEAVES)
@@ -76,6 +76,12 @@ lane: netlists layout model tb pydeps
 CORNER ?= tt
 padeye: netlists layout model pydeps
 	signoff sim benches/padeye.toml padeye --corner $(CORNER) --out build/padeye/$(CORNER) -j 1
+
+# ---- where the deskew's trained instant loses margin (benches/deskew_study.py; model estimates on a
+# finished CI run's blocks folders, RUN = the clone CI ran in; seconds; not in CI)
+RUN ?= .
+deskew-study: pydeps
+	$(PYTHON) benches/deskew_study.py $(RUN)
 
 # ---- tests: the measurements, the channel's post-processing, the IP's netlist rules
 test: netlists pydeps

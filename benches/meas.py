@@ -1158,7 +1158,7 @@ class CodeMargins(NamedTuple):
     loss: float  # best - trained (0 when the trained code is the best), UI
 
 
-def code_margins(walls, delays, trained_code, ui, dead=()):
+def code_margins(walls, delays, trained_code, ui, dead=(), origin=None):
     """The timing margin at BER 1e-12 that each live delay code of one bit would have, from the bathtubs
     taken at its trained code, and how much the trained code leaves behind (timing_margin_loss_ui).
 
@@ -1167,6 +1167,8 @@ def code_margins(walls, delays, trained_code, ui, dead=()):
     slicer's CKD, dlyb_delay_s for the odd slicer's CKDB; a dead code's entry is not read), trained_code,
     ui (s), dead: the dead codes (no margin).  A code c moves slicer s's instant by
         d_s(c) = (delays[s][c] - delays[s][trained]) / ui   (UI)
+    (origin: the two slicers' instants, s on the tables' time axis, at which the bathtubs were taken, when
+    not those of the trained code: then d_s(c) = (delays[s][c] - origin[s]) / ui)
     and, the eye repeating every UI (the bathtub's data are random and stationary: one UI over is the next
     bit at the same place in its eye, which the word alignment takes up), by the whole number of UI
         k = round(mean_s d_s - mean_s m_s),  m_s = (late_s - early_s) / 2  (the window's middle),
@@ -1189,11 +1191,17 @@ def code_margins(walls, delays, trained_code, ui, dead=()):
     if not (isinstance(trained_code, (int, np.integer)) and 0 <= trained_code < 32) or trained_code in dead:
         raise MeasureError(f"code_margins: trained code {trained_code!r} is not a live code 0..31")
     middle = float(np.mean([(w.late - w.early) / 2 for w in walls]))
+    if origin is None:
+        ref = [float(t[trained_code]) for t in tables]
+    else:
+        ref = [_scalar(o, "origin") for o in origin]
+        if len(ref) != 2:
+            raise MeasureError("code_margins: origin needs the two slicers' instants")
     margins = {}
     for c in range(32):
         if c in dead:
             continue
-        d = [float(t[c] - t[trained_code]) / ui for t in tables]
+        d = [float(t[c] - o) / ui for t, o in zip(tables, ref)]
         k = round(float(np.mean(d)) - middle)
         margins[c] = min(min(x - k + w.early, w.late - (x - k)) for x, w in zip(d, walls))
     best_code = max(margins, key=lambda c: (round(margins[c], 9), -c))   # within 1e-9 UI a tie: the lower code

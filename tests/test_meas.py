@@ -1000,3 +1000,15 @@ def test_off_best_known_answer():
         meas.off_best(11, 10, dead, UI)
     with pytest.raises(MeasureError):
         meas.off_best(10, 11, t, -UI)
+
+
+def test_code_margins_origin():
+    # the bathtubs taken 40 ps (two codes) before code 10's instant: code 10 then sits at +0.08 UI of them;
+    # with the window -0.40..+0.44, code 10 keeps min(0.48, 0.36) = 0.36 and code 8 (at 0) 0.40
+    w = [_walls(0.40, 0.44)] * 2
+    origin = [_table()[8], _table()[8]]
+    cm = meas.code_margins(w, [_table(), _table()], 10, UI, origin=origin)
+    assert cm.trained == pytest.approx(0.36) and cm.margins[8] == pytest.approx(0.40)
+    assert cm.loss == pytest.approx(0.04)
+    with pytest.raises(MeasureError):
+        meas.code_margins(w, [_table(), _table()], 10, UI, origin=[0.0])

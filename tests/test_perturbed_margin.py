@@ -289,3 +289,20 @@ def test_deskew_bits_off_best(capsys):
     jb.off_best_figures(PARAMS, report(trained=0))
     f, _ = figures(capsys)
     assert "deskew_bits_off_best" not in f
+
+
+# ---- benches/deskew_study.py: its own arithmetic (the rest is meas's, tested in tests/test_meas.py)
+
+def test_study_bounded_codes_per_ui():
+    import deskew_study as ds
+    p, f = True, False
+    # one closure of 3 codes at 12..14, passing 0..11 and 15..31: P + F - 1 = 17 + 3 - 1 = 19; no pair:
+    # the middle of 19 and the range's 31 is 25
+    one = [p] * 12 + [f] * 3 + [p] * 17
+    assert ds.bounded_u([one]) == 25
+    # a closure at 22..25 and a cut one at 0..3: early edges at 4 and 26, a pair of 22 codes, taken as
+    # it is (above its bound P + F - 1 = 21)
+    two = [f] * 4 + [p] * 18 + [f] * 4 + [p] * 6
+    assert ds.bounded_u([two]) == 22
+    # the other order of the bits: the same answer
+    assert ds.bounded_u([one, two]) == ds.bounded_u([two, one]) == 22

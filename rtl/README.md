@@ -338,6 +338,20 @@ its pair of late edges with its closure one code earlier. The harmonic mean of t
 in time) was tried on the fits of the 1.10 mA front end: 0.273 there (against 0.232 with the middle),
 but the tt x0.8 sets fell below 0.3 UI (docs/notes/logic-deskew-harmonic-u.md); the middle is kept.
 
+**Placement and the 1e-12 contour (measured on run R's fits and bathtubs; the model).** The deskew
+judges each code over DSK_WORDS = 64 words (1,024 bits a bit: it sees the window at an error rate
+near 1e-3). The middle of that window and the middle of the window at 1e-12 (2 ps rms jitter, 1 mV rms
+noise) differ by at most 0.0015 UI over the 16 bits, both slicers and the three corners (0.0004 at
+1e-6): the walls fall from 1e-3 to 1e-12 within 11 to 14 ps on both sides alike, so the placement
+rule above is kept, with one dwell and no extrapolation along the error rate; the placement on the
+1e-12 contour is the placement on the window the checkers see, to within that. What the trained
+codes leave behind against the best live code of each bit is printed by the blocks bench
+(`timing_margin_loss_ui`, the project's row `timing_margin_loss`, at most 0.03 UI; `deskew_bits_off_best`
+beside it): it is set by the delay cell's code-to-time map, which the loop cannot see when no bit
+shows two like edges (the codes per UI bounded) and which is not linear (ss: 21.5 ps a code in the
+middle of the range, 17.5 at its top). `make deskew-study RUN=<clone>` measures both on a CI run:
+docs/notes/deskew-loss-code-to-time.md.
+
 **PRBS** (`jiroa_prbs`): PRBS7 x^7 + x^6 + 1 and PRBS31 x^31 + x^28 + 1, 16 bits a word clock,
 bit 0 first. One generator; bit k sends x[n] xor x[n-k], the same sequence at another phase
 (shift-and-add property), so each checker is the plain one. The seed is 31 consecutive bits of
