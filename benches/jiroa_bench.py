@@ -516,7 +516,6 @@ def blocks(env):
     figure("model_eye_width_ui", eye.width_ui)
 
     fit_report, fit_bathtubs = bus_figures(env, params)
-    off_best_figures(params, fit_report)
     # The bus on the shared package supply at the trained codes (noiseless), the pump's and an SST's
     bus_supply_figures(env, params, fit_report)
     # The logic trained again on four perturbed copies of this fit, and the margin over the five sets
@@ -542,6 +541,7 @@ def bus_figures(env, params):
               "no mission ran", file=sys.stderr)
         return report, None
     figure("training_word_clocks", report_number(report, "trained_word_clocks"), "{:.0f}")
+    off_best_figures(params, report)   # deskew_bits_off_best: the trained codes against the model's best
     figure("model_bus_bits", report_number(report, "mission_bits_per_bit"), "{:.0f}")
     figure("model_bus_errors", report_number(report, "errors_total"), "{:.0f}")
     cpu = report_number(report, "cpu_s")
