@@ -30,7 +30,11 @@ tx_swing_poor_spread_pct instead of tx_swing_mvpp. A missing or garbled input st
 After the bus run, `blocks` trains the logic again on four perturbed copies of the corner's fit
 (benches/perturb.py: the delay per code x0.8 and x1.25, the clock path -150 ps and +150 ps) and prints
 timing_margin_perturbed_ui, the worst margin over those and the fit (perturbed_figures); the same rules
-hold for each copy.
+hold for each copy. Beside them it trains six copies of its own (perturb.OWN_SETS: the delay per code
+x0.7, x0.9, x1.1 and x1.4, the clock path -300 and +300 ps), and prints for every set how much margin
+the trained codes leave behind against each bit's best live code (timing_margin_loss_<set>_ui, and
+timing_margin_loss_ui over the fit and the row's four; loss_figures) and, from the bus run, the bits
+trained more than a code step from the model's best (deskew_bits_off_best).
 
     python3 benches/jiroa_bench.py perturbed PARAMS OUT   that part alone on a parameter file, with the
                                             model and the logic bench and no ngspice (perturbed_alone)
