@@ -219,10 +219,15 @@ def main(argv=None):
     ap.add_argument("--work", default=str(default))
     ap.add_argument("--no-run", action="store_true", help="read an existing run folder")
     args = ap.parse_args(argv)
-    cost.start(threads=run_flow.CORES)   # the flow's NUM_CORES
+    try:
+        cores = run_flow.flow_cores()   # the flow's NUM_CORES (CORES, or JIROA_FLOW_CORES)
+    except SystemExit as err:
+        print(f"flow_bench: {err}", file=sys.stderr)
+        return 1
+    cost.start(threads=cores)
     try:
         if not args.no_run:
-            run_flow.run(args.work, run_flow.CORES)
+            run_flow.run(args.work, cores)
         found = figures(args.work, timed=not args.no_run)
     except (FlowError, SystemExit) as err:
         print(f"flow_bench: {err}", file=sys.stderr)

@@ -6,7 +6,7 @@ layout at each corner alone.
 
 The flow: `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk WORK_HOME=DIR` in DIR (default
 build/flow), everything written under DIR (logs/, reports/, results/ of ORFS), NUM_CORES = CORES (4) by
-default. Then for each corner, slow (sky130_fd_sc_hd__ss_100C_1v60) and fast (ff_n40C_1v95),
+default (JIROA_FLOW_CORES, when set, instead). Then for each corner, slow (sky130_fd_sc_hd__ss_100C_1v60) and fast (ff_n40C_1v95),
 `openroad -no_init` reads that corner's Liberty alone, 6_final.odb, 6_final.spef and the SDC with
 the clocks propagated (flow/sta_corner.tcl), its output in DIR/timing_CORNER.log. Prints the flow's
 wall and CPU time (`flow_wall_s = X`, `flow_cpu_s = X`, CPU of every process it started; also
@@ -30,6 +30,25 @@ LIB_DIR = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 # threads give the same routed result, figure for figure (docs/notes/ci-time-flow-threads.md,
 # docs/notes/ci-time-flow-route.md).
 CORES = 4
+# JIROA_FLOW_CORES, when set, replaces CORES for the flow bench and for `make flow` (a designer's run
+# beside other work on a shared machine); a value that is not a whole number of at least 1 stops the
+# run. CI leaves it unset.
+CORES_ENV = "JIROA_FLOW_CORES"
+
+
+def flow_cores(environ=None):
+    """The flow's thread count: JIROA_FLOW_CORES when set (a whole number >= 1), else CORES."""
+    environ = os.environ if environ is None else environ
+    text = environ.get(CORES_ENV)
+    if text is None:
+        return CORES
+    try:
+        value = int(text.strip())
+    except ValueError:
+        raise SystemExit(f"run_flow: {CORES_ENV}={text!r} is not a whole number") from None
+    if value < 1:
+        raise SystemExit(f"run_flow: {CORES_ENV}={text!r} is below 1")
+    return value
 # The flow's processes allocate through jemalloc when the machine has it (Debian's libjemalloc2),
 # preloaded, in place of glibc's malloc: the detailed route's pin access took 1:11 CPU-min against
 # 1:53 and its first passes 3:16 and 3:26 against 4:39 and 4:19, with the same violations after each
@@ -92,7 +111,7 @@ def run(work, cores):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--work", default=str(ROOT / "build" / "flow"))
-    ap.add_argument("--cores", type=int, default=CORES)
+    ap.add_argument("--cores", type=int, default=flow_cores())
     args = ap.parse_args()
     work, wall, cpu = run(args.work, args.cores)
     print((work / "flow_malloc.txt").read_text().strip())

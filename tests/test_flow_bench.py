@@ -133,3 +133,9 @@ def test_bench_prints_nothing_on_a_missing_report(tmp_path, capsys):
     run = make_run(tmp_path, drop="flow_timing.sdc")
     assert fb.main(["--work", str(run), "--no-run"]) != 0
     assert capsys.readouterr().out == ""
+
+
+def test_bench_prints_nothing_on_a_garbled_thread_count(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("JIROA_FLOW_CORES", "three")
+    assert fb.main(["--work", str(make_run(tmp_path)), "--no-run"]) != 0
+    assert capsys.readouterr().out == ""

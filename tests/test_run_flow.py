@@ -1,6 +1,9 @@
-"""flow/run_flow.py: the flow's allocator (jemalloc preloaded when the machine has it)."""
+"""flow/run_flow.py: the flow's allocator (jemalloc preloaded when the machine has it) and its thread
+count (CORES, or JIROA_FLOW_CORES)."""
 import sys
 from pathlib import Path
+
+import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "flow"))
@@ -32,3 +35,18 @@ def test_glibc_when_absent(tmp_path, monkeypatch):
     env, malloc = run_flow.flow_env()
     assert malloc == "glibc"
     assert "LD_PRELOAD" not in env
+
+
+def test_cores_default_when_unset():
+    assert run_flow.flow_cores({}) == run_flow.CORES == 4
+
+
+def test_cores_from_the_environment():
+    assert run_flow.flow_cores({"JIROA_FLOW_CORES": "3"}) == 3
+    assert run_flow.flow_cores({"JIROA_FLOW_CORES": " 2\n"}) == 2
+
+
+@pytest.mark.parametrize("text", ["", "three", "2.5", "0", "-1", "3x"])
+def test_cores_garbled_stops_the_run(text):
+    with pytest.raises(SystemExit):
+        run_flow.flow_cores({"JIROA_FLOW_CORES": text})
