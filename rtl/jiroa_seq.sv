@@ -62,6 +62,15 @@
 // done is taken only while the start that this state gave it stands (cal_run / dsk_run), so a
 // done from an aborted run is never taken.
 //
+// Timing (docs/notes/flow-seq-room.md). Besides the 4-bit state, a one-hot copy of it (`st1`, bit
+// S_x high in state S_x) is loaded from the same next state, so every output and every load enable
+// decodes one flop, not the state's code; align_en, align_loose and align_start, which fan out to the
+// 16 bits' word alignment, are flops of their own, loaded with the value they take in the next clock.
+// The loads of ALIVE and PART are written from each state's own ways out (as the loops' aborts),
+// not from nxt, so the next-state cone (the waits on part, aligned and lock) drives only the state,
+// its copies, entry and FAIL_CODE. Every output is, clock for clock, what it was as a decode of the
+// state.
+//
 // Time-out. One down counter: loaded with the state's limit in the state's first clock (the
 // limit chosen by the registered state), it counts down to zero; a registered flag says it is at
 // 0 or 1, so no wide compare sits between the counter and the next state. A time-out ends a state
@@ -124,6 +133,7 @@ module jiroa_seq
   logic          entry;          // first clock of this state
   logic [1:0]    mis_cfg;        // mission pattern, to see it change
   logic          restart;        // a start taken this clock
+  logic          run;            // neither a start nor an abort this clock
   logic          leave;          // the state changes at the end of this clock
   logic          check;          // a PRBS check state
   logic          tail;           // the check has stopped counting and waits CHK_TAIL clocks
@@ -131,106 +141,152 @@ module jiroa_seq
   logic [15:0]   tcnt;           // time-out down counter
   logic          tz;             // (registered) tcnt was at 0 or 1 in the last clock
   logic          tout;
+  logic          txp_q;          // (registered) the transmitters send PRBS or the mission's words
+  logic          p31_q;          // (registered) in LOCK31 or CHECK31
+
+  // one-hot copy of the state (bit S_x: in state S_x), loaded with the state
+  localparam int NS = 11;
+  logic [NS-1:0] st1, st1_n;
+  logic          in_idle, in_alive, in_offset, in_deskew, in_align, in_lock7, in_check7;
+  logic          in_lock31, in_check31, in_mission, in_fail;
+  assign in_idle    = st1[S_IDLE];
+  assign in_alive   = st1[S_ALIVE];
+  assign in_offset  = st1[S_OFFSET];
+  assign in_deskew  = st1[S_DESKEW];
+  assign in_align   = st1[S_ALIGN];
+  assign in_lock7   = st1[S_LOCK7];
+  assign in_check7  = st1[S_CHECK7];
+  assign in_lock31  = st1[S_LOCK31];
+  assign in_check31 = st1[S_CHECK31];
+  assign in_mission = st1[S_MISSION];
+  assign in_fail    = st1[S_FAIL];
 
   assign restart = start && !abort;
-  assign check   = (state == S_CHECK7) || (state == S_CHECK31);
+  assign run     = !start && !abort;
+  assign check   = in_check7 || in_check31;
   assign tout    = tz && !entry;
 
-  // ---- outputs decoded from the state
+  // ---- outputs decoded from the state: TX_SQ in ALIVE and ALIGN (align_en), TX_PRBS in DESKEW and
+  // the PRBS locks and checks, and in MISSION TX_PRBS or TX_USER (mis_prbs); PRBS31 in LOCK31 and
+  // CHECK31, and in MISSION with mis_prbs31
   always_comb begin
-    tx_sel  = TX_ZERO;
-    prbs31  = 1'b0;
-    case (state)
-      S_ALIVE, S_ALIGN:    tx_sel = TX_SQ;
-      S_DESKEW, S_LOCK7, S_CHECK7: tx_sel = TX_PRBS;
-      S_LOCK31, S_CHECK31: begin tx_sel = TX_PRBS; prbs31 = 1'b1; end
-      S_MISSION: begin
-        tx_sel = mis_prbs ? TX_PRBS : TX_USER;
-        prbs31 = mis_prbs31;
-      end
-      default: ;
-    endcase
+    tx_sel = TX_ZERO;
+    if (align_en)                tx_sel = TX_SQ;
+    if (txp_q)                   tx_sel = TX_PRBS;
+    if (in_mission && !mis_prbs) tx_sel = TX_USER;
   end
-
-  assign tx_idle  = (state == S_OFFSET);
-  assign align_en = (state == S_ALIVE) || (state == S_ALIGN);
-  assign align_loose = (state == S_ALIVE);
-  assign busy     = (state != S_IDLE) && (state != S_MISSION) && (state != S_FAIL);
-  assign cnt_en   = (check && !entry && !tail && !tout) || (state == S_MISSION && mis_prbs);
-  assign valid    = (state == S_MISSION) ? (part & aligned) : '0;
+  assign prbs31   = p31_q || (in_mission && mis_prbs31);
+  assign tx_idle  = in_offset;
+  assign busy     = !(in_idle || in_mission || in_fail);
+  assign cnt_en   = (check && !entry && !tail && !tout) || (in_mission && mis_prbs);
+  assign valid    = in_mission ? (part & aligned) : '0;
 
   // first clock of a state: pattern and checker start-up pulses
-  assign gen_load    = (entry && (state == S_DESKEW || state == S_LOCK7 || state == S_LOCK31 ||
-                                  state == S_MISSION)) ||
-                       (state == S_MISSION && mis_cfg != {mis_prbs, mis_prbs31});
+  assign gen_load    = (entry && (in_deskew || in_lock7 || in_lock31 || in_mission)) ||
+                       (in_mission && mis_cfg != {mis_prbs, mis_prbs31});
   assign lock_clr    = gen_load || restart;
-  assign cnt_clr     = (entry && (state == S_LOCK7 || state == S_CHECK7 ||
-                                  state == S_LOCK31 || state == S_CHECK31)) || restart;
-  assign cal_start   = entry && (state == S_OFFSET) && !skip_offset;
-  assign dsk_start   = entry && (state == S_DESKEW) && !skip_deskew;
-  assign align_start = entry && (state == S_ALIVE || state == S_ALIGN);
+  assign cnt_clr     = (entry && (in_lock7 || in_check7 || in_lock31 || in_check31)) || restart;
+  assign cal_start   = entry && in_offset && !skip_offset;
+  assign dsk_start   = entry && in_deskew && !skip_deskew;
   assign flag_clr    = restart;
 
-  // ---- the state machine
-  logic [3:0] nxt;
-  logic [3:0] fc_n;
-  logic [7:0] ev_n;
+  // ---- the state machine: each state's ways out, from registers and the inputs
   logic [NB-1:0] ok_chk;   // bits that take part and counted no error in this check
   assign ok_chk = part & ~err_nz;
 
+  logic alive_all, off_go, dsk_go, dsk_any, align_ok, lock_ok, judge, chk_any;
+  assign alive_all = !entry && &aligned;               // ALIVE: every bit found the marker
+  assign off_go    = skip_offset || (cal_run && cal_done);
+  assign dsk_go    = skip_deskew || (dsk_run && dsk_done);
+  assign dsk_any   = |(part & ~dsk_flag);              // a bit is left after deskew
+  assign align_ok  = !entry && &(aligned | ~part);
+  assign lock_ok   = !entry && &(lock | ~part);
+  assign judge     = check && tout && tail;            // a check's end: the counters judged
+  assign chk_any   = |ok_chk;
+
+  // to the next state of the bring-up (_ok) or to FAIL (_fail)
+  logic a_ok, a_fail, o_ok, o_fail, d_ok, d_fail, g_ok, g_fail;
+  logic l7_ok, l7_fail, l31_ok, l31_fail, c7_ok, c31_ok, c_fail;
+  assign a_ok    = in_alive && (alive_all || (tout && |aligned));   // the bits found go on
+  assign a_fail  = in_alive && tout && !(|aligned);                 // none found
+  assign o_ok    = in_offset && off_go;
+  assign o_fail  = in_offset && !off_go && tout;
+  assign d_ok    = in_deskew && dsk_go && dsk_any;
+  assign d_fail  = in_deskew && ((dsk_go && !dsk_any) || (!dsk_go && tout));
+  assign g_ok    = in_align && align_ok;
+  assign g_fail  = in_align && !align_ok && tout;
+  assign l7_ok   = in_lock7 && lock_ok;
+  assign l7_fail = in_lock7 && !lock_ok && tout;
+  assign l31_ok  = in_lock31 && lock_ok;
+  assign l31_fail = in_lock31 && !lock_ok && tout;
+  assign c7_ok   = in_check7 && judge && chk_any;
+  assign c31_ok  = in_check31 && judge && chk_any;
+  assign c_fail  = judge && !chk_any;                               // no bit is left
+
+  logic to_fail;
+  assign to_fail = a_fail || o_fail || d_fail || g_fail || l7_fail || l31_fail || c_fail;
+
+  // the next state, one-hot: a taken start goes to ALIVE and an abort to IDLE from every state
   always_comb begin
-    nxt  = state;
-    ev_n = '0;
-    fc_n = F_NONE;
-    case (state)
-      S_ALIVE:
-        if (!entry && &aligned)         nxt = S_OFFSET;
-        else if (tout) begin
-          ev_n[0] = 1'b1;
-          if (|aligned) nxt = S_OFFSET;
-          else begin nxt = S_FAIL; fc_n = F_ALIVE; end
-        end
-      S_OFFSET:
-        if (skip_offset || (cal_run && cal_done)) nxt = S_DESKEW;
-        else if (tout)                  begin nxt = S_FAIL; fc_n = F_OFFSET; ev_n[1] = 1'b1; end
-      S_DESKEW:
-        if (skip_deskew || (dsk_run && dsk_done)) begin
-          if (|(part & ~dsk_flag))      nxt = S_ALIGN;
-          else begin nxt = S_FAIL; fc_n = F_NO_BIT; end
-        end else if (tout)              begin nxt = S_FAIL; fc_n = F_DESKEW; ev_n[2] = 1'b1; end
-      S_ALIGN:
-        if (!entry && &(aligned | ~part)) nxt = S_LOCK7;
-        else if (tout)                  begin nxt = S_FAIL; fc_n = F_ALIGN; ev_n[3] = 1'b1; end
-      S_LOCK7:
-        if (!entry && &(lock | ~part))  nxt = S_CHECK7;
-        else if (tout)                  begin nxt = S_FAIL; fc_n = F_LOCK7; ev_n[4] = 1'b1; end
-      S_LOCK31:
-        if (!entry && &(lock | ~part))  nxt = S_CHECK31;
-        else if (tout)                  begin nxt = S_FAIL; fc_n = F_LOCK31; ev_n[5] = 1'b1; end
-      S_CHECK7, S_CHECK31:
-        if (tout && tail) begin
-          ev_n[6] = |(err_nz & part);
-          if (ok_chk == '0)             begin nxt = S_FAIL; fc_n = F_PRBS; end
-          else begin
-            nxt = (state == S_CHECK7) ? S_LOCK31 : S_MISSION;
-            ev_n[7] = (state == S_CHECK31);
-          end
-        end
-      default: ;  // IDLE, MISSION, FAIL
-    endcase
-    if (restart)    nxt = S_ALIVE;
-    else if (abort) nxt = S_IDLE;
+    st1_n            = '0;
+    st1_n[S_IDLE]    = !restart && (abort || in_idle);
+    st1_n[S_ALIVE]   = restart || (run && in_alive && !a_ok && !a_fail);
+    st1_n[S_OFFSET]  = run && (a_ok || (in_offset && !o_ok && !o_fail));
+    st1_n[S_DESKEW]  = run && (o_ok || (in_deskew && !d_ok && !d_fail));
+    st1_n[S_ALIGN]   = run && (d_ok || (in_align && !g_ok && !g_fail));
+    st1_n[S_LOCK7]   = run && (g_ok || (in_lock7 && !l7_ok && !l7_fail));
+    st1_n[S_CHECK7]  = run && (l7_ok || (in_check7 && !judge));
+    st1_n[S_LOCK31]  = run && (c7_ok || (in_lock31 && !l31_ok && !l31_fail));
+    st1_n[S_CHECK31] = run && (l31_ok || (in_check31 && !judge));
+    st1_n[S_MISSION] = run && (c31_ok || in_mission);
+    st1_n[S_FAIL]    = run && (to_fail || in_fail);
   end
 
-  // a loop ending with its done loads its last code in that clock: only other ways out abort it.
-  // Written from the state's own ways out (the cases of S_OFFSET and S_DESKEW above: a skip or the
-  // time-out; restart and abort), not from nxt != state, so that the whole next-state cone (the
-  // other states' waits on part, aligned and lock) does not sit in front of every loop register.
-  assign leave     = (nxt != state) || restart;
-  assign cal_abort = (state == S_OFFSET && !(cal_run && cal_done) && (skip_offset || tout))
+  // the state's code (jiroa_pkg), from the one-hot next state
+  logic [3:0] nxt;
+  always_comb begin
+    nxt = '0;
+    for (int i = 0; i < NS; i++)
+      if (st1_n[i]) nxt = nxt | 4'(i);
+  end
+
+  // events of this clock (raised whatever a start or an abort does to the state)
+  logic [7:0] ev_n;
+  assign ev_n = {in_check31 && judge && chk_any,             // 7 trained
+                 judge && |(err_nz & part),                  // 6 PRBS check errors
+                 l31_fail, l7_fail, g_fail,                  // 5, 4, 3 lock and alignment time-outs
+                 in_deskew && !dsk_go && tout,               // 2 deskew time-out
+                 o_fail,                                     // 1 offset time-out
+                 in_alive && !alive_all && tout};            // 0 alive time-out
+
+  // the state changes at the end of this clock (or a taken start): an abort leaves every state but
+  // IDLE
+  assign leave = restart || (abort && !in_idle) || a_ok || a_fail || o_ok || o_fail || d_ok ||
+                 d_fail || g_ok || g_fail || l7_ok || l7_fail || l31_ok || l31_fail || judge;
+
+  // a loop ending with its done loads its last code in that clock: only other ways out abort it
+  // (a skip or the time-out; restart and abort)
+  assign cal_abort = (in_offset && !(cal_run && cal_done) && (skip_offset || tout))
                      || restart || abort;
-  assign dsk_abort = (state == S_DESKEW && !(dsk_run && dsk_done) && (skip_deskew || tout))
+  assign dsk_abort = (in_deskew && !(dsk_run && dsk_done) && (skip_deskew || tout))
                      || restart || abort;
+
+  // the ends of ALIVE and DESKEW: the loads of ALIVE and PART
+  logic alive_end, dsk_end;
+  assign alive_end = a_ok || a_fail;
+  assign dsk_end   = d_ok || d_fail || (in_deskew && abort);
+
+  // FAIL_CODE on the way into FAIL: the state it failed in and why
+  logic [3:0] fc;
+  always_comb begin
+    fc = F_PRBS;                                   // CHECK7, CHECK31
+    if (in_alive)  fc = F_ALIVE;
+    if (in_offset) fc = F_OFFSET;
+    if (in_deskew) fc = dsk_go ? F_NO_BIT : F_DESKEW;
+    if (in_align)  fc = F_ALIGN;
+    if (in_lock7)  fc = F_LOCK7;
+    if (in_lock31) fc = F_LOCK31;
+  end
 
   // ---- the time-out's limit, chosen by the registered state (loaded in the state's first clock)
   logic [15:0] to_cur;
@@ -247,6 +303,12 @@ module jiroa_seq
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state       <= S_IDLE;
+      st1         <= NS'(1) << S_IDLE;
+      align_en    <= 1'b0;
+      align_loose <= 1'b0;
+      align_start <= 1'b0;
+      txp_q       <= 1'b0;
+      p31_q       <= 1'b0;
       entry       <= 1'b0;
       tcnt        <= '0;
       tz          <= 1'b0;
@@ -259,7 +321,7 @@ module jiroa_seq
       alive       <= '0;
       part        <= '0;
       prbs_fail   <= '0;
-      fail_code   <= '0;
+      fail_code   <= {4'd0, F_NONE};
       train_words <= '0;
     end else begin
       sq      <= ~sq;
@@ -267,6 +329,15 @@ module jiroa_seq
       mis_cfg <= {mis_prbs, mis_prbs31};
       entry   <= leave;
       state   <= nxt;
+      st1     <= st1_n;
+      // the word alignment's controls and the pattern's select, each the value it takes as a
+      // decode of the next state
+      align_en    <= st1_n[S_ALIVE] || st1_n[S_ALIGN];
+      align_loose <= st1_n[S_ALIVE];
+      align_start <= restart || (run && d_ok);         // the first clock of ALIVE or ALIGN
+      txp_q       <= st1_n[S_DESKEW] || st1_n[S_LOCK7] || st1_n[S_CHECK7] || st1_n[S_LOCK31] ||
+                     st1_n[S_CHECK31] || st1_n[S_MISSION];
+      p31_q       <= st1_n[S_LOCK31] || st1_n[S_CHECK31];
 
       // time-out: load in the first clock, then count down to zero
       if (entry) begin
@@ -288,8 +359,8 @@ module jiroa_seq
       if (dsk_abort)      dsk_run <= 1'b0;
       else if (dsk_start) dsk_run <= 1'b1;
 
-      if (restart || abort) fail_code <= '0;
-      else if (nxt == S_FAIL && state != S_FAIL) fail_code <= {state, fc_n};
+      if (!run)         fail_code <= {4'd0, F_NONE};   // not in FAIL
+      else if (to_fail) fail_code <= {state, fc};
 
       if (restart) begin
         alive       <= '0;
@@ -298,12 +369,12 @@ module jiroa_seq
         train_words <= '0;
       end else begin
         if (busy && train_words != 16'hFFFF) train_words <= train_words + 16'd1;
-        if (state == S_ALIVE && nxt != S_ALIVE && !abort) begin
+        if (alive_end && !abort) begin
           alive <= aligned;
           part  <= aligned;
         end
-        if (state == S_DESKEW && nxt != S_DESKEW) part <= part & ~dsk_flag;
-        if (check && tout && tail) begin
+        if (dsk_end) part <= part & ~dsk_flag;
+        if (judge) begin
           prbs_fail <= prbs_fail | (err_nz & part);
           part      <= ok_chk;
         end
