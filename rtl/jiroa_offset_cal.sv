@@ -11,7 +11,7 @@
 //                             during a search)
 //   settle[7:0]          in   word clocks waited after each code change before counting, plus one;
 //                             it must cover the code's settling and the 2-flop synchroniser of
-//                             slicer_q
+//                             slicer_q (read when each wait begins, in the clock of the code load)
 //   q[2*NB-1:0]          in   slicer decisions synchronised to clk: q[2k] bit k's even slicer,
 //                             q[2k+1] its odd slicer
 //   code_load[2*NB-1:0]  out  (one clock) load code[k] into that slicer's trim register (2k: bit
@@ -62,16 +62,16 @@ module jiroa_offset_cal #(
   output logic              done
 );
 
-  localparam int H = 1 << (TW - 1);          // v - H is the signed index (64)
-  localparam int BW = $clog2(TW);            // width of the trial bit's number
+  // H = 2^(TW-1) (64): v - H is the signed index
 
   typedef enum logic [2:0] {S_IDLE, S_SETTLE, S_COUNT, S_EVAL, S_FIN} st_t;
   st_t st;
 
   logic              odd;        // 0: even slicers, 1: odd slicers
   logic              fin;        // the codes out are the results (else the trial's)
-  logic [BW-1:0]     b;          // trial bit
-  logic [7:0]        wcnt;       // words in this phase
+  logic [TW-1:0]     bo;         // the trial bit b, one-hot (bit b set)
+  logic [TW-1:0]     ba;         // the bits above the trial bit (bit i set for i > b)
+  logic [7:0]        wcnt;       // word clocks left in this wait (settle, then N)
   logic [TW-1:0]     u [NB];     // the bits of u found so far
   logic [7:0]        left [NB];  // ones still needed to pass N/2
   logic [NB-1:0]     qs;         // the decisions of the slicers under search
@@ -81,20 +81,39 @@ module jiroa_offset_cal #(
 
   assign busy = (st != S_IDLE);
 
-  // v: the trial's u0 | 2^b, or at the end u + 1 (at most 2^TW - 1), so that s = v - H either way
-  function automatic logic [TW-1:0] code_of(input logic [TW-1:0] v);
-    if (v > TW'(H)) code_of = {1'b1, (TW-1)'(v - TW'(H))};
-    else            code_of = {1'b0, (TW-1)'(TW'(H) - v)};
-  endfunction
-
+  // The code of s = v - H: the trial's v = u0 | 2^b, or at the end v = u + 1 (at most 2^TW - 1).
+  // Written without the subtraction H - v (a carry chain from u and b into the trim registers'
+  // load, one of the slow corner's near paths, docs/notes/flow-seq-room.md), from what the search
+  // guarantees: during a trial the bits b..0 of u are still 0, so v's lowest set bit is b, and for
+  // v < H the magnitude H - v (two's complement of v on TW-1 bits) is v's bits above b inverted,
+  // bit b kept and the bits below it 0. At the end, v = u + 1 gives s = u - (H - 1): for u < H the
+  // magnitude is (H - 1) - u, u's magnitude bits inverted; for u >= H it is u - (H - 1), u's
+  // magnitude bits plus one (u = 2^TW - 1 keeps +M). The same codes as s = v - H (TRIM6 = s > 0).
+  // The trial bit is kept one-hot (bo) with the mask of the bits above it (ba), so that no decode
+  // of its number, fanned out to all NB slicers, sits in front of the codes either.
+  localparam int MW = TW - 1;   // magnitude bits
   always_comb
-    for (int k = 0; k < NB; k++) begin
-      logic [TW-1:0] v;
-      qs[k] = odd ? q[2*k+1] : q[2*k];
-      if (fin) v = (u[k] == '1) ? u[k] : u[k] + TW'(1);
-      else     v = u[k] | (TW'(1) << b);
-      code[k*TW +: TW] = code_of(v);
+    for (int k = 0; k < NB; k++) qs[k] = odd ? q[2*k+1] : q[2*k];
+
+  for (genvar k = 0; k < NB; k++) begin : g_code
+    logic [TW-1:0] uk, v;
+    logic [MW-1:0] m_fin, m_neg;
+    logic          s_fin, s_pos;
+    assign uk = u[k];
+    assign v  = uk | bo;
+    // the end: u < H gives (H - 1) - u, u >= H gives u - (H - 1) (u = 2^TW - 1 keeps +M)
+    assign s_fin = uk[MW];
+    assign m_fin = !uk[MW] ? ~uk[MW-1:0] : (&uk[MW-1:0] ? uk[MW-1:0] : uk[MW-1:0] + MW'(1));
+    // a trial with v >= H: s = v - H >= 0, its magnitude v's low bits
+    assign s_pos = |v[MW-1:0];
+    // a trial with v < H: s < 0, magnitude H - v: u's bits above b inverted, bit b, zeros below
+    for (genvar i = 0; i < MW; i++) begin : g_neg
+      assign m_neg[i] = ba[i] ? ~uk[i] : bo[i];
     end
+    assign code[k*TW +: TW] = fin    ? {s_fin, m_fin} :
+                              v[MW]  ? {s_pos, v[MW-1:0]} :
+                                       {1'b0, m_neg};
+  end
 
   logic stop;
   assign stop = abort || clear;
@@ -104,20 +123,17 @@ module jiroa_offset_cal #(
       code_load[2*k+1] = load[k] && odd && !stop;
     end
 
+  // The control (state, code loads, done, flags) stops at once on an abort or a clear. The search's
+  // data (odd, fin, the trial bit, the count, left, u) is not held by a stop: it is read only while
+  // a search runs and every start sets it again, and the code out is loaded only with code_load,
+  // which is low from the stop's clock on. So the stop drives the few control flops, not the enables
+  // of the NB x 15 data flops (docs/notes/flow-seq-room.md).
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       st         <= S_IDLE;
-      odd        <= 1'b0;
-      fin        <= 1'b0;
-      b          <= BW'(TW - 1);
-      wcnt       <= '0;
       load       <= '0;
       range_flag <= '0;
       done       <= 1'b0;
-      for (int k = 0; k < NB; k++) begin
-        left[k] <= '0;
-        u[k]    <= '0;
-      end
     end else if (stop) begin
       st   <= S_IDLE;
       load <= '0;
@@ -128,60 +144,92 @@ module jiroa_offset_cal #(
       done <= 1'b0;
       case (st)
         S_IDLE: if (start) begin
-          odd        <= 1'b0;
-          fin        <= 1'b0;
-          b          <= BW'(TW - 1);
-          for (int k = 0; k < NB; k++) u[k] <= '0;
           load       <= '1;          // the first trial's code (s = 0) to every even slicer
           range_flag <= '0;
-          wcnt       <= '0;
-          for (int k = 0; k < NB; k++) left[k] <= half;
           st         <= S_SETTLE;
         end
-        // left is loaded on each entry into S_SETTLE (it is not read there), not on the settle compare:
-        // that compare drove the enables of all NB x 8 left registers and missed the slow corner's
-        // setup by 0.28 ns (docs/notes/flow-deskew-setup.md)
-        S_SETTLE: if (wcnt >= settle) begin
-          wcnt <= '0;
-          st <= S_COUNT;
-        end else wcnt <= wcnt + 1'b1;
-        S_COUNT: begin
-          for (int k = 0; k < NB; k++)
-            if (qs[k] && left[k] != 8'd0) left[k] <= left[k] - 8'd1;
-          if (wcnt + 8'd1 >= n_dec) st <= S_EVAL;
-          else                      wcnt <= wcnt + 1'b1;
-        end
+        S_SETTLE: if (wcnt == 8'd0) st <= S_COUNT;
+        S_COUNT:  if (wcnt == 8'd0) st <= S_EVAL;
         S_EVAL: begin
-          wcnt <= '0;
-          for (int k = 0; k < NB; k++)
-            if (left[k] == 8'd0) u[k] <= u[k] | (TW'(1) << b);   // above N/2: bit b stays
           load <= '1;                // the next trial's codes, or the results
-          if (b != '0) begin
-            b  <= b - 1'b1;
-            for (int k = 0; k < NB; k++) left[k] <= half;
-            st <= S_SETTLE;
-          end else begin
-            fin <= 1'b1;
-            st  <= S_FIN;
-          end
+          if (!bo[0]) st <= S_SETTLE;   // b > 0: the next trial
+          else        st <= S_FIN;
         end
         default: begin  // S_FIN: the results load in this clock; the flags, then the odd half
           for (int k = 0; k < NB; k++)   // kept index -M (u = 0) or +M (u >= 2^TW - 2)
             if (u[k] == '0 || u[k] >= TW'((1 << TW) - 2)) range_flag[2*k + (odd ? 1 : 0)] <= 1'b1;
           if (!odd) begin
+            load <= '1;
+            st   <= S_SETTLE;
+          end else begin
+            st   <= S_IDLE;
+            done <= 1'b1;
+          end
+        end
+      endcase
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      odd        <= 1'b0;
+      fin        <= 1'b0;
+      bo         <= TW'(1) << (TW - 1);
+      ba         <= '0;
+      wcnt       <= '0;
+      for (int k = 0; k < NB; k++) begin
+        left[k] <= '0;
+        u[k]    <= '0;
+      end
+    end else begin
+      case (st)
+        S_IDLE: if (start) begin
+          odd        <= 1'b0;
+          fin        <= 1'b0;
+          bo         <= TW'(1) << (TW - 1);
+          ba         <= '0;
+          for (int k = 0; k < NB; k++) u[k] <= '0;
+          wcnt       <= settle;
+          for (int k = 0; k < NB; k++) left[k] <= half;
+        end
+        // left is loaded on each entry into S_SETTLE (it is not read there), not on the settle compare:
+        // that compare drove the enables of all NB x 8 left registers and missed the slow corner's
+        // setup by 0.28 ns (docs/notes/flow-deskew-setup.md)
+        // Both waits count down to zero (settle + 1 clocks, then max(N, 1)): a wide compare of the
+        // count with settle or N (a ripple of eight carry cells at the slow corner) no longer sits in
+        // front of the state and the count (docs/notes/flow-seq-room.md)
+        S_SETTLE: if (wcnt == 8'd0) wcnt <= (n_dec == 8'd0) ? 8'd0 : n_dec - 8'd1;
+                  else              wcnt <= wcnt - 1'b1;
+        S_COUNT: begin
+          for (int k = 0; k < NB; k++)
+            if (qs[k] && left[k] != 8'd0) left[k] <= left[k] - 8'd1;
+          if (wcnt != 8'd0) wcnt <= wcnt - 1'b1;
+        end
+        S_EVAL: begin
+          wcnt <= settle;
+          for (int k = 0; k < NB; k++)
+            if (left[k] == 8'd0) u[k] <= u[k] | bo;   // above N/2: bit b stays
+          if (!bo[0]) begin          // b > 0: the next trial bit is b - 1
+            bo <= bo >> 1;
+            ba <= ba | bo;
+            for (int k = 0; k < NB; k++) left[k] <= half;
+          end else begin
+            fin <= 1'b1;
+          end
+        end
+        default: begin  // S_FIN
+          if (!odd) begin
             odd  <= 1'b1;
             fin  <= 1'b0;
-            b    <= BW'(TW - 1);
+            bo   <= TW'(1) << (TW - 1);
+            ba   <= '0;
             for (int k = 0; k < NB; k++) begin
               u[k]    <= '0;
               left[k] <= half;
             end
-            load <= '1;
-            st   <= S_SETTLE;
+            wcnt <= settle;
           end else begin
             fin  <= 1'b0;
-            st   <= S_IDLE;
-            done <= 1'b1;
           end
         end
       endcase
