@@ -13,7 +13,8 @@
 //   rx_byte[NB*8-1:0]   in   (clk_byte) bytes from the deserialisers, Q0 the first bit received
 //   rx_win[NB*32-1:0]   out  (clk_word, registered) each bit's last 32 received bits in time order
 //                            (bit 0 oldest), advancing 16 bits a word clock; raw, not aligned
-//   rx_word[NB*16-1:0]  out  (clk_word) each bit's aligned word: rx_win[slip +: 16]
+//   rx_word[NB*16-1:0]  out  (clk_word, registered) each bit's aligned word: rx_win[slip +: 16] of
+//                            the clock before (the shifter's output taken at the word edge)
 //   slip[NB*4-1:0]      out  each bit's slip, 0..15 (bits)
 //   slip_we[NB-1:0]     in   write that bit's slip (override) from slip_wdata
 //   slip_wdata[15:0]    in   bit k takes slip_wdata[4*(k%4)+3 : 4*(k%4)] (four lanes a register)
@@ -46,15 +47,20 @@
 // word domain into the byte domain has 4 ns, from a word edge to the middle byte edge. So the
 // transmit word is registered in the word domain (txw_q: the pattern multiplexer and the sequencer's
 // decode stay on the 8 ns word path) and the byte multiplexer is driven by a registered byte phase
-// per bit (ph_b: flops of the byte domain, each with a fan-out of 8; synthesis may merge the equal
-// flops into one with a buffer tree, still inside the byte domain), not by the toggle's XOR, which
-// fanned out to 128 selects from a word-domain flop within the 4 ns crossing. The register adds one
+// per bit (ph_b: flops of the byte domain, each with a fan-out of 8, kept apart by `keep`), not by
+// the toggle's XOR, which fanned out to 128 selects from a word-domain flop within the 4 ns
+// crossing. The register adds one
 // word clock (8 ns) from tx_word to the line; nothing in the lane depends on it (the marker search
 // and the self-synchronising checkers take any whole-word delay; rtl/README.md, Clocks).
 // The search's all-equal test of each slip is made beside the shifter, from the window's flops
 // (docs/notes/flow-gearbox-align.md): the slip register through the shifter, the compare and the
 // search's control into the slip made one word clock that the routed logic at the slow corner barely
 // met. The ports' behaviour is that of the shifter followed by the compare.
+// rx_word is registered (w_q): the slip register through the shifter to the port, 2.4 ns before the
+// next word edge by its budget outside, was the slow corner's next worst path (docs/notes/
+// flow-seq-room.md). It adds one word clock from the line to rx_word (a written slip shows on rx_word
+// one word clock after the write); the search judges the shifter's own output, not w_q, so its
+// timing is unchanged.
 module jiroa_gearbox #(
   parameter int NB = 16,
   parameter int ALIGN_RUN = 4
@@ -107,6 +113,9 @@ module jiroa_gearbox #(
       if (!rst_w_n) txw_q <= '0;
       else          txw_q <= tx_word[k*16 +: 16];
 
+    // kept (no merge of the 16 equal flops into one with a buffer tree to all 128 selects: that
+    // merged flop's path to tx_byte was the byte clock's worst, docs/notes/flow-seq-room.md)
+    (* keep *)
     always_ff @(posedge clk_byte or negedge rst_b_n)
       if (!rst_b_n) ph_b[k] <= 1'b0;
       else          ph_b[k] <= ~mid;
@@ -153,7 +162,12 @@ module jiroa_gearbox #(
     assign sh4 = s[2] ? sh8[22:4]  : sh8[18:0];
     assign sh2 = s[1] ? sh4[18:2]  : sh4[16:0];
     assign w   = s[0] ? sh2[16:1]  : sh2[15:0];
-    assign rx_word[k*16 +: 16] = w;
+
+    logic [15:0] w_q;   // the aligned word, registered for the port
+    always_ff @(posedge clk_word or negedge rst_w_n)
+      if (!rst_w_n) w_q <= '0;
+      else          w_q <= w;
+    assign rx_word[k*16 +: 16] = w_q;
     assign slip[k*4 +: 4] = s;
 
     // c<n>[i]: sh8[i .. i+n] holds one level (no change between neighbours over those n pairs)

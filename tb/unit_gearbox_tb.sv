@@ -5,7 +5,8 @@
 // in order; after the alignment on the marker (words 0xFFFF and 0x0000 in turn) every bit is
 // aligned and its rx_word carries the words sent, in order; a stuck line (all ones, or a frozen
 // 0x55 byte from a stopped receiver) never aligns while the others do; a written slip moves rx_word
-// by that many bits; the loose search (align_loose, the sequencer's ALIVE) aligns a line whose bit
+// by that many bits (rx_word is registered: the word of the new slip shows one word clock after the
+// write, from the window of the clock in which the slip changed); the loose search (align_loose, the sequencer's ALIVE) aligns a line whose bit
 // after each edge is decided at random (a sampling point at the edge of the eye: a fixed-seed
 // $urandom), within one bit of the clean slip, and still never aligns a stuck line.
 // Prints `check` lines, then `unit_checks = N` and `unit_failures = N`.
@@ -146,14 +147,16 @@ module unit_gearbox_tb;
     begin
       logic [3:0] s0;
       logic [15:0] a, b;
+      logic [31:0] win1;
       s0 = slip[3:0];
       @(posedge clk_word); #100 a = rx_word[15:0];
       slip_wdata = {12'b0, s0 + 4'd1}; slip_we = 3'b001;
       @(posedge clk_word); #100 slip_we = '0;
       check(slip[3:0] == s0 + 4'd1, "slip_written", $sformatf("%0d", slip[3:0]));
-      b = rx_word[15:0];
-      check(b == rx_win[5'(s0 + 4'd1) +: 16], "slip_moves_word",
-            $sformatf("%04h from window %08h", b, rx_win[31:0]));
+      win1 = rx_win[31:0];           // the window of the first clock with the new slip
+      @(posedge clk_word); #100 b = rx_word[15:0];
+      check(b == win1[5'(s0 + 4'd1) +: 16], "slip_moves_word",
+            $sformatf("%04h from window %08h", b, win1));
       check(a != b, "slip_changes_word", $sformatf("%04h then %04h", a, b));
     end
     // ---- the loose search: the bit after each marker edge at random on bits 0 and 1; bit 2 stuck

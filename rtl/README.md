@@ -41,7 +41,7 @@ Bit k of a flattened vector sits at `[W*k+W-1 : W*k]`.
 | `irq` | out | 1 | clk_word | registered OR of `EVENTS & IRQ_EN` |
 | `tx_word` | in | 16×16 | clk_word | the user's word of each bit, bit 0 first on the line, taken every word clock while tx_ready; held for the whole word clock and taken at its end into the gearbox's transmit word register, whose low byte goes out on tx_byte at the next byte edge (4 ns later) and its high byte at the word edge after (8 ns later) |
 | `tx_ready` | out | 1 | clk_word | trained and in mission with user data |
-| `rx_word` | out | 16×16 | clk_word | each bit's received word, aligned to the transmitter's words (flops through the slip multiplexer) |
+| `rx_word` | out | 16×16 | clk_word | each bit's received word, aligned to the transmitter's words (the window's flops through the slip multiplexer into a register, `w_q`: one word clock after the window) |
 | `rx_valid` | out | 16 | clk_word | that bit takes part (below: alive, deskewed, aligned, no error in either bring-up PRBS check) and the state is MISSION |
 
 The user interface is a stream: the line carries one word per word clock per bit and there is no
@@ -74,9 +74,9 @@ and only flop-to-multiplexer-to-flop paths cross it. `slicer_q` is the only asyn
 (two-flop synchroniser; the loop waits `CAL_SETTLE` word clocks after each code change, which covers
 it); `rst_n` is asserted asynchronously and released through two flops in each domain.
 
-**Registers added for timing, and their latency.** Three registers sit where the stock flow on
-sky130hd at the slow corner needed them (docs/notes/flow-timing.md); each adds one word clock
-(8 ns) where it sits, and nothing in the lane depends on it:
+**Registers added for timing, and their latency.** Four registers sit where the stock flow on
+sky130hd at the slow corner needed them (docs/notes/flow-timing.md, docs/notes/flow-seq-room.md);
+each adds one word clock (8 ns) where it sits, and nothing in the lane depends on it:
 - the transmit word register (`jiroa_gearbox`, `txw_q`): from `tx_word` (or the marker, PRBS or zero
   word chosen by the sequencer's state) to the line one word clock more. The marker search and the
   ALIVE/ALIGN alignment take up any whole-word delay (the marker's edges are the transmitter's word
@@ -95,6 +95,19 @@ sky130hd at the slow corner needed them (docs/notes/flow-timing.md); each adds o
 - the checkers' polynomial select (`jiroa_prbs`, `chk31`, from the sequencer's state decode with a
   fan-out of 256): changes one word clock after the generator's, while the window still holds the
   bits sent before.
+- the received word register (`jiroa_gearbox`, `w_q`): `rx_word` is the slip multiplexer's output
+  taken at the word edge, so user data reaches `rx_word` one word clock later again (the logic
+  bench's user words: latency 4 word clocks against 3 before, every word equal), and a slip written
+  through SLIPn shows on `rx_word` one word clock after the write. The word alignment judges the
+  multiplexer's own output, so the searches and the bring-up's timing are unchanged; `rx_valid` is
+  unchanged too (the state and PART: the line's latency from the first user word sent to its
+  arrival is several word clocks either way).
+
+The sequencer's outputs that fan out widely (the word alignment's `align_en`, `align_loose` and
+`align_start`) are flops loaded with the value they take in the next clock, and its other outputs
+decode a one-hot copy of the state (jiroa_seq); both give, clock for clock, what the decode of the
+state gave (Yosys `equiv_make`/`equiv_simple`/`equiv_induct` against the sequencer before,
+docs/notes/flow-seq-room.md), so no latency changes there.
 
 ## Register map
 
