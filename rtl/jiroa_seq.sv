@@ -62,14 +62,14 @@
 // done is taken only while the start that this state gave it stands (cal_run / dsk_run), so a
 // done from an aborted run is never taken.
 //
-// Timing (docs/notes/flow-seq-room.md). Besides the 4-bit state, a one-hot copy of it (`st1`, bit
-// S_x high in state S_x) is loaded from the same next state, so every output and every load enable
-// decodes one flop, not the state's code; align_en, align_loose and align_start, which fan out to the
-// 16 bits' word alignment, are flops of their own, loaded with the value they take in the next clock.
-// The loads of ALIVE and PART are written from each state's own ways out (as the loops' aborts),
-// not from nxt, so the next-state cone (the waits on part, aligned and lock) drives only the state,
-// its copies, entry and FAIL_CODE. Every output is, clock for clock, what it was as a decode of the
-// state.
+// Timing (docs/notes/flow-seq-room.md). The next state is written once, one-hot (`st1_n`), from
+// each state's own ways out (to the next state of the bring-up, to FAIL, a taken start, an abort);
+// the 4-bit state is its code, and a one-hot copy (`st1`) is kept beside it, so every output and
+// load enable decodes one flop. The outputs that fan out widely are flops loaded with the value
+// they take in the next clock: align_en, align_loose, align_start (the 16 bits' word alignment) and
+// the pattern select's PRBS bit and PRBS31 (the 256 transmit multiplexers and the generator); the
+// loads of ALIVE, PART and FAIL_CODE come from their states' ends. Every output is, clock for
+// clock, what it was as a decode of the state.
 //
 // Time-out. One down counter: loaded with the state's limit in the state's first clock (the
 // limit chosen by the registered state), it counts down to zero; a registered flag says it is at
