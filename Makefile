@@ -16,6 +16,9 @@
 # make flow      the logic through the stock OpenROAD flow ($FLOW_HOME) on sky130hd in build/flow, timed at
 #                the slow and fast corners alone; prints the flow bench's figures (flow/README.md)
 # make flow-plot docs/plots/logic_routed.png from build/flow's routed layout (KLayout in $PYTHON_EXE)
+# make lane-scan the lane's timing margin in transistors at tt, ss and ff: the forwarded clock moved early and
+#                late to the first error, on a sign-off run's fit and codes (LANE_RUN, default build/signoff/jiroa),
+#                into build/work/lane_scan (benches/lane_scan.py; not in CI; about 40 lane runs, 4 at once)
 
 SHELL    := /bin/bash
 PYTHON   ?= python3
@@ -28,7 +31,7 @@ CELLS    := $(filter-out $(SUBCELLS),$(patsubst cells/%.sch,%,$(wildcard cells/*
 LEAVES   := $(patsubst %,build/cells/%.spice,$(CELLS))
 SUBVIEWS := $(foreach c,$(SUBCELLS),cells/$(c).sch cells/$(c).sym)
 
-.PHONY: all netlists lane padeye test signoff clean pydeps layout flow flow-plot
+.PHONY: all netlists lane padeye test signoff clean pydeps layout flow flow-plot lane-scan
 all: netlists
 
 netlists: $(LEAVES)
@@ -76,6 +79,13 @@ lane: netlists layout model tb pydeps
 CORNER ?= tt
 padeye: netlists layout model pydeps
 	signoff sim benches/padeye.toml padeye --corner $(CORNER) --out build/padeye/$(CORNER) -j 1
+
+# ---- the lane's margin scan (benches/lane_scan.py): LANE_RUN is a sign-off run's folder holding spec/lane/CORNER
+# (`signoff run signoff/jiroa.toml` here, or a CI run's checkout's build/signoff/jiroa); its fit and codes are
+# reused, each lane run one ngspice thread, at most 4 at once; the table and scan.json in build/work/lane_scan
+LANE_RUN ?= build/signoff/jiroa
+lane-scan: netlists layout model pydeps
+	$(PYTHON) benches/lane_scan.py --run $(LANE_RUN) --out build/work/lane_scan --jobs 4
 
 # ---- tests: the measurements, the channel's post-processing, the IP's netlist rules
 test: netlists pydeps

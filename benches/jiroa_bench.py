@@ -34,10 +34,18 @@ hold for each copy.
 
     python3 benches/jiroa_bench.py perturbed PARAMS OUT   that part alone on a parameter file, with the
                                             model and the logic bench and no ngspice (perturbed_alone)
+
+The lane takes two bench parameters, given by the margin scan (benches/lane_scan.py, `make lane-scan`) and
+never in sign-off: clock_shift_ps (`signoff sim ... lane --at clock_shift_ps=DT`) moves the forwarded
+clock's bench phases CKQ/CKQB by DT ps, and JIROA_LANE_FROM (environment) names an earlier lane run at the
+same corner whose fit and trained codes it takes instead of characterising and training (lane_clock_shift,
+lane_from_run). Not given, the lane and its figures are those of sign-off.
 """
 import json
+import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -930,11 +938,13 @@ def lane_t_stop():
     return T_CAPTURE0 + (N_BYTES + 3) * TBYTE
 
 
-def transmit_side(streams):
+def transmit_side(streams, clock_shift_s=0.0):
     """The deck lines that the lane and the pad-eye check share: the shared package supply and ground,
     the bench clocks, the reset, the victim's bytes and whole grs_tx, the aggressors' and the clock
     lane's drivers (grs_tx_drv) on their streams, and the package channel. The bench's timed sources are
-    B-sources with their PWL waveforms (without_breakpoints)."""
+    B-sources with their PWL waveforms (without_breakpoints). CLOCK_SHIFT_S moves the forwarded clock's
+    bench phases CKQ/CKQB (the clock lane's driver) by that much (positive: later) and nothing else; at 0
+    the lines are those of the lane as signed off (lane_clock_shift)."""
     as_bytes = {name: [bits[8 * n:8 * n + 8] for n in range(N_BYTES)] for name, bits in streams.items()}
     t_change = T_CAPTURE0 - TBYTE / 2          # bytes change half a byte before each capture edge
     L = []
@@ -950,7 +960,7 @@ def transmit_side(streams):
           "VIOB vdd_rx ob_vdd 0     $ the aggressors' front ends (other bits' receivers)"]
     L += ["", "* ---- bench clock phases: CKI/CKIB for the data, CKQ/CKQB a quarter period late"]
     L += clock_sources("CKI", "cki", "ckib", T_CK0 - 20e-12)
-    L += clock_sources("CKQ", "ckq", "ckqb", T_CK0 - 20e-12 + TCK / 4)
+    L += clock_sources("CKQ", "ckq", "ckqb", T_CK0 - 20e-12 + TCK / 4 + clock_shift_s)
     L += ["", "* ---- reset, released between clock edges, behind 200 ohm",
           f"VRST rst_s 0 PWL(0 0 {T_RST:.4e} 0 {T_RST + 100e-12:.4e} {{vdd}})", "RRST rst_s rstn 200"]
     L += ["", "* ---- IDLE (the logic's tx_idle) of every transmitter: low in mission, a static pin of the logic",
@@ -986,10 +996,11 @@ def aggressor_receivers():
     return L
 
 
-def lane_deck(vdd, codes):
-    """The lane deck's body for one corner: every block of the data path is a transistor subcircuit."""
+def lane_deck(vdd, codes, clock_shift_s=0.0):
+    """The lane deck's body for one corner: every block of the data path is a transistor subcircuit;
+    the forwarded clock's bench phases moved by CLOCK_SHIFT_S (transmit_side)."""
     streams, t_stop = lane_streams()
-    L = transmit_side(streams)
+    L = transmit_side(streams, clock_shift_s)
     L += ["", "* ---- receiver clock path and this bit's receiver",
           "XRXC rck gret rxck rxckb rxck250 rxck125 crx_vdd vss_rx grs_rx_clk",
           f"XRX rv gret rxck rxckb {trim_nodes('te')} {trim_nodes('to')} {dly_nodes()} "
@@ -1340,19 +1351,86 @@ def netlist_texts(env):
     return texts
 
 
+# The lane's two bench parameters, for the margin scan (benches/lane_scan.py, `make lane-scan`); neither is
+# given in sign-off, and neither touches the IP:
+# - clock_shift_ps (`signoff sim signoff/jiroa.toml lane --at clock_shift_ps=DT`, which sets
+#   SIGNOFF_CLOCK_SHIFT_PS): the forwarded clock's bench phases CKQ/CKQB move by DT ps (positive: later),
+#   the victim, channel, receiver and codes as they were; not given, the deck is the signed-off one;
+# - JIROA_LANE_FROM (environment): the folder of an earlier lane run at the same corner (signoff's
+#   spec/lane/CORNER); its fit (model/params.txt, model/supply.txt) and trained codes (train/report.txt)
+#   are taken instead of characterising and training again.
+LANE_SHIFT_MAX_S = UI   # a larger shift is refused: the scan looks within half a UI of the trained instant
+
+
+def lane_clock_shift(environ=None):
+    """The bench parameter clock_shift_ps (SIGNOFF_CLOCK_SHIFT_PS) in seconds, and whether it was given;
+    (0.0, False) when it is not set. A value that is not a finite number, or beyond LANE_SHIFT_MAX_S
+    either way, is a BenchError."""
+    environ = os.environ if environ is None else environ
+    text = environ.get("SIGNOFF_CLOCK_SHIFT_PS")
+    if text is None:
+        return 0.0, False
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"clock_shift_ps is {text!r}, not a number of picoseconds") from None
+    if not np.isfinite(value) or abs(value) * 1e-12 > LANE_SHIFT_MAX_S:
+        raise BenchError(f"clock_shift_ps is {text!r}: a finite shift of at most {LANE_SHIFT_MAX_S * 1e12:g} ps either way")
+    return value * 1e-12, True
+
+
+def lane_from_run(env, source):
+    """The fit and trained codes of an earlier lane run at this corner (JIROA_LANE_FROM = SOURCE, that
+    run's folder), copied into this run's model/ and train/ folders as this run's own: returns (the
+    parameter file, the codes). The earlier run's parameter file must be of this corner
+    (`corner = CORNER`), its supply fit there, its logic trained with bit LANE_BIT unflagged (lane_codes),
+    and its report must name that parameter file; else a BenchError."""
+    source = Path(source)
+    params, supply_fit, report = source / "model" / "params.txt", source / "model" / "supply.txt", source / "train" / "report.txt"
+    for path in (params, supply_fit, report):
+        if not path.is_file():
+            raise BenchError(f"JIROA_LANE_FROM: {path} is not a file (give a lane run's folder, spec/lane/CORNER)")
+    fitted = characterise.read_params(params.read_text())
+    if fitted.get("corner") != env["SIGNOFF_CORNER"]:
+        raise BenchError(f"JIROA_LANE_FROM: {params} is the fit of corner {fitted.get('corner')!r}, "
+                         f"not {env['SIGNOFF_CORNER']!r}")
+    values = read_report(report)
+    if report_number(values, "trained", report) != 1:
+        raise BenchError(f"JIROA_LANE_FROM: the logic did not train in {report}")
+    named = values.get("params")
+    if not isinstance(named, str) or Path(named).name != "params.txt" or Path(named).parent.name != "model" \
+            or Path(named).parent.parent.name != source.resolve().name:
+        raise BenchError(f"JIROA_LANE_FROM: {report} trained on {named!r}, not on that run's model/params.txt")
+    codes = lane_codes(values)
+    folder = Path(env["SIGNOFF_DIR"])
+    for path, where in ((params, "model"), (supply_fit, "model"), (report, "train")):
+        (folder / where).mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(path, folder / where / path.name)
+    print(f"jiroa_bench: the fit and trained codes of {source} (no characterisation, no training)", file=sys.stderr)
+    return folder / "model" / "params.txt", codes
+
+
 def lane(env):
     """The transistor lane on the codes that the logic found on the model fitted at this corner, then the
-    model on the same stimulus against it."""
+    model on the same stimulus against it. With the bench parameters above: the forwarded clock moved,
+    and an earlier run's fit and codes."""
     vdd = float(env["SIGNOFF_VDD"])
-    # The lane is the longest bench run of the sign-off (its transient alone is about half an hour), so
-    # its characterisation always runs the clock path in a second process: that shortens the critical
-    # path while the shorter runs beside it (blocks, offset samples) have time to spare.
-    params = fit_model(env, clock_beside=True)
-    report = train(env, params, "train", LANE_TRAIN_BITS)
-    codes = lane_codes(report)
+    shift_s, shifted = lane_clock_shift()
+    source = os.environ.get("JIROA_LANE_FROM")
+    if source:
+        params, codes = lane_from_run(env, source)
+    else:
+        # The lane is the longest bench run of the sign-off (its transient alone is about half an hour),
+        # so its characterisation always runs the clock path in a second process: that shortens the
+        # critical path while the shorter runs beside it (blocks, offset samples) have time to spare.
+        params = fit_model(env, clock_beside=True)
+        report = train(env, params, "train", LANE_TRAIN_BITS)
+        codes = lane_codes(report)
     for key, value in codes.items():
         figure(f"trained_{key}", value, "{:d}")
-    body, streams, t_stop = lane_deck(vdd, codes)
+    if shifted:
+        figure("clock_shift_ps", shift_s * 1e12)
+    body, streams, t_stop = lane_deck(vdd, codes, shift_s)
     body, groups, order = lane_energy_deck(body, read_subckts(netlist_texts(env)))
     deck_params = [".param dly_cin=2.1f  $ dly_cell's input capacitance on each phase, 2.14 fF at tt (cells/dly_cell.md)",
                    ".param fe_load=20f    $ two slicer inputs on each front-end output of an aggressor's receiver"]
@@ -1389,6 +1467,8 @@ def lane(env):
     compared = meas.compare_bits(sent[max(first_possible - 40, 0):], received, max_shift=80)
     figure("errors", compared.errors, "{:d}")
     figure("bits", compared.bits, "{:d}")
+    if shifted:     # which sent bit the first received one is at the best alignment: a slip to the next eye moves it
+        figure("compare_first_sent_bit", max(first_possible - 40, 0) + compared.shift, "{:d}")
 
     # Sampling margin of each slicer: how far its clock edge can move, early and late, before the front
     # end's output that it samples loses the sign of the bit sent (meas.slicer_margin), over the
