@@ -1359,6 +1359,8 @@ def netlist_texts(env):
 # - JIROA_LANE_FROM (environment): the folder of an earlier lane run at the same corner (signoff's
 #   spec/lane/CORNER); its fit (model/params.txt, model/supply.txt) and trained codes (train/report.txt)
 #   are taken instead of characterising and training again.
+# The model's figures that follow the lane's (its pad eye, margins and centre, the supply, the budget) stay
+# at the unmoved clock: the scan reads only the lane's errors, bits and compare_first_sent_bit.
 LANE_SHIFT_MAX_S = UI   # a larger shift is refused: the scan looks within half a UI of the trained instant
 
 

@@ -349,6 +349,12 @@ class Corner:
     def done(self):
         return self.reference is not None and all(side.next() is None for side in self.sides.values())
 
+    def progress(self, dt):
+        """The shifts already run on the side of DT (0 for DT = 0 itself)."""
+        if dt == 0:
+            return 0
+        return len(self.sides["late" if dt > 0 else "early"].results)
+
     def record(self, probe, figures):
         self.probes[probe.dt_ps] = probe
         if probe.dt_ps == 0:
@@ -427,14 +433,17 @@ def scan(corners, jobs):
     running = {}
     with ThreadPoolExecutor(jobs) as pool:
         while True:
-            for corner in corners:
-                busy = {dt for (c, dt) in running.values() if c is corner}
-                for dt in corner.ready(busy):
-                    if len(running) >= jobs:
-                        break
-                    running[pool.submit(corner.lane_run, dt)] = (corner, dt)
-                    busy.add(dt)
-                    print(f"lane_scan: {corner.name} {dt:+g} ps started", flush=True)
+            # a free slot goes to the search that has run the fewest shifts so far (DT = 0 counts as a
+            # corner's first), the slower corner first on a tie (the order of CORNERS given): each side is
+            # a chain of runs one after another, and the chains then end at about the same time
+            while len(running) < jobs:
+                busy = {id(c): {dt for (k, dt) in running.values() if k is c} for c in corners}
+                ready = [(c.progress(dt), n, c, dt) for n, c in enumerate(corners) for dt in c.ready(busy[id(c)])]
+                if not ready:
+                    break
+                _, _, corner, dt = min(ready, key=lambda r: r[:2])
+                running[pool.submit(corner.lane_run, dt)] = (corner, dt)
+                print(f"lane_scan: {corner.name} {dt:+g} ps started", flush=True)
             if not running:
                 if all(c.done() for c in corners):
                     return

@@ -51,6 +51,7 @@ def plot(path, out):
     import matplotlib.pyplot as plt
 
     corners = read_scan(path)
+    top = max(0.05, 1.3 * max(r[1] / r[2] for c in corners for r in c["runs"]))
     fig, axes = plt.subplots(len(corners), 1, figsize=(6.4, 1.6 + 1.3 * len(corners)), sharex=True, squeeze=False)
     for ax, c in zip(axes[:, 0], corners):
         runs = sorted(c["runs"])
@@ -61,16 +62,22 @@ def plot(path, out):
             elif errors:
                 ax.plot(dt, errors / bits, "o", color="tab:red", ms=4)
             else:                                   # no error counted, but the bits slipped
-                ax.plot(dt, 0.5, "x", color="tab:red", ms=5)
+                ax.plot(dt, 0.9 * top, "x", color="tab:red", ms=5)
         early, late = c["model"]["bit"]
         for x in (-early, late):
             ax.axvline(x, color="0.3", ls="--", lw=0.8)
         ax.axvline(0, color="0.6", lw=0.6)
-        ax.set_ylim(-0.03, 0.55)
+        ax.set_ylim(-0.06 * top, top)
         ax.set_ylabel(f"{c['corner']}\nerrors / bit", fontsize=8)
         ax.tick_params(labelsize=7)
-        ax.text(0.01, 0.93, f"error-free {c['early_ps']:+.0f} .. {c['late_ps']:+.0f} ps; model's noiseless window "
+        ax.text(0.01, 0.95, f"error-free {c['early_ps']:+.0f} .. {c['late_ps']:+.0f} ps; model's noiseless window "
                 f"{-early:+.0f} .. {late:+.0f} ps", transform=ax.transAxes, fontsize=7, va="top")
+    from matplotlib.lines import Line2D
+    axes[0, 0].legend([Line2D([], [], ls="", marker="o", color="tab:green", ms=4),
+                       Line2D([], [], ls="", marker="o", color="tab:red", ms=4),
+                       Line2D([], [], ls="--", color="0.3", lw=0.8)],
+                      ["error-free", "errors / bits compared", "model's noiseless window"],
+                      fontsize=6, loc="center right", frameon=False)
     axes[-1, 0].set_xlabel("forwarded clock's bench phase moved (ps; 0 = the trained instant)", fontsize=8)
     fig.suptitle("Lane in transistors: PRBS7 errors against the clock's phase (trained codes held)", fontsize=9)
     fig.tight_layout()
