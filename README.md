@@ -228,6 +228,12 @@ less the aperture the decision instants sit -5.3 / 1.9 / 2.3 ps (even) and -8.3 
 from their windows' middles (`sampling_centre_error_decision_ps`; docs/notes/lane-centre-aperture.md).
 So `sampling_margin`, read from the clock edge as the row states, is 0.402 / 0.336 / 0.422 UI and stays
 about an aperture below the eye's half-width: the 0.42 UI aimed at is not reached at tt and ss.
+The transistor slicers' own margin, measured by moving the forwarded clock's bench phase with run R's
+codes held until the first error (`make lane-scan`, not in CI; docs/datasheet.md, "The lane's own timing
+margin"; docs/notes/lane-margin-scan.md), is 0.420 / 0.420 / 0.452 UI from the trained instant to the
+nearer wall (error-free from -234 to +210, -218 to +210 and -242 to +226 ps, each wall within 8 ps
+beyond), the span's middle 12 / 4 / 8 ps early of the trained instant; the model's noiseless window at
+the same codes lies within 11 ps of those walls.
 
 Link budget (model/link_budget.py; model/README.md, "Link budget"): far-end swing, channel loss,
 residual ISI, crosstalk, the driver's asymmetry, offset after trim, noise, jitter and slicer

@@ -101,6 +101,7 @@ out: docs/notes/lane-ss-time-out.md).
 | sampling margin, the smaller slicer's | sampling_margin | at least 0.3 UI | 0.402 UI | 0.336 UI | 0.422 UI |
 | even slicer: early / late margin | | | 201 / 266 ps | 168 / 279 ps | 211 / 270 ps |
 | odd slicer: early / late margin | | | 204 / 263 ps | 170 / 280 ps | 214 / 267 ps |
+| the transistor slicers' error-free span, the forwarded clock moved with the codes held: its nearer end from the trained instant (margin scan, below; printed, not CI) | | | 0.420 UI | 0.420 UI | 0.452 UI |
 | the clock edge from its window's middle, worse slicer (positive: early) | sampling_centre_error_ps (printed) | | 32.5 ps | 55.5 ps | 29.5 ps |
 | the slicer's aperture delay (fit, slc_aperture_s) | slc_aperture_ps (printed) | | 37.8 ps | 53.6 ps | 27.3 ps |
 | the decision instant (edge + aperture) from its window's middle, worse slicer | sampling_centre_error_decision_ps (printed) | | 8.3 ps | 1.9 ps | 2.3 ps |
@@ -123,6 +124,37 @@ clock edges, not to the slicer's own decision instant. With the deskew placing t
 margins sit early of their clock edges (the early side is the shorter at every corner) and the
 sampling margin fell at tt and ss against the earlier rule (0.448 / 0.422 / 0.378 UI then, $RUNS/v/lane_C;
 docs/notes/lane-margin-after-centring.md); the row is met.
+
+### The lane's own timing margin: the forwarded clock moved (margin scan)
+
+`make lane-scan` (benches/lane_scan.py; not in CI) runs the lane again with the forwarded clock's bench
+phases CKQ/CKQB moved by DT and everything else held, early and late to the first error: bracketed
+within half a UI of the trained instant, bisected to 10 ps. Run: **run R's codes and fit** (`LANE_RUN`
+= run R's build/signoff/jiroa, docs/notes/ci-time-minutes.md; no characterisation or training again),
+the **schematic-level lane with the extracted front end** as in the table above, 13 lane runs a corner
+($RUNS/lane_scan; 398 CPU-minutes in all). At DT = 0 each corner printed every figure of run R's lane
+again (82 shared, the CPU time aside). What was run: PRBS7 with both aggressors, no noise, jitter or
+mismatch, bit 7 only, 274 to 282 bits a run (a wall is where one of them first errs, not a BER), each
+wall known to 8 ps. docs/plots/margin_scan.png draws every run; docs/notes/lane-margin-scan.md says what
+the scan shows.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| trained codes of bit 7: delay / trim even / trim odd (run R's lanes) | 24 / 0 / 0 | 5 / 65 / 65 | 10 / 65 / 0 |
+| error-free span of the clock's shift, early .. late end | -234 .. +210 ps | -218 .. +210 ps | -242 .. +226 ps |
+| the first erring shifts beyond it (errors / bits) | -242 (1 / 279), +218 (4 / 279) | -226 (3 / 275), +218 (3 / 275) | -250 (17 / 274), +234 (2 / 282) |
+| width of the span (its error-free ends) | 444 ps | 428 ps | 468 ps |
+| its middle from the trained instant (positive: later; within 4 ps) | -12 ps | -4 ps | -8 ps |
+| its nearer end from the trained instant: the lane's timing margin | 210 ps, 0.420 UI | 210 ps, 0.420 UI | 226 ps, 0.452 UI |
+| sampling margin from the clock edge (sampling_margin, run R) | 0.402 UI | 0.336 UI | 0.422 UI |
+| the decision instant from its sign window's middle, worse slicer (sampling_centre_error_decision_ps, run R); signed even / odd, positive: the instant early | 8.3 ps; -5.3 / -8.3 | 1.9 ps; +1.9 / +1.4 | 2.3 ps; +2.3 / -0.7 |
+| the model's noiseless window of bit 7 at the same codes, both slicers (no noise or jitter, every pattern; model) | -243 .. +218 ps | -226 .. +215 ps | -239 .. +230 ps |
+| its width / middle (positive: later) | 461 / -12.5 ps | 441 / -5.5 ps | 469 / -4.5 ps |
+
+The transistor slicers keep 0.018 / 0.084 / 0.030 UI more than the row's figure, which is read from
+the clock edge an aperture before they decide; the trained instant lies within 12 ps of the span's
+middle, and the model's noiseless window at the same codes lies within 11 ps of the transistors' walls
+at every end, its middle within the span's middle's 4 ps at every corner.
 
 Energy, block by block (the lane's ammeters, over the same 24 bytes as the energy row; the bench fails
 unless the parts add up to the row's figure within 0.005 pJ/b; docs/notes/lane-energy-breakdown.md). pJ/b:
@@ -217,7 +249,8 @@ against the range's ends (0.369 UI now); the loop's weakness where the range sho
 mended, and another shift of the eye may bring a miss back (docs/notes/slicer-7bit-perturbed-margin-ss.md;
 the other sets, README.md). The transistors' sampling margin (the lane's row) is noiseless and from the
 clock edge, an aperture before the slicer decides, so the two do not compare one for one: the lane's is
-0.402 UI at tt (docs/notes/lane-centre-aperture.md).
+0.402 UI at tt (docs/notes/lane-centre-aperture.md), and the transistor slicers' own, from the trained
+instant with the forwarded clock moved, 0.420 UI (the margin scan, in the lane's section).
 
 ## The shared package supply (model; lane: schematic, extracted front end)
 
