@@ -18,7 +18,7 @@
 # make flow-plot docs/plots/logic_routed.png from build/flow's routed layout (KLayout in $PYTHON_EXE)
 # make lane-scan the lane's timing margin in transistors at tt, ss and ff: the forwarded clock moved early and
 #                late to the first error, on a sign-off run's fit and codes (LANE_RUN, default build/signoff/jiroa),
-#                into build/work/lane_scan (benches/lane_scan.py; not in CI; about 40 lane runs, 4 at once)
+#                into $RUNS/lane_scan (benches/lane_scan.py; not in CI; about 40 lane runs, 4 at once)
 
 SHELL    := /bin/bash
 PYTHON   ?= python3
@@ -82,10 +82,11 @@ padeye: netlists layout model pydeps
 
 # ---- the lane's margin scan (benches/lane_scan.py): LANE_RUN is a sign-off run's folder holding spec/lane/CORNER
 # (`signoff run signoff/jiroa.toml` here, or a CI run's checkout's build/signoff/jiroa); its fit and codes are
-# reused, each lane run one ngspice thread, at most 4 at once; the table and scan.json in build/work/lane_scan
+# reused, each lane run one ngspice thread, at most 4 at once; the table, and scan.json in $RUNS/lane_scan (the
+# script's default folder: lane_scan in the build tree's work folder)
 LANE_RUN ?= build/signoff/jiroa
 lane-scan: netlists layout model pydeps
-	$(PYTHON) benches/lane_scan.py --run $(LANE_RUN) --out build/work/lane_scan --jobs 4
+	$(PYTHON) benches/lane_scan.py --run $(LANE_RUN) --jobs 4
 
 # ---- tests: the measurements, the channel's post-processing, the IP's netlist rules
 test: netlists pydeps

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """The lane's timing margin in transistors: the forwarded clock moved early and late to the first error.
 
-    python3 benches/lane_scan.py [--run RUN] [--corners tt,ss,ff] [--out build/work/lane_scan] [--jobs 4]
-    make lane-scan [RUN=...]                 the same, with the defaults below
+    python3 benches/lane_scan.py [--run RUN] [--corners tt,ss,ff] [--out OUT] [--jobs 4]
+    make lane-scan [LANE_RUN=RUN]            the same, with the defaults below
 
 RUN is the folder that `signoff run signoff/jiroa.toml` (or CI, `.ci/run`) wrote, holding
 spec/lane/CORNER/ for each corner: by default build/signoff/jiroa of this checkout; for a CI run kept in
@@ -11,7 +11,8 @@ another checkout, that checkout's build/signoff/jiroa. Each lane run of the scan
 clock_shift_ps=DT -j 1` with JIROA_LANE_FROM set to RUN's lane run at that corner: the same fit and
 trained codes (no characterisation, no training), the same victim, channel, receiver and codes, and the
 forwarded clock's bench phases CKQ/CKQB moved by DT picoseconds (positive: later). Each run is one ngspice
-process of one thread; at most --jobs run at once. Everything is written into --out.
+process of one thread; at most --jobs run at once. Everything is written into OUT, by default $RUNS/lane_scan
+(lane_scan in the build tree's work folder, README.md "Set-up").
 
 At each corner the scan runs the lane at DT = 0 first: every figure that it shares with RUN's lane run
 must be the same (the parameter given as 0 and the reused fit and codes change nothing), and it gives
@@ -325,9 +326,14 @@ class Corner:
         self.codes = {key: whole(self.figures, f"trained_{key}", str(log)) for key in ("trim_e", "trim_o", "dly")}
         if whole(self.figures, "errors", str(log)) != 0:
             raise ScanError(f"{log}: the lane erred at its trained codes; there is no error-free instant to scan from")
+        for path in (self.source / "lane" / "lane.sp", self.source / "cells.spice", self.source / "model" / "params.txt"):
+            if not path.is_file():
+                raise ScanError(f"{path} is not a file: RUN's lane run at {name} is not whole")
         self.deck = (self.source / "lane" / "lane.sp").read_text()
         self.cells = (self.source / "cells.spice").read_text()
         self.params = self.source / "model" / "params.txt"
+        # the model's window first: a few seconds, where the lane runs take hours
+        self.model = run_model_window(self.params, self.codes, self.out)
         self.sides = {"early": Side(-1, step=step), "late": Side(1, step=step)}
         self.reference = None       # first_bit at DT = 0
         self.probes = {}            # dt: Probe
@@ -409,7 +415,7 @@ class Corner:
             ends[key] = side.good
             beyond[key] = None if side.open() else side.bad
         width, middle, nearer = span(ends["early"], ends["late"])
-        model = run_model_window(self.params, self.codes, self.out)
+        model = self.model
         f = self.figures
         return {
             "corner": self.name, "source": str(self.source), "codes": self.codes,

@@ -3,7 +3,7 @@
 
     python3 benches/plot_margin_scan.py [SCAN.json] [OUT.png]
 
-SCAN.json is what benches/lane_scan.py writes (`make lane-scan`: build/work/lane_scan/scan.json): for each
+SCAN.json is what benches/lane_scan.py writes (`make lane-scan`: $RUNS/lane_scan/scan.json, the default): for each
 corner its lane runs (shift in ps, errors, bits, the first sent bit, error-free or not), the error-free
 span's ends and the model's noiseless window at the same codes. Each panel shows every run's errors per
 bit compared (an error-free run at 0; a run with no error counted but its bits slipped to the next eye

@@ -380,11 +380,11 @@ measures the lane's timing margin in transistors: at tt, ss and ff the lane runs
 fit and trained codes with the forwarded clock's bench phase moved early and late to the first error
 (bracketed within half a UI, bisected to 10 ps), and prints each corner's error-free span beside the
 lane's `sampling_margin`, `sampling_centre_error_decision_ps` and the model's noiseless window at the same
-codes (benches/lane_scan.py; about 40 lane runs of one thread, 4 at once, into build/work/lane_scan).
+codes (benches/lane_scan.py; about 40 lane runs of one thread, 4 at once, into $RUNS/lane_scan).
 `LANE_RUN` names the run, by default build/signoff/jiroa (what `make signoff` writes); for a CI run kept
 in another checkout, give that checkout's build/signoff/jiroa, for instance `make lane-scan
 LANE_RUN=../ci-r/build/signoff/jiroa` for a checkout `ci-r` beside this one. `python3
-benches/plot_margin_scan.py` redraws docs/plots/margin_scan.png from its build/work/lane_scan/scan.json.
+benches/plot_margin_scan.py` redraws docs/plots/margin_scan.png from its $RUNS/lane_scan/scan.json.
 
 ## Ports
 
