@@ -228,6 +228,12 @@ less the aperture the decision instants sit -5.3 / 1.9 / 2.3 ps (even) and -8.3 
 from their windows' middles (`sampling_centre_error_decision_ps`; docs/notes/lane-centre-aperture.md).
 So `sampling_margin`, read from the clock edge as the row states, is 0.402 / 0.336 / 0.422 UI and stays
 about an aperture below the eye's half-width: the 0.42 UI aimed at is not reached at tt and ss.
+The transistor slicers' own margin, measured by moving the forwarded clock's bench phase with run R's
+codes held until the first error (`make lane-scan`, not in CI; docs/datasheet.md, "The lane's own timing
+margin"; docs/notes/lane-margin-scan.md), is 0.420 / 0.420 / 0.452 UI from the trained instant to the
+nearer wall (error-free from -234 to +210, -218 to +210 and -242 to +226 ps, each wall within 8 ps
+beyond), the span's middle 12 / 4 / 8 ps early of the trained instant; the model's noiseless window at
+the same codes lies within 11 ps of those walls.
 
 Link budget (model/link_budget.py; model/README.md, "Link budget"): far-end swing, channel loss,
 residual ISI, crosstalk, the driver's asymmetry, offset after trim, noise, jitter and slicer
@@ -369,7 +375,16 @@ figures. `make signoff` runs `signoff run` on
 every configuration in signoff/, as CI does (`.ci/run`). `signoff`'s last line is its verdict: only `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 `python3 benches/plot_eye.py RUN_FOLDER` redraws docs/plots/eye_tt.png from a lane run, and
-`python3 benches/channel_plot.py` redraws docs/plots/channel_loss.png.
+`python3 benches/channel_plot.py` redraws docs/plots/channel_loss.png. `make lane-scan` (not in CI)
+measures the lane's timing margin in transistors: at tt, ss and ff the lane runs again on a sign-off run's
+fit and trained codes with the forwarded clock's bench phase moved early and late to the first error
+(bracketed within half a UI, bisected to 10 ps), and prints each corner's error-free span beside the
+lane's `sampling_margin`, `sampling_centre_error_decision_ps` and the model's noiseless window at the same
+codes (benches/lane_scan.py; about 40 lane runs of one thread, 4 at once, into $RUNS/lane_scan).
+`LANE_RUN` names the run, by default build/signoff/jiroa (what `make signoff` writes); for a CI run kept
+in another checkout, give that checkout's build/signoff/jiroa, for instance `make lane-scan
+LANE_RUN=../ci-r/build/signoff/jiroa` for a checkout `ci-r` beside this one. `python3
+benches/plot_margin_scan.py` redraws docs/plots/margin_scan.png from its $RUNS/lane_scan/scan.json.
 
 ## Ports
 
