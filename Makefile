@@ -80,13 +80,12 @@ CORNER ?= tt
 padeye: netlists layout model pydeps
 	signoff sim benches/padeye.toml padeye --corner $(CORNER) --out build/padeye/$(CORNER) -j 1
 
-<<<<<<< HEAD
 # ---- where the deskew's trained instant loses margin (benches/deskew_study.py; model estimates on a
 # finished CI run's blocks folders, RUN = the clone CI ran in; seconds; not in CI)
 RUN ?= .
 deskew-study: pydeps
 	$(PYTHON) benches/deskew_study.py $(RUN)
-=======
+
 # ---- the lane's margin scan (benches/lane_scan.py): LANE_RUN is a sign-off run's folder holding spec/lane/CORNER
 # (`signoff run signoff/jiroa.toml` here, or a CI run's checkout's build/signoff/jiroa); its fit and codes are
 # reused, each lane run one ngspice thread, at most 4 at once; the table, and scan.json in $RUNS/lane_scan (the
@@ -94,7 +93,6 @@ deskew-study: pydeps
 LANE_RUN ?= build/signoff/jiroa
 lane-scan: netlists layout model pydeps
 	$(PYTHON) benches/lane_scan.py --run $(LANE_RUN) --jobs 4
->>>>>>> lanescan
 
 # ---- tests: the measurements, the channel's post-processing, the IP's netlist rules
 test: netlists pydeps
