@@ -21,6 +21,19 @@ export ABC_CLOCK_PERIOD_IN_PS = 4000
 # no adder map: the platform's made ripple chains of ha_4 that missed setup at the slow corner
 export ADDER_MAP_FILE :=
 
+# Cells with four transistors in series in one network left out of synthesis (ABC) and of the repairs
+# (the platform adds its own list to this one): or4, nor4, o41a/ai, o2111a/ai, a41o/oi, a2111o/oi and
+# their inverted-input forms. At ss_100C_1v60 they were the slowest steps of the routed logic's worst
+# paths (or4_1 1.15..1.48 ns, or4b_2 1.63 ns, nor4_4 1.44 ns a cell) and ABC, which maps at the typical
+# corner, chose them freely; without them it builds the same functions from two- and three-input cells
+# (docs/notes/flow-seq-room.md)
+export DONT_USE_CELLS = $(addprefix sky130_fd_sc_hd__, \
+    or4_1 or4_2 or4_4 or4b_1 or4b_2 or4b_4 or4bb_1 or4bb_2 or4bb_4 \
+    nor4_1 nor4_2 nor4_4 nor4b_1 nor4b_2 nor4b_4 nor4bb_1 nor4bb_2 nor4bb_4 \
+    o41a_1 o41a_2 o41a_4 o41ai_1 o41ai_2 o41ai_4 o2111a_1 o2111a_2 o2111a_4 o2111ai_1 o2111ai_2 o2111ai_4 \
+    a41o_1 a41o_2 a41o_4 a41oi_1 a41oi_2 a41oi_4 a2111o_1 a2111o_2 a2111o_4 \
+    a2111oi_0 a2111oi_1 a2111oi_2 a2111oi_4)
+
 # OpenMP's idle threads sleep at once instead of spinning first (libgomp's default, OMP_WAIT_POLICY
 # unset, lets each idle thread spin and yield before it sleeps, and that counts as CPU time). The
 # global placement's step alone from the same 3_2_place_iop.odb, 4 threads, beside the same load: 273
@@ -33,9 +46,11 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.1
-# setup repaired 0.1 ns beyond zero: the routed parasitics and the antenna diodes added after the
-# last repair cost up to 0.15 ns on the byte paths (docs/notes/flow-timing.md)
-export SETUP_SLACK_MARGIN = 0.1
+# setup repaired 0.4 ns beyond zero, after the clock tree and after the global route: the route moves
+# a repaired path by -0.2 to +0.3 ns from the repair's estimate (the routed parasitics, the antenna
+# diodes added after the last repair; docs/notes/flow-gearbox-align.md), which ate a 0.1 ns margin
+# whole; with 0.4 the same logic routed at +0.67 ns against +0.35 (docs/notes/flow-seq-room.md)
+export SETUP_SLACK_MARGIN = 0.4
 export TNS_END_PERCENT    = 100
 
 # Floorplan: 1,114 port bits (flow/io_pins.tcl: 384 on the bottom edge, 400 on the top, met2; 272
