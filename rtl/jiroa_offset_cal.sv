@@ -196,8 +196,8 @@ module jiroa_offset_cal #(
         // that compare drove the enables of all NB x 8 left registers and missed the slow corner's
         // setup by 0.28 ns (docs/notes/flow-deskew-setup.md)
         // Both waits count down to zero (settle + 1 clocks, then max(N, 1)): a wide compare of the
-        // count with settle or N (a ripple of eight carry cells at the slow corner) no longer sits in
-        // front of the state and the count (docs/notes/flow-seq-room.md)
+        // count with settle or N (a nor2b and seven maj3 cells, 5.2 ns at the slow corner) no
+        // longer sits in front of the state and the count (docs/notes/flow-seq-room.md)
         S_SETTLE: if (wcnt == 8'd0) wcnt <= (n_dec == 8'd0) ? 8'd0 : n_dec - 8'd1;
                   else              wcnt <= wcnt - 1'b1;
         S_COUNT: begin

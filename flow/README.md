@@ -4,7 +4,8 @@ The slice's logic (rtl/, top `jiroa_ctrl`) through the stock OpenROAD flow of `$
 on sky130hd: synthesis (Yosys, slang front end), floorplan, placement, clock tree, global and
 detailed route, then the routed layout timed at each corner with that corner's Liberty alone.
 
-    make flow           the flow in build/flow and its figures (flow/flow_bench.py; 4 threads, flow/run_flow.py CORES)
+    make flow           the flow in build/flow and its figures (flow/flow_bench.py; 4 threads, flow/run_flow.py CORES;
+                        JIROA_FLOW_CORES=N sets N instead, for a run beside other work: a garbled value stops it)
     make flow-plot      docs/plots/logic_routed.png from build/flow (KLayout's module in $PYTHON_EXE)
     signoff sim signoff/jiroa.toml flow --corner tt -j 1 --out $RUNS/flow   the bench `flow`
 
@@ -32,7 +33,16 @@ is written in `$FLOW_HOME`. The bench runs the flow in `orfs/` of its run folder
   chains that miss setup at the slow corner); `ABC_CLOCK_PERIOD_IN_PS = 4000` (the byte clock).
 - `CORNERS = slow fast` with `SLOW_LIB_FILES` = sky130_fd_sc_hd__ss_100C_1v60.lib and
   `FAST_LIB_FILES` = sky130_fd_sc_hd__ff_n40C_1v95.lib (`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib`):
-  the flow repairs both corners together. `HOLD_SLACK_MARGIN = 0.1`, `SETUP_SLACK_MARGIN = 0.1`.
+  the flow repairs both corners together. `HOLD_SLACK_MARGIN = 0.1`, `SETUP_SLACK_MARGIN = 0.4`
+  (0.1 before: the route moves a repaired path by -0.2 to +0.3 ns from the repair's estimate, and
+  with 0.1 the same logic routed at +0.35 ns against +0.67 with 0.4; docs/notes/flow-seq-room.md).
+- `DONT_USE_CELLS` (added to the platform's list): the four-input OR and NOR cells (or4, or4b,
+  or4bb, nor4, nor4b, nor4bb) and the four-high AOI and OAI cells (o41a/ai, o2111a/ai, a41o/oi,
+  a2111o/oi), left out of synthesis and of the repairs. ABC maps at the typical corner and its
+  script here takes no delay target (ABC_CLOCK_PERIOD_IN_PS of 4000, 2500 and 1000 ps gave the same
+  netlist), so it used those cells freely, 1.15 to 1.63 ns a cell at ss_100C_1v60 in the worst paths;
+  without them the blocks' worst paths are 3 to 24 % shorter for +0.7 % of the synthesised
+  area (docs/notes/flow-seq-room.md).
 - `SKIP_CTS_REPAIR_TIMING = 1` and `POST_CTS_TCL = post_cts.tcl`: with the tree built the SDC is read
   again (`::clock_tree_built 1`: clocks propagated, port budgets from the tree), then repair_timing
   and detailed placement. `SDC_FILE` is unset by then; the SDC's path comes as `JIROA_SDC`.
@@ -93,33 +103,52 @@ is written in `$FLOW_HOME`. The bench runs the flow in `orfs/` of its run folder
 
 ## Results
 
-Run: the bench `flow` in the CI run of these sources (run L of docs/notes/ci-time-minutes.md; its
-build/signoff/jiroa/spec/flow/tt): the routed layout (6_final.odb, 6_final.spef from the flow's own RC
-extraction), each corner timed alone by flow/sta_corner.tcl. The same sources' run by the script alone
-($RUNS/flowA of docs/notes/flow-register-read.md) gave the same figures to the printed digit, and so
-did the bench on the same logic (the 5-bit trim) with the CPU settings above ($RUNS/flow_r2: 1,091 s
-of wall time and 2,620 CPU-s on 4 threads, beside other work at a load of 6 to 8 on the 8 cores;
-$RUNS/flow_r1, with `OMP_WAIT_POLICY = PASSIVE` and no IR drop but glibc's malloc, 1,350 s and 3,241
-CPU-s beside the same load; run N 1,114 s and 3,042 CPU-s in CI). The 7-bit trim's logic with 0.6 and
-0.4 off met1 and met2 ($RUNS/flow_r3, from its clock tree on after the global route had failed with
-0.7 and 0.5; docs/notes/ci-time-flow-route.md): setup / hold slack +0.031 / +0.247 ns slow, +2.215 /
-+0.097 ns fast, 0 route and 0 antenna violations, 23,655 cells (3,850 flops), 231,945 um2; its steps'
-CPU 2,402 s.
+Run: the bench `flow` of these sources, `signoff sim signoff/jiroa.toml flow --out build/work/flow_final
+-j 1` with JIROA_FLOW_CORES=3 (the run folder build/work/flow_final/spec/flow/tt of the checkout it ran
+in; docs/notes/flow-seq-room.md, run "final"): the routed layout (6_final.odb, 6_final.spef from the
+flow's own RC extraction), each corner timed alone by flow/sta_corner.tcl. The same sources on 2
+threads by flow/flow_bench.py (r6 of that note) gave the same figures to the printed digit.
 
 | figure | value | row |
 |---|---|---|
 | period_ns (clk_word) | 8.0 | flow_period, at most 8: met |
 | derate_pct | 5.0 | flow_derate, at least 5: met |
-| setup_slack_slow_ns (ss_100C_1v60) | +0.232 | flow_setup_slow, at least 0: met (`u_gbx.ph_b` -> the byte multiplexer -> `tx_byte[8]`, in flowA) |
-| hold_slack_slow_ns | +0.274 | flow_hold_slow: met |
-| setup_slack_fast_ns (ff_n40C_1v95) | +2.178 | flow_setup_fast: met |
-| hold_slack_fast_ns | +0.110 | flow_hold_fast: met |
+| setup_slack_slow_ns (ss_100C_1v60) | +0.674 | flow_setup_slow, at least 0: met (`u_regs.dsk_settle[1]` -> jiroa_deskew's settle compare -> `u_dsk.alv[3]`) |
+| hold_slack_slow_ns | +0.234 | flow_hold_slow: met |
+| setup_slack_fast_ns (ff_n40C_1v95) | +2.190 | flow_setup_fast: met |
+| hold_slack_fast_ns | +0.103 | flow_hold_fast: met |
 | route_violations (last DRT-0199) | 0 | flow_route_violations: met |
 | antenna_violations (last ANT-0002) | 0 | flow_antenna_violations: met |
-| logic_cells (no fill, decap, tap or diode cells) | 22,775 | |
-| logic_flops | 3,739 | |
-| logic_area_um2 (those cells) | 225037 um2 | |
-| flow_wall_s / flow_cpu_s | 1,074 s / 2,871 s (4 threads; 990 s / 2,678 s in run K, 945 s / 2,551 s in run I, on the same logic and flow settings; 1,114 s / 3,042 s in run N) | |
+| logic_cells (no fill, decap, tap or diode cells) | 24,007 | |
+| logic_flops | 4,130 | |
+| logic_area_um2 (those cells) | 241634 um2 | |
+| flow_wall_s / flow_cpu_s | 1,457 s / 3,233 s (3 threads, beside other work at a load of 6 to 8 on the 8 cores) | |
+
+The next worst setup paths at the slow corner: `u_gbx.g_bit[2].s[3]` -> the word alignment's search
+-> `run[1]` (+0.703 ns), `rx_byte[3]` (input port) -> `u_gbx.g_bit[0].r0[3]` (+0.721 ns, clk_byte),
+`u_gbx.aligned[14]` -> ALIVE's end -> `u_seq.alive[4]` (+0.727 ns). The repairs reached +0.385 ns
+after the clock tree and +0.420 ns after the global route on their estimates (the margin 0.4 ns).
+The detailed route: 11,565 violations after its first pass, 0 after its 6th; 11 antenna violations,
+24 diodes and a second route (510 after its first pass, 0 after its 6th), then 0 antenna nets;
+931,854 um of wire.
+
+Before these sources (the CI run of the sources before, run R of docs/notes/ci-time-minutes.md, its
+build/signoff/jiroa/spec/flow/tt): setup / hold slack +0.031 / +0.247 ns slow (`u_seq.part[11]` ->
+the sequencer's next state -> the `alive` loads), +2.215 / +0.097 ns fast, 0 route and 0 antenna
+violations, 23,655 cells (3,850 flops), 231,945 um2, 749 s and 1,914 CPU-s on 4 threads. The runs
+between (docs/notes/flow-seq-room.md): +0.349, +0.391 and +0.352 ns with the repair's margin at 0.1
+ns, one global route that failed on the right edge's congestion (4 gcells), +0.674 with 0.4.
+
+The 7-bit trim's logic with 0.6 and 0.4 off met1 and met2 ($RUNS/flow_r3 of
+docs/notes/ci-time-flow-route.md, from its clock tree on after the global route had failed with 0.7
+and 0.5): setup / hold slack +0.031 / +0.247 ns slow, +2.215 / +0.097 ns fast, its steps' CPU 2,402 s.
+The 5-bit trim's logic (the CI run L, its figures in the table of these sources before this change;
+$RUNS/flowA of docs/notes/flow-register-read.md, $RUNS/flow_r1 and flow_r2 of
+docs/notes/ci-time-flow-route.md gave the same): setup / hold slack +0.232 / +0.274 ns slow
+(`u_gbx.ph_b` -> the byte multiplexer -> `tx_byte[8]`), +2.178 / +0.110 ns fast, 22,775 cells (3,739
+flops), 225,037 um2, 1,074 s and 2,871 CPU-s on 4 threads (990 s / 2,678 s in run K, 945 s / 2,551 s
+in run I; 1,114 s / 3,042 s in run N; with the CPU settings above 1,091 s and 2,620 CPU-s in
+$RUNS/flow_r2, glibc's malloc 1,350 s and 3,241 CPU-s in $RUNS/flow_r1).
 
 Earlier runs on the way (flow5, the register read in one stage, with a deskew of about 450 fewer
 flops; docs/notes/flow-gearbox-align.md):
@@ -162,21 +191,20 @@ repairs merged it missed by 0.521 ns on the APB read and write decode and by 0.4
 loop's registers behind the next-state cone, mended by one APB wait state and the aborts written
 from their own states' ways out. A run with `SETUP_SLACK_MARGIN = 0.2` instead of 0.1 (on the
 pipelined logic before the repairs) gave +0.062 against +0.076 ns: the larger margin before the
-route buys nothing after it, so 0.1 is kept. The slack left on the read multiplexer is thin.
+route bought nothing after it then, on logic whose worst path the repair could not mend; with the
+logic's paths shortened, 0.4 gives +0.67 against +0.35 ns (docs/notes/flow-seq-room.md).
 
 The routed layout: docs/plots/logic_routed.png (the five routing metals, flow/plot_routed.py, drawn from
 the 6_final.gds of the flow bench's run of the sources before these; not redrawn for $RUNS/flow5).
 
 Synthesis merges equal registers: the 16 per-bit byte-phase flops of jiroa_gearbox (`ph_b`, equal
-inputs) become one flop with a buffer tree to the 128 selects, inside the byte domain (flop, buffers,
+inputs) became one flop with a buffer tree to the 128 selects, inside the byte domain (flop, buffers,
 multiplexer, flop: no word-to-byte crossing). Kept apart by `(* keep *)` (flowB of
 docs/notes/flow-register-read.md) that path rose from +0.232 to +1.499 ns, but the placement moved the
 `rx_valid` port path from +0.724 to +0.076 ns, and the slow corner's worst fell to +0.076 ns; so the
-merged flop is kept (the sources of flowA, +0.232 ns).
+merged flop was kept then. With `rx_valid` from the sequencer's one-hot state the flops are kept
+apart again (these sources; the merged flop was at +0.387 ns in r1 of docs/notes/flow-seq-room.md).
 
-Changed since the figures above (docs/notes/flow-register-read.md, run $RUNS/flowA of that note;
-the figures here are those of the CI run): the APB read in two register stages (a read has two wait
-states, a write one).
 
 ## What was not run
 
