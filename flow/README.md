@@ -103,8 +103,8 @@ is written in `$FLOW_HOME`. The bench runs the flow in `orfs/` of its run folder
 
 ## Results
 
-Run: the bench `flow` of these sources, `signoff sim signoff/jiroa.toml flow --out build/work/flow_final
--j 1` with JIROA_FLOW_CORES=3 (the run folder build/work/flow_final/spec/flow/tt of the checkout it ran
+Run: the bench `flow` of these sources, `signoff sim signoff/jiroa.toml flow --out $RUNS/flow_final
+-j 1` with JIROA_FLOW_CORES=3 (the run folder $RUNS/flow_final/spec/flow/tt of the checkout it ran
 in; docs/notes/flow-seq-room.md, run "final"): the routed layout (6_final.odb, 6_final.spef from the
 flow's own RC extraction), each corner timed alone by flow/sta_corner.tcl. The same sources on 2
 threads by flow/flow_bench.py (r6 of that note) gave the same figures to the printed digit.

@@ -70,16 +70,16 @@ four-input OR and NOR cells freely, which at ss_100C_1v60 took 1.15 to 1.63 ns a
   margin.
 
 The logic bench after each RTL change (`make tb`, then `python3 tb/run_logic.py --no-build --out
-build/work/logic_rN`): 43 cases, failures 0, check misses 0, margin misses 0, range-flag cases 2,
+$RUNS/logic_rN`): 43 cases, failures 0, check misses 0, margin misses 0, range-flag cases 2,
 reset unknown outputs 0, and every case's report the same as the bench on the sources before
-(build/work/logic_base), line for line but cpu_s; the user words' latency is 4 word clocks against 3.
+($RUNS/logic_base), line for line but cpu_s; the user words' latency is 4 word clocks against 3.
 The unit benches pass (unit_gearbox 13 checks, unit_offset 30, unit_prbs 22, unit_deskew 56; the
 gearbox's written-slip check reads rx_word a clock later). `make rtl-lint` is clean and `make test`
 passes (907 tests).
 
-**Runs** (run folders build/work/flow_rN of the checkout they ran in; 2 threads by JIROA_FLOW_CORES
+**Runs** (run folders $RUNS/flow_rN of the checkout they ran in; 2 threads by JIROA_FLOW_CORES
 (r2 1), beside the other work of the machine at a load of 6 to 8 on its 8 cores; r1, r2, r3, r5 and
-the final run by `signoff sim signoff/jiroa.toml flow --out build/work/flow_NAME -j 1`, r4 and r6 by
+the final run by `signoff sim signoff/jiroa.toml flow --out $RUNS/flow_NAME -j 1`, r4 and r6 by
 flow/flow_bench.py on a copy of the sources with the one setting changed; slacks in ns):
 
 | run | sources | setup slow | hold slow | setup / hold fast | cells / flops / um2 | wall / CPU s |
@@ -91,7 +91,7 @@ flow/flow_bench.py on a copy of the sources with the one setting changed; slacks
 | r4 | these sources' RTL (r3 with the one-hot next state, the pattern-select flops, the offset search's stop on its control only, and the 8-slip search of r1 again), the flow's settings before | global route failed (GRT-0116): 4 gcells' overflow, met3 2 and met4 2, by the right edge (x 600..607 um, y 380..428 um) among the delay codes' and APB nets | | | | |
 | r5 | r4 with `DONT_USE_CELLS` | +0.3515 | +0.2222 | +2.1890 / +0.0949 | 23,998 / 4,130 / 241,413 | 1,967 / 3,450 |
 | r6 | r5 with `SETUP_SLACK_MARGIN = 0.4` (these sources) | **+0.6740** | +0.2344 | +2.1896 / +0.1030 | 24,007 / 4,130 / 241,634 | 1,949 / 3,350 |
-| final | these sources, `signoff sim signoff/jiroa.toml flow --out build/work/flow_final -j 1` on 3 threads | **+0.6740** | +0.2344 | +2.1896 / +0.1030 | 24,007 / 4,130 / 241,634 | 1,457 / 3,233 |
+| final | these sources, `signoff sim signoff/jiroa.toml flow --out $RUNS/flow_final -j 1` on 3 threads | **+0.6740** | +0.2344 | +2.1896 / +0.1030 | 24,007 / 4,130 / 241,634 | 1,457 / 3,233 |
 
 Every run that routed: 0 route and 0 antenna violations, period 8 ns, derate 5 %. The final run gave
 r6's figures to the printed digit (3 threads against 2, the flow's folder elsewhere). The CPU figures
