@@ -26,7 +26,7 @@
 //                               mark an empty one
 //   tx_ready               out  the user's words are being sent (trained, mission with user data)
 //   rx_word[16*16-1:0]     out  (clk_word) each bit's received word, aligned to the transmitter's
-//                               words by the training (from flops through the slip multiplexer)
+//                               words by the training (from flops through the slip multiplexer into a register, jiroa_gearbox)
 //   rx_valid[16-1:0]       out  that bit is trained and rx_word carries its stream: MISSION, and the
 //                               bit took part to the end of the bring-up (alive, deskewed, aligned,
 //                               no error in either bring-up PRBS check; rtl/README.md)

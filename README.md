@@ -54,14 +54,13 @@ the fe row from the **extracted** front end alone; the channel rows from the **m
 the rows marked model from the C++ model on parameters fitted at that corner to those block runs;
 the flow rows from the **routed logic** (OpenROAD, sky130hd). The figures below are from the CI
 sign-off run of these sources (`.ci/run` on a clean clone with an empty HOME of the commit before
-these docs, which differs from it only in docs and notes; run R of
-docs/notes/ci-time-minutes.md): `make test` 898 passed, `SIGNOFF PASS` on signoff/grs_rx_fe.toml; on
-signoff/jiroa.toml `SIGNOFF OPEN`: 41 of 56 rows met in a spec check of 1,190 s, every row not met one
-of signoff/pending's (the board mode's rows, not built yet), and its faults check caught both planted
-faults (201 s); 27 minutes and 130.8 CPU-minutes on this machine's 8 cores, exit 0, its own estimate
-for a 2-core machine 70.2 minutes (run P, the sources before these on 2 cores: 77 minutes and 143.2
-CPU-minutes, against its 6-core twin O's estimate of 78.4; every lane, blocks and offset figure of R
-equals O's). A row not met at every corner stands in
+these docs, which differs from it only in docs, notes, comments and pending reasons; run T of
+docs/notes/ci-time-minutes.md): `make test` 966 passed, `SIGNOFF PASS` on signoff/grs_rx_fe.toml; on
+signoff/jiroa.toml `SIGNOFF OPEN`: 41 of 57 rows met in a spec check of 1,830 s, every row not met one
+of signoff/pending's (the board mode's rows, not built yet, and the project's own timing_margin_loss),
+and its faults check caught both planted faults (236 s); 40 minutes and 195.9 CPU-minutes on this
+machine's 8 cores, exit 0, its own estimate for a 2-core machine 104.3 minutes (run R, the sources
+before these: 27 minutes and 130.8 CPU-minutes; every lane and offset figure of T equals R's, but the lanes' unchanged decks took 49 % more CPU in T, so the machine ran slower than in R and the two counts do not compare: docs/notes/ci-time-minutes.md, runs S and T). A row not met at every corner stands in
 signoff/pending; a stretch row is printed and gates nothing.
 
 | row | limit | tt | ss | ff | state |
@@ -74,6 +73,7 @@ signoff/pending; a stretch row is printed and gates nothing.
 | sampling margin, the smaller slicer's (sampling_margin) | at least 0.3 UI | 0.402 | 0.336 | 0.422 | met |
 | the clock edge from its window's middle, the worse slicer (sampling_centre_error_ps; printed) | | 32.5 ps | 55.5 ps | 29.5 ps | printed |
 | the decision instant (edge + the slicer's aperture delay, 38 / 54 / 27 ps) from its window's middle (sampling_centre_error_decision_ps; printed) | | 8.3 ps | 1.9 ps | 2.3 ps | printed |
+| the transistor slicers' error-free span, the forwarded clock moved with the codes held: its nearer end from the trained instant (`make lane-scan` on run R's codes; printed, not in CI) | | 0.420 UI | 0.420 UI | 0.452 UI | printed |
 | energy: TX, RX and 1/16 of the clock path | at most 20 pJ/b | 5.93 | 4.78 | 6.70 | met |
 | model's pad eye height against the transistors' (model_eye_height) | at most 20 % | 0.21 | 4.64 | 3.19 | met |
 | model's pad eye width against the transistors' (model_eye_width) | at most 20 % | 0.01 | 0.27 | 0.25 | met |
@@ -86,6 +86,8 @@ signoff/pending; a stretch row is printed and gates nothing.
 | timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers, trained on five sets: the fit, its delay per code x0.8 and x1.25, its clock path -150 and +150 ps (timing_margin_perturbed; model estimate) | at least 0.3 UI | 0.307 | 0.301 | 0.354 | met (0.001 UI to spare at ss) |
 | timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers (model estimate; stretch) | at least 0.3 UI | 0.388 | 0.369 | 0.412 | met |
 | training: word clocks from start to mission (model; stretch) | at most 50,000 | 5,139 | 5,139 | 5,140 | met |
+| the best live delay code's margin at 1e-12 less the trained code's, worst bit, over the same five sets (timing_margin_loss: the project's row, not the specification's; model estimate) | at most 0.03 UI | 0.117 | 0.101 | 0.087 | not met (signoff/pending: the delay cell's code-to-time map) |
+| bits trained more than a code step from the model's best code, modulo a UI (deskew_bits_off_best; printed) | | 0 | 0 | 0 | printed |
 | transmitter swing at the far-end termination (tx_swing) | 160 .. 240 mVpp | 202.8 | 182.8 | 187.8 | met |
 | driver supply current per UI, deviation from its mean | at most 10 % | 4.33 | 5.30 | 2.87 | met |
 | return loss at the receiver pad, DC to 1 GHz (blocks: the lane's pad) | at least 15 dB | 26.0 | 18.4 | 22.9 | met |
@@ -102,8 +104,8 @@ signoff/pending; a stretch row is printed and gates nothing.
 | channel pulse against the IFFT of S21 (model of the package) | at most 5 % | 0.13 | | | met |
 | logic bench: failures / cases / range-flag cases / reset unknowns | 0 / at least 4 / at least 1 / 0 | 0 / 43 / 2 / 0 | | | met (no corner) |
 | flow: word clock period / derate early and late (routed logic) | at most 8 ns / at least 5 % | 8.0 ns / 5 % | | | met (no corner) |
-| flow: worst setup / hold slack at the slow corner, ss_100C_1v60 | at least 0 ns | +0.031 / +0.247 ns | | | met (no corner) |
-| flow: worst setup / hold slack at the fast corner, ff_n40C_1v95 | at least 0 ns | +2.215 / +0.097 ns | | | met (no corner) |
+| flow: worst setup / hold slack at the slow corner, ss_100C_1v60 | at least 0 ns | +0.682 / +0.233 ns | | | met (no corner) |
+| flow: worst setup / hold slack at the fast corner, ff_n40C_1v95 | at least 0 ns | +2.172 / +0.102 ns | | | met (no corner) |
 | flow: detailed-route DRC violations / antenna violations | 0 / 0 | 0 / 0 | | | met (no corner) |
 
 Energy of the lane, block by block (the lane bench writes the victim's transmitter and this bit's
@@ -285,7 +287,7 @@ restart, the range flag was raised at -15 and never at +15. The logic's rules fo
 `rx_valid` are in rtl/README.md. Its margin cases (the three fits and four copies of our own choosing:
 the ss fit's delay per code x0.9, the tt fit's x1.15, the ff fit's clock path -80 ps, the tt fit's
 +220 ps) add the bathtubs of the 16 bits at the trained codes and fail below 0.3 UI from the trained
-instant: 0.348 to 0.424 UI (tb/README.md), `margin_misses` 0 and `check_misses` 0.
+instant: 0.335 to 0.422 UI (tb/README.md), `margin_misses` 0 and `check_misses` 0.
 
 The routed logic (flow/README.md): 23,655 cells (3,850 flops, with the 7-bit trims; fill, decap, tap and diode cells not counted), 231,945 um2 of cells in a 640 um square die, 931 s of the flow on 4 threads in the CI run (2,369 CPU seconds, with OpenMP's idle threads asleep and the flow's processes on jemalloc, `libjemalloc2`, which `.ci/run` installs; 3,042 CPU seconds in run N); docs/plots/logic_routed.png (redrawn from the CI run's flow bench). The slow corner's setup slack is +0.031 ns with the 7-bit trims (+0.232 ns with the 5-bit ones; the global route's met1 and met2 derated 0.6 and 0.4 so that the trim's pins by the right edge route: flow/README.md); it rose from +0.045 to +0.232 ns before, because the gearbox's word-alignment search tests its slips beside the shifter, the register block decodes its address into select flops and reads in two register stages (a read has two wait states, a write one: docs/notes/flow-gearbox-align.md, flow-register-read.md). The flow pipelines
 the transmit word, each bit's byte phase and the PRBS checkers' error flag, and times the word and

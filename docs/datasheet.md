@@ -229,6 +229,9 @@ front end).
 | timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers, 2 ps rms jitter, 1 mV rms noise (model estimate) | timing_margin (stretch) | at least 0.3 UI | 0.388 UI (bit 5, slicer 1, code 25) | 0.369 UI (bit 12, slicer 0, code 5) | 0.412 UI (bit 8, slicer 0, code 9) |
 | the same, early / late side of that slicer | | | 0.485 / 0.388 UI | 0.369 / 0.449 UI | 0.412 / 0.476 UI |
 | the same over five sets each trained by the logic: the fit, its delay per code x0.8 and x1.25, its clock path -150 and +150 ps (model estimate) | timing_margin_perturbed | at least 0.3 UI | 0.307 UI (x0.8) | 0.301 UI (clock +150 ps) | 0.354 UI (clock +150 ps) |
+| the best live delay code's margin at 1e-12 less the trained code's, worst bit (each bit's margin the smaller slicer's), over the same five sets (model estimate; the project's row, not the specification's) | timing_margin_loss | at most 0.03 UI | 0.117 UI (x0.8, bit 5) | 0.101 UI (clock +150 ps, bit 2) | 0.087 UI (clock +150 ps, bit 7) |
+| the same on the fit alone / on the bench's own six sets (x0.7, x0.9, x1.1, x1.4, clock -300 and +300 ps), the worst; own sets above 0.03 UI (listed misses) | | | 0.040 / 0.159 UI (x0.7); 3 | 0.043 / 0.093 UI (x1.1); 5 | 0.023 / 0.124 UI (x0.7); 6 |
+| bits trained more than a code step from the model's best code, modulo a UI, on the fit (printed) | deskew_bits_off_best | | 0 | 0 | 0 |
 | eye width at 1e-12, narrowest bit and slicer (not a margin) | | | 0.868 UI | 0.818 UI | 0.886 UI |
 | voltage margin at 1e-12 at the trained instant, worst bit and slicer: slicer input (pad) | | | 375.7 (73.3) mV | 253.9 (54.3) mV | 420.9 (81.0) mV |
 | word clocks from the start of bring-up to mission, the bus run | training_time (stretch) | at most 50,000 | 5,139 | 5,139 | 5,140 |
@@ -251,6 +254,18 @@ the other sets, README.md). The transistors' sampling margin (the lane's row) is
 clock edge, an aperture before the slicer decides, so the two do not compare one for one: the lane's is
 0.402 UI at tt (docs/notes/lane-centre-aperture.md), and the transistor slicers' own, from the trained
 instant with the forwarded clock moved, 0.420 UI (the margin scan, in the lane's section).
+
+**What the trained codes leave behind (timing_margin_loss).** For each bit the blocks bench moves the
+bathtubs taken at its trained codes along the set's own delay tables to every live code (the eye
+repeating every UI), takes each code's margin at 1e-12 as the smaller slicer's, and prints the best
+code's margin less the trained code's (benches/meas.py `code_margins`). The project holds it to 0.03 UI;
+it is not met at any corner (signoff/pending). The window that the deskew's 64 words a code see has its
+middle within 0.0015 UI of the 1e-12 window's at every corner (the walls fall from 1e-3 to 1e-12 within
+11 to 14 ps on both sides), so the loss does not come from the error rate the loop places on; it comes
+from the delay cell's code-to-time map, which the loop cannot see when no bit shows two like edges and
+which is not linear: placed with the map known, the same windows lose at most 0.037 UI on these sets
+(`make deskew-study`, docs/notes/deskew-loss-code-to-time.md; model estimates, on run R's bathtubs).
+Training takes 5,139 / 5,139 / 5,140 word clocks (within the 50,000 of training_time).
 
 ## The shared package supply (model; lane: schematic, extracted front end)
 
@@ -510,7 +525,7 @@ rule. The blocks and lane benches print it as `budget_*`.
 The logic bench (tb/run_logic.py: Verilator with the model by DPI, and the Icarus reset test) runs
 43 cases on the model: the hand-written tt parameter file, the tt, ss and ff fits of the blocks bench
 (tests/cases/model_params_{tt,ss,ff}_fit.txt), an older ss fit with dead codes and four perturbed
-copies of the fits (their margins from the trained instant at 1e-12: 0.348 to 0.424 UI, each case
+copies of the fits (their margins from the trained instant at 1e-12: 0.335 to 0.422 UI, each case
 failing below 0.3). Every sequencer time-out is exercised (shortened by its register); aborts during
 OFFSET and during DESKEW (no pin moves for 2,000 word clocks, then a clean bring-up); a bus on which
 deskew flags every bit must end in FAIL with failure code 7; restart, abort and a start during a
@@ -535,11 +550,11 @@ timed alone with its own Liberty on the routed layout and its extracted parasiti
 |---|---|---|---|
 | word clock period timed (the byte clock 4 ns, related) | flow_period | at most 8 ns | 8.0 ns |
 | derate, early and late | flow_derate | at least 5 % | 5 % |
-| worst setup / hold slack, ss_100C_1v60 | flow_setup_slow, flow_hold_slow | at least 0 | +0.031 / +0.247 ns |
-| worst setup / hold slack, ff_n40C_1v95 | flow_setup_fast, flow_hold_fast | at least 0 | +2.215 / +0.097 ns |
+| worst setup / hold slack, ss_100C_1v60 | flow_setup_slow, flow_hold_slow | at least 0 | +0.682 / +0.233 ns |
+| worst setup / hold slack, ff_n40C_1v95 | flow_setup_fast, flow_hold_fast | at least 0 | +2.172 / +0.102 ns |
 | detailed-route DRC violations | flow_route_violations | 0 | 0 |
 | antenna violations | flow_antenna_violations | 0 | 0 |
-| cells / flops / cell area | | | 23,655 / 3,850 / 231945 um2 (the 7-bit trims; fill, decap, tap and diode cells not counted; die 640 um square) |
+| cells / flops / cell area | | | 24,068 / 4,130 / 241234 um2 (fill, decap, tap and diode cells not counted; die 640 um square) |
 
 The first routing of the all-bits deskew missed setup at the slow corner by 2.6 ns (the choice of a
 bit's edges and the arithmetic on them in one word clock; each step now has a clock of its own), the
@@ -552,6 +567,11 @@ register block reads in two register stages (a read has two wait states, a write
 corner's setup was met at +0.232 ns (docs/notes/flow-gearbox-align.md, flow-register-read.md). With the
 7-bit trims (32 x 2 more trim pins, the delay pins moved to the right edge, the global route's met1 and
 met2 derated 0.6 and 0.4: flow/README.md) it is met at +0.031 ns, little to spare.
+The sequencer's next state written one-hot from each state's own ways out, the offset search's trim
+code without a subtraction and its waits counting down, the received word registered after the slip
+multiplexer (one word clock more to the user), the four-input OR/NOR and four-high AOI/OAI cells left
+out of synthesis and the repair's setup margin at 0.4 ns bring it to +0.682 ns; the worst path is now
+an input of the byte domain, `rx_byte[39]` into the gearbox (docs/notes/flow-seq-room.md).
 
 ![routed logic](plots/logic_routed.png)
 

@@ -103,28 +103,29 @@ is written in `$FLOW_HOME`. The bench runs the flow in `orfs/` of its run folder
 
 ## Results
 
-Run: the bench `flow` of these sources, `signoff sim signoff/jiroa.toml flow --out $RUNS/flow_final
--j 1` with JIROA_FLOW_CORES=3 (the run folder $RUNS/flow_final/spec/flow/tt of the checkout it ran
-in; docs/notes/flow-seq-room.md, run "final"): the routed layout (6_final.odb, 6_final.spef from the
-flow's own RC extraction), each corner timed alone by flow/sta_corner.tcl. The same sources on 2
-threads by flow/flow_bench.py (r6 of that note) gave the same figures to the printed digit.
+Run: the CI run of these sources (run T of docs/notes/ci-time-minutes.md, the bench `flow` on 4
+threads, its build/signoff/jiroa/spec/flow/tt): the routed layout (6_final.odb, 6_final.spef from the
+flow's own RC extraction), each corner timed alone by flow/sta_corner.tcl. The same sources on 3
+threads beside other work (`signoff sim signoff/jiroa.toml flow --out $RUNS/flow_final -j 1`,
+JIROA_FLOW_CORES=3; docs/notes/flow-seq-room.md, run "final") gave +0.674 / +0.234 ns slow and
++2.190 / +0.103 ns fast, 24,007 cells: the thread count changes the placement a little.
 
 | figure | value | row |
 |---|---|---|
 | period_ns (clk_word) | 8.0 | flow_period, at most 8: met |
 | derate_pct | 5.0 | flow_derate, at least 5: met |
-| setup_slack_slow_ns (ss_100C_1v60) | +0.674 | flow_setup_slow, at least 0: met (`u_regs.dsk_settle[1]` -> jiroa_deskew's settle compare -> `u_dsk.alv[3]`) |
-| hold_slack_slow_ns | +0.234 | flow_hold_slow: met |
-| setup_slack_fast_ns (ff_n40C_1v95) | +2.190 | flow_setup_fast: met |
-| hold_slack_fast_ns | +0.103 | flow_hold_fast: met |
+| setup_slack_slow_ns (ss_100C_1v60) | +0.682 | flow_setup_slow, at least 0: met (`rx_byte[39]`, an input of the byte domain, -> `u_gbx.g_bit[4].r0[7]`) |
+| hold_slack_slow_ns | +0.233 | flow_hold_slow: met |
+| setup_slack_fast_ns (ff_n40C_1v95) | +2.172 | flow_setup_fast: met |
+| hold_slack_fast_ns | +0.102 | flow_hold_fast: met |
 | route_violations (last DRT-0199) | 0 | flow_route_violations: met |
 | antenna_violations (last ANT-0002) | 0 | flow_antenna_violations: met |
-| logic_cells (no fill, decap, tap or diode cells) | 24,007 | |
+| logic_cells (no fill, decap, tap or diode cells) | 24,068 | |
 | logic_flops | 4,130 | |
-| logic_area_um2 (those cells) | 241634 um2 | |
-| flow_wall_s / flow_cpu_s | 1,457 s / 3,233 s (3 threads, beside other work at a load of 6 to 8 on the 8 cores) | |
+| logic_area_um2 (those cells) | 241234 um2 | |
+| flow_wall_s / flow_cpu_s | 1,062 s / 2,710 s (4 threads) | |
 
-The next worst setup paths at the slow corner: `u_gbx.g_bit[2].s[3]` -> the word alignment's search
+On the 3-thread run (its own figures follow) the next worst setup paths at the slow corner: `u_gbx.g_bit[2].s[3]` -> the word alignment's search
 -> `run[1]` (+0.703 ns), `rx_byte[3]` (input port) -> `u_gbx.g_bit[0].r0[3]` (+0.721 ns, clk_byte),
 `u_gbx.aligned[14]` -> ALIVE's end -> `u_seq.alive[4]` (+0.727 ns). The repairs reached +0.385 ns
 after the clock tree and +0.420 ns after the global route on their estimates (the margin 0.4 ns).

@@ -155,7 +155,7 @@ the worst bit and slicer (`case NAME: margin = ... UI at bit B slicer S code C`)
 0.3 UI (MARGIN_MIN_UI), or when it did not train, trained a bit with a flag or an instant outside its
 passing window: a failure, unless the case is listed in MARGIN_MISSES, whose failures are counted in
 `margin_misses` with their names on stderr (none is listed: every margin case passes on these sources,
-0.315 to 0.424 UI, run below). A listed case that passes is said on stderr.
+0.335 to 0.422 UI in the CI run of these sources). A listed case that passes is said on stderr.
 
 **Listed check misses** (CHECK_MISSES: case and check, each with its note): a FAIL of a listed check is
 counted in `check_misses`, its case and check named on stderr, and not in `failures`; any other FAIL is a
@@ -163,10 +163,11 @@ failure, and a listed check that passes is said on stderr. None is listed on the
 ss_dly_x0p9's `bit7_trim_e` were, while the trim check allowed one index: docs/notes/logic-offset-fit-ss-trim.md). No row reads `check_misses`, `margin_cases` or `margin_misses`;
 they are printed so that no miss passes silently.
 
-Measured here on these sources (`python3 tb/run_logic.py --out $RUNS/logic2 --no-build`, the
-machine shared with other runs): 43 cases, failures 0, check_misses 0, margin_misses 0; margins 0.392 /
-0.348 / 0.404 UI on the tt / ss / ff fits, 0.389 (ss_dly_x0p9), 0.406 (tt_dly_x1p15), 0.424
-(ff_clk_m80ps), 0.402 (tt_clk_p220ps). The bench's time in CI is in docs/notes/ci-time-minutes.md.
+Measured in the CI run of these sources (its logic bench; the fits of tests/cases/ are run R's,
+copied by tests/cases/fits_from_run.py, and the perturbed copies made from them by
+tests/cases/perturbed_make_cases.py): 43 cases, failures 0, check_misses 0, margin_misses 0; margins
+0.387 / 0.335 / 0.414 UI on the tt / ss / ff fits, 0.390 (ss_dly_x0p9), 0.394 (tt_dly_x1p15), 0.422
+(ff_clk_m80ps), 0.399 (tt_clk_p220ps). The bench's time in CI is in docs/notes/ci-time-minutes.md.
 
 `range_flag_cases` counts the range cases whose `range_flag_raised` and `range_flag_alone` checks
 both passed: the flag raised on the out-of-range slicer alone (with the planted trim-sign fault every

@@ -142,6 +142,22 @@ docs/notes/ci-time-blocks-decks.md).
   minutes. The command benches' runs: 124.1 CPU-minutes (the lanes 35.2, the flow 31.9, the blocks 20.3,
   the fault's blocks runs 19.0, the offset samples 15.2); every bench's longest run at most 21 % of its
   time-out. No 2-core run of these sources was made.
+- **S, the sources with the deskew's loss figures, the margin scan's bench parameter and the flow's
+  room** (4e3d6c4: timing_margin_loss and deskew_bits_off_best with six perturbed sets of the bench's own,
+  the fits of tests/cases/ from run R, the sequencer, offset search and gearbox reworked for the slow
+  corner, the flow's cell list and repair margin), the same way on this machine while a design run of
+  other sources (a flow on 2 threads, logic benches) shared its cores (load 6 to 9): 47 minutes and
+  194.9 CPU-minutes, `make test` 966 passed, signoff/grs_rx_fe.toml SIGNOFF PASS, signoff/jiroa.toml
+  SIGNOFF OPEN (41 of 57 rows: the board mode's 15 and the project's timing_margin_loss, each in
+  signoff/pending), the spec check 2,071 s, the faults check 336 s with both faults caught; exit 0. Its
+  CPU is not these sources' alone: the lanes and the offset samples, whose decks did not change, took
+  37 to 55 % more CPU than in R (a lane 958..999 against 695..717 CPU-s), so S is an upper figure, as H
+  was.
+- **T, S's sources again with nothing else running**: 40 minutes and 195.9 CPU-minutes, `make test` 966
+  passed, the same verdicts and every figure of the spec check equal to S's; the spec check 1,830 s, the
+  faults check 236 s; its 2-core estimate 104.3 minutes. Against R (130.8) that is 50 % more, but not these sources' own: the lanes and the offset samples, whose decks did not change, took 49 % more CPU than in R here too (a lane 1,042..1,085 against 695..717 CPU-s, an offset sample 73 against 34), so this machine ran slower than when R ran; by the lanes' ratio these sources would take about 131 CPU-minutes in R's conditions (a supposition from that ratio, not a measurement: R's sources were not run again beside them, and neither count is within the 150 CPU-minutes by measurement here). What the
+  sources add by their own figures: the blocks bench's six own perturbed trainings and 96 bathtubs (a
+  blocks run 678..686 CPU-s against 403..407 in R), the flow's repair at 0.4 ns (TFLOW CPU-s against 1,914).
 
 ## Bench by bench
 
