@@ -147,7 +147,7 @@ module jiroa_ctrl (
     .code_load(cal_load), .code(cal_code), .range_flag(cal_range), .busy(), .done(cal_done)
   );
 
-  jiroa_deskew #(.NB(NB)) u_dsk (
+  jiroa_deskew #(.NB(NB), .LOOP_WORDS(DSK_LOOP_WORDS)) u_dsk (
     .clk(clk_word), .rst_n(rst_w_n),
     .start(dsk_start), .abort(dsk_abort), .clear(flag_clr),
     .settle(dsk_settle), .words(dsk_words), .err_any, .moved,

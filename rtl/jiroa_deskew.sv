@@ -12,8 +12,9 @@
 //                           so do the flags (wins over start)
 //   clear              in   (pulse) stop as abort does and clear the flags
 //   settle[7:0]        in   word clocks after each code change before judging, plus one (the
-//                           code's settling and the checkers' resynchronisation after the
-//                           sampling point slips by a bit)
+//                           code's settling, its decisions' way through the receive path and
+//                           the checkers' resynchronisation after the sampling point slips by a
+//                           bit)
 //   words[7:0]         in   word clocks judged at each code (0 is taken as 1)
 //   err_any[NB-1:0]    in   that bit's checker saw an error in this word clock
 //   moved[NB-1:0]      in   that bit's received data moved in this word clock: some decision of a
@@ -29,6 +30,15 @@
 //                           no bit showed one)
 //   busy               out  a sweep is running
 //   done               out  (one clock) every bit has its code
+//
+// The first wait. The start comes in the clock in which the sequencer loads the generator and the
+// transmitters begin the training pattern; until the pattern has crossed the loop (the transmit
+// word and byte registers, the serialiser, the line, the slicers, the deserialiser, the receive
+// registers and the checker's history) the checkers judge the decisions from before it, which
+// fail. So code 0 is loaded at the start and first judged after LOOP_WORDS + settle + 1 word
+// clocks, where every later code waits settle + 1: no code is judged before the pattern has crossed
+// the loop, and no edge, nor any pair of edges that sets U (below), comes from such a judgement
+// (rtl/README.md gives the loop latency this tolerates).
 //
 // The codes. A code is dead (D) when the data of a bit that moved at an earlier code never moves
 // in its judged words (the model's dead codes: the cell's clock does not toggle and the slicers
@@ -78,13 +88,15 @@
 // closure_early_q its first whole closure L..E; over the bits pair_max_q the largest pair, ui_lo_q and
 // ui_hi_q U_lo and U_hi, closure_min_q G and ui_x2_q 2 U. Values in quarter codes end in _qc, in half
 // codes in _hc.
-// Time: 32 * (settle + 2 + words) + NB * (SCAN + 3) + 2 + NB * (SCAN + 9) + 1 word clocks from the
-// start, SCAN = 33 (3,491 with the defaults, settle 4 and words 64): the scanner takes a code a
+// Time: LOOP_WORDS + 32 * (settle + 2 + words) + NB * (SCAN + 3) + 2 + NB * (SCAN + 9) + 1 word
+// clocks from the start, SCAN = 33 (3,499 with the defaults, LOOP_WORDS 8, settle 4 and words 64;
+// state S_LOOP is the first wait): the scanner takes a code a
 // clock, and each step's choice of a bit and its arithmetic fall in clocks of their own, so that the
 // slow corner's 8 ns word clock holds them (docs/notes/flow-deskew-setup.md).
 module jiroa_deskew #(
   parameter int NB = 16,
-  parameter logic [4:0] FAIL_CODE = 5'd16
+  parameter logic [4:0] FAIL_CODE = 5'd16,
+  parameter int LOOP_WORDS = 8          // word clocks waited at the start before code 0's settle (1..255)
 ) (
   input  logic              clk,
   input  logic              rst_n,
@@ -105,7 +117,7 @@ module jiroa_deskew #(
 
   localparam int KW = (NB > 1) ? $clog2(NB) : 1;
 
-  typedef enum logic [2:0] {S_IDLE, S_SETTLE, S_TEST, S_UPDATE, S_MEAS, S_UH, S_PLACE} state_e;
+  typedef enum logic [2:0] {S_IDLE, S_SETTLE, S_TEST, S_UPDATE, S_MEAS, S_UH, S_PLACE, S_LOOP} state_e;
   state_e state_q;
 
   logic [NB-1:0] load_q;                                // loads to make this clock
@@ -305,8 +317,12 @@ module jiroa_deskew #(
           closure_min_seen_q  <= 1'b0;
           ui_lo_q    <= '0;
           word_cnt_q    <= '0;
-          state_q      <= S_SETTLE;
+          state_q      <= S_LOOP;
         end
+        S_LOOP: if (word_cnt_q == 8'(LOOP_WORDS - 1)) begin   // the pattern's first bits cross the loop
+          word_cnt_q <= '0;
+          state_q    <= S_SETTLE;
+        end else word_cnt_q <= word_cnt_q + 1'b1;
         S_SETTLE: if (word_cnt_q >= settle) begin
           word_cnt_q <= '0;
           pass_now_q <= '1;

@@ -49,6 +49,10 @@ package jiroa_pkg;
   localparam logic [15:0] D_PRBS_WORDS = 16'd256, D_TO_ALIVE = 16'd256, D_TO_OFFSET = 16'd8192,
                           D_TO_DESKEW = 16'd24576, D_TO_ALIGN = 16'd256, D_TO_LOCK = 16'd64;
   localparam logic [15:0] ID_VALUE = 16'h4A52;
+  // ---- the deskew's first wait (jiroa_deskew LOOP_WORDS): word clocks from its start, when the
+  // sequencer loads the generator and the transmitters begin PRBS7, before code 0's settle
+  // (DSK_SETTLE + 1), so that no code is judged on the decisions from before the pattern (rtl/README.md)
+  localparam int          DSK_LOOP_WORDS = 8;
   localparam logic [4:0]  DLY_RESET = 5'd16;   // delay code at reset and of a flagged bit
 
   // ---- the slicer trim (docs/interfaces.md): TRIM_W bits, sign-magnitude, the top bit the sign;

@@ -778,6 +778,20 @@ module jiroa_tb;
     check(v == 16'd0, "clear_errors", $sformatf("%0d", v));
   endtask
 
+  // the last deskew sweep's judgement of bit k, code 0 first: P passed, F failed, D dead (a dead
+  // code, or outside the usable range A0..A1), read from jiroa_deskew's records
+  function automatic string dsk_map(input int k);
+    string m;
+    m = "";
+    for (int c = 0; c < 32; c++) begin
+      bit dead;
+      dead = dut.u_dsk.dead_codes_q[c] || !dut.u_dsk.range_seen_q ||
+             5'(c) < dut.u_dsk.range_lo_q || 5'(c) > dut.u_dsk.range_hi_q;
+      m = {m, dead ? "D" : (dut.u_dsk.pass_codes_q[k][c] ? "P" : "F")};
+    end
+    return m;
+  endfunction
+
   // ---- the run -------------------------------------------------------------------------------
   initial begin
     int fd, rc;
@@ -970,7 +984,9 @@ module jiroa_tb;
         $fdisplay(fd, "bit%0d_best_dly = %0d", k, best_dly[k]);
         $fdisplay(fd, "bit%0d_best_trim_e = %0d", k, best_te[k]);
         $fdisplay(fd, "bit%0d_best_trim_o = %0d", k, best_to[k]);
+        $fdisplay(fd, "bit%0d_dsk_map = %s", k, dsk_map(k));
       end
+      $fdisplay(fd, "dsk_ui_codes = %0d", dut.u_dsk.ui_codes);
       $fdisplay(fd, "trained = %0d", trained);
       $fdisplay(fd, "state = %0d", st_reg[3:0]);
       $fdisplay(fd, "events = %0d", ev_reg[7:0]);

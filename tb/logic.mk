@@ -5,13 +5,16 @@
 #                  build/tb/reset_tb.vvp (Icarus reset test) and the Icarus unit benches
 #                  build/tb/unit_{prbs,deskew,offset,gearbox}_tb.vvp
 #   make logic     the logic bench: every Verilator case and the reset test (tb/run_logic.py)
+#   make logic-rx-scan  the deskew against a longer receive path: every bit's receive path 0..128 UI longer
+#                  on the model, noise off, the trained codes against those of 0 (tb/rx_delay_scan.py; 33
+#                  Verilator runs, two at once, about two minutes; not in CI)
 RTL_SRC  := rtl/jiroa_pkg.sv rtl/jiroa_prbs.sv rtl/jiroa_gearbox.sv rtl/jiroa_offset_cal.sv rtl/jiroa_deskew.sv \
             rtl/jiroa_seq.sv rtl/jiroa_regs.sv rtl/jiroa_ctrl.sv
 VERILATOR ?= verilator
 IVERILOG  ?= iverilog
 YOSYS     ?= yosys
 
-.PHONY: rtl-lint tb logic
+.PHONY: rtl-lint tb logic logic-rx-scan
 
 rtl-lint: build/rtl/lint.ok
 
@@ -57,3 +60,6 @@ build/tb/unit_%_tb.vvp: tb/unit_%_tb.sv $(RTL_SRC)
 
 logic: tb
 	$(PYTHON) tb/run_logic.py
+
+logic-rx-scan: tb
+	$(PYTHON) tb/rx_delay_scan.py

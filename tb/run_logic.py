@@ -49,6 +49,7 @@ PARAMS_SS = "tests/cases/model_params_ss_fit.txt"      # the fit of the blocks b
 PARAMS_FF = "tests/cases/model_params_ff_fit.txt"      # the fit of the blocks bench at ff
 PARAMS_TT_FIT = "tests/cases/model_params_tt_fit.txt"  # the fit of the blocks bench at tt
 NOMINAL_CASE = "tests/cases/logic_nominal.case"
+RX_LATE_CASE = "tests/cases/logic_rx_late.case"   # every bit's receive path 8 + 2 (k mod 4) UI longer
 NB = 16
 
 # name, check of jiroa_tb (+check), case file or None, target bit (+bit), is a range case, parameter file
@@ -83,6 +84,15 @@ CASES = [
     ("tt_dly_x1p15", "dead_codes", NOMINAL_CASE, -1, False, "tests/cases/model_params_tt_fit_dly_x1p15.txt"),
     ("ff_clk_m80ps", "dead_codes", NOMINAL_CASE, -1, False, "tests/cases/model_params_ff_fit_clk_m80ps.txt"),
     ("tt_clk_p220ps", "dead_codes", NOMINAL_CASE, -1, False, "tests/cases/model_params_tt_fit_clk_p220ps.txt"),
+    # the receive path made longer on every bit (one byte clock more, each of the deserialiser's four byte
+    # boundaries on four bits each, logic_rx_late.case): every delay code judged on the running pattern. On
+    # the hand-written file and the tt and ff fits the delay codes are held to the model's best (nominal); on
+    # the ss fit as the ss fit itself (dead_codes: its codes sit up to two codes from the model's best, the
+    # code-to-time map of docs/notes/deskew-loss-code-to-time.md), and the three fits are margin cases
+    ("rx_late", "nominal", RX_LATE_CASE, -1, False, PARAMS),
+    ("fit_tt_rx_late", "nominal", RX_LATE_CASE, -1, False, PARAMS_TT_FIT),
+    ("fit_ss_rx_late", "dead_codes", RX_LATE_CASE, -1, False, PARAMS_SS),
+    ("fit_ff_rx_late", "nominal", RX_LATE_CASE, -1, False, PARAMS_FF),
 ]
 
 # The sequencer's cases: aborts in OFFSET and in DESKEW (then a new start, checked as nominal); the
@@ -116,7 +126,8 @@ CASES += SEQ_CASES
 # the worst bit and slicer; a case fails below MARGIN_MIN_UI, or when it did not train, trained a bit with
 # a flag or an instant outside its window. A case that fails and is listed in MARGIN_MISSES is a listed
 # miss: counted in margin_misses (its names on stderr), not in failures; one not listed is a failure.
-MARGIN_CASES = ["fit_tt", "fit_ss", "fit_ff", "ss_dly_x0p9", "tt_dly_x1p15", "ff_clk_m80ps", "tt_clk_p220ps"]
+MARGIN_CASES = ["fit_tt", "fit_ss", "fit_ff", "ss_dly_x0p9", "tt_dly_x1p15", "ff_clk_m80ps", "tt_clk_p220ps",
+                "fit_tt_rx_late", "fit_ss_rx_late", "fit_ff_rx_late"]
 MARGIN_MIN_UI = 0.3
 MARGIN_MISSES = {}     # case: its note; none: every margin case passes on these sources (tb/README.md)
 

@@ -19,8 +19,11 @@ module unit_deskew_tb;
   logic [5:0] ui_codes;
   logic [NB-1:0] flag;
 
-  jiroa_deskew #(.NB(NB)) dut (
-    .clk(clk), .rst_n(rst_n), .start(start), .abort(1'b0), .clear(1'b0), .settle(8'd1), .words(8'd3),
+  localparam int LOOP = 8;      // the deskew's first wait (LOOP_WORDS), as jiroa_ctrl sets it (jiroa_pkg DSK_LOOP_WORDS)
+  localparam int SETTLE = 1;
+
+  jiroa_deskew #(.NB(NB), .LOOP_WORDS(LOOP)) dut (
+    .clk(clk), .rst_n(rst_n), .start(start), .abort(1'b0), .clear(1'b0), .settle(8'(SETTLE)), .words(8'd3),
     .err_any(err_any), .moved(moved),
     .load(load), .code(code), .flag(flag), .ui_codes(ui_codes), .busy(busy), .done(done)
   );
@@ -31,10 +34,14 @@ module unit_deskew_tb;
   logic [31:0] dead_tab [NB];   // bit c: code c is dead
   logic [4:0]  dly [NB];
   always @(posedge clk) for (int k = 0; k < NB; k++) if (load[k]) dly[k] <= code;
+  // the training pattern not yet through the loop: for stale_clks clocks from the clock that takes
+  // the start, every checker errs whatever the code (the decisions from before the pattern)
+  int stale_clks = 0, stale_cnt = 0;
+  always @(posedge clk) if (start) stale_cnt <= stale_clks; else if (stale_cnt > 0) stale_cnt <= stale_cnt - 1;
   always_comb
     for (int k = 0; k < NB; k++) begin
       moved[k]   = !dead_tab[k][dly[k]];
-      err_any[k] = !pass_tab[k][dly[k]] || dead_tab[k][dly[k]];
+      err_any[k] = stale_cnt > 0 || !pass_tab[k][dly[k]] || dead_tab[k][dly[k]];
     end
 
   int checks = 0, failures = 0;
@@ -67,9 +74,9 @@ module unit_deskew_tb;
     check(dly[2] == 5'(e2), {name, "_bit2"}, $sformatf("code %0d, expected %0d", dly[2], e2));
     check(flag == ef, {name, "_flags"}, $sformatf("%b, expected %b", flag, ef));
     check(ui_codes == 6'(eu), {name, "_ui"}, $sformatf("%0d codes per UI, expected %0d", ui_codes, eu));
-    // every bit at once: 32 codes of (settle + 2 + words) clocks, then a scan of 33 clocks a bit
-    // and 3 to measure, two for U, a scan and 9 a bit to place, and the start clock
-    check(n == 32 * (1 + 2 + 3) + NB * (33 + 3) + 2 + NB * (33 + 9) + 1, {name, "_time"},
+    // every bit at once: the first wait, 32 codes of (settle + 2 + words) clocks, then a scan of 33
+    // clocks a bit and 3 to measure, two for U, a scan and 9 a bit to place, and the start clock
+    check(n == LOOP + 32 * (SETTLE + 2 + 3) + NB * (33 + 3) + 2 + NB * (33 + 9) + 1, {name, "_time"},
           $sformatf("%0d clocks", n));
   endtask
 
@@ -85,6 +92,20 @@ module unit_deskew_tb;
     // (the eye after it, 26.5, is the same eye one UI over). Bit 2 (20, 24): (44 - 25) / 2 = 9.5: 10
     sweep("pair", span(2, 20) | span(27, 31), span(0, 12) | span(16, 31), span(0, 20) | span(24, 31),
           NONE, NONE, NONE, 11, 2, 10, 3'b000, 25);
+    // The same tables with the pattern late through the loop: every checker errs for the first
+    // LOOP + SETTLE + 1 clocks from the start (the first wait and code 0's settle): nothing judged
+    // falls in them, so the answers are pair's
+    stale_clks = LOOP + SETTLE + 1;
+    sweep("stale_inside", span(2, 20) | span(27, 31), span(0, 12) | span(16, 31), span(0, 20) | span(24, 31),
+          NONE, NONE, NONE, 11, 2, 10, 3'b000, 25);
+    // One clock more: code 0's first judged word is stale and fails on every bit. Bit 0 (code 0
+    // failing already) keeps 11; bit 1's passing codes become 1..12 and 16..31, a whole run 1..12:
+    // 6.5: 7 (a false early edge at 1); bit 2's 1..20: 10.5: 11; U stays 25 (bit 0's pair; bit 1's
+    // false pair 1, 16 is 15, bit 2's 1, 24 is 23; U_lo 24). So the first wait is as long as said
+    stale_clks = LOOP + SETTLE + 2;
+    sweep("stale_beyond", span(2, 20) | span(27, 31), span(0, 12) | span(16, 31), span(0, 20) | span(24, 31),
+          NONE, NONE, NONE, 11, 7, 11, 3'b000, 25);
+    stale_clks = 0;
     // A pair of late edges (bit 0: 3 and 28, U = 25; U_lo = 22 + 3 - 1 = 24). Bit 0's whole run
     // 7..28: 17.5: 18. Bit 1 (10, 14): (24 - 25) / 2 = -0.5 lies below the range, so one UI over:
     // 24.5: 25. Bit 2 a whole run 10..20: 15

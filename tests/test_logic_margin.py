@@ -158,8 +158,10 @@ def test_missing_or_garbled_input_fails(tmp_path, tool, capsys):
 
 def test_margin_cases_are_cases():
     rows = {row[0]: row for row in run_logic.CASES}
-    for name in run_logic.MARGIN_CASES:
-        assert rows[name][1] == "dead_codes" and rows[name][2] == run_logic.NOMINAL_CASE
+    for name in run_logic.MARGIN_CASES:   # a whole bus trained on a fit or a copy of one, no bit failing
+        assert rows[name][1] in ("dead_codes", "nominal")
+        assert rows[name][2] in (run_logic.NOMINAL_CASE, run_logic.RX_LATE_CASE)
+        assert rows[name][5] not in (run_logic.PARAMS, run_logic.PARAMS_DEAD)
     assert set(run_logic.MARGIN_MISSES) <= set(run_logic.MARGIN_CASES)
     assert run_logic.MARGIN_MIN_UI == 0.3
 

@@ -86,7 +86,9 @@ Bus::Bus(const Params& p, const CaseFile& c, const Channel& ch, std::uint64_t se
         off_[b][0] = bit_[b].has_offset_e ? bit_[b].slicer_offset_e_v : oe;
         off_[b][1] = bit_[b].has_offset_o ? bit_[b].slicer_offset_o_v : oo;
         skew_[b] = bit_[b].has_skew ? bit_[b].skew_s : sk;
+        rx_delay_[b] = bit_[b].rx_delay_ui >= 0 ? bit_[b].rx_delay_ui : c.rx_delay_ui;
     }
+    static_assert(kRxRing >= kRxDelayMax + 16, "the receive ring holds the longest delay and a byte");
     for (auto& s : sent_) s.fill(-1);
     {
         const Sampled& own = r_.slc[0];
@@ -157,7 +159,7 @@ void Bus::decide_byte(long r) {
         if (c_.clock_dead || dly_cell_.dead(code)) {
             int byte = 0;
             for (int q = 0; q < 4; ++q) byte |= (q_[b] & 1) << (2 * q) | ((q_[b] >> 1) & 1) << (2 * q + 1);
-            rx_[b] = byte;
+            put_rx(b, byte);
             continue;
         }
         const int trims[2] = {trim_e_[b], trim_o_[b]};
@@ -189,8 +191,21 @@ void Bus::decide_byte(long r) {
                 }
             }
         }
-        rx_[b] = byte;
+        put_rx(b, byte);
     }
+}
+
+void Bus::put_rx(int b, int byte) {
+    // this step's 8 decisions join the bit's stream; the byte handed on is the one rx_delay_ui UI older
+    const long first = 8 * n_;
+    for (int j = 0; j < 8; ++j) rx_bits_[b][static_cast<size_t>(first + j) & (kRxRing - 1)] = (byte >> j) & 1;
+    const int d = rx_delay_[b];
+    int out = 0;
+    for (int j = 0; j < 8; ++j) {
+        const long i = first + j - d;
+        if (i >= 0) out |= rx_bits_[b][static_cast<size_t>(i) & (kRxRing - 1)] << j;
+    }
+    rx_[b] = out;
 }
 
 void Bus::step_byte() {

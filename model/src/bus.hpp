@@ -21,6 +21,11 @@
 // receive byte n - latency are made: rising edges 4r..4r+3 (even slicer) and the falling edges after
 // them (odd slicer), interleaved E O E O..., Q0 first. The latency (bytes) is fixed when the bus is
 // made, so that every sample of that byte lies before the last bit launched, whatever the codes.
+// A bit's receive path can be made longer than this (case file rx_delay_ui, d whole UI): its decisions
+// then reach jm_get_rx d UI later, rx byte n holding decisions 8n - d .. 8n + 7 - d of the bit's stream
+// (0 before the first), so that the byte boundary moves by d mod 8 bits and d div 8 bytes are added, as
+// a deserialiser woken in another counter state or a retiming register would; the slicers' own read-back
+// (jm_get_slicer_q) is not delayed.
 // With no forwarded clock (case clock_dead) or at a dead delay code of the bit (dly_dead_codes) the
 // bit's slicers never fire: both hold their last decisions, nothing of the bit is compared, and its
 // worst margin is -inf (best_dly never picks it).
@@ -77,6 +82,7 @@ public:
     double bit_offset(int bit, int slicer) const { return off_[bit][slicer]; }
     double bit_skew(int bit) const { return skew_[bit]; }
     int dly_code(int bit) const { return bit_[bit].dly_stuck >= 0 ? bit_[bit].dly_stuck : dly_[bit]; }
+    int rx_delay_ui(int bit) const { return rx_delay_[bit]; }   // the receive path's added UI (case file)
     // noise-free sampling instant of bit's slicer (0 even, 1 odd) at clock edge m with delay code
     double sample_time(int bit, int slicer, int m, int code) const;
     // Per unit level: the taps c_lj of each line at sampling instant t (y = sum_l sum_j L_l,(k_l - j) c_lj),
@@ -101,6 +107,7 @@ public:
 
 private:
     static constexpr int kRing = 256;
+    static constexpr int kRxRing = 256;   // decided bits kept for the receive path's delay (> kRxDelayMax + 8)
     struct Table {                 // phase-major taps of one response: t[p * J + j] = v(p + j P)
         std::vector<double> t;
         int P = 0, J = 0;
@@ -108,6 +115,7 @@ private:
     Table make_table(const Sampled& s) const;
     double line_value(int line_bit, const Table& tb, double t_rel) const;
     void decide_byte(long r);
+    void put_rx(int bit, int byte);   // the decided byte into the bit's receive path, rx_ from its delayed end
     static bool tp_ok_bit(int b) { return b >= 0 && b < kBits; }
 
     Params p_;
@@ -130,6 +138,8 @@ private:
     std::array<std::array<double, kRing>, kBits> level_{};    // L_lk by k mod kRing
     std::array<std::array<signed char, kRing>, kBits> sent_{};// the bit sent (1/0), -1 idle
     std::array<int, kBits> rx_{}, q_{};
+    std::array<int, kBits> rx_delay_{};                        // rx_delay_ui of each bit
+    std::array<std::array<unsigned char, kRxRing>, kBits> rx_bits_{};   // decision 8n + j at (8n + j) mod kRxRing
     std::array<long, kBits> errors_{}, compared_{};
     bool idle_ = false, counting_ = false;
     long n_ = 0;   // bytes stepped

@@ -195,13 +195,13 @@ Params Params::read(const std::string& path) {
 
 const std::vector<std::string>& CaseFile::global_keys() {
     static const std::vector<std::string> k = {"noise_rms_v", "jitter_rms_s", "offset_sigma_v", "skew_sigma_s",
-                                               "spread_seed", "clock_dead", "clock_skew_s"};
+                                               "spread_seed", "clock_dead", "clock_skew_s", "rx_delay_ui"};
     return k;
 }
 
 const std::vector<std::string>& CaseFile::bit_keys() {
     static const std::vector<std::string> k = {"slicer_offset_e_v", "slicer_offset_o_v", "skew_s", "line_dead",
-                                               "dly_stuck"};
+                                               "dly_stuck", "rx_delay_ui"};
     return k;
 }
 
@@ -219,6 +219,12 @@ CaseFile CaseFile::read(const std::string& path) {
         if (v < 0) throw ModelError(f.where(key) + " must not be negative");
         return v;
     };
+    auto whole_ui = [&](const std::string& key) {
+        double v = f.numbers(key, 1)[0];
+        if (v != std::floor(v) || v < 0 || v > kRxDelayMax)
+            throw ModelError(f.where(key) + " must be a whole number of UI, 0.." + std::to_string(kRxDelayMax));
+        return static_cast<int>(v);
+    };
     for (const auto& e : f.entries) {
         const std::string& key = e.first;
         if (key == "noise_rms_v") c.noise_rms_v = nonneg(key), c.has_noise = true;
@@ -231,6 +237,7 @@ CaseFile CaseFile::read(const std::string& path) {
             c.spread_seed = static_cast<unsigned long long>(v);
         } else if (key == "clock_dead") c.clock_dead = flag(key);
         else if (key == "clock_skew_s") c.clock_skew_s = f.numbers(key, 1)[0];
+        else if (key == "rx_delay_ui") c.rx_delay_ui = whole_ui(key);
         else if (key.rfind("bit", 0) == 0 && key.find('.') != std::string::npos) {
             size_t dot = key.find('.');
             std::string idx = key.substr(3, dot - 3), name = key.substr(dot + 1);
@@ -249,7 +256,8 @@ CaseFile CaseFile::read(const std::string& path) {
                 if (v != std::floor(v) || v < 0 || v >= kDlyCodes)
                     throw ModelError(f.where(key) + " must be a delay code 0..31");
                 bc.dly_stuck = static_cast<int>(v);
-            } else
+            } else if (name == "rx_delay_ui") bc.rx_delay_ui = whole_ui(key);
+            else
                 throw ModelError(f.where(key) + " is not a key of the case file (model/README.md)");
         } else
             throw ModelError(f.where(key) + " is not a key of the case file (model/README.md)");

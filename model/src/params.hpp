@@ -35,6 +35,7 @@ constexpr int kDlyCodes = 32;    // delay codes 0..31
 constexpr int kDlyDeadMax = 8;   // at most this many dead delay codes (docs/interfaces.md)
 constexpr double kDlyDeadFill = -1.0;   // a dead code's entry of dly_delay_s / dlyb_delay_s: no delay
 constexpr double kDlyLiveMax = 1e-8;    // a live code's entry is a delay change within +-10 ns
+constexpr int kRxDelayMax = 128;        // the case file's rx_delay_ui: at most this many UI (whole UI)
 
 // One `name = value...` file read into key -> (line, tokens); syntax errors are thrown here.
 struct KeyValueFile {
@@ -72,6 +73,8 @@ struct BitCase {
     bool has_skew = false;
     bool line_dead = false;                                // the bit's line carries nothing (idle level)
     int dly_stuck = -1;                                    // the delay code stays here (-1: not stuck)
+    int rx_delay_ui = -1;                                  // the bit's receive path this many UI longer
+                                                           // (-1: the case's rx_delay_ui)
 };
 
 struct CaseFile {
@@ -84,6 +87,7 @@ struct CaseFile {
     unsigned long long spread_seed = 1;// seed of those draws (fixed; independent of the run's seed)
     bool clock_dead = false;           // no forwarded clock: the slicers never fire
     double clock_skew_s = 0;           // the forwarded clock's pad arrives this much later
+    int rx_delay_ui = 0;               // every bit's receive path this many UI longer (a bit's own key wins)
     std::array<BitCase, kBits> bit{};
 
     static CaseFile none() { return CaseFile{}; }

@@ -196,6 +196,19 @@ void test_case_file() {
                  "repeated case key fails");
     expect_error([] { CaseFile::read(write_tmp("c_dly.txt", "bit1.dly_stuck = 32\n")); }, "0..31", "stuck code 32 fails");
     expect_error([] { CaseFile::read("tests/cases/no_such_case.txt"); }, "cannot open", "missing case file fails");
+    // the receive path's added UI: the case's value for every bit, a bit's own key in its place
+    CaseFile r = CaseFile::read(write_tmp("c_rx.txt", "rx_delay_ui = 8\nbit2.rx_delay_ui = 13\nbit4.rx_delay_ui = 0\n"));
+    check(r.rx_delay_ui == 8 && r.bit[2].rx_delay_ui == 13 && r.bit[4].rx_delay_ui == 0 && r.bit[3].rx_delay_ui == -1,
+          "rx_delay_ui: the case's 8, bit 2's 13, bit 4's 0, bit 3 not given");
+    check(CaseFile::none().rx_delay_ui == 0, "no receive delay by default");
+    expect_error([] { CaseFile::read(write_tmp("c_rx_half.txt", "rx_delay_ui = 2.5\n")); }, "whole number",
+                 "a receive delay of 2.5 UI fails");
+    expect_error([] { CaseFile::read(write_tmp("c_rx_neg.txt", "bit1.rx_delay_ui = -1\n")); }, "whole number",
+                 "a negative receive delay fails");
+    expect_error([] { CaseFile::read(write_tmp("c_rx_big.txt", "rx_delay_ui = 129\n")); }, "0..128",
+                 "a receive delay beyond 128 UI fails");
+    expect_error([] { CaseFile::read(write_tmp("c_rx_tok.txt", "rx_delay_ui = eight\n")); }, "rx_delay_ui",
+                 "a garbled receive delay fails");
 }
 
 void test_driver() {
@@ -733,6 +746,44 @@ void test_bus() {
                                               std::to_string(cd));
         check(std::abs(cc - c0 + 5) <= 1, "a late clock moves it earlier: " + std::to_string(c0) + " -> " +
                                               std::to_string(cc));
+    }
+    // the receive path made longer: with the same seed (the same decisions), bit 5's stream delayed by 11 UI
+    // and bit 6's by 3 come out as the undelayed run's 11 and 3 bits later, zeros before; slicer_q is not
+    // delayed, and bit 4 (no delay) is unchanged (an 11-UI delay read as a byte and 3 bits, or a bit the
+    // wrong way, would show)
+    {
+        auto stream = [&](const CaseFile& c, int bit, std::vector<int>* q) {
+            Bus bus(p, c, ch, 9);
+            for (int b = 0; b < kBits; ++b) bus.set_codes(b, bus.best_trim(b, 0), bus.best_trim(b, 1), 12);
+            std::vector<int> v;
+            std::uint32_t s = 0x3A;
+            for (int n = 0; n < 60; ++n) {
+                for (int b = 0; b < kBits; ++b) {
+                    s = s * 1103515245u + 12345u;
+                    bus.put_tx(b, static_cast<int>((s >> 16) & 255));
+                }
+                bus.step_byte();
+                for (int j = 0; j < 8; ++j) v.push_back((bus.rx(bit) >> j) & 1);
+                if (q) q->push_back(bus.slicer_q(bit));
+            }
+            return v;
+        };
+        const CaseFile c0 = CaseFile::none();
+        const CaseFile cd = CaseFile::read(write_tmp("c_rx_bus.txt", "bit5.rx_delay_ui = 11\nbit6.rx_delay_ui = 3\n"));
+        std::vector<int> q0, qd;
+        const std::vector<int> a5 = stream(c0, 5, &q0), d5 = stream(cd, 5, &qd);
+        const std::vector<int> a6 = stream(c0, 6, nullptr), d6 = stream(cd, 6, nullptr);
+        const std::vector<int> a4 = stream(c0, 4, nullptr), d4 = stream(cd, 4, nullptr);
+        bool ok5 = true, ok6 = true, ones = false;
+        for (size_t i = 0; i < a5.size(); ++i) {
+            ok5 = ok5 && d5[i] == (i >= 11 ? a5[i - 11] : 0);
+            ok6 = ok6 && d6[i] == (i >= 3 ? a6[i - 3] : 0);
+            ones = ones || a5[i];
+        }
+        check(ones && ok5, "bit 5's stream comes 11 UI later, zeros before it");
+        check(ok6, "bit 6's stream comes 3 UI later");
+        check(a4 == d4, "bit 4, not delayed, is unchanged");
+        check(q0 == qd, "the slicers' read-back is not delayed");
     }
     // errors counted: a slicer offset beyond the eye makes errors on that slicer only
     {

@@ -102,7 +102,7 @@ signoff/pending; a stretch row is printed and gates nothing.
 | channel loss at 1 GHz, line alone (model of the package) | 3.0 .. 3.3 dB | 3.150 | | | met |
 | channel impedance at 1 GHz (model of the package) | 47.5 .. 52.5 ohm | 50.00 | | | met |
 | channel pulse against the IFFT of S21 (model of the package) | at most 5 % | 0.13 | | | met |
-| logic bench: failures / cases / range-flag cases / reset unknowns | 0 / at least 4 / at least 1 / 0 | 0 / 43 / 2 / 0 | | | met (no corner) |
+| logic bench: failures / cases / range-flag cases / reset unknowns | 0 / at least 4 / at least 1 / 0 | 0 / 47 / 2 / 0 | | | met (no corner) |
 | flow: word clock period / derate early and late (routed logic) | at most 8 ns / at least 5 % | 8.0 ns / 5 % | | | met (no corner) |
 | flow: worst setup / hold slack at the slow corner, ss_100C_1v60 | at least 0 ns | +0.682 / +0.233 ns | | | met (no corner) |
 | flow: worst setup / hold slack at the fast corner, ff_n40C_1v95 | at least 0 ns | +2.172 / +0.102 ns | | | met (no corner) |
@@ -269,11 +269,13 @@ floating net, caught by LVS.
 
 The logic bench (tb/run_logic.py, bench `logic`; the model on the hand-written tt file and on the tt,
 ss and ff fits of the blocks bench, tests/cases/model_params_{tt,ss,ff}_fit.txt, an older ss fit
-with dead codes, and four perturbed copies of the fits) runs 43 cases: every sequencer time-out
+with dead codes, and four perturbed copies of the fits) runs 47 cases: every sequencer time-out
 (shortened by its register, then a clean new bring-up), an abort during OFFSET and one during DESKEW
 (no trim or delay pin moves for 2,000 word clocks, then a new start trains cleanly), a bus whose every
 bit deskew flags (FAIL with failure code 7, never MISSION), restart, abort and a start during a running
-bring-up, a bring-up started one word clock later, the nominal case from Verilator's random initial
+bring-up, a bring-up started one word clock later, every bit's receive path 8 to 14 UI longer than the
+model's (one byte more and each of the deserialiser's four byte boundaries: the rx_late cases, on the
+hand-written file and the three fits), the nominal case from Verilator's random initial
 state at three fixed seeds (and the reset state alone at eight more), user words compared word for word
 across the slip, and the range flag counted only when the out-of-range slicer's flag alone is raised
 (2 cases; under the planted trim-sign fault every slicer's flag is raised). Each slicer's trained trim

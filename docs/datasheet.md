@@ -523,9 +523,12 @@ rule. The blocks and lane benches print it as `budget_*`.
 ## The logic (rtl/, bench `logic`; flow/, bench `flow`)
 
 The logic bench (tb/run_logic.py: Verilator with the model by DPI, and the Icarus reset test) runs
-43 cases on the model: the hand-written tt parameter file, the tt, ss and ff fits of the blocks bench
-(tests/cases/model_params_{tt,ss,ff}_fit.txt), an older ss fit with dead codes and four perturbed
-copies of the fits (their margins from the trained instant at 1e-12: 0.335 to 0.422 UI, each case
+47 cases on the model: the hand-written tt parameter file, the tt, ss and ff fits of the blocks bench
+(tests/cases/model_params_{tt,ss,ff}_fit.txt), an older ss fit with dead codes, four perturbed
+copies of the fits, and the hand-written file and the three fits with every bit's receive path 8 to 14
+UI longer than the model's (the rx_late cases: one byte more and each of the deserialiser's four byte
+boundaries; the deskew judges no code before the training pattern has crossed the loop, rtl/README.md)
+(the fits' and copies' margins from the trained instant at 1e-12: 0.336 to 0.422 UI, each case
 failing below 0.3). Every sequencer time-out is exercised (shortened by its register); aborts during
 OFFSET and during DESKEW (no pin moves for 2,000 word clocks, then a clean bring-up); a bus on which
 deskew flags every bit must end in FAIL with failure code 7; restart, abort and a start during a
@@ -538,7 +541,7 @@ unknown and goes through three resets. The rules for abort, restart and
 | figure | row | limit | value |
 |---|---|---|---|
 | failed checks | logic_failures | 0 | 0 |
-| cases | logic_cases | at least 4 | 43 |
+| cases | logic_cases | at least 4 | 47 |
 | cases with the range flag raised on the out-of-range slicer alone | logic_range_flag | at least 1 | 2 |
 | outputs unknown in the Icarus reset test | logic_reset_unknown | 0 | 0 |
 

@@ -107,7 +107,8 @@ real jm_trim_resolution_v(int n_dec, real z);                  // the offset sea
 ```
 
 A case file holds overrides of one bench case (a bit's offset beyond the trim range, a dead line, no
-forwarded clock, a skew beyond the delay range, noise and jitter); its keys are listed in model/README.md.
+forwarded clock, a skew beyond the delay range, a longer receive path, noise and jitter); its keys are
+listed in model/README.md.
 
 ## The logic's loops (rtl/), as the offset bench repeats them
 

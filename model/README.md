@@ -109,6 +109,8 @@ key optional, an unknown, repeated or garbled key an error. `N` is a bit index 0
 | `bitN.skew_s` | s | drawn | bit N's data launched this much later (its crosstalk onto its neighbours moves with it); replaces the drawn value |
 | `bitN.line_dead` | 0/1 | 0 | bit N's line carries nothing: its pad stays at the idle level, its neighbours get no crosstalk from it |
 | `bitN.dly_stuck` | code | none | bit N's delay code stays at this code whatever `jm_set_codes` writes |
+| `rx_delay_ui` | whole UI, 0..128 | 0 | every bit's receive path this much longer: its decisions reach `jm_get_rx` that many UI later (rx byte n holds decisions 8n - d .. 8n + 7 - d of the bit's stream, 0 before the first), so its byte boundary moves by d mod 8 bits and d div 8 bytes are added, as a deserialiser woken in another counter state or a retiming register on rx_byte would; `jm_get_slicer_q` is not delayed |
+| `bitN.rx_delay_ui` | whole UI, 0..128 | `rx_delay_ui` | the same for bit N alone; replaces the case's `rx_delay_ui` |
 
 On the command line `--noise-rms` and `--jitter-rms` override the case file's values.
 
@@ -229,7 +231,8 @@ Behaviour the logic should know:
   hand-written case; it follows from the clock path and the delay range). Before the first bits the
   lines are idle, so the first receive bytes hold idle decisions.
 - `jm_get_rx(bit)`: the 8 decisions of that byte, bit q of the value = Qq: Q0 even slicer at rising
-  edge 4r, Q1 odd slicer at the falling edge after it, ..., Q7 odd at edge 4r+3. Which sent bit a
+  edge 4r, Q1 odd slicer at the falling edge after it, ..., Q7 odd at edge 4r+3 (with the case file's
+  `rx_delay_ui` = d, the 8 decisions d UI older in the bit's stream). Which sent bit a
   decision holds follows from the sampling point (the word alignment is the logic's).
 - `jm_get_slicer_q(bit)`: bit 0 the even slicer's latest decision, bit 1 the odd one's.
 - `jm_best_trim(bit, slicer)`: the trim pin code whose trip point lies nearest the idle front-end

@@ -86,9 +86,8 @@ each adds one word clock (8 ns) where it sits, and nothing in the lane depends o
 - the PRBS checkers' error flag (`jiroa_prbs`, `err_any` registered; `cnt_en` delayed with it, so a
   counter counts the windows of the clocks in which `cnt_en` was high): locks, counts and the deskew
   loop see each window's flag one word clock after the window. The deskew loop's settle
-  (DSK_SETTLE + 1 word clocks after a code change) now ends one word earlier in the data it judges;
-  the checker's window of 47 bits is refilled by the new code's bits well inside the default's 5
-  words, and the logic bench trains every bit in every case. Against the bench before the
+  (DSK_SETTLE + 1 word clocks after a code change) ends one word earlier in the data it judges;
+  the receive path it covers, with room, is measured under Deskew below. Against the bench before the
   registers, some trim and delay codes moved by one code (supposed cause, not measured: the states
   start a word later, so the model's seeded noise falls on other decisions; trims move too, though
   the offset loop's path is unchanged).
@@ -143,7 +142,7 @@ read multiplexer's selects and the codes' write enables come from those flops
 | 0x18 | CAL_N | rw | 64 | [7:0] N, decisions counted at each trim code (1..255) |
 | 0x1A | CAL_SETTLE | rw | 8 | [7:0] word clocks after a trim code change before counting (waits settle + 1) |
 | 0x1C | DSK_WORDS | rw | 64 | [7:0] word clocks judged at each delay code (pass: no error in any) |
-| 0x1E | DSK_SETTLE | rw | 4 | [7:0] word clocks after a delay code change before judging (waits settle + 1) |
+| 0x1E | DSK_SETTLE | rw | 4 | [7:0] word clocks after a delay code change before judging (waits settle + 1; code 0, the sweep's first, DSK_LOOP_WORDS = 8 more) |
 | 0x20 | PRBS_WORDS | rw | 256 | word clocks counted in each bring-up PRBS check (4096 bits per bit) |
 | 0x22 | TO_ALIVE | rw | 256 | time-out of ALIVE, word clocks |
 | 0x24 | TO_OFFSET | rw | 8192 | time-out of OFFSET |
@@ -256,7 +255,8 @@ offsets (the linear search took up to 4,590; TO_OFFSET's default, 8192, covers i
 **Deskew** (`jiroa_deskew`), on PRBS7 from every transmitter (each bit its own phase of the
 sequence, so neighbours do not switch together): all 16 bits at once, every delay code 0..31 in
 turn loaded on every bit, DSK_SETTLE + 1 word clocks to settle (the checker resynchronises within 31
-bits after the sampling point slips by a bit), then DSK_WORDS word clocks judged. The rule (the
+bits after the sampling point slips by a bit), then DSK_WORDS word clocks judged; code 0 waits
+DSK_LOOP_WORDS = 8 word clocks more, for the pattern's way round the loop (below). The rule (the
 module's header has it in full, tb/unit_deskew_tb.sv its known answers):
 - A code is *dead* where a bit whose data moved at an earlier code does not move (`moved`, from
   jiroa_ctrl: no slicer's decision changes; the model's dead codes, whose clock does not toggle), and
@@ -280,13 +280,45 @@ module's header has it in full, tb/unit_deskew_tb.sv its known answers):
   one inside the range; from a lone early edge E, E - 1/2 + (U - G) / 2, from a lone late edge L,
   L + 1/2 - (U - G) / 2, G the smallest whole closure over the bits. Halves up, within A0..A1, off a
   dead run inside the range. No code passing raises the bit's DSK_FLAG and sets code 16.
-Time: 32 × (DSK_SETTLE + 2 + DSK_WORDS) + 16 × 36 + 2 + 16 × 42 + 1 = 3,491 word clocks with the
-defaults (DSK_WORDS 64: with 32 the passing run's late edge sat one code wide of the 1e-12 window at
+Time: DSK_LOOP_WORDS + 32 × (DSK_SETTLE + 2 + DSK_WORDS) + 16 × 36 + 2 + 16 × 42 + 1 = 3,499 word
+clocks with the defaults (DSK_WORDS 64: with 32 the passing run's late edge sat one code wide of the 1e-12 window at
 ss; the scanner takes 33 clocks a bit, twice, and each step's arithmetic has a clock of its own for
 the slow corner's timing: docs/notes/flow-deskew-setup.md); TO_DESKEW's default, 24576, covers it. A
-bring-up from reset to MISSION takes 4,842..4,845 word clocks on the model with benches/bus.case (the
-table below; 3,705 with the former deskew; the scan costs time where per-bit records would have cost
-area: docs/notes/logic-deskew-record-area.md).
+bring-up takes 5,138..5,143 word clocks from CTRL.start to MISSION (TRAIN_WORDS; 5,146..5,151 from
+the release of reset, jiroa_tb's trained_word_clocks) on the model with benches/bus.case (the blocks
+bench's trainings of the fit and its ten perturbed copies on run R's fits at tt, ss and ff, with the
+7-bit trim and the first wait; 4,842..4,845 in the table below, before both; 3,705 with the deskew before the scan, which costs
+time where per-bit records would have cost area: docs/notes/logic-deskew-record-area.md).
+
+**The loop latency the deskew tolerates.** The sequencer starts the deskew in the clock in which
+it loads the PRBS generator, so the training pattern enters the transmit word register as the sweep
+starts. Until it has come round the loop (the transmit word and byte registers, the serialiser, the
+line, the slicers, the deserialiser, the receive byte and word registers, the checker's 47-bit
+history and its registered flag) every checker judges the decisions from before it (OFFSET's idle
+line), which fail. A code judged on them fails whatever its eye; with a passing code after it that
+is a false early edge, and with the bit's real early edge a pair of like edges about half a UI
+apart, which as the largest pair over the bits sets U for all 16. So code 0 is loaded at the start
+and first judged after DSK_LOOP_WORDS + DSK_SETTLE + 1 = 13 word clocks (208 UI; jiroa_pkg
+`DSK_LOOP_WORDS`, the deskew's state S_LOOP), every later code after DSK_SETTLE + 1 = 5 (80 UI): no
+code is judged before the pattern has crossed the loop, so no edge and no pair that sets U comes
+from such a judgement. Two latencies bound it, measured on the model (`make logic-rx-scan`: the
+hand-written tt file with the nominal case's offsets and skews, every bit's receive path made
+longer by D UI, D = 0, 4, ... 128, noise and jitter off, each run's trained codes against D = 0's):
+- a code change, whose decisions cross the receive path alone (the delay cell to the checker's
+  flag): with DSK_SETTLE = 4 every code is unchanged at D = 24; from D = 28 a code's judged words
+  begin with decisions of the code before, which reads an early edge up to a code late (at most one
+  code moved, on up to 5 bits, and no check failed up to D = 128). Each word of DSK_SETTLE adds 16 UI.
+- the start, whose pattern crosses the whole loop: with code 0 judged after DSK_SETTLE + 1 like the
+  others, the codes were unchanged at D = 8 and moved by up to two codes from D = 12 (4 to 6 bits
+  failing the delay check); the first wait adds 128 UI to that, and no run of the scan judged code 0
+  stale.
+The transistor lane's deserialiser (des2to8) has no reset and wakes in one of its counter's four
+states, which moves each bit's byte boundary by 0, 2, 4 or 6 UI against the others, and a retiming
+register on `rx_byte` would add a byte (8 UI). The logic bench's rx_late cases
+(tests/cases/logic_rx_late.case: 8, 10, 12 and 14 UI more, four bits each) train every bit within a
+code step of the model's best on the hand-written file and the tt and ff fits, and at the margins of
+the cases without them on the three fits; the former start misplaced bits there by up to 176 ps
+(docs/notes/deskew-first-code-stale.md).
 
 **The deskew on perturbed delay cells (model, measured here).** Each corner's fit of the CI run of
 the main branch made while this was written (its `build/signoff/jiroa/spec/blocks/C/model/params.txt`,

@@ -7,12 +7,15 @@
 | `reset_tb.sv` | the four-state reset test (Icarus): from unknown state, every output bit of `jiroa_ctrl` is 0 or 1 at every byte clock through three resets and a short bring-up, every register reads known values, and after each release its reset value, with every pin at its reset code |
 | `unit_prbs_tb.sv`, `unit_deskew_tb.sv`, `unit_offset_tb.sv`, `unit_gearbox_tb.sv` | Icarus unit benches of the blocks against known answers (below) |
 | `run_logic.py` | the `logic` bench of signoff/jiroa.toml: every case and the reset test, with the rows' figures |
+| `rx_delay_scan.py` | `make logic-rx-scan` (not in CI): the deskew against a longer receive path, every bit's 0..128 UI longer on the model with noise off, the trained codes against those of 0 (rtl/README.md, the loop latency the deskew tolerates) |
 | `logic.mk` | make targets `rtl-lint`, `tb`, `logic` (included by the top Makefile) |
 
     make tb                  build/tb/jiroa_tb, build/tb/reset_tb.vvp and build/tb/unit_*_tb.vvp (builds the model first)
     make logic               python3 tb/run_logic.py: every case; prints check_misses, margin_cases,
                              margin_misses, failures, cases, range_flag_cases, reset_unknown_outputs
                              (and exits non-zero when a bench cannot run)
+    make logic-rx-scan       python3 tb/rx_delay_scan.py: 33 trainings, two at once; prints a line a
+                             receive delay and rx_scan_unchanged_ui, rx_scan_max_move_codes
     signoff sim signoff/jiroa.toml logic --out $RUNS/NAME -j 1   the same through signoff
 
 Tools: Verilator 5.046, Icarus Verilog 13 (`iverilog`, `vvp`), Yosys with `read_slang`, g++, Python 3.
@@ -64,6 +67,8 @@ Report (`+report=FILE`, `name = value` lines):
 | `bit<k>_trim_e`, `bit<k>_trim_o`, `bit<k>_dly` | the trained pin codes of bit k (CODEk and DLYk), unsigned as on the pins (trims 7-bit, dly 5-bit) |
 | `bit<k>_flags` | bit field: 1 even slicer's range flag, 2 odd slicer's range flag, 4 deskew flag (no code passed), 8 not alive, 16 errors in the bring-up PRBS check |
 | `bit<k>_best_dly`, `bit<k>_best_trim_e`, `bit<k>_best_trim_o` | the model's own best codes (jm_best_dly: -1 when none) |
+| `bit<k>_dsk_map` | the last deskew sweep's judgement of bit k, 32 letters from code 0: `P` passed, `F` failed, `D` dead or outside the usable range (read from jiroa_deskew's records; all `D` when no sweep ran) |
+| `dsk_ui_codes` | the codes per UI that the last sweep measured from a pair of like edges (jiroa_deskew's `ui_codes`; 0 when no bit showed one and U was bounded) |
 | `trained` | 1 when the logic reached MISSION |
 | `state`, `events` | STATUS[3:0] and EVENTS after the bring-up |
 | `trained_word_clocks` | word clocks from the release of reset to MISSION (-1 when not trained) |
@@ -144,10 +149,14 @@ own in tests/cases/.
 | fit_tt, fit_ss, fit_ff | dead_codes | logic_nominal.case | on `tests/cases/model_params_{tt,ss,ff}_fit.txt`, the blocks bench's fits at tt, ss and ff in the CI run of commit 82a7b9a (generated copies, their headers say which run; no dead code; the delay cell 17.4..19.9 / 14.2..22.2 / 15.8..18.4 ps a code, 26.4 / 24.5 / 28.6 codes per UI from its 31 steps; the clock path 1,076 / 1,420 / 846 ps to CKD at code 0): trained, flags, user words and mission tests; the delay codes not held to the model's best (deskew completes a cut eye with its assumed codes per UI, docs/notes/logic-deskew-ui-measure.md); margin cases. fit_ss misses `bit7_trim_e` (a listed check miss, below) |
 | fit_ss_dead | dead_codes | logic_nominal.case | on `tests/cases/model_params_ss_fit_2a4240d.txt`, the older ss fit of commit 2a4240d (codes 30 and 31 dead, 19..21 ps a code; the case fit_ss before its fit was refreshed): trained, flags, user words and mission tests; the delay codes not held to the model's best, since the dead codes end the passing run (docs/notes/logic-fit-ss-dead-codes.md) |
 | ss_dly_x0p9, tt_dly_x1p15, ff_clk_m80ps, tt_clk_p220ps | dead_codes | logic_nominal.case | on perturbed copies of the fits (tests/cases/model_params_ss_fit_dly_x0p9.txt and the others, written by tests/cases/perturbed_make_cases.py with benches/perturb.py): the ss fit's delay per code x0.9, the tt fit's x1.15, the ff fit's clock path -80 ps, the tt fit's +220 ps (our own choice, not the row timing_margin_perturbed's 0.8 / 1.25 / -150 / +150 ps, which the blocks bench runs); checked as the fits; margin cases. ss_dly_x0p9 misses `bit7_trim_e` as fit_ss (the offset search does not see the delay cell) |
+| rx_late | nominal | logic_rx_late.case | as nominal, every bit's receive path longer (the case file's `rx_delay_ui`): one byte clock (8 UI) more, as a retiming register on rx_byte would add, and each of des2to8's four byte boundaries (0, 2, 4 or 6 UI more: it wakes with no reset in one of its counter's four states) on four bits, bit k in state k mod 4: 8, 10, 12 or 14 UI. Every delay code must be judged on the running pattern: with code 0 judged before the pattern had crossed the loop, bit 11 trained two codes off its best |
+| fit_tt_rx_late, fit_ff_rx_late | nominal | logic_rx_late.case | the same on the tt and ff fits (whose nominal case trains every bit within a code step of the model's best); margin cases. With code 0 judged before the pattern had crossed the loop, 9 and 4 bits trained off their best, margins 0.089 and 0.315 UI |
+| fit_ss_rx_late | dead_codes | logic_rx_late.case | the same on the ss fit, checked as fit_ss (its codes sit up to two codes from the model's best with or without the longer path: docs/notes/deskew-loss-code-to-time.md); a margin case (0.250 UI with code 0 judged before the pattern had crossed the loop) |
 | unit_prbs, unit_deskew, unit_offset, unit_gearbox | | | the unit benches (below) |
 | reset | | | Icarus reset test |
 
-**Margin cases** (MARGIN_CASES: fit_tt, fit_ss, fit_ff and the four perturbed copies): after the case's
+**Margin cases** (MARGIN_CASES: fit_tt, fit_ss, fit_ff, the four perturbed copies and the three fits'
+rx_late cases): after the case's
 run, the model's phase bathtub of each of its 16 bits at the codes it trained (`jiroa_model bathtub`
 through the blocks bench's `bathtub_set`, on the case's parameter and case files, 2 ps rms jitter, 1 mV
 rms noise, BER 1e-12, no threshold sweep) and its margin from the trained instant to the nearer wall,
@@ -165,9 +174,13 @@ they are printed so that no miss passes silently.
 
 Measured in the CI run of these sources (its logic bench; the fits of tests/cases/ are run R's,
 copied by tests/cases/fits_from_run.py, and the perturbed copies made from them by
-tests/cases/perturbed_make_cases.py): 43 cases, failures 0, check_misses 0, margin_misses 0; margins
-0.387 / 0.335 / 0.414 UI on the tt / ss / ff fits, 0.390 (ss_dly_x0p9), 0.394 (tt_dly_x1p15), 0.422
-(ff_clk_m80ps), 0.399 (tt_clk_p220ps). The bench's time in CI is in docs/notes/ci-time-minutes.md.
+tests/cases/perturbed_make_cases.py): 47 cases, failures 0, check_misses 0, margin_misses 0; margins
+0.391 / 0.336 / 0.414 UI on the tt / ss / ff fits and the same on their rx_late cases, 0.377
+(ss_dly_x0p9), 0.394 (tt_dly_x1p15), 0.422 (ff_clk_m80ps), 0.399 (tt_clk_p220ps). The same bench with
+code 0 judged after DSK_SETTLE + 1 like the other codes gave failures 16: rx_late's bit11_dly, 9 and 4
+delay checks of fit_tt_rx_late and fit_ff_rx_late, and the margins of fit_tt_rx_late (0.089 UI) and
+fit_ss_rx_late (0.250) (docs/notes/deskew-first-code-stale.md). The bench's time in CI is in
+docs/notes/ci-time-minutes.md.
 
 `range_flag_cases` counts the range cases whose `range_flag_raised` and `range_flag_alone` checks
 both passed: the flag raised on the out-of-range slicer alone (with the planted trim-sign fault every
@@ -183,7 +196,7 @@ Each prints `check NAME: PASS|FAIL`, then `unit_checks = N` and `unit_failures =
 | bench | block | known answers |
 |---|---|---|
 | unit_prbs | jiroa_prbs | PRBS7 keeps x[n] = x[n-7] ^ x[n-6] on bits 0 and 1, repeats every 127 bits from the first word with 64 ones a period, bits 0 and 1 differ; PRBS31 keeps x[n] = x[n-31] ^ x[n-28] and breaks the PRBS7 recurrence, about half ones; the checker, fed bit 0's stream 5 bits late, locks, counts 0 in 200 clean words, counts one flipped line bit as 1 or 2 (PRBS7) or 2 or 3 (PRBS31) errored words, clears, saturates at 0xFFFF and stays; an all-zero line (frozen decisions, which keep both recurrences) errs in every word and never locks, for PRBS7 and PRBS31 |
-| unit_deskew | jiroa_deskew | tables of passing and dead codes (three bits swept at once), the codes chosen, the flags and the codes per UI measured, each worked by hand in the bench's comments: a pair of early edges (U = 25: a whole run 2..20 gives 11, a closure's eye before it 2, another 10) and of late edges (U = 25: 18, a closure's eye one UI over 25, 15); no pair, the bounds (U_lo 23, U_hi 31, U 27, ui_codes 0: 9, 25, 2); bounds that meet (U 31: a lone late edge 15, every code passing 16, a lone early edge 16); dead codes at both ends (range 2..27: a late edge 7, an early edge 17, a closure 20); dead codes inside the range on one bit only (dead for all: 9 and 15 beside them, every live code passing 16); no code passing and every code dead (flag, 16), every code passing (16); one passing code (3, 31, 0: never the failing code beside it); the sweep's length in clocks every time (32 codes, then a scan of 33 clocks and 3 a bit to measure, two for U, a scan and 9 a bit to place) |
+| unit_deskew | jiroa_deskew | tables of passing and dead codes (three bits swept at once), the codes chosen, the flags and the codes per UI measured, each worked by hand in the bench's comments: a pair of early edges (U = 25: a whole run 2..20 gives 11, a closure's eye before it 2, another 10); the same tables with every checker erring for the first wait and code 0's settle from the start (the pattern not yet round the loop: the same answers) and for one clock more (code 0 judged stale: a false early edge, 7 and 11 in place of 2 and 10) and of late edges (U = 25: 18, a closure's eye one UI over 25, 15); no pair, the bounds (U_lo 23, U_hi 31, U 27, ui_codes 0: 9, 25, 2); bounds that meet (U 31: a lone late edge 15, every code passing 16, a lone early edge 16); dead codes at both ends (range 2..27: a late edge 7, an early edge 17, a closure 20); dead codes inside the range on one bit only (dead for all: 9 and 15 beside them, every live code passing 16); no code passing and every code dead (flag, 16), every code passing (16); one passing code (3, 31, 0: never the failing code beside it); the sweep's length in clocks every time (the first wait of 8, 32 codes, then a scan of 33 clocks and 3 a bit to measure, two for U, a scan and 9 a bit to place) |
 | unit_offset | jiroa_offset_cal | model slicers with known trip indices read from the pins as docs/interfaces.md defines them: the successive-approximation search of the 7-bit trim ends at the trip (-4, 27, 0, 53, -53, 2) with no flag; beyond either end (trips -64, -80, 64, 120) it keeps -63 or +63 with the flag; at exactly -63 and exactly +63 it keeps that index with the flag, at -62 and +62 without (the same rule at both ends: the flag marks a kept end code); exactly N/2 ones (10 of 20) ends at that index, 15 of 20 does not; at most 7 codes tried a slicer, and the search's length in clocks |
 | unit_gearbox | jiroa_gearbox | loopback with 5, 12 and 0 bits of delay: low byte then high byte of each word; every bit aligned on the marker and rx_word the words sent, in order; a line stuck at ones and a frozen 0x55 byte never align while another bit does; a written slip moves rx_word by one bit; the loose search (ALIVE) aligns lines whose bit after each edge is random (a sampling point at the eye's edge), within one bit of the clean slip, and never a stuck line |
 
