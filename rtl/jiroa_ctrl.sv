@@ -14,8 +14,9 @@
 //   trim_e[16*7-1:0], trim_o[16*7-1:0]  out  (clk_word, registered) slicer trim codes of TRIM_W = 7
 //                               bits, sign-magnitude (TRIM6 sign, 1 = trip point up), docs/interfaces.md
 //   dly[16*5-1:0]          out  (clk_word, registered) delay codes, 0 = least delay
-//   tx_idle                out  (clk_word, registered state) every transmitter idle: the offset
-//                               calibration is running and the line sits at its idle level
+//   tx_idle                out  (clk_word, registered state) every data transmitter idle; the
+//                               forwarded clock's driver keeps sending (its IDLE low): the offset
+//                               calibration is running and each data line sits at its idle level
 //   status[7:0]            out  {busy, failed, trained, irq, state[3:0]} (state codes: jiroa_seq)
 //   irq                    out  registered OR of the enabled events (EVENTS & IRQ_EN)
 //   tx_word[16*16-1:0]     in   (clk_word) the user's word of each bit, bit 0 first on the line;

@@ -20,7 +20,8 @@
 //   tx_sel[1:0]        out  what each transmitter sends: TX_ZERO zeros, TX_SQ the square-wave
 //                           marker, TX_PRBS the PRBS generator, TX_USER the user's words
 //   sq                 out  level of the marker this word clock (word = {16{sq}}); toggles every word
-//   tx_idle            out  every transmitter idle (offset calibration)
+//   tx_idle            out  every data transmitter idle; the forwarded clock's driver keeps
+//                           sending (its IDLE low) (offset calibration)
 //   prbs31             out  PRBS31 for the generators and checkers (else PRBS7)
 //   gen_load           out  (one clock) load the generators' seeds
 //   lock_clr, cnt_clr  out  (one clock) clear the checkers' locks / error counters (also on a

@@ -34,7 +34,7 @@ lane's figures.
  * drawn in Magic (layout/grs_rx_fe.tcl), simulated as extracted (capacitance only); all else schematic
 
  logic (rtl/, 125/250 MHz): jiroa_ctrl ─ jiroa_seq (reset, offset calibration, deskew, PRBS check, mission)
-   ├ jiroa_offset_cal (TRIME/TRIMO per bit, transmitters idle)   ├ jiroa_deskew (DLY per bit)
+   ├ jiroa_offset_cal (TRIME/TRIMO per bit, data transmitters idle) ├ jiroa_deskew (DLY per bit)
    ├ jiroa_prbs (PRBS7/31 generator and checkers)                ├ jiroa_gearbox (16b@125M ⇄ 8b@250M, slip)
    └ jiroa_regs (APB3)
  training: the logic's Verilator bench (tb/) closes its loops around the C++ model (model/) by DPI-C;
@@ -88,7 +88,7 @@ signoff/pending; a stretch row is printed and gates nothing.
 | training: word clocks from start to mission (model; stretch) | at most 50,000 | 5,139 | 5,139 | 5,140 | met |
 | the best live delay code's margin at 1e-12 less the trained code's, worst bit, over the same five sets (timing_margin_loss: the project's row, not the specification's; model estimate) | at most 0.03 UI | 0.117 | 0.101 | 0.087 | not met (signoff/pending: the delay cell's code-to-time map) |
 | bits trained more than a code step from the model's best code, modulo a UI (deskew_bits_off_best; printed) | | 0 | 0 | 0 | printed |
-| transmitter swing at the far-end termination (tx_swing) | 160 .. 240 mVpp | 202.8 | 182.8 | 187.8 | met |
+| transmitter swing at the far-end termination, settled ones minus settled zeros (each the mean over whole periods of the pumps' ripple; the far end ripples about it within each UI) (tx_swing) | 160 .. 240 mVpp | 202.8 | 182.8 | 187.8 | met |
 | driver supply current per UI, deviation from its mean | at most 10 % | 4.33 | 5.30 | 2.87 | met |
 | return loss at the receiver pad, DC to 1 GHz (blocks: the lane's pad) | at least 15 dB | 26.0 | 18.4 | 22.9 | met |
 | return loss at the pad of the front end alone, extracted (fe_return_loss, signoff/grs_rx_fe.toml) | at least 15 dB | 26.08 | 18.33 | 22.92 | met |

@@ -195,7 +195,7 @@ the smaller slicer's smaller side. It refers to the clock edge: the slicer's own
 ### Where the pad eye sits
 
 The eye at the receiver pad is not centred on ground: at tt its settled ones sit at about +129 mV and
-its zeros at about -74 mV (the blocks table below), about 28 mV above a symmetric eye. The front end's
+its zeros at about -74 mV (each the mean over whole periods of the pumps' ripple; the far end ripples about it within each UI; the blocks table below), about 28 mV above a symmetric eye. The front end's
 input transistor M1 carries its bias current (about 0.40 mA at tt, cells/grs_rx_fe.md) out of its source
 into LINE, and the only DC path back is the termination RT (63 ohm at tt) and the far end's source: the
 idle line sits at I x RT, 25.2 mV at tt, 23.3 mV at ss and 27.4 mV at ff (fit_fe_lift_v of the lane
@@ -375,8 +375,8 @@ trunks at 8 ps and the cell on the trunks' edges at 8 ps for code 0 and 16 ps fo
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| transmitter swing at the far-end termination, settled ones minus settled zeros, through the package channel into the front end | tx_swing | 160 .. 240 mVpp | 202.8 mVpp | 182.8 mVpp | 187.8 mVpp |
-| settled ones / zeros at the far end, against GRET (printed; the front end's idle lift is about +25 mV) | | | +129.3 / -73.5 mV | +115.4 / -67.5 mV | +125.0 / -62.8 mV |
+| transmitter swing at the far-end termination, settled ones minus settled zeros (each the mean over whole periods of the pumps' ripple; the far end ripples about it within each UI), through the package channel into the front end | tx_swing | 160 .. 240 mVpp | 202.8 mVpp | 182.8 mVpp | 187.8 mVpp |
+| settled ones / zeros at the far end, against GRET (each the mean over whole periods of the pumps' ripple; the far end ripples about it within each UI; printed; the front end's idle lift is about +25 mV) | | | +129.3 / -73.5 mV | +115.4 / -67.5 mV | +125.0 / -62.8 mV |
 | clock front end's delay less a data front end's, pad to output (printed; -4.3 / -4.6 / -2.4 ps with the 5-bit slicer, run N) | | | -10.5 ps | -9.9 ps | -6.2 ps |
 | driver supply current per UI, largest deviation from its mean (PRBS7, 127 UI) | driver_current_flat | at most 10 % | 4.33 % | 5.30 % | 2.87 % |
 | driver supply current idle / in mission, and the step (printed; benches/blocks/tx_idle.cir) | | | 3.062 / 3.033 mA, 1.0 % | 2.628 / 2.519 mA, 4.3 % | 3.212 / 3.267 mA, 1.7 % |

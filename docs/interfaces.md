@@ -95,7 +95,7 @@ int  jm_open(string params_file, string case_file, int seed);  // 0 on success; 
 string jm_error();
 void jm_close();
 void jm_set_codes(int bit, int trim_e, int trim_o, int dly);    // codes as on the pins (trims 7-bit, dly 5-bit)
-void jm_set_idle(int idle);                                      // 1: every transmitter idle (line at its idle level)
+void jm_set_idle(int idle);                                      // 1: every data transmitter idle; the forwarded clock's driver keeps sending (its IDLE low)
 void jm_put_tx(int bit, int tx_byte);                            // the byte to send next, D0 first
 void jm_step_byte();                                             // one byte period on all bits and the clock
 int  jm_get_rx(int bit);                                         // the 8 decisions of that period, Q0 first
@@ -112,7 +112,7 @@ listed in model/README.md.
 
 ## The logic's loops (rtl/), as the offset bench repeats them
 
-- **Offset calibration**, per bit and per slicer, with every transmitter idle: the loop finds the
+- **Offset calibration**, per bit and per slicer, with every data transmitter idle: the loop finds the
   first signed trim index `s` (-63..+63) whose count of the slicer's ones over N decisions is at most
   N/2 (the trip point has just passed the idle level), by successive approximation in seven trials: the
   first at `s` = 0 (the sign), each next one halving the magnitude's interval; at each trial the code

@@ -36,7 +36,7 @@ Bit k of a flattened vector sits at `[W*k+W-1 : W*k]`.
 | `slicer_q` | in | 16×2 | async | `{odd, even}` latest decision of each bit's slicers; two flops on clk_word |
 | `trim_e`, `trim_o` | out | 16×7 | clk_word | slicer trim codes of TRIM_W = 7 bits (TRIM6 sign: 1 = trip point up; TRIM5..0 magnitude); registered. blocks.md writes [4:0] (the 5-bit trim of before); the width follows the slicer's DAC (docs/interfaces.md) |
 | `dly` | out | 16×5 | clk_word | delay codes, 0 = least delay; registered |
-| `tx_idle` | out | 1 | clk_word | every transmitter idle (offset calibration running) |
+| `tx_idle` | out | 1 | clk_word | every data transmitter idle; the forwarded clock's driver keeps sending (its IDLE low): offset calibration running |
 | `status[7:0]` | out | 8 | clk_word | `{busy, failed, trained, irq, state[3:0]}` |
 | `irq` | out | 1 | clk_word | registered OR of `EVENTS & IRQ_EN` |
 | `tx_word` | in | 16×16 | clk_word | the user's word of each bit, bit 0 first on the line, taken every word clock while tx_ready; held for the whole word clock and taken at its end into the gearbox's transmit word register, whose low byte goes out on tx_byte at the next byte edge (4 ns later) and its high byte at the word edge after (8 ns later) |
