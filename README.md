@@ -54,13 +54,16 @@ the fe row from the **extracted** front end alone; the channel rows from the **m
 the rows marked model from the C++ model on parameters fitted at that corner to those block runs;
 the flow rows from the **routed logic** (OpenROAD, sky130hd). The figures below are from the CI
 sign-off run of these sources (`.ci/run` on a clean clone with an empty HOME of the commit before
-these docs, which differs from it only in docs, notes, comments and pending reasons; run T of
-docs/notes/ci-time-minutes.md): `make test` 966 passed, `SIGNOFF PASS` on signoff/grs_rx_fe.toml; on
-signoff/jiroa.toml `SIGNOFF OPEN`: 41 of 57 rows met in a spec check of 1,830 s, every row not met one
+these docs, which differs from it only in docs, notes and pending reasons; run U of
+docs/notes/ci-time-minutes.md): `make test` 973 passed, `SIGNOFF PASS` on signoff/grs_rx_fe.toml; on
+signoff/jiroa.toml `SIGNOFF OPEN`: 41 of 57 rows met in a spec check of 3,531 s, every row not met one
 of signoff/pending's (the board mode's rows, not built yet, and the project's own timing_margin_loss),
-and its faults check caught both planted faults (236 s); 40 minutes and 195.9 CPU-minutes on this
-machine's 8 cores, exit 0, its own estimate for a 2-core machine 104.3 minutes (run R, the sources
-before these: 27 minutes and 130.8 CPU-minutes; every lane and offset figure of T equals R's, but the lanes' unchanged decks took 49 % more CPU in T, so the machine ran slower than in R and the two counts do not compare: docs/notes/ci-time-minutes.md, runs S and T). A row not met at every corner stands in
+and its faults check caught both planted faults (446 s); 77 minutes and 359.4 CPU-minutes on this
+machine's 8 cores (a 2.0 GHz Xeon by lscpu; the note's earlier runs name an AMD EPYC), exit 0, its own estimate for a
+2-core machine 192.4 minutes. Every lane and offset figure equals run T's; the lanes' unchanged decks
+took 1,658..1,752 CPU-s a lane against 695..717 in R and 1,042..1,085 in T, so the counts of the three
+runs do not compare, and the 150 CPU-minutes and the 2-core bound are not shown by measurement here
+(docs/notes/ci-time-minutes.md, run U). A row not met at every corner stands in
 signoff/pending; a stretch row is printed and gates nothing.
 
 | row | limit | tt | ss | ff | state |
@@ -83,10 +86,10 @@ signoff/pending; a stretch row is printed and gates nothing.
 | model eye width at the pad on the corner's fit (model) | at least 0.55 UI | 0.962 | 0.943 | 0.978 | met |
 | bus bits a data bit, trained, PRBS31 with crosstalk (model) | at least 1,000,000 | 1,000,000 | 1,000,000 | 1,000,000 | met |
 | bus errors over 16 bits (model, 1 mV rms noise, 2 ps rms jitter) | 0 | 0 | 0 | 0 | met |
-| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers, trained on five sets: the fit, its delay per code x0.8 and x1.25, its clock path -150 and +150 ps (timing_margin_perturbed; model estimate) | at least 0.3 UI | 0.307 | 0.301 | 0.354 | met (0.001 UI to spare at ss) |
-| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers (model estimate; stretch) | at least 0.3 UI | 0.388 | 0.369 | 0.412 | met |
-| training: word clocks from start to mission (model; stretch) | at most 50,000 | 5,139 | 5,139 | 5,140 | met |
-| the best live delay code's margin at 1e-12 less the trained code's, worst bit, over the same five sets (timing_margin_loss: the project's row, not the specification's; model estimate) | at most 0.03 UI | 0.117 | 0.101 | 0.087 | not met (signoff/pending: the delay cell's code-to-time map) |
+| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers, trained on five sets: the fit, its delay per code x0.8 and x1.25, its clock path -150 and +150 ps (timing_margin_perturbed; model estimate) | at least 0.3 UI | 0.307 | 0.352 | 0.354 | met (0.007 UI to spare at tt) |
+| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers (model estimate; stretch) | at least 0.3 UI | 0.394 | 0.375 | 0.412 | met |
+| training: word clocks from start to mission (model; stretch) | at most 50,000 | 5,147 | 5,147 | 5,148 | met |
+| the best live delay code's margin at 1e-12 less the trained code's, worst bit, over the same five sets (timing_margin_loss: the project's row, not the specification's; model estimate) | at most 0.03 UI | 0.117 | 0.045 | 0.087 | not met (signoff/pending: the delay cell's code-to-time map) |
 | bits trained more than a code step from the model's best code, modulo a UI (deskew_bits_off_best; printed) | | 0 | 0 | 0 | printed |
 | transmitter swing at the far-end termination, settled ones minus settled zeros (each the mean over whole periods of the pumps' ripple; the far end ripples about it within each UI) (tx_swing) | 160 .. 240 mVpp | 202.8 | 182.8 | 187.8 | met |
 | driver supply current per UI, deviation from its mean | at most 10 % | 4.33 | 5.30 | 2.87 | met |
@@ -104,8 +107,8 @@ signoff/pending; a stretch row is printed and gates nothing.
 | channel pulse against the IFFT of S21 (model of the package) | at most 5 % | 0.13 | | | met |
 | logic bench: failures / cases / range-flag cases / reset unknowns | 0 / at least 4 / at least 1 / 0 | 0 / 47 / 2 / 0 | | | met (no corner) |
 | flow: word clock period / derate early and late (routed logic) | at most 8 ns / at least 5 % | 8.0 ns / 5 % | | | met (no corner) |
-| flow: worst setup / hold slack at the slow corner, ss_100C_1v60 | at least 0 ns | +0.682 / +0.233 ns | | | met (no corner) |
-| flow: worst setup / hold slack at the fast corner, ff_n40C_1v95 | at least 0 ns | +2.172 / +0.102 ns | | | met (no corner) |
+| flow: worst setup / hold slack at the slow corner, ss_100C_1v60 | at least 0 ns | +0.567 / +0.302 ns | | | met (no corner) |
+| flow: worst setup / hold slack at the fast corner, ff_n40C_1v95 | at least 0 ns | +2.182 / +0.115 ns | | | met (no corner) |
 | flow: detailed-route DRC violations / antenna violations | 0 / 0 | 0 / 0 | | | met (no corner) |
 
 Energy of the lane, block by block (the lane bench writes the victim's transmitter and this bit's
@@ -178,9 +181,12 @@ range, not a wall; each bit is then placed in the middle of its timing window ta
 gearbox's slip takes up a whole UI): a whole passing run as it is, otherwise half a UI from the middle
 of a closure, with the codes per UI measured from two like edges of a bit where the range shows them
 and otherwise bounded (at least the longest passing and failing runs together, at most the usable
-range) and taken at the bounds' middle; no constant is chosen on a fit. Training takes 5,139 / 5,139 /
-5,140 word clocks (4,843 with the 5-bit trim's five trials a slicer; 3,705 with the deskew before, which assumed 24 and 27 codes per UI where it saw no
-pair: docs/notes/logic-deskew-ui-measure.md, logic-deskew-perturbed-sets.md).
+range) and taken at the bounds' middle; no constant is chosen on a fit. No code is judged before the
+training pattern has crossed the loop: code 0 waits 8 word clocks more than the settle of every later
+code (rtl/README.md gives the loop latency this tolerates; docs/notes/deskew-first-code-stale.md).
+Training takes 5,147 / 5,147 / 5,148 word clocks (5,139 / 5,139 / 5,140 without that wait; 4,843 with
+the 5-bit trim's five trials a slicer; 3,705 with the deskew before, which assumed 24 and 27 codes per
+UI where it saw no pair: docs/notes/logic-deskew-ui-measure.md, logic-deskew-perturbed-sets.md).
 
 Beside the rows (printed by the blocks bench, not locked; model estimates at 1e-12 with 2 ps rms
 jitter and 1 mV rms noise, every bit at its trained codes): the narrowest eye width at 1e-12 is
@@ -188,7 +194,7 @@ jitter and 1 mV rms noise, every bit at its trained codes): the narrowest eye wi
 375.7 / 253.9 / 420.9 mV at the slicer input, 73.3 / 54.3 / 81.0 mV referred to the pad
 (`voltage_margin_mv`). The timing margin is taken from the trained sampling instant of each bit and
 slicer to the nearer wall of its bathtub at 1e-12, the worst of the 32 (early / late side of the worst:
-0.485 / 0.388 UI at tt, 0.369 / 0.449 at ss, 0.412 / 0.476 at ff); an instant outside its passing
+0.486 / 0.394 UI at tt, 0.375 / 0.463 at ss, 0.412 / 0.476 at ff); an instant outside its passing
 window prints no figure. The row timing_margin_perturbed takes the same margin over five sets, each
 trained by the logic: the fit (the bus run's) and four copies of it (benches/perturb.py: the delay
 cell's delay per code x0.8 and x1.25, the clock path -150 and +150 ps; `timing_margin_perturbed_ui`, and
@@ -196,13 +202,17 @@ cell's delay per code x0.8 and x1.25, the clock path -150 and +150 ps; `timing_m
 
 | set | tt | ss | ff |
 |---|---|---|---|
-| the fit (timing_margin_ui) | 0.388 | 0.369 | 0.412 |
-| delay per code x0.8 | 0.307 | 0.352 | 0.374 |
+| the fit (timing_margin_ui) | 0.394 | 0.375 | 0.412 |
+| delay per code x0.8 | **0.307** | 0.352 | 0.374 |
 | delay per code x1.25 | 0.407 | 0.369 | 0.357 |
-| clock path -150 ps | 0.398 | 0.386 | 0.414 |
-| clock path +150 ps | 0.397 | **0.301** | 0.354 |
+| clock path -150 ps | 0.395 | 0.386 | 0.414 |
+| clock path +150 ps | 0.397 | 0.363 | 0.354 |
 
-The row is met at every corner, at ss by 0.001 UI (the clock path +150 ps). It was missed at ss with the
+The row is met at every corner, at tt by 0.007 UI (the delay per code x0.8). At ss the clock path
++150 ps gave 0.301 in run T: there no bit showed a pair of like edges and the bounded codes per UI
+placed every bit about two codes late; in this run bit 13's code 31, at its eye's late wall, failed
+where it had passed (the sweep meets the model's noise 8 word clocks later), and that pair of late
+edges measured U (docs/notes/deskew-first-code-stale.md): one marginal code, not a better rule. It was missed at ss with the
 5-bit slicer (0.223 UI with the delay per code x1.25, run N): there every bit showed one closure, so the
 codes per UI were only bounded (19 to 31), and the middle of the bounds placed every bit about 2.5 codes
 early. The 7-bit slicer samples later (its aperture instant 38 / 54 / 27 ps after the clock edge at tt /
@@ -245,7 +255,7 @@ sensitivity, from the corner's fitted parameters; the blocks and lane benches pr
 |---|---|---|---|
 | far-end swing | 201.6 mVpp | 187.1 mVpp | 181.3 mVpp |
 | vertical margin at the pad (budget) / the model's voltage margin at the pad | 69.4 / 73.3 mV | 54.7 / 54.3 mV | 69.3 / 81.0 mV |
-| horizontal margin, nearer side (budget) / the model's timing margin | 0.291 / 0.388 UI | 0.271 / 0.369 UI | 0.299 / 0.412 UI |
+| horizontal margin, nearer side (budget) / the model's timing margin | 0.291 / 0.394 UI | 0.271 / 0.375 UI | 0.299 / 0.412 UI |
 | pad eye height: budget / model / transistor lane | 193.1 / 202.3 / 201.9 mV | 154.3 / 161.3 / 154.2 mV | 212.3 / 220.2 / 227.5 mV |
 
 Planted faults (tests/faults/, each a patch applied to a copy of the project by signoff's faults
@@ -286,12 +296,13 @@ bring-up, and reads every register, each at its reset value after each release. 
 repaired on the way (each a note in docs/notes/logic-*.md): the loops ran on after a time-out, a
 restart took the old run's `done`, a bus with no bit deskewed reported trained, flags survived a
 restart, the range flag was raised at -15 and never at +15. The logic's rules for abort, restart and
-`rx_valid` are in rtl/README.md. Its margin cases (the three fits and four copies of our own choosing:
+`rx_valid` are in rtl/README.md. Its margin cases (the three fits, four copies of our own choosing:
 the ss fit's delay per code x0.9, the tt fit's x1.15, the ff fit's clock path -80 ps, the tt fit's
-+220 ps) add the bathtubs of the 16 bits at the trained codes and fail below 0.3 UI from the trained
-instant: 0.335 to 0.422 UI (tb/README.md), `margin_misses` 0 and `check_misses` 0.
++220 ps, and the three fits' rx_late cases) add the bathtubs of the 16 bits at the trained codes and
+fail below 0.3 UI from the trained instant: 0.336 to 0.422 UI (tb/README.md), `margin_misses` 0 and
+`check_misses` 0.
 
-The routed logic (flow/README.md): 23,655 cells (3,850 flops, with the 7-bit trims; fill, decap, tap and diode cells not counted), 231,945 um2 of cells in a 640 um square die, 931 s of the flow on 4 threads in the CI run (2,369 CPU seconds, with OpenMP's idle threads asleep and the flow's processes on jemalloc, `libjemalloc2`, which `.ci/run` installs; 3,042 CPU seconds in run N); docs/plots/logic_routed.png (redrawn from the CI run's flow bench). The slow corner's setup slack is +0.031 ns with the 7-bit trims (+0.232 ns with the 5-bit ones; the global route's met1 and met2 derated 0.6 and 0.4 so that the trim's pins by the right edge route: flow/README.md); it rose from +0.045 to +0.232 ns before, because the gearbox's word-alignment search tests its slips beside the shifter, the register block decodes its address into select flops and reads in two register stages (a read has two wait states, a write one: docs/notes/flow-gearbox-align.md, flow-register-read.md). The flow pipelines
+The routed logic (flow/README.md): 24,005 cells (4,131 flops; fill, decap, tap and diode cells not counted), 242,242 um2 of cells in a 640 um square die, 2,240 s of the flow on 4 threads in the CI run, run U (6,059 CPU seconds on its 2.0 GHz Xeon, with OpenMP's idle threads asleep and the flow's processes on jemalloc, `libjemalloc2`, which `.ci/run` installs); docs/plots/logic_routed.png (redrawn from the CI run's flow bench). The slow corner's setup slack is +0.567 ns (flow/README.md; +0.031 ns when the 7-bit trims came in, +0.232 ns with the 5-bit ones; the global route's met1 and met2 derated 0.6 and 0.4 so that the trim's pins by the right edge route: flow/README.md); it rose from +0.045 to +0.232 ns before, because the gearbox's word-alignment search tests its slips beside the shifter, the register block decodes its address into select flops and reads in two register stages (a read has two wait states, a write one: docs/notes/flow-gearbox-align.md, flow-register-read.md). The flow pipelines
 the transmit word, each bit's byte phase and the PRBS checkers' error flag, and times the word and
 byte clocks as related (docs/notes/flow-timing.md).
 

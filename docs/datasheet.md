@@ -16,7 +16,7 @@ the run that made it; runs named `$RUNS/...` are `signoff sim` runs of this chec
 earlier one whose sources for that bench were the same. Runs under `$RUNS/pump/`, `$RUNS/clock/`, `$RUNS/layout/`,
 `$RUNS/int/` and `$RUNS/old/` are design runs made while these sources were built (the transmitter's,
 the clock path's and the front end's drawing apart, then merged); each figure from them says which
-blocks it had where that differs from these sources. "The CI run" below is `.ci/run` on a clean clone with an empty HOME of these sources (of the commit before these docs, which differs from it only in docs and notes; run R of docs/notes/ci-time-minutes.md, the IBIS-AMI kit split as the standard splits it, the 7-bit slicer trim, the front end at 0.89 mA): `make test` 898 passed, `SIGNOFF PASS` on signoff/grs_rx_fe.toml; on signoff/jiroa.toml `SIGNOFF OPEN`, 41 of 56 rows met in a spec check of 1,190 s, every row not met one of signoff/pending's (the board mode's rows, whose parts are not built yet), its faults check caught both planted faults, logic-trim-sign and rxfe-term-width (201 s); 27 minutes and 130.8 CPU-minutes on the machine's 8 cores, exit 0 (its own estimate for a 2-core machine: 70.2 minutes; run P, the sources before these on 2 cores, took 77 minutes and 143.2 CPU-minutes). Every figure of its spec check equals run O's, the sources before these (which only the IBIS-AMI kit, the blocks bench's drv_off.cir and their tests and docs separate from these). Every lane, blocks, offset, channel, logic and
+blocks it had where that differs from these sources. "The CI run" below is `.ci/run` on a clean clone with an empty HOME of these sources (of the commit before these docs, which differs from it only in docs, notes, plots and pending reasons; run U of docs/notes/ci-time-minutes.md, the deskew that judges no code before the training pattern has crossed the loop): `make test` 973 passed, `SIGNOFF PASS` on signoff/grs_rx_fe.toml; on signoff/jiroa.toml `SIGNOFF OPEN`, 41 of 57 rows met in a spec check of 3,531 s, every row not met one of signoff/pending's (the board mode's rows, whose parts are not built yet, and the project's own timing_margin_loss), its faults check caught both planted faults, logic-trim-sign and rxfe-term-width (446 s); 77 minutes and 359.4 CPU-minutes on the machine's 8 cores (a 2.0 GHz Xeon by lscpu; docs/notes/ci-time-minutes.md's earlier runs name an AMD EPYC), exit 0 (its own estimate for a 2-core machine: 192.4 minutes; the 150 CPU-minutes are not shown by measurement here, docs/notes/ci-time-minutes.md). Every lane, offset and channel figure of its spec check equals run T's and run R's. Every lane, blocks, offset, channel, logic and
 flow figure and the margins beside the rows are that run's (its build/signoff/jiroa/spec/table.md and
 values.csv, and each bench's command.log). A short
 transient proves no low error rate: the lane compares a few hundred bits, and ngspice's devices are
@@ -62,7 +62,7 @@ docs/notes/logic-deskew-ui-measure.md, logic-deskew-perturbed-sets.md, logic-des
 |---|---|---|---|---|
 | trained trim pin codes, even / odd slicer (bit 7; 7 bits, TRIM6 the sign: 65 is index +1) | 0 / 0 | 65 / 65 | 65 / 0 | model, the CI run's lanes |
 | trained delay code (bit 7) | 24 | 5 | 10 | model, the CI run's lanes |
-| word clocks from the start of bring-up to mission (the bus run of the blocks bench) | 5,139 | 5,139 | 5,140 | model, the CI run's blocks runs |
+| word clocks from the start of bring-up to mission (the bus run of the blocks bench) | 5,147 | 5,147 | 5,148 | model, the CI run's blocks runs |
 
 The offset loop finds trim index 0 or +1 on the model at every corner: the model has no mismatch, and
 the front end's own offset and the slicer's trip point sit within 10 uV of its idle output, a small
@@ -225,26 +225,27 @@ front end).
 | model eye width at the pad | model_eye_width_blocks | at least 0.55 UI | 0.962 UI | 0.943 UI | 0.978 UI |
 | bus bits a data bit (PRBS31) | model_bus_bits | at least 1,000,000 | 1,000,000 | 1,000,000 | 1,000,000 |
 | bus errors, 16 bits | model_bus_errors | 0 | 0 | 0 | 0 |
-| model speed, bus bits per CPU second | | | 2.60e+06 | 2.70e+06 | 2.71e+06 |
-| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers, 2 ps rms jitter, 1 mV rms noise (model estimate) | timing_margin (stretch) | at least 0.3 UI | 0.388 UI (bit 5, slicer 1, code 25) | 0.369 UI (bit 12, slicer 0, code 5) | 0.412 UI (bit 8, slicer 0, code 9) |
-| the same, early / late side of that slicer | | | 0.485 / 0.388 UI | 0.369 / 0.449 UI | 0.412 / 0.476 UI |
-| the same over five sets each trained by the logic: the fit, its delay per code x0.8 and x1.25, its clock path -150 and +150 ps (model estimate) | timing_margin_perturbed | at least 0.3 UI | 0.307 UI (x0.8) | 0.301 UI (clock +150 ps) | 0.354 UI (clock +150 ps) |
-| the best live delay code's margin at 1e-12 less the trained code's, worst bit (each bit's margin the smaller slicer's), over the same five sets (model estimate; the project's row, not the specification's) | timing_margin_loss | at most 0.03 UI | 0.117 UI (x0.8, bit 5) | 0.101 UI (clock +150 ps, bit 2) | 0.087 UI (clock +150 ps, bit 7) |
-| the same on the fit alone / on the bench's own six sets (x0.7, x0.9, x1.1, x1.4, clock -300 and +300 ps), the worst; own sets above 0.03 UI (listed misses) | | | 0.040 / 0.159 UI (x0.7); 3 | 0.043 / 0.093 UI (x1.1); 5 | 0.023 / 0.124 UI (x0.7); 6 |
+| model speed, bus bits per CPU second (the CI run's 2.0 GHz Xeon, eight runs at once) | | | 1.15e+06 | 1.35e+06 | 1.14e+06 |
+| timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers, 2 ps rms jitter, 1 mV rms noise (model estimate) | timing_margin (stretch) | at least 0.3 UI | 0.394 UI (bit 7, slicer 1, code 23) | 0.375 UI (bit 13, slicer 0, code 2) | 0.412 UI (bit 8, slicer 0, code 9) |
+| the same, early / late side of that slicer | | | 0.486 / 0.394 UI | 0.375 / 0.463 UI | 0.412 / 0.476 UI |
+| the same over five sets each trained by the logic: the fit, its delay per code x0.8 and x1.25, its clock path -150 and +150 ps (model estimate) | timing_margin_perturbed | at least 0.3 UI | 0.307 UI (x0.8) | 0.352 UI (x0.8) | 0.354 UI (clock +150 ps) |
+| the best live delay code's margin at 1e-12 less the trained code's, worst bit (each bit's margin the smaller slicer's), over the same five sets (model estimate; the project's row, not the specification's) | timing_margin_loss | at most 0.03 UI | 0.117 UI (x0.8, bit 5) | 0.045 UI (x0.8, bit 12) | 0.087 UI (clock +150 ps, bit 7) |
+| the same on the fit alone / on the bench's own six sets (x0.7, x0.9, x1.1, x1.4, clock -300 and +300 ps), the worst; own sets above 0.03 UI (listed misses) | | | 0.040 / 0.159 UI (x0.7); 4 | 0.043 / 0.093 UI (x1.1); 5 | 0.023 / 0.124 UI (x0.7); 6 |
 | bits trained more than a code step from the model's best code, modulo a UI, on the fit (printed) | deskew_bits_off_best | | 0 | 0 | 0 |
 | eye width at 1e-12, narrowest bit and slicer (not a margin) | | | 0.868 UI | 0.818 UI | 0.886 UI |
 | voltage margin at 1e-12 at the trained instant, worst bit and slicer: slicer input (pad) | | | 375.7 (73.3) mV | 253.9 (54.3) mV | 420.9 (81.0) mV |
-| word clocks from the start of bring-up to mission, the bus run | training_time (stretch) | at most 50,000 | 5,139 | 5,139 | 5,140 |
+| word clocks from the start of bring-up to mission, the bus run | training_time (stretch) | at most 50,000 | 5,147 | 5,147 | 5,148 |
 
 docs/plots/bathtub.png is the model's bathtub (both slicers) of the worst bit at tt (bit
-5, code 25), with the trained instant and each slicer's walls at 1e-12 marked. The timing margin is read, for each
+7, code 23), with the trained instant and each slicer's walls at 1e-12 marked. The timing margin is read, for each
 of the 16 bits and both slicers at the codes the logic trained (the bus run's report, with the bus
 case's per-bit skews and offsets that the training saw), from the trained sampling instant to the
 nearer wall of that slicer's bathtub at 1e-12; the row takes the worst of the 32, and an instant
 outside its passing window prints no figure (the row is then not measured). The deskew places each bit
 in the middle of its timing window modulo one UI, with the codes per UI measured or bounded ("How the
-lane trains itself"). timing_margin_perturbed is met at every corner, at ss by 0.001 UI (the clock path
-+150 ps). With the 5-bit slicer it was missed at ss with the delay per code x1.25 (0.223 UI, run N): every
+lane trains itself"). timing_margin_perturbed is met at every corner, at tt by 0.007 UI (the delay per
+code x0.8); at ss the clock path +150 ps gave 0.301 UI in run T and 0.363 here, from one marginal code
+whose failure measured the codes per UI (docs/notes/deskew-first-code-stale.md), not from a better rule. With the 5-bit slicer it was missed at ss with the delay per code x1.25 (0.223 UI, run N): every
 bit showed one closure there, the codes per UI (19.9) lay at the lower bound (19) of the bounds 19..31, and
 the middle placed every bit about 2.5 codes early (docs/notes/logic-deskew-harmonic-u.md). The 7-bit
 slicer samples later (its aperture 38 / 54 / 27 ps against 31 / 45 / 23 ps) and moved that set's eye
@@ -265,7 +266,8 @@ middle within 0.0015 UI of the 1e-12 window's at every corner (the walls fall fr
 from the delay cell's code-to-time map, which the loop cannot see when no bit shows two like edges and
 which is not linear: placed with the map known, the same windows lose at most 0.037 UI on these sets
 (`make deskew-study`, docs/notes/deskew-loss-code-to-time.md; model estimates, on run R's bathtubs).
-Training takes 5,139 / 5,139 / 5,140 word clocks (within the 50,000 of training_time).
+Training takes 5,147 / 5,147 / 5,148 word clocks (within the 50,000 of training_time), 8 of them the deskew's
+first wait, so that no code is judged before the training pattern has crossed the loop (rtl/README.md).
 
 ## The shared package supply (model; lane: schematic, extracted front end)
 
@@ -515,7 +517,7 @@ rule. The blocks and lane benches print it as `budget_*`.
 | offset after trim | 0.4 mV | 0.4 mV | 0.4 mV |
 | noise at 1e-12 | 6.9 mV | 6.9 mV | 6.9 mV |
 | vertical margin at the pad: budget / model | 69.4 / 73.3 mV | 54.7 / 54.3 mV | 69.3 / 81.0 mV |
-| horizontal margin, nearer side: budget / model | 0.291 / 0.388 UI | 0.271 / 0.369 UI | 0.299 / 0.412 UI |
+| horizontal margin, nearer side: budget / model | 0.291 / 0.394 UI | 0.271 / 0.375 UI | 0.299 / 0.412 UI |
 | pad eye height: budget / model / transistor lane | 193.1 / 202.3 / 201.9 mV | 154.3 / 161.3 / 154.2 mV | 212.3 / 220.2 / 227.5 mV |
 | pad eye width: budget / model / transistor lane | 0.946 / 0.962 / 0.962 UI | 0.920 / 0.943 / 0.945 UI | 0.966 / 0.978 / 0.976 UI |
 
@@ -553,11 +555,11 @@ timed alone with its own Liberty on the routed layout and its extracted parasiti
 |---|---|---|---|
 | word clock period timed (the byte clock 4 ns, related) | flow_period | at most 8 ns | 8.0 ns |
 | derate, early and late | flow_derate | at least 5 % | 5 % |
-| worst setup / hold slack, ss_100C_1v60 | flow_setup_slow, flow_hold_slow | at least 0 | +0.682 / +0.233 ns |
-| worst setup / hold slack, ff_n40C_1v95 | flow_setup_fast, flow_hold_fast | at least 0 | +2.172 / +0.102 ns |
+| worst setup / hold slack, ss_100C_1v60 | flow_setup_slow, flow_hold_slow | at least 0 | +0.567 / +0.302 ns |
+| worst setup / hold slack, ff_n40C_1v95 | flow_setup_fast, flow_hold_fast | at least 0 | +2.182 / +0.115 ns |
 | detailed-route DRC violations | flow_route_violations | 0 | 0 |
 | antenna violations | flow_antenna_violations | 0 | 0 |
-| cells / flops / cell area | | | 24,068 / 4,130 / 241234 um2 (fill, decap, tap and diode cells not counted; die 640 um square) |
+| cells / flops / cell area | | | 24,005 / 4,131 / 242242 um2 (fill, decap, tap and diode cells not counted; die 640 um square) |
 
 The first routing of the all-bits deskew missed setup at the slow corner by 2.6 ns (the choice of a
 bit's edges and the arithmetic on them in one word clock; each step now has a clock of its own), the
@@ -573,8 +575,10 @@ met2 derated 0.6 and 0.4: flow/README.md) it is met at +0.031 ns, little to spar
 The sequencer's next state written one-hot from each state's own ways out, the offset search's trim
 code without a subtraction and its waits counting down, the received word registered after the slip
 multiplexer (one word clock more to the user), the four-input OR/NOR and four-high AOI/OAI cells left
-out of synthesis and the repair's setup margin at 0.4 ns bring it to +0.682 ns; the worst path is now
-an input of the byte domain, `rx_byte[39]` into the gearbox (docs/notes/flow-seq-room.md).
+out of synthesis and the repair's setup margin at 0.4 ns bring it to +0.682 ns (run T), the worst path
+an input of the byte domain, `rx_byte[39]` into the gearbox (docs/notes/flow-seq-room.md). With the
+deskew's first wait (one state more) the CI run's flow gives +0.567 ns, its worst path the APB port's
+`penable` into the register block's bank select (`u_regs.sel_code[13]`).
 
 ![routed logic](plots/logic_routed.png)
 

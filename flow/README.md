@@ -103,27 +103,30 @@ is written in `$FLOW_HOME`. The bench runs the flow in `orfs/` of its run folder
 
 ## Results
 
-Run: the CI run of these sources (run T of docs/notes/ci-time-minutes.md, the bench `flow` on 4
-threads, its build/signoff/jiroa/spec/flow/tt): the routed layout (6_final.odb, 6_final.spef from the
-flow's own RC extraction), each corner timed alone by flow/sta_corner.tcl. The same sources on 3
-threads beside other work (`signoff sim signoff/jiroa.toml flow --out $RUNS/flow_final -j 1`,
-JIROA_FLOW_CORES=3; docs/notes/flow-seq-room.md, run "final") gave +0.674 / +0.234 ns slow and
-+2.190 / +0.103 ns fast, 24,007 cells: the thread count changes the placement a little.
+Run: the CI run of these sources (run U of docs/notes/ci-time-minutes.md, the bench `flow` on 4
+threads of a 2.0 GHz Xeon, its build/signoff/jiroa/spec/flow/tt): the routed layout (6_final.odb,
+6_final.spef from the flow's own RC extraction), each corner timed alone by flow/sta_corner.tcl. The
+sources before the deskew's first wait (one state more in jiroa_deskew; run T) gave
++0.682 / +0.233 ns slow and +2.172 / +0.102 ns fast with 24,068 cells, their worst setup path
+`rx_byte[39]` -> `u_gbx.g_bit[4].r0[7]`; the same sources as T on 3 threads beside other work
+(`signoff sim signoff/jiroa.toml flow --out $RUNS/flow_final -j 1`, JIROA_FLOW_CORES=3;
+docs/notes/flow-seq-room.md, run "final") gave +0.674 / +0.234 ns slow and +2.190 / +0.103 ns fast,
+24,007 cells: the thread count and any change to the logic move the placement a little.
 
 | figure | value | row |
 |---|---|---|
 | period_ns (clk_word) | 8.0 | flow_period, at most 8: met |
 | derate_pct | 5.0 | flow_derate, at least 5: met |
-| setup_slack_slow_ns (ss_100C_1v60) | +0.682 | flow_setup_slow, at least 0: met (`rx_byte[39]`, an input of the byte domain, -> `u_gbx.g_bit[4].r0[7]`) |
-| hold_slack_slow_ns | +0.233 | flow_hold_slow: met |
-| setup_slack_fast_ns (ff_n40C_1v95) | +2.172 | flow_setup_fast: met |
-| hold_slack_fast_ns | +0.102 | flow_hold_fast: met |
+| setup_slack_slow_ns (ss_100C_1v60) | +0.567 | flow_setup_slow, at least 0: met (`penable`, an input of the APB port, -> `u_regs.sel_code[13]`) |
+| hold_slack_slow_ns | +0.302 | flow_hold_slow: met |
+| setup_slack_fast_ns (ff_n40C_1v95) | +2.182 | flow_setup_fast: met |
+| hold_slack_fast_ns | +0.115 | flow_hold_fast: met |
 | route_violations (last DRT-0199) | 0 | flow_route_violations: met |
 | antenna_violations (last ANT-0002) | 0 | flow_antenna_violations: met |
-| logic_cells (no fill, decap, tap or diode cells) | 24,068 | |
-| logic_flops | 4,130 | |
-| logic_area_um2 (those cells) | 241234 um2 | |
-| flow_wall_s / flow_cpu_s | 1,062 s / 2,710 s (4 threads) | |
+| logic_cells (no fill, decap, tap or diode cells) | 24,005 | |
+| logic_flops | 4,131 | |
+| logic_area_um2 (those cells) | 242242 um2 | |
+| flow_wall_s / flow_cpu_s | 2,240 s / 6,059 s (4 threads of the Xeon; run T's 1,062 s / 2,710 s) | |
 
 On the 3-thread run (its own figures follow) the next worst setup paths at the slow corner: `u_gbx.g_bit[2].s[3]` -> the word alignment's search
 -> `run[1]` (+0.703 ns), `rx_byte[3]` (input port) -> `u_gbx.g_bit[0].r0[3]` (+0.721 ns, clk_byte),
@@ -196,7 +199,7 @@ route bought nothing after it then, on logic whose worst path the repair could n
 logic's paths shortened, 0.4 gives +0.67 against +0.35 ns (docs/notes/flow-seq-room.md).
 
 The routed layout: docs/plots/logic_routed.png (the five routing metals, flow/plot_routed.py, drawn from
-the 6_final.gds of the flow bench's run of the sources before these; not redrawn for $RUNS/flow5).
+the 6_final.gds of the CI run's flow bench, run U).
 
 Synthesis merges equal registers: the 16 per-bit byte-phase flops of jiroa_gearbox (`ph_b`, equal
 inputs) became one flop with a buffer tree to the 128 selects, inside the byte domain (flop, buffers,

@@ -158,6 +158,22 @@ docs/notes/ci-time-blocks-decks.md).
   faults check 236 s; its 2-core estimate 104.3 minutes. Against R (130.8) that is 50 % more, but not these sources' own: the lanes and the offset samples, whose decks did not change, took 49 % more CPU than in R here too (a lane 1,042..1,085 against 695..717 CPU-s, an offset sample 73 against 34), so this machine ran slower than when R ran; by the lanes' ratio these sources would take about 131 CPU-minutes in R's conditions (a supposition from that ratio, not a measurement: R's sources were not run again beside them, and neither count is within the 150 CPU-minutes by measurement here). What the
   sources add by their own figures: the blocks bench's six own perturbed trainings and 96 bathtubs (a
   blocks run 678..686 CPU-s against 403..407 in R), the flow's repair at 0.4 ns (TFLOW CPU-s against 1,914).
+- **U, the sources whose deskew judges no code before the training pattern has crossed the loop**
+  (53e7af7: the deskew's first wait, the model's rx_delay_ui, the logic bench's four rx_late cases, three
+  of them margin cases, and the documents of the transmitter swing and tx_idle), the same way with
+  nothing else running, on this session's machine, whose lscpu names an Intel Xeon at 2.0 GHz (8
+  cores): **77 minutes and 359.4 CPU-minutes**, exit 0, `make test` 973 passed, the same verdicts
+  (41 of 57 rows met, every row not met one of signoff/pending's; both faults caught, the logic fault
+  with failures 1,070), the spec check 3,531 s, the faults check 446 s; its 2-core estimate 192.4
+  minutes. Every lane, offset and channel figure equals T's. The same decks cost far more CPU here: a
+  lane 1,658..1,752 CPU-s (R 695..717, T 1,042..1,085), an offset sample 88 (R 34, T 73), the flow 101.0
+  CPU-minutes (R 31.9), and the model's bus run 1.15e+06 bits a CPU second at tt against the 2.60e+06
+  that the datasheet gave before this run; the logic bench, whose cases ran alone as well, took 3.64 CPU-s for its
+  nominal case in CI and 3.20..3.64 alone after it. By the lanes' ratio to R (about 2.4) these sources
+  would take about 150 CPU-minutes in R's conditions, by the offset samples' (2.6) about 138: a
+  supposition from ratios that differ bench by bench, not a measurement; the 150 CPU-minutes and the
+  2-core bound are not shown by measurement here. What the sources add by their own work: the logic
+  bench's four cases and three margin cases (its run 290 CPU-s here) and 8 word clocks a training.
 
 ## Bench by bench
 

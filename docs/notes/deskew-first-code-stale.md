@@ -63,4 +63,8 @@ codes 7..8 and so at its eye's late wall, passed before and failed after; that f
 late edges (6 and 30), U measured as 24, where before no bit showed a pair, U was bounded at
 (24 + 31) / 2 = 27.5 and every bit was placed about two codes late (0.301 UI). So the ss figure of that
 set depends on whether one marginal code passes; the code-to-time cause of
-docs/notes/deskew-loss-code-to-time.md stands.
+docs/notes/deskew-loss-code-to-time.md stands. The CI run of these sources (run U of
+docs/notes/ci-time-minutes.md) gave the same figures from its own fits: timing_margin_perturbed 0.307 /
+0.352 / 0.354 UI, timing_margin_loss 0.117 / 0.045 / 0.087 UI, timing_margin 0.394 / 0.375 / 0.412 UI
+(0.388 / 0.369 / 0.412 in run T), training 5,147 / 5,147 / 5,148 word clocks, deskew_bits_off_best 0,
+every lane figure as in run T, and the logic bench 47 cases with failures 0.
