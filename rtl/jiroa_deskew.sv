@@ -117,6 +117,11 @@ module jiroa_deskew #(
 
   localparam int KW = (NB > 1) ? $clog2(NB) : 1;
 
+  // the first wait counts on word_cnt_q (8 bits) from 0 to LOOP_WORDS - 1
+  if (LOOP_WORDS < 1 || LOOP_WORDS > 255) begin : g_loop_words_range
+    $error("jiroa_deskew: LOOP_WORDS = %0d is not 1..255", LOOP_WORDS);
+  end
+
   typedef enum logic [2:0] {S_IDLE, S_SETTLE, S_TEST, S_UPDATE, S_MEAS, S_UH, S_PLACE, S_LOOP} state_e;
   state_e state_q;
 

@@ -82,7 +82,6 @@ public:
     double bit_offset(int bit, int slicer) const { return off_[bit][slicer]; }
     double bit_skew(int bit) const { return skew_[bit]; }
     int dly_code(int bit) const { return bit_[bit].dly_stuck >= 0 ? bit_[bit].dly_stuck : dly_[bit]; }
-    int rx_delay_ui(int bit) const { return rx_delay_[bit]; }   // the receive path's added UI (case file)
     // noise-free sampling instant of bit's slicer (0 even, 1 odd) at clock edge m with delay code
     double sample_time(int bit, int slicer, int m, int code) const;
     // Per unit level: the taps c_lj of each line at sampling instant t (y = sum_l sum_j L_l,(k_l - j) c_lj),

@@ -88,7 +88,7 @@ signoff/pending; a stretch row is printed and gates nothing.
 | bus errors over 16 bits (model, 1 mV rms noise, 2 ps rms jitter) | 0 | 0 | 0 | 0 | met |
 | timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers, trained on five sets: the fit, its delay per code x0.8 and x1.25, its clock path -150 and +150 ps (timing_margin_perturbed; model estimate) | at least 0.3 UI | 0.307 | 0.352 | 0.354 | met (0.007 UI to spare at tt) |
 | timing margin at 1e-12 from the trained instant to the nearer wall, worst of 16 bits and both slicers (model estimate; stretch) | at least 0.3 UI | 0.394 | 0.375 | 0.412 | met |
-| training: word clocks from start to mission (model; stretch) | at most 50,000 | 5,147 | 5,147 | 5,148 | met |
+| training: word clocks from the release of reset to mission (jiroa_tb's trained_word_clocks; the logic's own TRAIN_WORDS, from CTRL.start, is 8 fewer) (model; stretch) | at most 50,000 | 5,147 | 5,147 | 5,148 | met |
 | the best live delay code's margin at 1e-12 less the trained code's, worst bit, over the same five sets (timing_margin_loss: the project's row, not the specification's; model estimate) | at most 0.03 UI | 0.117 | 0.045 | 0.087 | not met (signoff/pending: the delay cell's code-to-time map) |
 | bits trained more than a code step from the model's best code, modulo a UI (deskew_bits_off_best; printed) | | 0 | 0 | 0 | printed |
 | transmitter swing at the far-end termination, settled ones minus settled zeros (each the mean over whole periods of the pumps' ripple; the far end ripples about it within each UI) (tx_swing) | 160 .. 240 mVpp | 202.8 | 182.8 | 187.8 | met |

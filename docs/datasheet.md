@@ -62,7 +62,7 @@ docs/notes/logic-deskew-ui-measure.md, logic-deskew-perturbed-sets.md, logic-des
 |---|---|---|---|---|
 | trained trim pin codes, even / odd slicer (bit 7; 7 bits, TRIM6 the sign: 65 is index +1) | 0 / 0 | 65 / 65 | 65 / 0 | model, the CI run's lanes |
 | trained delay code (bit 7) | 24 | 5 | 10 | model, the CI run's lanes |
-| word clocks from the start of bring-up to mission (the bus run of the blocks bench) | 5,147 | 5,147 | 5,148 | model, the CI run's blocks runs |
+| word clocks from the release of reset to mission (the bus run of the blocks bench; from CTRL.start 8 fewer) | 5,147 | 5,147 | 5,148 | model, the CI run's blocks runs |
 
 The offset loop finds trim index 0 or +1 on the model at every corner: the model has no mismatch, and
 the front end's own offset and the slicer's trip point sit within 10 uV of its idle output, a small
@@ -234,7 +234,7 @@ front end).
 | bits trained more than a code step from the model's best code, modulo a UI, on the fit (printed) | deskew_bits_off_best | | 0 | 0 | 0 |
 | eye width at 1e-12, narrowest bit and slicer (not a margin) | | | 0.868 UI | 0.818 UI | 0.886 UI |
 | voltage margin at 1e-12 at the trained instant, worst bit and slicer: slicer input (pad) | | | 375.7 (73.3) mV | 253.9 (54.3) mV | 420.9 (81.0) mV |
-| word clocks from the start of bring-up to mission, the bus run | training_time (stretch) | at most 50,000 | 5,147 | 5,147 | 5,148 |
+| word clocks from the release of reset to mission, the bus run (from CTRL.start 8 fewer) | training_time (stretch) | at most 50,000 | 5,147 | 5,147 | 5,148 |
 
 docs/plots/bathtub.png is the model's bathtub (both slicers) of the worst bit at tt (bit
 7, code 23), with the trained instant and each slicer's walls at 1e-12 marked. The timing margin is read, for each
