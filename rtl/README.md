@@ -311,7 +311,7 @@ longer by D UI, D = 0, 4, ... 128, noise and jitter off, each run's trained code
 - the start, whose pattern crosses the whole loop: with code 0 judged after DSK_SETTLE + 1 like the
   others, the codes were unchanged at D = 8 and moved by up to two codes from D = 12 (4 to 6 bits
   failing the delay check); the first wait adds 128 UI to that, and no run of the scan judged code 0
-  stale.
+  stale (each bit's code 0 passed or failed alike at every D, its `bit<k>_dsk_map`).
 The transistor lane's deserialiser (des2to8) has no reset and wakes in one of its counter's four
 states, which moves each bit's byte boundary by 0, 2, 4 or 6 UI against the others, and a retiming
 register on `rx_byte` would add a byte (8 UI). The logic bench's rx_late cases
