@@ -174,6 +174,12 @@ docs/notes/ci-time-blocks-decks.md).
   supposition from ratios that differ bench by bench, not a measurement; the 150 CPU-minutes and the
   2-core bound are not shown by measurement here. What the sources add by their own work: the logic
   bench's four cases and three margin cases (its run 290 CPU-s here) and 8 word clocks a training.
+- **V, U's sources with the review's commit** (c79d18f: jiroa_deskew refuses a LOOP_WORDS outside
+  1..255 at elaboration, an unused accessor removed, the training rows' wording), the same way on the
+  same Xeon: **71 minutes and 337.9 CPU-minutes**, exit 0, `make test` 973 passed, the same verdicts
+  (41 of 57 rows, both faults caught), the spec check 3,202 s, the faults check 511 s, every figure of
+  the spec check (values.csv) equal to U's; its 2-core estimate 179.8 minutes (a lane 1,548 CPU-s at
+  tt). The 150 CPU-minutes and the 2-core bound are not shown by measurement here either.
 
 ## Bench by bench
 
